@@ -1,0 +1,1 @@
+"""jaggedpin: sky130 standard cells characterised from their own layouts with ngspice."""
