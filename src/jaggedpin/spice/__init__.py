@@ -1,0 +1,1 @@
+"""SPICE simulation helpers (ngspice I/O)."""
