@@ -326,3 +326,21 @@ def shipped_cell(cell: str, lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER
     if cell not in cells:
         raise KitError(f"cell {cell} is not in the shipped Liberty of {lib} {corner}")
     return cells[cell]
+
+
+# --- layout -----------------------------------------------------------------------
+
+LAMBDA_UM = 0.01   # sky130A.tech: one Magic lambda is 10 nm
+
+
+def layout_area(cell: str, lib: str = DEFAULT_LIB) -> float:
+    """Cell area in um^2 from the layout's FIXED_BBOX (the placement boundary) in its .mag file."""
+    path = mag_path(cell, lib)
+    text = path.read_text()
+    scale = re.search(r"^magscale\s+(\d+)\s+(\d+)", text, re.MULTILINE)
+    bbox = re.search(r"string FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)", text)
+    if not bbox:
+        raise KitError(f"cell {cell}: no FIXED_BBOX in {path}")
+    unit = LAMBDA_UM * (int(scale.group(1)) / int(scale.group(2)) if scale else 1.0)
+    x0, y0, x1, y1 = (int(v) for v in bbox.groups())
+    return (x1 - x0) * unit * (y1 - y0) * unit

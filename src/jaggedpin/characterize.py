@@ -1,0 +1,356 @@
+"""Characterise one cell at one corner from one netlist: logic, arcs, and the timing sweep.
+
+Two ngspice sessions per cell: `logic` (a DC truth table, which gives the function and the
+arcs) and `sweep` (every arc, side state, edge, slew and load of the shipped index grid, and
+the input pins' charge).  A point whose waveform shows the step was too coarse for its
+output edge, or that had not settled, is rerun in one refinement session; nothing is defaulted.
+"""
+from __future__ import annotations
+
+import json
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import cells, kit, measure
+from .netlist import spicefile
+from .spice import deck, ngspice
+
+T0 = 20e-12          # time the input edge starts; the circuit sits at its DC point before
+STEPS_PER_EDGE = 20  # maximum step <= the faster of input ramp and output edge (0-100%) / this
+FIRST_STEPS = 25     # the first guess aims a little finer, so few points need a rerun
+SETTLE = 0.01        # output within 1% of vdd of its final rail at the end of a transient
+
+
+class CharacterizeError(Exception):
+    """Characterisation cannot go on; the message names cell, arc and point."""
+
+
+@dataclass
+class CellPorts:
+    """A cell's ports in subckt order, split by role (from its own netlist and the header)."""
+    cell: str
+    ports: list[str]
+    inputs: list[str]
+    outputs: list[str]
+    pg_pins: list[str]
+
+
+def cell_ports(cell: str, netlist: Path, header: kit.Header) -> CellPorts:
+    """Ports that reach only gates are inputs; ports on diffusion that are not supplies are outputs."""
+    sub = spicefile.read(netlist)
+    if sub.name != cell:
+        raise CharacterizeError(f"{netlist}: subckt is {sub.name}, expected {cell}")
+    pg = [p for p in sub.ports if p in header.voltage_map]
+    gates, diff = set(), set()
+    for d in sub.devices:
+        gates.add(d.gate)
+        diff.update((d.drain, d.source))
+    inputs = [p for p in sub.ports if p not in pg and p in gates and p not in diff]
+    outputs = [p for p in sub.ports if p not in pg and p in diff]
+    other = [p for p in sub.ports if p not in pg + inputs + outputs]
+    if other:
+        raise CharacterizeError(f"{cell}: ports {other} are neither supplies, gate inputs nor outputs ({netlist})")
+    if not inputs or not outputs:
+        raise CharacterizeError(f"{cell}: not a combinational cell with inputs and outputs ({netlist})")
+    return CellPorts(cell, sub.ports, inputs, outputs, pg)
+
+
+def _session(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, points) -> deck.Session:
+    return deck.Session(
+        cell=cp.cell, library=header.library, corner=header.corner, netlist_kind=kind,
+        netlist_file=netlist.resolve(), model_lib=kit.model_lib(), section=kit.process_section(header.corner),
+        temperature=header.temperature, ports=cp.ports,
+        supplies={p: header.voltage_map[p] for p in cp.pg_pins},
+        inputs=cp.inputs, outputs=cp.outputs, points=points)
+
+
+def _flat(v: float) -> list[tuple[float, float]]:
+    return [(0.0, v), (1.0, v)]
+
+
+# --- logic: the DC truth table ---------------------------------------------------
+
+def logic(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, workdir: Path) -> dict:
+    """Truth table per output from DC operating points; an output between the rails is an error."""
+    vdd = header.vdd
+    points = []
+    for st in cells.states(cp.inputs):
+        label = f"{cp.cell} logic " + " ".join(f"{p}={v}" for p, v in st.items())
+        points.append(deck.Point(label, {p: _flat(vdd * v) for p, v in st.items()},
+                                 {o: 0.0 for o in cp.outputs}, "op",
+                                 save=[f"v({deck.node(o, cp.inputs, cp.outputs)})" for o in cp.outputs]))
+    res = ngspice.run(_session(cp, header, netlist, kind, points), workdir, "logic")
+    tables = {o: {} for o in cp.outputs}
+    for st, pt, plot in zip(cells.states(cp.inputs), points, res.plots):
+        for o in cp.outputs:
+            v = float(plot[f"v({deck.node(o, cp.inputs, cp.outputs)})"][0])
+            if 0.1 * vdd < v < 0.9 * vdd:
+                raise CharacterizeError(f"{pt.label}: output {o} at {v:.3f} V, not a logic level")
+            tables[o][cells.state_key(st, cp.inputs)] = int(v > vdd / 2)
+    return {"tables": tables, "seconds": res.seconds}
+
+
+def plan_arcs(cp: CellPorts, tables: dict, shipped: dict | None) -> list[cells.Arc]:
+    """Arcs per output; where the shipped cell groups a pin's two senses as one non_unate arc,
+    do the same, otherwise one group per sense (as the shipped xnor2 does)."""
+    arcs = []
+    for o in cp.outputs:
+        nonunate = set()
+        if shipped and o in shipped["pins"]:
+            nonunate = {t["related_pin"] for t in shipped["pins"][o]["timing"] if t["timing_sense"] == "non_unate"}
+        for a in cells.arcs_from_table(cp.inputs, o, tables[o], split_senses=True):
+            arcs.append(a)
+        if nonunate:
+            merged = []
+            for pin in cp.inputs:
+                group = [a for a in arcs if a.pin == o and a.related_pin == pin]
+                if pin in nonunate and len(group) > 1:
+                    merged.append(cells.Arc(o, pin, "non_unate",
+                                            [s for a in group for s in a.side_states],
+                                            [s for a in group for s in a.state_senses]))
+                else:
+                    merged.extend(group)
+            arcs = [a for a in arcs if a.pin != o] + merged
+    return arcs
+
+
+# --- the sweep -------------------------------------------------------------------
+
+@dataclass
+class Grid:
+    """index_1 (input_net_transition) and index_2 (total_output_net_capacitance), SI units."""
+    slews: list[float]
+    loads: list[float]
+
+
+def shipped_grid(shipped: dict, output: str, related_pin: str, header: kit.Header) -> Grid:
+    """The index grid of the shipped cell_rise/cell_fall table of an arc (grid only, no values)."""
+    for t in shipped["pins"][output]["timing"]:
+        if t["related_pin"] == related_pin:
+            for name in ("cell_rise", "cell_fall"):
+                tab = t["tables"].get(name)
+                if tab and tab["index_1"] and tab["index_2"]:
+                    return Grid([x * header.time_unit for x in tab["index_1"]],
+                                [x * header.capacitive_load_unit for x in tab["index_2"]])
+    raise CharacterizeError(f"{shipped['name']}: no shipped index grid for {related_pin}->{output}")
+
+
+@dataclass
+class Setting:
+    tstop: float
+    tmax: float
+
+
+def first_setting(ramp: float, load: float) -> Setting:
+    """A first guess of stop time and maximum step; checked against the waveform afterwards."""
+    tr_guess = 5e-12 + 2e3 * load          # a strong hd output: ~2 kOhm (checked after the run)
+    tmax = min(ramp, tr_guess) / FIRST_STEPS
+    tstop = T0 + ramp + max(1e-9, 5 * 20e3 * (load + 5e-15))
+    return Setting(tstop, tmax)
+
+
+@dataclass
+class PointSpec:
+    """One transient of the sweep, with what it measures."""
+    arc: int
+    state: int
+    related_pin: str
+    pin: str
+    timing_sense: str
+    state_sense: str
+    side: dict
+    input_rising: bool
+    i_slew: int
+    i_load: int
+    slew: float
+    load: float
+    setting: Setting
+
+    def label(self, cell: str) -> str:
+        side = ",".join(f"{p}={v}" for p, v in self.side.items())
+        return (f"{cell} arc {self.related_pin}->{self.pin} {self.timing_sense} [{side}] "
+                f"input {'rise' if self.input_rising else 'fall'} slew {self.slew:.4g} s load {self.load:.4g} F")
+
+
+def _point(cp: CellPorts, header: kit.Header, ps: PointSpec, cell: str) -> deck.Point:
+    vdd = header.vdd
+    lo, hi = _slew_pcts(header, ps.input_rising)
+    ramp = measure.ramp_time(ps.slew, lo, hi, header.slew_derate_from_library)
+    v0, v1 = (0.0, vdd) if ps.input_rising else (vdd, 0.0)
+    pwl = {p: _flat(vdd * v) for p, v in ps.side.items()}
+    pwl[ps.related_pin] = [(0.0, v0), (T0, v0), (T0 + ramp, v1), (T0 + ramp + 1.0, v1)]
+    loads = {o: 0.0 for o in cp.outputs}
+    loads[ps.pin] = ps.load
+    ins, outs = cp.inputs, cp.outputs
+    save = [f"v({deck.node(ps.related_pin, ins, outs)})", f"v({deck.node(ps.pin, ins, outs)})",
+            f"i({deck.source(ps.related_pin)})"]
+    return deck.Point(ps.label(cell), pwl, loads, "tran", ps.setting.tstop, ps.setting.tmax, save)
+
+
+def _slew_pcts(header: kit.Header, rising: bool) -> tuple[float, float]:
+    if rising:
+        return header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise
+    return header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall
+
+
+def measure_point(cp: CellPorts, header: kit.Header, ps: PointSpec, plot, cell: str) -> dict:
+    """Delay, output transition and input charge of one transient; raises naming the point."""
+    vdd = header.vdd
+    ins, outs = cp.inputs, cp.outputs
+    t = plot["time"]
+    vin = plot[f"v({deck.node(ps.related_pin, ins, outs)})"]
+    vout = plot[f"v({deck.node(ps.pin, ins, outs)})"]
+    iin = plot[f"i({deck.source(ps.related_pin)})"]
+    out_rising = cells.output_rises(ps.state_sense, ps.input_rising)
+    in_pct = header.input_threshold_pct_rise if ps.input_rising else header.input_threshold_pct_fall
+    out_pct = header.output_threshold_pct_rise if out_rising else header.output_threshold_pct_fall
+    lo, hi = _slew_pcts(header, out_rising)
+    try:
+        d = measure.delay(t, vin, vout, vdd, ps.input_rising, out_rising, in_pct, out_pct, after=0.0)
+        tr = measure.transition(t, vout, vdd, out_rising, lo, hi, header.slew_derate_from_library, after=T0 * 0.5)
+        final = vdd if out_rising else 0.0
+        t_settle = measure.settled_time(t, vout, final, SETTLE * vdd, after=T0)
+    except measure.MeasureError as e:
+        raise CharacterizeError(f"{ps.label(cell)}: {e}") from None
+    lo_in, hi_in = _slew_pcts(header, ps.input_rising)
+    ramp = measure.ramp_time(ps.slew, lo_in, hi_in, header.slew_derate_from_library)
+    # input charge from the start of the input edge until the output has settled: the gate
+    # charge plus the Miller charge the output's swing draws through the gate-drain overlap
+    t_end = min(max(T0 + ramp, t_settle), float(t[-1]))
+    q = measure.charge(t, -iin, 0.0, t_end)
+    edge_time = tr * header.slew_derate_from_library * 100.0 / (hi - lo)
+    return {"delay": d, "transition": tr, "out_rising": out_rising, "charge": q,
+            "cin": abs(q) / vdd, "t_settle": t_settle,
+            "step_ok": ps.setting.tmax * STEPS_PER_EDGE <= min(ramp, edge_time),
+            "edge_time": edge_time, "ramp": ramp}
+
+
+def sweep_specs(cp: CellPorts, header: kit.Header, arcs: list[cells.Arc], grids: dict) -> list[PointSpec]:
+    """Every (arc, side state, input edge, slew, load) of the grids, with a first step setting."""
+    specs = []
+    for ai, a in enumerate(arcs):
+        g = grids[(a.pin, a.related_pin)]
+        for si, (side, sense) in enumerate(zip(a.side_states, a.state_senses)):
+            for rising in (True, False):
+                for i, slew in enumerate(g.slews):
+                    ramp = measure.ramp_time(slew, *_slew_pcts(header, rising), header.slew_derate_from_library)
+                    for j, load in enumerate(g.loads):
+                        specs.append(PointSpec(ai, si, a.related_pin, a.pin, a.timing_sense, sense, side,
+                                               rising, i, j, slew, load, first_setting(ramp, load)))
+    return specs
+
+
+def run_points(cp, header, netlist, kind, specs, workdir, name):
+    points = [_point(cp, header, s, cp.cell) for s in specs]
+    return ngspice.run(_session(cp, header, netlist, kind, points), workdir, name)
+
+
+def sweep(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, arcs: list[cells.Arc],
+          grids: dict, workdir: Path, log=print) -> tuple[pd.DataFrame, dict]:
+    """All points of all arcs; a point whose step or stop time was wrong is rerun once, refined."""
+    specs = sweep_specs(cp, header, arcs, grids)
+    log(f"{cp.cell} ({kind}): {len(arcs)} arcs, {len(specs)} transients")
+    stats = {"transients": 0, "ngspice_seconds": 0.0, "sessions": 0}
+    rows: list[dict | None] = [None] * len(specs)
+    todo = list(range(len(specs)))
+    for attempt in range(3):
+        if not todo:
+            break
+        name = "sweep" if attempt == 0 else f"refine{attempt}"
+        res = run_points(cp, header, netlist, kind, [specs[k] for k in todo], workdir, name)
+        stats["transients"] += len(todo)
+        stats["ngspice_seconds"] += res.seconds
+        stats["sessions"] += 1
+        again = []
+        for k, plot in zip(todo, res.plots):
+            ps = specs[k]
+            try:
+                m = measure_point(cp, header, ps, plot, cp.cell)
+            except CharacterizeError:
+                if attempt == 2:
+                    raise
+                ps.setting = Setting(ps.setting.tstop * 4, ps.setting.tmax)
+                again.append(k)
+                continue
+            if not m["step_ok"]:
+                if attempt == 2:
+                    raise CharacterizeError(f"{ps.label(cp.cell)}: step {ps.setting.tmax:.3g} s still coarse "
+                                            f"for an output edge of {m['edge_time']:.3g} s")
+                ps.setting = Setting(ps.setting.tstop, min(m["edge_time"], m["ramp"]) / FIRST_STEPS)
+                again.append(k)
+                continue
+            rows[k] = {"pin": ps.pin, "related_pin": ps.related_pin, "timing_sense": ps.timing_sense,
+                       "arc": ps.arc, "state": ps.state, "state_sense": ps.state_sense,
+                       "side": json.dumps(ps.side, sort_keys=True),
+                       "input_rising": ps.input_rising, "i_slew": ps.i_slew, "i_load": ps.i_load,
+                       "slew": ps.slew, "load": ps.load, "tmax": ps.setting.tmax, "tstop": ps.setting.tstop,
+                       **{k2: v for k2, v in m.items() if k2 not in ("step_ok",)}}
+        log(f"{cp.cell} ({kind}): {name}: {len(todo) - len(again)}/{len(todo)} points measured"
+            f" in {res.seconds:.1f} s of ngspice")
+        todo = again
+    return pd.DataFrame(rows), stats
+
+
+# --- one cell, end to end -----------------------------------------------------------
+
+def out_dir(build: Path, lib: str, corner: str, kind: str) -> Path:
+    """build/lib/<lib>__<corner>/ for the extracted (rc) netlists, .../<lib>__<corner>.<kind>/ otherwise."""
+    suffix = "" if kind == "rc" else f".{kind}"
+    return Path(build) / "lib" / f"{lib}__{corner}{suffix}"
+
+
+def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER,
+                      kind: str = "rc", build: Path | str = "build", log=print) -> dict:
+    """Netlist -> logic -> arcs -> sweep -> cell model; writes <cell>.json, <cell>.lib,
+    <cell>.points.csv and <cell>.stats.json into out_dir and returns the model."""
+    from .liberty import write as lw
+    from .netlist import extract, netlist_path
+    from .tables import cell_model, pg_pin_types, save
+
+    t_start = time.perf_counter()
+    build = Path(build)
+    header = kit.header(lib, corner)
+    try:
+        shipped = kit.shipped_cell(cell, lib, corner)
+    except kit.KitError:
+        shipped = None
+    netlist = netlist_path(cell, kind, build, lib)
+    if not netlist.is_file():
+        extract(cell, netlist.parent, lib)
+    cp = cell_ports(cell, netlist, header)
+    work = build / "work" / f"{lib}__{corner}" / kind / cell
+    lg = logic(cp, header, netlist, kind, work)
+    functions = {o: cells.minimal_sop(cp.inputs, {k for k, v in lg["tables"][o].items() if v}) for o in cp.outputs}
+    if shipped:
+        for o in cp.outputs:
+            ref = shipped["pins"].get(o, {}).get("function")
+            if ref and not cells.same_function(cp.inputs, functions[o], ref):
+                raise CharacterizeError(f"{cell} ({kind}): measured function {o} = {functions[o]} differs "
+                                        f"from the shipped {ref}")
+    if shipped is None:
+        raise CharacterizeError(f"{cell}: no shipped table gives the index grid at {lib} {corner}")
+    arcs = plan_arcs(cp, lg["tables"], shipped)
+    grids = {(a.pin, a.related_pin): shipped_grid(shipped, a.pin, a.related_pin, header) for a in arcs}
+    rows, stats = sweep(cp, header, netlist, kind, arcs, grids, work, log)
+    devices = spicefile.devices(netlist)
+    model = cell_model(cell, kit.layout_area(cell, lib), cp, functions, arcs, grids, rows,
+                       pg_pin_types(devices, cp.pg_pins))
+    model["netlist"] = kind
+    out = out_dir(build, lib, corner, kind)
+    rows.insert(0, "cell", cell)
+    rows.insert(1, "netlist", kind)
+    out.mkdir(parents=True, exist_ok=True)
+    rows.to_csv(out / f"{cell}.points.csv", index=False)
+    save(model, out / f"{cell}.json")
+    name = lw.library_name(header) + ("" if kind == "rc" else f"_{kind}")
+    lw.write_library([model], header, out / f"{cell}.lib", name)
+    stats.update(cell=cell, netlist=kind, corner=corner, library=lib,
+                 ngspice_seconds=stats["ngspice_seconds"] + lg["seconds"], sessions=stats["sessions"] + 1,
+                 wall_seconds=time.perf_counter() - t_start, arcs=len(arcs))
+    (out / f"{cell}.stats.json").write_text(json.dumps(stats, indent=1))
+    log(f"{cell} ({kind}): done in {stats['wall_seconds']:.1f} s, {stats['ngspice_seconds']:.1f} s in ngspice")
+    return model

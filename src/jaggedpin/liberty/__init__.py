@@ -1,0 +1,1 @@
+"""Liberty out: the writer and the merge."""

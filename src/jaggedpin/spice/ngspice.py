@@ -1,0 +1,67 @@
+"""Run one ngspice batch session and return its plots; a failure names the point it stopped at.
+
+ngspice -b can exit 0 after a failed analysis, so success is judged by the plots written and
+by the log, never by the exit code alone.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .deck import Session, render
+from .raw import RawFileError, read_raw
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+_ERROR = re.compile(r"^\s*(error|fatal)\b.*$|^.*(timestep too small|singular matrix|no convergence).*$",
+                    re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(Exception):
+    """ngspice failed; the message names the cell and the point (arc, slew, load)."""
+
+
+@dataclass
+class Result:
+    plots: list
+    seconds: float   # wall time inside ngspice
+    log: Path
+
+
+def run(session: Session, workdir: Path, name: str = "session", timeout: float = 3600) -> Result:
+    """Write the deck into workdir, run ngspice -b on it, read every plot of the raw file."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    raw = workdir / f"{name}.raw"
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    if raw.exists():
+        raw.unlink()
+    deck.write_text(render(session).replace("{raw}", raw.name))
+    t0 = time.perf_counter()
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout)
+    except FileNotFoundError as e:
+        raise SimulationError("ngspice not found on PATH") from e
+    except subprocess.TimeoutExpired as e:
+        raise SimulationError(f"{session.cell}: ngspice did not finish in {timeout} s ({deck})") from e
+    seconds = time.perf_counter() - t0
+    log.write_text(proc.stdout + proc.stderr)
+    try:
+        plots = read_raw(raw) if raw.exists() else []
+    except RawFileError as e:
+        plots = []
+        read_error = str(e)
+    else:
+        read_error = ""
+    n = len(plots)
+    errors = [m.group(0).strip() for m in _ERROR.finditer(proc.stdout + proc.stderr)]
+    if n != len(session.points) or proc.returncode != 0 or read_error or errors:
+        where = session.points[n].label if n < len(session.points) else "after the last point"
+        detail = "; ".join(errors[:3]) or read_error or f"exit code {proc.returncode}"
+        raise SimulationError(f"{session.cell} ({session.netlist_kind}, {session.corner}): ngspice failed at "
+                              f"point {n} of {len(session.points)}: {where}: {detail} (deck {deck}, log {log})")
+    return Result(plots=plots, seconds=seconds, log=log)
