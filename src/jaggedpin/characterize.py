@@ -17,7 +17,7 @@ import pandas as pd
 
 from . import cells, kit, measure
 from .netlist import spicefile
-from .spice import deck, ngspice
+from .spice import deck, models, ngspice
 
 T0 = 20e-12          # time the input edge starts; the circuit sits at its DC point before
 STEPS_PER_EDGE = 20  # maximum step <= the faster of input ramp and output edge (0-100%) / this
@@ -60,9 +60,12 @@ def cell_ports(cell: str, netlist: Path, header: kit.Header) -> CellPorts:
 
 
 def _session(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, points) -> deck.Session:
+    section = kit.process_section(header.corner)
+    used = {d.model for d in spicefile.devices(netlist)}
     return deck.Session(
         cell=cp.cell, library=header.library, corner=header.corner, netlist_kind=kind,
-        netlist_file=netlist.resolve(), model_lib=kit.model_lib(), section=kit.process_section(header.corner),
+        netlist_file=netlist.resolve(), model_lib=models.subset_library(section, used, kit.build_dir()),
+        section=section,
         temperature=header.temperature, ports=cp.ports,
         supplies={p: header.voltage_map[p] for p in cp.pg_pins},
         inputs=cp.inputs, outputs=cp.outputs, points=points)
@@ -145,11 +148,21 @@ class Setting:
     tmax: float
 
 
-def first_setting(ramp: float, load: float) -> Setting:
-    """A first guess of stop time and maximum step; checked against the waveform afterwards."""
-    tr_guess = 5e-12 + 2e3 * load          # a strong hd output: ~2 kOhm (checked after the run)
-    tmax = min(ramp, tr_guess) / FIRST_STEPS
-    tstop = T0 + ramp + max(1e-9, 5 * 20e3 * (load + 5e-15))
+PROBE_WINDOW = 20e-9   # probes run this long after the input edge, with ngspice's own step control
+PROBE_TMAX = 10e-12
+
+
+def probe_setting(ramp: float) -> Setting:
+    """Probes only estimate delay and output edge, to set the sweep's windows and steps."""
+    return Setting(T0 + ramp + PROBE_WINDOW, PROBE_TMAX)
+
+
+def sweep_setting(ramp: float, delay_est: float, edge_est: float) -> Setting:
+    """Stop time and maximum step from the expected delay and output edge (0-100% time):
+    the step is at most 1/FIRST_STEPS of the faster of input ramp and output edge."""
+    edge_est = max(edge_est, 1e-12)
+    tmax = min(ramp, edge_est) / FIRST_STEPS
+    tstop = T0 + ramp + 3.0 * (max(delay_est, 0.0) + edge_est) + 20e-12
     return Setting(tstop, tmax)
 
 
@@ -240,7 +253,7 @@ def sweep_specs(cp: CellPorts, header: kit.Header, arcs: list[cells.Arc], grids:
                     ramp = measure.ramp_time(slew, *_slew_pcts(header, rising), header.slew_derate_from_library)
                     for j, load in enumerate(g.loads):
                         specs.append(PointSpec(ai, si, a.related_pin, a.pin, a.timing_sense, sense, side,
-                                               rising, i, j, slew, load, first_setting(ramp, load)))
+                                               rising, i, j, slew, load, probe_setting(ramp)))
     return specs
 
 
@@ -249,12 +262,52 @@ def run_points(cp, header, netlist, kind, specs, workdir, name):
     return ngspice.run(_session(cp, header, netlist, kind, points), workdir, name)
 
 
+def _estimate(cp, header, netlist, kind, specs, workdir, stats, log) -> None:
+    """Probe the four grid corners of every (arc, state, edge) and set each point's stop time and
+    step from the bilinear estimate of its delay and output edge."""
+    groups: dict = {}
+    for s in specs:
+        groups.setdefault((s.arc, s.state, s.input_rising), []).append(s)
+    probes = []
+    for key, g in groups.items():
+        i_max = max(x.i_slew for x in g)
+        j_max = max(x.i_load for x in g)
+        probes += [x for x in g if x.i_slew in (0, i_max) and x.i_load in (0, j_max)]
+    res = run_points(cp, header, netlist, kind, probes, workdir, "probe")
+    stats["transients"] += len(probes)
+    stats["ngspice_seconds"] += res.seconds
+    stats["sessions"] += 1
+    est = {}
+    for ps, plot in zip(probes, res.plots):
+        m = measure_point(cp, header, ps, plot, cp.cell)
+        est[(ps.arc, ps.state, ps.input_rising, ps.i_slew, ps.i_load)] = (m["delay"], m["edge_time"])
+    for key, g in groups.items():
+        i_max = max(x.i_slew for x in g)
+        j_max = max(x.i_load for x in g)
+        s0, s1 = g[0].slew, next(x.slew for x in g if x.i_slew == i_max)
+        c0, c1 = g[0].load, next(x.load for x in g if x.i_load == j_max)
+        for x in g:
+            u = (x.slew - s0) / (s1 - s0) if s1 > s0 else 0.0
+            v = (x.load - c0) / (c1 - c0) if c1 > c0 else 0.0
+            vals = [est[key + (i, j)] for i, j in ((0, 0), (i_max, 0), (0, j_max), (i_max, j_max))]
+            w = [(1 - u) * (1 - v), u * (1 - v), (1 - u) * v, u * v]
+            d = sum(wi * val[0] for wi, val in zip(w, vals))
+            e = sum(wi * val[1] for wi, val in zip(w, vals))
+            x.setting = sweep_setting(point_ramp(header, x), d, e)
+    log(f"{cp.cell} ({kind}): probe: {len(probes)} points in {res.seconds:.1f} s of ngspice")
+
+
+def point_ramp(header: kit.Header, ps: PointSpec) -> float:
+    return measure.ramp_time(ps.slew, *_slew_pcts(header, ps.input_rising), header.slew_derate_from_library)
+
+
 def sweep(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, arcs: list[cells.Arc],
           grids: dict, workdir: Path, log=print) -> tuple[pd.DataFrame, dict]:
     """All points of all arcs; a point whose step or stop time was wrong is rerun once, refined."""
     specs = sweep_specs(cp, header, arcs, grids)
     log(f"{cp.cell} ({kind}): {len(arcs)} arcs, {len(specs)} transients")
     stats = {"transients": 0, "ngspice_seconds": 0.0, "sessions": 0}
+    _estimate(cp, header, netlist, kind, specs, workdir, stats, log)
     rows: list[dict | None] = [None] * len(specs)
     todo = list(range(len(specs)))
     for attempt in range(3):

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -51,6 +52,7 @@ def main(argv=None) -> int:
     p.add_argument("-o", "--output")
     p.set_defaults(func=cmd_merge)
     a = ap.parse_args(argv)
+    os.environ["JAGGEDPIN_BUILD"] = a.build
     try:
         a.func(a)
     except Exception as e:  # every stage raises its own error naming what is wrong

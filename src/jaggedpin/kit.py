@@ -280,8 +280,13 @@ def _cell_to_dict(cell) -> dict:
     return out
 
 
+def build_dir() -> Path:
+    """Where build outputs go: $JAGGEDPIN_BUILD, else ./build (the CLI's --build sets it)."""
+    return Path(os.environ.get("JAGGEDPIN_BUILD", "build"))
+
+
 def _cache_dir() -> Path:
-    return Path(os.environ.get("JAGGEDPIN_BUILD", "build")) / "cache"
+    return build_dir() / "cache"
 
 
 def _load_shipped(lib: str, corner: str) -> dict:

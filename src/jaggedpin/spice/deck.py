@@ -32,7 +32,7 @@ class Session:
     corner: str
     netlist_kind: str
     netlist_file: Path
-    model_lib: Path
+    model_lib: Path               # a model file made by models.subset_library for this section
     section: str
     temperature: float
     ports: list[str]              # in subckt order

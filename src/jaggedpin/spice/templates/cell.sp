@@ -1,6 +1,6 @@
 * jaggedpin deck: ${cell} (${netlist_kind} netlist) at ${library} ${corner}
 * models: ${model_lib} section ${section}; temperature and supplies from the corner's Liberty header
-.lib "${model_lib}" ${section}
+.include "${model_lib}"
 .include "${netlist_file}"
 .temp ${temperature}
 .option ${options}

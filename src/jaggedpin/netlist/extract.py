@@ -1,0 +1,197 @@
+"""Extract a cell's layout with Magic into a C-only and a corrected R+C netlist.
+
+Both kinds come from one Magic script (extract.tcl), run in a work folder under
+build/ so no by-product lands in the kit:
+
+* c:  `extract all; ext2spice`.  ext2spice prints every cap below 1 aF as 0 and
+  drops negative caps, losing up to ~2 aF on a net (measured on fa_1); so the
+  caps of c.spice are rewritten from the .ext file itself (exact, negatives kept).
+  Devices (with ad/as/pd/ps) are Magic's.
+* rc: `extresist all; ext2spice extresist on`.  Devices and the resistor network
+  are kept, its capacitors are not, because extresist (Magic issues 550, 537)
+  counts coupling caps of named nets twice, lets node caps on the R network not
+  sum to the net's cap, drops internal nets' coupling caps and may emit negative
+  node caps that ext2spice then drops.  Instead the C-only caps are placed on the
+  R network:
+  - a net's cap to the substrate is spread over that net's R-network nodes in
+    proportion to extresist's own per-node caps read from the .res.ext `rnode`
+    lines (negatives counted as 0; equal split when all are 0).  The .res.ext is
+    used rather than the rc netlist's node caps because the latter carry the
+    duplicated whole-net cap on the bare-named node (issue 550);
+  - a coupling cap (negative ones too) joins the two nets' anchor nodes: the
+    bare net-name node if the network has one (a port), else its heaviest node.
+  So every net's total capacitance in rc equals the C-only extraction.
+Ports are listed in the kit's plain-netlist order in both kinds.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from collections import defaultdict
+from pathlib import Path
+
+from .. import kit
+from .plain import plain_netlist
+from .spicefile import NetlistError, Subckt, net_capacitance, net_of, parse, read
+
+KINDS = ("plain", "c", "rc")
+_TCL = Path(__file__).with_name("extract.tcl")
+
+
+def netlist_path(cell: str, kind: str, build: Path | str = "build", lib: str = kit.DEFAULT_LIB) -> Path:
+    """build/netlists/<lib>/<cell>.<kind>.spice"""
+    if kind not in KINDS:
+        raise NetlistError(f"unknown netlist kind {kind!r} (one of {KINDS})")
+    return Path(build) / "netlists" / lib / f"{cell}.{kind}.spice"
+
+
+def _run_magic(cell: str, lib: str, work: Path, rc: bool) -> Subckt:
+    """Run extract.tcl for one kind in `work`; return Magic's netlist."""
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    out = work / "magic.spice"
+    script = _TCL.read_text()
+    for k, v in {"@MAGDIR@": str(kit.mag_path(cell, lib).parent), "@CELL@": cell,
+                 "@WORK@": str(work.resolve()), "@OUT@": str(out.resolve()), "@RC@": str(int(rc))}.items():
+        script = script.replace(k, v)
+    (work / "extract.tcl").write_text(script)
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"]
+    with open(work / "magic.log", "w") as log:
+        try:
+            r = subprocess.run(cmd, cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL, timeout=300)
+        except FileNotFoundError as e:
+            raise NetlistError("magic is not on PATH") from e
+    if r.returncode != 0 or not out.is_file():
+        tail = "\n".join((work / "magic.log").read_text(errors="replace").splitlines()[-8:])
+        raise NetlistError(f"cell {cell}: Magic {'R+C' if rc else 'C'} extraction failed "
+                           f"(exit {r.returncode}, see {work}/magic.log):\n{tail}")
+    return parse(out.read_text(), cell)
+
+
+def ext_caps(ext: Path, names: set[str]) -> tuple[str, list[tuple[str, str, float]]]:
+    """Substrate net and all caps (farads, exact) of a flat .ext file.
+
+    Node caps become (net, substrate, C); names are mapped through `equiv`
+    lines onto the spelling found in `names` (the C-only netlist's nodes).
+    """
+    sub, caps, alias = None, [], {}
+    lines = [l.split() for l in ext.read_text().splitlines()]
+    q = lambda s: s.strip('"')
+    for t in lines:
+        if t and t[0] == "equiv":
+            a, b = q(t[1]), q(t[2])
+            keep = a if a in names or b not in names else b
+            alias[a] = alias[b] = keep
+        elif t and t[0] == "substrate":
+            sub = q(t[1])
+    name = lambda s: alias.get(s, s)
+    if sub is None:
+        raise NetlistError(f"{ext}: no substrate line")
+    for t in lines:
+        if t and t[0] == "node" and float(t[3]) != 0:
+            caps.append((name(q(t[1])), name(sub), float(t[3]) * 1e-18))
+        elif t and t[0] == "cap" and float(t[3]) != 0:
+            caps.append((name(q(t[1])), name(q(t[2])), float(t[3]) * 1e-18))
+    return name(sub), caps
+
+
+def rnode_caps(res_ext: Path) -> dict[str, float]:
+    """extresist's own per-node caps (farads) from the .res.ext rnode lines."""
+    out: dict[str, float] = defaultdict(float)
+    for l in res_ext.read_text().splitlines():
+        t = l.split()
+        if t and t[0] == "rnode":
+            out[t[1].strip('"')] += float(t[3]) * 1e-18
+    return out
+
+
+def _fmt(c: float) -> str:
+    return f"{c * 1e15:.9g}f"
+
+
+def _write(path: Path, sub: Subckt, ports: list[str], elements: list[str], caps, source: str) -> None:
+    lines = [f"* {sub.name}: {source}", f".subckt {sub.name} {' '.join(ports)}"]
+    lines += elements
+    lines += [f"C{i} {a} {b} {_fmt(v)}" for i, (a, b, v) in enumerate(caps)]
+    lines += [".ends", ""]
+    path.write_text("\n".join(lines))
+
+
+def _ports(cell: str, magic: Subckt, plain: Subckt) -> list[str]:
+    if sorted(magic.ports) != sorted(plain.ports):
+        raise NetlistError(f"cell {cell}: Magic ports {magic.ports} differ from the kit's {plain.ports}")
+    return plain.ports
+
+
+def place_caps(rc: Subckt, caps, sub: str, weights: dict[str, float]) -> list[tuple[str, str, float]]:
+    """Put net-to-net caps on the R+C nodes (see module docstring); returns (node, node, F)."""
+    nodes = defaultdict(list)
+    for n in sorted(rc.nodes()):
+        nodes[net_of(n)].append(n)
+
+    def net_nodes(net):
+        return nodes.setdefault(net_of(net), [net])  # a net without devices keeps one node
+
+    def anchor(net):
+        ns = net_nodes(net)
+        bare = [n for n in ns if n.rstrip("#") == net_of(net)]
+        return bare[0] if bare else max(ns, key=lambda n: (max(weights.get(n, 0), 0), n))
+
+    out: dict[tuple[str, str], float] = defaultdict(float)
+    for a, b, v in caps:
+        if a == sub:
+            a, b = b, a
+        if b == sub:
+            ns = net_nodes(a)
+            w = [max(weights.get(n, 0.0), 0.0) for n in ns]
+            tot = sum(w)
+            for n, wn in zip(ns, w):
+                out[(n, anchor(sub))] += v * (wn / tot if tot > 0 else 1 / len(ns))
+        else:
+            out[(anchor(a), anchor(b))] += v
+    return [(a, b, v) for (a, b), v in out.items() if v != 0]
+
+
+def extract(cell: str, outdir: Path | str | None = None, lib: str = kit.DEFAULT_LIB) -> dict[str, Path]:
+    """Write <cell>.plain/.c/.rc.spice into outdir (default build/netlists/<lib>/)."""
+    outdir = Path(outdir) if outdir is not None else netlist_path(cell, "plain", lib=lib).parent
+    plain_text = plain_netlist(cell, lib)
+    plain = parse(plain_text, cell)
+    kit.mag_path(cell, lib)  # a clear KitError when the cell has no layout
+    work = outdir / "work" / cell
+    c = _run_magic(cell, lib, work / "c", rc=False)
+    rc = _run_magic(cell, lib, work / "rc", rc=True)
+
+    sub, caps = ext_caps(work / "c" / f"{cell}.ext", c.nodes())
+    cnets = {net_of(n) for n in c.nodes()} | {net_of(a) for a, b, _ in caps} | {net_of(b) for a, b, _ in caps}
+    stray = sorted({net_of(n) for n in rc.nodes()} - cnets)
+    if stray:
+        raise NetlistError(f"cell {cell}: R+C nets {stray} not in the C-only extraction")
+
+    outdir.mkdir(parents=True, exist_ok=True)
+    paths = {k: outdir / f"{cell}.{k}.spice" for k in KINDS}
+    paths["plain"].write_text(plain_text)
+    _write(paths["c"], c, _ports(cell, c, plain), [d.line for d in c.devices], caps,
+           "Magic C-only extraction; caps exact from the .ext (aF), negatives kept")
+    weights = rnode_caps(work / "rc" / f"{cell}.res.ext")
+    _write(paths["rc"], rc, _ports(cell, rc, plain),
+           [d.line for d in rc.devices] + [r.line for r in rc.resistors],
+           place_caps(rc, caps, sub, weights),
+           "Magic extresist R network + C-only caps placed on it (jaggedpin.netlist.extract)")
+    return paths
+
+
+def summary(cell: str, lib: str = kit.DEFAULT_LIB, build: Path | str = "build") -> dict:
+    """Per kind: device, R and C counts and total capacitance (F) per port."""
+    paths = {k: netlist_path(cell, k, build, lib) for k in KINDS}
+    if not all(p.is_file() for p in paths.values()):
+        paths = extract(cell, paths["plain"].parent, lib)
+    out = {}
+    for k, p in paths.items():
+        s, cap = read(p), net_capacitance(p)
+        out[k] = {"devices": len(s.devices), "R": len(s.resistors), "C": len(s.caps),
+                  "pin_cap": {port: cap.get(net_of(port), 0.0) for port in s.ports}}
+    return out

@@ -1,0 +1,174 @@
+"""A small reader of one SPICE .subckt: ports, X devices, R and C elements.
+
+Enough for the netlists this package handles (the kit's plain netlist and
+Magic's ext2spice output); not a general SPICE parser.  Node names are kept as
+written; `net_of` maps a node back to its net so the plain, C-only and R+C
+netlists of a cell can be compared net by net.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# The sky130 models declare `.option scale=1.0u`: geometric instance parameters
+# (w, l, pd, ps in um; ad, as in um^2) are scaled by it.
+SCALE = 1e-6
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class NetlistError(Exception):
+    """A netlist cannot be found, made or read."""
+
+
+def value(text: str) -> float:
+    """SPICE number with optional scale suffix: '0.00847f' -> 8.47e-18, '1e+06u' -> 1.0."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
+                     text.strip().lower())
+    if not m:
+        raise NetlistError(f"cannot read SPICE value {text!r}")
+    return float(m.group(1)) * (_SUFFIX[m.group(2)] if m.group(2) else 1.0)
+
+
+def net_of(node: str) -> str:
+    """The net a node belongs to: 'Y.t4' -> 'Y', 'a_109_47.n2' -> 'a_109_47', 'a_109_47#' -> 'a_109_47'.
+
+    extresist names the nodes of a net's resistor network <net>.tN / <net>.nN
+    and drops Magic's trailing '#' of generated names; the plain and C-only
+    netlists keep the '#'.  Stripping both gives one name per net in every kind.
+    """
+    return re.sub(r"\.[tn]\d+$", "", node).rstrip("#")
+
+
+@dataclass
+class Device:
+    """An X instance: terminals as written, model, numeric parameters (unscaled)."""
+    name: str
+    nodes: list[str]
+    model: str
+    params: dict[str, float]
+    line: str = ""
+
+    @property
+    def w(self) -> float:
+        """Width in metres (after the models' scale)."""
+        return self.params["w"] * SCALE
+
+    @property
+    def l(self) -> float:
+        return self.params["l"] * SCALE
+
+    @property
+    def nets(self) -> list[str]:
+        return [net_of(n) for n in self.nodes]
+
+    def _term(self, i: int) -> str:
+        if len(self.nodes) != 4:
+            raise NetlistError(f"{self.name} ({self.model}) is not a 4-terminal MOSFET")
+        return self.nets[i]
+
+    drain = property(lambda s: s._term(0))
+    gate = property(lambda s: s._term(1))
+    source = property(lambda s: s._term(2))
+    bulk = property(lambda s: s._term(3))
+
+
+@dataclass
+class Element:
+    """An R or C: two nodes and a value in ohms or farads."""
+    name: str
+    a: str
+    b: str
+    value: float
+    line: str = ""
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    devices: list[Device] = field(default_factory=list)
+    resistors: list[Element] = field(default_factory=list)
+    caps: list[Element] = field(default_factory=list)
+
+    def nodes(self) -> set[str]:
+        out = set(self.ports)
+        for d in self.devices:
+            out.update(d.nodes)
+        for e in self.resistors + self.caps:
+            out.update((e.a, e.b))
+        return out
+
+
+def _lines(text: str) -> list[str]:
+    """Logical lines: comments dropped, '+' continuations joined."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def parse(text: str, name: str | None = None) -> Subckt:
+    """The named (else the first) .subckt of a SPICE text."""
+    sub = None
+    for line in _lines(text):
+        tok = line.split()
+        key = tok[0].lower()
+        if sub is None:
+            if key == ".subckt" and (name is None or tok[1] == name):
+                sub = Subckt(tok[1], [t for t in tok[2:] if "=" not in t])
+            continue
+        if key == ".ends":
+            return sub
+        kind = key[0]
+        if kind in "rc" and len(tok) > 3 and not re.match(r"[-+.\d]", tok[3]):
+            kind = "x"  # R/C with a model name (e.g. a metal resistor): a device
+        if kind == "x":
+            pos = [t for t in tok[1:] if "=" not in t]
+            params = {}
+            for t in tok[1:]:
+                if "=" in t:
+                    k, v = t.split("=", 1)
+                    try:
+                        params[k.lower()] = value(v)
+                    except NetlistError:
+                        pass  # non-numeric parameter: not needed here
+            sub.devices.append(Device(tok[0], pos[:-1], pos[-1], params, line))
+        elif kind in "rc":
+            el = Element(tok[0], tok[1], tok[2], value(tok[3]), line)
+            (sub.resistors if kind == "r" else sub.caps).append(el)
+    raise NetlistError(f"no complete .subckt {name or ''} in netlist".replace("  ", " "))
+
+
+def read(path: Path | str) -> Subckt:
+    p = Path(path)
+    if not p.is_file():
+        raise NetlistError(f"no netlist {p}")
+    return parse(p.read_text())
+
+
+def net_capacitance(path: Path | str) -> dict[str, float]:
+    """Total capacitance per net in farads: every C counts for the nets at both ends.
+
+    Nodes are grouped back to nets with `net_of`, so the R+C netlist's many
+    nodes of a net add up to one figure comparable with the C-only netlist.
+    """
+    total: dict[str, float] = {}
+    for c in read(path).caps:
+        na, nb = net_of(c.a), net_of(c.b)
+        for n in {na, nb}:
+            total[n] = total.get(n, 0.0) + c.value
+    return total
+
+
+def devices(path: Path | str) -> list[Device]:
+    """The X devices of a netlist (use .w/.l for metres, .gate etc. for nets)."""
+    return read(path).devices
