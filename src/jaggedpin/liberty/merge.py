@@ -1,0 +1,39 @@
+"""Merge per-cell results into one library file (the `make` merge target).
+
+Merging goes through the per-cell models (<cell>.json beside each <cell>.lib) and the one
+writer, so the merged library and the per-cell files cannot drift apart.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .. import kit
+from ..characterize import out_dir
+from ..tables import load
+from .write import library_name, write_library
+
+
+class MergeError(Exception):
+    """A per-cell result is missing or belongs to another corner or netlist kind."""
+
+
+def merged_path(lib: str, corner: str, kind: str, build: Path | str = "build") -> Path:
+    suffix = "" if kind == "rc" else f".{kind}"
+    return Path(build) / f"jaggedpin_{lib}__{corner}{suffix}.lib"
+
+
+def merge(cells: list[str] | None, lib: str, corner: str, kind: str = "rc",
+          build: Path | str = "build", output: Path | str | None = None) -> Path:
+    """Write the merged library of `cells` (all characterised cells when None)."""
+    folder = out_dir(Path(build), lib, corner, kind)
+    paths = [folder / f"{c}.json" for c in cells] if cells else sorted(folder.glob("*.json"))
+    missing = [p for p in paths if not p.is_file()]
+    if missing or not paths:
+        raise MergeError(f"not characterised yet: {[p.stem for p in missing] or folder}")
+    models = [load(p) for p in paths]
+    for m in models:
+        if m.get("netlist", "rc") != kind:
+            raise MergeError(f"{m['name']}: a {m.get('netlist')} model in the {kind} folder {folder}")
+    header = kit.header(lib, corner)
+    name = library_name(header) + ("" if kind == "rc" else f"_{kind}")
+    return write_library(models, header, Path(output) if output else merged_path(lib, corner, kind, build), name)
