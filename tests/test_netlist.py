@@ -1,0 +1,181 @@
+"""Netlists: plain vs Magic C-only vs corrected R+C, for a few hd cells."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from jaggedpin import kit
+from jaggedpin.netlist import (NetlistError, devices, extract, net_capacitance, net_of,
+                               netlist_path, plain_netlist, summary)
+from jaggedpin.netlist.extract import ext_caps, place_caps
+from jaggedpin.netlist.spicefile import parse, read
+
+CELLS = ["sky130_fd_sc_hd__" + c for c in ("inv_1", "nand4_1", "a2111oi_0", "xnor2_1", "mux2i_1")]
+CASES = Path(__file__).parent / "cases"
+AF = 1e-18
+
+needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not installed")
+
+
+@pytest.fixture(scope="module")
+def outdir(tmp_path_factory):
+    return tmp_path_factory.mktemp("netlists")
+
+
+@pytest.fixture(scope="module")
+def extracted(outdir):
+    cache = {}
+
+    def get(cell):
+        if cell not in cache:
+            cache[cell] = extract(cell, outdir)
+        return cache[cell]
+    return get
+
+
+def _mos_key(d, connections=False):
+    key = (d.model, round(d.w * 1e9), round(d.l * 1e9), d.gate)
+    return key + (tuple(sorted((d.drain, d.source))), d.bulk) if connections else key
+
+
+@needs_magic
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_like(cell, extracted):
+    p = extracted(cell)
+    plain = devices(p["plain"])
+    for kind in ("c", "rc"):
+        ex = devices(p[kind])
+        assert len(ex) == len(plain)
+        assert Counter(map(_mos_key, ex)) == Counter(map(_mos_key, plain))
+        assert Counter(_mos_key(d, True) for d in ex) == Counter(_mos_key(d, True) for d in plain)
+        assert all({"ad", "as", "pd", "ps"} <= d.params.keys() for d in ex)
+
+
+@needs_magic
+@pytest.mark.parametrize("cell", CELLS)
+def test_rc_caps_equal_c(cell, extracted):
+    p = extracted(cell)
+    c, rc = net_capacitance(p["c"]), net_capacitance(p["rc"])
+    assert set(rc) == set(c)
+    for net in c:
+        assert rc[net] == pytest.approx(c[net], abs=1 * AF), net
+    assert len(read(p["rc"]).resistors) > 0
+
+
+@needs_magic
+@pytest.mark.parametrize("cell", CELLS)
+def test_no_cap_lost(cell, extracted, outdir):
+    """Sum and negatives of the raw .ext caps survive into c and rc."""
+    p = extracted(cell)
+    c = read(p["c"])
+    _, raw = ext_caps(outdir / "work" / cell / "c" / f"{cell}.ext", c.nodes())
+    total = sum(v for *_, v in raw)
+    for kind in ("c", "rc"):
+        caps = [e.value for e in read(p[kind]).caps]
+        assert sum(caps) == pytest.approx(total, abs=1 * AF)
+    assert sorted(v for *_, v in raw if v < 0) == sorted(e.value for e in c.caps if e.value < 0)
+
+
+@needs_magic
+@pytest.mark.parametrize("cell", CELLS)
+def test_ports_and_names(cell, extracted):
+    p = extracted(cell)
+    ports = read(p["plain"]).ports
+    for kind in ("c", "rc"):
+        assert read(p[kind]).ports == ports
+        assert read(p[kind]).name == cell
+
+
+@needs_magic
+def test_stack_nodes_named(extracted):
+    p = extracted("sky130_fd_sc_hd__nand4_1")
+    nodes = read(p["rc"]).nodes()
+    for net in ("a_109_47", "a_193_47", "a_277_47"):
+        assert any(net_of(n) == net for n in nodes), net
+    assert not any("#" in n for n in nodes)
+
+
+def test_place_caps_keeps_negative_and_totals():
+    """Synthetic: a net with no bare node, a negative coupling cap, zero weights."""
+    rc = parse(".subckt t A B VNB\nR0 A A.n0 10\nR1 n1.t0 n1.t1 5\nR2 B n1.t0 1\n.ends\n")
+    caps = [("A", "VNB", 10 * AF), ("n1#", "VNB", 4 * AF), ("A", "n1#", -2 * AF), ("B", "n1#", 3 * AF)]
+    placed = place_caps(rc, caps, "VNB", {"A": 1 * AF, "A.n0": 3 * AF, "n1.t0": -1 * AF})
+    assert (("A", "VNB", 2.5 * AF) in placed) and (("A.n0", "VNB", 7.5 * AF) in placed)
+    assert [v for a, b, v in placed if a.startswith("n1") and b == "VNB"] == [2 * AF, 2 * AF]
+    assert ("A", "n1.t1", -2 * AF) in placed  # negative kept, net to net, at the anchors
+    tot = {}
+    for a, b, v in placed:
+        for n in {net_of(a), net_of(b)}:
+            tot[n] = tot.get(n, 0) + v
+    assert tot == pytest.approx({"A": 8 * AF, "n1": 5 * AF, "VNB": 14 * AF, "B": 3 * AF})
+
+
+def test_plain_and_unknown_cell():
+    text = plain_netlist("sky130_fd_sc_hd__inv_1")
+    assert text.startswith(".subckt sky130_fd_sc_hd__inv_1 ") and text.rstrip().endswith(".ends")
+    with pytest.raises(NetlistError, match="sky130_fd_sc_hd__nosuch_9"):
+        plain_netlist("sky130_fd_sc_hd__nosuch_9")
+    with pytest.raises((NetlistError, kit.KitError), match="sky130_fd_sc_hd__nosuch_9"):
+        extract("sky130_fd_sc_hd__nosuch_9", Path("build/unused"))
+
+
+def test_cell_without_layout(tmp_path, monkeypatch):
+    ref = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    (ref / "spice").mkdir(parents=True)
+    (ref / "spice" / "sky130_fd_sc_hd.spice").write_text(
+        ".subckt sky130_fd_sc_hd__ghost_1 A Y\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=r"sky130_fd_sc_hd__ghost_1: no layout"):
+        extract("sky130_fd_sc_hd__ghost_1", tmp_path / "out")
+
+
+def test_netlist_path():
+    assert netlist_path("x", "rc") == Path("build/netlists/sky130_fd_sc_hd/x.rc.spice")
+    with pytest.raises(NetlistError):
+        netlist_path("x", "lumped")
+
+
+@needs_magic
+def test_summary(tmp_path, extracted, outdir):
+    cell = "sky130_fd_sc_hd__nand4_1"
+    extracted(cell)
+    # summary reads <build>/netlists/<lib>/; point it at a build folder holding our outputs
+    build = tmp_path / "b"
+    dst = netlist_path(cell, "rc", build).parent
+    dst.mkdir(parents=True)
+    for k in ("plain", "c", "rc"):
+        shutil.copy(outdir / f"{cell}.{k}.spice", dst)
+    s = summary(cell, build=build)
+    assert s["plain"]["devices"] == s["c"]["devices"] == s["rc"]["devices"] == 8
+    assert s["plain"]["C"] == 0 and s["c"]["R"] == 0 and s["rc"]["R"] > 0
+    for pin, c in s["c"]["pin_cap"].items():
+        assert s["rc"]["pin_cap"][pin] == pytest.approx(c, abs=AF)
+    assert s["c"]["pin_cap"]["A"] > 0
+
+
+@needs_magic
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+@pytest.mark.parametrize("vin,high", [(0.0, True), (1.8, False)])
+def test_ngspice_parses_rc(vin, high, extracted, tmp_path):
+    cell = "sky130_fd_sc_hd__inv_1"
+    rc = extracted(cell)["rc"]
+    assert read(rc).ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]  # order used by the deck
+    models = kit.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = (CASES / "inv_op.sp").read_text()
+    for k, v in {"@MODELS@": str(models), "@NETLIST@": str(rc.resolve()),
+                 "@CELL@": cell, "@VIN@": str(vin)}.items():
+        deck = deck.replace(k, v)
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=300)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    m = re.search(r"VOUT\s+([-+0-9.eE]+)", r.stdout)
+    assert m, r.stdout[-2000:]
+    vout = float(m.group(1))
+    assert (vout > 1.7) if high else (vout < 0.1), vout
