@@ -57,8 +57,6 @@ def test_eval_function_errors(expr):
         eval_function(expr, {"A": 0, "B": 1})
 
 
-@pytest.mark.xfail(strict=True, reason="BUG (minor) cells.eval_function: a truncated function ('A +', '(A', '') "
-                   "raises a bare IndexError from take() instead of CellError naming the function")
 @pytest.mark.parametrize("expr", ["A +", "(A", ""])
 def test_eval_function_truncated(expr):
     with pytest.raises(CellError):

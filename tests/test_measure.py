@@ -74,9 +74,6 @@ def test_crossing_after():
         measure.crossing(t, v, 0.5, False, after=1.6)
 
 
-@pytest.mark.xfail(strict=True, reason="BUG measure.crossing: a crossing that lies before `after` but in the "
-                   "sample interval containing `after` is returned clamped to `after` instead of being skipped "
-                   "(here: 0.5 is returned as 0.8 instead of the real next rising crossing 2.5)")
 def test_crossing_after_mid_interval():
     """Coarse samples at 0, 1, 2, 3 of the triangle; rising 0.5-crossings are at 0.5 and 2.5 (hand).
     With after=0.8 the first crossing at or after 0.8 is 2.5."""
@@ -105,9 +102,6 @@ def test_delay_linear():
     assert measure.delay(t, vin, vout2, VDD, True, False, 50, 50) == pytest.approx(-0.2e-9, rel=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="BUG measure.delay: the output crossing is searched from t[0] "
-                   "(_back_window returns t_in - t[0]), not from `after`/the start of the input edge, so with "
-                   "two input edges and `after` selecting the second, the first output edge is measured")
 def test_delay_after_second_edge():
     """Two identical input pulses at 1 ns and 5 ns; output (inverted) lags each by 0.3 ns.
     delay(after=4 ns) must be 0.3 ns (hand), not 0.3 - 4 ns."""

@@ -94,9 +94,6 @@ def test_failing_point_raises(inv_netlist, tmp_path):
     assert "TSTEP" in str(e.value)
 
 
-@pytest.mark.xfail(strict=True, reason="BUG spice.ngspice.run: after a failed tran the point's `write` re-writes "
-                   "the previous plot, so the raw file still holds len(points) plots and the error says "
-                   "'point 3 of 3: after the last point' instead of naming the failing point 1")
 def test_failing_point_is_named(inv_netlist, tmp_path):
     subset = models.subset_library("tt", USED, tmp_path / "build")
     pts = _broken_points()

@@ -94,7 +94,10 @@ def eval_function(expr: str, state: dict) -> int:
             v = 1 - v
         return v
 
-    value = parse_or()
+    try:
+        value = parse_or()
+    except IndexError:
+        raise CellError(f"cannot read function {expr!r}: it ends too early") from None
     if peek() is not None:
         raise CellError(f"cannot read function {expr!r}: trailing {tokens[it[0]:]}")
     return value

@@ -20,7 +20,7 @@ from .netlist import spicefile
 from .spice import deck, models, ngspice
 
 T0 = 20e-12          # time the input edge starts; the circuit sits at its DC point before
-STEPS_PER_EDGE = 20  # maximum step <= the faster of input ramp and output edge (0-100%) / this
+STEPS_PER_EDGE = 20  # maximum step <= input ramp / this while the input moves, output edge (0-100%) / this
 FIRST_STEPS = 25     # the first guess aims a little finer, so few points need a rerun
 SETTLE = 0.01        # output within 1% of vdd of its final rail at the end of a transient
 
@@ -144,8 +144,12 @@ def shipped_grid(shipped: dict, output: str, related_pin: str, header: kit.Heade
 
 @dataclass
 class Setting:
+    """Stop time, maximum step (for the output edge), and how many equal segments the input
+    ramp is written in: each segment end is a breakpoint, so while the input moves the step
+    is at most ramp / ramp_segments, without holding the whole run to that step."""
     tstop: float
     tmax: float
+    ramp_segments: int = FIRST_STEPS
 
 
 PROBE_WINDOW = 20e-9   # probes run this long after the input edge, with ngspice's own step control
@@ -158,10 +162,10 @@ def probe_setting(ramp: float) -> Setting:
 
 
 def sweep_setting(ramp: float, delay_est: float, edge_est: float) -> Setting:
-    """Stop time and maximum step from the expected delay and output edge (0-100% time):
-    the step is at most 1/FIRST_STEPS of the faster of input ramp and output edge."""
+    """Stop time and maximum step from the expected delay and output edge (0-100% time): the step is
+    at most 1/FIRST_STEPS of the output edge, and of the input ramp while it moves (ramp breakpoints)."""
     edge_est = max(edge_est, 1e-12)
-    tmax = min(ramp, edge_est) / FIRST_STEPS
+    tmax = edge_est / FIRST_STEPS
     tstop = T0 + ramp + 3.0 * (max(delay_est, 0.0) + edge_est) + 20e-12
     return Setting(tstop, tmax)
 
@@ -195,7 +199,9 @@ def _point(cp: CellPorts, header: kit.Header, ps: PointSpec, cell: str) -> deck.
     ramp = measure.ramp_time(ps.slew, lo, hi, header.slew_derate_from_library)
     v0, v1 = (0.0, vdd) if ps.input_rising else (vdd, 0.0)
     pwl = {p: _flat(vdd * v) for p, v in ps.side.items()}
-    pwl[ps.related_pin] = [(0.0, v0), (T0, v0), (T0 + ramp, v1), (T0 + ramp + 1.0, v1)]
+    n = ps.setting.ramp_segments
+    pwl[ps.related_pin] = ([(0.0, v0)] + [(T0 + ramp * k / n, v0 + (v1 - v0) * k / n) for k in range(n + 1)]
+                           + [(T0 + ramp + 1.0, v1)])
     loads = {o: 0.0 for o in cp.outputs}
     loads[ps.pin] = ps.load
     ins, outs = cp.inputs, cp.outputs
@@ -223,8 +229,8 @@ def measure_point(cp: CellPorts, header: kit.Header, ps: PointSpec, plot, cell: 
     out_pct = header.output_threshold_pct_rise if out_rising else header.output_threshold_pct_fall
     lo, hi = _slew_pcts(header, out_rising)
     try:
-        d = measure.delay(t, vin, vout, vdd, ps.input_rising, out_rising, in_pct, out_pct, after=0.0)
-        tr = measure.transition(t, vout, vdd, out_rising, lo, hi, header.slew_derate_from_library, after=T0 * 0.5)
+        d = measure.delay(t, vin, vout, vdd, ps.input_rising, out_rising, in_pct, out_pct, after=T0)
+        tr = measure.transition(t, vout, vdd, out_rising, lo, hi, header.slew_derate_from_library, after=T0)
         final = vdd if out_rising else 0.0
         t_settle = measure.settled_time(t, vout, final, SETTLE * vdd, after=T0)
     except measure.MeasureError as e:
@@ -238,7 +244,8 @@ def measure_point(cp: CellPorts, header: kit.Header, ps: PointSpec, plot, cell: 
     edge_time = tr * header.slew_derate_from_library * 100.0 / (hi - lo)
     return {"delay": d, "transition": tr, "out_rising": out_rising, "charge": q,
             "cin": abs(q) / vdd, "t_settle": t_settle,
-            "step_ok": ps.setting.tmax * STEPS_PER_EDGE <= min(ramp, edge_time),
+            "step_ok": ps.setting.tmax * STEPS_PER_EDGE <= edge_time
+            and ps.setting.ramp_segments >= STEPS_PER_EDGE,
             "edge_time": edge_time, "ramp": ramp}
 
 
@@ -326,14 +333,14 @@ def sweep(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, arcs: lis
             except CharacterizeError:
                 if attempt == 2:
                     raise
-                ps.setting = Setting(ps.setting.tstop * 4, ps.setting.tmax)
+                ps.setting = Setting(ps.setting.tstop * 4, ps.setting.tmax, ps.setting.ramp_segments)
                 again.append(k)
                 continue
             if not m["step_ok"]:
                 if attempt == 2:
                     raise CharacterizeError(f"{ps.label(cp.cell)}: step {ps.setting.tmax:.3g} s still coarse "
                                             f"for an output edge of {m['edge_time']:.3g} s")
-                ps.setting = Setting(ps.setting.tstop, min(m["edge_time"], m["ramp"]) / FIRST_STEPS)
+                ps.setting = Setting(ps.setting.tstop, m["edge_time"] / FIRST_STEPS, ps.setting.ramp_segments)
                 again.append(k)
                 continue
             rows[k] = {"pin": ps.pin, "related_pin": ps.related_pin, "timing_sense": ps.timing_sense,

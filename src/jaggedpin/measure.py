@@ -19,13 +19,13 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: fl
     v = np.asarray(v, dtype=float)
     above = v >= level if rising else v <= level
     # index i where sample i is before the level and sample i+1 is past it
-    idx = np.flatnonzero(~above[:-1] & above[1:] & (t[1:] >= after))
-    if idx.size == 0:
-        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V after {after:.4g} s")
-    i = idx[0]
-    t0, t1, v0, v1 = t[i], t[i + 1], v[i], v[i + 1]
+    idx = np.flatnonzero(~above[:-1] & above[1:])
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
     tc = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    return float(max(tc, after)) if np.isfinite(after) and tc < after else float(tc)
+    tc = tc[tc >= after]
+    if tc.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V after {after:.4g} s")
+    return float(tc[0])
 
 
 def delay(t, v_in, v_out, vdd: float, in_rising: bool, out_rising: bool,
@@ -33,14 +33,10 @@ def delay(t, v_in, v_out, vdd: float, in_rising: bool, out_rising: bool,
     """Propagation delay between the input crossing at in_pct and the output crossing at out_pct
     (percent of vdd, the header's input/output_threshold_pct_rise/fall)."""
     t_in = crossing(t, v_in, vdd * in_pct / 100.0, in_rising, after)
-    t_out = crossing(t, v_out, vdd * out_pct / 100.0, out_rising, t_in - _back_window(t, t_in))
+    # the output may cross before the input does (fast cell, slow input): search it from `after`,
+    # which the caller sets at the start of the input's edge
+    t_out = crossing(t, v_out, vdd * out_pct / 100.0, out_rising, after)
     return t_out - t_in
-
-
-def _back_window(t, t_in) -> float:
-    # The output may cross its threshold slightly before the input does (fast cell, slow input):
-    # allow the output crossing to be searched from the start of the input's edge.
-    return t_in - t[0]
 
 
 def transition(t, v, vdd: float, rising: bool, lower_pct: float, upper_pct: float,

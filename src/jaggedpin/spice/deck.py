@@ -60,6 +60,10 @@ def load(pin: str) -> str:
     return f"cl_{pin.lower()}"
 
 
+MARKER = "vjp_point"
+MARKER_NODE = "jp_point"
+
+
 def _num(x: float) -> str:
     return f"{x:.9g}"
 
@@ -76,8 +80,9 @@ def render(s: Session) -> str:
     inputs = "\n".join(f"{source(p)} {node(p, ins, outs)} 0 PWL({_pwl(first.pwl[p])})" for p in ins)
     loads = "\n".join(f"{load(p)} {node(p, ins, outs)} 0 {_num(first.loads.get(p, 0.0))}" for p in outs)
     cmds: list[str] = []
-    for pt in s.points:
+    for k, pt in enumerate(s.points):
         cmds.append(f"* {pt.label}")
+        cmds.append(f"alter {MARKER} = {k}")
         for p in ins:
             cmds.append(f"alter @{source(p)}[pwl] = [ {_pwl(pt.pwl[p])} ]")
         for p in outs:
@@ -88,11 +93,11 @@ def render(s: Session) -> str:
             cmds.append(f"tran {_num(pt.tmax)} {_num(pt.tstop)} 0 {_num(pt.tmax)}")
         else:
             raise ValueError(f"{pt.label}: unknown analysis {pt.analysis!r}")
-        cmds.append(f"write {{raw}} {' '.join(pt.save)}")
+        cmds.append(f"write {{raw}} v({MARKER_NODE}) {' '.join(pt.save)}")
     text = Template((TEMPLATES / "cell.sp").read_text()).substitute(
         cell=s.cell, library=s.library, corner=s.corner, netlist_kind=s.netlist_kind,
         model_lib=s.model_lib, section=s.section, netlist_file=s.netlist_file,
         temperature=_num(s.temperature), options=s.options, supplies=supplies, inputs=inputs,
         ports=" ".join(node(p, ins, outs) for p in s.ports), loads=loads,
-        commands="\n".join(cmds))
+        commands="\n".join(cmds), marker=MARKER, marker_node=MARKER_NODE)
     return text

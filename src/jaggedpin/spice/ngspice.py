@@ -11,12 +11,19 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .deck import Session, render
+from .deck import MARKER_NODE, Session, render
 from .raw import RawFileError, read_raw
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 _ERROR = re.compile(r"^\s*(error|fatal)\b.*$|^.*(timestep too small|singular matrix|no convergence).*$",
                     re.IGNORECASE | re.MULTILINE)
+
+
+def _marker(plot) -> int:
+    try:
+        return int(round(float(plot[f"v({MARKER_NODE})"][0])))
+    except KeyError:
+        return -1
 
 
 class SimulationError(Exception):
@@ -57,9 +64,13 @@ def run(session: Session, workdir: Path, name: str = "session", timeout: float =
         read_error = str(e)
     else:
         read_error = ""
-    n = len(plots)
+    # a failed analysis can leave the previous plot to be written again: trust only the plots
+    # whose marker holds their own index, up to the first that does not
+    n = 0
+    while n < len(plots) and n < len(session.points) and _marker(plots[n]) == n:
+        n += 1
     errors = [m.group(0).strip() for m in _ERROR.finditer(proc.stdout + proc.stderr)]
-    if n != len(session.points) or proc.returncode != 0 or read_error or errors:
+    if n != len(session.points) or len(plots) != n or proc.returncode != 0 or read_error or errors:
         where = session.points[n].label if n < len(session.points) else "after the last point"
         detail = "; ".join(errors[:3]) or read_error or f"exit code {proc.returncode}"
         raise SimulationError(f"{session.cell} ({session.netlist_kind}, {session.corner}): ngspice failed at "

@@ -8,6 +8,10 @@
 * supplies (voltage_map of the corner)
 ${supplies}
 
+* point marker: set to the point's index before each analysis and written with it, so every
+* plot of the raw file is checked to belong to its point
+${marker} ${marker_node} 0 0
+
 * input sources: PWL, changed point by point with alter
 ${inputs}
 
