@@ -22,6 +22,7 @@ MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
 
 .PHONY: all libs merge test compare bench check clean venv
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: merge compare check
 

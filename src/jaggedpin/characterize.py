@@ -264,9 +264,12 @@ def sweep_specs(cp: CellPorts, header: kit.Header, arcs: list[cells.Arc], grids:
     return specs
 
 
-def run_points(cp, header, netlist, kind, specs, workdir, name):
+def run_points(cp, header, netlist, kind, specs, workdir, name, log=print):
     points = [_point(cp, header, s, cp.cell) for s in specs]
-    return ngspice.run(_session(cp, header, netlist, kind, points), workdir, name)
+
+    def progress(done, total):
+        log(f"{cp.cell} ({kind}): {name}: {done}/{total} points")
+    return ngspice.run(_session(cp, header, netlist, kind, points), workdir, name, progress=progress)
 
 
 def _estimate(cp, header, netlist, kind, specs, workdir, stats, log) -> None:
@@ -321,7 +324,7 @@ def sweep(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, arcs: lis
         if not todo:
             break
         name = "sweep" if attempt == 0 else f"refine{attempt}"
-        res = run_points(cp, header, netlist, kind, [specs[k] for k in todo], workdir, name)
+        res = run_points(cp, header, netlist, kind, [specs[k] for k in todo], workdir, name, log)
         stats["transients"] += len(todo)
         stats["ngspice_seconds"] += res.seconds
         stats["sessions"] += 1
@@ -363,8 +366,12 @@ def out_dir(build: Path, lib: str, corner: str, kind: str) -> Path:
     return Path(build) / "lib" / f"{lib}__{corner}{suffix}"
 
 
+def _log(msg: str) -> None:
+    print(msg, flush=True)
+
+
 def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER,
-                      kind: str = "rc", build: Path | str = "build", log=print) -> dict:
+                      kind: str = "rc", build: Path | str = "build", log=_log) -> dict:
     """Netlist -> logic -> arcs -> sweep -> cell model; writes <cell>.json, <cell>.lib,
     <cell>.points.csv and <cell>.stats.json into out_dir and returns the model."""
     from .liberty import write as lw

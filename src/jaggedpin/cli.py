@@ -33,6 +33,26 @@ def cmd_merge(a) -> None:
     print(out)
 
 
+def cmd_compare(a) -> None:
+    from . import reports
+    cells = _cells(a.cells, a.lib)
+    build, out = Path(a.build), Path(a.reports)
+    acc = reports.write_accuracy(cells, a.lib, a.corner, a.netlist, build, out)
+    reports.write_findings(cells, a.lib, a.corner, build, out, a.netlist[0])
+    print(reports.write_release1(acc, cells, a.lib, a.corner, a.netlist, build, out))
+    e = acc["edges"]
+    for r in e.itertuples():
+        print(f"{r.cell:28s} {r.netlist:6s} {r.edge:5s} median |err| {r.median_abs_err_pct:5.1f}% "
+              f"(bound {r.bound_pct:.0f}%) {'ok' if r.within_bound else 'OVER'}")
+
+
+def cmd_check(a) -> None:
+    from . import checks
+    ok = checks.check_libraries([Path(p) for p in a.libs], Path(a.build), a.lib, a.corner)
+    if not ok:
+        raise SystemExit(1)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="jaggedpin", description=__doc__)
     ap.add_argument("--lib", default=kit.DEFAULT_LIB)
@@ -51,6 +71,14 @@ def main(argv=None) -> int:
     p.add_argument("--netlist", nargs=1, default=["rc"], choices=["rc", "plain", "c"])
     p.add_argument("-o", "--output")
     p.set_defaults(func=cmd_merge)
+    p = sub.add_parser("compare", help="accuracy against the shipped tables; findings; release report")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--netlist", nargs="+", default=["rc", "plain"], choices=["rc", "plain", "c"])
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_compare)
+    p = sub.add_parser("check", help="OpenSTA and Yosys read our libraries with no warning")
+    p.add_argument("libs", nargs="+")
+    p.set_defaults(func=cmd_check)
     a = ap.parse_args(argv)
     os.environ["JAGGEDPIN_BUILD"] = a.build
     try:

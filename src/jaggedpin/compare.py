@@ -87,6 +87,9 @@ def compare_models(model_paths: list[Path], lib: str, corner: str) -> pd.DataFra
     return pd.concat(frames, ignore_index=True)
 
 
+TABLE_EDGES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
 def edge_of(table: str) -> str:
     """Output edge a table describes: rise or fall (pin capacitances: their own name)."""
     if table in ("cell_rise", "rise_transition"):

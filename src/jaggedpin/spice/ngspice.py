@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import re
 import subprocess
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,6 +18,42 @@ from .raw import RawFileError, read_raw
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 _ERROR = re.compile(r"^\s*(error|fatal)\b.*$|^.*(timestep too small|singular matrix|no convergence).*$",
                     re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass
+class _Output:
+    text: str
+    returncode: int
+
+
+def _execute(deck: Path, workdir: Path, timeout: float, total: int, progress, cell: str) -> _Output:
+    """Run ngspice, reading its output as it comes to count the points written."""
+    try:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError as e:
+        raise SimulationError("ngspice not found on PATH") from e
+    timed_out = threading.Event()
+
+    def kill():
+        timed_out.set()
+        proc.kill()
+    timer = threading.Timer(timeout, kill)
+    timer.start()
+    lines, done, every = [], 0, max(1, total // 10)
+    try:
+        for line in proc.stdout:
+            lines.append(line)
+            if progress and line.startswith("binary raw file"):
+                done += 1
+                if done % every == 0 or done == total:
+                    progress(done, total)
+        proc.wait()
+    finally:
+        timer.cancel()
+    if timed_out.is_set():
+        raise SimulationError(f"{cell}: ngspice did not finish in {timeout} s ({deck})")
+    return _Output("".join(lines), proc.returncode)
 
 
 def _marker(plot) -> int:
@@ -37,8 +74,10 @@ class Result:
     log: Path
 
 
-def run(session: Session, workdir: Path, name: str = "session", timeout: float = 3600) -> Result:
-    """Write the deck into workdir, run ngspice -b on it, read every plot of the raw file."""
+def run(session: Session, workdir: Path, name: str = "session", timeout: float = 3600,
+        progress=None) -> Result:
+    """Write the deck into workdir, run ngspice -b on it, read every plot of the raw file.
+    progress(done, total) is called as points are written (about every tenth)."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     raw = workdir / f"{name}.raw"
@@ -48,15 +87,9 @@ def run(session: Session, workdir: Path, name: str = "session", timeout: float =
         raw.unlink()
     deck.write_text(render(session).replace("{raw}", raw.name))
     t0 = time.perf_counter()
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                              text=True, timeout=timeout)
-    except FileNotFoundError as e:
-        raise SimulationError("ngspice not found on PATH") from e
-    except subprocess.TimeoutExpired as e:
-        raise SimulationError(f"{session.cell}: ngspice did not finish in {timeout} s ({deck})") from e
+    out = _execute(deck, workdir, timeout, len(session.points), progress, session.cell)
     seconds = time.perf_counter() - t0
-    log.write_text(proc.stdout + proc.stderr)
+    log.write_text(out.text)
     try:
         plots = read_raw(raw) if raw.exists() else []
     except RawFileError as e:
@@ -69,10 +102,10 @@ def run(session: Session, workdir: Path, name: str = "session", timeout: float =
     n = 0
     while n < len(plots) and n < len(session.points) and _marker(plots[n]) == n:
         n += 1
-    errors = [m.group(0).strip() for m in _ERROR.finditer(proc.stdout + proc.stderr)]
-    if n != len(session.points) or len(plots) != n or proc.returncode != 0 or read_error or errors:
+    errors = [m.group(0).strip() for m in _ERROR.finditer(out.text)]
+    if n != len(session.points) or len(plots) != n or out.returncode != 0 or read_error or errors:
         where = session.points[n].label if n < len(session.points) else "after the last point"
-        detail = "; ".join(errors[:3]) or read_error or f"exit code {proc.returncode}"
+        detail = "; ".join(errors[:3]) or read_error or f"exit code {out.returncode}"
         raise SimulationError(f"{session.cell} ({session.netlist_kind}, {session.corner}): ngspice failed at "
                               f"point {n} of {len(session.points)}: {where}: {detail} (deck {deck}, log {log})")
     return Result(plots=plots, seconds=seconds, log=log)
