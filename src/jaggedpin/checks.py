@@ -32,9 +32,8 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
             foreign = [c for c in y.cells if c not in names]
             good = bool(y.cells) and not foreign and not y.problems
             ok &= good
-            log(f"Yosys {path.name} {name}: {sum(y.cells.values())} cells "
-                f"({', '.join(f'{k.split('__')[-1]}={v}' for k, v in sorted(y.cells.items()))}) "
-                f"{'ok' if good else 'FAIL'}")
+            counts = ", ".join(f"{k.split('__')[-1]}={v}" for k, v in sorted(y.cells.items()))
+            log(f"Yosys {path.name} {name}: {sum(y.cells.values())} cells ({counts}) {'ok' if good else 'FAIL'}")
             for p in y.problems[:10] + [f"not one of our cells: {c}" for c in foreign]:
                 log(f"  {p}")
     return ok

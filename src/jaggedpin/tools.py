@@ -16,6 +16,9 @@ from . import cells as cellmod
 ROOT = Path(__file__).resolve().parents[2]
 TCL = ROOT / "tcl"
 _PROBLEM = re.compile(r"^.*\b(warning|error)\b.*$", re.IGNORECASE | re.MULTILINE)
+# ABC prints this for every purely combinational network it maps (its retiming step has nothing
+# to do): it says nothing about the library, so it is the one warning not counted.
+_BENIGN = ("ABC: Warning: The network is combinational",)
 
 
 class ToolError(Exception):
@@ -39,14 +42,15 @@ class StaResult:
 
 def problems(text: str) -> list[str]:
     """Warning and Error lines of a tool's output."""
-    return [m.group(0).strip() for m in _PROBLEM.finditer(text)]
+    return [m.group(0).strip() for m in _PROBLEM.finditer(text)
+            if not m.group(0).strip().startswith(_BENIGN)]
 
 
 def run_sta(script: str, workdir: Path) -> str:
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / "run.tcl"
     path.write_text(script)
-    proc = subprocess.run(["sta", "-no_init", "-exit", str(path)], capture_output=True, text=True,
+    proc = subprocess.run(["sta", "-no_init", "-exit", str(path.resolve())], capture_output=True, text=True,
                           cwd=workdir, timeout=600)
     out = proc.stdout + proc.stderr
     (workdir / "sta.log").write_text(out)
@@ -125,18 +129,16 @@ def yosys_map(liberty: Path, design: Path, top: str, workdir: Path) -> YosysResu
         design=Path(design).resolve(), top=top, liberty=Path(liberty).resolve(), netlist=netlist.resolve())
     ys = workdir / f"{top}.ys"
     ys.write_text(script)
-    proc = subprocess.run(["yosys", "-q", "-l", str(workdir / f"{top}.log"), "-s", str(ys)],
+    proc = subprocess.run(["yosys", "-q", "-l", str((workdir / f"{top}.log").resolve()), "-s", str(ys.resolve())],
                           capture_output=True, text=True, cwd=workdir, timeout=600,
                           env={**__import__("os").environ, "TMPDIR": "/tmp", "TERM": "xterm"})
     log = (workdir / f"{top}.log").read_text() if (workdir / f"{top}.log").exists() else ""
     out = proc.stdout + proc.stderr + log
     if proc.returncode != 0:
         raise ToolError(f"yosys exited {proc.returncode} mapping {design}: {out[-2000:]}")
-    stat = out[out.rfind("Number of cells"):] if "Number of cells" in out else ""
+    stat = out[out.rfind(f"=== {top} ==="):] if f"=== {top} ===" in out else ""
     counts = {}
-    for m in re.finditer(r"^\s+(\d+)\s+(?:[\d.]+\s+)?(\S+)\s*$|^\s+(\S+)\s+(\d+)\s*$", stat, re.MULTILINE):
-        if m.group(1):
+    for m in re.finditer(r"^\s+(\d+)\s+(?:[\d.]+|-)\s+(\S+)\s*$", stat, re.MULTILINE):
+        if m.group(2) not in ("wires", "ports", "cells", "memories", "processes"):
             counts[m.group(2)] = int(m.group(1))
-        else:
-            counts[m.group(3)] = int(m.group(4))
     return YosysResult(counts, problems(out), out, netlist)
