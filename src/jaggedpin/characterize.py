@@ -153,7 +153,7 @@ class Setting:
 
 
 PROBE_WINDOW = 20e-9   # probes run this long after the input edge, with ngspice's own step control
-PROBE_TMAX = 10e-12
+PROBE_TMAX = PROBE_WINDOW / 100   # ngspice's own step control does the rest; probes only estimate
 
 
 def probe_setting(ramp: float) -> Setting:
