@@ -272,7 +272,7 @@ def run_points(cp, header, netlist, kind, specs, workdir, name, log=print):
     return ngspice.run(_session(cp, header, netlist, kind, points), workdir, name, progress=progress)
 
 
-def _estimate(cp, header, netlist, kind, specs, workdir, stats, log) -> None:
+def _estimate(cp, header, netlist, kind, specs, workdir, stats, log, tolerate: bool = False) -> None:
     """Probe the four grid corners of every (arc, state, edge) and set each point's stop time and
     step from the bilinear estimate of its delay and output edge."""
     groups: dict = {}
@@ -289,7 +289,12 @@ def _estimate(cp, header, netlist, kind, specs, workdir, stats, log) -> None:
     stats["sessions"] += 1
     est = {}
     for ps, plot in zip(probes, res.plots):
-        m = measure_point(cp, header, ps, plot, cp.cell)
+        try:
+            m = measure_point(cp, header, ps, plot, cp.cell)
+        except CharacterizeError:
+            if not tolerate:
+                raise
+            continue   # no edge: its group keeps the long probe window, and its points say so
         est[(ps.arc, ps.state, ps.input_rising, ps.i_slew, ps.i_load)] = (m["delay"], m["edge_time"])
     for key, g in groups.items():
         i_max = max(x.i_slew for x in g)
@@ -299,7 +304,10 @@ def _estimate(cp, header, netlist, kind, specs, workdir, stats, log) -> None:
         for x in g:
             u = (x.slew - s0) / (s1 - s0) if s1 > s0 else 0.0
             v = (x.load - c0) / (c1 - c0) if c1 > c0 else 0.0
-            vals = [est[key + (i, j)] for i, j in ((0, 0), (i_max, 0), (0, j_max), (i_max, j_max))]
+            corners4 = [key + (i, j) for i, j in ((0, 0), (i_max, 0), (0, j_max), (i_max, j_max))]
+            if not all(c in est for c in corners4):
+                continue
+            vals = [est[c] for c in corners4]
             w = [(1 - u) * (1 - v), u * (1 - v), (1 - u) * v, u * v]
             d = sum(wi * val[0] for wi, val in zip(w, vals))
             e = sum(wi * val[1] for wi, val in zip(w, vals))
@@ -311,13 +319,29 @@ def point_ramp(header: kit.Header, ps: PointSpec) -> float:
     return measure.ramp_time(ps.slew, *_slew_pcts(header, ps.input_rising), header.slew_derate_from_library)
 
 
+def _row(ps: PointSpec) -> dict:
+    return {"pin": ps.pin, "related_pin": ps.related_pin, "timing_sense": ps.timing_sense,
+            "arc": ps.arc, "state": ps.state, "state_sense": ps.state_sense,
+            "side": json.dumps(ps.side, sort_keys=True),
+            "input_rising": ps.input_rising, "i_slew": ps.i_slew, "i_load": ps.i_load,
+            "slew": ps.slew, "load": ps.load, "tmax": ps.setting.tmax, "tstop": ps.setting.tstop}
+
+
 def sweep(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, arcs: list[cells.Arc],
           grids: dict, workdir: Path, log=print) -> tuple[pd.DataFrame, dict]:
-    """All points of all arcs; a point whose step or stop time was wrong is rerun once, refined."""
+    """All points of all arcs of the grids."""
     specs = sweep_specs(cp, header, arcs, grids)
     log(f"{cp.cell} ({kind}): {len(arcs)} arcs, {len(specs)} transients")
+    return run_specs(cp, header, netlist, kind, specs, workdir, log)
+
+
+def run_specs(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, specs: list[PointSpec],
+              workdir: Path, log=print, record_failures: bool = False) -> tuple[pd.DataFrame, dict]:
+    """Probe, then run every point; a point whose step or stop time was wrong is rerun, refined
+    (twice at most).  A point that still shows no output edge raises, or with record_failures is
+    kept with delay NaN and the reason (a check of someone else's claim records, never defaults)."""
     stats = {"transients": 0, "ngspice_seconds": 0.0, "sessions": 0}
-    _estimate(cp, header, netlist, kind, specs, workdir, stats, log)
+    _estimate(cp, header, netlist, kind, specs, workdir, stats, log, tolerate=record_failures)
     rows: list[dict | None] = [None] * len(specs)
     todo = list(range(len(specs)))
     for attempt in range(3):
@@ -333,7 +357,10 @@ def sweep(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, arcs: lis
             ps = specs[k]
             try:
                 m = measure_point(cp, header, ps, plot, cp.cell)
-            except CharacterizeError:
+            except CharacterizeError as e:
+                if attempt == 2 and record_failures:
+                    rows[k] = {**_row(ps), "delay": np.nan, "transition": np.nan, "failure": str(e)}
+                    continue
                 if attempt == 2:
                     raise
                 ps.setting = Setting(ps.setting.tstop * 4, ps.setting.tmax, ps.setting.ramp_segments)
@@ -346,12 +373,7 @@ def sweep(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, arcs: lis
                 ps.setting = Setting(ps.setting.tstop, m["edge_time"] / FIRST_STEPS, ps.setting.ramp_segments)
                 again.append(k)
                 continue
-            rows[k] = {"pin": ps.pin, "related_pin": ps.related_pin, "timing_sense": ps.timing_sense,
-                       "arc": ps.arc, "state": ps.state, "state_sense": ps.state_sense,
-                       "side": json.dumps(ps.side, sort_keys=True),
-                       "input_rising": ps.input_rising, "i_slew": ps.i_slew, "i_load": ps.i_load,
-                       "slew": ps.slew, "load": ps.load, "tmax": ps.setting.tmax, "tstop": ps.setting.tstop,
-                       **{k2: v for k2, v in m.items() if k2 not in ("step_ok",)}}
+            rows[k] = {**_row(ps), **{k2: v for k2, v in m.items() if k2 not in ("step_ok",)}}
         log(f"{cp.cell} ({kind}): {name}: {len(todo) - len(again)}/{len(todo)} points measured"
             f" in {res.seconds:.1f} s of ngspice")
         todo = again
