@@ -111,6 +111,7 @@ def swap_model(text: str, old: str, new: str) -> str:
 def short_resistors(text: str, which=lambda name, a, b, ohms: True) -> str:
     """Short the R elements selected by which(name, a, b, ohms): their two nodes become one
     (named after a port if one of them is, else the lexically smaller), the R lines go."""
+    from .netlist.spicefile import value
     lines = text.splitlines()
     ports = set()
     for l in lines:
@@ -128,7 +129,6 @@ def short_resistors(text: str, which=lambda name, a, b, ohms: True) -> str:
         ra, rb = find(a), find(b)
         if ra == rb:
             return
-        keep, go = (ra, rb) if (ra in ports, rb) > (rb in ports, ra) and (ra in ports or ra < rb) else (rb, ra)
         if ra in ports and rb not in ports:
             keep, go = ra, rb
         elif rb in ports and ra not in ports:
@@ -141,7 +141,6 @@ def short_resistors(text: str, which=lambda name, a, b, ohms: True) -> str:
     for i, l in enumerate(lines):
         t = l.split()
         if t and t[0][0] in "Rr" and len(t) >= 4:
-            from .netlist.spicefile import value
             if which(t[0], t[1], t[2], value(t[3])):
                 union(t[1], t[2])
                 continue

@@ -283,7 +283,7 @@ def _estimate(cp, header, netlist, kind, specs, workdir, stats, log, tolerate: b
         i_max = max(x.i_slew for x in g)
         j_max = max(x.i_load for x in g)
         probes += [x for x in g if x.i_slew in (0, i_max) and x.i_load in (0, j_max)]
-    res = run_points(cp, header, netlist, kind, probes, workdir, "probe")
+    res = run_points(cp, header, netlist, kind, probes, workdir, "probe", log)
     stats["transients"] += len(probes)
     stats["ngspice_seconds"] += res.seconds
     stats["sessions"] += 1
