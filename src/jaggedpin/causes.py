@@ -361,3 +361,445 @@ def run_many(jobs: list[tuple]) -> list[pd.DataFrame]:
 
 def log(msg: str) -> None:
     print(msg, file=sys.stderr, flush=True)
+
+
+def device_sizes(devices) -> list[tuple]:
+    """Sorted (model, w, l, nf, mult) of transistors, for comparing two netlists of a cell."""
+    return sorted((d.model, round(d.params["w"], 4), round(d.params["l"], 4), d.params.get("nf", 1.0),
+                   d.params.get("mult", 1.0)) for d in devices)
+
+
+# --- cached runs -------------------------------------------------------------------------------
+
+CODE_VERSION = 1
+
+
+def _key(cell, variant: Variant, out_rising, kw) -> str:
+    import hashlib
+    wf = None
+    if variant.waveform is not None:
+        wf = {str(k): [np.round(np.asarray(a), 18).tolist() for a in v] for k, v in variant.waveform.items()}
+    blob = json.dumps([CODE_VERSION, cell, variant.name, variant.netlist_text, variant.models,
+                       variant.temperature, wf, out_rising, {k: kw[k] for k in sorted(kw)}], default=str)
+    return hashlib.sha256(blob.encode()).hexdigest()[:16]
+
+
+def cached_edge(cell: str, variant: Variant, out_rising: bool, **kw) -> pd.DataFrame:
+    """run_edge, its rows kept under build/causes/results by a hash of everything that sets them."""
+    p = OUT / "results" / f"{cell[len(PFX):]}.{variant.name}.{'rise' if out_rising else 'fall'}.{_key(cell, variant, out_rising, kw)}.csv"
+    if p.is_file():
+        return pd.read_csv(p)
+    log(f"ngspice: {cell[len(PFX):]} {variant.name} {'rise' if out_rising else 'fall'} {kw or 'full grid'}")
+    r = run_edge(cell, variant, out_rising, **kw)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    r.to_csv(p, index=False)
+    return r
+
+
+def cached_many(jobs: list[tuple]) -> list[pd.DataFrame]:
+    with ThreadPoolExecutor(WORKERS) as ex:
+        futs = [ex.submit(cached_edge, c, v, e, **kw) for c, v, e, kw in jobs]
+        return [f.result() for f in futs]
+
+
+# --- the experiments ----------------------------------------------------------------------------
+
+MISSES_RC = ("inv_1", "buf_1", "a21oi_1")
+SAME_PMOS = ("inv_1", "nand2_1", "nand2b_1", "nand3_1", "nand3b_1", "nand4_1", "nand4b_1", "nand4bb_1")
+
+
+def find_same_pmos_cells() -> list[tuple[str, list[str]]]:
+    """Every shipped cell whose output Y is pulled up by single W=1um L=0.15um hvt PMOS devices
+    (with the input pins that switch one of them), from the kit's plain netlists."""
+    from . import kit
+    from .netlist import spicefile
+    text = kit.spice_library(LIB).read_text()
+    ship = kit.shipped(LIB, CORNER)["cells"]
+    out = []
+    for name in re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE):
+        if name not in ship:
+            continue
+        sub = spicefile.parse(text, name)
+        for o, pin in ship[name]["pins"].items():
+            if not pin["timing"] or o not in sub.ports:
+                continue
+            related = {t["related_pin"] for t in pin["timing"]}
+            pins = [p for p in single_pmos_pullup_pins(sub.devices, o) if p in related]
+            if pins:
+                out.append((name, sorted(pins)))
+    return out
+
+
+def exp_slopes(cells_pins) -> pd.DataFrame:
+    """Cause 1: large-load slopes d(cell_rise)/dC and d(rise_transition)/dC (ns/pF), ours (plain, rc)
+    and shipped, at the smallest and a middle slew, for every same-PMOS arc."""
+    jobs = [(c, Variant(k, _text(c, k)), True, dict(slews=[0, 3], loads=[4, 5, 6], pins=list(p)))
+            for c, p in cells_pins for k in ("plain", "rc")]
+    rows = []
+    for (c, v, _, kw), r in zip(jobs, cached_many(jobs)):
+        g = shipped_values(c, r)
+        for (pin, i), h in g.groupby(["related_pin", "i_slew"]):
+            h = h.sort_values("i_load")
+            x = h.load * 1e12
+            rows.append({"cell": c[len(PFX):], "pin": pin, "i_slew": i, "slew_ps": h.slew.iloc[0] * 1e12,
+                         "netlist": v.name, "ours": slope(x, h.delay * 1e9), "shipped": slope(x, h.ship_delay * 1e9),
+                         "ours_tr": slope(x, h.transition * 1e9), "shipped_tr": slope(x, h.ship_transition * 1e9)})
+    return pd.DataFrame(rows)
+
+
+def variants_parasitics(cell: str) -> list[Variant]:
+    """Cause 3 and 4: the kit's plain netlist, C-only with and without junction areas or wiring
+    caps, R+C, and R+C with resistors shorted (all, the well/substrate ones, each net's)."""
+    from .netlist.spicefile import net_of
+    rc, c, pl = _text(cell, "rc"), _text(cell, "c"), _text(cell, "plain")
+    v = [Variant("plain", pl), Variant("c_junction_only", drop_caps(c)), Variant("c_wiring_only", drop_diffusion(c)),
+         Variant("c", c), Variant("rc", rc), Variant("rc_all_R_shorted", short_resistors(rc)),
+         Variant("rc_well_R_shorted", short_resistors(rc, is_well_resistor))]
+    nets = sorted({net_of(n) for l in rc.splitlines() if l[:1] == "R" for n in l.split()[1:3]})
+    for n in nets:
+        v.append(Variant(f"rc_{n}_R_shorted", short_resistors(rc, lambda nm, a, b, o, n=n: n in (net_of(a), net_of(b)))))
+    return v
+
+
+def exp_parasitics(cell: str, out_rising: bool) -> pd.DataFrame:
+    vs = variants_parasitics(cell)
+    res = cached_many([(cell, v, out_rising, {}) for v in vs])
+    return pd.DataFrame([{"variant": v.name, **stats_of(cell, r)} for v, r in zip(vs, res)])
+
+
+def exp_models() -> pd.DataFrame:
+    """Cause 2: binned (libs.tech/ngspice) against combined models, inv_1 and nand4_1 (pin A),
+    rc netlists, both edges, slews and loads at indices 1, 3, 5."""
+    jobs = [(PFX + c, Variant(f"rc_{m}", _text(PFX + c, "rc"), models=m), e, dict(slews=[1, 3, 5], loads=[1, 3, 5], pins=["A"]))
+            for c in ("inv_1", "nand4_1") for m in ("ngspice", "combined") for e in (True, False)]
+    rows = []
+    for (c, v, e, _), r in zip(jobs, cached_many(jobs)):
+        rows.append({"cell": c[len(PFX):], "models": v.models, "edge": "rise" if e else "fall", **stats_of(c, r)})
+    return pd.DataFrame(rows)
+
+
+def input_shapes(cell: str = PFX + "inv_1", i: int = 3, j: int = 3) -> dict:
+    """Measured output edges of our rc `cell` at grid point (i, j), to drive inputs with:
+    {True: rising (t, v), False: falling (t, v)}."""
+    out = {}
+    for rising in (True, False):
+        r = run_edge(cell, Variant("rc_shape", _text(cell, "rc")), rising, slews=[i], loads=[j], keep_plots=True)
+        p = r.plot.iloc[0]
+        out[rising] = (p["time"], p["vout"])
+    return out
+
+
+def exp_waveform(shapes: dict) -> pd.DataFrame:
+    """Cause 5: ramp against a measured gate-output edge of the same 20-80% slew at the input."""
+    jobs = []
+    for c in MISSES_RC + ("nand4_1",):
+        cell = PFX + c
+        for wf in (None, shapes):
+            jobs.append((cell, Variant("rc" if wf is None else "rc_gate_edge_input", _text(cell, "rc"), waveform=wf), True, {}))
+    rows = []
+    for (c, v, e, _), r in zip(jobs, cached_many(jobs)):
+        rows.append({"cell": c[len(PFX):], "input": "linear ramp" if v.waveform is None else "gate edge", **stats_of(c, r)})
+    return pd.DataFrame(rows)
+
+
+def transition_ratios(cell: str, rows: pd.DataFrame) -> dict:
+    """Cause 5: transition / delay at the largest load (median over slews), shipped and ours with
+    the header's 20-80% and with 10-90% or 30-70% rescaled to 20-80 as a linear edge would be."""
+    g = shipped_values(cell, rows)
+    big = g[g.i_load == g.i_load.max()]
+    return {"shipped": float(np.median(big.ship_transition / big.ship_delay)),
+            "ours_20_80": float(np.median(big.transition / big.delay)),
+            "ours_10_90_x0.75": float(np.median(0.75 * big.t1090 / big.delay)),
+            "ours_30_70_x1.5": float(np.median(1.5 * big.t3070 / big.delay))}
+
+
+def exp_other() -> pd.DataFrame:
+    """Cause 6: hvt -> svt PMOS, temperature, on inv_1 rise (rc and plain)."""
+    cell = PFX + "inv_1"
+    rc, pl = _text(cell, "rc"), _text(cell, "plain")
+    vs = [Variant("rc", rc), Variant("rc_svt_pmos", swap_model(rc, "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")),
+          Variant("plain", pl), Variant("plain_svt_pmos", swap_model(pl, "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")),
+          Variant("rc_0C", rc, temperature=0.0), Variant("rc_85C", rc, temperature=85.0)]
+    res = cached_many([(cell, v, True, {}) for v in vs])
+    return pd.DataFrame([{"variant": v.name, **stats_of(cell, r)} for v, r in zip(vs, res)])
+
+
+def exp_peers(cells_pins) -> pd.DataFrame:
+    """Cause 1: the release-1 statistic of the rise edge over the whole grid for every same-PMOS
+    cell (its same-PMOS arcs), rc and C-only netlists."""
+    jobs = [(c, Variant(k, _text(c, k)), True, dict(pins=list(p))) for c, p in cells_pins for k in ("rc", "c")]
+    return pd.DataFrame([{"cell": c[len(PFX):], "netlist": v.name, **stats_of(c, r)}
+                         for (c, v, _, _), r in zip(jobs, cached_many(jobs))])
+
+
+PDC_LINE = re.compile(r"^(\s*contact\s+pdc,psc\s+)(\d+)", re.MULTILINE)
+
+
+def contact_netlist(cell: str, pdc_mohm: int) -> str:
+    """The rc netlist of `cell` re-extracted with the kit's Magic tech file but the p-diffusion
+    contact (pdc) resistance per cut set to pdc_mohm; tech and rc copies live under build/causes."""
+    from unittest import mock
+    from . import kit
+    from .netlist import extract
+    d = (OUT / "tech" / f"pdc{pdc_mohm}").resolve()
+    out = d / "netlists" / f"{cell}.rc.spice"
+    if out.is_file():
+        return out.read_text()
+    tech_src = kit.magicrc().parent / "sky130A.tech"
+    text, n = PDC_LINE.subn(lambda m: m.group(1) + str(pdc_mohm), tech_src.read_text(), count=1)
+    if n != 1:   # the first is the nominal variant of the ngspice extract style
+        raise RuntimeError(f"{tech_src}: no 'contact pdc,psc' line")
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "sky130A.tech").write_text(text)
+    rc = kit.magicrc().read_text().replace("tech load $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech",
+                                           f"tech load {d / 'sky130A.tech'}")
+    (d / "sky130A.magicrc").write_text(rc)
+    with mock.patch.object(kit, "magicrc", lambda: d / "sky130A.magicrc"):
+        extract(cell, d / "netlists")
+    return out.read_text()
+
+
+def exp_contact(values=(345000, 185000)) -> pd.DataFrame:
+    """Cause 6: rise edges with the p-diffusion contact per cut at other values (milliohm): the
+    kit's own low-R variant (345 ohm) and the n-diffusion contact's value (185 ohm)."""
+    jobs = []
+    for c in MISSES_RC + ("nand4_1",):
+        cell = PFX + c
+        jobs.append((cell, Variant("rc", _text(cell, "rc")), True, {}))
+        jobs += [(cell, Variant(f"rc_pdc{v // 1000}", contact_netlist(cell, v)), True, {}) for v in values]
+    return pd.DataFrame([{"cell": c[len(PFX):], "netlist": v.name, **stats_of(c, r)}
+                         for (c, v, _, _), r in zip(jobs, cached_many(jobs))])
+
+
+# ---------------------------------------------------------------------------------------------
+# the report
+# ---------------------------------------------------------------------------------------------
+
+def _fmt_stats(df: pd.DataFrame) -> pd.DataFrame:
+    d = df.rename(columns={"median_abs_err_pct": "median_abs_err_%", "delay_median_signed_pct": "delay_signed_%",
+                           "transition_median_signed_pct": "transition_signed_%"})
+    return d
+
+
+def _md(df: pd.DataFrame, fmt: str = "{:.1f}") -> str:
+    from .reports import md_table
+    return md_table(df, fmt)
+
+
+def main() -> None:
+    """Run (or reuse) every experiment and write reports/causes.md."""
+    from . import kit
+    from .netlist import spicefile
+    t_start = __import__("time").perf_counter()
+    OUT.mkdir(parents=True, exist_ok=True)
+    header = kit.header(LIB, CORNER)
+    L: list[str] = []
+    add = L.append
+
+    # reproduction of the release-1 figures with our own extraction and runner
+    base = {}
+    for c, e in [(c, True) for c in MISSES_RC] + [("nand2_8", False)]:
+        base[(c, e)] = None
+    repro = []
+    jobs = [(PFX + "inv_1", Variant("rc", _text(PFX + "inv_1", "rc")), True, {}),
+            (PFX + "buf_1", Variant("rc", _text(PFX + "buf_1", "rc")), True, {}),
+            (PFX + "a21oi_1", Variant("rc", _text(PFX + "a21oi_1", "rc")), True, {}),
+            (PFX + "nand2_8", Variant("plain", _text(PFX + "nand2_8", "plain")), False, {})]
+    for (c, v, e, _), r in zip(jobs, cached_many(jobs)):
+        repro.append({"cell": c[len(PFX):], "netlist": v.name, "edge": "rise" if e else "fall", **stats_of(c, r)})
+    repro = _fmt_stats(pd.DataFrame(repro))
+
+    # 1. kit consistency
+    same = find_same_pmos_cells()
+    slopes = exp_slopes(same)
+    s0 = slopes[slopes.i_slew == 0]
+    wide = s0.pivot_table(index=["cell", "pin"], columns="netlist", values=["ours", "shipped", "ours_tr", "shipped_tr"])
+    t1 = pd.DataFrame({"shipped": wide[("shipped", "rc")], "ours_plain": wide[("ours", "plain")],
+                       "ours_rc": wide[("ours", "rc")]})
+    t1["rc/shipped"] = t1.ours_rc / t1.shipped
+    t1["shipped_tr"] = wide[("shipped_tr", "rc")]
+    t1["ours_rc_tr"] = wide[("ours_tr", "rc")]
+    t1 = t1.sort_values("shipped").reset_index()
+    ref_ratio = float(np.median(t1[t1.cell != "inv_1"]["rc/shipped"]))
+    inv_ratio = float(t1[t1.cell == "inv_1"]["rc/shipped"].iloc[0])
+    inv_plain_ratio = float((t1.ours_plain / t1.shipped)[t1.cell == "inv_1"].iloc[0])
+    ref_plain_ratio = float(np.median((t1.ours_plain / t1.shipped)[t1.cell != "inv_1"]))
+    peers = _fmt_stats(exp_peers(same))
+    s3 = slopes[(slopes.i_slew == 3) & (slopes.netlist == "rc")]
+
+    # 2. models
+    mods = _fmt_stats(exp_models())
+
+    # 3, 4. parasitics
+    para = {(c, e): _fmt_stats(exp_parasitics(PFX + c, e)) for c, e in
+            [("inv_1", True), ("buf_1", True), ("a21oi_1", True), ("nand2_8", False)]}
+
+    # 5. waveform and thresholds
+    shapes = input_shapes()
+    wave = _fmt_stats(exp_waveform(shapes))
+    ratios = []
+    for c in MISSES_RC + ("nand4_1",):
+        r = cached_edge(PFX + c, Variant("rc", _text(PFX + c, "rc")), True)
+        ratios.append({"cell": c, **transition_ratios(PFX + c, r)})
+    ratios = pd.DataFrame(ratios)
+
+    # 6. other
+    other = _fmt_stats(exp_other())
+    contact = _fmt_stats(exp_contact())
+    sizes = []
+    for c in sorted({x for x in MISSES_RC + ("nand2_8",)} | {n[len(PFX):] for n, _ in same}):
+        a = device_sizes(spicefile.read(netlist_file(PFX + c, "plain")).devices)
+        b = device_sizes(spicefile.read(netlist_file(PFX + c, "c")).devices)
+        sizes.append((c, len(a), a == b))
+    rc_inv = _text(PFX + "inv_1", "rc")
+    r_lines = [l.split() for l in rc_inv.splitlines() if l[:1] == "R"]
+
+    def P(c, e, v, col="median_abs_err_%"):
+        d = para[(c, e)]
+        return float(d[d.variant == v][col].iloc[0])
+
+    # ------------------------------------------------------------------ text
+    add("# Causes of the release-1 misses (sky130_fd_sc_hd, tt_025C_1v80)")
+    add("")
+    add("Generated by `python -m jaggedpin.causes` (src/jaggedpin/causes.py). Every figure is from our own "
+        "ngspice 45 runs (same points, step control and measurements as `characterize`, our own Magic "
+        "extraction under build/causes/netlists) or from reading the shipped Liberty tables for comparison. "
+        "Statistic as in release1.md: median |error| over all cell_* and *_transition points of the edge, "
+        "errors (ours - shipped) / shipped; positive = ours slower. Bounds are unchanged (rc 10%, plain 25%); "
+        "no point is left out.")
+    add("")
+    add("Reproduction of the four misses with this runner:")
+    add("")
+    add(_md(repro))
+    add("")
+
+    add("## 1. Kit consistency: one PMOS, several shipped slopes")
+    add("")
+    add(f"Cells whose output is pulled up only by single W=1 um, L=0.15 um pfet_01v8_hvt devices (found in the kit's "
+        f"netlists: {', '.join(n[len(PFX):] for n, _ in same)}); for an input that switches one of them, the large-load "
+        f"slope d(cell_rise)/dC (ns/pF, least squares over the last three load columns, slew "
+        f"{s0.slew_ps.iloc[0]:.0f} ps) measures that one device's pull-up. Ours is measured on the same points.")
+    add("")
+    add(_md(t1, "{:.3f}"))
+    add("")
+    sp_ship, sp_pl, sp_rc = spread_pct(t1.shipped), spread_pct(t1.ours_plain), spread_pct(t1.ours_rc)
+    add(f"- Spread (max-min)/min of the slope: **shipped {sp_ship:.0f}%**, ours plain {sp_pl:.1f}%, ours rc {sp_rc:.1f}% "
+        f"(rc differs by layout resistance only). At slew index 3 ({s3.slew_ps.iloc[0]:.0f} ps) the shipped spread is "
+        f"{spread_pct(s3.shipped):.0f}% and ours rc {spread_pct(s3.ours):.1f}%.")
+    ti = t1[t1.cell == "inv_1"].iloc[0]
+    add(f"- inv_1 has the smallest shipped slope ({ti.shipped:.2f} ns/pF), below even our plain netlist ({ti.ours_plain:.2f}), "
+        f"which has no resistance at all: no parasitic network can make our inv_1 that fast with these models.")
+    add(f"- ours/shipped: inv_1 {inv_ratio:.3f} (rc), median of the other {len(t1) - 1} same-PMOS arcs {ref_ratio:.3f}. "
+        f"**{kit_share(inv_ratio, ref_ratio):.1f} percent points** of inv_1's large-load rise error are its shipped table "
+        f"being faster than the kit's own tables for the same device (plain netlist: {inv_plain_ratio:.3f} vs "
+        f"{ref_plain_ratio:.3f}, {kit_share(inv_plain_ratio, ref_plain_ratio):.1f} points).")
+    n_nand = t1[t1.cell == "nand4_1"]
+    add(f"- The figures quoted earlier (inv_1 8.0, nand4_1 9.5 ns/pF) are the shipped **rise_transition** slopes "
+        f"(here {ti.shipped_tr:.2f} and {float(n_nand[n_nand.pin == 'A'].shipped_tr.iloc[0]):.2f}, pin A); the cell_rise slopes are "
+        f"{ti.shipped:.2f} and {float(n_nand[n_nand.pin == 'A'].shipped.iloc[0]):.2f}.")
+    add("")
+    add("Whole rise grid of the same arcs (release-1 statistic), rc and C-only:")
+    add("")
+    add(_md(peers.pivot_table(index="cell", columns="netlist", values="median_abs_err_%").reset_index()))
+    add("")
+
+    add("## 2. Model file: libs.tech/ngspice (binned, ours) vs libs.tech/combined")
+    add("")
+    add("rc netlists, pin A, slews and loads at grid indices 1, 3, 5 (9 points per edge).")
+    add("")
+    add(_md(mods))
+    add("")
+    m = mods.set_index(["cell", "models", "edge"])
+    add(f"- combined slows the 4-NMOS stack of nand4_1: fall delay {m.loc[('nand4_1', 'combined', 'fall'), 'delay_signed_%']:+.1f}% "
+        f"against {m.loc[('nand4_1', 'ngspice', 'fall'), 'delay_signed_%']:+.1f}% with the binned models (the earlier ~20% is confirmed); "
+        f"it makes every rise slower still (inv_1 rise {m.loc[('inv_1', 'combined', 'rise'), 'median_abs_err_%']:.1f}% vs "
+        f"{m.loc[('inv_1', 'ngspice', 'rise'), 'median_abs_err_%']:.1f}%). The binned models are the right choice; the model "
+        f"file does not explain the rise misses.")
+    add("")
+
+    add("## 3. Parasitics: plain vs C-only vs R+C, and which resistors")
+    add("")
+    add("Variants of one cell on the full grid of the edge: `c_junction_only` = C-only devices (ad/as/pd/ps) without "
+        "wiring caps; `c_wiring_only` = C-only caps with ad/as/pd/ps removed; `rc_<net>_R_shorted` = the rc netlist "
+        "with that net's resistors shorted (nodes merged).")
+    add("")
+    for (c, e), d in para.items():
+        add(f"**{c} {'rise' if e else 'fall'}**")
+        add("")
+        add(_md(d))
+        add("")
+    add("Attribution (percent points of median |error|):")
+    add("")
+    rows = []
+    for (c, e) in para:
+        kind0 = "rc" if e else "plain"
+        full = P(c, e, kind0)
+        rows.append({"cell": c, "edge": "rise" if e else "fall", "netlist": kind0, "median_abs_err_%": full,
+                     "plain": P(c, e, "plain"), "c": P(c, e, "c"), "rc": P(c, e, "rc"),
+                     "R_all (rc - c)": P(c, e, "rc") - P(c, e, "c"),
+                     "VPWR R (rc - VPWR shorted)": P(c, e, "rc") - P(c, e, "rc_VPWR_R_shorted"),
+                     "well R (rc - well shorted)": P(c, e, "rc") - P(c, e, "rc_well_R_shorted")})
+    add(_md(pd.DataFrame(rows)))
+    add("")
+    add(f"inv_1's rc resistors (ohm): " + ", ".join(f"{t[1]}-{t[2]} {float(t[3]):.0f}" for t in r_lines) + ". "
+        f"The PMOS source (VPWR) and drain (Y) reach the device through 3 p-diffusion contacts each; the kit's Magic "
+        f"tech file gives 585 ohm per pdc cut against 185 ohm per ndc cut, so 585/3 = 195 ohm sits in each PMOS "
+        f"terminal against 92 ohm (2 ndc cuts) in the NMOS's.")
+    add("")
+
+    add("## 4. Well / substrate resistor network")
+    add("")
+    add("Shorting every resistor on VPB/VNB nodes (`rc_well_R_shorted` above) changes the median |error| by "
+        + ", ".join(f"{c} {'rise' if e else 'fall'} {P(c, e, 'rc_well_R_shorted') - P(c, e, 'rc'):+.1f}"
+                    for (c, e) in para) + " points (nand2_8 fall figure is against rc, not plain). It is not a cause.")
+    add("")
+
+    add("## 5. Thresholds, derate and input waveform")
+    add("")
+    add("Transition/delay at the largest load (median over the 7 slews), rise edge, rc. If the shipped tables had used "
+        "other slew thresholds, ours re-measured with those would match the shipped ratio:")
+    add("")
+    add(_md(ratios, "{:.3f}"))
+    add("")
+    add("The output-edge shape matches the header's 20-80% with derate 1.0 (the shipped ratio lies with ours at 20-80, "
+        "not with 10-90 or 30-70), so thresholds and derate are not a cause. Input driven by a measured gate edge "
+        "(our rc inv_1 output at grid point (3, 3), time-scaled to each slew's 20-80% time) instead of the linear ramp:")
+    add("")
+    add(_md(wave))
+    add("")
+
+    add("## 6. Other candidates")
+    add("")
+    add("Transistor sizes: layout (C-only extraction) against the kit's plain netlist, model/W/L/nf/mult per device: "
+        + ", ".join(f"{c} {n} devices {'identical' if ok else 'DIFFER'}" for c, n, ok in sizes) + ".")
+    add("")
+    add("inv_1 rise, full grid: PMOS hvt -> svt (same W/L), and temperature:")
+    add("")
+    add(_md(other))
+    add("")
+    add("p-diffusion contact resistance per cut (rc re-extracted with a copy of the kit's tech file under build/causes; "
+        "345 ohm is the kit's own low-R extraction variant, 185 ohm the n-diffusion value):")
+    add("")
+    add(_md(contact))
+    add("")
+
+    # conclusions
+    add("## Conclusions")
+    add("")
+    add("\n".join(conclusions(para, t1, inv_ratio, ref_ratio, peers, contact, wave, mods, other)))
+    add("")
+    add(f"(ngspice and report: {__import__('time').perf_counter() - t_start:.0f} s of wall time in this run; "
+        f"results cached under build/causes/results.)")
+    path = Path("reports") / "causes.md"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    print(path)
+
+
+def conclusions(para, t1, inv_ratio, ref_ratio, peers, contact, wave, mods, other) -> list[str]:
+    """The per-miss conclusions, every figure from the tables above."""
+    return ["(to be written)"]
+
+
+if __name__ == "__main__":
+    main()

@@ -22,6 +22,7 @@ from .spice import deck, models, ngspice
 T0 = 20e-12          # time the input edge starts; the circuit sits at its DC point before
 STEPS_PER_EDGE = 20  # maximum step <= input ramp / this while the input moves, output edge (0-100%) / this
 FIRST_STEPS = 25     # the first guess aims a little finer, so few points need a rerun
+REFINE = True        # our tables: the shipped grid plus midpoints (refine_grid)
 SETTLE = 0.01        # output within 1% of vdd of its final rail at the end of a transient
 
 
@@ -140,6 +141,23 @@ def shipped_grid(shipped: dict, output: str, related_pin: str, header: kit.Heade
                     return Grid([x * header.time_unit for x in tab["index_1"]],
                                 [x * header.capacitive_load_unit for x in tab["index_2"]])
     raise CharacterizeError(f"{shipped['name']}: no shipped index grid for {related_pin}->{output}")
+
+
+def _with_midpoints(axis: list[float]) -> list[float]:
+    mids = [float(np.sqrt(a * b)) for a, b in zip(axis[:-1], axis[1:])]
+    return sorted(list(axis) + mids)
+
+
+def refine_grid(grid: Grid) -> Grid:
+    """The shipped grid with the geometric midpoint of every index_1 and index_2 segment added
+    (7x7 -> 13x13); the shipped points stay a subset, for the comparison.
+
+    Delay is curved in input slew and in load at slow inputs and small loads (the output moves
+    before the input reaches its threshold).  Measured on inv_1 (rc): bilinear interpolation, as
+    OpenSTA does it, between the shipped 7x7 points is off from ngspice by up to 6-7% at the
+    points halfway between index values (39% where cell_fall passes near zero); between 13x13
+    points by at most 2.2% (1.8 ps where cell_fall passes near zero)."""
+    return Grid(_with_midpoints(grid.slews), _with_midpoints(grid.loads))
 
 
 @dataclass
@@ -424,6 +442,8 @@ def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.D
         raise CharacterizeError(f"{cell}: no shipped table gives the index grid at {lib} {corner}")
     arcs = plan_arcs(cp, lg["tables"], shipped)
     grids = {(a.pin, a.related_pin): shipped_grid(shipped, a.pin, a.related_pin, header) for a in arcs}
+    if REFINE:
+        grids = {k: refine_grid(g) for k, g in grids.items()}
     rows, stats = sweep(cp, header, netlist, kind, arcs, grids, work, log)
     devices = spicefile.devices(netlist)
     model = cell_model(cell, kit.layout_area(cell, lib), cp, functions, arcs, grids, rows,

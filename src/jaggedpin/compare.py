@@ -45,20 +45,32 @@ def point_errors(model: dict, shipped: dict, header: kit.Header) -> pd.DataFrame
                 st = ref[0]["tables"].get(name)
                 if st is None:
                     continue
+                what = f"{model['name']} {tg['related_pin']}->{pin_name} {name}"
                 ours = np.array(tab["values"])
                 theirs = np.array(st["values"]) * t
-                if ours.shape != theirs.shape or not np.allclose(np.array(st["index_1"]) * t, tab["index_1"]) \
-                        or not np.allclose(np.array(st["index_2"]) * c, tab["index_2"]):
-                    raise CompareError(f"{model['name']} {tg['related_pin']}->{pin_name} {name}: grid differs "
-                                       f"from the shipped one")
-                for i, slew in enumerate(tab["index_1"]):
-                    for j, load_ in enumerate(tab["index_2"]):
+                # our grid holds the shipped one (and may hold more points): compare on the shipped points
+                ii = _positions(np.array(st["index_1"]) * t, tab["index_1"], what)
+                jj = _positions(np.array(st["index_2"]) * c, tab["index_2"], what)
+                for i, (oi, slew) in enumerate(zip(ii, np.array(st["index_1"]) * t)):
+                    for j, (oj, load_) in enumerate(zip(jj, np.array(st["index_2"]) * c)):
                         rows.append({"pin": pin_name, "related_pin": tg["related_pin"],
                                      "timing_sense": tg["timing_sense"], "table": name, "i_slew": i, "i_load": j,
-                                     "slew": slew, "load": load_, "ours": ours[i, j], "shipped": theirs[i, j]})
+                                     "slew": slew, "load": load_, "ours": ours[oi, oj], "shipped": theirs[i, j]})
     df = pd.DataFrame(rows)
     df["err_pct"] = (df.ours - df.shipped) / df.shipped.abs() * 100.0
     return df
+
+
+def _positions(shipped_axis, our_axis, what: str) -> list[int]:
+    """Where each shipped index value sits in our index (ours is a superset of the shipped grid)."""
+    ours = np.asarray(our_axis, float)
+    pos = []
+    for x in shipped_axis:
+        k = int(np.argmin(np.abs(ours - x)))
+        if not np.isclose(ours[k], x, rtol=1e-6, atol=0):
+            raise CompareError(f"{what}: shipped index value {x:.6g} is not on our grid")
+        pos.append(k)
+    return pos
 
 
 def summarize(points: pd.DataFrame) -> pd.DataFrame:

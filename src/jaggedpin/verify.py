@@ -18,6 +18,11 @@ from .characterize import (CellPorts, PointSpec, cell_ports, point_ramp, probe_s
 from .liberty.read import read_library
 
 TOLERANCE_PCT = 5.0
+# Wider bound, measured: at slow inputs and the smallest loads an inverting cell's output crosses
+# its threshold while the input is still ramping, so cell_fall passes through zero (inv_1 rc:
+# -12 ps at 1.2 ns / 0.64 fF, +0.8 ps at 1.04 fF) and no relative bound means anything there;
+# the interpolation error at those points was 0.7-1.8 ps.  A point passes within 5% or within 2 ps.
+TOLERANCE_S = 2e-12
 TABLE = {(True, "delay"): "cell_rise", (False, "delay"): "cell_fall",
          (True, "transition"): "rise_transition", (False, "transition"): "fall_transition"}
 
@@ -39,11 +44,17 @@ def interpolate(index_1, index_2, values, x: float, y: float) -> float:
                  + (1 - u) * w * v[i, j + 1] + u * w * v[i + 1, j + 1])
 
 
+def spread(n: int, k: int = 5) -> list[int]:
+    """k indices spread evenly over range(n), first and last included."""
+    return sorted({int(round(x)) for x in np.linspace(0, n - 1, min(k, n))})
+
+
 def midpoints(axis, which=None) -> list[float]:
     """Geometric midpoints of consecutive index values (the grids are geometric): never on the grid."""
     a = list(axis)
     mids = [float(np.sqrt(a[k] * a[k + 1])) if a[k] > 0 else (a[k] + a[k + 1]) / 2 for k in range(len(a) - 1)]
-    return mids if which is None else [mids[k] for k in which if k < len(mids)]
+    which = spread(len(mids)) if which is None else which
+    return [mids[k] for k in which if k < len(mids)]
 
 
 def _first_table(tg: dict) -> dict:
@@ -86,7 +97,7 @@ def specs_for(model: dict, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
 
 
 def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: str, workdir: Path,
-                  kind: str = "rc", slew_pick=(0, 2, 4, 5), load_pick=(0, 2, 4, 5), log=print) -> pd.DataFrame:
+                  kind: str = "rc", slew_pick=None, load_pick=None, log=print) -> pd.DataFrame:
     """One row per (timing group, table, off-grid point): the file's value, ngspice's, the error."""
     header = kit.header(lib, corner)       # simulation conditions: the corner's, not the file's
     _, models = read_library(lib_path)
@@ -132,9 +143,14 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
 
 
 def worst_by_arc(rows: pd.DataFrame) -> pd.DataFrame:
-    """Worst |error| per (cell, arc, table), largest first; `flagged` where over the tolerance."""
-    r = rows.assign(abs_err=rows.err_pct.abs())
-    idx = r.groupby(["cell", "pin", "related_pin", "timing_sense", "table"]).abs_err.idxmax()
-    w = r.loc[idx].sort_values("abs_err", ascending=False).reset_index(drop=True)
-    w["flagged"] = w.abs_err > TOLERANCE_PCT
-    return w
+    """Worst |error| per (cell, arc, table), largest first; `flagged` where a point is over the
+    tolerance (5%, or 2 ps where the delay passes near zero)."""
+    r = rows.assign(abs_err=rows.err_pct.abs(), abs_s=(rows.liberty - rows.spice).abs())
+    r["over"] = (r.abs_err > TOLERANCE_PCT) & ~(r.abs_s <= TOLERANCE_S)
+    keys = ["cell", "pin", "related_pin", "timing_sense", "table"]
+    # the worst point of an arc: the worst of those over the bound, else the largest relative error
+    r["rank"] = r.over.astype(float) * 1e9 + r.abs_err.fillna(np.inf).clip(upper=1e8)
+    idx = r.groupby(keys)["rank"].idxmax()
+    w = r.loc[idx].sort_values("rank", ascending=False).reset_index(drop=True)
+    w["flagged"] = w.over
+    return w.drop(columns=["rank"])

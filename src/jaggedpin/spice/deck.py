@@ -94,6 +94,7 @@ def render(s: Session) -> str:
         else:
             raise ValueError(f"{pt.label}: unknown analysis {pt.analysis!r}")
         cmds.append(f"write {{raw}} v({MARKER_NODE}) {' '.join(pt.save)}")
+        cmds.append("destroy all")   # written: free the plot, or memory grows with every point
     text = Template((TEMPLATES / "cell.sp").read_text()).substitute(
         cell=s.cell, library=s.library, corner=s.corner, netlist_kind=s.netlist_kind,
         model_lib=s.model_lib, section=s.section, netlist_file=s.netlist_file,

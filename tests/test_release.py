@@ -1,0 +1,243 @@
+"""The CI gate: a fixed sample of cells characterised afresh, read by OpenSTA and Yosys, checked
+against the shipped tables and against direct ngspice runs, with planted faults caught.
+
+Independent references: the kit's shipped Liberty (accuracy), direct transistor-level runs at
+off-grid points (verify.check_library), and OpenSTA's own interpolation (one point).
+"""
+from __future__ import annotations
+
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from jaggedpin import faults, kit, reports, tools, verify
+from jaggedpin.characterize import characterize_cell, out_dir
+from jaggedpin.liberty.merge import merge
+from jaggedpin.liberty.read import read_models
+from jaggedpin.netlist import extract, netlist_path
+
+LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
+SAMPLE = [f"{LIB}__{c}" for c in ("inv_1", "buf_1", "nand2_1", "nand4_1", "xnor2_1", "a2111oi_0")]
+KINDS = ("rc", "plain")
+CASES = Path(__file__).parent / "cases"
+
+
+def _one(args):
+    cell, kind, build = args
+    os.environ["JAGGEDPIN_BUILD"] = str(build)
+    characterize_cell(cell, LIB, CORNER, kind, build, log=lambda m: None)
+    return cell, kind
+
+
+@pytest.fixture(scope="session")
+def release(tmp_path_factory):
+    """Characterise the sample from scratch into a fresh build folder (nothing reused)."""
+    build = tmp_path_factory.mktemp("build")
+    os.environ["JAGGEDPIN_BUILD"] = str(build)
+    t0 = time.perf_counter()
+    kit.header(LIB, CORNER)                     # parse the shipped header once, before the workers
+    for cell in SAMPLE:
+        extract(cell, netlist_path(cell, "rc", build, LIB).parent, LIB)
+    jobs = [(c, k, build) for c in SAMPLE for k in KINDS]
+    with ProcessPoolExecutor(max_workers=max(2, min(4, os.cpu_count() or 2))) as ex:
+        list(ex.map(_one, jobs))
+    merged = {k: merge(SAMPLE, LIB, CORNER, k, build) for k in KINDS}
+    return SimpleNamespace(build=build, merged=merged, seconds=time.perf_counter() - t0)
+
+
+def test_characterised_afresh(release, summary):
+    """Every per-cell Liberty file of the sample exists and was written by this run."""
+    files = [out_dir(release.build, LIB, CORNER, k) / f"{c}.lib" for c in SAMPLE for k in KINDS]
+    summary("characterise sample (6 cells x rc, plain)", f"{release.seconds:.0f} s", "-",
+            all(f.is_file() for f in files))
+    assert all(f.is_file() for f in files)
+
+
+def _all_libs(release):
+    per_cell = [out_dir(release.build, LIB, CORNER, k) / f"{c}.lib" for c in SAMPLE for k in KINDS]
+    return per_cell + list(release.merged.values())
+
+
+def test_opensta_reads_every_liberty_file(release, summary, tmp_path):
+    """OpenSTA reads every file with no Warning/Error line and reports a path through each cell."""
+    bad = []
+    for k, lib in enumerate(_all_libs(release)):
+        models = read_models(lib)
+        res = tools.sta_check([lib], models, tmp_path / f"sta{k}", input_transition=0.1, load=0.01)
+        if res.problems or len(res.paths) != len(models) or any(p.arrival <= 0 for p in res.paths):
+            bad.append((lib.name, res.problems[:3], len(res.paths)))
+    n = len(_all_libs(release))
+    summary("OpenSTA reads Liberty, path per cell", f"{n - len(bad)}/{n} files clean", "0 warnings", not bad)
+    assert not bad
+
+
+@pytest.mark.parametrize("design", ["adder4", "compare4"])
+@pytest.mark.parametrize("kind", KINDS)
+def test_yosys_maps_onto_our_cells(release, summary, tmp_path, design, kind):
+    """abc maps a small design onto the library; stat counts only our cells (buf_1 is in it)."""
+    lib = release.merged[kind]
+    ours = {m["name"] for m in read_models(lib)}
+    y = tools.yosys_map(lib, CASES / f"{design}.v", design, tmp_path)
+    foreign = [c for c in y.cells if c not in ours]
+    ok = bool(y.cells) and not foreign and not y.problems
+    summary(f"Yosys abc {design} on {kind} lib", f"{sum(y.cells.values())} cells, {len(foreign)} foreign",
+            "only ours, 0 warnings", ok)
+    assert y.cells and not foreign and not y.problems, (y.cells, y.problems)
+
+
+# --- the Liberty against direct transistor-level runs, at points no table saw -----------------
+
+@pytest.fixture(scope="session")
+def offgrid(release, tmp_path_factory):
+    """verify.check_library for every sample cell and both netlist kinds (lib vs its own netlist)."""
+    work = tmp_path_factory.mktemp("verify")
+    rows = {}
+    for kind in KINDS:
+        for cell in SAMPLE:
+            lib = out_dir(release.build, LIB, CORNER, kind) / f"{cell}.lib"
+            rows[(cell, kind)] = verify.check_library(lib, cell, netlist_path(cell, kind, release.build, LIB),
+                                                      LIB, CORNER, work / kind / cell, kind, log=lambda m: None)
+    return rows
+
+
+def test_liberty_matches_spice_off_grid(offgrid, summary):
+    """Worst error of the Liberty, interpolated as OpenSTA does, against ngspice at off-grid points."""
+    bad = []
+    for (cell, kind), rows in offgrid.items():
+        w = verify.worst_by_arc(rows)
+        worst = w.iloc[0]
+        ok = not w.flagged.any()
+        summary(f"off-grid Liberty vs ngspice {cell.split('__')[-1]} {kind}",
+                f"worst {worst.abs_err:.1f}% ({worst.related_pin} {worst.table})",
+                f"{verify.TOLERANCE_PCT:.0f}% or {verify.TOLERANCE_S * 1e12:.0f} ps", ok)
+        if not ok:
+            bad.append((cell, kind, w[w.flagged][["related_pin", "table", "slew", "load", "err_pct"]].head(3)))
+    assert not bad, bad
+
+
+def test_interpolation_is_opensta_s(release, tmp_path):
+    """Our bilinear read-back equals OpenSTA's delay for one off-grid (slew, load) of nand4_1."""
+    lib = release.merged["rc"]
+    cell = f"{LIB}__nand4_1"
+    model = next(m for m in read_models(lib) if m["name"] == cell)
+    tg = next(t for t in model["pins"]["Y"]["timing"] if t["related_pin"] == "A")
+    tab = tg["tables"]["cell_fall"]
+    slew, load = verify.midpoints(tab["index_1"], [4])[0], verify.midpoints(tab["index_2"], [5])[0]
+    ours = verify.interpolate(tab["index_1"], tab["index_2"], tab["values"], slew, load)
+    (tmp_path / "t.v").write_text(f"module t (a, b, c, d, y); input a, b, c, d; output y;\n"
+                                  f"  {cell} u (.A(a), .B(b), .C(c), .D(d), .Y(y));\nendmodule\n")
+    out = tools.run_sta(f"read_liberty {lib}\nread_verilog {tmp_path / 't.v'}\nlink_design t\n"
+                        f"set_input_transition {slew * 1e9:.9g} [get_ports a]\nset_load {load * 1e12:.9g} [get_ports y]\n"
+                        f"report_checks -unconstrained -rise_from [get_ports a] -digits 6\n", tmp_path)
+    import re
+    sta = float(re.search(r"^\s*([\d.]+)\s+[\d.]+\s+v u/Y", out, re.MULTILINE).group(1)) * 1e-9
+    assert sta == pytest.approx(ours, rel=1e-4, abs=2e-15)
+
+
+# --- planted faults: each caught by a value outside its tolerance, on the arc it hits ----------
+
+def _flagged(rows):
+    w = verify.worst_by_arc(rows)
+    return w[w.flagged]
+
+
+def _check_fault(summary, name, rows, expect):
+    """expect(row) says whether a flagged row is on an arc the fault hits; the worst flagged row
+    must be one, and nothing else may be flagged."""
+    f = _flagged(rows)
+    hit = f[f.apply(expect, axis=1)]
+    wrong = f[~f.apply(expect, axis=1)]
+    where = f"{f.iloc[0].related_pin}->{f.iloc[0].pin} {f.iloc[0].table}" if len(f) else "nothing flagged"
+    ok = len(hit) > 0 and len(wrong) == 0
+    summary(f"planted fault: {name}", f"caught on {where} ({f.iloc[0].abs_err:.0f}%)" if len(f) else where,
+            "caught on its arc only", ok)
+    assert len(hit) > 0, f"{name}: not caught"
+    assert len(wrong) == 0, f"{name}: caught on the wrong arc(s): {wrong[['related_pin', 'table', 'err_pct']]}"
+
+
+def _fault_lib(release, tmp_path, cell, edit):
+    lib = out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"
+    return faults.write(tmp_path / f"{cell}.fault.lib", edit(lib.read_text()))
+
+
+def _verify(release, lib, cell, tmp_path, netlist=None):
+    return verify.check_library(lib, cell, netlist or netlist_path(cell, "rc", release.build, LIB), LIB, CORNER,
+                                tmp_path / "v", "rc", log=lambda m: None)
+
+
+def test_fault_rise_fall_swapped(release, summary, tmp_path):
+    """nand4_1 A->Y: cell_rise and cell_fall differ by more than 2x at most points (checked)."""
+    cell = f"{LIB}__nand4_1"
+    model = next(m for m in read_models(out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"))
+    tg = next(t for t in model["pins"]["Y"]["timing"] if t["related_pin"] == "A")
+    r, f = np.array(tg["tables"]["cell_rise"]["values"]), np.array(tg["tables"]["cell_fall"]["values"])
+    assert np.median(np.abs(r / f - 1)) > 2 * verify.TOLERANCE_PCT / 100
+    lib = _fault_lib(release, tmp_path, cell, lambda t: faults.swap_rise_fall(t, cell, "A"))
+    _check_fault(summary, "rise/fall swapped (nand4_1 A)", _verify(release, lib, cell, tmp_path),
+                 lambda row: row.related_pin == "A")
+
+
+def test_fault_unit_off_by_1000(release, summary, tmp_path):
+    """capacitive_load_unit pf -> ff: every arc of the cell reads loads 1000x too small."""
+    cell = f"{LIB}__inv_1"
+    lib = _fault_lib(release, tmp_path, cell, lambda t: faults.unit_off_by_1000(t, "capacitive_load_unit"))
+    _check_fault(summary, "capacitive_load_unit x1000 (inv_1)", _verify(release, lib, cell, tmp_path),
+                 lambda row: True)
+
+
+def test_fault_wrong_timing_sense(release, summary, tmp_path):
+    """nand4_1 C->Y said positive_unate: ngspice shows the output falling on C rising."""
+    cell = f"{LIB}__nand4_1"
+    lib = _fault_lib(release, tmp_path, cell, lambda t: faults.flip_timing_sense(t, cell, "C"))
+    _check_fault(summary, "timing_sense flipped (nand4_1 C)", _verify(release, lib, cell, tmp_path),
+                 lambda row: row.related_pin == "C")
+
+
+def test_fault_transistor_length_doubled(release, summary, tmp_path):
+    """inv_1's NMOS (found from the netlist) with L doubled: the good Liberty against the faulty
+    netlist is off on the falling-output tables of A->Y, and only there."""
+    from jaggedpin.netlist import devices
+    cell = f"{LIB}__inv_1"
+    good = netlist_path(cell, "rc", release.build, LIB)
+    nmos = [d for d in devices(good) if "nfet" in d.model and d.gate == "A"]
+    assert len(nmos) == 1
+    bad = faults.write(tmp_path / f"{cell}.rc.spice", faults.double_length(good.read_text(), nmos[0].name))
+    lib = out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"
+    _check_fault(summary, "NMOS L doubled (inv_1)", _verify(release, lib, cell, tmp_path, bad),
+                 lambda row: row.table in ("cell_fall", "fall_transition"))
+
+
+# --- against the kit's shipped tables ---------------------------------------------------------
+
+def test_accuracy_against_shipped_tables(release, summary):
+    """Median |error| per cell and output edge against the shipped tables: at most 10% for rc,
+    25% for plain (the mission's bounds, not widened)."""
+    points = reports.load_points(SAMPLE, LIB, CORNER, list(KINDS), release.build)
+    edges = reports.edge_summary(points)
+    for r in edges.itertuples():
+        summary(f"vs shipped {r.cell.split('__')[-1]} {r.netlist} {r.edge}", f"{r.median_abs_err_pct:.1f}%",
+                f"{r.bound_pct:.0f}%", r.within_bound)
+    over = edges[~edges.within_bound]
+    assert over.empty, over[["cell", "netlist", "edge", "median_abs_err_pct"]].to_string()
+
+
+def test_function_and_arcs_match_shipped(release):
+    """Our function (from the DC truth table) is logically the shipped one; our timing groups
+    (related_pin, timing_sense) are the shipped ones."""
+    from jaggedpin import cells as cellmod
+    for cell in SAMPLE:
+        model = next(m for m in read_models(out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"))
+        ship = kit.shipped_cell(cell, LIB, CORNER)
+        ins = [p for p, v in model["pins"].items() if v["direction"] == "input"]
+        for out, pin in model["pins"].items():
+            if pin["direction"] != "output":
+                continue
+            assert cellmod.same_function(ins, pin["function"], ship["pins"][out]["function"])
+            ours = sorted((t["related_pin"], t["timing_sense"]) for t in pin["timing"])
+            theirs = sorted((t["related_pin"], t["timing_sense"]) for t in ship["pins"][out]["timing"])
+            assert ours == theirs, cell
