@@ -11,7 +11,7 @@ import json
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -344,19 +344,8 @@ def stats_of(cell: str, rows: pd.DataFrame) -> dict:
     return edge_stats(g.delay, g.ship_delay, g.transition, g.ship_transition)
 
 
-def _plain_text(cell: str) -> str:
-    return netlist_file(cell, "plain").read_text()
-
-
 def _text(cell: str, kind: str) -> str:
     return netlist_file(cell, kind).read_text()
-
-
-def run_many(jobs: list[tuple]) -> list[pd.DataFrame]:
-    """run_edge over (cell, variant, out_rising, kwargs) jobs, WORKERS ngspice sessions at a time."""
-    with ThreadPoolExecutor(WORKERS) as ex:
-        futs = [ex.submit(run_edge, c, v, e, **kw) for c, v, e, kw in jobs]
-        return [f.result() for f in futs]
 
 
 def log(msg: str) -> None:
@@ -484,7 +473,7 @@ def input_shapes(cell: str = PFX + "inv_1", i: int = 3, j: int = 3) -> dict:
     out = {}
     for rising in (True, False):
         r = run_edge(cell, Variant("rc_shape", _text(cell, "rc")), rising, slews=[i], loads=[j], keep_plots=True)
-        p = r.plot.iloc[0]
+        p = r["plot"].iloc[0]
         out[rising] = (p["time"], p["vout"])
     return out
 
@@ -521,7 +510,15 @@ def exp_other() -> pd.DataFrame:
           Variant("plain", pl), Variant("plain_svt_pmos", swap_model(pl, "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")),
           Variant("rc_0C", rc, temperature=0.0), Variant("rc_85C", rc, temperature=85.0)]
     res = cached_many([(cell, v, True, {}) for v in vs])
-    return pd.DataFrame([{"variant": v.name, **stats_of(cell, r)} for v, r in zip(vs, res)])
+    return pd.DataFrame([{"variant": v.name, **stats_of(cell, r), "slope_ns_per_pF": _slope0(cell, r)}
+                         for v, r in zip(vs, res)])
+
+
+def _slope0(cell: str, rows: pd.DataFrame) -> float:
+    """d(cell_rise)/dC over the last three loads at the smallest slew, ns/pF."""
+    g = shipped_values(cell, rows)
+    h = g[(g.i_slew == 0) & (g.i_load >= g.i_load.max() - 2)].sort_values("i_load")
+    return slope(h.load * 1e12, h.delay * 1e9)
 
 
 def exp_peers(cells_pins) -> pd.DataFrame:
@@ -561,7 +558,7 @@ def contact_netlist(cell: str, pdc_mohm: int) -> str:
 
 def exp_contact(values=(345000, 185000)) -> pd.DataFrame:
     """Cause 6: rise edges with the p-diffusion contact per cut at other values (milliohm): the
-    kit's own low-R variant (345 ohm) and the n-diffusion contact's value (185 ohm)."""
+    kit's own low-R extraction variants' (345 ohm) and the n-diffusion contact's value (185 ohm)."""
     jobs = []
     for c in MISSES_RC + ("nand4_1",):
         cell = PFX + c
@@ -590,16 +587,12 @@ def main() -> None:
     """Run (or reuse) every experiment and write reports/causes.md."""
     from . import kit
     from .netlist import spicefile
-    t_start = __import__("time").perf_counter()
     OUT.mkdir(parents=True, exist_ok=True)
     header = kit.header(LIB, CORNER)
     L: list[str] = []
     add = L.append
 
     # reproduction of the release-1 figures with our own extraction and runner
-    base = {}
-    for c, e in [(c, True) for c in MISSES_RC] + [("nand2_8", False)]:
-        base[(c, e)] = None
     repro = []
     jobs = [(PFX + "inv_1", Variant("rc", _text(PFX + "inv_1", "rc")), True, {}),
             (PFX + "buf_1", Variant("rc", _text(PFX + "buf_1", "rc")), True, {}),
@@ -668,7 +661,7 @@ def main() -> None:
         "errors (ours - shipped) / shipped; positive = ours slower. Bounds are unchanged (rc 10%, plain 25%); "
         "no point is left out.")
     add("")
-    add("Reproduction of the four misses with this runner:")
+    add("Reproduction of the four misses with this runner and our own re-extraction (compare release1.md):")
     add("")
     add(_md(repro))
     add("")
@@ -732,13 +725,11 @@ def main() -> None:
     add("")
     rows = []
     for (c, e) in para:
-        kind0 = "rc" if e else "plain"
-        full = P(c, e, kind0)
-        rows.append({"cell": c, "edge": "rise" if e else "fall", "netlist": kind0, "median_abs_err_%": full,
-                     "plain": P(c, e, "plain"), "c": P(c, e, "c"), "rc": P(c, e, "rc"),
-                     "R_all (rc - c)": P(c, e, "rc") - P(c, e, "c"),
-                     "VPWR R (rc - VPWR shorted)": P(c, e, "rc") - P(c, e, "rc_VPWR_R_shorted"),
-                     "well R (rc - well shorted)": P(c, e, "rc") - P(c, e, "rc_well_R_shorted")})
+        rows.append({"cell": c, "edge": "rise" if e else "fall", "plain": P(c, e, "plain"), "c": P(c, e, "c"),
+                     "rc": P(c, e, "rc"), "C (c - plain)": P(c, e, "c") - P(c, e, "plain"),
+                     "R (rc - c)": P(c, e, "rc") - P(c, e, "c"),
+                     "VPWR R (rc - rc_VPWR_R_shorted)": P(c, e, "rc") - P(c, e, "rc_VPWR_R_shorted"),
+                     "well R (rc - rc_well_R_shorted)": P(c, e, "rc") - P(c, e, "rc_well_R_shorted")})
     add(_md(pd.DataFrame(rows)))
     add("")
     add(f"inv_1's rc resistors (ohm): " + ", ".join(f"{t[1]}-{t[2]} {float(t[3]):.0f}" for t in r_lines) + ". "
@@ -751,7 +742,7 @@ def main() -> None:
     add("")
     add("Shorting every resistor on VPB/VNB nodes (`rc_well_R_shorted` above) changes the median |error| by "
         + ", ".join(f"{c} {'rise' if e else 'fall'} {P(c, e, 'rc_well_R_shorted') - P(c, e, 'rc'):+.1f}"
-                    for (c, e) in para) + " points (nand2_8 fall figure is against rc, not plain). It is not a cause.")
+                    for (c, e) in para) + " points (nand2_8: against its rc figure). It is not a cause.")
     add("")
 
     add("## 5. Thresholds, derate and input waveform")
@@ -778,7 +769,7 @@ def main() -> None:
     add(_md(other))
     add("")
     add("p-diffusion contact resistance per cut (rc re-extracted with a copy of the kit's tech file under build/causes; "
-        "345 ohm is the kit's own low-R extraction variant, 185 ohm the n-diffusion value):")
+        "345 ohm is the kit's own low-R extraction variants (lrhc, lrlc), 185 ohm the n-diffusion value):")
     add("")
     add(_md(contact))
     add("")
@@ -786,19 +777,83 @@ def main() -> None:
     # conclusions
     add("## Conclusions")
     add("")
-    add("\n".join(conclusions(para, t1, inv_ratio, ref_ratio, peers, contact, wave, mods, other)))
+    add("\n".join(conclusions(P, t1, inv_ratio, ref_ratio, ref_plain_ratio, peers, contact, wave, mods, other, ratios)))
     add("")
-    add(f"(ngspice and report: {__import__('time').perf_counter() - t_start:.0f} s of wall time in this run; "
-        f"results cached under build/causes/results.)")
+    add("Simulation results are cached under build/causes/results by a hash of netlist, models, temperature, "
+        "waveform and points; delete that folder to rerun every experiment (about 10 minutes on 4 ngspice processes).")
     path = Path("reports") / "causes.md"
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     print(path)
 
 
-def conclusions(para, t1, inv_ratio, ref_ratio, peers, contact, wave, mods, other) -> list[str]:
-    """The per-miss conclusions, every figure from the tables above."""
-    return ["(to be written)"]
+def conclusions(P, t1, inv_ratio, ref_ratio, ref_plain_ratio, peers, contact, wave, mods, other, ratios) -> list[str]:
+    """The per-miss conclusions, every figure taken from the tables above."""
+    def row(df, **kw):
+        m = np.ones(len(df), bool)
+        for k, v in kw.items():
+            m &= (df[k] == v).to_numpy()
+        return df[m].iloc[0]
+    E = "median_abs_err_%"
+    ti = row(t1, cell="inv_1")
+    pc = lambda c, v: float(row(contact, cell=c, netlist=v)[E])
+    wv = lambda c: float(row(wave, cell=c, input="gate edge")[E])
+    ot = lambda v: float(row(other, variant=v)[E])
+    rr = row(ratios, cell="inv_1")
+    pr = peers.pivot_table(index="cell", columns="netlist", values=E)
+    out = []
+    out.append(f"**inv_1 rc rise, {P('inv_1', True, 'rc'):.1f}%.** Two measured causes, neither a fault of our flow's "
+               f"thresholds, models or waveforms:")
+    out.append(f"1. *Extracted resistance* (kit tech file: 585 ohm per p-diffusion contact cut): "
+               f"{P('inv_1', True, 'rc') - P('inv_1', True, 'c'):.1f} points (rc {P('inv_1', True, 'rc'):.1f}% -> C-only "
+               f"{P('inv_1', True, 'c'):.1f}%), {P('inv_1', True, 'rc') - P('inv_1', True, 'rc_VPWR_R_shorted'):.1f} of them "
+               f"from the PMOS source contacts on VPWR alone; the large-load slope rises by "
+               f"{(ti.ours_rc / ti.ours_plain - 1) * 100:.1f}% (rc {ti.ours_rc:.2f} vs plain {ti.ours_plain:.2f} ns/pF). "
+               f"pdc at 185 ohm per cut: {pc('inv_1', 'rc_pdc185'):.1f}%.")
+    out.append(f"2. *The shipped inv_1 table itself*: its pull-up slope ({ti.shipped:.2f} ns/pF) is {kit_share(inv_ratio, ref_ratio):.1f}% "
+               f"faster, relative to ours, than the median of 17 shipped arcs driven by the identical PMOS (shipped spread "
+               f"{spread_pct(t1.shipped):.0f}%, ours {spread_pct(t1.ours_plain):.1f}% plain / {spread_pct(t1.ours_rc):.1f}% rc), and faster than "
+               f"our resistance-free plain netlist. At large loads the error factors as {ref_plain_ratio:.3f} (our model vs the kit, same "
+               f"device, median) x {ti.ours_rc / ti.ours_plain:.3f} (extracted R) x {inv_ratio / ref_ratio:.3f} (inv_1's table "
+               f"against its peers) = {ref_plain_ratio * ti.ours_rc / ti.ours_plain * inv_ratio / ref_ratio:.3f} (measured "
+               f"{inv_ratio:.3f}). Even C-only (no R) stays at {P('inv_1', True, 'c'):.1f}% over the whole grid, while C-only "
+               f"nand3_1..nand4bb_1 are at {pr.c.drop(['inv_1', 'nand2_1']).min():.1f}-{pr.c.drop(['inv_1', 'nand2_1']).max():.1f}%. "
+               f"nand2_1, not in the release sample, shares it in part (shipped slope {float(row(t1, cell='nand2_1', pin='A').shipped):.2f} ns/pF; "
+               f"rc rise {pr.rc['nand2_1']:.1f}%, C-only {pr.c['nand2_1']:.1f}%).")
+    svt = float(row(other, variant="rc_svt_pmos").slope_ns_per_pF)
+    out.append(f"   Observation, not proof: with an svt PMOS of the same size our rc inv_1 has a slope of {svt:.2f} ns/pF "
+               f"(shipped {ti.shipped:.2f}) and {ot('rc_svt_pmos'):.1f}% over the grid: the shipped inv_1 rise behaves like a "
+               f"stronger pull-up than the hvt device in the kit's layout (scpmoshvt) and netlist.")
+    out.append(f"   Not causes: model file (combined: {float(row(mods, cell='inv_1', models='combined', edge='rise')[E]):.1f}%), "
+               f"well/substrate R ({P('inv_1', True, 'rc_well_R_shorted'):.1f}%), thresholds (transition/delay shipped "
+               f"{rr.shipped:.3f}, ours {rr.ours_20_80:.3f}), gate-shaped input ({wv('inv_1'):.1f}%), layout W/L (identical), "
+               f"temperature (0 C {ot('rc_0C'):.1f}%, 85 C {ot('rc_85C'):.1f}%).")
+    out.append("")
+    for c in ("buf_1", "a21oi_1"):
+        out.append(f"**{c} rc rise, {P(c, True, 'rc'):.1f}%.** Extracted resistance: {P(c, True, 'rc') - P(c, True, 'c'):.1f} points "
+                   f"(C-only {P(c, True, 'c'):.1f}%, within the bound), {P(c, True, 'rc') - P(c, True, 'rc_VPWR_R_shorted'):.1f} "
+                   f"of them from the VPWR contacts"
+                   + (f", {P(c, True, 'rc') - P(c, True, 'rc_a_113_297_R_shorted'):.1f} from the PMOS-stack node a_113_297"
+                      if c == "a21oi_1" else "")
+                   + f". With the p-diffusion contact at the kit's low-R-variant value (345 ohm) {pc(c, 'rc_pdc345'):.1f}%, at the "
+                   f"n-diffusion value (185 ohm) {pc(c, 'rc_pdc185'):.1f}%. Not causes: well R "
+                   f"({P(c, True, 'rc_well_R_shorted'):.1f}%), gate-shaped input ({wv(c):.1f}%).")
+        out.append("")
+    out.append(f"**nand2_8 plain fall, {P('nand2_8', False, 'plain'):.1f}%.** The kit's plain netlist has no parasitics and "
+               f"this 8-finger cell's fall depends on them: C adds back {P('nand2_8', False, 'plain') - P('nand2_8', False, 'c'):.1f} "
+               f"points (junction areas alone {P('nand2_8', False, 'plain') - P('nand2_8', False, 'c_junction_only'):.1f}, "
+               f"wiring caps alone {P('nand2_8', False, 'plain') - P('nand2_8', False, 'c_wiring_only'):.1f}), leaving C-only at "
+               f"{P('nand2_8', False, 'c'):.1f}% (still over 25%); the resistance then takes it to {P('nand2_8', False, 'rc'):.1f}% "
+               f"(rc). Shorting only the NMOS-stack node a_27_47's resistors in rc gives "
+               f"{P('nand2_8', False, 'rc_a_27_47_R_shorted'):.1f}%, only VGND's {P('nand2_8', False, 'rc_VGND_R_shorted'):.1f}%. "
+               f"No netlist without resistance meets the 25% bound for this cell; the shipped fall includes the wiring "
+               f"resistance of the stack node and VGND, which only the rc netlist carries.")
+    out.append("")
+    out.append(f"Pattern: the shipped falls are matched with the extracted n-side resistance (185 ohm per contact cut; "
+               f"nand2_8 fall needs it, rc falls agree within 1-7% in release 1), the shipped rises are matched better "
+               f"without the p-side contact resistance (585 ohm per cut) than with it (C-only column above; nand4_1 rc "
+               f"{pc('nand4_1', 'rc'):.1f}% -> {pc('nand4_1', 'rc_pdc185'):.1f}% at 185 ohm). The bounds stay as they are.")
+    return out
 
 
 if __name__ == "__main__":

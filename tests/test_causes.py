@@ -1,0 +1,123 @@
+"""causes: the pure analysis functions against hand calculations (no ngspice, no kit)."""
+from __future__ import annotations
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from jaggedpin import causes, measure
+
+
+def fet(drain, gate, source, model="sky130_fd_pr__pfet_01v8_hvt", w=1.0, l=0.15):
+    return SimpleNamespace(drain=drain, gate=gate, source=source, model=model, params={"w": w, "l": l})
+
+
+def test_slope_exact_line_and_least_squares():
+    """y = 3x + 2 -> 3; (0,0), (1,1), (2,4): mean x 1, mean y 5/3, sum dx*dy = 4, sum dx^2 = 2 -> 2."""
+    assert causes.slope([1, 2, 5], [5, 8, 17]) == pytest.approx(3.0)
+    assert causes.slope([0, 1, 2], [0, 1, 4]) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        causes.slope([1], [1])
+
+
+def test_large_load_slopes_use_last_columns():
+    """Row 1: last three columns rise 1 per unit -> 1; row 2: 2 per unit -> 2 (first columns ignored)."""
+    idx = [0.0, 1.0, 2.0, 3.0, 4.0]
+    vals = [[9, 9, 0, 1, 2], [-5, 7, 0, 2, 4]]
+    assert causes.large_load_slopes(idx, vals, 3) == pytest.approx([1.0, 2.0])
+
+
+def test_pct_err_and_edge_stats():
+    """ours 1.1 vs 1.0 -> +10%; 0.8 vs 1.0 -> -20%. Delay errors +10, -20; transition +30, +40:
+    |errors| 10, 20, 30, 40 -> median 25; signed medians -5 and 35."""
+    assert causes.pct_err([1.1, 0.8], [1.0, 1.0]) == pytest.approx([10.0, -20.0])
+    s = causes.edge_stats([1.1, 0.8], [1.0, 1.0], [1.3, 1.4], [1.0, 1.0])
+    assert s["median_abs_err_pct"] == pytest.approx(25.0)
+    assert s["delay_median_signed_pct"] == pytest.approx(-5.0)
+    assert s["transition_median_signed_pct"] == pytest.approx(35.0)
+    assert s["n_points"] == 4
+
+
+def test_single_pmos_pullup_pins():
+    inv = [fet("Y", "A", "VPWR"), fet("Y", "A", "VGND", "sky130_fd_pr__nfet_01v8", 0.65)]
+    assert causes.single_pmos_pullup_pins(inv, "Y") == ["A"]
+    nand2 = [fet("VPWR", "A", "Y"), fet("Y", "B", "VPWR"), fet("Y", "A", "n1", "sky130_fd_pr__nfet_01v8", 0.65)]
+    assert sorted(causes.single_pmos_pullup_pins(nand2, "Y")) == ["A", "B"]
+    nor2 = [fet("n1", "A", "VPWR"), fet("Y", "B", "n1")]          # series pull-up
+    assert causes.single_pmos_pullup_pins(nor2, "Y") == []
+    wide = [fet("Y", "A", "VPWR", w=0.79)]                        # other width
+    assert causes.single_pmos_pullup_pins(wide, "Y") == []
+    svt = [fet("Y", "A", "VPWR", model="sky130_fd_pr__pfet_01v8")]  # other model
+    assert causes.single_pmos_pullup_pins(svt, "Y") == []
+    two = [fet("Y", "A", "VPWR"), fet("Y", "A", "VPWR")]          # two fingers on one pin: not single
+    assert causes.single_pmos_pullup_pins(two, "Y") == []
+
+
+def test_spread_and_kit_share():
+    """(7.409 - 5.617) / 5.617 = 31.9%; 1.268 / 1.060 - 1 = 19.6%."""
+    assert causes.spread_pct([5.617, 6.6, 7.409]) == pytest.approx(31.90, abs=0.01)
+    assert causes.kit_share(1.268, 1.060) == pytest.approx(19.62, abs=0.01)
+
+
+NET = """* test
+.subckt cellx A VGND VNB VPB VPWR Y
+X0 Y.t0 A.t0 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15
+X1 Y.t1 A.t1 VPWR.t0 VPB.t0 sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
+R0 VPWR VPWR.t0 264.9
+R1 Y.n0 Y.t1 235.56
+R2 Y Y.n0 2.2
+R3 VPB VPB.t0 350.8
+R4 A A.t0 1
+R5 A A.t1 1
+C0 Y.t1 VPB 1f
+C1 Y.t1 Y.n0 0.5f
+.ends
+"""
+
+
+def test_short_resistors_merges_nodes_onto_ports():
+    out = causes.short_resistors(NET, lambda n, a, b, o: n in ("R0", "R1", "R2"))
+    lines = out.splitlines()
+    assert not any(l.startswith(("R0", "R1", "R2")) for l in lines)
+    assert any(l.startswith("R3 VPB VPB.t0") for l in lines)
+    x1 = next(l for l in lines if l.startswith("X1"))
+    assert x1.split()[1] == "Y" and x1.split()[3] == "VPWR"       # drain and source now the ports
+    assert "C0 Y VPB 1f" in lines
+    assert not any(l.startswith("C1") for l in lines)             # cap across one merged node dropped
+
+
+def test_short_well_resistors_only():
+    out = causes.short_resistors(NET, causes.is_well_resistor)
+    assert "R3" not in out and "R0 VPWR VPWR.t0 264.9" in out
+    x1 = next(l for l in out.splitlines() if l.startswith("X1"))
+    assert x1.split()[4] == "VPB"
+
+
+def test_drop_caps_diffusion_and_swap_model():
+    assert "C0" not in causes.drop_caps(NET) and "R0" in causes.drop_caps(NET)
+    nd = causes.drop_diffusion(NET)
+    assert "ad=" not in nd and "ps=" not in nd and "w=1 l=0.15" in nd and "C0 Y.t1 VPB 1f" in nd
+    sw = causes.swap_model(NET, "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")
+    assert "pfet_01v8_hvt" not in sw and "sky130_fd_pr__pfet_01v8 ad=0.26" in sw
+    assert "sky130_fd_pr__nfet_01v8 ad=0.169" in sw
+
+
+def test_shape_pwl_scales_the_20_80_time_to_the_slew():
+    """A linear 0-1.8 V edge over 1 ns (20-80 time 0.6 ns) scaled to a 0.3 ns slew becomes a
+    0.5 ns ramp starting at t0; its 20-80 time is 0.3 ns. Falling: the mirror image."""
+    t = np.linspace(0, 1e-9, 1001)
+    for rising in (True, False):
+        v = 1.8 * t / 1e-9 if rising else 1.8 * (1 - t / 1e-9)
+        pts = causes.shape_pwl(t, v, 1.8, rising, 20, 80, 0.3e-9, 20e-12, tail=0.001)
+        tt, vv = np.array(pts).T
+        assert pts[1][0] == pytest.approx(20e-12)
+        assert measure.transition(tt, vv, 1.8, rising, 20, 80, 1.0) == pytest.approx(0.3e-9, rel=1e-3)
+        assert tt[-2] - tt[1] == pytest.approx(0.5e-9 * 0.998, rel=1e-3)
+
+
+def test_device_sizes_ignore_order_and_terminals():
+    a = [fet("Y", "A", "VPWR"), fet("Y", "A", "VGND", "sky130_fd_pr__nfet_01v8", 0.65)]
+    b = [fet("VGND", "A", "Y", "sky130_fd_pr__nfet_01v8", 0.65), fet("VPWR", "A", "Y")]
+    assert causes.device_sizes(a) == causes.device_sizes(b)
+    assert causes.device_sizes(a) != causes.device_sizes([fet("Y", "A", "VPWR", w=0.79), a[1]])
