@@ -303,7 +303,7 @@ def _load_shipped(lib: str, corner: str) -> dict:
         cells[d["name"]] = d
     data = {"source": str(path), "header": header, "cells": cells}
     cache.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cache.with_suffix(".tmp")
+    tmp = cache.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(json.dumps(data))
     tmp.replace(cache)
     return data

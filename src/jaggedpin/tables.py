@@ -6,6 +6,8 @@ The model is plain JSON-able data, written by the Liberty writer and read by com
 """
 from __future__ import annotations
 
+import os
+
 import json
 from pathlib import Path
 
@@ -92,7 +94,7 @@ def cell_model(cell: str, area: float, ports, functions: dict[str, str], arcs: l
 
 def save(model: dict, path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(json.dumps(model, indent=1))
     tmp.replace(path)
 

@@ -6,6 +6,8 @@ are converted to the header's units here, once.
 """
 from __future__ import annotations
 
+import os
+
 from pathlib import Path
 
 from .. import kit
@@ -122,7 +124,7 @@ def write_library(models: list[dict], header: kit.Header, path: Path, name: str 
     text = header_text(header, name or library_name(header), n1, n2)
     text += "".join(cell_text(m, header) for m in models) + "}\n"
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(text)
     tmp.replace(path)
     return path

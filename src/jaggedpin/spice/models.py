@@ -73,7 +73,7 @@ def subset_library(section: str, models: set[str], build: Path | str | None = No
     path = Path(build if build is not None else kit.build_dir()) / "models" / f"{section}.{key}.spice"
     if not path.is_file():
         path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(".tmp")
+        tmp = path.with_suffix(f".{os.getpid()}.tmp")
         tmp.write_text(text)
         tmp.replace(path)
     return path.resolve()
