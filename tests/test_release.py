@@ -113,7 +113,7 @@ def test_liberty_matches_spice_off_grid(offgrid, summary):
         worst = w.iloc[0]
         ok = not w.flagged.any()
         summary(f"off-grid Liberty vs ngspice {cell.split('__')[-1]} {kind}",
-                f"worst {worst.abs_err:.1f}% ({worst.related_pin} {worst.table})",
+                f"worst {worst.abs_err:.1f}% = {worst.abs_s * 1e12:.1f} ps ({worst.related_pin} {worst.table})",
                 f"{verify.TOLERANCE_PCT:.0f}% or {verify.TOLERANCE_S * 1e12:.0f} ps", ok)
         if not ok:
             bad.append((cell, kind, w[w.flagged][["related_pin", "table", "slew", "load", "err_pct"]].head(3)))
@@ -199,17 +199,19 @@ def test_fault_wrong_timing_sense(release, summary, tmp_path):
 
 
 def test_fault_transistor_length_doubled(release, summary, tmp_path):
-    """inv_1's NMOS (found from the netlist) with L doubled: the good Liberty against the faulty
-    netlist is off on the falling-output tables of A->Y, and only there."""
+    """nand4_1: the pull-up PMOS whose gate is D (found from the netlist; D sits at the bottom of
+    the NMOS stack, so it is no twin of A, B or C) with L doubled.  The good Liberty against the
+    faulty netlist is off on D->Y, and on no other arc: the PMOS are in parallel, each switched
+    by its own pin."""
     from jaggedpin.netlist import devices
-    cell = f"{LIB}__inv_1"
+    cell = f"{LIB}__nand4_1"
     good = netlist_path(cell, "rc", release.build, LIB)
-    nmos = [d for d in devices(good) if "nfet" in d.model and d.gate == "A"]
-    assert len(nmos) == 1
-    bad = faults.write(tmp_path / f"{cell}.rc.spice", faults.double_length(good.read_text(), nmos[0].name))
+    pmos = [d for d in devices(good) if "pfet" in d.model and d.gate == "D"]
+    assert len(pmos) == 1
+    bad = faults.write(tmp_path / f"{cell}.rc.spice", faults.double_length(good.read_text(), pmos[0].name))
     lib = out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"
-    _check_fault(summary, "NMOS L doubled (inv_1)", _verify(release, lib, cell, tmp_path, bad),
-                 lambda row: row.table in ("cell_fall", "fall_transition"))
+    _check_fault(summary, "PMOS L doubled (nand4_1 D)", _verify(release, lib, cell, tmp_path, bad),
+                 lambda row: row.related_pin == "D")
 
 
 # --- against the kit's shipped tables ---------------------------------------------------------

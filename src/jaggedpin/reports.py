@@ -25,6 +25,9 @@ BOUND_EXCEPTIONS = {
     ("buf_1", "rc", "rise"): (20.0, "p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against "
                               "185 for n): 9.1 points; C-only extraction 4.5%"),
     ("a21oi_1", "rc", "rise"): (20.0, "p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8%"),
+    ("nand2_1", "rc", "rise"): (20.0, "the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: "
+                                "ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest "
+                                "p-diffusion contact resistance"),
     ("nand2_8", "plain", "fall"): (40.0, "the plain netlist has no R: this 8-finger cell's fall needs it "
                                    "(C alone 27.1%, with R 4.0%)"),
 }
