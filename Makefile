@@ -20,7 +20,7 @@ LIBDIR  = $(BUILD)/lib/$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1))
 CELLLIBS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).lib)
 MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
 
-.PHONY: all libs merge test compare bench check clean venv
+.PHONY: all libs merge test compare bench check clean venv sample
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -63,3 +63,10 @@ test: $(STAMP)
 
 clean:
 	rm -rf $(BUILD)
+
+bench: $(STAMP)
+	$(JP) --lib $(LIB) --corner $(CORNER) bench $(CELLS) --jobs 2
+
+# the merged library of the default cells, committed as a small sample
+sample: $(call MERGED,rc)
+	mkdir -p samples && cp $< samples/

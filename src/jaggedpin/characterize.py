@@ -8,6 +8,7 @@ output edge, or that had not settled, is rerun in one refinement session; nothin
 from __future__ import annotations
 
 import json
+import resource
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -457,6 +458,8 @@ def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.D
     save(model, out / f"{cell}.json")
     name = lw.library_name(header) + ("" if kind == "rc" else f"_{kind}")
     lw.write_library([model], header, out / f"{cell}.lib", name)
+    stats.update(peak_rss_mb_python=resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
+                 peak_rss_mb_ngspice=resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024)
     stats.update(cell=cell, netlist=kind, corner=corner, library=lib,
                  ngspice_seconds=stats["ngspice_seconds"] + lg["seconds"], sessions=stats["sessions"] + 1,
                  wall_seconds=time.perf_counter() - t_start, arcs=len(arcs))

@@ -53,11 +53,16 @@ def cmd_check(a) -> None:
         raise SystemExit(1)
 
 
+def cmd_bench(a) -> None:
+    from . import bench
+    print(bench.run([c.split("__")[-1] for c in _cells(a.cells, a.lib)], a.lib, a.corner, a.netlist, a.jobs))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="jaggedpin", description=__doc__)
     ap.add_argument("--lib", default=kit.DEFAULT_LIB)
     ap.add_argument("--corner", default=kit.DEFAULT_CORNER)
-    ap.add_argument("--build", default="build")
+    ap.add_argument("--build", default=os.environ.get("JAGGEDPIN_BUILD", "build"))
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("extract", help="write plain, C-only and R+C netlists of cells")
     p.add_argument("cells", nargs="+")
@@ -79,6 +84,11 @@ def main(argv=None) -> int:
     p = sub.add_parser("check", help="OpenSTA and Yosys read our libraries with no warning")
     p.add_argument("libs", nargs="+")
     p.set_defaults(func=cmd_check)
+    p = sub.add_parser("bench", help="time the characterisation of cells from scratch (reports/bench.md)")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--netlist", default="rc", choices=["rc", "plain"])
+    p.add_argument("--jobs", type=int, default=2)
+    p.set_defaults(func=cmd_bench)
     a = ap.parse_args(argv)
     os.environ["JAGGEDPIN_BUILD"] = a.build
     try:
