@@ -20,11 +20,11 @@ LIBDIR  = $(BUILD)/lib/$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1))
 CELLLIBS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).lib)
 MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
 
-.PHONY: all libs merge test compare bench check clean venv sample
+.PHONY: all libs merge test compare bench check clean venv sample netlists
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: merge compare check
+all: merge compare netlists check
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -54,6 +54,9 @@ merge: $(foreach k,$(KINDS),$(call MERGED,$(k)))
 
 compare: merge
 	$(JP) --lib $(LIB) --corner $(CORNER) compare $(CELLS) --netlist $(KINDS)
+
+netlists: $(foreach c,$(CELLS),$(BUILD)/netlists/$(LIB)/$(LIB)__$(c).rc.spice)
+	$(JP) --lib $(LIB) --corner $(CORNER) netlists $(CELLS)
 
 check: merge
 	$(JP) --lib $(LIB) --corner $(CORNER) check $(foreach k,$(KINDS),$(call MERGED,$(k)))

@@ -58,6 +58,11 @@ def cmd_bench(a) -> None:
     print(bench.run([c.split("__")[-1] for c in _cells(a.cells, a.lib)], a.lib, a.corner, a.netlist, a.jobs))
 
 
+def cmd_netlists(a) -> None:
+    from . import reports
+    print(reports.write_netlists(_cells(a.cells, a.lib), a.lib, a.corner, Path(a.build), Path(a.reports)))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="jaggedpin", description=__doc__)
     ap.add_argument("--lib", default=kit.DEFAULT_LIB)
@@ -89,6 +94,10 @@ def main(argv=None) -> int:
     p.add_argument("--netlist", default="rc", choices=["rc", "plain"])
     p.add_argument("--jobs", type=int, default=2)
     p.set_defaults(func=cmd_bench)
+    p = sub.add_parser("netlists", help="reports/netlists.md: the three netlist kinds side by side")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_netlists)
     a = ap.parse_args(argv)
     os.environ["JAGGEDPIN_BUILD"] = a.build
     try:
