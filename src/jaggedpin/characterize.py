@@ -338,6 +338,14 @@ def point_ramp(header: kit.Header, ps: PointSpec) -> float:
     return measure.ramp_time(ps.slew, *_slew_pcts(header, ps.input_rising), header.slew_derate_from_library)
 
 
+def _keep_partial(rows: list, workdir: Path, log) -> None:
+    """Before a failure propagates, keep what was measured (workdir/partial.csv)."""
+    done = [r for r in rows if r is not None]
+    if done:
+        pd.DataFrame(done).to_csv(workdir / "partial.csv", index=False)
+        log(f"kept {len(done)} measured points in {workdir / 'partial.csv'}")
+
+
 def _row(ps: PointSpec) -> dict:
     return {"pin": ps.pin, "related_pin": ps.related_pin, "timing_sense": ps.timing_sense,
             "arc": ps.arc, "state": ps.state, "state_sense": ps.state_sense,
@@ -381,12 +389,14 @@ def run_specs(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, specs
                     rows[k] = {**_row(ps), "delay": np.nan, "transition": np.nan, "failure": str(e)}
                     continue
                 if attempt == 2:
+                    _keep_partial(rows, workdir, log)
                     raise
                 ps.setting = Setting(ps.setting.tstop * 4, ps.setting.tmax, ps.setting.ramp_segments)
                 again.append(k)
                 continue
             if not m["step_ok"]:
                 if attempt == 2:
+                    _keep_partial(rows, workdir, log)
                     raise CharacterizeError(f"{ps.label(cp.cell)}: step {ps.setting.tmax:.3g} s still coarse "
                                             f"for an output edge of {m['edge_time']:.3g} s")
                 ps.setting = Setting(ps.setting.tstop, m["edge_time"] / FIRST_STEPS, ps.setting.ramp_segments)
@@ -436,7 +446,13 @@ def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.D
     if shipped:
         for o in cp.outputs:
             ref = shipped["pins"].get(o, {}).get("function")
-            if ref and not cells.same_function(cp.inputs, functions[o], ref):
+            try:
+                same = not ref or cells.same_function(cp.inputs, functions[o], ref)
+            except cells.CellError as e:
+                raise CharacterizeError(f"{cell}: the shipped function of {o} ({ref}) is not a function of the "
+                                        f"inputs {cp.inputs}: a sequential cell, which jaggedpin does not "
+                                        f"characterise ({e})") from None
+            if not same:
                 raise CharacterizeError(f"{cell} ({kind}): measured function {o} = {functions[o]} differs "
                                         f"from the shipped {ref}")
     if shipped is None:

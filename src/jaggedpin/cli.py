@@ -63,6 +63,17 @@ def cmd_netlists(a) -> None:
     print(reports.write_netlists(_cells(a.cells, a.lib), a.lib, a.corner, Path(a.build), Path(a.reports)))
 
 
+def cmd_effort(a) -> None:
+    """Release 2: logical effort (tau, p_inv, g, p), held-out checks, model file, planted fault."""
+    from . import effort_report
+    names = [c.split("__")[-1] for c in _cells(a.cells, a.lib)] if a.cells else None
+    res = effort_report.run(names or effort_report.ef.CELLS, a.lib, a.corner, Path(a.build),
+                            reports=Path(a.reports), jobs=a.jobs, fault=not a.no_fault)
+    inv, fits = res["inverter"]["capacitive"]["avg"], res["fits"]
+    print(f"tau {inv['tau'] * 1e12:.2f} ps, p_inv {inv['p_inv']:.3f}; held-out worst "
+          f"{fits.holdout_max_err_pct.max():.2f}%; reports in {a.reports}")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="jaggedpin", description=__doc__)
     ap.add_argument("--lib", default=kit.DEFAULT_LIB)
@@ -98,15 +109,27 @@ def main(argv=None) -> int:
     p.add_argument("cells", nargs="+")
     p.add_argument("--reports", default="reports")
     p.set_defaults(func=cmd_netlists)
+    p = sub.add_parser("effort", help="logical effort from ngspice: reports/effort.csv, effort.md, PNGs")
+    p.add_argument("cells", nargs="*", help="default: the ten cells of the release")
+    p.add_argument("--reports", default="reports")
+    p.add_argument("--jobs", type=int, default=2)
+    p.add_argument("--no-fault", action="store_true", help="skip the planted nand4_1 stack fault")
+    p.set_defaults(func=cmd_effort)
     a = ap.parse_args(argv)
     os.environ["JAGGEDPIN_BUILD"] = a.build
     try:
         a.func(a)
     except Exception as e:  # every stage raises its own error naming what is wrong
+        from .cells import CellError
         from .characterize import CharacterizeError
+        from .compare import CompareError
+        from .liberty.merge import MergeError
         from .netlist import NetlistError
         from .spice.ngspice import SimulationError
-        if isinstance(e, (kit.KitError, CharacterizeError, NetlistError, SimulationError)):
+        from .tables import TableError
+        from .tools import ToolError
+        if isinstance(e, (kit.KitError, CharacterizeError, NetlistError, SimulationError, CellError, TableError,
+                          CompareError, MergeError, ToolError)):
             print(f"jaggedpin: error: {e}", file=sys.stderr)
             return 2
         raise

@@ -10,10 +10,8 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import time
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
@@ -171,8 +169,9 @@ def _block_text(b: Bench, blk: Block) -> str:
     if blk.fanout:
         if len(cp.outputs) != 1:
             raise EffortError(f"{cp.cell}: fanout copies need a one-output cell")
+        lines.append(f"vfo_{k} {_n(cp.outputs[0], k)} fin_{k} 0")   # measures the copies' charge
         for i in range(blk.fanout):
-            lines.append(f"Xfo_{k}_{i} {_ports(dp, {din: _n(cp.outputs[0], k), dout: f'fo_{k}_{i}'})} {b.driver}")
+            lines.append(f"Xfo_{k}_{i} {_ports(dp, {din: f'fin_{k}', dout: f'fo_{k}_{i}'})} {b.driver}")
             lines.append(f"cfo_{k}_{i} fo_{k}_{i} 0 {_num(blk.fanout_load)}")
     return "\n".join(lines)
 
@@ -185,7 +184,8 @@ def _ramp(vdd: float, rising: bool, ramp: float) -> list[tuple[float, float]]:
 
 
 def _saves(blk: Block, d: Drive) -> list[str]:
-    return [f"v({_n(d.pin, blk.name)})", f"v({_n(d.output, blk.name)})", f"i(vsense_{blk.name})"]
+    fo = [f"i(vfo_{blk.name})"] if blk.fanout else []
+    return [f"v({_n(d.pin, blk.name)})", f"v({_n(d.output, blk.name)})", f"i(vsense_{blk.name})"] + fo
 
 
 def render(b: Bench, blocks: list[Block], transients: list[Transient]) -> str:
@@ -285,6 +285,15 @@ def measure_drive(b: Bench, blk: Block, d: Drive, plot, tmax: float) -> dict:
         # the pin's charge from the ramp's start until pin and output have settled: gate charge
         # plus the Miller charge the output's swing draws through the gate-drain overlap
         q = measure.charge(t, iin, T0, max(s_in, s_out))
+        extra = {}
+        if blk.fanout:
+            # the copies' charge until the output crosses its threshold, per volt moved by then,
+            # against their charge over the whole edge per vdd: how much of their capacitance the
+            # driving cell has to move before its delay ends
+            ifo = plot[f"i(vfo_{blk.name})"]
+            moved = vdd * (out_pct / 100 if d.out_rising else 1 - out_pct / 100)
+            extra = {"cload_to_threshold": abs(measure.charge(t, ifo, T0, t_in + delay)) / moved,
+                     "cload_total": abs(measure.charge(t, ifo, T0, max(s_in, s_out))) / vdd}
     except measure.MeasureError as e:
         raise EffortError(f"{d.label(b.cell)}: {e}") from None
 
@@ -294,7 +303,7 @@ def measure_drive(b: Bench, blk: Block, d: Drive, plot, tmax: float) -> dict:
     in_edge, out_edge = edge(tr_in, d.input_rising), edge(tr_out, d.out_rising)
     return {"delay": delay, "t_in": t_in, "input_transition": tr_in, "output_transition": tr_out,
             "in_edge": in_edge, "out_edge": out_edge, "cin_measured": abs(q) / vdd,
-            "step_ok": tmax * STEPS_PER_EDGE <= min(in_edge, out_edge)}
+            "step_ok": tmax * STEPS_PER_EDGE <= min(in_edge, out_edge), **extra}
 
 
 def _row(b: Bench, d: Drive, m: dict) -> dict:
@@ -536,7 +545,7 @@ def fit_cell(points: pd.DataFrame, tau: dict) -> pd.DataFrame:
         c2 = np.polyfit(g.f, g.delay, 2)
         fmax = g.f.max()
         first = g.iloc[0]
-        rows.append({"cell": first.cell, "pin": pin, "output": out, "edge": edge, "input_edge": first.input_edge,
+        rows.append({"cell": first.cell, "netlist": first.netlist, "pin": pin, "output": out, "edge": edge, "input_edge": first.input_edge,
                      "side": first.side, "cin": first.cin, "g": slope / t, "p": a / t, "tau": t,
                      "intercept": a, "slope": slope,
                      "fit_max_err_pct": float(np.max(np.abs(res_tr))),

@@ -1,0 +1,27 @@
+"""Bad input gets a clear error naming what is wrong (exit code 2), not a traceback."""
+from __future__ import annotations
+
+import subprocess
+import sys
+
+
+def _run(tmp_path, *args):
+    return subprocess.run([sys.executable, "-m", "jaggedpin.cli", "--build", str(tmp_path), *args],
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_unknown_cell_is_named(tmp_path):
+    p = _run(tmp_path, "characterize", "nosuch_1")
+    assert p.returncode == 2
+    assert "sky130_fd_sc_hd__nosuch_1" in p.stderr and "Traceback" not in p.stderr
+
+
+def test_sequential_cell_is_refused_by_name(tmp_path):
+    p = _run(tmp_path, "characterize", "dfxtp_1")
+    assert p.returncode == 2
+    assert "sky130_fd_sc_hd__dfxtp_1" in p.stderr and "sequential" in p.stderr
+
+
+def test_merge_of_missing_cells_names_them(tmp_path):
+    p = _run(tmp_path, "merge", "inv_1")
+    assert p.returncode == 2 and "inv_1" in p.stderr
