@@ -37,6 +37,9 @@ DRIVER_RAMP = 100e-12            # 0-100% time of the ideal ramp into the driver
 HALF = 2e-9                      # the input rises at T0 and falls at T0 + HALF, one transient
 TSTOP = 2 * HALF
 TMAX = 0.5e-12                   # maximum step: the fastest edge here (~20 ps 0-100%) gets > 40 steps
+# OpenSTA delay calculators for the wire: its default, then each by name (the default's name is
+# not printed by OpenSTA 3.1; its figures show which it is)
+WIRE_CALCS = ("", "dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
 TOLERANCE_PCT = 10.0             # the bound, every figure against ngspice
 # where input_cap measures: a moderate slew and load, inside every candidate's shipped index grid
 CIN_SLEW = 50e-12
@@ -613,12 +616,13 @@ def wire_study(stages, models_, load, header, lib_file, in_tr, build, lib, ws: W
         net, f"{drv.name}:{drv.output}", drv.cell, [(f"{rcv.name}:{rcv.pin}", rcv.cell)], line)], header)
     spice = run_path(stages, load, header, build, lib, "path_wire", [Wire(ws.after, line)], log)
     far = f"{net}_far"
-    out = {"spec": ws, "rc": rc, "line": line, "spef": spef_file, "receiver_pin_cap": c_pin,
+    out = {"spec": ws, "rc": rc, "magic": spef.magic_rc(ws.layer) if ws.layer.startswith("met") else None,
+           "line": line, "spef": spef_file, "receiver_pin_cap": c_pin,
            "elmore": line.elmore(c_pin), "spice": spice, "sta": {}}
     for edge in ("rise", "fall"):
         t = spice[edge]["times"]
         out.setdefault("spice_wire", {})[edge] = t[far] - t[net]
-    for calc in ("", "arnoldi"):
+    for calc in WIRE_CALCS:
         rep = sta_path(lib_file, stages, header, in_tr, load, build / "path" / f"sta_spef_{calc or 'default'}",
                        spef_file=spef_file, delay_calc=calc)
         wd = {}
