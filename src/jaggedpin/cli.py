@@ -74,6 +74,31 @@ def cmd_effort(a) -> None:
           f"{fits.holdout_max_err_pct.max():.2f}%; reports in {a.reports}")
 
 
+def cmd_path(a) -> None:
+    """Release 3: the four-stage path (sizing, effort / OpenSTA / ngspice delays, SDF, SPEF wire)."""
+    from . import path, spef
+    try:
+        res = path.run(a.lib, a.corner, Path(a.build), Path(a.reports))
+    except (path.PathError, spef.SpefError) as e:
+        print(f"jaggedpin: error: {e}", file=sys.stderr)
+        raise SystemExit(2)
+    sp = res["spice"]
+    for e in ("rise", "fall"):
+        print(f"{e}: ngspice {sp[e]['delay'] * 1e12:.1f} ps, OpenSTA {res['sta'].delay[e] * 1e12:.1f} ps")
+    print(res["report"])
+
+
+def cmd_elmore(a) -> None:
+    """Release 3: Elmore estimates of series stacks against ngspice, per input position."""
+    from . import elmore
+    names = [c.split("__")[-1] for c in _cells(a.cells, a.lib)] if a.cells else elmore.CELLS
+    try:
+        print(elmore.run(names, a.lib, a.corner, Path(a.build), Path(a.reports))["report"])
+    except elmore.ElmoreError as e:
+        print(f"jaggedpin: error: {e}", file=sys.stderr)
+        raise SystemExit(2)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="jaggedpin", description=__doc__)
     ap.add_argument("--lib", default=kit.DEFAULT_LIB)
@@ -115,6 +140,13 @@ def main(argv=None) -> int:
     p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--no-fault", action="store_true", help="skip the planted nand4_1 stack fault")
     p.set_defaults(func=cmd_effort)
+    p = sub.add_parser("path", help="the four-stage path: sizing, delays three ways, SDF, SPEF (reports/path.md)")
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_path)
+    p = sub.add_parser("elmore", help="Elmore estimates of series stacks against ngspice (reports/elmore.md)")
+    p.add_argument("cells", nargs="*", help="default: nand4_1 a2111oi_0")
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_elmore)
     a = ap.parse_args(argv)
     os.environ["JAGGEDPIN_BUILD"] = a.build
     try:

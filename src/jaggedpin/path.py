@@ -200,6 +200,36 @@ def fitted(df: pd.DataFrame | None, cell: str, pin: str, edge: str) -> dict | No
     return None
 
 
+def fitted_table(cells_: list[str], lib: str, corner: str, build: Path, log=_log) -> tuple[pd.DataFrame | None, dict]:
+    """Fitted g, p, tau for the path's cells: reports/effort.csv (Release 2) where it has the cell; a cell
+    it lacks (nand3, nor2 and most sizes are outside its ten) is fitted by Release 2's own code
+    (effort_report.run) into build/path/effort.  Returns the table and, per cell, the file it came
+    from; (None, {}) while reports/effort.csv does not exist (Release 2 not landed)."""
+    main = load_effort()
+    if main is None:
+        return None, {}
+    need = list(dict.fromkeys(cells_ + [FIRST]))
+    missing = [c for c in need if c not in set(main.cell)]
+    sources = {c: str(effort_csv()) for c in need if c not in missing}
+    if not missing:
+        return main, sources
+    own_dir = build / "path" / "effort"
+    own_csv = own_dir / "reports" / "effort.csv"
+    own = load_effort(own_csv) if own_csv.is_file() else None
+    if own is None or not set(missing) <= set(own.cell):
+        from . import effort_report
+        log(f"path: fitting g, p for {missing} with Release 2's code (effort_report.run) into {own_dir}")
+        effort_report.run(sorted(set(missing) | {FIRST}), lib, corner, build, out=own_dir,
+                          reports=own_dir / "reports", fault=False, plots=False, log=log)
+        own = load_effort(own_csv)
+    for e in ("rise", "fall"):
+        a, b = inverter_tau(main, e), inverter_tau(own, e)
+        if a is None or b is None or abs(a - b) > 1e-3 * a:
+            raise PathError(f"tau ({e}) of {own_csv} ({b}) differs from {effort_csv()} ({a}): not one fit")
+    sources.update({c: str(own_csv) for c in missing})
+    return pd.concat([main, own[own.cell.isin(missing)]], ignore_index=True), sources
+
+
 def inverter_tau(df: pd.DataFrame | None, edge: str) -> float | None:
     """tau (s) of an output edge: the fitted inverter's (every row of one edge carries the same tau)."""
     if df is None:
@@ -554,17 +584,6 @@ def run(lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER, build: Pat
             cin_rows.append(r)
     cin1 = dict(cands["inv"])[full(FIRST, lib)]
     sizing_tb = size_path([s.g_textbook for s in STAGES], cin1, cands, full(FIRST, lib), "textbook g")
-    eff = load_effort()
-    sizing_fit = None
-    if eff is not None:
-        # family g: the mean of the two output edges' fitted g of the family's cells (size-independent)
-        gs = []
-        for k, s in enumerate(STAGES):
-            vals = [fitted(eff, c, s.pin, e) for c, _ in cands[s.family] for e in ("rise", "fall")]
-            vals = [v["g"] for v in vals if v]
-            gs.append(float(np.mean(vals)) if vals else None)
-        if all(g is not None for g in gs):
-            sizing_fit = size_path(gs, cin1, cands, full(FIRST, lib), "fitted g")
     chosen = sizing_tb.cells
     load = sizing_tb.load
     # 2. our Liberty for the chosen cells, merged into one path library
@@ -572,6 +591,17 @@ def run(lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER, build: Pat
     from .liberty.merge import merge
     lib_file = merge(list(dict.fromkeys(chosen)), lib, corner, "rc", build, build / "path" / "path.lib")
     stages = make_stages(chosen, models_)
+    # fitted g, p, tau (Release 2), and the sizing they give
+    eff, eff_sources = fitted_table([short(c) for c in chosen], lib, corner, build, log)
+    sizing_fit = None
+    if eff is not None:
+        # a family's g: the mean of its fitted cell's two output edges (g does not depend on size)
+        gs = []
+        for s_, c in zip(STAGES, chosen):
+            vals = [fitted(eff, c, s_.pin, e) for e in ("rise", "fall")]
+            gs.append(float(np.mean([v["g"] for v in vals])) if all(vals) else None)
+        if all(g is not None for g in gs):
+            sizing_fit = size_path(gs, cin1, cands, full(FIRST, lib), "fitted g")
     # 3. ngspice, the whole path
     spice = run_path(stages, load, header, build, lib, "path", log=log)
     in_tr = {e: spice[e]["input_transition"] for e in ("rise", "fall")}
@@ -586,6 +616,19 @@ def run(lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER, build: Pat
         return {"g": STAGES[k].g_textbook, "p": STAGES[k].p_textbook, "tau": tau} if tau else None
     pred_fit = predict(stages, models_, load, fit_params, "fitted g, p, tau")
     pred_tb = predict(stages, models_, load, tb_params, "textbook g, p; fitted tau")
+    # 5b. the fitted sizing's path, where it picks other cells: the same three figures
+    alt = None
+    if sizing_fit is not None and sizing_fit.cells != chosen:
+        alt_models = stage_models(sizing_fit.cells, lib, corner, build, log)
+        alt_lib = merge(list(dict.fromkeys(sizing_fit.cells)), lib, corner, "rc", build, build / "path" / "path_fit.lib")
+        alt_stages = make_stages(sizing_fit.cells, alt_models)
+        alt_eff, alt_src = fitted_table([short(c) for c in sizing_fit.cells], lib, corner, build, log)
+        alt_spice = run_path(alt_stages, load, header, build, lib, "path_fit", log=log)
+        alt_tr = {e: alt_spice[e]["input_transition"] for e in ("rise", "fall")}
+        alt = {"stages": alt_stages, "spice": alt_spice, "effort_sources": alt_src,
+               "sta": sta_path(alt_lib, alt_stages, header, alt_tr, load, build / "path" / "sta_fit"),
+               "pred_fit": predict(alt_stages, alt_models, load,
+                                   lambda k, s_, oe: fitted(alt_eff, s_.cell, s_.pin, oe), "fitted g, p, tau")}
     # 6. SDF: from our Liberty at the ngspice slews, and from the ngspice stage delays
     sdf_runs = {}
     for name, delays in (("liberty", liberty_stage_delays(models_, stages, spice, load)),
@@ -598,7 +641,7 @@ def run(lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER, build: Pat
     res = {"header": header, "cin": cin_rows, "sizing": sizing_tb, "sizing_fit": sizing_fit, "stages": stages,
            "models": models_, "load": load, "lib_file": lib_file, "spice": spice, "sta": sta,
            "pred_fit": pred_fit, "pred_tb": pred_tb, "sdf": sdf_runs, "wire": wire_res,
-           "effort_csv": effort_csv() if eff is not None else None, "seconds": time.perf_counter() - t_start}
+           "effort": eff, "effort_sources": eff_sources, "alt": alt, "seconds": time.perf_counter() - t_start}
     from . import pathreport
     res["report"] = pathreport.write(res, reports)
     return res

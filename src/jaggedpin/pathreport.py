@@ -95,17 +95,32 @@ def write(res: dict, reports: Path) -> Path:
           "inverter's drive, so a cell's size index is not its logical-effort size; the pick goes by "
           "measured Cin, not by the index.", ""]
     fit = res.get("sizing_fit")
+    src = res.get("effort_sources") or {}
+    if src:
+        L += ["Fitted logical-effort parameters (d = tau (g h + p), per output edge, tau per output edge from the "
+              "inverter): " + "; ".join(f"{c} from {f}" for c, f in src.items()) + ". Release 2's file holds its ten "
+              "cells; the others were fitted by Release 2's own code (effort_report.run, its chain bench and fit) "
+              "into build/path/effort, and its tau is checked to be the same fit.", "",
+              "| stage | cell | pin | g rise | p rise | g fall | p fall | textbook g | textbook p |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        for k, st in enumerate(stages):
+            fr = P.fitted(res["effort"], st.cell, st.pin, "rise")
+            ff = P.fitted(res["effort"], st.cell, st.pin, "fall")
+            L.append(f"| {k + 1} | {P.short(st.cell)} | {st.pin} | {fr['g']:.3f} | {fr['p']:.3f} | {ff['g']:.3f} | "
+                     f"{ff['p']:.3f} | {P.STAGES[k].g_textbook:.3f} | {P.STAGES[k].p_textbook:g} |")
+        L += ["", f"tau: rise {P.inverter_tau(res['effort'], 'rise') * 1e12:.2f} ps, fall "
+              f"{P.inverter_tau(res['effort'], 'fall') * 1e12:.2f} ps (output edge).", ""]
     if fit is not None:
         same = [P.short(a) == P.short(b) for a, b in zip(fit.cells, s.cells)]
-        L += [f"With our fitted g (mean of the two output edges' fits of the family, from {res['effort_csv']}): "
-              f"G = {fit.G:.4f}, GH = {fit.F:.4f}, f = {fit.f_hat:.4f}:", ""]
+        L += [f"Sizing with our fitted g (per stage the mean of its cell's two output-edge fits; g does not depend on "
+              f"size): G = {fit.G:.4f}, GH = {fit.F:.4f}, f = {fit.f_hat:.4f}:", ""]
         L += _sizing_table(fit)
-        L += ["", "The same cells are chosen." if all(same) else
+        L += ["", "The same cells are chosen; the path below is that one." if all(same) else
               "The fitted g picks other cells at stage(s) " + ", ".join(str(k + 1) for k, x in enumerate(same) if not x)
               + "; the path below is the textbook sizing.", ""]
-    else:
+    elif not src:
         L += [f"Fitted g, p, tau: {P.effort_csv()} is not there (Release 2 not landed), so the fitted sizing and "
-              "both effort predictions (they need tau) are n/a; `path.load_effort` fills them once the file exists.", ""]
+              "both effort predictions (they need tau) are n/a; `path.fitted_table` fills them once the file exists.", ""]
     L += ["## Delays per edge", "",
           f"ngspice: the four extracted netlists wired in one deck (templates/path.sp), the path input driven by "
           f"{P.DRIVER} from an ideal {P.DRIVER_RAMP * 1e12:g} ps ramp; CL at the output. Input transition at the "
@@ -122,6 +137,20 @@ def write(res: dict, reports: Path) -> Path:
             v = r.loc[e, "delay_ps"]
             cells_ += ["n/a" if pd.isna(v) else f"{v:.1f}", _pct(None if pd.isna(r.loc[e, 'err_pct']) else r.loc[e, 'err_pct'])]
         L.append(f"| {name} | " + " | ".join(cells_) + " |")
+    alt = res.get("alt")
+    if alt is not None:
+        asp = alt["spice"]
+        L += ["", "The fitted sizing's path (" + " -> ".join(P.short(st.cell) for st in alt["stages"]) +
+              "), same driver and CL:", "", "| figure | rise (ps) | err | fall (ps) | err |", "|---|---|---|---|---|",
+              f"| ngspice, whole path | {_ps(asp['rise']['delay'])} | | {_ps(asp['fall']['delay'])} | |"]
+        for name, d in (("effort, fitted g/p/tau", {e: alt["pred_fit"][e]["delay"] for e in ("rise", "fall")}),
+                        ("OpenSTA, our Liberty", alt["sta"].delay)):
+            L.append(f"| {name} | " + " | ".join(f"{_ps(d.get(e))} | {_pct(err_pct(d.get(e), asp[e]['delay']))}"
+                                                 for e in ("rise", "fall")) + " |")
+        better = {e: asp[e]["delay"] < sp[e]["delay"] for e in ("rise", "fall")}
+        L += ["", "In ngspice the fitted sizing's path is " + ", ".join(
+            f"{'faster' if better[e] else 'slower'} on {e} ({(asp[e]['delay'] / sp[e]['delay'] - 1) * 100:+.1f}%)"
+            for e in ("rise", "fall")) + " than the textbook sizing's."]
     L += ["", "Per stage (ps): ngspice in the path; OpenSTA's own stage delay; our Liberty at the stage's "
           "ngspice input transition (the SDF values); the fitted effort term.", "",
           "| stage | cell | edge out | ngspice | OpenSTA | Liberty @ actual slew | effort (fitted) | h |",
