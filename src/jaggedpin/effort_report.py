@@ -113,6 +113,8 @@ def run(cells=ef.CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CO
     fits["flagged"] = [_flags(r, stack_rows) for r in fits.itertuples()]
     # the model file, then played back against direct runs at loads it never saw
     model = ef.write_model(fits, out / "effort_model.json", header)
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "effort_model.json").write_text(model.read_text())   # the committed copy
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         pb = list(pool.map(_playback_job, [(c, lib, corner, build, out, cinv, model) for c in short]))
     playback = pd.concat(pb, ignore_index=True)
@@ -284,8 +286,9 @@ def _markdown(res: dict, h: kit.Header, pngs: list[Path]) -> str:
           "Stacks found from the netlist (transistors of one type joined through internal diffusion nets); the "
           f"edge a stack pulls (NMOS: output fall, PMOS: rise); the delay spread across its pins at f = {ef.MID_F:g} "
           "((slowest - fastest) / fastest) against the worst fit or held-out error of those pins. Flagged when "
-          "the spread exceeds it: then the input order is a design lever the model resolves. `bottom` = "
-          "pins on the rail end of the stack.", ""]
+          "the spread exceeds it: then the input order is a design lever the model resolves. `rail end` = "
+          "pins whose transistor sits on the stack's rail (VGND for NMOS, VPWR for PMOS); `fast pin` = the "
+          f"fastest at f = {ef.MID_F:g} (f per pin's own Cin, as logical effort compares them).", ""]
     if len(st):
         s2 = st.copy()
         s2["cell"] = s2.cell.str.split("__").str[-1]
@@ -294,7 +297,7 @@ def _markdown(res: dict, h: kit.Header, pngs: list[Path]) -> str:
         s2["delay ps at f=4"] = s2.delay_ps.map(lambda d: " ".join(f"{k}:{v:.1f}" for k, v in d.items()))
         L += [md_table(s2[["cell", "stack", "edge", "pins", "rail_pins", "delay ps at f=4", "spread_pct",
                            "model_err_pct", "flagged", "fast_pin", "fast_pin_same_all_f"]].rename(
-            columns={"rail_pins": "bottom", "spread_pct": "spread %", "model_err_pct": "model err %",
+            columns={"rail_pins": "rail end", "spread_pct": "spread %", "model_err_pct": "model err %",
                      "fast_pin": "fast pin", "fast_pin_same_all_f": "same fast pin at every training f"}), "{:.3g}"), ""]
     # playback
     pb = res["playback"].copy()
@@ -302,7 +305,7 @@ def _markdown(res: dict, h: kit.Header, pngs: list[Path]) -> str:
     pw = pb.assign(abs_err=pb.err_pct.abs()).groupby("cell").abs_err.max().reindex(res["cells"])
     wpb = pb.loc[pb.err_pct.abs().idxmax()]
     L += ["## The model file played back", "",
-          f"`build/effort/effort_model.json` (cell, pin, output edge, side state, Cin, g, p, tau, training range in f "
+          f"`effort_model.json` (here, and under build/effort/; cell, pin, output edge, side state, Cin, g, p, tau, training range in f "
           f"and in farads, fit and held-out worst errors). Read back and predicted d = tau (p + g f) at f in "
           f"{{{', '.join(f'{f:g}' for f in ef.PLAYBACK_F)}}} against direct ngspice runs: worst |error| "
           f"**{abs(wpb.err_pct):.2f}%** ({wpb.cell} {wpb.pin} {wpb.edge}, f={wpb.f:g}). Per cell: "
@@ -325,7 +328,8 @@ def _markdown(res: dict, h: kit.Header, pngs: list[Path]) -> str:
               f"({moved.g_change_pct:+.1f}%, tolerance {moved.tolerance_pct:.2f}%).** Its Cin grew from "
               f"{moved.cin_fF:.3f} to {moved.cin_fault_fF:.3f} fF (the NMOS gate is twice as long), so at equal f its "
               "load is larger and the stack it discharges through is weaker. The other pins' fall delays move too "
-              "(the long device is in series with every pull-down path), their g less.", ""]
+              "(the long device is in series with every pull-down path), their g less. "
+              + _small_moves(cmp), ""]
     L += ["## Figures", ""] + [f"![{p.stem}]({p.name})" for p in pngs] + [""]
     L += ["## Run", "",
           "| cell | pins | m per pin | ngspice s | wall s |", "|---|---|---|---|---|"]
@@ -337,6 +341,17 @@ def _markdown(res: dict, h: kit.Header, pngs: list[Path]) -> str:
     L += ["", f"Total wall time {res['wall_seconds']:.0f} s (cells in parallel, plus the inverter's fanout and ramp "
           "runs, the playback and the fault).", ""]
     return "\n".join(L)
+
+
+def _small_moves(cmp: pd.DataFrame) -> str:
+    """Rows past their tolerance by less than 1%: the good fit's tolerance there is tiny."""
+    small = cmp[cmp.g_moved & (cmp.g_change_pct.abs() < 1.0)]
+    if small.empty:
+        return ""
+    return ("Rows counted as moved by less than 1% (" + ", ".join(f"{r.pin} {r.edge} {r.g_change_pct:+.2f}%"
+                                                                   for r in small.itertuples())
+            + ") pass only because their good fit is that tight (tolerance "
+            + ", ".join(f"{r.tolerance_pct:.2f}%" for r in small.itertuples()) + "); they are not a finding.")
 
 
 def _fanout_charge(res: dict) -> str:
