@@ -25,6 +25,14 @@ def _pct(x) -> str:
     return "n/a" if x is None else f"{x:+.1f}%"
 
 
+def _rel(f) -> str:
+    p = Path(f)
+    try:
+        return str(p.resolve().relative_to(P.tools.ROOT))
+    except ValueError:
+        return str(p)
+
+
 def rows(res: dict) -> pd.DataFrame:
     """One row per (figure, edge): delay, ngspice delay, error %."""
     out = []
@@ -90,15 +98,16 @@ def write(res: dict, reports: Path) -> Path:
     L += ["", "Candidates' input capacitance (fF, charge / vdd at "
           f"{P.CIN_SLEW * 1e12:g} ps, {P.CIN_LOAD * 1e15:g} fF, mean of both input edges): " +
           ", ".join(f"{P.short(r['cell'])} {r['cin'] * 1e15:.2f}" for r in res["cin"]) + ".", "",
-          "In the hd library the `_1` cells of every family have about the same input capacitance "
-          "(inv_1 2.53, nand3_1 2.61, nor2_1 2.56 fF): the kit does not size a NAND3 or NOR2 up to the "
+          "In the hd library the `_1` cells of every family have about the same input capacitance ("
+          + ", ".join(f"{P.short(r['cell'])} {r['cin'] * 1e15:.2f}" for r in res["cin"] if r["cell"].endswith("_1"))
+          + " fF): the kit does not size a NAND3 or NOR2 up to the "
           "inverter's drive, so a cell's size index is not its logical-effort size; the pick goes by "
           "measured Cin, not by the index.", ""]
     fit = res.get("sizing_fit")
     src = res.get("effort_sources") or {}
     if src:
         L += ["Fitted logical-effort parameters (d = tau (g h + p), per output edge, tau per output edge from the "
-              "inverter): " + "; ".join(f"{c} from {f}" for c, f in src.items()) + ". Release 2's file holds its ten "
+              "inverter): " + "; ".join(f"{c} from {_rel(f)}" for c, f in src.items()) + ". Release 2's file holds its ten "
               "cells; the others were fitted by Release 2's own code (effort_report.run, its chain bench and fit) "
               "into build/path/effort, and its tau is checked to be the same fit.", "",
               "| stage | cell | pin | g rise | p rise | g fall | p fall | textbook g | textbook p |",
@@ -137,6 +146,15 @@ def write(res: dict, reports: Path) -> Path:
             v = r.loc[e, "delay_ps"]
             cells_ += ["n/a" if pd.isna(v) else f"{v:.1f}", _pct(None if pd.isna(r.loc[e, 'err_pct']) else r.loc[e, 'err_pct'])]
         L.append(f"| {name} | " + " | ".join(cells_) + " |")
+    gaps = [(abs(tb["d"] - ft["d"]), st, e, tb, ft) for e in ("rise", "fall")
+            for st, tb, ft in zip(stages, res["pred_tb"][e]["terms"], res["pred_fit"][e]["terms"]) if tb and ft]
+    if gaps:
+        _, st, e, tb, ft = max(gaps, key=lambda x: x[0])
+        L += ["", "The textbook figures assume gates sized for the unit inverter's drive with a 2:1 pull-up "
+              "(NAND3 g 5/3, p 3; NOR2 g 5/3, p 2); the hd cells are not sized that way (fitted g, p above). "
+              f"The largest gap is {st.name} {P.short(st.cell)} with the path input {e}: textbook g {tb['g']:.3f}, p {tb['p']:.3g} "
+              f"-> {_ps(tb['d'])} ps, fitted g {ft['g']:.3f}, p {ft['p']:.3g} -> {_ps(ft['d'])} ps (ngspice "
+              f"{_ps(sp[e]['stage_delay'][stages.index(st)])} ps)."]
     alt = res.get("alt")
     if alt is not None:
         asp = alt["spice"]
@@ -152,9 +170,9 @@ def write(res: dict, reports: Path) -> Path:
             f"{'faster' if better[e] else 'slower'} on {e} ({(asp[e]['delay'] / sp[e]['delay'] - 1) * 100:+.1f}%)"
             for e in ("rise", "fall")) + " than the textbook sizing's."]
     L += ["", "Per stage (ps): ngspice in the path; OpenSTA's own stage delay; our Liberty at the stage's "
-          "ngspice input transition (the SDF values); the fitted effort term.", "",
-          "| stage | cell | edge out | ngspice | OpenSTA | Liberty @ actual slew | effort (fitted) | h |",
-          "|---|---|---|---|---|---|---|---|"]
+          "ngspice input transition (the SDF values); the effort terms tau (g h + p), fitted and textbook.", "",
+          "| stage | cell | edge out | ngspice | OpenSTA | Liberty @ actual slew | effort (fitted) | effort (textbook) | h |",
+          "|---|---|---|---|---|---|---|---|---|"]
     lib_d = res["sdf"]["liberty"]["delays"]
     for e in ("rise", "fall"):
         edges = P._edges(stages, e == "rise")
@@ -163,11 +181,12 @@ def write(res: dict, reports: Path) -> Path:
             oe = "rise" if edges[k + 1] else "fall"
             sd = sta_pts.get(f"{st.name}/{st.output}")
             term = res["pred_fit"][e]["terms"][k]
+            tb = res["pred_tb"][e]["terms"][k]
             cin = P.pin_cap(res["models"][st.cell], st.pin)
             cout = res["load"] if k == len(stages) - 1 else P.pin_cap(res["models"][stages[k + 1].cell], stages[k + 1].pin)
             L.append(f"| {st.name} ({e} in) | {P.short(st.cell)} | {oe} | {_ps(sp[e]['stage_delay'][k])} | "
                      f"{_ps(sd[1]) if sd else 'n/a'} | {_ps(lib_d[st.name][oe])} | "
-                     f"{_ps(term['d']) if term else 'n/a'} | {cout / cin:.3f} |")
+                     f"{_ps(term['d']) if term else 'n/a'} | {_ps(tb['d']) if tb else 'n/a'} | {cout / cin:.3f} |")
     L += ["", "## SDF", "",
           "Two SDF 3.0 files (our writer, src/jaggedpin/sdf.py; TIMESCALE = the Liberty time_unit), IOPATH per "
           "instance, read by OpenSTA (read_sdf) after our Liberty:", "",
