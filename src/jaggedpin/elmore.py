@@ -7,7 +7,7 @@ go (textbook: C_1 + 2 C_2 + ... + n C_L for equal R, nodes at and above k only).
 
 - Node names and the stack come from the extracted netlist (the series chain of one transistor
   type from the rail to the output, walked net by net).
-- C: two sets.  (a) the extracted wiring capacitance of each net by name (netlist.net_capacitance
+- C: three sets (the third adds the channel charge of the transistors that are on).  (a) the extracted wiring capacitance of each net by name (netlist.net_capacitance
   of the C-only extraction), as the issue asks; (b) the node's whole capacitance, measured: the
   charge ngspice moves into the node (promoted to a port of a copy of the C-only netlist) while
   it ramps rail to rail with every transistor off (junctions, overlaps and wiring), taken over

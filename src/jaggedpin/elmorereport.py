@@ -43,7 +43,7 @@ def write(studies: list[dict], header: kit.Header, reports: Path, seconds: float
          f"discharges (charges) a capacitor from the rail, its gate ramped at the run's input slew; R = "
          f"d t50 / d C / 0.69 between C = {E.R_LOADS[0] * 1e15:g} and {E.R_LOADS[1] * 1e15:g} fF (the slope removes the "
          "slew's and the transistor's own capacitance's share). A position's R is its transistors that are on, in parallel.",
-         "- C, two sets: (a) *wire*: the extracted capacitance of each net by name (C-only extraction, "
+         "- C, three sets: (a) *wire*: the extracted capacitance of each net by name (C-only extraction, "
          "netlist.net_capacitance), full swing, nodes at and above the switching position (the textbook's reading); "
          "(b) *device*: the charge ngspice moves into the node (a port of a copy of the C-only netlist) while it ramps "
          "rail to rail with every transistor off (junctions, overlaps, wiring), taken over the node's own swing, from "

@@ -1,0 +1,121 @@
+# Release 3: the four-stage path
+
+`jaggedpin path` writes this file. sky130_fd_sc_hd tt_025C_1v80, rc (Magic R+C) netlists, ngspice, thresholds from the corner header (delay 50%/50%, transition 20-80%, derate 1). Every figure is from our own ngspice runs or computed from kit files; tolerance 10% of the ngspice figure.
+
+## Sizing
+
+Path inverter -> NAND3 -> NOR2 -> inverter, path pin A of each stage, side inputs at their non-controlling value (nand3 B=C=1, nor2 B=0: the sensitising state our DC truth table gives). Stage 1 is inv_1: Cin1 = 2.533 fF (its input charge / vdd, our measurement), CL = H * Cin1 = 5 * Cin1 = 12.667 fF.
+
+Logical effort with textbook g: G = 1 * 5/3 * 5/3 * 1 = 25/9 = 2.7778; path effort G*H = 125/9 = 13.8889 (the issue calls it H, its F being our H = 5); stage effort f = (GH)^(1/4) = 1.9305. Each stage's target Cin = g * C_out / f, backwards from CL; the chosen cell is the available hd drive strength whose measured Cin is nearest the target (ratio, log scale):
+
+| stage | g | target Cin (fF) | target / Cin1 | chosen | its Cin (fF) | off | other neighbour |
+|---|---|---|---|---|---|---|---|
+| 1 inv | 1.000 | 2.533 | 1.000 | inv_1 | 2.533 | +0.0% | (fixed) |
+| 2 nand3 | 1.667 | 4.891 | 1.930 | nand3_2 | 4.945 | +1.1% | nand3_1 |
+| 3 nor2 | 1.667 | 5.665 | 2.236 | nor2_2 | 4.904 | -13.4% | nor2_4 |
+| 4 inv | 1.000 | 6.561 | 2.590 | inv_2 | 4.921 | -25.0% | inv_4 |
+
+Candidates' input capacitance (fF, charge / vdd at 50 ps, 10 fF, mean of both input edges): inv_1 2.53, inv_2 4.92, inv_4 10.04, inv_6 15.08, inv_8 20.12, nand3_1 2.60, nand3_2 4.94, nand3_4 10.07, nor2_1 2.56, nor2_2 4.90, nor2_4 9.84, nor2_8 19.73.
+
+In the hd library the `_1` cells of every family have about the same input capacitance (inv_1 2.53, nand3_1 2.60, nor2_1 2.56 fF): the kit does not size a NAND3 or NOR2 up to the inverter's drive, so a cell's size index is not its logical-effort size; the pick goes by measured Cin, not by the index.
+
+Fitted logical-effort parameters (d = tau (g h + p), per output edge, tau per output edge from the inverter): inv_1 from reports/effort.csv; nand3_2 from build/path/effort/reports/effort.csv; nor2_2 from build/path/effort/reports/effort.csv; inv_2 from build/path/effort/reports/effort.csv. Release 2's file holds its ten cells; the others were fitted by Release 2's own code (effort_report.run, its chain bench and fit) into build/path/effort, and its tau is checked to be the same fit.
+
+| stage | cell | pin | g rise | p rise | g fall | p fall | textbook g | textbook p |
+|---|---|---|---|---|---|---|---|---|
+| 1 | inv_1 | A | 1.000 | 0.860 | 1.000 | 0.867 | 1.000 | 1 |
+| 2 | nand3_2 | A | 0.995 | 1.128 | 1.713 | 1.668 | 1.667 | 3 |
+| 3 | nor2_2 | A | 1.747 | 2.480 | 1.014 | 1.273 | 1.667 | 2 |
+| 4 | inv_2 | A | 0.983 | 0.764 | 0.983 | 0.797 | 1.000 | 1 |
+
+tau: rise 25.60 ps, fall 17.55 ps (output edge).
+
+Sizing with our fitted g (per stage the mean of its cell's two output-edge fits; g does not depend on size): G = 1.8374, GH = 9.1868, f = 1.7410:
+
+| stage | g | target Cin (fF) | target / Cin1 | chosen | its Cin (fF) | off | other neighbour |
+|---|---|---|---|---|---|---|---|
+| 1 inv | 1.000 | 2.533 | 1.000 | inv_1 | 2.533 | +0.0% | (fixed) |
+| 2 nand3 | 1.354 | 4.410 | 1.741 | nand3_2 | 4.945 | +12.1% | nand3_1 |
+| 3 nor2 | 1.381 | 5.671 | 2.239 | nor2_2 | 4.904 | -13.5% | nor2_4 |
+| 4 inv | 0.983 | 7.151 | 2.823 | inv_4 | 10.044 | +40.4% | inv_2 |
+
+The fitted g picks other cells at stage(s) 4; the path below is the textbook sizing.
+
+## Delays per edge
+
+ngspice: the four extracted netlists wired in one deck (templates/path.sp), the path input driven by inv_1 from an ideal 100 ps ramp; CL at the output. Input transition at the path input (handed to OpenSTA's set_input_transition): rise 40.0 ps, fall 23.0 ps. Edge = the path input's (and output's) edge.
+
+| figure | rise (ps) | err | fall (ps) | err |
+|---|---|---|---|---|
+| ngspice, whole path | 210.3 | | 303.1 | |
+| effort, fitted g/p/tau | 228.0 | +8.4% | 297.7 | -1.8% |
+| OpenSTA, our Liberty | 203.6 | -3.2% | 305.1 | +0.7% |
+| OpenSTA + SDF (Liberty at actual slews) | 207.0 | -1.6% | 304.1 | +0.3% |
+| OpenSTA + SDF (ngspice stage delays) | 210.3 | -0.0% | 303.1 | -0.0% |
+| effort, textbook g/p, fitted tau | 326.7 | +55.3% | 313.8 | +3.5% |
+
+The textbook figures assume gates sized for the unit inverter's drive with a 2:1 pull-up (NAND3 g 5/3, p 3; NOR2 g 5/3, p 2); the hd cells are not sized that way (fitted g, p above). The largest gap is u2 nand3_2 with the path input rise: textbook g 1.667, p 3 -> 119.1 ps, fitted g 0.995, p 1.13 -> 54.1 ps (ngspice 56.9 ps).
+
+The fitted sizing's path (inv_1 -> nand3_2 -> nor2_2 -> inv_4), same driver and CL:
+
+| figure | rise (ps) | err | fall (ps) | err |
+|---|---|---|---|---|
+| ngspice, whole path | 203.5 | | 336.2 | |
+| effort, fitted g/p/tau | 217.3 | +6.8% | 323.9 | -3.6% |
+| OpenSTA, our Liberty | 196.3 | -3.5% | 341.1 | +1.5% |
+
+In ngspice the fitted sizing's path is faster on rise (-3.3%), slower on fall (+10.9%) than the textbook sizing's.
+
+Per stage (ps): ngspice in the path; OpenSTA's own stage delay; our Liberty at the stage's ngspice input transition (the SDF values); the effort terms tau (g h + p), fitted and textbook.
+
+| stage | cell | edge out | ngspice | OpenSTA | Liberty @ actual slew | effort (fitted) | effort (textbook) | h |
+|---|---|---|---|---|---|---|---|---|
+| u1 (rise in) | inv_1 | fall | 37.2 | 38.8 | 38.8 | 49.5 | 51.8 | 1.951 |
+| u2 (rise in) | nand3_2 | rise | 56.9 | 53.8 | 55.1 | 54.1 | 119.1 | 0.991 |
+| u3 (rise in) | nor2_2 | fall | 39.9 | 38.7 | 39.2 | 40.2 | 64.4 | 1.004 |
+| u4 (rise in) | inv_2 | rise | 76.4 | 72.4 | 73.9 | 84.2 | 91.4 | 2.571 |
+| u1 (fall in) | inv_1 | rise | 60.5 | 64.0 | 64.0 | 72.0 | 75.5 | 1.951 |
+| u2 (fall in) | nand3_2 | fall | 61.5 | 63.2 | 61.2 | 59.1 | 81.6 | 0.991 |
+| u3 (fall in) | nor2_2 | rise | 119.7 | 119.5 | 119.8 | 108.4 | 94.0 | 1.004 |
+| u4 (fall in) | inv_2 | fall | 61.4 | 58.6 | 59.2 | 58.3 | 62.6 | 2.571 |
+
+## SDF
+
+Two SDF 3.0 files (our writer, src/jaggedpin/sdf.py; TIMESCALE = the Liberty time_unit), IOPATH per instance, read by OpenSTA (read_sdf) after our Liberty:
+
+- path.liberty.sdf: our Liberty tables interpolated as OpenSTA does at each stage's actual input transition (measured in the whole-path ngspice run) and its load (the next stage's Liberty pin capacitance, CL at the end);
+- path.spice.sdf: the stage delays the whole-path ngspice run measured (a round trip: the annotated path must give the ngspice sum).
+
+- path.liberty.sdf: OpenSTA warnings/errors: 0; annotated path delay rise 207.0 ps, fall 304.1 ps.
+- path.spice.sdf: OpenSTA warnings/errors: 0; annotated path delay rise 210.3 ps, fall 303.1 ps.
+
+## A wire as an RC chain
+
+Net n2 (u2 nand3_2 -> u3 nor2_2) as a met1 wire, 1000 um at minimum width 0.14 um, 20 pi segments. From /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef: RESISTANCE RPERSQ 0.125 ohm/sq, CAPACITANCE CPERSQDIST 25.78 aF/um^2, EDGECAPACITANCE 40.57 aF/um (Magic's sky130A.tech nominal extract style: 0.125 ohm/sq, 25.78 aF/um^2, 40.57 aF/um). R = 0.8929 ohm/um, C = 84.7430 aF/um (area * W + 2 edges); total R 892.9 ohm, C 84.74 fF; receiver pin capacitance (our Liberty) 4.908 fF.
+
+SPEF: path.spef (our writer, src/jaggedpin/spef.py), read by OpenSTA (read_spef) with default: 0 warnings, dmp_ceff_elmore: 0 warnings, dmp_ceff_two_pole: 0 warnings, arnoldi: 0 warnings, prima: 0 warnings. ngspice: the same R and C elements in the whole-path deck. Wire delay = arrival at the receiver pin - arrival at the driver pin (50% points).
+
+| wire delay | rise (ps) | err vs ngspice | fall (ps) | err vs ngspice |
+|---|---|---|---|---|
+| ngspice | 43.7 | | 42.2 | |
+| Elmore | 42.21 | -3.4% | 42.21 | +0.1% |
+| OpenSTA + SPEF (default) | 41.66 | -4.6% | 41.74 | -1.1% |
+| OpenSTA + SPEF (dmp_ceff_elmore) | 41.66 | -4.6% | 41.74 | -1.1% |
+| OpenSTA + SPEF (dmp_ceff_two_pole) | 42.19 | -3.4% | 42.24 | +0.1% |
+| OpenSTA + SPEF (arnoldi) | 43.99 | +0.7% | 43.89 | +4.0% |
+| OpenSTA + SPEF (prima) | 41.66 | -4.6% | 41.74 | -1.1% |
+
+Whole path with the wire (ps):
+
+| | rise | err | fall | err |
+|---|---|---|---|---|
+| ngspice | 604.2 | | 817.4 | |
+| OpenSTA + SPEF (default) | 611.1 | +1.1% | 828.5 | +1.4% |
+| OpenSTA + SPEF (dmp_ceff_elmore) | 611.1 | +1.1% | 828.5 | +1.4% |
+| OpenSTA + SPEF (dmp_ceff_two_pole) | 611.2 | +1.2% | 827.5 | +1.2% |
+| OpenSTA + SPEF (arnoldi) | 610.6 | +1.1% | 831.7 | +1.8% |
+| OpenSTA + SPEF (prima) | 611.1 | +1.1% | 828.5 | +1.4% |
+
+Why Elmore is close here: Elmore is the first moment of the wire's impulse response, which the 50%-50% delay approaches when the wire's input edge is slow against its RC; a step would give about 0.38 R C + 0.69 R C_pin = 31.8 ps instead. The driver pin's transition in ngspice is 502.8 ps (rise) / 530.3 ps (fall) against R*C = 75.7 ps.
+
+Run time: 13 s in all (ngspice path runs 3.9 s and 3.9 s; cells not yet characterised are characterised first).
