@@ -15,7 +15,9 @@ KINDS  ?= rc plain
 export JAGGEDPIN_BUILD := $(BUILD)
 export TMPDIR := /tmp
 
-SRC    := $(shell find src -name '*.py' -o -name '*.sp' -o -name '*.tcl') pyproject.toml
+# what a cell's netlists and Liberty depend on (a change to reports or checks reruns no ngspice)
+SRC    := $(addprefix src/jaggedpin/,kit.py cells.py measure.py characterize.py tables.py liberty/write.py) \
+          $(wildcard src/jaggedpin/spice/*.py src/jaggedpin/spice/templates/cell.sp src/jaggedpin/netlist/*) pyproject.toml
 LIBDIR  = $(BUILD)/lib/$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1))
 CELLLIBS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).lib)
 MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
