@@ -2,13 +2,14 @@
 
 Characterises the standard cells of the open sky130 kit (sky130_fd_sc_hd first) from their own
 layouts with ngspice, writes Liberty that OpenSTA and Yosys read, and measures how far it is
-from the kit's shipped tables and from direct transistor-level runs.
+from the kit's shipped tables and from direct transistor-level runs. It also fits logical-effort
+parameters (tau, p, g) and checks them on a sized path, with SDF and SPEF.
 
 ## Two commands
 
 ```sh
 make          # the main job: creates .venv if missing, characterises the default sample, merges, compares, checks
-make test     # the tests (CI runs this through .ci/run)
+make test     # the tests (CI: .ci/run calls this)
 ```
 
 `make` characterises eleven hd cells (the ten of the brief and buf_1, which Yosys's abc needs)
@@ -17,60 +18,105 @@ netlist, no parasitics). It writes
 
 - `build/netlists/sky130_fd_sc_hd/<cell>.{plain,c,rc}.spice`
 - `build/lib/sky130_fd_sc_hd__tt_025C_1v80/<cell>.lib` (rc) and `...tt_025C_1v80.plain/<cell>.lib`
-- `build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib` and `....plain.lib` (merged)
-- `reports/accuracy.csv`, `reports/release1.md`, `reports/findings.md`, `reports/errors_*.png`
+- `build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib` and `....plain.lib` (merged; a copy of the rc one
+  is committed under `samples/`, `make sample`)
+- `reports/accuracy.csv`, `reports/release1.md`, `reports/findings.md`, `reports/errors_*.png`,
+  `reports/netlists.md`
 
-and checks every library with OpenSTA and Yosys. Use `make -j2` (or more) to run cells in
-parallel; a rerun does only what is missing or stale. Variables: `CELLS`, `LIB`, `CORNER`,
-`KINDS`, `BUILD`.
+and checks every library with OpenSTA and Yosys (`jaggedpin check`: no Warning/Error line, a
+path through every cell, abc maps an adder and a comparator onto our cells only). `make -j4`
+runs cells in parallel; a rerun does only what is missing or stale (a cell's results depend on
+the characterisation sources only). Variables: `CELLS`, `LIB`, `CORNER`, `KINDS`, `BUILD`.
+Measured here: `make -j4` from an empty build, 8 cores shared with other work: 13 min.
 
-The thin CLI does the same by pieces:
+`make test` runs every test module; `tests/test_release.py` is the CI gate: it characterises a
+fixed sample (inv_1, buf_1, nand2_1, nand4_1, xnor2_1, a2111oi_0; rc and plain) afresh, reads
+every file in OpenSTA, maps with Yosys, compares with the shipped tables, plays the Liberty back
+against ngspice at off-grid points, and plants four faults. It prints a summary table (check,
+figure, bound, pass/fail) before pytest's closing line. Run time: see "Run times" below.
+
+## The CLI (thin; `make` calls it)
 
 ```sh
 .venv/bin/jaggedpin extract nand4_1                 # plain, C-only and R+C netlists
 .venv/bin/jaggedpin characterize nand4_1 --netlist rc plain
 .venv/bin/jaggedpin merge inv_1 nand4_1 --netlist rc
-.venv/bin/jaggedpin compare inv_1 nand4_1           # reports/
+.venv/bin/jaggedpin compare inv_1 nand4_1           # reports/accuracy.csv, release1.md, findings.md
 .venv/bin/jaggedpin check build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib
+.venv/bin/jaggedpin netlists inv_1 nand4_1          # reports/netlists.md
+.venv/bin/jaggedpin effort                          # Release 2: reports/effort.*
+.venv/bin/jaggedpin path; .venv/bin/jaggedpin elmore   # Release 3: reports/path.md, elmore.md
+.venv/bin/jaggedpin bench inv_1 nand4_1             # reports/bench.md (make bench: the default cells)
+.venv/bin/python -m jaggedpin.causes                # reports/causes.md (why some rows miss the bound)
 ```
 
 Any hd combinational cell name works (`jaggedpin characterize o311ai_1`): nothing is special-cased
-per cell.
+per cell. `--corner ss_n40C_1v44` (or any shipped corner) takes that corner's header and model section.
+Bad input gets an error naming the cell, arc or point (exit code 2); a sequential cell is refused
+by name.
 
 ## What it needs
 
-Python 3.11 (the venv installs numpy, scipy, pandas, matplotlib, liberty-parser, pytest, spicelib),
-`$PDK_ROOT` pointing at the kits (sky130A), and on PATH: ngspice, magic, sta, yosys.
-Found on the machine this was built on: ngspice-45, Magic 8.3.629, OpenSTA 3.1.0,
-Yosys 0.69+post.
+Python 3.11 (the venv installs numpy, scipy, pandas, matplotlib, liberty-parser, pytest and, for
+the tests only, spicelib), `$PDK_ROOT` pointing at the kits (sky130A), and on PATH: ngspice,
+magic, sta, yosys. Found on the machine this was built on: ngspice-45, Magic 8.3.629,
+OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
 
-## Conditions and models
+## Conditions, models, netlists
 
-- Thresholds, slew derate, units, supply voltages (voltage_map) and temperature come from the
-  shipped Liberty header of the corner (`kit.header`), cached under build/cache by the file's hash.
-- Models: `libs.tech/ngspice/sky130.lib.spice` (the binned models), section from the corner name.
-  Why: measured in reports/causes.md (combined models against binned, against the shipped tables).
-  Loading the whole section takes 14-23 s, so each deck includes a file (build/models/) that
-  follows the section line by line but leaves out the transistor model files the cell does not
-  use; waveforms are bit-identical to the full section (tests/test_spice.py) and it loads in ~2 s.
-- One ngspice batch session per cell and step: `logic` (DC truth table), `probe` (grid corners,
-  to set each point's stop time and step), `sweep` (every point), and rarely `refine`.
+- Thresholds, slew derate, units, supply voltages (voltage_map), temperature and process come from
+  the shipped Liberty header of the corner (`kit.header`), cached under build/cache by the file's hash.
+- Models: `libs.tech/ngspice/sky130.lib.spice` (binned), section from the corner name. Measured
+  reason (reports/causes.md, section 2): with `libs.tech/combined` nand4_1's 4-NMOS stack falls
+  +19.9% slow against the shipped table (binned: -1.2%), and inv_1's rise is 34.8% off (binned 23.1%).
+  Loading the whole section takes 14-23 s, so each deck includes a file (build/models/) that follows
+  the section line by line but leaves out the transistor model files the cell does not use;
+  waveforms are bit-identical to the full section (tests/test_spice.py), load ~2 s.
+- Netlists: the kit's plain netlist; Magic C-only; Magic R+C with the C-only caps placed on its R
+  network (extresist double-counts coupling caps, drops internal nets' caps and negative caps;
+  netlist/extract.py says what is corrected, tests/test_netlist.py checks devices and per-net C).
+- Sessions, one ngspice batch run each: `logic` (DC truth table -> function and arcs), `probe`
+  (grid corners: sets each point's stop time and step), `sweep` (every point), rarely `refine`.
+  The maximum step is 1/25 of the expected output edge and of the input ramp while it moves
+  (the ramp is written as breakpoints); halving it moves no delay by more than 0.09%
+  (tests/test_timestep.py).
+- Tables are 13x13: the shipped 7x7 grid plus midpoints, because OpenSTA's bilinear interpolation
+  between the shipped points is up to 6-7% off ngspice (measured, characterize.refine_grid).
+
+## Results (tt_025C_1v80)
+
+- Against the shipped tables (reports/release1.md): extracted netlists within 1-7% on falling
+  outputs; rising outputs 2-11% except inv_1 (24%), buf_1 (14%) and a21oi_1 (11.5%); causes
+  measured in reports/causes.md (the shipped inv_1 table is the kit's odd one out; p-diffusion
+  contact resistance). Plain netlists 9-24%, nand2_8 fall 38% (needs R).
+- Against direct ngspice runs at off-grid points: within 5% or 2 ps (CI).
+- Logical effort (reports/effort.md): tau 25.6 ps rise, 17.6 ps fall, p_inv 0.86; held-out worst 2.1%.
+- Path (reports/path.md): effort model, OpenSTA and OpenSTA+SDF within 8.4% of whole-path ngspice.
+
+## Run times
+
+Filled from measured runs: see reports/bench.md for the default cells; `.ci/run` on 2 cores (taskset) below.
 
 ## Layout
 
 ```
 src/jaggedpin/
   kit.py            the kit; a corner's shipped header; shipped tables (comparison only); cell area
-  netlist/          plain (the kit's), extract (Magic R+C with the cap corrections), spicefile
-  spice/            templates/cell.sp, deck.py, ngspice.py (batch session), raw.py (our raw reader), models.py
+  netlist/          plain (the kit's), extract (+ extract.tcl: Magic R+C with the cap corrections), spicefile
+  spice/            templates/*.sp, deck.py, ngspice.py (batch session), raw.py (our raw reader), models.py
   measure.py        crossings, delay, transition, charge
   cells.py          function from the truth table, arcs by Boolean difference
   characterize.py   one cell, one corner, one netlist: logic -> arcs -> probe -> sweep
   tables.py         points -> Liberty tables and pin capacitances (SI)
   liberty/          write.py (the one writer), merge.py, read.py
-  compare.py, reports.py, verify.py, checks.py, tools.py (OpenSTA, Yosys)
-tcl/                OpenSTA script, Yosys script template
+  compare.py, reports.py, causes.py    against the shipped tables; reports; measured causes
+  verify.py, faults.py                  Liberty played back against ngspice; planted faults
+  checks.py, tools.py                   OpenSTA and Yosys
+  effort.py, effort_report.py           Release 2
+  path.py, sdf.py, spef.py, elmore.py   Release 3
+  bench.py, cli.py
+tcl/                OpenSTA scripts, Yosys script template
 tests/              one module per stage; tests/cases (ours)
 reports/            committed short reports
-samples/            the merged ten-cell Liberty sample
+samples/            the merged eleven-cell Liberty sample (rc)
 ```
