@@ -73,7 +73,7 @@ def test_no_cap_lost(cell, extracted, outdir):
     """Sum and negatives of the raw .ext caps survive into c and rc."""
     p = extracted(cell)
     c = read(p["c"])
-    _, raw = ext_caps(outdir / "work" / cell / "c" / f"{cell}.ext", c.nodes())
+    _, raw = ext_caps(outdir / "work" / cell / "last" / "c" / f"{cell}.ext", c.nodes())
     total = sum(v for *_, v in raw)
     for kind in ("c", "rc"):
         caps = [e.value for e in read(p[kind]).caps]

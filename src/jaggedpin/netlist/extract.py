@@ -25,6 +25,7 @@ Ports are listed in the kit's plain-netlist order in both kinds.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
@@ -117,7 +118,14 @@ def _write(path: Path, sub: Subckt, ports: list[str], elements: list[str], caps,
     lines += elements
     lines += [f"C{i} {a} {b} {_fmt(v)}" for i, (a, b, v) in enumerate(caps)]
     lines += [".ends", ""]
-    path.write_text("\n".join(lines))
+    _write_atomic(path, "\n".join(lines))
+
+
+def _write_atomic(path: Path, text: str) -> None:
+    """Write through a temporary file, so a concurrent reader never sees half a netlist."""
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
 
 
 def _ports(cell: str, magic: Subckt, plain: Subckt) -> list[str]:
@@ -161,7 +169,8 @@ def extract(cell: str, outdir: Path | str | None = None, lib: str = kit.DEFAULT_
     plain_text = plain_netlist(cell, lib)
     plain = parse(plain_text, cell)
     kit.mag_path(cell, lib)  # a clear KitError when the cell has no layout
-    work = outdir / "work" / cell
+    # a work folder per process: two jobs may extract the same cell at once (make -j, pools)
+    work = outdir / "work" / cell / str(os.getpid())
     c = _run_magic(cell, lib, work / "c", rc=False)
     rc = _run_magic(cell, lib, work / "rc", rc=True)
 
@@ -173,7 +182,7 @@ def extract(cell: str, outdir: Path | str | None = None, lib: str = kit.DEFAULT_
 
     outdir.mkdir(parents=True, exist_ok=True)
     paths = {k: outdir / f"{cell}.{k}.spice" for k in KINDS}
-    paths["plain"].write_text(plain_text)
+    _write_atomic(paths["plain"], plain_text)
     _write(paths["c"], c, _ports(cell, c, plain), [d.line for d in c.devices], caps,
            "Magic C-only extraction; caps exact from the .ext (aF), negatives kept")
     weights = rnode_caps(work / "rc" / f"{cell}.res.ext")
@@ -181,6 +190,13 @@ def extract(cell: str, outdir: Path | str | None = None, lib: str = kit.DEFAULT_
            [d.line for d in rc.devices] + [r.line for r in rc.resistors],
            place_caps(rc, caps, sub, weights),
            "Magic extresist R network + C-only caps placed on it (jaggedpin.netlist.extract)")
+    # keep the good run's by-products (.ext, logs) as work/<cell>/last; a failed run keeps its own
+    last = work.parent / "last"
+    shutil.rmtree(last, ignore_errors=True)
+    try:
+        work.rename(last)
+    except OSError:   # another job put its own there first: theirs is as good
+        shutil.rmtree(work, ignore_errors=True)
     return paths
 
 
