@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from jaggedpin.spice.ngspice import SPICEINIT
+
 from jaggedpin import kit
 from jaggedpin.netlist import (NetlistError, devices, extract, net_capacitance, net_of,
                                netlist_path, plain_netlist, summary)
@@ -171,7 +173,7 @@ def test_ngspice_parses_rc(vin, high, extracted, tmp_path):
                  "@CELL@": cell, "@VIN@": str(vin)}.items():
         deck = deck.replace(k, v)
     (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
                        text=True, timeout=300)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]

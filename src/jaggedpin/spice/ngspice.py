@@ -15,7 +15,10 @@ from pathlib import Path
 from .deck import MARKER_NODE, Session, render
 from .raw import RawFileError, read_raw
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# num_threads=1: ngspice's OpenMP device evaluation spins; measured here, two sessions with two
+# threads each on two cores ran 20 transients in 116 s instead of 2 s each.  Parallelism is by
+# cells (make -j, process pools), one thread per ngspice.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 _ERROR = re.compile(r"^\s*(error|fatal)\b.*$|^.*(timestep too small|singular matrix|no convergence).*$",
                     re.IGNORECASE | re.MULTILINE)
 
