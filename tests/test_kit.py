@@ -159,3 +159,39 @@ def test_malformed_liberty(monkeypatch, tmp_path):
     with pytest.raises(kit.KitError) as e:
         kit.header(kit.DEFAULT_LIB, "tt_025C_1v80")
     assert str(bad) in str(e.value)
+
+
+HDLL = "sky130_fd_sc_hdll"
+
+
+@pytest.mark.parametrize("cell", ["inv_1", "inv_4", "nand2_8", "nand4_1", "nor3_2", "a21oi_1", "o21ai_2",
+                                  "mux2i_1", "xnor2_1", "a211oi_1"])
+def test_hdll_area_from_lef_equals_liberty_and_gds(cell):
+    """hdll ships no .mag: layout_area comes from the LEF SIZE; it equals the shipped Liberty area and
+    the FIXED_BBOX Magic read from the GDS boundary (build/layout, made by netlist.layout)."""
+    import shutil
+    a = kit.layout_area(f"{HDLL}__{cell}", HDLL)
+    assert a == pytest.approx(kit.shipped_cell(f"{HDLL}__{cell}", HDLL)["area"], rel=1e-9)
+    if shutil.which("magic"):
+        from jaggedpin.netlist.layout import mag_path
+        text = mag_path(f"{HDLL}__{cell}", HDLL).read_text()
+        x0, y0, x1, y1 = map(int, re.search(r"FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text).groups())
+        assert "magscale 1 2" in text
+        assert (x1 - x0) * (y1 - y0) * 0.005 ** 2 == pytest.approx(a, rel=1e-9)
+
+
+def test_hdll_unknown_cell():
+    with pytest.raises(kit.KitError, match=f"{HDLL}__a2111oi_0"):
+        kit.layout_area(f"{HDLL}__a2111oi_0", HDLL)
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"])
+def test_hdll_header(corner):
+    """hdll headers are read from nldm/*.lib.gz where they lie; values checked against the raw text."""
+    import gzip
+    text = "\n".join(gzip.open(kit.liberty_path(HDLL, corner), "rt").read().splitlines()[:400])
+    h = kit.header(HDLL, corner)
+    raw = dict((m.group(1), m.group(2)) for m in re.finditer(r"^\s*(\w+)\s*:\s*\"?([^\";]+?)\"?\s*;", text, re.MULTILINE))
+    assert h.slew_derate_from_library == float(raw["slew_derate_from_library"])
+    assert h.default_operating_conditions == corner
+    assert h.voltage == float(corner.split("_")[2].replace("v", "."))

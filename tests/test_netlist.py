@@ -56,6 +56,8 @@ def test_lvs_like(cell, extracted):
         assert Counter(map(_mos_key, ex)) == Counter(map(_mos_key, plain))
         assert Counter(_mos_key(d, True) for d in ex) == Counter(_mos_key(d, True) for d in plain)
         assert all({"ad", "as", "pd", "ps"} <= d.params.keys() for d in ex)
+        from jaggedpin.netlist.spicefile import circuit_signature   # the name-free measure agrees too
+        assert circuit_signature(read(p[kind]))["devices"] == circuit_signature(read(p["plain"]))["devices"]
 
 
 @needs_magic
@@ -181,3 +183,98 @@ def test_ngspice_parses_rc(vin, high, extracted, tmp_path):
     assert m, r.stdout[-2000:]
     vout = float(m.group(1))
     assert (vout > 1.7) if high else (vout < 0.1), vout
+
+
+# --- hdll: no .mag and no per-cell spice: GDS extraction and CDL plain netlists ------------------
+
+HDLL = "sky130_fd_sc_hdll"
+HDLL_CELLS = [f"{HDLL}__{c}" for c in ("inv_1", "inv_4", "nand2_8", "nand4_1", "nor3_2", "a21oi_1",
+                                       "o21ai_2", "mux2i_1", "xnor2_1", "a211oi_1")]
+
+
+def _cdl_block(cell):
+    """Ports and (model, w, l, count) of a cell straight from the kit's CDL text (regex, not netlist.cdl)."""
+    text = kit.cdl_path(HDLL).read_text()
+    block = re.search(rf"^\.SUBCKT {cell} (.*?)$(.*?)^\.ENDS", text, re.MULTILINE | re.DOTALL)
+    ports = block.group(1).split()
+    mos = Counter()
+    for m in re.finditer(r"^M\S+ \S+ \S+ \S+ \S+ (\S+) m=(\d+) w=([0-9.]+) l=([0-9.]+)", block.group(2), re.MULTILINE):
+        mos["sky130_fd_pr__" + m.group(1), round(float(m.group(3)) * 1000), round(float(m.group(4)) * 1000)] += int(m.group(2))
+    return ports, mos
+
+
+@pytest.fixture(scope="module")
+def hdll_extracted(outdir):
+    cache = {}
+
+    def get(cell):
+        if cell not in cache:
+            cache[cell] = extract(cell, outdir / HDLL, HDLL)
+        return cache[cell]
+    return get
+
+
+@needs_magic
+@pytest.mark.parametrize("cell", HDLL_CELLS)
+def test_hdll_devices_and_ports_agree(cell, hdll_extracted):
+    """GDS-extracted (c, rc) and CDL-converted (plain) netlists: same ports in the CDL's order,
+    same devices (model, w, l) with the same connections, internal net names aside; the plain
+    device counts and sizes equal the CDL text's m= sums read by regex."""
+    from jaggedpin.netlist.spicefile import circuit_signature
+    p = hdll_extracted(cell)
+    ports, mos = _cdl_block(cell)
+    plain = read(p["plain"])
+    assert plain.ports == ports
+    assert Counter((d.model, round(d.w * 1e9), round(d.l * 1e9)) for d in plain.devices) == mos
+    ref = circuit_signature(plain)
+    for kind in ("c", "rc"):
+        s = read(p[kind])
+        assert s.ports == ports and s.name == cell
+        sig = circuit_signature(s)
+        assert sig["count"] == ref["count"] and sig["nets"] == ref["nets"], kind
+        assert sig["devices"] == ref["devices"], kind
+        assert all({"ad", "as", "pd", "ps"} <= d.params.keys() for d in s.devices)
+
+
+@needs_magic
+def test_signature_catches_a_moved_device(hdll_extracted):
+    """The name-free comparison is not blind: one gate moved, one width changed, differ."""
+    from jaggedpin.netlist.spicefile import circuit_signature
+    p = hdll_extracted(f"{HDLL}__nand4_1")
+    plain = read(p["plain"])
+    ref = circuit_signature(plain)["devices"]
+    text = p["plain"].read_text()
+    line = next(l for l in text.splitlines() if " C " in l and "nfet" in l)
+    moved = parse(text.replace(line, line.replace(" C ", " D ")))
+    assert circuit_signature(moved)["devices"] != ref
+    wider = parse(text.replace(line, line.replace("w=0.65", "w=0.7")))
+    assert circuit_signature(wider)["devices"] != ref
+
+
+def test_cdl_conversion(tmp_path):
+    """CDL specifics: `$` comments, '+' lines, `/` in X calls, m= fingers, unit suffixes, model prefix."""
+    from jaggedpin.netlist.cdl import to_spice
+    cdl = CASES / "cdl_case.cdl"
+    text = to_spice("demo_nand2", cdl)
+    s = parse(text, "demo_nand2")
+    assert s.ports == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert [d.name for d in s.devices] == ["XP0_1", "XP0_2", "XP1", "XN0", "XN1", "XI0"]
+    mos = [d for d in s.devices if d.model.startswith("sky130_fd_pr__")]
+    assert [(d.model[14:], round(d.w * 1e9), round(d.l * 1e9)) for d in mos] == [
+        ("pfet_01v8_hvt", 1000, 180), ("pfet_01v8_hvt", 1000, 180), ("pfet_01v8_hvt", 1000, 180),
+        ("nfet_01v8", 650, 150), ("nfet_01v8", 650, 150)]
+    assert s.devices[-1].nodes == ["Y", "VGND"] and s.devices[-1].model == "demo_load"
+    assert "$" not in text and "sa=" not in text and " / " not in text
+    with pytest.raises(NetlistError, match=r"demo_bad: element DI0"):
+        to_spice("demo_bad", cdl)
+    with pytest.raises(NetlistError, match=r"demo_tiny: MN0 w=0.65e-6"):
+        to_spice("demo_tiny", cdl)   # a bare number in metres is caught, not scaled by 1u again
+    with pytest.raises(NetlistError, match="demo_none"):
+        to_spice("demo_none", cdl)
+
+
+def test_hdll_has_no_a2111oi():
+    """hdll ships no a2111oi (its stand-in, a211oi_1, is chosen in reports/hdll.md)."""
+    with pytest.raises(NetlistError, match=f"{HDLL}__a2111oi_0"):
+        plain_netlist(f"{HDLL}__a2111oi_0", HDLL)
+    assert "a2111oi" not in kit.cdl_path(HDLL).read_text()

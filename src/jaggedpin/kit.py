@@ -66,6 +66,37 @@ def mag_path(cell: str, lib: str = DEFAULT_LIB) -> Path:
     return p
 
 
+def has_mag(lib: str = DEFAULT_LIB) -> bool:
+    """Does the library ship Magic layouts (mag/)?  hd does; hdll ships only GDS, LEF and CDL."""
+    return (lib_ref(lib) / "mag").is_dir()
+
+
+def _one_file(lib: str, sub: str, ext: str) -> Path:
+    """<ref>/<sub>/<lib>.<ext>, else the only *.<ext> there."""
+    d = lib_ref(lib) / sub
+    if (d / f"{lib}.{ext}").is_file():
+        return d / f"{lib}.{ext}"
+    found = sorted(d.glob(f"*.{ext}")) if d.is_dir() else []
+    if len(found) != 1:
+        raise KitError(f"library {lib}: expected one {sub}/*.{ext} in {lib_ref(lib)}, found {[str(f) for f in found]}")
+    return found[0]
+
+
+def gds_path(lib: str = DEFAULT_LIB) -> Path:
+    """The library's GDS (all cells in one file)."""
+    return _one_file(lib, "gds", "gds")
+
+
+def cdl_path(lib: str = DEFAULT_LIB) -> Path:
+    """The library's CDL netlist (all cells in one file)."""
+    return _one_file(lib, "cdl", "cdl")
+
+
+def lef_paths(lib: str = DEFAULT_LIB) -> list[Path]:
+    d = lib_ref(lib) / "lef"
+    return sorted(d.glob("*.lef")) if d.is_dir() else []
+
+
 def magicrc() -> Path:
     p = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     if not p.is_file():
@@ -339,7 +370,11 @@ LAMBDA_UM = 0.01   # sky130A.tech: one Magic lambda is 10 nm
 
 
 def layout_area(cell: str, lib: str = DEFAULT_LIB) -> float:
-    """Cell area in um^2 from the layout's FIXED_BBOX (the placement boundary) in its .mag file."""
+    """Cell area in um^2: from the layout's FIXED_BBOX (the placement boundary) in the kit's .mag
+    file where the library ships .mag files, else from the macro's SIZE in the library's LEF."""
+    if not has_mag(lib):
+        w, h = lef_size(cell, lib)
+        return w * h
     path = mag_path(cell, lib)
     text = path.read_text()
     scale = re.search(r"^magscale\s+(\d+)\s+(\d+)", text, re.MULTILINE)
@@ -349,3 +384,17 @@ def layout_area(cell: str, lib: str = DEFAULT_LIB) -> float:
     unit = LAMBDA_UM * (int(scale.group(1)) / int(scale.group(2)) if scale else 1.0)
     x0, y0, x1, y1 = (int(v) for v in bbox.groups())
     return (x1 - x0) * unit * (y1 - y0) * unit
+
+
+def lef_size(cell: str, lib: str = DEFAULT_LIB) -> tuple[float, float]:
+    """(width, height) in um of MACRO <cell> in the library's LEF files (SIZE w BY h)."""
+    pat = re.compile(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", re.MULTILINE | re.DOTALL)
+    lefs = lef_paths(lib)
+    for p in lefs:
+        m = pat.search(p.read_text())
+        if m:
+            size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.MULTILINE)
+            if not size:
+                raise KitError(f"cell {cell}: MACRO without SIZE in {p}")
+            return float(size.group(1)), float(size.group(2))
+    raise KitError(f"cell {cell}: no layout (no .mag, and no MACRO in {[str(p) for p in lefs]})")

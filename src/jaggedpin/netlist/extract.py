@@ -33,6 +33,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from .. import kit
+from .layout import mag_path
 from .plain import plain_netlist
 from .spicefile import NetlistError, Subckt, net_capacitance, net_of, parse, read
 
@@ -54,7 +55,7 @@ def _run_magic(cell: str, lib: str, work: Path, rc: bool) -> Subckt:
     work.mkdir(parents=True)
     out = work / "magic.spice"
     script = _TCL.read_text()
-    for k, v in {"@MAGDIR@": str(kit.mag_path(cell, lib).parent), "@CELL@": cell,
+    for k, v in {"@MAGDIR@": str(mag_path(cell, lib).parent), "@CELL@": cell,
                  "@WORK@": str(work.resolve()), "@OUT@": str(out.resolve()), "@RC@": str(int(rc))}.items():
         script = script.replace(k, v)
     (work / "extract.tcl").write_text(script)
@@ -168,7 +169,7 @@ def extract(cell: str, outdir: Path | str | None = None, lib: str = kit.DEFAULT_
     outdir = Path(outdir) if outdir is not None else netlist_path(cell, "plain", lib=lib).parent
     plain_text = plain_netlist(cell, lib)
     plain = parse(plain_text, cell)
-    kit.mag_path(cell, lib)  # a clear KitError when the cell has no layout
+    mag_path(cell, lib)  # a clear KitError when the cell has no layout
     # a work folder per process: two jobs may extract the same cell at once (make -j, pools)
     work = outdir / "work" / cell / str(os.getpid())
     c = _run_magic(cell, lib, work / "c", rc=False)

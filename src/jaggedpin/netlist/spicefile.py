@@ -172,3 +172,38 @@ def net_capacitance(path: Path | str) -> dict[str, float]:
 def devices(path: Path | str) -> list[Device]:
     """The X devices of a netlist (use .w/.l for metres, .gate etc. for nets)."""
     return read(path).devices
+
+
+def circuit_signature(sub: Subckt, rounds: int | None = None) -> dict:
+    """Device multiset of a subckt, with internal net names left out: each MOSFET is described by
+    model, w, l and the colours of its gate, drain/source (unordered) and bulk nets, where a port
+    keeps its name and an internal net is coloured by what it connects to (Weisfeiler-Lehman
+    refinement).  Two netlists of the same circuit (the CDL's `sndA` vs Magic's `a_27_47#`) give
+    equal signatures; a device moved to another net, resized or retyped does not."""
+    from collections import Counter
+    import hashlib
+    devs = [d for d in sub.devices if len(d.nodes) == 4]
+    ports = set(sub.ports)
+    nets = {n for d in devs for n in d.nets} | ports
+    col = {n: ("port:" + n) if n in ports else "net" for n in nets}
+    base = [f"{d.model}:{round(d.w * 1e9)}:{round(d.l * 1e9)}" for d in devs]
+    h = lambda s: hashlib.sha1(s.encode()).hexdigest()[:12]
+
+    def dev_sigs():
+        return [h(f"{b}|g={col[d.gate]}|sd={sorted((col[d.drain], col[d.source]))}|b={col[d.bulk]}")
+                for b, d in zip(base, devs)]
+    for _ in range(rounds if rounds is not None else len(nets) + 1):
+        sig = dev_sigs()
+        inc = {n: [] for n in nets}
+        for s, d in zip(sig, devs):
+            inc[d.gate].append(s + ":g")
+            inc[d.drain].append(s + ":sd")
+            inc[d.source].append(s + ":sd")
+            inc[d.bulk].append(s + ":b")
+        new = {n: col[n] if n in ports else h("net|" + "|".join(sorted(inc[n]))) for n in nets}
+        if len(set(new.values())) == len(set(col.values())) and _ > 0:
+            col = new
+            break
+        col = new
+    return {"ports": list(sub.ports), "devices": Counter(dev_sigs()), "count": len(devs),
+            "nets": len(nets - ports)}
