@@ -16,17 +16,53 @@ export JAGGEDPIN_BUILD := $(BUILD)
 export TMPDIR := /tmp
 
 # what a cell's netlists and Liberty depend on (a change to reports or checks reruns no ngspice)
-SRC    := $(addprefix src/jaggedpin/,kit.py cells.py measure.py characterize.py tables.py liberty/write.py) \
-          $(wildcard src/jaggedpin/spice/*.py src/jaggedpin/spice/templates/cell.sp src/jaggedpin/netlist/*) pyproject.toml
+NETSRC := src/jaggedpin/kit.py $(wildcard src/jaggedpin/netlist/*) pyproject.toml
+SRC    := $(NETSRC) $(addprefix src/jaggedpin/,cells.py measure.py characterize.py tables.py liberty/write.py) \
+          $(wildcard src/jaggedpin/spice/*.py src/jaggedpin/spice/templates/cell.sp)
 LIBDIR  = $(BUILD)/lib/$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1))
 CELLLIBS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).lib)
 MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
 
-.PHONY: all libs merge test compare bench check clean venv sample netlists
+.PHONY: all libs merge test compare bench check clean venv sample netlists corners corner-libs twins \
+        effort-corners path-corners corners-report
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: merge compare netlists check
+all: merge compare netlists check corners
+
+# --- the hdll twins and the ss/ff corners (issue 7) ------------------------------------------
+# hdll has no a2111oi: a211oi_1 stands in (src/jaggedpin/twins.py says why); hd a211oi_1 is run too,
+# as the stand-in's own twin.  Each (library, corner) is a recursive make of the targets above.
+HD       := sky130_fd_sc_hd
+HDLL     := sky130_fd_sc_hdll
+HDLL_CELLS ?= inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a211oi_1 buf_1
+CORNERS  ?= tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
+OTHER    := $(filter-out tt_025C_1v80,$(CORNERS))
+COMBOS   := $(foreach c,$(OTHER),$(HD)/$(c)) $(foreach c,$(CORNERS),$(HDLL)/$(c))
+combo_lib    = $(word 1,$(subst /, ,$(1)))
+combo_corner = $(word 2,$(subst /, ,$(1)))
+combo_cells  = $(if $(filter $(HDLL),$(call combo_lib,$(1))),$(HDLL_CELLS),$(CELLS))
+
+corner-libs: $(addprefix combo/,$(COMBOS)) $(foreach c,$(CORNERS),twin/$(c))
+combo/%: $(STAMP)
+	$(MAKE) LIB=$(call combo_lib,$*) CORNER=$(call combo_corner,$*) CELLS="$(call combo_cells,$*)" merge compare check
+twin/%: $(STAMP)
+	$(MAKE) LIB=$(HD) CORNER=$* CELLS=a211oi_1 KINDS=rc libs
+
+# effort parameters per (library, corner); hd tt is Release 2's `jaggedpin effort`
+effort-corners: corner-libs
+	$(foreach x,$(COMBOS),$(JP) --lib $(call combo_lib,$(x)) --corner $(call combo_corner,$(x)) effort --jobs 2 &&) true
+
+twins: corner-libs
+	$(JP) twins --corners $(CORNERS)
+
+path-corners: corner-libs
+	$(JP) path-corners --corners $(CORNERS)
+
+corners-report: corner-libs effort-corners
+	$(JP) corners --corners $(CORNERS)
+
+corners: corner-libs twins path-corners effort-corners corners-report
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -36,13 +72,13 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # netlists: plain, C-only and R+C (Magic) of one cell
-$(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice: $(STAMP) $(SRC)
+$(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice: $(STAMP) $(NETSRC)
 	$(JP) --lib $(LIB) extract $*
 
 # one Liberty file per cell and netlist kind
-$(call LIBDIR,rc)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice
+$(call LIBDIR,rc)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SRC)
 	$(JP) --lib $(LIB) --corner $(CORNER) characterize $* --netlist rc
-$(call LIBDIR,plain)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice
+$(call LIBDIR,plain)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SRC)
 	$(JP) --lib $(LIB) --corner $(CORNER) characterize $* --netlist plain
 
 libs: $(foreach k,$(KINDS),$(call CELLLIBS,$(k)))

@@ -205,6 +205,7 @@ class PointSpec:
     slew: float
     load: float
     setting: Setting
+    grid: str = "liberty"   # "liberty": a point of our table; "shipped": the corner's own grid, for the comparison only
 
     def label(self, cell: str) -> str:
         side = ",".join(f"{p}={v}" for p, v in self.side.items())
@@ -268,7 +269,8 @@ def measure_point(cp: CellPorts, header: kit.Header, ps: PointSpec, plot, cell: 
             "edge_time": edge_time, "ramp": ramp}
 
 
-def sweep_specs(cp: CellPorts, header: kit.Header, arcs: list[cells.Arc], grids: dict) -> list[PointSpec]:
+def sweep_specs(cp: CellPorts, header: kit.Header, arcs: list[cells.Arc], grids: dict,
+                grid: str = "liberty") -> list[PointSpec]:
     """Every (arc, side state, input edge, slew, load) of the grids, with a first step setting."""
     specs = []
     for ai, a in enumerate(arcs):
@@ -279,7 +281,7 @@ def sweep_specs(cp: CellPorts, header: kit.Header, arcs: list[cells.Arc], grids:
                     ramp = measure.ramp_time(slew, *_slew_pcts(header, rising), header.slew_derate_from_library)
                     for j, load in enumerate(g.loads):
                         specs.append(PointSpec(ai, si, a.related_pin, a.pin, a.timing_sense, sense, side,
-                                               rising, i, j, slew, load, probe_setting(ramp)))
+                                               rising, i, j, slew, load, probe_setting(ramp), grid))
     return specs
 
 
@@ -351,13 +353,16 @@ def _row(ps: PointSpec) -> dict:
             "arc": ps.arc, "state": ps.state, "state_sense": ps.state_sense,
             "side": json.dumps(ps.side, sort_keys=True),
             "input_rising": ps.input_rising, "i_slew": ps.i_slew, "i_load": ps.i_load,
-            "slew": ps.slew, "load": ps.load, "tmax": ps.setting.tmax, "tstop": ps.setting.tstop}
+            "slew": ps.slew, "load": ps.load, "tmax": ps.setting.tmax, "tstop": ps.setting.tstop,
+            "grid": ps.grid}
 
 
 def sweep(cp: CellPorts, header: kit.Header, netlist: Path, kind: str, arcs: list[cells.Arc],
-          grids: dict, workdir: Path, log=print) -> tuple[pd.DataFrame, dict]:
-    """All points of all arcs of the grids."""
+          grids: dict, workdir: Path, log=print, compare_grids: dict | None = None) -> tuple[pd.DataFrame, dict]:
+    """All points of all arcs of the grids (and of compare_grids, rows marked grid="shipped")."""
     specs = sweep_specs(cp, header, arcs, grids)
+    if compare_grids:
+        specs += sweep_specs(cp, header, arcs, compare_grids, grid="shipped")
     log(f"{cp.cell} ({kind}): {len(arcs)} arcs, {len(specs)} transients")
     return run_specs(cp, header, netlist, kind, specs, workdir, log)
 
@@ -421,6 +426,51 @@ def _log(msg: str) -> None:
     print(msg, flush=True)
 
 
+REFERENCE_CORNER = kit.DEFAULT_CORNER   # every corner's tables use this corner's shipped grid
+
+
+def liberty_grids(cell: str, lib: str, corner: str, arcs: list[cells.Arc], shipped: dict,
+                  header: kit.Header) -> tuple[dict, dict | None]:
+    """Per arc, the index grid of our tables and, where it differs, the corner's shipped grid.
+
+    Our tables at every corner use the reference corner's shipped grid (refined), so that one
+    cell has the same index_1/index_2 at every corner and OpenSTA reads the corners side by side.
+    The kit's ss and ff grids differ (ss slews reach further, loads differ a little), so at those
+    corners the shipped points are run as well, for the comparison only (add_compare_tables)."""
+    own = {(a.pin, a.related_pin): shipped_grid(shipped, a.pin, a.related_pin, header) for a in arcs}
+    ref = own
+    if corner != REFERENCE_CORNER:
+        try:
+            ref_shipped = kit.shipped_cell(cell, lib, REFERENCE_CORNER)
+        except kit.KitError as e:
+            raise CharacterizeError(f"{cell}: no shipped table at the reference corner {REFERENCE_CORNER} "
+                                    f"gives the common index grid ({e})") from None
+        ref_header = kit.header(lib, REFERENCE_CORNER)
+        ref = {k: shipped_grid(ref_shipped, k[0], k[1], ref_header) for k in own}
+    grids = {k: refine_grid(g) for k, g in ref.items()} if REFINE else dict(ref)
+    differ = {k: g for k, g in own.items() if not (_on(g.slews, grids[k].slews) and _on(g.loads, grids[k].loads))}
+    return grids, (differ or None)
+
+
+def _on(axis: list[float], ours: list[float]) -> bool:
+    """Is every value of axis on ours (relative 1e-6)?"""
+    o = np.asarray(ours, float)
+    return all(np.isclose(o, x, rtol=1e-6, atol=0).any() for x in axis)
+
+
+def add_compare_tables(model: dict, arcs: list[cells.Arc], compare_grids: dict, rows: pd.DataFrame) -> None:
+    """Tables measured on the corner's shipped grid, beside our own (model "compare_tables"); the
+    Liberty writer never sees them, compare.point_errors reads them."""
+    from .tables import grid_tables
+    for ai, a in enumerate(arcs):
+        g = compare_grids.get((a.pin, a.related_pin))
+        if g is None:
+            continue
+        tg = next(t for t in model["pins"][a.pin]["timing"]
+                  if t["related_pin"] == a.related_pin and t["timing_sense"] == a.timing_sense)
+        tg["compare_tables"] = grid_tables(rows[rows.arc == ai], g, f"{model['name']} {a.name}")
+
+
 def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER,
                       kind: str = "rc", build: Path | str = "build", log=_log) -> dict:
     """Netlist -> logic -> arcs -> sweep -> cell model; writes <cell>.json, <cell>.lib,
@@ -458,13 +508,14 @@ def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.D
     if shipped is None:
         raise CharacterizeError(f"{cell}: no shipped table gives the index grid at {lib} {corner}")
     arcs = plan_arcs(cp, lg["tables"], shipped)
-    grids = {(a.pin, a.related_pin): shipped_grid(shipped, a.pin, a.related_pin, header) for a in arcs}
-    if REFINE:
-        grids = {k: refine_grid(g) for k, g in grids.items()}
-    rows, stats = sweep(cp, header, netlist, kind, arcs, grids, work, log)
+    grids, compare_grids = liberty_grids(cell, lib, corner, arcs, shipped, header)
+    rows, stats = sweep(cp, header, netlist, kind, arcs, grids, work, log, compare_grids)
     devices = spicefile.devices(netlist)
-    model = cell_model(cell, kit.layout_area(cell, lib), cp, functions, arcs, grids, rows,
+    own = rows[rows.grid == "liberty"]
+    model = cell_model(cell, kit.layout_area(cell, lib), cp, functions, arcs, grids, own,
                        pg_pin_types(devices, cp.pg_pins))
+    if compare_grids:
+        add_compare_tables(model, arcs, compare_grids, rows[rows.grid == "shipped"])
     model["netlist"] = kind
     out = out_dir(build, lib, corner, kind)
     rows.insert(0, "cell", cell)

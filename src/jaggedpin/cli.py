@@ -67,8 +67,10 @@ def cmd_effort(a) -> None:
     """Release 2: logical effort (tau, p_inv, g, p), held-out checks, model file, planted fault."""
     from . import effort_report
     names = [c.split("__")[-1] for c in _cells(a.cells, a.lib)] if a.cells else None
-    res = effort_report.run(names or effort_report.ef.CELLS, a.lib, a.corner, Path(a.build),
-                            reports=Path(a.reports), jobs=a.jobs, fault=not a.no_fault)
+    from .reports import report_dir
+    reports = report_dir(Path(a.reports), a.lib, a.corner)
+    res = effort_report.run(names or effort_report.default_cells(a.lib), a.lib, a.corner, Path(a.build),
+                            reports=reports, jobs=a.jobs, fault=not a.no_fault)
     inv, fits = res["inverter"]["capacitive"]["avg"], res["fits"]
     print(f"tau {inv['tau'] * 1e12:.2f} ps, p_inv {inv['p_inv']:.3f}; held-out worst "
           f"{fits.holdout_max_err_pct.max():.2f}%; reports in {a.reports}")
@@ -86,6 +88,30 @@ def cmd_path(a) -> None:
     for e in ("rise", "fall"):
         print(f"{e}: ngspice {sp[e]['delay'] * 1e12:.1f} ps, OpenSTA {res['sta'].delay[e] * 1e12:.1f} ps")
     print(res["report"])
+
+
+def cmd_path_corners(a) -> None:
+    """The Release-3 path at three corners: ngspice and one multi-corner OpenSTA session."""
+    from . import path, pathcorners
+    try:
+        res = pathcorners.run(a.lib, tuple(a.corners), Path(a.build), Path(a.reports))
+    except path.PathError as e:
+        print(f"jaggedpin: error: {e}", file=sys.stderr)
+        raise SystemExit(2)
+    print(res["table"].to_string(index=False))
+    print(res["report"])
+
+
+def cmd_twins(a) -> None:
+    """hd against hdll per pin and corner (reports/twins.md)."""
+    from . import twins
+    print(twins.write_report(tuple(a.corners), Path(a.build), Path(a.reports)))
+
+
+def cmd_corners(a) -> None:
+    """How accuracy, effort parameters and pin ranking move with corner (reports/corners.md)."""
+    from . import corners
+    print(corners.write_report(tuple(a.libs), tuple(a.corners), Path(a.build), Path(a.reports)))
 
 
 def cmd_elmore(a) -> None:
@@ -147,6 +173,20 @@ def main(argv=None) -> int:
     p.add_argument("cells", nargs="*", help="default: nand4_1 a2111oi_0")
     p.add_argument("--reports", default="reports")
     p.set_defaults(func=cmd_elmore)
+    from .corners import CORNERS
+    p = sub.add_parser("path-corners", help="the path at three corners, multi-corner OpenSTA (reports/path_corners.md)")
+    p.add_argument("--corners", nargs="+", default=list(CORNERS))
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_path_corners)
+    p = sub.add_parser("twins", help="hd against hdll, pin by pin and corner by corner (reports/twins.md)")
+    p.add_argument("--corners", nargs="+", default=list(CORNERS))
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_twins)
+    p = sub.add_parser("corners", help="accuracy, effort and pin ranking across corners (reports/corners.md)")
+    p.add_argument("--libs", nargs="+", default=["sky130_fd_sc_hd", "sky130_fd_sc_hdll"])
+    p.add_argument("--corners", nargs="+", default=list(CORNERS))
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_corners)
     a = ap.parse_args(argv)
     os.environ["JAGGEDPIN_BUILD"] = a.build
     try:

@@ -1,10 +1,12 @@
 """Our tables against the kit's shipped tables: per-point errors and per-table statistics.
 
 Shipped values are read for comparison only.  Errors are signed, (ours - shipped) / shipped, in
-percent, point by point on the shipped grid (ours is measured on the same grid).
+percent, point by point on the shipped grid (ours is measured on the same grid: our own table's where it
+holds the shipped points, else the comparison tables run on the corner's shipped grid).
 """
 from __future__ import annotations
 
+import copy
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +48,10 @@ def point_errors(model: dict, shipped: dict, header: kit.Header) -> pd.DataFrame
                 if st is None:
                     continue
                 what = f"{model['name']} {tg['related_pin']}->{pin_name} {name}"
+                if name in tg.get("compare_tables", {}):
+                    # our tables use the reference corner's grid; this corner's shipped grid was run
+                    # for the comparison (characterize.liberty_grids)
+                    tab = tg["compare_tables"][name]
                 ours = np.array(tab["values"])
                 theirs = np.array(st["values"]) * t
                 # our grid holds the shipped one (and may hold more points): compare on the shipped points
@@ -59,6 +65,16 @@ def point_errors(model: dict, shipped: dict, header: kit.Header) -> pd.DataFrame
     df = pd.DataFrame(rows)
     df["err_pct"] = (df.ours - df.shipped) / df.shipped.abs() * 100.0
     return df
+
+
+def on_shipped_grid(model: dict) -> dict:
+    """A copy of a model whose tables are those run on the corner's shipped grid where it has them
+    (characterize.add_compare_tables), for comparisons point by point with the shipped tables."""
+    m = copy.deepcopy(model)
+    for pin in m["pins"].values():
+        for tg in pin.get("timing", []):
+            tg["tables"] = {**tg["tables"], **tg.pop("compare_tables", {})}
+    return m
 
 
 def _positions(shipped_axis, our_axis, what: str) -> list[int]:

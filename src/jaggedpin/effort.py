@@ -585,7 +585,10 @@ def textbook(cell: str, pin: str) -> tuple[float, float, str]:
                        "pull-up A1-A2 series (4,4) || B1 (2); pull-down (A1||A2) series B1 (2,2,2)"),
              "a2111oi": ({"A1": 10 / 3, "A2": 10 / 3, "B1": 3.0, "C1": 3.0, "D1": 3.0}, 13 / 3,
                          "pull-down A1-A2 series (2,2) || B1 || C1 || D1 (1 each); "
-                         "pull-up (A1||A2)-B1-C1-D1 series (8 each)")}
+                         "pull-up (A1||A2)-B1-C1-D1 series (8 each)"),
+             "a211oi": ({"A1": 8 / 3, "A2": 8 / 3, "B1": 7 / 3, "C1": 7 / 3}, 10 / 3,
+                        "pull-down A1-A2 series (2,2) || B1 || C1 (1 each); "
+                        "pull-up (A1||A2)-B1-C1 series (6 each)")}
     if base in table and pin in table[base][0]:
         g, p, how = table[base]
         return g[pin], p, how

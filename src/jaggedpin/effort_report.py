@@ -64,7 +64,11 @@ def run(cells=ef.CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CO
     """Everything of Release 2 for `cells` (the chain's inverter first, whether listed or not)."""
     t_start = time.perf_counter()
     build = Path(build)
-    out = Path(out) if out is not None else build / "effort"
+    if out is None:
+        # hd at tt keeps Release 2's folder (path.py reads it); other libraries and corners their own
+        out = build / "effort" if (lib, corner) == (kit.DEFAULT_LIB, kit.DEFAULT_CORNER) \
+            else build / "effort" / f"{lib}__{corner}"
+    out = Path(out)
     reports = Path(reports)
     out.mkdir(parents=True, exist_ok=True)
     header = kit.header(lib, corner)
@@ -137,6 +141,12 @@ def run(cells=ef.CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CO
     write_reports(res, reports, header, plots)
     log(f"effort: {len(short)} cells in {wall:.0f} s")
     return res
+
+
+def default_cells(lib: str) -> tuple[str, ...]:
+    """Release 2's ten cells, each mapped to its twin in `lib` (twins.STAND_IN where lib has none)."""
+    from .twins import twin_of
+    return tuple(twin_of(c, lib) for c in ef.CELLS)
 
 
 def _flags(r, stack_rows) -> str:
@@ -275,7 +285,7 @@ def _markdown(res: dict, h: kit.Header, pngs: list[Path]) -> str:
     seen = set()
     for r in fits.itertuples():
         base = r.cell.split("__")[-1].rsplit("_", 1)[0]
-        if base in ("a21oi", "o21ai", "a2111oi") and base not in seen:
+        if base in ("a21oi", "o21ai", "a2111oi", "a211oi") and base not in seen:
             seen.add(base)
             g = ", ".join(f"{q.pin} g={q.textbook_g:.3g}" for q in fits[fits.cell == r.cell].drop_duplicates("pin").itertuples())
             L.append(f"- {base}: {r.textbook_how}: {g}, p={r.textbook_p:.3g}.")

@@ -566,13 +566,9 @@ class WireSpec:
     segments: int = 20
 
 
-def run(lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER, build: Path | str = "build",
-        reports: Path | str = "reports", wire: WireSpec = WireSpec(), log=_log) -> dict:
-    """Size, characterise, simulate, time with OpenSTA (Liberty, SDF, SPEF); write reports/path.md."""
-    t_start = time.perf_counter()
-    build, reports = Path(build), Path(reports)
-    header = kit.header(lib, corner)
-    # 1. candidates' input capacitance and the sizing
+def textbook_sizing(lib: str, corner: str, build: Path, log=_log) -> tuple[Sizing, dict, list[dict]]:
+    """The path sized by logical effort with textbook g, from the candidates' measured Cin at `corner`:
+    (sizing, candidates per family, Cin rows)."""
     cands: dict[str, list[tuple[str, float]]] = {}
     cin_rows = []
     for fam, sizes in SIZES.items():
@@ -583,7 +579,18 @@ def run(lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER, build: Pat
             cands.setdefault(fam, []).append((c, r["cin"]))
             cin_rows.append(r)
     cin1 = dict(cands["inv"])[full(FIRST, lib)]
-    sizing_tb = size_path([s.g_textbook for s in STAGES], cin1, cands, full(FIRST, lib), "textbook g")
+    return size_path([s.g_textbook for s in STAGES], cin1, cands, full(FIRST, lib), "textbook g"), cands, cin_rows
+
+
+def run(lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER, build: Path | str = "build",
+        reports: Path | str = "reports", wire: WireSpec = WireSpec(), log=_log) -> dict:
+    """Size, characterise, simulate, time with OpenSTA (Liberty, SDF, SPEF); write reports/path.md."""
+    t_start = time.perf_counter()
+    build, reports = Path(build), Path(reports)
+    header = kit.header(lib, corner)
+    # 1. candidates' input capacitance and the sizing
+    sizing_tb, cands, cin_rows = textbook_sizing(lib, corner, build, log)
+    cin1 = sizing_tb.cin1
     chosen = sizing_tb.cells
     load = sizing_tb.load
     # 2. our Liberty for the chosen cells, merged into one path library

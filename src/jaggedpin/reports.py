@@ -6,6 +6,7 @@ and the shipped tables (comparison only); nothing is simulated here.
 from __future__ import annotations
 
 import json
+import os
 from pathlib import Path
 
 import numpy as np
@@ -33,12 +34,19 @@ BOUND_EXCEPTIONS = {
 }
 
 
-def bound_for(cell: str, kind: str, edge: str) -> tuple[float, str]:
-    """The bound CI holds a (cell, netlist, edge) row to, and the measured reason if wider."""
+def bound_for(cell: str, kind: str, edge: str, corner: str = kit.DEFAULT_CORNER) -> tuple[float, str]:
+    """The bound CI holds a (cell, netlist, edge) row to, and the measured reason if wider.
+    The exceptions were measured on hd at tt_025C_1v80 and hold there only."""
     key = (cell.split("__")[-1], kind, edge)
-    if key in BOUND_EXCEPTIONS:
+    if key in BOUND_EXCEPTIONS and cell.startswith(kit.DEFAULT_LIB + "__") and corner == kit.DEFAULT_CORNER:
         return BOUND_EXCEPTIONS[key]
     return BOUND.get(kind, np.nan), ""
+
+
+def report_dir(reports: Path, lib: str, corner: str) -> Path:
+    """reports/ for hd at tt_025C_1v80 (Release 1's files); reports/<lib>__<corner>/ otherwise."""
+    reports = Path(reports)
+    return reports if (lib, corner) == (kit.DEFAULT_LIB, kit.DEFAULT_CORNER) else reports / f"{lib}__{corner}"
 
 
 def load_points(cells: list[str], lib: str, corner: str, kinds: list[str], build: Path) -> pd.DataFrame:
@@ -59,7 +67,7 @@ def edge_summary(points: pd.DataFrame) -> pd.DataFrame:
         delay = g[g.table.str.startswith("cell_")].err_pct
         tran = g[~g.table.str.startswith("cell_")].err_pct
         med = float(np.median(np.abs(g.err_pct)))
-        wider, reason = bound_for(cell, kind, edge)
+        wider, reason = bound_for(cell, kind, edge, corner)
         rows.append({"corner": corner, "cell": cell, "netlist": kind, "edge": edge, "n_points": len(g),
                      "median_abs_err_pct": med,
                      "delay_median_signed_pct": float(np.median(delay)),
@@ -110,7 +118,9 @@ def md_table(df: pd.DataFrame, floatfmt: str = "{:.1f}") -> str:
 
 def sweep_rows(cells: list[str], lib: str, corner: str, kind: str, build: Path) -> pd.DataFrame:
     folder = out_dir(build, lib, corner, kind)
-    return pd.concat([pd.read_csv(folder / f"{c}.points.csv") for c in cells], ignore_index=True)
+    df = pd.concat([pd.read_csv(folder / f"{c}.points.csv") for c in cells], ignore_index=True)
+    # our own grid only: at ss/ff the corner's shipped grid was run too, for the comparison
+    return df[df.grid == "liberty"] if "grid" in df.columns else df
 
 
 def stats(cells: list[str], lib: str, corner: str, kind: str, build: Path) -> pd.DataFrame:
@@ -137,6 +147,7 @@ def pin_ranking(models: dict[str, dict], lib: str, corner: str) -> pd.DataFrame:
     rows = []
     for cell, m in models.items():
         ship = kit.shipped_cell(cell, lib, corner)
+        m = compare.on_shipped_grid(m)
         for out, pin in m["pins"].items():
             if pin["direction"] != "output":
                 continue
@@ -213,11 +224,42 @@ def write_accuracy(cells: list[str], lib: str, corner: str, kinds: list[str], bu
     points = load_points(cells, lib, corner, kinds, build)
     points.to_csv(Path(build) / f"accuracy_points_{lib}__{corner}.csv", index=False)
     summary = compare.summarize(points)
+    summary.insert(0, "library", lib)
+    part = Path(build) / "accuracy" / f"{lib}__{corner}.csv"
+    part.parent.mkdir(parents=True, exist_ok=True)
+    summary.to_csv(part, index=False, float_format="%.3f")
     reports.mkdir(parents=True, exist_ok=True)
-    summary.to_csv(reports / "accuracy.csv", index=False, float_format="%.3f")
+    gather_accuracy(build, reports)
     edges = edge_summary(points)
-    pngs = [histograms(points, reports / f"errors_{k}.png", k) for k in kinds]
+    edges.to_csv(Path(build) / "accuracy" / f"{lib}__{corner}.edges.csv", index=False, float_format="%.3f")
+    rdir = report_dir(reports, lib, corner)
+    rdir.mkdir(parents=True, exist_ok=True)
+    # histograms at tt only (a few PNGs); the corners are summarised in corners.md
+    pngs = [histograms(points, rdir / f"errors_{k}.png", k) for k in kinds] if corner == kit.DEFAULT_CORNER else []
     return {"points": points, "summary": summary, "edges": edges, "pngs": pngs}
+
+
+def gather_accuracy(build: Path, reports: Path) -> Path:
+    """reports/accuracy.csv: the per-(library, corner) summaries under build/accuracy/, one file,
+    hd tt first; each `jaggedpin compare` rewrites its own part and gathers again."""
+    parts = sorted((Path(build) / "accuracy").glob("*.csv"))
+    parts = [p for p in parts if not p.name.endswith(".edges.csv")]
+    df = pd.concat([pd.read_csv(p, keep_default_na=False) for p in parts], ignore_index=True)
+    path = Path(reports) / "accuracy.csv"
+    if path.is_file():
+        # rows of a (library, corner) this build folder has not run are kept as they were committed
+        old = pd.read_csv(path, keep_default_na=False)
+        if "library" not in old.columns:
+            old.insert(0, "library", kit.DEFAULT_LIB)
+        ran = set(zip(df.library, df.corner))
+        old = old[[(lb, c) not in ran for lb, c in zip(old.library, old.corner)]]
+        df = pd.concat([df, old[df.columns]], ignore_index=True)
+    first = (df.library == kit.DEFAULT_LIB) & (df.corner == kit.DEFAULT_CORNER)
+    df = pd.concat([df[first], df[~first]], ignore_index=True)
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    df.to_csv(tmp, index=False, float_format="%.3f")
+    tmp.replace(path)
+    return path
 
 
 def write_findings(cells: list[str], lib: str, corner: str, build: Path, reports: Path, kind: str = "rc") -> dict:
@@ -252,8 +294,9 @@ def write_findings(cells: list[str], lib: str, corner: str, build: Path, reports
               "over 5% are marked.", ""]
     sp = spread.assign(cell=spread.cell.map(short))
     lines += [md_table(sp, "{:.1f}"), ""]
-    reports.mkdir(parents=True, exist_ok=True)
-    (reports / "findings.md").write_text("\n".join(lines))
+    rdir = report_dir(reports, lib, corner)
+    rdir.mkdir(parents=True, exist_ok=True)
+    (rdir / "findings.md").write_text("\n".join(lines))
     return {"ranking": rank, "ratio": ratio, "spread": spread}
 
 
@@ -278,6 +321,7 @@ def write_release1(acc: dict, cells: list[str], lib: str, corner: str, kinds: li
     st = pd.concat([stats(cells, lib, corner, k, build) for k in kinds], ignore_index=True)
     st["cell"] = st.cell.map(short)
     misses = edges[~edges["within_bound"]]
+    rdir = report_dir(reports, lib, corner)
     lines = [f"# Release 1: per-arc characterisation, {lib} {corner}", "",
              "Generated by `make` (`jaggedpin compare`) from this run's ngspice sweeps; errors are "
              "(ours - shipped) / shipped over every point of the shipped 7x7 grids. Our tables carry 13x13 "
@@ -292,19 +336,24 @@ def write_release1(acc: dict, cells: list[str], lib: str, corner: str, kinds: li
              md_table(edges.drop(columns=["corner", "reason", "ci_bound_pct", "within_ci_bound"])), "",
              f"{int(edges['within_bound'].sum())} of {len(edges)} (cell, netlist, edge) rows within bound.", ""]
     if len(misses):
-        lines += ["Rows over the bound, with their causes as measured in [causes.md](causes.md) (the bound is "
-                  "not widened here; CI holds each to the wider bound given beside its reason):", ""]
+        causes = "causes.md" if rdir == Path(reports) else "../causes.md"
+        lines += [f"Rows over the bound, with their causes as measured in [causes.md]({causes}) (hd, "
+                  "tt_025C_1v80; the bound is not widened here; CI holds each to the wider bound given beside "
+                  "its reason; a row with no measured cause is held to the mission bound):", ""]
         lines += [f"- {r.cell} {r.netlist} {r.edge}: {r.median_abs_err_pct:.1f}% -- {r.reason or 'NO MEASURED CAUSE YET'}"
                   f" (CI bound {r.ci_bound_pct:.0f}%)" for r in misses.itertuples()]
         lines += [""]
-    lines += ["Per-table figures for every arc: [accuracy.csv](accuracy.csv). Histograms: " +
-              ", ".join(f"[{p.name}]({p.name})" for p in acc["pngs"]) + ".", "",
+    up = "" if rdir == Path(reports) else "../"
+    lines += [f"Per-table figures for every arc: [accuracy.csv]({up}accuracy.csv)" +
+              ("; histograms: " + ", ".join(f"[{p.name}]({p.name})" for p in acc["pngs"]) if acc["pngs"] else
+               "; across corners: [corners.md](../corners.md)") + ".", "",
               "## Pin capacitance", "", CAP_WINDOW, "", "Error in % against the shipped value:", "",
               md_table(capt), "",
               "## Run", "",
               md_table(st[["cell", "netlist", "arcs", "transients", "sessions", "ngspice_seconds", "wall_seconds"]]),
               ""]
-    path = reports / "release1.md"
+    rdir.mkdir(parents=True, exist_ok=True)
+    path = rdir / "release1.md"
     path.write_text("\n".join(lines))
     return path
 

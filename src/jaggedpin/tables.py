@@ -54,6 +54,20 @@ def pg_pin_types(devices, pg_pins: list[str]) -> dict[str, str]:
     return {p: types[p] for p in pg_pins}
 
 
+def grid_tables(sub: pd.DataFrame, g, what: str) -> dict:
+    """cell_rise/cell_fall/rise_transition/fall_transition of one arc's rows on grid g (worst side state)."""
+    tables = {}
+    for out_rising in (True, False):
+        part = sub[sub.out_rising == out_rising]
+        if part.empty:
+            continue
+        for q in ("delay", "transition"):
+            name = TABLE_OF[(out_rising, q)]
+            tables[name] = {"index_1": list(g.slews), "index_2": list(g.loads),
+                            "values": _grid_table(part, q, g.slews, g.loads, f"{what} {name}")}
+    return tables
+
+
 def cell_model(cell: str, area: float, ports, functions: dict[str, str], arcs: list[cells.Arc],
                grids: dict, rows: pd.DataFrame, pg_types: dict[str, str]) -> dict:
     """A cell's Liberty content as plain data (SI units)."""
@@ -75,16 +89,7 @@ def cell_model(cell: str, area: float, ports, functions: dict[str, str], arcs: l
             if a.pin != o:
                 continue
             g = grids[(a.pin, a.related_pin)]
-            sub = rows[rows.arc == ai]
-            tables = {}
-            for out_rising in (True, False):
-                part = sub[sub.out_rising == out_rising]
-                if part.empty:
-                    continue
-                for q in ("delay", "transition"):
-                    name = TABLE_OF[(out_rising, q)]
-                    tables[name] = {"index_1": list(g.slews), "index_2": list(g.loads),
-                                    "values": _grid_table(part, q, g.slews, g.loads, f"{cell} {a.name} {name}")}
+            tables = grid_tables(rows[rows.arc == ai], g, f"{cell} {a.name}")
             timing.append({"related_pin": a.related_pin, "timing_sense": a.timing_sense,
                            "timing_type": "combinational", "side_states": a.side_states, "tables": tables})
         pins[o] = {"direction": "output", "function": functions[o], "timing": timing,

@@ -1,0 +1,300 @@
+"""Corners: ss_n40C_1v44 and ff_100C_1v95 beside tt_025C_1v80, for hd and hdll.
+
+* `variant_errors`: a cell run at a corner's grid points with one thing changed (model section,
+  temperature, body bias), through the same point, step and measurement code as characterize, against
+  the corner's shipped table: how a miss moves tells what causes it.
+* `shipped_ratios`: the kit's own corner/tt delay ratios per cell (no simulation): is a cell the kit's
+  odd one out at a corner, as inv_1 is at tt (reports/causes.md)?
+* `pin_order`: the fastest related pin per cell and edge at each corner (ours and shipped).
+Nothing here writes Liberty; reports go to reports/corners.md (corners_report).
+"""
+from __future__ import annotations
+
+import dataclasses
+import json
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import cells, kit
+from . import characterize as ch
+from .netlist import extract, netlist_path
+
+CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")
+POINTS = ((1, 1), (1, 5), (3, 3), (5, 1), (5, 5))   # shipped (slew, load) indices
+
+
+@dataclasses.dataclass
+class Variant:
+    """One change to a corner's conditions: model section, temperature, body (VPB/VNB) voltages."""
+    name: str
+    section: str | None = None
+    temperature: float | None = None
+    supplies: dict | None = None
+
+
+def _header(h: kit.Header, v: Variant) -> kit.Header:
+    """The corner's header with the variant's change; process_section reads the section from corner."""
+    corner = h.corner if v.section is None else "_".join([v.section] + h.corner.split("_")[1:])
+    vmap = dict(h.voltage_map, **(v.supplies or {}))
+    return dataclasses.replace(h, corner=corner, voltage_map=vmap,
+                               temperature=h.temperature if v.temperature is None else v.temperature)
+
+
+def variant_errors(cell: str, lib: str, corner: str, variants: list[Variant], build: Path,
+                   kind: str = "rc", points=POINTS, log=lambda m: None) -> pd.DataFrame:
+    """Per variant, related pin and table: our value against the shipped one at `points`."""
+    h0 = kit.header(lib, corner)
+    shipped = kit.shipped_cell(cell, lib, corner)
+    net = netlist_path(cell, kind, build, lib)
+    if not net.is_file():
+        extract(cell, net.parent, lib)
+    cp = ch.cell_ports(cell, net, h0)
+    tables = {o: {cells.state_key(st, cp.inputs): cells.eval_function(shipped["pins"][o]["function"], st)
+                  for st in cells.states(cp.inputs)} for o in cp.outputs}
+    arcs = ch.plan_arcs(cp, tables, shipped)
+    grids = {(a.pin, a.related_pin): ch.shipped_grid(shipped, a.pin, a.related_pin, h0) for a in arcs}
+    rows = []
+    for v in variants:
+        h = _header(h0, v)
+        specs = [s for s in ch.sweep_specs(cp, h, arcs, grids) if (s.i_slew, s.i_load) in points]
+        work = Path(build) / "corners" / "work" / f"{lib}__{corner}" / cell / v.name
+        res, _ = ch.run_specs(cp, h, net, kind, specs, work, log)
+        for (rp, rising), g in res.groupby(["related_pin", "out_rising"]):
+            # the Liberty holds the slowest side state at each point (as characterize does)
+            worst = g.groupby(["i_slew", "i_load"])[["delay", "transition"]].max()
+            ref = [t for t in shipped["pins"][g.pin.iloc[0]]["timing"] if t["related_pin"] == rp]
+            for q, table in (("delay", "cell_rise" if rising else "cell_fall"),
+                             ("transition", "rise_transition" if rising else "fall_transition")):
+                s = np.maximum.reduce([np.array(t["tables"][table]["values"]) for t in ref if table in t["tables"]])
+                s = s * h0.time_unit
+                errs = [(worst.loc[(i, j), q] - s[i, j]) / s[i, j] * 100 for i, j in points]
+                rows.append({"cell": cell, "library": lib, "corner": corner, "variant": v.name,
+                             "section": kit.process_section(h.corner), "temperature": h.temperature,
+                             "VPB": h.voltage_map.get("VPB"), "related_pin": rp, "table": table,
+                             "median_signed_err_pct": float(np.median(errs)),
+                             "min_err_pct": float(np.min(errs)), "max_err_pct": float(np.max(errs)),
+                             "ours_mid_ps": worst.loc[(3, 3), q] * 1e12 if (3, 3) in points else np.nan,
+                             "shipped_mid_ps": s[3, 3] * 1e12})
+    return pd.DataFrame(rows)
+
+
+def shipped_ratios(cell_names: list[str], lib: str, corners=CORNERS, i: int = 3, j: int = 3) -> pd.DataFrame:
+    """The shipped corner / tt ratio of cell_rise and cell_fall at grid point (i, j), per cell and
+    related pin (the kit's own tables, for comparison only)."""
+    rows = []
+    for c in cell_names:
+        full = f"{lib}__{c}"
+        tt = kit.shipped_cell(full, lib, CORNERS[0])
+        for corner in corners[1:]:
+            other = kit.shipped_cell(full, lib, corner)
+            for out, pin in tt["pins"].items():
+                for t0, t1 in zip(pin.get("timing", []), other["pins"][out].get("timing", [])):
+                    for table in ("cell_rise", "cell_fall"):
+                        if table in t0["tables"] and table in t1["tables"]:
+                            rows.append({"library": lib, "cell": c, "corner": corner, "related_pin": t0["related_pin"],
+                                         "table": table, "ratio": t1["tables"][table]["values"][i][j]
+                                         / t0["tables"][table]["values"][i][j]})
+    return pd.DataFrame(rows)
+
+
+# --- the report ------------------------------------------------------------------------------
+
+LIBS = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
+
+
+def edge_table(build: Path, libs=LIBS, corners=CORNERS) -> pd.DataFrame:
+    """Median |error| per (library, cell, netlist, edge), one column per corner (from `jaggedpin compare`'s
+    build/accuracy/<lib>__<corner>.edges.csv)."""
+    frames = []
+    for lib in libs:
+        for c in corners:
+            p = Path(build) / "accuracy" / f"{lib}__{c}.edges.csv"
+            if p.is_file():
+                frames.append(pd.read_csv(p).assign(library=lib))
+    if not frames:
+        return pd.DataFrame()
+    df = pd.concat(frames, ignore_index=True)
+    df["cell"] = df.cell.str.split("__").str[-1]
+    return df
+
+
+def ratio_table(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.DataFrame:
+    """corner / tt delay ratio at the shipped mid point (3, 3) of each corner's own grid, ours (from the
+    runs on that grid) against the shipped tables', per cell, related pin and table."""
+    from .compare import on_shipped_grid
+    from .tables import load
+    rows = []
+    base = out_dir_of(build, lib, corners[0], kind)
+    for jf in sorted(base.glob("*.json")):
+        cell = jf.stem
+        try:
+            ours = {c: on_shipped_grid(load(out_dir_of(build, lib, c, kind) / f"{cell}.json")) for c in corners}
+        except FileNotFoundError:
+            continue
+        ship = {c: kit.shipped_cell(cell, lib, c) for c in corners}
+        for out, pin in ours[corners[0]]["pins"].items():
+            if pin["direction"] != "output":
+                continue
+            for rp in sorted({t["related_pin"] for t in pin["timing"]}):
+                for table in ("cell_rise", "cell_fall"):
+                    def mid(m, c):
+                        v = [np.array(t["tables"][table]["values"]) for t in m["pins"][out]["timing"]
+                             if t["related_pin"] == rp and table in t["tables"]]
+                        return np.maximum.reduce(v)[3, 3] if v else np.nan
+                    o = {c: mid(ours[c], c) for c in corners}
+                    s = {c: mid(ship[c], c) for c in corners}
+                    for c in corners[1:]:
+                        rows.append({"library": lib, "cell": cell.split("__")[-1], "related_pin": rp, "table": table,
+                                     "corner": c, "ours_ratio": o[c] / o[corners[0]],
+                                     "shipped_ratio": s[c] / s[corners[0]]})
+    return pd.DataFrame(rows)
+
+
+def out_dir_of(build: Path, lib: str, corner: str, kind: str) -> Path:
+    return ch.out_dir(Path(build), lib, corner, kind)
+
+
+def pin_order(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.DataFrame:
+    """The related pins fastest first per cell, output edge and corner, at our table's mid point
+    (the same grid point at every corner) and at the shipped table's mid point."""
+    from .tables import load
+    rows = []
+    for jf in sorted(out_dir_of(build, lib, corners[0], kind).glob("*.json")):
+        cell = jf.stem
+        for c in corners:
+            f = out_dir_of(build, lib, c, kind) / f"{cell}.json"
+            if not f.is_file():
+                continue
+            m, s = load(f), kit.shipped_cell(cell, lib, c)
+            for out, pin in m["pins"].items():
+                if pin["direction"] != "output":
+                    continue
+                rps = sorted({t["related_pin"] for t in pin["timing"]})
+                if len(rps) < 2:
+                    continue
+                for table in ("cell_rise", "cell_fall"):
+                    def at(model, rp, k):
+                        v = [np.array(t["tables"][table]["values"]) for t in model["pins"][out]["timing"]
+                             if t["related_pin"] == rp and table in t["tables"]]
+                        v = np.maximum.reduce(v)
+                        return v[k, k]
+                    ours = sorted(rps, key=lambda r: at(m, r, 6))      # 13x13: index 6 = shipped (3, 3) at tt
+                    theirs = sorted(rps, key=lambda r: at(s, r, 3))
+                    rows.append({"library": lib, "cell": cell.split("__")[-1], "table": table, "corner": c,
+                                 "ours": " < ".join(ours), "shipped": " < ".join(theirs)})
+    return pd.DataFrame(rows)
+
+
+def effort_table(reports: Path, lib: str, corners=CORNERS) -> pd.DataFrame:
+    """tau, g and p per cell, pin and edge at each corner, from each corner's effort.csv."""
+    from .reports import report_dir
+    frames = []
+    for c in corners:
+        p = report_dir(Path(reports), lib, c) / "effort.csv"
+        if p.is_file():
+            frames.append(pd.read_csv(p, keep_default_na=False).assign(library=lib, corner=c))
+    return pd.concat(frames, ignore_index=True) if frames else pd.DataFrame()
+
+
+def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), reports: Path = Path("reports"),
+                 causes: pd.DataFrame | None = None) -> Path:
+    """reports/corners.md: accuracy per corner, corner scaling ours vs shipped, effort parameters and
+    pin ranking across corners."""
+    from .reports import BOUND, md_table
+    build, reports = Path(build), Path(reports)
+    L = ["# Corners: tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95 for hd and hdll", "",
+         "`jaggedpin corners` writes this file from the runs of `make` (each corner's thresholds, units, "
+         "supplies and temperature from its own shipped header, models from the matching section of "
+         "libs.tech/ngspice/sky130.lib.spice). Our tables use the tt grid (plus midpoints) at every corner so "
+         "OpenSTA can read the corners together; the kit's ss and ff tables have other grids (ss slews reach "
+         "further), so each corner's shipped points were run as well and the comparison is made on them, "
+         "point by point, with no interpolation.", ""]
+    e = edge_table(build, libs, corners)
+    if len(e):
+        L += ["## Accuracy against the shipped tables, per corner", "",
+              f"Median |error| over every cell_* and *_transition point of an edge (bounds: rc {BOUND['rc']:.0f}%, "
+              f"plain {BOUND['plain']:.0f}%; per-table figures in accuracy.csv).", ""]
+        for lib in libs:
+            sub = e[e.library == lib]
+            if sub.empty:
+                continue
+            piv = sub.pivot_table(index=["cell", "netlist", "edge"], columns="corner", values="median_abs_err_pct")
+            piv = piv[[c for c in corners if c in piv.columns]].reset_index()
+            sig = sub.pivot_table(index=["cell", "netlist", "edge"], columns="corner", values="delay_median_signed_pct")
+            for c in corners:
+                if c in sig.columns:
+                    piv[f"signed_{c.split('_')[0]}"] = sig[c].to_numpy()
+            L += [f"### {lib}", "", md_table(piv), ""]
+            for c in corners:
+                s = sub[sub.corner == c]
+                if len(s):
+                    L.append(f"- {c}: {int(s.within_bound.sum())} of {len(s)} (cell, netlist, edge) rows within the "
+                             f"mission bound; rc rows median of medians "
+                             f"{s[s.netlist == 'rc'].median_abs_err_pct.median():.1f}%.")
+            L += [""]
+    if causes is not None and len(causes):
+        L += ["## Why the ss rise rows miss: measured", "", md_table(causes), ""]
+    for lib in libs:
+        r = ratio_table(build, lib, corners)
+        if r.empty:
+            continue
+        r["ours_over_shipped"] = r.ours_ratio / r.shipped_ratio
+        L += [f"## Corner scaling, {lib}: delay at the corner / delay at tt", "",
+              "At each corner's own mid grid point (3, 3); ours from our runs on that grid, shipped from the kit. "
+              "Where ours/shipped moves away from 1 at one corner only, our models and the kit's disagree about "
+              "that corner, not about the cell.", ""]
+        agg = r.groupby(["corner", "table"]).agg(ours_median=("ours_ratio", "median"),
+                                                   shipped_median=("shipped_ratio", "median"),
+                                                   ours_over_shipped_median=("ours_over_shipped", "median"),
+                                                   ours_over_shipped_min=("ours_over_shipped", "min"),
+                                                   ours_over_shipped_max=("ours_over_shipped", "max")).reset_index()
+        L += [md_table(agg, "{:.3f}"), ""]
+    for lib in libs:
+        ef = effort_table(reports, lib, corners)
+        if ef.empty:
+            continue
+        L += [f"## Logical effort across corners, {lib}", "",
+              "From each corner's `jaggedpin effort` (reports/<lib>__<corner>/effort.md; hd tt: reports/effort.md).", ""]
+        inv = ef[ef.cell == "inv_1"].pivot_table(index="edge", columns="corner", values="tau_ps")
+        L += ["tau (ps, from inv_1's capacitive-load fit, per output edge):", "",
+              md_table(inv[[c for c in corners if c in inv.columns]].reset_index(), "{:.2f}"), ""]
+        g = ef.pivot_table(index=["cell", "pin", "edge"], columns="corner", values="g")
+        p = ef.pivot_table(index=["cell", "pin", "edge"], columns="corner", values="p")
+        cols = [c for c in corners if c in g.columns]
+        if len(cols) > 1:
+            gg = g[cols].reset_index()
+            for c in cols[1:]:
+                gg[f"g_{c.split('_')[0]}/g_tt"] = (g[c] / g[cols[0]]).to_numpy()
+                gg[f"p_{c.split('_')[0]}-p_tt"] = (p[c] - p[cols[0]]).to_numpy()
+            L += ["g per pin and output edge (tau scales out the corner's speed; g and p are what is left):", "",
+                  md_table(gg, "{:.3f}"), ""]
+            for c in cols[1:]:
+                rel = (g[c] / g[cols[0]] - 1).abs() * 100
+                L.append(f"- {c}: g moves from tt by a median {rel.median():.1f}% (max {rel.max():.1f}%, "
+                         f"{g[c].index[int(np.argmax(rel.to_numpy()))]}); p by a median "
+                         f"{(p[c] - p[cols[0]]).abs().median():.3f}.")
+            L += [""]
+    for lib in libs:
+        po = pin_order(build, lib, corners)
+        if po.empty:
+            continue
+        L += [f"## Pin ranking across corners, {lib}", "",
+              "Related pins fastest first at the mid grid point, per output edge (ours: our table's index 6 "
+              "of 13, the same point at every corner; shipped: index 3 of 7 of that corner's grid).", ""]
+        piv = po.pivot_table(index=["cell", "table"], columns="corner", values="ours", aggfunc="first")
+        piv = piv[[c for c in corners if c in piv.columns]]
+        ship = po.pivot_table(index=["cell", "table"], columns="corner", values="shipped", aggfunc="first")
+        out = piv.reset_index()
+        out["holds_ours"] = [len(set(r)) == 1 for r in piv.to_numpy()]
+        out["holds_shipped"] = [len(set(r)) == 1 for r in ship[piv.columns].to_numpy()]
+        fast = [len({x.split(" < ")[0] for x in r}) == 1 for r in piv.to_numpy()]
+        out["fastest_holds"] = fast
+        L += [md_table(out), "",
+              f"- Full order holds across corners (ours) for {int(out.holds_ours.sum())} of {len(out)} "
+              f"(cell, edge) rows; the fastest pin holds for {int(sum(fast))}; the shipped tables' order holds "
+              f"for {int(out.holds_shipped.sum())}.", ""]
+    path = reports / "corners.md"
+    path.write_text("\n".join(L))
+    return path

@@ -1,0 +1,121 @@
+"""Corners and twins: one index grid for every corner, comparisons on each corner's own shipped grid,
+the hdll stand-in, and the reports' bookkeeping.
+
+References: the kit's shipped Liberty files (grids, which cells exist), hand-computed errors and
+textbook logical effort, and small frames written here.
+"""
+from __future__ import annotations
+
+from types import SimpleNamespace
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from jaggedpin import characterize as ch
+from jaggedpin import compare, effort, kit, reports, twins
+
+HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
+TT, SS, FF = "tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"
+
+
+def _arcs(cell: str, lib: str, corner: str):
+    s = kit.shipped_cell(cell, lib, corner)
+    return [SimpleNamespace(pin=o, related_pin=t["related_pin"]) for o, p in s["pins"].items()
+            for t in p.get("timing", [])], s
+
+
+@pytest.mark.parametrize("corner", [SS, FF])
+def test_every_corner_uses_the_tt_grid(corner):
+    """Our ss/ff tables carry tt's refined grid; the corner's own shipped grid is kept for the comparison."""
+    cell = f"{HD}__nand4_1"
+    arcs, shipped = _arcs(cell, HD, corner)
+    h = kit.header(HD, corner)
+    grids, cmp_grids = ch.liberty_grids(cell, HD, corner, arcs, shipped, h)
+    tt_arcs, tt_shipped = _arcs(cell, HD, TT)
+    tt_grids, tt_cmp = ch.liberty_grids(cell, HD, TT, tt_arcs, tt_shipped, kit.header(HD, TT))
+    assert tt_cmp is None                                  # at tt the shipped grid is on ours
+    for k, g in grids.items():
+        assert g == tt_grids[k]
+        assert len(g.slews) == len(g.loads) == 13
+    # the kit's ss grid differs from tt's (index_1[1] 0.0281727 ns against 0.0230506 ns at tt)
+    assert cmp_grids is not None and set(cmp_grids) == set(grids)
+    own = ch.shipped_grid(shipped, arcs[0].pin, arcs[0].related_pin, h)
+    assert cmp_grids[(arcs[0].pin, arcs[0].related_pin)] == own
+    if corner == SS:
+        assert own.slews[1] == pytest.approx(0.0281727e-9)
+        assert not any(np.isclose(grids[(arcs[0].pin, arcs[0].related_pin)].slews, 0.0281727e-9, rtol=1e-6, atol=0))
+
+
+def test_point_errors_read_compare_tables():
+    """Where our grid does not hold the shipped points, the comparison tables are used: ours = 1.1 x
+    shipped everywhere gives +10.000% at every point (hand calculation)."""
+    cell = f"{HD}__inv_1"
+    h = kit.header(HD, SS)
+    ship = kit.shipped_cell(cell, HD, SS)
+    st = ship["pins"]["Y"]["timing"][0]
+    t, c = h.time_unit, h.capacitive_load_unit
+    cmp_tables = {name: {"index_1": [x * t for x in tab["index_1"]], "index_2": [x * c for x in tab["index_2"]],
+                         "values": (np.array(tab["values"]) * t * 1.1).tolist()}
+                  for name, tab in st["tables"].items()}
+    tt_grid = [0.01e-9, 0.02e-9]           # deliberately not the ss grid
+    own = {name: {"index_1": tt_grid, "index_2": [1e-15, 2e-15], "values": [[1.0, 1.0], [1.0, 1.0]]}
+           for name in st["tables"]}
+    caps = {k: 1.1 * ship["pins"]["A"][k] * c for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
+    model = {"name": cell, "pins": {"A": {"direction": "input", **caps},
+                                    "Y": {"direction": "output", "timing": [
+                                        {"related_pin": "A", "timing_sense": st["timing_sense"], "tables": own,
+                                         "compare_tables": cmp_tables}]}}}
+    df = compare.point_errors(model, ship, h)
+    assert len(df) == 4 * 49 + 3
+    assert np.allclose(df.err_pct, 10.0)
+    # on_shipped_grid gives the same view for the ranking code, and leaves the model as it was
+    view = compare.on_shipped_grid(model)
+    assert view["pins"]["Y"]["timing"][0]["tables"]["cell_rise"]["index_1"][1] == pytest.approx(0.0281727e-9)
+    assert "compare_tables" in model["pins"]["Y"]["timing"][0]
+    # without compare tables, an off-grid comparison is an error naming the arc
+    del model["pins"]["Y"]["timing"][0]["compare_tables"]
+    with pytest.raises(compare.CompareError, match="inv_1 A->Y"):
+        compare.point_errors(model, ship, h)
+
+
+def test_hdll_stand_in_is_needed_and_exists():
+    """hdll ships no a2111oi (nor o2111ai), and does ship a211oi_1: the kit's own Liberty says so."""
+    names = set(kit.shipped(HDLL, TT)["cells"])
+    assert not [n for n in names if "a2111oi" in n or "o2111ai" in n]
+    assert f"{HDLL}__a211oi_1" in names and f"{HD}__a2111oi_0" in kit.shipped(HD, TT)["cells"]
+    with pytest.raises(kit.KitError, match="a2111oi_0"):
+        kit.shipped_cell(f"{HDLL}__a2111oi_0", HDLL, TT)
+    assert twins.twin_of("a2111oi_0", HDLL) == "a211oi_1"
+    assert twins.twin_of(f"{HD}__nand4_1", HDLL) == "nand4_1"
+    assert twins.twin_of("a2111oi_0", HD) == "a2111oi_0"
+
+
+def test_textbook_a211oi():
+    """a211oi sized for unit drive: pull-down A1-A2 (2,2) || B1 || C1 (1); pull-up three in series (6 each).
+    g(A1) = (2 + 6)/3, g(B1) = (1 + 6)/3, p = (2 + 1 + 1 + 6)/3 (by hand)."""
+    g, p, _ = effort.textbook(f"{HDLL}__a211oi_1", "A1")
+    assert (g, p) == pytest.approx((8 / 3, 10 / 3))
+    g, p, _ = effort.textbook(f"{HDLL}__a211oi_1", "C1")
+    assert g == pytest.approx(7 / 3)
+
+
+def test_accuracy_csv_keeps_other_runs(tmp_path):
+    """Gathering reports/accuracy.csv from one (library, corner) keeps the rows of the others."""
+    build, rep = tmp_path / "build", tmp_path / "reports"
+    (build / "accuracy").mkdir(parents=True)
+    rep.mkdir()
+    cols = ["library", "corner", "cell", "table", "median_abs_err_pct"]
+    pd.DataFrame([[HD, TT, "inv_1", "cell_rise", 1.0], [HDLL, TT, "inv_1", "cell_rise", 2.0]],
+                 columns=cols).to_csv(rep / "accuracy.csv", index=False)
+    pd.DataFrame([[HDLL, TT, "inv_1", "cell_rise", 3.0], [HDLL, TT, "inv_4", "cell_rise", 4.0]],
+                 columns=cols).to_csv(build / "accuracy" / f"{HDLL}__{TT}.csv", index=False)
+    out = pd.read_csv(reports.gather_accuracy(build, rep))
+    assert list(zip(out.library, out.cell, out.median_abs_err_pct)) == [
+        (HD, "inv_1", 1.0), (HDLL, "inv_1", 3.0), (HDLL, "inv_4", 4.0)]
+
+
+def test_report_dirs():
+    from pathlib import Path
+    assert reports.report_dir(Path("r"), HD, TT) == Path("r")
+    assert reports.report_dir(Path("r"), HDLL, SS) == Path("r") / f"{HDLL}__{SS}"

@@ -55,7 +55,7 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 
 40 of 44 (cell, netlist, edge) rows within bound.
 
-Rows over the bound, with their causes as measured in [causes.md](causes.md) (the bound is not widened here; CI holds each to the wider bound given beside its reason):
+Rows over the bound, with their causes as measured in [causes.md](causes.md) (hd, tt_025C_1v80; the bound is not widened here; CI holds each to the wider bound given beside its reason; a row with no measured cause is held to the mission bound):
 
 - a21oi_1 rc rise: 11.5% -- p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (CI bound 20%)
 - buf_1 rc rise: 13.6% -- p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (CI bound 20%)
@@ -161,25 +161,25 @@ Error in % against the shipped value:
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 346 | 3 | 8.4 | 8.9 |
-| inv_4 | rc | 1 | 346 | 3 | 16.6 | 17.2 |
-| nand2_8 | rc | 2 | 692 | 3 | 131.0 | 132.6 |
-| nand4_1 | rc | 4 | 1386 | 4 | 40.6 | 42.7 |
-| nor3_2 | rc | 3 | 1038 | 3 | 47.9 | 49.6 |
-| a21oi_1 | rc | 3 | 1730 | 3 | 38.4 | 41.3 |
-| o21ai_2 | rc | 3 | 1730 | 3 | 78.0 | 81.3 |
-| mux2i_1 | rc | 4 | 2076 | 3 | 76.4 | 80.8 |
-| xnor2_1 | rc | 4 | 1392 | 4 | 64.1 | 66.8 |
-| a2111oi_0 | rc | 5 | 3806 | 3 | 136.3 | 164.2 |
-| buf_1 | rc | 1 | 361 | 4 | 14.2 | 14.9 |
-| inv_1 | plain | 1 | 346 | 3 | 19.9 | 20.7 |
-| inv_4 | plain | 1 | 346 | 3 | 25.2 | 25.9 |
-| nand2_8 | plain | 2 | 692 | 3 | 149.3 | 150.5 |
-| nand4_1 | plain | 4 | 1385 | 4 | 138.6 | 140.6 |
-| nor3_2 | plain | 3 | 1038 | 3 | 135.3 | 136.7 |
-| a21oi_1 | plain | 3 | 1730 | 3 | 42.4 | 46.2 |
-| o21ai_2 | plain | 3 | 1730 | 3 | 84.6 | 89.9 |
-| mux2i_1 | plain | 4 | 2076 | 3 | 100.7 | 105.2 |
-| xnor2_1 | plain | 4 | 1397 | 4 | 77.7 | 80.3 |
-| a2111oi_0 | plain | 5 | 3806 | 3 | 89.8 | 123.0 |
-| buf_1 | plain | 1 | 350 | 4 | 17.0 | 17.6 |
+| inv_1 | rc | 1 | 346 | 3 | 14.5 | 15.1 |
+| inv_4 | rc | 1 | 346 | 3 | 25.2 | 25.9 |
+| nand2_8 | rc | 2 | 692 | 3 | 169.5 | 171.8 |
+| nand4_1 | rc | 4 | 1386 | 4 | 50.7 | 54.4 |
+| nor3_2 | rc | 3 | 1038 | 3 | 69.6 | 72.4 |
+| a21oi_1 | rc | 3 | 1730 | 3 | 46.3 | 51.6 |
+| o21ai_2 | rc | 3 | 1730 | 3 | 97.9 | 104.2 |
+| mux2i_1 | rc | 4 | 2076 | 3 | 93.8 | 101.7 |
+| xnor2_1 | rc | 4 | 1392 | 4 | 80.5 | 85.1 |
+| a2111oi_0 | rc | 5 | 3806 | 3 | 170.3 | 209.7 |
+| buf_1 | rc | 1 | 361 | 4 | 21.6 | 22.3 |
+| inv_1 | plain | 1 | 346 | 3 | 14.4 | 15.1 |
+| inv_4 | plain | 1 | 346 | 3 | 20.9 | 21.6 |
+| nand2_8 | plain | 2 | 692 | 3 | 66.2 | 67.7 |
+| nand4_1 | plain | 4 | 1385 | 4 | 43.4 | 46.9 |
+| nor3_2 | plain | 3 | 1038 | 3 | 40.3 | 42.7 |
+| a21oi_1 | plain | 3 | 1730 | 3 | 38.3 | 43.8 |
+| o21ai_2 | plain | 3 | 1730 | 3 | 62.9 | 68.3 |
+| mux2i_1 | plain | 4 | 2076 | 3 | 67.1 | 75.1 |
+| xnor2_1 | plain | 4 | 1397 | 4 | 58.9 | 63.8 |
+| a2111oi_0 | plain | 5 | 3806 | 3 | 101.7 | 141.6 |
+| buf_1 | plain | 1 | 350 | 4 | 20.5 | 21.3 |
