@@ -245,3 +245,103 @@ def test_function_and_arcs_match_shipped(release):
             ours = sorted((t["related_pin"], t["timing_sense"]) for t in pin["timing"])
             theirs = sorted((t["related_pin"], t["timing_sense"]) for t in ship["pins"][out]["timing"])
             assert ours == theirs, cell
+
+
+# --- the hdll twins and an extra corner (issue 7: one hdll cell and one extra corner in CI) ------
+
+HDLL = "sky130_fd_sc_hdll"
+EXTRA_CORNER = "ff_100C_1v95"
+# (library, corner, cell): an hdll twin at tt, and an hd sample cell at a second corner
+CORNER_SAMPLE = [(HDLL, CORNER, f"{HDLL}__nand4_1"), (LIB, EXTRA_CORNER, f"{LIB}__nand4_1")]
+
+
+def _one_corner(args):
+    lib, corner, cell, kind, build = args
+    os.environ["JAGGEDPIN_BUILD"] = str(build)
+    characterize_cell(cell, lib, corner, kind, build, log=lambda m: None)
+    return cell, kind
+
+
+@pytest.fixture(scope="session")
+def corners_run(release):
+    """The corner sample characterised afresh into the release's build folder (hdll from its GDS)."""
+    build = release.build
+    t0 = time.perf_counter()
+    for lib, corner, cell in CORNER_SAMPLE:
+        kit.header(lib, corner)
+        net = netlist_path(cell, "rc", build, lib)
+        if not net.is_file():
+            extract(cell, net.parent, lib)
+    jobs = [(lib, corner, cell, k, build) for lib, corner, cell in CORNER_SAMPLE for k in KINDS]
+    with ProcessPoolExecutor(max_workers=max(2, min(4, os.cpu_count() or 2))) as ex:
+        list(ex.map(_one_corner, jobs))
+    return SimpleNamespace(build=build, seconds=time.perf_counter() - t0)
+
+
+def test_corner_sample_against_shipped(corners_run, summary):
+    """hdll nand4_1 at tt and hd nand4_1 at ff against their own corner's shipped tables (the ff
+    comparison on ff's own grid, run for it): the mission bounds, per edge."""
+    over = []
+    for lib, corner, cell in CORNER_SAMPLE:
+        points = reports.load_points([cell], lib, corner, list(KINDS), corners_run.build)
+        for r in reports.edge_summary(points).itertuples():
+            summary(f"vs shipped {lib.split('_')[-1]} {corner.split('_')[0]} {cell.split('__')[-1]} {r.netlist} {r.edge}",
+                    f"{r.median_abs_err_pct:.1f}%", f"{r.ci_bound_pct:.0f}%", r.within_ci_bound)
+            if not r.within_ci_bound:
+                over.append((cell, corner, r.netlist, r.edge, r.median_abs_err_pct))
+    assert not over, over
+
+
+def test_corners_share_one_grid_and_read_together(release, corners_run, summary, tmp_path):
+    """hd nand4_1 at tt and ff: identical index_1/index_2 in both files; OpenSTA reads both in one
+    multi-corner session (define_corners, read_liberty -corner) with no warning, a path per corner,
+    and ff faster than tt (the kit's own ff/tt ratio for this cell is below 1)."""
+    cell = f"{LIB}__nand4_1"
+    files = {c: out_dir(release.build, LIB, c, "rc") / f"{cell}.lib" for c in (CORNER, EXTRA_CORNER)}
+    models = {c: read_models(f)[0] for c, f in files.items()}
+    for out, pin in models[CORNER]["pins"].items():
+        for t0, t1 in zip(pin.get("timing", []), models[EXTRA_CORNER]["pins"][out].get("timing", [])):
+            for name, tab in t0["tables"].items():
+                assert tab["index_1"] == t1["tables"][name]["index_1"]
+                assert tab["index_2"] == t1["tables"][name]["index_2"]
+    (tmp_path / "t.v").write_text(f"module t (a, b, c, d, y); input a, b, c, d; output y;\n"
+                                  f"  {cell} u1 (.A(a), .B(b), .C(c), .D(d), .Y(y));\nendmodule\n")
+    script = (f"define_corners tt ff\nread_liberty -corner tt {files[CORNER]}\nread_liberty -corner ff "
+              f"{files[EXTRA_CORNER]}\nread_verilog {tmp_path / 't.v'}\nlink_design t\n"
+              "set_input_transition 0.1 [all_inputs]\nset_load 0.01 [get_ports y]\n"
+              "foreach c {tt ff} { puts \"corner $c\"; report_checks -corner $c -unconstrained -from [get_ports a] -digits 5 }\n")
+    out = tools.run_sta(script, tmp_path)
+    arrivals = {}
+    for c in ("tt", "ff"):
+        block = out.split(f"corner {c}\n")[1].split("corner ")[0]
+        assert f"Corner: {c}" in block
+        arrivals[c] = float(block.split("data arrival time")[0].split()[-1])
+    ship = {c: kit.shipped_cell(cell, LIB, c)["pins"]["Y"]["timing"][0]["tables"]["cell_rise"]["values"][3][3]
+            for c in (CORNER, EXTRA_CORNER)}
+    ok = not tools.problems(out) and arrivals["ff"] < arrivals["tt"]
+    summary("OpenSTA multi-corner (tt, ff) on one design", f"tt {arrivals['tt']:.4f} ns, ff {arrivals['ff']:.4f} ns "
+            f"(shipped ff/tt {ship[EXTRA_CORNER] / ship[CORNER]:.2f})", "0 warnings, ff < tt", ok)
+    assert not tools.problems(out), tools.problems(out)
+    assert arrivals["ff"] < arrivals["tt"]
+
+
+def test_corner_sample_opensta_and_off_grid(corners_run, summary, tmp_path):
+    """Every corner-sample Liberty file: OpenSTA reads it with no warning; its tables, interpolated as
+    OpenSTA does, agree with direct ngspice runs at off-grid points (5% or 2 ps)."""
+    bad = []
+    for lib, corner, cell in CORNER_SAMPLE:
+        for kind in KINDS:
+            f = out_dir(corners_run.build, lib, corner, kind) / f"{cell}.lib"
+            models = read_models(f)
+            res = tools.sta_check([f], models, tmp_path / f"sta_{lib}_{corner}_{kind}", input_transition=0.1, load=0.01)
+            if res.problems or len(res.paths) != len(models):
+                bad.append((f.name, res.problems[:3]))
+            rows = verify.check_library(f, cell, netlist_path(cell, kind, corners_run.build, lib), lib, corner,
+                                        tmp_path / f"v_{lib}_{corner}_{kind}", kind, log=lambda m: None)
+            w = verify.worst_by_arc(rows)
+            summary(f"off-grid {lib.split('_')[-1]} {corner.split('_')[0]} {cell.split('__')[-1]} {kind}",
+                    f"worst {w.iloc[0].abs_err:.1f}% = {w.iloc[0].abs_s * 1e12:.1f} ps",
+                    f"{verify.TOLERANCE_PCT:.0f}% or {verify.TOLERANCE_S * 1e12:.0f} ps", not w.flagged.any())
+            if w.flagged.any():
+                bad.append((cell, corner, kind, w[w.flagged].head(3).to_string()))
+    assert not bad, bad

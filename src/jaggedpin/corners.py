@@ -102,6 +102,8 @@ def shipped_ratios(cell_names: list[str], lib: str, corners=CORNERS, i: int = 3,
 # --- the report ------------------------------------------------------------------------------
 
 LIBS = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
+SIDE_SPREAD_PCT = 5.0
+SIDE_CELLS = ("a21oi_1", "o21ai_2", "mux2i_1", "a2111oi_0", "a211oi_1")   # arcs with several side states
 
 
 def edge_table(build: Path, libs=LIBS, corners=CORNERS) -> pd.DataFrame:
@@ -127,7 +129,7 @@ def ratio_table(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.
     from .tables import load
     rows = []
     base = out_dir_of(build, lib, corners[0], kind)
-    for jf in sorted(base.glob("*.json")):
+    for jf in _model_files(base):
         cell = jf.stem
         try:
             ours = {c: on_shipped_grid(load(out_dir_of(build, lib, c, kind) / f"{cell}.json")) for c in corners}
@@ -139,17 +141,29 @@ def ratio_table(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.
                 continue
             for rp in sorted({t["related_pin"] for t in pin["timing"]}):
                 for table in ("cell_rise", "cell_fall"):
-                    def mid(m, c):
-                        v = [np.array(t["tables"][table]["values"]) for t in m["pins"][out]["timing"]
-                             if t["related_pin"] == rp and table in t["tables"]]
-                        return np.maximum.reduce(v)[3, 3] if v else np.nan
+                    def mid(m, c, scale_t=1.0, scale_c=1.0):
+                        """The value at the corner's shipped grid point (3, 3), found on m's own grid."""
+                        tabs = [t["tables"][table] for t in m["pins"][out]["timing"]
+                                if t["related_pin"] == rp and table in t["tables"]]
+                        st = next(t for t in ship[c]["pins"][out]["timing"] if t["related_pin"] == rp)["tables"][table]
+                        h = kit.header(lib, c)
+                        x, y = st["index_1"][3] * h.time_unit, st["index_2"][3] * h.capacitive_load_unit
+                        i = int(np.argmin(abs(np.array(tabs[0]["index_1"]) * scale_t - x)))
+                        j = int(np.argmin(abs(np.array(tabs[0]["index_2"]) * scale_c - y)))
+                        return float(np.maximum.reduce([np.array(t["values"]) for t in tabs])[i, j])
                     o = {c: mid(ours[c], c) for c in corners}
-                    s = {c: mid(ship[c], c) for c in corners}
+                    s = {c: mid(ship[c], c, kit.header(lib, c).time_unit, kit.header(lib, c).capacitive_load_unit)
+                         for c in corners}
                     for c in corners[1:]:
                         rows.append({"library": lib, "cell": cell.split("__")[-1], "related_pin": rp, "table": table,
                                      "corner": c, "ours_ratio": o[c] / o[corners[0]],
                                      "shipped_ratio": s[c] / s[corners[0]]})
     return pd.DataFrame(rows)
+
+
+def _model_files(folder: Path) -> list[Path]:
+    """The cell models (<cell>.json) of a characterisation folder, not their .stats.json."""
+    return [p for p in sorted(Path(folder).glob("*.json")) if not p.name.endswith(".stats.json")]
 
 
 def out_dir_of(build: Path, lib: str, corner: str, kind: str) -> Path:
@@ -161,7 +175,7 @@ def pin_order(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.Da
     (the same grid point at every corner) and at the shipped table's mid point."""
     from .tables import load
     rows = []
-    for jf in sorted(out_dir_of(build, lib, corners[0], kind).glob("*.json")):
+    for jf in _model_files(out_dir_of(build, lib, corners[0], kind)):
         cell = jf.stem
         for c in corners:
             f = out_dir_of(build, lib, c, kind) / f"{cell}.json"
@@ -234,8 +248,56 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
                              f"mission bound; rc rows median of medians "
                              f"{s[s.netlist == 'rc'].median_abs_err_pct.median():.1f}%.")
             L += [""]
-    if causes is not None and len(causes):
-        L += ["## Why the ss rise rows miss: measured", "", md_table(causes), ""]
+    misses = pd.concat([miss_table(build, lib, c) for lib in libs for c in corners], ignore_index=True)
+    if len(misses):
+        L += ["## Rows over the bound and what was measured about them", "",
+              "Each row over the mission bound, with the same statistic recomputed three ways from our own runs: "
+              "`with_kit_side_state_pct` takes, per arc, the side state whose cell_* error against the shipped "
+              "table is nearest zero (ours holds the slowest state, as a Liberty must; `side_states_differ` names "
+              "the arcs where the kit's state is not the slowest); `c_netlist_pct` uses the Magic C-only netlist "
+              "(no R: what is left is not resistance); `plain_netlist_pct` the kit's plain netlist. The bound is "
+              "not widened; these are the measured reasons.", "",
+              md_table(misses.drop(columns=["bound_pct"])), ""]
+    cons, cons_sum = same_pmos_consistency(build, corners)
+    L += ["## The kit's own consistency per corner: one PMOS, several shipped slopes", "",
+          "Arcs whose output is pulled up by a single W=1 um, L=0.15 um hvt PMOS (found in the kit's netlists; "
+          "reports/causes.md, section 1, at tt). The large-load slope of cell_rise (ns/pF, last three loads, "
+          "smallest slew) measures that one device; the kit's tables should agree with each other. Ours: our runs "
+          "on each corner's shipped grid, for the arcs we characterised. `kit_share_points`: the part of inv_1's "
+          "error that its shipped table alone carries, against the median ours/shipped of our other same-PMOS "
+          "arcs (causes.kit_share).", "",
+          md_table(cons_sum, "{:.3f}"), "",
+          md_table(cons.dropna(subset=["ours_over_shipped"]) if "ours_over_shipped" in cons else cons, "{:.3f}"), ""]
+    sides = pd.concat([side_state_match(lib, [p.name[:-len(".points.csv")] for p in sorted(ch.out_dir(build, lib, c, "rc").glob("*.points.csv"))
+                                              if p.name[:-len(".points.csv")].endswith(tuple(f"__{x}" for x in SIDE_CELLS))], c, build)
+                       .pipe(lambda d: d[d.nearest_shipped] if len(d) else d)
+                       for lib in libs for c in corners
+                       if ch.out_dir(build, lib, c, "rc").is_dir()], ignore_index=True)
+    if len(sides):
+        piv = sides.pivot_table(index=["library", "cell", "related_pin", "table"], columns="corner",
+                                values="side", aggfunc="first")
+        piv = piv[[c for c in corners if c in piv.columns]]
+        err = sides.pivot_table(index=["library", "cell", "related_pin", "table"], columns="corner",
+                                values="median_signed_err_pct", aggfunc="first")
+        spread = sides.pivot_table(index=["library", "cell", "related_pin", "table"], columns="corner",
+                                   values="state_spread_pct", aggfunc="first")
+        keep = (spread.reindex(piv.index)[piv.columns] > SIDE_SPREAD_PCT).all(axis=1) & piv.notna().all(axis=1)
+        piv = piv[keep]
+        out = piv.reset_index()
+        out["min_state_spread_pct"] = spread.reindex(piv.index)[piv.columns].min(axis=1).to_numpy()
+        out["same_state_at_every_corner"] = [len(set(r)) == 1 for r in piv.to_numpy()]
+        changed = out[~out.same_state_at_every_corner]
+        L += ["## Which side state the kit's tables used, per corner", "",
+              "Per arc with several sensitising side states: the state whose cell_* table matches the shipped one "
+              "best (median signed error nearest zero) at each corner. Where it changes from corner to corner, "
+              "the kit characterised the arc under different side inputs at different corners, so the shipped "
+              "corner-to-corner ratio of that arc is not a process/voltage/temperature ratio alone. Only arcs "
+              f"whose states differ by more than {SIDE_SPREAD_PCT:.0f}% at every corner are listed (below that "
+              "the nearest state is not a finding).", "",
+              md_table(out), "",
+              f"- {len(changed)} of {len(out)} such (cell, pin, edge) arcs change state across the corners; median "
+              f"|error| of the best-matching state: {err.abs().median().median():.1f}% (our Liberty holds the "
+              "slowest state at every corner).", ""]
     for lib in libs:
         r = ratio_table(build, lib, corners)
         if r.empty:
@@ -284,17 +346,172 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
               "Related pins fastest first at the mid grid point, per output edge (ours: our table's index 6 "
               "of 13, the same point at every corner; shipped: index 3 of 7 of that corner's grid).", ""]
         piv = po.pivot_table(index=["cell", "table"], columns="corner", values="ours", aggfunc="first")
-        piv = piv[[c for c in corners if c in piv.columns]]
+        piv = piv[[c for c in corners if c in piv.columns]].dropna()
         ship = po.pivot_table(index=["cell", "table"], columns="corner", values="shipped", aggfunc="first")
         out = piv.reset_index()
         out["holds_ours"] = [len(set(r)) == 1 for r in piv.to_numpy()]
-        out["holds_shipped"] = [len(set(r)) == 1 for r in ship[piv.columns].to_numpy()]
+        out["holds_shipped"] = [len(set(r)) == 1 for r in ship.loc[piv.index, piv.columns].to_numpy()]
         fast = [len({x.split(" < ")[0] for x in r}) == 1 for r in piv.to_numpy()]
         out["fastest_holds"] = fast
         L += [md_table(out), "",
               f"- Full order holds across corners (ours) for {int(out.holds_ours.sum())} of {len(out)} "
               f"(cell, edge) rows; the fastest pin holds for {int(sum(fast))}; the shipped tables' order holds "
               f"for {int(out.holds_shipped.sum())}.", ""]
+    reports.mkdir(parents=True, exist_ok=True)
     path = reports / "corners.md"
     path.write_text("\n".join(L))
     return path
+
+
+def side_state_match(lib: str, cells_: list[str], corner: str, build: Path, kind: str = "rc") -> pd.DataFrame:
+    """Per cell, related pin, output edge and side state: the median signed cell_* error of that state
+    alone against the shipped table, on the shipped points.  Our Liberty holds the slowest state; the
+    state whose error is nearest zero is the one the kit's table most likely used."""
+    h = kit.header(lib, corner)
+    rows = []
+    for cell in cells_:
+        full = cell if cell.startswith(lib + "__") else f"{lib}__{cell}"
+        pts = pd.read_csv(ch.out_dir(Path(build), lib, corner, kind) / f"{full}.points.csv")
+        if "grid" in pts.columns and (pts.grid == "shipped").any():
+            pts = pts[pts.grid == "shipped"]
+        ship = kit.shipped_cell(full, lib, corner)
+        for (out, rp, rising), g in pts.groupby(["pin", "related_pin", "out_rising"]):
+            if g.side.nunique() < 2:
+                continue
+            table = "cell_rise" if rising else "cell_fall"
+            tabs = [t["tables"][table] for t in ship["pins"][out]["timing"]
+                    if t["related_pin"] == rp and table in t["tables"]]
+            if not tabs:
+                continue
+            sl = np.array(tabs[0]["index_1"]) * h.time_unit
+            ld = np.array(tabs[0]["index_2"]) * h.capacitive_load_unit
+            v = np.maximum.reduce([np.array(t["values"]) for t in tabs]) * h.time_unit
+            for side, s in g.groupby("side"):
+                errs = []
+                for r in s.itertuples():
+                    i, j = int(np.argmin(abs(sl - r.slew))), int(np.argmin(abs(ld - r.load)))
+                    if np.isclose(sl[i], r.slew, rtol=1e-6, atol=0) and np.isclose(ld[j], r.load, rtol=1e-6, atol=0):
+                        errs.append((r.delay - v[i, j]) / v[i, j] * 100)
+                if errs:
+                    rows.append({"library": lib, "corner": corner, "cell": full.split("__")[-1], "related_pin": rp,
+                                 "table": table, "side": side, "n_points": len(errs),
+                                 "median_signed_err_pct": float(np.median(errs))})
+    df = pd.DataFrame(rows)
+    if len(df):
+        key = ["library", "corner", "cell", "related_pin", "table"]
+        df["ours"] = df.groupby(key).median_signed_err_pct.transform("max") == df.median_signed_err_pct
+        df["nearest_shipped"] = df.groupby(key).median_signed_err_pct.transform(lambda e: e.abs().min()) \
+            == df.median_signed_err_pct.abs()
+        # how far apart the states are: below a few percent the "nearest" state is not a finding
+        df["state_spread_pct"] = df.groupby(key).median_signed_err_pct.transform(lambda e: e.max() - e.min())
+    return df
+
+
+def same_pmos_consistency(build: Path, corners=CORNERS, lib: str = "sky130_fd_sc_hd", kind: str = "rc",
+                          slew_index: int = 0) -> tuple[pd.DataFrame, pd.DataFrame]:
+    """The kit's own consistency at each corner, for the arcs pulled up by one W=1 um hvt PMOS
+    (causes.find_same_pmos_cells, from the kit's netlists): the shipped large-load cell_rise slope
+    (ns/pF, last three loads, smallest slew) per arc, and, for the arcs we characterised, ours on the
+    same points (our runs on that corner's shipped grid) and ours/shipped.  Returns (per arc, per corner
+    summary with the kit share of inv_1's error against the median of our other same-PMOS arcs)."""
+    from . import causes
+    from .compare import on_shipped_grid
+    from .tables import load
+    arcs = causes.find_same_pmos_cells()
+    rows = []
+    for c in corners:
+        h = kit.header(lib, c)
+        for cell, pins in arcs:
+            ship = kit.shipped_cell(cell, lib, c)
+            f = ch.out_dir(Path(build), lib, c, kind) / f"{cell}.json"
+            ours = on_shipped_grid(load(f)) if f.is_file() else None
+            for pin in pins:
+                st = next(t for t in ship["pins"]["Y"]["timing"] if t["related_pin"] == pin)["tables"]["cell_rise"]
+                x = np.array(st["index_2"]) * h.capacitive_load_unit * 1e12          # pF
+                s = causes.large_load_slopes(x, np.array(st["values"]) * h.time_unit * 1e9)[slew_index]
+                r = {"corner": c, "cell": cell.split("__")[-1], "pin": pin, "shipped_ns_per_pF": s}
+                if ours is not None:
+                    ot = next(t for t in ours["pins"]["Y"]["timing"] if t["related_pin"] == pin)["tables"]["cell_rise"]
+                    ox = np.array(ot["index_2"]) * 1e12
+                    r["ours_ns_per_pF"] = causes.large_load_slopes(ox, np.array(ot["values"]) * 1e9)[slew_index]
+                    r["ours_over_shipped"] = r["ours_ns_per_pF"] / s
+                rows.append(r)
+    df = pd.DataFrame(rows)
+    summ = []
+    for c, g in df.groupby("corner", sort=False):
+        ours = g.dropna(subset=["ours_over_shipped"]) if "ours_over_shipped" in g else g.iloc[:0]
+        inv = ours[ours.cell == "inv_1"]
+        peers = ours[ours.cell != "inv_1"]
+        r = {"corner": c, "arcs": len(g), "shipped_spread_pct": causes.spread_pct(g.shipped_ns_per_pF),
+             "inv_1_shipped_rank": int((g.shipped_ns_per_pF < g[g.cell == "inv_1"].shipped_ns_per_pF.iloc[0]).sum()) + 1}
+        if len(ours):
+            r["ours_spread_pct"] = causes.spread_pct(ours.ours_ns_per_pF)
+        if len(inv) and len(peers):
+            ref = float(peers.ours_over_shipped.median())
+            r.update(inv_1_ours_over_shipped=float(inv.ours_over_shipped.iloc[0]), peers_ours_over_shipped=ref,
+                     peers=", ".join(f"{p.cell} {p.pin}" for p in peers.itertuples()),
+                     kit_share_points=causes.kit_share(float(inv.ours_over_shipped.iloc[0]), ref))
+        summ.append(r)
+    return df, pd.DataFrame(summ)
+
+
+def _edge_err(rows: pd.DataFrame, ship: dict, h: kit.Header, out_rising: bool, pick) -> float:
+    """Median |error| of one output edge (cell_* and *_transition, shipped points) when each arc's
+    value is taken from the side state `pick(related_pin)` (None: the slowest state, as our Liberty)."""
+    errs = []
+    g = rows[rows.out_rising == out_rising]
+    for (out, rp), a in g.groupby(["pin", "related_pin"]):
+        state = pick(rp)
+        if state is not None:
+            a = a[a.side == state]
+        for q, table in (("delay", "cell_rise" if out_rising else "cell_fall"),
+                         ("transition", "rise_transition" if out_rising else "fall_transition")):
+            tabs = [t["tables"][table] for t in ship["pins"][out]["timing"] if t["related_pin"] == rp and table in t["tables"]]
+            sl = np.array(tabs[0]["index_1"]) * h.time_unit
+            ld = np.array(tabs[0]["index_2"]) * h.capacitive_load_unit
+            v = np.maximum.reduce([np.array(t["values"]) for t in tabs]) * h.time_unit
+            worst = a.groupby(["slew", "load"])[q].max()
+            for (s, c), val in worst.items():
+                i, j = int(np.argmin(abs(sl - s))), int(np.argmin(abs(ld - c)))
+                if np.isclose(sl[i], s, rtol=1e-6, atol=0) and np.isclose(ld[j], c, rtol=1e-6, atol=0):
+                    errs.append((val - v[i, j]) / v[i, j] * 100)
+    return float(np.median(np.abs(errs))) if errs else np.nan
+
+
+def miss_table(build: Path, lib: str, corner: str) -> pd.DataFrame:
+    """Every (cell, netlist, edge) row over the mission bound at (lib, corner), with what was measured
+    about it: the same statistic with the side state the kit's table matches best (per arc, by its
+    cell_* error), with the Magic C-only netlist (no R: the resistance's share), and the plain netlist."""
+    from .compare import compare_models
+    from .reports import BOUND
+    p = Path(build) / "accuracy" / f"{lib}__{corner}.edges.csv"
+    if not p.is_file():
+        return pd.DataFrame()
+    edges = pd.read_csv(p)
+    h = kit.header(lib, corner)
+    rows = []
+    for r in edges[~edges.within_bound].itertuples():
+        cell, rising = r.cell, r.edge == "rise"
+        short = cell.split("__")[-1]
+        out = {"library": lib, "corner": corner, "cell": short, "netlist": r.netlist, "edge": r.edge,
+               "median_abs_err_pct": r.median_abs_err_pct, "bound_pct": BOUND[r.netlist]}
+        pts = pd.read_csv(ch.out_dir(Path(build), lib, corner, r.netlist) / f"{cell}.points.csv")
+        if "grid" in pts.columns and (pts.grid == "shipped").any():
+            pts = pts[pts.grid == "shipped"]
+        ship = kit.shipped_cell(cell, lib, corner)
+        sm = side_state_match(lib, [cell], corner, build, r.netlist)
+        if len(sm):
+            table = "cell_rise" if rising else "cell_fall"
+            near = sm[(sm.table == table) & sm.nearest_shipped].set_index("related_pin").side.to_dict()
+            out["with_kit_side_state_pct"] = _edge_err(pts, ship, h, rising, lambda rp: near.get(rp))
+            out["side_states_differ"] = ", ".join(sorted(rp for rp, s in near.items()
+                                                         if not sm[(sm.table == table) & (sm.related_pin == rp)
+                                                                   & (sm.side == s)].ours.iloc[0]))
+        for kind in ("c", "plain"):
+            f = ch.out_dir(Path(build), lib, corner, kind) / f"{cell}.json"
+            if f.is_file():
+                d = compare_models([f], lib, corner)
+                d = d[d.table.isin(["cell_rise", "rise_transition"] if rising else ["cell_fall", "fall_transition"])]
+                out[f"{kind}_netlist_pct"] = float(np.median(np.abs(d.err_pct)))
+        rows.append(out)
+    return pd.DataFrame(rows)
