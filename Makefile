@@ -50,8 +50,10 @@ twin/%: $(STAMP)
 	$(MAKE) LIB=$(HD) CORNER=$* CELLS=a211oi_1 KINDS=rc libs
 
 # effort parameters per (library, corner); hd tt is Release 2's `jaggedpin effort`
-effort-corners: corner-libs
-	$(foreach x,$(COMBOS),$(JP) --lib $(call combo_lib,$(x)) --corner $(call combo_corner,$(x)) effort --jobs 2 &&) true
+EFFORT := $(foreach x,$(COMBOS),reports/$(subst /,__,$(x))/effort.csv)
+effort-corners: $(EFFORT)
+reports/%/effort.csv: $(STAMP) $(SRC) src/jaggedpin/effort.py src/jaggedpin/effort_report.py
+	$(JP) --lib $(word 1,$(subst __, ,$*)) --corner $(word 2,$(subst __, ,$*)) effort --jobs 2
 
 twins: corner-libs
 	$(JP) twins --corners $(CORNERS)
@@ -59,7 +61,7 @@ twins: corner-libs
 path-corners: corner-libs
 	$(JP) path-corners --corners $(CORNERS)
 
-corners-report: corner-libs effort-corners
+corners-report: corner-libs effort-corners twins
 	$(JP) corners --corners $(CORNERS)
 
 corners: corner-libs twins path-corners effort-corners corners-report

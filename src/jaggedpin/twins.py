@@ -143,7 +143,7 @@ def write_report(corners, build: Path, reports: Path) -> Path:
          f"transition {SLEW * 1e12:.1f} ps and at common points: fixed loads ({', '.join(f'{x * 1e15:g} fF' for x in LOADS)}) "
          f"and a fanout point where each cell drives H = {H:g} times its own pin's measured capacitance "
          "(equal electrical effort). Ratio = hdll delay / hd delay: above 1, hd is faster.", "",
-         f"Stand-in: {STAND_IN[2]}. hdll has neither a2111oi nor o2111ai; a211oi_1 is the nearest cell of "
+         f"Stand-in ({STAND_IN[0]} -> {STAND_IN[1]}): {STAND_IN[2].removeprefix('stand-in: ')}. hdll has neither a2111oi nor o2111ai; a211oi_1 is the nearest cell of "
          "the same kind of stack. Its true hd twin (hd a211oi_1) is compared as well, so the stand-in's "
          "effect (one series PMOS fewer) is separated from the library's.", ""]
     missing = sorted({p for r in runs for p in r["missing"]})
@@ -167,7 +167,14 @@ def write_report(corners, build: Path, reports: Path) -> Path:
                   f"{q.hdll_over_hd_ours.median():.3f} ours, {q.hdll_over_hd_shipped.median():.3f} shipped."]
         faster = (pt.hdll_over_hd_ours > 1).mean() * 100
         L += [f"- At H = {H:g}: hd faster on {faster:.0f}% of {len(pt)} rows (ours); median ratio "
-              f"{pt.hdll_over_hd_ours.median():.3f} ours, {pt.hdll_over_hd_shipped.median():.3f} shipped.", ""]
+              f"{pt.hdll_over_hd_ours.median():.3f} ours, {pt.hdll_over_hd_shipped.median():.3f} shipped."]
+        twins_only = pt[pt.hd_cell == pt.hdll_cell]
+        for e, g in twins_only.groupby("edge"):
+            L.append(f"- True twins at H = {H:g}, output {e}: hdll/hd {g.hdll_over_hd_ours.min():.2f}-"
+                     f"{g.hdll_over_hd_ours.max():.2f} (median {g.hdll_over_hd_ours.median():.3f}) ours, "
+                     f"median {g.hdll_over_hd_shipped.median():.3f} shipped; hd faster on "
+                     f"{(g.hdll_over_hd_ours > 1).sum()} of {len(g)} pins.")
+        L += [""]
         f = r["fast"]
         if len(f):
             fh = f[f.point == f"H={H:g}"]
