@@ -119,3 +119,44 @@ def test_report_dirs():
     from pathlib import Path
     assert reports.report_dir(Path("r"), HD, TT) == Path("r")
     assert reports.report_dir(Path("r"), HDLL, SS) == Path("r") / f"{HDLL}__{SS}"
+
+
+def test_state_dependent_groups_follow_the_shipped_when():
+    """hdll gives each side state its own timing group (`when`); hd does not. Our arcs follow the
+    kit's structure: three B1 groups for hdll a21oi_1 with the kit's `when`s, one for hd."""
+    from jaggedpin import cells
+    ins = ["A1", "A2", "B1"]
+    states = [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    arc = cells.Arc("Y", "B1", "negative_unate", states)
+    ll = ch.split_by_when(arc, ins, kit.shipped_cell(f"{HDLL}__a21oi_1", HDLL, TT))
+    assert [a.when for a in ll] == ["(!A1&!A2)", "(!A1&A2)", "(A1&!A2)"]
+    assert all(len(a.side_states) == 1 and a.timing_sense == "negative_unate" for a in ll)
+    assert ch.split_by_when(arc, ins, kit.shipped_cell(f"{HD}__a21oi_1", HD, TT)) == [arc]
+
+
+def test_compare_pairs_groups_by_when():
+    """Each of our `when` groups is compared with the shipped group of the same state (by logic):
+    ours = 1.05 x that group everywhere gives +5.000% at every point, although the kit's three B1
+    groups differ from each other by up to 40% (a wrong pairing could not give 5% everywhere)."""
+    cell = f"{HDLL}__a21oi_1"
+    h = kit.header(HDLL, TT)
+    ship = kit.shipped_cell(cell, HDLL, TT)
+    t, c = h.time_unit, h.capacitive_load_unit
+    timing = []
+    for g in ship["pins"]["Y"]["timing"]:
+        tabs = {n: {"index_1": [x * t for x in tab["index_1"]], "index_2": [x * c for x in tab["index_2"]],
+                    "values": (np.array(tab["values"]) * t * 1.05).tolist()} for n, tab in g["tables"].items()}
+        # the same condition written another way round (B1 before A1 is not our port order): logic decides
+        when = "(" + "&".join(reversed(g["when"].strip("()").split("&"))) + ")"
+        timing.append({"related_pin": g["related_pin"], "timing_sense": g["timing_sense"], "when": when,
+                       "tables": tabs})
+    timing.reverse()
+    pins = {p: {"direction": "input", **{k: 1.05 * ship["pins"][p][k] * c
+                                         for k in ("capacitance", "rise_capacitance", "fall_capacitance")}}
+            for p in ("A1", "A2", "B1")}
+    model = {"name": cell, "pins": {**pins, "Y": {"direction": "output", "timing": timing}}}
+    b1 = [np.array(g["tables"]["cell_rise"]["values"])[3, 3] for g in ship["pins"]["Y"]["timing"] if g["related_pin"] == "B1"]
+    assert max(b1) / min(b1) > 1.3
+    df = compare.point_errors(model, ship, h)
+    df = df[df.table.isin(["cell_rise", "cell_fall", "rise_transition", "fall_transition"])]
+    assert len(df) == 5 * 4 * 49 and np.allclose(df.err_pct, 5.0)

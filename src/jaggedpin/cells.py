@@ -165,6 +165,7 @@ class Arc:
     timing_sense: str
     side_states: list[dict] = field(default_factory=list)
     state_senses: list[str] = field(default_factory=list)   # sense under each side state
+    when: str | None = None      # Liberty `when` of a state-dependent group (one side state), else None
 
     def __post_init__(self):
         if not self.state_senses:
@@ -172,7 +173,12 @@ class Arc:
 
     @property
     def name(self) -> str:
-        return f"{self.related_pin}->{self.pin} {self.timing_sense}"
+        return f"{self.related_pin}->{self.pin} {self.timing_sense}" + (f" when {self.when}" if self.when else "")
+
+
+def when_expr(side: dict, inputs: list[str]) -> str:
+    """A side state as a Liberty `when` condition, inputs in port order: {A1: 1, A2: 0} -> (A1&!A2)."""
+    return "(" + "&".join(p if side[p] else f"!{p}" for p in inputs if p in side) + ")"
 
 
 def arcs_from_table(inputs: list[str], output: str, table: dict[int, int],

@@ -120,7 +120,27 @@ def plan_arcs(cp: CellPorts, tables: dict, shipped: dict | None) -> list[cells.A
                 else:
                     merged.extend(group)
             arcs = [a for a in arcs if a.pin != o] + merged
+    if shipped:
+        arcs = [b for a in arcs for b in split_by_when(a, cp.inputs, shipped)]
     return arcs
+
+
+def split_by_when(arc: cells.Arc, inputs: list[str], shipped: dict) -> list[cells.Arc]:
+    """Where the shipped library gives a related pin state-dependent groups (`when`, as hdll does),
+    one group per side state, each with its `when` and the shipped group's timing_sense for that
+    state; otherwise the arc as it is (its tables: the worst state)."""
+    groups = [t for t in shipped["pins"].get(arc.pin, {}).get("timing", []) if t["related_pin"] == arc.related_pin]
+    if not groups or not all(t.get("when") for t in groups):
+        return [arc]
+    out = []
+    for side, sense in zip(arc.side_states, arc.state_senses):
+        when = cells.when_expr(side, inputs)
+        match = [t for t in groups if cells.same_function(inputs, t["when"], when)]
+        if not match:
+            raise CharacterizeError(f"{shipped['name']}: {arc.related_pin}->{arc.pin} under {when} is sensitised "
+                                    f"here but the shipped library has no group with that `when`")
+        out.append(cells.Arc(arc.pin, arc.related_pin, match[0]["timing_sense"], [side], [sense], when=when))
+    return out
 
 
 # --- the sweep -------------------------------------------------------------------

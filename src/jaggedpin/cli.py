@@ -70,10 +70,11 @@ def cmd_effort(a) -> None:
     from .reports import report_dir
     reports = report_dir(Path(a.reports), a.lib, a.corner)
     res = effort_report.run(names or effort_report.default_cells(a.lib), a.lib, a.corner, Path(a.build),
-                            reports=reports, jobs=a.jobs, fault=not a.no_fault)
+                            reports=reports, jobs=a.jobs, fault=not a.no_fault,
+                            plots=(a.lib, a.corner) == (kit.DEFAULT_LIB, kit.DEFAULT_CORNER))   # a few PNGs: hd tt only
     inv, fits = res["inverter"]["capacitive"]["avg"], res["fits"]
     print(f"tau {inv['tau'] * 1e12:.2f} ps, p_inv {inv['p_inv']:.3f}; held-out worst "
-          f"{fits.holdout_max_err_pct.max():.2f}%; reports in {a.reports}")
+          f"{fits.holdout_max_err_pct.max():.2f}%; reports in {reports}")
 
 
 def cmd_path(a) -> None:

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import kit
+from . import cells, kit
 from .tables import load
 
 COLUMNS = ["corner", "cell", "pin", "related_pin", "timing_sense", "table", "netlist", "n_points",
@@ -40,6 +40,13 @@ def point_errors(model: dict, shipped: dict, header: kit.Header) -> pd.DataFrame
         for tg in pin["timing"]:
             ref = [s for s in ship_timing if s["related_pin"] == tg["related_pin"]
                    and s["timing_sense"] == tg["timing_sense"]]
+            if tg.get("when"):
+                # a state-dependent group: the shipped group of the same state, by logic, not text
+                ins = [p for p, v in model["pins"].items() if v["direction"] == "input"]
+                ref = [s for s in ref if s.get("when") and cells.same_function(ins, s["when"], tg["when"])]
+            elif len(ref) > 1:
+                raise CompareError(f"{model['name']}: {len(ref)} shipped {tg['related_pin']}->{pin_name} "
+                                   f"{tg['timing_sense']} groups and ours has no `when` to choose one")
             if not ref:
                 raise CompareError(f"{model['name']}: shipped library has no {tg['related_pin']}->{pin_name} "
                                    f"{tg['timing_sense']} arc")

@@ -366,7 +366,8 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
 def side_state_match(lib: str, cells_: list[str], corner: str, build: Path, kind: str = "rc") -> pd.DataFrame:
     """Per cell, related pin, output edge and side state: the median signed cell_* error of that state
     alone against the shipped table, on the shipped points.  Our Liberty holds the slowest state; the
-    state whose error is nearest zero is the one the kit's table most likely used."""
+    state whose error is nearest zero is the one the kit's table most likely used.  Arcs whose shipped
+    groups carry `when` (hdll) name their state and are left out."""
     h = kit.header(lib, corner)
     rows = []
     for cell in cells_:
@@ -379,10 +380,10 @@ def side_state_match(lib: str, cells_: list[str], corner: str, build: Path, kind
             if g.side.nunique() < 2:
                 continue
             table = "cell_rise" if rising else "cell_fall"
-            tabs = [t["tables"][table] for t in ship["pins"][out]["timing"]
-                    if t["related_pin"] == rp and table in t["tables"]]
-            if not tabs:
-                continue
+            groups = [t for t in ship["pins"][out]["timing"] if t["related_pin"] == rp and table in t["tables"]]
+            if not groups or any(t.get("when") for t in groups):
+                continue    # the kit states its side states (`when`, hdll): compare.point_errors pairs them
+            tabs = [t["tables"][table] for t in groups]
             sl = np.array(tabs[0]["index_1"]) * h.time_unit
             ld = np.array(tabs[0]["index_2"]) * h.capacitive_load_unit
             v = np.maximum.reduce([np.array(t["values"]) for t in tabs]) * h.time_unit

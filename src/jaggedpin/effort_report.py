@@ -340,7 +340,8 @@ def _markdown(res: dict, h: kit.Header, pngs: list[Path]) -> str:
               "load is larger and the stack it discharges through is weaker. The other pins' fall delays move too "
               "(the long device is in series with every pull-down path), their g less. "
               + _small_moves(cmp), ""]
-    L += ["## Figures", ""] + [f"![{p.stem}]({p.name})" for p in pngs] + [""]
+    if pngs:
+        L += ["## Figures", ""] + [f"![{p.stem}]({p.name})" for p in pngs] + [""]
     L += ["## Run", "",
           "| cell | pins | m per pin | ngspice s | wall s |", "|---|---|---|---|---|"]
     for c in res["cells"]:

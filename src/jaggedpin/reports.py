@@ -5,6 +5,7 @@ and the shipped tables (comparison only); nothing is simulated here.
 """
 from __future__ import annotations
 
+import fcntl
 import json
 import os
 from pathlib import Path
@@ -227,16 +228,24 @@ def write_accuracy(cells: list[str], lib: str, corner: str, kinds: list[str], bu
     summary.insert(0, "library", lib)
     part = Path(build) / "accuracy" / f"{lib}__{corner}.csv"
     part.parent.mkdir(parents=True, exist_ok=True)
-    summary.to_csv(part, index=False, float_format="%.3f")
     reports.mkdir(parents=True, exist_ok=True)
-    gather_accuracy(build, reports)
+    with open(part.parent / ".lock", "w") as lock:      # one gatherer at a time (make -j runs corners together)
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        _atomic_csv(summary, part)
+        gather_accuracy(build, reports)
     edges = edge_summary(points)
-    edges.to_csv(Path(build) / "accuracy" / f"{lib}__{corner}.edges.csv", index=False, float_format="%.3f")
+    _atomic_csv(edges, Path(build) / "accuracy" / f"{lib}__{corner}.edges.csv")
     rdir = report_dir(reports, lib, corner)
     rdir.mkdir(parents=True, exist_ok=True)
     # histograms at tt only (a few PNGs); the corners are summarised in corners.md
     pngs = [histograms(points, rdir / f"errors_{k}.png", k) for k in kinds] if corner == kit.DEFAULT_CORNER else []
     return {"points": points, "summary": summary, "edges": edges, "pngs": pngs}
+
+
+def _atomic_csv(df: pd.DataFrame, path: Path) -> None:
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    df.to_csv(tmp, index=False, float_format="%.3f")
+    tmp.replace(path)
 
 
 def gather_accuracy(build: Path, reports: Path) -> Path:
@@ -256,9 +265,7 @@ def gather_accuracy(build: Path, reports: Path) -> Path:
         df = pd.concat([df, old[df.columns]], ignore_index=True)
     first = (df.library == kit.DEFAULT_LIB) & (df.corner == kit.DEFAULT_CORNER)
     df = pd.concat([df[first], df[~first]], ignore_index=True)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    df.to_csv(tmp, index=False, float_format="%.3f")
-    tmp.replace(path)
+    _atomic_csv(df, path)
     return path
 
 
@@ -336,11 +343,17 @@ def write_release1(acc: dict, cells: list[str], lib: str, corner: str, kinds: li
              md_table(edges.drop(columns=["corner", "reason", "ci_bound_pct", "within_ci_bound"])), "",
              f"{int(edges['within_bound'].sum())} of {len(edges)} (cell, netlist, edge) rows within bound.", ""]
     if len(misses):
-        causes = "causes.md" if rdir == Path(reports) else "../causes.md"
-        lines += [f"Rows over the bound, with their causes as measured in [causes.md]({causes}) (hd, "
-                  "tt_025C_1v80; the bound is not widened here; CI holds each to the wider bound given beside "
-                  "its reason; a row with no measured cause is held to the mission bound):", ""]
-        lines += [f"- {r.cell} {r.netlist} {r.edge}: {r.median_abs_err_pct:.1f}% -- {r.reason or 'NO MEASURED CAUSE YET'}"
+        if rdir == Path(reports):
+            lines += ["Rows over the bound, with their causes as measured in [causes.md](causes.md) (hd, "
+                      "tt_025C_1v80; the bound is not widened here; CI holds each to the wider bound given beside "
+                      "its reason; a row with no measured cause is held to the mission bound):", ""]
+        else:
+            lines += ["Rows over the bound (the bound is not widened). What was measured about each (the kit's "
+                      "side state, the C-only and plain netlists, the kit's own same-PMOS consistency) is in "
+                      "[corners.md](../corners.md), 'Rows over the bound'; the tt causes of hd in "
+                      "[causes.md](../causes.md):", ""]
+        other = "see corners.md" if rdir != Path(reports) else "NO MEASURED CAUSE YET"
+        lines += [f"- {r.cell} {r.netlist} {r.edge}: {r.median_abs_err_pct:.1f}% -- {r.reason or other}"
                   f" (CI bound {r.ci_bound_pct:.0f}%)" for r in misses.itertuples()]
         lines += [""]
     up = "" if rdir == Path(reports) else "../"

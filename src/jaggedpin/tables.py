@@ -90,8 +90,11 @@ def cell_model(cell: str, area: float, ports, functions: dict[str, str], arcs: l
                 continue
             g = grids[(a.pin, a.related_pin)]
             tables = grid_tables(rows[rows.arc == ai], g, f"{cell} {a.name}")
-            timing.append({"related_pin": a.related_pin, "timing_sense": a.timing_sense,
-                           "timing_type": "combinational", "side_states": a.side_states, "tables": tables})
+            tg = {"related_pin": a.related_pin, "timing_sense": a.timing_sense,
+                  "timing_type": "combinational", "side_states": a.side_states, "tables": tables}
+            if a.when:
+                tg["when"] = a.when
+            timing.append(tg)
         pins[o] = {"direction": "output", "function": functions[o], "timing": timing,
                    "max_capacitance": max(grids[k].loads[-1] for k in grids if k[0] == o)}
     return {"name": cell, "area": area, "pg_pins": pg_types, "pins": pins}

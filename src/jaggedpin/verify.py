@@ -82,6 +82,8 @@ def specs_for(model: dict, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
                 states = [(s, ss) for a in found if a.timing_sense == sense for s, ss in zip(a.side_states, a.state_senses)]
                 if not states:   # the file claims a sense the function does not have: run the pin's
                     states = [(s, sense) for a in found for s in a.side_states]   # states as claimed
+            if tg.get("when"):   # a state-dependent group holds its own state only
+                states = [(s, ss) for s, ss in states if cells.eval_function(tg["when"], s)]
             gi = len(groups)
             t0 = _first_table(tg)
             slews, loads = midpoints(t0["index_1"], slew_pick), midpoints(t0["index_2"], load_pick)

@@ -106,6 +106,8 @@ def cell_text(model: dict, header: kit.Header) -> str:
                 lines += ["      timing () {", f"        related_pin : {_q(tg['related_pin'])};",
                           f"        timing_sense : {tg['timing_sense']};",
                           f"        timing_type : {tg['timing_type']};"]
+                if tg.get("when"):
+                    lines.append(f"        when : {_q(tg['when'])};")
                 for tname in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     if tname in tg["tables"]:
                         lines += _table(tname, tg["tables"][tname], header, "        ")

@@ -23,7 +23,15 @@ netlist, no parasitics). It writes
 - `reports/accuracy.csv`, `reports/release1.md`, `reports/findings.md`, `reports/errors_*.png`,
   `reports/netlists.md`
 
-and checks every library with OpenSTA and Yosys (`jaggedpin check`: no Warning/Error line, a
+Then (`make corners`, part of `make`) the hdll twins and the ss/ff corners: hd at
+ss_n40C_1v44 and ff_100C_1v95, hdll (inv_1, inv_4, nand2_8, nand4_1, nor3_2, a21oi_1, o21ai_2,
+mux2i_1, xnor2_1, buf_1 and a211oi_1, the stand-in for a2111oi, which hdll lacks) at all three,
+each merged, compared and checked as above, then `jaggedpin effort` per (library, corner),
+`jaggedpin twins` (reports/twins.md), `jaggedpin path-corners` (reports/path_corners.md) and
+`jaggedpin corners` (reports/corners.md). Reports of a library or corner other than hd tt go to
+`reports/<lib>__<corner>/`; `reports/accuracy.csv` holds every (library, corner).
+
+All of it checks every library with OpenSTA and Yosys (`jaggedpin check`: no Warning/Error line, a
 path through every cell, abc maps an adder and a comparator onto our cells only). `make -j4`
 runs cells in parallel; a rerun does only what is missing or stale (a cell's results depend on
 the characterisation sources only). Variables: `CELLS`, `LIB`, `CORNER`, `KINDS`, `BUILD`.
@@ -92,6 +100,18 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
 - Against direct ngspice runs at off-grid points: within 5% or 2 ps (CI).
 - Logical effort (reports/effort.md): tau 25.6 ps rise, 17.6 ps fall, p_inv 0.86; held-out worst 2.1%.
 - Path (reports/path.md): effort model, OpenSTA and OpenSTA+SDF within 8.4% of whole-path ngspice.
+
+## The hdll twins and the corners
+
+- **hdll** ships no .mag and no per-cell SPICE: Magic reads the library GDS once (build/layout),
+  with the CDL's port order (readspice); the plain netlist is the CDL, converted. hdll has no
+  a2111oi (nor o2111ai): a211oi_1, the same AOI stack with one series PMOS fewer, stands in, and
+  hd's own a211oi_1 is run too so the stand-in's effect is kept apart from the library's.
+- **One grid per cell at every corner**: our tables use the tt shipped grid plus midpoints at ss
+  and ff too, so OpenSTA reads the corners together (`define_corners`, `read_liberty -corner`).
+  The kit's ss/ff grids differ (ss slews reach 3 ns), so each corner's own shipped points are run
+  as well, for the comparison only (characterize.liberty_grids): no interpolation in any error.
+- Figures (reports/corners.md, twins.md, path_corners.md): see "Results" below.
 
 ## Run times
 
