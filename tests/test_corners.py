@@ -160,3 +160,17 @@ def test_compare_pairs_groups_by_when():
     df = compare.point_errors(model, ship, h)
     df = df[df.table.isin(["cell_rise", "cell_fall", "rise_transition", "fall_transition"])]
     assert len(df) == 5 * 4 * 49 and np.allclose(df.err_pct, 5.0)
+
+
+def test_side_state_spread_across_when_groups():
+    """hdll's `when` groups hold one state each (state index 0 in every group): the spread is still
+    taken across the states of one related pin. Delays 100 and 125 ps: spread 25% (by hand)."""
+    rows = []
+    for arc, (side, d) in enumerate([('{"A1": 0}', 100e-12), ('{"A1": 1}', 125e-12)]):
+        for i in range(2):
+            rows.append({"cell": "x", "related_pin": "B1", "pin": "Y", "timing_sense": "negative_unate",
+                         "input_rising": True, "arc": arc, "state": 0, "side": side, "i_slew": i, "i_load": 0,
+                         "slew": 1e-11 * (i + 1), "load": 1e-15, "delay": d})
+    sp = reports.side_state_spread(pd.DataFrame(rows))
+    assert len(sp) == 1 and sp.max_spread_pct.iloc[0] == pytest.approx(25.0) and sp.over_threshold.iloc[0]
+    assert reports.side_state_spread(pd.DataFrame(rows[:2])).empty

@@ -487,7 +487,8 @@ def add_compare_tables(model: dict, arcs: list[cells.Arc], compare_grids: dict, 
         if g is None:
             continue
         tg = next(t for t in model["pins"][a.pin]["timing"]
-                  if t["related_pin"] == a.related_pin and t["timing_sense"] == a.timing_sense)
+                  if t["related_pin"] == a.related_pin and t["timing_sense"] == a.timing_sense
+                  and t.get("when") == a.when)
         tg["compare_tables"] = grid_tables(rows[rows.arc == ai], g, f"{model['name']} {a.name}")
 
 
