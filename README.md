@@ -111,7 +111,34 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   and ff too, so OpenSTA reads the corners together (`define_corners`, `read_liberty -corner`).
   The kit's ss/ff grids differ (ss slews reach 3 ns), so each corner's own shipped points are run
   as well, for the comparison only (characterize.liberty_grids): no interpolation in any error.
-- Figures (reports/corners.md, twins.md, path_corners.md): see "Results" below.
+- **State-dependent groups** where the kit has them: hdll's Liberty gives each side state its own
+  timing group (`when`), hd's does not; ours follows each library, and the comparison pairs
+  groups by `when` (by logic, not text).
+
+Results (extracted netlists; reports/corners.md unless named):
+
+- Median |error| against the shipped tables, rc rows, median over cells and edges: hd tt 4.6%,
+  ss 6.0%, ff 4.1%; hdll tt 3.9%, ss 5.5%, ff 3.2%. Falling outputs stay within 1-10% everywhere;
+  the misses are rising outputs, each with what was measured about it: inv_1 (hd ss 49.7%) is the
+  kit's own odd table (same-PMOS slopes spread 59% in the kit at ss against 1.6% in ours: 39
+  points of the error); at ss the C-only netlist keeps most of the rise error of buf_1, inv_1 and
+  nor3_2 (not resistance), while inv_4's (12.9%) is resistance (C-only 3.9%).
+- **The kit's side states move with the corner** (hd, no `when`): a2111oi_0 B1/C1 rise matches
+  the slowest state (A1=1, A2=0) at tt, A1=0, A2=1 at ss and A1=A2=0 at ff; 10 of 12 arcs whose
+  states differ by over 5% change state across corners. Our Liberty holds the slowest state at
+  every corner; with the kit's own state a2111oi_0's ff rise falls from 20.7% to 3.4%.
+- Logical effort: tau rise/fall hd 25.6/17.6 ps (tt), 81.9/61.5 (ss), 16.8/11.5 (ff); hdll
+  28.8/18.6, 83.9/61.5, 19.9/12.2. g moves from tt by a median 10.7% at ss (series-PMOS pins'
+  rise g +15-19%, series-NMOS pins' fall g -10%) and 4.8% at ff. Held-out worst at every corner
+  within 2.8%.
+- hd vs hdll (reports/twins.md), equal electrical effort H=4: hd's rising outputs are faster on
+  every true-twin pin at tt (hdll/hd 1.06-1.16) and ff (1.10-1.23), nearly equal at ss
+  (1.00-1.04); falling outputs within +-7%, hdll slightly faster. The shipped tables agree
+  (medians 1.113, 1.026, 1.185). The fastest pin is the same in hd and hdll in 49-51 of 54 cases.
+- Pin ranking across corners (ours): the fastest pin holds for 18 of 22 (hd) and 12 of 16
+  (hdll) (cell, edge) rows; the full order for 12 and 10.
+- The Release-3 path at three corners, one multi-corner OpenSTA session against whole-path
+  ngspice (reports/path_corners.md): worst 5.7% (ss rise); ss is 3.3x tt, ff 0.65x.
 
 ## Run times
 

@@ -62,7 +62,7 @@ Rows over the bound, with their causes as measured in [causes.md](causes.md) (hd
 - inv_1 rc rise: 24.3% -- the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (CI bound 30%)
 - nand2_8 plain fall: 37.6% -- the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (CI bound 40%)
 
-Per-table figures for every arc: [accuracy.csv](accuracy.csv). Histograms: [errors_rc.png](errors_rc.png), [errors_plain.png](errors_plain.png).
+Per-table figures for every arc: [accuracy.csv](accuracy.csv); histograms: [errors_rc.png](errors_rc.png), [errors_plain.png](errors_plain.png).
 
 ## Pin capacitance
 
