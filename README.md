@@ -118,7 +118,7 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
 Results (extracted netlists; reports/corners.md unless named):
 
 - Median |error| against the shipped tables, rc rows, median over cells and edges: hd tt 4.6%,
-  ss 6.0%, ff 4.1%; hdll tt 3.9%, ss 5.5%, ff 3.2%. Falling outputs stay within 1-10% everywhere;
+  ss 6.0%, ff 4.1%; hdll tt 3.9%, ss 5.5%, ff 3.2%. Falling outputs stay within 0.7-9.9% everywhere;
   the misses are rising outputs, each with what was measured about it: inv_1 (hd ss 49.7%) is the
   kit's own odd table (same-PMOS slopes spread 59% in the kit at ss against 1.6% in ours: 39
   points of the error); at ss the C-only netlist keeps most of the rise error of buf_1, inv_1 and
