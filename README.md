@@ -129,7 +129,7 @@ Results (extracted netlists; reports/corners.md unless named):
   every corner; with the kit's own state a2111oi_0's ff rise falls from 20.7% to 3.4%.
 - Logical effort: tau rise/fall hd 25.6/17.6 ps (tt), 81.9/61.5 (ss), 16.8/11.5 (ff); hdll
   28.8/18.6, 83.9/61.5, 19.9/12.2. g moves from tt by a median 10.7% at ss (series-PMOS pins'
-  rise g +15-19%, series-NMOS pins' fall g -10%) and 4.8% at ff. Held-out worst at every corner
+  rise g +11-19%, series-NMOS pins' fall g -6 to -16%) and 4.8% at ff. Held-out worst at every corner
   within 2.8%.
 - hd vs hdll (reports/twins.md), equal electrical effort H=4: hd's rising outputs are faster on
   every true-twin pin at tt (hdll/hd 1.06-1.16) and ff (1.10-1.23), nearly equal at ss
