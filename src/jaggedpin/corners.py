@@ -1,12 +1,14 @@
-"""Corners: ss_n40C_1v44 and ff_100C_1v95 beside tt_025C_1v80, for hd and hdll.
+"""Corners: ss_n40C_1v44 and ff_100C_1v95 beside tt_025C_1v80, for hd and hdll; reports/corners.md.
 
-* `variant_errors`: a cell run at a corner's grid points with one thing changed (model section,
-  temperature, body bias), through the same point, step and measurement code as characterize, against
-  the corner's shipped table: how a miss moves tells what causes it.
-* `shipped_ratios`: the kit's own corner/tt delay ratios per cell (no simulation): is a cell the kit's
-  odd one out at a corner, as inv_1 is at tt (reports/causes.md)?
-* `pin_order`: the fastest related pin per cell and edge at each corner (ours and shipped).
-Nothing here writes Liberty; reports go to reports/corners.md (corners_report).
+Reads what characterize, compare and effort wrote under build/ and reports/, and the shipped tables
+(comparison only); simulates nothing but `variant_errors`:
+* `miss_table`: every row over the mission bound with what was measured about it (the kit's side
+  state, the C-only and plain netlists);
+* `side_state_match`: which side state a shipped table matches, per corner (hd has no `when`);
+* `same_pmos_consistency`: the kit's own same-device slopes per corner, and inv_1's share;
+* `ratio_table`, `pin_order`, `effort_table`: corner scaling, pin ranking and effort across corners;
+* `variant_errors`: a cell at a corner's points with one condition changed (model section,
+  temperature, body bias), through characterize's own code, to see how a miss moves.
 """
 from __future__ import annotations
 
@@ -77,25 +79,6 @@ def variant_errors(cell: str, lib: str, corner: str, variants: list[Variant], bu
                              "min_err_pct": float(np.min(errs)), "max_err_pct": float(np.max(errs)),
                              "ours_mid_ps": worst.loc[(3, 3), q] * 1e12 if (3, 3) in points else np.nan,
                              "shipped_mid_ps": s[3, 3] * 1e12})
-    return pd.DataFrame(rows)
-
-
-def shipped_ratios(cell_names: list[str], lib: str, corners=CORNERS, i: int = 3, j: int = 3) -> pd.DataFrame:
-    """The shipped corner / tt ratio of cell_rise and cell_fall at grid point (i, j), per cell and
-    related pin (the kit's own tables, for comparison only)."""
-    rows = []
-    for c in cell_names:
-        full = f"{lib}__{c}"
-        tt = kit.shipped_cell(full, lib, CORNERS[0])
-        for corner in corners[1:]:
-            other = kit.shipped_cell(full, lib, corner)
-            for out, pin in tt["pins"].items():
-                for t0, t1 in zip(pin.get("timing", []), other["pins"][out].get("timing", [])):
-                    for table in ("cell_rise", "cell_fall"):
-                        if table in t0["tables"] and table in t1["tables"]:
-                            rows.append({"library": lib, "cell": c, "corner": corner, "related_pin": t0["related_pin"],
-                                         "table": table, "ratio": t1["tables"][table]["values"][i][j]
-                                         / t0["tables"][table]["values"][i][j]})
     return pd.DataFrame(rows)
 
 
