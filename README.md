@@ -56,6 +56,9 @@ figure, bound, pass/fail) before pytest's closing line. Run time: see "Run times
 .venv/bin/jaggedpin path; .venv/bin/jaggedpin elmore   # Release 3: reports/path.md, elmore.md
 .venv/bin/jaggedpin bench inv_1 nand4_1             # reports/bench.md (make bench: the default cells)
 .venv/bin/python -m jaggedpin.causes                # reports/causes.md (why some rows miss the bound)
+.venv/bin/jaggedpin --lib sky130_fd_sc_hdll --corner ss_n40C_1v44 characterize a211oi_1 --netlist rc plain
+.venv/bin/jaggedpin --lib sky130_fd_sc_hdll effort  # effort per library/corner: reports/<lib>__<corner>/
+.venv/bin/jaggedpin twins; .venv/bin/jaggedpin path-corners; .venv/bin/jaggedpin corners
 ```
 
 Any hd combinational cell name works (`jaggedpin characterize o311ai_1`): nothing is special-cased
@@ -169,8 +172,9 @@ src/jaggedpin/
   checks.py, tools.py                   OpenSTA and Yosys
   effort.py, effort_report.py           Release 2
   path.py, sdf.py, spef.py, elmore.py   Release 3
+  corners.py, twins.py, pathcorners.py  hdll twins and ss/ff corners (reports/corners.md, twins.md, path_corners.md)
   bench.py, cli.py
-tcl/                OpenSTA scripts, Yosys script template
+tcl/                OpenSTA scripts (path.tcl, path_corners.tcl: define_corners), Yosys script template
 tests/              one module per stage; tests/cases (ours)
 reports/            committed short reports
 samples/            the merged eleven-cell Liberty sample (rc)
