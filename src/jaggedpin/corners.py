@@ -346,6 +346,13 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
     return path
 
 
+def _on_grid(slews, loads, slew: float, load: float) -> tuple[int, int] | None:
+    """(i, j) of a run point on a shipped grid (relative 1e-6), or None when it is not a shipped point."""
+    i, j = int(np.argmin(abs(slews - slew))), int(np.argmin(abs(loads - load)))
+    ok = np.isclose(slews[i], slew, rtol=1e-6, atol=0) and np.isclose(loads[j], load, rtol=1e-6, atol=0)
+    return (i, j) if ok else None
+
+
 def side_state_match(lib: str, cells_: list[str], corner: str, build: Path, kind: str = "rc") -> pd.DataFrame:
     """Per cell, related pin, output edge and side state: the median signed cell_* error of that state
     alone against the shipped table, on the shipped points.  Our Liberty holds the slowest state; the
@@ -373,9 +380,9 @@ def side_state_match(lib: str, cells_: list[str], corner: str, build: Path, kind
             for side, s in g.groupby("side"):
                 errs = []
                 for r in s.itertuples():
-                    i, j = int(np.argmin(abs(sl - r.slew))), int(np.argmin(abs(ld - r.load)))
-                    if np.isclose(sl[i], r.slew, rtol=1e-6, atol=0) and np.isclose(ld[j], r.load, rtol=1e-6, atol=0):
-                        errs.append((r.delay - v[i, j]) / v[i, j] * 100)
+                    ij = _on_grid(sl, ld, r.slew, r.load)
+                    if ij:
+                        errs.append((r.delay - v[ij]) / v[ij] * 100)
                 if errs:
                     rows.append({"library": lib, "corner": corner, "cell": full.split("__")[-1], "related_pin": rp,
                                  "table": table, "side": side, "n_points": len(errs),
@@ -456,9 +463,9 @@ def _edge_err(rows: pd.DataFrame, ship: dict, h: kit.Header, out_rising: bool, p
             v = np.maximum.reduce([np.array(t["values"]) for t in tabs]) * h.time_unit
             worst = a.groupby(["slew", "load"])[q].max()
             for (s, c), val in worst.items():
-                i, j = int(np.argmin(abs(sl - s))), int(np.argmin(abs(ld - c)))
-                if np.isclose(sl[i], s, rtol=1e-6, atol=0) and np.isclose(ld[j], c, rtol=1e-6, atol=0):
-                    errs.append((val - v[i, j]) / v[i, j] * 100)
+                ij = _on_grid(sl, ld, s, c)
+                if ij:
+                    errs.append((val - v[ij]) / v[ij] * 100)
     return float(np.median(np.abs(errs))) if errs else np.nan
 
 

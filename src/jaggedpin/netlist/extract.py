@@ -28,12 +28,11 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 from collections import defaultdict
 from pathlib import Path
 
 from .. import kit
-from .layout import mag_path
+from .layout import mag_path, run_magic
 from .plain import plain_netlist
 from .spicefile import NetlistError, Subckt, net_capacitance, net_of, parse, read
 
@@ -59,17 +58,10 @@ def _run_magic(cell: str, lib: str, work: Path, rc: bool) -> Subckt:
                  "@WORK@": str(work.resolve()), "@OUT@": str(out.resolve()), "@RC@": str(int(rc))}.items():
         script = script.replace(k, v)
     (work / "extract.tcl").write_text(script)
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"]
-    with open(work / "magic.log", "w") as log:
-        try:
-            r = subprocess.run(cmd, cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                               stdin=subprocess.DEVNULL, timeout=300)
-        except FileNotFoundError as e:
-            raise NetlistError("magic is not on PATH") from e
-    if r.returncode != 0 or not out.is_file():
-        tail = "\n".join((work / "magic.log").read_text(errors="replace").splitlines()[-8:])
+    code, tail = run_magic(work, "extract.tcl", timeout=300)
+    if code != 0 or not out.is_file():
         raise NetlistError(f"cell {cell}: Magic {'R+C' if rc else 'C'} extraction failed "
-                           f"(exit {r.returncode}, see {work}/magic.log):\n{tail}")
+                           f"(exit {code}, see {work}/magic.log):\n{tail}")
     return parse(out.read_text(), cell)
 
 

@@ -9,7 +9,6 @@ CDL and the script; the folder is remade when one changes.  Concurrent jobs wait
 from __future__ import annotations
 
 import fcntl
-import hashlib
 import os
 import shutil
 import subprocess
@@ -21,17 +20,22 @@ from .spicefile import NetlistError
 _TCL = Path(__file__).with_name("gds2mag.tcl")
 
 
-def _hash(path: Path) -> str:
-    h = hashlib.sha256()
-    with open(path, "rb") as f:
-        for chunk in iter(lambda: f.read(1 << 20), b""):
-            h.update(chunk)
-    return h.hexdigest()[:16]
+def run_magic(work: Path, script: str, timeout: float) -> tuple[int, str]:
+    """Magic in batch with the kit's rc file, running `script` (a file in `work`, the working folder,
+    never the kit); output to work/magic.log.  Returns the exit code and the log's last lines."""
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script]
+    with open(work / "magic.log", "w") as log:
+        try:
+            r = subprocess.run(cmd, cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL, timeout=timeout)
+        except FileNotFoundError as e:
+            raise NetlistError("magic is not on PATH") from e
+    return r.returncode, "\n".join((work / "magic.log").read_text(errors="replace").splitlines()[-8:])
 
 
 def _stamp(lib: str) -> str:
-    gds, cdl = kit.gds_path(lib), kit.cdl_path(lib)
-    return f"gds {gds} {_hash(gds)}\ncdl {cdl} {_hash(cdl)}\ntcl {_hash(_TCL)}\n"
+    gds, cdl, h = kit.gds_path(lib), kit.cdl_path(lib), kit._file_hash
+    return f"gds {gds} {h(gds)}\ncdl {cdl} {h(cdl)}\ntcl {h(_TCL)}\n"
 
 
 def gds_mag_dir(lib: str, build: Path | str | None = None) -> Path:
@@ -51,17 +55,10 @@ def gds_mag_dir(lib: str, build: Path | str | None = None) -> Path:
         work.mkdir()
         script = _TCL.read_text().replace("@GDS@", str(kit.gds_path(lib))).replace("@CDL@", str(kit.cdl_path(lib)))
         (work / "gds2mag.tcl").write_text(script)
-        cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "gds2mag.tcl"]
-        with open(work / "magic.log", "w") as log:
-            try:
-                r = subprocess.run(cmd, cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL, timeout=900)
-            except FileNotFoundError as e:
-                raise NetlistError("magic is not on PATH") from e
-        if r.returncode != 0 or not any(work.glob("*.mag")):
-            tail = "\n".join((work / "magic.log").read_text(errors="replace").splitlines()[-8:])
+        code, tail = run_magic(work, "gds2mag.tcl", timeout=900)
+        if code != 0 or not any(work.glob("*.mag")):
             raise NetlistError(f"library {lib}: Magic could not read {kit.gds_path(lib)} "
-                               f"(exit {r.returncode}, see {work}/magic.log):\n{tail}")
+                               f"(exit {code}, see {work}/magic.log):\n{tail}")
         (work / "STAMP").write_text(stamp)
         shutil.rmtree(out, ignore_errors=True)
         work.rename(out)
