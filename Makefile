@@ -15,23 +15,25 @@ KINDS  ?= rc plain
 export JAGGEDPIN_BUILD := $(BUILD)
 export TMPDIR := /tmp
 
-# what a cell's netlists and Liberty depend on (a change to reports or checks reruns no ngspice)
-NETSRC := src/jaggedpin/kit.py $(wildcard src/jaggedpin/netlist/*) pyproject.toml
-SRC    := $(NETSRC) $(addprefix src/jaggedpin/,cells.py measure.py characterize.py tables.py liberty/write.py) \
-          $(wildcard src/jaggedpin/spice/*.py src/jaggedpin/spice/templates/cell.sp)
+# what a cell's netlists and Liberty depend on: the core folders of the flow (a change to checks,
+# reports or a study reruns no ngspice)
+CORE    = $(addprefix src/jaggedpin/,kit.py paths.py errors.py) pyproject.toml
+files   = $(wildcard $(foreach d,$(1),src/jaggedpin/$(d)/*.py src/jaggedpin/$(d)/*.sp src/jaggedpin/$(d)/*.tcl))
+NETSRC := $(CORE) $(call files,netlist)
+SRC    := $(NETSRC) $(call files,model liberty wave sim sim/templates characterize arcs)
 LIBDIR  = $(BUILD)/lib/$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1))
 CELLLIBS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).lib)
 MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
 
 .PHONY: all libs merge test compare bench check clean venv sample netlists corners corner-libs twins \
-        effort-corners path-corners corners-report
+        effort-corners path-corners corners-report gaps release
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: merge compare netlists check corners
 
 # --- the hdll twins and the ss/ff corners (issue 7) ------------------------------------------
-# hdll has no a2111oi: a211oi_1 stands in (src/jaggedpin/twins.py says why); hd a211oi_1 is run too,
+# hdll has no a2111oi: a211oi_1 stands in (kit.STAND_IN says why); hd a211oi_1 is run too,
 # as the stand-in's own twin.  Each (library, corner) is a recursive make of the targets above.
 HD       := sky130_fd_sc_hd
 HDLL     := sky130_fd_sc_hdll
@@ -52,7 +54,7 @@ twin/%: $(STAMP)
 # effort parameters per (library, corner); hd tt is Release 2's `jaggedpin effort`
 EFFORT := $(foreach x,$(COMBOS),reports/$(subst /,__,$(x))/effort.csv)
 effort-corners: $(EFFORT)
-reports/%/effort.csv: $(STAMP) $(SRC) src/jaggedpin/effort.py src/jaggedpin/effort_report.py
+reports/%/effort.csv: $(STAMP) $(SRC) $(call files,studies/effort)
 	$(JP) --lib $(word 1,$(subst __, ,$*)) --corner $(word 2,$(subst __, ,$*)) effort --jobs 2
 
 twins: corner-libs
@@ -61,7 +63,7 @@ twins: corner-libs
 path-corners: corner-libs
 	$(JP) path-corners --corners $(CORNERS)
 
-corners-report: corner-libs effort-corners twins
+corners-report: corner-libs effort-corners twins path-corners
 	$(JP) corners --corners $(CORNERS)
 
 corners: corner-libs twins path-corners effort-corners corners-report
@@ -74,13 +76,13 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # netlists: plain, C-only and R+C (Magic) of one cell
-$(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice: $(STAMP) $(NETSRC)
+$(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice: $(NETSRC) | $(STAMP)
 	$(JP) --lib $(LIB) extract $*
 
 # one Liberty file per cell and netlist kind
-$(call LIBDIR,rc)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SRC)
+$(call LIBDIR,rc)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SRC) | $(STAMP)
 	$(JP) --lib $(LIB) --corner $(CORNER) characterize $* --netlist rc
-$(call LIBDIR,plain)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SRC)
+$(call LIBDIR,plain)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SRC) | $(STAMP)
 	$(JP) --lib $(LIB) --corner $(CORNER) characterize $* --netlist plain
 
 libs: $(foreach k,$(KINDS),$(call CELLLIBS,$(k)))
@@ -103,6 +105,14 @@ check: merge
 
 test: $(STAMP)
 	$(VENV)/bin/pytest -q
+
+# the figures not yet met (GAPS.md); pytest prints them at the end of every run too
+gaps: $(STAMP)
+	$(JP) gaps
+
+# a release is refused while GAPS.md holds a row
+release: $(STAMP)
+	$(JP) gaps --release
 
 clean:
 	rm -rf $(BUILD)

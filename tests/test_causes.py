@@ -1,4 +1,5 @@
-"""causes: the pure analysis functions against hand calculations (no ngspice, no kit)."""
+"""causes and the helpers it shares with corners (studies.common): the pure analysis functions
+against hand calculations (no ngspice, no kit)."""
 from __future__ import annotations
 
 from types import SimpleNamespace
@@ -6,7 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from jaggedpin import causes, measure
+from jaggedpin.studies import causes, common
+from jaggedpin.wave import measure
 
 
 def fet(drain, gate, source, model="sky130_fd_pr__pfet_01v8_hvt", w=1.0, l=0.15):
@@ -15,17 +17,17 @@ def fet(drain, gate, source, model="sky130_fd_pr__pfet_01v8_hvt", w=1.0, l=0.15)
 
 def test_slope_exact_line_and_least_squares():
     """y = 3x + 2 -> 3; (0,0), (1,1), (2,4): mean x 1, mean y 5/3, sum dx*dy = 4, sum dx^2 = 2 -> 2."""
-    assert causes.slope([1, 2, 5], [5, 8, 17]) == pytest.approx(3.0)
-    assert causes.slope([0, 1, 2], [0, 1, 4]) == pytest.approx(2.0)
+    assert common.slope([1, 2, 5], [5, 8, 17]) == pytest.approx(3.0)
+    assert common.slope([0, 1, 2], [0, 1, 4]) == pytest.approx(2.0)
     with pytest.raises(ValueError):
-        causes.slope([1], [1])
+        common.slope([1], [1])
 
 
 def test_large_load_slopes_use_last_columns():
     """Row 1: last three columns rise 1 per unit -> 1; row 2: 2 per unit -> 2 (first columns ignored)."""
     idx = [0.0, 1.0, 2.0, 3.0, 4.0]
     vals = [[9, 9, 0, 1, 2], [-5, 7, 0, 2, 4]]
-    assert causes.large_load_slopes(idx, vals, 3) == pytest.approx([1.0, 2.0])
+    assert common.large_load_slopes(idx, vals, 3) == pytest.approx([1.0, 2.0])
 
 
 def test_pct_err_and_edge_stats():
@@ -41,23 +43,23 @@ def test_pct_err_and_edge_stats():
 
 def test_single_pmos_pullup_pins():
     inv = [fet("Y", "A", "VPWR"), fet("Y", "A", "VGND", "sky130_fd_pr__nfet_01v8", 0.65)]
-    assert causes.single_pmos_pullup_pins(inv, "Y") == ["A"]
+    assert common.single_pmos_pullup_pins(inv, "Y") == ["A"]
     nand2 = [fet("VPWR", "A", "Y"), fet("Y", "B", "VPWR"), fet("Y", "A", "n1", "sky130_fd_pr__nfet_01v8", 0.65)]
-    assert sorted(causes.single_pmos_pullup_pins(nand2, "Y")) == ["A", "B"]
+    assert sorted(common.single_pmos_pullup_pins(nand2, "Y")) == ["A", "B"]
     nor2 = [fet("n1", "A", "VPWR"), fet("Y", "B", "n1")]          # series pull-up
-    assert causes.single_pmos_pullup_pins(nor2, "Y") == []
+    assert common.single_pmos_pullup_pins(nor2, "Y") == []
     wide = [fet("Y", "A", "VPWR", w=0.79)]                        # other width
-    assert causes.single_pmos_pullup_pins(wide, "Y") == []
+    assert common.single_pmos_pullup_pins(wide, "Y") == []
     svt = [fet("Y", "A", "VPWR", model="sky130_fd_pr__pfet_01v8")]  # other model
-    assert causes.single_pmos_pullup_pins(svt, "Y") == []
+    assert common.single_pmos_pullup_pins(svt, "Y") == []
     two = [fet("Y", "A", "VPWR"), fet("Y", "A", "VPWR")]          # two fingers on one pin: not single
-    assert causes.single_pmos_pullup_pins(two, "Y") == []
+    assert common.single_pmos_pullup_pins(two, "Y") == []
 
 
 def test_spread_and_kit_share():
     """(7.409 - 5.617) / 5.617 = 31.9%; 1.268 / 1.060 - 1 = 19.6%."""
-    assert causes.spread_pct([5.617, 6.6, 7.409]) == pytest.approx(31.90, abs=0.01)
-    assert causes.kit_share(1.268, 1.060) == pytest.approx(19.62, abs=0.01)
+    assert common.spread_pct([5.617, 6.6, 7.409]) == pytest.approx(31.90, abs=0.01)
+    assert common.kit_share(1.268, 1.060) == pytest.approx(19.62, abs=0.01)
 
 
 NET = """* test

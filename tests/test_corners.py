@@ -1,94 +1,31 @@
-"""Corners and twins: one index grid for every corner, comparisons on each corner's own shipped grid,
-the hdll stand-in, and the reports' bookkeeping.
+"""Corners and twins studies: the hdll stand-in, the kit's same-PMOS consistency per corner, and
+the variant headers.  The core they rest on (grids, compare, accuracy) is in test_grids_compare.py.
 
-References: the kit's shipped Liberty files (grids, which cells exist), hand-computed errors and
-textbook logical effort, and small frames written here.
+References: the kit's shipped Liberty files and netlists, textbook logical effort, and the figures
+of the committed reports/causes.md (section 1) for the shipped slopes at tt.
 """
 from __future__ import annotations
 
-from types import SimpleNamespace
-
-import numpy as np
-import pandas as pd
 import pytest
 
-from jaggedpin import characterize as ch
-from jaggedpin import compare, effort, kit, reports, twins
+from jaggedpin import kit
+from jaggedpin.studies import corners, effort, twins
 
 HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
 TT, SS, FF = "tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"
 
 
-def _arcs(cell: str, lib: str, corner: str):
-    s = kit.shipped_cell(cell, lib, corner)
-    return [SimpleNamespace(pin=o, related_pin=t["related_pin"]) for o, p in s["pins"].items()
-            for t in p.get("timing", [])], s
-
-
-@pytest.mark.parametrize("corner", [SS, FF])
-def test_every_corner_uses_the_tt_grid(corner):
-    """Our ss/ff tables carry tt's refined grid; the corner's own shipped grid is kept for the comparison."""
-    cell = f"{HD}__nand4_1"
-    arcs, shipped = _arcs(cell, HD, corner)
-    h = kit.header(HD, corner)
-    grids, cmp_grids = ch.liberty_grids(cell, HD, corner, arcs, shipped, h)
-    tt_arcs, tt_shipped = _arcs(cell, HD, TT)
-    tt_grids, tt_cmp = ch.liberty_grids(cell, HD, TT, tt_arcs, tt_shipped, kit.header(HD, TT))
-    assert tt_cmp is None                                  # at tt the shipped grid is on ours
-    for k, g in grids.items():
-        assert g == tt_grids[k]
-        assert len(g.slews) == len(g.loads) == 13
-    # the kit's ss grid differs from tt's (index_1[1] 0.0281727 ns against 0.0230506 ns at tt)
-    assert cmp_grids is not None and set(cmp_grids) == set(grids)
-    own = ch.shipped_grid(shipped, arcs[0].pin, arcs[0].related_pin, h)
-    assert cmp_grids[(arcs[0].pin, arcs[0].related_pin)] == own
-    if corner == SS:
-        assert own.slews[1] == pytest.approx(0.0281727e-9)
-        assert not any(np.isclose(grids[(arcs[0].pin, arcs[0].related_pin)].slews, 0.0281727e-9, rtol=1e-6, atol=0))
-
-
-def test_point_errors_read_compare_tables():
-    """Where our grid does not hold the shipped points, the comparison tables are used: ours = 1.1 x
-    shipped everywhere gives +10.000% at every point (hand calculation)."""
-    cell = f"{HD}__inv_1"
-    h = kit.header(HD, SS)
-    ship = kit.shipped_cell(cell, HD, SS)
-    st = ship["pins"]["Y"]["timing"][0]
-    t, c = h.time_unit, h.capacitive_load_unit
-    cmp_tables = {name: {"index_1": [x * t for x in tab["index_1"]], "index_2": [x * c for x in tab["index_2"]],
-                         "values": (np.array(tab["values"]) * t * 1.1).tolist()}
-                  for name, tab in st["tables"].items()}
-    tt_grid = [0.01e-9, 0.02e-9]           # deliberately not the ss grid
-    own = {name: {"index_1": tt_grid, "index_2": [1e-15, 2e-15], "values": [[1.0, 1.0], [1.0, 1.0]]}
-           for name in st["tables"]}
-    caps = {k: 1.1 * ship["pins"]["A"][k] * c for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
-    model = {"name": cell, "pins": {"A": {"direction": "input", **caps},
-                                    "Y": {"direction": "output", "timing": [
-                                        {"related_pin": "A", "timing_sense": st["timing_sense"], "tables": own,
-                                         "compare_tables": cmp_tables}]}}}
-    df = compare.point_errors(model, ship, h)
-    assert len(df) == 4 * 49 + 3
-    assert np.allclose(df.err_pct, 10.0)
-    # on_shipped_grid gives the same view for the ranking code, and leaves the model as it was
-    view = compare.on_shipped_grid(model)
-    assert view["pins"]["Y"]["timing"][0]["tables"]["cell_rise"]["index_1"][1] == pytest.approx(0.0281727e-9)
-    assert "compare_tables" in model["pins"]["Y"]["timing"][0]
-    # without compare tables, an off-grid comparison is an error naming the arc
-    del model["pins"]["Y"]["timing"][0]["compare_tables"]
-    with pytest.raises(compare.CompareError, match="inv_1 A->Y"):
-        compare.point_errors(model, ship, h)
-
-
 def test_hdll_stand_in_is_needed_and_exists():
     """hdll ships no a2111oi (nor o2111ai), and does ship a211oi_1: the kit's own Liberty says so."""
-    names = set(kit.shipped(HDLL, TT)["cells"])
+    names = set(kit.shipped_cell_names(HDLL, TT))
     assert not [n for n in names if "a2111oi" in n or "o2111ai" in n]
-    assert f"{HDLL}__a211oi_1" in names and f"{HD}__a2111oi_0" in kit.shipped(HD, TT)["cells"]
+    assert f"{HDLL}__a211oi_1" in names and f"{HD}__a2111oi_0" in kit.shipped_cell_names(HD, TT)
     with pytest.raises(kit.KitError, match="a2111oi_0"):
         kit.shipped_cell(f"{HDLL}__a2111oi_0", HDLL, TT)
-    assert twins.twin_of("a2111oi_0", HDLL) == "a211oi_1"
-    assert twins.twin_of(f"{HD}__nand4_1", HDLL) == "nand4_1"
-    assert twins.twin_of("a2111oi_0", HD) == "a2111oi_0"
+    assert kit.twin_of("a2111oi_0", HDLL) == "a211oi_1"
+    assert kit.twin_of(f"{HD}__nand4_1", HDLL) == "nand4_1"
+    assert kit.twin_of("a2111oi_0", HD) == "a2111oi_0"
+    assert twins.STAND_IN_PAIR[:2] == kit.STAND_IN
 
 
 def test_textbook_a211oi():
@@ -100,77 +37,38 @@ def test_textbook_a211oi():
     assert g == pytest.approx(7 / 3)
 
 
-def test_accuracy_csv_keeps_other_runs(tmp_path):
-    """Gathering reports/accuracy.csv from one (library, corner) keeps the rows of the others."""
-    build, rep = tmp_path / "build", tmp_path / "reports"
-    (build / "accuracy").mkdir(parents=True)
-    rep.mkdir()
-    cols = ["library", "corner", "cell", "table", "median_abs_err_pct"]
-    pd.DataFrame([[HD, TT, "inv_1", "cell_rise", 1.0], [HDLL, TT, "inv_1", "cell_rise", 2.0]],
-                 columns=cols).to_csv(rep / "accuracy.csv", index=False)
-    pd.DataFrame([[HDLL, TT, "inv_1", "cell_rise", 3.0], [HDLL, TT, "inv_4", "cell_rise", 4.0]],
-                 columns=cols).to_csv(build / "accuracy" / f"{HDLL}__{TT}.csv", index=False)
-    out = pd.read_csv(reports.gather_accuracy(build, rep))
-    assert list(zip(out.library, out.cell, out.median_abs_err_pct)) == [
-        (HD, "inv_1", 1.0), (HDLL, "inv_1", 3.0), (HDLL, "inv_4", 4.0)]
+def test_same_pmos_consistency_shipped_at_tt(tmp_path):
+    """The same-PMOS arcs found in the kit's netlists and their shipped large-load slopes, with no
+    runs of ours (empty build): 18 arcs of inv_1, nand2_1 ... nand4bb_1; inv_1 A the slowest-rising
+    at 5.617 ns/pF, nand4bb_1 C 7.409, spread 31.9% (reports/causes.md, section 1)."""
+    per_arc, summary = corners.same_pmos_consistency(tmp_path, (TT,))
+    assert len(per_arc) == 18 and "ours_ns_per_pF" not in per_arc
+    assert sorted(set(per_arc.cell)) == ["inv_1", "nand2_1", "nand2b_1", "nand3_1", "nand3b_1", "nand4_1",
+                                         "nand4b_1", "nand4bb_1"]
+    slope = per_arc.set_index(["cell", "pin"]).shipped_ns_per_pF
+    assert slope[("inv_1", "A")] == pytest.approx(5.617, abs=5e-4)
+    assert slope[("nand4bb_1", "C")] == pytest.approx(7.409, abs=5e-4)
+    s = summary.iloc[0]
+    assert s.arcs == 18 and s.inv_1_shipped_rank == 1
+    assert s.shipped_spread_pct == pytest.approx(31.905, abs=5e-3)
 
 
-def test_report_dirs():
-    from pathlib import Path
-    assert reports.report_dir(Path("r"), HD, TT) == Path("r")
-    assert reports.report_dir(Path("r"), HDLL, SS) == Path("r") / f"{HDLL}__{SS}"
+def test_variant_header_changes_one_condition():
+    """A variant changes only what it names: the model section (through the corner name that
+    process_section reads), the temperature, or body-bias supplies."""
+    h = kit.header(HD, TT)
+    v = corners._header(h, corners.Variant("ss_models", section="ss"))
+    assert v.corner == "ss_025C_1v80" and kit.process_section(v.corner) == kit.process_section(SS)
+    assert (v.temperature, v.voltage_map) == (h.temperature, h.voltage_map)
+    v = corners._header(h, corners.Variant("hot", temperature=100.0, supplies={"VPB": 2.0}))
+    assert v.corner == TT and v.temperature == 100.0
+    assert v.voltage_map["VPB"] == 2.0 and v.voltage_map["VPWR"] == h.voltage_map["VPWR"]
 
 
-def test_state_dependent_groups_follow_the_shipped_when():
-    """hdll gives each side state its own timing group (`when`); hd does not. Our arcs follow the
-    kit's structure: three B1 groups for hdll a21oi_1 with the kit's `when`s, one for hd."""
-    from jaggedpin import cells
-    ins = ["A1", "A2", "B1"]
-    states = [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
-    arc = cells.Arc("Y", "B1", "negative_unate", states)
-    ll = ch.split_by_when(arc, ins, kit.shipped_cell(f"{HDLL}__a21oi_1", HDLL, TT))
-    assert [a.when for a in ll] == ["(!A1&!A2)", "(!A1&A2)", "(A1&!A2)"]
-    assert all(len(a.side_states) == 1 and a.timing_sense == "negative_unate" for a in ll)
-    assert ch.split_by_when(arc, ins, kit.shipped_cell(f"{HD}__a21oi_1", HD, TT)) == [arc]
-
-
-def test_compare_pairs_groups_by_when():
-    """Each of our `when` groups is compared with the shipped group of the same state (by logic):
-    ours = 1.05 x that group everywhere gives +5.000% at every point, although the kit's three B1
-    groups differ from each other by up to 40% (a wrong pairing could not give 5% everywhere)."""
-    cell = f"{HDLL}__a21oi_1"
-    h = kit.header(HDLL, TT)
-    ship = kit.shipped_cell(cell, HDLL, TT)
-    t, c = h.time_unit, h.capacitive_load_unit
-    timing = []
-    for g in ship["pins"]["Y"]["timing"]:
-        tabs = {n: {"index_1": [x * t for x in tab["index_1"]], "index_2": [x * c for x in tab["index_2"]],
-                    "values": (np.array(tab["values"]) * t * 1.05).tolist()} for n, tab in g["tables"].items()}
-        # the same condition written another way round (B1 before A1 is not our port order): logic decides
-        when = "(" + "&".join(reversed(g["when"].strip("()").split("&"))) + ")"
-        timing.append({"related_pin": g["related_pin"], "timing_sense": g["timing_sense"], "when": when,
-                       "tables": tabs})
-    timing.reverse()
-    pins = {p: {"direction": "input", **{k: 1.05 * ship["pins"][p][k] * c
-                                         for k in ("capacitance", "rise_capacitance", "fall_capacitance")}}
-            for p in ("A1", "A2", "B1")}
-    model = {"name": cell, "pins": {**pins, "Y": {"direction": "output", "timing": timing}}}
-    b1 = [np.array(g["tables"]["cell_rise"]["values"])[3, 3] for g in ship["pins"]["Y"]["timing"] if g["related_pin"] == "B1"]
-    assert max(b1) / min(b1) > 1.3
-    df = compare.point_errors(model, ship, h)
-    df = df[df.table.isin(["cell_rise", "cell_fall", "rise_transition", "fall_transition"])]
-    assert len(df) == 5 * 4 * 49 and np.allclose(df.err_pct, 5.0)
-
-
-def test_side_state_spread_across_when_groups():
-    """hdll's `when` groups hold one state each (state index 0 in every group): the spread is still
-    taken across the states of one related pin. Delays 100 and 125 ps: spread 25% (by hand)."""
-    rows = []
-    for arc, (side, d) in enumerate([('{"A1": 0}', 100e-12), ('{"A1": 1}', 125e-12)]):
-        for i in range(2):
-            rows.append({"cell": "x", "related_pin": "B1", "pin": "Y", "timing_sense": "negative_unate",
-                         "input_rising": True, "arc": arc, "state": 0, "side": side, "i_slew": i, "i_load": 0,
-                         "slew": 1e-11 * (i + 1), "load": 1e-15, "delay": d})
-    sp = reports.side_state_spread(pd.DataFrame(rows))
-    assert len(sp) == 1 and sp.max_spread_pct.iloc[0] == pytest.approx(25.0) and sp.over_threshold.iloc[0]
-    assert reports.side_state_spread(pd.DataFrame(rows[:2])).empty
+def test_on_grid_finds_shipped_points_only():
+    """A run point is on the shipped grid when both its slew and load match to 1e-6 relative."""
+    import numpy as np
+    slews, loads = np.array([1e-11, 2e-11, 4e-11]), np.array([1e-15, 3e-15])
+    assert corners._on_grid(slews, loads, 2e-11 * (1 + 1e-9), 3e-15) == (1, 1)
+    assert corners._on_grid(slews, loads, 3e-11, 3e-15) is None
+    assert corners._on_grid(slews, loads, 1e-11, 2e-15) is None

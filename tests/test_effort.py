@@ -14,9 +14,11 @@ from types import SimpleNamespace
 import pandas as pd
 import pytest
 
-from jaggedpin import effort, effort_report, kit
-from jaggedpin.characterize import cell_ports
+from jaggedpin import kit, paths
+from jaggedpin.characterize.ports import cell_ports
 from jaggedpin.netlist import devices, extract, netlist_path
+from jaggedpin.report import gaps
+from jaggedpin.studies import effort
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
 CELLS = ["inv_1", "nand4_1"]
@@ -27,7 +29,7 @@ def eff(tmp_path_factory):
     """The whole effort flow for the subset, outputs in a fresh folder (netlists from the build)."""
     out = tmp_path_factory.mktemp("effort")
     t0 = time.perf_counter()
-    res = effort_report.run(CELLS, LIB, CORNER, kit.build_dir(), out / "build", out / "reports", jobs=2,
+    res = effort.run(CELLS, LIB, CORNER, paths.build_dir(), out / "build", out / "reports", jobs=2,
                             log=lambda m: None)
     return SimpleNamespace(res=res, out=out, seconds=time.perf_counter() - t0)
 
@@ -60,26 +62,28 @@ def test_tau_and_p_inv(eff, summary):
 @pytest.mark.parametrize("cell", CELLS)
 def test_holdout_bound(eff, summary, cell):
     """Every pin and edge: the linear fit's worst error at the held-out loads (5, 7 inside; 10, 12, 16
-    beyond the training range) is within 5% of direct ngspice runs; a pin over it must carry a
-    measured cause (effort.curvature_cause), never pass silently."""
+    beyond the training range) is within 5% of direct ngspice runs.  A pin over it passes only with
+    its row in GAPS.md (effort/<lib>/<corner>/<cell>/<pin>/<edge>); a listed pin that meets 5% fails."""
     fits = eff.res["fits"]
     rows = fits[fits.cell == _cell(cell)]
     assert len(rows) == 2 * len(set(rows.pin))
     assert all(set(h) == set(effort.HOLDOUT_F) for h in rows.holdout_f)
     worst = rows.holdout_max_err_pct.max()
     summary(f"effort: held-out worst {cell}", f"{worst:.2f}%", "5%", worst <= effort.TOLERANCE_PCT)
-    causes = {(c["cell"], c["pin"], c["edge"]): c for c in eff.res["causes"]}
     for r in rows.itertuples():
+        gap_id = f"effort/{LIB}/{CORNER}/{cell}/{r.pin}/{r.edge}"
+        listed = gaps.find(gap_id) is not None
         if r.holdout_max_err_pct > effort.TOLERANCE_PCT:
-            c = causes.get((r.cell, r.pin, r.edge))
-            assert c is not None and c["cause"], f"{cell} {r.pin} {r.edge}: over 5% without a measured cause"
+            assert listed, f"{gap_id}: held-out worst {r.holdout_max_err_pct:.2f}% > 5% and no GAPS.md row"
             assert "holdout" in r.flagged
+        else:
+            assert not listed, f"{gap_id}: held-out worst {r.holdout_max_err_pct:.2f}% meets 5%: remove its GAPS.md row"
 
 
 def test_bottom_nmos_from_netlist():
     """The stack's bottom NMOS of nand4_1 is the NMOS with a diffusion on VGND, read from the netlist."""
     cell = _cell("nand4_1")
-    net = netlist_path(cell, "rc", kit.build_dir(), LIB)
+    net = netlist_path(cell, "rc", paths.build_dir(), LIB)
     if not net.is_file():
         extract(cell, net.parent, LIB)
     header = kit.header(LIB, CORNER)
@@ -113,7 +117,7 @@ def test_outputs(eff):
     """effort.csv with the release's columns, effort.md, PNGs, and the model file readable back."""
     rep = eff.out / "reports"
     df = pd.read_csv(rep / "effort.csv")
-    assert list(df.columns) == effort_report.CSV_COLUMNS
+    assert list(df.columns) == effort.CSV_COLUMNS
     assert set(df.cell) == set(CELLS)
     md = (rep / "effort.md").read_text()
     assert "Planted fault" in md and "tau and p_inv" in md

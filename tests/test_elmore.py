@@ -1,15 +1,15 @@
-"""Stack Elmore checks: the stack walk and the estimate by hand (no tools), then nand4_1 and
+"""Stack Elmore checks: the stack walk and the estimate by hand, then nand4_1 and
 a2111oi_0 against ngspice: the stack and node names the extraction gives, and the figures the
 report states."""
 from __future__ import annotations
 
-import shutil
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from jaggedpin import elmore, kit
+from jaggedpin import paths
+from jaggedpin.studies import elmore
 
 
 def fet(name, d, g, s, model="sky130_fd_pr__nfet_01v8", w=0.65):
@@ -44,9 +44,7 @@ def test_channel_caps_split_half_to_each_node():
 
 @pytest.fixture(scope="module")
 def studies(tmp_path_factory):
-    if not all(shutil.which(t) for t in ("ngspice", "magic")):
-        pytest.skip("needs ngspice and magic")
-    return elmore.run(build=kit.build_dir(), reports=tmp_path_factory.mktemp("reports"), log=lambda m: None)
+    return elmore.run(build=paths.build_dir(), reports=tmp_path_factory.mktemp("reports"), log=lambda m: None)
 
 
 def test_stacks_from_the_extraction(studies):

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from jaggedpin import kit
+from jaggedpin.liberty.read import LibertyError, unit_to_si
 
 LIBDIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 LEF = LIBDIR / "lef" / "sky130_fd_sc_hd.lef"
@@ -63,7 +64,7 @@ def test_header_matches_raw_lib_text(corner):
     h = kit.header(kit.DEFAULT_LIB, corner)
     for k in PCT:
         assert getattr(h, k) == float(raw[k]), k
-    assert h.time_unit == pytest.approx(kit.unit_to_si(raw["time_unit"]), rel=1e-15)
+    assert h.time_unit == pytest.approx(unit_to_si(raw["time_unit"]), rel=1e-15)
     val, unit = raw["capacitive_load_unit"]
     assert h.capacitive_load_unit_text == (val, unit)
     assert h.capacitive_load_unit == pytest.approx(val * {"pf": 1e-12, "ff": 1e-15}[unit.lower()], rel=1e-15)
@@ -90,13 +91,13 @@ def test_header_ss_corner():
 ])
 def test_unit_to_si(text, si):
     """Hand-computed SI values."""
-    assert kit.unit_to_si(text) == pytest.approx(si, rel=1e-12)
+    assert unit_to_si(text) == pytest.approx(si, rel=1e-12)
 
 
 @pytest.mark.parametrize("text", ["ns", "1", "1 furlong", ""])
 def test_unit_to_si_rejects(text):
-    with pytest.raises(kit.KitError):
-        kit.unit_to_si(text)
+    with pytest.raises(LibertyError):
+        unit_to_si(text)
 
 
 def test_missing_pdk_root(monkeypatch):
@@ -146,7 +147,7 @@ def test_layout_area_equals_lef_and_liberty(cell):
     sizes = lef_sizes()
     a = kit.layout_area(HD + cell)
     assert a == pytest.approx(sizes[HD + cell], rel=1e-9)
-    assert a == pytest.approx(kit.shipped_cell(HD + cell)["area"], rel=1e-9)
+    assert a == pytest.approx(kit.shipped_cell(HD + cell).area, rel=1e-9)
 
 
 def test_malformed_liberty(monkeypatch, tmp_path):
@@ -155,9 +156,12 @@ def test_malformed_liberty(monkeypatch, tmp_path):
     bad.write_text('library ("broken") {\n  time_unit : "1ns" ;\n  cell ("x") {\n    area : ;\n')
     monkeypatch.setenv("JAGGEDPIN_BUILD", str(tmp_path / "build"))
     monkeypatch.setattr(kit, "liberty_path", lambda lib=None, corner=None: bad)
-    monkeypatch.setattr(kit, "_MEMO", {})
-    with pytest.raises(kit.KitError) as e:
-        kit.header(kit.DEFAULT_LIB, "tt_025C_1v80")
+    kit.forget()
+    try:
+        with pytest.raises(kit.KitError) as e:
+            kit.header(kit.DEFAULT_LIB, "tt_025C_1v80")
+    finally:
+        kit.forget()
     assert str(bad) in str(e.value)
 
 
@@ -169,15 +173,13 @@ HDLL = "sky130_fd_sc_hdll"
 def test_hdll_area_from_lef_equals_liberty_and_gds(cell):
     """hdll ships no .mag: layout_area comes from the LEF SIZE; it equals the shipped Liberty area and
     the FIXED_BBOX Magic read from the GDS boundary (build/layout, made by netlist.layout)."""
-    import shutil
     a = kit.layout_area(f"{HDLL}__{cell}", HDLL)
-    assert a == pytest.approx(kit.shipped_cell(f"{HDLL}__{cell}", HDLL)["area"], rel=1e-9)
-    if shutil.which("magic"):
-        from jaggedpin.netlist.layout import mag_path
-        text = mag_path(f"{HDLL}__{cell}", HDLL).read_text()
-        x0, y0, x1, y1 = map(int, re.search(r"FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text).groups())
-        assert "magscale 1 2" in text
-        assert (x1 - x0) * (y1 - y0) * 0.005 ** 2 == pytest.approx(a, rel=1e-9)
+    assert a == pytest.approx(kit.shipped_cell(f"{HDLL}__{cell}", HDLL).area, rel=1e-9)
+    from jaggedpin.netlist.layout import mag_path
+    text = mag_path(f"{HDLL}__{cell}", HDLL).read_text()
+    x0, y0, x1, y1 = map(int, re.search(r"FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text).groups())
+    assert "magscale 1 2" in text
+    assert (x1 - x0) * (y1 - y0) * 0.005 ** 2 == pytest.approx(a, rel=1e-9)
 
 
 def test_hdll_unknown_cell():

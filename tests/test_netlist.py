@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from jaggedpin.spice.ngspice import SPICEINIT
+from jaggedpin.sim.runner import SPICEINIT
 
 from jaggedpin import kit
 from jaggedpin.netlist import (NetlistError, devices, extract, net_capacitance, net_of,
@@ -21,7 +21,6 @@ CELLS = ["sky130_fd_sc_hd__" + c for c in ("inv_1", "nand4_1", "a2111oi_0", "xno
 CASES = Path(__file__).parent / "cases"
 AF = 1e-18
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not installed")
 
 
 @pytest.fixture(scope="module")
@@ -45,7 +44,6 @@ def _mos_key(d, connections=False):
     return key + (tuple(sorted((d.drain, d.source))), d.bulk) if connections else key
 
 
-@needs_magic
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs_like(cell, extracted):
     p = extracted(cell)
@@ -60,7 +58,6 @@ def test_lvs_like(cell, extracted):
         assert circuit_signature(read(p[kind]))["devices"] == circuit_signature(read(p["plain"]))["devices"]
 
 
-@needs_magic
 @pytest.mark.parametrize("cell", CELLS)
 def test_rc_caps_equal_c(cell, extracted):
     p = extracted(cell)
@@ -71,7 +68,6 @@ def test_rc_caps_equal_c(cell, extracted):
     assert len(read(p["rc"]).resistors) > 0
 
 
-@needs_magic
 @pytest.mark.parametrize("cell", CELLS)
 def test_no_cap_lost(cell, extracted, outdir):
     """Sum and negatives of the raw .ext caps survive into c and rc."""
@@ -85,7 +81,6 @@ def test_no_cap_lost(cell, extracted, outdir):
     assert sorted(v for *_, v in raw if v < 0) == sorted(e.value for e in c.caps if e.value < 0)
 
 
-@needs_magic
 @pytest.mark.parametrize("cell", CELLS)
 def test_ports_and_names(cell, extracted):
     p = extracted(cell)
@@ -95,7 +90,6 @@ def test_ports_and_names(cell, extracted):
         assert read(p[kind]).name == cell
 
 
-@needs_magic
 def test_stack_nodes_named(extracted):
     p = extracted("sky130_fd_sc_hd__nand4_1")
     nodes = read(p["rc"]).nodes()
@@ -144,7 +138,6 @@ def test_netlist_path():
         netlist_path("x", "lumped")
 
 
-@needs_magic
 def test_summary(tmp_path, extracted, outdir):
     cell = "sky130_fd_sc_hd__nand4_1"
     extracted(cell)
@@ -162,8 +155,6 @@ def test_summary(tmp_path, extracted, outdir):
     assert s["c"]["pin_cap"]["A"] > 0
 
 
-@needs_magic
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 @pytest.mark.parametrize("vin,high", [(0.0, True), (1.8, False)])
 def test_ngspice_parses_rc(vin, high, extracted, tmp_path):
     cell = "sky130_fd_sc_hd__inv_1"
@@ -214,7 +205,6 @@ def hdll_extracted(outdir):
     return get
 
 
-@needs_magic
 @pytest.mark.parametrize("cell", HDLL_CELLS)
 def test_hdll_devices_and_ports_agree(cell, hdll_extracted):
     """GDS-extracted (c, rc) and CDL-converted (plain) netlists: same ports in the CDL's order,
@@ -236,7 +226,6 @@ def test_hdll_devices_and_ports_agree(cell, hdll_extracted):
         assert all({"ad", "as", "pd", "ps"} <= d.params.keys() for d in s.devices)
 
 
-@needs_magic
 def test_signature_catches_a_moved_device(hdll_extracted):
     """The name-free comparison is not blind: one gate moved, one width changed, differ."""
     from jaggedpin.netlist.spicefile import circuit_signature

@@ -2,19 +2,20 @@
 metal figures against the Magic tech file, SDF text; then the whole flow (ngspice, OpenSTA on
 our Liberty, SDF, SPEF) with the issue's 10% bound against the whole-path ngspice run.
 
-The flow test reuses build/ (characterised cells, input capacitances, the Release 2 fit of the
-path's cells); from an empty build it characterises four cells first (a few minutes)."""
+The flow test reuses build/ (characterised cells, input capacitances, the effort study's fit of
+the path's cells); from an empty build it characterises four cells first (a few minutes)."""
 from __future__ import annotations
 
 import math
-import shutil
 
 import pytest
 
-from jaggedpin import kit, path, sdf, spef
+from jaggedpin import cli, kit, paths
+from jaggedpin.studies import path
+from jaggedpin.studies.path import flow as pathflow, sdf, spef
 
 
-# --- no tools ---------------------------------------------------------------------------------
+# --- closed forms and kit files ------------------------------------------------------------
 
 def test_sizing_textbook_numbers():
     """G = 1 * 5/3 * 5/3 * 1 = 25/9; GH = 125/9; f = (125/9)^(1/4) = 1.9305 (the issue's 1.93).
@@ -24,7 +25,7 @@ def test_sizing_textbook_numbers():
     cands = {"inv": [("inv_1", 1.0), ("inv_2", 2.0), ("inv_4", 4.0)],
              "nand3": [("nand3_1", 1.0), ("nand3_2", 2.0), ("nand3_4", 4.0)],
              "nor2": [("nor2_1", 1.0), ("nor2_2", 2.0), ("nor2_4", 4.0)]}
-    s = path.size_path([1, 5 / 3, 5 / 3, 1], 1.0, cands, "inv_1", "t")
+    s = pathflow.size_path([1, 5 / 3, 5 / 3, 1], 1.0, cands, "inv_1", "t")
     assert s.G == pytest.approx(25 / 9)
     assert s.F == pytest.approx(125 / 9)
     assert s.f_hat == pytest.approx(1.9305, abs=1e-4)
@@ -65,9 +66,9 @@ def test_sdf_text_units():
 
 @pytest.fixture(scope="module")
 def flow(tmp_path_factory):
-    if not all(shutil.which(t) for t in ("ngspice", "sta")):
-        pytest.skip("needs ngspice and sta")
-    return path.run(build=kit.build_dir(), reports=tmp_path_factory.mktemp("reports"), log=lambda m: None)
+    """The CLI's run: the effort study fits what reports/effort.csv lacks, then the path study."""
+    return cli.run_path(kit.DEFAULT_LIB, kit.DEFAULT_CORNER, paths.build_dir(), tmp_path_factory.mktemp("reports"),
+                        log=lambda m: None)
 
 
 def _within(x, ref, pct=path.TOLERANCE_PCT) -> bool:
@@ -87,7 +88,7 @@ def test_sta_on_our_liberty_within_10pct(flow, edge, summary):
 def test_effort_prediction_within_10pct(flow, edge, summary):
     d = flow["pred_fit"][edge]["delay"]
     if d is None:
-        pytest.skip(f"fitted g, p, tau not available ({path.effort_csv()} missing)")
+        pytest.skip(f"fitted g, p, tau not available ({pathflow.effort_csv()} missing)")
     ref = flow["spice"][edge]["delay"]
     ok = _within(d, ref)
     summary(f"path {edge}: effort (fitted) vs ngspice", f"{(d / ref - 1) * 100:+.1f}%", "10%", ok)

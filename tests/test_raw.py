@@ -1,4 +1,4 @@
-"""Tests for jaggedpin.spice.raw against ngspice output, with spicelib as reference."""
+"""Tests for jaggedpin.sim.raw against ngspice output, with spicelib as reference."""
 import math
 import shutil
 import subprocess
@@ -8,11 +8,10 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
-from jaggedpin.spice.raw import Plot, RawFileError, read_raw
+from jaggedpin.sim.raw import Plot, RawFileError, read_raw
 
 CASES = Path(__file__).parent / "cases"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 
 def run_deck(name: str, tmp_path: Path) -> Path:

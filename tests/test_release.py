@@ -2,7 +2,8 @@
 against the shipped tables and against direct ngspice runs, with planted faults caught.
 
 Independent references: the kit's shipped Liberty (accuracy), direct transistor-level runs at
-off-grid points (verify.check_library), and OpenSTA's own interpolation (one point).
+off-grid points (check.playback.check_library), and OpenSTA's own interpolation (one point).
+A figure that misses its bound passes only as a row of GAPS.md (conftest.judge).
 """
 from __future__ import annotations
 
@@ -15,11 +16,16 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from jaggedpin import faults, kit, reports, tools, verify
-from jaggedpin.characterize import characterize_cell, out_dir
+from jaggedpin import kit
+from jaggedpin.characterize.cell import characterize_cell
+from jaggedpin.check import faults, tools
+from jaggedpin.check import playback as verify
 from jaggedpin.liberty.merge import merge
 from jaggedpin.liberty.read import read_models
+from jaggedpin.model import function as fn
 from jaggedpin.netlist import extract, netlist_path
+from jaggedpin.paths import out_dir
+from jaggedpin.report import accuracy, gaps
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
 SAMPLE = [f"{LIB}__{c}" for c in ("inv_1", "buf_1", "nand2_1", "nand4_1", "xnor2_1", "a2111oi_0")]
@@ -81,7 +87,7 @@ def test_opensta_reads_every_liberty_file(release, summary, tmp_path):
 def test_yosys_maps_onto_our_cells(release, summary, tmp_path, design, kind):
     """abc maps a small design onto the library; stat counts only our cells (buf_1 is in it)."""
     lib = release.merged[kind]
-    ours = {m["name"] for m in read_models(lib)}
+    ours = {m.name for m in read_models(lib)}
     y = tools.yosys_map(lib, CASES / f"{design}.v", design, tmp_path)
     foreign = [c for c in y.cells if c not in ours]
     ok = bool(y.cells) and not foreign and not y.problems
@@ -105,30 +111,46 @@ def offgrid(release, tmp_path_factory):
     return rows
 
 
-def test_liberty_matches_spice_off_grid(offgrid, summary):
-    """Worst error of the Liberty, interpolated as OpenSTA does, against ngspice at off-grid points."""
-    bad = []
+def offgrid_id(corner: str, cell: str, kind: str, row) -> str:
+    """The GAPS.md id of an arc's off-grid playback figure."""
+    return f"offgrid/{corner}/{cell}/{kind}/{row.related_pin}->{row.pin}/{row.timing_sense}/{row.table}"
+
+
+def judge_offgrid(unmet, rows, corner: str, cell: str, kind: str, label: str) -> None:
+    """Every arc and table: the worst off-grid point within 5% of ngspice, or a row of GAPS.md."""
+    w = verify.worst_by_arc(rows)
+    failures = []
+    for r in w.itertuples():
+        try:
+            unmet(offgrid_id(corner, cell, kind, r), f"off-grid {label} {r.related_pin}->{r.pin} {r.timing_sense} {r.table}",
+                  f"{r.abs_err:.1f}% = {r.abs_s * 1e12:.2f} ps at {r.slew * 1e12:.0f} ps, {r.load * 1e15:.2f} fF",
+                  f"{verify.TOLERANCE_PCT:.0f}%", not r.flagged)
+        except AssertionError as e:
+            failures.append(str(e))
+    assert not failures, "\n".join(failures)
+
+
+def test_liberty_matches_spice_off_grid(offgrid, unmet):
+    """Worst error of the Liberty, interpolated as OpenSTA does, against ngspice at off-grid points,
+    per arc and table: within 5%, or a row of GAPS.md."""
+    failures = []
     for (cell, kind), rows in offgrid.items():
-        w = verify.worst_by_arc(rows)
-        worst = w.iloc[0]
-        ok = not w.flagged.any()
-        summary(f"off-grid Liberty vs ngspice {cell.split('__')[-1]} {kind}",
-                f"worst {worst.abs_err:.1f}% = {worst.abs_s * 1e12:.1f} ps ({worst.related_pin} {worst.table})",
-                f"{verify.TOLERANCE_PCT:.0f}% or {verify.TOLERANCE_S * 1e12:.0f} ps", ok)
-        if not ok:
-            bad.append((cell, kind, w[w.flagged][["related_pin", "table", "slew", "load", "err_pct"]].head(3)))
-    assert not bad, bad
+        try:
+            judge_offgrid(unmet, rows, CORNER, cell, kind, f"{cell.split('__')[-1]} {kind}")
+        except AssertionError as e:
+            failures.append(str(e))
+    assert not failures, "\n".join(failures)
 
 
 def test_interpolation_is_opensta_s(release, tmp_path):
     """Our bilinear read-back equals OpenSTA's delay for one off-grid (slew, load) of nand4_1."""
     lib = release.merged["rc"]
     cell = f"{LIB}__nand4_1"
-    model = next(m for m in read_models(lib) if m["name"] == cell)
-    tg = next(t for t in model["pins"]["Y"]["timing"] if t["related_pin"] == "A")
-    tab = tg["tables"]["cell_fall"]
-    slew, load = verify.midpoints(tab["index_1"], [4])[0], verify.midpoints(tab["index_2"], [5])[0]
-    ours = verify.interpolate(tab["index_1"], tab["index_2"], tab["values"], slew, load)
+    model = next(m for m in read_models(lib) if m.name == cell)
+    tg = next(t for t in model.pins["Y"].timing if t.related_pin == "A")
+    tab = tg.tables["cell_fall"]
+    slew, load = verify.midpoints(tab.index_1, [4])[0], verify.midpoints(tab.index_2, [5])[0]
+    ours = verify.interpolate(tab.index_1, tab.index_2, tab.values, slew, load)
     (tmp_path / "t.v").write_text(f"module t (a, b, c, d, y); input a, b, c, d; output y;\n"
                                   f"  {cell} u (.A(a), .B(b), .C(c), .D(d), .Y(y));\nendmodule\n")
     out = tools.run_sta(f"read_liberty {lib}\nread_verilog {tmp_path / 't.v'}\nlink_design t\n"
@@ -141,28 +163,27 @@ def test_interpolation_is_opensta_s(release, tmp_path):
 
 # --- planted faults: each caught by a value outside its tolerance, on the arc it hits ----------
 
-def _flagged(rows):
+def _check_fault(summary, name, rows, expect, corner=CORNER, kind="rc"):
+    """expect(row) says whether a flagged arc is one the fault hits; the worst flagged arc must be one,
+    and no other arc may be flagged beyond those the good library already misses (rows of GAPS.md)."""
     w = verify.worst_by_arc(rows)
-    return w[w.flagged]
-
-
-def _check_fault(summary, name, rows, expect):
-    """expect(row) says whether a flagged row is on an arc the fault hits; the worst flagged row
-    must be one, and nothing else may be flagged."""
-    f = _flagged(rows)
+    f = w[w.flagged]
     hit = f[f.apply(expect, axis=1)]
-    wrong = f[~f.apply(expect, axis=1)]
+    other = f[~f.apply(expect, axis=1)]
+    wrong = other[[gaps.find(offgrid_id(corner, r.cell, kind, r)) is None for r in other.itertuples()]]
     where = f"{f.iloc[0].related_pin}->{f.iloc[0].pin} {f.iloc[0].table}" if len(f) else "nothing flagged"
-    ok = len(hit) > 0 and len(wrong) == 0
+    ok = len(hit) > 0 and len(wrong) == 0 and bool(expect(f.iloc[0]))
     summary(f"planted fault: {name}", f"caught on {where} ({f.iloc[0].abs_err:.0f}%)" if len(f) else where,
             "caught on its arc only", ok)
     assert len(hit) > 0, f"{name}: not caught"
+    assert expect(f.iloc[0]), f"{name}: the worst error is on {where}, not on the arc the fault hits"
     assert len(wrong) == 0, f"{name}: caught on the wrong arc(s): {wrong[['related_pin', 'table', 'err_pct']]}"
 
 
 def _fault_lib(release, tmp_path, cell, edit):
+    """A copy of the cell's Liberty with one fault planted on the model (any table kind)."""
     lib = out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"
-    return faults.write(tmp_path / f"{cell}.fault.lib", edit(lib.read_text()))
+    return faults.edit_library(lib, tmp_path / f"{cell}.fault.lib", cell, edit)
 
 
 def _verify(release, lib, cell, tmp_path, netlist=None):
@@ -174,10 +195,10 @@ def test_fault_rise_fall_swapped(release, summary, tmp_path):
     """nand4_1 A->Y: cell_rise and cell_fall differ by more than 2x at most points (checked)."""
     cell = f"{LIB}__nand4_1"
     model = next(m for m in read_models(out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"))
-    tg = next(t for t in model["pins"]["Y"]["timing"] if t["related_pin"] == "A")
-    r, f = np.array(tg["tables"]["cell_rise"]["values"]), np.array(tg["tables"]["cell_fall"]["values"])
+    tg = next(t for t in model.pins["Y"].timing if t.related_pin == "A")
+    r, f = np.array(tg.tables["cell_rise"].values), np.array(tg.tables["cell_fall"].values)
     assert np.median(np.abs(r / f - 1)) > 2 * verify.TOLERANCE_PCT / 100
-    lib = _fault_lib(release, tmp_path, cell, lambda t: faults.swap_rise_fall(t, cell, "A"))
+    lib = _fault_lib(release, tmp_path, cell, lambda m: faults.swap_rise_fall(m, "A"))
     _check_fault(summary, "rise/fall swapped (nand4_1 A)", _verify(release, lib, cell, tmp_path),
                  lambda row: row.related_pin == "A")
 
@@ -185,7 +206,8 @@ def test_fault_rise_fall_swapped(release, summary, tmp_path):
 def test_fault_unit_off_by_1000(release, summary, tmp_path):
     """capacitive_load_unit pf -> ff: every arc of the cell reads loads 1000x too small."""
     cell = f"{LIB}__inv_1"
-    lib = _fault_lib(release, tmp_path, cell, lambda t: faults.unit_off_by_1000(t, "capacitive_load_unit"))
+    good = out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"
+    lib = faults.write(tmp_path / f"{cell}.fault.lib", faults.unit_off_by_1000(good.read_text(), "capacitive_load_unit"))
     _check_fault(summary, "capacitive_load_unit x1000 (inv_1)", _verify(release, lib, cell, tmp_path),
                  lambda row: True)
 
@@ -193,7 +215,7 @@ def test_fault_unit_off_by_1000(release, summary, tmp_path):
 def test_fault_wrong_timing_sense(release, summary, tmp_path):
     """nand4_1 C->Y said positive_unate: ngspice shows the output falling on C rising."""
     cell = f"{LIB}__nand4_1"
-    lib = _fault_lib(release, tmp_path, cell, lambda t: faults.flip_timing_sense(t, cell, "C"))
+    lib = _fault_lib(release, tmp_path, cell, lambda m: faults.flip_timing_sense(m, "C"))
     _check_fault(summary, "timing_sense flipped (nand4_1 C)", _verify(release, lib, cell, tmp_path),
                  lambda row: row.related_pin == "C")
 
@@ -216,34 +238,34 @@ def test_fault_transistor_length_doubled(release, summary, tmp_path):
 
 # --- against the kit's shipped tables ---------------------------------------------------------
 
-def test_accuracy_against_shipped_tables(release, summary):
+def test_accuracy_against_shipped_tables(release, unmet):
     """Median |error| per cell and output edge against the shipped tables: at most 10% for rc,
-    25% for plain; a row the mission's bound misses is held to the wider bound written beside its
-    measured cause (reports.BOUND_EXCEPTIONS, reports/causes.md)."""
-    points = reports.load_points(SAMPLE, LIB, CORNER, list(KINDS), release.build)
-    edges = reports.edge_summary(points)
+    25% for plain (the mission's bounds), or a row of GAPS.md with its measured cause."""
+    points = accuracy.load_points(SAMPLE, LIB, CORNER, list(KINDS), release.build)
+    edges = accuracy.edge_summary(points)
+    failures = []
     for r in edges.itertuples():
-        bound = f"{r.ci_bound_pct:.0f}%" + (" (measured cause)" if r.reason else "")
-        summary(f"vs shipped {r.cell.split('__')[-1]} {r.netlist} {r.edge}", f"{r.median_abs_err_pct:.1f}%",
-                bound, r.within_ci_bound)
-    over = edges[~edges.within_ci_bound]
-    assert over.empty, over[["cell", "netlist", "edge", "median_abs_err_pct"]].to_string()
+        try:
+            unmet(accuracy.gap_id(r.corner, r.cell, r.netlist, r.edge),
+                  f"vs shipped {r.cell.split('__')[-1]} {r.netlist} {r.edge}", f"{r.median_abs_err_pct:.1f}%",
+                  f"{r.bound_pct:.0f}%", bool(r.within_bound))
+        except AssertionError as e:
+            failures.append(str(e))
+    assert not failures, "\n".join(failures)
 
 
 def test_function_and_arcs_match_shipped(release):
     """Our function (from the DC truth table) is logically the shipped one; our timing groups
     (related_pin, timing_sense) are the shipped ones."""
-    from jaggedpin import cells as cellmod
     for cell in SAMPLE:
         model = next(m for m in read_models(out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"))
         ship = kit.shipped_cell(cell, LIB, CORNER)
-        ins = [p for p, v in model["pins"].items() if v["direction"] == "input"]
-        for out, pin in model["pins"].items():
-            if pin["direction"] != "output":
-                continue
-            assert cellmod.same_function(ins, pin["function"], ship["pins"][out]["function"])
-            ours = sorted((t["related_pin"], t["timing_sense"]) for t in pin["timing"])
-            theirs = sorted((t["related_pin"], t["timing_sense"]) for t in ship["pins"][out]["timing"])
+        ins = model.inputs
+        for out in model.outputs:
+            pin = model.pins[out]
+            assert fn.same_function(ins, pin.function, ship.pins[out].function)
+            ours = sorted((t.related_pin, t.timing_sense) for t in pin.timing)
+            theirs = sorted((t.related_pin, t.timing_sense) for t in ship.pins[out].timing)
             assert ours == theirs, cell
 
 
@@ -278,18 +300,20 @@ def corners_run(release):
     return SimpleNamespace(build=build, seconds=time.perf_counter() - t0)
 
 
-def test_corner_sample_against_shipped(corners_run, summary):
+def test_corner_sample_against_shipped(corners_run, unmet):
     """hdll nand4_1 at tt and hd nand4_1 at ff against their own corner's shipped tables (the ff
-    comparison on ff's own grid, run for it): the mission bounds, per edge."""
-    over = []
+    comparison on ff's own grid, run for it): the mission bounds per edge, or a row of GAPS.md."""
+    failures = []
     for lib, corner, cell in CORNER_SAMPLE:
-        points = reports.load_points([cell], lib, corner, list(KINDS), corners_run.build)
-        for r in reports.edge_summary(points).itertuples():
-            summary(f"vs shipped {lib.split('_')[-1]} {corner.split('_')[0]} {cell.split('__')[-1]} {r.netlist} {r.edge}",
-                    f"{r.median_abs_err_pct:.1f}%", f"{r.ci_bound_pct:.0f}%", r.within_ci_bound)
-            if not r.within_ci_bound:
-                over.append((cell, corner, r.netlist, r.edge, r.median_abs_err_pct))
-    assert not over, over
+        points = accuracy.load_points([cell], lib, corner, list(KINDS), corners_run.build)
+        for r in accuracy.edge_summary(points).itertuples():
+            try:
+                unmet(accuracy.gap_id(r.corner, r.cell, r.netlist, r.edge),
+                      f"vs shipped {lib.split('_')[-1]} {corner.split('_')[0]} {cell.split('__')[-1]} {r.netlist} {r.edge}",
+                      f"{r.median_abs_err_pct:.1f}%", f"{r.bound_pct:.0f}%", bool(r.within_bound))
+            except AssertionError as e:
+                failures.append(str(e))
+    assert not failures, "\n".join(failures)
 
 
 def test_corners_share_one_grid_and_read_together(release, corners_run, summary, tmp_path):
@@ -299,11 +323,11 @@ def test_corners_share_one_grid_and_read_together(release, corners_run, summary,
     cell = f"{LIB}__nand4_1"
     files = {c: out_dir(release.build, LIB, c, "rc") / f"{cell}.lib" for c in (CORNER, EXTRA_CORNER)}
     models = {c: read_models(f)[0] for c, f in files.items()}
-    for out, pin in models[CORNER]["pins"].items():
-        for t0, t1 in zip(pin.get("timing", []), models[EXTRA_CORNER]["pins"][out].get("timing", [])):
-            for name, tab in t0["tables"].items():
-                assert tab["index_1"] == t1["tables"][name]["index_1"]
-                assert tab["index_2"] == t1["tables"][name]["index_2"]
+    for out, pin in models[CORNER].pins.items():
+        for t0, t1 in zip(pin.timing, models[EXTRA_CORNER].pins[out].timing):
+            for name, tab in t0.tables.items():
+                assert tab.index_1 == t1.tables[name].index_1
+                assert tab.index_2 == t1.tables[name].index_2
     (tmp_path / "t.v").write_text(f"module t (a, b, c, d, y); input a, b, c, d; output y;\n"
                                   f"  {cell} u1 (.A(a), .B(b), .C(c), .D(d), .Y(y));\nendmodule\n")
     script = (f"define_corners tt ff\nread_liberty -corner tt {files[CORNER]}\nread_liberty -corner ff "
@@ -316,7 +340,7 @@ def test_corners_share_one_grid_and_read_together(release, corners_run, summary,
         block = out.split(f"corner {c}\n")[1].split("corner ")[0]
         assert f"Corner: {c}" in block
         arrivals[c] = float(block.split("data arrival time")[0].split()[-1])
-    ship = {c: kit.shipped_cell(cell, LIB, c)["pins"]["Y"]["timing"][0]["tables"]["cell_rise"]["values"][3][3]
+    ship = {c: kit.shipped_cell(cell, LIB, c).pins["Y"].timing[0].tables["cell_rise"].values[3][3]
             for c in (CORNER, EXTRA_CORNER)}
     ok = not tools.problems(out) and arrivals["ff"] < arrivals["tt"]
     summary("OpenSTA multi-corner (tt, ff) on one design", f"tt {arrivals['tt']:.4f} ns, ff {arrivals['ff']:.4f} ns "
@@ -325,23 +349,23 @@ def test_corners_share_one_grid_and_read_together(release, corners_run, summary,
     assert arrivals["ff"] < arrivals["tt"]
 
 
-def test_corner_sample_opensta_and_off_grid(corners_run, summary, tmp_path):
+def test_corner_sample_opensta_and_off_grid(corners_run, summary, unmet, tmp_path):
     """Every corner-sample Liberty file: OpenSTA reads it with no warning; its tables, interpolated as
-    OpenSTA does, agree with direct ngspice runs at off-grid points (5% or 2 ps)."""
-    bad = []
+    OpenSTA does, agree with direct ngspice runs at off-grid points within 5% (or a row of GAPS.md)."""
+    bad, sta_bad = [], []
     for lib, corner, cell in CORNER_SAMPLE:
         for kind in KINDS:
             f = out_dir(corners_run.build, lib, corner, kind) / f"{cell}.lib"
             models = read_models(f)
             res = tools.sta_check([f], models, tmp_path / f"sta_{lib}_{corner}_{kind}", input_transition=0.1, load=0.01)
             if res.problems or len(res.paths) != len(models):
-                bad.append((f.name, res.problems[:3]))
+                sta_bad.append((f.name, res.problems[:3]))
             rows = verify.check_library(f, cell, netlist_path(cell, kind, corners_run.build, lib), lib, corner,
                                         tmp_path / f"v_{lib}_{corner}_{kind}", kind, log=lambda m: None)
-            w = verify.worst_by_arc(rows)
-            summary(f"off-grid {lib.split('_')[-1]} {corner.split('_')[0]} {cell.split('__')[-1]} {kind}",
-                    f"worst {w.iloc[0].abs_err:.1f}% = {w.iloc[0].abs_s * 1e12:.1f} ps",
-                    f"{verify.TOLERANCE_PCT:.0f}% or {verify.TOLERANCE_S * 1e12:.0f} ps", not w.flagged.any())
-            if w.flagged.any():
-                bad.append((cell, corner, kind, w[w.flagged].head(3).to_string()))
-    assert not bad, bad
+            try:
+                judge_offgrid(unmet, rows, corner, cell, kind,
+                              f"{lib.split('_')[-1]} {corner.split('_')[0]} {cell.split('__')[-1]} {kind}")
+            except AssertionError as e:
+                bad.append(str(e))
+    summary("OpenSTA reads the corner sample", f"{len(sta_bad)} files with problems", "0 warnings", not sta_bad)
+    assert not sta_bad and not bad, (sta_bad, bad)

@@ -1,4 +1,8 @@
-"""jaggedpin command line: thin; parses arguments and calls the stages."""
+"""jaggedpin command line: thin; parses arguments and calls the stages and studies.
+
+Every error jaggedpin raises derives from errors.JaggedpinError and names what is wrong; it is
+printed and the exit code is 2.
+"""
 from __future__ import annotations
 
 import argparse
@@ -7,10 +11,18 @@ import sys
 from pathlib import Path
 
 from . import kit
+from .errors import JaggedpinError
+from .paths import report_dir
+
+CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")   # the corners the studies set side by side
 
 
 def _cells(names: list[str], lib: str) -> list[str]:
     return [n if n.startswith(lib + "__") else f"{lib}__{n}" for n in names]
+
+
+def _short(names: list[str], lib: str) -> list[str]:
+    return [c.split("__")[-1] for c in _cells(names, lib)]
 
 
 def cmd_extract(a) -> None:
@@ -21,7 +33,7 @@ def cmd_extract(a) -> None:
 
 
 def cmd_characterize(a) -> None:
-    from .characterize import characterize_cell
+    from .characterize.cell import characterize_cell
     for cell in _cells(a.cells, a.lib):
         for kind in a.netlist:
             characterize_cell(cell, a.lib, a.corner, kind, a.build)
@@ -29,62 +41,73 @@ def cmd_characterize(a) -> None:
 
 def cmd_merge(a) -> None:
     from .liberty.merge import merge
-    out = merge(a.cells and _cells(a.cells, a.lib), a.lib, a.corner, a.netlist[0], a.build, a.output)
-    print(out)
+    print(merge(a.cells and _cells(a.cells, a.lib), a.lib, a.corner, a.netlist[0], a.build, a.output))
 
 
 def cmd_compare(a) -> None:
-    from . import reports
+    from .report import accuracy
     cells = _cells(a.cells, a.lib)
     build, out = Path(a.build), Path(a.reports)
-    acc = reports.write_accuracy(cells, a.lib, a.corner, a.netlist, build, out)
-    reports.write_findings(cells, a.lib, a.corner, build, out, a.netlist[0])
-    print(reports.write_release1(acc, cells, a.lib, a.corner, a.netlist, build, out))
-    e = acc["edges"]
-    for r in e.itertuples():
+    acc = accuracy.write_accuracy(cells, a.lib, a.corner, a.netlist, build, out)
+    accuracy.write_findings(cells, a.lib, a.corner, build, out, a.netlist[0])
+    print(accuracy.write_release1(acc, cells, a.lib, a.corner, a.netlist, build, out))
+    for r in acc["edges"].itertuples():
+        state = "ok" if r.within_bound else ("over, in GAPS.md" if r.gap else "OVER, NOT IN GAPS.md")
         print(f"{r.cell:28s} {r.netlist:6s} {r.edge:5s} median |err| {r.median_abs_err_pct:5.1f}% "
-              f"(bound {r.bound_pct:.0f}%) {'ok' if r.within_bound else 'OVER'}")
+              f"(bound {r.bound_pct:.0f}%) {state}")
 
 
 def cmd_check(a) -> None:
-    from . import checks
-    ok = checks.check_libraries([Path(p) for p in a.libs], Path(a.build), a.lib, a.corner)
-    if not ok:
+    from .check import libcheck
+    if not libcheck.check_libraries([Path(p) for p in a.libs], Path(a.build), a.lib, a.corner):
+        raise SystemExit(1)
+
+
+def cmd_gaps(a) -> None:
+    from .report import gaps
+    print(gaps.text())
+    if a.release and gaps.read():
+        print("jaggedpin: release refused: GAPS.md holds figures not yet met", file=sys.stderr)
         raise SystemExit(1)
 
 
 def cmd_bench(a) -> None:
-    from . import bench
-    print(bench.run([c.split("__")[-1] for c in _cells(a.cells, a.lib)], a.lib, a.corner, a.netlist, a.jobs))
+    from .studies import benchmark
+    print(benchmark.run(_short(a.cells, a.lib), a.lib, a.corner, a.netlist, a.jobs))
 
 
 def cmd_netlists(a) -> None:
-    from . import reports
-    print(reports.write_netlists(_cells(a.cells, a.lib), a.lib, a.corner, Path(a.build), Path(a.reports)))
+    from .studies import netlists
+    print(netlists.write_netlists(_cells(a.cells, a.lib), a.lib, a.corner, Path(a.build), Path(a.reports)))
 
 
 def cmd_effort(a) -> None:
-    """Release 2: logical effort (tau, p_inv, g, p), held-out checks, model file, planted fault."""
-    from . import effort_report
-    names = [c.split("__")[-1] for c in _cells(a.cells, a.lib)] if a.cells else None
-    from .reports import report_dir
-    reports = report_dir(Path(a.reports), a.lib, a.corner)
-    res = effort_report.run(names or effort_report.default_cells(a.lib), a.lib, a.corner, Path(a.build),
-                            reports=reports, jobs=a.jobs, fault=not a.no_fault,
-                            plots=(a.lib, a.corner) == (kit.DEFAULT_LIB, kit.DEFAULT_CORNER))   # a few PNGs: hd tt only
+    """Logical effort (tau, p_inv, g, p), held-out checks, model file, planted fault."""
+    from .studies import effort
+    names = _short(a.cells, a.lib) if a.cells else None
+    reports = Path(a.out) / "reports" if a.out else report_dir(Path(a.reports), a.lib, a.corner)
+    res = effort.run(names or effort.default_cells(a.lib), a.lib, a.corner, Path(a.build),
+                     out=Path(a.out) if a.out else None, reports=reports, jobs=a.jobs, fault=not a.no_fault,
+                     plots=(a.lib, a.corner) == (kit.DEFAULT_LIB, kit.DEFAULT_CORNER) and not a.out)
     inv, fits = res["inverter"]["capacitive"]["avg"], res["fits"]
     print(f"tau {inv['tau'] * 1e12:.2f} ps, p_inv {inv['p_inv']:.3f}; held-out worst "
           f"{fits.holdout_max_err_pct.max():.2f}%; reports in {reports}")
 
 
+def run_path(lib: str, corner: str, build: Path, reports: Path, log=print) -> dict:
+    """The path study, after fitting g, p for the path's cells that reports/effort.csv lacks (the effort
+    study's own run into build/path/effort, which the path study reads)."""
+    from .studies import effort, path
+    missing, out = path.effort_needed(lib, corner, build, log)
+    if missing:
+        log(f"path: fitting g, p for {missing} with the effort study into {out}")
+        effort.run(missing, lib, corner, build, out=out, reports=out / "reports", fault=False, plots=False, log=log)
+    return path.run(lib, corner, build, reports, log=log)
+
+
 def cmd_path(a) -> None:
-    """Release 3: the four-stage path (sizing, effort / OpenSTA / ngspice delays, SDF, SPEF wire)."""
-    from . import path, spef
-    try:
-        res = path.run(a.lib, a.corner, Path(a.build), Path(a.reports))
-    except (path.PathError, spef.SpefError) as e:
-        print(f"jaggedpin: error: {e}", file=sys.stderr)
-        raise SystemExit(2)
+    """The four-stage path (sizing, effort / OpenSTA / ngspice delays, SDF, SPEF wire)."""
+    res = run_path(a.lib, a.corner, Path(a.build), Path(a.reports))
     sp = res["spice"]
     for e in ("rise", "fall"):
         print(f"{e}: ngspice {sp[e]['delay'] * 1e12:.1f} ps, OpenSTA {res['sta'].delay[e] * 1e12:.1f} ps")
@@ -92,38 +115,36 @@ def cmd_path(a) -> None:
 
 
 def cmd_path_corners(a) -> None:
-    """The Release-3 path at three corners: ngspice and one multi-corner OpenSTA session."""
-    from . import path, pathcorners
-    try:
-        res = pathcorners.run(a.lib, tuple(a.corners), Path(a.build), Path(a.reports))
-    except path.PathError as e:
-        print(f"jaggedpin: error: {e}", file=sys.stderr)
-        raise SystemExit(2)
+    """The path at several corners: ngspice and one multi-corner OpenSTA session."""
+    from .studies import path
+    res = path.run_corners(a.lib, tuple(a.corners), Path(a.build), Path(a.reports))
     print(res["table"].to_string(index=False))
     print(res["report"])
 
 
 def cmd_twins(a) -> None:
     """hd against hdll per pin and corner (reports/twins.md)."""
-    from . import twins
+    from .studies import twins
     print(twins.write_report(tuple(a.corners), Path(a.build), Path(a.reports)))
 
 
 def cmd_corners(a) -> None:
     """How accuracy, effort parameters and pin ranking move with corner (reports/corners.md)."""
-    from . import corners
+    from .studies import corners
     print(corners.write_report(tuple(a.libs), tuple(a.corners), Path(a.build), Path(a.reports)))
 
 
 def cmd_elmore(a) -> None:
-    """Release 3: Elmore estimates of series stacks against ngspice, per input position."""
-    from . import elmore
-    names = [c.split("__")[-1] for c in _cells(a.cells, a.lib)] if a.cells else elmore.CELLS
-    try:
-        print(elmore.run(names, a.lib, a.corner, Path(a.build), Path(a.reports))["report"])
-    except elmore.ElmoreError as e:
-        print(f"jaggedpin: error: {e}", file=sys.stderr)
-        raise SystemExit(2)
+    """Elmore estimates of series stacks against ngspice, per input position."""
+    from .studies import elmore
+    names = _short(a.cells, a.lib) if a.cells else elmore.CELLS
+    print(elmore.run(names, a.lib, a.corner, Path(a.build), Path(a.reports))["report"])
+
+
+def cmd_causes(a) -> None:
+    """reports/causes.md: measured causes of the rows that miss the bound (hd, tt)."""
+    from .studies import causes
+    causes.main()
 
 
 def main(argv=None) -> int:
@@ -152,6 +173,9 @@ def main(argv=None) -> int:
     p = sub.add_parser("check", help="OpenSTA and Yosys read our libraries with no warning")
     p.add_argument("libs", nargs="+")
     p.set_defaults(func=cmd_check)
+    p = sub.add_parser("gaps", help="print the figures not yet met (GAPS.md); --release: fail if any")
+    p.add_argument("--release", action="store_true")
+    p.set_defaults(func=cmd_gaps)
     p = sub.add_parser("bench", help="time the characterisation of cells from scratch (reports/bench.md)")
     p.add_argument("cells", nargs="+")
     p.add_argument("--netlist", default="rc", choices=["rc", "plain"])
@@ -164,8 +188,9 @@ def main(argv=None) -> int:
     p = sub.add_parser("effort", help="logical effort from ngspice: reports/effort.csv, effort.md, PNGs")
     p.add_argument("cells", nargs="*", help="default: the ten cells of the release")
     p.add_argument("--reports", default="reports")
+    p.add_argument("--out", help="write the fits under this folder (reports in <out>/reports) instead")
     p.add_argument("--jobs", type=int, default=2)
-    p.add_argument("--no-fault", action="store_true", help="skip the planted nand4_1 stack fault")
+    p.add_argument("--no-fault", action="store_true", help="do not plant the nand4_1 stack fault")
     p.set_defaults(func=cmd_effort)
     p = sub.add_parser("path", help="the four-stage path: sizing, delays three ways, SDF, SPEF (reports/path.md)")
     p.add_argument("--reports", default="reports")
@@ -174,7 +199,6 @@ def main(argv=None) -> int:
     p.add_argument("cells", nargs="*", help="default: nand4_1 a2111oi_0")
     p.add_argument("--reports", default="reports")
     p.set_defaults(func=cmd_elmore)
-    from .corners import CORNERS
     p = sub.add_parser("path-corners", help="the path at three corners, multi-corner OpenSTA (reports/path_corners.md)")
     p.add_argument("--corners", nargs="+", default=list(CORNERS))
     p.add_argument("--reports", default="reports")
@@ -188,24 +212,15 @@ def main(argv=None) -> int:
     p.add_argument("--corners", nargs="+", default=list(CORNERS))
     p.add_argument("--reports", default="reports")
     p.set_defaults(func=cmd_corners)
+    p = sub.add_parser("causes", help="measured causes of the rows over the bound (reports/causes.md)")
+    p.set_defaults(func=cmd_causes)
     a = ap.parse_args(argv)
     os.environ["JAGGEDPIN_BUILD"] = a.build
     try:
         a.func(a)
-    except Exception as e:  # every stage raises its own error naming what is wrong
-        from .cells import CellError
-        from .characterize import CharacterizeError
-        from .compare import CompareError
-        from .liberty.merge import MergeError
-        from .netlist import NetlistError
-        from .spice.ngspice import SimulationError
-        from .tables import TableError
-        from .tools import ToolError
-        if isinstance(e, (kit.KitError, CharacterizeError, NetlistError, SimulationError, CellError, TableError,
-                          CompareError, MergeError, ToolError)):
-            print(f"jaggedpin: error: {e}", file=sys.stderr)
-            return 2
-        raise
+    except JaggedpinError as e:   # every stage raises its own error naming what is wrong
+        print(f"jaggedpin: error: {e}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -6,19 +6,21 @@ tables are read only for comparison (`shipped_cell`), never copied into our outp
 """
 from __future__ import annotations
 
-import gzip
 import hashlib
 import json
 import os
 import re
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict
 from pathlib import Path
 
-DEFAULT_LIB = "sky130_fd_sc_hd"
-DEFAULT_CORNER = "tt_025C_1v80"
+from . import paths
+from .errors import JaggedpinError
+from .liberty import read
+from .model import Cell, Header, cell_from_dict, cell_to_dict
+from .paths import DEFAULT_CORNER, DEFAULT_LIB
 
 
-class KitError(Exception):
+class KitError(JaggedpinError):
     """The kit, a corner or a cell is not where it should be."""
 
 
@@ -120,63 +122,10 @@ def process_section(corner: str) -> str:
     return sec
 
 
-# --- shipped Liberty header --------------------------------------------------
+# --- shipped Liberty (header, and cells for comparison only) ---------------------------
 
-_UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
-         "f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15,
-         "v": 1.0, "mv": 1e-3, "a": 1.0, "ma": 1e-3, "ua": 1e-6, "na": 1e-9,
-         "w": 1.0, "mw": 1e-3, "uw": 1e-6, "nw": 1e-9, "pw": 1e-12}
-
-
-def unit_to_si(text: str) -> float:
-    """'1ns' -> 1e-9, '1mW' -> 1e-3, ('1', 'pf') -> 1e-12."""
-    m = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*", text)
-    if not m or m.group(2).lower() not in _UNIT:
-        raise KitError(f"cannot read unit {text!r}")
-    return float(m.group(1)) * _UNIT[m.group(2).lower()]
-
-
-@dataclass(frozen=True)
-class Header:
-    """A corner's library-level attributes, in the Liberty names, units SI."""
-    library: str
-    corner: str
-    input_threshold_pct_rise: float
-    input_threshold_pct_fall: float
-    output_threshold_pct_rise: float
-    output_threshold_pct_fall: float
-    slew_lower_threshold_pct_rise: float
-    slew_lower_threshold_pct_fall: float
-    slew_upper_threshold_pct_rise: float
-    slew_upper_threshold_pct_fall: float
-    slew_derate_from_library: float
-    time_unit: float            # seconds per Liberty time unit
-    capacitive_load_unit: float  # farads per Liberty capacitance unit
-    voltage_unit: float
-    current_unit: float
-    leakage_power_unit: float
-    time_unit_text: str
-    capacitive_load_unit_text: tuple
-    voltage_unit_text: str
-    current_unit_text: str
-    leakage_power_unit_text: str
-    pulling_resistance_unit_text: str
-    nom_voltage: float
-    nom_temperature: float
-    nom_process: float
-    default_operating_conditions: str
-    voltage: float              # of the default operating_conditions
-    temperature: float
-    process: float
-    voltage_map: dict = field(default_factory=dict)
-    lu_table_templates: dict = field(default_factory=dict)
-
-    @property
-    def vdd(self) -> float:
-        return self.voltage
-
-
-def _file_hash(path: Path) -> str:
+def file_hash(path: Path) -> str:
+    """A short content hash of a kit file (cache keys, layout stamps)."""
     h = hashlib.sha256()
     with open(path, "rb") as f:
         for chunk in iter(lambda: f.read(1 << 20), b""):
@@ -184,155 +133,26 @@ def _file_hash(path: Path) -> str:
     return h.hexdigest()[:16]
 
 
-def _read_text(path: Path) -> str:
-    if path.suffix == ".gz":
-        with gzip.open(path, "rt") as f:
-            return f.read()
-    return path.read_text()
-
-
-def _parse(path: Path):
-    from liberty.parser import parse_liberty
-    try:
-        return parse_liberty(_read_text(path))
-    except Exception as e:  # the parser raises its own varied types
-        raise KitError(f"malformed Liberty {path}: {e}") from e
-
-
-def _strip(v) -> str:
-    return str(v).strip().strip('"')
-
-
-def _header_from_library(lib, library: str, corner: str) -> Header:
-    def num(k):
-        if lib[k] is None:
-            raise KitError(f"{library} {corner}: header has no {k}")
-        return float(lib[k])
-
-    def txt(k):
-        if lib[k] is None:
-            raise KitError(f"{library} {corner}: header has no {k}")
-        return _strip(lib[k])
-
-    cap = lib["capacitive_load_unit"]
-    cap_val, cap_unit = float(cap[0]), _strip(cap[1])
-    doc = txt("default_operating_conditions")
-    ocs = [g for g in lib.get_groups("operating_conditions") if _strip(g.args[0]) == doc]
-    if not ocs:
-        raise KitError(f"{library} {corner}: default_operating_conditions {doc} has no group")
-    oc = ocs[0]
-    vmap = {}
-    for a in lib.attributes:
-        if a.name == "voltage_map":
-            vmap[_strip(a.value[0])] = float(a.value[1])
-    templates = {}
-    for g in lib.get_groups("lu_table_template"):
-        t = {"variable_1": _strip(g["variable_1"]) if g["variable_1"] else None,
-             "variable_2": _strip(g["variable_2"]) if g["variable_2"] else None}
-        for k in ("index_1", "index_2"):
-            t[k] = _array(g, k)
-        templates[_strip(g.args[0])] = t
-    return Header(
-        library=library, corner=corner,
-        input_threshold_pct_rise=num("input_threshold_pct_rise"),
-        input_threshold_pct_fall=num("input_threshold_pct_fall"),
-        output_threshold_pct_rise=num("output_threshold_pct_rise"),
-        output_threshold_pct_fall=num("output_threshold_pct_fall"),
-        slew_lower_threshold_pct_rise=num("slew_lower_threshold_pct_rise"),
-        slew_lower_threshold_pct_fall=num("slew_lower_threshold_pct_fall"),
-        slew_upper_threshold_pct_rise=num("slew_upper_threshold_pct_rise"),
-        slew_upper_threshold_pct_fall=num("slew_upper_threshold_pct_fall"),
-        slew_derate_from_library=num("slew_derate_from_library"),
-        time_unit=unit_to_si(txt("time_unit")),
-        capacitive_load_unit=cap_val * unit_to_si("1" + cap_unit),
-        voltage_unit=unit_to_si(txt("voltage_unit")),
-        current_unit=unit_to_si(txt("current_unit")),
-        leakage_power_unit=unit_to_si(txt("leakage_power_unit")),
-        time_unit_text=txt("time_unit"),
-        capacitive_load_unit_text=(cap_val, cap_unit),
-        voltage_unit_text=txt("voltage_unit"),
-        current_unit_text=txt("current_unit"),
-        leakage_power_unit_text=txt("leakage_power_unit"),
-        pulling_resistance_unit_text=txt("pulling_resistance_unit"),
-        nom_voltage=num("nom_voltage"), nom_temperature=num("nom_temperature"),
-        nom_process=num("nom_process"),
-        default_operating_conditions=doc,
-        voltage=float(oc["voltage"]), temperature=float(oc["temperature"]),
-        process=float(oc["process"]),
-        voltage_map=vmap, lu_table_templates=templates,
-    )
-
-
-# --- shipped tables (comparison only) ----------------------------------------
-
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-def _array(group, name: str, flat: bool = True):
-    """A Liberty array attribute as a list, or None where the group has none."""
-    if group[name] is None:
-        return None
-    arr = group.get_array(name)
-    return [float(x) for x in arr.ravel()] if flat else arr.tolist()
-
-
-def _cell_to_dict(cell) -> dict:
-    """A shipped cell as plain data: area, pins, functions, capacitances, timing tables."""
-    out = {"name": _strip(cell.args[0]), "area": float(cell["area"]) if cell["area"] is not None else None,
-           "pg_pins": {}, "pins": {}}
-    for pg in cell.get_groups("pg_pin"):
-        out["pg_pins"][_strip(pg.args[0])] = {k: _strip(pg[k]) for k in ("pg_type", "voltage_name") if pg[k] is not None}
-    for pin in cell.get_groups("pin"):
-        name = _strip(pin.args[0])
-        p = {"direction": _strip(pin["direction"]) if pin["direction"] else None,
-             "function": _strip(pin["function"]) if pin["function"] is not None else None,
-             "timing": []}
-        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            p[k] = float(pin[k]) if pin[k] is not None else None
-        for t in pin.get_groups("timing"):
-            arc = {"related_pin": _strip(t["related_pin"]),
-                   "timing_sense": _strip(t["timing_sense"]) if t["timing_sense"] else None,
-                   "timing_type": _strip(t["timing_type"]) if t["timing_type"] else "combinational",
-                   "when": _strip(t["when"]) if t["when"] is not None else None,
-                   "tables": {}}
-            for tab in TABLES:
-                gs = t.get_groups(tab)
-                if not gs:
-                    continue
-                g = gs[0]
-                arc["tables"][tab] = {
-                    "template": _strip(g.args[0]) if g.args else None,
-                    "index_1": _array(g, "index_1"),
-                    "index_2": _array(g, "index_2"),
-                    "values": _array(g, "values", flat=False),
-                }
-            p["timing"].append(arc)
-        out["pins"][name] = p
-    return out
-
-
-def build_dir() -> Path:
-    """Where build outputs go: $JAGGEDPIN_BUILD, else ./build (the CLI's --build sets it)."""
-    return Path(os.environ.get("JAGGEDPIN_BUILD", "build"))
-
-
-def _cache_dir() -> Path:
-    return build_dir() / "cache"
+CACHE_FORMAT = "model1"   # bump when the cached form of the model changes
 
 
 def _load_shipped(lib: str, corner: str) -> dict:
-    """Header and all cells of a shipped Liberty file, cached under build/ by the file's hash."""
+    """Header and all cells of a shipped Liberty file (model dicts, SI), cached under build/ by the
+    file's hash."""
     path = liberty_path(lib, corner)
-    cache = _cache_dir() / f"{lib}__{corner}.{_file_hash(path)}.json"
+    cache = paths.cache_dir() / f"{lib}__{corner}.{file_hash(path)}.{CACHE_FORMAT}.json"
     if cache.is_file():
         return json.loads(cache.read_text())
-    parsed = _parse(path)
-    header = asdict(_header_from_library(parsed, lib, corner))
-    cells = {}
-    for c in parsed.get_groups("cell"):
-        d = _cell_to_dict(c)
-        cells[d["name"]] = d
-    data = {"source": str(path), "header": header, "cells": cells}
+    try:
+        parsed = read.parse(path)
+        header = read.read_header(parsed, lib, corner)
+        cells = {}
+        for g in parsed.get_groups("cell"):
+            c = read.read_cell(g, header)
+            cells[c.name] = cell_to_dict(c)
+    except read.LibertyError as e:
+        raise KitError(f"{path}: {e}") from None
+    data = {"source": str(path), "header": asdict(header), "cells": cells}
     cache.parent.mkdir(parents=True, exist_ok=True)
     tmp = cache.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(json.dumps(data))
@@ -343,25 +163,49 @@ def _load_shipped(lib: str, corner: str) -> dict:
 _MEMO: dict = {}
 
 
-def shipped(lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER) -> dict:
+def _shipped(lib: str, corner: str) -> dict:
     key = (lib, corner)
     if key not in _MEMO:
         _MEMO[key] = _load_shipped(lib, corner)
     return _MEMO[key]
 
 
+def forget() -> None:
+    """Drop the in-process copies of the shipped libraries (the build cache stays)."""
+    _MEMO.clear()
+
+
 def header(lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER) -> Header:
-    h = dict(shipped(lib, corner)["header"])
+    """A corner's library-level attributes from its shipped Liberty header."""
+    h = dict(_shipped(lib, corner)["header"])
     h["capacitive_load_unit_text"] = tuple(h["capacitive_load_unit_text"])
     return Header(**h)
 
 
-def shipped_cell(cell: str, lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER) -> dict:
-    """A cell of the shipped library, for comparison only."""
-    cells = shipped(lib, corner)["cells"]
+def shipped_cell(cell: str, lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER) -> Cell:
+    """A cell of the shipped library (SI units), for comparison only."""
+    cells = _shipped(lib, corner)["cells"]
     if cell not in cells:
         raise KitError(f"cell {cell} is not in the shipped Liberty of {lib} {corner}")
-    return cells[cell]
+    return cell_from_dict(cells[cell])
+
+
+def shipped_cell_names(lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER) -> list[str]:
+    return list(_shipped(lib, corner)["cells"])
+
+
+# hdll has no a2111oi (nor o2111ai): a211oi_1, the same AOI stack with one series PMOS fewer,
+# stands in for it where a study sets hd beside hdll
+HDLL = "sky130_fd_sc_hdll"
+STAND_IN = ("a2111oi_0", "a211oi_1")
+
+
+def twin_of(cell: str, lib: str) -> str:
+    """The short name in `lib` of an hd cell: the same name, or the stand-in where hdll has none."""
+    short = cell.split("__")[-1]
+    if lib == HDLL and short == STAND_IN[0]:
+        return STAND_IN[1]
+    return short
 
 
 # --- layout -----------------------------------------------------------------------

@@ -1,1 +1,1 @@
-"""Liberty out: the writer and the merge."""
+"""Liberty <-> the typed cell model: the one writer, the reader (ours and the kit's), the merge."""

@@ -8,18 +8,14 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import kit
-from ..characterize import out_dir
-from ..tables import load
+from ..errors import JaggedpinError
+from ..model import load
+from ..paths import merged_path, out_dir
 from .write import library_name, write_library
 
 
-class MergeError(Exception):
+class MergeError(JaggedpinError):
     """A per-cell result is missing or belongs to another corner or netlist kind."""
-
-
-def merged_path(lib: str, corner: str, kind: str, build: Path | str = "build") -> Path:
-    suffix = "" if kind == "rc" else f".{kind}"
-    return Path(build) / f"jaggedpin_{lib}__{corner}{suffix}.lib"
 
 
 def merge(cells: list[str] | None, lib: str, corner: str, kind: str = "rc",
@@ -32,8 +28,8 @@ def merge(cells: list[str] | None, lib: str, corner: str, kind: str = "rc",
         raise MergeError(f"not characterised yet: {[p.stem for p in missing] or folder}")
     models = [load(p) for p in paths]
     for m in models:
-        if m.get("netlist", "rc") != kind:
-            raise MergeError(f"{m['name']}: a {m.get('netlist')} model in the {kind} folder {folder}")
+        if (m.netlist or "rc") != kind:
+            raise MergeError(f"{m.name}: a {m.netlist} model in the {kind} folder {folder}")
     header = kit.header(lib, corner)
     name = library_name(header) + ("" if kind == "rc" else f"_{kind}")
     return write_library(models, header, Path(output) if output else merged_path(lib, corner, kind, build), name)

@@ -1,35 +1,233 @@
-"""Read a Liberty file (ours, or a planted-fault copy) back into cell models in SI units.
+"""Read Liberty (ours, a planted-fault copy, or the kit's shipped files) into the typed model, SI units.
 
-The same plain-data shape tables.cell_model gives, so checks can compare what a file says with
-what was measured, after the file's own units have been applied.
+liberty-parser gives the group tree; here the header becomes a model.Header and each `cell` a
+model.Cell, every value converted with the file's own units.  Table kinds come from the file's
+templates (lu_table_template / power_lut_template variables).
 """
 from __future__ import annotations
 
+import gzip
+import re
 from pathlib import Path
 
-from .. import kit
+from ..errors import JaggedpinError
+from ..model import (Cell, Header, LeakagePower, PgPin, Pin, PowerGroup, Table, TimingGroup, table_kind)
+from ..model.cell import VALUE_QUANTITY
 
 
-def read_library(path: Path) -> tuple[kit.Header, list[dict]]:
-    """Header (the file's own units and thresholds) and its cells in SI units."""
-    parsed = kit._parse(Path(path))
-    header = kit._header_from_library(parsed, str(parsed.args[0]) if parsed.args else "", "")
-    t, c = header.time_unit, header.capacitive_load_unit
-    cells = []
-    for g in parsed.get_groups("cell"):
-        d = kit._cell_to_dict(g)
-        for pin in d["pins"].values():
-            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if pin.get(k) is not None:
-                    pin[k] *= c
-            for tg in pin["timing"]:
-                for tab in tg["tables"].values():
-                    tab["index_1"] = [x * t for x in tab["index_1"]]
-                    tab["index_2"] = [x * c for x in tab["index_2"]]
-                    tab["values"] = [[v * t for v in row] for row in tab["values"]]
-        cells.append(d)
+class LibertyError(JaggedpinError):
+    """A Liberty file is malformed or lacks what the model needs; the message names the file."""
+
+
+# tables a timing group may hold, and those of an internal_power group
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                 "rise_constraint", "fall_constraint")
+POWER_TABLES = ("rise_power", "fall_power", "power")
+
+_UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
+         "f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15,
+         "v": 1.0, "mv": 1e-3, "a": 1.0, "ma": 1e-3, "ua": 1e-6, "na": 1e-9,
+         "w": 1.0, "mw": 1e-3, "uw": 1e-6, "nw": 1e-9, "pw": 1e-12}
+
+
+def unit_to_si(text: str) -> float:
+    """'1ns' -> 1e-9, '1mW' -> 1e-3, '1pf' -> 1e-12."""
+    m = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*", text)
+    if not m or m.group(2).lower() not in _UNIT:
+        raise LibertyError(f"cannot read unit {text!r}")
+    return float(m.group(1)) * _UNIT[m.group(2).lower()]
+
+
+def read_text(path: Path) -> str:
+    path = Path(path)
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt") as f:
+            return f.read()
+    return path.read_text()
+
+
+def parse(path: Path):
+    """The liberty-parser group tree of a file (plain or gzipped)."""
+    from liberty.parser import parse_liberty
+    try:
+        return parse_liberty(read_text(path))
+    except Exception as e:  # the parser raises its own varied types
+        raise LibertyError(f"malformed Liberty {path}: {e}") from e
+
+
+def _strip(v) -> str:
+    return str(v).strip().strip('"')
+
+
+def _array(group, name: str, flat: bool = True):
+    """A Liberty array attribute as a list, or None where the group has none."""
+    if group[name] is None:
+        return None
+    arr = group.get_array(name)
+    return [float(x) for x in arr.ravel()] if flat else arr.tolist()
+
+
+def read_header(lib, library: str, corner: str) -> Header:
+    """The library group's attributes; a missing one is an error naming it."""
+    def num(k):
+        if lib[k] is None:
+            raise LibertyError(f"{library} {corner}: header has no {k}")
+        return float(lib[k])
+
+    def txt(k):
+        if lib[k] is None:
+            raise LibertyError(f"{library} {corner}: header has no {k}")
+        return _strip(lib[k])
+
+    cap = lib["capacitive_load_unit"]
+    if cap is None:
+        raise LibertyError(f"{library} {corner}: header has no capacitive_load_unit")
+    cap_val, cap_unit = float(cap[0]), _strip(cap[1])
+    doc = txt("default_operating_conditions")
+    ocs = [g for g in lib.get_groups("operating_conditions") if _strip(g.args[0]) == doc]
+    if not ocs:
+        raise LibertyError(f"{library} {corner}: default_operating_conditions {doc} has no group")
+    oc = ocs[0]
+    vmap = {}
+    for a in lib.attributes:
+        if a.name == "voltage_map":
+            vmap[_strip(a.value[0])] = float(a.value[1])
+    templates = {}
+    for g in lib.get_groups("lu_table_template") + lib.get_groups("power_lut_template"):
+        t = {"variable_1": _strip(g["variable_1"]) if g["variable_1"] else None,
+             "variable_2": _strip(g["variable_2"]) if g["variable_2"] else None}
+        for k in ("index_1", "index_2"):
+            t[k] = _array(g, k)
+        templates[_strip(g.args[0])] = t
+    return Header(
+        library=library, corner=corner,
+        input_threshold_pct_rise=num("input_threshold_pct_rise"),
+        input_threshold_pct_fall=num("input_threshold_pct_fall"),
+        output_threshold_pct_rise=num("output_threshold_pct_rise"),
+        output_threshold_pct_fall=num("output_threshold_pct_fall"),
+        slew_lower_threshold_pct_rise=num("slew_lower_threshold_pct_rise"),
+        slew_lower_threshold_pct_fall=num("slew_lower_threshold_pct_fall"),
+        slew_upper_threshold_pct_rise=num("slew_upper_threshold_pct_rise"),
+        slew_upper_threshold_pct_fall=num("slew_upper_threshold_pct_fall"),
+        slew_derate_from_library=num("slew_derate_from_library"),
+        time_unit=unit_to_si(txt("time_unit")),
+        capacitive_load_unit=cap_val * unit_to_si("1" + cap_unit),
+        voltage_unit=unit_to_si(txt("voltage_unit")),
+        current_unit=unit_to_si(txt("current_unit")),
+        leakage_power_unit=unit_to_si(txt("leakage_power_unit")),
+        time_unit_text=txt("time_unit"),
+        capacitive_load_unit_text=(cap_val, cap_unit),
+        voltage_unit_text=txt("voltage_unit"),
+        current_unit_text=txt("current_unit"),
+        leakage_power_unit_text=txt("leakage_power_unit"),
+        pulling_resistance_unit_text=txt("pulling_resistance_unit"),
+        nom_voltage=num("nom_voltage"), nom_temperature=num("nom_temperature"),
+        nom_process=num("nom_process"),
+        default_operating_conditions=doc,
+        voltage=float(oc["voltage"]), temperature=float(oc["temperature"]),
+        process=float(oc["process"]),
+        voltage_map=vmap, lu_table_templates=templates,
+    )
+
+
+def unit_of(quantity: str, header: Header) -> float:
+    """SI value of one Liberty unit of a quantity under a header: time, capacitance, energy
+    (internal power tables: voltage_unit^2 x capacitive_load_unit, e.g. V^2 pF = pJ), power (leakage)."""
+    return {"time": header.time_unit, "capacitance": header.capacitive_load_unit,
+            "energy": header.voltage_unit ** 2 * header.capacitive_load_unit,
+            "power": header.leakage_power_unit}[quantity]
+
+
+def _read_table(g, header: Header, what: str) -> Table | None:
+    """A table group as a model.Table in SI; None for a template kind the model does not know."""
+    name = _strip(g.args[0]) if g.args else ""
+    tpl = header.lu_table_templates.get(name)
+    if tpl is None:
+        if name == "scalar":
+            return None
+        raise LibertyError(f"{what}: table template {name!r} is not defined in the header")
+    kind = table_kind((tpl["variable_1"], tpl["variable_2"]))
+    if kind is None:
+        return None
+    idx1 = _array(g, "index_1") or tpl["index_1"] or []
+    idx2 = _array(g, "index_2") or tpl["index_2"] or []
+    values = _array(g, "values", flat=False)
+    if values is None:
+        raise LibertyError(f"{what}: table has no values")
+    variables = [tpl["variable_1"], tpl["variable_2"]]
+    scale = {"input_net_transition": header.time_unit, "input_transition_time": header.time_unit,
+             "related_pin_transition": header.time_unit, "constrained_pin_transition": header.time_unit,
+             "total_output_net_capacitance": header.capacitive_load_unit}
+    s1 = scale[variables[0]]
+    s2 = scale[variables[1]] if variables[1] else 1.0
+    v = unit_of(VALUE_QUANTITY[kind], header)
+    return Table(kind, [x * s1 for x in idx1], [x * s2 for x in idx2] if variables[1] else [],
+                 [[x * v for x in row] for row in values])
+
+
+def _tables(group, names, header: Header, what: str) -> dict[str, Table]:
+    """The tables of a timing or internal_power group whose kind the model knows."""
+    out = {}
+    for tab in names:
+        gs = group.get_groups(tab)
+        if gs:
+            table = _read_table(gs[0], header, f"{what} {tab}")
+            if table is not None:
+                out[tab] = table
+    return out
+
+
+def _opt(g, k):
+    return _strip(g[k]) if g[k] is not None else None
+
+
+def read_cell(cell, header: Header) -> Cell:
+    """One `cell` group as a model.Cell in SI units."""
+    name = _strip(cell.args[0])
+    c = header.capacitive_load_unit
+    out = Cell(name, float(cell["area"]) if cell["area"] is not None else None)
+    for pg in cell.get_groups("pg_pin"):
+        out.pg_pins[_strip(pg.args[0])] = PgPin(_opt(pg, "pg_type"), _opt(pg, "voltage_name"))
+    for lk in cell.get_groups("leakage_power"):
+        if lk["value"] is None:
+            continue
+        out.leakage_power.append(LeakagePower(float(lk["value"]) * header.leakage_power_unit,
+                                              _opt(lk, "when"), _opt(lk, "related_pg_pin")))
+    if cell["cell_leakage_power"] is not None:
+        out.cell_leakage_power = float(cell["cell_leakage_power"]) * header.leakage_power_unit
+    for pin in cell.get_groups("pin"):
+        pname = _strip(pin.args[0])
+        p = Pin(pname, _opt(pin, "direction"), _opt(pin, "function"), _opt(pin, "three_state"))
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+            if pin[k] is not None:
+                setattr(p, k, float(pin[k]) * c)
+        if pin["max_transition"] is not None:
+            p.max_transition = float(pin["max_transition"]) * header.time_unit
+        for t in pin.get_groups("timing"):
+            tg = TimingGroup(_strip(t["related_pin"]), _opt(t, "timing_sense"),
+                             _opt(t, "timing_type") or "combinational", _opt(t, "when"), _opt(t, "sdf_cond"))
+            tg.tables = _tables(t, TIMING_TABLES, header, f"{name} {pname} {tg.related_pin}")
+            p.timing.append(tg)
+        for ip in pin.get_groups("internal_power"):
+            pg = PowerGroup(_opt(ip, "related_pin"), _opt(ip, "when"), _opt(ip, "related_pg_pin"))
+            pg.tables = _tables(ip, POWER_TABLES, header, f"{name} {pname} internal_power")
+            p.internal_power.append(pg)
+        out.pins[pname] = p
+    return out
+
+
+def read_library(path: Path, library: str | None = None, corner: str | None = None) -> tuple[Header, list[Cell]]:
+    """Header (the file's own units and thresholds) and its cells in SI units.  library and corner
+    name the header (default: the library group's name, and no corner)."""
+    parsed = parse(Path(path))
+    name = library if library is not None else (_strip(parsed.args[0]) if parsed.args else "")
+    try:
+        header = read_header(parsed, name, corner or "")
+        cells = [read_cell(g, header) for g in parsed.get_groups("cell")]
+    except LibertyError as e:
+        raise LibertyError(f"{path}: {e}") from None
     return header, cells
 
 
-def read_models(path: Path) -> list[dict]:
+def read_models(path: Path) -> list[Cell]:
     return read_library(path)[1]

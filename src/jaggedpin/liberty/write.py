@@ -10,12 +10,19 @@ import os
 
 from pathlib import Path
 
-from .. import kit
+from ..model import Cell, Header, Table, TEMPLATE_KINDS
+from ..model.cell import VALUE_QUANTITY
+from .read import unit_of
 
-TEMPLATE = "jaggedpin_table"
+# one template per table kind, named for it; index values in the template are placeholders (every
+# table gives its own index_1/index_2)
+TEMPLATE_NAME = {"delay": "jaggedpin_delay", "power": "jaggedpin_power", "input_power": "jaggedpin_input_power",
+                 "constraint": "jaggedpin_constraint", "constraint_1d": "jaggedpin_constraint_1d",
+                 "pulse": "jaggedpin_pulse"}
+POWER_KINDS = ("power", "input_power")
 
 
-def library_name(header: kit.Header) -> str:
+def library_name(header: Header) -> str:
     return f"jaggedpin_{header.library}__{header.corner}"
 
 
@@ -27,8 +34,9 @@ def _nums(xs) -> str:
     return ", ".join(f"{x:.7g}" for x in xs)
 
 
-def header_text(header: kit.Header, name: str, n1: int = 7, n2: int = 7) -> str:
-    """The library group's opening and its attributes, up to the first cell."""
+def header_text(header: Header, name: str, sizes: dict[str, tuple[int, int]] | None = None) -> str:
+    """The library group's opening and its attributes, up to the first cell; one table template per
+    kind in `sizes` (kind -> (len index_1, len index_2))."""
     h = header
     cap_val, cap_unit = h.capacitive_load_unit_text
     lines = [
@@ -58,73 +66,122 @@ def header_text(header: kit.Header, name: str, n1: int = 7, n2: int = 7) -> str:
         f"    temperature : {h.temperature:g};",
         "  }",
         f"  default_operating_conditions : {_q(h.default_operating_conditions)};",
-        f"  lu_table_template ({TEMPLATE}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({_q(_nums(range(1, n1 + 1)))});",
-        f"    index_2 ({_q(_nums(range(1, n2 + 1)))});",
-        "  }",
     ]
+    for kind, (n1, n2) in (sizes or {"delay": (7, 7)}).items():
+        group = "power_lut_template" if kind in POWER_KINDS else "lu_table_template"
+        variables = TEMPLATE_KINDS[kind]
+        lines.append(f"  {group} ({TEMPLATE_NAME[kind]}) {{")
+        lines += [f"    variable_{k + 1} : {v};" for k, v in enumerate(variables)]
+        lines.append(f"    index_1 ({_q(_nums(range(1, n1 + 1)))});")
+        if len(variables) > 1:
+            lines.append(f"    index_2 ({_q(_nums(range(1, n2 + 1)))});")
+        lines.append("  }")
     return "\n".join(lines) + "\n"
 
 
-def _table(name: str, tab: dict, header: kit.Header, indent: str) -> list[str]:
-    t, c = header.time_unit, header.capacitive_load_unit
-    rows = [_q(_nums(v / t for v in row)) for row in tab["values"]]
-    out = [f"{indent}{name} ({TEMPLATE}) {{",
-           f"{indent}  index_1 ({_q(_nums(x / t for x in tab['index_1']))});",
-           f"{indent}  index_2 ({_q(_nums(x / c for x in tab['index_2']))});",
-           f"{indent}  values ( \\"]
+_INDEX_QUANTITY = {"input_net_transition": "time", "input_transition_time": "time",
+                   "related_pin_transition": "time", "constrained_pin_transition": "time",
+                   "total_output_net_capacitance": "capacitance"}
+
+
+def _table(name: str, tab: Table, header: Header, indent: str) -> list[str]:
+    variables = TEMPLATE_KINDS[tab.kind]
+    u1 = unit_of(_INDEX_QUANTITY[variables[0]], header)
+    uv = unit_of(VALUE_QUANTITY[tab.kind], header)
+    rows = [_q(_nums(v / uv for v in row)) for row in tab.values]
+    out = [f"{indent}{name} ({TEMPLATE_NAME[tab.kind]}) {{",
+           f"{indent}  index_1 ({_q(_nums(x / u1 for x in tab.index_1))});"]
+    if len(variables) > 1:
+        u2 = unit_of(_INDEX_QUANTITY[variables[1]], header)
+        out.append(f"{indent}  index_2 ({_q(_nums(x / u2 for x in tab.index_2))});")
+    out.append(f"{indent}  values ( \\")
     out += [f"{indent}    {r}{', ' if i < len(rows) - 1 else ''}\\" for i, r in enumerate(rows)]
     out += [f"{indent}  );", f"{indent}}}"]
     return out
 
 
-def cell_text(model: dict, header: kit.Header) -> str:
-    """One cell group from a cell model (see tables.cell_model)."""
+TIMING_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_constraint", "fall_constraint")
+POWER_ORDER = ("rise_power", "fall_power", "power")
+
+
+def _group(kind: str, attrs: list[tuple[str, str | None]], tables: dict[str, Table], order, header: Header,
+           indent: str = "      ") -> list[str]:
+    """A timing or internal_power group: its attributes that are set, then its tables in Liberty's order."""
+    lines = [f"{indent}{kind} () {{"]
+    lines += [f"{indent}  {k} : {v};" for k, v in attrs if v]
+    for name in order:
+        if name in tables:
+            lines += _table(name, tables[name], header, indent + "  ")
+    return lines + [f"{indent}}}"]
+
+
+def cell_text(cell: Cell, header: Header) -> str:
+    """One cell group from a cell model."""
     t, c = header.time_unit, header.capacitive_load_unit
-    power = [p for p, k in model["pg_pins"].items() if k == "primary_power"]
-    ground = [p for p, k in model["pg_pins"].items() if k == "primary_ground"]
-    lines = [f"  cell ({_q(model['name'])}) {{", f"    area : {model['area']:.6g};"]
-    for p, kind in model["pg_pins"].items():
-        lines += [f"    pg_pin ({_q(p)}) {{", f"      pg_type : {kind};", f"      voltage_name : {_q(p)};", "    }"]
-    for name, pin in model["pins"].items():
+    power = cell.pg_of_type("primary_power")
+    ground = cell.pg_of_type("primary_ground")
+    lines = [f"  cell ({_q(cell.name)}) {{", f"    area : {cell.area:.6g};"]
+    for p, pg in cell.pg_pins.items():
+        lines += [f"    pg_pin ({_q(p)}) {{", f"      pg_type : {pg.pg_type};", f"      voltage_name : {_q(pg.voltage_name)};",
+                  "    }"]
+    if cell.cell_leakage_power is not None:
+        lines.append(f"    cell_leakage_power : {cell.cell_leakage_power / header.leakage_power_unit:.6g};")
+    for lk in cell.leakage_power:
+        lines.append("    leakage_power () {")
+        if lk.when:
+            lines.append(f"      when : {_q(lk.when)};")
+        if lk.related_pg_pin:
+            lines.append(f"      related_pg_pin : {_q(lk.related_pg_pin)};")
+        lines += [f"      value : {lk.value / header.leakage_power_unit:.6g};", "    }"]
+    for name, pin in cell.pins.items():
         lines.append(f"    pin ({_q(name)}) {{")
-        lines.append(f"      direction : {pin['direction']};")
+        lines.append(f"      direction : {pin.direction};")
         if power:
             lines.append(f"      related_power_pin : {_q(power[0])};")
         if ground:
             lines.append(f"      related_ground_pin : {_q(ground[0])};")
-        if pin["direction"] == "input":
-            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                lines.append(f"      {k} : {pin[k] / c:.6g};")
-            lines.append(f"      max_transition : {pin['max_transition'] / t:.6g};")
-        else:
-            lines.append(f"      function : {_q(pin['function'])};")
-            lines.append(f"      max_capacitance : {pin['max_capacitance'] / c:.6g};")
-            for tg in pin["timing"]:
-                lines += ["      timing () {", f"        related_pin : {_q(tg['related_pin'])};",
-                          f"        timing_sense : {tg['timing_sense']};",
-                          f"        timing_type : {tg['timing_type']};"]
-                if tg.get("when"):
-                    lines.append(f"        when : {_q(tg['when'])};")
-                for tname in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    if tname in tg["tables"]:
-                        lines += _table(tname, tg["tables"][tname], header, "        ")
-                lines.append("      }")
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if getattr(pin, k) is not None:
+                lines.append(f"      {k} : {getattr(pin, k) / c:.6g};")
+        if pin.max_transition is not None:
+            lines.append(f"      max_transition : {pin.max_transition / t:.6g};")
+        if pin.function is not None:
+            lines.append(f"      function : {_q(pin.function)};")
+        if pin.three_state is not None:
+            lines.append(f"      three_state : {_q(pin.three_state)};")
+        if pin.max_capacitance is not None:
+            lines.append(f"      max_capacitance : {pin.max_capacitance / c:.6g};")
+        for tg in pin.timing:
+            attrs = [("related_pin", _q(tg.related_pin)), ("timing_sense", tg.timing_sense),
+                     ("timing_type", tg.timing_type), ("when", tg.when and _q(tg.when)),
+                     ("sdf_cond", tg.sdf_cond and _q(tg.sdf_cond))]
+            lines += _group("timing", attrs, tg.tables, TIMING_ORDER, header)
+        for pg in pin.internal_power:
+            attrs = [("related_pin", pg.related_pin and _q(pg.related_pin)), ("when", pg.when and _q(pg.when)),
+                     ("related_pg_pin", pg.related_pg_pin and _q(pg.related_pg_pin))]
+            lines += _group("internal_power", attrs, pg.tables, POWER_ORDER, header)
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"
 
 
-def write_library(models: list[dict], header: kit.Header, path: Path, name: str | None = None) -> Path:
+def _tables(cells: list[Cell]):
+    for cell in cells:
+        for pin in cell.pins.values():
+            for tg in pin.timing:
+                yield from tg.tables.values()
+            for pg in pin.internal_power:
+                yield from pg.tables.values()
+
+
+def write_library(cells: list[Cell], header: Header, path: Path, name: str | None = None) -> Path:
     """A complete library file holding the given cells."""
-    n1 = max((len(tab["index_1"]) for m in models for p in m["pins"].values() for tg in p.get("timing", [])
-              for tab in tg["tables"].values()), default=7)
-    n2 = max((len(tab["index_2"]) for m in models for p in m["pins"].values() for tg in p.get("timing", [])
-              for tab in tg["tables"].values()), default=7)
-    text = header_text(header, name or library_name(header), n1, n2)
-    text += "".join(cell_text(m, header) for m in models) + "}\n"
+    sizes: dict[str, tuple[int, int]] = {}
+    for tab in _tables(cells):
+        n1, n2 = sizes.get(tab.kind, (0, 0))
+        sizes[tab.kind] = (max(n1, len(tab.index_1)), max(n2, len(tab.index_2)))
+    text = header_text(header, name or library_name(header), sizes)
+    text += "".join(cell_text(m, header) for m in cells) + "}\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(text)

@@ -14,7 +14,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .. import kit
+from .. import kit, paths
 from .spicefile import NetlistError
 
 _TCL = Path(__file__).with_name("gds2mag.tcl")
@@ -34,13 +34,13 @@ def run_magic(work: Path, script: str, timeout: float) -> tuple[int, str]:
 
 
 def _stamp(lib: str) -> str:
-    gds, cdl, h = kit.gds_path(lib), kit.cdl_path(lib), kit._file_hash
+    gds, cdl, h = kit.gds_path(lib), kit.cdl_path(lib), kit.file_hash
     return f"gds {gds} {h(gds)}\ncdl {cdl} {h(cdl)}\ntcl {h(_TCL)}\n"
 
 
 def gds_mag_dir(lib: str, build: Path | str | None = None) -> Path:
     """build/layout/<lib>/: every cell of the library GDS as a .mag file (made once, see module doc)."""
-    base = Path(build if build is not None else kit.build_dir()) / "layout"
+    base = Path(build if build is not None else paths.build_dir()) / "layout"
     out = base / lib
     stamp = _stamp(lib)
     if (out / "STAMP").is_file() and (out / "STAMP").read_text() == stamp:

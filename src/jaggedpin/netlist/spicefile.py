@@ -11,6 +11,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..errors import JaggedpinError
+
 # The sky130 models declare `.option scale=1.0u`: geometric instance parameters
 # (w, l, pd, ps in um; ad, as in um^2) are scaled by it.
 SCALE = 1e-6
@@ -19,7 +21,7 @@ _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
-class NetlistError(Exception):
+class NetlistError(JaggedpinError):
     """A netlist cannot be found, made or read."""
 
 

@@ -1,0 +1,267 @@
+"""Combinational delay and transition: cell_rise, cell_fall, rise_transition, fall_transition per arc.
+
+Every (arc, side state, input edge, slew, load) of the grid is one transient: a linear ramp on the
+related pin, the side inputs held, a capacitor on the output.  Probes at the grid's four corners
+set each point's stop time and step; a point whose waveform shows the step was too coarse for its
+output edge, or that had not settled, is rerun refined.  Where several side states sensitise one
+timing group, each table holds, point by point, the worst (largest) value over those states.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+
+import numpy as np
+import pandas as pd
+
+from ..characterize.grids import Grid, liberty_grids
+from ..characterize.logic import plan_arcs
+from ..characterize.ports import CharacterizeError
+from ..model import Cell, Table, TimingGroup
+from ..model.function import Arc, output_rises
+from ..sim import deck
+from ..wave import measure
+from ..wave.stimulus import edge_time, flat, input_pct, output_pct, ramp, ramp_for, slew_pcts
+from .base import Plan
+
+T0 = 20e-12          # time the input edge starts; the circuit sits at its DC point before
+STEPS_PER_EDGE = 20  # maximum step <= input ramp / this while the input moves, output edge (0-100%) / this
+FIRST_STEPS = 25     # the first guess aims a little finer, so few points need a rerun
+SETTLE = 0.01        # output within 1% of vdd of its final rail at the end of a transient
+
+PROBE_WINDOW = 20e-9   # probes run this long after the input edge, with ngspice's own step control
+PROBE_TMAX = PROBE_WINDOW / 100   # ngspice's own step control does the rest; probes only estimate
+
+TABLE_OF = {(True, "delay"): "cell_rise", (False, "delay"): "cell_fall",
+            (True, "transition"): "rise_transition", (False, "transition"): "fall_transition"}
+
+
+@dataclass
+class Setting:
+    """Stop time, maximum step (for the output edge), and how many equal segments the input
+    ramp is written in: each segment end is a breakpoint, so while the input moves the step
+    is at most ramp / ramp_segments, without holding the whole run to that step."""
+    tstop: float
+    tmax: float
+    ramp_segments: int = FIRST_STEPS
+
+
+def probe_setting(ramp_full: float) -> Setting:
+    """Probes only estimate delay and output edge, to set the sweep's windows and steps."""
+    return Setting(T0 + ramp_full + PROBE_WINDOW, PROBE_TMAX)
+
+
+def sweep_setting(ramp_full: float, delay_est: float, edge_est: float) -> Setting:
+    """Stop time and maximum step from the expected delay and output edge (0-100% time): the step is
+    at most 1/FIRST_STEPS of the output edge, and of the input ramp while it moves (ramp breakpoints)."""
+    edge_est = max(edge_est, 1e-12)
+    tmax = edge_est / FIRST_STEPS
+    tstop = T0 + ramp_full + 3.0 * (max(delay_est, 0.0) + edge_est) + 20e-12
+    return Setting(tstop, tmax)
+
+
+@dataclass
+class PointSpec:
+    """One transient of the sweep, with what it measures."""
+    arc: int
+    state: int
+    related_pin: str
+    pin: str
+    timing_sense: str
+    state_sense: str
+    side: dict
+    input_rising: bool
+    i_slew: int
+    i_load: int
+    slew: float
+    load: float
+    setting: Setting
+    grid: str = "liberty"   # "liberty": a point of our table; "shipped": the corner's own grid, for the comparison only
+
+    def label(self, cell: str) -> str:
+        side = ",".join(f"{p}={v}" for p, v in self.side.items())
+        return (f"{cell} arc {self.related_pin}->{self.pin} {self.timing_sense} [{side}] "
+                f"input {'rise' if self.input_rising else 'fall'} slew {self.slew:.4g} s load {self.load:.4g} F")
+
+
+def point_ramp(header, ps: PointSpec) -> float:
+    """0-100% time of the point's input ramp."""
+    return ramp_for(header, ps.slew, ps.input_rising)
+
+
+def settle_time(ctx, ps: PointSpec, plot) -> float:
+    """When the point's output has settled within SETTLE of its final rail (after the input edge starts)."""
+    vdd = ctx.header.vdd
+    vout = plot[f"v({deck.node(ps.pin, ctx.ports.inputs, ctx.ports.outputs)})"]
+    out_rising = output_rises(ps.state_sense, ps.input_rising)
+    return measure.settled_time(plot["time"], vout, vdd if out_rising else 0.0, SETTLE * vdd, after=T0)
+
+
+def sweep_specs(header, arcs: list[Arc], grids: dict, grid: str = "liberty") -> list[PointSpec]:
+    """Every (arc, side state, input edge, slew, load) of the grids, with a first step setting."""
+    specs = []
+    for ai, a in enumerate(arcs):
+        g = grids[(a.pin, a.related_pin)]
+        for si, (side, sense) in enumerate(zip(a.side_states, a.state_senses)):
+            for rising in (True, False):
+                for i, slew in enumerate(g.slews):
+                    r = ramp_for(header, slew, rising)
+                    for j, load in enumerate(g.loads):
+                        specs.append(PointSpec(ai, si, a.related_pin, a.pin, a.timing_sense, sense, side,
+                                               rising, i, j, slew, load, probe_setting(r), grid))
+    return specs
+
+
+def grid_tables(sub: pd.DataFrame, g: Grid, what: str) -> dict[str, Table]:
+    """cell_rise/cell_fall/rise_transition/fall_transition of one arc's rows on grid g (worst side state)."""
+    tables = {}
+    for out_rising in (True, False):
+        part = sub[sub.out_rising == out_rising]
+        if part.empty:
+            continue
+        for q in ("delay", "transition"):
+            name = TABLE_OF[(out_rising, q)]
+            tables[name] = Table("delay", list(g.slews), list(g.loads),
+                                 _grid_values(part, q, g.slews, g.loads, f"{what} {name}"))
+    return tables
+
+
+def _grid_values(df: pd.DataFrame, quantity: str, slews, loads, what: str) -> list[list[float]]:
+    worst = df.groupby(["i_slew", "i_load"])[quantity].max()
+    values = np.full((len(slews), len(loads)), np.nan)
+    for (i, j), v in worst.items():
+        values[int(i), int(j)] = v
+    if np.isnan(values).any():
+        missing = [(slews[i], loads[j]) for i, j in zip(*np.nonzero(np.isnan(values)))]
+        raise CharacterizeError(f"{what}: no measured value at (slew, load) {missing[:3]}")
+    return values.tolist()
+
+
+class Combinational:
+    """The kind: see the module docstring."""
+    name = "combinational"
+    on = None
+
+    def applies(self, ctx) -> bool:
+        return bool(ctx.ports.inputs and ctx.ports.outputs)
+
+    def plan(self, ctx) -> Plan:
+        if ctx.shipped is None:
+            raise CharacterizeError(f"{ctx.cell}: no shipped table gives the index grid at {ctx.lib} {ctx.corner}")
+        arcs = plan_arcs(ctx.ports, ctx.tables, ctx.shipped)
+        grids, compare_grids = liberty_grids(ctx.cell, ctx.lib, ctx.corner, arcs, ctx.shipped)
+        specs = sweep_specs(ctx.header, arcs, grids)
+        if compare_grids:
+            specs += sweep_specs(ctx.header, arcs, compare_grids, grid="shipped")
+        ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {len(arcs)} arcs, {len(specs)} transients")
+        return Plan(specs, {"arcs": arcs, "grids": grids, "compare_grids": compare_grids})
+
+    def stimulus(self, ctx, ps: PointSpec) -> deck.Point:
+        header, cp = ctx.header, ctx.ports
+        vdd = header.vdd
+        full = ramp_for(header, ps.slew, ps.input_rising)
+        v0, v1 = (0.0, vdd) if ps.input_rising else (vdd, 0.0)
+        pwl = {p: flat(vdd * v) for p, v in ps.side.items()}
+        pwl[ps.related_pin] = ramp(v0, v1, T0, full, ps.setting.ramp_segments)
+        loads = {o: 0.0 for o in cp.outputs}
+        loads[ps.pin] = ps.load
+        ins, outs = cp.inputs, cp.outputs
+        save = [f"v({deck.node(ps.related_pin, ins, outs)})", f"v({deck.node(ps.pin, ins, outs)})",
+                f"i({deck.source(ps.related_pin)})"]
+        return deck.Point(ps.label(ctx.cell), pwl, loads, "tran", ps.setting.tstop, ps.setting.tmax, save)
+
+    def measure(self, ctx, ps: PointSpec, plot) -> dict:
+        """Delay and output transition of one transient, and whether its step was fine enough."""
+        header, cp = ctx.header, ctx.ports
+        vdd = header.vdd
+        t = plot["time"]
+        vin = plot[f"v({deck.node(ps.related_pin, cp.inputs, cp.outputs)})"]
+        vout = plot[f"v({deck.node(ps.pin, cp.inputs, cp.outputs)})"]
+        out_rising = output_rises(ps.state_sense, ps.input_rising)
+        lo, hi = slew_pcts(header, out_rising)
+        d = measure.delay(t, vin, vout, vdd, ps.input_rising, out_rising, input_pct(header, ps.input_rising),
+                          output_pct(header, out_rising), after=T0)
+        tr = measure.transition(t, vout, vdd, out_rising, lo, hi, header.slew_derate_from_library, after=T0)
+        t_settle = settle_time(ctx, ps, plot)
+        edge = edge_time(header, tr, out_rising)
+        return {"delay": d, "transition": tr, "out_rising": out_rising, "t_settle": t_settle,
+                "edge_time": edge, "ramp": point_ramp(header, ps),
+                "step_ok": ps.setting.tmax * STEPS_PER_EDGE <= edge and ps.setting.ramp_segments >= STEPS_PER_EDGE}
+
+    def retry(self, ctx, ps: PointSpec, m: dict | None, error: Exception | None) -> str | None:
+        if error is not None:      # no edge, or not settled: a longer window
+            ps.setting = Setting(ps.setting.tstop * 4, ps.setting.tmax, ps.setting.ramp_segments)
+            return str(error)
+        if not m.pop("step_ok"):   # the step was coarse for the edge it measured: finer
+            why = f"step {ps.setting.tmax:.3g} s still coarse for an output edge of {m['edge_time']:.3g} s"
+            ps.setting = Setting(ps.setting.tstop, m["edge_time"] / FIRST_STEPS, ps.setting.ramp_segments)
+            return why
+        return None
+
+    def describe(self, ps: PointSpec) -> dict:
+        return {"pin": ps.pin, "related_pin": ps.related_pin, "timing_sense": ps.timing_sense,
+                "arc": ps.arc, "state": ps.state, "state_sense": ps.state_sense,
+                "side": json.dumps(ps.side, sort_keys=True),
+                "input_rising": ps.input_rising, "i_slew": ps.i_slew, "i_load": ps.i_load,
+                "slew": ps.slew, "load": ps.load, "tmax": ps.setting.tmax, "tstop": ps.setting.tstop,
+                "grid": ps.grid}
+
+    def prepare(self, ctx, specs: list[PointSpec], simulate, tolerate: bool = False) -> None:
+        """Probe the four grid corners of every (arc, state, edge) and set each point's stop time and
+        step from the bilinear estimate of its delay and output edge."""
+        groups: dict = {}
+        for s in specs:
+            groups.setdefault((s.arc, s.state, s.input_rising), []).append(s)
+        probes = []
+        for g in groups.values():
+            i_max = max(x.i_slew for x in g)
+            j_max = max(x.i_load for x in g)
+            probes += [x for x in g if x.i_slew in (0, i_max) and x.i_load in (0, j_max)]
+        res = simulate(probes, "probe")
+        est = {}
+        for ps, plot in zip(probes, res.plots):
+            try:
+                m = self.measure(ctx, ps, plot)
+            except measure.MeasureError as e:
+                if not tolerate:
+                    raise CharacterizeError(f"{ps.label(ctx.cell)}: {e}") from None
+                continue   # no edge: its group keeps the long probe window, and its points say so
+            est[(ps.arc, ps.state, ps.input_rising, ps.i_slew, ps.i_load)] = (m["delay"], m["edge_time"])
+        for key, g in groups.items():
+            i_max = max(x.i_slew for x in g)
+            j_max = max(x.i_load for x in g)
+            s0, s1 = g[0].slew, next(x.slew for x in g if x.i_slew == i_max)
+            c0, c1 = g[0].load, next(x.load for x in g if x.i_load == j_max)
+            for x in g:
+                u = (x.slew - s0) / (s1 - s0) if s1 > s0 else 0.0
+                v = (x.load - c0) / (c1 - c0) if c1 > c0 else 0.0
+                corners4 = [key + (i, j) for i, j in ((0, 0), (i_max, 0), (0, j_max), (i_max, j_max))]
+                if not all(c in est for c in corners4):
+                    continue
+                vals = [est[c] for c in corners4]
+                w = [(1 - u) * (1 - v), u * (1 - v), (1 - u) * v, u * v]
+                d = sum(wi * val[0] for wi, val in zip(w, vals))
+                e = sum(wi * val[1] for wi, val in zip(w, vals))
+                x.setting = sweep_setting(point_ramp(ctx.header, x), d, e)
+        ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): probe: {len(probes)} points in {res.seconds:.1f} s of ngspice")
+
+    def build(self, ctx, plan: Plan, rows: pd.DataFrame, cell: Cell) -> None:
+        """Timing groups on the outputs (worst side state per point), max_capacitance of the outputs and
+        max_transition of the inputs from the grid; tables on the corner's own shipped grid beside them."""
+        arcs, grids, compare = plan.info["arcs"], plan.info["grids"], plan.info["compare_grids"]
+        own = rows[rows.grid == "liberty"]
+        for p in ctx.ports.inputs:
+            cell.pins[p].max_transition = max(grids[k].slews[-1] for k in grids if k[1] == p)
+        for o in ctx.ports.outputs:
+            cell.pins[o].max_capacitance = max(grids[k].loads[-1] for k in grids if k[0] == o)
+        for ai, a in enumerate(arcs):
+            tg = TimingGroup(a.related_pin, a.timing_sense, "combinational", a.when,
+                             tables=grid_tables(own[own.arc == ai], grids[(a.pin, a.related_pin)], f"{cell.name} {a.name}"),
+                             side_states=a.side_states)
+            if compare and (a.pin, a.related_pin) in compare:
+                shipped_rows = rows[(rows.grid == "shipped") & (rows.arc == ai)]
+                tg.compare_tables = grid_tables(shipped_rows, compare[(a.pin, a.related_pin)], f"{cell.name} {a.name}")
+            cell.pins[a.pin].timing.append(tg)
+
+
+KIND = Combinational()

@@ -1,0 +1,79 @@
+"""One cell, one corner, one netlist, end to end: ports -> logic (DC truth table) -> every measurement
+kind that applies (arcs.KINDS) -> the cell model -> <cell>.json, <cell>.lib, points and stats."""
+from __future__ import annotations
+
+import json
+import resource
+import time
+from pathlib import Path
+
+import pandas as pd
+
+from .. import kit, paths
+from ..arcs import KINDS
+from ..liberty import write as lw
+from ..model import Cell, PgPin, Pin, save
+from ..netlist import extract, netlist_path, spicefile
+from .logic import functions, logic
+from .ports import cell_ports, pg_pin_types
+from .runner import Context, Stats, log_print, run
+
+
+def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER,
+                      kind: str = "rc", build: Path | str = "build", log=log_print) -> Cell:
+    """Netlist -> logic -> kinds -> cell model; writes <cell>.json, <cell>.lib, <cell>.points.csv and
+    <cell>.stats.json into paths.out_dir and returns the model.  `kind` is the netlist kind."""
+    t_start = time.perf_counter()
+    build = Path(build)
+    header = kit.header(lib, corner)
+    try:
+        shipped = kit.shipped_cell(cell, lib, corner)
+    except kit.KitError:
+        shipped = None
+    netlist = netlist_path(cell, kind, build, lib)
+    if not netlist.is_file():
+        extract(cell, netlist.parent, lib)
+    cp = cell_ports(cell, netlist, header)
+    work = paths.work_dir(build, lib, corner, kind, cell)
+    lg = logic(cp, header, netlist, kind, work)
+    ctx = Context(cp, header, netlist, kind, work, log, lib, corner, lg["tables"],
+                  functions(cp, lg["tables"], shipped, kind), shipped)
+
+    model = Cell(cell, kit.layout_area(cell, lib), netlist=kind,
+                 pg_pins={p: PgPin(t, p) for p, t in pg_pin_types(spicefile.devices(netlist), cp.pg_pins).items()})
+    for p in cp.inputs:
+        model.pins[p] = Pin(p, "input")
+    for o in cp.outputs:
+        model.pins[o] = Pin(o, "output", ctx.functions[o])
+
+    applicable = [k for k in KINDS if k.applies(ctx)]
+    stats, frames, n_arcs = Stats(), [], 0
+    for k in applicable:
+        if k.on is not None:
+            continue
+        observers = [o for o in applicable if o.on == k.name]
+        plan = k.plan(ctx)
+        rows, _ = run(ctx, k, plan.specs, observers, stats=stats)
+        for b in [k] + observers:
+            b.build(ctx, plan, rows, model)
+        n_arcs += len(plan.info.get("arcs", []))
+        frames.append(rows.assign(measurement=k.name))
+
+    out = paths.out_dir(build, lib, corner, kind)
+    out.mkdir(parents=True, exist_ok=True)
+    rows = pd.concat(frames, ignore_index=True)
+    rows.insert(0, "cell", cell)
+    rows.insert(1, "netlist", kind)
+    rows.to_csv(out / f"{cell}.points.csv", index=False)
+    save(model, out / f"{cell}.json")
+    name = lw.library_name(header) + ("" if kind == "rc" else f"_{kind}")
+    lw.write_library([model], header, out / f"{cell}.lib", name)
+    st = {"transients": stats.transients, "ngspice_seconds": stats.ngspice_seconds + lg["seconds"],
+          "sessions": stats.sessions + 1,
+          "peak_rss_mb_python": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
+          "peak_rss_mb_ngspice": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024,
+          "cell": cell, "netlist": kind, "corner": corner, "library": lib,
+          "wall_seconds": time.perf_counter() - t_start, "arcs": n_arcs}
+    (out / f"{cell}.stats.json").write_text(json.dumps(st, indent=1))
+    log(f"{cell} ({kind}): done in {st['wall_seconds']:.1f} s, {st['ngspice_seconds']:.1f} s in ngspice")
+    return model

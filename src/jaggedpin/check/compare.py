@@ -1,0 +1,177 @@
+"""Our tables against the kit's shipped tables: per-point errors and per-table statistics.
+
+Shipped values are read for comparison only.  Errors are signed, (ours - shipped) / shipped, in
+percent, point by point on the shipped grid (ours is measured on the same grid: our own table's where it
+holds the shipped points, else the comparison tables run on the corner's shipped grid).  Any table
+kind and any group (timing, internal_power), pin capacitances and leakage are compared alike.
+"""
+from __future__ import annotations
+
+import copy
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .. import kit
+from ..errors import JaggedpinError
+from ..model import Cell, Table, load
+from ..model import function as fn
+
+COLUMNS = ["corner", "cell", "pin", "related_pin", "timing_sense", "table", "netlist", "n_points",
+           "median_abs_err_pct", "p90_abs_err_pct", "max_abs_err_pct", "median_signed_err_pct"]
+PIN_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+class CompareError(JaggedpinError):
+    """Our model and the shipped cell do not line up (missing arc, other grid)."""
+
+
+def _same_when(inputs: list[str], a: str | None, b: str | None) -> bool:
+    if not a or not b:
+        return not a and not b
+    return fn.same_function(inputs, a, b)
+
+
+def _matching_group(ours, theirs: list, inputs: list[str], what: str, key):
+    """The shipped group of the same kind (key: related_pin, timing_sense ...) and the same `when`
+    (by logic, not text).  Without a `when` on ours, the one unconditional shipped group."""
+    ref = [s for s in theirs if key(s) == key(ours)]
+    if ours.when:
+        ref = [s for s in ref if s.when and fn.same_function(inputs, s.when, ours.when)]
+    else:
+        plain = [s for s in ref if not s.when]
+        if len(plain) == 1:
+            ref = plain
+        elif len(ref) > 1:
+            raise CompareError(f"{what}: {len(ref)} shipped groups and ours has no `when` to choose one")
+    if not ref:
+        raise CompareError(f"{what}: the shipped library has no such group")
+    return ref[0]
+
+
+def _table_rows(ours: Table, theirs: Table, what: str, base: dict) -> list[dict]:
+    """One row per shipped point of a table: ours and the shipped value, both SI."""
+    if ours.kind != theirs.kind:
+        raise CompareError(f"{what}: our table is {ours.kind}, the shipped one {theirs.kind}")
+    vo, vt = np.array(ours.values), np.array(theirs.values)
+    if not theirs.index_2:      # one variable: one row of values along index_1
+        vo, vt = vo.reshape(-1, 1), vt.reshape(-1, 1)
+    ii = positions(theirs.index_1, ours.index_1, what)
+    jj = positions(theirs.index_2, ours.index_2, what) if theirs.index_2 else [0]
+    y_axis = theirs.index_2 if theirs.index_2 else [np.nan]
+    rows = []
+    for i, (oi, x) in enumerate(zip(ii, theirs.index_1)):
+        for j, (oj, y) in enumerate(zip(jj, y_axis)):
+            rows.append({**base, "i_slew": i, "i_load": j, "slew": x, "load": y,
+                         "ours": vo[oi, oj], "shipped": vt[i, j]})
+    return rows
+
+
+def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
+    """One row per compared point: ours, shipped (both SI) and the signed error in percent."""
+    rows = []
+    inputs = model.inputs
+    for pin_name, pin in model.pins.items():
+        ref = shipped.pins.get(pin_name)
+        if pin.direction == "input":
+            for k in PIN_ATTRIBUTES:
+                theirs = getattr(ref, k) if ref else None
+                if theirs and getattr(pin, k) is not None:
+                    rows.append({"pin": pin_name, "related_pin": "", "timing_sense": "", "when": "", "table": k,
+                                 "i_slew": 0, "i_load": 0, "slew": np.nan, "load": np.nan,
+                                 "ours": getattr(pin, k), "shipped": theirs})
+        for tg in pin.timing:
+            what = f"{model.name} {tg.related_pin}->{pin_name} {tg.timing_sense or ''} {tg.timing_type}"
+            st = _matching_group(tg, ref.timing if ref else [], inputs, what,
+                                 lambda g: (g.related_pin, g.timing_sense, g.timing_type))
+            for name, tab in tg.tables.items():
+                if name not in st.tables:
+                    continue
+                # our tables use the reference corner's grid; where this corner's shipped grid differs it
+                # was run for the comparison (characterize.grids.liberty_grids)
+                tab = tg.compare_tables.get(name, tab)
+                base = {"pin": pin_name, "related_pin": tg.related_pin, "timing_sense": tg.timing_sense,
+                        "when": tg.when or "", "table": name}
+                rows += _table_rows(tab, st.tables[name], f"{what} {name}", base)
+        for pg in pin.internal_power:
+            what = f"{model.name} {pin_name} internal_power {pg.related_pin or ''}"
+            sp = _matching_group(pg, ref.internal_power if ref else [], inputs, what, lambda g: g.related_pin)
+            for name, tab in pg.tables.items():
+                if name in sp.tables:
+                    base = {"pin": pin_name, "related_pin": pg.related_pin or "", "timing_sense": "",
+                            "when": pg.when or "", "table": name}
+                    rows += _table_rows(tab, sp.tables[name], f"{what} {name}", base)
+    for lk in model.leakage_power:
+        match = [s for s in shipped.leakage_power if _same_when(inputs, s.when, lk.when)]
+        if match:
+            rows.append({"pin": "", "related_pin": "", "timing_sense": "", "when": lk.when or "",
+                         "table": "leakage_power", "i_slew": 0, "i_load": 0, "slew": np.nan, "load": np.nan,
+                         "ours": lk.value, "shipped": match[0].value})
+    if model.cell_leakage_power is not None and shipped.cell_leakage_power:
+        rows.append({"pin": "", "related_pin": "", "timing_sense": "", "when": "", "table": "cell_leakage_power",
+                     "i_slew": 0, "i_load": 0, "slew": np.nan, "load": np.nan,
+                     "ours": model.cell_leakage_power, "shipped": shipped.cell_leakage_power})
+    df = pd.DataFrame(rows)
+    df["err_pct"] = (df.ours - df.shipped) / df.shipped.abs() * 100.0
+    return df
+
+
+def on_shipped_grid(model: Cell) -> Cell:
+    """A copy of a model whose tables are those run on the corner's shipped grid where it has them
+    (compare_tables), for comparisons point by point with the shipped tables."""
+    m = copy.deepcopy(model)
+    for pin in m.pins.values():
+        for tg in pin.timing:
+            tg.tables = {**tg.tables, **tg.compare_tables}
+            tg.compare_tables = {}
+    return m
+
+
+def positions(shipped_axis, our_axis, what: str) -> list[int]:
+    """Where each shipped index value sits in our index (ours is a superset of the shipped grid)."""
+    ours = np.asarray(our_axis, float)
+    pos = []
+    for x in shipped_axis:
+        k = int(np.argmin(np.abs(ours - x)))
+        if not np.isclose(ours[k], x, rtol=1e-6, atol=0):
+            raise CompareError(f"{what}: shipped index value {x:.6g} is not on our grid")
+        pos.append(k)
+    return pos
+
+
+def summarize(points: pd.DataFrame) -> pd.DataFrame:
+    """One row per (cell, pin, related_pin, timing_sense, table, netlist)."""
+    keys = ["corner", "cell", "pin", "related_pin", "timing_sense", "table", "netlist"]
+    out = []
+    for key, g in points.groupby(keys, sort=False, dropna=False):
+        e = g.err_pct.to_numpy()
+        out.append(dict(zip(keys, key), n_points=len(e), median_abs_err_pct=np.median(np.abs(e)),
+                        p90_abs_err_pct=np.percentile(np.abs(e), 90), max_abs_err_pct=np.abs(e).max(),
+                        median_signed_err_pct=np.median(e)))
+    return pd.DataFrame(out, columns=COLUMNS)
+
+
+def compare_models(model_paths: list[Path], lib: str, corner: str) -> pd.DataFrame:
+    """Point errors of several cell models (JSON from characterize) against the shipped library."""
+    frames = []
+    for p in model_paths:
+        m = load(p)
+        df = point_errors(m, kit.shipped_cell(m.name, lib, corner))
+        df.insert(0, "corner", corner)
+        df.insert(1, "cell", m.name)
+        df.insert(2, "netlist", m.netlist or "rc")
+        frames.append(df)
+    return pd.concat(frames, ignore_index=True)
+
+
+TABLE_EDGES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def edge_of(table: str) -> str:
+    """Output edge a table describes: rise or fall (pin capacitances: their own name)."""
+    if table in ("cell_rise", "rise_transition", "rise_power", "rise_constraint"):
+        return "rise"
+    if table in ("cell_fall", "fall_transition", "fall_power", "fall_constraint"):
+        return "fall"
+    return table

@@ -1,0 +1,39 @@
+"""`jaggedpin check`: every library we wrote through OpenSTA and Yosys, judged by their output.
+
+OpenSTA must read each file with no Warning or Error and report a path through every cell;
+Yosys must map the small designs in tests/cases with abc onto the library, using only its cells.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import tools
+from ..liberty.read import read_models
+
+DESIGNS = {"adder4": tools.ROOT / "tests" / "cases" / "adder4.v",
+           "compare4": tools.ROOT / "tests" / "cases" / "compare4.v"}
+
+
+def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=print) -> bool:
+    ok = True
+    for path in libs:
+        models = read_models(path)
+        names = {m.name for m in models}
+        work = build / "check" / path.stem
+        sta = tools.sta_check([path], models, work / "sta", input_transition=0.1, load=0.01)
+        good = not sta.problems and len(sta.paths) == len(models)
+        ok &= good
+        log(f"OpenSTA {path.name}: {len(sta.paths)}/{len(models)} cells with a path, "
+            f"{len(sta.problems)} warnings/errors {'ok' if good else 'FAIL'}")
+        for p in sta.problems[:10]:
+            log(f"  {p}")
+        for name, design in DESIGNS.items():
+            y = tools.yosys_map(path, design, name, work / "yosys")
+            foreign = [c for c in y.cells if c not in names]
+            good = bool(y.cells) and not foreign and not y.problems
+            ok &= good
+            counts = ", ".join(f"{k.split('__')[-1]}={v}" for k, v in sorted(y.cells.items()))
+            log(f"Yosys {path.name} {name}: {sum(y.cells.values())} cells ({counts}) {'ok' if good else 'FAIL'}")
+            for p in y.problems[:10] + [f"not one of our cells: {c}" for c in foreign]:
+                log(f"  {p}")
+    return ok

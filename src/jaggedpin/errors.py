@@ -1,0 +1,7 @@
+"""The one base error.  Every stage raises its own subclass, with a message naming the cell, arc,
+point or file; the CLI catches this base and exits 2 with the message."""
+from __future__ import annotations
+
+
+class JaggedpinError(Exception):
+    """Base of every error jaggedpin raises on bad input or a failed run."""

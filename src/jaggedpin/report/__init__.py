@@ -1,0 +1,1 @@
+"""Reports: shared formatting, accuracy against the shipped tables, the one list of unmet figures."""

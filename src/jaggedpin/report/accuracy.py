@@ -1,0 +1,334 @@
+"""Accuracy against the shipped tables, findings and the Release-1 report, from what characterize
+wrote under build/ (cell models and sweep points) and the shipped tables (comparison only).
+Nothing is simulated here.
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .. import kit, paths
+from ..check import compare
+from ..model import Cell, load
+from ..paths import out_dir, report_dir
+from . import gaps
+from .format import atomic_csv, md_table, short
+
+BOUND = {"rc": 10.0, "plain": 25.0}   # mission: median |error| per cell and edge, percent
+
+
+def gap_id(corner: str, cell: str, kind: str, edge: str) -> str:
+    """The GAPS.md id of a (corner, cell, netlist, edge) accuracy figure."""
+    return f"accuracy/{corner}/{cell}/{kind}/{edge}"
+
+
+def load_points(cells: list[str], lib: str, corner: str, kinds: list[str], build: Path) -> pd.DataFrame:
+    """Point errors against the shipped tables for every cell and netlist kind."""
+    frames = []
+    for kind in kinds:
+        folder = out_dir(build, lib, corner, kind)
+        frames.append(compare.compare_models([folder / f"{c}.json" for c in cells], lib, corner))
+    return pd.concat(frames, ignore_index=True)
+
+
+def edge_summary(points: pd.DataFrame) -> pd.DataFrame:
+    """Per corner, cell, netlist and output edge: median |error| over its delay and transition points,
+    against the mission bound; a row over it names its GAPS.md row (gap: "" if it has none)."""
+    p = points[points.table.isin(compare.TABLE_EDGES)].copy()
+    p["edge"] = p.table.map(compare.edge_of)
+    listed = {g.id: g for g in gaps.read()}
+    rows = []
+    for (corner, cell, kind, edge), g in p.groupby(["corner", "cell", "netlist", "edge"]):
+        delay = g[g.table.str.startswith("cell_")].err_pct
+        tran = g[~g.table.str.startswith("cell_")].err_pct
+        med = float(np.median(np.abs(g.err_pct)))
+        within = med <= BOUND.get(kind, np.inf)
+        gid = gap_id(corner, cell, kind, edge)
+        gap = listed.get(gid)
+        rows.append({"corner": corner, "cell": cell, "netlist": kind, "edge": edge, "n_points": len(g),
+                     "median_abs_err_pct": med,
+                     "delay_median_signed_pct": float(np.median(delay)),
+                     "transition_median_signed_pct": float(np.median(tran)),
+                     "bound_pct": BOUND.get(kind, np.nan), "within_bound": within,
+                     "gap": gid if gap else "", "reason": gap.reason if gap else ""})
+    return pd.DataFrame(rows)
+
+
+def histograms(points: pd.DataFrame, path: Path, kind: str) -> Path:
+    """Error histograms per cell and output edge for one netlist kind, one small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    p = points[(points.netlist == kind) & points.table.isin(compare.TABLE_EDGES)].copy()
+    p["edge"] = p.table.map(compare.edge_of)
+    cells = sorted(p.cell.unique())
+    fig, axes = plt.subplots(len(cells), 2, figsize=(7, 1.2 * len(cells) + 0.6), sharex=True, squeeze=False)
+    bins = np.linspace(-50, 50, 41)
+    for r, cell in enumerate(cells):
+        for c, edge in enumerate(("rise", "fall")):
+            ax = axes[r][c]
+            g = p[(p.cell == cell) & (p.edge == edge)]
+            for tab, color in (("cell_", "C0"), ("_transition", "C1")):
+                e = g[g.table.str.contains(tab)].err_pct.clip(-50, 50)
+                ax.hist(e, bins=bins, color=color, alpha=0.6, label="delay" if tab == "cell_" else "transition")
+            ax.axvline(0, color="k", lw=0.5)
+            ax.set_yticks([])
+            ax.text(0.01, 0.8, f"{cell.split('__')[-1]} {edge}", transform=ax.transAxes, fontsize=7)
+    axes[0][0].legend(fontsize=6, loc="upper right")
+    for ax in axes[-1]:
+        ax.set_xlabel("error vs shipped table, % (clipped at ±50)", fontsize=7)
+    fig.suptitle(f"{kind} netlists: (ours - shipped) / shipped, all grid points", fontsize=8)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+    return path
+
+
+def sweep_rows(cells: list[str], lib: str, corner: str, kind: str, build: Path) -> pd.DataFrame:
+    folder = out_dir(build, lib, corner, kind)
+    df = pd.concat([pd.read_csv(folder / f"{c}.points.csv") for c in cells], ignore_index=True)
+    # our own grid only: at ss/ff the corner's shipped grid was run too, for the comparison
+    return df[df.grid == "liberty"] if "grid" in df.columns else df
+
+
+def stats(cells: list[str], lib: str, corner: str, kind: str, build: Path) -> pd.DataFrame:
+    folder = out_dir(build, lib, corner, kind)
+    return pd.DataFrame([json.loads((folder / f"{c}.stats.json").read_text()) for c in cells])
+
+
+# --- findings a designer can act on ---------------------------------------------------
+
+REPRESENTATIVE = ((1, 1), (3, 3), (5, 5), (1, 5), (5, 1))   # (i_slew, i_load) grid points
+
+
+def delay_table(cell: Cell, out: str, related: str, table: str):
+    """Worst over the timing groups of a related pin (xnor2 has two): one table's values, SI."""
+    tabs = [np.array(t.tables[table].values) for t in cell.pins[out].timing
+            if t.related_pin == related and table in t.tables]
+    return np.maximum.reduce(tabs) if tabs else None
+
+
+def pin_ranking(models: dict[str, Cell], lib: str, corner: str) -> pd.DataFrame:
+    """Per cell, output edge and representative (slew, load) point: the related pins ordered fastest
+    to slowest by our cell_rise/cell_fall and by the shipped one."""
+    rows = []
+    for cell, m in models.items():
+        ship = kit.shipped_cell(cell, lib, corner)
+        m = compare.on_shipped_grid(m)
+        for out, pin in m.pins.items():
+            if pin.direction != "output":
+                continue
+            related = sorted({t.related_pin for t in pin.timing})
+            if len(related) < 2:
+                continue
+            for table in ("cell_rise", "cell_fall"):
+                ours = {r: delay_table(m, out, r, table) for r in related}
+                theirs = {r: delay_table(ship, out, r, table) for r in related}
+                if any(v is None for v in list(ours.values()) + list(theirs.values())):
+                    continue
+                # the representative points are shipped grid points; find them on our (finer) grid
+                ours_tab = next(t for t in m.pins[out].timing if table in t.tables).tables[table]
+                ship_tab = next(t for t in ship.pins[out].timing if table in t.tables).tables[table]
+                s_slews, s_loads = ship_tab.index_1, ship_tab.index_2
+                oi = compare.positions(s_slews, ours_tab.index_1, f"{cell} {table}")
+                oj = compare.positions(s_loads, ours_tab.index_2, f"{cell} {table}")
+                for i, j in REPRESENTATIVE:
+                    if i >= len(s_slews) or j >= len(s_loads):
+                        continue
+                    o = sorted(related, key=lambda r: ours[r][oi[i], oj[j]])
+                    s = sorted(related, key=lambda r: theirs[r][i, j])
+                    rows.append({"cell": cell, "pin": out, "table": table, "slew_ps": s_slews[i] * 1e12,
+                                 "load_fF": s_loads[j] * 1e15, "ours": " < ".join(o), "shipped": " < ".join(s),
+                                 "same_order": o == s,
+                                 "ours_ps": " ".join(f"{r}={ours[r][oi[i], oj[j]] * 1e12:.1f}" for r in o),
+                                 "shipped_ps": " ".join(f"{r}={theirs[r][i, j] * 1e12:.1f}" for r in s)})
+    return pd.DataFrame(rows)
+
+
+def rise_fall_ratio(models: dict[str, Cell]) -> pd.DataFrame:
+    """Per cell and related pin: cell_rise / cell_fall at the mid grid point, and its range over the grid."""
+    rows = []
+    for cell, m in models.items():
+        for out, pin in m.pins.items():
+            if pin.direction != "output":
+                continue
+            for r in sorted({t.related_pin for t in pin.timing}):
+                rise, fall = delay_table(m, out, r, "cell_rise"), delay_table(m, out, r, "cell_fall")
+                ratio = rise / fall
+                i, j = rise.shape[0] // 2, rise.shape[1] // 2
+                rows.append({"cell": cell, "pin": out, "related_pin": r, "rise_over_fall_mid": ratio[i, j],
+                             "min_over_grid": ratio.min(), "max_over_grid": ratio.max()})
+    return pd.DataFrame(rows)
+
+
+def side_state_spread(rows: pd.DataFrame, threshold_pct: float = 5.0) -> pd.DataFrame:
+    """Where the choice of side inputs changes an arc's delay by more than threshold_pct:
+    (slowest - fastest) / fastest over the sensitising states, per arc and input edge."""
+    out = []
+    for (cell, rp, pin, sense, rising), g in rows.groupby(["cell", "related_pin", "pin", "timing_sense", "input_rising"]):
+        if g.side.nunique() < 2:      # states of one group, or of several `when` groups (hdll)
+            continue
+        piv = g.pivot_table(index=["i_slew", "i_load"], columns="side", values="delay")
+        spread = (piv.max(axis=1) - piv.min(axis=1)) / piv.min(axis=1).abs() * 100.0
+        worst = spread.idxmax()
+        mean_by_state = piv.mean()
+        out.append({"cell": cell, "related_pin": rp, "pin": pin, "timing_sense": sense,
+                    "input_edge": "rise" if rising else "fall", "states": g.side.nunique(),
+                    "median_spread_pct": float(spread.median()), "max_spread_pct": float(spread.max()),
+                    "at_slew_ps": g.slew[(g.i_slew == worst[0])].iloc[0] * 1e12,
+                    "at_load_fF": g.load[(g.i_load == worst[1])].iloc[0] * 1e15,
+                    "slowest_state": mean_by_state.idxmax(), "fastest_state": mean_by_state.idxmin(),
+                    "over_threshold": bool(spread.max() > threshold_pct)})
+    return pd.DataFrame(out, columns=["cell", "related_pin", "pin", "timing_sense", "input_edge", "states",
+                                      "median_spread_pct", "max_spread_pct", "at_slew_ps", "at_load_fF",
+                                      "slowest_state", "fastest_state", "over_threshold"])
+
+
+# --- writers -----------------------------------------------------------------------
+
+def write_accuracy(cells: list[str], lib: str, corner: str, kinds: list[str], build: Path,
+                   reports: Path) -> dict:
+    """reports/accuracy.csv, the edge summary, histograms and release1.md's generated part."""
+    points = load_points(cells, lib, corner, kinds, build)
+    points.to_csv(Path(build) / f"accuracy_points_{lib}__{corner}.csv", index=False)
+    summary = compare.summarize(points)
+    summary.insert(0, "library", lib)
+    part = paths.accuracy_dir(build) / f"{lib}__{corner}.csv"
+    part.parent.mkdir(parents=True, exist_ok=True)
+    reports.mkdir(parents=True, exist_ok=True)
+    with open(part.parent / ".lock", "w") as lock:      # one gatherer at a time (make -j runs corners together)
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        atomic_csv(summary, part)
+        gather_accuracy(build, reports)
+    edges = edge_summary(points)
+    atomic_csv(edges, paths.accuracy_dir(build) / f"{lib}__{corner}.edges.csv")
+    rdir = report_dir(reports, lib, corner)
+    rdir.mkdir(parents=True, exist_ok=True)
+    # histograms at tt only (a few PNGs); the corners are summarised in corners.md
+    pngs = [histograms(points, rdir / f"errors_{k}.png", k) for k in kinds] if corner == kit.DEFAULT_CORNER else []
+    return {"points": points, "summary": summary, "edges": edges, "pngs": pngs}
+
+
+def gather_accuracy(build: Path, reports: Path) -> Path:
+    """reports/accuracy.csv: the per-(library, corner) summaries under build/accuracy/, one file,
+    hd tt first; each `jaggedpin compare` rewrites its own part and gathers again."""
+    parts = sorted(paths.accuracy_dir(build).glob("*.csv"))
+    parts = [p for p in parts if not p.name.endswith(".edges.csv")]
+    df = pd.concat([pd.read_csv(p, keep_default_na=False) for p in parts], ignore_index=True)
+    path = Path(reports) / "accuracy.csv"
+    if path.is_file():
+        # rows of a (library, corner) this build folder has not run are kept as they were committed
+        old = pd.read_csv(path, keep_default_na=False)
+        if "library" not in old.columns:
+            old.insert(0, "library", kit.DEFAULT_LIB)
+        ran = set(zip(df.library, df.corner))
+        old = old[[(lb, c) not in ran for lb, c in zip(old.library, old.corner)]]
+        df = pd.concat([df, old[df.columns]], ignore_index=True)
+    first = (df.library == kit.DEFAULT_LIB) & (df.corner == kit.DEFAULT_CORNER)
+    df = pd.concat([df[first], df[~first]], ignore_index=True)
+    atomic_csv(df, path)
+    return path
+
+
+def write_findings(cells: list[str], lib: str, corner: str, build: Path, reports: Path, kind: str = "rc") -> dict:
+    folder = out_dir(build, lib, corner, kind)
+    models = {c: load(folder / f"{c}.json") for c in cells}
+    rank = pin_ranking(models, lib, corner)
+    ratio = rise_fall_ratio(models)
+    spread = side_state_spread(sweep_rows(cells, lib, corner, kind, build))
+    diff = rank[~rank.same_order].copy()
+    lines = [f"# Findings ({lib}, {corner}, {kind} netlists)", "",
+             "Generated by `jaggedpin compare` from our ngspice sweeps and the shipped tables (comparison only).", "",
+             "## Pin order: where the shipped tables rank a cell's pins differently", "",
+             f"Related pins ordered fastest to slowest by cell_rise / cell_fall at five grid points "
+             f"(slew, load index: {', '.join(f'({i},{j})' for i, j in REPRESENTATIVE)}). "
+             f"{len(diff)} of {len(rank)} (cell, edge, point) cases differ.", ""]
+    if len(diff):
+        d = diff.assign(cell=diff.cell.map(short))[["cell", "table", "slew_ps", "load_fF", "ours_ps", "shipped_ps"]]
+        lines += [md_table(d), ""]
+    same = rank.groupby("cell").same_order.all()
+    lines += ["Cells whose pin order agrees at every point: " +
+              (", ".join(short(c) for c in same[same].index) or "none") + ".", "",
+              "## Rise against fall", "",
+              "cell_rise / cell_fall per related pin at the middle grid point, with its range over the grid. "
+              "The largest per cell first.", ""]
+    r = ratio.sort_values("rise_over_fall_mid", ascending=False).groupby("cell").head(1)
+    lines += [md_table(r.assign(cell=r.cell.map(short)), "{:.2f}"), "", "All pins:", "",
+              md_table(ratio.assign(cell=ratio.cell.map(short)), "{:.2f}"), "",
+              "## Side-state spread", "",
+              "Where several side-input states sensitise one arc, (slowest - fastest) / fastest delay over "
+              "those states, per grid point; the Liberty holds the slowest state at every point. Arcs "
+              "over 5% are marked.", ""]
+    sp = spread.assign(cell=spread.cell.map(short))
+    lines += [md_table(sp, "{:.1f}"), ""]
+    rdir = report_dir(reports, lib, corner)
+    rdir.mkdir(parents=True, exist_ok=True)
+    (rdir / "findings.md").write_text("\n".join(lines))
+    return {"ranking": rank, "ratio": ratio, "spread": spread}
+
+
+CAP_WINDOW = ("Pin capacitance is the charge the input source delivers from the start of the input "
+              "ramp until the output has settled within 1% of its rail (or the ramp has ended, if later), "
+              "divided by the supply: it holds the gate charge and the Miller charge of the full output "
+              "swing, which is what a driver must deliver for one edge. Per side state we take the median "
+              "over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean "
+              "of rise_capacitance and fall_capacitance.")
+
+
+def write_release1(acc: dict, cells: list[str], lib: str, corner: str, kinds: list[str], build: Path,
+                   reports: Path) -> Path:
+    edges = acc["edges"].copy()
+    edges["cell"] = edges.cell.map(short)
+    caps = acc["points"][acc["points"].table.isin(["capacitance", "rise_capacitance", "fall_capacitance"])]
+    capt = caps.pivot_table(index=["cell", "pin", "table"], columns="netlist", values="err_pct").reset_index()
+    capt["cell"] = capt.cell.map(short)
+    ship = caps.drop_duplicates(["cell", "pin", "table"]).set_index(["cell", "pin", "table"]).shipped * 1e15
+    capt.insert(3, "shipped_fF", [round(ship[(f"{lib}__{c}", p, t)], 3) for c, p, t in zip(capt.cell, capt.pin, capt.table)])
+    st = pd.concat([stats(cells, lib, corner, k, build) for k in kinds], ignore_index=True)
+    st["cell"] = st.cell.map(short)
+    misses = edges[~edges["within_bound"]]
+    rdir = report_dir(reports, lib, corner)
+    lines = [f"# Release 1: per-arc characterisation, {lib} {corner}", "",
+             "Generated by `make` (`jaggedpin compare`) from this run's ngspice sweeps; errors are "
+             "(ours - shipped) / shipped over every point of the shipped 7x7 grids. Our tables carry 13x13 "
+             "points (the shipped grid plus midpoints, so that OpenSTA's interpolation stays within 5% of "
+             "ngspice between points: characterize.grids.refine_grid, checked in CI by check.playback; the "
+             "points that miss it are rows of GAPS.md); the "
+             "comparison uses the shipped points. Where several side states sensitise an arc, the "
+             "Liberty holds the slowest state at every point (all states: findings.md).", "",
+             "## Median error per cell and output edge", "",
+             f"Bounds (mission): median |error| at most {BOUND['rc']:.0f}% for extracted (rc) netlists and "
+             f"{BOUND['plain']:.0f}% for plain netlists, per cell and edge, over cell_* and *_transition points. "
+             "Signed medians show the direction (positive: ours slower).", "",
+             md_table(edges.drop(columns=["corner", "reason", "gap"])), "",
+             f"{int(edges['within_bound'].sum())} of {len(edges)} (cell, netlist, edge) rows within bound.", ""]
+    if len(misses):
+        if rdir == Path(reports):
+            lines += ["Rows over the bound, each a row of [GAPS.md](../GAPS.md) with its measured reason (the "
+                      "measurements: [causes.md](causes.md), hd tt_025C_1v80); the bound is not widened:", ""]
+        else:
+            lines += ["Rows over the bound, each a row of [GAPS.md](../../GAPS.md) (the bound is not widened). What "
+                      "was measured about each (the kit's side state, the C-only and plain netlists, the kit's own "
+                      "same-PMOS consistency) is in [corners.md](../corners.md), 'Rows over the bound'; the tt "
+                      "causes of hd in [causes.md](../causes.md):", ""]
+        lines += [f"- {r.cell} {r.netlist} {r.edge}: {r.median_abs_err_pct:.1f}% -- "
+                  f"{r.reason or 'NOT IN GAPS.md: no measured reason yet'}" for r in misses.itertuples()]
+        lines += [""]
+    up = "" if rdir == Path(reports) else "../"
+    lines += [f"Per-table figures for every arc: [accuracy.csv]({up}accuracy.csv)" +
+              ("; histograms: " + ", ".join(f"[{p.name}]({p.name})" for p in acc["pngs"]) if acc["pngs"] else
+               "; across corners: [corners.md](../corners.md)") + ".", "",
+              "## Pin capacitance", "", CAP_WINDOW, "", "Error in % against the shipped value:", "",
+              md_table(capt), "",
+              "## Run", "",
+              md_table(st[["cell", "netlist", "arcs", "transients", "sessions", "ngspice_seconds", "wall_seconds"]]),
+              ""]
+    rdir.mkdir(parents=True, exist_ok=True)
+    path = rdir / "release1.md"
+    path.write_text("\n".join(lines))
+    return path

@@ -1,0 +1,90 @@
+"""The one list of figures jaggedpin does not yet meet: GAPS.md at the repository's root.
+
+Each row: an id (what a check looks it up by), the figure, its bound, the measured value, the
+measured reason, and the issue or test that owns it.  A check that finds a figure over its bound
+passes only if the figure has a row here; a row whose figure is met again must be removed (the
+check that measures it says so).  CI prints the list at the end of every run, and `make release`
+refuses while it holds a row.  Nothing else may be skipped, xfailed or loosened.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import JaggedpinError
+
+ROOT = Path(__file__).resolve().parents[3]
+GAPS = ROOT / "GAPS.md"
+COLUMNS = ("id", "figure", "bound", "measured", "reason", "owner")
+
+
+class GapsError(JaggedpinError):
+    """GAPS.md cannot be read (a row with the wrong number of cells, a duplicate id)."""
+
+
+@dataclass(frozen=True)
+class Gap:
+    id: str
+    figure: str
+    bound: str
+    measured: str
+    reason: str
+    owner: str
+
+
+def read(path: Path = GAPS) -> list[Gap]:
+    """Every row of the table in GAPS.md (the first Markdown table whose header is COLUMNS)."""
+    rows, in_table = [], False
+    if not Path(path).is_file():
+        raise GapsError(f"no list of unmet figures at {path}")
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        s = line.strip()
+        if not s.startswith("|"):
+            if in_table:
+                break
+            continue
+        cells = [c.strip() for c in s.strip("|").split("|")]
+        if not in_table:
+            if tuple(c.lower() for c in cells) == COLUMNS:
+                in_table = True
+            continue
+        if set(s) <= set("|-: "):
+            continue
+        if len(cells) != len(COLUMNS):
+            raise GapsError(f"{path}:{n}: {len(cells)} cells, expected {len(COLUMNS)} ({', '.join(COLUMNS)})")
+        rows.append(Gap(*(c.replace("\\|", "|") for c in cells)))
+    ids = [g.id for g in rows]
+    dup = sorted({i for i in ids if ids.count(i) > 1})
+    if dup:
+        raise GapsError(f"{path}: duplicate ids {dup}")
+    return rows
+
+
+def find(gap_id: str, path: Path = GAPS) -> Gap | None:
+    return next((g for g in read(path) if g.id == gap_id), None)
+
+
+def text(path: Path = GAPS) -> str:
+    """The list as CI prints it."""
+    gaps = read(path)
+    if not gaps:
+        return "Figures not yet met (GAPS.md): none."
+    w = [max(len(getattr(g, c)) for g in gaps + [Gap(*COLUMNS)]) for c in ("id", "bound", "measured")]
+    lines = [f"Figures not yet met (GAPS.md): {len(gaps)}; no release while this list holds a row."]
+    for g in gaps:
+        lines.append(f"  {g.id:{w[0]}}  bound {g.bound:{w[1]}}  measured {g.measured:{w[2]}}  {g.reason}  [{g.owner}]")
+    return "\n".join(lines)
+
+
+def main() -> int:
+    """`python -m jaggedpin.report.gaps [--release]`: print the list; with --release, exit 1 if it holds a row."""
+    import sys
+    print(text())
+    if "--release" in sys.argv[1:] and read():
+        print("release refused: GAPS.md holds figures not yet met", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,1 @@
+"""Decks, the one ngspice runner, our raw reader, model subsets and multi-cell benches."""

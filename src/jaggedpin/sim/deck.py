@@ -1,0 +1,111 @@
+"""Fill the deck template for one cell (templates/cell.sp): supplies, PWL inputs, loads, points.
+
+A point is one analysis (op or tran) preceded by the `alter`s that set its inputs and loads;
+every point writes one plot to the session's raw file, so plot k belongs to point k.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import runner
+from .runner import MARKER, MARKER_NODE
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+@dataclass
+class Point:
+    """One analysis of a session and what it is for (the label names cell, arc and point)."""
+    label: str
+    pwl: dict[str, list[tuple[float, float]]]   # input pin -> [(t, v), ...]
+    loads: dict[str, float]                      # output pin -> farads
+    analysis: str                                # "op" or "tran"
+    tstop: float = 0.0
+    tmax: float = 0.0                            # maximum time step
+    save: list[str] = field(default_factory=list)  # vectors to write, e.g. v(in_a), i(va)
+
+
+@dataclass
+class Session:
+    """Everything one ngspice run of one cell needs."""
+    cell: str
+    library: str
+    corner: str
+    netlist_kind: str
+    netlist_file: Path
+    model_lib: Path               # a model file made by models.subset_library for this section
+    section: str
+    temperature: float
+    ports: list[str]              # in subckt order
+    supplies: dict[str, float]    # pg pin -> volts
+    inputs: list[str]
+    outputs: list[str]
+    points: list[Point]
+    options: str = "method=gear reltol=1e-4"
+
+
+def node(pin: str, inputs, outputs) -> str:
+    """SPICE node name of a cell port in the deck."""
+    if pin in inputs:
+        return f"in_{pin.lower()}"
+    if pin in outputs:
+        return f"out_{pin.lower()}"
+    return pin.lower()
+
+
+def source(pin: str) -> str:
+    return f"v{pin.lower()}"
+
+
+def load(pin: str) -> str:
+    return f"cl_{pin.lower()}"
+
+
+def num(x: float) -> str:
+    """A number as every deck writes it."""
+    return f"{x:.9g}"
+
+
+def pwl(points) -> str:
+    """PWL points as `t v t v ...`."""
+    return " ".join(f"{num(t)} {num(v)}" for t, v in points)
+
+
+def render(s: Session) -> str:
+    """The deck text for a session."""
+    ins, outs = s.inputs, s.outputs
+    supplies = "\n".join(f"{source(p)} {p.lower()} 0 {num(v)}" for p, v in s.supplies.items())
+    first = s.points[0]
+    inputs = "\n".join(f"{source(p)} {node(p, ins, outs)} 0 PWL({pwl(first.pwl[p])})" for p in ins)
+    loads = "\n".join(f"{load(p)} {node(p, ins, outs)} 0 {num(first.loads.get(p, 0.0))}" for p in outs)
+    cmds: list[str] = []
+    for k, pt in enumerate(s.points):
+        cmds.append(f"* {pt.label}")
+        cmds.append(f"alter {MARKER} = {k}")
+        for p in ins:
+            cmds.append(f"alter @{source(p)}[pwl] = [ {pwl(pt.pwl[p])} ]")
+        for p in outs:
+            cmds.append(f"alter {load(p)} = {num(pt.loads.get(p, 0.0))}")
+        if pt.analysis == "op":
+            cmds.append("op")
+        elif pt.analysis == "tran":
+            cmds.append(f"tran {num(pt.tmax)} {num(pt.tstop)} 0 {num(pt.tmax)}")
+        else:
+            raise ValueError(f"{pt.label}: unknown analysis {pt.analysis!r}")
+        cmds.append(f"write {{raw}} v({MARKER_NODE}) {' '.join(pt.save)}")
+        cmds.append("destroy all")   # written: free the plot, or memory grows with every point
+    text = Template((TEMPLATES / "cell.sp").read_text()).substitute(
+        cell=s.cell, library=s.library, corner=s.corner, netlist_kind=s.netlist_kind,
+        model_lib=s.model_lib, section=s.section, netlist_file=s.netlist_file,
+        temperature=num(s.temperature), options=s.options, supplies=supplies, inputs=inputs,
+        ports=" ".join(node(p, ins, outs) for p in s.ports), loads=loads,
+        commands="\n".join(cmds), marker=MARKER, marker_node=MARKER_NODE)
+    return text
+
+
+def run(s: Session, workdir: Path, name: str = "session", timeout: float = 3600, progress=None) -> runner.Result:
+    """Render the session's deck and run it (sim.runner); plot k belongs to point k."""
+    return runner.run(render(s), workdir, name, [p.label for p in s.points],
+                      f"{s.cell} ({s.netlist_kind}, {s.corner})", timeout, progress)

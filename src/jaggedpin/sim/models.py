@@ -1,0 +1,79 @@
+"""The kit's ngspice model section, loaded with only the transistor models a cell uses.
+
+libs.tech/ngspice/sky130.lib.spice takes 14-18 s to load because a section pulls in every
+device of the kit.  We write (under build/) a file of `.include`s that follows the section
+line by line but leaves out the transistor model files of devices the netlist does not use.
+The kit's files are read where they lie; only the list of includes is ours.  Results are
+bit-identical to loading the whole section (tests/test_spice.py), in about 4 s.
+"""
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+from pathlib import Path
+
+from .. import kit, paths
+
+_INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE)
+# a transistor model file of the kit: sky130_fd_pr__<device>__<corner>.pm3.spice, .corner.spice, ...
+_FET_FILE = re.compile(r"^(sky130_fd_pr__\w*fet\w*?)(__|\.pm3)")
+
+
+def section_lines(lib: Path, section: str) -> list[str]:
+    """The lines of `.lib <section>` ... `.endl` in a model library."""
+    out, inside = [], False
+    for line in lib.read_text().splitlines():
+        s = line.strip().lower()
+        if s.startswith(".lib ") and s.split()[1:2] == [section.lower()]:
+            inside = True
+            continue
+        if inside and s.startswith(".endl"):
+            return out
+        if inside:
+            out.append(line)
+    raise kit.KitError(f"no section {section} in {lib}")
+
+
+def _expand(lines: list[str], base: Path, used: set[str], depth: int) -> list[str]:
+    out = []
+    for line in lines:
+        m = _INCLUDE.match(line)
+        if not m:
+            out.append(line)
+            continue
+        path = Path(os.path.normpath(base / m.group(1)))
+        fet = _FET_FILE.match(path.name)
+        if fet and fet.group(1) not in used:
+            continue   # a transistor the cell does not use
+        if depth > 0 and not fet and path.suffix == ".spice" and _has_fet_includes(path):
+            out.append(f"* from {path}")
+            out += _expand(path.read_text().splitlines(), path.parent, used, depth - 1)
+        else:
+            out.append(f'.include "{path}"')
+    return out
+
+
+def _has_fet_includes(path: Path) -> bool:
+    for line in path.read_text().splitlines():
+        m = _INCLUDE.match(line)
+        if m and _FET_FILE.match(Path(m.group(1)).name):
+            return True
+    return False
+
+
+def subset_library(section: str, models: set[str], build: Path | str | None = None) -> Path:
+    """A model file for `section` holding only the transistor models in `models` (and all else the
+    section defines); written once under build/models/ and reused."""
+    lib = kit.model_lib()
+    body = _expand(section_lines(lib, section), lib.parent, set(models), depth=2)
+    text = (f"* jaggedpin: {lib} section {section}, transistor models limited to "
+            f"{', '.join(sorted(models))}\n" + "\n".join(body) + "\n")
+    key = hashlib.sha256(text.encode()).hexdigest()[:12]
+    path = paths.models_dir(build) / f"{section}.{key}.spice"
+    if not path.is_file():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(text)
+        tmp.replace(path)
+    return path.resolve()

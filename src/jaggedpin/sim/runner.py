@@ -1,0 +1,110 @@
+"""The one way jaggedpin runs ngspice: a deck in a work folder, batch mode, every plot checked.
+
+ngspice -b can exit 0 after a failed analysis, so success is judged by the plots written and
+by the log, never by the exit code alone.  Every analysis of a deck is preceded by
+`alter <MARKER> = k` and writes v(<MARKER_NODE>) with its vectors, so plot k is checked to
+belong to analysis k; the first one that does not names where the run stopped.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import threading
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import JaggedpinError
+from .raw import RawFileError, read_raw
+
+MARKER = "vjp_point"
+MARKER_NODE = "jp_point"
+# num_threads=1: ngspice's OpenMP device evaluation spins; measured here, two sessions with two
+# threads each on two cores ran 20 transients in 116 s instead of 2 s each.  Parallelism is by
+# cells (make -j, process pools), one thread per ngspice.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b.*$|^.*(timestep too small|singular matrix|no convergence).*$",
+                        re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(JaggedpinError):
+    """ngspice failed; the message names what ran (cell, bench) and the point it stopped at."""
+
+
+@dataclass
+class Result:
+    plots: list
+    seconds: float   # wall time inside ngspice
+    log: Path
+
+
+def marker_of(plot) -> int:
+    """The point index a plot was written with (-1 if it carries no marker)."""
+    try:
+        return int(round(float(plot[f"v({MARKER_NODE})"][0])))
+    except KeyError:
+        return -1
+
+
+def _execute(deck: Path, workdir: Path, timeout: float, total: int, progress, what: str) -> tuple[str, int]:
+    """Run ngspice, reading its output as it comes to count the points written."""
+    try:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError as e:
+        raise SimulationError("ngspice not found on PATH") from e
+    timed_out = threading.Event()
+
+    def kill():
+        timed_out.set()
+        proc.kill()
+    timer = threading.Timer(timeout, kill)
+    timer.start()
+    lines, done, every = [], 0, max(1, total // 10)
+    try:
+        for line in proc.stdout:
+            lines.append(line)
+            if progress and line.startswith("binary raw file"):
+                done += 1
+                if done % every == 0 or done == total:
+                    progress(done, total)
+        proc.wait()
+    finally:
+        timer.cancel()
+    if timed_out.is_set():
+        raise SimulationError(f"{what}: ngspice did not finish in {timeout} s ({deck})")
+    return "".join(lines), proc.returncode
+
+
+def run(text: str, workdir: Path, name: str, labels: list[str], what: str, timeout: float = 3600,
+        progress=None) -> Result:
+    """Write <workdir>/<name>.sp (text with `{raw}` standing for the raw file), run ngspice -b on it,
+    read every plot; plot k belongs to labels[k].  progress(done, total) is called as points are
+    written (about every tenth).  A failure names `what` and the label of the point it stopped at."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    raw, deck, log = workdir / f"{name}.raw", workdir / f"{name}.sp", workdir / f"{name}.log"
+    if raw.exists():
+        raw.unlink()
+    deck.write_text(text.replace("{raw}", raw.name))
+    t0 = time.perf_counter()
+    out, code = _execute(deck, workdir, timeout, len(labels), progress, what)
+    seconds = time.perf_counter() - t0
+    log.write_text(out)
+    try:
+        plots, read_error = (read_raw(raw) if raw.exists() else []), ""
+    except RawFileError as e:
+        plots, read_error = [], str(e)
+    # a failed analysis can leave the previous plot to be written again: trust only the plots
+    # whose marker holds their own index, up to the first that does not
+    n = 0
+    while n < len(plots) and n < len(labels) and marker_of(plots[n]) == n:
+        n += 1
+    errors = [m.group(0).strip() for m in ERROR_LINE.finditer(out)]
+    if n != len(labels) or len(plots) != n or code != 0 or read_error or errors:
+        where = labels[n] if n < len(labels) else "after the last point"
+        detail = "; ".join(errors[:3]) or read_error or f"exit code {code}"
+        raise SimulationError(f"{what}: ngspice failed at point {n} of {len(labels)}: {where}: {detail} "
+                              f"(deck {deck}, log {log})")
+    return Result(plots=plots, seconds=seconds, log=log)

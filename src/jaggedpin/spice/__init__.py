@@ -1,1 +1,0 @@
-"""SPICE simulation helpers (ngspice I/O)."""

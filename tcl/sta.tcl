@@ -1,0 +1,78 @@
+# jaggedpin's OpenSTA commands: small procs with keyed arguments (OpenSTA's own style,
+# sta::parse_key_args), sourced by a script jaggedpin writes and called there.
+# Times and capacitances are in the library's own units.
+
+namespace eval jaggedpin {
+
+# Read Liberty files (optionally into one of define_corners' corners), a Verilog netlist, and link it.
+#   read_design -liberty {files} -verilog file -top module [-corner name]
+proc read_design { args } {
+  sta::parse_key_args "jaggedpin::read_design" args keys {-liberty -verilog -top -corner} flags {}
+  foreach lib $keys(-liberty) {
+    if { [info exists keys(-corner)] } {
+      read_liberty -corner $keys(-corner) $lib
+    } else {
+      read_liberty $lib
+    }
+  }
+  read_verilog $keys(-verilog)
+  link_design $keys(-top)
+}
+
+# One corner's Liberty files for a multi-corner session (call define_corners first).
+#   read_corner_liberty -corner name -liberty {files}
+proc read_corner_liberty { args } {
+  sta::parse_key_args "jaggedpin::read_corner_liberty" args keys {-corner -liberty} flags {}
+  foreach lib $keys(-liberty) {
+    read_liberty -corner $keys(-corner) $lib
+  }
+}
+
+# One path through every listed instance's output pin, each preceded by a marker line
+# "jaggedpin-path <instance>/<pin>".
+#   report_cell_paths -instances {u0 u1} -outputs {Y X} -input_transition t -load c
+proc report_cell_paths { args } {
+  sta::parse_key_args "jaggedpin::report_cell_paths" args \
+    keys {-instances -outputs -input_transition -load} flags {}
+  set_input_transition $keys(-input_transition) [all_inputs]
+  set_load $keys(-load) [all_outputs]
+  foreach inst $keys(-instances) out $keys(-outputs) {
+    puts "jaggedpin-path $inst/$out"
+    report_checks -unconstrained -through [get_pins $inst/$out] -digits 5
+  }
+}
+
+# The path from one port to another, once per input edge, each preceded by a marker line
+# "jaggedpin-path [<corner> ]<edge>".  -slew_rise/-slew_fall: the input transition a real driver
+# gives the path; -sdf/-spef annotate delays/parasitics; -delay_calc names OpenSTA's calculator.
+#   report_port_path -from in -to out -slew_rise r -slew_fall f -load c [-corner name]
+#                    [-sdf file] [-spef file] [-delay_calc name]
+proc report_port_path { args } {
+  sta::parse_key_args "jaggedpin::report_port_path" args \
+    keys {-from -to -slew_rise -slew_fall -load -corner -sdf -spef -delay_calc} flags {}
+  if { [info exists keys(-delay_calc)] && $keys(-delay_calc) ne "" } {
+    set_delay_calculator $keys(-delay_calc)
+  }
+  if { [info exists keys(-spef)] && $keys(-spef) ne "" } {
+    read_spef $keys(-spef)
+  }
+  if { [info exists keys(-sdf)] && $keys(-sdf) ne "" } {
+    read_sdf $keys(-sdf)
+  }
+  set_input_transition -rise $keys(-slew_rise) [get_ports $keys(-from)]
+  set_input_transition -fall $keys(-slew_fall) [get_ports $keys(-from)]
+  set_load $keys(-load) [get_ports $keys(-to)]
+  set corner_args {}
+  set tag ""
+  if { [info exists keys(-corner)] } {
+    set corner_args [list -corner $keys(-corner)]
+    set tag "$keys(-corner) "
+  }
+  foreach edge {rise fall} {
+    puts "jaggedpin-path $tag$edge"
+    report_checks {*}$corner_args -${edge}_from [get_ports $keys(-from)] -to [get_ports $keys(-to)] \
+      -unconstrained -fields {slew capacitance input_pin} -digits 6
+  }
+}
+
+}

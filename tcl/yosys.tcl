@@ -1,0 +1,29 @@
+# jaggedpin's Yosys commands (yosys -c): procs with keyed arguments, sourced and called.
+
+namespace eval jaggedpin {
+
+# -key value pairs of args into the array named by $var; an unknown or missing key is an error.
+proc keyed { cmd arglist names var } {
+  upvar $var keys
+  foreach {k v} $arglist {
+    if { [lsearch -exact $names $k] < 0 } { error "$cmd: unknown argument $k (known: $names)" }
+    set keys($k) $v
+  }
+  foreach k $names {
+    if { ![info exists keys($k)] } { error "$cmd: missing $k" }
+  }
+}
+
+# Map a design with abc onto one Liberty library (abc needs a buffer cell in it) and write it.
+#   map_design -design file.v -top module -liberty file.lib -netlist out.v
+proc map_design { args } {
+  keyed "jaggedpin::map_design" $args {-design -top -liberty -netlist} keys
+  yosys read_verilog $keys(-design)
+  yosys synth -flatten -top $keys(-top)
+  yosys abc -liberty $keys(-liberty)
+  yosys opt_clean
+  yosys stat -liberty $keys(-liberty)
+  yosys write_verilog -noattr $keys(-netlist)
+}
+
+}

@@ -1,0 +1,135 @@
+"""sim: model subset vs the kit's whole model section, failure reporting, and deck conditions.
+
+References: direct ngspice runs of the kit's own `.lib sky130.lib.spice tt` (bit-identical waveforms
+expected), ngspice's own failure on an invalid analysis, and the shipped Liberty header text
+(operating_conditions temperature / voltage_map) for the deck's .temp and supplies.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jaggedpin import kit
+from jaggedpin.characterize.ports import cell_ports
+from jaggedpin.characterize.runner import Context, session
+from jaggedpin.netlist import plain_netlist
+from jaggedpin.sim import deck, models, runner
+
+CELL = "sky130_fd_sc_hd__inv_1"
+USED = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
+PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+PG = ["VGND", "VNB", "VPB", "VPWR"]
+SAVE = ["v(in_a)", "v(out_y)", "i(va)"]
+
+
+@pytest.fixture(scope="module")
+def inv_netlist(tmp_path_factory) -> Path:
+    p = tmp_path_factory.mktemp("inv") / f"{CELL}.plain.spice"
+    p.write_text(plain_netlist(CELL))
+    return p.resolve()
+
+
+def _edge(rise: bool, t0=20e-12, ramp=100e-12, vdd=1.8):
+    a, b = (0.0, vdd) if rise else (vdd, 0.0)
+    return [(0.0, a), (t0, a), (t0 + ramp, b), (1.0, b)]
+
+
+def _points(tmax=2e-12):
+    return [deck.Point("inv rise 5fF", {"A": _edge(True)}, {"Y": 5e-15}, "tran", 0.6e-9, tmax, SAVE),
+            deck.Point("inv fall 20fF", {"A": _edge(False, ramp=300e-12)}, {"Y": 20e-15}, "tran", 1.0e-9, tmax, SAVE),
+            deck.Point("inv rise 1fF", {"A": _edge(True, ramp=30e-12)}, {"Y": 1e-15}, "tran", 0.4e-9, tmax, SAVE)]
+
+
+def _session(netlist, model_lib, points, header=None) -> deck.Session:
+    h = header or kit.header()
+    return deck.Session(CELL, h.library, h.corner, "plain", netlist, model_lib, "tt", h.temperature, PORTS,
+                        {p: h.voltage_map[p] for p in PG}, ["A"], ["Y"], points)
+
+
+def test_subset_models_bit_identical_and_faster(inv_netlist, tmp_path):
+    """Three transients (with alters between) through the model subset and through
+    `.lib <kit model_lib> tt` give np.array_equal plots; the subset loads faster."""
+    subset = models.subset_library("tt", USED, tmp_path / "build")
+    full = tmp_path / "full_tt.spice"
+    full.write_text(f'.lib "{kit.model_lib()}" tt\n')
+    r_sub = deck.run(_session(inv_netlist, subset, _points()), tmp_path / "sub")
+    r_full = deck.run(_session(inv_netlist, full.resolve(), _points()), tmp_path / "full")
+    assert len(r_sub.plots) == len(r_full.plots) == 3
+    for a, b in zip(r_sub.plots, r_full.plots):
+        assert a.names == b.names
+        assert a.data.shape == b.data.shape
+        assert np.array_equal(a.data, b.data)
+    # the output really switched (not two identical flat lines): rail to rail in each plot
+    for p in r_sub.plots:
+        y = p["v(out_y)"]
+        assert abs(y[0] - y[-1]) > 1.7
+    print(f"model load+run: subset {r_sub.seconds:.1f} s, full section {r_full.seconds:.1f} s")
+    assert r_sub.seconds < r_full.seconds
+
+
+def test_good_session_returns_one_plot_per_point(inv_netlist, tmp_path):
+    subset = models.subset_library("tt", USED, tmp_path / "build")
+    pts = _points()
+    res = deck.run(_session(inv_netlist, subset, pts), tmp_path)
+    assert len(res.plots) == len(pts)
+    # plot k belongs to point k: its stop time is that point's tstop
+    for p, pt in zip(res.plots, pts):
+        assert p["time"][-1] == pytest.approx(pt.tstop, rel=1e-9)
+
+
+def _broken_points():
+    pts = _points()
+    pts[1].tmax = 0.0   # 'tran 0 ...': ngspice: "TSTEP is invalid, must be greater than zero"
+    return pts
+
+
+def test_failing_point_raises(inv_netlist, tmp_path):
+    """ngspice rejects the 2nd point's analysis; run() must raise, not return plots."""
+    subset = models.subset_library("tt", USED, tmp_path / "build")
+    with pytest.raises(runner.SimulationError) as e:
+        deck.run(_session(inv_netlist, subset, _broken_points()), tmp_path)
+    assert CELL in str(e.value)
+    assert "TSTEP" in str(e.value)
+
+
+def test_failing_point_is_named(inv_netlist, tmp_path):
+    subset = models.subset_library("tt", USED, tmp_path / "build")
+    pts = _broken_points()
+    with pytest.raises(runner.SimulationError) as e:
+        deck.run(_session(inv_netlist, subset, pts), tmp_path)
+    assert "point 1 of 3" in str(e.value)
+    assert pts[1].label in str(e.value)
+
+
+def _raw_oc(corner):
+    text = kit.liberty_path(kit.DEFAULT_LIB, corner).read_text()[:20000]
+    temp = float(re.search(r"operating_conditions\s*\(\"%s\"\)\s*\{[^}]*temperature\s*:\s*([-0-9.]+)" % corner,
+                           text).group(1))
+    vmap = {k: float(v) for k, v in re.findall(r'voltage_map\("(\w+)",\s*([-0-9.]+)\)', text)}
+    return temp, vmap
+
+
+@pytest.mark.parametrize("corner,temp,vdd", [("tt_025C_1v80", 25, 1.8), ("ss_n40C_1v44", -40, 1.44)])
+def test_render_conditions_from_header(inv_netlist, corner, temp, vdd):
+    """The deck built by characterize from a corner's header carries that corner's .temp and supplies
+    (reference: hand values and the raw .lib text)."""
+    h = kit.header(kit.DEFAULT_LIB, corner)
+    raw_temp, raw_vmap = _raw_oc(corner)
+    assert raw_temp == temp
+    cp = cell_ports(CELL, inv_netlist, h)
+    assert cp.inputs == ["A"] and cp.outputs == ["Y"] and sorted(cp.pg_pins) == PG
+    s = session(Context(cp, h, inv_netlist, "plain", Path(".")), _points())
+    text = deck.render(s)
+    assert re.search(rf"^\.temp {temp}\s*$", text, re.MULTILINE), text[:600]
+    assert s.section == corner[:2]
+    for pin in PG:
+        m = re.search(rf"^v{pin.lower()} {pin.lower()} 0 (\S+)\s*$", text, re.MULTILINE)
+        assert m, pin
+        assert float(m.group(1)) == raw_vmap[pin]
+    assert float(re.search(r"^vvpwr vpwr 0 (\S+)", text, re.MULTILINE).group(1)) == vdd
+    assert float(re.search(r"^vvgnd vgnd 0 (\S+)", text, re.MULTILINE).group(1)) == 0.0
+    # the alter lines for each point, and one tran + write per point
+    assert text.count("\ntran ") == 3 and text.count("write {raw}") == 3

@@ -9,7 +9,7 @@ parameters (tau, p, g) and checks them on a sized path, with SDF and SPEF.
 
 ```sh
 make          # the main job: creates .venv if missing, characterises the default sample, merges, compares, checks
-make test     # the tests (CI: .ci/run calls this)
+make test     # the tests (CI: .ci/run calls this); ends with the summary table and the unmet list (GAPS.md)
 ```
 
 `make` characterises eleven hd cells (the ten of the brief and buf_1, which Yosys's abc needs)
@@ -41,7 +41,15 @@ Measured here: `make -j4` from an empty build, 8 cores shared with other work: 1
 fixed sample (inv_1, buf_1, nand2_1, nand4_1, xnor2_1, a2111oi_0; rc and plain) afresh, reads
 every file in OpenSTA, maps with Yosys, compares with the shipped tables, plays the Liberty back
 against ngspice at off-grid points, and plants four faults. It prints a summary table (check,
-figure, bound, pass/fail) before pytest's closing line. Run time: see "Run times" below.
+figure, bound, result: pass, gap (a row of GAPS.md) or FAIL) and then the list of figures not yet
+met (GAPS.md) before pytest's closing line. Run time: see "Run times" below.
+
+## Figures not yet met
+
+GAPS.md is the one list of figures jaggedpin does not yet meet, each with its bound, measured value,
+measured reason and owner. A check over its bound passes only as a row there; a row whose figure is
+met again fails its check until it is removed. `make gaps` prints it, CI prints it after every run,
+and `make release` fails while it holds a row. Nothing else is skipped, xfailed or loosened.
 
 ## The CLI (thin; `make` calls it)
 
@@ -55,7 +63,8 @@ figure, bound, pass/fail) before pytest's closing line. Run time: see "Run times
 .venv/bin/jaggedpin effort                          # Release 2: reports/effort.*
 .venv/bin/jaggedpin path; .venv/bin/jaggedpin elmore   # Release 3: reports/path.md, elmore.md
 .venv/bin/jaggedpin bench inv_1 nand4_1             # reports/bench.md (make bench: the default cells)
-.venv/bin/python -m jaggedpin.causes                # reports/causes.md (why some rows miss the bound)
+.venv/bin/jaggedpin causes                          # reports/causes.md (why some rows miss the bound)
+.venv/bin/jaggedpin gaps                            # the figures not yet met (GAPS.md)
 .venv/bin/jaggedpin --lib sky130_fd_sc_hdll --corner ss_n40C_1v44 characterize a211oi_1 --netlist rc plain
 .venv/bin/jaggedpin --lib sky130_fd_sc_hdll effort  # effort per library/corner: reports/<lib>__<corner>/
 .venv/bin/jaggedpin twins; .venv/bin/jaggedpin path-corners; .venv/bin/jaggedpin corners
@@ -92,7 +101,7 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   (the ramp is written as breakpoints); halving it moves no delay by more than 0.09%
   (tests/test_timestep.py).
 - Tables are 13x13: the shipped 7x7 grid plus midpoints, because OpenSTA's bilinear interpolation
-  between the shipped points is up to 6-7% off ngspice (measured, characterize.refine_grid).
+  between the shipped points is up to 6-7% off ngspice (measured, characterize.grids.refine_grid).
 
 ## Results (tt_025C_1v80)
 
@@ -100,7 +109,7 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   outputs; rising outputs 2-11% except inv_1 (24%), buf_1 (14%) and a21oi_1 (11.5%); causes
   measured in reports/causes.md (the shipped inv_1 table is the kit's odd one out; p-diffusion
   contact resistance). Plain netlists 9-24%, nand2_8 fall 38% (needs R).
-- Against direct ngspice runs at off-grid points: within 5% or 2 ps (CI).
+- Against direct ngspice runs at off-grid points: within 5% per arc and table (CI), the arcs that miss it (delay near zero at slow inputs and small loads) being rows of GAPS.md.
 - Logical effort (reports/effort.md): tau 25.6 ps rise, 17.6 ps fall, p_inv 0.86; held-out worst 2.1%.
 - Path (reports/path.md): effort model, OpenSTA and OpenSTA+SDF within 8.4% of whole-path ngspice.
 
@@ -113,7 +122,7 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
 - **One grid per cell at every corner**: our tables use the tt shipped grid plus midpoints at ss
   and ff too, so OpenSTA reads the corners together (`define_corners`, `read_liberty -corner`).
   The kit's ss/ff grids differ (ss slews reach 3 ns), so each corner's own shipped points are run
-  as well, for the comparison only (characterize.liberty_grids): no interpolation in any error.
+  as well, for the comparison only (characterize.grids.liberty_grids): no interpolation in any error.
 - **State-dependent groups** where the kit has them: hdll's Liberty gives each side state its own
   timing group (`when`), hd's does not; ours follows each library, and the comparison pairs
   groups by `when` (by logic, not text).
@@ -157,25 +166,41 @@ Measured here (2026-12-16):
 
 ## Layout
 
+The folders follow the flow: kit -> netlists -> decks -> ngspice -> raw -> measure -> cell model ->
+Liberty / reports, with the studies apart.
+
 ```
 src/jaggedpin/
-  kit.py            the kit; a corner's shipped header; shipped tables (comparison only); cell area
-  netlist/          plain (the kit's), extract (+ extract.tcl: Magic R+C with the cap corrections), spicefile
-  spice/            templates/*.sp, deck.py, ngspice.py (batch session), raw.py (our raw reader), models.py
-  measure.py        crossings, delay, transition, charge
-  cells.py          function from the truth table, arcs by Boolean difference
-  characterize.py   one cell, one corner, one netlist: logic -> arcs -> probe -> sweep
-  tables.py         points -> Liberty tables and pin capacitances (SI)
-  liberty/          write.py (the one writer), merge.py, read.py
-  compare.py, reports.py, causes.py    against the shipped tables; reports; measured causes
-  verify.py, faults.py                  Liberty played back against ngspice; planted faults
-  checks.py, tools.py                   OpenSTA and Yosys
-  effort.py, effort_report.py           Release 2
-  path.py, sdf.py, spef.py, elmore.py   Release 3
-  corners.py, twins.py, pathcorners.py  hdll twins and ss/ff corners (reports/corners.md, twins.md, path_corners.md)
-  bench.py, cli.py
-tcl/                OpenSTA scripts (path.tcl, path_corners.tcl: define_corners), Yosys script template
-tests/              one module per stage; tests/cases (ours)
+  cli.py            argument parsing only; catches the one base error (errors.JaggedpinError), exit 2
+  errors.py         the base error every stage's error derives from
+  paths.py          where build/ puts things (per-cell results, work folders, merged libraries, reports)
+  kit.py            the kit's files; a corner's shipped header; shipped cells (comparison only); cell area
+  netlist/          plain (the kit's), extract (+ extract.tcl: Magic R+C with the cap corrections), cdl,
+                    layout (GDS -> .mag for hdll), spicefile (one subckt reader)
+  sim/              templates/cell.sp, deck.py (one cell's session), runner.py (the one ngspice runner),
+                    raw.py (our raw reader), models.py (model-section subsets), bench.py (multi-cell test benches)
+  wave/             measure.py (crossings, n-th crossing, delay, transition, charge, settling),
+                    stimulus.py (ramps, two-edge pulses, the header's thresholds), search.py (bisection)
+  model/            cell.py (Cell, Pin, TimingGroup, PowerGroup, LeakagePower, Table with its kind; JSON),
+                    header.py (the library-level attributes), function.py (truth tables, functions, arcs)
+  arcs/             measurement kinds behind one protocol (base.py), listed in arcs/__init__.KINDS:
+                    combinational.py (cell_rise/fall, transitions), capacitance.py (pin capacitance)
+  characterize/     ports.py (pin roles), logic.py (DC truth table, arcs), grids.py (index grids),
+                    runner.py (the loop, generic over the kinds), cell.py (one cell end to end)
+  liberty/          write.py (the one writer), read.py (ours and the kit's, into the model), merge.py
+  check/            compare.py (vs shipped tables), playback.py (vs direct ngspice at off-grid points),
+                    faults.py (planted faults on the model), tools.py + libcheck.py (OpenSTA, Yosys)
+  report/           format.py, accuracy.py (accuracy.csv, release1.md, findings.md), gaps.py (GAPS.md)
+  studies/          effort/, elmore/, path/ (+ sdf, spef, corners), corners.py, twins.py, causes.py,
+                    benchmark.py, netlists.py, common.py (helpers two studies share): public core names
+                    only, other studies' files rather than their modules; nothing in the core imports them
+tcl/                sta.tcl (OpenSTA procs with keyed arguments, namespace jaggedpin), yosys.tcl
+tests/              one module per stage, test_layering.py (the rules above), tests/cases (ours)
 reports/            committed short reports
 samples/            the merged eleven-cell Liberty sample (rc)
+GAPS.md             the one list of figures not yet met (printed by CI; `make release` refuses while it has rows)
 ```
+
+A new kind of measurement (three_state, leakage, internal power, clock-to-Q ...) is a new module in
+arcs/ with the protocol of arcs/base.py and one line in arcs/__init__.KINDS; the typed model, the
+writer, the reader, compare and faults already carry power groups, leakage, constraint tables and `when`.

@@ -121,17 +121,17 @@ Each row over the mission bound, with the same statistic recomputed three ways f
 | sky130_fd_sc_hd | tt_025C_1v80 | a21oi_1 | rc | rise | 11.5 | 9.4 | B1 | 1.8 | 8.7 |
 | sky130_fd_sc_hd | tt_025C_1v80 | buf_1 | rc | rise | 13.6 | nan | nan | 4.5 | 11.6 |
 | sky130_fd_sc_hd | tt_025C_1v80 | inv_1 | rc | rise | 24.3 | nan | nan | 14.9 | 12.6 |
-| sky130_fd_sc_hd | tt_025C_1v80 | nand2_8 | plain | fall | 37.6 | nan | nan | nan | 37.6 |
+| sky130_fd_sc_hd | tt_025C_1v80 | nand2_8 | plain | fall | 37.6 | nan | nan | 27.1 | 37.6 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | a21oi_1 | rc | rise | 21.5 | 18.7 | B1 | 15.6 | 9.7 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | buf_1 | rc | rise | 28.9 | nan | nan | 24.1 | 16.1 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | inv_1 | rc | rise | 49.7 | nan | nan | 44.0 | 24.3 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | inv_4 | rc | rise | 12.9 | nan | nan | 3.9 | 4.0 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | nand2_8 | plain | fall | 26.2 | nan | nan | nan | 26.2 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | nand2_8 | plain | fall | 26.2 | nan | nan | 18.7 | 26.2 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nor3_2 | rc | rise | 21.1 | nan | nan | 13.8 | 9.0 |
 | sky130_fd_sc_hd | ff_100C_1v95 | a2111oi_0 | rc | rise | 20.7 | 3.4 | B1, C1, D1 | 12.3 | 7.4 |
 | sky130_fd_sc_hd | ff_100C_1v95 | inv_1 | rc | rise | 18.3 | nan | nan | 7.3 | 7.8 |
-| sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | fall | 40.4 | nan | nan | nan | 40.4 |
-| sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | rise | 27.9 | nan | nan | nan | 27.9 |
+| sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | fall | 40.4 | nan | nan | 33.9 | 40.4 |
+| sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | rise | 27.9 | nan | nan | 19.3 | 27.9 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | a21oi_1 | rc | rise | 10.4 | nan | nan | 1.8 | 10.0 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | buf_1 | rc | rise | 12.2 | nan | nan | 3.8 | 13.4 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | inv_1 | rc | rise | 24.4 | nan | nan | 15.7 | 12.4 |

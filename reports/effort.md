@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (286 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (255 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -36,7 +36,7 @@ A comparison, not a pass mark. tau per output edge as above: rise 25.60 ps, fall
 | inv_1 | A | fall | 2.53 | 1 | 1 | 0.867 | 1 | 0.323 | 0.121 | 16 | 0.242 |  |
 | inv_1 | A | rise | 2.53 | 1 | 1 | 0.86 | 1 | 0.111 | 0.0513 | 16 | 0.102 |  |
 | inv_4 | A | fall | 10 | 1.05 | 1 | 0.834 | 1 | 0.306 | 0.0994 | 16 | 0.195 |  |
-| inv_4 | A | rise | 10 | 1.06 | 1 | 0.813 | 1 | 0.0576 | 0.00623 | 16 | -0.0141 |  |
+| inv_4 | A | rise | 10 | 1.06 | 1 | 0.813 | 1 | 0.0576 | 0.00623 | 16 | -0.014 |  |
 | nand2_8 | A | fall | 19.7 | 1.55 | 1.33 | 1.27 | 2 | 1.1 | 0.562 | 16 | 1.1 | stack |
 | nand2_8 | B | fall | 19.5 | 1.36 | 1.33 | 1.82 | 2 | 1.29 | 1.13 | 16 | -2.23 | stack |
 | nand2_8 | A | rise | 19.7 | 1.05 | 1.33 | 0.957 | 2 | 0.0737 | 0.242 | 16 | -0.485 |  |
@@ -165,15 +165,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 9.0 | 10.9 |
-| inv_4 | A | 4 | 12.6 | 14.6 |
-| nand2_8 | A B | 8 8 | 58.6 | 60.9 |
-| nand4_1 | A B C D | 2 2 2 1 | 30.1 | 32.5 |
-| nor3_2 | A B C | 2 2 2 | 28.3 | 30.3 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 22.4 | 24.5 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 31.9 | 34.1 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 27.2 | 29.3 |
-| xnor2_1 | A B | 2 2 | 19.5 | 21.6 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 45.3 | 47.3 |
+| inv_1 | A | 1 | 12.9 | 15.3 |
+| inv_4 | A | 4 | 15.2 | 18.0 |
+| nand2_8 | A B | 8 8 | 65.0 | 67.8 |
+| nand4_1 | A B C D | 2 2 2 1 | 28.5 | 31.3 |
+| nor3_2 | A B C | 2 2 2 | 34.8 | 37.6 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 26.0 | 28.6 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 42.9 | 45.7 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 37.1 | 39.7 |
+| xnor2_1 | A B | 2 2 | 26.2 | 28.7 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 58.8 | 62.3 |
 
-Total wall time 286 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 255 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

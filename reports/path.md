@@ -19,7 +19,7 @@ Candidates' input capacitance (fF, charge / vdd at 50 ps, 10 fF, mean of both in
 
 In the hd library the `_1` cells of every family have about the same input capacitance (inv_1 2.53, nand3_1 2.60, nor2_1 2.56 fF): the kit does not size a NAND3 or NOR2 up to the inverter's drive, so a cell's size index is not its logical-effort size; the pick goes by measured Cin, not by the index.
 
-Fitted logical-effort parameters (d = tau (g h + p), per output edge, tau per output edge from the inverter): inv_1 from reports/effort.csv; nand3_2 from build/path/effort/reports/effort.csv; nor2_2 from build/path/effort/reports/effort.csv; inv_2 from build/path/effort/reports/effort.csv. Release 2's file holds its ten cells; the others were fitted by Release 2's own code (effort_report.run, its chain bench and fit) into build/path/effort, and its tau is checked to be the same fit.
+Fitted logical-effort parameters (d = tau (g h + p), per output edge, tau per output edge from the inverter): inv_1 from reports/effort.csv; nand3_2 from build/path/effort/reports/effort.csv; nor2_2 from build/path/effort/reports/effort.csv; inv_2 from build/path/effort/reports/effort.csv. Release 2's file holds its ten cells; the others were fitted by the effort study (`jaggedpin effort --out build/path/effort`, its chain bench and fit) into build/path/effort, and its tau is checked to be the same fit.
 
 | stage | cell | pin | g rise | p rise | g fall | p fall | textbook g | textbook p |
 |---|---|---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The fitted g picks other cells at stage(s) 4; the path below is the textbook siz
 
 ## Delays per edge
 
-ngspice: the four extracted netlists wired in one deck (templates/path.sp), the path input driven by inv_1 from an ideal 100 ps ramp; CL at the output. Input transition at the path input (handed to OpenSTA's set_input_transition): rise 40.0 ps, fall 23.0 ps. Edge = the path input's (and output's) edge.
+ngspice: the four extracted netlists wired in one deck (src/jaggedpin/studies/path/path.sp), the path input driven by inv_1 from an ideal 100 ps ramp; CL at the output. Input transition at the path input (handed to OpenSTA's set_input_transition): rise 40.0 ps, fall 23.0 ps. Edge = the path input's (and output's) edge.
 
 | figure | rise (ps) | err | fall (ps) | err |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ Per stage (ps): ngspice in the path; OpenSTA's own stage delay; our Liberty at t
 
 ## SDF
 
-Two SDF 3.0 files (our writer, src/jaggedpin/sdf.py; TIMESCALE = the Liberty time_unit), IOPATH per instance, read by OpenSTA (read_sdf) after our Liberty:
+Two SDF 3.0 files (our writer, src/jaggedpin/studies/path/sdf.py; TIMESCALE = the Liberty time_unit), IOPATH per instance, read by OpenSTA (read_sdf) after our Liberty:
 
 - path.liberty.sdf: our Liberty tables interpolated as OpenSTA does at each stage's actual input transition (measured in the whole-path ngspice run) and its load (the next stage's Liberty pin capacitance, CL at the end);
 - path.spice.sdf: the stage delays the whole-path ngspice run measured (a round trip: the annotated path must give the ngspice sum).
@@ -93,7 +93,7 @@ Two SDF 3.0 files (our writer, src/jaggedpin/sdf.py; TIMESCALE = the Liberty tim
 
 Net n2 (u2 nand3_2 -> u3 nor2_2) as a met1 wire, 1000 um at minimum width 0.14 um, 20 pi segments. From /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef: RESISTANCE RPERSQ 0.125 ohm/sq, CAPACITANCE CPERSQDIST 25.78 aF/um^2, EDGECAPACITANCE 40.57 aF/um (Magic's sky130A.tech nominal extract style: 0.125 ohm/sq, 25.78 aF/um^2, 40.57 aF/um). R = 0.8929 ohm/um, C = 84.7430 aF/um (area * W + 2 edges); total R 892.9 ohm, C 84.74 fF; receiver pin capacitance (our Liberty) 4.908 fF.
 
-SPEF: path.spef (our writer, src/jaggedpin/spef.py), read by OpenSTA (read_spef) with default: 0 warnings, dmp_ceff_elmore: 0 warnings, dmp_ceff_two_pole: 0 warnings, arnoldi: 0 warnings, prima: 0 warnings. ngspice: the same R and C elements in the whole-path deck. Wire delay = arrival at the receiver pin - arrival at the driver pin (50% points).
+SPEF: path.spef (our writer, src/jaggedpin/studies/path/spef.py), read by OpenSTA (read_spef) with default: 0 warnings, dmp_ceff_elmore: 0 warnings, dmp_ceff_two_pole: 0 warnings, arnoldi: 0 warnings, prima: 0 warnings. ngspice: the same R and C elements in the whole-path deck. Wire delay = arrival at the receiver pin - arrival at the driver pin (50% points).
 
 | wire delay | rise (ps) | err vs ngspice | fall (ps) | err vs ngspice |
 |---|---|---|---|---|
@@ -118,4 +118,4 @@ Whole path with the wire (ps):
 
 Why Elmore is close here: Elmore is the first moment of the wire's impulse response, which the 50%-50% delay approaches when the wire's input edge is slow against its RC; a step would give about 0.38 R C + 0.69 R C_pin = 31.8 ps instead. The driver pin's transition in ngspice is 502.8 ps (rise) / 530.3 ps (fall) against R*C = 75.7 ps.
 
-Run time: 13 s in all (ngspice path runs 3.9 s and 3.9 s; cells not yet characterised are characterised first).
+Run time: 13 s in all (ngspice path runs 3.7 s and 4.5 s; cells not yet characterised are characterised first).

@@ -39,7 +39,7 @@ cell_rise / cell_fall per related pin at the middle grid point, with its range o
 | cell | pin | related_pin | rise_over_fall_mid | min_over_grid | max_over_grid |
 |---|---|---|---|---|---|
 | nor3_2 | Y | A | 4.10 | -64.48 | 584.39 |
-| a211oi_1 | Y | C1 | 4.01 | -43.92 | 739.29 |
+| a211oi_1 | Y | C1 | 4.01 | -43.92 | 739.33 |
 | a21oi_1 | Y | B1 | 3.14 | -135.39 | 1630.19 |
 | o21ai_2 | Y | A2 | 2.35 | -49.63 | 224.45 |
 | inv_4 | Y | A | 2.21 | -60.35 | 30.81 |
@@ -76,10 +76,10 @@ All pins:
 | mux2i_1 | Y | S | 1.23 | 0.91 | 2.16 |
 | xnor2_1 | Y | A | 1.19 | 0.89 | 2.19 |
 | xnor2_1 | Y | B | 1.07 | 0.78 | 2.03 |
-| a211oi_1 | Y | A1 | 2.89 | -70.79 | 85.49 |
-| a211oi_1 | Y | A2 | 3.35 | -43.91 | 138.74 |
-| a211oi_1 | Y | B1 | 3.97 | -38.79 | 1190.47 |
-| a211oi_1 | Y | C1 | 4.01 | -43.92 | 739.29 |
+| a211oi_1 | Y | A1 | 2.89 | -70.77 | 85.51 |
+| a211oi_1 | Y | A2 | 3.35 | -43.91 | 138.76 |
+| a211oi_1 | Y | B1 | 3.97 | -38.78 | 1191.98 |
+| a211oi_1 | Y | C1 | 4.01 | -43.92 | 739.33 |
 | buf_1 | X | A | 0.91 | -0.07 | 1.74 |
 
 ## Side-state spread
@@ -89,9 +89,9 @@ Where several side-input states sensitise one arc, (slowest - fastest) / fastest
 | cell | related_pin | pin | timing_sense | input_edge | states | median_spread_pct | max_spread_pct | at_slew_ps | at_load_fF | slowest_state | fastest_state | over_threshold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | a211oi_1 | B1 | Y | negative_unate | fall | 3 | 32.1 | 56.9 | 10.0 | 0.5 | {"A1": 1, "A2": 0, "C1": 0} | {"A1": 0, "A2": 0, "C1": 0} | True |
-| a211oi_1 | B1 | Y | negative_unate | rise | 3 | 4.9 | 1048.4 | 650.7 | 0.7 | {"A1": 1, "A2": 0, "C1": 0} | {"A1": 0, "A2": 1, "C1": 0} | True |
+| a211oi_1 | B1 | Y | negative_unate | rise | 3 | 4.9 | 1049.0 | 650.7 | 0.7 | {"A1": 1, "A2": 0, "C1": 0} | {"A1": 0, "A2": 1, "C1": 0} | True |
 | a211oi_1 | C1 | Y | negative_unate | fall | 3 | 29.1 | 60.9 | 10.0 | 0.5 | {"A1": 1, "A2": 0, "B1": 0} | {"A1": 0, "A2": 0, "B1": 0} | True |
-| a211oi_1 | C1 | Y | negative_unate | rise | 3 | 2.7 | 2387.5 | 428.6 | 0.5 | {"A1": 1, "A2": 0, "B1": 0} | {"A1": 0, "A2": 1, "B1": 0} | True |
+| a211oi_1 | C1 | Y | negative_unate | rise | 3 | 2.7 | 2388.1 | 428.6 | 0.5 | {"A1": 1, "A2": 0, "B1": 0} | {"A1": 0, "A2": 1, "B1": 0} | True |
 | a21oi_1 | B1 | Y | negative_unate | fall | 3 | 37.0 | 86.0 | 10.0 | 0.5 | {"A1": 1, "A2": 0} | {"A1": 0, "A2": 0} | True |
 | a21oi_1 | B1 | Y | negative_unate | rise | 3 | 4.2 | 296.4 | 428.6 | 1.1 | {"A1": 1, "A2": 0} | {"A1": 0, "A2": 1} | True |
 | mux2i_1 | A0 | Y | negative_unate | fall | 2 | 13.8 | 53.0 | 15.2 | 0.5 | {"A1": 1, "S": 0} | {"A1": 0, "S": 0} | True |
