@@ -157,7 +157,7 @@ Results (extracted netlists; reports/corners.md unless named):
 Measured here (2026-12-16):
 
 - `.ci/run` in a fresh clone, pinned to 2 cores (`taskset -c 0,1`), venv install included:
-  28 min (234 tests; the release sample, the hdll nand4_1 and the hd ff nand4_1 characterised afresh).
+  23 min (259 tests; the release sample, the hdll nand4_1 and the hd ff nand4_1 characterised afresh).
 - hd default cells at one corner, `make -j2 libs`: reports/bench.md (446 s).
 - A full `make` from an empty build runs six (library, corner) pairs x 11 cells x 2 netlists, the
   effort fits of five of them and the path at three corners: about 2.5 h of 2 cores (measured here
