@@ -133,7 +133,7 @@ def file_hash(path: Path) -> str:
     return h.hexdigest()[:16]
 
 
-CACHE_FORMAT = "model1"   # bump when the cached form of the model changes
+CACHE_FORMAT = "model2"   # bump when the cached form of the model changes
 
 
 def _load_shipped(lib: str, corner: str) -> dict:
@@ -230,15 +230,33 @@ def layout_area(cell: str, lib: str = DEFAULT_LIB) -> float:
     return (x1 - x0) * unit * (y1 - y0) * unit
 
 
-def lef_size(cell: str, lib: str = DEFAULT_LIB) -> tuple[float, float]:
-    """(width, height) in um of MACRO <cell> in the library's LEF files (SIZE w BY h)."""
+def _lef_macro(cell: str, lib: str) -> tuple[str, Path]:
+    """The text of MACRO <cell> in the library's LEF files, and the file."""
     pat = re.compile(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", re.MULTILINE | re.DOTALL)
     lefs = lef_paths(lib)
     for p in lefs:
         m = pat.search(p.read_text())
         if m:
-            size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.MULTILINE)
-            if not size:
-                raise KitError(f"cell {cell}: MACRO without SIZE in {p}")
-            return float(size.group(1)), float(size.group(2))
+            return m.group(1), p
     raise KitError(f"cell {cell}: no layout (no .mag, and no MACRO in {[str(p) for p in lefs]})")
+
+
+def lef_size(cell: str, lib: str = DEFAULT_LIB) -> tuple[float, float]:
+    """(width, height) in um of MACRO <cell> in the library's LEF files (SIZE w BY h)."""
+    text, p = _lef_macro(cell, lib)
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.MULTILINE)
+    if not size:
+        raise KitError(f"cell {cell}: MACRO without SIZE in {p}")
+    return float(size.group(1)), float(size.group(2))
+
+
+def lef_pins(cell: str, lib: str = DEFAULT_LIB) -> dict[str, dict]:
+    """Per PIN of MACRO <cell> in the library's LEF: its DIRECTION, USE and the layer of its first
+    PORT shape (met1, nwell, pwell ...)."""
+    text, _ = _lef_macro(cell, lib)
+    out = {}
+    for m in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.MULTILINE | re.DOTALL):
+        body = m.group(2)
+        get = lambda key: (re.search(rf"^\s*{key}\s+(\S+)\s*;", body, re.MULTILINE) or [None, None])[1]
+        out[m.group(1)] = {"direction": get("DIRECTION"), "use": get("USE"), "layer": get("LAYER")}
+    return out

@@ -1,7 +1,7 @@
 """Measurement kinds, one module each behind the protocol in base.py.  Adding a kind is a new module
 and one line here; characterize.cell runs every kind that applies to a cell, in this order."""
-from . import capacitance, combinational
+from . import capacitance, combinational, pin_capacitance
 
-KINDS = (combinational.KIND, capacitance.KIND)
+KINDS = (combinational.KIND, capacitance.KIND, pin_capacitance.KIND)
 
 __all__ = ["KINDS"]

@@ -16,6 +16,7 @@ from ..sim import deck
 from ..wave import measure
 from .base import Plan
 from .combinational import T0, point_ramp, settle_time
+from .pin_capacitance import free_inputs
 
 
 class Capacitance:
@@ -52,7 +53,10 @@ class Capacitance:
     def build(self, ctx, plan: Plan, rows: pd.DataFrame, cell: Cell) -> None:
         """rise/fall/capacitance of every input, from the combinational rows of our own grid."""
         own = rows[rows.grid == "liberty"]
+        free = set(free_inputs(ctx))          # no arc: pin_capacitance measures them
         for p in ctx.ports.inputs:
+            if p in free:
+                continue
             sub = own[own.related_pin == p]
             if sub.empty:
                 raise CharacterizeError(f"{cell.name}: input {p} has no measured arc")

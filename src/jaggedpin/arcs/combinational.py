@@ -143,7 +143,9 @@ class Combinational:
     on = None
 
     def applies(self, ctx) -> bool:
-        return bool(ctx.ports.inputs and ctx.ports.outputs)
+        """Cells with an output that depends on an input (tie cells and decaps have none)."""
+        return bool(ctx.ports.inputs and ctx.ports.outputs) and any(
+            len(set(ctx.tables[o].values())) > 1 for o in ctx.ports.outputs)
 
     def plan(self, ctx) -> Plan:
         if ctx.shipped is None:

@@ -15,7 +15,7 @@ from ..liberty import write as lw
 from ..model import Cell, PgPin, Pin, save
 from ..netlist import extract, netlist_path, spicefile
 from .logic import functions, logic
-from .ports import cell_ports, pg_pin_types
+from .ports import CharacterizeError, cell_ports, pg_pin_types
 from .runner import Context, Stats, log_print, run
 
 
@@ -30,6 +30,9 @@ def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.D
         shipped = kit.shipped_cell(cell, lib, corner)
     except kit.KitError:
         shipped = None
+    if shipped is not None and shipped.sequential:
+        raise CharacterizeError(f"{cell}: a sequential cell (its shipped Liberty has a {shipped.sequential} group), "
+                                f"which jaggedpin does not characterise yet")
     netlist = netlist_path(cell, kind, build, lib)
     if not netlist.is_file():
         extract(cell, netlist.parent, lib)
@@ -40,7 +43,8 @@ def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.D
                   functions(cp, lg["tables"], shipped, kind), shipped)
 
     model = Cell(cell, kit.layout_area(cell, lib), netlist=kind,
-                 pg_pins={p: PgPin(t, p) for p, t in pg_pin_types(spicefile.devices(netlist), cp.pg_pins).items()})
+                 pg_pins={p: PgPin(t, p) for p, t in
+                          pg_pin_types(spicefile.devices(netlist), cp.pg_pins, kit.lef_pins(cell, lib)).items()})
     for p in cp.inputs:
         model.pins[p] = Pin(p, "input")
     for o in cp.outputs:
@@ -61,7 +65,7 @@ def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.D
 
     out = paths.out_dir(build, lib, corner, kind)
     out.mkdir(parents=True, exist_ok=True)
-    rows = pd.concat(frames, ignore_index=True)
+    rows = pd.concat(frames, ignore_index=True) if frames else pd.DataFrame()
     rows.insert(0, "cell", cell)
     rows.insert(1, "netlist", kind)
     rows.to_csv(out / f"{cell}.points.csv", index=False)

@@ -25,39 +25,61 @@ class CellPorts:
 
 
 def cell_ports(cell: str, netlist: Path, header: Header) -> CellPorts:
-    """Ports that reach only gates are inputs; ports on diffusion that are not supplies are outputs."""
+    """Roles from the devices each port touches.  Outputs: ports on a transistor's diffusion or a
+    resistor (a tie cell drives through one); inputs: ports reaching only gates, or a diode (an
+    antenna pin).  Supplies are the ports the header's voltage_map names.  A cell may have no
+    inputs (tie cells) or no signal ports at all (decap); a standard cell instantiated inside is a
+    hierarchical netlist, not characterised yet."""
     sub = spicefile.read(netlist)
     if sub.name != cell:
         raise CharacterizeError(f"{netlist}: subckt is {sub.name}, expected {cell}")
     pg = [p for p in sub.ports if p in header.voltage_map]
-    gates, diff = set(), set()
+    gates, drives, passive = set(), set(), set()
     for d in sub.devices:
-        gates.add(d.gate)
-        diff.update((d.drain, d.source))
-    inputs = [p for p in sub.ports if p not in pg and p in gates and p not in diff]
-    outputs = [p for p in sub.ports if p not in pg and p in diff]
-    other = [p for p in sub.ports if p not in pg + inputs + outputs]
+        if d.kind == "mos":
+            gates.add(d.gate)
+            drives.update((d.drain, d.source))
+        elif d.kind == "res":
+            drives.update(d.nets)
+        elif d.kind == "diode":
+            passive.update(d.nets)
+        else:
+            raise CharacterizeError(f"{cell}: {d.name} is a {d.kind} ({d.model}): a hierarchical or unknown device, "
+                                    f"which jaggedpin does not characterise yet ({netlist})")
+    signal = [p for p in sub.ports if p not in pg]
+    outputs = [p for p in signal if p in drives]
+    inputs = [p for p in signal if p not in drives and (p in gates or p in passive)]
+    other = [p for p in signal if p not in inputs + outputs]
     if other:
-        raise CharacterizeError(f"{cell}: ports {other} are neither supplies, gate inputs nor outputs ({netlist})")
-    if not inputs or not outputs:
-        raise CharacterizeError(f"{cell}: not a combinational cell with inputs and outputs ({netlist})")
+        raise CharacterizeError(f"{cell}: ports {other} touch no gate, diffusion, resistor or diode ({netlist})")
     return CellPorts(cell, sub.ports, inputs, outputs, pg)
 
 
-def pg_pin_types(devices, pg_pins: list[str]) -> dict[str, str]:
+def pg_pin_types(devices, pg_pins: list[str], lef_pins: dict | None = None) -> dict[str, str]:
     """pg_type of each supply pin from the transistors: the bulk of pfets is the nwell, of nfets the
-    pwell; a supply on a pfet's diffusion is primary_power, on an nfet's primary_ground."""
+    pwell; a supply on a pfet's diffusion is primary_power, on an nfet's primary_ground.  A supply
+    that touches no transistor (a tie cell's wells) takes it from the layout's LEF pin: its port
+    layer (nwell, pwell) or its USE (POWER, GROUND) on metal."""
+    mos = [d for d in devices if d.kind == "mos"]
     types: dict[str, str] = {}
-    for d in devices:
+    for d in mos:
         pfet = "pfet" in d.model
         if d.bulk in pg_pins:
             types[d.bulk] = "nwell" if pfet else "pwell"
-    for d in devices:
+    for d in mos:
         pfet = "pfet" in d.model
         for net in (d.drain, d.source):
             if net in pg_pins and net not in types:
                 types[net] = "primary_power" if pfet else "primary_ground"
+    for p in pg_pins:
+        if p not in types and lef_pins and p in lef_pins:
+            use, layer = lef_pins[p]["use"], lef_pins[p]["layer"]
+            if layer in ("nwell", "pwell"):
+                types[p] = layer
+            elif use in ("POWER", "GROUND"):
+                types[p] = "primary_power" if use == "POWER" else "primary_ground"
     missing = [p for p in pg_pins if p not in types]
     if missing:
-        raise CharacterizeError(f"supply pins {missing} touch no transistor: cannot tell their pg_type")
+        raise CharacterizeError(f"supply pins {missing} touch no transistor and the LEF gives no use: "
+                                f"cannot tell their pg_type")
     return {p: types[p] for p in pg_pins}

@@ -53,9 +53,13 @@ def session(ctx: Context, points: list[deck.Point]) -> deck.Session:
     cp, header = ctx.ports, ctx.header
     section = kit.process_section(header.corner)
     used = {d.model for d in spicefile.devices(ctx.netlist)}
+    try:
+        model_lib = models.subset_library(section, used, paths.build_dir())
+    except kit.KitError as e:
+        raise CharacterizeError(f"{cp.cell} ({ctx.netlist_kind}): {e}") from None
     return deck.Session(
         cell=cp.cell, library=header.library, corner=header.corner, netlist_kind=ctx.netlist_kind,
-        netlist_file=Path(ctx.netlist).resolve(), model_lib=models.subset_library(section, used, paths.build_dir()),
+        netlist_file=Path(ctx.netlist).resolve(), model_lib=model_lib,
         section=section, temperature=header.temperature, ports=cp.ports,
         supplies={p: header.voltage_map[p] for p in cp.pg_pins},
         inputs=cp.inputs, outputs=cp.outputs, points=points)

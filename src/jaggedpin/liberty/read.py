@@ -23,6 +23,7 @@ class LibertyError(JaggedpinError):
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                  "rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power", "power")
+SEQUENTIAL_GROUPS = ("ff", "ff_bank", "latch", "latch_bank", "statetable")
 
 _UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
          "f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15,
@@ -186,6 +187,12 @@ def read_cell(cell, header: Header) -> Cell:
     name = _strip(cell.args[0])
     c = header.capacitive_load_unit
     out = Cell(name, float(cell["area"]) if cell["area"] is not None else None)
+    for group in SEQUENTIAL_GROUPS:
+        if cell.get_groups(group):
+            out.sequential = group
+            break
+    if out.sequential is None and cell["clock_gating_integrated_cell"] is not None:
+        out.sequential = "clock_gating_integrated_cell"
     for pg in cell.get_groups("pg_pin"):
         out.pg_pins[_strip(pg.args[0])] = PgPin(_opt(pg, "pg_type"), _opt(pg, "voltage_name"))
     for lk in cell.get_groups("leakage_power"):

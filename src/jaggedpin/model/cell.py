@@ -113,6 +113,7 @@ class Cell:
     leakage_power: list[LeakagePower] = field(default_factory=list)
     cell_leakage_power: float | None = None
     netlist: str | None = None
+    sequential: str | None = None   # the kit's: the group that makes it sequential (ff, latch, statetable ...)
 
     @property
     def inputs(self) -> list[str]:
@@ -166,7 +167,7 @@ def cell_from_dict(d: dict) -> Cell:
     return Cell(d["name"], d.get("area"), {k: PgPin(**v) for k, v in d.get("pg_pins", {}).items()},
                 {k: _pin(p) for k, p in d.get("pins", {}).items()},
                 [LeakagePower(**x) for x in d.get("leakage_power", [])], d.get("cell_leakage_power"),
-                d.get("netlist"))
+                d.get("netlist"), d.get("sequential"))
 
 
 def save(cell: Cell, path: Path) -> None:

@@ -34,7 +34,7 @@ from pathlib import Path
 from .. import kit
 from .layout import mag_path, run_magic
 from .plain import plain_netlist
-from .spicefile import NetlistError, Subckt, net_capacitance, net_of, parse, read
+from .spicefile import NetlistError, Subckt, diode_units, net_capacitance, net_of, parse, read
 
 KINDS = ("plain", "c", "rc")
 _TCL = Path(__file__).with_name("extract.tcl")
@@ -176,11 +176,11 @@ def extract(cell: str, outdir: Path | str | None = None, lib: str = kit.DEFAULT_
     outdir.mkdir(parents=True, exist_ok=True)
     paths = {k: outdir / f"{cell}.{k}.spice" for k in KINDS}
     _write_atomic(paths["plain"], plain_text)
-    _write(paths["c"], c, _ports(cell, c, plain), [d.line for d in c.devices], caps,
+    _write(paths["c"], c, _ports(cell, c, plain), [diode_units(d.line) for d in c.devices], caps,
            "Magic C-only extraction; caps exact from the .ext (aF), negatives kept")
     weights = rnode_caps(work / "rc" / f"{cell}.res.ext")
     _write(paths["rc"], rc, _ports(cell, rc, plain),
-           [d.line for d in rc.devices] + [r.line for r in rc.resistors],
+           [diode_units(d.line) for d in rc.devices] + [r.line for r in rc.resistors],
            place_caps(rc, caps, sub, weights),
            "Magic extresist R network + C-only caps placed on it (jaggedpin.netlist.extract)")
     # keep the good run's by-products (.ext, logs) as work/<cell>/last; a failed run keeps its own

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import kit
 from .cdl import to_spice
-from .spicefile import NetlistError
+from .spicefile import NetlistError, diode_units
 
 
 @lru_cache(maxsize=4)
@@ -25,10 +25,10 @@ def plain_netlist(cell: str, lib: str = kit.DEFAULT_LIB) -> str:
             cdl = kit.cdl_path(lib)
         except kit.KitError as e:
             raise kit.KitError(f"cell {cell}: library {lib} ships neither a .spice nor a .cdl netlist ({e})") from e
-        return to_spice(cell, cdl)
+        return diode_units(to_spice(cell, cdl))
     text = _library_text(path, path.stat().st_mtime)
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", text,
                   re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not m:
         raise NetlistError(f"cell {cell}: no .subckt in {path}")
-    return m.group(0) + "\n"
+    return diode_units(m.group(0) + "\n")

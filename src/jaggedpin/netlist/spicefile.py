@@ -34,6 +34,28 @@ def value(text: str) -> float:
     return float(m.group(1)) * (_SUFFIX[m.group(2)] if m.group(2) else 1.0)
 
 
+_DIODE_GEOM = re.compile(r"\b(area|perim|pj)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.IGNORECASE)
+
+
+def diode_units(text: str) -> str:
+    """Diode instances with area and perimeter in um^2 and um, as w and l are.
+
+    The kit (and Magic, which copies it) writes them in the units of w=650000u without the u:
+    area=4.347e+11 for 0.4347 um^2, perim=2.64e+06 for 2.64 um.  Read with the models'
+    `.option scale=1.0u` that is 0.43 m^2: ngspice then drew 0.83 mA through diode_2's
+    reverse-biased junction at 1.8 V and gave its pin 270 fF; in um^2 and um, 0.96 fF (measured
+    here; the shipped table says 0.88 fF).  Values that carry a unit suffix are left alone."""
+    out = []
+    for line in text.splitlines():
+        tok = line.split()
+        pos = [t for t in tok[1:] if "=" not in t]
+        if tok and tok[0][:1].lower() == "x" and pos and "diode" in pos[-1].lower():
+            line = _DIODE_GEOM.sub(lambda m: f"{m.group(1)}={float(m.group(2)) * (1e-12 if m.group(1).lower() == 'area' else 1e-6):.9g}",
+                                   line)
+        out.append(line)
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+
+
 def net_of(node: str) -> str:
     """The net a node belongs to: 'Y.t4' -> 'Y', 'a_109_47.n2' -> 'a_109_47', 'a_109_47#' -> 'a_109_47'.
 
@@ -65,6 +87,21 @@ class Device:
     @property
     def nets(self) -> list[str]:
         return [net_of(n) for n in self.nodes]
+
+    @property
+    def kind(self) -> str:
+        """What the instance is, from its model: mos, res (a resistor), diode, cell (a standard cell
+        instantiated inside another: a hierarchical netlist) or other."""
+        m = self.model.lower()
+        if "fet" in m and len(self.nodes) == 4:
+            return "mos"
+        if "__res" in m or m.startswith("res"):
+            return "res"
+        if "diode" in m:
+            return "diode"
+        if "_fd_sc_" in m:
+            return "cell"
+        return "other"
 
     def _term(self, i: int) -> str:
         if len(self.nodes) != 4:

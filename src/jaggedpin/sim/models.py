@@ -35,8 +35,9 @@ def section_lines(lib: Path, section: str) -> list[str]:
     raise kit.KitError(f"no section {section} in {lib}")
 
 
-def _expand(lines: list[str], base: Path, used: set[str], depth: int) -> list[str]:
+def _expand(lines: list[str], base: Path, used: set[str], depth: int, found: set[str] | None = None) -> list[str]:
     out = []
+    found = found if found is not None else set()
     for line in lines:
         m = _INCLUDE.match(line)
         if not m:
@@ -46,9 +47,11 @@ def _expand(lines: list[str], base: Path, used: set[str], depth: int) -> list[st
         fet = _FET_FILE.match(path.name)
         if fet and fet.group(1) not in used:
             continue   # a transistor the cell does not use
+        if fet:
+            found.add(fet.group(1))
         if depth > 0 and not fet and path.suffix == ".spice" and _has_fet_includes(path):
             out.append(f"* from {path}")
-            out += _expand(path.read_text().splitlines(), path.parent, used, depth - 1)
+            out += _expand(path.read_text().splitlines(), path.parent, used, depth - 1, found)
         else:
             out.append(f'.include "{path}"')
     return out
@@ -66,7 +69,12 @@ def subset_library(section: str, models: set[str], build: Path | str | None = No
     """A model file for `section` holding only the transistor models in `models` (and all else the
     section defines); written once under build/models/ and reused."""
     lib = kit.model_lib()
-    body = _expand(section_lines(lib, section), lib.parent, set(models), depth=2)
+    found: set[str] = set()
+    body = _expand(section_lines(lib, section), lib.parent, set(models), depth=2, found=found)
+    missing = sorted(m for m in models if "fet" in m and m not in found)
+    if missing:
+        raise kit.KitError(f"the model library {lib} section {section} defines no {', '.join(missing)}: "
+                           f"a cell using it cannot be simulated with these models")
     text = (f"* jaggedpin: {lib} section {section}, transistor models limited to "
             f"{', '.join(sorted(models))}\n" + "\n".join(body) + "\n")
     key = hashlib.sha256(text.encode()).hexdigest()[:12]

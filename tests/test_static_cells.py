@@ -1,0 +1,89 @@
+"""Cells without timing: tie (conb_1), antenna diode (diode_2), decap (decap_3), and a cell the models
+cannot simulate (lpflow_bleeder_1), characterised from their extracted netlists.
+
+References: the shipped Liberty (functions "1"/"0", the DIODE pin's capacitance within 25%),
+the kit's LEF (pg_type of well pins that touch no transistor), OpenSTA reading the files silently,
+and the error a user gets for a model the binned ngspice library does not define.
+"""
+from __future__ import annotations
+
+import os
+
+import pytest
+
+from jaggedpin import kit
+from jaggedpin.characterize.cell import characterize_cell
+from jaggedpin.characterize.ports import CharacterizeError
+from jaggedpin.check import tools
+from jaggedpin.liberty.read import read_models
+from jaggedpin.netlist import netlist_path, plain_netlist
+from jaggedpin.netlist.spicefile import diode_units
+from jaggedpin.paths import out_dir
+
+HD = "sky130_fd_sc_hd__"
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    b = tmp_path_factory.mktemp("static")
+    os.environ["JAGGEDPIN_BUILD"] = str(b)
+    for c in ("conb_1", "diode_2", "decap_3"):
+        characterize_cell(HD + c, build=b, log=lambda m: None)
+    return b
+
+
+def _model(build, cell):
+    return read_models(out_dir(build, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, "rc") / f"{HD}{cell}.lib")[0]
+
+
+def test_tie_cell_functions_from_dc(build):
+    """conb_1 (two poly resistors): HI = "1" and LO = "0" from its own DC operating point; its well
+    pins touch no transistor, so their pg_type comes from the LEF (nwell, pwell)."""
+    m = _model(build, "conb_1")
+    assert m.pins["HI"].function == "1" and m.pins["LO"].function == "0"
+    assert m.inputs == [] and not any(p.timing for p in m.pins.values())
+    assert {k: v.pg_type for k, v in m.pg_pins.items()} == {"VGND": "primary_ground", "VNB": "pwell",
+                                                            "VPB": "nwell", "VPWR": "primary_power"}
+
+
+def test_diode_pin_capacitance_against_shipped(build, summary):
+    """diode_2: DIODE is an input (it touches only the diode); its capacitance from its own ramps is
+    within 25% of the shipped value, and rise and fall agree (a junction, no Miller charge)."""
+    m = _model(build, "diode_2")
+    pin, ship = m.pins["DIODE"], kit.shipped_cell(HD + "diode_2").pins["DIODE"]
+    err = (pin.capacitance - ship.capacitance) / ship.capacitance * 100
+    summary("diode_2 DIODE capacitance vs shipped", f"{pin.capacitance * 1e15:.3f} fF ({err:+.1f}%)", "25%",
+            abs(err) <= 25)
+    assert abs(err) <= 25
+    assert pin.rise_capacitance == pytest.approx(pin.fall_capacitance, rel=0.05)
+
+
+def test_diode_units_in_um():
+    """The kit's diode area/perim (no unit suffix) become um^2 and um; other lines are untouched."""
+    text = plain_netlist(HD + "diode_2")
+    assert "perim=2.64 area=0.4347" in text
+    line = "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u"
+    assert diode_units(line) == line
+
+
+def test_decap_has_no_pins_and_opensta_reads_all(build, tmp_path):
+    """decap_3 is a cell with area and pg_pins only; OpenSTA reads the three files with no warning."""
+    m = _model(build, "decap_3")
+    assert m.pins == {} and m.area == pytest.approx(kit.shipped_cell(HD + "decap_3").area)
+    libs = [out_dir(build, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, "rc") / f"{HD}{c}.lib"
+            for c in ("conb_1", "diode_2", "decap_3")]
+    for k, p in enumerate(libs):
+        out = tools.run_sta(f"read_liberty {p}\nputs [get_full_name [get_lib_cells */{p.stem}]]\n", tmp_path / str(k))
+        assert p.stem in out and tools.problems(out) == []
+
+
+def test_model_the_library_lacks_is_named(build):
+    """lpflow_bleeder_1 uses sky130_fd_pr__special_nfet_01v8, which the binned ngspice library does
+    not define: the error names the cell and the model, before any simulation."""
+    with pytest.raises(CharacterizeError, match="lpflow_bleeder_1.*special_nfet_01v8"):
+        characterize_cell(HD + "lpflow_bleeder_1", build=build, log=lambda m: None)
+
+
+def test_sequential_refused_by_its_group():
+    with pytest.raises(CharacterizeError, match="dfxtp_1: a sequential cell .*ff group"):
+        characterize_cell(HD + "dfxtp_1", log=lambda m: None)
