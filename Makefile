@@ -26,7 +26,7 @@ CELLLIBS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).lib)
 MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
 
 .PHONY: all libs merge test compare bench check clean venv sample netlists corners corner-libs twins \
-        effort-corners path-corners corners-report gaps release
+        effort-corners path-corners corners-report gaps release library
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -105,6 +105,12 @@ check: merge
 
 test: $(STAMP)
 	$(VENV)/bin/pytest -q
+
+# every non-sequential cell of the shipped Liberty (make -k: a failed cell leaves <cell>.error.json and
+# the others go on), then reports/library.md and the merged library checked; `make -j8 library`
+library: $(STAMP)
+	-$(MAKE) -k CELLS="$$($(JP) --lib $(LIB) --corner $(CORNER) cells | tr '\n' ' ')" libs
+	$(JP) --lib $(LIB) --corner $(CORNER) library --netlist $(KINDS)
 
 # the figures not yet met (GAPS.md); pytest prints them at the end of every run too
 gaps: $(STAMP)

@@ -63,6 +63,33 @@ def cmd_check(a) -> None:
         raise SystemExit(1)
 
 
+def cmd_cells(a) -> None:
+    """The shipped cells of the corner, one short name a line (make library reads them)."""
+    from .report import library
+    print("\n".join(c.split("__")[-1] for c in library.cells(a.lib, a.corner, a.select)))
+
+
+def cmd_library(a) -> None:
+    """reports/library.md and .csv; the characterised cells merged and checked in OpenSTA and Yosys.
+    Exit 1 when a cell failed and GAPS.md has no row for it."""
+    from .check import libcheck
+    from .liberty.merge import merge
+    from .report import library
+    build = Path(a.build)
+    done = library.table(a.lib, a.corner, a.netlist, build)
+    ok = [f"{a.lib}__{c}" for c in done[done.status == "ok"].cell]
+    notes = []
+    for kind in a.netlist:
+        path = merge(ok, a.lib, a.corner, kind, build)
+        good = libcheck.check_libraries([path], build, a.lib, a.corner, log=notes.append)
+        notes.append(f"{path.name}: {len(ok)} cells, {'clean' if good else 'PROBLEMS (above)'}")
+    res = library.write(a.lib, a.corner, a.netlist, build, Path(a.reports), notes)
+    print("\n".join(notes))
+    if res["unlisted"]:
+        print(f"jaggedpin: cells failed with no row in GAPS.md: {', '.join(res['unlisted'])}", file=sys.stderr)
+        raise SystemExit(1)
+
+
 def cmd_gaps(a) -> None:
     from .report import gaps
     print(gaps.text())
@@ -173,6 +200,13 @@ def main(argv=None) -> int:
     p = sub.add_parser("check", help="OpenSTA and Yosys read our libraries with no warning")
     p.add_argument("libs", nargs="+")
     p.set_defaults(func=cmd_check)
+    p = sub.add_parser("cells", help="the shipped cells of the corner (make library reads them)")
+    p.add_argument("--select", default="nonsequential", choices=["nonsequential", "sequential", "all"])
+    p.set_defaults(func=cmd_cells)
+    p = sub.add_parser("library", help="reports/library.md: every cell's status and accuracy; the merged library checked")
+    p.add_argument("--netlist", nargs="+", default=["rc", "plain"], choices=["rc", "plain", "c"])
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_library)
     p = sub.add_parser("gaps", help="print the figures not yet met (GAPS.md); --release: fail if any")
     p.add_argument("--release", action="store_true")
     p.set_defaults(func=cmd_gaps)

@@ -10,6 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from .. import kit, paths
+from ..errors import JaggedpinError
 from ..arcs import KINDS
 from ..liberty import write as lw
 from ..model import Cell, PgPin, Pin, save
@@ -22,8 +23,24 @@ from .runner import Context, Stats, log_print, run
 def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER,
                       kind: str = "rc", build: Path | str = "build", log=log_print) -> Cell:
     """Netlist -> logic -> kinds -> cell model; writes <cell>.json, <cell>.lib, <cell>.points.csv and
-    <cell>.stats.json into paths.out_dir and returns the model.  `kind` is the netlist kind."""
+    <cell>.stats.json into paths.out_dir and returns the model.  `kind` is the netlist kind.
+    A failure leaves <cell>.error.json (cell, netlist, error, seconds) for the library report."""
+    out = paths.out_dir(Path(build), lib, corner, kind)
+    err_file = out / f"{cell}.error.json"
     t_start = time.perf_counter()
+    try:
+        model = _characterize(cell, lib, corner, kind, Path(build), log, t_start)
+    except Exception as e:   # recorded whatever it is (a bug too), then raised unchanged
+        out.mkdir(parents=True, exist_ok=True)
+        err_file.write_text(json.dumps({"cell": cell, "netlist": kind, "corner": corner, "library": lib,
+                                        "error": f"{'' if isinstance(e, JaggedpinError) else type(e).__name__ + ': '}{e}",
+                                        "seconds": time.perf_counter() - t_start}, indent=1))
+        raise
+    err_file.unlink(missing_ok=True)
+    return model
+
+
+def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log, t_start: float) -> Cell:
     build = Path(build)
     header = kit.header(lib, corner)
     try:

@@ -112,7 +112,8 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
         rows.append({"pin": "", "related_pin": "", "timing_sense": "", "when": "", "table": "cell_leakage_power",
                      "i_slew": 0, "i_load": 0, "slew": np.nan, "load": np.nan,
                      "ours": model.cell_leakage_power, "shipped": shipped.cell_leakage_power})
-    df = pd.DataFrame(rows)
+    df = pd.DataFrame(rows, columns=["pin", "related_pin", "timing_sense", "when", "table", "i_slew", "i_load",
+                                     "slew", "load", "ours", "shipped"])
     df["err_pct"] = (df.ours - df.shipped) / df.shipped.abs() * 100.0
     return df
 

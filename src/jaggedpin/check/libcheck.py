@@ -21,14 +21,20 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
         names = {m.name for m in models}
         work = build / "check" / path.stem
         sta = tools.sta_check([path], models, work / "sta", input_transition=0.1, load=0.01)
-        good = not sta.problems and len(sta.paths) == len(models)
+        timed = sum(1 for m in models if any(m.pins[o].timing for o in m.outputs))
+        good = not sta.problems and len(sta.paths) == timed
         ok &= good
-        log(f"OpenSTA {path.name}: {len(sta.paths)}/{len(models)} cells with a path, "
+        log(f"OpenSTA {path.name}: {len(sta.paths)}/{timed} cells with timing have a path ({len(models)} cells), "
             f"{len(sta.problems)} warnings/errors {'ok' if good else 'FAIL'}")
         for p in sta.problems[:10]:
             log(f"  {p}")
         for name, design in DESIGNS.items():
-            y = tools.yosys_map(path, design, name, work / "yosys")
+            try:
+                y = tools.yosys_map(path, design, name, work / "yosys")
+            except tools.ToolError as e:
+                ok = False
+                log(f"Yosys {path.name} {name}: FAIL ({str(e).splitlines()[-1] if str(e) else e})")
+                continue
             foreign = [c for c in y.cells if c not in names]
             good = bool(y.cells) and not foreign and not y.problems
             ok &= good

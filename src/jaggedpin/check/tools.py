@@ -90,12 +90,14 @@ def one_of_each(models: list[Cell]) -> str:
 
 def sta_check(lib_files: list[Path], models: list[Cell], workdir: Path,
               input_transition: float, load: float) -> StaResult:
-    """Read the libraries in OpenSTA and report a path through each cell of `models`."""
+    """Read the libraries in OpenSTA and report a path through each cell of `models` that has timing
+    (tie cells and decaps have none; they are read and linked all the same)."""
     workdir.mkdir(parents=True, exist_ok=True)
     verilog = workdir / "top.v"
     verilog.write_text(one_of_each(models))
-    insts = [f"u{k}" for k in range(len(models))]
-    outs = [cell_pins(m)[1][0] for m in models]
+    timed = [k for k, m in enumerate(models) if any(m.pins[o].timing for o in m.outputs)]
+    insts = [f"u{k}" for k in timed]
+    outs = [next(o for o in models[k].outputs if models[k].pins[o].timing) for k in timed]
     script = sta_script(
         f"jaggedpin::read_design -liberty {tcl_list(Path(p).resolve() for p in lib_files)} "
         f"-verilog {verilog.resolve()} -top top",
@@ -104,15 +106,15 @@ def sta_check(lib_files: list[Path], models: list[Cell], workdir: Path,
     out = run_sta(script, workdir)
     res = StaResult(problems=problems(out), stdout=out)
     blocks = out.split("jaggedpin-path ")[1:]
-    for m, block in zip(models, blocks):
+    for m, block in zip([models[k] for k in timed], blocks):
         inst = block.split("/")[0]
         t = re.search(r"^\s*([-0-9.]+)\s+data arrival time", block, re.MULTILINE)
         if not t:
             res.problems.append(f"no path reported through {inst} ({m.name})")
             continue
         res.paths.append(StaPath(inst, m.name, float(t.group(1)), block))
-    if len(blocks) != len(models):
-        res.problems.append(f"OpenSTA reported {len(blocks)} of {len(models)} paths")
+    if len(blocks) != len(timed):
+        res.problems.append(f"OpenSTA reported {len(blocks)} of {len(timed)} paths")
     return res
 
 

@@ -1,0 +1,196 @@
+"""The whole library as the unit: reports/library.md and library.csv, one row per shipped cell (its
+family class, arcs, transients, run time, status, median |error| per edge for rc and plain), the
+families summarised, a histogram, and the cells that failed with their recorded error.
+
+Reads what characterize wrote under build/ (models, stats, <cell>.error.json) and the shipped
+Liberty (the cell list and, for comparison only, its tables).  Nothing is simulated here.
+"""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .. import kit
+from ..check import compare
+from ..model import Cell, load
+from ..paths import out_dir
+from . import gaps
+from .accuracy import BOUND
+from .format import md_table, short
+
+
+def classify(cell: Cell) -> str:
+    """A shipped cell's class: sequential, three_state, multi_output, single_output, tie (outputs with
+    constant functions), no_output (decap, diode, bleeder)."""
+    if cell.sequential:
+        return "sequential"
+    outs = cell.outputs
+    if not outs:
+        return "no_output"
+    if any(cell.pins[o].three_state for o in outs):
+        return "three_state"
+    if all((cell.pins[o].function or "").strip() in ("0", "1") for o in outs):
+        return "tie"
+    return "multi_output" if len(outs) > 1 else "single_output"
+
+
+def cells(lib: str, corner: str, select: str = "nonsequential") -> list[str]:
+    """Shipped cell names of a corner: all, sequential or nonsequential."""
+    names = kit.shipped_cell_names(lib, corner)
+    if select == "all":
+        return names
+    seq = {n for n in names if kit.shipped_cell(n, lib, corner).sequential}
+    return [n for n in names if (n in seq) == (select == "sequential")]
+
+
+def family(cell: str) -> str:
+    """sky130_fd_sc_hd__a21oi_2 -> a21oi (the drive strength dropped)."""
+    return re.sub(r"_\d+$", "", short(cell))
+
+
+def gap_id(corner: str, cell: str, kind: str) -> str:
+    """The GAPS.md id of a cell that could not be characterised."""
+    return f"characterise/{corner}/{cell}/{kind}"
+
+
+def _edge_medians(model: Cell, shipped: Cell) -> dict[str, float]:
+    p = compare.point_errors(model, shipped)
+    out = {}
+    if p.empty:
+        return out
+    t = p[p.table.isin(compare.TABLE_EDGES)]
+    for edge in ("rise", "fall"):
+        e = t[t.table.map(compare.edge_of) == edge].err_pct
+        if len(e):
+            out[edge] = float(np.median(np.abs(e)))
+    caps = p[p.table == "capacitance"].err_pct
+    if len(caps):
+        out["pin_cap"] = float(np.median(np.abs(caps)))
+    return out
+
+
+def table(lib: str, corner: str, kinds: list[str], build: Path) -> pd.DataFrame:
+    """One row per non-sequential shipped cell (sequential ones listed as refused)."""
+    rows = []
+    for name in cells(lib, corner, "all"):
+        shipped = kit.shipped_cell(name, lib, corner)
+        row = {"cell": short(name), "family": family(name), "class": classify(shipped)}
+        if shipped.sequential:
+            row["status"] = f"refused: sequential ({shipped.sequential}), a later issue"
+            rows.append(row)
+            continue
+        statuses = []
+        for kind in kinds:
+            folder = out_dir(build, lib, corner, kind)
+            model, stats, err = folder / f"{name}.json", folder / f"{name}.stats.json", folder / f"{name}.error.json"
+            if model.is_file() and stats.is_file():
+                st = json.loads(stats.read_text())
+                row[f"{kind}_arcs"] = st.get("arcs")
+                row[f"{kind}_transients"] = st.get("transients")
+                row[f"{kind}_seconds"] = round(st.get("wall_seconds", np.nan), 1)
+                for k, v in _edge_medians(load(model), shipped).items():
+                    row[f"{kind}_{k}_med_err_pct"] = round(v, 2)
+                statuses.append("ok")
+            elif err.is_file():
+                e = json.loads(err.read_text())
+                row[f"{kind}_seconds"] = round(e.get("seconds", np.nan), 1)
+                row[f"{kind}_error"] = e["error"]
+                statuses.append("failed")
+            else:
+                statuses.append("not run")
+        row["status"] = "ok" if all(s == "ok" for s in statuses) else "/".join(
+            f"{k} {s}" for k, s in zip(kinds, statuses))
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def within(df: pd.DataFrame, kind: str, edge: str) -> pd.Series:
+    col = f"{kind}_{edge}_med_err_pct"
+    return df[col] <= BOUND[kind] if col in df else pd.Series(False, index=df.index)
+
+
+def families(df: pd.DataFrame, kinds: list[str]) -> pd.DataFrame:
+    """Per family: cells, characterised, median of the cells' median errors per edge, cells within bound."""
+    ok = df[df.status == "ok"]
+    out = []
+    for fam, g in df.groupby("family"):
+        o = ok[ok.family == fam]
+        r = {"family": fam, "class": g["class"].iloc[0], "cells": len(g), "ok": len(o)}
+        for kind in kinds:
+            for edge in ("rise", "fall"):
+                col = f"{kind}_{edge}_med_err_pct"
+                if col in o and o[col].notna().any():
+                    r[f"{kind} {edge} median %"] = round(float(o[col].median()), 1)
+                    r[f"{kind} {edge} within"] = f"{int(within(o, kind, edge).sum())}/{int(o[col].notna().sum())}"
+        out.append(r)
+    return pd.DataFrame(out)
+
+
+def histogram(df: pd.DataFrame, kinds: list[str], path: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, len(kinds), figsize=(4 * len(kinds), 2.8), squeeze=False)
+    bins = np.linspace(0, 50, 51)
+    for ax, kind in zip(axes[0], kinds):
+        for edge, color in (("rise", "C3"), ("fall", "C0")):
+            col = f"{kind}_{edge}_med_err_pct"
+            if col in df:
+                ax.hist(df[col].dropna().clip(upper=50), bins=bins, alpha=0.6, color=color, label=edge)
+        ax.axvline(BOUND[kind], color="k", lw=0.8)
+        ax.set_title(f"{kind}: median |error| per cell (bound {BOUND[kind]:.0f}%)", fontsize=8)
+        ax.set_xlabel("% (clipped at 50)", fontsize=7)
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+    return path
+
+
+def write(lib: str, corner: str, kinds: list[str], build: Path, reports: Path, checks: list[str] | None = None) -> dict:
+    """reports/library.csv and library.md (+ library_errors.png); returns the table and the failures
+    that have no row in GAPS.md (which `make library` treats as an error)."""
+    df = table(lib, corner, kinds, build)
+    reports.mkdir(parents=True, exist_ok=True)
+    df.to_csv(reports / "library.csv", index=False)
+    fam = families(df, kinds)
+    png = histogram(df[df.status == "ok"], kinds, reports / "library_errors.png")
+    listed = {g.id for g in gaps.read()}
+    failed = df[df.status.str.contains("failed|not run", regex=True)]
+    unlisted = [f"{r.cell} {k}" for r in failed.itertuples() for k in kinds
+                if gap_id(corner, f"{lib}__{r.cell}", k) not in listed]
+    ok = df[df.status == "ok"]
+    lines = [f"# The library: {lib} {corner}", "",
+             "Generated by `make library` (`jaggedpin library`): every cell of the shipped Liberty, characterised "
+             "from its own netlists (rc: Magic R+C; plain: the kit's), compared with the shipped tables (comparison "
+             "only). Median |error| per cell and output edge over the cell_* and *_transition points, as in "
+             "release1.md; pin_cap: median over the input pins' `capacitance`.", "",
+             "## Cells by class", "",
+             md_table(df.groupby("class").agg(cells=("cell", "size"),
+                                              ok=("status", lambda s: int((s == "ok").sum()))).reset_index()), "",
+             "## The mission bound per edge", ""]
+    for kind in kinds:
+        for edge in ("rise", "fall"):
+            col = f"{kind}_{edge}_med_err_pct"
+            n = int(ok[col].notna().sum()) if col in ok else 0
+            w = int(within(ok, kind, edge).sum())
+            lines.append(f"- {kind} {edge}: {w} of {n} cells within {BOUND[kind]:.0f}%"
+                         + (f" (median of the cells' medians {ok[col].median():.1f}%)" if n else ""))
+    lines += ["", f"Histogram: [{png.name}]({png.name}).", "", "## Families", "", md_table(fam.fillna("-")), "",
+              "## Cells not characterised", "",
+              "Each is a row of [GAPS.md](../GAPS.md) with its reason (the error recorded by the run)." if not unlisted
+              else f"NOT IN GAPS.md: {', '.join(unlisted)}", ""]
+    for r in failed.itertuples():
+        errs = "; ".join(f"{k}: {getattr(r, f'{k}_error')}" for k in kinds
+                         if f"{k}_error" in df and isinstance(getattr(r, f"{k}_error"), str))
+        lines.append(f"- {r.cell} ({df.loc[r.Index, 'class']}): {errs[:400]}")
+    if checks:
+        lines += ["", "## The merged library in OpenSTA and Yosys", ""] + [f"- {c}" for c in checks]
+    lines += ["", "Every cell: [library.csv](library.csv).", ""]
+    (reports / "library.md").write_text("\n".join(lines))
+    return {"table": df, "unlisted": unlisted}
