@@ -264,7 +264,8 @@ def test_function_and_arcs_match_shipped(release):
         for out in model.outputs:
             pin = model.pins[out]
             assert fn.same_function(ins, pin.function, ship.pins[out].function)
-            ours = sorted((t.related_pin, t.timing_sense) for t in pin.timing)
+            # our default groups (the state groups beside them have no hd counterpart)
+            ours = sorted((t.related_pin, t.timing_sense) for t in pin.timing if not t.when)
             theirs = sorted((t.related_pin, t.timing_sense) for t in ship.pins[out].timing)
             assert ours == theirs, cell
 

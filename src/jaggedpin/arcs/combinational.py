@@ -18,7 +18,7 @@ from ..characterize.grids import Grid, liberty_grids
 from ..characterize.logic import plan_arcs
 from ..characterize.ports import CharacterizeError
 from ..model import Cell, Table, TimingGroup
-from ..model.function import Arc, output_rises
+from ..model.function import Arc, output_rises, sdf_cond, when_expr
 from ..sim import deck
 from ..wave import measure
 from ..wave.stimulus import edge_time, flat, input_pct, output_pct, ramp, ramp_for, slew_pcts
@@ -31,6 +31,12 @@ SETTLE = 0.01        # output within 1% of vdd of its final rail at the end of a
 
 PROBE_WINDOW = 20e-9   # probes run this long after the input edge, with ngspice's own step control
 PROBE_TMAX = PROBE_WINDOW / 100   # ngspice's own step control does the rest; probes only estimate
+
+# Where the side states of an arc move its delay by more than this (median over the grid of
+# (slowest - fastest) / fastest, per point), one timing group per state is written with its `when`
+# and `sdf_cond`, beside the default group (the slowest state): OpenSTA uses a state's group when
+# the side inputs are constant and the default otherwise (measured: tests/test_when.py).
+WHEN_SPREAD_PCT = 5.0
 
 TABLE_OF = {(True, "delay"): "cell_rise", (False, "delay"): "cell_fall",
             (True, "transition"): "rise_transition", (False, "transition"): "fall_transition"}
@@ -124,6 +130,16 @@ def grid_tables(sub: pd.DataFrame, g: Grid, what: str) -> dict[str, Table]:
             tables[name] = Table("delay", list(g.slews), list(g.loads),
                                  _grid_values(part, q, g.slews, g.loads, f"{what} {name}"))
     return tables
+
+
+def state_spread_pct(rows: pd.DataFrame) -> float:
+    """Median over an arc's grid points (and output edges) of (slowest - fastest) / fastest delay
+    across its side states; 0 for an arc with one state."""
+    if rows.state.nunique() < 2:
+        return 0.0
+    piv = rows.pivot_table(index=["out_rising", "i_slew", "i_load"], columns="state", values="delay")
+    spread = (piv.max(axis=1) - piv.min(axis=1)) / piv.min(axis=1).abs() * 100.0
+    return float(spread.median())
 
 
 def _grid_values(df: pd.DataFrame, quantity: str, slews, loads, what: str) -> list[list[float]]:
@@ -257,13 +273,21 @@ class Combinational:
         for o in ctx.ports.outputs:
             cell.pins[o].max_capacitance = max(grids[k].loads[-1] for k in grids if k[0] == o)
         for ai, a in enumerate(arcs):
+            g = grids[(a.pin, a.related_pin)]
             tg = TimingGroup(a.related_pin, a.timing_sense, "combinational", a.when,
-                             tables=grid_tables(own[own.arc == ai], grids[(a.pin, a.related_pin)], f"{cell.name} {a.name}"),
+                             tables=grid_tables(own[own.arc == ai], g, f"{cell.name} {a.name}"),
                              side_states=a.side_states)
             if compare and (a.pin, a.related_pin) in compare:
                 shipped_rows = rows[(rows.grid == "shipped") & (rows.arc == ai)]
                 tg.compare_tables = grid_tables(shipped_rows, compare[(a.pin, a.related_pin)], f"{cell.name} {a.name}")
             cell.pins[a.pin].timing.append(tg)
+            if a.when is None and state_spread_pct(own[own.arc == ai]) > WHEN_SPREAD_PCT:
+                for si, (side, sense) in enumerate(zip(a.side_states, a.state_senses)):
+                    sub = own[(own.arc == ai) & (own.state == si)]
+                    cell.pins[a.pin].timing.append(TimingGroup(
+                        a.related_pin, sense, "combinational", when_expr(side, ctx.ports.inputs),
+                        sdf_cond(side, ctx.ports.inputs), grid_tables(sub, g, f"{cell.name} {a.name} {side}"),
+                        side_states=[side]))
 
 
 KIND = Combinational()

@@ -83,7 +83,11 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
                                  "ours": getattr(pin, k), "shipped": theirs})
         for tg in pin.timing:
             what = f"{model.name} {tg.related_pin}->{pin_name} {tg.timing_sense or ''} {tg.timing_type}"
-            st = _matching_group(tg, ref.timing if ref else [], inputs, what,
+            theirs = ref.timing if ref else []
+            if tg.when and not any(s.when and s.related_pin == tg.related_pin and s.timing_type == tg.timing_type
+                                   for s in theirs):
+                continue   # our state group has no shipped counterpart (hd has none): the default group is compared
+            st = _matching_group(tg, theirs, inputs, what,
                                  lambda g: (g.related_pin, g.timing_sense, g.timing_type))
             for name, tab in tg.tables.items():
                 if name not in st.tables:

@@ -184,6 +184,11 @@ def when_expr(side: dict, inputs: list[str]) -> str:
     return "(" + "&".join(p if side[p] else f"!{p}" for p in inputs if p in side) + ")"
 
 
+def sdf_cond(side: dict, inputs: list[str]) -> str:
+    """A side state as an SDF condition, inputs in port order: {A1: 1, A2: 0} -> A1==1'b1&&A2==1'b0."""
+    return "&&".join(f"{p}==1'b{side[p]}" for p in inputs if p in side)
+
+
 def arcs_from_table(inputs: list[str], output: str, table: dict[int, int],
                     split_senses: bool = True) -> list[Arc]:
     """Arcs from a truth table (state_key -> output bit) by the Boolean difference.
