@@ -25,13 +25,16 @@ class Plan:
 class Kind(Protocol):
     """One kind of measurement (input capacitance, combinational delay, three_state, leakage ...)."""
     name: str
-    on: str | None   # the kind whose transients this one measures on (None: it plans its own points)
+    on: tuple[str, ...]   # the kinds on whose transients this one measures (empty: it plans its own points)
 
     def applies(self, ctx) -> bool:
         """Does this kind measure anything on this cell?"""
 
     def plan(self, ctx) -> Plan:
         """The points to run (empty for a kind that measures `on` another's)."""
+
+    def fixtures(self, ctx) -> dict:
+        """Optional: deck fixtures of its sessions (sim.deck.Session pulls, sense); {} if absent."""
 
     def prepare(self, ctx, specs: list, simulate: Callable[[list, str], Any], tolerate: bool) -> None:
         """Before the sweep: e.g. probe a few points to set every point's window and step.

@@ -22,7 +22,7 @@ from .pin_capacitance import free_inputs
 class Capacitance:
     """The kind: see the module docstring."""
     name = "capacitance"
-    on = "combinational"
+    on = ("combinational", "three_state")
 
     def applies(self, ctx) -> bool:
         return bool(ctx.ports.inputs)
@@ -37,10 +37,16 @@ class Capacitance:
         raise CharacterizeError("capacitance runs no points of its own (it measures on combinational)")
 
     def measure(self, ctx, ps, plot) -> dict:
-        """Charge into the related pin over the window, and the capacitance it gives (|Q| / vdd)."""
+        """Charge into the related pin over the window, and the capacitance it gives (|Q| / vdd).
+        A three-state disable point has no output edge: its window closes when the driver is off."""
         t = plot["time"]
         iin = plot[f"i({deck.source(ps.related_pin)})"]
-        t_end = min(max(T0 + point_ramp(ctx.header, ps), settle_time(ctx, ps, plot)), float(t[-1]))
+        if getattr(ps, "mode", None) == "disable":
+            from .three_state import driver_off_time
+            done = driver_off_time(ps, plot)
+        else:
+            done = settle_time(ctx, ps, plot)
+        t_end = min(max(T0 + point_ramp(ctx.header, ps), done), float(t[-1]))
         q = measure.charge(t, -iin, 0.0, t_end)
         return {"charge": q, "cin": abs(q) / ctx.header.vdd}
 
@@ -55,11 +61,9 @@ class Capacitance:
         own = rows[rows.grid == "liberty"]
         free = set(free_inputs(ctx))          # no arc: pin_capacitance measures them
         for p in ctx.ports.inputs:
-            if p in free:
-                continue
-            sub = own[own.related_pin == p]
-            if sub.empty:
-                raise CharacterizeError(f"{cell.name}: input {p} has no measured arc")
+            sub = own[(own.related_pin == p) & own.cin.notna()] if "cin" in own else own.iloc[0:0]
+            if p in free or sub.empty:
+                continue      # measured by pin_capacitance, or by the other kind this one observes
             per_state = sub.groupby(["arc", "state", "input_rising"])["cin"].median()
             rise = float(per_state.xs(True, level="input_rising").max())
             fall = float(per_state.xs(False, level="input_rising").max())

@@ -99,7 +99,8 @@ def settle_time(ctx, ps: PointSpec, plot) -> float:
     """When the point's output has settled within SETTLE of its final rail (after the input edge starts)."""
     vdd = ctx.header.vdd
     vout = plot[f"v({deck.node(ps.pin, ctx.ports.inputs, ctx.ports.outputs)})"]
-    out_rising = output_rises(ps.state_sense, ps.input_rising)
+    driven = getattr(ps, "driven", None)    # a three-state enable point: the level it drives to
+    out_rising = bool(driven) if driven is not None else output_rises(ps.state_sense, ps.input_rising)
     return measure.settled_time(plot["time"], vout, vdd if out_rising else 0.0, SETTLE * vdd, after=T0)
 
 
@@ -118,14 +119,14 @@ def sweep_specs(header, arcs: list[Arc], grids: dict, grid: str = "liberty") -> 
     return specs
 
 
-def grid_tables(sub: pd.DataFrame, g: Grid, what: str) -> dict[str, Table]:
+def grid_tables(sub: pd.DataFrame, g: Grid, what: str, quantities=("delay", "transition")) -> dict[str, Table]:
     """cell_rise/cell_fall/rise_transition/fall_transition of one arc's rows on grid g (worst side state)."""
     tables = {}
     for out_rising in (True, False):
         part = sub[sub.out_rising == out_rising]
         if part.empty:
             continue
-        for q in ("delay", "transition"):
+        for q in quantities:
             name = TABLE_OF[(out_rising, q)]
             tables[name] = Table("delay", list(g.slews), list(g.loads),
                                  _grid_values(part, q, g.slews, g.loads, f"{what} {name}"))
@@ -156,7 +157,7 @@ def _grid_values(df: pd.DataFrame, quantity: str, slews, loads, what: str) -> li
 class Combinational:
     """The kind: see the module docstring."""
     name = "combinational"
-    on = None
+    on = ()
 
     def applies(self, ctx) -> bool:
         """Cells with an output that depends on an input (tie cells and decaps have none)."""
@@ -269,9 +270,11 @@ class Combinational:
         arcs, grids, compare = plan.info["arcs"], plan.info["grids"], plan.info["compare_grids"]
         own = rows[rows.grid == "liberty"]
         for p in ctx.ports.inputs:
-            cell.pins[p].max_transition = max(grids[k].slews[-1] for k in grids if k[1] == p)
+            if any(k[1] == p for k in grids):
+                cell.pins[p].max_transition = max(grids[k].slews[-1] for k in grids if k[1] == p)
         for o in ctx.ports.outputs:
-            cell.pins[o].max_capacitance = max(grids[k].loads[-1] for k in grids if k[0] == o)
+            if any(k[0] == o for k in grids):
+                cell.pins[o].max_capacitance = max(grids[k].loads[-1] for k in grids if k[0] == o)
         for ai, a in enumerate(arcs):
             g = grids[(a.pin, a.related_pin)]
             tg = TimingGroup(a.related_pin, a.timing_sense, "combinational", a.when,

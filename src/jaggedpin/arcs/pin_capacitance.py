@@ -53,7 +53,7 @@ def free_inputs(ctx) -> list[str]:
 class PinCapacitance:
     """The kind: see the module docstring."""
     name = "pin_capacitance"
-    on = None
+    on = ()
 
     def applies(self, ctx) -> bool:
         return bool(free_inputs(ctx))

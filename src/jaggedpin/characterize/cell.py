@@ -15,7 +15,8 @@ from ..arcs import KINDS
 from ..liberty import write as lw
 from ..model import Cell, PgPin, Pin, save
 from ..netlist import extract, netlist_path, spicefile
-from .logic import functions, logic
+from ..model import function as fn
+from .logic import functions, logic, three_state_conditions
 from .ports import CharacterizeError, cell_ports, pg_pin_types
 from .runner import Context, Stats, log_print, run
 
@@ -66,13 +67,18 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
         model.pins[p] = Pin(p, "input")
     for o in cp.outputs:
         model.pins[o] = Pin(o, "output", ctx.functions[o])
+    for o, cond in three_state_conditions(cp, lg["tables"]).items():
+        ref = shipped.pins[o].three_state if shipped is not None and o in shipped.pins else None
+        if ref and not fn.same_function(cp.inputs, cond, ref):
+            raise CharacterizeError(f"{cell} ({kind}): measured three_state of {o} = {cond} differs from the shipped {ref}")
+        model.pins[o].three_state = cond
 
     applicable = [k for k in KINDS if k.applies(ctx)]
     stats, frames, n_arcs = Stats(), [], 0
     for k in applicable:
-        if k.on is not None:
+        if k.on:
             continue
-        observers = [o for o in applicable if o.on == k.name]
+        observers = [o for o in applicable if k.name in o.on]
         plan = k.plan(ctx)
         rows, _ = run(ctx, k, plan.specs, observers, stats=stats)
         for b in [k] + observers:
@@ -80,6 +86,9 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
         n_arcs += len(plan.info.get("arcs", []))
         frames.append(rows.assign(measurement=k.name))
 
+    unmeasured = [p for p in cp.inputs if model.pins[p].capacitance is None]
+    if unmeasured:
+        raise CharacterizeError(f"{cell} ({kind}): no kind measured the capacitance of {unmeasured}")
     out = paths.out_dir(build, lib, corner, kind)
     out.mkdir(parents=True, exist_ok=True)
     rows = pd.concat(frames, ignore_index=True) if frames else pd.DataFrame()

@@ -11,38 +11,63 @@ from ..wave.stimulus import flat
 from .ports import CellPorts, CharacterizeError
 
 
+R_PULL = 1e6   # ohms: a pull that a driven output ignores (< 1% of vdd) and a Z output follows
+
+
 def logic(cp: CellPorts, header: Header, netlist: Path, netlist_kind: str, workdir: Path) -> dict:
-    """Truth table per output from DC operating points; an output between the rails is an error."""
+    """Truth table per output from DC operating points, each state twice: every output pulled up and
+    then down through R_PULL.  A driven output sits at its rail both times; a high-impedance one
+    follows the pull (value fn.Z); anything else is an error naming the state."""
     from .runner import Context, session
     vdd = header.vdd
     points = []
     for st in fn.states(cp.inputs):
-        label = f"{cp.cell} logic " + " ".join(f"{p}={v}" for p, v in st.items())
-        points.append(deck.Point(label, {p: flat(vdd * v) for p, v in st.items()},
-                                 {o: 0.0 for o in cp.outputs}, "op",
-                                 save=[f"v({deck.node(o, cp.inputs, cp.outputs)})" for o in cp.outputs]))
+        for up in (True, False):
+            label = (f"{cp.cell} logic " + " ".join(f"{p}={v}" for p, v in st.items())
+                     + f" outputs pulled {'up' if up else 'down'}")
+            points.append(deck.Point(label, {p: flat(vdd * v) for p, v in st.items()},
+                                     {o: 0.0 for o in cp.outputs}, "op",
+                                     save=[f"v({deck.node(o, cp.inputs, cp.outputs)})" for o in cp.outputs],
+                                     pull={o: vdd if up else 0.0 for o in cp.outputs}))
     ctx = Context(cp, header, netlist, netlist_kind, workdir)
-    res = deck.run(session(ctx, points), workdir, "logic")
+    s = session(ctx, points)
+    s.pulls = {o: R_PULL for o in cp.outputs}
+    res = deck.run(s, workdir, "logic")
     tables = {o: {} for o in cp.outputs}
-    for st, pt, plot in zip(fn.states(cp.inputs), points, res.plots):
+    for k, st in enumerate(fn.states(cp.inputs)):
+        up, down = res.plots[2 * k], res.plots[2 * k + 1]
         for o in cp.outputs:
-            v = float(plot[f"v({deck.node(o, cp.inputs, cp.outputs)})"][0])
-            if 0.1 * vdd < v < 0.9 * vdd:
-                raise CharacterizeError(f"{pt.label}: output {o} at {v:.3f} V, not a logic level")
-            tables[o][fn.state_key(st, cp.inputs)] = int(v > vdd / 2)
+            name = f"v({deck.node(o, cp.inputs, cp.outputs)})"
+            vu, vd = float(up[name][0]), float(down[name][0])
+            key = fn.state_key(st, cp.inputs)
+            if vu > 0.9 * vdd and vd < 0.1 * vdd:
+                tables[o][key] = fn.Z
+            elif min(vu, vd) >= 0.9 * vdd or max(vu, vd) <= 0.1 * vdd:
+                tables[o][key] = int(vu > vdd / 2)
+            else:
+                raise CharacterizeError(f"{points[2 * k].label}: output {o} at {vu:.3f} V pulled up and "
+                                        f"{vd:.3f} V pulled down: neither a logic level nor high-impedance")
     return {"tables": tables, "seconds": res.seconds}
+
+
+def three_state_conditions(cp: CellPorts, tables: dict) -> dict[str, str]:
+    """Per output that has Z states, the Liberty `three_state` condition (true when it is Z)."""
+    return {o: fn.minimal_sop(cp.inputs, {k for k, v in tables[o].items() if v == fn.Z})
+            for o in cp.outputs if fn.Z in tables[o].values()}
 
 
 def functions(cp: CellPorts, tables: dict, shipped: Cell | None, netlist_kind: str) -> dict[str, str]:
     """Each output's function (minimal sum of products of its truth table), checked logically equal to
     the shipped one where the kit has the cell; a shipped function of a state (IQ) names a sequential cell."""
-    out = {o: fn.minimal_sop(cp.inputs, {k for k, v in tables[o].items() if v}) for o in cp.outputs}
+    out = {o: fn.minimal_sop(cp.inputs, {k for k, v in tables[o].items() if v == 1},
+                             {k for k, v in tables[o].items() if v == fn.Z}) for o in cp.outputs}
     if shipped is None:
         return out
     for o in cp.outputs:
         ref = shipped.pins[o].function if o in shipped.pins else None
+        enabled = [s for s in fn.states(cp.inputs) if tables[o][fn.state_key(s, cp.inputs)] != fn.Z]
         try:
-            same = not ref or fn.same_function(cp.inputs, out[o], ref)
+            same = not ref or all(fn.eval_function(out[o], s) == fn.eval_function(ref, s) for s in enabled)
         except fn.FunctionError as e:
             raise CharacterizeError(f"{cp.cell}: the shipped function of {o} ({ref}) is not a function of the "
                                     f"inputs {cp.inputs}: a sequential cell, which jaggedpin does not "

@@ -78,7 +78,10 @@ def simulate(ctx: Context, kind, specs: list, name: str, stats: Stats):
 
     def progress(done, total):
         ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {name}: {done}/{total} points")
-    res = deck.run(session(ctx, points), ctx.workdir, name, progress=progress)
+    s = session(ctx, points)
+    fixtures = kind.fixtures(ctx) if hasattr(kind, "fixtures") else {}
+    s.pulls, s.sense = fixtures.get("pulls", {}), fixtures.get("sense", [])
+    res = deck.run(s, ctx.workdir, name, progress=progress)
     stats.transients += len(specs)
     stats.ngspice_seconds += res.seconds
     stats.sessions += 1

@@ -142,10 +142,11 @@ def unit_of(quantity: str, header: Header) -> float:
 def _read_table(g, header: Header, what: str) -> Table | None:
     """A table group as a model.Table in SI; None for a template kind the model does not know."""
     name = _strip(g.args[0]) if g.args else ""
+    if name == "scalar":
+        values = _array(g, "values")
+        return Table("scalar", [], [], [[float(values[0]) * header.time_unit]]) if values else None
     tpl = header.lu_table_templates.get(name)
     if tpl is None:
-        if name == "scalar":
-            return None
         raise LibertyError(f"{what}: table template {name!r} is not defined in the header")
     kind = table_kind((tpl["variable_1"], tpl["variable_2"]))
     if kind is None:

@@ -18,7 +18,7 @@ from .read import unit_of
 # table gives its own index_1/index_2)
 TEMPLATE_NAME = {"delay": "jaggedpin_delay", "power": "jaggedpin_power", "input_power": "jaggedpin_input_power",
                  "constraint": "jaggedpin_constraint", "constraint_1d": "jaggedpin_constraint_1d",
-                 "pulse": "jaggedpin_pulse"}
+                 "pulse": "jaggedpin_pulse", "scalar": "scalar"}
 POWER_KINDS = ("power", "input_power")
 
 
@@ -68,6 +68,8 @@ def header_text(header: Header, name: str, sizes: dict[str, tuple[int, int]] | N
         f"  default_operating_conditions : {_q(h.default_operating_conditions)};",
     ]
     for kind, (n1, n2) in (sizes or {"delay": (7, 7)}).items():
+        if not TEMPLATE_KINDS[kind]:
+            continue   # scalar: predefined by Liberty
         group = "power_lut_template" if kind in POWER_KINDS else "lu_table_template"
         variables = TEMPLATE_KINDS[kind]
         lines.append(f"  {group} ({TEMPLATE_NAME[kind]}) {{")
@@ -86,6 +88,9 @@ _INDEX_QUANTITY = {"input_net_transition": "time", "input_transition_time": "tim
 
 def _table(name: str, tab: Table, header: Header, indent: str) -> list[str]:
     variables = TEMPLATE_KINDS[tab.kind]
+    if not variables:   # Liberty's predefined scalar template
+        v = tab.values[0][0] / unit_of(VALUE_QUANTITY[tab.kind], header)
+        return [f"{indent}{name} (scalar) {{", f"{indent}  values ({_q(_nums([v]))});", f"{indent}}}"]
     u1 = unit_of(_INDEX_QUANTITY[variables[0]], header)
     uv = unit_of(VALUE_QUANTITY[tab.kind], header)
     rows = [_q(_nums(v / uv for v in row)) for row in tab.values]

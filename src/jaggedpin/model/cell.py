@@ -19,11 +19,12 @@ TEMPLATE_KINDS: dict[str, tuple[str, ...]] = {
     "constraint": ("related_pin_transition", "constrained_pin_transition"),
     "constraint_1d": ("related_pin_transition",),
     "pulse": ("related_pin_transition",),
+    "scalar": (),   # Liberty's predefined `scalar` template: one value, no index
 }
 
 # Which SI quantity a table's values hold, per kind (for unit conversion at the Liberty boundary).
 VALUE_QUANTITY = {"delay": "time", "power": "energy", "input_power": "energy", "constraint": "time",
-                  "constraint_1d": "time", "pulse": "time"}
+                  "constraint_1d": "time", "pulse": "time", "scalar": "time"}
 
 
 def table_kind(variables: tuple[str | None, ...]) -> str | None:

@@ -106,15 +106,17 @@ def eval_function(expr: str, state: dict) -> int:
     return value
 
 
-def minimal_sop(inputs: list[str], ones: set[int]) -> str:
-    """A minimal sum of products (Quine-McCluskey, then a small exact cover) in Liberty syntax."""
+def minimal_sop(inputs: list[str], ones: set[int], dont_care: set[int] | None = None) -> str:
+    """A minimal sum of products (Quine-McCluskey, then a small exact cover) in Liberty syntax.
+    dont_care: states whose value does not matter (a tri-state output's Z states)."""
     n = len(inputs)
+    dont_care = set(dont_care or ()) - set(ones)
     if not ones:
         return "0"
-    if len(ones) == 1 << n:
+    if len(ones) + len(dont_care) == 1 << n:
         return "1"
     # implicants as (value, mask): mask bits set = don't care
-    groups = {(m, 0) for m in ones}
+    groups = {(m, 0) for m in set(ones) | dont_care}
     primes = set()
     while groups:
         merged, used = set(), set()
@@ -189,6 +191,9 @@ def sdf_cond(side: dict, inputs: list[str]) -> str:
     return "&&".join(f"{p}==1'b{side[p]}" for p in inputs if p in side)
 
 
+Z = 2   # a truth-table value: the output is high-impedance in that state
+
+
 def arcs_from_table(inputs: list[str], output: str, table: dict[int, int],
                     split_senses: bool = True) -> list[Arc]:
     """Arcs from a truth table (state_key -> output bit) by the Boolean difference.
@@ -204,7 +209,7 @@ def arcs_from_table(inputs: list[str], output: str, table: dict[int, int],
         for side in states(others):
             lo = table[state_key({**side, pin: 0}, inputs)]
             hi = table[state_key({**side, pin: 1}, inputs)]
-            if lo == hi:
+            if lo == hi or Z in (lo, hi):   # to or from Z: a three_state arc, not a combinational one
                 continue
             (pos if hi > lo else neg).append(side)
         if pos and neg and not split_senses:

@@ -25,6 +25,8 @@ class Point:
     tstop: float = 0.0
     tmax: float = 0.0                            # maximum time step
     save: list[str] = field(default_factory=list)  # vectors to write, e.g. v(in_a), i(va)
+    pull: dict[str, float] = field(default_factory=dict)  # output pin -> volts of its pull source (Session.pulls)
+    pull_r: dict[str, float] = field(default_factory=dict)  # output pin -> ohms of its pull resistor, this point
 
 
 @dataclass
@@ -44,6 +46,8 @@ class Session:
     outputs: list[str]
     points: list[Point]
     options: str = "method=gear reltol=1e-4"
+    pulls: dict[str, float] = field(default_factory=dict)   # output pin -> ohms of a resistor to a pull source
+    sense: list[str] = field(default_factory=list)          # outputs whose current is sensed (vsense_<pin>)
 
 
 def node(pin: str, inputs, outputs) -> str:
@@ -63,6 +67,15 @@ def load(pin: str) -> str:
     return f"cl_{pin.lower()}"
 
 
+def pull_source(pin: str) -> str:
+    return f"vpull_{pin.lower()}"
+
+
+def sense_source(pin: str) -> str:
+    """A 0 V source between the cell's output pin and its node: i() is the current the cell drives."""
+    return f"vsense_{pin.lower()}"
+
+
 def num(x: float) -> str:
     """A number as every deck writes it."""
     return f"{x:.9g}"
@@ -80,6 +93,12 @@ def render(s: Session) -> str:
     first = s.points[0]
     inputs = "\n".join(f"{source(p)} {node(p, ins, outs)} 0 PWL({pwl(first.pwl[p])})" for p in ins)
     loads = "\n".join(f"{load(p)} {node(p, ins, outs)} 0 {num(first.loads.get(p, 0.0))}" for p in outs)
+    for p, r in s.pulls.items():
+        loads += (f"\nrpull_{p.lower()} {node(p, ins, outs)} pull_{p.lower()} {num(r)}"
+                  f"\n{pull_source(p)} pull_{p.lower()} 0 {num(first.pull.get(p, 0.0))}")
+    for p in s.sense:
+        loads += f"\n{sense_source(p)} dut_{p.lower()} {node(p, ins, outs)} 0"
+    dut = {p: f"dut_{p.lower()}" for p in s.sense}
     cmds: list[str] = []
     for k, pt in enumerate(s.points):
         cmds.append(f"* {pt.label}")
@@ -88,6 +107,9 @@ def render(s: Session) -> str:
             cmds.append(f"alter @{source(p)}[pwl] = [ {pwl(pt.pwl[p])} ]")
         for p in outs:
             cmds.append(f"alter {load(p)} = {num(pt.loads.get(p, 0.0))}")
+        for p in s.pulls:
+            cmds.append(f"alter {pull_source(p)} = {num(pt.pull.get(p, 0.0))}")
+            cmds.append(f"alter rpull_{p.lower()} = {num(pt.pull_r.get(p, s.pulls[p]))}")
         if pt.analysis == "op":
             cmds.append("op")
         elif pt.analysis == "tran":
@@ -100,7 +122,7 @@ def render(s: Session) -> str:
         cell=s.cell, library=s.library, corner=s.corner, netlist_kind=s.netlist_kind,
         model_lib=s.model_lib, section=s.section, netlist_file=s.netlist_file,
         temperature=num(s.temperature), options=s.options, supplies=supplies, inputs=inputs,
-        ports=" ".join(node(p, ins, outs) for p in s.ports), loads=loads,
+        ports=" ".join(dut.get(p, node(p, ins, outs)) for p in s.ports), loads=loads,
         commands="\n".join(cmds), marker=MARKER, marker_node=MARKER_NODE)
     return text
 

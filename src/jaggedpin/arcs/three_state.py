@@ -1,0 +1,266 @@
+"""three_state_enable and three_state_disable timing groups of a tri-state output (ebufn, einvn, einvp).
+
+An enable arc takes the output from Z to a driven level, a disable arc from a driven level to Z;
+their related pin is the input whose edge does it under a side state (the data input held).
+timing_sense: negative_unate where the pin enables (disables) on its falling edge, positive_unate
+where on its rising edge, as Liberty and the kit write it.
+
+How each is measured (every point on the arc's own index grid, input ramps as for combinational):
+- enable: the output held at the opposite rail by a weak pull (R_HOLD, to the rail the output
+  leaves) while Z, so the transient starts from a defined level; cell_rise (Z->1) or cell_fall
+  (Z->0) from the related pin's input threshold to the output's, rise/fall_transition between the
+  slew thresholds, exactly as a combinational arc.  R_HOLD draws < 1% of the driver's current.
+- disable: the output held by a stiff source (R_DISABLE) HOLD_PCT of the supply away from its driven
+  rail, so the driver carries a DC current before the edge; the delay runs from the related pin's
+  input threshold to when the current the cell drives into its output pin has fallen to
+  DISABLE_FRACTION of that value (the driver is off).  The held output makes it independent of the
+  load (the kit's disable tables are flat in load too); cell_rise is the arc leaving a low output
+  (0->Z), cell_fall leaving a high one (1->Z).  The output is released, not switched: its
+  transitions are the scalar 0 Liberty readers expect (OpenSTA warns of a disable group without).  Measured on ebufn_1: with a 10 kohm pull instead, small loads let the output move
+  while the driver turns off and its current falls later (105 ps against 38 ps at large loads).
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+
+import numpy as np
+import pandas as pd
+
+from ..characterize.grids import Grid, liberty_grids
+from ..characterize.ports import CharacterizeError
+from ..model import Cell, Table, TimingGroup
+from ..model import function as fn
+from ..sim import deck
+from ..wave import measure
+from ..wave.stimulus import edge_time, flat, input_pct, output_pct, ramp, ramp_for, slew_pcts
+from .base import Plan
+from .combinational import (FIRST_STEPS, SETTLE, STEPS_PER_EDGE, T0, PointSpec, Setting, grid_tables,
+                            probe_setting, sweep_setting)
+
+R_HOLD = 1e6             # ohms: holds a Z output at a rail before an enable edge
+R_DISABLE = 1.0          # ohms: holds the output while the driver turns off (a stiff source)
+HOLD_PCT = 10.0          # the held output's distance from its driven rail, percent of the supply
+DISABLE_FRACTION = 0.1   # the driver is off when its output current has fallen to this part of its DC value
+DISABLE_WINDOW = 2e-9    # s after the input edge ends: long enough for any driver here to turn off
+
+
+@dataclass
+class StateArc:
+    """One enable or disable arc: output, related pin, mode, sense, and its side states with the
+    driven level of each (the level the output leaves or reaches)."""
+    pin: str
+    related_pin: str
+    mode: str                 # "enable" or "disable"
+    timing_sense: str
+    side_states: list[dict]
+    driven: list[int]
+
+    @property
+    def timing_type(self) -> str:
+        return f"three_state_{self.mode}"
+
+    @property
+    def name(self) -> str:
+        return f"{self.related_pin}->{self.pin} {self.timing_type}"
+
+
+@dataclass
+class TriSpec(PointSpec):
+    """A PointSpec with the mode and the driven level (1 or 0) of its side state."""
+    mode: str = "enable"
+    driven: int = 1
+
+    def label(self, cell: str) -> str:
+        return super().label(cell).replace(" arc ", f" {self.mode} arc ")
+
+
+def state_arcs(inputs: list[str], output: str, table: dict[int, int]) -> list[StateArc]:
+    """Enable and disable arcs from a truth table with Z states (fn.Z)."""
+    found: dict = {}
+    for pin in inputs:
+        others = [p for p in inputs if p != pin]
+        for side in fn.states(others):
+            lo = table[fn.state_key({**side, pin: 0}, inputs)]
+            hi = table[fn.state_key({**side, pin: 1}, inputs)]
+            if (lo == fn.Z) == (hi == fn.Z):
+                continue
+            level = hi if lo == fn.Z else lo
+            # the pin's edge that enables: rising when Z at 0, falling when Z at 1
+            enable_sense = "positive_unate" if lo == fn.Z else "negative_unate"
+            disable_sense = "negative_unate" if lo == fn.Z else "positive_unate"
+            for mode, sense in (("enable", enable_sense), ("disable", disable_sense)):
+                a = found.setdefault((pin, mode, sense), StateArc(output, pin, mode, sense, [], []))
+                a.side_states.append(side)
+                a.driven.append(level)
+    return list(found.values())
+
+
+def driver_off_time(ps: TriSpec, plot) -> float:
+    """A disable point: when the current the cell drives into its output pin has fallen from its DC
+    value before the edge to DISABLE_FRACTION of it."""
+    t = plot["time"]
+    i = plot[f"i({deck.sense_source(ps.pin)})"]
+    i0 = float(np.median(i[t < T0]))
+    if abs(i0) < 1e-9:
+        raise measure.MeasureError(f"no DC output current before the disable edge ({i0:.3g} A)")
+    return measure.crossing(t, i / i0, DISABLE_FRACTION, False, T0)
+
+
+class ThreeState:
+    """The kind: see the module docstring."""
+    name = "three_state"
+    on = ()
+
+    def applies(self, ctx) -> bool:
+        return any(fn.Z in ctx.tables[o].values() for o in ctx.ports.outputs)
+
+    def plan(self, ctx) -> Plan:
+        if ctx.shipped is None:
+            raise CharacterizeError(f"{ctx.cell}: no shipped table gives the index grid at {ctx.lib} {ctx.corner}")
+        arcs = [a for o in ctx.ports.outputs for a in state_arcs(ctx.ports.inputs, o, ctx.tables[o])]
+        grids, compare_grids = liberty_grids(ctx.cell, ctx.lib, ctx.corner, arcs, ctx.shipped)
+        specs = self._specs(ctx, arcs, grids, "liberty")
+        if compare_grids:
+            specs += self._specs(ctx, arcs, compare_grids, "shipped")
+        ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {len(arcs)} three-state arcs, {len(specs)} transients")
+        return Plan(specs, {"arcs": arcs, "grids": grids, "compare_grids": compare_grids})
+
+    def _specs(self, ctx, arcs, grids, grid_name) -> list[TriSpec]:
+        specs = []
+        for ai, a in enumerate(arcs):
+            g = grids[(a.pin, a.related_pin)]
+            # the related pin's edge: enable on the sense's edge, disable on the other
+            rising = (a.timing_sense == "positive_unate")
+            for si, (side, level) in enumerate(zip(a.side_states, a.driven)):
+                for i, slew in enumerate(g.slews):
+                    r = ramp_for(ctx.header, slew, rising)
+                    for j, load in enumerate(g.loads):
+                        specs.append(TriSpec(ai, si, a.related_pin, a.pin, a.timing_sense, a.timing_sense, side,
+                                             rising, i, j, slew, load, probe_setting(r), grid_name,
+                                             mode=a.mode, driven=level))
+        return specs
+
+    def stimulus(self, ctx, ps: TriSpec) -> deck.Point:
+        header, cp = ctx.header, ctx.ports
+        vdd = header.vdd
+        full = ramp_for(header, ps.slew, ps.input_rising)
+        v0, v1 = (0.0, vdd) if ps.input_rising else (vdd, 0.0)
+        pwl = {p: flat(vdd * v) for p, v in ps.side.items()}
+        pwl[ps.related_pin] = ramp(v0, v1, T0, full, ps.setting.ramp_segments)
+        loads = {o: 0.0 for o in cp.outputs}
+        loads[ps.pin] = ps.load
+        # enable: the pull holds the rail the output starts from; disable: the output held near its driven rail
+        if ps.mode == "enable":
+            level = 0.0 if ps.driven else vdd
+        else:
+            level = vdd * (1 - HOLD_PCT / 100) if ps.driven else vdd * HOLD_PCT / 100
+        ins, outs = cp.inputs, cp.outputs
+        save = [f"v({deck.node(ps.related_pin, ins, outs)})", f"v({deck.node(ps.pin, ins, outs)})",
+                f"i({deck.source(ps.related_pin)})", f"i({deck.sense_source(ps.pin)})"]
+        r = R_HOLD if ps.mode == "enable" else R_DISABLE
+        return deck.Point(ps.label(ctx.cell), pwl, loads, "tran", ps.setting.tstop, ps.setting.tmax, save,
+                          pull={o: level for o in outs}, pull_r={o: r for o in outs})
+
+    def fixtures(self, ctx) -> dict:
+        """The deck's pull resistors on the outputs (set per point) and the sensed outputs."""
+        return {"pulls": {o: R_HOLD for o in ctx.ports.outputs}, "sense": list(ctx.ports.outputs)}
+
+    def measure(self, ctx, ps: TriSpec, plot) -> dict:
+        header, cp = ctx.header, ctx.ports
+        vdd = header.vdd
+        t = plot["time"]
+        vin = plot[f"v({deck.node(ps.related_pin, cp.inputs, cp.outputs)})"]
+        vout = plot[f"v({deck.node(ps.pin, cp.inputs, cp.outputs)})"]
+        t_in = measure.crossing(t, vin, vdd * input_pct(header, ps.input_rising) / 100, ps.input_rising, T0)
+        if ps.mode == "enable":
+            out_rising = bool(ps.driven)
+            lo, hi = slew_pcts(header, out_rising)
+            d = measure.delay(t, vin, vout, vdd, ps.input_rising, out_rising, input_pct(header, ps.input_rising),
+                              output_pct(header, out_rising), after=T0)
+            tr = measure.transition(t, vout, vdd, out_rising, lo, hi, header.slew_derate_from_library, after=T0)
+            measure.settled_time(t, vout, vdd if out_rising else 0.0, SETTLE * vdd, after=T0)
+            edge = edge_time(header, tr, out_rising)
+            return {"delay": d, "transition": tr, "out_rising": out_rising, "edge_time": edge,
+                    "step_ok": ps.setting.tmax * STEPS_PER_EDGE <= edge}
+        # "rise" leaves a low output (0 -> Z), "fall" a high one (1 -> Z)
+        return {"delay": driver_off_time(ps, plot) - t_in, "transition": np.nan, "out_rising": not bool(ps.driven),
+                "edge_time": np.nan, "step_ok": True}
+
+    def retry(self, ctx, ps: TriSpec, m: dict | None, error: Exception | None) -> str | None:
+        if error is not None:
+            ps.setting = Setting(ps.setting.tstop * 4, ps.setting.tmax, ps.setting.ramp_segments)
+            return str(error)
+        if not m.pop("step_ok"):
+            why = f"step {ps.setting.tmax:.3g} s still coarse for an output edge of {m['edge_time']:.3g} s"
+            ps.setting = Setting(ps.setting.tstop, m["edge_time"] / FIRST_STEPS, ps.setting.ramp_segments)
+            return why
+        return None
+
+    def describe(self, ps: TriSpec) -> dict:
+        return {"pin": ps.pin, "related_pin": ps.related_pin, "timing_sense": ps.timing_sense, "mode": ps.mode,
+                "arc": ps.arc, "state": ps.state, "driven": ps.driven, "side": json.dumps(ps.side, sort_keys=True),
+                "input_rising": ps.input_rising, "i_slew": ps.i_slew, "i_load": ps.i_load,
+                "slew": ps.slew, "load": ps.load, "tmax": ps.setting.tmax, "tstop": ps.setting.tstop,
+                "grid": ps.grid}
+
+    def prepare(self, ctx, specs, simulate, tolerate: bool = False) -> None:
+        """Windows and steps: enable points from probes at the grid's corners (as combinational);
+        disable points a fixed window after the edge with a step of the ramp's."""
+        for s in specs:
+            if s.mode == "disable":
+                full = ramp_for(ctx.header, s.slew, s.input_rising)
+                s.setting = Setting(T0 + full + DISABLE_WINDOW, min(full / FIRST_STEPS, 2e-12))
+        enable = [s for s in specs if s.mode == "enable"]
+        if not enable:
+            return
+        groups: dict = {}
+        for s in enable:
+            groups.setdefault((s.arc, s.state), []).append(s)
+        probes = [x for g in groups.values() for x in g
+                  if x.i_slew in (0, max(y.i_slew for y in g)) and x.i_load in (0, max(y.i_load for y in g))]
+        res = simulate(probes, "probe_enable")
+        ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): probe_enable: {len(probes)} points in {res.seconds:.1f} s of ngspice")
+        est = {}
+        for ps, plot in zip(probes, res.plots):
+            try:
+                m = self.measure(ctx, ps, plot)
+            except measure.MeasureError as e:
+                if not tolerate:
+                    raise CharacterizeError(f"{ps.label(ctx.cell)}: {e}") from None
+                continue
+            est[(ps.arc, ps.state, ps.i_slew, ps.i_load)] = (m["delay"], m["edge_time"])
+        for key, g in groups.items():
+            for x in g:
+                near = min(est, key=lambda k: (k[:2] != key) * 1e9 + abs(k[2] - x.i_slew) + abs(k[3] - x.i_load),
+                           default=None)
+                if near is not None and near[:2] == key:
+                    d, e = est[near]
+                    x.setting = sweep_setting(ramp_for(ctx.header, x.slew, x.input_rising), d, e)
+
+    def build(self, ctx, plan: Plan, rows: pd.DataFrame, cell: Cell) -> None:
+        """One group per arc: enable groups with cell_rise/cell_fall and transitions, disable groups
+        with cell_rise/cell_fall; the output pin's three_state condition; the compare tables."""
+        arcs, grids, compare = plan.info["arcs"], plan.info["grids"], plan.info["compare_grids"]
+        own = rows[rows.grid == "liberty"]
+        for ai, a in enumerate(arcs):
+            g = grids[(a.pin, a.related_pin)]
+            quantities = ("delay",) if a.mode == "disable" else ("delay", "transition")
+            tables = grid_tables(own[own.arc == ai], g, f"{cell.name} {a.name}", quantities)
+            if a.mode == "disable":
+                tables.update({t.replace("cell_", "") + "_transition": Table("scalar", [], [], [[0.0]])
+                               for t in list(tables)})
+            tg = TimingGroup(a.related_pin, a.timing_sense, a.timing_type, tables=tables, side_states=a.side_states)
+            if compare and (a.pin, a.related_pin) in compare:
+                tg.compare_tables = grid_tables(rows[(rows.grid == "shipped") & (rows.arc == ai)],
+                                                compare[(a.pin, a.related_pin)], f"{cell.name} {a.name}", quantities)
+            cell.pins[a.pin].timing.append(tg)
+            pin = cell.pins[a.related_pin]
+            if pin.max_transition is None:
+                pin.max_transition = g.slews[-1]
+        for o in ctx.ports.outputs:
+            if cell.pins[o].max_capacitance is None and any(a.pin == o for a in arcs):
+                cell.pins[o].max_capacitance = max(grids[(a.pin, a.related_pin)].loads[-1] for a in arcs if a.pin == o)
+
+
+KIND = ThreeState()

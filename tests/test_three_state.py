@@ -1,0 +1,83 @@
+"""Tri-state cells: Z found in DC, `three_state` and `function` from the truth table, enable and
+disable timing groups beside the data arc, read by OpenSTA.
+
+References: the shipped Liberty of einvp_1 (function, three_state, the groups' related_pin,
+timing_type and timing_sense; tables within the mission bound or a row of GAPS.md), OpenSTA reading
+the file with no warning and timing a path through the enable arc, and hand-made truth tables.
+"""
+from __future__ import annotations
+
+import os
+
+import pytest
+
+from jaggedpin import kit
+from jaggedpin.arcs.three_state import state_arcs
+from jaggedpin.characterize.cell import characterize_cell
+from jaggedpin.check import compare, tools
+from jaggedpin.model import function as fn
+from jaggedpin.paths import out_dir
+from jaggedpin.report import accuracy
+
+CELL = "sky130_fd_sc_hd__einvp_1"
+
+
+def test_state_arcs_from_a_hand_table():
+    """ebufn: Z = A when TE_B = 0, else Z.  TE_B enables on its falling edge (negative_unate) and
+    disables on its rising edge (positive_unate), each under A=0 (drives 0) and A=1 (drives 1)."""
+    ins = ["A", "TE_B"]
+    table = {fn.state_key(s, ins): (fn.Z if s["TE_B"] else s["A"]) for s in fn.states(ins)}
+    arcs = {(a.related_pin, a.mode): a for a in state_arcs(ins, "Z", table)}
+    assert set(arcs) == {("TE_B", "enable"), ("TE_B", "disable")}
+    assert arcs[("TE_B", "enable")].timing_sense == "negative_unate"
+    assert arcs[("TE_B", "disable")].timing_sense == "positive_unate"
+    assert sorted(zip([s["A"] for s in arcs[("TE_B", "enable")].side_states], arcs[("TE_B", "enable")].driven)) == [(0, 0), (1, 1)]
+    assert [a.related_pin for a in fn.arcs_from_table(ins, "Z", table)] == ["A"]   # the data arc only
+    assert fn.minimal_sop(ins, {k for k, v in table.items() if v == 1}, {k for k, v in table.items() if v == fn.Z}) == "A"
+
+
+@pytest.fixture(scope="module")
+def einvp(tmp_path_factory):
+    build = tmp_path_factory.mktemp("tri")
+    os.environ["JAGGEDPIN_BUILD"] = str(build)
+    return build, characterize_cell(CELL, kind="rc", build=build, log=lambda m: None)
+
+
+def test_function_three_state_and_groups_match_shipped(einvp):
+    _, m = einvp
+    ship = kit.shipped_cell(CELL)
+    z = m.pins["Z"]
+    assert fn.same_function(m.inputs, z.three_state, ship.pins["Z"].three_state)
+    enabled = [s for s in fn.states(m.inputs) if not fn.eval_function(z.three_state, s)]
+    assert all(fn.eval_function(z.function, s) == fn.eval_function(ship.pins["Z"].function, s) for s in enabled)
+    ours = sorted((t.related_pin, t.timing_type, t.timing_sense) for t in z.timing if not t.when)
+    theirs = sorted((t.related_pin, t.timing_type, t.timing_sense) for t in ship.pins["Z"].timing)
+    assert ours == theirs
+    assert all(m.pins[p].capacitance for p in m.inputs)
+
+
+def test_against_shipped_tables(einvp, unmet):
+    """Per output edge, data and three-state groups together: the mission bound (10% rc) or a row of
+    GAPS.md; the disable groups alone also reported."""
+    build, m = einvp
+    points = accuracy.load_points([CELL], kit.DEFAULT_LIB, kit.DEFAULT_CORNER, ["rc"], build)
+    failures = []
+    for r in accuracy.edge_summary(points).itertuples():
+        try:
+            unmet(accuracy.gap_id(r.corner, r.cell, r.netlist, r.edge), f"vs shipped einvp_1 rc {r.edge}",
+                  f"{r.median_abs_err_pct:.1f}%", f"{r.bound_pct:.0f}%", bool(r.within_bound))
+        except AssertionError as e:
+            failures.append(str(e))
+    assert not failures, "\n".join(failures)
+
+
+def test_opensta_reads_it_and_times_the_enable_arc(einvp, tmp_path):
+    build, m = einvp
+    lib = out_dir(build, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, "rc") / f"{CELL}.lib"
+    (tmp_path / "t.v").write_text(f"module t (a, te, z); input a, te; output z;\n"
+                                  f"  {CELL} u (.A(a), .TE(te), .Z(z));\nendmodule\n")
+    out = tools.run_sta(f"read_liberty {lib}\nread_verilog {tmp_path / 't.v'}\nlink_design t\n"
+                        "set_input_transition 0.05 [all_inputs]\nset_load 0.005 [get_ports z]\n"
+                        "report_checks -from [get_ports te] -unconstrained -digits 5\n", tmp_path)
+    assert tools.problems(out) == []
+    assert "data arrival time" in out and "u/Z" in out

@@ -53,3 +53,5 @@ where they were measured.
 | accuracy/ff_100C_1v95/sky130_fd_sc_hdll__nand2_8/plain/fall | median abs error vs shipped, hdll nand2_8 plain fall (ff_100C_1v95) | 25% | 44.9% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 36.4% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
 | accuracy/ff_100C_1v95/sky130_fd_sc_hdll__nand2_8/plain/rise | median abs error vs shipped, hdll nand2_8 plain rise (ff_100C_1v95) | 25% | 28.8% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.9% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
 | accuracy/ff_100C_1v95/sky130_fd_sc_hdll__nand2_8/rc/rise | median abs error vs shipped, hdll nand2_8 rc rise (ff_100C_1v95) | 10% | 10.3% | measured: C-only netlist (no R) 21.9%; plain netlist 28.8% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/rc/rise | median abs error vs shipped, einvp_1 rc rise (data and three-state groups) | 10% | 25.3% | measured signed medians, rc / C-only / plain: data A->Z cell_rise +25.8 / +19.9 / +9.0%, rise_transition +23.4 / +17.9 / +6.2%; enable TE->Z rise_transition +37.5 / +25.6 / +12.0%; disable TE->Z cell_rise (held output, driver current to 10%) +38.3 / -1.0 / +17.5%: the rise excess of the single-output cells, larger with the parasitics (tests/test_three_state.py) | issue 12; tests/test_three_state.py::test_against_shipped_tables |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/rc/fall | median abs error vs shipped, einvp_1 rc fall (data and three-state groups) | 10% | 13.8% | measured signed medians, rc / C-only / plain: data A->Z cell_fall +8.9 / +2.5 / -7.2%; enable TE->Z cell_fall +12.8 / +1.5 / -6.4%, fall_transition +13.8 / +5.2 / -1.4%; disable TE->Z cell_fall +17.1 / +8.8 / -23.8%: the extracted resistance adds 6-10 points (tests/test_three_state.py) | issue 12; tests/test_three_state.py::test_against_shipped_tables |
