@@ -85,6 +85,8 @@ def cmd_library(a) -> None:
         notes.append(f"{path.name}: {len(ok)} cells, {'clean' if good else 'PROBLEMS (above)'}")
     res = library.write(a.lib, a.corner, a.netlist, build, Path(a.reports), notes)
     print("\n".join(notes))
+    if a.gap_rows:
+        print("\n".join(library.gap_rows(res["table"], a.lib, a.corner, a.netlist)))
     if res["unlisted"]:
         print(f"jaggedpin: cells failed with no row in GAPS.md: {', '.join(res['unlisted'])}", file=sys.stderr)
         raise SystemExit(1)
@@ -206,6 +208,7 @@ def main(argv=None) -> int:
     p = sub.add_parser("library", help="reports/library.md: every cell's status and accuracy; the merged library checked")
     p.add_argument("--netlist", nargs="+", default=["rc", "plain"], choices=["rc", "plain", "c"])
     p.add_argument("--reports", default="reports")
+    p.add_argument("--gap-rows", action="store_true", help="print the GAPS.md rows the run shows missing")
     p.set_defaults(func=cmd_library)
     p = sub.add_parser("gaps", help="print the figures not yet met (GAPS.md); --release: fail if any")
     p.add_argument("--release", action="store_true")

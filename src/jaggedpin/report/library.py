@@ -58,6 +58,8 @@ def gap_id(corner: str, cell: str, kind: str) -> str:
 
 
 def _edge_medians(model: Cell, shipped: Cell) -> dict[str, float]:
+    """Median |error| and signed median per output edge (cell_* and *_transition points), and the
+    median |error| of the input pins' capacitance."""
     p = compare.point_errors(model, shipped)
     out = {}
     if p.empty:
@@ -67,6 +69,7 @@ def _edge_medians(model: Cell, shipped: Cell) -> dict[str, float]:
         e = t[t.table.map(compare.edge_of) == edge].err_pct
         if len(e):
             out[edge] = float(np.median(np.abs(e)))
+            out[f"{edge}_signed"] = float(np.median(e))
     caps = p[p.table == "capacitance"].err_pct
     if len(caps):
         out["pin_cap"] = float(np.median(np.abs(caps)))
@@ -93,7 +96,7 @@ def table(lib: str, corner: str, kinds: list[str], build: Path) -> pd.DataFrame:
                 row[f"{kind}_transients"] = st.get("transients")
                 row[f"{kind}_seconds"] = round(st.get("wall_seconds", np.nan), 1)
                 for k, v in _edge_medians(load(model), shipped).items():
-                    row[f"{kind}_{k}_med_err_pct"] = round(v, 2)
+                    row[f"{kind}_{k}_med_err_pct" if not k.endswith("_signed") else f"{kind}_{k}_pct"] = round(v, 2)
                 statuses.append("ok")
             elif err.is_file():
                 e = json.loads(err.read_text())
@@ -150,6 +153,39 @@ def histogram(df: pd.DataFrame, kinds: list[str], path: Path) -> Path:
     fig.savefig(path, dpi=80)
     plt.close(fig)
     return path
+
+
+def gap_rows(df: pd.DataFrame, lib: str, corner: str, kinds: list[str]) -> list[str]:
+    """GAPS.md rows for what the table shows unmet and GAPS.md lacks: each cell that failed (its
+    recorded error) and each cell and edge over the mission bound (its own signed medians, rc and
+    plain, as measured)."""
+    from .accuracy import gap_id as accuracy_id
+    listed = {g.id for g in gaps.read()}
+    out = []
+    owner = "issue 12; make library (reports/library.md)"
+    for r in df.itertuples():
+        d = df.loc[r.Index]
+        name = f"{lib}__{d.cell}"
+        for kind in kinds:
+            err = d.get(f"{kind}_error")
+            if isinstance(err, str):
+                gid = gap_id(corner, name, kind)
+                if gid not in listed:
+                    out.append(f"| {gid} | {d.cell} characterised from the {kind} netlist | characterised | failed | "
+                               f"{err[:300].replace('|', '/')} | {owner} |")
+            for edge in ("rise", "fall"):
+                med = d.get(f"{kind}_{edge}_med_err_pct")
+                if med is None or pd.isna(med) or med <= BOUND[kind]:
+                    continue
+                gid = accuracy_id(corner, name, kind, edge)
+                if gid in listed:
+                    continue
+                signed = "; ".join(f"{k} {d.get(f'{k}_{edge}_signed_pct'):+.1f}%" for k in kinds
+                                   if pd.notna(d.get(f"{k}_{edge}_signed_pct")))
+                out.append(f"| {gid} | median abs error vs shipped, {d.cell} {kind} {edge} | {BOUND[kind]:.0f}% | "
+                           f"{med:.1f}% | measured signed medians of this cell and edge: {signed} (the library's "
+                           f"{edge} bias, reports/library.md; its cause is measured under issue 12) | {owner} |")
+    return out
 
 
 def write(lib: str, corner: str, kinds: list[str], build: Path, reports: Path, checks: list[str] | None = None) -> dict:

@@ -152,6 +152,36 @@ Results (extracted netlists; reports/corners.md unless named):
 - The Release-3 path at three corners, one multi-corner OpenSTA session against whole-path
   ngspice (reports/path_corners.md): worst 5.7% (ss rise); ss is 3.3x tt, ff 0.65x.
 
+## The whole library (issue 12, in progress)
+
+`make -j8 library` characterises every non-sequential cell of the shipped tt Liberty (359 of 428;
+the 69 flip-flops, latches and clock gates are refused by the group that makes them sequential),
+rc and plain, with `make -k`: a cell that fails leaves `<cell>.error.json` and the others go on.
+`jaggedpin library` then writes reports/library.md and library.csv (class, arcs, transients, run
+time, status, median and signed error per edge for rc and plain, families, a histogram), merges the
+characterised cells and checks the merged libraries in OpenSTA and Yosys; it exits 1 for a failed
+cell that GAPS.md does not list (`--gap-rows` prints the rows the run shows missing).
+
+What the cell kinds need, each a module of arcs/:
+- single- and multi-output combinational cells: combinational + capacitance, as before;
+- tie cells (conb_1): a resistor drives each output; `function` "1" / "0" from the DC point;
+- cells without outputs (decap, diode, bleeder): area and pg_pins; an input no output depends on
+  (DIODE) gets its capacitance from its own ramps (pin_capacitance); the kit writes a diode's area
+  and perimeter without their um units (area=4.347e+11 for 0.43 um^2), which ngspice read as 0.43 m^2
+  (0.83 mA of reverse current, 270 fF); netlist.spicefile.diode_units corrects them (0.96 fF; shipped 0.88);
+- tri-state cells (ebufn, einvn, einvp): Z is found in DC (outputs pulled up and down through
+  1 Mohm), `three_state` and `function` come from the truth table, the data arcs are timed while
+  enabled, and three_state (the kind) measures `three_state_enable` (the output held at the rail it
+  leaves, delay and transition as a combinational arc) and `three_state_disable` (the output held
+  near its driven rail, delay to the driver's current falling to 10%: flat in load, as the kit's);
+- state-dependent timing: where side states move an arc's delay by more than 5% (median over the
+  grid), one group per state with `when` and `sdf_cond` beside the default (slowest) group; OpenSTA
+  uses the state's group under constant side inputs and the fastest state in min analysis
+  (tests/test_when.py).
+A cell jaggedpin cannot characterise yet (a hierarchical netlist such as macro_sparecell, a model
+the binned ngspice library lacks such as special_nfet_01v8 in lpflow_bleeder_1) fails with an error
+naming it and is a row of GAPS.md.
+
 ## Run times
 
 Measured here (2026-12-16):
@@ -184,13 +214,16 @@ src/jaggedpin/
   model/            cell.py (Cell, Pin, TimingGroup, PowerGroup, LeakagePower, Table with its kind; JSON),
                     header.py (the library-level attributes), function.py (truth tables, functions, arcs)
   arcs/             measurement kinds behind one protocol (base.py), listed in arcs/__init__.KINDS:
-                    combinational.py (cell_rise/fall, transitions), capacitance.py (pin capacitance)
+                    combinational.py (cell_rise/fall, transitions, `when` groups), three_state.py
+                    (enable/disable), capacitance.py (pin capacitance on those transients),
+                    pin_capacitance.py (inputs no output depends on)
   characterize/     ports.py (pin roles), logic.py (DC truth table, arcs), grids.py (index grids),
                     runner.py (the loop, generic over the kinds), cell.py (one cell end to end)
   liberty/          write.py (the one writer), read.py (ours and the kit's, into the model), merge.py
   check/            compare.py (vs shipped tables), playback.py (vs direct ngspice at off-grid points),
                     faults.py (planted faults on the model), tools.py + libcheck.py (OpenSTA, Yosys)
-  report/           format.py, accuracy.py (accuracy.csv, release1.md, findings.md), gaps.py (GAPS.md)
+  report/           format.py, accuracy.py (accuracy.csv, release1.md, findings.md), gaps.py (GAPS.md),
+                    library.py (library.md, library.csv)
   studies/          effort/, elmore/, path/ (+ sdf, spef, corners), corners.py, twins.py, causes.py,
                     benchmark.py, netlists.py, common.py (helpers two studies share): public core names
                     only, other studies' files rather than their modules; nothing in the core imports them
