@@ -170,6 +170,12 @@ def cmd_elmore(a) -> None:
     print(elmore.run(names, a.lib, a.corner, Path(a.build), Path(a.reports))["report"])
 
 
+def cmd_drive(a) -> None:
+    """reports/drive.md: output-stage drive, ours against the shipped tables, per device model."""
+    from .studies import drive
+    print(drive.run(a.lib, a.corner, a.netlist, Path(a.build), Path(a.reports)))
+
+
 def cmd_causes(a) -> None:
     """reports/causes.md: measured causes of the rows that miss the bound (hd, tt)."""
     from .studies import causes
@@ -249,6 +255,10 @@ def main(argv=None) -> int:
     p.add_argument("--corners", nargs="+", default=list(CORNERS))
     p.add_argument("--reports", default="reports")
     p.set_defaults(func=cmd_corners)
+    p = sub.add_parser("drive", help="output-stage drive vs the shipped tables per device model (reports/drive.md)")
+    p.add_argument("--netlist", nargs="+", default=["rc", "plain"], choices=["rc", "plain", "c"])
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_drive)
     p = sub.add_parser("causes", help="measured causes of the rows over the bound (reports/causes.md)")
     p.set_defaults(func=cmd_causes)
     a = ap.parse_args(argv)
