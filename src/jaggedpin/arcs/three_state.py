@@ -21,7 +21,6 @@ How each is measured (every point on the arc's own index grid, input ramps as fo
 """
 from __future__ import annotations
 
-import json
 from dataclasses import dataclass
 
 import numpy as np
@@ -33,10 +32,10 @@ from ..model import Cell, Table, TimingGroup
 from ..model import function as fn
 from ..sim import deck
 from ..wave import measure
-from ..wave.stimulus import edge_time, flat, input_pct, output_pct, ramp, ramp_for, slew_pcts
+from ..wave.stimulus import edge_time, input_pct, output_pct, ramp_for, slew_pcts
 from .base import Plan
-from .combinational import (FIRST_STEPS, SETTLE, STEPS_PER_EDGE, T0, PointSpec, Setting, grid_tables,
-                            probe_setting, sweep_setting)
+from .combinational import (FIRST_STEPS, SETTLE, STEPS_PER_EDGE, T0, Combinational, PointSpec, Setting,
+                            grid_tables, probe_setting)
 
 R_HOLD = 1e6             # ohms: holds a Z output at a rail before an enable edge
 R_DISABLE = 1.0          # ohms: holds the output while the driver turns off (a stiff source)
@@ -107,8 +106,9 @@ def driver_off_time(ps: TriSpec, plot) -> float:
     return measure.crossing(t, i / i0, DISABLE_FRACTION, False, T0)
 
 
-class ThreeState:
-    """The kind: see the module docstring."""
+class ThreeState(Combinational):
+    """The kind: see the module docstring (the point's stimulus and its reruns are a combinational
+    arc's, with the output held and its current sensed)."""
     name = "three_state"
     on = ()
 
@@ -142,25 +142,18 @@ class ThreeState:
         return specs
 
     def stimulus(self, ctx, ps: TriSpec) -> deck.Point:
-        header, cp = ctx.header, ctx.ports
-        vdd = header.vdd
-        full = ramp_for(header, ps.slew, ps.input_rising)
-        v0, v1 = (0.0, vdd) if ps.input_rising else (vdd, 0.0)
-        pwl = {p: flat(vdd * v) for p, v in ps.side.items()}
-        pwl[ps.related_pin] = ramp(v0, v1, T0, full, ps.setting.ramp_segments)
-        loads = {o: 0.0 for o in cp.outputs}
-        loads[ps.pin] = ps.load
-        # enable: the pull holds the rail the output starts from; disable: the output held near its driven rail
-        if ps.mode == "enable":
-            level = 0.0 if ps.driven else vdd
-        else:
-            level = vdd * (1 - HOLD_PCT / 100) if ps.driven else vdd * HOLD_PCT / 100
-        ins, outs = cp.inputs, cp.outputs
-        save = [f"v({deck.node(ps.related_pin, ins, outs)})", f"v({deck.node(ps.pin, ins, outs)})",
-                f"i({deck.source(ps.related_pin)})", f"i({deck.sense_source(ps.pin)})"]
-        r = R_HOLD if ps.mode == "enable" else R_DISABLE
-        return deck.Point(ps.label(ctx.cell), pwl, loads, "tran", ps.setting.tstop, ps.setting.tmax, save,
-                          pull={o: level for o in outs}, pull_r={o: r for o in outs})
+        """The combinational point (ramp on the related pin, side inputs held, load), with the output
+        held for the mode (see the module docstring) and the cell's output current saved."""
+        pt = super().stimulus(ctx, ps)
+        vdd = ctx.header.vdd
+        if ps.mode == "enable":       # held at the rail the output starts from
+            level, r = (0.0 if ps.driven else vdd), R_HOLD
+        else:                         # held near its driven rail
+            level, r = (vdd * (1 - HOLD_PCT / 100) if ps.driven else vdd * HOLD_PCT / 100), R_DISABLE
+        pt.pull = {o: level for o in ctx.ports.outputs}
+        pt.pull_r = {o: r for o in ctx.ports.outputs}
+        pt.save.append(f"i({deck.sense_source(ps.pin)})")
+        return pt
 
     def fixtures(self, ctx) -> dict:
         """The deck's pull resistors on the outputs (set per point) and the sensed outputs."""
@@ -187,22 +180,8 @@ class ThreeState:
         return {"delay": driver_off_time(ps, plot) - t_in, "transition": np.nan, "out_rising": not bool(ps.driven),
                 "edge_time": np.nan, "step_ok": True}
 
-    def retry(self, ctx, ps: TriSpec, m: dict | None, error: Exception | None) -> str | None:
-        if error is not None:
-            ps.setting = Setting(ps.setting.tstop * 4, ps.setting.tmax, ps.setting.ramp_segments)
-            return str(error)
-        if not m.pop("step_ok"):
-            why = f"step {ps.setting.tmax:.3g} s still coarse for an output edge of {m['edge_time']:.3g} s"
-            ps.setting = Setting(ps.setting.tstop, m["edge_time"] / FIRST_STEPS, ps.setting.ramp_segments)
-            return why
-        return None
-
     def describe(self, ps: TriSpec) -> dict:
-        return {"pin": ps.pin, "related_pin": ps.related_pin, "timing_sense": ps.timing_sense, "mode": ps.mode,
-                "arc": ps.arc, "state": ps.state, "driven": ps.driven, "side": json.dumps(ps.side, sort_keys=True),
-                "input_rising": ps.input_rising, "i_slew": ps.i_slew, "i_load": ps.i_load,
-                "slew": ps.slew, "load": ps.load, "tmax": ps.setting.tmax, "tstop": ps.setting.tstop,
-                "grid": ps.grid}
+        return {**super().describe(ps), "mode": ps.mode, "driven": ps.driven}
 
     def prepare(self, ctx, specs, simulate, tolerate: bool = False) -> None:
         """Windows and steps: enable points from probes at the grid's corners (as combinational);
@@ -212,31 +191,8 @@ class ThreeState:
                 full = ramp_for(ctx.header, s.slew, s.input_rising)
                 s.setting = Setting(T0 + full + DISABLE_WINDOW, min(full / FIRST_STEPS, 2e-12))
         enable = [s for s in specs if s.mode == "enable"]
-        if not enable:
-            return
-        groups: dict = {}
-        for s in enable:
-            groups.setdefault((s.arc, s.state), []).append(s)
-        probes = [x for g in groups.values() for x in g
-                  if x.i_slew in (0, max(y.i_slew for y in g)) and x.i_load in (0, max(y.i_load for y in g))]
-        res = simulate(probes, "probe_enable")
-        ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): probe_enable: {len(probes)} points in {res.seconds:.1f} s of ngspice")
-        est = {}
-        for ps, plot in zip(probes, res.plots):
-            try:
-                m = self.measure(ctx, ps, plot)
-            except measure.MeasureError as e:
-                if not tolerate:
-                    raise CharacterizeError(f"{ps.label(ctx.cell)}: {e}") from None
-                continue
-            est[(ps.arc, ps.state, ps.i_slew, ps.i_load)] = (m["delay"], m["edge_time"])
-        for key, g in groups.items():
-            for x in g:
-                near = min(est, key=lambda k: (k[:2] != key) * 1e9 + abs(k[2] - x.i_slew) + abs(k[3] - x.i_load),
-                           default=None)
-                if near is not None and near[:2] == key:
-                    d, e = est[near]
-                    x.setting = sweep_setting(ramp_for(ctx.header, x.slew, x.input_rising), d, e)
+        if enable:   # as a combinational arc: probes at the grid's corners, bilinear estimates
+            super().prepare(ctx, enable, simulate, tolerate)
 
     def build(self, ctx, plan: Plan, rows: pd.DataFrame, cell: Cell) -> None:
         """One group per arc: enable groups with cell_rise/cell_fall and transitions, disable groups
