@@ -146,3 +146,37 @@ def test_side_state_spread_across_when_groups():
     sp = accuracy.side_state_spread(pd.DataFrame(rows))
     assert len(sp) == 1 and sp.max_spread_pct.iloc[0] == pytest.approx(25.0) and sp.over_threshold.iloc[0]
     assert accuracy.side_state_spread(pd.DataFrame(rows[:2])).empty
+
+
+def test_pin_ranking_with_state_groups_off_the_shipped_grid():
+    """Issue 19: at ss a cell with `when` groups (state groups on our 13x13 tt grid, no comparison
+    tables) beside its default groups (tables on the kit's 7x7 ss grid for the comparison) crashed
+    pin_ranking ('inhomogeneous shape').  The ranking reads the default groups: ours = shipped x (1.1
+    for A1, 1.0 A2, 0.9 B1) gives the shipped order at every point, and ours scaled so B1 is slowest
+    puts B1 last (hand-built model, the kit's ss tables as reference)."""
+    cell = f"{HD}__a21oi_1"
+    ship = kit.shipped_cell(cell, HD, SS)
+    tt = grids.refine_grid(grids.shipped_grid(kit.shipped_cell(cell, HD, TT), "Y", "A1"))
+    own13 = Table("delay", tt.slews, tt.loads, np.ones((13, 13)).tolist())
+    scale = {"A1": 1.1, "A2": 1.0, "B1": 0.9}
+    timing = []
+    for g in ship.pins["Y"].timing:
+        cmp_tabs = {n: _scaled(t, scale[g.related_pin]) for n, t in g.tables.items()}
+        timing.append(TimingGroup(g.related_pin, g.timing_sense, tables={n: own13 for n in g.tables},
+                                  compare_tables=cmp_tabs))
+        # a state group as combinational.build writes it at ss: our grid only, 13x13
+        timing.append(TimingGroup(g.related_pin, g.timing_sense, when="A1&!A2",
+                                  tables={n: _scaled(own13, 5.0) for n in g.tables}))
+    model = Cell(cell, pins={"Y": Pin("Y", "output", timing=timing)})
+    rank = accuracy.pin_ranking({cell: model}, HD, SS)
+    assert len(rank) == 2 * len(accuracy.REPRESENTATIVE)
+    ship_order = accuracy.pin_ranking({cell: compare.on_shipped_grid(model)}, HD, SS).shipped
+    assert list(rank.shipped) == list(ship_order)
+    # B1 (x0.9) is never slower than A1 (x1.1) in ours
+    assert all(o.index("B1") < o.index("A1") for o in rank.ours)
+    # the same groups with mixed shapes under one pin are refused by name, not crashed on
+    bad = Cell(cell, pins={"Y": Pin("Y", "output", timing=[
+        TimingGroup("A1", "negative_unate", tables={"cell_rise": own13}),
+        TimingGroup("A1", "negative_unate", tables={"cell_rise": Table("delay", [1e-11], [1e-15], [[1.0]])})])})
+    with pytest.raises(compare.CompareError, match="a21oi_1 A1->Y cell_rise"):
+        accuracy.delay_table(bad, "Y", "A1", "cell_rise")
