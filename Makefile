@@ -1,6 +1,8 @@
-# jaggedpin jobs.  `make` characterises the default sample and writes the merged libraries and
-# reports; `make test` runs the tests.  Both create .venv and install the package when missing.
-# Cells run in parallel with -j (one ngspice session at a time per cell).
+# jaggedpin jobs.  `make` is the main job: the default sample characterised at hd tt, merged, compared
+# with the shipped tables, checked in OpenSTA and Yosys, with the effort, path and Elmore studies;
+# `make everything` adds the hdll twins and the ss/ff corners; `make test` runs the tests, reusing
+# what `make` built.  Each creates .venv and installs the package when missing.  Cells run in
+# parallel, a job per core (one ngspice session at a time per cell).
 
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV   := .venv
@@ -15,6 +17,12 @@ KINDS  ?= rc plain
 export JAGGEDPIN_BUILD := $(BUILD)
 export TMPDIR := /tmp
 
+# `make` alone runs a job per core (one ngspice run per job); `make -jN` sets its own
+JOBS ?= $(shell nproc)
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(JOBS)
+endif
+
 # what a cell's netlists and Liberty depend on: the core folders of the flow (a change to checks,
 # reports or a study reruns no ngspice)
 CORE    = $(addprefix src/jaggedpin/,kit.py paths.py errors.py) pyproject.toml
@@ -24,17 +32,30 @@ SRC    := $(NETSRC) $(call files,model liberty wave sim sim/templates characteri
 LIBDIR  = $(BUILD)/lib/$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1))
 CELLLIBS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).lib)
 MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
+# the studies of the main job leave a stamp under build/done when they are done (their reports are
+# committed, so a fresh clone's copies must not count as made); EFFORT_JOBS: its worker processes
+EFFORT_JOBS ?= 2
+DONE        := $(BUILD)/done
+EFFORT_DONE := $(DONE)/effort__$(LIB)__$(CORNER)
+PATH_DONE   := $(DONE)/path__$(LIB)__$(CORNER)
+ELMORE_DONE := $(DONE)/elmore__$(LIB)__$(CORNER)
+ELMORE_CELLS := nand4_1 a2111oi_0
 
-.PHONY: all libs merge test compare bench check clean venv sample netlists corners corner-libs twins \
-        effort-corners path-corners corners-report gaps release library
+.PHONY: all everything libs merge test compare bench check clean venv sample netlists netlist-files corners \
+        corner-libs twins effort path elmore effort-corners path-corners corners-report gaps release library \
+        netlists-sky130_fd_sc_hdll
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: merge compare netlists check corners
+# the main job (`make`): the default sample at hd tt, characterised, merged, compared, checked, with the
+# effort, path and Elmore studies.  The corners and twins are the long target, `make everything`.
+all: merge compare netlists check effort path elmore
 
-# --- the hdll twins and the ss/ff corners (issue 7) ------------------------------------------
-# hdll has no a2111oi: a211oi_1 stands in (kit.STAND_IN says why); hd a211oi_1 is run too,
-# as the stand-in's own twin.  Each (library, corner) is a recursive make of the targets above.
+# --- the long target: the hdll twins and the ss/ff corners (issue 7) --------------------------
+# `make everything` = the main job, then these.  hdll has no a2111oi: a211oi_1 stands in
+# (kit.STAND_IN says why); hd a211oi_1 is run too, as the stand-in's own twin.  Each (library,
+# corner) is a recursive make of the per-cell targets above.  Every netlist is extracted once, before
+# any (library, corner) uses it: the netlists are per library, shared by its corners.
 HD       := sky130_fd_sc_hd
 HDLL     := sky130_fd_sc_hdll
 HDLL_CELLS ?= inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a211oi_1 buf_1
@@ -44,29 +65,39 @@ COMBOS   := $(foreach c,$(OTHER),$(HD)/$(c)) $(foreach c,$(CORNERS),$(HDLL)/$(c)
 combo_lib    = $(word 1,$(subst /, ,$(1)))
 combo_corner = $(word 2,$(subst /, ,$(1)))
 combo_cells  = $(if $(filter $(HDLL),$(call combo_lib,$(1))),$(HDLL_CELLS),$(CELLS))
+# a library's netlists, extracted once: hd's by the rules above, hdll's by one recursive make
+HD_NETS   = $(foreach c,$(CELLS) a211oi_1,$(BUILD)/netlists/$(HD)/$(HD)__$(c).rc.spice)
+
+netlists-$(HDLL): $(STAMP)
+	$(MAKE) LIB=$(HDLL) CELLS="$(HDLL_CELLS)" netlist-files
+netlist-files: $(foreach c,$(CELLS),$(BUILD)/netlists/$(LIB)/$(LIB)__$(c).rc.spice)
 
 corner-libs: $(addprefix combo/,$(COMBOS)) $(foreach c,$(CORNERS),twin/$(c))
-combo/%: $(STAMP)
+combo/%: $(STAMP) | netlists-$(HDLL) $(HD_NETS)
 	$(MAKE) LIB=$(call combo_lib,$*) CORNER=$(call combo_corner,$*) CELLS="$(call combo_cells,$*)" merge compare check
-twin/%: $(STAMP)
+twin/%: $(STAMP) | $(HD_NETS)
 	$(MAKE) LIB=$(HD) CORNER=$* CELLS=a211oi_1 KINDS=rc libs
 
-# effort parameters per (library, corner); hd tt is Release 2's `jaggedpin effort`
-EFFORT := $(foreach x,$(COMBOS),reports/$(subst /,__,$(x))/effort.csv)
-effort-corners: $(EFFORT)
-reports/%/effort.csv: $(STAMP) $(SRC) $(call files,studies/effort)
-	$(JP) --lib $(word 1,$(subst __, ,$*)) --corner $(word 2,$(subst __, ,$*)) effort --jobs 2
+# effort parameters per (library, corner) other than hd tt (that one is the main job's)
+EFFORT_CORNERS := $(foreach x,$(COMBOS),$(DONE)/effort__$(subst /,__,$(x)))
+effort-corners: $(EFFORT_CORNERS)
+$(DONE)/effort__%: $(STAMP) $(SRC) $(call files,studies/effort) | netlists-$(HDLL) $(HD_NETS)
+	$(JP) --lib $(word 1,$(subst __, ,$*)) --corner $(word 2,$(subst __, ,$*)) effort --jobs $(EFFORT_JOBS)
+	@mkdir -p $(@D) && touch $@
 
-twins: corner-libs
+# the studies across corners read the main job's hd tt libraries and every (library, corner)'s
+twins: merge corner-libs
 	$(JP) twins --corners $(CORNERS)
 
-path-corners: corner-libs
+path-corners: corner-libs $(PATH_DONE)
 	$(JP) path-corners --corners $(CORNERS)
 
-corners-report: corner-libs effort-corners twins path-corners
+corners-report: merge compare corner-libs effort-corners twins path-corners $(EFFORT_DONE)
 	$(JP) corners --corners $(CORNERS)
 
 corners: corner-libs twins path-corners effort-corners corners-report
+
+everything: all corners
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -107,6 +138,24 @@ netlists: $(foreach c,$(CELLS),$(BUILD)/netlists/$(LIB)/$(LIB)__$(c).rc.spice)
 check: merge
 	$(JP) --lib $(LIB) --corner $(CORNER) check $(foreach k,$(KINDS),$(call MERGED,$(k)))
 
+# the studies of the main job, each run again when its sources change
+effort: $(EFFORT_DONE)
+path: $(PATH_DONE)
+elmore: $(ELMORE_DONE)
+# the effort fits run their own benches on the rc netlists (extracted here first, once)
+$(EFFORT_DONE): $(STAMP) $(SRC) $(call files,studies/effort) | $(foreach c,$(CELLS),$(BUILD)/netlists/$(LIB)/$(LIB)__$(c).rc.spice)
+	$(JP) --lib $(LIB) --corner $(CORNER) effort --jobs $(EFFORT_JOBS)
+	@mkdir -p $(@D) && touch $@
+# the path reads the effort fits and our Liberty of its driver (inv_1, a cell of the sample); cells
+# of the path outside the sample it characterises itself
+$(PATH_DONE): $(EFFORT_DONE) $(call CELLLIBS,rc) $(call files,studies/path)
+	$(JP) --lib $(LIB) --corner $(CORNER) path
+	@mkdir -p $(@D) && touch $@
+$(ELMORE_DONE): $(STAMP) $(SRC) $(call files,studies/elmore) $(foreach c,$(ELMORE_CELLS),$(BUILD)/netlists/$(LIB)/$(LIB)__$(c).rc.spice)
+	$(JP) --lib $(LIB) --corner $(CORNER) elmore
+	@mkdir -p $(@D) && touch $@
+
+# the tests reuse what `make` built (the sample's per-cell results, netlists, fits): run `make` first
 test: $(STAMP)
 	$(VENV)/bin/pytest -q
 

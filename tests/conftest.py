@@ -2,9 +2,18 @@
 of figures not yet met (GAPS.md), printed before pytest's closing line."""
 from __future__ import annotations
 
+import subprocess
+import time
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
+from jaggedpin import paths
 from jaggedpin.report import gaps
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = paths.build_dir().resolve()     # the project's build folder, as `make test` names it, read once
 
 SUMMARY: list[tuple[str, str, str, str]] = []
 
@@ -46,3 +55,26 @@ def pytest_terminal_summary(terminalreporter):
     tr.section("figures not yet met (GAPS.md)")
     for line in gaps.text().splitlines():
         tr.write_line(line)
+
+
+def make_libs(lib: str, corner: str, cells: list[str], kinds=("rc", "plain")) -> SimpleNamespace:
+    """The per-cell results of cells through the Makefile's own `libs` target, in the project's build
+    folder: what `make` already built (and is not stale) is reused, the rest characterised now.
+    Returns the build folder, the per-cell .lib files, how many make rebuilt and its seconds."""
+    build = BUILD
+    short = [c.split("__")[-1] for c in cells]
+    files = [paths.out_dir(build, lib, corner, k) / f"{lib}__{c}.lib" for c in short for k in kinds]
+    before = {f: f.stat().st_mtime_ns if f.is_file() else None for f in files}
+    cmd = ["make", "-C", str(ROOT), "--no-print-directory", "libs", f"LIB={lib}", f"CORNER={corner}",
+           f"CELLS={' '.join(short)}", f"KINDS={' '.join(kinds)}", f"BUILD={build}"]
+    t0 = time.perf_counter()
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode:
+        pytest.fail(f"{' '.join(cmd)} failed (exit {p.returncode}):\n{p.stderr[-3000:]}", pytrace=False)
+    made = sum(1 for f in files if not f.is_file() or before[f] != f.stat().st_mtime_ns)
+    return SimpleNamespace(build=build, files=files, made=made, seconds=time.perf_counter() - t0, command=cmd)
+
+
+def up_to_date(command: list[str]) -> bool:
+    """make -q: every file of the target exists and is newer than its sources."""
+    return subprocess.run([*command, "-q"], capture_output=True).returncode == 0

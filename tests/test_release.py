@@ -1,5 +1,6 @@
-"""The CI gate: a fixed sample of cells characterised afresh, read by OpenSTA and Yosys, checked
-against the shipped tables and against direct ngspice runs, with planted faults caught.
+"""The CI gate: a fixed sample of cells characterised through make (CI's `make` writes them afresh in
+a clean clone; the tests reuse them), read by OpenSTA and Yosys, checked against the shipped tables
+and against direct ngspice runs, with planted faults caught.
 
 Independent references: the kit's shipped Liberty (accuracy), direct transistor-level runs at
 off-grid points (check.playback.check_library), and OpenSTA's own interpolation (one point).
@@ -7,9 +8,7 @@ A figure that misses its bound passes only as a row of GAPS.md (conftest.judge).
 """
 from __future__ import annotations
 
-import os
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -17,16 +16,17 @@ import numpy as np
 import pytest
 
 from jaggedpin import kit
-from jaggedpin.characterize.cell import characterize_cell
 from jaggedpin.check import chains, faults, tools
 from jaggedpin.check import playback as verify
 from jaggedpin.liberty.merge import merge
 from jaggedpin.liberty.read import read_models
 from jaggedpin.model import function as fn
 from jaggedpin.model import load as load_model
-from jaggedpin.netlist import extract, netlist_path
+from jaggedpin.netlist import netlist_path
 from jaggedpin.paths import out_dir
 from jaggedpin.report import accuracy, gaps
+
+from conftest import make_libs, up_to_date
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
 SAMPLE = [f"{LIB}__{c}" for c in ("inv_1", "buf_1", "nand2_1", "nand4_1", "xnor2_1", "a2111oi_0")]
@@ -34,35 +34,24 @@ KINDS = ("rc", "plain")
 CASES = Path(__file__).parent / "cases"
 
 
-def _one(args):
-    cell, kind, build = args
-    os.environ["JAGGEDPIN_BUILD"] = str(build)
-    characterize_cell(cell, LIB, CORNER, kind, build, log=lambda m: None)
-    return cell, kind
-
-
 @pytest.fixture(scope="session")
 def release(tmp_path_factory):
-    """Characterise the sample from scratch into a fresh build folder (nothing reused)."""
-    build = tmp_path_factory.mktemp("build")
-    os.environ["JAGGEDPIN_BUILD"] = str(build)
-    t0 = time.perf_counter()
-    kit.header(LIB, CORNER)                     # parse the shipped header once, before the workers
-    for cell in SAMPLE:
-        extract(cell, netlist_path(cell, "rc", build, LIB).parent, LIB)
-    jobs = [(c, k, build) for c in SAMPLE for k in KINDS]
-    with ProcessPoolExecutor(max_workers=max(2, min(4, os.cpu_count() or 2))) as ex:
-        list(ex.map(_one, jobs))
-    merged = {k: merge(SAMPLE, LIB, CORNER, k, build) for k in KINDS}
-    return SimpleNamespace(build=build, merged=merged, seconds=time.perf_counter() - t0)
+    """The sample's per-cell results through make (what `make` built is reused, nand2_1 characterised
+    here), merged per netlist kind into a folder of the test's own."""
+    made = make_libs(LIB, CORNER, SAMPLE, KINDS)
+    kit.header(LIB, CORNER)
+    out = tmp_path_factory.mktemp("merged")
+    merged = {k: merge(SAMPLE, LIB, CORNER, k, made.build, out / f"sample_{LIB}__{CORNER}.{k}.lib") for k in KINDS}
+    return SimpleNamespace(build=made.build, merged=merged, seconds=made.seconds, made=made)
 
 
-def test_characterised_afresh(release, summary):
-    """Every per-cell Liberty file of the sample exists and was written by this run."""
-    files = [out_dir(release.build, LIB, CORNER, k) / f"{c}.lib" for c in SAMPLE for k in KINDS]
-    summary("characterise sample (6 cells x rc, plain)", f"{release.seconds:.0f} s", "-",
-            all(f.is_file() for f in files))
-    assert all(f.is_file() for f in files)
+def test_sample_characterised(release, summary):
+    """Every per-cell Liberty file of the sample exists and is up to date with the characterisation
+    sources (make -q: what make would rebuild, nothing)."""
+    ok = all(f.is_file() for f in release.made.files) and up_to_date(release.made.command)
+    summary("characterise sample (6 cells x rc, plain)",
+            f"{release.made.made} of {len(release.made.files)} made now, {release.seconds:.0f} s", "up to date", ok)
+    assert ok
 
 
 def _all_libs(release):
@@ -350,27 +339,11 @@ EXTRA_CORNER = "ff_100C_1v95"
 CORNER_SAMPLE = [(HDLL, CORNER, f"{HDLL}__nand4_1"), (LIB, EXTRA_CORNER, f"{LIB}__nand4_1")]
 
 
-def _one_corner(args):
-    lib, corner, cell, kind, build = args
-    os.environ["JAGGEDPIN_BUILD"] = str(build)
-    characterize_cell(cell, lib, corner, kind, build, log=lambda m: None)
-    return cell, kind
-
-
 @pytest.fixture(scope="session")
 def corners_run(release):
-    """The corner sample characterised afresh into the release's build folder (hdll from its GDS)."""
-    build = release.build
-    t0 = time.perf_counter()
-    for lib, corner, cell in CORNER_SAMPLE:
-        kit.header(lib, corner)
-        net = netlist_path(cell, "rc", build, lib)
-        if not net.is_file():
-            extract(cell, net.parent, lib)
-    jobs = [(lib, corner, cell, k, build) for lib, corner, cell in CORNER_SAMPLE for k in KINDS]
-    with ProcessPoolExecutor(max_workers=max(2, min(4, os.cpu_count() or 2))) as ex:
-        list(ex.map(_one_corner, jobs))
-    return SimpleNamespace(build=build, seconds=time.perf_counter() - t0)
+    """The corner sample through make (hdll from its GDS), in the same build folder."""
+    runs = [make_libs(lib, corner, [cell], KINDS) for lib, corner, cell in CORNER_SAMPLE]
+    return SimpleNamespace(build=release.build, seconds=sum(r.seconds for r in runs))
 
 
 def test_corner_sample_against_shipped(corners_run, unmet):

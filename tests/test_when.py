@@ -8,7 +8,6 @@ direct ngspice sweep rows the tables come from.
 """
 from __future__ import annotations
 
-import os
 import re
 
 import numpy as np
@@ -16,13 +15,14 @@ import pytest
 
 from jaggedpin import kit
 from jaggedpin.arcs.combinational import WHEN_SPREAD_PCT, state_spread_pct
-from jaggedpin.characterize.cell import characterize_cell
 from jaggedpin.check import tools
 from jaggedpin.check.playback import interpolate
 from jaggedpin.liberty.write import write_library
-from jaggedpin.model import Cell, PgPin, Pin, Table, TimingGroup
+from jaggedpin.model import Cell, PgPin, Pin, Table, TimingGroup, load
 from jaggedpin.model import function as fn
 from jaggedpin.paths import out_dir
+
+from conftest import make_libs
 
 CELL = "sky130_fd_sc_hd__a21oi_1"
 
@@ -68,11 +68,10 @@ def test_opensta_uses_the_state_group_under_constants(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def a21oi(tmp_path_factory):
-    build = tmp_path_factory.mktemp("when")
-    os.environ["JAGGEDPIN_BUILD"] = str(build)
-    model = characterize_cell(CELL, kind="rc", build=build, log=lambda m: None)
-    return build, model
+def a21oi():
+    """a21oi_1 rc, a cell of `make`'s sample: reused from the build folder when make made it."""
+    made = make_libs(kit.DEFAULT_LIB, kit.DEFAULT_CORNER, [CELL], ("rc",))
+    return made.build, load(out_dir(made.build, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, "rc") / f"{CELL}.json")
 
 
 def test_b1_gets_a_group_per_state(a21oi, summary):

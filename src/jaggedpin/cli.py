@@ -76,6 +76,7 @@ def cmd_library(a) -> None:
     from .liberty.merge import merge
     from .report import library
     build = Path(a.build)
+    library.require_run(a.lib, a.corner, a.netlist, build)
     done = library.table(a.lib, a.corner, a.netlist, build)
     notes = []
     for kind in a.netlist:   # each kind's library holds the cells characterised from that kind

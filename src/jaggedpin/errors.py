@@ -5,3 +5,8 @@ from __future__ import annotations
 
 class JaggedpinError(Exception):
     """Base of every error jaggedpin raises on bad input or a failed run."""
+
+
+class MissingInput(JaggedpinError):
+    """A stage's input file does not exist yet: the message names the file and the command that
+    makes it (paths.require), one line, so a user runs that and not a debugger."""

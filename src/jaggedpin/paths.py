@@ -5,7 +5,10 @@ Every function takes the build folder; build_dir() gives the default ($JAGGEDPIN
 from __future__ import annotations
 
 import os
+import shlex
 from pathlib import Path
+
+from .errors import MissingInput
 
 DEFAULT_LIB = "sky130_fd_sc_hd"
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -52,3 +55,56 @@ def report_dir(reports: Path | str, lib: str, corner: str) -> Path:
 def accuracy_dir(build: Path | str) -> Path:
     """Per-(library, corner) accuracy summaries, gathered into reports/accuracy.csv."""
     return Path(build) / "accuracy"
+
+
+# --- what makes each input: named in the error when a command runs before its inputs exist -------
+
+def make_command(target: str, lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER, build: Path | str = "build",
+                 **variables) -> str:
+    """The make command that builds `target` for a (library, corner), with only the variables that
+    differ from the Makefile's defaults (CELLS, KINDS ... as keyword arguments)."""
+    parts = ["make", target]
+    if lib != DEFAULT_LIB:
+        parts.append(f"LIB={lib}")
+    if corner != DEFAULT_CORNER:
+        parts.append(f"CORNER={corner}")
+    if str(build) != "build":
+        parts.append(f"BUILD={build}")
+    parts += [f"{k}={shlex.quote(str(v))}" for k, v in variables.items()]
+    return " ".join(parts)
+
+
+def characterize_command(cells: list[str], lib: str, corner: str, kind: str, build: Path | str = "build") -> str:
+    """The make command that characterises cells from one netlist kind (their per-cell results)."""
+    short = " ".join(c.split("__")[-1] for c in cells)
+    return make_command("libs", lib, corner, build, CELLS=short, KINDS=kind)
+
+
+def require(path: Path | str, command: str) -> Path:
+    """The path if it is a file, else MissingInput naming it and the command that makes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MissingInput(f"missing {path}: run `{command}` first")
+    return path
+
+
+def require_results(cells: list[str], lib: str, corner: str, kind: str, build: Path | str,
+                    suffixes: tuple[str, ...] = (".json",)) -> list[Path]:
+    """Per-cell results (<cell>.json, .points.csv, .stats.json) of characterised cells, each checked
+    before any is read: one error naming the first missing file and the command for every missing cell."""
+    folder = out_dir(build, lib, corner, kind)
+    missing = [c for c in cells if not all((folder / f"{c}{s}").is_file() for s in suffixes)]
+    if missing:
+        first = next(folder / f"{missing[0]}{s}" for s in suffixes if not (folder / f"{missing[0]}{s}").is_file())
+        more = f" (and {len(missing) - 1} more cells)" if len(missing) > 1 else ""
+        raise MissingInput(f"missing {first}{more}: run `{characterize_command(missing, lib, corner, kind, build)}` first")
+    return [folder / f"{c}.json" for c in cells]
+
+
+def library_command(path: Path | str, lib: str, corner: str, build: Path | str = "build") -> str:
+    """What writes a Liberty file: `make merge` for a merged library of a (library, corner, kind),
+    `jaggedpin merge ... -o` for any other path."""
+    for kind in ("rc", "plain", "c"):
+        if Path(path) == merged_path(lib, corner, kind, build):
+            return make_command("merge", lib, corner, build, KINDS=kind)
+    return f"jaggedpin --lib {lib} --corner {corner} merge <cells> --netlist rc -o {path}"

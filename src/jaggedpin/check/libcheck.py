@@ -9,12 +9,15 @@ from pathlib import Path
 
 from . import tools
 from ..liberty.read import read_models
+from ..paths import library_command, require
 
 DESIGNS = {"adder4": tools.ROOT / "tests" / "cases" / "adder4.v",
            "compare4": tools.ROOT / "tests" / "cases" / "compare4.v"}
 
 
 def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=print) -> bool:
+    for path in libs:      # all present before any tool runs
+        require(path, library_command(path, lib, corner, build))
     ok = True
     for path in libs:
         models = read_models(path)

@@ -10,7 +10,8 @@ from pathlib import Path
 from .. import kit
 from ..errors import JaggedpinError
 from ..model import load
-from ..paths import merged_path, out_dir
+from ..errors import MissingInput
+from ..paths import characterize_command, merged_path, out_dir, require_results
 from .write import library_name, write_library
 
 
@@ -25,9 +26,11 @@ def merge(cells: list[str] | None, lib: str, corner: str, kind: str = "rc",
     # all: the models only, not <cell>.stats.json or <cell>.error.json beside them
     paths = [folder / f"{c}.json" for c in cells] if cells else sorted(
         p for p in folder.glob("*.json") if not p.name.endswith((".stats.json", ".error.json")))
-    missing = [p for p in paths if not p.is_file()]
-    if missing or not paths:
-        raise MergeError(f"not characterised yet: {[p.stem for p in missing] or folder}")
+    if cells:
+        require_results(cells, lib, corner, kind, build)
+    elif not paths:
+        raise MissingInput(f"missing {folder}/<cell>.json: no cell characterised; run "
+                           f"`{characterize_command(['<cells>'], lib, corner, kind, build)}` first")
     models = [load(p) for p in paths]
     for m in models:
         if (m.netlist or "rc") != kind:

@@ -204,6 +204,8 @@ def side_state_spread(rows: pd.DataFrame, threshold_pct: float = 5.0) -> pd.Data
 def write_accuracy(cells: list[str], lib: str, corner: str, kinds: list[str], build: Path,
                    reports: Path) -> dict:
     """reports/accuracy.csv, the edge summary, histograms and release1.md's generated part."""
+    for kind in kinds:      # every input checked before anything is written
+        paths.require_results(cells, lib, corner, kind, build, (".json", ".points.csv", ".stats.json"))
     points = load_points(cells, lib, corner, kinds, build)
     points.to_csv(Path(build) / f"accuracy_points_{lib}__{corner}.csv", index=False)
     summary = compare.summarize(points)

@@ -17,7 +17,8 @@ import pandas as pd
 from .. import kit
 from ..check import compare
 from ..model import Cell, load
-from ..paths import out_dir
+from ..errors import MissingInput
+from ..paths import make_command, out_dir
 from . import gaps
 from .accuracy import BOUND
 from .format import md_table, short
@@ -74,6 +75,17 @@ def _edge_medians(model: Cell, shipped: Cell) -> dict[str, float]:
     if len(caps):
         out["pin_cap"] = float(np.median(np.abs(caps)))
     return out
+
+
+def require_run(lib: str, corner: str, kinds: list[str], build: Path) -> None:
+    """MissingInput unless each netlist kind's folder holds a result (model or recorded error) of
+    `make library`, which runs every cell and then this report."""
+    for kind in kinds:
+        folder = out_dir(build, lib, corner, kind)
+        if not (folder.is_dir() and any(folder.glob("*.json"))):
+            raise MissingInput(f"missing {folder}/<cell>.json: no cell characterised from {kind} netlists; "
+                               f"run `{make_command('library', lib, corner, build, KINDS=' '.join(kinds))}` "
+                               "(with -k -jN) first")
 
 
 def table(lib: str, corner: str, kinds: list[str], build: Path) -> pd.DataFrame:

@@ -18,6 +18,7 @@ from pathlib import Path
 import pandas as pd
 
 from .. import paths
+from ..errors import MissingInput
 from ..report.format import md_table
 
 GOALS = {"overhead_pct": 10.0, "wall_s": 600.0, "rss_mb": 500.0}
@@ -51,7 +52,9 @@ def library_run(lib: str, corner: str, kinds: list[str], jobs: int, build: Path 
     """The library section of bench.md, from the stats a whole-library run left under build/."""
     st = library_stats(lib, corner, kinds, build)
     if st.empty:
-        raise SystemExit(f"no characterised cells of {lib} {corner} under {build}")
+        raise MissingInput(f"missing {paths.out_dir(build, lib, corner, kinds[0])}/<cell>.stats.json: no cell of {lib} "
+                           f"{corner} characterised; run `{paths.make_command('library', lib, corner, build, KINDS=' '.join(kinds))}` "
+                           "(with -k -jN) first")
     wall_h = (st.end.max() - st.start.min()) / 3600
     runs = len(st)
     cells_both = int(st.groupby("cell").netlist.nunique().eq(len(kinds)).sum())

@@ -24,10 +24,11 @@ from ..characterize import logic, ports, runner
 from ..characterize.cell import characterize_cell
 from ..characterize.grids import shipped_grid
 from ..check.compare import compare_models, on_shipped_grid
+from ..errors import MissingInput
 from ..model import Cell, Header, load
 from ..model import function as fn
 from ..netlist import extract, netlist_path
-from ..paths import out_dir, report_dir
+from ..paths import make_command, out_dir, report_dir
 from ..report.accuracy import BOUND
 from ..report.format import md_table
 from .common import find_same_pmos_cells, kit_share, large_load_slopes, spread_pct
@@ -211,6 +212,10 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
          "further), so each corner's shipped points were run as well and the comparison is made on them, "
          "point by point, with no interpolation.", ""]
     e = edge_table(build, libs, corners)
+    if e.empty:
+        raise MissingInput(f"missing {Path(build) / 'accuracy' / f'{libs[0]}__{corners[0]}.edges.csv'}: no (library, "
+                           f"corner) of {', '.join(libs)} at {', '.join(corners)} compared yet; run "
+                           f"`{make_command('corner-libs', build=build)}` (and `make compare`) first")
     if len(e):
         L += ["## Accuracy against the shipped tables, per corner", "",
               f"Median |error| over every cell_* and *_transition point of an edge (bounds: rc {BOUND['rc']:.0f}%, "

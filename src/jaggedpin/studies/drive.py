@@ -25,9 +25,10 @@ import pandas as pd
 
 from .. import kit
 from ..check.compare import TABLE_EDGES, edge_of, on_shipped_grid, point_errors, positions
+from ..errors import MissingInput
 from ..model import load
 from ..netlist import netlist_path, spicefile
-from ..paths import out_dir
+from ..paths import make_command, out_dir
 from ..report.format import md_table, short
 from .common import large_load_slopes
 
@@ -165,6 +166,10 @@ def run(lib: str, corner: str, kinds: list[str], build: Path, reports: Path) -> 
     """reports/drive.md and drive.csv from the library's results under build/."""
     cells = [c for c in kit.shipped_cell_names(lib, corner)
              if any((out_dir(build, lib, corner, k) / f"{c}.json").is_file() for k in kinds)]
+    if not cells:
+        raise MissingInput(f"missing {out_dir(build, lib, corner, kinds[0])}/<cell>.json: no cell of {lib} "
+                           f"{corner} characterised; run `{make_command('libs', lib, corner, build, KINDS=' '.join(kinds))}` "
+                           "(or `make -k library` for every cell) first")
     df = arc_slopes(cells, lib, corner, kinds, build)
     reports.mkdir(parents=True, exist_ok=True)
     df.to_csv(reports / "drive.csv", index=False, float_format="%.4f")

@@ -16,8 +16,9 @@ import pandas as pd
 
 from .. import kit
 from ..check.playback import interpolate
+from ..errors import MissingInput
 from ..model import Cell, load
-from ..paths import out_dir
+from ..paths import make_command, out_dir
 from ..report.format import md_table
 
 HD, HDLL = "sky130_fd_sc_hd", kit.HDLL
@@ -110,6 +111,8 @@ def run(corner: str, build: Path, pairs=None) -> dict:
     pairs = pairs if pairs is not None else PAIRS + [STAND_IN_PAIR, TWIN_OF_STAND_IN]
     have = [p for p in pairs if (out_dir(build, HD, corner, "rc") / f"{HD}__{p[0]}.json").is_file()
             and (out_dir(build, HDLL, corner, "rc") / f"{HDLL}__{p[1]}.json").is_file()]
+    if not have:
+        return {"pairs": [], "delays": pd.DataFrame(), "fast": pd.DataFrame(), "missing": list(pairs)}
     df = pd.concat([compare_pair(*p, corner, build) for p in have], ignore_index=True)
     return {"pairs": have, "delays": df, "fast": fast_pins(df),
             "missing": [p for p in pairs if p not in have]}
@@ -120,7 +123,9 @@ def write_report(corners, build: Path, reports: Path) -> Path:
     runs = [run(c, Path(build)) for c in corners]
     runs = [r for r in runs if r["pairs"]]
     if not runs:
-        raise kit.KitError("twins: no corner has both hd and hdll models under build/lib (run make corners)")
+        first = out_dir(Path(build), HDLL, corners[0], "rc") / f"{HDLL}__{PAIRS[0][1]}.json"
+        raise MissingInput(f"missing {first}: no corner has both hd and hdll models (rc) of a twin pair; "
+                           f"run `{make_command('corner-libs', build=build)}` first")
     delays = pd.concat([r["delays"] for r in runs], ignore_index=True)
     fast = pd.concat([r["fast"] for r in runs], ignore_index=True)
     reports = Path(reports)
