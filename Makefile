@@ -157,7 +157,7 @@ $(ELMORE_DONE): $(STAMP) $(SRC) $(call files,studies/elmore) $(foreach c,$(ELMOR
 
 # the tests reuse what `make` built (the sample's per-cell results, netlists, fits): run `make` first
 test: $(STAMP)
-	$(VENV)/bin/pytest -q
+	$(VENV)/bin/pytest -q --durations=15
 
 # every non-sequential cell of the shipped Liberty (make -k: a failed cell leaves <cell>.error.json and
 # the others go on), then reports/library.md and the merged library checked; `make -j8 library`

@@ -133,6 +133,29 @@ def on_shipped_grid(model: Cell) -> Cell:
     return m
 
 
+def worst_table(model: Cell, pin: str, related_pin: str, table: str) -> Table | None:
+    """One table of an arc, worst (largest) point by point over the arc's timing groups (xnor2 has a
+    positive_unate and a negative_unate group); None when no group has it.
+
+    The unconditional groups where the arc has any: a `when` group holds one side state, which the
+    default group already covers (the slowest state), and at a corner whose shipped grid differs from
+    ours only the default groups carry that grid (on_shipped_grid), so a state group would be another
+    shape.  Without unconditional groups (hdll: one group per state, on one grid), all of them.
+    Groups of different grids are refused by name, never reduced."""
+    groups = [t for t in model.pins[pin].timing if t.related_pin == related_pin and table in t.tables]
+    groups = [t for t in groups if not t.when] or groups
+    if not groups:
+        return None
+    tabs = [t.tables[table] for t in groups]
+    first = tabs[0]
+    if any(t.index_1 != first.index_1 or t.index_2 != first.index_2 for t in tabs[1:]):
+        shapes = sorted({np.array(t.values).shape for t in tabs})
+        raise CompareError(f"{model.name} {related_pin}->{pin} {table}: its timing groups hold tables on "
+                           f"different grids {shapes}; no worst case over them")
+    values = np.maximum.reduce([np.array(t.values, float) for t in tabs])
+    return Table(first.kind, list(first.index_1), list(first.index_2), values.tolist())
+
+
 def positions(shipped_axis, our_axis, what: str) -> list[int]:
     """Where each shipped index value sits in our index (ours is a superset of the shipped grid)."""
     ours = np.asarray(our_axis, float)

@@ -107,20 +107,9 @@ REPRESENTATIVE = ((1, 1), (3, 3), (5, 5), (1, 5), (5, 1))   # (i_slew, i_load) g
 
 
 def delay_table(cell: Cell, out: str, related: str, table: str):
-    """Worst over the timing groups of a related pin (xnor2 has two): one table's values, SI.
-
-    The unconditional groups where a pin has any: a `when` group holds one side state, which its
-    default group already covers (the slowest state), and at a corner whose shipped grid differs
-    from ours only the default groups carry tables on that grid (compare.on_shipped_grid), so a
-    state group would be another shape.  Without unconditional groups (hdll: one group per state,
-    each on the same grid), all of them."""
-    groups = [t for t in cell.pins[out].timing if t.related_pin == related and table in t.tables]
-    groups = [t for t in groups if not t.when] or groups
-    tabs = [np.array(t.tables[table].values) for t in groups]
-    if len({t.shape for t in tabs}) > 1:
-        raise compare.CompareError(f"{cell.name} {related}->{out} {table}: its timing groups hold tables of "
-                                   f"different shapes {sorted({t.shape for t in tabs})}; no worst case over them")
-    return np.maximum.reduce(tabs) if tabs else None
+    """Worst over the timing groups of a related pin (compare.worst_table): one table's values, SI."""
+    t = compare.worst_table(cell, out, related, table)
+    return np.array(t.values) if t else None
 
 
 def pin_ranking(models: dict[str, Cell], lib: str, corner: str) -> pd.DataFrame:

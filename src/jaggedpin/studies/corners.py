@@ -23,7 +23,7 @@ from ..arcs import combinational
 from ..characterize import logic, ports, runner
 from ..characterize.cell import characterize_cell
 from ..characterize.grids import shipped_grid
-from ..check.compare import compare_models, on_shipped_grid
+from ..check.compare import compare_models, on_shipped_grid, worst_table
 from ..errors import MissingInput
 from ..model import Cell, Header, load
 from ..model import function as fn
@@ -134,13 +134,12 @@ def ratio_table(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.
                 for table in ("cell_rise", "cell_fall"):
                     def mid(m, c):
                         """The value at the corner's shipped grid point (3, 3), found on m's own grid."""
-                        tabs = [t.tables[table] for t in m.pins[out].timing
-                                if t.related_pin == rp and table in t.tables]
+                        tab = worst_table(m, out, rp, table)
                         st = next(t for t in ship[c].pins[out].timing if t.related_pin == rp).tables[table]
                         x, y = st.index_1[3], st.index_2[3]
-                        i = int(np.argmin(abs(np.array(tabs[0].index_1) - x)))
-                        j = int(np.argmin(abs(np.array(tabs[0].index_2) - y)))
-                        return float(np.maximum.reduce([np.array(t.values) for t in tabs])[i, j])
+                        i = int(np.argmin(abs(np.array(tab.index_1) - x)))
+                        j = int(np.argmin(abs(np.array(tab.index_2) - y)))
+                        return float(np.array(tab.values)[i, j])
                     o = {c: mid(ours[c], c) for c in corners}
                     s = {c: mid(ship[c], c) for c in corners}
                     for c in corners[1:]:
@@ -178,10 +177,7 @@ def pin_order(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.Da
                     continue
                 for table in ("cell_rise", "cell_fall"):
                     def at(model, rp, k):
-                        v = [np.array(t.tables[table].values) for t in model.pins[out].timing
-                             if t.related_pin == rp and table in t.tables]
-                        v = np.maximum.reduce(v)
-                        return v[k, k]
+                        return np.array(worst_table(model, out, rp, table).values)[k, k]
                     ours = sorted(rps, key=lambda r: at(m, r, 6))      # 13x13: index 6 = shipped (3, 3) at tt
                     theirs = sorted(rps, key=lambda r: at(s, r, 3))
                     rows.append({"library": lib, "cell": cell.split("__")[-1], "table": table, "corner": c,

@@ -15,6 +15,7 @@ import numpy as np
 import pandas as pd
 
 from .. import kit
+from ..check.compare import worst_table
 from ..check.playback import interpolate
 from ..errors import MissingInput
 from ..model import Cell, load
@@ -40,12 +41,8 @@ H = 4.0                           # fanout point: load = H * C_pin
 
 def _tables(model: Cell, out: str, related: str, table: str):
     """The worst (largest at each point) of a related pin's timing groups: (index_1, index_2, values), SI."""
-    tabs = [t.tables[table] for t in model.pins[out].timing
-            if t.related_pin == related and table in t.tables]
-    if not tabs:
-        return None
-    v = np.maximum.reduce([np.array(t.values, float) for t in tabs])
-    return (np.array(tabs[0].index_1), np.array(tabs[0].index_2), v)
+    t = worst_table(model, out, related, table)
+    return None if t is None else (np.array(t.index_1), np.array(t.index_2), np.array(t.values))
 
 
 def _pin_cap(model: Cell, pin: str) -> float:

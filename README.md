@@ -8,42 +8,59 @@ parameters (tau, p, g) and checks them on a sized path, with SDF and SPEF.
 ## Two commands
 
 ```sh
-make          # the main job: creates .venv if missing, characterises the default sample, merges, compares, checks
-make test     # the tests (CI: .ci/run calls this); ends with the summary table and the unmet list (GAPS.md)
+make          # the main job: creates .venv if missing, characterises the default sample at hd tt, merges,
+              # compares, checks, fits logical effort, times the path, runs the Elmore study
+make test     # the tests (CI: .ci/run runs `make`, then this); reuses what `make` built; ends with the
+              # summary table and the unmet list (GAPS.md)
 ```
 
-`make` characterises eleven hd cells (the ten of the brief and buf_1, which Yosys's abc needs)
-from two netlists each: `rc` (Magic-extracted R and C, the default) and `plain` (the kit's
-netlist, no parasitics). It writes
+`make` runs a job per core (`make -jN` chooses; one ngspice run per job). It characterises eleven
+hd cells (the ten of the brief and buf_1, which Yosys's abc needs) at tt_025C_1v80 from two
+netlists each: `rc` (Magic-extracted R and C, the default) and `plain` (the kit's netlist, no
+parasitics). It writes
 
 - `build/netlists/sky130_fd_sc_hd/<cell>.{plain,c,rc}.spice`
 - `build/lib/sky130_fd_sc_hd__tt_025C_1v80/<cell>.lib` (rc) and `...tt_025C_1v80.plain/<cell>.lib`
 - `build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib` and `....plain.lib` (merged; a copy of the rc one
   is committed under `samples/`, `make sample`)
 - `reports/accuracy.csv`, `reports/release1.md`, `reports/findings.md`, `reports/errors_*.png`,
-  `reports/netlists.md`
+  `reports/netlists.md` (`jaggedpin compare`, `jaggedpin netlists`)
+- `reports/effort.*` (`make effort`), `reports/path.md` (`make path`), `reports/elmore.md` (`make elmore`);
+  each study leaves a stamp in `build/done/` and runs again when its sources change.
 
-Then (`make corners`, part of `make`) the hdll twins and the ss/ff corners: hd at
-ss_n40C_1v44 and ff_100C_1v95, hdll (inv_1, inv_4, nand2_8, nand4_1, nor3_2, a21oi_1, o21ai_2,
-mux2i_1, xnor2_1, buf_1 and a211oi_1, the stand-in for a2111oi, which hdll lacks) at all three,
-each merged, compared and checked as above, then `jaggedpin effort` per (library, corner),
-`jaggedpin twins` (reports/twins.md), `jaggedpin path-corners` (reports/path_corners.md) and
-`jaggedpin corners` (reports/corners.md). Reports of a library or corner other than hd tt go to
-`reports/<lib>__<corner>/`; `reports/accuracy.csv` holds every (library, corner).
+It checks both libraries with OpenSTA and Yosys (`jaggedpin check`: no Warning/Error line, a path
+through every cell, abc maps an adder and a comparator onto our cells only). A rerun does only
+what is missing or stale (a cell's results depend on the characterisation sources only).
+Variables: `CELLS`, `LIB`, `CORNER`, `KINDS`, `BUILD`, `JOBS`, `EFFORT_JOBS`. Times: "Run times" below.
 
-All of it checks every library with OpenSTA and Yosys (`jaggedpin check`: no Warning/Error line, a
-path through every cell, abc maps an adder and a comparator onto our cells only). `make -j4`
-runs cells in parallel; a rerun does only what is missing or stale (a cell's results depend on
-the characterisation sources only). Variables: `CELLS`, `LIB`, `CORNER`, `KINDS`, `BUILD`.
-Measured here: `make -j4` from an empty build, 8 cores shared with other work: 13 min.
+### The long target: `make everything`
 
-`make test` runs every test module; `tests/test_release.py` is the CI gate: it characterises a
-fixed sample (inv_1, buf_1, nand2_1, nand4_1, xnor2_1, a2111oi_0; rc and plain) afresh, reads
-every file in OpenSTA, maps with Yosys, compares with the shipped tables, plays the Liberty back
-against ngspice at off-grid points, times four random chains of the sample in OpenSTA against
-whole-path ngspice (check/chains.py), and plants four faults. It prints a summary table (check,
-figure, bound, result: pass, gap (a row of GAPS.md) or FAIL) and then the list of figures not yet
-met (GAPS.md) before pytest's closing line. Run time: see "Run times" below.
+The main job, then (`make corners`) the hdll twins and the ss/ff corners: hd at ss_n40C_1v44 and
+ff_100C_1v95, hdll (inv_1, inv_4, nand2_8, nand4_1, nor3_2, a21oi_1, o21ai_2, mux2i_1, xnor2_1,
+buf_1 and a211oi_1, the stand-in for a2111oi, which hdll lacks) at all three, each merged, compared
+and checked as above, then `jaggedpin effort` per (library, corner), `jaggedpin twins`
+(reports/twins.md), `jaggedpin path-corners` (reports/path_corners.md) and `jaggedpin corners`
+(reports/corners.md). Reports of a library or corner other than hd tt go to
+`reports/<lib>__<corner>/`; `reports/accuracy.csv` holds every (library, corner). Each library's
+netlists are extracted once before any of its corners runs. The other studies are commands of
+their own, run by hand: `jaggedpin pincap`, `causes`, `drive`, `bench`, and `make -k library` (the
+whole library, hours).
+
+A command run before its inputs exist says which file is missing and the make command that makes
+it, in one line (exit 2): `jaggedpin compare inv_1` in an empty build folder prints
+`jaggedpin: error: missing build/lib/sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__inv_1.json: run
+\`make libs CELLS=inv_1 KINDS=rc\` first`. The effort, path and Elmore studies make their own
+inputs from the kit (netlists, fits, the path's cells outside the sample).
+
+`make test` runs every test module; `tests/test_release.py` is the CI gate: it takes a fixed sample
+(inv_1, buf_1, nand2_1, nand4_1, xnor2_1, a2111oi_0; rc and plain) through the Makefile's own `libs`
+target (tests/conftest.make_libs: what `make` built and is not stale is reused, nand2_1 is
+characterised then; in CI's clean clone `make` has just written them afresh), reads every file in
+OpenSTA, maps with Yosys, compares with the shipped tables, plays the Liberty back against ngspice
+at off-grid points, times four random chains of the sample in OpenSTA against whole-path ngspice
+(check/chains.py), and plants four faults. It prints a summary table (check, figure, bound,
+result: pass, gap (a row of GAPS.md) or FAIL) and then the list of figures not yet met (GAPS.md)
+before pytest's closing line.
 
 ## Figures not yet met
 
