@@ -10,103 +10,103 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 
 | cell | netlist | edge | tt_025C_1v80 | ss_n40C_1v44 | ff_100C_1v95 | signed_tt | signed_ss | signed_ff |
 |---|---|---|---|---|---|---|---|---|
-| a2111oi_0 | plain | fall | 17.7 | 15.1 | 14.2 | -19.3 | -13.0 | -20.5 |
-| a2111oi_0 | plain | rise | 16.8 | 13.3 | 7.4 | -15.6 | -11.5 | -0.4 |
-| a2111oi_0 | rc | fall | 1.0 | 1.6 | 2.1 | -0.5 | -0.7 | 0.5 |
-| a2111oi_0 | rc | rise | 5.4 | 8.7 | 20.7 | 5.4 | 8.3 | 19.7 |
-| a21oi_1 | plain | fall | 17.2 | 14.8 | 15.5 | -19.0 | -14.1 | -21.7 |
-| a21oi_1 | plain | rise | 8.7 | 9.7 | 15.2 | -7.1 | 3.0 | -6.4 |
-| a21oi_1 | rc | fall | 1.7 | 3.6 | 2.0 | -2.3 | -3.6 | -2.0 |
-| a21oi_1 | rc | rise | 11.5 | 21.5 | 9.1 | 11.5 | 18.8 | 9.6 |
-| buf_1 | plain | fall | 16.6 | 18.1 | 14.7 | -13.9 | -12.5 | -12.3 |
-| buf_1 | plain | rise | 11.6 | 16.1 | 14.0 | -18.7 | -3.3 | -21.5 |
-| buf_1 | rc | fall | 5.6 | 9.6 | 4.5 | 9.5 | 11.7 | 7.9 |
-| buf_1 | rc | rise | 13.6 | 28.9 | 10.0 | 9.2 | 18.6 | 6.7 |
-| inv_1 | plain | fall | 17.1 | 20.5 | 15.6 | -19.5 | -18.8 | -23.6 |
-| inv_1 | plain | rise | 12.6 | 24.3 | 7.8 | 12.5 | 20.5 | 8.2 |
-| inv_1 | rc | fall | 6.9 | 9.5 | 6.4 | -7.6 | -9.5 | -6.9 |
-| inv_1 | rc | rise | 24.3 | 49.7 | 18.3 | 24.2 | 39.9 | 18.8 |
-| inv_4 | plain | fall | 19.6 | 15.8 | 20.3 | -19.4 | -14.0 | -27.9 |
-| inv_4 | plain | rise | 11.8 | 4.0 | 15.3 | -9.4 | 0.3 | -12.5 |
-| inv_4 | rc | fall | 1.5 | 2.1 | 1.8 | -1.4 | -1.6 | -2.0 |
-| inv_4 | rc | rise | 6.3 | 12.9 | 4.1 | 6.7 | 10.5 | 4.7 |
-| mux2i_1 | plain | fall | 23.8 | 20.9 | 22.9 | -23.5 | -17.0 | -19.8 |
-| mux2i_1 | plain | rise | 10.0 | 9.1 | 12.6 | -11.8 | -6.1 | -7.1 |
-| mux2i_1 | rc | fall | 3.8 | 5.9 | 2.7 | -3.3 | -4.8 | 1.5 |
-| mux2i_1 | rc | rise | 9.8 | 7.7 | 6.7 | 6.1 | 7.1 | 8.4 |
-| nand2_8 | plain | fall | 37.6 | 26.2 | 40.4 | -37.2 | -19.7 | -41.9 |
+| a2111oi_0 | plain | fall | 17.7 | 15.2 | 14.3 | -19.4 | -13.0 | -20.5 |
+| a2111oi_0 | plain | rise | 16.8 | 13.3 | 7.4 | -15.5 | -11.4 | -0.5 |
+| a2111oi_0 | rc | fall | 1.0 | 1.5 | 2.0 | -0.6 | -0.7 | 0.5 |
+| a2111oi_0 | rc | rise | 5.3 | 8.6 | 20.7 | 5.5 | 8.3 | 19.7 |
+| a21oi_1 | plain | fall | 17.2 | 14.8 | 15.6 | -19.0 | -14.1 | -21.7 |
+| a21oi_1 | plain | rise | 8.8 | 9.7 | 15.2 | -7.1 | 3.0 | -6.5 |
+| a21oi_1 | rc | fall | 1.7 | 3.6 | 2.1 | -2.3 | -3.6 | -2.0 |
+| a21oi_1 | rc | rise | 11.4 | 21.4 | 9.1 | 11.6 | 19.0 | 9.5 |
+| buf_1 | plain | fall | 16.8 | 18.2 | 14.8 | -13.9 | -12.6 | -12.4 |
+| buf_1 | plain | rise | 11.6 | 16.1 | 14.0 | -18.7 | -3.3 | -21.6 |
+| buf_1 | rc | fall | 5.7 | 9.8 | 4.7 | 9.5 | 11.7 | 7.8 |
+| buf_1 | rc | rise | 13.5 | 28.8 | 9.8 | 9.2 | 18.8 | 6.7 |
+| inv_1 | plain | fall | 17.2 | 20.5 | 15.6 | -19.5 | -18.9 | -23.6 |
+| inv_1 | plain | rise | 12.6 | 24.3 | 7.8 | 12.6 | 20.5 | 8.1 |
+| inv_1 | rc | fall | 6.9 | 9.6 | 6.4 | -7.6 | -9.5 | -6.9 |
+| inv_1 | rc | rise | 24.2 | 49.7 | 18.2 | 24.2 | 39.8 | 18.8 |
+| inv_4 | plain | fall | 19.5 | 15.8 | 20.3 | -19.4 | -14.0 | -27.9 |
+| inv_4 | plain | rise | 11.8 | 3.9 | 15.3 | -9.4 | 0.3 | -12.5 |
+| inv_4 | rc | fall | 1.7 | 2.2 | 1.9 | -1.5 | -1.6 | -2.1 |
+| inv_4 | rc | rise | 6.2 | 12.8 | 4.1 | 6.7 | 10.5 | 4.7 |
+| mux2i_1 | plain | fall | 23.9 | 21.0 | 23.0 | -23.5 | -17.0 | -19.8 |
+| mux2i_1 | plain | rise | 10.0 | 9.2 | 12.7 | -11.8 | -6.1 | -7.1 |
+| mux2i_1 | rc | fall | 3.9 | 6.0 | 2.9 | -3.3 | -4.8 | 1.4 |
+| mux2i_1 | rc | rise | 9.7 | 7.6 | 6.6 | 6.2 | 7.1 | 8.3 |
+| nand2_8 | plain | fall | 37.6 | 26.2 | 40.5 | -37.2 | -19.7 | -41.9 |
 | nand2_8 | plain | rise | 24.9 | 19.5 | 27.9 | -23.1 | -17.7 | -25.1 |
-| nand2_8 | rc | fall | 3.9 | 2.3 | 5.6 | -3.5 | 0.4 | -5.1 |
-| nand2_8 | rc | rise | 7.6 | 6.0 | 8.3 | -7.5 | -7.3 | -8.5 |
-| nand4_1 | plain | fall | 13.8 | 12.4 | 13.2 | -16.4 | -12.1 | -16.6 |
-| nand4_1 | plain | rise | 10.7 | 8.6 | 12.8 | -9.0 | -3.3 | -10.7 |
-| nand4_1 | rc | fall | 1.5 | 2.3 | 1.2 | -0.4 | -1.6 | -0.5 |
-| nand4_1 | rc | rise | 5.5 | 8.4 | 4.0 | 5.5 | 8.0 | 5.5 |
-| nor3_2 | plain | fall | 20.5 | 15.9 | 20.7 | -21.8 | -13.8 | -26.7 |
-| nor3_2 | plain | rise | 14.1 | 9.0 | 17.2 | -11.2 | -0.9 | -13.6 |
-| nor3_2 | rc | fall | 2.5 | 2.6 | 2.7 | -3.2 | -3.0 | -4.1 |
-| nor3_2 | rc | rise | 10.0 | 21.1 | 6.5 | 10.6 | 19.7 | 7.7 |
-| o21ai_2 | plain | fall | 19.2 | 13.9 | 17.6 | -20.0 | -12.2 | -16.3 |
-| o21ai_2 | plain | rise | 12.6 | 6.7 | 15.0 | -11.0 | -6.1 | -12.2 |
-| o21ai_2 | rc | fall | 1.2 | 1.3 | 2.3 | 0.4 | 0.1 | 1.5 |
-| o21ai_2 | rc | rise | 3.3 | 4.4 | 3.3 | 3.2 | 4.1 | 2.1 |
-| xnor2_1 | plain | fall | 21.9 | 21.3 | 21.5 | -21.4 | -18.6 | -22.1 |
-| xnor2_1 | plain | rise | 19.6 | 13.8 | 21.5 | -20.3 | -14.1 | -21.9 |
-| xnor2_1 | rc | fall | 2.8 | 4.5 | 2.6 | -2.4 | -2.9 | -2.6 |
-| xnor2_1 | rc | rise | 2.3 | 3.1 | 2.2 | -0.3 | -0.3 | 0.5 |
+| nand2_8 | rc | fall | 4.0 | 2.3 | 5.8 | -3.5 | 0.4 | -5.2 |
+| nand2_8 | rc | rise | 7.8 | 6.1 | 8.4 | -7.6 | -7.3 | -8.6 |
+| nand4_1 | plain | fall | 13.8 | 12.5 | 13.2 | -16.4 | -12.1 | -16.6 |
+| nand4_1 | plain | rise | 10.7 | 8.6 | 12.8 | -8.9 | -3.3 | -10.7 |
+| nand4_1 | rc | fall | 1.5 | 2.4 | 1.2 | -0.3 | -1.5 | -0.5 |
+| nand4_1 | rc | rise | 5.5 | 8.3 | 4.0 | 5.5 | 8.0 | 5.5 |
+| nor3_2 | plain | fall | 20.6 | 15.9 | 20.7 | -21.8 | -13.9 | -26.7 |
+| nor3_2 | plain | rise | 14.1 | 8.9 | 17.3 | -11.2 | -0.8 | -13.7 |
+| nor3_2 | rc | fall | 2.5 | 2.6 | 2.7 | -3.3 | -3.1 | -4.1 |
+| nor3_2 | rc | rise | 9.9 | 21.1 | 6.4 | 10.6 | 19.8 | 7.7 |
+| o21ai_2 | plain | fall | 19.3 | 13.9 | 17.6 | -20.0 | -12.2 | -16.3 |
+| o21ai_2 | plain | rise | 12.6 | 6.7 | 15.1 | -11.1 | -6.1 | -12.2 |
+| o21ai_2 | rc | fall | 1.2 | 1.2 | 2.2 | 0.3 | 0.1 | 1.4 |
+| o21ai_2 | rc | rise | 3.3 | 4.2 | 3.2 | 3.2 | 4.0 | 2.1 |
+| xnor2_1 | plain | fall | 22.0 | 21.4 | 21.5 | -21.6 | -18.7 | -22.1 |
+| xnor2_1 | plain | rise | 19.7 | 13.8 | 21.6 | -20.3 | -14.1 | -21.9 |
+| xnor2_1 | rc | fall | 3.0 | 4.6 | 2.8 | -2.5 | -3.0 | -2.8 |
+| xnor2_1 | rc | rise | 2.2 | 3.2 | 2.2 | -0.3 | -0.4 | 0.5 |
 
-- tt_025C_1v80: 40 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 4.6%.
+- tt_025C_1v80: 40 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 4.7%.
 - ss_n40C_1v44: 38 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 6.0%.
-- ff_100C_1v95: 40 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 4.1%.
+- ff_100C_1v95: 40 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 4.0%.
 
 ### sky130_fd_sc_hdll
 
 | cell | netlist | edge | tt_025C_1v80 | ss_n40C_1v44 | ff_100C_1v95 | signed_tt | signed_ss | signed_ff |
 |---|---|---|---|---|---|---|---|---|
-| a211oi_1 | plain | fall | 21.8 | 17.8 | 21.8 | -22.7 | -14.7 | -27.3 |
-| a211oi_1 | plain | rise | 17.4 | 12.9 | 16.6 | -16.3 | -11.4 | -14.4 |
+| a211oi_1 | plain | fall | 21.8 | 17.8 | 21.7 | -22.7 | -14.7 | -27.3 |
+| a211oi_1 | plain | rise | 17.5 | 12.9 | 16.6 | -16.3 | -11.4 | -14.4 |
 | a211oi_1 | rc | fall | 1.0 | 1.2 | 1.0 | -1.2 | -0.9 | -1.5 |
-| a211oi_1 | rc | rise | 4.7 | 8.1 | 3.6 | 4.5 | 7.3 | 3.6 |
-| a21oi_1 | plain | fall | 18.3 | 15.3 | 18.2 | -20.6 | -14.5 | -25.0 |
+| a211oi_1 | rc | rise | 4.7 | 8.1 | 3.5 | 4.6 | 7.3 | 3.5 |
+| a21oi_1 | plain | fall | 18.3 | 15.5 | 18.2 | -20.6 | -14.5 | -24.9 |
 | a21oi_1 | plain | rise | 10.0 | 8.0 | 11.7 | -7.7 | -0.2 | -8.8 |
-| a21oi_1 | rc | fall | 1.5 | 2.6 | 1.6 | -1.9 | -2.7 | -2.0 |
-| a21oi_1 | rc | rise | 10.4 | 18.0 | 8.0 | 10.7 | 16.3 | 8.9 |
-| buf_1 | plain | fall | 19.0 | 20.0 | 16.7 | -15.7 | -17.0 | -13.8 |
-| buf_1 | plain | rise | 13.4 | 16.9 | 16.1 | -19.1 | -4.7 | -23.5 |
-| buf_1 | rc | fall | 4.9 | 8.6 | 3.8 | 8.0 | 10.5 | 6.3 |
-| buf_1 | rc | rise | 12.2 | 26.3 | 9.0 | 7.8 | 17.2 | 5.5 |
-| inv_1 | plain | fall | 18.0 | 20.0 | 16.8 | -20.6 | -19.3 | -23.8 |
-| inv_1 | plain | rise | 12.4 | 24.8 | 9.0 | 10.7 | 16.1 | 8.9 |
-| inv_1 | rc | fall | 7.1 | 9.9 | 6.2 | -7.6 | -9.8 | -6.6 |
-| inv_1 | rc | rise | 24.4 | 46.0 | 20.1 | 23.3 | 37.4 | 20.7 |
-| inv_4 | plain | fall | 20.9 | 16.1 | 21.5 | -22.0 | -14.1 | -25.3 |
-| inv_4 | plain | rise | 14.5 | 6.8 | 17.5 | -12.7 | -4.6 | -14.6 |
-| inv_4 | rc | fall | 1.1 | 1.1 | 1.5 | -1.5 | -0.6 | -2.7 |
-| inv_4 | rc | rise | 3.0 | 6.2 | 1.7 | 3.1 | 5.1 | 2.0 |
-| mux2i_1 | plain | fall | 25.3 | 21.8 | 25.6 | -24.0 | -17.9 | -26.2 |
-| mux2i_1 | plain | rise | 12.7 | 8.7 | 13.7 | -10.5 | -5.8 | -10.8 |
-| mux2i_1 | rc | fall | 3.1 | 5.2 | 2.5 | -3.5 | -4.8 | -3.1 |
-| mux2i_1 | rc | rise | 5.0 | 5.8 | 4.3 | 5.4 | 6.4 | 6.0 |
+| a21oi_1 | rc | fall | 1.6 | 2.6 | 1.6 | -1.9 | -2.7 | -2.0 |
+| a21oi_1 | rc | rise | 10.4 | 17.9 | 8.0 | 10.7 | 16.3 | 8.9 |
+| buf_1 | plain | fall | 19.1 | 19.8 | 16.8 | -15.9 | -17.0 | -13.8 |
+| buf_1 | plain | rise | 13.5 | 16.9 | 16.2 | -19.1 | -4.7 | -23.7 |
+| buf_1 | rc | fall | 5.0 | 8.7 | 3.9 | 7.9 | 10.5 | 6.2 |
+| buf_1 | rc | rise | 12.2 | 26.4 | 8.9 | 7.6 | 17.5 | 5.5 |
+| inv_1 | plain | fall | 18.1 | 20.0 | 16.9 | -20.6 | -19.3 | -23.8 |
+| inv_1 | plain | rise | 12.4 | 24.9 | 9.0 | 10.7 | 16.1 | 9.0 |
+| inv_1 | rc | fall | 7.2 | 9.9 | 6.2 | -7.6 | -9.8 | -6.6 |
+| inv_1 | rc | rise | 24.3 | 46.0 | 20.0 | 23.2 | 37.4 | 20.8 |
+| inv_4 | plain | fall | 20.8 | 16.1 | 21.5 | -21.9 | -14.1 | -25.3 |
+| inv_4 | plain | rise | 14.6 | 6.8 | 17.4 | -12.7 | -4.6 | -14.6 |
+| inv_4 | rc | fall | 1.3 | 1.1 | 1.7 | -1.6 | -0.6 | -2.8 |
+| inv_4 | rc | rise | 2.9 | 6.1 | 1.6 | 3.1 | 5.2 | 2.0 |
+| mux2i_1 | plain | fall | 25.4 | 21.9 | 25.7 | -24.1 | -17.9 | -26.3 |
+| mux2i_1 | plain | rise | 12.8 | 8.7 | 13.8 | -10.5 | -5.8 | -10.8 |
+| mux2i_1 | rc | fall | 3.1 | 5.3 | 2.6 | -3.6 | -4.8 | -3.1 |
+| mux2i_1 | rc | rise | 4.9 | 5.8 | 4.2 | 5.4 | 6.4 | 6.0 |
 | nand2_8 | plain | fall | 41.2 | 29.9 | 44.9 | -39.8 | -23.5 | -46.5 |
-| nand2_8 | plain | rise | 26.2 | 21.6 | 28.8 | -24.2 | -20.1 | -26.6 |
-| nand2_8 | rc | fall | 5.2 | 2.6 | 7.1 | -5.1 | -0.6 | -6.8 |
-| nand2_8 | rc | rise | 9.4 | 8.8 | 10.3 | -9.6 | -8.9 | -10.5 |
-| nand4_1 | plain | fall | 15.6 | 13.4 | 15.7 | -18.4 | -13.0 | -18.5 |
-| nand4_1 | plain | rise | 12.2 | 9.0 | 13.5 | -10.3 | -5.2 | -11.4 |
-| nand4_1 | rc | fall | 1.0 | 1.6 | 1.0 | -0.4 | -1.2 | -0.1 |
-| nand4_1 | rc | rise | 5.0 | 6.5 | 3.4 | 4.3 | 5.9 | 4.3 |
-| nor3_2 | plain | fall | 22.7 | 18.0 | 23.0 | -23.2 | -14.9 | -28.4 |
-| nor3_2 | plain | rise | 16.9 | 7.8 | 18.8 | -14.5 | -4.9 | -15.2 |
-| nor3_2 | rc | fall | 2.3 | 2.2 | 2.4 | -2.9 | -2.5 | -4.0 |
-| nor3_2 | rc | rise | 10.0 | 18.9 | 7.2 | 10.4 | 18.1 | 8.0 |
-| o21ai_2 | plain | fall | 22.1 | 15.3 | 23.1 | -22.1 | -13.3 | -25.8 |
-| o21ai_2 | plain | rise | 15.4 | 11.1 | 17.2 | -13.9 | -8.4 | -14.6 |
-| o21ai_2 | rc | fall | 1.1 | 1.1 | 0.7 | 0.8 | 0.8 | 0.0 |
-| o21ai_2 | rc | rise | 1.9 | 2.8 | 1.1 | 1.8 | 2.7 | 0.9 |
-| xnor2_1 | plain | fall | 23.6 | 22.1 | 23.0 | -23.4 | -19.0 | -23.5 |
-| xnor2_1 | plain | rise | 21.8 | 16.0 | 21.8 | -22.2 | -16.1 | -22.8 |
-| xnor2_1 | rc | fall | 3.0 | 4.1 | 2.9 | -2.6 | -2.7 | -3.0 |
-| xnor2_1 | rc | rise | 2.2 | 3.1 | 2.4 | -0.3 | -0.4 | 0.6 |
+| nand2_8 | plain | rise | 26.3 | 21.7 | 28.9 | -24.2 | -20.1 | -26.7 |
+| nand2_8 | rc | fall | 5.4 | 2.7 | 7.3 | -5.2 | -0.6 | -6.9 |
+| nand2_8 | rc | rise | 9.5 | 8.9 | 10.5 | -9.7 | -9.0 | -10.6 |
+| nand4_1 | plain | fall | 15.6 | 13.5 | 15.7 | -18.4 | -13.0 | -18.5 |
+| nand4_1 | plain | rise | 12.3 | 9.0 | 13.5 | -10.3 | -5.2 | -11.5 |
+| nand4_1 | rc | fall | 1.0 | 1.6 | 0.9 | -0.4 | -1.2 | -0.1 |
+| nand4_1 | rc | rise | 4.8 | 6.4 | 3.4 | 4.3 | 5.8 | 4.3 |
+| nor3_2 | plain | fall | 22.7 | 18.0 | 22.9 | -23.3 | -14.9 | -28.3 |
+| nor3_2 | plain | rise | 16.9 | 7.8 | 18.8 | -14.6 | -4.8 | -15.3 |
+| nor3_2 | rc | fall | 2.3 | 2.3 | 2.5 | -3.0 | -2.6 | -3.9 |
+| nor3_2 | rc | rise | 9.9 | 18.9 | 7.1 | 10.4 | 18.1 | 8.0 |
+| o21ai_2 | plain | fall | 22.1 | 15.2 | 23.1 | -22.1 | -13.3 | -25.8 |
+| o21ai_2 | plain | rise | 15.5 | 11.2 | 17.3 | -13.9 | -8.4 | -14.6 |
+| o21ai_2 | rc | fall | 1.0 | 1.1 | 0.8 | 0.8 | 0.7 | -0.0 |
+| o21ai_2 | rc | rise | 1.9 | 2.8 | 1.0 | 1.8 | 2.7 | 0.8 |
+| xnor2_1 | plain | fall | 23.7 | 22.2 | 23.1 | -23.6 | -19.0 | -23.5 |
+| xnor2_1 | plain | rise | 21.9 | 16.0 | 21.9 | -22.2 | -16.1 | -22.7 |
+| xnor2_1 | rc | fall | 3.0 | 4.2 | 3.0 | -2.7 | -2.8 | -3.1 |
+| xnor2_1 | rc | rise | 2.2 | 3.2 | 2.4 | -0.3 | -0.4 | 0.6 |
 
 - tt_025C_1v80: 38 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 3.9%.
 - ss_n40C_1v44: 39 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 5.5%.
@@ -118,36 +118,36 @@ Each row over the mission bound, with the same statistic recomputed three ways f
 
 | library | corner | cell | netlist | edge | median_abs_err_pct | with_kit_side_state_pct | side_states_differ | c_netlist_pct | plain_netlist_pct |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | a21oi_1 | rc | rise | 11.5 | 9.4 | B1 | 1.8 | 8.7 |
-| sky130_fd_sc_hd | tt_025C_1v80 | buf_1 | rc | rise | 13.6 | nan | nan | 4.5 | 11.6 |
-| sky130_fd_sc_hd | tt_025C_1v80 | inv_1 | rc | rise | 24.3 | nan | nan | 14.9 | 12.6 |
+| sky130_fd_sc_hd | tt_025C_1v80 | a21oi_1 | rc | rise | 11.4 | 9.4 | B1 | 1.8 | 8.8 |
+| sky130_fd_sc_hd | tt_025C_1v80 | buf_1 | rc | rise | 13.5 | nan | nan | 4.5 | 11.6 |
+| sky130_fd_sc_hd | tt_025C_1v80 | inv_1 | rc | rise | 24.2 | nan | nan | 14.9 | 12.6 |
 | sky130_fd_sc_hd | tt_025C_1v80 | nand2_8 | plain | fall | 37.6 | nan | nan | 27.1 | 37.6 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | a21oi_1 | rc | rise | 21.5 | 18.7 | B1 | 15.6 | 9.7 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | buf_1 | rc | rise | 28.9 | nan | nan | 24.1 | 16.1 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | a21oi_1 | rc | rise | 21.4 | 18.6 | B1 | 15.4 | 9.7 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | buf_1 | rc | rise | 28.8 | nan | nan | 24.0 | 16.1 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | inv_1 | rc | rise | 49.7 | nan | nan | 44.0 | 24.3 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | inv_4 | rc | rise | 12.9 | nan | nan | 3.9 | 4.0 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | inv_4 | rc | rise | 12.8 | nan | nan | 3.9 | 3.9 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nand2_8 | plain | fall | 26.2 | nan | nan | 18.7 | 26.2 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | nor3_2 | rc | rise | 21.1 | nan | nan | 13.8 | 9.0 |
-| sky130_fd_sc_hd | ff_100C_1v95 | a2111oi_0 | rc | rise | 20.7 | 3.4 | B1, C1, D1 | 12.3 | 7.4 |
-| sky130_fd_sc_hd | ff_100C_1v95 | inv_1 | rc | rise | 18.3 | nan | nan | 7.3 | 7.8 |
-| sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | fall | 40.4 | nan | nan | 33.9 | 40.4 |
-| sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | rise | 27.9 | nan | nan | 19.3 | 27.9 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | a21oi_1 | rc | rise | 10.4 | nan | nan | 1.8 | 10.0 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | buf_1 | rc | rise | 12.2 | nan | nan | 3.8 | 13.4 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | inv_1 | rc | rise | 24.4 | nan | nan | 15.7 | 12.4 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | mux2i_1 | plain | fall | 25.3 | nan | nan | 17.8 | 25.3 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | nor3_2 | rc | rise | 21.1 | nan | nan | 13.8 | 8.9 |
+| sky130_fd_sc_hd | ff_100C_1v95 | a2111oi_0 | rc | rise | 20.7 | 3.3 | B1, C1, D1 | 12.2 | 7.4 |
+| sky130_fd_sc_hd | ff_100C_1v95 | inv_1 | rc | rise | 18.2 | nan | nan | 7.2 | 7.8 |
+| sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | fall | 40.5 | nan | nan | 33.9 | 40.5 |
+| sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | rise | 27.9 | nan | nan | 19.4 | 27.9 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | a21oi_1 | rc | rise | 10.4 | nan | nan | 1.9 | 10.0 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | buf_1 | rc | rise | 12.2 | nan | nan | 3.7 | 13.5 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | inv_1 | rc | rise | 24.3 | nan | nan | 15.7 | 12.4 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | mux2i_1 | plain | fall | 25.4 | nan | nan | 17.8 | 25.4 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | nand2_8 | plain | fall | 41.2 | nan | nan | 31.2 | 41.2 |
-| sky130_fd_sc_hdll | tt_025C_1v80 | nand2_8 | plain | rise | 26.2 | nan | nan | 21.0 | 26.2 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | a21oi_1 | rc | rise | 18.0 | nan | nan | 11.8 | 8.0 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | buf_1 | rc | rise | 26.3 | nan | nan | 22.1 | 16.9 |
-| sky130_fd_sc_hdll | ss_n40C_1v44 | inv_1 | rc | rise | 46.0 | nan | nan | 39.3 | 24.8 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | nand2_8 | plain | rise | 26.3 | nan | nan | 21.0 | 26.3 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | a21oi_1 | rc | rise | 17.9 | nan | nan | 11.7 | 8.0 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | buf_1 | rc | rise | 26.4 | nan | nan | 22.2 | 16.9 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | inv_1 | rc | rise | 46.0 | nan | nan | 39.4 | 24.9 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | nand2_8 | plain | fall | 29.9 | nan | nan | 23.3 | 29.9 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | nor3_2 | rc | rise | 18.9 | nan | nan | 11.3 | 7.8 |
-| sky130_fd_sc_hdll | ff_100C_1v95 | inv_1 | rc | rise | 20.1 | nan | nan | 9.9 | 9.0 |
-| sky130_fd_sc_hdll | ff_100C_1v95 | mux2i_1 | plain | fall | 25.6 | nan | nan | 19.1 | 25.6 |
+| sky130_fd_sc_hdll | ff_100C_1v95 | inv_1 | rc | rise | 20.0 | nan | nan | 9.8 | 9.0 |
+| sky130_fd_sc_hdll | ff_100C_1v95 | mux2i_1 | plain | fall | 25.7 | nan | nan | 19.1 | 25.7 |
 | sky130_fd_sc_hdll | ff_100C_1v95 | nand2_8 | plain | fall | 44.9 | nan | nan | 36.4 | 44.9 |
-| sky130_fd_sc_hdll | ff_100C_1v95 | nand2_8 | plain | rise | 28.8 | nan | nan | 21.9 | 28.8 |
-| sky130_fd_sc_hdll | ff_100C_1v95 | nand2_8 | rc | rise | 10.3 | nan | nan | 21.9 | 28.8 |
+| sky130_fd_sc_hdll | ff_100C_1v95 | nand2_8 | plain | rise | 28.9 | nan | nan | 21.8 | 28.9 |
+| sky130_fd_sc_hdll | ff_100C_1v95 | nand2_8 | rc | rise | 10.5 | nan | nan | 21.8 | 28.9 |
 
 ## The kit's own consistency per corner: one PMOS, several shipped slopes
 
@@ -155,27 +155,27 @@ Arcs whose output is pulled up by a single W=1 um, L=0.15 um hvt PMOS (found in 
 
 | corner | arcs | shipped_spread_pct | inv_1_shipped_rank | ours_spread_pct | inv_1_ours_over_shipped | peers_ours_over_shipped | peers | kit_share_points |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 18 | 31.905 | 1 | 2.688 | 1.268 | 1.054 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 20.307 |
-| ss_n40C_1v44 | 18 | 58.927 | 1 | 1.556 | 1.538 | 1.106 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 39.115 |
-| ff_100C_1v95 | 18 | 24.127 | 1 | 3.250 | 1.184 | 1.031 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 14.859 |
+| tt_025C_1v80 | 18 | 31.905 | 1 | 2.658 | 1.268 | 1.053 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 20.349 |
+| ss_n40C_1v44 | 18 | 58.927 | 1 | 1.519 | 1.539 | 1.106 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 39.148 |
+| ff_100C_1v95 | 18 | 24.127 | 1 | 3.156 | 1.184 | 1.030 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 14.954 |
 
 | corner | cell | pin | shipped_ns_per_pF | ours_ns_per_pF | ours_over_shipped |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | inv_1 | A | 5.617 | 7.122 | 1.268 |
-| tt_025C_1v80 | nand4_1 | A | 6.663 | 7.285 | 1.093 |
-| tt_025C_1v80 | nand4_1 | B | 7.227 | 7.301 | 1.010 |
-| tt_025C_1v80 | nand4_1 | C | 7.207 | 7.314 | 1.015 |
-| tt_025C_1v80 | nand4_1 | D | 6.400 | 7.140 | 1.116 |
-| ss_n40C_1v44 | inv_1 | A | 17.193 | 26.449 | 1.538 |
-| ss_n40C_1v44 | nand4_1 | A | 22.755 | 26.774 | 1.177 |
-| ss_n40C_1v44 | nand4_1 | B | 26.181 | 26.826 | 1.025 |
-| ss_n40C_1v44 | nand4_1 | C | 25.951 | 26.861 | 1.035 |
-| ss_n40C_1v44 | nand4_1 | D | 21.747 | 26.514 | 1.219 |
+| tt_025C_1v80 | inv_1 | A | 5.617 | 7.121 | 1.268 |
+| tt_025C_1v80 | nand4_1 | A | 6.663 | 7.280 | 1.093 |
+| tt_025C_1v80 | nand4_1 | B | 7.227 | 7.296 | 1.010 |
+| tt_025C_1v80 | nand4_1 | C | 7.207 | 7.310 | 1.014 |
+| tt_025C_1v80 | nand4_1 | D | 6.400 | 7.138 | 1.115 |
+| ss_n40C_1v44 | inv_1 | A | 17.193 | 26.457 | 1.539 |
+| ss_n40C_1v44 | nand4_1 | A | 22.755 | 26.779 | 1.177 |
+| ss_n40C_1v44 | nand4_1 | B | 26.181 | 26.822 | 1.025 |
+| ss_n40C_1v44 | nand4_1 | C | 25.951 | 26.858 | 1.035 |
+| ss_n40C_1v44 | nand4_1 | D | 21.747 | 26.515 | 1.219 |
 | ff_100C_1v95 | inv_1 | A | 3.880 | 4.593 | 1.184 |
-| ff_100C_1v95 | nand4_1 | A | 4.471 | 4.718 | 1.055 |
-| ff_100C_1v95 | nand4_1 | B | 4.730 | 4.729 | 1.000 |
-| ff_100C_1v95 | nand4_1 | C | 4.714 | 4.743 | 1.006 |
-| ff_100C_1v95 | nand4_1 | D | 4.245 | 4.615 | 1.087 |
+| ff_100C_1v95 | nand4_1 | A | 4.471 | 4.714 | 1.054 |
+| ff_100C_1v95 | nand4_1 | B | 4.730 | 4.726 | 0.999 |
+| ff_100C_1v95 | nand4_1 | C | 4.714 | 4.738 | 1.005 |
+| ff_100C_1v95 | nand4_1 | D | 4.245 | 4.613 | 1.087 |
 
 ## Which side state the kit's tables used, per corner
 
@@ -190,11 +190,11 @@ Per arc with several sensitising side states: the state whose cell_* table match
 | sky130_fd_sc_hd | a211oi_1 | C1 | cell_rise | {"A1": 0, "A2": 1, "B1": 0} | {"A1": 0, "A2": 1, "B1": 0} | {"A1": 0, "A2": 0, "B1": 0} | 24.0 | False |
 | sky130_fd_sc_hd | a21oi_1 | B1 | cell_rise | {"A1": 0, "A2": 1} | {"A1": 0, "A2": 1} | {"A1": 0, "A2": 0} | 30.5 | False |
 | sky130_fd_sc_hd | mux2i_1 | A0 | cell_fall | {"A1": 0, "S": 0} | {"A1": 0, "S": 0} | {"A1": 1, "S": 0} | 6.6 | False |
-| sky130_fd_sc_hd | mux2i_1 | A0 | cell_rise | {"A1": 0, "S": 0} | {"A1": 0, "S": 0} | {"A1": 0, "S": 0} | 11.2 | True |
-| sky130_fd_sc_hd | mux2i_1 | A1 | cell_fall | {"A0": 0, "S": 1} | {"A0": 0, "S": 1} | {"A0": 1, "S": 1} | 7.8 | False |
+| sky130_fd_sc_hd | mux2i_1 | A0 | cell_rise | {"A1": 0, "S": 0} | {"A1": 0, "S": 0} | {"A1": 0, "S": 0} | 11.5 | True |
+| sky130_fd_sc_hd | mux2i_1 | A1 | cell_fall | {"A0": 0, "S": 1} | {"A0": 0, "S": 1} | {"A0": 1, "S": 1} | 7.9 | False |
 | sky130_fd_sc_hd | mux2i_1 | A1 | cell_rise | {"A0": 1, "S": 1} | {"A0": 1, "S": 1} | {"A0": 0, "S": 1} | 9.2 | False |
-| sky130_fd_sc_hd | mux2i_1 | S | cell_fall | {"A0": 1, "A1": 0} | {"A0": 1, "A1": 0} | {"A0": 1, "A1": 0} | 44.9 | True |
-| sky130_fd_sc_hd | o21ai_2 | B1 | cell_fall | {"A1": 1, "A2": 0} | {"A1": 1, "A2": 0} | {"A1": 1, "A2": 1} | 14.5 | False |
+| sky130_fd_sc_hd | mux2i_1 | S | cell_fall | {"A0": 1, "A1": 0} | {"A0": 1, "A1": 0} | {"A0": 1, "A1": 0} | 44.8 | True |
+| sky130_fd_sc_hd | o21ai_2 | B1 | cell_fall | {"A1": 1, "A2": 0} | {"A1": 1, "A2": 0} | {"A1": 1, "A2": 1} | 14.4 | False |
 
 - 10 of 12 such (cell, pin, edge) arcs change state across the corners; median |error| of the best-matching state: 2.8% (our Liberty holds the slowest state at every corner).
 
@@ -204,10 +204,10 @@ At each corner's own mid grid point (3, 3); ours from our runs on that grid, shi
 
 | corner | table | ours_median | shipped_median | ours_over_shipped_median | ours_over_shipped_min | ours_over_shipped_max |
 |---|---|---|---|---|---|---|
-| ff_100C_1v95 | cell_fall | 0.749 | 0.745 | 0.997 | 0.970 | 1.312 |
-| ff_100C_1v95 | cell_rise | 0.702 | 0.685 | 0.992 | 0.968 | 1.266 |
-| ss_n40C_1v44 | cell_fall | 2.489 | 2.483 | 0.999 | 0.980 | 1.080 |
-| ss_n40C_1v44 | cell_rise | 3.540 | 3.371 | 1.044 | 0.992 | 1.149 |
+| ff_100C_1v95 | cell_fall | 0.750 | 0.745 | 0.998 | 0.970 | 1.313 |
+| ff_100C_1v95 | cell_rise | 0.702 | 0.685 | 0.992 | 0.967 | 1.266 |
+| ss_n40C_1v44 | cell_fall | 2.490 | 2.483 | 0.998 | 0.980 | 1.081 |
+| ss_n40C_1v44 | cell_rise | 3.539 | 3.371 | 1.044 | 0.992 | 1.149 |
 
 ## Corner scaling, sky130_fd_sc_hdll: delay at the corner / delay at tt
 
@@ -215,10 +215,10 @@ At each corner's own mid grid point (3, 3); ours from our runs on that grid, shi
 
 | corner | table | ours_median | shipped_median | ours_over_shipped_median | ours_over_shipped_min | ours_over_shipped_max |
 |---|---|---|---|---|---|---|
-| ff_100C_1v95 | cell_fall | 0.758 | 0.763 | 0.997 | 0.967 | 1.005 |
-| ff_100C_1v95 | cell_rise | 0.710 | 0.718 | 0.986 | 0.965 | 0.997 |
+| ff_100C_1v95 | cell_fall | 0.758 | 0.763 | 0.997 | 0.966 | 1.005 |
+| ff_100C_1v95 | cell_rise | 0.710 | 0.718 | 0.986 | 0.966 | 0.996 |
 | ss_n40C_1v44 | cell_fall | 2.402 | 2.392 | 1.003 | 0.983 | 1.088 |
-| ss_n40C_1v44 | cell_rise | 3.324 | 3.191 | 1.035 | 0.993 | 1.119 |
+| ss_n40C_1v44 | cell_rise | 3.321 | 3.191 | 1.036 | 0.993 | 1.119 |
 
 ## Logical effort across corners, sky130_fd_sc_hd
 

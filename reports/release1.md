@@ -8,178 +8,178 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 
 | cell | netlist | edge | n_points | median_abs_err_pct | delay_median_signed_pct | transition_median_signed_pct | bound_pct | within_bound |
 |---|---|---|---|---|---|---|---|---|
-| a2111oi_0 | plain | fall | 490 | 17.7 | -19.3 | -17.2 | 25.0 | True |
-| a2111oi_0 | plain | rise | 490 | 16.8 | -15.6 | -21.0 | 25.0 | True |
-| a2111oi_0 | rc | fall | 490 | 1.0 | -0.5 | -0.1 | 10.0 | True |
-| a2111oi_0 | rc | rise | 490 | 5.4 | 5.4 | 5.3 | 10.0 | True |
-| a21oi_1 | plain | fall | 294 | 17.2 | -19.0 | -16.0 | 25.0 | True |
-| a21oi_1 | plain | rise | 294 | 8.7 | -7.1 | -10.1 | 25.0 | True |
+| a2111oi_0 | plain | fall | 490 | 17.7 | -19.4 | -17.3 | 25.0 | True |
+| a2111oi_0 | plain | rise | 490 | 16.8 | -15.5 | -21.0 | 25.0 | True |
+| a2111oi_0 | rc | fall | 490 | 1.0 | -0.6 | -0.1 | 10.0 | True |
+| a2111oi_0 | rc | rise | 490 | 5.3 | 5.5 | 5.2 | 10.0 | True |
+| a21oi_1 | plain | fall | 294 | 17.2 | -19.0 | -16.1 | 25.0 | True |
+| a21oi_1 | plain | rise | 294 | 8.8 | -7.1 | -10.1 | 25.0 | True |
 | a21oi_1 | rc | fall | 294 | 1.7 | -2.3 | -0.6 | 10.0 | True |
-| a21oi_1 | rc | rise | 294 | 11.5 | 11.5 | 11.5 | 10.0 | False |
-| buf_1 | plain | fall | 98 | 16.6 | -13.9 | -21.0 | 25.0 | True |
-| buf_1 | plain | rise | 98 | 11.6 | -18.7 | -3.3 | 25.0 | True |
-| buf_1 | rc | fall | 98 | 5.6 | 9.5 | -0.7 | 10.0 | True |
-| buf_1 | rc | rise | 98 | 13.6 | 9.2 | 14.5 | 10.0 | False |
-| inv_1 | plain | fall | 98 | 17.1 | -19.5 | -16.9 | 25.0 | True |
-| inv_1 | plain | rise | 98 | 12.6 | 12.5 | 0.4 | 25.0 | True |
+| a21oi_1 | rc | rise | 294 | 11.4 | 11.6 | 11.4 | 10.0 | False |
+| buf_1 | plain | fall | 98 | 16.8 | -13.9 | -21.2 | 25.0 | True |
+| buf_1 | plain | rise | 98 | 11.6 | -18.7 | -3.4 | 25.0 | True |
+| buf_1 | rc | fall | 98 | 5.7 | 9.5 | -1.0 | 10.0 | True |
+| buf_1 | rc | rise | 98 | 13.5 | 9.2 | 14.5 | 10.0 | False |
+| inv_1 | plain | fall | 98 | 17.2 | -19.5 | -17.0 | 25.0 | True |
+| inv_1 | plain | rise | 98 | 12.6 | 12.6 | 0.5 | 25.0 | True |
 | inv_1 | rc | fall | 98 | 6.9 | -7.6 | -3.3 | 10.0 | True |
-| inv_1 | rc | rise | 98 | 24.3 | 24.2 | 24.4 | 10.0 | False |
-| inv_4 | plain | fall | 98 | 19.6 | -19.4 | -19.8 | 25.0 | True |
-| inv_4 | plain | rise | 98 | 11.8 | -9.4 | -13.4 | 25.0 | True |
-| inv_4 | rc | fall | 98 | 1.5 | -1.4 | 0.2 | 10.0 | True |
-| inv_4 | rc | rise | 98 | 6.3 | 6.7 | 5.7 | 10.0 | True |
-| mux2i_1 | plain | fall | 392 | 23.8 | -23.5 | -24.0 | 25.0 | True |
-| mux2i_1 | plain | rise | 392 | 10.0 | -11.8 | -8.8 | 25.0 | True |
-| mux2i_1 | rc | fall | 392 | 3.8 | -3.3 | 0.8 | 10.0 | True |
-| mux2i_1 | rc | rise | 392 | 9.8 | 6.1 | 10.4 | 10.0 | True |
-| nand2_8 | plain | fall | 196 | 37.6 | -37.2 | -39.5 | 25.0 | False |
-| nand2_8 | plain | rise | 196 | 24.9 | -23.1 | -26.1 | 25.0 | True |
-| nand2_8 | rc | fall | 196 | 3.9 | -3.5 | -3.4 | 10.0 | True |
-| nand2_8 | rc | rise | 196 | 7.6 | -7.5 | -7.7 | 10.0 | True |
-| nand4_1 | plain | fall | 392 | 13.8 | -16.4 | -12.8 | 25.0 | True |
-| nand4_1 | plain | rise | 392 | 10.7 | -9.0 | -12.7 | 25.0 | True |
-| nand4_1 | rc | fall | 392 | 1.5 | -0.4 | 1.3 | 10.0 | True |
-| nand4_1 | rc | rise | 392 | 5.5 | 5.5 | 5.5 | 10.0 | True |
-| nor3_2 | plain | fall | 294 | 20.5 | -21.8 | -19.6 | 25.0 | True |
-| nor3_2 | plain | rise | 294 | 14.1 | -11.2 | -14.7 | 25.0 | True |
-| nor3_2 | rc | fall | 294 | 2.5 | -3.2 | -1.3 | 10.0 | True |
-| nor3_2 | rc | rise | 294 | 10.0 | 10.6 | 9.4 | 10.0 | True |
-| o21ai_2 | plain | fall | 294 | 19.2 | -20.0 | -19.0 | 25.0 | True |
-| o21ai_2 | plain | rise | 294 | 12.6 | -11.0 | -13.7 | 25.0 | True |
-| o21ai_2 | rc | fall | 294 | 1.2 | 0.4 | 1.2 | 10.0 | True |
+| inv_1 | rc | rise | 98 | 24.2 | 24.2 | 24.3 | 10.0 | False |
+| inv_4 | plain | fall | 98 | 19.5 | -19.4 | -19.6 | 25.0 | True |
+| inv_4 | plain | rise | 98 | 11.8 | -9.4 | -13.5 | 25.0 | True |
+| inv_4 | rc | fall | 98 | 1.7 | -1.5 | 0.0 | 10.0 | True |
+| inv_4 | rc | rise | 98 | 6.2 | 6.7 | 5.7 | 10.0 | True |
+| mux2i_1 | plain | fall | 392 | 23.9 | -23.5 | -24.2 | 25.0 | True |
+| mux2i_1 | plain | rise | 392 | 10.0 | -11.8 | -8.9 | 25.0 | True |
+| mux2i_1 | rc | fall | 392 | 3.9 | -3.3 | 0.5 | 10.0 | True |
+| mux2i_1 | rc | rise | 392 | 9.7 | 6.2 | 10.2 | 10.0 | True |
+| nand2_8 | plain | fall | 196 | 37.6 | -37.2 | -39.6 | 25.0 | False |
+| nand2_8 | plain | rise | 196 | 24.9 | -23.1 | -26.2 | 25.0 | True |
+| nand2_8 | rc | fall | 196 | 4.0 | -3.5 | -3.5 | 10.0 | True |
+| nand2_8 | rc | rise | 196 | 7.8 | -7.6 | -7.9 | 10.0 | True |
+| nand4_1 | plain | fall | 392 | 13.8 | -16.4 | -12.9 | 25.0 | True |
+| nand4_1 | plain | rise | 392 | 10.7 | -8.9 | -12.8 | 25.0 | True |
+| nand4_1 | rc | fall | 392 | 1.5 | -0.3 | 1.1 | 10.0 | True |
+| nand4_1 | rc | rise | 392 | 5.5 | 5.5 | 5.4 | 10.0 | True |
+| nor3_2 | plain | fall | 294 | 20.6 | -21.8 | -19.6 | 25.0 | True |
+| nor3_2 | plain | rise | 294 | 14.1 | -11.2 | -14.8 | 25.0 | True |
+| nor3_2 | rc | fall | 294 | 2.5 | -3.3 | -1.3 | 10.0 | True |
+| nor3_2 | rc | rise | 294 | 9.9 | 10.6 | 9.3 | 10.0 | True |
+| o21ai_2 | plain | fall | 294 | 19.3 | -20.0 | -19.2 | 25.0 | True |
+| o21ai_2 | plain | rise | 294 | 12.6 | -11.1 | -13.6 | 25.0 | True |
+| o21ai_2 | rc | fall | 294 | 1.2 | 0.3 | 1.1 | 10.0 | True |
 | o21ai_2 | rc | rise | 294 | 3.3 | 3.2 | 3.6 | 10.0 | True |
-| xnor2_1 | plain | fall | 392 | 21.9 | -21.4 | -22.1 | 25.0 | True |
-| xnor2_1 | plain | rise | 392 | 19.6 | -20.3 | -18.7 | 25.0 | True |
-| xnor2_1 | rc | fall | 392 | 2.8 | -2.4 | -1.6 | 10.0 | True |
-| xnor2_1 | rc | rise | 392 | 2.3 | -0.3 | 4.8 | 10.0 | True |
+| xnor2_1 | plain | fall | 392 | 22.0 | -21.6 | -22.3 | 25.0 | True |
+| xnor2_1 | plain | rise | 392 | 19.7 | -20.3 | -18.8 | 25.0 | True |
+| xnor2_1 | rc | fall | 392 | 3.0 | -2.5 | -1.8 | 10.0 | True |
+| xnor2_1 | rc | rise | 392 | 2.2 | -0.3 | 4.5 | 10.0 | True |
 
 40 of 44 (cell, netlist, edge) rows within bound.
 
 Rows over the bound, each a row of [GAPS.md](../GAPS.md) with its measured reason (the measurements: [causes.md](causes.md), hd tt_025C_1v80); the bound is not widened:
 
-- a21oi_1 rc rise: 11.5% -- p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md)
-- buf_1 rc rise: 13.6% -- p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md)
-- inv_1 rc rise: 24.3% -- the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md)
+- a21oi_1 rc rise: 11.4% -- p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md)
+- buf_1 rc rise: 13.5% -- p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md)
+- inv_1 rc rise: 24.2% -- the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md)
 - nand2_8 plain fall: 37.6% -- the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md)
 
 Per-table figures for every arc: [accuracy.csv](accuracy.csv); histograms: [errors_rc.png](errors_rc.png), [errors_plain.png](errors_plain.png).
 
 ## Pin capacitance
 
-Pin capacitance is the charge the input source delivers from the start of the input ramp until the output has settled within 1% of its rail (or the ramp has ended, if later), divided by the supply: it holds the gate charge and the Miller charge of the full output swing, which is what a driver must deliver for one edge. Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
+Pin capacitance is the charge the input source delivers while the input moves between its slew thresholds, divided by that swing (arcs/capacitance.py, window `slew`): chosen among five windows measured in the same transients by OpenSTA against whole-path ngspice on random chains (reports/pincap.md). Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
 
 Error in % against the shipped value:
 
 | cell | pin | table | shipped_fF | plain | rc |
 |---|---|---|---|---|---|
-| a2111oi_0 | A1 | capacitance | 1.9 | -27.2 | 12.7 |
-| a2111oi_0 | A1 | fall_capacitance | 1.9 | -25.0 | 16.3 |
-| a2111oi_0 | A1 | rise_capacitance | 1.9 | -29.3 | 9.3 |
-| a2111oi_0 | A2 | capacitance | 1.8 | -27.0 | 9.2 |
-| a2111oi_0 | A2 | fall_capacitance | 1.8 | -24.3 | 13.4 |
-| a2111oi_0 | A2 | rise_capacitance | 1.9 | -29.4 | 5.4 |
-| a2111oi_0 | B1 | capacitance | 1.7 | -21.1 | 12.8 |
-| a2111oi_0 | B1 | fall_capacitance | 1.7 | -16.0 | 19.7 |
-| a2111oi_0 | B1 | rise_capacitance | 1.8 | -25.5 | 6.6 |
-| a2111oi_0 | C1 | capacitance | 1.9 | -27.1 | 15.8 |
-| a2111oi_0 | C1 | fall_capacitance | 1.8 | -21.5 | 24.7 |
-| a2111oi_0 | C1 | rise_capacitance | 2.0 | -32.1 | 8.1 |
-| a2111oi_0 | D1 | capacitance | 1.8 | -21.1 | 18.6 |
-| a2111oi_0 | D1 | fall_capacitance | 1.6 | -14.5 | 28.5 |
-| a2111oi_0 | D1 | rise_capacitance | 1.9 | -26.7 | 10.1 |
-| a21oi_1 | A1 | capacitance | 2.4 | -8.8 | 15.6 |
-| a21oi_1 | A1 | fall_capacitance | 2.3 | -5.5 | 20.0 |
-| a21oi_1 | A1 | rise_capacitance | 2.4 | -12.0 | 11.5 |
-| a21oi_1 | A2 | capacitance | 2.3 | -9.6 | 6.6 |
-| a21oi_1 | A2 | fall_capacitance | 2.2 | -5.6 | 11.7 |
-| a21oi_1 | A2 | rise_capacitance | 2.4 | -13.3 | 2.1 |
-| a21oi_1 | B1 | capacitance | 2.3 | -6.5 | 15.3 |
-| a21oi_1 | B1 | fall_capacitance | 2.2 | 0.0 | 23.4 |
-| a21oi_1 | B1 | rise_capacitance | 2.5 | -12.2 | 8.3 |
-| buf_1 | A | capacitance | 2.1 | -17.3 | 10.7 |
-| buf_1 | A | fall_capacitance | 2.0 | -13.8 | 15.3 |
-| buf_1 | A | rise_capacitance | 2.2 | -20.6 | 6.5 |
-| inv_1 | A | capacitance | 2.3 | -5.6 | 10.2 |
-| inv_1 | A | fall_capacitance | 2.2 | -1.9 | 14.5 |
-| inv_1 | A | rise_capacitance | 2.4 | -9.0 | 6.2 |
-| inv_4 | A | capacitance | 9.0 | -3.5 | 11.7 |
-| inv_4 | A | fall_capacitance | 8.6 | 1.0 | 16.8 |
-| inv_4 | A | rise_capacitance | 9.4 | -7.6 | 7.0 |
-| mux2i_1 | A0 | capacitance | 2.2 | -1.7 | 15.7 |
-| mux2i_1 | A0 | fall_capacitance | 2.1 | 3.3 | 21.6 |
-| mux2i_1 | A0 | rise_capacitance | 2.3 | -6.2 | 10.4 |
-| mux2i_1 | A1 | capacitance | 2.3 | -4.0 | 23.7 |
-| mux2i_1 | A1 | fall_capacitance | 2.2 | 0.6 | 30.1 |
-| mux2i_1 | A1 | rise_capacitance | 2.4 | -8.1 | 17.8 |
-| mux2i_1 | S | capacitance | 4.7 | -8.1 | 11.2 |
-| mux2i_1 | S | fall_capacitance | 4.5 | -4.6 | 15.4 |
-| mux2i_1 | S | rise_capacitance | 4.8 | -11.4 | 7.4 |
-| nand2_8 | A | capacitance | 16.9 | 2.6 | 16.6 |
-| nand2_8 | A | fall_capacitance | 16.4 | 5.7 | 20.1 |
-| nand2_8 | A | rise_capacitance | 17.4 | -0.3 | 13.2 |
-| nand2_8 | B | capacitance | 17.2 | -1.2 | 13.5 |
-| nand2_8 | B | fall_capacitance | 16.3 | 3.4 | 18.7 |
-| nand2_8 | B | rise_capacitance | 18.1 | -5.4 | 8.8 |
-| nand4_1 | A | capacitance | 2.3 | -6.1 | 15.8 |
-| nand4_1 | A | fall_capacitance | 2.3 | -4.4 | 17.8 |
-| nand4_1 | A | rise_capacitance | 2.4 | -7.7 | 13.9 |
-| nand4_1 | B | capacitance | 2.4 | -11.2 | 15.3 |
-| nand4_1 | B | fall_capacitance | 2.3 | -9.2 | 18.0 |
-| nand4_1 | B | rise_capacitance | 2.5 | -13.1 | 12.7 |
-| nand4_1 | C | capacitance | 2.3 | -9.8 | 13.1 |
-| nand4_1 | C | fall_capacitance | 2.3 | -7.2 | 16.5 |
-| nand4_1 | C | rise_capacitance | 2.4 | -12.3 | 9.9 |
-| nand4_1 | D | capacitance | 2.3 | -7.8 | 7.7 |
-| nand4_1 | D | fall_capacitance | 2.2 | -4.0 | 12.2 |
-| nand4_1 | D | rise_capacitance | 2.4 | -11.3 | 3.7 |
-| nor3_2 | A | capacitance | 4.4 | -2.3 | 12.4 |
-| nor3_2 | A | fall_capacitance | 4.2 | 3.4 | 19.2 |
-| nor3_2 | A | rise_capacitance | 4.6 | -7.4 | 6.3 |
-| nor3_2 | B | capacitance | 4.4 | -2.1 | 14.2 |
-| nor3_2 | B | fall_capacitance | 4.1 | 5.3 | 22.9 |
-| nor3_2 | B | rise_capacitance | 4.7 | -8.6 | 6.7 |
-| nor3_2 | C | capacitance | 4.3 | -0.1 | 16.1 |
-| nor3_2 | C | fall_capacitance | 4.0 | 8.3 | 25.8 |
-| nor3_2 | C | rise_capacitance | 4.7 | -7.3 | 7.9 |
-| o21ai_2 | A1 | capacitance | 4.8 | -13.2 | 11.3 |
-| o21ai_2 | A1 | fall_capacitance | 4.6 | -8.9 | 16.6 |
-| o21ai_2 | A1 | rise_capacitance | 5.1 | -17.1 | 6.4 |
-| o21ai_2 | A2 | capacitance | 4.4 | -4.0 | 10.6 |
-| o21ai_2 | A2 | fall_capacitance | 4.1 | 2.2 | 17.5 |
-| o21ai_2 | A2 | rise_capacitance | 4.7 | -9.3 | 4.6 |
-| o21ai_2 | B1 | capacitance | 4.4 | -0.8 | 15.0 |
-| o21ai_2 | B1 | fall_capacitance | 4.2 | 2.5 | 18.8 |
-| o21ai_2 | B1 | rise_capacitance | 4.5 | -3.9 | 11.5 |
-| xnor2_1 | A | capacitance | 4.5 | -10.0 | 4.8 |
-| xnor2_1 | A | fall_capacitance | 4.3 | -6.6 | 8.5 |
-| xnor2_1 | A | rise_capacitance | 4.7 | -13.1 | 1.4 |
-| xnor2_1 | B | capacitance | 4.6 | -19.2 | 5.4 |
-| xnor2_1 | B | fall_capacitance | 4.5 | -17.6 | 7.8 |
-| xnor2_1 | B | rise_capacitance | 4.7 | -20.6 | 3.1 |
+| a2111oi_0 | A1 | capacitance | 1.9 | -34.6 | 2.7 |
+| a2111oi_0 | A1 | fall_capacitance | 1.9 | -32.5 | 5.6 |
+| a2111oi_0 | A1 | rise_capacitance | 1.9 | -36.5 | -0.1 |
+| a2111oi_0 | A2 | capacitance | 1.8 | -29.4 | 5.6 |
+| a2111oi_0 | A2 | fall_capacitance | 1.8 | -30.0 | 6.2 |
+| a2111oi_0 | A2 | rise_capacitance | 1.9 | -28.8 | 5.2 |
+| a2111oi_0 | B1 | capacitance | 1.7 | -27.3 | 3.3 |
+| a2111oi_0 | B1 | fall_capacitance | 1.7 | -27.1 | 5.0 |
+| a2111oi_0 | B1 | rise_capacitance | 1.8 | -27.5 | 1.8 |
+| a2111oi_0 | C1 | capacitance | 1.9 | -33.8 | 1.1 |
+| a2111oi_0 | C1 | fall_capacitance | 1.8 | -34.5 | 1.6 |
+| a2111oi_0 | C1 | rise_capacitance | 2.0 | -33.3 | 0.7 |
+| a2111oi_0 | D1 | capacitance | 1.8 | -29.4 | 3.4 |
+| a2111oi_0 | D1 | fall_capacitance | 1.6 | -31.4 | 3.6 |
+| a2111oi_0 | D1 | rise_capacitance | 1.9 | -27.6 | 3.3 |
+| a21oi_1 | A1 | capacitance | 2.4 | -17.6 | 2.0 |
+| a21oi_1 | A1 | fall_capacitance | 2.3 | -14.8 | 4.9 |
+| a21oi_1 | A1 | rise_capacitance | 2.4 | -20.4 | -0.6 |
+| a21oi_1 | A2 | capacitance | 2.3 | -12.5 | 1.9 |
+| a21oi_1 | A2 | fall_capacitance | 2.2 | -12.6 | 2.5 |
+| a21oi_1 | A2 | rise_capacitance | 2.4 | -12.5 | 1.5 |
+| a21oi_1 | B1 | capacitance | 2.3 | -13.8 | 2.4 |
+| a21oi_1 | B1 | fall_capacitance | 2.2 | -14.7 | 2.9 |
+| a21oi_1 | B1 | rise_capacitance | 2.5 | -13.0 | 1.9 |
+| buf_1 | A | capacitance | 2.1 | -16.0 | 6.9 |
+| buf_1 | A | fall_capacitance | 2.0 | -19.8 | 0.8 |
+| buf_1 | A | rise_capacitance | 2.2 | -12.4 | 12.5 |
+| inv_1 | A | capacitance | 2.3 | -13.3 | -0.0 |
+| inv_1 | A | fall_capacitance | 2.2 | -13.0 | 0.8 |
+| inv_1 | A | rise_capacitance | 2.4 | -13.5 | -0.8 |
+| inv_4 | A | capacitance | 9.0 | -9.0 | 1.4 |
+| inv_4 | A | fall_capacitance | 8.6 | -9.6 | 0.8 |
+| inv_4 | A | rise_capacitance | 9.4 | -8.5 | 2.0 |
+| mux2i_1 | A0 | capacitance | 2.2 | -13.9 | 0.5 |
+| mux2i_1 | A0 | fall_capacitance | 2.1 | -14.2 | 2.6 |
+| mux2i_1 | A0 | rise_capacitance | 2.3 | -13.6 | -1.4 |
+| mux2i_1 | A1 | capacitance | 2.3 | -15.9 | 4.2 |
+| mux2i_1 | A1 | fall_capacitance | 2.2 | -16.4 | 5.4 |
+| mux2i_1 | A1 | rise_capacitance | 2.4 | -15.4 | 3.0 |
+| mux2i_1 | S | capacitance | 4.7 | -8.8 | 8.1 |
+| mux2i_1 | S | fall_capacitance | 4.5 | -11.4 | 4.8 |
+| mux2i_1 | S | rise_capacitance | 4.8 | -6.4 | 11.3 |
+| nand2_8 | A | capacitance | 16.9 | -5.8 | 1.9 |
+| nand2_8 | A | fall_capacitance | 16.4 | -4.4 | 5.0 |
+| nand2_8 | A | rise_capacitance | 17.4 | -7.0 | -1.1 |
+| nand2_8 | B | capacitance | 17.2 | -4.8 | 6.6 |
+| nand2_8 | B | fall_capacitance | 16.3 | -4.9 | 5.3 |
+| nand2_8 | B | rise_capacitance | 18.1 | -4.7 | 7.9 |
+| nand4_1 | A | capacitance | 2.3 | -18.3 | -1.0 |
+| nand4_1 | A | fall_capacitance | 2.3 | -14.7 | 2.0 |
+| nand4_1 | A | rise_capacitance | 2.4 | -21.7 | -3.9 |
+| nand4_1 | B | capacitance | 2.4 | -18.3 | 2.4 |
+| nand4_1 | B | fall_capacitance | 2.3 | -16.7 | 4.0 |
+| nand4_1 | B | rise_capacitance | 2.5 | -19.9 | 0.9 |
+| nand4_1 | C | capacitance | 2.3 | -15.3 | 4.8 |
+| nand4_1 | C | fall_capacitance | 2.3 | -14.7 | 5.7 |
+| nand4_1 | C | rise_capacitance | 2.4 | -15.8 | 4.0 |
+| nand4_1 | D | capacitance | 2.3 | -11.3 | 3.1 |
+| nand4_1 | D | fall_capacitance | 2.2 | -12.2 | 3.0 |
+| nand4_1 | D | rise_capacitance | 2.4 | -10.5 | 3.2 |
+| nor3_2 | A | capacitance | 4.4 | -8.6 | 3.7 |
+| nor3_2 | A | fall_capacitance | 4.2 | -7.1 | 5.4 |
+| nor3_2 | A | rise_capacitance | 4.6 | -9.9 | 2.2 |
+| nor3_2 | B | capacitance | 4.4 | -9.7 | 3.6 |
+| nor3_2 | B | fall_capacitance | 4.1 | -10.7 | 2.8 |
+| nor3_2 | B | rise_capacitance | 4.7 | -8.8 | 4.2 |
+| nor3_2 | C | capacitance | 4.3 | -9.0 | 3.6 |
+| nor3_2 | C | fall_capacitance | 4.0 | -12.3 | 0.7 |
+| nor3_2 | C | rise_capacitance | 4.7 | -6.2 | 6.2 |
+| o21ai_2 | A1 | capacitance | 4.8 | -15.9 | 4.5 |
+| o21ai_2 | A1 | fall_capacitance | 4.6 | -15.4 | 4.4 |
+| o21ai_2 | A1 | rise_capacitance | 5.1 | -16.5 | 4.5 |
+| o21ai_2 | A2 | capacitance | 4.4 | -10.5 | 2.6 |
+| o21ai_2 | A2 | fall_capacitance | 4.1 | -13.1 | 0.6 |
+| o21ai_2 | A2 | rise_capacitance | 4.7 | -8.3 | 4.5 |
+| o21ai_2 | B1 | capacitance | 4.4 | -8.1 | 3.9 |
+| o21ai_2 | B1 | fall_capacitance | 4.2 | -7.8 | 4.9 |
+| o21ai_2 | B1 | rise_capacitance | 4.5 | -8.5 | 3.0 |
+| xnor2_1 | A | capacitance | 4.5 | -9.4 | 4.0 |
+| xnor2_1 | A | fall_capacitance | 4.3 | -8.8 | 4.4 |
+| xnor2_1 | A | rise_capacitance | 4.7 | -9.9 | 3.5 |
+| xnor2_1 | B | capacitance | 4.6 | -16.6 | 6.9 |
+| xnor2_1 | B | fall_capacitance | 4.5 | -14.8 | 9.7 |
+| xnor2_1 | B | rise_capacitance | 4.7 | -18.3 | 4.2 |
 
 ## Run
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 346 | 3 | 7.3 | 7.9 |
-| inv_4 | rc | 1 | 346 | 3 | 15.1 | 15.8 |
-| nand2_8 | rc | 2 | 692 | 3 | 121.8 | 123.4 |
-| nand4_1 | rc | 4 | 1386 | 4 | 40.3 | 42.8 |
-| nor3_2 | rc | 3 | 1038 | 3 | 49.3 | 51.3 |
-| a21oi_1 | rc | 3 | 1730 | 3 | 37.5 | 41.3 |
-| o21ai_2 | rc | 3 | 1730 | 3 | 73.9 | 78.5 |
-| mux2i_1 | rc | 4 | 2076 | 3 | 70.4 | 77.2 |
-| xnor2_1 | rc | 4 | 1392 | 4 | 58.5 | 60.9 |
-| a2111oi_0 | rc | 5 | 3806 | 3 | 125.4 | 155.0 |
-| buf_1 | rc | 1 | 361 | 4 | 10.4 | 10.9 |
-| inv_1 | plain | 1 | 346 | 3 | 6.1 | 6.6 |
-| inv_4 | plain | 1 | 346 | 3 | 8.8 | 9.3 |
-| nand2_8 | plain | 2 | 692 | 3 | 39.8 | 40.6 |
-| nand4_1 | plain | 4 | 1385 | 4 | 24.5 | 26.7 |
-| nor3_2 | plain | 3 | 1038 | 3 | 25.7 | 27.4 |
-| a21oi_1 | plain | 3 | 1730 | 3 | 23.8 | 28.1 |
-| o21ai_2 | plain | 3 | 1730 | 3 | 40.8 | 44.5 |
-| mux2i_1 | plain | 4 | 2076 | 3 | 42.1 | 47.2 |
-| xnor2_1 | plain | 4 | 1397 | 4 | 36.5 | 39.5 |
-| a2111oi_0 | plain | 5 | 3806 | 3 | 73.0 | 105.3 |
-| buf_1 | plain | 1 | 350 | 4 | 10.2 | 10.7 |
+| inv_1 | rc | 1 | 375 | 4 | 2.9 | 3.6 |
+| inv_4 | rc | 1 | 379 | 4 | 8.9 | 9.6 |
+| nand2_8 | rc | 2 | 718 | 4 | 75.9 | 77.0 |
+| nand4_1 | rc | 4 | 1508 | 4 | 34.1 | 35.9 |
+| nor3_2 | rc | 3 | 1064 | 4 | 35.7 | 37.1 |
+| a21oi_1 | rc | 3 | 1793 | 4 | 30.1 | 32.2 |
+| o21ai_2 | rc | 3 | 1818 | 4 | 60.1 | 62.1 |
+| mux2i_1 | rc | 4 | 2122 | 4 | 73.3 | 75.9 |
+| xnor2_1 | rc | 4 | 1458 | 4 | 45.7 | 47.5 |
+| a2111oi_0 | rc | 5 | 3900 | 4 | 122.5 | 127.3 |
+| buf_1 | rc | 1 | 361 | 4 | 5.5 | 6.2 |
+| inv_1 | plain | 1 | 391 | 4 | 2.5 | 16.4 |
+| inv_4 | plain | 1 | 382 | 4 | 6.1 | 18.6 |
+| nand2_8 | plain | 2 | 775 | 4 | 42.2 | 55.4 |
+| nand4_1 | plain | 4 | 1547 | 4 | 23.7 | 36.9 |
+| nor3_2 | plain | 3 | 1085 | 4 | 22.2 | 34.9 |
+| a21oi_1 | plain | 3 | 1852 | 4 | 21.8 | 38.1 |
+| o21ai_2 | plain | 3 | 1889 | 4 | 39.2 | 41.3 |
+| mux2i_1 | plain | 4 | 2120 | 4 | 46.2 | 48.8 |
+| xnor2_1 | plain | 4 | 1498 | 4 | 31.6 | 33.3 |
+| a2111oi_0 | plain | 5 | 3973 | 4 | 93.2 | 97.7 |
+| buf_1 | plain | 1 | 367 | 4 | 4.2 | 4.9 |

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (911 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (326 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -158,15 +158,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 29.8 | 35.4 |
-| inv_4 | A | 4 | 33.5 | 40.5 |
-| nand2_8 | A B | 8 8 | 163.6 | 169.1 |
-| nand4_1 | A B C D | 2 2 2 1 | 70.1 | 76.4 |
-| nor3_2 | A B C | 2 2 2 | 86.3 | 94.0 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 85.7 | 92.5 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 131.1 | 139.7 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 98.2 | 105.4 |
-| xnor2_1 | A B | 2 2 | 69.9 | 77.1 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 157.6 | 165.0 |
+| inv_1 | A | 1 | 2.2 | 2.4 |
+| inv_4 | A | 4 | 8.8 | 9.2 |
+| nand2_8 | A B | 8 8 | 59.2 | 59.9 |
+| nand4_1 | A B C D | 2 2 2 1 | 16.1 | 16.4 |
+| nor3_2 | A B C | 2 2 2 | 27.6 | 28.2 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 20.5 | 20.8 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 36.6 | 37.0 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 33.4 | 33.7 |
+| xnor2_1 | A B | 2 2 | 17.6 | 18.0 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 68.3 | 69.2 |
 
-Total wall time 911 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 326 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

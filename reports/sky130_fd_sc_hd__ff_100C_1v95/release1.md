@@ -8,178 +8,178 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 
 | cell | netlist | edge | n_points | median_abs_err_pct | delay_median_signed_pct | transition_median_signed_pct | bound_pct | within_bound |
 |---|---|---|---|---|---|---|---|---|
-| a2111oi_0 | plain | fall | 490 | 14.2 | -20.5 | -10.8 | 25.0 | True |
-| a2111oi_0 | plain | rise | 490 | 7.4 | -0.4 | -6.2 | 25.0 | True |
-| a2111oi_0 | rc | fall | 490 | 2.1 | 0.5 | 2.4 | 10.0 | True |
-| a2111oi_0 | rc | rise | 490 | 20.7 | 19.7 | 21.7 | 10.0 | False |
-| a21oi_1 | plain | fall | 294 | 15.5 | -21.7 | -14.0 | 25.0 | True |
-| a21oi_1 | plain | rise | 294 | 15.2 | -6.4 | -11.1 | 25.0 | True |
-| a21oi_1 | rc | fall | 294 | 2.0 | -2.0 | -0.8 | 10.0 | True |
-| a21oi_1 | rc | rise | 294 | 9.1 | 9.6 | 8.5 | 10.0 | True |
-| buf_1 | plain | fall | 98 | 14.7 | -12.3 | -17.8 | 25.0 | True |
-| buf_1 | plain | rise | 98 | 14.0 | -21.5 | -7.2 | 25.0 | True |
-| buf_1 | rc | fall | 98 | 4.5 | 7.9 | -1.0 | 10.0 | True |
-| buf_1 | rc | rise | 98 | 10.0 | 6.7 | 10.5 | 10.0 | True |
+| a2111oi_0 | plain | fall | 490 | 14.3 | -20.5 | -10.9 | 25.0 | True |
+| a2111oi_0 | plain | rise | 490 | 7.4 | -0.5 | -6.3 | 25.0 | True |
+| a2111oi_0 | rc | fall | 490 | 2.0 | 0.5 | 2.2 | 10.0 | True |
+| a2111oi_0 | rc | rise | 490 | 20.7 | 19.7 | 21.6 | 10.0 | False |
+| a21oi_1 | plain | fall | 294 | 15.6 | -21.7 | -14.1 | 25.0 | True |
+| a21oi_1 | plain | rise | 294 | 15.2 | -6.5 | -11.2 | 25.0 | True |
+| a21oi_1 | rc | fall | 294 | 2.1 | -2.0 | -0.9 | 10.0 | True |
+| a21oi_1 | rc | rise | 294 | 9.1 | 9.5 | 8.5 | 10.0 | True |
+| buf_1 | plain | fall | 98 | 14.8 | -12.4 | -17.8 | 25.0 | True |
+| buf_1 | plain | rise | 98 | 14.0 | -21.6 | -7.3 | 25.0 | True |
+| buf_1 | rc | fall | 98 | 4.7 | 7.8 | -1.3 | 10.0 | True |
+| buf_1 | rc | rise | 98 | 9.8 | 6.7 | 10.4 | 10.0 | True |
 | inv_1 | plain | fall | 98 | 15.6 | -23.6 | -14.9 | 25.0 | True |
-| inv_1 | plain | rise | 98 | 7.8 | 8.2 | -2.9 | 25.0 | True |
-| inv_1 | rc | fall | 98 | 6.4 | -6.9 | -4.2 | 10.0 | True |
-| inv_1 | rc | rise | 98 | 18.3 | 18.8 | 13.7 | 10.0 | False |
+| inv_1 | plain | rise | 98 | 7.8 | 8.1 | -2.9 | 25.0 | True |
+| inv_1 | rc | fall | 98 | 6.4 | -6.9 | -4.3 | 10.0 | True |
+| inv_1 | rc | rise | 98 | 18.2 | 18.8 | 13.6 | 10.0 | False |
 | inv_4 | plain | fall | 98 | 20.3 | -27.9 | -17.6 | 25.0 | True |
-| inv_4 | plain | rise | 98 | 15.3 | -12.5 | -17.7 | 25.0 | True |
-| inv_4 | rc | fall | 98 | 1.8 | -2.0 | -1.0 | 10.0 | True |
-| inv_4 | rc | rise | 98 | 4.1 | 4.7 | 3.7 | 10.0 | True |
-| mux2i_1 | plain | fall | 392 | 22.9 | -19.8 | -24.6 | 25.0 | True |
-| mux2i_1 | plain | rise | 392 | 12.6 | -7.1 | -16.6 | 25.0 | True |
-| mux2i_1 | rc | fall | 392 | 2.7 | 1.5 | -1.0 | 10.0 | True |
-| mux2i_1 | rc | rise | 392 | 6.7 | 8.4 | 3.4 | 10.0 | True |
-| nand2_8 | plain | fall | 196 | 40.4 | -41.9 | -38.6 | 25.0 | False |
-| nand2_8 | plain | rise | 196 | 27.9 | -25.1 | -30.6 | 25.0 | False |
-| nand2_8 | rc | fall | 196 | 5.6 | -5.1 | -4.9 | 10.0 | True |
-| nand2_8 | rc | rise | 196 | 8.3 | -8.5 | -8.0 | 10.0 | True |
-| nand4_1 | plain | fall | 392 | 13.2 | -16.6 | -11.7 | 25.0 | True |
+| inv_4 | plain | rise | 98 | 15.3 | -12.5 | -17.8 | 25.0 | True |
+| inv_4 | rc | fall | 98 | 1.9 | -2.1 | -1.2 | 10.0 | True |
+| inv_4 | rc | rise | 98 | 4.1 | 4.7 | 3.6 | 10.0 | True |
+| mux2i_1 | plain | fall | 392 | 23.0 | -19.8 | -24.7 | 25.0 | True |
+| mux2i_1 | plain | rise | 392 | 12.7 | -7.1 | -16.7 | 25.0 | True |
+| mux2i_1 | rc | fall | 392 | 2.9 | 1.4 | -1.1 | 10.0 | True |
+| mux2i_1 | rc | rise | 392 | 6.6 | 8.3 | 3.3 | 10.0 | True |
+| nand2_8 | plain | fall | 196 | 40.5 | -41.9 | -38.6 | 25.0 | False |
+| nand2_8 | plain | rise | 196 | 27.9 | -25.1 | -30.5 | 25.0 | False |
+| nand2_8 | rc | fall | 196 | 5.8 | -5.2 | -5.1 | 10.0 | True |
+| nand2_8 | rc | rise | 196 | 8.4 | -8.6 | -8.2 | 10.0 | True |
+| nand4_1 | plain | fall | 392 | 13.2 | -16.6 | -11.9 | 25.0 | True |
 | nand4_1 | plain | rise | 392 | 12.8 | -10.7 | -14.3 | 25.0 | True |
-| nand4_1 | rc | fall | 392 | 1.2 | -0.5 | 0.5 | 10.0 | True |
+| nand4_1 | rc | fall | 392 | 1.2 | -0.5 | 0.4 | 10.0 | True |
 | nand4_1 | rc | rise | 392 | 4.0 | 5.5 | 3.3 | 10.0 | True |
-| nor3_2 | plain | fall | 294 | 20.7 | -26.7 | -18.1 | 25.0 | True |
-| nor3_2 | plain | rise | 294 | 17.2 | -13.6 | -20.5 | 25.0 | True |
-| nor3_2 | rc | fall | 294 | 2.7 | -4.1 | -1.8 | 10.0 | True |
-| nor3_2 | rc | rise | 294 | 6.5 | 7.7 | 5.6 | 10.0 | True |
+| nor3_2 | plain | fall | 294 | 20.7 | -26.7 | -18.3 | 25.0 | True |
+| nor3_2 | plain | rise | 294 | 17.3 | -13.7 | -20.5 | 25.0 | True |
+| nor3_2 | rc | fall | 294 | 2.7 | -4.1 | -1.9 | 10.0 | True |
+| nor3_2 | rc | rise | 294 | 6.4 | 7.7 | 5.4 | 10.0 | True |
 | o21ai_2 | plain | fall | 294 | 17.6 | -16.3 | -14.9 | 25.0 | True |
-| o21ai_2 | plain | rise | 294 | 15.0 | -12.2 | -15.5 | 25.0 | True |
-| o21ai_2 | rc | fall | 294 | 2.3 | 1.5 | 1.8 | 10.0 | True |
-| o21ai_2 | rc | rise | 294 | 3.3 | 2.1 | 4.2 | 10.0 | True |
+| o21ai_2 | plain | rise | 294 | 15.1 | -12.2 | -15.5 | 25.0 | True |
+| o21ai_2 | rc | fall | 294 | 2.2 | 1.4 | 1.8 | 10.0 | True |
+| o21ai_2 | rc | rise | 294 | 3.2 | 2.1 | 4.0 | 10.0 | True |
 | xnor2_1 | plain | fall | 392 | 21.5 | -22.1 | -20.9 | 25.0 | True |
-| xnor2_1 | plain | rise | 392 | 21.5 | -21.9 | -21.5 | 25.0 | True |
-| xnor2_1 | rc | fall | 392 | 2.6 | -2.6 | -1.4 | 10.0 | True |
-| xnor2_1 | rc | rise | 392 | 2.2 | 0.5 | 3.6 | 10.0 | True |
+| xnor2_1 | plain | rise | 392 | 21.6 | -21.9 | -21.5 | 25.0 | True |
+| xnor2_1 | rc | fall | 392 | 2.8 | -2.8 | -1.6 | 10.0 | True |
+| xnor2_1 | rc | rise | 392 | 2.2 | 0.5 | 3.5 | 10.0 | True |
 
 40 of 44 (cell, netlist, edge) rows within bound.
 
 Rows over the bound, each a row of [GAPS.md](../../GAPS.md) (the bound is not widened). What was measured about each (the kit's side state, the C-only and plain netlists, the kit's own same-PMOS consistency) is in [corners.md](../corners.md), 'Rows over the bound'; the tt causes of hd in [causes.md](../causes.md):
 
 - a2111oi_0 rc rise: 20.7% -- measured: with the side state the kit's table matches (B1, C1, D1 differ from our slowest) 3.4%; C-only netlist (no R) 12.3%; plain netlist 7.4% (reports/corners.md, Rows over the bound)
-- inv_1 rc rise: 18.3% -- measured: C-only netlist (no R) 7.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound)
-- nand2_8 plain fall: 40.4% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 33.9% (reports/corners.md, Rows over the bound)
+- inv_1 rc rise: 18.2% -- measured: C-only netlist (no R) 7.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound)
+- nand2_8 plain fall: 40.5% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 33.9% (reports/corners.md, Rows over the bound)
 - nand2_8 plain rise: 27.9% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 19.3% (reports/corners.md, Rows over the bound)
 
 Per-table figures for every arc: [accuracy.csv](../accuracy.csv); across corners: [corners.md](../corners.md).
 
 ## Pin capacitance
 
-Pin capacitance is the charge the input source delivers from the start of the input ramp until the output has settled within 1% of its rail (or the ramp has ended, if later), divided by the supply: it holds the gate charge and the Miller charge of the full output swing, which is what a driver must deliver for one edge. Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
+Pin capacitance is the charge the input source delivers while the input moves between its slew thresholds, divided by that swing (arcs/capacitance.py, window `slew`): chosen among five windows measured in the same transients by OpenSTA against whole-path ngspice on random chains (reports/pincap.md). Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
 
 Error in % against the shipped value:
 
 | cell | pin | table | shipped_fF | plain | rc |
 |---|---|---|---|---|---|
-| a2111oi_0 | A1 | capacitance | 2.0 | -26.7 | 11.4 |
-| a2111oi_0 | A1 | fall_capacitance | 2.0 | -25.3 | 13.6 |
-| a2111oi_0 | A1 | rise_capacitance | 2.0 | -28.0 | 9.2 |
-| a2111oi_0 | A2 | capacitance | 1.9 | -26.0 | 8.4 |
-| a2111oi_0 | A2 | fall_capacitance | 1.9 | -23.8 | 11.8 |
-| a2111oi_0 | A2 | rise_capacitance | 2.0 | -28.2 | 5.1 |
-| a2111oi_0 | B1 | capacitance | 1.9 | -21.2 | 10.5 |
-| a2111oi_0 | B1 | fall_capacitance | 1.8 | -17.4 | 15.7 |
-| a2111oi_0 | B1 | rise_capacitance | 1.9 | -24.6 | 5.8 |
-| a2111oi_0 | C1 | capacitance | 2.0 | -26.9 | 13.6 |
-| a2111oi_0 | C1 | fall_capacitance | 1.9 | -22.0 | 21.3 |
-| a2111oi_0 | C1 | rise_capacitance | 2.1 | -31.3 | 6.9 |
-| a2111oi_0 | D1 | capacitance | 1.9 | -21.0 | 16.5 |
-| a2111oi_0 | D1 | fall_capacitance | 1.7 | -14.7 | 25.8 |
-| a2111oi_0 | D1 | rise_capacitance | 2.0 | -26.4 | 8.5 |
-| a21oi_1 | A1 | capacitance | 2.4 | -9.7 | 14.0 |
-| a21oi_1 | A1 | fall_capacitance | 2.4 | -7.2 | 17.2 |
-| a21oi_1 | A1 | rise_capacitance | 2.5 | -12.1 | 10.9 |
-| a21oi_1 | A2 | capacitance | 2.4 | -10.0 | 5.8 |
-| a21oi_1 | A2 | fall_capacitance | 2.3 | -6.4 | 10.4 |
-| a21oi_1 | A2 | rise_capacitance | 2.5 | -13.4 | 1.6 |
-| a21oi_1 | B1 | capacitance | 2.4 | -9.0 | 11.7 |
-| a21oi_1 | B1 | fall_capacitance | 2.3 | -4.2 | 17.7 |
-| a21oi_1 | B1 | rise_capacitance | 2.6 | -13.4 | 6.3 |
-| buf_1 | A | capacitance | 2.2 | -19.5 | 6.9 |
-| buf_1 | A | fall_capacitance | 2.2 | -16.9 | 10.1 |
-| buf_1 | A | rise_capacitance | 2.3 | -21.8 | 3.9 |
-| inv_1 | A | capacitance | 2.4 | -6.6 | 8.6 |
-| inv_1 | A | fall_capacitance | 2.3 | -3.9 | 11.8 |
-| inv_1 | A | rise_capacitance | 2.5 | -9.2 | 5.6 |
-| inv_4 | A | capacitance | 9.4 | -5.1 | 9.5 |
-| inv_4 | A | fall_capacitance | 9.0 | -1.4 | 13.6 |
-| inv_4 | A | rise_capacitance | 9.8 | -8.5 | 5.6 |
-| mux2i_1 | A0 | capacitance | 2.3 | -2.0 | 14.9 |
-| mux2i_1 | A0 | fall_capacitance | 2.2 | 2.5 | 20.2 |
-| mux2i_1 | A0 | rise_capacitance | 2.4 | -6.1 | 10.0 |
-| mux2i_1 | A1 | capacitance | 2.3 | -4.7 | 22.4 |
-| mux2i_1 | A1 | fall_capacitance | 2.2 | -0.5 | 28.2 |
-| mux2i_1 | A1 | rise_capacitance | 2.4 | -8.5 | 17.2 |
-| mux2i_1 | S | capacitance | 4.9 | -9.3 | 9.4 |
-| mux2i_1 | S | fall_capacitance | 4.7 | -6.7 | 12.4 |
-| mux2i_1 | S | rise_capacitance | 5.0 | -11.8 | 6.4 |
-| nand2_8 | A | capacitance | 17.6 | 1.2 | 14.6 |
-| nand2_8 | A | fall_capacitance | 17.3 | 3.2 | 16.9 |
-| nand2_8 | A | rise_capacitance | 17.9 | -0.7 | 12.5 |
-| nand2_8 | B | capacitance | 18.0 | -2.4 | 11.9 |
-| nand2_8 | B | fall_capacitance | 17.1 | 1.9 | 16.7 |
-| nand2_8 | B | rise_capacitance | 18.8 | -6.2 | 7.5 |
-| nand4_1 | A | capacitance | 2.4 | -7.3 | 13.8 |
-| nand4_1 | A | fall_capacitance | 2.4 | -6.7 | 14.5 |
-| nand4_1 | A | rise_capacitance | 2.4 | -7.8 | 13.2 |
-| nand4_1 | B | capacitance | 2.5 | -11.9 | 13.6 |
-| nand4_1 | B | fall_capacitance | 2.4 | -10.4 | 15.5 |
-| nand4_1 | B | rise_capacitance | 2.5 | -13.4 | 11.7 |
-| nand4_1 | C | capacitance | 2.4 | -10.4 | 11.7 |
-| nand4_1 | C | fall_capacitance | 2.4 | -8.0 | 14.7 |
-| nand4_1 | C | rise_capacitance | 2.5 | -12.6 | 8.8 |
-| nand4_1 | D | capacitance | 2.4 | -8.4 | 6.6 |
-| nand4_1 | D | fall_capacitance | 2.3 | -4.9 | 10.7 |
-| nand4_1 | D | rise_capacitance | 2.5 | -11.6 | 2.8 |
-| nor3_2 | A | capacitance | 4.6 | -3.6 | 10.7 |
-| nor3_2 | A | fall_capacitance | 4.4 | 0.9 | 16.2 |
-| nor3_2 | A | rise_capacitance | 4.8 | -7.8 | 5.7 |
-| nor3_2 | B | capacitance | 4.5 | -2.8 | 13.0 |
-| nor3_2 | B | fall_capacitance | 4.3 | 4.0 | 20.9 |
-| nor3_2 | B | rise_capacitance | 4.8 | -8.8 | 6.1 |
-| nor3_2 | C | capacitance | 4.5 | -0.5 | 15.3 |
-| nor3_2 | C | fall_capacitance | 4.1 | 8.1 | 25.1 |
-| nor3_2 | C | rise_capacitance | 4.8 | -7.8 | 6.9 |
-| o21ai_2 | A1 | capacitance | 5.0 | -13.8 | 9.9 |
-| o21ai_2 | A1 | fall_capacitance | 4.8 | -10.0 | 14.6 |
-| o21ai_2 | A1 | rise_capacitance | 5.3 | -17.2 | 5.6 |
-| o21ai_2 | A2 | capacitance | 4.6 | -4.5 | 9.7 |
-| o21ai_2 | A2 | fall_capacitance | 4.3 | 1.7 | 16.7 |
-| o21ai_2 | A2 | rise_capacitance | 4.9 | -9.9 | 3.6 |
-| o21ai_2 | B1 | capacitance | 4.6 | -2.9 | 12.2 |
-| o21ai_2 | B1 | fall_capacitance | 4.5 | -0.2 | 15.3 |
-| o21ai_2 | B1 | rise_capacitance | 4.7 | -5.5 | 9.2 |
-| xnor2_1 | A | capacitance | 4.7 | -10.8 | 3.4 |
-| xnor2_1 | A | fall_capacitance | 4.5 | -8.0 | 6.6 |
-| xnor2_1 | A | rise_capacitance | 4.8 | -13.5 | 0.4 |
-| xnor2_1 | B | capacitance | 4.7 | -19.7 | 3.0 |
-| xnor2_1 | B | fall_capacitance | 4.6 | -18.7 | 4.3 |
-| xnor2_1 | B | rise_capacitance | 4.7 | -20.7 | 1.6 |
+| a2111oi_0 | A1 | capacitance | 2.0 | -32.0 | 3.5 |
+| a2111oi_0 | A1 | fall_capacitance | 2.0 | -30.9 | 5.3 |
+| a2111oi_0 | A1 | rise_capacitance | 2.0 | -33.0 | 1.8 |
+| a2111oi_0 | A2 | capacitance | 1.9 | -26.7 | 6.3 |
+| a2111oi_0 | A2 | fall_capacitance | 1.9 | -28.0 | 6.0 |
+| a2111oi_0 | A2 | rise_capacitance | 2.0 | -25.5 | 6.6 |
+| a2111oi_0 | B1 | capacitance | 1.9 | -24.7 | 3.7 |
+| a2111oi_0 | B1 | fall_capacitance | 1.8 | -26.3 | 2.4 |
+| a2111oi_0 | B1 | rise_capacitance | 1.9 | -23.2 | 4.8 |
+| a2111oi_0 | C1 | capacitance | 2.0 | -31.6 | 2.5 |
+| a2111oi_0 | C1 | fall_capacitance | 1.9 | -34.9 | -0.6 |
+| a2111oi_0 | C1 | rise_capacitance | 2.1 | -28.8 | 5.3 |
+| a2111oi_0 | D1 | capacitance | 1.9 | -27.0 | 5.1 |
+| a2111oi_0 | D1 | fall_capacitance | 1.7 | -32.2 | 1.2 |
+| a2111oi_0 | D1 | rise_capacitance | 2.0 | -22.5 | 8.4 |
+| a21oi_1 | A1 | capacitance | 2.4 | -15.0 | 4.0 |
+| a21oi_1 | A1 | fall_capacitance | 2.4 | -13.6 | 5.0 |
+| a21oi_1 | A1 | rise_capacitance | 2.5 | -16.3 | 3.0 |
+| a21oi_1 | A2 | capacitance | 2.4 | -10.4 | 3.3 |
+| a21oi_1 | A2 | fall_capacitance | 2.3 | -11.3 | 2.9 |
+| a21oi_1 | A2 | rise_capacitance | 2.5 | -9.7 | 3.6 |
+| a21oi_1 | B1 | capacitance | 2.4 | -11.8 | 4.0 |
+| a21oi_1 | B1 | fall_capacitance | 2.3 | -16.0 | 0.2 |
+| a21oi_1 | B1 | rise_capacitance | 2.6 | -8.0 | 7.3 |
+| buf_1 | A | capacitance | 2.2 | -14.3 | 12.3 |
+| buf_1 | A | fall_capacitance | 2.2 | -16.2 | 5.9 |
+| buf_1 | A | rise_capacitance | 2.3 | -12.6 | 18.5 |
+| inv_1 | A | capacitance | 2.4 | -9.5 | 2.7 |
+| inv_1 | A | fall_capacitance | 2.3 | -11.1 | 0.9 |
+| inv_1 | A | rise_capacitance | 2.5 | -8.0 | 4.4 |
+| inv_4 | A | capacitance | 9.4 | -3.7 | 5.4 |
+| inv_4 | A | fall_capacitance | 9.0 | -6.9 | 2.1 |
+| inv_4 | A | rise_capacitance | 9.8 | -0.8 | 8.4 |
+| mux2i_1 | A0 | capacitance | 2.3 | -11.3 | 2.0 |
+| mux2i_1 | A0 | fall_capacitance | 2.2 | -13.8 | 1.5 |
+| mux2i_1 | A0 | rise_capacitance | 2.4 | -9.0 | 2.4 |
+| mux2i_1 | A1 | capacitance | 2.3 | -13.7 | 6.1 |
+| mux2i_1 | A1 | fall_capacitance | 2.2 | -16.3 | 5.0 |
+| mux2i_1 | A1 | rise_capacitance | 2.4 | -11.3 | 7.1 |
+| mux2i_1 | S | capacitance | 4.9 | -6.2 | 11.8 |
+| mux2i_1 | S | fall_capacitance | 4.7 | -8.0 | 8.0 |
+| mux2i_1 | S | rise_capacitance | 5.0 | -4.5 | 15.3 |
+| nand2_8 | A | capacitance | 17.6 | 0.1 | 6.2 |
+| nand2_8 | A | fall_capacitance | 17.3 | -0.6 | 8.1 |
+| nand2_8 | A | rise_capacitance | 17.9 | 0.8 | 4.3 |
+| nand2_8 | B | capacitance | 18.0 | -1.4 | 9.7 |
+| nand2_8 | B | fall_capacitance | 17.1 | -2.6 | 7.3 |
+| nand2_8 | B | rise_capacitance | 18.8 | -0.4 | 11.8 |
+| nand4_1 | A | capacitance | 2.4 | -16.1 | -0.2 |
+| nand4_1 | A | fall_capacitance | 2.4 | -13.0 | 2.3 |
+| nand4_1 | A | rise_capacitance | 2.4 | -19.1 | -2.7 |
+| nand4_1 | B | capacitance | 2.5 | -17.0 | 3.4 |
+| nand4_1 | B | fall_capacitance | 2.4 | -15.5 | 4.7 |
+| nand4_1 | B | rise_capacitance | 2.5 | -18.5 | 2.2 |
+| nand4_1 | C | capacitance | 2.4 | -13.4 | 5.7 |
+| nand4_1 | C | fall_capacitance | 2.4 | -13.2 | 5.9 |
+| nand4_1 | C | rise_capacitance | 2.5 | -13.5 | 5.6 |
+| nand4_1 | D | capacitance | 2.4 | -9.0 | 4.5 |
+| nand4_1 | D | fall_capacitance | 2.3 | -10.8 | 3.0 |
+| nand4_1 | D | rise_capacitance | 2.5 | -7.4 | 5.8 |
+| nor3_2 | A | capacitance | 4.6 | -4.8 | 6.3 |
+| nor3_2 | A | fall_capacitance | 4.4 | -5.6 | 5.4 |
+| nor3_2 | A | rise_capacitance | 4.8 | -4.0 | 7.1 |
+| nor3_2 | B | capacitance | 4.5 | -6.0 | 5.9 |
+| nor3_2 | B | fall_capacitance | 4.3 | -10.3 | 1.7 |
+| nor3_2 | B | rise_capacitance | 4.8 | -2.2 | 9.6 |
+| nor3_2 | C | capacitance | 4.5 | -4.4 | 7.8 |
+| nor3_2 | C | fall_capacitance | 4.1 | -12.4 | 0.0 |
+| nor3_2 | C | rise_capacitance | 4.8 | 2.3 | 14.4 |
+| o21ai_2 | A1 | capacitance | 5.0 | -14.1 | 6.1 |
+| o21ai_2 | A1 | fall_capacitance | 4.8 | -14.3 | 4.9 |
+| o21ai_2 | A1 | rise_capacitance | 5.3 | -13.8 | 7.3 |
+| o21ai_2 | A2 | capacitance | 4.6 | -8.8 | 4.0 |
+| o21ai_2 | A2 | fall_capacitance | 4.3 | -12.9 | 0.2 |
+| o21ai_2 | A2 | rise_capacitance | 4.9 | -5.2 | 7.3 |
+| o21ai_2 | B1 | capacitance | 4.6 | -3.4 | 6.7 |
+| o21ai_2 | B1 | fall_capacitance | 4.5 | -4.7 | 6.0 |
+| o21ai_2 | B1 | rise_capacitance | 4.7 | -2.1 | 7.4 |
+| xnor2_1 | A | capacitance | 4.7 | -5.7 | 6.7 |
+| xnor2_1 | A | fall_capacitance | 4.5 | -5.3 | 6.4 |
+| xnor2_1 | A | rise_capacitance | 4.8 | -6.0 | 7.1 |
+| xnor2_1 | B | capacitance | 4.7 | -14.8 | 11.3 |
+| xnor2_1 | B | fall_capacitance | 4.6 | -14.1 | 13.4 |
+| xnor2_1 | B | rise_capacitance | 4.7 | -15.4 | 9.3 |
 
 ## Run
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 446 | 3 | 8.7 | 19.3 |
-| inv_4 | rc | 1 | 446 | 3 | 17.1 | 27.8 |
-| nand2_8 | rc | 2 | 892 | 3 | 186.7 | 199.2 |
-| nand4_1 | rc | 4 | 1784 | 3 | 47.7 | 52.1 |
-| nor3_2 | rc | 3 | 1338 | 3 | 67.4 | 71.0 |
-| a21oi_1 | rc | 3 | 2230 | 3 | 54.5 | 62.9 |
-| o21ai_2 | rc | 3 | 2230 | 3 | 128.7 | 139.7 |
-| mux2i_1 | rc | 4 | 2676 | 3 | 129.7 | 144.2 |
-| xnor2_1 | rc | 4 | 1784 | 3 | 103.6 | 113.0 |
-| a2111oi_0 | rc | 5 | 4906 | 3 | 272.8 | 391.2 |
-| buf_1 | rc | 1 | 446 | 3 | 19.6 | 21.8 |
-| inv_1 | plain | 1 | 446 | 3 | 11.9 | 13.8 |
-| inv_4 | plain | 1 | 446 | 3 | 21.9 | 24.2 |
-| nand2_8 | plain | 2 | 892 | 3 | 101.7 | 106.6 |
-| nand4_1 | plain | 4 | 1784 | 3 | 73.9 | 87.7 |
-| nor3_2 | plain | 3 | 1338 | 3 | 83.3 | 92.2 |
-| a21oi_1 | plain | 3 | 2230 | 3 | 80.7 | 104.5 |
-| o21ai_2 | plain | 3 | 2230 | 3 | 172.6 | 200.9 |
-| mux2i_1 | plain | 4 | 2676 | 3 | 176.8 | 209.4 |
-| xnor2_1 | plain | 4 | 1785 | 4 | 139.0 | 161.4 |
-| a2111oi_0 | plain | 5 | 4906 | 3 | 336.4 | 579.3 |
-| buf_1 | plain | 1 | 446 | 3 | 44.0 | 49.7 |
+| inv_1 | rc | 1 | 448 | 4 | 6.5 | 9.0 |
+| inv_4 | rc | 1 | 446 | 3 | 14.7 | 16.8 |
+| nand2_8 | rc | 2 | 892 | 3 | 105.3 | 108.1 |
+| nand4_1 | rc | 4 | 1784 | 3 | 41.1 | 43.9 |
+| nor3_2 | rc | 3 | 1343 | 4 | 57.1 | 59.8 |
+| a21oi_1 | rc | 3 | 2232 | 4 | 36.5 | 39.5 |
+| o21ai_2 | rc | 3 | 2230 | 3 | 80.9 | 84.7 |
+| mux2i_1 | rc | 4 | 2676 | 3 | 83.1 | 87.5 |
+| xnor2_1 | rc | 4 | 1788 | 4 | 71.4 | 74.9 |
+| a2111oi_0 | rc | 5 | 4915 | 4 | 135.9 | 141.1 |
+| buf_1 | rc | 1 | 446 | 3 | 6.0 | 7.2 |
+| inv_1 | plain | 1 | 453 | 4 | 2.7 | 3.9 |
+| inv_4 | plain | 1 | 451 | 4 | 6.6 | 7.8 |
+| nand2_8 | plain | 2 | 898 | 4 | 46.5 | 48.1 |
+| nand4_1 | plain | 4 | 1790 | 4 | 25.6 | 28.0 |
+| nor3_2 | plain | 3 | 1342 | 4 | 27.2 | 29.2 |
+| a21oi_1 | plain | 3 | 2248 | 4 | 25.4 | 28.2 |
+| o21ai_2 | plain | 3 | 2246 | 4 | 46.9 | 49.7 |
+| mux2i_1 | plain | 4 | 2676 | 3 | 54.7 | 57.9 |
+| xnor2_1 | plain | 4 | 1792 | 4 | 34.3 | 36.7 |
+| a2111oi_0 | plain | 5 | 4939 | 4 | 82.2 | 87.4 |
+| buf_1 | plain | 1 | 446 | 3 | 4.2 | 5.5 |

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (1949 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (688 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -158,15 +158,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 21.5 | 26.3 |
-| inv_4 | A | 4 | 34.4 | 39.6 |
-| nand2_8 | A B | 8 8 | 182.5 | 188.7 |
-| nand4_1 | A B C D | 2 2 2 1 | 77.4 | 83.3 |
-| nor3_2 | A B C | 2 2 2 | 141.7 | 147.6 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 82.0 | 88.3 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 137.3 | 146.6 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 189.4 | 198.8 |
-| xnor2_1 | A B | 2 2 | 97.9 | 103.7 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 343.7 | 351.2 |
+| inv_1 | A | 1 | 2.0 | 2.2 |
+| inv_4 | A | 4 | 10.9 | 11.4 |
+| nand2_8 | A B | 8 8 | 54.8 | 55.5 |
+| nand4_1 | A B C D | 2 2 2 1 | 18.9 | 19.5 |
+| nor3_2 | A B C | 2 2 2 | 48.8 | 49.1 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 26.4 | 26.7 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 47.2 | 47.5 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 75.2 | 75.6 |
+| xnor2_1 | A B | 2 2 | 38.5 | 38.8 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 168.0 | 169.0 |
 
-Total wall time 1949 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 688 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

@@ -8,59 +8,59 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 
 | cell | netlist | edge | n_points | median_abs_err_pct | delay_median_signed_pct | transition_median_signed_pct | bound_pct | within_bound |
 |---|---|---|---|---|---|---|---|---|
-| a2111oi_0 | plain | fall | 490 | 15.1 | -13.0 | -17.3 | 25.0 | True |
-| a2111oi_0 | plain | rise | 490 | 13.3 | -11.5 | -18.6 | 25.0 | True |
-| a2111oi_0 | rc | fall | 490 | 1.6 | -0.7 | -0.4 | 10.0 | True |
-| a2111oi_0 | rc | rise | 490 | 8.7 | 8.3 | 9.0 | 10.0 | True |
-| a21oi_1 | plain | fall | 294 | 14.8 | -14.1 | -15.7 | 25.0 | True |
-| a21oi_1 | plain | rise | 294 | 9.7 | 3.0 | 1.2 | 25.0 | True |
+| a2111oi_0 | plain | fall | 490 | 15.2 | -13.0 | -17.5 | 25.0 | True |
+| a2111oi_0 | plain | rise | 490 | 13.3 | -11.4 | -18.7 | 25.0 | True |
+| a2111oi_0 | rc | fall | 490 | 1.5 | -0.7 | -0.4 | 10.0 | True |
+| a2111oi_0 | rc | rise | 490 | 8.6 | 8.3 | 8.9 | 10.0 | True |
+| a21oi_1 | plain | fall | 294 | 14.8 | -14.1 | -15.6 | 25.0 | True |
+| a21oi_1 | plain | rise | 294 | 9.7 | 3.0 | 1.1 | 25.0 | True |
 | a21oi_1 | rc | fall | 294 | 3.6 | -3.6 | -2.4 | 10.0 | True |
-| a21oi_1 | rc | rise | 294 | 21.5 | 18.8 | 25.2 | 10.0 | False |
-| buf_1 | plain | fall | 98 | 18.1 | -12.5 | -20.5 | 25.0 | True |
-| buf_1 | plain | rise | 98 | 16.1 | -3.3 | 14.4 | 25.0 | True |
-| buf_1 | rc | fall | 98 | 9.6 | 11.7 | -1.3 | 10.0 | True |
-| buf_1 | rc | rise | 98 | 28.9 | 18.6 | 30.2 | 10.0 | False |
-| inv_1 | plain | fall | 98 | 20.5 | -18.8 | -21.3 | 25.0 | True |
-| inv_1 | plain | rise | 98 | 24.3 | 20.5 | 32.7 | 25.0 | True |
-| inv_1 | rc | fall | 98 | 9.5 | -9.5 | -9.6 | 10.0 | True |
-| inv_1 | rc | rise | 98 | 49.7 | 39.9 | 53.3 | 10.0 | False |
+| a21oi_1 | rc | rise | 294 | 21.4 | 19.0 | 25.1 | 10.0 | False |
+| buf_1 | plain | fall | 98 | 18.2 | -12.6 | -20.6 | 25.0 | True |
+| buf_1 | plain | rise | 98 | 16.1 | -3.3 | 14.3 | 25.0 | True |
+| buf_1 | rc | fall | 98 | 9.8 | 11.7 | -1.5 | 10.0 | True |
+| buf_1 | rc | rise | 98 | 28.8 | 18.8 | 30.1 | 10.0 | False |
+| inv_1 | plain | fall | 98 | 20.5 | -18.9 | -21.4 | 25.0 | True |
+| inv_1 | plain | rise | 98 | 24.3 | 20.5 | 32.6 | 25.0 | True |
+| inv_1 | rc | fall | 98 | 9.6 | -9.5 | -9.7 | 10.0 | True |
+| inv_1 | rc | rise | 98 | 49.7 | 39.8 | 53.1 | 10.0 | False |
 | inv_4 | plain | fall | 98 | 15.8 | -14.0 | -18.4 | 25.0 | True |
-| inv_4 | plain | rise | 98 | 4.0 | 0.3 | -5.1 | 25.0 | True |
-| inv_4 | rc | fall | 98 | 2.1 | -1.6 | -0.8 | 10.0 | True |
-| inv_4 | rc | rise | 98 | 12.9 | 10.5 | 13.6 | 10.0 | False |
-| mux2i_1 | plain | fall | 392 | 20.9 | -17.0 | -23.3 | 25.0 | True |
-| mux2i_1 | plain | rise | 392 | 9.1 | -6.1 | -6.4 | 25.0 | True |
-| mux2i_1 | rc | fall | 392 | 5.9 | -4.8 | -3.3 | 10.0 | True |
-| mux2i_1 | rc | rise | 392 | 7.7 | 7.1 | 7.1 | 10.0 | True |
-| nand2_8 | plain | fall | 196 | 26.2 | -19.7 | -29.6 | 25.0 | False |
+| inv_4 | plain | rise | 98 | 3.9 | 0.3 | -5.1 | 25.0 | True |
+| inv_4 | rc | fall | 98 | 2.2 | -1.6 | -0.8 | 10.0 | True |
+| inv_4 | rc | rise | 98 | 12.8 | 10.5 | 13.5 | 10.0 | False |
+| mux2i_1 | plain | fall | 392 | 21.0 | -17.0 | -23.4 | 25.0 | True |
+| mux2i_1 | plain | rise | 392 | 9.2 | -6.1 | -6.5 | 25.0 | True |
+| mux2i_1 | rc | fall | 392 | 6.0 | -4.8 | -3.5 | 10.0 | True |
+| mux2i_1 | rc | rise | 392 | 7.6 | 7.1 | 7.0 | 10.0 | True |
+| nand2_8 | plain | fall | 196 | 26.2 | -19.7 | -29.7 | 25.0 | False |
 | nand2_8 | plain | rise | 196 | 19.5 | -17.7 | -20.7 | 25.0 | True |
-| nand2_8 | rc | fall | 196 | 2.3 | 0.4 | -0.4 | 10.0 | True |
-| nand2_8 | rc | rise | 196 | 6.0 | -7.3 | -5.2 | 10.0 | True |
-| nand4_1 | plain | fall | 392 | 12.4 | -12.1 | -12.7 | 25.0 | True |
-| nand4_1 | plain | rise | 392 | 8.6 | -3.3 | -7.7 | 25.0 | True |
-| nand4_1 | rc | fall | 392 | 2.3 | -1.6 | -0.8 | 10.0 | True |
-| nand4_1 | rc | rise | 392 | 8.4 | 8.0 | 9.1 | 10.0 | True |
-| nor3_2 | plain | fall | 294 | 15.9 | -13.8 | -18.8 | 25.0 | True |
-| nor3_2 | plain | rise | 294 | 9.0 | -0.9 | -4.8 | 25.0 | True |
-| nor3_2 | rc | fall | 294 | 2.6 | -3.0 | -2.0 | 10.0 | True |
-| nor3_2 | rc | rise | 294 | 21.1 | 19.7 | 21.6 | 10.0 | False |
-| o21ai_2 | plain | fall | 294 | 13.9 | -12.2 | -15.4 | 25.0 | True |
-| o21ai_2 | plain | rise | 294 | 6.7 | -6.1 | -8.5 | 25.0 | True |
-| o21ai_2 | rc | fall | 294 | 1.3 | 0.1 | 1.0 | 10.0 | True |
-| o21ai_2 | rc | rise | 294 | 4.4 | 4.1 | 4.5 | 10.0 | True |
-| xnor2_1 | plain | fall | 392 | 21.3 | -18.6 | -23.1 | 25.0 | True |
-| xnor2_1 | plain | rise | 392 | 13.8 | -14.1 | -13.4 | 25.0 | True |
-| xnor2_1 | rc | fall | 392 | 4.5 | -2.9 | -4.6 | 10.0 | True |
-| xnor2_1 | rc | rise | 392 | 3.1 | -0.3 | 3.8 | 10.0 | True |
+| nand2_8 | rc | fall | 196 | 2.3 | 0.4 | -0.6 | 10.0 | True |
+| nand2_8 | rc | rise | 196 | 6.1 | -7.3 | -5.3 | 10.0 | True |
+| nand4_1 | plain | fall | 392 | 12.5 | -12.1 | -12.7 | 25.0 | True |
+| nand4_1 | plain | rise | 392 | 8.6 | -3.3 | -7.8 | 25.0 | True |
+| nand4_1 | rc | fall | 392 | 2.4 | -1.5 | -0.9 | 10.0 | True |
+| nand4_1 | rc | rise | 392 | 8.3 | 8.0 | 9.0 | 10.0 | True |
+| nor3_2 | plain | fall | 294 | 15.9 | -13.9 | -18.6 | 25.0 | True |
+| nor3_2 | plain | rise | 294 | 8.9 | -0.8 | -4.9 | 25.0 | True |
+| nor3_2 | rc | fall | 294 | 2.6 | -3.1 | -2.0 | 10.0 | True |
+| nor3_2 | rc | rise | 294 | 21.1 | 19.8 | 21.5 | 10.0 | False |
+| o21ai_2 | plain | fall | 294 | 13.9 | -12.2 | -15.5 | 25.0 | True |
+| o21ai_2 | plain | rise | 294 | 6.7 | -6.1 | -8.6 | 25.0 | True |
+| o21ai_2 | rc | fall | 294 | 1.2 | 0.1 | 0.9 | 10.0 | True |
+| o21ai_2 | rc | rise | 294 | 4.2 | 4.0 | 4.3 | 10.0 | True |
+| xnor2_1 | plain | fall | 392 | 21.4 | -18.7 | -23.2 | 25.0 | True |
+| xnor2_1 | plain | rise | 392 | 13.8 | -14.1 | -13.5 | 25.0 | True |
+| xnor2_1 | rc | fall | 392 | 4.6 | -3.0 | -4.7 | 10.0 | True |
+| xnor2_1 | rc | rise | 392 | 3.2 | -0.4 | 4.0 | 10.0 | True |
 
 38 of 44 (cell, netlist, edge) rows within bound.
 
 Rows over the bound, each a row of [GAPS.md](../../GAPS.md) (the bound is not widened). What was measured about each (the kit's side state, the C-only and plain netlists, the kit's own same-PMOS consistency) is in [corners.md](../corners.md), 'Rows over the bound'; the tt causes of hd in [causes.md](../causes.md):
 
-- a21oi_1 rc rise: 21.5% -- measured: with the side state the kit's table matches (B1 differ from our slowest) 18.7%; C-only netlist (no R) 15.6%; plain netlist 9.7% (reports/corners.md, Rows over the bound)
-- buf_1 rc rise: 28.9% -- measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound)
+- a21oi_1 rc rise: 21.4% -- measured: with the side state the kit's table matches (B1 differ from our slowest) 18.7%; C-only netlist (no R) 15.6%; plain netlist 9.7% (reports/corners.md, Rows over the bound)
+- buf_1 rc rise: 28.8% -- measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound)
 - inv_1 rc rise: 49.7% -- measured: C-only netlist (no R) 44.0%; plain netlist 24.3% (reports/corners.md, Rows over the bound)
-- inv_4 rc rise: 12.9% -- measured: C-only netlist (no R) 3.9%; plain netlist 4.0% (reports/corners.md, Rows over the bound)
+- inv_4 rc rise: 12.8% -- measured: C-only netlist (no R) 3.9%; plain netlist 4.0% (reports/corners.md, Rows over the bound)
 - nand2_8 plain fall: 26.2% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 18.7% (reports/corners.md, Rows over the bound)
 - nor3_2 rc rise: 21.1% -- measured: C-only netlist (no R) 13.8%; plain netlist 9.0% (reports/corners.md, Rows over the bound)
 
@@ -68,120 +68,120 @@ Per-table figures for every arc: [accuracy.csv](../accuracy.csv); across corners
 
 ## Pin capacitance
 
-Pin capacitance is the charge the input source delivers from the start of the input ramp until the output has settled within 1% of its rail (or the ramp has ended, if later), divided by the supply: it holds the gate charge and the Miller charge of the full output swing, which is what a driver must deliver for one edge. Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
+Pin capacitance is the charge the input source delivers while the input moves between its slew thresholds, divided by that swing (arcs/capacitance.py, window `slew`): chosen among five windows measured in the same transients by OpenSTA against whole-path ngspice on random chains (reports/pincap.md). Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
 
 Error in % against the shipped value:
 
 | cell | pin | table | shipped_fF | plain | rc |
 |---|---|---|---|---|---|
-| a2111oi_0 | A1 | capacitance | 1.7 | -28.9 | 15.0 |
-| a2111oi_0 | A1 | fall_capacitance | 1.6 | -26.7 | 18.8 |
-| a2111oi_0 | A1 | rise_capacitance | 1.7 | -31.0 | 11.4 |
-| a2111oi_0 | A2 | capacitance | 1.6 | -29.3 | 11.2 |
-| a2111oi_0 | A2 | fall_capacitance | 1.6 | -27.1 | 14.8 |
-| a2111oi_0 | A2 | rise_capacitance | 1.7 | -31.3 | 7.8 |
-| a2111oi_0 | B1 | capacitance | 1.6 | -23.0 | 14.9 |
-| a2111oi_0 | B1 | fall_capacitance | 1.5 | -19.5 | 20.0 |
-| a2111oi_0 | B1 | rise_capacitance | 1.6 | -26.2 | 10.2 |
-| a2111oi_0 | C1 | capacitance | 1.7 | -29.1 | 18.8 |
-| a2111oi_0 | C1 | fall_capacitance | 1.6 | -25.1 | 25.4 |
-| a2111oi_0 | C1 | rise_capacitance | 1.8 | -32.7 | 12.8 |
-| a2111oi_0 | D1 | capacitance | 1.6 | -21.7 | 22.9 |
-| a2111oi_0 | D1 | fall_capacitance | 1.5 | -17.1 | 30.1 |
-| a2111oi_0 | D1 | rise_capacitance | 1.7 | -25.7 | 16.4 |
-| a21oi_1 | A1 | capacitance | 2.1 | -7.3 | 19.6 |
-| a21oi_1 | A1 | fall_capacitance | 2.0 | -3.6 | 24.6 |
-| a21oi_1 | A1 | rise_capacitance | 2.2 | -10.9 | 14.9 |
-| a21oi_1 | A2 | capacitance | 2.1 | -9.1 | 8.8 |
-| a21oi_1 | A2 | fall_capacitance | 2.0 | -5.6 | 13.3 |
-| a21oi_1 | A2 | rise_capacitance | 2.1 | -12.3 | 4.7 |
-| a21oi_1 | B1 | capacitance | 2.1 | -4.4 | 20.0 |
-| a21oi_1 | B1 | fall_capacitance | 2.0 | 1.1 | 26.9 |
-| a21oi_1 | B1 | rise_capacitance | 2.2 | -9.3 | 13.8 |
-| buf_1 | A | capacitance | 1.8 | -12.1 | 20.8 |
-| buf_1 | A | fall_capacitance | 1.7 | -6.8 | 27.9 |
-| buf_1 | A | rise_capacitance | 1.9 | -16.7 | 14.6 |
-| inv_1 | A | capacitance | 2.0 | -1.9 | 16.1 |
-| inv_1 | A | fall_capacitance | 1.9 | 1.9 | 20.5 |
-| inv_1 | A | rise_capacitance | 2.1 | -5.5 | 11.9 |
-| inv_4 | A | capacitance | 7.8 | 1.8 | 19.3 |
-| inv_4 | A | fall_capacitance | 7.4 | 7.0 | 25.2 |
-| inv_4 | A | rise_capacitance | 8.2 | -2.8 | 13.9 |
-| mux2i_1 | A0 | capacitance | 2.0 | -0.5 | 18.7 |
-| mux2i_1 | A0 | fall_capacitance | 1.9 | 3.6 | 23.6 |
-| mux2i_1 | A0 | rise_capacitance | 2.1 | -4.3 | 14.2 |
-| mux2i_1 | A1 | capacitance | 2.0 | -2.7 | 27.0 |
-| mux2i_1 | A1 | fall_capacitance | 2.0 | 1.0 | 32.4 |
-| mux2i_1 | A1 | rise_capacitance | 2.1 | -6.2 | 21.9 |
-| mux2i_1 | S | capacitance | 4.1 | -5.2 | 16.6 |
-| mux2i_1 | S | fall_capacitance | 3.9 | -1.0 | 21.7 |
-| mux2i_1 | S | rise_capacitance | 4.3 | -9.2 | 11.8 |
-| nand2_8 | A | capacitance | 14.9 | 6.8 | 22.7 |
-| nand2_8 | A | fall_capacitance | 14.3 | 11.2 | 27.7 |
-| nand2_8 | A | rise_capacitance | 15.5 | 2.7 | 18.1 |
-| nand2_8 | B | capacitance | 15.1 | 1.9 | 18.2 |
-| nand2_8 | B | fall_capacitance | 14.4 | 5.8 | 22.5 |
-| nand2_8 | B | rise_capacitance | 15.7 | -1.7 | 14.3 |
-| nand4_1 | A | capacitance | 2.1 | -3.1 | 21.5 |
-| nand4_1 | A | fall_capacitance | 2.0 | -0.5 | 24.7 |
-| nand4_1 | A | rise_capacitance | 2.1 | -5.6 | 18.5 |
-| nand4_1 | B | capacitance | 2.1 | -10.0 | 19.8 |
-| nand4_1 | B | fall_capacitance | 2.1 | -8.0 | 22.5 |
-| nand4_1 | B | rise_capacitance | 2.2 | -11.9 | 17.2 |
-| nand4_1 | C | capacitance | 2.1 | -8.6 | 17.1 |
-| nand4_1 | C | fall_capacitance | 2.0 | -6.7 | 19.7 |
-| nand4_1 | C | rise_capacitance | 2.1 | -10.5 | 14.6 |
-| nand4_1 | D | capacitance | 2.0 | -6.0 | 11.5 |
-| nand4_1 | D | fall_capacitance | 2.0 | -3.2 | 14.9 |
-| nand4_1 | D | rise_capacitance | 2.1 | -8.6 | 8.4 |
-| nor3_2 | A | capacitance | 3.9 | 0.4 | 16.6 |
-| nor3_2 | A | fall_capacitance | 3.7 | 6.2 | 23.5 |
-| nor3_2 | A | rise_capacitance | 4.0 | -4.7 | 10.3 |
-| nor3_2 | B | capacitance | 3.9 | -0.8 | 17.5 |
-| nor3_2 | B | fall_capacitance | 3.7 | 5.5 | 24.9 |
-| nor3_2 | B | rise_capacitance | 4.1 | -6.4 | 10.8 |
-| nor3_2 | C | capacitance | 3.9 | 2.4 | 20.6 |
-| nor3_2 | C | fall_capacitance | 3.6 | 9.2 | 28.3 |
-| nor3_2 | C | rise_capacitance | 4.1 | -3.5 | 13.7 |
-| o21ai_2 | A1 | capacitance | 4.3 | -12.5 | 14.5 |
-| o21ai_2 | A1 | fall_capacitance | 4.1 | -8.8 | 19.2 |
-| o21ai_2 | A1 | rise_capacitance | 4.5 | -16.0 | 10.2 |
-| o21ai_2 | A2 | capacitance | 3.9 | -2.6 | 13.3 |
-| o21ai_2 | A2 | fall_capacitance | 3.7 | 1.4 | 17.9 |
-| o21ai_2 | A2 | rise_capacitance | 4.1 | -6.3 | 9.2 |
-| o21ai_2 | B1 | capacitance | 3.9 | 2.6 | 20.4 |
-| o21ai_2 | B1 | fall_capacitance | 3.7 | 6.6 | 24.9 |
-| o21ai_2 | B1 | rise_capacitance | 4.0 | -1.1 | 16.2 |
-| xnor2_1 | A | capacitance | 4.0 | -8.5 | 8.0 |
-| xnor2_1 | A | fall_capacitance | 3.9 | -5.6 | 11.3 |
-| xnor2_1 | A | rise_capacitance | 4.1 | -11.2 | 5.0 |
-| xnor2_1 | B | capacitance | 4.2 | -18.2 | 11.8 |
-| xnor2_1 | B | fall_capacitance | 4.0 | -16.4 | 15.2 |
-| xnor2_1 | B | rise_capacitance | 4.3 | -20.0 | 8.5 |
+| a2111oi_0 | A1 | capacitance | 1.7 | -41.0 | 0.1 |
+| a2111oi_0 | A1 | fall_capacitance | 1.6 | -39.7 | 2.3 |
+| a2111oi_0 | A1 | rise_capacitance | 1.7 | -42.3 | -1.9 |
+| a2111oi_0 | A2 | capacitance | 1.6 | -36.8 | 2.8 |
+| a2111oi_0 | A2 | fall_capacitance | 1.6 | -37.6 | 3.4 |
+| a2111oi_0 | A2 | rise_capacitance | 1.7 | -36.0 | 2.2 |
+| a2111oi_0 | B1 | capacitance | 1.6 | -35.0 | -0.5 |
+| a2111oi_0 | B1 | fall_capacitance | 1.5 | -35.3 | 0.9 |
+| a2111oi_0 | B1 | rise_capacitance | 1.6 | -34.7 | -1.8 |
+| a2111oi_0 | C1 | capacitance | 1.7 | -40.6 | -3.0 |
+| a2111oi_0 | C1 | fall_capacitance | 1.6 | -40.7 | -1.0 |
+| a2111oi_0 | C1 | rise_capacitance | 1.8 | -40.6 | -4.8 |
+| a2111oi_0 | D1 | capacitance | 1.6 | -36.4 | -0.5 |
+| a2111oi_0 | D1 | fall_capacitance | 1.5 | -35.2 | 2.8 |
+| a2111oi_0 | D1 | rise_capacitance | 1.7 | -37.4 | -3.4 |
+| a21oi_1 | A1 | capacitance | 2.1 | -23.4 | -1.1 |
+| a21oi_1 | A1 | fall_capacitance | 2.0 | -20.6 | 1.8 |
+| a21oi_1 | A1 | rise_capacitance | 2.2 | -26.0 | -3.9 |
+| a21oi_1 | A2 | capacitance | 2.1 | -19.0 | -2.4 |
+| a21oi_1 | A2 | fall_capacitance | 2.0 | -19.1 | -1.8 |
+| a21oi_1 | A2 | rise_capacitance | 2.1 | -18.8 | -2.9 |
+| a21oi_1 | B1 | capacitance | 2.1 | -21.7 | -2.9 |
+| a21oi_1 | B1 | fall_capacitance | 2.0 | -19.2 | 0.7 |
+| a21oi_1 | B1 | rise_capacitance | 2.2 | -24.0 | -6.1 |
+| buf_1 | A | capacitance | 1.8 | -26.8 | -5.1 |
+| buf_1 | A | fall_capacitance | 1.7 | -24.7 | -1.7 |
+| buf_1 | A | rise_capacitance | 1.9 | -28.7 | -8.0 |
+| inv_1 | A | capacitance | 2.0 | -19.9 | -4.0 |
+| inv_1 | A | fall_capacitance | 1.9 | -16.8 | -0.9 |
+| inv_1 | A | rise_capacitance | 2.1 | -22.8 | -6.9 |
+| inv_4 | A | capacitance | 7.8 | -16.5 | -3.8 |
+| inv_4 | A | fall_capacitance | 7.4 | -12.8 | 0.1 |
+| inv_4 | A | rise_capacitance | 8.2 | -19.9 | -7.4 |
+| mux2i_1 | A0 | capacitance | 2.0 | -19.7 | -2.4 |
+| mux2i_1 | A0 | fall_capacitance | 1.9 | -17.6 | 1.3 |
+| mux2i_1 | A0 | rise_capacitance | 2.1 | -21.6 | -5.9 |
+| mux2i_1 | A1 | capacitance | 2.0 | -21.3 | 1.6 |
+| mux2i_1 | A1 | fall_capacitance | 2.0 | -19.6 | 4.3 |
+| mux2i_1 | A1 | rise_capacitance | 2.1 | -22.9 | -0.9 |
+| mux2i_1 | S | capacitance | 4.1 | -18.5 | -1.7 |
+| mux2i_1 | S | fall_capacitance | 3.9 | -18.0 | -0.3 |
+| mux2i_1 | S | rise_capacitance | 4.3 | -19.1 | -3.0 |
+| nand2_8 | A | capacitance | 14.9 | -13.8 | -4.1 |
+| nand2_8 | A | fall_capacitance | 14.3 | -9.1 | 1.7 |
+| nand2_8 | A | rise_capacitance | 15.5 | -18.1 | -9.4 |
+| nand2_8 | B | capacitance | 15.1 | -11.1 | 1.1 |
+| nand2_8 | B | fall_capacitance | 14.4 | -9.8 | 2.1 |
+| nand2_8 | B | rise_capacitance | 15.7 | -12.3 | 0.1 |
+| nand4_1 | A | capacitance | 2.1 | -22.6 | -3.2 |
+| nand4_1 | A | fall_capacitance | 2.0 | -18.5 | 0.7 |
+| nand4_1 | A | rise_capacitance | 2.1 | -26.5 | -6.9 |
+| nand4_1 | B | capacitance | 2.1 | -23.2 | -0.3 |
+| nand4_1 | B | fall_capacitance | 2.1 | -21.2 | 2.5 |
+| nand4_1 | B | rise_capacitance | 2.2 | -25.1 | -3.0 |
+| nand4_1 | C | capacitance | 2.1 | -21.2 | 1.7 |
+| nand4_1 | C | fall_capacitance | 2.0 | -19.9 | 3.9 |
+| nand4_1 | C | rise_capacitance | 2.1 | -22.4 | -0.4 |
+| nand4_1 | D | capacitance | 2.0 | -17.8 | -1.2 |
+| nand4_1 | D | fall_capacitance | 2.0 | -17.1 | 0.4 |
+| nand4_1 | D | rise_capacitance | 2.1 | -18.4 | -2.7 |
+| nor3_2 | A | capacitance | 3.9 | -15.8 | -1.7 |
+| nor3_2 | A | fall_capacitance | 3.7 | -13.5 | 0.7 |
+| nor3_2 | A | rise_capacitance | 4.0 | -17.8 | -3.8 |
+| nor3_2 | B | capacitance | 3.9 | -16.8 | -1.7 |
+| nor3_2 | B | fall_capacitance | 3.7 | -16.2 | 0.1 |
+| nor3_2 | B | rise_capacitance | 4.1 | -17.4 | -3.2 |
+| nor3_2 | C | capacitance | 3.9 | -16.6 | -3.0 |
+| nor3_2 | C | fall_capacitance | 3.6 | -14.5 | 0.0 |
+| nor3_2 | C | rise_capacitance | 4.1 | -18.4 | -5.7 |
+| o21ai_2 | A1 | capacitance | 4.3 | -22.5 | -0.8 |
+| o21ai_2 | A1 | fall_capacitance | 4.1 | -22.2 | 0.7 |
+| o21ai_2 | A1 | rise_capacitance | 4.5 | -22.8 | -2.3 |
+| o21ai_2 | A2 | capacitance | 3.9 | -16.0 | -1.7 |
+| o21ai_2 | A2 | fall_capacitance | 3.7 | -16.1 | -0.8 |
+| o21ai_2 | A2 | rise_capacitance | 4.1 | -16.0 | -2.5 |
+| o21ai_2 | B1 | capacitance | 3.9 | -16.6 | -1.5 |
+| o21ai_2 | B1 | fall_capacitance | 3.7 | -12.8 | 2.3 |
+| o21ai_2 | B1 | rise_capacitance | 4.0 | -20.1 | -5.0 |
+| xnor2_1 | A | capacitance | 4.0 | -17.6 | -1.7 |
+| xnor2_1 | A | fall_capacitance | 3.9 | -17.5 | -1.0 |
+| xnor2_1 | A | rise_capacitance | 4.1 | -17.8 | -2.3 |
+| xnor2_1 | B | capacitance | 4.2 | -23.5 | -0.7 |
+| xnor2_1 | B | fall_capacitance | 4.0 | -21.3 | 0.8 |
+| xnor2_1 | B | rise_capacitance | 4.3 | -25.6 | -2.1 |
 
 ## Run
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 467 | 4 | 10.0 | 20.6 |
-| inv_4 | rc | 1 | 474 | 4 | 19.0 | 20.3 |
-| nand2_8 | rc | 2 | 920 | 4 | 203.1 | 206.2 |
-| nand4_1 | rc | 4 | 1808 | 4 | 51.0 | 55.6 |
-| nor3_2 | rc | 3 | 1351 | 4 | 74.6 | 78.4 |
-| a21oi_1 | rc | 3 | 2274 | 4 | 67.2 | 76.7 |
-| o21ai_2 | rc | 3 | 2352 | 4 | 141.4 | 150.4 |
-| mux2i_1 | rc | 4 | 2756 | 4 | 134.1 | 146.6 |
-| xnor2_1 | rc | 4 | 1852 | 4 | 108.8 | 115.8 |
-| a2111oi_0 | rc | 5 | 5047 | 4 | 259.2 | 382.0 |
-| buf_1 | rc | 1 | 501 | 4 | 25.7 | 28.0 |
-| inv_1 | plain | 1 | 467 | 4 | 17.4 | 19.7 |
-| inv_4 | plain | 1 | 468 | 4 | 31.4 | 33.8 |
-| nand2_8 | plain | 2 | 967 | 4 | 116.8 | 121.1 |
-| nand4_1 | plain | 4 | 1852 | 4 | 83.1 | 96.3 |
-| nor3_2 | plain | 3 | 1352 | 4 | 97.0 | 107.6 |
-| a21oi_1 | plain | 3 | 2280 | 4 | 87.0 | 110.5 |
-| o21ai_2 | plain | 3 | 2336 | 4 | 196.0 | 226.5 |
-| mux2i_1 | plain | 4 | 2749 | 4 | 210.3 | 256.2 |
-| xnor2_1 | plain | 4 | 1902 | 4 | 161.8 | 183.1 |
-| a2111oi_0 | plain | 5 | 4995 | 4 | 293.0 | 621.0 |
-| buf_1 | plain | 1 | 492 | 4 | 51.9 | 58.7 |
+| inv_1 | rc | 1 | 552 | 4 | 7.4 | 9.8 |
+| inv_4 | rc | 1 | 553 | 4 | 27.9 | 30.7 |
+| nand2_8 | rc | 2 | 1018 | 4 | 122.7 | 125.3 |
+| nand4_1 | rc | 4 | 1916 | 4 | 49.3 | 52.7 |
+| nor3_2 | rc | 3 | 1457 | 4 | 63.7 | 66.9 |
+| a21oi_1 | rc | 3 | 2521 | 4 | 42.3 | 45.3 |
+| o21ai_2 | rc | 3 | 2528 | 4 | 87.9 | 91.1 |
+| mux2i_1 | rc | 4 | 2822 | 4 | 83.0 | 86.4 |
+| xnor2_1 | rc | 4 | 1872 | 4 | 58.3 | 60.7 |
+| a2111oi_0 | rc | 5 | 5222 | 4 | 142.6 | 148.7 |
+| buf_1 | rc | 1 | 505 | 4 | 7.7 | 9.1 |
+| inv_1 | plain | 1 | 571 | 4 | 3.6 | 4.9 |
+| inv_4 | plain | 1 | 578 | 4 | 10.8 | 12.2 |
+| nand2_8 | plain | 2 | 1057 | 4 | 59.8 | 61.6 |
+| nand4_1 | plain | 4 | 1967 | 4 | 29.2 | 31.8 |
+| nor3_2 | plain | 3 | 1498 | 4 | 30.9 | 33.0 |
+| a21oi_1 | plain | 3 | 2599 | 4 | 29.4 | 32.5 |
+| o21ai_2 | plain | 3 | 2608 | 4 | 55.4 | 58.6 |
+| mux2i_1 | plain | 4 | 2849 | 4 | 54.3 | 57.6 |
+| xnor2_1 | plain | 4 | 1918 | 4 | 39.9 | 42.4 |
+| a2111oi_0 | plain | 5 | 5313 | 4 | 90.7 | 98.7 |
+| buf_1 | plain | 1 | 513 | 4 | 9.9 | 12.1 |

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (793 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (261 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -80,11 +80,11 @@ A comparison, not a pass mark. tau per output edge as above: rise 19.89 ps, fall
 | a211oi_1 | A1 | fall | 2.92 | 1.49 | 2.67 | 2.58 | 3.33 | 2.39 | 2.14 | 16 | -4.25 | stack |
 | a211oi_1 | A2 | fall | 2.66 | 1.29 | 2.67 | 2.78 | 3.33 | 2 | 2.31 | 16 | -4.59 | stack |
 | a211oi_1 | B1 | fall | 2.91 | 1.13 | 2.33 | 1.91 | 3.33 | 1.48 | 1.3 | 16 | -2.59 |  |
-| a211oi_1 | C1 | fall | 2.81 | 1.08 | 2.33 | 1.42 | 3.33 | 0.832 | 0.766 | 16 | -1.53 |  |
+| a211oi_1 | C1 | fall | 2.81 | 1.08 | 2.33 | 1.42 | 3.33 | 0.833 | 0.766 | 16 | -1.53 |  |
 | a211oi_1 | A1 | rise | 2.92 | 2.47 | 2.67 | 5.13 | 3.33 | 0.623 | 1.01 | 16 | -2.02 | stack |
 | a211oi_1 | A2 | rise | 2.66 | 2.38 | 2.67 | 6.3 | 3.33 | 0.514 | 1.03 | 16 | -2.06 | stack |
 | a211oi_1 | B1 | rise | 2.91 | 2.57 | 2.33 | 5.35 | 3.33 | 0.282 | 0.239 | 16 | -0.463 | stack |
-| a211oi_1 | C1 | rise | 2.81 | 2.53 | 2.33 | 3.68 | 3.33 | 0.0104 | 0.0398 | 16 | -0.0776 | stack |
+| a211oi_1 | C1 | rise | 2.81 | 2.53 | 2.33 | 3.68 | 3.33 | 0.0103 | 0.0399 | 16 | -0.0776 | stack |
 
 **Held-out worst error: 2.76%** (nor3_2 pin A fall, f=16); bound 5%. Pins over the bound: 0.
 
@@ -156,15 +156,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 47.6 | 55.3 |
-| inv_4 | A | 4 | 36.4 | 44.1 |
-| nand2_8 | A B | 8 8 | 213.2 | 224.2 |
-| nand4_1 | A B C D | 2 2 2 1 | 82.8 | 89.0 |
-| nor3_2 | A B C | 2 2 3 | 103.9 | 112.7 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 79.9 | 85.8 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 119.5 | 130.7 |
-| mux2i_1 | A0 A1 S | 2 2 3 | 80.5 | 87.7 |
-| xnor2_1 | A B | 2 2 | 47.2 | 52.3 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 74.5 | 81.6 |
+| inv_1 | A | 1 | 3.2 | 3.7 |
+| inv_4 | A | 4 | 6.4 | 6.9 |
+| nand2_8 | A B | 8 8 | 78.6 | 79.3 |
+| nand4_1 | A B C D | 2 2 2 1 | 25.9 | 26.4 |
+| nor3_2 | A B C | 2 2 3 | 35.2 | 35.8 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 15.7 | 16.0 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 45.2 | 45.7 |
+| mux2i_1 | A0 A1 S | 2 2 3 | 25.7 | 26.2 |
+| xnor2_1 | A B | 2 2 | 17.9 | 18.2 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 28.0 | 28.4 |
 
-Total wall time 793 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 261 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

@@ -8,176 +8,176 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 
 | cell | netlist | edge | n_points | median_abs_err_pct | delay_median_signed_pct | transition_median_signed_pct | bound_pct | within_bound |
 |---|---|---|---|---|---|---|---|---|
-| a211oi_1 | plain | fall | 784 | 21.8 | -27.3 | -18.7 | 25.0 | True |
-| a211oi_1 | plain | rise | 784 | 16.6 | -14.4 | -18.8 | 25.0 | True |
+| a211oi_1 | plain | fall | 784 | 21.7 | -27.3 | -18.8 | 25.0 | True |
+| a211oi_1 | plain | rise | 784 | 16.6 | -14.4 | -18.9 | 25.0 | True |
 | a211oi_1 | rc | fall | 784 | 1.0 | -1.5 | -0.4 | 10.0 | True |
-| a211oi_1 | rc | rise | 784 | 3.6 | 3.6 | 3.6 | 10.0 | True |
-| a21oi_1 | plain | fall | 490 | 18.2 | -25.0 | -16.2 | 25.0 | True |
+| a211oi_1 | rc | rise | 784 | 3.5 | 3.5 | 3.5 | 10.0 | True |
+| a21oi_1 | plain | fall | 490 | 18.2 | -24.9 | -16.3 | 25.0 | True |
 | a21oi_1 | plain | rise | 490 | 11.7 | -8.8 | -14.5 | 25.0 | True |
 | a21oi_1 | rc | fall | 490 | 1.6 | -2.0 | -1.1 | 10.0 | True |
 | a21oi_1 | rc | rise | 490 | 8.0 | 8.9 | 7.1 | 10.0 | True |
-| buf_1 | plain | fall | 98 | 16.7 | -13.8 | -21.1 | 25.0 | True |
-| buf_1 | plain | rise | 98 | 16.1 | -23.5 | -9.1 | 25.0 | True |
-| buf_1 | rc | fall | 98 | 3.8 | 6.3 | -1.1 | 10.0 | True |
-| buf_1 | rc | rise | 98 | 9.0 | 5.5 | 9.7 | 10.0 | True |
-| inv_1 | plain | fall | 98 | 16.8 | -23.8 | -15.4 | 25.0 | True |
-| inv_1 | plain | rise | 98 | 9.0 | 8.9 | -1.8 | 25.0 | True |
+| buf_1 | plain | fall | 98 | 16.8 | -13.8 | -21.3 | 25.0 | True |
+| buf_1 | plain | rise | 98 | 16.2 | -23.7 | -9.2 | 25.0 | True |
+| buf_1 | rc | fall | 98 | 3.9 | 6.2 | -1.4 | 10.0 | True |
+| buf_1 | rc | rise | 98 | 8.9 | 5.5 | 9.6 | 10.0 | True |
+| inv_1 | plain | fall | 98 | 16.9 | -23.8 | -15.5 | 25.0 | True |
+| inv_1 | plain | rise | 98 | 9.0 | 9.0 | -1.9 | 25.0 | True |
 | inv_1 | rc | fall | 98 | 6.2 | -6.6 | -4.0 | 10.0 | True |
-| inv_1 | rc | rise | 98 | 20.1 | 20.7 | 17.2 | 10.0 | False |
-| inv_4 | plain | fall | 98 | 21.5 | -25.3 | -20.9 | 25.0 | True |
-| inv_4 | plain | rise | 98 | 17.5 | -14.6 | -18.3 | 25.0 | True |
-| inv_4 | rc | fall | 98 | 1.5 | -2.7 | -1.1 | 10.0 | True |
-| inv_4 | rc | rise | 98 | 1.7 | 2.0 | 1.5 | 10.0 | True |
-| mux2i_1 | plain | fall | 588 | 25.6 | -26.2 | -25.2 | 25.0 | False |
-| mux2i_1 | plain | rise | 588 | 13.7 | -10.8 | -16.3 | 25.0 | True |
-| mux2i_1 | rc | fall | 588 | 2.5 | -3.1 | -1.4 | 10.0 | True |
-| mux2i_1 | rc | rise | 588 | 4.3 | 6.0 | 3.5 | 10.0 | True |
-| nand2_8 | plain | fall | 196 | 44.9 | -46.5 | -43.2 | 25.0 | False |
-| nand2_8 | plain | rise | 196 | 28.8 | -26.6 | -30.7 | 25.0 | False |
-| nand2_8 | rc | fall | 196 | 7.1 | -6.8 | -6.8 | 10.0 | True |
-| nand2_8 | rc | rise | 196 | 10.3 | -10.5 | -10.1 | 10.0 | False |
-| nand4_1 | plain | fall | 392 | 15.7 | -18.5 | -13.4 | 25.0 | True |
-| nand4_1 | plain | rise | 392 | 13.5 | -11.4 | -15.4 | 25.0 | True |
-| nand4_1 | rc | fall | 392 | 1.0 | -0.1 | 0.7 | 10.0 | True |
+| inv_1 | rc | rise | 98 | 20.0 | 20.8 | 17.1 | 10.0 | False |
+| inv_4 | plain | fall | 98 | 21.5 | -25.3 | -21.0 | 25.0 | True |
+| inv_4 | plain | rise | 98 | 17.4 | -14.6 | -18.4 | 25.0 | True |
+| inv_4 | rc | fall | 98 | 1.7 | -2.8 | -1.2 | 10.0 | True |
+| inv_4 | rc | rise | 98 | 1.6 | 2.0 | 1.3 | 10.0 | True |
+| mux2i_1 | plain | fall | 588 | 25.7 | -26.3 | -25.4 | 25.0 | False |
+| mux2i_1 | plain | rise | 588 | 13.8 | -10.8 | -16.4 | 25.0 | True |
+| mux2i_1 | rc | fall | 588 | 2.6 | -3.1 | -1.6 | 10.0 | True |
+| mux2i_1 | rc | rise | 588 | 4.2 | 6.0 | 3.4 | 10.0 | True |
+| nand2_8 | plain | fall | 196 | 44.9 | -46.5 | -43.3 | 25.0 | False |
+| nand2_8 | plain | rise | 196 | 28.9 | -26.7 | -30.8 | 25.0 | False |
+| nand2_8 | rc | fall | 196 | 7.3 | -6.9 | -7.0 | 10.0 | True |
+| nand2_8 | rc | rise | 196 | 10.5 | -10.6 | -10.3 | 10.0 | False |
+| nand4_1 | plain | fall | 392 | 15.7 | -18.5 | -13.5 | 25.0 | True |
+| nand4_1 | plain | rise | 392 | 13.5 | -11.5 | -15.4 | 25.0 | True |
+| nand4_1 | rc | fall | 392 | 0.9 | -0.1 | 0.6 | 10.0 | True |
 | nand4_1 | rc | rise | 392 | 3.4 | 4.3 | 3.4 | 10.0 | True |
-| nor3_2 | plain | fall | 294 | 23.0 | -28.4 | -20.0 | 25.0 | True |
-| nor3_2 | plain | rise | 294 | 18.8 | -15.2 | -20.6 | 25.0 | True |
-| nor3_2 | rc | fall | 294 | 2.4 | -4.0 | -1.4 | 10.0 | True |
-| nor3_2 | rc | rise | 294 | 7.2 | 8.0 | 6.3 | 10.0 | True |
-| o21ai_2 | plain | fall | 490 | 23.1 | -25.8 | -21.5 | 25.0 | True |
-| o21ai_2 | plain | rise | 490 | 17.2 | -14.6 | -19.1 | 25.0 | True |
-| o21ai_2 | rc | fall | 490 | 0.7 | 0.0 | -0.0 | 10.0 | True |
-| o21ai_2 | rc | rise | 490 | 1.1 | 0.9 | 1.2 | 10.0 | True |
-| xnor2_1 | plain | fall | 392 | 23.0 | -23.5 | -22.5 | 25.0 | True |
-| xnor2_1 | plain | rise | 392 | 21.8 | -22.8 | -21.8 | 25.0 | True |
-| xnor2_1 | rc | fall | 392 | 2.9 | -3.0 | -1.8 | 10.0 | True |
-| xnor2_1 | rc | rise | 392 | 2.4 | 0.6 | 3.6 | 10.0 | True |
+| nor3_2 | plain | fall | 294 | 22.9 | -28.3 | -20.0 | 25.0 | True |
+| nor3_2 | plain | rise | 294 | 18.8 | -15.3 | -20.7 | 25.0 | True |
+| nor3_2 | rc | fall | 294 | 2.5 | -3.9 | -1.6 | 10.0 | True |
+| nor3_2 | rc | rise | 294 | 7.1 | 8.0 | 6.2 | 10.0 | True |
+| o21ai_2 | plain | fall | 490 | 23.1 | -25.8 | -21.4 | 25.0 | True |
+| o21ai_2 | plain | rise | 490 | 17.3 | -14.6 | -19.1 | 25.0 | True |
+| o21ai_2 | rc | fall | 490 | 0.8 | -0.0 | -0.1 | 10.0 | True |
+| o21ai_2 | rc | rise | 490 | 1.0 | 0.8 | 1.1 | 10.0 | True |
+| xnor2_1 | plain | fall | 392 | 23.1 | -23.5 | -22.7 | 25.0 | True |
+| xnor2_1 | plain | rise | 392 | 21.9 | -22.7 | -21.9 | 25.0 | True |
+| xnor2_1 | rc | fall | 392 | 3.0 | -3.1 | -2.0 | 10.0 | True |
+| xnor2_1 | rc | rise | 392 | 2.4 | 0.6 | 3.5 | 10.0 | True |
 
 39 of 44 (cell, netlist, edge) rows within bound.
 
 Rows over the bound, each a row of [GAPS.md](../../GAPS.md) (the bound is not widened). What was measured about each (the kit's side state, the C-only and plain netlists, the kit's own same-PMOS consistency) is in [corners.md](../corners.md), 'Rows over the bound'; the tt causes of hd in [causes.md](../causes.md):
 
-- inv_1 rc rise: 20.1% -- measured: C-only netlist (no R) 9.9%; plain netlist 9.0% (reports/corners.md, Rows over the bound)
-- mux2i_1 plain fall: 25.6% -- measured: with C (Magic C-only) 19.1% (reports/corners.md, Rows over the bound)
+- inv_1 rc rise: 20.0% -- measured: C-only netlist (no R) 9.9%; plain netlist 9.0% (reports/corners.md, Rows over the bound)
+- mux2i_1 plain fall: 25.7% -- measured: with C (Magic C-only) 19.1% (reports/corners.md, Rows over the bound)
 - nand2_8 plain fall: 44.9% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 36.4% (reports/corners.md, Rows over the bound)
-- nand2_8 plain rise: 28.8% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.9% (reports/corners.md, Rows over the bound)
-- nand2_8 rc rise: 10.3% -- measured: C-only netlist (no R) 21.9%; plain netlist 28.8% (reports/corners.md, Rows over the bound)
+- nand2_8 plain rise: 28.9% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.9% (reports/corners.md, Rows over the bound)
+- nand2_8 rc rise: 10.5% -- measured: C-only netlist (no R) 21.9%; plain netlist 28.8% (reports/corners.md, Rows over the bound)
 
 Per-table figures for every arc: [accuracy.csv](../accuracy.csv); across corners: [corners.md](../corners.md).
 
 ## Pin capacitance
 
-Pin capacitance is the charge the input source delivers from the start of the input ramp until the output has settled within 1% of its rail (or the ramp has ended, if later), divided by the supply: it holds the gate charge and the Miller charge of the full output swing, which is what a driver must deliver for one edge. Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
+Pin capacitance is the charge the input source delivers while the input moves between its slew thresholds, divided by that swing (arcs/capacitance.py, window `slew`): chosen among five windows measured in the same transients by OpenSTA against whole-path ngspice on random chains (reports/pincap.md). Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
 
 Error in % against the shipped value:
 
 | cell | pin | table | shipped_fF | plain | rc |
 |---|---|---|---|---|---|
-| a211oi_1 | A1 | capacitance | 2.6 | -11.6 | 13.6 |
-| a211oi_1 | A1 | fall_capacitance | 2.5 | -8.0 | 18.4 |
-| a211oi_1 | A1 | rise_capacitance | 2.7 | -15.0 | 9.0 |
-| a211oi_1 | A2 | capacitance | 2.5 | -10.2 | 6.7 |
-| a211oi_1 | A2 | fall_capacitance | 2.4 | -5.8 | 12.2 |
-| a211oi_1 | A2 | rise_capacitance | 2.6 | -14.3 | 1.7 |
-| a211oi_1 | B1 | capacitance | 2.6 | -12.6 | 12.1 |
-| a211oi_1 | B1 | fall_capacitance | 2.4 | -5.6 | 21.1 |
-| a211oi_1 | B1 | rise_capacitance | 2.8 | -18.7 | 4.4 |
-| a211oi_1 | C1 | capacitance | 2.5 | -7.8 | 13.3 |
-| a211oi_1 | C1 | fall_capacitance | 2.2 | 1.8 | 25.2 |
-| a211oi_1 | C1 | rise_capacitance | 2.7 | -15.7 | 3.6 |
-| a21oi_1 | A1 | capacitance | 2.5 | -10.0 | 12.9 |
-| a21oi_1 | A1 | fall_capacitance | 2.4 | -5.9 | 18.1 |
-| a21oi_1 | A1 | rise_capacitance | 2.6 | -13.8 | 8.1 |
-| a21oi_1 | A2 | capacitance | 2.4 | -8.7 | 7.2 |
-| a21oi_1 | A2 | fall_capacitance | 2.3 | -3.9 | 13.1 |
-| a21oi_1 | A2 | rise_capacitance | 2.6 | -13.1 | 1.7 |
-| a21oi_1 | B1 | capacitance | 2.5 | -6.7 | 14.6 |
-| a21oi_1 | B1 | fall_capacitance | 2.3 | 1.1 | 24.2 |
-| a21oi_1 | B1 | rise_capacitance | 2.6 | -13.3 | 6.5 |
-| buf_1 | A | capacitance | 2.3 | -17.8 | 8.5 |
-| buf_1 | A | fall_capacitance | 2.2 | -14.4 | 12.8 |
-| buf_1 | A | rise_capacitance | 2.4 | -20.9 | 4.5 |
-| inv_1 | A | capacitance | 2.4 | -6.2 | 9.7 |
-| inv_1 | A | fall_capacitance | 2.3 | -1.8 | 14.9 |
-| inv_1 | A | rise_capacitance | 2.6 | -10.3 | 5.0 |
-| inv_4 | A | capacitance | 9.6 | -4.2 | 11.3 |
-| inv_4 | A | fall_capacitance | 9.0 | 1.5 | 17.7 |
-| inv_4 | A | rise_capacitance | 10.1 | -9.2 | 5.5 |
-| mux2i_1 | A0 | capacitance | 2.3 | -1.1 | 16.3 |
-| mux2i_1 | A0 | fall_capacitance | 2.2 | 5.6 | 24.2 |
-| mux2i_1 | A0 | rise_capacitance | 2.5 | -7.0 | 9.4 |
-| mux2i_1 | A1 | capacitance | 2.4 | -3.5 | 22.9 |
-| mux2i_1 | A1 | fall_capacitance | 2.2 | 3.0 | 31.4 |
-| mux2i_1 | A1 | rise_capacitance | 2.5 | -9.1 | 15.3 |
-| mux2i_1 | S | capacitance | 5.0 | -8.6 | 10.0 |
-| mux2i_1 | S | fall_capacitance | 4.7 | -4.6 | 14.6 |
-| mux2i_1 | S | rise_capacitance | 5.2 | -12.2 | 5.7 |
-| nand2_8 | A | capacitance | 17.9 | 2.3 | 16.9 |
-| nand2_8 | A | fall_capacitance | 17.2 | 6.4 | 21.6 |
-| nand2_8 | A | rise_capacitance | 18.6 | -1.5 | 12.6 |
-| nand2_8 | B | capacitance | 18.3 | -1.5 | 14.0 |
-| nand2_8 | B | fall_capacitance | 17.1 | 4.7 | 21.1 |
-| nand2_8 | B | rise_capacitance | 19.5 | -6.9 | 7.8 |
-| nand4_1 | A | capacitance | 2.5 | -6.5 | 15.5 |
-| nand4_1 | A | fall_capacitance | 2.4 | -4.2 | 18.4 |
-| nand4_1 | A | rise_capacitance | 2.5 | -8.8 | 12.8 |
-| nand4_1 | B | capacitance | 2.5 | -10.5 | 15.8 |
-| nand4_1 | B | fall_capacitance | 2.4 | -7.4 | 19.8 |
-| nand4_1 | B | rise_capacitance | 2.6 | -13.4 | 12.0 |
-| nand4_1 | C | capacitance | 2.5 | -9.9 | 13.7 |
-| nand4_1 | C | fall_capacitance | 2.4 | -6.0 | 18.7 |
-| nand4_1 | C | rise_capacitance | 2.6 | -13.5 | 9.2 |
-| nand4_1 | D | capacitance | 2.4 | -7.1 | 8.5 |
-| nand4_1 | D | fall_capacitance | 2.3 | -2.0 | 14.5 |
-| nand4_1 | D | rise_capacitance | 2.6 | -11.6 | 3.2 |
-| nor3_2 | A | capacitance | 4.7 | -2.5 | 12.8 |
-| nor3_2 | A | fall_capacitance | 4.4 | 3.7 | 20.2 |
-| nor3_2 | A | rise_capacitance | 4.9 | -8.1 | 6.2 |
-| nor3_2 | B | capacitance | 4.6 | -1.0 | 15.6 |
-| nor3_2 | B | fall_capacitance | 4.2 | 7.9 | 25.8 |
-| nor3_2 | B | rise_capacitance | 5.0 | -8.5 | 6.8 |
-| nor3_2 | C | capacitance | 4.6 | 0.3 | 18.1 |
-| nor3_2 | C | fall_capacitance | 4.1 | 11.2 | 30.9 |
-| nor3_2 | C | rise_capacitance | 5.0 | -8.7 | 7.6 |
-| o21ai_2 | A1 | capacitance | 5.1 | -13.1 | 11.5 |
-| o21ai_2 | A1 | fall_capacitance | 4.9 | -8.2 | 17.7 |
-| o21ai_2 | A1 | rise_capacitance | 5.4 | -17.4 | 6.0 |
-| o21ai_2 | A2 | capacitance | 4.7 | -3.3 | 11.8 |
-| o21ai_2 | A2 | fall_capacitance | 4.3 | 5.0 | 21.2 |
-| o21ai_2 | A2 | rise_capacitance | 5.1 | -10.2 | 3.9 |
-| o21ai_2 | B1 | capacitance | 4.7 | -2.8 | 13.2 |
-| o21ai_2 | B1 | fall_capacitance | 4.5 | 1.6 | 18.2 |
-| o21ai_2 | B1 | rise_capacitance | 4.9 | -6.8 | 8.6 |
-| xnor2_1 | A | capacitance | 4.8 | -10.5 | 4.6 |
-| xnor2_1 | A | fall_capacitance | 4.6 | -6.6 | 8.9 |
-| xnor2_1 | A | rise_capacitance | 5.0 | -14.0 | 0.6 |
-| xnor2_1 | B | capacitance | 4.8 | -18.4 | 4.5 |
-| xnor2_1 | B | fall_capacitance | 4.7 | -16.6 | 6.9 |
-| xnor2_1 | B | rise_capacitance | 4.9 | -20.2 | 2.2 |
+| a211oi_1 | A1 | capacitance | 2.6 | -17.8 | 3.8 |
+| a211oi_1 | A1 | fall_capacitance | 2.5 | -15.9 | 6.5 |
+| a211oi_1 | A1 | rise_capacitance | 2.7 | -19.6 | 1.3 |
+| a211oi_1 | A2 | capacitance | 2.5 | -11.4 | 3.7 |
+| a211oi_1 | A2 | fall_capacitance | 2.4 | -12.3 | 4.2 |
+| a211oi_1 | A2 | rise_capacitance | 2.6 | -10.7 | 3.2 |
+| a211oi_1 | B1 | capacitance | 2.6 | -16.2 | 4.3 |
+| a211oi_1 | B1 | fall_capacitance | 2.4 | -17.3 | 4.0 |
+| a211oi_1 | B1 | rise_capacitance | 2.8 | -15.3 | 4.6 |
+| a211oi_1 | C1 | capacitance | 2.5 | -13.6 | 2.3 |
+| a211oi_1 | C1 | fall_capacitance | 2.2 | -19.1 | -1.3 |
+| a211oi_1 | C1 | rise_capacitance | 2.7 | -9.1 | 5.4 |
+| a21oi_1 | A1 | capacitance | 2.5 | -16.0 | 2.1 |
+| a21oi_1 | A1 | fall_capacitance | 2.4 | -13.5 | 4.2 |
+| a21oi_1 | A1 | rise_capacitance | 2.6 | -18.3 | 0.1 |
+| a21oi_1 | A2 | capacitance | 2.4 | -9.7 | 3.9 |
+| a21oi_1 | A2 | fall_capacitance | 2.3 | -9.9 | 4.0 |
+| a21oi_1 | A2 | rise_capacitance | 2.6 | -9.5 | 3.7 |
+| a21oi_1 | B1 | capacitance | 2.5 | -11.3 | 5.1 |
+| a21oi_1 | B1 | fall_capacitance | 2.3 | -14.5 | 2.6 |
+| a21oi_1 | B1 | rise_capacitance | 2.6 | -8.7 | 7.3 |
+| buf_1 | A | capacitance | 2.3 | -14.3 | 10.4 |
+| buf_1 | A | fall_capacitance | 2.2 | -17.3 | 3.0 |
+| buf_1 | A | rise_capacitance | 2.4 | -11.6 | 17.2 |
+| inv_1 | A | capacitance | 2.4 | -10.7 | 2.5 |
+| inv_1 | A | fall_capacitance | 2.3 | -12.2 | 1.7 |
+| inv_1 | A | rise_capacitance | 2.6 | -9.4 | 3.1 |
+| inv_4 | A | capacitance | 9.6 | -4.9 | 5.0 |
+| inv_4 | A | fall_capacitance | 9.0 | -7.6 | 2.4 |
+| inv_4 | A | rise_capacitance | 10.1 | -2.6 | 7.4 |
+| mux2i_1 | A0 | capacitance | 2.3 | -11.5 | 2.0 |
+| mux2i_1 | A0 | fall_capacitance | 2.2 | -14.1 | 1.6 |
+| mux2i_1 | A0 | rise_capacitance | 2.5 | -9.2 | 2.4 |
+| mux2i_1 | A1 | capacitance | 2.4 | -13.6 | 5.0 |
+| mux2i_1 | A1 | fall_capacitance | 2.2 | -16.2 | 4.7 |
+| mux2i_1 | A1 | rise_capacitance | 2.5 | -11.2 | 5.3 |
+| mux2i_1 | S | capacitance | 5.0 | -6.7 | 10.7 |
+| mux2i_1 | S | fall_capacitance | 4.7 | -9.0 | 6.6 |
+| mux2i_1 | S | rise_capacitance | 5.2 | -4.6 | 14.4 |
+| nand2_8 | A | capacitance | 17.9 | -1.4 | 4.8 |
+| nand2_8 | A | fall_capacitance | 17.2 | -1.7 | 7.5 |
+| nand2_8 | A | rise_capacitance | 18.6 | -1.2 | 2.4 |
+| nand2_8 | B | capacitance | 18.3 | -2.2 | 9.8 |
+| nand2_8 | B | fall_capacitance | 17.1 | -2.9 | 7.3 |
+| nand2_8 | B | rise_capacitance | 19.5 | -1.7 | 11.9 |
+| nand4_1 | A | capacitance | 2.5 | -17.0 | 0.0 |
+| nand4_1 | A | fall_capacitance | 2.4 | -13.8 | 3.0 |
+| nand4_1 | A | rise_capacitance | 2.5 | -20.0 | -2.8 |
+| nand4_1 | B | capacitance | 2.5 | -16.7 | 4.0 |
+| nand4_1 | B | fall_capacitance | 2.4 | -15.1 | 5.4 |
+| nand4_1 | B | rise_capacitance | 2.6 | -18.1 | 2.7 |
+| nand4_1 | C | capacitance | 2.5 | -14.2 | 6.2 |
+| nand4_1 | C | fall_capacitance | 2.4 | -14.0 | 6.8 |
+| nand4_1 | C | rise_capacitance | 2.6 | -14.3 | 5.6 |
+| nand4_1 | D | capacitance | 2.4 | -9.0 | 5.0 |
+| nand4_1 | D | fall_capacitance | 2.3 | -10.7 | 3.9 |
+| nand4_1 | D | rise_capacitance | 2.6 | -7.5 | 5.9 |
+| nor3_2 | A | capacitance | 4.7 | -5.2 | 7.0 |
+| nor3_2 | A | fall_capacitance | 4.4 | -5.1 | 7.4 |
+| nor3_2 | A | rise_capacitance | 4.9 | -5.3 | 6.7 |
+| nor3_2 | B | capacitance | 4.6 | -5.7 | 7.0 |
+| nor3_2 | B | fall_capacitance | 4.2 | -8.9 | 3.8 |
+| nor3_2 | B | rise_capacitance | 5.0 | -2.9 | 9.6 |
+| nor3_2 | C | capacitance | 4.6 | -4.7 | 7.6 |
+| nor3_2 | C | fall_capacitance | 4.1 | -12.7 | 1.3 |
+| nor3_2 | C | rise_capacitance | 5.0 | 1.8 | 12.8 |
+| o21ai_2 | A1 | capacitance | 5.1 | -13.8 | 6.8 |
+| o21ai_2 | A1 | fall_capacitance | 4.9 | -13.7 | 6.0 |
+| o21ai_2 | A1 | rise_capacitance | 5.4 | -14.0 | 7.4 |
+| o21ai_2 | A2 | capacitance | 4.7 | -8.7 | 4.7 |
+| o21ai_2 | A2 | fall_capacitance | 4.3 | -13.4 | 0.9 |
+| o21ai_2 | A2 | rise_capacitance | 5.1 | -4.8 | 7.8 |
+| o21ai_2 | B1 | capacitance | 4.7 | -5.5 | 6.0 |
+| o21ai_2 | B1 | fall_capacitance | 4.5 | -6.4 | 5.1 |
+| o21ai_2 | B1 | rise_capacitance | 4.9 | -4.5 | 6.9 |
+| xnor2_1 | A | capacitance | 4.8 | -6.8 | 6.1 |
+| xnor2_1 | A | fall_capacitance | 4.6 | -6.7 | 6.2 |
+| xnor2_1 | A | rise_capacitance | 5.0 | -6.9 | 6.0 |
+| xnor2_1 | B | capacitance | 4.8 | -14.3 | 10.8 |
+| xnor2_1 | B | fall_capacitance | 4.7 | -13.9 | 14.4 |
+| xnor2_1 | B | rise_capacitance | 4.9 | -14.6 | 7.4 |
 
 ## Run
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 446 | 3 | 13.8 | 37.0 |
-| inv_4 | rc | 1 | 446 | 3 | 33.1 | 58.1 |
-| nand2_8 | rc | 2 | 892 | 3 | 318.9 | 325.6 |
-| nand4_1 | rc | 4 | 1784 | 3 | 89.0 | 99.4 |
-| nor3_2 | rc | 3 | 1338 | 3 | 151.5 | 163.4 |
-| a21oi_1 | rc | 5 | 2230 | 3 | 133.5 | 159.8 |
-| o21ai_2 | rc | 5 | 2230 | 3 | 323.4 | 352.7 |
-| mux2i_1 | rc | 6 | 2676 | 3 | 286.8 | 319.8 |
-| xnor2_1 | rc | 4 | 1784 | 3 | 249.2 | 274.2 |
-| a211oi_1 | rc | 8 | 3568 | 3 | 317.0 | 399.2 |
-| buf_1 | rc | 1 | 449 | 4 | 54.8 | 61.0 |
-| inv_1 | plain | 1 | 446 | 3 | 34.2 | 40.1 |
-| inv_4 | plain | 1 | 446 | 3 | 46.8 | 51.9 |
-| nand2_8 | plain | 2 | 892 | 3 | 178.2 | 187.2 |
-| nand4_1 | plain | 4 | 1784 | 3 | 73.0 | 83.9 |
-| nor3_2 | plain | 3 | 1338 | 3 | 64.8 | 72.2 |
-| a21oi_1 | plain | 5 | 2230 | 3 | 58.9 | 71.5 |
-| o21ai_2 | plain | 5 | 2230 | 3 | 101.9 | 114.6 |
-| mux2i_1 | plain | 6 | 2676 | 3 | 97.4 | 116.3 |
-| xnor2_1 | plain | 4 | 1789 | 4 | 76.0 | 86.0 |
-| a211oi_1 | plain | 8 | 3568 | 3 | 93.8 | 132.0 |
-| buf_1 | plain | 1 | 449 | 4 | 23.2 | 26.0 |
+| inv_1 | rc | 1 | 447 | 4 | 3.3 | 19.3 |
+| inv_4 | rc | 1 | 446 | 3 | 10.1 | 11.5 |
+| nand2_8 | rc | 2 | 892 | 3 | 94.0 | 95.9 |
+| nand4_1 | rc | 4 | 1784 | 3 | 39.3 | 42.0 |
+| nor3_2 | rc | 3 | 1340 | 4 | 44.7 | 47.0 |
+| a21oi_1 | rc | 5 | 2237 | 4 | 37.0 | 40.3 |
+| o21ai_2 | rc | 5 | 2230 | 3 | 75.0 | 78.1 |
+| mux2i_1 | rc | 6 | 2676 | 3 | 79.3 | 82.9 |
+| xnor2_1 | rc | 4 | 1784 | 3 | 53.7 | 56.5 |
+| a211oi_1 | rc | 8 | 3568 | 3 | 77.0 | 81.3 |
+| buf_1 | rc | 1 | 446 | 3 | 5.9 | 7.3 |
+| inv_1 | plain | 1 | 457 | 4 | 2.7 | 4.1 |
+| inv_4 | plain | 1 | 452 | 4 | 6.4 | 7.9 |
+| nand2_8 | plain | 2 | 907 | 4 | 45.6 | 47.7 |
+| nand4_1 | plain | 4 | 1787 | 4 | 24.7 | 27.4 |
+| nor3_2 | plain | 3 | 1350 | 4 | 26.7 | 29.0 |
+| a21oi_1 | plain | 5 | 2254 | 4 | 24.5 | 27.5 |
+| o21ai_2 | plain | 5 | 2255 | 4 | 58.3 | 61.4 |
+| mux2i_1 | plain | 6 | 2676 | 3 | 67.0 | 73.7 |
+| xnor2_1 | plain | 4 | 1796 | 4 | 52.3 | 57.2 |
+| a211oi_1 | plain | 8 | 3593 | 4 | 73.1 | 81.2 |
+| buf_1 | plain | 1 | 446 | 3 | 6.4 | 8.8 |

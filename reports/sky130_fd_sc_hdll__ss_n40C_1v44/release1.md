@@ -9,56 +9,56 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 | cell | netlist | edge | n_points | median_abs_err_pct | delay_median_signed_pct | transition_median_signed_pct | bound_pct | within_bound |
 |---|---|---|---|---|---|---|---|---|
 | a211oi_1 | plain | fall | 784 | 17.8 | -14.7 | -21.4 | 25.0 | True |
-| a211oi_1 | plain | rise | 784 | 12.9 | -11.4 | -20.3 | 25.0 | True |
-| a211oi_1 | rc | fall | 784 | 1.2 | -0.9 | -0.6 | 10.0 | True |
-| a211oi_1 | rc | rise | 784 | 8.1 | 7.3 | 8.7 | 10.0 | True |
-| a21oi_1 | plain | fall | 490 | 15.3 | -14.5 | -17.0 | 25.0 | True |
-| a21oi_1 | plain | rise | 490 | 8.0 | -0.2 | -3.5 | 25.0 | True |
-| a21oi_1 | rc | fall | 490 | 2.6 | -2.7 | -2.2 | 10.0 | True |
-| a21oi_1 | rc | rise | 490 | 18.0 | 16.3 | 19.9 | 10.0 | False |
-| buf_1 | plain | fall | 98 | 20.0 | -17.0 | -21.9 | 25.0 | True |
-| buf_1 | plain | rise | 98 | 16.9 | -4.7 | 10.2 | 25.0 | True |
-| buf_1 | rc | fall | 98 | 8.6 | 10.5 | -1.1 | 10.0 | True |
-| buf_1 | rc | rise | 98 | 26.3 | 17.2 | 28.1 | 10.0 | False |
-| inv_1 | plain | fall | 98 | 20.0 | -19.3 | -21.1 | 25.0 | True |
-| inv_1 | plain | rise | 98 | 24.8 | 16.1 | 27.5 | 25.0 | True |
+| a211oi_1 | plain | rise | 784 | 12.9 | -11.4 | -20.4 | 25.0 | True |
+| a211oi_1 | rc | fall | 784 | 1.2 | -0.9 | -0.7 | 10.0 | True |
+| a211oi_1 | rc | rise | 784 | 8.1 | 7.3 | 8.6 | 10.0 | True |
+| a21oi_1 | plain | fall | 490 | 15.5 | -14.5 | -17.1 | 25.0 | True |
+| a21oi_1 | plain | rise | 490 | 8.0 | -0.2 | -3.6 | 25.0 | True |
+| a21oi_1 | rc | fall | 490 | 2.6 | -2.7 | -2.3 | 10.0 | True |
+| a21oi_1 | rc | rise | 490 | 17.9 | 16.3 | 19.9 | 10.0 | False |
+| buf_1 | plain | fall | 98 | 19.8 | -17.0 | -21.8 | 25.0 | True |
+| buf_1 | plain | rise | 98 | 16.9 | -4.7 | 10.1 | 25.0 | True |
+| buf_1 | rc | fall | 98 | 8.7 | 10.5 | -1.2 | 10.0 | True |
+| buf_1 | rc | rise | 98 | 26.4 | 17.5 | 28.0 | 10.0 | False |
+| inv_1 | plain | fall | 98 | 20.0 | -19.3 | -21.2 | 25.0 | True |
+| inv_1 | plain | rise | 98 | 24.9 | 16.1 | 27.4 | 25.0 | True |
 | inv_1 | rc | fall | 98 | 9.9 | -9.8 | -11.1 | 10.0 | True |
-| inv_1 | rc | rise | 98 | 46.0 | 37.4 | 47.7 | 10.0 | False |
+| inv_1 | rc | rise | 98 | 46.0 | 37.4 | 47.6 | 10.0 | False |
 | inv_4 | plain | fall | 98 | 16.1 | -14.1 | -17.8 | 25.0 | True |
 | inv_4 | plain | rise | 98 | 6.8 | -4.6 | -11.5 | 25.0 | True |
-| inv_4 | rc | fall | 98 | 1.1 | -0.6 | -0.8 | 10.0 | True |
-| inv_4 | rc | rise | 98 | 6.2 | 5.1 | 6.9 | 10.0 | True |
-| mux2i_1 | plain | fall | 588 | 21.8 | -17.9 | -24.1 | 25.0 | True |
-| mux2i_1 | plain | rise | 588 | 8.7 | -5.8 | -9.0 | 25.0 | True |
-| mux2i_1 | rc | fall | 588 | 5.2 | -4.8 | -4.4 | 10.0 | True |
-| mux2i_1 | rc | rise | 588 | 5.8 | 6.4 | 5.2 | 10.0 | True |
-| nand2_8 | plain | fall | 196 | 29.9 | -23.5 | -31.9 | 25.0 | False |
-| nand2_8 | plain | rise | 196 | 21.6 | -20.1 | -25.5 | 25.0 | True |
-| nand2_8 | rc | fall | 196 | 2.6 | -0.6 | -1.4 | 10.0 | True |
-| nand2_8 | rc | rise | 196 | 8.8 | -8.9 | -8.7 | 10.0 | True |
-| nand4_1 | plain | fall | 392 | 13.4 | -13.0 | -14.0 | 25.0 | True |
-| nand4_1 | plain | rise | 392 | 9.0 | -5.2 | -11.3 | 25.0 | True |
-| nand4_1 | rc | fall | 392 | 1.6 | -1.2 | -0.8 | 10.0 | True |
-| nand4_1 | rc | rise | 392 | 6.5 | 5.9 | 7.0 | 10.0 | True |
-| nor3_2 | plain | fall | 294 | 18.0 | -14.9 | -21.1 | 25.0 | True |
-| nor3_2 | plain | rise | 294 | 7.8 | -4.9 | -11.4 | 25.0 | True |
-| nor3_2 | rc | fall | 294 | 2.2 | -2.5 | -1.4 | 10.0 | True |
-| nor3_2 | rc | rise | 294 | 18.9 | 18.1 | 19.6 | 10.0 | False |
-| o21ai_2 | plain | fall | 490 | 15.3 | -13.3 | -17.5 | 25.0 | True |
-| o21ai_2 | plain | rise | 490 | 11.1 | -8.4 | -12.8 | 25.0 | True |
-| o21ai_2 | rc | fall | 490 | 1.1 | 0.8 | 0.8 | 10.0 | True |
-| o21ai_2 | rc | rise | 490 | 2.8 | 2.7 | 3.6 | 10.0 | True |
-| xnor2_1 | plain | fall | 392 | 22.1 | -19.0 | -25.2 | 25.0 | True |
+| inv_4 | rc | fall | 98 | 1.1 | -0.6 | -0.9 | 10.0 | True |
+| inv_4 | rc | rise | 98 | 6.1 | 5.2 | 6.8 | 10.0 | True |
+| mux2i_1 | plain | fall | 588 | 21.9 | -17.9 | -24.1 | 25.0 | True |
+| mux2i_1 | plain | rise | 588 | 8.7 | -5.8 | -9.1 | 25.0 | True |
+| mux2i_1 | rc | fall | 588 | 5.3 | -4.8 | -4.5 | 10.0 | True |
+| mux2i_1 | rc | rise | 588 | 5.8 | 6.4 | 5.1 | 10.0 | True |
+| nand2_8 | plain | fall | 196 | 29.9 | -23.5 | -32.0 | 25.0 | False |
+| nand2_8 | plain | rise | 196 | 21.7 | -20.1 | -25.6 | 25.0 | True |
+| nand2_8 | rc | fall | 196 | 2.7 | -0.6 | -1.5 | 10.0 | True |
+| nand2_8 | rc | rise | 196 | 8.9 | -9.0 | -8.9 | 10.0 | True |
+| nand4_1 | plain | fall | 392 | 13.5 | -13.0 | -14.0 | 25.0 | True |
+| nand4_1 | plain | rise | 392 | 9.0 | -5.2 | -11.4 | 25.0 | True |
+| nand4_1 | rc | fall | 392 | 1.6 | -1.2 | -0.9 | 10.0 | True |
+| nand4_1 | rc | rise | 392 | 6.4 | 5.8 | 6.9 | 10.0 | True |
+| nor3_2 | plain | fall | 294 | 18.0 | -14.9 | -21.2 | 25.0 | True |
+| nor3_2 | plain | rise | 294 | 7.8 | -4.8 | -11.5 | 25.0 | True |
+| nor3_2 | rc | fall | 294 | 2.3 | -2.6 | -1.4 | 10.0 | True |
+| nor3_2 | rc | rise | 294 | 18.9 | 18.1 | 19.4 | 10.0 | False |
+| o21ai_2 | plain | fall | 490 | 15.2 | -13.3 | -17.6 | 25.0 | True |
+| o21ai_2 | plain | rise | 490 | 11.2 | -8.4 | -12.8 | 25.0 | True |
+| o21ai_2 | rc | fall | 490 | 1.1 | 0.7 | 0.7 | 10.0 | True |
+| o21ai_2 | rc | rise | 490 | 2.8 | 2.7 | 3.4 | 10.0 | True |
+| xnor2_1 | plain | fall | 392 | 22.2 | -19.0 | -25.3 | 25.0 | True |
 | xnor2_1 | plain | rise | 392 | 16.0 | -16.1 | -15.9 | 25.0 | True |
-| xnor2_1 | rc | fall | 392 | 4.1 | -2.7 | -4.2 | 10.0 | True |
-| xnor2_1 | rc | rise | 392 | 3.1 | -0.4 | 4.3 | 10.0 | True |
+| xnor2_1 | rc | fall | 392 | 4.2 | -2.8 | -4.4 | 10.0 | True |
+| xnor2_1 | rc | rise | 392 | 3.2 | -0.4 | 4.4 | 10.0 | True |
 
 39 of 44 (cell, netlist, edge) rows within bound.
 
 Rows over the bound, each a row of [GAPS.md](../../GAPS.md) (the bound is not widened). What was measured about each (the kit's side state, the C-only and plain netlists, the kit's own same-PMOS consistency) is in [corners.md](../corners.md), 'Rows over the bound'; the tt causes of hd in [causes.md](../causes.md):
 
-- a21oi_1 rc rise: 18.0% -- measured: C-only netlist (no R) 11.8%; plain netlist 8.0% (reports/corners.md, Rows over the bound)
-- buf_1 rc rise: 26.3% -- measured: C-only netlist (no R) 22.1%; plain netlist 16.9% (reports/corners.md, Rows over the bound)
+- a21oi_1 rc rise: 17.9% -- measured: C-only netlist (no R) 11.8%; plain netlist 8.0% (reports/corners.md, Rows over the bound)
+- buf_1 rc rise: 26.4% -- measured: C-only netlist (no R) 22.1%; plain netlist 16.9% (reports/corners.md, Rows over the bound)
 - inv_1 rc rise: 46.0% -- measured: C-only netlist (no R) 39.3%; plain netlist 24.8% (reports/corners.md, Rows over the bound)
 - nand2_8 plain fall: 29.9% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 23.3% (reports/corners.md, Rows over the bound)
 - nor3_2 rc rise: 18.9% -- measured: C-only netlist (no R) 11.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound)
@@ -67,117 +67,117 @@ Per-table figures for every arc: [accuracy.csv](../accuracy.csv); across corners
 
 ## Pin capacitance
 
-Pin capacitance is the charge the input source delivers from the start of the input ramp until the output has settled within 1% of its rail (or the ramp has ended, if later), divided by the supply: it holds the gate charge and the Miller charge of the full output swing, which is what a driver must deliver for one edge. Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
+Pin capacitance is the charge the input source delivers while the input moves between its slew thresholds, divided by that swing (arcs/capacitance.py, window `slew`): chosen among five windows measured in the same transients by OpenSTA against whole-path ngspice on random chains (reports/pincap.md). Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
 
 Error in % against the shipped value:
 
 | cell | pin | table | shipped_fF | plain | rc |
 |---|---|---|---|---|---|
-| a211oi_1 | A1 | capacitance | 2.2 | -10.3 | 18.2 |
-| a211oi_1 | A1 | fall_capacitance | 2.1 | -6.2 | 23.8 |
-| a211oi_1 | A1 | rise_capacitance | 2.3 | -14.0 | 12.9 |
-| a211oi_1 | A2 | capacitance | 2.0 | -6.4 | 13.7 |
-| a211oi_1 | A2 | fall_capacitance | 2.0 | -6.1 | 14.3 |
-| a211oi_1 | A2 | rise_capacitance | 2.0 | -6.6 | 13.1 |
-| a211oi_1 | B1 | capacitance | 2.2 | -11.5 | 17.2 |
-| a211oi_1 | B1 | fall_capacitance | 2.1 | -7.2 | 22.8 |
-| a211oi_1 | B1 | rise_capacitance | 2.3 | -15.5 | 12.1 |
-| a211oi_1 | C1 | capacitance | 2.1 | -4.7 | 20.0 |
-| a211oi_1 | C1 | fall_capacitance | 2.0 | 0.9 | 27.1 |
-| a211oi_1 | C1 | rise_capacitance | 2.2 | -9.7 | 13.7 |
-| a21oi_1 | A1 | capacitance | 2.1 | -8.2 | 18.0 |
-| a21oi_1 | A1 | fall_capacitance | 2.1 | -3.6 | 24.0 |
-| a21oi_1 | A1 | rise_capacitance | 2.2 | -12.4 | 12.5 |
-| a21oi_1 | A2 | capacitance | 2.1 | -8.5 | 9.4 |
-| a21oi_1 | A2 | fall_capacitance | 2.0 | -4.3 | 14.7 |
-| a21oi_1 | A2 | rise_capacitance | 2.2 | -12.3 | 4.7 |
-| a21oi_1 | B1 | capacitance | 2.1 | -3.8 | 21.3 |
-| a21oi_1 | B1 | fall_capacitance | 2.0 | 2.6 | 29.3 |
-| a21oi_1 | B1 | rise_capacitance | 2.2 | -9.4 | 14.2 |
-| buf_1 | A | capacitance | 1.8 | -10.9 | 21.9 |
-| buf_1 | A | fall_capacitance | 1.7 | -5.1 | 29.6 |
-| buf_1 | A | rise_capacitance | 1.9 | -16.1 | 15.0 |
-| inv_1 | A | capacitance | 2.1 | -1.8 | 17.1 |
-| inv_1 | A | fall_capacitance | 2.0 | 3.4 | 23.2 |
-| inv_1 | A | rise_capacitance | 2.2 | -6.5 | 11.5 |
-| inv_4 | A | capacitance | 7.9 | 2.7 | 21.4 |
-| inv_4 | A | fall_capacitance | 7.4 | 9.4 | 29.2 |
-| inv_4 | A | rise_capacitance | 8.4 | -3.3 | 14.4 |
-| mux2i_1 | A0 | capacitance | 2.0 | -0.4 | 19.5 |
-| mux2i_1 | A0 | fall_capacitance | 1.9 | 4.8 | 25.8 |
-| mux2i_1 | A0 | rise_capacitance | 2.1 | -5.1 | 13.9 |
-| mux2i_1 | A1 | capacitance | 2.1 | -2.1 | 26.9 |
-| mux2i_1 | A1 | fall_capacitance | 2.0 | 2.8 | 33.8 |
-| mux2i_1 | A1 | rise_capacitance | 2.2 | -6.6 | 20.7 |
-| mux2i_1 | S | capacitance | 4.1 | -4.9 | 16.9 |
-| mux2i_1 | S | fall_capacitance | 3.9 | 0.6 | 23.6 |
-| mux2i_1 | S | rise_capacitance | 4.4 | -9.9 | 10.9 |
-| nand2_8 | A | capacitance | 15.1 | 7.2 | 24.7 |
-| nand2_8 | A | fall_capacitance | 14.3 | 13.0 | 31.3 |
-| nand2_8 | A | rise_capacitance | 15.9 | 2.0 | 18.7 |
-| nand2_8 | B | capacitance | 15.3 | 1.9 | 19.7 |
-| nand2_8 | B | fall_capacitance | 14.5 | 7.0 | 25.6 |
-| nand2_8 | B | rise_capacitance | 16.2 | -2.8 | 14.5 |
-| nand4_1 | A | capacitance | 2.1 | -3.2 | 22.6 |
-| nand4_1 | A | fall_capacitance | 2.0 | 0.5 | 27.3 |
-| nand4_1 | A | rise_capacitance | 2.2 | -6.6 | 18.3 |
-| nand4_1 | B | capacitance | 2.2 | -9.4 | 21.2 |
-| nand4_1 | B | fall_capacitance | 2.1 | -6.6 | 25.0 |
-| nand4_1 | B | rise_capacitance | 2.2 | -12.0 | 17.7 |
-| nand4_1 | C | capacitance | 2.1 | -8.9 | 18.7 |
-| nand4_1 | C | fall_capacitance | 2.1 | -6.0 | 22.5 |
-| nand4_1 | C | rise_capacitance | 2.2 | -11.6 | 15.1 |
-| nand4_1 | D | capacitance | 2.1 | -5.2 | 13.2 |
-| nand4_1 | D | fall_capacitance | 2.0 | -1.3 | 17.9 |
-| nand4_1 | D | rise_capacitance | 2.1 | -8.8 | 8.8 |
-| nor3_2 | A | capacitance | 3.9 | 0.6 | 17.9 |
-| nor3_2 | A | fall_capacitance | 3.7 | 7.1 | 25.8 |
-| nor3_2 | A | rise_capacitance | 4.1 | -5.2 | 10.8 |
-| nor3_2 | B | capacitance | 4.0 | -0.3 | 18.7 |
-| nor3_2 | B | fall_capacitance | 3.7 | 6.7 | 27.0 |
-| nor3_2 | B | rise_capacitance | 4.2 | -6.5 | 11.5 |
-| nor3_2 | C | capacitance | 4.0 | 2.2 | 22.7 |
-| nor3_2 | C | fall_capacitance | 3.7 | 10.1 | 32.0 |
-| nor3_2 | C | rise_capacitance | 4.2 | -4.6 | 14.7 |
-| o21ai_2 | A1 | capacitance | 4.3 | -12.5 | 15.6 |
-| o21ai_2 | A1 | fall_capacitance | 4.1 | -8.3 | 21.0 |
-| o21ai_2 | A1 | rise_capacitance | 4.6 | -16.4 | 10.7 |
-| o21ai_2 | A2 | capacitance | 4.0 | -2.5 | 14.4 |
-| o21ai_2 | A2 | fall_capacitance | 3.8 | 2.5 | 20.2 |
-| o21ai_2 | A2 | rise_capacitance | 4.2 | -6.9 | 9.4 |
-| o21ai_2 | B1 | capacitance | 4.0 | 1.7 | 20.5 |
-| o21ai_2 | B1 | fall_capacitance | 3.8 | 7.3 | 26.9 |
-| o21ai_2 | B1 | rise_capacitance | 4.2 | -3.3 | 14.7 |
-| xnor2_1 | A | capacitance | 4.1 | -9.0 | 8.5 |
-| xnor2_1 | A | fall_capacitance | 4.0 | -5.7 | 12.2 |
-| xnor2_1 | A | rise_capacitance | 4.3 | -12.0 | 5.0 |
-| xnor2_1 | B | capacitance | 4.2 | -17.9 | 12.8 |
-| xnor2_1 | B | fall_capacitance | 4.1 | -15.9 | 16.5 |
-| xnor2_1 | B | rise_capacitance | 4.3 | -19.8 | 9.3 |
+| a211oi_1 | A1 | capacitance | 2.2 | -26.1 | -1.5 |
+| a211oi_1 | A1 | fall_capacitance | 2.1 | -24.0 | 1.3 |
+| a211oi_1 | A1 | rise_capacitance | 2.3 | -28.1 | -4.0 |
+| a211oi_1 | A2 | capacitance | 2.0 | -17.3 | 1.3 |
+| a211oi_1 | A2 | fall_capacitance | 2.0 | -21.0 | -1.7 |
+| a211oi_1 | A2 | rise_capacitance | 2.0 | -13.6 | 4.3 |
+| a211oi_1 | B1 | capacitance | 2.2 | -26.1 | -2.2 |
+| a211oi_1 | B1 | fall_capacitance | 2.1 | -27.1 | -1.9 |
+| a211oi_1 | B1 | rise_capacitance | 2.3 | -25.2 | -2.6 |
+| a211oi_1 | C1 | capacitance | 2.1 | -23.3 | -5.0 |
+| a211oi_1 | C1 | fall_capacitance | 2.0 | -22.9 | -3.4 |
+| a211oi_1 | C1 | rise_capacitance | 2.2 | -23.7 | -6.3 |
+| a21oi_1 | A1 | capacitance | 2.1 | -24.7 | -3.2 |
+| a21oi_1 | A1 | fall_capacitance | 2.1 | -22.0 | -0.2 |
+| a21oi_1 | A1 | rise_capacitance | 2.2 | -27.2 | -5.8 |
+| a21oi_1 | A2 | capacitance | 2.1 | -19.3 | -2.9 |
+| a21oi_1 | A2 | fall_capacitance | 2.0 | -19.5 | -2.0 |
+| a21oi_1 | A2 | rise_capacitance | 2.2 | -19.1 | -3.7 |
+| a21oi_1 | B1 | capacitance | 2.1 | -22.2 | -2.9 |
+| a21oi_1 | B1 | fall_capacitance | 2.0 | -20.4 | 0.1 |
+| a21oi_1 | B1 | rise_capacitance | 2.2 | -23.7 | -5.4 |
+| buf_1 | A | capacitance | 1.8 | -26.4 | -5.2 |
+| buf_1 | A | fall_capacitance | 1.7 | -23.4 | -0.9 |
+| buf_1 | A | rise_capacitance | 1.9 | -29.0 | -9.0 |
+| inv_1 | A | capacitance | 2.1 | -21.1 | -3.7 |
+| inv_1 | A | fall_capacitance | 2.0 | -18.0 | -0.6 |
+| inv_1 | A | rise_capacitance | 2.2 | -23.8 | -6.4 |
+| inv_4 | A | capacitance | 7.9 | -17.3 | -3.6 |
+| inv_4 | A | fall_capacitance | 7.4 | -13.5 | 0.4 |
+| inv_4 | A | rise_capacitance | 8.4 | -20.7 | -7.1 |
+| mux2i_1 | A0 | capacitance | 2.0 | -20.5 | -2.4 |
+| mux2i_1 | A0 | fall_capacitance | 1.9 | -19.0 | 0.2 |
+| mux2i_1 | A0 | rise_capacitance | 2.1 | -21.9 | -4.8 |
+| mux2i_1 | A1 | capacitance | 2.1 | -21.8 | 0.7 |
+| mux2i_1 | A1 | fall_capacitance | 2.0 | -20.6 | 3.1 |
+| mux2i_1 | A1 | rise_capacitance | 2.2 | -22.9 | -1.6 |
+| mux2i_1 | S | capacitance | 4.1 | -19.7 | -2.6 |
+| mux2i_1 | S | fall_capacitance | 3.9 | -18.8 | -0.5 |
+| mux2i_1 | S | rise_capacitance | 4.4 | -20.5 | -4.4 |
+| nand2_8 | A | capacitance | 15.1 | -14.8 | -4.4 |
+| nand2_8 | A | fall_capacitance | 14.3 | -10.3 | 1.1 |
+| nand2_8 | A | rise_capacitance | 15.9 | -18.8 | -9.4 |
+| nand2_8 | B | capacitance | 15.3 | -12.6 | -0.4 |
+| nand2_8 | B | fall_capacitance | 14.5 | -11.4 | 1.4 |
+| nand2_8 | B | rise_capacitance | 16.2 | -13.7 | -1.9 |
+| nand4_1 | A | capacitance | 2.1 | -23.7 | -2.9 |
+| nand4_1 | A | fall_capacitance | 2.0 | -19.9 | 1.0 |
+| nand4_1 | A | rise_capacitance | 2.2 | -27.3 | -6.4 |
+| nand4_1 | B | capacitance | 2.2 | -24.4 | -0.3 |
+| nand4_1 | B | fall_capacitance | 2.1 | -22.3 | 2.6 |
+| nand4_1 | B | rise_capacitance | 2.2 | -26.4 | -3.1 |
+| nand4_1 | C | capacitance | 2.1 | -23.1 | 1.3 |
+| nand4_1 | C | fall_capacitance | 2.1 | -21.6 | 3.9 |
+| nand4_1 | C | rise_capacitance | 2.2 | -24.5 | -1.1 |
+| nand4_1 | D | capacitance | 2.1 | -18.5 | -1.5 |
+| nand4_1 | D | fall_capacitance | 2.0 | -17.7 | 0.6 |
+| nand4_1 | D | rise_capacitance | 2.1 | -19.3 | -3.5 |
+| nor3_2 | A | capacitance | 3.9 | -16.3 | -1.2 |
+| nor3_2 | A | fall_capacitance | 3.7 | -14.4 | 1.0 |
+| nor3_2 | A | rise_capacitance | 4.1 | -18.0 | -3.1 |
+| nor3_2 | B | capacitance | 4.0 | -17.1 | -1.0 |
+| nor3_2 | B | fall_capacitance | 3.7 | -17.1 | 0.2 |
+| nor3_2 | B | rise_capacitance | 4.2 | -17.0 | -2.2 |
+| nor3_2 | C | capacitance | 4.0 | -17.9 | -2.5 |
+| nor3_2 | C | fall_capacitance | 3.7 | -16.3 | 0.2 |
+| nor3_2 | C | rise_capacitance | 4.2 | -19.2 | -4.9 |
+| o21ai_2 | A1 | capacitance | 4.3 | -23.6 | -1.1 |
+| o21ai_2 | A1 | fall_capacitance | 4.1 | -23.3 | 0.7 |
+| o21ai_2 | A1 | rise_capacitance | 4.6 | -23.9 | -2.8 |
+| o21ai_2 | A2 | capacitance | 4.0 | -17.1 | -2.2 |
+| o21ai_2 | A2 | fall_capacitance | 3.8 | -17.7 | -1.4 |
+| o21ai_2 | A2 | rise_capacitance | 4.2 | -16.7 | -2.8 |
+| o21ai_2 | B1 | capacitance | 4.0 | -18.6 | -3.0 |
+| o21ai_2 | B1 | fall_capacitance | 3.8 | -14.8 | 0.9 |
+| o21ai_2 | B1 | rise_capacitance | 4.2 | -21.9 | -6.4 |
+| xnor2_1 | A | capacitance | 4.1 | -19.1 | -2.0 |
+| xnor2_1 | A | fall_capacitance | 4.0 | -19.1 | -1.4 |
+| xnor2_1 | A | rise_capacitance | 4.3 | -19.1 | -2.6 |
+| xnor2_1 | B | capacitance | 4.2 | -24.2 | -0.2 |
+| xnor2_1 | B | fall_capacitance | 4.1 | -22.7 | 0.6 |
+| xnor2_1 | B | rise_capacitance | 4.3 | -25.6 | -0.9 |
 
 ## Run
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 472 | 4 | 12.7 | 29.1 |
-| inv_4 | rc | 1 | 480 | 4 | 26.7 | 28.7 |
-| nand2_8 | rc | 2 | 915 | 4 | 260.5 | 265.1 |
-| nand4_1 | rc | 4 | 1792 | 4 | 81.9 | 90.7 |
-| nor3_2 | rc | 3 | 1346 | 4 | 120.4 | 128.3 |
-| a21oi_1 | rc | 5 | 2289 | 4 | 91.2 | 104.8 |
-| o21ai_2 | rc | 5 | 2341 | 4 | 265.2 | 290.8 |
-| mux2i_1 | rc | 6 | 2766 | 4 | 280.8 | 321.3 |
-| xnor2_1 | rc | 4 | 1851 | 4 | 288.1 | 310.8 |
-| a211oi_1 | rc | 8 | 3671 | 4 | 304.3 | 420.3 |
-| buf_1 | rc | 1 | 462 | 4 | 57.6 | 64.5 |
-| inv_1 | plain | 1 | 465 | 4 | 42.3 | 48.0 |
-| inv_4 | plain | 1 | 471 | 4 | 60.3 | 67.6 |
-| nand2_8 | plain | 2 | 984 | 4 | 216.8 | 226.2 |
-| nand4_1 | plain | 4 | 1830 | 4 | 106.0 | 124.7 |
-| nor3_2 | plain | 3 | 1360 | 4 | 140.9 | 155.5 |
-| a21oi_1 | plain | 5 | 2280 | 4 | 120.1 | 155.3 |
-| o21ai_2 | plain | 5 | 2357 | 4 | 179.0 | 202.6 |
-| mux2i_1 | plain | 6 | 2772 | 4 | 160.0 | 193.4 |
-| xnor2_1 | plain | 4 | 1849 | 4 | 118.0 | 138.6 |
-| a211oi_1 | plain | 8 | 3656 | 4 | 124.1 | 183.9 |
-| buf_1 | plain | 1 | 475 | 4 | 29.3 | 33.2 |
+| inv_1 | rc | 1 | 546 | 4 | 4.1 | 20.0 |
+| inv_4 | rc | 1 | 548 | 4 | 14.0 | 15.7 |
+| nand2_8 | rc | 2 | 1013 | 4 | 111.2 | 113.4 |
+| nand4_1 | rc | 4 | 1893 | 4 | 42.3 | 45.1 |
+| nor3_2 | rc | 3 | 1441 | 4 | 48.2 | 50.7 |
+| a21oi_1 | rc | 5 | 2501 | 4 | 41.2 | 44.7 |
+| o21ai_2 | rc | 5 | 2491 | 4 | 85.6 | 89.0 |
+| mux2i_1 | rc | 6 | 2804 | 4 | 84.4 | 88.9 |
+| xnor2_1 | rc | 4 | 1876 | 4 | 58.5 | 61.3 |
+| a211oi_1 | rc | 8 | 3813 | 4 | 81.7 | 86.2 |
+| buf_1 | rc | 1 | 505 | 4 | 7.5 | 9.0 |
+| inv_1 | plain | 1 | 566 | 4 | 3.5 | 5.0 |
+| inv_4 | plain | 1 | 572 | 4 | 9.0 | 10.7 |
+| nand2_8 | plain | 2 | 1060 | 4 | 57.7 | 60.0 |
+| nand4_1 | plain | 4 | 1931 | 4 | 28.0 | 31.2 |
+| nor3_2 | plain | 3 | 1497 | 4 | 39.8 | 42.9 |
+| a21oi_1 | plain | 5 | 2608 | 4 | 45.5 | 52.0 |
+| o21ai_2 | plain | 5 | 2617 | 4 | 81.8 | 88.8 |
+| mux2i_1 | plain | 6 | 2855 | 4 | 66.0 | 71.9 |
+| xnor2_1 | plain | 4 | 1911 | 4 | 55.8 | 59.6 |
+| a211oi_1 | plain | 8 | 3973 | 4 | 65.7 | 73.5 |
+| buf_1 | plain | 1 | 511 | 4 | 9.7 | 12.4 |

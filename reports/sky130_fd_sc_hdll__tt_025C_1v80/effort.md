@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (1042 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (331 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -83,7 +83,7 @@ A comparison, not a pass mark. tau per output edge as above: rise 28.84 ps, fall
 | a211oi_1 | C1 | fall | 2.74 | 1.06 | 2.33 | 1.24 | 3.33 | 0.448 | 0.268 | 16 | -0.537 |  |
 | a211oi_1 | A1 | rise | 2.83 | 2.69 | 2.67 | 5.53 | 3.33 | 0.262 | 0.585 | 16 | -1.17 | stack |
 | a211oi_1 | A2 | rise | 2.56 | 2.56 | 2.67 | 6.82 | 3.33 | 0.238 | 0.638 | 16 | -1.28 | stack |
-| a211oi_1 | B1 | rise | 2.83 | 2.78 | 2.33 | 5.96 | 3.33 | 0.0985 | 0.231 | 16 | -0.458 | stack |
+| a211oi_1 | B1 | rise | 2.83 | 2.78 | 2.33 | 5.96 | 3.33 | 0.0986 | 0.231 | 16 | -0.458 | stack |
 | a211oi_1 | C1 | rise | 2.74 | 2.71 | 2.33 | 4.38 | 3.33 | 0.0984 | 0.0315 | 16 | 0.0613 | stack |
 
 **Held-out worst error: 2.16%** (nor3_2 pin A fall, f=16); bound 5%. Pins over the bound: 0.
@@ -156,15 +156,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 25.7 | 30.7 |
-| inv_4 | A | 4 | 41.7 | 49.6 |
-| nand2_8 | A B | 8 8 | 235.7 | 243.6 |
-| nand4_1 | A B C D | 2 2 2 1 | 86.7 | 94.6 |
-| nor3_2 | A B C | 2 2 3 | 129.2 | 137.5 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 83.9 | 92.7 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 133.4 | 143.7 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 114.0 | 125.1 |
-| xnor2_1 | A B | 2 2 | 76.7 | 83.1 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 128.1 | 136.4 |
+| inv_1 | A | 1 | 3.6 | 4.0 |
+| inv_4 | A | 4 | 7.9 | 8.4 |
+| nand2_8 | A B | 8 8 | 73.1 | 73.5 |
+| nand4_1 | A B C D | 2 2 2 1 | 24.2 | 24.6 |
+| nor3_2 | A B C | 2 2 3 | 37.2 | 37.8 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 16.6 | 16.9 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 35.4 | 35.8 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 32.5 | 32.8 |
+| xnor2_1 | A B | 2 2 | 23.2 | 23.5 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 31.6 | 32.2 |
 
-Total wall time 1042 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 331 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

@@ -8,50 +8,50 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 
 | cell | netlist | edge | n_points | median_abs_err_pct | delay_median_signed_pct | transition_median_signed_pct | bound_pct | within_bound |
 |---|---|---|---|---|---|---|---|---|
-| a211oi_1 | plain | fall | 784 | 21.8 | -22.7 | -20.8 | 25.0 | True |
-| a211oi_1 | plain | rise | 784 | 17.4 | -16.3 | -21.9 | 25.0 | True |
-| a211oi_1 | rc | fall | 784 | 1.0 | -1.2 | 0.1 | 10.0 | True |
-| a211oi_1 | rc | rise | 784 | 4.7 | 4.5 | 5.0 | 10.0 | True |
-| a21oi_1 | plain | fall | 490 | 18.3 | -20.6 | -17.0 | 25.0 | True |
-| a21oi_1 | plain | rise | 490 | 10.0 | -7.7 | -12.6 | 25.0 | True |
-| a21oi_1 | rc | fall | 490 | 1.5 | -1.9 | -0.7 | 10.0 | True |
-| a21oi_1 | rc | rise | 490 | 10.4 | 10.7 | 10.1 | 10.0 | False |
-| buf_1 | plain | fall | 98 | 19.0 | -15.7 | -23.0 | 25.0 | True |
-| buf_1 | plain | rise | 98 | 13.4 | -19.1 | -5.9 | 25.0 | True |
-| buf_1 | rc | fall | 98 | 4.9 | 8.0 | -0.8 | 10.0 | True |
-| buf_1 | rc | rise | 98 | 12.2 | 7.8 | 13.3 | 10.0 | False |
-| inv_1 | plain | fall | 98 | 18.0 | -20.6 | -17.4 | 25.0 | True |
+| a211oi_1 | plain | fall | 784 | 21.8 | -22.7 | -20.9 | 25.0 | True |
+| a211oi_1 | plain | rise | 784 | 17.5 | -16.3 | -22.0 | 25.0 | True |
+| a211oi_1 | rc | fall | 784 | 1.0 | -1.2 | 0.0 | 10.0 | True |
+| a211oi_1 | rc | rise | 784 | 4.7 | 4.6 | 4.9 | 10.0 | True |
+| a21oi_1 | plain | fall | 490 | 18.3 | -20.6 | -17.1 | 25.0 | True |
+| a21oi_1 | plain | rise | 490 | 10.0 | -7.7 | -12.8 | 25.0 | True |
+| a21oi_1 | rc | fall | 490 | 1.6 | -1.9 | -0.8 | 10.0 | True |
+| a21oi_1 | rc | rise | 490 | 10.4 | 10.7 | 10.0 | 10.0 | False |
+| buf_1 | plain | fall | 98 | 19.1 | -15.9 | -23.1 | 25.0 | True |
+| buf_1 | plain | rise | 98 | 13.5 | -19.1 | -6.0 | 25.0 | True |
+| buf_1 | rc | fall | 98 | 5.0 | 7.9 | -1.2 | 10.0 | True |
+| buf_1 | rc | rise | 98 | 12.2 | 7.6 | 13.3 | 10.0 | False |
+| inv_1 | plain | fall | 98 | 18.1 | -20.6 | -17.5 | 25.0 | True |
 | inv_1 | plain | rise | 98 | 12.4 | 10.7 | -0.2 | 25.0 | True |
-| inv_1 | rc | fall | 98 | 7.1 | -7.6 | -4.3 | 10.0 | True |
-| inv_1 | rc | rise | 98 | 24.4 | 23.3 | 24.8 | 10.0 | False |
-| inv_4 | plain | fall | 98 | 20.9 | -22.0 | -20.7 | 25.0 | True |
-| inv_4 | plain | rise | 98 | 14.5 | -12.7 | -16.8 | 25.0 | True |
-| inv_4 | rc | fall | 98 | 1.1 | -1.5 | -0.4 | 10.0 | True |
-| inv_4 | rc | rise | 98 | 3.0 | 3.1 | 2.8 | 10.0 | True |
-| mux2i_1 | plain | fall | 588 | 25.3 | -24.0 | -25.7 | 25.0 | False |
-| mux2i_1 | plain | rise | 588 | 12.7 | -10.5 | -13.8 | 25.0 | True |
-| mux2i_1 | rc | fall | 588 | 3.1 | -3.5 | -1.7 | 10.0 | True |
-| mux2i_1 | rc | rise | 588 | 5.0 | 5.4 | 4.5 | 10.0 | True |
-| nand2_8 | plain | fall | 196 | 41.2 | -39.8 | -42.0 | 25.0 | False |
-| nand2_8 | plain | rise | 196 | 26.2 | -24.2 | -27.6 | 25.0 | False |
-| nand2_8 | rc | fall | 196 | 5.2 | -5.1 | -5.1 | 10.0 | True |
-| nand2_8 | rc | rise | 196 | 9.4 | -9.6 | -9.3 | 10.0 | True |
+| inv_1 | rc | fall | 98 | 7.2 | -7.6 | -4.3 | 10.0 | True |
+| inv_1 | rc | rise | 98 | 24.3 | 23.2 | 24.7 | 10.0 | False |
+| inv_4 | plain | fall | 98 | 20.8 | -21.9 | -20.8 | 25.0 | True |
+| inv_4 | plain | rise | 98 | 14.6 | -12.7 | -16.9 | 25.0 | True |
+| inv_4 | rc | fall | 98 | 1.3 | -1.6 | -0.7 | 10.0 | True |
+| inv_4 | rc | rise | 98 | 2.9 | 3.1 | 2.7 | 10.0 | True |
+| mux2i_1 | plain | fall | 588 | 25.4 | -24.1 | -25.9 | 25.0 | False |
+| mux2i_1 | plain | rise | 588 | 12.8 | -10.5 | -13.9 | 25.0 | True |
+| mux2i_1 | rc | fall | 588 | 3.1 | -3.6 | -1.8 | 10.0 | True |
+| mux2i_1 | rc | rise | 588 | 4.9 | 5.4 | 4.3 | 10.0 | True |
+| nand2_8 | plain | fall | 196 | 41.2 | -39.8 | -42.1 | 25.0 | False |
+| nand2_8 | plain | rise | 196 | 26.3 | -24.2 | -27.6 | 25.0 | False |
+| nand2_8 | rc | fall | 196 | 5.4 | -5.2 | -5.4 | 10.0 | True |
+| nand2_8 | rc | rise | 196 | 9.5 | -9.7 | -9.5 | 10.0 | True |
 | nand4_1 | plain | fall | 392 | 15.6 | -18.4 | -14.2 | 25.0 | True |
-| nand4_1 | plain | rise | 392 | 12.2 | -10.3 | -15.3 | 25.0 | True |
+| nand4_1 | plain | rise | 392 | 12.3 | -10.3 | -15.3 | 25.0 | True |
 | nand4_1 | rc | fall | 392 | 1.0 | -0.4 | 1.1 | 10.0 | True |
-| nand4_1 | rc | rise | 392 | 5.0 | 4.3 | 5.1 | 10.0 | True |
-| nor3_2 | plain | fall | 294 | 22.7 | -23.2 | -22.2 | 25.0 | True |
-| nor3_2 | plain | rise | 294 | 16.9 | -14.5 | -18.7 | 25.0 | True |
-| nor3_2 | rc | fall | 294 | 2.3 | -2.9 | -0.8 | 10.0 | True |
-| nor3_2 | rc | rise | 294 | 10.0 | 10.4 | 9.5 | 10.0 | True |
+| nand4_1 | rc | rise | 392 | 4.8 | 4.3 | 4.8 | 10.0 | True |
+| nor3_2 | plain | fall | 294 | 22.7 | -23.3 | -22.2 | 25.0 | True |
+| nor3_2 | plain | rise | 294 | 16.9 | -14.6 | -18.7 | 25.0 | True |
+| nor3_2 | rc | fall | 294 | 2.3 | -3.0 | -0.8 | 10.0 | True |
+| nor3_2 | rc | rise | 294 | 9.9 | 10.4 | 9.4 | 10.0 | True |
 | o21ai_2 | plain | fall | 490 | 22.1 | -22.1 | -22.1 | 25.0 | True |
-| o21ai_2 | plain | rise | 490 | 15.4 | -13.9 | -17.1 | 25.0 | True |
-| o21ai_2 | rc | fall | 490 | 1.1 | 0.8 | 0.5 | 10.0 | True |
+| o21ai_2 | plain | rise | 490 | 15.5 | -13.9 | -17.3 | 25.0 | True |
+| o21ai_2 | rc | fall | 490 | 1.0 | 0.8 | 0.3 | 10.0 | True |
 | o21ai_2 | rc | rise | 490 | 1.9 | 1.8 | 2.2 | 10.0 | True |
-| xnor2_1 | plain | fall | 392 | 23.6 | -23.4 | -23.7 | 25.0 | True |
-| xnor2_1 | plain | rise | 392 | 21.8 | -22.2 | -21.1 | 25.0 | True |
-| xnor2_1 | rc | fall | 392 | 3.0 | -2.6 | -2.0 | 10.0 | True |
-| xnor2_1 | rc | rise | 392 | 2.2 | -0.3 | 4.5 | 10.0 | True |
+| xnor2_1 | plain | fall | 392 | 23.7 | -23.6 | -23.7 | 25.0 | True |
+| xnor2_1 | plain | rise | 392 | 21.9 | -22.2 | -21.2 | 25.0 | True |
+| xnor2_1 | rc | fall | 392 | 3.0 | -2.7 | -2.1 | 10.0 | True |
+| xnor2_1 | rc | rise | 392 | 2.2 | -0.3 | 4.2 | 10.0 | True |
 
 38 of 44 (cell, netlist, edge) rows within bound.
 
@@ -59,126 +59,126 @@ Rows over the bound, each a row of [GAPS.md](../../GAPS.md) (the bound is not wi
 
 - a21oi_1 rc rise: 10.4% -- measured: C-only netlist (no R) 1.8%; plain netlist 10.0% (reports/corners.md, Rows over the bound)
 - buf_1 rc rise: 12.2% -- measured: C-only netlist (no R) 3.8%; plain netlist 13.4% (reports/corners.md, Rows over the bound)
-- inv_1 rc rise: 24.4% -- measured: C-only netlist (no R) 15.7%; plain netlist 12.4% (reports/corners.md, Rows over the bound)
-- mux2i_1 plain fall: 25.3% -- measured: with C (Magic C-only) 17.8% (reports/corners.md, Rows over the bound)
+- inv_1 rc rise: 24.3% -- measured: C-only netlist (no R) 15.7%; plain netlist 12.4% (reports/corners.md, Rows over the bound)
+- mux2i_1 plain fall: 25.4% -- measured: with C (Magic C-only) 17.8% (reports/corners.md, Rows over the bound)
 - nand2_8 plain fall: 41.2% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 31.2% (reports/corners.md, Rows over the bound)
-- nand2_8 plain rise: 26.2% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.0% (reports/corners.md, Rows over the bound)
+- nand2_8 plain rise: 26.3% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.0% (reports/corners.md, Rows over the bound)
 
 Per-table figures for every arc: [accuracy.csv](../accuracy.csv); histograms: [errors_rc.png](errors_rc.png), [errors_plain.png](errors_plain.png).
 
 ## Pin capacitance
 
-Pin capacitance is the charge the input source delivers from the start of the input ramp until the output has settled within 1% of its rail (or the ramp has ended, if later), divided by the supply: it holds the gate charge and the Miller charge of the full output swing, which is what a driver must deliver for one edge. Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
+Pin capacitance is the charge the input source delivers while the input moves between its slew thresholds, divided by that swing (arcs/capacitance.py, window `slew`): chosen among five windows measured in the same transients by OpenSTA against whole-path ngspice on random chains (reports/pincap.md). Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
 
 Error in % against the shipped value:
 
 | cell | pin | table | shipped_fF | plain | rc |
 |---|---|---|---|---|---|
-| a211oi_1 | A1 | capacitance | 2.5 | -10.7 | 15.3 |
-| a211oi_1 | A1 | fall_capacitance | 2.3 | -6.2 | 21.3 |
-| a211oi_1 | A1 | rise_capacitance | 2.6 | -14.8 | 9.8 |
-| a211oi_1 | A2 | capacitance | 2.4 | -9.8 | 7.7 |
-| a211oi_1 | A2 | fall_capacitance | 2.3 | -5.0 | 13.7 |
-| a211oi_1 | A2 | rise_capacitance | 2.5 | -14.2 | 2.3 |
-| a211oi_1 | B1 | capacitance | 2.5 | -12.3 | 13.4 |
-| a211oi_1 | B1 | fall_capacitance | 2.3 | -5.1 | 22.6 |
-| a211oi_1 | B1 | rise_capacitance | 2.7 | -18.6 | 5.4 |
-| a211oi_1 | C1 | capacitance | 2.4 | -7.2 | 14.7 |
-| a211oi_1 | C1 | fall_capacitance | 2.2 | 2.2 | 26.2 |
-| a211oi_1 | C1 | rise_capacitance | 2.6 | -15.0 | 5.1 |
-| a21oi_1 | A1 | capacitance | 2.4 | -9.1 | 14.7 |
-| a21oi_1 | A1 | fall_capacitance | 2.3 | -4.2 | 20.9 |
-| a21oi_1 | A1 | rise_capacitance | 2.5 | -13.5 | 9.0 |
-| a21oi_1 | A2 | capacitance | 2.3 | -8.5 | 7.8 |
-| a21oi_1 | A2 | fall_capacitance | 2.2 | -3.3 | 14.2 |
-| a21oi_1 | A2 | rise_capacitance | 2.5 | -13.1 | 2.1 |
-| a21oi_1 | B1 | capacitance | 2.4 | -5.9 | 16.3 |
-| a21oi_1 | B1 | fall_capacitance | 2.2 | 2.0 | 26.0 |
-| a21oi_1 | B1 | rise_capacitance | 2.5 | -12.7 | 8.0 |
-| buf_1 | A | capacitance | 2.1 | -15.6 | 12.5 |
-| buf_1 | A | fall_capacitance | 2.0 | -11.2 | 18.2 |
-| buf_1 | A | rise_capacitance | 2.2 | -19.6 | 7.3 |
-| inv_1 | A | capacitance | 2.3 | -5.2 | 11.5 |
-| inv_1 | A | fall_capacitance | 2.2 | 0.1 | 17.6 |
-| inv_1 | A | rise_capacitance | 2.5 | -9.9 | 6.0 |
-| inv_4 | A | capacitance | 9.1 | -2.3 | 13.9 |
-| inv_4 | A | fall_capacitance | 8.5 | 4.0 | 21.3 |
-| inv_4 | A | rise_capacitance | 9.7 | -7.9 | 7.5 |
-| mux2i_1 | A0 | capacitance | 2.2 | -1.0 | 17.0 |
-| mux2i_1 | A0 | fall_capacitance | 2.1 | 5.7 | 24.9 |
-| mux2i_1 | A0 | rise_capacitance | 2.4 | -6.9 | 10.1 |
-| mux2i_1 | A1 | capacitance | 2.3 | -2.9 | 23.9 |
-| mux2i_1 | A1 | fall_capacitance | 2.1 | 3.5 | 32.6 |
-| mux2i_1 | A1 | rise_capacitance | 2.4 | -8.6 | 16.3 |
-| mux2i_1 | S | capacitance | 4.7 | -7.4 | 12.0 |
-| mux2i_1 | S | fall_capacitance | 4.5 | -2.5 | 17.8 |
-| mux2i_1 | S | rise_capacitance | 5.0 | -11.8 | 6.7 |
-| nand2_8 | A | capacitance | 17.1 | 3.7 | 19.1 |
-| nand2_8 | A | fall_capacitance | 16.3 | 8.8 | 24.8 |
-| nand2_8 | A | rise_capacitance | 17.9 | -0.8 | 13.8 |
-| nand2_8 | B | capacitance | 17.5 | -0.4 | 15.8 |
-| nand2_8 | B | fall_capacitance | 16.3 | 6.0 | 23.1 |
-| nand2_8 | B | rise_capacitance | 18.6 | -5.9 | 9.4 |
-| nand4_1 | A | capacitance | 2.3 | -5.4 | 17.7 |
-| nand4_1 | A | fall_capacitance | 2.3 | -2.0 | 21.8 |
-| nand4_1 | A | rise_capacitance | 2.4 | -8.5 | 13.8 |
-| nand4_1 | B | capacitance | 2.4 | -9.9 | 17.5 |
-| nand4_1 | B | fall_capacitance | 2.3 | -6.4 | 22.1 |
-| nand4_1 | B | rise_capacitance | 2.5 | -13.1 | 13.3 |
-| nand4_1 | C | capacitance | 2.4 | -9.4 | 15.3 |
-| nand4_1 | C | fall_capacitance | 2.3 | -5.3 | 20.6 |
-| nand4_1 | C | rise_capacitance | 2.5 | -13.1 | 10.4 |
-| nand4_1 | D | capacitance | 2.3 | -6.6 | 9.6 |
-| nand4_1 | D | fall_capacitance | 2.2 | -1.3 | 15.9 |
-| nand4_1 | D | rise_capacitance | 2.5 | -11.3 | 4.1 |
-| nor3_2 | A | capacitance | 4.4 | -1.3 | 14.5 |
-| nor3_2 | A | fall_capacitance | 4.2 | 6.0 | 23.2 |
-| nor3_2 | A | rise_capacitance | 4.7 | -7.6 | 6.9 |
-| nor3_2 | B | capacitance | 4.4 | -0.7 | 16.5 |
-| nor3_2 | B | fall_capacitance | 4.1 | 8.3 | 27.0 |
-| nor3_2 | B | rise_capacitance | 4.8 | -8.3 | 7.5 |
-| nor3_2 | C | capacitance | 4.4 | 0.7 | 19.1 |
-| nor3_2 | C | fall_capacitance | 4.0 | 11.1 | 31.3 |
-| nor3_2 | C | rise_capacitance | 4.8 | -7.9 | 9.0 |
-| o21ai_2 | A1 | capacitance | 4.9 | -12.5 | 13.0 |
-| o21ai_2 | A1 | fall_capacitance | 4.6 | -7.2 | 19.7 |
-| o21ai_2 | A1 | rise_capacitance | 5.2 | -17.3 | 7.0 |
-| o21ai_2 | A2 | capacitance | 4.5 | -3.0 | 12.6 |
-| o21ai_2 | A2 | fall_capacitance | 4.1 | 4.8 | 21.4 |
-| o21ai_2 | A2 | rise_capacitance | 4.8 | -9.5 | 5.1 |
-| o21ai_2 | B1 | capacitance | 4.5 | -1.4 | 15.3 |
-| o21ai_2 | B1 | fall_capacitance | 4.3 | 3.8 | 21.3 |
-| o21ai_2 | B1 | rise_capacitance | 4.7 | -6.2 | 9.8 |
-| xnor2_1 | A | capacitance | 4.6 | -9.8 | 5.9 |
-| xnor2_1 | A | fall_capacitance | 4.4 | -5.5 | 10.7 |
-| xnor2_1 | A | rise_capacitance | 4.8 | -13.7 | 1.6 |
-| xnor2_1 | B | capacitance | 4.6 | -18.1 | 6.9 |
-| xnor2_1 | B | fall_capacitance | 4.5 | -15.9 | 10.2 |
-| xnor2_1 | B | rise_capacitance | 4.8 | -20.1 | 3.9 |
+| a211oi_1 | A1 | capacitance | 2.5 | -20.1 | 1.8 |
+| a211oi_1 | A1 | fall_capacitance | 2.3 | -16.9 | 5.3 |
+| a211oi_1 | A1 | rise_capacitance | 2.6 | -23.0 | -1.3 |
+| a211oi_1 | A2 | capacitance | 2.4 | -13.5 | 2.1 |
+| a211oi_1 | A2 | fall_capacitance | 2.3 | -13.7 | 2.6 |
+| a211oi_1 | A2 | rise_capacitance | 2.5 | -13.3 | 1.7 |
+| a211oi_1 | B1 | capacitance | 2.5 | -19.6 | 1.7 |
+| a211oi_1 | B1 | fall_capacitance | 2.3 | -19.4 | 3.1 |
+| a211oi_1 | B1 | rise_capacitance | 2.7 | -19.8 | 0.6 |
+| a211oi_1 | C1 | capacitance | 2.4 | -16.8 | -0.7 |
+| a211oi_1 | C1 | fall_capacitance | 2.2 | -19.0 | -0.9 |
+| a211oi_1 | C1 | rise_capacitance | 2.6 | -14.9 | -0.5 |
+| a21oi_1 | A1 | capacitance | 2.4 | -18.7 | -0.1 |
+| a21oi_1 | A1 | fall_capacitance | 2.3 | -15.2 | 3.1 |
+| a21oi_1 | A1 | rise_capacitance | 2.5 | -21.9 | -2.9 |
+| a21oi_1 | A2 | capacitance | 2.3 | -12.2 | 2.0 |
+| a21oi_1 | A2 | fall_capacitance | 2.2 | -12.2 | 2.2 |
+| a21oi_1 | A2 | rise_capacitance | 2.5 | -12.3 | 1.8 |
+| a21oi_1 | B1 | capacitance | 2.4 | -15.1 | 2.0 |
+| a21oi_1 | B1 | fall_capacitance | 2.2 | -15.8 | 2.4 |
+| a21oi_1 | B1 | rise_capacitance | 2.5 | -14.6 | 1.6 |
+| buf_1 | A | capacitance | 2.1 | -16.4 | 4.0 |
+| buf_1 | A | fall_capacitance | 2.0 | -19.7 | 0.1 |
+| buf_1 | A | rise_capacitance | 2.2 | -13.3 | 7.5 |
+| inv_1 | A | capacitance | 2.3 | -14.3 | -0.1 |
+| inv_1 | A | fall_capacitance | 2.2 | -13.8 | 1.2 |
+| inv_1 | A | rise_capacitance | 2.5 | -14.7 | -1.3 |
+| inv_4 | A | capacitance | 9.1 | -9.7 | 1.3 |
+| inv_4 | A | fall_capacitance | 8.5 | -9.9 | 1.3 |
+| inv_4 | A | rise_capacitance | 9.7 | -9.5 | 1.3 |
+| mux2i_1 | A0 | capacitance | 2.2 | -14.6 | 0.3 |
+| mux2i_1 | A0 | fall_capacitance | 2.1 | -14.9 | 2.0 |
+| mux2i_1 | A0 | rise_capacitance | 2.4 | -14.4 | -1.3 |
+| mux2i_1 | A1 | capacitance | 2.3 | -16.3 | 3.3 |
+| mux2i_1 | A1 | fall_capacitance | 2.1 | -16.7 | 4.9 |
+| mux2i_1 | A1 | rise_capacitance | 2.4 | -15.9 | 1.8 |
+| mux2i_1 | S | capacitance | 4.7 | -9.8 | 6.2 |
+| mux2i_1 | S | fall_capacitance | 4.5 | -12.4 | 3.6 |
+| mux2i_1 | S | rise_capacitance | 5.0 | -7.5 | 8.5 |
+| nand2_8 | A | capacitance | 17.1 | -6.6 | 1.6 |
+| nand2_8 | A | fall_capacitance | 16.3 | -5.1 | 5.5 |
+| nand2_8 | A | rise_capacitance | 17.9 | -8.0 | -1.9 |
+| nand2_8 | B | capacitance | 17.5 | -5.7 | 6.6 |
+| nand2_8 | B | fall_capacitance | 16.3 | -5.7 | 5.6 |
+| nand2_8 | B | rise_capacitance | 18.6 | -5.6 | 7.5 |
+| nand4_1 | A | capacitance | 2.3 | -18.9 | -0.4 |
+| nand4_1 | A | fall_capacitance | 2.3 | -15.2 | 2.8 |
+| nand4_1 | A | rise_capacitance | 2.4 | -22.3 | -3.4 |
+| nand4_1 | B | capacitance | 2.4 | -18.2 | 3.2 |
+| nand4_1 | B | fall_capacitance | 2.3 | -16.6 | 5.1 |
+| nand4_1 | B | rise_capacitance | 2.5 | -19.7 | 1.4 |
+| nand4_1 | C | capacitance | 2.4 | -16.0 | 5.3 |
+| nand4_1 | C | fall_capacitance | 2.3 | -15.4 | 6.6 |
+| nand4_1 | C | rise_capacitance | 2.5 | -16.7 | 4.0 |
+| nand4_1 | D | capacitance | 2.3 | -11.6 | 3.4 |
+| nand4_1 | D | fall_capacitance | 2.2 | -12.4 | 3.5 |
+| nand4_1 | D | rise_capacitance | 2.5 | -10.9 | 3.3 |
+| nor3_2 | A | capacitance | 4.4 | -8.6 | 4.0 |
+| nor3_2 | A | fall_capacitance | 4.2 | -6.1 | 5.9 |
+| nor3_2 | A | rise_capacitance | 4.7 | -10.8 | 2.2 |
+| nor3_2 | B | capacitance | 4.4 | -9.7 | 4.5 |
+| nor3_2 | B | fall_capacitance | 4.1 | -10.5 | 4.0 |
+| nor3_2 | B | rise_capacitance | 4.8 | -9.0 | 4.9 |
+| nor3_2 | C | capacitance | 4.4 | -9.2 | 4.4 |
+| nor3_2 | C | fall_capacitance | 4.0 | -12.6 | 2.4 |
+| nor3_2 | C | rise_capacitance | 4.8 | -6.4 | 6.1 |
+| o21ai_2 | A1 | capacitance | 4.9 | -16.1 | 4.9 |
+| o21ai_2 | A1 | fall_capacitance | 4.6 | -15.3 | 5.1 |
+| o21ai_2 | A1 | rise_capacitance | 5.2 | -16.7 | 4.7 |
+| o21ai_2 | A2 | capacitance | 4.5 | -10.9 | 3.2 |
+| o21ai_2 | A2 | fall_capacitance | 4.1 | -13.4 | 1.4 |
+| o21ai_2 | A2 | rise_capacitance | 4.8 | -8.7 | 4.9 |
+| o21ai_2 | B1 | capacitance | 4.5 | -10.5 | 2.3 |
+| o21ai_2 | B1 | fall_capacitance | 4.3 | -9.6 | 3.6 |
+| o21ai_2 | B1 | rise_capacitance | 4.7 | -11.3 | 1.1 |
+| xnor2_1 | A | capacitance | 4.6 | -10.9 | 4.2 |
+| xnor2_1 | A | fall_capacitance | 4.4 | -10.0 | 5.0 |
+| xnor2_1 | A | rise_capacitance | 4.8 | -11.6 | 3.5 |
+| xnor2_1 | B | capacitance | 4.6 | -16.4 | 7.0 |
+| xnor2_1 | B | fall_capacitance | 4.5 | -15.2 | 8.3 |
+| xnor2_1 | B | rise_capacitance | 4.8 | -17.4 | 5.9 |
 
 ## Run
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 346 | 3 | 9.2 | 26.0 |
-| inv_4 | rc | 1 | 346 | 3 | 19.0 | 35.8 |
-| nand2_8 | rc | 2 | 692 | 3 | 163.4 | 181.9 |
-| nand4_1 | rc | 4 | 1398 | 4 | 55.7 | 59.3 |
-| nor3_2 | rc | 3 | 1038 | 3 | 62.9 | 65.6 |
-| a21oi_1 | rc | 5 | 1731 | 4 | 47.0 | 52.3 |
-| o21ai_2 | rc | 5 | 1730 | 3 | 123.5 | 130.7 |
-| mux2i_1 | rc | 6 | 2076 | 3 | 114.6 | 125.0 |
-| xnor2_1 | rc | 4 | 1390 | 4 | 95.2 | 101.6 |
-| a211oi_1 | rc | 8 | 2768 | 3 | 115.2 | 133.0 |
-| buf_1 | rc | 1 | 363 | 4 | 25.1 | 26.7 |
-| inv_1 | plain | 1 | 346 | 3 | 13.6 | 15.0 |
-| inv_4 | plain | 1 | 346 | 3 | 23.0 | 24.6 |
-| nand2_8 | plain | 2 | 693 | 4 | 86.0 | 88.5 |
-| nand4_1 | plain | 4 | 1395 | 4 | 52.7 | 60.3 |
-| nor3_2 | plain | 3 | 1038 | 3 | 58.0 | 63.2 |
-| a21oi_1 | plain | 5 | 1730 | 3 | 63.7 | 76.4 |
-| o21ai_2 | plain | 5 | 1730 | 3 | 106.9 | 121.7 |
-| mux2i_1 | plain | 6 | 2076 | 3 | 127.6 | 149.8 |
-| xnor2_1 | plain | 4 | 1395 | 4 | 141.1 | 156.4 |
-| a211oi_1 | plain | 8 | 2768 | 3 | 144.7 | 173.9 |
-| buf_1 | plain | 1 | 357 | 4 | 34.0 | 36.4 |
+| inv_1 | rc | 1 | 396 | 4 | 3.1 | 23.3 |
+| inv_4 | rc | 1 | 397 | 4 | 9.6 | 10.4 |
+| nand2_8 | rc | 2 | 749 | 4 | 80.7 | 82.7 |
+| nand4_1 | rc | 4 | 1506 | 4 | 34.3 | 36.2 |
+| nor3_2 | rc | 3 | 1066 | 4 | 35.8 | 37.4 |
+| a21oi_1 | rc | 5 | 1843 | 4 | 29.9 | 32.0 |
+| o21ai_2 | rc | 5 | 1874 | 4 | 62.8 | 64.9 |
+| mux2i_1 | rc | 6 | 2128 | 4 | 62.9 | 65.3 |
+| xnor2_1 | rc | 4 | 1439 | 4 | 44.4 | 46.1 |
+| a211oi_1 | rc | 8 | 2832 | 4 | 61.7 | 64.8 |
+| buf_1 | rc | 1 | 361 | 4 | 5.3 | 6.2 |
+| inv_1 | plain | 1 | 417 | 4 | 2.6 | 3.5 |
+| inv_4 | plain | 1 | 399 | 4 | 6.0 | 6.9 |
+| nand2_8 | plain | 2 | 791 | 4 | 41.5 | 42.9 |
+| nand4_1 | plain | 4 | 1547 | 4 | 25.6 | 28.0 |
+| nor3_2 | plain | 3 | 1084 | 4 | 21.5 | 23.0 |
+| a21oi_1 | plain | 5 | 1894 | 4 | 21.3 | 23.4 |
+| o21ai_2 | plain | 5 | 1947 | 4 | 39.2 | 41.4 |
+| mux2i_1 | plain | 6 | 2140 | 4 | 40.3 | 42.6 |
+| xnor2_1 | plain | 4 | 1494 | 4 | 30.5 | 32.3 |
+| a211oi_1 | plain | 8 | 2917 | 4 | 42.5 | 45.5 |
+| buf_1 | plain | 1 | 371 | 4 | 4.2 | 5.0 |
