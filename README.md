@@ -246,17 +246,20 @@ more before the delay threshold). CI times four chains of its sample (tests/test
 
 ## Run times
 
-Measured here (2026-12-16):
+Measured here (2026-12-17), each from a fresh clone with an empty HOME, venv install included:
 
-- `.ci/run` in a fresh clone, pinned to 2 cores (`taskset -c 0,1`), venv install included:
-  23 min (259 tests; the release sample, the hdll nand4_1 and the hd ff nand4_1 characterised afresh).
+- `.ci/run` (`make`, then `make test`) pinned to 2 cores (`taskset -c 0,1`): 33.7 min, of which
+  `make` 18.5 min (the sample's 22 characterisations 8 min, then effort, path and Elmore beside
+  compare and check) and `make test` 14.8 min (324 tests; the sample reused from `make`, nand2_1,
+  the hdll nand4_1 and the hd ff nand4_1 characterised; the slowest: the off-grid playback against
+  ngspice 169 s, the corner sample 137 s, the effort subset 68 s, the random chains 47 s).
+- `make -k everything` on 6 cores (`taskset -c 0-5`): 35.6 min, 2.9 CPU-hours (10,433 s user), no
+  failed target: six (library, corner) pairs x 11 cells x 2 netlists, a211oi_1 at three corners,
+  the effort fits of six pairs, the path at one and at three corners, twins and corners reports.
 - hd default cells at one corner, `make -j2 libs`: reports/bench.md (446 s).
 - `jaggedpin pincap` (40 chains, real and linear side loads, 3 ngspice at a time, 8 shared cores):
   9 min from the characterised cells (`make -j3 libs KINDS=rc`: 6 min); CI's four chains: 31 s.
-- A full `make` from an empty build runs six (library, corner) pairs x 11 cells x 2 netlists, the
-  effort fits of five of them and the path at three corners: about 2.5 h of 2 cores (measured here
-  in pieces on 8 shared cores: one (library, corner) at -j2 in 18-23 min, effort 5-7 min each);
-  a rerun with nothing stale takes 8 min (compare, check, reports).
+- A rerun of `make` with nothing stale (2 cores): 40 s (compare, netlists and check again, no ngspice).
 
 ## Layout
 
