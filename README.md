@@ -269,8 +269,9 @@ Liberty / reports, with the studies apart.
 ```
 src/jaggedpin/
   cli.py            argument parsing only; catches the one base error (errors.JaggedpinError), exit 2
-  errors.py         the base error every stage's error derives from
+  errors.py         the base error every stage's error derives from; MissingInput (an input not made yet)
   paths.py          where build/ puts things (per-cell results, work folders, merged libraries, reports)
+                    and the make command that makes each (named when a command runs before its inputs)
   kit.py            the kit's files; a corner's shipped header; shipped cells (comparison only); cell area
   netlist/          plain (the kit's), extract (+ extract.tcl: Magic R+C with the cap corrections), cdl,
                     layout (GDS -> .mag for hdll), spicefile (one subckt reader)
