@@ -8,15 +8,14 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import kit
-from ..errors import JaggedpinError
+from ..errors import JaggedpinError, MissingInput
 from ..model import load
-from ..errors import MissingInput
 from ..paths import characterize_command, merged_path, out_dir, require_results
 from .write import library_name, write_library
 
 
 class MergeError(JaggedpinError):
-    """A per-cell result is missing or belongs to another corner or netlist kind."""
+    """A per-cell result belongs to another netlist kind (a missing one is errors.MissingInput)."""
 
 
 def merge(cells: list[str] | None, lib: str, corner: str, kind: str = "rc",
@@ -24,11 +23,9 @@ def merge(cells: list[str] | None, lib: str, corner: str, kind: str = "rc",
     """Write the merged library of `cells` (all characterised cells when None)."""
     folder = out_dir(Path(build), lib, corner, kind)
     # all: the models only, not <cell>.stats.json or <cell>.error.json beside them
-    paths = [folder / f"{c}.json" for c in cells] if cells else sorted(
+    paths = require_results(cells, lib, corner, kind, build) if cells else sorted(
         p for p in folder.glob("*.json") if not p.name.endswith((".stats.json", ".error.json")))
-    if cells:
-        require_results(cells, lib, corner, kind, build)
-    elif not paths:
+    if not paths:
         raise MissingInput(f"missing {folder}/<cell>.json: no cell characterised; run "
                            f"`{characterize_command(['<cells>'], lib, corner, kind, build)}` first")
     models = [load(p) for p in paths]
