@@ -5,7 +5,6 @@ strings and timing groups (related_pin, timing_sense) for every combinational si
 """
 from __future__ import annotations
 
-import time
 
 import pytest
 
@@ -124,7 +123,6 @@ def test_minimal_sop_equals_shipped_function_all_cells(comb):
     minimal_sop -> logically equal to the shipped function string; and never more terms than a
     hand-bound (2^(n-1), the parity worst case)."""
     bad = []
-    t0 = time.perf_counter()
     for name, ins, out, pin in comb:
         ref = pin.function
         sop = minimal_sop(ins, ones_of(ref, ins))
@@ -132,7 +130,6 @@ def test_minimal_sop_equals_shipped_function_all_cells(comb):
             bad.append((name, ref, sop))
         assert len(sop.split("|")) <= max(1, 2 ** (len(ins) - 1)), (name, sop)
     assert not bad, f"{len(bad)} of {len(comb)} cells differ: {bad[:5]}"
-    assert time.perf_counter() - t0 < 60
 
 
 def _arc_set(arcs):

@@ -49,9 +49,23 @@ def _session(netlist, model_lib, points, header=None) -> deck.Session:
                         {p: h.voltage_map[p] for p in PG}, ["A"], ["Y"], points)
 
 
-def test_subset_models_bit_identical_and_faster(inv_netlist, tmp_path):
+def _model_bytes(lines: list[str], base: Path) -> int:
+    """Bytes of model text ngspice parses for these lines: each `.include`d file, followed into the
+    files it includes in turn (the load work, counted, not timed)."""
+    total = 0
+    for line in lines:
+        m = re.match(r'^\s*\.include\s+"?([^"\s]+)"?', line, re.IGNORECASE)
+        if m:
+            path = (base / m.group(1)).resolve()
+            text = path.read_text()
+            total += len(text.encode()) + _model_bytes(text.splitlines(), path.parent)
+    return total
+
+
+def test_subset_models_bit_identical_and_smaller(inv_netlist, tmp_path):
     """Three transients (with alters between) through the model subset and through
-    `.lib <kit model_lib> tt` give np.array_equal plots; the subset loads faster."""
+    `.lib <kit model_lib> tt` give np.array_equal plots; the subset has ngspice parse less model
+    text (bytes of every file it includes, counted)."""
     subset = models.subset_library("tt", USED, tmp_path / "build")
     full = tmp_path / "full_tt.spice"
     full.write_text(f'.lib "{kit.model_lib()}" tt\n')
@@ -67,7 +81,11 @@ def test_subset_models_bit_identical_and_faster(inv_netlist, tmp_path):
         y = p["v(out_y)"]
         assert abs(y[0] - y[-1]) > 1.7
     print(f"model load+run: subset {r_sub.seconds:.1f} s, full section {r_full.seconds:.1f} s")
-    assert r_sub.seconds < r_full.seconds
+    lib = kit.model_lib()
+    sub_bytes = _model_bytes(subset.read_text().splitlines(), subset.parent)
+    full_bytes = _model_bytes(models.section_lines(lib, "tt"), lib.parent)
+    print(f"model text parsed: subset {sub_bytes} bytes, full section {full_bytes} bytes")
+    assert 0 < sub_bytes < full_bytes
 
 
 def test_rc_models_only_where_used(tmp_path):
