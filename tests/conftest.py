@@ -1,5 +1,6 @@
-"""Shared test set-up: the CI summary table (check, figure, bound, result) and, after it, the list
-of figures not yet met (GAPS.md), printed before pytest's closing line."""
+"""Shared test set-up: the CI summary table (check, figure, bound, result: pass, gap with its GAPS.md
+ceiling, or FAIL) and, after it, the list of figures not yet met (GAPS.md), printed before pytest's
+closing line."""
 from __future__ import annotations
 
 import subprocess
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = paths.build_dir().resolve()     # the project's build folder, as `make test` names it, read once
 
 SUMMARY: list[tuple[str, str, str, str]] = []
+NOTES: list[str] = []       # gaps better than their rows: the rows can be tightened
 
 
 @pytest.fixture(scope="session")
@@ -26,22 +28,26 @@ def summary():
     return add
 
 
-def judge(gap_id: str, check: str, figure: str, bound: str, met: bool) -> None:
-    """A figure against its bound.  Met: it passes, and a GAPS.md row for it must go (the list would
-    be wrong).  Not met: it passes only as a row of GAPS.md, shown as `gap`; otherwise it fails."""
-    gap = gaps.find(gap_id)
-    if met:
-        SUMMARY.append((check, figure, bound, "pass" if gap is None else "FAIL"))
-        assert gap is None, f"{gap_id}: met now ({figure}, bound {bound}): remove its row from GAPS.md"
-        return
-    SUMMARY.append((check, figure, bound, "gap" if gap else "FAIL"))
-    assert gap is not None, f"{gap_id}: {figure} misses the bound {bound} and is not a row of GAPS.md"
+def record(verdicts) -> list[str]:
+    """Verdicts of report.bounds into the closing table (pass, gap with its ceiling, or FAIL); returns
+    the FAIL messages.  A gap better than its row says so in the table (the row can be tightened)."""
+    fails = []
+    for v in verdicts:
+        SUMMARY.append((v.check, v.figure_text, v.bound.text(), v.result + (" (tighten)" if v.message and v.ok else "")))
+        if v.message and v.ok:
+            NOTES.append(v.message)
+        if not v.ok:
+            fails.append(v.message)
+    return fails
 
 
 @pytest.fixture(scope="session")
-def unmet():
-    """judge(gap_id, check, figure, bound, met): see judge."""
-    return judge
+def gate():
+    """gate(verdicts): record them in the closing table and fail with every FAIL message at once."""
+    def check(verdicts) -> None:
+        fails = record(list(verdicts))
+        assert not fails, "\n".join(fails)
+    return check
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -52,6 +58,10 @@ def pytest_terminal_summary(terminalreporter):
         tr.write_line(f"{'check':{w[0]}}  {'figure':{w[1]}}  {'bound':{w[2]}}  result")
         for check, figure, bound, result in SUMMARY:
             tr.write_line(f"{check:{w[0]}}  {figure:{w[1]}}  {bound:{w[2]}}  {result}")
+        counts = {k: sum(1 for r in SUMMARY if r[3].split()[0] == k) for k in ("pass", "gap", "FAIL")}
+        tr.write_line(f"{counts['pass']} pass, {counts['gap']} gap (within their GAPS.md ceiling), {counts['FAIL']} FAIL")
+        for n in NOTES:
+            tr.write_line(f"  {n}")
     tr.section("figures not yet met (GAPS.md)")
     for line in gaps.text().splitlines():
         tr.write_line(line)

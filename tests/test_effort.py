@@ -2,7 +2,9 @@
 
 Independent references: direct ngspice runs at loads the fit never saw (held-out points, and the
 model file played back at f the flow never ran before writing it); the netlist itself for the
-stack's bottom device.
+stack's bottom device.  The held-out and planted-fault figures go through their gates
+(effort.holdout_verdicts, effort.fault_verdicts: report.bounds.judge); the just-past-the-limit table
+below drives the same gates with hand-made fits (`-k gate` runs it alone, no build needed).
 """
 from __future__ import annotations
 
@@ -17,8 +19,9 @@ import pytest
 from jaggedpin import kit, paths
 from jaggedpin.characterize.ports import cell_ports
 from jaggedpin.netlist import devices, extract, netlist_path
-from jaggedpin.report import gaps
+from jaggedpin.report import bounds, gaps
 from jaggedpin.studies import effort
+from jaggedpin.studies.effort import fit
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
 CELLS = ["inv_1", "nand4_1"]
@@ -60,24 +63,17 @@ def test_tau_and_p_inv(eff, summary):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_holdout_bound(eff, summary, cell):
+def test_holdout_bound(eff, gate, cell):
     """Every pin and edge: the linear fit's worst error at the held-out loads (5, 7 inside; 10, 12, 16
-    beyond the training range) is within 5% of direct ngspice runs.  A pin over it passes only with
-    its row in GAPS.md (effort/<lib>/<corner>/<cell>/<pin>/<edge>); a listed pin that meets 5% fails."""
+    beyond the training range) is within 5% of direct ngspice runs, or within its GAPS.md row's
+    ceiling (effort/<lib>/<corner>/<cell>/<pin>/<edge>); a listed pin that meets 5% fails."""
     fits = eff.res["fits"]
     rows = fits[fits.cell == _cell(cell)]
     assert len(rows) == 2 * len(set(rows.pin))
     assert all(set(h) == set(effort.HOLDOUT_F) for h in rows.holdout_f)
-    worst = rows.holdout_max_err_pct.max()
-    summary(f"effort: held-out worst {cell}", f"{worst:.2f}%", "5%", worst <= effort.TOLERANCE_PCT)
-    for r in rows.itertuples():
-        gap_id = f"effort/{LIB}/{CORNER}/{cell}/{r.pin}/{r.edge}"
-        listed = gaps.find(gap_id) is not None
-        if r.holdout_max_err_pct > effort.TOLERANCE_PCT:
-            assert listed, f"{gap_id}: held-out worst {r.holdout_max_err_pct:.2f}% > 5% and no GAPS.md row"
-            assert "holdout" in r.flagged
-        else:
-            assert not listed, f"{gap_id}: held-out worst {r.holdout_max_err_pct:.2f}% meets 5%: remove its GAPS.md row"
+    for r in rows.itertuples():     # the report flags the same rows the gate judges over the bound
+        assert ("holdout" in r.flagged) == (r.holdout_max_err_pct > effort.TOLERANCE_PCT), (r.pin, r.edge, r.flagged)
+    gate(effort.holdout_verdicts(rows, LIB, CORNER))
 
 
 def test_bottom_nmos_from_netlist():
@@ -94,23 +90,13 @@ def test_bottom_nmos_from_netlist():
     assert bot["stack_pins"] == ["A", "B", "C", "D"]
 
 
-def test_planted_fault_moves_bottom_pin(eff, summary):
+def test_planted_fault_moves_bottom_pin(eff, gate):
     """nand4_1 with its bottom NMOS at twice its length: g on that pin moves by more than the fit's
     tolerance (its worst training or held-out error), its arc delays too, and it is the pin whose g
-    moved most."""
+    moved most (effort.fault_verdicts)."""
     f = eff.res["fault"]
-    cmp, pin = f["compare"], f["bottom"]["pin"]
-    assert pin == "D"
-    mine = cmp[(cmp.pin == pin) & (cmp.edge == "fall")].iloc[0]
-    summary("effort: fault nand4_1 bottom NMOS 2L, g(D fall)", f"{mine.g_change_pct:+.1f}%",
-            f"> {mine.tolerance_pct:.2f}%", abs(mine.g_change_pct) > mine.tolerance_pct)
-    assert abs(mine.g_change_pct) > mine.tolerance_pct
-    assert min(abs(mine.delay_change_min_pct), abs(mine.delay_change_max_pct)) > mine.tolerance_pct
-    top = cmp.loc[cmp.g_change_pct.abs().idxmax()]
-    assert top.pin == pin
-    # and its change stands above every other pin's
-    others = cmp[cmp.pin != pin]
-    assert abs(mine.g_change_pct) > others.g_change_pct.abs().max()
+    assert f["bottom"]["pin"] == "D"
+    gate(effort.fault_verdicts(f["compare"], f["bottom"]["pin"], LIB, CORNER, "nand4_1"))
 
 
 def test_outputs(eff):
@@ -136,3 +122,133 @@ def test_textbook():
     assert effort.textbook(_cell("a2111oi_0"), "A1")[:2] == (10 / 3, 13 / 3)
     with pytest.raises(effort.EffortError):
         effort.textbook(_cell("dfxtp_1"), "D")
+
+
+# --- the gates just past and just inside their bounds (hand-made fits; no build) -----------------
+
+MARGIN = 0.05       # points; the cases give rows and margin themselves, so GAPS.md does not enter
+
+
+def _fits(err_pct: float | None, edge: str = "rise", pin: str = "A") -> pd.DataFrame:
+    """fit.fit_cell on hand-made points of inv_1: delays on a line at the training f, and at f=10 (held
+    out) a delay the line misses by err_pct (fit - ngspice, % of ngspice); the other held-out f on the
+    line.  err_pct None: no held-out point at all."""
+    pts = []
+    for f in effort.TRAIN_F + (effort.HOLDOUT_F if err_pct is not None else ()):
+        d = 20e-12 + 10e-12 * f
+        if f == 10.0:
+            d /= 1 + err_pct / 100
+        pts.append({"cell": _cell("inv_1"), "netlist": "rc", "pin": pin, "output": "Y", "edge": edge,
+                    "input_edge": "fall" if edge == "rise" else "rise", "side": "{}", "cin": 2e-15, "f": f,
+                    "delay": d, "cin_measured": 2e-15})
+    return fit.fit_cell(pd.DataFrame(pts), {"rise": 10e-12, "fall": 10e-12})
+
+
+def _row(gap_id: str, measured: str) -> gaps.Gap:
+    return gaps.Gap(gap_id, "hand-made row", "5%", measured, "a test's ceiling", "tests/test_effort.py")
+
+
+HOLDOUT_ID = {e: effort.holdout_id(LIB, CORNER, "inv_1", "A", e) for e in ("rise", "fall")}
+HOLDOUT_CASES = [   # name, held-out error at f=10 (%), edge, GAPS rows, expected status
+    ("effort-holdout-rise-+5.1%-fails", 5.1, "rise", [], "FAIL"),
+    ("effort-holdout-rise-+4.9%-passes", 4.9, "rise", [], "pass"),
+    ("effort-holdout-rise--5.1%-fails", -5.1, "rise", [], "FAIL"),
+    ("effort-holdout-rise--4.9%-passes", -4.9, "rise", [], "pass"),
+    ("effort-holdout-fall-+5.1%-fails", 5.1, "fall", [], "FAIL"),
+    ("effort-holdout-fall-+4.9%-passes", 4.9, "fall", [], "pass"),
+    ("effort-holdout-fall--5.1%-fails", -5.1, "fall", [], "FAIL"),
+    ("effort-holdout-fall--4.9%-passes", -4.9, "fall", [], "pass"),
+    ("effort-holdout-rise-no-held-out-point-fails", None, "rise", [], "FAIL"),
+    # a GAPS.md row is a ceiling: worse than its measured value by more than the margin fails, equal is a gap,
+    # and a figure that meets the bound again fails until the row goes
+    ("effort-holdout-rise-row-6.0%-+6.1%-fails", 6.1, "rise", [_row(HOLDOUT_ID["rise"], "6.0% (f=10)")], "FAIL"),
+    ("effort-holdout-rise-row-6.0%--6.0%-passes-as-gap", -6.0, "rise", [_row(HOLDOUT_ID["rise"], "6.0% (f=10)")], "gap"),
+    ("effort-holdout-rise-row-6.0%-+4.9%-met-fails", 4.9, "rise", [_row(HOLDOUT_ID["rise"], "6.0% (f=10)")], "FAIL"),
+]
+
+
+@pytest.mark.parametrize("err, edge, rows, status", [c[1:] for c in HOLDOUT_CASES], ids=[c[0] for c in HOLDOUT_CASES])
+def test_holdout_gate(err, edge, rows, status):
+    """The held-out gate on one hand-made fit: 5% (report.bounds.EFFORT_HOLDOUT) either side, either
+    edge, and a GAPS.md row as a ceiling."""
+    vs = effort.holdout_verdicts(_fits(err, edge), LIB, CORNER, rows=rows, margin=MARGIN)
+    assert [v.gap_id for v in vs] == [HOLDOUT_ID[edge]]
+    v = vs[0]
+    assert v.status == status, (v.figure, v.message)
+    assert v.bound == bounds.EFFORT_HOLDOUT and effort.TOLERANCE_PCT == bounds.EFFORT_HOLDOUT.value
+    if err is not None:
+        assert v.figure == pytest.approx(abs(err), abs=1e-9)
+        assert f"{err:+.2f}% at f=10" in v.detail       # the signed error and where
+    assert (status == "FAIL") == bool(v.message and not v.ok)
+
+
+def test_holdout_gate_one_verdict_per_fit():
+    """Every (cell, pin, edge) of the fits gets its own verdict and id, and each fails on its own."""
+    fits = pd.concat([_fits(1.0, "rise", "A"), _fits(-5.2, "fall", "A"), _fits(3.0, "rise", "B")], ignore_index=True)
+    vs = effort.holdout_verdicts(fits, LIB, CORNER, rows=[], margin=MARGIN)
+    assert [(v.gap_id, v.status) for v in vs] == [
+        (effort.holdout_id(LIB, CORNER, "inv_1", "A", "rise"), "pass"),
+        (effort.holdout_id(LIB, CORNER, "inv_1", "A", "fall"), "FAIL"),
+        (effort.holdout_id(LIB, CORNER, "inv_1", "B", "rise"), "pass")]
+    assert vs[0].gap_id == f"effort/{LIB}/{CORNER}/inv_1/A/rise"
+
+
+def _compare(moves: dict, tol: float = 2.0, delay_move: float | None = None) -> pd.DataFrame:
+    """fit.compare_fault on hand-made fits of nand4_1's pins A-D, both output edges: g of each (pin, edge)
+    moved by moves.get((pin, edge), 0) %, the good fits' worst error (the tolerance) tol %; each arc's
+    delay at every f moved by delay_move % (default: as its g)."""
+    good, bad, gp, bp = [], [], [], []
+    for pin in "ABCD":
+        for edge in ("fall", "rise"):
+            m = moves.get((pin, edge), 0.0)
+            dm = m if delay_move is None else delay_move
+            good.append({"pin": pin, "output": "Y", "edge": edge, "g": 2.0, "p": 4.0,
+                         "fit_max_err_pct": tol / 2, "holdout_max_err_pct": tol})
+            bad.append({"pin": pin, "output": "Y", "edge": edge, "g": 2.0 * (1 + m / 100), "p": 4.0})
+            for f in effort.TRAIN_F:
+                gp.append({"pin": pin, "edge": edge, "f": f, "delay": 50e-12 + 10e-12 * f})
+                bp.append({"pin": pin, "edge": edge, "f": f, "delay": (50e-12 + 10e-12 * f) * (1 + dm / 100)})
+    cin = dict.fromkeys("ABCD", 2e-15)
+    return fit.compare_fault(pd.DataFrame(good), pd.DataFrame(bad), pd.DataFrame(gp), pd.DataFrame(bp), cin, cin)
+
+
+BIG = 30.0      # a move far past the tolerance (2%), for the verdicts a case does not probe
+FAULT_CASES = [     # name, g moves per (pin, edge), delay move, expected status of (g, delay, most)
+    ("effort-fault-move-+2.1%-above-tolerance-passes", {("D", "fall"): 2.1}, BIG, ("pass", "pass", "pass")),
+    ("effort-fault-move-+1.9%-below-tolerance-fails", {("D", "fall"): 1.9}, BIG, ("FAIL", "pass", "pass")),
+    ("effort-fault-move--2.1%-above-tolerance-passes", {("D", "fall"): -2.1}, BIG, ("pass", "pass", "pass")),
+    ("effort-fault-move--1.9%-below-tolerance-fails", {("D", "fall"): -1.9}, BIG, ("FAIL", "pass", "pass")),
+    ("effort-fault-delay-+2.1%-above-tolerance-passes", {("D", "fall"): BIG}, 2.1, ("pass", "pass", "pass")),
+    ("effort-fault-delay-+1.9%-below-tolerance-fails", {("D", "fall"): BIG}, 1.9, ("pass", "FAIL", "pass")),
+    ("effort-fault-delay--2.1%-above-tolerance-passes", {("D", "fall"): BIG}, -2.1, ("pass", "pass", "pass")),
+    ("effort-fault-delay--1.9%-below-tolerance-fails", {("D", "fall"): BIG}, -1.9, ("pass", "FAIL", "pass")),
+    ("effort-fault-right-pin-+30%-ahead-of-C-+29.9%-passes", {("D", "fall"): BIG, ("C", "fall"): 29.9}, BIG,
+     ("pass", "pass", "pass")),
+    ("effort-fault-wrong-pin-C-+30.1%-fails", {("D", "fall"): BIG, ("C", "fall"): 30.1}, BIG, ("pass", "pass", "FAIL")),
+    ("effort-fault-wrong-pin-A-rise--30.1%-fails", {("D", "fall"): BIG, ("A", "rise"): -30.1}, BIG,
+     ("pass", "pass", "FAIL")),
+    ("effort-fault-no-op-fails", {}, None, ("FAIL", "FAIL", "FAIL")),
+]
+
+
+@pytest.mark.parametrize("moves, delay_move, status", [c[1:] for c in FAULT_CASES], ids=[c[0] for c in FAULT_CASES])
+def test_fault_gate(moves, delay_move, status):
+    """The planted-fault gate on a hand-made comparison (tolerance 2%): D fall's g and delay move just
+    past and just short of it either way; D must be the pin whose g moved most (a FAIL names the
+    other pin); a no-op fault fails every verdict."""
+    vs = effort.fault_verdicts(_compare(moves, delay_move=delay_move), "D", LIB, CORNER, "nand4_1", rows=[], margin=MARGIN)
+    by = {v.gap_id.rsplit("/", 1)[-1]: v for v in vs}
+    assert list(by) == ["g", "delay", "most"]
+    assert by["g"].gap_id == effort.fault_id(LIB, CORNER, "nand4_1", "D/fall/g")
+    assert by["g"].bound == bounds.Bound(2.0, "%", below=False)
+    assert tuple(by[k].status for k in ("g", "delay", "most")) == status, [v.message for v in vs]
+    if status[2] == "FAIL" and moves:
+        other = next(p for p, _ in moves if p != "D")
+        assert f"g moved most on pin {other}" in by["most"].message
+
+
+def test_fault_gate_names_a_missing_row():
+    """A comparison without the faulted pin's row is an error naming what it has, not a pass."""
+    cmp = _compare({("D", "fall"): BIG})
+    with pytest.raises(bounds.GateError, match="pin D fall"):
+        effort.fault_verdicts(cmp[cmp.pin != "D"], "D", LIB, CORNER, rows=[], margin=MARGIN)

@@ -3,7 +3,9 @@ metal figures against the Magic tech file, SDF text; then the whole flow (ngspic
 our Liberty, SDF, SPEF) with the issue's 10% bound against the whole-path ngspice run.
 
 The flow test reuses build/ (characterised cells, input capacitances, the effort study's fit of
-the path's cells); from an empty build it characterises four cells first (a few minutes)."""
+the path's cells); from an empty build it characterises four cells first (a few minutes).  Its three
+figures go through the path gate (path.verdicts: report.bounds.judge); the just-past-the-limit table
+below drives the same gate with hand-made delays (`-k gate` runs it alone, no build needed)."""
 from __future__ import annotations
 
 import math
@@ -11,8 +13,11 @@ import math
 import pytest
 
 from jaggedpin import cli, kit, paths
+from jaggedpin.report import bounds, gaps
 from jaggedpin.studies import path
 from jaggedpin.studies.path import flow as pathflow, sdf, spef
+
+LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
 
 
 # --- closed forms and kit files ------------------------------------------------------------
@@ -67,44 +72,42 @@ def test_sdf_text_units():
 @pytest.fixture(scope="module")
 def flow(tmp_path_factory):
     """The CLI's run: the effort study fits what reports/effort.csv lacks, then the path study."""
-    return cli.run_path(kit.DEFAULT_LIB, kit.DEFAULT_CORNER, paths.build_dir(), tmp_path_factory.mktemp("reports"),
-                        log=lambda m: None)
+    return cli.run_path(LIB, CORNER, paths.build_dir(), tmp_path_factory.mktemp("reports"), log=lambda m: None)
 
 
 def _within(x, ref, pct=path.TOLERANCE_PCT) -> bool:
     return abs(x - ref) / ref * 100 <= pct
 
 
+def _gated(flow, what: str, edge: str) -> list[bounds.Verdict]:
+    """The path gate's verdict on one figure of the flow (path.verdicts judges all six)."""
+    vs = [v for v in path.verdicts(path.delays(flow), CORNER, LIB) if v.gap_id == path.path_id(CORNER, LIB, what, edge)]
+    assert len(vs) == 1, [v.gap_id for v in vs]
+    return vs
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_sta_on_our_liberty_within_10pct(flow, edge, summary):
-    ref, d = flow["spice"][edge]["delay"], flow["sta"].delay[edge]
-    ok = _within(d, ref)
-    summary(f"path {edge}: OpenSTA (our Liberty) vs ngspice", f"{(d / ref - 1) * 100:+.1f}%", "10%", ok)
+def test_sta_on_our_liberty_within_10pct(flow, edge, gate):
+    """OpenSTA on our Liberty against the whole-path ngspice run: within 10% (bounds.PATH)."""
     assert flow["sta"].problems == []
-    assert ok
+    gate(_gated(flow, "opensta", edge))
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_effort_prediction_within_10pct(flow, edge, summary):
-    d = flow["pred_fit"][edge]["delay"]
-    if d is None:
-        pytest.skip(f"fitted g, p, tau not available ({pathflow.effort_csv()} missing)")
-    ref = flow["spice"][edge]["delay"]
-    ok = _within(d, ref)
-    summary(f"path {edge}: effort (fitted) vs ngspice", f"{(d / ref - 1) * 100:+.1f}%", "10%", ok)
-    assert ok
+def test_effort_prediction_within_10pct(flow, edge, gate):
+    """The effort model with fitted g, p, tau against the whole-path ngspice run: within 10%; without
+    the fits (reports/effort.csv) the gate fails, naming the file and `make effort`."""
+    gate(_gated(flow, "effort", edge))
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_sdf_annotated_within_10pct(flow, edge, summary):
+def test_sdf_annotated_within_10pct(flow, edge, gate):
+    """OpenSTA with our SDF (Liberty delays at the actual slews) against ngspice: within 10%."""
     ref = flow["spice"][edge]["delay"]
-    lib_sdf = flow["sdf"]["liberty"]["sta"]
-    ok = _within(lib_sdf.delay[edge], ref)
-    summary(f"path {edge}: OpenSTA + our SDF vs ngspice", f"{(lib_sdf.delay[edge] / ref - 1) * 100:+.1f}%", "10%", ok)
-    assert ok
     # the ngspice-stage SDF is a round trip: OpenSTA must give back the ngspice sum; each of the four
     # stages is rounded to 1e-6 ns twice (our SDF's 6 decimals, OpenSTA's -digits 6): <= 8 fs in all
     assert flow["sdf"]["spice"]["sta"].delay[edge] == pytest.approx(ref, abs=8e-15)
+    gate(_gated(flow, "sdf", edge))
 
 
 def test_opensta_reads_every_sdf_and_spef_without_warning(flow, summary):
@@ -132,3 +135,65 @@ def test_wire_three_figures(flow, summary):
         total = w["sta"]["default"]["report"].delay[edge]
         assert total > flow["sta"].delay[edge] + 0.5 * w["elmore"]
         assert _within(total, w["spice"][edge]["delay"])
+
+
+# --- the path gate just past and just inside its bound (hand-made delays; no build) ----------------
+
+REF = {"rise": 210e-12, "fall": 300e-12}      # whole-path ngspice delays, shaped as the flow's (s)
+MARGIN = 0.05       # points; the cases give rows and margin themselves, so GAPS.md does not enter
+
+
+def _delays(what: str | None = None, edge: str = "rise", err_pct: float | None = 0.0) -> dict:
+    """path.delays' shape: every figure equal to ngspice but `what` at `edge`, err_pct % off it (None:
+    no figure)."""
+    d = {"ngspice": dict(REF), **{w: dict(REF) for w in path.gates.WHAT}}
+    if what:
+        d[what][edge] = None if err_pct is None else REF[edge] * (1 + err_pct / 100)
+    return d
+
+
+def _row(gap_id: str, measured: str) -> gaps.Gap:
+    return gaps.Gap(gap_id, "hand-made row", "10%", measured, "a test's ceiling", "tests/test_path.py")
+
+
+PATH_CASES = [(f"path-{w}-{e}-{s}{x}%-{'fails' if x > 10 else 'passes'}", w, e, float(f"{s}{x}"), [],
+               "FAIL" if x > 10 else "pass")
+              for w in ("effort", "opensta", "sdf") for e in ("rise", "fall") for s in "+-" for x in (10.1, 9.9)]
+ROW = path.path_id(CORNER, LIB, "opensta", "rise")
+PATH_CASES += [
+    ("path-effort-rise-missing-fails", "effort", "rise", None, [], "FAIL"),
+    ("path-effort-fall-missing-fails", "effort", "fall", None, [], "FAIL"),
+    # a GAPS.md row is a ceiling: worse than its measured value by more than the margin fails, equal is a gap,
+    # and a figure that meets the bound again fails until the row goes
+    ("path-opensta-rise-row-12.0%-+12.1%-fails", "opensta", "rise", 12.1, [_row(ROW, "12.0% (+12.0%)")], "FAIL"),
+    ("path-opensta-rise-row-12.0%--12.0%-passes-as-gap", "opensta", "rise", -12.0, [_row(ROW, "12.0% (-12.0%)")], "gap"),
+    ("path-opensta-rise-row-12.0%-+9.9%-met-fails", "opensta", "rise", 9.9, [_row(ROW, "12.0% (+12.0%)")], "FAIL"),
+]
+
+
+@pytest.mark.parametrize("what, edge, err, rows, status", [c[1:] for c in PATH_CASES], ids=[c[0] for c in PATH_CASES])
+def test_path_gate(what, edge, err, rows, status):
+    """The path gate on hand-made delays: 10% (report.bounds.PATH) either side for each figure and edge,
+    the signed error in the detail; a missing effort figure fails naming the file and `make effort`; a
+    GAPS.md row as a ceiling.  Every other figure sits on ngspice and passes."""
+    vs = path.verdicts(_delays(what, edge, err), CORNER, LIB, rows=rows, margin=MARGIN)
+    assert [v.gap_id for v in vs] == [path.path_id(CORNER, LIB, w, e) for w in ("effort", "opensta", "sdf")
+                                      for e in ("rise", "fall")]
+    by = {v.gap_id: v for v in vs}
+    v = by.pop(path.path_id(CORNER, LIB, what, edge))
+    assert v.status == status, (v.figure, v.message)
+    assert v.bound == bounds.PATH and path.TOLERANCE_PCT == bounds.PATH.value
+    assert all(o.status == "pass" for o in by.values()), [o.message for o in by.values()]
+    if err is None:
+        assert str(pathflow.effort_csv()) in v.message and "`make effort`" in v.message
+    else:
+        assert v.figure == pytest.approx(abs(err), abs=1e-9)
+        assert v.detail.startswith(f"{err:+.2f}%")
+
+
+def test_path_gate_needs_its_reference():
+    """No whole-path ngspice delay: an error, not a verdict."""
+    d = _delays()
+    d["ngspice"]["fall"] = None
+    with pytest.raises(bounds.GateError, match="fall"):
+        path.verdicts(d, CORNER, LIB, rows=[], margin=MARGIN)

@@ -4,10 +4,12 @@ and against direct ngspice runs, with planted faults caught.
 
 Independent references: the kit's shipped Liberty (accuracy), direct transistor-level runs at
 off-grid points (check.playback.check_library), and OpenSTA's own interpolation (one point).
-A figure that misses its bound passes only as a row of GAPS.md (conftest.judge).
+Every figure goes through its gate (report.bounds.judge, via the check's own verdict function): a
+figure that misses its bound passes only as a row of GAPS.md, and only up to that row's measured value.
 """
 from __future__ import annotations
 
+import dataclasses
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -24,7 +26,7 @@ from jaggedpin.model import function as fn
 from jaggedpin.model import load as load_model
 from jaggedpin.netlist import netlist_path
 from jaggedpin.paths import out_dir
-from jaggedpin.report import accuracy, gaps
+from jaggedpin.report import accuracy
 
 from conftest import make_libs, up_to_date
 
@@ -59,31 +61,25 @@ def _all_libs(release):
     return per_cell + list(release.merged.values())
 
 
-def test_opensta_reads_every_liberty_file(release, summary, tmp_path):
-    """OpenSTA reads every file with no Warning/Error line and reports a path through each cell."""
-    bad = []
+def test_opensta_reads_every_liberty_file(release, gate, tmp_path):
+    """OpenSTA reads every file with no Warning/Error line and reports a path through each cell with
+    timing (check.tools.sta_gate, the gate `jaggedpin check` uses)."""
+    verdicts = []
     for k, lib in enumerate(_all_libs(release)):
         models = read_models(lib)
         res = tools.sta_check([lib], models, tmp_path / f"sta{k}", input_transition=0.1, load=0.01)
-        if res.problems or len(res.paths) != len(models) or any(p.arrival <= 0 for p in res.paths):
-            bad.append((lib.name, res.problems[:3], len(res.paths)))
-    n = len(_all_libs(release))
-    summary("OpenSTA reads Liberty, path per cell", f"{n - len(bad)}/{n} files clean", "0 warnings", not bad)
-    assert not bad
+        verdicts.append(tools.sta_gate(lib.stem, res, sum(1 for m in models if tools.has_timing(m))))
+    gate(verdicts)
 
 
 @pytest.mark.parametrize("design", ["adder4", "compare4"])
 @pytest.mark.parametrize("kind", KINDS)
-def test_yosys_maps_onto_our_cells(release, summary, tmp_path, design, kind):
-    """abc maps a small design onto the library; stat counts only our cells (buf_1 is in it)."""
+def test_yosys_maps_onto_our_cells(release, gate, tmp_path, design, kind):
+    """abc maps a small design onto the library; stat counts only our cells (buf_1 is in it), no
+    warning (check.tools.yosys_gate, the gate `jaggedpin check` uses)."""
     lib = release.merged[kind]
-    ours = {m.name for m in read_models(lib)}
     y = tools.yosys_map(lib, CASES / f"{design}.v", design, tmp_path)
-    foreign = [c for c in y.cells if c not in ours]
-    ok = bool(y.cells) and not foreign and not y.problems
-    summary(f"Yosys abc {design} on {kind} lib", f"{sum(y.cells.values())} cells, {len(foreign)} foreign",
-            "only ours, 0 warnings", ok)
-    assert y.cells and not foreign and not y.problems, (y.cells, y.problems)
+    gate([tools.yosys_gate(f"{lib.stem}/{design}", y, {m.name for m in read_models(lib)})])
 
 
 def test_multi_output_cells_left_out_of_abc(tmp_path):
@@ -112,35 +108,10 @@ def offgrid(release, tmp_path_factory):
     return rows
 
 
-def offgrid_id(corner: str, cell: str, kind: str, row) -> str:
-    """The GAPS.md id of an arc's off-grid playback figure."""
-    return f"offgrid/{corner}/{cell}/{kind}/{row.related_pin}->{row.pin}/{row.timing_sense}/{row.table}"
-
-
-def judge_offgrid(unmet, rows, corner: str, cell: str, kind: str, label: str) -> None:
-    """Every arc and table: the worst off-grid point within 5% of ngspice, or a row of GAPS.md."""
-    w = verify.worst_by_arc(rows)
-    failures = []
-    for r in w.itertuples():
-        try:
-            unmet(offgrid_id(corner, cell, kind, r), f"off-grid {label} {r.related_pin}->{r.pin} {r.timing_sense} {r.table}",
-                  f"{r.abs_err:.1f}% = {r.abs_s * 1e12:.2f} ps at {r.slew * 1e12:.0f} ps, {r.load * 1e15:.2f} fF",
-                  f"{verify.TOLERANCE_PCT:.0f}%", not r.flagged)
-        except AssertionError as e:
-            failures.append(str(e))
-    assert not failures, "\n".join(failures)
-
-
-def test_liberty_matches_spice_off_grid(offgrid, unmet):
+def test_liberty_matches_spice_off_grid(offgrid, gate):
     """Worst error of the Liberty, interpolated as OpenSTA does, against ngspice at off-grid points,
-    per arc and table: within 5%, or a row of GAPS.md."""
-    failures = []
-    for (cell, kind), rows in offgrid.items():
-        try:
-            judge_offgrid(unmet, rows, CORNER, cell, kind, f"{cell.split('__')[-1]} {kind}")
-        except AssertionError as e:
-            failures.append(str(e))
-    assert not failures, "\n".join(failures)
+    per arc and table: within 5%, or within its GAPS.md row's ceiling."""
+    gate([v for (cell, kind), rows in offgrid.items() for v in verify.offgrid_verdicts(rows, CORNER, kind)])
 
 
 def test_interpolation_is_opensta_s(release, tmp_path):
@@ -162,107 +133,165 @@ def test_interpolation_is_opensta_s(release, tmp_path):
     assert sta == pytest.approx(ours, rel=1e-4, abs=2e-15)
 
 
-# --- planted faults: each caught by a value outside its tolerance, on the arc it hits ----------
+# --- planted faults: each caught on the arc and table it names, by a change the good file lacks ---
+#
+# check.playback.fault_verdict: the faulted file (or netlist) is played back at the same off-grid
+# points as the good one (the offgrid fixture's rows); an arc counts as caught only where the faulted
+# error is over the tolerance and the good file's error at that point is not the same (what the good
+# library already misses is subtracted).  Every fault is also planted as a no-op through the same
+# code, and the no-op must FAIL the same verdict (a fault test that cannot fail proves nothing).
 
-def _check_fault(summary, name, rows, expect, corner=CORNER, kind="rc"):
-    """expect(row) says whether a flagged arc is one the fault hits; the worst flagged arc must be one,
-    and no other arc may be flagged beyond those the good library already misses (rows of GAPS.md)."""
-    w = verify.worst_by_arc(rows)
-    f = w[w.flagged]
-    hit = f[f.apply(expect, axis=1)]
-    other = f[~f.apply(expect, axis=1)]
-    wrong = other[[gaps.find(offgrid_id(corner, r.cell, kind, r)) is None for r in other.itertuples()]]
-    where = f"{f.iloc[0].related_pin}->{f.iloc[0].pin} {f.iloc[0].table}" if len(f) else "nothing flagged"
-    ok = len(hit) > 0 and len(wrong) == 0 and bool(expect(f.iloc[0]))
-    summary(f"planted fault: {name}", f"caught on {where} ({f.iloc[0].abs_err:.0f}%)" if len(f) else where,
-            "caught on its arc only", ok)
-    assert len(hit) > 0, f"{name}: not caught"
-    assert expect(f.iloc[0]), f"{name}: the worst error is on {where}, not on the arc the fault hits"
-    assert len(wrong) == 0, f"{name}: caught on the wrong arc(s): {wrong[['related_pin', 'table', 'err_pct']]}"
+RISE = ("cell_rise", "rise_transition")
 
 
-def _fault_lib(release, tmp_path, cell, edit):
-    """A copy of the cell's Liberty with one fault planted on the model (any table kind)."""
-    lib = out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"
-    return faults.edit_library(lib, tmp_path / f"{cell}.fault.lib", cell, edit)
+def _rc_lib(release, cell):
+    return out_dir(release.build, LIB, CORNER, "rc") / f"{LIB}__{cell}.lib"
 
 
-def _verify(release, lib, cell, tmp_path, netlist=None):
+def _play(release, lib, cell, work, netlist=None):
+    cell = f"{LIB}__{cell}"
     return verify.check_library(lib, cell, netlist or netlist_path(cell, "rc", release.build, LIB), LIB, CORNER,
-                                tmp_path / "v", "rc", log=lambda m: None)
+                                work, "rc", log=lambda m: None)
 
 
-def test_fault_rise_fall_swapped(release, summary, tmp_path):
-    """nand4_1 A->Y: cell_rise and cell_fall differ by more than 2x at most points (checked)."""
-    cell = f"{LIB}__nand4_1"
-    model = next(m for m in read_models(out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"))
+def _edit(edit):
+    """A model fault: the cell's Liberty edited on the typed model and written by the one writer."""
+    def plant(release, cell, work):
+        return _play(release, faults.edit_library(_rc_lib(release, cell), work / "fault.lib", f"{LIB}__{cell}", edit),
+                     cell, work / "play")
+    return plant
+
+
+def _unit(attribute):
+    """A header fault: one unit's text changed (every value it scales read 1000x too small)."""
+    def plant(release, cell, work):
+        text = _rc_lib(release, cell).read_text()
+        return _play(release, faults.write(work / "fault.lib", faults.unit_off_by_1000(text, attribute)), cell, work / "play")
+    return plant
+
+
+def _pmos_length(release, cell, work):
+    """nand4_1's pull-up PMOS whose gate is D, with L doubled (found from the netlist; D sits at the
+    bottom of the NMOS stack, so it is no twin of A, B or C): the good Liberty against the faulty netlist."""
+    from jaggedpin.netlist import devices
+    good = netlist_path(f"{LIB}__{cell}", "rc", release.build, LIB)
+    pmos = [d for d in devices(good) if "pfet" in d.model and d.gate == "D"]
+    assert len(pmos) == 1
+    bad = faults.write(work / f"{LIB}__{cell}.rc.spice", faults.double_length(good.read_text(), pmos[0].name))
+    return _play(release, _rc_lib(release, cell), cell, work / "play", bad)
+
+
+def _netlist_noop(release, cell, work):
+    """The netlist no-op: the same netlist copied, the good Liberty played against it."""
+    good = netlist_path(f"{LIB}__{cell}", "rc", release.build, LIB)
+    return _play(release, _rc_lib(release, cell), cell, work / "play", faults.write(work / good.name, good.read_text()))
+
+
+def _slope_factor(release, cell, rows, work):
+    """time_unit: the file's delay and transition slopes over load against ngspice's, median over the
+    arcs, tables and slews played (check.playback.load_slopes)."""
+    return float(np.median(verify.load_slopes(rows).ratio))
+
+
+def _pincap_factor(release, cell, rows, work):
+    """capacitive_load_unit: every input pin's capacitance as the faulted file reads it, over the
+    shipped value (an independent reference), median over the pins (1.0 and a few % for the good file)."""
+    model = read_models(work / "fault.lib")[0]
+    ship = kit.shipped_cell(model.name, LIB, CORNER)
+    return float(np.median([model.pins[p].capacitance / ship.pins[p].capacitance for p in model.inputs]))
+
+
+# name: (cell, plant, no-op of the same kind, expect(related_pin, table), a unit fault's planted factor and
+# how it is measured)
+FAULTS = {
+    "rise_fall_swapped": ("nand4_1", _edit(lambda m: faults.swap_rise_fall(m, "A")), _edit(lambda m: m),
+                          lambda rp, t: rp == "A", None),
+    "timing_sense_flipped": ("nand4_1", _edit(lambda m: faults.flip_timing_sense(m, "C")), _edit(lambda m: m),
+                             lambda rp, t: rp == "C", None),
+    "table_x2": ("nand4_1", _edit(lambda m: faults.scale_table(m, "B", "cell_fall", 2.0)), _edit(lambda m: m),
+                 lambda rp, t: (rp, t) == ("B", "cell_fall"), None),
+    "timing_type_rising_edge": ("nand4_1", _edit(lambda m: faults.set_timing_type(m, "D", "rising_edge")),
+                                _edit(lambda m: m), lambda rp, t: rp == "D" and t in RISE, None),
+    # D's PMOS slows D->Y's rise and, turning off weaker, speeds its fall (5.3% at its worst point, measured): D's arc only
+    "pmos_length_doubled": ("nand4_1", _pmos_length, _netlist_noop, lambda rp, t: rp == "D", None),
+    "capacitive_load_unit_x1000": ("inv_1", _unit("capacitive_load_unit"), _edit(lambda m: m),
+                                   lambda rp, t: rp == "A", (1e-3, _pincap_factor)),
+    "time_unit_x1000": ("inv_1", _unit("time_unit"), _edit(lambda m: m), lambda rp, t: rp == "A",
+                        (1e-3, _slope_factor)),
+}
+
+
+@pytest.fixture(scope="session")
+def noop_rows(release, tmp_path_factory):
+    """The no-op faults' playback, once per (cell, no-op kind): planted through the same code."""
+    cache = {}
+
+    def get(cell, noop):
+        key = (cell, noop.__qualname__)
+        if key not in cache:
+            cache[key] = noop(release, cell, tmp_path_factory.mktemp(f"noop_{cell}"))
+        return cache[key]
+    return get
+
+
+def test_fault_swap_has_something_to_swap(release):
+    """nand4_1 A->Y: cell_rise and cell_fall differ by more than 2x the tolerance at most points, so
+    swapping them is a fault the playback can see."""
+    model = next(m for m in read_models(_rc_lib(release, "nand4_1")))
     tg = next(t for t in model.pins["Y"].timing if t.related_pin == "A")
     r, f = np.array(tg.tables["cell_rise"].values), np.array(tg.tables["cell_fall"].values)
     assert np.median(np.abs(r / f - 1)) > 2 * verify.TOLERANCE_PCT / 100
-    lib = _fault_lib(release, tmp_path, cell, lambda m: faults.swap_rise_fall(m, "A"))
-    _check_fault(summary, "rise/fall swapped (nand4_1 A)", _verify(release, lib, cell, tmp_path),
-                 lambda row: row.related_pin == "A")
 
 
-def test_fault_unit_off_by_1000(release, summary, tmp_path):
-    """capacitive_load_unit pf -> ff: every arc of the cell reads loads 1000x too small."""
-    cell = f"{LIB}__inv_1"
-    good = out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"
-    lib = faults.write(tmp_path / f"{cell}.fault.lib", faults.unit_off_by_1000(good.read_text(), "capacitive_load_unit"))
-    _check_fault(summary, "capacitive_load_unit x1000 (inv_1)", _verify(release, lib, cell, tmp_path),
-                 lambda row: True)
+@pytest.mark.parametrize("name", list(FAULTS))
+def test_fault(name, release, offgrid, noop_rows, gate, tmp_path):
+    """The planted fault is caught on the arcs and tables it names and nowhere else; a unit fault's
+    load slope (file over ngspice) shows the factor it planted; the same code with a no-op FAILs."""
+    cell, plant, noop, expect, factor = FAULTS[name]
+    good = offgrid[(f"{LIB}__{cell}", "rc")]
+    rows = plant(release, cell, tmp_path)
+    verdict = verify.fault_verdict(f"{name} ({cell})", good, rows, expect)
+    blank = verify.fault_verdict(f"{name} ({cell}), no-op", good, noop_rows(cell, noop), expect)
+    assert blank.status == "FAIL", f"{name}: a no-op fault passes the check: {blank.detail}"
+    if factor is not None:        # a unit fault shows the factor it planted (within 2x), measured
+        planted, measure = factor
+        ratio = measure(release, cell, rows, tmp_path)
+        assert planted / 2 < ratio < planted * 2, f"{name}: measured x{ratio:.4g}, planted x{planted:g}"
+        verdict = dataclasses.replace(verdict, detail=f"{verdict.detail}; measured x{ratio:.4g}, planted x{planted:g}")
+    gate([verdict])
 
 
-def test_fault_wrong_timing_sense(release, summary, tmp_path):
-    """nand4_1 C->Y said positive_unate: ngspice shows the output falling on C rising."""
-    cell = f"{LIB}__nand4_1"
-    lib = _fault_lib(release, tmp_path, cell, lambda m: faults.flip_timing_sense(m, "C"))
-    _check_fault(summary, "timing_sense flipped (nand4_1 C)", _verify(release, lib, cell, tmp_path),
-                 lambda row: row.related_pin == "C")
+def test_fault_pin_capacitance_x2(release, gate):
+    """nand4_1 C's capacitance x2: the per-pin gate FAILs on C alone beyond what it already says of the
+    good model; the same code with a no-op (x1) changes no verdict."""
+    from jaggedpin.check import compare
+    good = load_model(out_dir(release.build, LIB, CORNER, "rc") / f"{LIB}__nand4_1.json")
+    ship = kit.shipped_cell(good.name, LIB, CORNER)
 
-
-def test_fault_transistor_length_doubled(release, summary, tmp_path):
-    """nand4_1: the pull-up PMOS whose gate is D (found from the netlist; D sits at the bottom of
-    the NMOS stack, so it is no twin of A, B or C) with L doubled.  The good Liberty against the
-    faulty netlist is off on D->Y, and on no other arc: the PMOS are in parallel, each switched
-    by its own pin."""
-    from jaggedpin.netlist import devices
-    cell = f"{LIB}__nand4_1"
-    good = netlist_path(cell, "rc", release.build, LIB)
-    pmos = [d for d in devices(good) if "pfet" in d.model and d.gate == "D"]
-    assert len(pmos) == 1
-    bad = faults.write(tmp_path / f"{cell}.rc.spice", faults.double_length(good.read_text(), pmos[0].name))
-    lib = out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"
-    _check_fault(summary, "PMOS L doubled (nand4_1 D)", _verify(release, lib, cell, tmp_path, bad),
-                 lambda row: row.related_pin == "D")
+    def failing(model):
+        pts = compare.point_errors(model, ship).assign(corner=CORNER, cell=model.name, netlist="rc")
+        return {v.gap_id: v for v in accuracy.pincap_verdicts(pts) if not v.ok and not v.gap_id.endswith("/median")}
+    before = failing(good)
+    after = failing(faults.scale_capacitance(good, "C", 2.0))
+    moved = set(after) - set(before)
+    assert set(failing(faults.scale_capacitance(good, "C", 1.0))) - set(before) == set(), "a no-op moves the pin gate"
+    assert moved == {accuracy.pincap_id(CORNER, LIB, "rc", "nand4_1/C")}, moved
+    caught = after[moved.pop()]
+    gate([dataclasses.replace(caught, gap_id="fault/pin_capacitance_x2", check="planted fault: pin capacitance x2 "
+                              "(nand4_1 C), caught by the per-pin gate", status="pass", message="",
+                              bound=dataclasses.replace(caught.bound, below=False))])
 
 
 # --- pin capacitance: against the shipped values, and through STA on random chains -------------
 
-PINCAP_BOUND = 10.0    # % median |error| of `capacitance` against the shipped (issue 12)
-
-
-def test_pin_capacitance_against_shipped(release, unmet):
-    """Median |error| of every input pin's `capacitance` (rc) against the shipped value over the
-    sample: within 10%, or a row of GAPS.md."""
-    errs = []
-    for cell in SAMPLE:
-        ours = load_model(out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.json")
-        ship = kit.shipped_cell(cell, LIB, CORNER)
-        errs += [(ours.pins[p].capacitance / ship.pins[p].capacitance - 1) * 100 for p in ours.inputs]
-    med = float(np.median(np.abs(errs)))
-    unmet(f"pincap/{CORNER}/{LIB}/rc/median", f"pin capacitance vs shipped, {len(errs)} pins, median |error|",
-          f"{med:.1f}% (signed median {np.median(errs):+.1f}%)", f"{PINCAP_BOUND:.0f}%", med <= PINCAP_BOUND)
+def test_pin_capacitance_against_shipped(release, gate):
+    """Every input pin's `capacitance` (rc) against the shipped value within 10%, and the median over
+    the sample's pins within 10% (report.bounds.PINCAP), or their GAPS.md rows' ceilings."""
+    gate(accuracy.pincap_verdicts(accuracy.load_points(SAMPLE, LIB, CORNER, ["rc"], release.build)))
 
 # --- random chains: OpenSTA on our Liberty against whole-path ngspice ---------------------------
 
-CHAIN_SEED, N_CHAINS = 7, 4
-CHAIN_BOUNDS = {"worst": 5.0, "median": 2.0}    # % of ngspice (issue 12; reports/pincap.md)
-
-
-def chain_id(which: str, corner: str = CORNER, lib: str = LIB) -> str:
-    """The GAPS.md id of a random-chain figure of the release sample."""
-    return f"chains/{corner}/{lib}/rc/{which}"
+CHAIN_SEED, N_CHAINS = 7, 4      # bounds: report.bounds.CHAINS
 
 
 @pytest.fixture(scope="session")
@@ -281,38 +310,24 @@ def chain_run(release, tmp_path_factory):
     return SimpleNamespace(rows=chains.errors(ch, spice, timed), seconds=time.perf_counter() - t0)
 
 
-def test_random_chains_against_spice(chain_run, unmet):
+def test_random_chains_against_spice(chain_run, gate):
     """Path delay of random 5-8 stage chains of the sample (side loads, side inputs held), OpenSTA on
-    our rc Liberty against whole-path ngspice: worst and median |error| within their bounds, or rows
-    of GAPS.md."""
-    s = chains.summary(chain_run.rows)
-    label = f"random chains ({N_CHAINS} x rise/fall, seed {CHAIN_SEED}, {chain_run.seconds:.0f} s)"
-    failures = []
-    for which, value in (("worst", s["worst_abs_pct"]), ("median", s["median_abs_pct"])):
-        try:
-            unmet(chain_id(which), f"{label} {which} |error|", f"{value:.1f}% (mean {s['mean_pct']:+.1f}%)",
-                  f"{CHAIN_BOUNDS[which]:.0f}%", value <= CHAIN_BOUNDS[which])
-        except AssertionError as e:
-            failures.append(str(e))
-    assert not failures, "\n".join(failures) + "\n" + chain_run.rows.to_string()
+    our rc Liberty against whole-path ngspice: worst and median |error| within their bounds, or within
+    their GAPS.md rows' ceilings."""
+    label = f"random chains ({N_CHAINS} x rise/fall, seed {CHAIN_SEED})"
+    verdicts = chains.verdicts(chain_run.rows, CORNER, LIB, label)
+    try:
+        gate(verdicts)
+    except AssertionError as e:
+        raise AssertionError(f"{e}\n{chain_run.rows.to_string()}") from None
 
 
 # --- against the kit's shipped tables ---------------------------------------------------------
 
-def test_accuracy_against_shipped_tables(release, unmet):
+def test_accuracy_against_shipped_tables(release, gate):
     """Median |error| per cell and output edge against the shipped tables: at most 10% for rc,
-    25% for plain (the mission's bounds), or a row of GAPS.md with its measured cause."""
-    points = accuracy.load_points(SAMPLE, LIB, CORNER, list(KINDS), release.build)
-    edges = accuracy.edge_summary(points)
-    failures = []
-    for r in edges.itertuples():
-        try:
-            unmet(accuracy.gap_id(r.corner, r.cell, r.netlist, r.edge),
-                  f"vs shipped {r.cell.split('__')[-1]} {r.netlist} {r.edge}", f"{r.median_abs_err_pct:.1f}%",
-                  f"{r.bound_pct:.0f}%", bool(r.within_bound))
-        except AssertionError as e:
-            failures.append(str(e))
-    assert not failures, "\n".join(failures)
+    25% for plain (the mission's bounds), or within its GAPS.md row's ceiling."""
+    gate(accuracy.edge_verdicts(accuracy.load_points(SAMPLE, LIB, CORNER, list(KINDS), release.build)))
 
 
 def test_function_and_arcs_match_shipped(release):
@@ -346,20 +361,11 @@ def corners_run(release):
     return SimpleNamespace(build=release.build, seconds=sum(r.seconds for r in runs))
 
 
-def test_corner_sample_against_shipped(corners_run, unmet):
+def test_corner_sample_against_shipped(corners_run, gate):
     """hdll nand4_1 at tt and hd nand4_1 at ff against their own corner's shipped tables (the ff
-    comparison on ff's own grid, run for it): the mission bounds per edge, or a row of GAPS.md."""
-    failures = []
-    for lib, corner, cell in CORNER_SAMPLE:
-        points = accuracy.load_points([cell], lib, corner, list(KINDS), corners_run.build)
-        for r in accuracy.edge_summary(points).itertuples():
-            try:
-                unmet(accuracy.gap_id(r.corner, r.cell, r.netlist, r.edge),
-                      f"vs shipped {lib.split('_')[-1]} {corner.split('_')[0]} {cell.split('__')[-1]} {r.netlist} {r.edge}",
-                      f"{r.median_abs_err_pct:.1f}%", f"{r.bound_pct:.0f}%", bool(r.within_bound))
-            except AssertionError as e:
-                failures.append(str(e))
-    assert not failures, "\n".join(failures)
+    comparison on ff's own grid, run for it): the mission bounds per edge, or the GAPS.md ceilings."""
+    gate([v for lib, corner, cell in CORNER_SAMPLE
+          for v in accuracy.edge_verdicts(accuracy.load_points([cell], lib, corner, list(KINDS), corners_run.build))])
 
 
 def test_corners_share_one_grid_and_read_together(release, corners_run, summary, tmp_path):
@@ -395,23 +401,19 @@ def test_corners_share_one_grid_and_read_together(release, corners_run, summary,
     assert arrivals["ff"] < arrivals["tt"]
 
 
-def test_corner_sample_opensta_and_off_grid(corners_run, summary, unmet, tmp_path):
-    """Every corner-sample Liberty file: OpenSTA reads it with no warning; its tables, interpolated as
-    OpenSTA does, agree with direct ngspice runs at off-grid points within 5% (or a row of GAPS.md)."""
-    bad, sta_bad = [], []
+def test_corner_sample_opensta_and_off_grid(corners_run, gate, tmp_path):
+    """Every corner-sample Liberty file: OpenSTA reads it with no warning (check.tools.sta_gate); its
+    tables, interpolated as OpenSTA does, agree with direct ngspice runs at off-grid points within 5%
+    (or within the GAPS.md ceiling)."""
+    verdicts = []
     for lib, corner, cell in CORNER_SAMPLE:
         for kind in KINDS:
             f = out_dir(corners_run.build, lib, corner, kind) / f"{cell}.lib"
             models = read_models(f)
             res = tools.sta_check([f], models, tmp_path / f"sta_{lib}_{corner}_{kind}", input_transition=0.1, load=0.01)
-            if res.problems or len(res.paths) != len(models):
-                sta_bad.append((f.name, res.problems[:3]))
+            verdicts.append(tools.sta_gate(f"{corner}/{f.stem}", res, sum(1 for m in models if tools.has_timing(m))))
             rows = verify.check_library(f, cell, netlist_path(cell, kind, corners_run.build, lib), lib, corner,
                                         tmp_path / f"v_{lib}_{corner}_{kind}", kind, log=lambda m: None)
-            try:
-                judge_offgrid(unmet, rows, corner, cell, kind,
-                              f"{lib.split('_')[-1]} {corner.split('_')[0]} {cell.split('__')[-1]} {kind}")
-            except AssertionError as e:
-                bad.append(str(e))
-    summary("OpenSTA reads the corner sample", f"{len(sta_bad)} files with problems", "0 warnings", not sta_bad)
-    assert not sta_bad and not bad, (sta_bad, bad)
+            verdicts += verify.offgrid_verdicts(rows, corner, kind,
+                                                f"{lib.split('_')[-1]} {corner.split('_')[0]} {cell.split('__')[-1]} {kind}")
+    gate(verdicts)

@@ -56,19 +56,11 @@ def test_function_three_state_and_groups_match_shipped(einvp):
     assert all(m.pins[p].capacitance for p in m.inputs)
 
 
-def test_against_shipped_tables(einvp, unmet):
-    """Per output edge, data and three-state groups together: the mission bound (10% rc) or a row of
-    GAPS.md; the disable groups alone also reported."""
+def test_against_shipped_tables(einvp, gate):
+    """Per output edge, data and three-state groups together: the mission bound (10% rc) or within its
+    GAPS.md row's ceiling."""
     build, m = einvp
-    points = accuracy.load_points([CELL], kit.DEFAULT_LIB, kit.DEFAULT_CORNER, ["rc"], build)
-    failures = []
-    for r in accuracy.edge_summary(points).itertuples():
-        try:
-            unmet(accuracy.gap_id(r.corner, r.cell, r.netlist, r.edge), f"vs shipped einvp_1 rc {r.edge}",
-                  f"{r.median_abs_err_pct:.1f}%", f"{r.bound_pct:.0f}%", bool(r.within_bound))
-        except AssertionError as e:
-            failures.append(str(e))
-    assert not failures, "\n".join(failures)
+    gate(accuracy.edge_verdicts(accuracy.load_points([CELL], kit.DEFAULT_LIB, kit.DEFAULT_CORNER, ["rc"], build)))
 
 
 def test_opensta_reads_it_and_times_the_enable_arc(einvp, tmp_path):

@@ -45,16 +45,24 @@ def cmd_merge(a) -> None:
 
 
 def cmd_compare(a) -> None:
-    from .report import accuracy
+    from .report import accuracy, bounds
     cells = _cells(a.cells, a.lib)
     build, out = Path(a.build), Path(a.reports)
     acc = accuracy.write_accuracy(cells, a.lib, a.corner, a.netlist, build, out)
     accuracy.write_findings(cells, a.lib, a.corner, build, out, a.netlist[0])
     print(accuracy.write_release1(acc, cells, a.lib, a.corner, a.netlist, build, out))
-    for r in acc["edges"].itertuples():
-        state = "ok" if r.within_bound else ("over, in GAPS.md" if r.gap else "OVER, NOT IN GAPS.md")
-        print(f"{r.cell:28s} {r.netlist:6s} {r.edge:5s} median |err| {r.median_abs_err_pct:5.1f}% "
-              f"(bound {r.bound_pct:.0f}%) {state}")
+    # the accuracy gate on every bounded kind (report.bounds): a FAIL exits 1, once the reports are written
+    bounded = acc["points"][acc["points"].netlist.isin(list(bounds.ACCURACY))]
+    verdicts = accuracy.edge_verdicts(bounded)
+    for v in verdicts:
+        print(f"{v.check:52s} median |err| {v.figure:5.1f}% (bound {v.bound.text()}) {v.result}"
+              + (f"  {v.message}" if v.message else ""))
+    for k in sorted(set(a.netlist) - set(bounds.ACCURACY)):
+        print(f"netlist {k}: no mission bound, reported only (accuracy.csv)")
+    failed = [v for v in verdicts if not v.ok]
+    if failed:
+        print(f"jaggedpin: {len(failed)} accuracy figures FAIL their bound or GAPS.md ceiling", file=sys.stderr)
+        raise SystemExit(1)
 
 
 def cmd_check(a) -> None:
@@ -95,6 +103,15 @@ def cmd_library(a) -> None:
 
 def cmd_gaps(a) -> None:
     from .report import gaps
+    if a.derive:     # the notbuilt/ rows derived from the kit and our code, against GAPS.md's
+        from .report import unbuilt
+        derived = unbuilt.rows()
+        print("\n".join(unbuilt.line(g) for g in derived))
+        wrong = unbuilt.problems(derived, gaps.read())
+        if wrong:
+            print("\n".join(f"jaggedpin: {w}" for w in wrong), file=sys.stderr)
+            raise SystemExit(1)
+        return
     print(gaps.text())
     if a.release and gaps.read():
         print("jaggedpin: release refused: GAPS.md holds figures not yet met", file=sys.stderr)
@@ -185,10 +202,22 @@ def cmd_drive(a) -> None:
 def cmd_pincap(a) -> None:
     """reports/pincap.md: each pin-capacitance window against the shipped values and, through OpenSTA
     on random chains, against whole-path ngspice."""
+    from .arcs import capacitance
+    from .check import chains
     from .studies import pincap
     res = pincap.run(a.cells or list(pincap.CELLS), a.lib, a.corner, Path(a.build), a.chains, a.seed, a.jobs)
     print(res["table"].to_string(index=False))
     print(pincap.write(res, report_dir(Path(a.reports), a.lib, a.corner)))
+    # the chains gate on the chosen window, for the run GAPS.md's pincap-chains rows measured (the defaults)
+    if (a.cells, a.chains, a.seed, a.lib, a.corner) != ([], pincap.N_CHAINS, pincap.SEED, kit.DEFAULT_LIB, kit.DEFAULT_CORNER):
+        print("pincap: not the default run, so not judged against GAPS.md's pincap-chains rows")
+        return
+    verdicts = chains.verdicts(res["errors"][capacitance.WINDOW], a.corner, a.lib,
+                               f"pincap chains ({a.chains} x rise/fall, seed {a.seed})", prefix="pincap-chains")
+    for v in verdicts:
+        print(f"{v.check}: {v.figure_text} (bound {v.bound.text()}) {v.result}" + (f"  {v.message}" if v.message else ""))
+    if not all(v.ok for v in verdicts):
+        raise SystemExit(1)
 
 
 def cmd_causes(a) -> None:
@@ -233,6 +262,8 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_library)
     p = sub.add_parser("gaps", help="print the figures not yet met (GAPS.md); --release: fail if any")
     p.add_argument("--release", action="store_true")
+    p.add_argument("--derive", action="store_true", help="print the notbuilt/ rows derived from the kit and our code "
+                   "(report.unbuilt); on stderr, those GAPS.md lacks or holds stale; exit 1 if any")
     p.set_defaults(func=cmd_gaps)
     p = sub.add_parser("bench", help="time the characterisation of cells from scratch (reports/bench.md)")
     p.add_argument("cells", nargs="*")
@@ -279,8 +310,8 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_drive)
     p = sub.add_parser("pincap", help="pin-capacitance windows vs shipped and vs ngspice on random chains (reports/pincap.md)")
     p.add_argument("cells", nargs="*", help="default: the eleven cells of the release")
-    p.add_argument("--chains", type=int, default=30)
-    p.add_argument("--seed", type=int, default=12)
+    p.add_argument("--chains", type=int, default=40, help="default 40 (studies.pincap.N_CHAINS)")
+    p.add_argument("--seed", type=int, default=12, help="default 12 (studies.pincap.SEED)")
     p.add_argument("--jobs", type=int, default=3)
     p.add_argument("--reports", default="reports")
     p.set_defaults(func=cmd_pincap)

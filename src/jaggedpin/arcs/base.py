@@ -26,6 +26,8 @@ class Kind(Protocol):
     """One kind of measurement (input capacitance, combinational delay, three_state, leakage ...)."""
     name: str
     on: tuple[str, ...]   # the kinds on whose transients this one measures (empty: it plans its own points)
+    timing_types: tuple[str, ...]   # the timing_type values of the timing groups it writes (report.unbuilt)
+    groups: tuple[str, ...]   # the Liberty groups it writes: timing, internal_power, leakage_power (+ cell_leakage_power)
 
     def applies(self, ctx) -> bool:
         """Does this kind measure anything on this cell?"""

@@ -85,6 +85,8 @@ class Capacitance:
     """The kind: see the module docstring."""
     name = "capacitance"
     on = ("combinational", "three_state")
+    timing_types = ()
+    groups = ()   # pin attributes only (capacitance, rise_capacitance, fall_capacitance)
 
     def applies(self, ctx) -> bool:
         return bool(ctx.ports.inputs)

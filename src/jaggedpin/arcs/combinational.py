@@ -185,6 +185,8 @@ class Combinational:
     """The kind: see the module docstring."""
     name = "combinational"
     on = ()
+    timing_types = ("combinational",)
+    groups = ("timing",)
 
     def applies(self, ctx) -> bool:
         """Cells with an output that depends on an input (tie cells and decaps have none)."""

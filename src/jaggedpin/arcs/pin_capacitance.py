@@ -54,6 +54,8 @@ class PinCapacitance:
     """The kind: see the module docstring."""
     name = "pin_capacitance"
     on = ()
+    timing_types = ()
+    groups = ()   # pin attributes only
 
     def applies(self, ctx) -> bool:
         return bool(free_inputs(ctx))

@@ -113,6 +113,8 @@ class ThreeState(Combinational):
     arc's, with the output held and its current sensed)."""
     name = "three_state"
     on = ()
+    timing_types = ("three_state_enable", "three_state_disable")   # StateArc.timing_type of each mode
+    groups = ("timing",)
 
     def applies(self, ctx) -> bool:
         return any(fn.Z in ctx.tables[o].values() for o in ctx.ports.outputs)

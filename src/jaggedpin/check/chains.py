@@ -24,6 +24,7 @@ from .. import kit
 from ..errors import JaggedpinError
 from ..model import Cell, Header
 from ..model import function as fn
+from ..report import bounds
 from ..netlist import devices, spicefile
 from ..sim import bench, models
 from ..wave import measure
@@ -395,3 +396,19 @@ def summary(rows: pd.DataFrame) -> dict:
     k = int(np.argmax(np.abs(e)))
     return {"n": len(e), "mean_pct": float(e.mean()), "median_abs_pct": float(np.median(np.abs(e))),
             "worst_pct": float(e[k]), "worst_abs_pct": float(abs(e[k]))}
+
+
+def chain_id(which: str, corner: str, lib: str, prefix: str = "chains") -> str:
+    """The GAPS.md id of a random-chain figure (worst or median), rc netlists."""
+    return f"{prefix}/{corner}/{lib}/rc/{which}"
+
+
+def verdicts(rows: pd.DataFrame, corner: str, lib: str, label: str, prefix: str = "chains",
+             gap_rows=None, margin: float | None = None) -> list[bounds.Verdict]:
+    """The chains gate: worst |error| within 5% and median |error| within 2% of whole-path ngspice
+    (report.bounds.CHAINS), or within the GAPS.md row's ceiling."""
+    s = summary(rows)
+    return [bounds.judge(chain_id(which, corner, lib, prefix), f"{label} {which} |error|", s[key],
+                         bounds.CHAINS[which], detail=f"mean {s['mean_pct']:+.1f}%, worst {s['worst_pct']:+.1f}%",
+                         rows=gap_rows, margin=margin)
+            for which, key in (("worst", "worst_abs_pct"), ("median", "median_abs_pct"))]

@@ -54,7 +54,8 @@ def flip_timing_sense(cell: Cell, related_pin: str, timing_sense: str | None = N
 
 
 def set_timing_type(cell: Cell, related_pin: str, timing_type: str) -> Cell:
-    """Every timing group of that related_pin given another timing_type (rising_edge -> falling_edge)."""
+    """Every timing group of that related_pin given another timing_type (combinational -> rising_edge;
+    rising_edge -> falling_edge)."""
     c = copy.deepcopy(cell)
     for tg in _groups(c, related_pin, None):
         tg.timing_type = timing_type
@@ -74,6 +75,18 @@ def scale_table(cell: Cell, related_pin: str, table: str, factor: float, group: 
     tab = found[0].tables[table]
     found[0].tables[table] = Table(tab.kind, list(tab.index_1), list(tab.index_2),
                                    [[v * factor for v in row] for row in tab.values])
+    return c
+
+
+def scale_capacitance(cell: Cell, pin: str, factor: float) -> Cell:
+    """One input pin's capacitance (and rise_/fall_capacitance where written) times factor."""
+    c = copy.deepcopy(cell)
+    p = c.pins.get(pin)
+    if p is None or p.direction != "input" or p.capacitance is None:
+        raise FaultError(f"{cell.name}: no input pin {pin} with a capacitance")
+    for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        if getattr(p, k, None) is not None:
+            setattr(p, k, getattr(p, k) * factor)
     return c
 
 

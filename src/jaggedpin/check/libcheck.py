@@ -2,6 +2,7 @@
 
 OpenSTA must read each file with no Warning or Error and report a path through every cell;
 Yosys must map the small designs in tests/cases with abc onto the library, using only its cells.
+Each run is judged by its tool's gate (tools.sta_gate, tools.yosys_gate), as the tests judge theirs.
 """
 from __future__ import annotations
 
@@ -24,12 +25,12 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
         names = {m.name for m in models}
         work = build / "check" / path.stem
         sta = tools.sta_check([path], models, work / "sta", input_transition=0.1, load=0.01)
-        timed = sum(1 for m in models if any(m.pins[o].timing for o in m.outputs))
-        good = not sta.problems and len(sta.paths) == timed
-        ok &= good
+        timed = sum(1 for m in models if tools.has_timing(m))
+        verdict = tools.sta_gate(path.stem, sta, timed)
+        ok &= verdict.ok
         log(f"OpenSTA {path.name}: {len(sta.paths)}/{timed} cells with timing have a path ({len(models)} cells), "
-            f"{len(sta.problems)} warnings/errors {'ok' if good else 'FAIL'}")
-        for p in sta.problems[:10]:
+            f"{len(sta.problems)} warnings/errors {'ok' if verdict.ok else 'FAIL'}")
+        for p in tools.sta_problems(sta, timed)[:10]:
             log(f"  {p}")
         # abc maps onto single-output cells only and warns of the others ("Detected 5 multi-output
         # cells" with ha, fa in the library): they are left out of its mapping by name
@@ -41,11 +42,10 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
                 ok = False
                 log(f"Yosys {path.name} {name}: FAIL ({str(e).splitlines()[-1] if str(e) else e})")
                 continue
-            foreign = [c for c in y.cells if c not in names]
-            good = bool(y.cells) and not foreign and not y.problems
-            ok &= good
+            verdict = tools.yosys_gate(f"{path.stem}/{name}", y, names)
+            ok &= verdict.ok
             counts = ", ".join(f"{k.split('__')[-1]}={v}" for k, v in sorted(y.cells.items()))
-            log(f"Yosys {path.name} {name}: {sum(y.cells.values())} cells ({counts}) {'ok' if good else 'FAIL'}")
-            for p in y.problems[:10] + [f"not one of our cells: {c}" for c in foreign]:
+            log(f"Yosys {path.name} {name}: {sum(y.cells.values())} cells ({counts}) {'ok' if verdict.ok else 'FAIL'}")
+            for p in tools.yosys_problems(y, names)[:10]:
                 log(f"  {p}")
     return ok

@@ -23,6 +23,7 @@ from ..liberty.read import read_library
 from ..errors import JaggedpinError
 from ..model import Cell
 from ..model import function as fn
+from ..report import bounds
 
 
 class PlaybackError(JaggedpinError):
@@ -31,9 +32,12 @@ class PlaybackError(JaggedpinError):
 # A point passes within 5% of ngspice.  Points where the delay passes near zero (slow input, small
 # load: the output crosses its threshold while the input still ramps) can miss it by a few ps; such
 # rows are figures not yet met and stand in the one list of them (GAPS.md), never under a wider bound.
-TOLERANCE_PCT = 5.0
-# timing types this playback can run (a group of another type is an error naming it, never skipped)
-SUPPORTED = ("combinational",)
+TOLERANCE_PCT = bounds.OFFGRID.value
+# timing types this playback can run (a group of another type is an error naming it, never skipped).
+# An edge type on a combinational cell is played back as a timing tool reads it: the output changes on
+# the named edge of the related pin only, so an output that moves on the other edge is an error.
+EDGE_TYPES = {"rising_edge": True, "falling_edge": False}     # the related pin's edge that acts
+SUPPORTED = ("combinational", *EDGE_TYPES)
 
 
 def _segment(axis: np.ndarray, x: float) -> int:
@@ -74,6 +78,8 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
     """Direct-run points for every timing group of a cell model, under the side states that the
     model's own function says sensitise it with the group's timing_sense."""
     specs, groups = [], []
+    if model.sequential:
+        raise PlaybackError(f"{model.name}: playback of a sequential cell (ff, latch) is not written yet")
     for out, pin in model.pins.items():
         if pin.direction != "output":
             continue
@@ -87,7 +93,7 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
                                    f"{tg.timing_type} is not written yet")
             rp, sense = tg.related_pin, tg.timing_sense
             found = by_pin.get(rp, [])
-            if sense == "non_unate":
+            if sense == "non_unate" or tg.timing_type in EDGE_TYPES:
                 states = [(s, ss) for a in found for s, ss in zip(a.side_states, a.state_senses)]
             else:
                 states = [(s, ss) for a in found if a.timing_sense == sense for s, ss in zip(a.side_states, a.state_senses)]
@@ -98,8 +104,8 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
             gi = len(groups)
             t0 = _first_table(tg)
             slews, loads = midpoints(t0.index_1, slew_pick), midpoints(t0.index_2, load_pick)
-            groups.append({"pin": out, "related_pin": rp, "timing_sense": sense, "tables": tg.tables,
-                           "slews": slews, "loads": loads})
+            groups.append({"pin": out, "related_pin": rp, "timing_sense": sense or "", "timing_type": tg.timing_type,
+                           "tables": tg.tables, "slews": slews, "loads": loads})
             for si, (side, ss) in enumerate(states):
                 for rising in (True, False):
                     for i, slew in enumerate(slews):
@@ -133,26 +139,44 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
             for (i, j), pts in part.groupby(["i_slew", "i_load"]):
                 slew, load = g["slews"][int(i)], g["loads"][int(j)]
                 failed = pts.failure.dropna()
+                seen = sorted(set(pts.out_rising.dropna().astype(bool)))
+                edge_type = g["timing_type"] in EDGE_TYPES
+                acts = not edge_type or EDGE_TYPES[g["timing_type"]] == rising
                 for q in ("delay", "transition"):
-                    # the edge the file predicts: from its timing_sense (non_unate: what was measured)
-                    if g["timing_sense"] == "non_unate":
-                        edges = sorted(set(pts.out_rising.dropna().astype(bool)))
+                    # the edge the file predicts: from its timing_sense (non_unate: what was measured; an
+                    # edge type: each edge it has a table for, on its acting edge only)
+                    if edge_type:
+                        edges = sorted({e for e in (True, False) if TABLE[(e, q)] in g["tables"]} | set(seen))
+                    elif g["timing_sense"] == "non_unate":
+                        edges = seen
                     else:
                         edges = [fn.output_rises(g["timing_sense"], rising)]
                     for out_rising in edges:
                         name = TABLE[(out_rising, q)]
                         tab = g["tables"].get(name)
-                        if tab is None:
+                        failure = failed.iloc[0] if len(failed) else ""
+                        if edge_type and not acts and out_rising in seen:
+                            lib_value, spice, err = np.nan, np.nan, np.inf    # the file says no change here
+                            failure = (f"the output {'rises' if out_rising else 'falls'} on {g['related_pin']} "
+                                       f"{'rising' if rising else 'falling'}, where a {g['timing_type']} group "
+                                       "says it does not change")
+                        elif edge_type and (not acts or tab is None):
                             continue
-                        lib_value = interpolate(tab.index_1, tab.index_2, tab.values, slew, load)
-                        ok = pts if g["timing_sense"] != "non_unate" else pts[pts.out_rising == out_rising]
-                        spice = float(ok[q].max()) if len(failed) == 0 else np.nan
-                        err = (lib_value - spice) / abs(spice) * 100 if np.isfinite(spice) else np.inf
+                        elif edge_type and out_rising not in seen:
+                            lib_value, spice, err = np.nan, np.nan, np.inf    # a table of an edge never seen
+                            failure = (f"ngspice: the output does not {'rise' if out_rising else 'fall'} on "
+                                       f"{g['related_pin']} {'rising' if rising else 'falling'}, as {name} says")
+                        elif tab is None:
+                            continue
+                        else:
+                            lib_value = interpolate(tab.index_1, tab.index_2, tab.values, slew, load)
+                            ok = pts if g["timing_sense"] != "non_unate" and not edge_type else pts[pts.out_rising == out_rising]
+                            spice = float(ok[q].max()) if len(failed) == 0 else np.nan
+                            err = (lib_value - spice) / abs(spice) * 100 if np.isfinite(spice) else np.inf
                         out.append({"cell": cell, "pin": g["pin"], "related_pin": g["related_pin"],
-                                    "timing_sense": g["timing_sense"], "table": name,
+                                    "timing_sense": g["timing_sense"], "timing_type": g["timing_type"], "table": name,
                                     "input_edge": "rise" if rising else "fall", "slew": slew, "load": load,
-                                    "liberty": lib_value, "spice": spice, "err_pct": err,
-                                    "failure": failed.iloc[0] if len(failed) else ""})
+                                    "liberty": lib_value, "spice": spice, "err_pct": err, "failure": failure})
     return pd.DataFrame(out)
 
 
@@ -167,3 +191,84 @@ def worst_by_arc(rows: pd.DataFrame) -> pd.DataFrame:
     w = r.loc[idx].sort_values("rank", ascending=False).reset_index(drop=True)
     w["flagged"] = w.over
     return w.drop(columns=["rank"])
+
+
+def offgrid_id(corner: str, cell: str, kind: str, row) -> str:
+    """The GAPS.md id of an arc's off-grid playback figure."""
+    return f"offgrid/{corner}/{cell}/{kind}/{row.related_pin}->{row.pin}/{row.timing_sense}/{row.table}"
+
+
+def offgrid_verdicts(rows: pd.DataFrame, corner: str, kind: str, label: str = "",
+                     gap_rows=None, margin: float | None = None) -> list[bounds.Verdict]:
+    """The off-grid gate: every (cell, arc, table)'s worst |error| against direct ngspice within 5%,
+    or within its GAPS.md row's ceiling (report.bounds.judge)."""
+    out = []
+    for r in worst_by_arc(rows).itertuples():
+        name = label or f"{r.cell.split('__')[-1]} {kind}"
+        where = (f"{r.abs_s * 1e12:.2f} ps at {r.slew * 1e12:.0f} ps, {r.load * 1e15:.2f} fF"
+                 if np.isfinite(r.abs_err) else (r.failure or "no ngspice value"))
+        out.append(bounds.judge(offgrid_id(corner, r.cell, kind, r),
+                                f"off-grid {name} {r.related_pin}->{r.pin} {r.timing_sense} {r.table}",
+                                float(r.abs_err), bounds.OFFGRID, detail=where, rows=gap_rows, margin=margin))
+    return out
+
+
+ARC = ["cell", "pin", "related_pin", "table"]
+_POINT = ARC + ["input_edge", "slew", "load"]
+
+
+def caught(good: pd.DataFrame, fault: pd.DataFrame) -> pd.DataFrame:
+    """The (cell, pin, related_pin, table) a planted fault moves past the tolerance: points of the
+    faulted file over it where the good file's playback at the same point is within it (or has no such
+    point), or is over it too but differs by more than the tolerance.  What the good file already
+    misses is subtracted.  Columns: the arc, its worst faulted |error| and its largest change."""
+    g = good.assign(abs_err=good.err_pct.abs())[_POINT + ["err_pct", "abs_err"]]
+    f = fault.assign(abs_err=fault.err_pct.abs())
+    m = f.merge(g, on=_POINT, how="left", suffixes=("", "_good"))
+    change = (m.err_pct - m.err_pct_good).abs()
+    both_failed = ~np.isfinite(m.err_pct) & m.err_pct_good.notna() & ~np.isfinite(m.err_pct_good)
+    good_ok = m.abs_err_good <= TOLERANCE_PCT
+    moved = m.err_pct_good.isna() | good_ok | (change > TOLERANCE_PCT) | (~np.isfinite(m.err_pct) & ~both_failed)
+    hit = m[~(m.abs_err <= TOLERANCE_PCT) & moved & ~both_failed]
+    if hit.empty:
+        return pd.DataFrame(columns=ARC + ["abs_err", "change"])
+    hit = hit.assign(change=change[hit.index].fillna(np.inf))
+    return (hit.groupby(ARC).agg(abs_err=("abs_err", "max"), change=("change", "max"))
+            .reset_index().sort_values("abs_err", ascending=False, ignore_index=True))
+
+
+def fault_verdict(name: str, good: pd.DataFrame, fault: pd.DataFrame, expect) -> bounds.Verdict:
+    """The planted-fault gate: caught only where its expectation says (expect(related_pin, table)
+    True), by a change the good file does not show, and nowhere else.  Caught on no arc, or on any arc
+    the expectation does not name, FAILs; the figure is the worst faulted |error| on the named arcs."""
+    c = caught(good, fault)
+    named = c[[bool(expect(r.related_pin, r.table)) for r in c.itertuples()]] if len(c) else c
+    other = c.drop(named.index) if len(c) else c
+    bound = bounds.Bound(TOLERANCE_PCT, "%", below=False)
+    where = ", ".join(f"{r.related_pin}->{r.pin} {r.table}" for r in named.itertuples()) or "nothing"
+    figure = float(named.abs_err.max()) if len(named) else 0.0
+    v = dict(gap_id=f"fault/{name}", check=f"planted fault: {name}", figure=figure, bound=bound,
+             detail=f"caught on {where}")
+    if named.empty:
+        return bounds.Verdict(**v, status="FAIL", message=f"{name}: not caught on any arc it names")
+    if len(other):
+        wrong = ", ".join(f"{r.related_pin}->{r.pin} {r.table} ({r.abs_err:.1f}%)" for r in other.itertuples())
+        return bounds.Verdict(**v, status="FAIL", message=f"{name}: caught on arcs it does not name: {wrong}")
+    return bounds.Verdict(**v, status="pass")
+
+
+def load_slopes(rows: pd.DataFrame) -> pd.DataFrame:
+    """Per arc, table, input edge and slew: the file's slope over load (between the smallest and the
+    largest load played) over ngspice's.  About 1 for a good file; a capacitive_load_unit read 1000x
+    too small shows 1000, a time_unit read 1000x too small 1/1000 (the factor a unit fault plants)."""
+    out = []
+    for key, g in rows.dropna(subset=["liberty", "spice"]).groupby(ARC + ["input_edge", "slew"]):
+        g = g.sort_values("load")
+        if len(g) < 2 or g.load.iloc[-1] <= g.load.iloc[0]:
+            continue
+        d_spice = g.spice.iloc[-1] - g.spice.iloc[0]
+        if d_spice <= 0:
+            continue
+        out.append({**dict(zip(ARC + ["input_edge", "slew"], key)),
+                    "ratio": (g.liberty.iloc[-1] - g.liberty.iloc[0]) / d_spice})
+    return pd.DataFrame(out, columns=ARC + ["input_edge", "slew", "ratio"])

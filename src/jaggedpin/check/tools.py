@@ -1,7 +1,8 @@
 """Our Liberty files through the tools that read them: OpenSTA and Yosys.
 
 Both tools exit 0 after warnings, so a check reads their output: any Warning or Error line
-is a failure, and OpenSTA must report a path through every cell.
+is a failure, and OpenSTA must report a path through every cell.  One gate per tool (sta_gate,
+yosys_gate) judges a run; `jaggedpin check`, the release tests and their positive controls call it.
 """
 from __future__ import annotations
 
@@ -12,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from ..errors import JaggedpinError
 from ..model import Cell
+from ..report import bounds
 
 ROOT = Path(__file__).resolve().parents[3]
 TCL = ROOT / "tcl"
@@ -19,6 +21,11 @@ _PROBLEM = re.compile(r"^.*\b(warning|error)\b.*$", re.IGNORECASE | re.MULTILINE
 # ABC prints this for every purely combinational network it maps (its retiming step has nothing
 # to do): it says nothing about the library, so it is the one warning not counted.
 _BENIGN = ("ABC: Warning: The network is combinational",)
+# how sta_check names a cell with timing that got no path (sta_problems counts the unnamed ones)
+NO_PATH = "no path reported through"
+# Issue 20: a tool's run over our Liberty has no problem at all (0 problems pass, 1 fails).
+CLEAN = bounds.Bound(0, "", below=True)
+SHOWN = 3       # problems a verdict's detail names; the rest are counted
 
 
 class ToolError(JaggedpinError):
@@ -92,6 +99,11 @@ def port_paths(out: str) -> dict[str, PortPath]:
     return found
 
 
+def has_timing(model: Cell) -> bool:
+    """Whether OpenSTA can time a path through the cell (tie cells and decaps have no timing)."""
+    return any(model.pins[o].timing for o in model.outputs)
+
+
 def cell_pins(model: Cell) -> tuple[list[str], list[str]]:
     return model.inputs, model.outputs
 
@@ -119,7 +131,7 @@ def sta_check(lib_files: list[Path], models: list[Cell], workdir: Path,
     workdir.mkdir(parents=True, exist_ok=True)
     verilog = workdir / "top.v"
     verilog.write_text(one_of_each(models))
-    timed = [k for k, m in enumerate(models) if any(m.pins[o].timing for o in m.outputs)]
+    timed = [k for k, m in enumerate(models) if has_timing(m)]
     insts = [f"u{k}" for k in timed]
     outs = [next(o for o in models[k].outputs if models[k].pins[o].timing) for k in timed]
     script = sta_script(
@@ -130,15 +142,15 @@ def sta_check(lib_files: list[Path], models: list[Cell], workdir: Path,
     out = run_sta(script, workdir)
     res = StaResult(problems=problems(out), stdout=out)
     blocks = out.split("jaggedpin-path ")[1:]
-    for m, block in zip([models[k] for k in timed], blocks):
-        inst = block.split("/")[0]
+    for n, k in enumerate(timed):      # a block per instance, in order; a missing one is named too
+        block = blocks[n] if n < len(blocks) else ""
         t = re.search(r"^\s*([-0-9.]+)\s+data arrival time", block, re.MULTILINE)
         if not t:
-            res.problems.append(f"no path reported through {inst} ({m.name})")
+            res.problems.append(f"{NO_PATH} u{k} ({models[k].name})")
             continue
-        res.paths.append(StaPath(inst, m.name, float(t.group(1)), block))
-    if len(blocks) != len(timed):
-        res.problems.append(f"OpenSTA reported {len(blocks)} of {len(timed)} paths")
+        res.paths.append(StaPath(f"u{k}", models[k].name, float(t.group(1)), block))
+    if len(blocks) > len(timed):
+        res.problems.append(f"OpenSTA reported {len(blocks)} paths for {len(timed)} instances")
     return res
 
 
@@ -174,3 +186,51 @@ def yosys_map(liberty: Path, design: Path, top: str, workdir: Path, dont_use=())
         if m.group(2) not in ("wires", "ports", "cells", "memories", "processes"):
             counts[m.group(2)] = int(m.group(1))
     return YosysResult(counts, problems(out), out, netlist)
+
+
+def sta_problems(result: StaResult, n_timed: int) -> list[str]:
+    """Everything wrong with an OpenSTA run over a library whose n_timed cells have timing: its
+    Warning/Error lines, each such cell without a path, and any path that arrives at or before 0."""
+    found = list(result.problems)
+    short = n_timed - len(result.paths) - sum(1 for p in found if p.startswith(NO_PATH))
+    if short > 0:
+        found.append(f"{short} of {n_timed} cells with timing have no path")
+    if len(result.paths) > n_timed:
+        found.append(f"{len(result.paths)} paths reported for {n_timed} cells with timing")
+    found += [f"path through {p.instance} ({p.cell}) arrives at {p.arrival:g}, not after 0"
+              for p in result.paths if not p.arrival > 0]
+    return found
+
+
+def yosys_problems(result: YosysResult, ours: set[str]) -> list[str]:
+    """Everything wrong with a Yosys mapping onto our library (cell names `ours`): its Warning/Error
+    lines, each mapped cell that is not ours, and a mapping that `stat` counts no cell of."""
+    found = list(result.problems)
+    found += [f"not one of our cells: {c}" for c in sorted(result.cells) if c not in ours]
+    if not result.cells:
+        found.append(f"stat counted no cells in the mapped design (log: {result.netlist.parent})")
+    return found
+
+
+def _clean_verdict(gap_id: str, check: str, found: list[str], summary: str) -> bounds.Verdict:
+    """The number of problems against CLEAN (report.bounds.judge: GAPS.md's rule); the detail names
+    the first SHOWN problems, or says what a clean run showed."""
+    more = f"; and {len(found) - SHOWN} more" if len(found) > SHOWN else ""
+    detail = "; ".join(found[:SHOWN]) + more if found else summary
+    return bounds.judge(gap_id, check, len(found), CLEAN, detail=detail)
+
+
+def sta_gate(label: str, result: StaResult, n_timed: int) -> bounds.Verdict:
+    """OpenSTA's reading of one library (`label`, its n_timed cells with timing): 0 problems
+    (sta_problems) pass; gap id tools/opensta/<label>."""
+    return _clean_verdict(f"tools/opensta/{label}", f"OpenSTA reads {label}, a path per cell",
+                          sta_problems(result, n_timed),
+                          f"{len(result.paths)}/{n_timed} cells with timing have a path, 0 warnings")
+
+
+def yosys_gate(label: str, result: YosysResult, ours: set[str]) -> bounds.Verdict:
+    """A Yosys abc mapping onto our library (`label`: library and design; `ours`: its cell names):
+    0 problems (yosys_problems) pass; gap id tools/yosys/<label>."""
+    return _clean_verdict(f"tools/yosys/{label}", f"Yosys abc maps {label} onto our cells",
+                          yosys_problems(result, ours),
+                          f"{sum(result.cells.values())} cells, all ours, 0 warnings")

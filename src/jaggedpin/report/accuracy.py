@@ -15,10 +15,10 @@ from .. import kit, paths
 from ..check import compare
 from ..model import Cell, load
 from ..paths import out_dir, report_dir
-from . import gaps
+from . import bounds, gaps
 from .format import atomic_csv, md_table, short
 
-BOUND = {"rc": 10.0, "plain": 25.0}   # mission: median |error| per cell and edge, percent
+BOUND = {k: b.value for k, b in bounds.ACCURACY.items()}   # percent, for the reports' text (report.bounds)
 
 
 def gap_id(corner: str, cell: str, kind: str, edge: str) -> str:
@@ -35,27 +35,70 @@ def load_points(cells: list[str], lib: str, corner: str, kinds: list[str], build
     return pd.concat(frames, ignore_index=True)
 
 
-def edge_summary(points: pd.DataFrame) -> pd.DataFrame:
+def edge_summary(points: pd.DataFrame, rows: list[gaps.Gap] | None = None) -> pd.DataFrame:
     """Per corner, cell, netlist and output edge: median |error| over its delay and transition points,
-    against the mission bound; a row over it names its GAPS.md row (gap: "" if it has none)."""
+    against the mission bound; a row over it names its GAPS.md row (gap: "" if it has none).  A kind
+    without a bound (c, the C-only diagnostic) is reported with bound_pct NaN and within_bound None."""
     p = points[points.table.isin(compare.TABLE_EDGES)].copy()
     p["edge"] = p.table.map(compare.edge_of)
-    listed = {g.id: g for g in gaps.read()}
-    rows = []
+    listed = {g.id: g for g in (gaps.read() if rows is None else rows)}
+    out = []
     for (corner, cell, kind, edge), g in p.groupby(["corner", "cell", "netlist", "edge"]):
         delay = g[g.table.str.startswith("cell_")].err_pct
         tran = g[~g.table.str.startswith("cell_")].err_pct
         med = float(np.median(np.abs(g.err_pct)))
-        within = med <= BOUND.get(kind, np.inf)
+        bound = bounds.ACCURACY.get(kind)
         gid = gap_id(corner, cell, kind, edge)
         gap = listed.get(gid)
-        rows.append({"corner": corner, "cell": cell, "netlist": kind, "edge": edge, "n_points": len(g),
-                     "median_abs_err_pct": med,
-                     "delay_median_signed_pct": float(np.median(delay)),
-                     "transition_median_signed_pct": float(np.median(tran)),
-                     "bound_pct": BOUND.get(kind, np.nan), "within_bound": within,
-                     "gap": gid if gap else "", "reason": gap.reason if gap else ""})
-    return pd.DataFrame(rows)
+        out.append({"corner": corner, "cell": cell, "netlist": kind, "edge": edge, "n_points": len(g),
+                    "median_abs_err_pct": med,
+                    "delay_median_signed_pct": float(np.median(delay)) if len(delay) else np.nan,
+                    "transition_median_signed_pct": float(np.median(tran)) if len(tran) else np.nan,
+                    "bound_pct": bound.value if bound else np.nan,
+                    "within_bound": bound.met(med) if bound else None,
+                    "gap": gid if gap else "", "reason": gap.reason if gap else ""})
+    return pd.DataFrame(out)
+
+
+def edge_verdicts(points: pd.DataFrame, rows: list[gaps.Gap] | None = None,
+                  margin: float | None = None) -> list[bounds.Verdict]:
+    """The accuracy gate: each (corner, cell, netlist, edge)'s median |error| over its delay and
+    transition points against the mission bound of its netlist kind, and its GAPS.md row's ceiling.
+    A kind without a bound is an error (report.bounds.accuracy_bound)."""
+    out = []
+    for r in edge_summary(points, rows).itertuples():
+        lib, cell = r.cell.split("__")[0], r.cell.split("__")[-1]
+        out.append(bounds.judge(gap_id(r.corner, r.cell, r.netlist, r.edge),
+                                f"vs shipped {lib.split('_')[-1]} {r.corner} {cell} {r.netlist} {r.edge}",
+                                r.median_abs_err_pct, bounds.accuracy_bound(r.netlist), rows=rows, margin=margin))
+    return out
+
+
+def pincap_id(corner: str, lib: str, kind: str, which: str) -> str:
+    """The GAPS.md id of a pin-capacitance figure: which is "median" or "<cell short name>/<pin>"."""
+    return f"pincap/{corner}/{lib}/{kind}/{which}"
+
+
+def pincap_verdicts(points: pd.DataFrame, kind: str = "rc", rows: list[gaps.Gap] | None = None,
+                    margin: float | None = None) -> list[bounds.Verdict]:
+    """The pin-capacitance gate: every input pin's `capacitance` against the shipped value within 10%
+    (report.bounds.PINCAP["pin"]), and the median |error| over the pins within 10%; each, or the GAPS.md
+    row's ceiling.  points: compare_models rows (table "capacitance") of one corner and library."""
+    p = points[(points.table == "capacitance") & (points.netlist == kind)]
+    if p.empty:
+        raise bounds.GateError(f"no input pin capacitance of netlist {kind} among the points to judge")
+    corner, lib = p.corner.iloc[0], p.cell.iloc[0].split("__")[0]
+    out = []
+    for r in p.itertuples():
+        cell = r.cell.split("__")[-1]
+        out.append(bounds.judge(pincap_id(corner, lib, kind, f"{cell}/{r.pin}"), f"pin capacitance {cell} {r.pin} {kind}",
+                                abs(r.err_pct), bounds.PINCAP["pin"], detail=f"{r.ours * 1e15:.3f} fF vs "
+                                f"shipped {r.shipped * 1e15:.3f} fF, {r.err_pct:+.1f}%", rows=rows, margin=margin))
+    med = float(np.median(np.abs(p.err_pct)))
+    out.append(bounds.judge(pincap_id(corner, lib, kind, "median"), f"pin capacitance {kind}, {len(p)} pins, median |error|",
+                            med, bounds.PINCAP["median"], detail=f"signed median {np.median(p.err_pct):+.1f}%",
+                            rows=rows, margin=margin))
+    return out
 
 
 def histograms(points: pd.DataFrame, path: Path, kind: str) -> Path:
@@ -291,7 +334,7 @@ def write_release1(acc: dict, cells: list[str], lib: str, corner: str, kinds: li
     capt.insert(3, "shipped_fF", [round(ship[(f"{lib}__{c}", p, t)], 3) for c, p, t in zip(capt.cell, capt.pin, capt.table)])
     st = pd.concat([stats(cells, lib, corner, k, build) for k in kinds], ignore_index=True)
     st["cell"] = st.cell.map(short)
-    misses = edges[~edges["within_bound"]]
+    misses = edges[edges["within_bound"].eq(False)]
     rdir = report_dir(reports, lib, corner)
     lines = [f"# Release 1: per-arc characterisation, {lib} {corner}", "",
              "Generated by `make` (`jaggedpin compare`) from this run's ngspice sweeps; errors are "
@@ -306,7 +349,7 @@ def write_release1(acc: dict, cells: list[str], lib: str, corner: str, kinds: li
              f"{BOUND['plain']:.0f}% for plain netlists, per cell and edge, over cell_* and *_transition points. "
              "Signed medians show the direction (positive: ours slower).", "",
              md_table(edges.drop(columns=["corner", "reason", "gap"])), "",
-             f"{int(edges['within_bound'].sum())} of {len(edges)} (cell, netlist, edge) rows within bound.", ""]
+             f"{int(edges['within_bound'].eq(True).sum())} of {len(edges)} (cell, netlist, edge) rows within bound.", ""]
     if len(misses):
         if rdir == Path(reports):
             lines += ["Rows over the bound, each a row of [GAPS.md](../GAPS.md) with its measured reason (the "

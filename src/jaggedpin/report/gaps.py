@@ -2,12 +2,16 @@
 
 Each row: an id (what a check looks it up by), the figure, its bound, the measured value, the
 measured reason, and the issue or test that owns it.  A check that finds a figure over its bound
-passes only if the figure has a row here; a row whose figure is met again must be removed (the
-check that measures it says so).  CI prints the list at the end of every run, and `make release`
+passes only if the figure has a row here, and only while the figure is no worse than the row's
+measured value (a ceiling, with the margin the preamble states: report.bounds.judge); a row whose
+figure is met again must be removed (the check that measures it says so).  Rows of what is not built
+yet (cells, timing types, groups, corners, planted faults) and of cells a run could not characterise
+carry a status instead of a number.  CI prints the list at the end of every run, and `make release`
 refuses while it holds a row.  Nothing else may be skipped, xfailed or loosened.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +20,12 @@ from ..errors import JaggedpinError
 ROOT = Path(__file__).resolve().parents[3]
 GAPS = ROOT / "GAPS.md"
 COLUMNS = ("id", "figure", "bound", "measured", "reason", "owner")
+# rows whose measured column is a status, by the first part of their id; every other row's measured
+# column opens with a number and its unit ("24.2%", "7.2% = 0.87 ps", "5.6% (chain 3 fall, +5.6%)")
+STATUS = {"characterise": "failed", "notbuilt": "not built"}
+UNITS = ("%", "ps", "fF")
+_NUMBER = re.compile(r"^\s*([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*(" + "|".join(map(re.escape, UNITS)) + r")(?=\W|$)")
+_MARGIN = re.compile(r"^Margin:\s*([0-9.]+) points?\b", re.MULTILINE)
 
 
 class GapsError(JaggedpinError):
@@ -43,7 +53,7 @@ def read(path: Path = GAPS) -> list[Gap]:
             if in_table:
                 break
             continue
-        cells = [c.strip() for c in s.strip("|").split("|")]
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", s[1:-1] if s.endswith("|") else s[1:])]
         if not in_table:
             if tuple(c.lower() for c in cells) == COLUMNS:
                 in_table = True
@@ -57,7 +67,41 @@ def read(path: Path = GAPS) -> list[Gap]:
     dup = sorted({i for i in ids if ids.count(i) > 1})
     if dup:
         raise GapsError(f"{path}: duplicate ids {dup}")
+    for g in rows:       # every measured value readable: a number with its unit, or the row's status
+        measured_value(g, path)
     return rows
+
+
+def status_of(gap: Gap) -> str | None:
+    """The status a row of that kind must carry (characterise: failed, notbuilt: not built), or None
+    for a figure row."""
+    return STATUS.get(gap.id.split("/", 1)[0])
+
+
+def measured_value(gap: Gap, path: Path = GAPS) -> tuple[float, str] | None:
+    """A figure row's measured value and unit (its ceiling); None for a status row.  A value that
+    cannot be read is an error naming the row."""
+    status = status_of(gap)
+    if status is not None:
+        if gap.measured != status:
+            raise GapsError(f"{path}: row {gap.id}: measured {gap.measured!r}, expected the status {status!r}")
+        return None
+    m = _NUMBER.match(gap.measured)
+    if not m:
+        raise GapsError(f"{path}: row {gap.id}: measured {gap.measured!r} does not open with a number and "
+                        f"a unit ({', '.join(UNITS)})")
+    return float(m.group(1)), m.group(2)
+
+
+def margin(path: Path = GAPS) -> float:
+    """How far a figure may exceed its row's measured value before it fails, in the rows' units
+    (points of percent): the preamble's `Margin: X points` line."""
+    if not Path(path).is_file():
+        raise GapsError(f"no list of unmet figures at {path}")
+    m = _MARGIN.search(Path(path).read_text().split("\n|", 1)[0])
+    if not m:
+        raise GapsError(f"{path}: the preamble states no margin (a line 'Margin: X points ...')")
+    return float(m.group(1))
 
 
 def find(gap_id: str, path: Path = GAPS) -> Gap | None:

@@ -230,7 +230,7 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
             for c in corners:
                 s = sub[sub.corner == c]
                 if len(s):
-                    L.append(f"- {c}: {int(s.within_bound.sum())} of {len(s)} (cell, netlist, edge) rows within the "
+                    L.append(f"- {c}: {int(s.within_bound.eq(True).sum())} of {len(s)} (cell, netlist, edge) rows within the "
                              f"mission bound; rc rows median of medians "
                              f"{s[s.netlist == 'rc'].median_abs_err_pct.median():.1f}%.")
             L += [""]
@@ -498,9 +498,9 @@ def miss_table(build: Path, lib: str, corner: str) -> pd.DataFrame:
     if not p.is_file():
         return pd.DataFrame()
     edges = pd.read_csv(p)
-    c_models(build, [(r.cell, lib, corner) for r in edges[~edges.within_bound].itertuples()])
+    c_models(build, [(r.cell, lib, corner) for r in edges[edges.within_bound.eq(False)].itertuples()])
     rows = []
-    for r in edges[~edges.within_bound].itertuples():
+    for r in edges[edges.within_bound.eq(False)].itertuples():
         cell, rising = r.cell, r.edge == "rise"
         short = cell.split("__")[-1]
         out = {"library": lib, "corner": corner, "cell": short, "netlist": r.netlist, "edge": r.edge,

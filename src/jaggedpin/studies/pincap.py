@@ -30,7 +30,7 @@ from ..report.format import atomic_csv, md_table, short
 
 CELLS = ("inv_1", "inv_4", "nand2_8", "nand4_1", "nor3_2", "a21oi_1", "o21ai_2", "mux2i_1", "xnor2_1",
          "a2111oi_0", "buf_1")
-N_CHAINS = 30
+N_CHAINS = 40           # the run reports/pincap.md and GAPS.md's pincap-chains rows measured
 SEED = 12
 GOALS = {"cap_median_pct": 10.0, "chain_worst_pct": 5.0, "chain_median_pct": 2.0}   # the issue's
 WHAT = {"settle": "input ramp start -> output settled within 1% (the window before this study)",

@@ -27,6 +27,7 @@ from ...check import faults
 from ...model import Header
 from ...model.function import output_rises
 from ...netlist import extract, netlist_path, spicefile
+from ...report import bounds
 from ...sim import models, runner
 from ...wave import measure
 from ...wave.stimulus import slew_pcts
@@ -36,7 +37,7 @@ TRAIN_F = (1.0, 2.0, 3.0, 4.0, 6.0, 8.0)
 HOLDOUT_F = (5.0, 7.0, 10.0, 12.0, 16.0)   # fixed before fitting: 5, 7 inside, 10-16 beyond the training range
 PLAYBACK_F = (1.5, 9.0, 14.0)          # never run before the model file is written
 MID_F = 4.0                            # side-state choice and pin capacitance
-TOLERANCE_PCT = 5.0                    # held-out worst error of the linear fit (the bound)
+TOLERANCE_PCT = bounds.EFFORT_HOLDOUT.value   # held-out worst error of the linear fit (report.bounds)
 # 0-100% time of the ideal ramp into the shaper.  Two inverter stages reshape it before the pin:
 # measured on inv_1 at f=4 (effort.md, "ramp"), doubling it moves the cell's delay by < 1%.
 RAMP = 100e-12

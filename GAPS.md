@@ -1,20 +1,32 @@
 # Figures not yet met
 
-The one list of figures jaggedpin does not yet meet. A check that measures a figure over its
-bound passes only if the figure has a row here, with its measured value and the measured reason;
-a check whose figure is met again fails until its row is removed. CI prints this list at the end
-of every run (`make test`), `make gaps` prints it, and `make release` refuses while it holds a row.
-Nothing else may be skipped, xfailed or loosened.
+The one list of figures jaggedpin does not yet meet, and of what open issues ask for that is not built
+yet. CI prints it at the end of every run (`make test`), `make gaps` prints it, and `make release`
+refuses while it holds a row. Nothing else may be skipped, xfailed or loosened.
+
+**A row is a ceiling, not a pass.** A check that measures a figure over its bound passes only if the
+figure has a row here, and only while the figure is no worse than the row's `measured` value (the
+number that opens the column, with its unit) by more than the margin below; worse fails, printing both
+numbers. A figure better than its row by more than the margin passes and says the row can be
+tightened; a figure met again fails until its row is removed. One function judges every gate
+(report.bounds.judge); a measured value that cannot be read is an error.
+
+Margin: 0.05 points (measured run-to-run spread of every gated figure of the CI sample over two runs
+in fresh build folders: see below; the measured values are printed to 0.1 points, so a figure may sit
+up to 0.05 above its rounded row).
 
 Ids: `accuracy/<corner>/<cell>/<netlist>/<edge>` (median |error| against the shipped tables, per
-cell and output edge, report.accuracy.edge_summary); `offgrid/<corner>/<cell>/<netlist>/<arc>/<timing_sense>/<table>`
-(worst off-grid point of our Liberty against direct ngspice, check.playback);
+cell and output edge, report.accuracy.edge_verdicts); `offgrid/<corner>/<cell>/<netlist>/<arc>/<timing_sense>/<table>`
+(worst off-grid point of our Liberty against direct ngspice, check.playback.offgrid_verdicts);
 `chains/<corner>/<lib>/rc/{worst,median}` (OpenSTA on the CI sample's rc Liberty against whole-path
-ngspice on random chains, check.chains), `pincap-chains/...` (the same on the eleven cells,
-`jaggedpin pincap`); `characterise/<corner>/<cell>/<netlist>` (a cell `make library` cannot
-characterise yet, with the error its run records, report.library.gap_id). Measured values are
-those of the last full run (`make`, `make test`) on this machine; the reasons point at the report
-where they were measured.
+ngspice on random chains, check.chains.verdicts), `pincap-chains/...` (the same on the eleven cells,
+`jaggedpin pincap`); `pincap/<corner>/<lib>/rc/{median,<cell>/<pin>}` (input pin capacitance against
+the shipped value); `characterise/<corner>/<cell>/<netlist>` (a cell `make library` cannot
+characterise yet, with the error its run records, report.library.gap_id; measured: failed);
+`notbuilt/...` (a cell, timing type, group, corner or planted fault an open issue asks for and that is
+not built yet, derived from the kit's files and our code by report.unbuilt; measured: not built).
+Measured values are those of the last full run (`make`, `make test`) on this machine; the reasons
+point at the report where they were measured.
 
 | id | figure | bound | measured | reason | owner |
 |---|---|---|---|---|---|
@@ -68,3 +80,102 @@ where they were measured.
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/rc | macro_sparecell characterised from the rc netlist | characterised | failed | Magic 8.3.629 extresist is killed by SIGSEGV on the flattened layout (7 standard-cell instances: 2 inv_2, 2 nand2_2, 2 nor2_2, conb_1), after its 'Adding a_1499_47#' line, in 1.8 s; the C-only run succeeds; the shipped cell is a tie-low (LO = 0, no timing) | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/plain | macro_sparecell characterised from the plain netlist | characterised | failed | the kit's netlist is hierarchical (Xsky130_fd_sc_hd__nand2_2_1 ... instances of other cells), refused by name by characterize.ports: flattening the kit's subckts is not done yet | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/plain | lpflow_lsbuf_lh_isowell_4 characterised from the plain netlist | characterised | failed | the kit's SPICE netlist gives the output pull-down nfets (X0, X3, X13, X15) and the input nfets (X8, X10, X17, X18, X21) the source a_424_82#, a net that reaches no supply, where the cell's layout (Magic C-only and R+C) and its CDL have VGND: in DC with A=1 the output X sits at 1.800 V pulled up and 1.008 V pulled down through 1 Mohm, neither a logic level nor Z; the rc kind (from the layout) is not affected | issue 12; make library (reports/library.md); tests/test_supplies.py |
+| notbuilt/cell/sky130_fd_sc_hd/dfbbn | dfbbn_1, dfbbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfbbp | dfbbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfrbp | dfrbp_1, dfrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfrtn | dfrtn_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfrtp | dfrtp_1, dfrtp_2, dfrtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfsbp | dfsbp_1, dfsbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfstp | dfstp_1, dfstp_2, dfstp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfxbp | dfxbp_1, dfxbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 21 |
+| notbuilt/cell/sky130_fd_sc_hd/dfxtp | dfxtp_1, dfxtp_2, dfxtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 21 |
+| notbuilt/cell/sky130_fd_sc_hd/dlclkp | dlclkp_1, dlclkp_2, dlclkp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `statetable` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlrbn | dlrbn_1, dlrbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlrbp | dlrbp_1, dlrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlrtn | dlrtn_1, dlrtn_2, dlrtn_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlrtp | dlrtp_1, dlrtp_2, dlrtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlxbn | dlxbn_1, dlxbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlxbp | dlxbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlxtn | dlxtn_1, dlxtn_2, dlxtn_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlxtp | dlxtp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/edfxbp | edfxbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/edfxtp | edfxtp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/lpflow_inputisolatch | lpflow_inputisolatch_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfbbn | sdfbbn_1, sdfbbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfbbp | sdfbbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfrbp | sdfrbp_1, sdfrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfrtn | sdfrtn_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfrtp | sdfrtp_1, sdfrtp_2, sdfrtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfsbp | sdfsbp_1, sdfsbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfstp | sdfstp_1, sdfstp_2, sdfstp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfxbp | sdfxbp_1, sdfxbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfxtp | sdfxtp_1, sdfxtp_2, sdfxtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdlclkp | sdlclkp_1, sdlclkp_2, sdlclkp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `statetable` group; characterize.cell refuses a sequential cell by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/sedfxbp | sedfxbp_1, sedfxbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sedfxtp | sedfxtp_1, sedfxtp_2, sedfxtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/dfrtp | dfrtp_1, dfrtp_2, dfrtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 30 |
+| notbuilt/cell/sky130_fd_sc_hdll/dfstp | dfstp_1, dfstp_2, dfstp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 30 |
+| notbuilt/cell/sky130_fd_sc_hdll/dlrtn | dlrtn_1, dlrtn_2, dlrtn_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
+| notbuilt/cell/sky130_fd_sc_hdll/dlrtp | dlrtp_1, dlrtp_2, dlrtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
+| notbuilt/cell/sky130_fd_sc_hdll/dlxtn | dlxtn_1, dlxtn_2, dlxtn_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfbbp | sdfbbp_1 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfrbp | sdfrbp_1, sdfrbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfrtn | sdfrtn_1 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfrtp | sdfrtp_1, sdfrtp_2, sdfrtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfsbp | sdfsbp_1, sdfsbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfstp | sdfstp_1, sdfstp_2, sdfstp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfxbp | sdfxbp_1, sdfxbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfxtp | sdfxtp_1, sdfxtp_2, sdfxtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdlclkp | sdlclkp_1, sdlclkp_2, sdlclkp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `statetable` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
+| notbuilt/cell/sky130_fd_sc_hdll/sedfxbp | sedfxbp_1, sedfxbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/timing_type/sky130_fd_sc_hd/clear | timing_type clear written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 38 timing groups of 32 cells of hd (families dfbbn, dfbbp, dfrbp, dfrtn, dfrtp, dfsbp, dlrbn, dlrbp, dlrtn, dlrtp, sdfbbn, sdfbbp, sdfrbp, sdfrtn, sdfrtp, sdfsbp; hdll: 18 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/falling_edge | timing_type falling_edge written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 24 timing groups of 16 cells of hd (families dfbbn, dfrtn, dlrbn, dlrtn, dlxbn, dlxtn, sdfbbn, sdfrtn; hdll: 7 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/hold_falling | timing_type hold_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 20 timing groups of 14 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, dlxbp, dlxtp, lpflow_inputisolatch, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 32; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/hold_rising | timing_type hold_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 107 timing groups of 55 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrtn, dlxbn, dlxtn, edfxbp, edfxtp, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 33 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 26; its cells: issues 21, 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/min_pulse_width | timing_type min_pulse_width written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 113 timing groups of 69 cells of hd (families dfbbn, dfbbp, dfrbp, dfrtn, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrbp, dlrtn, dlrtp, dlxbn, dlxbp, dlxtn, dlxtp, edfxbp, edfxtp, lpflow_inputisolatch, sdfbbn, sdfbbp, sdfrbp, sdfrtn, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 37 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 21, 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/non_seq_hold_rising | timing_type non_seq_hold_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 6 cells of hd (families dfbbn, dfbbp, sdfbbn, sdfbbp; hdll: 1 cell); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issues 30, 31 |
+| notbuilt/timing_type/sky130_fd_sc_hd/non_seq_setup_rising | timing_type non_seq_setup_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 6 cells of hd (families dfbbn, dfbbp, sdfbbn, sdfbbp; hdll: 1 cell); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issues 30, 31 |
+| notbuilt/timing_type/sky130_fd_sc_hd/preset | timing_type preset written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 30 timing groups of 24 cells of hd (families dfbbn, dfbbp, dfrbp, dfsbp, dfstp, dlrbn, dlrbp, sdfbbn, sdfbbp, sdfrbp, sdfsbp, sdfstp; hdll: 11 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/recovery_falling | timing_type recovery_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 15 timing groups of 11 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/recovery_rising | timing_type recovery_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 29 timing groups of 27 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dlrbn, dlrtn, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp; hdll: 20 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/removal_falling | timing_type removal_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 15 timing groups of 11 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/removal_rising | timing_type removal_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 29 timing groups of 27 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dlrbn, dlrtn, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp; hdll: 20 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/rising_edge | timing_type rising_edge written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 67 timing groups of 47 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlrbp, dlrtp, dlxbp, dlxtp, edfxbp, edfxtp, lpflow_inputisolatch, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sedfxbp, sedfxtp; hdll: 27 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 21; its cells: issues 21, 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/setup_falling | timing_type setup_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 20 timing groups of 14 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, dlxbp, dlxtp, lpflow_inputisolatch, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 32; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/setup_rising | timing_type setup_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 107 timing groups of 55 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrtn, dlxbn, dlxtn, edfxbp, edfxtp, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 33 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 26; its cells: issues 21, 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hdll/combinational_fall | timing_type combinational_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 3 timing groups of 3 cells of hdll (families sdlclkp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issue 32 |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_disable_fall | timing_type three_state_disable_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_disable_rise | timing_type three_state_disable_rise written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_enable_fall | timing_type three_state_enable_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_enable_rise | timing_type three_state_enable_rise written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/group/sky130_fd_sc_hd/cell_leakage_power | cell_leakage_power written | built | not built | the shipped tt_025C_1v80 Liberty gives it to 428 of 428 hd cells, 324 of 324 hdll cells; no kind in arcs.KINDS writes it (their groups: timing) | issue 34 |
+| notbuilt/group/sky130_fd_sc_hd/internal_power | internal_power written | built | not built | the shipped tt_025C_1v80 Liberty gives it to 416 of 428 hd cells, 318 of 324 hdll cells; no kind in arcs.KINDS writes it (their groups: timing) | issue 35 |
+| notbuilt/group/sky130_fd_sc_hd/leakage_power | leakage_power written | built | not built | the shipped tt_025C_1v80 Liberty gives it to 416 of 428 hd cells, 309 of 324 hdll cells; no kind in arcs.KINDS writes it (their groups: timing) | issue 34 |
+| notbuilt/corner/sky130_fd_sc_hd/ff_100C_1v65 | hd characterised at ff_100C_1v65 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v65.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ff_n40C_1v56 | hd characterised at ff_n40C_1v56 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v56.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ff_n40C_1v65 | hd characterised at ff_n40C_1v65 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v65.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ff_n40C_1v76 | hd characterised at ff_n40C_1v76 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v76.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ff_n40C_1v95 | hd characterised at ff_n40C_1v95 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib); its _ccsnoise file is the same corner with noise data; the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ss_100C_1v40 | hd characterised at ss_100C_1v40 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v40.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ss_100C_1v60 | hd characterised at ss_100C_1v60 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ss_n40C_1v28 | hd characterised at ss_n40C_1v28 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ss_n40C_1v35 | hd characterised at ss_n40C_1v35 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v35.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ss_n40C_1v40 | hd characterised at ss_n40C_1v40 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v40.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ss_n40C_1v60 | hd characterised at ss_n40C_1v60 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib); its _ccsnoise file is the same corner with noise data; the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/ss_n40C_1v76 | hd characterised at ss_n40C_1v76 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v76.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/corner/sky130_fd_sc_hd/tt_100C_1v80 | hd characterised at tt_100C_1v80 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
+| notbuilt/fault/verify/cell_rise_fall_swapped | planted fault caught by verify: cell_rise and cell_fall swapped | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_cell_rise_fall_swapped | issue 22 |
+| notbuilt/fault/verify/clear_timing_sense_flipped | planted fault caught by verify: a clear arc's timing_sense flipped | built | not built | issue 30 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_clear_timing_sense_flipped | issue 30 |
+| notbuilt/fault/verify/default_group_fastest_state | planted fault caught by verify: the default group replaced by the fastest state | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_default_group_fastest_state | issue 22 |
+| notbuilt/fault/verify/internal_power_x1000 | planted fault caught by verify: one arc's internal power x1000 | built | not built | issue 35 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_internal_power_x1000 | issue 35 |
+| notbuilt/fault/verify/latch_enable_polarity_flipped | planted fault caught by verify: a latch's enable polarity flipped | built | not built | issue 32 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_latch_enable_polarity_flipped | issue 32 |
+| notbuilt/fault/verify/leakage_x1000_one_state | planted fault caught by verify: leakage x1000 on one state (a unit error) | built | not built | issue 34 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_leakage_x1000_one_state | issue 34 |
+| notbuilt/fault/verify/min_pulse_width_high_low_swapped | planted fault caught by verify: min_pulse_width high and low swapped | built | not built | issue 30 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_min_pulse_width_high_low_swapped | issue 30 |
+| notbuilt/fault/verify/pin_capacitance_x2 | planted fault caught by verify: one pin's capacitance x2 | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_pin_capacitance_x2 | issue 22 |
+| notbuilt/fault/verify/rise_fall_constraint_swapped | planted fault caught by verify: rise_constraint and fall_constraint swapped on one table | built | not built | issue 26 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_constraint_swapped | issue 26 |
+| notbuilt/fault/verify/rise_fall_power_swapped | planted fault caught by verify: rise_power and fall_power swapped | built | not built | issue 35 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_power_swapped | issue 35 |
+| notbuilt/fault/verify/rising_edge_to_falling_edge | planted fault caught by verify: a clock-to-output arc's rising_edge flipped to falling_edge | built | not built | issue 21 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_rising_edge_to_falling_edge | issue 21 |
+| notbuilt/fault/verify/sce_setup_on_d | planted fault caught by verify: SCE's setup table moved onto D | built | not built | issue 31 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_sce_setup_on_d | issue 31 |
+| notbuilt/fault/verify/table_x2 | planted fault caught by verify: one table x2 | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_table_x2 | issue 22 |
+| notbuilt/fault/verify/three_state_enable_disable_swapped | planted fault caught by verify: three_state_enable and three_state_disable swapped | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_three_state_enable_disable_swapped | issue 22 |
+| notbuilt/fault/verify/timing_sense_flipped | planted fault caught by verify: timing_sense flipped | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_timing_sense_flipped | issue 22 |

@@ -58,16 +58,27 @@ target (tests/conftest.make_libs: what `make` built and is not stale is reused, 
 characterised then; in CI's clean clone `make` has just written them afresh), reads every file in
 OpenSTA, maps with Yosys, compares with the shipped tables, plays the Liberty back against ngspice
 at off-grid points, times four random chains of the sample in OpenSTA against whole-path ngspice
-(check/chains.py), and plants four faults. It prints a summary table (check, figure, bound,
-result: pass, gap (a row of GAPS.md) or FAIL) and then the list of figures not yet met (GAPS.md)
-before pytest's closing line.
+(check/chains.py), and plants eight faults (each also planted as a no-op, which must fail). It
+prints a summary table (check, figure, bound, result: pass, gap with its ceiling, or FAIL) and then
+the list of figures not yet met (GAPS.md) before pytest's closing line.
 
-## Figures not yet met
+## Figures not yet met, and the gates
 
 GAPS.md is the one list of figures jaggedpin does not yet meet, each with its bound, measured value,
-measured reason and owner. A check over its bound passes only as a row there; a row whose figure is
-met again fails its check until it is removed. `make gaps` prints it, CI prints it after every run,
-and `make release` fails while it holds a row. Nothing else is skipped, xfailed or loosened.
+measured reason and owner, and of what open issues ask for that is not built yet (cells, timing
+types, groups, corners, planted faults: derived from the kit's files and our code by
+report/unbuilt.py, and checked by tests/test_unbuilt.py). `make gaps` prints it, CI prints it after
+every run, and `make release` fails while it holds a row. Nothing else is skipped, xfailed or loosened.
+
+**The ceiling rule.** Every gate is one function, report.bounds.judge, called by the real check
+(`make`'s `jaggedpin compare`, the CI tests) and by its just-past-the-limit tests (tests/test_gates.py
+and each stage's test module). A figure within its bound passes, and fails if it still has a row (the
+row must go). A figure over its bound fails unless it has a row, and with a row its measured value is
+a ceiling: a figure worse than it by more than the margin stated in GAPS.md's preamble fails, printing
+both numbers; one better by more than the margin passes as a gap and says the row can be tightened.
+A row whose measured value cannot be read is an error. A planted fault counts only where its
+expectation names the arc and table, by a change the good library does not show; each fault test
+also plants a no-op through the same code and requires it to fail.
 
 ## The CLI (thin; `make` calls it)
 
@@ -292,7 +303,8 @@ src/jaggedpin/
                     faults.py (planted faults on the model), tools.py + libcheck.py (OpenSTA, Yosys),
                     chains.py (random chains: OpenSTA against whole-path ngspice)
   report/           format.py, accuracy.py (accuracy.csv, release1.md, findings.md), gaps.py (GAPS.md),
-                    library.py (library.md, library.csv)
+                    bounds.py (every bound and the one gate, judge), unbuilt.py (GAPS.md's not-built
+                    rows), library.py (library.md, library.csv)
   studies/          effort/, elmore/, path/ (+ sdf, spef, corners), corners.py, twins.py, causes.py, pincap.py,
                     benchmark.py, netlists.py, common.py (helpers two studies share): public core names
                     only, other studies' files rather than their modules; nothing in the core imports them
