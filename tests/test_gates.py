@@ -241,3 +241,19 @@ def test_every_gaps_row_reads():
     rows = gaps.read()
     assert gaps.margin() > 0
     assert all(gaps.measured_value(g) is not None or gaps.status_of(g) for g in rows)
+
+
+def test_every_row_is_a_ceiling_and_lowered_by_one_point_fails(tmp_path):
+    """Every figure row of GAPS.md, judged at its own measured value: a gap against the list as it
+    stands, a FAIL against the list with every measured value one point lower (gaps.lowered, what
+    `jaggedpin gaps --lowered 1` writes for JAGGEDPIN_GAPS)."""
+    low = tmp_path / "GAPS.md"
+    low.write_text(gaps.lowered(1.0))
+    rows, lowered = gaps.read(), {g.id: g for g in gaps.read(low)}
+    figures = [g for g in rows if gaps.status_of(g) is None]
+    assert figures and gaps.margin(low) == gaps.margin() < 1.0
+    for g in figures:
+        value, unit = gaps.measured_value(g)
+        bound = bounds.Bound(float(g.bound.rstrip("%")), unit)
+        assert bounds.judge(g.id, g.figure, value, bound, rows=rows).status == "gap", g.id
+        assert bounds.judge(g.id, g.figure, value, bound, rows=[lowered[g.id]]).status == "FAIL", g.id

@@ -103,6 +103,9 @@ def cmd_library(a) -> None:
 
 def cmd_gaps(a) -> None:
     from .report import gaps
+    if a.lowered is not None:       # GAPS.md with every measured value lowered, for JAGGEDPIN_GAPS
+        print(gaps.lowered(a.lowered), end="")
+        return
     if a.derive:     # the notbuilt/ rows derived from the kit and our code, against GAPS.md's
         from .report import unbuilt
         derived = unbuilt.rows()
@@ -264,6 +267,8 @@ def main(argv=None) -> int:
     p.add_argument("--release", action="store_true")
     p.add_argument("--derive", action="store_true", help="print the notbuilt/ rows derived from the kit and our code "
                    "(report.unbuilt); on stderr, those GAPS.md lacks or holds stale; exit 1 if any")
+    p.add_argument("--lowered", type=float, metavar="POINTS", help="print GAPS.md with every measured value "
+                   "lowered by POINTS: judged by it (JAGGEDPIN_GAPS=file), every gapped figure must fail")
     p.set_defaults(func=cmd_gaps)
     p = sub.add_parser("bench", help="time the characterisation of cells from scratch (reports/bench.md)")
     p.add_argument("cells", nargs="*")

@@ -11,9 +11,11 @@ numbers. A figure better than its row by more than the margin passes and says th
 tightened; a figure met again fails until its row is removed. One function judges every gate
 (report.bounds.judge); a measured value that cannot be read is an error.
 
-Margin: 0.05 points (measured run-to-run spread of every gated figure of the CI sample over two runs
-in fresh build folders: see below; the measured values are printed to 0.1 points, so a figure may sit
-up to 0.05 above its rounded row).
+Margin: 0.05 points: the rounding of a measured value printed to 0.1 point. The run-to-run spread is
+far below it: the CI sample's 343 gated figures (12 cells x rc, plain: accuracy per edge, pin
+capacitance per pin and median, every off-grid arc and table), computed in two fresh build folders
+(netlists extracted and cells characterised anew in each, 2026-12-17), differ by at most 8e-8 points;
+their Liberty table values by at most 8e-7 of a value (the 7th digit written).
 
 Ids: `accuracy/<corner>/<cell>/<netlist>/<edge>` (median |error| against the shipped tables, per
 cell and output edge, report.accuracy.edge_verdicts); `offgrid/<corner>/<cell>/<netlist>/<arc>/<timing_sense>/<table>`
@@ -21,7 +23,11 @@ cell and output edge, report.accuracy.edge_verdicts); `offgrid/<corner>/<cell>/<
 `chains/<corner>/<lib>/rc/{worst,median}` (OpenSTA on the CI sample's rc Liberty against whole-path
 ngspice on random chains, check.chains.verdicts), `pincap-chains/...` (the same on the eleven cells,
 `jaggedpin pincap`); `pincap/<corner>/<lib>/rc/{median,<cell>/<pin>}` (input pin capacitance against
-the shipped value); `characterise/<corner>/<cell>/<netlist>` (a cell `make library` cannot
+the shipped value, report.accuracy.pincap_verdicts); `path/<corner>/<lib>/{effort,opensta,sdf}/<edge>`
+(the four-stage path against whole-path ngspice, studies.path.verdicts);
+`effort/<lib>/<corner>/<cell>/<pin>/<edge>` and `effort-fault/...` (the effort fit's held-out error
+and its planted fault, studies.effort.holdout_verdicts, fault_verdicts); `tools/{opensta,yosys}/<label>`
+(warnings and paths, check.tools.sta_gate, yosys_gate); `characterise/<corner>/<cell>/<netlist>` (a cell `make library` cannot
 characterise yet, with the error its run records, report.library.gap_id; measured: failed);
 `notbuilt/...` (a cell, timing type, group, corner or planted fault an open issue asks for and that is
 not built yet, derived from the kit's files and our code by report.unbuilt; measured: not built).
@@ -34,14 +40,14 @@ point at the report where they were measured.
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__buf_1/rc/rise | median abs error vs shipped, buf_1 rc rise | 10% | 13.5% | p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) | issue 12; tests/test_release.py::test_accuracy_against_shipped_tables |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__a21oi_1/rc/rise | median abs error vs shipped, a21oi_1 rc rise | 10% | 11.4% | p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) | issue 12; make (reports/release1.md) |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__nand2_8/plain/fall | median abs error vs shipped, nand2_8 plain fall | 25% | 37.6% | the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) | issue 12; make (reports/release1.md) |
-| offgrid/tt_025C_1v80/sky130_fd_sc_hd__inv_1/rc/A->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, inv_1 rc A->Y cell_fall (tt_025C_1v80) | 5% | 7.2% = 0.87 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.639 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -12.09 ps) and its curvature between 13x13 points costs 0.87 ps of bilinear interpolation | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/tt_025C_1v80/sky130_fd_sc_hd__inv_1/plain/A->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, inv_1 plain A->Y cell_fall (tt_025C_1v80) | 5% | 9.4% = 1.89 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.789 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 20.15 ps) and its curvature between 13x13 points costs 1.89 ps of bilinear interpolation | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/plain/B->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand2_1 plain B->Y cell_fall (tt_025C_1v80) | 5% | 21.8% = 0.83 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.637 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -3.79 ps) and its curvature between 13x13 points costs 0.83 ps of bilinear interpolation | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1/plain/B->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, xnor2_1 plain B->Y cell_fall (tt_025C_1v80) | 5% | 40.9% = 0.97 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.614 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -2.37 ps) and its curvature between 13x13 points costs 0.97 ps of bilinear interpolation | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/tt_025C_1v80/sky130_fd_sc_hd__a2111oi_0/plain/D1->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, a2111oi_0 plain D1->Y cell_fall (tt_025C_1v80) | 5% | 9.9% = 1.06 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.584 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 10.77 ps) and its curvature between 13x13 points costs 1.06 ps of bilinear interpolation | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/rc/C->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 rc C->Y cell_fall (ff_100C_1v95) | 5% | 10.8% = 0.61 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.629 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 5.61 ps) and its curvature between 13x13 points costs 0.61 ps of bilinear interpolation | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/rc/D->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 rc D->Y cell_fall (ff_100C_1v95) | 5% | 7.4% = 0.81 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.500 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 10.82 ps) and its curvature between 13x13 points costs 0.81 ps of bilinear interpolation | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/plain/C->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 plain C->Y cell_fall (ff_100C_1v95) | 5% | 11.0% = 0.90 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.500 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 8.24 ps) and its curvature between 13x13 points costs 0.90 ps of bilinear interpolation | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
+| offgrid/tt_025C_1v80/sky130_fd_sc_hd__inv_1/rc/A->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, inv_1 rc A->Y cell_fall (tt_025C_1v80) | 5% | 7.14% = 0.87 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.639 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -12.13 ps) and its curvature between 13x13 points costs 0.87 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
+| offgrid/tt_025C_1v80/sky130_fd_sc_hd__inv_1/plain/A->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, inv_1 plain A->Y cell_fall (tt_025C_1v80) | 5% | 9.66% = 1.95 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.789 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 20.20 ps) and its curvature between 13x13 points costs 1.95 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
+| offgrid/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/plain/B->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand2_1 plain B->Y cell_fall (tt_025C_1v80) | 5% | 19.33% = 0.77 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.637 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -3.99 ps) and its curvature between 13x13 points costs 0.77 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
+| offgrid/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1/plain/B->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, xnor2_1 plain B->Y cell_fall (tt_025C_1v80) | 5% | 32.70% = 0.85 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.614 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -2.61 ps) and its curvature between 13x13 points costs 0.85 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
+| offgrid/tt_025C_1v80/sky130_fd_sc_hd__a2111oi_0/plain/D1->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, a2111oi_0 plain D1->Y cell_fall (tt_025C_1v80) | 5% | 15.31% = 1.10 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.584 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 7.17 ps) and its curvature between 13x13 points costs 1.10 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
+| offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/rc/C->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 rc C->Y cell_fall (ff_100C_1v95) | 5% | 11.34% = 0.62 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.629 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 5.48 ps) and its curvature between 13x13 points costs 0.62 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
+| offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/rc/D->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 rc D->Y cell_fall (ff_100C_1v95) | 5% | 7.22% = 0.77 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.500 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 10.71 ps) and its curvature between 13x13 points costs 0.77 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
+| offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/plain/C->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 plain C->Y cell_fall (ff_100C_1v95) | 5% | 10.81% = 0.88 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.500 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 8.18 ps) and its curvature between 13x13 points costs 0.88 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/rc/rise | median abs error vs shipped, nand2_1 rc rise | 10% | 15.3% | the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest p-diffusion contact resistance (reports/causes.md) | issue 12; tests/test_release.py::test_accuracy_against_shipped_tables |
 | accuracy/ss_n40C_1v44/sky130_fd_sc_hd__a21oi_1/rc/rise | median abs error vs shipped, hd a21oi_1 rc rise (ss_n40C_1v44) | 10% | 21.4% | measured: with the side state the kit's table matches (B1 differ from our slowest) 18.7%; C-only netlist (no R) 15.6%; plain netlist 9.7% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
 | accuracy/ss_n40C_1v44/sky130_fd_sc_hd__buf_1/rc/rise | median abs error vs shipped, hd buf_1 rc rise (ss_n40C_1v44) | 10% | 28.8% | measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
@@ -69,10 +75,10 @@ point at the report where they were measured.
 | accuracy/ff_100C_1v95/sky130_fd_sc_hdll__nand2_8/plain/fall | median abs error vs shipped, hdll nand2_8 plain fall (ff_100C_1v95) | 25% | 44.9% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 36.4% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
 | accuracy/ff_100C_1v95/sky130_fd_sc_hdll__nand2_8/plain/rise | median abs error vs shipped, hdll nand2_8 plain rise (ff_100C_1v95) | 25% | 28.9% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.9% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
 | accuracy/ff_100C_1v95/sky130_fd_sc_hdll__nand2_8/rc/rise | median abs error vs shipped, hdll nand2_8 rc rise (ff_100C_1v95) | 10% | 10.5% | measured: C-only netlist (no R) 21.9%; plain netlist 28.8% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/rc/rise | median abs error vs shipped, einvp_1 rc rise (data and three-state groups) | 10% | 25.3% | measured signed medians, rc / C-only / plain: data A->Z cell_rise +25.8 / +19.9 / +9.0%, rise_transition +23.4 / +17.9 / +6.2%; enable TE->Z rise_transition +37.5 / +25.6 / +12.0%; disable TE->Z cell_rise (held output, driver current to 10%) +38.3 / -1.0 / +17.5%: the rise excess of the single-output cells, larger with the parasitics (tests/test_three_state.py) | issue 12; tests/test_three_state.py::test_against_shipped_tables |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/rc/fall | median abs error vs shipped, einvp_1 rc fall (data and three-state groups) | 10% | 13.8% | measured signed medians, rc / C-only / plain: data A->Z cell_fall +8.9 / +2.5 / -7.2%; enable TE->Z cell_fall +12.8 / +1.5 / -6.4%, fall_transition +13.8 / +5.2 / -1.4%; disable TE->Z cell_fall +17.1 / +8.8 / -23.8%: the extracted resistance adds 6-10 points (tests/test_three_state.py) | issue 12; tests/test_three_state.py::test_against_shipped_tables |
-| chains/tt_025C_1v80/sky130_fd_sc_hd/rc/worst | worst abs error of OpenSTA on our rc Liberty against whole-path ngspice, random chains of the release sample (4 chains x rise/fall, seed 7, check.chains) | 5% | 5.6% (chain 3 fall, +5.6%) | one stage: xnor2_1 A (B=1) rising output, OpenSTA's transition 249.7 ps against ngspice's 130.5 ps at that node, so the next stage (xnor2_1 A, B=0) is +24.3% (144.9 against 116.6 ps); with every side load a linear capacitor of its Liberty value the path is still +5.6%: the tables' response to a linear ramp against the real waveform, not the pin capacitance | issue 12; tests/test_release.py::test_random_chains_against_spice |
-| chains/tt_025C_1v80/sky130_fd_sc_hd/rc/median | median abs error of the same random chains of the release sample (4 chains x rise/fall, seed 7) | 2% | 2.2% (mean +0.3%) | with every side load a linear capacitor of its own Liberty value, median 1.0%: the rest is the side-load pins' charge against one constant capacitance per pin (up to 2.1% of a path here; reports/pincap.md measures it on the eleven cells) | issue 12; tests/test_release.py::test_random_chains_against_spice |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/rc/rise | median abs error vs shipped, einvp_1 rc rise (data and three-state groups) | 10% | 24.80% | measured signed medians, rc / C-only / plain: data A->Z cell_rise +25.8 / +19.9 / +9.0%, rise_transition +23.4 / +17.9 / +6.2%; enable TE->Z rise_transition +37.5 / +25.6 / +12.0%; disable TE->Z cell_rise (held output, driver current to 10%) +38.3 / -1.0 / +17.5%: the rise excess of the single-output cells, larger with the parasitics (tests/test_three_state.py) (the breakdown as measured when the row was written; the row's value 2026-12-17) | issue 12; tests/test_three_state.py::test_against_shipped_tables |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/rc/fall | median abs error vs shipped, einvp_1 rc fall (data and three-state groups) | 10% | 13.48% | measured signed medians, rc / C-only / plain: data A->Z cell_fall +8.9 / +2.5 / -7.2%; enable TE->Z cell_fall +12.8 / +1.5 / -6.4%, fall_transition +13.8 / +5.2 / -1.4%; disable TE->Z cell_fall +17.1 / +8.8 / -23.8%: the extracted resistance adds 6-10 points (tests/test_three_state.py) (the breakdown as measured when the row was written; the row's value 2026-12-17) | issue 12; tests/test_three_state.py::test_against_shipped_tables |
+| chains/tt_025C_1v80/sky130_fd_sc_hd/rc/worst | worst abs error of OpenSTA on our rc Liberty against whole-path ngspice, random chains of the release sample (4 chains x rise/fall, seed 7, check.chains) | 5% | 5.55% (chain 3 fall, +5.55%) | one stage: xnor2_1 A (B=1) rising output, OpenSTA's transition 249.7 ps against ngspice's 130.5 ps at that node, so the next stage (xnor2_1 A, B=0) is +24.3% (144.9 against 116.6 ps); with every side load a linear capacitor of its Liberty value the path is still +5.6%: the tables' response to a linear ramp against the real waveform, not the pin capacitance | issue 12; tests/test_release.py::test_random_chains_against_spice |
+| chains/tt_025C_1v80/sky130_fd_sc_hd/rc/median | median abs error of the same random chains of the release sample (4 chains x rise/fall, seed 7) | 2% | 2.15% (mean +0.2%) | with every side load a linear capacitor of its own Liberty value, median 1.0%: the rest is the side-load pins' charge against one constant capacitance per pin (up to 2.1% of a path here; reports/pincap.md measures it on the eleven cells) | issue 12; tests/test_release.py::test_random_chains_against_spice |
 | pincap-chains/tt_025C_1v80/sky130_fd_sc_hd/rc/worst | worst abs error of OpenSTA on our rc Liberty against whole-path ngspice, 40 random chains x rise/fall of the eleven cells (seed 12), pin capacitance window slew | 5% | 8.3% (chain 29 rise, -8.3%) | no charge window gives one capacitance that fits (reports/pincap.md): with every side load a linear capacitor of its own Liberty value OpenSTA is within 5.2% worst, 1.7% median; the real side-load pins against those capacitors move paths by up to -7.8% (chain error correlates 0.78 with it); the largest stage errors are slow rising outputs driving 3 side loads (a2111oi_0 D1 -16.9%, -1.9% with linear side loads): the loads draw more charge before the delay threshold than a constant capacitance; a window holding more charge (settle) is pessimistic elsewhere (+11.3% worst) | issue 12; jaggedpin pincap (reports/pincap.md) |
 | pincap-chains/tt_025C_1v80/sky130_fd_sc_hd/rc/median | median abs error of the same 40 random chains x rise/fall of the eleven cells | 2% | 2.64% (mean -1.1%) | as the row above: with linear side loads of the same values 1.70%; the best other window (out50) 2.72%, the shipped pin capacitances 3.46% (reports/pincap.md) | issue 12; jaggedpin pincap (reports/pincap.md) |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_bleeder_1/rc | lpflow_bleeder_1 characterised from the rc netlist | characterised | failed | its five transistors are sky130_fd_pr__special_nfet_01v8, which neither the binned model library (libs.tech/ngspice/sky130.lib.spice, section tt) nor libs.tech/combined defines (grep: only special_nfet_pass_flash and the sonos devices); the run stops before simulation with the model named | issue 12; make library (reports/library.md); tests/test_static_cells.py |
