@@ -150,8 +150,9 @@ def ratio_table(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.
 
 
 def _model_files(folder: Path) -> list[Path]:
-    """The cell models (<cell>.json) of a characterisation folder, not their .stats.json."""
-    return [p for p in sorted(Path(folder).glob("*.json")) if not p.name.endswith(".stats.json")]
+    """The cell models (<cell>.json) of a characterisation folder, not their .stats.json nor the
+    .error.json a refused or failed cell leaves (a sequential cell refused by a test, for one)."""
+    return [p for p in sorted(Path(folder).glob("*.json")) if not p.name.endswith((".stats.json", ".error.json"))]
 
 
 def out_dir_of(build: Path, lib: str, corner: str, kind: str) -> Path:
