@@ -259,11 +259,12 @@ more before the delay threshold). CI times four chains of its sample (tests/test
 
 Measured here (2026-12-17), each from a fresh clone with an empty HOME, venv install included:
 
-- `.ci/run` (`make`, then `make test`) pinned to 2 cores (`taskset -c 0,1`): 33.7 min, of which
-  `make` 18.5 min (the sample's 22 characterisations 8 min, then effort, path and Elmore beside
-  compare and check) and `make test` 14.8 min (324 tests; the sample reused from `make`, nand2_1,
-  the hdll nand4_1 and the hd ff nand4_1 characterised; the slowest: the off-grid playback against
-  ngspice 169 s, the corner sample 137 s, the effort subset 68 s, the random chains 47 s).
+- `.ci/run` (`make`, then `make test`) pinned to 2 cores (`taskset -c 0,1`), quiet machine: 46.2 min,
+  of which `make` about 26 min and `make test` 19.9 min (496 tests; the sample reused from `make`,
+  nand2_1, the hdll nand4_1 and the hd ff nand4_1 characterised; the slowest: the off-grid playback
+  against ngspice 153 s, the corner sample 145 s, the effort subset 115 s, the random chains 75 s; the
+  eight planted faults and their no-ops about 2 min). The same target measured 33.7 min on 2026-12-17
+  before the gates (issue 19's note): the machine is shared, so compare runs of one session only.
 - `make -k everything` on 6 cores (`taskset -c 0-5`): 35.6 min, 2.9 CPU-hours (10,433 s user), no
   failed target: six (library, corner) pairs x 11 cells x 2 netlists, a211oi_1 at three corners,
   the effort fits of six pairs, the path at one and at three corners, twins and corners reports.
