@@ -201,22 +201,24 @@ def _pincap_factor(release, cell, rows, work):
     return float(np.median([model.pins[p].capacitance / ship.pins[p].capacitance for p in model.inputs]))
 
 
+_NOOP = _edit(lambda m: m)      # the model no-op: the file read and written back, nothing changed
+
 # name: (cell, plant, no-op of the same kind, expect(related_pin, table), a unit fault's planted factor and
 # how it is measured)
 FAULTS = {
-    "rise_fall_swapped": ("nand4_1", _edit(lambda m: faults.swap_rise_fall(m, "A")), _edit(lambda m: m),
+    "rise_fall_swapped": ("nand4_1", _edit(lambda m: faults.swap_rise_fall(m, "A")), _NOOP,
                           lambda rp, t: rp == "A", None),
-    "timing_sense_flipped": ("nand4_1", _edit(lambda m: faults.flip_timing_sense(m, "C")), _edit(lambda m: m),
+    "timing_sense_flipped": ("nand4_1", _edit(lambda m: faults.flip_timing_sense(m, "C")), _NOOP,
                              lambda rp, t: rp == "C", None),
-    "table_x2": ("nand4_1", _edit(lambda m: faults.scale_table(m, "B", "cell_fall", 2.0)), _edit(lambda m: m),
+    "table_x2": ("nand4_1", _edit(lambda m: faults.scale_table(m, "B", "cell_fall", 2.0)), _NOOP,
                  lambda rp, t: (rp, t) == ("B", "cell_fall"), None),
     "timing_type_rising_edge": ("nand4_1", _edit(lambda m: faults.set_timing_type(m, "D", "rising_edge")),
-                                _edit(lambda m: m), lambda rp, t: rp == "D" and t in RISE, None),
+                                _NOOP, lambda rp, t: rp == "D" and t in RISE, None),
     # D's PMOS slows D->Y's rise and, turning off weaker, speeds its fall (5.3% at its worst point, measured): D's arc only
     "pmos_length_doubled": ("nand4_1", _pmos_length, _netlist_noop, lambda rp, t: rp == "D", None),
-    "capacitive_load_unit_x1000": ("inv_1", _unit("capacitive_load_unit"), _edit(lambda m: m),
+    "capacitive_load_unit_x1000": ("inv_1", _unit("capacitive_load_unit"), _NOOP,
                                    lambda rp, t: rp == "A", (1e-3, _pincap_factor)),
-    "time_unit_x1000": ("inv_1", _unit("time_unit"), _edit(lambda m: m), lambda rp, t: rp == "A",
+    "time_unit_x1000": ("inv_1", _unit("time_unit"), _NOOP, lambda rp, t: rp == "A",
                         (1e-3, _slope_factor)),
 }
 
@@ -227,7 +229,7 @@ def noop_rows(release, tmp_path_factory):
     cache = {}
 
     def get(cell, noop):
-        key = (cell, noop.__qualname__)
+        key = (cell, noop)
         if key not in cache:
             cache[key] = noop(release, cell, tmp_path_factory.mktemp(f"noop_{cell}"))
         return cache[key]

@@ -11,6 +11,7 @@ refuses while it holds a row.  Nothing else may be skipped, xfailed or loosened.
 """
 from __future__ import annotations
 
+import functools
 import os
 import re
 from dataclasses import dataclass
@@ -28,6 +29,7 @@ COLUMNS = ("id", "figure", "bound", "measured", "reason", "owner")
 STATUS = {"characterise": "failed", "notbuilt": "not built"}
 UNITS = ("%", "ps", "fF")
 _NUMBER = re.compile(r"^\s*([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*(" + "|".join(map(re.escape, UNITS)) + r")(?=\W|$)")
+_CELL = re.compile(r"(?<!\\)\|")      # a table cell's border: a | not escaped as \|
 _MARGIN = re.compile(r"^Margin:\s*([0-9.]+) points?\b", re.MULTILINE)
 
 
@@ -46,17 +48,23 @@ class Gap:
 
 
 def read(path: Path = GAPS) -> list[Gap]:
-    """Every row of the table in GAPS.md (the first Markdown table whose header is COLUMNS)."""
-    rows, in_table = [], False
+    """Every row of the table in GAPS.md (the first Markdown table whose header is COLUMNS).  Every
+    gate reads the list, so a text already parsed is not parsed again."""
     if not Path(path).is_file():
         raise GapsError(f"no list of unmet figures at {path}")
-    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+    return list(_parse(Path(path).read_text(), str(path)))
+
+
+@functools.lru_cache(maxsize=8)
+def _parse(text: str, path: str) -> tuple[Gap, ...]:
+    rows, in_table = [], False
+    for n, line in enumerate(text.splitlines(), 1):
         s = line.strip()
         if not s.startswith("|"):
             if in_table:
                 break
             continue
-        cells = [c.strip() for c in re.split(r"(?<!\\)\|", s[1:-1] if s.endswith("|") else s[1:])]
+        cells = [c.strip() for c in _CELL.split(s[1:-1] if s.endswith("|") else s[1:])]
         if not in_table:
             if tuple(c.lower() for c in cells) == COLUMNS:
                 in_table = True
@@ -71,8 +79,8 @@ def read(path: Path = GAPS) -> list[Gap]:
     if dup:
         raise GapsError(f"{path}: duplicate ids {dup}")
     for g in rows:       # every measured value readable: a number with its unit, or the row's status
-        measured_value(g, path)
-    return rows
+        measured_value(g, Path(path))
+    return tuple(rows)
 
 
 def status_of(gap: Gap) -> str | None:
@@ -116,7 +124,7 @@ def lowered(points: float, path: Path = GAPS) -> str:
     are): judged by it, every figure that sits on its row must fail."""
     out = []
     for line in Path(path).read_text().splitlines():
-        cells = re.split(r"(?<!\\)\|", line)
+        cells = _CELL.split(line)
         if line.startswith("|") and len(cells) == len(COLUMNS) + 2:
             g = Gap(*(c.strip() for c in cells[1:-1]))
             m = _NUMBER.match(g.measured) if g.id != "id" and status_of(g) is None else None
