@@ -42,6 +42,16 @@ WINDOWS = ("settle", "out50", "ramp", "half", "slew")
 WINDOW = "slew"
 
 
+def slew_capacitance(t, v_in, i_in, vdd: float, rising: bool, header: Header, after: float) -> float:
+    """Capacitance (F) of one input edge in the `slew` window: |charge into the pin| between its slew
+    thresholds over the swing between them, for the pin's first edge of that direction after `after`."""
+    lo, hi = (vdd * p / 100 for p in slew_pcts(header, rising))
+    first, second = (lo, hi) if rising else (hi, lo)
+    t_a = measure.crossing(t, v_in, first, rising, after)
+    t_b = measure.crossing(t, v_in, second, rising, t_a)
+    return abs(measure.charge(t, i_in, t_a, t_b)) / (hi - lo)
+
+
 def window_capacitances(t, v_in, i_in, vdd: float, rising: bool, header: Header, ramp_end: float,
                         out_cross: float, out_done: float) -> dict[str, float]:
     """Capacitance (F) per window (WINDOWS) of one input edge: t, the input voltage and the current
@@ -57,13 +67,10 @@ def window_capacitances(t, v_in, i_in, vdd: float, rising: bool, header: Header,
             raise measure.MeasureError(f"charge window [{t0:.4g}, {t1:.4g}] s: the input moves {dv:.3g} V")
         return abs(measure.charge(t, i_in, t0, t1)) / dv
 
-    lo, hi = (vdd * p / 100 for p in slew_pcts(header, rising))
-    first, second = (lo, hi) if rising else (hi, lo)
-    t_a = measure.crossing(t, v_in, first, rising, T0)
-    t_b = measure.crossing(t, v_in, second, rising, t_a)
     t_half = measure.crossing(t, v_in, vdd * input_pct(header, rising) / 100, rising, T0)
     return {"settle": cap(T0, max(ramp_end, out_done)), "out50": cap(T0, max(ramp_end, out_cross)),
-            "ramp": cap(T0, ramp_end), "half": cap(T0, t_half), "slew": cap(t_a, t_b)}
+            "ramp": cap(T0, ramp_end), "half": cap(T0, t_half),
+            "slew": slew_capacitance(t, v_in, i_in, vdd, rising, header, T0)}
 
 
 def pin_capacitances(rows: pd.DataFrame, column: str = "cin") -> dict[str, tuple[float, float]]:
@@ -89,7 +96,7 @@ class Capacitance:
     groups = ()   # pin attributes only (capacitance, rise_capacitance, fall_capacitance)
 
     def applies(self, ctx) -> bool:
-        return bool(ctx.ports.inputs)
+        return bool(ctx.ports.inputs) and ctx.ff is None
 
     def plan(self, ctx) -> Plan:
         return Plan([])

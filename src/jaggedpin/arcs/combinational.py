@@ -189,8 +189,8 @@ class Combinational:
     groups = ("timing",)
 
     def applies(self, ctx) -> bool:
-        """Cells with an output that depends on an input (tie cells and decaps have none)."""
-        return bool(ctx.ports.inputs and ctx.ports.outputs) and any(
+        """Cells with an output that depends on an input (tie cells and decaps have none); not a flip-flop."""
+        return ctx.ff is None and bool(ctx.ports.inputs and ctx.ports.outputs) and any(
             len(set(ctx.tables[o].values())) > 1 for o in ctx.ports.outputs)
 
     def plan(self, ctx) -> Plan:

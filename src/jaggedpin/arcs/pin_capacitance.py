@@ -38,7 +38,10 @@ class PinSpec:
 
 
 def free_inputs(ctx) -> list[str]:
-    """Inputs no output's truth table depends on (all of them when the cell has no output)."""
+    """Inputs no output's truth table depends on (all of them when the cell has no output; none of a
+    flip-flop's: its clock-to-output points measure them)."""
+    if ctx.ff is not None:
+        return []
     ins = ctx.ports.inputs
     out = []
     for p in ins:

@@ -117,7 +117,7 @@ class ThreeState(Combinational):
     groups = ("timing",)
 
     def applies(self, ctx) -> bool:
-        return any(fn.Z in ctx.tables[o].values() for o in ctx.ports.outputs)
+        return ctx.ff is None and any(fn.Z in ctx.tables[o].values() for o in ctx.ports.outputs)
 
     def plan(self, ctx) -> Plan:
         if ctx.shipped is None:

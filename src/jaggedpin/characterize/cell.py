@@ -16,6 +16,7 @@ from ..liberty import write as lw
 from ..model import Cell, PgPin, Pin, save
 from ..netlist import extract, netlist_path, spicefile, write_plain
 from ..model import function as fn
+from . import sequential
 from .logic import functions, logic, three_state_conditions
 from .ports import CharacterizeError, antenna_diode_type, cell_ports, pg_pin_types, related_supplies
 from .runner import Context, Stats, log_print, run
@@ -61,9 +62,7 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
         shipped = kit.shipped_cell(cell, lib, corner)
     except kit.KitError:
         shipped = None
-    if shipped is not None and shipped.sequential:
-        raise CharacterizeError(f"{cell}: a sequential cell (its shipped Liberty has a {shipped.sequential} group), "
-                                f"which jaggedpin does not characterise yet")
+    sequential.refuse_unbuilt(cell, shipped)
     netlist = netlist_path(cell, kind, build, lib)
     if not netlist.is_file():   # the plain kind needs no Magic run
         (write_plain if kind == "plain" else extract)(cell, netlist.parent, lib)
@@ -73,9 +72,24 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
     supplies = related_supplies(cell, devices, cp, pg_types)
     _check_swing(cell, kind, header, supplies)
     work = paths.work_dir(build, lib, corner, kind, cell)
-    lg = logic(cp, header, netlist, kind, work)
-    ctx = Context(cp, header, netlist, kind, work, log, lib, corner, lg["tables"],
-                  functions(cp, lg["tables"], shipped, kind), shipped)
+    ff, walk_seconds = None, 0.0
+    if sequential.feedback(devices, cp.pg_pins):   # it may store a state: walk it (characterize.sequential)
+        ff, walk_seconds = sequential.behaviour(cp, header, netlist, kind, work)
+    if ff is not None:
+        differs = sequential.same_ff(cp.inputs, ff, shipped) if shipped is not None else None
+        if differs:
+            raise CharacterizeError(f"{cell} ({kind}): measured ff ({ff.ff.clocked_on}, next_state {ff.ff.next_state}, "
+                                    f"{ff.functions}) differs from the shipped one: {differs}")
+        lg = {"tables": {}, "seconds": 0.0}
+        funcs = dict(ff.functions)
+    else:
+        if shipped is not None and shipped.sequential:
+            raise CharacterizeError(f"{cell} ({kind}): the shipped Liberty has a {shipped.sequential} group but the "
+                                    f"cell's own transients show no stored state")
+        lg = logic(cp, header, netlist, kind, work)
+        funcs = functions(cp, lg["tables"], shipped, kind)
+    lg["seconds"] += walk_seconds
+    ctx = Context(cp, header, netlist, kind, work, log, lib, corner, lg["tables"], funcs, shipped, ff)
 
     model = Cell(cell, kit.layout_area(cell, lib), netlist=kind, pg_pins={p: PgPin(t, p) for p, t in pg_types.items()},
                  antenna_diode_type=antenna_diode_type(devices, cp, pg_types))

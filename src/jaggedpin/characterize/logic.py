@@ -51,9 +51,10 @@ def logic(cp: CellPorts, header: Header, netlist: Path, netlist_kind: str, workd
 
 
 def three_state_conditions(cp: CellPorts, tables: dict) -> dict[str, str]:
-    """Per output that has Z states, the Liberty `three_state` condition (true when it is Z)."""
+    """Per output that has Z states, the Liberty `three_state` condition (true when it is Z); a flip-flop
+    (no truth table) has none."""
     return {o: fn.minimal_sop(cp.inputs, {k for k, v in tables[o].items() if v == fn.Z})
-            for o in cp.outputs if fn.Z in tables[o].values()}
+            for o in cp.outputs if fn.Z in tables.get(o, {}).values()}
 
 
 def functions(cp: CellPorts, tables: dict, shipped: Cell | None, netlist_kind: str) -> dict[str, str]:

@@ -41,6 +41,7 @@ class Context:
     tables: dict = field(default_factory=dict)       # output -> {state_key: 0/1} (DC truth table)
     functions: dict = field(default_factory=dict)    # output -> Liberty function string
     shipped: object | None = None                     # the kit's model.Cell (grids, groups), or None
+    ff: object | None = None                          # a flip-flop's sequential.Behaviour (tables then empty)
 
     @property
     def cell(self) -> str:

@@ -11,7 +11,7 @@ import re
 from pathlib import Path
 
 from ..errors import JaggedpinError
-from ..model import (Cell, Header, LeakagePower, PgPin, Pin, PowerGroup, Table, TimingGroup, table_kind)
+from ..model import (FF, Cell, Header, LeakagePower, PgPin, Pin, PowerGroup, Table, TimingGroup, table_kind)
 from ..model.cell import VALUE_QUANTITY
 
 
@@ -192,6 +192,9 @@ def read_cell(cell, header: Header) -> Cell:
         if cell.get_groups(group):
             out.sequential = group
             break
+    for ff in cell.get_groups("ff")[:1]:
+        out.ff = FF(tuple(_strip(a) for a in ff.args), *(_opt(ff, k) for k in (
+            "clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")))
     if out.sequential is None and cell["clock_gating_integrated_cell"] is not None:
         out.sequential = "clock_gating_integrated_cell"
     out.antenna_diode_type = _opt(cell, "antenna_diode_type")
@@ -208,6 +211,8 @@ def read_cell(cell, header: Header) -> Cell:
         pname = _strip(pin.args[0])
         p = Pin(pname, _opt(pin, "direction"), _opt(pin, "function"), _opt(pin, "three_state"),
                 related_power_pin=_opt(pin, "related_power_pin"), related_ground_pin=_opt(pin, "related_ground_pin"))
+        if pin["clock"] is not None:
+            p.clock = _strip(pin["clock"]).lower() == "true"
         for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if pin[k] is not None:
                 setattr(p, k, float(pin[k]) * c)

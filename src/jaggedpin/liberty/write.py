@@ -128,6 +128,13 @@ def cell_text(cell: Cell, header: Header) -> str:
     lines = [f"  cell ({_q(cell.name)}) {{", f"    area : {cell.area:.6g};"]
     if cell.antenna_diode_type:
         lines.append(f"    antenna_diode_type : {cell.antenna_diode_type};")
+    if cell.ff is not None:
+        ff = cell.ff
+        lines.append(f"    ff ({', '.join(_q(v) for v in ff.variables)}) {{")
+        for k in ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+            if getattr(ff, k) is not None:
+                lines.append(f"      {k} : {_q(getattr(ff, k))};")
+        lines.append("    }")
     for p, pg in cell.pg_pins.items():
         lines += [f"    pg_pin ({_q(p)}) {{", f"      pg_type : {pg.pg_type};", f"      voltage_name : {_q(pg.voltage_name)};",
                   "    }"]
@@ -143,6 +150,8 @@ def cell_text(cell: Cell, header: Header) -> str:
     for name, pin in cell.pins.items():
         lines.append(f"    pin ({_q(name)}) {{")
         lines.append(f"      direction : {pin.direction};")
+        if pin.clock is not None:
+            lines.append(f"      clock : {'true' if pin.clock else 'false'};")
         rp = pin.related_power_pin or (power[0] if power else None)
         rg = pin.related_ground_pin or (ground[0] if ground else None)
         if rp:

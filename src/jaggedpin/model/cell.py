@@ -83,6 +83,19 @@ class LeakagePower:
 
 
 @dataclass
+class FF:
+    """A Liberty `ff` group: its two state variables (IQ, IQ_N), clocked_on and next_state (functions
+    of the input pins), and clear / preset where a cell has them (the kit's; ours has neither yet)."""
+    variables: tuple[str, str]
+    clocked_on: str
+    next_state: str
+    clear: str | None = None
+    preset: str | None = None
+    clear_preset_var1: str | None = None
+    clear_preset_var2: str | None = None
+
+
+@dataclass
 class PgPin:
     pg_type: str
     voltage_name: str
@@ -105,6 +118,7 @@ class Pin:
     internal_power: list[PowerGroup] = field(default_factory=list)
     related_power_pin: str | None = None
     related_ground_pin: str | None = None
+    clock: bool | None = None    # Liberty `clock : true` on a flip-flop's clock pin
 
 
 @dataclass
@@ -119,6 +133,7 @@ class Cell:
     netlist: str | None = None
     sequential: str | None = None   # the kit's: the group that makes it sequential (ff, latch, statetable ...)
     antenna_diode_type: str | None = None   # power, ground or power_and_ground: the supplies its diodes reach
+    ff: FF | None = None    # the `ff` group (sequential == "ff")
 
     @property
     def inputs(self) -> list[str]:
@@ -166,14 +181,19 @@ def _pin(d: dict) -> Pin:
                d.get("rise_capacitance"), d.get("fall_capacitance"), d.get("max_transition"),
                d.get("max_capacitance"), [_timing(t) for t in d.get("timing", [])],
                [_power(p) for p in d.get("internal_power", [])], d.get("related_power_pin"),
-               d.get("related_ground_pin"))
+               d.get("related_ground_pin"), d.get("clock"))
 
 
 def cell_from_dict(d: dict) -> Cell:
     return Cell(d["name"], d.get("area"), {k: PgPin(**v) for k, v in d.get("pg_pins", {}).items()},
                 {k: _pin(p) for k, p in d.get("pins", {}).items()},
                 [LeakagePower(**x) for x in d.get("leakage_power", [])], d.get("cell_leakage_power"),
-                d.get("netlist"), d.get("sequential"), d.get("antenna_diode_type"))
+                d.get("netlist"), d.get("sequential"), d.get("antenna_diode_type"),
+                _ff(d["ff"]) if d.get("ff") else None)
+
+
+def _ff(d: dict) -> FF:
+    return FF(**{**d, "variables": tuple(d["variables"])})
 
 
 def save(cell: Cell, path: Path) -> None:

@@ -9,12 +9,18 @@ bit-identical to loading the whole section (tests/test_sim.py).
 The R and C device models (sky130_fd_pr__model__r+c.model.spice) are left out too when the cell uses
 none of them, and with them parameters/typical.spice, whose 8909 capacitance parameters only that
 file reads (measured: of the subset's 2.0 s of load, 1.6 s are that parameter file).
+
+A device may be defined in another device's file: the binned section defines the flip-flops'
+sky130_fd_pr__special_nfet_01v8 (0.36/0.15 um) in sky130_fd_pr__nfet_01v8's model file, as a wrapper of
+nfet_01v8 (the kit's combined library has a model of its own; we keep to the binned one, README).
+Such a host file is kept when a used device has no file of its own.
 """
 from __future__ import annotations
 
 import hashlib
 import os
 import re
+from functools import lru_cache
 from pathlib import Path
 
 from .. import kit, paths
@@ -48,9 +54,11 @@ def rc_models_used(path: Path, used: set[str]) -> bool:
     return bool({m.lower() for m in used} & {d.lower() for d in _DEFINES.findall(path.read_text())})
 
 
-def _expand(lines: list[str], base: Path, used: set[str], depth: int, found: set[str] | None = None) -> list[str]:
+def _expand(lines: list[str], base: Path, used: set[str], depth: int, found: set[str] | None = None,
+            dropped: dict[str, list[Path]] | None = None) -> list[str]:
     out = []
     found = found if found is not None else set()
+    dropped = dropped if dropped is not None else {}
     for line in lines:
         m = _INCLUDE.match(line)
         if not m:
@@ -58,6 +66,8 @@ def _expand(lines: list[str], base: Path, used: set[str], depth: int, found: set
             continue
         path = Path(os.path.normpath(base / m.group(1)))
         fet = _FET_FILE.match(path.name)
+        if fet:
+            dropped.setdefault(fet.group(1), []).append(path)   # every transistor file of the section
         if fet and fet.group(1) not in used:
             continue   # a transistor the cell does not use
         if fet:
@@ -68,10 +78,16 @@ def _expand(lines: list[str], base: Path, used: set[str], depth: int, found: set
             continue   # read by the R and C models only
         if depth > 0 and not fet and path.suffix == ".spice" and _has_includes(path):
             out.append(f"* from {path}")
-            out += _expand(path.read_text().splitlines(), path.parent, used, depth - 1, found)
+            out += _expand(path.read_text().splitlines(), path.parent, used, depth - 1, found, dropped)
         else:
             out.append(f'.include "{path}"')
     return out
+
+
+@lru_cache(maxsize=None)
+def _defined(path: Path) -> frozenset[str]:
+    """The subckt and model names a kit model file defines (lower case)."""
+    return frozenset(d.lower() for d in _DEFINES.findall(path.read_text()))
 
 
 def _has_includes(path: Path) -> bool:
@@ -88,8 +104,14 @@ def subset_library(section: str, models: set[str], build: Path | str | None = No
     section defines); written once under build/models/ and reused."""
     lib = kit.model_lib()
     found: set[str] = set()
-    body = _expand(section_lines(lib, section), lib.parent, set(models), depth=2, found=found)
+    dropped: dict[str, list[Path]] = {}
+    body = _expand(section_lines(lib, section), lib.parent, set(models), depth=2, found=found, dropped=dropped)
     missing = sorted(m for m in models if "fet" in m and m not in found)
+    hosts = {dev: p for m in missing for dev, files in dropped.items() for p in files if m.lower() in _defined(p)}
+    if hosts:   # a device defined in another device's file: the flip-flops' special_nfet_01v8 (module doc)
+        if set(hosts) - set(models):
+            body = _expand(section_lines(lib, section), lib.parent, set(models) | set(hosts), depth=2)
+        missing = [m for m in missing if not any(m.lower() in _defined(p) for p in hosts.values())]
     if missing:
         raise kit.KitError(f"the model library {lib} section {section} defines no {', '.join(missing)}: "
                            f"a cell using it cannot be simulated with these models")

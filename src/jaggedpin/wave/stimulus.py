@@ -54,14 +54,24 @@ def ramp(v0: float, v1: float, t0: float, full: float, segments: int) -> list[tu
             + [(t0 + full + HOLD, v1)])
 
 
+def edges(v0: float, steps: list[tuple[float, float, float]], segments: int = 1) -> list[tuple[float, float]]:
+    """Level v0, then per (t_start, full, v) an edge from the level before it to v, starting at
+    t_start and taking `full` seconds (written as `segments` equal pieces), each edge after the one
+    before it has ended; the last level holds."""
+    pts, level, t_end = [(0.0, v0)], v0, 0.0
+    for k, (t0, full, v) in enumerate(steps):
+        if k and t0 < t_end:
+            raise ValueError(f"edge {k + 1} at {t0:.4g} s starts before edge {k} ends ({t_end:.4g} s)")
+        seg = [(t0 + full * i / segments, level + (v - level) * i / segments) for i in range(segments + 1)]
+        pts += seg[1:] if seg[0][0] == pts[-1][0] else seg
+        level, t_end = v, t0 + full
+    return pts + [(t_end + HOLD, level)]
+
+
 def pulse(v0: float, v1: float, t0: float, full0: float, t1: float, full1: float,
           segments: int) -> list[tuple[float, float]]:
     """Two edges: v0 -> v1 starting at t0 (0-100% in full0), back to v0 starting at t1 (in full1).
     The second edge must start after the first has ended."""
     if t1 < t0 + full0:
         raise ValueError(f"pulse: second edge at {t1:.4g} s starts before the first ends ({t0 + full0:.4g} s)")
-    first = ramp(v0, v1, t0, full0, segments)[:-1]
-    second = [(t1 + full1 * k / segments, v1 + (v0 - v1) * k / segments) for k in range(segments + 1)]
-    if second[0][0] == first[-1][0]:
-        second = second[1:]
-    return first + second + [(t1 + full1 + HOLD, v0)]
+    return edges(v0, [(t0, full0, v1), (t1, full1, v0)], segments)
