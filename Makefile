@@ -11,7 +11,7 @@ JP     := $(VENV)/bin/jaggedpin
 BUILD  ?= build
 LIB    ?= sky130_fd_sc_hd
 CORNER ?= tt_025C_1v80
-CELLS  ?= inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a2111oi_0 buf_1
+CELLS  ?= inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1
 KINDS  ?= rc plain
 
 export JAGGEDPIN_BUILD := $(BUILD)

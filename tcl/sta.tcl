@@ -92,4 +92,27 @@ proc report_port_path { args } {
   }
 }
 
+# A registered design timed from its clock: read its SDC, then for every output port and each of its
+# edges the path from the registers' clock pins (constrained paths only: an unconstrained one is
+# "No paths found."), each preceded by a marker line "jaggedpin-path <port> <edge>".  The line
+# "jaggedpin-no-registers" instead when OpenSTA finds no register clock pin (report_checks would stop
+# the script on an empty -from).
+#   report_register_paths -sdc file
+proc report_register_paths { args } {
+  sta::parse_key_args "jaggedpin::report_register_paths" args keys {-sdc} flags {}
+  read_sdc $keys(-sdc)
+  set clock_pins [all_registers -clock_pins]
+  if { [llength $clock_pins] == 0 } {
+    puts "jaggedpin-no-registers"
+    return
+  }
+  foreach port [all_outputs] {
+    foreach edge {rise fall} {
+      puts "jaggedpin-path [get_full_name $port] $edge"
+      report_checks -from $clock_pins -${edge}_to $port -path_delay max -format full \
+        -fields {slew capacitance input_pin} -digits 6
+    }
+  }
+}
+
 }

@@ -62,6 +62,19 @@ def set_timing_type(cell: Cell, related_pin: str, timing_type: str) -> Cell:
     return c
 
 
+def flip_edge(cell: Cell, related_pin: str) -> Cell:
+    """rising_edge <-> falling_edge in every edge group of that related_pin (a flip-flop's clock-to-output
+    groups claiming the clock's other edge); a related_pin with no edge group is an error."""
+    c = copy.deepcopy(cell)
+    flip = {"rising_edge": "falling_edge", "falling_edge": "rising_edge"}
+    found = [tg for tg in _groups(c, related_pin, None) if tg.timing_type in flip]
+    if not found:
+        raise FaultError(f"{cell.name} {related_pin}: no rising_edge or falling_edge group to flip")
+    for tg in found:
+        tg.timing_type = flip[tg.timing_type]
+    return c
+
+
 def scale_table(cell: Cell, related_pin: str, table: str, factor: float, group: str = "timing") -> Cell:
     """One table of the first group (timing or internal_power) of that related_pin, times factor."""
     c = copy.deepcopy(cell)

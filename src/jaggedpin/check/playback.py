@@ -5,6 +5,10 @@ output edge its timing_sense implies, its own units) is set beside ngspice on th
 off-grid (slew, load) points between the file's own index values.  Each arc's worst error is
 named, so a planted fault (rise and fall swapped, a unit off by 1000, a wrong timing_sense, a
 transistor changed in the netlist) shows on the arc it hits.
+
+A flip-flop's edge groups (clock -> output) are played back by a clock train of its own
+(check.clock_edges): the tables at the clock edge the file's timing_type names, the output's levels
+from the file's ff group, and an output that moves on the clock's other edge an error.
 """
 from __future__ import annotations
 
@@ -24,6 +28,7 @@ from ..errors import JaggedpinError
 from ..model import Cell
 from ..model import function as fn
 from ..report import bounds
+from . import clock_edges
 
 
 class PlaybackError(JaggedpinError):
@@ -79,7 +84,7 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
     model's own function says sensitise it with the group's timing_sense."""
     specs, groups = [], []
     if model.sequential:
-        raise PlaybackError(f"{model.name}: playback of a sequential cell (ff, latch) is not written yet")
+        raise PlaybackError(f"{model.name}: a sequential cell's groups are played back by clock_specs")
     for out, pin in model.pins.items():
         if pin.direction != "output":
             continue
@@ -124,10 +129,14 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
     if model is None:
         raise PlaybackError(f"{lib_path}: no cell {cell}")
     cp = cell_ports(cell, netlist, header)
+    ctx = Context(cp, header, netlist, kind, Path(workdir), log, lib, corner)
+    if model.sequential:
+        specs, groups = clock_specs(model, cp, header, slew_pick, load_pick)
+        rows, _ = run(ctx, clock_edges.KIND, specs, record_failures=True)
+        return clock_rows(cell, groups, rows)
     specs, groups = specs_for(model, cp, slew_pick, load_pick)
     for s in specs:
         s.setting = probe_setting(point_ramp(header, s))
-    ctx = Context(cp, header, netlist, kind, Path(workdir), log, lib, corner)
     rows, _ = run(ctx, COMBINATIONAL, specs, record_failures=True)
     if "failure" not in rows:
         rows["failure"] = np.nan
@@ -178,6 +187,76 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
                                     "input_edge": "rise" if rising else "fall", "slew": slew, "load": load,
                                     "liberty": lib_value, "spice": spice, "err_pct": err, "failure": failure})
     return pd.DataFrame(out)
+
+
+def clock_specs(model: Cell, cp: CellPorts, header, slew_pick=None, load_pick=None):
+    """Clock-train points (check.clock_edges) for every timing group of a flip-flop: each an edge
+    group from the ff group's clock; any other group of a sequential cell is an error naming it."""
+    if model.sequential != "ff":
+        raise PlaybackError(f"{model.name}: playback of a {model.sequential} group is not written yet")
+    clock = clock_edges.clock_pin(model)
+    data = [p for p in cp.inputs if p != clock]
+    specs, groups = [], []
+    for out, pin in model.pins.items():
+        if pin.direction != "output":
+            continue
+        for tg in pin.timing:
+            if tg.timing_type not in EDGE_TYPES or tg.related_pin != clock:
+                raise PlaybackError(f"{model.name} {tg.related_pin}->{out}: playback of a flip-flop's "
+                                    f"{tg.timing_type} group is not written yet (edge groups from {clock} only)")
+            lo, hi = clock_edges.toggle_pair(model, out, data)
+            t0 = _first_table(tg)
+            slews, loads = midpoints(t0.index_1, slew_pick), midpoints(t0.index_2, load_pick)
+            data_slew = min(x for x in t0.index_1 if x > 0)
+            gi = len(groups)
+            groups.append({"pin": out, "related_pin": clock, "timing_sense": tg.timing_sense or "",
+                           "timing_type": tg.timing_type, "tables": tg.tables, "slews": slews, "loads": loads})
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    gap, tmax = clock_edges.first_gap(header, tg.tables, slew, load, interpolate)
+                    specs.append(clock_edges.ClockPoint(gi, out, clock, tg.timing_type, i, j, slew, load, lo, hi,
+                                                        data_slew, gap, tmax))
+    return specs, groups
+
+
+def clock_rows(cell: str, groups: list[dict], rows: pd.DataFrame) -> pd.DataFrame:
+    """check_library's rows from the clock-train points: on the acting edge the file's value against
+    ngspice's for each table it has (an output edge ngspice did not show there: err inf); on the other
+    edge, an output that crossed its threshold is an error on the tables of that output edge."""
+    out = []
+    edge, clock = {True: "rise", False: "fall"}, {True: "rising", False: "falling"}
+    for gi, g in enumerate(groups):
+        acting = EDGE_TYPES[g["timing_type"]]
+        for r in rows[rows["group"] == gi].to_dict("records"):
+            slew, load = g["slews"][int(r["i_slew"])], g["loads"][int(r["i_load"])]
+            failed = r.get("failure") if isinstance(r.get("failure"), str) else ""
+            point = {"cell": cell, "pin": g["pin"], "related_pin": g["related_pin"], "timing_sense": g["timing_sense"],
+                     "timing_type": g["timing_type"], "slew": slew, "load": load}
+            for out_rising in (True, False):
+                key = edge[out_rising]
+                seen = pd.notna(r.get(f"delay_{key}"))
+                for q in ("delay", "transition"):
+                    name = TABLE[(out_rising, q)]
+                    tab = g["tables"].get(name)
+                    if tab is not None:
+                        lib_value = interpolate(tab.index_1, tab.index_2, tab.values, slew, load)
+                        spice, failure = np.nan, failed
+                        if not failed and not seen:
+                            failure = (f"ngspice: the output does not {key} on {g['related_pin']} {clock[acting]}, "
+                                       f"as {name} says: {r.get(f'why_{key}') or 'no such edge'}")
+                        elif not failed:
+                            spice = float(r[f"{q}_{key}"])
+                        err = (lib_value - spice) / abs(spice) * 100 if np.isfinite(spice) else np.inf
+                        out.append({**point, "table": name, "input_edge": edge[acting], "liberty": lib_value,
+                                    "spice": spice, "err_pct": err, "failure": failure})
+                    if not failed and r.get(f"other_{key}") in (True, np.True_):
+                        out.append({**point, "table": name, "input_edge": edge[not acting], "liberty": np.nan,
+                                    "spice": np.nan, "err_pct": np.inf,
+                                    "failure": f"the output {key}s on {g['related_pin']} {clock[not acting]}, where "
+                                               f"a {g['timing_type']} group says it does not change"})
+    cols = ["cell", "pin", "related_pin", "timing_sense", "timing_type", "table", "input_edge", "slew", "load",
+            "liberty", "spice", "err_pct", "failure"]
+    return pd.DataFrame(out, columns=cols)
 
 
 def worst_by_arc(rows: pd.DataFrame) -> pd.DataFrame:

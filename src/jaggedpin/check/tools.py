@@ -3,9 +3,13 @@
 Both tools exit 0 after warnings, so a check reads their output: any Warning or Error line
 is a failure, and OpenSTA must report a path through every cell.  One gate per tool (sta_gate,
 yosys_gate) judges a run; `jaggedpin check`, the release tests and their positive controls call it.
+A registered design (issue 21) is mapped with dfflibmap onto the library's flops and timed from its
+SDC's clock (register_gate), and its clock-to-Q stages are compared with the shipped library's on the
+same netlist (clock_to_q_verdicts).
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -13,6 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from ..errors import JaggedpinError
 from ..model import Cell
+from ..model import function as fn
 from ..report import bounds
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -23,6 +28,10 @@ _PROBLEM = re.compile(r"^.*\b(warning|error)\b.*$", re.IGNORECASE | re.MULTILINE
 _BENIGN = ("ABC: Warning: The network is combinational",)
 # how sta_check names a cell with timing that got no path (sta_problems counts the unnamed ones)
 NO_PATH = "no path reported through"
+# Yosys's own register and latch types, fine ($_DFF_P_, $_SDFFE_PP0P_, $_DLATCH_N_, $_SR_NN_ ...) and
+# coarse ($dff, $sdffe, $adff, $dlatch, $sr ...): one left in a mapped netlist is a register
+# dfflibmap did not put onto a library cell.
+YOSYS_REGISTER = re.compile(r"^\$_?(?:[A-Z]*DFF|[a-z]*dff|DLATCH|dlatch|SR_|sr$)")
 # Issue 20: a tool's run over our Liberty has no problem at all (0 problems pass, 1 fails).
 CLEAN = bounds.Bound(0, "", below=True)
 SHOWN = 3       # problems a verdict's detail names; the rest are counted
@@ -202,11 +211,22 @@ def sta_problems(result: StaResult, n_timed: int) -> list[str]:
     return found
 
 
-def yosys_problems(result: YosysResult, ours: set[str]) -> list[str]:
+def yosys_problems(result: YosysResult, ours: set[str], flops: set[str] = frozenset(),
+                   registers: int = 0) -> list[str]:
     """Everything wrong with a Yosys mapping onto our library (cell names `ours`): its Warning/Error
-    lines, each mapped cell that is not ours, and a mapping that `stat` counts no cell of."""
+    lines, each mapped cell that is not ours (a Yosys register type dfflibmap left is named as one),
+    and a mapping that `stat` counts no cell of.  With `flops` (our flop cells), the design's
+    `registers` must be exactly that many of them."""
     found = list(result.problems)
-    found += [f"not one of our cells: {c}" for c in sorted(result.cells) if c not in ours]
+    for c in sorted(result.cells):
+        if c in ours:
+            continue
+        found.append(f"register left unmapped by dfflibmap: {c} x{result.cells[c]}" if YOSYS_REGISTER.match(c)
+                     else f"not one of our cells: {c}")
+    if flops:
+        mapped = sum(n for c, n in result.cells.items() if c in flops)
+        if mapped != registers:
+            found.append(f"{mapped} of our flops ({', '.join(sorted(flops))}) mapped, the design has {registers} registers")
     if not result.cells:
         found.append(f"stat counted no cells in the mapped design (log: {result.netlist.parent})")
     return found
@@ -228,9 +248,265 @@ def sta_gate(label: str, result: StaResult, n_timed: int) -> bounds.Verdict:
                           f"{len(result.paths)}/{n_timed} cells with timing have a path, 0 warnings")
 
 
-def yosys_gate(label: str, result: YosysResult, ours: set[str]) -> bounds.Verdict:
-    """A Yosys abc mapping onto our library (`label`: library and design; `ours`: its cell names):
-    0 problems (yosys_problems) pass; gap id tools/yosys/<label>."""
-    return _clean_verdict(f"tools/yosys/{label}", f"Yosys abc maps {label} onto our cells",
-                          yosys_problems(result, ours),
-                          f"{sum(result.cells.values())} cells, all ours, 0 warnings")
+def yosys_gate(label: str, result: YosysResult, ours: set[str], flops: set[str] = frozenset(),
+               registers: int = 0) -> bounds.Verdict:
+    """A Yosys mapping onto our library (`label`: library and design; `ours`: its cell names; with
+    `flops`, the design's `registers` mapped onto them): 0 problems (yosys_problems) pass; gap id
+    tools/yosys/<label>."""
+    what = "dfflibmap and abc map" if flops else "Yosys abc maps"
+    flopped = f", {registers} of them our flops" if flops else ""
+    return _clean_verdict(f"tools/yosys/{label}", f"{what} {label} onto our cells",
+                          yosys_problems(result, ours, flops, registers),
+                          f"{sum(result.cells.values())} cells, all ours{flopped}, 0 warnings")
+
+
+# --- a registered design: flops mapped by dfflibmap, timed from its SDC's clock (issue 21) --------
+
+@dataclass(frozen=True)
+class Registered:
+    """A design with registers: its Verilog, its SDC (tests/cases) and how many register bits it has."""
+    name: str
+    verilog: Path
+    sdc: Path
+    registers: int
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A flop cell's clock: the pin its ff group's clocked_on names, and the edge that launches
+    (rise when clocked_on is true with the pin high)."""
+    clock: str
+    edge: str
+
+
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
+# an edge group's timing_type for the edge its ff group's clock launches on
+EDGE_TYPE = {"rise": "rising_edge", "fall": "falling_edge"}
+NS = 1e-9       # the SDC's `set_units -time ns` (OpenSTA warns when the library's unit is not it)
+
+
+def flops(models: list[Cell]) -> dict[str, Flop]:
+    """The library's flop cells (those with an ff group), by name, with their clock."""
+    found = {}
+    for m in models:
+        if m.ff is None:
+            continue
+        named = [p for p in dict.fromkeys(_NAME.findall(m.ff.clocked_on)) if p in m.pins]
+        if len(named) != 1:
+            raise ToolError(f"{m.name}: clocked_on {m.ff.clocked_on!r} names {len(named)} pins, not one")
+        high = fn.eval_function(m.ff.clocked_on, {named[0]: 1})
+        found[m.name] = Flop(named[0], "rise" if high else "fall")
+    return found
+
+
+def edge_group_problems(models: list[Cell]) -> list[str]:
+    """Each flop output with no edge group (rising_edge for a rise-clocked ff) from its clock: OpenSTA
+    times a `combinational` clock-to-output group of an ff cell exactly as an edge group and says
+    nothing, so the Liberty itself is read for it."""
+    found = []
+    for name, f in flops(models).items():
+        m = next(m for m in models if m.name == name)
+        for out in m.outputs:
+            if not any(t.related_pin == f.clock and t.timing_type == EDGE_TYPE[f.edge] for t in m.pins[out].timing):
+                kinds = sorted({t.timing_type for t in m.pins[out].timing if t.related_pin == f.clock})
+                found.append(f"{name} {out}: no {EDGE_TYPE[f.edge]} group from {f.clock} "
+                             f"({', '.join(kinds) or 'none from it'}; clocked_on {m.ff.clocked_on!r})")
+    return found
+
+
+@dataclass
+class Point:
+    """One pin of a reported path: times in seconds."""
+    pin: str
+    cell: str
+    edge: str               # rise, fall
+    incr: float
+    time: float
+
+
+@dataclass
+class RegisterPath:
+    """One path of jaggedpin::report_register_paths (tcl/sta.tcl), from a register's clock pin to an
+    output port on one of its edges; times in seconds, None where OpenSTA reported none."""
+    port: str
+    edge: str
+    clock: str | None = None        # the launching clock and its edge ("clock clk (rise edge)")
+    launch: str | None = None
+    startpoint: str = ""
+    endpoint: str = ""
+    arrival: float | None = None
+    required: float | None = None
+    points: list[Point] = field(default_factory=list)
+    text: str = ""
+
+
+@dataclass
+class ClockToQ:
+    """A path's clock-to-Q stage: a flop's clock pin, then its output; delay in seconds."""
+    instance: str
+    cell: str
+    output: str
+    edge: str               # the output's edge
+    delay: float
+
+
+@dataclass
+class RegisterTiming:
+    paths: list[RegisterPath]
+    registers: bool         # OpenSTA found a register clock pin
+    problems: list[str]     # the run's Warning/Error lines
+    stdout: str
+
+
+_REG_POINT = re.compile(r"^\s*(?:[-\d.]+\s+)?[-\d.]+\s+(?P<incr>[-\d.]+)\s+(?P<time>[-\d.]+)\s+(?P<edge>[\^v])\s+"
+                        r"(?P<pin>\S+)\s+\((?P<cell>[^)]*)\)\s*$", re.MULTILINE)
+NO_REGISTERS = "jaggedpin-no-registers"
+
+
+def register_paths(out: str) -> list[RegisterPath]:
+    """report_register_paths' blocks of an OpenSTA output, in order."""
+    found = []
+    parts = re.split(r"^jaggedpin-path (\S+) (rise|fall)$", out, flags=re.MULTILINE)
+    for port, edge, block in zip(parts[1::3], parts[2::3], parts[3::3]):
+        p = RegisterPath(port, edge, text=block)
+        arrival = re.search(r"^\s*([-\d.]+)\s+data arrival time", block, re.MULTILINE)
+        if arrival:
+            launched = block[:arrival.start()]
+            clock = re.search(r"clock (\S+) \((rise|fall) edge\)", launched)
+            if clock:
+                p.clock, p.launch = clock.groups()
+            p.arrival = float(arrival.group(1)) * NS
+            p.points = [Point(m.group("pin"), m.group("cell"), "rise" if m.group("edge") == "^" else "fall",
+                              float(m.group("incr")) * NS, float(m.group("time")) * NS)
+                        for m in _REG_POINT.finditer(launched)]
+        required = re.search(r"^\s*([-\d.]+)\s+data required time", block, re.MULTILINE)
+        p.required = float(required.group(1)) * NS if required else None
+        for key in ("startpoint", "endpoint"):
+            m = re.search(rf"^{key.capitalize()}: (.*)$", block, re.MULTILINE)
+            setattr(p, key, m.group(1).strip() if m else "")
+        found.append(p)
+    return found
+
+
+def sta_registers(lib_files: list[Path], netlist: Path, top: str, sdc: Path, workdir: Path) -> RegisterTiming:
+    """A mapped registered design read in OpenSTA with the libraries and its SDC: the path from the
+    registers' clock pins to each output port, on each of its edges."""
+    script = sta_script(
+        f"jaggedpin::read_design -liberty {tcl_list(Path(p).resolve() for p in lib_files)} "
+        f"-verilog {Path(netlist).resolve()} -top {top}",
+        f"jaggedpin::report_register_paths -sdc {{{Path(sdc).resolve()}}}")
+    out = run_sta(script, workdir)
+    return RegisterTiming(register_paths(out), NO_REGISTERS not in out.splitlines(), problems(out), out)
+
+
+def clock_to_q(path: RegisterPath, flops: dict[str, Flop]) -> ClockToQ | None:
+    """The path's clock-to-Q stage: its first point on a flop's clock pin and the next point, an
+    output of the same instance; None when the path has none."""
+    for a, b in zip(path.points, path.points[1:]):
+        inst, _, pin = a.pin.rpartition("/")
+        if a.cell in flops and pin == flops[a.cell].clock and b.cell == a.cell and b.pin.rpartition("/")[0] == inst:
+            return ClockToQ(inst, a.cell, b.pin.rpartition("/")[2], b.edge, b.incr)
+    return None
+
+
+def register_problems(timing: RegisterTiming, flops: dict[str, Flop]) -> list[str]:
+    """Everything wrong with OpenSTA's timing of a registered design from its clock: its Warning/Error
+    lines; no register clock pin; an output port with no path constrained by the clock (OpenSTA:
+    "No paths found."); a path whose endpoint no clock constrains, with no clock-to-Q stage of one of
+    `flops`, launched on the edge its flop is not clocked on, or arriving at or before 0."""
+    found = list(timing.problems)
+    if not timing.registers:
+        found.append("OpenSTA finds no register clock pin (no flop with a clock-to-output arc)")
+    elif not timing.paths:
+        found.append("OpenSTA reported no output port")
+    for p in timing.paths:
+        where = f"{p.port} {p.edge}"
+        if p.arrival is None:
+            found.append(f"{where}: no path from a register's clock pin constrained by a clock")
+            continue
+        if p.required is None or "clocked by" not in p.endpoint:
+            found.append(f"{where}: not constrained by a clock (endpoint {p.endpoint or 'not named'})")
+        stage = clock_to_q(p, flops)
+        if stage is None:
+            found.append(f"{where}: no clock-to-Q stage (a clock pin of {', '.join(sorted(flops)) or 'no flop'}, "
+                         f"then its output) on the path from {p.startpoint or 'no startpoint'}")
+        elif p.launch != flops[stage.cell].edge:
+            found.append(f"{where}: {stage.instance} ({stage.cell}) launched on the {p.clock} {p.launch} edge; "
+                         f"its ff group is clocked on {flops[stage.cell].clock} {flops[stage.cell].edge}")
+        if not p.arrival > 0:
+            found.append(f"{where}: arrives at {p.arrival:g} s, not after 0")
+    return found
+
+
+def register_gate(label: str, timing: RegisterTiming, flops: dict[str, Flop],
+                  liberty: list[str] = ()) -> bounds.Verdict:
+    """OpenSTA's timing of a registered design from its SDC's clock on one library (`label`: library
+    and design): 0 problems (register_problems, and `liberty`: edge_group_problems of its models)
+    pass; gap id tools/opensta/<label>."""
+    found = list(liberty) + register_problems(timing, flops)
+    stages = [s for s in (clock_to_q(p, flops) for p in timing.paths) if s]
+    return _clean_verdict(f"tools/opensta/{label}", f"OpenSTA times {label} from its clock",
+                          found, f"{len(stages)}/{len(timing.paths)} constrained paths with a clock-to-Q stage, "
+                          "0 warnings")
+
+
+@dataclass
+class ClockToQRow:
+    """One output port and edge of a registered design on our library and on the shipped one (same
+    netlist, same SDC): the clock-to-Q stage and the path's arrival, seconds; None where missing."""
+    port: str
+    edge: str
+    instance: str | None
+    q_edge: str | None
+    ours: float | None
+    shipped: float | None
+    ours_arrival: float | None
+    shipped_arrival: float | None
+
+    @property
+    def error_pct(self) -> float:
+        """ours against shipped, %; NaN when either is missing."""
+        if self.ours is None or not self.shipped:
+            return math.nan
+        return (self.ours / self.shipped - 1) * 100
+
+
+def clock_to_q_rows(ours: RegisterTiming, shipped: RegisterTiming, flops: dict[str, Flop]) -> list[ClockToQRow]:
+    """Our and the shipped clock-to-Q stage and arrival per (port, edge), in our report's order (the
+    shipped report's paths that ours lacks follow)."""
+    def by_key(t):
+        return {(p.port, p.edge): (p, clock_to_q(p, flops)) for p in t.paths}
+    a, b = by_key(ours), by_key(shipped)
+    rows = []
+    for key in list(a) + [k for k in b if k not in a]:
+        pa, sa = a.get(key, (None, None))
+        pb, sb = b.get(key, (None, None))
+        stage = sa or sb
+        rows.append(ClockToQRow(key[0], key[1], stage and stage.instance, stage and stage.edge,
+                                sa and sa.delay, sb and sb.delay, pa and pa.arrival, pb and pb.arrival))
+    return rows
+
+
+def clock_to_q_verdicts(label: str, rows: list[ClockToQRow], bound: bounds.Bound) -> list[bounds.Verdict]:
+    """Our clock-to-Q stages against the shipped library's on the same netlist, one verdict per Q
+    edge: the worst |error| over its paths against `bound` (the netlist kind's accuracy bound,
+    report.bounds.ACCURACY); a path missing either stage is NaN, which fails.  Gap id
+    tools/opensta/<label>/clk-to-q-<edge>."""
+    verdicts = []
+    for edge in ("rise", "fall"):
+        mine = [r for r in rows if (r.q_edge or r.edge) == edge]
+        if not mine:
+            continue
+        errs = [abs(r.error_pct) for r in mine]
+        worst = max(errs) if all(math.isfinite(e) for e in errs) else math.nan
+        at = max(mine, key=lambda r: abs(r.error_pct) if math.isfinite(r.error_pct) else math.inf)
+        detail = (f"worst {at.port} {at.edge}: {fmt_ps(at.ours)} vs shipped {fmt_ps(at.shipped)} "
+                  f"({at.error_pct:+.1f}%), {len(mine)} paths")
+        verdicts.append(bounds.judge(f"tools/opensta/{label}/clk-to-q-{edge}",
+                                     f"OpenSTA clock-to-Q ({edge}) on {label} vs shipped", worst, bound, detail=detail))
+    return verdicts
+
+
+def fmt_ps(t: float | None) -> str:
+    """A time in seconds as ps for a report line; "none" when missing."""
+    return "none" if t is None else f"{t * 1e12:.1f} ps"

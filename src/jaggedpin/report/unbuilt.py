@@ -3,8 +3,8 @@ the kit's files and our code, never typed (issue 20, item 6).  tests/test_unbuil
 exactly these rows, so a row goes when its thing is built and a new one appears when the kit or the
 issues ask for more.
 
-- cell: every sequential cell of the kit's hd and hdll tt Liberty (characterize.cell refuses a cell
-  whose shipped model is sequential, by name; report.library.cells picks the same), one row per family;
+- cell: every sequential cell of the kit's hd and hdll tt Liberty outside the families characterised
+  (characterize.sequential.BUILT_FAMILIES; characterize.cell refuses the others by name), one row per family;
 - timing_type: every timing_type the shipped tt Liberty uses that no kind in arcs.KINDS writes
   (Kind.timing_types); a type both libraries use is one row, under hd;
 - group: the power groups the shipped cells carry that no kind writes (Kind.groups);
@@ -25,6 +25,7 @@ from pathlib import Path
 
 from .. import kit
 from ..arcs import KINDS
+from ..characterize import sequential
 from ..errors import JaggedpinError
 from . import gaps, library
 
@@ -124,6 +125,8 @@ def cell_rows() -> list[gaps.Gap]:
     rows = []
     for lib in LIBS:
         for fam, cells in sequential_families(lib).items():
+            if fam in sequential.BUILT_FAMILIES:
+                continue      # characterised (arcs.clock_to_output); their figures are gated as any cell's
             groups = sorted({kit.shipped_cell(f"{lib}__{c}", lib, CORNER).sequential for c in cells})
             issue = ISSUE_OF_FAMILY.get(fam)
             if issue is None:
@@ -134,7 +137,7 @@ def cell_rows() -> list[gaps.Gap]:
                 owner = f"no open issue yet (hd's issue of the family builds the kind): issue {issue}"
             rows.append(_row("cell", f"{lib}/{fam}", f"{', '.join(cells)} characterised ({_short_lib(lib)} {CORNER})",
                              f"sequential: the shipped {CORNER} Liberty gives {'it' if len(cells) == 1 else 'each'} a "
-                             f"`{'`/`'.join(groups)}` group; characterize.cell refuses a sequential cell by name",
+                             f"`{'`/`'.join(groups)}` group; characterize.sequential refuses its family by name",
                              owner))
     return rows
 

@@ -8,11 +8,13 @@ import pandas as pd
 
 from .. import kit
 from ..arcs.combinational import KIND as COMBINATIONAL
+from ..arcs.clock_to_output import KIND as CLOCK_TO_OUTPUT
 from ..arcs.combinational import PointSpec, point_ramp, probe_setting
 from ..characterize.grids import shipped_grid
 from ..characterize.logic import logic, plan_arcs
 from ..characterize.ports import cell_ports
 from ..characterize.runner import Context, run
+from ..characterize.sequential import behaviour
 from ..netlist import netlist_path
 from ..netlist import summary as nl_summary
 from ..report.format import md_table
@@ -20,25 +22,37 @@ from ..report.format import md_table
 
 def netlist_delay_point(cell: str, lib: str, corner: str, kind: str, build: Path, i: int = 3, j: int = 3) -> dict:
     """One delay point of a netlist kind: the cell's first arc, input rising, at the shipped
-    grid point (i, j), under its first sensitising state; with the shipped value beside it."""
+    grid point (i, j), under its first sensitising state; with the shipped value beside it.  A
+    flip-flop's first arc is its clock to its first output, the output rising."""
     header = kit.header(lib, corner)
     ship = kit.shipped_cell(cell, lib, corner)
     netlist = netlist_path(cell, kind, build, lib)
     cp = cell_ports(cell, netlist, header)
     work = Path(build) / "work" / f"{lib}__{corner}" / kind / cell / "netlists_report"
-    lg = logic(cp, header, netlist, kind, work)
-    arc = plan_arcs(cp, lg["tables"], ship)[0]
-    grid = shipped_grid(ship, arc.pin, arc.related_pin)
-    spec = PointSpec(0, 0, arc.related_pin, arc.pin, arc.timing_sense, arc.state_senses[0], arc.side_states[0],
-                     True, i, j, grid.slews[i], grid.loads[j], probe_setting(0.0))
+    if ship.sequential:
+        ff, _ = behaviour(cp, header, netlist, kind, work)
+        ctx = Context(cp, header, netlist, kind, work, lambda m: None, lib, corner, {}, ff.functions, ship, ff)
+        kind_, pin, related = CLOCK_TO_OUTPUT, cp.outputs[0], ff.clock
+        grid = shipped_grid(ship, pin, related)
+        spec = next(x for x in CLOCK_TO_OUTPUT.plan(ctx).specs if x.out_rising and x.grid == "liberty")
+        spec.slew, spec.load, spec.pre_slew = grid.slews[i], grid.loads[j], grid.slews[0]
+        sense, timing_type = "non_unate", "rising_edge"
+    else:
+        lg = logic(cp, header, netlist, kind, work)
+        arc = plan_arcs(cp, lg["tables"], ship)[0]
+        pin, related, sense, timing_type = arc.pin, arc.related_pin, arc.timing_sense, "combinational"
+        grid = shipped_grid(ship, pin, related)
+        spec = PointSpec(0, 0, related, pin, sense, arc.state_senses[0], arc.side_states[0],
+                         True, i, j, grid.slews[i], grid.loads[j], probe_setting(0.0))
+        ctx, kind_ = Context(cp, header, netlist, kind, work, lambda m: None, lib, corner), COMBINATIONAL
     spec.setting = probe_setting(point_ramp(header, spec))
-    rows, _ = run(Context(cp, header, netlist, kind, work, lambda m: None, lib, corner), COMBINATIONAL, [spec])
+    rows, _ = run(ctx, kind_, [spec])
     r = rows.iloc[0]
     table = "cell_rise" if r.out_rising else "cell_fall"
-    st = next(t for t in ship.pins[arc.pin].timing if t.related_pin == arc.related_pin
-              and t.timing_sense == arc.timing_sense)
+    st = next(t for t in ship.pins[pin].timing if t.related_pin == related
+              and t.timing_sense == sense and t.timing_type == timing_type)
     shipped = st.tables[table].values[i][j]
-    return {"pin": f"{arc.related_pin}->{arc.pin}", "table": table, "slew_ps": grid.slews[i] * 1e12,
+    return {"pin": f"{related}->{pin}", "table": table, "slew_ps": grid.slews[i] * 1e12,
             "load_fF": grid.loads[j] * 1e15, "delay_ps": r.delay * 1e12, "shipped_ps": shipped * 1e12,
             "err_pct": (r.delay - shipped) / shipped * 100}
 
