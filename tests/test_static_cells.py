@@ -1,9 +1,10 @@
-"""Cells without timing: tie (conb_1), antenna diode (diode_2), decap (decap_3), and a cell the models
-cannot simulate (lpflow_bleeder_1), characterised from their extracted netlists.
+"""Cells without timing: tie (conb_1), antenna diode (diode_2), decap (decap_3), bleeder
+(lpflow_bleeder_1, whose sky130_fd_pr__special_nfet_01v8 the binned library defines in nfet_01v8's
+model file), characterised from their extracted netlists.
 
 References: the shipped Liberty (functions "1"/"0", the DIODE pin's capacitance within 25%),
 the kit's LEF (pg_type of well pins that touch no transistor), OpenSTA reading the files silently,
-and the error a user gets for a model the binned ngspice library does not define.
+and the error a user gets for a transistor model the binned ngspice library does not define.
 """
 from __future__ import annotations
 
@@ -29,7 +30,7 @@ HD = "sky130_fd_sc_hd__"
 def build(tmp_path_factory):
     b = tmp_path_factory.mktemp("static")
     os.environ["JAGGEDPIN_BUILD"] = str(b)
-    for c in ("conb_1", "diode_2", "decap_3"):
+    for c in ("conb_1", "diode_2", "decap_3", "lpflow_bleeder_1"):
         characterize_cell(HD + c, build=b, log=lambda m: None)
     return b
 
@@ -89,12 +90,23 @@ def test_decap_has_no_pins_and_opensta_reads_all(build, tmp_path):
         assert p.stem in out and tools.problems(out) == []
 
 
-def test_model_the_library_lacks_is_named(build):
-    """lpflow_bleeder_1 uses sky130_fd_pr__special_nfet_01v8, which the binned ngspice library does
-    not define: the error names the cell and the model, before any simulation."""
-    with pytest.raises(CharacterizeError, match="lpflow_bleeder_1.*special_nfet_01v8"):
-        characterize_cell(HD + "lpflow_bleeder_1", build=build, log=lambda m: None)
-    _listed(HD + "lpflow_bleeder_1")
+def test_model_the_library_lacks_is_named(tmp_path):
+    """A transistor model the binned section does not define is named before any simulation."""
+    from jaggedpin.sim import models
+    with pytest.raises(kit.KitError, match="section tt defines no sky130_fd_pr__nfet_nokit"):
+        models.subset_library("tt", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_nokit"}, tmp_path)
+
+
+def test_bleeder_found_in_a_host_file(build, summary):
+    """lpflow_bleeder_1's five transistors are sky130_fd_pr__special_nfet_01v8, which the binned section
+    defines in sky130_fd_pr__nfet_01v8's model file (sim.models): it is characterised; its SHORT pin's
+    capacitance is within 25% of the shipped value."""
+    m = _model(build, "lpflow_bleeder_1")
+    pin, ship = m.pins["SHORT"], kit.shipped_cell(HD + "lpflow_bleeder_1").pins["SHORT"]
+    err = (pin.capacitance - ship.capacitance) / ship.capacitance * 100
+    summary("lpflow_bleeder_1 SHORT capacitance vs shipped", f"{pin.capacitance * 1e15:.3f} fF ({err:+.1f}%)", "25%",
+            abs(err) <= 25)
+    assert abs(err) <= 25
 
 
 def _listed(cell):
@@ -104,9 +116,10 @@ def _listed(cell):
         assert gaps.find(gid) is not None, f"{gid}: not a row of GAPS.md"
 
 
-def test_sequential_refused_by_its_group():
-    with pytest.raises(CharacterizeError, match="dfxtp_1: a sequential cell .*ff group"):
-        characterize_cell(HD + "dfxtp_1", log=lambda m: None)
+def test_sequential_refused_by_its_family():
+    """A flop of a family not built yet (characterize.sequential.BUILT_FAMILIES) is refused by name."""
+    with pytest.raises(CharacterizeError, match="dfrtp_1: a sequential cell of family dfrtp .*ff group"):
+        characterize_cell(HD + "dfrtp_1", log=lambda m: None)
 
 
 def test_spare_cell_refused_by_name(tmp_path):
@@ -129,10 +142,11 @@ def test_merge_of_all_cells_reads_models_only(build, tmp_path):
     .error.json files beside them (a failed cell leaves one); OpenSTA reads the result silently."""
     from jaggedpin.liberty.merge import merge
     with pytest.raises(CharacterizeError):
-        characterize_cell(HD + "lpflow_bleeder_1", build=build, log=lambda m: None)
+        characterize_cell(HD + "dfrtp_1", build=build, log=lambda m: None)
     folder = out_dir(build, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, "rc")
-    assert (folder / f"{HD}lpflow_bleeder_1.error.json").is_file()
+    assert (folder / f"{HD}dfrtp_1.error.json").is_file()
     path = merge(None, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, "rc", build, tmp_path / "all.lib")
-    assert sorted(m.name for m in read_models(path)) == [HD + c for c in ("conb_1", "decap_3", "diode_2")]
+    assert sorted(m.name for m in read_models(path)) == [HD + c for c in ("conb_1", "decap_3", "diode_2",
+                                                                           "lpflow_bleeder_1")]
     out = tools.run_sta(f"read_liberty {path}\n", tmp_path)
     assert tools.problems(out) == []

@@ -81,8 +81,6 @@ point at the report where they were measured.
 | chains/tt_025C_1v80/sky130_fd_sc_hd/rc/median | median abs error of the same random chains of the release sample (4 chains x rise/fall, seed 7) | 2% | 2.15% (mean +0.2%) | with every side load a linear capacitor of its own Liberty value, median 1.0%: the rest is the side-load pins' charge against one constant capacitance per pin (up to 2.1% of a path here; reports/pincap.md measures it on the eleven cells) | issue 12; tests/test_release.py::test_random_chains_against_spice |
 | pincap-chains/tt_025C_1v80/sky130_fd_sc_hd/rc/worst | worst abs error of OpenSTA on our rc Liberty against whole-path ngspice, 40 random chains x rise/fall of the eleven cells (seed 12), pin capacitance window slew | 5% | 8.3% (chain 29 rise, -8.3%) | no charge window gives one capacitance that fits (reports/pincap.md): with every side load a linear capacitor of its own Liberty value OpenSTA is within 5.2% worst, 1.7% median; the real side-load pins against those capacitors move paths by up to -7.8% (chain error correlates 0.78 with it); the largest stage errors are slow rising outputs driving 3 side loads (a2111oi_0 D1 -16.9%, -1.9% with linear side loads): the loads draw more charge before the delay threshold than a constant capacitance; a window holding more charge (settle) is pessimistic elsewhere (+11.3% worst) | issue 12; jaggedpin pincap (reports/pincap.md) |
 | pincap-chains/tt_025C_1v80/sky130_fd_sc_hd/rc/median | median abs error of the same 40 random chains x rise/fall of the eleven cells | 2% | 2.64% (mean -1.1%) | as the row above: with linear side loads of the same values 1.70%; the best other window (out50) 2.72%, the shipped pin capacitances 3.46% (reports/pincap.md) | issue 12; jaggedpin pincap (reports/pincap.md) |
-| characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_bleeder_1/rc | lpflow_bleeder_1 characterised from the rc netlist | characterised | failed | its five transistors are sky130_fd_pr__special_nfet_01v8, which neither the binned model library (libs.tech/ngspice/sky130.lib.spice, section tt) nor libs.tech/combined defines (grep: only special_nfet_pass_flash and the sonos devices); the run stops before simulation with the model named | issue 12; make library (reports/library.md); tests/test_static_cells.py |
-| characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_bleeder_1/plain | lpflow_bleeder_1 characterised from the plain netlist | characterised | failed | as rc: the kit's own netlist uses sky130_fd_pr__special_nfet_01v8 too, which no ngspice model file of the kit defines | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/rc | macro_sparecell characterised from the rc netlist | characterised | failed | Magic 8.3.629 extresist is killed by SIGSEGV on the flattened layout (7 standard-cell instances: 2 inv_2, 2 nand2_2, 2 nor2_2, conb_1), after its 'Adding a_1499_47#' line, in 1.8 s; the C-only run succeeds; the shipped cell is a tie-low (LO = 0, no timing) | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/plain | macro_sparecell characterised from the plain netlist | characterised | failed | the kit's netlist is hierarchical (Xsky130_fd_sc_hd__nand2_2_1 ... instances of other cells), refused by name by characterize.ports: flattening the kit's subckts is not done yet | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/plain | lpflow_lsbuf_lh_isowell_4 characterised from the plain netlist | characterised | failed | the kit's SPICE netlist gives the output pull-down nfets (X0, X3, X13, X15) and the input nfets (X8, X10, X17, X18, X21) the source a_424_82#, a net that reaches no supply, where the cell's layout (Magic C-only and R+C) and its CDL have VGND: in DC with A=1 the output X sits at 1.800 V pulled up and 1.008 V pulled down through 1 Mohm, neither a logic level nor Z; the rc kind (from the layout) is not affected | issue 12; make library (reports/library.md); tests/test_supplies.py |

@@ -234,9 +234,10 @@ What the cell kinds need, each a module of arcs/:
   couples to most (VNB), so every signal net keeps its capacitance.
 A cell jaggedpin cannot characterise yet fails with an error naming it and is a row of GAPS.md: a
 hierarchical netlist (macro_sparecell; its R+C extraction is killed by SIGSEGV in Magic's
-extresist), a model no ngspice file of the kit defines (special_nfet_01v8 in lpflow_bleeder_1), a
-kit netlist that leaves a node unconnected (lpflow_lsbuf_lh_isowell_4 plain: its output and input
-nfets' source is a_424_82#, VGND in its layout and CDL). The plain kind needs no Magic run, so a
+extresist), a kit netlist that leaves a node unconnected (lpflow_lsbuf_lh_isowell_4 plain: its output and input
+nfets' source is a_424_82#, VGND in its layout and CDL). lpflow_bleeder_1 and the flip-flops use
+sky130_fd_pr__special_nfet_01v8, which the binned section defines in nfet_01v8's model file
+(sim.models finds it there). The plain kind needs no Magic run, so a
 cell Magic cannot extract is still characterised (or refused) from the kit's netlist.
 
 ## Pin capacitance (issue 12)
