@@ -21,6 +21,8 @@ from jaggedpin.liberty.write import write_library
 from jaggedpin.model import FF, Cell, Pin
 from jaggedpin.netlist import netlist_path, plain_netlist
 from jaggedpin.netlist.spicefile import parse
+from jaggedpin.paths import out_dir
+from jaggedpin.report import accuracy
 
 from conftest import make_libs
 
@@ -187,3 +189,34 @@ def test_d_before_doubled_moves_nothing(tmp_path):
     assert len(a) == 8
     assert np.allclose(a.delay, d.delay, rtol=1e-3, atol=0)
     assert np.allclose(a.transition, d.transition, rtol=5e-3, atol=0)
+
+
+# --- dfxtp_1 of make's sample against the kit's shipped tables ---------------------------------
+
+@pytest.fixture(scope="module")
+def flop():
+    """dfxtp_1's per-cell results (rc and plain) through the Makefile's `libs` target."""
+    return make_libs(LIB, CORNER, ["dfxtp_1"], ("rc", "plain"))
+
+
+def test_flop_accuracy_against_shipped(flop, gate):
+    """Median |error| of the rising_edge tables per output edge against the shipped ones: at most 10%
+    for rc, 25% for plain, or within its GAPS.md row's ceiling; CLK and D capacitance within 10% (rc)."""
+    points = accuracy.load_points([f"{LIB}__dfxtp_1"], LIB, CORNER, ["rc", "plain"], flop.build)
+    gate(accuracy.edge_verdicts(points) + accuracy.pincap_verdicts(points, "rc")[:-1])
+
+
+def test_flop_groups_match_shipped(flop):
+    """The ff group read back from our Liberty is the shipped one by logic; the timing groups are the
+    shipped ones (related_pin, timing_sense, timing_type); CLK is the clock."""
+    cell = f"{LIB}__dfxtp_1"
+    ship = kit.shipped_cell(cell, LIB, CORNER)
+    for kind in ("rc", "plain"):
+        [m] = read_library(out_dir(flop.build, LIB, CORNER, kind) / f"{cell}.lib")[1]
+        b = sq.Behaviour(m.ff, "CLK", True, {o: m.pins[o].function for o in m.outputs}, ("D",))
+        assert sq.same_ff(m.inputs, b, ship) is None
+        ours = sorted((t.related_pin, t.timing_sense, t.timing_type) for _, t in m.timing_groups())
+        theirs = sorted((t.related_pin, t.timing_sense, t.timing_type) for _, t in ship.timing_groups()
+                        if t.timing_type in co.KIND.timing_types)
+        assert ours == theirs == [("CLK", "non_unate", "rising_edge")]
+        assert (m.pins["CLK"].clock, m.pins["D"].clock) == (True, False)

@@ -39,6 +39,8 @@ point at the report where they were measured.
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__inv_1/rc/rise | median abs error vs shipped, inv_1 rc rise | 10% | 24.2% | the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) | issue 12; tests/test_release.py::test_accuracy_against_shipped_tables |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__buf_1/rc/rise | median abs error vs shipped, buf_1 rc rise | 10% | 13.5% | p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) | issue 12; tests/test_release.py::test_accuracy_against_shipped_tables |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__a21oi_1/rc/rise | median abs error vs shipped, a21oi_1 rc rise | 10% | 11.4% | p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) | issue 12; make (reports/release1.md) |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1/rc/rise | median abs error vs shipped, dfxtp_1 rc rise (rising_edge CLK->Q) | 10% | 11.3% | measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) | issue 21; tests/test_sequential.py::test_flop_accuracy_against_shipped |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1/plain/fall | median abs error vs shipped, dfxtp_1 plain fall (rising_edge CLK->Q) | 25% | 36.1% | the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) | issue 21; tests/test_sequential.py::test_flop_accuracy_against_shipped |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__nand2_8/plain/fall | median abs error vs shipped, nand2_8 plain fall | 25% | 37.6% | the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) | issue 12; make (reports/release1.md) |
 | offgrid/tt_025C_1v80/sky130_fd_sc_hd__inv_1/rc/A->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, inv_1 rc A->Y cell_fall (tt_025C_1v80) | 5% | 7.14% = 0.87 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.639 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -12.13 ps) and its curvature between 13x13 points costs 0.87 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
 | offgrid/tt_025C_1v80/sky130_fd_sc_hd__inv_1/plain/A->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, inv_1 plain A->Y cell_fall (tt_025C_1v80) | 5% | 9.66% = 1.95 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.789 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 20.20 ps) and its curvature between 13x13 points costs 1.95 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
@@ -84,74 +86,71 @@ point at the report where they were measured.
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/rc | macro_sparecell characterised from the rc netlist | characterised | failed | Magic 8.3.629 extresist is killed by SIGSEGV on the flattened layout (7 standard-cell instances: 2 inv_2, 2 nand2_2, 2 nor2_2, conb_1), after its 'Adding a_1499_47#' line, in 1.8 s; the C-only run succeeds; the shipped cell is a tie-low (LO = 0, no timing) | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/plain | macro_sparecell characterised from the plain netlist | characterised | failed | the kit's netlist is hierarchical (Xsky130_fd_sc_hd__nand2_2_1 ... instances of other cells), refused by name by characterize.ports: flattening the kit's subckts is not done yet | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/plain | lpflow_lsbuf_lh_isowell_4 characterised from the plain netlist | characterised | failed | the kit's SPICE netlist gives the output pull-down nfets (X0, X3, X13, X15) and the input nfets (X8, X10, X17, X18, X21) the source a_424_82#, a net that reaches no supply, where the cell's layout (Magic C-only and R+C) and its CDL have VGND: in DC with A=1 the output X sits at 1.800 V pulled up and 1.008 V pulled down through 1 Mohm, neither a logic level nor Z; the rc kind (from the layout) is not affected | issue 12; make library (reports/library.md); tests/test_supplies.py |
-| notbuilt/cell/sky130_fd_sc_hd/dfbbn | dfbbn_1, dfbbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
-| notbuilt/cell/sky130_fd_sc_hd/dfbbp | dfbbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
-| notbuilt/cell/sky130_fd_sc_hd/dfrbp | dfrbp_1, dfrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
-| notbuilt/cell/sky130_fd_sc_hd/dfrtn | dfrtn_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
-| notbuilt/cell/sky130_fd_sc_hd/dfrtp | dfrtp_1, dfrtp_2, dfrtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
-| notbuilt/cell/sky130_fd_sc_hd/dfsbp | dfsbp_1, dfsbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
-| notbuilt/cell/sky130_fd_sc_hd/dfstp | dfstp_1, dfstp_2, dfstp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 30 |
-| notbuilt/cell/sky130_fd_sc_hd/dfxbp | dfxbp_1, dfxbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 21 |
-| notbuilt/cell/sky130_fd_sc_hd/dfxtp | dfxtp_1, dfxtp_2, dfxtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 21 |
-| notbuilt/cell/sky130_fd_sc_hd/dlclkp | dlclkp_1, dlclkp_2, dlclkp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `statetable` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/dlrbn | dlrbn_1, dlrbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/dlrbp | dlrbp_1, dlrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/dlrtn | dlrtn_1, dlrtn_2, dlrtn_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/dlrtp | dlrtp_1, dlrtp_2, dlrtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/dlxbn | dlxbn_1, dlxbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/dlxbp | dlxbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/dlxtn | dlxtn_1, dlxtn_2, dlxtn_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/dlxtp | dlxtp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/edfxbp | edfxbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/edfxtp | edfxtp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/lpflow_inputisolatch | lpflow_inputisolatch_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `latch` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/sdfbbn | sdfbbn_1, sdfbbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/sdfbbp | sdfbbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/sdfrbp | sdfrbp_1, sdfrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/sdfrtn | sdfrtn_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/sdfrtp | sdfrtp_1, sdfrtp_2, sdfrtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/sdfsbp | sdfsbp_1, sdfsbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/sdfstp | sdfstp_1, sdfstp_2, sdfstp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/sdfxbp | sdfxbp_1, sdfxbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/sdfxtp | sdfxtp_1, sdfxtp_2, sdfxtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/sdlclkp | sdlclkp_1, sdlclkp_2, sdlclkp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `statetable` group; characterize.cell refuses a sequential cell by name | issue 32 |
-| notbuilt/cell/sky130_fd_sc_hd/sedfxbp | sedfxbp_1, sedfxbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hd/sedfxtp | sedfxtp_1, sedfxtp_2, sedfxtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | issue 31 |
-| notbuilt/cell/sky130_fd_sc_hdll/dfrtp | dfrtp_1, dfrtp_2, dfrtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 30 |
-| notbuilt/cell/sky130_fd_sc_hdll/dfstp | dfstp_1, dfstp_2, dfstp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 30 |
-| notbuilt/cell/sky130_fd_sc_hdll/dlrtn | dlrtn_1, dlrtn_2, dlrtn_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
-| notbuilt/cell/sky130_fd_sc_hdll/dlrtp | dlrtp_1, dlrtp_2, dlrtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
-| notbuilt/cell/sky130_fd_sc_hdll/dlxtn | dlxtn_1, dlxtn_2, dlxtn_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
-| notbuilt/cell/sky130_fd_sc_hdll/sdfbbp | sdfbbp_1 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
-| notbuilt/cell/sky130_fd_sc_hdll/sdfrbp | sdfrbp_1, sdfrbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
-| notbuilt/cell/sky130_fd_sc_hdll/sdfrtn | sdfrtn_1 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
-| notbuilt/cell/sky130_fd_sc_hdll/sdfrtp | sdfrtp_1, sdfrtp_2, sdfrtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
-| notbuilt/cell/sky130_fd_sc_hdll/sdfsbp | sdfsbp_1, sdfsbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
-| notbuilt/cell/sky130_fd_sc_hdll/sdfstp | sdfstp_1, sdfstp_2, sdfstp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
-| notbuilt/cell/sky130_fd_sc_hdll/sdfxbp | sdfxbp_1, sdfxbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
-| notbuilt/cell/sky130_fd_sc_hdll/sdfxtp | sdfxtp_1, sdfxtp_2, sdfxtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
-| notbuilt/cell/sky130_fd_sc_hdll/sdlclkp | sdlclkp_1, sdlclkp_2, sdlclkp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `statetable` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
-| notbuilt/cell/sky130_fd_sc_hdll/sedfxbp | sedfxbp_1, sedfxbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.cell refuses a sequential cell by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
-| notbuilt/timing_type/sky130_fd_sc_hd/clear | timing_type clear written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 38 timing groups of 32 cells of hd (families dfbbn, dfbbp, dfrbp, dfrtn, dfrtp, dfsbp, dlrbn, dlrbp, dlrtn, dlrtp, sdfbbn, sdfbbp, sdfrbp, sdfrtn, sdfrtp, sdfsbp; hdll: 18 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/falling_edge | timing_type falling_edge written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 24 timing groups of 16 cells of hd (families dfbbn, dfrtn, dlrbn, dlrtn, dlxbn, dlxtn, sdfbbn, sdfrtn; hdll: 7 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/hold_falling | timing_type hold_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 20 timing groups of 14 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, dlxbp, dlxtp, lpflow_inputisolatch, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 32; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/hold_rising | timing_type hold_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 107 timing groups of 55 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrtn, dlxbn, dlxtn, edfxbp, edfxtp, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 33 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 26; its cells: issues 21, 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/min_pulse_width | timing_type min_pulse_width written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 113 timing groups of 69 cells of hd (families dfbbn, dfbbp, dfrbp, dfrtn, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrbp, dlrtn, dlrtp, dlxbn, dlxbp, dlxtn, dlxtp, edfxbp, edfxtp, lpflow_inputisolatch, sdfbbn, sdfbbp, sdfrbp, sdfrtn, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 37 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 21, 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/non_seq_hold_rising | timing_type non_seq_hold_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 6 cells of hd (families dfbbn, dfbbp, sdfbbn, sdfbbp; hdll: 1 cell); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issues 30, 31 |
-| notbuilt/timing_type/sky130_fd_sc_hd/non_seq_setup_rising | timing_type non_seq_setup_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 6 cells of hd (families dfbbn, dfbbp, sdfbbn, sdfbbp; hdll: 1 cell); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issues 30, 31 |
-| notbuilt/timing_type/sky130_fd_sc_hd/preset | timing_type preset written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 30 timing groups of 24 cells of hd (families dfbbn, dfbbp, dfrbp, dfsbp, dfstp, dlrbn, dlrbp, sdfbbn, sdfbbp, sdfrbp, sdfsbp, sdfstp; hdll: 11 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/recovery_falling | timing_type recovery_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 15 timing groups of 11 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/recovery_rising | timing_type recovery_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 29 timing groups of 27 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dlrbn, dlrtn, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp; hdll: 20 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/removal_falling | timing_type removal_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 15 timing groups of 11 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/removal_rising | timing_type removal_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 29 timing groups of 27 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dlrbn, dlrtn, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp; hdll: 20 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/rising_edge | timing_type rising_edge written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 67 timing groups of 47 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlrbp, dlrtp, dlxbp, dlxtp, edfxbp, edfxtp, lpflow_inputisolatch, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sedfxbp, sedfxtp; hdll: 27 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 21; its cells: issues 21, 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/setup_falling | timing_type setup_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 20 timing groups of 14 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, dlxbp, dlxtp, lpflow_inputisolatch, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 32; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/setup_rising | timing_type setup_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 107 timing groups of 55 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrtn, dlxbn, dlxtn, edfxbp, edfxtp, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 33 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | issue 26; its cells: issues 21, 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hdll/combinational_fall | timing_type combinational_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 3 timing groups of 3 cells of hdll (families sdlclkp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issue 32 |
-| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_disable_fall | timing_type three_state_disable_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet |
-| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_disable_rise | timing_type three_state_disable_rise written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet |
-| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_enable_fall | timing_type three_state_enable_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet |
-| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_enable_rise | timing_type three_state_enable_rise written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/cell/sky130_fd_sc_hd/dfbbn | dfbbn_1, dfbbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfbbp | dfbbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfrbp | dfrbp_1, dfrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfrtn | dfrtn_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfrtp | dfrtp_1, dfrtp_2, dfrtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfsbp | dfsbp_1, dfsbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dfstp | dfstp_1, dfstp_2, dfstp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
+| notbuilt/cell/sky130_fd_sc_hd/dlclkp | dlclkp_1, dlclkp_2, dlclkp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `statetable` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlrbn | dlrbn_1, dlrbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlrbp | dlrbp_1, dlrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlrtn | dlrtn_1, dlrtn_2, dlrtn_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlrtp | dlrtp_1, dlrtp_2, dlrtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlxbn | dlxbn_1, dlxbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlxbp | dlxbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `latch` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlxtn | dlxtn_1, dlxtn_2, dlxtn_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/dlxtp | dlxtp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `latch` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/edfxbp | edfxbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/edfxtp | edfxtp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/lpflow_inputisolatch | lpflow_inputisolatch_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `latch` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfbbn | sdfbbn_1, sdfbbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfbbp | sdfbbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfrbp | sdfrbp_1, sdfrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfrtn | sdfrtn_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfrtp | sdfrtp_1, sdfrtp_2, sdfrtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfsbp | sdfsbp_1, sdfsbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfstp | sdfstp_1, sdfstp_2, sdfstp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfxbp | sdfxbp_1, sdfxbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdfxtp | sdfxtp_1, sdfxtp_2, sdfxtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sdlclkp | sdlclkp_1, sdlclkp_2, sdlclkp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `statetable` group; characterize.sequential refuses its family by name | issue 32 |
+| notbuilt/cell/sky130_fd_sc_hd/sedfxbp | sedfxbp_1, sedfxbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hd/sedfxtp | sedfxtp_1, sedfxtp_2, sedfxtp_4 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/dfrtp | dfrtp_1, dfrtp_2, dfrtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 30 |
+| notbuilt/cell/sky130_fd_sc_hdll/dfstp | dfstp_1, dfstp_2, dfstp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 30 |
+| notbuilt/cell/sky130_fd_sc_hdll/dlrtn | dlrtn_1, dlrtn_2, dlrtn_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
+| notbuilt/cell/sky130_fd_sc_hdll/dlrtp | dlrtp_1, dlrtp_2, dlrtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
+| notbuilt/cell/sky130_fd_sc_hdll/dlxtn | dlxtn_1, dlxtn_2, dlxtn_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `latch` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfbbp | sdfbbp_1 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfrbp | sdfrbp_1, sdfrbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfrtn | sdfrtn_1 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfrtp | sdfrtp_1, sdfrtp_2, sdfrtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfsbp | sdfsbp_1, sdfsbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfstp | sdfstp_1, sdfstp_2, sdfstp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfxbp | sdfxbp_1, sdfxbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdfxtp | sdfxtp_1, sdfxtp_2, sdfxtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/cell/sky130_fd_sc_hdll/sdlclkp | sdlclkp_1, sdlclkp_2, sdlclkp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `statetable` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
+| notbuilt/cell/sky130_fd_sc_hdll/sedfxbp | sedfxbp_1, sedfxbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
+| notbuilt/timing_type/sky130_fd_sc_hd/clear | timing_type clear written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 38 timing groups of 32 cells of hd (families dfbbn, dfbbp, dfrbp, dfrtn, dfrtp, dfsbp, dlrbn, dlrbp, dlrtn, dlrtp, sdfbbn, sdfbbp, sdfrbp, sdfrtn, sdfrtp, sdfsbp; hdll: 18 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/falling_edge | timing_type falling_edge written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 24 timing groups of 16 cells of hd (families dfbbn, dfrtn, dlrbn, dlrtn, dlxbn, dlxtn, sdfbbn, sdfrtn; hdll: 7 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/hold_falling | timing_type hold_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 20 timing groups of 14 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, dlxbp, dlxtp, lpflow_inputisolatch, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 32; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/hold_rising | timing_type hold_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 107 timing groups of 55 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrtn, dlxbn, dlxtn, edfxbp, edfxtp, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 33 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 26; its cells: issues 21, 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/min_pulse_width | timing_type min_pulse_width written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 113 timing groups of 69 cells of hd (families dfbbn, dfbbp, dfrbp, dfrtn, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrbp, dlrtn, dlrtp, dlxbn, dlxbp, dlxtn, dlxtp, edfxbp, edfxtp, lpflow_inputisolatch, sdfbbn, sdfbbp, sdfrbp, sdfrtn, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 37 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 21, 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/non_seq_hold_rising | timing_type non_seq_hold_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 6 cells of hd (families dfbbn, dfbbp, sdfbbn, sdfbbp; hdll: 1 cell); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issues 30, 31 |
+| notbuilt/timing_type/sky130_fd_sc_hd/non_seq_setup_rising | timing_type non_seq_setup_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 6 cells of hd (families dfbbn, dfbbp, sdfbbn, sdfbbp; hdll: 1 cell); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issues 30, 31 |
+| notbuilt/timing_type/sky130_fd_sc_hd/preset | timing_type preset written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 30 timing groups of 24 cells of hd (families dfbbn, dfbbp, dfrbp, dfsbp, dfstp, dlrbn, dlrbp, sdfbbn, sdfbbp, sdfrbp, sdfsbp, sdfstp; hdll: 11 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/recovery_falling | timing_type recovery_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 15 timing groups of 11 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/recovery_rising | timing_type recovery_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 29 timing groups of 27 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dlrbn, dlrtn, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp; hdll: 20 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/removal_falling | timing_type removal_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 15 timing groups of 11 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/removal_rising | timing_type removal_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 29 timing groups of 27 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dlrbn, dlrtn, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp; hdll: 20 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/setup_falling | timing_type setup_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 20 timing groups of 14 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, dlxbp, dlxtp, lpflow_inputisolatch, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 32; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/setup_rising | timing_type setup_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 107 timing groups of 55 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrtn, dlxbn, dlxtn, edfxbp, edfxtp, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 33 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 26; its cells: issues 21, 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hdll/combinational_fall | timing_type combinational_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 3 timing groups of 3 cells of hdll (families sdlclkp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issue 32 |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_disable_fall | timing_type three_state_disable_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_disable_rise | timing_type three_state_disable_rise written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_enable_fall | timing_type three_state_enable_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_enable_rise | timing_type three_state_enable_rise written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet |
 | notbuilt/group/sky130_fd_sc_hd/cell_leakage_power | cell_leakage_power written | built | not built | the shipped tt_025C_1v80 Liberty gives it to 428 of 428 hd cells, 324 of 324 hdll cells; no kind in arcs.KINDS writes it (their groups: timing) | issue 34 |
 | notbuilt/group/sky130_fd_sc_hd/internal_power | internal_power written | built | not built | the shipped tt_025C_1v80 Liberty gives it to 416 of 428 hd cells, 318 of 324 hdll cells; no kind in arcs.KINDS writes it (their groups: timing) | issue 35 |
 | notbuilt/group/sky130_fd_sc_hd/leakage_power | leakage_power written | built | not built | the shipped tt_025C_1v80 Liberty gives it to 416 of 428 hd cells, 309 of 324 hdll cells; no kind in arcs.KINDS writes it (their groups: timing) | issue 34 |
@@ -178,7 +177,6 @@ point at the report where they were measured.
 | notbuilt/fault/verify/pin_capacitance_x2 | planted fault caught by verify: one pin's capacitance x2 | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_pin_capacitance_x2 | issue 22 |
 | notbuilt/fault/verify/rise_fall_constraint_swapped | planted fault caught by verify: rise_constraint and fall_constraint swapped on one table | built | not built | issue 26 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_constraint_swapped | issue 26 |
 | notbuilt/fault/verify/rise_fall_power_swapped | planted fault caught by verify: rise_power and fall_power swapped | built | not built | issue 35 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_power_swapped | issue 35 |
-| notbuilt/fault/verify/rising_edge_to_falling_edge | planted fault caught by verify: a clock-to-output arc's rising_edge flipped to falling_edge | built | not built | issue 21 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_rising_edge_to_falling_edge | issue 21 |
 | notbuilt/fault/verify/sce_setup_on_d | planted fault caught by verify: SCE's setup table moved onto D | built | not built | issue 31 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_sce_setup_on_d | issue 31 |
 | notbuilt/fault/verify/table_x2 | planted fault caught by verify: one table x2 | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_table_x2 | issue 22 |
 | notbuilt/fault/verify/three_state_enable_disable_swapped | planted fault caught by verify: three_state_enable and three_state_disable swapped | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_three_state_enable_disable_swapped | issue 22 |
