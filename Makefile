@@ -41,7 +41,7 @@ PATH_DONE   := $(DONE)/path__$(LIB)__$(CORNER)
 ELMORE_DONE := $(DONE)/elmore__$(LIB)__$(CORNER)
 ELMORE_CELLS := nand4_1 a2111oi_0
 
-.PHONY: all everything libs merge test compare bench check clean venv sample netlists netlist-files corners \
+.PHONY: all everything libs merge test compare bench check clean venv sample netlists netlist-files corners flops \
         corner-libs twins effort path elmore effort-corners path-corners corners-report gaps release library \
         netlists-sky130_fd_sc_hdll
 .DELETE_ON_ERROR:
@@ -178,6 +178,12 @@ clean:
 
 bench: $(STAMP)
 	$(JP) --lib $(LIB) --corner $(CORNER) bench $(CELLS) --jobs 2
+
+# the flip-flops built so far (issue 21), rc and plain, against the shipped tables: reports/flops/
+FLOPS := dfxtp_1 dfxtp_2 dfxtp_4 dfxbp_1 dfxbp_2
+flops: $(STAMP)
+	$(MAKE) CELLS="$(FLOPS)" libs
+	$(JP) --lib $(LIB) --corner $(CORNER) compare $(FLOPS) --reports reports/flops
 
 # the merged library of the default cells, committed as a small sample
 sample: $(call MERGED,rc)

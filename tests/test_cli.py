@@ -30,9 +30,10 @@ def test_unknown_cell_is_named(tmp_path):
 
 
 def test_sequential_cell_is_refused_by_name(tmp_path):
-    p = _run(tmp_path, "characterize", "dfxtp_1")
+    """A flop of a family not built yet (dfrtp: an asynchronous reset) is refused by name."""
+    p = _run(tmp_path, "characterize", "dfrtp_1")
     assert p.returncode == 2
-    assert "sky130_fd_sc_hd__dfxtp_1" in p.stderr and "sequential" in p.stderr
+    assert "sky130_fd_sc_hd__dfrtp_1" in p.stderr and "sequential" in p.stderr and "dfrtp" in p.stderr
 
 
 def test_merge_of_missing_cells_names_them(tmp_path):
