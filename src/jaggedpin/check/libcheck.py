@@ -29,8 +29,9 @@ REGISTERED = {"counter4": tools.Registered("counter4", CASES / "counter4.v", CAS
 def netlist_kind(path: Path, build: Path, lib: str, corner: str) -> str | None:
     """The netlist kind a library file was characterised from, where build/ puts it (the merged
     library of a kind, or a per-cell file in a kind's folder); None for a file elsewhere."""
+    path = Path(path)
     for kind in ("rc", "plain", "c"):
-        if Path(path) == merged_path(lib, corner, kind, build) or Path(path).parent == out_dir(build, lib, corner, kind):
+        if path == merged_path(lib, corner, kind, build) or path.parent == out_dir(build, lib, corner, kind):
             return kind
     return None
 
@@ -61,7 +62,8 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
         return False
     ours = tools.sta_registers([path], y.netlist, design.name, design.sdc, work / f"sta_{design.name}")
     shipped_lib = kit.liberty_path(lib, corner)
-    shipped = tools.sta_registers([shipped_lib], y.netlist, design.name, design.sdc, work / f"sta_{design.name}_shipped")
+    shipped = tools.sta_registers([shipped_lib], y.netlist, design.name, design.sdc,
+                                  work / f"sta_{design.name}_shipped")
     liberty = tools.edge_group_problems(models)
     verdict = tools.register_gate(label, ours, flops, liberty)
     ok &= verdict.ok
@@ -78,7 +80,8 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
     rows = tools.clock_to_q_rows(ours, shipped, flops)
     for r in rows:
         log(f"  {r.port} {r.edge}: clock-to-Q {tools.fmt_ps(r.ours)} ours, {tools.fmt_ps(r.shipped)} shipped "
-            f"({r.error_pct:+.1f}%); arrival {tools.fmt_ps(r.ours_arrival)} ours, {tools.fmt_ps(r.shipped_arrival)} shipped")
+            f"({r.error_pct:+.1f}%); arrival {tools.fmt_ps(r.ours_arrival)} ours, "
+            f"{tools.fmt_ps(r.shipped_arrival)} shipped")
     kind = netlist_kind(path, build, lib, corner)
     if kind not in bounds.ACCURACY:
         log(f"  clock-to-Q against shipped: reported, not judged ({path} is of netlist kind {kind or 'unknown'}, "

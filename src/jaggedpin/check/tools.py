@@ -172,8 +172,9 @@ class YosysResult:
 
 
 def yosys_map(liberty: Path, design: Path, top: str, workdir: Path, dont_use=()) -> YosysResult:
-    """Map a design with abc onto the library, leaving out the cells in dont_use; report the cells
-    `stat` counts."""
+    """Map a design onto the library (registers with dfflibmap, the rest with abc, which leaves out the
+    cells in dont_use); report the cells `stat` counts.  A register the library has no flop for stops
+    Yosys: ToolError."""
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = workdir / f"{top}.mapped.v"
     script = (f"source {TCL / 'yosys.tcl'}\n"
@@ -226,7 +227,8 @@ def yosys_problems(result: YosysResult, ours: set[str], flops: set[str] = frozen
     if flops:
         mapped = sum(n for c, n in result.cells.items() if c in flops)
         if mapped != registers:
-            found.append(f"{mapped} of our flops ({', '.join(sorted(flops))}) mapped, the design has {registers} registers")
+            found.append(f"{mapped} of our flops ({', '.join(sorted(flops))}) mapped, "
+                         f"the design has {registers} registers")
     if not result.cells:
         found.append(f"stat counted no cells in the mapped design (log: {result.netlist.parent})")
     return found

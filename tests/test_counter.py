@@ -1,0 +1,261 @@
+"""Issue 21's tool checks: the registered counter (tests/cases/counter4.v) mapped with dfflibmap onto
+our flop (sky130_fd_sc_hd__dfxtp_1) and abc onto our cells, then timed by OpenSTA from its SDC's clock
+(tests/cases/counter4.sdc), on our library and on the shipped one; each check shown failing just past
+its limit.
+
+References: the tools' own output (Yosys 0.69 `stat`, OpenSTA 3.1.0's report_checks) and the kit's
+shipped Liberty, read where it lies, timing the same mapped netlist with the same SDC.  The library
+is the make sample's per-cell results (what `make` built under build/) merged in a folder of the
+test's own; a missing one fails naming the make command that builds it.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from jaggedpin import kit
+from jaggedpin.check import libcheck, tools
+from jaggedpin.errors import MissingInput
+from jaggedpin.liberty.merge import merge
+from jaggedpin.liberty.read import read_models
+from jaggedpin.liberty.write import write_library
+from jaggedpin.paths import merged_path
+from jaggedpin.report import bounds
+
+from conftest import BUILD
+
+LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
+FLOP = f"{LIB}__dfxtp_1"
+# the Makefile's CELLS, the make sample: the library `make check` reads.  (abc needs a buffer, buf_1,
+# and a two-input gate: on only the five cells it maps the counter onto from the whole sample, inv_1,
+# nand4_1, nor3_2, a21oi_1, o21ai_2, its &nf mapper aborts on an assertion, Yosys exits 1.)
+SAMPLE = "inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1"
+CELLS = [f"{LIB}__{c}" for c in SAMPLE.split()]
+KINDS = ("rc", "plain")
+CASES = Path(__file__).parent / "cases"
+COUNTER = libcheck.REGISTERED["counter4"]
+RISING = "timing_type : rising_edge;"
+
+
+def merged(kind: str, build: Path) -> Path:
+    """CELLS' per-cell results of one netlist kind (what `make` built) merged where `make merge` would
+    put them under `build` (so check_libraries knows the kind); a missing one fails the test with the
+    command that builds it."""
+    try:
+        return merge(CELLS, LIB, CORNER, kind, BUILD, merged_path(LIB, CORNER, kind, build))
+    except MissingInput as e:
+        pytest.fail(f"{e} (the counter's library needs the make sample and dfxtp_1)", pytrace=False)
+
+
+@pytest.fixture(scope="module", params=KINDS)
+def counter(request, tmp_path_factory):
+    """One kind's library with the flop, the counter mapped onto it and timed on it and on the
+    shipped library."""
+    kind = request.param
+    work = tmp_path_factory.mktemp(f"counter_{kind}")
+    lib = merged(kind, work / "build")
+    models = read_models(lib)
+    flops = tools.flops(models)
+    multi = [m.name for m in models if len(m.outputs) > 1]
+    y = tools.yosys_map(lib, COUNTER.verilog, COUNTER.name, work / "yosys", dont_use=multi)
+    ours = tools.sta_registers([lib], y.netlist, COUNTER.name, COUNTER.sdc, work / "sta")
+    shipped = tools.sta_registers([kit.liberty_path(LIB, CORNER)], y.netlist, COUNTER.name, COUNTER.sdc,
+                                  work / "shipped")
+    return SimpleNamespace(kind=kind, lib=lib, models=models, flops=flops, mapping=y, ours=ours, shipped=shipped,
+                           build=work / "build", work=work, label=f"{lib.stem}/{COUNTER.name}")
+
+
+def plant(lib: Path, old: str, new: str, path: Path) -> Path:
+    """A copy of a library with one edit, which must match exactly once."""
+    text = lib.read_text()
+    if text.count(old) != 1 or old == new:
+        raise ValueError(f"fault {old!r} -> {new!r} matches {text.count(old)} times in {lib}, not once")
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# --- the positive case: our flop, 4 of them, every output timed from the clock ---------------------
+
+def test_counter_maps_onto_our_flops(counter, gate):
+    """dfflibmap puts the counter's 4 registers onto dfxtp_1 and abc the rest onto our cells: stat
+    counts only our cells, 4 flops, no warning (tools.yosys_gate)."""
+    y = counter.mapping
+    assert counter.flops == {FLOP: tools.Flop("CLK", "rise")}, counter.flops
+    assert y.cells.get(FLOP) == COUNTER.registers, y.cells
+    gate([tools.yosys_gate(counter.label, y, {m.name for m in counter.models}, set(counter.flops),
+                           COUNTER.registers)])
+
+
+def test_counter_timed_from_its_clock(counter, gate, summary):
+    """OpenSTA on our library and on the shipped one: for each of q[3:0] and each edge a path from a
+    dfxtp_1 clock pin, launched on clk's rising edge, constrained by clk (set_output_delay), its first
+    stage CLK -> Q of a dfxtp_1; no warning (tools.register_gate)."""
+    for label, timing in ((counter.label, counter.ours), (f"shipped/{COUNTER.name}", counter.shipped)):
+        ports = sorted((p.port, p.edge) for p in timing.paths)
+        assert ports == [(f"q[{b}]", e) for b in range(4) for e in ("fall", "rise")], ports
+        assert all(p.clock == "clk" and p.launch == "rise" and p.required is not None for p in timing.paths)
+    rows = tools.clock_to_q_rows(counter.ours, counter.shipped, counter.flops)
+    for r in rows:      # q drives its port directly: the path is the clock-to-Q stage alone
+        assert r.q_edge == r.edge and r.ours == pytest.approx(r.ours_arrival, abs=1e-15), r
+        summary(f"counter4 {counter.kind} {r.port} {r.edge}: clock-to-Q ours vs shipped",
+                f"{tools.fmt_ps(r.ours)} vs {tools.fmt_ps(r.shipped)} ({r.error_pct:+.1f}%)", "reported", True)
+    gate([tools.register_gate(counter.label, counter.ours, counter.flops, tools.edge_group_problems(counter.models)),
+          tools.register_gate(f"shipped/{COUNTER.name}", counter.shipped, counter.flops)])
+
+
+def test_counter_clock_to_q_against_shipped(counter, gate):
+    """Our clock-to-Q stage against the shipped library's on the same netlist, per Q edge, worst of the
+    4 flops: within the netlist kind's accuracy bound (report.bounds.ACCURACY), or its GAPS.md row."""
+    rows = tools.clock_to_q_rows(counter.ours, counter.shipped, counter.flops)
+    gate(tools.clock_to_q_verdicts(counter.label, rows, bounds.accuracy_bound(counter.kind)))
+
+
+def test_jaggedpin_check_maps_and_times_the_counter(counter):
+    """libcheck.check_libraries on the library with the flop: adder4 and compare4 as before, then the
+    counter mapped with dfflibmap and timed, each output's clock-to-Q printed against the shipped
+    value and judged (its verdict lines, whichever way the figure falls, are the clock_to_q_verdicts
+    test's)."""
+    lines = []
+    libcheck.check_libraries([counter.lib], counter.build, LIB, CORNER, log=lines.append)
+    name = counter.lib.name
+    for design in ("adder4", "compare4"):
+        assert any(x.startswith(f"Yosys {name} {design}:") and x.endswith(" ok") for x in lines), lines
+    assert any(x.startswith(f"Yosys {name} counter4 (dfflibmap):") and "dfxtp_1=4" in x and x.endswith(" ok")
+               for x in lines), lines
+    assert any(x.startswith(f"OpenSTA {name} counter4 (counter4.sdc): 8/8") and x.endswith(" ok") for x in lines), lines
+    assert sum("clock-to-Q" in x and "shipped" in x and "arrival" in x for x in lines) == 8, lines
+    judged = [x for x in lines if f"bound {bounds.ACCURACY[counter.kind].text()} ({counter.kind})" in x]
+    assert len(judged) == 2, lines
+
+
+def test_a_library_without_a_flop_skips_the_counter_and_says_so(tmp_path):
+    """tables.lib has no ff group: check_libraries maps adder4 and compare4 and prints that the counter
+    is skipped, and why."""
+    lines = []
+    assert libcheck.check_libraries([CASES / "tables.lib"], tmp_path, "jp", "tt", log=lines.append), lines
+    assert "Yosys/OpenSTA tables.lib counter4: skipped, the library has no flop (no cell with an ff group)" in lines
+
+
+# --- just past: each fault the checks must catch ----------------------------------------------------
+
+def test_dfflibmap_cannot_map_onto_a_library_without_a_flop(counter, tmp_path):
+    """The same cells without dfxtp_1: dfflibmap stops (Yosys exits 1) with `... cannot be
+    legalized: D flip-flops are not supported`, and check_registered FAILs on it."""
+    models = [m for m in counter.models if m.name != FLOP]
+    lib = write_library(models, kit.header(LIB, CORNER), tmp_path / "noflop.lib", "noflop")
+    with pytest.raises(tools.ToolError, match=r"cannot be legalized: D flip-flops are not supported"):
+        tools.yosys_map(lib, COUNTER.verilog, COUNTER.name, tmp_path / "yosys")
+    lines = []
+    assert not libcheck.check_registered(lib, models, COUNTER, tmp_path / "check", tmp_path, LIB, CORNER, [],
+                                         log=lines.append)
+    assert lines[0].startswith("Yosys noflop.lib counter4: FAIL") and "cannot be legalized" in lines[0], lines
+
+
+EDGE_FAULTS = {
+    # no clock-to-output arc at all: OpenSTA sees no register ("no valid objects specified for -from"
+    # if asked for its clock pins), so no path from the clock
+    "setup_rising-no-clock-to-q-fails": ("timing_type : setup_rising;", "OpenSTA finds no register clock pin"),
+    # the arc launched on clk's falling edge: OpenSTA times it from 5 ns, the fall of the 10 ns clock
+    "falling_edge-launched-on-the-fall-fails": ("timing_type : falling_edge;", "launched on the clk fall edge"),
+    # OpenSTA times a combinational CLK -> Q group of an ff cell exactly as rising_edge and says
+    # nothing: the Liberty's own group is read (tools.edge_group_problems)
+    "combinational-edge-group-missing-fails": ("timing_type : combinational;", "no rising_edge group from CLK"),
+}
+
+
+@pytest.mark.parametrize("new, names", EDGE_FAULTS.values(), ids=EDGE_FAULTS.keys())
+def test_register_gate_fails_on_the_flop_s_edge_group(counter, tmp_path, new, names):
+    """dfxtp_1's one rising_edge group given another timing_type in a copy of the library: the
+    counter's OpenSTA check (tools.register_gate, with the Liberty's edge groups) FAILs naming why.
+    The unchanged library passes (test_counter_timed_from_its_clock)."""
+    lib = plant(counter.lib, RISING, new, tmp_path / "fault.lib")
+    models = read_models(lib)
+    timing = tools.sta_registers([lib], counter.mapping.netlist, COUNTER.name, COUNTER.sdc, tmp_path / "sta")
+    v = tools.register_gate("fault/counter4", timing, counter.flops, tools.edge_group_problems(models))
+    assert v.status == "FAIL" and v.figure >= 1 and names in v.detail, v
+    if "combinational" in new:      # OpenSTA's own run is clean: only the Liberty check sees it
+        assert tools.register_problems(timing, counter.flops) == [], timing.stdout
+
+
+SDC_FAULTS = {
+    # no set_output_delay: the paths to q end at an unconstrained port (OpenSTA: "No paths found.")
+    "no-output-delay-unconstrained-fails": ("set_output_delay 0 -clock clk [all_outputs]\n", "",
+                                            "no path from a register's clock pin constrained by a clock"),
+    # the SDC's units not the library's: OpenSTA prints Warning 345 and goes on
+    "units-ps-warning-fails": ("set_units -time ns -capacitance pF", "set_units -time ps -capacitance pF",
+                               "Warning 345"),
+}
+
+
+@pytest.mark.parametrize("old, new, names", SDC_FAULTS.values(), ids=SDC_FAULTS.keys())
+def test_register_gate_fails_on_an_unconstrained_or_warned_path(counter, tmp_path, old, new, names):
+    """counter4.sdc with one edit, on our unchanged library: tools.register_gate FAILs naming it."""
+    text = COUNTER.sdc.read_text()
+    assert text.count(old) == 1, old
+    sdc = tmp_path / "fault.sdc"
+    sdc.write_text(text.replace(old, new))
+    timing = tools.sta_registers([counter.lib], counter.mapping.netlist, COUNTER.name, sdc, tmp_path / "sta")
+    v = tools.register_gate("fault/counter4", timing, counter.flops)
+    assert v.status == "FAIL" and v.figure >= 1 and names in v.detail, v
+
+
+# --- the gates' tables: just inside passes, one of each fault fails ----------------------------------
+
+OURS = {"jp_inv", "jp_nand2", "jp_dff"}
+REGS = {"jp_inv": 5, "jp_nand2": 6, "jp_dff": 4}
+YOSYS_CASES = {
+    "dfflibmap-4-flops-passes": (REGS, 0),
+    "dfflibmap-unmapped-dff-fails": ({**REGS, "jp_dff": 3, "$_DFF_P_": 1}, 2),       # left, and 3 of 4
+    "dfflibmap-unmapped-sdffe-fails": ({**REGS, "jp_dff": 0, "$_SDFFE_PP0P_": 4}, 2),
+    "dfflibmap-5-flops-fails": ({**REGS, "jp_dff": 5}, 1),
+    "dfflibmap-foreign-gate-fails": ({**REGS, "$_XOR_": 1}, 1),
+}
+
+
+@pytest.mark.parametrize("cells, problems", YOSYS_CASES.values(), ids=YOSYS_CASES.keys())
+def test_yosys_flop_table(cells, problems, tmp_path):
+    """A 4-register design on a library whose flop is jp_dff: exactly 4 jp_dff and only our cells
+    pass; a Yosys register type left in the netlist (named as one), a count other than 4, or a
+    foreign gate FAILs."""
+    result = tools.YosysResult(dict(cells), [], "", tmp_path / "counter4.mapped.v")
+    v = tools.yosys_gate("table/counter4", result, OURS, {"jp_dff"}, 4)
+    assert v.figure == problems and v.status == ("pass" if problems == 0 else "FAIL"), v
+    if any(c.startswith("$_") and "DFF" in c for c in cells):
+        assert "register left unmapped by dfflibmap" in v.detail, v
+
+
+def _rows(ratio: float, edge: str = "rise", missing: bool = False) -> list[tools.ClockToQRow]:
+    """Four flops at 300 ps shipped, ours `ratio` times it on one Q edge (the other edge exact)."""
+    rows = []
+    for b in range(4):
+        for e in ("rise", "fall"):
+            ours = 300e-12 * (ratio if e == edge else 1.0)
+            stage = None if (missing and e == edge and b == 2) else ours
+            rows.append(tools.ClockToQRow(f"q[{b}]", e, f"u{b}", e, stage, 300e-12, ours, 300e-12))
+    return rows
+
+
+CLK_TO_Q_CASES = {
+    "accuracy-rc-rise-+9.9%-passes": ("rc", _rows(1.099), {"rise": "pass", "fall": "pass"}),
+    "accuracy-rc-rise-+10.1%-fails": ("rc", _rows(1.101), {"rise": "FAIL", "fall": "pass"}),
+    "accuracy-rc-fall--10.1%-fails": ("rc", _rows(0.899, "fall"), {"rise": "pass", "fall": "FAIL"}),
+    "accuracy-plain-rise-+24.9%-passes": ("plain", _rows(1.249), {"rise": "pass", "fall": "pass"}),
+    "accuracy-plain-rise-+25.1%-fails": ("plain", _rows(1.251), {"rise": "FAIL", "fall": "pass"}),
+    "accuracy-rc-rise-stage-missing-fails": ("rc", _rows(1.0, missing=True), {"rise": "FAIL", "fall": "pass"}),
+}
+
+
+@pytest.mark.parametrize("kind, rows, status", CLK_TO_Q_CASES.values(), ids=CLK_TO_Q_CASES.keys())
+def test_clock_to_q_table(kind, rows, status):
+    """The clock-to-Q gate per Q edge: the worst |ours/shipped - 1| of its paths against the kind's
+    accuracy bound (10% rc, 25% plain): just inside passes, just past fails, a missing stage fails."""
+    verdicts = tools.clock_to_q_verdicts("table/counter4", rows, bounds.accuracy_bound(kind))
+    got = {v.gap_id.rsplit("-", 1)[1]: v for v in verdicts}
+    assert {e: v.status for e, v in got.items()} == status, verdicts
+    for e, v in got.items():
+        assert v.gap_id == f"tools/opensta/table/counter4/clk-to-q-{e}"
+        if v.status == "FAIL":
+            assert "not a row of GAPS.md" in v.message and (math.isnan(v.figure) or v.figure > v.bound.value), v

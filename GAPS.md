@@ -41,6 +41,8 @@ point at the report where they were measured.
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__a21oi_1/rc/rise | median abs error vs shipped, a21oi_1 rc rise | 10% | 11.4% | p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) | issue 12; make (reports/release1.md) |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1/rc/rise | median abs error vs shipped, dfxtp_1 rc rise (rising_edge CLK->Q) | 10% | 11.3% | measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) | issue 21; tests/test_sequential.py::test_flop_accuracy_against_shipped |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1/plain/fall | median abs error vs shipped, dfxtp_1 plain fall (rising_edge CLK->Q) | 25% | 36.1% | the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) | issue 21; tests/test_sequential.py::test_flop_accuracy_against_shipped |
+| tools/opensta/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain/counter4/clk-to-q-rise | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q rising | 25% | 29.7% | the plain netlist has no C of the layout: dfxtp_1 plain cell_rise -33.4% against the shipped table, rc +1.6% (the rc counter: 5.5%) | issue 21; tests/test_counter.py, make check |
+| tools/opensta/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain/counter4/clk-to-q-fall | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q falling | 25% | 38.4% | the plain netlist has no C of the layout: dfxtp_1 plain cell_fall -40.5%, with C (Magic C-only) its fall edge 6.9% (the rc counter: 8.0%) | issue 21; tests/test_counter.py, make check |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__nand2_8/plain/fall | median abs error vs shipped, nand2_8 plain fall | 25% | 37.6% | the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) | issue 12; make (reports/release1.md) |
 | offgrid/tt_025C_1v80/sky130_fd_sc_hd__inv_1/rc/A->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, inv_1 rc A->Y cell_fall (tt_025C_1v80) | 5% | 7.14% = 0.87 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.639 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -12.13 ps) and its curvature between 13x13 points costs 0.87 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
 | offgrid/tt_025C_1v80/sky130_fd_sc_hd__inv_1/plain/A->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, inv_1 plain A->Y cell_fall (tt_025C_1v80) | 5% | 9.66% = 1.95 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.789 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 20.20 ps) and its curvature between 13x13 points costs 1.95 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
