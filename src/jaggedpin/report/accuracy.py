@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import fcntl
 import json
+import os
 from pathlib import Path
 
 import numpy as np
@@ -355,8 +356,10 @@ def write_release1(acc: dict, cells: list[str], lib: str, corner: str, kinds: li
              f"{int(edges['within_bound'].eq(True).sum())} of {len(edges)} (cell, netlist, edge) rows within bound.", ""]
     if len(misses):
         if rdir == Path(reports):
-            lines += ["Rows over the bound, each a row of [GAPS.md](../GAPS.md) with its measured reason (the "
-                      "measurements: [causes.md](causes.md), hd tt_025C_1v80); the bound is not widened:", ""]
+            link = os.path.relpath(gaps.ROOT / "GAPS.md", rdir.resolve())
+            causes = os.path.relpath(gaps.ROOT / "reports" / "causes.md", rdir.resolve())
+            lines += [f"Rows over the bound, each a row of [GAPS.md]({link}) with its measured reason (the "
+                      f"measurements: [causes.md]({causes}), hd tt_025C_1v80); the bound is not widened:", ""]
         else:
             lines += ["Rows over the bound, each a row of [GAPS.md](../../GAPS.md) (the bound is not widened). What "
                       "was measured about each (the kit's side state, the C-only and plain netlists, the kit's own "

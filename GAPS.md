@@ -41,6 +41,14 @@ point at the report where they were measured.
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__a21oi_1/rc/rise | median abs error vs shipped, a21oi_1 rc rise | 10% | 11.4% | p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) | issue 12; make (reports/release1.md) |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1/rc/rise | median abs error vs shipped, dfxtp_1 rc rise (rising_edge CLK->Q) | 10% | 11.3% | measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) | issue 21; tests/test_sequential.py::test_flop_accuracy_against_shipped |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1/plain/fall | median abs error vs shipped, dfxtp_1 plain fall (rising_edge CLK->Q) | 25% | 36.1% | the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) | issue 21; tests/test_sequential.py::test_flop_accuracy_against_shipped |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxbp_1/rc/rise | median abs error vs shipped, dfxbp_1 rc rise (rising_edge CLK->Q) | 10% | 11.5% | measured: C-only netlist (no R) 5.5%, its rise_transition +2.9% against +14.9% with R: the R of the output stage, as dfxtp_1's | issue 21; make flops (reports/flops/release1.md) |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxbp_1/plain/fall | median abs error vs shipped, dfxbp_1 plain fall (rising_edge CLK->Q) | 25% | 33.9% | the plain netlist has no C of the layout: measured with C (Magic C-only) 8.5%; plain cell_fall -37.0% | issue 21; make flops (reports/flops/release1.md) |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxbp_2/plain/fall | median abs error vs shipped, dfxbp_2 plain fall (rising_edge CLK->Q) | 25% | 29.7% | the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% | issue 21; make flops (reports/flops/release1.md) |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxbp_2/plain/rise | median abs error vs shipped, dfxbp_2 plain rise (rising_edge CLK->Q) | 25% | 29.0% | the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0% | issue 21; make flops (reports/flops/release1.md) |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/plain/fall | median abs error vs shipped, dfxtp_2 plain fall (rising_edge CLK->Q) | 25% | 30.5% | the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% | issue 21; make flops (reports/flops/release1.md) |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/plain/rise | median abs error vs shipped, dfxtp_2 plain rise (rising_edge CLK->Q) | 25% | 27.4% | the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% | issue 21; make flops (reports/flops/release1.md) |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_4/plain/fall | median abs error vs shipped, dfxtp_4 plain fall (rising_edge CLK->Q) | 25% | 31.5% | the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% | issue 21; make flops (reports/flops/release1.md) |
+| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_4/plain/rise | median abs error vs shipped, dfxtp_4 plain rise (rising_edge CLK->Q) | 25% | 33.3% | the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4% | issue 21; make flops (reports/flops/release1.md) |
 | tools/opensta/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain/counter4/clk-to-q-rise | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q rising | 25% | 29.7% | the plain netlist has no C of the layout: dfxtp_1 plain cell_rise -33.4% against the shipped table, rc +1.6% (the rc counter: 5.5%) | issue 21; tests/test_counter.py, make check |
 | tools/opensta/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain/counter4/clk-to-q-fall | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q falling | 25% | 38.4% | the plain netlist has no C of the layout: dfxtp_1 plain cell_fall -40.5%, with C (Magic C-only) its fall edge 6.9% (the rc counter: 8.0%) | issue 21; tests/test_counter.py, make check |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__nand2_8/plain/fall | median abs error vs shipped, nand2_8 plain fall | 25% | 37.6% | the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) | issue 12; make (reports/release1.md) |
