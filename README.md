@@ -100,10 +100,10 @@ also plants a no-op through the same code and requires it to fail.
 .venv/bin/jaggedpin twins; .venv/bin/jaggedpin path-corners; .venv/bin/jaggedpin corners
 ```
 
-Any hd combinational cell name works (`jaggedpin characterize o311ai_1`): nothing is special-cased
-per cell. `--corner ss_n40C_1v44` (or any shipped corner) takes that corner's header and model section.
-Bad input gets an error naming the cell, arc or point (exit code 2); a sequential cell is refused
-by name.
+Any hd combinational cell name works (`jaggedpin characterize o311ai_1`), and the flip-flops dfxtp_*,
+dfxbp_*: nothing is special-cased per cell. `--corner ss_n40C_1v44` (or any shipped corner) takes that
+corner's header and model section. Bad input gets an error naming the cell, arc or point (exit code 2);
+a sequential cell of a family not built yet (dfrtp, sdfxtp, latches ...) is refused by name.
 
 ## What it needs
 
@@ -239,6 +239,48 @@ nfets' source is a_424_82#, VGND in its layout and CDL). lpflow_bleeder_1 and th
 sky130_fd_pr__special_nfet_01v8, which the binned section defines in nfet_01v8's model file
 (sim.models finds it there). The plain kind needs no Magic run, so a
 cell Magic cannot extract is still characterised (or refused) from the kit's netlist.
+
+## Flip-flops (issue 21)
+
+dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`make flops`:
+[reports/flops/release1.md](reports/flops/release1.md)); dfxtp_1 is in make's sample, so CI runs it.
+
+- **Behaviour from simulation** (characterize.sequential): a cell whose netlist has a feedback loop
+  (a stage gating, through others, a transistor of its own) is walked in one transient through every
+  single-input change of every input state (an Euler circuit, n 2^n steps, after a preamble that
+  pulses each input: the DC point left dfxtp_1 rc's slave latch balanced at 0.98 V). The outputs at
+  each step's end are explained as combinational or as one edge-triggered flop: the clock pin, its
+  edge, next_state, Q = IQ / Q_N = IQ_N; the `ff` group and `clock : true` are written and checked
+  equal to the shipped ones by logic. A loop alone decides nothing: xor3, fah and the isowell level
+  shifters have loops and walk out combinational. Other families are refused by name
+  (BUILT_FAMILIES), each a GAPS.md row.
+- **Clock-to-output** (arcs/clock_to_output.py): `timing_type : rising_edge`, non_unate, CLK -> Q
+  (and Q_N), on the combinational grid (13x13). Per point: a preload edge stores the level the
+  output must leave, the data change after the clock falls and are settled D_BEFORE = 2 ns before
+  the measured edge; delay from the clock's 2nd crossing (wave.measure.crossing n=2). D_BEFORE far
+  exceeds what the master needs: over dfxtp_1 rc's whole grid, 4 ns moves delays by at most 0.04%
+  and transitions 0.10%, and even 0.5 ns only 0.18% / 0.20% (tests/test_sequential.py runs the
+  doubling on the grid's corners).
+- **Capacitance**: CLK rise from the measured edge, CLK fall from the preload's falling edge, D from
+  its own edges (D changes while CLK is low), all in the `slew` window. dfxtp_1 rc: CLK +0.5%,
+  D -7.6% against the shipped values.
+- **Accuracy** (median |error| per cell and edge, rc / plain): dfxtp_1 rise 11.3 / 24.2, fall 5.5 /
+  36.1; dfxtp_2 6.5 / 27.4, 5.1 / 30.5; dfxtp_4 0.9 / 33.3, 6.3 / 31.5; dfxbp_1 11.5 / 24.9, 4.7 /
+  33.9; dfxbp_2 4.3 / 29.0, 3.5 / 29.7. The rc rises over 10% carry the output stage's R (C-only:
+  2.3%, 5.5%); the plain misses lack the layout's C (C-only 4.6-11.9%). Each is a GAPS.md row.
+- **Against ngspice off the grid** (check.clock_edges, its own clock train, three acting edges, the
+  other edges checked still): dfxtp_1 worst 0.5% (rc), 0.7% (plain); the planted rising_edge ->
+  falling_edge fault is caught on CLK->Q only.
+- **Tools**: Yosys `dfflibmap` + `abc` map tests/cases/counter4.v onto our library alone (4 dfxtp_1,
+  19 cells); OpenSTA times it with tests/cases/counter4.sdc (a 10 ns clock): clock-to-Q on our rc
+  Liberty within 5.5% (rise) and 8.0% (fall) of the shipped library's on the same netlist; plain
+  29.7% / 38.4% (GAPS.md rows). OpenSTA times a CLK->Q arc typed `combinational` as if it were
+  rising_edge, silently, so the check reads the Liberty's timing_type itself.
+- **Models**: the flops' sky130_fd_pr__special_nfet_01v8 (0.36/0.15 um) is defined by the binned
+  section in nfet_01v8's model file, as a wrapper of nfet_01v8; sim.models finds it there (the kit's
+  combined library has a model of its own; we keep to the binned one).
+- Run time per flop, one core (reports/flops/release1.md): dfxtp rc 98-125 s, plain 55-87 s; dfxbp
+  (two outputs) rc 223-320 s, plain 157-161 s; 346 transients an output.
 
 ## Pin capacitance (issue 12)
 
