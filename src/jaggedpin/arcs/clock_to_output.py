@@ -32,6 +32,7 @@ from __future__ import annotations
 
 import json
 from dataclasses import dataclass, field
+from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
@@ -49,7 +50,8 @@ from .combinational import (EDGE_STEPS, SETTLE, T0, Combinational, PointSpec, Se
                             grid_tables, probe_setting)
 
 D_BEFORE = 2e-9          # s from the data's edge end to the measured clock edge's start (module docstring)
-PROBE_SETTLE = 10e-9     # s the probes give the preload to settle the output
+PROBE_SETTLE = 10e-9     # s the probes first give the preload to settle the output
+PROBE_ATTEMPTS = 3       # a probe whose preload had not settled runs again with 4x that, twice at most
 TIMING_TYPE = {True: "rising_edge", False: "falling_edge"}
 
 
@@ -203,10 +205,31 @@ class ClockToOutput(Combinational):
 
     def prepare(self, ctx, specs: list[ClockSpec], simulate, tolerate: bool = False) -> None:
         """Probes at the grid's corners (as combinational) set each point's window and step; the
-        preload is given as long to settle as the measured edge's window."""
-        super().prepare(ctx, specs, simulate, tolerate)
+        preload is given as long to settle as the measured edge's window.  A probe whose preload had
+        not settled (ss, the largest load) runs again with 4x the time, PROBE_ATTEMPTS times in all."""
+        def settled_probes(probes, name):
+            res = simulate(probes, name)
+            plots, seconds = list(res.plots), res.seconds
+            for attempt in range(1, PROBE_ATTEMPTS):
+                again = [k for k, (ps, plot) in enumerate(zip(probes, plots)) if not self._preload_settled(ctx, ps, plot)]
+                if not again:
+                    break
+                for k in again:
+                    probes[k].settle *= 4
+                rerun = simulate([probes[k] for k in again], f"{name}{attempt + 1}")
+                seconds += rerun.seconds
+                for k, plot in zip(again, rerun.plots):
+                    plots[k] = plot
+            return SimpleNamespace(plots=plots, seconds=seconds)
+        super().prepare(ctx, specs, settled_probes, tolerate)
         for s in specs:
             s.settle = s.setting.tstop - T0
+
+    def _preload_settled(self, ctx, ps: ClockSpec, plot) -> bool:
+        vdd = ctx.header.vdd
+        t_edge = schedule(ctx.header, ps).edge
+        v_at = float(np.interp(t_edge, plot["time"], plot[f"v({deck.node(ps.pin, ctx.ports.inputs, ctx.ports.outputs)})"]))
+        return abs(v_at - (0.0 if ps.out_rising else vdd)) <= SETTLE * vdd
 
     def build(self, ctx, plan: Plan, rows: pd.DataFrame, cell: Cell) -> None:
         """rising_edge groups (non_unate) from the clock to every output, the ff group, `clock : true`,
