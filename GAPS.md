@@ -61,6 +61,9 @@ point at the report where they were measured.
 | offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/rc/D->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 rc D->Y cell_fall (ff_100C_1v95) | 5% | 7.22% = 0.77 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.500 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 10.71 ps) and its curvature between 13x13 points costs 0.77 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
 | offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/plain/C->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 plain C->Y cell_fall (ff_100C_1v95) | 5% | 10.81% = 0.88 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.500 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 8.18 ps) and its curvature between 13x13 points costs 0.88 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/rc/rise | median abs error vs shipped, nand2_1 rc rise | 10% | 15.3% | the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest p-diffusion contact resistance (reports/causes.md) | issue 12; tests/test_release.py::test_accuracy_against_shipped_tables |
+| accuracy/ss_n40C_1v44/sky130_fd_sc_hd__dfxtp_1/rc/rise | median abs error vs shipped, hd dfxtp_1 rc rise (ss_n40C_1v44, rising_edge CLK->Q) | 10% | 26.2% | measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there | issue 21; make everything (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
+| accuracy/ss_n40C_1v44/sky130_fd_sc_hd__dfxtp_1/plain/fall | median abs error vs shipped, hd dfxtp_1 plain fall (ss_n40C_1v44, rising_edge CLK->Q) | 25% | 28.8% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8% | issue 21; make everything (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
+| accuracy/ff_100C_1v95/sky130_fd_sc_hd__dfxtp_1/plain/fall | median abs error vs shipped, hd dfxtp_1 plain fall (ff_100C_1v95, rising_edge CLK->Q) | 25% | 34.1% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4% | issue 21; make everything (reports/sky130_fd_sc_hd__ff_100C_1v95/release1.md) |
 | accuracy/ss_n40C_1v44/sky130_fd_sc_hd__a21oi_1/rc/rise | median abs error vs shipped, hd a21oi_1 rc rise (ss_n40C_1v44) | 10% | 21.4% | measured: with the side state the kit's table matches (B1 differ from our slowest) 18.7%; C-only netlist (no R) 15.6%; plain netlist 9.7% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
 | accuracy/ss_n40C_1v44/sky130_fd_sc_hd__buf_1/rc/rise | median abs error vs shipped, hd buf_1 rc rise (ss_n40C_1v44) | 10% | 28.8% | measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
 | accuracy/ss_n40C_1v44/sky130_fd_sc_hd__inv_1/rc/rise | median abs error vs shipped, hd inv_1 rc rise (ss_n40C_1v44) | 10% | 49.7% | measured: C-only netlist (no R) 44.0%; plain netlist 24.3% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |

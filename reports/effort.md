@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (277 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (238 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -36,7 +36,7 @@ A comparison, not a pass mark. tau per output edge as above: rise 25.60 ps, fall
 | inv_1 | A | fall | 2.53 | 1 | 1 | 0.867 | 1 | 0.323 | 0.121 | 16 | 0.242 |  |
 | inv_1 | A | rise | 2.53 | 1 | 1 | 0.86 | 1 | 0.111 | 0.0513 | 16 | 0.102 |  |
 | inv_4 | A | fall | 10 | 1.05 | 1 | 0.834 | 1 | 0.306 | 0.0994 | 16 | 0.195 |  |
-| inv_4 | A | rise | 10 | 1.06 | 1 | 0.813 | 1 | 0.0576 | 0.00623 | 16 | -0.0141 |  |
+| inv_4 | A | rise | 10 | 1.06 | 1 | 0.813 | 1 | 0.0576 | 0.00623 | 16 | -0.014 |  |
 | nand2_8 | A | fall | 19.7 | 1.55 | 1.33 | 1.27 | 2 | 1.1 | 0.562 | 16 | 1.1 | stack |
 | nand2_8 | B | fall | 19.5 | 1.36 | 1.33 | 1.82 | 2 | 1.29 | 1.13 | 16 | -2.23 | stack |
 | nand2_8 | A | rise | 19.7 | 1.05 | 1.33 | 0.957 | 2 | 0.0737 | 0.242 | 16 | -0.485 |  |
@@ -165,15 +165,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 2.9 | 3.2 |
-| inv_4 | A | 4 | 8.8 | 9.2 |
-| nand2_8 | A B | 8 8 | 44.7 | 45.1 |
-| nand4_1 | A B C D | 2 2 2 1 | 20.3 | 20.6 |
-| nor3_2 | A B C | 2 2 2 | 26.8 | 27.2 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 14.8 | 15.1 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 32.4 | 32.9 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 24.6 | 24.9 |
-| xnor2_1 | A B | 2 2 | 18.4 | 18.7 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 49.7 | 50.2 |
+| inv_1 | A | 1 | 2.2 | 2.5 |
+| inv_4 | A | 4 | 4.9 | 5.2 |
+| nand2_8 | A B | 8 8 | 36.2 | 36.7 |
+| nand4_1 | A B C D | 2 2 2 1 | 15.1 | 15.4 |
+| nor3_2 | A B C | 2 2 2 | 19.7 | 20.0 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 12.3 | 12.7 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 25.7 | 26.0 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 21.7 | 22.1 |
+| xnor2_1 | A B | 2 2 | 16.4 | 16.7 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 43.7 | 44.3 |
 
-Total wall time 277 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 238 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

@@ -49,6 +49,7 @@ cell_rise / cell_fall per related pin at the middle grid point, with its range o
 | nand2_8 | Y | B | 1.48 | 1.17 | 160.11 |
 | xnor2_1 | Y | A | 1.29 | 0.94 | 2.52 |
 | nand4_1 | Y | D | 1.12 | 0.87 | 4.51 |
+| dfxtp_1 | Q | CLK | 1.01 | 0.92 | 1.78 |
 | buf_1 | X | A | 1.00 | 0.25 | 2.09 |
 
 All pins:
@@ -83,6 +84,7 @@ All pins:
 | a2111oi_0 | Y | C1 | 4.74 | 3.54 | 8.84 |
 | a2111oi_0 | Y | D1 | 4.40 | 3.60 | 11.45 |
 | buf_1 | X | A | 1.00 | 0.25 | 2.09 |
+| dfxtp_1 | Q | CLK | 1.01 | 0.92 | 1.78 |
 
 ## Side-state spread
 

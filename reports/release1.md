@@ -20,6 +20,10 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 | buf_1 | plain | rise | 98 | 11.6 | -18.7 | -3.4 | 25.0 | True |
 | buf_1 | rc | fall | 98 | 5.7 | 9.5 | -1.0 | 10.0 | True |
 | buf_1 | rc | rise | 98 | 13.5 | 9.2 | 14.5 | 10.0 | False |
+| dfxtp_1 | plain | fall | 98 | 36.1 | -40.5 | -25.7 | 25.0 | False |
+| dfxtp_1 | plain | rise | 98 | 24.2 | -33.4 | -7.2 | 25.0 | True |
+| dfxtp_1 | rc | fall | 98 | 5.5 | 5.4 | -0.4 | 10.0 | True |
+| dfxtp_1 | rc | rise | 98 | 11.3 | 1.6 | 13.8 | 10.0 | False |
 | inv_1 | plain | fall | 98 | 17.2 | -19.5 | -17.0 | 25.0 | True |
 | inv_1 | plain | rise | 98 | 12.6 | 12.6 | 0.5 | 25.0 | True |
 | inv_1 | rc | fall | 98 | 6.9 | -7.6 | -3.3 | 10.0 | True |
@@ -53,12 +57,14 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 | xnor2_1 | rc | fall | 392 | 3.0 | -2.5 | -1.8 | 10.0 | True |
 | xnor2_1 | rc | rise | 392 | 2.2 | -0.3 | 4.5 | 10.0 | True |
 
-40 of 44 (cell, netlist, edge) rows within bound.
+42 of 48 (cell, netlist, edge) rows within bound.
 
 Rows over the bound, each a row of [GAPS.md](../GAPS.md) with its measured reason (the measurements: [causes.md](causes.md), hd tt_025C_1v80); the bound is not widened:
 
 - a21oi_1 rc rise: 11.4% -- p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md)
 - buf_1 rc rise: 13.5% -- p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md)
+- dfxtp_1 plain fall: 36.1% -- the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast)
+- dfxtp_1 rc rise: 11.3% -- measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md)
 - inv_1 rc rise: 24.2% -- the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md)
 - nand2_8 plain fall: 37.6% -- the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md)
 
@@ -99,6 +105,12 @@ Error in % against the shipped value:
 | buf_1 | A | capacitance | 2.1 | -16.0 | 6.9 |
 | buf_1 | A | fall_capacitance | 2.0 | -19.8 | 0.8 |
 | buf_1 | A | rise_capacitance | 2.2 | -12.4 | 12.5 |
+| dfxtp_1 | CLK | capacitance | 1.8 | -26.1 | 0.5 |
+| dfxtp_1 | CLK | fall_capacitance | 1.7 | -29.0 | -3.5 |
+| dfxtp_1 | CLK | rise_capacitance | 1.9 | -23.5 | 4.0 |
+| dfxtp_1 | D | capacitance | 1.7 | -41.3 | -7.6 |
+| dfxtp_1 | D | fall_capacitance | 1.7 | -43.4 | -7.6 |
+| dfxtp_1 | D | rise_capacitance | 1.7 | -39.1 | -7.5 |
 | inv_1 | A | capacitance | 2.3 | -13.3 | -0.0 |
 | inv_1 | A | fall_capacitance | 2.2 | -13.0 | 0.8 |
 | inv_1 | A | rise_capacitance | 2.4 | -13.5 | -0.8 |
@@ -161,25 +173,27 @@ Error in % against the shipped value:
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 375 | 4 | 2.9 | 3.6 |
-| inv_4 | rc | 1 | 379 | 4 | 8.9 | 9.6 |
-| nand2_8 | rc | 2 | 718 | 4 | 75.9 | 77.0 |
-| nand4_1 | rc | 4 | 1508 | 4 | 34.1 | 35.9 |
-| nor3_2 | rc | 3 | 1064 | 4 | 35.7 | 37.1 |
-| a21oi_1 | rc | 3 | 1793 | 4 | 30.1 | 32.2 |
-| o21ai_2 | rc | 3 | 1818 | 4 | 60.1 | 62.1 |
-| mux2i_1 | rc | 4 | 2122 | 4 | 73.3 | 75.9 |
-| xnor2_1 | rc | 4 | 1458 | 4 | 45.7 | 47.5 |
-| a2111oi_0 | rc | 5 | 3900 | 4 | 122.5 | 127.3 |
-| buf_1 | rc | 1 | 361 | 4 | 5.5 | 6.2 |
-| inv_1 | plain | 1 | 391 | 4 | 2.5 | 16.4 |
-| inv_4 | plain | 1 | 382 | 4 | 6.1 | 18.6 |
-| nand2_8 | plain | 2 | 775 | 4 | 42.2 | 55.4 |
-| nand4_1 | plain | 4 | 1547 | 4 | 23.7 | 36.9 |
-| nor3_2 | plain | 3 | 1085 | 4 | 22.2 | 34.9 |
-| a21oi_1 | plain | 3 | 1852 | 4 | 21.8 | 38.1 |
-| o21ai_2 | plain | 3 | 1889 | 4 | 39.2 | 41.3 |
-| mux2i_1 | plain | 4 | 2120 | 4 | 46.2 | 48.8 |
-| xnor2_1 | plain | 4 | 1498 | 4 | 31.6 | 33.3 |
-| a2111oi_0 | plain | 5 | 3973 | 4 | 93.2 | 97.7 |
-| buf_1 | plain | 1 | 367 | 4 | 4.2 | 4.9 |
+| inv_1 | rc | 1 | 375 | 4 | 3.8 | 4.6 |
+| inv_4 | rc | 1 | 379 | 4 | 10.1 | 10.8 |
+| nand2_8 | rc | 2 | 718 | 4 | 70.4 | 71.5 |
+| nand4_1 | rc | 4 | 1508 | 4 | 40.5 | 42.6 |
+| nor3_2 | rc | 3 | 1064 | 4 | 39.7 | 41.2 |
+| a21oi_1 | rc | 3 | 1793 | 4 | 25.7 | 27.6 |
+| o21ai_2 | rc | 3 | 1818 | 4 | 65.2 | 67.6 |
+| mux2i_1 | rc | 4 | 2122 | 4 | 72.6 | 75.3 |
+| xnor2_1 | rc | 4 | 1458 | 4 | 57.1 | 58.5 |
+| a2111oi_0 | rc | 5 | 3900 | 4 | 107.5 | 111.3 |
+| buf_1 | rc | 1 | 361 | 4 | 6.9 | 7.7 |
+| dfxtp_1 | rc | 1 | 346 | 3 | 110.5 | 111.4 |
+| inv_1 | plain | 1 | 391 | 4 | 3.2 | 4.1 |
+| inv_4 | plain | 1 | 382 | 4 | 6.6 | 7.5 |
+| nand2_8 | plain | 2 | 775 | 4 | 45.9 | 46.8 |
+| nand4_1 | plain | 4 | 1547 | 4 | 28.7 | 30.9 |
+| nor3_2 | plain | 3 | 1085 | 4 | 26.9 | 28.4 |
+| a21oi_1 | plain | 3 | 1852 | 4 | 22.3 | 24.7 |
+| o21ai_2 | plain | 3 | 1889 | 4 | 45.0 | 47.2 |
+| mux2i_1 | plain | 4 | 2120 | 4 | 42.5 | 44.5 |
+| xnor2_1 | plain | 4 | 1498 | 4 | 37.9 | 39.3 |
+| a2111oi_0 | plain | 5 | 3973 | 4 | 70.6 | 74.7 |
+| buf_1 | plain | 1 | 367 | 4 | 5.4 | 6.3 |
+| dfxtp_1 | plain | 1 | 346 | 3 | 52.9 | 53.7 |
