@@ -52,13 +52,18 @@ def test_tie_cell_functions_from_dc(build):
 def test_diode_pin_capacitance_against_shipped(build, summary):
     """diode_2: DIODE is an input (it touches only the diode); its capacitance from its own ramps is
     within 25% of the shipped value, and rise and fall agree (a junction, no Miller charge)."""
-    m = _model(build, "diode_2")
-    pin, ship = m.pins["DIODE"], kit.shipped_cell(HD + "diode_2").pins["DIODE"]
+    pin = _capacitance_within_25pct(build, "diode_2", "DIODE", summary)
+    assert pin.rise_capacitance == pytest.approx(pin.fall_capacitance, rel=0.05)
+
+
+def _capacitance_within_25pct(build, cell, name, summary):
+    """A pin's capacitance against the shipped value: within 25%, in the summary table; the pin."""
+    pin, ship = _model(build, cell).pins[name], kit.shipped_cell(HD + cell).pins[name]
     err = (pin.capacitance - ship.capacitance) / ship.capacitance * 100
-    summary("diode_2 DIODE capacitance vs shipped", f"{pin.capacitance * 1e15:.3f} fF ({err:+.1f}%)", "25%",
+    summary(f"{cell} {name} capacitance vs shipped", f"{pin.capacitance * 1e15:.3f} fF ({err:+.1f}%)", "25%",
             abs(err) <= 25)
     assert abs(err) <= 25
-    assert pin.rise_capacitance == pytest.approx(pin.fall_capacitance, rel=0.05)
+    return pin
 
 
 def test_diode_antenna_attribute_in_liberty(build):
@@ -101,12 +106,7 @@ def test_bleeder_found_in_a_host_file(build, summary):
     """lpflow_bleeder_1's five transistors are sky130_fd_pr__special_nfet_01v8, which the binned section
     defines in sky130_fd_pr__nfet_01v8's model file (sim.models): it is characterised; its SHORT pin's
     capacitance is within 25% of the shipped value."""
-    m = _model(build, "lpflow_bleeder_1")
-    pin, ship = m.pins["SHORT"], kit.shipped_cell(HD + "lpflow_bleeder_1").pins["SHORT"]
-    err = (pin.capacitance - ship.capacitance) / ship.capacitance * 100
-    summary("lpflow_bleeder_1 SHORT capacitance vs shipped", f"{pin.capacitance * 1e15:.3f} fF ({err:+.1f}%)", "25%",
-            abs(err) <= 25)
-    assert abs(err) <= 25
+    _capacitance_within_25pct(build, "lpflow_bleeder_1", "SHORT", summary)
 
 
 def _listed(cell):

@@ -37,7 +37,6 @@ from types import SimpleNamespace
 import numpy as np
 import pandas as pd
 
-from ..characterize.grids import liberty_grids
 from ..characterize.ports import CharacterizeError
 from ..model import Cell, TimingGroup
 from ..model import function as fn
@@ -46,7 +45,7 @@ from ..wave import measure
 from ..wave.stimulus import edge_time, edges, flat, input_pct, output_pct, ramp_for, slew_pcts
 from .base import Plan
 from .capacitance import slew_capacitance
-from .combinational import (EDGE_STEPS, SETTLE, T0, Combinational, PointSpec, Setting, edge_steps,
+from .combinational import (EDGE_STEPS, SETTLE, T0, Combinational, PointSpec, edge_steps, grid_plan,
                             grid_tables, probe_setting)
 
 D_BEFORE = 2e-9          # s from the data's edge end to the measured clock edge's start (module docstring)
@@ -116,18 +115,11 @@ class ClockToOutput(Combinational):
 
     def plan(self, ctx) -> Plan:
         b = ctx.ff
-        if ctx.shipped is None:
-            raise CharacterizeError(f"{ctx.cell}: no shipped table gives the index grid at {ctx.lib} {ctx.corner}")
         if not b.rising:
             raise CharacterizeError(f"{ctx.cell}: clocked on {b.clock}'s falling edge: falling_edge arcs are not "
                                     f"built yet (GAPS.md notbuilt/timing_type/.../falling_edge)")
         arcs = [fn.Arc(o, b.clock, "non_unate", [], []) for o in ctx.ports.outputs]
-        grids, compare_grids = liberty_grids(ctx.cell, ctx.lib, ctx.corner, arcs, ctx.shipped)
-        specs = self._specs(ctx, arcs, grids, "liberty")
-        if compare_grids:
-            specs += self._specs(ctx, arcs, compare_grids, "shipped")
-        ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {len(arcs)} clock-to-output arcs, {len(specs)} transients")
-        return Plan(specs, {"arcs": arcs, "grids": grids, "compare_grids": compare_grids})
+        return grid_plan(ctx, arcs, self._specs, "clock-to-output")
 
     def _specs(self, ctx, arcs, grids, grid_name) -> list[ClockSpec]:
         specs = []

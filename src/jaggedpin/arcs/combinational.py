@@ -146,6 +146,20 @@ def sweep_specs(header, arcs: list[Arc], grids: dict, grid: str = "liberty") -> 
     return specs
 
 
+def grid_plan(ctx, arcs: list, specs_of, what: str) -> Plan:
+    """The plan of a kind's arcs (anything with pin and related_pin): specs_of(ctx, arcs, grids, grid)
+    makes the points on our index grid and, where the corner's shipped grid differs, on that too (for
+    the comparison only, characterize.grids.liberty_grids)."""
+    if ctx.shipped is None:
+        raise CharacterizeError(f"{ctx.cell}: no shipped table gives the index grid at {ctx.lib} {ctx.corner}")
+    grids, compare_grids = liberty_grids(ctx.cell, ctx.lib, ctx.corner, arcs, ctx.shipped)
+    specs = specs_of(ctx, arcs, grids, "liberty")
+    if compare_grids:
+        specs += specs_of(ctx, arcs, compare_grids, "shipped")
+    ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {len(arcs)} {what} arcs, {len(specs)} transients")
+    return Plan(specs, {"arcs": arcs, "grids": grids, "compare_grids": compare_grids})
+
+
 def grid_tables(sub: pd.DataFrame, g: Grid, what: str, quantities=("delay", "transition")) -> dict[str, Table]:
     """cell_rise/cell_fall/rise_transition/fall_transition of one arc's rows on grid g (worst side state)."""
     tables = {}

@@ -28,8 +28,6 @@ from dataclasses import dataclass
 import numpy as np
 import pandas as pd
 
-from ..characterize.grids import Grid, liberty_grids
-from ..characterize.ports import CharacterizeError
 from ..model import Cell, Table, TimingGroup
 from ..model import function as fn
 from ..sim import deck
@@ -37,7 +35,7 @@ from ..wave import measure
 from ..wave.stimulus import edge_time, input_pct, output_pct, ramp_for, slew_pcts
 from .base import Plan
 from .combinational import (EDGE_STEPS, FIRST_STEPS, SETTLE, T0, Combinational, PointSpec, Setting,
-                            edge_steps, grid_tables, probe_setting)
+                            edge_steps, grid_plan, grid_tables, probe_setting)
 
 R_HOLD = 1e7             # ohms: holds a Z output at a rail before an enable edge (module docstring)
 R_DISABLE = 1.0          # ohms: holds the output while the driver turns off (a stiff source)
@@ -120,15 +118,8 @@ class ThreeState(Combinational):
         return ctx.ff is None and any(fn.Z in ctx.tables[o].values() for o in ctx.ports.outputs)
 
     def plan(self, ctx) -> Plan:
-        if ctx.shipped is None:
-            raise CharacterizeError(f"{ctx.cell}: no shipped table gives the index grid at {ctx.lib} {ctx.corner}")
         arcs = [a for o in ctx.ports.outputs for a in state_arcs(ctx.ports.inputs, o, ctx.tables[o])]
-        grids, compare_grids = liberty_grids(ctx.cell, ctx.lib, ctx.corner, arcs, ctx.shipped)
-        specs = self._specs(ctx, arcs, grids, "liberty")
-        if compare_grids:
-            specs += self._specs(ctx, arcs, compare_grids, "shipped")
-        ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {len(arcs)} three-state arcs, {len(specs)} transients")
-        return Plan(specs, {"arcs": arcs, "grids": grids, "compare_grids": compare_grids})
+        return grid_plan(ctx, arcs, self._specs, "three-state")
 
     def _specs(self, ctx, arcs, grids, grid_name) -> list[TriSpec]:
         specs = []

@@ -74,7 +74,13 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
     work = paths.work_dir(build, lib, corner, kind, cell)
     ff, walk_seconds = None, 0.0
     if sequential.feedback(devices, cp.pg_pins):   # it may store a state: walk it (characterize.sequential)
-        ff, walk_seconds = sequential.behaviour(cp, header, netlist, kind, work)
+        try:
+            ff, walk_seconds = sequential.behaviour(cp, header, netlist, kind, work)
+        except CharacterizeError:
+            if shipped is None or shipped.sequential:
+                raise
+            logic(cp, header, netlist, kind, work)   # a cell the kit ships combinational: its DC states
+            raise                                    # name a broken netlist better (pulled up and down)
     if ff is not None:
         differs = sequential.same_ff(cp.inputs, ff, shipped) if shipped is not None else None
         if differs:

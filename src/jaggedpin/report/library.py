@@ -17,6 +17,7 @@ import pandas as pd
 from .. import kit
 from ..check import compare
 from ..model import Cell, load
+from ..characterize import sequential
 from ..errors import MissingInput
 from ..paths import make_command, out_dir
 from . import gaps
@@ -95,7 +96,9 @@ def table(lib: str, corner: str, kinds: list[str], build: Path) -> pd.DataFrame:
         shipped = kit.shipped_cell(name, lib, corner)
         row = {"cell": short(name), "family": family(name), "class": classify(shipped)}
         if shipped.sequential:
-            row["status"] = f"refused: sequential ({shipped.sequential}), a later issue"
+            row["status"] = (f"sequential: not in the combinational run; `make flops` characterises it (reports/flops)"
+                             if family(name) in sequential.BUILT_FAMILIES else
+                             f"refused: sequential ({shipped.sequential}), a later issue")
             rows.append(row)
             continue
         statuses = []
