@@ -49,6 +49,11 @@ point at the report where they were measured.
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/plain/rise | median abs error vs shipped, dfxtp_2 plain rise (rising_edge CLK->Q) | 25% | 27.4% | the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% | issue 21; make flops (reports/flops/release1.md) |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_4/plain/fall | median abs error vs shipped, dfxtp_4 plain fall (rising_edge CLK->Q) | 25% | 31.5% | the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% | issue 21; make flops (reports/flops/release1.md) |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_4/plain/rise | median abs error vs shipped, dfxtp_4 plain rise (rising_edge CLK->Q) | 25% | 33.3% | the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4% | issue 21; make flops (reports/flops/release1.md) |
+| tools/opensta/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44/counter4/clk-to-q-fall | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our rc Liberty against the shipped one, same netlist and SDC), Q falling | 10% | 18.7% | measured: dfxtp_1's ss cell_fall at the counter's point (0.1 ns clock, 2-10 fF) rc +19.0..+20.5%, C-only +11.5..+13.1% (the R adds 7 points), while its cell_rise is within 5%: there the kit's ss table is 18% faster on fall than on rise, ours 3% | issue 21; make everything (make check at ss_n40C_1v44) |
+| tools/opensta/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44.plain/counter4/clk-to-q-rise | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q rising | 25% | 26.9% | the plain netlist has no C of the layout: dfxtp_1's ss cell_rise at the counter's point plain -27.7..-35.7%, C-only -3.6..0.0% | issue 21; make everything (make check at ss_n40C_1v44) |
+| tools/opensta/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44.plain/counter4/clk-to-q-fall | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q falling | 25% | 39.3% | the plain netlist has no C of the layout: dfxtp_1's ss cell_fall at the counter's point plain -39.4..-41.2%, C-only +11.5..+13.1% | issue 21; make everything (make check at ss_n40C_1v44) |
+| tools/opensta/jaggedpin_sky130_fd_sc_hd__ff_100C_1v95.plain/counter4/clk-to-q-rise | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q rising | 25% | 32.6% | the plain netlist has no C of the layout: dfxtp_1 ff plain rise edge 24.9% (cell_rise -36.7%), rc 6.8% | issue 21; make everything (make check at ff_100C_1v95) |
+| tools/opensta/jaggedpin_sky130_fd_sc_hd__ff_100C_1v95.plain/counter4/clk-to-q-fall | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q falling | 25% | 38.6% | the plain netlist has no C of the layout: dfxtp_1 ff plain fall edge 34.1%, with C (Magic C-only) 10.4% | issue 21; make everything (make check at ff_100C_1v95) |
 | tools/opensta/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain/counter4/clk-to-q-rise | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q rising | 25% | 29.7% | the plain netlist has no C of the layout: dfxtp_1 plain cell_rise -33.4% against the shipped table, rc +1.6% (the rc counter: 5.5%) | issue 21; tests/test_counter.py, make check |
 | tools/opensta/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain/counter4/clk-to-q-fall | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q falling | 25% | 38.4% | the plain netlist has no C of the layout: dfxtp_1 plain cell_fall -40.5%, with C (Magic C-only) its fall edge 6.9% (the rc counter: 8.0%) | issue 21; tests/test_counter.py, make check |
 | accuracy/tt_025C_1v80/sky130_fd_sc_hd__nand2_8/plain/fall | median abs error vs shipped, nand2_8 plain fall | 25% | 37.6% | the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) | issue 12; make (reports/release1.md) |
