@@ -302,14 +302,14 @@ more before the delay threshold). CI times four chains of its sample (tests/test
 
 Measured here (2026-12-17), each from a fresh clone with an empty HOME, venv install included:
 
-- `.ci/run` (`make`, then `make test`) pinned to 2 cores (`taskset -c 0,1`), quiet machine: 46.2 min,
-  of which `make` about 26 min and `make test` 19.9 min (496 tests; the sample reused from `make`,
-  nand2_1, the hdll nand4_1 and the hd ff nand4_1 characterised; the slowest: the off-grid playback
-  against ngspice 153 s, the corner sample 145 s, the effort subset 115 s, the random chains 75 s; the
-  eight planted faults and their no-ops about 2 min). The same target measured 33.7 min on 2026-12-17
-  before the gates (issue 19's note): the machine is shared, so compare runs of one session only.
-- `make -k everything` on 6 cores (`taskset -c 0-5`): 35.6 min, 2.9 CPU-hours (10,433 s user), no
-  failed target: six (library, corner) pairs x 11 cells x 2 netlists, a211oi_1 at three corners,
+- `.ci/run` (`make`, then `make test`) pinned to 2 cores (`taskset -c 0,1`), other jobs on the other
+  cores: 28.7 min with dfxtp_1 in the sample (issue 21; 561 tests, `make test` 14.1 min; summary 339
+  pass, 19 gap, 0 FAIL). Before, 46.2 min (issue 20's note, 496 tests) and 33.7 min before the
+  gates: the machine is shared, so compare runs of one session only.
+- `make -k everything` on 6 cores (`taskset -c 2-7`, with dfxtp_1): 28.8 min, 2.6 CPU-hours, then
+  10 min more for the checks and corner reports once the counter's ss/ff rows were in GAPS.md.
+  Before dfxtp_1 (6 cores): 35.6 min, 2.9 CPU-hours (10,433 s user), no failed target: six
+  (library, corner) pairs x 11 cells x 2 netlists, a211oi_1 at three corners,
   the effort fits of six pairs, the path at one and at three corners, twins and corners reports.
 - hd default cells at one corner, `make -j2 libs`: reports/bench.md (446 s).
 - `jaggedpin pincap` (40 chains, real and linear side loads, 3 ngspice at a time, 8 shared cores):

@@ -22,6 +22,10 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | buf_1 | plain | rise | 11.6 | 16.1 | 14.0 | -18.7 | -3.3 | -21.6 |
 | buf_1 | rc | fall | 5.7 | 9.8 | 4.7 | 9.5 | 11.7 | 7.8 |
 | buf_1 | rc | rise | 13.5 | 28.8 | 9.8 | 9.2 | 18.8 | 6.7 |
+| dfxtp_1 | plain | fall | 36.1 | 28.8 | 34.1 | -40.5 | -33.8 | -41.8 |
+| dfxtp_1 | plain | rise | 24.2 | 20.1 | 24.9 | -33.4 | -25.5 | -36.7 |
+| dfxtp_1 | rc | fall | 5.5 | 9.7 | 4.8 | 5.4 | 12.4 | 2.7 |
+| dfxtp_1 | rc | rise | 11.3 | 26.2 | 6.8 | 1.6 | 3.3 | 0.9 |
 | inv_1 | plain | fall | 17.2 | 20.5 | 15.6 | -19.5 | -18.9 | -23.6 |
 | inv_1 | plain | rise | 12.6 | 24.3 | 7.8 | 12.6 | 20.5 | 8.1 |
 | inv_1 | rc | fall | 6.9 | 9.6 | 6.4 | -7.6 | -9.5 | -6.9 |
@@ -55,9 +59,9 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | xnor2_1 | rc | fall | 3.0 | 4.6 | 2.8 | -2.5 | -3.0 | -2.8 |
 | xnor2_1 | rc | rise | 2.2 | 3.2 | 2.2 | -0.3 | -0.4 | 0.5 |
 
-- tt_025C_1v80: 40 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 4.7%.
-- ss_n40C_1v44: 38 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 6.0%.
-- ff_100C_1v95: 40 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 4.0%.
+- tt_025C_1v80: 42 of 48 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 5.4%.
+- ss_n40C_1v44: 40 of 48 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 6.9%.
+- ff_100C_1v95: 43 of 48 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 4.4%.
 
 ### sky130_fd_sc_hdll
 
@@ -120,15 +124,20 @@ Each row over the mission bound, with the same statistic recomputed three ways f
 |---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd | tt_025C_1v80 | a21oi_1 | rc | rise | 11.4 | 9.4 | B1 | 1.8 | 8.8 |
 | sky130_fd_sc_hd | tt_025C_1v80 | buf_1 | rc | rise | 13.5 | nan | nan | 4.5 | 11.6 |
+| sky130_fd_sc_hd | tt_025C_1v80 | dfxtp_1 | plain | fall | 36.1 | nan | nan | 6.9 | 36.1 |
+| sky130_fd_sc_hd | tt_025C_1v80 | dfxtp_1 | rc | rise | 11.3 | nan | nan | 2.3 | 24.2 |
 | sky130_fd_sc_hd | tt_025C_1v80 | inv_1 | rc | rise | 24.2 | nan | nan | 14.9 | 12.6 |
 | sky130_fd_sc_hd | tt_025C_1v80 | nand2_8 | plain | fall | 37.6 | nan | nan | 27.1 | 37.6 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | a21oi_1 | rc | rise | 21.4 | 18.6 | B1 | 15.4 | 9.7 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | buf_1 | rc | rise | 28.8 | nan | nan | 24.0 | 16.1 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_1 | plain | fall | 28.8 | nan | nan | 8.8 | 28.8 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_1 | rc | rise | 26.2 | nan | nan | 18.1 | 20.1 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | inv_1 | rc | rise | 49.7 | nan | nan | 44.0 | 24.3 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | inv_4 | rc | rise | 12.8 | nan | nan | 3.9 | 3.9 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nand2_8 | plain | fall | 26.2 | nan | nan | 18.7 | 26.2 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nor3_2 | rc | rise | 21.1 | nan | nan | 13.8 | 8.9 |
 | sky130_fd_sc_hd | ff_100C_1v95 | a2111oi_0 | rc | rise | 20.7 | 3.3 | B1, C1, D1 | 12.2 | 7.4 |
+| sky130_fd_sc_hd | ff_100C_1v95 | dfxtp_1 | plain | fall | 34.1 | nan | nan | 10.4 | 34.1 |
 | sky130_fd_sc_hd | ff_100C_1v95 | inv_1 | rc | rise | 18.2 | nan | nan | 7.2 | 7.8 |
 | sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | fall | 40.5 | nan | nan | 33.9 | 40.5 |
 | sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | rise | 27.9 | nan | nan | 19.4 | 27.9 |
@@ -155,13 +164,15 @@ Arcs whose output is pulled up by a single W=1 um, L=0.15 um hvt PMOS (found in 
 
 | corner | arcs | shipped_spread_pct | inv_1_shipped_rank | ours_spread_pct | inv_1_ours_over_shipped | peers_ours_over_shipped | peers | kit_share_points |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 18 | 31.905 | 1 | 2.658 | 1.268 | 1.053 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 20.349 |
+| tt_025C_1v80 | 18 | 31.905 | 1 | 2.866 | 1.268 | 1.104 | nand2_1 A, nand2_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 14.839 |
 | ss_n40C_1v44 | 18 | 58.927 | 1 | 1.519 | 1.539 | 1.106 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 39.148 |
 | ff_100C_1v95 | 18 | 24.127 | 1 | 3.156 | 1.184 | 1.030 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 14.954 |
 
 | corner | cell | pin | shipped_ns_per_pF | ours_ns_per_pF | ours_over_shipped |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | inv_1 | A | 5.617 | 7.121 | 1.268 |
+| tt_025C_1v80 | nand2_1 | A | 6.156 | 7.110 | 1.155 |
+| tt_025C_1v80 | nand2_1 | B | 6.111 | 7.106 | 1.163 |
 | tt_025C_1v80 | nand4_1 | A | 6.663 | 7.280 | 1.093 |
 | tt_025C_1v80 | nand4_1 | B | 7.227 | 7.296 | 1.010 |
 | tt_025C_1v80 | nand4_1 | C | 7.207 | 7.310 | 1.014 |
@@ -204,10 +215,10 @@ At each corner's own mid grid point (3, 3); ours from our runs on that grid, shi
 
 | corner | table | ours_median | shipped_median | ours_over_shipped_median | ours_over_shipped_min | ours_over_shipped_max |
 |---|---|---|---|---|---|---|
-| ff_100C_1v95 | cell_fall | 0.750 | 0.745 | 0.998 | 0.970 | 1.313 |
-| ff_100C_1v95 | cell_rise | 0.702 | 0.685 | 0.992 | 0.967 | 1.266 |
-| ss_n40C_1v44 | cell_fall | 2.490 | 2.483 | 0.998 | 0.980 | 1.081 |
-| ss_n40C_1v44 | cell_rise | 3.539 | 3.371 | 1.044 | 0.992 | 1.149 |
+| ff_100C_1v95 | cell_fall | 0.749 | 0.744 | 0.997 | 0.970 | 1.313 |
+| ff_100C_1v95 | cell_rise | 0.701 | 0.683 | 0.992 | 0.967 | 1.266 |
+| ss_n40C_1v44 | cell_fall | 2.506 | 2.496 | 0.998 | 0.980 | 1.088 |
+| ss_n40C_1v44 | cell_rise | 3.543 | 3.391 | 1.043 | 0.992 | 1.149 |
 
 ## Corner scaling, sky130_fd_sc_hdll: delay at the corner / delay at tt
 

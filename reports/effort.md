@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (238 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (235 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -165,15 +165,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 2.2 | 2.5 |
-| inv_4 | A | 4 | 4.9 | 5.2 |
-| nand2_8 | A B | 8 8 | 36.2 | 36.7 |
-| nand4_1 | A B C D | 2 2 2 1 | 15.1 | 15.4 |
-| nor3_2 | A B C | 2 2 2 | 19.7 | 20.0 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 12.3 | 12.7 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 25.7 | 26.0 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 21.7 | 22.1 |
-| xnor2_1 | A B | 2 2 | 16.4 | 16.7 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 43.7 | 44.3 |
+| inv_1 | A | 1 | 1.5 | 1.7 |
+| inv_4 | A | 4 | 6.4 | 6.8 |
+| nand2_8 | A B | 8 8 | 42.2 | 42.7 |
+| nand4_1 | A B C D | 2 2 2 1 | 16.9 | 17.2 |
+| nor3_2 | A B C | 2 2 2 | 19.8 | 20.8 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 16.2 | 17.3 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 28.4 | 28.7 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 28.7 | 29.2 |
+| xnor2_1 | A B | 2 2 | 15.6 | 15.8 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 37.6 | 38.0 |
 
-Total wall time 238 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 235 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

@@ -118,4 +118,4 @@ Whole path with the wire (ps):
 
 Why Elmore is close here: Elmore is the first moment of the wire's impulse response, which the 50%-50% delay approaches when the wire's input edge is slow against its RC; a step would give about 0.38 R C + 0.69 R C_pin = 31.5 ps instead. The driver pin's transition in ngspice is 502.8 ps (rise) / 530.3 ps (fall) against R*C = 75.7 ps.
 
-Run time: 10 s in all (ngspice path runs 2.6 s and 3.0 s; cells not yet characterised are characterised first).
+Run time: 20 s in all (ngspice path runs 5.4 s and 5.9 s; cells not yet characterised are characterised first).

@@ -1,6 +1,6 @@
 # The Release-3 path at three corners (sky130_fd_sc_hd)
 
-`jaggedpin path-corners` writes this file (216 s). Path inv_1 -> nand3_2 -> nor2_2 -> inv_2, sized once by logical effort with textbook g at tt_025C_1v80 (reports/path.md), CL = 12.689 fF at every corner. Per corner: the four extracted (rc) netlists in one ngspice deck with that corner's supplies, temperature and model section, the input driven by inv_1 from an ideal 100 ps ramp; and OpenSTA on our Liberty of that corner, all corners in one session (`define_corners`, `read_liberty -corner`, `report_checks -corner`: jaggedpin::report_port_path in tcl/sta.tcl), with set_input_transition from that corner's ngspice run. Our Liberty has the same index grids at every corner (the tt grid plus midpoints).
+`jaggedpin path-corners` writes this file (164 s). Path inv_1 -> nand3_2 -> nor2_2 -> inv_2, sized once by logical effort with textbook g at tt_025C_1v80 (reports/path.md), CL = 12.689 fF at every corner. Per corner: the four extracted (rc) netlists in one ngspice deck with that corner's supplies, temperature and model section, the input driven by inv_1 from an ideal 100 ps ramp; and OpenSTA on our Liberty of that corner, all corners in one session (`define_corners`, `read_liberty -corner`, `report_checks -corner`: jaggedpin::report_port_path in tcl/sta.tcl), with set_input_transition from that corner's ngspice run. Our Liberty has the same index grids at every corner (the tt grid plus midpoints).
 
 | corner | temperature_C | vdd_V | edge | input_transition_ps | ngspice_ps | opensta_ps | err_pct | ngspice_over_tt | within_10pct |
 |---|---|---|---|---|---|---|---|---|---|

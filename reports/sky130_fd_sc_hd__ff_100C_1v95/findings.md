@@ -58,6 +58,7 @@ cell_rise / cell_fall per related pin at the middle grid point, with its range o
 | nand2_8 | Y | B | 1.63 | -131.51 | 615.40 |
 | nand4_1 | Y | D | 1.13 | -727.51 | 173.13 |
 | xnor2_1 | Y | A | 1.12 | 0.88 | 1.98 |
+| dfxtp_1 | Q | CLK | 0.97 | 0.90 | 1.47 |
 | buf_1 | X | A | 0.88 | -0.16 | 1.68 |
 
 All pins:
@@ -92,6 +93,7 @@ All pins:
 | a2111oi_0 | Y | C1 | 3.80 | -99.83 | 202.38 |
 | a2111oi_0 | Y | D1 | 3.76 | -64.69 | 650.95 |
 | buf_1 | X | A | 0.88 | -0.16 | 1.68 |
+| dfxtp_1 | Q | CLK | 0.97 | 0.90 | 1.47 |
 
 ## Side-state spread
 

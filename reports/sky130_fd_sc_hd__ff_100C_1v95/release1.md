@@ -20,6 +20,10 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 | buf_1 | plain | rise | 98 | 14.0 | -21.6 | -7.3 | 25.0 | True |
 | buf_1 | rc | fall | 98 | 4.7 | 7.8 | -1.3 | 10.0 | True |
 | buf_1 | rc | rise | 98 | 9.8 | 6.7 | 10.4 | 10.0 | True |
+| dfxtp_1 | plain | fall | 98 | 34.1 | -41.8 | -23.8 | 25.0 | False |
+| dfxtp_1 | plain | rise | 98 | 24.9 | -36.7 | -12.0 | 25.0 | True |
+| dfxtp_1 | rc | fall | 98 | 4.8 | 2.7 | -1.6 | 10.0 | True |
+| dfxtp_1 | rc | rise | 98 | 6.8 | 0.9 | 9.4 | 10.0 | True |
 | inv_1 | plain | fall | 98 | 15.6 | -23.6 | -14.9 | 25.0 | True |
 | inv_1 | plain | rise | 98 | 7.8 | 8.1 | -2.9 | 25.0 | True |
 | inv_1 | rc | fall | 98 | 6.4 | -6.9 | -4.3 | 10.0 | True |
@@ -53,11 +57,12 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 | xnor2_1 | rc | fall | 392 | 2.8 | -2.8 | -1.6 | 10.0 | True |
 | xnor2_1 | rc | rise | 392 | 2.2 | 0.5 | 3.5 | 10.0 | True |
 
-40 of 44 (cell, netlist, edge) rows within bound.
+43 of 48 (cell, netlist, edge) rows within bound.
 
 Rows over the bound, each a row of [GAPS.md](../../GAPS.md) (the bound is not widened). What was measured about each (the kit's side state, the C-only and plain netlists, the kit's own same-PMOS consistency) is in [corners.md](../corners.md), 'Rows over the bound'; the tt causes of hd in [causes.md](../causes.md):
 
 - a2111oi_0 rc rise: 20.7% -- measured: with the side state the kit's table matches (B1, C1, D1 differ from our slowest) 3.4%; C-only netlist (no R) 12.3%; plain netlist 7.4% (reports/corners.md, Rows over the bound)
+- dfxtp_1 plain fall: 34.1% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4%
 - inv_1 rc rise: 18.2% -- measured: C-only netlist (no R) 7.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound)
 - nand2_8 plain fall: 40.5% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 33.9% (reports/corners.md, Rows over the bound)
 - nand2_8 plain rise: 27.9% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 19.3% (reports/corners.md, Rows over the bound)
@@ -99,6 +104,12 @@ Error in % against the shipped value:
 | buf_1 | A | capacitance | 2.2 | -14.3 | 12.3 |
 | buf_1 | A | fall_capacitance | 2.2 | -16.2 | 5.9 |
 | buf_1 | A | rise_capacitance | 2.3 | -12.6 | 18.5 |
+| dfxtp_1 | CLK | capacitance | 1.9 | -23.4 | 2.2 |
+| dfxtp_1 | CLK | fall_capacitance | 1.9 | -29.1 | -6.0 |
+| dfxtp_1 | CLK | rise_capacitance | 2.0 | -18.2 | 9.8 |
+| dfxtp_1 | D | capacitance | 1.8 | -36.9 | -6.7 |
+| dfxtp_1 | D | fall_capacitance | 1.8 | -40.4 | -8.6 |
+| dfxtp_1 | D | rise_capacitance | 1.8 | -33.1 | -4.6 |
 | inv_1 | A | capacitance | 2.4 | -9.5 | 2.7 |
 | inv_1 | A | fall_capacitance | 2.3 | -11.1 | 0.9 |
 | inv_1 | A | rise_capacitance | 2.5 | -8.0 | 4.4 |
@@ -161,25 +172,27 @@ Error in % against the shipped value:
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 448 | 4 | 6.5 | 9.0 |
-| inv_4 | rc | 1 | 446 | 3 | 14.7 | 16.8 |
-| nand2_8 | rc | 2 | 892 | 3 | 105.3 | 108.1 |
-| nand4_1 | rc | 4 | 1784 | 3 | 41.1 | 43.9 |
-| nor3_2 | rc | 3 | 1343 | 4 | 57.1 | 59.8 |
-| a21oi_1 | rc | 3 | 2232 | 4 | 36.5 | 39.5 |
-| o21ai_2 | rc | 3 | 2230 | 3 | 80.9 | 84.7 |
-| mux2i_1 | rc | 4 | 2676 | 3 | 83.1 | 87.5 |
-| xnor2_1 | rc | 4 | 1788 | 4 | 71.4 | 74.9 |
-| a2111oi_0 | rc | 5 | 4915 | 4 | 135.9 | 141.1 |
-| buf_1 | rc | 1 | 446 | 3 | 6.0 | 7.2 |
-| inv_1 | plain | 1 | 453 | 4 | 2.7 | 3.9 |
-| inv_4 | plain | 1 | 451 | 4 | 6.6 | 7.8 |
-| nand2_8 | plain | 2 | 898 | 4 | 46.5 | 48.1 |
-| nand4_1 | plain | 4 | 1790 | 4 | 25.6 | 28.0 |
-| nor3_2 | plain | 3 | 1342 | 4 | 27.2 | 29.2 |
-| a21oi_1 | plain | 3 | 2248 | 4 | 25.4 | 28.2 |
-| o21ai_2 | plain | 3 | 2246 | 4 | 46.9 | 49.7 |
-| mux2i_1 | plain | 4 | 2676 | 3 | 54.7 | 57.9 |
-| xnor2_1 | plain | 4 | 1792 | 4 | 34.3 | 36.7 |
-| a2111oi_0 | plain | 5 | 4939 | 4 | 82.2 | 87.4 |
-| buf_1 | plain | 1 | 446 | 3 | 4.2 | 5.5 |
+| inv_1 | rc | 1 | 448 | 4 | 3.4 | 4.6 |
+| inv_4 | rc | 1 | 446 | 3 | 10.7 | 11.9 |
+| nand2_8 | rc | 2 | 892 | 3 | 86.7 | 88.3 |
+| nand4_1 | rc | 4 | 1784 | 3 | 36.9 | 40.2 |
+| nor3_2 | rc | 3 | 1343 | 4 | 42.1 | 44.1 |
+| a21oi_1 | rc | 3 | 2232 | 4 | 32.6 | 34.8 |
+| o21ai_2 | rc | 3 | 2230 | 3 | 58.7 | 61.0 |
+| mux2i_1 | rc | 4 | 2676 | 3 | 70.8 | 74.0 |
+| xnor2_1 | rc | 4 | 1788 | 4 | 50.6 | 52.7 |
+| a2111oi_0 | rc | 5 | 4915 | 4 | 126.6 | 130.4 |
+| buf_1 | rc | 1 | 446 | 3 | 5.6 | 7.0 |
+| dfxtp_1 | rc | 1 | 446 | 3 | 135.1 | 136.7 |
+| inv_1 | plain | 1 | 453 | 4 | 2.7 | 4.4 |
+| inv_4 | plain | 1 | 451 | 4 | 6.0 | 7.6 |
+| nand2_8 | plain | 2 | 898 | 4 | 53.4 | 55.2 |
+| nand4_1 | plain | 4 | 1790 | 4 | 23.9 | 25.6 |
+| nor3_2 | plain | 3 | 1342 | 4 | 29.9 | 32.4 |
+| a21oi_1 | plain | 3 | 2248 | 4 | 20.9 | 23.0 |
+| o21ai_2 | plain | 3 | 2246 | 4 | 47.0 | 49.6 |
+| mux2i_1 | plain | 4 | 2676 | 3 | 57.1 | 61.2 |
+| xnor2_1 | plain | 4 | 1792 | 4 | 42.6 | 45.7 |
+| a2111oi_0 | plain | 5 | 4939 | 4 | 107.9 | 113.8 |
+| buf_1 | plain | 1 | 446 | 3 | 6.2 | 7.9 |
+| dfxtp_1 | plain | 1 | 446 | 3 | 75.7 | 77.6 |

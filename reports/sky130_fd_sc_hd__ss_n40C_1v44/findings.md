@@ -53,6 +53,7 @@ cell_rise / cell_fall per related pin at the middle grid point, with its range o
 | nand2_8 | Y | A | 1.69 | 1.49 | 2.10 |
 | nand4_1 | Y | D | 1.34 | 1.29 | 1.63 |
 | buf_1 | X | A | 1.26 | 0.61 | 3.96 |
+| dfxtp_1 | Q | CLK | 1.14 | 1.00 | 2.75 |
 
 All pins:
 
@@ -86,6 +87,7 @@ All pins:
 | a2111oi_0 | Y | C1 | 11.22 | 2.80 | 20.90 |
 | a2111oi_0 | Y | D1 | 10.44 | 2.64 | 20.15 |
 | buf_1 | X | A | 1.26 | 0.61 | 3.96 |
+| dfxtp_1 | Q | CLK | 1.14 | 1.00 | 2.75 |
 
 ## Side-state spread
 

@@ -20,6 +20,10 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 | buf_1 | plain | rise | 98 | 16.1 | -3.3 | 14.3 | 25.0 | True |
 | buf_1 | rc | fall | 98 | 9.8 | 11.7 | -1.5 | 10.0 | True |
 | buf_1 | rc | rise | 98 | 28.8 | 18.8 | 30.1 | 10.0 | False |
+| dfxtp_1 | plain | fall | 98 | 28.8 | -33.8 | -23.9 | 25.0 | False |
+| dfxtp_1 | plain | rise | 98 | 20.1 | -25.5 | 11.9 | 25.0 | True |
+| dfxtp_1 | rc | fall | 98 | 9.7 | 12.4 | 2.0 | 10.0 | True |
+| dfxtp_1 | rc | rise | 98 | 26.2 | 3.3 | 30.0 | 10.0 | False |
 | inv_1 | plain | fall | 98 | 20.5 | -18.9 | -21.4 | 25.0 | True |
 | inv_1 | plain | rise | 98 | 24.3 | 20.5 | 32.6 | 25.0 | True |
 | inv_1 | rc | fall | 98 | 9.6 | -9.5 | -9.7 | 10.0 | True |
@@ -53,12 +57,14 @@ Bounds (mission): median |error| at most 10% for extracted (rc) netlists and 25%
 | xnor2_1 | rc | fall | 392 | 4.6 | -3.0 | -4.7 | 10.0 | True |
 | xnor2_1 | rc | rise | 392 | 3.2 | -0.4 | 4.0 | 10.0 | True |
 
-38 of 44 (cell, netlist, edge) rows within bound.
+40 of 48 (cell, netlist, edge) rows within bound.
 
 Rows over the bound, each a row of [GAPS.md](../../GAPS.md) (the bound is not widened). What was measured about each (the kit's side state, the C-only and plain netlists, the kit's own same-PMOS consistency) is in [corners.md](../corners.md), 'Rows over the bound'; the tt causes of hd in [causes.md](../causes.md):
 
 - a21oi_1 rc rise: 21.4% -- measured: with the side state the kit's table matches (B1 differ from our slowest) 18.7%; C-only netlist (no R) 15.6%; plain netlist 9.7% (reports/corners.md, Rows over the bound)
 - buf_1 rc rise: 28.8% -- measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound)
+- dfxtp_1 plain fall: 28.8% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8%
+- dfxtp_1 rc rise: 26.2% -- measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there
 - inv_1 rc rise: 49.7% -- measured: C-only netlist (no R) 44.0%; plain netlist 24.3% (reports/corners.md, Rows over the bound)
 - inv_4 rc rise: 12.8% -- measured: C-only netlist (no R) 3.9%; plain netlist 4.0% (reports/corners.md, Rows over the bound)
 - nand2_8 plain fall: 26.2% -- the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 18.7% (reports/corners.md, Rows over the bound)
@@ -101,6 +107,12 @@ Error in % against the shipped value:
 | buf_1 | A | capacitance | 1.8 | -26.8 | -5.1 |
 | buf_1 | A | fall_capacitance | 1.7 | -24.7 | -1.7 |
 | buf_1 | A | rise_capacitance | 1.9 | -28.7 | -8.0 |
+| dfxtp_1 | CLK | capacitance | 1.4 | -27.6 | 5.6 |
+| dfxtp_1 | CLK | fall_capacitance | 1.4 | -26.1 | 7.5 |
+| dfxtp_1 | CLK | rise_capacitance | 1.5 | -28.9 | 3.9 |
+| dfxtp_1 | D | capacitance | 1.4 | -46.2 | -2.4 |
+| dfxtp_1 | D | fall_capacitance | 1.4 | -44.9 | 0.2 |
+| dfxtp_1 | D | rise_capacitance | 1.4 | -47.4 | -4.8 |
 | inv_1 | A | capacitance | 2.0 | -19.9 | -4.0 |
 | inv_1 | A | fall_capacitance | 1.9 | -16.8 | -0.9 |
 | inv_1 | A | rise_capacitance | 2.1 | -22.8 | -6.9 |
@@ -163,25 +175,27 @@ Error in % against the shipped value:
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 552 | 4 | 7.4 | 9.8 |
-| inv_4 | rc | 1 | 553 | 4 | 27.9 | 30.7 |
-| nand2_8 | rc | 2 | 1018 | 4 | 122.7 | 125.3 |
-| nand4_1 | rc | 4 | 1916 | 4 | 49.3 | 52.7 |
-| nor3_2 | rc | 3 | 1457 | 4 | 63.7 | 66.9 |
-| a21oi_1 | rc | 3 | 2521 | 4 | 42.3 | 45.3 |
-| o21ai_2 | rc | 3 | 2528 | 4 | 87.9 | 91.1 |
-| mux2i_1 | rc | 4 | 2822 | 4 | 83.0 | 86.4 |
-| xnor2_1 | rc | 4 | 1872 | 4 | 58.3 | 60.7 |
-| a2111oi_0 | rc | 5 | 5222 | 4 | 142.6 | 148.7 |
-| buf_1 | rc | 1 | 505 | 4 | 7.7 | 9.1 |
-| inv_1 | plain | 1 | 571 | 4 | 3.6 | 4.9 |
-| inv_4 | plain | 1 | 578 | 4 | 10.8 | 12.2 |
-| nand2_8 | plain | 2 | 1057 | 4 | 59.8 | 61.6 |
-| nand4_1 | plain | 4 | 1967 | 4 | 29.2 | 31.8 |
-| nor3_2 | plain | 3 | 1498 | 4 | 30.9 | 33.0 |
-| a21oi_1 | plain | 3 | 2599 | 4 | 29.4 | 32.5 |
-| o21ai_2 | plain | 3 | 2608 | 4 | 55.4 | 58.6 |
-| mux2i_1 | plain | 4 | 2849 | 4 | 54.3 | 57.6 |
-| xnor2_1 | plain | 4 | 1918 | 4 | 39.9 | 42.4 |
-| a2111oi_0 | plain | 5 | 5313 | 4 | 90.7 | 98.7 |
-| buf_1 | plain | 1 | 513 | 4 | 9.9 | 12.1 |
+| inv_1 | rc | 1 | 552 | 4 | 5.2 | 7.0 |
+| inv_4 | rc | 1 | 553 | 4 | 12.8 | 13.9 |
+| nand2_8 | rc | 2 | 1018 | 4 | 99.5 | 101.1 |
+| nand4_1 | rc | 4 | 1916 | 4 | 39.3 | 41.5 |
+| nor3_2 | rc | 3 | 1457 | 4 | 50.8 | 52.3 |
+| a21oi_1 | rc | 3 | 2521 | 4 | 35.7 | 38.3 |
+| o21ai_2 | rc | 3 | 2528 | 4 | 75.5 | 77.6 |
+| mux2i_1 | rc | 4 | 2822 | 4 | 66.0 | 68.3 |
+| xnor2_1 | rc | 4 | 1872 | 4 | 46.8 | 48.5 |
+| a2111oi_0 | rc | 5 | 5222 | 4 | 125.9 | 129.4 |
+| buf_1 | rc | 1 | 505 | 4 | 9.0 | 10.2 |
+| dfxtp_1 | rc | 1 | 450 | 5 | 124.1 | 125.5 |
+| inv_1 | plain | 1 | 571 | 4 | 3.1 | 4.2 |
+| inv_4 | plain | 1 | 578 | 4 | 11.6 | 14.4 |
+| nand2_8 | plain | 2 | 1057 | 4 | 60.4 | 62.1 |
+| nand4_1 | plain | 4 | 1967 | 4 | 28.5 | 30.9 |
+| nor3_2 | plain | 3 | 1498 | 4 | 37.0 | 40.1 |
+| a21oi_1 | plain | 3 | 2599 | 4 | 29.8 | 33.6 |
+| o21ai_2 | plain | 3 | 2608 | 4 | 65.1 | 69.2 |
+| mux2i_1 | plain | 4 | 2849 | 4 | 67.1 | 72.2 |
+| xnor2_1 | plain | 4 | 1918 | 4 | 52.6 | 56.1 |
+| a2111oi_0 | plain | 5 | 5313 | 4 | 96.1 | 102.4 |
+| buf_1 | plain | 1 | 513 | 4 | 5.1 | 6.3 |
+| dfxtp_1 | plain | 1 | 492 | 5 | 144.5 | 146.9 |

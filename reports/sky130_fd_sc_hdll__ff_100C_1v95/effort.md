@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (261 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (347 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -156,15 +156,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 3.2 | 3.7 |
-| inv_4 | A | 4 | 6.4 | 6.9 |
-| nand2_8 | A B | 8 8 | 78.6 | 79.3 |
-| nand4_1 | A B C D | 2 2 2 1 | 25.9 | 26.4 |
-| nor3_2 | A B C | 2 2 3 | 35.2 | 35.8 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 15.7 | 16.0 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 45.2 | 45.7 |
-| mux2i_1 | A0 A1 S | 2 2 3 | 25.7 | 26.2 |
-| xnor2_1 | A B | 2 2 | 17.9 | 18.2 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 28.0 | 28.4 |
+| inv_1 | A | 1 | 3.1 | 3.4 |
+| inv_4 | A | 4 | 9.6 | 10.2 |
+| nand2_8 | A B | 8 8 | 102.4 | 103.5 |
+| nand4_1 | A B C D | 2 2 2 1 | 25.9 | 26.5 |
+| nor3_2 | A B C | 2 2 3 | 36.0 | 36.5 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 24.1 | 24.9 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 50.3 | 50.9 |
+| mux2i_1 | A0 A1 S | 2 2 3 | 38.3 | 39.2 |
+| xnor2_1 | A B | 2 2 | 30.7 | 31.5 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 56.5 | 57.0 |
 
-Total wall time 261 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 347 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (499 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (559 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -156,15 +156,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 3.0 | 3.4 |
-| inv_4 | A | 4 | 11.4 | 11.9 |
-| nand2_8 | A B | 8 8 | 81.4 | 82.1 |
-| nand4_1 | A B C D | 2 2 2 1 | 29.6 | 30.0 |
-| nor3_2 | A B C | 2 2 3 | 59.6 | 60.1 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 28.9 | 29.5 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 46.0 | 46.6 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 53.4 | 54.0 |
-| xnor2_1 | A B | 2 2 | 24.0 | 24.2 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 72.8 | 73.4 |
+| inv_1 | A | 1 | 1.7 | 1.8 |
+| inv_4 | A | 4 | 9.4 | 9.9 |
+| nand2_8 | A B | 8 8 | 109.9 | 110.4 |
+| nand4_1 | A B C D | 2 2 2 1 | 29.4 | 29.7 |
+| nor3_2 | A B C | 2 2 3 | 68.3 | 69.0 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 30.7 | 31.4 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 62.1 | 62.9 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 91.9 | 92.7 |
+| xnor2_1 | A B | 2 2 | 47.4 | 47.9 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 99.6 | 100.1 |
 
-Total wall time 499 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 559 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

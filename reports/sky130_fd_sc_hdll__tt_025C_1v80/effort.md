@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (331 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (367 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -156,15 +156,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 3.6 | 4.0 |
-| inv_4 | A | 4 | 7.9 | 8.4 |
-| nand2_8 | A B | 8 8 | 73.1 | 73.5 |
-| nand4_1 | A B C D | 2 2 2 1 | 24.2 | 24.6 |
-| nor3_2 | A B C | 2 2 3 | 37.2 | 37.8 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 16.6 | 16.9 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 35.4 | 35.8 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 32.5 | 32.8 |
-| xnor2_1 | A B | 2 2 | 23.2 | 23.5 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 31.6 | 32.2 |
+| inv_1 | A | 1 | 1.7 | 1.9 |
+| inv_4 | A | 4 | 5.6 | 6.1 |
+| nand2_8 | A B | 8 8 | 72.7 | 73.5 |
+| nand4_1 | A B C D | 2 2 2 1 | 21.7 | 22.3 |
+| nor3_2 | A B C | 2 2 3 | 34.8 | 35.1 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 26.1 | 26.7 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 57.3 | 57.9 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 49.2 | 49.8 |
+| xnor2_1 | A B | 2 2 | 24.7 | 25.1 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 49.5 | 50.4 |
 
-Total wall time 331 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 367 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
