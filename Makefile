@@ -185,6 +185,9 @@ flops: $(STAMP)
 	$(MAKE) CELLS="$(FLOPS)" libs
 	$(JP) --lib $(LIB) --corner $(CORNER) compare $(FLOPS) --reports reports/flops
 
-# the merged library of the default cells, committed as a small sample
+# a small merged rc library committed as a sample: a cell of each kind in the default cells (the
+# eleven cells' merged library is over 512 KB, bulk that stays in build/)
+SAMPLE_CELLS ?= inv_1 nand4_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1
 sample: $(call MERGED,rc)
-	mkdir -p samples && cp $< samples/
+	mkdir -p samples && $(JP) --lib $(LIB) --corner $(CORNER) merge $(SAMPLE_CELLS) --netlist rc \
+	  -o samples/$(notdir $<)

@@ -95,12 +95,10 @@ def schedule(header, ps: ClockSpec) -> Schedule:
 def data_pair(b, output: str, out_rising: bool) -> tuple[dict, dict]:
     """Data states (before, after) that take the output from one level to the other through an edge:
     the pair differing in the fewest pins, first in counting order."""
-    states = list(fn.states(list(b.data)))
-    lo = [s for s in states if b.next_value(output, s) == (0 if out_rising else 1)]
-    hi = [s for s in states if b.next_value(output, s) == (1 if out_rising else 0)]
-    if not lo or not hi:
+    pair = fn.toggle_pair(lambda s: b.next_value(output, s) ^ (not out_rising), list(b.data))
+    if pair is None:
         raise CharacterizeError(f"{output}: no data state takes it {'up' if out_rising else 'down'} on a clock edge")
-    return min(((x, y) for x in lo for y in hi), key=lambda p: sum(p[0][k] != p[1][k] for k in p[0]))
+    return pair
 
 
 class ClockToOutput(Combinational):
@@ -230,7 +228,7 @@ class ClockToOutput(Combinational):
         arcs, grids, compare = plan.info["arcs"], plan.info["grids"], plan.info["compare_grids"]
         b = ctx.ff
         own = rows[rows.grid == "liberty"]
-        cell.ff = b.ff
+        cell.ff, cell.sequential = b.ff, "ff"   # as the reader gives it back from our Liberty
         for p in ctx.ports.inputs:
             cell.pins[p].clock = p == b.clock
         for ai, a in enumerate(arcs):

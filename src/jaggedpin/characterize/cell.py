@@ -86,16 +86,15 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
         if differs:
             raise CharacterizeError(f"{cell} ({kind}): measured ff ({ff.ff.clocked_on}, next_state {ff.ff.next_state}, "
                                     f"{ff.functions}) differs from the shipped one: {differs}")
-        lg = {"tables": {}, "seconds": 0.0}
-        funcs = dict(ff.functions)
+        tables, funcs, logic_seconds = {}, dict(ff.functions), walk_seconds
     else:
         if shipped is not None and shipped.sequential:
             raise CharacterizeError(f"{cell} ({kind}): the shipped Liberty has a {shipped.sequential} group but the "
                                     f"cell's own transients show no stored state")
         lg = logic(cp, header, netlist, kind, work)
-        funcs = functions(cp, lg["tables"], shipped, kind)
-    lg["seconds"] += walk_seconds
-    ctx = Context(cp, header, netlist, kind, work, log, lib, corner, lg["tables"], funcs, shipped, ff)
+        tables, funcs = lg["tables"], functions(cp, lg["tables"], shipped, kind)
+        logic_seconds = lg["seconds"] + walk_seconds
+    ctx = Context(cp, header, netlist, kind, work, log, lib, corner, tables, funcs, shipped, ff)
 
     model = Cell(cell, kit.layout_area(cell, lib), netlist=kind, pg_pins={p: PgPin(t, p) for p, t in pg_types.items()},
                  antenna_diode_type=antenna_diode_type(devices, cp, pg_types))
@@ -104,7 +103,7 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
     for o in cp.outputs:
         model.pins[o] = Pin(o, "output", ctx.functions[o], related_power_pin=supplies[o][0],
                             related_ground_pin=supplies[o][1])
-    for o, cond in three_state_conditions(cp, lg["tables"]).items():
+    for o, cond in three_state_conditions(cp, tables).items():
         ref = shipped.pins[o].three_state if shipped is not None and o in shipped.pins else None
         if ref and not fn.same_function(cp.inputs, cond, ref):
             raise CharacterizeError(f"{cell} ({kind}): measured three_state of {o} = {cond} differs from the shipped {ref}")
@@ -135,7 +134,7 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
     save(model, out / f"{cell}.json")
     name = lw.library_name(header) + ("" if kind == "rc" else f"_{kind}")
     lw.write_library([model], header, out / f"{cell}.lib", name)
-    st = {"transients": stats.transients, "ngspice_seconds": stats.ngspice_seconds + lg["seconds"],
+    st = {"transients": stats.transients, "ngspice_seconds": stats.ngspice_seconds + logic_seconds,
           "sessions": stats.sessions + 1,
           "peak_rss_mb_python": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
           "peak_rss_mb_ngspice": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024,

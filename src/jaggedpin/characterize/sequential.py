@@ -18,6 +18,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from ..model import FF, Cell, Header
 from ..model import function as fn
 from ..sim import deck
@@ -132,8 +134,7 @@ class Behaviour:
 
     def next_value(self, output: str, state: dict) -> int:
         """The output's level after an acting clock edge with the other inputs at `state`."""
-        iq = fn.eval_function(self.ff.next_state, state)
-        return fn.eval_function(self.functions[output], {**state, VARIABLES[0]: iq, VARIABLES[1]: 1 - iq})
+        return fn.after_edge(self.ff, self.functions[output], state)
 
 
 def _combinational(steps: list[Step], inputs: list[str]) -> bool:
@@ -210,8 +211,7 @@ def same_ff(inputs: list[str], b: Behaviour, shipped: Cell) -> str | None:
         if theirs is None:
             return f"the shipped cell has no function for {o}"
         for s in fn.states(inputs):
-            iq = fn.eval_function(ref.next_state, s)
-            shipped_level = fn.eval_function(theirs, {**s, ref.variables[0]: iq, ref.variables[1]: 1 - iq})
+            shipped_level = fn.after_edge(ref, theirs, s)
             if b.next_value(o, s) != shipped_level:
                 return f"{o} after an edge at {s}: ours {b.next_value(o, s)}, shipped {shipped_level}"
     return None
@@ -239,9 +239,8 @@ def walk_points(cp: CellPorts, header: Header, step: float) -> tuple[deck.Point,
 
 
 def read_walk(cp: CellPorts, header: Header, plot, flips: list[str], step: float) -> list[Step]:
-    """The outputs' levels at the end of every step (and of the DC start); an output off its rails
+    """The outputs' levels at the end of every step (and of the preamble); an output off its rails
     there, or still moving over the step's last quarter, is an error naming the step."""
-    import numpy as np
     vdd = header.vdd
     t = plot["time"]
     state = {p: 0 for p in cp.inputs}

@@ -24,7 +24,6 @@ holds, so an output that moves there (an edge type the file has wrong) is seen.
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -56,39 +55,33 @@ class ClockPlaybackError(JaggedpinError):
     """A flop's edge group cannot be played back (no ff group, a clock that is not its related pin)."""
 
 
-_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
-
-
 def clock_pin(model: Cell) -> str:
     """The one input pin the ff group's clocked_on names."""
     ff = model.ff
     if ff is None:
         raise ClockPlaybackError(f"{model.name}: no ff group ({model.sequential or 'not sequential'})")
-    named = [p for p in dict.fromkeys(_NAME.findall(ff.clocked_on)) if p in model.pins]
-    if len(named) != 1:
-        raise ClockPlaybackError(f"{model.name}: clocked_on {ff.clocked_on!r} names {len(named)} pins, not one")
-    return named[0]
+    try:
+        return fn.ff_clock(ff.clocked_on, model.pins)
+    except fn.FunctionError as e:
+        raise ClockPlaybackError(f"{model.name}: {e}") from None
 
 
 def after_edge(model: Cell, output: str, data: dict) -> int:
     """The output's level after an acting clock edge with the data inputs at `data` (the ff group's
     next_state, then the output's function of the state variables)."""
-    ff, func = model.ff, model.pins[output].function
+    func = model.pins[output].function
     if func is None:
         raise ClockPlaybackError(f"{model.name} {output}: no function")
-    iq = fn.eval_function(ff.next_state, data)
-    return fn.eval_function(func, {**data, ff.variables[0]: iq, ff.variables[1]: 1 - iq})
+    return fn.after_edge(model.ff, func, data)
 
 
 def toggle_pair(model: Cell, output: str, data_pins: list[str]) -> tuple[dict, dict]:
     """Data states (lo, hi) after which the output is low and high: the pair differing in the fewest
     pins, first in counting order."""
-    states = list(fn.states(data_pins))
-    lo = [s for s in states if after_edge(model, output, s) == 0]
-    hi = [s for s in states if after_edge(model, output, s) == 1]
-    if not lo or not hi:
+    pair = fn.toggle_pair(lambda s: after_edge(model, output, s), data_pins)
+    if pair is None:
         raise ClockPlaybackError(f"{model.name} {output}: the ff group leaves it at one level after every edge")
-    return min(((a, b) for a in lo for b in hi), key=lambda p: sum(p[0][k] != p[1][k] for k in p[0]))
+    return pair
 
 
 @dataclass

@@ -281,7 +281,6 @@ class Flop:
     edge: str
 
 
-_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
 # an edge group's timing_type for the edge its ff group's clock launches on
 EDGE_TYPE = {"rise": "rising_edge", "fall": "falling_edge"}
 NS = 1e-9       # the SDC's `set_units -time ns` (OpenSTA warns when the library's unit is not it)
@@ -293,11 +292,11 @@ def flops(models: list[Cell]) -> dict[str, Flop]:
     for m in models:
         if m.ff is None:
             continue
-        named = [p for p in dict.fromkeys(_NAME.findall(m.ff.clocked_on)) if p in m.pins]
-        if len(named) != 1:
-            raise ToolError(f"{m.name}: clocked_on {m.ff.clocked_on!r} names {len(named)} pins, not one")
-        high = fn.eval_function(m.ff.clocked_on, {named[0]: 1})
-        found[m.name] = Flop(named[0], "rise" if high else "fall")
+        try:
+            clock = fn.ff_clock(m.ff.clocked_on, m.pins)
+        except fn.FunctionError as e:
+            raise ToolError(f"{m.name}: {e}") from None
+        found[m.name] = Flop(clock, "rise" if fn.eval_function(m.ff.clocked_on, {clock: 1}) else "fall")
     return found
 
 

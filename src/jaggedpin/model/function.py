@@ -226,3 +226,34 @@ def arcs_from_table(inputs: list[str], output: str, table: dict[int, int],
 def output_rises(sense: str, input_rising: bool) -> bool:
     """Whether the output rises for an input edge, under a side state of the given sense."""
     return input_rising if sense == "positive_unate" else not input_rising
+
+
+# --- a flip-flop's ff group (model.FF) -----------------------------------------------------------
+
+_PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
+
+
+def ff_clock(clocked_on: str, pins) -> str:
+    """The one pin (of `pins`) an ff group's clocked_on names ("CLK", "!CLK_N" ...)."""
+    named = [p for p in dict.fromkeys(_PIN_NAME.findall(clocked_on)) if p in pins]
+    if len(named) != 1:
+        raise FunctionError(f"clocked_on {clocked_on!r} names {len(named)} pins, not one")
+    return named[0]
+
+
+def after_edge(ff, function: str, state: dict) -> int:
+    """An output's level after an acting clock edge with the inputs at `state`: the ff group's
+    next_state, then the output's function of its state variables (IQ, IQ_N)."""
+    iq = eval_function(ff.next_state, state)
+    return eval_function(function, {**state, ff.variables[0]: iq, ff.variables[1]: 1 - iq})
+
+
+def toggle_pair(level, data_pins: list[str]) -> tuple[dict, dict] | None:
+    """Data states (lo, hi) after which level(state) is 0 and 1: the pair differing in the fewest
+    pins, first in counting order; None when every state gives one level."""
+    all_states = list(states(data_pins))
+    lo = [s for s in all_states if level(s) == 0]
+    hi = [s for s in all_states if level(s) == 1]
+    if not lo or not hi:
+        return None
+    return min(((a, b) for a in lo for b in hi), key=lambda p: sum(p[0][k] != p[1][k] for k in p[0]))

@@ -51,14 +51,14 @@ def section_lines(lib: Path, section: str) -> list[str]:
 
 def rc_models_used(path: Path, used: set[str]) -> bool:
     """Does the cell use a device that the kit's R and C model file defines?"""
-    return bool({m.lower() for m in used} & {d.lower() for d in _DEFINES.findall(path.read_text())})
+    return bool({m.lower() for m in used} & _defined(path))
 
 
 def _expand(lines: list[str], base: Path, used: set[str], depth: int, found: set[str] | None = None,
-            dropped: dict[str, list[Path]] | None = None) -> list[str]:
+            files: dict[str, list[Path]] | None = None) -> list[str]:
     out = []
     found = found if found is not None else set()
-    dropped = dropped if dropped is not None else {}
+    files = files if files is not None else {}
     for line in lines:
         m = _INCLUDE.match(line)
         if not m:
@@ -67,7 +67,7 @@ def _expand(lines: list[str], base: Path, used: set[str], depth: int, found: set
         path = Path(os.path.normpath(base / m.group(1)))
         fet = _FET_FILE.match(path.name)
         if fet:
-            dropped.setdefault(fet.group(1), []).append(path)   # every transistor file of the section
+            files.setdefault(fet.group(1), []).append(path)   # every transistor file of the section, kept or not
         if fet and fet.group(1) not in used:
             continue   # a transistor the cell does not use
         if fet:
@@ -78,7 +78,7 @@ def _expand(lines: list[str], base: Path, used: set[str], depth: int, found: set
             continue   # read by the R and C models only
         if depth > 0 and not fet and path.suffix == ".spice" and _has_includes(path):
             out.append(f"* from {path}")
-            out += _expand(path.read_text().splitlines(), path.parent, used, depth - 1, found, dropped)
+            out += _expand(path.read_text().splitlines(), path.parent, used, depth - 1, found, files)
         else:
             out.append(f'.include "{path}"')
     return out
@@ -104,10 +104,10 @@ def subset_library(section: str, models: set[str], build: Path | str | None = No
     section defines); written once under build/models/ and reused."""
     lib = kit.model_lib()
     found: set[str] = set()
-    dropped: dict[str, list[Path]] = {}
-    body = _expand(section_lines(lib, section), lib.parent, set(models), depth=2, found=found, dropped=dropped)
+    files: dict[str, list[Path]] = {}
+    body = _expand(section_lines(lib, section), lib.parent, set(models), depth=2, found=found, files=files)
     missing = sorted(m for m in models if "fet" in m and m not in found)
-    hosts = {dev: p for m in missing for dev, files in dropped.items() for p in files if m.lower() in _defined(p)}
+    hosts = {dev: p for m in missing for dev, paths_ in files.items() for p in paths_ if m.lower() in _defined(p)}
     if hosts:   # a device defined in another device's file: the flip-flops' special_nfet_01v8 (module doc)
         if set(hosts) - set(models):
             body = _expand(section_lines(lib, section), lib.parent, set(models) | set(hosts), depth=2)

@@ -50,8 +50,7 @@ def flat(v: float) -> list[tuple[float, float]]:
 def ramp(v0: float, v1: float, t0: float, full: float, segments: int) -> list[tuple[float, float]]:
     """Level v0 until t0, a linear ramp to v1 over `full` seconds written as `segments` equal
     pieces (each end a breakpoint, so the simulator's step follows the ramp), then v1."""
-    return ([(0.0, v0)] + [(t0 + full * k / segments, v0 + (v1 - v0) * k / segments) for k in range(segments + 1)]
-            + [(t0 + full + HOLD, v1)])
+    return edges(v0, [(t0, full, v1)], segments)
 
 
 def edges(v0: float, steps: list[tuple[float, float, float]], segments: int = 1) -> list[tuple[float, float]]:

@@ -22,7 +22,7 @@ parasitics). It writes
 - `build/netlists/sky130_fd_sc_hd/<cell>.{plain,c,rc}.spice`
 - `build/lib/sky130_fd_sc_hd__tt_025C_1v80/<cell>.lib` (rc) and `...tt_025C_1v80.plain/<cell>.lib`
 - `build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib` and `....plain.lib` (merged; a copy of the rc one
-  is committed under `samples/`, `make sample`)
+  is committed under `samples/` for six of the cells, `make sample`)
 - `reports/accuracy.csv`, `reports/release1.md`, `reports/findings.md`, `reports/errors_*.png`,
   `reports/netlists.md` (`jaggedpin compare`, `jaggedpin netlists`)
 - `reports/effort.*` (`make effort`), `reports/path.md` (`make path`), `reports/elmore.md` (`make elmore`);
@@ -355,7 +355,7 @@ src/jaggedpin/
 tcl/                sta.tcl (OpenSTA procs with keyed arguments, namespace jaggedpin), yosys.tcl
 tests/              one module per stage, test_layering.py (the rules above), tests/cases (ours)
 reports/            committed short reports
-samples/            the merged eleven-cell Liberty sample (rc)
+samples/            a merged Liberty sample (rc): six of the default cells, dfxtp_1 among them (`make sample`)
 GAPS.md             the one list of figures not yet met (printed by CI; `make release` refuses while it has rows)
 ```
 
