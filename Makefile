@@ -11,7 +11,12 @@ JP     := $(VENV)/bin/jaggedpin
 BUILD  ?= build
 LIB    ?= sky130_fd_sc_hd
 CORNER ?= tt_025C_1v80
-CELLS  ?= inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1
+# the ten cells of the specification, buf_1 and dfxtp_1 (issue 21), nand2_1 (CI's planted faults); and
+# clkinvlp_4, buf_2, and2_1 and dfxtp_2: an inverter, a buffer, a two-input gate and a flop that meet every
+# accuracy gate at hd tt, which Yosys's abc and the counter need once inv_1, buf_1 and dfxtp_1 are left out
+# of the written libraries (GAPS.md)
+CELLS  ?= inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1 nand2_1 \
+          clkinvlp_4 buf_2 and2_1 dfxtp_2
 KINDS  ?= rc plain
 
 export JAGGEDPIN_BUILD := $(BUILD)
@@ -31,6 +36,9 @@ NETSRC := $(CORE) $(call files,netlist)
 SRC    := $(NETSRC) $(call files,model liberty wave sim sim/templates characterize arcs)
 LIBDIR  = $(BUILD)/lib/$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1))
 CELLLIBS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).lib)
+OFFGRIDS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).offgrid.csv)
+# what a cell's off-grid playback depends on beside its Liberty (which depends on SRC)
+PLAYSRC := $(addprefix src/jaggedpin/check/,playback.py clock_edges.py)
 MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
 # the studies of the main job leave a stamp under build/done when they are done (their reports are
 # committed, so a fresh clone's copies must not count as made); EFFORT_JOBS: its worker processes
@@ -41,9 +49,9 @@ PATH_DONE   := $(DONE)/path__$(LIB)__$(CORNER)
 ELMORE_DONE := $(DONE)/elmore__$(LIB)__$(CORNER)
 ELMORE_CELLS := nand4_1 a2111oi_0
 
-.PHONY: all everything libs merge test compare bench check clean venv sample netlists netlist-files corners flops \
+.PHONY: all everything libs offgrid merge test compare bench check clean venv sample netlists netlist-files corners flops \
         corner-libs twins effort path elmore effort-corners path-corners corners-report gaps release library \
-        netlists-sky130_fd_sc_hdll
+        netlists-sky130_fd_sc_hdll print-cells
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -85,6 +93,9 @@ $(DONE)/effort__%: $(STAMP) $(SRC) $(call files,studies/effort) | netlists-$(HDL
 	$(JP) --lib $(word 1,$(subst __, ,$*)) --corner $(word 2,$(subst __, ,$*)) effort --jobs $(EFFORT_JOBS)
 	@mkdir -p $(@D) && touch $@
 
+print-cells:
+	@echo $(CELLS)
+
 # the studies across corners read the main job's hd tt libraries and every (library, corner)'s
 twins: merge corner-libs
 	$(JP) twins --corners $(CORNERS)
@@ -122,21 +133,30 @@ $(call LIBDIR,c)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SR
 
 libs: $(foreach k,$(KINDS),$(call CELLLIBS,$(k)))
 
-# merged library per netlist kind
-$(call MERGED,rc): $(call CELLLIBS,rc)
+# each cell's Liberty played back against ngspice at off-grid points (check.playback), per netlist kind
+$(call LIBDIR,rc)/$(LIB)__%.offgrid.csv: $(call LIBDIR,rc)/$(LIB)__%.lib $(PLAYSRC) | $(STAMP)
+	$(JP) --lib $(LIB) --corner $(CORNER) verify $* --netlist rc
+$(call LIBDIR,plain)/$(LIB)__%.offgrid.csv: $(call LIBDIR,plain)/$(LIB)__%.lib $(PLAYSRC) | $(STAMP)
+	$(JP) --lib $(LIB) --corner $(CORNER) verify $* --netlist plain
+
+offgrid: $(foreach k,$(KINDS),$(call OFFGRIDS,$(k)))
+
+# merged library per netlist kind: the written library, without the models GAPS.md leaves out
+$(call MERGED,rc): $(call CELLLIBS,rc) GAPS.md
 	$(JP) --lib $(LIB) --corner $(CORNER) merge $(CELLS) --netlist rc
-$(call MERGED,plain): $(call CELLLIBS,plain)
+$(call MERGED,plain): $(call CELLLIBS,plain) GAPS.md
 	$(JP) --lib $(LIB) --corner $(CORNER) merge $(CELLS) --netlist plain
 merge: $(foreach k,$(KINDS),$(call MERGED,$(k)))
 
-compare: merge
+# every accuracy gate of every model; a model that misses one must be left out (GAPS.md), or this fails
+compare: merge offgrid
 	$(JP) --lib $(LIB) --corner $(CORNER) compare $(CELLS) --netlist $(KINDS)
 
 netlists: $(foreach c,$(CELLS),$(BUILD)/netlists/$(LIB)/$(LIB)__$(c).rc.spice)
 	$(JP) --lib $(LIB) --corner $(CORNER) netlists $(CELLS)
 
 check: merge
-	$(JP) --lib $(LIB) --corner $(CORNER) check $(foreach k,$(KINDS),$(call MERGED,$(k)))
+	$(JP) --lib $(LIB) --corner $(CORNER) check $(foreach k,$(KINDS),$(call MERGED,$(k))) --cells $(CELLS)
 
 # the studies of the main job, each run again when its sources change
 effort: $(EFFORT_DONE)
@@ -186,8 +206,9 @@ flops: $(STAMP)
 	$(JP) --lib $(LIB) --corner $(CORNER) compare $(FLOPS) --reports reports/flops
 
 # a small merged rc library committed as a sample: a cell of each kind in the default cells (the
-# eleven cells' merged library is over 512 KB, bulk that stays in build/)
-SAMPLE_CELLS ?= inv_1 nand4_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1
-sample: $(call MERGED,rc)
+# default cells' merged library is over 512 KB, bulk that stays in build/); the models GAPS.md leaves
+# out (inv_1, buf_1, dfxtp_1) are left out of it too, named in its header
+SAMPLE_CELLS ?= inv_1 nand4_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1 clkinvlp_4 buf_2 and2_1 dfxtp_2
+sample: $(call MERGED,rc) GAPS.md
 	mkdir -p samples && $(JP) --lib $(LIB) --corner $(CORNER) merge $(SAMPLE_CELLS) --netlist rc \
 	  -o samples/$(notdir $<)

@@ -40,34 +40,52 @@ def cmd_characterize(a) -> None:
 
 
 def cmd_merge(a) -> None:
-    from .liberty.merge import merge
-    print(merge(a.cells and _cells(a.cells, a.lib), a.lib, a.corner, a.netlist[0], a.build, a.output))
+    from .liberty import merge
+    cells = a.cells and _cells(a.cells, a.lib)
+    path = merge.merge(cells, a.lib, a.corner, a.netlist[0], a.build, a.output)
+    print(path)
+    if cells:      # beside the file: what GAPS.md left out of it, and why
+        note = merge.left_out_note(merge.written(cells, a.lib, a.corner, a.netlist[0])[1])
+        print(f"{path.name}: {note}" if note else f"{path.name}: every model asked for is written")
+
+
+def cmd_verify(a) -> None:
+    """Each cell's Liberty played back against ngspice at off-grid points (<cell>.offgrid.csv)."""
+    from .check import playback
+    for cell in _cells(a.cells, a.lib):
+        for kind in a.netlist:
+            print(playback.verify_cell(cell, a.lib, a.corner, kind, Path(a.build)))
 
 
 def cmd_compare(a) -> None:
-    from .report import accuracy, bounds
+    from .report import accuracy, bounds, written
     cells = _cells(a.cells, a.lib)
     build, out = Path(a.build), Path(a.reports)
+    bounded = [k for k in a.netlist if k in bounds.ACCURACY]
+    offgrid = written.read_offgrid(cells, a.lib, a.corner, bounded, build)    # every input before any report
     acc = accuracy.write_accuracy(cells, a.lib, a.corner, a.netlist, build, out)
     accuracy.write_findings(cells, a.lib, a.corner, build, out, a.netlist[0])
-    print(accuracy.write_release1(acc, cells, a.lib, a.corner, a.netlist, build, out))
-    # the accuracy gate on every bounded kind (report.bounds): a FAIL exits 1, once the reports are written
-    bounded = acc["points"][acc["points"].netlist.isin(list(bounds.ACCURACY))]
-    verdicts = accuracy.edge_verdicts(bounded)
-    for v in verdicts:
-        print(f"{v.check:52s} median |err| {v.figure:5.1f}% (bound {v.bound.text()}) {v.result}"
-              + (f"  {v.message}" if v.message else ""))
+    # every accuracy gate of every model (report.written): a FAIL exits 1, once the reports are written
+    points = acc["points"][acc["points"].netlist.isin(bounded)]
+    verdicts = written.model_verdicts(points, offgrid, a.corner)
+    verdicts += written.unjudged(verdicts, cells, a.lib, a.corner, bounded)
+    print(accuracy.write_release1(acc, cells, a.lib, a.corner, a.netlist, build, out, verdicts))
+    print("\n".join(written.summary_lines(verdicts)))
+    if a.left_out_rows:
+        print("\n".join(written.left_out_rows(verdicts, a.left_out_rows)))
     for k in sorted(set(a.netlist) - set(bounds.ACCURACY)):
-        print(f"netlist {k}: no mission bound, reported only (accuracy.csv)")
+        print(f"netlist {k}: a diagnostic, written into no library: reported only (accuracy.csv)")
     failed = [v for v in verdicts if not v.ok]
     if failed:
-        print(f"jaggedpin: {len(failed)} accuracy figures FAIL their bound or GAPS.md ceiling", file=sys.stderr)
+        print(f"jaggedpin: {len(failed)} accuracy figures FAIL: a model that misses a gate is left out of the "
+              "written libraries and listed in GAPS.md", file=sys.stderr)
         raise SystemExit(1)
 
 
 def cmd_check(a) -> None:
     from .check import libcheck
-    if not libcheck.check_libraries([Path(p) for p in a.libs], Path(a.build), a.lib, a.corner):
+    cells = _cells(a.cells, a.lib) if a.cells else None
+    if not libcheck.check_libraries([Path(p) for p in a.libs], Path(a.build), a.lib, a.corner, cells=cells):
         raise SystemExit(1)
 
 
@@ -247,13 +265,21 @@ def main(argv=None) -> int:
     p.add_argument("--netlist", nargs=1, default=["rc"], choices=["rc", "plain", "c"])
     p.add_argument("-o", "--output")
     p.set_defaults(func=cmd_merge)
+    p = sub.add_parser("verify", help="play characterised cells back against ngspice at off-grid points")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--netlist", nargs="+", default=["rc"], choices=["rc", "plain", "c"])
+    p.set_defaults(func=cmd_verify)
     p = sub.add_parser("compare", help="accuracy against the shipped tables; findings; release report")
     p.add_argument("cells", nargs="+")
     p.add_argument("--netlist", nargs="+", default=["rc", "plain"], choices=["rc", "plain", "c"])
     p.add_argument("--reports", default="reports")
+    p.add_argument("--left-out-rows", metavar="RUN", help="print GAPS.md's left-out rows for every model that "
+                   "misses a gate, with this run's figures and RUN (the make target and date) as their run")
     p.set_defaults(func=cmd_compare)
     p = sub.add_parser("check", help="OpenSTA and Yosys read our libraries with no warning")
     p.add_argument("libs", nargs="+")
+    p.add_argument("--cells", nargs="+", help="the cells the merged libraries were made of: each must hold "
+                   "exactly those GAPS.md does not leave out")
     p.set_defaults(func=cmd_check)
     p = sub.add_parser("cells", help="the shipped cells of the corner (make library reads them)")
     p.add_argument("--select", default="nonsequential", choices=["nonsequential", "sequential", "all"])

@@ -35,6 +35,11 @@ def out_dir(build: Path | str, lib: str, corner: str, kind: str) -> Path:
     return Path(build) / "lib" / f"{lib}__{corner}{suffix}"
 
 
+def offgrid_path(build: Path | str, lib: str, corner: str, kind: str, cell: str) -> Path:
+    """A cell's off-grid playback rows (check.playback.verify_cell), beside its model."""
+    return out_dir(build, lib, corner, kind) / f"{cell}.offgrid.csv"
+
+
 def work_dir(build: Path | str, lib: str, corner: str, kind: str, cell: str) -> Path:
     """Decks, raw files and logs of one cell's ngspice sessions."""
     return Path(build) / "work" / f"{lib}__{corner}" / kind / cell
@@ -99,6 +104,24 @@ def require_results(cells: list[str], lib: str, corner: str, kind: str, build: P
         more = f" (and {len(missing) - 1} more cells)" if len(missing) > 1 else ""
         raise MissingInput(f"missing {first}{more}: run `{characterize_command(missing, lib, corner, kind, build)}` first")
     return [folder / f"{c}.json" for c in cells]
+
+
+def offgrid_command(cells: list[str], lib: str, corner: str, kind: str, build: Path | str = "build") -> str:
+    """The make command that plays characterised cells back against ngspice off the grid."""
+    short = " ".join(c.split("__")[-1] for c in cells)
+    return make_command("offgrid", lib, corner, build, CELLS=short, KINDS=kind)
+
+
+def require_offgrid(cells: list[str], lib: str, corner: str, kind: str, build: Path | str) -> list[Path]:
+    """Every cell's off-grid playback rows, each checked before any is read (MissingInput names the
+    first missing file and the make command for every missing cell)."""
+    files = [offgrid_path(build, lib, corner, kind, c) for c in cells]
+    missing = [c for c, f in zip(cells, files) if not f.is_file()]
+    if missing:
+        more = f" (and {len(missing) - 1} more cells)" if len(missing) > 1 else ""
+        raise MissingInput(f"missing {offgrid_path(build, lib, corner, kind, missing[0])}{more}: run "
+                           f"`{offgrid_command(missing, lib, corner, kind, build)}` first")
+    return files
 
 
 def library_command(path: Path | str, lib: str, corner: str, build: Path | str = "build") -> str:

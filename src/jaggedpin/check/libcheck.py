@@ -1,10 +1,13 @@
 """`jaggedpin check`: every library we wrote through OpenSTA and Yosys, judged by their output.
 
-OpenSTA must read each file with no Warning or Error and report a path through every cell;
-Yosys must map the small designs in tests/cases with abc onto the library, using only its cells.
-A library with a flop also maps the registered counter (dfflibmap puts its registers onto our flop)
-and OpenSTA times it from its SDC's clock, on our library and on the shipped one: every output's
-path has a clock-to-Q stage, and ours is within the netlist kind's accuracy bound of the shipped.
+A merged library holds exactly the models asked for that GAPS.md does not leave out
+(liberty.merge.written_problems).  OpenSTA must read each file with no Warning or Error and report a
+path through every cell; Yosys must map the small designs in tests/cases with abc onto the library,
+using only its cells (a library without what abc needs is named as such: tools.abc_missing).  The
+registered counter is mapped with dfflibmap onto the library's flop and timed by OpenSTA from its
+SDC's clock, on our library and on the shipped one: every output's path has a clock-to-Q stage, and
+ours is within the netlist kind's accuracy bound of the shipped (a gate of the flop's model).  A
+library with no flop cannot run it: that FAILs unless GAPS.md lists it (notrun/counter4/<library>).
 Each run is judged by its tool's gate (tools.sta_gate, yosys_gate, register_gate,
 clock_to_q_verdicts), as the tests judge theirs.
 """
@@ -16,8 +19,9 @@ from . import tools
 from .. import kit
 from ..liberty.read import read_models
 from ..model import Cell
+from ..liberty.merge import written_problems
 from ..paths import library_command, merged_path, out_dir, require
-from ..report import bounds
+from ..report import bounds, gaps
 
 CASES = tools.ROOT / "tests" / "cases"
 DESIGNS = {"adder4": CASES / "adder4.v",
@@ -84,17 +88,25 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
             f"{tools.fmt_ps(r.shipped_arrival)} shipped")
     kind = netlist_kind(path, build, lib, corner)
     if kind not in bounds.ACCURACY:
-        log(f"  clock-to-Q against shipped: reported, not judged ({path} is of netlist kind {kind or 'unknown'}, "
-            f"bounded: {', '.join(bounds.ACCURACY)})")
-        return ok
-    for v in tools.clock_to_q_verdicts(label, rows, bounds.accuracy_bound(kind)):
+        log(f"  clock-to-Q against shipped: FAIL, cannot be judged: {path} is not a library of a bounded "
+            f"netlist kind where build/ puts one ({kind or 'unknown'}; bounded: {', '.join(bounds.ACCURACY)})")
+        return False
+    for v in tools.clock_to_q_verdicts(label, rows, kind, lib, corner, design.name):
         ok &= v.ok
         log(f"  {v.check}: {v.figure_text}, bound {v.bound.text()} ({kind}) {v.result}"
             + (f"  {v.message}" if v.message else ""))
     return ok
 
 
-def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=print) -> bool:
+def counter_run_id(path: Path, design: str) -> str:
+    """The GAPS.md id of a registered design that cannot run on a library (notrun/<design>/<library>)."""
+    return f"notrun/{design}/{Path(path).stem}"
+
+
+def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=print,
+                    cells: list[str] | None = None) -> bool:
+    """Every library through OpenSTA and Yosys (module docstring); with `cells` (full names), each
+    merged library of a netlist kind must hold exactly those GAPS.md does not leave out."""
     for path in libs:      # all present before any tool runs
         require(path, library_command(path, lib, corner, build))
     ok = True
@@ -102,6 +114,18 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
         models = read_models(path)
         names = {m.name for m in models}
         work = build / "check" / path.stem
+        kind = netlist_kind(path, build, lib, corner)
+        if cells is not None:
+            if kind not in gaps.KINDS or path != merged_path(lib, corner, kind, build):
+                ok = False
+                log(f"Written library {path.name}: FAIL, not the merged library of a netlist kind ({kind or 'unknown'})")
+            else:
+                wrong = written_problems(path, cells, lib, corner, kind)
+                ok &= not wrong
+                log(f"Written library {path.name}: {len(names)} models, the {len(cells) - len(names)} left out named "
+                    f"in GAPS.md {'ok' if not wrong else 'FAIL'}")
+                for w in wrong:
+                    log(f"  {w}")
         sta = tools.sta_check([path], models, work / "sta", input_transition=0.1, load=0.01)
         timed = sum(1 for m in models if tools.has_timing(m))
         verdict = tools.sta_gate(path.stem, sta, timed)
@@ -113,7 +137,13 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
         # abc maps onto single-output cells only and warns of the others ("Detected 5 multi-output
         # cells" with ha, fa in the library): they are left out of its mapping by name
         multi = [m.name for m in models if len(m.outputs) > 1]
+        lacking = tools.abc_missing(models)
+        if lacking:
+            ok = False
+            log(f"Yosys {path.name}: FAIL, abc cannot map onto it: the library has no {', no '.join(lacking)}")
         for name, design in DESIGNS.items():
+            if lacking:
+                continue
             try:
                 y = tools.yosys_map(path, design, name, work / "yosys", dont_use=multi)
             except tools.ToolError as e:
@@ -128,8 +158,15 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
                 log(f"  {p}")
         has_flop = bool(tools.flops(models))
         for name, design in REGISTERED.items():
-            if not has_flop:
-                log(f"Yosys/OpenSTA {path.name} {name}: skipped, the library has no flop (no cell with an ff group)")
+            why = "" if has_flop else "the library has no flop (no cell with an ff group)"
+            ran = bounds.judge_run(counter_run_id(path, name), f"{name} on {path.name}", why)
+            ok &= ran.ok
+            if not has_flop or lacking:
+                log(f"Yosys/OpenSTA {path.name} {name}: {ran.result}: not run, "
+                    f"{why or 'abc cannot map onto the library'}" + (f"  {ran.message}" if ran.message else ""))
+                ok &= not lacking
                 continue
+            if ran.message:
+                log(f"Yosys/OpenSTA {path.name} {name}: FAIL  {ran.message}")
             ok &= check_registered(path, models, design, work, build, lib, corner, multi, log)
     return ok

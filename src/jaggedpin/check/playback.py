@@ -12,12 +12,13 @@ from the file's ff group, and an output that moves on the clock's other edge an 
 """
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from .. import kit
+from .. import kit, paths
 from ..arcs.combinational import KIND as COMBINATIONAL
 from ..arcs.combinational import TABLE_OF as TABLE
 from ..arcs.combinational import PointSpec, point_ramp, probe_setting
@@ -27,7 +28,8 @@ from ..liberty.read import read_library
 from ..errors import JaggedpinError
 from ..model import Cell
 from ..model import function as fn
-from ..report import bounds
+from ..netlist import netlist_path
+from ..report import bounds, gaps
 from . import clock_edges
 
 
@@ -122,7 +124,14 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
 
 def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: str, workdir: Path,
                   kind: str = "rc", slew_pick=None, load_pick=None, log=print) -> pd.DataFrame:
-    """One row per (timing group, table, off-grid point): the file's value, ngspice's, the error."""
+    """One row per (timing group, table, off-grid point): the file's value, ngspice's, the error.
+
+    The points are fixed by a rule, the same on every run: on each axis of a group's first table, the
+    geometric midpoints of consecutive index values (never an index value), five of them spread
+    evenly (`spread`: the first and the last interval always among them, so every point is off both
+    grids, and one lies in the last interval of each axis); every slew with every load, for each
+    input edge and each side state the file's function says sensitises the group.  slew_pick and
+    load_pick choose other midpoints by their interval's index."""
     header = kit.header(lib, corner)       # simulation conditions: the corner's, not the file's
     _, models = read_library(lib_path)
     model = next((m for m in models if m.name == cell), None)
@@ -277,19 +286,56 @@ def offgrid_id(corner: str, cell: str, kind: str, row) -> str:
     return f"offgrid/{corner}/{cell}/{kind}/{row.related_pin}->{row.pin}/{row.timing_sense}/{row.table}"
 
 
+def offgrid_gate(row) -> str:
+    """The model's gate name of an arc's off-grid figure (report.gaps.GATE_FORMS)."""
+    return f"offgrid/{row.related_pin}->{row.pin}/{row.timing_sense}/{row.table}"
+
+
 def offgrid_verdicts(rows: pd.DataFrame, corner: str, kind: str, label: str = "",
-                     gap_rows=None, margin: float | None = None) -> list[bounds.Verdict]:
-    """The off-grid gate: every (cell, arc, table)'s worst |error| against direct ngspice within 5%,
-    or within its GAPS.md row's ceiling (report.bounds.judge)."""
+                     left=None, margin: float | None = None) -> list[bounds.Verdict]:
+    """The off-grid gate: every (cell, arc, table)'s worst |error| against direct ngspice within 5%
+    (report.bounds.judge_model: a miss FAILs unless the model is left out of the written libraries).
+    No row at all is an error, never a pass."""
+    if rows.empty:
+        raise bounds.GateError(f"off-grid {corner} {kind} {label}: no playback row to judge")
     out = []
     for r in worst_by_arc(rows).itertuples():
         name = label or f"{r.cell.split('__')[-1]} {kind}"
         where = (f"{r.abs_s * 1e12:.2f} ps at {r.slew * 1e12:.0f} ps, {r.load * 1e15:.2f} fF"
                  if np.isfinite(r.abs_err) else (r.failure or "no ngspice value"))
-        out.append(bounds.judge(offgrid_id(corner, r.cell, kind, r),
-                                f"off-grid {name} {r.related_pin}->{r.pin} {r.timing_sense} {r.table}",
-                                float(r.abs_err), bounds.OFFGRID, detail=where, rows=gap_rows, margin=margin))
+        out.append(bounds.judge_model(gaps.model_id(r.cell.split("__")[0], corner, kind, r.cell), offgrid_gate(r),
+                                      offgrid_id(corner, r.cell, kind, r),
+                                      f"off-grid {name} {r.related_pin}->{r.pin} {r.timing_sense} {r.table}",
+                                      float(r.abs_err), bounds.OFFGRID, detail=where, left=left, margin=margin))
     return out
+
+
+def verify_cell(cell: str, lib: str, corner: str, kind: str, build: Path, log=print) -> Path:
+    """A characterised cell's Liberty played back against ngspice on its own netlist at the off-grid
+    points (check_library); the rows written to paths.offgrid_path, which compare judges."""
+    paths.require_results([cell], lib, corner, kind, build, (".lib",))
+    lib_file = paths.out_dir(build, lib, corner, kind) / f"{cell}.lib"
+    rows = check_library(lib_file, cell, netlist_path(cell, kind, build, lib), lib, corner,
+                         paths.work_dir(build, lib, corner, kind, cell) / "offgrid", kind, log=log)
+    if rows.empty:
+        raise PlaybackError(f"{lib_file}: {cell} has no timing group to play back")
+    out = paths.offgrid_path(build, lib, corner, kind, cell)
+    tmp = out.with_suffix(f".{os.getpid()}.tmp")
+    rows.to_csv(tmp, index=False)
+    tmp.replace(out)
+    return out
+
+
+def read_offgrid(cells: list[str], lib: str, corner: str, kind: str, build: Path) -> pd.DataFrame:
+    """The off-grid playback rows verify_cell wrote for each cell (a missing file names the make
+    command that makes it)."""
+    files = paths.require_offgrid(cells, lib, corner, kind, build)
+    frames = [pd.read_csv(f, keep_default_na=True).astype({"failure": "object"}) for f in files]
+    for f, df in zip(files, frames):
+        if df.empty:
+            raise PlaybackError(f"{f}: no playback row")
+        df["failure"] = df["failure"].fillna("")
+    return pd.concat(frames, ignore_index=True)
 
 
 ARC = ["cell", "pin", "related_pin", "table"]

@@ -18,7 +18,7 @@ from pathlib import Path
 from ..errors import JaggedpinError
 from ..model import Cell
 from ..model import function as fn
-from ..report import bounds
+from ..report import bounds, gaps
 
 ROOT = Path(__file__).resolve().parents[3]
 TCL = ROOT / "tcl"
@@ -196,6 +196,26 @@ def yosys_map(liberty: Path, design: Path, top: str, workdir: Path, dont_use=())
         if m.group(2) not in ("wires", "ports", "cells", "memories", "processes"):
             counts[m.group(2)] = int(m.group(1))
     return YosysResult(counts, problems(out), out, netlist)
+
+
+# What Yosys's abc needs of a library to map onto it, measured with Yosys 0.69 on subsets of our hd
+# cells: without an inverter or without a buffer it stops with "ABC failed with status B", without a
+# two-input AND, OR, NAND or NOR with "status 6".  Each need: a name and the truth tables that meet it
+# (outputs over the input states in counting order, function.states).
+ABC_NEEDS = {"an inverter": {(1, 0)}, "a buffer": {(0, 1)},
+             "a two-input AND, OR, NAND or NOR": {(0, 0, 0, 1), (0, 1, 1, 1), (1, 1, 1, 0), (1, 0, 0, 0)}}
+
+
+def abc_missing(models: list[Cell]) -> list[str]:
+    """What abc needs that the library lacks (ABC_NEEDS), among its single-output combinational cells."""
+    tables = set()
+    for m in models:
+        if m.sequential or len(m.outputs) != 1 or m.pins[m.outputs[0]].three_state:
+            continue
+        f = m.pins[m.outputs[0]].function
+        if f:
+            tables.add(tuple(fn.eval_function(f, s) for s in fn.states(m.inputs)))
+    return [need for need, ok in ABC_NEEDS.items() if not tables & ok]
 
 
 def sta_problems(result: StaResult, n_timed: int) -> list[str]:
@@ -458,6 +478,7 @@ class ClockToQRow:
     port: str
     edge: str
     instance: str | None
+    cell: str | None
     q_edge: str | None
     ours: float | None
     shipped: float | None
@@ -483,28 +504,37 @@ def clock_to_q_rows(ours: RegisterTiming, shipped: RegisterTiming, flops: dict[s
         pa, sa = a.get(key, (None, None))
         pb, sb = b.get(key, (None, None))
         stage = sa or sb
-        rows.append(ClockToQRow(key[0], key[1], stage and stage.instance, stage and stage.edge,
+        rows.append(ClockToQRow(key[0], key[1], stage and stage.instance, stage and stage.cell, stage and stage.edge,
                                 sa and sa.delay, sb and sb.delay, pa and pa.arrival, pb and pb.arrival))
     return rows
 
 
-def clock_to_q_verdicts(label: str, rows: list[ClockToQRow], bound: bounds.Bound) -> list[bounds.Verdict]:
-    """Our clock-to-Q stages against the shipped library's on the same netlist, one verdict per Q
-    edge: the worst |error| over its paths against `bound` (the netlist kind's accuracy bound,
-    report.bounds.ACCURACY); a path missing either stage is NaN, which fails.  Gap id
-    tools/opensta/<label>/clk-to-q-<edge>."""
+def clock_to_q_verdicts(label: str, rows: list[ClockToQRow], kind: str, lib: str, corner: str, design: str,
+                        left=None, margin: float | None = None) -> list[bounds.Verdict]:
+    """Our clock-to-Q stages against the shipped library's on the same netlist, one verdict per flop
+    cell and Q edge: the worst |error| over its paths against the netlist kind's accuracy bound
+    (report.bounds.ACCURACY), a gate of that flop's model (clk-to-q/<design>/<edge>,
+    report.bounds.judge_model); a path missing either stage is NaN, which fails.  Gap id
+    tools/opensta/<label>/clk-to-q-<edge>.  No path at all is an error."""
+    if not rows:
+        raise bounds.GateError(f"{label}: no clock-to-Q path to judge")
+    bound = bounds.accuracy_bound(kind)
     verdicts = []
-    for edge in ("rise", "fall"):
-        mine = [r for r in rows if (r.q_edge or r.edge) == edge]
-        if not mine:
-            continue
-        errs = [abs(r.error_pct) for r in mine]
-        worst = max(errs) if all(math.isfinite(e) for e in errs) else math.nan
-        at = max(mine, key=lambda r: abs(r.error_pct) if math.isfinite(r.error_pct) else math.inf)
-        detail = (f"worst {at.port} {at.edge}: {fmt_ps(at.ours)} vs shipped {fmt_ps(at.shipped)} "
-                  f"({at.error_pct:+.1f}%), {len(mine)} paths")
-        verdicts.append(bounds.judge(f"tools/opensta/{label}/clk-to-q-{edge}",
-                                     f"OpenSTA clock-to-Q ({edge}) on {label} vs shipped", worst, bound, detail=detail))
+    for cell in sorted({r.cell or "" for r in rows}):
+        for edge in ("rise", "fall"):
+            mine = [r for r in rows if (r.q_edge or r.edge) == edge and (r.cell or "") == cell]
+            if not mine:
+                continue
+            errs = [abs(r.error_pct) for r in mine]
+            worst = max(errs) if all(math.isfinite(e) for e in errs) else math.nan
+            at = max(mine, key=lambda r: abs(r.error_pct) if math.isfinite(r.error_pct) else math.inf)
+            detail = (f"worst {at.port} {at.edge}: {fmt_ps(at.ours)} vs shipped {fmt_ps(at.shipped)} "
+                      f"({at.error_pct:+.1f}%), {len(mine)} paths")
+            model = gaps.model_id(lib, corner, kind, cell or "unknown_flop")
+            verdicts.append(bounds.judge_model(model, f"clk-to-q/{design}/{edge}",
+                                               f"tools/opensta/{label}/clk-to-q-{edge}",
+                                               f"OpenSTA clock-to-Q ({edge}) of {(cell or 'no flop').split('__')[-1]} on "
+                                               f"{label} vs shipped", worst, bound, detail=detail, left=left, margin=margin))
     return verdicts
 
 

@@ -34,15 +34,17 @@ def _nums(xs) -> str:
     return ", ".join(f"{x:.7g}" for x in xs)
 
 
-def header_text(header: Header, name: str, sizes: dict[str, tuple[int, int]] | None = None) -> str:
+def header_text(header: Header, name: str, sizes: dict[str, tuple[int, int]] | None = None,
+                notes: tuple[str, ...] = ()) -> str:
     """The library group's opening and its attributes, up to the first cell; one table template per
-    kind in `sizes` (kind -> (len index_1, len index_2))."""
+    kind in `sizes` (kind -> (len index_1, len index_2)); each of `notes` a comment line after the first."""
     h = header
     cap_val, cap_unit = h.capacitive_load_unit_text
     lines = [
         f"library ({name}) {{",
         "  /* written by jaggedpin from its own ngspice runs; header attributes from "
         f"the shipped {h.library} {h.corner} Liberty */",
+        *(f"  /* {n.replace('*/', '* /')} */" for n in notes),
         "  technology (cmos);",
         "  delay_model : table_lookup;",
         f"  time_unit : {_q(h.time_unit_text)};",
@@ -192,13 +194,14 @@ def _tables(cells: list[Cell]):
                 yield from pg.tables.values()
 
 
-def write_library(cells: list[Cell], header: Header, path: Path, name: str | None = None) -> Path:
-    """A complete library file holding the given cells."""
+def write_library(cells: list[Cell], header: Header, path: Path, name: str | None = None,
+                  notes: tuple[str, ...] = ()) -> Path:
+    """A complete library file holding the given cells; notes: comment lines in its header."""
     sizes: dict[str, tuple[int, int]] = {}
     for tab in _tables(cells):
         n1, n2 = sizes.get(tab.kind, (0, 0))
         sizes[tab.kind] = (max(n1, len(tab.index_1)), max(n2, len(tab.index_2)))
-    text = header_text(header, name or library_name(header), sizes)
+    text = header_text(header, name or library_name(header), sizes, tuple(notes))
     text += "".join(cell_text(m, header) for m in cells) + "}\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(f".{os.getpid()}.tmp")

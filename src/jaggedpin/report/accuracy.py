@@ -36,42 +36,47 @@ def load_points(cells: list[str], lib: str, corner: str, kinds: list[str], build
     return pd.concat(frames, ignore_index=True)
 
 
-def edge_summary(points: pd.DataFrame, rows: list[gaps.Gap] | None = None) -> pd.DataFrame:
+def edge_summary(points: pd.DataFrame, left: list[gaps.LeftOut] | None = None) -> pd.DataFrame:
     """Per corner, cell, netlist and output edge: median |error| over its delay and transition points,
-    against the mission bound; a row over it names its GAPS.md row (gap: "" if it has none).  A kind
-    without a bound (c, the C-only diagnostic) is reported with bound_pct NaN and within_bound None."""
+    against the specification's bound; a row over it names its model's row in GAPS.md's left-out
+    section (gap: the model id, "" if it has none).  A kind without a bound (c, the C-only diagnostic)
+    is reported with bound_pct NaN and within_bound None."""
     p = points[points.table.isin(compare.TABLE_EDGES)].copy()
     p["edge"] = p.table.map(compare.edge_of)
-    listed = {g.id: g for g in (gaps.read() if rows is None else rows)}
+    listed = {g.model: g for g in (gaps.left_out() if left is None else left)}
     out = []
     for (corner, cell, kind, edge), g in p.groupby(["corner", "cell", "netlist", "edge"]):
         delay = g[g.table.str.startswith("cell_")].err_pct
         tran = g[~g.table.str.startswith("cell_")].err_pct
         med = float(np.median(np.abs(g.err_pct)))
         bound = bounds.ACCURACY.get(kind)
-        gid = gap_id(corner, cell, kind, edge)
-        gap = listed.get(gid)
+        model = gaps.model_id(cell.split("__")[0], corner, kind, cell)
+        gap = listed.get(model) if listed.get(model) and listed[model].miss(f"accuracy/{edge}") else None
         out.append({"corner": corner, "cell": cell, "netlist": kind, "edge": edge, "n_points": len(g),
                     "median_abs_err_pct": med,
                     "delay_median_signed_pct": float(np.median(delay)) if len(delay) else np.nan,
                     "transition_median_signed_pct": float(np.median(tran)) if len(tran) else np.nan,
                     "bound_pct": bound.value if bound else np.nan,
                     "within_bound": bound.met(med) if bound else None,
-                    "gap": gid if gap else "", "reason": gap.reason if gap else ""})
+                    "gap": model if gap else "", "reason": gap.cause if gap else ""})
     return pd.DataFrame(out)
 
 
-def edge_verdicts(points: pd.DataFrame, rows: list[gaps.Gap] | None = None,
+def edge_verdicts(points: pd.DataFrame, left: list[gaps.LeftOut] | None = None,
                   margin: float | None = None) -> list[bounds.Verdict]:
     """The accuracy gate: each (corner, cell, netlist, edge)'s median |error| over its delay and
-    transition points against the mission bound of its netlist kind, and its GAPS.md row's ceiling.
-    A kind without a bound is an error (report.bounds.accuracy_bound)."""
+    transition points against the specification's bound of its netlist kind (report.bounds.judge_model:
+    a miss FAILs unless the model is left out of the written libraries).  A kind without a bound is an
+    error (report.bounds.accuracy_bound); so is no point at all."""
+    if points.empty or not points.table.isin(compare.TABLE_EDGES).any():
+        raise bounds.GateError("no delay or transition point among the points to judge")
     out = []
-    for r in edge_summary(points, rows).itertuples():
+    for r in edge_summary(points, left).itertuples():
         lib, cell = r.cell.split("__")[0], r.cell.split("__")[-1]
-        out.append(bounds.judge(gap_id(r.corner, r.cell, r.netlist, r.edge),
-                                f"vs shipped {lib.split('_')[-1]} {r.corner} {cell} {r.netlist} {r.edge}",
-                                r.median_abs_err_pct, bounds.accuracy_bound(r.netlist), rows=rows, margin=margin))
+        out.append(bounds.judge_model(gaps.model_id(lib, r.corner, r.netlist, cell), f"accuracy/{r.edge}",
+                                      gap_id(r.corner, r.cell, r.netlist, r.edge),
+                                      f"vs shipped {lib.split('_')[-1]} {r.corner} {cell} {r.netlist} {r.edge}",
+                                      r.median_abs_err_pct, bounds.accuracy_bound(r.netlist), left=left, margin=margin))
     return out
 
 
@@ -80,25 +85,33 @@ def pincap_id(corner: str, lib: str, kind: str, which: str) -> str:
     return f"pincap/{corner}/{lib}/{kind}/{which}"
 
 
-def pincap_verdicts(points: pd.DataFrame, kind: str = "rc", rows: list[gaps.Gap] | None = None,
+def pincap_verdicts(points: pd.DataFrame, kind: str = "rc", left: list[gaps.LeftOut] | None = None,
                     margin: float | None = None) -> list[bounds.Verdict]:
     """The pin-capacitance gate: every input pin's `capacitance` against the shipped value within 10%
-    (report.bounds.PINCAP["pin"]), and the median |error| over the pins within 10%; each, or the GAPS.md
-    row's ceiling.  points: compare_models rows (table "capacitance") of one corner and library."""
+    (report.bounds.PINCAP["pin"], a gate of the pin's model: report.bounds.judge_model), and the median
+    |error| over the pins of the models that are not left out within 10% (a figure of the written
+    library: a miss FAILs).  points: compare_models rows (table "capacitance") of one corner and library."""
     p = points[(points.table == "capacitance") & (points.netlist == kind)]
     if p.empty:
         raise bounds.GateError(f"no input pin capacitance of netlist {kind} among the points to judge")
     corner, lib = p.corner.iloc[0], p.cell.iloc[0].split("__")[0]
+    left = gaps.left_out() if left is None else left
     out = []
     for r in p.itertuples():
         cell = r.cell.split("__")[-1]
-        out.append(bounds.judge(pincap_id(corner, lib, kind, f"{cell}/{r.pin}"), f"pin capacitance {cell} {r.pin} {kind}",
-                                abs(r.err_pct), bounds.PINCAP["pin"], detail=f"{r.ours * 1e15:.3f} fF vs "
-                                f"shipped {r.shipped * 1e15:.3f} fF, {r.err_pct:+.1f}%", rows=rows, margin=margin))
-    med = float(np.median(np.abs(p.err_pct)))
-    out.append(bounds.judge(pincap_id(corner, lib, kind, "median"), f"pin capacitance {kind}, {len(p)} pins, median |error|",
-                            med, bounds.PINCAP["median"], detail=f"signed median {np.median(p.err_pct):+.1f}%",
-                            rows=rows, margin=margin))
+        out.append(bounds.judge_model(gaps.model_id(lib, corner, kind, cell), f"pincap/{r.pin}",
+                                      pincap_id(corner, lib, kind, f"{cell}/{r.pin}"), f"pin capacitance {cell} {r.pin} {kind}",
+                                      abs(r.err_pct), bounds.PINCAP["pin"], detail=f"{r.ours * 1e15:.3f} fF vs "
+                                      f"shipped {r.shipped * 1e15:.3f} fF, {r.err_pct:+.1f}%", left=left, margin=margin))
+    out_models = set(gaps.left_out_of(lib, corner, kind, left))
+    written = p[~p.cell.isin(out_models)]
+    if written.empty:
+        raise bounds.GateError(f"pin capacitance {lib} {corner} {kind}: every model among the points is left out")
+    med = float(np.median(np.abs(written.err_pct)))
+    out.append(bounds.judge(pincap_id(corner, lib, kind, "median"),
+                            f"pin capacitance {kind}, {len(written)} pins of the written models, median |error|",
+                            med, bounds.PINCAP["median"], detail=f"signed median {np.median(written.err_pct):+.1f}%",
+                            rows=[], margin=margin))
     return out
 
 
@@ -328,7 +341,10 @@ CAP_WINDOW = ("Pin capacitance is the charge the input source delivers while the
 
 
 def write_release1(acc: dict, cells: list[str], lib: str, corner: str, kinds: list[str], build: Path,
-                   reports: Path) -> Path:
+                   reports: Path, verdicts: list[bounds.Verdict] | None = None) -> Path:
+    """reports/release1.md (reports/<lib>__<corner>/ off hd tt): the medians per cell and edge, the
+    written libraries (from verdicts: report.written), pin capacitance and run times."""
+    from .written import written_section
     edges = acc["edges"].copy()
     edges["cell"] = edges.cell.map(short)
     caps = acc["points"][acc["points"].table.isin(["capacitance", "rise_capacitance", "fall_capacitance"])]
@@ -343,31 +359,26 @@ def write_release1(acc: dict, cells: list[str], lib: str, corner: str, kinds: li
     lines = [f"# Release 1: per-arc characterisation, {lib} {corner}", "",
              "Generated by `make` (`jaggedpin compare`) from this run's ngspice sweeps; errors are "
              "(ours - shipped) / shipped over every point of the shipped 7x7 grids. Our tables carry 13x13 "
-             "points (the shipped grid plus midpoints, so that OpenSTA's interpolation stays within 5% of "
-             "ngspice between points: characterize.grids.refine_grid, checked in CI by check.playback; the "
-             "points that miss it are rows of GAPS.md); the "
+             "points (the shipped grid plus midpoints: characterize.grids.refine_grid), and every model is "
+             "played back against direct ngspice at off-grid points (`make offgrid`, check.playback); the "
              "comparison uses the shipped points. Where several side states sensitise an arc, the "
              "Liberty holds the slowest state at every point (all states: findings.md).", "",
              "## Median error per cell and output edge", "",
-             f"Bounds (mission): median |error| at most {BOUND['rc']:.0f}% for extracted (rc) netlists and "
-             f"{BOUND['plain']:.0f}% for plain netlists, per cell and edge, over cell_* and *_transition points. "
-             "Signed medians show the direction (positive: ours slower).", "",
+             f"Bounds (the specification): median |error| at most {BOUND['rc']:.0f}% for extracted (rc) netlists "
+             f"and {BOUND['plain']:.0f}% for plain netlists, per cell and edge, over cell_* and *_transition "
+             "points. Signed medians show the direction (positive: ours slower).", "",
              md_table(edges.drop(columns=["corner", "reason", "gap"])), "",
              f"{int(edges['within_bound'].eq(True).sum())} of {len(edges)} (cell, netlist, edge) rows within bound.", ""]
     if len(misses):
-        if rdir == Path(reports):
-            link = os.path.relpath(gaps.ROOT / "GAPS.md", rdir.resolve())
-            causes = os.path.relpath(gaps.ROOT / "reports" / "causes.md", rdir.resolve())
-            lines += [f"Rows over the bound, each a row of [GAPS.md]({link}) with its measured reason (the "
-                      f"measurements: [causes.md]({causes}), hd tt_025C_1v80); the bound is not widened:", ""]
-        else:
-            lines += ["Rows over the bound, each a row of [GAPS.md](../../GAPS.md) (the bound is not widened). What "
-                      "was measured about each (the kit's side state, the C-only and plain netlists, the kit's own "
-                      "same-PMOS consistency) is in [corners.md](../corners.md), 'Rows over the bound'; the tt "
-                      "causes of hd in [causes.md](../causes.md):", ""]
+        link = os.path.relpath(gaps.ROOT / "GAPS.md", rdir.resolve())
+        lines += [f"Rows over the bound: each model is left out of the written libraries and listed in "
+                  f"[GAPS.md]({link}) ('{gaps.LEFT_OUT}') with its measured cause (the bound is not widened):", ""]
         lines += [f"- {r.cell} {r.netlist} {r.edge}: {r.median_abs_err_pct:.1f}% -- "
-                  f"{r.reason or 'NOT IN GAPS.md: no measured reason yet'}" for r in misses.itertuples()]
+                  f"{r.reason or 'NOT LISTED in GAPS.md: the model misses and is not left out'}"
+                  for r in misses.itertuples()]
         lines += [""]
+    if verdicts is not None:
+        lines += written_section(verdicts, lib, corner, [k for k in kinds if k in bounds.ACCURACY])
     up = "" if rdir == Path(reports) else "../"
     lines += [f"Per-table figures for every arc: [accuracy.csv]({up}accuracy.csv)" +
               ("; histograms: " + ", ".join(f"[{p.name}]({p.name})" for p in acc["pngs"]) if acc["pngs"] else

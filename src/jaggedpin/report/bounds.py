@@ -1,16 +1,25 @@
-"""Gates: a figure against its bound, and, where it misses the bound, against its GAPS.md row.
+"""Gates: a figure against its bound, and, where it misses the bound, against GAPS.md.
 
-One function (`judge`) gives every verdict; the real checks and their just-past-the-limit tests both
-call it, through the per-check functions that compute the figure (accuracy.edge_verdicts,
-playback.offgrid_verdicts, chains.verdicts, ...).  The rules:
+Two functions give every verdict; the real checks and their just-past-the-limit tests both call
+them, through the per-check functions that compute the figure (accuracy.edge_verdicts,
+playback.offgrid_verdicts, chains.verdicts, ...).
 
+An accuracy figure of a model (`judge_model`: a cell of one library, corner and netlist kind, and one
+of its gates) is never a gap.  Within its bound it passes, and FAILs if GAPS.md lists the model as
+missing that gate (the row must go).  Over its bound it FAILs unless the model is left out of the
+written libraries (GAPS.md, "Left out of the written libraries") with that gate among its misses;
+then it is `left out`, and FAILs all the same if the figure is worse than the listed one by more
+than the margin (the row must carry the run's figure).  An accuracy figure of no one model (a median
+over a library, a timed path or chain) has no row at all: over its bound it FAILs.
+
+Any other figure (`judge`: a tool's problems, a run time) has the figures table's rules:
 - within the bound and no row: pass.  Within the bound with a row: FAIL (the row must go).
 - over the bound and no row: FAIL.
 - over the bound with a row: the row's measured value is a ceiling.  A figure worse than it by more
   than the margin GAPS.md's preamble states FAILs, printing both; one better than it by more than the
   margin passes as `gap` and says the row can be tightened; otherwise `gap`.
 
-The bounds themselves are the mission's and the issues' (each named where it is set, below).
+The bounds are the specification's (each named where it is set, below).
 """
 from __future__ import annotations
 
@@ -42,32 +51,39 @@ class Bound:
         return f"{'' if self.below else '> '}{self.value:g}{self.unit}"
 
 
-# The mission: median |error| per cell and output edge against the shipped tables (reports/release1.md).
+# The specification: median |error| per cell and output edge against the shipped tables (reports/release1.md).
 ACCURACY = {"rc": Bound(10.0), "plain": Bound(25.0)}
-# Issue 5/12: worst off-grid point of an arc's table against direct ngspice.
+# The specification: the worst error at points no table saw (the Liberty read back at off-grid slew and
+# load, interpolated as OpenSTA does) against direct transistor-level runs.
 OFFGRID = Bound(5.0)
-# Issue 12: OpenSTA on our Liberty against whole-path ngspice, random chains.
+# The specification: OpenSTA on our Liberty against whole-path ngspice, over chains of cells (worst and
+# median).
 CHAINS = {"worst": Bound(5.0), "median": Bound(2.0)}
-# Issue 12: input pin capacitance against the shipped value; the median over the sample, and each pin
-# (issue 20: a pin x2 must not hide in the median).
+# The specification: input pin capacitance against the shipped value, the median over the pins and
+# each pin (a pin x2 must not hide in the median).
 PINCAP = {"median": Bound(10.0), "pin": Bound(10.0)}
-# Release 3: every path figure (effort model, OpenSTA, OpenSTA+SDF) against whole-path ngspice.
+# The specification: whole timed paths (effort model, OpenSTA, OpenSTA+SDF) against whole-path ngspice.
 PATH = Bound(10.0)
-# Release 2: the effort fit's worst error at held-out loads.
+# The specification: the effort model's worst error at held-out loads, against direct ngspice.
 EFFORT_HOLDOUT = Bound(5.0)
 
 
 def accuracy_bound(kind: str) -> Bound:
-    """The mission bound of a netlist kind; a kind without one (c, the C-only diagnostic) is an error."""
+    """The specification's bound of a netlist kind; a kind without one (c, the C-only diagnostic) is an error."""
     if kind not in ACCURACY:
         raise GateError(f"netlist kind {kind!r} has no accuracy bound (bounded: {', '.join(ACCURACY)}); "
                         "it is reported, not judged")
     return ACCURACY[kind]
 
 
+LEFT = "left out"       # the status of a listed model's missed gate
+NOT_RUN = "not run"     # the status of a check GAPS.md lists as unable to run on a written library
+
+
 @dataclass(frozen=True)
 class Verdict:
-    """One judged figure: status is pass, gap or FAIL; message says why for gap and FAIL."""
+    """One judged figure: status is pass, gap, left out or FAIL; message says why for all but pass.
+    model and gate: the model (gaps.model_id) and its gate, for an accuracy figure of one model."""
     gap_id: str
     check: str
     figure: float
@@ -76,6 +92,8 @@ class Verdict:
     message: str = ""
     ceiling: float | None = None
     detail: str = ""
+    model: str = ""
+    gate: str = ""
 
     @property
     def ok(self) -> bool:
@@ -83,6 +101,8 @@ class Verdict:
 
     @property
     def figure_text(self) -> str:
+        if self.gap_id.startswith("notrun/"):        # judge_run: the detail says what ran or why not
+            return self.detail
         if math.isfinite(self.figure) and self.figure == int(self.figure) and not self.bound.unit:   # a count
             f = f"{int(self.figure)}"
         else:
@@ -94,6 +114,8 @@ class Verdict:
         """pass, gap (ceiling X), or FAIL, as the CI summary prints it."""
         if self.status == "gap":
             return f"gap (ceiling {self.ceiling:g}{self.bound.unit})"
+        if self.status in (LEFT, NOT_RUN):
+            return f"{self.status} (GAPS.md)"
         return self.status
 
 
@@ -103,6 +125,13 @@ def judge(gap_id: str, check: str, figure: float, bound: Bound, *, detail: str =
     rows = gaps.read() if rows is None else rows
     row = next((g for g in rows if g.id == gap_id), None)
     v = dict(gap_id=gap_id, check=check, figure=float(figure), bound=bound, detail=detail)
+    if gaps.is_accuracy(gap_id):      # an accuracy figure of no one model: no row can hold it
+        if row is not None:
+            raise GateError(f"{gap_id}: an accuracy figure stands as a row of figures not yet met")
+        if bound.met(figure):
+            return Verdict(**v, status="pass")
+        return Verdict(**v, status="FAIL", message=f"{gap_id}: {figure:g}{bound.unit} misses the bound "
+                       f"{bound.text()} (an accuracy figure: never a gap)")
     if bound.met(figure):
         if row is None:
             return Verdict(**v, status="pass")
@@ -124,3 +153,60 @@ def judge(gap_id: str, check: str, figure: float, bound: Bound, *, detail: str =
     note = (f"{gap_id}: {figure:.2f}{unit} is better than its row's {value:g}{unit}: the row can be "
             f"tightened") if better else ""
     return Verdict(**v, status="gap", ceiling=value, message=note)
+
+
+def judge_model(model: str, gate: str, gap_id: str, check: str, figure: float, bound: Bound, *,
+                detail: str = "", left: list[gaps.LeftOut] | None = None,
+                margin: float | None = None) -> Verdict:
+    """The verdict on one accuracy gate of one model (module docstring): pass, FAIL or left out.
+    left and margin default to GAPS.md's section "Left out of the written libraries" and its margin."""
+    form = gaps.GATE_FORMS.get(gate.split("/", 1)[0])
+    if form is None or not form.match(gate):
+        raise GateError(f"{gap_id}: gate {gate!r} of {model} is of no known form ({', '.join(gaps.GATE_FORMS)})")
+    left = gaps.left_out() if left is None else left
+    row = next((r for r in left if r.model == model), None)
+    miss = row.miss(gate) if row else None
+    v = dict(gap_id=gap_id, check=check, figure=float(figure), bound=bound, detail=detail, model=model, gate=gate)
+    if bound.met(figure):
+        if miss is None:
+            return Verdict(**v, status="pass")
+        return Verdict(**v, status="FAIL", message=f"{model} {gate}: met now ({figure:g}{bound.unit}, bound "
+                       f"{bound.text()}): remove it from the model's row under '{gaps.LEFT_OUT}' (and the row, "
+                       "if no other miss is left), so the model is written again")
+    if miss is None:
+        listed = f" (its row lists {', '.join(m.gate for m in row.misses)})" if row else ""
+        return Verdict(**v, status="FAIL", message=f"{model} {gate}: {figure:g}{bound.unit} misses the bound "
+                       f"{bound.text()}: leave the model out, listed with this miss under '{gaps.LEFT_OUT}'"
+                       f"{listed}")
+    if miss.unit != bound.unit:
+        raise GateError(f"{model} {gate}: GAPS.md measures it in {miss.unit!r}, the check in {bound.unit!r}")
+    margin = gaps.margin() if margin is None else margin
+    if not math.isfinite(figure) or figure > miss.value + margin:
+        return Verdict(**v, status="FAIL", ceiling=miss.value,
+                       message=f"{model} {gate}: {figure:g}{bound.unit} is worse than its listed "
+                               f"{miss.value:g}{miss.unit} (margin {margin:g} points): the row must carry this "
+                               "run's figure")
+    note = (f"{model} {gate}: {figure:.2f}{bound.unit} is better than its listed {miss.value:g}{miss.unit}: the "
+            f"row can carry this run's figure") if figure < miss.value - margin else ""
+    return Verdict(**v, status=LEFT, ceiling=miss.value, message=note)
+
+
+
+def judge_run(gap_id: str, check: str, why_not: str = "", *, rows: list[gaps.Gap] | None = None) -> Verdict:
+    """Whether a check could run on a written library.  It ran (why_not empty): pass, and FAIL while
+    GAPS.md still has a notrun/ row for it (the row must go).  It could not (why_not says why, e.g. the
+    models it needs are left out): `not run` where GAPS.md has its notrun/ row, FAIL otherwise; never a
+    pass or a skip."""
+    if not gap_id.startswith("notrun/"):
+        raise GateError(f"{gap_id}: a check's run is judged by a notrun/ id")
+    rows = gaps.read() if rows is None else rows
+    row = next((g for g in rows if g.id == gap_id), None)
+    v = dict(gap_id=gap_id, check=check, figure=0.0 if why_not else 1.0, bound=Bound(1, "", below=False))
+    if not why_not:
+        if row is None:
+            return Verdict(**v, status="pass", detail="ran")
+        return Verdict(**v, status="FAIL", detail="ran", message=f"{gap_id}: ran now: remove its row from GAPS.md")
+    if row is None:
+        return Verdict(**v, status="FAIL", detail=why_not, message=f"{gap_id}: cannot run ({why_not}) and is not "
+                       "a row of GAPS.md")
+    return Verdict(**v, status=NOT_RUN, detail=why_not)

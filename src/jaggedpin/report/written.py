@@ -1,0 +1,144 @@
+"""The accuracy gates of every model of a run, and which models a written library holds.
+
+A model is one cell of one (library, corner, netlist kind).  Its gates are the median error per
+output edge against the kit's tables (report.accuracy.edge_verdicts), each input pin's capacitance
+(rc: report.accuracy.pincap_verdicts) and the worst error of each arc and table at off-grid points
+against direct ngspice (check.playback.offgrid_verdicts).  A model that misses any of them is left out
+of every written library whole (a library that silently lacked one arc of a cell would make OpenSTA
+drop the paths through it) and stands, with each miss, in GAPS.md's section "Left out of the written
+libraries"; liberty.merge leaves it out.  A listed model is still characterised, compared and printed
+with its figures every run: a listed miss this run did not judge FAILs, as does one it finds met.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pandas as pd
+
+from ..check import playback
+from . import accuracy, bounds, gaps
+from .format import md_table
+
+# the gates `jaggedpin compare` judges, by the first part of their name (gaps.GATE_FORMS)
+COMPARED = ("accuracy", "pincap", "offgrid")
+
+
+def read_offgrid(cells: list[str], lib: str, corner: str, kinds: list[str], build: Path) -> dict[str, pd.DataFrame]:
+    """Per netlist kind, the off-grid playback rows of every cell (`make offgrid` writes them)."""
+    return {k: playback.read_offgrid(cells, lib, corner, k, build) for k in kinds}
+
+
+def model_verdicts(points: pd.DataFrame, offgrid: dict[str, pd.DataFrame], corner: str,
+                   left: list[gaps.LeftOut] | None = None, margin: float | None = None) -> list[bounds.Verdict]:
+    """Every gate of every model among the points (bounded netlist kinds only): accuracy per edge,
+    pin capacitance per pin (rc) with the written models' median, off-grid per arc and table."""
+    kinds = [k for k in bounds.ACCURACY if k in set(points.netlist)]
+    if not kinds:
+        raise bounds.GateError(f"{corner}: no point of a bounded netlist kind ({', '.join(bounds.ACCURACY)})")
+    out = accuracy.edge_verdicts(points[points.netlist.isin(kinds)], left, margin)
+    if "rc" in kinds:
+        out += accuracy.pincap_verdicts(points, "rc", left, margin)
+    for k in kinds:
+        if k not in offgrid:
+            raise bounds.GateError(f"{corner} {k}: no off-grid playback rows to judge")
+        out += playback.offgrid_verdicts(offgrid[k], corner, k, left=left, margin=margin)
+    return out
+
+
+def unjudged(verdicts: list[bounds.Verdict], cells: list[str], lib: str, corner: str, kinds: list[str],
+             left: list[gaps.LeftOut] | None = None, judged: tuple[str, ...] = COMPARED) -> list[bounds.Verdict]:
+    """A FAIL for each miss GAPS.md lists for these models (cells x kinds) among the gate kinds this run
+    judges that no verdict judged: a listed figure nobody measured again is not a figure."""
+    left = gaps.left_out() if left is None else left
+    seen = {(v.model, v.gate) for v in verdicts}
+    out = []
+    for kind in kinds:
+        for cell, row in gaps.left_out_of(lib, corner, kind, left).items():
+            if cell not in cells:
+                continue
+            for m in row.misses:
+                if m.gate.split("/", 1)[0] in judged and (row.model, m.gate) not in seen:
+                    out.append(bounds.Verdict(f"{row.model}/{m.gate}", f"listed miss {row.model} {m.gate}", float("nan"),
+                                              bounds.Bound(m.bound, m.unit), "FAIL", model=row.model, gate=m.gate,
+                                              message=f"{row.model} {m.gate}: listed under '{gaps.LEFT_OUT}' "
+                                                      f"({m.text()}) and not judged by this run"))
+    return out
+
+
+def by_model(verdicts: list[bounds.Verdict]) -> dict[str, list[bounds.Verdict]]:
+    """Each model's verdicts, in the order the models first appear."""
+    out: dict[str, list[bounds.Verdict]] = {}
+    for v in verdicts:
+        if v.model:
+            out.setdefault(v.model, []).append(v)
+    return out
+
+
+def summary_lines(verdicts: list[bounds.Verdict]) -> list[str]:
+    """The verdicts as `jaggedpin compare` prints them: every accuracy-per-edge verdict, each model's
+    worst off-grid and pin-capacitance figure, and every verdict that is not a pass."""
+    lines = []
+    for model, vs in by_model(verdicts).items():
+        status = "written" if all(v.status == "pass" for v in vs) else (
+            "FAIL" if any(not v.ok for v in vs) else "left out")
+        parts = [f"{v.gate.split('/')[1]} {v.figure:.1f}%" for v in vs if v.gate.startswith("accuracy/")]
+        for kind, name in (("offgrid", "off-grid worst"), ("pincap", "pin capacitance worst")):
+            mine = [v for v in vs if v.gate.startswith(kind + "/")]
+            if mine:
+                w = max(mine, key=lambda v: v.figure)
+                parts.append(f"{name} {w.figure:.2f}% ({w.gate.split('/', 1)[1]})")
+        lines.append(f"{model}: {status}: " + ", ".join(parts))
+        lines += [f"  {v.check}: {v.figure_text} (bound {v.bound.text()}) {v.result}" + (f"  {v.message}" if v.message else "")
+                  for v in vs if v.status != "pass"]
+    lines += [f"{v.check}: {v.figure_text} (bound {v.bound.text()}) {v.result}" + (f"  {v.message}" if v.message else "")
+              for v in verdicts if not v.model]
+    return lines
+
+
+def written_section(verdicts: list[bounds.Verdict], lib: str, corner: str, kinds: list[str]) -> list[str]:
+    """release1.md's part on the written libraries: per netlist kind the models they hold and the
+    models left out, each with the gates it misses (GAPS.md's section)."""
+    models = by_model(verdicts)
+    lines = ["## The written libraries", "",
+             "A model (a cell of one netlist kind) is written into the merged library only when it meets every "
+             "accuracy gate: the median error per output edge against the kit's tables, each input pin's "
+             "capacitance (rc), and the worst error of each arc and table at off-grid points against direct "
+             "ngspice. A model that misses any of them is left out whole and listed, with each miss, in "
+             f"GAPS.md's section '{gaps.LEFT_OUT}'.", ""]
+    rows = []
+    for kind in kinds:
+        mine = {m: vs for m, vs in models.items() if m.split("/")[:3] == [lib, corner, kind]}
+        held = [m.split("/")[3] for m, vs in mine.items() if all(v.status == "pass" for v in vs)]
+        out = {m.split("/")[3]: [v for v in vs if v.status != "pass"] for m, vs in mine.items()
+               if any(v.status != "pass" for v in vs)}
+        lines.append(f"- {kind}: {len(held)} written ({', '.join(held) or 'none'}); {len(out)} left out.")
+        for cell, vs in out.items():
+            rows.append({"netlist": kind, "cell": cell,
+                         "misses": "; ".join(f"{v.gate} {v.figure:.2f}% > {v.bound.value:g}%" for v in vs),
+                         "status": "left out" if all(v.ok for v in vs) else "FAIL"})
+    lines.append("")
+    if rows:
+        lines += ["Left out (each a row of GAPS.md with its measured cause):", "", md_table(pd.DataFrame(rows)), ""]
+    return lines
+
+
+def left_out_rows(verdicts: list[bounds.Verdict], run: str, left: list[gaps.LeftOut] | None = None) -> list[str]:
+    """GAPS.md rows ("Left out of the written libraries") for every model of the verdicts that misses a
+    gate, with this run's figures: a listed model keeps its cause, a new one says none is measured yet."""
+    left = {r.model: r for r in (gaps.left_out() if left is None else left)}
+    out = []
+    for model, vs in by_model(verdicts).items():
+        misses = [v for v in vs if not v.bound.met(v.figure) and v.gate]
+        if not misses:
+            continue
+        text = "; ".join(gaps.Miss(v.gate, round(v.figure, 2), v.bound.unit, v.bound.value,
+                                   _ps(v.detail) if v.gate.startswith("offgrid/") else "").text() for v in misses)
+        cause = left[model].cause if model in left else "no cause measured yet"
+        out.append(f"| {model} | {text} | {run} | {cause} |")
+    return out
+
+
+def _ps(detail: str) -> str:
+    """The "X ps" that opens an off-grid verdict's detail ("" when it has none)."""
+    head = detail.split(" at ", 1)[0]
+    return head if head.endswith(" ps") else ""

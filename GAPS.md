@@ -1,14 +1,27 @@
 # Figures not yet met
 
-The one list of figures jaggedpin does not yet meet, and of what open issues ask for that is not built
-yet. CI prints it at the end of every run (`make test`), `make gaps` prints it, and `make release`
-refuses while it holds a row. Nothing else may be skipped, xfailed or loosened.
+The one list of what jaggedpin does not yet meet, in two tables: figures not yet met, with what open
+issues ask for that is not built yet; and the models left out of the written libraries. CI prints
+both at the end of every run (`make test`), `make gaps` prints them, and `make release` refuses while
+either holds a row. Nothing else may be skipped, xfailed or loosened.
 
-**A row is a ceiling, not a pass.** A check that measures a figure over its bound passes only if the
-figure has a row here, and only while the figure is no worse than the row's `measured` value (the
-number that opens the column, with its unit) by more than the margin below; worse fails, printing both
-numbers. A figure better than its row by more than the margin passes and says the row can be
-tightened; a figure met again fails until its row is removed. One function judges every gate
+**No accuracy figure is a row of the first table.** An accuracy gate (the median error per cell and
+output edge against the kit's tables, each pin's capacitance, the worst error at points no table saw
+against direct ngspice, chains and paths timed by OpenSTA against whole-path ngspice, a timed design's
+clock-to-Q) fails CI when missed. A model that misses one is left out of every written library (make's
+merged libraries, `make sample`, the corners, `make library`, the path's library) and stands in the
+second table by name, with each gate it misses, the bound, the measured figure, the run and the
+measured cause, until it passes; it is still characterised, compared and printed every run. A listed
+miss found met again, or not judged by the run, fails until its row changes; a listed figure worse
+than this run's by more than the margin below fails (the row must carry the run's figure). One
+function judges a model's gate (report.bounds.judge_model), and liberty.merge leaves the listed models
+out.
+
+**A row of the first table is a ceiling, not a pass.** A check that measures a figure over its bound
+passes only if the figure has a row here, and only while the figure is no worse than the row's
+`measured` value (the number that opens the column, with its unit) by more than the margin below;
+worse fails, printing both numbers. A figure better than its row by more than the margin passes and
+says the row can be tightened; a figure met again fails until its row is removed
 (report.bounds.judge); a measured value that cannot be read is an error.
 
 Margin: 0.05 points: the rounding of a measured value printed to 0.1 point. The run-to-run spread is
@@ -17,93 +30,21 @@ capacitance per pin and median, every off-grid arc and table), computed in two f
 (netlists extracted and cells characterised anew in each, 2026-12-17), differ by at most 8e-8 points;
 their Liberty table values by at most 8e-7 of a value (the 7th digit written).
 
-Ids: `accuracy/<corner>/<cell>/<netlist>/<edge>` (median |error| against the shipped tables, per
-cell and output edge, report.accuracy.edge_verdicts); `offgrid/<corner>/<cell>/<netlist>/<arc>/<timing_sense>/<table>`
-(worst off-grid point of our Liberty against direct ngspice, check.playback.offgrid_verdicts);
-`chains/<corner>/<lib>/rc/{worst,median}` (OpenSTA on the CI sample's rc Liberty against whole-path
-ngspice on random chains, check.chains.verdicts), `pincap-chains/...` (the same on the eleven cells,
-`jaggedpin pincap`); `pincap/<corner>/<lib>/rc/{median,<cell>/<pin>}` (input pin capacitance against
-the shipped value, report.accuracy.pincap_verdicts); `path/<corner>/<lib>/{effort,opensta,sdf}/<edge>`
-(the four-stage path against whole-path ngspice, studies.path.verdicts);
-`effort/<lib>/<corner>/<cell>/<pin>/<edge>` and `effort-fault/...` (the effort fit's held-out error
-and its planted fault, studies.effort.holdout_verdicts, fault_verdicts); `tools/{opensta,yosys}/<label>`
-(warnings and paths, check.tools.sta_gate, yosys_gate); `characterise/<corner>/<cell>/<netlist>` (a cell `make library` cannot
-characterise yet, with the error its run records, report.library.gap_id; measured: failed);
+Ids of the first table: `tools/{opensta,yosys}/<label>` (warnings and paths, check.tools.sta_gate,
+yosys_gate); `effort-fault/...` (the effort study's planted fault, studies.effort.fault_verdicts);
+`characterise/<corner>/<cell>/<netlist>` (a cell `make library` cannot characterise yet, with the
+error its run records, report.library.gap_id; measured: failed); `notrun/<check>/<library>` (a check
+that cannot run on a written library because the models it needs are left out; measured: not run);
 `notbuilt/...` (a cell, timing type, group, corner or planted fault an open issue asks for and that is
 not built yet, derived from the kit's files and our code by report.unbuilt; measured: not built).
-Measured values are those of the last full run (`make`, `make test`) on this machine; the reasons
-point at the report where they were measured.
+Each row's reason points at the run that measured it.
 
 | id | figure | bound | measured | reason | owner |
 |---|---|---|---|---|---|
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__inv_1/rc/rise | median abs error vs shipped, inv_1 rc rise | 10% | 24.2% | the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) | issue 12; tests/test_release.py::test_accuracy_against_shipped_tables |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__buf_1/rc/rise | median abs error vs shipped, buf_1 rc rise | 10% | 13.5% | p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) | issue 12; tests/test_release.py::test_accuracy_against_shipped_tables |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__a21oi_1/rc/rise | median abs error vs shipped, a21oi_1 rc rise | 10% | 11.4% | p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) | issue 12; make (reports/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1/rc/rise | median abs error vs shipped, dfxtp_1 rc rise (rising_edge CLK->Q) | 10% | 11.3% | measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) | issue 21; tests/test_sequential.py::test_flop_accuracy_against_shipped |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1/plain/fall | median abs error vs shipped, dfxtp_1 plain fall (rising_edge CLK->Q) | 25% | 36.1% | the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) | issue 21; tests/test_sequential.py::test_flop_accuracy_against_shipped |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxbp_1/rc/rise | median abs error vs shipped, dfxbp_1 rc rise (rising_edge CLK->Q) | 10% | 11.5% | measured: C-only netlist (no R) 5.5%, its rise_transition +2.9% against +14.9% with R: the R of the output stage, as dfxtp_1's | issue 21; make flops (reports/flops/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxbp_1/plain/fall | median abs error vs shipped, dfxbp_1 plain fall (rising_edge CLK->Q) | 25% | 33.9% | the plain netlist has no C of the layout: measured with C (Magic C-only) 8.5%; plain cell_fall -37.0% | issue 21; make flops (reports/flops/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxbp_2/plain/fall | median abs error vs shipped, dfxbp_2 plain fall (rising_edge CLK->Q) | 25% | 29.7% | the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% | issue 21; make flops (reports/flops/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxbp_2/plain/rise | median abs error vs shipped, dfxbp_2 plain rise (rising_edge CLK->Q) | 25% | 29.0% | the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0% | issue 21; make flops (reports/flops/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/plain/fall | median abs error vs shipped, dfxtp_2 plain fall (rising_edge CLK->Q) | 25% | 30.5% | the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% | issue 21; make flops (reports/flops/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/plain/rise | median abs error vs shipped, dfxtp_2 plain rise (rising_edge CLK->Q) | 25% | 27.4% | the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% | issue 21; make flops (reports/flops/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_4/plain/fall | median abs error vs shipped, dfxtp_4 plain fall (rising_edge CLK->Q) | 25% | 31.5% | the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% | issue 21; make flops (reports/flops/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_4/plain/rise | median abs error vs shipped, dfxtp_4 plain rise (rising_edge CLK->Q) | 25% | 33.3% | the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4% | issue 21; make flops (reports/flops/release1.md) |
-| tools/opensta/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44/counter4/clk-to-q-fall | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our rc Liberty against the shipped one, same netlist and SDC), Q falling | 10% | 18.7% | measured: dfxtp_1's ss cell_fall at the counter's point (0.1 ns clock, 2-10 fF) rc +19.0..+20.5%, C-only +11.5..+13.1% (the R adds 7 points), while its cell_rise is within 5%: there the kit's ss table is 18% faster on fall than on rise, ours 3% | issue 21; make everything (make check at ss_n40C_1v44) |
-| tools/opensta/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44.plain/counter4/clk-to-q-rise | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q rising | 25% | 26.9% | the plain netlist has no C of the layout: dfxtp_1's ss cell_rise at the counter's point plain -27.7..-35.7%, C-only -3.6..0.0% | issue 21; make everything (make check at ss_n40C_1v44) |
-| tools/opensta/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44.plain/counter4/clk-to-q-fall | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q falling | 25% | 39.3% | the plain netlist has no C of the layout: dfxtp_1's ss cell_fall at the counter's point plain -39.4..-41.2%, C-only +11.5..+13.1% | issue 21; make everything (make check at ss_n40C_1v44) |
-| tools/opensta/jaggedpin_sky130_fd_sc_hd__ff_100C_1v95.plain/counter4/clk-to-q-rise | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q rising | 25% | 32.6% | the plain netlist has no C of the layout: dfxtp_1 ff plain rise edge 24.9% (cell_rise -36.7%), rc 6.8% | issue 21; make everything (make check at ff_100C_1v95) |
-| tools/opensta/jaggedpin_sky130_fd_sc_hd__ff_100C_1v95.plain/counter4/clk-to-q-fall | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q falling | 25% | 38.6% | the plain netlist has no C of the layout: dfxtp_1 ff plain fall edge 34.1%, with C (Magic C-only) 10.4% | issue 21; make everything (make check at ff_100C_1v95) |
-| tools/opensta/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain/counter4/clk-to-q-rise | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q rising | 25% | 29.7% | the plain netlist has no C of the layout: dfxtp_1 plain cell_rise -33.4% against the shipped table, rc +1.6% (the rc counter: 5.5%) | issue 21; tests/test_counter.py, make check |
-| tools/opensta/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain/counter4/clk-to-q-fall | worst abs error of the counter's four clock-to-Q stages (OpenSTA, our plain Liberty against the shipped one, same netlist and SDC), Q falling | 25% | 38.4% | the plain netlist has no C of the layout: dfxtp_1 plain cell_fall -40.5%, with C (Magic C-only) its fall edge 6.9% (the rc counter: 8.0%) | issue 21; tests/test_counter.py, make check |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__nand2_8/plain/fall | median abs error vs shipped, nand2_8 plain fall | 25% | 37.6% | the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) | issue 12; make (reports/release1.md) |
-| offgrid/tt_025C_1v80/sky130_fd_sc_hd__inv_1/rc/A->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, inv_1 rc A->Y cell_fall (tt_025C_1v80) | 5% | 7.14% = 0.87 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.639 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -12.13 ps) and its curvature between 13x13 points costs 0.87 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/tt_025C_1v80/sky130_fd_sc_hd__inv_1/plain/A->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, inv_1 plain A->Y cell_fall (tt_025C_1v80) | 5% | 9.66% = 1.95 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.789 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 20.20 ps) and its curvature between 13x13 points costs 1.95 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/plain/B->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand2_1 plain B->Y cell_fall (tt_025C_1v80) | 5% | 19.33% = 0.77 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.637 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -3.99 ps) and its curvature between 13x13 points costs 0.77 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1/plain/B->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, xnor2_1 plain B->Y cell_fall (tt_025C_1v80) | 5% | 32.70% = 0.85 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.614 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice -2.61 ps) and its curvature between 13x13 points costs 0.85 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/tt_025C_1v80/sky130_fd_sc_hd__a2111oi_0/plain/D1->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, a2111oi_0 plain D1->Y cell_fall (tt_025C_1v80) | 5% | 15.31% = 1.10 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.584 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 7.17 ps) and its curvature between 13x13 points costs 1.10 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/rc/C->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 rc C->Y cell_fall (ff_100C_1v95) | 5% | 11.34% = 0.62 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (0.629 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 5.48 ps) and its curvature between 13x13 points costs 0.62 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/rc/D->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 rc D->Y cell_fall (ff_100C_1v95) | 5% | 7.22% = 0.77 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.500 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 10.71 ps) and its curvature between 13x13 points costs 0.77 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| offgrid/ff_100C_1v95/sky130_fd_sc_hd__nand4_1/plain/C->Y/negative_unate/cell_fall | worst off-grid point of our Liberty vs ngspice, nand4_1 plain C->Y cell_fall (ff_100C_1v95) | 5% | 10.81% = 0.88 ps | at the slowest input (1217.4 ps, between the last two index_1 values) and a small load (2.500 fF) the output crosses its threshold while the input still ramps: the delay is near zero (ngspice 8.18 ps) and its curvature between 13x13 points costs 0.88 ps of bilinear interpolation (measured 2026-12-17, after the step-control change of 2026-12-16) | issue 12 (table refinement where interpolation needs it); tests/test_release.py::test_liberty_matches_spice_off_grid |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__nand2_1/rc/rise | median abs error vs shipped, nand2_1 rc rise | 10% | 15.3% | the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest p-diffusion contact resistance (reports/causes.md) | issue 12; tests/test_release.py::test_accuracy_against_shipped_tables |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hd__dfxtp_1/rc/rise | median abs error vs shipped, hd dfxtp_1 rc rise (ss_n40C_1v44, rising_edge CLK->Q) | 10% | 26.2% | measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there | issue 21; make everything (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hd__dfxtp_1/plain/fall | median abs error vs shipped, hd dfxtp_1 plain fall (ss_n40C_1v44, rising_edge CLK->Q) | 25% | 28.8% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8% | issue 21; make everything (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
-| accuracy/ff_100C_1v95/sky130_fd_sc_hd__dfxtp_1/plain/fall | median abs error vs shipped, hd dfxtp_1 plain fall (ff_100C_1v95, rising_edge CLK->Q) | 25% | 34.1% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4% | issue 21; make everything (reports/sky130_fd_sc_hd__ff_100C_1v95/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hd__a21oi_1/rc/rise | median abs error vs shipped, hd a21oi_1 rc rise (ss_n40C_1v44) | 10% | 21.4% | measured: with the side state the kit's table matches (B1 differ from our slowest) 18.7%; C-only netlist (no R) 15.6%; plain netlist 9.7% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hd__buf_1/rc/rise | median abs error vs shipped, hd buf_1 rc rise (ss_n40C_1v44) | 10% | 28.8% | measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hd__inv_1/rc/rise | median abs error vs shipped, hd inv_1 rc rise (ss_n40C_1v44) | 10% | 49.7% | measured: C-only netlist (no R) 44.0%; plain netlist 24.3% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hd__inv_4/rc/rise | median abs error vs shipped, hd inv_4 rc rise (ss_n40C_1v44) | 10% | 12.8% | measured: C-only netlist (no R) 3.9%; plain netlist 4.0% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hd__nand2_8/plain/fall | median abs error vs shipped, hd nand2_8 plain fall (ss_n40C_1v44) | 25% | 26.2% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 18.7% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hd__nor3_2/rc/rise | median abs error vs shipped, hd nor3_2 rc rise (ss_n40C_1v44) | 10% | 21.1% | measured: C-only netlist (no R) 13.8%; plain netlist 9.0% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ss_n40C_1v44/release1.md) |
-| accuracy/ff_100C_1v95/sky130_fd_sc_hd__a2111oi_0/rc/rise | median abs error vs shipped, hd a2111oi_0 rc rise (ff_100C_1v95) | 10% | 20.7% | measured: with the side state the kit's table matches (B1, C1, D1 differ from our slowest) 3.4%; C-only netlist (no R) 12.3%; plain netlist 7.4% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ff_100C_1v95/release1.md) |
-| accuracy/ff_100C_1v95/sky130_fd_sc_hd__inv_1/rc/rise | median abs error vs shipped, hd inv_1 rc rise (ff_100C_1v95) | 10% | 18.2% | measured: C-only netlist (no R) 7.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ff_100C_1v95/release1.md) |
-| accuracy/ff_100C_1v95/sky130_fd_sc_hd__nand2_8/plain/fall | median abs error vs shipped, hd nand2_8 plain fall (ff_100C_1v95) | 25% | 40.5% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 33.9% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ff_100C_1v95/release1.md) |
-| accuracy/ff_100C_1v95/sky130_fd_sc_hd__nand2_8/plain/rise | median abs error vs shipped, hd nand2_8 plain rise (ff_100C_1v95) | 25% | 27.9% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 19.3% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hd__ff_100C_1v95/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hdll__a21oi_1/rc/rise | median abs error vs shipped, hdll a21oi_1 rc rise (tt_025C_1v80) | 10% | 10.4% | measured: C-only netlist (no R) 1.8%; plain netlist 10.0% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__tt_025C_1v80/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hdll__buf_1/rc/rise | median abs error vs shipped, hdll buf_1 rc rise (tt_025C_1v80) | 10% | 12.2% | measured: C-only netlist (no R) 3.8%; plain netlist 13.4% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__tt_025C_1v80/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hdll__inv_1/rc/rise | median abs error vs shipped, hdll inv_1 rc rise (tt_025C_1v80) | 10% | 24.3% | measured: C-only netlist (no R) 15.7%; plain netlist 12.4% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__tt_025C_1v80/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hdll__mux2i_1/plain/fall | median abs error vs shipped, hdll mux2i_1 plain fall (tt_025C_1v80) | 25% | 25.4% | measured: with C (Magic C-only) 17.8% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__tt_025C_1v80/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hdll__nand2_8/plain/fall | median abs error vs shipped, hdll nand2_8 plain fall (tt_025C_1v80) | 25% | 41.2% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 31.2% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__tt_025C_1v80/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hdll__nand2_8/plain/rise | median abs error vs shipped, hdll nand2_8 plain rise (tt_025C_1v80) | 25% | 26.3% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.0% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__tt_025C_1v80/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hdll__a21oi_1/rc/rise | median abs error vs shipped, hdll a21oi_1 rc rise (ss_n40C_1v44) | 10% | 17.9% | measured: C-only netlist (no R) 11.8%; plain netlist 8.0% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ss_n40C_1v44/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hdll__buf_1/rc/rise | median abs error vs shipped, hdll buf_1 rc rise (ss_n40C_1v44) | 10% | 26.4% | measured: C-only netlist (no R) 22.1%; plain netlist 16.9% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ss_n40C_1v44/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hdll__inv_1/rc/rise | median abs error vs shipped, hdll inv_1 rc rise (ss_n40C_1v44) | 10% | 46.0% | measured: C-only netlist (no R) 39.3%; plain netlist 24.8% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ss_n40C_1v44/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hdll__nand2_8/plain/fall | median abs error vs shipped, hdll nand2_8 plain fall (ss_n40C_1v44) | 25% | 29.9% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 23.3% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ss_n40C_1v44/release1.md) |
-| accuracy/ss_n40C_1v44/sky130_fd_sc_hdll__nor3_2/rc/rise | median abs error vs shipped, hdll nor3_2 rc rise (ss_n40C_1v44) | 10% | 18.9% | measured: C-only netlist (no R) 11.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ss_n40C_1v44/release1.md) |
-| accuracy/ff_100C_1v95/sky130_fd_sc_hdll__inv_1/rc/rise | median abs error vs shipped, hdll inv_1 rc rise (ff_100C_1v95) | 10% | 20.0% | measured: C-only netlist (no R) 9.9%; plain netlist 9.0% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
-| accuracy/ff_100C_1v95/sky130_fd_sc_hdll__mux2i_1/plain/fall | median abs error vs shipped, hdll mux2i_1 plain fall (ff_100C_1v95) | 25% | 25.7% | measured: with C (Magic C-only) 19.1% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
-| accuracy/ff_100C_1v95/sky130_fd_sc_hdll__nand2_8/plain/fall | median abs error vs shipped, hdll nand2_8 plain fall (ff_100C_1v95) | 25% | 44.9% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 36.4% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
-| accuracy/ff_100C_1v95/sky130_fd_sc_hdll__nand2_8/plain/rise | median abs error vs shipped, hdll nand2_8 plain rise (ff_100C_1v95) | 25% | 28.9% | the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.9% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
-| accuracy/ff_100C_1v95/sky130_fd_sc_hdll__nand2_8/rc/rise | median abs error vs shipped, hdll nand2_8 rc rise (ff_100C_1v95) | 10% | 10.5% | measured: C-only netlist (no R) 21.9%; plain netlist 28.8% (reports/corners.md, Rows over the bound) | issue 12; make (reports/sky130_fd_sc_hdll__ff_100C_1v95/release1.md) |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/rc/rise | median abs error vs shipped, einvp_1 rc rise (data and three-state groups) | 10% | 24.80% | measured signed medians, rc / C-only / plain: data A->Z cell_rise +25.8 / +19.9 / +9.0%, rise_transition +23.4 / +17.9 / +6.2%; enable TE->Z rise_transition +37.5 / +25.6 / +12.0%; disable TE->Z cell_rise (held output, driver current to 10%) +38.3 / -1.0 / +17.5%: the rise excess of the single-output cells, larger with the parasitics (tests/test_three_state.py) (the breakdown as measured when the row was written; the row's value 2026-12-17) | issue 12; tests/test_three_state.py::test_against_shipped_tables |
-| accuracy/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/rc/fall | median abs error vs shipped, einvp_1 rc fall (data and three-state groups) | 10% | 13.48% | measured signed medians, rc / C-only / plain: data A->Z cell_fall +8.9 / +2.5 / -7.2%; enable TE->Z cell_fall +12.8 / +1.5 / -6.4%, fall_transition +13.8 / +5.2 / -1.4%; disable TE->Z cell_fall +17.1 / +8.8 / -23.8%: the extracted resistance adds 6-10 points (tests/test_three_state.py) (the breakdown as measured when the row was written; the row's value 2026-12-17) | issue 12; tests/test_three_state.py::test_against_shipped_tables |
-| chains/tt_025C_1v80/sky130_fd_sc_hd/rc/worst | worst abs error of OpenSTA on our rc Liberty against whole-path ngspice, random chains of the release sample (4 chains x rise/fall, seed 7, check.chains) | 5% | 5.55% (chain 3 fall, +5.55%) | one stage: xnor2_1 A (B=1) rising output, OpenSTA's transition 249.7 ps against ngspice's 130.5 ps at that node, so the next stage (xnor2_1 A, B=0) is +24.3% (144.9 against 116.6 ps); with every side load a linear capacitor of its Liberty value the path is still +5.6%: the tables' response to a linear ramp against the real waveform, not the pin capacitance | issue 12; tests/test_release.py::test_random_chains_against_spice |
-| chains/tt_025C_1v80/sky130_fd_sc_hd/rc/median | median abs error of the same random chains of the release sample (4 chains x rise/fall, seed 7) | 2% | 2.15% (mean +0.2%) | with every side load a linear capacitor of its own Liberty value, median 1.0%: the rest is the side-load pins' charge against one constant capacitance per pin (up to 2.1% of a path here; reports/pincap.md measures it on the eleven cells) | issue 12; tests/test_release.py::test_random_chains_against_spice |
-| pincap-chains/tt_025C_1v80/sky130_fd_sc_hd/rc/worst | worst abs error of OpenSTA on our rc Liberty against whole-path ngspice, 40 random chains x rise/fall of the eleven cells (seed 12), pin capacitance window slew | 5% | 8.3% (chain 29 rise, -8.3%) | no charge window gives one capacitance that fits (reports/pincap.md): with every side load a linear capacitor of its own Liberty value OpenSTA is within 5.2% worst, 1.7% median; the real side-load pins against those capacitors move paths by up to -7.8% (chain error correlates 0.78 with it); the largest stage errors are slow rising outputs driving 3 side loads (a2111oi_0 D1 -16.9%, -1.9% with linear side loads): the loads draw more charge before the delay threshold than a constant capacitance; a window holding more charge (settle) is pessimistic elsewhere (+11.3% worst) | issue 12; jaggedpin pincap (reports/pincap.md) |
-| pincap-chains/tt_025C_1v80/sky130_fd_sc_hd/rc/median | median abs error of the same 40 random chains x rise/fall of the eleven cells | 2% | 2.64% (mean -1.1%) | as the row above: with linear side loads of the same values 1.70%; the best other window (out50) 2.72%, the shipped pin capacitances 3.46% (reports/pincap.md) | issue 12; jaggedpin pincap (reports/pincap.md) |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/rc | macro_sparecell characterised from the rc netlist | characterised | failed | Magic 8.3.629 extresist is killed by SIGSEGV on the flattened layout (7 standard-cell instances: 2 inv_2, 2 nand2_2, 2 nor2_2, conb_1), after its 'Adding a_1499_47#' line, in 1.8 s; the C-only run succeeds; the shipped cell is a tie-low (LO = 0, no timing) | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/plain | macro_sparecell characterised from the plain netlist | characterised | failed | the kit's netlist is hierarchical (Xsky130_fd_sc_hd__nand2_2_1 ... instances of other cells), refused by name by characterize.ports: flattening the kit's subckts is not done yet | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/plain | lpflow_lsbuf_lh_isowell_4 characterised from the plain netlist | characterised | failed | the kit's SPICE netlist gives the output pull-down nfets (X0, X3, X13, X15) and the input nfets (X8, X10, X17, X18, X21) the source a_424_82#, a net that reaches no supply, where the cell's layout (Magic C-only and R+C) and its CDL have VGND: in DC with A=1 the output X sits at 1.800 V pulled up and 1.008 V pulled down through 1 Mohm, neither a logic level nor Z; the rc kind (from the layout) is not affected | issue 12; make library (reports/library.md); tests/test_supplies.py |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library | runs | not run | the plain written library has no flop: every plain flop characterised misses its accuracy gate and is left out (dfxtp_1 fall 36.15%, dfxtp_2 rise 27.39% and fall 30.54%: make, 2026-12-17; see the rows below): the plain netlist has no C of the layout (with Magic's C-only netlist dfxtp_1's fall is 6.9%, reports/flops) | issue 44; make check |
 | notbuilt/cell/sky130_fd_sc_hd/dfbbn | dfbbn_1, dfbbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
 | notbuilt/cell/sky130_fd_sc_hd/dfbbp | dfbbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | issue 30 |
 | notbuilt/cell/sky130_fd_sc_hd/dfrbp | dfrbp_1, dfrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
@@ -199,3 +140,38 @@ point at the report where they were measured.
 | notbuilt/fault/verify/table_x2 | planted fault caught by verify: one table x2 | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_table_x2 | issue 22 |
 | notbuilt/fault/verify/three_state_enable_disable_swapped | planted fault caught by verify: three_state_enable and three_state_disable swapped | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_three_state_enable_disable_swapped | issue 22 |
 | notbuilt/fault/verify/timing_sense_flipped | planted fault caught by verify: timing_sense flipped | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_timing_sense_flipped | issue 22 |
+
+
+## Left out of the written libraries
+
+One row per model (library/corner/netlist kind/cell) that misses an accuracy gate. `misses`: each gate
+it misses as `<gate> <measured> > <bound>`, separated by `;`: `accuracy/<edge>` (median |error| against
+the shipped tables over the edge's delay and transition points, report.accuracy.edge_verdicts),
+`pincap/<pin>` (the pin's capacitance against the shipped value, rc), `offgrid/<arc>/<timing_sense>/<table>`
+(the worst off-grid point against direct ngspice, check.playback.offgrid_verdicts; the same error in ps
+in brackets), `clk-to-q/<design>/<edge>` (a timed design's clock-to-Q stage against the shipped library,
+check.tools.clock_to_q_verdicts). `run`: the make target (or test) and date that measured them.
+
+| model | misses | run | cause |
+|---|---|---|---|
+| sky130_fd_sc_hd/tt_025C_1v80/plain/a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 15.31% (1.10 ps) > 5% | make, 2026-12-17 | D1->Y cell_fall: at 1217 ps (the last slew interval) and 0.58 fF ngspice gives 7.17 ps, the table 6.07 ps (1.10 ps off); on the two load columns around it the table runs from 46.3 to -13.0 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 19.79% (1.51 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall: at 1217 ps (the last slew interval) and 2.15 fF ngspice gives 7.63 ps, the table 6.12 ps (1.51 ps off); on the two load columns around it the table runs from 52.6 to -20.1 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/a21oi_1 | accuracy/rise 11.44% > 10%; offgrid/B1->Y/negative_unate/cell_fall 130.15% (0.94 ps) > 5% | make, 2026-12-17 | rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) -- B1->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 0.72 ps, the table -0.22 ps (0.94 ps off); on the two load columns around it the table runs from 44.8 to -23.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/buf_1 | accuracy/rise 13.49% > 10% | make, 2026-12-17 | rise: signed medians delay +9.2%, transition +14.5%; p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_1 | accuracy/fall 36.15% > 25% | make, 2026-12-17 | fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_1 | accuracy/rise 11.32% > 10% | make, 2026-12-17 | rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25% | make, 2026-12-17 | fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 9.66% (1.95 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 2.79 fF ngspice gives 20.20 ps, the table 18.25 ps (1.95 ps off); on the two load columns around it the table runs from 60.0 to -14.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_1 | accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% (0.87 ps) > 5% | make, 2026-12-17 | rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives -12.13 ps, the table -13.00 ps (0.87 ps off); on the two load columns around it the table runs from 37.5 to -38.3 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/inv_4 | offgrid/A->Y/negative_unate/cell_fall 11.64% (0.28 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 348 ps (between index_1 values) and 0.67 fF ngspice gives 2.43 ps, the table 2.15 ps (0.28 ps off); on the two load columns around it the table runs from 14.5 to -101.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_4 | offgrid/A->Y/negative_unate/cell_fall 11.41% (1.13 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 3.88 fF ngspice gives -9.87 ps, the table -11.00 ps (1.13 ps off); on the two load columns around it the table runs from 41.6 to -40.5 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/mux2i_1 | offgrid/A0->Y/negative_unate/cell_fall 8.23% (0.84 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 7.6% (0.79 ps) > 5% | make, 2026-12-17 | A0->Y cell_fall: at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -10.24 ps, the table -11.08 ps (0.84 ps off); on the two load columns around it the table runs from 67.0 to 21.6 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses -- A1->Y cell_fall: at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -10.35 ps, the table -11.13 ps (0.79 ps off); on the two load columns around it the table runs from 66.9 to 21.7 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/nand2_1 | offgrid/B->Y/negative_unate/cell_fall 19.33% (0.77 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives -3.99 ps, the table -4.76 ps (0.77 ps off); on the two load columns around it the table runs from 43.7 to -30.3 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/nand2_1 | accuracy/rise 15.25% > 10% | make, 2026-12-17 | rise: signed medians delay +15.8%, transition +14.8%; the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest p-diffusion contact resistance (reports/causes.md) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/nand2_8 | accuracy/fall 37.62% > 25%; offgrid/B->Y/negative_unate/cell_fall 11.88% (0.84 ps) > 5% | make, 2026-12-17 | fall: signed medians delay -37.2%, transition -39.6%; the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) -- B->Y cell_fall: at 1217 ps (the last slew interval) and 4.50 fF ngspice gives -7.08 ps, the table -7.92 ps (0.84 ps off); on the two load columns around it the table runs from 42.9 to -34.7 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/nand2_8 | offgrid/A->Y/negative_unate/cell_fall 5.71% (0.83 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.68 fF ngspice gives 14.46 ps, the table 13.63 ps (0.83 ps off); on the two load columns around it the table runs from 46.4 to -3.2 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/nor3_2 | offgrid/B->Y/negative_unate/cell_fall 19.43% (1.07 ps) > 5%; offgrid/C->Y/negative_unate/cell_fall 6.8% (1.16 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 5.49 ps, the table 4.42 ps (1.07 ps off); on the two load columns around it the table runs from 43.9 to -16.5 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses -- C->Y cell_fall: at 1217 ps (the last slew interval) and 2.29 fF ngspice gives -17.06 ps, the table -18.22 ps (1.16 ps off); on the two load columns around it the table runs from 38.8 to -49.0 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/nor3_2 | offgrid/C->Y/negative_unate/cell_fall 15.9% (0.98 ps) > 5% | make, 2026-12-17 | C->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives -6.16 ps, the table -7.14 ps (0.98 ps off); on the two load columns around it the table runs from 42.9 to -31.3 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 27.71% (1.19 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 5.8% (1.34 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall: at 1217 ps (the last slew interval) and 2.58 fF ngspice gives 4.30 ps, the table 3.11 ps (1.19 ps off); on the two load columns around it the table runs from 78.6 to 22.4 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses -- A2->Y cell_fall: at 1217 ps (the last slew interval) and 2.58 fF ngspice gives 23.10 ps, the table 21.76 ps (1.34 ps off); on the two load columns around it the table runs from 61.5 to -6.1 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 14.93% (0.81 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall: at 1217 ps (the last slew interval) and 0.63 fF ngspice gives 5.45 ps, the table 4.63 ps (0.81 ps off); on the two load columns around it the table runs from 80.7 to 23.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 32.7% (0.85 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -2.61 ps, the table -3.47 ps (0.85 ps off); on the two load columns around it the table runs from 46.0 to -29.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
