@@ -202,7 +202,7 @@ bench: $(STAMP)
 # the flip-flops built so far (issue 21), rc and plain, against the shipped tables: reports/flops/
 FLOPS := dfxtp_1 dfxtp_2 dfxtp_4 dfxbp_1 dfxbp_2
 flops: $(STAMP)
-	$(MAKE) CELLS="$(FLOPS)" libs
+	$(MAKE) CELLS="$(FLOPS)" libs offgrid
 	$(JP) --lib $(LIB) --corner $(CORNER) compare $(FLOPS) --reports reports/flops
 
 # a small merged rc library committed as a sample: a cell of each kind in the default cells (the

@@ -29,8 +29,9 @@ def summary():
 
 
 def record(verdicts) -> list[str]:
-    """Verdicts of report.bounds into the closing table (pass, gap with its ceiling, or FAIL); returns
-    the FAIL messages.  A gap better than its row says so in the table (the row can be tightened)."""
+    """Verdicts of report.bounds into the closing table (pass, gap with its ceiling, left out, not run,
+    or FAIL); returns the FAIL messages.  A gap or left-out figure better than its row says so in the
+    table (the row can be tightened)."""
     fails = []
     for v in verdicts:
         SUMMARY.append((v.check, v.figure_text, v.bound.text(), v.result + (" (tighten)" if v.message and v.ok else "")))
@@ -58,8 +59,10 @@ def pytest_terminal_summary(terminalreporter):
         tr.write_line(f"{'check':{w[0]}}  {'figure':{w[1]}}  {'bound':{w[2]}}  result")
         for check, figure, bound, result in SUMMARY:
             tr.write_line(f"{check:{w[0]}}  {figure:{w[1]}}  {bound:{w[2]}}  {result}")
-        counts = {k: sum(1 for r in SUMMARY if r[3].split()[0] == k) for k in ("pass", "gap", "FAIL")}
-        tr.write_line(f"{counts['pass']} pass, {counts['gap']} gap (within their GAPS.md ceiling), {counts['FAIL']} FAIL")
+        counts = {k: sum(1 for r in SUMMARY if r[3].startswith(k)) for k in ("pass", "gap", "left out", "not run", "FAIL")}
+        tr.write_line(f"{counts['pass']} pass, {counts['gap']} gap (within their GAPS.md ceiling), {counts['left out']} "
+                      f"left out (models listed in GAPS.md, out of the written libraries), {counts['not run']} not run "
+                      f"(listed in GAPS.md), {counts['FAIL']} FAIL")
         for n in NOTES:
             tr.write_line(f"  {n}")
     tr.section("figures not yet met (GAPS.md)")
@@ -88,3 +91,12 @@ def make_libs(lib: str, corner: str, cells: list[str], kinds=("rc", "plain")) ->
 def up_to_date(command: list[str]) -> bool:
     """make -q: every file of the target exists and is newer than its sources."""
     return subprocess.run([*command, "-q"], capture_output=True).returncode == 0
+
+
+def make_cells() -> list[str]:
+    """The Makefile's CELLS (`make print-cells`): the main job's sample, short names."""
+    p = subprocess.run(["make", "-s", "-C", str(ROOT), "--no-print-directory", "print-cells"],
+                       capture_output=True, text=True)
+    if p.returncode or not p.stdout.split():
+        pytest.fail(f"make print-cells printed no cells (exit {p.returncode}): {p.stderr[-500:]}", pytrace=False)
+    return p.stdout.split()

@@ -1,7 +1,9 @@
 """Issue 21's tool checks: the registered counter (tests/cases/counter4.v) mapped with dfflibmap onto
-our flop (sky130_fd_sc_hd__dfxtp_1) and abc onto our cells, then timed by OpenSTA from its SDC's clock
-(tests/cases/counter4.sdc), on our library and on the shipped one; each check shown failing just past
-its limit.
+the flop of our written rc library (sky130_fd_sc_hd__dfxtp_2: dfxtp_1 is left out, GAPS.md) and abc
+onto our cells, then timed by OpenSTA from its SDC's clock (tests/cases/counter4.sdc), on our library
+and on the shipped one; each check shown failing just past its limit.  The written plain library has
+no flop (every plain flop is left out): the counter cannot run on it, which GAPS.md lists
+(notrun/counter4/...) and `jaggedpin check` reports as such.
 
 References: the tools' own output (Yosys 0.69 `stat`, OpenSTA 3.1.0's report_checks) and the kit's
 shipped Liberty, read where it lies, timing the same mapped netlist with the same SDC.  The library
@@ -23,18 +25,16 @@ from jaggedpin.liberty.merge import merge
 from jaggedpin.liberty.read import read_models
 from jaggedpin.liberty.write import write_library
 from jaggedpin.paths import merged_path
-from jaggedpin.report import bounds
+from jaggedpin.report import bounds, gaps
 
-from conftest import BUILD
+from conftest import BUILD, make_cells
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
-FLOP = f"{LIB}__dfxtp_1"
-# the Makefile's CELLS, the make sample: the library `make check` reads.  (abc needs a buffer, buf_1,
-# and a two-input gate: on only the five cells it maps the counter onto from the whole sample, inv_1,
-# nand4_1, nor3_2, a21oi_1, o21ai_2, its &nf mapper aborts on an assertion, Yosys exits 1.)
-SAMPLE = "inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1"
-CELLS = [f"{LIB}__{c}" for c in SAMPLE.split()]
-KINDS = ("rc", "plain")
+FLOP = f"{LIB}__dfxtp_2"       # the written rc library's flop
+# the Makefile's CELLS, the make sample: the library `make check` reads, written without the models
+# GAPS.md leaves out
+CELLS = [f"{LIB}__{c}" for c in make_cells()]
+KINDS = ("rc",)                # the written libraries with a flop
 CASES = Path(__file__).parent / "cases"
 COUNTER = libcheck.REGISTERED["counter4"]
 RISING = "timing_type : rising_edge;"
@@ -79,8 +79,20 @@ def plant(lib: Path, old: str, new: str, path: Path) -> Path:
 
 # --- the positive case: our flop, 4 of them, every output timed from the clock ---------------------
 
+def test_plain_counter_not_run_as_listed(tmp_path):
+    """The written plain library holds no flop (every plain flop misses its accuracy gate, GAPS.md):
+    `jaggedpin check` cannot run the counter on it and says so; it is `not run` because GAPS.md lists
+    notrun/counter4/<library> (a FAIL otherwise: test_a_library_without_a_flop_fails_the_counter...)."""
+    lib = merged("plain", tmp_path / "build")
+    assert tools.flops(read_models(lib)) == {}
+    lines = []
+    assert libcheck.check_libraries([lib], tmp_path / "build", LIB, CORNER, log=lines.append), lines
+    line = next(x for x in lines if x.startswith(f"Yosys/OpenSTA {lib.name} counter4:"))
+    assert line.startswith(f"Yosys/OpenSTA {lib.name} counter4: not run (GAPS.md): not run, the library has no flop"), line
+
+
 def test_counter_maps_onto_our_flops(counter, gate):
-    """dfflibmap puts the counter's 4 registers onto dfxtp_1 and abc the rest onto our cells: stat
+    """dfflibmap puts the counter's 4 registers onto dfxtp_2 and abc the rest onto our cells: stat
     counts only our cells, 4 flops, no warning (tools.yosys_gate)."""
     y = counter.mapping
     assert counter.flops == {FLOP: tools.Flop("CLK", "rise")}, counter.flops
@@ -91,8 +103,8 @@ def test_counter_maps_onto_our_flops(counter, gate):
 
 def test_counter_timed_from_its_clock(counter, gate, summary):
     """OpenSTA on our library and on the shipped one: for each of q[3:0] and each edge a path from a
-    dfxtp_1 clock pin, launched on clk's rising edge, constrained by clk (set_output_delay), its first
-    stage CLK -> Q of a dfxtp_1; no warning (tools.register_gate)."""
+    dfxtp_2 clock pin, launched on clk's rising edge, constrained by clk (set_output_delay), its first
+    stage CLK -> Q of a dfxtp_2; no warning (tools.register_gate)."""
     for label, timing in ((counter.label, counter.ours), (f"shipped/{COUNTER.name}", counter.shipped)):
         ports = sorted((p.port, p.edge) for p in timing.paths)
         assert ports == [(f"q[{b}]", e) for b in range(4) for e in ("fall", "rise")], ports
@@ -107,10 +119,11 @@ def test_counter_timed_from_its_clock(counter, gate, summary):
 
 
 def test_counter_clock_to_q_against_shipped(counter, gate):
-    """Our clock-to-Q stage against the shipped library's on the same netlist, per Q edge, worst of the
-    4 flops: within the netlist kind's accuracy bound (report.bounds.ACCURACY), or its GAPS.md row."""
+    """Our clock-to-Q stage against the shipped library's on the same netlist, per flop cell and Q edge,
+    worst of the 4 flops: within the netlist kind's accuracy bound (report.bounds.ACCURACY), a gate of
+    the flop's model (never a gap: a miss leaves the flop out of the written library)."""
     rows = tools.clock_to_q_rows(counter.ours, counter.shipped, counter.flops)
-    gate(tools.clock_to_q_verdicts(counter.label, rows, bounds.accuracy_bound(counter.kind)))
+    gate(tools.clock_to_q_verdicts(counter.label, rows, counter.kind, LIB, CORNER, COUNTER.name))
 
 
 def test_jaggedpin_check_maps_and_times_the_counter(counter):
@@ -123,7 +136,7 @@ def test_jaggedpin_check_maps_and_times_the_counter(counter):
     name = counter.lib.name
     for design in ("adder4", "compare4"):
         assert any(x.startswith(f"Yosys {name} {design}:") and x.endswith(" ok") for x in lines), lines
-    assert any(x.startswith(f"Yosys {name} counter4 (dfflibmap):") and "dfxtp_1=4" in x and x.endswith(" ok")
+    assert any(x.startswith(f"Yosys {name} counter4 (dfflibmap):") and "dfxtp_2=4" in x and x.endswith(" ok")
                for x in lines), lines
     assert any(x.startswith(f"OpenSTA {name} counter4 (counter4.sdc): 8/8") and x.endswith(" ok") for x in lines), lines
     assert sum("clock-to-Q" in x and "shipped" in x and "arrival" in x for x in lines) == 8, lines
@@ -131,12 +144,29 @@ def test_jaggedpin_check_maps_and_times_the_counter(counter):
     assert len(judged) == 2, lines
 
 
-def test_a_library_without_a_flop_skips_the_counter_and_says_so(tmp_path):
-    """tables.lib has no ff group: check_libraries maps adder4 and compare4 and prints that the counter
-    is skipped, and why."""
+def test_a_library_without_a_flop_fails_the_counter_and_says_so(tmp_path):
+    """counter-not-run-fails: tables.lib has no ff group: check_libraries maps adder4 and compare4 and
+    FAILs the counter it cannot run, saying why (no GAPS.md row lists it: a check that cannot run is
+    never a pass or a skip)."""
     lines = []
-    assert libcheck.check_libraries([CASES / "tables.lib"], tmp_path, "jp", "tt", log=lines.append), lines
-    assert "Yosys/OpenSTA tables.lib counter4: skipped, the library has no flop (no cell with an ff group)" in lines
+    assert not libcheck.check_libraries([CASES / "tables.lib"], tmp_path, "jp", "tt", log=lines.append), lines
+    line = next(x for x in lines if x.startswith("Yosys/OpenSTA tables.lib counter4:"))
+    assert line.startswith("Yosys/OpenSTA tables.lib counter4: FAIL: not run, the library has no flop (no cell with "
+                           "an ff group)") and "notrun/counter4/tables" in line, line
+
+
+def test_counter_run_judged_by_its_notrun_row():
+    """counter-not-run-listed-passes, counter-ran-with-a-row-fails: bounds.judge_run on the counter's id
+    with a hand-made notrun/ row: not run is `not run` while listed and FAIL when not; a run with the
+    row still there FAILs (the row must go); a run with no row passes."""
+    gid = libcheck.counter_run_id(Path("x.plain.lib"), "counter4")
+    row = gaps.Gap(gid, "the counter", "runs", "not run", "no flop", "o")
+    assert bounds.judge_run(gid, "c", "no flop", rows=[row]).status == bounds.NOT_RUN
+    assert bounds.judge_run(gid, "c", "no flop", rows=[]).status == "FAIL"
+    assert bounds.judge_run(gid, "c", "", rows=[row]).status == "FAIL"
+    assert bounds.judge_run(gid, "c", "", rows=[]).status == "pass"
+    with pytest.raises(bounds.GateError):
+        bounds.judge_run("tools/x", "c", "", rows=[])
 
 
 # --- just past: each fault the checks must catch ----------------------------------------------------
@@ -168,7 +198,7 @@ EDGE_FAULTS = {
 
 @pytest.mark.parametrize("new, names", EDGE_FAULTS.values(), ids=EDGE_FAULTS.keys())
 def test_register_gate_fails_on_the_flop_s_edge_group(counter, tmp_path, new, names):
-    """dfxtp_1's one rising_edge group given another timing_type in a copy of the library: the
+    """dfxtp_2's one rising_edge group given another timing_type in a copy of the library: the
     counter's OpenSTA check (tools.register_gate, with the Liberty's edge groups) FAILs naming why.
     The unchanged library passes (test_counter_timed_from_its_clock)."""
     lib = plant(counter.lib, RISING, new, tmp_path / "fault.lib")
@@ -227,23 +257,34 @@ def test_yosys_flop_table(cells, problems, tmp_path):
         assert "register left unmapped by dfflibmap" in v.detail, v
 
 
-def _rows(ratio: float, edge: str = "rise", missing: bool = False) -> list[tools.ClockToQRow]:
-    """Four flops at 300 ps shipped, ours `ratio` times it on one Q edge (the other edge exact)."""
+FLOP_A, FLOP_B = f"{LIB}__dfxtp_2", f"{LIB}__dfxtp_4"     # two flop cells, for the one-of-several cases
+
+
+def _rows(ratio: float, edge: str = "rise", missing: bool = False, other: float | None = None) -> list[tools.ClockToQRow]:
+    """Four flops at 300 ps shipped, ours `ratio` times it on one Q edge (the other edge exact); with
+    `other`, flops 2 and 3 are another cell (FLOP_B) at `other` times the shipped on that edge."""
     rows = []
     for b in range(4):
+        cell, r = (FLOP_B, other) if other is not None and b >= 2 else (FLOP_A, ratio)
         for e in ("rise", "fall"):
-            ours = 300e-12 * (ratio if e == edge else 1.0)
+            ours = 300e-12 * (r if e == edge else 1.0)
             stage = None if (missing and e == edge and b == 2) else ours
-            rows.append(tools.ClockToQRow(f"q[{b}]", e, f"u{b}", e, stage, 300e-12, ours, 300e-12))
+            rows.append(tools.ClockToQRow(f"q[{b}]", e, f"u{b}", cell if stage else None, e, stage, 300e-12, ours, 300e-12))
     return rows
 
 
 CLK_TO_Q_CASES = {
     "accuracy-rc-rise-+9.9%-passes": ("rc", _rows(1.099), {"rise": "pass", "fall": "pass"}),
     "accuracy-rc-rise-+10.1%-fails": ("rc", _rows(1.101), {"rise": "FAIL", "fall": "pass"}),
+    "accuracy-rc-rise--10.1%-fails": ("rc", _rows(0.899), {"rise": "FAIL", "fall": "pass"}),
+    "accuracy-rc-fall-+10.1%-fails": ("rc", _rows(1.101, "fall"), {"rise": "pass", "fall": "FAIL"}),
     "accuracy-rc-fall--10.1%-fails": ("rc", _rows(0.899, "fall"), {"rise": "pass", "fall": "FAIL"}),
+    "accuracy-rc-fall--9.9%-passes": ("rc", _rows(0.901, "fall"), {"rise": "pass", "fall": "pass"}),
     "accuracy-plain-rise-+24.9%-passes": ("plain", _rows(1.249), {"rise": "pass", "fall": "pass"}),
     "accuracy-plain-rise-+25.1%-fails": ("plain", _rows(1.251), {"rise": "FAIL", "fall": "pass"}),
+    "accuracy-plain-rise--25.1%-fails": ("plain", _rows(0.749), {"rise": "FAIL", "fall": "pass"}),
+    "accuracy-plain-fall--24.9%-passes": ("plain", _rows(0.751, "fall"), {"rise": "pass", "fall": "pass"}),
+    "accuracy-plain-fall-+25.1%-fails": ("plain", _rows(1.251, "fall"), {"rise": "pass", "fall": "FAIL"}),
     "accuracy-rc-rise-stage-missing-fails": ("rc", _rows(1.0, missing=True), {"rise": "FAIL", "fall": "pass"}),
 }
 
@@ -251,11 +292,45 @@ CLK_TO_Q_CASES = {
 @pytest.mark.parametrize("kind, rows, status", CLK_TO_Q_CASES.values(), ids=CLK_TO_Q_CASES.keys())
 def test_clock_to_q_table(kind, rows, status):
     """The clock-to-Q gate per Q edge: the worst |ours/shipped - 1| of its paths against the kind's
-    accuracy bound (10% rc, 25% plain): just inside passes, just past fails, a missing stage fails."""
-    verdicts = tools.clock_to_q_verdicts("table/counter4", rows, bounds.accuracy_bound(kind))
-    got = {v.gap_id.rsplit("-", 1)[1]: v for v in verdicts}
-    assert {e: v.status for e, v in got.items()} == status, verdicts
-    for e, v in got.items():
+    accuracy bound (10% rc, 25% plain): just inside passes, just past fails (either sign), a missing
+    stage fails."""
+    verdicts = tools.clock_to_q_verdicts("table/counter4", rows, kind, LIB, CORNER, "counter4", left=[])
+    got = {}
+    for v in verdicts:
+        e = v.gap_id.rsplit("-", 1)[1]
+        got[e] = "FAIL" if not v.ok or got.get(e) == "FAIL" else v.status
         assert v.gap_id == f"tools/opensta/table/counter4/clk-to-q-{e}"
         if v.status == "FAIL":
-            assert "not a row of GAPS.md" in v.message and (math.isnan(v.figure) or v.figure > v.bound.value), v
+            assert "misses the bound" in v.message and (math.isnan(v.figure) or v.figure > v.bound.value), v
+    assert got == status, verdicts
+
+
+@pytest.mark.parametrize("kind", ["rc", "plain"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_clock_to_q_one_flop_of_two_fails(kind, edge, sign):
+    """clock-to-q-<kind>-<edge>-one-flop-fails: flops 0-1 are dfxtp_2 just inside the bound, flops 2-3
+    dfxtp_4 just past it: dfxtp_4's verdict FAILs, dfxtp_2's passes; with dfxtp_4 listed (GAPS.md's
+    left-out section), it is left out and dfxtp_2 passes; listed while inside, it FAILs (the row must go)."""
+    b = bounds.ACCURACY[kind].value
+    rows = _rows(1 + sign * (b - 0.1) / 100, edge, other=1 + sign * (b + 0.1) / 100)
+    gate = f"clk-to-q/counter4/{edge}"
+
+    def by_cell(left):
+        vs = tools.clock_to_q_verdicts("t/counter4", rows, kind, LIB, CORNER, "counter4", left=left, margin=0.05)
+        return {(v.model.split("/")[-1], v.gate): v.status for v in vs}
+    a, b4 = FLOP_A.split("__")[1], FLOP_B.split("__")[1]
+    got = by_cell([])
+    assert got[(a, gate)] == "pass" and got[(b4, gate)] == "FAIL", got
+    row = gaps.LeftOut(gaps.model_id(LIB, CORNER, kind, FLOP_B), (gaps.Miss(gate, b + 0.1, "%", b),), "t", "c")
+    got = by_cell([row])
+    assert got[(a, gate)] == "pass" and got[(b4, gate)] == bounds.LEFT, got
+    inside = _rows(1 + sign * (b - 0.1) / 100, edge, other=1 + sign * (b - 0.1) / 100)
+    vs = tools.clock_to_q_verdicts("t/counter4", inside, kind, LIB, CORNER, "counter4", left=[row], margin=0.05)
+    assert {v.model.split("/")[-1]: v.status for v in vs if v.gate == gate}[b4] == "FAIL"
+
+
+def test_clock_to_q_no_path_is_an_error():
+    """clock-to-q-no-paths-fails: nothing to judge is an error, never a pass."""
+    with pytest.raises(bounds.GateError, match="no clock-to-Q path"):
+        tools.clock_to_q_verdicts("t/counter4", [], "rc", LIB, CORNER, "counter4", left=[])

@@ -1,10 +1,12 @@
 """Every gate just past its limit and just inside it, through the functions the real checks call.
 
-Reference: the bounds of report.bounds (the mission's and the issues'), and the rule of GAPS.md's
-preamble (a row's measured value is a ceiling).  Each case is named gate-side-kind: just past the
-bound must FAIL, just inside must pass, for positive and negative errors and for every kind the gate
-tells apart.  The cases pass rows=[] (no GAPS.md rows) or hand-made rows, so they do not depend on
-what GAPS.md holds today.
+Reference: the bounds of report.bounds (the specification's), and the rules of GAPS.md's preamble: an
+accuracy figure of a model is never a gap (it FAILs, or its model is left out of the written
+libraries, listed with that miss); any other figure's row is a ceiling.  Each case is named
+gate-side-kind: just past the bound must FAIL, just inside must pass, for positive and negative errors
+and for every kind the gate tells apart; with the model listed, just past is `left out` and just
+inside FAILs (the row must go).  The cases pass left=[] / rows=[] (no GAPS.md rows) or hand-made rows,
+so they do not depend on what GAPS.md holds today.
 """
 from __future__ import annotations
 
@@ -14,18 +16,47 @@ import pytest
 
 from jaggedpin.check import chains
 from jaggedpin.check import playback as verify
+from jaggedpin.liberty import merge
 from jaggedpin.report import accuracy, bounds, gaps
 
-CORNER, CELL = "tt_025C_1v80", "sky130_fd_sc_hd__nand2_1"
+LIB, CORNER, CELL = "sky130_fd_sc_hd", "tt_025C_1v80", "sky130_fd_sc_hd__nand2_1"
+OTHER = "sky130_fd_sc_hd__nand2_2"      # a second model, whose figures stay inside the bound
 EPS = 0.1      # points past (or inside) a bound
 MARGIN = 0.05  # the margin the ceiling cases use
 
 
 def _status(verdicts, gap_id=None) -> str:
-    """FAIL if any verdict (or the one with gap_id) fails, else pass/gap."""
+    """FAIL if any verdict (or the one with gap_id) fails, else pass/gap/left out."""
     vs = [v for v in verdicts if gap_id is None or v.gap_id == gap_id]
     assert vs, f"no verdict {gap_id}"
     return "FAIL" if any(not v.ok for v in vs) else vs[0].status
+
+
+def _listed(kind: str, gate: str, value: float, bound: float, cell: str = CELL, unit: str = "%") -> gaps.LeftOut:
+    """A hand-made row of GAPS.md's left-out section: the model missing one gate at `value`."""
+    return gaps.LeftOut(gaps.model_id(LIB, CORNER, kind, cell), (gaps.Miss(gate, value, unit, bound),),
+                        "tests/test_gates.py", "a test's row")
+
+
+def _listed_case(verdicts_of, kind: str, gate: str, bound: float, past: float, inside: float) -> None:
+    """The listing rules on one gate (verdicts_of(figure, left) judges CELL's figure beside OTHER's,
+    which is inside): listed just past, CELL is `left out`, OTHER passes and a written library of both
+    holds OTHER alone; listed just inside, CELL FAILs (the row must go); listed with another gate only,
+    just past FAILs; listed at a figure better than this run's by more than the margin, FAILs."""
+    row = _listed(kind, gate, abs(past), bound)
+    vs = verdicts_of(past, [row])
+    mine = [v for v in vs if v.model.endswith("/" + CELL.split("__")[1])]
+    others = [v for v in vs if v.model.endswith("/" + OTHER.split("__")[1])]
+    assert [v.status for v in mine if v.gate == gate] == [bounds.LEFT] and all(v.ok for v in mine), mine
+    assert others and {v.status for v in others} == {"pass"}, others
+    assert merge.written([CELL, OTHER], LIB, CORNER, kind, [row]) == ([OTHER], [row])
+    assert _status(verdicts_of(inside, [row])) == "FAIL"
+    wrong = gaps.LeftOut(row.model, (gaps.Miss("pincap/Z" if not gate.startswith("pincap") else "accuracy/rise",
+                                               abs(past), "%", bound),), "t", "c")
+    assert _status(verdicts_of(past, [wrong])) == "FAIL"
+    lower = _listed(kind, gate, abs(past) - MARGIN - 0.01, bound) if abs(past) - MARGIN - 0.01 > bound else None
+    if lower:
+        assert _status(verdicts_of(past, [lower])) == "FAIL"
 
 
 def _cases(bound: float, kinds, signs=(+1, -1)):
@@ -42,8 +73,8 @@ def _cases(bound: float, kinds, signs=(+1, -1)):
 
 # --- accuracy: median |error| per cell and output edge, rc 10%, plain 25% ----------------------
 
-def _points(kind: str, tables: list[str], err: float, n: int = 5) -> pd.DataFrame:
-    return pd.DataFrame([{"corner": CORNER, "cell": CELL, "netlist": kind, "table": t, "err_pct": err}
+def _points(kind: str, tables: list[str], err: float, n: int = 5, cell: str = CELL) -> pd.DataFrame:
+    return pd.DataFrame([{"corner": CORNER, "cell": cell, "netlist": kind, "table": t, "err_pct": err}
                          for t in tables for _ in range(n)])
 
 
@@ -57,9 +88,34 @@ def test_accuracy_gate(case, err, expected):
     _, kind, edge, what = case.split("-")
     table = {("rise", "delay"): "cell_rise", ("rise", "transition"): "rise_transition",
              ("fall", "delay"): "cell_fall", ("fall", "transition"): "fall_transition"}[(edge, what)]
-    v = accuracy.edge_verdicts(_points(kind, [table], err), rows=[], margin=MARGIN)
+    v = accuracy.edge_verdicts(_points(kind, [table], err), left=[], margin=MARGIN)
     assert len(v) == 1 and v[0].gap_id == accuracy.gap_id(CORNER, CELL, kind, edge)
+    assert v[0].model == gaps.model_id(LIB, CORNER, kind, CELL) and v[0].gate == f"accuracy/{edge}"
     assert _status(v) == expected
+
+
+@pytest.mark.parametrize("case", ACC_KINDS)
+def test_accuracy_gate_one_model_listed(case):
+    """accuracy-<kind>-<edge>-<table>: one model just past its bound beside one inside it; listed, the
+    first is left out (and out of the written library) while the second passes; the listing rules."""
+    kind, edge, what = case.split("-")
+    table = {("rise", "delay"): "cell_rise", ("rise", "transition"): "rise_transition",
+             ("fall", "delay"): "cell_fall", ("fall", "transition"): "fall_transition"}[(edge, what)]
+    b = bounds.ACCURACY[kind].value
+
+    def verdicts_of(err, left):
+        pts = pd.concat([_points(kind, [table], err), _points(kind, [table], b - EPS, cell=OTHER)])
+        return accuracy.edge_verdicts(pts, left=left, margin=MARGIN)
+    assert _status(verdicts_of(b + EPS, [])) == "FAIL"
+    _listed_case(verdicts_of, kind, f"accuracy/{edge}", b, b + EPS, b - EPS)
+
+
+def test_accuracy_gate_no_points_is_an_error():
+    """accuracy-no-points-fails: nothing to judge is an error, never a pass."""
+    with pytest.raises(bounds.GateError, match="no delay or transition point"):
+        accuracy.edge_verdicts(_points("rc", ["capacitance"], 1.0), left=[], margin=MARGIN)
+    with pytest.raises(bounds.GateError):
+        accuracy.edge_verdicts(_points("rc", ["cell_rise"], 1.0).iloc[:0], left=[], margin=MARGIN)
 
 
 def test_accuracy_gate_median_over_delay_and_transition():
@@ -67,21 +123,21 @@ def test_accuracy_gate_median_over_delay_and_transition():
     past the bound; the other way round, inside."""
     past = pd.concat([_points("rc", ["cell_rise"], 9.9, 3), _points("rc", ["rise_transition"], 10.1, 4)])
     inside = pd.concat([_points("rc", ["cell_rise"], 10.1, 3), _points("rc", ["rise_transition"], 9.9, 4)])
-    assert _status(accuracy.edge_verdicts(past, rows=[], margin=MARGIN)) == "FAIL"
-    assert _status(accuracy.edge_verdicts(inside, rows=[], margin=MARGIN)) == "pass"
+    assert _status(accuracy.edge_verdicts(past, left=[], margin=MARGIN)) == "FAIL"
+    assert _status(accuracy.edge_verdicts(inside, left=[], margin=MARGIN)) == "pass"
 
 
 def test_accuracy_gate_kind_without_bound_is_an_error():
     """accuracy-c: the C-only diagnostic has no bound; judging it is an error, not infinity."""
     with pytest.raises(bounds.GateError, match="no accuracy bound"):
-        accuracy.edge_verdicts(_points("c", ["cell_rise"], 1.0), rows=[], margin=MARGIN)
+        accuracy.edge_verdicts(_points("c", ["cell_rise"], 1.0), left=[], margin=MARGIN)
 
 
 # --- off-grid: worst point of each arc and table against direct ngspice, 5% ---------------------
 
-def _offgrid(table: str, errs: list[float]) -> pd.DataFrame:
+def _offgrid(table: str, errs: list[float], cell: str = CELL) -> pd.DataFrame:
     spice = 100e-12
-    return pd.DataFrame([{"cell": CELL, "pin": "Y", "related_pin": "A", "timing_sense": "negative_unate",
+    return pd.DataFrame([{"cell": cell, "pin": "Y", "related_pin": "A", "timing_sense": "negative_unate",
                           "table": table, "input_edge": "rise", "slew": 50e-12 * (k + 1), "load": 2e-15,
                           "liberty": spice * (1 + e / 100), "spice": spice, "err_pct": e, "failure": ""}
                          for k, e in enumerate(errs)])
@@ -92,16 +148,36 @@ def _offgrid(table: str, errs: list[float]) -> pd.DataFrame:
 def test_offgrid_gate(case, err, expected):
     """One point just past / inside 5% among points at 1%: the arc's table fails / passes."""
     table = case.split("-", 1)[1]
-    v = verify.offgrid_verdicts(_offgrid(table, [1.0, err, -1.0]), CORNER, "rc", gap_rows=[], margin=MARGIN)
+    v = verify.offgrid_verdicts(_offgrid(table, [1.0, err, -1.0]), CORNER, "rc", left=[], margin=MARGIN)
     assert len(v) == 1 and v[0].gap_id.endswith(f"/A->Y/negative_unate/{table}")
+    assert v[0].gate == f"offgrid/A->Y/negative_unate/{table}"
     assert _status(v) == expected
+
+
+@pytest.mark.parametrize("kind", ["rc", "plain"])
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
+def test_offgrid_gate_one_model_listed(kind, table):
+    """offgrid-<kind>-<table>: one model's arc just past 5% beside a model inside it; the listing rules."""
+    b = bounds.OFFGRID.value
+
+    def verdicts_of(err, left):
+        rows = pd.concat([_offgrid(table, [1.0, err]), _offgrid(table, [1.0, -(b - EPS)], cell=OTHER)])
+        return verify.offgrid_verdicts(rows, CORNER, kind, left=left, margin=MARGIN)
+    assert _status(verdicts_of(-(b + EPS), [])) == "FAIL"
+    _listed_case(verdicts_of, kind, f"offgrid/A->Y/negative_unate/{table}", b, -(b + EPS), b - EPS)
+
+
+def test_offgrid_gate_no_rows_is_an_error():
+    """offgrid-no-rows-fails: a playback that produced no row is an error, never a pass."""
+    with pytest.raises(bounds.GateError, match="no playback row"):
+        verify.offgrid_verdicts(_offgrid("cell_fall", []), CORNER, "rc", left=[], margin=MARGIN)
 
 
 def test_offgrid_gate_failed_run_fails():
     """offgrid-failed-run-fails: a point ngspice could not run is an infinite error, never a pass."""
     rows = _offgrid("cell_fall", [1.0, np.inf])
     rows.loc[1, ["spice", "failure"]] = [np.nan, "no output crossing"]
-    assert _status(verify.offgrid_verdicts(rows, CORNER, "rc", gap_rows=[], margin=MARGIN)) == "FAIL"
+    assert _status(verify.offgrid_verdicts(rows, CORNER, "rc", left=[], margin=MARGIN)) == "FAIL"
 
 
 # --- random chains: worst 5%, median 2% ---------------------------------------------------------
@@ -113,7 +189,7 @@ def _chain_rows(errs: list[float]) -> pd.DataFrame:
 @pytest.mark.parametrize("case,err,expected", _cases(bounds.CHAINS["worst"].value, ["chains-worst"]))
 def test_chains_worst_gate(case, err, expected):
     """One path just past / inside 5% among paths at 0.5%: the worst verdict fails / passes."""
-    v = chains.verdicts(_chain_rows([0.5, -0.5, err, 0.5, -0.5]), CORNER, "sky130_fd_sc_hd", "t", gap_rows=[], margin=MARGIN)
+    v = chains.verdicts(_chain_rows([0.5, -0.5, err, 0.5, -0.5]), CORNER, "sky130_fd_sc_hd", "t")
     assert _status(v, chains.chain_id("worst", CORNER, "sky130_fd_sc_hd")) == expected
     assert _status(v, chains.chain_id("median", CORNER, "sky130_fd_sc_hd")) == "pass"
 
@@ -121,15 +197,15 @@ def test_chains_worst_gate(case, err, expected):
 @pytest.mark.parametrize("case,err,expected", _cases(bounds.CHAINS["median"].value, ["chains-median"]))
 def test_chains_median_gate(case, err, expected):
     """Every path just past / inside 2% (so within the 5% worst): the median verdict fails / passes."""
-    v = chains.verdicts(_chain_rows([err] * 5), CORNER, "sky130_fd_sc_hd", "t", gap_rows=[], margin=MARGIN)
+    v = chains.verdicts(_chain_rows([err] * 5), CORNER, "sky130_fd_sc_hd", "t")
     assert _status(v, chains.chain_id("median", CORNER, "sky130_fd_sc_hd")) == expected
     assert _status(v, chains.chain_id("worst", CORNER, "sky130_fd_sc_hd")) == "pass"
 
 
 # --- pin capacitance: each pin 10%, the median 10% ---------------------------------------------
 
-def _caps(errs: dict[str, float]) -> pd.DataFrame:
-    return pd.DataFrame([{"corner": CORNER, "cell": CELL, "netlist": "rc", "pin": p, "table": "capacitance",
+def _caps(errs: dict[str, float], cell: str = CELL) -> pd.DataFrame:
+    return pd.DataFrame([{"corner": CORNER, "cell": cell, "netlist": "rc", "pin": p, "table": "capacitance",
                           "ours": 2e-15 * (1 + e / 100), "shipped": 2e-15, "err_pct": e} for p, e in errs.items()])
 
 
@@ -137,14 +213,34 @@ def _caps(errs: dict[str, float]) -> pd.DataFrame:
 def test_pincap_pin_gate(case, err, expected):
     """One pin just past / inside 10% beside pins at 1%: its own verdict fails / passes (the median of
     the pins would not move: the per-pin gate is what catches one pin x2)."""
-    v = accuracy.pincap_verdicts(_caps({"A": err, "B": 1.0, "C": -1.0}), rows=[], margin=MARGIN)
+    v = accuracy.pincap_verdicts(_caps({"A": err, "B": 1.0, "C": -1.0}), left=[], margin=MARGIN)
     assert _status(v, accuracy.pincap_id(CORNER, "sky130_fd_sc_hd", "rc", "nand2_1/A")) == expected
     assert _status(v, accuracy.pincap_id(CORNER, "sky130_fd_sc_hd", "rc", "median")) == "pass"
 
 
+def test_pincap_pin_gate_one_model_listed():
+    """pincap-pin: one model's pin just past 10% beside a model whose pins are inside; the listing
+    rules; the median then counts the written model's pins only."""
+    b = bounds.PINCAP["pin"].value
+
+    def verdicts_of(err, left):
+        return accuracy.pincap_verdicts(pd.concat([_caps({"A": err, "B": 1.0}), _caps({"A": b - EPS, "B": 1.0}, OTHER)]),
+                                        left=left, margin=MARGIN)
+    assert _status(verdicts_of(b + EPS, [])) == "FAIL"
+    _listed_case(verdicts_of, "rc", "pincap/A", b, b + EPS, b - EPS)
+    med = next(v for v in verdicts_of(b + EPS, [_listed("rc", "pincap/A", b + EPS, b)]) if v.gap_id.endswith("/median"))
+    assert med.figure == pytest.approx(np.median([b - EPS, 1.0])) and "2 pins of the written models" in med.check
+
+
+def test_pincap_gate_every_model_left_out_is_an_error():
+    """pincap-median-nothing-written-fails: a median over no written model is an error, not a pass."""
+    with pytest.raises(bounds.GateError, match="every model"):
+        accuracy.pincap_verdicts(_caps({"A": 20.0}), left=[_listed("rc", "pincap/A", 20.0, 10.0)], margin=MARGIN)
+
+
 @pytest.mark.parametrize("case,err,expected", _cases(bounds.PINCAP["median"].value, ["pincap-median"]))
 def test_pincap_median_gate(case, err, expected):
-    v = accuracy.pincap_verdicts(_caps({"A": err, "B": err, "C": 0.0}), rows=[], margin=MARGIN)
+    v = accuracy.pincap_verdicts(_caps({"A": err, "B": err, "C": 0.0}), left=[], margin=MARGIN)
     assert _status(v, accuracy.pincap_id(CORNER, "sky130_fd_sc_hd", "rc", "median")) == expected
 
 
@@ -186,9 +282,12 @@ def test_fault_gate_failed_run_on_a_new_table_is_caught():
     assert verify.fault_verdict("flip", good, bad, lambda rp, t: rp == "B").status == "pass"
 
 
-# --- the GAPS.md ceiling --------------------------------------------------------------------------
+# --- the GAPS.md ceiling (figures that are not accuracy figures) ----------------------------------
 
-def _row(measured: str, gap_id: str = "accuracy/x") -> gaps.Gap:
+TOOL_ID = "tools/opensta/x"      # a tool's count of problems: the kind of figure a row may hold
+
+
+def _row(measured: str, gap_id: str = TOOL_ID) -> gaps.Gap:
     return gaps.Gap(gap_id, "figure", "10%", measured, "reason", "owner")
 
 
@@ -201,7 +300,7 @@ def _row(measured: str, gap_id: str = "accuracy/x") -> gaps.Gap:
     pytest.param(np.inf, "FAIL", id="ceiling-infinite-fails"),
 ])
 def test_ceiling(figure, expected):
-    v = bounds.judge("accuracy/x", "x", figure, bounds.Bound(10.0), rows=[_row("12.0% (note)")], margin=MARGIN)
+    v = bounds.judge(TOOL_ID, "x", figure, bounds.Bound(10.0), rows=[_row("12.0% (note)")], margin=MARGIN)
     assert v.status == expected
     if figure < 12.0 - MARGIN and figure > 10.0:
         assert "tightened" in v.message
@@ -210,21 +309,38 @@ def test_ceiling(figure, expected):
 
 
 def test_ceiling_lowered_by_one_point_fails():
-    """What the issue's check does to every row: its measured value one point lower fails the figure."""
-    assert bounds.judge("accuracy/x", "x", 12.0, bounds.Bound(10.0), rows=[_row("11.0%")], margin=MARGIN).status == "FAIL"
+    """A row's measured value one point lower than the figure fails it."""
+    assert bounds.judge(TOOL_ID, "x", 12.0, bounds.Bound(10.0), rows=[_row("11.0%")], margin=MARGIN).status == "FAIL"
+
+
+@pytest.mark.parametrize("gap_id", ["accuracy/tt/x/rc/rise", "offgrid/tt/x/rc/A->Y/negative_unate/cell_fall",
+                                    "chains/tt/lib/rc/worst", "pincap/tt/lib/rc/median", "path/tt/lib/opensta/rise",
+                                    "effort/lib/tt/x/A/rise", "tools/opensta/lib/counter4/clk-to-q-rise"])
+def test_an_accuracy_figure_is_never_a_gap(gap_id, tmp_path):
+    """accuracy-figure-never-a-gap: over its bound, an accuracy figure of no one model FAILs whatever
+    rows are given; a row for it is an error to judge by, and GAPS.md cannot hold one (gaps.read)."""
+    assert bounds.judge(gap_id, "x", 10.0 + EPS, bounds.Bound(10.0), rows=[], margin=MARGIN).status == "FAIL"
+    assert bounds.judge(gap_id, "x", 10.0 - EPS, bounds.Bound(10.0), rows=[], margin=MARGIN).status == "pass"
+    with pytest.raises(bounds.GateError, match="accuracy figure"):
+        bounds.judge(gap_id, "x", 12.0, bounds.Bound(10.0), rows=[_row("12.0%", gap_id)], margin=MARGIN)
+    (tmp_path / "G.md").write_text("# list\n\nMargin: 0.05 points\n\n| id | figure | bound | measured | reason | owner |\n"
+                                   f"|---|---|---|---|---|---|\n| {gap_id} | f | 10% | 12% | r | o |\n")
+    with pytest.raises(gaps.GapsError, match="never a figure not yet met"):
+        gaps.read(tmp_path / "G.md")
 
 
 def test_unreadable_rows_are_errors(tmp_path):
     """A measured value that does not open with a number and a unit, a status row with the wrong status,
     a unit other than the check's, and a preamble with no margin: each an error naming the row."""
-    with pytest.raises(gaps.GapsError, match="accuracy/x"):
+    with pytest.raises(gaps.GapsError, match="tools/opensta/x"):
         gaps.measured_value(_row("about twelve"))
     with pytest.raises(gaps.GapsError, match="expected the status"):
         gaps.measured_value(_row("12%", "characterise/tt/x/rc"))
     assert gaps.measured_value(_row("7.2% = 0.87 ps")) == (7.2, "%")
     assert gaps.measured_value(_row("failed", "characterise/tt/x/rc")) is None
+    assert gaps.measured_value(_row("not run", "notrun/counter4/x")) is None
     with pytest.raises(bounds.GateError, match="ps"):
-        bounds.judge("accuracy/x", "x", 20.0, bounds.Bound(10.0), rows=[_row("12 ps")], margin=MARGIN)
+        bounds.judge(TOOL_ID, "x", 20.0, bounds.Bound(10.0), rows=[_row("12 ps")], margin=MARGIN)
     table = "| id | figure | bound | measured | reason | owner |\n|---|---|---|---|---|---|\n| a/b | f | 1% | 2% | r | o |\n"
     (tmp_path / "G.md").write_text("# no margin here\n\n" + table)
     with pytest.raises(gaps.GapsError, match="margin"):
@@ -237,23 +353,76 @@ def test_unreadable_rows_are_errors(tmp_path):
 
 
 def test_every_gaps_row_reads():
-    """GAPS.md itself: every row's measured value reads, and its preamble states the margin."""
+    """GAPS.md itself: every row of the figures table reads (a figure that is not an accuracy figure,
+    or a status), its preamble states the margin, and its left-out section reads with every model one
+    the kit ships."""
     rows = gaps.read()
     assert gaps.margin() > 0
     assert all(gaps.measured_value(g) is not None or gaps.status_of(g) for g in rows)
+    assert not [g.id for g in rows if gaps.is_accuracy(g.id)]
+    assert gaps.left_out()
 
 
-def test_every_row_is_a_ceiling_and_lowered_by_one_point_fails(tmp_path):
-    """Every figure row of GAPS.md, judged at its own measured value: a gap against the list as it
-    stands, a FAIL against the list with every measured value one point lower (gaps.lowered, what
-    `jaggedpin gaps --lowered 1` writes for JAGGEDPIN_GAPS)."""
-    low = tmp_path / "GAPS.md"
-    low.write_text(gaps.lowered(1.0))
-    rows, lowered = gaps.read(), {g.id: g for g in gaps.read(low)}
-    figures = [g for g in rows if gaps.status_of(g) is None]
-    assert figures and gaps.margin(low) == gaps.margin() < 1.0
-    for g in figures:
-        value, unit = gaps.measured_value(g)
-        bound = bounds.Bound(float(g.bound.rstrip("%")), unit)
-        assert bounds.judge(g.id, g.figure, value, bound, rows=rows).status == "gap", g.id
-        assert bounds.judge(g.id, g.figure, value, bound, rows=[lowered[g.id]]).status == "FAIL", g.id
+def test_every_left_out_row_judged_at_its_figure(tmp_path):
+    """Every miss of GAPS.md's left-out section, judged at its own figure: left out; one point worse
+    (the list one point lower, what a stale row looks like): FAIL; just inside the bound: FAIL (met)."""
+    left = gaps.left_out()
+    for row in left:
+        for m in row.misses:
+            b = bounds.Bound(m.bound, m.unit)
+            judge = lambda x: bounds.judge_model(row.model, m.gate, "id", "x", x, b, left=left, margin=MARGIN).status
+            assert judge(m.value) == bounds.LEFT, (row.model, m.gate)
+            assert judge(m.value + 1.0) == "FAIL", (row.model, m.gate)
+            assert judge(m.bound - EPS) == "FAIL", (row.model, m.gate)
+
+
+# --- the left-out section removed or garbled ------------------------------------------------------
+
+SECTION = f"## {gaps.LEFT_OUT}\n\n| model | misses | run | cause |\n|---|---|---|---|\n"
+GOOD_ROW = "| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_1 | accuracy/rise 24.25% > 10% | make, 2026-12-17 | a cause |\n"
+
+
+def _gaps_file(tmp_path, text: str):
+    path = tmp_path / "GAPS.md"
+    path.write_text("# list\n\nMargin: 0.05 points\n\n| id | figure | bound | measured | reason | owner |\n"
+                    "|---|---|---|---|---|---|\n\n" + text)
+    return path
+
+
+@pytest.mark.parametrize("text,match", [
+    pytest.param("", "no section", id="left-out-section-removed-fails"),
+    pytest.param(f"## {gaps.LEFT_OUT}\n\nno table\n", "has no table", id="left-out-table-removed-fails"),
+    pytest.param(SECTION + GOOD_ROW.replace("24.25% > 10%", "> 10%"), "is not", id="left-out-row-no-figure-fails"),
+    pytest.param(SECTION + GOOD_ROW.replace("24.25%", "big"), "is not", id="left-out-row-garbled-figure-fails"),
+    pytest.param(SECTION + GOOD_ROW.replace("24.25%", "9.5%"), "does not exceed", id="left-out-row-within-bound-fails"),
+    pytest.param(SECTION + GOOD_ROW.replace("accuracy/rise", "accuracy/sideways"), "no known form",
+                 id="left-out-row-unknown-gate-fails"),
+    pytest.param(SECTION + GOOD_ROW.replace("/inv_1 ", "/nokit_9 "), "no cell", id="left-out-row-unknown-cell-fails"),
+    pytest.param(SECTION + GOOD_ROW.replace("sky130_fd_sc_hd/", "nokit/"), "no shipped library",
+                 id="left-out-row-unknown-library-fails"),
+    pytest.param(SECTION + GOOD_ROW.replace("/rc/", "/c/"), "is not <library>", id="left-out-row-unknown-kind-fails"),
+    pytest.param(SECTION + GOOD_ROW + GOOD_ROW, "listed twice", id="left-out-row-twice-fails"),
+    pytest.param(SECTION + GOOD_ROW.replace(" make, 2026-12-17 ", " "), "no run", id="left-out-row-no-run-fails"),
+    pytest.param(SECTION + GOOD_ROW.replace(" | a cause |", " |"), "cells, expected", id="left-out-row-short-fails"),
+])
+def test_left_out_section_garbled_fails(tmp_path, text, match):
+    """GAPS.md's left-out section removed, emptied of its table or with a row garbled: an error naming
+    it (so merge, compare and every gate that reads it stop), never an empty list."""
+    with pytest.raises(gaps.GapsError, match=match):
+        gaps.left_out(_gaps_file(tmp_path, text))
+    assert len(gaps.left_out(_gaps_file(tmp_path, SECTION + GOOD_ROW))) == 1
+
+
+def test_a_listed_model_in_a_written_library_fails(tmp_path):
+    """written-library-holds-a-listed-model-fails, -lacks-an-unlisted-model-fails, -holds-a-stranger-fails:
+    liberty.merge.written_problems on a file's cell groups against the cells asked for and the list."""
+    row = _listed("rc", "accuracy/rise", 12.0, 10.0)
+    lib = tmp_path / "w.lib"
+
+    def held(*cells):
+        lib.write_text("library (w) {\n" + "".join(f"  cell ({c}) {{\n  }}\n" for c in cells) + "}\n")
+        return merge.written_problems(lib, [CELL, OTHER], LIB, CORNER, "rc", [row])
+    assert held(OTHER) == []
+    assert any("which GAPS.md leaves out" in p for p in held(OTHER, CELL))
+    assert any("lacks" in p for p in held())
+    assert any("not among the cells asked for" in p for p in held(OTHER, "sky130_fd_sc_hd__inv_1"))

@@ -58,11 +58,14 @@ def cmd_verify(a) -> None:
 
 
 def cmd_compare(a) -> None:
+    from . import paths
     from .report import accuracy, bounds, written
     cells = _cells(a.cells, a.lib)
     build, out = Path(a.build), Path(a.reports)
     bounded = [k for k in a.netlist if k in bounds.ACCURACY]
-    offgrid = written.read_offgrid(cells, a.lib, a.corner, bounded, build)    # every input before any report
+    for kind in a.netlist:      # every input checked before any report is written: the models, then their playback
+        paths.require_results(cells, a.lib, a.corner, kind, build, (".json", ".points.csv", ".stats.json"))
+    offgrid = written.read_offgrid(cells, a.lib, a.corner, bounded, build)
     acc = accuracy.write_accuracy(cells, a.lib, a.corner, a.netlist, build, out)
     accuracy.write_findings(cells, a.lib, a.corner, build, out, a.netlist[0])
     # every accuracy gate of every model (report.written): a FAIL exits 1, once the reports are written

@@ -403,12 +403,14 @@ def chain_id(which: str, corner: str, lib: str, prefix: str = "chains") -> str:
     return f"{prefix}/{corner}/{lib}/rc/{which}"
 
 
-def verdicts(rows: pd.DataFrame, corner: str, lib: str, label: str, prefix: str = "chains",
-             gap_rows=None, margin: float | None = None) -> list[bounds.Verdict]:
+def verdicts(rows: pd.DataFrame, corner: str, lib: str, label: str, prefix: str = "chains") -> list[bounds.Verdict]:
     """The chains gate: worst |error| within 5% and median |error| within 2% of whole-path ngspice
-    (report.bounds.CHAINS), or within the GAPS.md row's ceiling."""
+    (report.bounds.CHAINS); an accuracy figure of the written library, so a miss FAILs (never a gap).
+    No chain at all is an error."""
+    if rows.empty:
+        raise bounds.GateError(f"{prefix} {corner} {lib}: no chain to judge")
     s = summary(rows)
     return [bounds.judge(chain_id(which, corner, lib, prefix), f"{label} {which} |error|", s[key],
                          bounds.CHAINS[which], detail=f"mean {s['mean_pct']:+.1f}%, worst {s['worst_pct']:+.1f}%",
-                         rows=gap_rows, margin=margin)
+                         rows=[])
             for which, key in (("worst", "worst_abs_pct"), ("median", "median_abs_pct"))]

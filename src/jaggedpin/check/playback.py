@@ -271,7 +271,8 @@ def clock_rows(cell: str, groups: list[dict], rows: pd.DataFrame) -> pd.DataFram
 def worst_by_arc(rows: pd.DataFrame) -> pd.DataFrame:
     """Worst |error| per (cell, arc, table), largest first; `flagged` where a point is over the
     tolerance.  abs_s is the same worst error in seconds."""
-    r = rows.assign(abs_err=rows.err_pct.abs(), abs_s=(rows.liberty - rows.spice).abs())
+    r = rows.reset_index(drop=True)     # idxmax below picks by label: the labels must be unique
+    r = r.assign(abs_err=r.err_pct.abs(), abs_s=(r.liberty - r.spice).abs())
     r["over"] = ~(r.abs_err <= TOLERANCE_PCT)
     keys = ["cell", "pin", "related_pin", "timing_sense", "table"]
     r["rank"] = r.abs_err.fillna(np.inf).clip(upper=1e8)

@@ -214,10 +214,20 @@ def model_id(lib: str, corner: str, kind: str, cell: str) -> str:
 def left_out(path: Path = GAPS) -> list[LeftOut]:
     """Every row of GAPS.md's section "Left out of the written libraries" (its first table whose
     header is LEFT_COLUMNS).  A missing section, a row with no readable figure, a gate of no known
-    form or a model id that is not <library>/<corner>/<rc|plain>/<cell> is an error naming the row."""
+    form, a model id that is not <library>/<corner>/<rc|plain>/<cell>, or a library, corner or cell
+    the kit does not ship is an error naming the row."""
     if not Path(path).is_file():
         raise GapsError(f"no list of unmet figures at {path}")
-    return list(_parse_left(Path(path).read_text(), str(path)))
+    rows = _parse_left(Path(path).read_text(), str(path))
+    unknown = _unknown(rows)
+    if unknown:
+        raise GapsError(f"{path}: under '{LEFT_OUT}': " + "; ".join(unknown))
+    return list(rows)
+
+
+@functools.lru_cache(maxsize=8)
+def _unknown(rows: tuple[LeftOut, ...]) -> tuple[str, ...]:
+    return tuple(unknown_models(list(rows)))
 
 
 @functools.lru_cache(maxsize=8)

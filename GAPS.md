@@ -154,24 +154,24 @@ check.tools.clock_to_q_verdicts). `run`: the make target (or test) and date that
 
 | model | misses | run | cause |
 |---|---|---|---|
-| sky130_fd_sc_hd/tt_025C_1v80/plain/a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 15.31% (1.10 ps) > 5% | make, 2026-12-17 | D1->Y cell_fall: at 1217 ps (the last slew interval) and 0.58 fF ngspice gives 7.17 ps, the table 6.07 ps (1.10 ps off); on the two load columns around it the table runs from 46.3 to -13.0 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 19.79% (1.51 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall: at 1217 ps (the last slew interval) and 2.15 fF ngspice gives 7.63 ps, the table 6.12 ps (1.51 ps off); on the two load columns around it the table runs from 52.6 to -20.1 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/a21oi_1 | accuracy/rise 11.44% > 10%; offgrid/B1->Y/negative_unate/cell_fall 130.15% (0.94 ps) > 5% | make, 2026-12-17 | rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) -- B1->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 0.72 ps, the table -0.22 ps (0.94 ps off); on the two load columns around it the table runs from 44.8 to -23.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 15.31% (1.10 ps) > 5% | make, 2026-12-17 | D1->Y cell_fall (the group when (!A1&A2&!B1&!C1)): at 1217 ps (the last slew interval) and 0.58 fF ngspice gives 7.17 ps, the table 6.07 ps (1.10 ps off); on the two load columns around it the table runs from 45.2 to -16.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 19.79% (1.51 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 2.15 fF ngspice gives 7.63 ps, the table 6.12 ps (1.51 ps off); on the two load columns around it the table runs from 51.3 to -24.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/a21oi_1 | accuracy/rise 11.44% > 10%; offgrid/B1->Y/negative_unate/cell_fall 130.15% (0.94 ps) > 5% | make, 2026-12-17 | rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) -- B1->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 0.72 ps, the table -0.22 ps (0.94 ps off); on the two load columns around it the table runs from 44.8 to -23.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/buf_1 | accuracy/rise 13.49% > 10% | make, 2026-12-17 | rise: signed medians delay +9.2%, transition +14.5%; p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_1 | accuracy/fall 36.15% > 25% | make, 2026-12-17 | fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_1 | accuracy/rise 11.32% > 10% | make, 2026-12-17 | rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25% | make, 2026-12-17 | fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 9.66% (1.95 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 2.79 fF ngspice gives 20.20 ps, the table 18.25 ps (1.95 ps off); on the two load columns around it the table runs from 60.0 to -14.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_1 | accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% (0.87 ps) > 5% | make, 2026-12-17 | rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives -12.13 ps, the table -13.00 ps (0.87 ps off); on the two load columns around it the table runs from 37.5 to -38.3 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/inv_4 | offgrid/A->Y/negative_unate/cell_fall 11.64% (0.28 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 348 ps (between index_1 values) and 0.67 fF ngspice gives 2.43 ps, the table 2.15 ps (0.28 ps off); on the two load columns around it the table runs from 14.5 to -101.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_4 | offgrid/A->Y/negative_unate/cell_fall 11.41% (1.13 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 3.88 fF ngspice gives -9.87 ps, the table -11.00 ps (1.13 ps off); on the two load columns around it the table runs from 41.6 to -40.5 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/mux2i_1 | offgrid/A0->Y/negative_unate/cell_fall 8.23% (0.84 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 7.6% (0.79 ps) > 5% | make, 2026-12-17 | A0->Y cell_fall: at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -10.24 ps, the table -11.08 ps (0.84 ps off); on the two load columns around it the table runs from 67.0 to 21.6 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses -- A1->Y cell_fall: at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -10.35 ps, the table -11.13 ps (0.79 ps off); on the two load columns around it the table runs from 66.9 to 21.7 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/nand2_1 | offgrid/B->Y/negative_unate/cell_fall 19.33% (0.77 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives -3.99 ps, the table -4.76 ps (0.77 ps off); on the two load columns around it the table runs from 43.7 to -30.3 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 9.66% (1.95 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 2.79 fF ngspice gives 20.20 ps, the table 18.25 ps (1.95 ps off); on the two load columns around it the table runs from 60.0 to -14.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_1 | accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% (0.87 ps) > 5% | make, 2026-12-17 | rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives -12.13 ps, the table -13.00 ps (0.87 ps off); on the two load columns around it the table runs from 37.5 to -38.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/inv_4 | offgrid/A->Y/negative_unate/cell_fall 11.64% (0.28 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 348 ps (between index_1 values) and 0.67 fF ngspice gives 2.43 ps, the table 2.15 ps (0.28 ps off); on the two load columns around it the table runs from 14.5 to -101.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_4 | offgrid/A->Y/negative_unate/cell_fall 11.41% (1.13 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 3.88 fF ngspice gives -9.87 ps, the table -11.00 ps (1.13 ps off); on the two load columns around it the table runs from 41.6 to -40.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/mux2i_1 | offgrid/A0->Y/negative_unate/cell_fall 8.23% (0.84 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 7.6% (0.79 ps) > 5% | make, 2026-12-17 | A0->Y cell_fall (the group when (A1&!S)): at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -10.24 ps, the table -11.08 ps (0.84 ps off); on the two load columns around it the table runs from 40.0 to -36.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall (the group when (A0&S)): at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -10.35 ps, the table -11.13 ps (0.79 ps off); on the two load columns around it the table runs from 40.0 to -36.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/nand2_1 | offgrid/B->Y/negative_unate/cell_fall 19.33% (0.77 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives -3.99 ps, the table -4.76 ps (0.77 ps off); on the two load columns around it the table runs from 43.7 to -30.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/nand2_1 | accuracy/rise 15.25% > 10% | make, 2026-12-17 | rise: signed medians delay +15.8%, transition +14.8%; the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest p-diffusion contact resistance (reports/causes.md) |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/nand2_8 | accuracy/fall 37.62% > 25%; offgrid/B->Y/negative_unate/cell_fall 11.88% (0.84 ps) > 5% | make, 2026-12-17 | fall: signed medians delay -37.2%, transition -39.6%; the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) -- B->Y cell_fall: at 1217 ps (the last slew interval) and 4.50 fF ngspice gives -7.08 ps, the table -7.92 ps (0.84 ps off); on the two load columns around it the table runs from 42.9 to -34.7 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/nand2_8 | offgrid/A->Y/negative_unate/cell_fall 5.71% (0.83 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.68 fF ngspice gives 14.46 ps, the table 13.63 ps (0.83 ps off); on the two load columns around it the table runs from 46.4 to -3.2 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/nor3_2 | offgrid/B->Y/negative_unate/cell_fall 19.43% (1.07 ps) > 5%; offgrid/C->Y/negative_unate/cell_fall 6.8% (1.16 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 5.49 ps, the table 4.42 ps (1.07 ps off); on the two load columns around it the table runs from 43.9 to -16.5 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses -- C->Y cell_fall: at 1217 ps (the last slew interval) and 2.29 fF ngspice gives -17.06 ps, the table -18.22 ps (1.16 ps off); on the two load columns around it the table runs from 38.8 to -49.0 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/nor3_2 | offgrid/C->Y/negative_unate/cell_fall 15.9% (0.98 ps) > 5% | make, 2026-12-17 | C->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives -6.16 ps, the table -7.14 ps (0.98 ps off); on the two load columns around it the table runs from 42.9 to -31.3 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 27.71% (1.19 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 5.8% (1.34 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall: at 1217 ps (the last slew interval) and 2.58 fF ngspice gives 4.30 ps, the table 3.11 ps (1.19 ps off); on the two load columns around it the table runs from 78.6 to 22.4 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses -- A2->Y cell_fall: at 1217 ps (the last slew interval) and 2.58 fF ngspice gives 23.10 ps, the table 21.76 ps (1.34 ps off); on the two load columns around it the table runs from 61.5 to -6.1 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 14.93% (0.81 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall: at 1217 ps (the last slew interval) and 0.63 fF ngspice gives 5.45 ps, the table 4.63 ps (0.81 ps off); on the two load columns around it the table runs from 80.7 to 23.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 32.7% (0.85 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -2.61 ps, the table -3.47 ps (0.85 ps off); on the two load columns around it the table runs from 46.0 to -29.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/nand2_8 | accuracy/fall 37.62% > 25%; offgrid/B->Y/negative_unate/cell_fall 11.88% (0.84 ps) > 5% | make, 2026-12-17 | fall: signed medians delay -37.2%, transition -39.6%; the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) -- B->Y cell_fall: at 1217 ps (the last slew interval) and 4.50 fF ngspice gives -7.08 ps, the table -7.92 ps (0.84 ps off); on the two load columns around it the table runs from 42.9 to -34.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/nand2_8 | offgrid/A->Y/negative_unate/cell_fall 5.71% (0.83 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.68 fF ngspice gives 14.46 ps, the table 13.63 ps (0.83 ps off); on the two load columns around it the table runs from 46.4 to -3.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/nor3_2 | offgrid/B->Y/negative_unate/cell_fall 19.43% (1.07 ps) > 5%; offgrid/C->Y/negative_unate/cell_fall 6.8% (1.16 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 5.49 ps, the table 4.42 ps (1.07 ps off); on the two load columns around it the table runs from 43.9 to -16.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- C->Y cell_fall: at 1217 ps (the last slew interval) and 2.29 fF ngspice gives -17.06 ps, the table -18.22 ps (1.16 ps off); on the two load columns around it the table runs from 38.8 to -49.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/nor3_2 | offgrid/C->Y/negative_unate/cell_fall 15.9% (0.98 ps) > 5% | make, 2026-12-17 | C->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives -6.16 ps, the table -7.14 ps (0.98 ps off); on the two load columns around it the table runs from 42.9 to -31.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 27.71% (1.19 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 5.8% (1.34 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 2.58 fF ngspice gives 4.30 ps, the table 3.11 ps (1.19 ps off); on the two load columns around it the table runs from 48.9 to -25.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall: at 1217 ps (the last slew interval) and 2.58 fF ngspice gives 23.10 ps, the table 21.76 ps (1.34 ps off); on the two load columns around it the table runs from 61.5 to -6.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 14.93% (0.81 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 0.63 fF ngspice gives 5.45 ps, the table 4.63 ps (0.81 ps off); on the two load columns around it the table runs from 46.4 to -16.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 32.7% (0.85 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -2.61 ps, the table -3.47 ps (0.85 ps off); on the two load columns around it the table runs from 46.0 to -29.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |

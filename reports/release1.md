@@ -81,15 +81,15 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 
 Rows over the bound: each model is left out of the written libraries and listed in [GAPS.md](../GAPS.md) ('Left out of the written libraries') with its measured cause (the bound is not widened):
 
-- a21oi_1 rc rise: 11.4% -- rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) -- B1->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 0.72 ps, the table -0.22 ps (0.94 ps off); on the two load columns around it the table runs from 44.8 to -23.8 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses
+- a21oi_1 rc rise: 11.4% -- rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) -- B1->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 0.72 ps, the table -0.22 ps (0.94 ps off); on the two load columns around it the table runs from 44.8 to -23.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
 - buf_1 rc rise: 13.5% -- rise: signed medians delay +9.2%, transition +14.5%; p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md)
 - dfxtp_1 plain fall: 36.1% -- fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast)
 - dfxtp_1 rc rise: 11.3% -- rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md)
 - dfxtp_2 plain fall: 30.5% -- fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6%
 - dfxtp_2 plain rise: 27.4% -- fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6%
-- inv_1 rc rise: 24.2% -- rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives -12.13 ps, the table -13.00 ps (0.87 ps off); on the two load columns around it the table runs from 37.5 to -38.3 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses
+- inv_1 rc rise: 24.2% -- rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives -12.13 ps, the table -13.00 ps (0.87 ps off); on the two load columns around it the table runs from 37.5 to -38.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
 - nand2_1 rc rise: 15.3% -- rise: signed medians delay +15.8%, transition +14.8%; the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest p-diffusion contact resistance (reports/causes.md)
-- nand2_8 plain fall: 37.6% -- fall: signed medians delay -37.2%, transition -39.6%; the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) -- B->Y cell_fall: at 1217 ps (the last slew interval) and 4.50 fF ngspice gives -7.08 ps, the table -7.92 ps (0.84 ps off); on the two load columns around it the table runs from 42.9 to -34.7 ps over the slew axis: a slow input crossing the output threshold before its own, so the delay is small against the curvature bilinear interpolation misses
+- nand2_8 plain fall: 37.6% -- fall: signed medians delay -37.2%, transition -39.6%; the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) -- B->Y cell_fall: at 1217 ps (the last slew interval) and 4.50 fF ngspice gives -7.08 ps, the table -7.92 ps (0.84 ps off); on the two load columns around it the table runs from 42.9 to -34.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
 
 ## The written libraries
 
