@@ -71,14 +71,15 @@ def pytest_terminal_summary(terminalreporter):
 
 
 def make_libs(lib: str, corner: str, cells: list[str], kinds=("rc", "plain")) -> SimpleNamespace:
-    """The per-cell results of cells through the Makefile's own `libs` target, in the project's build
-    folder: what `make` already built (and is not stale) is reused, the rest characterised now.
-    Returns the build folder, the per-cell .lib files, how many make rebuilt and its seconds."""
+    """The per-cell results of cells, and their off-grid playback, through the Makefile's own `libs`
+    and `offgrid` targets, in the project's build folder: what `make` already built (and is not stale)
+    is reused, the rest made now.  Returns the build folder, the per-cell .lib files, how many make
+    rebuilt and its seconds."""
     build = BUILD
     short = [c.split("__")[-1] for c in cells]
     files = [paths.out_dir(build, lib, corner, k) / f"{lib}__{c}.lib" for c in short for k in kinds]
     before = {f: f.stat().st_mtime_ns if f.is_file() else None for f in files}
-    cmd = ["make", "-C", str(ROOT), "--no-print-directory", "libs", f"LIB={lib}", f"CORNER={corner}",
+    cmd = ["make", "-C", str(ROOT), "--no-print-directory", "libs", "offgrid", f"LIB={lib}", f"CORNER={corner}",
            f"CELLS={' '.join(short)}", f"KINDS={' '.join(kinds)}", f"BUILD={build}"]
     t0 = time.perf_counter()
     p = subprocess.run(cmd, capture_output=True, text=True)

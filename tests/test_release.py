@@ -1,11 +1,15 @@
-"""The CI gate: a fixed sample of cells characterised through make (CI's `make` writes them afresh in
-a clean clone; the tests reuse them), read by OpenSTA and Yosys, checked against the shipped tables
-and against direct ngspice runs, with planted faults caught.
+"""The CI gate: make's sample (the Makefile's CELLS) characterised and played back off the grid
+through make (CI's `make` writes them afresh in a clean clone; the tests reuse them), written into
+libraries without the models GAPS.md leaves out, read by OpenSTA and Yosys, checked against the
+shipped tables and against direct ngspice runs, with planted faults caught.
 
-Independent references: the kit's shipped Liberty (accuracy), direct transistor-level runs at
-off-grid points (check.playback.check_library), and OpenSTA's own interpolation (one point).
-Every figure goes through its gate (report.bounds.judge, via the check's own verdict function): a
-figure that misses its bound passes only as a row of GAPS.md, and only up to that row's measured value.
+References: the kit's shipped Liberty (accuracy; its tables are another characterisation, not a gold
+standard); direct transistor-level runs at off-grid points (check.playback.check_library, which shares
+the characterisation's stimulus and measurement code: not an independent simulation); whole-path
+ngspice on the committed chains; and OpenSTA's own interpolation (one point).  Every accuracy figure
+goes through its gate (report.bounds.judge_model, via the check's own verdict function): a model that
+misses its bound FAILs unless GAPS.md leaves it out of the written libraries, and a written library
+holds only models that pass.
 """
 from __future__ import annotations
 
@@ -20,7 +24,7 @@ import pytest
 from jaggedpin import kit
 from jaggedpin.check import chains, faults, tools
 from jaggedpin.check import playback as verify
-from jaggedpin.liberty.merge import merge
+from jaggedpin.liberty.merge import merge, written_problems
 from jaggedpin.liberty.read import read_models
 from jaggedpin.model import function as fn
 from jaggedpin.model import load as load_model
@@ -28,18 +32,22 @@ from jaggedpin.netlist import netlist_path
 from jaggedpin.paths import out_dir
 from jaggedpin.report import accuracy
 
-from conftest import make_libs, up_to_date
+from conftest import make_cells, make_libs, up_to_date
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
-SAMPLE = [f"{LIB}__{c}" for c in ("inv_1", "buf_1", "nand2_1", "nand4_1", "xnor2_1", "a2111oi_0")]
+SAMPLE = [f"{LIB}__{c}" for c in make_cells()]
 KINDS = ("rc", "plain")
 CASES = Path(__file__).parent / "cases"
+# the committed chains the gate runs (drawn once: `jaggedpin chains --seed 7 --chains 4 --save ...` from
+# the written rc library), the same on every run
+CHAINS = CASES / f"chains_{LIB}__{CORNER}.json"
 
 
 @pytest.fixture(scope="session")
 def release(tmp_path_factory):
-    """The sample's per-cell results through make (what `make` built is reused, nand2_1 characterised
-    here), merged per netlist kind into a folder of the test's own."""
+    """The sample's per-cell results and off-grid playback through make (what `make` built is reused),
+    merged per netlist kind into a folder of the test's own: the written libraries, without the models
+    GAPS.md leaves out."""
     made = make_libs(LIB, CORNER, SAMPLE, KINDS)
     kit.header(LIB, CORNER)
     out = tmp_path_factory.mktemp("merged")
@@ -51,9 +59,30 @@ def test_sample_characterised(release, summary):
     """Every per-cell Liberty file of the sample exists and is up to date with the characterisation
     sources (make -q: what make would rebuild, nothing)."""
     ok = all(f.is_file() for f in release.made.files) and up_to_date(release.made.command)
-    summary("characterise sample (6 cells x rc, plain)",
+    summary(f"characterise and play back sample ({len(SAMPLE)} cells x rc, plain)",
             f"{release.made.made} of {len(release.made.files)} made now, {release.seconds:.0f} s", "up to date", ok)
     assert ok
+
+
+def test_written_libraries_hold_only_models_that_pass(release, gate, summary):
+    """Each written library (the sample merged per netlist kind) holds exactly the sample's models that
+    GAPS.md does not leave out, and every gate of every model it holds passes (accuracy per edge, pin
+    capacitance, off-grid), while every left-out model misses a gate it is listed with."""
+    from jaggedpin.report import written
+    points = accuracy.load_points(SAMPLE, LIB, CORNER, list(KINDS), release.build)
+    verdicts = written.model_verdicts(points, written.read_offgrid(SAMPLE, LIB, CORNER, list(KINDS), release.build),
+                                      CORNER)
+    verdicts += written.unjudged(verdicts, SAMPLE, LIB, CORNER, list(KINDS))
+    for kind, lib in release.merged.items():
+        problems = written_problems(lib, SAMPLE, LIB, CORNER, kind)
+        held = {m.name for m in read_models(lib)}
+        bad = [v for v in verdicts if v.model and v.model.split("/")[2] == kind and f"{LIB}__{v.model.split('/')[3]}" in held
+               and v.status != "pass"]
+        ok = not problems and not bad
+        summary(f"written {kind} library holds only passing models", f"{len(held)} of {len(SAMPLE)} models written, "
+                f"{len(problems) + len(bad)} problems", "0", ok)
+        assert ok, problems + [f"{v.model} {v.gate}: {v.status}" for v in bad]
+    gate(verdicts)
 
 
 def _all_libs(release):
@@ -75,9 +104,11 @@ def test_opensta_reads_every_liberty_file(release, gate, tmp_path):
 @pytest.mark.parametrize("design", ["adder4", "compare4"])
 @pytest.mark.parametrize("kind", KINDS)
 def test_yosys_maps_onto_our_cells(release, gate, tmp_path, design, kind):
-    """abc maps a small design onto the library; stat counts only our cells (buf_1 is in it), no
-    warning (check.tools.yosys_gate, the gate `jaggedpin check` uses)."""
+    """abc maps a small design onto the written library; stat counts only our cells, no warning
+    (check.tools.yosys_gate, the gate `jaggedpin check` uses).  What abc needs (tools.ABC_NEEDS: an
+    inverter, a buffer, a two-input AND/OR/NAND/NOR) is in it: clkinvlp_4, buf_2, and2_1."""
     lib = release.merged[kind]
+    assert tools.abc_missing(read_models(lib)) == []
     y = tools.yosys_map(lib, CASES / f"{design}.v", design, tmp_path)
     gate([tools.yosys_gate(f"{lib.stem}/{design}", y, {m.name for m in read_models(lib)})])
 
@@ -96,21 +127,16 @@ def test_multi_output_cells_left_out_of_abc(tmp_path):
 # --- the Liberty against direct transistor-level runs, at points no table saw -----------------
 
 @pytest.fixture(scope="session")
-def offgrid(release, tmp_path_factory):
-    """verify.check_library for every sample cell and both netlist kinds (lib vs its own netlist)."""
-    work = tmp_path_factory.mktemp("verify")
-    rows = {}
-    for kind in KINDS:
-        for cell in SAMPLE:
-            lib = out_dir(release.build, LIB, CORNER, kind) / f"{cell}.lib"
-            rows[(cell, kind)] = verify.check_library(lib, cell, netlist_path(cell, kind, release.build, LIB),
-                                                      LIB, CORNER, work / kind / cell, kind, log=lambda m: None)
-    return rows
+def offgrid(release):
+    """The off-grid playback of every sample cell and both netlist kinds (each per-cell Liberty file
+    against its own netlist), as `make offgrid` wrote it (check.playback.verify_cell)."""
+    return {(cell, kind): verify.read_offgrid([cell], LIB, CORNER, kind, release.build)
+            for kind in KINDS for cell in SAMPLE}
 
 
 def test_liberty_matches_spice_off_grid(offgrid, gate):
     """Worst error of the Liberty, interpolated as OpenSTA does, against ngspice at off-grid points,
-    per arc and table: within 5%, or within its GAPS.md row's ceiling."""
+    per arc and table: within 5%, or its model is left out of the written libraries (GAPS.md)."""
     gate([v for (cell, kind), rows in offgrid.items() for v in verify.offgrid_verdicts(rows, CORNER, kind)])
 
 
@@ -287,36 +313,28 @@ def test_fault_pin_capacitance_x2(release, gate):
 # --- pin capacitance: against the shipped values, and through STA on random chains -------------
 
 def test_pin_capacitance_against_shipped(release, gate):
-    """Every input pin's `capacitance` (rc) against the shipped value within 10%, and the median over
-    the sample's pins within 10% (report.bounds.PINCAP), or their GAPS.md rows' ceilings."""
+    """Every input pin's `capacitance` (rc) against the shipped value within 10% (or its model left
+    out, GAPS.md), and the median over the written models' pins within 10% (report.bounds.PINCAP)."""
     gate(accuracy.pincap_verdicts(accuracy.load_points(SAMPLE, LIB, CORNER, ["rc"], release.build)))
 
-# --- random chains: OpenSTA on our Liberty against whole-path ngspice ---------------------------
-
-CHAIN_SEED, N_CHAINS = 7, 4      # bounds: report.bounds.CHAINS
-
+# --- the committed chains: OpenSTA on the written library against whole-path ngspice ----------------
 
 @pytest.fixture(scope="session")
 def chain_run(release, tmp_path_factory):
-    """N_CHAINS random chains of the rc sample (fixed seed): OpenSTA on the merged rc Liberty and
-    whole-path ngspice on the sample's rc netlists (check.chains)."""
+    """The committed chains (CHAINS), of models of the written rc library only: OpenSTA on it and
+    whole-path ngspice on the sample's rc netlists (check.chains.time_chains)."""
     work = tmp_path_factory.mktemp("chains")
     t0 = time.perf_counter()
-    header = kit.header(LIB, CORNER)
-    models = [load_model(out_dir(release.build, LIB, CORNER, "rc") / f"{c}.json") for c in SAMPLE]
-    ch = chains.generate(models, N_CHAINS, CHAIN_SEED)
-    timed = chains.sta([release.merged["rc"]], ch, {m.name: m for m in models}, header, work / "sta")
-    expect = {c.index: max(timed[(c.index, e)].arrival for e in ("rise", "fall")) for c in ch}
-    nets = {c: netlist_path(c, "rc", release.build, LIB) for c in SAMPLE}
-    spice = chains.run_spice(ch, header, nets, release.build, work / "spice", expect, jobs=2, log=lambda m: None)
-    return SimpleNamespace(rows=chains.errors(ch, spice, timed), seconds=time.perf_counter() - t0)
+    listed = chains.load(CHAINS)
+    rows = chains.time_chains(listed, release.merged["rc"], LIB, CORNER, release.build, work, jobs=2, log=lambda m: None)
+    return SimpleNamespace(rows=rows, chains=listed, seconds=time.perf_counter() - t0)
 
 
-def test_random_chains_against_spice(chain_run, gate):
-    """Path delay of random 5-8 stage chains of the sample (side loads, side inputs held), OpenSTA on
-    our rc Liberty against whole-path ngspice: worst and median |error| within their bounds, or within
-    their GAPS.md rows' ceilings."""
-    label = f"random chains ({N_CHAINS} x rise/fall, seed {CHAIN_SEED})"
+def test_chains_against_spice(chain_run, gate):
+    """Path delay of the committed 5-8 stage chains (side loads, side inputs held), OpenSTA on the
+    written rc library against whole-path ngspice: worst |error| within 5% and median within 2% (an
+    accuracy figure of the written library: never a gap)."""
+    label = f"committed chains ({len(chain_run.chains)} x rise/fall, {CHAINS.name})"
     verdicts = chains.verdicts(chain_run.rows, CORNER, LIB, label)
     try:
         gate(verdicts)
@@ -324,24 +342,53 @@ def test_random_chains_against_spice(chain_run, gate):
         raise AssertionError(f"{e}\n{chain_run.rows.to_string()}") from None
 
 
+def test_chains_refuse_a_left_out_model(release, tmp_path):
+    """chains-on-a-left-out-model-fails: the committed list with one stage's cell swapped for a model
+    GAPS.md leaves out (inv_1 rc) is refused, naming it: chains run on written models only."""
+    listed = chains.load(CHAINS)
+    stage = next(s for c in listed for s in c.stages if s.cell.endswith("clkinvlp_4"))
+    stage.cell = f"{LIB}__inv_1"
+    with pytest.raises(chains.ChainError, match="inv_1, which"):
+        chains.time_chains(listed, release.merged["rc"], LIB, CORNER, release.build, tmp_path)
+
+
+@pytest.mark.parametrize("text,match", [("", "not a list"), ('{"chains": []}', "no chain"),
+                                        ('{"chains": [{"index": 0}]}', "not a list")],
+                         ids=["chains-file-empty-fails", "chains-list-empty-fails", "chains-list-garbled-fails"])
+def test_chains_list_garbled_fails(tmp_path, text, match):
+    """The committed list removed, emptied or garbled: an error naming the file, never zero chains."""
+    with pytest.raises(chains.ChainError, match="no list of chains"):
+        chains.load(tmp_path / "missing.json")
+    (tmp_path / "c.json").write_text(text)
+    with pytest.raises(chains.ChainError, match=match):
+        chains.load(tmp_path / "c.json")
+
+
 # --- against the kit's shipped tables ---------------------------------------------------------
 
 def test_accuracy_against_shipped_tables(release, gate):
-    """Median |error| per cell and output edge against the shipped tables: at most 10% for rc,
-    25% for plain (the mission's bounds), or within its GAPS.md row's ceiling."""
+    """Median |error| per cell and output edge against the shipped tables: at most 10% for rc, 25% for
+    plain (the specification's bounds), or its model is left out of the written libraries (GAPS.md)."""
     gate(accuracy.edge_verdicts(accuracy.load_points(SAMPLE, LIB, CORNER, list(KINDS), release.build)))
 
 
 def test_function_and_arcs_match_shipped(release):
-    """Our function (from the DC truth table) is logically the shipped one; our timing groups
-    (related_pin, timing_sense) are the shipped ones."""
+    """Our function (from the DC truth table) is logically the shipped one; a flop's outputs after an
+    acting clock edge (its ff group's clock, next_state and the output's function of IQ, IQ_N) are the
+    shipped ones at every input state; our timing groups (related_pin, timing_sense) are the shipped ones."""
     for cell in SAMPLE:
         model = next(m for m in read_models(out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.lib"))
         ship = kit.shipped_cell(cell, LIB, CORNER)
         ins = model.inputs
+        if model.ff:
+            assert ship.ff and fn.ff_clock(model.ff.clocked_on, model.pins) == fn.ff_clock(ship.ff.clocked_on, ship.pins)
         for out in model.outputs:
             pin = model.pins[out]
-            assert fn.same_function(ins, pin.function, ship.pins[out].function)
+            if model.ff:
+                assert all(fn.after_edge(model.ff, pin.function, s) == fn.after_edge(ship.ff, ship.pins[out].function, s)
+                           for s in fn.states(ins)), (cell, out)
+            else:
+                assert fn.same_function(ins, pin.function, ship.pins[out].function), (cell, out)
             # our default groups (the state groups beside them have no hd counterpart)
             ours = sorted((t.related_pin, t.timing_sense) for t in pin.timing if not t.when)
             theirs = sorted((t.related_pin, t.timing_sense) for t in ship.pins[out].timing)
@@ -365,7 +412,8 @@ def corners_run(release):
 
 def test_corner_sample_against_shipped(corners_run, gate):
     """hdll nand4_1 at tt and hd nand4_1 at ff against their own corner's shipped tables (the ff
-    comparison on ff's own grid, run for it): the mission bounds per edge, or the GAPS.md ceilings."""
+    comparison on ff's own grid, run for it): the specification's bounds per edge, or the model left
+    out (GAPS.md)."""
     gate([v for lib, corner, cell in CORNER_SAMPLE
           for v in accuracy.edge_verdicts(accuracy.load_points([cell], lib, corner, list(KINDS), corners_run.build))])
 
@@ -406,7 +454,7 @@ def test_corners_share_one_grid_and_read_together(release, corners_run, summary,
 def test_corner_sample_opensta_and_off_grid(corners_run, gate, tmp_path):
     """Every corner-sample Liberty file: OpenSTA reads it with no warning (check.tools.sta_gate); its
     tables, interpolated as OpenSTA does, agree with direct ngspice runs at off-grid points within 5%
-    (or within the GAPS.md ceiling)."""
+    (`make offgrid` for that library and corner), or its model is left out (GAPS.md)."""
     verdicts = []
     for lib, corner, cell in CORNER_SAMPLE:
         for kind in KINDS:
@@ -414,8 +462,7 @@ def test_corner_sample_opensta_and_off_grid(corners_run, gate, tmp_path):
             models = read_models(f)
             res = tools.sta_check([f], models, tmp_path / f"sta_{lib}_{corner}_{kind}", input_transition=0.1, load=0.01)
             verdicts.append(tools.sta_gate(f"{corner}/{f.stem}", res, sum(1 for m in models if tools.has_timing(m))))
-            rows = verify.check_library(f, cell, netlist_path(cell, kind, corners_run.build, lib), lib, corner,
-                                        tmp_path / f"v_{lib}_{corner}_{kind}", kind, log=lambda m: None)
+            rows = verify.read_offgrid([cell], lib, corner, kind, corners_run.build)
             verdicts += verify.offgrid_verdicts(rows, corner, kind,
                                                 f"{lib.split('_')[-1]} {corner.split('_')[0]} {cell.split('__')[-1]} {kind}")
     gate(verdicts)

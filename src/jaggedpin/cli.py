@@ -244,6 +244,29 @@ def cmd_pincap(a) -> None:
         raise SystemExit(1)
 
 
+def cmd_chains(a) -> None:
+    """Chains drawn at random (--seed) from the written rc library's models, timed by OpenSTA and by
+    whole-path ngspice: a score, never a gate (the gate runs the committed list, tests/cases)."""
+    from .check import chains
+    from .liberty.read import read_models
+    from .model import load as load_model
+    from .paths import library_command, merged_path, out_dir, require
+    build = Path(a.build)
+    lib_file = require(merged_path(a.lib, a.corner, "rc", build), library_command(merged_path(a.lib, a.corner, "rc", build),
+                                                                               a.lib, a.corner, build))
+    models = [load_model(out_dir(build, a.lib, a.corner, "rc") / f"{m.name}.json") for m in read_models(lib_file)]
+    drawn = chains.generate(models, a.chains, a.seed)
+    if a.save:
+        print(chains.save(drawn, Path(a.save), f"drawn by `jaggedpin chains --seed {a.seed} --chains {a.chains}` from "
+                          f"the written {lib_file.name}"))
+    rows = chains.time_chains(drawn, lib_file, a.lib, a.corner, build, build / "chains" / f"seed{a.seed}", a.jobs)
+    print(rows.assign(spice_ps=rows.spice * 1e12, sta_ps=rows.sta * 1e12)[
+        ["chain", "edge", "stages", "path", "spice_ps", "sta_ps", "err_pct"]].to_string(index=False, float_format="%.2f"))
+    s = chains.summary(rows)
+    print(f"score (seed {a.seed}, {a.chains} chains x rise/fall, not a gate): worst |error| {s['worst_abs_pct']:.2f}% "
+          f"({s['worst_pct']:+.2f}%), median {s['median_abs_pct']:.2f}%, mean {s['mean_pct']:+.2f}%")
+
+
 def cmd_causes(a) -> None:
     """reports/causes.md: measured causes of the rows that miss the bound (hd, tt)."""
     from .studies import causes
@@ -349,6 +372,13 @@ def main(argv=None) -> int:
     p.add_argument("--jobs", type=int, default=3)
     p.add_argument("--reports", default="reports")
     p.set_defaults(func=cmd_pincap)
+    p = sub.add_parser("chains", help="a score: chains drawn with a seed from the written rc library, OpenSTA "
+                       "against whole-path ngspice (the gate runs the committed list)")
+    p.add_argument("--seed", type=int, default=7)
+    p.add_argument("--chains", type=int, default=4)
+    p.add_argument("--jobs", type=int, default=2)
+    p.add_argument("--save", help="write the drawn list as JSON (check.chains.load reads it)")
+    p.set_defaults(func=cmd_chains)
     p = sub.add_parser("causes", help="measured causes of the rows over the bound (reports/causes.md)")
     p.set_defaults(func=cmd_causes)
     a = ap.parse_args(argv)

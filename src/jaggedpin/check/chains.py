@@ -1,5 +1,9 @@
-"""Random chains of characterised cells: OpenSTA's arrival on our Liberty against a whole-path ngspice
-run on the same netlists, per chain and launched edge.
+"""Chains of characterised cells: OpenSTA's arrival on our Liberty against a whole-path ngspice run on
+the same netlists, per chain and launched edge.
+
+The gate runs a fixed, committed list of chains (tests/cases/chains_*.json, read by `load`): the same
+chains on every run, of models of the written library only.  A list drawn at random with a new seed
+(`generate`, `jaggedpin chains --seed N`) gives a score, never a gate; `save` writes a drawn list.
 
 A chain is 5-8 stages of cells drawn at random (a fixed seed); each stage drives the next stage's
 path pin and a random fanout of side loads (an input pin of a real cell each, its other inputs tied
@@ -11,6 +15,7 @@ It checks the tables and the pin capacitances together: every load on the path i
 """
 from __future__ import annotations
 
+import json
 import math
 import random
 from concurrent.futures import ThreadPoolExecutor
@@ -160,6 +165,41 @@ def generate(cells: list[Cell], n: int, seed: int, stages: tuple[int, int] = STA
             chain.loads.append(loads)
         chains.append(chain)
     return chains
+
+
+def save(chains: list[Chain], path: Path, note: str = "") -> Path:
+    """A list of chains as JSON (`load` reads it back): each chain's index, input slew (s), stages
+    (instance, cell, path pin, output, side inputs held, whether it inverts) and side loads per stage."""
+    data = {"note": note, "chains": [{"index": c.index, "slew": c.slew,
+                                      "stages": [vars(s) for s in c.stages],
+                                      "loads": [[vars(ld) for ld in ls] for ls in c.loads]} for c in chains]}
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+    return Path(path)
+
+
+def load(path: Path) -> list[Chain]:
+    """The chains a JSON list (`save`) holds.  A file that is missing, empty or not such a list is a
+    ChainError naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"no list of chains at {path}")
+    try:
+        data = json.loads(path.read_text())
+        chains = [Chain(int(c["index"]), float(c["slew"]), [Stage(**s) for s in c["stages"]],
+                        [[Load(**ld) for ld in ls] for ls in c["loads"]]) for c in data["chains"]]
+    except (ValueError, KeyError, TypeError) as e:
+        raise ChainError(f"{path}: not a list of chains ({type(e).__name__}: {e})") from None
+    if not chains:
+        raise ChainError(f"{path}: no chain")
+    for c in chains:
+        if not c.stages or len(c.loads) != len(c.stages):
+            raise ChainError(f"{path}: {c.label} has {len(c.stages)} stages and {len(c.loads)} load lists")
+    return chains
+
+
+def cells_of(chains: list[Chain]) -> list[str]:
+    """Every cell a list of chains instantiates (stages and side loads), sorted."""
+    return sorted({s.cell for c in chains for s in c.stages} | {ld.cell for c in chains for ls in c.loads for ld in ls})
 
 
 # --- whole-path ngspice ----------------------------------------------------------------------------
@@ -414,3 +454,26 @@ def verdicts(rows: pd.DataFrame, corner: str, lib: str, label: str, prefix: str 
                          bounds.CHAINS[which], detail=f"mean {s['mean_pct']:+.1f}%, worst {s['worst_pct']:+.1f}%",
                          rows=[])
             for which, key in (("worst", "worst_abs_pct"), ("median", "median_abs_pct"))]
+
+
+def time_chains(chain_list: list[Chain], lib_file: Path, lib: str, corner: str, build: Path, workdir: Path,
+                jobs: int = 2, log=print) -> pd.DataFrame:
+    """A list of chains timed by OpenSTA on a written rc library and by whole-path ngspice on the rc
+    netlists: errors() rows.  A chain cell the library does not hold (GAPS.md left it out, or it was
+    never written) is a ChainError naming it: a chain runs on models of the written library only."""
+    from ..liberty.read import read_models
+    from ..model import load as load_model
+    from ..netlist import netlist_path
+    from ..paths import out_dir
+    held = {m.name for m in read_models(lib_file)}
+    missing = [c for c in cells_of(chain_list) if c not in held]
+    if missing:
+        raise ChainError(f"the chains use {', '.join(missing)}, which {Path(lib_file).name} does not hold (left "
+                         "out of the written library, GAPS.md, or never written): chains run on written models only")
+    header = kit.header(lib, corner)
+    models_ = {c: load_model(out_dir(build, lib, corner, "rc") / f"{c}.json") for c in cells_of(chain_list)}
+    timed = sta([lib_file], chain_list, models_, header, Path(workdir) / "sta")
+    expect = {c.index: max(timed[(c.index, e)].arrival for e in ("rise", "fall")) for c in chain_list}
+    nets = {c: netlist_path(c, "rc", build, lib) for c in models_}
+    spice = run_spice(chain_list, header, nets, build, Path(workdir) / "spice", expect, jobs=jobs, log=log)
+    return errors(chain_list, spice, timed)
