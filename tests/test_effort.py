@@ -159,19 +159,14 @@ HOLDOUT_CASES = [   # name, held-out error at f=10 (%), edge, GAPS rows, expecte
     ("effort-holdout-fall--5.1%-fails", -5.1, "fall", [], "FAIL"),
     ("effort-holdout-fall--4.9%-passes", -4.9, "fall", [], "pass"),
     ("effort-holdout-rise-no-held-out-point-fails", None, "rise", [], "FAIL"),
-    # a GAPS.md row is a ceiling: worse than its measured value by more than the margin fails, equal is a gap,
-    # and a figure that meets the bound again fails until the row goes
-    ("effort-holdout-rise-row-6.0%-+6.1%-fails", 6.1, "rise", [_row(HOLDOUT_ID["rise"], "6.0% (f=10)")], "FAIL"),
-    ("effort-holdout-rise-row-6.0%--6.0%-passes-as-gap", -6.0, "rise", [_row(HOLDOUT_ID["rise"], "6.0% (f=10)")], "gap"),
-    ("effort-holdout-rise-row-6.0%-+4.9%-met-fails", 4.9, "rise", [_row(HOLDOUT_ID["rise"], "6.0% (f=10)")], "FAIL"),
 ]
 
 
 @pytest.mark.parametrize("err, edge, rows, status", [c[1:] for c in HOLDOUT_CASES], ids=[c[0] for c in HOLDOUT_CASES])
 def test_holdout_gate(err, edge, rows, status):
     """The held-out gate on one hand-made fit: 5% (report.bounds.EFFORT_HOLDOUT) either side, either
-    edge, and a GAPS.md row as a ceiling."""
-    vs = effort.holdout_verdicts(_fits(err, edge), LIB, CORNER, rows=rows, margin=MARGIN)
+    edge (an accuracy figure: no GAPS.md row can hold it, test_holdout_gate_refuses_a_row)."""
+    vs = effort.holdout_verdicts(_fits(err, edge), LIB, CORNER)
     assert [v.gap_id for v in vs] == [HOLDOUT_ID[edge]]
     v = vs[0]
     assert v.status == status, (v.figure, v.message)
@@ -182,10 +177,17 @@ def test_holdout_gate(err, edge, rows, status):
     assert (status == "FAIL") == bool(v.message and not v.ok)
 
 
+def test_holdout_gate_refuses_a_row():
+    """effort-holdout-row-refused: a held-out figure is an accuracy figure of the effort model; a GAPS.md
+    row for it is an error (report.bounds.judge), so it cannot stand as a gap."""
+    with pytest.raises(bounds.GateError, match="accuracy figure"):
+        bounds.judge(HOLDOUT_ID["rise"], "x", 6.0, bounds.EFFORT_HOLDOUT, rows=[_row(HOLDOUT_ID["rise"], "6.0% (f=10)")])
+
+
 def test_holdout_gate_one_verdict_per_fit():
     """Every (cell, pin, edge) of the fits gets its own verdict and id, and each fails on its own."""
     fits = pd.concat([_fits(1.0, "rise", "A"), _fits(-5.2, "fall", "A"), _fits(3.0, "rise", "B")], ignore_index=True)
-    vs = effort.holdout_verdicts(fits, LIB, CORNER, rows=[], margin=MARGIN)
+    vs = effort.holdout_verdicts(fits, LIB, CORNER)
     assert [(v.gap_id, v.status) for v in vs] == [
         (effort.holdout_id(LIB, CORNER, "inv_1", "A", "rise"), "pass"),
         (effort.holdout_id(LIB, CORNER, "inv_1", "A", "fall"), "FAIL"),

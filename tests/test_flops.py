@@ -91,7 +91,7 @@ def _rows(timing_type="rising_edge", **kw) -> pd.DataFrame:
 
 
 def _verdict(rows) -> str:
-    vs = verify.offgrid_verdicts(rows, CORNER, "rc", gap_rows=[], margin=0.05)
+    vs = verify.offgrid_verdicts(rows, CORNER, "rc", left=[], margin=0.05)
     return "FAIL" if any(not v.ok for v in vs) else "pass"
 
 

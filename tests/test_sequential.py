@@ -201,9 +201,10 @@ def flop():
 
 def test_flop_accuracy_against_shipped(flop, gate):
     """Median |error| of the rising_edge tables per output edge against the shipped ones: at most 10%
-    for rc, 25% for plain, or within its GAPS.md row's ceiling; CLK and D capacitance within 10% (rc)."""
+    for rc, 25% for plain; CLK and D capacitance within 10% (rc); each, or the model is left out of the
+    written libraries (GAPS.md lists dfxtp_1 rc rise and plain fall)."""
     points = accuracy.load_points([f"{LIB}__dfxtp_1"], LIB, CORNER, ["rc", "plain"], flop.build)
-    gate(accuracy.edge_verdicts(points) + accuracy.pincap_verdicts(points, "rc")[:-1])
+    gate(accuracy.edge_verdicts(points) + accuracy.pincap_verdicts(points, "rc", median=False))
 
 
 def test_flop_groups_match_shipped(flop):

@@ -2,7 +2,8 @@
 disable timing groups beside the data arc, read by OpenSTA.
 
 References: the shipped Liberty of einvp_1 (function, three_state, the groups' related_pin,
-timing_type and timing_sense; tables within the mission bound or a row of GAPS.md), OpenSTA reading
+timing_type and timing_sense; tables within the specification's bound, or the model left out of the
+written libraries and listed in GAPS.md), OpenSTA reading
 the file with no warning and timing a path through the enable arc, and hand-made truth tables.
 """
 from __future__ import annotations
@@ -15,9 +16,11 @@ from jaggedpin import kit
 from jaggedpin.arcs.three_state import state_arcs
 from jaggedpin.characterize.cell import characterize_cell
 from jaggedpin.check import compare, tools
+from jaggedpin.check import playback as verify
 from jaggedpin.model import function as fn
+from jaggedpin.netlist import netlist_path
 from jaggedpin.paths import out_dir
-from jaggedpin.report import accuracy
+from jaggedpin.report import accuracy, bounds
 
 CELL = "sky130_fd_sc_hd__einvp_1"
 
@@ -57,10 +60,25 @@ def test_function_three_state_and_groups_match_shipped(einvp):
 
 
 def test_against_shipped_tables(einvp, gate):
-    """Per output edge, data and three-state groups together: the mission bound (10% rc) or within its
-    GAPS.md row's ceiling."""
+    """Per output edge, data and three-state groups together: the specification's bound (10% rc), or
+    the model is left out of the written libraries (GAPS.md lists einvp_1 rc rise and fall)."""
     build, m = einvp
     gate(accuracy.edge_verdicts(accuracy.load_points([CELL], kit.DEFAULT_LIB, kit.DEFAULT_CORNER, ["rc"], build)))
+
+
+def test_off_grid_playback_of_three_state_groups_not_run(einvp, gate, tmp_path):
+    """offgrid-three-state-not-run-listed: check.playback refuses a three_state_enable group by name (its
+    playback is not written yet), so einvp_1's off-grid gate cannot run: `not run` only because GAPS.md
+    lists it (notrun/offgrid/...), a FAIL otherwise; never a pass or a skip."""
+    build, m = einvp
+    lib = out_dir(build, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, "rc") / f"{CELL}.lib"
+    with pytest.raises(verify.PlaybackError, match="three_state") as e:
+        verify.check_library(lib, CELL, netlist_path(CELL, "rc", build), kit.DEFAULT_LIB, kit.DEFAULT_CORNER,
+                             tmp_path, "rc", log=lambda msg: None)
+    gid = f"notrun/offgrid/{kit.DEFAULT_LIB}/{kit.DEFAULT_CORNER}/rc/einvp_1"
+    v = bounds.judge_run(gid, "off-grid playback of einvp_1 rc", str(e.value))
+    assert bounds.judge_run(gid, "x", str(e.value), rows=[]).status == "FAIL"
+    gate([v])
 
 
 def test_opensta_reads_it_and_times_the_enable_arc(einvp, tmp_path):

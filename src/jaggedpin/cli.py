@@ -182,20 +182,46 @@ def run_path(lib: str, corner: str, build: Path, reports: Path, log=print) -> di
 
 
 def cmd_path(a) -> None:
-    """The four-stage path (sizing, effort / OpenSTA / ngspice delays, SDF, SPEF wire)."""
+    """The four-stage path (sizing, effort / OpenSTA / ngspice delays, SDF, SPEF wire), OpenSTA on the
+    written library's models only.  Exit 1 on a FAIL: a model's gate, OpenSTA's run, a path figure."""
+    from .report import written
+    from .studies import path
     res = run_path(a.lib, a.corner, Path(a.build), Path(a.reports))
     sp = res["spice"]
+    print("\n".join(written.summary_lines(res["model_verdicts"])))
+
+    def ps(x):
+        return "no figure" if x is None else f"{x * 1e12:.1f} ps"
     for e in ("rise", "fall"):
-        print(f"{e}: ngspice {sp[e]['delay'] * 1e12:.1f} ps, OpenSTA {res['sta'].delay[e] * 1e12:.1f} ps")
+        sta = "not run" if res["sta"] is None else ps(res["sta"].delay.get(e))
+        print(f"{e}: ngspice {ps(sp[e]['delay'])}, effort {ps(res['pred_fit'][e]['delay'])}, OpenSTA {sta}")
+    print("\n".join(path.gates.lines(res["verdicts"])))
     print(res["report"])
+    failed = [v for v in res["model_verdicts"] + res["verdicts"] if not v.ok]
+    if failed:
+        print(f"jaggedpin: {len(failed)} verdicts FAIL (above): a model that misses a gate is left out of the "
+              "written libraries and listed in GAPS.md; OpenSTA times the path on the written library only",
+              file=sys.stderr)
+        raise SystemExit(1)
 
 
 def cmd_path_corners(a) -> None:
-    """The path at several corners: ngspice and one multi-corner OpenSTA session."""
+    """The path at several corners: the stage models gated per corner, ngspice, and one multi-corner
+    OpenSTA session over the corners whose stage models are all written.  Exit 1 on a FAIL."""
+    from .report import written
     from .studies import path
     res = path.run_corners(a.lib, tuple(a.corners), Path(a.build), Path(a.reports))
     print(res["table"].to_string(index=False))
+    models = [v for v in res["verdicts"] if v.model]
+    print("\n".join(written.summary_lines(models)))
+    print("\n".join(path.gates.lines([v for v in res["verdicts"] if not v.model])))
     print(res["report"])
+    failed = [v for v in res["verdicts"] if not v.ok]
+    if failed:
+        print(f"jaggedpin: {len(failed)} verdicts FAIL (above): a model that misses a gate is left out of the "
+              "written libraries and listed in GAPS.md; OpenSTA times the path on the written library only",
+              file=sys.stderr)
+        raise SystemExit(1)
 
 
 def cmd_twins(a) -> None:

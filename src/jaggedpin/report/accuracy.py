@@ -86,11 +86,12 @@ def pincap_id(corner: str, lib: str, kind: str, which: str) -> str:
 
 
 def pincap_verdicts(points: pd.DataFrame, kind: str = "rc", left: list[gaps.LeftOut] | None = None,
-                    margin: float | None = None) -> list[bounds.Verdict]:
+                    margin: float | None = None, median: bool = True) -> list[bounds.Verdict]:
     """The pin-capacitance gate: every input pin's `capacitance` against the shipped value within 10%
     (report.bounds.PINCAP["pin"], a gate of the pin's model: report.bounds.judge_model), and the median
     |error| over the pins of the models that are not left out within 10% (a figure of the written
-    library: a miss FAILs).  points: compare_models rows (table "capacitance") of one corner and library."""
+    library: a miss FAILs; median False: the pins' verdicts alone, for a check of one model).  points:
+    compare_models rows (table "capacitance") of one corner and library."""
     p = points[(points.table == "capacitance") & (points.netlist == kind)]
     if p.empty:
         raise bounds.GateError(f"no input pin capacitance of netlist {kind} among the points to judge")
@@ -103,6 +104,8 @@ def pincap_verdicts(points: pd.DataFrame, kind: str = "rc", left: list[gaps.Left
                                       pincap_id(corner, lib, kind, f"{cell}/{r.pin}"), f"pin capacitance {cell} {r.pin} {kind}",
                                       abs(r.err_pct), bounds.PINCAP["pin"], detail=f"{r.ours * 1e15:.3f} fF vs "
                                       f"shipped {r.shipped * 1e15:.3f} fF, {r.err_pct:+.1f}%", left=left, margin=margin))
+    if not median:
+        return out
     out_models = set(gaps.left_out_of(lib, corner, kind, left))
     written = p[~p.cell.isin(out_models)]
     if written.empty:

@@ -31,11 +31,10 @@ def _worst_signed(holdout_err_pct) -> tuple[str, float] | None:
     return max(errs.items(), key=lambda kv: abs(kv[1])) if errs else None
 
 
-def holdout_verdicts(fits: pd.DataFrame, lib: str, corner: str, *, rows: list[gaps.Gap] | None = None,
-                     margin: float | None = None) -> list[bounds.Verdict]:
+def holdout_verdicts(fits: pd.DataFrame, lib: str, corner: str) -> list[bounds.Verdict]:
     """The held-out gate: per row of fit.fit_cell (cell, pin, output edge), the worst |error| of the
-    linear fit at the held-out loads against direct ngspice within 5% (bounds.EFFORT_HOLDOUT), or
-    within its GAPS.md row's ceiling.  A fit with no held-out point FAILs (nothing checked it)."""
+    linear fit at the held-out loads against direct ngspice within 5% (bounds.EFFORT_HOLDOUT): an
+    accuracy figure, never a gap.  A fit with no held-out point FAILs (nothing checked it)."""
     out = []
     for r in fits.itertuples():
         cell = r.cell.split("__")[-1]
@@ -44,7 +43,7 @@ def holdout_verdicts(fits: pd.DataFrame, lib: str, corner: str, *, rows: list[ga
         v = bounds.judge(gid, f"effort held-out {lib.split('_')[-1]} {corner} {cell} {r.pin} {r.edge}",
                          r.holdout_max_err_pct, bounds.EFFORT_HOLDOUT,
                          detail=f"{worst[1]:+.2f}% at f={worst[0]}" if worst else "no held-out point",
-                         rows=rows, margin=margin)
+                         rows=[])
         if not math.isfinite(v.figure):
             v = replace(v, message=f"{gid}: no held-out figure (held-out points: {list(r.holdout_f)}); "
                                    "the fit was checked at no load it did not see")

@@ -34,11 +34,11 @@ from ...errors import JaggedpinError
 from ...liberty.merge import merge
 from ...model import Cell, Header, load as load_model
 from ...netlist import extract, netlist_path, spicefile
-from ...report import bounds
+from ...report import bounds, gaps
 from ...sim import bench, models
 from ...wave import measure
 from ...wave.stimulus import ramp_time, slew_pcts
-from . import sdf, spef
+from . import sdf, spef, written
 
 H_PATH = 5.0                     # path electrical effort CL / Cin1 (the issue)
 FIRST = "inv_1"                  # stage 1; its input capacitance sets Cin1 and CL = H * Cin1
@@ -664,30 +664,34 @@ def fitted_sizing(eff: pd.DataFrame | None, chosen: list[str], cin1: float, cand
 
 
 def run(lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER, build: Path | str = "build",
-        wire: WireSpec = WireSpec(), log=_log) -> dict:
-    """Size, characterise, simulate, time with OpenSTA (Liberty, SDF, SPEF): the results that
-    report.write turns into reports/path.md."""
+        wire: WireSpec = WireSpec(), log=_log, left: list[gaps.LeftOut] | None = None) -> dict:
+    """Size, characterise and gate the path's models, simulate the whole path, predict it by effort; where
+    every stage model is written, time it with OpenSTA on their merged library (Liberty, SDF, SPEF): the
+    results that report.write turns into reports/path.md.  res["model_verdicts"]: every gate of each
+    model the study would write (the chosen cells, and the fitted sizing's); res["why_not"]: why OpenSTA
+    did not run ("" when it ran; res["sta"], res["sdf"] and res["wire"] are None then).  left: GAPS.md's
+    left-out rows by default."""
     t_start = time.perf_counter()
     build = Path(build)
     header = kit.header(lib, corner)
-    # 1. candidates' input capacitance and the sizing
+    # 1. candidates' input capacitance, the sizing, and the fitted g, p, tau (Release 2) with their sizing
     sizing_tb, cands, cin_rows = textbook_sizing(lib, corner, build, log)
     cin1 = sizing_tb.cin1
     chosen = sizing_tb.cells
     load = sizing_tb.load
-    # 2. our Liberty for the chosen cells, merged into one path library
-    models_ = stage_models(chosen + [full(DRIVER, lib)], lib, corner, build, log)
-    lib_file = merge(list(dict.fromkeys(chosen)), lib, corner, "rc", build, build / "path" / "path.lib")
-    stages = make_stages(chosen, models_)
-    # fitted g, p, tau (Release 2), and the sizing they give
     eff, eff_sources = fitted_table([short(c) for c in chosen], lib, corner, build, log)
     sizing_fit = fitted_sizing(eff, chosen, cin1, cands, lib)
+    alt_cells = sizing_fit.cells if sizing_fit is not None and sizing_fit.cells != chosen else []
+    # 2. our models of every cell the study would write into its libraries, and their gates: OpenSTA
+    # times the path on models of the written library only
+    models_ = stage_models(chosen + alt_cells + [full(DRIVER, lib)], lib, corner, build, log)
+    gated = written.gate(chosen + alt_cells, lib, corner, build, log, left)
+    why = written.why_not(written.not_written(chosen, lib, corner, gated))
+    stages = make_stages(chosen, models_)
     # 3. ngspice, the whole path
     spice = run_path(stages, load, header, build, lib, "path", log=log)
     in_tr = {e: spice[e]["input_transition"] for e in ("rise", "fall")}
-    # 4. OpenSTA on our Liberty
-    sta = sta_path(lib_file, stages, header, in_tr, load, build / "path" / "sta_liberty")
-    # 5. effort predictions
+    # 4. effort predictions
     def fit_params(k, s, oe):
         return fitted(eff, s.cell, s.pin, oe)
 
@@ -697,33 +701,54 @@ def run(lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER, build: Pat
     cins = {(r["cell"], r["pin"]): r["cin"] for r in cin_rows}
     pred_fit = predict(stages, cins, load, fit_params, "fitted g, p, tau")
     pred_tb = predict(stages, cins, load, tb_params, "textbook g, p; fitted tau")
-    # 5b. the fitted sizing's path, where it picks other cells: the same three figures
+    # 5. OpenSTA on the written library of the stage models: Liberty; SDF from our Liberty at the ngspice
+    # slews and from the ngspice stage delays; the wire (SPEF, Elmore, OpenSTA, ngspice)
+    lib_file, sta, sdf_runs, wire_res = build / "path" / "path.lib", None, None, None
+    if why:
+        log(f"path: OpenSTA not run: {why}")
+        _forget(lib_file, *(build / "path" / f"path.{n}.sdf" for n in ("liberty", "spice")), build / "path" / "path.spef")
+    else:
+        merge(list(dict.fromkeys(chosen)), lib, corner, "rc", build, lib_file, left=left)
+        sta = sta_path(lib_file, stages, header, in_tr, load, build / "path" / "sta_liberty")
+        sdf_runs = {}
+        for name, delays in (("liberty", liberty_stage_delays(models_, stages, spice, load)),
+                             ("spice", spice_stage_delays(stages, spice))):
+            f = sdf.write_sdf(build / "path" / f"path.{name}.sdf", "path", sdf_cells(stages, delays), header)
+            rep = sta_path(lib_file, stages, header, in_tr, load, build / "path" / f"sta_sdf_{name}", sdf_file=f)
+            sdf_runs[name] = {"file": f, "delays": delays, "sta": rep}
+        wire_res = wire_study(stages, models_, load, header, lib_file, in_tr, build, lib, wire, log)
+    # 6. the fitted sizing's path, where it picks other cells: the same figures (OpenSTA only on its
+    # written library)
     alt = None
-    if sizing_fit is not None and sizing_fit.cells != chosen:
-        alt_models = stage_models(sizing_fit.cells, lib, corner, build, log)
-        alt_lib = merge(list(dict.fromkeys(sizing_fit.cells)), lib, corner, "rc", build, build / "path" / "path_fit.lib")
-        alt_stages = make_stages(sizing_fit.cells, alt_models)
-        alt_eff, alt_src = fitted_table([short(c) for c in sizing_fit.cells], lib, corner, build, log)
+    if alt_cells:
+        alt_stages = make_stages(alt_cells, models_)
+        alt_eff, alt_src = fitted_table([short(c) for c in alt_cells], lib, corner, build, log)
         alt_spice = run_path(alt_stages, load, header, build, lib, "path_fit", log=log)
-        alt_tr = {e: alt_spice[e]["input_transition"] for e in ("rise", "fall")}
-        alt = {"stages": alt_stages, "spice": alt_spice, "effort_sources": alt_src,
-               "sta": sta_path(alt_lib, alt_stages, header, alt_tr, load, build / "path" / "sta_fit"),
-               "pred_fit": predict(alt_stages, cins, load,
-                                   lambda k, s_, oe: fitted(alt_eff, s_.cell, s_.pin, oe), "fitted g, p, tau")}
-    # 6. SDF: from our Liberty at the ngspice slews, and from the ngspice stage delays
-    sdf_runs = {}
-    for name, delays in (("liberty", liberty_stage_delays(models_, stages, spice, load)),
-                         ("spice", spice_stage_delays(stages, spice))):
-        f = sdf.write_sdf(build / "path" / f"path.{name}.sdf", "path", sdf_cells(stages, delays), header)
-        rep = sta_path(lib_file, stages, header, in_tr, load, build / "path" / f"sta_sdf_{name}", sdf_file=f)
-        sdf_runs[name] = {"file": f, "delays": delays, "sta": rep}
-    # 7. the wire: SPEF, Elmore, OpenSTA, ngspice
-    wire_res = wire_study(stages, models_, load, header, lib_file, in_tr, build, lib, wire, log)
-    res = {"header": header, "cin": cin_rows, "sizing": sizing_tb, "sizing_fit": sizing_fit, "stages": stages,
-           "models": models_, "load": load, "lib_file": lib_file, "spice": spice, "sta": sta,
+        alt_why = written.why_not(written.not_written(alt_cells, lib, corner, gated))
+        alt_lib, alt_sta = build / "path" / "path_fit.lib", None
+        if alt_why:
+            _forget(alt_lib)
+        else:
+            merge(list(dict.fromkeys(alt_cells)), lib, corner, "rc", build, alt_lib, left=left)
+            alt_tr = {e: alt_spice[e]["input_transition"] for e in ("rise", "fall")}
+            alt_sta = sta_path(alt_lib, alt_stages, header, alt_tr, load, build / "path" / "sta_fit")
+        alt = {"stages": alt_stages, "spice": alt_spice, "effort_sources": alt_src, "why_not": alt_why,
+               "sta": alt_sta, "pred_fit": predict(alt_stages, cins, load,
+                                                   lambda k, s_, oe: fitted(alt_eff, s_.cell, s_.pin, oe), "fitted g, p, tau")}
+    model_cells = list(dict.fromkeys(chosen + alt_cells))
+    res = {"header": header, "cin": cin_rows, "cin_file": build / "path" / "cin.json", "sizing": sizing_tb, "sizing_fit": sizing_fit, "stages": stages,
+           "models": models_, "model_cells": model_cells, "model_verdicts": gated,
+           "made": written.made(model_cells, lib, corner, build), "why_not": why, "load": load,
+           "lib_file": None if why else lib_file, "spice": spice, "sta": sta,
            "pred_fit": pred_fit, "pred_tb": pred_tb, "sdf": sdf_runs, "wire": wire_res,
            "effort": eff, "effort_sources": eff_sources, "alt": alt, "seconds": time.perf_counter() - t_start}
     return res
+
+
+def _forget(*files: Path) -> None:
+    """Remove what an earlier run wrote and this one does not: no stale library or SDF stays behind."""
+    for f in files:
+        f.unlink(missing_ok=True)
 
 
 def wire_study(stages, models_, load, header, lib_file, in_tr, build, lib, ws: WireSpec, log=_log) -> dict:

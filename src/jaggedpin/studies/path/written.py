@@ -1,0 +1,122 @@
+"""The path's models, gated, and whether its written library holds them: every model the path study
+would write into its libraries (a stage's cell, rc, at one corner) judged on every accuracy gate
+(report.written.model_verdicts: accuracy per edge against the kit's tables, pin capacitance, off-grid
+playback against direct ngspice).
+
+The path is timed by OpenSTA on models of the written library only.  A stage model that misses a gate
+(left out, listed in GAPS.md, or a FAIL) keeps OpenSTA (Liberty, SDF, SPEF) off the path; whether it
+ran is judged by report.bounds.judge_run under notrun/path/<library>/<corner>."""
+from __future__ import annotations
+
+import math
+import time
+from pathlib import Path
+
+from ... import paths
+from ...check import playback
+from ...report import accuracy, bounds, gaps, written
+
+KIND = "rc"          # the path's netlists and models: extracted R+C
+
+
+def _log(msg: str) -> None:
+    print(msg, flush=True)
+
+
+def _short(cell: str) -> str:
+    return cell.split("__")[-1]
+
+
+def run_id(lib: str, corner: str) -> str:
+    """The GAPS.md id of OpenSTA's run on the path (notrun/ while its stage models are not all written)."""
+    return f"notrun/path/{lib}/{corner}"
+
+
+def offgrid_files(cells: list[str], lib: str, corner: str, build: Path, log=_log) -> list[Path]:
+    """Each cell's off-grid playback rows (check.playback.verify_cell, what `make offgrid` runs), played
+    back now where the file is missing or older than the cell's Liberty."""
+    out = []
+    for c in dict.fromkeys(cells):
+        lib_file = paths.out_dir(build, lib, corner, KIND) / f"{c}.lib"
+        rows = paths.offgrid_path(build, lib, corner, KIND, c)
+        if not rows.is_file() or rows.stat().st_mtime < lib_file.stat().st_mtime:
+            log(f"path: playing {_short(c)} ({KIND}, {corner}) back against ngspice off the grid")
+            playback.verify_cell(c, lib, corner, KIND, build, log=log)
+        out.append(rows)
+    return out
+
+
+def gate(cells: list[str], lib: str, corner: str, build: Path, log=_log,
+         left: list[gaps.LeftOut] | None = None) -> list[bounds.Verdict]:
+    """Every gate of the models of cells (full names, characterised, rc) at corner, and a FAIL for each
+    miss GAPS.md lists for them that no verdict judged (report.written.unjudged).  left: GAPS.md's
+    left-out rows by default."""
+    cells = list(dict.fromkeys(cells))
+    offgrid_files(cells, lib, corner, build, log)
+    points = accuracy.load_points(cells, lib, corner, [KIND], build)
+    offgrid = written.read_offgrid(cells, lib, corner, [KIND], build)
+    vs = written.model_verdicts(points, offgrid, corner, left)
+    return vs + written.unjudged(vs, cells, lib, corner, [KIND], left)
+
+
+def made(cells: list[str], lib: str, corner: str, build: Path) -> dict[str, str]:
+    """When each model's inputs to its gates were made (UTC date of the file): "<cell>.json" (the
+    characterisation) and "<cell>.offgrid.csv" (the off-grid playback), by short cell name."""
+    def day(p: Path) -> str:
+        return time.strftime("%Y-%m-%d", time.gmtime(p.stat().st_mtime))
+    out = {}
+    for c in dict.fromkeys(cells):
+        model = paths.out_dir(build, lib, corner, KIND) / f"{c}.json"
+        rows = paths.offgrid_path(build, lib, corner, KIND, c)
+        out[_short(c)] = f"characterised {day(model)}, played back off the grid {day(rows)}"
+    return out
+
+
+def not_written(cells: list[str], lib: str, corner: str, verdicts: list[bounds.Verdict]) -> dict[str, list[bounds.Verdict]]:
+    """Each of cells (full names) whose model is not written: its verdicts that are not a pass (left out,
+    or FAIL: a miss GAPS.md does not list, a listed miss met again or not judged).  A cell no verdict
+    judged is an error: a model is never written unjudged."""
+    by = written.by_model(verdicts)
+    out = {}
+    for c in dict.fromkeys(cells):
+        model = gaps.model_id(lib, corner, KIND, c)
+        if model not in by:
+            raise bounds.GateError(f"{model}: no gate judged the model (judged: {', '.join(by) or 'none'})")
+        bad = [v for v in by[model] if v.status != "pass"]
+        if bad:
+            out[c] = bad
+    return out
+
+
+def miss_text(v: bounds.Verdict) -> str:
+    """One gate a model misses, as GAPS.md's left-out rows write it ("accuracy/rise 24.25% > 10%")."""
+    if not math.isfinite(v.figure):
+        return f"{v.gate} not judged by this run ({v.status})"
+    if v.bound.met(v.figure):
+        return f"{v.gate} {v.figure:.2f}{v.bound.unit} met, still listed ({v.status})"
+    return gaps.Miss(v.gate, round(v.figure, 2), v.bound.unit, v.bound.value).text()
+
+
+def status(vs: list[bounds.Verdict]) -> str:
+    """A model's state from its verdicts: written (every gate passes), left out (listed in GAPS.md with
+    every miss), or FAIL."""
+    if all(v.status == "pass" for v in vs):
+        return "written"
+    return "left out" if all(v.ok for v in vs) else "FAIL"
+
+
+def why_not(missing: dict[str, list[bounds.Verdict]]) -> str:
+    """Why OpenSTA does not run on the path: each stage model not written, with its misses ("" when every
+    stage model is written)."""
+    if not missing:
+        return ""
+    parts = [f"{_short(c)} {status(vs)} ({'; '.join(miss_text(v) for v in vs)})" for c, vs in missing.items()]
+    return "stage models not written: " + ", ".join(parts)
+
+
+def run_verdict(lib: str, corner: str, why: str, rows: list[gaps.Gap] | None = None) -> bounds.Verdict:
+    """Whether OpenSTA ran on the path's written library (report.bounds.judge_run: rows default to
+    GAPS.md's): pass when it ran (FAIL while GAPS.md still has the notrun row), not run when GAPS.md
+    lists it, FAIL otherwise."""
+    return bounds.judge_run(run_id(lib, corner), f"path {lib.split('_')[-1]} {corner}: OpenSTA on the written "
+                            "library (Liberty, SDF, SPEF)", why, rows=rows)

@@ -45,6 +45,7 @@ Each row's reason points at the run that measured it.
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/plain | macro_sparecell characterised from the plain netlist | characterised | failed | the kit's netlist is hierarchical (Xsky130_fd_sc_hd__nand2_2_1 ... instances of other cells), refused by name by characterize.ports: flattening the kit's subckts is not done yet | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/plain | lpflow_lsbuf_lh_isowell_4 characterised from the plain netlist | characterised | failed | the kit's SPICE netlist gives the output pull-down nfets (X0, X3, X13, X15) and the input nfets (X8, X10, X17, X18, X21) the source a_424_82#, a net that reaches no supply, where the cell's layout (Magic C-only and R+C) and its CDL have VGND: in DC with A=1 the output X sits at 1.800 V pulled up and 1.008 V pulled down through 1 Mohm, neither a logic level nor Z; the rc kind (from the layout) is not affected | issue 12; make library (reports/library.md); tests/test_supplies.py |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library | runs | not run | the plain written library has no flop: every plain flop characterised misses its accuracy gate and is left out (dfxtp_1 fall 36.15%, dfxtp_2 rise 27.39% and fall 30.54%: make, 2026-12-17; see the rows below): the plain netlist has no C of the layout (with Magic's C-only netlist dfxtp_1's fall is 6.9%, reports/flops) | issue 44; make check |
+| notrun/offgrid/sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1 | einvp_1 rc played back against ngspice at off-grid points | runs | not run | check.playback refuses its TE->Z three_state_enable and three_state_disable groups by name: their playback (an output leaving and entering Z) is not written yet; einvp_1 is written into no library (it is left out, below, and in no make sample) | issue 22 (an independent simulation for every Liberty entry type); tests/test_three_state.py |
 | notbuilt/cell/sky130_fd_sc_hd/dfbbn | dfbbn_1, dfbbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
 | notbuilt/cell/sky130_fd_sc_hd/dfbbp | dfbbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | issue 30 |
 | notbuilt/cell/sky130_fd_sc_hd/dfrbp | dfrbp_1, dfrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
@@ -175,3 +176,4 @@ check.tools.clock_to_q_verdicts). `run`: the make target (or test) and date that
 | sky130_fd_sc_hd/tt_025C_1v80/plain/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 27.71% (1.19 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 5.8% (1.34 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 2.58 fF ngspice gives 4.30 ps, the table 3.11 ps (1.19 ps off); on the two load columns around it the table runs from 48.9 to -25.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall: at 1217 ps (the last slew interval) and 2.58 fF ngspice gives 23.10 ps, the table 21.76 ps (1.34 ps off); on the two load columns around it the table runs from 61.5 to -6.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 14.93% (0.81 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 0.63 fF ngspice gives 5.45 ps, the table 4.63 ps (0.81 ps off); on the two load columns around it the table runs from 46.4 to -16.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 32.7% (0.85 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -2.61 ps, the table -3.47 ps (0.85 ps off); on the two load columns around it the table runs from 46.0 to -29.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1 | accuracy/rise 24.8% > 10%; accuracy/fall 13.48% > 10% | tests/test_three_state.py (make test), 2026-12-17 | rise: measured signed medians, rc / C-only / plain: data A->Z cell_rise +25.8 / +19.9 / +9.0%, rise_transition +23.4 / +17.9 / +6.2%; enable TE->Z rise_transition +37.5 / +25.6 / +12.0%; disable TE->Z cell_rise (held output, driver current to 10%) +38.3 / -1.0 / +17.5%: the rise excess of the single-output cells, larger with the parasitics (tests/test_three_state.py; this breakdown from an earlier run, before 2026-12-17, the figure from this one) -- fall: measured signed medians, rc / C-only / plain: data A->Z cell_fall +8.9 / +2.5 / -7.2%; enable TE->Z cell_fall +12.8 / +1.5 / -6.4%, fall_transition +13.8 / +5.2 / -1.4%; disable TE->Z cell_fall +17.1 / +8.8 / -23.8%: the extracted resistance adds 6-10 points (tests/test_three_state.py; this breakdown from an earlier run, the figure from this one); its off-grid gate cannot run (notrun/offgrid/sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1) |
