@@ -1,21 +1,25 @@
 """Release 3, the four-stage path: sizing by hand, the wire's Elmore by closed form, the kit's
-metal figures against the Magic tech file, SDF text; then the whole flow (ngspice, OpenSTA on
-our Liberty, SDF, SPEF) with the issue's 10% bound against the whole-path ngspice run.
+metal figures against the Magic tech file, SDF text; then the whole flow with the specification's
+10% bound against the whole-path ngspice run, OpenSTA (Liberty, SDF, SPEF) on models of the written
+library only.
 
-The flow test reuses build/ (characterised cells, input capacitances, the effort study's fit of
-the path's cells); from an empty build it characterises four cells first (a few minutes).  Its three
-figures go through the path gate (path.verdicts: report.bounds.judge); the just-past-the-limit table
-below drives the same gate with hand-made delays (`-k gate` runs it alone, no build needed)."""
+The flow test reuses build/ (characterised cells, their off-grid playback, input capacitances, the
+effort study's fit of the path's cells); from an empty build it characterises and plays back the
+path's cells first (a few minutes).  Its models are judged on every accuracy gate; at hd tt a stage
+model is left out (GAPS.md), so OpenSTA is not run (judged by report.bounds.judge_run) and the effort
+and ngspice figures go through the path gate (path.verdicts: report.bounds.judge).  The
+just-past-the-limit tables below drive the same gates with hand-made delays, models and rows (`-k
+gate`, `-k written_models`: no build needed)."""
 from __future__ import annotations
 
-import math
+import re
 
 import pytest
 
 from jaggedpin import cli, kit, paths
-from jaggedpin.report import bounds, gaps
+from jaggedpin.report import bounds, gaps, written
 from jaggedpin.studies import path
-from jaggedpin.studies.path import flow as pathflow, sdf, spef
+from jaggedpin.studies.path import flow as pathflow, sdf, spef, written as pathwritten
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
 
@@ -71,26 +75,51 @@ def test_sdf_text_units():
 
 @pytest.fixture(scope="module")
 def flow(tmp_path_factory):
-    """The CLI's run: the effort study fits what reports/effort.csv lacks, then the path study."""
+    """The CLI's run: the effort study fits what reports/effort.csv lacks, then the path study (its
+    models gated, OpenSTA on the written library only)."""
     return cli.run_path(LIB, CORNER, paths.build_dir(), tmp_path_factory.mktemp("reports"), log=lambda m: None)
 
 
-def _within(x, ref, pct=path.TOLERANCE_PCT) -> bool:
-    return abs(x - ref) / ref * 100 <= pct
-
-
 def _gated(flow, what: str, edge: str) -> list[bounds.Verdict]:
-    """The path gate's verdict on one figure of the flow (path.verdicts judges all six)."""
-    vs = [v for v in path.verdicts(path.delays(flow), CORNER, LIB) if v.gap_id == path.path_id(CORNER, LIB, what, edge)]
+    """The path gate's verdict on one figure of the flow (path.verdicts judges them all)."""
+    vs = [v for v in path.verdicts(path.delays(flow), CORNER, LIB, flow["why_not"])
+          if v.gap_id == path.path_id(CORNER, LIB, what, edge)]
     assert len(vs) == 1, [v.gap_id for v in vs]
     return vs
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_sta_on_our_liberty_within_10pct(flow, edge, gate):
-    """OpenSTA on our Liberty against the whole-path ngspice run: within 10% (bounds.PATH)."""
-    assert flow["sta"].problems == []
-    gate(_gated(flow, "opensta", edge))
+def test_path_models_gated(flow, gate):
+    """Every model the study would write into its libraries (the chosen cells and the fitted sizing's,
+    rc, hd tt) judged on each accuracy gate (report.written.model_verdicts: accuracy per edge against
+    the kit's tables, pin capacitance, off-grid playback against direct ngspice): each passes, or is
+    left out and listed in GAPS.md with the miss."""
+    cells = set(flow["model_cells"])
+    stages = {s.cell for s in flow["stages"]} | {s.cell for s in (flow["alt"] or {}).get("stages", [])}
+    assert cells == stages
+    judged = written.by_model(flow["model_verdicts"])
+    assert set(judged) == {gaps.model_id(LIB, CORNER, "rc", c) for c in cells}
+    for model, vs in judged.items():
+        kinds = {v.gate.split("/")[0] for v in vs}
+        assert kinds == {"accuracy", "pincap", "offgrid"}, (model, kinds)
+        assert {v.gate for v in vs} >= {"accuracy/rise", "accuracy/fall"}, model
+    gate(flow["model_verdicts"])
+
+
+def test_opensta_not_run_on_left_out_stage_models(flow, gate):
+    """hd tt: stage 1 (inv_1, rc) is left out of the written libraries (GAPS.md), so OpenSTA, the SDF
+    and the SPEF wire are not run and no path library is written; the run is `not run`, listed in
+    GAPS.md (notrun/path/<lib>/<corner>), and every stage model not written is named with its misses."""
+    assert flow["sta"] is None and flow["sdf"] is None and flow["wire"] is None and flow["lib_file"] is None
+    assert not (paths.build_dir() / "path" / "path.lib").exists()
+    listed = gaps.left_out_of(LIB, CORNER, "rc")
+    out = [s.cell for s in flow["stages"] if s.cell in listed]
+    assert f"{LIB}__inv_1" in out
+    assert all(f"{c.split('__')[-1]} left out (" in flow["why_not"] for c in out), flow["why_not"]
+    run = path.verdicts(path.delays(flow), CORNER, LIB, flow["why_not"])[0]
+    assert run.gap_id == path.run_id(LIB, CORNER)
+    assert run.status == bounds.NOT_RUN, run.message
+    assert flow["verdicts"][0] == run
+    gate([run])
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -101,94 +130,108 @@ def test_effort_prediction_within_10pct(flow, edge, gate):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_sdf_annotated_within_10pct(flow, edge, gate):
-    """OpenSTA with our SDF (Liberty delays at the actual slews) against ngspice: within 10%."""
-    ref = flow["spice"][edge]["delay"]
-    # the ngspice-stage SDF is a round trip: OpenSTA must give back the ngspice sum; each of the four
-    # stages is rounded to 1e-6 ns twice (our SDF's 6 decimals, OpenSTA's -digits 6): <= 8 fs in all
-    assert flow["sdf"]["spice"]["sta"].delay[edge] == pytest.approx(ref, abs=8e-15)
-    gate(_gated(flow, "sdf", edge))
+def test_whole_path_ngspice_runs(flow, edge):
+    """The whole-path ngspice run uses no Liberty: it runs whatever the written library holds.  Its
+    path delay is the sum of its stage delays (each measured input threshold to output threshold, the
+    same 50% at every node: the crossings telescope), and every figure is a positive time."""
+    sp = flow["spice"][edge]
+    assert sp["delay"] > 0 and sp["input_transition"] > 0
+    assert all(d > 0 for d in sp["stage_delay"])
+    assert sum(sp["stage_delay"]) == pytest.approx(sp["delay"], abs=1e-15)
 
 
-def test_opensta_reads_every_sdf_and_spef_without_warning(flow, summary):
-    reports = [r["sta"] for r in flow["sdf"].values()] + [r["report"] for r in flow["wire"]["sta"].values()]
-    if flow.get("alt"):
-        reports.append(flow["alt"]["sta"])
-    probs = [p for r in reports for p in r.problems]
-    summary("OpenSTA read_sdf / read_spef warnings", str(len(probs)), "0", not probs)
-    assert not probs, probs
-    for r in reports:
-        assert set(r.delay) == {"rise", "fall"}
-
-
-def test_wire_three_figures(flow, summary):
-    """Elmore, OpenSTA with the SPEF, ngspice with the same network: reported with their errors.
-    The wire adds what Elmore says it should to OpenSTA's path (a wire that OpenSTA ignored would
-    leave the path delay at the no-wire figure)."""
-    w = flow["wire"]
-    for edge in ("rise", "fall"):
-        ref = w["spice_wire"][edge]
-        assert ref > 0
-        sta_w = w["sta"]["default"]["wire"][edge]
-        summary(f"wire {edge}: Elmore vs ngspice", f"{(w['elmore'] / ref - 1) * 100:+.1f}%", "reported", True)
-        summary(f"wire {edge}: OpenSTA+SPEF vs ngspice", f"{(sta_w / ref - 1) * 100:+.1f}%", "reported", True)
-        total = w["sta"]["default"]["report"].delay[edge]
-        assert total > flow["sta"].delay[edge] + 0.5 * w["elmore"]
-        assert _within(total, w["spice"][edge]["delay"])
+def test_report_renders_without_opensta(flow):
+    """reports/path.md says OpenSTA did not run, why (each stage model not written with its misses),
+    and keeps the sizing, effort and ngspice figures, each naming its run."""
+    text = flow["report"].read_text()
+    assert "**OpenSTA on the path: not run**" in text and flow["why_not"] in text
+    for part in ("## Sizing", "## Delays per edge", "| ngspice, whole path |", "| effort, fitted g/p/tau |",
+                 "## Verdicts", flow["run"]):
+        assert part in text, part
+    assert "OpenSTA, our Liberty |" not in text
+    csv = (flow["report"].parent / "path.csv").read_text()
+    assert "OpenSTA" not in csv and "effort, fitted g/p/tau" in csv
 
 
 # --- the path gate just past and just inside its bound (hand-made delays; no build) ----------------
 
 REF = {"rise": 210e-12, "fall": 300e-12}      # whole-path ngspice delays, shaped as the flow's (s)
-MARGIN = 0.05       # points; the cases give rows and margin themselves, so GAPS.md does not enter
+MARGIN = 0.05       # points; the model cases give their left-out rows and margin themselves
+STAGE_CELLS = [f"{LIB}__{c}" for c in ("inv_1", "nand3_2", "nor2_2", "inv_2")]
 
 
-def _delays(what: str | None = None, edge: str = "rise", err_pct: float | None = 0.0) -> dict:
+def _delays(what: str | None = None, edge: str = "rise", err_pct: float | None = 0.0, opensta: bool = True) -> dict:
     """path.delays' shape: every figure equal to ngspice but `what` at `edge`, err_pct % off it (None:
-    no figure)."""
-    d = {"ngspice": dict(REF), **{w: dict(REF) for w in path.gates.WHAT}}
+    no figure); without the OpenSTA figures where OpenSTA did not run."""
+    d = {"ngspice": dict(REF), **{w: dict(REF) for w in path.gates.WHAT if opensta or w not in path.gates.OPENSTA}}
     if what:
         d[what][edge] = None if err_pct is None else REF[edge] * (1 + err_pct / 100)
     return d
 
 
-def _row(gap_id: str, measured: str) -> gaps.Gap:
-    return gaps.Gap(gap_id, "hand-made row", "10%", measured, "a test's ceiling", "tests/test_path.py")
+def _notrun_row() -> gaps.Gap:
+    return gaps.Gap(path.run_id(LIB, CORNER), "hand-made row", "runs", "not run", "a test's row", "tests/test_path.py")
 
 
-PATH_CASES = [(f"path-{w}-{e}-{s}{x}%-{'fails' if x > 10 else 'passes'}", w, e, float(f"{s}{x}"), [],
+PATH_CASES = [(f"path-{w}-{e}-{s}{x}%-{'fails' if x > 10 else 'passes'}", w, e, float(f"{s}{x}"),
                "FAIL" if x > 10 else "pass")
               for w in ("effort", "opensta", "sdf") for e in ("rise", "fall") for s in "+-" for x in (10.1, 9.9)]
-ROW = path.path_id(CORNER, LIB, "opensta", "rise")
 PATH_CASES += [
-    ("path-effort-rise-missing-fails", "effort", "rise", None, [], "FAIL"),
-    ("path-effort-fall-missing-fails", "effort", "fall", None, [], "FAIL"),
-    # a GAPS.md row is a ceiling: worse than its measured value by more than the margin fails, equal is a gap,
-    # and a figure that meets the bound again fails until the row goes
-    ("path-opensta-rise-row-12.0%-+12.1%-fails", "opensta", "rise", 12.1, [_row(ROW, "12.0% (+12.0%)")], "FAIL"),
-    ("path-opensta-rise-row-12.0%--12.0%-passes-as-gap", "opensta", "rise", -12.0, [_row(ROW, "12.0% (-12.0%)")], "gap"),
-    ("path-opensta-rise-row-12.0%-+9.9%-met-fails", "opensta", "rise", 9.9, [_row(ROW, "12.0% (+12.0%)")], "FAIL"),
+    ("path-effort-rise-missing-fails", "effort", "rise", None, "FAIL"),
+    ("path-effort-fall-missing-fails", "effort", "fall", None, "FAIL"),
+    ("path-opensta-fall-missing-fails", "opensta", "fall", None, "FAIL"),
 ]
 
 
-@pytest.mark.parametrize("what, edge, err, rows, status", [c[1:] for c in PATH_CASES], ids=[c[0] for c in PATH_CASES])
-def test_path_gate(what, edge, err, rows, status):
-    """The path gate on hand-made delays: 10% (report.bounds.PATH) either side for each figure and edge,
-    the signed error in the detail; a missing effort figure fails naming the file and `make effort`; a
-    GAPS.md row as a ceiling.  Every other figure sits on ngspice and passes."""
-    vs = path.verdicts(_delays(what, edge, err), CORNER, LIB, rows=rows, margin=MARGIN)
-    assert [v.gap_id for v in vs] == [path.path_id(CORNER, LIB, w, e) for w in ("effort", "opensta", "sdf")
-                                      for e in ("rise", "fall")]
+@pytest.mark.parametrize("what, edge, err, status", [c[1:] for c in PATH_CASES], ids=[c[0] for c in PATH_CASES])
+def test_path_gate(what, edge, err, status):
+    """The path gate on hand-made delays, OpenSTA having run (every stage model written, no notrun row):
+    10% (report.bounds.PATH) either side for each figure and edge, the signed error in the detail; a
+    missing effort figure fails naming the file and `make effort`, a missing OpenSTA figure naming
+    OpenSTA's report.  Every other figure sits on ngspice and passes."""
+    vs = path.verdicts(_delays(what, edge, err), CORNER, LIB, "", run_rows=[])
+    assert [v.gap_id for v in vs] == [path.run_id(LIB, CORNER)] + [
+        path.path_id(CORNER, LIB, w, e) for w in ("effort", "opensta", "sdf") for e in ("rise", "fall")]
     by = {v.gap_id: v for v in vs}
     v = by.pop(path.path_id(CORNER, LIB, what, edge))
     assert v.status == status, (v.figure, v.message)
     assert v.bound == bounds.PATH and path.TOLERANCE_PCT == bounds.PATH.value
     assert all(o.status == "pass" for o in by.values()), [o.message for o in by.values()]
     if err is None:
-        assert str(pathflow.effort_csv()) in v.message and "`make effort`" in v.message
+        assert (str(pathflow.effort_csv()) in v.message and "`make effort`" in v.message) if what == "effort" \
+            else "OpenSTA reported no path" in v.message
     else:
         assert v.figure == pytest.approx(abs(err), abs=1e-9)
         assert v.detail.startswith(f"{err:+.2f}%")
+
+
+ROW_CASES = [(f"path-{w}-{e}-row-refused", w, e) for w in ("effort", "opensta", "sdf") for e in ("rise", "fall")]
+
+
+@pytest.mark.parametrize("what, edge", [c[1:] for c in ROW_CASES], ids=[c[0] for c in ROW_CASES])
+def test_path_gate_refuses_a_row(what, edge, monkeypatch):
+    """A path figure is an accuracy figure of no one model: a GAPS.md row for it is refused (GateError),
+    within its bound or not; GAPS.md holding one is refused when read (GapsError)."""
+    gid = path.path_id(CORNER, LIB, what, edge)
+    row = gaps.Gap(gid, "hand-made row", "10%", "12.0% (+12.0%)", "a test's ceiling", "tests/test_path.py")
+    monkeypatch.setattr(gaps, "read", lambda *a, **k: [row])
+    for err in (12.0, 0.0):
+        with pytest.raises(bounds.GateError, match=re.escape(gid)):
+            path.verdicts(_delays(what, edge, err), CORNER, LIB, "", run_rows=[])
+
+
+def test_gaps_md_with_a_path_row_is_refused(tmp_path):
+    """GAPS.md's reader refuses a row for a path figure, naming it."""
+    gid = path.path_id(CORNER, LIB, "opensta", "rise")
+    text = gaps.GAPS.read_text().replace(
+        "| id | figure | bound | measured | reason | owner |\n|---|---|---|---|---|---|\n",
+        "| id | figure | bound | measured | reason | owner |\n|---|---|---|---|---|---|\n"
+        f"| {gid} | hand-made | 10% | 12.0% | a test's row | tests/test_path.py |\n", 1)
+    assert gid in text
+    f = tmp_path / "GAPS.md"
+    f.write_text(text)
+    with pytest.raises(gaps.GapsError, match=re.escape(gid)):
+        gaps.read(f)
 
 
 def test_path_gate_needs_its_reference():
@@ -196,4 +239,73 @@ def test_path_gate_needs_its_reference():
     d = _delays()
     d["ngspice"]["fall"] = None
     with pytest.raises(bounds.GateError, match="fall"):
-        path.verdicts(d, CORNER, LIB, rows=[], margin=MARGIN)
+        path.verdicts(d, CORNER, LIB, "", run_rows=[])
+
+
+# --- OpenSTA runs on the written library only (hand-made models and rows; no build) -----------------
+
+def _stage_verdicts(figures: dict[str, float], left: list[gaps.LeftOut]) -> list[bounds.Verdict]:
+    """Each stage model's accuracy/rise gate (report.bounds.judge_model) at the given figure (% against the
+    rc bound of 10%; 5% where not given), judged by the hand-made left-out rows."""
+    out = []
+    for c in STAGE_CELLS:
+        short = c.split("__")[-1]
+        model = gaps.model_id(LIB, CORNER, "rc", c)
+        out.append(bounds.judge_model(model, "accuracy/rise", f"accuracy/{CORNER}/{c}/rc/rise", f"{short} rc rise",
+                                      figures.get(short, 5.0), bounds.ACCURACY["rc"], left=left, margin=MARGIN))
+    return out
+
+
+def _left(short: str, value: float) -> gaps.LeftOut:
+    return gaps.LeftOut(gaps.model_id(LIB, CORNER, "rc", short), (gaps.Miss("accuracy/rise", value, "%", 10.0),),
+                        "tests/test_path.py", "hand-made row")
+
+
+# (name, stage figures, left-out rows, notrun rows, OpenSTA runs, the run's verdict, the stage models' statuses)
+RUN_CASES = [
+    ("path-opensta-not-run-listed-passes", {"inv_1": 24.25}, [_left("inv_1", 24.25)], [_notrun_row()], False,
+     bounds.NOT_RUN, {"inv_1": "left out"}),
+    ("path-opensta-not-run-unlisted-fails", {"inv_1": 24.25}, [_left("inv_1", 24.25)], [], False, "FAIL",
+     {"inv_1": "left out"}),
+    ("path-stage-model-miss-unlisted-fails-opensta-not-run", {"inv_2": 14.26}, [], [_notrun_row()], False, bounds.NOT_RUN,
+     {"inv_2": "FAIL"}),
+    ("path-opensta-ran-leftover-row-fails", {}, [], [_notrun_row()], True, "FAIL", {}),
+    ("path-opensta-ran-passes", {}, [], [], True, "pass", {}),
+]
+
+
+@pytest.mark.parametrize("figures, left, rows, runs, status, models", [c[1:] for c in RUN_CASES],
+                         ids=[c[0] for c in RUN_CASES])
+def test_opensta_runs_on_written_models_only(figures, left, rows, runs, status, models):
+    """A stage model left out (listed) or missing a gate unlisted (its own verdict FAILs) keeps OpenSTA off
+    the path: the OpenSTA and SDF figures are not judged, and the run is `not run` where a notrun row
+    lists it, FAIL where none does; the effort figures are judged all the same.  Every stage model
+    written: OpenSTA runs, and a leftover notrun row FAILs (judge_run)."""
+    mv = _stage_verdicts(figures, left)
+    assert {v.model.split("/")[-1]: pathwritten.status([v]) for v in mv if v.status != "pass"} == models
+    why = pathwritten.why_not(pathwritten.not_written(STAGE_CELLS, LIB, CORNER, mv))
+    assert (why == "") == runs
+    for short, st in models.items():
+        assert f"{short} {st} (accuracy/rise {figures[short]:.2f}% > 10%)" in why, why
+    vs = path.verdicts(_delays(opensta=runs), CORNER, LIB, why, run_rows=rows)
+    run = vs[0]
+    assert run.gap_id == path.run_id(LIB, CORNER) and run.status == status, run.message
+    assert run.detail == ("ran" if runs else why)
+    whats = ("effort", "opensta", "sdf") if runs else ("effort",)
+    assert [v.gap_id for v in vs[1:]] == [path.path_id(CORNER, LIB, w, e) for w in whats for e in ("rise", "fall")]
+    assert all(v.status == "pass" for v in vs[1:])
+
+
+def test_opensta_figures_must_match_the_run():
+    """OpenSTA figures for a run that did not run, or none for one that ran: an error, not a verdict."""
+    with pytest.raises(bounds.GateError, match="did not run"):
+        path.verdicts(_delays(opensta=True), CORNER, LIB, "stage models not written: inv_1 left out", run_rows=[])
+    with pytest.raises(bounds.GateError, match="ran"):
+        path.verdicts(_delays(opensta=False), CORNER, LIB, "", run_rows=[])
+
+
+def test_a_stage_model_no_gate_judged_is_an_error():
+    """A stage model with no verdict is never written unjudged."""
+    mv = _stage_verdicts({}, [])[:-1]
+    with pytest.raises(bounds.GateError, match="inv_2"):
+        pathwritten.not_written(STAGE_CELLS, LIB, CORNER, mv)

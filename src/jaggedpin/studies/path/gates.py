@@ -81,6 +81,8 @@ def verdicts(d: dict[str, dict[str, float | None]], corner: str, lib: str, why_n
 
 
 def lines(verdicts: list[bounds.Verdict]) -> list[str]:
-    """The verdicts as the CLI prints them: check, figure, bound, result and why."""
-    return [f"{v.check}: {v.figure_text} (bound {v.bound.text()}) {v.result}" + (f"  {v.message}" if v.message else "")
+    """The verdicts as the CLI prints them: check, figure, bound, result and why (a run's verdict: its
+    result and why, which names the models not written)."""
+    return [f"{v.check}: {v.result}  {v.message or v.detail}" if v.gap_id.startswith("notrun/") else
+            f"{v.check}: {v.figure_text} (bound {v.bound.text()}) {v.result}" + (f"  {v.message}" if v.message else "")
             for v in verdicts]

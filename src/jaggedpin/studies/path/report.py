@@ -116,14 +116,21 @@ def _models_section(res: dict) -> list[str]:
     run_v = res["verdicts"][0]
     if res["why_not"]:
         L += ["", f"**OpenSTA on the path: not run** ({run}): {res['why_not']}. Judged as `{run_v.gap_id}`: "
-              f"{run_v.result}" + (f" ({run_v.message})" if run_v.message else "") + ". The OpenSTA, SDF and "
-              "SPEF/wire figures are not made; the effort prediction and the whole-path ngspice run use no Liberty "
-              "and run.", ""]
+              f"{run_text(run_v)}. The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and "
+              "the whole-path ngspice run use no Liberty and run.", ""]
     else:
         L += ["", f"OpenSTA on the path: ran ({run}) on the written library of the stage models, "
-              f"{_rel(res['lib_file'])}. Judged as `{run_v.gap_id}`: {run_v.result}"
-              + (f" ({run_v.message})" if run_v.message else "") + ".", ""]
+              f"{_rel(res['lib_file'])}. Judged as `{run_v.gap_id}`: {run_text(run_v)}.", ""]
     return L
+
+
+def run_text(v) -> str:
+    """A run's verdict (report.bounds.judge_run) in a sentence; the reason it did not run is said beside it."""
+    ran = v.detail == "ran"
+    if v.ok:
+        return "pass (ran)" if ran else f"{v.result}: GAPS.md lists it"
+    return ("FAIL: ran, and GAPS.md still has its notrun row (the row must go)" if ran else
+            "FAIL: not run, and GAPS.md has no notrun row for it")
 
 
 def write(res: dict, reports: Path) -> Path:
@@ -138,7 +145,7 @@ def write(res: dict, reports: Path) -> Path:
     df = rows(res)
     df.to_csv(reports / "path.csv", index=False, float_format="%.4f")
     L = ["# Release 3: the four-stage path", "",
-         f"`jaggedpin path` writes this file; this one by {run}. {h.library} {h.corner}, rc (Magic R+C) netlists, "
+         f"Written by {run} (`make path` runs it). {h.library} {h.corner}, rc (Magic R+C) netlists, "
          f"ngspice, thresholds from the corner header (delay {h.input_threshold_pct_rise:g}%/{h.output_threshold_pct_rise:g}%, "
          f"transition {h.slew_lower_threshold_pct_rise:g}-{h.slew_upper_threshold_pct_rise:g}%, derate "
          f"{h.slew_derate_from_library:g}). Every figure is from our own ngspice runs or computed from kit files, "
@@ -241,7 +248,7 @@ def write(res: dict, reports: Path) -> Path:
           "textbook, h = C_out / C_in in the effort study's units (input charge until settled, flow.EFFORT_WINDOW). "
           f"{run}.", "",
           "| stage | cell | edge out | ngspice | " + ("OpenSTA | Liberty @ actual slew | " if ran else "")
-          + "effort (fitted) | effort (textbook) | h |", "|---|---|---|---|---|---|" + ("---|---|" if ran else "")]
+          + "effort (fitted) | effort (textbook) | h |", "|" + "---|" * (9 if ran else 7)]
     for e in ("rise", "fall"):
         edges = P.node_edges(stages, e == "rise")
         sta_pts = {p[0]: p for p in res["sta"].points.get(e, [])} if ran else {}
@@ -272,7 +279,9 @@ def write(res: dict, reports: Path) -> Path:
           f"The path gate (studies/path/gates.py: each figure against the whole-path ngspice run within "
           f"{P.TOLERANCE_PCT:g}%, an accuracy figure of no one model, never a GAPS.md row) and OpenSTA's run on "
           f"the written library ({run}):", ""]
-    L += [f"- {v.check}: {v.figure_text} (bound {v.bound.text()}): {v.result}" + (f". {v.message}" if v.message else "")
+    L += [f"- {v.check}: {run_text(v)}" + (" (the path's models above)" if res["why_not"] else "")
+          if v.gap_id.startswith("notrun/") else
+          f"- {v.check}: {v.figure_text} (bound {v.bound.text()}): {v.result}" + (f". {v.message}" if v.message else "")
           for v in res["verdicts"]]
     seconds = [f"ngspice path run {sp['seconds']:.1f} s"] + ([f"with the wire {res['wire']['spice']['seconds']:.1f} s"] if ran else [])
     L += ["", f"Run time ({run}): {res['seconds']:.0f} s in all ({', '.join(seconds)}; cells not yet characterised "

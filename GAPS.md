@@ -177,3 +177,84 @@ check.tools.clock_to_q_verdicts). `run`: the make target (or test) and date that
 | sky130_fd_sc_hd/tt_025C_1v80/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 14.93% (0.81 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 0.63 fF ngspice gives 5.45 ps, the table 4.63 ps (0.81 ps off); on the two load columns around it the table runs from 46.4 to -16.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 32.7% (0.85 ps) > 5% | make, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.61 fF ngspice gives -2.61 ps, the table -3.47 ps (0.85 ps off); on the two load columns around it the table runs from 46.0 to -29.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1 | accuracy/rise 24.8% > 10%; accuracy/fall 13.48% > 10% | tests/test_three_state.py (make test), 2026-12-17 | rise: measured signed medians, rc / C-only / plain: data A->Z cell_rise +25.8 / +19.9 / +9.0%, rise_transition +23.4 / +17.9 / +6.2%; enable TE->Z rise_transition +37.5 / +25.6 / +12.0%; disable TE->Z cell_rise (held output, driver current to 10%) +38.3 / -1.0 / +17.5%: the rise excess of the single-output cells, larger with the parasitics (tests/test_three_state.py; this breakdown from an earlier run, before 2026-12-17, the figure from this one) -- fall: measured signed medians, rc / C-only / plain: data A->Z cell_fall +8.9 / +2.5 / -7.2%; enable TE->Z cell_fall +12.8 / +1.5 / -6.4%, fall_transition +13.8 / +5.2 / -1.4%; disable TE->Z cell_fall +17.1 / +8.8 / -23.8%: the extracted resistance adds 6-10 points (tests/test_three_state.py; this breakdown from an earlier run, the figure from this one); its off-grid gate cannot run (notrun/offgrid/sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1) |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/a21oi_1 | accuracy/rise 21.43% > 10% | make everything, 2026-12-17 | rise: signed medians delay +19.0%, transition +25.1%; measured: with the side state the kit's table matches (B1 differ from our slowest) 18.7%; C-only netlist (no R) 15.6%; plain netlist 9.7% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/and2_1 | accuracy/rise 20.22% > 10% | make everything, 2026-12-17 | rise: signed medians delay +9.4%, transition +22.1%; its cause not measured yet |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/buf_1 | accuracy/rise 28.84% > 10% | make everything, 2026-12-17 | rise: signed medians delay +18.8%, transition +30.1%; measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/buf_2 | accuracy/rise 19.26% > 10% | make everything, 2026-12-17 | rise: signed medians delay +9.0%, transition +21.6%; its cause not measured yet |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/clkinvlp_4 | accuracy/rise 12.94% > 10% | make everything, 2026-12-17 | rise: signed medians delay +10.8%, transition +14.1%; its cause not measured yet |
+| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_1 | accuracy/fall 28.81% > 25% | make everything, 2026-12-17 | fall: signed medians delay -33.8%, transition -23.9%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8% |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_1 | accuracy/rise 26.22% > 10% | make everything, 2026-12-17 | rise: signed medians delay +3.3%, transition +30.0%; measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_2 | accuracy/fall 12.92% > 10%; accuracy/rise 14.18% > 10% | make everything, 2026-12-17 | fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/inv_1 | accuracy/rise 49.65% > 10% | make everything, 2026-12-17 | rise: signed medians delay +39.8%, transition +53.1%; measured: C-only netlist (no R) 44.0%; plain netlist 24.3% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/inv_4 | accuracy/rise 12.81% > 10% | make everything, 2026-12-17 | rise: signed medians delay +10.5%, transition +13.5%; measured: C-only netlist (no R) 3.9%; plain netlist 4.0% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/nand2_1 | accuracy/rise 30.85% > 10% | make everything, 2026-12-17 | rise: signed medians delay +25.9%, transition +31.5%; its cause not measured yet |
+| sky130_fd_sc_hd/ss_n40C_1v44/plain/nand2_8 | accuracy/fall 26.21% > 25% | make everything, 2026-12-17 | fall: signed medians delay -19.7%, transition -29.7%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 18.7% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/nor3_2 | accuracy/rise 21.08% > 10% | make everything, 2026-12-17 | rise: signed medians delay +19.8%, transition +21.5%; measured: C-only netlist (no R) 13.8%; plain netlist 9.0% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 164.34% (0.35 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 110.93% (0.73 ps) > 5%; offgrid/B1->Y/negative_unate/cell_fall 62.25% (1.36 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 12.49% (0.96 ps) > 5%; offgrid/C1->Y/negative_unate/cell_fall 11.27% (1.41 ps) > 5% | make everything, 2026-12-17 | D1->Y cell_fall: at 348 ps (between index_1 values) and 0.58 fF ngspice gives -0.21 ps, the table -0.56 ps (0.35 ps off); on the two load columns around it the table runs from 20.6 to -164.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall: at 1217 ps (the last slew interval) and 0.58 fF ngspice gives 0.66 ps, the table -0.07 ps (0.73 ps off); on the two load columns around it the table runs from 53.6 to -24.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- B1->Y cell_fall (the group when (!A1&A2&!C1&!D1)): at 1217 ps (the last slew interval) and 3.79 fF ngspice gives -2.18 ps, the table -3.54 ps (1.36 ps off); on the two load columns around it the table runs from 69.0 to -43.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall: at 1217 ps (the last slew interval) and 1.49 fF ngspice gives 7.72 ps, the table 6.76 ps (0.96 ps off); on the two load columns around it the table runs from 65.1 to -23.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- C1->Y cell_fall: at 1217 ps (the last slew interval) and 3.79 fF ngspice gives -12.52 ps, the table -13.93 ps (1.41 ps off); on the two load columns around it the table runs from 65.2 to -56.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/a2111oi_0 | accuracy/rise 20.69% > 10%; offgrid/B1->Y/negative_unate/cell_fall 44.29% (1.20 ps) > 5%; offgrid/D1->Y/negative_unate/cell_fall 27.65% (1.61 ps) > 5%; offgrid/C1->Y/negative_unate/cell_fall 12.68% (1.51 ps) > 5% | make everything, 2026-12-17 | rise: signed medians delay +19.7%, transition +21.6%; measured: with the side state the kit's table matches (B1, C1, D1 differ from our slowest) 3.4%; C-only netlist (no R) 12.3%; plain netlist 7.4% (reports/corners.md, Rows over the bound) -- B1->Y cell_fall: at 1217 ps (the last slew interval) and 1.49 fF ngspice gives -2.70 ps, the table -3.90 ps (1.20 ps off); on the two load columns around it the table runs from 63.8 to -37.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- D1->Y cell_fall: at 1217 ps (the last slew interval) and 3.79 fF ngspice gives -5.81 ps, the table -7.42 ps (1.61 ps off); on the two load columns around it the table runs from 71.8 to -51.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- C1->Y cell_fall (the group when (!A1&A2&!B1&!D1)): at 1217 ps (the last slew interval) and 3.79 fF ngspice gives 11.91 ps, the table 10.40 ps (1.51 ps off); on the two load columns around it the table runs from 80.3 to -30.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 57.02% (0.43 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 6.68% (1.53 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall: at 348 ps (between index_1 values) and 2.15 fF ngspice gives 0.75 ps, the table 0.32 ps (0.43 ps off); on the two load columns around it the table runs from 22.0 to -154.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall: at 1217 ps (the last slew interval) and 7.50 fF ngspice gives 22.94 ps, the table 21.41 ps (1.53 ps off); on the two load columns around it the table runs from 82.6 to -18.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 71.75% (0.30 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 11.38% (0.86 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall: at 348 ps (between index_1 values) and 0.62 fF ngspice gives -0.42 ps, the table -0.72 ps (0.30 ps off); on the two load columns around it the table runs from 20.3 to -154.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall: at 1217 ps (the last slew interval) and 2.15 fF ngspice gives -7.60 ps, the table -8.46 ps (0.86 ps off); on the two load columns around it the table runs from 55.7 to -39.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/and2_1 | offgrid/B->X/positive_unate/cell_rise 17.97% (0.82 ps) > 5% | make everything, 2026-12-17 | B->X cell_rise: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives 4.58 ps, the table 3.76 ps (0.82 ps off); on the two load columns around it the table runs from 58.3 to -19.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/buf_1 | offgrid/A->X/positive_unate/cell_rise 6.1% (0.70 ps) > 5% | make everything, 2026-12-17 | A->X cell_rise: at 1217 ps (the last slew interval) and 10.16 fF ngspice gives 11.45 ps, the table 10.75 ps (0.70 ps off); on the two load columns around it the table runs from 98.9 to -26.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/buf_1 | pincap/A 12.34% > 10%; offgrid/A->X/positive_unate/cell_rise 45.87% (0.81 ps) > 5% | make everything, 2026-12-17 | pincap/A -- A->X cell_rise: at 1217 ps (the last slew interval) and 2.53 fF ngspice gives -1.76 ps, the table -2.57 ps (0.81 ps off); on the two load columns around it the table runs from 68.7 to -32.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_1 | accuracy/fall 34.12% > 25% | make everything, 2026-12-17 | fall: signed medians delay -41.8%, transition -23.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4% |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_2 | accuracy/fall 31.85% > 25%; accuracy/rise 28.99% > 25% | make everything, 2026-12-17 | fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 40.65% (0.15 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 151 ps (between index_1 values) and 0.64 fF ngspice gives 0.37 ps, the table 0.22 ps (0.15 ps off); on the two load columns around it the table runs from 9.6 to -161.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/inv_1 | accuracy/rise 18.23% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.37% (2.30 ps) > 5% | make everything, 2026-12-17 | rise: signed medians delay +18.8%, transition +13.6%; measured: C-only netlist (no R) 7.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 12.17 fF ngspice gives 36.07 ps, the table 33.78 ps (2.30 ps off); on the two load columns around it the table runs from 96.2 to -13.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.14% (0.22 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 151 ps (between index_1 values) and 3.88 fF ngspice gives 3.63 ps, the table 3.41 ps (0.22 ps off); on the two load columns around it the table runs from 12.0 to -156.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.98% (0.31 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 348 ps (between index_1 values) and 3.88 fF ngspice gives -4.42 ps, the table -4.73 ps (0.31 ps off); on the two load columns around it the table runs from 17.8 to -138.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/mux2i_1 | offgrid/A0->Y/negative_unate/cell_fall 15.76% (1.65 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 15.75% (1.65 ps) > 5%; offgrid/S->Y/negative_unate/cell_fall 7.21% (1.48 ps) > 5% | make everything, 2026-12-17 | A0->Y cell_fall (the group when (A1&!S)): at 1217 ps (the last slew interval) and 7.19 fF ngspice gives 10.46 ps, the table 8.81 ps (1.65 ps off); on the two load columns around it the table runs from 76.8 to -34.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall (the group when (A0&S)): at 1217 ps (the last slew interval) and 7.19 fF ngspice gives 10.46 ps, the table 8.81 ps (1.65 ps off); on the two load columns around it the table runs from 76.8 to -34.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- S->Y cell_fall: at 1217 ps (the last slew interval) and 7.19 fF ngspice gives 20.54 ps, the table 19.06 ps (1.48 ps off); on the two load columns around it the table runs from 80.3 to -20.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/mux2i_1 | pincap/S 11.79% > 10%; offgrid/A0->Y/negative_unate/cell_fall 12.05% (1.01 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 9.46% (1.06 ps) > 5% | make everything, 2026-12-17 | pincap/S -- A0->Y cell_fall: at 1217 ps (the last slew interval) and 2.10 fF ngspice gives -8.35 ps, the table -9.36 ps (1.01 ps off); on the two load columns around it the table runs from 61.0 to -43.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall: at 1217 ps (the last slew interval) and 2.10 fF ngspice gives 11.26 ps, the table 10.20 ps (1.06 ps off); on the two load columns around it the table runs from 67.6 to -20.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/nand2_1 | offgrid/A->Y/negative_unate/cell_fall 7.18% (0.22 ps) > 5%; offgrid/B->Y/negative_unate/cell_fall 5.89% (0.20 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 348 ps (between index_1 values) and 0.64 fF ngspice gives -3.07 ps, the table -3.29 ps (0.22 ps off); on the two load columns around it the table runs from 15.3 to -111.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- B->Y cell_fall: at 348 ps (between index_1 values) and 0.64 fF ngspice gives -3.42 ps, the table -3.62 ps (0.20 ps off); on the two load columns around it the table runs from 17.8 to -125.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/nand2_1 | accuracy/rise 11.78% > 10% | make everything, 2026-12-17 | rise: signed medians delay +12.5%, transition +10.9%; its cause not measured yet |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/nand2_8 | accuracy/fall 40.49% > 25%; accuracy/rise 27.9% > 25%; offgrid/A->Y/negative_unate/cell_fall 5.95% (1.44 ps) > 5% | make everything, 2026-12-17 | fall: signed medians delay -41.9%, transition -38.6%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 33.9% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -25.1%, transition -30.5%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 19.3% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 29.58 fF ngspice gives -24.20 ps, the table -25.64 ps (1.44 ps off); on the two load columns around it the table runs from 46.0 to -64.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/nand2_8 | offgrid/B->Y/negative_unate/cell_fall 77.12% (1.45 ps) > 5% | make everything, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 29.58 fF ngspice gives -1.88 ps, the table -3.33 ps (1.45 ps off); on the two load columns around it the table runs from 64.9 to -42.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/nand4_1 | offgrid/C->Y/negative_unate/cell_fall 10.81% (0.88 ps) > 5% | make everything, 2026-12-17 | C->Y cell_fall: at 1217 ps (the last slew interval) and 2.50 fF ngspice gives 8.18 ps, the table 7.29 ps (0.88 ps off); on the two load columns around it the table runs from 56.6 to -19.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/nand4_1 | offgrid/C->Y/negative_unate/cell_fall 11.34% (0.62 ps) > 5%; offgrid/D->Y/negative_unate/cell_fall 7.22% (0.77 ps) > 5% | make everything, 2026-12-17 | C->Y cell_fall: at 1217 ps (the last slew interval) and 0.63 fF ngspice gives 5.48 ps, the table 4.86 ps (0.62 ps off); on the two load columns around it the table runs from 53.8 to -15.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- D->Y cell_fall: at 1217 ps (the last slew interval) and 2.50 fF ngspice gives 10.71 ps, the table 9.94 ps (0.77 ps off); on the two load columns around it the table runs from 71.2 to -19.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/nor3_2 | offgrid/B->Y/negative_unate/cell_fall 58.95% (0.38 ps) > 5%; offgrid/C->Y/negative_unate/cell_fall 45.65% (0.18 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 34% (0.33 ps) > 5% | make everything, 2026-12-17 | B->Y cell_fall: at 348 ps (between index_1 values) and 2.29 fF ngspice gives 0.65 ps, the table 0.27 ps (0.38 ps off); on the two load columns around it the table runs from 23.1 to -167.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- C->Y cell_fall: at 151 ps (between index_1 values) and 0.62 fF ngspice gives 0.38 ps, the table 0.21 ps (0.18 ps off); on the two load columns around it the table runs from 11.1 to -232.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall: at 348 ps (between index_1 values) and 0.62 fF ngspice gives 0.96 ps, the table 0.63 ps (0.33 ps off); on the two load columns around it the table runs from 19.7 to -145.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/nor3_2 | offgrid/C->Y/negative_unate/cell_fall 74.86% (0.45 ps) > 5%; offgrid/B->Y/negative_unate/cell_fall 12.28% (2.16 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 6.14% (2.01 ps) > 5% | make everything, 2026-12-17 | C->Y cell_fall: at 348 ps (between index_1 values) and 2.29 fF ngspice gives -0.61 ps, the table -1.06 ps (0.45 ps off); on the two load columns around it the table runs from 24.5 to -191.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- B->Y cell_fall: at 1217 ps (the last slew interval) and 20.17 fF ngspice gives 17.57 ps, the table 15.41 ps (2.16 ps off); on the two load columns around it the table runs from 94.9 to -36.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall: at 1217 ps (the last slew interval) and 20.17 fF ngspice gives 32.77 ps, the table 30.76 ps (2.01 ps off); on the two load columns around it the table runs from 100.4 to -16.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 110.67% (1.36 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 30.08% (1.32 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 26.43% (0.38 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 10.55 fF ngspice gives -1.23 ps, the table -2.59 ps (1.36 ps off); on the two load columns around it the table runs from 58.1 to -39.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall: at 1217 ps (the last slew interval) and 10.55 fF ngspice gives -4.39 ps, the table -5.72 ps (1.32 ps off); on the two load columns around it the table runs from 66.6 to -45.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall: at 348 ps (between index_1 values) and 2.58 fF ngspice gives 1.42 ps, the table 1.04 ps (0.38 ps off); on the two load columns around it the table runs from 24.9 to -153.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 30.54% (1.37 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 9.81% (1.55 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 7.14% (1.32 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall (the group when (A1&A2)): at 1217 ps (the last slew interval) and 10.55 fF ngspice gives 4.49 ps, the table 3.12 ps (1.37 ps off); on the two load columns around it the table runs from 64.4 to -34.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall: at 1217 ps (the last slew interval) and 10.55 fF ngspice gives -15.85 ps, the table -17.41 ps (1.55 ps off); on the two load columns around it the table runs from 71.2 to -65.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall: at 1217 ps (the last slew interval) and 10.55 fF ngspice gives 18.52 ps, the table 17.19 ps (1.32 ps off); on the two load columns around it the table runs from 83.1 to -22.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/xnor2_1 | offgrid/B->Y/positive_unate/cell_rise 18.98% (0.62 ps) > 5%; offgrid/B->Y/negative_unate/cell_fall 14.89% (1.72 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 7.65% (1.49 ps) > 5%; offgrid/A->Y/positive_unate/cell_rise 7.27% (0.71 ps) > 5% | make everything, 2026-12-17 | B->Y cell_rise: at 1217 ps (the last slew interval) and 2.11 fF ngspice gives 3.27 ps, the table 2.65 ps (0.62 ps off); on the two load columns around it the table runs from 54.1 to -19.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- B->Y cell_fall: at 1217 ps (the last slew interval) and 7.25 fF ngspice gives -11.53 ps, the table -13.25 ps (1.72 ps off); on the two load columns around it the table runs from 70.5 to -61.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall: at 1217 ps (the last slew interval) and 7.25 fF ngspice gives 19.44 ps, the table 17.96 ps (1.49 ps off); on the two load columns around it the table runs from 80.4 to -21.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_rise: at 1217 ps (the last slew interval) and 2.11 fF ngspice gives -9.72 ps, the table -10.43 ps (0.71 ps off); on the two load columns around it the table runs from 54.8 to -36.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/xnor2_1 | pincap/B 11.33% > 10%; offgrid/B->Y/negative_unate/cell_fall 10.18% (1.73 ps) > 5% | make everything, 2026-12-17 | pincap/B -- B->Y cell_fall: at 1217 ps (the last slew interval) and 7.25 fF ngspice gives 17.02 ps, the table 15.29 ps (1.73 ps off); on the two load columns around it the table runs from 87.8 to -30.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/a211oi_1 | offgrid/C1->Y/negative_unate/cell_fall 7.35% (0.75 ps) > 5% | make everything, 2026-12-17 | C1->Y cell_fall (the group when (A1&!A2&!B1)): at 1217 ps (the last slew interval) and 0.59 fF ngspice gives -10.24 ps, the table -10.99 ps (0.75 ps off); on the two load columns around it the table runs from 30.4 to -31.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 6.98% (1.22 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 1.90 fF ngspice gives 17.47 ps, the table 16.25 ps (1.22 ps off); on the two load columns around it the table runs from 46.8 to -6.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/rc/a21oi_1 | accuracy/rise 10.37% > 10%; offgrid/B1->Y/negative_unate/cell_fall 6.15% (0.94 ps) > 5% | make everything, 2026-12-17 | rise: signed medians delay +10.7%, transition +10.0%; measured: C-only netlist (no R) 1.8%; plain netlist 10.0% (reports/corners.md, Rows over the bound) -- B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 0.61 fF ngspice gives 15.31 ps, the table 14.37 ps (0.94 ps off); on the two load columns around it the table runs from 43.7 to -3.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/rc/buf_1 | accuracy/rise 12.18% > 10% | make everything, 2026-12-17 | rise: signed medians delay +7.6%, transition +13.3%; measured: C-only netlist (no R) 3.8%; plain netlist 13.4% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 5.8% (1.55 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 2.51 fF ngspice gives 26.74 ps, the table 25.19 ps (1.55 ps off); on the two load columns around it the table runs from 54.0 to 0.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay falls to near zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/rc/inv_1 | accuracy/rise 24.29% > 10%; offgrid/A->Y/negative_unate/cell_fall 13.4% (0.80 ps) > 5% | make everything, 2026-12-17 | rise: signed medians delay +23.2%, transition +24.7%; measured: C-only netlist (no R) 15.7%; plain netlist 12.4% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 0.63 fF ngspice gives 5.99 ps, the table 5.19 ps (0.80 ps off); on the two load columns around it the table runs from 37.6 to -13.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/inv_4 | offgrid/A->Y/negative_unate/cell_fall 5.01% (0.99 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 3.45 fF ngspice gives -19.70 ps, the table -20.68 ps (0.99 ps off); on the two load columns around it the table runs from 27.3 to -46.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/rc/inv_4 | offgrid/A->Y/negative_unate/cell_fall 19.03% (0.99 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 3.45 fF ngspice gives 5.18 ps, the table 4.20 ps (0.99 ps off); on the two load columns around it the table runs from 39.8 to -18.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/mux2i_1 | accuracy/fall 25.36% > 25%; offgrid/A0->Y/negative_unate/cell_fall 12.61% (0.82 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 12.44% (0.81 ps) > 5% | make everything, 2026-12-17 | fall: signed medians delay -24.1%, transition -25.9%; measured: with C (Magic C-only) 17.8% (reports/corners.md, Rows over the bound) -- A0->Y cell_fall (the group when (A1&!S)): at 1217 ps (the last slew interval) and 0.60 fF ngspice gives 6.50 ps, the table 5.68 ps (0.82 ps off); on the two load columns around it the table runs from 39.5 to -13.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall (the group when (A0&S)): at 1217 ps (the last slew interval) and 0.60 fF ngspice gives 6.49 ps, the table 5.69 ps (0.81 ps off); on the two load columns around it the table runs from 39.5 to -13.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/nand2_8 | accuracy/fall 41.21% > 25%; accuracy/rise 26.33% > 25%; offgrid/B->Y/negative_unate/cell_fall 10.06% (0.85 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 8.03% (0.79 ps) > 5% | make everything, 2026-12-17 | fall: signed medians delay -39.8%, transition -42.1%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 31.2% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -24.2%, transition -27.6%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.0% (reports/corners.md, Rows over the bound) -- B->Y cell_fall (the group when (A)): at 1217 ps (the last slew interval) and 4.02 fF ngspice gives 8.44 ps, the table 7.59 ps (0.85 ps off); on the two load columns around it the table runs from 41.6 to -12.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (B)): at 1217 ps (the last slew interval) and 4.02 fF ngspice gives -9.84 ps, the table -10.64 ps (0.79 ps off); on the two load columns around it the table runs from 32.6 to -33.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/nor3_2 | offgrid/C->Y/negative_unate/cell_fall 182.21% (0.97 ps) > 5% | make everything, 2026-12-17 | C->Y cell_fall (the group when (!A&!B)): at 1217 ps (the last slew interval) and 2.02 fF ngspice gives -0.53 ps, the table -1.50 ps (0.97 ps off); on the two load columns around it the table runs from 36.4 to -24.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/rc/nor3_2 | offgrid/C->Y/negative_unate/cell_fall 5.05% (0.93 ps) > 5% | make everything, 2026-12-17 | C->Y cell_fall (the group when (!A&!B)): at 1217 ps (the last slew interval) and 0.61 fF ngspice gives 18.36 ps, the table 17.44 ps (0.93 ps off); on the two load columns around it the table runs from 45.5 to 1.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay falls to near zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/o21ai_2 | offgrid/A2->Y/negative_unate/cell_fall 16.49% (0.87 ps) > 5%; offgrid/B1->Y/negative_unate/cell_fall 15.62% (0.99 ps) > 5% | make everything, 2026-12-17 | A2->Y cell_fall (the group when (!A1&B1)): at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 5.25 ps, the table 4.39 ps (0.87 ps off); on the two load columns around it the table runs from 39.5 to -14.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- B1->Y cell_fall (the group when (A1&A2)): at 1217 ps (the last slew interval) and 2.28 fF ngspice gives 6.31 ps, the table 5.32 ps (0.99 ps off); on the two load columns around it the table runs from 40.1 to -17.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 5.89% (0.79 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall (the group when (A1&A2)): at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 13.38 ps, the table 12.60 ps (0.79 ps off); on the two load columns around it the table runs from 42.0 to -3.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 6.2% (1.04 ps) > 5% | make everything, 2026-12-17 | B->Y cell_fall (the group when (!A)): at 1217 ps (the last slew interval) and 0.60 fF ngspice gives 16.72 ps, the table 15.69 ps (1.04 ps off); on the two load columns around it the table runs from 46.1 to -3.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ss_n40C_1v44/rc/a21oi_1 | accuracy/rise 17.94% > 10% | make everything, 2026-12-17 | rise: signed medians delay +16.3%, transition +19.9%; measured: C-only netlist (no R) 11.8%; plain netlist 8.0% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hdll/ss_n40C_1v44/rc/buf_1 | accuracy/rise 26.4% > 10% | make everything, 2026-12-17 | rise: signed medians delay +17.5%, transition +28.0%; measured: C-only netlist (no R) 22.1%; plain netlist 16.9% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hdll/ss_n40C_1v44/rc/inv_1 | accuracy/rise 45.99% > 10% | make everything, 2026-12-17 | rise: signed medians delay +37.4%, transition +47.6%; measured: C-only netlist (no R) 39.3%; plain netlist 24.8% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hdll/ss_n40C_1v44/plain/nand2_8 | accuracy/fall 29.89% > 25% | make everything, 2026-12-17 | fall: signed medians delay -23.5%, transition -32.0%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 23.3% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hdll/ss_n40C_1v44/rc/nor3_2 | accuracy/rise 18.87% > 10% | make everything, 2026-12-17 | rise: signed medians delay +18.1%, transition +19.4%; measured: C-only netlist (no R) 11.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound) |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/a211oi_1 | offgrid/C1->Y/negative_unate/cell_fall 42.72% (0.36 ps) > 5%; offgrid/B1->Y/negative_unate/cell_fall 19.11% (1.52 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 9.09% (1.11 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 5.38% (1.09 ps) > 5% | make everything, 2026-12-17 | C1->Y cell_fall (the group when (!A1&!A2&!B1)): at 348 ps (between index_1 values) and 1.65 fF ngspice gives -0.84 ps, the table -1.20 ps (0.36 ps off); on the two load columns around it the table runs from 19.0 to -146.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- B1->Y cell_fall (the group when (!A1&A2&!C1)): at 1217 ps (the last slew interval) and 9.14 fF ngspice gives 7.96 ps, the table 6.44 ps (1.52 ps off); on the two load columns around it the table runs from 68.8 to -32.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall (the group when (A1&!B1&!C1)): at 1217 ps (the last slew interval) and 4.61 fF ngspice gives 12.16 ps, the table 11.05 ps (1.11 ps off); on the two load columns around it the table runs from 65.0 to -20.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall (the group when (A2&!B1&!C1)): at 1217 ps (the last slew interval) and 4.61 fF ngspice gives 20.27 ps, the table 19.18 ps (1.09 ps off); on the two load columns around it the table runs from 67.5 to -10.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/a211oi_1 | offgrid/B1->Y/negative_unate/cell_fall 271.96% (1.20 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 18.59% (0.76 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 15.39% (0.79 ps) > 5%; offgrid/C1->Y/negative_unate/cell_fall 10.38% (1.68 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall (the group when (A1&!A2&!C1)): at 1217 ps (the last slew interval) and 4.61 fF ngspice gives -0.44 ps, the table -1.64 ps (1.20 ps off); on the two load columns around it the table runs from 61.2 to -35.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall (the group when (A2&!B1&!C1)): at 1217 ps (the last slew interval) and 0.59 fF ngspice gives 4.10 ps, the table 3.34 ps (0.76 ps off); on the two load columns around it the table runs from 52.1 to -19.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall (the group when (A1&!B1&!C1)): at 1217 ps (the last slew interval) and 0.59 fF ngspice gives -5.13 ps, the table -5.92 ps (0.79 ps off); on the two load columns around it the table runs from 50.9 to -30.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- C1->Y cell_fall (the group when (!A1&A2&!B1)): at 1217 ps (the last slew interval) and 9.14 fF ngspice gives 16.16 ps, the table 14.48 ps (1.68 ps off); on the two load columns around it the table runs from 76.5 to -25.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 130.85% (0.38 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 6.39% (1.21 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 348 ps (between index_1 values) and 1.90 fF ngspice gives -0.29 ps, the table -0.67 ps (0.38 ps off); on the two load columns around it the table runs from 19.1 to -138.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall (the group when (A1&!B1)): at 1217 ps (the last slew interval) and 5.98 fF ngspice gives 18.87 ps, the table 17.66 ps (1.21 ps off); on the two load columns around it the table runs from 68.6 to -14.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 78.24% (0.28 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 52.81% (0.78 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 12.64% (0.77 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 348 ps (between index_1 values) and 0.61 fF ngspice gives 0.36 ps, the table 0.08 ps (0.28 ps off); on the two load columns around it the table runs from 19.0 to -135.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall (the group when (A2&!B1)): at 1217 ps (the last slew interval) and 1.90 fF ngspice gives 1.48 ps, the table 0.70 ps (0.78 ps off); on the two load columns around it the table runs from 52.6 to -24.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall (the group when (A1&!B1)): at 1217 ps (the last slew interval) and 1.90 fF ngspice gives -6.08 ps, the table -6.84 ps (0.77 ps off); on the two load columns around it the table runs from 52.2 to -34.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/buf_1 | pincap/A 10.4% > 10%; offgrid/A->X/positive_unate/cell_rise 19.87% (0.60 ps) > 5% | make everything, 2026-12-17 | pincap/A -- A->X cell_rise: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 3.03 ps, the table 2.43 ps (0.60 ps off); on the two load columns around it the table runs from 55.7 to -19.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 15.98% (1.79 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 9.98 fF ngspice gives 11.21 ps, the table 9.42 ps (1.79 ps off); on the two load columns around it the table runs from 67.2 to -30.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/inv_1 | accuracy/rise 20.02% > 10%; offgrid/A->Y/negative_unate/cell_fall 14.34% (0.21 ps) > 5% | make everything, 2026-12-17 | rise: signed medians delay +20.8%, transition +17.1%; measured: C-only netlist (no R) 9.9%; plain netlist 9.0% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 348 ps (between index_1 values) and 0.63 fF ngspice gives -1.49 ps, the table -1.70 ps (0.21 ps off); on the two load columns around it the table runs from 15.7 to -115.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.38% (2.68 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 54.66 fF ngspice gives 41.91 ps, the table 39.24 ps (2.68 ps off); on the two load columns around it the table runs from 93.5 to -5.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/inv_4 | offgrid/A->Y/negative_unate/cell_fall 59.97% (0.27 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 348 ps (between index_1 values) and 3.45 fF ngspice gives -0.46 ps, the table -0.73 ps (0.27 ps off); on the two load columns around it the table runs from 17.2 to -115.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/mux2i_1 | accuracy/fall 25.66% > 25%; offgrid/A1->Y/negative_unate/cell_fall 24.49% (1.31 ps) > 5%; offgrid/A0->Y/negative_unate/cell_fall 24.42% (1.31 ps) > 5%; offgrid/S->Y/negative_unate/cell_fall 6.71% (1.17 ps) > 5%; offgrid/S->Y/positive_unate/cell_rise 6.54% (0.44 ps) > 5% | make everything, 2026-12-17 | fall: signed medians delay -26.3%, transition -25.4%; measured: with C (Magic C-only) 19.1% (reports/corners.md, Rows over the bound) -- A1->Y cell_fall (the group when (A0&S)): at 1217 ps (the last slew interval) and 5.74 fF ngspice gives 5.36 ps, the table 4.05 ps (1.31 ps off); on the two load columns around it the table runs from 62.0 to -31.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A0->Y cell_fall (the group when (A1&!S)): at 1217 ps (the last slew interval) and 5.74 fF ngspice gives 5.36 ps, the table 4.05 ps (1.31 ps off); on the two load columns around it the table runs from 62.0 to -31.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- S->Y cell_fall (the group when (!A0&A1)): at 1217 ps (the last slew interval) and 5.74 fF ngspice gives 17.42 ps, the table 16.25 ps (1.17 ps off); on the two load columns around it the table runs from 67.3 to -15.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- S->Y cell_rise (the group when (A0&!A1)): at 1217 ps (the last slew interval) and 0.60 fF ngspice gives -6.69 ps, the table -7.12 ps (0.44 ps off); on the two load columns around it the table runs from 67.4 to -32.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/mux2i_1 | pincap/S 10.67% > 10%; offgrid/A1->Y/negative_unate/cell_fall 52.11% (0.80 ps) > 5%; offgrid/A0->Y/negative_unate/cell_fall 33.66% (0.94 ps) > 5%; offgrid/S->Y/negative_unate/cell_fall 19.6% (0.71 ps) > 5% | make everything, 2026-12-17 | pincap/S -- A1->Y cell_fall (the group when (!A0&S)): at 1217 ps (the last slew interval) and 0.60 fF ngspice gives -1.54 ps, the table -2.34 ps (0.80 ps off); on the two load columns around it the table runs from 49.7 to -25.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A0->Y cell_fall (the group when (!A1&!S)): at 1217 ps (the last slew interval) and 1.86 fF ngspice gives 2.80 ps, the table 1.86 ps (0.94 ps off); on the two load columns around it the table runs from 56.8 to -25.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- S->Y cell_fall (the group when (!A0&A1)): at 1217 ps (the last slew interval) and 1.86 fF ngspice gives -3.62 ps, the table -4.33 ps (0.71 ps off); on the two load columns around it the table runs from 54.4 to -31.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/nand2_8 | accuracy/fall 44.91% > 25%; accuracy/rise 28.86% > 25%; offgrid/B->Y/negative_unate/cell_fall 15.7% (0.18 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 7.44% (0.20 ps) > 5% | make everything, 2026-12-17 | fall: signed medians delay -46.5%, transition -43.3%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 36.4% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -26.7%, transition -30.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.9% (reports/corners.md, Rows over the bound) -- B->Y cell_fall (the group when (A)): at 348 ps (between index_1 values) and 4.02 fF ngspice gives -1.16 ps, the table -1.34 ps (0.18 ps off); on the two load columns around it the table runs from 17.1 to -109.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (B)): at 348 ps (between index_1 values) and 4.02 fF ngspice gives -2.72 ps, the table -2.92 ps (0.20 ps off); on the two load columns around it the table runs from 14.3 to -104.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/nand2_8 | accuracy/rise 10.5% > 10%; offgrid/B->Y/negative_unate/cell_fall 60.14% (1.13 ps) > 5% | make everything, 2026-12-17 | rise: signed medians delay -10.6%, transition -10.3%; measured: C-only netlist (no R) 21.9%; plain netlist 28.8% (reports/corners.md, Rows over the bound) -- B->Y cell_fall (the group when (A)): at 1217 ps (the last slew interval) and 24.02 fF ngspice gives -1.88 ps, the table -3.02 ps (1.13 ps off); on the two load columns around it the table runs from 56.2 to -35.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/nand4_1 | offgrid/C->Y/negative_unate/cell_fall 15.45% (0.75 ps) > 5% | make everything, 2026-12-17 | C->Y cell_fall (the group when (A&B&D)): at 1217 ps (the last slew interval) and 2.30 fF ngspice gives 4.83 ps, the table 4.09 ps (0.75 ps off); on the two load columns around it the table runs from 52.7 to -20.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/nand4_1 | offgrid/C->Y/negative_unate/cell_fall 5.99% (0.50 ps) > 5% | make everything, 2026-12-17 | C->Y cell_fall (the group when (A&B&D)): at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 8.35 ps, the table 7.85 ps (0.50 ps off); on the two load columns around it the table runs from 53.9 to -11.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/nor3_2 | offgrid/B->Y/negative_unate/cell_fall 52.94% (0.31 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 21.06% (1.42 ps) > 5%; offgrid/C->Y/negative_unate/cell_fall 5.66% (1.63 ps) > 5% | make everything, 2026-12-17 | B->Y cell_fall (the group when (!A&!C)): at 348 ps (between index_1 values) and 0.61 fF ngspice gives 0.58 ps, the table 0.27 ps (0.31 ps off); on the two load columns around it the table runs from 17.8 to -136.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (!B&!C)): at 1217 ps (the last slew interval) and 14.93 fF ngspice gives 6.74 ps, the table 5.32 ps (1.42 ps off); on the two load columns around it the table runs from 65.3 to -31.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- C->Y cell_fall (the group when (!A&!B)): at 1217 ps (the last slew interval) and 14.93 fF ngspice gives -28.76 ps, the table -30.39 ps (1.63 ps off); on the two load columns around it the table runs from 53.3 to -76.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/nor3_2 | offgrid/C->Y/negative_unate/cell_fall 32.84% (1.73 ps) > 5%; offgrid/B->Y/negative_unate/cell_fall 8.79% (1.62 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 8.29% (1.05 ps) > 5% | make everything, 2026-12-17 | C->Y cell_fall (the group when (!A&!B)): at 1217 ps (the last slew interval) and 14.93 fF ngspice gives -5.28 ps, the table -7.02 ps (1.73 ps off); on the two load columns around it the table runs from 66.9 to -51.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- B->Y cell_fall (the group when (!A&!C)): at 1217 ps (the last slew interval) and 14.93 fF ngspice gives 18.47 ps, the table 16.85 ps (1.62 ps off); on the two load columns around it the table runs from 76.8 to -22.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (!B&!C)): at 1217 ps (the last slew interval) and 6.71 fF ngspice gives -12.65 ps, the table -13.70 ps (1.05 ps off); on the two load columns around it the table runs from 52.5 to -47.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 54.76% (0.26 ps) > 5%; offgrid/A1->Y/negative_unate/cell_fall 40.05% (1.02 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 5.47% (2.08 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall (the group when (A1&A2)): at 348 ps (between index_1 values) and 2.28 fF ngspice gives 0.48 ps, the table 0.22 ps (0.26 ps off); on the two load columns around it the table runs from 16.7 to -106.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall (the group when (!A2&B1)): at 1217 ps (the last slew interval) and 8.40 fF ngspice gives -2.55 ps, the table -3.57 ps (1.02 ps off); on the two load columns around it the table runs from 56.7 to -36.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall (the group when (!A1&B1)): at 1217 ps (the last slew interval) and 20.00 fF ngspice gives 38.01 ps, the table 35.93 ps (2.08 ps off); on the two load columns around it the table runs from 91.0 to -6.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 2113.46% (1.07 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 16.53% (1.23 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall (the group when (A1&A2)): at 1217 ps (the last slew interval) and 8.40 fF ngspice gives 0.05 ps, the table -1.02 ps (1.07 ps off); on the two load columns around it the table runs from 53.1 to -32.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall (the group when (!A1&B1)): at 1217 ps (the last slew interval) and 8.40 fF ngspice gives -7.41 ps, the table -8.64 ps (1.23 ps off); on the two load columns around it the table runs from 62.3 to -46.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 51.84% (0.25 ps) > 5%; offgrid/A->Y/positive_unate/cell_rise 33.17% (0.69 ps) > 5%; offgrid/B->Y/positive_unate/cell_rise 14.82% (0.53 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 7.08% (1.16 ps) > 5% | make everything, 2026-12-17 | B->Y cell_fall (the group when (!A)): at 348 ps (between index_1 values) and 0.60 fF ngspice gives -0.48 ps, the table -0.73 ps (0.25 ps off); on the two load columns around it the table runs from 19.4 to -132.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_rise (the group when (B)): at 1217 ps (the last slew interval) and 1.87 fF ngspice gives 2.07 ps, the table 1.38 ps (0.69 ps off); on the two load columns around it the table runs from 55.8 to -21.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- B->Y cell_rise (the group when (A)): at 1217 ps (the last slew interval) and 0.60 fF ngspice gives -3.56 ps, the table -4.09 ps (0.53 ps off); on the two load columns around it the table runs from 45.1 to -23.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (!B)): at 1217 ps (the last slew interval) and 5.79 fF ngspice gives 16.38 ps, the table 15.22 ps (1.16 ps off); on the two load columns around it the table runs from 67.4 to -17.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/xnor2_1 | pincap/B 10.83% > 10%; offgrid/B->Y/negative_unate/cell_fall 8.98% (1.36 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 7.15% (0.68 ps) > 5% | make everything, 2026-12-17 | pincap/B -- B->Y cell_fall (the group when (!A)): at 1217 ps (the last slew interval) and 5.79 fF ngspice gives 15.15 ps, the table 13.79 ps (1.36 ps off); on the two load columns around it the table runs from 73.5 to -22.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (!B)): at 1217 ps (the last slew interval) and 1.87 fF ngspice gives -9.51 ps, the table -10.19 ps (0.68 ps off); on the two load columns around it the table runs from 52.1 to -38.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |

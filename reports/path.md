@@ -1,6 +1,6 @@
 # Release 3: the four-stage path
 
-`jaggedpin path` writes this file; this one by `jaggedpin path`, 2026-12-17. sky130_fd_sc_hd tt_025C_1v80, rc (Magic R+C) netlists, ngspice, thresholds from the corner header (delay 50%/50%, transition 20-80%, derate 1). Every figure is from our own ngspice runs or computed from kit files, and names its run; the specification's bound: 10% of the whole-path ngspice figure.
+Written by `jaggedpin path`, 2026-12-17 (`make path` runs it). sky130_fd_sc_hd tt_025C_1v80, rc (Magic R+C) netlists, ngspice, thresholds from the corner header (delay 50%/50%, transition 20-80%, derate 1). Every figure is from our own ngspice runs or computed from kit files, and names its run; the specification's bound: 10% of the whole-path ngspice figure.
 
 ## The path's models
 
@@ -16,7 +16,7 @@ OpenSTA times the path on models of the written library only. Every model this s
 
 - pin capacitance rc, 6 pins of the written models, median |error|: 1.25% (signed median +1.3%) (bound 10%) pass
 
-**OpenSTA on the path: not run** (`jaggedpin path`, 2026-12-17): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 FAIL (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_2 FAIL (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5%). Judged as `notrun/path/sky130_fd_sc_hd/tt_025C_1v80`: FAIL (notrun/path/sky130_fd_sc_hd/tt_025C_1v80: cannot run (stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 FAIL (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_2 FAIL (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5%)) and is not a row of GAPS.md). The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and the whole-path ngspice run use no Liberty and run.
+**OpenSTA on the path: not run** (`jaggedpin path`, 2026-12-17): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 FAIL (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_2 FAIL (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5%). Judged as `notrun/path/sky130_fd_sc_hd/tt_025C_1v80`: FAIL: not run, and GAPS.md has no notrun row for it. The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and the whole-path ngspice run use no Liberty and run.
 
 ## Sizing
 
@@ -85,7 +85,7 @@ In ngspice the fitted sizing's path is faster on rise (-3.3%), slower on fall (+
 Per stage (ps): ngspice in the path; the effort terms tau (g h + p), fitted and textbook, h = C_out / C_in in the effort study's units (input charge until settled, flow.EFFORT_WINDOW). `jaggedpin path`, 2026-12-17.
 
 | stage | cell | edge out | ngspice | effort (fitted) | effort (textbook) | h |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | u1 (rise in) | inv_1 | fall | 37.2 | 49.5 | 51.8 | 1.952 |
 | u2 (rise in) | nand3_2 | rise | 56.9 | 54.1 | 119.1 | 0.992 |
 | u3 (rise in) | nor2_2 | fall | 39.9 | 40.2 | 64.4 | 1.003 |
@@ -107,8 +107,8 @@ Not run: the wire is timed by OpenSTA with our SPEF on our Liberty of the stage 
 
 The path gate (studies/path/gates.py: each figure against the whole-path ngspice run within 10%, an accuracy figure of no one model, never a GAPS.md row) and OpenSTA's run on the written library (`jaggedpin path`, 2026-12-17):
 
-- path hd tt_025C_1v80: OpenSTA on the written library (Liberty, SDF, SPEF): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 FAIL (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_2 FAIL (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5%) (bound > 1): FAIL. notrun/path/sky130_fd_sc_hd/tt_025C_1v80: cannot run (stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 FAIL (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_2 FAIL (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5%)) and is not a row of GAPS.md
+- path hd tt_025C_1v80: OpenSTA on the written library (Liberty, SDF, SPEF): FAIL: not run, and GAPS.md has no notrun row for it (the path's models above)
 - path hd tt_025C_1v80 rise: effort (fitted g, p, tau) vs ngspice: 8.40% (+8.40%: 228.1 ps vs 210.4 ps) (bound 10%): pass
 - path hd tt_025C_1v80 fall: effort (fitted g, p, tau) vs ngspice: 1.76% (-1.76%: 297.8 ps vs 303.1 ps) (bound 10%): pass
 
-Run time (`jaggedpin path`, 2026-12-17): 4 s in all (ngspice path run 1.7 s; cells not yet characterised are characterised, and models not yet played back off the grid are played back, first).
+Run time (`jaggedpin path`, 2026-12-17): 5 s in all (ngspice path run 2.1 s; cells not yet characterised are characterised, and models not yet played back off the grid are played back, first).
