@@ -99,26 +99,40 @@ def cmd_cells(a) -> None:
 
 
 def cmd_library(a) -> None:
-    """reports/library.md and .csv; the characterised cells merged and checked in OpenSTA and Yosys.
-    Exit 1 when a cell failed and GAPS.md has no row for it."""
+    """reports/library.md and .csv; every characterised model judged by its accuracy gates (report.written:
+    its off-grid playback, `make library` runs it, and the shipped tables); the written libraries merged
+    (without the models GAPS.md leaves out) and checked in OpenSTA and Yosys.  Exit 1 when a cell failed
+    with no row in GAPS.md, or a model misses a gate and is not left out."""
     from .check import libcheck
     from .liberty.merge import merge
-    from .report import library
+    from .report import accuracy, bounds, library, written
     build = Path(a.build)
     library.require_run(a.lib, a.corner, a.netlist, build)
     done = library.table(a.lib, a.corner, a.netlist, build)
+    bounded = [k for k in a.netlist if k in bounds.ACCURACY]
+    verdicts = []
+    for kind in bounded:      # each kind's characterised models, judged before anything is written
+        ok = [f"{a.lib}__{c}" for c in library.characterised(done, kind)]
+        points = accuracy.load_points(ok, a.lib, a.corner, [kind], build)
+        vs = written.model_verdicts(points, written.read_offgrid(ok, a.lib, a.corner, [kind], build), a.corner)
+        verdicts += vs + written.unjudged(vs, ok, a.lib, a.corner, [kind])
     notes = []
-    for kind in a.netlist:   # each kind's library holds the cells characterised from that kind
+    for kind in a.netlist:   # each kind's library holds the cells characterised from that kind, not left out
         ok = [f"{a.lib}__{c}" for c in library.characterised(done, kind)]
         path = merge(ok, a.lib, a.corner, kind, build)
-        good = libcheck.check_libraries([path], build, a.lib, a.corner, log=notes.append)
-        notes.append(f"{path.name}: {len(ok)} cells, {'clean' if good else 'PROBLEMS (above)'}")
+        good = libcheck.check_libraries([path], build, a.lib, a.corner, log=notes.append,
+                                        cells=ok if kind in bounded else None)
+        notes.append(f"{path.name}: {len(ok)} cells characterised, {'clean' if good else 'PROBLEMS (above)'}")
     res = library.write(a.lib, a.corner, a.netlist, build, Path(a.reports), notes)
     print("\n".join(notes))
+    failed = [v for v in verdicts if not v.ok]
+    print("\n".join(f"{v.check}: {v.figure_text} (bound {v.bound.text()}) {v.result}  {v.message}" for v in failed))
     if a.gap_rows:
         print("\n".join(library.gap_rows(res["table"], a.lib, a.corner, a.netlist)))
-    if res["unlisted"]:
-        print(f"jaggedpin: cells failed with no row in GAPS.md: {', '.join(res['unlisted'])}", file=sys.stderr)
+        print("\n".join(written.left_out_rows(verdicts, f"make library, {a.corner}")))
+    if res["unlisted"] or failed:
+        print(f"jaggedpin: cells failed with no row in GAPS.md: {', '.join(res['unlisted']) or 'none'}; models that "
+              f"miss a gate and are not left out: {len({v.model for v in failed})}", file=sys.stderr)
         raise SystemExit(1)
 
 
@@ -251,23 +265,17 @@ def cmd_drive(a) -> None:
 
 def cmd_pincap(a) -> None:
     """reports/pincap.md: each pin-capacitance window against the shipped values and, through OpenSTA
-    on random chains, against whole-path ngspice."""
+    on random chains, against whole-path ngspice: a study and its score, not a gate."""
     from .arcs import capacitance
     from .check import chains
     from .studies import pincap
     res = pincap.run(a.cells or list(pincap.CELLS), a.lib, a.corner, Path(a.build), a.chains, a.seed, a.jobs)
     print(res["table"].to_string(index=False))
     print(pincap.write(res, report_dir(Path(a.reports), a.lib, a.corner)))
-    # the chains gate on the chosen window, for the run GAPS.md's pincap-chains rows measured (the defaults)
-    if (a.cells, a.chains, a.seed, a.lib, a.corner) != ([], pincap.N_CHAINS, pincap.SEED, kit.DEFAULT_LIB, kit.DEFAULT_CORNER):
-        print("pincap: not the default run, so not judged against GAPS.md's pincap-chains rows")
-        return
-    verdicts = chains.verdicts(res["errors"][capacitance.WINDOW], a.corner, a.lib,
-                               f"pincap chains ({a.chains} x rise/fall, seed {a.seed})", prefix="pincap-chains")
-    for v in verdicts:
-        print(f"{v.check}: {v.figure_text} (bound {v.bound.text()}) {v.result}" + (f"  {v.message}" if v.message else ""))
-    if not all(v.ok for v in verdicts):
-        raise SystemExit(1)
+    # chains drawn with a seed: a score, never a gate (the gate runs the committed chains, tests/test_release.py)
+    s = chains.summary(res["errors"][capacitance.WINDOW])
+    print(f"score of window {capacitance.WINDOW} (seed {a.seed}, {a.chains} chains x rise/fall, not a gate): worst "
+          f"|error| {s['worst_abs_pct']:.2f}% ({s['worst_pct']:+.2f}%), median {s['median_abs_pct']:.2f}%")
 
 
 def cmd_chains(a) -> None:

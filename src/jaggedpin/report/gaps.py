@@ -23,7 +23,7 @@ from pathlib import Path
 from ..errors import JaggedpinError
 
 ROOT = Path(__file__).resolve().parents[3]
-# JAGGEDPIN_GAPS: another copy of the list to judge by (the check: every measured value
+# JAGGEDPIN_GAPS: another copy of the list to judge by (a check: every measured value
 # lowered by one point, `jaggedpin gaps --lowered 1`, must fail every gapped figure)
 GAPS = Path(os.environ.get("JAGGEDPIN_GAPS") or ROOT / "GAPS.md")
 COLUMNS = ("id", "figure", "bound", "measured", "reason", "owner")

@@ -140,7 +140,7 @@ def not_listed(df: pd.DataFrame, lib: str, corner: str, kinds: list[str]) -> lis
 
 
 def within(df: pd.DataFrame, kind: str, edge: str) -> pd.Series:
-    """Cells within the mission bound (none for a kind without one: c, C-only, is a diagnostic)."""
+    """Cells within the specification's bound (none for a kind without one: c, C-only, is a diagnostic)."""
     col = f"{kind}_{edge}_med_err_pct"
     return df[col] <= BOUND[kind] if col in df and kind in BOUND else pd.Series(False, index=df.index)
 
@@ -188,10 +188,9 @@ def histogram(df: pd.DataFrame, kinds: list[str], path: Path) -> Path:
 
 
 def gap_rows(df: pd.DataFrame, lib: str, corner: str, kinds: list[str]) -> list[str]:
-    """GAPS.md rows for what the table shows unmet and GAPS.md lacks: each cell that failed (its
-    recorded error) and each cell and edge over the mission bound (its own signed medians, rc and
-    plain, as measured)."""
-    from .accuracy import gap_id as accuracy_id
+    """GAPS.md rows for each cell that failed (its recorded error) and GAPS.md lacks.  The models that
+    miss an accuracy gate get rows of the left-out section (report.written.left_out_rows, which
+    `jaggedpin library --gap-rows` prints after these)."""
     listed = {g.id for g in gaps.read()}
     out = []
     owner = "issue 12; make library (reports/library.md)"
@@ -205,18 +204,6 @@ def gap_rows(df: pd.DataFrame, lib: str, corner: str, kinds: list[str]) -> list[
                 if gid not in listed:
                     out.append(f"| {gid} | {d.cell} characterised from the {kind} netlist | characterised | failed | "
                                f"{err[:300].replace('|', '/')} | {owner} |")
-            for edge in ("rise", "fall"):
-                med = d.get(f"{kind}_{edge}_med_err_pct")
-                if kind not in BOUND or med is None or pd.isna(med) or med <= BOUND[kind]:
-                    continue
-                gid = accuracy_id(corner, name, kind, edge)
-                if gid in listed:
-                    continue
-                signed = "; ".join(f"{k} {d.get(f'{k}_{edge}_signed_pct'):+.1f}%" for k in kinds
-                                   if pd.notna(d.get(f"{k}_{edge}_signed_pct")))
-                out.append(f"| {gid} | median abs error vs shipped, {d.cell} {kind} {edge} | {BOUND[kind]:.0f}% | "
-                           f"{med:.1f}% | measured signed medians of this cell and edge: {signed} (the library's "
-                           f"{edge} bias, reports/library.md; its cause is measured under issue 12) | {owner} |")
     return out
 
 
@@ -239,7 +226,7 @@ def write(lib: str, corner: str, kinds: list[str], build: Path, reports: Path, c
              "## Cells by class", "",
              md_table(df.groupby("class").agg(cells=("cell", "size"),
                                               ok=("status", lambda s: int((s == "ok").sum()))).reset_index()), "",
-             "## The mission bound per edge", ""]
+             "## The specification's bound per edge", ""]
     for kind in (k for k in kinds if k in BOUND):
         for edge in ("rise", "fall"):
             col = f"{kind}_{edge}_med_err_pct"

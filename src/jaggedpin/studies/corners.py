@@ -2,7 +2,7 @@
 
 Reads what characterize, compare and effort wrote under build/ and reports/, and the shipped tables
 (comparison only); simulates nothing but `variant_errors`:
-* `miss_table`: every row over the mission bound with what was measured about it (the kit's side
+* `miss_table`: every row over the specification's bound with what was measured about it (the kit's side
   state, the C-only and plain netlists);
 * `side_state_match`: which side state a shipped table matches, per corner (hd has no `when`);
 * `same_pmos_consistency`: the kit's own same-device slopes per corner, and inv_1's share;
@@ -232,13 +232,13 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
                 s = sub[sub.corner == c]
                 if len(s):
                     L.append(f"- {c}: {int(s.within_bound.eq(True).sum())} of {len(s)} (cell, netlist, edge) rows within the "
-                             f"mission bound; rc rows median of medians "
+                             f"specification's bound; rc rows median of medians "
                              f"{s[s.netlist == 'rc'].median_abs_err_pct.median():.1f}%.")
             L += [""]
     misses = pd.concat([miss_table(build, lib, c) for lib in libs for c in corners], ignore_index=True)
     if len(misses):
         L += ["## Rows over the bound and what was measured about them", "",
-              "Each row over the mission bound, with the same statistic recomputed three ways from our own runs: "
+              "Each row over the specification's bound, with the same statistic recomputed three ways from our own runs: "
               "`with_kit_side_state_pct` takes, per arc, the side state whose cell_* error against the shipped "
               "table is nearest zero (ours holds the slowest state, as a Liberty must; `side_states_differ` names "
               "the arcs where the kit's state is not the slowest); `c_netlist_pct` uses the Magic C-only netlist "
@@ -491,7 +491,7 @@ def c_models(build: Path, cells_corners: list[tuple[str, str, str]], jobs: int =
 
 
 def miss_table(build: Path, lib: str, corner: str) -> pd.DataFrame:
-    """Every (cell, netlist, edge) row over the mission bound at (lib, corner), with what was measured
+    """Every (cell, netlist, edge) row over the specification's bound at (lib, corner), with what was measured
     about it: the same statistic with the side state the kit's table matches best (per arc, by its
     cell_* error), with the Magic C-only netlist (no R: the resistance's share; characterised here
     where the build lacks it), and the plain netlist."""

@@ -144,7 +144,7 @@ def device_scale(points: pd.DataFrame) -> pd.DataFrame:
 def scaled_errors(points: pd.DataFrame, scale: pd.DataFrame) -> pd.DataFrame:
     """Per netlist kind and edge: the cells' median |error| as measured and with every point divided
     by its stage's scale (a finding: what one scale per device explains), and how many cells are
-    within the mission bound either way."""
+    within the specification's bound either way."""
     from ..report.accuracy import BOUND
     m = points.merge(scale[["netlist", "edge", "stage", "scale"]], on=["netlist", "edge", "stage"])
     m["err_scaled"] = (m.ours / m.scale - m.shipped) / m.shipped.abs() * 100.0

@@ -32,7 +32,8 @@ CELLS = ("inv_1", "inv_4", "nand2_8", "nand4_1", "nor3_2", "a21oi_1", "o21ai_2",
          "a2111oi_0", "buf_1")
 N_CHAINS = 40           # the run reports/pincap.md and GAPS.md's pincap-chains rows measured
 SEED = 12
-GOALS = {"cap_median_pct": 10.0, "chain_worst_pct": 5.0, "chain_median_pct": 2.0}   # the issue's
+# the specification's bounds (report.bounds.PINCAP and CHAINS), against which a window is scored here
+GOALS = {"cap_median_pct": 10.0, "chain_worst_pct": 5.0, "chain_median_pct": 2.0}
 WHAT = {"settle": "input ramp start -> output settled within 1% (the window before this study)",
         "out50": "input ramp start -> output threshold crossing (or ramp end, if later)",
         "ramp": "input ramp start -> its end (CharLib's charge_integration)",
@@ -283,7 +284,7 @@ def write(res: dict, reports: Path | str) -> Path:
         "  OpenSTA), an ideal input ramp whose transition OpenSTA is given. Figure: OpenSTA's arrival over the",
         "  whole-path ngspice delay of the same netlists, rising and falling input, "
         f"{2 * n} paths per window; the same ngspice runs for every window.",
-        f"- Goals (issue 12): pin capacitance within {GOALS['cap_median_pct']:.0f}% median of the shipped; chains "
+        f"- Goals (the specification's bounds; this study is a score, not a gate: its chains are drawn with a seed): pin capacitance within {GOALS['cap_median_pct']:.0f}% median of the shipped; chains "
         f"within {GOALS['chain_worst_pct']:.0f}% worst and {GOALS['chain_median_pct']:.0f}% median.",
         "",
         "## Windows",

@@ -10,13 +10,13 @@ OpenSTA times the path on models of the written library only. Every model this s
 |---|---|---|---|---|
 | inv_1 | textbook u1, fitted u1 | left out | accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5% | characterised 2026-12-17, played back off the grid 2026-12-17 |
 | nand3_2 | textbook u2, fitted u2 | written | none | characterised 2026-12-17, played back off the grid 2026-12-17 |
-| nor2_2 | textbook u3, fitted u3 | FAIL | offgrid/B->Y/negative_unate/cell_fall 11.84% > 5% | characterised 2026-12-17, played back off the grid 2026-12-17 |
-| inv_2 | textbook u4 | FAIL | accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5% | characterised 2026-12-17, played back off the grid 2026-12-17 |
+| nor2_2 | textbook u3, fitted u3 | left out | offgrid/B->Y/negative_unate/cell_fall 11.84% > 5% | characterised 2026-12-17, played back off the grid 2026-12-17 |
+| inv_2 | textbook u4 | left out | accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5% | characterised 2026-12-17, played back off the grid 2026-12-17 |
 | inv_4 | fitted u4 | left out | offgrid/A->Y/negative_unate/cell_fall 11.41% > 5% | characterised 2026-12-17, played back off the grid 2026-12-17 |
 
-- pin capacitance rc, 6 pins of the written models, median |error|: 1.25% (signed median +1.3%) (bound 10%) pass
+- pin capacitance rc, 3 pins of the written models, median |error|: 1.23% (signed median +1.2%) (bound 10%) pass
 
-**OpenSTA on the path: not run** (`jaggedpin path`, 2026-12-17): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 FAIL (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_2 FAIL (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5%). Judged as `notrun/path/sky130_fd_sc_hd/tt_025C_1v80`: FAIL: not run, and GAPS.md has no notrun row for it. The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and the whole-path ngspice run use no Liberty and run.
+**OpenSTA on the path: not run** (`jaggedpin path`, 2026-12-17): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 left out (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_2 left out (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5%). Judged as `notrun/path/sky130_fd_sc_hd/tt_025C_1v80`: not run (GAPS.md): GAPS.md lists it. The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and the whole-path ngspice run use no Liberty and run.
 
 ## Sizing
 
@@ -78,7 +78,7 @@ The fitted sizing's path (inv_1 -> nand3_2 -> nor2_2 -> inv_4), same driver and 
 | ngspice, whole path | 203.5 | | 336.2 | |
 | effort, fitted g/p/tau | 217.3 | +6.8% | 323.9 | -3.7% |
 
-OpenSTA on this path's Liberty: not run (a reported figure, not gated): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 FAIL (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_4 left out (offgrid/A->Y/negative_unate/cell_fall 11.41% > 5%).
+OpenSTA on this path's Liberty: not run (a reported figure, not gated): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 left out (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_4 left out (offgrid/A->Y/negative_unate/cell_fall 11.41% > 5%).
 
 In ngspice the fitted sizing's path is faster on rise (-3.3%), slower on fall (+10.9%) than the textbook sizing's.
 
@@ -107,8 +107,8 @@ Not run: the wire is timed by OpenSTA with our SPEF on our Liberty of the stage 
 
 The path gate (studies/path/gates.py: each figure against the whole-path ngspice run within 10%, an accuracy figure of no one model, never a GAPS.md row) and OpenSTA's run on the written library (`jaggedpin path`, 2026-12-17):
 
-- path hd tt_025C_1v80: OpenSTA on the written library (Liberty, SDF, SPEF): FAIL: not run, and GAPS.md has no notrun row for it (the path's models above)
+- path hd tt_025C_1v80: OpenSTA on the written library (Liberty, SDF, SPEF): not run (GAPS.md): GAPS.md lists it (the path's models above)
 - path hd tt_025C_1v80 rise: effort (fitted g, p, tau) vs ngspice: 8.40% (+8.40%: 228.1 ps vs 210.4 ps) (bound 10%): pass
 - path hd tt_025C_1v80 fall: effort (fitted g, p, tau) vs ngspice: 1.76% (-1.76%: 297.8 ps vs 303.1 ps) (bound 10%): pass
 
-Run time (`jaggedpin path`, 2026-12-17): 5 s in all (ngspice path run 2.1 s; cells not yet characterised are characterised, and models not yet played back off the grid are played back, first).
+Run time (`jaggedpin path`, 2026-12-17): 8 s in all (ngspice path run 2.2 s; cells not yet characterised are characterised, and models not yet played back off the grid are played back, first).
