@@ -126,6 +126,25 @@ def test_multi_output_cells_left_out_of_abc(tmp_path):
 
 # --- the Liberty against direct transistor-level runs, at points no table saw -----------------
 
+def test_committed_sample_holds_only_models_that_pass(release, summary):
+    """samples/ (make sample: a merged rc library committed as an example) holds only models of make's
+    cells that GAPS.md does not leave out and that pass every gate in this run; the models left out of it
+    are named in its header."""
+    from jaggedpin.liberty.merge import written
+    from jaggedpin.report import written as w
+    sample = next((Path(__file__).parents[1] / "samples").glob(f"jaggedpin_{LIB}__{CORNER}.lib"))
+    held = [m.name for m in read_models(sample)]
+    assert held and set(held) <= set(SAMPLE), sorted(set(held) - set(SAMPLE))
+    kept, dropped = written(held, LIB, CORNER, "rc")
+    points = accuracy.load_points(held, LIB, CORNER, ["rc"], release.build)
+    vs = w.model_verdicts(points, w.read_offgrid(held, LIB, CORNER, ["rc"], release.build), CORNER)
+    bad = [f"{v.model} {v.gate}: {v.status}" for v in vs if v.model and v.status != "pass"]
+    ok = not dropped and not bad and "left out (Left out of the written libraries, GAPS.md)" in sample.read_text()[:4000]
+    summary("samples/ holds only passing models", f"{len(held)} models", "0 left out, 0 misses", ok)
+    assert not dropped and not bad, (dropped, bad)
+    assert "left out (Left out of the written libraries, GAPS.md)" in sample.read_text()[:4000]
+
+
 @pytest.fixture(scope="session")
 def offgrid(release):
     """The off-grid playback of every sample cell and both netlist kinds (each per-cell Liberty file
