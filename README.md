@@ -14,22 +14,31 @@ make test     # the tests (CI: .ci/run runs `make`, then this); reuses what `mak
               # summary table and the unmet list (GAPS.md)
 ```
 
-`make` runs a job per core (`make -jN` chooses; one ngspice run per job). It characterises eleven
-hd cells (the ten of the brief and buf_1, which Yosys's abc needs) at tt_025C_1v80 from two
-netlists each: `rc` (Magic-extracted R and C, the default) and `plain` (the kit's netlist, no
-parasitics). It writes
+`make` runs a job per core (`make -jN` chooses; one ngspice run per job). It characterises
+seventeen hd cells at tt_025C_1v80 (the Makefile's CELLS: the ten of the specification, buf_1,
+dfxtp_1, nand2_1, and clkinvlp_4, buf_2, and2_1 and dfxtp_2: an inverter, a buffer, a two-input
+gate and a flop that meet every accuracy gate, which Yosys's abc and the counter need once inv_1,
+buf_1 and dfxtp_1 are left out, below) from two netlists each: `rc` (Magic-extracted R and C, the
+default) and `plain` (the kit's netlist, no parasitics), plays each cell's Liberty back against
+ngspice at off-grid points (`make offgrid`, `jaggedpin verify`), and judges every model's accuracy
+gates (`jaggedpin compare`). It writes
 
 - `build/netlists/sky130_fd_sc_hd/<cell>.{plain,c,rc}.spice`
-- `build/lib/sky130_fd_sc_hd__tt_025C_1v80/<cell>.lib` (rc) and `...tt_025C_1v80.plain/<cell>.lib`
-- `build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib` and `....plain.lib` (merged; a copy of the rc one
-  is committed under `samples/` for six of the cells, `make sample`)
+- `build/lib/sky130_fd_sc_hd__tt_025C_1v80/<cell>.lib` (rc) and `...tt_025C_1v80.plain/<cell>.lib`,
+  each with `<cell>.offgrid.csv` (its off-grid playback)
+- `build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib` and `....plain.lib`: the written libraries, which
+  hold only the models that meet every accuracy gate (8 of 17 rc, 5 of 17 plain in `make` of
+  2026-12-17); the others are left out, named in each file's header and listed in GAPS.md. A copy of
+  the rc one is committed under `samples/` for ten of the cells asked for (seven written), `make sample`
 - `reports/accuracy.csv`, `reports/release1.md`, `reports/findings.md`, `reports/errors_*.png`,
   `reports/netlists.md` (`jaggedpin compare`, `jaggedpin netlists`)
 - `reports/effort.*` (`make effort`), `reports/path.md` (`make path`), `reports/elmore.md` (`make elmore`);
   each study leaves a stamp in `build/done/` and runs again when its sources change.
 
-It checks both libraries with OpenSTA and Yosys (`jaggedpin check`: no Warning/Error line, a path
-through every cell, abc maps an adder and a comparator onto our cells only). A rerun does only
+It checks both libraries with OpenSTA and Yosys (`jaggedpin check`: each holds exactly the cells asked
+for that GAPS.md does not leave out, no Warning/Error line, a path through every cell, abc maps an
+adder and a comparator onto our cells only, the counter is mapped onto a flop and timed, or it cannot
+run because the library has no flop, which GAPS.md must list). A rerun does only
 what is missing or stale (a cell's results depend on the characterisation sources only).
 Variables: `CELLS`, `LIB`, `CORNER`, `KINDS`, `BUILD`, `JOBS`, `EFFORT_JOBS`. Times: "Run times" below.
 
@@ -52,33 +61,62 @@ it, in one line (exit 2): `jaggedpin compare inv_1` in an empty build folder pri
 \`make libs CELLS=inv_1 KINDS=rc\` first`. The effort, path and Elmore studies make their own
 inputs from the kit (netlists, fits, the path's cells outside the sample).
 
-`make test` runs every test module; `tests/test_release.py` is the CI gate: it takes a fixed sample
-(inv_1, buf_1, nand2_1, nand4_1, xnor2_1, a2111oi_0; rc and plain) through the Makefile's own `libs`
-target (tests/conftest.make_libs: what `make` built and is not stale is reused, nand2_1 is
-characterised then; in CI's clean clone `make` has just written them afresh), reads every file in
-OpenSTA, maps with Yosys, compares with the shipped tables, plays the Liberty back against ngspice
-at off-grid points, times four random chains of the sample in OpenSTA against whole-path ngspice
-(check/chains.py), and plants eight faults (each also planted as a no-op, which must fail). It
-prints a summary table (check, figure, bound, result: pass, gap with its ceiling, or FAIL) and then
-the list of figures not yet met (GAPS.md) before pytest's closing line.
+`make test` runs every test module; `tests/test_release.py` is the CI gate: it takes make's cells
+(rc and plain) through the Makefile's own `libs` and `offgrid` targets (tests/conftest.make_libs:
+what `make` built and is not stale is reused; in CI's clean clone `make` has just written them
+afresh), writes them into libraries without the models GAPS.md leaves out, reads every file in
+OpenSTA, maps with Yosys, compares with the shipped tables, judges the off-grid playback, times the
+committed chains (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json: four chains of the written
+rc library, drawn once with seed 7; `jaggedpin chains --seed N` draws others, a score and never a
+gate) in OpenSTA against whole-path ngspice (check/chains.py), and plants eight faults (each also
+planted as a no-op, which must fail). It prints a summary table (check, figure, bound, result: pass,
+left out (a model GAPS.md lists), not run (a check GAPS.md lists), gap with its ceiling, or FAIL) and
+then GAPS.md before pytest's closing line.
 
-## Figures not yet met, and the gates
+## Figures not yet met, the models left out, and the gates
 
-GAPS.md is the one list of figures jaggedpin does not yet meet, each with its bound, measured value,
-measured reason and owner, and of what open issues ask for that is not built yet (cells, timing
-types, groups, corners, planted faults: derived from the kit's files and our code by
-report/unbuilt.py, and checked by tests/test_unbuilt.py). `make gaps` prints it, CI prints it after
-every run, and `make release` fails while it holds a row. Nothing else is skipped, xfailed or loosened.
+GAPS.md is the one list of what jaggedpin does not yet meet, in two tables. **Figures not yet met**:
+each with its bound, measured value, measured reason and owner, and what open issues ask for that is
+not built yet (cells, timing types, groups, corners, planted faults: derived from the kit's files and
+our code by report/unbuilt.py, checked by tests/test_unbuilt.py), cells a run cannot characterise
+yet, and checks that cannot run on a written library (`notrun/`: the plain counter, whose written
+library has no flop; einvp_1's off-grid playback of three_state groups). **Left out of the written
+libraries**: one row per model (library, corner, netlist kind, cell) that misses an accuracy gate,
+with each gate it misses, the bound, the measured figure, the run and the measured cause. `make gaps`
+prints both, CI prints them after every run, and `make release` fails while either holds a row.
+Nothing else is skipped, xfailed or loosened.
 
-**The ceiling rule.** Every gate is one function, report.bounds.judge, called by the real check
-(`make`'s `jaggedpin compare`, the CI tests) and by its just-past-the-limit tests (tests/test_gates.py
-and each stage's test module). A figure within its bound passes, and fails if it still has a row (the
-row must go). A figure over its bound fails unless it has a row, and with a row its measured value is
-a ceiling: a figure worse than it by more than the margin stated in GAPS.md's preamble fails, printing
-both numbers; one better by more than the margin passes as a gap and says the row can be tightened.
-A row whose measured value cannot be read is an error. A planted fault counts only where its
-expectation names the arc and table, by a change the good library does not show; each fault test
-also plants a no-op through the same code and requires it to fail.
+**Accuracy gates fail.** An accuracy figure (the median error per cell and output edge against the
+kit's tables, each rc input pin's capacitance, the worst error of each arc and table at off-grid
+points against direct ngspice, a timed design's clock-to-Q against the shipped library, the chains
+and the path against whole-path ngspice) is never a gap: report.bounds.judge_model gives a model's
+gate pass, FAIL or `left out`. A figure over its bound FAILs CI unless its model is listed with that
+miss; a listed miss found met again, or not judged by the run, FAILs until its row changes; a listed
+figure worse than the run's by more than the margin FAILs. liberty.merge leaves every listed model
+out of every written library whole (make's, `make sample`, the corners, `make library`, the path's),
+naming it in the file's header; `jaggedpin check --cells` and the tests fail a written library that
+holds a listed model or lacks an unlisted one. Figures of a whole written library (the pin
+capacitance median over its pins, the chains) have no row at all: a miss FAILs.
+
+**The ceiling rule, for every other figure** (a tool's problems). report.bounds.judge: a figure within
+its bound passes, and fails if it still has a row (the row must go). A figure over its bound fails
+unless it has a row, and with a row its measured value is a ceiling: a figure worse than it by more
+than the margin stated in GAPS.md's preamble fails, printing both numbers; one better by more than
+the margin passes as a gap and says the row can be tightened. A row whose measured value cannot be
+read is an error. A planted fault counts only where its expectation names the arc and table, by a
+change the good library does not show; each fault test also plants a no-op through the same code and
+requires it to fail.
+
+**The off-grid points** are fixed by a rule (check.playback.check_library): on each axis the
+geometric midpoints of consecutive index values, five spread evenly with the first and last interval
+among them, every slew with every load, each input edge and sensitising side state: every point off
+both grids, one in the last interval of each axis. Most of the misses measured so far (`make` and
+`make everything`, 2026-12-17) are such a point in the last slew interval (1217 ps, between 988 and
+1500 ps) at a small load, where the delay passes through zero along the slew axis (the output crosses
+its threshold before the slow input crosses its own): 0.2-2.3 ps of bilinear interpolation error is
+then 5-2100% of a delay of a few ps. A model with such a point stays out of the written libraries
+until it passes (a refinement of the tables where interpolation needs it is the library-throughput
+issue's).
 
 ## The CLI (thin; `make` calls it)
 
@@ -86,15 +124,18 @@ also plants a no-op through the same code and requires it to fail.
 .venv/bin/jaggedpin extract nand4_1                 # plain, C-only and R+C netlists
 .venv/bin/jaggedpin characterize nand4_1 --netlist rc plain
 .venv/bin/jaggedpin merge inv_1 nand4_1 --netlist rc
-.venv/bin/jaggedpin compare inv_1 nand4_1           # reports/accuracy.csv, release1.md, findings.md
+.venv/bin/jaggedpin verify inv_1 nand4_1 --netlist rc plain   # off-grid playback: <cell>.offgrid.csv
+.venv/bin/jaggedpin compare inv_1 nand4_1           # every model's gates; reports/accuracy.csv, release1.md, findings.md
+                                                    # (--left-out-rows RUN: GAPS.md rows for the models that miss)
 .venv/bin/jaggedpin check build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib
 .venv/bin/jaggedpin netlists inv_1 nand4_1          # reports/netlists.md
 .venv/bin/jaggedpin effort                          # Release 2: reports/effort.*
 .venv/bin/jaggedpin path; .venv/bin/jaggedpin elmore   # Release 3: reports/path.md, elmore.md
 .venv/bin/jaggedpin bench inv_1 nand4_1             # reports/bench.md (make bench: the default cells)
 .venv/bin/jaggedpin causes                          # reports/causes.md (why some rows miss the bound)
-.venv/bin/jaggedpin pincap                          # reports/pincap.md: pin-capacitance windows vs shipped and vs ngspice on random chains
-.venv/bin/jaggedpin gaps                            # the figures not yet met (GAPS.md)
+.venv/bin/jaggedpin pincap                          # reports/pincap.md: pin-capacitance windows vs shipped and vs ngspice on random chains (a score)
+.venv/bin/jaggedpin chains --seed 3                 # chains drawn from the written rc library: a score, not a gate (--save FILE)
+.venv/bin/jaggedpin gaps                            # the figures not yet met and the models left out (GAPS.md)
 .venv/bin/jaggedpin --lib sky130_fd_sc_hdll --corner ss_n40C_1v44 characterize a211oi_1 --netlist rc plain
 .venv/bin/jaggedpin --lib sky130_fd_sc_hdll effort  # effort per library/corner: reports/<lib>__<corner>/
 .venv/bin/jaggedpin twins; .venv/bin/jaggedpin path-corners; .venv/bin/jaggedpin corners
@@ -141,11 +182,17 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
 
 ## Results (tt_025C_1v80)
 
-- Against the shipped tables (reports/release1.md): extracted netlists within 1-7% on falling
-  outputs; rising outputs 2-11% except inv_1 (24%), buf_1 (14%) and a21oi_1 (11.5%); causes
-  measured in reports/causes.md (the shipped inv_1 table is the kit's odd one out; p-diffusion
-  contact resistance). Plain netlists 9-24%, nand2_8 fall 38% (needs R).
-- Against direct ngspice runs at off-grid points: within 5% per arc and table (CI), the arcs that miss it (delay near zero at slow inputs and small loads) being rows of GAPS.md.
+- Against the shipped tables (reports/release1.md, `make` of 2026-12-17): extracted netlists within
+  1-9% on falling outputs; rising outputs 2-10% except inv_1 (24.3%), nand2_1 (15.3%), buf_1 (13.5%),
+  a21oi_1 (11.4%) and dfxtp_1 (11.3%); causes measured in reports/causes.md (the shipped inv_1 table
+  is the kit's odd one out; p-diffusion contact resistance). Plain netlists 6-24%, nand2_8 fall 38%
+  (needs R), the flops' plain 24-36% (no layout C).
+- Against direct ngspice runs at off-grid points (`make offgrid`): within 5% per arc and table for 8
+  of the 17 rc models and 9 of the plain ones; the others miss at a slow input and small load, where
+  the delay passes through zero (above).
+- The written libraries (`make` and `make test` of 2026-12-17): rc holds a2111oi_0, and2_1, buf_2,
+  clkinvlp_4, dfxtp_2, mux2i_1, nand4_1 and xnor2_1; plain holds and2_1, buf_1, buf_2, clkinvlp_4 and
+  nand4_1; every other model is left out, listed in GAPS.md with its misses.
 - Logical effort (reports/effort.md): tau 25.6 ps rise, 17.6 ps fall, p_inv 0.86; held-out worst 2.1%.
 - Path (reports/path.md): effort model, OpenSTA and OpenSTA+SDF within 8.4% of whole-path ngspice.
 
@@ -271,11 +318,13 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
 - **Against ngspice off the grid** (check.clock_edges, its own clock train, three acting edges, the
   other edges checked still): dfxtp_1 worst 0.5% (rc), 0.7% (plain); the planted rising_edge ->
   falling_edge fault is caught on CLK->Q only.
-- **Tools**: Yosys `dfflibmap` + `abc` map tests/cases/counter4.v onto our library alone (4 dfxtp_1,
-  19 cells); OpenSTA times it with tests/cases/counter4.sdc (a 10 ns clock): clock-to-Q on our rc
-  Liberty within 5.5% (rise) and 8.0% (fall) of the shipped library's on the same netlist; plain
-  29.7% / 38.4% (GAPS.md rows). OpenSTA times a CLK->Q arc typed `combinational` as if it were
-  rising_edge, silently, so the check reads the Liberty's timing_type itself.
+- **Tools**: Yosys `dfflibmap` + `abc` map tests/cases/counter4.v onto the written rc library alone
+  (4 dfxtp_2, 28 cells: dfxtp_1 is left out); OpenSTA times it with tests/cases/counter4.sdc (a 10 ns
+  clock): clock-to-Q of dfxtp_2 within 1.7% (rise) and 8.4% (fall) of the shipped library's on the
+  same netlist (`make check`, 2026-12-17). The written plain library has no flop (every plain flop
+  misses its accuracy gate), so the counter cannot run on it: a notrun/ row of GAPS.md. OpenSTA
+  times a CLK->Q arc typed `combinational` as if it were rising_edge, silently, so the check reads
+  the Liberty's timing_type itself.
 - **Models**: the flops' sky130_fd_pr__special_nfet_01v8 (0.36/0.15 um) is defined by the binned
   section in nfet_01v8's model file, as a wrapper of nfet_01v8; sim.models finds it there (the kit's
   combined library has a model of its own; we keep to the binned one).
@@ -293,10 +342,12 @@ against whole-path ngspice on 40 random chains of the eleven cells (check/chains
 The chosen window is the charge between the input's slew thresholds over that swing: 3.4% median
 from the shipped pin capacitances (the window to the output settled: +12.9%), chains mean -1.1%,
 median |error| 2.6%, worst -8.3% (settled: +3.5%, 3.7%, +11.3%; the shipped values in our Liberty:
--3.4%, 3.5%, -11.1%). The 2% median / 5% worst goals are rows of GAPS.md: with every side load a
-linear capacitor of its own Liberty value OpenSTA is within 1.7% median, 5.2% worst; the rest is
-the load pins' charge, which is no constant capacitance (slow rising outputs meet loads that draw
-more before the delay threshold). CI times four chains of its sample (tests/test_release.py).
+-3.4%, 3.5%, -11.1%). These chains are drawn with a seed from the eleven cells, left-out models
+among them: a score, not a gate (its last run is reports/pincap.md's, before 2026-12-17): with every
+side load a linear capacitor of its own Liberty value OpenSTA is within 1.7% median, 5.2% worst;
+the rest is the load pins' charge, which is no constant capacitance (slow rising outputs meet loads
+that draw more before the delay threshold). The gate is CI's: the committed chains of the written rc
+library (tests/test_release.py), worst 1.97%, median 1.20% (`jaggedpin chains --seed 7`, 2026-12-17).
 
 ## Run times
 
