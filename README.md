@@ -187,8 +187,8 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   a21oi_1 (11.4%) and dfxtp_1 (11.3%); causes measured in reports/causes.md (the shipped inv_1 table
   is the kit's odd one out; p-diffusion contact resistance). Plain netlists 6-24%, nand2_8 fall 38%
   (needs R), the flops' plain 24-36% (no layout C).
-- Against direct ngspice runs at off-grid points (`make offgrid`): within 5% per arc and table for 8
-  of the 17 rc models and 9 of the plain ones; the others miss at a slow input and small load, where
+- Against direct ngspice runs at off-grid points (`make offgrid`): within 5% per arc and table for 11
+  of the 17 rc models and 7 of the 17 plain ones; the others miss at a slow input and small load, where
   the delay passes through zero (above).
 - The written libraries (`make` and `make test` of 2026-12-17): rc holds a2111oi_0, and2_1, buf_2,
   clkinvlp_4, dfxtp_2, mux2i_1, nand4_1 and xnor2_1; plain holds and2_1, buf_1, buf_2, clkinvlp_4 and
