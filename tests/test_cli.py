@@ -42,12 +42,13 @@ def test_merge_of_missing_cells_names_them(tmp_path):
 
 
 def test_gaps_printed_and_release_refused_while_rows(tmp_path):
-    """`jaggedpin gaps` prints the list; `--release` exits 1 while GAPS.md holds a row (it does today)."""
+    """`jaggedpin gaps` prints both tables; `--release` exits 1 while GAPS.md holds a row in either
+    (it does today)."""
     from jaggedpin.report import gaps
     p = _run(tmp_path, "gaps")
-    assert p.returncode == 0 and "Figures not yet met" in p.stdout
+    assert p.returncode == 0 and "Figures not yet met" in p.stdout and gaps.LEFT_OUT in p.stdout
     r = _run(tmp_path, "gaps", "--release")
-    assert r.returncode == (1 if gaps.read() else 0)
+    assert r.returncode == (1 if gaps.read() or gaps.left_out() else 0)
 
 
 # --- run before the inputs exist ---------------------------------------------------------------

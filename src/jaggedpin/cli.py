@@ -151,8 +151,8 @@ def cmd_gaps(a) -> None:
             raise SystemExit(1)
         return
     print(gaps.text())
-    if a.release and gaps.read():
-        print("jaggedpin: release refused: GAPS.md holds figures not yet met", file=sys.stderr)
+    if a.release and (gaps.read() or gaps.left_out()):
+        print("jaggedpin: release refused: GAPS.md holds figures not yet met or models left out", file=sys.stderr)
         raise SystemExit(1)
 
 

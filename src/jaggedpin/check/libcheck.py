@@ -45,7 +45,7 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
     """One registered design on a library with a flop: dfflibmap and abc map it onto our cells (its
     registers onto our flops), OpenSTA times it from its SDC's clock on our library and on the
     shipped one, and our clock-to-Q stages are judged against the shipped ones (the netlist kind's
-    accuracy bound; a file of no known kind is reported, not judged)."""
+    accuracy bound, a gate of the flop's model; a file of no known kind cannot be judged: FAIL)."""
     names = {m.name for m in models}
     flops = tools.flops(models)
     label = f"{path.stem}/{design.name}"
