@@ -13,6 +13,7 @@ gate`, `-k written_models`: no build needed)."""
 from __future__ import annotations
 
 import re
+import shutil
 
 import pytest
 
@@ -151,6 +152,72 @@ def test_report_renders_without_opensta(flow):
     assert "OpenSTA, our Liberty |" not in text
     csv = (flow["report"].parent / "path.csv").read_text()
     assert "OpenSTA" not in csv and "effort, fitted g/p/tau" in csv
+
+
+@pytest.fixture(scope="module")
+def every_model_written(flow, tmp_path_factory):
+    """flow.run as it runs when every stage model is written: hand-made verdicts (each model's accuracy
+    gate passes) stand in for written.gate, and merge is given no left-out row.  A build folder of its
+    own links the project's per-cell results, netlists and the path's fits (the flow fixture made them),
+    so no written library of the project holds a left-out model.  The OpenSTA parts run on the models
+    as characterised: their accuracy is not judged here, only that the parts run and agree with
+    themselves."""
+    b = tmp_path_factory.mktemp("build")
+    src = paths.build_dir().resolve()
+    for d in ("lib", "netlists", "models", "cache", "layout"):
+        if (src / d).is_dir():
+            (b / d).symlink_to(src / d, target_is_directory=True)
+    (b / "path").mkdir()
+    shutil.copy(src / "path" / "cin.json", b / "path" / "cin.json")
+    (b / "path" / "effort").symlink_to(src / "path" / "effort", target_is_directory=True)
+
+    def passing(cells, lib, corner, build, log=None, left=None):
+        return [bounds.judge_model(gaps.model_id(lib, corner, "rc", c), "accuracy/rise", f"accuracy/{corner}/{c}/rc/rise",
+                                   "hand-made: every gate passes", 1.0, bounds.ACCURACY["rc"], left=[])
+                for c in dict.fromkeys(cells)]
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(pathwritten, "gate", passing)
+        res = pathflow.run(LIB, CORNER, b, log=lambda m: None, left=[])
+    res["run"] = "tests/test_path.py (hand-made verdicts)"
+    res["verdicts"] = path.verdicts(path.delays(res), CORNER, LIB, res["why_not"])
+    res["report"] = path.report.write(res, tmp_path_factory.mktemp("reports"))
+    return res
+
+
+def test_opensta_parts_run_when_every_stage_model_is_written(every_model_written, summary):
+    """Every stage model written: the path library holds the four stages, OpenSTA reads it, both SDF
+    files and the SPEF without a warning and reports both edges; the ngspice-stage SDF is a round trip
+    (OpenSTA gives back the ngspice sum: each of the four stages rounded to 1e-6 ns twice, our SDF's 6
+    decimals and OpenSTA's -digits 6, <= 8 fs in all); the wire adds to OpenSTA's path what Elmore says
+    it should (a wire OpenSTA ignored would leave the path at the no-wire figure); the report shows it."""
+    res = every_model_written
+    assert res["why_not"] == "" and res["lib_file"].is_file()
+    held = set(re.findall(r"^\s*cell\s*\(\s*\"?([^\s\")]+)", res["lib_file"].read_text(), re.MULTILINE))
+    assert held == {s.cell for s in res["stages"]}
+    reports = [res["sta"]] + [r["sta"] for r in res["sdf"].values()] + [r["report"] for r in res["wire"]["sta"].values()]
+    reports += [res["alt"]["sta"]] if res.get("alt") else []
+    probs = [p for r in reports for p in r.problems]
+    summary("OpenSTA read_liberty / read_sdf / read_spef warnings (every model written by hand)", str(len(probs)), "0",
+            not probs)
+    assert not probs, probs
+    assert all(set(r.delay) == {"rise", "fall"} for r in reports)
+    w = res["wire"]
+    for edge in ("rise", "fall"):
+        assert res["sdf"]["spice"]["sta"].delay[edge] == pytest.approx(res["spice"][edge]["delay"], abs=8e-15)
+        assert w["spice_wire"][edge] > 0
+        assert w["sta"]["default"]["report"].delay[edge] > res["sta"].delay[edge] + 0.5 * w["elmore"]
+    text = res["report"].read_text()
+    assert "OpenSTA on the path: ran" in text and "| OpenSTA, our Liberty |" in text and "path.liberty.sdf" in text
+
+
+def test_leftover_notrun_row_fails_when_opensta_runs(every_model_written):
+    """OpenSTA ran on the path: GAPS.md's notrun row for it (while it stands) makes the run FAIL until it
+    goes; without one the run passes (report.bounds.judge_run)."""
+    run = every_model_written["verdicts"][0]
+    assert run.gap_id == path.run_id(LIB, CORNER) and run.detail == "ran"
+    assert run.status == ("FAIL" if gaps.find(path.run_id(LIB, CORNER)) else "pass"), run.message
+    assert path.verdicts(path.delays(every_model_written), CORNER, LIB, "", run_rows=[_notrun_row()])[0].status == "FAIL"
+    assert path.verdicts(path.delays(every_model_written), CORNER, LIB, "", run_rows=[])[0].status == "pass"
 
 
 # --- the path gate just past and just inside its bound (hand-made delays; no build) ----------------

@@ -29,15 +29,17 @@ def read_offgrid(cells: list[str], lib: str, corner: str, kinds: list[str], buil
 
 
 def model_verdicts(points: pd.DataFrame, offgrid: dict[str, pd.DataFrame], corner: str,
-                   left: list[gaps.LeftOut] | None = None, margin: float | None = None) -> list[bounds.Verdict]:
+                   left: list[gaps.LeftOut] | None = None, margin: float | None = None,
+                   median: bool = True) -> list[bounds.Verdict]:
     """Every gate of every model among the points (bounded netlist kinds only): accuracy per edge,
-    pin capacitance per pin (rc) with the written models' median, off-grid per arc and table."""
+    pin capacitance per pin (rc) with the written models' median (median False: models that are not a
+    written library of their own, as the path's stages), off-grid per arc and table."""
     kinds = [k for k in bounds.ACCURACY if k in set(points.netlist)]
     if not kinds:
         raise bounds.GateError(f"{corner}: no point of a bounded netlist kind ({', '.join(bounds.ACCURACY)})")
     out = accuracy.edge_verdicts(points[points.netlist.isin(kinds)], left, margin)
     if "rc" in kinds:
-        out += accuracy.pincap_verdicts(points, "rc", left, margin)
+        out += accuracy.pincap_verdicts(points, "rc", left, margin, median=median)
     for k in kinds:
         if k not in offgrid:
             raise bounds.GateError(f"{corner} {k}: no off-grid playback rows to judge")

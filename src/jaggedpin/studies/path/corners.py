@@ -148,7 +148,7 @@ def write_report(res: dict, reports: Path) -> Path:
              "corner (the tt grid plus midpoints).", "",
              "## The path's models per corner", "",
              "OpenSTA times the path on models of the written library only: each stage model (rc) of each corner "
-             "judged on every accuracy gate (report.written.model_verdicts: accuracy per output edge against the "
+             "judged on every accuracy gate of a model (as report.written.model_verdicts judges one: accuracy per output edge against the "
              "kit's tables, pin capacitance, off-grid playback against direct ngspice).", "",
              "| corner | model | status | misses |", "|---|---|---|---|"]
     for c in res["corners"]:
@@ -158,8 +158,9 @@ def write_report(res: dict, reports: Path) -> Path:
                          f"{'; '.join(written.miss_text(v) for v in bad) or 'none'} |")
     lines.append("")
     for v in (v for v in res["verdicts"] if v.gap_id.startswith("notrun/")):
-        lines.append(f"- {v.gap_id}: {v.result}" + (f": {v.detail}" if v.detail != "ran" else "")
-                     + (f". {v.message}" if v.message else ""))
+        c = v.gap_id.split("/")[-1]
+        lines.append(f"- {c}: OpenSTA " + (f"not run: {res['why_not'][c]}" if res["why_not"][c] else "ran")
+                     + f". `{v.gap_id}`: {written.run_text(v)}.")
     lines += ["", "## Delays", "",
               md_table(d[["corner", "temperature_C", "vdd_V", "edge", "input_transition_ps", "ngspice_ps", "opensta",
                           "opensta_ps", "err_pct", "ngspice_over_tt", "within_10pct"]].astype(object).where(d.notna(), "n/a"),
@@ -173,7 +174,8 @@ def write_report(res: dict, reports: Path) -> Path:
     else:
         lines += ["OpenSTA not run at any corner: a stage model of each is not written (above).", ""]
     lines += ["## Verdicts", ""]
-    lines += [f"- {v.check}: {v.figure_text} (bound {v.bound.text()}): {v.result}" + (f". {v.message}" if v.message else "")
+    lines += [f"- {v.check}: {written.run_text(v)}" if v.gap_id.startswith("notrun/") else
+              f"- {v.check}: {v.figure_text} (bound {v.bound.text()}): {v.result}" + (f". {v.message}" if v.message else "")
               for v in res["verdicts"] if not v.model]
     failed = [v for v in res["verdicts"] if v.model and not v.ok]
     lines += [f"- {v.check}: {v.figure_text} (bound {v.bound.text()}): {v.result}. {v.message}" for v in failed]

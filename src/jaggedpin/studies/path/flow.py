@@ -1,5 +1,7 @@
 """Release 3: a four-stage path inverter -> NAND3 -> NOR2 -> inverter, sized by logical effort,
 and its delay three ways: the effort model, OpenSTA on our Liberty, a whole-path ngspice run.
+OpenSTA times the path on models of the written library only: the stage models are gated first
+(written.gate), and where one is not written the OpenSTA, SDF and SPEF parts do not run.
 
 Path electrical effort H = CL / Cin1 = 5 with the first stage inv_1.  Textbook g (1, 5/3, 5/3, 1)
 gives G = 25/9, path effort G*H = 125/9 and stage effort (125/9)^(1/4) = 1.93; each stage's input
@@ -736,8 +738,8 @@ def run(lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER, build: Pat
                "sta": alt_sta, "pred_fit": predict(alt_stages, cins, load,
                                                    lambda k, s_, oe: fitted(alt_eff, s_.cell, s_.pin, oe), "fitted g, p, tau")}
     model_cells = list(dict.fromkeys(chosen + alt_cells))
-    res = {"header": header, "cin": cin_rows, "cin_file": build / "path" / "cin.json", "sizing": sizing_tb, "sizing_fit": sizing_fit, "stages": stages,
-           "models": models_, "model_cells": model_cells, "model_verdicts": gated,
+    res = {"header": header, "cin": cin_rows, "cin_file": build / "path" / "cin.json", "sizing": sizing_tb,
+           "sizing_fit": sizing_fit, "stages": stages, "models": models_, "model_cells": model_cells, "model_verdicts": gated,
            "made": written.made(model_cells, lib, corner, build), "why_not": why, "load": load,
            "lib_file": None if why else lib_file, "spice": spice, "sta": sta,
            "pred_fit": pred_fit, "pred_tb": pred_tb, "sdf": sdf_runs, "wire": wire_res,

@@ -98,7 +98,7 @@ def _models_section(res: dict) -> list[str]:
     L = ["## The path's models", "",
          f"OpenSTA times the path on models of the written library only. Every model this study would write "
          f"into its libraries ({lib} {corner}, rc: the chosen cells and the fitted sizing's) judged on every "
-         "accuracy gate (report.written.model_verdicts: the median error per output edge against the kit's "
+         "accuracy gate of a model (as report.written.model_verdicts judges one: the median error per output edge against the kit's "
          "tables, each input pin's capacitance, the worst error of each arc and table at off-grid points "
          f"against direct ngspice), by {run} from the per-cell results in build/lib; a model that misses a gate "
          f"is left out of every written library and listed in GAPS.md's section 'Left out of the written "
@@ -116,21 +116,12 @@ def _models_section(res: dict) -> list[str]:
     run_v = res["verdicts"][0]
     if res["why_not"]:
         L += ["", f"**OpenSTA on the path: not run** ({run}): {res['why_not']}. Judged as `{run_v.gap_id}`: "
-              f"{run_text(run_v)}. The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and "
+              f"{written.run_text(run_v)}. The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and "
               "the whole-path ngspice run use no Liberty and run.", ""]
     else:
         L += ["", f"OpenSTA on the path: ran ({run}) on the written library of the stage models, "
-              f"{_rel(res['lib_file'])}. Judged as `{run_v.gap_id}`: {run_text(run_v)}.", ""]
+              f"{_rel(res['lib_file'])}. Judged as `{run_v.gap_id}`: {written.run_text(run_v)}.", ""]
     return L
-
-
-def run_text(v) -> str:
-    """A run's verdict (report.bounds.judge_run) in a sentence; the reason it did not run is said beside it."""
-    ran = v.detail == "ran"
-    if v.ok:
-        return "pass (ran)" if ran else f"{v.result}: GAPS.md lists it"
-    return ("FAIL: ran, and GAPS.md still has its notrun row (the row must go)" if ran else
-            "FAIL: not run, and GAPS.md has no notrun row for it")
 
 
 def write(res: dict, reports: Path) -> Path:
@@ -279,7 +270,7 @@ def write(res: dict, reports: Path) -> Path:
           f"The path gate (studies/path/gates.py: each figure against the whole-path ngspice run within "
           f"{P.TOLERANCE_PCT:g}%, an accuracy figure of no one model, never a GAPS.md row) and OpenSTA's run on "
           f"the written library ({run}):", ""]
-    L += [f"- {v.check}: {run_text(v)}" + (" (the path's models above)" if res["why_not"] else "")
+    L += [f"- {v.check}: {written.run_text(v)}" + (" (the path's models above)" if res["why_not"] else "")
           if v.gap_id.startswith("notrun/") else
           f"- {v.check}: {v.figure_text} (bound {v.bound.text()}): {v.result}" + (f". {v.message}" if v.message else "")
           for v in res["verdicts"]]

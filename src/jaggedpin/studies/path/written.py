@@ -14,7 +14,8 @@ from pathlib import Path
 
 from ... import paths
 from ...check import playback
-from ...report import accuracy, bounds, gaps, written
+from ...report import accuracy, bounds, gaps
+from ...report.written import by_model, model_verdicts, unjudged
 
 KIND = "rc"          # the path's netlists and models: extracted R+C
 
@@ -39,7 +40,7 @@ def offgrid_files(cells: list[str], lib: str, corner: str, build: Path, log=_log
     for c in dict.fromkeys(cells):
         lib_file = paths.out_dir(build, lib, corner, KIND) / f"{c}.lib"
         rows = paths.offgrid_path(build, lib, corner, KIND, c)
-        if not rows.is_file() or rows.stat().st_mtime < lib_file.stat().st_mtime:
+        if not rows.is_file() or not lib_file.is_file() or rows.stat().st_mtime < lib_file.stat().st_mtime:
             log(f"path: playing {_short(c)} ({KIND}, {corner}) back against ngspice off the grid")
             playback.verify_cell(c, lib, corner, KIND, build, log=log)
         out.append(rows)
@@ -48,15 +49,18 @@ def offgrid_files(cells: list[str], lib: str, corner: str, build: Path, log=_log
 
 def gate(cells: list[str], lib: str, corner: str, build: Path, log=_log,
          left: list[gaps.LeftOut] | None = None) -> list[bounds.Verdict]:
-    """Every gate of the models of cells (full names, characterised, rc) at corner, and a FAIL for each
-    miss GAPS.md lists for them that no verdict judged (report.written.unjudged).  left: GAPS.md's
-    left-out rows by default."""
+    """Every gate of each model of cells (full names, characterised, rc) at corner, as
+    report.written.model_verdicts judges a model: accuracy per output edge, each input pin's
+    capacitance, off-grid per arc and table; and a FAIL for each miss GAPS.md lists for them that no
+    verdict judged (report.written.unjudged).  Not the pin capacitances' median over the written
+    models: a figure of a whole written library (`jaggedpin compare` judges make's), not of a model,
+    and with every stage model left out (hd ss) it has no pin to judge.  left: GAPS.md's by default."""
     cells = list(dict.fromkeys(cells))
     offgrid_files(cells, lib, corner, build, log)
     points = accuracy.load_points(cells, lib, corner, [KIND], build)
-    offgrid = written.read_offgrid(cells, lib, corner, [KIND], build)
-    vs = written.model_verdicts(points, offgrid, corner, left)
-    return vs + written.unjudged(vs, cells, lib, corner, [KIND], left)
+    offgrid = {KIND: playback.read_offgrid(cells, lib, corner, KIND, build)}
+    vs = model_verdicts(points, offgrid, corner, left, median=False)
+    return vs + unjudged(vs, cells, lib, corner, [KIND], left)
 
 
 def made(cells: list[str], lib: str, corner: str, build: Path) -> dict[str, str]:
@@ -76,7 +80,7 @@ def not_written(cells: list[str], lib: str, corner: str, verdicts: list[bounds.V
     """Each of cells (full names) whose model is not written: its verdicts that are not a pass (left out,
     or FAIL: a miss GAPS.md does not list, a listed miss met again or not judged).  A cell no verdict
     judged is an error: a model is never written unjudged."""
-    by = written.by_model(verdicts)
+    by = by_model(verdicts)
     out = {}
     for c in dict.fromkeys(cells):
         model = gaps.model_id(lib, corner, KIND, c)
@@ -118,5 +122,14 @@ def run_verdict(lib: str, corner: str, why: str, rows: list[gaps.Gap] | None = N
     """Whether OpenSTA ran on the path's written library (report.bounds.judge_run: rows default to
     GAPS.md's): pass when it ran (FAIL while GAPS.md still has the notrun row), not run when GAPS.md
     lists it, FAIL otherwise."""
-    return bounds.judge_run(run_id(lib, corner), f"path {lib.split('_')[-1]} {corner}: OpenSTA on the written "
-                            "library (Liberty, SDF, SPEF)", why, rows=rows)
+    return bounds.judge_run(run_id(lib, corner), f"path {lib.split('_')[-1]} {corner}: OpenSTA on the path's "
+                            "written library", why, rows=rows)
+
+
+def run_text(v: bounds.Verdict) -> str:
+    """A run's verdict (run_verdict) in a few words; the reason it did not run is said beside it."""
+    ran = v.detail == "ran"
+    if v.ok:
+        return "pass (ran)" if ran else "not run, listed in GAPS.md"
+    return ("FAIL: ran, and GAPS.md still has its notrun row (the row must go)" if ran else
+            "FAIL: not run, and GAPS.md has no notrun row for it")

@@ -46,6 +46,9 @@ Each row's reason points at the run that measured it.
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/plain | lpflow_lsbuf_lh_isowell_4 characterised from the plain netlist | characterised | failed | the kit's SPICE netlist gives the output pull-down nfets (X0, X3, X13, X15) and the input nfets (X8, X10, X17, X18, X21) the source a_424_82#, a net that reaches no supply, where the cell's layout (Magic C-only and R+C) and its CDL have VGND: in DC with A=1 the output X sits at 1.800 V pulled up and 1.008 V pulled down through 1 Mohm, neither a logic level nor Z; the rc kind (from the layout) is not affected | issue 12; make library (reports/library.md); tests/test_supplies.py |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library | runs | not run | the plain written library has no flop: every plain flop characterised misses its accuracy gate and is left out (dfxtp_1 fall 36.15%, dfxtp_2 rise 27.39% and fall 30.54%: make, 2026-12-17; see the rows below): the plain netlist has no C of the layout (with Magic's C-only netlist dfxtp_1's fall is 6.9%, reports/flops) | issue 44; make check |
 | notrun/offgrid/sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1 | einvp_1 rc played back against ngspice at off-grid points | runs | not run | check.playback refuses its TE->Z three_state_enable and three_state_disable groups by name: their playback (an output leaving and entering Z) is not written yet; einvp_1 is written into no library (it is left out, below, and in no make sample) | issue 22 (an independent simulation for every Liberty entry type); tests/test_three_state.py |
+| notrun/path/sky130_fd_sc_hd/tt_025C_1v80 | the four-stage path timed by OpenSTA on our Liberty (with SDF and SPEF) | runs | not run | three of its four stage models (rc) miss an accuracy gate and are left out of the written libraries: inv_1 (stage 1: accuracy/rise 24.25%, off-grid A->Y cell_fall 7.14%), nor2_2 (stage 3: off-grid B->Y cell_fall 11.84%), inv_2 (stage 4: accuracy/rise 14.26%, off-grid A->Y cell_fall 19.64%): `make path`, 2026-12-17 (reports/path.md; see their rows below); the effort prediction and the whole-path ngspice run use no Liberty and still run | issue 44; make path, make path-corners |
+| notrun/path/sky130_fd_sc_hd/ss_n40C_1v44 | the four-stage path timed by OpenSTA on our ss_n40C_1v44 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 49.65%), nand3_2 (accuracy/rise 13.34%), nor2_2 (accuracy/rise 12.96%), inv_2 (accuracy/rise 28.8%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
+| notrun/path/sky130_fd_sc_hd/ff_100C_1v95 | the four-stage path timed by OpenSTA on our ff_100C_1v95 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 18.23%, off-grid A->Y cell_fall 6.37%), nand3_2 (off-grid B->Y cell_fall 24.74%), nor2_2 (off-grid B->Y cell_fall 18.02%, A->Y cell_fall 5.21%), inv_2 (accuracy/rise 10.77%, off-grid A->Y cell_fall 55.65%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
 | notbuilt/cell/sky130_fd_sc_hd/dfbbn | dfbbn_1, dfbbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
 | notbuilt/cell/sky130_fd_sc_hd/dfbbp | dfbbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | issue 30 |
 | notbuilt/cell/sky130_fd_sc_hd/dfrbp | dfrbp_1, dfrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
@@ -258,3 +261,11 @@ check.tools.clock_to_q_verdicts). `run`: the make target (or test) and date that
 | sky130_fd_sc_hdll/ff_100C_1v95/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 2113.46% (1.07 ps) > 5%; offgrid/A2->Y/negative_unate/cell_fall 16.53% (1.23 ps) > 5% | make everything, 2026-12-17 | B1->Y cell_fall (the group when (A1&A2)): at 1217 ps (the last slew interval) and 8.40 fF ngspice gives 0.05 ps, the table -1.02 ps (1.07 ps off); on the two load columns around it the table runs from 53.1 to -32.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall (the group when (!A1&B1)): at 1217 ps (the last slew interval) and 8.40 fF ngspice gives -7.41 ps, the table -8.64 ps (1.23 ps off); on the two load columns around it the table runs from 62.3 to -46.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hdll/ff_100C_1v95/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 51.84% (0.25 ps) > 5%; offgrid/A->Y/positive_unate/cell_rise 33.17% (0.69 ps) > 5%; offgrid/B->Y/positive_unate/cell_rise 14.82% (0.53 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 7.08% (1.16 ps) > 5% | make everything, 2026-12-17 | B->Y cell_fall (the group when (!A)): at 348 ps (between index_1 values) and 0.60 fF ngspice gives -0.48 ps, the table -0.73 ps (0.25 ps off); on the two load columns around it the table runs from 19.4 to -132.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_rise (the group when (B)): at 1217 ps (the last slew interval) and 1.87 fF ngspice gives 2.07 ps, the table 1.38 ps (0.69 ps off); on the two load columns around it the table runs from 55.8 to -21.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- B->Y cell_rise (the group when (A)): at 1217 ps (the last slew interval) and 0.60 fF ngspice gives -3.56 ps, the table -4.09 ps (0.53 ps off); on the two load columns around it the table runs from 45.1 to -23.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (!B)): at 1217 ps (the last slew interval) and 5.79 fF ngspice gives 16.38 ps, the table 15.22 ps (1.16 ps off); on the two load columns around it the table runs from 67.4 to -17.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hdll/ff_100C_1v95/rc/xnor2_1 | pincap/B 10.83% > 10%; offgrid/B->Y/negative_unate/cell_fall 8.98% (1.36 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 7.15% (0.68 ps) > 5% | make everything, 2026-12-17 | pincap/B -- B->Y cell_fall (the group when (!A)): at 1217 ps (the last slew interval) and 5.79 fF ngspice gives 15.15 ps, the table 13.79 ps (1.36 ps off); on the two load columns around it the table runs from 73.5 to -22.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (!B)): at 1217 ps (the last slew interval) and 1.87 fF ngspice gives -9.51 ps, the table -10.19 ps (0.68 ps off); on the two load columns around it the table runs from 52.1 to -38.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_2 | accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% (1.45 ps) > 5% | make path, 2026-12-17 | rise: signed medians delay +14.7%, transition +13.7%; measured: C-only netlist (no R) 5.3%; plain netlist 5.3% (`jaggedpin characterize inv_2 --netlist c plain`, 2026-12-17) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 3.33 fF ngspice gives 7.36 ps, the table 5.92 ps (1.45 ps off); on the two load columns around it the table runs from 51.6 to -24.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/nor2_2 | offgrid/B->Y/negative_unate/cell_fall 11.84% (1.24 ps) > 5% | make path, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 2.60 fF ngspice gives 10.51 ps, the table 9.26 ps (1.24 ps off); on the two load columns around it the table runs from 53.1 to -18.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/inv_2 | accuracy/rise 28.8% > 10% | make path-corners, 2026-12-17 | rise: signed medians delay +22.4%, transition +30.7%; measured: C-only netlist (no R) 23.2%; plain netlist 12.7% (`jaggedpin --corner ss_n40C_1v44 characterize nand3_2 nor2_2 inv_2 --netlist c plain`, 2026-12-17) |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/nand3_2 | accuracy/rise 13.34% > 10% | make path-corners, 2026-12-17 | rise: signed medians delay +13.0%, transition +14.5%; measured: C-only netlist (no R) 8.4%; plain netlist 6.7% (`jaggedpin --corner ss_n40C_1v44 characterize nand3_2 nor2_2 inv_2 --netlist c plain`, 2026-12-17) |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/nor2_2 | accuracy/rise 12.96% > 10% | make path-corners, 2026-12-17 | rise: signed medians delay +11.8%, transition +13.3%; measured: C-only netlist (no R) 6.5%; plain netlist 5.1% (`jaggedpin --corner ss_n40C_1v44 characterize nand3_2 nor2_2 inv_2 --netlist c plain`, 2026-12-17) |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/inv_2 | accuracy/rise 10.77% > 10%; offgrid/A->Y/negative_unate/cell_fall 55.65% (2.01 ps) > 5% | make path-corners, 2026-12-17 | rise: signed medians delay +11.0%, transition +9.0%; measured: C-only netlist (no R) 2.7%; plain netlist 5.8% (`jaggedpin --corner ff_100C_1v95 characterize inv_2 --netlist c plain`, 2026-12-17) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 16.87 fF ngspice gives -3.61 ps, the table -5.62 ps (2.01 ps off); on the two load columns around it the table runs from 70.0 to -53.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/nand3_2 | offgrid/B->Y/negative_unate/cell_fall 24.74% (0.51 ps) > 5% | make path-corners, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.65 fF ngspice gives 2.05 ps, the table 1.55 ps (0.51 ps off); on the two load columns around it the table runs from 42.2 to -15.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/nor2_2 | offgrid/B->Y/negative_unate/cell_fall 18.02% (0.40 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 5.21% (1.28 ps) > 5% | make path-corners, 2026-12-17 | B->Y cell_fall: at 348 ps (between index_1 values) and 2.60 fF ngspice gives -2.21 ps, the table -2.61 ps (0.40 ps off); on the two load columns around it the table runs from 22.8 to -171.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall: at 1217 ps (the last slew interval) and 10.66 fF ngspice gives -24.52 ps, the table -25.80 ps (1.28 ps off); on the two load columns around it the table runs from 59.7 to -69.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |

@@ -4,7 +4,7 @@ Written by `jaggedpin path`, 2026-12-17 (`make path` runs it). sky130_fd_sc_hd t
 
 ## The path's models
 
-OpenSTA times the path on models of the written library only. Every model this study would write into its libraries (sky130_fd_sc_hd tt_025C_1v80, rc: the chosen cells and the fitted sizing's) judged on every accuracy gate (report.written.model_verdicts: the median error per output edge against the kit's tables, each input pin's capacitance, the worst error of each arc and table at off-grid points against direct ngspice), by `jaggedpin path`, 2026-12-17 from the per-cell results in build/lib; a model that misses a gate is left out of every written library and listed in GAPS.md's section 'Left out of the written libraries' (a miss it does not list FAILs).
+OpenSTA times the path on models of the written library only. Every model this study would write into its libraries (sky130_fd_sc_hd tt_025C_1v80, rc: the chosen cells and the fitted sizing's) judged on every accuracy gate of a model (as report.written.model_verdicts judges one: the median error per output edge against the kit's tables, each input pin's capacitance, the worst error of each arc and table at off-grid points against direct ngspice), by `jaggedpin path`, 2026-12-17 from the per-cell results in build/lib; a model that misses a gate is left out of every written library and listed in GAPS.md's section 'Left out of the written libraries' (a miss it does not list FAILs).
 
 | model | stage | status | misses | per-cell results |
 |---|---|---|---|---|
@@ -14,9 +14,7 @@ OpenSTA times the path on models of the written library only. Every model this s
 | inv_2 | textbook u4 | left out | accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5% | characterised 2026-12-17, played back off the grid 2026-12-17 |
 | inv_4 | fitted u4 | left out | offgrid/A->Y/negative_unate/cell_fall 11.41% > 5% | characterised 2026-12-17, played back off the grid 2026-12-17 |
 
-- pin capacitance rc, 3 pins of the written models, median |error|: 1.23% (signed median +1.2%) (bound 10%) pass
-
-**OpenSTA on the path: not run** (`jaggedpin path`, 2026-12-17): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 left out (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_2 left out (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5%). Judged as `notrun/path/sky130_fd_sc_hd/tt_025C_1v80`: not run (GAPS.md): GAPS.md lists it. The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and the whole-path ngspice run use no Liberty and run.
+**OpenSTA on the path: not run** (`jaggedpin path`, 2026-12-17): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 left out (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_2 left out (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5%). Judged as `notrun/path/sky130_fd_sc_hd/tt_025C_1v80`: not run, listed in GAPS.md. The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and the whole-path ngspice run use no Liberty and run.
 
 ## Sizing
 
@@ -107,8 +105,8 @@ Not run: the wire is timed by OpenSTA with our SPEF on our Liberty of the stage 
 
 The path gate (studies/path/gates.py: each figure against the whole-path ngspice run within 10%, an accuracy figure of no one model, never a GAPS.md row) and OpenSTA's run on the written library (`jaggedpin path`, 2026-12-17):
 
-- path hd tt_025C_1v80: OpenSTA on the written library (Liberty, SDF, SPEF): not run (GAPS.md): GAPS.md lists it (the path's models above)
+- path hd tt_025C_1v80: OpenSTA on the path's written library: not run, listed in GAPS.md (the path's models above)
 - path hd tt_025C_1v80 rise: effort (fitted g, p, tau) vs ngspice: 8.40% (+8.40%: 228.1 ps vs 210.4 ps) (bound 10%): pass
 - path hd tt_025C_1v80 fall: effort (fitted g, p, tau) vs ngspice: 1.76% (-1.76%: 297.8 ps vs 303.1 ps) (bound 10%): pass
 
-Run time (`jaggedpin path`, 2026-12-17): 8 s in all (ngspice path run 2.2 s; cells not yet characterised are characterised, and models not yet played back off the grid are played back, first).
+Run time (`jaggedpin path`, 2026-12-17): 7 s in all (ngspice path run 2.0 s; cells not yet characterised are characterised, and models not yet played back off the grid are played back, first).
