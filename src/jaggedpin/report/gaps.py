@@ -300,15 +300,26 @@ def _check_model(row: LeftOut, where: str) -> None:
         raise GapsError(f"{where}: model {row.model}: no run names what measured it")
 
 
-def unknown_models(rows: list[LeftOut]) -> list[str]:
-    """Each left-out row whose library, corner or cell the kit does not ship (kit.shipped_cell_names)."""
+_CELL_GROUP = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)", re.MULTILINE)
+
+
+@functools.lru_cache(maxsize=16)
+def _shipped_names(lib: str, corner: str) -> frozenset[str]:
+    """The cell names of a shipped Liberty file (plain or gzipped), read from its cell groups' headers
+    (no full parse: the names alone, in ~0.1 s a file against 15 s for an uncached parse)."""
     from .. import kit
+    from ..liberty.read import read_text
+    return frozenset(_CELL_GROUP.findall(read_text(kit.liberty_path(lib, corner))))
+
+
+def unknown_models(rows: list[LeftOut]) -> list[str]:
+    """Each left-out row whose library, corner or cell the kit does not ship."""
     from ..errors import JaggedpinError
     out = []
     for r in rows:
         lib, corner, _, _ = r.parts
         try:
-            names = set(kit.shipped_cell_names(lib, corner))
+            names = _shipped_names(lib, corner)
         except (JaggedpinError, OSError) as e:
             out.append(f"{r.model}: no shipped library {lib} {corner} ({e})")
             continue
