@@ -12,11 +12,12 @@ BUILD  ?= build
 LIB    ?= sky130_fd_sc_hd
 CORNER ?= tt_025C_1v80
 # the ten cells of the specification, buf_1 and dfxtp_1 (issue 21), nand2_1 (CI's planted faults); and
-# clkinvlp_4, buf_2, and2_1 and dfxtp_2: an inverter, a buffer, a two-input gate and a flop that meet every
-# accuracy gate at hd tt, which Yosys's abc and the counter need once inv_1, buf_1 and dfxtp_1 are left out
-# of the written libraries (GAPS.md)
+# an inverter, a buffer, a two-input gate and a flop that meet every accuracy gate, which Yosys's abc and
+# the counter need once inv_1, buf_1 and dfxtp_1 are left out of the written libraries (GAPS.md):
+# clkinvlp_4, buf_2, and2_1, dfxtp_2 at tt; clkinv_4 and buf_6 for ss rc, and2_2 for ff plain (measured
+# 2026-12-17 among the hd drive strengths; no flop meets them at ss rc or ff plain: GAPS.md's notrun rows)
 CELLS  ?= inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1 nand2_1 \
-          clkinvlp_4 buf_2 and2_1 dfxtp_2
+          clkinvlp_4 buf_2 and2_1 dfxtp_2 clkinv_4 buf_6 and2_2
 KINDS  ?= rc plain
 
 export JAGGEDPIN_BUILD := $(BUILD)
@@ -66,7 +67,10 @@ all: merge compare netlists check effort path elmore
 # any (library, corner) uses it: the netlists are per library, shared by its corners.
 HD       := sky130_fd_sc_hd
 HDLL     := sky130_fd_sc_hdll
-HDLL_CELLS ?= inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a211oi_1 buf_1
+# the twins of the hd cells, and (as for hd) an inverter, a buffer and a two-input gate that meet every
+# accuracy gate at each corner: clkinv_2, buf_2, and2_1; clkinv_4 and buf_8 for ss rc; clkinv_1 for ff rc
+HDLL_CELLS ?= inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a211oi_1 buf_1 \
+              clkinv_1 clkinv_2 clkinv_4 buf_2 buf_8 and2_1
 CORNERS  ?= tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 OTHER    := $(filter-out tt_025C_1v80,$(CORNERS))
 COMBOS   := $(foreach c,$(OTHER),$(HD)/$(c)) $(foreach c,$(CORNERS),$(HDLL)/$(c))

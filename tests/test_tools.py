@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from jaggedpin.check import libcheck, tools
-from jaggedpin.liberty.read import read_models
+from jaggedpin.liberty.read import read_library, read_models
 
 CASES = Path(__file__).parent / "cases"
 CLEAN = CASES / "tables.lib"
@@ -151,3 +151,30 @@ def test_yosys_gate_table(cells, out, problems, tmp_path):
     assert v.gap_id == "tools/yosys/table/adder4"
     if problems:
         assert v.detail == "; ".join(tools.yosys_problems(result, OURS)) and "GAPS.md" in v.message, v
+
+
+ABC_CASES = {
+    "abc-needs-met-passes": (set(), []),
+    "abc-no-inverter-fails": ({"jp_inv"}, ["inverter"]),
+    "abc-no-buffer-fails": ({"jp_buf"}, ["buffer"]),
+    "abc-no-two-input-gate-fails": ({"jp_nand2"}, ["two-input AND, OR, NAND or NOR"]),
+}
+
+
+@pytest.mark.parametrize("drop, missing", ABC_CASES.values(), ids=ABC_CASES.keys())
+def test_abc_needs_named(tmp_path, drop, missing):
+    """tables.lib (jp_buf, jp_inv, jp_nand2) with a cell removed: tools.abc_missing names what abc needs
+    that is gone (measured: without an inverter or a buffer Yosys stops with "ABC failed with status B",
+    without a two-input gate with "status 6"), and `jaggedpin check` FAILs naming it without running
+    Yosys, under notrun/abc/<library> (no GAPS.md row: a FAIL)."""
+    from jaggedpin.liberty.write import write_library
+    models = [m for m in read_models(CLEAN) if m.name not in drop]
+    assert tools.abc_missing(models) == missing
+    if not missing:
+        return
+    lib = write_library(models, read_library(CLEAN)[0], tmp_path / "cut.lib", "cut")
+    lines = []
+    assert not libcheck.check_libraries([lib], tmp_path / "b", "jp", "tt", log=lines.append)
+    line = next(x for x in lines if x.startswith("Yosys cut.lib:"))
+    assert f"the library has no {missing[0]}" in line and "notrun/abc/cut" in line, line
+    assert not any(x.startswith(("Yosys cut.lib adder4", "Yosys cut.lib compare4")) for x in lines), lines

@@ -98,6 +98,11 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
     return ok
 
 
+def abc_run_id(path: Path) -> str:
+    """The GAPS.md id of abc's mapping that cannot run on a library (notrun/abc/<library>)."""
+    return f"notrun/abc/{Path(path).stem}"
+
+
 def counter_run_id(path: Path, design: str) -> str:
     """The GAPS.md id of a registered design that cannot run on a library (notrun/<design>/<library>)."""
     return f"notrun/{design}/{Path(path).stem}"
@@ -138,9 +143,12 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
         # cells" with ha, fa in the library): they are left out of its mapping by name
         multi = [m.name for m in models if len(m.outputs) > 1]
         lacking = tools.abc_missing(models)
-        if lacking:
-            ok = False
-            log(f"Yosys {path.name}: FAIL, abc cannot map onto it: the library has no {', no '.join(lacking)}")
+        why = f"abc cannot map onto it: the library has no {', no '.join(lacking)}" if lacking else ""
+        ran = bounds.judge_run(abc_run_id(path), f"abc on {path.name}", why)
+        ok &= ran.ok
+        if lacking or ran.message:
+            log(f"Yosys {path.name}: {ran.result}" + (f": not run, {why}" if why else "") +
+                (f"  {ran.message}" if ran.message else ""))
         for name, design in DESIGNS.items():
             if lacking:
                 continue
@@ -158,13 +166,13 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
                 log(f"  {p}")
         has_flop = bool(tools.flops(models))
         for name, design in REGISTERED.items():
-            why = "" if has_flop else "the library has no flop (no cell with an ff group)"
+            why = ("the library has no flop (no cell with an ff group)" if not has_flop else
+                   "abc cannot map onto the library" if lacking else "")
             ran = bounds.judge_run(counter_run_id(path, name), f"{name} on {path.name}", why)
             ok &= ran.ok
-            if not has_flop or lacking:
-                log(f"Yosys/OpenSTA {path.name} {name}: {ran.result}: not run, "
-                    f"{why or 'abc cannot map onto the library'}" + (f"  {ran.message}" if ran.message else ""))
-                ok &= not lacking
+            if why:
+                log(f"Yosys/OpenSTA {path.name} {name}: {ran.result}: not run, {why}"
+                    + (f"  {ran.message}" if ran.message else ""))
                 continue
             if ran.message:
                 log(f"Yosys/OpenSTA {path.name} {name}: FAIL  {ran.message}")

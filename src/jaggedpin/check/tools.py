@@ -202,8 +202,8 @@ def yosys_map(liberty: Path, design: Path, top: str, workdir: Path, dont_use=())
 # cells: without an inverter or without a buffer it stops with "ABC failed with status B", without a
 # two-input AND, OR, NAND or NOR with "status 6".  Each need: a name and the truth tables that meet it
 # (outputs over the input states in counting order, function.states).
-ABC_NEEDS = {"an inverter": {(1, 0)}, "a buffer": {(0, 1)},
-             "a two-input AND, OR, NAND or NOR": {(0, 0, 0, 1), (0, 1, 1, 1), (1, 1, 1, 0), (1, 0, 0, 0)}}
+ABC_NEEDS = {"inverter": {(1, 0)}, "buffer": {(0, 1)},
+             "two-input AND, OR, NAND or NOR": {(0, 0, 0, 1), (0, 1, 1, 1), (1, 1, 1, 0), (1, 0, 0, 0)}}
 
 
 def abc_missing(models: list[Cell]) -> list[str]:

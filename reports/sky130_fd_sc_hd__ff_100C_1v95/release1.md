@@ -20,6 +20,10 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | and2_1 | plain | rise | 196 | 20.1 | -23.3 | -15.9 | 25.0 | True |
 | and2_1 | rc | fall | 196 | 2.2 | 0.4 | -2.2 | 10.0 | True |
 | and2_1 | rc | rise | 196 | 6.3 | 3.0 | 6.9 | 10.0 | True |
+| and2_2 | plain | fall | 196 | 17.3 | -14.7 | -19.7 | 25.0 | True |
+| and2_2 | plain | rise | 196 | 20.0 | -20.8 | -19.1 | 25.0 | True |
+| and2_2 | rc | fall | 196 | 1.2 | 0.3 | -1.0 | 10.0 | True |
+| and2_2 | rc | rise | 196 | 2.9 | 1.5 | 3.6 | 10.0 | True |
 | buf_1 | plain | fall | 98 | 14.8 | -12.4 | -17.8 | 25.0 | True |
 | buf_1 | plain | rise | 98 | 14.0 | -21.6 | -7.3 | 25.0 | True |
 | buf_1 | rc | fall | 98 | 4.7 | 7.8 | -1.3 | 10.0 | True |
@@ -28,6 +32,14 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | buf_2 | plain | rise | 98 | 15.2 | -18.7 | -14.3 | 25.0 | True |
 | buf_2 | rc | fall | 98 | 4.6 | 7.8 | 1.7 | 10.0 | True |
 | buf_2 | rc | rise | 98 | 6.5 | 3.9 | 6.7 | 10.0 | True |
+| buf_6 | plain | fall | 98 | 19.1 | -14.4 | -21.7 | 25.0 | True |
+| buf_6 | plain | rise | 98 | 24.2 | -23.5 | -24.4 | 25.0 | True |
+| buf_6 | rc | fall | 98 | 3.6 | 3.7 | 1.5 | 10.0 | True |
+| buf_6 | rc | rise | 98 | 3.2 | -2.0 | -1.3 | 10.0 | True |
+| clkinv_4 | plain | fall | 98 | 15.8 | -17.9 | -15.7 | 25.0 | True |
+| clkinv_4 | plain | rise | 98 | 20.6 | -19.6 | -22.9 | 25.0 | True |
+| clkinv_4 | rc | fall | 98 | 2.1 | -1.7 | -0.5 | 10.0 | True |
+| clkinv_4 | rc | rise | 98 | 1.7 | 0.1 | -0.6 | 10.0 | True |
 | clkinvlp_4 | plain | fall | 98 | 14.6 | -16.1 | -14.3 | 25.0 | True |
 | clkinvlp_4 | plain | rise | 98 | 8.7 | -5.9 | -9.5 | 25.0 | True |
 | clkinvlp_4 | rc | fall | 98 | 2.5 | -3.1 | -1.0 | 10.0 | True |
@@ -77,57 +89,58 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | xnor2_1 | rc | fall | 392 | 2.8 | -2.8 | -1.6 | 10.0 | True |
 | xnor2_1 | rc | rise | 392 | 2.2 | 0.5 | 3.5 | 10.0 | True |
 
-60 of 68 (cell, netlist, edge) rows within bound.
+72 of 80 (cell, netlist, edge) rows within bound.
 
 Rows over the bound: each model is left out of the written libraries and listed in [GAPS.md](../../GAPS.md) ('Left out of the written libraries') with its measured cause (the bound is not widened):
 
-- a2111oi_0 rc rise: 20.7% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- dfxtp_1 plain fall: 34.1% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- dfxtp_2 plain fall: 31.8% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- dfxtp_2 plain rise: 29.0% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- inv_1 rc rise: 18.2% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_1 rc rise: 11.8% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_8 plain fall: 40.5% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_8 plain rise: 27.9% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- a2111oi_0 rc rise: 20.7% -- rise: signed medians delay +19.7%, transition +21.6%; measured: with the side state the kit's table matches (B1, C1, D1 differ from our slowest) 3.4%; C-only netlist (no R) 12.3%; plain netlist 7.4% (reports/corners.md, Rows over the bound) -- B1->Y cell_fall: at 1217 ps (the last slew interval) and 1.49 fF ngspice gives -2.70 ps, the table -3.90 ps (1.20 ps off); on the two load columns around it the table runs from 63.8 to -37.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- D1->Y cell_fall: at 1217 ps (the last slew interval) and 3.79 fF ngspice gives -5.81 ps, the table -7.42 ps (1.61 ps off); on the two load columns around it the table runs from 71.8 to -51.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- C1->Y cell_fall (the group when (!A1&A2&!B1&!D1)): at 1217 ps (the last slew interval) and 3.79 fF ngspice gives 11.91 ps, the table 10.40 ps (1.51 ps off); on the two load columns around it the table runs from 80.3 to -30.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- dfxtp_1 plain fall: 34.1% -- fall: signed medians delay -41.8%, transition -23.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4%
+- dfxtp_2 plain fall: 31.8% -- fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet
+- dfxtp_2 plain rise: 29.0% -- fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet
+- inv_1 rc rise: 18.2% -- rise: signed medians delay +18.8%, transition +13.6%; measured: C-only netlist (no R) 7.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 12.17 fF ngspice gives 36.07 ps, the table 33.78 ps (2.30 ps off); on the two load columns around it the table runs from 96.2 to -13.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- nand2_1 rc rise: 11.8% -- rise: signed medians delay +12.5%, transition +10.9%; its cause not measured yet
+- nand2_8 plain fall: 40.5% -- fall: signed medians delay -41.9%, transition -38.6%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 33.9% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -25.1%, transition -30.5%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 19.3% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 29.58 fF ngspice gives -24.20 ps, the table -25.64 ps (1.44 ps off); on the two load columns around it the table runs from 46.0 to -64.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- nand2_8 plain rise: 27.9% -- fall: signed medians delay -41.9%, transition -38.6%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 33.9% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -25.1%, transition -30.5%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 19.3% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 29.58 fF ngspice gives -24.20 ps, the table -25.64 ps (1.44 ps off); on the two load columns around it the table runs from 46.0 to -64.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
 
 ## The written libraries
 
 A model (a cell of one netlist kind) is written into the merged library only when it meets every accuracy gate: the median error per output edge against the kit's tables, each input pin's capacitance (rc), and the worst error of each arc and table at off-grid points against direct ngspice. A model that misses any of them is left out whole and listed, with each miss, in GAPS.md's section 'Left out of the written libraries'.
 
-- rc: 5 written (and2_1, buf_2, clkinvlp_4, dfxtp_1, dfxtp_2); 12 left out.
-- plain: 2 written (buf_2, clkinvlp_4); 15 left out.
+- rc: 8 written (and2_1, and2_2, buf_2, buf_6, clkinv_4, clkinvlp_4, dfxtp_1, dfxtp_2); 12 left out.
+- plain: 4 written (and2_2, buf_2, clkinv_4, clkinvlp_4); 16 left out.
 
 Left out (each a row of GAPS.md with its measured cause):
 
 | netlist | cell | misses | status |
 |---|---|---|---|
-| rc | a2111oi_0 | accuracy/rise 20.69% > 10%; offgrid/B1->Y/negative_unate/cell_fall 44.29% > 5%; offgrid/D1->Y/negative_unate/cell_fall 27.65% > 5%; offgrid/C1->Y/negative_unate/cell_fall 12.68% > 5% | FAIL |
-| rc | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 71.75% > 5%; offgrid/A1->Y/negative_unate/cell_fall 11.38% > 5% | FAIL |
-| rc | buf_1 | pincap/A 12.34% > 10%; offgrid/A->X/positive_unate/cell_rise 45.87% > 5% | FAIL |
-| rc | inv_1 | accuracy/rise 18.23% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.37% > 5% | FAIL |
-| rc | inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.98% > 5% | FAIL |
-| rc | mux2i_1 | pincap/S 11.79% > 10%; offgrid/A0->Y/negative_unate/cell_fall 12.05% > 5%; offgrid/A1->Y/negative_unate/cell_fall 9.46% > 5% | FAIL |
-| rc | nand2_1 | accuracy/rise 11.78% > 10% | FAIL |
-| rc | nand2_8 | offgrid/B->Y/negative_unate/cell_fall 77.12% > 5% | FAIL |
-| rc | nand4_1 | offgrid/C->Y/negative_unate/cell_fall 11.34% > 5%; offgrid/D->Y/negative_unate/cell_fall 7.22% > 5% | FAIL |
-| rc | nor3_2 | offgrid/C->Y/negative_unate/cell_fall 74.86% > 5%; offgrid/B->Y/negative_unate/cell_fall 12.28% > 5%; offgrid/A->Y/negative_unate/cell_fall 6.14% > 5% | FAIL |
-| rc | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 30.54% > 5%; offgrid/A2->Y/negative_unate/cell_fall 9.81% > 5%; offgrid/A1->Y/negative_unate/cell_fall 7.14% > 5% | FAIL |
-| rc | xnor2_1 | pincap/B 11.33% > 10%; offgrid/B->Y/negative_unate/cell_fall 10.18% > 5% | FAIL |
-| plain | a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 164.34% > 5%; offgrid/A1->Y/negative_unate/cell_fall 110.93% > 5%; offgrid/B1->Y/negative_unate/cell_fall 62.25% > 5%; offgrid/A2->Y/negative_unate/cell_fall 12.49% > 5%; offgrid/C1->Y/negative_unate/cell_fall 11.27% > 5% | FAIL |
-| plain | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 57.02% > 5%; offgrid/A2->Y/negative_unate/cell_fall 6.68% > 5% | FAIL |
-| plain | and2_1 | offgrid/B->X/positive_unate/cell_rise 17.97% > 5% | FAIL |
-| plain | buf_1 | offgrid/A->X/positive_unate/cell_rise 6.10% > 5% | FAIL |
-| plain | dfxtp_1 | accuracy/fall 34.12% > 25% | FAIL |
-| plain | dfxtp_2 | accuracy/fall 31.85% > 25%; accuracy/rise 28.99% > 25% | FAIL |
-| plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 40.65% > 5% | FAIL |
-| plain | inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.14% > 5% | FAIL |
-| plain | mux2i_1 | offgrid/A0->Y/negative_unate/cell_fall 15.76% > 5%; offgrid/A1->Y/negative_unate/cell_fall 15.75% > 5%; offgrid/S->Y/negative_unate/cell_fall 7.21% > 5% | FAIL |
-| plain | nand2_1 | offgrid/A->Y/negative_unate/cell_fall 7.18% > 5%; offgrid/B->Y/negative_unate/cell_fall 5.89% > 5% | FAIL |
-| plain | nand2_8 | accuracy/fall 40.49% > 25%; accuracy/rise 27.90% > 25%; offgrid/A->Y/negative_unate/cell_fall 5.95% > 5% | FAIL |
-| plain | nand4_1 | offgrid/C->Y/negative_unate/cell_fall 10.81% > 5% | FAIL |
-| plain | nor3_2 | offgrid/B->Y/negative_unate/cell_fall 58.95% > 5%; offgrid/C->Y/negative_unate/cell_fall 45.65% > 5%; offgrid/A->Y/negative_unate/cell_fall 34.00% > 5% | FAIL |
-| plain | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 110.67% > 5%; offgrid/A1->Y/negative_unate/cell_fall 30.08% > 5%; offgrid/A2->Y/negative_unate/cell_fall 26.43% > 5% | FAIL |
-| plain | xnor2_1 | offgrid/B->Y/positive_unate/cell_rise 18.98% > 5%; offgrid/B->Y/negative_unate/cell_fall 14.89% > 5%; offgrid/A->Y/negative_unate/cell_fall 7.65% > 5%; offgrid/A->Y/positive_unate/cell_rise 7.27% > 5% | FAIL |
+| rc | a2111oi_0 | accuracy/rise 20.69% > 10%; offgrid/B1->Y/negative_unate/cell_fall 44.29% > 5%; offgrid/D1->Y/negative_unate/cell_fall 27.65% > 5%; offgrid/C1->Y/negative_unate/cell_fall 12.68% > 5% | left out |
+| rc | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 71.75% > 5%; offgrid/A1->Y/negative_unate/cell_fall 11.38% > 5% | left out |
+| rc | buf_1 | pincap/A 12.34% > 10%; offgrid/A->X/positive_unate/cell_rise 45.87% > 5% | left out |
+| rc | inv_1 | accuracy/rise 18.23% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.37% > 5% | left out |
+| rc | inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.98% > 5% | left out |
+| rc | mux2i_1 | pincap/S 11.79% > 10%; offgrid/A0->Y/negative_unate/cell_fall 12.05% > 5%; offgrid/A1->Y/negative_unate/cell_fall 9.46% > 5% | left out |
+| rc | nand2_1 | accuracy/rise 11.78% > 10% | left out |
+| rc | nand2_8 | offgrid/B->Y/negative_unate/cell_fall 77.12% > 5% | left out |
+| rc | nand4_1 | offgrid/C->Y/negative_unate/cell_fall 11.34% > 5%; offgrid/D->Y/negative_unate/cell_fall 7.22% > 5% | left out |
+| rc | nor3_2 | offgrid/C->Y/negative_unate/cell_fall 74.86% > 5%; offgrid/B->Y/negative_unate/cell_fall 12.28% > 5%; offgrid/A->Y/negative_unate/cell_fall 6.14% > 5% | left out |
+| rc | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 30.54% > 5%; offgrid/A2->Y/negative_unate/cell_fall 9.81% > 5%; offgrid/A1->Y/negative_unate/cell_fall 7.14% > 5% | left out |
+| rc | xnor2_1 | pincap/B 11.33% > 10%; offgrid/B->Y/negative_unate/cell_fall 10.18% > 5% | left out |
+| plain | a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 164.34% > 5%; offgrid/A1->Y/negative_unate/cell_fall 110.93% > 5%; offgrid/B1->Y/negative_unate/cell_fall 62.25% > 5%; offgrid/A2->Y/negative_unate/cell_fall 12.49% > 5%; offgrid/C1->Y/negative_unate/cell_fall 11.27% > 5% | left out |
+| plain | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 57.02% > 5%; offgrid/A2->Y/negative_unate/cell_fall 6.68% > 5% | left out |
+| plain | and2_1 | offgrid/B->X/positive_unate/cell_rise 17.97% > 5% | left out |
+| plain | buf_1 | offgrid/A->X/positive_unate/cell_rise 6.10% > 5% | left out |
+| plain | buf_6 | offgrid/A->X/positive_unate/cell_rise 85.44% > 5% | FAIL |
+| plain | dfxtp_1 | accuracy/fall 34.12% > 25% | left out |
+| plain | dfxtp_2 | accuracy/fall 31.85% > 25%; accuracy/rise 28.99% > 25% | left out |
+| plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 40.65% > 5% | left out |
+| plain | inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.14% > 5% | left out |
+| plain | mux2i_1 | offgrid/A0->Y/negative_unate/cell_fall 15.76% > 5%; offgrid/A1->Y/negative_unate/cell_fall 15.75% > 5%; offgrid/S->Y/negative_unate/cell_fall 7.21% > 5% | left out |
+| plain | nand2_1 | offgrid/A->Y/negative_unate/cell_fall 7.18% > 5%; offgrid/B->Y/negative_unate/cell_fall 5.89% > 5% | left out |
+| plain | nand2_8 | accuracy/fall 40.49% > 25%; accuracy/rise 27.90% > 25%; offgrid/A->Y/negative_unate/cell_fall 5.95% > 5% | left out |
+| plain | nand4_1 | offgrid/C->Y/negative_unate/cell_fall 10.81% > 5% | left out |
+| plain | nor3_2 | offgrid/B->Y/negative_unate/cell_fall 58.95% > 5%; offgrid/C->Y/negative_unate/cell_fall 45.65% > 5%; offgrid/A->Y/negative_unate/cell_fall 34.00% > 5% | left out |
+| plain | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 110.67% > 5%; offgrid/A1->Y/negative_unate/cell_fall 30.08% > 5%; offgrid/A2->Y/negative_unate/cell_fall 26.43% > 5% | left out |
+| plain | xnor2_1 | offgrid/B->Y/positive_unate/cell_rise 18.98% > 5%; offgrid/B->Y/negative_unate/cell_fall 14.89% > 5%; offgrid/A->Y/negative_unate/cell_fall 7.65% > 5%; offgrid/A->Y/positive_unate/cell_rise 7.27% > 5% | left out |
 
 Per-table figures for every arc: [accuracy.csv](../accuracy.csv); across corners: [corners.md](../corners.md).
 
@@ -169,12 +182,24 @@ Error in % against the shipped value:
 | and2_1 | B | capacitance | 1.6 | -24.5 | 4.5 |
 | and2_1 | B | fall_capacitance | 1.6 | -27.5 | 0.3 |
 | and2_1 | B | rise_capacitance | 1.7 | -21.7 | 8.3 |
+| and2_2 | A | capacitance | 1.6 | -26.9 | 3.9 |
+| and2_2 | A | fall_capacitance | 1.6 | -26.7 | 3.5 |
+| and2_2 | A | rise_capacitance | 1.6 | -27.0 | 4.3 |
+| and2_2 | B | capacitance | 1.6 | -26.0 | 2.6 |
+| and2_2 | B | fall_capacitance | 1.6 | -27.5 | 0.4 |
+| and2_2 | B | rise_capacitance | 1.7 | -24.7 | 4.7 |
 | buf_1 | A | capacitance | 2.2 | -14.3 | 12.3 |
 | buf_1 | A | fall_capacitance | 2.2 | -16.2 | 5.9 |
 | buf_1 | A | rise_capacitance | 2.3 | -12.6 | 18.5 |
 | buf_2 | A | capacitance | 1.9 | -20.4 | 7.1 |
 | buf_2 | A | fall_capacitance | 1.8 | -22.3 | 4.1 |
 | buf_2 | A | rise_capacitance | 1.9 | -18.6 | 10.1 |
+| buf_6 | A | capacitance | 4.9 | -6.9 | 6.2 |
+| buf_6 | A | fall_capacitance | 4.7 | -9.5 | 3.5 |
+| buf_6 | A | rise_capacitance | 5.1 | -4.6 | 8.7 |
+| clkinv_4 | A | capacitance | 10.7 | -8.5 | 5.9 |
+| clkinv_4 | A | fall_capacitance | 10.2 | -6.8 | 6.7 |
+| clkinv_4 | A | rise_capacitance | 11.3 | -10.1 | 5.1 |
 | clkinvlp_4 | A | capacitance | 9.5 | -4.8 | 6.0 |
 | clkinvlp_4 | A | fall_capacitance | 8.8 | -2.6 | 7.6 |
 | clkinvlp_4 | A | rise_capacitance | 10.2 | -6.7 | 4.7 |
@@ -275,6 +300,9 @@ Error in % against the shipped value:
 | buf_2 | rc | 1 | 446 | 3 | 6.6 | 7.5 |
 | and2_1 | rc | 2 | 892 | 3 | 13.1 | 14.9 |
 | dfxtp_2 | rc | 1 | 446 | 3 | 120.9 | 122.0 |
+| clkinv_4 | rc | 1 | 449 | 4 | 11.4 | 12.5 |
+| buf_6 | rc | 1 | 446 | 3 | 26.4 | 27.8 |
+| and2_2 | rc | 2 | 892 | 3 | 26.1 | 27.7 |
 | inv_1 | plain | 1 | 453 | 4 | 3.4 | 4.4 |
 | inv_4 | plain | 1 | 451 | 4 | 8.2 | 9.4 |
 | nand2_8 | plain | 2 | 898 | 4 | 41.5 | 42.8 |
@@ -292,3 +320,6 @@ Error in % against the shipped value:
 | buf_2 | plain | 1 | 446 | 3 | 5.7 | 6.7 |
 | and2_1 | plain | 2 | 892 | 3 | 9.3 | 10.6 |
 | dfxtp_2 | plain | 1 | 446 | 3 | 66.9 | 68.2 |
+| clkinv_4 | plain | 1 | 455 | 4 | 6.8 | 8.0 |
+| buf_6 | plain | 1 | 446 | 3 | 13.8 | 15.3 |
+| and2_2 | plain | 2 | 892 | 3 | 11.3 | 12.6 |

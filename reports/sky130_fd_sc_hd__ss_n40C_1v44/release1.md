@@ -20,6 +20,10 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | and2_1 | plain | rise | 196 | 13.3 | -9.9 | 3.2 | 25.0 | True |
 | and2_1 | rc | fall | 196 | 4.3 | 2.4 | -4.1 | 10.0 | True |
 | and2_1 | rc | rise | 196 | 20.2 | 9.4 | 22.1 | 10.0 | False |
+| and2_2 | plain | fall | 196 | 16.7 | -15.6 | -20.3 | 25.0 | True |
+| and2_2 | plain | rise | 196 | 8.2 | -10.1 | -2.8 | 25.0 | True |
+| and2_2 | rc | fall | 196 | 2.6 | 1.9 | -0.3 | 10.0 | True |
+| and2_2 | rc | rise | 196 | 10.5 | 3.6 | 12.6 | 10.0 | False |
 | buf_1 | plain | fall | 98 | 18.2 | -12.6 | -20.6 | 25.0 | True |
 | buf_1 | plain | rise | 98 | 16.1 | -3.3 | 14.3 | 25.0 | True |
 | buf_1 | rc | fall | 98 | 9.8 | 11.7 | -1.5 | 10.0 | True |
@@ -28,6 +32,14 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | buf_2 | plain | rise | 98 | 11.7 | -6.1 | 8.5 | 25.0 | True |
 | buf_2 | rc | fall | 98 | 8.1 | 9.2 | 3.4 | 10.0 | True |
 | buf_2 | rc | rise | 98 | 19.3 | 9.0 | 21.6 | 10.0 | False |
+| buf_6 | plain | fall | 98 | 12.8 | -8.6 | -17.7 | 25.0 | True |
+| buf_6 | plain | rise | 98 | 13.1 | -11.3 | -16.6 | 25.0 | True |
+| buf_6 | rc | fall | 98 | 6.3 | 6.2 | 6.4 | 10.0 | True |
+| buf_6 | rc | rise | 98 | 2.2 | -0.2 | 0.4 | 10.0 | True |
+| clkinv_4 | plain | fall | 98 | 13.0 | -12.4 | -13.5 | 25.0 | True |
+| clkinv_4 | plain | rise | 98 | 8.0 | -7.1 | -9.6 | 25.0 | True |
+| clkinv_4 | rc | fall | 98 | 1.6 | -0.6 | -1.2 | 10.0 | True |
+| clkinv_4 | rc | rise | 98 | 2.2 | 2.3 | 2.1 | 10.0 | True |
 | clkinvlp_4 | plain | fall | 98 | 11.7 | -11.2 | -13.5 | 25.0 | True |
 | clkinvlp_4 | plain | rise | 98 | 8.2 | 0.5 | -0.8 | 25.0 | True |
 | clkinvlp_4 | rc | fall | 98 | 3.2 | -3.4 | -2.6 | 10.0 | True |
@@ -77,49 +89,51 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | xnor2_1 | rc | fall | 392 | 4.6 | -3.0 | -4.7 | 10.0 | True |
 | xnor2_1 | rc | rise | 392 | 3.2 | -0.4 | 4.0 | 10.0 | True |
 
-54 of 68 (cell, netlist, edge) rows within bound.
+65 of 80 (cell, netlist, edge) rows within bound.
 
 Rows over the bound: each model is left out of the written libraries and listed in [GAPS.md](../../GAPS.md) ('Left out of the written libraries') with its measured cause (the bound is not widened):
 
-- a21oi_1 rc rise: 21.4% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- and2_1 rc rise: 20.2% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- buf_1 rc rise: 28.8% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- buf_2 rc rise: 19.3% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- clkinvlp_4 rc rise: 12.9% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- dfxtp_1 plain fall: 28.8% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- dfxtp_1 rc rise: 26.2% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- dfxtp_2 rc fall: 12.9% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- dfxtp_2 rc rise: 14.2% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- inv_1 rc rise: 49.7% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- inv_4 rc rise: 12.8% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_1 rc rise: 30.8% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_8 plain fall: 26.2% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nor3_2 rc rise: 21.1% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- a21oi_1 rc rise: 21.4% -- rise: signed medians delay +19.0%, transition +25.1%; measured: with the side state the kit's table matches (B1 differ from our slowest) 18.7%; C-only netlist (no R) 15.6%; plain netlist 9.7% (reports/corners.md, Rows over the bound)
+- and2_1 rc rise: 20.2% -- rise: signed medians delay +9.4%, transition +22.1%; its cause not measured yet
+- and2_2 rc rise: 10.5% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- buf_1 rc rise: 28.8% -- rise: signed medians delay +18.8%, transition +30.1%; measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound)
+- buf_2 rc rise: 19.3% -- rise: signed medians delay +9.0%, transition +21.6%; its cause not measured yet
+- clkinvlp_4 rc rise: 12.9% -- rise: signed medians delay +10.8%, transition +14.1%; its cause not measured yet
+- dfxtp_1 plain fall: 28.8% -- fall: signed medians delay -33.8%, transition -23.9%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8%
+- dfxtp_1 rc rise: 26.2% -- rise: signed medians delay +3.3%, transition +30.0%; measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there
+- dfxtp_2 rc fall: 12.9% -- fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet
+- dfxtp_2 rc rise: 14.2% -- fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet
+- inv_1 rc rise: 49.7% -- rise: signed medians delay +39.8%, transition +53.1%; measured: C-only netlist (no R) 44.0%; plain netlist 24.3% (reports/corners.md, Rows over the bound)
+- inv_4 rc rise: 12.8% -- rise: signed medians delay +10.5%, transition +13.5%; measured: C-only netlist (no R) 3.9%; plain netlist 4.0% (reports/corners.md, Rows over the bound)
+- nand2_1 rc rise: 30.8% -- rise: signed medians delay +25.9%, transition +31.5%; its cause not measured yet
+- nand2_8 plain fall: 26.2% -- fall: signed medians delay -19.7%, transition -29.7%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 18.7% (reports/corners.md, Rows over the bound)
+- nor3_2 rc rise: 21.1% -- rise: signed medians delay +19.8%, transition +21.5%; measured: C-only netlist (no R) 13.8%; plain netlist 9.0% (reports/corners.md, Rows over the bound)
 
 ## The written libraries
 
 A model (a cell of one netlist kind) is written into the merged library only when it meets every accuracy gate: the median error per output edge against the kit's tables, each input pin's capacitance (rc), and the worst error of each arc and table at off-grid points against direct ngspice. A model that misses any of them is left out whole and listed, with each miss, in GAPS.md's section 'Left out of the written libraries'.
 
-- rc: 6 written (a2111oi_0, mux2i_1, nand2_8, nand4_1, o21ai_2, xnor2_1); 11 left out.
-- plain: 15 written (a2111oi_0, a21oi_1, and2_1, buf_1, buf_2, clkinvlp_4, dfxtp_2, inv_1, inv_4, mux2i_1, nand2_1, nand4_1, nor3_2, o21ai_2, xnor2_1); 2 left out.
+- rc: 8 written (a2111oi_0, buf_6, clkinv_4, mux2i_1, nand2_8, nand4_1, o21ai_2, xnor2_1); 12 left out.
+- plain: 18 written (a2111oi_0, a21oi_1, and2_1, and2_2, buf_1, buf_2, buf_6, clkinv_4, clkinvlp_4, dfxtp_2, inv_1, inv_4, mux2i_1, nand2_1, nand4_1, nor3_2, o21ai_2, xnor2_1); 2 left out.
 
 Left out (each a row of GAPS.md with its measured cause):
 
 | netlist | cell | misses | status |
 |---|---|---|---|
-| rc | a21oi_1 | accuracy/rise 21.43% > 10% | FAIL |
-| rc | and2_1 | accuracy/rise 20.22% > 10% | FAIL |
-| rc | buf_1 | accuracy/rise 28.84% > 10% | FAIL |
-| rc | buf_2 | accuracy/rise 19.26% > 10% | FAIL |
-| rc | clkinvlp_4 | accuracy/rise 12.94% > 10% | FAIL |
-| rc | dfxtp_1 | accuracy/rise 26.22% > 10% | FAIL |
-| rc | dfxtp_2 | accuracy/fall 12.92% > 10%; accuracy/rise 14.18% > 10% | FAIL |
-| rc | inv_1 | accuracy/rise 49.65% > 10% | FAIL |
-| rc | inv_4 | accuracy/rise 12.81% > 10% | FAIL |
-| rc | nand2_1 | accuracy/rise 30.85% > 10% | FAIL |
-| rc | nor3_2 | accuracy/rise 21.08% > 10% | FAIL |
-| plain | dfxtp_1 | accuracy/fall 28.81% > 25% | FAIL |
-| plain | nand2_8 | accuracy/fall 26.21% > 25% | FAIL |
+| rc | a21oi_1 | accuracy/rise 21.43% > 10% | left out |
+| rc | and2_1 | accuracy/rise 20.22% > 10% | left out |
+| rc | and2_2 | accuracy/rise 10.53% > 10% | FAIL |
+| rc | buf_1 | accuracy/rise 28.84% > 10% | left out |
+| rc | buf_2 | accuracy/rise 19.26% > 10% | left out |
+| rc | clkinvlp_4 | accuracy/rise 12.94% > 10% | left out |
+| rc | dfxtp_1 | accuracy/rise 26.22% > 10% | left out |
+| rc | dfxtp_2 | accuracy/fall 12.92% > 10%; accuracy/rise 14.18% > 10% | left out |
+| rc | inv_1 | accuracy/rise 49.65% > 10% | left out |
+| rc | inv_4 | accuracy/rise 12.81% > 10% | left out |
+| rc | nand2_1 | accuracy/rise 30.85% > 10% | left out |
+| rc | nor3_2 | accuracy/rise 21.08% > 10% | left out |
+| plain | dfxtp_1 | accuracy/fall 28.81% > 25% | left out |
+| plain | nand2_8 | accuracy/fall 26.21% > 25% | left out |
 
 Per-table figures for every arc: [accuracy.csv](../accuracy.csv); across corners: [corners.md](../corners.md).
 
@@ -161,12 +175,24 @@ Error in % against the shipped value:
 | and2_1 | B | capacitance | 1.3 | -34.8 | -3.7 |
 | and2_1 | B | fall_capacitance | 1.2 | -34.6 | -1.6 |
 | and2_1 | B | rise_capacitance | 1.3 | -35.1 | -5.7 |
+| and2_2 | A | capacitance | 1.3 | -37.9 | -0.8 |
+| and2_2 | A | fall_capacitance | 1.2 | -35.3 | 2.6 |
+| and2_2 | A | rise_capacitance | 1.3 | -40.5 | -4.0 |
+| and2_2 | B | capacitance | 1.3 | -34.5 | -2.9 |
+| and2_2 | B | fall_capacitance | 1.2 | -34.4 | -1.1 |
+| and2_2 | B | rise_capacitance | 1.3 | -34.6 | -4.5 |
 | buf_1 | A | capacitance | 1.8 | -26.8 | -5.1 |
 | buf_1 | A | fall_capacitance | 1.7 | -24.7 | -1.7 |
 | buf_1 | A | rise_capacitance | 1.9 | -28.7 | -8.0 |
 | buf_2 | A | capacitance | 1.5 | -30.8 | -1.8 |
 | buf_2 | A | fall_capacitance | 1.4 | -27.5 | 2.7 |
 | buf_2 | A | rise_capacitance | 1.5 | -33.7 | -5.9 |
+| buf_6 | A | capacitance | 4.0 | -18.5 | -4.1 |
+| buf_6 | A | fall_capacitance | 3.8 | -14.4 | 0.2 |
+| buf_6 | A | rise_capacitance | 4.2 | -22.1 | -7.8 |
+| clkinv_4 | A | capacitance | 8.8 | -17.6 | -1.2 |
+| clkinv_4 | A | fall_capacitance | 8.1 | -12.4 | 4.9 |
+| clkinv_4 | A | rise_capacitance | 9.4 | -22.1 | -6.5 |
 | clkinvlp_4 | A | capacitance | 7.2 | -18.7 | -3.2 |
 | clkinvlp_4 | A | fall_capacitance | 6.7 | -15.5 | 0.3 |
 | clkinvlp_4 | A | rise_capacitance | 7.8 | -21.5 | -6.3 |
@@ -267,6 +293,9 @@ Error in % against the shipped value:
 | buf_2 | rc | 1 | 482 | 4 | 7.4 | 8.4 |
 | and2_1 | rc | 2 | 911 | 4 | 12.6 | 13.8 |
 | dfxtp_2 | rc | 1 | 470 | 5 | 126.0 | 127.0 |
+| clkinv_4 | rc | 1 | 551 | 4 | 16.7 | 17.8 |
+| buf_6 | rc | 1 | 483 | 4 | 19.1 | 20.2 |
+| and2_2 | rc | 2 | 950 | 4 | 24.0 | 26.0 |
 | inv_1 | plain | 1 | 571 | 4 | 3.5 | 4.6 |
 | inv_4 | plain | 1 | 578 | 4 | 11.6 | 13.2 |
 | nand2_8 | plain | 2 | 1057 | 4 | 58.9 | 60.8 |
@@ -284,3 +313,6 @@ Error in % against the shipped value:
 | buf_2 | plain | 1 | 480 | 4 | 5.9 | 7.0 |
 | and2_1 | plain | 2 | 962 | 4 | 11.9 | 13.4 |
 | dfxtp_2 | plain | 1 | 494 | 4 | 88.9 | 90.2 |
+| clkinv_4 | plain | 1 | 577 | 4 | 11.6 | 12.7 |
+| buf_6 | plain | 1 | 483 | 4 | 18.1 | 19.4 |
+| and2_2 | plain | 2 | 964 | 4 | 17.6 | 19.0 |

@@ -16,10 +16,34 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | a21oi_1 | plain | rise | 490 | 11.7 | -8.8 | -14.5 | 25.0 | True |
 | a21oi_1 | rc | fall | 490 | 1.6 | -2.0 | -1.1 | 10.0 | True |
 | a21oi_1 | rc | rise | 490 | 8.0 | 8.9 | 7.1 | 10.0 | True |
+| and2_1 | plain | fall | 196 | 20.6 | -18.3 | -24.3 | 25.0 | True |
+| and2_1 | plain | rise | 196 | 20.3 | -22.7 | -16.1 | 25.0 | True |
+| and2_1 | rc | fall | 196 | 1.9 | 1.0 | -1.0 | 10.0 | True |
+| and2_1 | rc | rise | 196 | 7.5 | 5.1 | 8.2 | 10.0 | True |
 | buf_1 | plain | fall | 98 | 16.8 | -13.8 | -21.3 | 25.0 | True |
 | buf_1 | plain | rise | 98 | 16.2 | -23.7 | -9.2 | 25.0 | True |
 | buf_1 | rc | fall | 98 | 3.9 | 6.2 | -1.4 | 10.0 | True |
 | buf_1 | rc | rise | 98 | 8.9 | 5.5 | 9.6 | 10.0 | True |
+| buf_2 | plain | fall | 98 | 15.1 | -12.5 | -18.4 | 25.0 | True |
+| buf_2 | plain | rise | 98 | 18.7 | -21.0 | -17.1 | 25.0 | True |
+| buf_2 | rc | fall | 98 | 3.9 | 5.4 | 0.9 | 10.0 | True |
+| buf_2 | rc | rise | 98 | 4.4 | 1.7 | 4.9 | 10.0 | True |
+| buf_8 | plain | fall | 98 | 27.8 | -21.1 | -30.6 | 25.0 | False |
+| buf_8 | plain | rise | 98 | 30.9 | -30.3 | -31.7 | 25.0 | False |
+| buf_8 | rc | fall | 98 | 2.5 | -0.3 | 0.5 | 10.0 | True |
+| buf_8 | rc | rise | 98 | 3.7 | -3.2 | -3.7 | 10.0 | True |
+| clkinv_1 | plain | fall | 98 | 17.1 | -20.7 | -16.2 | 25.0 | True |
+| clkinv_1 | plain | rise | 98 | 8.4 | -2.9 | -9.8 | 25.0 | True |
+| clkinv_1 | rc | fall | 98 | 6.4 | -6.6 | -5.3 | 10.0 | True |
+| clkinv_1 | rc | rise | 98 | 9.8 | 10.1 | 5.9 | 10.0 | True |
+| clkinv_2 | plain | fall | 98 | 15.8 | -18.8 | -14.6 | 25.0 | True |
+| clkinv_2 | plain | rise | 98 | 14.1 | -11.0 | -15.2 | 25.0 | True |
+| clkinv_2 | rc | fall | 98 | 3.6 | -3.8 | -1.6 | 10.0 | True |
+| clkinv_2 | rc | rise | 98 | 5.7 | 6.3 | 5.0 | 10.0 | True |
+| clkinv_4 | plain | fall | 98 | 17.2 | -21.2 | -16.4 | 25.0 | True |
+| clkinv_4 | plain | rise | 98 | 20.7 | -17.9 | -21.9 | 25.0 | True |
+| clkinv_4 | rc | fall | 98 | 1.9 | -1.8 | -0.2 | 10.0 | True |
+| clkinv_4 | rc | rise | 98 | 1.5 | -0.4 | -0.3 | 10.0 | True |
 | inv_1 | plain | fall | 98 | 16.9 | -23.8 | -15.5 | 25.0 | True |
 | inv_1 | plain | rise | 98 | 9.0 | 9.0 | -1.9 | 25.0 | True |
 | inv_1 | rc | fall | 98 | 6.2 | -6.6 | -4.0 | 10.0 | True |
@@ -53,48 +77,54 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | xnor2_1 | rc | fall | 392 | 3.0 | -3.1 | -2.0 | 10.0 | True |
 | xnor2_1 | rc | rise | 392 | 2.4 | 0.6 | 3.5 | 10.0 | True |
 
-39 of 44 (cell, netlist, edge) rows within bound.
+61 of 68 (cell, netlist, edge) rows within bound.
 
 Rows over the bound: each model is left out of the written libraries and listed in [GAPS.md](../../GAPS.md) ('Left out of the written libraries') with its measured cause (the bound is not widened):
 
-- inv_1 rc rise: 20.0% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- mux2i_1 plain fall: 25.7% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_8 plain fall: 44.9% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_8 plain rise: 28.9% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_8 rc rise: 10.5% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- buf_8 plain fall: 27.8% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- buf_8 plain rise: 30.9% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- inv_1 rc rise: 20.0% -- rise: signed medians delay +20.8%, transition +17.1%; measured: C-only netlist (no R) 9.9%; plain netlist 9.0% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 348 ps (between index_1 values) and 0.63 fF ngspice gives -1.49 ps, the table -1.70 ps (0.21 ps off); on the two load columns around it the table runs from 15.7 to -115.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- mux2i_1 plain fall: 25.7% -- fall: signed medians delay -26.3%, transition -25.4%; measured: with C (Magic C-only) 19.1% (reports/corners.md, Rows over the bound) -- A1->Y cell_fall (the group when (A0&S)): at 1217 ps (the last slew interval) and 5.74 fF ngspice gives 5.36 ps, the table 4.05 ps (1.31 ps off); on the two load columns around it the table runs from 62.0 to -31.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A0->Y cell_fall (the group when (A1&!S)): at 1217 ps (the last slew interval) and 5.74 fF ngspice gives 5.36 ps, the table 4.05 ps (1.31 ps off); on the two load columns around it the table runs from 62.0 to -31.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- S->Y cell_fall (the group when (!A0&A1)): at 1217 ps (the last slew interval) and 5.74 fF ngspice gives 17.42 ps, the table 16.25 ps (1.17 ps off); on the two load columns around it the table runs from 67.3 to -15.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- S->Y cell_rise (the group when (A0&!A1)): at 1217 ps (the last slew interval) and 0.60 fF ngspice gives -6.69 ps, the table -7.12 ps (0.44 ps off); on the two load columns around it the table runs from 67.4 to -32.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- nand2_8 plain fall: 44.9% -- fall: signed medians delay -46.5%, transition -43.3%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 36.4% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -26.7%, transition -30.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.9% (reports/corners.md, Rows over the bound) -- B->Y cell_fall (the group when (A)): at 348 ps (between index_1 values) and 4.02 fF ngspice gives -1.16 ps, the table -1.34 ps (0.18 ps off); on the two load columns around it the table runs from 17.1 to -109.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (B)): at 348 ps (between index_1 values) and 4.02 fF ngspice gives -2.72 ps, the table -2.92 ps (0.20 ps off); on the two load columns around it the table runs from 14.3 to -104.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- nand2_8 plain rise: 28.9% -- fall: signed medians delay -46.5%, transition -43.3%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 36.4% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -26.7%, transition -30.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.9% (reports/corners.md, Rows over the bound) -- B->Y cell_fall (the group when (A)): at 348 ps (between index_1 values) and 4.02 fF ngspice gives -1.16 ps, the table -1.34 ps (0.18 ps off); on the two load columns around it the table runs from 17.1 to -109.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (B)): at 348 ps (between index_1 values) and 4.02 fF ngspice gives -2.72 ps, the table -2.92 ps (0.20 ps off); on the two load columns around it the table runs from 14.3 to -104.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- nand2_8 rc rise: 10.5% -- rise: signed medians delay -10.6%, transition -10.3%; measured: C-only netlist (no R) 21.9%; plain netlist 28.8% (reports/corners.md, Rows over the bound) -- B->Y cell_fall (the group when (A)): at 1217 ps (the last slew interval) and 24.02 fF ngspice gives -1.88 ps, the table -3.02 ps (1.13 ps off); on the two load columns around it the table runs from 56.2 to -35.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
 
 ## The written libraries
 
 A model (a cell of one netlist kind) is written into the merged library only when it meets every accuracy gate: the median error per output edge against the kit's tables, each input pin's capacitance (rc), and the worst error of each arc and table at off-grid points against direct ngspice. A model that misses any of them is left out whole and listed, with each miss, in GAPS.md's section 'Left out of the written libraries'.
 
-- rc: 0 written (none); 11 left out.
-- plain: 1 written (buf_1); 10 left out.
+- rc: 4 written (and2_1, buf_2, buf_8, clkinv_1); 13 left out.
+- plain: 5 written (and2_1, buf_1, buf_2, clkinv_1, clkinv_2); 12 left out.
 
 Left out (each a row of GAPS.md with its measured cause):
 
 | netlist | cell | misses | status |
 |---|---|---|---|
-| rc | a211oi_1 | offgrid/B1->Y/negative_unate/cell_fall 271.96% > 5%; offgrid/A1->Y/negative_unate/cell_fall 18.59% > 5%; offgrid/A2->Y/negative_unate/cell_fall 15.39% > 5%; offgrid/C1->Y/negative_unate/cell_fall 10.38% > 5% | FAIL |
-| rc | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 78.24% > 5%; offgrid/A1->Y/negative_unate/cell_fall 52.81% > 5%; offgrid/A2->Y/negative_unate/cell_fall 12.64% > 5% | FAIL |
-| rc | buf_1 | pincap/A 10.40% > 10%; offgrid/A->X/positive_unate/cell_rise 19.87% > 5% | FAIL |
-| rc | inv_1 | accuracy/rise 20.02% > 10%; offgrid/A->Y/negative_unate/cell_fall 14.34% > 5% | FAIL |
-| rc | inv_4 | offgrid/A->Y/negative_unate/cell_fall 59.97% > 5% | FAIL |
-| rc | mux2i_1 | pincap/S 10.67% > 10%; offgrid/A1->Y/negative_unate/cell_fall 52.11% > 5%; offgrid/A0->Y/negative_unate/cell_fall 33.66% > 5%; offgrid/S->Y/negative_unate/cell_fall 19.60% > 5% | FAIL |
-| rc | nand2_8 | accuracy/rise 10.50% > 10%; offgrid/B->Y/negative_unate/cell_fall 60.14% > 5% | FAIL |
-| rc | nand4_1 | offgrid/C->Y/negative_unate/cell_fall 5.99% > 5% | FAIL |
-| rc | nor3_2 | offgrid/C->Y/negative_unate/cell_fall 32.84% > 5%; offgrid/B->Y/negative_unate/cell_fall 8.79% > 5%; offgrid/A->Y/negative_unate/cell_fall 8.29% > 5% | FAIL |
-| rc | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 2113.46% > 5%; offgrid/A2->Y/negative_unate/cell_fall 16.53% > 5% | FAIL |
-| rc | xnor2_1 | pincap/B 10.83% > 10%; offgrid/B->Y/negative_unate/cell_fall 8.98% > 5%; offgrid/A->Y/negative_unate/cell_fall 7.15% > 5% | FAIL |
-| plain | a211oi_1 | offgrid/C1->Y/negative_unate/cell_fall 42.72% > 5%; offgrid/B1->Y/negative_unate/cell_fall 19.11% > 5%; offgrid/A2->Y/negative_unate/cell_fall 9.09% > 5%; offgrid/A1->Y/negative_unate/cell_fall 5.38% > 5% | FAIL |
-| plain | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 130.85% > 5%; offgrid/A2->Y/negative_unate/cell_fall 6.39% > 5% | FAIL |
-| plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 15.98% > 5% | FAIL |
-| plain | inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.38% > 5% | FAIL |
-| plain | mux2i_1 | accuracy/fall 25.66% > 25%; offgrid/A1->Y/negative_unate/cell_fall 24.49% > 5%; offgrid/A0->Y/negative_unate/cell_fall 24.42% > 5%; offgrid/S->Y/negative_unate/cell_fall 6.71% > 5%; offgrid/S->Y/positive_unate/cell_rise 6.54% > 5% | FAIL |
-| plain | nand2_8 | accuracy/fall 44.91% > 25%; accuracy/rise 28.86% > 25%; offgrid/B->Y/negative_unate/cell_fall 15.70% > 5%; offgrid/A->Y/negative_unate/cell_fall 7.44% > 5% | FAIL |
-| plain | nand4_1 | offgrid/C->Y/negative_unate/cell_fall 15.45% > 5% | FAIL |
-| plain | nor3_2 | offgrid/B->Y/negative_unate/cell_fall 52.94% > 5%; offgrid/A->Y/negative_unate/cell_fall 21.06% > 5%; offgrid/C->Y/negative_unate/cell_fall 5.66% > 5% | FAIL |
-| plain | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 54.76% > 5%; offgrid/A1->Y/negative_unate/cell_fall 40.05% > 5%; offgrid/A2->Y/negative_unate/cell_fall 5.47% > 5% | FAIL |
-| plain | xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 51.84% > 5%; offgrid/A->Y/positive_unate/cell_rise 33.17% > 5%; offgrid/B->Y/positive_unate/cell_rise 14.82% > 5%; offgrid/A->Y/negative_unate/cell_fall 7.08% > 5% | FAIL |
+| rc | a211oi_1 | offgrid/B1->Y/negative_unate/cell_fall 271.96% > 5%; offgrid/A1->Y/negative_unate/cell_fall 18.59% > 5%; offgrid/A2->Y/negative_unate/cell_fall 15.39% > 5%; offgrid/C1->Y/negative_unate/cell_fall 10.38% > 5% | left out |
+| rc | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 78.24% > 5%; offgrid/A1->Y/negative_unate/cell_fall 52.81% > 5%; offgrid/A2->Y/negative_unate/cell_fall 12.64% > 5% | left out |
+| rc | buf_1 | pincap/A 10.40% > 10%; offgrid/A->X/positive_unate/cell_rise 19.87% > 5% | left out |
+| rc | clkinv_2 | offgrid/A->Y/negative_unate/cell_fall 5.34% > 5% | FAIL |
+| rc | clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 7.05% > 5% | FAIL |
+| rc | inv_1 | accuracy/rise 20.02% > 10%; offgrid/A->Y/negative_unate/cell_fall 14.34% > 5% | left out |
+| rc | inv_4 | offgrid/A->Y/negative_unate/cell_fall 59.97% > 5% | left out |
+| rc | mux2i_1 | pincap/S 10.67% > 10%; offgrid/A1->Y/negative_unate/cell_fall 52.11% > 5%; offgrid/A0->Y/negative_unate/cell_fall 33.66% > 5%; offgrid/S->Y/negative_unate/cell_fall 19.60% > 5% | left out |
+| rc | nand2_8 | accuracy/rise 10.50% > 10%; offgrid/B->Y/negative_unate/cell_fall 60.14% > 5% | left out |
+| rc | nand4_1 | offgrid/C->Y/negative_unate/cell_fall 5.99% > 5% | left out |
+| rc | nor3_2 | offgrid/C->Y/negative_unate/cell_fall 32.84% > 5%; offgrid/B->Y/negative_unate/cell_fall 8.79% > 5%; offgrid/A->Y/negative_unate/cell_fall 8.29% > 5% | left out |
+| rc | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 2113.46% > 5%; offgrid/A2->Y/negative_unate/cell_fall 16.53% > 5% | left out |
+| rc | xnor2_1 | pincap/B 10.83% > 10%; offgrid/B->Y/negative_unate/cell_fall 8.98% > 5%; offgrid/A->Y/negative_unate/cell_fall 7.15% > 5% | left out |
+| plain | a211oi_1 | offgrid/C1->Y/negative_unate/cell_fall 42.72% > 5%; offgrid/B1->Y/negative_unate/cell_fall 19.11% > 5%; offgrid/A2->Y/negative_unate/cell_fall 9.09% > 5%; offgrid/A1->Y/negative_unate/cell_fall 5.38% > 5% | left out |
+| plain | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 130.85% > 5%; offgrid/A2->Y/negative_unate/cell_fall 6.39% > 5% | left out |
+| plain | buf_8 | accuracy/fall 27.78% > 25%; accuracy/rise 30.93% > 25%; offgrid/A->X/positive_unate/cell_rise 18.84% > 5% | FAIL |
+| plain | clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 573.78% > 5% | FAIL |
+| plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 15.98% > 5% | left out |
+| plain | inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.38% > 5% | left out |
+| plain | mux2i_1 | accuracy/fall 25.66% > 25%; offgrid/A1->Y/negative_unate/cell_fall 24.49% > 5%; offgrid/A0->Y/negative_unate/cell_fall 24.42% > 5%; offgrid/S->Y/negative_unate/cell_fall 6.71% > 5%; offgrid/S->Y/positive_unate/cell_rise 6.54% > 5% | left out |
+| plain | nand2_8 | accuracy/fall 44.91% > 25%; accuracy/rise 28.86% > 25%; offgrid/B->Y/negative_unate/cell_fall 15.70% > 5%; offgrid/A->Y/negative_unate/cell_fall 7.44% > 5% | left out |
+| plain | nand4_1 | offgrid/C->Y/negative_unate/cell_fall 15.45% > 5% | left out |
+| plain | nor3_2 | offgrid/B->Y/negative_unate/cell_fall 52.94% > 5%; offgrid/A->Y/negative_unate/cell_fall 21.06% > 5%; offgrid/C->Y/negative_unate/cell_fall 5.66% > 5% | left out |
+| plain | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 54.76% > 5%; offgrid/A1->Y/negative_unate/cell_fall 40.05% > 5%; offgrid/A2->Y/negative_unate/cell_fall 5.47% > 5% | left out |
+| plain | xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 51.84% > 5%; offgrid/A->Y/positive_unate/cell_rise 33.17% > 5%; offgrid/B->Y/positive_unate/cell_rise 14.82% > 5%; offgrid/A->Y/negative_unate/cell_fall 7.08% > 5% | left out |
 
 Per-table figures for every arc: [accuracy.csv](../accuracy.csv); across corners: [corners.md](../corners.md).
 
@@ -127,9 +157,30 @@ Error in % against the shipped value:
 | a21oi_1 | B1 | capacitance | 2.5 | -11.3 | 5.1 |
 | a21oi_1 | B1 | fall_capacitance | 2.3 | -14.5 | 2.6 |
 | a21oi_1 | B1 | rise_capacitance | 2.6 | -8.7 | 7.3 |
+| and2_1 | A | capacitance | 1.6 | -24.0 | 5.9 |
+| and2_1 | A | fall_capacitance | 1.5 | -25.0 | 4.8 |
+| and2_1 | A | rise_capacitance | 1.6 | -23.0 | 6.8 |
+| and2_1 | B | capacitance | 1.6 | -24.5 | 4.0 |
+| and2_1 | B | fall_capacitance | 1.6 | -26.7 | 1.0 |
+| and2_1 | B | rise_capacitance | 1.7 | -22.5 | 6.8 |
 | buf_1 | A | capacitance | 2.3 | -14.3 | 10.4 |
 | buf_1 | A | fall_capacitance | 2.2 | -17.3 | 3.0 |
 | buf_1 | A | rise_capacitance | 2.4 | -11.6 | 17.2 |
+| buf_2 | A | capacitance | 1.9 | -21.3 | 6.1 |
+| buf_2 | A | fall_capacitance | 1.8 | -22.2 | 4.3 |
+| buf_2 | A | rise_capacitance | 2.0 | -20.5 | 7.8 |
+| buf_8 | A | capacitance | 7.3 | -6.5 | 5.9 |
+| buf_8 | A | fall_capacitance | 6.8 | -7.5 | 4.0 |
+| buf_8 | A | rise_capacitance | 7.8 | -5.7 | 7.7 |
+| clkinv_1 | A | capacitance | 3.3 | -17.7 | 1.6 |
+| clkinv_1 | A | fall_capacitance | 3.1 | -16.7 | 2.6 |
+| clkinv_1 | A | rise_capacitance | 3.5 | -18.7 | 0.8 |
+| clkinv_2 | A | capacitance | 5.6 | -11.2 | 3.1 |
+| clkinv_2 | A | fall_capacitance | 5.2 | -9.3 | 4.1 |
+| clkinv_2 | A | rise_capacitance | 6.0 | -12.8 | 2.2 |
+| clkinv_4 | A | capacitance | 11.1 | -9.5 | 5.1 |
+| clkinv_4 | A | fall_capacitance | 10.3 | -7.9 | 6.2 |
+| clkinv_4 | A | rise_capacitance | 11.9 | -10.9 | 4.0 |
 | inv_1 | A | capacitance | 2.4 | -10.7 | 2.5 |
 | inv_1 | A | fall_capacitance | 2.3 | -12.2 | 1.7 |
 | inv_1 | A | rise_capacitance | 2.6 | -9.4 | 3.1 |
@@ -203,6 +254,12 @@ Error in % against the shipped value:
 | xnor2_1 | rc | 4 | 1784 | 3 | 41.6 | 43.5 |
 | a211oi_1 | rc | 8 | 3568 | 3 | 57.8 | 61.1 |
 | buf_1 | rc | 1 | 446 | 3 | 4.8 | 6.3 |
+| clkinv_1 | rc | 1 | 460 | 4 | 3.4 | 5.0 |
+| clkinv_2 | rc | 1 | 449 | 4 | 6.9 | 8.7 |
+| clkinv_4 | rc | 1 | 446 | 3 | 14.3 | 15.7 |
+| buf_2 | rc | 1 | 446 | 3 | 6.7 | 8.2 |
+| buf_8 | rc | 1 | 446 | 3 | 30.1 | 31.4 |
+| and2_1 | rc | 2 | 892 | 3 | 16.6 | 18.7 |
 | inv_1 | plain | 1 | 457 | 4 | 3.1 | 4.5 |
 | inv_4 | plain | 1 | 452 | 4 | 5.1 | 6.2 |
 | nand2_8 | plain | 2 | 907 | 4 | 34.7 | 36.4 |
@@ -214,3 +271,9 @@ Error in % against the shipped value:
 | xnor2_1 | plain | 4 | 1796 | 4 | 31.1 | 34.4 |
 | a211oi_1 | plain | 8 | 3593 | 4 | 59.9 | 63.7 |
 | buf_1 | plain | 1 | 446 | 3 | 5.2 | 6.9 |
+| clkinv_1 | plain | 1 | 462 | 4 | 3.7 | 5.4 |
+| clkinv_2 | plain | 1 | 462 | 4 | 4.8 | 6.2 |
+| clkinv_4 | plain | 1 | 459 | 4 | 6.6 | 7.9 |
+| buf_2 | plain | 1 | 446 | 3 | 4.9 | 6.3 |
+| buf_8 | plain | 1 | 446 | 3 | 15.0 | 16.2 |
+| and2_1 | plain | 2 | 892 | 3 | 9.0 | 10.5 |

@@ -16,10 +16,34 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | a21oi_1 | plain | rise | 490 | 8.0 | -0.2 | -3.6 | 25.0 | True |
 | a21oi_1 | rc | fall | 490 | 2.6 | -2.7 | -2.3 | 10.0 | True |
 | a21oi_1 | rc | rise | 490 | 17.9 | 16.3 | 19.9 | 10.0 | False |
+| and2_1 | plain | fall | 196 | 23.4 | -21.1 | -26.8 | 25.0 | True |
+| and2_1 | plain | rise | 196 | 12.4 | -11.6 | -1.3 | 25.0 | True |
+| and2_1 | rc | fall | 196 | 3.5 | 3.1 | -2.8 | 10.0 | True |
+| and2_1 | rc | rise | 196 | 18.8 | 9.5 | 20.1 | 10.0 | False |
 | buf_1 | plain | fall | 98 | 19.8 | -17.0 | -21.8 | 25.0 | True |
 | buf_1 | plain | rise | 98 | 16.9 | -4.7 | 10.1 | 25.0 | True |
 | buf_1 | rc | fall | 98 | 8.7 | 10.5 | -1.2 | 10.0 | True |
 | buf_1 | rc | rise | 98 | 26.4 | 17.5 | 28.0 | 10.0 | False |
+| buf_2 | plain | fall | 98 | 14.6 | -11.9 | -17.2 | 25.0 | True |
+| buf_2 | plain | rise | 98 | 8.9 | -10.7 | -4.6 | 25.0 | True |
+| buf_2 | rc | fall | 98 | 7.9 | 10.2 | 3.0 | 10.0 | True |
+| buf_2 | rc | rise | 98 | 11.5 | 4.6 | 12.8 | 10.0 | False |
+| buf_8 | plain | fall | 98 | 23.5 | -19.7 | -27.5 | 25.0 | True |
+| buf_8 | plain | rise | 98 | 21.9 | -18.0 | -27.4 | 25.0 | True |
+| buf_8 | rc | fall | 98 | 3.1 | 2.0 | 8.8 | 10.0 | True |
+| buf_8 | rc | rise | 98 | 3.5 | -0.9 | -2.9 | 10.0 | True |
+| clkinv_1 | plain | fall | 98 | 19.6 | -18.4 | -20.0 | 25.0 | True |
+| clkinv_1 | plain | rise | 98 | 13.3 | 7.2 | 9.9 | 25.0 | True |
+| clkinv_1 | rc | fall | 98 | 9.9 | -9.1 | -11.2 | 10.0 | True |
+| clkinv_1 | rc | rise | 98 | 25.6 | 20.9 | 27.6 | 10.0 | False |
+| clkinv_2 | plain | fall | 98 | 15.4 | -14.8 | -16.2 | 25.0 | True |
+| clkinv_2 | plain | rise | 98 | 4.9 | 1.8 | -4.7 | 25.0 | True |
+| clkinv_2 | rc | fall | 98 | 4.0 | -4.3 | -3.4 | 10.0 | True |
+| clkinv_2 | rc | rise | 98 | 15.5 | 12.9 | 15.7 | 10.0 | False |
+| clkinv_4 | plain | fall | 98 | 13.3 | -12.4 | -13.6 | 25.0 | True |
+| clkinv_4 | plain | rise | 98 | 9.9 | -8.3 | -11.7 | 25.0 | True |
+| clkinv_4 | rc | fall | 98 | 1.5 | -0.4 | -0.6 | 10.0 | True |
+| clkinv_4 | rc | rise | 98 | 2.0 | 2.1 | 1.4 | 10.0 | True |
 | inv_1 | plain | fall | 98 | 20.0 | -19.3 | -21.2 | 25.0 | True |
 | inv_1 | plain | rise | 98 | 24.9 | 16.1 | 27.4 | 25.0 | True |
 | inv_1 | rc | fall | 98 | 9.9 | -9.8 | -11.1 | 10.0 | True |
@@ -53,32 +77,40 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | xnor2_1 | rc | fall | 392 | 4.2 | -2.8 | -4.4 | 10.0 | True |
 | xnor2_1 | rc | rise | 392 | 3.2 | -0.4 | 4.4 | 10.0 | True |
 
-39 of 44 (cell, netlist, edge) rows within bound.
+59 of 68 (cell, netlist, edge) rows within bound.
 
 Rows over the bound: each model is left out of the written libraries and listed in [GAPS.md](../../GAPS.md) ('Left out of the written libraries') with its measured cause (the bound is not widened):
 
-- a21oi_1 rc rise: 17.9% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- buf_1 rc rise: 26.4% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- inv_1 rc rise: 46.0% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_8 plain fall: 29.9% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nor3_2 rc rise: 18.9% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- a21oi_1 rc rise: 17.9% -- rise: signed medians delay +16.3%, transition +19.9%; measured: C-only netlist (no R) 11.8%; plain netlist 8.0% (reports/corners.md, Rows over the bound)
+- and2_1 rc rise: 18.8% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- buf_1 rc rise: 26.4% -- rise: signed medians delay +17.5%, transition +28.0%; measured: C-only netlist (no R) 22.1%; plain netlist 16.9% (reports/corners.md, Rows over the bound)
+- buf_2 rc rise: 11.5% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- clkinv_1 rc rise: 25.6% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- clkinv_2 rc rise: 15.5% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- inv_1 rc rise: 46.0% -- rise: signed medians delay +37.4%, transition +47.6%; measured: C-only netlist (no R) 39.3%; plain netlist 24.8% (reports/corners.md, Rows over the bound)
+- nand2_8 plain fall: 29.9% -- fall: signed medians delay -23.5%, transition -32.0%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 23.3% (reports/corners.md, Rows over the bound)
+- nor3_2 rc rise: 18.9% -- rise: signed medians delay +18.1%, transition +19.4%; measured: C-only netlist (no R) 11.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound)
 
 ## The written libraries
 
 A model (a cell of one netlist kind) is written into the merged library only when it meets every accuracy gate: the median error per output edge against the kit's tables, each input pin's capacitance (rc), and the worst error of each arc and table at off-grid points against direct ngspice. A model that misses any of them is left out whole and listed, with each miss, in GAPS.md's section 'Left out of the written libraries'.
 
-- rc: 7 written (a211oi_1, inv_4, mux2i_1, nand2_8, nand4_1, o21ai_2, xnor2_1); 4 left out.
-- plain: 10 written (a211oi_1, a21oi_1, buf_1, inv_1, inv_4, mux2i_1, nand4_1, nor3_2, o21ai_2, xnor2_1); 1 left out.
+- rc: 9 written (a211oi_1, buf_8, clkinv_4, inv_4, mux2i_1, nand2_8, nand4_1, o21ai_2, xnor2_1); 8 left out.
+- plain: 16 written (a211oi_1, a21oi_1, and2_1, buf_1, buf_2, buf_8, clkinv_1, clkinv_2, clkinv_4, inv_1, inv_4, mux2i_1, nand4_1, nor3_2, o21ai_2, xnor2_1); 1 left out.
 
 Left out (each a row of GAPS.md with its measured cause):
 
 | netlist | cell | misses | status |
 |---|---|---|---|
-| rc | a21oi_1 | accuracy/rise 17.94% > 10% | FAIL |
-| rc | buf_1 | accuracy/rise 26.40% > 10% | FAIL |
-| rc | inv_1 | accuracy/rise 45.99% > 10% | FAIL |
-| rc | nor3_2 | accuracy/rise 18.87% > 10% | FAIL |
-| plain | nand2_8 | accuracy/fall 29.89% > 25% | FAIL |
+| rc | a21oi_1 | accuracy/rise 17.94% > 10% | left out |
+| rc | and2_1 | accuracy/rise 18.79% > 10% | FAIL |
+| rc | buf_1 | accuracy/rise 26.40% > 10% | left out |
+| rc | buf_2 | accuracy/rise 11.49% > 10% | FAIL |
+| rc | clkinv_1 | accuracy/rise 25.59% > 10% | FAIL |
+| rc | clkinv_2 | accuracy/rise 15.50% > 10% | FAIL |
+| rc | inv_1 | accuracy/rise 45.99% > 10% | left out |
+| rc | nor3_2 | accuracy/rise 18.87% > 10% | left out |
+| plain | nand2_8 | accuracy/fall 29.89% > 25% | left out |
 
 Per-table figures for every arc: [accuracy.csv](../accuracy.csv); across corners: [corners.md](../corners.md).
 
@@ -111,9 +143,30 @@ Error in % against the shipped value:
 | a21oi_1 | B1 | capacitance | 2.1 | -22.2 | -2.9 |
 | a21oi_1 | B1 | fall_capacitance | 2.0 | -20.4 | 0.1 |
 | a21oi_1 | B1 | rise_capacitance | 2.2 | -23.7 | -5.4 |
+| and2_1 | A | capacitance | 1.3 | -36.7 | 0.1 |
+| and2_1 | A | fall_capacitance | 1.2 | -34.2 | 3.8 |
+| and2_1 | A | rise_capacitance | 1.3 | -39.1 | -3.3 |
+| and2_1 | B | capacitance | 1.3 | -34.3 | -2.7 |
+| and2_1 | B | fall_capacitance | 1.2 | -34.0 | -0.4 |
+| and2_1 | B | rise_capacitance | 1.3 | -34.6 | -4.8 |
 | buf_1 | A | capacitance | 1.8 | -26.4 | -5.2 |
 | buf_1 | A | fall_capacitance | 1.7 | -23.4 | -0.9 |
 | buf_1 | A | rise_capacitance | 1.9 | -29.0 | -9.0 |
+| buf_2 | A | capacitance | 1.5 | -31.2 | -0.7 |
+| buf_2 | A | fall_capacitance | 1.4 | -27.8 | 3.6 |
+| buf_2 | A | rise_capacitance | 1.6 | -34.2 | -4.6 |
+| buf_8 | A | capacitance | 6.0 | -18.4 | -3.7 |
+| buf_8 | A | fall_capacitance | 5.6 | -14.3 | 0.3 |
+| buf_8 | A | rise_capacitance | 6.4 | -21.9 | -7.1 |
+| clkinv_1 | A | capacitance | 2.7 | -26.0 | -2.5 |
+| clkinv_1 | A | fall_capacitance | 2.6 | -22.0 | 1.9 |
+| clkinv_1 | A | rise_capacitance | 2.9 | -29.5 | -6.4 |
+| clkinv_2 | A | capacitance | 4.6 | -20.5 | -2.1 |
+| clkinv_2 | A | fall_capacitance | 4.2 | -16.0 | 2.7 |
+| clkinv_2 | A | rise_capacitance | 4.9 | -24.4 | -6.2 |
+| clkinv_4 | A | capacitance | 8.9 | -18.8 | -1.5 |
+| clkinv_4 | A | fall_capacitance | 8.1 | -14.0 | 4.4 |
+| clkinv_4 | A | rise_capacitance | 9.7 | -22.9 | -6.4 |
 | inv_1 | A | capacitance | 2.1 | -21.1 | -3.7 |
 | inv_1 | A | fall_capacitance | 2.0 | -18.0 | -0.6 |
 | inv_1 | A | rise_capacitance | 2.2 | -23.8 | -6.4 |
@@ -187,6 +240,12 @@ Error in % against the shipped value:
 | xnor2_1 | rc | 4 | 1876 | 4 | 82.1 | 87.4 |
 | a211oi_1 | rc | 8 | 3813 | 4 | 91.8 | 96.7 |
 | buf_1 | rc | 1 | 505 | 4 | 6.6 | 8.1 |
+| clkinv_1 | rc | 1 | 544 | 4 | 6.4 | 8.3 |
+| clkinv_2 | rc | 1 | 541 | 4 | 7.6 | 9.0 |
+| clkinv_4 | rc | 1 | 542 | 4 | 15.2 | 16.9 |
+| buf_2 | rc | 1 | 483 | 4 | 9.2 | 10.6 |
+| buf_8 | rc | 1 | 491 | 4 | 36.3 | 37.6 |
+| and2_1 | rc | 2 | 910 | 4 | 16.9 | 18.9 |
 | inv_1 | plain | 1 | 566 | 4 | 3.2 | 4.8 |
 | inv_4 | plain | 1 | 572 | 4 | 7.2 | 8.3 |
 | nand2_8 | plain | 2 | 1060 | 4 | 45.9 | 48.0 |
@@ -198,3 +257,9 @@ Error in % against the shipped value:
 | xnor2_1 | plain | 4 | 1911 | 4 | 40.8 | 43.8 |
 | a211oi_1 | plain | 8 | 3973 | 4 | 55.6 | 60.9 |
 | buf_1 | plain | 1 | 511 | 4 | 5.8 | 7.1 |
+| clkinv_1 | plain | 1 | 566 | 4 | 5.0 | 6.7 |
+| clkinv_2 | plain | 1 | 570 | 4 | 8.6 | 10.0 |
+| clkinv_4 | plain | 1 | 568 | 4 | 12.3 | 13.7 |
+| buf_2 | plain | 1 | 483 | 4 | 5.6 | 6.8 |
+| buf_8 | plain | 1 | 483 | 4 | 24.1 | 25.6 |
+| and2_1 | plain | 2 | 967 | 4 | 14.1 | 15.9 |

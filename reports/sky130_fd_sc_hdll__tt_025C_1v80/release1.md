@@ -16,10 +16,34 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | a21oi_1 | plain | rise | 490 | 10.0 | -7.7 | -12.8 | 25.0 | True |
 | a21oi_1 | rc | fall | 490 | 1.6 | -1.9 | -0.8 | 10.0 | True |
 | a21oi_1 | rc | rise | 490 | 10.4 | 10.7 | 10.0 | 10.0 | False |
+| and2_1 | plain | fall | 196 | 22.6 | -18.8 | -25.3 | 25.0 | True |
+| and2_1 | plain | rise | 196 | 18.5 | -20.7 | -14.1 | 25.0 | True |
+| and2_1 | rc | fall | 196 | 2.1 | 1.7 | -1.4 | 10.0 | True |
+| and2_1 | rc | rise | 196 | 9.9 | 5.6 | 10.8 | 10.0 | True |
 | buf_1 | plain | fall | 98 | 19.1 | -15.9 | -23.1 | 25.0 | True |
 | buf_1 | plain | rise | 98 | 13.5 | -19.1 | -6.0 | 25.0 | True |
 | buf_1 | rc | fall | 98 | 5.0 | 7.9 | -1.2 | 10.0 | True |
 | buf_1 | rc | rise | 98 | 12.2 | 7.6 | 13.3 | 10.0 | False |
+| buf_2 | plain | fall | 98 | 15.9 | -13.6 | -19.4 | 25.0 | True |
+| buf_2 | plain | rise | 98 | 17.0 | -19.0 | -14.7 | 25.0 | True |
+| buf_2 | rc | fall | 98 | 5.4 | 6.4 | 1.7 | 10.0 | True |
+| buf_2 | rc | rise | 98 | 5.8 | 2.2 | 7.0 | 10.0 | True |
+| buf_8 | plain | fall | 98 | 27.4 | -21.0 | -32.0 | 25.0 | False |
+| buf_8 | plain | rise | 98 | 27.1 | -25.4 | -28.8 | 25.0 | False |
+| buf_8 | rc | fall | 98 | 1.9 | 0.6 | 3.8 | 10.0 | True |
+| buf_8 | rc | rise | 98 | 2.9 | -2.8 | -2.1 | 10.0 | True |
+| clkinv_1 | plain | fall | 98 | 18.7 | -20.2 | -18.4 | 25.0 | True |
+| clkinv_1 | plain | rise | 98 | 4.8 | 0.3 | -7.0 | 25.0 | True |
+| clkinv_1 | rc | fall | 98 | 7.5 | -7.7 | -7.1 | 10.0 | True |
+| clkinv_1 | rc | rise | 98 | 12.1 | 12.0 | 12.5 | 10.0 | False |
+| clkinv_2 | plain | fall | 98 | 16.4 | -16.6 | -16.4 | 25.0 | True |
+| clkinv_2 | plain | rise | 98 | 10.2 | -7.4 | -11.7 | 25.0 | True |
+| clkinv_2 | rc | fall | 98 | 3.8 | -3.9 | -2.1 | 10.0 | True |
+| clkinv_2 | rc | rise | 98 | 7.9 | 8.4 | 7.3 | 10.0 | True |
+| clkinv_4 | plain | fall | 98 | 17.5 | -17.5 | -17.6 | 25.0 | True |
+| clkinv_4 | plain | rise | 98 | 17.6 | -15.3 | -18.9 | 25.0 | True |
+| clkinv_4 | rc | fall | 98 | 1.8 | -1.1 | 0.1 | 10.0 | True |
+| clkinv_4 | rc | rise | 98 | 0.9 | 0.5 | 0.8 | 10.0 | True |
 | inv_1 | plain | fall | 98 | 18.1 | -20.6 | -17.5 | 25.0 | True |
 | inv_1 | plain | rise | 98 | 12.4 | 10.7 | -0.2 | 25.0 | True |
 | inv_1 | rc | fall | 98 | 7.2 | -7.6 | -4.3 | 10.0 | True |
@@ -53,43 +77,49 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | xnor2_1 | rc | fall | 392 | 3.0 | -2.7 | -2.1 | 10.0 | True |
 | xnor2_1 | rc | rise | 392 | 2.2 | -0.3 | 4.2 | 10.0 | True |
 
-38 of 44 (cell, netlist, edge) rows within bound.
+59 of 68 (cell, netlist, edge) rows within bound.
 
 Rows over the bound: each model is left out of the written libraries and listed in [GAPS.md](../../GAPS.md) ('Left out of the written libraries') with its measured cause (the bound is not widened):
 
-- a21oi_1 rc rise: 10.4% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- buf_1 rc rise: 12.2% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- inv_1 rc rise: 24.3% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- mux2i_1 plain fall: 25.4% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_8 plain fall: 41.2% -- NOT LISTED in GAPS.md: the model misses and is not left out
-- nand2_8 plain rise: 26.3% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- a21oi_1 rc rise: 10.4% -- rise: signed medians delay +10.7%, transition +10.0%; measured: C-only netlist (no R) 1.8%; plain netlist 10.0% (reports/corners.md, Rows over the bound) -- B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 0.61 fF ngspice gives 15.31 ps, the table 14.37 ps (0.94 ps off); on the two load columns around it the table runs from 43.7 to -3.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- buf_1 rc rise: 12.2% -- rise: signed medians delay +7.6%, transition +13.3%; measured: C-only netlist (no R) 3.8%; plain netlist 13.4% (reports/corners.md, Rows over the bound)
+- buf_8 plain fall: 27.4% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- buf_8 plain rise: 27.1% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- clkinv_1 rc rise: 12.1% -- NOT LISTED in GAPS.md: the model misses and is not left out
+- inv_1 rc rise: 24.3% -- rise: signed medians delay +23.2%, transition +24.7%; measured: C-only netlist (no R) 15.7%; plain netlist 12.4% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 0.63 fF ngspice gives 5.99 ps, the table 5.19 ps (0.80 ps off); on the two load columns around it the table runs from 37.6 to -13.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- mux2i_1 plain fall: 25.4% -- fall: signed medians delay -24.1%, transition -25.9%; measured: with C (Magic C-only) 17.8% (reports/corners.md, Rows over the bound) -- A0->Y cell_fall (the group when (A1&!S)): at 1217 ps (the last slew interval) and 0.60 fF ngspice gives 6.50 ps, the table 5.68 ps (0.82 ps off); on the two load columns around it the table runs from 39.5 to -13.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall (the group when (A0&S)): at 1217 ps (the last slew interval) and 0.60 fF ngspice gives 6.49 ps, the table 5.69 ps (0.81 ps off); on the two load columns around it the table runs from 39.5 to -13.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- nand2_8 plain fall: 41.2% -- fall: signed medians delay -39.8%, transition -42.1%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 31.2% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -24.2%, transition -27.6%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.0% (reports/corners.md, Rows over the bound) -- B->Y cell_fall (the group when (A)): at 1217 ps (the last slew interval) and 4.02 fF ngspice gives 8.44 ps, the table 7.59 ps (0.85 ps off); on the two load columns around it the table runs from 41.6 to -12.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (B)): at 1217 ps (the last slew interval) and 4.02 fF ngspice gives -9.84 ps, the table -10.64 ps (0.79 ps off); on the two load columns around it the table runs from 32.6 to -33.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
+- nand2_8 plain rise: 26.3% -- fall: signed medians delay -39.8%, transition -42.1%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 31.2% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -24.2%, transition -27.6%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 21.0% (reports/corners.md, Rows over the bound) -- B->Y cell_fall (the group when (A)): at 1217 ps (the last slew interval) and 4.02 fF ngspice gives 8.44 ps, the table 7.59 ps (0.85 ps off); on the two load columns around it the table runs from 41.6 to -12.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall (the group when (B)): at 1217 ps (the last slew interval) and 4.02 fF ngspice gives -9.84 ps, the table -10.64 ps (0.79 ps off); on the two load columns around it the table runs from 32.6 to -33.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
 
 ## The written libraries
 
 A model (a cell of one netlist kind) is written into the merged library only when it meets every accuracy gate: the median error per output edge against the kit's tables, each input pin's capacitance (rc), and the worst error of each arc and table at off-grid points against direct ngspice. A model that misses any of them is left out whole and listed, with each miss, in GAPS.md's section 'Left out of the written libraries'.
 
-- rc: 5 written (a211oi_1, mux2i_1, nand2_8, nand4_1, xnor2_1); 6 left out.
-- plain: 2 written (buf_1, nand4_1); 9 left out.
+- rc: 10 written (a211oi_1, and2_1, buf_2, buf_8, clkinv_2, clkinv_4, mux2i_1, nand2_8, nand4_1, xnor2_1); 7 left out.
+- plain: 6 written (and2_1, buf_1, buf_2, clkinv_1, clkinv_2, nand4_1); 11 left out.
 
 Left out (each a row of GAPS.md with its measured cause):
 
 | netlist | cell | misses | status |
 |---|---|---|---|
-| rc | a21oi_1 | accuracy/rise 10.37% > 10%; offgrid/B1->Y/negative_unate/cell_fall 6.15% > 5% | FAIL |
-| rc | buf_1 | accuracy/rise 12.18% > 10% | FAIL |
-| rc | inv_1 | accuracy/rise 24.29% > 10%; offgrid/A->Y/negative_unate/cell_fall 13.40% > 5% | FAIL |
-| rc | inv_4 | offgrid/A->Y/negative_unate/cell_fall 19.03% > 5% | FAIL |
-| rc | nor3_2 | offgrid/C->Y/negative_unate/cell_fall 5.05% > 5% | FAIL |
-| rc | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 5.89% > 5% | FAIL |
-| plain | a211oi_1 | offgrid/C1->Y/negative_unate/cell_fall 7.35% > 5% | FAIL |
-| plain | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 6.98% > 5% | FAIL |
-| plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 5.80% > 5% | FAIL |
-| plain | inv_4 | offgrid/A->Y/negative_unate/cell_fall 5.01% > 5% | FAIL |
-| plain | mux2i_1 | accuracy/fall 25.36% > 25%; offgrid/A0->Y/negative_unate/cell_fall 12.61% > 5%; offgrid/A1->Y/negative_unate/cell_fall 12.44% > 5% | FAIL |
-| plain | nand2_8 | accuracy/fall 41.21% > 25%; accuracy/rise 26.33% > 25%; offgrid/B->Y/negative_unate/cell_fall 10.06% > 5%; offgrid/A->Y/negative_unate/cell_fall 8.03% > 5% | FAIL |
-| plain | nor3_2 | offgrid/C->Y/negative_unate/cell_fall 182.21% > 5% | FAIL |
-| plain | o21ai_2 | offgrid/A2->Y/negative_unate/cell_fall 16.49% > 5%; offgrid/B1->Y/negative_unate/cell_fall 15.62% > 5% | FAIL |
-| plain | xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 6.20% > 5% | FAIL |
+| rc | a21oi_1 | accuracy/rise 10.37% > 10%; offgrid/B1->Y/negative_unate/cell_fall 6.15% > 5% | left out |
+| rc | buf_1 | accuracy/rise 12.18% > 10% | left out |
+| rc | clkinv_1 | accuracy/rise 12.10% > 10% | FAIL |
+| rc | inv_1 | accuracy/rise 24.29% > 10%; offgrid/A->Y/negative_unate/cell_fall 13.40% > 5% | left out |
+| rc | inv_4 | offgrid/A->Y/negative_unate/cell_fall 19.03% > 5% | left out |
+| rc | nor3_2 | offgrid/C->Y/negative_unate/cell_fall 5.05% > 5% | left out |
+| rc | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 5.89% > 5% | left out |
+| plain | a211oi_1 | offgrid/C1->Y/negative_unate/cell_fall 7.35% > 5% | left out |
+| plain | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 6.98% > 5% | left out |
+| plain | buf_8 | accuracy/fall 27.37% > 25%; accuracy/rise 27.10% > 25% | FAIL |
+| plain | clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 9.24% > 5% | FAIL |
+| plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 5.80% > 5% | left out |
+| plain | inv_4 | offgrid/A->Y/negative_unate/cell_fall 5.01% > 5% | left out |
+| plain | mux2i_1 | accuracy/fall 25.36% > 25%; offgrid/A0->Y/negative_unate/cell_fall 12.61% > 5%; offgrid/A1->Y/negative_unate/cell_fall 12.44% > 5% | left out |
+| plain | nand2_8 | accuracy/fall 41.21% > 25%; accuracy/rise 26.33% > 25%; offgrid/B->Y/negative_unate/cell_fall 10.06% > 5%; offgrid/A->Y/negative_unate/cell_fall 8.03% > 5% | left out |
+| plain | nor3_2 | offgrid/C->Y/negative_unate/cell_fall 182.21% > 5% | left out |
+| plain | o21ai_2 | offgrid/A2->Y/negative_unate/cell_fall 16.49% > 5%; offgrid/B1->Y/negative_unate/cell_fall 15.62% > 5% | left out |
+| plain | xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 6.20% > 5% | left out |
 
 Per-table figures for every arc: [accuracy.csv](../accuracy.csv); histograms: [errors_rc.png](errors_rc.png), [errors_plain.png](errors_plain.png).
 
@@ -122,9 +152,30 @@ Error in % against the shipped value:
 | a21oi_1 | B1 | capacitance | 2.4 | -15.1 | 2.0 |
 | a21oi_1 | B1 | fall_capacitance | 2.2 | -15.8 | 2.4 |
 | a21oi_1 | B1 | rise_capacitance | 2.5 | -14.6 | 1.6 |
+| and2_1 | A | capacitance | 1.5 | -28.4 | 3.6 |
+| and2_1 | A | fall_capacitance | 1.4 | -28.0 | 4.7 |
+| and2_1 | A | rise_capacitance | 1.5 | -28.8 | 2.5 |
+| and2_1 | B | capacitance | 1.5 | -27.5 | 1.7 |
+| and2_1 | B | fall_capacitance | 1.4 | -28.6 | 1.0 |
+| and2_1 | B | rise_capacitance | 1.6 | -26.6 | 2.4 |
 | buf_1 | A | capacitance | 2.1 | -16.4 | 4.0 |
 | buf_1 | A | fall_capacitance | 2.0 | -19.7 | 0.1 |
 | buf_1 | A | rise_capacitance | 2.2 | -13.3 | 7.5 |
+| buf_2 | A | capacitance | 1.8 | -23.9 | 3.6 |
+| buf_2 | A | fall_capacitance | 1.7 | -23.1 | 4.5 |
+| buf_2 | A | rise_capacitance | 1.9 | -24.6 | 2.8 |
+| buf_8 | A | capacitance | 6.9 | -9.8 | 3.1 |
+| buf_8 | A | fall_capacitance | 6.3 | -8.9 | 3.6 |
+| buf_8 | A | rise_capacitance | 7.4 | -10.6 | 2.7 |
+| clkinv_1 | A | capacitance | 3.2 | -20.0 | 0.6 |
+| clkinv_1 | A | fall_capacitance | 3.0 | -17.7 | 2.7 |
+| clkinv_1 | A | rise_capacitance | 3.4 | -22.1 | -1.3 |
+| clkinv_2 | A | capacitance | 5.3 | -14.3 | 1.7 |
+| clkinv_2 | A | fall_capacitance | 4.8 | -11.7 | 3.7 |
+| clkinv_2 | A | rise_capacitance | 5.7 | -16.6 | 0.0 |
+| clkinv_4 | A | capacitance | 10.5 | -12.8 | 2.8 |
+| clkinv_4 | A | fall_capacitance | 9.6 | -10.3 | 5.0 |
+| clkinv_4 | A | rise_capacitance | 11.3 | -14.9 | 0.9 |
 | inv_1 | A | capacitance | 2.3 | -14.3 | -0.1 |
 | inv_1 | A | fall_capacitance | 2.2 | -13.8 | 1.2 |
 | inv_1 | A | rise_capacitance | 2.5 | -14.7 | -1.3 |
@@ -198,6 +249,12 @@ Error in % against the shipped value:
 | xnor2_1 | rc | 4 | 1439 | 4 | 35.9 | 37.1 |
 | a211oi_1 | rc | 8 | 2832 | 4 | 53.4 | 56.1 |
 | buf_1 | rc | 1 | 361 | 4 | 4.8 | 5.7 |
+| clkinv_1 | rc | 1 | 404 | 4 | 4.2 | 5.2 |
+| clkinv_2 | rc | 1 | 405 | 4 | 7.2 | 8.1 |
+| clkinv_4 | rc | 1 | 402 | 4 | 10.7 | 11.6 |
+| buf_2 | rc | 1 | 359 | 4 | 7.2 | 7.8 |
+| buf_8 | rc | 1 | 347 | 4 | 27.7 | 28.7 |
+| and2_1 | rc | 2 | 701 | 4 | 12.8 | 13.8 |
 | inv_1 | plain | 1 | 417 | 4 | 3.5 | 4.5 |
 | inv_4 | plain | 1 | 399 | 4 | 8.2 | 9.2 |
 | nand2_8 | plain | 2 | 791 | 4 | 45.6 | 46.8 |
@@ -209,3 +266,9 @@ Error in % against the shipped value:
 | xnor2_1 | plain | 4 | 1494 | 4 | 25.5 | 27.5 |
 | a211oi_1 | plain | 8 | 2917 | 4 | 31.0 | 32.9 |
 | buf_1 | plain | 1 | 371 | 4 | 3.2 | 3.9 |
+| clkinv_1 | plain | 1 | 413 | 4 | 4.5 | 5.6 |
+| clkinv_2 | plain | 1 | 414 | 4 | 3.5 | 4.3 |
+| clkinv_4 | plain | 1 | 404 | 4 | 7.9 | 8.6 |
+| buf_2 | plain | 1 | 362 | 4 | 4.2 | 4.9 |
+| buf_8 | plain | 1 | 352 | 4 | 14.4 | 15.5 |
+| and2_1 | plain | 2 | 747 | 4 | 11.1 | 12.4 |
