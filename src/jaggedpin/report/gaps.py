@@ -63,25 +63,35 @@ def read(path: Path = GAPS) -> list[Gap]:
     return list(_parse(Path(path).read_text(), str(path)))
 
 
-@functools.lru_cache(maxsize=8)
-def _parse(text: str, path: str) -> tuple[Gap, ...]:
-    rows, in_table = [], False
-    for n, line in enumerate(text.splitlines(), 1):
+def _table(lines: list[str], first: int, columns: tuple[str, ...], path: str,
+           strict: bool) -> list[tuple[int, list[str]]] | None:
+    """(line number, cells) of each row of the first Markdown table in lines whose header is columns
+    (None when there is none; strict: the first table must be that one, else an error)."""
+    rows, found = [], False
+    for n, line in enumerate(lines, first):
         s = line.strip()
         if not s.startswith("|"):
-            if in_table:
+            if found:
                 break
             continue
         cells = [c.strip() for c in _CELL.split(s[1:-1] if s.endswith("|") else s[1:])]
-        if not in_table:
-            if tuple(c.lower() for c in cells) == COLUMNS:
-                in_table = True
+        if not found:
+            if tuple(c.lower() for c in cells) == columns:
+                found = True
+            elif strict:
+                raise GapsError(f"{path}:{n}: a table with columns {cells}, expected {', '.join(columns)}")
             continue
         if set(s) <= set("|-: "):
             continue
-        if len(cells) != len(COLUMNS):
-            raise GapsError(f"{path}:{n}: {len(cells)} cells, expected {len(COLUMNS)} ({', '.join(COLUMNS)})")
-        rows.append(Gap(*(c.replace("\\|", "|") for c in cells)))
+        if len(cells) != len(columns):
+            raise GapsError(f"{path}:{n}: {len(cells)} cells, expected {len(columns)} ({', '.join(columns)})")
+        rows.append((n, [c.replace("\\|", "|") for c in cells]))
+    return rows if found else None
+
+
+@functools.lru_cache(maxsize=8)
+def _parse(text: str, path: str) -> tuple[Gap, ...]:
+    rows = [Gap(*cells) for _, cells in _table(text.splitlines(), 1, COLUMNS, path, strict=False) or []]
     ids = [g.id for g in rows]
     dup = sorted({i for i in ids if ids.count(i) > 1})
     if dup:
@@ -235,32 +245,14 @@ def _parse_left(text: str, path: str) -> tuple[LeftOut, ...]:
     m = _HEADING.search(text)
     if not m:
         raise GapsError(f"{path}: no section '## {LEFT_OUT}'")
-    start = text[:m.end()].count("\n")
-    rows, in_table, header_seen = [], False, False
-    for n, line in enumerate(text[m.end():].splitlines(), start + 1):
-        s = line.strip()
-        if s.startswith("## "):
-            break
-        if not s.startswith("|"):
-            if in_table:
-                break
-            continue
-        cells = [c.strip() for c in _CELL.split(s[1:-1] if s.endswith("|") else s[1:])]
-        if not in_table:
-            if tuple(c.lower() for c in cells) != LEFT_COLUMNS:
-                raise GapsError(f"{path}:{n}: the table of '{LEFT_OUT}' has columns {cells}, expected "
-                                f"{', '.join(LEFT_COLUMNS)}")
-            in_table = header_seen = True
-            continue
-        if set(s) <= set("|-: "):
-            continue
-        if len(cells) != len(LEFT_COLUMNS):
-            raise GapsError(f"{path}:{n}: {len(cells)} cells, expected {len(LEFT_COLUMNS)} ({', '.join(LEFT_COLUMNS)})")
-        model, misses, run, cause = (c.replace("\\|", "|") for c in cells)
+    section = text[m.end():].split("\n## ", 1)[0]
+    table = _table(section.splitlines(), text[:m.end()].count("\n") + 1, LEFT_COLUMNS, path, strict=True)
+    if table is None:
+        raise GapsError(f"{path}: the section '{LEFT_OUT}' has no table ({', '.join(LEFT_COLUMNS)})")
+    rows = []
+    for n, (model, misses, run, cause) in table:
         rows.append(LeftOut(model, _misses(misses, f"{path}:{n}: {model}"), run, cause))
         _check_model(rows[-1], f"{path}:{n}")
-    if not header_seen:
-        raise GapsError(f"{path}: the section '{LEFT_OUT}' has no table ({', '.join(LEFT_COLUMNS)})")
     ids = [r.model for r in rows]
     dup = sorted({i for i in ids if ids.count(i) > 1})
     if dup:
