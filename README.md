@@ -393,13 +393,15 @@ src/jaggedpin/
                     pin_capacitance.py (inputs no output depends on)
   characterize/     ports.py (pin roles), logic.py (DC truth table, arcs), grids.py (index grids),
                     runner.py (the loop, generic over the kinds), cell.py (one cell end to end)
-  liberty/          write.py (the one writer), read.py (ours and the kit's, into the model), merge.py
+  liberty/          write.py (the one writer), read.py (ours and the kit's, into the model), merge.py (the
+                    written libraries: without the models GAPS.md leaves out)
   check/            compare.py (vs shipped tables), playback.py (vs direct ngspice at off-grid points),
                     faults.py (planted faults on the model), tools.py + libcheck.py (OpenSTA, Yosys),
-                    chains.py (random chains: OpenSTA against whole-path ngspice)
-  report/           format.py, accuracy.py (accuracy.csv, release1.md, findings.md), gaps.py (GAPS.md),
-                    bounds.py (every bound and the one gate, judge), unbuilt.py (GAPS.md's not-built
-                    rows), library.py (library.md, library.csv)
+                    chains.py (chains: OpenSTA against whole-path ngspice; the committed list and drawn ones)
+  report/           format.py, accuracy.py (accuracy.csv, release1.md, findings.md), gaps.py (GAPS.md's two
+                    tables), bounds.py (every bound; judge_model, judge and judge_run), written.py (every
+                    gate of every model, and which models a written library holds), unbuilt.py (GAPS.md's
+                    not-built rows), library.py (library.md, library.csv)
   studies/          effort/, elmore/, path/ (+ sdf, spef, corners), corners.py, twins.py, causes.py, pincap.py,
                     benchmark.py, netlists.py, common.py (helpers two studies share): public core names
                     only, other studies' files rather than their modules; nothing in the core imports them

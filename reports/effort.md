@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (235 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (306 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -56,8 +56,8 @@ A comparison, not a pass mark. tau per output edge as above: rise 25.60 ps, fall
 | nor3_2 | B | rise | 5 | 2.6 | 2.33 | 4.24 | 3 | 0.225 | 0.374 | 16 | -0.742 | stack |
 | nor3_2 | C | rise | 5.03 | 2.62 | 2.33 | 2.38 | 3 | 0.0421 | 0.0122 | 16 | -0.0263 | stack |
 | a21oi_1 | A1 | fall | 2.72 | 1.37 | 2 | 1.83 | 2.33 | 1.04 | 0.73 | 16 | -1.45 | stack |
-| a21oi_1 | A2 | fall | 2.48 | 1.2 | 2 | 2.08 | 2.33 | 1.11 | 0.788 | 16 | -1.55 | stack |
-| a21oi_1 | B1 | fall | 2.67 | 1.07 | 1.67 | 1.06 | 2.33 | 0.0573 | 0.062 | 16 | -0.126 |  |
+| a21oi_1 | A2 | fall | 2.48 | 1.2 | 2 | 2.08 | 2.33 | 1.12 | 0.788 | 16 | -1.55 | stack |
+| a21oi_1 | B1 | fall | 2.67 | 1.07 | 1.67 | 1.06 | 2.33 | 0.0569 | 0.062 | 16 | -0.127 |  |
 | a21oi_1 | A1 | rise | 2.72 | 1.87 | 2 | 2.84 | 2.33 | 0.456 | 0.618 | 16 | -1.23 | stack |
 | a21oi_1 | A2 | rise | 2.48 | 1.79 | 2 | 3.66 | 2.33 | 0.412 | 0.711 | 16 | -1.41 | stack |
 | a21oi_1 | B1 | rise | 2.67 | 1.91 | 1.67 | 2.63 | 2.33 | 0.13 | 0.0531 | 16 | 0.105 | stack |
@@ -122,7 +122,7 @@ Stacks found from the netlist (transistors of one type joined through internal d
 | nand2_8 | NMOS | fall | A B | B | A:130.5 B:127.5 | 2.37 | 1.29 | True | B | False |
 | nand4_1 | NMOS | fall | A B C D | D | A:166.8 B:177.7 C:174.8 D:168.7 | 6.54 | 0.921 | True | A | False |
 | nor3_2 | PMOS | rise | A B C | A | A:394.3 B:375.4 C:329.4 | 19.7 | 0.707 | True | C | True |
-| a21oi_1 | NMOS | fall | A1 A2 | A2 | A1:128.9 A2:120.9 | 6.58 | 1.11 | True | A2 | False |
+| a21oi_1 | NMOS | fall | A1 A2 | A2 | A1:128.9 A2:120.9 | 6.58 | 1.12 | True | A2 | False |
 | a21oi_1 | PMOS | rise | A1 A2 B1 | A1 A2 | A1:264.1 A2:277.2 B1:262.3 | 5.67 | 0.711 | True | B1 | False |
 | o21ai_2 | NMOS | fall | A1 A2 B1 | A1 A2 | A1:130.2 A2:117.1 B1:123.6 | 11.2 | 1.27 | True | A2 | False |
 | o21ai_2 | PMOS | rise | A1 A2 | A1 | A1:278.1 A2:241.2 | 15.3 | 0.73 | True | A2 | True |
@@ -165,15 +165,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.5 | 1.7 |
-| inv_4 | A | 4 | 6.4 | 6.8 |
-| nand2_8 | A B | 8 8 | 42.2 | 42.7 |
-| nand4_1 | A B C D | 2 2 2 1 | 16.9 | 17.2 |
-| nor3_2 | A B C | 2 2 2 | 19.8 | 20.8 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 16.2 | 17.3 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 28.4 | 28.7 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 28.7 | 29.2 |
-| xnor2_1 | A B | 2 2 | 15.6 | 15.8 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 37.6 | 38.0 |
+| inv_1 | A | 1 | 2.6 | 2.9 |
+| inv_4 | A | 4 | 6.3 | 6.6 |
+| nand2_8 | A B | 8 8 | 48.3 | 48.7 |
+| nand4_1 | A B C D | 2 2 2 1 | 17.2 | 17.7 |
+| nor3_2 | A B C | 2 2 2 | 23.9 | 24.2 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 17.8 | 18.2 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 32.1 | 32.5 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 25.8 | 26.2 |
+| xnor2_1 | A B | 2 2 | 19.3 | 19.9 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 63.1 | 63.9 |
 
-Total wall time 235 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 306 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

@@ -20,6 +20,10 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | and2_1 | plain | rise | 196 | 18.1 | -20.2 | -12.3 | 25.0 | True |
 | and2_1 | rc | fall | 196 | 2.8 | 1.1 | -2.4 | 10.0 | True |
 | and2_1 | rc | rise | 196 | 8.7 | 4.4 | 10.2 | 10.0 | True |
+| and2_2 | plain | fall | 196 | 17.9 | -15.0 | -20.9 | 25.0 | True |
+| and2_2 | plain | rise | 196 | 16.4 | -18.5 | -16.1 | 25.0 | True |
+| and2_2 | rc | fall | 196 | 1.7 | 0.8 | 0.2 | 10.0 | True |
+| and2_2 | rc | rise | 196 | 4.4 | 1.6 | 5.6 | 10.0 | True |
 | buf_1 | plain | fall | 98 | 16.8 | -13.9 | -21.2 | 25.0 | True |
 | buf_1 | plain | rise | 98 | 11.6 | -18.7 | -3.4 | 25.0 | True |
 | buf_1 | rc | fall | 98 | 5.7 | 9.5 | -1.0 | 10.0 | True |
@@ -28,6 +32,14 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | buf_2 | plain | rise | 98 | 13.5 | -16.3 | -8.5 | 25.0 | True |
 | buf_2 | rc | fall | 98 | 6.6 | 8.3 | 3.7 | 10.0 | True |
 | buf_2 | rc | rise | 98 | 8.2 | 4.9 | 10.3 | 10.0 | True |
+| buf_6 | plain | fall | 98 | 17.8 | -12.7 | -21.7 | 25.0 | True |
+| buf_6 | plain | rise | 98 | 20.4 | -19.0 | -21.4 | 25.0 | True |
+| buf_6 | rc | fall | 98 | 4.4 | 4.3 | 5.0 | 10.0 | True |
+| buf_6 | rc | rise | 98 | 1.8 | -0.4 | 0.9 | 10.0 | True |
+| clkinv_4 | plain | fall | 98 | 15.8 | -15.6 | -15.9 | 25.0 | True |
+| clkinv_4 | plain | rise | 98 | 17.3 | -14.8 | -18.0 | 25.0 | True |
+| clkinv_4 | rc | fall | 98 | 2.0 | -1.3 | -0.3 | 10.0 | True |
+| clkinv_4 | rc | rise | 98 | 1.0 | 0.7 | 0.3 | 10.0 | True |
 | clkinvlp_4 | plain | fall | 98 | 14.4 | -14.2 | -14.5 | 25.0 | True |
 | clkinvlp_4 | plain | rise | 98 | 6.2 | -5.5 | -8.9 | 25.0 | True |
 | clkinvlp_4 | rc | fall | 98 | 2.4 | -2.9 | -1.2 | 10.0 | True |
@@ -77,7 +89,7 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | xnor2_1 | rc | fall | 392 | 3.0 | -2.5 | -1.8 | 10.0 | True |
 | xnor2_1 | rc | rise | 392 | 2.2 | -0.3 | 4.5 | 10.0 | True |
 
-59 of 68 (cell, netlist, edge) rows within bound.
+71 of 80 (cell, netlist, edge) rows within bound.
 
 Rows over the bound: each model is left out of the written libraries and listed in [GAPS.md](../GAPS.md) ('Left out of the written libraries') with its measured cause (the bound is not widened):
 
@@ -95,8 +107,8 @@ Rows over the bound: each model is left out of the written libraries and listed 
 
 A model (a cell of one netlist kind) is written into the merged library only when it meets every accuracy gate: the median error per output edge against the kit's tables, each input pin's capacitance (rc), and the worst error of each arc and table at off-grid points against direct ngspice. A model that misses any of them is left out whole and listed, with each miss, in GAPS.md's section 'Left out of the written libraries'.
 
-- rc: 8 written (a2111oi_0, and2_1, buf_2, clkinvlp_4, dfxtp_2, mux2i_1, nand4_1, xnor2_1); 9 left out.
-- plain: 5 written (and2_1, buf_1, buf_2, clkinvlp_4, nand4_1); 12 left out.
+- rc: 11 written (a2111oi_0, and2_1, and2_2, buf_2, buf_6, clkinv_4, clkinvlp_4, dfxtp_2, mux2i_1, nand4_1, xnor2_1); 9 left out.
+- plain: 7 written (and2_1, and2_2, buf_1, buf_2, buf_6, clkinvlp_4, nand4_1); 13 left out.
 
 Left out (each a row of GAPS.md with its measured cause):
 
@@ -113,6 +125,7 @@ Left out (each a row of GAPS.md with its measured cause):
 | rc | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 14.93% > 5% | left out |
 | plain | a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 15.31% > 5% | left out |
 | plain | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 19.79% > 5% | left out |
+| plain | clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 25.77% > 5% | FAIL |
 | plain | dfxtp_1 | accuracy/fall 36.15% > 25% | left out |
 | plain | dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25% | left out |
 | plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 9.66% > 5% | left out |
@@ -164,12 +177,24 @@ Error in % against the shipped value:
 | and2_1 | B | capacitance | 1.5 | -28.8 | 0.8 |
 | and2_1 | B | fall_capacitance | 1.4 | -30.0 | -1.0 |
 | and2_1 | B | rise_capacitance | 1.6 | -27.6 | 2.6 |
+| and2_2 | A | capacitance | 1.4 | -30.5 | 2.2 |
+| and2_2 | A | fall_capacitance | 1.4 | -29.3 | 3.5 |
+| and2_2 | A | rise_capacitance | 1.5 | -31.7 | 0.9 |
+| and2_2 | B | capacitance | 1.5 | -28.5 | 0.8 |
+| and2_2 | B | fall_capacitance | 1.4 | -29.1 | 0.3 |
+| and2_2 | B | rise_capacitance | 1.5 | -27.9 | 1.2 |
 | buf_1 | A | capacitance | 2.1 | -16.0 | 6.9 |
 | buf_1 | A | fall_capacitance | 2.0 | -19.8 | 0.8 |
 | buf_1 | A | rise_capacitance | 2.2 | -12.4 | 12.5 |
 | buf_2 | A | capacitance | 1.7 | -23.5 | 3.6 |
 | buf_2 | A | fall_capacitance | 1.6 | -23.8 | 2.8 |
 | buf_2 | A | rise_capacitance | 1.8 | -23.3 | 4.4 |
+| buf_6 | A | capacitance | 4.6 | -10.6 | 2.8 |
+| buf_6 | A | fall_capacitance | 4.4 | -10.8 | 2.2 |
+| buf_6 | A | rise_capacitance | 4.9 | -10.4 | 3.3 |
+| clkinv_4 | A | capacitance | 10.2 | -11.7 | 2.8 |
+| clkinv_4 | A | fall_capacitance | 9.5 | -9.0 | 5.3 |
+| clkinv_4 | A | rise_capacitance | 10.9 | -14.0 | 0.5 |
 | clkinvlp_4 | A | capacitance | 8.7 | -9.5 | 3.6 |
 | clkinvlp_4 | A | fall_capacitance | 8.0 | -6.1 | 6.1 |
 | clkinvlp_4 | A | rise_capacitance | 9.4 | -12.4 | 1.5 |
@@ -270,6 +295,9 @@ Error in % against the shipped value:
 | buf_2 | rc | 1 | 360 | 4 | 6.2 | 6.9 |
 | and2_1 | rc | 2 | 705 | 4 | 18.4 | 19.5 |
 | dfxtp_2 | rc | 1 | 346 | 3 | 105.8 | 106.6 |
+| clkinv_4 | rc | 1 | 385 | 4 | 12.0 | 13.0 |
+| buf_6 | rc | 1 | 351 | 4 | 18.8 | 19.7 |
+| and2_2 | rc | 2 | 709 | 4 | 20.9 | 22.1 |
 | inv_1 | plain | 1 | 391 | 4 | 2.1 | 2.7 |
 | inv_4 | plain | 1 | 382 | 4 | 6.8 | 7.5 |
 | nand2_8 | plain | 2 | 775 | 4 | 41.2 | 42.0 |
@@ -287,3 +315,6 @@ Error in % against the shipped value:
 | buf_2 | plain | 1 | 359 | 4 | 6.3 | 6.9 |
 | and2_1 | plain | 2 | 745 | 4 | 9.3 | 10.0 |
 | dfxtp_2 | plain | 1 | 355 | 4 | 71.1 | 71.7 |
+| clkinv_4 | plain | 1 | 381 | 4 | 9.3 | 10.2 |
+| buf_6 | plain | 1 | 351 | 4 | 14.2 | 15.0 |
+| and2_2 | plain | 2 | 709 | 4 | 10.8 | 11.9 |

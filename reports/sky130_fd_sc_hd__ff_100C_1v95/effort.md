@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (353 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (270 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -158,15 +158,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.8 | 2.0 |
-| inv_4 | A | 4 | 6.2 | 6.6 |
-| nand2_8 | A B | 8 8 | 48.9 | 49.4 |
-| nand4_1 | A B C D | 2 2 2 1 | 14.8 | 15.2 |
-| nor3_2 | A B C | 2 2 2 | 22.3 | 22.7 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 25.0 | 25.6 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 40.3 | 41.0 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 44.6 | 45.1 |
-| xnor2_1 | A B | 2 2 | 24.7 | 25.1 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 84.2 | 85.0 |
+| inv_1 | A | 1 | 3.2 | 3.5 |
+| inv_4 | A | 4 | 4.2 | 4.5 |
+| nand2_8 | A B | 8 8 | 53.6 | 54.2 |
+| nand4_1 | A B C D | 2 2 2 1 | 19.5 | 19.8 |
+| nor3_2 | A B C | 2 2 2 | 28.9 | 29.3 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 22.2 | 22.7 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 36.8 | 37.4 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 32.8 | 33.2 |
+| xnor2_1 | A B | 2 2 | 19.1 | 19.5 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 57.0 | 57.8 |
 
-Total wall time 353 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 270 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
