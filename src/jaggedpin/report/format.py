@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import time
 from pathlib import Path
 
 import pandas as pd
@@ -26,3 +27,8 @@ def atomic_csv(df: pd.DataFrame, path: Path, float_format: str = "%.3f") -> None
 def short(cell: str) -> str:
     """sky130_fd_sc_hd__inv_1 -> inv_1"""
     return cell.split("__")[-1]
+
+
+def run_date() -> str:
+    """Today's date (UTC), for a report to name the run that made its figures."""
+    return time.strftime("%Y-%m-%d", time.gmtime())

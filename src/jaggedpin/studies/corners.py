@@ -30,7 +30,7 @@ from ..model import function as fn
 from ..netlist import extract, netlist_path
 from ..paths import make_command, out_dir, report_dir
 from ..report.accuracy import BOUND
-from ..report.format import md_table
+from ..report.format import md_table, run_date
 from .common import find_same_pmos_cells, kit_share, large_load_slopes, spread_pct
 
 CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")
@@ -202,7 +202,7 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
     pin ranking across corners."""
     build, reports = Path(build), Path(reports)
     L = ["# Corners: tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95 for hd and hdll", "",
-         "`jaggedpin corners` writes this file from the runs of `make` (each corner's thresholds, units, "
+         f"`jaggedpin corners` writes this file ({run_date()}) from the runs of `make everything` (each corner's thresholds, units, "
          "supplies and temperature from its own shipped header, models from the matching section of "
          "libs.tech/ngspice/sky130.lib.spice). Our tables use the tt grid (plus midpoints) at every corner so "
          "OpenSTA can read the corners together; the kit's ss and ff tables have other grids (ss slews reach "

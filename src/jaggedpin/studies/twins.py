@@ -20,7 +20,7 @@ from ..check.playback import interpolate
 from ..errors import MissingInput
 from ..model import Cell, load
 from ..paths import make_command, out_dir
-from ..report.format import md_table
+from ..report.format import md_table, run_date
 
 HD, HDLL = "sky130_fd_sc_hd", kit.HDLL
 # (hd cell, hdll cell, note).  hdll has no a2111oi: its stand-in is a211oi_1, the same kind of stack
@@ -129,7 +129,7 @@ def write_report(corners, build: Path, reports: Path) -> Path:
     reports.mkdir(parents=True, exist_ok=True)
     delays.to_csv(reports / "twins.csv", index=False, float_format="%.4g")
     L = ["# hd against hdll, pin by pin", "",
-         "`jaggedpin twins` writes this file from our characterised models (Magic R+C netlists, ngspice; "
+         f"`jaggedpin twins` writes this file ({run_date()}) from our characterised models (Magic R+C netlists, ngspice; "
          "hdll extracted from the library GDS) and, for comparison, the shipped tables. The two libraries "
          f"share index_1 but not index_2, so both are read by OpenSTA's bilinear interpolation at input "
          f"transition {SLEW * 1e12:.1f} ps and at common points: fixed loads ({', '.join(f'{x * 1e15:g} fF' for x in LOADS)}) "

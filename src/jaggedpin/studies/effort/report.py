@@ -16,7 +16,7 @@ import pandas as pd
 from ... import kit
 from ...model import Header
 from ...netlist import extract, netlist_path
-from ...report.format import md_table
+from ...report.format import md_table, run_date
 from . import fit as ef
 
 FAULT_CELL = "nand4_1"
@@ -206,7 +206,7 @@ def _markdown(res: dict, h: Header, pngs: list[Path]) -> str:
     fits, inv, ramp = res["fits"], res["inverter"], res["ramp"]
     L = ["# Release 2: logical effort from ngspice", "",
          f"Library {h.library}, corner {h.corner} ({h.temperature:g} C, {h.vdd:g} V), Magic R+C (`rc`) netlists. "
-         f"Regenerate with `jaggedpin effort` ({res['wall_seconds']:.0f} s wall on this run, "
+         f"Regenerate with `jaggedpin effort` (this run: `make effort`, {run_date()}, {res['wall_seconds']:.0f} s wall, "
          f"{len(res['cells'])} cells; every number below is from our own ngspice runs).", "",
          "## How it was measured", "",
          f"- **Stage.** Each input pin is driven as in a chain of equal-effort stages: an ideal ramp "

@@ -8,6 +8,7 @@ import numpy as np
 import pandas as pd
 
 from ...model import Header
+from ...report.format import run_date
 from . import stacks as E
 
 
@@ -32,7 +33,7 @@ def write(studies: list[dict], header: Header, reports: Path, seconds: float) ->
     allrows = pd.concat([s["rows"] for s in studies], ignore_index=True)
     allrows.to_csv(reports / "elmore.csv", index=False, float_format="%.4f")
     L = ["# Stack Elmore checks", "",
-         f"`jaggedpin elmore` writes this file (and elmore.csv). {header.library} {header.corner}; delays at the "
+         f"`jaggedpin elmore` writes this file (and elmore.csv; `make elmore`, {run_date()}). {header.library} {header.corner}; delays at the "
          f"header's thresholds ({header.input_threshold_pct_rise:g}% in, {header.output_threshold_pct_rise:g}% out).", "",
          "Estimate: t = 0.69 * sum_j R_path(j) * C_j over the stack's nodes j = 1 (next to the rail) .. n (the output), "
          "R_path(j) the sum of the R of positions 1..j; for equal R and the input at the rail end that is "
