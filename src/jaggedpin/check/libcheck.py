@@ -20,6 +20,8 @@ from .. import kit
 from ..liberty.read import read_models
 from ..model import Cell
 from ..liberty.merge import written_problems
+from ..liberty.write import write_library
+from ..model import load as load_model
 from ..paths import library_command, merged_path, out_dir, require
 from ..report import bounds, gaps
 
@@ -41,7 +43,7 @@ def netlist_kind(path: Path, build: Path, lib: str, corner: str) -> str | None:
 
 
 def check_registered(path: Path, models: list[Cell], design: tools.Registered, work: Path, build: Path,
-                     lib: str, corner: str, dont_use, log=print) -> bool:
+                     lib: str, corner: str, dont_use, log=print, kind: str | None = None) -> bool:
     """One registered design on a library with a flop: dfflibmap and abc map it onto our cells (its
     registers onto our flops), OpenSTA times it from its SDC's clock on our library and on the
     shipped one, and our clock-to-Q stages are judged against the shipped ones (the netlist kind's
@@ -86,7 +88,7 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
         log(f"  {r.port} {r.edge}: clock-to-Q {tools.fmt_ps(r.ours)} ours, {tools.fmt_ps(r.shipped)} shipped "
             f"({r.error_pct:+.1f}%); arrival {tools.fmt_ps(r.ours_arrival)} ours, "
             f"{tools.fmt_ps(r.shipped_arrival)} shipped")
-    kind = netlist_kind(path, build, lib, corner)
+    kind = kind or netlist_kind(path, build, lib, corner)
     if kind not in bounds.ACCURACY:
         log(f"  clock-to-Q against shipped: FAIL, cannot be judged: {path} is not a library of a bounded "
             f"netlist kind where build/ puts one ({kind or 'unknown'}; bounded: {', '.join(bounds.ACCURACY)})")
@@ -95,6 +97,28 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
         ok &= v.ok
         log(f"  {v.check}: {v.figure_text}, bound {v.bound.text()} ({kind}) {v.result}"
             + (f"  {v.message}" if v.message else ""))
+    return ok
+
+
+def recheck_left_out_flops(path: Path, models: list[Cell], kind: str, work: Path, build: Path, lib: str,
+                           corner: str, dont_use, log=print) -> bool:
+    """Each flop GAPS.md leaves out of this written library with a clock-to-Q miss, timed again every
+    run: the registered design mapped onto the written library's combinational models and that flop
+    alone, its clock-to-Q printed and judged (`left out` while it misses as listed, FAIL when it is
+    met again or worse than its row)."""
+    ok = True
+    for cell, row in gaps.left_out_of(lib, corner, kind).items():
+        for name in sorted({m.gate.split("/")[1] for m in row.misses if m.gate.startswith("clk-to-q/")}):
+            if name not in REGISTERED:
+                log(f"{row.model}: FAIL, GAPS.md lists a clock-to-Q miss on {name}, which `jaggedpin check` does not run")
+                ok = False
+                continue
+            flop = load_model(out_dir(build, lib, corner, kind) / f"{cell}.json")
+            trial = write_library([m for m in models if m.ff is None] + [flop], kit.header(lib, corner),
+                                  work / f"left_out_{cell.split('__')[-1]}.lib", f"left_out_{cell.split('__')[-1]}")
+            log(f"{row.model} (left out, GAPS.md): {name} timed again on {path.name}'s combinational models and it")
+            ok &= check_registered(trial, read_models(trial), REGISTERED[name], work / f"left_out_{name}", build, lib,
+                                   corner, dont_use, log, kind=kind)
     return ok
 
 
@@ -177,4 +201,6 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
             if ran.message:
                 log(f"Yosys/OpenSTA {path.name} {name}: FAIL  {ran.message}")
             ok &= check_registered(path, models, design, work, build, lib, corner, multi, log)
+        if cells is not None and kind in gaps.KINDS and not lacking:
+            ok &= recheck_left_out_flops(path, models, kind, work, build, lib, corner, multi, log)
     return ok

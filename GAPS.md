@@ -49,6 +49,15 @@ Each row's reason points at the run that measured it.
 | notrun/path/sky130_fd_sc_hd/tt_025C_1v80 | the four-stage path timed by OpenSTA on our Liberty (with SDF and SPEF) | runs | not run | three of its four stage models (rc) miss an accuracy gate and are left out of the written libraries: inv_1 (stage 1: accuracy/rise 24.25%, off-grid A->Y cell_fall 7.14%), nor2_2 (stage 3: off-grid B->Y cell_fall 11.84%), inv_2 (stage 4: accuracy/rise 14.26%, off-grid A->Y cell_fall 19.64%): `make path`, 2026-12-17 (reports/path.md; see their rows below); the effort prediction and the whole-path ngspice run use no Liberty and still run | issue 44; make path, make path-corners |
 | notrun/path/sky130_fd_sc_hd/ss_n40C_1v44 | the four-stage path timed by OpenSTA on our ss_n40C_1v44 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 49.65%), nand3_2 (accuracy/rise 13.34%), nor2_2 (accuracy/rise 12.96%), inv_2 (accuracy/rise 28.8%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
 | notrun/path/sky130_fd_sc_hd/ff_100C_1v95 | the four-stage path timed by OpenSTA on our ff_100C_1v95 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 18.23%, off-grid A->Y cell_fall 6.37%), nand3_2 (off-grid B->Y cell_fall 24.74%), nor2_2 (off-grid B->Y cell_fall 18.02%, A->Y cell_fall 5.21%), inv_2 (accuracy/rise 10.77%, off-grid A->Y cell_fall 55.65%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hd ss_n40C_1v44 | runs | not run | the written library has no flop: every flop characterised at ss rc misses its accuracy gate and is left out (dfxtp_1 rise 26.22%, dfxtp_2 rise 14.18% and fall 12.92%: make everything, 2026-12-17; dfxtp_4 rc fall 14.8%, measured the same day and not in make's cells); see their rows below | issue 44; make everything (make check at ss_n40C_1v44) |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library of hd ss_n40C_1v44 | runs | not run | the written library has no flop: dfxtp_1 plain misses its accuracy gate (fall 28.81%) and dfxtp_2 plain the counter's clock-to-Q (rise 31.58%, fall 36.99%) at ss (make everything, 2026-12-17); see their rows below | issue 44; make everything (make check at ss_n40C_1v44) |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hd__ff_100C_1v95.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library of hd ff_100C_1v95 | runs | not run | the written library has no flop: every plain flop characterised at ff misses its accuracy gate and is left out (dfxtp_1 fall 34.12%, dfxtp_2 rise 28.99% and fall 31.85%: make everything, 2026-12-17; dfxtp_4 plain rise 34.6%, measured the same day and not in make's cells); see their rows below | issue 44; make everything (make check at ff_100C_1v95) |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hdll__tt_025C_1v80 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hdll tt_025C_1v80 | runs | not run | hdll ships no dfxtp or dfxbp, and its flops (dfrtp, dfstp) are not built yet (notbuilt/cell/sky130_fd_sc_hdll/dfrtp, dfstp): make's hdll cells hold no flop | issue 44; make everything (make check at tt_025C_1v80) |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hdll__tt_025C_1v80.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library of hdll tt_025C_1v80 | runs | not run | hdll ships no dfxtp or dfxbp, and its flops (dfrtp, dfstp) are not built yet (notbuilt/cell/sky130_fd_sc_hdll/dfrtp, dfstp): make's hdll cells hold no flop | issue 44; make everything (make check at tt_025C_1v80) |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hdll__ss_n40C_1v44 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hdll ss_n40C_1v44 | runs | not run | hdll ships no dfxtp or dfxbp, and its flops (dfrtp, dfstp) are not built yet (notbuilt/cell/sky130_fd_sc_hdll/dfrtp, dfstp): make's hdll cells hold no flop | issue 44; make everything (make check at ss_n40C_1v44) |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hdll__ss_n40C_1v44.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library of hdll ss_n40C_1v44 | runs | not run | hdll ships no dfxtp or dfxbp, and its flops (dfrtp, dfstp) are not built yet (notbuilt/cell/sky130_fd_sc_hdll/dfrtp, dfstp): make's hdll cells hold no flop | issue 44; make everything (make check at ss_n40C_1v44) |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hdll__ff_100C_1v95 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hdll ff_100C_1v95 | runs | not run | hdll ships no dfxtp or dfxbp, and its flops (dfrtp, dfstp) are not built yet (notbuilt/cell/sky130_fd_sc_hdll/dfrtp, dfstp): make's hdll cells hold no flop | issue 44; make everything (make check at ff_100C_1v95) |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hdll__ff_100C_1v95.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library of hdll ff_100C_1v95 | runs | not run | hdll ships no dfxtp or dfxbp, and its flops (dfrtp, dfstp) are not built yet (notbuilt/cell/sky130_fd_sc_hdll/dfrtp, dfstp): make's hdll cells hold no flop | issue 44; make everything (make check at ff_100C_1v95) |
 | notbuilt/cell/sky130_fd_sc_hd/dfbbn | dfbbn_1, dfbbn_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
 | notbuilt/cell/sky130_fd_sc_hd/dfbbp | dfbbp_1 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives it a `ff` group; characterize.sequential refuses its family by name | issue 30 |
 | notbuilt/cell/sky130_fd_sc_hd/dfrbp | dfrbp_1, dfrbp_2 characterised (hd tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | issue 30 |
@@ -269,3 +278,18 @@ check.tools.clock_to_q_verdicts). `run`: the make target (or test) and date that
 | sky130_fd_sc_hd/ff_100C_1v95/rc/inv_2 | accuracy/rise 10.77% > 10%; offgrid/A->Y/negative_unate/cell_fall 55.65% (2.01 ps) > 5% | make path-corners, 2026-12-17 | rise: signed medians delay +11.0%, transition +9.0%; measured: C-only netlist (no R) 2.7%; plain netlist 5.8% (`jaggedpin --corner ff_100C_1v95 characterize inv_2 --netlist c plain`, 2026-12-17) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 16.87 fF ngspice gives -3.61 ps, the table -5.62 ps (2.01 ps off); on the two load columns around it the table runs from 70.0 to -53.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/nand3_2 | offgrid/B->Y/negative_unate/cell_fall 24.74% (0.51 ps) > 5% | make path-corners, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.65 fF ngspice gives 2.05 ps, the table 1.55 ps (0.51 ps off); on the two load columns around it the table runs from 42.2 to -15.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/nor2_2 | offgrid/B->Y/negative_unate/cell_fall 18.02% (0.40 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 5.21% (1.28 ps) > 5% | make path-corners, 2026-12-17 | B->Y cell_fall: at 348 ps (between index_1 values) and 2.60 fF ngspice gives -2.21 ps, the table -2.61 ps (0.40 ps off); on the two load columns around it the table runs from 22.8 to -171.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall: at 1217 ps (the last slew interval) and 10.66 fF ngspice gives -24.52 ps, the table -25.80 ps (1.28 ps off); on the two load columns around it the table runs from 59.7 to -69.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 25.77% (0.49 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.68 fF ngspice gives -1.89 ps, the table -2.37 ps (0.49 ps off); on the two load columns around it the table runs from 30.4 to -18.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/and2_2 | accuracy/rise 10.53% > 10% | make everything, 2026-12-17 | rise: signed medians delay +3.6%, transition +12.6%; its cause not measured yet |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/buf_6 | offgrid/A->X/positive_unate/cell_rise 85.44% (0.76 ps) > 5% | make everything, 2026-12-17 | A->X cell_rise: at 1217 ps (the last slew interval) and 0.68 fF ngspice gives -0.89 ps, the table -1.65 ps (0.76 ps off); on the two load columns around it the table runs from 53.8 to -24.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/buf_8 | accuracy/fall 27.37% > 25%; accuracy/rise 27.1% > 25% | make everything, 2026-12-17 | fall: signed medians delay -21.0%, transition -32.0%; its cause not measured yet -- rise: signed medians delay -25.4%, transition -28.8%; its cause not measured yet |
+| sky130_fd_sc_hdll/tt_025C_1v80/rc/clkinv_1 | accuracy/rise 12.1% > 10% | make everything, 2026-12-17 | rise: signed medians delay +12.0%, transition +12.5%; its cause not measured yet |
+| sky130_fd_sc_hdll/tt_025C_1v80/plain/clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 9.24% (0.52 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.67 fF ngspice gives 5.58 ps, the table 5.07 ps (0.52 ps off); on the two load columns around it the table runs from 30.3 to -8.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ss_n40C_1v44/rc/and2_1 | accuracy/rise 18.79% > 10% | make everything, 2026-12-17 | rise: signed medians delay +9.5%, transition +20.1%; its cause not measured yet |
+| sky130_fd_sc_hdll/ss_n40C_1v44/rc/buf_2 | accuracy/rise 11.49% > 10% | make everything, 2026-12-17 | rise: signed medians delay +4.6%, transition +12.8%; its cause not measured yet |
+| sky130_fd_sc_hdll/ss_n40C_1v44/rc/clkinv_1 | accuracy/rise 25.59% > 10% | make everything, 2026-12-17 | rise: signed medians delay +20.9%, transition +27.6%; its cause not measured yet |
+| sky130_fd_sc_hdll/ss_n40C_1v44/rc/clkinv_2 | accuracy/rise 15.5% > 10% | make everything, 2026-12-17 | rise: signed medians delay +12.9%, transition +15.7%; its cause not measured yet |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/buf_8 | accuracy/fall 27.78% > 25%; accuracy/rise 30.93% > 25%; offgrid/A->X/positive_unate/cell_rise 18.84% (0.69 ps) > 5% | make everything, 2026-12-17 | fall: signed medians delay -21.1%, transition -30.6%; its cause not measured yet -- rise: signed medians delay -30.3%, transition -31.7%; its cause not measured yet -- A->X cell_rise: at 1217 ps (the last slew interval) and 0.67 fF ngspice gives 3.67 ps, the table 2.98 ps (0.69 ps off); on the two load columns around it the table runs from 50.0 to -16.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/clkinv_2 | offgrid/A->Y/negative_unate/cell_fall 5.34% (0.30 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.65 fF ngspice gives 5.55 ps, the table 5.25 ps (0.30 ps off); on the two load columns around it the table runs from 27.8 to -5.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/plain/clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 573.78% (0.46 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 3.85 fF ngspice gives 0.08 ps, the table -0.38 ps (0.46 ps off); on the two load columns around it the table runs from 26.1 to -14.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hdll/ff_100C_1v95/rc/clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 7.05% (0.25 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.67 fF ngspice gives 3.61 ps, the table 3.35 ps (0.25 ps off); on the two load columns around it the table runs from 25.4 to -6.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_2 | clk-to-q/counter4/rise 31.58% > 25%; clk-to-q/counter4/fall 36.99% > 25% | make everything (make check at ss_n40C_1v44), 2026-12-17 | its tables pass the median gate (rise 18.7%, fall 22.4% over the whole grid) and the off-grid one (0.33%), but at the counter's operating point (a 0.1 ns clock edge, 2-10 fF) OpenSTA's clock-to-Q on it is 833.3 ps against the shipped 1218.0 ps (q[2] rise, -31.6%) and 622.5 ps against 988.0 ps (q[3] fall, -37.0%): the plain netlist has no C of the layout, which weighs most at small loads (the rc dfxtp_2 there: accuracy rise 14.2%, fall 12.9%) |

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (306 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 181 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -165,15 +165,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 2.6 | 2.9 |
-| inv_4 | A | 4 | 6.3 | 6.6 |
-| nand2_8 | A B | 8 8 | 48.3 | 48.7 |
-| nand4_1 | A B C D | 2 2 2 1 | 17.2 | 17.7 |
-| nor3_2 | A B C | 2 2 2 | 23.9 | 24.2 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 17.8 | 18.2 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 32.1 | 32.5 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 25.8 | 26.2 |
-| xnor2_1 | A B | 2 2 | 19.3 | 19.9 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 63.1 | 63.9 |
+| inv_1 | A | 1 | 1.5 | 1.6 |
+| inv_4 | A | 4 | 3.7 | 4.0 |
+| nand2_8 | A B | 8 8 | 28.8 | 29.1 |
+| nand4_1 | A B C D | 2 2 2 1 | 11.6 | 11.9 |
+| nor3_2 | A B C | 2 2 2 | 14.3 | 14.6 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 10.5 | 10.7 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 19.7 | 20.0 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 17.0 | 17.2 |
+| xnor2_1 | A B | 2 2 | 11.0 | 11.3 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 35.1 | 35.6 |
 
-Total wall time 306 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 181 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

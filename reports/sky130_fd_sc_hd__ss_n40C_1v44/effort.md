@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (588 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (577 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -158,15 +158,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 2.4 | 2.6 |
-| inv_4 | A | 4 | 7.1 | 7.7 |
-| nand2_8 | A B | 8 8 | 48.2 | 48.5 |
-| nand4_1 | A B C D | 2 2 2 1 | 16.4 | 16.8 |
-| nor3_2 | A B C | 2 2 2 | 37.9 | 38.3 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 18.2 | 18.4 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 40.5 | 40.8 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 55.1 | 55.5 |
-| xnor2_1 | A B | 2 2 | 24.1 | 24.4 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 99.5 | 100.0 |
+| inv_1 | A | 1 | 2.0 | 2.3 |
+| inv_4 | A | 4 | 6.2 | 6.6 |
+| nand2_8 | A B | 8 8 | 64.3 | 65.0 |
+| nand4_1 | A B C D | 2 2 2 1 | 21.5 | 22.0 |
+| nor3_2 | A B C | 2 2 2 | 43.9 | 44.4 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 18.7 | 19.2 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 44.7 | 45.1 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 61.3 | 61.7 |
+| xnor2_1 | A B | 2 2 | 27.4 | 27.6 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 116.8 | 117.3 |
 
-Total wall time 588 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 577 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

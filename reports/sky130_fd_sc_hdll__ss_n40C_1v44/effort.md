@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (559 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (482 s wall on this run, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -156,15 +156,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.7 | 1.8 |
-| inv_4 | A | 4 | 9.4 | 9.9 |
-| nand2_8 | A B | 8 8 | 109.9 | 110.4 |
-| nand4_1 | A B C D | 2 2 2 1 | 29.4 | 29.7 |
-| nor3_2 | A B C | 2 2 3 | 68.3 | 69.0 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 30.7 | 31.4 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 62.1 | 62.9 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 91.9 | 92.7 |
-| xnor2_1 | A B | 2 2 | 47.4 | 47.9 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 99.6 | 100.1 |
+| inv_1 | A | 1 | 2.3 | 2.5 |
+| inv_4 | A | 4 | 8.6 | 9.1 |
+| nand2_8 | A B | 8 8 | 72.8 | 73.4 |
+| nand4_1 | A B C D | 2 2 2 1 | 25.1 | 25.4 |
+| nor3_2 | A B C | 2 2 3 | 54.3 | 54.6 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 24.5 | 25.1 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 42.4 | 42.9 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 53.3 | 53.8 |
+| xnor2_1 | A B | 2 2 | 30.2 | 30.6 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 69.4 | 70.1 |
 
-Total wall time 559 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 482 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
