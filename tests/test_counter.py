@@ -91,6 +91,36 @@ def test_plain_counter_not_run_as_listed(tmp_path):
     assert line.startswith(f"Yosys/OpenSTA {lib.name} counter4: not run (GAPS.md): not run, the library has no flop"), line
 
 
+def _flop_row(kind: str, value: float, bound: float) -> gaps.LeftOut:
+    """dfxtp_1 of `kind` listed with a hand-made clock-to-Q miss on the counter's fall (and, plain, on
+    its rise at 99%: dfxtp_1 plain misses both edges, 29.7% rise in `make check` of 2026-12-17)."""
+    rise = (gaps.Miss("clk-to-q/counter4/rise", 99.0, "%", bound),) if kind == "plain" else ()
+    return gaps.LeftOut(gaps.model_id(LIB, CORNER, kind, "dfxtp_1"),
+                        (gaps.Miss("clk-to-q/counter4/fall", value, "%", bound),) + rise, "tests/test_counter.py",
+                        "a test's row")
+
+
+@pytest.mark.parametrize("kind, listed, status", [
+    ("rc", 10.1, "FAIL"),         # dfxtp_1 rc's clock-to-Q fall is inside 10% (8.0%, make check 2026-12-17): met again
+    ("plain", 99.0, "left out"),  # dfxtp_1 plain's misses 25% (38.4%, the same run), far below a 99% row: left out
+    ("plain", 25.1, "FAIL"),      # ... and worse than a 25.1% row by more than the margin
+], ids=["counter-left-out-flop-met-again-fails", "counter-left-out-flop-still-missing-is-left-out",
+        "counter-left-out-flop-worse-than-listed-fails"])
+def test_left_out_flop_timed_again(tmp_path, kind, listed, status):
+    """A flop left out with a clock-to-Q miss is timed again every run (libcheck.recheck_left_out_flops):
+    the counter mapped onto the written library's combinational models and that flop alone, its
+    clock-to-Q printed and judged by the flop's row (hand-made here: dfxtp_1, left out of both written
+    libraries at tt, listed with a fall miss)."""
+    lib = merged(kind, tmp_path / "build")
+    lines = []
+    ok = libcheck.recheck_left_out_flops(lib, read_models(lib), kind, tmp_path, BUILD, LIB, CORNER, [],
+                                         log=lines.append, left=[_flop_row(kind, listed, bounds.ACCURACY[kind].value)])
+    assert any("dfxtp_1=4" in x for x in lines), lines
+    line = next(x for x in lines if "clock-to-Q (fall) of dfxtp_1" in x)
+    assert line.split(f"({kind}) ")[1].startswith(status if status == "FAIL" else "left out (GAPS.md)"), line
+    assert ok == (status != "FAIL"), lines
+
+
 def test_counter_maps_onto_our_flops(counter, gate):
     """dfflibmap puts the counter's 4 registers onto dfxtp_2 and abc the rest onto our cells: stat
     counts only our cells, 4 flops, no warning (tools.yosys_gate)."""

@@ -43,7 +43,7 @@ def netlist_kind(path: Path, build: Path, lib: str, corner: str) -> str | None:
 
 
 def check_registered(path: Path, models: list[Cell], design: tools.Registered, work: Path, build: Path,
-                     lib: str, corner: str, dont_use, log=print, kind: str | None = None) -> bool:
+                     lib: str, corner: str, dont_use, log=print, kind: str | None = None, left=None) -> bool:
     """One registered design on a library with a flop: dfflibmap and abc map it onto our cells (its
     registers onto our flops), OpenSTA times it from its SDC's clock on our library and on the
     shipped one, and our clock-to-Q stages are judged against the shipped ones (the netlist kind's
@@ -93,7 +93,7 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
         log(f"  clock-to-Q against shipped: FAIL, cannot be judged: {path} is not a library of a bounded "
             f"netlist kind where build/ puts one ({kind or 'unknown'}; bounded: {', '.join(bounds.ACCURACY)})")
         return False
-    for v in tools.clock_to_q_verdicts(label, rows, kind, lib, corner, design.name):
+    for v in tools.clock_to_q_verdicts(label, rows, kind, lib, corner, design.name, left=left):
         ok &= v.ok
         log(f"  {v.check}: {v.figure_text}, bound {v.bound.text()} ({kind}) {v.result}"
             + (f"  {v.message}" if v.message else ""))
@@ -101,13 +101,13 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
 
 
 def recheck_left_out_flops(path: Path, models: list[Cell], kind: str, work: Path, build: Path, lib: str,
-                           corner: str, dont_use, log=print) -> bool:
+                           corner: str, dont_use, log=print, left: list[gaps.LeftOut] | None = None) -> bool:
     """Each flop GAPS.md leaves out of this written library with a clock-to-Q miss, timed again every
     run: the registered design mapped onto the written library's combinational models and that flop
     alone, its clock-to-Q printed and judged (`left out` while it misses as listed, FAIL when it is
-    met again or worse than its row)."""
+    met again or worse than its row).  left: GAPS.md's rows by default."""
     ok = True
-    for cell, row in gaps.left_out_of(lib, corner, kind).items():
+    for cell, row in gaps.left_out_of(lib, corner, kind, left).items():
         for name in sorted({m.gate.split("/")[1] for m in row.misses if m.gate.startswith("clk-to-q/")}):
             if name not in REGISTERED:
                 log(f"{row.model}: FAIL, GAPS.md lists a clock-to-Q miss on {name}, which `jaggedpin check` does not run")
@@ -118,7 +118,7 @@ def recheck_left_out_flops(path: Path, models: list[Cell], kind: str, work: Path
                                   work / f"left_out_{cell.split('__')[-1]}.lib", f"left_out_{cell.split('__')[-1]}")
             log(f"{row.model} (left out, GAPS.md): {name} timed again on {path.name}'s combinational models and it")
             ok &= check_registered(trial, read_models(trial), REGISTERED[name], work / f"left_out_{name}", build, lib,
-                                   corner, dont_use, log, kind=kind)
+                                   corner, dont_use, log, kind=kind, left=left)
     return ok
 
 

@@ -1,41 +1,45 @@
 # The Release-3 path at three corners (sky130_fd_sc_hd)
 
-`jaggedpin path-corners` writes this file (164 s). Path inv_1 -> nand3_2 -> nor2_2 -> inv_2, sized once by logical effort with textbook g at tt_025C_1v80 (reports/path.md), CL = 12.689 fF at every corner. Per corner: the four extracted (rc) netlists in one ngspice deck with that corner's supplies, temperature and model section, the input driven by inv_1 from an ideal 100 ps ramp; and OpenSTA on our Liberty of that corner, all corners in one session (`define_corners`, `read_liberty -corner`, `report_checks -corner`: jaggedpin::report_port_path in tcl/sta.tcl), with set_input_transition from that corner's ngspice run. Our Liberty has the same index grids at every corner (the tt grid plus midpoints).
+`jaggedpin path-corners` writes this file; this one by `jaggedpin path-corners`, 2026-12-17 (9 s); every figure below is from that run. Path inv_1 -> nand3_2 -> nor2_2 -> inv_2, sized once by logical effort with textbook g at tt_025C_1v80 (reports/path.md), CL = 12.689 fF at every corner. Per corner: the four extracted (rc) netlists in one ngspice deck with that corner's supplies, temperature and model section, the input driven by inv_1 from an ideal 100 ps ramp; and, where every stage model of that corner is written, OpenSTA on our Liberty of that corner, all such corners in one session (`define_corners`, `read_liberty -corner`, `report_checks -corner`: jaggedpin::report_port_path in tcl/sta.tcl), with set_input_transition from that corner's ngspice run. Our Liberty has the same index grids at every corner (the tt grid plus midpoints).
 
-| corner | temperature_C | vdd_V | edge | input_transition_ps | ngspice_ps | opensta_ps | err_pct | ngspice_over_tt | within_10pct |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 25.00 | 1.80 | rise | 40.04 | 210.41 | 198.16 | -5.82 | 1.00 | True |
-| tt_025C_1v80 | 25.00 | 1.80 | fall | 23.01 | 303.14 | 291.18 | -3.95 | 1.00 | True |
-| ss_n40C_1v44 | -40.00 | 1.44 | rise | 123.60 | 685.74 | 620.14 | -9.57 | 3.26 | True |
-| ss_n40C_1v44 | -40.00 | 1.44 | fall | 25.60 | 1021.49 | 935.05 | -8.46 | 3.37 | True |
-| ff_100C_1v95 | 100.00 | 1.95 | rise | 34.00 | 140.57 | 138.39 | -1.55 | 0.67 | True |
-| ff_100C_1v95 | 100.00 | 1.95 | fall | 23.98 | 194.86 | 192.19 | -1.37 | 0.64 | True |
+## The path's models per corner
 
-Worst |OpenSTA - ngspice| / ngspice over corners and edges: **9.6%** (bound 10%). OpenSTA problems (Warning/Error lines): 0.
+OpenSTA times the path on models of the written library only: each stage model (rc) of each corner judged on every accuracy gate of a model (as report.written.model_verdicts judges one: accuracy per output edge against the kit's tables, pin capacitance, off-grid playback against direct ngspice).
 
-OpenSTA's report for ss_n40C_1v44, path input rising (from the same session):
+| corner | model | status | misses |
+|---|---|---|---|
+| tt_025C_1v80 | inv_1 | left out | accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5% |
+| tt_025C_1v80 | inv_2 | left out | accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5% |
+| tt_025C_1v80 | nand3_2 | written | none |
+| tt_025C_1v80 | nor2_2 | left out | offgrid/B->Y/negative_unate/cell_fall 11.84% > 5% |
+| ss_n40C_1v44 | inv_1 | left out | accuracy/rise 49.65% > 10% |
+| ss_n40C_1v44 | inv_2 | left out | accuracy/rise 28.8% > 10% |
+| ss_n40C_1v44 | nand3_2 | left out | accuracy/rise 13.34% > 10% |
+| ss_n40C_1v44 | nor2_2 | left out | accuracy/rise 12.96% > 10% |
+| ff_100C_1v95 | inv_1 | left out | accuracy/rise 18.23% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.37% > 5% |
+| ff_100C_1v95 | inv_2 | left out | accuracy/rise 10.77% > 10%; offgrid/A->Y/negative_unate/cell_fall 55.65% > 5% |
+| ff_100C_1v95 | nand3_2 | left out | offgrid/B->Y/negative_unate/cell_fall 24.74% > 5% |
+| ff_100C_1v95 | nor2_2 | left out | offgrid/B->Y/negative_unate/cell_fall 18.02% > 5%; offgrid/A->Y/negative_unate/cell_fall 5.21% > 5% |
 
-```
-Startpoint: in (input port)
-Endpoint: out (output port)
-Path Group: unconstrained
-Path Type: max
-Corner: ss_n40C_1v44
+- tt_025C_1v80: OpenSTA not run: stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% > 5%), nor2_2 left out (offgrid/B->Y/negative_unate/cell_fall 11.84% > 5%), inv_2 left out (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 19.64% > 5%). `notrun/path/sky130_fd_sc_hd/tt_025C_1v80`: not run, listed in GAPS.md.
+- ss_n40C_1v44: OpenSTA not run: stage models not written: inv_1 left out (accuracy/rise 49.65% > 10%), nand3_2 left out (accuracy/rise 13.34% > 10%), nor2_2 left out (accuracy/rise 12.96% > 10%), inv_2 left out (accuracy/rise 28.8% > 10%). `notrun/path/sky130_fd_sc_hd/ss_n40C_1v44`: not run, listed in GAPS.md.
+- ff_100C_1v95: OpenSTA not run: stage models not written: inv_1 left out (accuracy/rise 18.23% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.37% > 5%), nand3_2 left out (offgrid/B->Y/negative_unate/cell_fall 24.74% > 5%), nor2_2 left out (offgrid/B->Y/negative_unate/cell_fall 18.02% > 5%; offgrid/A->Y/negative_unate/cell_fall 5.21% > 5%), inv_2 left out (accuracy/rise 10.77% > 10%; offgrid/A->Y/negative_unate/cell_fall 55.65% > 5%). `notrun/path/sky130_fd_sc_hd/ff_100C_1v95`: not run, listed in GAPS.md.
 
-        Cap        Slew       Delay        Time   Description
----------------------------------------------------------------------------------------
-                           0.000000    0.000000 ^ input external delay
-   0.001960    0.123603    0.000000    0.000000 ^ in (in)
-               0.123603    0.000000    0.000000 ^ u1/A (sky130_fd_sc_hd__inv_1)
-   0.003759    0.043051    0.104332    0.104332 v u1/Y (sky130_fd_sc_hd__inv_1)
-               0.043051    0.000000    0.104332 v u2/A (sky130_fd_sc_hd__nand3_2)
-   0.003869    0.144827    0.160971    0.265303 ^ u2/Y (sky130_fd_sc_hd__nand3_2)
-               0.144827    0.000000    0.265303 ^ u3/A (sky130_fd_sc_hd__nor2_2)
-   0.003722    0.037251    0.109629    0.374932 v u3/Y (sky130_fd_sc_hd__nor2_2)
-               0.037251    0.000000    0.374932 v u4/A (sky130_fd_sc_hd__inv_2)
-   0.012689    0.262985    0.245211    0.620143 ^ u4/Y (sky130_fd_sc_hd__inv_2)
-               0.262985    0.000000    0.620143 ^ out (out)
-                                       0.620143   data arrival time
----------------------------------------------------------------------------------------
-(Path is unconstrained)
-```
+## Delays
+
+| corner | temperature_C | vdd_V | edge | input_transition_ps | ngspice_ps | opensta | opensta_ps | err_pct | ngspice_over_tt | within_10pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 25.00 | 1.80 | rise | 40.04 | 210.41 | not run | n/a | n/a | 1.00 | n/a |
+| tt_025C_1v80 | 25.00 | 1.80 | fall | 23.01 | 303.14 | not run | n/a | n/a | 1.00 | n/a |
+| ss_n40C_1v44 | -40.00 | 1.44 | rise | 123.60 | 685.74 | not run | n/a | n/a | 3.26 | n/a |
+| ss_n40C_1v44 | -40.00 | 1.44 | fall | 25.60 | 1021.49 | not run | n/a | n/a | 3.37 | n/a |
+| ff_100C_1v95 | 100.00 | 1.95 | rise | 34.00 | 140.57 | not run | n/a | n/a | 0.67 | n/a |
+| ff_100C_1v95 | 100.00 | 1.95 | fall | 23.98 | 194.86 | not run | n/a | n/a | 0.64 | n/a |
+
+OpenSTA not run at any corner: a stage model of each is not written (above).
+
+## Verdicts
+
+- path hd tt_025C_1v80: OpenSTA on the path's written library: not run, listed in GAPS.md
+- path hd ss_n40C_1v44: OpenSTA on the path's written library: not run, listed in GAPS.md
+- path hd ff_100C_1v95: OpenSTA on the path's written library: not run, listed in GAPS.md

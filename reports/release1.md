@@ -125,7 +125,7 @@ Left out (each a row of GAPS.md with its measured cause):
 | rc | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 14.93% > 5% | left out |
 | plain | a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 15.31% > 5% | left out |
 | plain | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 19.79% > 5% | left out |
-| plain | clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 25.77% > 5% | FAIL |
+| plain | clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 25.77% > 5% | left out |
 | plain | dfxtp_1 | accuracy/fall 36.15% > 25% | left out |
 | plain | dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25% | left out |
 | plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 9.66% > 5% | left out |

@@ -1,6 +1,6 @@
 # hd against hdll, pin by pin
 
-`jaggedpin twins` writes this file from our characterised models (Magic R+C netlists, ngspice; hdll extracted from the library GDS) and, for comparison, the shipped tables. The two libraries share index_1 but not index_2, so both are read by OpenSTA's bilinear interpolation at input transition 53.1 ps and at common points: fixed loads (2 fF, 10 fF) and a fanout point where each cell drives H = 4 times its own pin's measured capacitance (equal electrical effort). Ratio = hdll delay / hd delay: above 1, hd is faster.
+`jaggedpin twins` writes this file (2026-12-17) from our characterised models (Magic R+C netlists, ngspice; hdll extracted from the library GDS) and, for comparison, the shipped tables. The two libraries share index_1 but not index_2, so both are read by OpenSTA's bilinear interpolation at input transition 53.1 ps and at common points: fixed loads (2 fF, 10 fF) and a fanout point where each cell drives H = 4 times its own pin's measured capacitance (equal electrical effort). Ratio = hdll delay / hd delay: above 1, hd is faster.
 
 Stand-in (a2111oi_0 -> a211oi_1): hdll has no a2111oi; a211oi_1 is the same AOI stack (A1-A2 NMOS series, (A1||A2)-B1-C1 PMOS series) with one series PMOS (D1) fewer. hdll has neither a2111oi nor o2111ai; a211oi_1 is the nearest cell of the same kind of stack. Its true hd twin (hd a211oi_1) is compared as well, so the stand-in's effect (one series PMOS fewer) is separated from the library's.
 
