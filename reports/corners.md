@@ -1,6 +1,6 @@
 # Corners: tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95 for hd and hdll
 
-`jaggedpin corners` writes this file from the runs of `make` (each corner's thresholds, units, supplies and temperature from its own shipped header, models from the matching section of libs.tech/ngspice/sky130.lib.spice). Our tables use the tt grid (plus midpoints) at every corner so OpenSTA can read the corners together; the kit's ss and ff tables have other grids (ss slews reach further), so each corner's shipped points were run as well and the comparison is made on them, point by point, with no interpolation.
+`jaggedpin corners` writes this file (2026-12-17) from the runs of `make everything` (each corner's thresholds, units, supplies and temperature from its own shipped header, models from the matching section of libs.tech/ngspice/sky130.lib.spice). Our tables use the tt grid (plus midpoints) at every corner so OpenSTA can read the corners together; the kit's ss and ff tables have other grids (ss slews reach further), so each corner's shipped points were run as well and the comparison is made on them, point by point, with no interpolation.
 
 ## Accuracy against the shipped tables, per corner
 
@@ -18,14 +18,42 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | a21oi_1 | plain | rise | 8.8 | 9.7 | 15.2 | -7.1 | 3.0 | -6.5 |
 | a21oi_1 | rc | fall | 1.7 | 3.6 | 2.1 | -2.3 | -3.6 | -2.0 |
 | a21oi_1 | rc | rise | 11.4 | 21.4 | 9.1 | 11.6 | 19.0 | 9.5 |
+| and2_1 | plain | fall | 21.3 | 22.9 | 19.7 | -18.2 | -20.5 | -17.5 |
+| and2_1 | plain | rise | 18.1 | 13.3 | 20.1 | -20.2 | -9.9 | -23.3 |
+| and2_1 | rc | fall | 2.8 | 4.3 | 2.2 | 1.1 | 2.4 | 0.4 |
+| and2_1 | rc | rise | 8.7 | 20.2 | 6.3 | 4.4 | 9.4 | 3.0 |
+| and2_2 | plain | fall | 17.9 | 16.7 | 17.3 | -14.9 | -15.6 | -14.7 |
+| and2_2 | plain | rise | 16.4 | 8.2 | 20.0 | -18.5 | -10.1 | -20.8 |
+| and2_2 | rc | fall | 1.7 | 2.6 | 1.2 | 0.8 | 1.9 | 0.3 |
+| and2_2 | rc | rise | 4.4 | 10.5 | 2.9 | 1.6 | 3.6 | 1.5 |
 | buf_1 | plain | fall | 16.8 | 18.2 | 14.8 | -13.9 | -12.6 | -12.4 |
 | buf_1 | plain | rise | 11.6 | 16.1 | 14.0 | -18.7 | -3.3 | -21.6 |
 | buf_1 | rc | fall | 5.7 | 9.8 | 4.7 | 9.5 | 11.7 | 7.8 |
 | buf_1 | rc | rise | 13.5 | 28.8 | 9.8 | 9.2 | 18.8 | 6.7 |
+| buf_2 | plain | fall | 14.9 | 12.8 | 14.6 | -10.6 | -8.9 | -11.2 |
+| buf_2 | plain | rise | 13.5 | 11.7 | 15.2 | -16.3 | -6.1 | -18.7 |
+| buf_2 | rc | fall | 6.6 | 8.1 | 4.6 | 8.3 | 9.2 | 7.8 |
+| buf_2 | rc | rise | 8.2 | 19.3 | 6.5 | 4.9 | 9.0 | 3.9 |
+| buf_6 | plain | fall | 17.8 | 12.8 | 19.1 | -12.7 | -8.6 | -14.4 |
+| buf_6 | plain | rise | 20.4 | 13.1 | 24.2 | -19.0 | -11.3 | -23.5 |
+| buf_6 | rc | fall | 4.4 | 6.3 | 3.6 | 4.3 | 6.2 | 3.7 |
+| buf_6 | rc | rise | 1.8 | 2.2 | 3.2 | -0.4 | -0.2 | -2.0 |
+| clkinv_4 | plain | fall | 15.8 | 13.0 | 15.8 | -15.6 | -12.4 | -17.9 |
+| clkinv_4 | plain | rise | 17.3 | 8.0 | 20.6 | -14.8 | -7.1 | -19.6 |
+| clkinv_4 | rc | fall | 2.0 | 1.6 | 2.1 | -1.3 | -0.6 | -1.7 |
+| clkinv_4 | rc | rise | 1.0 | 2.2 | 1.7 | 0.7 | 2.3 | 0.1 |
+| clkinvlp_4 | plain | fall | 14.4 | 11.7 | 14.6 | -14.2 | -11.2 | -16.1 |
+| clkinvlp_4 | plain | rise | 6.2 | 8.2 | 8.7 | -5.5 | 0.5 | -5.9 |
+| clkinvlp_4 | rc | fall | 2.4 | 3.2 | 2.5 | -2.9 | -3.4 | -3.1 |
+| clkinvlp_4 | rc | rise | 5.3 | 12.9 | 4.1 | 5.2 | 10.8 | 4.4 |
 | dfxtp_1 | plain | fall | 36.1 | 28.8 | 34.1 | -40.5 | -33.8 | -41.8 |
 | dfxtp_1 | plain | rise | 24.2 | 20.1 | 24.9 | -33.4 | -25.5 | -36.7 |
 | dfxtp_1 | rc | fall | 5.5 | 9.7 | 4.8 | 5.4 | 12.4 | 2.7 |
 | dfxtp_1 | rc | rise | 11.3 | 26.2 | 6.8 | 1.6 | 3.3 | 0.9 |
+| dfxtp_2 | plain | fall | 30.5 | 22.4 | 31.8 | -39.3 | -31.9 | -41.0 |
+| dfxtp_2 | plain | rise | 27.4 | 18.7 | 29.0 | -34.6 | -26.2 | -37.3 |
+| dfxtp_2 | rc | fall | 5.1 | 12.9 | 4.3 | 5.8 | 14.2 | 3.1 |
+| dfxtp_2 | rc | rise | 6.5 | 14.2 | 4.3 | 0.0 | 0.7 | 0.2 |
 | inv_1 | plain | fall | 17.2 | 20.5 | 15.6 | -19.5 | -18.9 | -23.6 |
 | inv_1 | plain | rise | 12.6 | 24.3 | 7.8 | 12.6 | 20.5 | 8.1 |
 | inv_1 | rc | fall | 6.9 | 9.6 | 6.4 | -7.6 | -9.5 | -6.9 |
@@ -38,6 +66,10 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | mux2i_1 | plain | rise | 10.0 | 9.2 | 12.7 | -11.8 | -6.1 | -7.1 |
 | mux2i_1 | rc | fall | 3.9 | 6.0 | 2.9 | -3.3 | -4.8 | 1.4 |
 | mux2i_1 | rc | rise | 9.7 | 7.6 | 6.6 | 6.2 | 7.1 | 8.3 |
+| nand2_1 | plain | fall | 14.4 | 15.6 | 13.6 | -16.5 | -15.1 | -18.5 |
+| nand2_1 | plain | rise | 5.8 | 14.9 | 5.1 | 4.4 | 9.9 | 1.4 |
+| nand2_1 | rc | fall | 4.7 | 5.6 | 4.2 | -5.1 | -5.8 | -4.5 |
+| nand2_1 | rc | rise | 15.3 | 30.9 | 11.8 | 15.8 | 25.9 | 12.5 |
 | nand2_8 | plain | fall | 37.6 | 26.2 | 40.5 | -37.2 | -19.7 | -41.9 |
 | nand2_8 | plain | rise | 24.9 | 19.5 | 27.9 | -23.1 | -17.7 | -25.1 |
 | nand2_8 | rc | fall | 4.0 | 2.3 | 5.8 | -3.5 | 0.4 | -5.2 |
@@ -59,9 +91,9 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | xnor2_1 | rc | fall | 3.0 | 4.6 | 2.8 | -2.5 | -3.0 | -2.8 |
 | xnor2_1 | rc | rise | 2.2 | 3.2 | 2.2 | -0.3 | -0.4 | 0.5 |
 
-- tt_025C_1v80: 42 of 48 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 5.4%.
-- ss_n40C_1v44: 40 of 48 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 6.9%.
-- ff_100C_1v95: 43 of 48 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 4.4%.
+- tt_025C_1v80: 71 of 80 (cell, netlist, edge) rows within the specification's bound; rc rows median of medians 4.9%.
+- ss_n40C_1v44: 65 of 80 (cell, netlist, edge) rows within the specification's bound; rc rows median of medians 7.0%.
+- ff_100C_1v95: 72 of 80 (cell, netlist, edge) rows within the specification's bound; rc rows median of medians 4.1%.
 
 ### sky130_fd_sc_hdll
 
@@ -75,10 +107,34 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | a21oi_1 | plain | rise | 10.0 | 8.0 | 11.7 | -7.7 | -0.2 | -8.8 |
 | a21oi_1 | rc | fall | 1.6 | 2.6 | 1.6 | -1.9 | -2.7 | -2.0 |
 | a21oi_1 | rc | rise | 10.4 | 17.9 | 8.0 | 10.7 | 16.3 | 8.9 |
+| and2_1 | plain | fall | 22.6 | 23.4 | 20.6 | -18.8 | -21.1 | -18.3 |
+| and2_1 | plain | rise | 18.5 | 12.4 | 20.3 | -20.7 | -11.6 | -22.7 |
+| and2_1 | rc | fall | 2.1 | 3.5 | 1.9 | 1.7 | 3.1 | 1.0 |
+| and2_1 | rc | rise | 9.9 | 18.8 | 7.5 | 5.6 | 9.5 | 5.1 |
 | buf_1 | plain | fall | 19.1 | 19.8 | 16.8 | -15.9 | -17.0 | -13.8 |
 | buf_1 | plain | rise | 13.5 | 16.9 | 16.2 | -19.1 | -4.7 | -23.7 |
 | buf_1 | rc | fall | 5.0 | 8.7 | 3.9 | 7.9 | 10.5 | 6.2 |
 | buf_1 | rc | rise | 12.2 | 26.4 | 8.9 | 7.6 | 17.5 | 5.5 |
+| buf_2 | plain | fall | 15.9 | 14.6 | 15.1 | -13.6 | -11.9 | -12.5 |
+| buf_2 | plain | rise | 17.0 | 8.9 | 18.7 | -19.0 | -10.7 | -21.0 |
+| buf_2 | rc | fall | 5.4 | 7.9 | 3.9 | 6.4 | 10.2 | 5.4 |
+| buf_2 | rc | rise | 5.8 | 11.5 | 4.4 | 2.2 | 4.6 | 1.7 |
+| buf_8 | plain | fall | 27.4 | 23.5 | 27.8 | -21.0 | -19.7 | -21.1 |
+| buf_8 | plain | rise | 27.1 | 21.9 | 30.9 | -25.4 | -18.0 | -30.3 |
+| buf_8 | rc | fall | 1.9 | 3.1 | 2.5 | 0.6 | 2.0 | -0.3 |
+| buf_8 | rc | rise | 2.9 | 3.5 | 3.7 | -2.8 | -0.9 | -3.2 |
+| clkinv_1 | plain | fall | 18.7 | 19.6 | 17.1 | -20.2 | -18.4 | -20.7 |
+| clkinv_1 | plain | rise | 4.8 | 13.3 | 8.4 | 0.3 | 7.2 | -2.9 |
+| clkinv_1 | rc | fall | 7.5 | 9.9 | 6.4 | -7.7 | -9.1 | -6.6 |
+| clkinv_1 | rc | rise | 12.1 | 25.6 | 9.8 | 12.0 | 20.9 | 10.1 |
+| clkinv_2 | plain | fall | 16.4 | 15.4 | 15.8 | -16.6 | -14.8 | -18.8 |
+| clkinv_2 | plain | rise | 10.2 | 4.9 | 14.1 | -7.4 | 1.8 | -11.0 |
+| clkinv_2 | rc | fall | 3.8 | 4.0 | 3.6 | -3.9 | -4.3 | -3.8 |
+| clkinv_2 | rc | rise | 7.9 | 15.5 | 5.7 | 8.4 | 12.9 | 6.3 |
+| clkinv_4 | plain | fall | 17.5 | 13.3 | 17.2 | -17.5 | -12.4 | -21.2 |
+| clkinv_4 | plain | rise | 17.6 | 9.9 | 20.7 | -15.3 | -8.3 | -17.9 |
+| clkinv_4 | rc | fall | 1.8 | 1.5 | 1.9 | -1.1 | -0.4 | -1.8 |
+| clkinv_4 | rc | rise | 0.9 | 2.0 | 1.5 | 0.5 | 2.1 | -0.4 |
 | inv_1 | plain | fall | 18.1 | 20.0 | 16.9 | -20.6 | -19.3 | -23.8 |
 | inv_1 | plain | rise | 12.4 | 24.9 | 9.0 | 10.7 | 16.1 | 9.0 |
 | inv_1 | rc | fall | 7.2 | 9.9 | 6.2 | -7.6 | -9.8 | -6.6 |
@@ -112,13 +168,13 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | xnor2_1 | rc | fall | 3.0 | 4.2 | 3.0 | -2.7 | -2.8 | -3.1 |
 | xnor2_1 | rc | rise | 2.2 | 3.2 | 2.4 | -0.3 | -0.4 | 0.6 |
 
-- tt_025C_1v80: 38 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 3.9%.
-- ss_n40C_1v44: 39 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 5.5%.
-- ff_100C_1v95: 39 of 44 (cell, netlist, edge) rows within the mission bound; rc rows median of medians 3.2%.
+- tt_025C_1v80: 59 of 68 (cell, netlist, edge) rows within the specification's bound; rc rows median of medians 4.3%.
+- ss_n40C_1v44: 59 of 68 (cell, netlist, edge) rows within the specification's bound; rc rows median of medians 5.5%.
+- ff_100C_1v95: 61 of 68 (cell, netlist, edge) rows within the specification's bound; rc rows median of medians 3.6%.
 
 ## Rows over the bound and what was measured about them
 
-Each row over the mission bound, with the same statistic recomputed three ways from our own runs: `with_kit_side_state_pct` takes, per arc, the side state whose cell_* error against the shipped table is nearest zero (ours holds the slowest state, as a Liberty must; `side_states_differ` names the arcs where the kit's state is not the slowest); `c_netlist_pct` uses the Magic C-only netlist (no R: what is left is not resistance); `plain_netlist_pct` the kit's plain netlist. The bound is not widened; these are the measured reasons.
+Each row over the specification's bound, with the same statistic recomputed three ways from our own runs: `with_kit_side_state_pct` takes, per arc, the side state whose cell_* error against the shipped table is nearest zero (ours holds the slowest state, as a Liberty must; `side_states_differ` names the arcs where the kit's state is not the slowest); `c_netlist_pct` uses the Magic C-only netlist (no R: what is left is not resistance); `plain_netlist_pct` the kit's plain netlist. The bound is not widened; these are the measured reasons.
 
 | library | corner | cell | netlist | edge | median_abs_err_pct | with_kit_side_state_pct | side_states_differ | c_netlist_pct | plain_netlist_pct |
 |---|---|---|---|---|---|---|---|---|---|
@@ -126,32 +182,54 @@ Each row over the mission bound, with the same statistic recomputed three ways f
 | sky130_fd_sc_hd | tt_025C_1v80 | buf_1 | rc | rise | 13.5 | nan | nan | 4.5 | 11.6 |
 | sky130_fd_sc_hd | tt_025C_1v80 | dfxtp_1 | plain | fall | 36.1 | nan | nan | 6.9 | 36.1 |
 | sky130_fd_sc_hd | tt_025C_1v80 | dfxtp_1 | rc | rise | 11.3 | nan | nan | 2.3 | 24.2 |
+| sky130_fd_sc_hd | tt_025C_1v80 | dfxtp_2 | plain | fall | 30.5 | nan | nan | 4.6 | 30.5 |
+| sky130_fd_sc_hd | tt_025C_1v80 | dfxtp_2 | plain | rise | 27.4 | nan | nan | 6.2 | 27.4 |
 | sky130_fd_sc_hd | tt_025C_1v80 | inv_1 | rc | rise | 24.2 | nan | nan | 14.9 | 12.6 |
+| sky130_fd_sc_hd | tt_025C_1v80 | nand2_1 | rc | rise | 15.3 | nan | nan | 7.6 | 5.8 |
 | sky130_fd_sc_hd | tt_025C_1v80 | nand2_8 | plain | fall | 37.6 | nan | nan | 27.1 | 37.6 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | a21oi_1 | rc | rise | 21.4 | 18.6 | B1 | 15.4 | 9.7 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | and2_1 | rc | rise | 20.2 | nan | nan | 13.0 | 13.3 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | and2_2 | rc | rise | 10.5 | nan | nan | 3.5 | 8.2 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | buf_1 | rc | rise | 28.8 | nan | nan | 24.0 | 16.1 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | buf_2 | rc | rise | 19.3 | nan | nan | 13.8 | 11.7 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | clkinvlp_4 | rc | rise | 12.9 | nan | nan | 8.7 | 8.2 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_1 | plain | fall | 28.8 | nan | nan | 8.8 | 28.8 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_1 | rc | rise | 26.2 | nan | nan | 18.1 | 20.1 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_2 | rc | fall | 12.9 | nan | nan | 8.7 | 22.4 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_2 | rc | rise | 14.2 | nan | nan | 6.3 | 18.7 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | inv_1 | rc | rise | 49.7 | nan | nan | 44.0 | 24.3 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | inv_4 | rc | rise | 12.8 | nan | nan | 3.9 | 3.9 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | nand2_1 | rc | rise | 30.9 | nan | nan | 26.0 | 14.9 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nand2_8 | plain | fall | 26.2 | nan | nan | 18.7 | 26.2 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nor3_2 | rc | rise | 21.1 | nan | nan | 13.8 | 8.9 |
 | sky130_fd_sc_hd | ff_100C_1v95 | a2111oi_0 | rc | rise | 20.7 | 3.3 | B1, C1, D1 | 12.2 | 7.4 |
 | sky130_fd_sc_hd | ff_100C_1v95 | dfxtp_1 | plain | fall | 34.1 | nan | nan | 10.4 | 34.1 |
+| sky130_fd_sc_hd | ff_100C_1v95 | dfxtp_2 | plain | fall | 31.8 | nan | nan | 9.3 | 31.8 |
+| sky130_fd_sc_hd | ff_100C_1v95 | dfxtp_2 | plain | rise | 29.0 | nan | nan | 10.5 | 29.0 |
 | sky130_fd_sc_hd | ff_100C_1v95 | inv_1 | rc | rise | 18.2 | nan | nan | 7.2 | 7.8 |
+| sky130_fd_sc_hd | ff_100C_1v95 | nand2_1 | rc | rise | 11.8 | nan | nan | 2.8 | 5.1 |
 | sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | fall | 40.5 | nan | nan | 33.9 | 40.5 |
 | sky130_fd_sc_hd | ff_100C_1v95 | nand2_8 | plain | rise | 27.9 | nan | nan | 19.4 | 27.9 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | a21oi_1 | rc | rise | 10.4 | nan | nan | 1.9 | 10.0 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | buf_1 | rc | rise | 12.2 | nan | nan | 3.7 | 13.5 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | buf_8 | plain | fall | 27.4 | nan | nan | 14.4 | 27.4 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | buf_8 | plain | rise | 27.1 | nan | nan | 20.8 | 27.1 |
+| sky130_fd_sc_hdll | tt_025C_1v80 | clkinv_1 | rc | rise | 12.1 | nan | nan | 2.1 | 4.8 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | inv_1 | rc | rise | 24.3 | nan | nan | 15.7 | 12.4 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | mux2i_1 | plain | fall | 25.4 | nan | nan | 17.8 | 25.4 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | nand2_8 | plain | fall | 41.2 | nan | nan | 31.2 | 41.2 |
 | sky130_fd_sc_hdll | tt_025C_1v80 | nand2_8 | plain | rise | 26.3 | nan | nan | 21.0 | 26.3 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | a21oi_1 | rc | rise | 17.9 | nan | nan | 11.7 | 8.0 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | and2_1 | rc | rise | 18.8 | nan | nan | 11.3 | 12.4 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | buf_1 | rc | rise | 26.4 | nan | nan | 22.2 | 16.9 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | buf_2 | rc | rise | 11.5 | nan | nan | 4.6 | 8.9 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | clkinv_1 | rc | rise | 25.6 | nan | nan | 19.7 | 13.3 |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | clkinv_2 | rc | rise | 15.5 | nan | nan | 6.1 | 4.9 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | inv_1 | rc | rise | 46.0 | nan | nan | 39.4 | 24.9 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | nand2_8 | plain | fall | 29.9 | nan | nan | 23.3 | 29.9 |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | nor3_2 | rc | rise | 18.9 | nan | nan | 11.3 | 7.8 |
+| sky130_fd_sc_hdll | ff_100C_1v95 | buf_8 | plain | fall | 27.8 | nan | nan | 16.9 | 27.8 |
+| sky130_fd_sc_hdll | ff_100C_1v95 | buf_8 | plain | rise | 30.9 | nan | nan | 23.6 | 30.9 |
 | sky130_fd_sc_hdll | ff_100C_1v95 | inv_1 | rc | rise | 20.0 | nan | nan | 9.8 | 9.0 |
 | sky130_fd_sc_hdll | ff_100C_1v95 | mux2i_1 | plain | fall | 25.7 | nan | nan | 19.1 | 25.7 |
 | sky130_fd_sc_hdll | ff_100C_1v95 | nand2_8 | plain | fall | 44.9 | nan | nan | 36.4 | 44.9 |
@@ -164,25 +242,30 @@ Arcs whose output is pulled up by a single W=1 um, L=0.15 um hvt PMOS (found in 
 
 | corner | arcs | shipped_spread_pct | inv_1_shipped_rank | ours_spread_pct | inv_1_ours_over_shipped | peers_ours_over_shipped | peers | kit_share_points |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 18 | 31.905 | 1 | 2.866 | 1.268 | 1.104 | nand2_1 A, nand2_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 14.839 |
-| ss_n40C_1v44 | 18 | 58.927 | 1 | 1.519 | 1.539 | 1.106 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 39.148 |
-| ff_100C_1v95 | 18 | 24.127 | 1 | 3.156 | 1.184 | 1.030 | nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 14.954 |
+| tt_025C_1v80 | 18 | 31.905 | 1 | 2.866 | 1.268 | 1.103 | nand2_1 A, nand2_1 B, nand2b_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 14.915 |
+| ss_n40C_1v44 | 18 | 58.927 | 1 | 1.638 | 1.539 | 1.198 | nand2_1 A, nand2_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 28.447 |
+| ff_100C_1v95 | 18 | 24.127 | 1 | 3.336 | 1.184 | 1.070 | nand2_1 A, nand2_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 10.574 |
 
 | corner | cell | pin | shipped_ns_per_pF | ours_ns_per_pF | ours_over_shipped |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | inv_1 | A | 5.617 | 7.121 | 1.268 |
 | tt_025C_1v80 | nand2_1 | A | 6.156 | 7.110 | 1.155 |
 | tt_025C_1v80 | nand2_1 | B | 6.111 | 7.106 | 1.163 |
+| tt_025C_1v80 | nand2b_1 | B | 6.614 | 7.297 | 1.103 |
 | tt_025C_1v80 | nand4_1 | A | 6.663 | 7.280 | 1.093 |
 | tt_025C_1v80 | nand4_1 | B | 7.227 | 7.296 | 1.010 |
 | tt_025C_1v80 | nand4_1 | C | 7.207 | 7.310 | 1.014 |
 | tt_025C_1v80 | nand4_1 | D | 6.400 | 7.138 | 1.115 |
 | ss_n40C_1v44 | inv_1 | A | 17.193 | 26.457 | 1.539 |
+| ss_n40C_1v44 | nand2_1 | A | 20.155 | 26.426 | 1.311 |
+| ss_n40C_1v44 | nand2_1 | B | 20.125 | 26.428 | 1.313 |
 | ss_n40C_1v44 | nand4_1 | A | 22.755 | 26.779 | 1.177 |
 | ss_n40C_1v44 | nand4_1 | B | 26.181 | 26.822 | 1.025 |
 | ss_n40C_1v44 | nand4_1 | C | 25.951 | 26.858 | 1.035 |
 | ss_n40C_1v44 | nand4_1 | D | 21.747 | 26.515 | 1.219 |
 | ff_100C_1v95 | inv_1 | A | 3.880 | 4.593 | 1.184 |
+| ff_100C_1v95 | nand2_1 | A | 4.140 | 4.588 | 1.108 |
+| ff_100C_1v95 | nand2_1 | B | 4.090 | 4.585 | 1.121 |
 | ff_100C_1v95 | nand4_1 | A | 4.471 | 4.714 | 1.054 |
 | ff_100C_1v95 | nand4_1 | B | 4.730 | 4.726 | 0.999 |
 | ff_100C_1v95 | nand4_1 | C | 4.714 | 4.738 | 1.005 |
@@ -215,10 +298,10 @@ At each corner's own mid grid point (3, 3); ours from our runs on that grid, shi
 
 | corner | table | ours_median | shipped_median | ours_over_shipped_median | ours_over_shipped_min | ours_over_shipped_max |
 |---|---|---|---|---|---|---|
-| ff_100C_1v95 | cell_fall | 0.749 | 0.744 | 0.997 | 0.970 | 1.313 |
-| ff_100C_1v95 | cell_rise | 0.701 | 0.683 | 0.992 | 0.967 | 1.266 |
-| ss_n40C_1v44 | cell_fall | 2.506 | 2.496 | 0.998 | 0.980 | 1.088 |
-| ss_n40C_1v44 | cell_rise | 3.543 | 3.391 | 1.043 | 0.992 | 1.149 |
+| ff_100C_1v95 | cell_fall | 0.740 | 0.738 | 0.994 | 0.953 | 1.313 |
+| ff_100C_1v95 | cell_rise | 0.705 | 0.713 | 0.990 | 0.967 | 1.266 |
+| ss_n40C_1v44 | cell_fall | 2.580 | 2.566 | 1.000 | 0.974 | 1.088 |
+| ss_n40C_1v44 | cell_rise | 3.277 | 3.164 | 1.045 | 0.992 | 1.149 |
 
 ## Corner scaling, sky130_fd_sc_hdll: delay at the corner / delay at tt
 
@@ -226,10 +309,10 @@ At each corner's own mid grid point (3, 3); ours from our runs on that grid, shi
 
 | corner | table | ours_median | shipped_median | ours_over_shipped_median | ours_over_shipped_min | ours_over_shipped_max |
 |---|---|---|---|---|---|---|
-| ff_100C_1v95 | cell_fall | 0.758 | 0.763 | 0.997 | 0.966 | 1.005 |
-| ff_100C_1v95 | cell_rise | 0.710 | 0.718 | 0.986 | 0.966 | 0.996 |
-| ss_n40C_1v44 | cell_fall | 2.402 | 2.392 | 1.003 | 0.983 | 1.088 |
-| ss_n40C_1v44 | cell_rise | 3.321 | 3.191 | 1.036 | 0.993 | 1.119 |
+| ff_100C_1v95 | cell_fall | 0.748 | 0.750 | 0.993 | 0.943 | 1.005 |
+| ff_100C_1v95 | cell_rise | 0.729 | 0.738 | 0.989 | 0.966 | 0.996 |
+| ss_n40C_1v44 | cell_fall | 2.641 | 2.503 | 1.007 | 0.979 | 1.088 |
+| ss_n40C_1v44 | cell_rise | 3.043 | 2.865 | 1.029 | 0.993 | 1.119 |
 
 ## Logical effort across corners, sky130_fd_sc_hd
 
@@ -387,8 +470,14 @@ Related pins fastest first at the mid grid point, per output edge (ours: our tab
 | a211oi_1 | cell_rise | C1 < A1 < B1 < A2 | C1 < A1 < B1 < A2 | C1 < A1 < B1 < A2 | True | False | True |
 | a21oi_1 | cell_fall | B1 < A1 < A2 | B1 < A1 < A2 | B1 < A2 < A1 | False | True | True |
 | a21oi_1 | cell_rise | B1 < A1 < A2 | A1 < B1 < A2 | A1 < B1 < A2 | False | True | False |
+| and2_1 | cell_fall | A < B | A < B | A < B | True | True | True |
+| and2_1 | cell_rise | A < B | A < B | A < B | True | False | True |
+| and2_2 | cell_fall | A < B | A < B | A < B | True | True | True |
+| and2_2 | cell_rise | A < B | A < B | B < A | False | False | False |
 | mux2i_1 | cell_fall | A0 < A1 < S | A0 < A1 < S | A0 < A1 < S | True | True | True |
 | mux2i_1 | cell_rise | A1 < A0 < S | A1 < A0 < S | A1 < A0 < S | True | True | True |
+| nand2_1 | cell_fall | A < B | A < B | B < A | False | False | False |
+| nand2_1 | cell_rise | A < B | A < B | A < B | True | True | True |
 | nand2_8 | cell_fall | A < B | A < B | B < A | False | False | False |
 | nand2_8 | cell_rise | A < B | A < B | A < B | True | True | True |
 | nand3_2 | cell_fall | A < C < B | A < B < C | C < A < B | False | False | False |
@@ -401,10 +490,14 @@ Related pins fastest first at the mid grid point, per output edge (ours: our tab
 | nor3_2 | cell_rise | C < B < A | C < B < A | C < B < A | True | True | True |
 | o21ai_2 | cell_fall | A2 < B1 < A1 | B1 < A2 < A1 | A2 < B1 < A1 | False | False | False |
 | o21ai_2 | cell_rise | B1 < A2 < A1 | B1 < A2 < A1 | B1 < A2 < A1 | True | True | True |
+| or2_1 | cell_fall | B < A | B < A | B < A | True | True | True |
+| or2_1 | cell_rise | B < A | B < A | B < A | True | False | True |
+| or2_2 | cell_fall | B < A | B < A | B < A | True | True | True |
+| or2_2 | cell_rise | B < A | B < A | B < A | True | False | True |
 | xnor2_1 | cell_fall | A < B | A < B | A < B | True | True | True |
 | xnor2_1 | cell_rise | B < A | B < A | B < A | True | True | True |
 
-- Full order holds across corners (ours) for 12 of 22 (cell, edge) rows; the fastest pin holds for 18; the shipped tables' order holds for 13.
+- Full order holds across corners (ours) for 20 of 32 (cell, edge) rows; the fastest pin holds for 26; the shipped tables' order holds for 18.
 
 ## Pin ranking across corners, sky130_fd_sc_hdll
 
@@ -416,6 +509,10 @@ Related pins fastest first at the mid grid point, per output edge (ours: our tab
 | a211oi_1 | cell_rise | C1 < A1 < B1 < A2 | C1 < A1 < B1 < A2 | C1 < A1 < B1 < A2 | True | True | True |
 | a21oi_1 | cell_fall | B1 < A1 < A2 | B1 < A1 < A2 | B1 < A1 < A2 | True | True | True |
 | a21oi_1 | cell_rise | B1 < A1 < A2 | A1 < B1 < A2 | B1 < A1 < A2 | False | True | False |
+| and2_1 | cell_fall | A < B | A < B | A < B | True | True | True |
+| and2_1 | cell_rise | A < B | A < B | A < B | True | True | True |
+| and2_2 | cell_fall | A < B | A < B | A < B | True | True | True |
+| and2_2 | cell_rise | A < B | A < B | A < B | True | True | True |
 | mux2i_1 | cell_fall | A0 < A1 < S | A0 < A1 < S | A0 < A1 < S | True | True | True |
 | mux2i_1 | cell_rise | A1 < A0 < S | A0 < A1 < S | A1 < A0 < S | False | True | False |
 | nand2_8 | cell_fall | A < B | A < B | B < A | False | False | False |
@@ -426,7 +523,9 @@ Related pins fastest first at the mid grid point, per output edge (ours: our tab
 | nor3_2 | cell_rise | C < B < A | C < B < A | C < B < A | True | True | True |
 | o21ai_2 | cell_fall | A2 < B1 < A1 | B1 < A2 < A1 | A2 < B1 < A1 | False | False | False |
 | o21ai_2 | cell_rise | B1 < A2 < A1 | B1 < A2 < A1 | B1 < A2 < A1 | True | True | True |
+| or2_2 | cell_fall | B < A | B < A | B < A | True | True | True |
+| or2_2 | cell_rise | B < A | B < A | B < A | True | False | True |
 | xnor2_1 | cell_fall | A < B | A < B | A < B | True | True | True |
 | xnor2_1 | cell_rise | B < A | B < A | B < A | True | True | True |
 
-- Full order holds across corners (ours) for 10 of 16 (cell, edge) rows; the fastest pin holds for 12; the shipped tables' order holds for 12.
+- Full order holds across corners (ours) for 16 of 22 (cell, edge) rows; the fastest pin holds for 18; the shipped tables' order holds for 17.

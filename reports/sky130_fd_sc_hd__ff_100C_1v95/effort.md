@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (270 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 179 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -158,15 +158,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 3.2 | 3.5 |
-| inv_4 | A | 4 | 4.2 | 4.5 |
-| nand2_8 | A B | 8 8 | 53.6 | 54.2 |
-| nand4_1 | A B C D | 2 2 2 1 | 19.5 | 19.8 |
-| nor3_2 | A B C | 2 2 2 | 28.9 | 29.3 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 22.2 | 22.7 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 36.8 | 37.4 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 32.8 | 33.2 |
-| xnor2_1 | A B | 2 2 | 19.1 | 19.5 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 57.0 | 57.8 |
+| inv_1 | A | 1 | 2.0 | 2.2 |
+| inv_4 | A | 4 | 4.8 | 5.0 |
+| nand2_8 | A B | 8 8 | 29.8 | 30.3 |
+| nand4_1 | A B C D | 2 2 2 1 | 13.7 | 14.2 |
+| nor3_2 | A B C | 2 2 2 | 14.9 | 15.2 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 12.6 | 12.9 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 20.3 | 20.6 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 18.2 | 18.6 |
+| xnor2_1 | A B | 2 2 | 12.2 | 12.5 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 37.8 | 38.3 |
 
-Total wall time 270 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 179 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

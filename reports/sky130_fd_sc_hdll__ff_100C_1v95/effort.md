@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (254 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 173 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -156,15 +156,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 2.7 | 2.9 |
-| inv_4 | A | 4 | 5.9 | 6.4 |
-| nand2_8 | A B | 8 8 | 64.0 | 64.7 |
-| nand4_1 | A B C D | 2 2 2 1 | 26.0 | 26.4 |
-| nor3_2 | A B C | 2 2 3 | 28.3 | 28.9 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 18.3 | 18.6 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 37.9 | 38.2 |
-| mux2i_1 | A0 A1 S | 2 2 3 | 29.1 | 29.5 |
-| xnor2_1 | A B | 2 2 | 15.9 | 16.2 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 35.5 | 36.1 |
+| inv_1 | A | 1 | 1.8 | 2.0 |
+| inv_4 | A | 4 | 4.9 | 5.1 |
+| nand2_8 | A B | 8 8 | 33.9 | 34.3 |
+| nand4_1 | A B C D | 2 2 2 1 | 11.5 | 11.8 |
+| nor3_2 | A B C | 2 2 3 | 16.1 | 16.4 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 11.3 | 11.5 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 24.1 | 24.4 |
+| mux2i_1 | A0 A1 S | 2 2 3 | 20.9 | 21.2 |
+| xnor2_1 | A B | 2 2 | 13.0 | 13.2 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 26.6 | 26.9 |
 
-Total wall time 254 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 173 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (270 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 185 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -156,15 +156,15 @@ The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B 
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.7 | 1.9 |
-| inv_4 | A | 4 | 6.9 | 7.5 |
-| nand2_8 | A B | 8 8 | 59.4 | 59.8 |
-| nand4_1 | A B C D | 2 2 2 1 | 16.8 | 17.2 |
-| nor3_2 | A B C | 2 2 3 | 27.8 | 28.5 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 20.3 | 20.8 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 44.8 | 45.3 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 35.6 | 36.0 |
-| xnor2_1 | A B | 2 2 | 15.8 | 16.1 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 37.0 | 37.5 |
+| inv_1 | A | 1 | 1.6 | 1.9 |
+| inv_4 | A | 4 | 4.4 | 4.7 |
+| nand2_8 | A B | 8 8 | 34.3 | 34.8 |
+| nand4_1 | A B C D | 2 2 2 1 | 13.8 | 14.2 |
+| nor3_2 | A B C | 2 2 3 | 16.6 | 16.9 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 11.2 | 11.5 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 22.2 | 22.5 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 20.6 | 21.0 |
+| xnor2_1 | A B | 2 2 | 11.9 | 12.1 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 26.1 | 26.6 |
 
-Total wall time 270 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 185 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
