@@ -109,15 +109,21 @@ def written_section(verdicts: list[bounds.Verdict], lib: str, corner: str, kinds
              f"GAPS.md's section '{gaps.LEFT_OUT}'.", ""]
     rows = []
     for kind in kinds:
+        listed = {gaps.model_id(lib, corner, kind, c): r for c, r in gaps.left_out_of(lib, corner, kind).items()}
         mine = {m: vs for m, vs in models.items() if m.split("/")[:3] == [lib, corner, kind]}
-        held = [m.split("/")[3] for m, vs in mine.items() if all(v.status == "pass" for v in vs)]
-        out = {m.split("/")[3]: [v for v in vs if v.status != "pass"] for m, vs in mine.items()
-               if any(v.status != "pass" for v in vs)}
+        held = [m.split("/")[3] for m, vs in mine.items() if m not in listed and all(v.status == "pass" for v in vs)]
+        out = {}
+        for m, vs in mine.items():
+            bad = [f"{v.gate} {v.figure:.2f}% > {v.bound.value:g}%" if not v.bound.met(v.figure) else f"{v.gate} {v.status}"
+                   for v in vs if v.status != "pass"]
+            # a miss this run does not judge (a timed design's clock-to-Q: `jaggedpin check`), as listed
+            bad += [f"{x.text()} (judged by `jaggedpin check`)" for x in (listed[m].misses if m in listed else ())
+                    if not x.gate.startswith(COMPARED)]
+            if bad:
+                out[m.split("/")[3]] = (bad, all(v.ok for v in vs))
         lines.append(f"- {kind}: {len(held)} written ({', '.join(held) or 'none'}); {len(out)} left out.")
-        for cell, vs in out.items():
-            rows.append({"netlist": kind, "cell": cell,
-                         "misses": "; ".join(f"{v.gate} {v.figure:.2f}% > {v.bound.value:g}%" for v in vs),
-                         "status": "left out" if all(v.ok for v in vs) else "FAIL"})
+        for cell, (bad, ok) in out.items():
+            rows.append({"netlist": kind, "cell": cell, "misses": "; ".join(bad), "status": "left out" if ok else "FAIL"})
     lines.append("")
     if rows:
         lines += ["Left out (each a row of GAPS.md with its measured cause):", "", md_table(pd.DataFrame(rows)), ""]

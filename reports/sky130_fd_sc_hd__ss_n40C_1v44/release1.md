@@ -114,7 +114,7 @@ Rows over the bound: each model is left out of the written libraries and listed 
 A model (a cell of one netlist kind) is written into the merged library only when it meets every accuracy gate: the median error per output edge against the kit's tables, each input pin's capacitance (rc), and the worst error of each arc and table at off-grid points against direct ngspice. A model that misses any of them is left out whole and listed, with each miss, in GAPS.md's section 'Left out of the written libraries'.
 
 - rc: 8 written (a2111oi_0, buf_6, clkinv_4, mux2i_1, nand2_8, nand4_1, o21ai_2, xnor2_1); 12 left out.
-- plain: 18 written (a2111oi_0, a21oi_1, and2_1, and2_2, buf_1, buf_2, buf_6, clkinv_4, clkinvlp_4, dfxtp_2, inv_1, inv_4, mux2i_1, nand2_1, nand4_1, nor3_2, o21ai_2, xnor2_1); 2 left out.
+- plain: 17 written (a2111oi_0, a21oi_1, and2_1, and2_2, buf_1, buf_2, buf_6, clkinv_4, clkinvlp_4, inv_1, inv_4, mux2i_1, nand2_1, nand4_1, nor3_2, o21ai_2, xnor2_1); 3 left out.
 
 Left out (each a row of GAPS.md with its measured cause):
 
@@ -133,6 +133,7 @@ Left out (each a row of GAPS.md with its measured cause):
 | rc | nand2_1 | accuracy/rise 30.85% > 10% | left out |
 | rc | nor3_2 | accuracy/rise 21.08% > 10% | left out |
 | plain | dfxtp_1 | accuracy/fall 28.81% > 25% | left out |
+| plain | dfxtp_2 | clk-to-q/counter4/rise 31.58% > 25% (judged by `jaggedpin check`); clk-to-q/counter4/fall 36.99% > 25% (judged by `jaggedpin check`) | left out |
 | plain | nand2_8 | accuracy/fall 26.21% > 25% | left out |
 
 Per-table figures for every arc: [accuracy.csv](../accuracy.csv); across corners: [corners.md](../corners.md).
