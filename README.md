@@ -210,10 +210,17 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   timing group (`when`), hd's does not; ours follows each library, and the comparison pairs
   groups by `when` (by logic, not text).
 
-Results (extracted netlists; reports/corners.md unless named):
+Results (extracted netlists; reports/corners.md unless named; `make everything` of 2026-12-17,
+with make's twenty hd and seventeen hdll cells):
 
-- Median |error| against the shipped tables, rc rows, median over cells and edges: hd tt 4.6%,
-  ss 6.0%, ff 4.1%; hdll tt 3.9%, ss 5.5%, ff 3.2%. Falling outputs stay within 0.7-9.9% everywhere;
+- The written libraries (each corner's release1.md, "The written libraries"): hd tt rc 11 of 20
+  models, plain 7; hd ss rc 8, plain 17; hd ff rc 8, plain 4; hdll tt rc 10 of 17, plain 6; hdll ss
+  rc 9, plain 16; hdll ff rc 4, plain 5. The rest are left out, each listed in GAPS.md with its misses:
+  at ff mostly the off-grid gate (delays through zero in the last slew interval), at ss the rc rise
+  medians; no flop is written at hd ss (rc, plain) or hd ff plain, and hdll has no flop built, so the
+  counter runs on hd tt rc and hd ff rc only (notrun/ rows for the others).
+- Median |error| against the shipped tables, rc rows, median over cells and edges: hd tt 4.9%,
+  ss 7.0%, ff 4.1%; hdll tt 4.3%, ss 5.5%, ff 3.6%. Falling outputs stay within 0.7-9.9% everywhere;
   the misses are rising outputs, each with what was measured about it: inv_1 (hd ss 49.7%) is the
   kit's own odd table (same-PMOS slopes spread 59% in the kit at ss against 1.6% in ours: 39
   points of the error); at ss the C-only netlist keeps most of the rise error of buf_1, inv_1 and
@@ -230,10 +237,13 @@ Results (extracted netlists; reports/corners.md unless named):
   every true-twin pin at tt (hdll/hd 1.06-1.16) and ff (1.10-1.23), nearly equal at ss
   (1.00-1.04); falling outputs within +-7%, hdll slightly faster. The shipped tables agree
   (medians 1.113, 1.026, 1.185). The fastest pin is the same in hd and hdll in 49-51 of 54 cases.
-- Pin ranking across corners (ours): the fastest pin holds for 18 of 22 (hd) and 12 of 16
-  (hdll) (cell, edge) rows; the full order for 12 and 10.
-- The Release-3 path at three corners, one multi-corner OpenSTA session against whole-path
-  ngspice (reports/path_corners.md): worst 5.7% (ss rise); ss is 3.3x tt, ff 0.65x.
+- Pin ranking across corners (ours): the fastest pin holds for 26 of 32 (hd) and 18 of 22
+  (hdll) (cell, edge) rows; the full order for 20 and 16.
+- The Release-3 path at three corners (reports/path_corners.md, `make everything` of 2026-12-17):
+  whole-path ngspice 210/303 ps (rise/fall) at tt, 686/1021 at ss, 141/195 at ff; OpenSTA is not run
+  at any corner, as every corner leaves out stage models (inv_1, inv_2, nor2_2 at tt; all four at ss
+  and ff): notrun/path rows of GAPS.md. Before the accuracy gates left those models out, one
+  multi-corner OpenSTA session was within 5.7% of it (ss rise; an earlier run's figure).
 
 ## The whole library (issue 12, in progress)
 
