@@ -76,13 +76,20 @@ def by_model(verdicts: list[bounds.Verdict]) -> dict[str, list[bounds.Verdict]]:
     return out
 
 
+def model_status(vs: list[bounds.Verdict]) -> str:
+    """A model's state from its verdicts: written (every gate passes), left out (listed in GAPS.md with
+    every miss), or FAIL."""
+    if all(v.status == "pass" for v in vs):
+        return "written"
+    return "left out" if all(v.ok for v in vs) else "FAIL"
+
+
 def summary_lines(verdicts: list[bounds.Verdict]) -> list[str]:
     """The verdicts as `jaggedpin compare` prints them: every accuracy-per-edge verdict, each model's
     worst off-grid and pin-capacitance figure, and every verdict that is not a pass."""
     lines = []
     for model, vs in by_model(verdicts).items():
-        status = "written" if all(v.status == "pass" for v in vs) else (
-            "FAIL" if any(not v.ok for v in vs) else "left out")
+        status = model_status(vs)
         parts = [f"{v.gate.split('/')[1]} {v.figure:.1f}%" for v in vs if v.gate.startswith("accuracy/")]
         for kind, name in (("offgrid", "off-grid worst"), ("pincap", "pin capacitance worst")):
             mine = [v for v in vs if v.gate.startswith(kind + "/")]

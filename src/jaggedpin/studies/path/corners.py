@@ -154,7 +154,7 @@ def write_report(res: dict, reports: Path) -> Path:
     for c in res["corners"]:
         for model, vs in by_model(res["model_verdicts"][c]).items():
             bad = [v for v in vs if v.status != "pass"]
-            lines.append(f"| {c} | {model.split('/')[-1]} | {written.status(vs)} | "
+            lines.append(f"| {c} | {model.split('/')[-1]} | {written.model_status(vs)} | "
                          f"{'; '.join(written.miss_text(v) for v in bad) or 'none'} |")
     lines.append("")
     for v in (v for v in res["verdicts"] if v.gap_id.startswith("notrun/")):

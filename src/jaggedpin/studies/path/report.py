@@ -107,7 +107,7 @@ def _models_section(res: dict) -> list[str]:
     for c in res["model_cells"]:
         vs = by[gaps.model_id(lib, corner, written.KIND, c)]
         bad = [v for v in vs if v.status != "pass"]
-        L.append(f"| {P.short(c)} | {', '.join(where.get(P.short(c), []))} | {written.status(vs)} | "
+        L.append(f"| {P.short(c)} | {', '.join(where.get(P.short(c), []))} | {written.model_status(vs)} | "
                  f"{'; '.join(written.miss_text(v) for v in bad) or 'none'} | {res['made'][P.short(c)]} |")
     others = [v for v in res["model_verdicts"] if not v.model]
     if others:

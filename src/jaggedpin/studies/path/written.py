@@ -15,7 +15,7 @@ from pathlib import Path
 from ... import paths
 from ...check import playback
 from ...report import accuracy, bounds, gaps
-from ...report.written import by_model, model_verdicts, unjudged
+from ...report.written import by_model, model_status, model_verdicts, unjudged
 
 KIND = "rc"          # the path's netlists and models: extracted R+C
 
@@ -101,20 +101,12 @@ def miss_text(v: bounds.Verdict) -> str:
     return gaps.Miss(v.gate, round(v.figure, 2), v.bound.unit, v.bound.value).text()
 
 
-def status(vs: list[bounds.Verdict]) -> str:
-    """A model's state from its verdicts: written (every gate passes), left out (listed in GAPS.md with
-    every miss), or FAIL."""
-    if all(v.status == "pass" for v in vs):
-        return "written"
-    return "left out" if all(v.ok for v in vs) else "FAIL"
-
-
 def why_not(missing: dict[str, list[bounds.Verdict]]) -> str:
     """Why OpenSTA does not run on the path: each stage model not written, with its misses ("" when every
     stage model is written)."""
     if not missing:
         return ""
-    parts = [f"{_short(c)} {status(vs)} ({'; '.join(miss_text(v) for v in vs)})" for c, vs in missing.items()]
+    parts = [f"{_short(c)} {model_status(vs)} ({'; '.join(miss_text(v) for v in vs)})" for c, vs in missing.items()]
     return "stage models not written: " + ", ".join(parts)
 
 
