@@ -349,7 +349,7 @@ def test_opensta_runs_on_written_models_only(figures, left, rows, runs, status, 
     lists it, FAIL where none does; the effort figures are judged all the same.  Every stage model
     written: OpenSTA runs, and a leftover notrun row FAILs (judge_run)."""
     mv = _stage_verdicts(figures, left)
-    assert {v.model.split("/")[-1]: pathwritten.status([v]) for v in mv if v.status != "pass"} == models
+    assert {v.model.split("/")[-1]: pathwritten.model_status([v]) for v in mv if v.status != "pass"} == models
     why = pathwritten.why_not(pathwritten.not_written(STAGE_CELLS, LIB, CORNER, mv))
     assert (why == "") == runs
     for short, st in models.items():
