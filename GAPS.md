@@ -293,3 +293,7 @@ check.tools.clock_to_q_verdicts). `run`: the make target (or test) and date that
 | sky130_fd_sc_hdll/ff_100C_1v95/plain/clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 573.78% (0.46 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 3.85 fF ngspice gives 0.08 ps, the table -0.38 ps (0.46 ps off); on the two load columns around it the table runs from 26.1 to -14.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hdll/ff_100C_1v95/rc/clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 7.05% (0.25 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.67 fF ngspice gives 3.61 ps, the table 3.35 ps (0.25 ps off); on the two load columns around it the table runs from 25.4 to -6.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_2 | clk-to-q/counter4/rise 31.58% > 25%; clk-to-q/counter4/fall 36.99% > 25% | make everything (make check at ss_n40C_1v44), 2026-12-17 | its tables pass the median gate (rise 18.7%, fall 22.4% over the whole grid) and the off-grid one (0.33%), but at the counter's operating point (a 0.1 ns clock edge, 2-10 fF) OpenSTA's clock-to-Q on it is 833.3 ps against the shipped 1218.0 ps (q[2] rise, -31.6%) and 622.5 ps against 988.0 ps (q[3] fall, -37.0%): the plain netlist has no C of the layout, which weighs most at small loads (the rc dfxtp_2 there: accuracy rise 14.2%, fall 12.9%) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_1 | accuracy/fall 33.89% > 25% | make flops, 2026-12-17 | fall: signed medians delay -37.0%, transition -26.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 8.5%; plain cell_fall -37.0% |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxbp_1 | accuracy/rise 11.52% > 10% | make flops, 2026-12-17 | rise: signed medians delay +7.1%, transition +14.9%; measured: C-only netlist (no R) 5.5%, its rise_transition +2.9% against +14.9% with R: the R of the output stage, as dfxtp_1's |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_2 | accuracy/fall 29.7% > 25%; accuracy/rise 29.01% > 25% | make flops, 2026-12-17 | fall: signed medians delay -35.0%, transition -24.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% -- rise: signed medians delay -35.0%, transition -15.2%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0% |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_4 | accuracy/fall 31.46% > 25%; accuracy/rise 33.35% > 25% | make flops, 2026-12-17 | fall: signed medians delay -35.4%, transition -26.1%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% -- rise: signed medians delay -34.4%, transition -26.6%; the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4% |
