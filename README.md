@@ -300,7 +300,7 @@ cell Magic cannot extract is still characterised (or refused) from the kit's net
 ## Flip-flops (issue 21)
 
 dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`make flops`:
-[reports/flops/release1.md](reports/flops/release1.md)); dfxtp_1 is in make's sample, so CI runs it.
+[reports/flops/release1.md](reports/flops/release1.md)); dfxtp_1 and dfxtp_2 are in make's sample, so CI runs them.
 
 - **Behaviour from simulation** (characterize.sequential): a cell whose netlist has a feedback loop
   (a stage gating, through others, a transistor of its own) is walked in one transient through every
@@ -324,7 +324,9 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
 - **Accuracy** (median |error| per cell and edge, rc / plain): dfxtp_1 rise 11.3 / 24.2, fall 5.5 /
   36.1; dfxtp_2 6.5 / 27.4, 5.1 / 30.5; dfxtp_4 0.9 / 33.3, 6.3 / 31.5; dfxbp_1 11.5 / 24.9, 4.7 /
   33.9; dfxbp_2 4.3 / 29.0, 3.5 / 29.7. The rc rises over 10% carry the output stage's R (C-only:
-  2.3%, 5.5%); the plain misses lack the layout's C (C-only 4.6-11.9%). Each is a GAPS.md row.
+  2.3%, 5.5%); the plain misses lack the layout's C (C-only 4.6-11.9%). Each model that misses is left
+  out of the written libraries and listed in GAPS.md (`make flops` of 2026-12-17): dfxtp_2 and dfxtp_4 rc are
+  the flops a written library holds at tt.
 - **Against ngspice off the grid** (check.clock_edges, its own clock train, three acting edges, the
   other edges checked still): dfxtp_1 worst 0.5% (rc), 0.7% (plain); the planted rising_edge ->
   falling_edge fault is caught on CLK->Q only.
