@@ -28,7 +28,7 @@ LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
 # --- closed forms and kit files ------------------------------------------------------------
 
 def test_sizing_textbook_numbers():
-    """G = 1 * 5/3 * 5/3 * 1 = 25/9; GH = 125/9; f = (125/9)^(1/4) = 1.9305 (the issue's 1.93).
+    """G = 1 * 5/3 * 5/3 * 1 = 25/9; GH = 125/9; f = (125/9)^(1/4) = 1.9305 (1.93 in the specification of the path).
     Targets from CL = 5 Cin1 backwards: Cin4 = 5/1.9305 = 2.590, Cin3 = 5/3 * 2.590 / 1.9305 = 2.236,
     Cin2 = 5/3 * 2.236 / 1.9305 = 1.930 (units of Cin1); nearest by ratio: 2 (1.93), 2 (2.236: 2 is
     12% off, 4 is 79%), 2 (2.590: ln 1.295 = 0.26 against ln(4/2.59) = 0.43)."""

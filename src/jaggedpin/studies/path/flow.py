@@ -52,7 +52,7 @@ TMAX = 0.5e-12                   # maximum step: the fastest edge here (~20 ps 0
 # OpenSTA delay calculators for the wire: its default, then each by name (the default's name is
 # not printed by OpenSTA 3.1; its figures show which it is)
 WIRE_CALCS = ("", "dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
-TOLERANCE_PCT = bounds.PATH.value   # the bound, every figure against ngspice (report.bounds)
+TOLERANCE_PCT = bounds.PATH.value   # the specification's bound, every figure against ngspice (report.bounds)
 # The effort study's input capacitance (studies/effort/fit.py): the pin's charge from the ramp's start
 # until pin and output have settled, per vdd.  Its fitted g, p, tau hold for h in these units, so the
 # sizing and the effort predictions take Cin from the same window of arcs.capacitance; the Liberty's
