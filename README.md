@@ -46,7 +46,9 @@ Variables: `CELLS`, `LIB`, `CORNER`, `KINDS`, `BUILD`, `JOBS`, `EFFORT_JOBS`. Ti
 
 The main job, then (`make corners`) the hdll twins and the ss/ff corners: hd at ss_n40C_1v44 and
 ff_100C_1v95, hdll (inv_1, inv_4, nand2_8, nand4_1, nor3_2, a21oi_1, o21ai_2, mux2i_1, xnor2_1,
-buf_1 and a211oi_1, the stand-in for a2111oi, which hdll lacks) at all three, each merged, compared
+buf_1 and a211oi_1, the stand-in for a2111oi, which hdll lacks; and clkinv_1, clkinv_2, clkinv_4,
+buf_2, buf_8, and2_1, so that each written hdll library has an inverter, a buffer and a two-input gate
+that meet every gate) at all three, each played back off the grid, merged, compared
 and checked as above, then `jaggedpin effort` per (library, corner), `jaggedpin twins`
 (reports/twins.md), `jaggedpin path-corners` (reports/path_corners.md) and `jaggedpin corners`
 (reports/corners.md). Reports of a library or corner other than hd tt go to
@@ -365,10 +367,15 @@ library (tests/test_release.py), worst 1.97%, median 1.20% (`jaggedpin chains --
 
 Measured here (2026-12-17), each from a fresh clone with an empty HOME, venv install included:
 
-- `.ci/run` (`make`, then `make test`) pinned to 2 cores (`taskset -c 0,1`), other jobs on the other
-  cores: 28.7 min with dfxtp_1 in the sample (issue 21; 561 tests, `make test` 14.1 min; summary 339
-  pass, 19 gap, 0 FAIL). Before, 46.2 min (issue 20's note, 496 tests) and 33.7 min before the
-  gates: the machine is shared, so compare runs of one session only.
+- `.ci/run` (`make`, then `make test`) pinned to 2 cores (`taskset -c 0,1`) with the accuracy gates
+  (issue 44: twenty cells, every one played back off the grid in `make`), while `make flops` ran on
+  other cores: 28.9 min (633 tests, `make test` 9.8 min; summary 1105 pass, 71 left out, 2 not run,
+  0 gap, 0 FAIL). Before, 28.7 min with dfxtp_1 in the sample (issue 21; 561 tests), 46.2 min at
+  issue 20 and 33.7 min before the gates: the machine is shared, so compare runs of one session only.
+- `make -k everything` on 6 jobs with the gates (2026-12-17, the tt main job's build reused): 40 min
+  for the first pass (every corner characterised and played back; each compare failed until
+  GAPS.md listed its misses), 17 min for the second (the checks, effort fits, twins, path-corners and
+  corners reports; exit 0).
 - `make -k everything` on 6 cores (`taskset -c 2-7`, with dfxtp_1): 28.8 min, 2.6 CPU-hours, then
   10 min more for the checks and corner reports once the counter's ss/ff rows were in GAPS.md.
   Before dfxtp_1 (6 cores): 35.6 min, 2.9 CPU-hours (10,433 s user), no failed target: six
