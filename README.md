@@ -368,9 +368,9 @@ library (tests/test_release.py), worst 1.97%, median 1.20% (`jaggedpin chains --
 Measured here (2026-12-17), each from a fresh clone with an empty HOME, venv install included:
 
 - `.ci/run` (`make`, then `make test`) pinned to 2 cores (`taskset -c 0,1`) with the accuracy gates
-  (issue 44: twenty cells, every one played back off the grid in `make`), while `make flops` ran on
-  other cores: 28.9 min (633 tests, `make test` 9.8 min; summary 1105 pass, 71 left out, 2 not run,
-  0 gap, 0 FAIL). Before, 28.7 min with dfxtp_1 in the sample (issue 21; 561 tests), 46.2 min at
+  (issue 44: twenty cells, every one played back off the grid in `make`), nothing else running:
+  28.2 min (633 tests, `make test` 10.0 min; summary 1105 pass, 71 left out, 2 not run, 0 gap,
+  0 FAIL); 28.9 min while `make flops` ran on the other cores. Before, 28.7 min with dfxtp_1 in the sample (issue 21; 561 tests), 46.2 min at
   issue 20 and 33.7 min before the gates: the machine is shared, so compare runs of one session only.
 - `make -k everything` on 6 jobs with the gates (2026-12-17, the tt main job's build reused): 40 min
   for the first pass (every corner characterised and played back; each compare failed until
