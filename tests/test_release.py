@@ -69,10 +69,7 @@ def test_written_libraries_hold_only_models_that_pass(release, gate, summary):
     GAPS.md does not leave out, and every gate of every model it holds passes (accuracy per edge, pin
     capacitance, off-grid), while every left-out model misses a gate it is listed with."""
     from jaggedpin.report import written
-    points = accuracy.load_points(SAMPLE, LIB, CORNER, list(KINDS), release.build)
-    verdicts = written.model_verdicts(points, written.read_offgrid(SAMPLE, LIB, CORNER, list(KINDS), release.build),
-                                      CORNER)
-    verdicts += written.unjudged(verdicts, SAMPLE, LIB, CORNER, list(KINDS))
+    verdicts = written.judge_cells(SAMPLE, LIB, CORNER, list(KINDS), release.build)
     for kind, lib in release.merged.items():
         problems = written_problems(lib, SAMPLE, LIB, CORNER, kind)
         held = {m.name for m in read_models(lib)}
@@ -136,8 +133,7 @@ def test_committed_sample_holds_only_models_that_pass(release, summary):
     held = [m.name for m in read_models(sample)]
     assert held and set(held) <= set(SAMPLE), sorted(set(held) - set(SAMPLE))
     kept, dropped = written(held, LIB, CORNER, "rc")
-    points = accuracy.load_points(held, LIB, CORNER, ["rc"], release.build)
-    vs = w.model_verdicts(points, w.read_offgrid(held, LIB, CORNER, ["rc"], release.build), CORNER)
+    vs = w.judge_cells(held, LIB, CORNER, ["rc"], release.build)
     bad = [f"{v.model} {v.gate}: {v.status}" for v in vs if v.model and v.status != "pass"]
     ok = not dropped and not bad and "left out (Left out of the written libraries, GAPS.md)" in sample.read_text()[:4000]
     summary("samples/ holds only passing models", f"{len(held)} models", "0 left out, 0 misses", ok)

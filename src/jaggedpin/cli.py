@@ -105,7 +105,7 @@ def cmd_library(a) -> None:
     with no row in GAPS.md, or a model misses a gate and is not left out."""
     from .check import libcheck
     from .liberty.merge import merge
-    from .report import accuracy, bounds, library, written
+    from .report import bounds, library, written
     build = Path(a.build)
     library.require_run(a.lib, a.corner, a.netlist, build)
     done = library.table(a.lib, a.corner, a.netlist, build)
@@ -113,9 +113,7 @@ def cmd_library(a) -> None:
     verdicts = []
     for kind in bounded:      # each kind's characterised models, judged before anything is written
         ok = [f"{a.lib}__{c}" for c in library.characterised(done, kind)]
-        points = accuracy.load_points(ok, a.lib, a.corner, [kind], build)
-        vs = written.model_verdicts(points, written.read_offgrid(ok, a.lib, a.corner, [kind], build), a.corner)
-        verdicts += vs + written.unjudged(vs, ok, a.lib, a.corner, [kind])
+        verdicts += written.judge_cells(ok, a.lib, a.corner, [kind], build)
     notes = []
     for kind in a.netlist:   # each kind's library holds the cells characterised from that kind, not left out
         ok = [f"{a.lib}__{c}" for c in library.characterised(done, kind)]

@@ -67,6 +67,16 @@ def unjudged(verdicts: list[bounds.Verdict], cells: list[str], lib: str, corner:
     return out
 
 
+def judge_cells(cells: list[str], lib: str, corner: str, kinds: list[str], build: Path,
+                left: list[gaps.LeftOut] | None = None, median: bool = True) -> list[bounds.Verdict]:
+    """Every gate of the characterised models of cells x kinds (their points against the shipped
+    tables and their off-grid playback, read from build/), and a FAIL for each listed miss no verdict
+    judged: model_verdicts and unjudged together, for a run that has nothing else in hand."""
+    points = accuracy.load_points(cells, lib, corner, kinds, build)
+    vs = model_verdicts(points, read_offgrid(cells, lib, corner, kinds, build), corner, left, median=median)
+    return vs + unjudged(vs, cells, lib, corner, kinds, left)
+
+
 def by_model(verdicts: list[bounds.Verdict]) -> dict[str, list[bounds.Verdict]]:
     """Each model's verdicts, in the order the models first appear."""
     out: dict[str, list[bounds.Verdict]] = {}

@@ -14,8 +14,8 @@ from pathlib import Path
 
 from ... import paths
 from ...check import playback
-from ...report import accuracy, bounds, gaps
-from ...report.written import by_model, model_status, model_verdicts, unjudged
+from ...report import bounds, gaps
+from ...report.written import by_model, judge_cells, model_status
 
 KIND = "rc"          # the path's netlists and models: extracted R+C
 
@@ -57,10 +57,7 @@ def gate(cells: list[str], lib: str, corner: str, build: Path, log=_log,
     and with every stage model left out (hd ss) it has no pin to judge.  left: GAPS.md's by default."""
     cells = list(dict.fromkeys(cells))
     offgrid_files(cells, lib, corner, build, log)
-    points = accuracy.load_points(cells, lib, corner, [KIND], build)
-    offgrid = {KIND: playback.read_offgrid(cells, lib, corner, KIND, build)}
-    vs = model_verdicts(points, offgrid, corner, left, median=False)
-    return vs + unjudged(vs, cells, lib, corner, [KIND], left)
+    return judge_cells(cells, lib, corner, [KIND], build, left, median=False)
 
 
 def made(cells: list[str], lib: str, corner: str, build: Path) -> dict[str, str]:
