@@ -11,7 +11,7 @@ JP     := $(VENV)/bin/jaggedpin
 BUILD  ?= build
 LIB    ?= sky130_fd_sc_hd
 CORNER ?= tt_025C_1v80
-# the ten cells of the specification, buf_1 and dfxtp_1 (issue 21), nand2_1 (CI's planted faults); and
+# the ten cells of the specification, buf_1 and dfxtp_1 (issue 21), nand2_1 (in the CI sample before make's cells and it merged); and
 # an inverter, a buffer, a two-input gate and a flop that meet every accuracy gate, which Yosys's abc and
 # the counter need once inv_1, buf_1 and dfxtp_1 are left out of the written libraries (GAPS.md):
 # clkinvlp_4, buf_2, and2_1, dfxtp_2 at tt; clkinv_4 and buf_6 for ss rc, and2_2 for ff plain (measured

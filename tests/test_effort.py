@@ -1,10 +1,12 @@
-"""Release 2: logical effort fitted from ngspice, on a subset (inv_1, nand4_1 and its planted fault).
+"""Release 2: logical effort fitted from ngspice, on a subset (inv_1, nand4_1), and the stack fault
+planted by this test in a copy of nand4_1's netlist.
 
 Independent references: direct ngspice runs at loads the fit never saw (held-out points, and the
 model file played back at f the flow never ran before writing it); the netlist itself for the
-stack's bottom device.  The held-out and planted-fault figures go through their gates
-(effort.holdout_verdicts, effort.fault_verdicts: report.bounds.judge); the just-past-the-limit table
-below drives the same gates with hand-made fits (`-k gate` runs it alone, no build needed).
+stack's bottom device.  The held-out figures go through their gate (effort.holdout_verdicts), the
+stack fault's through tests/plant.py's effort_verdicts (both report.bounds.judge); the
+just-past-the-limit tables below drive the same verdicts with hand-made fits (`-k gate` runs them
+alone, no build needed).
 """
 from __future__ import annotations
 
@@ -22,6 +24,8 @@ from jaggedpin.netlist import devices, extract, netlist_path
 from jaggedpin.report import bounds, gaps
 from jaggedpin.studies import effort
 from jaggedpin.studies.effort import fit
+
+import plant
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
 CELLS = ["inv_1", "nand4_1"]
@@ -90,13 +94,40 @@ def test_bottom_nmos_from_netlist():
     assert bot["stack_pins"] == ["A", "B", "C", "D"]
 
 
-def test_planted_fault_moves_bottom_pin(eff, gate):
-    """nand4_1 with its bottom NMOS at twice its length: g on that pin moves by more than the fit's
-    tolerance (its worst training or held-out error), its arc delays too, and it is the pin whose g
-    moved most (effort.fault_verdicts)."""
-    f = eff.res["fault"]
-    assert f["bottom"]["pin"] == "D"
-    gate(effort.fault_verdicts(f["compare"], f["bottom"]["pin"], LIB, CORNER, "nand4_1"))
+@pytest.fixture(scope="module")
+def stack_fault(eff):
+    """nand4_1's netlist copied twice by this test, its stack's bottom NMOS (found from the netlist) at
+    2x its length in one and 1x (the no-op, the same code) in the other; each swept and fitted as the
+    study does its own cells (fit.make_bench, cell_sweep, fit_cell, the study's tau and driver), and
+    compared with the study's own fit of the good netlist."""
+    cell = _cell("nand4_1")
+    good_net = netlist_path(cell, "rc", paths.build_dir(), LIB)
+    header = kit.header(LIB, CORNER)
+    bottom = effort.bottom_nmos(good_net, cell_ports(cell, good_net, header), header)
+    res = eff.res
+    good_fit = res["fits"][res["fits"].cell == cell]
+    good_sweep = res["sweeps"]["nand4_1"]
+    out = {"bottom": bottom}
+    for name, factor in (("fault", 2.0), ("noop", 1.0)):
+        net = plant.stack_netlist(good_net, bottom, eff.out / name / f"{cell}.rc.spice", factor)
+        b = fit.make_bench(cell, net, f"rc-{name}", eff.out / name / "work", LIB, CORNER, paths.build_dir())
+        sw = fit.cell_sweep(b, res["cinv"], log=lambda m: None)
+        out[name] = plant.compare_fits(good_fit, fit.fit_cell(sw["points"], res["tau"]), good_sweep["points"],
+                                       sw["points"], good_sweep["cin"], sw["cin"])
+    return out
+
+
+def test_fault_effort_bottom_nmos_2L(stack_fault, gate, summary):
+    """nand4_1 with its bottom NMOS at twice its length (gate D; A, B and C's devices not planted):
+    g on D's falling arc moves by more than the fit's tolerance (its worst training or held-out
+    error), its arc delays at every f too, and D is the pin whose g moved most
+    (plant.effort_verdicts).  The no-op (the same copy at 1x) moves nothing: all three verdicts FAIL."""
+    assert stack_fault["bottom"]["pin"] == "D"
+    blank = plant.effort_verdicts(stack_fault["noop"], "D", LIB, CORNER, "nand4_1", rows=[])
+    summary("effort fault no-op (nand4_1 bottom NMOS at 1x) caught by nothing",
+            f"g {', '.join(v.figure_text for v in blank[:1])}", "not caught", all(not v.ok for v in blank))
+    assert all(not v.ok for v in blank), [v.detail for v in blank]
+    gate(plant.effort_verdicts(stack_fault["fault"], "D", LIB, CORNER, "nand4_1"))
 
 
 def test_outputs(eff):
@@ -106,7 +137,7 @@ def test_outputs(eff):
     assert list(df.columns) == effort.CSV_COLUMNS
     assert set(df.cell) == set(CELLS)
     md = (rep / "effort.md").read_text()
-    assert "Planted fault" in md and "tau and p_inv" in md
+    assert "tau and p_inv" in md and "Planted fault" not in md
     assert list(rep.glob("*.png"))
     entries = effort.read_model(eff.res["model"])
     assert {e["cell"] for e in entries} == {_cell(c) for c in CELLS}
@@ -196,7 +227,7 @@ def test_holdout_gate_one_verdict_per_fit():
 
 
 def _compare(moves: dict, tol: float = 2.0, delay_move: float | None = None) -> pd.DataFrame:
-    """fit.compare_fault on hand-made fits of nand4_1's pins A-D, both output edges: g of each (pin, edge)
+    """plant.compare_fits on hand-made fits of nand4_1's pins A-D, both output edges: g of each (pin, edge)
     moved by moves.get((pin, edge), 0) %, the good fits' worst error (the tolerance) tol %; each arc's
     delay at every f moved by delay_move % (default: as its g)."""
     good, bad, gp, bp = [], [], [], []
@@ -211,7 +242,7 @@ def _compare(moves: dict, tol: float = 2.0, delay_move: float | None = None) -> 
                 gp.append({"pin": pin, "edge": edge, "f": f, "delay": 50e-12 + 10e-12 * f})
                 bp.append({"pin": pin, "edge": edge, "f": f, "delay": (50e-12 + 10e-12 * f) * (1 + dm / 100)})
     cin = dict.fromkeys("ABCD", 2e-15)
-    return fit.compare_fault(pd.DataFrame(good), pd.DataFrame(bad), pd.DataFrame(gp), pd.DataFrame(bp), cin, cin)
+    return plant.compare_fits(pd.DataFrame(good), pd.DataFrame(bad), pd.DataFrame(gp), pd.DataFrame(bp), cin, cin)
 
 
 BIG = 30.0      # a move far past the tolerance (2%), for the verdicts a case does not probe
@@ -235,13 +266,13 @@ FAULT_CASES = [     # name, g moves per (pin, edge), delay move, expected status
 
 @pytest.mark.parametrize("moves, delay_move, status", [c[1:] for c in FAULT_CASES], ids=[c[0] for c in FAULT_CASES])
 def test_fault_gate(moves, delay_move, status):
-    """The planted-fault gate on a hand-made comparison (tolerance 2%): D fall's g and delay move just
+    """The stack fault's verdicts on a hand-made comparison (tolerance 2%): D fall's g and delay move just
     past and just short of it either way; D must be the pin whose g moved most (a FAIL names the
     other pin); a no-op fault fails every verdict."""
-    vs = effort.fault_verdicts(_compare(moves, delay_move=delay_move), "D", LIB, CORNER, "nand4_1", rows=[], margin=MARGIN)
+    vs = plant.effort_verdicts(_compare(moves, delay_move=delay_move), "D", LIB, CORNER, "nand4_1", rows=[], margin=MARGIN)
     by = {v.gap_id.rsplit("/", 1)[-1]: v for v in vs}
     assert list(by) == ["g", "delay", "most"]
-    assert by["g"].gap_id == effort.fault_id(LIB, CORNER, "nand4_1", "D/fall/g")
+    assert by["g"].gap_id == plant.effort_fault_id(LIB, CORNER, "nand4_1", "D/fall/g")
     assert by["g"].bound == bounds.Bound(2.0, "%", below=False)
     assert tuple(by[k].status for k in ("g", "delay", "most")) == status, [v.message for v in vs]
     if status[2] == "FAIL" and moves:
@@ -253,4 +284,4 @@ def test_fault_gate_names_a_missing_row():
     """A comparison without the faulted pin's row is an error naming what it has, not a pass."""
     cmp = _compare({("D", "fall"): BIG})
     with pytest.raises(bounds.GateError, match="pin D fall"):
-        effort.fault_verdicts(cmp[cmp.pin != "D"], "D", LIB, CORNER, rows=[], margin=MARGIN)
+        plant.effort_verdicts(cmp[cmp.pin != "D"], "D", LIB, CORNER, rows=[], margin=MARGIN)

@@ -3,7 +3,8 @@ at off-grid points by a clock train of the playback's own (check.clock_edges), a
 
 Independent references: ngspice on the cell's netlist under a stimulus read from the file under test
 (its ff group and timing_type), never the characterisation's preload scheme (arcs/clock_to_output.py).
-The figures go through the playback's own gates (check.playback.offgrid_verdicts, fault_verdict).
+The figures go through the playback's own gate (check.playback.offgrid_verdicts) and the planted-fault
+verdict of the tests (tests/plant.py: fault_verdict).
 """
 from __future__ import annotations
 
@@ -14,12 +15,13 @@ import pandas as pd
 import pytest
 
 from jaggedpin import kit
-from jaggedpin.check import clock_edges, faults
+from jaggedpin.check import clock_edges
 from jaggedpin.check import playback as verify
 from jaggedpin.model import FF, Cell, Pin, Table, TimingGroup
 from jaggedpin.netlist import netlist_path
 from jaggedpin.paths import out_dir
 
+import plant as faults
 from conftest import make_libs
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
@@ -161,15 +163,15 @@ def _edge_fault(build, work, edit):
 
 
 def test_fault_verify_rising_edge_to_falling_edge(flop_build, flop_offgrid, gate, tmp_path):
-    """dfxtp_1's CLK->Q group claiming falling_edge (check.faults.flip_edge): caught on CLK->Q's four
+    """dfxtp_1's CLK->Q group claiming falling_edge (tests/plant.py: flip_edge): caught on CLK->Q's four
     tables and nowhere else (the output moves on CLK rising, not on CLK falling); the same code with a
     no-op (the file read and written back) FAILs the same verdict."""
     good = flop_offgrid["rc"]
     expect = lambda rp, t: rp == "CLK" and t in TABLES      # noqa: E731
     rows = _edge_fault(flop_build, tmp_path / "fault", lambda m: faults.flip_edge(m, "CLK"))
-    verdict = verify.fault_verdict("rising_edge_to_falling_edge (dfxtp_1)", good, rows, expect)
-    blank = verify.fault_verdict("rising_edge_to_falling_edge (dfxtp_1), no-op", good,
+    verdict = faults.fault_verdict("rising_edge_to_falling_edge (dfxtp_1)", good, rows, expect)
+    blank = faults.fault_verdict("rising_edge_to_falling_edge (dfxtp_1), no-op", good,
                                  _edge_fault(flop_build, tmp_path / "noop", lambda m: m), expect)
     assert blank.status == "FAIL", f"a no-op fault passes the check: {blank.detail}"
-    assert set(verify.caught(good, rows).table) == set(TABLES)
+    assert set(faults.caught(good, rows).table) == set(TABLES)
     gate([verdict])

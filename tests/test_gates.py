@@ -19,6 +19,8 @@ from jaggedpin.check import playback as verify
 from jaggedpin.liberty import merge
 from jaggedpin.report import accuracy, bounds, gaps
 
+import plant
+
 LIB, CORNER, CELL = "sky130_fd_sc_hd", "tt_025C_1v80", "sky130_fd_sc_hd__nand2_1"
 OTHER = "sky130_fd_sc_hd__nand2_2"      # a second model, whose figures stay inside the bound
 EPS = 0.1      # points past (or inside) a bound
@@ -269,7 +271,7 @@ def test_fault_gate(case, fault, expected):
     good = _play(GOOD)
     bad = _play({**GOOD, **fault})
     expect = (lambda rp, t: (rp, t) == ("B", "cell_fall")) if case != "good-flags" else (lambda rp, t: rp == "A")
-    assert verify.fault_verdict(case, good, bad, expect).status == expected
+    assert plant.fault_verdict(case, good, bad, expect, rows=[]).status == expected
 
 
 def test_fault_gate_failed_run_on_a_new_table_is_caught():
@@ -279,7 +281,24 @@ def test_fault_gate_failed_run_on_a_new_table_is_caught():
     share."""
     good = _play(GOOD)
     bad = pd.concat([good, _play({("B", "cell_rise"): np.inf}).assign(input_edge="fall")], ignore_index=True)
-    assert verify.fault_verdict("flip", good, bad, lambda rp, t: rp == "B").status == "pass"
+    assert plant.fault_verdict("flip", good, bad, lambda rp, t: rp == "B", rows=[]).status == "pass"
+
+
+@pytest.mark.parametrize("row,expected", [
+    pytest.param(None, "FAIL", id="fault-not-caught-unlisted-fails"),
+    pytest.param("3.0%", "gap", id="fault-not-caught-listed-with-its-move-is-a-gap"),
+    pytest.param(f"{3.0 + MARGIN + EPS}%", "FAIL", id="fault-not-caught-moving-less-than-its-row-fails"),
+    pytest.param(f"{3.0 - MARGIN - EPS}%", "gap", id="fault-not-caught-moving-more-than-its-row-is-a-gap-to-tighten"),
+])
+def test_fault_not_caught_is_a_listed_miss(row, expected):
+    """A fault the playback does not catch (B cell_fall moved to 3%, inside the 5% tolerance) FAILs
+    unless GAPS.md lists it under fault/<name> with its measured move; a row whose move is larger than
+    the run's by more than the margin FAILs (the fault now moves less than listed)."""
+    good = _play(GOOD)
+    bad = _play({**GOOD, ("B", "cell_fall"): 3.0})
+    rows = [] if row is None else [gaps.Gap("fault/weak", "f", "> 5%", row, "r", "o")]
+    v = plant.fault_verdict("weak", good, bad, lambda rp, t: (rp, t) == ("B", "cell_fall"), rows=rows)
+    assert v.status == expected, v.message
 
 
 # --- the GAPS.md ceiling (figures that are not accuracy figures) ----------------------------------

@@ -12,12 +12,14 @@ import numpy as np
 import pytest
 
 from jaggedpin import kit
-from jaggedpin.check import compare, faults, tools
+from jaggedpin.check import compare, tools
 from jaggedpin.liberty.read import read_library, unit_of
 from jaggedpin.liberty.write import write_library
 from jaggedpin.model import (Cell, LeakagePower, PgPin, Pin, PowerGroup, Table, TimingGroup, load, save,
                              table_kind)
 from jaggedpin.model import function as fn
+
+import plant as faults
 
 INV = "sky130_fd_sc_hd__inv_1"
 

@@ -22,7 +22,7 @@ import numpy as np
 import pytest
 
 from jaggedpin import kit
-from jaggedpin.check import chains, faults, tools
+from jaggedpin.check import chains, tools
 from jaggedpin.check import playback as verify
 from jaggedpin.liberty.merge import merge, written_problems
 from jaggedpin.liberty.read import read_models
@@ -32,6 +32,7 @@ from jaggedpin.netlist import netlist_path
 from jaggedpin.paths import out_dir
 from jaggedpin.report import accuracy
 
+import plant as faults
 from conftest import make_cells, make_libs, up_to_date
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
@@ -176,7 +177,7 @@ def test_interpolation_is_opensta_s(release, tmp_path):
 
 # --- planted faults: each caught on the arc and table it names, by a change the good file lacks ---
 #
-# check.playback.fault_verdict: the faulted file (or netlist) is played back at the same off-grid
+# tests/plant.py's fault_verdict: the faulted file (or netlist) is played back at the same off-grid
 # points as the good one (the offgrid fixture's rows); an arc counts as caught only where the faulted
 # error is over the tolerance and the good file's error at that point is not the same (what the good
 # library already misses is subtracted).  Every fault is also planted as a no-op through the same
@@ -230,8 +231,8 @@ def _netlist_noop(release, cell, work):
 
 def _slope_factor(release, cell, rows, work):
     """time_unit: the file's delay and transition slopes over load against ngspice's, median over the
-    arcs, tables and slews played (check.playback.load_slopes)."""
-    return float(np.median(verify.load_slopes(rows).ratio))
+    arcs, tables and slews played (tests/plant.py: load_slopes)."""
+    return float(np.median(faults.load_slopes(rows).ratio))
 
 
 def _pincap_factor(release, cell, rows, work):
@@ -293,8 +294,8 @@ def test_fault(name, release, offgrid, noop_rows, gate, tmp_path):
     cell, plant, noop, expect, factor = FAULTS[name]
     good = offgrid[(f"{LIB}__{cell}", "rc")]
     rows = plant(release, cell, tmp_path)
-    verdict = verify.fault_verdict(f"{name} ({cell})", good, rows, expect)
-    blank = verify.fault_verdict(f"{name} ({cell}), no-op", good, noop_rows(cell, noop), expect)
+    verdict = faults.fault_verdict(f"{name} ({cell})", good, rows, expect)
+    blank = faults.fault_verdict(f"{name} ({cell}), no-op", good, noop_rows(cell, noop), expect)
     assert blank.status == "FAIL", f"{name}: a no-op fault passes the check: {blank.detail}"
     if factor is not None:        # a unit fault shows the factor it planted (within 2x), measured
         planted, measure = factor

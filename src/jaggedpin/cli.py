@@ -136,9 +136,6 @@ def cmd_library(a) -> None:
 
 def cmd_gaps(a) -> None:
     from .report import gaps
-    if a.lowered is not None:       # GAPS.md with every measured value lowered, for JAGGEDPIN_GAPS
-        print(gaps.lowered(a.lowered), end="")
-        return
     if a.derive:     # the notbuilt/ rows derived from the kit and our code, against GAPS.md's
         from .report import unbuilt
         derived = unbuilt.rows()
@@ -170,12 +167,12 @@ def cmd_netlists(a) -> None:
 
 
 def cmd_effort(a) -> None:
-    """Logical effort (tau, p_inv, g, p), held-out checks, model file, planted fault."""
+    """Logical effort (tau, p_inv, g, p), held-out checks, model file and its playback."""
     from .studies import effort
     names = _short(a.cells, a.lib) if a.cells else None
     reports = Path(a.out) / "reports" if a.out else report_dir(Path(a.reports), a.lib, a.corner)
     res = effort.run(names or effort.default_cells(a.lib), a.lib, a.corner, Path(a.build),
-                     out=Path(a.out) if a.out else None, reports=reports, jobs=a.jobs, fault=not a.no_fault,
+                     out=Path(a.out) if a.out else None, reports=reports, jobs=a.jobs,
                      plots=(a.lib, a.corner) == (kit.DEFAULT_LIB, kit.DEFAULT_CORNER) and not a.out)
     inv, fits = res["inverter"]["capacitive"]["avg"], res["fits"]
     print(f"tau {inv['tau'] * 1e12:.2f} ps, p_inv {inv['p_inv']:.3f}; held-out worst "
@@ -189,7 +186,7 @@ def run_path(lib: str, corner: str, build: Path, reports: Path, log=print) -> di
     missing, out = path.effort_needed(lib, corner, build, log)
     if missing:
         log(f"path: fitting g, p for {missing} with the effort study into {out}")
-        effort.run(missing, lib, corner, build, out=out, reports=out / "reports", fault=False, plots=False, log=log)
+        effort.run(missing, lib, corner, build, out=out, reports=out / "reports", plots=False, log=log)
     return path.run(lib, corner, build, reports, log=log)
 
 
@@ -351,8 +348,6 @@ def main(argv=None) -> int:
     p.add_argument("--release", action="store_true")
     p.add_argument("--derive", action="store_true", help="print the notbuilt/ rows derived from the kit and our code "
                    "(report.unbuilt); on stderr, those GAPS.md lacks or holds stale; exit 1 if any")
-    p.add_argument("--lowered", type=float, metavar="POINTS", help="print GAPS.md with every measured value "
-                   "lowered by POINTS: judged by it (JAGGEDPIN_GAPS=file), every gapped figure must fail")
     p.set_defaults(func=cmd_gaps)
     p = sub.add_parser("bench", help="time the characterisation of cells from scratch (reports/bench.md)")
     p.add_argument("cells", nargs="*")
@@ -371,7 +366,6 @@ def main(argv=None) -> int:
     p.add_argument("--reports", default="reports")
     p.add_argument("--out", help="write the fits under this folder (reports in <out>/reports) instead")
     p.add_argument("--jobs", type=int, default=2)
-    p.add_argument("--no-fault", action="store_true", help="do not plant the nand4_1 stack fault")
     p.set_defaults(func=cmd_effort)
     p = sub.add_parser("path", help="the four-stage path: sizing, delays three ways, SDF, SPEF (reports/path.md)")
     p.add_argument("--reports", default="reports")

@@ -3,8 +3,10 @@
 What a timing tool would compute from the file (the table interpolated as OpenSTA does, the
 output edge its timing_sense implies, its own units) is set beside ngspice on the netlist, at
 off-grid (slew, load) points between the file's own index values.  Each arc's worst error is
-named, so a planted fault (rise and fall swapped, a unit off by 1000, a wrong timing_sense, a
-transistor changed in the netlist) shows on the arc it hits.
+named, so an error in the file or the netlist (rise and fall swapped, a unit off by 1000, a wrong
+timing_sense, a transistor changed) shows on the arc it hits.  A unate group whose timing_sense the
+file's function contradicts is run under the function's own side states and senses, and each of its
+points names the output edge ngspice makes against the one the file claims (an infinite error).
 
 A flip-flop's edge groups (clock -> output) are played back by a clock train of its own
 (check.clock_edges): the tables at the clock edge the file's timing_type names, the output's levels
@@ -104,8 +106,10 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
                 states = [(s, ss) for a in found for s, ss in zip(a.side_states, a.state_senses)]
             else:
                 states = [(s, ss) for a in found if a.timing_sense == sense for s, ss in zip(a.side_states, a.state_senses)]
-                if not states:   # the file claims a sense the function does not have: run the pin's
-                    states = [(s, sense) for a in found for s in a.side_states]   # states as claimed
+                if not states:   # the file claims a sense the function does not have: run the pin's states
+                    # under the senses the function gives them; the rows then show the edge ngspice
+                    # makes against the one the file claims (check_library)
+                    states = [(s, ss) for a in found for s, ss in zip(a.side_states, a.state_senses)]
             if tg.when:   # a state-dependent group holds its own state only
                 states = [(s, ss) for s, ss in states if fn.eval_function(tg.when, s)]
             gi = len(groups)
@@ -186,6 +190,13 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
                                        f"{g['related_pin']} {'rising' if rising else 'falling'}, as {name} says")
                         elif tab is None:
                             continue
+                        elif not edge_type and g["timing_sense"] != "non_unate" and len(failed) == 0 \
+                                and out_rising not in seen:
+                            lib_value = interpolate(tab.index_1, tab.index_2, tab.values, slew, load)
+                            spice, err = np.nan, np.inf      # the file's edge is not the one ngspice shows
+                            failure = (f"ngspice: the output {'falls' if out_rising else 'rises'} on "
+                                       f"{g['related_pin']} {'rising' if rising else 'falling'}, where timing_sense "
+                                       f"{g['timing_sense']} says it {'rises' if out_rising else 'falls'}")
                         else:
                             lib_value = interpolate(tab.index_1, tab.index_2, tab.values, slew, load)
                             ok = pts if g["timing_sense"] != "non_unate" and not edge_type else pts[pts.out_rising == out_rising]
@@ -338,63 +349,3 @@ def read_offgrid(cells: list[str], lib: str, corner: str, kind: str, build: Path
         df["failure"] = df["failure"].fillna("")
     return pd.concat(frames, ignore_index=True)
 
-
-ARC = ["cell", "pin", "related_pin", "table"]
-_POINT = ARC + ["input_edge", "slew", "load"]
-
-
-def caught(good: pd.DataFrame, fault: pd.DataFrame) -> pd.DataFrame:
-    """The (cell, pin, related_pin, table) a planted fault moves past the tolerance: points of the
-    faulted file over it where the good file's playback at the same point is within it (or has no such
-    point), or is over it too but differs by more than the tolerance.  What the good file already
-    misses is subtracted.  Columns: the arc, its worst faulted |error| and its largest change."""
-    g = good.assign(abs_err=good.err_pct.abs())[_POINT + ["err_pct", "abs_err"]]
-    f = fault.assign(abs_err=fault.err_pct.abs())
-    m = f.merge(g, on=_POINT, how="left", suffixes=("", "_good"))
-    change = (m.err_pct - m.err_pct_good).abs()
-    both_failed = ~np.isfinite(m.err_pct) & m.err_pct_good.notna() & ~np.isfinite(m.err_pct_good)
-    good_ok = m.abs_err_good <= TOLERANCE_PCT
-    moved = m.err_pct_good.isna() | good_ok | (change > TOLERANCE_PCT) | (~np.isfinite(m.err_pct) & ~both_failed)
-    hit = m[~(m.abs_err <= TOLERANCE_PCT) & moved & ~both_failed]
-    if hit.empty:
-        return pd.DataFrame(columns=ARC + ["abs_err", "change"])
-    hit = hit.assign(change=change[hit.index].fillna(np.inf))
-    return (hit.groupby(ARC).agg(abs_err=("abs_err", "max"), change=("change", "max"))
-            .reset_index().sort_values("abs_err", ascending=False, ignore_index=True))
-
-
-def fault_verdict(name: str, good: pd.DataFrame, fault: pd.DataFrame, expect) -> bounds.Verdict:
-    """The planted-fault gate: caught only where its expectation says (expect(related_pin, table)
-    True), by a change the good file does not show, and nowhere else.  Caught on no arc, or on any arc
-    the expectation does not name, FAILs; the figure is the worst faulted |error| on the named arcs."""
-    c = caught(good, fault)
-    named = c[[bool(expect(r.related_pin, r.table)) for r in c.itertuples()]] if len(c) else c
-    other = c.drop(named.index) if len(c) else c
-    bound = bounds.Bound(TOLERANCE_PCT, "%", below=False)
-    where = ", ".join(f"{r.related_pin}->{r.pin} {r.table}" for r in named.itertuples()) or "nothing"
-    figure = float(named.abs_err.max()) if len(named) else 0.0
-    v = dict(gap_id=f"fault/{name}", check=f"planted fault: {name}", figure=figure, bound=bound,
-             detail=f"caught on {where}")
-    if named.empty:
-        return bounds.Verdict(**v, status="FAIL", message=f"{name}: not caught on any arc it names")
-    if len(other):
-        wrong = ", ".join(f"{r.related_pin}->{r.pin} {r.table} ({r.abs_err:.1f}%)" for r in other.itertuples())
-        return bounds.Verdict(**v, status="FAIL", message=f"{name}: caught on arcs it does not name: {wrong}")
-    return bounds.Verdict(**v, status="pass")
-
-
-def load_slopes(rows: pd.DataFrame) -> pd.DataFrame:
-    """Per arc, table, input edge and slew: the file's slope over load (between the smallest and the
-    largest load played) over ngspice's.  About 1 for a good file; a capacitive_load_unit read 1000x
-    too small shows 1000, a time_unit read 1000x too small 1/1000 (the factor a unit fault plants)."""
-    out = []
-    for key, g in rows.dropna(subset=["liberty", "spice"]).groupby(ARC + ["input_edge", "slew"]):
-        g = g.sort_values("load")
-        if len(g) < 2 or g.load.iloc[-1] <= g.load.iloc[0]:
-            continue
-        d_spice = g.spice.iloc[-1] - g.spice.iloc[0]
-        if d_spice <= 0:
-            continue
-        out.append({**dict(zip(ARC + ["input_edge", "slew"], key)),
-                    "ratio": (g.liberty.iloc[-1] - g.liberty.iloc[0]) / d_spice})
-    return pd.DataFrame(out, columns=ARC + ["input_edge", "slew", "ratio"])

@@ -1,4 +1,4 @@
-"""Read Liberty (ours, a planted-fault copy, or the kit's shipped files) into the typed model, SI units.
+"""Read Liberty (ours, an edited copy of ours, or the kit's shipped files) into the typed model, SI units.
 
 liberty-parser gives the group tree; here the header becomes a model.Header and each `cell` a
 model.Cell, every value converted with the file's own units.  Table kinds come from the file's

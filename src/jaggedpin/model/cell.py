@@ -2,7 +2,7 @@
 
 Everything is SI (seconds, farads, joules, watts); the Liberty writer converts with the header's
 units, once, and the reader converts back.  The same classes come out of the reader for our
-files and for the kit's shipped ones, so compare, playback and faults work on any table kind.
+files and for the kit's shipped ones, so compare, playback and edits of a copy work on any table kind.
 """
 from __future__ import annotations
 

@@ -37,7 +37,7 @@ class GateError(JaggedpinError):
 @dataclass(frozen=True)
 class Bound:
     """A figure's limit.  below: the figure passes at most `value` (an error); otherwise it passes
-    only above `value` (a planted fault's move must exceed it)."""
+    only above `value` (a move that must exceed it)."""
     value: float
     unit: str = "%"
     below: bool = True

@@ -58,7 +58,8 @@ POWER_ISSUE = {"internal_power": 35, "leakage_power": 34, "cell_leakage_power": 
 
 @dataclass(frozen=True)
 class Fault:
-    check: str      # the check that must catch it ("verify": issue 22's independent verification)
+    check: str      # the check that must catch it ("verify": issue 22's independent verification; "patch":
+    #                 a patch of tests/faults/ run end to end; "effort": the effort study's fit)
     name: str
     issue: int
     what: str
@@ -68,9 +69,15 @@ class Fault:
         return f"test_fault_{self.check}_{self.name}"
 
 
-# every planted fault the open issues 21-39 ask for; issue 20's own (timing_type, capacitive_load_unit
-# and time_unit x1000, the no-op) are planted by tests/test_release.py::test_fault against check.playback
+# every planted fault the open issues 21-45 ask for; issue 20's own (timing_type, capacitive_load_unit
+# and time_unit x1000, the no-op) are planted by tests/test_release.py::test_fault against check.playback.
+# Issue 45's code faults are the patches of tests/faults/ (check "patch": tests/test_patches.py).
 FAULTS = (
+    Fault("patch", "cell_rise_fall_swapped", 45, "the characterisation writes cell_rise and cell_fall swapped on one arc"),
+    Fault("patch", "time_values_x1000", 45, "the writer writes time values 1000x against its header's time_unit"),
+    Fault("patch", "timing_sense_inverted", 45, "the characterisation writes one arc's timing_sense the wrong way"),
+    Fault("patch", "default_group_fastest_state", 45, "the default group takes the fastest side state (min for max)"),
+    Fault("effort", "bottom_nmos_2L", 45, "nand4_1's bottom NMOS at twice its length, in a copy of its netlist"),
     Fault("verify", "rising_edge_to_falling_edge", 21, "a clock-to-output arc's rising_edge flipped to falling_edge"),
     Fault("verify", "table_x2", 22, "one table x2"),
     Fault("verify", "cell_rise_fall_swapped", 22, "cell_rise and cell_fall swapped"),

@@ -23,7 +23,6 @@ from ...arcs.combinational import FIRST_STEPS, SETTLE, STEPS_PER_EDGE, T0
 from ...characterize.logic import logic, plan_arcs
 from ...characterize.ports import CellPorts, CharacterizeError, cell_ports
 from ...characterize.runner import log_print
-from ...check import faults
 from ...model import Header
 from ...model.function import output_rises
 from ...netlist import extract, netlist_path, spicefile
@@ -711,39 +710,6 @@ def playback(b: Bench, entries: list[dict], cinv: float, fs=PLAYBACK_F, log=log_
     rows, _ = run_transients(b, blocks, pack(drives, _first_setting, f"{b.cell} playback"), "effort_playback", log)
     df = pd.DataFrame(rows)
     df["err_pct"] = err_pct(df.predicted, df.delay)
-    return df
-
-
-# --- the planted fault ------------------------------------------------------------------------
-
-def fault_netlist(b: Bench, outdir: Path) -> tuple[Path, dict]:
-    """A copy of the cell's netlist with the bottom NMOS of its stack at twice its length."""
-    bot = bottom_nmos(b.netlist, b.cp, b.header)
-    text = b.netlist.read_text()
-    for dev in bot["devices"]:
-        text = faults.double_length(text, dev)
-    path = faults.write(Path(outdir) / f"{b.cell}.{b.kind}.bottom_nmos_2L.spice", text)
-    return path, bot
-
-
-def compare_fault(good: pd.DataFrame, bad: pd.DataFrame, good_pts: pd.DataFrame, bad_pts: pd.DataFrame,
-                  good_cin: dict, bad_cin: dict) -> pd.DataFrame:
-    """Per (pin, edge): g, p, Cin and the arc delays (at every f, same Cin-relative loads and at the
-    same absolute loads is not possible: Cin itself moved) good against faulted."""
-    rows = []
-    for r in good.itertuples():
-        q = bad[(bad.pin == r.pin) & (bad.output == r.output) & (bad.edge == r.edge)].iloc[0]
-        gp = good_pts[(good_pts.pin == r.pin) & (good_pts.edge == r.edge)].set_index("f").delay
-        bp = bad_pts[(bad_pts.pin == r.pin) & (bad_pts.edge == r.edge)].set_index("f").delay
-        dchg = (bp / gp - 1) * 100
-        tol = max(r.fit_max_err_pct, r.holdout_max_err_pct)
-        rows.append({"pin": r.pin, "edge": r.edge, "g": r.g, "g_fault": q.g, "g_change_pct": (q.g / r.g - 1) * 100,
-                     "p": r.p, "p_fault": q.p, "cin_fF": good_cin[r.pin] * 1e15, "cin_fault_fF": bad_cin[r.pin] * 1e15,
-                     "delay_change_min_pct": float(dchg.min()), "delay_change_max_pct": float(dchg.max()),
-                     "tolerance_pct": tol})
-    df = pd.DataFrame(rows)
-    df["g_moved"] = df.g_change_pct.abs() > df.tolerance_pct
-    df["delay_moved"] = df[["delay_change_min_pct", "delay_change_max_pct"]].abs().min(axis=1) > df.tolerance_pct
     return df
 
 

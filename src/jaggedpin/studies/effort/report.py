@@ -1,5 +1,5 @@
 """Release 2 end to end: inverter (tau, p_inv), every cell's g and p, held-out checks, the model
-file and its playback, the planted stack fault, and the reports (effort.csv, effort.md, PNGs).
+file and its playback, and the reports (effort.csv, effort.md, PNGs).
 
 Outputs under <out> (build/effort/): points and fits as CSV, effort_model.json, work/ decks.
 """
@@ -19,9 +19,6 @@ from ...netlist import extract, netlist_path
 from ...report.format import md_table, run_date
 from . import fit as ef
 
-FAULT_CELL = "nand4_1"
-
-
 def _full(cell: str, lib: str) -> str:
     return cell if cell.startswith(lib + "__") else f"{lib}__{cell}"
 
@@ -36,15 +33,7 @@ def _bench(cell: str, lib: str, corner: str, build: Path, out: Path, netlist: Pa
 
 
 def _sweep_job(args) -> dict:
-    cell, lib, corner, build, out, cinv, fault = args
-    if fault:
-        good = _bench(cell, lib, corner, build, out)
-        net, bot = ef.fault_netlist(good, out / "fault")
-        b = _bench(cell, lib, corner, build, out, net, "rc-fault", ".fault")
-        res = ef.cell_sweep(b, cinv)
-        res["bottom"] = bot
-        res["fault_netlist"] = str(net)
-        return res
+    cell, lib, corner, build, out, cinv = args
     return ef.cell_sweep(_bench(cell, lib, corner, build, out), cinv)
 
 
@@ -60,7 +49,7 @@ def _cause_job(args) -> dict:
 
 def run(cells=ef.CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER,
         build: Path | str = "build", out: Path | str | None = None, reports: Path | str = "reports",
-        jobs: int = 2, fault: bool = True, plots: bool = True, log=ef.log_print) -> dict:
+        jobs: int = 2, plots: bool = True, log=ef.log_print) -> dict:
     """Everything of Release 2 for `cells` (the chain's inverter first, whether listed or not)."""
     t_start = time.perf_counter()
     build = Path(build)
@@ -82,20 +71,13 @@ def run(cells=ef.CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CO
     fan_fit = ef.fit_inverter(fan_pts)
     ramp = ef.ramp_sensitivity(inv_b, cinv, log=log)
     tau = {e: tau_fit[e]["tau"] for e in ("rise", "fall")}
-    # every other cell, and the faulted copy, in parallel
-    todo = [(c, lib, corner, build, out, cinv, False) for c in short if c != ef.DRIVER]
-    do_fault = fault and FAULT_CELL in short
-    if do_fault:
-        todo.append((FAULT_CELL, lib, corner, build, out, cinv, True))
+    # every other cell, in parallel
+    todo = [(c, lib, corner, build, out, cinv) for c in short if c != ef.DRIVER]
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(_sweep_job, todo))
     sweeps = {ef.DRIVER: inv} if ef.DRIVER in short else {}
-    faulted = None
     for args, res in zip(todo, results):
-        if args[-1]:
-            faulted = res
-        else:
-            sweeps[args[0]] = res
+        sweeps[args[0]] = res
     points = pd.concat([sweeps[c]["points"] for c in short if c in sweeps], ignore_index=True)
     fits = pd.concat([ef.fit_cell(sweeps[c]["points"], tau) for c in short if c in sweeps], ignore_index=True)
     tb = [ef.textbook(r.cell, r.pin) for r in fits.itertuples()]
@@ -122,20 +104,11 @@ def run(cells=ef.CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CO
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         pb = list(pool.map(_playback_job, [(c, lib, corner, build, out, cinv, model) for c in short]))
     playback = pd.concat(pb, ignore_index=True)
-    # the planted fault
-    fault_res = None
-    if do_fault:
-        ffits = ef.fit_cell(faulted["points"], tau)
-        good = fits[fits.cell == _full(FAULT_CELL, lib)]
-        cmp = ef.compare_fault(good, ffits, sweeps[FAULT_CELL]["points"], faulted["points"],
-                               sweeps[FAULT_CELL]["cin"], faulted["cin"])
-        fault_res = {"bottom": faulted["bottom"], "netlist": faulted["fault_netlist"], "compare": cmp,
-                     "fits": ffits, "points": faulted["points"]}
     wall = time.perf_counter() - t_start
     res = {"cells": short, "cinv": cinv, "inverter": {"capacitive": tau_fit, "fanout": fan_fit},
            "inv_points": inv["points"], "fanout_points": fan_pts, "ramp": ramp, "tau": tau, "sweeps": sweeps,
            "points": points, "fits": fits, "stacks": stack_rows, "causes": causes, "model": model,
-           "playback": playback, "fault": fault_res, "wall_seconds": wall,
+           "playback": playback, "wall_seconds": wall,
            "ngspice_seconds": sum(s["ngspice_seconds"] for s in sweeps.values())}
     _save(res, out)
     write_reports(res, reports, header, plots)
@@ -164,9 +137,6 @@ def _save(res: dict, out: Path) -> None:
     res["fanout_points"].to_csv(out / "fanout_points.csv", index=False)
     res["fits"].to_csv(out / "fits.csv", index=False)
     res["playback"].to_csv(out / "playback.csv", index=False)
-    if res["fault"]:
-        res["fault"]["points"].to_csv(out / "fault_points.csv", index=False)
-        res["fault"]["compare"].to_csv(out / "fault_compare.csv", index=False)
     (out / "summary.json").write_text(json.dumps(
         {"cinv": res["cinv"], "inverter": res["inverter"], "ramp": res["ramp"], "stacks": res["stacks"],
          "causes": res["causes"], "wall_seconds": res["wall_seconds"]}, indent=1, default=float))
@@ -319,26 +289,6 @@ def _markdown(res: dict, h: Header, pngs: list[Path]) -> str:
           f"{{{', '.join(f'{f:g}' for f in ef.PLAYBACK_F)}}} against direct ngspice runs: worst |error| "
           f"**{abs(wpb.err_pct):.2f}%** ({wpb.cell} {wpb.pin} {wpb.edge}, f={wpb.f:g}). Per cell: "
           + ", ".join(f"{c} {v:.2f}%" for c, v in pw.items()) + ".", ""]
-    # fault
-    if res["fault"]:
-        fr = res["fault"]
-        cmp = fr["compare"]
-        bot = fr["bottom"]
-        moved = cmp.loc[cmp.g_change_pct.abs().idxmax()]
-        L += ["## Planted fault: the bottom NMOS of nand4_1 at twice its length", "",
-              f"The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is {' '.join(bot['stack_pins'])}; "
-              f"its device on the ground rail is {', '.join(bot['devices'])} (gate {bot['pin']}). Its l= is doubled "
-              f"in a copy ({Path(fr['netlist']).name}), the cell re-characterised (Cin, states, sweep) and re-fitted with "
-              "the same tau. Tolerance per row = the good fit's worst training or held-out error.", "",
-              md_table(cmp.rename(columns={"g_change_pct": "g change %", "delay_change_min_pct": "delay change min %",
-                                           "delay_change_max_pct": "delay change max %", "tolerance_pct": "tol %"}),
-                       "{:.3g}"), "",
-              f"**Pin that moved most: {moved.pin} ({moved.edge}), g {moved.g:.3f} -> {moved.g_fault:.3f} "
-              f"({moved.g_change_pct:+.1f}%, tolerance {moved.tolerance_pct:.2f}%).** Its Cin grew from "
-              f"{moved.cin_fF:.3f} to {moved.cin_fault_fF:.3f} fF (the NMOS gate is twice as long), so at equal f its "
-              "load is larger and the stack it discharges through is weaker. The other pins' fall delays move too "
-              "(the long device is in series with every pull-down path), their g less. "
-              + _small_moves(cmp), ""]
     if pngs:
         L += ["## Figures", ""] + [f"![{p.stem}]({p.name})" for p in pngs] + [""]
     L += ["## Run", "",
@@ -349,7 +299,7 @@ def _markdown(res: dict, h: Header, pngs: list[Path]) -> str:
             L.append(f"| {c} | {' '.join(s['m'])} | {' '.join(str(v) for v in s['m'].values())} | "
                      f"{s['ngspice_seconds']:.1f} | {s['wall_seconds']:.1f} |")
     L += ["", f"Total wall time {res['wall_seconds']:.0f} s (cells in parallel, plus the inverter's fanout and ramp "
-          "runs, the playback and the fault).", ""]
+          "runs and the playback).", ""]
     return "\n".join(L)
 
 
@@ -425,7 +375,7 @@ def _plots(res: dict, reports: Path) -> list[Path]:
     # a stack cell and the worst held-out row
     fits, pts = res["fits"], res["points"]
     picks = []
-    n4 = [c for c in fits.cell.unique() if c.endswith(FAULT_CELL)]
+    n4 = [c for c in fits.cell.unique() if c.endswith("__nand4_1")]
     if n4:
         picks.append(("effort_nand4_1.png", n4[0]))
     w = fits.loc[fits.holdout_max_err_pct.idxmax()]
@@ -444,20 +394,6 @@ def _plots(res: dict, reports: Path) -> list[Path]:
             ax.grid(alpha=0.3)
         fig.tight_layout()
         out.append(reports / name)
-        fig.savefig(out[-1], dpi=80)
-        plt.close(fig)
-    # the fault
-    if res["fault"]:
-        cmp = res["fault"]["compare"]
-        fig, ax = plt.subplots(figsize=(5, 3.2))
-        x = np.arange(len(cmp))
-        ax.bar(x, cmp.g_change_pct, color=["C3" if m else "C7" for m in cmp.g_moved])
-        ax.set_xticks(x, [f"{r.pin} {r.edge}" for r in cmp.itertuples()], fontsize=7, rotation=45)
-        ax.set_ylabel("g change (%)")
-        ax.set_title("nand4_1, bottom NMOS at 2L: fitted g per pin/edge", fontsize=9)
-        ax.grid(alpha=0.3, axis="y")
-        fig.tight_layout()
-        out.append(reports / "effort_fault_nand4_1.png")
         fig.savefig(out[-1], dpi=80)
         plt.close(fig)
     return out

@@ -230,7 +230,7 @@ def effort_command(cells_: list[str], lib: str, corner: str, build: Path) -> str
     """The command that fits `cells_` (short names) into own_effort_dir(build)."""
     opts = "" if Path(build) == Path("build") else f"--build {build} "
     opts += "" if (lib, corner) == (kit.DEFAULT_LIB, kit.DEFAULT_CORNER) else f"--lib {lib} --corner {corner} "
-    return f"jaggedpin {opts}effort --out {own_effort_dir(build)} {' '.join(cells_)} --no-fault"
+    return f"jaggedpin {opts}effort --out {own_effort_dir(build)} {' '.join(cells_)}"
 
 
 def effort_to_fit(cells_: list[str], build: Path) -> list[str]:

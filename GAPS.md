@@ -31,7 +31,8 @@ capacitance per pin and median, every off-grid arc and table), computed in two f
 their Liberty table values by at most 8e-7 of a value (the 7th digit written).
 
 Ids of the first table: `tools/{opensta,yosys}/<label>` (warnings and paths, check.tools.sta_gate,
-yosys_gate); `effort-fault/...` (the effort study's planted fault, studies.effort.fault_verdicts);
+yosys_gate); `fault/...` and `effort-fault/...` (a fault planted by a test that the checks do not
+catch, with its measured move: tests/plant.py's `listed`; none is listed);
 `characterise/<corner>/<cell>/<netlist>` (a cell `make library` cannot characterise yet, with the
 error its run records, report.library.gap_id; measured: failed); `notrun/<check>/<library>` (a check
 that cannot run on a written library because the models it needs are left out; measured: not run);

@@ -70,10 +70,25 @@ afresh), writes them into libraries without the models GAPS.md leaves out, reads
 OpenSTA, maps with Yosys, compares with the shipped tables, judges the off-grid playback, times the
 committed chains (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json: four chains of the written
 rc library, drawn once with seed 7; `jaggedpin chains --seed N` draws others, a score and never a
-gate) in OpenSTA against whole-path ngspice (check/chains.py), and plants eight faults (each also
-planted as a no-op, which must fail). It prints a summary table (check, figure, bound, result: pass,
-left out (a model GAPS.md lists), not run (a check GAPS.md lists), gap with its ceiling, or FAIL) and
-then GAPS.md before pytest's closing line.
+gate) in OpenSTA against whole-path ngspice (check/chains.py), and plants eight faults in copies of
+the written files (each also planted as a no-op, which must fail). It prints a summary table (check,
+figure, bound, result: pass, left out (a model GAPS.md lists), not run (a check GAPS.md lists), gap
+with its ceiling, or FAIL) and then GAPS.md before pytest's closing line.
+
+**Planted faults live in the tests**, never in the product (tests/test_layering.py fails when src/
+names a fault or reads an environment variable other than JAGGEDPIN_BUILD and PDK_ROOT). Data faults
+are made by test code on copies (tests/plant.py): a table x2, cell_rise and cell_fall swapped, a
+timing_sense flipped, a timing_type, a unit off by 1000 and a pin capacitance x2 in copies of our
+Liberty (tests/test_release.py), a flop's edge flipped (tests/test_flops.py), one PMOS's length
+doubled in a copy of nand4_1's netlist (test_release.py), and nand4_1's bottom NMOS at twice its
+length, swept and fitted as the effort study does (tests/test_effort.py). Code faults are the
+patches of tests/faults/, each opening with the words "A deliberate test bug": tests/test_patches.py
+applies each to a copy of src/, which characterises mux2i_1 (rc) afresh and plays it back as make's
+per-cell targets do; each must fail the off-grid gates of the arcs and tables it names by a figure
+past the bound, with both runs exiting 0, while a copy with no patch passes every gate (cell_rise
+and cell_fall swapped on one arc; time values written 1000x their header's unit; one arc's
+timing_sense inverted; the default group holding the fastest side state). A fault the checks do not
+catch FAILs unless GAPS.md lists it under `fault/...` with its measured move.
 
 ## Figures not yet met, the models left out, and the gates
 
@@ -415,7 +430,7 @@ src/jaggedpin/
   liberty/          write.py (the one writer), read.py (ours and the kit's, into the model), merge.py (the
                     written libraries: without the models GAPS.md leaves out)
   check/            compare.py (vs shipped tables), playback.py (vs direct ngspice at off-grid points),
-                    faults.py (planted faults on the model), tools.py + libcheck.py (OpenSTA, Yosys),
+                    tools.py + libcheck.py (OpenSTA, Yosys),
                     chains.py (chains: OpenSTA against whole-path ngspice; the committed list and drawn ones)
   report/           format.py, accuracy.py (accuracy.csv, release1.md, findings.md), gaps.py (GAPS.md's two
                     tables), bounds.py (every bound; judge_model, judge and judge_run), written.py (every
@@ -425,7 +440,8 @@ src/jaggedpin/
                     benchmark.py, netlists.py, common.py (helpers two studies share): public core names
                     only, other studies' files rather than their modules; nothing in the core imports them
 tcl/                sta.tcl (OpenSTA procs with keyed arguments, namespace jaggedpin), yosys.tcl
-tests/              one module per stage, test_layering.py (the rules above), tests/cases (ours)
+tests/              one module per stage, test_layering.py (the rules above), tests/cases (ours),
+                    plant.py (the planted faults' code), faults/ (the code faults, as patches)
 reports/            committed short reports
 samples/            a merged Liberty sample (rc): six of the default cells, dfxtp_1 among them (`make sample`)
 GAPS.md             the one list of figures not yet met (printed by CI; `make release` refuses while it has rows)
