@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 181 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 165 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -137,43 +137,25 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 `effort_model.json` (here, and under build/effort/; cell, pin, output edge, side state, Cin, g, p, tau, training range in f and in farads, fit and held-out worst errors). Read back and predicted d = tau (p + g f) at f in {1.5, 9, 14} against direct ngspice runs: worst |error| **1.79%** (a2111oi_0 A2 fall, f=14). Per cell: inv_1 0.12%, inv_4 0.09%, nand2_8 1.08%, nand4_1 1.09%, nor3_2 1.78%, a21oi_1 1.21%, o21ai_2 0.80%, mux2i_1 1.67%, xnor2_1 1.62%, a2111oi_0 1.79%.
 
-## Planted fault: the bottom NMOS of nand4_1 at twice its length
-
-The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B C D; its device on the ground rail is X7 (gate D). Its l= is doubled in a copy (sky130_fd_sc_hd__nand4_1.rc.bottom_nmos_2L.spice), the cell re-characterised (Cin, states, sweep) and re-fitted with the same tau. Tolerance per row = the good fit's worst training or held-out error.
-
-| pin | edge | g | g_fault | g change % | p | p_fault | cin_fF | cin_fault_fF | delay change min % | delay change max % | tol % | g_moved | delay_moved |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | fall | 1.84 | 2.05 | 11.2 | 2.13 | 2.28 | 2.68 | 2.68 | 8.89 | 10.9 | 0.0237 | True | True |
-| B | fall | 1.82 | 2.04 | 12.3 | 2.85 | 3.16 | 2.76 | 2.76 | 11.4 | 12.1 | 0.0812 | True | True |
-| C | fall | 1.67 | 1.89 | 13.4 | 3.28 | 3.72 | 2.66 | 2.66 | 13.4 | 13.5 | 0.448 | True | True |
-| D | fall | 1.51 | 2.14 | 41.7 | 3.56 | 4.35 | 2.48 | 3.08 | 28.1 | 39.2 | 0.921 | True | True |
-| A | rise | 1.06 | 1.06 | 0.0942 | 1.37 | 1.38 | 2.68 | 2.68 | 0.0724 | 0.201 | 0.0259 | True | True |
-| B | rise | 1.08 | 1.08 | 0.0712 | 1.78 | 1.79 | 2.76 | 2.76 | 0.0845 | 0.34 | 0.041 | True | True |
-| C | rise | 1.06 | 1.06 | -0.00294 | 2.05 | 2.07 | 2.66 | 2.66 | 0.0927 | 0.605 | 0.216 | False | False |
-| D | rise | 1 | 1.17 | 16.5 | 2.2 | 2.33 | 2.48 | 3.08 | 9.32 | 15.4 | 0.585 | True | True |
-
-**Pin that moved most: D (fall), g 1.508 -> 2.136 (+41.7%, tolerance 0.92%).** Its Cin grew from 2.476 to 3.078 fF (the NMOS gate is twice as long), so at equal f its load is larger and the stack it discharges through is weaker. The other pins' fall delays move too (the long device is in series with every pull-down path), their g less. Rows counted as moved by less than 1% (A rise +0.09%, B rise +0.07%) pass only because their good fit is that tight (tolerance 0.03%, 0.04%); they are not a finding.
-
 ## Figures
 
 ![effort_inv_1](effort_inv_1.png)
 ![effort_nand4_1](effort_nand4_1.png)
 ![effort_worst_holdout](effort_worst_holdout.png)
-![effort_fault_nand4_1](effort_fault_nand4_1.png)
 
 ## Run
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.5 | 1.6 |
-| inv_4 | A | 4 | 3.7 | 4.0 |
-| nand2_8 | A B | 8 8 | 28.8 | 29.1 |
-| nand4_1 | A B C D | 2 2 2 1 | 11.6 | 11.9 |
-| nor3_2 | A B C | 2 2 2 | 14.3 | 14.6 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 10.5 | 10.7 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 19.7 | 20.0 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 17.0 | 17.2 |
-| xnor2_1 | A B | 2 2 | 11.0 | 11.3 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 35.1 | 35.6 |
+| inv_1 | A | 1 | 1.4 | 1.6 |
+| inv_4 | A | 4 | 3.6 | 3.8 |
+| nand2_8 | A B | 8 8 | 27.4 | 27.8 |
+| nand4_1 | A B C D | 2 2 2 1 | 10.9 | 11.2 |
+| nor3_2 | A B C | 2 2 2 | 14.1 | 14.3 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 10.0 | 10.2 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 19.0 | 19.3 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 16.5 | 16.7 |
+| xnor2_1 | A B | 2 2 | 10.9 | 11.2 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 30.5 | 30.9 |
 
-Total wall time 181 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 165 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

@@ -109,4 +109,4 @@ The path gate (studies/path/gates.py: each figure against the whole-path ngspice
 - path hd tt_025C_1v80 rise: effort (fitted g, p, tau) vs ngspice: 8.40% (+8.40%: 228.1 ps vs 210.4 ps) (bound 10%): pass
 - path hd tt_025C_1v80 fall: effort (fitted g, p, tau) vs ngspice: 1.76% (-1.76%: 297.8 ps vs 303.1 ps) (bound 10%): pass
 
-Run time (`jaggedpin path`, 2026-12-17): 8 s in all (ngspice path run 2.5 s; cells not yet characterised are characterised, and models not yet played back off the grid are played back, first).
+Run time (`jaggedpin path`, 2026-12-17): 6 s in all (ngspice path run 1.9 s; cells not yet characterised are characterised, and models not yet played back off the grid are played back, first).
