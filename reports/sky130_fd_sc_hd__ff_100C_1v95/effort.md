@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 179 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 194 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -137,36 +137,19 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 `effort_model.json` (here, and under build/effort/; cell, pin, output edge, side state, Cin, g, p, tau, training range in f and in farads, fit and held-out worst errors). Read back and predicted d = tau (p + g f) at f in {1.5, 9, 14} against direct ngspice runs: worst |error| **2.18%** (nor3_2 A fall, f=14). Per cell: inv_1 0.09%, inv_4 0.20%, nand2_8 0.78%, nand4_1 0.67%, nor3_2 2.18%, a21oi_1 0.72%, o21ai_2 0.72%, mux2i_1 1.80%, xnor2_1 1.91%, a2111oi_0 2.06%.
 
-## Planted fault: the bottom NMOS of nand4_1 at twice its length
-
-The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B C D; its device on the ground rail is X7 (gate D). Its l= is doubled in a copy (sky130_fd_sc_hd__nand4_1.rc.bottom_nmos_2L.spice), the cell re-characterised (Cin, states, sweep) and re-fitted with the same tau. Tolerance per row = the good fit's worst training or held-out error.
-
-| pin | edge | g | g_fault | g change % | p | p_fault | cin_fF | cin_fault_fF | delay change min % | delay change max % | tol % | g_moved | delay_moved |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | fall | 1.93 | 2.23 | 15.9 | 2.29 | 2.45 | 2.73 | 2.73 | 11.1 | 15.2 | 0.0326 | True | True |
-| B | fall | 1.91 | 2.23 | 17.1 | 3.09 | 3.49 | 2.83 | 2.83 | 14.5 | 16.7 | 0.0545 | True | True |
-| C | fall | 1.73 | 2.06 | 18.9 | 3.58 | 4.18 | 2.73 | 2.73 | 17.7 | 18.8 | 0.296 | True | True |
-| D | fall | 1.53 | 2.45 | 59.8 | 3.91 | 5.12 | 2.54 | 3.24 | 39.1 | 55.8 | 0.731 | True | True |
-| A | rise | 1.06 | 1.06 | 0.0955 | 1.33 | 1.34 | 2.73 | 2.73 | 0.0687 | 0.331 | 0.091 | True | False |
-| B | rise | 1.09 | 1.09 | 0.059 | 1.72 | 1.74 | 2.83 | 2.83 | 0.0883 | 0.567 | 0.0254 | True | True |
-| C | rise | 1.06 | 1.06 | -0.0405 | 1.98 | 2.01 | 2.73 | 2.73 | 0.102 | 0.933 | 0.22 | False | False |
-| D | rise | 1 | 1.19 | 18.8 | 2.12 | 2.29 | 2.54 | 3.24 | 11.5 | 17.7 | 0.631 | True | True |
-
-**Pin that moved most: D (fall), g 1.535 -> 2.453 (+59.8%, tolerance 0.73%).** Its Cin grew from 2.542 to 3.242 fF (the NMOS gate is twice as long), so at equal f its load is larger and the stack it discharges through is weaker. The other pins' fall delays move too (the long device is in series with every pull-down path), their g less. Rows counted as moved by less than 1% (A rise +0.10%, B rise +0.06%) pass only because their good fit is that tight (tolerance 0.09%, 0.03%); they are not a finding.
-
 ## Run
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 2.0 | 2.2 |
-| inv_4 | A | 4 | 4.8 | 5.0 |
-| nand2_8 | A B | 8 8 | 29.8 | 30.3 |
-| nand4_1 | A B C D | 2 2 2 1 | 13.7 | 14.2 |
-| nor3_2 | A B C | 2 2 2 | 14.9 | 15.2 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 12.6 | 12.9 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 20.3 | 20.6 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 18.2 | 18.6 |
-| xnor2_1 | A B | 2 2 | 12.2 | 12.5 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 37.8 | 38.3 |
+| inv_1 | A | 1 | 1.9 | 2.1 |
+| inv_4 | A | 4 | 3.8 | 4.4 |
+| nand2_8 | A B | 8 8 | 42.5 | 43.2 |
+| nand4_1 | A B C D | 2 2 2 1 | 13.6 | 13.9 |
+| nor3_2 | A B C | 2 2 2 | 16.0 | 16.3 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 15.6 | 15.8 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 25.8 | 26.2 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 21.2 | 21.4 |
+| xnor2_1 | A B | 2 2 | 15.2 | 15.6 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 41.6 | 42.1 |
 
-Total wall time 179 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 194 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

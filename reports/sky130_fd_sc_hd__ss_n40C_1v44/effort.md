@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (577 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 445 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -137,36 +137,19 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 `effort_model.json` (here, and under build/effort/; cell, pin, output edge, side state, Cin, g, p, tau, training range in f and in farads, fit and held-out worst errors). Read back and predicted d = tau (p + g f) at f in {1.5, 9, 14} against direct ngspice runs: worst |error| **2.30%** (mux2i_1 A1 fall, f=1.5). Per cell: inv_1 0.10%, inv_4 0.90%, nand2_8 1.31%, nand4_1 1.97%, nor3_2 0.77%, a21oi_1 2.26%, o21ai_2 0.55%, mux2i_1 2.30%, xnor2_1 0.39%, a2111oi_0 0.90%.
 
-## Planted fault: the bottom NMOS of nand4_1 at twice its length
-
-The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B C D; its device on the ground rail is X7 (gate D). Its l= is doubled in a copy (sky130_fd_sc_hd__nand4_1.rc.bottom_nmos_2L.spice), the cell re-characterised (Cin, states, sweep) and re-fitted with the same tau. Tolerance per row = the good fit's worst training or held-out error.
-
-| pin | edge | g | g_fault | g change % | p | p_fault | cin_fF | cin_fault_fF | delay change min % | delay change max % | tol % | g_moved | delay_moved |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | fall | 1.61 | 1.69 | 5.06 | 1.78 | 1.87 | 2.49 | 2.49 | 5.06 | 5.08 | 0.0765 | True | True |
-| B | fall | 1.61 | 1.7 | 5.46 | 2.24 | 2.38 | 2.55 | 2.55 | 5.56 | 6.13 | 0.0135 | True | True |
-| C | fall | 1.52 | 1.6 | 5.79 | 2.49 | 2.68 | 2.45 | 2.45 | 5.99 | 6.98 | 0.325 | True | True |
-| D | fall | 1.41 | 1.62 | 15 | 2.62 | 2.94 | 2.27 | 2.76 | 13.2 | 14.7 | 0.785 | True | True |
-| A | rise | 1.06 | 1.06 | 0.0451 | 1.54 | 1.54 | 2.49 | 2.49 | 0.0364 | 0.0986 | 0.188 | False | False |
-| B | rise | 1.08 | 1.08 | 0.0272 | 1.93 | 1.94 | 2.55 | 2.55 | 0.0381 | 0.157 | 0.175 | False | False |
-| C | rise | 1.05 | 1.05 | -0.0166 | 2.18 | 2.18 | 2.45 | 2.45 | 0.0366 | 0.289 | 0.0817 | False | False |
-| D | rise | 0.988 | 1.15 | 16 | 2.36 | 2.45 | 2.27 | 2.76 | 7.61 | 14.5 | 0.337 | True | True |
-
-**Pin that moved most: D (rise), g 0.988 -> 1.146 (+16.0%, tolerance 0.34%).** Its Cin grew from 2.270 to 2.764 fF (the NMOS gate is twice as long), so at equal f its load is larger and the stack it discharges through is weaker. The other pins' fall delays move too (the long device is in series with every pull-down path), their g less. 
-
 ## Run
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 2.0 | 2.3 |
-| inv_4 | A | 4 | 6.2 | 6.6 |
-| nand2_8 | A B | 8 8 | 64.3 | 65.0 |
-| nand4_1 | A B C D | 2 2 2 1 | 21.5 | 22.0 |
-| nor3_2 | A B C | 2 2 2 | 43.9 | 44.4 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 18.7 | 19.2 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 44.7 | 45.1 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 61.3 | 61.7 |
-| xnor2_1 | A B | 2 2 | 27.4 | 27.6 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 116.8 | 117.3 |
+| inv_1 | A | 1 | 1.6 | 1.8 |
+| inv_4 | A | 4 | 4.6 | 5.0 |
+| nand2_8 | A B | 8 8 | 46.8 | 47.4 |
+| nand4_1 | A B C D | 2 2 2 1 | 15.2 | 15.5 |
+| nor3_2 | A B C | 2 2 2 | 31.0 | 31.3 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 19.4 | 19.6 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 33.0 | 33.4 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 39.4 | 39.7 |
+| xnor2_1 | A B | 2 2 | 23.4 | 23.7 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 84.9 | 85.4 |
 
-Total wall time 577 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 445 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

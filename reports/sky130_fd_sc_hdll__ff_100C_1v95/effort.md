@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 173 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 188 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -135,36 +135,19 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 `effort_model.json` (here, and under build/effort/; cell, pin, output edge, side state, Cin, g, p, tau, training range in f and in farads, fit and held-out worst errors). Read back and predicted d = tau (p + g f) at f in {1.5, 9, 14} against direct ngspice runs: worst |error| **2.32%** (nor3_2 A fall, f=14). Per cell: inv_1 0.10%, inv_4 0.30%, nand2_8 0.85%, nand4_1 0.71%, nor3_2 2.32%, a21oi_1 0.87%, o21ai_2 0.79%, mux2i_1 1.80%, xnor2_1 1.94%, a211oi_1 1.95%.
 
-## Planted fault: the bottom NMOS of nand4_1 at twice its length
-
-The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B C D; its device on the ground rail is X1 (gate D). Its l= is doubled in a copy (sky130_fd_sc_hdll__nand4_1.rc.bottom_nmos_2L.spice), the cell re-characterised (Cin, states, sweep) and re-fitted with the same tau. Tolerance per row = the good fit's worst training or held-out error.
-
-| pin | edge | g | g_fault | g change % | p | p_fault | cin_fF | cin_fault_fF | delay change min % | delay change max % | tol % | g_moved | delay_moved |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | fall | 1.93 | 2.23 | 15.5 | 2.26 | 2.42 | 2.83 | 2.83 | 11 | 14.9 | 0.0842 | True | True |
-| B | fall | 1.9 | 2.22 | 16.8 | 3.03 | 3.41 | 2.92 | 2.92 | 14.3 | 16.4 | 0.0357 | True | True |
-| C | fall | 1.72 | 2.05 | 18.8 | 3.49 | 4.07 | 2.84 | 2.84 | 17.5 | 18.7 | 0.293 | True | True |
-| D | fall | 1.51 | 2.41 | 59.9 | 3.82 | 5.01 | 2.63 | 3.33 | 39.3 | 56 | 0.766 | True | True |
-| A | rise | 1.06 | 1.06 | 0.11 | 1.32 | 1.33 | 2.83 | 2.83 | 0.0884 | 0.345 | 0.0887 | True | False |
-| B | rise | 1.08 | 1.08 | 0.0657 | 1.71 | 1.73 | 2.92 | 2.92 | 0.0998 | 0.58 | 0.0252 | True | True |
-| C | rise | 1.07 | 1.07 | -0.0258 | 1.98 | 2.01 | 2.84 | 2.84 | 0.115 | 0.924 | 0.195 | False | False |
-| D | rise | 1 | 1.19 | 18.5 | 2.14 | 2.3 | 2.63 | 3.33 | 11 | 17.3 | 0.559 | True | True |
-
-**Pin that moved most: D (fall), g 1.505 -> 2.407 (+59.9%, tolerance 0.77%).** Its Cin grew from 2.629 to 3.329 fF (the NMOS gate is twice as long), so at equal f its load is larger and the stack it discharges through is weaker. The other pins' fall delays move too (the long device is in series with every pull-down path), their g less. Rows counted as moved by less than 1% (A rise +0.11%, B rise +0.07%) pass only because their good fit is that tight (tolerance 0.09%, 0.03%); they are not a finding.
-
 ## Run
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.8 | 2.0 |
-| inv_4 | A | 4 | 4.9 | 5.1 |
-| nand2_8 | A B | 8 8 | 33.9 | 34.3 |
-| nand4_1 | A B C D | 2 2 2 1 | 11.5 | 11.8 |
-| nor3_2 | A B C | 2 2 3 | 16.1 | 16.4 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 11.3 | 11.5 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 24.1 | 24.4 |
-| mux2i_1 | A0 A1 S | 2 2 3 | 20.9 | 21.2 |
-| xnor2_1 | A B | 2 2 | 13.0 | 13.2 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 26.6 | 26.9 |
+| inv_1 | A | 1 | 1.8 | 2.1 |
+| inv_4 | A | 4 | 3.9 | 4.2 |
+| nand2_8 | A B | 8 8 | 41.7 | 42.0 |
+| nand4_1 | A B C D | 2 2 2 1 | 15.1 | 15.5 |
+| nor3_2 | A B C | 2 2 3 | 18.6 | 18.8 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 15.7 | 16.1 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 26.0 | 26.5 |
+| mux2i_1 | A0 A1 S | 2 2 3 | 25.0 | 25.4 |
+| xnor2_1 | A B | 2 2 | 14.8 | 15.1 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 22.2 | 22.7 |
 
-Total wall time 173 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 188 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

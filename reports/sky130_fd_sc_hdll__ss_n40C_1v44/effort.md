@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (482 s wall on this run, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 381 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -135,36 +135,19 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 `effort_model.json` (here, and under build/effort/; cell, pin, output edge, side state, Cin, g, p, tau, training range in f and in farads, fit and held-out worst errors). Read back and predicted d = tau (p + g f) at f in {1.5, 9, 14} against direct ngspice runs: worst |error| **2.49%** (a211oi_1 A1 fall, f=1.5). Per cell: inv_1 0.11%, inv_4 1.00%, nand2_8 1.41%, nand4_1 2.00%, nor3_2 0.97%, a21oi_1 2.34%, o21ai_2 0.66%, mux2i_1 2.40%, xnor2_1 0.38%, a211oi_1 2.49%.
 
-## Planted fault: the bottom NMOS of nand4_1 at twice its length
-
-The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B C D; its device on the ground rail is X1 (gate D). Its l= is doubled in a copy (sky130_fd_sc_hdll__nand4_1.rc.bottom_nmos_2L.spice), the cell re-characterised (Cin, states, sweep) and re-fitted with the same tau. Tolerance per row = the good fit's worst training or held-out error.
-
-| pin | edge | g | g_fault | g change % | p | p_fault | cin_fF | cin_fault_fF | delay change min % | delay change max % | tol % | g_moved | delay_moved |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | fall | 1.63 | 1.71 | 5.14 | 1.82 | 1.91 | 2.56 | 2.56 | 5.13 | 5.15 | 0.0779 | True | True |
-| B | fall | 1.63 | 1.72 | 5.53 | 2.29 | 2.44 | 2.61 | 2.61 | 5.64 | 6.19 | 0.0107 | True | True |
-| C | fall | 1.54 | 1.63 | 5.88 | 2.54 | 2.74 | 2.54 | 2.54 | 6.09 | 7.05 | 0.328 | True | True |
-| D | fall | 1.42 | 1.64 | 15 | 2.68 | 3.01 | 2.33 | 2.82 | 13.3 | 14.7 | 0.773 | True | True |
-| A | rise | 1.06 | 1.06 | 0.0427 | 1.55 | 1.55 | 2.56 | 2.56 | 0.0357 | 0.0939 | 0.189 | False | False |
-| B | rise | 1.08 | 1.08 | 0.0276 | 1.94 | 1.95 | 2.61 | 2.61 | 0.0388 | 0.155 | 0.16 | False | False |
-| C | rise | 1.06 | 1.06 | -0.0116 | 2.18 | 2.19 | 2.54 | 2.54 | 0.0416 | 0.288 | 0.0863 | False | False |
-| D | rise | 0.988 | 1.14 | 15.5 | 2.36 | 2.45 | 2.33 | 2.82 | 7.44 | 14.1 | 0.348 | True | True |
-
-**Pin that moved most: D (rise), g 0.988 -> 1.141 (+15.5%, tolerance 0.35%).** Its Cin grew from 2.326 to 2.820 fF (the NMOS gate is twice as long), so at equal f its load is larger and the stack it discharges through is weaker. The other pins' fall delays move too (the long device is in series with every pull-down path), their g less. 
-
 ## Run
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 2.3 | 2.5 |
-| inv_4 | A | 4 | 8.6 | 9.1 |
-| nand2_8 | A B | 8 8 | 72.8 | 73.4 |
-| nand4_1 | A B C D | 2 2 2 1 | 25.1 | 25.4 |
-| nor3_2 | A B C | 2 2 3 | 54.3 | 54.6 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 24.5 | 25.1 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 42.4 | 42.9 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 53.3 | 53.8 |
-| xnor2_1 | A B | 2 2 | 30.2 | 30.6 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 69.4 | 70.1 |
+| inv_1 | A | 1 | 1.7 | 2.0 |
+| inv_4 | A | 4 | 5.6 | 6.0 |
+| nand2_8 | A B | 8 8 | 46.4 | 47.1 |
+| nand4_1 | A B C D | 2 2 2 1 | 16.5 | 17.0 |
+| nor3_2 | A B C | 2 2 3 | 31.9 | 32.2 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 20.0 | 20.2 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 32.4 | 32.7 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 43.7 | 44.3 |
+| xnor2_1 | A B | 2 2 | 23.5 | 23.9 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 57.5 | 57.9 |
 
-Total wall time 482 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 381 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

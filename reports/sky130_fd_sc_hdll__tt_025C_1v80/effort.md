@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 185 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 198 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -135,36 +135,19 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 `effort_model.json` (here, and under build/effort/; cell, pin, output edge, side state, Cin, g, p, tau, training range in f and in farads, fit and held-out worst errors). Read back and predicted d = tau (p + g f) at f in {1.5, 9, 14} against direct ngspice runs: worst |error| **1.81%** (nor3_2 A fall, f=14). Per cell: inv_1 0.12%, inv_4 0.11%, nand2_8 1.10%, nand4_1 1.18%, nor3_2 1.81%, a21oi_1 1.27%, o21ai_2 0.85%, mux2i_1 1.57%, xnor2_1 1.54%, a211oi_1 1.73%.
 
-## Planted fault: the bottom NMOS of nand4_1 at twice its length
-
-The bottom NMOS is found from the netlist: the NMOS stack that reaches Y is A B C D; its device on the ground rail is X1 (gate D). Its l= is doubled in a copy (sky130_fd_sc_hdll__nand4_1.rc.bottom_nmos_2L.spice), the cell re-characterised (Cin, states, sweep) and re-fitted with the same tau. Tolerance per row = the good fit's worst training or held-out error.
-
-| pin | edge | g | g_fault | g change % | p | p_fault | cin_fF | cin_fault_fF | delay change min % | delay change max % | tol % | g_moved | delay_moved |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | fall | 1.83 | 2.04 | 11 | 2.1 | 2.24 | 2.76 | 2.76 | 8.73 | 10.7 | 0.0304 | True | True |
-| B | fall | 1.8 | 2.02 | 12 | 2.8 | 3.1 | 2.84 | 2.84 | 11.2 | 11.9 | 0.101 | True | True |
-| C | fall | 1.66 | 1.88 | 13.2 | 3.21 | 3.63 | 2.76 | 2.76 | 13.2 | 13.3 | 0.438 | True | True |
-| D | fall | 1.48 | 2.09 | 40.9 | 3.48 | 4.25 | 2.55 | 3.15 | 27.9 | 38.6 | 0.936 | True | True |
-| A | rise | 1.06 | 1.06 | 0.0952 | 1.37 | 1.38 | 2.76 | 2.76 | 0.0738 | 0.208 | 0.0357 | True | True |
-| B | rise | 1.08 | 1.08 | 0.0675 | 1.78 | 1.79 | 2.84 | 2.84 | 0.0823 | 0.35 | 0.035 | True | True |
-| C | rise | 1.07 | 1.07 | -0.00111 | 2.05 | 2.07 | 2.76 | 2.76 | 0.0921 | 0.604 | 0.203 | False | False |
-| D | rise | 1 | 1.16 | 16.2 | 2.22 | 2.34 | 2.55 | 3.15 | 9 | 15.1 | 0.56 | True | True |
-
-**Pin that moved most: D (fall), g 1.484 -> 2.090 (+40.9%, tolerance 0.94%).** Its Cin grew from 2.548 to 3.151 fF (the NMOS gate is twice as long), so at equal f its load is larger and the stack it discharges through is weaker. The other pins' fall delays move too (the long device is in series with every pull-down path), their g less. Rows counted as moved by less than 1% (A rise +0.10%, B rise +0.07%) pass only because their good fit is that tight (tolerance 0.04%, 0.03%); they are not a finding.
-
 ## Run
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.6 | 1.9 |
-| inv_4 | A | 4 | 4.4 | 4.7 |
-| nand2_8 | A B | 8 8 | 34.3 | 34.8 |
-| nand4_1 | A B C D | 2 2 2 1 | 13.8 | 14.2 |
-| nor3_2 | A B C | 2 2 3 | 16.6 | 16.9 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 11.2 | 11.5 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 22.2 | 22.5 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 20.6 | 21.0 |
-| xnor2_1 | A B | 2 2 | 11.9 | 12.1 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 26.1 | 26.6 |
+| inv_1 | A | 1 | 1.4 | 1.6 |
+| inv_4 | A | 4 | 4.6 | 4.8 |
+| nand2_8 | A B | 8 8 | 40.6 | 41.0 |
+| nand4_1 | A B C D | 2 2 2 1 | 15.3 | 15.6 |
+| nor3_2 | A B C | 2 2 3 | 19.7 | 19.9 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 13.0 | 13.3 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 29.7 | 30.0 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 23.9 | 24.4 |
+| xnor2_1 | A B | 2 2 | 15.3 | 15.6 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 22.7 | 23.0 |
 
-Total wall time 185 s (cells in parallel, plus the inverter's fanout and ramp runs, the playback and the fault).
+Total wall time 198 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
