@@ -175,13 +175,23 @@ ARC = ["cell", "pin", "related_pin", "table"]
 _POINT = ARC + ["input_edge", "slew", "load"]
 
 
+def _percent(rows: pd.DataFrame) -> pd.DataFrame:
+    """Setup and hold rows (judged in ps against 5 ps) with their error on the same footing as the
+    others' (in % against 5%): err_pct = err_ps x TOLERANCE_PCT / 5."""
+    if "err_ps" not in rows:
+        return rows
+    held = rows.timing_type.isin(("setup_rising", "hold_rising"))
+    return rows.assign(err_pct=np.where(held, rows.err_ps * TOLERANCE_PCT / 5.0, rows.err_pct))
+
+
 def caught(good: pd.DataFrame, fault: pd.DataFrame) -> pd.DataFrame:
     """The (cell, pin, related_pin, table) a planted fault moves past the tolerance: points of the
     faulted file over it where the good file's playback at the same point is within it (or has no such
     point), or is over it too but differs by more than the tolerance.  What the good file already
     misses is subtracted.  Columns: the arc, its worst faulted |error| and its largest change."""
-    g = good.assign(abs_err=good.err_pct.abs())[_POINT + ["err_pct", "abs_err"]]
-    f = fault.assign(abs_err=fault.err_pct.abs())
+    g, f = _percent(good), _percent(fault)
+    g = g.assign(abs_err=g.err_pct.abs())[_POINT + ["err_pct", "abs_err"]]
+    f = f.assign(abs_err=f.err_pct.abs())
     m = f.merge(g, on=_POINT, how="left", suffixes=("", "_good"))
     change = (m.err_pct - m.err_pct_good).abs()
     both_failed = ~np.isfinite(m.err_pct) & m.err_pct_good.notna() & ~np.isfinite(m.err_pct_good)

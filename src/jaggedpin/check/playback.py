@@ -16,6 +16,7 @@ from __future__ import annotations
 
 import os
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
@@ -32,7 +33,7 @@ from ..model import Cell
 from ..model import function as fn
 from ..netlist import netlist_path
 from ..report import bounds, gaps
-from . import clock_edges
+from . import clock_edges, setup_hold
 
 
 class PlaybackError(JaggedpinError):
@@ -145,8 +146,12 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
     ctx = Context(cp, header, netlist, kind, Path(workdir), log, lib, corner)
     if model.sequential:
         specs, groups = clock_specs(model, cp, header, slew_pick, load_pick)
-        rows, _ = run(ctx, clock_edges.KIND, specs, record_failures=True)
-        return clock_rows(cell, groups, rows)
+        rows, stats = run(ctx, clock_edges.KIND, specs, record_failures=True)
+        ctx.ff = SimpleNamespace(data=tuple(p for p in cp.inputs if p != clock_edges.clock_pin(model)))
+        held = setup_hold.rows(ctx, model, lambda o, d: clock_edges.after_edge(model, o, d), interpolate, midpoints,
+                               stats, slew_pick, load_pick)
+        return pd.concat([clock_rows(cell, groups, rows), held], ignore_index=True) if len(held) else \
+            clock_rows(cell, groups, rows)
     specs, groups = specs_for(model, cp, slew_pick, load_pick)
     for s in specs:
         s.setting = probe_setting(point_ramp(header, s))
@@ -279,28 +284,42 @@ def clock_rows(cell: str, groups: list[dict], rows: pd.DataFrame) -> pd.DataFram
     return pd.DataFrame(out, columns=cols)
 
 
+def is_constraint(rows: pd.DataFrame) -> pd.Series:
+    """Rows of setup and hold tables (check.setup_hold): judged in ps, not in %."""
+    return rows.timing_type.isin(setup_hold.GROUPS)
+
+
 def worst_by_arc(rows: pd.DataFrame) -> pd.DataFrame:
     """Worst |error| per (cell, arc, table), largest first; `flagged` where a point is over the
-    tolerance.  abs_s is the same worst error in seconds."""
+    tolerance (5%; a setup or hold table's: 5 ps, its error in ps).  abs_s is the same worst error in
+    seconds."""
     r = rows.reset_index(drop=True)     # idxmax below picks by label: the labels must be unique
-    r = r.assign(abs_err=r.err_pct.abs(), abs_s=(r.liberty - r.spice).abs())
-    r["over"] = ~(r.abs_err <= TOLERANCE_PCT)
-    keys = ["cell", "pin", "related_pin", "timing_sense", "table"]
+    held = is_constraint(r) if "timing_type" in r else pd.Series(False, index=r.index)
+    err_ps = r["err_ps"] if "err_ps" in r else pd.Series(np.nan, index=r.index)
+    r = r.assign(abs_err=np.where(held, err_ps.abs(), r.err_pct.abs()), abs_s=(r.liberty - r.spice).abs(),
+                 unit=np.where(held, "ps", "%"))
+    r["over"] = ~(r.abs_err <= np.where(held, bounds.OFFGRID_CONSTRAINT.value, TOLERANCE_PCT))
+    keys = ["cell", "pin", "related_pin", "timing_sense", "timing_type", "table"]
     r["rank"] = r.abs_err.fillna(np.inf).clip(upper=1e8)
-    idx = r.groupby(keys)["rank"].idxmax()
+    idx = r.groupby(keys, dropna=False)["rank"].idxmax()
     w = r.loc[idx].sort_values("rank", ascending=False).reset_index(drop=True)
     w["flagged"] = w.over
     return w.drop(columns=["rank"])
 
 
+def _sense(row) -> str:
+    """The arc's timing_sense, or for a group without one (setup, hold) its timing_type."""
+    return row.timing_sense if isinstance(row.timing_sense, str) and row.timing_sense else row.timing_type
+
+
 def offgrid_id(corner: str, cell: str, kind: str, row) -> str:
     """The GAPS.md id of an arc's off-grid playback figure."""
-    return f"offgrid/{corner}/{cell}/{kind}/{row.related_pin}->{row.pin}/{row.timing_sense}/{row.table}"
+    return f"offgrid/{corner}/{cell}/{kind}/{row.related_pin}->{row.pin}/{_sense(row)}/{row.table}"
 
 
 def offgrid_gate(row) -> str:
     """The model's gate name of an arc's off-grid figure (report.gaps.GATE_FORMS)."""
-    return f"offgrid/{row.related_pin}->{row.pin}/{row.timing_sense}/{row.table}"
+    return f"offgrid/{row.related_pin}->{row.pin}/{_sense(row)}/{row.table}"
 
 
 def offgrid_verdicts(rows: pd.DataFrame, corner: str, kind: str, label: str = "",
@@ -313,12 +332,19 @@ def offgrid_verdicts(rows: pd.DataFrame, corner: str, kind: str, label: str = ""
     out = []
     for r in worst_by_arc(rows).itertuples():
         name = label or f"{r.cell.split('__')[-1]} {kind}"
-        where = (f"{r.abs_s * 1e12:.2f} ps at {r.slew * 1e12:.0f} ps, {r.load * 1e15:.2f} fF"
-                 if np.isfinite(r.abs_err) else (r.failure or "no ngspice value"))
+        held = r.unit == "ps"
+        if not np.isfinite(r.abs_err):
+            where = r.failure or "no ngspice value"
+        elif held:
+            where = (f"file {r.liberty * 1e12:.1f} ps, ngspice {r.spice * 1e12:.1f} ps at clock {r.slew * 1e12:.0f} ps, "
+                     f"data {r.load * 1e12:.0f} ps")
+        else:
+            where = f"{r.abs_s * 1e12:.2f} ps at {r.slew * 1e12:.0f} ps, {r.load * 1e15:.2f} fF"
         out.append(bounds.judge_model(gaps.model_id(r.cell.split("__")[0], corner, kind, r.cell), offgrid_gate(r),
                                       offgrid_id(corner, r.cell, kind, r),
-                                      f"off-grid {name} {r.related_pin}->{r.pin} {r.timing_sense} {r.table}",
-                                      float(r.abs_err), bounds.OFFGRID, detail=where, left=left, margin=margin))
+                                      f"off-grid {name} {r.related_pin}->{r.pin} {_sense(r)} {r.table}",
+                                      float(r.abs_err), bounds.OFFGRID_CONSTRAINT if held else bounds.OFFGRID,
+                                      detail=where, left=left, margin=margin))
     return out
 
 
@@ -347,5 +373,6 @@ def read_offgrid(cells: list[str], lib: str, corner: str, kind: str, build: Path
         if df.empty:
             raise PlaybackError(f"{f}: no playback row")
         df["failure"] = df["failure"].fillna("")
+        df["timing_sense"] = df["timing_sense"].fillna("")
     return pd.concat(frames, ignore_index=True)
 

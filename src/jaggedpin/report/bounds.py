@@ -56,6 +56,9 @@ ACCURACY = {"rc": Bound(10.0), "plain": Bound(25.0)}
 # The specification: the worst error at points no table saw (the Liberty read back at off-grid slew and
 # load, interpolated as OpenSTA does) against direct transistor-level runs.
 OFFGRID = Bound(5.0)
+# The specification: a setup or hold table at off-grid points, the data moved to the file's value minus
+# 5 ps fails the criterion in ngspice and plus 5 ps passes it: |file - ngspice's boundary| under 5 ps.
+OFFGRID_CONSTRAINT = Bound(5.0, "ps")
 # The specification: OpenSTA on our Liberty against whole-path ngspice, over chains of cells (worst and
 # median).
 CHAINS = {"worst": Bound(5.0), "median": Bound(2.0)}

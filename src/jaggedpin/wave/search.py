@@ -69,3 +69,50 @@ def bisect(test: Callable[[Sequence[float]], Sequence[bool]], passing: float, fa
                 break
         passing, failing = new_pass, new_fail
     raise SearchError(f"no convergence to {tolerance:.3g} in {max_rounds} rounds: [{passing:.6g}, {failing:.6g}]")
+
+
+class Levels:
+    """The brackets of several criteria on one figure that falls monotonically as the offset moves
+    toward the passing end (a constraint search: the push-out of the clock-to-output delay).  A run
+    at offset x with figure f passes criterion c when f <= c; every run serves every criterion, so
+    the brackets of nearby criteria start narrow once one has been searched."""
+
+    def __init__(self, criteria, passing: float, failing: float, resolution: float):
+        if resolution <= 0 or passing == failing:
+            raise ValueError("a search needs two distinct ends and a positive resolution")
+        self.criteria = tuple(criteria)
+        self.sign = 1.0 if passing > failing else -1.0
+        self.resolution = resolution
+        self.runs: list[tuple[float, float]] = []
+
+    def add(self, x: float, figure: float) -> None:
+        self.runs.append((float(x), float(figure)))
+
+    def bracket(self, criterion: float) -> tuple[float, float]:
+        """(passing, failing): the passing run nearest the failing end and the failing run nearest the
+        passing end, for that criterion."""
+        ok = [x for x, f in self.runs if f <= criterion]
+        bad = [x for x, f in self.runs if not f <= criterion]
+        if not ok or not bad:
+            raise SearchError(f"criterion {criterion:g}: no {'passing' if not ok else 'failing'} run yet")
+        return min(ok, key=lambda x: self.sign * x), max(bad, key=lambda x: self.sign * x)
+
+    def next_points(self) -> list[float]:
+        """The midpoint of each criterion's bracket still wider than the resolution (one per distinct value)."""
+        xs = []
+        for c in self.criteria:
+            p, f = self.bracket(c)
+            if abs(p - f) > self.resolution:
+                x = 0.5 * (p + f)
+                if not any(abs(x - y) < 1e-15 for y in xs):
+                    xs.append(x)
+        return xs
+
+    def check_monotone(self, what: str = "") -> None:
+        """Every passing run of a criterion lies on the passing side of every failing one, else SearchError."""
+        for c in self.criteria:
+            ok = [self.sign * x for x, f in self.runs if f <= c]
+            bad = [self.sign * x for x, f in self.runs if not f <= c]
+            if ok and bad and min(ok) <= max(bad):
+                raise SearchError(f"{what}: non-monotone at criterion {c:g}: a run at {self.sign * max(bad):.6g} fails "
+                                  f"beyond one at {self.sign * min(ok):.6g} that passes")
