@@ -39,7 +39,7 @@ LIBDIR  = $(BUILD)/lib/$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1))
 CELLLIBS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).lib)
 OFFGRIDS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).offgrid.csv)
 # what a cell's off-grid playback depends on beside its Liberty (which depends on SRC)
-PLAYSRC := $(addprefix src/jaggedpin/check/,playback.py clock_edges.py)
+PLAYSRC := $(addprefix src/jaggedpin/check/,playback.py clock_edges.py setup_hold.py)
 MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
 # the studies of the main job leave a stamp under build/done when they are done (their reports are
 # committed, so a fresh clone's copies must not count as made); EFFORT_JOBS: its worker processes
@@ -51,7 +51,7 @@ ELMORE_DONE := $(DONE)/elmore__$(LIB)__$(CORNER)
 ELMORE_CELLS := nand4_1 a2111oi_0
 
 .PHONY: all everything libs offgrid merge test compare bench check clean venv sample netlists netlist-files corners flops \
-        corner-libs twins effort path elmore effort-corners path-corners corners-report gaps release library \
+        corner-libs twins effort path elmore effort-corners path-corners corners-report gaps release library constraints \
         netlists-sky130_fd_sc_hdll print-cells
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -112,7 +112,7 @@ corners-report: merge compare corner-libs effort-corners twins path-corners $(EF
 
 corners: corner-libs twins path-corners effort-corners corners-report
 
-everything: all corners
+everything: all corners constraints
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -209,6 +209,11 @@ FLOPS := dfxtp_1 dfxtp_2 dfxtp_4 dfxbp_1 dfxbp_2
 flops: $(STAMP)
 	$(MAKE) CELLS="$(FLOPS)" libs offgrid
 	$(JP) --lib $(LIB) --corner $(CORNER) compare $(FLOPS) --reports reports/flops
+
+# setup and hold under 5, 10 and 20% push-out on the five flops' shipped grid points: reports/constraints.md
+constraints: $(STAMP)
+	$(MAKE) CELLS="$(FLOPS)" KINDS=rc libs
+	$(JP) --lib $(LIB) --corner $(CORNER) constraints $(FLOPS)
 
 # a small merged rc library committed as a sample: a cell of each kind in the default cells (the
 # default cells' merged library is over 512 KB, bulk that stays in build/); the models GAPS.md leaves

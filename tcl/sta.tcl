@@ -115,4 +115,15 @@ proc report_register_paths { args } {
   }
 }
 
+# A registered design's setup (max) and hold (min) checks at its registers' data pins, after its SDC
+# is read (report_register_paths reads it): the worst path of each, each preceded by the marker line
+# "jaggedpin-check <max|min>"; its lines hold the library's setup or hold time and the slack.
+#   report_register_checks
+proc report_register_checks { args } {
+  foreach kind {max min} {
+    puts "jaggedpin-check $kind"
+    report_checks -to [all_registers -data_pins] -path_delay $kind -format full -fields {slew} -digits 6
+  }
+}
+
 }

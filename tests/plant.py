@@ -56,6 +56,17 @@ def swap_rise_fall(cell: Cell, related_pin: str, timing_sense: str | None = None
     return c
 
 
+def swap_constraints(cell: Cell, pin: str, timing_type: str) -> Cell:
+    """rise_constraint <-> fall_constraint in the pin's group of that timing_type (setup_rising ...)."""
+    c = copy.deepcopy(cell)
+    found = [tg for tg in c.pins[pin].timing if tg.timing_type == timing_type] if pin in c.pins else []
+    if not found or not {"rise_constraint", "fall_constraint"} <= set(found[0].tables):
+        raise FaultError(f"{cell.name}: no {timing_type} group of {pin} with both constraint tables")
+    tabs = found[0].tables
+    tabs["rise_constraint"], tabs["fall_constraint"] = tabs["fall_constraint"], tabs["rise_constraint"]
+    return c
+
+
 def flip_timing_sense(cell: Cell, related_pin: str, timing_sense: str | None = None) -> Cell:
     """positive_unate <-> negative_unate in the first timing group of that related_pin (and sense)."""
     c = copy.deepcopy(cell)
@@ -171,8 +182,13 @@ def write(path: Path, text: str) -> Path:
 
 # --- the off-grid playback's catch -----------------------------------------------------------------
 
-ARC = ["cell", "pin", "related_pin", "table"]
+ARC = ["cell", "pin", "related_pin", "timing_type", "table"]
 _POINT = ARC + ["input_edge", "slew", "load"]
+
+
+def _typed(rows: pd.DataFrame) -> pd.DataFrame:
+    """Rows with a timing_type column ("" where the rows have none)."""
+    return rows if "timing_type" in rows else rows.assign(timing_type="")
 
 
 def _percent(rows: pd.DataFrame) -> pd.DataFrame:
@@ -189,7 +205,7 @@ def caught(good: pd.DataFrame, fault: pd.DataFrame) -> pd.DataFrame:
     faulted file over it where the good file's playback at the same point is within it (or has no such
     point), or is over it too but differs by more than the tolerance.  What the good file already
     misses is subtracted.  Columns: the arc, its worst faulted |error| and its largest change."""
-    g, f = _percent(good), _percent(fault)
+    g, f = _percent(_typed(good)), _percent(_typed(fault))
     g = g.assign(abs_err=g.err_pct.abs())[_POINT + ["err_pct", "abs_err"]]
     f = f.assign(abs_err=f.err_pct.abs())
     m = f.merge(g, on=_POINT, how="left", suffixes=("", "_good"))

@@ -156,6 +156,34 @@ def test_counter_clock_to_q_against_shipped(counter, gate):
     gate(tools.clock_to_q_verdicts(counter.label, rows, counter.kind, LIB, CORNER, COUNTER.name))
 
 
+def test_counter_setup_and_hold_from_our_tables(counter, summary):
+    """OpenSTA's setup (max) and hold (min) checks at the counter's flops: on our library the library
+    setup and hold time it reports is our dfxtp_2 table interpolated (check.playback.interpolate, as
+    OpenSTA does) at the clock transition the SDC sets and the data pin's slew in the same report,
+    within 0.01 ps; both slacks and times printed against the shipped library's on the same netlist."""
+    from jaggedpin.check import playback
+    from jaggedpin.liberty.read import read_models as models_of
+    ours, problems = tools.sta_register_checks([counter.lib], counter.mapping.netlist, COUNTER.name, COUNTER.sdc,
+                                               counter.work / "checks")
+    theirs, _ = tools.sta_register_checks([kit.liberty_path(LIB, CORNER)], counter.mapping.netlist, COUNTER.name,
+                                          COUNTER.sdc, counter.work / "checks_shipped")
+    assert problems == [] and set(ours) == {"max", "min"}, (problems, ours)
+    flop = next(m for m in models_of(counter.lib) if m.name in counter.flops)
+    clock_slew = 0.1e-9     # counter4.sdc: set_clock_transition 0.1
+    for kind, group in (("max", "setup_rising"), ("min", "hold_rising")):
+        c = ours[kind]
+        assert c.library_time is not None and c.slack is not None and c.data_slew is not None, c.text
+        assert c.data_rising is not None, c.text
+        tab = next(tg for tg in flop.pins["D"].timing if tg.timing_type == group).tables[
+            "rise_constraint" if c.data_rising else "fall_constraint"]
+        expect = playback.interpolate(tab.index_1, tab.index_2, tab.values, clock_slew, c.data_slew)
+        assert c.constraint == pytest.approx(expect, abs=1e-14), (kind, c.library_time, expect)
+        s = theirs.get(kind)
+        summary(f"counter4 {counter.kind} {'setup' if kind == 'max' else 'hold'} at {c.endpoint}: time, slack "
+                "ours vs shipped", f"{tools.fmt_ps(c.constraint)}, {tools.fmt_ps(c.slack)} vs "
+                f"{tools.fmt_ps(s.constraint if s else None)}, {tools.fmt_ps(s.slack if s else None)}", "reported", True)
+
+
 def test_jaggedpin_check_maps_and_times_the_counter(counter):
     """libcheck.check_libraries on the library with the flop: adder4 and compare4 as before, then the
     counter mapped with dfflibmap and timed, each output's clock-to-Q printed against the shipped

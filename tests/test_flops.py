@@ -136,16 +136,17 @@ def _lib(build, kind):
     return out_dir(build, LIB, CORNER, kind) / f"{FLOP}.lib"
 
 
-def _play(build, lib, kind, work):
+def _play(build, lib, kind, work, **groups):
     return verify.check_library(lib, FLOP, netlist_path(FLOP, kind, build, LIB), LIB, CORNER, work, kind,
-                                log=lambda m: None)
+                                log=lambda m: None, **groups)
 
 
 @pytest.fixture(scope="session")
-def flop_offgrid(flop_build, tmp_path_factory):
-    """The playback of dfxtp_1's own file against its own netlist, per netlist kind."""
-    work = tmp_path_factory.mktemp("flop_verify")
-    return {k: _play(flop_build, _lib(flop_build, k), k, work / k) for k in KINDS}
+def flop_offgrid(flop_build):
+    """The playback of dfxtp_1's own file against its own netlist, per netlist kind, as `make offgrid`
+    wrote it (check.playback.verify_cell: its edge groups and its setup and hold groups)."""
+    make_libs(LIB, CORNER, [FLOP], KINDS)
+    return {k: verify.read_offgrid([FLOP], LIB, CORNER, k, flop_build) for k in KINDS}
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -153,13 +154,19 @@ def test_flop_matches_spice_off_grid(flop_offgrid, gate, kind):
     """dfxtp_1's CLK->Q rising_edge tables, interpolated as OpenSTA does, against ngspice at off-grid
     (clock slew, load) points: every table's worst error within 5%, or within its GAPS.md row."""
     rows = flop_offgrid[kind]
-    assert set(rows.table) == set(TABLES) and (rows.input_edge == "rise").all()
+    edge = rows[rows.timing_type == "rising_edge"]
+    assert set(edge.table) == set(TABLES) and (edge.input_edge == "rise").all()
+    held = rows[rows.timing_type != "rising_edge"]
+    assert set(zip(held.timing_type, held.table)) == {(g, t) for g in ("setup_rising", "hold_rising")
+                                                      for t in ("rise_constraint", "fall_constraint")}
     gate(verify.offgrid_verdicts(rows, CORNER, kind))
 
 
-def _edge_fault(build, work, edit):
+def _edge_fault(build, work, edit, **groups):
+    """The playback of a copy of dfxtp_1's rc file edited on the model (groups: which kinds of group
+    to play back, check.playback.check_library's edges and held)."""
     lib = faults.edit_library(_lib(build, "rc"), work / "fault.lib", FLOP, edit)
-    return _play(build, lib, "rc", work / "play")
+    return _play(build, lib, "rc", work / "play", **groups)
 
 
 def test_fault_verify_rising_edge_to_falling_edge(flop_build, flop_offgrid, gate, tmp_path):
@@ -168,10 +175,27 @@ def test_fault_verify_rising_edge_to_falling_edge(flop_build, flop_offgrid, gate
     no-op (the file read and written back) FAILs the same verdict."""
     good = flop_offgrid["rc"]
     expect = lambda rp, t: rp == "CLK" and t in TABLES      # noqa: E731
-    rows = _edge_fault(flop_build, tmp_path / "fault", lambda m: faults.flip_edge(m, "CLK"))
+    rows = _edge_fault(flop_build, tmp_path / "fault", lambda m: faults.flip_edge(m, "CLK"), held=False)
     verdict = faults.fault_verdict("rising_edge_to_falling_edge (dfxtp_1)", good, rows, expect)
     blank = faults.fault_verdict("rising_edge_to_falling_edge (dfxtp_1), no-op", good,
-                                 _edge_fault(flop_build, tmp_path / "noop", lambda m: m), expect)
+                                 _edge_fault(flop_build, tmp_path / "noop", lambda m: m, held=False), expect)
     assert blank.status == "FAIL", f"a no-op fault passes the check: {blank.detail}"
     assert set(faults.caught(good, rows).table) == set(TABLES)
+    gate([verdict])
+
+
+def test_fault_playback_rise_fall_constraint_swapped(flop_build, flop_offgrid, gate, tmp_path):
+    """dfxtp_1's setup_rising rise_constraint and fall_constraint swapped on D (tests/plant.py:
+    swap_constraints, on a copy of the written file): the +-5 ps playback catches both tables of the
+    setup group and nothing of the hold group or the clock-to-output tables; the no-op FAILs."""
+    good = flop_offgrid["rc"]
+    expect = lambda rp, t: rp == "CLK" and t in ("rise_constraint", "fall_constraint")      # noqa: E731
+    rows = _edge_fault(flop_build, tmp_path / "fault", lambda m: faults.swap_constraints(m, "D", "setup_rising"),
+                       edges=False)
+    verdict = faults.fault_verdict("rise_fall_constraint_swapped (dfxtp_1 setup_rising)", good, rows, expect)
+    blank = faults.fault_verdict("rise_fall_constraint_swapped (dfxtp_1 setup_rising), no-op", good,
+                                 _edge_fault(flop_build, tmp_path / "noop", lambda m: m, edges=False), expect)
+    assert blank.status == "FAIL", f"a no-op fault passes the check: {blank.detail}"
+    hit = faults.caught(good, rows)
+    assert set(zip(hit.timing_type, hit.table)) == {("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint")}
     gate([verdict])

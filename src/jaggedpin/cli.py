@@ -166,6 +166,13 @@ def cmd_netlists(a) -> None:
     print(netlists.write_netlists(_cells(a.cells, a.lib), a.lib, a.corner, Path(a.build), Path(a.reports)))
 
 
+def cmd_constraints(a) -> None:
+    """Setup and hold at 5, 10 and 20% push-out on the flops' shipped grid points: reports/constraints.md."""
+    from .studies import constraints
+    cells = _short(a.cells, a.lib) if a.cells else list(constraints.CELLS)
+    print(constraints.run(cells, a.lib, a.corner, Path(a.build), report_dir(Path(a.reports), a.lib, a.corner)))
+
+
 def cmd_effort(a) -> None:
     """Logical effort (tau, p_inv, g, p), held-out checks, model file and its playback."""
     from .studies import effort
@@ -367,6 +374,10 @@ def main(argv=None) -> int:
     p.add_argument("--out", help="write the fits under this folder (reports in <out>/reports) instead")
     p.add_argument("--jobs", type=int, default=2)
     p.set_defaults(func=cmd_effort)
+    p = sub.add_parser("constraints", help="setup and hold under 5, 10 and 20%% push-out: reports/constraints.md")
+    p.add_argument("cells", nargs="*", help="default: the five flops (studies.constraints.CELLS)")
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_constraints)
     p = sub.add_parser("path", help="the four-stage path: sizing, delays three ways, SDF, SPEF (reports/path.md)")
     p.add_argument("--reports", default="reports")
     p.set_defaults(func=cmd_path)

@@ -60,8 +60,14 @@ WINDOW_REFS = 4
 TMAX = 50e-12                # s: the largest step (ngspice's error control does the rest)
 LOAD_INDEX = 0               # the output's load: this index of its clock-to-output grid's loads
 REFINE = True                # our grid: the shipped one with its midpoints (measured: module docstring)
-TWICE_BELOW = 0.5e-9         # s: the axis's intervals up to here are halved twice (`refine`)
-GUESS_SPAN = 20e-12          # s: a midpoint's first bracket either side of its neighbours' interpolation
+TWICE_BELOW = 0.5e-9         # s: the axis's intervals up to here, and its last, are halved twice (`refine`).
+#                              Measured on dfxtp_1 rc against the +-5 ps playback (check.setup_hold): the
+#                              shipped 3x3 grid misses by up to 10.9 ps, with every midpoint (5x5) by 14 ps
+#                              (clock and data slews between 71 and 500 ps), halving again below 500 ps (7x7)
+#                              by 5.5 ps (data slews between 866 and 1500 ps)
+GUESS_SPAN = (16e-12, 8e-12)  # s: a midpoint's first bracket either side of its neighbours' interpolation,
+#                              at depth 1 and 2 (measured on dfxtp_1 rc: the 3x3 grid's interpolation misses
+#                              its midpoints by up to 14 ps, the 5x5 grid's by up to 5.5 ps)
 GROUPS = ("setup_rising", "hold_rising")
 TABLE = {True: "rise_constraint", False: "fall_constraint"}
 
@@ -85,7 +91,7 @@ class ConstraintSpec:
     slew: float            # the clock's transition
     data_slew: float
     load: float            # on the output
-    shipped_point: bool    # on the shipped grid (searched first, over the whole span)
+    depth: int             # 0: on the shipped grid (searched over the whole span); 1: on its midpoints; 2: the rest
     pre_slew: float        # the preload's clock slew (the grid's first)
     offset: float = 0.0
     settle: float = PRELOAD
@@ -167,9 +173,9 @@ class Constraint:
                     level = b.next_value(out, {pin: captured})
                     for i, cs in enumerate(slews):
                         for j, ds in enumerate(dslews):
-                            on_grid = _on(cs, grid[0]) and _on(ds, grid[1])
+                            depth = max(_depth(cs, grid[0]), _depth(ds, grid[1]))
                             specs.append(ConstraintSpec(arc, si, group, pin, b.clock, out, rising, captured, level,
-                                                        i, j, cs, ds, load, on_grid, slews[0]))
+                                                        i, j, cs, ds, load, depth, slews[0]))
         ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {len(specs)} setup and hold searches")
         return Plan(specs, {"grids": grids})
 
@@ -235,7 +241,7 @@ class Constraint:
                 "table": TABLE[s.data_rising], "arc": s.arc, "state": s.state, "i_slew": s.i_slew,
                 "i_load": s.i_load, "slew": s.slew, "data_slew": s.data_slew, "load": s.load,
                 "offset": s.offset, "reference": s.reference, "rounds": s.rounds, "runs": s.runs,
-                "found": json.dumps({f"{k:g}": v for k, v in s.found.items()}), "shipped_point": s.shipped_point}
+                "found": json.dumps({f"{k:g}": v for k, v in s.found.items()}), "depth": s.depth}
 
     # --- the searches ------------------------------------------------------------------------
 
@@ -303,18 +309,27 @@ def search(ctx, specs: list[ConstraintSpec], runs, criteria=(PUSH_OUT_PCT,)) -> 
     for s in specs:
         s.window = max(WINDOW, 5e-9)
     end = {id(s): ends(ctx.header, s) for s in specs}
-    ref = runs([dataclasses.replace(s, offset=end[id(s)][0]) for s in specs], "constraint_reference")
-    bad = [s for s, m in zip(specs, ref) if not np.isfinite(m["delay"])]
+    # one reference per (group, data edge, clock slew): the data settled SPAN and more before the clock
+    # edge, at the grid's largest data slew (the longest edge, so every point's data settles as early)
+    firsts = {}
+    for s in specs:
+        key = (s.arc, s.state, s.slew)
+        if key not in firsts or s.data_slew > firsts[key].data_slew:
+            firsts[key] = s
+    keys = list(firsts)
+    ref = runs([dataclasses.replace(firsts[k], offset=end[id(firsts[k])][0]) for k in keys], "constraint_reference")
+    bad = [firsts[k] for k, m in zip(keys, ref) if not np.isfinite(m["delay"])]
     if bad:
         raise CharacterizeError(f"{bad[0].label(ctx.cell)}: the output does not capture the data "
                                 f"{end[id(bad[0])][0]:.3g} s from the clock edge ({len(bad)} reference points)")
+    delay = {k: m["delay"] for k, m in zip(keys, ref)}
     levels = {}
-    for s, m in zip(specs, ref):
-        s.reference = m["delay"]
+    for s in specs:
+        s.reference = delay[(s.arc, s.state, s.slew)]
         s.window = max(WINDOW, WINDOW_REFS * s.reference)
         levels[id(s)] = Levels(criteria, *end[id(s)], RESOLUTION)
         levels[id(s)].add(end[id(s)][0], 0.0)
-        s.runs = 1
+        s.runs = int(firsts[(s.arc, s.state, s.slew)] is s)
 
     def add(todo, name):
         res = runs([dataclasses.replace(s, offset=x) for s, x in todo], name)
@@ -333,22 +348,24 @@ def search(ctx, specs: list[ConstraintSpec], runs, criteria=(PUSH_OUT_PCT,)) -> 
         if any(levels[id(s)].next_points() for s in group):
             raise CharacterizeError(f"{ctx.cell}: setup/hold searches not within {RESOLUTION:.3g} s in {ROUNDS} rounds")
 
-    first = [s for s in specs if s.shipped_point]
-    later = [s for s in specs if not s.shipped_point]
+    first = [s for s in specs if s.depth == 0]
     add([(s, end[id(s)][1]) for s in first], "constraint_fail_end")
     for s in first:
         if levels[id(s)].runs[-1][1] <= max(criteria):
             raise CharacterizeError(f"{s.label(ctx.cell)}: the output still captures at {end[id(s)][1]:.3g} s "
                                     "(no failing end)")
     bisect(first, "constraint")
-    if later:
-        found = {(s.arc, s.state, s.slew, s.data_slew): levels[id(s)].bracket(PUSH_OUT_PCT)[0] for s in first}
+    for depth in range(1, max(s.depth for s in specs) + 1):
+        done = [s for s in specs if s.depth < depth]
+        later = [s for s in specs if s.depth == depth]
+        found = {(s.arc, s.state, s.slew, s.data_slew): levels[id(s)].bracket(PUSH_OUT_PCT)[0] for s in done}
         guess = {id(s): _neighbours(found, s) for s in later}
-        add([(s, guess[id(s)] + d) for s in later for d in (-GUESS_SPAN, GUESS_SPAN)], "constraint_guess")
+        span = GUESS_SPAN[min(depth, len(GUESS_SPAN)) - 1]
+        add([(s, guess[id(s)] + d) for s in later for d in (-span, span)], f"constraint_guess{depth}")
         far = [(s, end[id(s)][1]) for s in later if all(f <= max(criteria) for _, f in levels[id(s)].runs)]
         if far:
-            add(far, "constraint_guess_fail_end")
-        bisect(later, "constraint_midpoints")
+            add(far, f"constraint_guess{depth}_fail_end")
+        bisect(later, f"constraint_depth{depth}")
     for s in specs:
         lv = levels[id(s)]
         lv.check_monotone(s.label(ctx.cell))
@@ -382,9 +399,17 @@ def with_midpoints(axis, below: float = np.inf) -> list[float]:
 
 
 def refine(axis) -> list[float]:
-    """Our constraint axis: the shipped one with every interval's midpoint, and the midpoints again
-    up to TWICE_BELOW (3 points -> 7 for the shipped 10, 500, 1500 ps: module docstring)."""
-    return with_midpoints(with_midpoints(axis), TWICE_BELOW)
+    """Our constraint axis: the shipped one with every interval's midpoint, then the midpoints again of
+    the intervals up to TWICE_BELOW and of the last one (3 points -> 8 for the shipped 10, 500, 1500 ps:
+    10, 27, 71, 188, 500, 866, 1140, 1500)."""
+    once = with_midpoints(axis)
+    last = float(np.sqrt(once[-2] * once[-1]))
+    return sorted(with_midpoints(once, TWICE_BELOW) + [last])
+
+
+def _depth(x: float, axis) -> int:
+    """0 for a value of the shipped axis, 1 for one of its midpoints, 2 for the rest."""
+    return 0 if _on(x, axis) else 1 if _on(x, with_midpoints(axis)) else 2
 
 
 def _on(x: float, axis) -> bool:

@@ -18,7 +18,7 @@ from ..errors import JaggedpinError
 from ..model import Cell, Table, load
 from ..model import function as fn
 
-COLUMNS = ["corner", "cell", "pin", "related_pin", "timing_sense", "table", "netlist", "n_points",
+COLUMNS = ["corner", "cell", "pin", "related_pin", "timing_sense", "timing_type", "table", "netlist", "n_points",
            "median_abs_err_pct", "p90_abs_err_pct", "max_abs_err_pct", "median_signed_err_pct"]
 PIN_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
@@ -96,7 +96,7 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
                 # was run for the comparison (characterize.grids.liberty_grids)
                 tab = tg.compare_tables.get(name, tab)
                 base = {"pin": pin_name, "related_pin": tg.related_pin, "timing_sense": tg.timing_sense,
-                        "when": tg.when or "", "table": name}
+                        "when": tg.when or "", "table": name, "timing_type": tg.timing_type or ""}
                 rows += _table_rows(tab, st.tables[name], f"{what} {name}", base)
         for pg in pin.internal_power:
             what = f"{model.name} {pin_name} internal_power {pg.related_pin or ''}"
@@ -116,8 +116,9 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
         rows.append({"pin": "", "related_pin": "", "timing_sense": "", "when": "", "table": "cell_leakage_power",
                      "i_slew": 0, "i_load": 0, "slew": np.nan, "load": np.nan,
                      "ours": model.cell_leakage_power, "shipped": shipped.cell_leakage_power})
-    df = pd.DataFrame(rows, columns=["pin", "related_pin", "timing_sense", "when", "table", "i_slew", "i_load",
+    df = pd.DataFrame(rows, columns=["pin", "related_pin", "timing_sense", "timing_type", "when", "table", "i_slew", "i_load",
                                      "slew", "load", "ours", "shipped"])
+    df["timing_type"] = df["timing_type"].fillna("")
     df["err_pct"] = (df.ours - df.shipped) / df.shipped.abs() * 100.0
     return df
 
@@ -170,7 +171,7 @@ def positions(shipped_axis, our_axis, what: str) -> list[int]:
 
 def summarize(points: pd.DataFrame) -> pd.DataFrame:
     """One row per (cell, pin, related_pin, timing_sense, table, netlist)."""
-    keys = ["corner", "cell", "pin", "related_pin", "timing_sense", "table", "netlist"]
+    keys = ["corner", "cell", "pin", "related_pin", "timing_sense", "timing_type", "table", "netlist"]
     out = []
     for key, g in points.groupby(keys, sort=False, dropna=False):
         e = g.err_pct.to_numpy()

@@ -83,6 +83,21 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
         log(f"OpenSTA {shipped_lib.name} {design.name} (the shipped reference): FAIL")
         for p in reference[:10]:
             log(f"  {p}")
+    # setup and hold at the registers' data pins, from our tables and from the shipped ones
+    mine, mine_problems = tools.sta_register_checks([path], y.netlist, design.name, design.sdc,
+                                                    work / f"sta_{design.name}_checks")
+    theirs, _ = tools.sta_register_checks([shipped_lib], y.netlist, design.name, design.sdc,
+                                          work / f"sta_{design.name}_checks_shipped")
+    for kind_, name in (("max", "setup"), ("min", "hold")):
+        a, b = mine.get(kind_), theirs.get(kind_)
+        if a is None or a.library_time is None or a.slack is None or mine_problems:
+            ok = False
+            log(f"  {name}: FAIL, OpenSTA reports no library {name} time or slack at a register's data pin on "
+                f"{path.name}{': ' + '; '.join(mine_problems[:3]) if mine_problems else ''}")
+            continue
+        log(f"  {name} at {a.endpoint}: {name} time {tools.fmt_ps(a.constraint)} ours, "
+            f"{tools.fmt_ps(b.constraint) if b and b.constraint is not None else 'none'} shipped; slack "
+            f"{tools.fmt_ps(a.slack)} ours, {tools.fmt_ps(b.slack) if b and b.slack is not None else 'none'} shipped")
     rows = tools.clock_to_q_rows(ours, shipped, flops)
     for r in rows:
         log(f"  {r.port} {r.edge}: clock-to-Q {tools.fmt_ps(r.ours)} ours, {tools.fmt_ps(r.shipped)} shipped "

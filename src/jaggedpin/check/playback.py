@@ -26,7 +26,7 @@ from ..arcs.combinational import KIND as COMBINATIONAL
 from ..arcs.combinational import TABLE_OF as TABLE
 from ..arcs.combinational import PointSpec, point_ramp, probe_setting
 from ..characterize.ports import CellPorts, cell_ports
-from ..characterize.runner import Context, run
+from ..characterize.runner import Context, Stats, run
 from ..liberty.read import read_library
 from ..errors import JaggedpinError
 from ..model import Cell
@@ -128,7 +128,8 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
 
 
 def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: str, workdir: Path,
-                  kind: str = "rc", slew_pick=None, load_pick=None, log=print) -> pd.DataFrame:
+                  kind: str = "rc", slew_pick=None, load_pick=None, log=print, held: bool = True,
+                  edges: bool = True) -> pd.DataFrame:
     """One row per (timing group, table, off-grid point): the file's value, ngspice's, the error.
 
     The points are fixed by a rule, the same on every run: on each axis of a group's first table, the
@@ -136,7 +137,9 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
     evenly (`spread`: the first and the last interval always among them, so every point is off both
     grids, and one lies in the last interval of each axis); every slew with every load, for each
     input edge and each side state the file's function says sensitises the group.  slew_pick and
-    load_pick choose other midpoints by their interval's index."""
+    load_pick choose other midpoints by their interval's index.  A flip-flop's edge groups (edges) and
+    its setup and hold groups (held, check.setup_hold) are both played back unless one is turned off
+    (a test that edits only one kind of group)."""
     header = kit.header(lib, corner)       # simulation conditions: the corner's, not the file's
     _, models = read_library(lib_path)
     model = next((m for m in models if m.name == cell), None)
@@ -145,13 +148,17 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
     cp = cell_ports(cell, netlist, header)
     ctx = Context(cp, header, netlist, kind, Path(workdir), log, lib, corner)
     if model.sequential:
-        specs, groups = clock_specs(model, cp, header, slew_pick, load_pick)
-        rows, stats = run(ctx, clock_edges.KIND, specs, record_failures=True)
-        ctx.ff = SimpleNamespace(data=tuple(p for p in cp.inputs if p != clock_edges.clock_pin(model)))
-        held = setup_hold.rows(ctx, model, lambda o, d: clock_edges.after_edge(model, o, d), interpolate, midpoints,
-                               stats, slew_pick, load_pick)
-        return pd.concat([clock_rows(cell, groups, rows), held], ignore_index=True) if len(held) else \
-            clock_rows(cell, groups, rows)
+        frames, stats = [], Stats()
+        if edges:
+            specs, groups = clock_specs(model, cp, header, slew_pick, load_pick)
+            rows, stats = run(ctx, clock_edges.KIND, specs, record_failures=True, stats=stats)
+            frames.append(clock_rows(cell, groups, rows))
+        if held:
+            ctx.ff = SimpleNamespace(data=tuple(p for p in cp.inputs if p != clock_edges.clock_pin(model)))
+            frames.append(setup_hold.rows(ctx, model, lambda o, d: clock_edges.after_edge(model, o, d), interpolate,
+                                          midpoints, spread, stats, slew_pick, load_pick))
+        frames = [f for f in frames if len(f)]
+        return pd.concat(frames, ignore_index=True) if frames else pd.DataFrame()
     specs, groups = specs_for(model, cp, slew_pick, load_pick)
     for s in specs:
         s.setting = probe_setting(point_ramp(header, s))

@@ -7,8 +7,9 @@ with the data moved to L - TOLERANCE and L + TOLERANCE: the first must fail the 
 second pass it (arcs.constraint: push-out of the clock-to-output delay over its reference at most
 PUSH_OUT_PCT, the output keeping the captured level).  The boundary is then narrowed by bisection to
 RESOLUTION inside whichever bracket the two runs give (the search's whole span, arcs.constraint.ends,
-when they do not bracket it), and the row holds ngspice's boundary B and L - B in ps: |L - B| under
-TOLERANCE is the +-5 ps test passing.  The runs use the constraint kind's own stimulus and
+when they do not bracket it), and the row holds ngspice's boundary B (the final bracket's midpoint)
+and L - B in ps: |L - B| under TOLERANCE is the +-5 ps test passing (both runs are among the
+bracket's, so B lies on the side of each that its run shows).  The runs use the constraint kind's own stimulus and
 measurement (arcs.constraint), so this is a check of the tables and their interpolation, not an
 independent simulation.
 """
@@ -24,6 +25,7 @@ from ..characterize.runner import simulate as run_session
 from ..wave.search import Levels
 
 TOLERANCE = 5e-12        # s: the specification's +-5 ps
+POINTS = 3               # off-grid values per axis (intervals spread as check.playback.spread): 9 per table
 RESOLUTION = 1e-12       # s: ngspice's boundary to within this
 ROUNDS = 14
 GROUPS = kind.GROUPS
@@ -34,7 +36,7 @@ def constraint_groups(model) -> list[tuple[str, object]]:
     return [(p, tg) for p, pin in model.pins.items() for tg in pin.timing if tg.timing_type in GROUPS]
 
 
-def rows(ctx, model, next_value, interpolate, midpoints, stats, slew_pick=None, load_pick=None) -> pd.DataFrame:
+def rows(ctx, model, next_value, interpolate, midpoints, spread, stats, slew_pick=None, load_pick=None) -> pd.DataFrame:
     """One row per (group, table, off-grid point): the file's value, ngspice's boundary, L - B (ps).
     next_value(output, data): the output's level after a clock edge, from the file's ff group."""
     specs, meta = [], []
@@ -46,14 +48,15 @@ def rows(ctx, model, next_value, interpolate, midpoints, stats, slew_pick=None, 
             tab = tg.tables.get(name)
             if tab is None:
                 continue
-            slews, dslews = midpoints(tab.index_1, slew_pick), midpoints(tab.index_2, load_pick)
+            slews = midpoints(tab.index_1, slew_pick or spread(len(tab.index_1) - 1, POINTS))
+            dslews = midpoints(tab.index_2, load_pick or spread(len(tab.index_2) - 1, POINTS))
             captured = int(rising) if tg.timing_type == "setup_rising" else int(not rising)
             for i, cs in enumerate(slews):
                 for j, ds in enumerate(dslews):
                     value = interpolate(tab.index_1, tab.index_2, tab.values, cs, ds)
                     specs.append(kind.ConstraintSpec(len(specs), int(not rising), tg.timing_type, pin, tg.related_pin,
                                                      out, rising, captured, next_value(out, {pin: captured}),
-                                                     i, j, cs, ds, load, False, tab.index_1[0], offset=value))
+                                                     i, j, cs, ds, load, 0, tab.index_1[0], offset=value))
                     meta.append({"cell": model.name, "pin": pin, "related_pin": tg.related_pin, "timing_sense": "",
                                  "timing_type": tg.timing_type, "table": name,
                                  "input_edge": "rise" if rising else "fall", "slew": cs, "load": ds, "liberty": value})
@@ -102,8 +105,8 @@ def rows(ctx, model, next_value, interpolate, midpoints, stats, slew_pick=None, 
         else:
             levels[n].check_monotone(s.label(ctx.cell))
             p, f = levels[n].bracket(kind.PUSH_OUT_PCT)
-            boundary = p
-            err = (s.offset - boundary) * 1e12
+            boundary = 0.5 * (p + f)     # the runs at L +- 5 ps are among the bracket's: |L - B| < 5 ps
+            err = (s.offset - boundary) * 1e12   # exactly when L - 5 ps fails and L + 5 ps passes
         out.append({**row, "spice": boundary, "err_pct": np.nan, "err_ps": err,
                     "minus_5ps_fails": not pm.get(-TOLERANCE, np.inf) <= kind.PUSH_OUT_PCT if pm else False,
                     "plus_5ps_passes": pm.get(TOLERANCE, np.inf) <= kind.PUSH_OUT_PCT if pm else False,

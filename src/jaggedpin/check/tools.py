@@ -420,6 +420,65 @@ def sta_registers(lib_files: list[Path], netlist: Path, top: str, sdc: Path, wor
     return RegisterTiming(register_paths(out), NO_REGISTERS not in out.splitlines(), problems(out), out)
 
 
+@dataclass
+class RegisterCheck:
+    """The worst setup (max) or hold (min) check at a register's data pin: the library's setup or hold
+    time OpenSTA took from the capturing flop's table, the slack, the data pin's slew and the endpoint
+    (seconds); None where the report has no such line."""
+    kind: str
+    endpoint: str = ""
+    library_time: float | None = None
+    slack: float | None = None
+    data_slew: float | None = None
+    data_rising: bool | None = None
+    text: str = ""
+
+    @property
+    def constraint(self) -> float | None:
+        """The setup or hold time itself: OpenSTA prints the setup time as a negative delay (the data
+        is required that long before the edge) and the hold time as a positive one."""
+        if self.library_time is None:
+            return None
+        return -self.library_time if self.kind == "max" else self.library_time
+
+
+_CHECK_NAME = {"max": "setup", "min": "hold"}
+
+
+def register_checks(out: str) -> dict[str, RegisterCheck]:
+    """report_register_checks' blocks of an OpenSTA output, by kind (max: setup, min: hold)."""
+    found = {}
+    parts = re.split(r"^jaggedpin-check (max|min)$", out, flags=re.MULTILINE)
+    for kind, block in zip(parts[1::2], parts[2::2]):
+        c = RegisterCheck(kind, text=block)
+        end = re.search(r"^Endpoint: (\S+)", block, re.MULTILINE)
+        lib = re.search(rf"^\s*([-\d.]+)\s+[-\d.]+\s+library {_CHECK_NAME[kind]} time", block, re.MULTILINE)
+        slack = re.search(r"^\s*([-\d.]+)\s+slack \((MET|VIOLATED)\)", block, re.MULTILINE)
+        if end:
+            c.endpoint = end.group(1)
+            pin = re.search(rf"^\s*([-\d.]+)\s+[-\d.]+\s+[-\d.]+\s+([\^v])\s+{re.escape(c.endpoint)}\s", block,
+                            re.MULTILINE)
+            c.data_slew = float(pin.group(1)) * NS if pin else None
+            c.data_rising = (pin.group(2) == "^") if pin else None
+        c.library_time = float(lib.group(1)) * NS if lib else None
+        c.slack = float(slack.group(1)) * NS if slack else None
+        found[kind] = c
+    return found
+
+
+def sta_register_checks(lib_files: list[Path], netlist: Path, top: str, sdc: Path, workdir: Path
+                        ) -> tuple[dict[str, RegisterCheck], list[str]]:
+    """A mapped registered design in OpenSTA with its SDC: the worst setup and hold checks at its
+    registers' data pins (register_checks), and the run's Warning/Error lines."""
+    script = sta_script(
+        f"jaggedpin::read_design -liberty {tcl_list(Path(p).resolve() for p in lib_files)} "
+        f"-verilog {Path(netlist).resolve()} -top {top}",
+        f"read_sdc {{{Path(sdc).resolve()}}}",
+        "jaggedpin::report_register_checks")
+    out = run_sta(script, workdir)
+    return register_checks(out), problems(out)
+
+
 def clock_to_q(path: RegisterPath, flops: dict[str, Flop]) -> ClockToQ | None:
     """The path's clock-to-Q stage: its first point on a flop's clock pin and the next point, an
     output of the same instance; None when the path has none."""

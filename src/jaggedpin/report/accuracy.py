@@ -80,6 +80,51 @@ def edge_verdicts(points: pd.DataFrame, left: list[gaps.LeftOut] | None = None,
     return out
 
 
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+def constraint_id(corner: str, cell: str, kind: str, timing_type: str, edge: str) -> str:
+    """The GAPS.md id of a setup or hold table's figure against the shipped one."""
+    return f"constraint/{corner}/{cell}/{kind}/{timing_type}/{edge}"
+
+
+def constraint_summary(points: pd.DataFrame) -> pd.DataFrame:
+    """Per (corner, cell, netlist, group, data edge): each point's |error| against its allowance (10% of
+    the shipped value, or 10 ps where the shipped value is under 100 ps in magnitude: setup and hold
+    cross zero), and the median of that ratio in % (bounds.CONSTRAINT: 100%), with the median |error|
+    in ps and the signed median."""
+    p = points[points.table.isin(CONSTRAINT_TABLES)]
+    out = []
+    for (corner, cell, kind, group, table), g in p.groupby(["corner", "cell", "netlist", "timing_type", "table"]):
+        err = (g.ours - g.shipped).to_numpy()
+        allowance = np.where(g.shipped.abs() >= bounds.CONSTRAINT_SMALL, bounds.CONSTRAINT_SHARE * g.shipped.abs(),
+                             bounds.CONSTRAINT_FLOOR)
+        out.append({"corner": corner, "cell": cell, "netlist": kind, "timing_type": group,
+                    "edge": compare.edge_of(table), "n_points": len(g),
+                    "median_of_allowance_pct": float(np.median(np.abs(err) / allowance)) * 100,
+                    "median_abs_err_ps": float(np.median(np.abs(err))) * 1e12,
+                    "median_signed_err_ps": float(np.median(err)) * 1e12})
+    return pd.DataFrame(out)
+
+
+def constraint_verdicts(points: pd.DataFrame, left: list[gaps.LeftOut] | None = None,
+                        margin: float | None = None) -> list[bounds.Verdict]:
+    """The setup and hold gate of each model against the kit's tables: per group and data edge, the
+    median over the shipped points of |error| / allowance at most 100% (constraint_summary; a gate of
+    the model: report.bounds.judge_model).  A model without setup or hold tables has none."""
+    out = []
+    for r in constraint_summary(points).itertuples():
+        lib, cell = r.cell.split("__")[0], r.cell.split("__")[-1]
+        out.append(bounds.judge_model(gaps.model_id(lib, r.corner, r.netlist, cell), f"constraint/{r.timing_type}/{r.edge}",
+                                      constraint_id(r.corner, r.cell, r.netlist, r.timing_type, r.edge),
+                                      f"vs shipped {lib.split('_')[-1]} {r.corner} {cell} {r.netlist} {r.timing_type} "
+                                      f"{r.edge}_constraint", r.median_of_allowance_pct, bounds.CONSTRAINT,
+                                      detail=f"median |error| {r.median_abs_err_ps:.1f} ps, signed "
+                                             f"{r.median_signed_err_ps:+.1f} ps, {r.n_points} points",
+                                      left=left, margin=margin))
+    return out
+
+
 def pincap_id(corner: str, lib: str, kind: str, which: str) -> str:
     """The GAPS.md id of a pin-capacitance figure: which is "median" or "<cell short name>/<pin>"."""
     return f"pincap/{corner}/{lib}/{kind}/{which}"

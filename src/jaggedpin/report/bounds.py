@@ -59,6 +59,11 @@ OFFGRID = Bound(5.0)
 # The specification: a setup or hold table at off-grid points, the data moved to the file's value minus
 # 5 ps fails the criterion in ngspice and plus 5 ps passes it: |file - ngspice's boundary| under 5 ps.
 OFFGRID_CONSTRAINT = Bound(5.0, "ps")
+# The specification: a setup or hold table against the shipped one, per cell, table and edge: median
+# |error| at most 10% of the shipped value, or 10 ps where the shipped value is under 100 ps in
+# magnitude; judged as the median of each point's |error| over its allowance, in % (at most 100%).
+CONSTRAINT = Bound(100.0)
+CONSTRAINT_SHARE, CONSTRAINT_FLOOR, CONSTRAINT_SMALL = 0.10, 10e-12, 100e-12
 # The specification: OpenSTA on our Liberty against whole-path ngspice, over chains of cells (worst and
 # median).
 CHAINS = {"worst": Bound(5.0), "median": Bound(2.0)}

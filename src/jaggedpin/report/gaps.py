@@ -31,7 +31,7 @@ COLUMNS = ("id", "figure", "bound", "measured", "reason", "owner")
 STATUS = {"characterise": "failed", "notbuilt": "not built", "notrun": "not run"}
 # ids of accuracy figures (against the kit's tables, against direct ngspice at points no table saw,
 # timed paths and a timed design's clock-to-Q): never a row of the figures table
-ACCURACY_KINDS = ("accuracy", "offgrid", "pincap", "chains", "pincap-chains", "path", "effort")
+ACCURACY_KINDS = ("accuracy", "offgrid", "pincap", "chains", "pincap-chains", "path", "effort", "constraint")
 _CLOCK_TO_Q = re.compile(r"^tools/opensta/.*/clk-to-q-(rise|fall)$")
 UNITS = ("%", "ps", "fF")
 _NUMBER = re.compile(r"^\s*([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*(" + "|".join(map(re.escape, UNITS)) + r")(?=\W|$)")
@@ -152,7 +152,8 @@ KINDS = ("rc", "plain")          # the netlist kinds a written library is made o
 GATE_FORMS = {"accuracy": re.compile(r"^accuracy/(rise|fall)$"),
               "offgrid": re.compile(r"^offgrid/[^/\s>]+->[^/\s]+/[a-z_]*/[a-z_]+$"),
               "pincap": re.compile(r"^pincap/[A-Za-z0-9_]+$"),
-              "clk-to-q": re.compile(r"^clk-to-q/[A-Za-z0-9_]+/(rise|fall)$")}
+              "clk-to-q": re.compile(r"^clk-to-q/[A-Za-z0-9_]+/(rise|fall)$"),
+              "constraint": re.compile(r"^constraint/(setup|hold)_rising/(rise|fall)$")}
 _MISS = re.compile(r"^(?P<gate>\S+) (?P<value>[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)(?P<unit>%|ps|fF)"
                    r"(?: \((?P<note>[^)]*)\))? > (?P<bound>\d+(?:\.\d+)?)(?P<bunit>%|ps|fF)$")
 _HEADING = re.compile(r"^##\s+" + re.escape(LEFT_OUT) + r"\s*$", re.MULTILINE)

@@ -20,7 +20,7 @@ from . import accuracy, bounds, gaps
 from .format import md_table
 
 # the gates `jaggedpin compare` judges, by the first part of their name (gaps.GATE_FORMS)
-COMPARED = ("accuracy", "pincap", "offgrid")
+COMPARED = ("accuracy", "pincap", "offgrid", "constraint")
 
 
 def read_offgrid(cells: list[str], lib: str, corner: str, kinds: list[str], build: Path) -> dict[str, pd.DataFrame]:
@@ -38,6 +38,7 @@ def model_verdicts(points: pd.DataFrame, offgrid: dict[str, pd.DataFrame], corne
     if not kinds:
         raise bounds.GateError(f"{corner}: no point of a bounded netlist kind ({', '.join(bounds.ACCURACY)})")
     out = accuracy.edge_verdicts(points[points.netlist.isin(kinds)], left, margin)
+    out += accuracy.constraint_verdicts(points[points.netlist.isin(kinds)], left, margin)
     if "rc" in kinds:
         out += accuracy.pincap_verdicts(points, "rc", left, margin, median=median)
     for k in kinds:

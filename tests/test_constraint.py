@@ -1,0 +1,181 @@
+"""Setup and hold (arcs/constraint.py, check/setup_hold.py, report.accuracy.constraint_verdicts): the
+search on a known boundary, the run's schedule against its own waveforms, the grid, and each gate
+just past and just inside its bound on both sides (no build needed; `-k constraint`).
+
+References: hand-made monotone push-out curves with a known boundary (the search must find it within
+its resolution, in both directions); the kit's header for the thresholds; the specification's bounds.
+"""
+from __future__ import annotations
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from jaggedpin import kit
+from jaggedpin.arcs import constraint
+from jaggedpin.check import playback
+from jaggedpin.report import accuracy, bounds
+from jaggedpin.wave import search
+
+LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
+CELL = f"{LIB}__dfxtp_1"
+EPS = 0.1
+
+
+# --- the search -----------------------------------------------------------------------------------
+
+def _push(boundary: float, passing_above: bool):
+    """A push-out curve (%) that is 0 far on the passing side, rises through 10% at `boundary`."""
+    def f(x):
+        d = (x - boundary) if passing_above else (boundary - x)
+        return 10.0 * np.exp(-d / 50e-12)
+    return f
+
+
+@pytest.mark.parametrize("passing_above", [True, False], ids=["passing-above", "passing-below"])
+def test_levels_find_each_criterion(passing_above):
+    """Levels on a curve through 10% at 123.4 ps (and 5%, 20% either side): every criterion's bracket
+    ends within the resolution around its own boundary, its passing end on the passing side."""
+    b = 123.4e-12
+    f = _push(b, passing_above)
+    ends = (2e-9, -2e-9) if passing_above else (-2e-9, 2e-9)
+    lv = search.Levels((5.0, 10.0, 20.0), *ends, 1e-12)
+    lv.add(ends[0], f(ends[0]))
+    lv.add(ends[1], f(ends[1]))
+    for _ in range(40):
+        xs = lv.next_points()
+        if not xs:
+            break
+        for x in xs:
+            lv.add(x, f(x))
+    assert lv.next_points() == []
+    lv.check_monotone()
+    sign = 1 if passing_above else -1
+    for c in (5.0, 10.0, 20.0):
+        true = b - sign * 50e-12 * np.log(c / 10.0)
+        p, q = lv.bracket(c)
+        assert abs(p - q) <= 1e-12 and sign * (p - true) >= 0 and abs(p - true) <= 1e-12, (c, p, q, true)
+
+
+def test_levels_refuse_non_monotone_and_one_sided():
+    """A run that passes beyond one that fails is an error; so is a bracket with no failing run."""
+    lv = search.Levels((10.0,), 1e-9, -1e-9, 1e-12)
+    lv.add(1e-9, 0.0)
+    with pytest.raises(search.SearchError, match="no failing run"):
+        lv.bracket(10.0)
+    lv.add(-1e-9, np.inf)
+    lv.add(0.0, 50.0)
+    lv.add(-0.5e-9, 1.0)
+    with pytest.raises(search.SearchError, match="non-monotone"):
+        lv.check_monotone("case")
+
+
+# --- the run --------------------------------------------------------------------------------------
+
+def _spec(group="setup_rising", rising=True, offset=100e-12, slew=0.5e-9, data_slew=1.5e-9):
+    captured = int(rising) if group == "setup_rising" else int(not rising)
+    return constraint.ConstraintSpec(0, 0, group, "D", "CLK", "Q", rising, captured, captured, 0, 0, slew, data_slew,
+                                     1e-15, 0, 0.01e-9, offset=offset)
+
+
+@pytest.mark.parametrize("group", constraint.GROUPS)
+@pytest.mark.parametrize("rising", [True, False], ids=["data-rise", "data-fall"])
+def test_schedule_puts_the_data_edge_at_the_offset(group, rising):
+    """The constrained data edge's 50% crossing sits `offset` before (setup) or after (hold) the clock's,
+    for a positive and a negative offset; the data's other edges and the preload end before it."""
+    header = kit.header(LIB, CORNER)
+    for offset in (150e-12, -80e-12):
+        s = _spec(group, rising, offset)
+        sc = constraint.schedule(header, s)
+        d50 = sc.data + sc.dramp * header.input_threshold_pct_rise / 100
+        assert (sc.c50 - d50 if group == "setup_rising" else d50 - sc.c50) == pytest.approx(offset, abs=1e-15)
+        assert sc.data >= sc.early + constraint.ramp_for(header, s.data_slew, not rising) and sc.early >= sc.fall + sc.pre
+        passing, failing = constraint.ends(header, s)
+        assert passing == -failing and passing > sc.dramp / 2
+
+
+def test_refined_axis():
+    """The shipped axis (10, 500, 1500 ps) with its midpoints, and those below 500 ps and the last
+    interval halved again: 8 points, the shipped ones among them (the comparison reads them)."""
+    axis = np.array(constraint.refine([10e-12, 500e-12, 1500e-12])) * 1e12
+    m = np.sqrt(10 * 500)
+    assert np.allclose(axis, [10, np.sqrt(10 * m), m, np.sqrt(m * 500), 500, np.sqrt(500 * 1500),
+                              np.sqrt(np.sqrt(500 * 1500) * 1500), 1500])
+
+
+def test_guess_is_bilinear():
+    """A midpoint's first guess from the points found around it is exact on a + b x + c y + d x y."""
+    f = lambda x, y: 3e-12 + 0.2 * x - 0.1 * y + 1e8 * x * y   # noqa: E731
+    xs, ys = [10e-12, 500e-12, 1500e-12], [10e-12, 500e-12, 1500e-12]
+    found = {(0, 0, x, y): f(x, y) for x in xs for y in ys}
+    for x, y in ((70e-12, 900e-12), (1400e-12, 20e-12)):     # off the grid on both axes, the last interval too
+        s = _spec(slew=x, data_slew=y)
+        assert constraint._neighbours(found, s) == pytest.approx(f(x, y), rel=1e-9)
+
+
+# --- the gate against the shipped tables ---------------------------------------------------------------
+
+def _points(shipped_ps: list[float], ours_ps: list[float], group="setup_rising", table="rise_constraint"):
+    return pd.DataFrame({"corner": CORNER, "cell": CELL, "netlist": "rc", "timing_type": group, "table": table,
+                         "shipped": np.array(shipped_ps) * 1e-12, "ours": np.array(ours_ps) * 1e-12})
+
+
+@pytest.mark.parametrize("shipped,delta,expected", [
+    pytest.param(200.0, 20.0 - 0.02, "pass", id="constraint-10%-of-200ps-just-inside-passes"),
+    pytest.param(200.0, 20.0 + 0.02, "FAIL", id="constraint-10%-of-200ps-just-past-fails"),
+    pytest.param(200.0, -20.0 - 0.02, "FAIL", id="constraint-10%-of-200ps-just-past-below-fails"),
+    pytest.param(-300.0, 30.0 - 0.03, "pass", id="constraint-10%-of-negative-300ps-inside-passes"),
+    pytest.param(-300.0, -30.0 - 0.03, "FAIL", id="constraint-10%-of-negative-300ps-past-fails"),
+    pytest.param(50.0, 10.0 - 0.01, "pass", id="constraint-10ps-under-100ps-just-inside-passes"),
+    pytest.param(50.0, 10.0 + 0.01, "FAIL", id="constraint-10ps-under-100ps-just-past-fails"),
+    pytest.param(-50.0, -10.0 - 0.01, "FAIL", id="constraint-10ps-under-100ps-below-just-past-fails"),
+])
+def test_constraint_gate(shipped, delta, expected):
+    """median |error| over its allowance: 10% of the shipped value, or 10 ps under 100 ps in magnitude."""
+    pts = _points([shipped] * 3, [shipped + delta] * 3)
+    v = accuracy.constraint_verdicts(pts, left=[], margin=0.05)
+    assert [x.status for x in v] == [expected], [x.figure_text for x in v]
+    assert v[0].gate == "constraint/setup_rising/rise"
+
+
+def test_constraint_gate_one_table_of_four_fails():
+    """Four tables, one just past: only its verdict fails, each under its own group and edge."""
+    pts = pd.concat([_points([200.0] * 3, [210.0] * 3, g, t) for g in constraint.GROUPS for t in accuracy.CONSTRAINT_TABLES]
+                    + [], ignore_index=True)
+    pts.loc[(pts.timing_type == "hold_rising") & (pts.table == "fall_constraint"), "ours"] = 221e-12
+    vs = {x.gate: x.status for x in accuracy.constraint_verdicts(pts, left=[], margin=0.05)}
+    assert vs == {"constraint/setup_rising/rise": "pass", "constraint/setup_rising/fall": "pass",
+                  "constraint/hold_rising/rise": "pass", "constraint/hold_rising/fall": "FAIL"}
+
+
+# --- the off-grid +-5 ps gate ------------------------------------------------------------------------
+
+def _held(err_ps: list[float], group="setup_rising", table="rise_constraint"):
+    n = len(err_ps)
+    return pd.DataFrame({"cell": CELL, "pin": "D", "related_pin": "CLK", "timing_sense": "", "timing_type": group,
+                         "table": table, "input_edge": "rise", "slew": np.linspace(20e-12, 800e-12, n),
+                         "load": 100e-12, "liberty": 100e-12, "spice": 100e-12 - np.array(err_ps) * 1e-12,
+                         "err_pct": np.nan, "err_ps": err_ps, "failure": ""})
+
+
+@pytest.mark.parametrize("err,expected", [
+    pytest.param(5.0 - EPS, "pass", id="offgrid-constraint-4.9ps-passes"),
+    pytest.param(5.0 + EPS, "FAIL", id="offgrid-constraint-5.1ps-fails"),
+    pytest.param(-5.0 + EPS, "pass", id="offgrid-constraint-minus-4.9ps-passes"),
+    pytest.param(-5.0 - EPS, "FAIL", id="offgrid-constraint-minus-5.1ps-fails"),
+    pytest.param(np.inf, "FAIL", id="offgrid-constraint-no-boundary-fails"),
+])
+def test_offgrid_constraint_gate(err, expected):
+    """The worst |file - ngspice's boundary| of a setup or hold table at off-grid points within 5 ps,
+    judged in ps (not %), with its group in the gate's name."""
+    v = playback.offgrid_verdicts(_held([0.5, err, -1.0]), CORNER, "rc", left=[], margin=0.05)
+    assert [(x.gate, x.status) for x in v] == [("offgrid/CLK->D/setup_rising/rise_constraint", expected)]
+    assert v[0].bound == bounds.OFFGRID_CONSTRAINT
+
+
+def test_offgrid_constraint_gate_one_group_fails():
+    """setup and hold of the same edge are two gates: hold just past fails alone."""
+    rows = pd.concat([_held([1.0, 4.9]), _held([1.0, 5.1], "hold_rising")], ignore_index=True)
+    vs = {x.gate: x.status for x in playback.offgrid_verdicts(rows, CORNER, "rc", left=[], margin=0.05)}
+    assert vs == {"offgrid/CLK->D/setup_rising/rise_constraint": "pass",
+                  "offgrid/CLK->D/hold_rising/rise_constraint": "FAIL"}

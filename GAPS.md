@@ -105,25 +105,23 @@ Each row's reason points at the run that measured it.
 | notbuilt/cell/sky130_fd_sc_hdll/sdfxtp | sdfxtp_1, sdfxtp_2, sdfxtp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
 | notbuilt/cell/sky130_fd_sc_hdll/sdlclkp | sdlclkp_1, sdlclkp_2, sdlclkp_4 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `statetable` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 32 |
 | notbuilt/cell/sky130_fd_sc_hdll/sedfxbp | sedfxbp_1, sedfxbp_2 characterised (hdll tt_025C_1v80) | built | not built | sequential: the shipped tt_025C_1v80 Liberty gives each a `ff` group; characterize.sequential refuses its family by name | no open issue yet (hd's issue of the family builds the kind): issue 31 |
-| notbuilt/timing_type/sky130_fd_sc_hd/clear | timing_type clear written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 38 timing groups of 32 cells of hd (families dfbbn, dfbbp, dfrbp, dfrtn, dfrtp, dfsbp, dlrbn, dlrbp, dlrtn, dlrtp, sdfbbn, sdfbbp, sdfrbp, sdfrtn, sdfrtp, sdfsbp; hdll: 18 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/falling_edge | timing_type falling_edge written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 24 timing groups of 16 cells of hd (families dfbbn, dfrtn, dlrbn, dlrtn, dlxbn, dlxtn, sdfbbn, sdfrtn; hdll: 7 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/hold_falling | timing_type hold_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 20 timing groups of 14 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, dlxbp, dlxtp, lpflow_inputisolatch, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 32; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/hold_rising | timing_type hold_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 107 timing groups of 55 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrtn, dlxbn, dlxtn, edfxbp, edfxtp, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 33 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 26; its cells: issues 21, 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/min_pulse_width | timing_type min_pulse_width written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 113 timing groups of 69 cells of hd (families dfbbn, dfbbp, dfrbp, dfrtn, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrbp, dlrtn, dlrtp, dlxbn, dlxbp, dlxtn, dlxtp, edfxbp, edfxtp, lpflow_inputisolatch, sdfbbn, sdfbbp, sdfrbp, sdfrtn, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 37 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 21, 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/non_seq_hold_rising | timing_type non_seq_hold_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 6 cells of hd (families dfbbn, dfbbp, sdfbbn, sdfbbp; hdll: 1 cell); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issues 30, 31 |
-| notbuilt/timing_type/sky130_fd_sc_hd/non_seq_setup_rising | timing_type non_seq_setup_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 6 cells of hd (families dfbbn, dfbbp, sdfbbn, sdfbbp; hdll: 1 cell); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issues 30, 31 |
-| notbuilt/timing_type/sky130_fd_sc_hd/preset | timing_type preset written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 30 timing groups of 24 cells of hd (families dfbbn, dfbbp, dfrbp, dfsbp, dfstp, dlrbn, dlrbp, sdfbbn, sdfbbp, sdfrbp, sdfsbp, sdfstp; hdll: 11 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/recovery_falling | timing_type recovery_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 15 timing groups of 11 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/recovery_rising | timing_type recovery_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 29 timing groups of 27 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dlrbn, dlrtn, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp; hdll: 20 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/removal_falling | timing_type removal_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 15 timing groups of 11 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/removal_rising | timing_type removal_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 29 timing groups of 27 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dlrbn, dlrtn, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp; hdll: 20 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/setup_falling | timing_type setup_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 20 timing groups of 14 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, dlxbp, dlxtp, lpflow_inputisolatch, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 32; its cells: issues 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hd/setup_rising | timing_type setup_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 107 timing groups of 55 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrtn, dlxbn, dlxtn, edfxbp, edfxtp, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 33 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | issue 26; its cells: issues 21, 30, 31, 32 |
-| notbuilt/timing_type/sky130_fd_sc_hdll/combinational_fall | timing_type combinational_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 3 timing groups of 3 cells of hdll (families sdlclkp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issue 32 |
-| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_disable_fall | timing_type three_state_disable_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet |
-| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_disable_rise | timing_type three_state_disable_rise written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet |
-| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_enable_fall | timing_type three_state_enable_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet |
-| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_enable_rise | timing_type three_state_enable_rise written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, rising_edge, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/timing_type/sky130_fd_sc_hd/clear | timing_type clear written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 38 timing groups of 32 cells of hd (families dfbbn, dfbbp, dfrbp, dfrtn, dfrtp, dfsbp, dlrbn, dlrbp, dlrtn, dlrtp, sdfbbn, sdfbbp, sdfrbp, sdfrtn, sdfrtp, sdfsbp; hdll: 18 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/falling_edge | timing_type falling_edge written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 24 timing groups of 16 cells of hd (families dfbbn, dfrtn, dlrbn, dlrtn, dlxbn, dlxtn, sdfbbn, sdfrtn; hdll: 7 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/hold_falling | timing_type hold_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 20 timing groups of 14 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, dlxbp, dlxtp, lpflow_inputisolatch, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | issue 32; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/min_pulse_width | timing_type min_pulse_width written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 113 timing groups of 69 cells of hd (families dfbbn, dfbbp, dfrbp, dfrtn, dfrtp, dfsbp, dfstp, dfxbp, dfxtp, dlclkp, dlrbn, dlrbp, dlrtn, dlrtp, dlxbn, dlxbp, dlxtn, dlxtp, edfxbp, edfxtp, lpflow_inputisolatch, sdfbbn, sdfbbp, sdfrbp, sdfrtn, sdfrtp, sdfsbp, sdfstp, sdfxbp, sdfxtp, sdlclkp, sedfxbp, sedfxtp; hdll: 37 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | issue 30; its cells: issues 21, 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/non_seq_hold_rising | timing_type non_seq_hold_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 6 cells of hd (families dfbbn, dfbbp, sdfbbn, sdfbbp; hdll: 1 cell); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issues 30, 31 |
+| notbuilt/timing_type/sky130_fd_sc_hd/non_seq_setup_rising | timing_type non_seq_setup_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 6 cells of hd (families dfbbn, dfbbp, sdfbbn, sdfbbp; hdll: 1 cell); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issues 30, 31 |
+| notbuilt/timing_type/sky130_fd_sc_hd/preset | timing_type preset written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 30 timing groups of 24 cells of hd (families dfbbn, dfbbp, dfrbp, dfsbp, dfstp, dlrbn, dlrbp, sdfbbn, sdfbbp, sdfrbp, sdfsbp, sdfstp; hdll: 11 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/recovery_falling | timing_type recovery_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 15 timing groups of 11 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/recovery_rising | timing_type recovery_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 29 timing groups of 27 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dlrbn, dlrtn, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp; hdll: 20 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/removal_falling | timing_type removal_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 15 timing groups of 11 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/removal_rising | timing_type removal_rising written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 29 timing groups of 27 cells of hd (families dfbbp, dfrbp, dfrtp, dfsbp, dfstp, dlrbn, dlrtn, sdfbbp, sdfrbp, sdfrtp, sdfsbp, sdfstp; hdll: 20 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | issue 30; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hd/setup_falling | timing_type setup_falling written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 20 timing groups of 14 cells of hd (families dfbbn, dfrtn, dlrbp, dlrtp, dlxbp, dlxtp, lpflow_inputisolatch, sdfbbn, sdfrtn; hdll: 4 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | issue 32; its cells: issues 30, 31, 32 |
+| notbuilt/timing_type/sky130_fd_sc_hdll/combinational_fall | timing_type combinational_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 3 timing groups of 3 cells of hdll (families sdlclkp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | no open issue names it yet; its cells: issue 32 |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_disable_fall | timing_type three_state_disable_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_disable_rise | timing_type three_state_disable_rise written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_enable_fall | timing_type three_state_enable_fall written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | no open issue names it yet |
+| notbuilt/timing_type/sky130_fd_sc_hdll/three_state_enable_rise | timing_type three_state_enable_rise written | built | not built | the shipped tt_025C_1v80 Liberty uses it in 12 timing groups of 12 cells of hdll (families ebufn, einvn, einvp; hd: 0 cells); no kind in arcs.KINDS writes it (they write combinational, hold_rising, rising_edge, setup_rising, three_state_disable, three_state_enable) | no open issue names it yet |
 | notbuilt/group/sky130_fd_sc_hd/cell_leakage_power | cell_leakage_power written | built | not built | the shipped tt_025C_1v80 Liberty gives it to 428 of 428 hd cells, 324 of 324 hdll cells; no kind in arcs.KINDS writes it (their groups: timing) | issue 34 |
 | notbuilt/group/sky130_fd_sc_hd/internal_power | internal_power written | built | not built | the shipped tt_025C_1v80 Liberty gives it to 416 of 428 hd cells, 318 of 324 hdll cells; no kind in arcs.KINDS writes it (their groups: timing) | issue 35 |
 | notbuilt/group/sky130_fd_sc_hd/leakage_power | leakage_power written | built | not built | the shipped tt_025C_1v80 Liberty gives it to 416 of 428 hd cells, 309 of 324 hdll cells; no kind in arcs.KINDS writes it (their groups: timing) | issue 34 |
