@@ -431,6 +431,7 @@ class RegisterCheck:
     slack: float | None = None
     data_slew: float | None = None
     data_rising: bool | None = None
+    data_pin: str = ""
     text: str = ""
 
     @property
@@ -456,10 +457,14 @@ def register_checks(out: str) -> dict[str, RegisterCheck]:
         slack = re.search(r"^\s*([-\d.]+)\s+slack \((MET|VIOLATED)\)", block, re.MULTILINE)
         if end:
             c.endpoint = end.group(1)
-            pin = re.search(rf"^\s*([-\d.]+)\s+[-\d.]+\s+[-\d.]+\s+([\^v])\s+{re.escape(c.endpoint)}\s", block,
-                            re.MULTILINE)
-            c.data_slew = float(pin.group(1)) * NS if pin else None
-            c.data_rising = (pin.group(2) == "^") if pin else None
+        arrival = re.search(r"^\s*[-\d.]+\s+data arrival time", block, re.MULTILINE)
+        # the data pin: the arrival path's last point (slew, incr, time, edge, pin)
+        pins = list(re.finditer(r"^\s*([-\d.]+)\s+[-\d.]+\s+[-\d.]+\s+([\^v])\s+(\S+)\s+\(",
+                                block[:arrival.start()] if arrival else "", re.MULTILINE))
+        if pins:
+            c.data_pin = pins[-1].group(3)
+            c.data_slew = float(pins[-1].group(1)) * NS
+            c.data_rising = pins[-1].group(2) == "^"
         c.library_time = float(lib.group(1)) * NS if lib else None
         c.slack = float(slack.group(1)) * NS if slack else None
         found[kind] = c
