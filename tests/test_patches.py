@@ -13,10 +13,10 @@ same run on a copy with no patch, which every gate must pass; and every patch, a
 reversed, gives back that same tree, so what moves a gate is the patch.  The list of faults is the
 fixed set of files in tests/faults/ (FAULTS below names each with what it must fail).
 
-mux2i_1: its A0->Y default group has cell_rise 1.9 to 3.7 times cell_fall over the whole grid
+mux2i_1: its A0->Y default group has cell_rise 1.9 to 6.4 times cell_fall over the whole grid
 (measured, make at 2026-12-17), so rise and fall swapped moves every point; A0 and A1 each have two
 side states whose delays differ (the group `when (A1&!S)` is the default's slowest state, `when
-(!A1&!S)` up to 46% faster on cell_rise), so the fastest state in the default group shows.
+(!A1&!S)` up to 37% faster on cell_rise), so the fastest state in the default group shows.
 """
 from __future__ import annotations
 
@@ -207,7 +207,7 @@ def _judge_patch(name: str, runs, control, gate, summary) -> None:
 
 def test_fault_patch_cell_rise_fall_swapped(runs, control, gate, summary):
     """cell_rise and cell_fall written swapped on mux2i_1's A0->Y default group: its off-grid gates of
-    cell_rise and cell_fall fail (the two differ 1.9x to 3.7x over the grid)."""
+    cell_rise and cell_fall fail (the two differ 1.9x to 6.4x over the grid)."""
     _judge_patch("cell_rise_fall_swapped", runs, control, gate, summary)
 
 
