@@ -2,7 +2,7 @@
 mux2i_1 (rc, hd tt) afresh and plays its own Liberty back at the off-grid points, as make's per-cell
 targets do (`jaggedpin characterize`, `jaggedpin verify`, run from the copy).  The gates judge what
 the copy wrote: the off-grid playback per arc and table (direct ngspice at points no table saw) and
-the median per output edge against the kit's tables (report.written.model_verdicts).
+the median per output edge against the kit's tables (report.written.judge_cells).
 
 Each fault must fail the gate of the arc and table it names, by a figure outside the bound (an
 error past 5%, or a point where ngspice shows the other output edge than the file claims), with
@@ -34,7 +34,7 @@ from jaggedpin import kit
 from jaggedpin.check import playback
 from jaggedpin.errors import JaggedpinError
 from jaggedpin.netlist import netlist_path
-from jaggedpin.report import accuracy, bounds, written
+from jaggedpin.report import bounds, written
 
 import plant
 from conftest import make_libs
@@ -107,15 +107,14 @@ def _ran(run: dict) -> None:
 
 
 def _verdicts(run: dict) -> tuple[dict[str, bounds.Verdict], str]:
-    """The copy's model judged by every gate of report.written.model_verdicts, by gate name; where the
+    """The copy's model judged by every gate (report.written.judge_cells), by gate name; where the
     comparison with the kit's tables refuses the model (a group the kit has no counterpart for), the
     off-grid gates alone and the comparison's message."""
-    rows = {KIND: playback.read_offgrid([CELL], LIB, CORNER, KIND, run["build"])}
     try:
-        points = accuracy.load_points([CELL], LIB, CORNER, [KIND], run["build"])
-        vs, refused = written.model_verdicts(points, rows, CORNER, median=False), ""
+        vs, refused = written.judge_cells([CELL], LIB, CORNER, [KIND], run["build"], median=False), ""
     except JaggedpinError as e:
-        vs, refused = playback.offgrid_verdicts(rows[KIND], CORNER, KIND), str(e)
+        rows = playback.read_offgrid([CELL], LIB, CORNER, KIND, run["build"])
+        vs, refused = playback.offgrid_verdicts(rows, CORNER, KIND), str(e)
     return {v.gate: v for v in vs}, refused
 
 

@@ -190,8 +190,7 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
                                        f"{g['related_pin']} {'rising' if rising else 'falling'}, as {name} says")
                         elif tab is None:
                             continue
-                        elif not edge_type and g["timing_sense"] != "non_unate" and len(failed) == 0 \
-                                and out_rising not in seen:
+                        elif len(failed) == 0 and out_rising not in seen:   # a unate group's claimed edge
                             lib_value = interpolate(tab.index_1, tab.index_2, tab.values, slew, load)
                             spice, err = np.nan, np.inf      # the file's edge is not the one ngspice shows
                             failure = (f"ngspice: the output {'falls' if out_rising else 'rises'} on "

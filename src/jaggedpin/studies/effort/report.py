@@ -303,17 +303,6 @@ def _markdown(res: dict, h: Header, pngs: list[Path]) -> str:
     return "\n".join(L)
 
 
-def _small_moves(cmp: pd.DataFrame) -> str:
-    """Rows past their tolerance by less than 1%: the good fit's tolerance there is tiny."""
-    small = cmp[cmp.g_moved & (cmp.g_change_pct.abs() < 1.0)]
-    if small.empty:
-        return ""
-    return ("Rows counted as moved by less than 1% (" + ", ".join(f"{r.pin} {r.edge} {r.g_change_pct:+.2f}%"
-                                                                   for r in small.itertuples())
-            + ") pass only because their good fit is that tight (tolerance "
-            + ", ".join(f"{r.tolerance_pct:.2f}%" for r in small.itertuples()) + "); they are not a finding.")
-
-
 def _fanout_charge(res: dict) -> str:
     """The copies' capacitance as the driving inverter sees it before its output crosses the threshold."""
     fp = res["fanout_points"]
