@@ -2,7 +2,7 @@
 mux2i_1 (rc, hd tt) afresh and plays its own Liberty back at the off-grid points, as make's per-cell
 targets do (`jaggedpin characterize`, `jaggedpin verify`, run from the copy).  The gates judge what
 the copy wrote: the off-grid playback per arc and table (direct ngspice at points no table saw) and
-the median per output edge against the kit's tables (report.written.model_verdicts).
+the median per output edge against the kit's tables (report.written.judge_cells).
 
 Each fault must fail the gate of the arc and table it names, by a figure outside the bound (an
 error past 5%, or a point where ngspice shows the other output edge than the file claims), with
@@ -13,10 +13,10 @@ same run on a copy with no patch, which every gate must pass; and every patch, a
 reversed, gives back that same tree, so what moves a gate is the patch.  The list of faults is the
 fixed set of files in tests/faults/ (FAULTS below names each with what it must fail).
 
-mux2i_1: its A0->Y default group has cell_rise 1.9 to 3.7 times cell_fall over the whole grid
+mux2i_1: its A0->Y default group has cell_rise 1.9 to 6.4 times cell_fall over the whole grid
 (measured, make at 2026-12-17), so rise and fall swapped moves every point; A0 and A1 each have two
 side states whose delays differ (the group `when (A1&!S)` is the default's slowest state, `when
-(!A1&!S)` up to 46% faster on cell_rise), so the fastest state in the default group shows.
+(!A1&!S)` up to 37% faster on cell_rise), so the fastest state in the default group shows.
 """
 from __future__ import annotations
 
@@ -34,7 +34,7 @@ from jaggedpin import kit
 from jaggedpin.check import playback
 from jaggedpin.errors import JaggedpinError
 from jaggedpin.netlist import netlist_path
-from jaggedpin.report import accuracy, bounds, written
+from jaggedpin.report import bounds, written
 
 import plant
 from conftest import make_libs
@@ -107,15 +107,14 @@ def _ran(run: dict) -> None:
 
 
 def _verdicts(run: dict) -> tuple[dict[str, bounds.Verdict], str]:
-    """The copy's model judged by every gate of report.written.model_verdicts, by gate name; where the
+    """The copy's model judged by every gate (report.written.judge_cells), by gate name; where the
     comparison with the kit's tables refuses the model (a group the kit has no counterpart for), the
     off-grid gates alone and the comparison's message."""
-    rows = {KIND: playback.read_offgrid([CELL], LIB, CORNER, KIND, run["build"])}
     try:
-        points = accuracy.load_points([CELL], LIB, CORNER, [KIND], run["build"])
-        vs, refused = written.model_verdicts(points, rows, CORNER, median=False), ""
+        vs, refused = written.judge_cells([CELL], LIB, CORNER, [KIND], run["build"], median=False), ""
     except JaggedpinError as e:
-        vs, refused = playback.offgrid_verdicts(rows[KIND], CORNER, KIND), str(e)
+        rows = playback.read_offgrid([CELL], LIB, CORNER, KIND, run["build"])
+        vs, refused = playback.offgrid_verdicts(rows, CORNER, KIND), str(e)
     return {v.gate: v for v in vs}, refused
 
 
@@ -207,7 +206,7 @@ def _judge_patch(name: str, runs, control, gate, summary) -> None:
 
 def test_fault_patch_cell_rise_fall_swapped(runs, control, gate, summary):
     """cell_rise and cell_fall written swapped on mux2i_1's A0->Y default group: its off-grid gates of
-    cell_rise and cell_fall fail (the two differ 1.9x to 3.7x over the grid)."""
+    cell_rise and cell_fall fail (the two differ 1.9x to 6.4x over the grid)."""
     _judge_patch("cell_rise_fall_swapped", runs, control, gate, summary)
 
 
