@@ -70,6 +70,53 @@ def test_levels_refuse_non_monotone_and_one_sided():
         lv.check_monotone("case")
 
 
+def _grid_specs(header, boundary):
+    """A synthetic cell's searches: one group and edge on the refined 8x8 grid; boundary(cs, ds) in s."""
+    axis = constraint.refine([10e-12, 500e-12, 1500e-12])
+    grid = [10e-12, 500e-12, 1500e-12]
+    return [constraint.ConstraintSpec(0, 0, "setup_rising", "D", "CLK", "Q", True, 1, 1, i, j, cs, ds, 1e-15,
+                                      max(constraint._depth(cs, grid), constraint._depth(ds, grid)), axis[0])
+            for i, cs in enumerate(axis) for j, ds in enumerate(axis)]
+
+
+def _fake_runs(boundary, log):
+    """runs(batch, name) of a cell whose push-out is _push around boundary(clock slew, data slew)."""
+    def runs(batch, name):
+        log.append((name, len(batch)))
+        out = []
+        for s in batch:
+            f = _push(boundary(s.slew, s.data_slew), True)(s.offset)
+            out.append({"delay": 400e-12 * (1 + f / 100) if f < 200 else np.inf, "kept": f < 200,
+                        "offset_measured": s.offset})
+        return out
+    return runs
+
+
+@pytest.mark.parametrize("kink", [0.0, 120e-12, -300e-12], ids=["smooth", "guess-misses-low", "guess-misses-high"])
+def test_search_finds_every_point_and_keeps_its_run(kink):
+    """search() on a synthetic boundary (bilinear, plus at one depth-2 point a step of `kink` that its
+    guess cannot see): every point's bracket holds the boundary within RESOLUTION, its passing end on
+    the passing side, and the run there is the one kept (`measured`, what `known` hands the sweep);
+    a guess that misses is widened, never more than WIDEN_ROUNDS + 1 times."""
+    header = kit.header(LIB, CORNER)
+    odd = (4, 6)        # (500 ps, 1140 ps): a depth-2 point (its data slew halves an interval twice)
+    bilinear = lambda cs, ds: 50e-12 + 0.05 * cs + 0.08 * ds   # noqa: E731
+    specs = _grid_specs(header, None)
+    axis = constraint.refine([10e-12, 500e-12, 1500e-12])
+    boundary = lambda cs, ds: bilinear(cs, ds) + (kink if (cs, ds) == (axis[odd[0]], axis[odd[1]]) else 0.0)  # noqa: E731
+    log = []
+    ctx = type("Ctx", (), {"header": header, "cell": CELL, "netlist_kind": "rc", "log": lambda self, *a: None})()
+    constraint.search(ctx, specs, _fake_runs(boundary, log))
+    for s in specs:
+        p, q = s.found[constraint.PUSH_OUT_PCT]
+        b = boundary(s.slew, s.data_slew)
+        assert q < b <= p and p - q <= constraint.RESOLUTION, (s.i_slew, s.i_load, p, q, b)
+        assert p in s.measured and np.isfinite(s.measured[p]["delay"])
+    wider = [n for n, _ in log if "wider" in n]
+    assert len({n for n in wider}) <= 2 * (constraint.WIDEN_ROUNDS + 1)
+    assert (not wider) == (kink == 0.0), log
+
+
 # --- the run --------------------------------------------------------------------------------------
 
 def _spec(group="setup_rising", rising=True, offset=100e-12, slew=0.5e-9, data_slew=1.5e-9):

@@ -7,7 +7,7 @@ its falling one.
 The criterion (the shipped libraries' own `violation_delay_degrade_pct : 10`): a data edge at a given
 offset from the clock edge passes when the output captures the level the flop must store with a
 clock-to-output delay at most PUSH_OUT_PCT above the reference (the same point with the data edge
-REF_OFFSET away from the clock edge, on the passing side), and, after its crossing, the output
+at the passing end of its search, `ends`), and, after its crossing, the output
 reaches and stays within GLITCH of vdd of that level until the window ends (the glitch criterion).
 Offsets are between the 50% crossings (the header's input thresholds) of data and clock:
 
@@ -22,7 +22,7 @@ Offsets are between the 50% crossings (the header's input thresholds) of data an
 
 Each (group, data edge, clock slew, data slew) is a bisection on the offset (wave.search.Levels):
 all points of a cell advance together, one ngspice session a round, each round halving every
-bracket, from [FAIL_OFFSET, REF_OFFSET] down to RESOLUTION, at most ROUNDS rounds.  Each run gives
+bracket, from the search's ends (`ends`) down to RESOLUTION, at most ROUNDS rounds.  Each run gives
 the push-out itself, so one run answers the table's criterion and the study's (STUDY_PCT, at the
 shipped grid's points only: reports/constraints.md) at once.  The value written is the passing end
 of the final bracket (at most RESOLUTION pessimistic).  The output the criterion watches is the
@@ -68,6 +68,7 @@ TWICE_BELOW = 0.5e-9         # s: the axis's intervals up to here, and its last,
 GUESS_SPAN = (16e-12, 8e-12)  # s: a midpoint's first bracket either side of its neighbours' interpolation,
 #                              at depth 1 and 2 (measured on dfxtp_1 rc: the 3x3 grid's interpolation misses
 #                              its midpoints by up to 14 ps, the 5x5 grid's by up to 5.5 ps)
+WIDEN, WIDEN_ROUNDS = 4, 3     # a guess that misses: its bracket GUESS_SPAN x 4, 16, 64, then the search's end
 GROUPS = ("setup_rising", "hold_rising")
 TABLE = {True: "rise_constraint", False: "fall_constraint"}
 
@@ -96,10 +97,12 @@ class ConstraintSpec:
     offset: float = 0.0
     settle: float = PRELOAD
     window: float = WINDOW
-    reference: float = float("nan")      # clock-to-output delay at REF_OFFSET
+    reference: float = float("nan")      # clock-to-output delay at the passing end (`ends`)
     found: dict = field(default_factory=dict)   # criterion % -> [passing, failing] offsets
     rounds: int = 0
     runs: int = 0
+    result: dict | None = None   # the search's measurement at `offset` (the sweep then runs it no more)
+    measured: dict = field(default_factory=dict, repr=False)   # offset -> the search's measurement there
 
     def label(self, cell: str) -> str:
         return (f"{cell} {self.group} {self.related_pin}->{self.pin} data {'rise' if self.data_rising else 'fall'} "
@@ -246,11 +249,17 @@ class Constraint:
     # --- the searches ------------------------------------------------------------------------
 
     def prepare(self, ctx, specs: list[ConstraintSpec], simulate, tolerate: bool = False) -> None:
-        """Every search (`search`, PUSH_OUT_PCT only); each spec ends at the passing end of its bracket
-        (the sweep runs it once more, and build checks that it passes)."""
+        """Every search (`search`, PUSH_OUT_PCT only); each spec ends at the passing end of its bracket,
+        with that run's measurement (`known`), which build checks passes."""
         search(ctx, specs, lambda batch, name: self.run_batch(ctx, batch, simulate, name), (PUSH_OUT_PCT,))
         for s in specs:
             s.offset = s.found[PUSH_OUT_PCT][0]
+            s.result = s.measured.get(s.offset)
+
+    def known(self, s: ConstraintSpec) -> dict | None:
+        """The search's own measurement at the offset found (its passing end): the runner keeps it
+        instead of running the point again (None: the sweep runs it)."""
+        return s.result
 
     def run_batch(self, ctx, batch, simulate, name) -> list[dict]:
         """One session of runs; a run whose preload had not settled runs again with a longer preload."""
@@ -272,7 +281,7 @@ class Constraint:
 
     def build(self, ctx, plan: Plan, rows: pd.DataFrame, cell: Cell) -> None:
         """setup_rising and hold_rising groups on each data pin: the passing end of each point's
-        PUSH_OUT_PCT bracket, which the sweep's run at that offset must pass."""
+        PUSH_OUT_PCT bracket, whose run at that offset (the search's own) must pass."""
         for arc, g in plan.info["grids"].items():
             sub = rows[rows.arc == arc]
             tables = {}
@@ -302,10 +311,11 @@ def ends(header, s: ConstraintSpec) -> tuple[float, float]:
 def search(ctx, specs: list[ConstraintSpec], runs, criteria=(PUSH_OUT_PCT,)) -> None:
     """The reference delay of every point, then its bisections for each criterion; runs(batch, name)
     runs a batch in one session and returns each run's measurement.  The shipped grid's points search
-    [FAIL_OFFSET, REF_OFFSET]; the others (REFINE's midpoints) start from GUESS_SPAN either side of
-    the value interpolated from their shipped neighbours just found, each end run and the far end added
-    where the two do not bracket the boundary (REF_OFFSET passes by definition).  Each spec's `found`:
-    criterion -> [passing, failing] offsets."""
+    their whole span (`ends`); the others (REFINE's midpoints) start from GUESS_SPAN either side of
+    the value interpolated from the points found on the coarser grid, both ends run; where the two do not
+    bracket the boundary, the side that missed is widened WIDEN times, WIDEN_ROUNDS times, then taken
+    to the search's end (the passing end passes by definition).  Each spec's `found`: criterion ->
+    [passing, failing] offsets; `measured`: offset -> its run's measurement."""
     for s in specs:
         s.window = max(WINDOW, 5e-9)
     end = {id(s): ends(ctx.header, s) for s in specs}
@@ -332,9 +342,10 @@ def search(ctx, specs: list[ConstraintSpec], runs, criteria=(PUSH_OUT_PCT,)) -> 
         s.runs = int(firsts[(s.arc, s.state, s.slew)] is s)
 
     def add(todo, name):
-        res = runs([dataclasses.replace(s, offset=x) for s, x in todo], name)
+        res = runs([dataclasses.replace(s, offset=x, measured={}) for s, x in todo], name)
         for (s, x), m in zip(todo, res):
             levels[id(s)].add(x, _push(m, s.reference))
+            s.measured[x] = m
             s.runs += 1
 
     def bisect(group, name):
@@ -362,9 +373,19 @@ def search(ctx, specs: list[ConstraintSpec], runs, criteria=(PUSH_OUT_PCT,)) -> 
         guess = {id(s): _neighbours(found, s) for s in later}
         span = GUESS_SPAN[min(depth, len(GUESS_SPAN)) - 1]
         add([(s, guess[id(s)] + d) for s in later for d in (-span, span)], f"constraint_guess{depth}")
-        far = [(s, end[id(s)][1]) for s in later if all(f <= max(criteria) for _, f in levels[id(s)].runs)]
-        if far:
-            add(far, f"constraint_guess{depth}_fail_end")
+        # a guess that missed: its bracket widened WIDEN times over, WIDEN_ROUNDS times, then to the end
+        for w in range(1, WIDEN_ROUNDS + 2):
+            reach = span * WIDEN ** w if w <= WIDEN_ROUNDS else np.inf
+            todo = []
+            for s in later:
+                runs_s = levels[id(s)].runs[1:]          # the runs made (the first is the passing end, unrun)
+                if all(f <= max(criteria) for _, f in runs_s):
+                    todo.append((s, max(guess[id(s)] - reach, end[id(s)][1])))
+                elif not any(f <= min(criteria) for _, f in runs_s) and reach < np.inf:
+                    todo.append((s, min(guess[id(s)] + reach, end[id(s)][0])))
+            if not todo:
+                break
+            add(todo, f"constraint_guess{depth}_wider{w}")
         bisect(later, f"constraint_depth{depth}")
     for s in specs:
         lv = levels[id(s)]

@@ -107,7 +107,15 @@ def run(ctx: Context, kind, specs: list, observers=(), record_failures: bool = F
     stats = stats or Stats()
     kind.prepare(ctx, specs, lambda ss, name: simulate(ctx, kind, ss, name, stats), record_failures)
     rows: list[dict | None] = [None] * len(specs)
-    todo = list(range(len(specs)))
+    # a point the kind's own preparation already ran and measured (a search's final run) is kept as is
+    known = getattr(kind, "known", lambda spec: None)
+    todo = []
+    for k, spec in enumerate(specs):
+        m = None if observers else known(spec)
+        if m is None:
+            todo.append(k)
+        else:
+            rows[k] = {**kind.describe(spec), **m}
     for attempt in range(ATTEMPTS):
         if not todo:
             break

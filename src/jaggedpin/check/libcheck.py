@@ -116,25 +116,39 @@ def check_registered(path: Path, models: list[Cell], design: tools.Registered, w
 
 
 def recheck_left_out_flops(path: Path, models: list[Cell], kind: str, work: Path, build: Path, lib: str,
-                           corner: str, dont_use, log=print, left: list[gaps.LeftOut] | None = None) -> bool:
-    """Each flop GAPS.md leaves out of this written library with a clock-to-Q miss, timed again every
-    run: the registered design mapped onto the written library's combinational models and that flop
-    alone, its clock-to-Q printed and judged (`left out` while it misses as listed, FAIL when it is
-    met again or worse than its row).  left: GAPS.md's rows by default."""
+                           corner: str, dont_use, log=print, left: list[gaps.LeftOut] | None = None,
+                           cells: list[str] | None = None) -> bool:
+    """Each flop GAPS.md leaves out of this written library (of `cells`, the models asked for, or listed
+    with a clock-to-Q miss; whatever gate it misses), timed again every
+    run on each registered design: the design mapped onto the written library's combinational models
+    and that flop alone, its clock-to-Q and setup and hold printed, the clock-to-Q judged by the flop's
+    row (`left out` while it misses as listed, FAIL when it is met again or worse than its row, pass
+    where the row lists no clock-to-Q miss and it passes).  left: GAPS.md's rows by default."""
     ok = True
     for cell, row in gaps.left_out_of(lib, corner, kind, left).items():
-        for name in sorted({m.gate.split("/")[1] for m in row.misses if m.gate.startswith("clk-to-q/")}):
-            if name not in REGISTERED:
-                log(f"{row.model}: FAIL, GAPS.md lists a clock-to-Q miss on {name}, which `jaggedpin check` does not run")
-                ok = False
-                continue
-            flop = load_model(out_dir(build, lib, corner, kind) / f"{cell}.json")
-            trial = write_library([m for m in models if m.ff is None] + [flop], kit.header(lib, corner),
-                                  work / f"left_out_{cell.split('__')[-1]}.lib", f"left_out_{cell.split('__')[-1]}")
+        listed = {m.gate.split("/")[1] for m in row.misses if m.gate.startswith("clk-to-q/")}
+        for name in sorted(listed - set(REGISTERED)):
+            log(f"{row.model}: FAIL, GAPS.md lists a clock-to-Q miss on {name}, which `jaggedpin check` does not run")
+            ok = False
+        if not listed and cells is not None and cell not in cells:
+            continue
+        flop = load_model(out_dir(build, lib, corner, kind) / f"{cell}.json")
+        if flop.ff is None:
+            continue
+        for name in sorted(REGISTERED):
+            trial = put_back(models, flop, lib, corner, work)
             log(f"{row.model} (left out, GAPS.md): {name} timed again on {path.name}'s combinational models and it")
-            ok &= check_registered(trial, read_models(trial), REGISTERED[name], work / f"left_out_{name}", build, lib,
-                                   corner, dont_use, log, kind=kind, left=left)
+            ok &= check_registered(trial, read_models(trial), REGISTERED[name], work / f"left_out_{trial.stem}_{name}", build,
+                                   lib, corner, dont_use, log, kind=kind, left=left)
     return ok
+
+
+def put_back(models: list[Cell], flop: Cell, lib: str, corner: str, work: Path) -> Path:
+    """A trial library of a written library's combinational models and one flop left out of it (the
+    registered designs' check of a left-out flop; never a written library)."""
+    short = flop.name.split("__")[-1]
+    return write_library([m for m in models if m.ff is None] + [flop], kit.header(lib, corner),
+                         work / f"left_out_{short}.lib", f"left_out_{short}")
 
 
 def abc_run_id(path: Path) -> str:
@@ -217,5 +231,5 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
                 log(f"Yosys/OpenSTA {path.name} {name}: FAIL  {ran.message}")
             ok &= check_registered(path, models, design, work, build, lib, corner, multi, log)
         if cells is not None and kind in gaps.KINDS and not lacking:
-            ok &= recheck_left_out_flops(path, models, kind, work, build, lib, corner, multi, log)
+            ok &= recheck_left_out_flops(path, models, kind, work, build, lib, corner, multi, log, cells=cells)
     return ok

@@ -161,8 +161,12 @@ it misses as `<gate> <measured> > <bound>`, separated by `;`: `accuracy/<edge>` 
 the shipped tables over the edge's delay and transition points, report.accuracy.edge_verdicts),
 `pincap/<pin>` (the pin's capacitance against the shipped value, rc), `offgrid/<arc>/<timing_sense>/<table>`
 (the worst off-grid point against direct ngspice, check.playback.offgrid_verdicts; the same error in ps
-in brackets), `clk-to-q/<design>/<edge>` (a timed design's clock-to-Q stage against the shipped library,
-check.tools.clock_to_q_verdicts). `run`: the make target (or test) and date that measured them.
+in brackets; for a setup or hold table, `offgrid/<clock>-><data>/<setup|hold>_rising/<table>` in ps: the
+file's value against ngspice's boundary, check.setup_hold), `constraint/<setup|hold>_rising/<edge>` (a
+setup or hold table against the shipped one: the median of each point's |error| over its allowance, 10%
+of the shipped value or 10 ps where that is under 100 ps, report.accuracy.constraint_verdicts; the signed
+median in ps in brackets), `clk-to-q/<design>/<edge>` (a timed design's clock-to-Q stage against the
+shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or test) and date that measured them.
 
 | model | misses | run | cause |
 |---|---|---|---|
