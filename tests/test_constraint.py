@@ -94,12 +94,12 @@ def _fake_runs(boundary, log):
 
 @pytest.mark.parametrize("kink", [0.0, 120e-12, -300e-12], ids=["smooth", "guess-misses-low", "guess-misses-high"])
 def test_search_finds_every_point_and_keeps_its_run(kink):
-    """search() on a synthetic boundary (bilinear, plus at one depth-2 point a step of `kink` that its
+    """search() on a synthetic boundary (bilinear, plus at one depth-3 point a step of `kink` that its
     guess cannot see): every point's bracket holds the boundary within RESOLUTION, its passing end on
     the passing side, and the run there is the one kept (`measured`, what `known` hands the sweep);
     a guess that misses is widened, never more than WIDEN_ROUNDS + 1 times."""
     header = kit.header(LIB, CORNER)
-    odd = (4, 6)        # (500 ps, 1140 ps): a depth-2 point (its data slew halves an interval twice)
+    odd = (4, 3)        # (500 ps, 307 ps): a depth-3 point
     bilinear = lambda cs, ds: 50e-12 + 0.05 * cs + 0.08 * ds   # noqa: E731
     specs = _grid_specs(header, None)
     axis = constraint.refine([10e-12, 500e-12, 1500e-12])
@@ -142,12 +142,16 @@ def test_schedule_puts_the_data_edge_at_the_offset(group, rising):
 
 
 def test_refined_axis():
-    """The shipped axis (10, 500, 1500 ps) with its midpoints, and those below 500 ps and the last
-    interval halved again: 8 points, the shipped ones among them (the comparison reads them)."""
-    axis = np.array(constraint.refine([10e-12, 500e-12, 1500e-12])) * 1e12
-    m = np.sqrt(10 * 500)
-    assert np.allclose(axis, [10, np.sqrt(10 * m), m, np.sqrt(m * 500), 500, np.sqrt(500 * 1500),
-                              np.sqrt(np.sqrt(500 * 1500) * 1500), 1500])
+    """The shipped axis (10, 500, 1500 ps) with its midpoints, every interval of that halved but the
+    first, and 188-500 ps halved once more: 9 points, the shipped ones among them (the comparison reads
+    them), each with its depth (the order of the searches)."""
+    shipped = [10e-12, 500e-12, 1500e-12]
+    axis = constraint.refine(shipped)
+    m, h = np.sqrt(10 * 500), np.sqrt(500 * 1500)
+    q = np.sqrt(m * 500)
+    assert np.allclose(np.array(axis) * 1e12, [10, m, q, np.sqrt(q * 500), 500, np.sqrt(500 * h), h,
+                                               np.sqrt(h * 1500), 1500])
+    assert [constraint._depth(x, shipped) for x in axis] == [0, 1, 2, 3, 0, 2, 1, 2, 0]
 
 
 def test_guess_is_bilinear():
@@ -226,3 +230,36 @@ def test_offgrid_constraint_gate_one_group_fails():
     vs = {x.gate: x.status for x in playback.offgrid_verdicts(rows, CORNER, "rc", left=[], margin=0.05)}
     assert vs == {"offgrid/CLK->D/setup_rising/rise_constraint": "pass",
                   "offgrid/CLK->D/hold_rising/rise_constraint": "FAIL"}
+
+
+def test_runner_keeps_what_the_search_measured(monkeypatch):
+    """characterize.runner.run: a point whose kind knows its measurement (the search's own run at the
+    offset found: Constraint.known) is kept as measured and never simulated again; the others are."""
+    from jaggedpin.characterize import runner
+
+    class Kind:
+        def prepare(self, ctx, specs, simulate, record):
+            specs[0].result = {"delay": 1e-10}
+
+        def known(self, s):
+            return s.result
+
+        def describe(self, s):
+            return {"n": s.n}
+
+        def measure(self, ctx, s, plot):
+            return {"delay": plot}
+
+        def retry(self, ctx, s, m, e):
+            return None
+
+    ran = []
+
+    def fake(ctx, kind, specs, name, stats):
+        ran.extend(s.n for s in specs)
+        return type("R", (), {"plots": [2e-10] * len(specs), "seconds": 0.0})()
+    monkeypatch.setattr(runner, "simulate", fake)
+    specs = [type("S", (), {"n": n, "result": None})() for n in range(3)]
+    ctx = type("C", (), {"cell": "x", "netlist_kind": "rc", "log": lambda self, *a: None})()
+    rows, _ = runner.run(ctx, Kind(), specs)
+    assert ran == [1, 2] and list(rows.delay) == [1e-10, 2e-10, 2e-10] and list(rows.n) == [0, 1, 2]

@@ -24,7 +24,8 @@ from jaggedpin.errors import MissingInput
 from jaggedpin.liberty.merge import merge
 from jaggedpin.liberty.read import read_models
 from jaggedpin.liberty.write import write_library
-from jaggedpin.paths import merged_path
+from jaggedpin.model import load as load_model
+from jaggedpin.paths import merged_path, out_dir
 from jaggedpin.report import bounds, gaps
 
 from conftest import BUILD, make_cells
@@ -50,13 +51,23 @@ def merged(kind: str, build: Path) -> Path:
         pytest.fail(f"{e} (the counter's library needs the make sample and dfxtp_1)", pytrace=False)
 
 
+def with_flop(kind: str, work: Path) -> Path:
+    """The written library of a kind, or, where GAPS.md leaves FLOP out of it, the library `jaggedpin
+    check` times a left-out flop on (libcheck.put_back: the written combinational models and FLOP)."""
+    written = merged(kind, work / "build")
+    models = read_models(written)
+    if FLOP in {m.name for m in models}:
+        return written
+    return libcheck.put_back(models, load_model(out_dir(BUILD, LIB, CORNER, kind) / f"{FLOP}.json"), LIB, CORNER, work)
+
+
 @pytest.fixture(scope="module", params=KINDS)
 def counter(request, tmp_path_factory):
-    """One kind's library with the flop, the counter mapped onto it and timed on it and on the
-    shipped library."""
+    """One kind's library with the flop (with_flop), the counter mapped onto it and timed on it and on
+    the shipped library."""
     kind = request.param
     work = tmp_path_factory.mktemp(f"counter_{kind}")
-    lib = merged(kind, work / "build")
+    lib = with_flop(kind, work)
     models = read_models(lib)
     flops = tools.flops(models)
     multi = [m.name for m in models if len(m.outputs) > 1]
@@ -185,21 +196,30 @@ def test_counter_setup_and_hold_from_our_tables(counter, summary):
 
 
 def test_jaggedpin_check_maps_and_times_the_counter(counter):
-    """libcheck.check_libraries on the library with the flop: adder4 and compare4 as before, then the
-    counter mapped with dfflibmap and timed, each output's clock-to-Q printed against the shipped
-    value and judged (its verdict lines, whichever way the figure falls, are the clock_to_q_verdicts
-    test's)."""
+    """libcheck.check_libraries on the written library as `make check` runs it (cells: the make
+    sample): adder4 and compare4, then the counter mapped with dfflibmap onto FLOP and timed, on the
+    written library when it holds FLOP, else on the library it times a left-out flop on (its
+    recheck_left_out_flops: the counter on the written library is then `not run`, as GAPS.md lists);
+    each output's clock-to-Q printed against the shipped value and judged (its verdict lines,
+    whichever way the figure falls, are the clock_to_q_verdicts test's), setup and hold printed."""
     lines = []
-    libcheck.check_libraries([counter.lib], counter.build, LIB, CORNER, log=lines.append)
-    name = counter.lib.name
+    written = merged(counter.kind, counter.build)
+    libcheck.check_libraries([written], counter.build, LIB, CORNER, log=lines.append, cells=CELLS)
     for design in ("adder4", "compare4"):
-        assert any(x.startswith(f"Yosys {name} {design}:") and x.endswith(" ok") for x in lines), lines
+        assert any(x.startswith(f"Yosys {written.name} {design}:") and x.endswith(" ok") for x in lines), lines
+    name = counter.lib.name
+    if counter.lib != written:
+        assert any(x.startswith(f"Yosys/OpenSTA {written.name} counter4: not run (GAPS.md)") for x in lines), lines
+        assert any(x.startswith(f"{gaps.model_id(LIB, CORNER, counter.kind, FLOP.split('__')[-1])} (left out, GAPS.md): "
+                                "counter4 timed again") for x in lines), lines
     assert any(x.startswith(f"Yosys {name} counter4 (dfflibmap):") and "dfxtp_2=4" in x and x.endswith(" ok")
                for x in lines), lines
     assert any(x.startswith(f"OpenSTA {name} counter4 (counter4.sdc): 8/8") and x.endswith(" ok") for x in lines), lines
-    assert sum("clock-to-Q" in x and "shipped" in x and "arrival" in x for x in lines) == 8, lines
+    mine = [x for x in lines if "clock-to-Q" in x and "shipped" in x and "arrival" in x]
+    assert len(mine) >= 8 and len(mine) % 8 == 0, lines     # 8 per flop timed (a left-out dfxtp_1 too)
+    assert sum(x.lstrip().startswith(("setup at ", "hold at ")) for x in lines) == 2 * len(mine) // 8, lines
     judged = [x for x in lines if f"bound {bounds.ACCURACY[counter.kind].text()} ({counter.kind})" in x]
-    assert len(judged) == 2, lines
+    assert len(judged) == 2 * len(mine) // 8, lines
 
 
 def test_a_library_without_a_flop_fails_the_counter_and_says_so(tmp_path):

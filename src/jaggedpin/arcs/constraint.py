@@ -60,14 +60,16 @@ WINDOW_REFS = 4
 TMAX = 50e-12                # s: the largest step (ngspice's error control does the rest)
 LOAD_INDEX = 0               # the output's load: this index of its clock-to-output grid's loads
 REFINE = True                # our grid: the shipped one with its midpoints (measured: module docstring)
-TWICE_BELOW = 0.5e-9         # s: the axis's intervals up to here, and its last, are halved twice (`refine`).
-#                              Measured on dfxtp_1 rc against the +-5 ps playback (check.setup_hold): the
-#                              shipped 3x3 grid misses by up to 10.9 ps, with every midpoint (5x5) by 14 ps
-#                              (clock and data slews between 71 and 500 ps), halving again below 500 ps (7x7)
-#                              by 5.5 ps (data slews between 866 and 1500 ps)
-GUESS_SPAN = (16e-12, 8e-12)  # s: a midpoint's first bracket either side of its neighbours' interpolation,
-#                              at depth 1 and 2 (measured on dfxtp_1 rc: the 3x3 grid's interpolation misses
-#                              its midpoints by up to 14 ps, the 5x5 grid's by up to 5.5 ps)
+# Our axis (`refine`), measured on dfxtp_1 rc against the +-5 ps playback (check.setup_hold): the shipped
+# 3x3 grid misses by up to 10.9 ps; with every midpoint (5x5) by 14 ps (clock and data slews between 71
+# and 500 ps); halving again below 500 ps and in the last interval (8 points: 10, 27, 71, 188, 500, 866,
+# 1140, 1500 ps) by 5.5 ps, at 307 ps, inside 188-500 ps on either axis (dfxtp_1 and dfxtp_2, rc).  The
+# second differences of those 8x8 tables put up to 10.7 ps of interpolation error in 188-500 ps and
+# under 0.6 ps in 10-27 ps: our axis drops 27 ps and adds 307 and 658 ps (9 points)
+GUESS_SPAN = (16e-12, 8e-12, 8e-12)  # s: a point's first bracket either side of the interpolation of the
+#                              coarser grid's values, at depth 1, 2, 3 (measured on dfxtp_1 rc: the 3x3
+#                              grid's interpolation misses its midpoints by up to 14 ps, the 5x5 grid's by
+#                              up to 5.5 ps)
 WIDEN, WIDEN_ROUNDS = 4, 3     # a guess that misses: its bracket GUESS_SPAN x 4, 16, 64, then the search's end
 GROUPS = ("setup_rising", "hold_rising")
 TABLE = {True: "rise_constraint", False: "fall_constraint"}
@@ -420,17 +422,22 @@ def with_midpoints(axis, below: float = np.inf) -> list[float]:
 
 
 def refine(axis) -> list[float]:
-    """Our constraint axis: the shipped one with every interval's midpoint, then the midpoints again of
-    the intervals up to TWICE_BELOW and of the last one (3 points -> 8 for the shipped 10, 500, 1500 ps:
-    10, 27, 71, 188, 500, 866, 1140, 1500)."""
+    """Our constraint axis (measured: GUESS_SPAN's comment): the shipped one with every interval's
+    midpoint, then every interval of that halved but the first, then the interval just below the
+    shipped axis's middle value halved once more: for the shipped 10, 500, 1500 ps, 10, 71, 188, 307,
+    500, 658, 866, 1140, 1500 ps."""
     once = with_midpoints(axis)
-    last = float(np.sqrt(once[-2] * once[-1]))
-    return sorted(with_midpoints(once, TWICE_BELOW) + [last])
+    twice = sorted(once + [float(np.sqrt(x * y)) for x, y in zip(once[1:-1], once[2:])])
+    middle = axis[len(axis) // 2]
+    below = max(x for x in twice if x < middle)
+    return sorted(twice + [float(np.sqrt(below * middle))])
 
 
 def _depth(x: float, axis) -> int:
-    """0 for a value of the shipped axis, 1 for one of its midpoints, 2 for the rest."""
-    return 0 if _on(x, axis) else 1 if _on(x, with_midpoints(axis)) else 2
+    """0 for a value of the shipped axis, 1 for one of its midpoints, 2 for one of theirs, 3 for the
+    rest: a point's guess interpolates the values found at lower depths."""
+    once = with_midpoints(axis)
+    return 0 if _on(x, axis) else 1 if _on(x, once) else 2 if _on(x, with_midpoints(once)) else 3
 
 
 def _on(x: float, axis) -> bool:

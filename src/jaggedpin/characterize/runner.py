@@ -100,7 +100,8 @@ def _keep_partial(rows: list, workdir: Path, log) -> None:
 
 def run(ctx: Context, kind, specs: list, observers=(), record_failures: bool = False,
         stats: Stats | None = None) -> tuple[pd.DataFrame, Stats]:
-    """Prepare (the kind's probes), then run every point; a point the kind asks to rerun (its step or
+    """Prepare (the kind's probes), then run every point but those the preparation already ran and
+    measured (kind.known, with no observer); a point the kind asks to rerun (its step or
     window was wrong, already adjusted by kind.retry) runs again, ATTEMPTS times in all.  A point that
     still fails raises naming it, or with record_failures is kept with the reason in `failure` (a
     check of someone else's claim records; it never defaults)."""
