@@ -263,3 +263,24 @@ def test_runner_keeps_what_the_search_measured(monkeypatch):
     ctx = type("C", (), {"cell": "x", "netlist_kind": "rc", "log": lambda self, *a: None})()
     rows, _ = runner.run(ctx, Kind(), specs)
     assert ran == [1, 2] and list(rows.delay) == [1e-10, 2e-10, 2e-10] and list(rows.n) == [0, 1, 2]
+
+
+def test_left_out_row_of_a_constraint_miss_reads_back():
+    """written.left_out_rows on a setup table that misses the shipped one and an off-grid setup point
+    that misses by 5.5 ps: the row names each gate with its figure, unit, bound and note (the signed
+    median; the file's value and ngspice's), and GAPS.md's parser reads the same misses back."""
+    from jaggedpin.report import gaps, written
+    model = gaps.model_id(LIB, CORNER, "rc", "dfxtp_1")
+    miss = bounds.Verdict("constraint/x", "c", 216.0, bounds.CONSTRAINT, "FAIL",
+                          detail="median |error| 26.4 ps, signed +26.4 ps, 9 points", model=model,
+                          gate="constraint/setup_rising/rise")
+    og = bounds.Verdict("offgrid/x", "o", 5.48, bounds.OFFGRID_CONSTRAINT, "FAIL",
+                        detail="file 180.6 ps, ngspice 175.1 ps at clock 307 ps, data 1308 ps", model=model,
+                        gate="offgrid/CLK->D/setup_rising/rise_constraint")
+    (row,) = written.left_out_rows([miss, og], "a test", left=[])
+    misses = row.split(" | ")[1]
+    assert misses == ("constraint/setup_rising/rise 216% (signed median +26.4 ps) > 100%; "
+                      "offgrid/CLK->D/setup_rising/rise_constraint 5.48ps (file 180.6 ps, ngspice 175.1 ps) > 5ps"), misses
+    back = gaps._misses(misses, "a test")
+    assert [(m.gate, m.value, m.unit, m.bound) for m in back] == [
+        ("constraint/setup_rising/rise", 216.0, "%", 100.0), ("offgrid/CLK->D/setup_rising/rise_constraint", 5.48, "ps", 5.0)]

@@ -1,9 +1,10 @@
 """Issue 21's tool checks: the registered counter (tests/cases/counter4.v) mapped with dfflibmap onto
-the flop of our written rc library (sky130_fd_sc_hd__dfxtp_2: dfxtp_1 is left out, GAPS.md) and abc
-onto our cells, then timed by OpenSTA from its SDC's clock (tests/cases/counter4.sdc), on our library
-and on the shipped one; each check shown failing just past its limit.  The written plain library has
-no flop (every plain flop is left out): the counter cannot run on it, which GAPS.md lists
-(notrun/counter4/...) and `jaggedpin check` reports as such.
+our sky130_fd_sc_hd__dfxtp_2 (rc) and abc onto our cells, then timed by OpenSTA from its SDC's clock
+(tests/cases/counter4.sdc), on our library and on the shipped one, setup and hold included; each check
+shown failing just past its limit.  The written libraries hold no flop at tt (every flop of the make
+sample is left out, GAPS.md): the counter cannot run on them, which GAPS.md lists (notrun/counter4/...)
+and `jaggedpin check` reports as such; it times each left-out flop on the written combinational models
+(libcheck.recheck_left_out_flops), and so does the `counter` fixture with dfxtp_2.
 
 References: the tools' own output (Yosys 0.69 `stat`, OpenSTA 3.1.0's report_checks) and the kit's
 shipped Liberty, read where it lies, timing the same mapped netlist with the same SDC.  The library
@@ -31,11 +32,11 @@ from jaggedpin.report import bounds, gaps
 from conftest import BUILD, make_cells
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
-FLOP = f"{LIB}__dfxtp_2"       # the written rc library's flop
+FLOP = f"{LIB}__dfxtp_2"       # the flop the counter is timed on (put back where GAPS.md leaves it out)
 # the Makefile's CELLS, the make sample: the library `make check` reads, written without the models
 # GAPS.md leaves out
 CELLS = [f"{LIB}__{c}" for c in make_cells()]
-KINDS = ("rc",)                # the written libraries with a flop
+KINDS = ("rc",)                # the netlist kinds whose counter is timed on FLOP (plain: it misses its accuracy)
 CASES = Path(__file__).parent / "cases"
 COUNTER = libcheck.REGISTERED["counter4"]
 RISING = "timing_type : rising_edge;"
@@ -90,11 +91,14 @@ def plant(lib: Path, old: str, new: str, path: Path) -> Path:
 
 # --- the positive case: our flop, 4 of them, every output timed from the clock ---------------------
 
-def test_plain_counter_not_run_as_listed(tmp_path):
-    """The written plain library holds no flop (every plain flop misses its accuracy gate, GAPS.md):
-    `jaggedpin check` cannot run the counter on it and says so; it is `not run` because GAPS.md lists
-    notrun/counter4/<library> (a FAIL otherwise: test_a_library_without_a_flop_fails_the_counter...)."""
-    lib = merged("plain", tmp_path / "build")
+@pytest.mark.parametrize("kind", ["rc", "plain"])
+def test_counter_not_run_as_listed(tmp_path, kind):
+    """The written libraries hold no flop at tt (every flop of the make sample misses a gate and is left
+    out, GAPS.md: rc its setup table, plain its accuracy): `jaggedpin check` cannot run the counter on
+    them and says so; it is `not run` because GAPS.md lists notrun/counter4/<library> (a FAIL otherwise:
+    test_a_library_without_a_flop_fails_the_counter...).  The rc flop is timed on the counter all the
+    same (the `counter` fixture, libcheck.recheck_left_out_flops)."""
+    lib = merged(kind, tmp_path / "build")
     assert tools.flops(read_models(lib)) == {}
     lines = []
     assert libcheck.check_libraries([lib], tmp_path / "build", LIB, CORNER, log=lines.append), lines

@@ -184,7 +184,7 @@ def test_fault_verify_rising_edge_to_falling_edge(flop_build, flop_offgrid, gate
     gate([verdict])
 
 
-def test_fault_playback_rise_fall_constraint_swapped(flop_build, flop_offgrid, gate, tmp_path):
+def test_fault_verify_rise_fall_constraint_swapped(flop_build, flop_offgrid, gate, tmp_path):
     """dfxtp_1's setup_rising rise_constraint and fall_constraint swapped on D (tests/plant.py:
     swap_constraints, on a copy of the written file): the +-5 ps playback catches both tables of the
     setup group and nothing of the hold group or the clock-to-output tables; the no-op FAILs."""

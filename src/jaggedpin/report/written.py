@@ -11,6 +11,7 @@ with its figures every run: a listed miss this run did not judge FAILs, as does 
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pandas as pd
@@ -157,11 +158,22 @@ def left_out_rows(verdicts: list[bounds.Verdict], run: str, left: list[gaps.Left
         misses = [v for v in vs if not v.bound.met(v.figure) and v.gate]
         if not misses:
             continue
-        text = "; ".join(gaps.Miss(v.gate, round(v.figure, 2), v.bound.unit, v.bound.value,
-                                   _ps(v.detail) if v.gate.startswith("offgrid/") else "").text() for v in misses)
+        text = "; ".join(gaps.Miss(v.gate, round(v.figure, 2), v.bound.unit, v.bound.value, _note(v)).text()
+                         for v in misses)
         cause = left[model].cause if model in left else "no cause measured yet"
         out.append(f"| {model} | {text} | {run} | {cause} |")
     return out
+
+
+def _note(v: bounds.Verdict) -> str:
+    """A miss's note in brackets: an off-grid figure's error in ps (a setup or hold table's: the file's
+    value and ngspice's), a setup or hold table's signed median against the shipped one in ps."""
+    if v.gate.startswith("offgrid/"):
+        return _ps(v.detail)
+    if v.gate.startswith("constraint/"):
+        m = re.search(r"signed ([-+][0-9.]+ ps)", v.detail)
+        return f"signed median {m.group(1)}" if m else ""
+    return ""
 
 
 def _ps(detail: str) -> str:

@@ -146,7 +146,6 @@ Each row's reason points at the run that measured it.
 | notbuilt/fault/verify/leakage_x1000_one_state | planted fault caught by verify: leakage x1000 on one state (a unit error) | built | not built | issue 34 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_leakage_x1000_one_state | issue 34 |
 | notbuilt/fault/verify/min_pulse_width_high_low_swapped | planted fault caught by verify: min_pulse_width high and low swapped | built | not built | issue 30 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_min_pulse_width_high_low_swapped | issue 30 |
 | notbuilt/fault/verify/pin_capacitance_x2 | planted fault caught by verify: one pin's capacitance x2 | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_pin_capacitance_x2 | issue 22 |
-| notbuilt/fault/verify/rise_fall_constraint_swapped | planted fault caught by verify: rise_constraint and fall_constraint swapped on one table | built | not built | issue 26 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_constraint_swapped | issue 26 |
 | notbuilt/fault/verify/rise_fall_power_swapped | planted fault caught by verify: rise_power and fall_power swapped | built | not built | issue 35 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_power_swapped | issue 35 |
 | notbuilt/fault/verify/sce_setup_on_d | planted fault caught by verify: SCE's setup table moved onto D | built | not built | issue 31 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_sce_setup_on_d | issue 31 |
 | notbuilt/fault/verify/table_x2 | planted fault caught by verify: one table x2 | built | not built | issue 22 asks that verify catch it where it is planted; no test in tests/ is named test_fault_verify_table_x2 | issue 22 |
