@@ -112,7 +112,10 @@ corners-report: merge compare corner-libs effort-corners twins path-corners $(EF
 
 corners: corner-libs twins path-corners effort-corners corners-report
 
-everything: all corners constraints
+# the constraints study's make of the five flops runs after the rest: two makes building the same
+# cell at once would both run it
+everything: all corners
+	$(MAKE) constraints
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml

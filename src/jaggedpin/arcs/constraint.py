@@ -49,8 +49,8 @@ from .combinational import SETTLE, T0
 PUSH_OUT_PCT = 10.0          # the table's criterion (the shipped `violation_delay_degrade_pct`)
 STUDY_PCT = (5.0, 20.0)      # the criterion study's other push-outs, at the shipped grid's points
 GLITCH = 0.10                # after its crossing the output stays within this part of vdd of the level
-SPAN = 0.7e-9                # s: the search's ends, this far beyond half the data edge on either side
-#                              of the clock edge (`ends`: the passing end is the reference)
+SPAN = 0.7e-9                # s: the search's ends, this far beyond half the data edge and half the clock
+#                              edge on either side of the clock's 50% crossing (`ends`: the passing end is the reference)
 RESOLUTION = 1e-12           # s: the final bracket
 ROUNDS = 16                  # bisection rounds at most per criterion (4 ns to 1 ps takes 12)
 PRELOAD = 1e-9               # s the preload's output is first given to settle (4x on a retry)
@@ -303,10 +303,12 @@ class Constraint:
 
 
 def ends(header, s: ConstraintSpec) -> tuple[float, float]:
-    """(passing, failing) ends of a search: SPAN beyond half the data edge either side of the clock
-    edge (the data settled SPAN before the clock's 50% crossing, or still SPAN away from starting
-    after it).  The passing end is the reference point."""
-    half = ramp_for(header, s.data_slew, s.data_rising) / 2
+    """(passing, failing) ends of a search: SPAN beyond half the data edge and half the clock edge
+    either side of the clock's 50% crossing (the data settled SPAN before the clock edge starts, or
+    starting SPAN after it ends: a slow clock edge latches anywhere along its ramp; measured at hd
+    ss_n40C_1v44, whose grid reaches a 5 ns clock slew, dfxtp_1 and dfxtp_2 still captured data
+    changing 0.71 ns after the clock's 50% crossing).  The passing end is the reference point."""
+    half = ramp_for(header, s.data_slew, s.data_rising) / 2 + ramp_for(header, s.slew, True) / 2
     return half + SPAN, -(half + SPAN)
 
 

@@ -335,7 +335,8 @@ def gather_accuracy(build: Path, reports: Path) -> Path:
             old.insert(0, "library", kit.DEFAULT_LIB)
         ran = set(zip(df.library, df.corner))
         old = old[[(lb, c) not in ran for lb, c in zip(old.library, old.corner)]]
-        df = pd.concat([df, old[df.columns]], ignore_index=True)
+        # a column this run's summaries have and the committed rows predate (timing_type, issue 26) is empty there
+        df = pd.concat([df, old.reindex(columns=df.columns, fill_value="")], ignore_index=True)
     first = (df.library == kit.DEFAULT_LIB) & (df.corner == kit.DEFAULT_CORNER)
     df = pd.concat([df[first], df[~first]], ignore_index=True)
     atomic_csv(df, path)
