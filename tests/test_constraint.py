@@ -57,6 +57,38 @@ def test_levels_find_each_criterion(passing_above):
         assert abs(p - q) <= 1e-12 and sign * (p - true) >= 0 and abs(p - true) <= 1e-12, (c, p, q, true)
 
 
+def _levels_runs(f, criteria=(10.0,), ends=(2e-9, -2e-9)) -> tuple[search.Levels, int]:
+    lv = search.Levels(criteria, *ends, 1e-12)
+    for x in ends:
+        lv.add(x, f(x))
+    n = 2
+    for _ in range(60):
+        xs = lv.next_points()
+        assert xs == lv.next_points()            # asked again before a run: the same points
+        if not xs:
+            return lv, n
+        for x in xs:
+            lv.add(x, f(x))
+            n += 1
+    raise AssertionError("no convergence")
+
+
+@pytest.mark.parametrize("cliff", [None, 8e-12, 0.5e-12], ids=["smooth", "cliff-8ps-past", "cliff-at-the-boundary"])
+def test_levels_interpolate_where_the_figure_is_finite(cliff):
+    """On the exponential push-out curve the interpolated points close the bracket in fewer runs than
+    bisection would (2 ends + 12 halvings of 4 ns); where the figure turns infinite `cliff` past the
+    boundary (the output no longer captures), the bracket still ends within the resolution on the
+    passing side of the boundary."""
+    b = 123.4e-12
+    smooth = _push(b, True)
+    f = smooth if cliff is None else (lambda x: smooth(x) if x > b - cliff else np.inf)
+    lv, n = _levels_runs(f)
+    p, q = lv.bracket(10.0)
+    assert q < b <= p and p - q <= 1e-12, (p, q)
+    if cliff is None:
+        assert n < 2 + 12, n
+
+
 def test_levels_refuse_non_monotone_and_one_sided():
     """A run that passes beyond one that fails is an error; so is a bracket with no failing run."""
     lv = search.Levels((10.0,), 1e-9, -1e-9, 1e-12)

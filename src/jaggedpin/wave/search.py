@@ -6,6 +6,7 @@ them together), so a round narrows the bracket by per_round + 1; per_round=1 is 
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from typing import Callable, Sequence
 
@@ -75,7 +76,13 @@ class Levels:
     """The brackets of several criteria on one figure that falls monotonically as the offset moves
     toward the passing end (a constraint search: the push-out of the clock-to-output delay).  A run
     at offset x with figure f passes criterion c when f <= c; every run serves every criterion, so
-    the brackets of nearby criteria start narrow once one has been searched."""
+    the brackets of nearby criteria start narrow once one has been searched.
+
+    Each round's points (next_points): where both ends of a criterion's bracket have a finite figure,
+    the offset where the figure reaches the criterion is interpolated between them (in the log of the
+    figure where both are positive: a push-out grows about exponentially toward failure) and the two
+    points RESOLUTION/2 either side of it are run, which close the bracket when the estimate is that
+    close; otherwise, or when the last round's points did not halve the bracket, its midpoint."""
 
     def __init__(self, criteria, passing: float, failing: float, resolution: float):
         if resolution <= 0 or passing == failing:
@@ -84,6 +91,8 @@ class Levels:
         self.sign = 1.0 if passing > failing else -1.0
         self.resolution = resolution
         self.runs: list[tuple[float, float]] = []
+        self._asked: tuple[int, list[float]] | None = None      # (runs seen, points) of the last next_points
+        self._width: dict[float, float] = {}                     # criterion -> its bracket's width then
 
     def add(self, x: float, figure: float) -> None:
         self.runs.append((float(x), float(figure)))
@@ -98,15 +107,37 @@ class Levels:
         return min(ok, key=lambda x: self.sign * x), max(bad, key=lambda x: self.sign * x)
 
     def next_points(self) -> list[float]:
-        """The midpoint of each criterion's bracket still wider than the resolution (one per distinct value)."""
-        xs = []
+        """The points of the next round for each criterion whose bracket is still wider than the
+        resolution (one per distinct value; the class docstring says which).  Asked again before a
+        run is added, the same points."""
+        if self._asked is not None and self._asked[0] == len(self.runs):
+            return list(self._asked[1])
+        figure = {}
+        for x, f in self.runs:
+            figure.setdefault(x, f)
+        xs, widths = [], {}
         for c in self.criteria:
             p, f = self.bracket(c)
-            if abs(p - f) > self.resolution:
-                x = 0.5 * (p + f)
+            width = abs(p - f)
+            if width <= self.resolution:
+                continue
+            widths[c] = width
+            before = self._width.get(c)
+            est = None
+            if (width > 2 * self.resolution and math.isfinite(figure[f]) and math.isfinite(figure[p])
+                    and (before is None or width <= before / 2)):
+                est = _cross(p, figure[p], f, figure[f], c)
+            if est is None:
+                pts = [0.5 * (p + f)]
+            else:
+                lo, hi = min(p, f) + self.resolution / 4, max(p, f) - self.resolution / 4
+                pts = [min(max(est + d, lo), hi) for d in (-self.resolution / 2, self.resolution / 2)]
+            for x in pts:
                 if not any(abs(x - y) < 1e-15 for y in xs):
                     xs.append(x)
-        return xs
+        self._width.update(widths)
+        self._asked = (len(self.runs), xs)
+        return list(xs)
 
     def check_monotone(self, what: str = "") -> None:
         """Every passing run of a criterion lies on the passing side of every failing one, else SearchError."""
@@ -116,3 +147,15 @@ class Levels:
             if ok and bad and min(ok) <= max(bad):
                 raise SearchError(f"{what}: non-monotone at criterion {c:g}: a run at {self.sign * max(bad):.6g} fails "
                                   f"beyond one at {self.sign * min(ok):.6g} that passes")
+
+
+def _cross(x0: float, f0: float, x1: float, f1: float, level: float) -> float | None:
+    """Where the figure reaches `level` between (x0, f0) and (x1, f1), f0 <= level < f1: interpolated
+    in log(figure) when both are positive, else linearly; None when the two do not straddle it."""
+    if not f0 <= level < f1:
+        return None
+    if f0 > 0:
+        t = (math.log(level) - math.log(f0)) / (math.log(f1) - math.log(f0))
+    else:
+        t = (level - f0) / (f1 - f0)
+    return x0 + t * (x1 - x0)
