@@ -30,7 +30,7 @@ from jaggedpin.model import function as fn
 from jaggedpin.model import load as load_model
 from jaggedpin.netlist import netlist_path
 from jaggedpin.paths import out_dir
-from jaggedpin.report import accuracy
+from jaggedpin.report import accuracy, bounds
 
 import plant as faults
 from conftest import make_cells, make_libs, up_to_date
@@ -337,20 +337,32 @@ def test_pin_capacitance_against_shipped(release, gate):
 
 @pytest.fixture(scope="session")
 def chain_run(release, tmp_path_factory):
-    """The committed chains (CHAINS), of models of the written rc library only: OpenSTA on it and
-    whole-path ngspice on the sample's rc netlists (check.chains.time_chains)."""
+    """The committed chains (CHAINS) whose every cell the written rc library holds: OpenSTA on it and
+    whole-path ngspice on the sample's rc netlists (check.chains.time_chains); the others, each through
+    a model GAPS.md leaves out, cannot run (`blocked`: chain index -> the cells it lacks)."""
     work = tmp_path_factory.mktemp("chains")
     t0 = time.perf_counter()
     listed = chains.load(CHAINS)
-    rows = chains.time_chains(listed, release.merged["rc"], LIB, CORNER, release.build, work, jobs=2, log=lambda m: None)
-    return SimpleNamespace(rows=rows, chains=listed, seconds=time.perf_counter() - t0)
+    ok, blocked = chains.runnable(listed, release.merged["rc"])
+    rows = chains.time_chains(ok, release.merged["rc"], LIB, CORNER, release.build, work, jobs=2, log=lambda m: None)
+    return SimpleNamespace(rows=rows, chains=ok, listed=listed, blocked=blocked, seconds=time.perf_counter() - t0)
+
+
+def test_committed_chains_through_a_left_out_model_not_run_as_listed(chain_run, gate):
+    """Each committed chain through a model GAPS.md leaves out (a side load's cell included) cannot run
+    on the written library: `not run` where GAPS.md lists notrun/chains/<lib>/<corner>/chain<i>, FAIL
+    otherwise; a chain that runs while its row is still listed FAILs (the row must go)."""
+    gate([bounds.judge_run(chains.notrun_id(c.index, CORNER, LIB), f"committed chain {c.index} ({CHAINS.name})",
+                           f"it uses {', '.join(x.split('__')[-1] for x in chain_run.blocked[c.index])}, left out of the "
+                           "written rc library" if c.index in chain_run.blocked else "")
+          for c in chain_run.listed])
 
 
 def test_chains_against_spice(chain_run, gate):
-    """Path delay of the committed 5-8 stage chains (side loads, side inputs held), OpenSTA on the
+    """Path delay of the committed 5-8 stage chains that can run (side loads, side inputs held), OpenSTA on the
     written rc library against whole-path ngspice: worst |error| within 5% and median within 2% (an
     accuracy figure of the written library: never a gap)."""
-    label = f"committed chains ({len(chain_run.chains)} x rise/fall, {CHAINS.name})"
+    label = f"committed chains ({len(chain_run.chains)} of {len(chain_run.listed)} x rise/fall, {CHAINS.name})"
     verdicts = chains.verdicts(chain_run.rows, CORNER, LIB, label)
     try:
         gate(verdicts)

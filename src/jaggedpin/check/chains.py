@@ -438,6 +438,27 @@ def summary(rows: pd.DataFrame) -> dict:
             "worst_pct": float(e[k]), "worst_abs_pct": float(abs(e[k]))}
 
 
+def notrun_id(index: int, corner: str, lib: str) -> str:
+    """The GAPS.md id of a committed chain that cannot run on the written rc library (one of its cells
+    is left out): notrun/chains/<lib>/<corner>/chain<index>."""
+    return f"notrun/chains/{lib}/{corner}/chain{index}"
+
+
+def runnable(chain_list: list[Chain], lib_file: Path) -> tuple[list[Chain], dict[int, list[str]]]:
+    """The chains whose every cell a written library holds, and for each of the others the cells it
+    lacks (left out of it, GAPS.md): a chain runs on written models only."""
+    from ..liberty.read import read_models
+    held = {m.name for m in read_models(lib_file)}
+    ok, blocked = [], {}
+    for c in chain_list:
+        missing = [x for x in cells_of([c]) if x not in held]
+        if missing:
+            blocked[c.index] = missing
+        else:
+            ok.append(c)
+    return ok, blocked
+
+
 def chain_id(which: str, corner: str, lib: str, prefix: str = "chains") -> str:
     """The GAPS.md id of a random-chain figure (worst or median), rc netlists."""
     return f"{prefix}/{corner}/{lib}/rc/{which}"

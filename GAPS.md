@@ -48,6 +48,9 @@ Each row's reason points at the run that measured it.
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library | runs | not run | the rc written library has no flop: both flops of make's sample miss a gate and are left out, dfxtp_1 (accuracy/rise 11.32%, setup_rising rise 214.17%) and dfxtp_2 (setup_rising rise 188.77%, its only miss: make, 2026-12-17; see their rows below); `jaggedpin check` times the counter on each of them put back beside the written combinational models (check.libcheck.recheck_left_out_flops) | issue 26; make check |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library | runs | not run | the plain written library has no flop: every plain flop characterised misses its accuracy gate and is left out (dfxtp_1 fall 36.15%, dfxtp_2 rise 27.39% and fall 30.54%: make, 2026-12-17; see the rows below): the plain netlist has no C of the layout (with Magic's C-only netlist dfxtp_1's fall is 6.9%, reports/flops) | issue 44; make check |
 | notrun/offgrid/sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1 | einvp_1 rc played back against ngspice at off-grid points | runs | not run | check.playback refuses its TE->Z three_state_enable and three_state_disable groups by name: their playback (an output leaving and entering Z) is not written yet; einvp_1 is written into no library (it is left out, below, and in no make sample) | issue 22 (an independent simulation for every Liberty entry type); tests/test_three_state.py |
+| notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain1 | the committed chain 1 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 2 and 6) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (188.77%: make, 2026-12-17; see its row below); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
+| notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain2 | the committed chain 2 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its a side load (after stage 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (188.77%: make, 2026-12-17; see its row below); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
+| notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain3 | the committed chain 3 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 4 and 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (188.77%: make, 2026-12-17; see its row below); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
 | notrun/path/sky130_fd_sc_hd/tt_025C_1v80 | the four-stage path timed by OpenSTA on our Liberty (with SDF and SPEF) | runs | not run | three of its four stage models (rc) miss an accuracy gate and are left out of the written libraries: inv_1 (stage 1: accuracy/rise 24.25%, off-grid A->Y cell_fall 7.14%), nor2_2 (stage 3: off-grid B->Y cell_fall 11.84%), inv_2 (stage 4: accuracy/rise 14.26%, off-grid A->Y cell_fall 19.64%): `make path`, 2026-12-17 (reports/path.md; see their rows below); the effort prediction and the whole-path ngspice run use no Liberty and still run | issue 44; make path, make path-corners |
 | notrun/path/sky130_fd_sc_hd/ss_n40C_1v44 | the four-stage path timed by OpenSTA on our ss_n40C_1v44 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 49.65%), nand3_2 (accuracy/rise 13.34%), nor2_2 (accuracy/rise 12.96%), inv_2 (accuracy/rise 28.8%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
 | notrun/path/sky130_fd_sc_hd/ff_100C_1v95 | the four-stage path timed by OpenSTA on our ff_100C_1v95 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 18.23%, off-grid A->Y cell_fall 6.37%), nand3_2 (off-grid B->Y cell_fall 24.74%), nor2_2 (off-grid B->Y cell_fall 18.02%, A->Y cell_fall 5.21%), inv_2 (accuracy/rise 10.77%, off-grid A->Y cell_fall 55.65%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
