@@ -12,10 +12,11 @@ BUILD  ?= build
 LIB    ?= sky130_fd_sc_hd
 CORNER ?= tt_025C_1v80
 # the ten cells of the specification, buf_1 and dfxtp_1 (issue 21), nand2_1 (in the CI sample before make's cells and it merged); and
-# an inverter, a buffer, a two-input gate and a flop that meet every accuracy gate, which Yosys's abc and
+# an inverter, a buffer, a two-input gate and a flop that met every accuracy gate, which Yosys's abc and
 # the counter need once inv_1, buf_1 and dfxtp_1 are left out of the written libraries (GAPS.md):
 # clkinvlp_4, buf_2, and2_1, dfxtp_2 at tt; clkinv_4 and buf_6 for ss rc, and2_2 for ff plain (measured
-# 2026-12-17 among the hd drive strengths; no flop meets them at ss rc or ff plain: GAPS.md's notrun rows)
+# 2026-12-17 among the hd drive strengths).  Since setup and hold (issue 26) no flop meets them: dfxtp_2
+# is left out too, timed on the counter beside the written models all the same (GAPS.md's notrun rows)
 CELLS  ?= inv_1 inv_4 nand2_8 nand4_1 nor3_2 a21oi_1 o21ai_2 mux2i_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1 nand2_1 \
           clkinvlp_4 buf_2 and2_1 dfxtp_2 clkinv_4 buf_6 and2_2
 KINDS  ?= rc plain
@@ -220,7 +221,7 @@ constraints: $(STAMP)
 
 # a small merged rc library committed as a sample: a cell of each kind in the default cells (the
 # default cells' merged library is over 512 KB, bulk that stays in build/); the models GAPS.md leaves
-# out (inv_1, buf_1, dfxtp_1) are left out of it too, named in its header
+# out (inv_1, buf_1, dfxtp_1, dfxtp_2) are left out of it too, named in its header
 SAMPLE_CELLS ?= inv_1 nand4_1 xnor2_1 a2111oi_0 buf_1 dfxtp_1 clkinvlp_4 buf_2 and2_1 dfxtp_2
 sample: $(call MERGED,rc) GAPS.md
 	mkdir -p samples && $(JP) --lib $(LIB) --corner $(CORNER) merge $(SAMPLE_CELLS) --netlist rc \

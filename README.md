@@ -17,8 +17,8 @@ make test     # the tests (CI: .ci/run runs `make`, then this); reuses what `mak
 `make` runs a job per core (`make -jN` chooses; one ngspice run per job). It characterises
 seventeen hd cells at tt_025C_1v80 (the Makefile's CELLS: the ten of the specification, buf_1,
 dfxtp_1, nand2_1, and clkinvlp_4, buf_2, and2_1 and dfxtp_2: an inverter, a buffer, a two-input
-gate and a flop that meet every accuracy gate, which Yosys's abc and the counter need once inv_1,
-buf_1 and dfxtp_1 are left out, below) from two netlists each: `rc` (Magic-extracted R and C, the
+gate and a flop that met every accuracy gate, which Yosys's abc and the counter need once inv_1,
+buf_1 and dfxtp_1 are left out, below; since setup and hold, dfxtp_2 is left out too) from two netlists each: `rc` (Magic-extracted R and C, the
 default) and `plain` (the kit's netlist, no parasitics), plays each cell's Liberty back against
 ngspice at off-grid points (`make offgrid`, `jaggedpin verify`), and judges every model's accuracy
 gates (`jaggedpin compare`). It writes
@@ -208,8 +208,9 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   of the 17 rc models and 7 of the 17 plain ones; the others miss at a slow input and small load, where
   the delay passes through zero (above).
 - The written libraries (`make` and `make test` of 2026-12-17): rc holds a2111oi_0, and2_1, buf_2,
-  clkinvlp_4, dfxtp_2, mux2i_1, nand4_1 and xnor2_1; plain holds and2_1, buf_1, buf_2, clkinvlp_4 and
-  nand4_1; every other model is left out, listed in GAPS.md with its misses.
+  clkinvlp_4, mux2i_1, nand4_1 and xnor2_1 (dfxtp_2 left it with setup and hold, issue 26); plain
+  holds and2_1, buf_1, buf_2, clkinvlp_4 and nand4_1; every other model is left out, listed in
+  GAPS.md with its misses.
 - Logical effort (reports/effort.md): tau 25.6 ps rise, 17.6 ps fall, p_inv 0.86; held-out worst 2.1%.
 - Path (reports/path.md): effort model, OpenSTA and OpenSTA+SDF within 8.4% of whole-path ngspice.
 
@@ -342,16 +343,18 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
   36.1; dfxtp_2 6.5 / 27.4, 5.1 / 30.5; dfxtp_4 0.9 / 33.3, 6.3 / 31.5; dfxbp_1 11.5 / 24.9, 4.7 /
   33.9; dfxbp_2 4.3 / 29.0, 3.5 / 29.7. The rc rises over 10% carry the output stage's R (C-only:
   2.3%, 5.5%); the plain misses lack the layout's C (C-only 4.6-11.9%). Each model that misses is left
-  out of the written libraries and listed in GAPS.md (`make flops` of 2026-12-17): dfxtp_2 and dfxtp_4 rc are
-  the flops a written library holds at tt.
+  out of the written libraries and listed in GAPS.md (`make flops` of 2026-12-17). dfxtp_2 and dfxtp_4
+  rc met these; with setup and hold (below) no flop is written at tt.
 - **Against ngspice off the grid** (check.clock_edges, its own clock train, three acting edges, the
   other edges checked still): dfxtp_1 worst 0.5% (rc), 0.7% (plain); the planted rising_edge ->
   falling_edge fault is caught on CLK->Q only.
-- **Tools**: Yosys `dfflibmap` + `abc` map tests/cases/counter4.v onto the written rc library alone
-  (4 dfxtp_2, 28 cells: dfxtp_1 is left out); OpenSTA times it with tests/cases/counter4.sdc (a 10 ns
-  clock): clock-to-Q of dfxtp_2 within 1.7% (rise) and 8.4% (fall) of the shipped library's on the
-  same netlist (`make check`, 2026-12-17). The written plain library has no flop (every plain flop
-  misses its accuracy gate), so the counter cannot run on it: a notrun/ row of GAPS.md. OpenSTA
+- **Tools**: Yosys `dfflibmap` + `abc` map tests/cases/counter4.v onto our rc models alone (4
+  dfxtp_2, 28 cells); OpenSTA times it with tests/cases/counter4.sdc (a 10 ns clock): clock-to-Q of
+  dfxtp_2 within 1.7% (rise) and 8.4% (fall) of the shipped library's on the same netlist (`make
+  check`, 2026-12-17, before setup and hold). The written libraries now hold no flop (plain: every
+  flop misses its accuracy gate; rc: setup, below), so the counter cannot run on them (notrun/ rows
+  of GAPS.md); `jaggedpin check` maps and times it on each left-out flop put back beside the written
+  combinational models (check.libcheck.recheck_left_out_flops). OpenSTA
   times a CLK->Q arc typed `combinational` as if it were rising_edge, silently, so the check reads
   the Liberty's timing_type itself.
 - **Models**: the flops' sky130_fd_pr__special_nfet_01v8 (0.36/0.15 um) is defined by the binned
@@ -359,6 +362,63 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
   combined library has a model of its own; we keep to the binned one).
 - Run time per flop, one core (reports/flops/release1.md): dfxtp rc 98-125 s, plain 55-87 s; dfxbp
   (two outputs) rc 223-320 s, plain 157-161 s; 346 transients an output.
+
+## Setup and hold (issue 26)
+
+`setup_rising` and `hold_rising` groups on D of every flop characterised (arcs/constraint.py), each
+with rise_constraint (D rising) and fall_constraint (D falling) over related_pin_transition (CLK) x
+constrained_pin_transition (D). One grid everywhere (`make`, `make flops`, CI: no coarser grid in CI;
+CI characterises dfxtp_1 and dfxtp_2, make's flops, on it afresh): the shipped axis (hd tt: 10, 500,
+1500 ps) with every interval's midpoint, every interval of that halved but the first, and the one
+below the middle value halved once more: 10, 71, 188, 307, 500, 658, 866, 1140, 1500 ps (9 x 9).
+Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback by up to 10.9 ps,
+5x5 by 14 ps, an 8x8 axis with 27 ps and without 307 and 658 ps by 5.5 ps (at 307 ps).
+
+- **Criterion** (the shipped header's `violation_delay_degrade_pct : 10`): a data edge at a given
+  offset passes when Q captures the data with a clock-to-Q delay at most 10% over its reference (the
+  data settled 0.7 ns before the clock edge starts) and then stays within 10% of vdd of the captured
+  level to the window's end (1.5 ns or 4 reference delays after the clock edge: the glitch
+  criterion). Offsets are between 50% crossings. Setup: the latest data edge before the clock that
+  passes; hold: the earliest data change after the clock that still leaves Q as captured
+  (rise_constraint: D rising late, so 0 is captured). **Load**: Q carries the first load of its
+  clock-to-output grid (0.5 fF for dfxtp and dfxbp); Q_N (dfxbp) is unloaded.
+- **Search** (wave.search.Levels): per point, the offset to 1 ps, at most 16 rounds, all points of a
+  cell advancing together, one ngspice session a round. Shipped-grid points search their whole span
+  (0.7 ns beyond half the data edge and half the clock edge either side of the clock's 50% crossing:
+  at hd ss the grid's 5 ns clock edge latched data changing 0.71 ns after that crossing); the others
+  start +-16 ps (then +-8 ps) around the interpolation of the coarser grid's values, widened 4x up to
+  three times where that misses. Where both ends of a bracket have a finite push-out the next two
+  points sit 0.5 ps either side of its interpolated (log) crossing, else at the midpoint. The value
+  written is the passing end of the last bracket (at most 1 ps pessimistic), with the search's own run
+  there as its measurement (dfxtp_1 rc: 2114 runs, against 2385 by bisection alone, every value
+  within 1 ps of it).
+- **Against ngspice off the grid** (check/setup_hold.py, in `make offgrid`): at 3 x 3 off-grid points
+  of each table (27, 574, 1308 ps on both axes), the file's value interpolated as OpenSTA does is run
+  with the data moved 5 ps early (must fail) and 5 ps late (must pass), then ngspice's boundary
+  narrowed to 1 ps: all 36 points pass on dfxtp_1 and dfxtp_2, rc and plain; the worst |file -
+  boundary| is 1.67 / 1.70 ps (rc), 2.01 / 1.96 ps (plain) (hd tt, 2026-12-17). The planted fault
+  (tests/plant.py swap_constraints: rise_constraint and fall_constraint swapped on setup_rising) is
+  caught on both setup tables and nothing else (tests/test_flops.py).
+- **Against the kit's tables** (report.accuracy.constraint_verdicts; per cell, group and data edge,
+  the median over the kit's 9 points of |error| over its allowance, 10% of the shipped value or 10 ps
+  where that is under 100 ps: at most 100%). hd tt rc, signed median in brackets: dfxtp_1 setup rise
+  214% (+26.4 ps), setup fall 98% (+24.8), hold rise 75% (-7.4), hold fall 70% (+9.1); dfxtp_2 189%
+  (+18.9), 89% (+24.5), 74% (-7.4), 47% (-0.1). Our setup for a rising D is 19-26 ps above the kit's;
+  Magic's C-only netlist of dfxtp_1 still puts it 16.8 ps above (167%), and under a 20% push-out the
+  kit's table is within 8 ps of ours (reports/constraints.md). Every plain table misses (135-358%):
+  the plain netlist has no C of the layout (with it, three of dfxtp_1's four tables pass). So every
+  flop of make's sample is left out at tt, rc and plain (GAPS.md), the written libraries hold no
+  flop, and the counter does not run on them (notrun rows); `jaggedpin check` times each left-out
+  flop on the counter all the same, put back beside the written combinational models, and prints its
+  setup and hold against the shipped library's. Three of the four committed chains hang dfxtp_2's D
+  as a side load and do not run (notrun rows); chain 0 does.
+- **OpenSTA**: report_checks on the counter (tests/cases/counter4.sdc: 0.1 ns clock transition) reports
+  setup and hold from our dfxtp_2 tables, our table interpolated to within 0.01 ps
+  (tests/test_counter.py), printed beside the shipped library's on the same netlist.
+- **Time** (one core each, hd tt, 2026-12-17, characterisation with clock-to-Q): dfxtp_1 rc 500 s,
+  plain 296 s; dfxtp_2 rc 578 s, plain 331 s.
+- **Criterion study** (`make constraints`, reports/constraints.md): the kit's points searched at 5%,
+  10% and 20% push-out for the five flops (rc).
 
 ## Pin capacitance (issue 12)
 
