@@ -427,6 +427,15 @@ def write_release1(acc: dict, cells: list[str], lib: str, corner: str, kinds: li
                   f"{r.reason or 'NOT LISTED in GAPS.md: the model misses and is not left out'}"
                   for r in misses.itertuples()]
         lines += [""]
+    held = constraint_summary(acc["points"])
+    if len(held):
+        held["cell"] = held.cell.map(short)
+        lines += ["## Setup and hold against the kit's tables", "",
+                  "Per cell, netlist, group and data edge, over the shipped grid's points: the median of each "
+                  "point's |ours - shipped| over its allowance (10% of the shipped value, or 10 ps where that is "
+                  f"under 100 ps in magnitude; bound {bounds.CONSTRAINT.text()}), the median |error| and the signed "
+                  "median (positive: our constraint larger) in ps. The criterion and grid: arcs/constraint.py.", "",
+                  md_table(held.drop(columns=["corner"]), "{:.1f}"), ""]
     if verdicts is not None:
         lines += written_section(verdicts, lib, corner, [k for k in kinds if k in bounds.ACCURACY])
     up = "" if rdir == Path(reports) else "../"
