@@ -178,10 +178,10 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/tt_025C_1v80/plain/a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 19.79% (1.51 ps) > 5% | make, 2026-12-17 | B1->Y cell_fall (the group when (!A1&A2)): at 1217 ps (the last slew interval) and 2.15 fF ngspice gives 7.63 ps, the table 6.12 ps (1.51 ps off); on the two load columns around it the table runs from 51.3 to -24.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/a21oi_1 | accuracy/rise 11.44% > 10%; offgrid/B1->Y/negative_unate/cell_fall 130.15% (0.94 ps) > 5% | make, 2026-12-17 | rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) -- B1->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 0.72 ps, the table -0.22 ps (0.94 ps off); on the two load columns around it the table runs from 44.8 to -23.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/buf_1 | accuracy/rise 13.49% > 10% | make, 2026-12-17 | rise: signed medians delay +9.2%, transition +14.5%; p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_1 | accuracy/fall 36.15% > 25%; constraint/hold_rising/fall 158.06% (signed median -19.5 ps) > 100%; constraint/hold_rising/rise 358.11% (signed median -1.7 ps) > 100%; constraint/setup_rising/fall 134.95% (signed median +8.9 ps) > 100%; constraint/setup_rising/rise 269.79% (signed median -8.0 ps) > 100% | make, 2026-12-17 | fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- setup and hold (all four tables, median absolute error 32-45 ps): the plain netlist has no C of the layout; measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_1 | accuracy/fall 36.15% > 25%; constraint/hold_rising/fall 158.06% (signed median -19.5 ps) > 100%; constraint/hold_rising/rise 358.11% (signed median -1.7 ps) > 100%; constraint/setup_rising/fall 134.95% (signed median +8.9 ps) > 100%; constraint/setup_rising/rise 269.79% (signed median -8.0 ps) > 100%; clk-to-q/counter4/rise 27.16% > 25%; clk-to-q/counter4/fall 37.19% > 25% | make (compare and check), 2026-12-17 | fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- setup and hold (all four tables, median absolute error 32-45 ps): the plain netlist has no C of the layout; measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 323.3 ps against 443.9 ps (q[3], -27.2%) and fall 236.5 against 376.5 ps (-37.2%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_1 | accuracy/rise 11.32% > 10%; constraint/setup_rising/rise 214.17% (signed median +26.4 ps) > 100% | make, 2026-12-17 | rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) -- setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +26.4 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies within 8 ps of ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_2 | constraint/setup_rising/rise 188.77% (signed median +18.9 ps) > 100% | make, 2026-12-17 | setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +18.9 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies within 8 ps of ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25%; constraint/hold_rising/fall 218.44% (signed median -28.9 ps) > 100%; constraint/hold_rising/rise 358.11% (signed median -1.8 ps) > 100%; constraint/setup_rising/fall 134.84% (signed median +7.3 ps) > 100%; constraint/setup_rising/rise 304.44% (signed median -9.9 ps) > 100% | make, 2026-12-17 | fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- setup and hold (all four tables, median absolute error 30-43 ps): the plain netlist has no C of the layout, as dfxtp_1's: measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25%; constraint/hold_rising/fall 218.44% (signed median -28.9 ps) > 100%; constraint/hold_rising/rise 358.11% (signed median -1.8 ps) > 100%; constraint/setup_rising/fall 134.84% (signed median +7.3 ps) > 100%; constraint/setup_rising/rise 304.44% (signed median -9.9 ps) > 100%; clk-to-q/counter4/rise 31.44% > 25%; clk-to-q/counter4/fall 36.85% > 25% | make (compare and check), 2026-12-17 | fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- setup and hold (all four tables, median absolute error 30-43 ps): the plain netlist has no C of the layout, as dfxtp_1's: measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 270.0 ps against 393.9 ps (q[3], -31.4%) and fall 229.4 against 363.2 ps (-36.8%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 9.66% (1.95 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 2.79 fF ngspice gives 20.20 ps, the table 18.25 ps (1.95 ps off); on the two load columns around it the table runs from 60.0 to -14.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/inv_1 | accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% (0.87 ps) > 5% | make, 2026-12-17 | rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives -12.13 ps, the table -13.00 ps (0.87 ps off); on the two load columns around it the table runs from 37.5 to -38.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/inv_4 | offgrid/A->Y/negative_unate/cell_fall 11.64% (0.28 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 348 ps (between index_1 values) and 0.67 fF ngspice gives 2.43 ps, the table 2.15 ps (0.28 ps off); on the two load columns around it the table runs from 14.5 to -101.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
@@ -202,9 +202,9 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/buf_1 | accuracy/rise 28.84% > 10% | make everything, 2026-12-17 | rise: signed medians delay +18.8%, transition +30.1%; measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/buf_2 | accuracy/rise 19.26% > 10% | make everything, 2026-12-17 | rise: signed medians delay +9.0%, transition +21.6%; its cause not measured yet |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/clkinvlp_4 | accuracy/rise 12.94% > 10% | make everything, 2026-12-17 | rise: signed medians delay +10.8%, transition +14.1%; its cause not measured yet |
-| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_1 | accuracy/fall 28.81% > 25%; constraint/hold_rising/fall 123.94% (signed median -86.4 ps) > 100%; constraint/hold_rising/rise 172.88% (signed median -18.4 ps) > 100%; constraint/setup_rising/rise 155.62% (signed median -34.9 ps) > 100% | make everything, 2026-12-17 | fall: signed medians delay -33.8%, transition -23.9%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8% -- constraint/hold_rising/fall: median absolute error 137.5 ps, signed -86.4 ps, 9 points -- constraint/hold_rising/rise: median absolute error 160.3 ps, signed -18.4 ps, 9 points -- constraint/setup_rising/rise: median absolute error 119.4 ps, signed -34.9 ps, 9 points |
-| sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_1 | accuracy/rise 26.22% > 10%; constraint/hold_rising/fall 105.47% (signed median +109.9 ps) > 100%; constraint/setup_rising/rise 109.18% (signed median +69.7 ps) > 100%; offgrid/CLK->D/hold_rising/rise_constraint 32.98ps (file -15.6 ps, ngspice -48.5 ps) > 5ps; offgrid/CLK->D/setup_rising/fall_constraint 15.08ps (file 678.8 ps, ngspice 663.7 ps) > 5ps; offgrid/CLK->D/hold_rising/fall_constraint 6.69ps (file 1530.3 ps, ngspice 1537.0 ps) > 5ps | make everything, 2026-12-17 | rise: signed medians delay +3.3%, transition +30.0%; measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there -- constraint/hold_rising/fall: median absolute error 109.9 ps, signed +109.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 69.7 ps, signed +69.7 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.6 ps, ngspice -48.5 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 678.8 ps, ngspice 663.7 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1530.3 ps, ngspice 1537.0 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) |
-| sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_2 | accuracy/fall 12.92% > 10%; accuracy/rise 14.18% > 10%; constraint/setup_rising/rise 102.01% (signed median +64.8 ps) > 100%; offgrid/CLK->D/hold_rising/rise_constraint 33.18ps (file -15.9 ps, ngspice -49.1 ps) > 5ps; offgrid/CLK->D/setup_rising/fall_constraint 14.14ps (file 676.9 ps, ngspice 662.8 ps) > 5ps; offgrid/CLK->D/hold_rising/fall_constraint 6.51ps (file 1529.0 ps, ngspice 1535.5 ps) > 5ps | make everything, 2026-12-17 | fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet -- constraint/setup_rising/rise: median absolute error 64.8 ps, signed +64.8 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.9 ps, ngspice -49.1 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 676.9 ps, ngspice 662.8 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1529.0 ps, ngspice 1535.5 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) |
+| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_1 | accuracy/fall 28.81% > 25%; constraint/hold_rising/fall 123.94% (signed median -86.4 ps) > 100%; constraint/hold_rising/rise 172.88% (signed median -18.4 ps) > 100%; constraint/setup_rising/rise 155.62% (signed median -34.9 ps) > 100%; clk-to-q/counter4/rise 26.31% > 25%; clk-to-q/counter4/fall 39.18% > 25% | make everything (compare and check at ss_n40C_1v44), 2026-12-17 | fall: signed medians delay -33.8%, transition -23.9%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8% -- constraint/hold_rising/fall: median absolute error 137.5 ps, signed -86.4 ps, 9 points -- constraint/hold_rising/rise: median absolute error 160.3 ps, signed -18.4 ps, 9 points -- constraint/setup_rising/rise: median absolute error 119.4 ps, signed -34.9 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 970.6 ps against 1317.2 ps (q[2], -26.3%) and fall 581.9 against 956.7 ps (q[3], -39.2%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_1 | accuracy/rise 26.22% > 10%; constraint/hold_rising/fall 105.47% (signed median +109.9 ps) > 100%; constraint/setup_rising/rise 109.18% (signed median +69.7 ps) > 100%; offgrid/CLK->D/hold_rising/rise_constraint 32.98ps (file -15.6 ps, ngspice -48.5 ps) > 5ps; offgrid/CLK->D/setup_rising/fall_constraint 15.08ps (file 678.8 ps, ngspice 663.7 ps) > 5ps; offgrid/CLK->D/hold_rising/fall_constraint 6.69ps (file 1530.3 ps, ngspice 1537.0 ps) > 5ps; clk-to-q/counter4/rise 11.25% > 10%; clk-to-q/counter4/fall 18.46% > 10% | make everything (compare and check at ss_n40C_1v44), 2026-12-17 | rise: signed medians delay +3.3%, transition +30.0%; measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there -- constraint/hold_rising/fall: median absolute error 109.9 ps, signed +109.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 69.7 ps, signed +69.7 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.6 ps, ngspice -48.5 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 678.8 ps, ngspice 663.7 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1530.3 ps, ngspice 1537.0 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): rise 1875.3 ps against 1685.7 ps (q[0], +11.2%), fall 1133.3 against 956.7 ps (q[3], +18.5%), slow, as its accuracy rows above at this corner |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_2 | accuracy/fall 12.92% > 10%; accuracy/rise 14.18% > 10%; constraint/setup_rising/rise 102.01% (signed median +64.8 ps) > 100%; offgrid/CLK->D/hold_rising/rise_constraint 33.18ps (file -15.9 ps, ngspice -49.1 ps) > 5ps; offgrid/CLK->D/setup_rising/fall_constraint 14.14ps (file 676.9 ps, ngspice 662.8 ps) > 5ps; offgrid/CLK->D/hold_rising/fall_constraint 6.51ps (file 1529.0 ps, ngspice 1535.5 ps) > 5ps; clk-to-q/counter4/fall 18.62% > 10% | make everything (compare and check at ss_n40C_1v44), 2026-12-17 | fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet -- constraint/setup_rising/rise: median absolute error 64.8 ps, signed +64.8 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.9 ps, ngspice -49.1 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 676.9 ps, ngspice 662.8 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1529.0 ps, ngspice 1535.5 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): fall 1199.1 ps against 1010.9 ps (q[2], +18.6%); rise 3.5%, inside, slow, as its accuracy rows above at this corner |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/inv_1 | accuracy/rise 49.65% > 10% | make everything, 2026-12-17 | rise: signed medians delay +39.8%, transition +53.1%; measured: C-only netlist (no R) 44.0%; plain netlist 24.3% (reports/corners.md, Rows over the bound) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/inv_4 | accuracy/rise 12.81% > 10% | make everything, 2026-12-17 | rise: signed medians delay +10.5%, transition +13.5%; measured: C-only netlist (no R) 3.9%; plain netlist 4.0% (reports/corners.md, Rows over the bound) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/nand2_1 | accuracy/rise 30.85% > 10% | make everything, 2026-12-17 | rise: signed medians delay +25.9%, transition +31.5%; its cause not measured yet |
@@ -217,8 +217,8 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/ff_100C_1v95/plain/and2_1 | offgrid/B->X/positive_unate/cell_rise 17.97% (0.82 ps) > 5% | make everything, 2026-12-17 | B->X cell_rise: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives 4.58 ps, the table 3.76 ps (0.82 ps off); on the two load columns around it the table runs from 58.3 to -19.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/plain/buf_1 | offgrid/A->X/positive_unate/cell_rise 6.1% (0.70 ps) > 5% | make everything, 2026-12-17 | A->X cell_rise: at 1217 ps (the last slew interval) and 10.16 fF ngspice gives 11.45 ps, the table 10.75 ps (0.70 ps off); on the two load columns around it the table runs from 98.9 to -26.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/buf_1 | pincap/A 12.34% > 10%; offgrid/A->X/positive_unate/cell_rise 45.87% (0.81 ps) > 5% | make everything, 2026-12-17 | pincap/A -- A->X cell_rise: at 1217 ps (the last slew interval) and 2.53 fF ngspice gives -1.76 ps, the table -2.57 ps (0.81 ps off); on the two load columns around it the table runs from 68.7 to -32.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
-| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_1 | accuracy/fall 34.12% > 25%; constraint/hold_rising/fall 225.96% (signed median -25.0 ps) > 100%; constraint/hold_rising/rise 336.64% (signed median -6.3 ps) > 100%; constraint/setup_rising/fall 173.16% (signed median +23.6 ps) > 100%; constraint/setup_rising/rise 317.92% (signed median +0.8 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 47.46ps (file 276.4 ps, ngspice 229.0 ps) > 5ps | make everything, 2026-12-17 | fall: signed medians delay -41.8%, transition -23.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4% -- constraint/hold_rising/fall: median absolute error 29.5 ps, signed -25.0 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.7 ps, signed -6.3 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.6 ps, signed +23.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 31.8 ps, signed +0.8 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 276.4 ps, ngspice 229.0 ps at clock 1308 ps, data 574 ps |
-| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_2 | accuracy/fall 31.85% > 25%; accuracy/rise 28.99% > 25%; constraint/hold_rising/fall 270.52% (signed median -31.9 ps) > 100%; constraint/hold_rising/rise 333.37% (signed median -7.0 ps) > 100%; constraint/setup_rising/fall 159.8% (signed median +22.0 ps) > 100%; constraint/setup_rising/rise 371.84% (signed median -0.5 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 41.8ps (file 267.0 ps, ngspice 225.2 ps) > 5ps | make everything, 2026-12-17 | fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet -- constraint/hold_rising/fall: median absolute error 31.9 ps, signed -31.9 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.3 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.2 ps, signed +22.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 37.2 ps, signed -0.5 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 267.0 ps, ngspice 225.2 ps at clock 1308 ps, data 574 ps |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_1 | accuracy/fall 34.12% > 25%; constraint/hold_rising/fall 225.96% (signed median -25.0 ps) > 100%; constraint/hold_rising/rise 336.64% (signed median -6.3 ps) > 100%; constraint/setup_rising/fall 173.16% (signed median +23.6 ps) > 100%; constraint/setup_rising/rise 317.92% (signed median +0.8 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 47.46ps (file 276.4 ps, ngspice 229.0 ps) > 5ps; clk-to-q/counter4/rise 29.68% > 25%; clk-to-q/counter4/fall 36.75% > 25% | make everything (compare and check at ff_100C_1v95), 2026-12-17 | fall: signed medians delay -41.8%, transition -23.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4% -- constraint/hold_rising/fall: median absolute error 29.5 ps, signed -25.0 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.7 ps, signed -6.3 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.6 ps, signed +23.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 31.8 ps, signed +0.8 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 276.4 ps, ngspice 229.0 ps at clock 1308 ps, data 574 ps -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 204.6 ps against 290.9 ps (q[3], -29.7%) and fall 168.6 against 266.6 ps (q[0], -36.8%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_2 | accuracy/fall 31.85% > 25%; accuracy/rise 28.99% > 25%; constraint/hold_rising/fall 270.52% (signed median -31.9 ps) > 100%; constraint/hold_rising/rise 333.37% (signed median -7.0 ps) > 100%; constraint/setup_rising/fall 159.8% (signed median +22.0 ps) > 100%; constraint/setup_rising/rise 371.84% (signed median -0.5 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 41.8ps (file 267.0 ps, ngspice 225.2 ps) > 5ps; clk-to-q/counter4/rise 33.81% > 25%; clk-to-q/counter4/fall 37.5% > 25% | make everything (compare and check at ff_100C_1v95), 2026-12-17 | fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet -- constraint/hold_rising/fall: median absolute error 31.9 ps, signed -31.9 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.3 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.2 ps, signed +22.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 37.2 ps, signed -0.5 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 267.0 ps, ngspice 225.2 ps at clock 1308 ps, data 574 ps -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 171.4 ps against 258.9 ps (q[3], -33.8%) and fall 156.8 against 250.8 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
 | sky130_fd_sc_hd/ff_100C_1v95/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 40.65% (0.15 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 151 ps (between index_1 values) and 0.64 fF ngspice gives 0.37 ps, the table 0.22 ps (0.15 ps off); on the two load columns around it the table runs from 9.6 to -161.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/inv_1 | accuracy/rise 18.23% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.37% (2.30 ps) > 5% | make everything, 2026-12-17 | rise: signed medians delay +18.8%, transition +13.6%; measured: C-only netlist (no R) 7.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 12.17 fF ngspice gives 36.07 ps, the table 33.78 ps (2.30 ps off); on the two load columns around it the table runs from 96.2 to -13.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/plain/inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.14% (0.22 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 151 ps (between index_1 values) and 3.88 fF ngspice gives 3.63 ps, the table 3.41 ps (0.22 ps off); on the two load columns around it the table runs from 12.0 to -156.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
