@@ -47,7 +47,7 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | dfxtp_1 | plain | fall | 98 | 34.1 | -41.8 | -23.8 | 25.0 | False |
 | dfxtp_1 | plain | rise | 98 | 24.9 | -36.7 | -12.0 | 25.0 | True |
 | dfxtp_1 | rc | fall | 98 | 4.8 | 2.7 | -1.6 | 10.0 | True |
-| dfxtp_1 | rc | rise | 98 | 6.8 | 0.9 | 9.4 | 10.0 | True |
+| dfxtp_1 | rc | rise | 98 | 6.9 | 0.9 | 9.4 | 10.0 | True |
 | dfxtp_2 | plain | fall | 98 | 31.8 | -41.0 | -23.9 | 25.0 | False |
 | dfxtp_2 | plain | rise | 98 | 29.0 | -37.3 | -18.9 | 25.0 | False |
 | dfxtp_2 | rc | fall | 98 | 4.3 | 3.1 | 0.4 | 10.0 | True |
@@ -94,19 +94,42 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 Rows over the bound: each model is left out of the written libraries and listed in [GAPS.md](../../GAPS.md) ('Left out of the written libraries') with its measured cause (the bound is not widened):
 
 - a2111oi_0 rc rise: 20.7% -- rise: signed medians delay +19.7%, transition +21.6%; measured: with the side state the kit's table matches (B1, C1, D1 differ from our slowest) 3.4%; C-only netlist (no R) 12.3%; plain netlist 7.4% (reports/corners.md, Rows over the bound) -- B1->Y cell_fall: at 1217 ps (the last slew interval) and 1.49 fF ngspice gives -2.70 ps, the table -3.90 ps (1.20 ps off); on the two load columns around it the table runs from 63.8 to -37.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- D1->Y cell_fall: at 1217 ps (the last slew interval) and 3.79 fF ngspice gives -5.81 ps, the table -7.42 ps (1.61 ps off); on the two load columns around it the table runs from 71.8 to -51.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- C1->Y cell_fall (the group when (!A1&A2&!B1&!D1)): at 1217 ps (the last slew interval) and 3.79 fF ngspice gives 11.91 ps, the table 10.40 ps (1.51 ps off); on the two load columns around it the table runs from 80.3 to -30.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
-- dfxtp_1 plain fall: 34.1% -- fall: signed medians delay -41.8%, transition -23.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4%
-- dfxtp_2 plain fall: 31.8% -- fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet
-- dfxtp_2 plain rise: 29.0% -- fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet
+- dfxtp_1 plain fall: 34.1% -- fall: signed medians delay -41.8%, transition -23.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4% -- constraint/hold_rising/fall: median absolute error 29.5 ps, signed -25.0 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.7 ps, signed -6.3 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.6 ps, signed +23.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 31.8 ps, signed +0.8 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 276.4 ps, ngspice 229.0 ps at clock 1308 ps, data 574 ps -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 204.6 ps against 290.9 ps (q[3], -29.7%) and fall 168.6 against 266.6 ps (q[0], -36.8%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
+- dfxtp_2 plain fall: 31.8% -- fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet -- constraint/hold_rising/fall: median absolute error 31.9 ps, signed -31.9 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.3 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.2 ps, signed +22.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 37.2 ps, signed -0.5 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 267.0 ps, ngspice 225.2 ps at clock 1308 ps, data 574 ps -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 171.4 ps against 258.9 ps (q[3], -33.8%) and fall 156.8 against 250.8 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
+- dfxtp_2 plain rise: 29.0% -- fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet -- constraint/hold_rising/fall: median absolute error 31.9 ps, signed -31.9 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.3 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.2 ps, signed +22.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 37.2 ps, signed -0.5 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 267.0 ps, ngspice 225.2 ps at clock 1308 ps, data 574 ps -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 171.4 ps against 258.9 ps (q[3], -33.8%) and fall 156.8 against 250.8 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
 - inv_1 rc rise: 18.2% -- rise: signed medians delay +18.8%, transition +13.6%; measured: C-only netlist (no R) 7.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 12.17 fF ngspice gives 36.07 ps, the table 33.78 ps (2.30 ps off); on the two load columns around it the table runs from 96.2 to -13.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
 - nand2_1 rc rise: 11.8% -- rise: signed medians delay +12.5%, transition +10.9%; its cause not measured yet
 - nand2_8 plain fall: 40.5% -- fall: signed medians delay -41.9%, transition -38.6%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 33.9% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -25.1%, transition -30.5%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 19.3% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 29.58 fF ngspice gives -24.20 ps, the table -25.64 ps (1.44 ps off); on the two load columns around it the table runs from 46.0 to -64.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
 - nand2_8 plain rise: 27.9% -- fall: signed medians delay -41.9%, transition -38.6%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 33.9% (reports/corners.md, Rows over the bound) -- rise: signed medians delay -25.1%, transition -30.5%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 19.3% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 29.58 fF ngspice gives -24.20 ps, the table -25.64 ps (1.44 ps off); on the two load columns around it the table runs from 46.0 to -64.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses
 
+## Setup and hold against the kit's tables
+
+Per cell, netlist, group and data edge, over the shipped grid's points: the median of each point's |ours - shipped| over its allowance (10% of the shipped value, or 10 ps where that is under 100 ps in magnitude; bound 100%), the median |error| and the signed median (positive: our constraint larger) in ps. The criterion and grid: arcs/constraint.py.
+
+| cell | netlist | timing_type | edge | n_points | median_of_allowance_pct | median_abs_err_ps | median_signed_err_ps |
+|---|---|---|---|---|---|---|---|
+| dfxtp_1 | plain | hold_rising | fall | 9 | 226.0 | 29.5 | -25.0 |
+| dfxtp_1 | plain | hold_rising | rise | 9 | 336.6 | 33.7 | -6.3 |
+| dfxtp_1 | plain | setup_rising | fall | 9 | 173.2 | 28.6 | 23.6 |
+| dfxtp_1 | plain | setup_rising | rise | 9 | 317.9 | 31.8 | 0.8 |
+| dfxtp_1 | rc | hold_rising | fall | 9 | 48.3 | 9.1 | 1.7 |
+| dfxtp_1 | rc | hold_rising | rise | 9 | 148.1 | 14.8 | -7.0 |
+| dfxtp_1 | rc | setup_rising | fall | 9 | 132.3 | 35.5 | 35.5 |
+| dfxtp_1 | rc | setup_rising | rise | 9 | 170.4 | 17.0 | 17.0 |
+| dfxtp_2 | plain | hold_rising | fall | 9 | 270.5 | 31.9 | -31.9 |
+| dfxtp_2 | plain | hold_rising | rise | 9 | 333.4 | 33.3 | -7.0 |
+| dfxtp_2 | plain | setup_rising | fall | 9 | 159.8 | 28.2 | 22.0 |
+| dfxtp_2 | plain | setup_rising | rise | 9 | 371.8 | 37.2 | -0.5 |
+| dfxtp_2 | rc | hold_rising | fall | 9 | 59.1 | 10.1 | -10.1 |
+| dfxtp_2 | rc | hold_rising | rise | 9 | 148.1 | 14.8 | -7.0 |
+| dfxtp_2 | rc | setup_rising | fall | 9 | 126.9 | 34.0 | 34.0 |
+| dfxtp_2 | rc | setup_rising | rise | 9 | 136.9 | 13.7 | 13.7 |
+
 ## The written libraries
 
 A model (a cell of one netlist kind) is written into the merged library only when it meets every accuracy gate: the median error per output edge against the kit's tables, each input pin's capacitance (rc), and the worst error of each arc and table at off-grid points against direct ngspice. A model that misses any of them is left out whole and listed, with each miss, in GAPS.md's section 'Left out of the written libraries'.
 
-- rc: 8 written (and2_1, and2_2, buf_2, buf_6, clkinv_4, clkinvlp_4, dfxtp_1, dfxtp_2); 12 left out.
+- rc: 6 written (and2_1, and2_2, buf_2, buf_6, clkinv_4, clkinvlp_4); 14 left out.
 - plain: 4 written (and2_2, buf_2, clkinv_4, clkinvlp_4); 16 left out.
 
 Left out (each a row of GAPS.md with its measured cause):
@@ -116,6 +139,8 @@ Left out (each a row of GAPS.md with its measured cause):
 | rc | a2111oi_0 | accuracy/rise 20.69% > 10%; offgrid/B1->Y/negative_unate/cell_fall 44.29% > 5%; offgrid/D1->Y/negative_unate/cell_fall 27.65% > 5%; offgrid/C1->Y/negative_unate/cell_fall 12.68% > 5% | left out |
 | rc | a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 71.75% > 5%; offgrid/A1->Y/negative_unate/cell_fall 11.38% > 5% | left out |
 | rc | buf_1 | pincap/A 12.34% > 10%; offgrid/A->X/positive_unate/cell_rise 45.87% > 5% | left out |
+| rc | dfxtp_1 | constraint/hold_rising/rise 148.09% > 100%; constraint/setup_rising/fall 132.28% > 100%; constraint/setup_rising/rise 170.40% > 100% | left out |
+| rc | dfxtp_2 | constraint/hold_rising/rise 148.09% > 100%; constraint/setup_rising/fall 126.89% > 100%; constraint/setup_rising/rise 136.86% > 100% | left out |
 | rc | inv_1 | accuracy/rise 18.23% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.37% > 5% | left out |
 | rc | inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.98% > 5% | left out |
 | rc | mux2i_1 | pincap/S 11.79% > 10%; offgrid/A0->Y/negative_unate/cell_fall 12.05% > 5%; offgrid/A1->Y/negative_unate/cell_fall 9.46% > 5% | left out |
@@ -130,8 +155,8 @@ Left out (each a row of GAPS.md with its measured cause):
 | plain | and2_1 | offgrid/B->X/positive_unate/cell_rise 17.97% > 5% | left out |
 | plain | buf_1 | offgrid/A->X/positive_unate/cell_rise 6.10% > 5% | left out |
 | plain | buf_6 | offgrid/A->X/positive_unate/cell_rise 85.44% > 5% | left out |
-| plain | dfxtp_1 | accuracy/fall 34.12% > 25% | left out |
-| plain | dfxtp_2 | accuracy/fall 31.85% > 25%; accuracy/rise 28.99% > 25% | left out |
+| plain | dfxtp_1 | accuracy/fall 34.12% > 25%; constraint/hold_rising/fall 225.96% > 100%; constraint/hold_rising/rise 336.64% > 100%; constraint/setup_rising/fall 173.16% > 100%; constraint/setup_rising/rise 317.92% > 100%; offgrid/CLK->D/setup_rising/fall_constraint 47.46% > 5%; clk-to-q/counter4/rise 29.68% > 25% (judged by `jaggedpin check`); clk-to-q/counter4/fall 36.75% > 25% (judged by `jaggedpin check`) | left out |
+| plain | dfxtp_2 | accuracy/fall 31.85% > 25%; accuracy/rise 28.99% > 25%; constraint/hold_rising/fall 270.52% > 100%; constraint/hold_rising/rise 333.37% > 100%; constraint/setup_rising/fall 159.80% > 100%; constraint/setup_rising/rise 371.84% > 100%; offgrid/CLK->D/setup_rising/fall_constraint 41.80% > 5%; clk-to-q/counter4/rise 33.81% > 25% (judged by `jaggedpin check`); clk-to-q/counter4/fall 37.5% > 25% (judged by `jaggedpin check`) | left out |
 | plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 40.65% > 5% | left out |
 | plain | inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.14% > 5% | left out |
 | plain | mux2i_1 | offgrid/A0->Y/negative_unate/cell_fall 15.76% > 5%; offgrid/A1->Y/negative_unate/cell_fall 15.75% > 5%; offgrid/S->Y/negative_unate/cell_fall 7.21% > 5% | left out |
@@ -283,43 +308,43 @@ Error in % against the shipped value:
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 448 | 4 | 3.2 | 12.4 |
-| inv_4 | rc | 1 | 446 | 3 | 7.1 | 8.4 |
-| nand2_8 | rc | 2 | 892 | 3 | 65.8 | 67.2 |
-| nand4_1 | rc | 4 | 1784 | 3 | 29.3 | 31.1 |
-| nor3_2 | rc | 3 | 1343 | 4 | 35.6 | 37.2 |
-| a21oi_1 | rc | 3 | 2232 | 4 | 29.6 | 31.9 |
-| o21ai_2 | rc | 3 | 2230 | 3 | 54.1 | 55.9 |
-| mux2i_1 | rc | 4 | 2676 | 3 | 57.5 | 59.7 |
-| xnor2_1 | rc | 4 | 1788 | 4 | 43.1 | 45.1 |
-| a2111oi_0 | rc | 5 | 4915 | 4 | 120.9 | 126.6 |
-| buf_1 | rc | 1 | 446 | 3 | 9.0 | 10.6 |
-| dfxtp_1 | rc | 1 | 446 | 3 | 130.2 | 132.5 |
-| nand2_1 | rc | 2 | 892 | 3 | 8.0 | 9.3 |
-| clkinvlp_4 | rc | 1 | 458 | 4 | 7.5 | 8.5 |
-| buf_2 | rc | 1 | 446 | 3 | 6.6 | 7.5 |
-| and2_1 | rc | 2 | 892 | 3 | 13.1 | 14.9 |
-| dfxtp_2 | rc | 1 | 446 | 3 | 120.9 | 122.0 |
-| clkinv_4 | rc | 1 | 449 | 4 | 11.4 | 12.5 |
-| buf_6 | rc | 1 | 446 | 3 | 26.4 | 27.8 |
-| and2_2 | rc | 2 | 892 | 3 | 26.1 | 27.7 |
-| inv_1 | plain | 1 | 453 | 4 | 3.4 | 4.4 |
-| inv_4 | plain | 1 | 451 | 4 | 8.2 | 9.4 |
-| nand2_8 | plain | 2 | 898 | 4 | 41.5 | 42.8 |
-| nand4_1 | plain | 4 | 1790 | 4 | 29.4 | 31.6 |
-| nor3_2 | plain | 3 | 1342 | 4 | 27.8 | 30.1 |
-| a21oi_1 | plain | 3 | 2248 | 4 | 29.8 | 32.6 |
-| o21ai_2 | plain | 3 | 2246 | 4 | 54.8 | 58.2 |
-| mux2i_1 | plain | 4 | 2676 | 3 | 45.4 | 49.1 |
-| xnor2_1 | plain | 4 | 1792 | 4 | 27.5 | 29.3 |
-| a2111oi_0 | plain | 5 | 4939 | 4 | 65.2 | 69.1 |
-| buf_1 | plain | 1 | 446 | 3 | 3.5 | 4.8 |
-| dfxtp_1 | plain | 1 | 446 | 3 | 56.8 | 57.8 |
-| nand2_1 | plain | 2 | 900 | 4 | 6.6 | 7.9 |
-| clkinvlp_4 | plain | 1 | 459 | 4 | 5.3 | 6.2 |
-| buf_2 | plain | 1 | 446 | 3 | 5.7 | 6.7 |
-| and2_1 | plain | 2 | 892 | 3 | 9.3 | 10.6 |
-| dfxtp_2 | plain | 1 | 446 | 3 | 66.9 | 68.2 |
-| clkinv_4 | plain | 1 | 455 | 4 | 6.8 | 8.0 |
-| buf_6 | plain | 1 | 446 | 3 | 13.8 | 15.3 |
-| and2_2 | plain | 2 | 892 | 3 | 11.3 | 12.6 |
+| inv_1 | rc | 1 | 448 | 4 | 2.7 | 13.4 |
+| inv_4 | rc | 1 | 446 | 3 | 8.3 | 9.3 |
+| nand2_8 | rc | 2 | 892 | 3 | 68.8 | 70.0 |
+| nand4_1 | rc | 4 | 1784 | 3 | 26.4 | 27.8 |
+| nor3_2 | rc | 3 | 1343 | 4 | 33.6 | 35.2 |
+| a21oi_1 | rc | 3 | 2232 | 4 | 25.3 | 27.0 |
+| o21ai_2 | rc | 3 | 2230 | 3 | 49.9 | 51.7 |
+| mux2i_1 | rc | 4 | 2676 | 3 | 53.5 | 55.4 |
+| xnor2_1 | rc | 4 | 1788 | 4 | 36.5 | 38.0 |
+| a2111oi_0 | rc | 5 | 4915 | 4 | 95.0 | 98.2 |
+| buf_1 | rc | 1 | 446 | 3 | 4.5 | 5.4 |
+| dfxtp_1 | rc | 1 | 2595 | 37 | 490.3 | 492.0 |
+| nand2_1 | rc | 2 | 892 | 3 | 8.8 | 10.3 |
+| clkinvlp_4 | rc | 1 | 458 | 4 | 7.4 | 8.4 |
+| buf_2 | rc | 1 | 446 | 3 | 6.1 | 7.1 |
+| and2_1 | rc | 2 | 892 | 3 | 12.1 | 13.2 |
+| dfxtp_2 | rc | 1 | 2591 | 37 | 572.0 | 573.9 |
+| clkinv_4 | rc | 1 | 449 | 4 | 9.1 | 10.0 |
+| buf_6 | rc | 1 | 446 | 3 | 19.7 | 20.8 |
+| and2_2 | rc | 2 | 892 | 3 | 26.6 | 28.5 |
+| inv_1 | plain | 1 | 453 | 4 | 2.6 | 3.7 |
+| inv_4 | plain | 1 | 451 | 4 | 6.4 | 7.7 |
+| nand2_8 | plain | 2 | 898 | 4 | 38.2 | 40.1 |
+| nand4_1 | plain | 4 | 1790 | 4 | 23.1 | 25.4 |
+| nor3_2 | plain | 3 | 1342 | 4 | 27.6 | 29.5 |
+| a21oi_1 | plain | 3 | 2248 | 4 | 21.2 | 23.3 |
+| o21ai_2 | plain | 3 | 2246 | 4 | 34.6 | 36.6 |
+| mux2i_1 | plain | 4 | 2676 | 3 | 40.0 | 42.4 |
+| xnor2_1 | plain | 4 | 1792 | 4 | 29.7 | 31.9 |
+| a2111oi_0 | plain | 5 | 4939 | 4 | 69.8 | 74.8 |
+| buf_1 | plain | 1 | 446 | 3 | 3.8 | 5.0 |
+| dfxtp_1 | plain | 1 | 2822 | 46 | 322.8 | 324.6 |
+| nand2_1 | plain | 2 | 900 | 4 | 6.9 | 8.5 |
+| clkinvlp_4 | plain | 1 | 459 | 4 | 5.9 | 6.9 |
+| buf_2 | plain | 1 | 446 | 3 | 5.9 | 7.0 |
+| and2_1 | plain | 2 | 892 | 3 | 9.9 | 11.3 |
+| dfxtp_2 | plain | 1 | 2824 | 42 | 320.6 | 322.8 |
+| clkinv_4 | plain | 1 | 455 | 4 | 7.9 | 9.2 |
+| buf_6 | plain | 1 | 446 | 3 | 11.1 | 12.2 |
+| and2_2 | plain | 2 | 892 | 3 | 11.2 | 12.8 |

@@ -99,15 +99,38 @@ Rows over the bound: each model is left out of the written libraries and listed 
 - buf_1 rc rise: 28.8% -- rise: signed medians delay +18.8%, transition +30.1%; measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound)
 - buf_2 rc rise: 19.3% -- rise: signed medians delay +9.0%, transition +21.6%; its cause not measured yet
 - clkinvlp_4 rc rise: 12.9% -- rise: signed medians delay +10.8%, transition +14.1%; its cause not measured yet
-- dfxtp_1 plain fall: 28.8% -- fall: signed medians delay -33.8%, transition -23.9%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8%
-- dfxtp_1 rc rise: 26.2% -- rise: signed medians delay +3.3%, transition +30.0%; measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there
-- dfxtp_2 rc fall: 12.9% -- fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet
-- dfxtp_2 rc rise: 14.2% -- fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet
+- dfxtp_1 plain fall: 28.8% -- fall: signed medians delay -33.8%, transition -23.9%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8% -- constraint/hold_rising/fall: median absolute error 137.5 ps, signed -86.4 ps, 9 points -- constraint/hold_rising/rise: median absolute error 160.3 ps, signed -18.4 ps, 9 points -- constraint/setup_rising/rise: median absolute error 119.4 ps, signed -34.9 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 970.6 ps against 1317.2 ps (q[2], -26.3%) and fall 581.9 against 956.7 ps (q[3], -39.2%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
+- dfxtp_1 rc rise: 26.2% -- rise: signed medians delay +3.3%, transition +30.0%; measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there -- constraint/hold_rising/fall: median absolute error 109.9 ps, signed +109.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 69.7 ps, signed +69.7 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.6 ps, ngspice -48.5 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 678.8 ps, ngspice 663.7 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1530.3 ps, ngspice 1537.0 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): rise 1875.3 ps against 1685.7 ps (q[0], +11.2%), fall 1133.3 against 956.7 ps (q[3], +18.5%), slow, as its accuracy rows above at this corner
+- dfxtp_2 rc fall: 12.9% -- fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet -- constraint/setup_rising/rise: median absolute error 64.8 ps, signed +64.8 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.9 ps, ngspice -49.1 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 676.9 ps, ngspice 662.8 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1529.0 ps, ngspice 1535.5 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): fall 1199.1 ps against 1010.9 ps (q[2], +18.6%); rise 3.5%, inside, slow, as its accuracy rows above at this corner
+- dfxtp_2 rc rise: 14.2% -- fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet -- constraint/setup_rising/rise: median absolute error 64.8 ps, signed +64.8 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.9 ps, ngspice -49.1 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 676.9 ps, ngspice 662.8 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1529.0 ps, ngspice 1535.5 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): fall 1199.1 ps against 1010.9 ps (q[2], +18.6%); rise 3.5%, inside, slow, as its accuracy rows above at this corner
 - inv_1 rc rise: 49.7% -- rise: signed medians delay +39.8%, transition +53.1%; measured: C-only netlist (no R) 44.0%; plain netlist 24.3% (reports/corners.md, Rows over the bound)
 - inv_4 rc rise: 12.8% -- rise: signed medians delay +10.5%, transition +13.5%; measured: C-only netlist (no R) 3.9%; plain netlist 4.0% (reports/corners.md, Rows over the bound)
 - nand2_1 rc rise: 30.8% -- rise: signed medians delay +25.9%, transition +31.5%; its cause not measured yet
 - nand2_8 plain fall: 26.2% -- fall: signed medians delay -19.7%, transition -29.7%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 18.7% (reports/corners.md, Rows over the bound)
 - nor3_2 rc rise: 21.1% -- rise: signed medians delay +19.8%, transition +21.5%; measured: C-only netlist (no R) 13.8%; plain netlist 9.0% (reports/corners.md, Rows over the bound)
+
+## Setup and hold against the kit's tables
+
+Per cell, netlist, group and data edge, over the shipped grid's points: the median of each point's |ours - shipped| over its allowance (10% of the shipped value, or 10 ps where that is under 100 ps in magnitude; bound 100%), the median |error| and the signed median (positive: our constraint larger) in ps. The criterion and grid: arcs/constraint.py.
+
+| cell | netlist | timing_type | edge | n_points | median_of_allowance_pct | median_abs_err_ps | median_signed_err_ps |
+|---|---|---|---|---|---|---|---|
+| dfxtp_1 | plain | hold_rising | fall | 9 | 123.9 | 137.5 | -86.4 |
+| dfxtp_1 | plain | hold_rising | rise | 9 | 172.9 | 160.3 | -18.4 |
+| dfxtp_1 | plain | setup_rising | fall | 9 | 93.2 | 204.7 | 14.7 |
+| dfxtp_1 | plain | setup_rising | rise | 9 | 155.6 | 119.4 | -34.9 |
+| dfxtp_1 | rc | hold_rising | fall | 9 | 105.5 | 109.9 | 109.9 |
+| dfxtp_1 | rc | hold_rising | rise | 9 | 81.9 | 58.5 | -39.7 |
+| dfxtp_1 | rc | setup_rising | fall | 9 | 76.9 | 115.4 | 115.4 |
+| dfxtp_1 | rc | setup_rising | rise | 9 | 109.2 | 69.7 | 69.7 |
+| dfxtp_2 | plain | hold_rising | fall | 9 | 176.1 | 131.8 | -131.8 |
+| dfxtp_2 | plain | hold_rising | rise | 9 | 175.3 | 166.6 | -19.7 |
+| dfxtp_2 | plain | setup_rising | fall | 9 | 95.0 | 209.0 | 14.0 |
+| dfxtp_2 | plain | setup_rising | rise | 9 | 177.7 | 117.6 | -38.7 |
+| dfxtp_2 | rc | hold_rising | fall | 9 | 84.6 | 60.2 | 60.2 |
+| dfxtp_2 | rc | hold_rising | rise | 9 | 89.1 | 64.2 | -40.2 |
+| dfxtp_2 | rc | setup_rising | fall | 9 | 76.6 | 111.9 | 111.9 |
+| dfxtp_2 | rc | setup_rising | rise | 9 | 102.0 | 64.8 | 64.8 |
 
 ## The written libraries
 
@@ -126,14 +149,14 @@ Left out (each a row of GAPS.md with its measured cause):
 | rc | buf_1 | accuracy/rise 28.84% > 10% | left out |
 | rc | buf_2 | accuracy/rise 19.26% > 10% | left out |
 | rc | clkinvlp_4 | accuracy/rise 12.94% > 10% | left out |
-| rc | dfxtp_1 | accuracy/rise 26.22% > 10% | left out |
-| rc | dfxtp_2 | accuracy/fall 12.92% > 10%; accuracy/rise 14.18% > 10% | left out |
+| rc | dfxtp_1 | accuracy/rise 26.22% > 10%; constraint/hold_rising/fall 105.47% > 100%; constraint/setup_rising/rise 109.18% > 100%; offgrid/CLK->D/hold_rising/rise_constraint 32.98% > 5%; offgrid/CLK->D/setup_rising/fall_constraint 15.08% > 5%; offgrid/CLK->D/hold_rising/fall_constraint 6.69% > 5%; clk-to-q/counter4/rise 11.25% > 10% (judged by `jaggedpin check`); clk-to-q/counter4/fall 18.46% > 10% (judged by `jaggedpin check`) | left out |
+| rc | dfxtp_2 | accuracy/fall 12.92% > 10%; accuracy/rise 14.18% > 10%; constraint/setup_rising/rise 102.01% > 100%; offgrid/CLK->D/hold_rising/rise_constraint 33.18% > 5%; offgrid/CLK->D/setup_rising/fall_constraint 14.14% > 5%; offgrid/CLK->D/hold_rising/fall_constraint 6.51% > 5%; clk-to-q/counter4/fall 18.62% > 10% (judged by `jaggedpin check`) | left out |
 | rc | inv_1 | accuracy/rise 49.65% > 10% | left out |
 | rc | inv_4 | accuracy/rise 12.81% > 10% | left out |
 | rc | nand2_1 | accuracy/rise 30.85% > 10% | left out |
 | rc | nor3_2 | accuracy/rise 21.08% > 10% | left out |
-| plain | dfxtp_1 | accuracy/fall 28.81% > 25% | left out |
-| plain | dfxtp_2 | clk-to-q/counter4/rise 31.58% > 25% (judged by `jaggedpin check`); clk-to-q/counter4/fall 36.99% > 25% (judged by `jaggedpin check`) | left out |
+| plain | dfxtp_1 | accuracy/fall 28.81% > 25%; constraint/hold_rising/fall 123.94% > 100%; constraint/hold_rising/rise 172.88% > 100%; constraint/setup_rising/rise 155.62% > 100%; clk-to-q/counter4/rise 26.31% > 25% (judged by `jaggedpin check`); clk-to-q/counter4/fall 39.18% > 25% (judged by `jaggedpin check`) | left out |
+| plain | dfxtp_2 | constraint/hold_rising/fall 176.09% > 100%; constraint/hold_rising/rise 175.28% > 100%; constraint/setup_rising/rise 177.75% > 100%; clk-to-q/counter4/rise 31.58% > 25% (judged by `jaggedpin check`); clk-to-q/counter4/fall 36.99% > 25% (judged by `jaggedpin check`) | left out |
 | plain | nand2_8 | accuracy/fall 26.21% > 25% | left out |
 
 Per-table figures for every arc: [accuracy.csv](../accuracy.csv); across corners: [corners.md](../corners.md).
@@ -277,43 +300,43 @@ Error in % against the shipped value:
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 552 | 4 | 4.1 | 12.7 |
-| inv_4 | rc | 1 | 553 | 4 | 10.0 | 11.0 |
-| nand2_8 | rc | 2 | 1018 | 4 | 79.2 | 80.6 |
-| nand4_1 | rc | 4 | 1916 | 4 | 33.9 | 36.2 |
-| nor3_2 | rc | 3 | 1457 | 4 | 37.3 | 38.8 |
-| a21oi_1 | rc | 3 | 2521 | 4 | 37.1 | 39.2 |
-| o21ai_2 | rc | 3 | 2528 | 4 | 72.0 | 75.1 |
-| mux2i_1 | rc | 4 | 2822 | 4 | 60.7 | 62.9 |
-| xnor2_1 | rc | 4 | 1872 | 4 | 47.3 | 50.0 |
-| a2111oi_0 | rc | 5 | 5222 | 4 | 134.4 | 140.4 |
-| buf_1 | rc | 1 | 505 | 4 | 7.2 | 8.4 |
-| dfxtp_1 | rc | 1 | 450 | 5 | 132.8 | 134.1 |
-| nand2_1 | rc | 2 | 1029 | 4 | 12.8 | 14.4 |
-| clkinvlp_4 | rc | 1 | 537 | 4 | 10.0 | 11.4 |
-| buf_2 | rc | 1 | 482 | 4 | 7.4 | 8.4 |
-| and2_1 | rc | 2 | 911 | 4 | 12.6 | 13.8 |
-| dfxtp_2 | rc | 1 | 470 | 5 | 126.0 | 127.0 |
-| clkinv_4 | rc | 1 | 551 | 4 | 16.7 | 17.8 |
-| buf_6 | rc | 1 | 483 | 4 | 19.1 | 20.2 |
-| and2_2 | rc | 2 | 950 | 4 | 24.0 | 26.0 |
-| inv_1 | plain | 1 | 571 | 4 | 3.5 | 4.6 |
-| inv_4 | plain | 1 | 578 | 4 | 11.6 | 13.2 |
-| nand2_8 | plain | 2 | 1057 | 4 | 58.9 | 60.8 |
-| nand4_1 | plain | 4 | 1967 | 4 | 24.8 | 27.3 |
-| nor3_2 | plain | 3 | 1498 | 4 | 30.6 | 32.6 |
-| a21oi_1 | plain | 3 | 2599 | 4 | 32.2 | 36.1 |
-| o21ai_2 | plain | 3 | 2608 | 4 | 56.7 | 59.6 |
-| mux2i_1 | plain | 4 | 2849 | 4 | 64.6 | 68.3 |
-| xnor2_1 | plain | 4 | 1918 | 4 | 37.4 | 39.7 |
-| a2111oi_0 | plain | 5 | 5313 | 4 | 69.2 | 72.7 |
-| buf_1 | plain | 1 | 513 | 4 | 6.3 | 7.3 |
-| dfxtp_1 | plain | 1 | 492 | 5 | 67.6 | 68.8 |
-| nand2_1 | plain | 2 | 1057 | 4 | 7.4 | 8.9 |
-| clkinvlp_4 | plain | 1 | 552 | 4 | 7.9 | 8.8 |
-| buf_2 | plain | 1 | 480 | 4 | 5.9 | 7.0 |
-| and2_1 | plain | 2 | 962 | 4 | 11.9 | 13.4 |
-| dfxtp_2 | plain | 1 | 494 | 4 | 88.9 | 90.2 |
-| clkinv_4 | plain | 1 | 577 | 4 | 11.6 | 12.7 |
-| buf_6 | plain | 1 | 483 | 4 | 18.1 | 19.4 |
-| and2_2 | plain | 2 | 964 | 4 | 17.6 | 19.0 |
+| inv_1 | rc | 1 | 552 | 4 | 5.0 | 15.9 |
+| inv_4 | rc | 1 | 553 | 4 | 12.2 | 13.3 |
+| nand2_8 | rc | 2 | 1018 | 4 | 82.5 | 83.7 |
+| nand4_1 | rc | 4 | 1916 | 4 | 32.8 | 34.5 |
+| nor3_2 | rc | 3 | 1457 | 4 | 37.9 | 39.3 |
+| a21oi_1 | rc | 3 | 2521 | 4 | 28.8 | 30.8 |
+| o21ai_2 | rc | 3 | 2528 | 4 | 58.8 | 60.7 |
+| mux2i_1 | rc | 4 | 2822 | 4 | 56.4 | 58.6 |
+| xnor2_1 | rc | 4 | 1872 | 4 | 39.2 | 40.8 |
+| a2111oi_0 | rc | 5 | 5222 | 4 | 98.5 | 102.0 |
+| buf_1 | rc | 1 | 505 | 4 | 5.6 | 6.6 |
+| dfxtp_1 | rc | 1 | 2762 | 52 | 591.7 | 593.5 |
+| nand2_1 | rc | 2 | 1029 | 4 | 8.8 | 10.0 |
+| clkinvlp_4 | rc | 1 | 537 | 4 | 9.6 | 10.7 |
+| buf_2 | rc | 1 | 482 | 4 | 6.8 | 7.8 |
+| and2_1 | rc | 2 | 911 | 4 | 12.5 | 13.7 |
+| dfxtp_2 | rc | 1 | 2774 | 49 | 733.6 | 735.6 |
+| clkinv_4 | rc | 1 | 551 | 4 | 11.8 | 12.8 |
+| buf_6 | rc | 1 | 483 | 4 | 20.9 | 21.9 |
+| and2_2 | rc | 2 | 950 | 4 | 17.9 | 19.1 |
+| inv_1 | plain | 1 | 571 | 4 | 2.7 | 3.8 |
+| inv_4 | plain | 1 | 578 | 4 | 8.9 | 10.5 |
+| nand2_8 | plain | 2 | 1057 | 4 | 46.9 | 48.4 |
+| nand4_1 | plain | 4 | 1967 | 4 | 30.7 | 32.8 |
+| nor3_2 | plain | 3 | 1498 | 4 | 29.1 | 30.9 |
+| a21oi_1 | plain | 3 | 2599 | 4 | 23.1 | 25.6 |
+| o21ai_2 | plain | 3 | 2608 | 4 | 44.5 | 47.0 |
+| mux2i_1 | plain | 4 | 2849 | 4 | 43.6 | 45.7 |
+| xnor2_1 | plain | 4 | 1918 | 4 | 35.6 | 37.8 |
+| a2111oi_0 | plain | 5 | 5313 | 4 | 79.4 | 83.6 |
+| buf_1 | plain | 1 | 513 | 4 | 6.1 | 7.8 |
+| dfxtp_1 | plain | 1 | 3018 | 50 | 406.4 | 408.5 |
+| nand2_1 | plain | 2 | 1057 | 4 | 8.5 | 10.3 |
+| clkinvlp_4 | plain | 1 | 552 | 4 | 9.4 | 11.1 |
+| buf_2 | plain | 1 | 480 | 4 | 5.6 | 6.6 |
+| and2_1 | plain | 2 | 962 | 4 | 10.8 | 12.7 |
+| dfxtp_2 | plain | 1 | 3019 | 48 | 416.7 | 418.7 |
+| clkinv_4 | plain | 1 | 577 | 4 | 10.4 | 11.7 |
+| buf_6 | plain | 1 | 483 | 4 | 12.6 | 13.6 |
+| and2_2 | plain | 2 | 964 | 4 | 12.4 | 13.5 |
