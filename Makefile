@@ -212,7 +212,7 @@ bench: $(STAMP)
 FLOPS := dfxtp_1 dfxtp_2 dfxtp_4 dfxbp_1 dfxbp_2
 flops: $(STAMP)
 	$(MAKE) CELLS="$(FLOPS)" libs offgrid
-	$(JP) --lib $(LIB) --corner $(CORNER) compare $(FLOPS) --reports reports/flops
+	$(JP) --lib $(LIB) --corner $(CORNER) compare $(FLOPS) --reports reports/flops --models-only
 
 # setup and hold under 5, 10 and 20% push-out on the five flops' shipped grid points: reports/constraints.md
 constraints: $(STAMP)

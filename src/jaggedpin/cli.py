@@ -70,7 +70,7 @@ def cmd_compare(a) -> None:
     accuracy.write_findings(cells, a.lib, a.corner, build, out, a.netlist[0])
     # every accuracy gate of every model (report.written): a FAIL exits 1, once the reports are written
     points = acc["points"][acc["points"].netlist.isin(bounded)]
-    verdicts = written.model_verdicts(points, offgrid, a.corner)
+    verdicts = written.model_verdicts(points, offgrid, a.corner, median=not a.models_only)
     verdicts += written.unjudged(verdicts, cells, a.lib, a.corner, bounded)
     print(accuracy.write_release1(acc, cells, a.lib, a.corner, a.netlist, build, out, verdicts))
     print("\n".join(written.summary_lines(verdicts)))
@@ -335,6 +335,9 @@ def main(argv=None) -> int:
     p.add_argument("cells", nargs="+")
     p.add_argument("--netlist", nargs="+", default=["rc", "plain"], choices=["rc", "plain", "c"])
     p.add_argument("--reports", default="reports")
+    p.add_argument("--models-only", action="store_true", help="judge each model's own gates only: the cells are "
+                   "not a written library (make flops merges none), so the written models' pin-capacitance median, a "
+                   "figure of a written library, is not judged")
     p.add_argument("--left-out-rows", metavar="RUN", help="print GAPS.md's left-out rows for every model that "
                    "misses a gate, with this run's figures and RUN (the make target and date) as their run")
     p.set_defaults(func=cmd_compare)

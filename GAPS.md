@@ -301,9 +301,11 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hdll/ff_100C_1v95/plain/clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 573.78% (0.46 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 3.85 fF ngspice gives 0.08 ps, the table -0.38 ps (0.46 ps off); on the two load columns around it the table runs from 26.1 to -14.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hdll/ff_100C_1v95/rc/clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 7.05% (0.25 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.67 fF ngspice gives 3.61 ps, the table 3.35 ps (0.25 ps off); on the two load columns around it the table runs from 25.4 to -6.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_2 | constraint/hold_rising/fall 176.09% (signed median -131.8 ps) > 100%; constraint/hold_rising/rise 175.28% (signed median -19.7 ps) > 100%; constraint/setup_rising/rise 177.75% (signed median -38.7 ps) > 100%; clk-to-q/counter4/rise 31.58% > 25%; clk-to-q/counter4/fall 36.99% > 25% | make everything (make check at ss_n40C_1v44), 2026-12-17 | its tables pass the median gate (rise 18.7%, fall 22.4% over the whole grid) and the off-grid one (0.33%), but at the counter's operating point (a 0.1 ns clock edge, 2-10 fF) OpenSTA's clock-to-Q on it is 833.3 ps against the shipped 1218.0 ps (q[2] rise, -31.6%) and 622.5 ps against 988.0 ps (q[3] fall, -37.0%): the plain netlist has no C of the layout, which weighs most at small loads (the rc dfxtp_2 there: accuracy rise 14.2%, fall 12.9%) -- constraint/hold_rising/fall: median absolute error 131.8 ps, signed -131.8 ps, 9 points -- constraint/hold_rising/rise: median absolute error 166.6 ps, signed -19.7 ps, 9 points -- constraint/setup_rising/rise: median absolute error 117.6 ps, signed -38.7 ps, 9 points |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_1 | accuracy/fall 33.89% > 25% | make flops, 2026-12-17 | fall: signed medians delay -37.0%, transition -26.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 8.5%; plain cell_fall -37.0% |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxbp_1 | accuracy/rise 11.52% > 10% | make flops, 2026-12-17 | rise: signed medians delay +7.1%, transition +14.9%; measured: C-only netlist (no R) 5.5%, its rise_transition +2.9% against +14.9% with R: the R of the output stage, as dfxtp_1's |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_2 | accuracy/fall 29.7% > 25%; accuracy/rise 29.01% > 25% | make flops, 2026-12-17 | fall: signed medians delay -35.0%, transition -24.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% -- rise: signed medians delay -35.0%, transition -15.2%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0% |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_4 | accuracy/fall 31.46% > 25%; accuracy/rise 33.35% > 25% | make flops, 2026-12-17 | fall: signed medians delay -35.4%, transition -26.1%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% -- rise: signed medians delay -34.4%, transition -26.6%; the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4% |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_1 | accuracy/fall 33.89% > 25%; constraint/hold_rising/fall 184.57% (signed median -25.1 ps) > 100%; constraint/hold_rising/rise 358.11% (signed median -0.6 ps) > 100%; constraint/setup_rising/fall 137.36% (signed median +9.9 ps) > 100%; constraint/setup_rising/rise 288.66% (signed median -8.7 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -37.0%, transition -26.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 8.5%; plain cell_fall -37.0% -- constraint/hold_rising/fall: median absolute error 36.3 ps, signed -25.1 ps, 9 points -- constraint/hold_rising/rise: median absolute error 44.0 ps, signed -0.6 ps, 9 points -- constraint/setup_rising/fall: median absolute error 36.0 ps, signed +9.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 48.7 ps, signed -8.7 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxbp_1 | accuracy/rise 11.52% > 10%; constraint/setup_rising/fall 100.04% (signed median +25.6 ps) > 100%; constraint/setup_rising/rise 196.5% (signed median +21.2 ps) > 100% | make flops, 2026-12-17 | rise: signed medians delay +7.1%, transition +14.9%; measured: C-only netlist (no R) 5.5%, its rise_transition +2.9% against +14.9% with R: the R of the output stage, as dfxtp_1's -- constraint/setup_rising/fall: median absolute error 25.6 ps, signed +25.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 21.2 ps, signed +21.2 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_2 | accuracy/fall 29.7% > 25%; accuracy/rise 29.01% > 25%; constraint/hold_rising/fall 211.83% (signed median -28.3 ps) > 100%; constraint/hold_rising/rise 358.11% (signed median -1.9 ps) > 100%; constraint/setup_rising/fall 133.69% (signed median +7.0 ps) > 100%; constraint/setup_rising/rise 303.33% (signed median -10.5 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -35.0%, transition -24.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% -- rise: signed medians delay -35.0%, transition -15.2%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0% -- constraint/hold_rising/fall: median absolute error 38.0 ps, signed -28.3 ps, 9 points -- constraint/hold_rising/rise: median absolute error 42.3 ps, signed -1.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 39.0 ps, signed +7.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 51.9 ps, signed -10.5 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_4 | accuracy/fall 31.46% > 25%; accuracy/rise 33.35% > 25%; constraint/hold_rising/fall 208.34% (signed median -28.1 ps) > 100%; constraint/hold_rising/rise 345.91% (signed median -0.9 ps) > 100%; constraint/setup_rising/fall 124.13% (signed median +6.3 ps) > 100%; constraint/setup_rising/rise 321.83% (signed median -13.0 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -35.4%, transition -26.1%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% -- rise: signed medians delay -34.4%, transition -26.6%; the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4% -- constraint/hold_rising/fall: median absolute error 35.0 ps, signed -28.1 ps, 9 points -- constraint/hold_rising/rise: median absolute error 43.2 ps, signed -0.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 38.0 ps, signed +6.3 ps, 9 points -- constraint/setup_rising/rise: median absolute error 48.8 ps, signed -13.0 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/dfxtp_1 | constraint/hold_rising/rise 148.09% (signed median -7.0 ps) > 100%; constraint/setup_rising/fall 132.28% (signed median +35.5 ps) > 100%; constraint/setup_rising/rise 170.4% (signed median +17.0 ps) > 100% | make everything, 2026-12-17 | constraint/hold_rising/rise: median absolute error 14.8 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 35.5 ps, signed +35.5 ps, 9 points -- constraint/setup_rising/rise: median absolute error 17.0 ps, signed +17.0 ps, 9 points |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/dfxtp_2 | constraint/hold_rising/rise 148.09% (signed median -7.0 ps) > 100%; constraint/setup_rising/fall 126.89% (signed median +34.0 ps) > 100%; constraint/setup_rising/rise 136.86% (signed median +13.7 ps) > 100% | make everything, 2026-12-17 | constraint/hold_rising/rise: median absolute error 14.8 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 34.0 ps, signed +34.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 13.7 ps, signed +13.7 ps, 9 points |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxbp_2 | constraint/setup_rising/rise 180.59% (signed median +18.1 ps) > 100% | make flops, 2026-12-17 | constraint/setup_rising/rise: median absolute error 18.1 ps, signed +18.1 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states) |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_4 | constraint/setup_rising/rise 168.13% (signed median +16.8 ps) > 100% | make flops, 2026-12-17 | constraint/setup_rising/rise: median absolute error 16.8 ps, signed +16.8 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states) |

@@ -15,7 +15,7 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 | dfxbp_2 | plain | fall | 196 | 29.7 | -35.0 | -24.5 | 25.0 | False |
 | dfxbp_2 | plain | rise | 196 | 29.0 | -35.0 | -15.2 | 25.0 | False |
 | dfxbp_2 | rc | fall | 196 | 3.5 | 1.3 | 0.8 | 10.0 | True |
-| dfxbp_2 | rc | rise | 196 | 4.3 | 2.7 | 5.6 | 10.0 | True |
+| dfxbp_2 | rc | rise | 196 | 4.2 | 2.7 | 5.6 | 10.0 | True |
 | dfxtp_1 | plain | fall | 98 | 36.1 | -40.5 | -25.7 | 25.0 | False |
 | dfxtp_1 | plain | rise | 98 | 24.2 | -33.4 | -7.2 | 25.0 | True |
 | dfxtp_1 | rc | fall | 98 | 5.5 | 5.4 | -0.4 | 10.0 | True |
@@ -33,35 +33,85 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 
 Rows over the bound: each model is left out of the written libraries and listed in [GAPS.md](../../GAPS.md) ('Left out of the written libraries') with its measured cause (the bound is not widened):
 
-- dfxbp_1 plain fall: 33.9% -- fall: signed medians delay -37.0%, transition -26.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 8.5%; plain cell_fall -37.0%
-- dfxbp_1 rc rise: 11.5% -- rise: signed medians delay +7.1%, transition +14.9%; measured: C-only netlist (no R) 5.5%, its rise_transition +2.9% against +14.9% with R: the R of the output stage, as dfxtp_1's
-- dfxbp_2 plain fall: 29.7% -- fall: signed medians delay -35.0%, transition -24.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% -- rise: signed medians delay -35.0%, transition -15.2%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0%
-- dfxbp_2 plain rise: 29.0% -- fall: signed medians delay -35.0%, transition -24.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% -- rise: signed medians delay -35.0%, transition -15.2%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0%
-- dfxtp_1 plain fall: 36.1% -- fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast)
-- dfxtp_1 rc rise: 11.3% -- rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md)
-- dfxtp_2 plain fall: 30.5% -- fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6%
-- dfxtp_2 plain rise: 27.4% -- fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6%
-- dfxtp_4 plain fall: 31.5% -- fall: signed medians delay -35.4%, transition -26.1%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% -- rise: signed medians delay -34.4%, transition -26.6%; the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4%
-- dfxtp_4 plain rise: 33.3% -- fall: signed medians delay -35.4%, transition -26.1%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% -- rise: signed medians delay -34.4%, transition -26.6%; the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4%
+- dfxbp_1 plain fall: 33.9% -- fall: signed medians delay -37.0%, transition -26.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 8.5%; plain cell_fall -37.0% -- constraint/hold_rising/fall: median absolute error 36.3 ps, signed -25.1 ps, 9 points -- constraint/hold_rising/rise: median absolute error 44.0 ps, signed -0.6 ps, 9 points -- constraint/setup_rising/fall: median absolute error 36.0 ps, signed +9.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 48.7 ps, signed -8.7 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass)
+- dfxbp_1 rc rise: 11.5% -- rise: signed medians delay +7.1%, transition +14.9%; measured: C-only netlist (no R) 5.5%, its rise_transition +2.9% against +14.9% with R: the R of the output stage, as dfxtp_1's -- constraint/setup_rising/fall: median absolute error 25.6 ps, signed +25.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 21.2 ps, signed +21.2 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states)
+- dfxbp_2 plain fall: 29.7% -- fall: signed medians delay -35.0%, transition -24.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% -- rise: signed medians delay -35.0%, transition -15.2%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0% -- constraint/hold_rising/fall: median absolute error 38.0 ps, signed -28.3 ps, 9 points -- constraint/hold_rising/rise: median absolute error 42.3 ps, signed -1.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 39.0 ps, signed +7.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 51.9 ps, signed -10.5 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass)
+- dfxbp_2 plain rise: 29.0% -- fall: signed medians delay -35.0%, transition -24.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% -- rise: signed medians delay -35.0%, transition -15.2%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0% -- constraint/hold_rising/fall: median absolute error 38.0 ps, signed -28.3 ps, 9 points -- constraint/hold_rising/rise: median absolute error 42.3 ps, signed -1.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 39.0 ps, signed +7.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 51.9 ps, signed -10.5 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass)
+- dfxtp_1 plain fall: 36.1% -- fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- setup and hold (all four tables, median absolute error 32-45 ps): the plain netlist has no C of the layout; measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 323.3 ps against 443.9 ps (q[3], -27.2%) and fall 236.5 against 376.5 ps (-37.2%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
+- dfxtp_1 rc rise: 11.3% -- rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) -- setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +26.4 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies within 8 ps of ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states
+- dfxtp_2 plain fall: 30.5% -- fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- setup and hold (all four tables, median absolute error 30-43 ps): the plain netlist has no C of the layout, as dfxtp_1's: measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 270.0 ps against 393.9 ps (q[3], -31.4%) and fall 229.4 against 363.2 ps (-36.8%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
+- dfxtp_2 plain rise: 27.4% -- fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- setup and hold (all four tables, median absolute error 30-43 ps): the plain netlist has no C of the layout, as dfxtp_1's: measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 270.0 ps against 393.9 ps (q[3], -31.4%) and fall 229.4 against 363.2 ps (-36.8%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
+- dfxtp_4 plain fall: 31.5% -- fall: signed medians delay -35.4%, transition -26.1%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% -- rise: signed medians delay -34.4%, transition -26.6%; the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4% -- constraint/hold_rising/fall: median absolute error 35.0 ps, signed -28.1 ps, 9 points -- constraint/hold_rising/rise: median absolute error 43.2 ps, signed -0.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 38.0 ps, signed +6.3 ps, 9 points -- constraint/setup_rising/rise: median absolute error 48.8 ps, signed -13.0 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass)
+- dfxtp_4 plain rise: 33.3% -- fall: signed medians delay -35.4%, transition -26.1%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% -- rise: signed medians delay -34.4%, transition -26.6%; the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4% -- constraint/hold_rising/fall: median absolute error 35.0 ps, signed -28.1 ps, 9 points -- constraint/hold_rising/rise: median absolute error 43.2 ps, signed -0.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 38.0 ps, signed +6.3 ps, 9 points -- constraint/setup_rising/rise: median absolute error 48.8 ps, signed -13.0 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass)
+
+## Setup and hold against the kit's tables
+
+Per cell, netlist, group and data edge, over the shipped grid's points: the median of each point's |ours - shipped| over its allowance (10% of the shipped value, or 10 ps where that is under 100 ps in magnitude; bound 100%), the median |error| and the signed median (positive: our constraint larger) in ps. The criterion and grid: arcs/constraint.py.
+
+| cell | netlist | timing_type | edge | n_points | median_of_allowance_pct | median_abs_err_ps | median_signed_err_ps |
+|---|---|---|---|---|---|---|---|
+| dfxbp_1 | plain | hold_rising | fall | 9 | 184.6 | 36.3 | -25.1 |
+| dfxbp_1 | plain | hold_rising | rise | 9 | 358.1 | 44.0 | -0.6 |
+| dfxbp_1 | plain | setup_rising | fall | 9 | 137.4 | 36.0 | 9.9 |
+| dfxbp_1 | plain | setup_rising | rise | 9 | 288.7 | 48.7 | -8.7 |
+| dfxbp_1 | rc | hold_rising | fall | 9 | 62.1 | 11.8 | 2.9 |
+| dfxbp_1 | rc | hold_rising | rise | 9 | 80.9 | 12.4 | -6.1 |
+| dfxbp_1 | rc | setup_rising | fall | 9 | 100.0 | 25.6 | 25.6 |
+| dfxbp_1 | rc | setup_rising | rise | 9 | 196.5 | 21.2 | 21.2 |
+| dfxbp_2 | plain | hold_rising | fall | 9 | 211.8 | 38.0 | -28.3 |
+| dfxbp_2 | plain | hold_rising | rise | 9 | 358.1 | 42.3 | -1.9 |
+| dfxbp_2 | plain | setup_rising | fall | 9 | 133.7 | 39.0 | 7.0 |
+| dfxbp_2 | plain | setup_rising | rise | 9 | 303.3 | 51.9 | -10.5 |
+| dfxbp_2 | rc | hold_rising | fall | 9 | 47.1 | 11.5 | -0.1 |
+| dfxbp_2 | rc | hold_rising | rise | 9 | 73.2 | 12.4 | -7.3 |
+| dfxbp_2 | rc | setup_rising | fall | 9 | 85.9 | 24.1 | 24.1 |
+| dfxbp_2 | rc | setup_rising | rise | 9 | 180.6 | 18.1 | 18.1 |
+| dfxtp_1 | plain | hold_rising | fall | 9 | 158.1 | 32.2 | -19.5 |
+| dfxtp_1 | plain | hold_rising | rise | 9 | 358.1 | 44.7 | -1.7 |
+| dfxtp_1 | plain | setup_rising | fall | 9 | 134.9 | 36.5 | 8.9 |
+| dfxtp_1 | plain | setup_rising | rise | 9 | 269.8 | 44.5 | -8.0 |
+| dfxtp_1 | rc | hold_rising | fall | 9 | 70.2 | 13.0 | 9.1 |
+| dfxtp_1 | rc | hold_rising | rise | 9 | 74.9 | 12.5 | -7.4 |
+| dfxtp_1 | rc | setup_rising | fall | 9 | 98.4 | 24.8 | 24.8 |
+| dfxtp_1 | rc | setup_rising | rise | 9 | 214.2 | 26.4 | 26.4 |
+| dfxtp_2 | plain | hold_rising | fall | 9 | 218.4 | 38.8 | -28.9 |
+| dfxtp_2 | plain | hold_rising | rise | 9 | 358.1 | 42.5 | -1.8 |
+| dfxtp_2 | plain | setup_rising | fall | 9 | 134.8 | 38.2 | 7.3 |
+| dfxtp_2 | plain | setup_rising | rise | 9 | 304.4 | 52.4 | -9.9 |
+| dfxtp_2 | rc | hold_rising | fall | 9 | 46.6 | 11.1 | -0.2 |
+| dfxtp_2 | rc | hold_rising | rise | 9 | 73.7 | 12.4 | -7.4 |
+| dfxtp_2 | rc | setup_rising | fall | 9 | 89.1 | 24.5 | 24.5 |
+| dfxtp_2 | rc | setup_rising | rise | 9 | 188.8 | 18.9 | 18.9 |
+| dfxtp_4 | plain | hold_rising | fall | 9 | 208.3 | 35.0 | -28.1 |
+| dfxtp_4 | plain | hold_rising | rise | 9 | 345.9 | 43.2 | -0.9 |
+| dfxtp_4 | plain | setup_rising | fall | 9 | 124.1 | 38.0 | 6.3 |
+| dfxtp_4 | plain | setup_rising | rise | 9 | 321.8 | 48.8 | -13.0 |
+| dfxtp_4 | rc | hold_rising | fall | 9 | 38.0 | 8.6 | -2.4 |
+| dfxtp_4 | rc | hold_rising | rise | 9 | 91.0 | 9.3 | -9.1 |
+| dfxtp_4 | rc | setup_rising | fall | 9 | 84.0 | 24.0 | 24.0 |
+| dfxtp_4 | rc | setup_rising | rise | 9 | 168.1 | 16.8 | 16.8 |
 
 ## The written libraries
 
 A model (a cell of one netlist kind) is written into the merged library only when it meets every accuracy gate: the median error per output edge against the kit's tables, each input pin's capacitance (rc), and the worst error of each arc and table at off-grid points against direct ngspice. A model that misses any of them is left out whole and listed, with each miss, in GAPS.md's section 'Left out of the written libraries'.
 
-- rc: 3 written (dfxbp_2, dfxtp_2, dfxtp_4); 2 left out.
+- rc: 0 written (none); 5 left out.
 - plain: 0 written (none); 5 left out.
 
 Left out (each a row of GAPS.md with its measured cause):
 
 | netlist | cell | misses | status |
 |---|---|---|---|
-| rc | dfxbp_1 | accuracy/rise 11.52% > 10% | left out |
-| rc | dfxtp_1 | accuracy/rise 11.32% > 10% | left out |
-| plain | dfxbp_1 | accuracy/fall 33.89% > 25% | left out |
-| plain | dfxbp_2 | accuracy/fall 29.70% > 25%; accuracy/rise 29.01% > 25% | left out |
-| plain | dfxtp_1 | accuracy/fall 36.15% > 25% | left out |
-| plain | dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25% | left out |
-| plain | dfxtp_4 | accuracy/fall 31.46% > 25%; accuracy/rise 33.35% > 25% | left out |
+| rc | dfxbp_1 | accuracy/rise 11.52% > 10%; constraint/setup_rising/fall 100.04% > 100%; constraint/setup_rising/rise 196.50% > 100% | left out |
+| rc | dfxbp_2 | constraint/setup_rising/rise 180.59% > 100% | left out |
+| rc | dfxtp_1 | accuracy/rise 11.32% > 10%; constraint/setup_rising/rise 214.17% > 100% | left out |
+| rc | dfxtp_2 | constraint/setup_rising/rise 188.79% > 100% | left out |
+| rc | dfxtp_4 | constraint/setup_rising/rise 168.13% > 100% | left out |
+| plain | dfxbp_1 | accuracy/fall 33.89% > 25%; constraint/hold_rising/fall 184.57% > 100%; constraint/hold_rising/rise 358.11% > 100%; constraint/setup_rising/fall 137.36% > 100%; constraint/setup_rising/rise 288.66% > 100% | left out |
+| plain | dfxbp_2 | accuracy/fall 29.70% > 25%; accuracy/rise 29.01% > 25%; constraint/hold_rising/fall 211.83% > 100%; constraint/hold_rising/rise 358.11% > 100%; constraint/setup_rising/fall 133.69% > 100%; constraint/setup_rising/rise 303.33% > 100% | left out |
+| plain | dfxtp_1 | accuracy/fall 36.15% > 25%; constraint/hold_rising/fall 158.06% > 100%; constraint/hold_rising/rise 358.11% > 100%; constraint/setup_rising/fall 134.95% > 100%; constraint/setup_rising/rise 269.79% > 100%; clk-to-q/counter4/rise 27.16% > 25% (judged by `jaggedpin check`); clk-to-q/counter4/fall 37.19% > 25% (judged by `jaggedpin check`) | left out |
+| plain | dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25%; constraint/hold_rising/fall 218.44% > 100%; constraint/hold_rising/rise 358.11% > 100%; constraint/setup_rising/fall 134.84% > 100%; constraint/setup_rising/rise 304.44% > 100%; clk-to-q/counter4/rise 31.44% > 25% (judged by `jaggedpin check`); clk-to-q/counter4/fall 36.85% > 25% (judged by `jaggedpin check`) | left out |
+| plain | dfxtp_4 | accuracy/fall 31.46% > 25%; accuracy/rise 33.35% > 25%; constraint/hold_rising/fall 208.34% > 100%; constraint/hold_rising/rise 345.91% > 100%; constraint/setup_rising/fall 124.13% > 100%; constraint/setup_rising/rise 321.83% > 100% | left out |
 
 Per-table figures for every arc: [accuracy.csv](accuracy.csv); histograms: [errors_rc.png](errors_rc.png), [errors_plain.png](errors_plain.png).
 
@@ -108,13 +158,13 @@ Error in % against the shipped value:
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | rc | 1 | 346 | 3 | 103.9 | 104.6 |
-| dfxtp_2 | rc | 1 | 346 | 3 | 105.8 | 106.6 |
-| dfxtp_4 | rc | 1 | 346 | 3 | 120.6 | 121.5 |
-| dfxbp_1 | rc | 2 | 692 | 3 | 207.2 | 208.3 |
-| dfxbp_2 | rc | 2 | 692 | 3 | 262.6 | 263.4 |
-| dfxtp_1 | plain | 1 | 346 | 3 | 52.2 | 52.9 |
-| dfxtp_2 | plain | 1 | 355 | 4 | 71.1 | 71.7 |
-| dfxtp_4 | plain | 1 | 359 | 4 | 78.9 | 79.7 |
-| dfxbp_1 | plain | 2 | 705 | 4 | 145.9 | 147.2 |
-| dfxbp_2 | plain | 2 | 692 | 3 | 153.4 | 154.2 |
+| dfxtp_1 | rc | 1 | 2458 | 39 | 497.1 | 498.6 |
+| dfxtp_2 | rc | 1 | 2456 | 39 | 563.8 | 565.3 |
+| dfxtp_4 | rc | 1 | 2415 | 37 | 617.2 | 618.4 |
+| dfxbp_1 | rc | 2 | 2815 | 38 | 645.1 | 646.6 |
+| dfxbp_2 | rc | 2 | 2795 | 37 | 860.1 | 861.6 |
+| dfxtp_1 | plain | 1 | 2689 | 39 | 312.5 | 313.9 |
+| dfxtp_2 | plain | 1 | 2693 | 39 | 344.2 | 345.5 |
+| dfxtp_4 | plain | 1 | 2726 | 40 | 365.7 | 366.9 |
+| dfxbp_1 | plain | 2 | 3050 | 40 | 430.9 | 432.4 |
+| dfxbp_2 | plain | 2 | 3035 | 39 | 487.0 | 488.4 |
