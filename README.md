@@ -395,13 +395,20 @@ Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback b
 - **Against ngspice off the grid** (check/setup_hold.py, in `make offgrid`): at 3 x 3 off-grid points
   of each table (27, 574, 1308 ps on both axes), the file's value interpolated as OpenSTA does is run
   with the data moved 5 ps early (must fail) and 5 ps late (must pass), then ngspice's boundary
-  narrowed to 1 ps: all 36 points pass on dfxtp_1 and dfxtp_2, rc and plain; the worst |file -
-  boundary| is 1.67 / 1.70 ps (rc), 2.01 / 1.96 ps (plain) (hd tt, 2026-12-17). The planted fault
+  narrowed to 1 ps: at hd tt every one of the 360 points of the five flops (rc and plain, 36 each)
+  passes; the worst |file - boundary| is 1.70 ps rc (dfxtp_1, dfxtp_2), 2.11 ps plain (dfxbp_1)
+  (`make` and `make flops`, 2026-12-17). At the corners (`make everything`) the same axis rule misses:
+  at ss_n40C_1v44 rc by up to 33 ps at a 40 ps clock and data slew (our first interval there is
+  10-158 ps; the rule was measured at tt, where it is 10-71 ps), at ff_100C_1v95 plain by 42-47 ps
+  (setup fall at 1308 ps clock, 574 ps data): those models are listed in GAPS.md with the figures. The planted fault
   (tests/plant.py swap_constraints: rise_constraint and fall_constraint swapped on setup_rising) is
   caught on both setup tables and nothing else (tests/test_flops.py).
 - **Against the kit's tables** (report.accuracy.constraint_verdicts; per cell, group and data edge,
   the median over the kit's 9 points of |error| over its allowance, 10% of the shipped value or 10 ps
-  where that is under 100 ps: at most 100%). hd tt rc, signed median in brackets: dfxtp_1 setup rise
+  where that is under 100 ps: at most 100%). `make flops` (2026-12-17): every rc flop misses
+  setup_rising rise (dfxtp_1 214%, dfxtp_2 189%, dfxtp_4 168%, dfxbp_1 197% and setup fall 100.04%,
+  dfxbp_2 181%; our setup 17-26 ps above the kit's, signed median), every rc hold table passes, every
+  plain table misses. hd tt rc, signed median in brackets: dfxtp_1 setup rise
   214% (+26.4 ps), setup fall 98% (+24.8), hold rise 75% (-7.4), hold fall 70% (+9.1); dfxtp_2 189%
   (+18.9), 89% (+24.5), 74% (-7.4), 47% (-0.1). Our setup for a rising D is 19-26 ps above the kit's;
   Magic's C-only netlist of dfxtp_1 still puts it 16.8 ps above (167%), and under a 20% push-out the
@@ -416,7 +423,9 @@ Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback b
   setup and hold from our dfxtp_2 tables, our table interpolated to within 0.01 ps
   (tests/test_counter.py), printed beside the shipped library's on the same netlist.
 - **Time** (one core each, hd tt, 2026-12-17, characterisation with clock-to-Q): dfxtp_1 rc 500 s,
-  plain 296 s; dfxtp_2 rc 578 s, plain 331 s.
+  plain 296 s; dfxtp_2 rc 578 s, plain 331 s (dfxtp_4 rc 618 s, dfxbp_1 rc 647 s, dfxbp_2 rc 862 s in
+  `make flops` on 6 shared cores). `make flops` judges each model's gates only (`compare
+  --models-only`: it merges no library, so the written models' pin-capacitance median is not judged).
 - **Criterion study** (`make constraints`, reports/constraints.md): the kit's points searched at 5%,
   10% and 20% push-out for the five flops (rc).
 
