@@ -4,8 +4,9 @@ the kit's shipped tables sit closest to (reports/constraints.md).
 For each flop (rc netlist), the constraint kind's searches (arcs.constraint.search) at the shipped
 grid's points, with the push-out criteria 5%, 10% (the one our tables use) and 20% at once: every run
 answers all three, so the extra criteria cost a few rounds more than the table's alone.  The 10%
-values are the searches our Liberty's shipped-grid points come from (the same code, the same
-points), so they equal the characterised tables there; the study checks that and says it.
+values come from the same code as our Liberty's shipped-grid points, on the same points; its runs
+serve three criteria at once, so its brackets differ from the characterisation's within the 1 ps
+resolution: the study says by how much.
 """
 from __future__ import annotations
 
@@ -103,7 +104,7 @@ def report(df: pd.DataFrame, lib: str, corner: str, seconds: float) -> str:
         "# Setup and hold: the push-out criterion", "",
         f"`jaggedpin constraints` writes this file; this one by `make constraints`, {run_date()} ({seconds:.0f} s), "
         f"{lib} {corner}, the rc netlists of {', '.join(sorted(set(c.split('__')[-1] for c in df.cell)))}. Every "
-        "figure is from that run's ngspice searches (arcs/constraint.py: bisection on the data-to-clock offset "
+        "figure is from that run's ngspice searches (arcs/constraint.py: a search on the data-to-clock offset "
         f"to {constraint.RESOLUTION * 1e12:g} ps, the output loaded with the first load of its clock-to-output grid; "
         "the other outputs unloaded).", "",
         "A run passes a criterion when the output captures the data with a clock-to-output delay at most that "
@@ -115,6 +116,7 @@ def report(df: pd.DataFrame, lib: str, corner: str, seconds: float) -> str:
         md_table(s, "{:.1f}"), "",
         f"Closest to the shipped tables (median |difference| per table): "
         + ", ".join(f"{c} in {n} of {len(s)} tables" for c, n in votes.items()) + ".", "",
-        f"The 10% searches here and the characterised Liberty at the same points differ by at most {same:.2f} ps "
-        "(the same search on the same points).", "",
+        f"The 10% values here and the characterised Liberty's at the same points differ by at most {same:.2f} ps "
+        f"(each is the passing end of a bracket at most {constraint.RESOLUTION * 1e12:g} ps wide; the study's runs "
+        "serve three criteria at once, so its brackets end elsewhere).", "",
     ])

@@ -426,8 +426,12 @@ Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback b
   plain 296 s; dfxtp_2 rc 578 s, plain 331 s (dfxtp_4 rc 618 s, dfxbp_1 rc 647 s, dfxbp_2 rc 862 s in
   `make flops` on 6 shared cores). `make flops` judges each model's gates only (`compare
   --models-only`: it merges no library, so the written models' pin-capacitance median is not judged).
-- **Criterion study** (`make constraints`, reports/constraints.md): the kit's points searched at 5%,
-  10% and 20% push-out for the five flops (rc).
+- **Criterion study** (`make constraints`, reports/constraints.md, 2026-12-17, 903 s): the kit's
+  points searched at 5%, 10% and 20% push-out for the five flops (rc). Going from 10% to 20% lowers
+  setup rise by about 20 ps and setup fall by 8 ps, hold fall by 26 ps and hold rise by 2 ps (medians);
+  5% raises them by 16, 10, 34 and 2 ps. The kit's tables sit nearest our 20% in 14 of the 20 tables
+  (every setup table: dfxtp_1 setup rise 7.7 ps off at 20% against 26.4 ps at 10%) and nearest 10% in
+  6 (every hold fall table, dfxtp_4's hold rise), though the kit's header states 10%.
 
 ## Pin capacitance (issue 12)
 
