@@ -208,6 +208,11 @@ def test_jaggedpin_check_maps_and_times_the_counter(counter):
     whichever way the figure falls, are the clock_to_q_verdicts test's), setup and hold printed."""
     lines = []
     written = merged(counter.kind, counter.build)
+    # the per-cell results `make` built, where check_libraries looks for a left-out flop's model
+    folder = out_dir(counter.build, LIB, CORNER, counter.kind)
+    if not folder.exists():
+        folder.parent.mkdir(parents=True, exist_ok=True)
+        folder.symlink_to(out_dir(BUILD, LIB, CORNER, counter.kind).resolve(), target_is_directory=True)
     libcheck.check_libraries([written], counter.build, LIB, CORNER, log=lines.append, cells=CELLS)
     for design in ("adder4", "compare4"):
         assert any(x.startswith(f"Yosys {written.name} {design}:") and x.endswith(" ok") for x in lines), lines

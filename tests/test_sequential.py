@@ -13,6 +13,7 @@ import pytest
 
 from jaggedpin import kit
 from jaggedpin.arcs import clock_to_output as co
+from jaggedpin.arcs import constraint
 from jaggedpin.characterize import sequential as sq
 from jaggedpin.characterize.ports import CharacterizeError, cell_ports
 from jaggedpin.characterize.runner import Context, run
@@ -209,15 +210,18 @@ def test_flop_accuracy_against_shipped(flop, gate):
 
 def test_flop_groups_match_shipped(flop):
     """The ff group read back from our Liberty is the shipped one by logic; the timing groups are the
-    shipped ones (related_pin, timing_sense, timing_type); CLK is the clock."""
+    shipped ones of the kinds built (related_pin, timing_sense, timing_type: clock-to-Q, setup and
+    hold); CLK is the clock."""
     cell = f"{LIB}__dfxtp_1"
     ship = kit.shipped_cell(cell, LIB, CORNER)
     for kind in ("rc", "plain"):
         [m] = read_library(out_dir(flop.build, LIB, CORNER, kind) / f"{cell}.lib")[1]
         b = sq.Behaviour(m.ff, "CLK", True, {o: m.pins[o].function for o in m.outputs}, ("D",))
         assert sq.same_ff(m.inputs, b, ship) is None
-        ours = sorted((t.related_pin, t.timing_sense, t.timing_type) for _, t in m.timing_groups())
-        theirs = sorted((t.related_pin, t.timing_sense, t.timing_type) for _, t in ship.timing_groups()
-                        if t.timing_type in co.KIND.timing_types)
-        assert ours == theirs == [("CLK", "non_unate", "rising_edge")]
+        built = set(co.KIND.timing_types) | set(constraint.KIND.timing_types)
+        ours = sorted((t.related_pin, t.timing_sense or "", t.timing_type) for _, t in m.timing_groups())
+        theirs = sorted((t.related_pin, t.timing_sense or "", t.timing_type) for _, t in ship.timing_groups()
+                        if t.timing_type in built)
+        assert ours == theirs == [("CLK", "", "hold_rising"), ("CLK", "", "setup_rising"),
+                                  ("CLK", "non_unate", "rising_edge")]
         assert (m.pins["CLK"].clock, m.pins["D"].clock) == (True, False)

@@ -300,7 +300,9 @@ def worst_by_arc(rows: pd.DataFrame) -> pd.DataFrame:
     tolerance (5%; a setup or hold table's: 5 ps, its error in ps).  abs_s is the same worst error in
     seconds."""
     r = rows.reset_index(drop=True)     # idxmax below picks by label: the labels must be unique
-    held = is_constraint(r) if "timing_type" in r else pd.Series(False, index=r.index)
+    if "timing_type" not in r:          # rows of a combinational playback written before issue 26
+        r = r.assign(timing_type="")
+    held = is_constraint(r)
     err_ps = r["err_ps"] if "err_ps" in r else pd.Series(np.nan, index=r.index)
     r = r.assign(abs_err=np.where(held, err_ps.abs(), r.err_pct.abs()), abs_s=(r.liberty - r.spice).abs(),
                  unit=np.where(held, "ps", "%"))
