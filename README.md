@@ -15,11 +15,12 @@ make test     # the tests (CI: .ci/run runs `make`, then this); reuses what `mak
 ```
 
 `make` runs a job per core (`make -jN` chooses; one ngspice run per job). It characterises
-seventeen hd cells at tt_025C_1v80 (the Makefile's CELLS: the ten of the specification, buf_1,
+twenty hd cells at tt_025C_1v80 (the Makefile's CELLS: the ten of the specification, buf_1,
 dfxtp_1, nand2_1, and clkinvlp_4, buf_2, and2_1 and dfxtp_2: an inverter, a buffer, a two-input
 gate and a flop that met every accuracy gate, which Yosys's abc and the counter need once inv_1,
-buf_1 and dfxtp_1 are left out, below; since setup and hold, dfxtp_2 is left out too) from two netlists each: `rc` (Magic-extracted R and C, the
-default) and `plain` (the kit's netlist, no parasitics), plays each cell's Liberty back against
+buf_1 and dfxtp_1 are left out, below; since setup and hold, dfxtp_2 is left out too; and clkinv_4,
+buf_6 and and2_2, their stand-ins at the corners) from two netlists each: `rc` (Magic-extracted R and
+C, the default) and `plain` (the kit's netlist, no parasitics), plays each cell's Liberty back against
 ngspice at off-grid points (`make offgrid`, `jaggedpin verify`), and judges every model's accuracy
 gates (`jaggedpin compare`). It writes
 
@@ -27,9 +28,10 @@ gates (`jaggedpin compare`). It writes
 - `build/lib/sky130_fd_sc_hd__tt_025C_1v80/<cell>.lib` (rc) and `...tt_025C_1v80.plain/<cell>.lib`,
   each with `<cell>.offgrid.csv` (its off-grid playback)
 - `build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib` and `....plain.lib`: the written libraries, which
-  hold only the models that meet every accuracy gate (8 of 17 rc, 5 of 17 plain in `make` of
-  2026-12-17); the others are left out, named in each file's header and listed in GAPS.md. A copy of
-  the rc one is committed under `samples/` for ten of the cells asked for (seven written), `make sample`
+  hold only the models that meet every accuracy gate (10 of 20 rc, 7 of 20 plain in `make` of
+  2026-12-17, with setup and hold); the others are left out, named in each file's header and listed in
+  GAPS.md. A copy of the rc one is committed under `samples/` for ten of the cells asked for (six
+  written), `make sample`
 - `reports/accuracy.csv`, `reports/release1.md`, `reports/findings.md`, `reports/errors_*.png`,
   `reports/netlists.md` (`jaggedpin compare`, `jaggedpin netlists`)
 - `reports/effort.*` (`make effort`), `reports/path.md` (`make path`), `reports/elmore.md` (`make elmore`);
