@@ -341,7 +341,10 @@ def search(ctx, specs: list[ConstraintSpec], runs, criteria=(PUSH_OUT_PCT,)) -> 
     for s in specs:
         s.reference = delay[(s.arc, s.state, s.slew)]
         s.window = max(WINDOW, WINDOW_REFS * s.reference)
-        levels[id(s)] = Levels(criteria, *end[id(s)], RESOLUTION)
+        # the shipped grid's points (depth 0: the figures against the kit's tables) by midpoints alone,
+        # the same in every run; measured: with interpolation there, dfxtp_2 rc's setup rise figure was
+        # 188.77%, 188.79% and 188.83% of its allowance in three fresh builds
+        levels[id(s)] = Levels(criteria, *end[id(s)], RESOLUTION, interpolate=s.depth > 0)
         levels[id(s)].add(end[id(s)][0], 0.0)
         s.runs = int(firsts[(s.arc, s.state, s.slew)] is s)
 

@@ -82,12 +82,16 @@ class Levels:
     the offset where the figure reaches the criterion is interpolated between them (in the log of the
     figure where both are positive: a push-out grows about exponentially toward failure) and the two
     points RESOLUTION/2 either side of it are run, which close the bracket when the estimate is that
-    close; otherwise, or when the last round's points did not halve the bracket, its midpoint."""
+    close; otherwise, or when the last round's points did not halve the bracket, its midpoint.  With
+    interpolate False, always the midpoint: the points run depend on the ends alone, so a figure that
+    moves by a few parts per million between runs (two Magic extractions of one cell differ so) moves
+    the bracket only where a run's figure lies that close to a criterion."""
 
-    def __init__(self, criteria, passing: float, failing: float, resolution: float):
+    def __init__(self, criteria, passing: float, failing: float, resolution: float, interpolate: bool = True):
         if resolution <= 0 or passing == failing:
             raise ValueError("a search needs two distinct ends and a positive resolution")
         self.criteria = tuple(criteria)
+        self.interpolate = interpolate     # False: midpoints only (fixed points, the same in every run)
         self.sign = 1.0 if passing > failing else -1.0
         self.resolution = resolution
         self.runs: list[tuple[float, float]] = []
@@ -124,7 +128,7 @@ class Levels:
             widths[c] = width
             before = self._width.get(c)
             est = None
-            if (width > 2 * self.resolution and math.isfinite(figure[f]) and math.isfinite(figure[p])
+            if (self.interpolate and width > 2 * self.resolution and math.isfinite(figure[f]) and math.isfinite(figure[p])
                     and (before is None or width <= before / 2)):
                 est = _cross(p, figure[p], f, figure[f], c)
             if est is None:
