@@ -389,11 +389,13 @@ Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback b
   (0.7 ns beyond half the data edge and half the clock edge either side of the clock's 50% crossing:
   at hd ss the grid's 5 ns clock edge latched data changing 0.71 ns after that crossing); the others
   start +-16 ps (then +-8 ps) around the interpolation of the coarser grid's values, widened 4x up to
-  three times where that misses. Where both ends of a bracket have a finite push-out the next two
-  points sit 0.5 ps either side of its interpolated (log) crossing, else at the midpoint. The value
-  written is the passing end of the last bracket (at most 1 ps pessimistic), with the search's own run
-  there as its measurement (dfxtp_1 rc: 2114 runs, against 2385 by bisection alone, every value
-  within 1 ps of it).
+  three times where that misses. Off the shipped points, where both ends of a bracket have a finite
+  push-out, the next two points sit 0.5 ps either side of its interpolated (log) crossing, else at the
+  midpoint; the shipped points are bisected alone, so their values (the figures against the kit's
+  tables) repeat from run to run: with interpolation there, dfxtp_2 rc's setup rise figure came out
+  188.77%, 188.79% and 188.83% in three fresh builds (two Magic extractions of a cell differ in the
+  last digits of its capacitances). The value written is the passing end of the last bracket (at most
+  1 ps pessimistic), with the search's own run there as its measurement.
 - **Against ngspice off the grid** (check/setup_hold.py, in `make offgrid`): at 3 x 3 off-grid points
   of each table (27, 574, 1308 ps on both axes), the file's value interpolated as OpenSTA does is run
   with the data moved 5 ps early (must fail) and 5 ps late (must pass), then ngspice's boundary
