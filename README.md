@@ -400,7 +400,7 @@ Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback b
   of each table (27, 574, 1308 ps on both axes), the file's value interpolated as OpenSTA does is run
   with the data moved 5 ps early (must fail) and 5 ps late (must pass), then ngspice's boundary
   narrowed to 1 ps: at hd tt every one of the 360 points of the five flops (rc and plain, 36 each)
-  passes; the worst |file - boundary| is 1.70 ps rc (dfxtp_1, dfxtp_2), 2.11 ps plain (dfxbp_1)
+  passes; the worst |file - boundary| is 1.69 ps rc (dfxtp_1), 2.17 ps plain (dfxtp_1)
   (`make` and `make flops`, 2026-12-17). At the corners (`make everything`) the same axis rule misses:
   at ss_n40C_1v44 rc by up to 33 ps at a 40 ps clock and data slew (our first interval there is
   10-158 ps; the rule was measured at tt, where it is 10-71 ps), at ff_100C_1v95 plain by 42-47 ps
@@ -413,8 +413,8 @@ Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback b
   setup_rising rise (dfxtp_1 214%, dfxtp_2 189%, dfxtp_4 168%, dfxbp_1 197% and setup fall 100.04%,
   dfxbp_2 181%; our setup 17-26 ps above the kit's, signed median), every rc hold table passes, every
   plain table misses. hd tt rc, signed median in brackets: dfxtp_1 setup rise
-  214% (+26.4 ps), setup fall 98% (+24.8), hold rise 75% (-7.4), hold fall 70% (+9.1); dfxtp_2 189%
-  (+18.9), 89% (+24.5), 74% (-7.4), 47% (-0.1). Our setup for a rising D is 19-26 ps above the kit's;
+  214% (+26.8 ps), setup fall 99% (+24.9), hold rise 79% (-7.9), hold fall 72% (+9.1); dfxtp_2 184%
+  (+18.4), 89% (+24.9), 79% (-7.9), 49% (-0.2). Our setup for a rising D is 17-27 ps above the kit's;
   Magic's C-only netlist of dfxtp_1 still puts it 16.8 ps above (167%), and under a 20% push-out the
   kit's table is within 8 ps of ours (reports/constraints.md). Every plain table misses (135-358%):
   the plain netlist has no C of the layout (with it, three of dfxtp_1's four tables pass). So every
