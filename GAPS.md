@@ -54,9 +54,9 @@ Each row's reason points at the run that measured it.
 | notrun/path/sky130_fd_sc_hd/tt_025C_1v80 | the four-stage path timed by OpenSTA on our Liberty (with SDF and SPEF) | runs | not run | three of its four stage models (rc) miss an accuracy gate and are left out of the written libraries: inv_1 (stage 1: accuracy/rise 24.25%, off-grid A->Y cell_fall 7.14%), nor2_2 (stage 3: off-grid B->Y cell_fall 11.84%), inv_2 (stage 4: accuracy/rise 14.26%, off-grid A->Y cell_fall 19.64%): `make path`, 2026-12-17 (reports/path.md; see their rows below); the effort prediction and the whole-path ngspice run use no Liberty and still run | issue 44; make path, make path-corners |
 | notrun/path/sky130_fd_sc_hd/ss_n40C_1v44 | the four-stage path timed by OpenSTA on our ss_n40C_1v44 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 49.65%), nand3_2 (accuracy/rise 13.34%), nor2_2 (accuracy/rise 12.96%), inv_2 (accuracy/rise 28.8%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
 | notrun/path/sky130_fd_sc_hd/ff_100C_1v95 | the four-stage path timed by OpenSTA on our ff_100C_1v95 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 18.23%, off-grid A->Y cell_fall 6.37%), nand3_2 (off-grid B->Y cell_fall 24.74%), nor2_2 (off-grid B->Y cell_fall 18.02%, A->Y cell_fall 5.21%), inv_2 (accuracy/rise 10.77%, off-grid A->Y cell_fall 55.65%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
-| notrun/counter4/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hd ss_n40C_1v44 | runs | not run | the written library has no flop: every flop characterised at ss rc misses a gate and is left out (dfxtp_1 accuracy/rise 26.22% and setup_rising rise 109.18%, dfxtp_2 accuracy/rise 14.18% and fall 12.92% and setup_rising rise 102.01%: make everything, 2026-12-17; dfxtp_4 rc fall 14.8%, measured the same day and not in make's cells); see their rows below | issues 44, 26; make everything (make check at ss_n40C_1v44) |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hd ss_n40C_1v44 | runs | not run | the written library has no flop: every flop characterised at ss rc misses a gate and is left out (dfxtp_1 accuracy/rise 26.22% and setup_rising rise 109.01%, dfxtp_2 accuracy/rise 14.18% and fall 12.92% and setup_rising rise 101.76%: make everything, 2026-12-17; dfxtp_4 rc fall 14.8%, measured the same day and not in make's cells); see their rows below | issues 44, 26; make everything (make check at ss_n40C_1v44) |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library of hd ss_n40C_1v44 | runs | not run | the written library has no flop: dfxtp_1 plain misses its accuracy gate (fall 28.81%) and dfxtp_2 plain the counter's clock-to-Q (rise 31.58%, fall 36.99%) at ss (make everything, 2026-12-17); see their rows below | issue 44; make everything (make check at ss_n40C_1v44) |
-| notrun/counter4/jaggedpin_sky130_fd_sc_hd__ff_100C_1v95 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hd ff_100C_1v95 | runs | not run | the written library has no flop: both flops of make's cells miss their setup and hold gates against the kit's tables at ff rc and are left out (dfxtp_1 setup_rising rise 170.4%, fall 132.28%, hold_rising rise 148.09%; dfxtp_2 136.86%, 126.89%, 148.09%: make everything, 2026-12-17); see their rows below | issue 26; make everything (make check at ff_100C_1v95) |
+| notrun/counter4/jaggedpin_sky130_fd_sc_hd__ff_100C_1v95 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hd ff_100C_1v95 | runs | not run | the written library has no flop: both flops of make's cells miss their setup and hold gates against the kit's tables at ff rc and are left out (dfxtp_1 setup_rising rise 167.46%, fall 131.54%, hold_rising rise 148.09%; dfxtp_2 137.55%, 127.35%, 148.09%: make everything, 2026-12-17); see their rows below | issue 26; make everything (make check at ff_100C_1v95) |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__ff_100C_1v95.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library of hd ff_100C_1v95 | runs | not run | the written library has no flop: every plain flop characterised at ff misses its accuracy gate and is left out (dfxtp_1 fall 34.12%, dfxtp_2 rise 28.99% and fall 31.85%: make everything, 2026-12-17; dfxtp_4 plain rise 34.6%, measured the same day and not in make's cells); see their rows below | issue 44; make everything (make check at ff_100C_1v95) |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hdll__tt_025C_1v80 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hdll tt_025C_1v80 | runs | not run | hdll ships no dfxtp or dfxbp, and its flops (dfrtp, dfstp) are not built yet (notbuilt/cell/sky130_fd_sc_hdll/dfrtp, dfstp): make's hdll cells hold no flop | issue 44; make everything (make check at tt_025C_1v80) |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hdll__tt_025C_1v80.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library of hdll tt_025C_1v80 | runs | not run | hdll ships no dfxtp or dfxbp, and its flops (dfrtp, dfstp) are not built yet (notbuilt/cell/sky130_fd_sc_hdll/dfrtp, dfstp): make's hdll cells hold no flop | issue 44; make everything (make check at tt_025C_1v80) |
@@ -202,9 +202,9 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/buf_1 | accuracy/rise 28.84% > 10% | make everything, 2026-12-17 | rise: signed medians delay +18.8%, transition +30.1%; measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/buf_2 | accuracy/rise 19.26% > 10% | make everything, 2026-12-17 | rise: signed medians delay +9.0%, transition +21.6%; its cause not measured yet |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/clkinvlp_4 | accuracy/rise 12.94% > 10% | make everything, 2026-12-17 | rise: signed medians delay +10.8%, transition +14.1%; its cause not measured yet |
-| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_1 | accuracy/fall 28.81% > 25%; constraint/hold_rising/fall 123.94% (signed median -86.4 ps) > 100%; constraint/hold_rising/rise 172.88% (signed median -18.4 ps) > 100%; constraint/setup_rising/rise 155.62% (signed median -34.9 ps) > 100%; clk-to-q/counter4/rise 26.31% > 25%; clk-to-q/counter4/fall 39.18% > 25% | make everything (compare and check at ss_n40C_1v44), 2026-12-17 | fall: signed medians delay -33.8%, transition -23.9%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8% -- constraint/hold_rising/fall: median absolute error 137.5 ps, signed -86.4 ps, 9 points -- constraint/hold_rising/rise: median absolute error 160.3 ps, signed -18.4 ps, 9 points -- constraint/setup_rising/rise: median absolute error 119.4 ps, signed -34.9 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 970.6 ps against 1317.2 ps (q[2], -26.3%) and fall 581.9 against 956.7 ps (q[3], -39.2%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
-| sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_1 | accuracy/rise 26.22% > 10%; constraint/hold_rising/fall 105.47% (signed median +109.9 ps) > 100%; constraint/setup_rising/rise 109.18% (signed median +69.7 ps) > 100%; offgrid/CLK->D/hold_rising/rise_constraint 32.98ps (file -15.6 ps, ngspice -48.5 ps) > 5ps; offgrid/CLK->D/setup_rising/fall_constraint 15.08ps (file 678.8 ps, ngspice 663.7 ps) > 5ps; offgrid/CLK->D/hold_rising/fall_constraint 6.69ps (file 1530.3 ps, ngspice 1537.0 ps) > 5ps; clk-to-q/counter4/rise 11.25% > 10%; clk-to-q/counter4/fall 18.46% > 10% | make everything (compare and check at ss_n40C_1v44), 2026-12-17 | rise: signed medians delay +3.3%, transition +30.0%; measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there -- constraint/hold_rising/fall: median absolute error 109.9 ps, signed +109.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 69.7 ps, signed +69.7 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.6 ps, ngspice -48.5 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 678.8 ps, ngspice 663.7 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1530.3 ps, ngspice 1537.0 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): rise 1875.3 ps against 1685.7 ps (q[0], +11.2%), fall 1133.3 against 956.7 ps (q[3], +18.5%), slow, as its accuracy rows above at this corner |
-| sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_2 | accuracy/fall 12.92% > 10%; accuracy/rise 14.18% > 10%; constraint/setup_rising/rise 102.01% (signed median +64.8 ps) > 100%; offgrid/CLK->D/hold_rising/rise_constraint 33.18ps (file -15.9 ps, ngspice -49.1 ps) > 5ps; offgrid/CLK->D/setup_rising/fall_constraint 14.14ps (file 676.9 ps, ngspice 662.8 ps) > 5ps; offgrid/CLK->D/hold_rising/fall_constraint 6.51ps (file 1529.0 ps, ngspice 1535.5 ps) > 5ps; clk-to-q/counter4/fall 18.62% > 10% | make everything (compare and check at ss_n40C_1v44), 2026-12-17 | fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet -- constraint/setup_rising/rise: median absolute error 64.8 ps, signed +64.8 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.9 ps, ngspice -49.1 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 676.9 ps, ngspice 662.8 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1529.0 ps, ngspice 1535.5 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): fall 1199.1 ps against 1010.9 ps (q[2], +18.6%); rise 3.5%, inside, slow, as its accuracy rows above at this corner |
+| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_1 | accuracy/fall 28.81% > 25%; constraint/hold_rising/fall 123.45% (signed median -86.6 ps) > 100%; constraint/hold_rising/rise 172.8% (signed median -18.8 ps) > 100%; constraint/setup_rising/rise 155.57% (signed median -35.2 ps) > 100%; clk-to-q/counter4/rise 26.31% > 25%; clk-to-q/counter4/fall 39.18% > 25% | make everything (compare and check at ss_n40C_1v44), 2026-12-17 | fall: signed medians delay -33.8%, transition -23.9%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8% -- constraint/hold_rising/fall: median absolute error 137.5 ps, signed -86.4 ps, 9 points -- constraint/hold_rising/rise: median absolute error 160.3 ps, signed -18.4 ps, 9 points -- constraint/setup_rising/rise: median absolute error 119.4 ps, signed -34.9 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 970.6 ps against 1317.2 ps (q[2], -26.3%) and fall 581.9 against 956.7 ps (q[3], -39.2%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_1 | accuracy/rise 26.22% > 10%; constraint/hold_rising/fall 105.43% (signed median +109.9 ps) > 100%; constraint/setup_rising/rise 109.01% (signed median +69.9 ps) > 100%; offgrid/CLK->D/hold_rising/rise_constraint 33.21ps (file -15.6 ps, ngspice -48.8 ps) > 5ps; offgrid/CLK->D/setup_rising/fall_constraint 15.31ps (file 679.0 ps, ngspice 663.7 ps) > 5ps; offgrid/CLK->D/hold_rising/fall_constraint 6.7ps (file 1530.3 ps, ngspice 1537.0 ps) > 5ps; clk-to-q/counter4/rise 11.25% > 10%; clk-to-q/counter4/fall 18.46% > 10% | make everything (compare and check at ss_n40C_1v44), 2026-12-17 | rise: signed medians delay +3.3%, transition +30.0%; measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there -- constraint/hold_rising/fall: median absolute error 109.9 ps, signed +109.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 69.7 ps, signed +69.7 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.6 ps, ngspice -48.5 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 678.8 ps, ngspice 663.7 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1530.3 ps, ngspice 1537.0 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): rise 1875.3 ps against 1685.7 ps (q[0], +11.2%), fall 1133.3 against 956.7 ps (q[3], +18.5%), slow, as its accuracy rows above at this corner |
+| sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_2 | accuracy/fall 12.92% > 10%; accuracy/rise 14.18% > 10%; constraint/setup_rising/rise 101.76% (signed median +64.7 ps) > 100%; offgrid/CLK->D/hold_rising/rise_constraint 33.38ps (file -15.7 ps, ngspice -49.1 ps) > 5ps; offgrid/CLK->D/setup_rising/fall_constraint 14.64ps (file 677.1 ps, ngspice 662.4 ps) > 5ps; offgrid/CLK->D/hold_rising/fall_constraint 6.49ps (file 1529.0 ps, ngspice 1535.5 ps) > 5ps; clk-to-q/counter4/fall 18.62% > 10% | make everything (compare and check at ss_n40C_1v44), 2026-12-17 | fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet -- constraint/setup_rising/rise: median absolute error 64.8 ps, signed +64.8 ps, 9 points -- offgrid/CLK->D/hold_rising/rise_constraint: file -15.9 ps, ngspice -49.1 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/setup_rising/fall_constraint: file 676.9 ps, ngspice 662.8 ps at clock 40 ps, data 40 ps -- offgrid/CLK->D/hold_rising/fall_constraint: file 1529.0 ps, ngspice 1535.5 ps at clock 4585 ps, data 40 ps -- the off-grid setup and hold misses at clock 40 ps lie in our axis's first interval at this corner, 10-158 ps (arcs.constraint.refine on the corner's 10, 2500, 5000 ps; the rule was measured at tt, whose first interval is 10-71 ps) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): fall 1199.1 ps against 1010.9 ps (q[2], +18.6%); rise 3.5%, inside, slow, as its accuracy rows above at this corner |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/inv_1 | accuracy/rise 49.65% > 10% | make everything, 2026-12-17 | rise: signed medians delay +39.8%, transition +53.1%; measured: C-only netlist (no R) 44.0%; plain netlist 24.3% (reports/corners.md, Rows over the bound) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/inv_4 | accuracy/rise 12.81% > 10% | make everything, 2026-12-17 | rise: signed medians delay +10.5%, transition +13.5%; measured: C-only netlist (no R) 3.9%; plain netlist 4.0% (reports/corners.md, Rows over the bound) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/nand2_1 | accuracy/rise 30.85% > 10% | make everything, 2026-12-17 | rise: signed medians delay +25.9%, transition +31.5%; its cause not measured yet |
@@ -217,8 +217,8 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/ff_100C_1v95/plain/and2_1 | offgrid/B->X/positive_unate/cell_rise 17.97% (0.82 ps) > 5% | make everything, 2026-12-17 | B->X cell_rise: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives 4.58 ps, the table 3.76 ps (0.82 ps off); on the two load columns around it the table runs from 58.3 to -19.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/plain/buf_1 | offgrid/A->X/positive_unate/cell_rise 6.1% (0.70 ps) > 5% | make everything, 2026-12-17 | A->X cell_rise: at 1217 ps (the last slew interval) and 10.16 fF ngspice gives 11.45 ps, the table 10.75 ps (0.70 ps off); on the two load columns around it the table runs from 98.9 to -26.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/buf_1 | pincap/A 12.34% > 10%; offgrid/A->X/positive_unate/cell_rise 45.87% (0.81 ps) > 5% | make everything, 2026-12-17 | pincap/A -- A->X cell_rise: at 1217 ps (the last slew interval) and 2.53 fF ngspice gives -1.76 ps, the table -2.57 ps (0.81 ps off); on the two load columns around it the table runs from 68.7 to -32.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
-| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_1 | accuracy/fall 34.12% > 25%; constraint/hold_rising/fall 225.96% (signed median -25.0 ps) > 100%; constraint/hold_rising/rise 336.64% (signed median -6.3 ps) > 100%; constraint/setup_rising/fall 173.16% (signed median +23.6 ps) > 100%; constraint/setup_rising/rise 317.92% (signed median +0.8 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 47.46ps (file 276.4 ps, ngspice 229.0 ps) > 5ps; clk-to-q/counter4/rise 29.68% > 25%; clk-to-q/counter4/fall 36.75% > 25% | make everything (compare and check at ff_100C_1v95), 2026-12-17 | fall: signed medians delay -41.8%, transition -23.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4% -- constraint/hold_rising/fall: median absolute error 29.5 ps, signed -25.0 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.7 ps, signed -6.3 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.6 ps, signed +23.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 31.8 ps, signed +0.8 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 276.4 ps, ngspice 229.0 ps at clock 1308 ps, data 574 ps -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 204.6 ps against 290.9 ps (q[3], -29.7%) and fall 168.6 against 266.6 ps (q[0], -36.8%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
-| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_2 | accuracy/fall 31.85% > 25%; accuracy/rise 28.99% > 25%; constraint/hold_rising/fall 270.52% (signed median -31.9 ps) > 100%; constraint/hold_rising/rise 333.37% (signed median -7.0 ps) > 100%; constraint/setup_rising/fall 159.8% (signed median +22.0 ps) > 100%; constraint/setup_rising/rise 371.84% (signed median -0.5 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 41.8ps (file 267.0 ps, ngspice 225.2 ps) > 5ps; clk-to-q/counter4/rise 33.81% > 25%; clk-to-q/counter4/fall 37.5% > 25% | make everything (compare and check at ff_100C_1v95), 2026-12-17 | fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet -- constraint/hold_rising/fall: median absolute error 31.9 ps, signed -31.9 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.3 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.2 ps, signed +22.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 37.2 ps, signed -0.5 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 267.0 ps, ngspice 225.2 ps at clock 1308 ps, data 574 ps -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 171.4 ps against 258.9 ps (q[3], -33.8%) and fall 156.8 against 250.8 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_1 | accuracy/fall 34.12% > 25%; constraint/hold_rising/fall 226.37% (signed median -24.8 ps) > 100%; constraint/hold_rising/rise 340.03% (signed median -6.3 ps) > 100%; constraint/setup_rising/fall 170.21% (signed median +23.2 ps) > 100%; constraint/setup_rising/rise 321.43% (signed median +0.8 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 47.2ps (file 276.4 ps, ngspice 229.2 ps) > 5ps; clk-to-q/counter4/rise 29.68% > 25%; clk-to-q/counter4/fall 36.75% > 25% | make everything (compare and check at ff_100C_1v95), 2026-12-17 | fall: signed medians delay -41.8%, transition -23.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4% -- constraint/hold_rising/fall: median absolute error 29.5 ps, signed -25.0 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.7 ps, signed -6.3 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.6 ps, signed +23.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 31.8 ps, signed +0.8 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 276.4 ps, ngspice 229.0 ps at clock 1308 ps, data 574 ps -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 204.6 ps against 290.9 ps (q[3], -29.7%) and fall 168.6 against 266.6 ps (q[0], -36.8%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_2 | accuracy/fall 31.85% > 25%; accuracy/rise 28.99% > 25%; constraint/hold_rising/fall 272.43% (signed median -31.8 ps) > 100%; constraint/hold_rising/rise 334.53% (signed median -7.0 ps) > 100%; constraint/setup_rising/fall 159.82% (signed median +22.0 ps) > 100%; constraint/setup_rising/rise 375.75% (signed median -0.5 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 41.55ps (file 266.8 ps, ngspice 225.3 ps) > 5ps; clk-to-q/counter4/rise 33.81% > 25%; clk-to-q/counter4/fall 37.5% > 25% | make everything (compare and check at ff_100C_1v95), 2026-12-17 | fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet -- constraint/hold_rising/fall: median absolute error 31.9 ps, signed -31.9 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.3 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.2 ps, signed +22.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 37.2 ps, signed -0.5 ps, 9 points -- offgrid/CLK->D/setup_rising/fall_constraint: file 267.0 ps, ngspice 225.2 ps at clock 1308 ps, data 574 ps -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 171.4 ps against 258.9 ps (q[3], -33.8%) and fall 156.8 against 250.8 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
 | sky130_fd_sc_hd/ff_100C_1v95/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 40.65% (0.15 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 151 ps (between index_1 values) and 0.64 fF ngspice gives 0.37 ps, the table 0.22 ps (0.15 ps off); on the two load columns around it the table runs from 9.6 to -161.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/inv_1 | accuracy/rise 18.23% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.37% (2.30 ps) > 5% | make everything, 2026-12-17 | rise: signed medians delay +18.8%, transition +13.6%; measured: C-only netlist (no R) 7.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 12.17 fF ngspice gives 36.07 ps, the table 33.78 ps (2.30 ps off); on the two load columns around it the table runs from 96.2 to -13.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/plain/inv_4 | offgrid/A->Y/negative_unate/cell_fall 6.14% (0.22 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 151 ps (between index_1 values) and 3.88 fF ngspice gives 3.63 ps, the table 3.41 ps (0.22 ps off); on the two load columns around it the table runs from 12.0 to -156.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
@@ -300,12 +300,12 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hdll/ff_100C_1v95/rc/clkinv_2 | offgrid/A->Y/negative_unate/cell_fall 5.34% (0.30 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.65 fF ngspice gives 5.55 ps, the table 5.25 ps (0.30 ps off); on the two load columns around it the table runs from 27.8 to -5.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hdll/ff_100C_1v95/plain/clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 573.78% (0.46 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 3.85 fF ngspice gives 0.08 ps, the table -0.38 ps (0.46 ps off); on the two load columns around it the table runs from 26.1 to -14.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hdll/ff_100C_1v95/rc/clkinv_4 | offgrid/A->Y/negative_unate/cell_fall 7.05% (0.25 ps) > 5% | make everything, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 0.67 fF ngspice gives 3.61 ps, the table 3.35 ps (0.25 ps off); on the two load columns around it the table runs from 25.4 to -6.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
-| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_2 | constraint/hold_rising/fall 176.09% (signed median -131.8 ps) > 100%; constraint/hold_rising/rise 175.28% (signed median -19.7 ps) > 100%; constraint/setup_rising/rise 177.75% (signed median -38.7 ps) > 100%; clk-to-q/counter4/rise 31.58% > 25%; clk-to-q/counter4/fall 36.99% > 25% | make everything (make check at ss_n40C_1v44), 2026-12-17 | its tables pass the median gate (rise 18.7%, fall 22.4% over the whole grid) and the off-grid one (0.33%), but at the counter's operating point (a 0.1 ns clock edge, 2-10 fF) OpenSTA's clock-to-Q on it is 833.3 ps against the shipped 1218.0 ps (q[2] rise, -31.6%) and 622.5 ps against 988.0 ps (q[3] fall, -37.0%): the plain netlist has no C of the layout, which weighs most at small loads (the rc dfxtp_2 there: accuracy rise 14.2%, fall 12.9%) -- constraint/hold_rising/fall: median absolute error 131.8 ps, signed -131.8 ps, 9 points -- constraint/hold_rising/rise: median absolute error 166.6 ps, signed -19.7 ps, 9 points -- constraint/setup_rising/rise: median absolute error 117.6 ps, signed -38.7 ps, 9 points |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_1 | accuracy/fall 33.89% > 25%; constraint/hold_rising/fall 184.57% (signed median -25.1 ps) > 100%; constraint/hold_rising/rise 358.11% (signed median -0.6 ps) > 100%; constraint/setup_rising/fall 137.36% (signed median +9.9 ps) > 100%; constraint/setup_rising/rise 288.66% (signed median -8.7 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -37.0%, transition -26.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 8.5%; plain cell_fall -37.0% -- constraint/hold_rising/fall: median absolute error 36.3 ps, signed -25.1 ps, 9 points -- constraint/hold_rising/rise: median absolute error 44.0 ps, signed -0.6 ps, 9 points -- constraint/setup_rising/fall: median absolute error 36.0 ps, signed +9.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 48.7 ps, signed -8.7 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxbp_1 | accuracy/rise 11.52% > 10%; constraint/setup_rising/fall 100.04% (signed median +25.6 ps) > 100%; constraint/setup_rising/rise 196.5% (signed median +21.2 ps) > 100% | make flops, 2026-12-17 | rise: signed medians delay +7.1%, transition +14.9%; measured: C-only netlist (no R) 5.5%, its rise_transition +2.9% against +14.9% with R: the R of the output stage, as dfxtp_1's -- constraint/setup_rising/fall: median absolute error 25.6 ps, signed +25.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 21.2 ps, signed +21.2 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states) |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_2 | accuracy/fall 29.7% > 25%; accuracy/rise 29.01% > 25%; constraint/hold_rising/fall 211.83% (signed median -28.3 ps) > 100%; constraint/hold_rising/rise 358.11% (signed median -1.9 ps) > 100%; constraint/setup_rising/fall 133.69% (signed median +7.0 ps) > 100%; constraint/setup_rising/rise 303.33% (signed median -10.5 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -35.0%, transition -24.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% -- rise: signed medians delay -35.0%, transition -15.2%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0% -- constraint/hold_rising/fall: median absolute error 38.0 ps, signed -28.3 ps, 9 points -- constraint/hold_rising/rise: median absolute error 42.3 ps, signed -1.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 39.0 ps, signed +7.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 51.9 ps, signed -10.5 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_4 | accuracy/fall 31.46% > 25%; accuracy/rise 33.35% > 25%; constraint/hold_rising/fall 208.34% (signed median -28.1 ps) > 100%; constraint/hold_rising/rise 345.91% (signed median -0.9 ps) > 100%; constraint/setup_rising/fall 124.13% (signed median +6.3 ps) > 100%; constraint/setup_rising/rise 321.83% (signed median -13.0 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -35.4%, transition -26.1%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% -- rise: signed medians delay -34.4%, transition -26.6%; the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4% -- constraint/hold_rising/fall: median absolute error 35.0 ps, signed -28.1 ps, 9 points -- constraint/hold_rising/rise: median absolute error 43.2 ps, signed -0.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 38.0 ps, signed +6.3 ps, 9 points -- constraint/setup_rising/rise: median absolute error 48.8 ps, signed -13.0 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
-| sky130_fd_sc_hd/ff_100C_1v95/rc/dfxtp_1 | constraint/hold_rising/rise 148.09% (signed median -7.0 ps) > 100%; constraint/setup_rising/fall 132.28% (signed median +35.5 ps) > 100%; constraint/setup_rising/rise 170.4% (signed median +17.0 ps) > 100% | make everything, 2026-12-17 | constraint/hold_rising/rise: median absolute error 14.8 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 35.5 ps, signed +35.5 ps, 9 points -- constraint/setup_rising/rise: median absolute error 17.0 ps, signed +17.0 ps, 9 points |
-| sky130_fd_sc_hd/ff_100C_1v95/rc/dfxtp_2 | constraint/hold_rising/rise 148.09% (signed median -7.0 ps) > 100%; constraint/setup_rising/fall 126.89% (signed median +34.0 ps) > 100%; constraint/setup_rising/rise 136.86% (signed median +13.7 ps) > 100% | make everything, 2026-12-17 | constraint/hold_rising/rise: median absolute error 14.8 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 34.0 ps, signed +34.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 13.7 ps, signed +13.7 ps, 9 points |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxbp_2 | constraint/setup_rising/rise 180.59% (signed median +18.1 ps) > 100% | make flops, 2026-12-17 | constraint/setup_rising/rise: median absolute error 18.1 ps, signed +18.1 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states) |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_4 | constraint/setup_rising/rise 168.13% (signed median +16.8 ps) > 100% | make flops, 2026-12-17 | constraint/setup_rising/rise: median absolute error 16.8 ps, signed +16.8 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states) |
+| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_2 | constraint/hold_rising/fall 175.88% (signed median -131.7 ps) > 100%; constraint/hold_rising/rise 174.96% (signed median -19.4 ps) > 100%; constraint/setup_rising/rise 177.92% (signed median -38.9 ps) > 100%; clk-to-q/counter4/rise 31.58% > 25%; clk-to-q/counter4/fall 36.99% > 25% | make everything (make check at ss_n40C_1v44), 2026-12-17 | its tables pass the median gate (rise 18.7%, fall 22.4% over the whole grid) and the off-grid one (0.33%), but at the counter's operating point (a 0.1 ns clock edge, 2-10 fF) OpenSTA's clock-to-Q on it is 833.3 ps against the shipped 1218.0 ps (q[2] rise, -31.6%) and 622.5 ps against 988.0 ps (q[3] fall, -37.0%): the plain netlist has no C of the layout, which weighs most at small loads (the rc dfxtp_2 there: accuracy rise 14.2%, fall 12.9%) -- constraint/hold_rising/fall: median absolute error 131.8 ps, signed -131.8 ps, 9 points -- constraint/hold_rising/rise: median absolute error 166.6 ps, signed -19.7 ps, 9 points -- constraint/setup_rising/rise: median absolute error 117.6 ps, signed -38.7 ps, 9 points |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_1 | accuracy/fall 33.89% > 25%; constraint/hold_rising/fall 189.64% (signed median -25.8 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -0.7 ps) > 100%; constraint/setup_rising/fall 137.73% (signed median +10.4 ps) > 100%; constraint/setup_rising/rise 289.81% (signed median -8.6 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -37.0%, transition -26.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 8.5%; plain cell_fall -37.0% -- constraint/hold_rising/fall: median absolute error 36.3 ps, signed -25.1 ps, 9 points -- constraint/hold_rising/rise: median absolute error 44.0 ps, signed -0.6 ps, 9 points -- constraint/setup_rising/fall: median absolute error 36.0 ps, signed +9.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 48.7 ps, signed -8.7 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxbp_1 | accuracy/rise 11.52% > 10%; constraint/setup_rising/fall 100.26% (signed median +26.2 ps) > 100%; constraint/setup_rising/rise 196.59% (signed median +21.4 ps) > 100% | make flops, 2026-12-17 | rise: signed medians delay +7.1%, transition +14.9%; measured: C-only netlist (no R) 5.5%, its rise_transition +2.9% against +14.9% with R: the R of the output stage, as dfxtp_1's -- constraint/setup_rising/fall: median absolute error 25.6 ps, signed +25.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 21.2 ps, signed +21.2 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_2 | accuracy/fall 29.7% > 25%; accuracy/rise 29.01% > 25%; constraint/hold_rising/fall 216.27% (signed median -29.0 ps) > 100%; constraint/hold_rising/rise 361.11% (signed median -1.9 ps) > 100%; constraint/setup_rising/fall 134.35% (signed median +7.2 ps) > 100%; constraint/setup_rising/rise 303.16% (signed median -10.6 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -35.0%, transition -24.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% -- rise: signed medians delay -35.0%, transition -15.2%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0% -- constraint/hold_rising/fall: median absolute error 38.0 ps, signed -28.3 ps, 9 points -- constraint/hold_rising/rise: median absolute error 42.3 ps, signed -1.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 39.0 ps, signed +7.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 51.9 ps, signed -10.5 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_4 | accuracy/fall 31.46% > 25%; accuracy/rise 33.35% > 25%; constraint/hold_rising/fall 211.53% (signed median -28.5 ps) > 100%; constraint/hold_rising/rise 348.9% (signed median -0.7 ps) > 100%; constraint/setup_rising/fall 123.62% (signed median +5.9 ps) > 100%; constraint/setup_rising/rise 320.91% (signed median -13.1 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -35.4%, transition -26.1%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.3%; plain cell_fall -35.4% -- rise: signed medians delay -34.4%, transition -26.6%; the plain netlist has no C of the layout: measured with C (Magic C-only) 11.9%; plain cell_rise -34.4% -- constraint/hold_rising/fall: median absolute error 35.0 ps, signed -28.1 ps, 9 points -- constraint/hold_rising/rise: median absolute error 43.2 ps, signed -0.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 38.0 ps, signed +6.3 ps, 9 points -- constraint/setup_rising/rise: median absolute error 48.8 ps, signed -13.0 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/dfxtp_1 | constraint/hold_rising/rise 148.09% (signed median -7.8 ps) > 100%; constraint/setup_rising/fall 131.54% (signed median +35.1 ps) > 100%; constraint/setup_rising/rise 167.46% (signed median +16.7 ps) > 100% | make everything, 2026-12-17 | constraint/hold_rising/rise: median absolute error 14.8 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 35.5 ps, signed +35.5 ps, 9 points -- constraint/setup_rising/rise: median absolute error 17.0 ps, signed +17.0 ps, 9 points |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/dfxtp_2 | constraint/hold_rising/rise 148.09% (signed median -7.8 ps) > 100%; constraint/setup_rising/fall 127.35% (signed median +33.8 ps) > 100%; constraint/setup_rising/rise 137.55% (signed median +13.8 ps) > 100% | make everything, 2026-12-17 | constraint/hold_rising/rise: median absolute error 14.8 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 34.0 ps, signed +34.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 13.7 ps, signed +13.7 ps, 9 points |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxbp_2 | constraint/setup_rising/rise 184.39% (signed median +18.4 ps) > 100% | make flops, 2026-12-17 | constraint/setup_rising/rise: median absolute error 18.1 ps, signed +18.1 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states) |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_4 | constraint/setup_rising/rise 166.69% (signed median +16.7 ps) > 100% | make flops, 2026-12-17 | constraint/setup_rising/rise: median absolute error 16.8 ps, signed +16.8 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states) |
