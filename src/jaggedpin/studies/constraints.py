@@ -4,9 +4,8 @@ the kit's shipped tables sit closest to (reports/constraints.md).
 For each flop (rc netlist), the constraint kind's searches (arcs.constraint.search) at the shipped
 grid's points, with the push-out criteria 5%, 10% (the one our tables use) and 20% at once: every run
 answers all three, so the extra criteria cost a few rounds more than the table's alone.  The 10%
-values come from the same code as our Liberty's shipped-grid points, on the same points; its runs
-serve three criteria at once, so its brackets differ from the characterisation's within the 1 ps
-resolution: the study says by how much.
+values come from the same code as our Liberty's shipped-grid points (bisection from the same ends),
+on the same points; the study says how far they are apart.
 """
 from __future__ import annotations
 
@@ -117,6 +116,7 @@ def report(df: pd.DataFrame, lib: str, corner: str, seconds: float) -> str:
         f"Closest to the shipped tables (median |difference| per table): "
         + ", ".join(f"{c} in {n} of {len(s)} tables" for c, n in votes.items()) + ".", "",
         f"The 10% values here and the characterised Liberty's at the same points differ by at most {same:.2f} ps "
-        f"(each is the passing end of a bracket at most {constraint.RESOLUTION * 1e12:g} ps wide; the study's runs "
-        "serve three criteria at once, so its brackets end elsewhere).", "",
+        + ("(the same bisection, from the same ends, on the same points)." if same < 1e-3 else
+           f"(each is the passing end of a bracket at most {constraint.RESOLUTION * 1e12:g} ps wide; the study's runs "
+           "serve three criteria at once, so its brackets can end elsewhere)."), "",
     ])

@@ -179,8 +179,8 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/tt_025C_1v80/rc/a21oi_1 | accuracy/rise 11.44% > 10%; offgrid/B1->Y/negative_unate/cell_fall 130.15% (0.94 ps) > 5% | make, 2026-12-17 | rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) -- B1->Y cell_fall: at 1217 ps (the last slew interval) and 0.62 fF ngspice gives 0.72 ps, the table -0.22 ps (0.94 ps off); on the two load columns around it the table runs from 44.8 to -23.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/buf_1 | accuracy/rise 13.49% > 10% | make, 2026-12-17 | rise: signed medians delay +9.2%, transition +14.5%; p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_1 | accuracy/fall 36.15% > 25%; constraint/hold_rising/fall 157.92% (signed median -20.1 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.1 ps) > 100%; constraint/setup_rising/fall 134.29% (signed median +9.1 ps) > 100%; constraint/setup_rising/rise 267.38% (signed median -7.4 ps) > 100%; clk-to-q/counter4/rise 27.16% > 25%; clk-to-q/counter4/fall 37.19% > 25% | make (compare and check), 2026-12-17 | fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- setup and hold (all four tables, median absolute error 32-45 ps): the plain netlist has no C of the layout; measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 323.3 ps against 443.9 ps (q[3], -27.2%) and fall 236.5 against 376.5 ps (-37.2%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_1 | accuracy/rise 11.32% > 10%; constraint/setup_rising/rise 214.29% (signed median +26.8 ps) > 100% | make, 2026-12-17 | rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) -- setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +26.8 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies within 8 ps of ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_2 | constraint/setup_rising/rise 184.39% (signed median +18.4 ps) > 100% | make, 2026-12-17 | setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +18.4 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies within 8 ps of ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_1 | accuracy/rise 11.32% > 10%; constraint/setup_rising/rise 214.29% (signed median +26.8 ps) > 100% | make, 2026-12-17 | rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) -- setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +26.8 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies 8.0 ps from ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_2 | constraint/setup_rising/rise 184.39% (signed median +18.4 ps) > 100% | make, 2026-12-17 | setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +18.4 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies 8.0 ps from ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25%; constraint/hold_rising/fall 220.82% (signed median -29.4 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.9 ps) > 100%; constraint/setup_rising/fall 134.51% (signed median +7.9 ps) > 100%; constraint/setup_rising/rise 304.9% (signed median -9.9 ps) > 100%; clk-to-q/counter4/rise 31.44% > 25%; clk-to-q/counter4/fall 36.85% > 25% | make (compare and check), 2026-12-17 | fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- setup and hold (all four tables, median absolute error 30-43 ps): the plain netlist has no C of the layout, as dfxtp_1's: measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 270.0 ps against 393.9 ps (q[3], -31.4%) and fall 229.4 against 363.2 ps (-36.8%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 9.66% (1.95 ps) > 5% | make, 2026-12-17 | A->Y cell_fall: at 1217 ps (the last slew interval) and 2.79 fF ngspice gives 20.20 ps, the table 18.25 ps (1.95 ps off); on the two load columns around it the table runs from 60.0 to -14.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/inv_1 | accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.14% (0.87 ps) > 5% | make, 2026-12-17 | rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 0.64 fF ngspice gives -12.13 ps, the table -13.00 ps (0.87 ps off); on the two load columns around it the table runs from 37.5 to -38.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |

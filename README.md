@@ -400,23 +400,24 @@ Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback b
   of each table (27, 574, 1308 ps on both axes), the file's value interpolated as OpenSTA does is run
   with the data moved 5 ps early (must fail) and 5 ps late (must pass), then ngspice's boundary
   narrowed to 1 ps: at hd tt every one of the 360 points of the five flops (rc and plain, 36 each)
-  passes; the worst |file - boundary| is 1.69 ps rc (dfxtp_1), 2.17 ps plain (dfxtp_1)
+  passes; the worst |file - boundary| is 1.71 ps rc (dfxbp_1), 2.17 ps plain (dfxtp_1)
   (`make` and `make flops`, 2026-12-17). At the corners (`make everything`) the same axis rule misses:
-  at ss_n40C_1v44 rc by up to 33 ps at a 40 ps clock and data slew (our first interval there is
-  10-158 ps; the rule was measured at tt, where it is 10-71 ps), at ff_100C_1v95 plain by 42-47 ps
+  at ss_n40C_1v44 rc by up to 33.4 ps at a 40 ps clock and data slew (our first interval there is
+  10-158 ps; the rule was measured at tt, where it is 10-71 ps), at ff_100C_1v95 plain by 41.6-47.2 ps
   (setup fall at 1308 ps clock, 574 ps data): those models are listed in GAPS.md with the figures. The planted fault
   (tests/plant.py swap_constraints: rise_constraint and fall_constraint swapped on setup_rising) is
   caught on both setup tables and nothing else (tests/test_flops.py).
 - **Against the kit's tables** (report.accuracy.constraint_verdicts; per cell, group and data edge,
   the median over the kit's 9 points of |error| over its allowance, 10% of the shipped value or 10 ps
   where that is under 100 ps: at most 100%). `make flops` (2026-12-17): every rc flop misses
-  setup_rising rise (dfxtp_1 214%, dfxtp_2 189%, dfxtp_4 168%, dfxbp_1 197% and setup fall 100.04%,
-  dfxbp_2 181%; our setup 17-26 ps above the kit's, signed median), every rc hold table passes, every
-  plain table misses. hd tt rc, signed median in brackets: dfxtp_1 setup rise
+  setup_rising rise (dfxtp_1 214%, dfxtp_2 184%, dfxtp_4 167%, dfxbp_1 197% and setup fall 100.26%,
+  dfxbp_2 184%; our setup 17-27 ps above the kit's, signed median), every rc hold table passes, every
+  plain table misses (124-361%). hd tt rc, signed median in brackets: dfxtp_1 setup rise
   214% (+26.8 ps), setup fall 99% (+24.9), hold rise 79% (-7.9), hold fall 72% (+9.1); dfxtp_2 184%
   (+18.4), 89% (+24.9), 79% (-7.9), 49% (-0.2). Our setup for a rising D is 17-27 ps above the kit's;
-  Magic's C-only netlist of dfxtp_1 still puts it 16.8 ps above (167%), and under a 20% push-out the
-  kit's table is within 8 ps of ours (reports/constraints.md). Every plain table misses (135-358%):
+  Magic's C-only netlist of dfxtp_1 still puts it 16.8 ps above (167%, on the branch's 8x8 grid the
+  same day), and under a 20% push-out the kit's table is 8.0 ps from ours (reports/constraints.md).
+  Every plain table misses:
   the plain netlist has no C of the layout (with it, three of dfxtp_1's four tables pass). So every
   flop of make's sample is left out at tt, rc and plain (GAPS.md), the written libraries hold no
   flop, and the counter does not run on them (notrun rows); `jaggedpin check` times each left-out
@@ -430,11 +431,11 @@ Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback b
   plain 296 s; dfxtp_2 rc 578 s, plain 331 s (dfxtp_4 rc 618 s, dfxbp_1 rc 647 s, dfxbp_2 rc 862 s in
   `make flops` on 6 shared cores). `make flops` judges each model's gates only (`compare
   --models-only`: it merges no library, so the written models' pin-capacitance median is not judged).
-- **Criterion study** (`make constraints`, reports/constraints.md, 2026-12-17, 903 s): the kit's
+- **Criterion study** (`make constraints`, reports/constraints.md, 2026-12-18, 968 s): the kit's
   points searched at 5%, 10% and 20% push-out for the five flops (rc). Going from 10% to 20% lowers
   setup rise by about 20 ps and setup fall by 8 ps, hold fall by 26 ps and hold rise by 2 ps (medians);
-  5% raises them by 16, 10, 34 and 2 ps. The kit's tables sit nearest our 20% in 14 of the 20 tables
-  (every setup table: dfxtp_1 setup rise 7.7 ps off at 20% against 26.4 ps at 10%) and nearest 10% in
+  5% raises them by 16, 10, 33 and 2 ps. The kit's tables sit nearest our 20% in 14 of the 20 tables
+  (every setup table: dfxtp_1 setup rise 8.0 ps off at 20% against 26.8 ps at 10%) and nearest 10% in
   6 (every hold fall table, dfxtp_4's hold rise), though the kit's header states 10%.
 
 ## Pin capacitance (issue 12)
