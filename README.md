@@ -460,6 +460,9 @@ library (tests/test_release.py), worst 1.97%, median 1.20% (`jaggedpin chains --
 
 Measured here (2026-12-17), each from a fresh clone with an empty HOME, venv install included:
 
+- `.ci/run` pinned to 2 cores with setup and hold (issue 26: dfxtp_1 and dfxtp_2 on the 9x9
+  constraint grid, rc and plain, in `make`), other jobs on the other cores: 38.8 min (690 tests; summary
+  1196 pass, 81 left out, 5 not run, 0 FAIL), 2026-12-18.
 - `.ci/run` (`make`, then `make test`) pinned to 2 cores (`taskset -c 0,1`) with the accuracy gates
   (issue 44: twenty cells, every one played back off the grid in `make`), nothing else running:
   28.2 min (633 tests, `make test` 10.0 min; summary 1105 pass, 71 left out, 2 not run, 0 gap,
