@@ -153,10 +153,21 @@ def _read_table(g, header: Header, what: str) -> Table | None:
         return None
     idx1 = _array(g, "index_1") or tpl["index_1"] or []
     idx2 = _array(g, "index_2") or tpl["index_2"] or []
-    values = _array(g, "values", flat=False)
+    try:
+        values = _array(g, "values", flat=False)
+    except ValueError:      # numpy's, on rows of unequal length: the rows as text, refused just below
+        values = [str(r).split(",") for r in g["values"]]
     if values is None:
         raise LibertyError(f"{what}: table has no values")
     variables = [tpl["variable_1"], tpl["variable_2"]]
+    # each table may carry its own index: its values must fill exactly that index (rows: index_1,
+    # columns: index_2; a one-variable table, one row over index_1), else every lookup is shifted
+    rows, cols = (len(idx1), len(idx2)) if variables[1] else (1, len(idx1))
+    if len(values) != rows or any(len(r) != cols for r in values):
+        got = f"{len(values)} rows of {'/'.join(str(n) for n in sorted({len(r) for r in values})) or 0}"
+        want = (f"{rows} rows (index_1) of {cols} (index_2)" if variables[1]
+                else f"1 row of {cols} (index_1)")
+        raise LibertyError(f"{what}: values have {got}, its index wants {want}")
     scale = {"input_net_transition": header.time_unit, "input_transition_time": header.time_unit,
              "related_pin_transition": header.time_unit, "constrained_pin_transition": header.time_unit,
              "total_output_net_capacitance": header.capacitive_load_unit}
