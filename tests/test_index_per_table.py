@@ -1,7 +1,6 @@
-"""Liberty whose timing tables each carry their own index_1/index_2 (one lu_table_template per kind,
-its index a placeholder sized to the largest table), written by our one writer (liberty.write) from
-synthetic cell models, through OpenSTA and Yosys: the groundwork before the characterisation writes a
-per-arc index refined where interpolation needs it.
+"""Liberty whose timing tables each carry their own index_1/index_2 (one lu_table_template per kind and
+shape, its index a placeholder of the table's length), written by our one writer (liberty.write) from
+synthetic cell models, through OpenSTA and Yosys: the layout characterize.refine's per-table index needs.
 
 The cells are real hd cells (inv_1, buf_1, nand2_1: the kit's pins, functions, areas and pg_pins, so
 abc can map onto them) with synthetic tables on each corner's shipped grid, refined per table: in one
@@ -17,8 +16,10 @@ OpenSTA's and Yosys's own Warning/Error lines (both exit 0 after a warning: the 
 
 Found (2026-12-18, OpenSTA 3.1.0, Yosys 0.69): OpenSTA reads the layout cleanly and its lookup is
 interpolate's within 0.001 ps at every point inside the axes, one corner or two; beyond ss's axes
-(6.5 ns) it is 0.0014 ps off (single precision).  Yosys read_liberty -lib reads it, but abc stops:
-ABC asserts each table's index is as long as its template's; a template per table shape maps.
+(6.5 ns) it is 0.0014 ps off (its lookup runs in single precision).  Yosys read_liberty -lib reads it;
+abc stopped while the writer gave each kind one template sized to the largest table (ABC asserts each
+table's index is as long as its template's: sclLiberty.c, Scl_LibertyScanTable), so the writer gives
+each shape a template of its own, as the kit's libraries do.
 """
 from __future__ import annotations
 
@@ -35,17 +36,25 @@ import pytest
 from jaggedpin import kit
 from jaggedpin.check import playback, tools
 from jaggedpin.liberty.read import LibertyError, read_library
-from jaggedpin.liberty.write import TEMPLATE_NAME, library_name, write_library
+from jaggedpin.liberty.write import library_name, template_name, write_library
 from jaggedpin.model import Cell, Pin, Table, TimingGroup
 from jaggedpin.model import function as fn
 
 LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
 CORNERS = ("ss_n40C_1v44", "ff_100C_1v95")
 CASES = Path(__file__).parent / "cases"
-# OpenSTA prints times with -digits 6 in the header's unit (ns): its last digit is 0.001 ps, the
-# margin.  Its lookup (Table2::findValue) runs in single precision: one float step is 0.00012 ps at
-# 2 ns, 0.00044 ps at 6 ns, which the extrapolated ss points reach (test_opensta_extrapolates_as_we_do).
+# The reference's own resolution: OpenSTA prints times with -digits 6 in the header's unit (ns), its
+# last digit 0.001 ps, and its lookup (Table2::findValue) runs in single precision, a float step being
+# 2^-23 of the value (0.00012 ps at 2 ns, 0.00044 ps at 6 ns, which the extrapolated ss points reach:
+# test_opensta_extrapolates_as_we_do).  The margin is the printed digit and four float steps.
 MARGIN = 1e-15
+FLOAT_STEPS = 4
+
+
+def margin(value: float) -> float:
+    """What OpenSTA's figure may differ from ours at a value (s): its printed digit and FLOAT_STEPS
+    single-precision steps of the value."""
+    return MARGIN + FLOAT_STEPS * float(np.finfo(np.float32).eps) * abs(value)
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 OTHER = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
          "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
@@ -258,7 +267,7 @@ def output_point(path: tools.PortPath, k: int, out: str) -> tuple[float, float]:
 
 def compare(lib: SimpleNamespace, reported: dict[str, tools.PortPath], runs, others=()) -> tuple[list[str], float, int]:
     """OpenSTA's delay and slew at each run's output against interpolate on the tables of the edge it
-    switches (model.function.output_rises), within MARGIN; the group's other-edge table, and the same
+    switches (model.function.output_rises), within margin(); the group's other-edge table, and the same
     group of each library in `others`, must each be off by more (a swapped edge, or a corner read from
     the other's file, would show).  Returns every miss (file, cell, arc, table, point, both figures),
     the worst |difference| and the count of figures compared."""
@@ -277,15 +286,15 @@ def compare(lib: SimpleNamespace, reported: dict[str, tools.PortPath], runs, oth
                     diff = abs(got * lib.time - ours)
                     worst, n = max(worst, diff), n + 1
                     where = f"{arc} {name} at ({s:g} ns, {c:g} pF)"
-                    if diff > MARGIN:
+                    if diff > margin(ours):
                         misses.append(f"{where}: OpenSTA {got:.6f} ns, interpolate {ours / lib.time:.7f} ns, "
-                                      f"|difference| {diff * 1e12:.4f} ps > {MARGIN * 1e12:g} ps")
+                                      f"|difference| {diff * 1e12:.4f} ps > {margin(ours) * 1e12:.4f} ps")
                     alike = [(f"its {OTHER[name]}", expected(tg.tables[OTHER[name]], lib, s, c))]
                     for o in others:
                         tg_o = next(t for _, t in o.read[m.name].timing_groups() if t.related_pin == tg.related_pin)
                         alike.append((f"{o.path.name}'s", expected(tg_o.tables[name], o, s, c)))
                     for what, v in alike:
-                        if abs(got * lib.time - v) <= MARGIN:
+                        if abs(got * lib.time - v) <= margin(v):
                             misses.append(f"{where}: {what} gives the same figure ({v / lib.time:.7f} ns): a mix-up "
                                           "would not show here")
     return misses, worst, n
@@ -300,8 +309,7 @@ def report(misses: list[str]) -> str:
 def test_writer_gives_each_table_its_own_index(tt):
     """Reference: the cell models built here.  Read back by our reader, every table holds its own
     index_1/index_2 and values (7 significant digits, the writer's), not the template's placeholder;
-    the one delay template is sized to the largest table (13 x 13); in every group the tables' indices
-    differ (cell_rise 9 x 7 beside cell_fall 7 x 8 in inv_1), and every table's four corner values
+    each table names the template of its shape; in every group the tables' indices differ (cell_rise 9 x 7 beside cell_fall 7 x 8 in inv_1), and every table's four corner values
     differ pairwise."""
     shapes = set()
     for model in tt.models:
@@ -322,13 +330,20 @@ def test_writer_gives_each_table_its_own_index(tt):
             assert len(indices) == len(tg_back.tables), f"{model.name} {tg.related_pin}: tables share an index"
     assert {("inv_1", "A", "cell_rise", 9, 7), ("inv_1", "A", "cell_fall", 7, 8),
             ("buf_1", "A", "cell_rise", 13, 11)} <= shapes
+    # each table names the template of its own kind and shape, whose placeholder index is as long as the
+    # table's (Yosys's abc refuses anything else: test_yosys_abc_maps_onto_it)
     text = tt.path.read_text()
-    template = re.search(rf"lu_table_template \({TEMPLATE_NAME['delay']}\) \{{(.*?)\}}", text, re.DOTALL).group(1)
-    assert 'index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");' in template, template
-    assert 'index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");' in template, template
-    # the one template and its 16 tables, each naming it and giving its own index
-    assert text.count(f"({TEMPLATE_NAME['delay']}) {{") == 1 + 16
-    assert text.count("index_1 (") == 1 + 16 and text.count("index_2 (") == 1 + 16
+    named = re.findall(r"\b(cell_rise|cell_fall|rise_transition|fall_transition) \((\w+)\) \{\s*index_1 \(\"([^\"]*)\"\);"
+                       r"\s*index_2 \(\"([^\"]*)\"\);", text)
+    assert len(named) == sum(len(tg.tables) for m in tt.models for _, tg in m.timing_groups())
+    templates = dict(re.findall(r"lu_table_template \((\w+)\) \{(.*?)\}", text, re.DOTALL))
+    for table, tname, i1, i2 in named:
+        n1, n2 = len(i1.split(",")), len(i2.split(","))
+        assert tname == template_name(Table("delay", [0.0] * n1, [0.0] * n2, [])) == f"jaggedpin_delay_{n1}x{n2}"
+        body = templates[tname]
+        assert f'index_1 ("{", ".join(str(k) for k in range(1, n1 + 1))}");' in body, (tname, body)
+        assert f'index_2 ("{", ".join(str(k) for k in range(1, n2 + 1))}");' in body, (tname, body)
+    assert set(templates) == {t for _, t, _, _ in named}, "a template no table names, or a table naming none"
 
 
 # --- 1. the tools read it cleanly -----------------------------------------------------------------
@@ -378,56 +393,20 @@ def abc_map(lib: Path, design: str, work: Path) -> tools.YosysResult:
 def test_yosys_abc_maps_onto_it(tt, gate, tmp_path, design):
     """Reference: Yosys's own output.  abc maps tests/cases/<design>.v onto the three cells (an
     inverter, a buffer and a two-input NAND: what abc needs, tools.ABC_NEEDS) with only our cells and
-    no warning (tools.yosys_gate, the gate `jaggedpin check` uses).  Yosys 0.69's abc stops on this
-    layout: ABC's Liberty reader (sclLiberty.c, Scl_LibertyScanTable) asserts that a table's own
-    index_1 and index_2 are as long as its template's; the next test shows that alone is the cause."""
+    no warning (tools.yosys_gate, the gate `jaggedpin check` uses).  ABC's Liberty reader (sclLiberty.c,
+    Scl_LibertyScanTable) asserts that a table's own index_1 and index_2 are as long as its template's:
+    the writer's template per shape is what lets it map (with one template sized to the largest table,
+    Yosys 0.69's abc stopped on this file)."""
     assert tools.abc_missing(list(tt.read.values())) == []
     y = abc_map(tt.path, design, tmp_path)
     gate([tools.yosys_gate(f"{tt.path.stem}/{design}", y, set(CELLS))])
-
-
-def template_per_shape(text: str) -> str:
-    """A copy of a written library's text where each table names a template of its own shape
-    (jaggedpin_delay_<n1>x<n2>, placeholder index of that length) in place of the one template; the
-    tables, their indices and values unchanged."""
-    shapes = set()
-    name = TEMPLATE_NAME["delay"]
-
-    def own(m):
-        n1, n2 = (len(re.search(rf'{i} \("([^"]*)"\)', m.group(2)).group(1).split(",")) for i in ("index_1", "index_2"))
-        shapes.add((n1, n2))
-        return f"{m.group(1)} ({name}_{n1}x{n2}) {{{m.group(2)}"
-    text = re.sub(rf"\b({'|'.join(COEF)}) \({name}\) \{{(.*?values)", own, text, flags=re.DOTALL)
-    templates = "".join(
-        f"  lu_table_template ({name}_{n1}x{n2}) {{\n    variable_1 : input_net_transition;\n"
-        f"    variable_2 : total_output_net_capacitance;\n"
-        f"    index_1 (\"{', '.join(str(i) for i in range(1, n1 + 1))}\");\n"
-        f"    index_2 (\"{', '.join(str(i) for i in range(1, n2 + 1))}\");\n  }}\n" for n1, n2 in sorted(shapes))
-    return text.replace(f"  lu_table_template ({name}) {{", templates + f"  lu_table_template ({name}) {{", 1)
-
-
-def test_abc_maps_once_each_template_is_as_long_as_its_tables(tt, gate, tmp_path):
-    """The control of the test above: the same file with only the templates changed (each table names a
-    template of its own shape, test code on a copy) reads back to the same tables in our reader,
-    OpenSTA reads it with no warning, and abc maps adder4 onto it with no warning: abc's stop above
-    comes from the tables' index lengths differing from their one template's.  Reference: the tools'
-    own output and the file the writer made."""
-    path = tmp_path / f"{tt.path.stem}.per_shape.lib"
-    path.write_text(template_per_shape(tt.path.read_text()))
-    back = {m.name: m for m in read_library(path)[1]}
-    assert {n: [tg.tables for _, tg in m.timing_groups()] for n, m in back.items()} == \
-        {n: [tg.tables for _, tg in m.timing_groups()] for n, m in tt.read.items()}
-    assert path.read_text().count("lu_table_template (") == 1 + 13      # the unused one and 13 shapes
-    result = tools.sta_check([path], list(back.values()), tmp_path / "sta", input_transition=0.1, load=0.01)
-    y = abc_map(path, "adder4", tmp_path / "yosys")
-    gate([tools.sta_gate(path.stem, result, len(CELLS)), tools.yosys_gate(f"{path.stem}/adder4", y, set(CELLS))])
 
 
 # --- 2. OpenSTA's lookup is ours ------------------------------------------------------------------
 
 def test_opensta_interpolates_each_table_on_its_own_index(tt, summary, tmp_path):
     """Reference: OpenSTA's printed delay and slew at the output pin (jaggedpin::report_port_path,
-    -digits 6) against check.playback.interpolate on the same read-back table, within MARGIN (0.001 ps):
+    -digits 6) against check.playback.interpolate on the same read-back table, within margin() (0.001 ps and 4 float steps):
     cell_rise, cell_fall, rise_transition and fall_transition of every arc, at 5 x 5 points off every
     table's grid (the last interval of each axis among them, where the group's rise and fall tables
     have different intervals); at each, the group's other-edge table gives another figure (a swapped
@@ -437,7 +416,7 @@ def test_opensta_interpolates_each_table_on_its_own_index(tt, summary, tmp_path)
     check_inside(tt, runs[tt.name])
     misses, worst, n = compare(tt, reported, runs[tt.name])
     summary("OpenSTA lookup = interpolate, each table on its own index (tt, 4 arcs, 5 x 5 points)",
-            f"worst {worst * 1e12:.5f} ps over {n} figures", f"<= {MARGIN * 1e12:g} ps", not misses)
+            f"worst {worst * 1e12:.5f} ps over {n} figures", f"<= {MARGIN * 1e12:g} ps + {FLOAT_STEPS} float steps", not misses)
     assert n == 4 * sum(len(r[4]) for r in runs[tt.name]) and n == 4 * 4 * 25
     assert not misses, report(misses)
 
@@ -451,7 +430,7 @@ def test_two_corners_each_interpolate_their_own_library(corners, summary, tmp_pa
     jaggedpin::read_corner_liberty, report_checks -corner: as studies/path/corners.py does) with no
     Warning or Error line; each report names its corner.  At 3 x 3 points off the corner's grids (its
     last intervals among them), each corner's delay and slew equal its own library's interpolation
-    within MARGIN and differ from the other library's by more (a corner read from the other's file
+    within margin() and differ from the other library's by more (a corner read from the other's file
     would show)."""
     ss, ff = (corners[c] for c in CORNERS)
     for name in CELLS:
@@ -467,7 +446,7 @@ def test_two_corners_each_interpolate_their_own_library(corners, summary, tmp_pa
         m_, w_, n_ = compare(lib, reported, runs[lib.name], others=[other])
         misses, worst, n = misses + m_, max(worst, w_), n + n_
     summary("OpenSTA multi-corner lookup = each library's interpolate (ss, ff; own indices, 3 x 3 points)",
-            f"worst {worst * 1e12:.5f} ps over {n} figures", f"<= {MARGIN * 1e12:g} ps", not misses)
+            f"worst {worst * 1e12:.5f} ps over {n} figures", f"<= {MARGIN * 1e12:g} ps + {FLOAT_STEPS} float steps", not misses)
     assert n == 2 * 4 * 4 * 9
     assert not misses, report(misses)
 
@@ -478,7 +457,7 @@ def test_opensta_extrapolates_as_we_do(tt, corners, summary, tmp_path):
     """Reference: as above, check.playback.interpolate (linear extrapolation from the end segments) on
     each corner's own read-back tables.  tt, ss and ff as three corners of one session, every arc at one
     point below both axes and one beyond both (1.3 x the last values: 1.95 ns at tt, 6.5 ns at ss),
-    delay and slew within MARGIN."""
+    delay and slew within margin()."""
     libs = [tt, *(corners[c] for c in CORNERS)]
     stdout, reported, runs = time_arcs(libs, outside, tmp_path)
     assert tools.problems(stdout) == [], tools.problems(stdout)
@@ -487,7 +466,7 @@ def test_opensta_extrapolates_as_we_do(tt, corners, summary, tmp_path):
         m_, w_, n_ = compare(lib, reported, runs[lib.name])
         misses, worst, n = misses + m_, max(worst, w_), n + n_
     summary("OpenSTA extrapolation = interpolate's (tt, ss, ff; below and beyond both axes)",
-            f"worst {worst * 1e12:.5f} ps over {n} figures", f"<= {MARGIN * 1e12:g} ps", not misses)
+            f"worst {worst * 1e12:.5f} ps over {n} figures", f"<= {MARGIN * 1e12:g} ps + {FLOAT_STEPS} float steps", not misses)
     assert n == 3 * 4 * 4 * 2
     assert not misses, report(misses)
 

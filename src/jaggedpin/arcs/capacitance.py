@@ -74,9 +74,10 @@ def window_capacitances(t, v_in, i_in, vdd: float, rising: bool, header: Header,
 
 
 def pin_capacitances(rows: pd.DataFrame, column: str = "cin") -> dict[str, tuple[float, float]]:
-    """{pin: (rise, fall)} from the rows of our own grid: per (arc, side state, input edge) the median
-    of `column` over the grid, the largest state per edge."""
-    own = rows[(rows.grid == "liberty") & rows[column].notna()] if column in rows else rows.iloc[0:0]
+    """{pin: (rise, fall)} from the rows of the shipped grid's points (the points every run of a cell
+    has, however its index is refined): per (arc, side state, input edge) the median of `column` over
+    them, the largest state per edge."""
+    own = rows[shipped_points(rows) & rows[column].notna()] if column in rows else rows.iloc[0:0]
     out = {}
     for p, sub in own.groupby("related_pin"):
         per_state = sub.groupby(["arc", "state", "input_rising"])[column].median()
@@ -86,6 +87,13 @@ def pin_capacitances(rows: pd.DataFrame, column: str = "cin") -> dict[str, tuple
         out[str(p)] = (float(per_state.xs(True, level="input_rising").max()),
                        float(per_state.xs(False, level="input_rising").max()))
     return out
+
+
+def shipped_points(rows: pd.DataFrame) -> pd.Series:
+    """The rows of table points on the corner's shipped index (rows written before the index was
+    refined per table have no `on_shipped`: all their table points)."""
+    own = rows.grid == "liberty"
+    return own & rows.on_shipped.astype(bool) if "on_shipped" in rows else own
 
 
 class Capacitance:

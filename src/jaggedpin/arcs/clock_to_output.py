@@ -44,9 +44,10 @@ from ..sim import deck
 from ..wave import measure
 from ..wave.stimulus import edge_time, edges, flat, input_pct, output_pct, ramp_for, slew_pcts
 from .base import Plan
-from .capacitance import slew_capacitance
+from ..characterize.grids import grid_for
+from .capacitance import shipped_points, slew_capacitance
 from .combinational import (EDGE_STEPS, SETTLE, T0, Combinational, PointSpec, edge_steps, grid_plan,
-                            grid_tables, probe_setting)
+                            grid_tables, limits, probe_setting)
 
 D_BEFORE = 2e-9          # s from the data's edge end to the measured clock edge's start (module docstring)
 PROBE_SETTLE = 10e-9     # s the probes first give the preload to settle the output
@@ -117,13 +118,27 @@ class ClockToOutput(Combinational):
             raise CharacterizeError(f"{ctx.cell}: clocked on {b.clock}'s falling edge: falling_edge arcs are not "
                                     f"built yet (GAPS.md notbuilt/timing_type/.../falling_edge)")
         arcs = [fn.Arc(o, b.clock, "non_unate", [], []) for o in ctx.ports.outputs]
-        return grid_plan(ctx, arcs, self._specs, "clock-to-output")
+        return grid_plan(ctx, arcs, self.specs_of, "clock-to-output", self)
 
-    def _specs(self, ctx, arcs, grids, grid_name) -> list[ClockSpec]:
+    # one grid per group, both output edges on it: the clock playback (check.clock_edges) times both
+    # edges at each point of its train
+    def grid_keys(self, arc) -> list:
+        return [(arc.pin, arc.related_pin, TIMING_TYPE[True], None)]
+
+    def row_key(self, plan: Plan, row) -> tuple:
+        a = plan.info["arcs"][int(row.arc)]
+        return (a.pin, a.related_pin, TIMING_TYPE[True], None)
+
+    def per_state(self, plan: Plan, rows) -> bool:
+        return False     # the two states are the two output edges, each its own table
+
+    def specs_of(self, ctx, arcs, grids, grid_name) -> list[ClockSpec]:
         specs = []
         for ai, a in enumerate(arcs):
-            g = grids[(a.pin, a.related_pin)]
             for si, out_rising in enumerate((True, False)):
+                g = grid_for(grids, a.pin, a.related_pin, TIMING_TYPE[ctx.ff.rising], out_rising)
+                if g is None:
+                    continue
                 before, after = data_pair(ctx.ff, a.pin, out_rising)
                 for i, slew in enumerate(g.slews):
                     r = ramp_for(ctx.header, slew, ctx.ff.rising)
@@ -215,6 +230,12 @@ class ClockToOutput(Combinational):
         for s in specs:
             s.settle = s.setting.tstop - T0
 
+    def settings_from(self, ctx, specs, rows) -> None:
+        """New points of a refined grid: window and step from the grid measured, the preload as long."""
+        super().settings_from(ctx, specs, rows)
+        for s in specs:
+            s.settle = s.setting.tstop - T0
+
     def _preload_settled(self, ctx, ps: ClockSpec, plot) -> bool:
         vdd = ctx.header.vdd
         t_edge = schedule(ctx.header, ps).edge
@@ -225,22 +246,19 @@ class ClockToOutput(Combinational):
         """rising_edge groups (non_unate) from the clock to every output, the ff group, `clock : true`,
         the grid's ends as max_transition (clock) and max_capacitance (outputs), and the capacitance
         of the clock and the data pins."""
-        arcs, grids, compare = plan.info["arcs"], plan.info["grids"], plan.info["compare_grids"]
+        arcs, grids = plan.info["arcs"], plan.info["grids"]
         b = ctx.ff
         own = rows[rows.grid == "liberty"]
         cell.ff, cell.sequential = b.ff, "ff"   # as the reader gives it back from our Liberty
         for p in ctx.ports.inputs:
             cell.pins[p].clock = p == b.clock
+        limits(cell, grids)
         for ai, a in enumerate(arcs):
-            g = grids[(a.pin, a.related_pin)]
-            tg = TimingGroup(a.related_pin, "non_unate", TIMING_TYPE[b.rising],
-                             tables=grid_tables(own[own.arc == ai], g, f"{cell.name} {a.name}"))
-            if compare and (a.pin, a.related_pin) in compare:
-                tg.compare_tables = grid_tables(rows[(rows.grid == "shipped") & (rows.arc == ai)],
-                                                compare[(a.pin, a.related_pin)], f"{cell.name} {a.name}")
-            cell.pins[a.pin].timing.append(tg)
-            cell.pins[a.pin].max_capacitance = g.loads[-1]
-            cell.pins[b.clock].max_transition = g.slews[-1]
+            grid_of = lambda e, a=a: grid_for(grids, a.pin, a.related_pin, TIMING_TYPE[b.rising], e)  # noqa: E731
+            cell.pins[a.pin].timing.append(TimingGroup(a.related_pin, "non_unate", TIMING_TYPE[b.rising],
+                                                       tables=grid_tables(own[own.arc == ai], grid_of,
+                                                                          f"{cell.name} {a.name}")))
+        own = rows[shipped_points(rows)]      # the capacitances: on the shipped grid's points
         for p in ctx.ports.inputs:
             edges_ = {}
             for edge in ("rise", "fall"):

@@ -23,7 +23,8 @@ from dataclasses import dataclass
 import numpy as np
 import pandas as pd
 
-from ..characterize.grids import Grid, liberty_grids
+from ..characterize import refine as refinement
+from ..characterize.grids import Grid, grid_for, shipped_grid
 from ..characterize.logic import plan_arcs
 from ..characterize.ports import CharacterizeError
 from ..model import Cell, Table, TimingGroup
@@ -109,7 +110,8 @@ class PointSpec:
     slew: float
     load: float
     setting: Setting
-    grid: str = "liberty"   # "liberty": a point of our table; "shipped": the corner's own grid, for the comparison only
+    grid: str = "liberty"   # "liberty": a point of our table; "probe": a refinement probe (characterize.refine)
+    on_shipped: bool = False   # on the corner's shipped index (the grid refinement starts from)
 
     def label(self, cell: str) -> str:
         side = ",".join(f"{p}={v}" for p, v in self.side.items())
@@ -132,12 +134,15 @@ def settle_time(ctx, ps: PointSpec, plot) -> float:
 
 
 def sweep_specs(header, arcs: list[Arc], grids: dict, grid: str = "liberty") -> list[PointSpec]:
-    """Every (arc, side state, input edge, slew, load) of the grids, with a first step setting."""
+    """Every (arc, side state, input edge, slew, load) on the grid of the output edge it makes
+    (characterize.grids.grid_for; an edge without a grid is not run), with a first step setting."""
     specs = []
     for ai, a in enumerate(arcs):
-        g = grids[(a.pin, a.related_pin)]
         for si, (side, sense) in enumerate(zip(a.side_states, a.state_senses)):
             for rising in (True, False):
+                g = grid_for(grids, a.pin, a.related_pin, "combinational", output_rises(sense, rising))
+                if g is None:
+                    continue
                 for i, slew in enumerate(g.slews):
                     r = ramp_for(header, slew, rising)
                     for j, load in enumerate(g.loads):
@@ -146,27 +151,33 @@ def sweep_specs(header, arcs: list[Arc], grids: dict, grid: str = "liberty") -> 
     return specs
 
 
-def grid_plan(ctx, arcs: list, specs_of, what: str) -> Plan:
-    """The plan of a kind's arcs (anything with pin and related_pin): specs_of(ctx, arcs, grids, grid)
-    makes the points on our index grid and, where the corner's shipped grid differs, on that too (for
-    the comparison only, characterize.grids.liberty_grids)."""
+def grid_plan(ctx, arcs: list, specs_of, what: str, kind) -> Plan:
+    """The plan of a kind's arcs (anything with pin and related_pin): every grid of the kind
+    (kind.grid_keys) starts from the corner's shipped index of its pin pair; specs_of(ctx, arcs,
+    grids, tag) makes the points, all on the shipped grid."""
     if ctx.shipped is None:
         raise CharacterizeError(f"{ctx.cell}: no shipped table gives the index grid at {ctx.lib} {ctx.corner}")
-    grids, compare_grids = liberty_grids(ctx.cell, ctx.lib, ctx.corner, arcs, ctx.shipped)
+    grids = {}
+    for a in arcs:
+        for k in kind.grid_keys(a):
+            g = shipped_grid(ctx.shipped, a.pin, a.related_pin)
+            grids.setdefault(k, Grid(list(g.slews), list(g.loads)))
     specs = specs_of(ctx, arcs, grids, "liberty")
-    if compare_grids:
-        specs += specs_of(ctx, arcs, compare_grids, "shipped")
-    ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {len(arcs)} {what} arcs, {len(specs)} transients")
-    return Plan(specs, {"arcs": arcs, "grids": grids, "compare_grids": compare_grids})
+    for s in specs:
+        s.on_shipped = True
+    ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {len(arcs)} {what} arcs, {len(specs)} transients on the shipped grid")
+    return Plan(specs, {"arcs": arcs, "grids": grids})
 
 
-def grid_tables(sub: pd.DataFrame, g: Grid, what: str, quantities=("delay", "transition")) -> dict[str, Table]:
-    """cell_rise/cell_fall/rise_transition/fall_transition of one arc's rows on grid g (worst side state)."""
+def grid_tables(sub: pd.DataFrame, grid_of, what: str, quantities=("delay", "transition")) -> dict[str, Table]:
+    """cell_rise/cell_fall/rise_transition/fall_transition of one arc's grid rows (worst side state),
+    each on the grid of its output edge: grid_of(out_rising) -> Grid."""
     tables = {}
     for out_rising in (True, False):
         part = sub[sub.out_rising == out_rising]
         if part.empty:
             continue
+        g = grid_of(out_rising)
         for q in quantities:
             name = TABLE_OF[(out_rising, q)]
             tables[name] = Table("delay", list(g.slews), list(g.loads),
@@ -185,7 +196,7 @@ def state_spread_pct(rows: pd.DataFrame) -> float:
 
 
 def _grid_values(df: pd.DataFrame, quantity: str, slews, loads, what: str) -> list[list[float]]:
-    worst = df.groupby(["i_slew", "i_load"])[quantity].max()
+    worst = df[df.i_slew >= 0].groupby(["i_slew", "i_load"])[quantity].max()
     values = np.full((len(slews), len(loads)), np.nan)
     for (i, j), v in worst.items():
         values[int(i), int(j)] = v
@@ -210,13 +221,57 @@ class Combinational:
     def plan(self, ctx) -> Plan:
         if ctx.shipped is None:
             raise CharacterizeError(f"{ctx.cell}: no shipped table gives the index grid at {ctx.lib} {ctx.corner}")
-        arcs = plan_arcs(ctx.ports, ctx.tables, ctx.shipped)
-        grids, compare_grids = liberty_grids(ctx.cell, ctx.lib, ctx.corner, arcs, ctx.shipped)
-        specs = sweep_specs(ctx.header, arcs, grids)
-        if compare_grids:
-            specs += sweep_specs(ctx.header, arcs, compare_grids, grid="shipped")
-        ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {len(arcs)} arcs, {len(specs)} transients")
-        return Plan(specs, {"arcs": arcs, "grids": grids, "compare_grids": compare_grids})
+        return grid_plan(ctx, plan_arcs(ctx.ports, ctx.tables, ctx.shipped), self.specs_of, "combinational", self)
+
+    # --- the index of each table, refined where interpolation needs it (characterize.refine) -------
+
+    def grid_keys(self, arc) -> list:
+        """The grids of an arc's group: one per output edge (cell_rise and cell_fall each their own)."""
+        return [(arc.pin, arc.related_pin, "combinational", edge) for edge in (True, False)]
+
+    def row_key(self, plan: Plan, row) -> tuple:
+        a = plan.info["arcs"][int(row.arc)]
+        return (a.pin, a.related_pin, "combinational", bool(row.out_rising))
+
+    def quantities(self, key) -> tuple:
+        return ("delay", "transition")
+
+    def per_state(self, plan: Plan, rows: pd.DataFrame) -> bool:
+        """Do an arc's side states get tables of their own (build: `when` groups)?"""
+        a = plan.info["arcs"][int(rows.arc.iloc[0])]
+        return getattr(a, "when", None) is None and state_spread_pct(rows) > WHEN_SPREAD_PCT
+
+    def specs_of(self, ctx, arcs, grids, tag) -> list:
+        return sweep_specs(ctx.header, arcs, grids, tag)
+
+    def specs_at(self, ctx, plan: Plan, parts: dict, tag: str) -> list:
+        """The points of each grid key's cross products (parts: key -> [Grid]); specs_of given one key
+        makes the points of that key's output edge only (characterize.grids.grid_for)."""
+        return [s for k, grids in parts.items() for g in grids for s in self.specs_of(ctx, plan.info["arcs"], {k: g}, tag)]
+
+    def settings_from(self, ctx, specs: list, rows: pd.DataFrame) -> None:
+        """Stop time and step of new points from the delay and output edge measured on the current grid
+        of the same arc, side state and input edge (bilinear, clamped to the grid)."""
+        own = rows[rows.grid == "liberty"]
+        cache = {}
+        for s in specs:
+            key = (s.arc, s.state, s.input_rising)
+            if key not in cache:
+                sub = own[(own.arc == s.arc) & (own.state == s.state) & (own.input_rising == s.input_rising)]
+                d = sub.pivot_table(index="slew", columns="load", values="delay")
+                e = sub.pivot_table(index="slew", columns="load", values="edge_time")
+                if d.empty or d.isna().any().any() or e.isna().any().any():
+                    raise CharacterizeError(f"{s.label(ctx.cell)}: no complete grid measured to set its window from")
+                cache[key] = (d, e)
+            d, e = cache[key]
+            x = min(max(s.slew, d.index[0]), d.index[-1])
+            y = min(max(s.load, d.columns[0]), d.columns[-1])
+            s.setting = sweep_setting(point_ramp(ctx.header, s),
+                                      refinement.bilinear(d.index, d.columns, d.values, x, y),
+                                      refinement.bilinear(e.index, e.columns, e.values, x, y))
+
+    def refine(self, ctx, plan: Plan, rows: pd.DataFrame, run_specs) -> pd.DataFrame:
+        return refinement.refine(ctx, self, plan, rows, run_specs)
 
     def stimulus(self, ctx, ps: PointSpec) -> deck.Point:
         header, cp = ctx.header, ctx.ports
@@ -268,7 +323,7 @@ class Combinational:
                 "side": json.dumps(ps.side, sort_keys=True),
                 "input_rising": ps.input_rising, "i_slew": ps.i_slew, "i_load": ps.i_load,
                 "slew": ps.slew, "load": ps.load, "tmax": ps.setting.tmax, "tstop": ps.setting.tstop,
-                "grid": ps.grid}
+                "grid": ps.grid, "on_shipped": ps.on_shipped}
 
     def prepare(self, ctx, specs: list[PointSpec], simulate, tolerate: bool = False) -> None:
         """Probe the four grid corners of every (arc, state, edge) and set each point's stop time and
@@ -310,32 +365,34 @@ class Combinational:
         ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): probe: {len(probes)} points in {res.seconds:.1f} s of ngspice")
 
     def build(self, ctx, plan: Plan, rows: pd.DataFrame, cell: Cell) -> None:
-        """Timing groups on the outputs (worst side state per point), max_capacitance of the outputs and
-        max_transition of the inputs from the grid; tables on the corner's own shipped grid beside them."""
-        arcs, grids, compare = plan.info["arcs"], plan.info["grids"], plan.info["compare_grids"]
+        """Timing groups on the outputs (worst side state per point), each table on its own refined
+        grid; max_capacitance of the outputs and max_transition of the inputs from the grids' ends."""
+        arcs, grids = plan.info["arcs"], plan.info["grids"]
         own = rows[rows.grid == "liberty"]
-        for p in ctx.ports.inputs:
-            if any(k[1] == p for k in grids):
-                cell.pins[p].max_transition = max(grids[k].slews[-1] for k in grids if k[1] == p)
-        for o in ctx.ports.outputs:
-            if any(k[0] == o for k in grids):
-                cell.pins[o].max_capacitance = max(grids[k].loads[-1] for k in grids if k[0] == o)
+        limits(cell, grids)
         for ai, a in enumerate(arcs):
-            g = grids[(a.pin, a.related_pin)]
+            grid_of = lambda e, a=a: grid_for(grids, a.pin, a.related_pin, "combinational", e)  # noqa: E731
             tg = TimingGroup(a.related_pin, a.timing_sense, "combinational", a.when,
-                             tables=grid_tables(own[own.arc == ai], g, f"{cell.name} {a.name}"),
+                             tables=grid_tables(own[own.arc == ai], grid_of, f"{cell.name} {a.name}"),
                              side_states=a.side_states)
-            if compare and (a.pin, a.related_pin) in compare:
-                shipped_rows = rows[(rows.grid == "shipped") & (rows.arc == ai)]
-                tg.compare_tables = grid_tables(shipped_rows, compare[(a.pin, a.related_pin)], f"{cell.name} {a.name}")
             cell.pins[a.pin].timing.append(tg)
             if a.when is None and state_spread_pct(own[own.arc == ai]) > WHEN_SPREAD_PCT:
                 for si, (side, sense) in enumerate(zip(a.side_states, a.state_senses)):
                     sub = own[(own.arc == ai) & (own.state == si)]
                     cell.pins[a.pin].timing.append(TimingGroup(
                         a.related_pin, sense, "combinational", when_expr(side, ctx.ports.inputs),
-                        sdf_cond(side, ctx.ports.inputs), grid_tables(sub, g, f"{cell.name} {a.name} {side}"),
+                        sdf_cond(side, ctx.ports.inputs), grid_tables(sub, grid_of, f"{cell.name} {a.name} {side}"),
                         side_states=[side]))
+
+
+def limits(cell: Cell, grids: dict) -> None:
+    """max_transition of each related pin and max_capacitance of each output: the ends of their grids
+    (every grid of a pin pair starts from, and keeps, the shipped index's ends)."""
+    for k, g in grids.items():
+        pin, related = k[0], k[1]
+        rp, op = cell.pins[related], cell.pins[pin]
+        rp.max_transition = max(rp.max_transition or 0.0, g.slews[-1])
+        op.max_capacitance = max(op.max_capacitance or 0.0, g.loads[-1])
 
 
 KIND = Combinational()

@@ -34,8 +34,9 @@ from ..sim import deck
 from ..wave import measure
 from ..wave.stimulus import edge_time, input_pct, output_pct, ramp_for, slew_pcts
 from .base import Plan
+from ..characterize.grids import grid_for
 from .combinational import (EDGE_STEPS, FIRST_STEPS, SETTLE, T0, Combinational, PointSpec, Setting,
-                            edge_steps, grid_plan, grid_tables, probe_setting)
+                            edge_steps, grid_plan, grid_tables, limits, probe_setting)
 
 R_HOLD = 1e7             # ohms: holds a Z output at a rail before an enable edge (module docstring)
 R_DISABLE = 1.0          # ohms: holds the output while the driver turns off (a stiff source)
@@ -119,15 +120,33 @@ class ThreeState(Combinational):
 
     def plan(self, ctx) -> Plan:
         arcs = [a for o in ctx.ports.outputs for a in state_arcs(ctx.ports.inputs, o, ctx.tables[o])]
-        return grid_plan(ctx, arcs, self._specs, "three-state")
+        return grid_plan(ctx, arcs, self.specs_of, "three-state", self)
 
-    def _specs(self, ctx, arcs, grids, grid_name) -> list[TriSpec]:
+    def grid_keys(self, arc) -> list:
+        """One grid per output edge of each enable and each disable group."""
+        return [(arc.pin, arc.related_pin, arc.timing_type, edge) for edge in (True, False)]
+
+    def row_key(self, plan: Plan, row) -> tuple:
+        a = plan.info["arcs"][int(row.arc)]
+        return (a.pin, a.related_pin, a.timing_type, bool(row.out_rising))
+
+    def quantities(self, key) -> tuple:
+        return ("delay",) if key[2] == "three_state_disable" else ("delay", "transition")
+
+    def per_state(self, plan: Plan, rows) -> bool:
+        return False     # one group per arc, its worst state (build)
+
+    def specs_of(self, ctx, arcs, grids, grid_name) -> list[TriSpec]:
+        """The points of every enable and disable arc, each on the grid of the output edge it makes
+        (enable: to its driven level; disable: leaving it)."""
         specs = []
         for ai, a in enumerate(arcs):
-            g = grids[(a.pin, a.related_pin)]
             # the related pin's edge: enable on the sense's edge, disable on the other
             rising = (a.timing_sense == "positive_unate")
             for si, (side, level) in enumerate(zip(a.side_states, a.driven)):
+                g = grid_for(grids, a.pin, a.related_pin, a.timing_type, bool(level) == (a.mode == "enable"))
+                if g is None:
+                    continue
                 for i, slew in enumerate(g.slews):
                     r = ramp_for(ctx.header, slew, rising)
                     for j, load in enumerate(g.loads):
@@ -182,37 +201,40 @@ class ThreeState(Combinational):
     def prepare(self, ctx, specs, simulate, tolerate: bool = False) -> None:
         """Windows and steps: enable points from probes at the grid's corners (as combinational);
         disable points a fixed window after the edge with a step of the ramp's."""
-        for s in specs:
-            if s.mode == "disable":
-                full = ramp_for(ctx.header, s.slew, s.input_rising)
-                s.setting = Setting(T0 + full + DISABLE_WINDOW, min(full / FIRST_STEPS, 2e-12))
+        self._disable_settings(ctx, specs)
         enable = [s for s in specs if s.mode == "enable"]
         if enable:   # as a combinational arc: probes at the grid's corners, bilinear estimates
             super().prepare(ctx, enable, simulate, tolerate)
 
+    def settings_from(self, ctx, specs, rows) -> None:
+        """New points of a refined grid: disable points as always, enable points from the grid measured."""
+        self._disable_settings(ctx, specs)
+        enable = [s for s in specs if s.mode == "enable"]
+        if enable:
+            super().settings_from(ctx, enable, rows)
+
+    @staticmethod
+    def _disable_settings(ctx, specs) -> None:
+        for s in specs:
+            if s.mode == "disable":
+                full = ramp_for(ctx.header, s.slew, s.input_rising)
+                s.setting = Setting(T0 + full + DISABLE_WINDOW, min(full / FIRST_STEPS, 2e-12))
+
     def build(self, ctx, plan: Plan, rows: pd.DataFrame, cell: Cell) -> None:
         """One group per arc: enable groups with cell_rise/cell_fall and transitions, disable groups
-        with cell_rise/cell_fall; the output pin's three_state condition; the compare tables."""
-        arcs, grids, compare = plan.info["arcs"], plan.info["grids"], plan.info["compare_grids"]
+        with cell_rise/cell_fall, each table on its own refined grid."""
+        arcs, grids = plan.info["arcs"], plan.info["grids"]
         own = rows[rows.grid == "liberty"]
+        limits(cell, grids)
         for ai, a in enumerate(arcs):
-            g = grids[(a.pin, a.related_pin)]
+            grid_of = lambda e, a=a: grid_for(grids, a.pin, a.related_pin, a.timing_type, e)  # noqa: E731
             quantities = ("delay",) if a.mode == "disable" else ("delay", "transition")
-            tables = grid_tables(own[own.arc == ai], g, f"{cell.name} {a.name}", quantities)
+            tables = grid_tables(own[own.arc == ai], grid_of, f"{cell.name} {a.name}", quantities)
             if a.mode == "disable":
                 tables.update({t.replace("cell_", "") + "_transition": Table("scalar", [], [], [[0.0]])
                                for t in list(tables)})
-            tg = TimingGroup(a.related_pin, a.timing_sense, a.timing_type, tables=tables, side_states=a.side_states)
-            if compare and (a.pin, a.related_pin) in compare:
-                tg.compare_tables = grid_tables(rows[(rows.grid == "shipped") & (rows.arc == ai)],
-                                                compare[(a.pin, a.related_pin)], f"{cell.name} {a.name}", quantities)
-            cell.pins[a.pin].timing.append(tg)
-            pin = cell.pins[a.related_pin]
-            if pin.max_transition is None:
-                pin.max_transition = g.slews[-1]
-        for o in ctx.ports.outputs:
-            if cell.pins[o].max_capacitance is None and any(a.pin == o for a in arcs):
-                cell.pins[o].max_capacitance = max(grids[(a.pin, a.related_pin)].loads[-1] for a in arcs if a.pin == o)
+            cell.pins[a.pin].timing.append(TimingGroup(a.related_pin, a.timing_sense, a.timing_type, tables=tables,
+                                                       side_states=a.side_states))
 
 
 KIND = ThreeState()

@@ -110,13 +110,17 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
         model.pins[o].three_state = cond
 
     applicable = [k for k in KINDS if k.applies(ctx)]
-    stats, frames, n_arcs = Stats(), [], 0
+    stats, frames, n_arcs, refined = Stats(), [], 0, []
     for k in applicable:
         if k.on:
             continue
         observers = [o for o in applicable if k.name in o.on]
         plan = k.plan(ctx)
         rows, _ = run(ctx, k, plan.specs, observers, stats=stats)
+        if hasattr(k, "refine"):   # each table's index refined where interpolation needs it
+            rows = k.refine(ctx, plan, rows, lambda specs, name: run(ctx, k, specs, observers, stats=stats,
+                                                                     prepared=True, name=name)[0])
+            refined += plan.info.get("refinement", [])
         for b in [k] + observers:
             b.build(ctx, plan, rows, model)
         n_arcs += len(plan.info.get("arcs", []))
@@ -139,7 +143,7 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
           "peak_rss_mb_python": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
           "peak_rss_mb_ngspice": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024,
           "cell": cell, "netlist": kind, "corner": corner, "library": lib,
-          "wall_seconds": time.perf_counter() - t_start, "arcs": n_arcs}
+          "wall_seconds": time.perf_counter() - t_start, "arcs": n_arcs, "refinement": refined}
     (out / f"{cell}.stats.json").write_text(json.dumps(st, indent=1))
     log(f"{cell} ({kind}): done in {st['wall_seconds']:.1f} s, {st['ngspice_seconds']:.1f} s in ngspice")
     return model

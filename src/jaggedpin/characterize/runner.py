@@ -99,14 +99,16 @@ def _keep_partial(rows: list, workdir: Path, log) -> None:
 
 
 def run(ctx: Context, kind, specs: list, observers=(), record_failures: bool = False,
-        stats: Stats | None = None) -> tuple[pd.DataFrame, Stats]:
-    """Prepare (the kind's probes), then run every point but those the preparation already ran and
-    measured (kind.known, with no observer); a point the kind asks to rerun (its step or
-    window was wrong, already adjusted by kind.retry) runs again, ATTEMPTS times in all.  A point that
-    still fails raises naming it, or with record_failures is kept with the reason in `failure` (a
-    check of someone else's claim records; it never defaults)."""
+        stats: Stats | None = None, prepared: bool = False, name: str = "sweep") -> tuple[pd.DataFrame, Stats]:
+    """Prepare (the kind's probes; not when the specs' windows are already set, `prepared`), then run
+    every point but those the preparation already ran and measured (kind.known, with no observer); a
+    point the kind asks to rerun (its step or window was wrong, already adjusted by kind.retry) runs
+    again, ATTEMPTS times in all.  A point that still fails raises naming it, or with record_failures
+    is kept with the reason in `failure` (a check of someone else's claim records; it never defaults).
+    `name`: the first session's (reruns are <name>_refine1, ...)."""
     stats = stats or Stats()
-    kind.prepare(ctx, specs, lambda ss, name: simulate(ctx, kind, ss, name, stats), record_failures)
+    if not prepared:
+        kind.prepare(ctx, specs, lambda ss, n: simulate(ctx, kind, ss, n, stats), record_failures)
     rows: list[dict | None] = [None] * len(specs)
     # a point the kind's own preparation already ran and measured (a search's final run) is kept as is
     known = getattr(kind, "known", lambda spec: None)
@@ -120,8 +122,8 @@ def run(ctx: Context, kind, specs: list, observers=(), record_failures: bool = F
     for attempt in range(ATTEMPTS):
         if not todo:
             break
-        name = "sweep" if attempt == 0 else f"refine{attempt}"
-        res = simulate(ctx, kind, [specs[k] for k in todo], name, stats)
+        session_name = name if attempt == 0 else f"{name}_refine{attempt}"
+        res = simulate(ctx, kind, [specs[k] for k in todo], session_name, stats)
         again = []
         for k, plot in zip(todo, res.plots):
             spec = specs[k]
@@ -144,7 +146,7 @@ def run(ctx: Context, kind, specs: list, observers=(), record_failures: bool = F
                 continue
             _keep_partial(rows, ctx.workdir, ctx.log)
             raise CharacterizeError(f"{spec.label(ctx.cell)}: {why}")
-        ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {name}: {len(todo) - len(again)}/{len(todo)} points measured"
+        ctx.log(f"{ctx.cell} ({ctx.netlist_kind}): {session_name}: {len(todo) - len(again)}/{len(todo)} points measured"
                 f" in {res.seconds:.1f} s of ngspice")
         todo = again
     return pd.DataFrame(rows), stats

@@ -84,6 +84,11 @@ def _first_table(tg):
     return next(iter(tg.tables.values()))
 
 
+def edge_table(tg, out_rising: bool):
+    """The delay table of one output edge of a group (its index is that edge's), else its first table."""
+    return tg.tables.get(TABLE[(out_rising, "delay")]) or _first_table(tg)
+
+
 def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[PointSpec], list[dict]]:
     """Direct-run points for every timing group of a cell model, under the side states that the
     model's own function says sensitise it with the group's timing_sense."""
@@ -114,12 +119,14 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
             if tg.when:   # a state-dependent group holds its own state only
                 states = [(s, ss) for s, ss in states if fn.eval_function(tg.when, s)]
             gi = len(groups)
-            t0 = _first_table(tg)
-            slews, loads = midpoints(t0.index_1, slew_pick), midpoints(t0.index_2, load_pick)
             groups.append({"pin": out, "related_pin": rp, "timing_sense": sense or "", "timing_type": tg.timing_type,
-                           "tables": tg.tables, "slews": slews, "loads": loads})
+                           "tables": tg.tables})
             for si, (side, ss) in enumerate(states):
                 for rising in (True, False):
+                    # the midpoints of the index of the tables of the output edge this state and input
+                    # edge make (each table carries its own index)
+                    t0 = edge_table(tg, fn.output_rises(ss, rising))
+                    slews, loads = midpoints(t0.index_1, slew_pick), midpoints(t0.index_2, load_pick)
                     for i, slew in enumerate(slews):
                         for j, load in enumerate(loads):
                             specs.append(PointSpec(gi, si, rp, out, sense, ss, side, rising, i, j, slew, load,
@@ -170,8 +177,7 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
         sub = rows[rows.arc == gi]
         for rising in (True, False):
             part = sub[sub.input_rising == rising]
-            for (i, j), pts in part.groupby(["i_slew", "i_load"]):
-                slew, load = g["slews"][int(i)], g["loads"][int(j)]
+            for (slew, load), pts in part.groupby(["slew", "load"]):
                 failed = pts.failure.dropna()
                 seen = sorted(set(pts.out_rising.dropna().astype(bool)))
                 edge_type = g["timing_type"] in EDGE_TYPES

@@ -14,8 +14,10 @@ from ..model import Cell, Header, Table, TEMPLATE_KINDS
 from ..model.cell import VALUE_QUANTITY
 from .read import unit_of
 
-# one template per table kind, named for it; index values in the template are placeholders (every
-# table gives its own index_1/index_2)
+# one template per table kind and shape (rows x columns), named for both, e.g. jaggedpin_delay_9x7; index
+# values in a template are placeholders (every table gives its own index_1/index_2).  A template per shape,
+# as the kit's own libraries write them: Yosys's abc refuses a table whose index is not as long as its
+# template's (tests/test_index_per_table.py; each table's index is refined on its own, characterize.refine)
 TEMPLATE_NAME = {"delay": "jaggedpin_delay", "power": "jaggedpin_power", "input_power": "jaggedpin_input_power",
                  "constraint": "jaggedpin_constraint", "constraint_1d": "jaggedpin_constraint_1d",
                  "pulse": "jaggedpin_pulse", "scalar": "scalar"}
@@ -34,10 +36,19 @@ def _nums(xs) -> str:
     return ", ".join(f"{x:.7g}" for x in xs)
 
 
-def header_text(header: Header, name: str, sizes: dict[str, tuple[int, int]] | None = None,
+def template_name(tab: Table) -> str:
+    """The template a table names: its kind's and its shape's (Liberty's `scalar` for a scalar)."""
+    if not TEMPLATE_KINDS[tab.kind]:
+        return TEMPLATE_NAME[tab.kind]
+    if len(TEMPLATE_KINDS[tab.kind]) == 1:
+        return f"{TEMPLATE_NAME[tab.kind]}_{len(tab.index_1)}"
+    return f"{TEMPLATE_NAME[tab.kind]}_{len(tab.index_1)}x{len(tab.index_2)}"
+
+
+def header_text(header: Header, name: str, shapes: set[tuple[str, int, int]] | None = None,
                 notes: tuple[str, ...] = ()) -> str:
     """The library group's opening and its attributes, up to the first cell; one table template per
-    kind in `sizes` (kind -> (len index_1, len index_2)); each of `notes` a comment line after the first."""
+    (kind, len index_1, len index_2) in `shapes`; each of `notes` a comment line after the first."""
     h = header
     cap_val, cap_unit = h.capacitive_load_unit_text
     lines = [
@@ -69,12 +80,13 @@ def header_text(header: Header, name: str, sizes: dict[str, tuple[int, int]] | N
         "  }",
         f"  default_operating_conditions : {_q(h.default_operating_conditions)};",
     ]
-    for kind, (n1, n2) in (sizes or {"delay": (7, 7)}).items():
+    for kind, n1, n2 in sorted(shapes or {("delay", 7, 7)}):
         if not TEMPLATE_KINDS[kind]:
             continue   # scalar: predefined by Liberty
         group = "power_lut_template" if kind in POWER_KINDS else "lu_table_template"
         variables = TEMPLATE_KINDS[kind]
-        lines.append(f"  {group} ({TEMPLATE_NAME[kind]}) {{")
+        tname = template_name(Table(kind, [0.0] * n1, [0.0] * n2, []))
+        lines.append(f"  {group} ({tname}) {{")
         lines += [f"    variable_{k + 1} : {v};" for k, v in enumerate(variables)]
         lines.append(f"    index_1 ({_q(_nums(range(1, n1 + 1)))});")
         if len(variables) > 1:
@@ -96,7 +108,7 @@ def _table(name: str, tab: Table, header: Header, indent: str) -> list[str]:
     u1 = unit_of(_INDEX_QUANTITY[variables[0]], header)
     uv = unit_of(VALUE_QUANTITY[tab.kind], header)
     rows = [_q(_nums(v / uv for v in row)) for row in tab.values]
-    out = [f"{indent}{name} ({TEMPLATE_NAME[tab.kind]}) {{",
+    out = [f"{indent}{name} ({template_name(tab)}) {{",
            f"{indent}  index_1 ({_q(_nums(x / u1 for x in tab.index_1))});"]
     if len(variables) > 1:
         u2 = unit_of(_INDEX_QUANTITY[variables[1]], header)
@@ -197,11 +209,8 @@ def _tables(cells: list[Cell]):
 def write_library(cells: list[Cell], header: Header, path: Path, name: str | None = None,
                   notes: tuple[str, ...] = ()) -> Path:
     """A complete library file holding the given cells; notes: comment lines in its header."""
-    sizes: dict[str, tuple[int, int]] = {}
-    for tab in _tables(cells):
-        n1, n2 = sizes.get(tab.kind, (0, 0))
-        sizes[tab.kind] = (max(n1, len(tab.index_1)), max(n2, len(tab.index_2)))
-    text = header_text(header, name or library_name(header), sizes, tuple(notes))
+    shapes = {(tab.kind, len(tab.index_1), len(tab.index_2)) for tab in _tables(cells)}
+    text = header_text(header, name or library_name(header), shapes, tuple(notes))
     text += "".join(cell_text(m, header) for m in cells) + "}\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(f".{os.getpid()}.tmp")
