@@ -1,5 +1,6 @@
-"""Core under the corner studies: one index grid for every corner, comparisons on each corner's own
-shipped grid and per `when` group, and the accuracy bookkeeping across (library, corner) runs.
+"""Core under the corner studies: each corner's grids start from its own shipped index, comparisons on
+the shipped points of our refined indices and per `when` group, and the accuracy bookkeeping across
+(library, corner) runs.
 
 References: the kit's shipped Liberty files (grids, groups, `when`s), hand-computed errors and small
 frames written here.
@@ -14,8 +15,9 @@ import pandas as pd
 import pytest
 
 from jaggedpin import kit, paths
+from jaggedpin.arcs import combinational
 from jaggedpin.characterize import grids, logic
-from jaggedpin.check import compare
+from jaggedpin.check import compare, playback
 from jaggedpin.model import Cell, Pin, Table, TimingGroup
 from jaggedpin.model import function as fn
 from jaggedpin.report import accuracy
@@ -34,48 +36,54 @@ def _scaled(tab: Table, k: float) -> Table:
     return Table(tab.kind, list(tab.index_1), list(tab.index_2), (np.array(tab.values) * k).tolist())
 
 
-@pytest.mark.parametrize("corner", [SS, FF])
-def test_every_corner_uses_the_tt_grid(corner):
-    """Our ss/ff tables carry tt's refined grid; the corner's own shipped grid is kept for the comparison."""
+@pytest.mark.parametrize("corner", [TT, SS, FF])
+def test_every_corner_starts_from_its_own_shipped_grid(corner):
+    """Each grid of our plan (one per output edge of each pin pair) starts as the corner's own shipped
+    index, so the comparison with the kit's tables is point for point at every corner; at ss the kit's
+    index_1[1] is 0.0281727 ns where tt's is 0.0230506 ns (read from the kit's files)."""
     cell = f"{HD}__nand4_1"
     arcs, shipped = _arcs(cell, HD, corner)
-    g_corner, cmp_grids = grids.liberty_grids(cell, HD, corner, arcs, shipped)
-    tt_arcs, tt_shipped = _arcs(cell, HD, TT)
-    tt_grids, tt_cmp = grids.liberty_grids(cell, HD, TT, tt_arcs, tt_shipped)
-    assert tt_cmp is None                                  # at tt the shipped grid is on ours
-    for k, g in g_corner.items():
-        assert g == tt_grids[k]
-        assert len(g.slews) == len(g.loads) == 13
-    # the kit's ss grid differs from tt's (index_1[1] 0.0281727 ns against 0.0230506 ns at tt)
-    assert cmp_grids is not None and set(cmp_grids) == set(g_corner)
-    own = grids.shipped_grid(shipped, arcs[0].pin, arcs[0].related_pin)
-    assert cmp_grids[(arcs[0].pin, arcs[0].related_pin)] == own
+    ctx = SimpleNamespace(cell=cell, lib=HD, corner=corner, shipped=shipped, netlist_kind="rc", log=lambda *_: None)
+    plan = combinational.grid_plan(ctx, arcs, lambda c, a, g, tag: [], "test", combinational.KIND)
+    assert set(plan.info["grids"]) == {(a.pin, a.related_pin, "combinational", e) for a in arcs for e in (True, False)}
+    for (pin, rp, _, _), g in plan.info["grids"].items():
+        own = grids.shipped_grid(shipped, pin, rp)
+        assert g == own and len(g.slews) == len(g.loads) == 7
+    # the rise and fall grids of one pin pair are separate lists (refining one leaves the other)
+    g_rise, g_fall = (plan.info["grids"][("Y", "A", "combinational", e)] for e in (True, False))
+    assert g_rise.slews is not g_fall.slews and g_rise.loads is not g_fall.loads
+    first = grids.shipped_grid(shipped, arcs[0].pin, arcs[0].related_pin)
     if corner == SS:
-        assert own.slews[1] == pytest.approx(0.0281727e-9)
-        assert not any(np.isclose(g_corner[(arcs[0].pin, arcs[0].related_pin)].slews, 0.0281727e-9, rtol=1e-6, atol=0))
+        assert first.slews[1] == pytest.approx(0.0281727e-9)
+    if corner == TT:
+        assert first.slews[1] == pytest.approx(0.0230506e-9)
 
 
-def test_point_errors_read_compare_tables():
-    """Where our grid does not hold the shipped points, the comparison tables are used: ours = 1.1 x
-    shipped everywhere gives +10.000% at every point (hand calculation)."""
+def test_point_errors_on_the_shipped_points_of_a_refined_grid():
+    """Our table on a refined index (the shipped 7 x 7 with midpoints in its last slew interval and its
+    first load interval) = 1.1 x shipped at every shipped point: +10.000% at every point (hand
+    calculation), the inserted points never compared; a table that lacks a shipped point is an error
+    naming the arc."""
     cell = f"{HD}__inv_1"
     ship = kit.shipped_cell(cell, HD, SS)
     st = ship.pins["Y"].timing[0]
-    cmp_tables = {name: _scaled(tab, 1.1) for name, tab in st.tables.items()}
-    tt_grid = [0.01e-9, 0.02e-9]           # deliberately not the ss grid
-    own = {name: Table("delay", tt_grid, [1e-15, 2e-15], [[1.0, 1.0], [1.0, 1.0]]) for name in st.tables}
+    own = {}
+    for name, tab in st.tables.items():
+        s1 = sorted(tab.index_1 + [float(np.sqrt(tab.index_1[-2] * tab.index_1[-1]))])
+        s2 = sorted(tab.index_2 + [float(np.sqrt(tab.index_2[0] * tab.index_2[1]))])
+        v = np.full((len(s1), len(s2)), 99.0)           # the inserted points: never compared
+        for i, x in enumerate(tab.index_1):
+            for j, y in enumerate(tab.index_2):
+                v[s1.index(x), s2.index(y)] = 1.1 * tab.values[i][j]
+        own[name] = Table("delay", s1, s2, v.tolist())
     a = Pin("A", "input", **{k: 1.1 * getattr(ship.pins["A"], k) for k in CAPS})
-    y = Pin("Y", "output", timing=[TimingGroup("A", st.timing_sense, tables=own, compare_tables=cmp_tables)])
+    y = Pin("Y", "output", timing=[TimingGroup("A", st.timing_sense, tables=own)])
     model = Cell(cell, pins={"A": a, "Y": y})
     df = compare.point_errors(model, ship)
     assert len(df) == 4 * 49 + 3
     assert np.allclose(df.err_pct, 10.0)
-    # on_shipped_grid gives the same view for the ranking code, and leaves the model as it was
-    view = compare.on_shipped_grid(model)
-    assert view.pins["Y"].timing[0].tables["cell_rise"].index_1[1] == pytest.approx(0.0281727e-9)
-    assert model.pins["Y"].timing[0].compare_tables
-    # without compare tables, an off-grid comparison is an error naming the arc
-    model.pins["Y"].timing[0].compare_tables = {}
+    off = {n: Table("delay", [0.01e-9, 0.02e-9], [1e-15, 2e-15], [[1.0, 1.0], [1.0, 1.0]]) for n in st.tables}
+    model.pins["Y"].timing[0].tables = off
     with pytest.raises(compare.CompareError, match="inv_1 A->Y"):
         compare.point_errors(model, ship)
 
@@ -148,33 +156,45 @@ def test_side_state_spread_across_when_groups():
     assert accuracy.side_state_spread(pd.DataFrame(rows[:2])).empty
 
 
-def test_pin_ranking_with_state_groups_off_the_shipped_grid():
-    """Issue 19: at ss a cell with `when` groups (state groups on our 13x13 tt grid, no comparison
-    tables) beside its default groups (tables on the kit's 7x7 ss grid for the comparison) crashed
-    pin_ranking ('inhomogeneous shape').  The ranking reads the default groups: ours = shipped x (1.1
-    for A1, 1.0 A2, 0.9 B1) gives the shipped order at every point, and ours scaled so B1 is slowest
-    puts B1 last (hand-built model, the kit's ss tables as reference)."""
+def test_pin_ranking_on_refined_grids():
+    """Default groups and their `when` groups on refined indices (cell_rise 9 x 7, cell_fall 7 x 8: each
+    table its own) at ss: the ranking reads the default groups at the shipped points.  Ours = shipped x
+    (1.1 for A1, 1.0 A2, 0.9 B1) at every shipped point: at each representative point our order is the
+    kit's values so scaled, the shipped column the kit's own, and B1 (x0.9) is never slower than A1
+    (x1.1) in ours (hand-built model, the kit's ss tables as reference)."""
     cell = f"{HD}__a21oi_1"
     ship = kit.shipped_cell(cell, HD, SS)
-    tt = grids.refine_grid(grids.shipped_grid(kit.shipped_cell(cell, HD, TT), "Y", "A1"))
-    own13 = Table("delay", tt.slews, tt.loads, np.ones((13, 13)).tolist())
     scale = {"A1": 1.1, "A2": 1.0, "B1": 0.9}
+
+    def refined(tab, k, extra_slews, extra_loads):
+        s1 = sorted(tab.index_1 + [float(np.sqrt(tab.index_1[i] * tab.index_1[i + 1])) for i in extra_slews])
+        s2 = sorted(tab.index_2 + [float(np.sqrt(tab.index_2[i] * tab.index_2[i + 1])) for i in extra_loads])
+        v = np.array([[playback.interpolate(tab.index_1, tab.index_2, tab.values, x, y) * k for y in s2] for x in s1])
+        return Table("delay", s1, s2, v.tolist())
     timing = []
     for g in ship.pins["Y"].timing:
-        cmp_tabs = {n: _scaled(t, scale[g.related_pin]) for n, t in g.tables.items()}
-        timing.append(TimingGroup(g.related_pin, g.timing_sense, tables={n: own13 for n in g.tables},
-                                  compare_tables=cmp_tabs))
-        # a state group as combinational.build writes it at ss: our grid only, 13x13
+        k = scale[g.related_pin]
+        tabs = {n: refined(t, k, (4, 5) if "rise" in n else (), () if "rise" in n else (5,)) for n, t in g.tables.items()}
+        timing.append(TimingGroup(g.related_pin, g.timing_sense, tables=tabs))
+        # a state group as combinational.build writes it: the same indices, its own (larger) values
         timing.append(TimingGroup(g.related_pin, g.timing_sense, when="A1&!A2",
-                                  tables={n: _scaled(own13, 5.0) for n in g.tables}))
+                                  tables={n: _scaled(t, 5.0) for n, t in tabs.items()}))
     model = Cell(cell, pins={"Y": Pin("Y", "output", timing=timing)})
+    assert np.array(model.pins["Y"].timing[0].tables["cell_rise"].values).shape == (9, 7)
+    assert np.array(model.pins["Y"].timing[0].tables["cell_fall"].values).shape == (7, 8)
     rank = accuracy.pin_ranking({cell: model}, HD, SS)
     assert len(rank) == 2 * len(accuracy.REPRESENTATIVE)
-    ship_order = accuracy.pin_ranking({cell: compare.on_shipped_grid(model)}, HD, SS).shipped
-    assert list(rank.shipped) == list(ship_order)
-    # B1 (x0.9) is never slower than A1 (x1.1) in ours
+    # at each representative shipped point: the kit's order, and ours = the kit's values scaled
+    for r in rank.itertuples():
+        i, j = next((i, j) for i, j in accuracy.REPRESENTATIVE
+                    if np.isclose(ship.pins["Y"].timing[0].tables[r.table].index_1[i] * 1e12, r.slew_ps)
+                    and np.isclose(ship.pins["Y"].timing[0].tables[r.table].index_2[j] * 1e15, r.load_fF))
+        kit_v = {g.related_pin: g.tables[r.table].values[i][j] for g in ship.pins["Y"].timing}
+        assert r.shipped == " < ".join(sorted(kit_v, key=kit_v.get))
+        assert r.ours == " < ".join(sorted(kit_v, key=lambda p: scale[p] * kit_v[p]))
     assert all(o.index("B1") < o.index("A1") for o in rank.ours)
     # the same groups with mixed shapes under one pin are refused by name, not crashed on
+    own13 = Table("delay", [1e-11, 2e-11], [1e-15, 2e-15], [[1.0, 1.0], [1.0, 1.0]])
     bad = Cell(cell, pins={"Y": Pin("Y", "output", timing=[
         TimingGroup("A1", "negative_unate", tables={"cell_rise": own13}),
         TimingGroup("A1", "negative_unate", tables={"cell_rise": Table("delay", [1e-11], [1e-15], [[1.0]])})])})

@@ -22,6 +22,7 @@ import numpy as np
 import pytest
 
 from jaggedpin import kit
+from jaggedpin.characterize.grids import on_axis
 from jaggedpin.check import chains, tools
 from jaggedpin.check import playback as verify
 from jaggedpin.liberty.merge import merge, written_problems
@@ -446,18 +447,23 @@ def test_corner_sample_against_shipped(corners_run, gate):
           for v in accuracy.edge_verdicts(accuracy.load_points([cell], lib, corner, list(KINDS), corners_run.build))])
 
 
-def test_corners_share_one_grid_and_read_together(release, corners_run, summary, tmp_path):
-    """hd nand4_1 at tt and ff: identical index_1/index_2 in both files; OpenSTA reads both in one
-    multi-corner session (define_corners, read_liberty -corner) with no warning, a path per corner,
-    and ff faster than tt (the kit's own ff/tt ratio for this cell is below 1)."""
+def test_corners_read_together_each_on_its_own_grid(release, corners_run, summary, tmp_path):
+    """hd nand4_1 at tt and ff: every table's index holds its own corner's shipped index (each corner's
+    grid starts from it, characterize.grids); OpenSTA reads both in one multi-corner session
+    (define_corners, read_liberty -corner) with no warning, a path per corner, and ff faster than tt
+    (the kit's own ff/tt ratio for this cell is below 1)."""
     cell = f"{LIB}__nand4_1"
     files = {c: out_dir(release.build, LIB, c, "rc") / f"{cell}.lib" for c in (CORNER, EXTRA_CORNER)}
     models = {c: read_models(f)[0] for c, f in files.items()}
-    for out, pin in models[CORNER].pins.items():
-        for t0, t1 in zip(pin.timing, models[EXTRA_CORNER].pins[out].timing):
-            for name, tab in t0.tables.items():
-                assert tab.index_1 == t1.tables[name].index_1
-                assert tab.index_2 == t1.tables[name].index_2
+    for c, m in models.items():
+        ship = kit.shipped_cell(cell, LIB, c)
+        for out, pin in m.pins.items():
+            for tg in pin.timing:
+                ref = next(t for t in ship.pins[out].timing if t.related_pin == tg.related_pin)
+                for name, tab in tg.tables.items():
+                    st = ref.tables[name]
+                    assert on_axis(st.index_1, tab.index_1) and on_axis(st.index_2, tab.index_2), \
+                        f"{files[c]}: {tg.related_pin}->{out} {name} does not hold the shipped {c} index"
     (tmp_path / "t.v").write_text(f"module t (a, b, c, d, y); input a, b, c, d; output y;\n"
                                   f"  {cell} u1 (.A(a), .B(b), .C(c), .D(d), .Y(y));\nendmodule\n")
     script = (f"define_corners tt ff\nread_liberty -corner tt {files[CORNER]}\nread_liberty -corner ff "

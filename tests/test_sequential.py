@@ -171,7 +171,7 @@ def test_ff_group_round_trip(tmp_path):
 def test_d_before_doubled_moves_nothing(tmp_path):
     """dfxtp_1 (rc) at the grid's four corners, both output edges: with the data settled 2 x D_BEFORE
     before the edge, delays move less than 0.1% and transitions less than 0.5% (measured over the
-    whole 13x13 grid: 0.04% and 0.10%, reports/sequential.md)."""
+    whole 13x13 grid of the time: 0.04% and 0.10%, reports/sequential.md)."""
     cell = f"{LIB}__dfxtp_1"
     header = kit.header(LIB, CORNER)
     made = make_libs(LIB, CORNER, [cell], ("rc",))
@@ -182,7 +182,9 @@ def test_d_before_doubled_moves_nothing(tmp_path):
     for factor in (1, 2):
         ctx = Context(cp, header, nl, "rc", tmp_path / f"x{factor}", lambda m: None, LIB, CORNER, {},
                       b.functions, kit.shipped_cell(cell, LIB, CORNER), b)
-        specs = [s for s in co.KIND.plan(ctx).specs if s.grid == "liberty" and s.i_slew in (0, 12) and s.i_load in (0, 12)]
+        specs = co.KIND.plan(ctx).specs
+        last_s, last_l = max(s.i_slew for s in specs), max(s.i_load for s in specs)
+        specs = [s for s in specs if s.i_slew in (0, last_s) and s.i_load in (0, last_l)]
         for s in specs:
             s.d_before = co.D_BEFORE * factor
         out[factor], _ = run(ctx, co.KIND, specs)

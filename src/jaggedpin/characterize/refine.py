@@ -85,7 +85,7 @@ def axes_to_split(grid: "Grid", table: np.ndarray, i: int, j: int) -> list[str]:
     e_s = max(curvature_error(grid.slews, t[:, jj], i) for jj in (j, j + 1))
     e_c = max(curvature_error(grid.loads, t[ii, :], j) for ii in (i, i + 1))
     top = max(e_s, e_c)
-    if top == 0.0:
+    if top <= 1e-9 * float(np.abs(t).max()):     # no curvature to tell them apart (rounding only)
         return ["slew", "load"]
     return [a for a, e in (("slew", e_s), ("load", e_c)) if e >= ALIKE * top]
 

@@ -1,13 +1,12 @@
 """Our tables against the kit's shipped tables: per-point errors and per-table statistics.
 
 Shipped values are read for comparison only.  Errors are signed, (ours - shipped) / shipped, in
-percent, point by point on the shipped grid (ours is measured on the same grid: our own table's where it
-holds the shipped points, else the comparison tables run on the corner's shipped grid).  Any table
-kind and any group (timing, internal_power), pin capacitances and leakage are compared alike.
+percent, point by point on the shipped grid (every index of ours starts from the corner's shipped one and
+keeps its points, characterize.grids).  Any table kind and any group (timing, internal_power), pin
+capacitances and leakage are compared alike.
 """
 from __future__ import annotations
 
-import copy
 from pathlib import Path
 
 import numpy as np
@@ -92,9 +91,6 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
             for name, tab in tg.tables.items():
                 if name not in st.tables:
                     continue
-                # our tables use the reference corner's grid; where this corner's shipped grid differs it
-                # was run for the comparison (characterize.grids.liberty_grids)
-                tab = tg.compare_tables.get(name, tab)
                 base = {"pin": pin_name, "related_pin": tg.related_pin, "timing_sense": tg.timing_sense,
                         "when": tg.when or "", "table": name, "timing_type": tg.timing_type or ""}
                 rows += _table_rows(tab, st.tables[name], f"{what} {name}", base)
@@ -123,26 +119,14 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
     return df
 
 
-def on_shipped_grid(model: Cell) -> Cell:
-    """A copy of a model whose tables are those run on the corner's shipped grid where it has them
-    (compare_tables), for comparisons point by point with the shipped tables."""
-    m = copy.deepcopy(model)
-    for pin in m.pins.values():
-        for tg in pin.timing:
-            tg.tables = {**tg.tables, **tg.compare_tables}
-            tg.compare_tables = {}
-    return m
-
-
 def worst_table(model: Cell, pin: str, related_pin: str, table: str) -> Table | None:
     """One table of an arc, worst (largest) point by point over the arc's timing groups (xnor2 has a
     positive_unate and a negative_unate group); None when no group has it.
 
     The unconditional groups where the arc has any: a `when` group holds one side state, which the
-    default group already covers (the slowest state), and at a corner whose shipped grid differs from
-    ours only the default groups carry that grid (on_shipped_grid), so a state group would be another
-    shape.  Without unconditional groups (hdll: one group per state, on one grid), all of them.
-    Groups of different grids are refused by name, never reduced."""
+    default group already covers (the slowest state).  Without unconditional groups (hdll: one group per
+    state), all of them: the tables of one output edge of a pin pair share one index (characterize.grids),
+    and groups of different grids are refused by name, never reduced."""
     groups = [t for t in model.pins[pin].timing if t.related_pin == related_pin and table in t.tables]
     groups = [t for t in groups if not t.when] or groups
     if not groups:

@@ -52,9 +52,8 @@ class Table:
 
 @dataclass
 class TimingGroup:
-    """A Liberty `timing` group.  side_states and compare_tables are ours only: the side-input
-    states the tables' worst case was taken over, and tables measured on a corner's own shipped
-    grid for the comparison (never written to Liberty)."""
+    """A Liberty `timing` group.  side_states are ours only: the side-input states the tables' worst
+    case was taken over (never written to Liberty)."""
     related_pin: str
     timing_sense: str | None = None
     timing_type: str = "combinational"
@@ -62,7 +61,6 @@ class TimingGroup:
     sdf_cond: str | None = None
     tables: dict[str, Table] = field(default_factory=dict)
     side_states: list[dict] = field(default_factory=list)
-    compare_tables: dict[str, Table] = field(default_factory=dict)
 
 
 @dataclass
@@ -167,8 +165,7 @@ def _table(d: dict) -> Table:
 def _timing(d: dict) -> TimingGroup:
     return TimingGroup(d["related_pin"], d.get("timing_sense"), d.get("timing_type", "combinational"),
                        d.get("when"), d.get("sdf_cond"), {k: _table(t) for k, t in d.get("tables", {}).items()},
-                       list(d.get("side_states", [])),
-                       {k: _table(t) for k, t in d.get("compare_tables", {}).items()})
+                       list(d.get("side_states", [])))
 
 
 def _power(d: dict) -> PowerGroup:

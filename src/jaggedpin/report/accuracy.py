@@ -223,7 +223,6 @@ def pin_ranking(models: dict[str, Cell], lib: str, corner: str) -> pd.DataFrame:
     rows = []
     for cell, m in models.items():
         ship = kit.shipped_cell(cell, lib, corner)
-        m = compare.on_shipped_grid(m)
         for out, pin in m.pins.items():
             if pin.direction != "output":
                 continue

@@ -20,10 +20,11 @@ import pandas as pd
 
 from .. import kit
 from ..arcs import combinational
+from ..arcs.capacitance import shipped_points
 from ..characterize import logic, ports, runner
 from ..characterize.cell import characterize_cell
 from ..characterize.grids import shipped_grid
-from ..check.compare import compare_models, on_shipped_grid, worst_table
+from ..check.compare import compare_models, positions, worst_table
 from ..errors import MissingInput
 from ..model import Cell, Header, load
 from ..model import function as fn
@@ -123,7 +124,7 @@ def ratio_table(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.
     for jf in _model_files(base):
         cell = jf.stem
         try:
-            ours = {c: on_shipped_grid(load(out_dir_of(build, lib, c, kind) / f"{cell}.json")) for c in corners}
+            ours = {c: load(out_dir_of(build, lib, c, kind) / f"{cell}.json") for c in corners}
         except FileNotFoundError:
             continue
         ship = {c: kit.shipped_cell(cell, lib, c) for c in corners}
@@ -160,8 +161,8 @@ def out_dir_of(build: Path, lib: str, corner: str, kind: str) -> Path:
 
 
 def pin_order(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.DataFrame:
-    """The related pins fastest first per cell, output edge and corner, at our table's mid point
-    (the same grid point at every corner) and at the shipped table's mid point."""
+    """The related pins fastest first per cell, output edge and corner, at the shipped table's mid point
+    (index 3 of its 7 x 7 grid), in our table (which holds the shipped points) and in the shipped one."""
     rows = []
     for jf in _model_files(out_dir_of(build, lib, corners[0], kind)):
         cell = jf.stem
@@ -177,10 +178,15 @@ def pin_order(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.Da
                 if len(rps) < 2:
                     continue
                 for table in ("cell_rise", "cell_fall"):
-                    def at(model, rp, k):
-                        return np.array(worst_table(model, out, rp, table).values)[k, k]
-                    ours = sorted(rps, key=lambda r: at(m, r, 6))      # 13x13: index 6 = shipped (3, 3) at tt
-                    theirs = sorted(rps, key=lambda r: at(s, r, 3))
+                    def at(model, rp):
+                        mid = worst_table(s, out, rp, table)
+                        x, y = mid.index_1[3], mid.index_2[3]
+                        t = worst_table(model, out, rp, table)
+                        i = positions([x], t.index_1, f"{cell} {rp}->{out} {table}")[0]
+                        j = positions([y], t.index_2, f"{cell} {rp}->{out} {table}")[0]
+                        return np.array(t.values)[i, j]
+                    ours = sorted(rps, key=lambda r: at(m, r))
+                    theirs = sorted(rps, key=lambda r: at(s, r))
                     rows.append({"library": lib, "cell": cell.split("__")[-1], "table": table, "corner": c,
                                  "ours": " < ".join(ours), "shipped": " < ".join(theirs)})
     return pd.DataFrame(rows)
@@ -366,8 +372,7 @@ def side_state_match(lib: str, cells_: list[str], corner: str, build: Path, kind
     for cell in cells_:
         full = cell if cell.startswith(lib + "__") else f"{lib}__{cell}"
         pts = pd.read_csv(out_dir(Path(build), lib, corner, kind) / f"{full}.points.csv")
-        if "grid" in pts.columns and (pts.grid == "shipped").any():
-            pts = pts[pts.grid == "shipped"]
+        pts = pts[shipped_points(pts)]     # the shipped grid's points (no probe, no refined point)
         ship = kit.shipped_cell(full, lib, corner)
         for (out, rp, rising), g in pts.groupby(["pin", "related_pin", "out_rising"]):
             if g.side.nunique() < 2:
@@ -414,7 +419,7 @@ def same_pmos_consistency(build: Path, corners=CORNERS, lib: str = "sky130_fd_sc
         for cell, pins in arcs:
             ship = kit.shipped_cell(cell, lib, c)
             f = out_dir(Path(build), lib, c, kind) / f"{cell}.json"
-            ours = on_shipped_grid(load(f)) if f.is_file() else None
+            ours = load(f) if f.is_file() else None
             for pin in pins:
                 st = next(t for t in ship.pins["Y"].timing if t.related_pin == pin).tables["cell_rise"]
                 x = np.array(st.index_2) * 1e12          # pF
@@ -507,8 +512,7 @@ def miss_table(build: Path, lib: str, corner: str) -> pd.DataFrame:
         out = {"library": lib, "corner": corner, "cell": short, "netlist": r.netlist, "edge": r.edge,
                "median_abs_err_pct": r.median_abs_err_pct, "bound_pct": BOUND[r.netlist]}
         pts = pd.read_csv(out_dir(Path(build), lib, corner, r.netlist) / f"{cell}.points.csv")
-        if "grid" in pts.columns and (pts.grid == "shipped").any():
-            pts = pts[pts.grid == "shipped"]
+        pts = pts[shipped_points(pts)]     # the shipped grid's points (no probe, no refined point)
         ship = kit.shipped_cell(cell, lib, corner)
         sm = side_state_match(lib, [cell], corner, build, r.netlist)
         if len(sm):

@@ -24,7 +24,7 @@ import numpy as np
 import pandas as pd
 
 from .. import kit
-from ..check.compare import TABLE_EDGES, edge_of, on_shipped_grid, point_errors, positions
+from ..check.compare import TABLE_EDGES, edge_of, point_errors, positions
 from ..errors import MissingInput
 from ..model import load
 from ..netlist import netlist_path, spicefile
@@ -55,7 +55,7 @@ def arc_slopes(cells: list[str], lib: str, corner: str, kinds: list[str], build:
             f = out_dir(build, lib, corner, kind) / f"{cell}.json"
             if not f.is_file() or not plain.is_file():
                 continue
-            m = on_shipped_grid(load(f))
+            m = load(f)
             for out, pin in m.pins.items():
                 for tg in pin.timing:
                     if tg.when or tg.timing_type != "combinational":
