@@ -28,18 +28,19 @@ from .ports import CharacterizeError
 
 # A probe misses when |bilinear - ngspice| is over SHARE of the off-grid bound (report.bounds.OFFGRID,
 # 5% of ngspice's value): a probe within 3.5% leaves a quadratic surface's cell middle within about 3.9%
-# (the 9/8 from a third to the middle, module docstring).  The settings below were chosen on the six hd
-# cells whose models missed only the off-grid gate at tt (inv_1, inv_4, a21oi_1, nand2_8, nor3_2, o21ai_2,
-# rc and plain, 2026-12-18): SHARE 0.5 / 0.7 / 0.8 with 13 points per axis and 4 rounds wrote 6 / - / 6 of
-# the 12 models for 1.31x / - / 0.95x the former fixed grid's transients; 0.7 with 17 points and 5 rounds
-# wrote 10 of 12 for 1.27x; 0.8 with 17 points wrote 7.  The misses left sit where the delay passes through
-# zero (0.08-0.14 ps off a value of a few ps).
+# (the 9/8 from a third to the middle, module docstring).  The settings were chosen on the six hd cells
+# whose models missed only the off-grid gate at tt (inv_1, inv_4, a21oi_1, nand2_8, nor3_2, o21ai_2, rc and
+# plain: 12 models; characterised and played back 2026-12-18): SHARE 0.5 and 0.8 with 13 points per axis
+# and 4 rounds passed 3 of the 12 each, for 1.31x and 0.95x the former fixed grid's transients; 0.8 with 17
+# points and 5 rounds passed 7 (1.17x), 0.7 with 17 points and 5 rounds 10 (1.27x).  The two left miss where
+# the delay passes through zero (0.08 and 0.14 ps off values of a few ps).
 SHARE = 0.7
 BOUND_PCT = 5.0          # report.bounds.OFFGRID's value (tests/test_refine.py checks they agree)
 ROUNDS = 5               # rounds of probes at most per grid
 MAX_POINTS = 17          # values per axis at most: the shipped 7 and ten more
 ALIKE = 0.5              # a missed cell is split on each axis whose curvature error is at least this part of the
-#                          other's (splitting only the larger, ALIKE 1, wrote fewer models at the same cost)
+#                          other's (splitting only the larger, ALIKE 1, passed 0 of inv_1's and inv_4's 4 models
+#                          where 0.5 passed 3, at the same share and cap)
 
 
 def third(a: float, b: float) -> float:
