@@ -1,6 +1,7 @@
 """Clock-to-output arcs of a flip-flop: `timing_type : rising_edge` groups from the clock to each output,
 cell_rise/cell_fall and rise/fall_transition over the clock's input transition x the output load, on
-the same index grid as the combinational tables; the clock's and the data pins' capacitance from
+one index per group (both output edges: the clock playback times both at each point), refined as the
+combinational tables' (characterize.refine); the clock's and the data pins' capacitance from
 their own edges in the same transients.
 
 Each (output, output edge, slew, load) is one transient (times from T0, the clock low and the data

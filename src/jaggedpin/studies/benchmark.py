@@ -111,8 +111,8 @@ def run(cells: list[str], lib: str, corner: str, kind: str = "rc", jobs: int = 2
             ("peak memory per process", f"{peak:.0f} MB", f"< {GOALS['rss_mb']:.0f} MB", peak < GOALS["rss_mb"])]
     lines = [f"# Benchmark: {len(cells)} cells, {lib} {corner}, {kind} netlists", "",
              f"`make bench`: `make -j{jobs} libs` from an empty build folder (extraction included) on "
-             f"{os.cpu_count()} cores available, {jobs} jobs. Tables are 13x13 (the shipped 7x7 grid plus "
-             "midpoints).", "",
+             f"{os.cpu_count()} cores available, {jobs} jobs. Each table's index starts from the shipped 7x7 grid "
+             "and is refined where probes show interpolation needs it (characterize.refine).", "",
              md_table(pd.DataFrame(rows, columns=["measure", "figure", "goal", "met"])), "",
              md_table(st[["cell", "arcs", "transients", "sessions", "ngspice_seconds", "wall_seconds",
                           "overhead_pct", "peak_rss_mb_python", "peak_rss_mb_ngspice"]]), "",

@@ -210,10 +210,10 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
     L = ["# Corners: tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95 for hd and hdll", "",
          f"`jaggedpin corners` writes this file ({run_date()}) from the runs of `make everything` (each corner's thresholds, units, "
          "supplies and temperature from its own shipped header, models from the matching section of "
-         "libs.tech/ngspice/sky130.lib.spice). Our tables use the tt grid (plus midpoints) at every corner so "
-         "OpenSTA can read the corners together; the kit's ss and ff tables have other grids (ss slews reach "
-         "further), so each corner's shipped points were run as well and the comparison is made on them, "
-         "point by point, with no interpolation.", ""]
+         "libs.tech/ngspice/sky130.lib.spice). Each corner's tables start from that corner's own shipped index "
+         "(the kit's ss and ff grids differ from tt's: ss slews reach further) and are refined where probes "
+         "show interpolation needs it, so the comparison is made on the shipped points, point by point, with "
+         "no interpolation; OpenSTA reads the corners together all the same.", ""]
     e = edge_table(build, libs, corners)
     if e.empty:
         raise MissingInput(f"missing {Path(build) / 'accuracy' / f'{libs[0]}__{corners[0]}.edges.csv'}: no (library, "

@@ -273,7 +273,7 @@ def write(res: dict, reports: Path | str) -> Path:
         "",
         "- Each window's capacitance is measured in the same transients (the combinational sweep of each cell,",
         "  arcs/capacitance.py, a column `cin_<window>` of the points): |charge into the pin| over the input's",
-        "  swing inside the window; per side state the median over our 13x13 grid, the worst state; the",
+        "  swing inside the window; per side state the median over the shipped grid's points, the worst state; the",
         "  Liberty's `capacitance` is the mean of rise and fall. One Liberty per window differs from the others",
         "  in pin capacitances only.",
         f"- Against the shipped pin capacitances: median |error| over the {len(res['cells'])} cells' "

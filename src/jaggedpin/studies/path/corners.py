@@ -5,7 +5,7 @@ corner, and OpenSTA runs on models of the written library only).
 
 The cells are sized once, at the reference corner, as a designer sizes a path; the same netlist is
 then timed at ss and ff with each corner's header (supplies, temperature, model section) and our
-Liberty of that corner, which has the same index grids as tt (characterize.liberty_grids).
+Liberty of that corner, whose tables start from that corner's own shipped index (characterize.grids).
 """
 from __future__ import annotations
 
@@ -144,8 +144,8 @@ def write_report(res: dict, reports: Path) -> Path:
              "from an ideal 100 ps ramp; and, where every stage model of that corner is written, OpenSTA on our "
              "Liberty of that corner, all such corners in one session "
              "(`define_corners`, `read_liberty -corner`, `report_checks -corner`: jaggedpin::report_port_path in tcl/sta.tcl), with "
-             "set_input_transition from that corner's ngspice run. Our Liberty has the same index grids at every "
-             "corner (the tt grid plus midpoints).", "",
+             "set_input_transition from that corner's ngspice run. Each corner's Liberty carries its own index, "
+             "refined from that corner's shipped one (OpenSTA reads them together).", "",
              "## The path's models per corner", "",
              "OpenSTA times the path on models of the written library only: each stage model (rc) of each corner "
              "judged on every accuracy gate of a model (as report.written.model_verdicts judges one: accuracy per output edge against the "
