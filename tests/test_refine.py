@@ -244,3 +244,22 @@ def test_a_zero_crossing_stops_at_the_cap_and_says_so():
     assert st["capped"] and st["misses"] and st["worst_probe_pct"] > THRESHOLD
     assert len(g.slews) <= R.MAX_POINTS and len(g.loads) <= R.MAX_POINTS and st["rounds"] <= R.ROUNDS
     assert len([n for n, _ in kind.runs if n.startswith("probe")]) <= R.ROUNDS
+
+
+def test_the_cap_reached_shows_in_the_left_out_row():
+    """An off-grid miss whose table stopped at the cap: GAPS.md's left-out row (report.written) names the
+    error in ps and the table's index with "at the cap", and GAPS.md's parser reads the miss back; a
+    table under the cap shows its index alone."""
+    from jaggedpin.report import gaps, written
+    model = gaps.model_id("sky130_fd_sc_hd", "tt_025C_1v80", "plain", "inv_1")
+    rows = []
+    for index, figure in (("17x17 at the cap", 8.2), ("12x11", 6.1)):
+        v = bounds.Verdict("offgrid/x", "o", figure, bounds.OFFGRID, "FAIL", model=model,
+                           detail=f"0.14 ps at 1217 ps, 2.79 fF; index {index}",
+                           gate="offgrid/A->Y/negative_unate/cell_fall")
+        (row,) = written.left_out_rows([v], "a test", left=[])
+        rows.append(row.split(" | ")[1])
+    assert rows == ["offgrid/A->Y/negative_unate/cell_fall 8.2% (0.14 ps, index 17x17 at the cap) > 5%",
+                    "offgrid/A->Y/negative_unate/cell_fall 6.1% (0.14 ps, index 12x11) > 5%"]
+    assert [(m.gate, m.value, m.note) for m in gaps._misses(rows[0], "a test")] == [
+        ("offgrid/A->Y/negative_unate/cell_fall", 8.2, "0.14 ps, index 17x17 at the cap")]

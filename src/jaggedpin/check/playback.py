@@ -14,6 +14,7 @@ from the file's ff group, and an output that moves on the clock's other edge an 
 """
 from __future__ import annotations
 
+import json
 import os
 from pathlib import Path
 from types import SimpleNamespace
@@ -354,6 +355,9 @@ def offgrid_verdicts(rows: pd.DataFrame, corner: str, kind: str, label: str = ""
                      f"data {r.load * 1e12:.0f} ps")
         else:
             where = f"{r.abs_s * 1e12:.2f} ps at {r.slew * 1e12:.0f} ps, {r.load * 1e15:.2f} fF"
+            index = getattr(r, "index", "")
+            if isinstance(index, str) and index:
+                where += f"; index {index}"
         out.append(bounds.judge_model(gaps.model_id(r.cell.split("__")[0], corner, kind, r.cell), offgrid_gate(r),
                                       offgrid_id(corner, r.cell, kind, r),
                                       f"off-grid {name} {r.related_pin}->{r.pin} {_sense(r)} {r.table}",
@@ -371,11 +375,35 @@ def verify_cell(cell: str, lib: str, corner: str, kind: str, build: Path, log=pr
                          paths.work_dir(build, lib, corner, kind, cell) / "offgrid", kind, log=log)
     if rows.empty:
         raise PlaybackError(f"{lib_file}: {cell} has no timing group to play back")
+    rows["index"] = index_notes(lib_file, cell, lib_file.with_suffix(".stats.json"), rows)
     out = paths.offgrid_path(build, lib, corner, kind, cell)
     tmp = out.with_suffix(f".{os.getpid()}.tmp")
     rows.to_csv(tmp, index=False)
     tmp.replace(out)
     return out
+
+
+def index_notes(lib_file: Path, cell: str, stats_file: Path, rows: pd.DataFrame) -> list[str]:
+    """Per playback row: its table's index as rows x columns, with "at the cap" where the cell's
+    refinement stopped at a cap with probes still missing on that table's grid (<cell>.stats.json,
+    characterize.refine); "" for a row of no table of the file."""
+    _, models = read_library(lib_file)
+    model = next(m for m in models if m.name == cell)
+    capped = set()
+    if stats_file.is_file():
+        for r in json.loads(stats_file.read_text()).get("refinement", []):
+            if r["capped"]:
+                edges = ("rise", "fall") if r["edge"] == "both" else (r["edge"],)
+                capped |= {(r["pin"], r["related_pin"], e) for e in edges}
+    shapes = {}
+    for out, pin in model.pins.items():
+        for tg in pin.timing:
+            for name, tab in tg.tables.items():
+                if tab.index_1 and tab.index_2:
+                    edge = "rise" if "rise" in name else "fall"
+                    cap = " at the cap" if (out, tg.related_pin, edge) in capped else ""
+                    shapes[(out, tg.related_pin, name)] = f"{len(tab.index_1)}x{len(tab.index_2)}{cap}"
+    return [shapes.get((r.pin, r.related_pin, r.table), "") for r in rows.itertuples()]
 
 
 def read_offgrid(cells: list[str], lib: str, corner: str, kind: str, build: Path) -> pd.DataFrame:

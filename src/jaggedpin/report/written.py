@@ -177,6 +177,9 @@ def _note(v: bounds.Verdict) -> str:
 
 
 def _ps(detail: str) -> str:
-    """The "X ps" that opens an off-grid verdict's detail ("" when it has none)."""
+    """The "X ps" that opens an off-grid verdict's detail, and the table's index where the detail
+    names it ("0.83 ps, index 17x17 at the cap": GAPS.md separates misses by ";"; "" when it has neither)."""
     head = detail.split(" at ", 1)[0]
-    return head if head.endswith(" ps") else ""
+    head = head if head.endswith(" ps") else ""
+    index = detail.split("; index ", 1)[1] if "; index " in detail else ""
+    return ", ".join(x for x in (head, f"index {index}" if index else "") if x)
