@@ -186,8 +186,12 @@ def grid_tables(sub: pd.DataFrame, grid_of, what: str, quantities=("delay", "tra
 
 
 def state_spread_pct(rows: pd.DataFrame) -> float:
-    """Median over an arc's grid points (and output edges) of (slowest - fastest) / fastest delay
-    across its side states; 0 for an arc with one state."""
+    """Median over an arc's points on the shipped grid (both output edges; rows of the shipped grid,
+    every run's, however each table's index is refined) of (slowest - fastest) / fastest delay across
+    its side states; 0 for an arc with one state.  Rows without `on_shipped` (written before the index
+    was refined per table): all of them."""
+    if "on_shipped" in rows:
+        rows = rows[rows.on_shipped.astype(bool)]
     if rows.state.nunique() < 2:
         return 0.0
     piv = rows.pivot_table(index=["out_rising", "i_slew", "i_load"], columns="state", values="delay")
@@ -237,7 +241,7 @@ class Combinational:
         return ("delay", "transition")
 
     def per_state(self, plan: Plan, rows: pd.DataFrame) -> bool:
-        """Do an arc's side states get tables of their own (build: `when` groups)?"""
+        """Do an arc's side states get tables of their own (build: `when` groups)?  rows: the arc's grid rows."""
         a = plan.info["arcs"][int(rows.arc.iloc[0])]
         return getattr(a, "when", None) is None and state_spread_pct(rows) > WHEN_SPREAD_PCT
 

@@ -247,10 +247,10 @@ def refine(ctx, kind, plan, rows: pd.DataFrame, run_specs) -> pd.DataFrame:
         for k, g in grids.items():
             mine = rows[keys == k]
             worst, misses = 0.0, []
-            for _, sub in mine.groupby(["arc", "out_rising"]):
-                own = sub[sub.grid == "liberty"]
-                w, m = probe_misses(own, sub[sub.grid == "probe"], g, kind.quantities(k), kind.per_state(plan, own),
-                                    f"{ctx.cell} {k}")
+            for (arc, _), sub in mine.groupby(["arc", "out_rising"]):
+                per_state = kind.per_state(plan, rows[(rows.arc == arc) & (rows.grid == "liberty")])
+                w, m = probe_misses(sub[sub.grid == "liberty"], sub[sub.grid == "probe"], g, kind.quantities(k),
+                                    per_state, f"{ctx.cell} {k}")
                 worst, misses = max(worst, w), misses + m
             st = status[k]
             st.worst_probe_pct, st.misses = worst, sorted(misses, key=lambda m: -m.err_pct)

@@ -274,18 +274,19 @@ def side_state_spread(rows: pd.DataFrame, threshold_pct: float = 5.0) -> pd.Data
     """Where the choice of side inputs changes an arc's delay by more than threshold_pct:
     (slowest - fastest) / fastest over the sensitising states, per arc and input edge."""
     out = []
+    if "on_shipped" in rows:          # the shipped grid's points: every run's, however each index is refined
+        rows = rows[rows.on_shipped.astype(bool)]
     for (cell, rp, pin, sense, rising), g in rows.groupby(["cell", "related_pin", "pin", "timing_sense", "input_rising"]):
         if g.side.nunique() < 2:      # states of one group, or of several `when` groups (hdll)
             continue
-        piv = g.pivot_table(index=["i_slew", "i_load"], columns="side", values="delay")
+        piv = g.pivot_table(index=["slew", "load"], columns="side", values="delay")
         spread = (piv.max(axis=1) - piv.min(axis=1)) / piv.min(axis=1).abs() * 100.0
         worst = spread.idxmax()
         mean_by_state = piv.mean()
         out.append({"cell": cell, "related_pin": rp, "pin": pin, "timing_sense": sense,
                     "input_edge": "rise" if rising else "fall", "states": g.side.nunique(),
                     "median_spread_pct": float(spread.median()), "max_spread_pct": float(spread.max()),
-                    "at_slew_ps": g.slew[(g.i_slew == worst[0])].iloc[0] * 1e12,
-                    "at_load_fF": g.load[(g.i_load == worst[1])].iloc[0] * 1e15,
+                    "at_slew_ps": worst[0] * 1e12, "at_load_fF": worst[1] * 1e15,
                     "slowest_state": mean_by_state.idxmax(), "fastest_state": mean_by_state.idxmin(),
                     "over_threshold": bool(spread.max() > threshold_pct)})
     return pd.DataFrame(out, columns=["cell", "related_pin", "pin", "timing_sense", "input_edge", "states",
