@@ -134,7 +134,8 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
     save(model, out / f"{cell}.json")
     name = lw.library_name(header) + ("" if kind == "rc" else f"_{kind}")
     lw.write_library([model], header, out / f"{cell}.lib", name)
-    st = {"transients": stats.transients, "ngspice_seconds": stats.ngspice_seconds + logic_seconds,
+    st = {"transients": stats.transients, "time_points": stats.time_points,
+          "ngspice_seconds": stats.ngspice_seconds + logic_seconds,
           "sessions": stats.sessions + 1,
           "peak_rss_mb_python": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
           "peak_rss_mb_ngspice": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024,

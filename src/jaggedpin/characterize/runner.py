@@ -72,6 +72,7 @@ class Stats:
     transients: int = 0
     ngspice_seconds: float = 0.0
     sessions: int = 0
+    time_points: int = 0     # accepted time points over every plot (rows of the raw files)
 
 
 def simulate(ctx: Context, kind, specs: list, name: str, stats: Stats):
@@ -86,6 +87,7 @@ def simulate(ctx: Context, kind, specs: list, name: str, stats: Stats):
     res = deck.run(s, ctx.workdir, name, progress=progress)
     stats.transients += len(specs)
     stats.ngspice_seconds += res.seconds
+    stats.time_points += sum(p.data.shape[0] for p in res.plots)
     stats.sessions += 1
     return res
 
