@@ -160,3 +160,76 @@ def test_render_conditions_from_header(inv_netlist, corner, temp, vdd):
     assert float(re.search(r"^vvgnd vgnd 0 (\S+)", text, re.MULTILINE).group(1)) == 0.0
     # the alter lines for each point, and one tran + write per point
     assert text.count("\ntran ") == 3 and text.count("write {raw}") == 3
+
+
+# --- a tran halted at its last crossing (ngspice `stop when`, sim.deck.Point.stop) -------------------
+
+def _stopped_points():
+    """Point 0 and 2 halt once the input ramp is over and the output is past 20% (falling) or 80%
+    (rising) of 1.8 V; point 1 between them runs to its tstop."""
+    pts = _points()
+    pts[0].stop = [("time", "gt", 20e-12 + 100e-12), ("v(out_y)", "lt", 0.36)]
+    pts[2].pwl = {"A": _edge(False, ramp=30e-12)}
+    pts[2].stop = [("time", "gt", 20e-12 + 30e-12), ("v(out_y)", "gt", 1.44)]
+    return pts
+
+
+def _first_held(plot, stop) -> int:
+    """Index of the first time point of a plot where every condition holds."""
+    ops = {"gt": np.greater, "lt": np.less}
+    held = np.all([ops[op](plot[vec], value) for vec, op, value in stop], axis=0)
+    return int(np.flatnonzero(held)[0])
+
+
+def test_stopped_tran_is_written_whole_and_the_next_runs_to_tstop(inv_netlist, tmp_path):
+    """The runner takes a deck with halted trans (no error line, the plot count right): each halted
+    plot ends at the first accepted time point where both conditions hold, and holds every time point
+    of the full run up to there (reference: the same points without stop conditions); the point
+    between them runs to its tstop as in the full run, so `delete all` cleared the breakpoint."""
+    subset = models.subset_library("tt", USED, tmp_path / "build")
+    pts = _stopped_points()
+    text = deck.render(_session(inv_netlist, subset, pts))
+    assert text.count("\nstop when ") == 2 and text.count("\ndelete all") == 2
+    res = deck.run(_session(inv_netlist, subset, pts), tmp_path / "stopped")
+    full_pts = _stopped_points()
+    for p in full_pts:
+        p.stop = []
+    full = deck.run(_session(inv_netlist, subset, full_pts), tmp_path / "full")
+    assert len(res.plots) == len(full.plots) == 3
+    assert res.log.read_text().count("tran simulation interrupted") == 2
+    for k in (0, 2):
+        halted, whole = res.plots[k], full.plots[k]
+        n = _first_held(whole, pts[k].stop) + 1
+        assert halted.data.shape[0] == n < whole.data.shape[0]
+        assert _first_held(halted, pts[k].stop) == n - 1
+        # the same waveform up to the halt, bit for bit: the time condition's breakpoint merges with the
+        # ramp's end (sim.deck.stop_command); 120 ps and 50 ps are read alike by ngspice's two parsers
+        # (where they are not, that time point moves by an ulp: tests/test_timestep.py)
+        assert np.array_equal(halted.data, whole.data[:n])
+    assert res.plots[1]["time"][-1] == pytest.approx(pts[1].tstop, rel=1e-9)
+    assert np.array_equal(res.plots[1].data, full.plots[1].data)
+
+
+def test_failing_point_after_a_halt_is_named(inv_netlist, tmp_path):
+    """A halted tran does not hide a later failure: ngspice rejects point 1, the runner names it."""
+    subset = models.subset_library("tt", USED, tmp_path / "build")
+    pts = _stopped_points()
+    pts[1].tmax = 0.0
+    with pytest.raises(runner.SimulationError) as e:
+        deck.run(_session(inv_netlist, subset, pts), tmp_path)
+    assert "point 1 of 3" in str(e.value) and pts[1].label in str(e.value) and "TSTEP" in str(e.value)
+
+
+def test_breakpoint_carried_to_the_next_point_is_an_error(inv_netlist, tmp_path):
+    """Without `delete all` (removed from a copy of the deck) the first point's breakpoint halts the
+    second, which has no stop of its own: deck.check_ends names that point; the runner alone, which
+    sees the right number of plots, would not."""
+    subset = models.subset_library("tt", USED, tmp_path / "build")
+    pts = _stopped_points()
+    s = _session(inv_netlist, subset, pts)
+    text = deck.render(s).replace("\ndelete all", "")
+    res = runner.run(text, tmp_path, "carried", [p.label for p in pts], CELL)
+    assert len(res.plots) == 3
+    with pytest.raises(runner.SimulationError, match="point 1: inv fall 20fF"):
+        deck.check_ends(pts, res.plots, CELL, res.log)
+    deck.check_ends(pts, deck.run(s, tmp_path / "kept").plots, CELL, res.log)

@@ -1,7 +1,9 @@
 """Fill the deck template for one cell (templates/cell.sp): supplies, PWL inputs, loads, points.
 
 A point is one analysis (op or tran) preceded by the `alter`s that set its inputs and loads;
-every point writes one plot to the session's raw file, so plot k belongs to point k.
+every point writes one plot to the session's raw file, so plot k belongs to point k.  A tran may
+carry stop conditions (ngspice's `stop when`, ANDed): it halts at the first accepted time point where
+all hold, its plot written up to that point, and the breakpoint is deleted before the next point.
 """
 from __future__ import annotations
 
@@ -27,6 +29,9 @@ class Point:
     save: list[str] = field(default_factory=list)  # vectors to write, e.g. v(in_a), i(va)
     pull: dict[str, float] = field(default_factory=dict)  # output pin -> volts of its pull source (Session.pulls)
     pull_r: dict[str, float] = field(default_factory=dict)  # output pin -> ohms of its pull resistor, this point
+    # (vector, "gt" or "lt", value), ANDed: the tran halts at the first accepted time point where all
+    # hold (ngspice `stop when`); empty: it runs to tstop
+    stop: list[tuple[str, str, float]] = field(default_factory=list)
 
 
 # gear: no trapezoidal ringing on the stiff nodes of extracted R networks; trtol=0.03 (ngspice's
@@ -94,6 +99,42 @@ def pwl(points) -> str:
     return " ".join(f"{num(t)} {num(v)}" for t, v in points)
 
 
+STOP_OPS = {"gt": lambda a, b: a > b, "lt": lambda a, b: a < b}
+
+
+def stop_command(pt: Point) -> str:
+    """ngspice's `stop when a when b ...` of a point: several `when`s of one command are ANDed.
+    ngspice makes a `when time` value a breakpoint too; at an input's own breakpoint (a ramp's end)
+    the two merge into the earlier (ngspice keeps one of two closer than its minimum break), which
+    its netlist parser can put 1 ulp from ours (measured: delays moved by up to 1e-13 relative)."""
+    for vec, op, _ in pt.stop:
+        if op not in STOP_OPS or (vec != "time" and vec not in pt.save):
+            raise ValueError(f"{pt.label}: stop condition {vec} {op}: the operator must be one of {sorted(STOP_OPS)} "
+                             f"and the vector time or one the point saves")
+    return "stop " + " ".join(f"when {vec} {op} {num(value)}" for vec, op, value in pt.stop)
+
+
+def check_ends(points: list[Point], plots, what: str, log) -> None:
+    """Each tran's plot ends at its tstop, or, for a point with stop conditions, at a time point where
+    they all hold: a breakpoint carried to another point, or a plot cut short, is an error naming it."""
+    for k, (pt, plot) in enumerate(zip(points, plots)):
+        if pt.analysis != "tran":
+            continue
+        last = {name: float(plot[name][-1]) for name in ["time"] + [v for v, _, _ in pt.stop if v != "time"]}
+        # ngspice lands on tstop as the deck writes it (its last breakpoint), which its parser may put
+        # an ulp away: 1e-9 relative, far below any step
+        if last["time"] >= float(num(pt.tstop)) * (1 - 1e-9):
+            continue
+        # a time condition merges with an input's breakpoint (stop_command): within the same 1e-9 it holds
+        held = pt.stop and all(STOP_OPS[op](last[vec], value) or
+                               (vec == "time" and last[vec] >= float(num(value)) * (1 - 1e-9))
+                               for vec, op, value in pt.stop)
+        if not held:
+            raise runner.SimulationError(
+                f"{what}: point {k}: {pt.label}: its plot ends at {last['time']:.6g} s, before its stop time "
+                f"{pt.tstop:.6g} s, where its stop conditions {pt.stop or 'none'} do not all hold ({last}; log {log})")
+
+
 def render(s: Session) -> str:
     """The deck text for a session."""
     ins, outs = s.inputs, s.outputs
@@ -121,10 +162,14 @@ def render(s: Session) -> str:
         if pt.analysis == "op":
             cmds.append("op")
         elif pt.analysis == "tran":
+            if pt.stop:
+                cmds.append(stop_command(pt))
             cmds.append(f"tran {num(pt.tmax)} {num(pt.tstop)} 0 {num(pt.tmax)}")
         else:
             raise ValueError(f"{pt.label}: unknown analysis {pt.analysis!r}")
         cmds.append(f"write {{raw}} v({MARKER_NODE}) {' '.join(pt.save)}")
+        if pt.stop:
+            cmds.append("delete all")   # the breakpoint would halt every later tran too
         cmds.append("destroy all")   # written: free the plot, or memory grows with every point
     saved = list(dict.fromkeys([f"v({MARKER_NODE})"] + [v for pt in s.points for v in pt.save]))
     text = Template((TEMPLATES / "cell.sp").read_text()).substitute(
@@ -139,5 +184,7 @@ def render(s: Session) -> str:
 
 def run(s: Session, workdir: Path, name: str = "session", timeout: float = 3600, progress=None) -> runner.Result:
     """Render the session's deck and run it (sim.runner); plot k belongs to point k."""
-    return runner.run(render(s), workdir, name, [p.label for p in s.points],
-                      f"{s.cell} ({s.netlist_kind}, {s.corner})", timeout, progress)
+    what = f"{s.cell} ({s.netlist_kind}, {s.corner})"
+    res = runner.run(render(s), workdir, name, [p.label for p in s.points], what, timeout, progress)
+    check_ends(s.points, res.plots, what, res.log)
+    return res
