@@ -52,16 +52,20 @@ def test_windows_by_hand(header, rising):
     ramp (to T0+100 ps: the output has moved 30/80 of its swing): C_GATE + 1.375 C_MILLER;
     out50 (to the output's 50% at T0+110 ps): C_GATE + 1.5 C_MILLER; settle (to T0+150 ps): + 2 C_MILLER;
     half (to the input's 50% at T0+50 ps, the output still): C_GATE + C_MILLER;
-    slew (input 20% -> 80%, T0+20 -> T0+80 ps, the output moves 10/80): C_GATE + C_MILLER (0.6 + 0.125) / 0.6."""
+    slew (input 20% -> 80%, T0+20 -> T0+80 ps, the output moves 10/80): C_GATE + C_MILLER (0.6 + 0.125) / 0.6.
+    Without the settled time (a transient halted at its last crossing) the same windows but settle."""
     vdd = header.vdd
     t, vin, i = _waves(vdd, rising)
     got = capacitance.window_capacitances(t, vin, i, vdd, rising, header, T0 + RAMP, T0 + 110e-12, T0 + 150e-12)
     want = {"ramp": C_GATE + 1.375 * C_MILLER, "out50": C_GATE + 1.5 * C_MILLER, "settle": C_GATE + 2 * C_MILLER,
             "half": C_GATE + C_MILLER, "slew": C_GATE + C_MILLER * 0.725 / 0.6}
-    assert set(got) == set(capacitance.WINDOWS)
+    assert set(got) == set(capacitance.WINDOWS) | {capacitance.SETTLE_WINDOW}
     for w, c in want.items():
         assert got[w] == pytest.approx(c, rel=2e-3), w
     assert capacitance.WINDOW in capacitance.WINDOWS
+    halted = capacitance.window_capacitances(t, vin, i, vdd, rising, header, T0 + RAMP, T0 + 110e-12)
+    assert set(halted) == set(capacitance.WINDOWS)
+    assert all(halted[w] == got[w] for w in capacitance.WINDOWS)
 
 
 def test_window_with_no_input_swing_is_an_error(header):

@@ -9,12 +9,17 @@ the file with no warning and timing a path through the enable arc, and hand-made
 from __future__ import annotations
 
 import os
+from dataclasses import replace
 
 import pytest
 
 from jaggedpin import kit
+from jaggedpin.arcs import three_state
 from jaggedpin.arcs.three_state import state_arcs
 from jaggedpin.characterize.cell import characterize_cell
+from jaggedpin.characterize.logic import logic
+from jaggedpin.characterize.ports import cell_ports
+from jaggedpin.characterize.runner import Context, Stats, simulate
 from jaggedpin.check import compare, tools
 from jaggedpin.check import playback as verify
 from jaggedpin.model import function as fn
@@ -94,9 +99,10 @@ def test_opensta_reads_it_and_times_the_enable_arc(einvp, tmp_path):
 
 
 def test_weakest_driver_settles_against_the_hold(tmp_path):
-    """einvn_0, the weakest tri-state driver (about 11 kohm): its enable transients end within SETTLE
-    of the rail with the output held by R_HOLD (at 1 Mohm it stopped 20 mV short of 1.8 V and the cell
-    failed); function, three_state and groups as the shipped cell."""
+    """einvn_0, the weakest tri-state driver (about 11 kohm): function, three_state and groups as the
+    shipped cell; its enable transients, which characterize halts at their far crossing, run whole at
+    the grid's corners end within SETTLE of the rail with the output held by R_HOLD (at 1 Mohm it
+    stopped 20 mV short of 1.8 V and the cell failed)."""
     cell = "sky130_fd_sc_hd__einvn_0"
     m = characterize_cell(cell, kind="plain", build=tmp_path, log=lambda msg: None)
     ship = kit.shipped_cell(cell)
@@ -105,3 +111,20 @@ def test_weakest_driver_settles_against_the_hold(tmp_path):
     assert ours == sorted((t.related_pin, t.timing_type, t.timing_sense) for t in ship.pins["Z"].timing)
     enable = [t for t in m.pins["Z"].timing if t.timing_type == "three_state_enable"]
     assert enable and all(v > 0 for t in enable for tab in t.tables.values() for row in tab.values for v in row)
+
+    header, net = kit.header(), netlist_path(cell, "plain", tmp_path)
+    cp = cell_ports(cell, net, header)
+    ctx = Context(cp, header, net, "plain", tmp_path / "whole", lambda msg: None,
+                  tables=logic(cp, header, net, "plain", tmp_path / "logic")["tables"], shipped=ship)
+    specs = [s for s in three_state.KIND.plan(ctx).specs if s.mode == "enable" and s.grid == "liberty"]
+    last_slew, last_load = max(s.i_slew for s in specs), max(s.i_load for s in specs)
+    corners = [s for s in specs if s.i_slew in (0, last_slew) and s.i_load in (0, last_load)]
+    three_state.KIND.prepare(ctx, corners, lambda ss, name: simulate(ctx, three_state.KIND, ss, name, Stats()))
+    assert all(s.setting.stop_at_edge for s in corners)
+    for s in corners:
+        s.setting = replace(s.setting, stop_at_edge=False)
+    res = simulate(ctx, three_state.KIND, corners, "whole", Stats())
+    for s, plot in zip(corners, res.plots):
+        got = three_state.KIND.measure(ctx, s, plot)       # raises MeasureError if not settled by tstop
+        assert got["t_settle"] < plot["time"][-1], s.label(cell)
+    assert len(corners) == 4 * len({(s.arc, s.state) for s in corners}) >= 8

@@ -3,7 +3,9 @@ source delivers in the combinational sweep's own transients (no points of its ow
 
 Every transient gives one capacitance per charge window (WINDOWS, a column cin_<window> of the points);
 the Liberty takes WINDOW's (the `cin` column): per side state the median over the grid, the worst
-(largest) state; `capacitance` is the mean of rise and fall.
+(largest) state; `capacitance` is the mean of rise and fall.  SETTLE_WINDOW needs the output settled,
+which a transient that halts at its last crossing (the sweep's, arcs/combinational.py) never shows:
+it is measured only where the transient ran to its stop time (studies/path's input_cap).
 
 WINDOW is "slew": the charge between the input's slew thresholds over that swing, the part of the edge
 on which a driver's transition is measured.  Chosen by what STA needs (reports/pincap.md, hd tt, rc,
@@ -21,12 +23,11 @@ import pandas as pd
 
 from ..characterize.ports import CharacterizeError
 from ..model import Cell, Header
-from ..model.function import output_rises
 from ..sim import deck
 from ..wave import measure
 from ..wave.stimulus import input_pct, output_pct, slew_pcts
 from .base import Plan
-from .combinational import T0, point_ramp, settle_time
+from .combinational import T0, out_rises, point_ramp, settle_time
 from .pin_capacitance import free_inputs
 
 # The charge windows, each |Q| over the input's voltage swing inside the window:
@@ -38,7 +39,8 @@ from .pin_capacitance import free_inputs
 #           driver has delivered when its output crosses the delay threshold, over that swing
 #   slew    between the input's slew thresholds (slew_lower/upper_threshold_pct): the charge a driver
 #           delivers while its transition is measured, over that swing
-WINDOWS = ("settle", "out50", "ramp", "half", "slew")
+WINDOWS = ("out50", "ramp", "half", "slew")   # every transient of the sweep
+SETTLE_WINDOW = "settle"                       # a transient run to its stop time only
 WINDOW = "slew"
 
 
@@ -53,10 +55,11 @@ def slew_capacitance(t, v_in, i_in, vdd: float, rising: bool, header: Header, af
 
 
 def window_capacitances(t, v_in, i_in, vdd: float, rising: bool, header: Header, ramp_end: float,
-                        out_cross: float, out_done: float) -> dict[str, float]:
+                        out_cross: float, out_done: float | None = None) -> dict[str, float]:
     """Capacitance (F) per window (WINDOWS) of one input edge: t, the input voltage and the current
     into the pin (A) from the edge's start at T0; ramp_end, out_cross and out_done are the ramp's
-    end, the output's threshold crossing and when the output has settled (s).  Pure NumPy."""
+    end, the output's threshold crossing and when the output has settled (s); SETTLE_WINDOW's too
+    where out_done is given.  Pure NumPy."""
     t = np.asarray(t, float)
     v_in = np.asarray(v_in, float)
 
@@ -68,9 +71,11 @@ def window_capacitances(t, v_in, i_in, vdd: float, rising: bool, header: Header,
         return abs(measure.charge(t, i_in, t0, t1)) / dv
 
     t_half = measure.crossing(t, v_in, vdd * input_pct(header, rising) / 100, rising, T0)
-    return {"settle": cap(T0, max(ramp_end, out_done)), "out50": cap(T0, max(ramp_end, out_cross)),
-            "ramp": cap(T0, ramp_end), "half": cap(T0, t_half),
+    caps = {"out50": cap(T0, max(ramp_end, out_cross)), "ramp": cap(T0, ramp_end), "half": cap(T0, t_half),
             "slew": slew_capacitance(t, v_in, i_in, vdd, rising, header, T0)}
+    if out_done is not None:
+        caps[SETTLE_WINDOW] = cap(T0, max(ramp_end, out_done))
+    return caps
 
 
 def pin_capacitances(rows: pd.DataFrame, column: str = "cin") -> dict[str, tuple[float, float]]:
@@ -108,8 +113,9 @@ class Capacitance:
         raise CharacterizeError("capacitance runs no points of its own (it measures on combinational)")
 
     def measure(self, ctx, ps, plot) -> dict:
-        """Capacitance of the related pin per charge window (cin_<window>), and `cin`, WINDOW's.
-        A three-state disable point has no output edge: its output windows close when the driver is off."""
+        """Capacitance of the related pin per charge window (cin_<window>), and `cin`, WINDOW's;
+        cin_settle only on a transient run to its stop time (a halted one has not settled).  A
+        three-state disable point has no output edge: its output windows close when the driver is off."""
         header, cp = ctx.header, ctx.ports
         t = plot["time"]
         vin = plot[f"v({deck.node(ps.related_pin, cp.inputs, cp.outputs)})"]
@@ -120,10 +126,9 @@ class Capacitance:
             out_cross = out_done = driver_off_time(ps, plot)
         else:
             vout = plot[f"v({deck.node(ps.pin, cp.inputs, cp.outputs)})"]
-            driven = getattr(ps, "driven", None)    # a three-state enable point: the level it drives to
-            out_rising = bool(driven) if driven is not None else output_rises(ps.state_sense, ps.input_rising)
+            out_rising = out_rises(ps)
             out_cross = measure.crossing(t, vout, header.vdd * output_pct(header, out_rising) / 100, out_rising, T0)
-            out_done = settle_time(ctx, ps, plot)
+            out_done = None if ps.setting.stop_at_edge else settle_time(ctx, ps, plot)
         caps = window_capacitances(t, vin, iin, header.vdd, ps.input_rising, header, ramp_end, out_cross, out_done)
         return {**{f"cin_{w}": c for w, c in caps.items()}, "cin": caps[WINDOW]}
 

@@ -21,6 +21,9 @@ at the level the output must leave):
 - delay from the clock's 2nd crossing of its input threshold (wave.measure.crossing, n=2: the
   preload's edge is the 1st) to the output's crossing after the measured edge starts; transition
   between the slew thresholds; steps across the output edge checked as for a combinational arc.
+- the transient halts just past the measured edge's last crossing, as a combinational one: the
+  measured clock edge's ramp over and the output past its far slew threshold (the preload's own
+  crossings come before that edge starts); tstop and step as for the full window.
 
 Windows and steps come from probes at the grid's four corners per (output, edge), as combinational.
 Capacitances: CLK rise from the measured edge, CLK fall from the preload's falling edge, each data
@@ -46,7 +49,7 @@ from ..wave.stimulus import edge_time, edges, flat, input_pct, output_pct, ramp_
 from .base import Plan
 from .capacitance import slew_capacitance
 from .combinational import (EDGE_STEPS, SETTLE, T0, Combinational, PointSpec, edge_steps, grid_plan,
-                            grid_tables, probe_setting)
+                            grid_tables, probe_setting, stop_conditions)
 
 D_BEFORE = 2e-9          # s from the data's edge end to the measured clock edge's start (module docstring)
 PROBE_SETTLE = 10e-9     # s the probes first give the preload to settle the output
@@ -148,7 +151,9 @@ class ClockToOutput(Combinational):
         ins, outs = cp.inputs, cp.outputs
         save = ([f"v({deck.node(p, ins, outs)})" for p in ins] + [f"i({deck.source(p)})" for p in ins]
                 + [f"v({deck.node(ps.pin, ins, outs)})"])
-        return deck.Point(ps.label(ctx.cell), pwl, loads, "tran", s.tstop, ps.setting.tmax, save)
+        stop = (stop_conditions(header, deck.node(ps.pin, ins, outs), ps.out_rising, s.edge + s.ramp)
+                if ps.setting.stop_at_edge else [])
+        return deck.Point(ps.label(ctx.cell), pwl, loads, "tran", s.tstop, ps.setting.tmax, save, stop=stop)
 
     def measure(self, ctx, ps: ClockSpec, plot) -> dict:
         """Delay and transition of the measured edge, whether the preload had settled and the step was
@@ -168,7 +173,8 @@ class ClockToOutput(Combinational):
         t_out = measure.crossing(t, vout, vdd * output_pct(header, ps.out_rising) / 100, ps.out_rising, s.edge)
         lo, hi = slew_pcts(header, ps.out_rising)
         tr = measure.transition(t, vout, vdd, ps.out_rising, lo, hi, header.slew_derate_from_library, after=s.edge)
-        measure.settled_time(t, vout, vdd - start, SETTLE * vdd, after=s.edge)
+        if not ps.setting.stop_at_edge:   # a full run only (Combinational.measure says why)
+            measure.settled_time(t, vout, vdd - start, SETTLE * vdd, after=s.edge)
         edge = edge_time(header, tr, ps.out_rising)
         steps = edge_steps(header, t, vout, ps.out_rising, edge, after=s.edge)
         current = lambda p: -plot[f"i({deck.source(p)})"]   # noqa: E731  (into the pin)

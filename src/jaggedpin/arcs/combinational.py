@@ -3,8 +3,14 @@
 Every (arc, side state, input edge, slew, load) of the grid is one transient: a linear ramp on the
 related pin, the side inputs held, a capacitor on the output.  Probes at the grid's four corners
 set each point's stop time and step; a point whose waveform shows the step was too coarse for its
-output edge, or that had not settled, is rerun refined.  Where several side states sensitise one
+output edge, or no far crossing of it, is rerun refined.  Where several side states sensitise one
 timing group, each table holds, point by point, the worst (largest) value over those states.
+
+Each transient of the probes and the sweep halts just past the last crossing it measures (ngspice's
+`stop when`, sim.deck.Point.stop): the input ramp over and the output past its far slew threshold.
+Its tstop and maximum step stay as for the full run, so the waveform up to the halt is the full
+run's (ngspice's step control does not look ahead; tests/test_timestep.py compares them).  Measured
+on plain inv_1 and nand2_1: 53% of a full run's time points came after the last crossing.
 
 Step control: ngspice's own truncation-error control, tightened (sim.deck OPTIONS: trtol=0.03),
 sets the step where the waveforms move; the maximum step only keeps it from growing past
@@ -18,7 +24,7 @@ the output edge over the whole window and the input ramp in 25 breakpoint segmen
 from __future__ import annotations
 
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import pandas as pd
@@ -60,23 +66,36 @@ TABLE_OF = {(True, "delay"): "cell_rise", (False, "delay"): "cell_fall",
 class Setting:
     """Stop time, maximum step, and how many equal segments the input ramp is written in (each
     segment end is a breakpoint, where ngspice cuts its step to a tenth of the segment: one
-    segment, a plain ramp, unless a bench wants the step bounded while the input moves)."""
+    segment, a plain ramp, unless a bench wants the step bounded while the input moves).
+    stop_at_edge: the transient halts just past its last measured crossing (module docstring);
+    off, it runs to tstop and its output must have settled (a window of fixed length, a study's)."""
     tstop: float
     tmax: float
     ramp_segments: int = 1
+    stop_at_edge: bool = False
 
 
 def probe_setting(ramp_full: float) -> Setting:
     """Probes only estimate delay and output edge, to set the sweep's windows and steps."""
-    return Setting(T0 + ramp_full + PROBE_WINDOW, PROBE_TMAX)
+    return Setting(T0 + ramp_full + PROBE_WINDOW, PROBE_TMAX, stop_at_edge=True)
 
 
 def sweep_setting(ramp_full: float, delay_est: float, edge_est: float) -> Setting:
     """Stop time from the expected delay and output edge (0-100% time); maximum step the larger of
-    1/FIRST_STEPS of the edge and 1/TAIL_STEPS of the window (the error control sets the step)."""
+    1/FIRST_STEPS of the edge and 1/TAIL_STEPS of the window (the error control sets the step).
+    The transient halts at its last crossing; tstop still sets the step as for the full window."""
     edge_est = max(edge_est, 1e-12)
     tstop = T0 + ramp_full + 3.0 * (max(delay_est, 0.0) + edge_est) + 20e-12
-    return Setting(tstop, max(edge_est / FIRST_STEPS, tstop / TAIL_STEPS))
+    return Setting(tstop, max(edge_est / FIRST_STEPS, tstop / TAIL_STEPS), stop_at_edge=True)
+
+
+def stop_conditions(header, out_node: str, out_rising: bool, after: float) -> list[tuple[str, str, float]]:
+    """sim.deck.Point.stop of a transient that ends at its last measured crossing: time past `after`
+    (the input ramp's end: the charge windows need the whole input edge) and the output past its far
+    slew threshold in the direction it moves."""
+    lo, hi = slew_pcts(header, out_rising)
+    far = header.vdd * (hi if out_rising else lo) / 100
+    return [("time", "gt", after), (f"v({out_node})", "gt" if out_rising else "lt", far)]
 
 
 def edge_steps(header, t, vout, out_rising: bool, edge: float, after: float = T0) -> float:
@@ -122,13 +141,18 @@ def point_ramp(header, ps: PointSpec) -> float:
     return ramp_for(header, ps.slew, ps.input_rising)
 
 
+def out_rises(ps: PointSpec) -> bool:
+    """Does the point's output rise: a three-state enable point's goes to the level it drives, any
+    other's follows its sense and input edge."""
+    driven = getattr(ps, "driven", None)
+    return bool(driven) if driven is not None else output_rises(ps.state_sense, ps.input_rising)
+
+
 def settle_time(ctx, ps: PointSpec, plot) -> float:
     """When the point's output has settled within SETTLE of its final rail (after the input edge starts)."""
     vdd = ctx.header.vdd
     vout = plot[f"v({deck.node(ps.pin, ctx.ports.inputs, ctx.ports.outputs)})"]
-    driven = getattr(ps, "driven", None)    # a three-state enable point: the level it drives to
-    out_rising = bool(driven) if driven is not None else output_rises(ps.state_sense, ps.input_rising)
-    return measure.settled_time(plot["time"], vout, vdd if out_rising else 0.0, SETTLE * vdd, after=T0)
+    return measure.settled_time(plot["time"], vout, vdd if out_rises(ps) else 0.0, SETTLE * vdd, after=T0)
 
 
 def sweep_specs(header, arcs: list[Arc], grids: dict, grid: str = "liberty") -> list[PointSpec]:
@@ -230,10 +254,15 @@ class Combinational:
         ins, outs = cp.inputs, cp.outputs
         save = [f"v({deck.node(ps.related_pin, ins, outs)})", f"v({deck.node(ps.pin, ins, outs)})",
                 f"i({deck.source(ps.related_pin)})"]
-        return deck.Point(ps.label(ctx.cell), pwl, loads, "tran", ps.setting.tstop, ps.setting.tmax, save)
+        stop = (stop_conditions(header, deck.node(ps.pin, ins, outs), out_rises(ps), T0 + full)
+                if ps.setting.stop_at_edge else [])
+        return deck.Point(ps.label(ctx.cell), pwl, loads, "tran", ps.setting.tstop, ps.setting.tmax, save,
+                          stop=stop)
 
     def measure(self, ctx, ps: PointSpec, plot) -> dict:
-        """Delay and output transition of one transient, and whether its step was fine enough."""
+        """Delay and output transition of one transient, and whether its step was fine enough.  The settled
+        output (t_settle, full runs only) kept a window too short for the whole edge from passing; a halted
+        transient has not settled, and a window too short shows it no far crossing: an error, rerun by retry."""
         header, cp = ctx.header, ctx.ports
         vdd = header.vdd
         t = plot["time"]
@@ -244,21 +273,21 @@ class Combinational:
         d = measure.delay(t, vin, vout, vdd, ps.input_rising, out_rising, input_pct(header, ps.input_rising),
                           output_pct(header, out_rising), after=T0)
         tr = measure.transition(t, vout, vdd, out_rising, lo, hi, header.slew_derate_from_library, after=T0)
-        t_settle = settle_time(ctx, ps, plot)
+        settled = {} if ps.setting.stop_at_edge else {"t_settle": settle_time(ctx, ps, plot)}
         edge = edge_time(header, tr, out_rising)
         steps = edge_steps(header, t, vout, out_rising, edge)
-        return {"delay": d, "transition": tr, "out_rising": out_rising, "t_settle": t_settle,
+        return {"delay": d, "transition": tr, "out_rising": out_rising, **settled,
                 "edge_time": edge, "ramp": point_ramp(header, ps), "edge_steps": steps,
                 "step_ok": steps >= EDGE_STEPS}
 
     def retry(self, ctx, ps: PointSpec, m: dict | None, error: Exception | None) -> str | None:
-        if error is not None:      # no edge, or not settled: a longer window
-            ps.setting = Setting(ps.setting.tstop * 4, ps.setting.tmax, ps.setting.ramp_segments)
+        if error is not None:      # no edge, no far crossing, or not settled: a longer window
+            ps.setting = replace(ps.setting, tstop=ps.setting.tstop * 4)
             return str(error)
         if not m.pop("step_ok"):   # too few steps across the output edge: bound the step everywhere
             why = (f"{m.get('edge_steps', 0):.1f} steps across an output edge of {m['edge_time']:.3g} s "
                    f"(maximum step {ps.setting.tmax:.3g} s)")
-            ps.setting = Setting(ps.setting.tstop, m["edge_time"] / FIRST_STEPS, ps.setting.ramp_segments)
+            ps.setting = replace(ps.setting, tmax=m["edge_time"] / FIRST_STEPS)
             return why
         return None
 
@@ -268,7 +297,7 @@ class Combinational:
                 "side": json.dumps(ps.side, sort_keys=True),
                 "input_rising": ps.input_rising, "i_slew": ps.i_slew, "i_load": ps.i_load,
                 "slew": ps.slew, "load": ps.load, "tmax": ps.setting.tmax, "tstop": ps.setting.tstop,
-                "grid": ps.grid}
+                "stop_at_edge": ps.setting.stop_at_edge, "grid": ps.grid}
 
     def prepare(self, ctx, specs: list[PointSpec], simulate, tolerate: bool = False) -> None:
         """Probe the four grid corners of every (arc, state, edge) and set each point's stop time and

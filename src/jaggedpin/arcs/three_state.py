@@ -9,9 +9,10 @@ How each is measured (every point on the arc's own index grid, input ramps as fo
 - enable: the output held at the opposite rail by a weak pull (R_HOLD, to the rail the output
   leaves) while Z, so the transient starts from a defined level; cell_rise (Z->1) or cell_fall
   (Z->0) from the related pin's input threshold to the output's, rise/fall_transition between the
-  slew thresholds, exactly as a combinational arc.  R_HOLD leaves the driven output within 0.2% of
-  its rail: at 1 Mohm einvn_0's pull-up (about 11 kohm) stopped 20 mV (1.1%) short of 1.8 V and the
-  transient never settled within SETTLE (measured); at 10 Mohm, 2 mV.
+  slew thresholds, exactly as a combinational arc, and like it halted just past its far slew
+  threshold (arcs/combinational.py).  R_HOLD leaves the driven output within 0.2% of its rail: at
+  1 Mohm einvn_0's pull-up (about 11 kohm) stopped 20 mV (1.1%) short of 1.8 V and a full run never
+  settled within SETTLE (measured); at 10 Mohm, 2 mV (tests/test_three_state.py runs them full).
 - disable: the output held by a stiff source (R_DISABLE) HOLD_PCT of the supply away from its driven
   rail, so the driver carries a DC current before the edge; the delay runs from the related pin's
   input threshold to when the current the cell drives into its output pin has fallen to
@@ -20,6 +21,7 @@ How each is measured (every point on the arc's own index grid, input ramps as fo
   (0->Z), cell_fall leaving a high one (1->Z).  The output is released, not switched: its
   transitions are the scalar 0 Liberty readers expect (OpenSTA warns of a disable group without).  Measured on ebufn_1: with a 10 kohm pull instead, small loads let the output move
   while the driver turns off and its current falls later (105 ps against 38 ps at large loads).
+  Its window is fixed and runs whole: the current falls after the output's last move.
 """
 from __future__ import annotations
 
@@ -34,8 +36,8 @@ from ..sim import deck
 from ..wave import measure
 from ..wave.stimulus import edge_time, input_pct, output_pct, ramp_for, slew_pcts
 from .base import Plan
-from .combinational import (EDGE_STEPS, FIRST_STEPS, SETTLE, T0, Combinational, PointSpec, Setting,
-                            edge_steps, grid_plan, grid_tables, probe_setting)
+from .combinational import (EDGE_STEPS, FIRST_STEPS, T0, Combinational, PointSpec, Setting, edge_steps,
+                            grid_plan, grid_tables, probe_setting, settle_time)
 
 R_HOLD = 1e7             # ohms: holds a Z output at a rail before an enable edge (module docstring)
 R_DISABLE = 1.0          # ohms: holds the output while the driver turns off (a stiff source)
@@ -167,10 +169,11 @@ class ThreeState(Combinational):
             d = measure.delay(t, vin, vout, vdd, ps.input_rising, out_rising, input_pct(header, ps.input_rising),
                               output_pct(header, out_rising), after=T0)
             tr = measure.transition(t, vout, vdd, out_rising, lo, hi, header.slew_derate_from_library, after=T0)
-            measure.settled_time(t, vout, vdd if out_rising else 0.0, SETTLE * vdd, after=T0)
+            # settled only where the transient ran whole (Combinational.measure says why)
+            settled = {} if ps.setting.stop_at_edge else {"t_settle": settle_time(ctx, ps, plot)}
             edge = edge_time(header, tr, out_rising)
             steps = edge_steps(header, t, vout, out_rising, edge)
-            return {"delay": d, "transition": tr, "out_rising": out_rising, "edge_time": edge,
+            return {"delay": d, "transition": tr, "out_rising": out_rising, "edge_time": edge, **settled,
                     "edge_steps": steps, "step_ok": steps >= EDGE_STEPS}
         # "rise" leaves a low output (0 -> Z), "fall" a high one (1 -> Z)
         return {"delay": driver_off_time(ps, plot) - t_in, "transition": np.nan, "out_rising": not bool(ps.driven),

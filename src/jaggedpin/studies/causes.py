@@ -11,7 +11,7 @@ import json
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -238,7 +238,9 @@ def run_edge(cell: str, variant: Variant, out_rising: bool, slews=None, loads=No
             m = kind.measure(ctx, s, plot)
         except MeasureError as e:
             raise ports.CharacterizeError(f"{s.label(cell)}: {e}") from None
-        s.setting = combinational.sweep_setting(combinational.point_ramp(header, s), m["delay"], m["edge_time"])
+        # run whole (no stop at the 80% crossing): the 10-90% transition below needs the output past 90%
+        s.setting = replace(combinational.sweep_setting(combinational.point_ramp(header, s), m["delay"], m["edge_time"]),
+                            stop_at_edge=False)
         if variant.waveform is not None:   # a measured edge has tails: allow for them
             s.setting = Setting(s.setting.tstop + 4 * s.slew, s.setting.tmax)
     rows: list = [None] * len(specs)

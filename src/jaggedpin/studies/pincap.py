@@ -8,6 +8,10 @@ the same transients, one column each of the cells' points) judged two ways:
 
 The shipped pin capacitances in our Liberty are one more row, for comparison only (never written
 to a Liberty of ours outside build/pincap).  reports/pincap.md and pincap.csv; jaggedpin pincap.
+
+The windows are those the sweep measures (WINDOWS: out50, ramp, half, slew).  The `settle` window
+(to the output settled) is not among them since the sweep's transients halt at their last crossing
+(arcs/combinational.py); its figures in reports/pincap.md are from the run before that.
 """
 from __future__ import annotations
 
@@ -34,8 +38,7 @@ N_CHAINS = 40           # the run reports/pincap.md and GAPS.md's pincap-chains 
 SEED = 12
 # the specification's bounds (report.bounds.PINCAP and CHAINS), against which a window is scored here
 GOALS = {"cap_median_pct": 10.0, "chain_worst_pct": 5.0, "chain_median_pct": 2.0}
-WHAT = {"settle": "input ramp start -> output settled within 1% (the window before this study)",
-        "out50": "input ramp start -> output threshold crossing (or ramp end, if later)",
+WHAT = {"out50": "input ramp start -> output threshold crossing (or ramp end, if later)",
         "ramp": "input ramp start -> its end (CharLib's charge_integration)",
         "half": "input ramp start -> input threshold crossing, over that swing",
         "slew": "between the input's slew thresholds, over that swing",
@@ -124,12 +127,15 @@ def run(cells_: list[str] = CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit
     models = [load(od / f"{c}.json") for c in full]
     points = {c: pd.read_csv(od / f"{c}.points.csv") for c in full}
     work = build / "pincap"
-    variants = {w: with_caps(models, window_caps(points, w)) for w in capacitance.WINDOWS}
+    caps_of = {w: window_caps(points, w) for w in capacitance.WINDOWS}
+    variants = {w: with_caps(models, c) for w, c in caps_of.items()}
     ship = shipped_caps(models, lib, corner)
     variants["shipped"] = with_caps(models, ship)
     libs = {w: write_library(ms, header, work / f"{w}.lib", f"pincap_{w}") for w, ms in variants.items()}
-    # the chains: drawn with the largest window's capacitances (max_capacitance holds for all windows)
-    chain_list = chains.generate(variants["settle"], n_chains, seed)
+    # the chains: drawn with each pin's largest capacitance over the windows (max_capacitance holds for all)
+    largest = {c: {p: tuple(max(caps_of[w][c][p][k] for w in caps_of) for k in (0, 1)) for p in pins}
+               for c, pins in caps_of[capacitance.WINDOW].items()}
+    chain_list = chains.generate(with_caps(models, largest), n_chains, seed)
     netlists = {c: netlist_path(c, "rc", build, lib) for c in full}
     by_name = {m.name: m for m in models}
     timed, sta_seconds = {}, {}
@@ -137,7 +143,9 @@ def run(cells_: list[str] = CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit
         t0 = time.perf_counter()
         timed[w] = chains.sta([f], chain_list, by_name, header, work / f"sta_{w}")
         sta_seconds[w] = time.perf_counter() - t0
-    expect = {c.index: max(timed["settle"][(c.index, e)].arrival for e in ("rise", "fall")) for c in chain_list}
+    # the longest arrival any window's Liberty gives: each ngspice run's window is made from it
+    expect = {c.index: max(timed[w][(c.index, e)].arrival for w in capacitance.WINDOWS for e in ("rise", "fall"))
+              for c in chain_list}
     spice, spice_wall = _spice_cached(chain_list, header, netlists, build, work, expect, jobs, log)
     errs = {w: chains.errors(chain_list, spice, timed[w]) for w in libs}
     # the chosen window's side loads as linear capacitors of its own values: STA against that tells the

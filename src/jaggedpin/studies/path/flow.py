@@ -58,6 +58,7 @@ TOLERANCE_PCT = bounds.PATH.value   # the specification's bound, every figure ag
 # sizing and the effort predictions take Cin from the same window of arcs.capacitance; the Liberty's
 # pin capacitance (arcs.capacitance.WINDOW, the slew window) is OpenSTA's only.  Measured: with h from
 # the Liberty's slew-window values the fitted effort prediction of the rise path moved +2.6 points.
+# input_cap's transients run to their stop time (a Setting without stop_at_edge), which it needs.
 EFFORT_WINDOW = "settle"
 # where input_cap measures: a moderate slew and load, inside every candidate's shipped index grid
 CIN_SLEW = 50e-12
