@@ -202,9 +202,9 @@ def test_stopped_tran_is_written_whole_and_the_next_runs_to_tstop(inv_netlist, t
         n = _first_held(whole, pts[k].stop) + 1
         assert halted.data.shape[0] == n < whole.data.shape[0]
         assert _first_held(halted, pts[k].stop) == n - 1
-        # the same waveform up to the halt, bit for bit: the time condition's breakpoint merges with the
-        # ramp's end (sim.deck.stop_command); 120 ps and 50 ps are read alike by ngspice's two parsers
-        # (where they are not, that time point moves by an ulp: tests/test_timestep.py)
+        # the same waveform up to the halt, bit for bit here: ngspice makes the time condition a breakpoint
+        # (sim.deck.stop_command), which at other ramp ends moves that time point by an ulp
+        # (tests/test_timestep.py)
         assert np.array_equal(halted.data, whole.data[:n])
     assert res.plots[1]["time"][-1] == pytest.approx(pts[1].tstop, rel=1e-9)
     assert np.array_equal(res.plots[1].data, full.plots[1].data)

@@ -81,9 +81,10 @@ def test_halved_step_moves_nothing(tmp_path):
 # --- the stop at the last crossing ------------------------------------------------------------
 
 CASES = json.loads((Path(__file__).parent / "cases" / "stop_points.json").read_text())
-# every value both runs measure may differ by this much, relative (the stop's `when time` value is a
-# breakpoint of ngspice's, merged with the input ramp's end, which ngspice's own parser puts 1 ulp away;
-# measured on these points, 2026-12-18: 8.1e-12 at most, edge_steps; delays and transitions 4e-13)
+# every value both runs measure may differ by this much, relative (ngspice makes the stop's `when time`
+# value a breakpoint: the time point at the input ramp's end lands an ulp from the full run's, e.g.
+# 3.66666667e-11 s against 3.6666666700000006e-11 s; measured on these points, 2026-12-18: 8.1e-12 at
+# most, edge_steps; delays and transitions 4e-13)
 SAME_REL = 1e-9
 # the stopped runs together accept at most this part of the full runs' time points (measured on these
 # points, 2026-12-18: 3503 of 6654, 0.53; inv_1 0.49, nand2_1 0.54: the settling tails left out)

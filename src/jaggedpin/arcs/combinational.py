@@ -10,7 +10,7 @@ Each transient of the probes and the sweep halts just past the last crossing it 
 `stop when`, sim.deck.Point.stop): the input ramp over and the output past its far slew threshold.
 Its tstop and maximum step stay as for the full run, so the waveform up to the halt is the full
 run's (ngspice's step control does not look ahead; tests/test_timestep.py compares them).  Measured
-on plain inv_1 and nand2_1: 53% of a full run's time points came after the last crossing.
+characterising inv_1, nand2_1, nand4_1, a21oi_1 (rc, plain): 0.55-0.57x the time points, the same tables.
 
 Step control: ngspice's own truncation-error control, tightened (sim.deck OPTIONS: trtol=0.03),
 sets the step where the waveforms move; the maximum step only keeps it from growing past

@@ -103,10 +103,9 @@ STOP_OPS = {"gt": lambda a, b: a > b, "lt": lambda a, b: a < b}
 
 
 def stop_command(pt: Point) -> str:
-    """ngspice's `stop when a when b ...` of a point: several `when`s of one command are ANDed.
-    ngspice makes a `when time` value a breakpoint too; at an input's own breakpoint (a ramp's end)
-    the two merge into the earlier (ngspice keeps one of two closer than its minimum break), which
-    its netlist parser can put 1 ulp from ours (measured: delays moved by up to 1e-13 relative)."""
+    """ngspice's `stop when a when b ...` of a point: several `when`s of one command are ANDed.  ngspice
+    makes a `when time` value a breakpoint too: at an input ramp's end the time point then lands an ulp
+    from the full run's (measured, tests/test_timestep.py: measured values within 1e-11 relative)."""
     for vec, op, _ in pt.stop:
         if op not in STOP_OPS or (vec != "time" and vec not in pt.save):
             raise ValueError(f"{pt.label}: stop condition {vec} {op}: the operator must be one of {sorted(STOP_OPS)} "
@@ -125,7 +124,7 @@ def check_ends(points: list[Point], plots, what: str, log) -> None:
         # an ulp away: 1e-9 relative, far below any step
         if last["time"] >= float(num(pt.tstop)) * (1 - 1e-9):
             continue
-        # a time condition merges with an input's breakpoint (stop_command): within the same 1e-9 it holds
+        # a time condition's point may land an ulp before its value (stop_command): within 1e-9 it holds
         held = pt.stop and all(STOP_OPS[op](last[vec], value) or
                                (vec == "time" and last[vec] >= float(num(value)) * (1 - 1e-9))
                                for vec, op, value in pt.stop)

@@ -196,6 +196,16 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   former setting was 0.8-1.7 ps off, in 0.58x the ngspice time (fa_1; tests/test_timestep.py:
   within 0.2% or 0.3 ps and 1% of a 1/100-edge run). Resistors below 5 ohm are shorted before
   simulation (netlist/reduce.py: fa_1's 246 resistors -> 186, delays within 0.03%).
+- Each probe and sweep transient halts just past the last crossing it measures (ngspice's `stop
+  when`: the input ramp over and the output past its far slew threshold; arcs/combinational.py),
+  its tstop and maximum step as for the full window, so its waveform is the full run's up to the
+  halt: every measured value within 1e-9 relative of a full run to the same tstop (8e-12 measured,
+  tests/test_timestep.py), the Liberty tables of inv_1, nand2_1, nand4_1, a21oi_1 (rc, plain)
+  identical to those of a build without the stop. Those cells accept 0.55-0.57x the time points
+  (the settling tails left out) in 0.67-0.79x the ngspice time, summed over the four per netlist kind
+  in three rounds run beside a build without the stop (`jaggedpin characterize`, 2026-12-18).
+  A halted output is never seen settled: the three-state disable points and the studies' fixed
+  windows still run whole, and the `settle` charge window is measured only there.
 - Tables are 13x13: the shipped 7x7 grid plus midpoints, because OpenSTA's bilinear interpolation
   between the shipped points is up to 6-7% off ngspice (measured, characterize.grids.refine_grid).
 
@@ -449,7 +459,9 @@ against whole-path ngspice on 40 random chains of the eleven cells (check/chains
 The chosen window is the charge between the input's slew thresholds over that swing: 3.4% median
 from the shipped pin capacitances (the window to the output settled: +12.9%), chains mean -1.1%,
 median |error| 2.6%, worst -8.3% (settled: +3.5%, 3.7%, +11.3%; the shipped values in our Liberty:
--3.4%, 3.5%, -11.1%). These chains are drawn with a seed from the eleven cells, left-out models
+-3.4%, 3.5%, -11.1%). The sweep's transients now halt at their last crossing, so the settled window
+is no longer among those measured (`jaggedpin pincap` judges out50, ramp, half and slew; its figures
+above are from the run before). These chains are drawn with a seed from the eleven cells, left-out models
 among them: a score, not a gate (its last run is reports/pincap.md's, before 2026-12-17): with every
 side load a linear capacitor of its own Liberty value OpenSTA is within 1.7% median, 5.2% worst;
 the rest is the load pins' charge, which is no constant capacitance (slow rising outputs meet loads
