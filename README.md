@@ -203,7 +203,7 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   tests/test_timestep.py), the Liberty tables of inv_1, nand2_1, nand4_1, a21oi_1 (rc, plain)
   identical to those of a build without the stop. Those cells accept 0.55-0.57x the time points
   (the settling tails left out) in 0.67-0.79x the ngspice time, summed over the four per netlist kind
-  in three rounds run beside a build without the stop (`jaggedpin characterize`, 2026-12-18).
+  in four rounds run beside a build without the stop (`jaggedpin characterize`, 2026-12-18).
   A halted output is never seen settled: the three-state disable points and the studies' fixed
   windows still run whole, and the `settle` charge window is measured only there.
 - Tables are 13x13: the shipped 7x7 grid plus midpoints, because OpenSTA's bilinear interpolation
