@@ -156,6 +156,10 @@ def cmd_bench(a) -> None:
     if a.library:
         print(benchmark.library_run(a.lib, a.corner, a.library, a.jobs, Path(a.build), note=a.note))
         return
+    if a.before:
+        before, after = a.before
+        print(benchmark.before_after(Path(before), Path(after), a.lib, a.corner, ["rc", "plain"], a.note))
+        return
     if not a.cells:
         raise SystemExit("jaggedpin bench: name the cells to time, or --library")
     print(benchmark.run(_short(a.cells, a.lib), a.lib, a.corner, a.netlist, a.jobs))
@@ -365,7 +369,11 @@ def main(argv=None) -> int:
     p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--library", nargs="+", choices=["rc", "plain", "c"],
                    help="instead: the section of a whole-library run already made (these netlist kinds)")
-    p.add_argument("--note", default="", help="with --library: what else ran on the machine meanwhile")
+    p.add_argument("--note", default="", help="with --library: what else ran on the machine meanwhile; with "
+                   "--before: the two runs' commits and how they ran")
+    p.add_argument("--before", nargs=2, metavar=("BEFORE_BUILD", "AFTER_BUILD"),
+                   help="instead: bench.md's section of two build folders of the same cells (transients and ngspice "
+                        "seconds per cell, before and after a change)")
     p.set_defaults(func=cmd_bench)
     p = sub.add_parser("netlists", help="reports/netlists.md: the three netlist kinds side by side")
     p.add_argument("cells", nargs="+")

@@ -28,11 +28,26 @@ LIBRARY_GOALS = {"cell_s": 600.0, "library_h": 2.0}
 LIBRARY_HEADING = "## The whole library"
 
 
-def _sections(path: Path) -> tuple[str, str]:
-    """bench.md split at the library section: (the default cells' part, the library section or "")."""
+BEFORE_AFTER_HEADING = "## Transients before and after"
+
+
+def _sections(path: Path) -> tuple[str, dict[str, str]]:
+    """bench.md split at its `## ` headings: (the default cells' part, {heading line: its section})."""
     text = path.read_text() if path.is_file() else ""
-    head, sep, tail = text.partition(LIBRARY_HEADING)
-    return head.rstrip() + "\n", (sep + tail) if sep else ""
+    parts = text.split("\n## ")
+    head, rest = parts[0], parts[1:]
+    return head.rstrip() + "\n", {"## " + p.split("\n", 1)[0]: "## " + p.rstrip() + "\n" for p in rest}
+
+
+def _write(path: Path, head: str | None, heading: str | None = None, section: str = "") -> None:
+    """bench.md with its head (None: as it is) and one section (by the start of its heading) replaced
+    or added; the other sections stay, in their order."""
+    old_head, sections = _sections(path)
+    if heading is not None:
+        key = next((k for k in sections if k.startswith(heading)), heading)
+        sections[key] = section.rstrip() + "\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([head if head is not None else old_head, *sections.values()]))
 
 
 def library_stats(lib: str, corner: str, kinds: list[str], build: Path) -> pd.DataFrame:
@@ -81,10 +96,8 @@ def library_run(lib: str, corner: str, kinds: list[str], jobs: int, build: Path 
                                      "transients_per_s", "peak_rss_mb_python"]], "{:.1f}"), "",
              f"Transients in all: {int(st.transients.sum())}; cell wall time summed {st.wall_seconds.sum() / 3600:.1f} h, "
              f"of which ngspice {st.ngspice_seconds.sum() / 3600:.1f} h.", ""]
-    reports.mkdir(parents=True, exist_ok=True)
     path = reports / "bench.md"
-    head, _ = _sections(path)
-    path.write_text(head + "\n" + "\n".join(lines))
+    _write(path, None, LIBRARY_HEADING, "\n".join(lines))
     return path
 
 
@@ -118,8 +131,51 @@ def run(cells: list[str], lib: str, corner: str, kind: str = "rc", jobs: int = 2
                           "overhead_pct", "peak_rss_mb_python", "peak_rss_mb_ngspice"]]), "",
              f"Transients in all: {int(st.transients.sum())}; sum of per-cell wall times "
              f"{st.wall_seconds.sum():.0f} s, of which ngspice {st.ngspice_seconds.sum():.0f} s.", ""]
-    reports.mkdir(parents=True, exist_ok=True)
     path = reports / "bench.md"
-    _, library = _sections(path)      # the library section, if any, stays
-    path.write_text("\n".join(lines) + ("\n" + library if library else ""))
+    _write(path, "\n".join(lines))     # the other sections, if any, stay
+    return path
+
+
+def run_stats(build: Path, lib: str, corner: str, kinds: list[str]) -> pd.DataFrame:
+    """Every <cell>.stats.json of a build folder at one (library, corner), per netlist kind."""
+    rows = []
+    for kind in kinds:
+        for f in sorted(paths.out_dir(build, lib, corner, kind).glob("*.stats.json")):
+            st = json.loads(f.read_text())
+            rows.append({"cell": st["cell"].split("__")[-1], "netlist": kind, "transients": st["transients"],
+                         "ngspice_seconds": st["ngspice_seconds"], "time_points": st.get("time_points")})
+    return pd.DataFrame(rows, columns=["cell", "netlist", "transients", "ngspice_seconds", "time_points"])
+
+
+def before_after(before: Path, after: Path, lib: str, corner: str, kinds: list[str], note: str,
+                 reports: Path = Path("reports")) -> Path:
+    """bench.md's section on two build folders of the same cells (a run before a change and one after,
+    named in `note` with their commits and how they ran): transients and ngspice seconds per (cell,
+    netlist), their medians and totals, and the ten largest after; only (cell, netlist) both ran."""
+    b, a = run_stats(Path(before), lib, corner, kinds), run_stats(Path(after), lib, corner, kinds)
+    if b.empty or a.empty:
+        empty = before if b.empty else after
+        raise MissingInput(f"missing {paths.out_dir(Path(empty), lib, corner, kinds[0])}/<cell>.stats.json: "
+                           f"no cell characterised in {empty}")
+    df = b.merge(a, on=["cell", "netlist"], suffixes=("_before", "_after"))
+    if df.empty:
+        raise MissingInput(f"{before} and {after}: no (cell, netlist) characterised in both")
+    df["transients_ratio"] = df.transients_after / df.transients_before
+    df["ngspice_ratio"] = df.ngspice_seconds_after / df.ngspice_seconds_before
+    summary = []
+    for what in ("transients", "ngspice_seconds"):
+        bb, aa = df[f"{what}_before"], df[f"{what}_after"]
+        summary.append((what.replace("_", " "), f"{bb.median():.1f}", f"{aa.median():.1f}", f"{bb.sum():.0f}",
+                        f"{aa.sum():.0f}", f"{aa.sum() / bb.sum():.2f}"))
+    cols = ["cell", "netlist", "transients_before", "transients_after", "transients_ratio", "ngspice_seconds_before",
+            "ngspice_seconds_after", "ngspice_ratio"]
+    lines = [f"{BEFORE_AFTER_HEADING}: {lib} {corner}, {' and '.join(kinds)}", "", note, "",
+             md_table(pd.DataFrame(summary, columns=["per (cell, netlist)", "median before", "median after",
+                                                     "total before", "total after", "after / before"])), "",
+             "The ten largest after (transients):", "",
+             md_table(df.sort_values("transients_after", ascending=False).head(10)[cols], "{:.2f}"), "",
+             "Every (cell, netlist):", "",
+             md_table(df.sort_values(["netlist", "cell"])[cols], "{:.2f}"), ""]
+    path = Path(reports) / "bench.md"
+    _write(path, None, BEFORE_AFTER_HEADING, "\n".join(lines))
     return path
