@@ -224,7 +224,7 @@ def state_spread_pct(rows: pd.DataFrame) -> float:
 
 
 def _grid_values(df: pd.DataFrame, quantity: str, slews, loads, what: str) -> list[list[float]]:
-    worst = df[df.i_slew >= 0].groupby(["i_slew", "i_load"])[quantity].max()
+    worst = df.groupby(["i_slew", "i_load"])[quantity].max()
     values = np.full((len(slews), len(loads)), np.nan)
     for (i, j), v in worst.items():
         values[int(i), int(j)] = v
