@@ -206,8 +206,29 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   in four rounds run beside a build without the stop (`jaggedpin characterize`, 2026-12-18).
   A halted output is never seen settled: the three-state disable points and the studies' fixed
   windows still run whole, and the `settle` charge window is measured only there.
-- Tables are 13x13: the shipped 7x7 grid plus midpoints, because OpenSTA's bilinear interpolation
-  between the shipped points is up to 6-7% off ngspice (measured, characterize.grids.refine_grid).
+- **Each table's index is refined where interpolation needs it** (characterize/refine.py; issue 51).
+  OpenSTA's bilinear interpolation between the shipped 7x7 points is up to 6-7% off ngspice where
+  delay curves in slew and load, and nearly exact where it does not; so every grid (one per output
+  edge of each pin pair and timing type: cell_rise and rise_transition share one, cell_fall and
+  fall_transition another; a flop's clock-to-output group one for both edges) starts from the
+  corner's own shipped index, whose points are kept (the comparison with the kit's tables stays point
+  for point at every corner), and grows in rounds: each cell of the grid (a slew interval x a load
+  interval) not probed yet is run at its one-third point on the log scale of both axes (never a grid
+  point, never a midpoint the gate judges) and ngspice there is set beside the bilinear value of the
+  current tables (the default group's worst state and, where the states spread over 5%, each state's
+  own); where a probe misses by more than **0.7 of the off-grid bound (3.5%)**, the cell's geometric
+  midpoint joins the axis (or both) whose second differences put the error there, its new points run,
+  and the next round probes the cell's parts. **Caps: 5 rounds of probes, 17 values per axis** (the
+  shipped 7 and ten more). A grid that stops at a cap with probes still missing says so
+  (<cell>.stats.json `refinement`; a left-out row's note: `index 17x17 at the cap`). The settings were
+  chosen on the six cells left out at tt for the off-grid gate alone (rc and plain, 2026-12-18): 0.5 or
+  0.8 with 13 points and 4 rounds passed 3 of their 12 models, 0.7 with 17 and 5 passed 10, for 1.27x
+  the former fixed 13x13 grid's transients. Flat surfaces keep the shipped 7x7 (buf_*, and2_*, the
+  rises of nand4_1 and a2111oi_0); delays through zero in the last slew interval reach the cap.
+  Liberty: each table writes its own index_1/index_2 and names a template of its own shape (Yosys's
+  abc refuses a table whose index is not as long as its template's; tests/test_index_per_table.py:
+  OpenSTA and Yosys read it with no warning, OpenSTA's lookup is ours within its printed digit and
+  single precision, one corner or two with different indices).
 
 ## Results (tt_025C_1v80)
 
@@ -232,10 +253,12 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   with the CDL's port order (readspice); the plain netlist is the CDL, converted. hdll has no
   a2111oi (nor o2111ai): a211oi_1, the same AOI stack with one series PMOS fewer, stands in, and
   hd's own a211oi_1 is run too so the stand-in's effect is kept apart from the library's.
-- **One grid per cell at every corner**: our tables use the tt shipped grid plus midpoints at ss
-  and ff too, so OpenSTA reads the corners together (`define_corners`, `read_liberty -corner`).
-  The kit's ss/ff grids differ (ss slews reach 3 ns), so each corner's own shipped points are run
-  as well, for the comparison only (characterize.grids.liberty_grids): no interpolation in any error.
+- **Each corner on its own grid**: our tables at ss and ff start from that corner's shipped index
+  (the kit's ss/ff grids differ from tt's: ss slews reach 3 ns) and are refined as at tt, so every
+  error against the kit is on the shipped points, with no interpolation. OpenSTA reads the corners
+  together all the same (`define_corners`, `read_liberty -corner`: tests/test_index_per_table.py,
+  tests/test_release.py); before issue 51 every corner used tt's grid plus midpoints and ran each
+  corner's shipped points a second time for the comparison.
 - **State-dependent groups** where the kit has them: hdll's Liberty gives each side state its own
   timing group (`when`), hd's does not; ours follows each library, and the comparison pairs
   groups by `when` (by logic, not text).
@@ -342,7 +365,7 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
   shifters have loops and walk out combinational. Other families are refused by name
   (BUILT_FAMILIES), each a GAPS.md row.
 - **Clock-to-output** (arcs/clock_to_output.py): `timing_type : rising_edge`, non_unate, CLK -> Q
-  (and Q_N), on the combinational grid (13x13). Per point: a preload edge stores the level the
+  (and Q_N), on a grid refined as the combinational ones (one index for both output edges). Per point: a preload edge stores the level the
   output must leave, the data change after the clock falls and are settled D_BEFORE = 2 ns before
   the measured edge; delay from the clock's 2nd crossing (wave.measure.crossing n=2). D_BEFORE far
   exceeds what the master needs: over dfxtp_1 rc's whole grid, 4 ns moves delays by at most 0.04%
