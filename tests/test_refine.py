@@ -263,3 +263,44 @@ def test_the_cap_reached_shows_in_the_left_out_row():
                     "offgrid/A->Y/negative_unate/cell_fall 6.1% (0.14 ps, index 12x11) > 5%"]
     assert [(m.gate, m.value, m.note) for m in gaps._misses(rows[0], "a test")] == [
         ("offgrid/A->Y/negative_unate/cell_fall", 8.2, "0.14 ps, index 17x17 at the cap")]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_limits_are_the_largest_grid_end(order):
+    """max_transition of a related pin and max_capacitance of an output: the largest end over its
+    grids (unequal ends, either order)."""
+    from jaggedpin.arcs.combinational import limits
+    from jaggedpin.model import Cell, Pin
+    grids = [Grid([1e-11, 1.5e-9], [1e-15, 8e-14]), Grid([1e-11, 3e-9], [1e-15, 2e-13])]
+    cell = Cell("x", pins={"A": Pin("A", "input"), "Y": Pin("Y", "output")})
+    limits(cell, {("Y", "A", "combinational", e): grids[k] for e, k in zip((True, False), order)})
+    assert cell.pins["A"].max_transition == 3e-9 and cell.pins["Y"].max_capacitance == 2e-13
+
+
+def test_playback_rows_name_the_index_and_the_cap(tmp_path):
+    """check.playback.index_notes: each playback row's table index as rows x columns, "at the cap" where
+    the cell's stats say that grid stopped at a cap (an edge of its own, or both edges); another arc's
+    table and a table under no cap show the index alone."""
+    import json
+
+    from jaggedpin import kit
+    from jaggedpin.liberty.write import write_library
+    from jaggedpin.model import Cell, Pin, Table, TimingGroup
+    tab = lambda n1, n2: Table("delay", list(np.geomspace(1e-11, 1.5e-9, n1)), list(np.geomspace(5e-16, 8e-14, n2)),  # noqa: E731
+                               np.ones((n1, n2)).tolist())
+    tg = TimingGroup("A", "negative_unate", tables={"cell_rise": tab(7, 7), "rise_transition": tab(7, 7),
+                                                     "cell_fall": tab(17, 17), "fall_transition": tab(17, 17)})
+    tb = TimingGroup("B", "negative_unate", tables={"cell_rise": tab(9, 8), "cell_fall": tab(7, 7)})
+    cell = Cell("c", 1.0, pins={"A": Pin("A", "input"), "B": Pin("B", "input"), "Y": Pin("Y", "output", timing=[tg, tb])})
+    lib = write_library([cell], kit.header(), tmp_path / "c.lib")
+    stats = tmp_path / "c.stats.json"
+    stats.write_text(json.dumps({"refinement": [
+        {"pin": "Y", "related_pin": "A", "edge": "fall", "capped": True},
+        {"pin": "Y", "related_pin": "A", "edge": "rise", "capped": False},
+        {"pin": "Y", "related_pin": "B", "edge": "both", "capped": True}]}))
+    rows = pd.DataFrame([{"pin": "Y", "related_pin": rp, "table": t} for rp, t in
+                         (("A", "cell_fall"), ("A", "fall_transition"), ("A", "cell_rise"), ("B", "cell_rise"),
+                          ("B", "cell_fall"), ("B", "setup_rising"))])
+    assert playback.index_notes(lib, "c", stats, rows) == [
+        "17x17 at the cap", "17x17 at the cap", "7x7", "9x8 at the cap", "7x7 at the cap", ""]
+    assert playback.index_notes(lib, "c", tmp_path / "none.json", rows)[0] == "17x17"
