@@ -157,8 +157,8 @@ def test_side_state_spread_across_when_groups():
 
 
 def test_pin_ranking_on_refined_grids():
-    """Default groups and their `when` groups on refined indices (cell_rise 9 x 7, cell_fall 7 x 8: each
-    table its own) at ss: the ranking reads the default groups at the shipped points.  Ours = shipped x
+    """Default groups and their `when` groups on refined indices, each related pin's its own (cell_rise of
+    A1 10 x 7, of A2 9 x 7, of B1 the shipped 7 x 7; cell_fall 7 x 8) at ss: the ranking reads the default groups at the shipped points.  Ours = shipped x
     (1.1 for A1, 1.0 A2, 0.9 B1) at every shipped point: at each representative point our order is the
     kit's values so scaled, the shipped column the kit's own, and B1 (x0.9) is never slower than A1
     (x1.1) in ours (hand-built model, the kit's ss tables as reference)."""
@@ -174,14 +174,17 @@ def test_pin_ranking_on_refined_grids():
     timing = []
     for g in ship.pins["Y"].timing:
         k = scale[g.related_pin]
-        tabs = {n: refined(t, k, (4, 5) if "rise" in n else (), () if "rise" in n else (5,)) for n, t in g.tables.items()}
+        # each related pin's tables refined differently (B1's in other intervals than A1's and A2's)
+        ext = {"A1": ((0, 2, 5), (5,)), "A2": ((4, 5), (5,)), "B1": ((), (1,))}[g.related_pin]
+        tabs = {n: refined(t, k, ext[0] if "rise" in n else (), () if "rise" in n else ext[1]) for n, t in g.tables.items()}
         timing.append(TimingGroup(g.related_pin, g.timing_sense, tables=tabs))
         # a state group as combinational.build writes it: the same indices, its own (larger) values
         timing.append(TimingGroup(g.related_pin, g.timing_sense, when="A1&!A2",
                                   tables={n: _scaled(t, 5.0) for n, t in tabs.items()}))
     model = Cell(cell, pins={"Y": Pin("Y", "output", timing=timing)})
-    assert np.array(model.pins["Y"].timing[0].tables["cell_rise"].values).shape == (9, 7)
-    assert np.array(model.pins["Y"].timing[0].tables["cell_fall"].values).shape == (7, 8)
+    shapes = {(g.related_pin, n): np.array(t.values).shape for g in timing if not g.when for n, t in g.tables.items()}
+    assert shapes[("A1", "cell_rise")] == (10, 7) and shapes[("A1", "cell_fall")] == (7, 8)
+    assert shapes[("A2", "cell_rise")] == (9, 7) and shapes[("B1", "cell_rise")] == (7, 7)
     rank = accuracy.pin_ranking({cell: model}, HD, SS)
     assert len(rank) == 2 * len(accuracy.REPRESENTATIVE)
     # at each representative shipped point: the kit's order, and ours = the kit's values scaled

@@ -230,25 +230,28 @@ def pin_ranking(models: dict[str, Cell], lib: str, corner: str) -> pd.DataFrame:
             if len(related) < 2:
                 continue
             for table in ("cell_rise", "cell_fall"):
-                ours = {r: delay_table(m, out, r, table) for r in related}
+                ours_t = {r: compare.worst_table(m, out, r, table) for r in related}
                 theirs = {r: delay_table(ship, out, r, table) for r in related}
-                if any(v is None for v in list(ours.values()) + list(theirs.values())):
+                if any(v is None for v in list(ours_t.values()) + list(theirs.values())):
                     continue
-                # the representative points are shipped grid points; find them on our (finer) grid
-                ours_tab = next(t for t in m.pins[out].timing if table in t.tables).tables[table]
+                # the representative points are shipped grid points; each related pin's table has its own
+                # (refined) index holding them
                 ship_tab = next(t for t in ship.pins[out].timing if table in t.tables).tables[table]
                 s_slews, s_loads = ship_tab.index_1, ship_tab.index_2
-                oi = compare.positions(s_slews, ours_tab.index_1, f"{cell} {table}")
-                oj = compare.positions(s_loads, ours_tab.index_2, f"{cell} {table}")
+                ours = {}
+                for r, t in ours_t.items():
+                    oi = compare.positions(s_slews, t.index_1, f"{cell} {r}->{out} {table}")
+                    oj = compare.positions(s_loads, t.index_2, f"{cell} {r}->{out} {table}")
+                    ours[r] = np.array(t.values)[np.ix_(oi, oj)]
                 for i, j in REPRESENTATIVE:
                     if i >= len(s_slews) or j >= len(s_loads):
                         continue
-                    o = sorted(related, key=lambda r: ours[r][oi[i], oj[j]])
+                    o = sorted(related, key=lambda r: ours[r][i, j])
                     s = sorted(related, key=lambda r: theirs[r][i, j])
                     rows.append({"cell": cell, "pin": out, "table": table, "slew_ps": s_slews[i] * 1e12,
                                  "load_fF": s_loads[j] * 1e15, "ours": " < ".join(o), "shipped": " < ".join(s),
                                  "same_order": o == s,
-                                 "ours_ps": " ".join(f"{r}={ours[r][oi[i], oj[j]] * 1e12:.1f}" for r in o),
+                                 "ours_ps": " ".join(f"{r}={ours[r][i, j] * 1e12:.1f}" for r in o),
                                  "shipped_ps": " ".join(f"{r}={theirs[r][i, j] * 1e12:.1f}" for r in s)})
     return pd.DataFrame(rows, columns=["cell", "pin", "table", "slew_ps", "load_fF", "ours", "shipped", "same_order",
                                        "ours_ps", "shipped_ps"])
