@@ -203,3 +203,19 @@ def test_pin_ranking_on_refined_grids():
         TimingGroup("A1", "negative_unate", tables={"cell_rise": Table("delay", [1e-11], [1e-15], [[1.0]])})])})
     with pytest.raises(compare.CompareError, match="a21oi_1 A1->Y cell_rise"):
         accuracy.delay_table(bad, "Y", "A1", "cell_rise")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_rise_over_fall_on_the_points_both_tables_hold(swap):
+    """cell_rise on a 3 x 2 index and cell_fall on another 3 x 3 (each refined on its own) share the
+    points (10, 100) x (1, 4): the ratio is taken there only, its middle at the common grid's middle,
+    its least and greatest the smallest and largest of the four ratios (values chosen so they differ;
+    the tables given either way round in the group)."""
+    rise = Table("delay", [10e-12, 30e-12, 100e-12], [1e-15, 4e-15], [[2, 4], [9, 9], [6, 12]])
+    fall = Table("delay", [10e-12, 100e-12, 300e-12], [1e-15, 2e-15, 4e-15], [[1, 7, 1], [3, 7, 2], [9, 9, 9]])
+    tables = {"cell_fall": fall, "cell_rise": rise} if swap else {"cell_rise": rise, "cell_fall": fall}
+    m = Cell("c", pins={"Y": Pin("Y", "output", timing=[TimingGroup("A", "negative_unate", tables=tables)])})
+    r = accuracy.rise_fall_ratio({"c": m}).iloc[0]
+    # common points: rise rows 0, 2 / cols 0, 1 -> [[2, 4], [6, 12]]; fall rows 0, 1 / cols 0, 2 -> [[1, 1], [3, 2]]
+    assert r.rise_over_fall_mid == pytest.approx(6.0)      # middle of a 2 x 2 grid: index (1, 1): 12 / 2
+    assert r.min_over_grid == pytest.approx(2.0) and r.max_over_grid == pytest.approx(6.0)

@@ -14,7 +14,7 @@ import pandas as pd
 
 from .. import kit, paths
 from ..check import compare
-from ..model import Cell, load
+from ..model import Cell, Table, load
 from ..paths import out_dir, report_dir
 from . import bounds, gaps
 from .format import atomic_csv, md_table, run_date, short
@@ -257,15 +257,27 @@ def pin_ranking(models: dict[str, Cell], lib: str, corner: str) -> pd.DataFrame:
                                        "ours_ps", "shipped_ps"])
 
 
+def common_points(a: Table, b: Table) -> tuple[np.ndarray, np.ndarray]:
+    """Two tables' values on the index points both hold (each index refined on its own, both holding
+    the shipped grid): (a's, b's), rows index_1 and columns index_2 in increasing order."""
+    def pick(x, y):
+        return [i for i, v in enumerate(x) if np.isclose(y, v, rtol=1e-9, atol=0).any()]
+    ia, ib = pick(a.index_1, b.index_1), pick(b.index_1, a.index_1)
+    ja, jb = pick(a.index_2, b.index_2), pick(b.index_2, a.index_2)
+    return np.array(a.values)[np.ix_(ia, ja)], np.array(b.values)[np.ix_(ib, jb)]
+
+
 def rise_fall_ratio(models: dict[str, Cell]) -> pd.DataFrame:
-    """Per cell and related pin: cell_rise / cell_fall at the mid grid point, and its range over the grid."""
+    """Per cell and related pin: cell_rise / cell_fall at the mid point of the points both tables hold
+    (the shipped grid's middle), and its range over those points."""
     rows = []
     for cell, m in models.items():
         for out, pin in m.pins.items():
             if pin.direction != "output":
                 continue
             for r in sorted({t.related_pin for t in pin.timing}):
-                rise, fall = delay_table(m, out, r, "cell_rise"), delay_table(m, out, r, "cell_fall")
+                rise, fall = common_points(compare.worst_table(m, out, r, "cell_rise"),
+                                           compare.worst_table(m, out, r, "cell_fall"))
                 ratio = rise / fall
                 i, j = rise.shape[0] // 2, rise.shape[1] // 2
                 rows.append({"cell": cell, "pin": out, "related_pin": r, "rise_over_fall_mid": ratio[i, j],
