@@ -60,7 +60,8 @@ def segment(axis, x: float) -> int:
 
 
 def bilinear(slews, loads, values, x: float, y: float) -> float:
-    """Bilinear interpolation of a table at (x, y), inside its index range."""
+    """Bilinear interpolation of a table at (x, y), inside its index range (written apart from
+    check.playback.interpolate, the gate's own lookup: the check shares no code with what it checks)."""
     a1, a2, v = np.asarray(slews, float), np.asarray(loads, float), np.asarray(values, float)
     i, j = segment(a1, x), segment(a2, y)
     u = (x - a1[i]) / (a1[i + 1] - a1[i])
