@@ -102,12 +102,17 @@ def test_levels_refuse_non_monotone_and_one_sided():
         lv.check_monotone("case")
 
 
-def _grid_specs(header, boundary):
-    """A synthetic cell's searches: one group and edge on the refined 8x8 grid; boundary(cs, ds) in s."""
-    axis = constraint.refine([10e-12, 500e-12, 1500e-12])
-    grid = [10e-12, 500e-12, 1500e-12]
-    return [constraint.ConstraintSpec(0, 0, "setup_rising", "D", "CLK", "Q", True, 1, 1, i, j, cs, ds, 1e-15,
-                                      max(constraint._depth(cs, grid), constraint._depth(ds, grid)), axis[0])
+SHIPPED = [10e-12, 500e-12, 1500e-12]     # the hd tt shipped constraint axis (both axes)
+
+
+def _ctx():
+    header = kit.header(LIB, CORNER)
+    return type("Ctx", (), {"header": header, "cell": CELL, "netlist_kind": "rc", "log": lambda self, *a: None})()
+
+
+def _shipped_specs(axis=SHIPPED):
+    """A synthetic table's searches on the shipped grid (one group, one data edge), as Constraint.plan makes them."""
+    return [constraint.ConstraintSpec(0, 0, "setup_rising", "D", "CLK", "Q", True, 1, 1, i, j, cs, ds, 1e-15, 0, axis[0])
             for i, cs in enumerate(axis) for j, ds in enumerate(axis)]
 
 
@@ -124,29 +129,278 @@ def _fake_runs(boundary, log):
     return runs
 
 
+def _bilinear(cs, ds):
+    """A surface bilinear interpolation reproduces exactly: a table's probes all pass on it."""
+    return 50e-12 + 0.05 * cs + 0.08 * ds + 2e7 * cs * ds
+
+
+def _curved(cs, ds):
+    """A surface curved along the clock's slew (sqrt: steep at small slews, as the corners' first interval)."""
+    return 50e-12 + 100e-12 * np.sqrt(cs / 1e-9) + 0.08 * ds
+
+
+def _step(cs, ds):
+    """A surface with a 30 ps step along the clock's slew at 23 ps: no axis of dyadic log midpoints holds it,
+    so the interval around it misses at every refinement (the cap)."""
+    return _bilinear(cs, ds) + (30e-12 if cs > 23e-12 else 0.0)
+
+
 @pytest.mark.parametrize("kink", [0.0, 120e-12, -300e-12], ids=["smooth", "guess-misses-low", "guess-misses-high"])
-def test_search_finds_every_point_and_keeps_its_run(kink):
-    """search() on a synthetic boundary (bilinear, plus at one depth-3 point a step of `kink` that its
-    guess cannot see): every point's bracket holds the boundary within RESOLUTION, its passing end on
-    the passing side, and the run there is the one kept (`measured`, what `known` hands the sweep);
-    a guess that misses is widened, never more than WIDEN_ROUNDS + 1 times."""
-    header = kit.header(LIB, CORNER)
-    odd = (4, 3)        # (500 ps, 307 ps): a depth-3 point
-    bilinear = lambda cs, ds: 50e-12 + 0.05 * cs + 0.08 * ds   # noqa: E731
-    specs = _grid_specs(header, None)
-    axis = constraint.refine([10e-12, 500e-12, 1500e-12])
-    boundary = lambda cs, ds: bilinear(cs, ds) + (kink if (cs, ds) == (axis[odd[0]], axis[odd[1]]) else 0.0)  # noqa: E731
-    log = []
-    ctx = type("Ctx", (), {"header": header, "cell": CELL, "netlist_kind": "rc", "log": lambda self, *a: None})()
-    constraint.search(ctx, specs, _fake_runs(boundary, log))
+def test_refine_finds_every_point_and_keeps_its_run(kink):
+    """refine_tables on a surface curved along the clock's slew (plus, at the point the first round inserts
+    at (71 ps, 500 ps), a step of `kink` its guess cannot see): every point's bracket holds the boundary
+    within RESOLUTION, its passing end on the passing side, and the run there is the one kept
+    (`measured`, what `known` hands the sweep); a guess that misses is widened, never more than
+    WIDEN_ROUNDS + 1 times a round; the shipped points stay on each axis, searched over their whole span."""
+    odd = (float(np.sqrt(10e-12 * 500e-12)), 500e-12)
+    boundary = lambda cs, ds: _curved(cs, ds) + (kink if np.isclose(cs, odd[0], rtol=1e-9, atol=0) and ds == odd[1] else 0.0)  # noqa: E731
+    specs, log = _shipped_specs(), []
+    grids = constraint.refine_tables(_ctx(), specs, _fake_runs(boundary, log))
+    g = grids[(0, 0)]
+    assert any(np.isclose(x, odd[0], rtol=1e-9, atol=0) for x in g.axes[0]) and len(g.axes[0]) > 3
+    assert all(x in g.axes[0] and x in g.axes[1] for x in SHIPPED)
+    assert len(specs) == len(g.axes[0]) * len(g.axes[1])
     for s in specs:
         p, q = s.found[constraint.PUSH_OUT_PCT]
         b = boundary(s.slew, s.data_slew)
-        assert q < b <= p and p - q <= constraint.RESOLUTION, (s.i_slew, s.i_load, p, q, b)
+        assert q < b <= p and p - q <= constraint.RESOLUTION, (s.slew, s.data_slew, p, q, b)
         assert p in s.measured and np.isfinite(s.measured[p]["delay"])
+        assert (s.depth == 0) == (s.slew in SHIPPED and s.data_slew in SHIPPED)
+        assert (g.axes[0][s.i_slew], g.axes[1][s.i_load]) == (s.slew, s.data_slew)
     wider = [n for n, _ in log if "wider" in n]
-    assert len({n for n in wider}) <= 2 * (constraint.WIDEN_ROUNDS + 1)
+    for r in range(1, constraint.REFINE_ROUNDS + 1):
+        assert len({n for n in wider if n.startswith(f"constraint_guess{r}_")}) <= constraint.WIDEN_ROUNDS + 1
     assert (not wider) == (kink == 0.0), log
+
+
+def test_refine_keeps_the_shipped_grid_where_interpolation_holds():
+    """On a surface bilinear interpolation reproduces, the first round's 12 probes (2 intervals x 3 values,
+    each axis) pass: the table stays on the shipped 3 x 3 grid, 9 searches, no point inserted."""
+    specs, log = _shipped_specs(), []
+    grids = constraint.refine_tables(_ctx(), specs, _fake_runs(_bilinear, log))
+    g = grids[(0, 0)]
+    assert g.axes == (SHIPPED, SHIPPED) and len(specs) == 9
+    assert len(g.probes) == 12 and all(p.outcome == "pass" for p in g.probes)
+    assert not [n for n, _ in log if n.startswith("constraint_guess")]
+
+
+def _probed_grid(axis: int, interval: int, delta: float):
+    """A table on the shipped grid holding _bilinear exactly, its first round of probes run against a cell
+    whose boundary is the table's value plus `delta` at one probe (the given axis, interval, at the middle
+    value of the other axis) and the table's value elsewhere; the round judged (Grid.split)."""
+    base = _shipped_specs()[0]
+    g = constraint.Grid(base, (list(SHIPPED), list(SHIPPED)), {(x, y): _bilinear(x, y) for x in SHIPPED for y in SHIPPED})
+    probes = g.open_probes(1)
+    target = next(p for p in probes if p.axis == axis and p.lo == SHIPPED[interval] and p.at == SHIPPED[1])
+
+    def boundary(cs, ds):
+        hit = np.allclose((cs, ds), target.point, rtol=1e-12, atol=0)
+        return _bilinear(cs, ds) + (delta if hit else 0.0)
+    constraint.run_probes(_ctx(), [(g, p) for p in probes], _fake_runs(boundary, []), {}, "probe")
+    g.probes.extend(probes)
+    return g, target, g.split(1, True)
+
+
+THR_PS = constraint.PROBE_THRESHOLD * 1e12
+
+
+@pytest.mark.parametrize("axis", [0, 1], ids=["clock-axis", "data-axis"])
+@pytest.mark.parametrize("interval", [0, 1], ids=["first-interval", "last-interval"])
+@pytest.mark.parametrize("delta_ps,inserted", [
+    pytest.param(THR_PS - EPS, False, id="probe-boundary-above-by-1.9ps-passes"),
+    pytest.param(THR_PS + EPS, True, id="probe-boundary-above-by-2.1ps-inserts"),
+    pytest.param(-THR_PS + EPS, False, id="probe-boundary-below-by-1.9ps-passes"),
+    pytest.param(-THR_PS - EPS, True, id="probe-boundary-below-by-2.1ps-inserts"),
+])
+def test_probe_decision(axis, interval, delta_ps, inserted):
+    """A probe whose ngspice boundary lies within PROBE_THRESHOLD (2 ps) of the table's interpolation
+    passes; just past it, on either side, its interval's geometric midpoint joins that axis (and only
+    that one): on each axis, in the first and the last interval.  The other probes all pass."""
+    g, target, new = _probed_grid(axis, interval, delta_ps * 1e-12)
+    lo, hi = SHIPPED[interval], SHIPPED[interval + 1]
+    assert target.passes == (not inserted) and target.outcome == ("inserted" if inserted else "pass")
+    assert new[axis] == ([pytest.approx(np.sqrt(lo * hi), rel=1e-12)] if inserted else [])
+    assert new[1 - axis] == [] and len(g.axes[1 - axis]) == 3
+    assert all(p.outcome == "pass" for p in g.probes if p is not target)
+    # the probe's runs: the table's value minus and plus the threshold, the failing side first
+    assert (target.push[0] > constraint.PUSH_OUT_PCT) == (delta_ps > -THR_PS)
+    assert (target.push[1] <= constraint.PUSH_OUT_PCT) == (delta_ps <= THR_PS)
+
+
+@pytest.mark.parametrize("where", [0, 1, 2, 3], ids=["first-value", "second-value", "middle-value", "last-value"])
+def test_probe_round_in_two_stages(where):
+    """probe_round on a table whose clock axis has 5 values: each data-axis interval is probed first at the
+    first, middle and last clock value, the others only where those pass.  A miss at a first-stage value
+    leaves the interval's other probes unrun (recorded as skipped, never probed later); a miss at a
+    second-stage value still splits its interval."""
+    xs = [10e-12, 71e-12, 188e-12, 500e-12, 1500e-12]
+    at = [xs[0], xs[1], xs[2], xs[4]][where]
+    g = constraint.Grid(_shipped_specs()[0], (list(xs), list(SHIPPED)),
+                        {(x, y): _bilinear(x, y) for x in xs for y in SHIPPED})
+    target = (at, constraint.third(SHIPPED[0], SHIPPED[1]))
+
+    def boundary(cs, ds):
+        return _bilinear(cs, ds) + (5e-12 if np.allclose((cs, ds), target, rtol=1e-12, atol=0) else 0.0)
+    log = []
+    ran, skipped = constraint.probe_round(_ctx(), [g], 1, _fake_runs(boundary, log), {})
+    data_axis = [p for _, p in ran if p.axis == 1 and p.lo == SHIPPED[0]]
+    first_stage = where != 1
+    assert len(data_axis) == (3 if first_stage else 5) and skipped == (2 if first_stage else 0)
+    assert {p.at for p in data_axis if not p.passes} == {at}
+    assert len(g.skipped) == skipped and all(k[0] == 1 and k[1] == SHIPPED[0] for k in g.skipped)
+    assert not [p for p in g.open_probes(2) if p.axis == 1 and p.lo == SHIPPED[0]]
+    assert g.split(1, True)[1] == [pytest.approx(np.sqrt(SHIPPED[0] * SHIPPED[1]), rel=1e-12)]
+    assert [n for n, _ in log if "reference" not in n] == ["constraint_probe1", "constraint_probe1_rest"]
+
+
+def test_probe_miss_estimated_from_its_push_outs():
+    """Probe.miss: on the exponential push-out curve the log-linear trend of the two runs gives ngspice's
+    boundary less the table's value exactly, on either side; no estimate where a run shows no capture."""
+    for delta in (-7e-12, -1e-12, 0.5e-12, 6e-12):
+        f = _push(100e-12 + delta, True)
+        p = constraint.Probe(0, 10e-12, 500e-12, 10e-12, 1, value=100e-12,
+                             push=(f(100e-12 - constraint.PROBE_THRESHOLD), f(100e-12 + constraint.PROBE_THRESHOLD)))
+        assert p.miss == pytest.approx(delta, abs=1e-15) and p.passes == (abs(delta) < constraint.PROBE_THRESHOLD)
+    assert np.isnan(constraint.Probe(0, 1e-11, 5e-10, 1e-11, 1, value=0.0, push=(np.inf, 3.0)).miss)
+
+
+def test_guess_corrected_by_the_probes():
+    """Grid.guess at a point a round inserts: the table so far plus its interval's probe estimates lands
+    nearer the boundary than the interpolation alone, with PROBED_SPAN; without an estimate (a probe run
+    that showed no capture) the interpolation alone with the round's GUESS_SPAN."""
+    g = constraint.Grid(_shipped_specs()[0], (list(SHIPPED), list(SHIPPED)),
+                        {(x, y): _curved(x, y) for x in SHIPPED for y in SHIPPED})
+    constraint.probe_round(_ctx(), [g], 1, _fake_runs(_curved, []), {})
+    (xm,), ny = g.split(1, True)[0][:1], g.axes[1]
+    assert xm == pytest.approx(np.sqrt(SHIPPED[0] * SHIPPED[1]), rel=1e-12)
+    for y in SHIPPED:
+        value, span = g.guess(xm, y, 1)
+        assert span == constraint.PROBED_SPAN
+        assert abs(value - _curved(xm, y)) < abs(g.value(xm, y) - _curved(xm, y)) / 2, y
+    for p in g.probes:
+        p.push = (np.inf, p.push[1])
+    assert g.guess(xm, SHIPPED[1], 1) == (g.value(xm, SHIPPED[1]), constraint.GUESS_SPAN[0])
+
+
+def test_probe_threshold_is_a_stated_share_of_the_bound():
+    """The probes' threshold is PROBE_SHARE (40%) of the specification's 5 ps off-grid bound, the bound
+    check.setup_hold judges by."""
+    from jaggedpin.check import setup_hold
+    assert constraint.OFFGRID_BOUND == pytest.approx(bounds.OFFGRID_CONSTRAINT.value * 1e-12, rel=1e-12)
+    assert setup_hold.TOLERANCE == constraint.OFFGRID_BOUND
+    assert constraint.PROBE_THRESHOLD == pytest.approx(0.4 * 5e-12, rel=1e-12)
+
+
+def test_probe_passes_on_each_side():
+    """The probe's verdict from its two runs' push-outs: the failing side must fail (over 10%) and the
+    passing side pass (at most 10%): just past on either side misses, just inside passes."""
+    c = constraint.PUSH_OUT_PCT
+    assert constraint.probe_passes(c + EPS, c - EPS)
+    assert constraint.probe_passes(np.inf, c)
+    assert not constraint.probe_passes(c, c - EPS)           # the failing side passes: boundary below L - 2 ps
+    assert not constraint.probe_passes(c + EPS, c + EPS)     # the passing side fails: boundary above L + 2 ps
+    assert not constraint.probe_passes(np.inf, np.inf)
+
+
+@pytest.mark.parametrize("cap", ["points", "rounds", "default"])
+def test_refine_stops_at_the_cap_with_the_miss_recorded(monkeypatch, cap):
+    """On a surface with a step the axis cannot hold (_step, 23 ps on the clock's axis) the refinement
+    inserts until its cap: AXIS_POINTS on the axis (4 here), REFINE_ROUNDS rounds (1 here), or both
+    defaults (9 points); the probes that still miss are recorded with the table, the axis, the interval
+    and both push-outs, the cap they reached named; the data axis, linear, keeps its 3 shipped points."""
+    if cap == "points":
+        monkeypatch.setattr(constraint, "AXIS_POINTS", 4)
+    if cap == "rounds":
+        monkeypatch.setattr(constraint, "REFINE_ROUNDS", 1)
+    specs, log = _shipped_specs(), []
+    grids = constraint.refine_tables(_ctx(), specs, _fake_runs(_step, log))
+    g = grids[(0, 0)]
+    expect = {"points": 4, "rounds": 4, "default": constraint.AXIS_POINTS}[cap]
+    assert len(g.axes[0]) == expect and g.axes[1] == SHIPPED
+    rounds = {int(n[len("constraint_probe"):]) for n, _ in log if n.startswith("constraint_probe") and "_" not in n[16:]}
+    assert max(rounds) <= constraint.REFINE_ROUNDS + 1
+    misses = g.misses()
+    assert misses and all(p.axis == 0 and p.lo < 23e-12 < p.hi for p in misses), [p.describe() for p in misses]
+    why = {"points": "cap: 4 points on related_pin_transition", "rounds": "cap: 1 refining rounds",
+           "default": f"cap: {constraint.AXIS_POINTS} points on related_pin_transition"}[cap]
+    assert {p.outcome for p in misses} == {why}
+    rows = pd.DataFrame([{**constraint.KIND.describe(s), **s.result} for s in constraint.probe_records(grids)])
+    held = constraint.cap_misses(rows)
+    assert len(held) == len(misses) and set(held.table) == {"rise_constraint"}
+    assert all(r.startswith("related_pin_transition ") and "push-out" in r for r in held.probe)
+
+
+def test_judged_points_are_midpoints_of_the_final_axes():
+    """check.setup_hold judges a refined table at geometric midpoints of its own final index (first and last
+    interval among them, 3 per axis at most): never an index value, never a probe's point on that axis."""
+    from jaggedpin.check import setup_hold
+    specs = _shipped_specs()
+    grids = constraint.refine_tables(_ctx(), specs, _fake_runs(_curved, []))
+    g = grids[(0, 0)]
+    for axis in (0, 1):
+        index = g.axes[axis]
+        values = setup_hold.judged(index, playback.midpoints, playback.spread)
+        mids = [np.sqrt(a * b) for a, b in zip(index[:-1], index[1:])]
+        assert len(values) == min(setup_hold.POINTS, len(mids))
+        assert values[0] == pytest.approx(mids[0], rel=1e-12) and values[-1] == pytest.approx(mids[-1], rel=1e-12)
+        assert all(any(np.isclose(v, m, rtol=1e-12, atol=0) for m in mids) for v in values)
+        seen = list(index) + [p.point[axis] for p in g.probes if p.axis == axis]
+        assert not any(np.isclose(v, x, rtol=1e-9, atol=0) for v in values for x in seen), (values, seen)
+    assert len(g.axes[0]) > 3       # the case refines: the clock's axis is curved
+
+
+def test_build_writes_each_table_on_its_own_index(monkeypatch, tmp_path):
+    """The kind end to end without ngspice (its runs answered by _fake_runs): prepare refines the rise
+    table (curved along the clock's slew) and keeps the fall table (bilinear) on the shipped grid; the
+    runner keeps every point's own run and runs nothing again; build writes each table on its own index,
+    the shipped points on it, and the Liberty written and read back carries both indexes.  Every probe
+    is a row of the points (role "probe") with its two push-outs and outcome."""
+    from jaggedpin.characterize import runner
+    from jaggedpin.liberty import write as lw
+    from jaggedpin.liberty.read import read_models
+    from jaggedpin.model import Cell, Pin
+
+    surfaces = {True: _curved, False: _bilinear}            # by data edge (rise_constraint, fall_constraint)
+    specs = [constraint.ConstraintSpec(0, si, "setup_rising", "D", "CLK", "Q", rising, int(rising), int(rising), i, j,
+                                       cs, ds, 1e-15, 0, SHIPPED[0])
+             for si, rising in enumerate((True, False)) for i, cs in enumerate(SHIPPED) for j, ds in enumerate(SHIPPED)]
+
+    def runs(batch, name):
+        out = []
+        for s in batch:
+            f = _push(surfaces[s.data_rising](s.slew, s.data_slew), True)(s.offset)
+            out.append({"delay": 400e-12 * (1 + f / 100) if f < 200 else np.inf, "kept": f < 200,
+                        "offset_measured": s.offset})
+        return out
+    monkeypatch.setattr(constraint.Constraint, "run_batch", lambda self, ctx, batch, simulate, name: runs(batch, name))
+
+    def no_sweep(*a, **k):
+        raise AssertionError("the runner ran a point the search had measured")
+    monkeypatch.setattr(runner, "simulate", no_sweep)
+    ctx = _ctx()
+    rows, _ = runner.run(ctx, constraint.KIND, specs)
+    plan = constraint.Plan(specs, {"grids": {0: {"group": "setup_rising", "pin": "D", "related_pin": "CLK",
+                                                 "shipped": (SHIPPED, SHIPPED)}}})
+    cell = Cell(CELL, 10.0, pins={"CLK": Pin("CLK", "input", capacitance=1e-15), "D": Pin("D", "input", capacitance=1e-15)})
+    constraint.KIND.build(ctx, plan, rows, cell)
+    (tg,) = cell.pins["D"].timing
+    rise, fall = tg.tables["rise_constraint"], tg.tables["fall_constraint"]
+    assert len(rise.index_1) > 3 and rise.index_2 == SHIPPED and (fall.index_1, fall.index_2) == (SHIPPED, SHIPPED)
+    assert all(x in rise.index_1 for x in SHIPPED)
+    for tab, surface in ((rise, _curved), (fall, _bilinear)):
+        v = np.array(tab.values)
+        truth = np.array([[surface(x, y) for y in tab.index_2] for x in tab.index_1])
+        assert np.all(v >= truth) and np.all(v - truth <= constraint.RESOLUTION)     # the passing ends
+    probes = rows[rows.role == "probe"]
+    assert len(probes) and set(probes.outcome) <= {"pass", "inserted"}
+    assert probes.push_minus.notna().all() and probes.push_plus.notna().all()
+    header = ctx.header
+    path = tmp_path / "x.lib"
+    lw.write_library([cell], header, path, "x")
+    back = next(tg for tg in read_models(path)[0].pins["D"].timing if tg.timing_type == "setup_rising")
+    for name, tab in (("rise_constraint", rise), ("fall_constraint", fall)):
+        got = back.tables[name]
+        assert np.allclose(got.index_1, tab.index_1, rtol=1e-6, atol=0) and np.allclose(got.index_2, tab.index_2, rtol=1e-6, atol=0)
 
 
 # --- the run --------------------------------------------------------------------------------------
@@ -173,27 +427,18 @@ def test_schedule_puts_the_data_edge_at_the_offset(group, rising):
         assert passing == -failing and passing > sc.dramp / 2
 
 
-def test_refined_axis():
-    """The shipped axis (10, 500, 1500 ps) with its midpoints, every interval of that halved but the
-    first, and 188-500 ps halved once more: 9 points, the shipped ones among them (the comparison reads
-    them), each with its depth (the order of the searches)."""
-    shipped = [10e-12, 500e-12, 1500e-12]
-    axis = constraint.refine(shipped)
-    m, h = np.sqrt(10 * 500), np.sqrt(500 * 1500)
-    q = np.sqrt(m * 500)
-    assert np.allclose(np.array(axis) * 1e12, [10, m, q, np.sqrt(q * 500), 500, np.sqrt(500 * h), h,
-                                               np.sqrt(h * 1500), 1500])
-    assert [constraint._depth(x, shipped) for x in axis] == [0, 1, 2, 3, 0, 2, 1, 2, 0]
+def test_third_and_midpoint_on_the_log_scale():
+    """A probe runs at one third of its interval on the log scale; a miss inserts the geometric midpoint."""
+    assert constraint.third(10e-12, 1000e-12) == pytest.approx(10e-12 * 100 ** (1 / 3), rel=1e-12)
+    assert constraint.midpoint(10e-12, 1000e-12) == pytest.approx(100e-12, rel=1e-12)
 
 
 def test_guess_is_bilinear():
-    """A midpoint's first guess from the points found around it is exact on a + b x + c y + d x y."""
+    """A new point's first guess from the table so far is exact on a + b x + c y + d x y."""
     f = lambda x, y: 3e-12 + 0.2 * x - 0.1 * y + 1e8 * x * y   # noqa: E731
-    xs, ys = [10e-12, 500e-12, 1500e-12], [10e-12, 500e-12, 1500e-12]
-    found = {(0, 0, x, y): f(x, y) for x in xs for y in ys}
+    g = constraint.Grid(_spec(), (list(SHIPPED), list(SHIPPED)), {(x, y): f(x, y) for x in SHIPPED for y in SHIPPED})
     for x, y in ((70e-12, 900e-12), (1400e-12, 20e-12)):     # off the grid on both axes, the last interval too
-        s = _spec(slew=x, data_slew=y)
-        assert constraint._neighbours(found, s) == pytest.approx(f(x, y), rel=1e-9)
+        assert g.value(x, y) == pytest.approx(f(x, y), rel=1e-9)
 
 
 # --- the gate against the shipped tables ---------------------------------------------------------------

@@ -15,8 +15,10 @@ import pandas as pd
 import pytest
 
 from jaggedpin import kit
-from jaggedpin.check import clock_edges
+from jaggedpin.arcs import constraint
+from jaggedpin.check import clock_edges, setup_hold
 from jaggedpin.check import playback as verify
+from jaggedpin.liberty.read import read_models
 from jaggedpin.model import FF, Cell, Pin, Table, TimingGroup
 from jaggedpin.netlist import netlist_path
 from jaggedpin.paths import out_dir
@@ -160,6 +162,39 @@ def test_flop_matches_spice_off_grid(flop_offgrid, gate, kind):
     assert set(zip(held.timing_type, held.table)) == {(g, t) for g in ("setup_rising", "hold_rising")
                                                       for t in ("rise_constraint", "fall_constraint")}
     gate(verify.offgrid_verdicts(rows, CORNER, kind))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_flop_constraint_tables_on_their_own_index(flop_build, flop_offgrid, kind):
+    """dfxtp_1's setup and hold tables as characterised (arcs.constraint.refine_tables): each on its own
+    index, holding the corner's shipped points, at most AXIS_POINTS per axis; every probe of the
+    refinement kept in the cell's points with its two push-outs; and the playback (check.setup_hold)
+    judged each table at geometric midpoints of that table's own index, first and last interval among
+    them (setup_hold.judged), never an index value nor a value its probes ran at on that axis."""
+    model = read_models(_lib(flop_build, kind))[0]
+    shipped = kit.shipped_cell(FLOP, LIB, CORNER)
+    rows = flop_offgrid[kind]
+    points = pd.read_csv(out_dir(flop_build, LIB, CORNER, kind) / f"{FLOP}.points.csv", low_memory=False)
+    probes = points[(points.measurement == "constraint") & (points.role == "probe")]
+    assert len(probes) and probes.push_minus.notna().all() and probes.push_plus.notna().all()
+    groups = setup_hold.constraint_groups(model)
+    assert sorted(tg.timing_type for _, tg in groups) == ["hold_rising", "setup_rising"]
+    for pin, tg in groups:
+        ship = next(t for t in shipped.pins[pin].timing if t.timing_type == tg.timing_type)
+        for name, tab in tg.tables.items():
+            what = f"{kind} {tg.timing_type} {name}"
+            for ours, theirs in ((tab.index_1, ship.tables[name].index_1), (tab.index_2, ship.tables[name].index_2)):
+                assert all(np.isclose(ours, x, rtol=1e-6, atol=0).any() for x in theirs), (what, ours, theirs)
+                assert len(ours) <= constraint.AXIS_POINTS, what
+            held = rows[(rows.timing_type == tg.timing_type) & (rows.table == name)]
+            mine = probes[(probes.timing_type == tg.timing_type) & (probes.table == name)]
+            for col, index, probe_col, axis_name in (("slew", tab.index_1, "slew", constraint.AXES[0]),
+                                                    ("load", tab.index_2, "data_slew", constraint.AXES[1])):
+                judged = setup_hold.judged(index, verify.midpoints, verify.spread)
+                assert np.allclose(sorted(set(held[col])), judged, rtol=1e-6, atol=0), (what, col, judged)
+                ran = mine[mine.probe.str.startswith(axis_name)][probe_col]
+                seen = np.concatenate([np.asarray(index, float), ran.to_numpy(float)])
+                assert not any(np.isclose(seen, v, rtol=1e-6, atol=0).any() for v in judged), (what, col)
 
 
 def _edge_fault(build, work, edit, **groups):

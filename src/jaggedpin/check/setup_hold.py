@@ -1,17 +1,19 @@
 """A flip-flop's setup_rising and hold_rising tables played back against direct runs, at points no
-table saw.
+table or probe saw.
 
-At each off-grid (clock slew, data slew) of a table (the geometric midpoints of its index intervals,
-as check.playback picks them), the file's value L (interpolated as OpenSTA does) is run in ngspice
-with the data moved to L - TOLERANCE and L + TOLERANCE: the first must fail the criterion and the
-second pass it (arcs.constraint: push-out of the clock-to-output delay over its reference at most
-PUSH_OUT_PCT, the output keeping the captured level).  The boundary is then narrowed by bisection to
-RESOLUTION inside whichever bracket the two runs give (the search's whole span, arcs.constraint.ends,
-when they do not bracket it), and the row holds ngspice's boundary B (the final bracket's midpoint)
-and L - B in ps: |L - B| under TOLERANCE is the +-5 ps test passing (both runs are among the
-bracket's, so B lies on the side of each that its run shows).  The runs use the constraint kind's own stimulus and
-measurement (arcs.constraint), so this is a check of the tables and their interpolation, not an
-independent simulation.
+At each off-grid (clock slew, data slew) of a table (`judged`: the geometric midpoints of the table's
+own index intervals, as check.playback picks them for delay tables, first and last interval among
+them; each table carries the index its refinement left, arcs.constraint.refine_tables, so the points
+move with it; its probes sit at the intervals' log thirds, never there), the file's value L
+(interpolated as OpenSTA does) is run in ngspice with the data moved to L - TOLERANCE and
+L + TOLERANCE: the first must fail the criterion and the second pass it (arcs.constraint: push-out of
+the clock-to-output delay over its reference at most PUSH_OUT_PCT, the output keeping the captured
+level).  The boundary is then narrowed by bisection to RESOLUTION inside whichever bracket the two
+runs give (the search's whole span, arcs.constraint.ends, when they do not bracket it), and the row
+holds ngspice's boundary B (the final bracket's midpoint) and L - B in ps: |L - B| under TOLERANCE is
+the +-5 ps test passing (both runs are among the bracket's, so B lies on the side of each that its run
+shows).  The runs use the constraint kind's own stimulus and measurement (arcs.constraint), so this is
+a check of the tables and their interpolation, not an independent simulation.
 """
 from __future__ import annotations
 
@@ -25,7 +27,7 @@ from ..characterize.runner import simulate as run_session
 from ..wave.search import Levels
 
 TOLERANCE = 5e-12        # s: the specification's +-5 ps
-POINTS = 3               # off-grid values per axis (intervals spread as check.playback.spread): 9 per table
+POINTS = 3               # off-grid values per axis (intervals spread as check.playback.spread): 9 per table at most
 RESOLUTION = 1e-12       # s: ngspice's boundary to within this
 ROUNDS = 14
 GROUPS = kind.GROUPS
@@ -34,6 +36,13 @@ GROUPS = kind.GROUPS
 def constraint_groups(model) -> list[tuple[str, object]]:
     """(data pin, group) of every setup_rising / hold_rising group of a model."""
     return [(p, tg) for p, pin in model.pins.items() for tg in pin.timing if tg.timing_type in GROUPS]
+
+
+def judged(index, midpoints, spread, pick=None) -> list[float]:
+    """The values of one axis of a table the gate judges: geometric midpoints of the table's own index
+    intervals (check.playback.midpoints), POINTS of them spread with the first and the last interval
+    among them (check.playback.spread), or the intervals `pick` names by index."""
+    return midpoints(index, pick or spread(len(index) - 1, POINTS))
 
 
 def rows(ctx, model, next_value, interpolate, midpoints, spread, stats, slew_pick=None, load_pick=None) -> pd.DataFrame:
@@ -48,8 +57,8 @@ def rows(ctx, model, next_value, interpolate, midpoints, spread, stats, slew_pic
             tab = tg.tables.get(name)
             if tab is None:
                 continue
-            slews = midpoints(tab.index_1, slew_pick or spread(len(tab.index_1) - 1, POINTS))
-            dslews = midpoints(tab.index_2, load_pick or spread(len(tab.index_2) - 1, POINTS))
+            slews = judged(tab.index_1, midpoints, spread, slew_pick)
+            dslews = judged(tab.index_2, midpoints, spread, load_pick)
             captured = int(rising) if tg.timing_type == "setup_rising" else int(not rising)
             for i, cs in enumerate(slews):
                 for j, ds in enumerate(dslews):

@@ -369,12 +369,52 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
 
 `setup_rising` and `hold_rising` groups on D of every flop characterised (arcs/constraint.py), each
 with rise_constraint (D rising) and fall_constraint (D falling) over related_pin_transition (CLK) x
-constrained_pin_transition (D). One grid everywhere (`make`, `make flops`, CI: no coarser grid in CI;
-CI characterises dfxtp_1 and dfxtp_2, make's flops, on it afresh): the shipped axis (hd tt: 10, 500,
-1500 ps) with every interval's midpoint, every interval of that halved but the first, and the one
-below the middle value halved once more: 10, 71, 188, 307, 500, 658, 866, 1140, 1500 ps (9 x 9).
-Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback by up to 10.9 ps,
-5x5 by 14 ps, an 8x8 axis with 27 ps and without 307 and 658 ps by 5.5 ps (at 307 ps).
+constrained_pin_transition (D). **Each table carries its own index, refined by measurement**
+(arcs.constraint.refine_tables; the same rule in `make`, `make flops` and CI, which characterises
+dfxtp_1 and dfxtp_2 afresh). It starts from the corner's shipped constraint axes (hd tt and ff: 10,
+500, 1500 ps; ss: 10, 2500, 5000 ps), kept so the comparison with the kit stays point for point. Then,
+in rounds, every interval of each axis not yet probed is probed at its one-third point on the log scale
+(never a geometric midpoint, where the gate judges) at every value of the other axis: the data edge
+runs at the table's bilinear value there minus and plus 2 ps (`PROBE_SHARE`, 40% of the 5 ps off-grid
+bound), and the probe passes when the first run fails and the second passes. An interval is probed
+first at three values of the other axis (first, middle, last), at the others only where those pass.
+Where a probe misses, the interval's geometric midpoint joins that axis and the new points are searched
+(below). The caps: 9 points per axis (`AXIS_POINTS`, the fixed axis had 9) and 6 rounds that insert
+points (`REFINE_ROUNDS`: 3 shipped points to 9, one a round), a last round of probes checking the last
+insertions; where room runs short, the intervals whose probes miss by most go first. A probe still
+missing at the cap stays in the cell's points (`<cell>.points.csv`, role `probe`: axis, interval, the
+table's value, both push-outs, the miss estimated from them, the cap reached; arcs.constraint.cap_misses)
+and in the log. rise_constraint and fall_constraint each carry their own index: their surfaces bend in
+different places (at hd tt setup fall's data axis keeps 10-500 ps whole where setup rise's splits it
+twice), so a shared axis would search the union in both; OpenSTA 3.1.0 and Yosys read the result with
+no warning. The fixed 9 x 9 axis before this (10, 71, 188, 307, 500, 658, 866, 1140, 1500 ps) was
+chosen at tt and missed the playback at ss (33.4 ps) and ff plain (41.6-47.2 ps).
+
+Measured (`make -j3 libs offgrid CELLS="dfxtp_1 dfxtp_2"`, hd tt, 2026-12-18; before: 63a2b47, the
+fixed 9 x 9 axis, in the same build folder the same day; setup and hold runs include the probes'):
+
+| model | searches | setup and hold runs | transients, whole cell | worst off-grid \|file - ngspice\| |
+|---|---|---|---|---|
+| dfxtp_1 rc | 324 -> 237 | 2147 -> 2535 (1092 of them probes') | 2493 -> 2881 | 1.69 -> 2.41 ps |
+| dfxtp_2 rc | 324 -> 237 | 2150 -> 2518 (1092) | 2496 -> 2864 | 1.63 -> 2.28 ps |
+| dfxtp_1 plain | 324 -> 234 | 2363 -> 2616 (1098) | 2709 -> 2962 | 2.17 -> 2.63 ps |
+| dfxtp_2 plain | 324 -> 234 | 2354 -> 2620 (1082) | 2709 -> 2975 | 2.14 -> 2.65 ps |
+
+Fewer points, more runs: verifying every final interval at every value of the other axis costs two
+runs a probe (522 probes on dfxtp_1 rc). Final axes, rc (dfxtp_1 and dfxtp_2 alike): setup rise 9 x 8
+(clock 10, 71, 188, 307, 500, 658, 866, 1140, 1500; data 10, 71, 188, 307, 500, 866, 1140, 1500 ps),
+setup fall 9 x 6 (clock the same; data 10, 500, 658, 866, 1140, 1500), hold rise 7 x 9 (clock 10, 71,
+188, 307, 500, 866, 1500; data the fixed axis's 9), hold fall 8 x 6 (clock 10, 71, 188, 307, 500, 866,
+1140, 1500; data as setup fall's); setup rise's clock interval 71-188 ps still misses at the cap, by an
+estimated 2.5-2.9 ps (4 probes). At the corners (`make libs offgrid CELLS=dfxtp_1 KINDS=rc
+CORNER=ss_n40C_1v44`, `... CELLS=dfxtp_2 KINDS=plain CORNER=ff_100C_1v95`, 2026-12-18) the cap is
+reached and the playback still misses: dfxtp_1 ss rc, every table 9 x 9 with 14-20 probes missing at
+the cap (estimated up to 69 ps), worst 16.5 ps (hold rise at 1254 ps clock, 2726 ps data, in the clock
+interval 629-2500 ps its probes flagged at the cap), 5 of 36 points over 5 ps (setup fall 11.2 ps at 20 ps
+clock, 14 ps data: in its first cell, 10-40 x 10-20 ps, every probe along the edges passed); the 33.4 ps point of before (40 ps, 40
+ps) is now on hold rise's index. dfxtp_2 ff plain: 209 searches, 2504 runs (2378 before), setup fall 9 x
+9 at the cap, worst 37.3 ps (41.6 ps before) at 1400 ps clock, 574 ps data: the boundary steps by
+about 100 ps between 1140 and 1500 ps clock at small data slews, which no 9-point axis holds.
 
 - **Criterion** (the shipped header's `violation_delay_degrade_pct : 10`): a data edge at a given
   offset passes when Q captures the data with a clock-to-Q delay at most 10% over its reference (the
@@ -387,24 +427,26 @@ Measured on dfxtp_1 and dfxtp_2 rc: the shipped 3x3 misses the +-5 ps playback b
 - **Search** (wave.search.Levels): per point, the offset to 1 ps, at most 16 rounds, all points of a
   cell advancing together, one ngspice session a round. Shipped-grid points search their whole span
   (0.7 ns beyond half the data edge and half the clock edge either side of the clock's 50% crossing:
-  at hd ss the grid's 5 ns clock edge latched data changing 0.71 ns after that crossing); the others
-  start +-16 ps (then +-8 ps) around the interpolation of the coarser grid's values, widened 4x up to
-  three times where that misses. Off the shipped points, where both ends of a bracket have a finite
+  at hd ss the grid's 5 ns clock edge latched data changing 0.71 ns after that crossing); the points
+  the refinement inserts start +-4 ps around the table so far plus the miss its interval's probes
+  estimated (measured at hd tt: that guess is off by a median 0.8 ps, 90% within 4.0 ps, against 4.8
+  and 11.9 ps for the interpolation alone), +-16 ps (then +-8 ps) around the interpolation alone where
+  the probes give no estimate, widened 4x up to three times where that misses. Off the shipped points, where both ends of a bracket have a finite
   push-out, the next two points sit 0.5 ps either side of its interpolated (log) crossing, else at the
   midpoint; the shipped points are bisected alone, so their values (the figures against the kit's
   tables) repeat from run to run: with interpolation there, dfxtp_2 rc's setup rise figure came out
   188.77%, 188.79% and 188.83% in three fresh builds (two Magic extractions of a cell differ in the
   last digits of its capacitances). The value written is the passing end of the last bracket (at most
   1 ps pessimistic), with the search's own run there as its measurement.
-- **Against ngspice off the grid** (check/setup_hold.py, in `make offgrid`): at 3 x 3 off-grid points
-  of each table (27, 574, 1308 ps on both axes), the file's value interpolated as OpenSTA does is run
-  with the data moved 5 ps early (must fail) and 5 ps late (must pass), then ngspice's boundary
-  narrowed to 1 ps: at hd tt every one of the 360 points of the five flops (rc and plain, 36 each)
-  passes; the worst |file - boundary| is 1.71 ps rc (dfxbp_1), 2.17 ps plain (dfxtp_1)
-  (`make` and `make flops`, 2026-12-17). At the corners (`make everything`) the same axis rule misses:
-  at ss_n40C_1v44 rc by up to 33.4 ps at a 40 ps clock and data slew (our first interval there is
-  10-158 ps; the rule was measured at tt, where it is 10-71 ps), at ff_100C_1v95 plain by 41.6-47.2 ps
-  (setup fall at 1308 ps clock, 574 ps data): those models are listed in GAPS.md with the figures. The planted fault
+- **Against ngspice off the grid** (check/setup_hold.py, in `make offgrid`): at up to 3 x 3 off-grid
+  points of each table, the geometric midpoints of the table's own final index (check.setup_hold.judged:
+  three intervals per axis spread by index as check.playback spreads them, the first and the last among
+  them; never an index value, never a probe's point), the file's value interpolated as OpenSTA does is
+  run with the data moved 5 ps early (must fail) and 5 ps late (must pass), then ngspice's boundary
+  narrowed to 1 ps. At hd tt (above) every point of dfxtp_1 and dfxtp_2 passes, worst 2.41 ps rc,
+  2.65 ps plain; at ss rc and ff plain they miss (above; before this, `make everything` of 2026-12-17:
+  ss rc 33.4 ps at a 40 ps clock and data slew, ff plain 41.6-47.2 ps at 1308 ps clock, 574 ps data);
+  those models are listed in GAPS.md with the figures of before. The planted fault
   (tests/plant.py swap_constraints: rise_constraint and fall_constraint swapped on setup_rising) is
   caught on both setup tables and nothing else (tests/test_flops.py).
 - **Against the kit's tables** (report.accuracy.constraint_verdicts; per cell, group and data edge,
