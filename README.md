@@ -414,7 +414,10 @@ interval 629-2500 ps its probes flagged at the cap), 5 of 36 points over 5 ps (s
 clock, 14 ps data: in its first cell, 10-40 x 10-20 ps, every probe along the edges passed); the 33.4 ps point of before (40 ps, 40
 ps) is now on hold rise's index. dfxtp_2 ff plain: 209 searches, 2504 runs (2378 before), setup fall 9 x
 9 at the cap, worst 37.3 ps (41.6 ps before) at 1400 ps clock, 574 ps data: the boundary steps by
-about 100 ps between 1140 and 1500 ps clock at small data slews, which no 9-point axis holds.
+about 100 ps between 1140 and 1500 ps clock at small data slews, which no 9-point axis holds. With the
+caps raised to 13 points and 10 rounds (an experiment, not the product: the same code with the two
+constants set, 2026-12-18) the worst is 11.2 ps at ss (the same first cell; 6262 runs against 3286)
+and 6.9 ps at ff plain (3493 runs against 2504): a larger cap alone does not bring either within 5 ps.
 
 - **Criterion** (the shipped header's `violation_delay_degrade_pct : 10`): a data edge at a given
   offset passes when Q captures the data with a clock-to-Q delay at most 10% over its reference (the
