@@ -126,16 +126,18 @@ read is an error. A planted fault counts only where its expectation names the ar
 change the good library does not show; each fault test also plants a no-op through the same code and
 requires it to fail.
 
-**The off-grid points** are fixed by a rule (check.playback.check_library): on each axis the
-geometric midpoints of consecutive index values, five spread evenly with the first and last interval
-among them, every slew with every load, each input edge and sensitising side state: every point off
-both grids, one in the last interval of each axis. Most of the misses measured so far (`make` and
-`make everything`, 2026-12-17) are such a point in the last slew interval (1217 ps, between 988 and
-1500 ps) at a small load, where the delay passes through zero along the slew axis (the output crosses
-its threshold before the slow input crosses its own): 0.2-2.3 ps of bilinear interpolation error is
-then 5-2100% of a delay of a few ps. A model with such a point stays out of the written libraries
-until it passes (a refinement of the tables where interpolation needs it is the library-throughput
-issue's).
+**The off-grid points** are fixed by a rule (check.playback.check_library): on each axis of each
+table's own index (characterize.refine: each output edge's tables carry their own) the geometric
+midpoints of consecutive index values, five spread evenly with the first and last interval among them,
+every slew with every load, each input edge and sensitising side state: every point off both grids
+and off every refinement probe (those sit at thirds), one in the last interval of each axis. Before
+the index was refined per table, most misses (`make` and `make everything`, 2026-12-17) were such a
+point in the last slew interval (1217 ps, between 988 and 1500 ps) at a small load, where the delay
+passes through zero along the slew axis (the output crosses its threshold before the slow input
+crosses its own): 0.2-2.3 ps of bilinear interpolation error was then 5-2100% of a delay of a few ps.
+The refinement brings most of them within the bound; those left miss by 0.04-0.14 ps at delays under
+2 ps, each at the cap (GAPS.md). A model with such a point stays out of the written libraries until it
+passes.
 
 ## The CLI (thin; `make` calls it)
 
