@@ -177,10 +177,10 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/tt_025C_1v80/plain/a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 27.54% (0.04 ps, index 14x12 at the cap) > 5% | make, 2026-12-18 | D1->Y cell_fall (the group when (!A1&A2&!B1&!C1)): at 1461 ps (the last slew interval) and 0.74 fF ngspice gives -0.14 ps, the table -0.17 ps (0.04 ps off); its index refined to 14x12 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 4.5%); on the two load columns around it the table runs from 48.4 to -5.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/a21oi_1 | accuracy/rise 11.44% > 10% | make, 2026-12-18 | rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/buf_1 | accuracy/rise 13.49% > 10% | make, 2026-12-18 | rise: signed medians delay +9.2%, transition +14.5%; p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_1 | accuracy/fall 36.15% > 25%; constraint/hold_rising/fall 157.92% (signed median -20.1 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.1 ps) > 100%; constraint/setup_rising/fall 134.29% (signed median +9.1 ps) > 100%; constraint/setup_rising/rise 267.38% (signed median -7.4 ps) > 100%; clk-to-q/counter4/rise 27.28% > 25%; clk-to-q/counter4/fall 37.39% > 25% | make (compare and check), 2026-12-18 | fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- setup and hold (all four tables, median absolute error 32-45 ps): the plain netlist has no C of the layout; measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 322.8 ps against 443.9 ps (q[3], -27.3%) and fall 235.7 ps against 376.5 ps (q[3], -37.4%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_1 | accuracy/fall 36.15% > 25%; constraint/hold_rising/fall 157.92% (signed median -20.1 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.1 ps) > 100%; constraint/setup_rising/fall 134.29% (signed median +9.1 ps) > 100%; constraint/setup_rising/rise 267.38% (signed median -7.4 ps) > 100%; clk-to-q/counter4/rise 27.89% > 25%; clk-to-q/counter4/fall 37.96% > 25% | make (compare and check), 2026-12-18 | fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- setup and hold (all four tables, median absolute error 32-45 ps): the plain netlist has no C of the layout; measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 322.2 ps against 446.8 ps (q[1], -27.9%) and fall 232.9 ps against 375.3 ps (q[0], -38.0%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_1 | accuracy/rise 11.32% > 10%; constraint/setup_rising/rise 214.29% (signed median +26.8 ps) > 100% | make, 2026-12-18 | rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) -- setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +26.8 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies 8.0 ps from ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_2 | constraint/setup_rising/rise 184.39% (signed median +18.4 ps) > 100% | make, 2026-12-18 | setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +18.4 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies 8.0 ps from ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25%; constraint/hold_rising/fall 220.82% (signed median -29.4 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.9 ps) > 100%; constraint/setup_rising/fall 134.51% (signed median +7.9 ps) > 100%; constraint/setup_rising/rise 304.9% (signed median -9.9 ps) > 100%; clk-to-q/counter4/rise 31.61% > 25%; clk-to-q/counter4/fall 37.21% > 25% | make (compare and check), 2026-12-18 | fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- setup and hold (all four tables, median absolute error 30-43 ps): the plain netlist has no C of the layout, as dfxtp_1's: measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 269.4 ps against 393.9 ps (q[3], -31.6%) and fall 228.1 ps against 363.2 ps (q[3], -37.2%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25%; constraint/hold_rising/fall 220.82% (signed median -29.4 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.9 ps) > 100%; constraint/setup_rising/fall 134.51% (signed median +7.9 ps) > 100%; constraint/setup_rising/rise 304.9% (signed median -9.9 ps) > 100%; clk-to-q/counter4/rise 31.95% > 25%; clk-to-q/counter4/fall 37.53% > 25% | make (compare and check), 2026-12-18 | fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- setup and hold (all four tables, median absolute error 30-43 ps): the plain netlist has no C of the layout, as dfxtp_1's: measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 269.1 ps against 395.4 ps (q[1], -32.0%) and fall 226.5 ps against 362.6 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 8.2% (0.14 ps, index 17x17 at the cap) > 5% | make, 2026-12-18 | A->Y cell_fall: at 586 ps and 0.57 fF ngspice gives -1.75 ps, the table -1.89 ps (0.14 ps off); its index refined to 17x17 in 4 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 39.1%); on the two load columns around it the table runs from 20.2 to -80.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/inv_1 | accuracy/rise 24.25% > 10% | make, 2026-12-18 | rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/nand2_1 | accuracy/rise 15.25% > 10% | make, 2026-12-18 | rise: signed medians delay +15.8%, transition +14.8%; the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest p-diffusion contact resistance (reports/causes.md) |
@@ -193,7 +193,7 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/buf_1 | accuracy/rise 28.84% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +18.8%, transition +30.1%; measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/buf_2 | accuracy/rise 19.26% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +9.0%, transition +21.6%; its cause not measured yet |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/clkinvlp_4 | accuracy/rise 12.94% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +10.8%, transition +14.1%; its cause not measured yet |
-| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_1 | accuracy/fall 28.81% > 25%; constraint/hold_rising/fall 123.45% (signed median -86.6 ps) > 100%; constraint/hold_rising/rise 172.8% (signed median -18.8 ps) > 100%; constraint/setup_rising/rise 155.57% (signed median -35.2 ps) > 100%; offgrid/CLK->D/hold_rising/fall_constraint 5.47ps (file 1053.8 ps, ngspice 1048.3 ps) > 5ps; clk-to-q/counter4/fall 39.26% > 25% | make everything (compare and check at ss_n40C_1v44), 2026-12-18 | fall: signed medians delay -33.8%, transition -23.9%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8% -- constraint/hold_rising/fall: median absolute error 137.5 ps, signed -86.4 ps, 9 points -- constraint/hold_rising/rise: median absolute error 160.3 ps, signed -18.4 ps, 9 points -- constraint/setup_rising/rise: median absolute error 119.4 ps, signed -34.9 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's fall 581.4 ps against 957.2 ps (q[2], -39.3%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) -- offgrid/CLK->D/hold_rising/fall_constraint: file 1053.8 ps, ngspice 1048.3 ps at clock 4585 ps, data 158 ps; the table's index stopped at the cap (9 points per axis, 6 rounds) with 7 probes still missing (boundary estimated up to 4.0 ps from the table) |
+| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_1 | accuracy/fall 28.81% > 25%; constraint/hold_rising/fall 123.45% (signed median -86.6 ps) > 100%; constraint/hold_rising/rise 172.8% (signed median -18.8 ps) > 100%; constraint/setup_rising/rise 155.57% (signed median -35.2 ps) > 100%; offgrid/CLK->D/hold_rising/fall_constraint 5.47ps (file 1053.8 ps, ngspice 1048.3 ps) > 5ps; clk-to-q/counter4/rise 26.27% > 25%; clk-to-q/counter4/fall 39.26% > 25% | make everything (compare and check at ss_n40C_1v44), 2026-12-18 | fall: signed medians delay -33.8%, transition -23.9%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 8.8% -- constraint/hold_rising/fall: median absolute error 137.5 ps, signed -86.4 ps, 9 points -- constraint/hold_rising/rise: median absolute error 160.3 ps, signed -18.4 ps, 9 points -- constraint/setup_rising/rise: median absolute error 119.4 ps, signed -34.9 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 971.1 ps against 1317.2 ps (q[2], -26.3%) and fall 581.4 ps against 957.2 ps (q[2], -39.3%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) -- offgrid/CLK->D/hold_rising/fall_constraint: file 1053.8 ps, ngspice 1048.3 ps at clock 4585 ps, data 158 ps; the table's index stopped at the cap (9 points per axis, 6 rounds) with 7 probes still missing (boundary estimated up to 4.0 ps from the table) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_1 | accuracy/rise 26.22% > 10%; constraint/hold_rising/fall 105.43% (signed median +109.9 ps) > 100%; constraint/setup_rising/rise 109.01% (signed median +69.9 ps) > 100%; offgrid/CLK->D/hold_rising/rise_constraint 16.44ps (file -711.5 ps, ngspice -695.1 ps) > 5ps; offgrid/CLK->D/setup_rising/fall_constraint 11.41ps (file 669.0 ps, ngspice 657.6 ps) > 5ps; clk-to-q/counter4/rise 11.85% > 10%; clk-to-q/counter4/fall 18.29% > 10% | make everything (compare and check at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +3.3%, transition +30.0%; measured: C-only netlist (no R) 18.1%, its rise_transition +22.6% (rc +30.0%, cell_rise +3.3%); plain netlist 20.1%: the output stage's rise at ss, as inv_1's and buf_1's there -- constraint/hold_rising/fall: median absolute error 109.9 ps, signed +109.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 69.7 ps, signed +69.7 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 1885.5 ps against 1685.7 ps (q[0], +11.9%) and fall 1131.7 ps against 956.7 ps (q[3], +18.3%) -- offgrid/CLK->D/hold_rising/rise_constraint: file -711.5 ps, ngspice -695.1 ps at clock 1254 ps, data 2726 ps; the table's index stopped at the cap (9 points per axis, 6 rounds) with 20 probes still missing (boundary estimated up to 65.9 ps from the table) -- offgrid/CLK->D/setup_rising/fall_constraint: file 669.0 ps, ngspice 657.6 ps at clock 20 ps, data 14 ps; the table's index stopped at the cap (9 points per axis, 6 rounds) with 14 probes still missing (boundary estimated up to 50.4 ps from the table) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/dfxtp_2 | accuracy/fall 12.92% > 10%; accuracy/rise 14.17% > 10%; constraint/setup_rising/rise 101.76% (signed median +64.7 ps) > 100%; offgrid/CLK->D/hold_rising/rise_constraint 12.4ps (file -13.0 ps, ngspice -25.4 ps) > 5ps; offgrid/CLK->D/setup_rising/fall_constraint 10.76ps (file 667.3 ps, ngspice 656.5 ps) > 5ps; clk-to-q/counter4/fall 18.54% > 10% | make everything (compare and check at ss_n40C_1v44), 2026-12-18 | fall: signed medians delay +14.2%, transition +10.0%; its cause not measured yet -- rise: signed medians delay +0.7%, transition +17.8%; its cause not measured yet -- constraint/setup_rising/rise: median absolute error 64.8 ps, signed +64.8 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's fall 1171.2 ps against 988.0 ps (q[3], +18.5%) -- offgrid/CLK->D/hold_rising/rise_constraint: file -13.0 ps, ngspice -25.4 ps at clock 20 ps, data 20 ps; the table's index stopped at the cap (9 points per axis, 6 rounds) with 15 probes still missing (boundary estimated up to 67.3 ps from the table) -- offgrid/CLK->D/setup_rising/fall_constraint: file 667.3 ps, ngspice 656.5 ps at clock 20 ps, data 14 ps; the table's index stopped at the cap (9 points per axis, 6 rounds) with 14 probes still missing (boundary estimated up to 50.4 ps from the table) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/inv_1 | accuracy/rise 49.65% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +39.8%, transition +53.1%; measured: C-only netlist (no R) 44.0%; plain netlist 24.3% (reports/corners.md, Rows over the bound) |
@@ -206,8 +206,8 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/ff_100C_1v95/plain/a21oi_1 | offgrid/A1->Y/negative_unate/cell_fall 51.44% (0.34 ps, index 17x17 at the cap) > 5%; offgrid/A2->Y/negative_unate/cell_fall 32.55% (0.38 ps, index 17x17 at the cap) > 5% | make everything (compare at ff_100C_1v95), 2026-12-18 | A1->Y cell_fall: at 1351 ps (the last slew interval) and 5.27 fF ngspice gives -0.67 ps, the table -1.01 ps (0.34 ps off); its index refined to 17x17 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 1359.5%); on the two load columns around it the table runs from 64.1 to -20.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall: at 1351 ps (the last slew interval) and 6.60 fF ngspice gives 1.17 ps, the table 0.79 ps (0.38 ps off); its index refined to 17x17 in 4 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 15.4%); on the two load columns around it the table runs from 71.0 to -21.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/a21oi_1 | offgrid/B1->Y/negative_unate/cell_fall 12.68% (0.18 ps, index 17x17 at the cap) > 5%; offgrid/A2->Y/negative_unate/cell_fall 5.65% (0.17 ps, index 17x17 at the cap) > 5% | make everything (compare at ff_100C_1v95), 2026-12-18 | B1->Y cell_fall (the group when (!A1&!A2)): at 586 ps and 3.37 fF ngspice gives 1.44 ps, the table 1.26 ps (0.18 ps off); its index refined to 17x17 in 4 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 90.3%); on the two load columns around it the table runs from 35.5 to -110.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A2->Y cell_fall: at 1424 ps (the last slew interval) and 5.27 fF ngspice gives 2.93 ps, the table 2.77 ps (0.17 ps off); its index refined to 17x17 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 11.6%); on the two load columns around it the table runs from 77.6 to -11.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/buf_1 | pincap/A 12.35% > 10% | make everything (compare at ff_100C_1v95), 2026-12-18 | pincap/A |
-| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_1 | accuracy/fall 34.12% > 25%; constraint/hold_rising/fall 226.37% (signed median -24.8 ps) > 100%; constraint/hold_rising/rise 340.03% (signed median -6.3 ps) > 100%; constraint/setup_rising/fall 170.21% (signed median +23.2 ps) > 100%; constraint/setup_rising/rise 321.43% (signed median +0.8 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 40.17ps (file 314.1 ps, ngspice 273.9 ps) > 5ps; clk-to-q/counter4/rise 30.03% > 25%; clk-to-q/counter4/fall 37.02% > 25% | make everything (compare and check at ff_100C_1v95), 2026-12-18 | fall: signed medians delay -41.8%, transition -23.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4% -- constraint/hold_rising/fall: median absolute error 29.5 ps, signed -25.0 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.7 ps, signed -6.3 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.6 ps, signed +23.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 31.8 ps, signed +0.8 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 203.5 ps against 290.9 ps (q[3], -30.0%) and fall 167.9 ps against 266.6 ps (q[0], -37.0%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) -- offgrid/CLK->D/setup_rising/fall_constraint: file 314.1 ps, ngspice 273.9 ps at clock 1400 ps, data 755 ps; the table's index stopped at the cap (9 points per axis, 6 rounds) with 10 probes still missing (boundary estimated up to 82.7 ps from the table) |
-| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_2 | accuracy/fall 31.84% > 25%; accuracy/rise 28.99% > 25%; constraint/hold_rising/fall 272.43% (signed median -31.8 ps) > 100%; constraint/hold_rising/rise 334.53% (signed median -7.0 ps) > 100%; constraint/setup_rising/fall 159.82% (signed median +22.0 ps) > 100%; constraint/setup_rising/rise 375.75% (signed median -0.5 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 37.26ps (file 277.1 ps, ngspice 239.8 ps) > 5ps; clk-to-q/counter4/rise 34.12% > 25%; clk-to-q/counter4/fall 37.88% > 25% | make everything (compare and check at ff_100C_1v95), 2026-12-18 | fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet -- constraint/hold_rising/fall: median absolute error 31.9 ps, signed -31.9 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.3 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.2 ps, signed +22.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 37.2 ps, signed -0.5 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 170.6 ps against 258.9 ps (q[3], -34.1%) and fall 155.8 ps against 250.8 ps (q[0], -37.9%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) -- offgrid/CLK->D/setup_rising/fall_constraint: file 277.1 ps, ngspice 239.8 ps at clock 1400 ps, data 574 ps; the table's index stopped at the cap (9 points per axis, 6 rounds) with 12 probes still missing (boundary estimated up to 135.2 ps from the table) |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_1 | accuracy/fall 34.12% > 25%; constraint/hold_rising/fall 226.37% (signed median -24.8 ps) > 100%; constraint/hold_rising/rise 340.03% (signed median -6.3 ps) > 100%; constraint/setup_rising/fall 170.21% (signed median +23.2 ps) > 100%; constraint/setup_rising/rise 321.43% (signed median +0.8 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 40.17ps (file 314.1 ps, ngspice 273.9 ps) > 5ps; clk-to-q/counter4/rise 32.4% > 25%; clk-to-q/counter4/fall 38.47% > 25% | make everything (compare and check at ff_100C_1v95), 2026-12-18 | fall: signed medians delay -41.8%, transition -23.8%; the plain netlist has no R or C of the layout; measured: with C (Magic C-only) 10.4% -- constraint/hold_rising/fall: median absolute error 29.5 ps, signed -25.0 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.7 ps, signed -6.3 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.6 ps, signed +23.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 31.8 ps, signed +0.8 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 176.9 ps against 261.7 ps (q[3], -32.4%) and fall 154.1 ps against 250.4 ps (q[3], -38.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) -- offgrid/CLK->D/setup_rising/fall_constraint: file 314.1 ps, ngspice 273.9 ps at clock 1400 ps, data 755 ps; the table's index stopped at the cap (9 points per axis, 6 rounds) with 10 probes still missing (boundary estimated up to 82.7 ps from the table) |
+| sky130_fd_sc_hd/ff_100C_1v95/plain/dfxtp_2 | accuracy/fall 31.84% > 25%; accuracy/rise 28.99% > 25%; constraint/hold_rising/fall 272.43% (signed median -31.8 ps) > 100%; constraint/hold_rising/rise 334.53% (signed median -7.0 ps) > 100%; constraint/setup_rising/fall 159.82% (signed median +22.0 ps) > 100%; constraint/setup_rising/rise 375.75% (signed median -0.5 ps) > 100%; offgrid/CLK->D/setup_rising/fall_constraint 37.26ps (file 277.1 ps, ngspice 239.8 ps) > 5ps; clk-to-q/counter4/rise 35.39% > 25%; clk-to-q/counter4/fall 38.76% > 25% | make everything (compare and check at ff_100C_1v95), 2026-12-18 | fall: signed medians delay -41.0%, transition -23.9%; its cause not measured yet -- rise: signed medians delay -37.3%, transition -18.9%; its cause not measured yet -- constraint/hold_rising/fall: median absolute error 31.9 ps, signed -31.9 ps, 9 points -- constraint/hold_rising/rise: median absolute error 33.3 ps, signed -7.0 ps, 9 points -- constraint/setup_rising/fall: median absolute error 28.2 ps, signed +22.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 37.2 ps, signed -0.5 ps, 9 points -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 157.2 ps against 243.3 ps (q[3], -35.4%) and fall 148.4 ps against 242.3 ps (q[3], -38.8%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) -- offgrid/CLK->D/setup_rising/fall_constraint: file 277.1 ps, ngspice 239.8 ps at clock 1400 ps, data 574 ps; the table's index stopped at the cap (9 points per axis, 6 rounds) with 12 probes still missing (boundary estimated up to 135.2 ps from the table) |
 | sky130_fd_sc_hd/ff_100C_1v95/rc/inv_1 | accuracy/rise 18.23% > 10%; offgrid/A->Y/negative_unate/cell_fall 20.64% (0.55 ps, index 17x17 at the cap) > 5% | make everything (compare at ff_100C_1v95), 2026-12-18 | rise: signed medians delay +18.8%, transition +13.6%; measured: C-only netlist (no R) 7.3%; plain netlist 7.8% (reports/corners.md, Rows over the bound) -- A->Y cell_fall: at 1351 ps (the last slew interval) and 9.80 fF ngspice gives 2.65 ps, the table 2.10 ps (0.55 ps off); its index refined to 17x17 in 4 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 19.9%); on the two load columns around it the table runs from 72.2 to -23.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/plain/inv_4 | offgrid/A->Y/negative_unate/cell_fall 13.37% (0.12 ps, index 17x17 at the cap) > 5% | make everything (compare at ff_100C_1v95), 2026-12-18 | A->Y cell_fall: at 99 ps and 0.92 fF ngspice gives 0.92 ps, the table 0.80 ps (0.12 ps off); its index refined to 17x17 in 3 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 105.8%); on the two load columns around it the table runs from 7.7 to -170.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/ff_100C_1v95/plain/mux2i_1 | offgrid/S->Y/negative_unate/cell_fall 18.99% (0.39 ps, index 17x17 at the cap) > 5%; offgrid/A0->Y/negative_unate/cell_fall 11.57% (0.46 ps, index 17x17 at the cap) > 5%; offgrid/A1->Y/negative_unate/cell_fall 11.23% (0.45 ps, index 17x17 at the cap) > 5% | make everything (compare at ff_100C_1v95), 2026-12-18 | S->Y cell_fall: at 1351 ps (the last slew interval) and 6.57 fF ngspice gives 2.04 ps, the table 1.65 ps (0.39 ps off); its index refined to 17x17 in 4 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 10.8%); on the two load columns around it the table runs from 71.3 to -20.0 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A0->Y cell_fall: at 1351 ps (the last slew interval) and 6.57 fF ngspice gives 4.01 ps, the table 3.55 ps (0.46 ps off); its index refined to 17x17 in 4 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 19.7%); on the two load columns around it the table runs from 75.7 to -19.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A1->Y cell_fall: at 1351 ps (the last slew interval) and 6.57 fF ngspice gives 3.99 ps, the table 3.55 ps (0.45 ps off); its index refined to 17x17 in 4 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 20.0%); on the two load columns around it the table runs from 75.7 to -19.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
@@ -267,7 +267,7 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hdll/ss_n40C_1v44/rc/clkinv_1 | accuracy/rise 25.59% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +20.9%, transition +27.6%; its cause not measured yet |
 | sky130_fd_sc_hdll/ss_n40C_1v44/rc/clkinv_2 | accuracy/rise 15.5% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +12.9%, transition +15.7%; its cause not measured yet |
 | sky130_fd_sc_hdll/ff_100C_1v95/plain/buf_8 | accuracy/fall 27.78% > 25%; accuracy/rise 30.93% > 25%; offgrid/A->X/positive_unate/cell_rise 65.76% (0.15 ps, index 12x11 at the cap) > 5% | make everything (compare at ff_100C_1v95), 2026-12-18 | fall: signed medians delay -21.1%, transition -30.6%; its cause not measured yet -- rise: signed medians delay -30.3%, transition -31.7%; its cause not measured yet -- A->X cell_rise: at 1424 ps (the last slew interval) and 8.31 fF ngspice gives 0.23 ps, the table 0.08 ps (0.15 ps off); its index refined to 12x11 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 57.4%); on the two load columns around it the table runs from 61.2 to -8.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
-| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_2 | constraint/hold_rising/fall 175.88% (signed median -131.7 ps) > 100%; constraint/hold_rising/rise 174.96% (signed median -19.4 ps) > 100%; constraint/setup_rising/rise 177.92% (signed median -38.9 ps) > 100% | make everything (compare at ss_n40C_1v44), 2026-12-18 | its tables pass the median gate (rise 18.7%, fall 22.4% over the whole grid) and the off-grid one (0.33%), but at the counter's operating point (a 0.1 ns clock edge, 2-10 fF) OpenSTA's clock-to-Q on it is 833.3 ps against the shipped 1218.0 ps (q[2] rise, -31.6%) and 622.5 ps against 988.0 ps (q[3] fall, -37.0%): the plain netlist has no C of the layout, which weighs most at small loads (the rc dfxtp_2 there: accuracy rise 14.2%, fall 12.9%) -- constraint/hold_rising/fall: median absolute error 131.8 ps, signed -131.8 ps, 9 points -- constraint/hold_rising/rise: median absolute error 166.6 ps, signed -19.7 ps, 9 points -- constraint/setup_rising/rise: median absolute error 117.6 ps, signed -38.7 ps, 9 points |
+| sky130_fd_sc_hd/ss_n40C_1v44/plain/dfxtp_2 | constraint/hold_rising/fall 175.88% (signed median -131.7 ps) > 100%; constraint/hold_rising/rise 174.96% (signed median -19.4 ps) > 100%; constraint/setup_rising/rise 177.92% (signed median -38.9 ps) > 100%; clk-to-q/counter4/rise 31.55% > 25%; clk-to-q/counter4/fall 37% > 25% | make everything (compare and check at ss_n40C_1v44), 2026-12-18 | its tables pass the median gate (rise 18.7%, fall 22.4% over the whole grid) and the off-grid one (0.33%), but at the counter's operating point (a 0.1 ns clock edge, 2-10 fF) OpenSTA's clock-to-Q on it is 833.3 ps against the shipped 1218.0 ps (q[2] rise, -31.6%) and 622.5 ps against 988.0 ps (q[3] fall, -37.0%): the plain netlist has no C of the layout, which weighs most at small loads (the rc dfxtp_2 there: accuracy rise 14.2%, fall 12.9%) -- constraint/hold_rising/fall: median absolute error 131.8 ps, signed -131.8 ps, 9 points -- constraint/hold_rising/rise: median absolute error 166.6 ps, signed -19.7 ps, 9 points -- constraint/setup_rising/rise: median absolute error 117.6 ps, signed -38.7 ps, 9 points |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_1 | accuracy/fall 33.89% > 25%; constraint/hold_rising/fall 189.64% (signed median -25.8 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -0.7 ps) > 100%; constraint/setup_rising/fall 137.73% (signed median +10.4 ps) > 100%; constraint/setup_rising/rise 289.81% (signed median -8.6 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -37.0%, transition -26.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 8.5%; plain cell_fall -37.0% -- constraint/hold_rising/fall: median absolute error 36.3 ps, signed -25.1 ps, 9 points -- constraint/hold_rising/rise: median absolute error 44.0 ps, signed -0.6 ps, 9 points -- constraint/setup_rising/fall: median absolute error 36.0 ps, signed +9.9 ps, 9 points -- constraint/setup_rising/rise: median absolute error 48.7 ps, signed -8.7 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/dfxbp_1 | accuracy/rise 11.52% > 10%; constraint/setup_rising/fall 100.26% (signed median +26.2 ps) > 100%; constraint/setup_rising/rise 196.59% (signed median +21.4 ps) > 100% | make flops, 2026-12-17 | rise: signed medians delay +7.1%, transition +14.9%; measured: C-only netlist (no R) 5.5%, its rise_transition +2.9% against +14.9% with R: the R of the output stage, as dfxtp_1's -- constraint/setup_rising/fall: median absolute error 25.6 ps, signed +25.6 ps, 9 points -- constraint/setup_rising/rise: median absolute error 21.2 ps, signed +21.2 ps, 9 points -- our setup time for a rising D is above the kit's, as dfxtp_1's (see its row: Magic's C-only netlist and a 20% push-out bring it nearer; the kit's setup tables sit nearer a looser criterion than the one its header states) |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/dfxbp_2 | accuracy/fall 29.7% > 25%; accuracy/rise 29.01% > 25%; constraint/hold_rising/fall 216.27% (signed median -29.0 ps) > 100%; constraint/hold_rising/rise 361.11% (signed median -1.9 ps) > 100%; constraint/setup_rising/fall 134.35% (signed median +7.2 ps) > 100%; constraint/setup_rising/rise 303.16% (signed median -10.6 ps) > 100% | make flops, 2026-12-17 | fall: signed medians delay -35.0%, transition -24.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.4%; plain cell_fall -35.0% -- rise: signed medians delay -35.0%, transition -15.2%; the plain netlist has no C of the layout: measured with C (Magic C-only) 5.8%; plain cell_rise -35.0% -- constraint/hold_rising/fall: median absolute error 38.0 ps, signed -28.3 ps, 9 points -- constraint/hold_rising/rise: median absolute error 42.3 ps, signed -1.9 ps, 9 points -- constraint/setup_rising/fall: median absolute error 39.0 ps, signed +7.0 ps, 9 points -- constraint/setup_rising/rise: median absolute error 51.9 ps, signed -10.5 ps, 9 points -- setup and hold: the plain netlist has no C of the layout, as dfxtp_1's (with it, three of dfxtp_1's four tables pass) |
