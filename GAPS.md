@@ -53,7 +53,7 @@ Each row's reason points at the run that measured it.
 | notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain3 | the committed chain 3 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 4 and 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
 | notrun/path/sky130_fd_sc_hd/tt_025C_1v80 | the four-stage path timed by OpenSTA on our Liberty (with SDF and SPEF) | runs | not run | two of its four stage models (rc) miss an accuracy gate and are left out of the written libraries: inv_1 (stage 1: accuracy/rise 24.25%), inv_2 (stage 4: accuracy/rise 14.26%): `make path`, 2026-12-18 (reports/path.md; see their rows below); nor2_2 (stage 3) is written since its index is refined; the effort prediction and the whole-path ngspice run use no Liberty and still run | issue 44; make path, make path-corners |
 | notrun/path/sky130_fd_sc_hd/ss_n40C_1v44 | the four-stage path timed by OpenSTA on our ss_n40C_1v44 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 49.65%), nand3_2 (accuracy/rise 13.34%), nor2_2 (accuracy/rise 12.96%), inv_2 (accuracy/rise 28.8%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
-| notrun/path/sky130_fd_sc_hd/ff_100C_1v95 | the four-stage path timed by OpenSTA on our ff_100C_1v95 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 18.23%, off-grid A->Y cell_fall 6.37%), nand3_2 (off-grid B->Y cell_fall 24.74%), nor2_2 (off-grid B->Y cell_fall 18.02%, A->Y cell_fall 5.21%), inv_2 (accuracy/rise 10.77%, off-grid A->Y cell_fall 55.65%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
+| notrun/path/sky130_fd_sc_hd/ff_100C_1v95 | the four-stage path timed by OpenSTA on our ff_100C_1v95 Liberty (jaggedpin path-corners) | runs | not run | two of its four stage models (rc) miss an accuracy gate and are left out of the written libraries: inv_1 (accuracy/rise 18.23%, off-grid A->Y cell_fall 20.64%), inv_2 (accuracy/rise 10.77%): `make path-corners`, 2026-12-18 (reports/path_corners.md; see their rows below); nand3_2 and nor2_2 are written since their indices are refined; the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hd ss_n40C_1v44 | runs | not run | the written library has no flop: every flop characterised at ss rc misses a gate and is left out (dfxtp_1 accuracy/rise 26.22% and setup_rising rise 109.01%, dfxtp_2 accuracy/rise 14.18% and fall 12.92% and setup_rising rise 101.76%: make everything, 2026-12-17; dfxtp_4 rc fall 14.8%, measured the same day and not in make's cells); see their rows below | issues 44, 26; make everything (make check at ss_n40C_1v44) |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__ss_n40C_1v44.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library of hd ss_n40C_1v44 | runs | not run | the written library has no flop: dfxtp_1 plain misses its accuracy gate (fall 28.81%) and dfxtp_2 plain the counter's clock-to-Q (rise 31.58%, fall 36.99%) at ss (make everything, 2026-12-17); see their rows below | issue 44; make everything (make check at ss_n40C_1v44) |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__ff_100C_1v95 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library of hd ff_100C_1v95 | runs | not run | the written library has no flop: both flops of make's cells miss their setup and hold gates against the kit's tables at ff rc and are left out (dfxtp_1 setup_rising rise 167.46%, fall 131.54%, hold_rising rise 148.09%; dfxtp_2 137.55%, 127.35%, 148.09%: make everything, 2026-12-17); see their rows below | issue 26; make everything (make check at ff_100C_1v95) |
@@ -255,9 +255,7 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/inv_2 | accuracy/rise 28.8% > 10% | make path-corners, 2026-12-17 | rise: signed medians delay +22.4%, transition +30.7%; measured: C-only netlist (no R) 23.2%; plain netlist 12.7% (`jaggedpin --corner ss_n40C_1v44 characterize nand3_2 nor2_2 inv_2 --netlist c plain`, 2026-12-17) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/nand3_2 | accuracy/rise 13.34% > 10% | make path-corners, 2026-12-17 | rise: signed medians delay +13.0%, transition +14.5%; measured: C-only netlist (no R) 8.4%; plain netlist 6.7% (`jaggedpin --corner ss_n40C_1v44 characterize nand3_2 nor2_2 inv_2 --netlist c plain`, 2026-12-17) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/nor2_2 | accuracy/rise 12.96% > 10% | make path-corners, 2026-12-17 | rise: signed medians delay +11.8%, transition +13.3%; measured: C-only netlist (no R) 6.5%; plain netlist 5.1% (`jaggedpin --corner ss_n40C_1v44 characterize nand3_2 nor2_2 inv_2 --netlist c plain`, 2026-12-17) |
-| sky130_fd_sc_hd/ff_100C_1v95/rc/inv_2 | accuracy/rise 10.77% > 10%; offgrid/A->Y/negative_unate/cell_fall 55.65% (2.01 ps) > 5% | make path-corners, 2026-12-17 | rise: signed medians delay +11.0%, transition +9.0%; measured: C-only netlist (no R) 2.7%; plain netlist 5.8% (`jaggedpin --corner ff_100C_1v95 characterize inv_2 --netlist c plain`, 2026-12-17) -- A->Y cell_fall: at 1217 ps (the last slew interval) and 16.87 fF ngspice gives -3.61 ps, the table -5.62 ps (2.01 ps off); on the two load columns around it the table runs from 70.0 to -53.2 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
-| sky130_fd_sc_hd/ff_100C_1v95/rc/nand3_2 | offgrid/B->Y/negative_unate/cell_fall 24.74% (0.51 ps) > 5% | make path-corners, 2026-12-17 | B->Y cell_fall: at 1217 ps (the last slew interval) and 0.65 fF ngspice gives 2.05 ps, the table 1.55 ps (0.51 ps off); on the two load columns around it the table runs from 42.2 to -15.5 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
-| sky130_fd_sc_hd/ff_100C_1v95/rc/nor2_2 | offgrid/B->Y/negative_unate/cell_fall 18.02% (0.40 ps) > 5%; offgrid/A->Y/negative_unate/cell_fall 5.21% (1.28 ps) > 5% | make path-corners, 2026-12-17 | B->Y cell_fall: at 348 ps (between index_1 values) and 2.60 fF ngspice gives -2.21 ps, the table -2.61 ps (0.40 ps off); on the two load columns around it the table runs from 22.8 to -171.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses -- A->Y cell_fall: at 1217 ps (the last slew interval) and 10.66 fF ngspice gives -24.52 ps, the table -25.80 ps (1.28 ps off); on the two load columns around it the table runs from 59.7 to -69.6 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/ff_100C_1v95/rc/inv_2 | accuracy/rise 10.77% > 10% | make path-corners, 2026-12-18 | rise: signed medians delay +11.0%, transition +9.0%; measured: C-only netlist (no R) 2.7%; plain netlist 5.8% (`jaggedpin --corner ff_100C_1v95 characterize inv_2 --netlist c plain`, 2026-12-17) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/and2_2 | accuracy/rise 10.53% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +3.6%, transition +12.6%; its cause not measured yet |
 | sky130_fd_sc_hd/ff_100C_1v95/plain/buf_6 | offgrid/A->X/positive_unate/cell_rise 5.8% (0.31 ps, index 15x16 at the cap) > 5% | make everything (compare at ff_100C_1v95), 2026-12-18 | A->X cell_rise: at 1461 ps (the last slew interval) and 17.19 fF ngspice gives 5.32 ps, the table 5.01 ps (0.31 ps off); its index refined to 15x16 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 42.3%); on the two load columns around it the table runs from 78.4 to -4.3 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hdll/tt_025C_1v80/plain/buf_8 | accuracy/fall 27.37% > 25%; accuracy/rise 27.1% > 25% | make everything (compare at tt_025C_1v80), 2026-12-18 | fall: signed medians delay -21.0%, transition -32.0%; its cause not measured yet -- rise: signed medians delay -25.4%, transition -28.8%; its cause not measured yet |
