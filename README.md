@@ -28,10 +28,10 @@ gates (`jaggedpin compare`). It writes
 - `build/lib/sky130_fd_sc_hd__tt_025C_1v80/<cell>.lib` (rc) and `...tt_025C_1v80.plain/<cell>.lib`,
   each with `<cell>.offgrid.csv` (its off-grid playback)
 - `build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib` and `....plain.lib`: the written libraries, which
-  hold only the models that meet every accuracy gate (10 of 20 rc, 7 of 20 plain in `make` of
-  2026-12-17, with setup and hold); the others are left out, named in each file's header and listed in
-  GAPS.md. A copy of the rc one is committed under `samples/` for ten of the cells asked for (six
-  written), `make sample`
+  hold only the models that meet every accuracy gate (13 of 20 rc, 14 of 20 plain in `make` of
+  2026-12-18, each table's index refined; 10 and 7 before, 2026-12-17); the others are left out, named
+  in each file's header and listed in GAPS.md. A copy of the rc one is committed under `samples/` for
+  ten of the cells asked for, `make sample`
 - `reports/accuracy.csv`, `reports/release1.md`, `reports/findings.md`, `reports/errors_*.png`,
   `reports/netlists.md` (`jaggedpin compare`, `jaggedpin netlists`)
 - `reports/effort.*` (`make effort`), `reports/path.md` (`make path`), `reports/elmore.md` (`make elmore`);
@@ -239,13 +239,16 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   a21oi_1 (11.4%) and dfxtp_1 (11.3%); causes measured in reports/causes.md (the shipped inv_1 table
   is the kit's odd one out; p-diffusion contact resistance). Plain netlists 6-24%, nand2_8 fall 38%
   (needs R), the flops' plain 24-36% (no layout C).
-- Against direct ngspice runs at off-grid points (`make offgrid`): within 5% per arc and table for 11
-  of the 17 rc models and 7 of the 17 plain ones; the others miss at a slow input and small load, where
-  the delay passes through zero (above).
-- The written libraries (`make` and `make test` of 2026-12-17): rc holds a2111oi_0, and2_1, buf_2,
-  clkinvlp_4, mux2i_1, nand4_1 and xnor2_1 (dfxtp_2 left it with setup and hold, issue 26); plain
-  holds and2_1, buf_1, buf_2, clkinvlp_4 and nand4_1; every other model is left out, listed in
-  GAPS.md with its misses.
+- Against direct ngspice runs at off-grid points (`make offgrid`, 2026-12-18, each table's index
+  refined): within 5% per arc and table for 19 of the 20 rc models and 17 of the 20 plain ones (11 of
+  17 and 7 of 17 combinational models with the fixed 13x13 grid, 2026-12-17); the four left (o21ai_2 rc;
+  a2111oi_0, inv_1 and xnor2_1 plain) miss by 0.04-0.14 ps at delays under 2 ps, where the delay passes
+  through zero, three of them at the cap.
+- The written libraries (`make everything` of 2026-12-18): rc holds a2111oi_0, and2_1, and2_2, buf_2,
+  buf_6, clkinv_4, clkinvlp_4, inv_4, mux2i_1, nand2_8, nand4_1, nor3_2 and xnor2_1; plain holds
+  a21oi_1, and2_1, and2_2, buf_1, buf_2, buf_6, clkinv_4, clkinvlp_4, inv_4, mux2i_1, nand2_1, nand4_1,
+  nor3_2 and o21ai_2; every other model is left out, listed in GAPS.md with its misses (the flops for
+  their setup tables against the kit's, issue 26).
 - Logical effort (reports/effort.md): tau 25.6 ps rise, 17.6 ps fall, p_inv 0.86; held-out worst 2.1%.
 - Path (reports/path.md): effort model, OpenSTA and OpenSTA+SDF within 8.4% of whole-path ngspice.
 
@@ -268,11 +271,12 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
 Results (extracted netlists; reports/corners.md unless named; `make everything` of 2026-12-17,
 with make's twenty hd and seventeen hdll cells):
 
-- The written libraries (each corner's release1.md, "The written libraries"): hd tt rc 11 of 20
-  models, plain 7; hd ss rc 8, plain 17; hd ff rc 8, plain 4; hdll tt rc 10 of 17, plain 6; hdll ss
-  rc 9, plain 16; hdll ff rc 4, plain 5. The rest are left out, each listed in GAPS.md with its misses:
-  at ff mostly the off-grid gate (delays through zero in the last slew interval), at ss the rc rise
-  medians; no flop is written at hd ss (rc, plain) or hd ff plain, and hdll has no flop built, so the
+- The written libraries (`make everything` of 2026-12-18, each table's index refined; in brackets
+  2026-12-17, the fixed grid): hd tt rc 13 of 20 (10), plain 14 (7); hd ss rc 8 (8), plain 17 (17);
+  hd ff rc 9 (6), plain 8 (4); hdll tt rc 12 of 17 (10), plain 13 (6); hdll ss rc 9 (9), plain 16
+  (16); hdll ff rc 9 (4), plain 6 (5). The rest are left out, each listed in GAPS.md with its misses:
+  at ff still mostly the off-grid gate (0.01-0.64 ps off delays of a few ps where the delay passes
+  through zero, the index at its cap), at ss the rc rise medians; no flop is written at hd ss (rc, plain) or hd ff plain, and hdll has no flop built, so the
   counter runs on hd tt rc and hd ff rc only (notrun/ rows for the others).
 - Median |error| against the shipped tables, rc rows, median over cells and edges: hd tt 4.9%,
   ss 7.0%, ff 4.1%; hdll tt 4.3%, ss 5.5%, ff 3.6%. Falling outputs stay within 0.7-9.9% everywhere;
