@@ -276,7 +276,7 @@ with make's twenty hd and seventeen hdll cells):
   hd ff rc 9 (6), plain 8 (4); hdll tt rc 12 of 17 (10), plain 13 (6); hdll ss rc 9 (9), plain 16
   (16); hdll ff rc 9 (4), plain 6 (5). The rest are left out, each listed in GAPS.md with its misses:
   at ff still mostly the off-grid gate (0.01-0.64 ps off delays of a few ps where the delay passes
-  through zero, the index at its cap), at ss the rc rise medians; no flop is written at hd ss (rc, plain) or hd ff plain, and hdll has no flop built, so the
+  through zero, most of them with the index at its cap), at ss the rc rise medians; no flop is written at hd ss (rc, plain) or hd ff plain, and hdll has no flop built, so the
   counter runs on hd tt rc and hd ff rc only (notrun/ rows for the others).
 - Median |error| against the shipped tables, rc rows, median over cells and edges: hd tt 4.9%,
   ss 7.0%, ff 4.1%; hdll tt 4.3%, ss 5.5%, ff 3.6%. Falling outputs stay within 0.7-9.9% everywhere;
