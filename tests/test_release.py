@@ -280,11 +280,12 @@ def noop_rows(release, tmp_path_factory):
 
 
 def test_fault_swap_has_something_to_swap(release):
-    """nand4_1 A->Y: cell_rise and cell_fall differ by more than 2x the tolerance at most points, so
-    swapping them is a fault the playback can see."""
+    """nand4_1 A->Y: cell_rise and cell_fall differ by more than 2x the tolerance at most of the points
+    both hold (each on its own index: the shipped grid's), so swapping them is a fault the playback can see."""
     model = next(m for m in read_models(_rc_lib(release, "nand4_1")))
     tg = next(t for t in model.pins["Y"].timing if t.related_pin == "A")
-    r, f = np.array(tg.tables["cell_rise"].values), np.array(tg.tables["cell_fall"].values)
+    r, f = accuracy.common_points(tg.tables["cell_rise"], tg.tables["cell_fall"])
+    assert r.shape == f.shape and r.size >= 49
     assert np.median(np.abs(r / f - 1)) > 2 * verify.TOLERANCE_PCT / 100
 
 
