@@ -1,6 +1,6 @@
 # Setup and hold: the push-out criterion
 
-`jaggedpin constraints` writes this file; this one by `make constraints`, 2026-12-18 (968 s), sky130_fd_sc_hd tt_025C_1v80, the rc netlists of dfxbp_1, dfxbp_2, dfxtp_1, dfxtp_2, dfxtp_4. Every figure is from that run's ngspice searches (arcs/constraint.py: a search on the data-to-clock offset to 1 ps, the output loaded with the first load of its clock-to-output grid; the other outputs unloaded).
+`jaggedpin constraints` writes this file; this one by `make constraints`, 2026-12-18 (1070 s), sky130_fd_sc_hd tt_025C_1v80, the rc netlists of dfxbp_1, dfxbp_2, dfxtp_1, dfxtp_2, dfxtp_4. Every figure is from that run's ngspice searches (arcs/constraint.py: a search on the data-to-clock offset to 1 ps, the output loaded with the first load of its clock-to-output grid; the other outputs unloaded).
 
 A run passes a criterion when the output captures the data with a clock-to-output delay at most that many percent over its reference (the data settled far from the clock edge) and keeps the level (within 10% of vdd after its crossing). Our tables use 10%, the shipped libraries' `violation_delay_degrade_pct`. Each value below is at the shipped grid's points (3 x 3 per table); the shipped tables are another characterisation, not a reference.
 

@@ -1,6 +1,6 @@
 # Corners: tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95 for hd and hdll
 
-`jaggedpin corners` writes this file (2026-12-17) from the runs of `make everything` (each corner's thresholds, units, supplies and temperature from its own shipped header, models from the matching section of libs.tech/ngspice/sky130.lib.spice). Our tables use the tt grid (plus midpoints) at every corner so OpenSTA can read the corners together; the kit's ss and ff tables have other grids (ss slews reach further), so each corner's shipped points were run as well and the comparison is made on them, point by point, with no interpolation.
+`jaggedpin corners` writes this file (2026-12-18) from the runs of `make everything` (each corner's thresholds, units, supplies and temperature from its own shipped header, models from the matching section of libs.tech/ngspice/sky130.lib.spice). Each corner's tables start from that corner's own shipped index (the kit's ss and ff grids differ from tt's: ss slews reach further) and are refined where probes show interpolation needs it, so the comparison is made on the shipped points, point by point, with no interpolation; OpenSTA reads the corners together all the same.
 
 ## Accuracy against the shipped tables, per corner
 
@@ -21,10 +21,10 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | and2_1 | plain | fall | 21.3 | 22.9 | 19.7 | -18.2 | -20.5 | -17.5 |
 | and2_1 | plain | rise | 18.1 | 13.3 | 20.1 | -20.2 | -9.9 | -23.3 |
 | and2_1 | rc | fall | 2.8 | 4.3 | 2.2 | 1.1 | 2.4 | 0.4 |
-| and2_1 | rc | rise | 8.7 | 20.2 | 6.3 | 4.4 | 9.4 | 3.0 |
+| and2_1 | rc | rise | 8.7 | 20.2 | 6.3 | 4.4 | 9.3 | 3.0 |
 | and2_2 | plain | fall | 17.9 | 16.7 | 17.3 | -14.9 | -15.6 | -14.7 |
 | and2_2 | plain | rise | 16.4 | 8.2 | 20.0 | -18.5 | -10.1 | -20.8 |
-| and2_2 | rc | fall | 1.7 | 2.6 | 1.2 | 0.8 | 1.9 | 0.3 |
+| and2_2 | rc | fall | 1.7 | 2.6 | 1.1 | 0.8 | 1.9 | 0.3 |
 | and2_2 | rc | rise | 4.4 | 10.5 | 2.9 | 1.6 | 3.6 | 1.5 |
 | buf_1 | plain | fall | 16.8 | 18.2 | 14.8 | -13.9 | -12.6 | -12.4 |
 | buf_1 | plain | rise | 11.6 | 16.1 | 14.0 | -18.7 | -3.3 | -21.6 |
@@ -42,9 +42,9 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | clkinv_4 | plain | rise | 17.3 | 8.0 | 20.6 | -14.8 | -7.1 | -19.6 |
 | clkinv_4 | rc | fall | 2.0 | 1.6 | 2.1 | -1.3 | -0.6 | -1.7 |
 | clkinv_4 | rc | rise | 1.0 | 2.2 | 1.7 | 0.7 | 2.3 | 0.1 |
-| clkinvlp_4 | plain | fall | 14.4 | 11.7 | 14.6 | -14.2 | -11.2 | -16.1 |
+| clkinvlp_4 | plain | fall | 14.4 | 11.7 | 14.5 | -14.2 | -11.2 | -16.1 |
 | clkinvlp_4 | plain | rise | 6.2 | 8.2 | 8.7 | -5.5 | 0.5 | -5.9 |
-| clkinvlp_4 | rc | fall | 2.4 | 3.2 | 2.5 | -2.9 | -3.4 | -3.1 |
+| clkinvlp_4 | rc | fall | 2.4 | 3.2 | 2.5 | -2.9 | -3.4 | -3.0 |
 | clkinvlp_4 | rc | rise | 5.3 | 12.9 | 4.1 | 5.2 | 10.8 | 4.4 |
 | dfxtp_1 | plain | fall | 36.1 | 28.8 | 34.1 | -40.5 | -33.8 | -41.8 |
 | dfxtp_1 | plain | rise | 24.2 | 20.1 | 24.9 | -33.4 | -25.5 | -36.7 |
@@ -60,8 +60,8 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | inv_1 | rc | rise | 24.2 | 49.7 | 18.2 | 24.2 | 39.8 | 18.8 |
 | inv_4 | plain | fall | 19.5 | 15.8 | 20.3 | -19.4 | -14.0 | -27.9 |
 | inv_4 | plain | rise | 11.8 | 3.9 | 15.3 | -9.4 | 0.3 | -12.5 |
-| inv_4 | rc | fall | 1.7 | 2.2 | 1.9 | -1.5 | -1.6 | -2.1 |
-| inv_4 | rc | rise | 6.2 | 12.8 | 4.1 | 6.7 | 10.5 | 4.7 |
+| inv_4 | rc | fall | 1.7 | 2.3 | 1.9 | -1.5 | -1.6 | -2.1 |
+| inv_4 | rc | rise | 6.2 | 12.8 | 4.1 | 6.7 | 10.4 | 4.7 |
 | mux2i_1 | plain | fall | 23.9 | 21.0 | 23.0 | -23.5 | -17.0 | -19.8 |
 | mux2i_1 | plain | rise | 10.0 | 9.2 | 12.7 | -11.8 | -6.1 | -7.1 |
 | mux2i_1 | rc | fall | 3.9 | 6.0 | 2.9 | -3.3 | -4.8 | 1.4 |
@@ -72,15 +72,15 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | nand2_1 | rc | rise | 15.3 | 30.9 | 11.8 | 15.8 | 25.9 | 12.5 |
 | nand2_8 | plain | fall | 37.6 | 26.2 | 40.5 | -37.2 | -19.7 | -41.9 |
 | nand2_8 | plain | rise | 24.9 | 19.5 | 27.9 | -23.1 | -17.7 | -25.1 |
-| nand2_8 | rc | fall | 4.0 | 2.3 | 5.8 | -3.5 | 0.4 | -5.2 |
+| nand2_8 | rc | fall | 4.0 | 2.4 | 5.8 | -3.5 | 0.4 | -5.2 |
 | nand2_8 | rc | rise | 7.8 | 6.1 | 8.4 | -7.6 | -7.3 | -8.6 |
 | nand4_1 | plain | fall | 13.8 | 12.5 | 13.2 | -16.4 | -12.1 | -16.6 |
 | nand4_1 | plain | rise | 10.7 | 8.6 | 12.8 | -8.9 | -3.3 | -10.7 |
-| nand4_1 | rc | fall | 1.5 | 2.4 | 1.2 | -0.3 | -1.5 | -0.5 |
+| nand4_1 | rc | fall | 1.5 | 2.4 | 1.3 | -0.3 | -1.5 | -0.5 |
 | nand4_1 | rc | rise | 5.5 | 8.3 | 4.0 | 5.5 | 8.0 | 5.5 |
 | nor3_2 | plain | fall | 20.6 | 15.9 | 20.7 | -21.8 | -13.9 | -26.7 |
 | nor3_2 | plain | rise | 14.1 | 8.9 | 17.3 | -11.2 | -0.8 | -13.7 |
-| nor3_2 | rc | fall | 2.5 | 2.6 | 2.7 | -3.3 | -3.1 | -4.1 |
+| nor3_2 | rc | fall | 2.5 | 2.6 | 2.8 | -3.3 | -3.1 | -4.1 |
 | nor3_2 | rc | rise | 9.9 | 21.1 | 6.4 | 10.6 | 19.8 | 7.7 |
 | o21ai_2 | plain | fall | 19.3 | 13.9 | 17.6 | -20.0 | -12.2 | -16.3 |
 | o21ai_2 | plain | rise | 12.6 | 6.7 | 15.1 | -11.1 | -6.1 | -12.2 |
@@ -92,7 +92,7 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | xnor2_1 | rc | rise | 2.2 | 3.2 | 2.2 | -0.3 | -0.4 | 0.5 |
 
 - tt_025C_1v80: 71 of 80 (cell, netlist, edge) rows within the specification's bound; rc rows median of medians 4.9%.
-- ss_n40C_1v44: 65 of 80 (cell, netlist, edge) rows within the specification's bound; rc rows median of medians 7.0%.
+- ss_n40C_1v44: 65 of 80 (cell, netlist, edge) rows within the specification's bound; rc rows median of medians 6.9%.
 - ff_100C_1v95: 72 of 80 (cell, netlist, edge) rows within the specification's bound; rc rows median of medians 4.1%.
 
 ### sky130_fd_sc_hdll
@@ -126,7 +126,7 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | clkinv_1 | plain | fall | 18.7 | 19.6 | 17.1 | -20.2 | -18.4 | -20.7 |
 | clkinv_1 | plain | rise | 4.8 | 13.3 | 8.4 | 0.3 | 7.2 | -2.9 |
 | clkinv_1 | rc | fall | 7.5 | 9.9 | 6.4 | -7.7 | -9.1 | -6.6 |
-| clkinv_1 | rc | rise | 12.1 | 25.6 | 9.8 | 12.0 | 20.9 | 10.1 |
+| clkinv_1 | rc | rise | 12.1 | 25.6 | 9.8 | 12.0 | 20.8 | 10.1 |
 | clkinv_2 | plain | fall | 16.4 | 15.4 | 15.8 | -16.6 | -14.8 | -18.8 |
 | clkinv_2 | plain | rise | 10.2 | 4.9 | 14.1 | -7.4 | 1.8 | -11.0 |
 | clkinv_2 | rc | fall | 3.8 | 4.0 | 3.6 | -3.9 | -4.3 | -3.8 |
@@ -135,7 +135,7 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | clkinv_4 | plain | rise | 17.6 | 9.9 | 20.7 | -15.3 | -8.3 | -17.9 |
 | clkinv_4 | rc | fall | 1.8 | 1.5 | 1.9 | -1.1 | -0.4 | -1.8 |
 | clkinv_4 | rc | rise | 0.9 | 2.0 | 1.5 | 0.5 | 2.1 | -0.4 |
-| inv_1 | plain | fall | 18.1 | 20.0 | 16.9 | -20.6 | -19.3 | -23.8 |
+| inv_1 | plain | fall | 18.1 | 20.1 | 16.9 | -20.6 | -19.3 | -23.8 |
 | inv_1 | plain | rise | 12.4 | 24.9 | 9.0 | 10.7 | 16.1 | 9.0 |
 | inv_1 | rc | fall | 7.2 | 9.9 | 6.2 | -7.6 | -9.8 | -6.6 |
 | inv_1 | rc | rise | 24.3 | 46.0 | 20.0 | 23.2 | 37.4 | 20.8 |
@@ -143,8 +143,8 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | inv_4 | plain | rise | 14.6 | 6.8 | 17.4 | -12.7 | -4.6 | -14.6 |
 | inv_4 | rc | fall | 1.3 | 1.1 | 1.7 | -1.6 | -0.6 | -2.8 |
 | inv_4 | rc | rise | 2.9 | 6.1 | 1.6 | 3.1 | 5.2 | 2.0 |
-| mux2i_1 | plain | fall | 25.4 | 21.9 | 25.7 | -24.1 | -17.9 | -26.3 |
-| mux2i_1 | plain | rise | 12.8 | 8.7 | 13.8 | -10.5 | -5.8 | -10.8 |
+| mux2i_1 | plain | fall | 25.4 | 21.9 | 25.7 | -24.1 | -18.0 | -26.3 |
+| mux2i_1 | plain | rise | 12.8 | 8.7 | 13.7 | -10.5 | -5.8 | -10.8 |
 | mux2i_1 | rc | fall | 3.1 | 5.3 | 2.6 | -3.6 | -4.8 | -3.1 |
 | mux2i_1 | rc | rise | 4.9 | 5.8 | 4.2 | 5.4 | 6.4 | 6.0 |
 | nand2_8 | plain | fall | 41.2 | 29.9 | 44.9 | -39.8 | -23.5 | -46.5 |
@@ -154,12 +154,12 @@ Median |error| over every cell_* and *_transition point of an edge (bounds: rc 1
 | nand4_1 | plain | fall | 15.6 | 13.5 | 15.7 | -18.4 | -13.0 | -18.5 |
 | nand4_1 | plain | rise | 12.3 | 9.0 | 13.5 | -10.3 | -5.2 | -11.5 |
 | nand4_1 | rc | fall | 1.0 | 1.6 | 0.9 | -0.4 | -1.2 | -0.1 |
-| nand4_1 | rc | rise | 4.8 | 6.4 | 3.4 | 4.3 | 5.8 | 4.3 |
+| nand4_1 | rc | rise | 4.8 | 6.4 | 3.4 | 4.3 | 5.9 | 4.3 |
 | nor3_2 | plain | fall | 22.7 | 18.0 | 22.9 | -23.3 | -14.9 | -28.3 |
 | nor3_2 | plain | rise | 16.9 | 7.8 | 18.8 | -14.6 | -4.8 | -15.3 |
 | nor3_2 | rc | fall | 2.3 | 2.3 | 2.5 | -3.0 | -2.6 | -3.9 |
 | nor3_2 | rc | rise | 9.9 | 18.9 | 7.1 | 10.4 | 18.1 | 8.0 |
-| o21ai_2 | plain | fall | 22.1 | 15.2 | 23.1 | -22.1 | -13.3 | -25.8 |
+| o21ai_2 | plain | fall | 22.1 | 15.2 | 23.1 | -22.1 | -13.3 | -25.7 |
 | o21ai_2 | plain | rise | 15.5 | 11.2 | 17.3 | -13.9 | -8.4 | -14.6 |
 | o21ai_2 | rc | fall | 1.0 | 1.1 | 0.8 | 0.8 | 0.7 | -0.0 |
 | o21ai_2 | rc | rise | 1.9 | 2.8 | 1.0 | 1.8 | 2.7 | 0.8 |
@@ -196,13 +196,13 @@ Each row over the specification's bound, with the same statistic recomputed thre
 | sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_1 | plain | fall | 28.8 | nan | nan | 8.8 | 28.8 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_1 | rc | rise | 26.2 | nan | nan | 18.1 | 20.1 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_2 | rc | fall | 12.9 | nan | nan | 8.7 | 22.4 |
-| sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_2 | rc | rise | 14.2 | nan | nan | 6.3 | 18.7 |
+| sky130_fd_sc_hd | ss_n40C_1v44 | dfxtp_2 | rc | rise | 14.2 | nan | nan | 6.4 | 18.7 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | inv_1 | rc | rise | 49.7 | nan | nan | 44.0 | 24.3 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | inv_4 | rc | rise | 12.8 | nan | nan | 3.9 | 3.9 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nand2_1 | rc | rise | 30.9 | nan | nan | 26.0 | 14.9 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nand2_8 | plain | fall | 26.2 | nan | nan | 18.7 | 26.2 |
 | sky130_fd_sc_hd | ss_n40C_1v44 | nor3_2 | rc | rise | 21.1 | nan | nan | 13.8 | 8.9 |
-| sky130_fd_sc_hd | ff_100C_1v95 | a2111oi_0 | rc | rise | 20.7 | 3.3 | B1, C1, D1 | 12.2 | 7.4 |
+| sky130_fd_sc_hd | ff_100C_1v95 | a2111oi_0 | rc | rise | 20.7 | 3.4 | B1, C1, D1 | 12.2 | 7.4 |
 | sky130_fd_sc_hd | ff_100C_1v95 | dfxtp_1 | plain | fall | 34.1 | nan | nan | 10.4 | 34.1 |
 | sky130_fd_sc_hd | ff_100C_1v95 | dfxtp_2 | plain | fall | 31.8 | nan | nan | 9.3 | 31.8 |
 | sky130_fd_sc_hd | ff_100C_1v95 | dfxtp_2 | plain | rise | 29.0 | nan | nan | 10.5 | 29.0 |
@@ -242,31 +242,30 @@ Arcs whose output is pulled up by a single W=1 um, L=0.15 um hvt PMOS (found in 
 
 | corner | arcs | shipped_spread_pct | inv_1_shipped_rank | ours_spread_pct | inv_1_ours_over_shipped | peers_ours_over_shipped | peers | kit_share_points |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 18 | 31.905 | 1 | 2.866 | 1.268 | 1.103 | nand2_1 A, nand2_1 B, nand2b_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 14.915 |
-| ss_n40C_1v44 | 18 | 58.927 | 1 | 1.638 | 1.539 | 1.198 | nand2_1 A, nand2_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 28.447 |
-| ff_100C_1v95 | 18 | 24.127 | 1 | 3.336 | 1.184 | 1.070 | nand2_1 A, nand2_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 10.574 |
+| tt_025C_1v80 | 18 | 31.905 | 1 | 2.918 | 1.268 | 1.105 | nand2_1 A, nand2_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 14.767 |
+| ss_n40C_1v44 | 18 | 58.927 | 1 | 1.638 | 1.539 | 1.198 | nand2_1 A, nand2_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 28.452 |
+| ff_100C_1v95 | 18 | 24.127 | 1 | 3.336 | 1.184 | 1.070 | nand2_1 A, nand2_1 B, nand4_1 A, nand4_1 B, nand4_1 C, nand4_1 D | 10.572 |
 
 | corner | cell | pin | shipped_ns_per_pF | ours_ns_per_pF | ours_over_shipped |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | inv_1 | A | 5.617 | 7.121 | 1.268 |
-| tt_025C_1v80 | nand2_1 | A | 6.156 | 7.110 | 1.155 |
-| tt_025C_1v80 | nand2_1 | B | 6.111 | 7.106 | 1.163 |
-| tt_025C_1v80 | nand2b_1 | B | 6.614 | 7.297 | 1.103 |
-| tt_025C_1v80 | nand4_1 | A | 6.663 | 7.280 | 1.093 |
-| tt_025C_1v80 | nand4_1 | B | 7.227 | 7.296 | 1.010 |
-| tt_025C_1v80 | nand4_1 | C | 7.207 | 7.310 | 1.014 |
-| tt_025C_1v80 | nand4_1 | D | 6.400 | 7.138 | 1.115 |
+| tt_025C_1v80 | nand2_1 | A | 6.156 | 7.111 | 1.155 |
+| tt_025C_1v80 | nand2_1 | B | 6.111 | 7.107 | 1.163 |
+| tt_025C_1v80 | nand4_1 | A | 6.663 | 7.282 | 1.093 |
+| tt_025C_1v80 | nand4_1 | B | 7.227 | 7.299 | 1.010 |
+| tt_025C_1v80 | nand4_1 | C | 7.207 | 7.315 | 1.015 |
+| tt_025C_1v80 | nand4_1 | D | 6.400 | 7.147 | 1.117 |
 | ss_n40C_1v44 | inv_1 | A | 17.193 | 26.457 | 1.539 |
 | ss_n40C_1v44 | nand2_1 | A | 20.155 | 26.426 | 1.311 |
 | ss_n40C_1v44 | nand2_1 | B | 20.125 | 26.428 | 1.313 |
-| ss_n40C_1v44 | nand4_1 | A | 22.755 | 26.779 | 1.177 |
-| ss_n40C_1v44 | nand4_1 | B | 26.181 | 26.822 | 1.025 |
+| ss_n40C_1v44 | nand4_1 | A | 22.755 | 26.776 | 1.177 |
+| ss_n40C_1v44 | nand4_1 | B | 26.181 | 26.818 | 1.024 |
 | ss_n40C_1v44 | nand4_1 | C | 25.951 | 26.858 | 1.035 |
 | ss_n40C_1v44 | nand4_1 | D | 21.747 | 26.515 | 1.219 |
-| ff_100C_1v95 | inv_1 | A | 3.880 | 4.593 | 1.184 |
+| ff_100C_1v95 | inv_1 | A | 3.880 | 4.592 | 1.184 |
 | ff_100C_1v95 | nand2_1 | A | 4.140 | 4.588 | 1.108 |
 | ff_100C_1v95 | nand2_1 | B | 4.090 | 4.585 | 1.121 |
-| ff_100C_1v95 | nand4_1 | A | 4.471 | 4.714 | 1.054 |
+| ff_100C_1v95 | nand4_1 | A | 4.471 | 4.713 | 1.054 |
 | ff_100C_1v95 | nand4_1 | B | 4.730 | 4.726 | 0.999 |
 | ff_100C_1v95 | nand4_1 | C | 4.714 | 4.738 | 1.005 |
 | ff_100C_1v95 | nand4_1 | D | 4.245 | 4.613 | 1.087 |
@@ -298,10 +297,10 @@ At each corner's own mid grid point (3, 3); ours from our runs on that grid, shi
 
 | corner | table | ours_median | shipped_median | ours_over_shipped_median | ours_over_shipped_min | ours_over_shipped_max |
 |---|---|---|---|---|---|---|
-| ff_100C_1v95 | cell_fall | 0.740 | 0.738 | 0.994 | 0.953 | 1.313 |
-| ff_100C_1v95 | cell_rise | 0.705 | 0.713 | 0.990 | 0.967 | 1.266 |
-| ss_n40C_1v44 | cell_fall | 2.580 | 2.566 | 1.000 | 0.974 | 1.088 |
-| ss_n40C_1v44 | cell_rise | 3.277 | 3.164 | 1.045 | 0.992 | 1.149 |
+| ff_100C_1v95 | cell_fall | 0.745 | 0.740 | 0.995 | 0.970 | 1.313 |
+| ff_100C_1v95 | cell_rise | 0.703 | 0.705 | 0.992 | 0.967 | 1.266 |
+| ss_n40C_1v44 | cell_fall | 2.532 | 2.527 | 0.999 | 0.980 | 1.088 |
+| ss_n40C_1v44 | cell_rise | 3.463 | 3.283 | 1.044 | 0.992 | 1.149 |
 
 ## Corner scaling, sky130_fd_sc_hdll: delay at the corner / delay at tt
 
@@ -309,10 +308,10 @@ At each corner's own mid grid point (3, 3); ours from our runs on that grid, shi
 
 | corner | table | ours_median | shipped_median | ours_over_shipped_median | ours_over_shipped_min | ours_over_shipped_max |
 |---|---|---|---|---|---|---|
-| ff_100C_1v95 | cell_fall | 0.748 | 0.750 | 0.993 | 0.943 | 1.005 |
-| ff_100C_1v95 | cell_rise | 0.729 | 0.738 | 0.989 | 0.966 | 0.996 |
-| ss_n40C_1v44 | cell_fall | 2.641 | 2.503 | 1.007 | 0.979 | 1.088 |
-| ss_n40C_1v44 | cell_rise | 3.043 | 2.865 | 1.029 | 0.993 | 1.119 |
+| ff_100C_1v95 | cell_fall | 0.757 | 0.762 | 0.996 | 0.966 | 1.005 |
+| ff_100C_1v95 | cell_rise | 0.719 | 0.733 | 0.990 | 0.966 | 0.996 |
+| ss_n40C_1v44 | cell_fall | 2.427 | 2.392 | 1.005 | 0.979 | 1.088 |
+| ss_n40C_1v44 | cell_rise | 3.260 | 3.129 | 1.038 | 0.993 | 1.119 |
 
 ## Logical effort across corners, sky130_fd_sc_hd
 
@@ -464,7 +463,7 @@ Related pins fastest first at the mid grid point, per output edge (ours: our tab
 
 | cell | table | tt_025C_1v80 | ss_n40C_1v44 | ff_100C_1v95 | holds_ours | holds_shipped | fastest_holds |
 |---|---|---|---|---|---|---|---|
-| a2111oi_0 | cell_fall | D1 < C1 < B1 < A2 < A1 | D1 < B1 < C1 < A1 < A2 | D1 < C1 < B1 < A2 < A1 | False | False | True |
+| a2111oi_0 | cell_fall | D1 < C1 < B1 < A2 < A1 | D1 < C1 < B1 < A1 < A2 | D1 < C1 < B1 < A2 < A1 | False | False | True |
 | a2111oi_0 | cell_rise | D1 < C1 < A1 < B1 < A2 | D1 < A1 < C1 < B1 < A2 | D1 < C1 < A1 < B1 < A2 | False | False | True |
 | a211oi_1 | cell_fall | C1 < B1 < A2 < A1 | C1 < B1 < A1 < A2 | C1 < B1 < A2 < A1 | False | True | True |
 | a211oi_1 | cell_rise | C1 < A1 < B1 < A2 | C1 < A1 < B1 < A2 | C1 < A1 < B1 < A2 | True | False | True |
@@ -490,14 +489,10 @@ Related pins fastest first at the mid grid point, per output edge (ours: our tab
 | nor3_2 | cell_rise | C < B < A | C < B < A | C < B < A | True | True | True |
 | o21ai_2 | cell_fall | A2 < B1 < A1 | B1 < A2 < A1 | A2 < B1 < A1 | False | False | False |
 | o21ai_2 | cell_rise | B1 < A2 < A1 | B1 < A2 < A1 | B1 < A2 < A1 | True | True | True |
-| or2_1 | cell_fall | B < A | B < A | B < A | True | True | True |
-| or2_1 | cell_rise | B < A | B < A | B < A | True | False | True |
-| or2_2 | cell_fall | B < A | B < A | B < A | True | True | True |
-| or2_2 | cell_rise | B < A | B < A | B < A | True | False | True |
 | xnor2_1 | cell_fall | A < B | A < B | A < B | True | True | True |
 | xnor2_1 | cell_rise | B < A | B < A | B < A | True | True | True |
 
-- Full order holds across corners (ours) for 20 of 32 (cell, edge) rows; the fastest pin holds for 26; the shipped tables' order holds for 18.
+- Full order holds across corners (ours) for 16 of 28 (cell, edge) rows; the fastest pin holds for 22; the shipped tables' order holds for 16.
 
 ## Pin ranking across corners, sky130_fd_sc_hdll
 
@@ -511,8 +506,6 @@ Related pins fastest first at the mid grid point, per output edge (ours: our tab
 | a21oi_1 | cell_rise | B1 < A1 < A2 | A1 < B1 < A2 | B1 < A1 < A2 | False | True | False |
 | and2_1 | cell_fall | A < B | A < B | A < B | True | True | True |
 | and2_1 | cell_rise | A < B | A < B | A < B | True | True | True |
-| and2_2 | cell_fall | A < B | A < B | A < B | True | True | True |
-| and2_2 | cell_rise | A < B | A < B | A < B | True | True | True |
 | mux2i_1 | cell_fall | A0 < A1 < S | A0 < A1 < S | A0 < A1 < S | True | True | True |
 | mux2i_1 | cell_rise | A1 < A0 < S | A0 < A1 < S | A1 < A0 < S | False | True | False |
 | nand2_8 | cell_fall | A < B | A < B | B < A | False | False | False |
@@ -523,9 +516,7 @@ Related pins fastest first at the mid grid point, per output edge (ours: our tab
 | nor3_2 | cell_rise | C < B < A | C < B < A | C < B < A | True | True | True |
 | o21ai_2 | cell_fall | A2 < B1 < A1 | B1 < A2 < A1 | A2 < B1 < A1 | False | False | False |
 | o21ai_2 | cell_rise | B1 < A2 < A1 | B1 < A2 < A1 | B1 < A2 < A1 | True | True | True |
-| or2_2 | cell_fall | B < A | B < A | B < A | True | True | True |
-| or2_2 | cell_rise | B < A | B < A | B < A | True | False | True |
 | xnor2_1 | cell_fall | A < B | A < B | A < B | True | True | True |
 | xnor2_1 | cell_rise | B < A | B < A | B < A | True | True | True |
 
-- Full order holds across corners (ours) for 16 of 22 (cell, edge) rows; the fastest pin holds for 18; the shipped tables' order holds for 17.
+- Full order holds across corners (ours) for 12 of 18 (cell, edge) rows; the fastest pin holds for 14; the shipped tables' order holds for 14.

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 165 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-18, 219 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -36,7 +36,7 @@ A comparison, not a pass mark. tau per output edge as above: rise 25.60 ps, fall
 | inv_1 | A | fall | 2.53 | 1 | 1 | 0.867 | 1 | 0.323 | 0.121 | 16 | 0.242 |  |
 | inv_1 | A | rise | 2.53 | 1 | 1 | 0.86 | 1 | 0.111 | 0.0513 | 16 | 0.102 |  |
 | inv_4 | A | fall | 10 | 1.05 | 1 | 0.834 | 1 | 0.306 | 0.0994 | 16 | 0.195 |  |
-| inv_4 | A | rise | 10 | 1.06 | 1 | 0.813 | 1 | 0.0576 | 0.00623 | 16 | -0.014 |  |
+| inv_4 | A | rise | 10 | 1.06 | 1 | 0.813 | 1 | 0.0576 | 0.00623 | 16 | -0.0142 |  |
 | nand2_8 | A | fall | 19.7 | 1.55 | 1.33 | 1.27 | 2 | 1.1 | 0.562 | 16 | 1.1 | stack |
 | nand2_8 | B | fall | 19.5 | 1.36 | 1.33 | 1.82 | 2 | 1.29 | 1.13 | 16 | -2.23 | stack |
 | nand2_8 | A | rise | 19.7 | 1.05 | 1.33 | 0.957 | 2 | 0.0737 | 0.242 | 16 | -0.485 |  |
@@ -147,15 +147,15 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.4 | 1.6 |
-| inv_4 | A | 4 | 3.6 | 3.8 |
-| nand2_8 | A B | 8 8 | 27.4 | 27.8 |
-| nand4_1 | A B C D | 2 2 2 1 | 10.9 | 11.2 |
-| nor3_2 | A B C | 2 2 2 | 14.1 | 14.3 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 10.0 | 10.2 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 19.0 | 19.3 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 16.5 | 16.7 |
-| xnor2_1 | A B | 2 2 | 10.9 | 11.2 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 30.5 | 30.9 |
+| inv_1 | A | 1 | 1.5 | 1.7 |
+| inv_4 | A | 4 | 4.4 | 4.6 |
+| nand2_8 | A B | 8 8 | 35.3 | 35.7 |
+| nand4_1 | A B C D | 2 2 2 1 | 15.1 | 15.4 |
+| nor3_2 | A B C | 2 2 2 | 18.8 | 19.2 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 13.9 | 14.2 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 24.9 | 25.3 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 24.2 | 24.5 |
+| xnor2_1 | A B | 2 2 | 17.2 | 17.6 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 38.6 | 39.0 |
 
-Total wall time 165 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
+Total wall time 219 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 194 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-18, 189 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -141,15 +141,15 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.9 | 2.1 |
-| inv_4 | A | 4 | 3.8 | 4.4 |
-| nand2_8 | A B | 8 8 | 42.5 | 43.2 |
-| nand4_1 | A B C D | 2 2 2 1 | 13.6 | 13.9 |
-| nor3_2 | A B C | 2 2 2 | 16.0 | 16.3 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 15.6 | 15.8 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 25.8 | 26.2 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 21.2 | 21.4 |
-| xnor2_1 | A B | 2 2 | 15.2 | 15.6 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 41.6 | 42.1 |
+| inv_1 | A | 1 | 1.7 | 1.9 |
+| inv_4 | A | 4 | 5.0 | 5.3 |
+| nand2_8 | A B | 8 8 | 36.2 | 36.7 |
+| nand4_1 | A B C D | 2 2 2 1 | 12.8 | 13.1 |
+| nor3_2 | A B C | 2 2 2 | 16.7 | 17.1 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 13.5 | 14.0 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 23.9 | 24.2 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 19.8 | 20.1 |
+| xnor2_1 | A B | 2 2 | 12.4 | 12.8 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 34.1 | 34.5 |
 
-Total wall time 194 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
+Total wall time 189 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

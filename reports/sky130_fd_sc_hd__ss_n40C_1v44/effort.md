@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 445 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-18, 470 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -141,15 +141,15 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.6 | 1.8 |
-| inv_4 | A | 4 | 4.6 | 5.0 |
-| nand2_8 | A B | 8 8 | 46.8 | 47.4 |
-| nand4_1 | A B C D | 2 2 2 1 | 15.2 | 15.5 |
-| nor3_2 | A B C | 2 2 2 | 31.0 | 31.3 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 19.4 | 19.6 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 33.0 | 33.4 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 39.4 | 39.7 |
-| xnor2_1 | A B | 2 2 | 23.4 | 23.7 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 84.9 | 85.4 |
+| inv_1 | A | 1 | 1.5 | 1.7 |
+| inv_4 | A | 4 | 5.5 | 5.9 |
+| nand2_8 | A B | 8 8 | 41.0 | 41.5 |
+| nand4_1 | A B C D | 2 2 2 1 | 16.5 | 16.8 |
+| nor3_2 | A B C | 2 2 2 | 28.3 | 28.6 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 14.0 | 14.2 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 24.7 | 25.0 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 36.2 | 36.4 |
+| xnor2_1 | A B | 2 2 | 19.4 | 19.7 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 84.7 | 85.2 |
 
-Total wall time 445 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
+Total wall time 470 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

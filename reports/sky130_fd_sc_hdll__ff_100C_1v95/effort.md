@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 188 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner ff_100C_1v95 (100 C, 1.95 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-18, 175 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -139,15 +139,15 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.8 | 2.1 |
-| inv_4 | A | 4 | 3.9 | 4.2 |
-| nand2_8 | A B | 8 8 | 41.7 | 42.0 |
-| nand4_1 | A B C D | 2 2 2 1 | 15.1 | 15.5 |
-| nor3_2 | A B C | 2 2 3 | 18.6 | 18.8 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 15.7 | 16.1 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 26.0 | 26.5 |
-| mux2i_1 | A0 A1 S | 2 2 3 | 25.0 | 25.4 |
-| xnor2_1 | A B | 2 2 | 14.8 | 15.1 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 22.2 | 22.7 |
+| inv_1 | A | 1 | 1.7 | 1.9 |
+| inv_4 | A | 4 | 4.5 | 4.7 |
+| nand2_8 | A B | 8 8 | 38.3 | 38.8 |
+| nand4_1 | A B C D | 2 2 2 1 | 14.3 | 14.7 |
+| nor3_2 | A B C | 2 2 3 | 18.3 | 18.5 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 13.1 | 13.6 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 25.0 | 25.3 |
+| mux2i_1 | A0 A1 S | 2 2 3 | 23.0 | 23.4 |
+| xnor2_1 | A B | 2 2 | 14.9 | 15.1 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 21.5 | 21.8 |
 
-Total wall time 188 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
+Total wall time 175 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 381 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner ss_n40C_1v44 (-40 C, 1.44 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-18, 371 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -140,14 +140,14 @@ Stacks found from the netlist (transistors of one type joined through internal d
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
 | inv_1 | A | 1 | 1.7 | 2.0 |
-| inv_4 | A | 4 | 5.6 | 6.0 |
-| nand2_8 | A B | 8 8 | 46.4 | 47.1 |
-| nand4_1 | A B C D | 2 2 2 1 | 16.5 | 17.0 |
-| nor3_2 | A B C | 2 2 3 | 31.9 | 32.2 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 20.0 | 20.2 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 32.4 | 32.7 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 43.7 | 44.3 |
-| xnor2_1 | A B | 2 2 | 23.5 | 23.9 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 57.5 | 57.9 |
+| inv_4 | A | 4 | 5.8 | 6.1 |
+| nand2_8 | A B | 8 8 | 44.3 | 44.8 |
+| nand4_1 | A B C D | 2 2 2 1 | 17.1 | 17.6 |
+| nor3_2 | A B C | 2 2 3 | 30.4 | 30.7 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 18.2 | 18.4 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 31.0 | 31.3 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 42.5 | 42.8 |
+| xnor2_1 | A B | 2 2 | 23.8 | 24.1 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 52.4 | 52.8 |
 
-Total wall time 381 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
+Total wall time 371 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hdll, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-17, 198 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hdll, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-18, 200 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -139,15 +139,15 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.4 | 1.6 |
-| inv_4 | A | 4 | 4.6 | 4.8 |
-| nand2_8 | A B | 8 8 | 40.6 | 41.0 |
-| nand4_1 | A B C D | 2 2 2 1 | 15.3 | 15.6 |
-| nor3_2 | A B C | 2 2 3 | 19.7 | 19.9 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 13.0 | 13.3 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 29.7 | 30.0 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 23.9 | 24.4 |
-| xnor2_1 | A B | 2 2 | 15.3 | 15.6 |
-| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 22.7 | 23.0 |
+| inv_1 | A | 1 | 1.6 | 1.8 |
+| inv_4 | A | 4 | 5.2 | 5.5 |
+| nand2_8 | A B | 8 8 | 41.5 | 42.0 |
+| nand4_1 | A B C D | 2 2 2 1 | 16.2 | 16.7 |
+| nor3_2 | A B C | 2 2 3 | 19.3 | 19.7 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 11.8 | 12.1 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 23.2 | 23.5 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 22.5 | 22.8 |
+| xnor2_1 | A B | 2 2 | 14.3 | 14.6 |
+| a211oi_1 | A1 A2 B1 C1 | 2 1 2 2 | 25.1 | 25.6 |
 
-Total wall time 198 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
+Total wall time 200 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
