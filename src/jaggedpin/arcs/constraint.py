@@ -53,6 +53,7 @@ import numpy as np
 import pandas as pd
 
 from ..characterize.ports import CharacterizeError
+from ..characterize.refine import midpoint, third   # as the delay tables' probes and insertions
 from ..model import Cell, Table, TimingGroup
 from ..sim import deck
 from ..wave import measure
@@ -459,17 +460,6 @@ def references(ctx, specs: list[ConstraintSpec], runs, refs: dict, name: str) ->
 
 
 # --- the index of each table, refined by measurement ---------------------------------------------
-
-def third(lo: float, hi: float) -> float:
-    """The probe's point of an interval: one third of it on the log scale (a refined axis's values and
-    the gate's points are geometric midpoints, dyadic fractions of a shipped interval's log: never this)."""
-    return float(lo ** (2 / 3) * hi ** (1 / 3))
-
-
-def midpoint(lo: float, hi: float) -> float:
-    """The geometric midpoint of an interval: the value a probe that misses inserts."""
-    return float(np.sqrt(lo * hi))
-
 
 def probe_passes(push_minus: float, push_plus: float) -> bool:
     """A probe passes when the data edge PROBE_THRESHOLD on the failing side of the table's value fails
