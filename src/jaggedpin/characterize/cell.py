@@ -50,7 +50,7 @@ def _check_swing(cell: str, kind: str, header, supplies: dict[str, tuple[str, st
            if abs(vm[pw] - header.vdd) > 1e-9 or abs(vm[gn]) > 1e-9}
     if off:
         raise CharacterizeError(f"{cell} ({kind}): pins {sorted(off)} relate to supplies "
-                                f"{ {p: (s, vm[s]) for pair in off.values() for s in pair} } other than 0 and "
+                                f"{ {s: vm[s] for pair in off.values() for s in pair} } other than 0 and "
                                 f"{header.vdd} V at {header.corner}: swings between two supply levels are not "
                                 f"characterised yet")
 
