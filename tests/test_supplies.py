@@ -130,3 +130,19 @@ def test_kit_netlist_with_an_open_node_is_refused(tmp_path):
                                                 r"1\.800 V pulled up and 1\.0\d\d V pulled down"):
         characterize_cell(cell, kind="plain", build=tmp_path, log=lambda m: None)
     assert gaps.find(library.gap_id(kit.DEFAULT_CORNER, cell, "plain")) is not None
+
+
+def test_a_swing_between_other_supplies_is_refused_by_name():
+    """A pin related to a supply at another voltage than the corner's vdd (a level shifter's low side) is
+    refused in one line naming the cell, the pin and each supply with its voltage (no other error on the way)."""
+    from types import SimpleNamespace
+
+    import pytest
+
+    from jaggedpin.characterize.cell import _check_swing
+    from jaggedpin.characterize.ports import CharacterizeError
+    h = SimpleNamespace(voltage_map={"VPWR": 1.8, "LOWLVPWR": 1.2, "VGND": 0.0}, vdd=1.8, corner="tt_025C_1v80")
+    with pytest.raises(CharacterizeError, match=r"lsbuf \(rc\): pins \['A'\] relate to supplies "
+                                                r"\{'LOWLVPWR': 1.2, 'VGND': 0.0\} other than 0 and 1.8 V"):
+        _check_swing("lsbuf", "rc", h, {"A": ("LOWLVPWR", "VGND"), "X": ("VPWR", "VGND")})
+    _check_swing("lsbuf", "rc", h, {"X": ("VPWR", "VGND")})
