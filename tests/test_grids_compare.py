@@ -20,7 +20,7 @@ from jaggedpin.characterize import grids, logic
 from jaggedpin.check import compare, playback
 from jaggedpin.model import Cell, Pin, Table, TimingGroup
 from jaggedpin.model import function as fn
-from jaggedpin.report import accuracy
+from jaggedpin.report import accuracy, findings
 
 HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
 TT, SS, FF = "tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"
@@ -151,71 +151,19 @@ def test_side_state_spread_across_when_groups():
             rows.append({"cell": "x", "related_pin": "B1", "pin": "Y", "timing_sense": "negative_unate",
                          "input_rising": True, "arc": arc, "state": 0, "side": side, "i_slew": i, "i_load": 0,
                          "slew": 1e-11 * (i + 1), "load": 1e-15, "delay": d})
-    sp = accuracy.side_state_spread(pd.DataFrame(rows))
+    sp = findings.side_state_spread(pd.DataFrame(rows))
     assert len(sp) == 1 and sp.max_spread_pct.iloc[0] == pytest.approx(25.0) and sp.over_threshold.iloc[0]
-    assert accuracy.side_state_spread(pd.DataFrame(rows[:2])).empty
+    assert findings.side_state_spread(pd.DataFrame(rows[:2])).empty
 
 
-def test_pin_ranking_on_refined_grids():
-    """Default groups and their `when` groups on refined indices, each related pin's its own (cell_rise of
-    A1 10 x 7, of A2 9 x 7, of B1 the shipped 7 x 7; cell_fall 7 x 8) at ss: the ranking reads the default groups at the shipped points.  Ours = shipped x
-    (1.1 for A1, 1.0 A2, 0.9 B1) at every shipped point: at each representative point our order is the
-    kit's values so scaled, the shipped column the kit's own, and B1 (x0.9) is never slower than A1
-    (x1.1) in ours (hand-built model, the kit's ss tables as reference)."""
+def test_worst_table_refuses_mixed_grids():
+    """The groups of one related pin on different grids are refused by name, not crashed on."""
     cell = f"{HD}__a21oi_1"
-    ship = kit.shipped_cell(cell, HD, SS)
-    scale = {"A1": 1.1, "A2": 1.0, "B1": 0.9}
-
-    def refined(tab, k, extra_slews, extra_loads):
-        s1 = sorted(tab.index_1 + [float(np.sqrt(tab.index_1[i] * tab.index_1[i + 1])) for i in extra_slews])
-        s2 = sorted(tab.index_2 + [float(np.sqrt(tab.index_2[i] * tab.index_2[i + 1])) for i in extra_loads])
-        v = np.array([[playback.interpolate(tab.index_1, tab.index_2, tab.values, x, y) * k for y in s2] for x in s1])
-        return Table("delay", s1, s2, v.tolist())
-    timing = []
-    for g in ship.pins["Y"].timing:
-        k = scale[g.related_pin]
-        # each related pin's tables refined differently (B1's in other intervals than A1's and A2's)
-        ext = {"A1": ((0, 2, 5), (5,)), "A2": ((4, 5), (5,)), "B1": ((), (1,))}[g.related_pin]
-        tabs = {n: refined(t, k, ext[0] if "rise" in n else (), () if "rise" in n else ext[1]) for n, t in g.tables.items()}
-        timing.append(TimingGroup(g.related_pin, g.timing_sense, tables=tabs))
-        # a state group as combinational.build writes it: the same indices, its own (larger) values
-        timing.append(TimingGroup(g.related_pin, g.timing_sense, when="A1&!A2",
-                                  tables={n: _scaled(t, 5.0) for n, t in tabs.items()}))
-    model = Cell(cell, pins={"Y": Pin("Y", "output", timing=timing)})
-    shapes = {(g.related_pin, n): np.array(t.values).shape for g in timing if not g.when for n, t in g.tables.items()}
-    assert shapes[("A1", "cell_rise")] == (10, 7) and shapes[("A1", "cell_fall")] == (7, 8)
-    assert shapes[("A2", "cell_rise")] == (9, 7) and shapes[("B1", "cell_rise")] == (7, 7)
-    rank = accuracy.pin_ranking({cell: model}, HD, SS)
-    assert len(rank) == 2 * len(accuracy.REPRESENTATIVE)
-    # at each representative shipped point: the kit's order, and ours = the kit's values scaled
-    for r in rank.itertuples():
-        i, j = next((i, j) for i, j in accuracy.REPRESENTATIVE
-                    if np.isclose(ship.pins["Y"].timing[0].tables[r.table].index_1[i] * 1e12, r.slew_ps)
-                    and np.isclose(ship.pins["Y"].timing[0].tables[r.table].index_2[j] * 1e15, r.load_fF))
-        kit_v = {g.related_pin: g.tables[r.table].values[i][j] for g in ship.pins["Y"].timing}
-        assert r.shipped == " < ".join(sorted(kit_v, key=kit_v.get))
-        assert r.ours == " < ".join(sorted(kit_v, key=lambda p: scale[p] * kit_v[p]))
-    assert all(o.index("B1") < o.index("A1") for o in rank.ours)
-    # the same groups with mixed shapes under one pin are refused by name, not crashed on
     own13 = Table("delay", [1e-11, 2e-11], [1e-15, 2e-15], [[1.0, 1.0], [1.0, 1.0]])
     bad = Cell(cell, pins={"Y": Pin("Y", "output", timing=[
         TimingGroup("A1", "negative_unate", tables={"cell_rise": own13}),
         TimingGroup("A1", "negative_unate", tables={"cell_rise": Table("delay", [1e-11], [1e-15], [[1.0]])})])})
     with pytest.raises(compare.CompareError, match="a21oi_1 A1->Y cell_rise"):
-        accuracy.delay_table(bad, "Y", "A1", "cell_rise")
+        compare.worst_table(bad, "Y", "A1", "cell_rise")
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_rise_over_fall_on_the_points_both_tables_hold(swap):
-    """cell_rise on a 3 x 2 index and cell_fall on another 3 x 3 (each refined on its own) share the
-    points (10, 100) x (1, 4): the ratio is taken there only, its middle at the common grid's middle,
-    its least and greatest the smallest and largest of the four ratios (values chosen so they differ;
-    the tables given either way round in the group)."""
-    rise = Table("delay", [10e-12, 30e-12, 100e-12], [1e-15, 4e-15], [[2, 4], [9, 9], [6, 12]])
-    fall = Table("delay", [10e-12, 100e-12, 300e-12], [1e-15, 2e-15, 4e-15], [[1, 7, 1], [3, 7, 2], [9, 9, 9]])
-    tables = {"cell_fall": fall, "cell_rise": rise} if swap else {"cell_rise": rise, "cell_fall": fall}
-    m = Cell("c", pins={"Y": Pin("Y", "output", timing=[TimingGroup("A", "negative_unate", tables=tables)])})
-    r = accuracy.rise_fall_ratio({"c": m}).iloc[0]
-    # common points: rise rows 0, 2 / cols 0, 1 -> [[2, 4], [6, 12]]; fall rows 0, 1 / cols 0, 2 -> [[1, 1], [3, 2]]
-    assert r.rise_over_fall_mid == pytest.approx(6.0)      # middle of a 2 x 2 grid: index (1, 1): 12 / 2
-    assert r.min_over_grid == pytest.approx(2.0) and r.max_over_grid == pytest.approx(6.0)

@@ -59,7 +59,7 @@ def cmd_verify(a) -> None:
 
 def cmd_compare(a) -> None:
     from . import paths
-    from .report import accuracy, bounds, written
+    from .report import accuracy, bounds, findings, written
     cells = _cells(a.cells, a.lib)
     build, out = Path(a.build), Path(a.reports)
     bounded = [k for k in a.netlist if k in bounds.ACCURACY]
@@ -67,11 +67,15 @@ def cmd_compare(a) -> None:
         paths.require_results(cells, a.lib, a.corner, kind, build, (".json", ".points.csv", ".stats.json"))
     offgrid = written.read_offgrid(cells, a.lib, a.corner, bounded, build)
     acc = accuracy.write_accuracy(cells, a.lib, a.corner, a.netlist, build, out)
-    accuracy.write_findings(cells, a.lib, a.corner, build, out, a.netlist[0])
     # every accuracy gate of every model (report.written): a FAIL exits 1, once the reports are written
     points = acc["points"][acc["points"].netlist.isin(bounded)]
     verdicts = written.model_verdicts(points, offgrid, a.corner, median=not a.models_only)
     verdicts += written.unjudged(verdicts, cells, a.lib, a.corner, bounded)
+    kind = a.netlist[0]
+    if kind not in offgrid:
+        raise bounds.GateError(f"findings on {kind} netlists need their off-grid playback (a bounded kind)")
+    findings.write_findings(cells, a.lib, a.corner, build, out, kind, offgrid[kind],
+                            written.cell_status(verdicts, cells, a.lib, a.corner, bounded), Path(a.repeat))
     print(accuracy.write_release1(acc, cells, a.lib, a.corner, a.netlist, build, out, verdicts))
     print("\n".join(written.summary_lines(verdicts)))
     if a.left_out_rows:
@@ -163,6 +167,22 @@ def cmd_bench(a) -> None:
     if not a.cells:
         raise SystemExit("jaggedpin bench: name the cells to time, or --library")
     print(benchmark.run(_short(a.cells, a.lib), a.lib, a.corner, a.netlist, a.jobs))
+
+
+def cmd_repeat(a) -> None:
+    """reports/repeat.csv and .md: two builds of the same cells compared value by value (check.repeat)."""
+    from .check import repeat
+    from .report.format import atomic_csv, md_table
+    df = repeat.compare_builds(Path(a.builds[0]), Path(a.builds[1]), a.note)
+    out = Path(a.reports)
+    out.mkdir(parents=True, exist_ok=True)
+    df = repeat.merge(repeat.read(out / "repeat.csv") if (out / "repeat.csv").is_file() else None, df)
+    atomic_csv(df, out / "repeat.csv", float_format="%.6g")
+    (out / "repeat.md").write_text(
+        "# Run to run\n\n`jaggedpin repeat` wrote this file from pairs of builds of the same cells, each made from "
+        "nothing by `make`: every timing-table value both hold, compared. The findings take the worst |difference| "
+        "as a term of their tie margin. Each row names its two builds.\n\n" + md_table(df, "{:.3g}") + "\n")
+    print(out / "repeat.csv")
 
 
 def cmd_netlists(a) -> None:
@@ -339,6 +359,8 @@ def main(argv=None) -> int:
     p.add_argument("cells", nargs="+")
     p.add_argument("--netlist", nargs="+", default=["rc", "plain"], choices=["rc", "plain", "c"])
     p.add_argument("--reports", default="reports")
+    p.add_argument("--repeat", default="reports/repeat.csv", help="the run-to-run figure (`jaggedpin repeat`) the "
+                   "findings' tie margin takes")
     p.add_argument("--models-only", action="store_true", help="judge each model's own gates only: the cells are "
                    "not a written library (make flops merges none), so the written models' pin-capacitance median, a "
                    "figure of a written library, is not judged")
@@ -363,6 +385,11 @@ def main(argv=None) -> int:
     p.add_argument("--derive", action="store_true", help="print the notbuilt/ rows derived from the kit and our code "
                    "(report.unbuilt); on stderr, those GAPS.md lacks or holds stale; exit 1 if any")
     p.set_defaults(func=cmd_gaps)
+    p = sub.add_parser("repeat", help="two builds of the same cells compared value by value (reports/repeat.csv)")
+    p.add_argument("builds", nargs=2, metavar=("BUILD_A", "BUILD_B"))
+    p.add_argument("--note", required=True, help="the two builds: their commits and how each was made")
+    p.add_argument("--reports", default="reports")
+    p.set_defaults(func=cmd_repeat)
     p = sub.add_parser("bench", help="time the characterisation of cells from scratch (reports/bench.md)")
     p.add_argument("cells", nargs="*")
     p.add_argument("--netlist", default="rc", choices=["rc", "plain"])

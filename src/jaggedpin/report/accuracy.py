@@ -14,7 +14,7 @@ import pandas as pd
 
 from .. import kit, paths
 from ..check import compare
-from ..model import Cell, Table, load
+from ..model import Table
 from ..paths import out_dir, report_dir
 from . import bounds, gaps
 from .format import atomic_csv, md_table, run_date, short
@@ -206,56 +206,7 @@ def stats(cells: list[str], lib: str, corner: str, kind: str, build: Path) -> pd
     return pd.DataFrame([json.loads((folder / f"{c}.stats.json").read_text()) for c in cells])
 
 
-# --- findings a designer can act on ---------------------------------------------------
-
-REPRESENTATIVE = ((1, 1), (3, 3), (5, 5), (1, 5), (5, 1))   # (i_slew, i_load) grid points
-
-
-def delay_table(cell: Cell, out: str, related: str, table: str):
-    """Worst over the timing groups of a related pin (compare.worst_table): one table's values, SI."""
-    t = compare.worst_table(cell, out, related, table)
-    return np.array(t.values) if t else None
-
-
-def pin_ranking(models: dict[str, Cell], lib: str, corner: str) -> pd.DataFrame:
-    """Per cell, output edge and representative (slew, load) point: the related pins ordered fastest
-    to slowest by our cell_rise/cell_fall and by the shipped one."""
-    rows = []
-    for cell, m in models.items():
-        ship = kit.shipped_cell(cell, lib, corner)
-        for out, pin in m.pins.items():
-            if pin.direction != "output":
-                continue
-            related = sorted({t.related_pin for t in pin.timing})
-            if len(related) < 2:
-                continue
-            for table in ("cell_rise", "cell_fall"):
-                ours_t = {r: compare.worst_table(m, out, r, table) for r in related}
-                theirs = {r: delay_table(ship, out, r, table) for r in related}
-                if any(v is None for v in list(ours_t.values()) + list(theirs.values())):
-                    continue
-                # the representative points are shipped grid points; each related pin's table has its own
-                # (refined) index holding them
-                ship_tab = next(t for t in ship.pins[out].timing if table in t.tables).tables[table]
-                s_slews, s_loads = ship_tab.index_1, ship_tab.index_2
-                ours = {}
-                for r, t in ours_t.items():
-                    oi = compare.positions(s_slews, t.index_1, f"{cell} {r}->{out} {table}")
-                    oj = compare.positions(s_loads, t.index_2, f"{cell} {r}->{out} {table}")
-                    ours[r] = np.array(t.values)[np.ix_(oi, oj)]
-                for i, j in REPRESENTATIVE:
-                    if i >= len(s_slews) or j >= len(s_loads):
-                        continue
-                    o = sorted(related, key=lambda r: ours[r][i, j])
-                    s = sorted(related, key=lambda r: theirs[r][i, j])
-                    rows.append({"cell": cell, "pin": out, "table": table, "slew_ps": s_slews[i] * 1e12,
-                                 "load_fF": s_loads[j] * 1e15, "ours": " < ".join(o), "shipped": " < ".join(s),
-                                 "same_order": o == s,
-                                 "ours_ps": " ".join(f"{r}={ours[r][i, j] * 1e12:.1f}" for r in o),
-                                 "shipped_ps": " ".join(f"{r}={theirs[r][i, j] * 1e12:.1f}" for r in s)})
-    return pd.DataFrame(rows, columns=["cell", "pin", "table", "slew_ps", "load_fF", "ours", "shipped", "same_order",
-                                       "ours_ps", "shipped_ps"])
-
+# --- shared with the findings (report.findings) ------------------------------------------
 
 def common_points(a: Table, b: Table) -> tuple[np.ndarray, np.ndarray]:
     """Two tables' values on the index points both hold (each index refined on its own, both holding
@@ -265,48 +216,6 @@ def common_points(a: Table, b: Table) -> tuple[np.ndarray, np.ndarray]:
     ia, ib = pick(a.index_1, b.index_1), pick(b.index_1, a.index_1)
     ja, jb = pick(a.index_2, b.index_2), pick(b.index_2, a.index_2)
     return np.array(a.values)[np.ix_(ia, ja)], np.array(b.values)[np.ix_(ib, jb)]
-
-
-def rise_fall_ratio(models: dict[str, Cell]) -> pd.DataFrame:
-    """Per cell and related pin: cell_rise / cell_fall at the mid point of the points both tables hold
-    (the shipped grid's middle), and its range over those points."""
-    rows = []
-    for cell, m in models.items():
-        for out, pin in m.pins.items():
-            if pin.direction != "output":
-                continue
-            for r in sorted({t.related_pin for t in pin.timing}):
-                rise, fall = common_points(compare.worst_table(m, out, r, "cell_rise"),
-                                           compare.worst_table(m, out, r, "cell_fall"))
-                ratio = rise / fall
-                i, j = rise.shape[0] // 2, rise.shape[1] // 2
-                rows.append({"cell": cell, "pin": out, "related_pin": r, "rise_over_fall_mid": ratio[i, j],
-                             "min_over_grid": ratio.min(), "max_over_grid": ratio.max()})
-    return pd.DataFrame(rows)
-
-
-def side_state_spread(rows: pd.DataFrame, threshold_pct: float = 5.0) -> pd.DataFrame:
-    """Where the choice of side inputs changes an arc's delay by more than threshold_pct:
-    (slowest - fastest) / fastest over the sensitising states, per arc and input edge."""
-    out = []
-    if "on_shipped" in rows:          # the shipped grid's points: every run's, however each index is refined
-        rows = rows[rows.on_shipped.astype(bool)]
-    for (cell, rp, pin, sense, rising), g in rows.groupby(["cell", "related_pin", "pin", "timing_sense", "input_rising"]):
-        if g.side.nunique() < 2:      # states of one group, or of several `when` groups (hdll)
-            continue
-        piv = g.pivot_table(index=["slew", "load"], columns="side", values="delay")
-        spread = (piv.max(axis=1) - piv.min(axis=1)) / piv.min(axis=1).abs() * 100.0
-        worst = spread.idxmax()
-        mean_by_state = piv.mean()
-        out.append({"cell": cell, "related_pin": rp, "pin": pin, "timing_sense": sense,
-                    "input_edge": "rise" if rising else "fall", "states": g.side.nunique(),
-                    "median_spread_pct": float(spread.median()), "max_spread_pct": float(spread.max()),
-                    "at_slew_ps": worst[0] * 1e12, "at_load_fF": worst[1] * 1e15,
-                    "slowest_state": mean_by_state.idxmax(), "fastest_state": mean_by_state.idxmin(),
-                    "over_threshold": bool(spread.max() > threshold_pct)})
-    return pd.DataFrame(out, columns=["cell", "related_pin", "pin", "timing_sense", "input_edge", "states",
-                                      "median_spread_pct", "max_spread_pct", "at_slew_ps", "at_load_fF",
-                                      "slowest_state", "fastest_state", "over_threshold"])
 
 
 # --- writers -----------------------------------------------------------------------
@@ -356,46 +265,6 @@ def gather_accuracy(build: Path, reports: Path) -> Path:
     df = pd.concat([df[first], df[~first]], ignore_index=True)
     atomic_csv(df, path)
     return path
-
-
-def write_findings(cells: list[str], lib: str, corner: str, build: Path, reports: Path, kind: str = "rc") -> dict:
-    folder = out_dir(build, lib, corner, kind)
-    models = {c: load(folder / f"{c}.json") for c in cells}
-    rank = pin_ranking(models, lib, corner)
-    ratio = rise_fall_ratio(models)
-    sweeps = sweep_rows(cells, lib, corner, kind, build)
-    # side states are the combinational sweep's (a flop's points differ by output edge, not side state)
-    spread = side_state_spread(sweeps[sweeps.measurement == "combinational"] if "measurement" in sweeps else sweeps)
-    diff = rank[~rank.same_order].copy()
-    lines = [f"# Findings ({lib}, {corner}, {kind} netlists)", "",
-             f"Generated by `jaggedpin compare` ({run_date()}) from our ngspice sweeps and the shipped tables "
-             "(comparison only).", "",
-             "## Pin order: where the shipped tables rank a cell's pins differently", "",
-             f"Related pins ordered fastest to slowest by cell_rise / cell_fall at five grid points "
-             f"(slew, load index: {', '.join(f'({i},{j})' for i, j in REPRESENTATIVE)}). "
-             f"{len(diff)} of {len(rank)} (cell, edge, point) cases differ.", ""]
-    if len(diff):
-        d = diff.assign(cell=diff.cell.map(short))[["cell", "table", "slew_ps", "load_fF", "ours_ps", "shipped_ps"]]
-        lines += [md_table(d), ""]
-    same = rank.groupby("cell").same_order.all()
-    lines += ["Cells whose pin order agrees at every point: " +
-              (", ".join(short(c) for c in same[same].index) or "none") + ".", "",
-              "## Rise against fall", "",
-              "cell_rise / cell_fall per related pin at the middle grid point, with its range over the grid. "
-              "The largest per cell first.", ""]
-    r = ratio.sort_values("rise_over_fall_mid", ascending=False).groupby("cell").head(1)
-    lines += [md_table(r.assign(cell=r.cell.map(short)), "{:.2f}"), "", "All pins:", "",
-              md_table(ratio.assign(cell=ratio.cell.map(short)), "{:.2f}"), "",
-              "## Side-state spread", "",
-              "Where several side-input states sensitise one arc, (slowest - fastest) / fastest delay over "
-              "those states, per grid point; the Liberty holds the slowest state at every point. Arcs "
-              "over 5% are marked.", ""]
-    sp = spread.assign(cell=spread.cell.map(short))
-    lines += [md_table(sp, "{:.1f}"), ""]
-    rdir = report_dir(reports, lib, corner)
-    rdir.mkdir(parents=True, exist_ok=True)
-    (rdir / "findings.md").write_text("\n".join(lines))
-    return {"ranking": rank, "ratio": ratio, "spread": spread}
 
 
 CAP_WINDOW = ("Pin capacitance is the charge the input source delivers while the input moves between its "

@@ -96,6 +96,21 @@ def model_status(vs: list[bounds.Verdict]) -> str:
     return "left out" if all(v.ok for v in vs) else "FAIL"
 
 
+def cell_status(verdicts: list[bounds.Verdict], cells: list[str], lib: str, corner: str,
+                kinds: list[str]) -> dict[str, str]:
+    """Per cell, the state of each of its models (model_status) as the findings print it: "rc written,
+    plain left out"; a model no verdict judged is "not judged"."""
+    models = by_model(verdicts)
+    out = {}
+    for cell in cells:
+        parts = []
+        for kind in kinds:
+            vs = models.get(gaps.model_id(lib, corner, kind, cell))
+            parts.append(f"{kind} {model_status(vs) if vs else 'not judged'}")
+        out[cell] = ", ".join(parts)
+    return out
+
+
 def summary_lines(verdicts: list[bounds.Verdict]) -> list[str]:
     """The verdicts as `jaggedpin compare` prints them: every accuracy-per-edge verdict, each model's
     worst off-grid and pin-capacitance figure, and every verdict that is not a pass."""
