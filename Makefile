@@ -125,16 +125,19 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
-# netlists: plain, C-only and R+C (Magic) of one cell.  A cell Magic cannot extract still has its
-# plain netlist and is characterised from it; its rc run extracts again and records the error in
-# <cell>.error.json, so `make -k library` lists the cell with its reason
+# netlists: plain, C-only and R+C (Magic) of one cell; the plain one alone by a rule of its own, so a
+# cell Magic cannot extract is still characterised from its plain netlist.  A failed extraction fails
+# its target (and every rc and c target of the cell) and leaves <cell>.extract_all.error.json, which
+# `make -k library` lists with its reason
 $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice: $(NETSRC) | $(STAMP)
-	$(JP) --lib $(LIB) extract $* || echo "$*: not extracted; its rc characterisation records why"
+	$(JP) --lib $(LIB) extract $*
+$(BUILD)/netlists/$(LIB)/$(LIB)__%.plain.spice: $(NETSRC) | $(STAMP)
+	$(JP) --lib $(LIB) extract $* --netlist plain
 
 # one Liberty file per cell and netlist kind
 $(call LIBDIR,rc)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SRC) | $(STAMP)
 	$(JP) --lib $(LIB) --corner $(CORNER) characterize $* --netlist rc
-$(call LIBDIR,plain)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SRC) | $(STAMP)
+$(call LIBDIR,plain)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.plain.spice $(SRC) | $(STAMP)
 	$(JP) --lib $(LIB) --corner $(CORNER) characterize $* --netlist plain
 $(call LIBDIR,c)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SRC) | $(STAMP)
 	$(JP) --lib $(LIB) --corner $(CORNER) characterize $* --netlist c

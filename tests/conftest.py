@@ -46,7 +46,9 @@ def record(verdicts) -> list[str]:
 def gate():
     """gate(verdicts): record them in the closing table and fail with every FAIL message at once."""
     def check(verdicts) -> None:
-        fails = record(list(verdicts))
+        verdicts = list(verdicts)
+        assert verdicts, "gate: no verdict to judge (an empty set of items never passes)"
+        fails = record(verdicts)
         assert not fails, "\n".join(fails)
     return check
 

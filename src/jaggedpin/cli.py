@@ -26,9 +26,23 @@ def _short(names: list[str], lib: str) -> list[str]:
 
 
 def cmd_extract(a) -> None:
-    from .netlist import extract
+    """The plain netlist alone (--netlist plain) or all three (Magic's C and R+C beside it).  A cell that
+    fails leaves <cell>.extract_<all|plain>.error.json beside its netlists (the library report reads it)
+    and the command fails."""
+    import json
+    from .netlist import extract, write_plain
+    folder = Path(a.build) / "netlists" / a.lib
     for cell in _cells(a.cells, a.lib):
-        paths = extract(cell, Path(a.build) / "netlists" / a.lib, a.lib)
+        record = folder / f"{cell}.extract_{a.netlist}.error.json"
+        try:
+            paths = ({"plain": write_plain(cell, folder, a.lib)} if a.netlist == "plain"
+                     else extract(cell, folder, a.lib))
+        except Exception as e:      # recorded whatever it is, then raised unchanged
+            folder.mkdir(parents=True, exist_ok=True)
+            record.write_text(json.dumps({"cell": cell, "library": a.lib, "netlist": a.netlist,
+                                          "error": f"extraction: {e}"}, indent=1))
+            raise
+        record.unlink(missing_ok=True)
         print(f"{cell}: " + ", ".join(str(p) for p in paths.values()))
 
 
@@ -341,6 +355,8 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("extract", help="write plain, C-only and R+C netlists of cells")
     p.add_argument("cells", nargs="+")
+    p.add_argument("--netlist", default="all", choices=["all", "plain"], help="plain: the kit's netlist only "
+                   "(no Magic run)")
     p.set_defaults(func=cmd_extract)
     p = sub.add_parser("characterize", help="characterise cells into per-cell Liberty files")
     p.add_argument("cells", nargs="+")

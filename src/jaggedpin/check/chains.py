@@ -141,7 +141,10 @@ def generate(cells: list[Cell], n: int, seed: int, stages: tuple[int, int] = STA
         by_name = {m.name: m for m in timed}
         for i in range(1, n_stages + 1):
             drv = chain.stages[-1]
-            cmax = by_name[drv.cell].pins[drv.output].max_capacitance or math.inf
+            cmax = by_name[drv.cell].pins[drv.output].max_capacitance
+            if cmax is None:        # a drawn chain must hold every stage within its model's limit
+                raise ChainError(f"{drv.cell} {drv.output}: no max_capacitance in its model; no load limit to "
+                                 "draw a chain against")
             total = 0.0
             if i < n_stages:
                 for _ in range(100):

@@ -49,6 +49,12 @@ def _matching_group(ours, theirs: list, inputs: list[str], what: str, key):
     return ref[0]
 
 
+def written_timing_types() -> set[str]:
+    """The timing_type values some kind of arcs.KINDS writes."""
+    from ..arcs import KINDS
+    return {t for k in KINDS for t in k.timing_types}
+
+
 def _table_rows(ours: Table, theirs: Table, what: str, base: dict) -> list[dict]:
     """One row per shipped point of a table: ours and the shipped value, both SI."""
     if ours.kind != theirs.kind:
@@ -71,12 +77,15 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
     """One row per compared point: ours, shipped (both SI) and the signed error in percent."""
     rows = []
     inputs = model.inputs
+    matched: set[int] = set()
     for pin_name, pin in model.pins.items():
         ref = shipped.pins.get(pin_name)
         if pin.direction == "input":
             for k in PIN_ATTRIBUTES:
                 theirs = getattr(ref, k) if ref else None
-                if theirs and getattr(pin, k) is not None:
+                if theirs and getattr(pin, k) is None:
+                    raise CompareError(f"{model.name} {pin_name}: the shipped pin has {k}; ours does not")
+                if theirs:
                     rows.append({"pin": pin_name, "related_pin": "", "timing_sense": "", "when": "", "table": k,
                                  "i_slew": 0, "i_load": 0, "slew": np.nan, "load": np.nan,
                                  "ours": getattr(pin, k), "shipped": theirs})
@@ -88,9 +97,13 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
                 continue   # our state group has no shipped counterpart (hd has none): the default group is compared
             st = _matching_group(tg, theirs, inputs, what,
                                  lambda g: (g.related_pin, g.timing_sense, g.timing_type))
+            matched.add(id(st))
+            lacking = sorted(set(st.tables) - set(tg.tables))
+            if lacking:
+                raise CompareError(f"{what}: the shipped group has {', '.join(lacking)}; ours does not")
             for name, tab in tg.tables.items():
                 if name not in st.tables:
-                    continue
+                    continue    # a table of ours the kit's group lacks: nothing to compare it with
                 base = {"pin": pin_name, "related_pin": tg.related_pin, "timing_sense": tg.timing_sense,
                         "when": tg.when or "", "table": name, "timing_type": tg.timing_type or ""}
                 rows += _table_rows(tab, st.tables[name], f"{what} {name}", base)
@@ -102,6 +115,17 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
                     base = {"pin": pin_name, "related_pin": pg.related_pin or "", "timing_sense": "",
                             "when": pg.when or "", "table": name}
                     rows += _table_rows(tab, sp.tables[name], f"{what} {name}", base)
+    for pin_name, ref in shipped.pins.items():      # every shipped input pin is one of ours
+        if ref.direction == "input" and pin_name not in model.pins:
+            raise CompareError(f"{model.name} {pin_name}: a shipped input pin our model lacks")
+    # every shipped timing group of a type our kinds write has a counterpart (the others are GAPS.md's
+    # notbuilt/timing_type rows, report.unbuilt, from the same arcs.KINDS)
+    for pin_name, ref in shipped.pins.items():
+        for s in ref.timing:
+            if id(s) not in matched and (s.timing_type or "combinational") in written_timing_types():
+                raise CompareError(f"{model.name} {s.related_pin}->{pin_name} {s.timing_type or 'combinational'}"
+                                   f"{' when ' + s.when if s.when else ''}: the shipped library has this group; "
+                                   "our model has none")
     for lk in model.leakage_power:
         match = [s for s in shipped.leakage_power if _same_when(inputs, s.when, lk.when)]
         if match:

@@ -171,8 +171,17 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
     for s in specs:
         s.setting = probe_setting(point_ramp(header, s))
     rows, _ = run(ctx, COMBINATIONAL, specs, record_failures=True)
+    return playback_rows(cell, groups, specs, rows)
+
+
+def playback_rows(cell: str, groups: list[dict], specs: list[PointSpec], rows: pd.DataFrame) -> pd.DataFrame:
+    """The runs of a combinational cell's points (rows: arc, input_rising, slew, load, out_rising, delay,
+    transition, failure) against its groups' tables: one row per (group, table, point), the file's value,
+    ngspice's and the error; a failed run, an edge the file lacks a table for or a sense ngspice
+    contradicts is a row with its failure and an infinite error; a point asked for that leaves no row is
+    an error."""
     if "failure" not in rows:
-        rows["failure"] = np.nan
+        rows = rows.assign(failure=np.nan)
     out = []
     for gi, g in enumerate(groups):
         sub = rows[rows.arc == gi]
@@ -189,7 +198,9 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
                     if edge_type:
                         edges = sorted({e for e in (True, False) if TABLE[(e, q)] in g["tables"]} | set(seen))
                     elif g["timing_sense"] == "non_unate":
-                        edges = seen
+                        # every run of the point failed: no edge was seen, each table the group has gets
+                        # the failure (a point never leaves no row)
+                        edges = seen or [e for e in (True, False) if TABLE[(e, q)] in g["tables"]]
                     else:
                         edges = [fn.output_rises(g["timing_sense"], rising)]
                     for out_rising in edges:
@@ -201,14 +212,19 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
                             failure = (f"the output {'rises' if out_rising else 'falls'} on {g['related_pin']} "
                                        f"{'rising' if rising else 'falling'}, where a {g['timing_type']} group "
                                        "says it does not change")
-                        elif edge_type and (not acts or tab is None):
-                            continue
+                        elif edge_type and not acts:
+                            continue        # the file says no change on this edge, and ngspice shows none
+                        elif tab is None:   # an edge the group must have a table for (ngspice shows it, or the
+                            lib_value, err = np.nan, np.inf     # sense claims it) and the file has none
+                            spice = np.nan
+                            failure = failure or (f"the file has no {name} in the {g['related_pin']}->{g['pin']} "
+                                                  f"{g['timing_type']} group for the output "
+                                                  f"{'rising' if out_rising else 'falling'} on {g['related_pin']} "
+                                                  f"{'rising' if rising else 'falling'}")
                         elif edge_type and out_rising not in seen:
                             lib_value, spice, err = np.nan, np.nan, np.inf    # a table of an edge never seen
                             failure = (f"ngspice: the output does not {'rise' if out_rising else 'fall'} on "
                                        f"{g['related_pin']} {'rising' if rising else 'falling'}, as {name} says")
-                        elif tab is None:
-                            continue
                         elif len(failed) == 0 and out_rising not in seen:   # a unate group's claimed edge
                             lib_value = interpolate(tab.index_1, tab.index_2, tab.values, slew, load)
                             spice, err = np.nan, np.inf      # the file's edge is not the one ngspice shows
@@ -224,7 +240,22 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
                                     "timing_sense": g["timing_sense"], "timing_type": g["timing_type"], "table": name,
                                     "input_edge": "rise" if rising else "fall", "slew": slew, "load": load,
                                     "liberty": lib_value, "spice": spice, "err_pct": err, "failure": failure})
-    return pd.DataFrame(out)
+    out = pd.DataFrame(out)
+    # every point asked for has its rows: a (group, input edge, slew, load) of the specs with none is an error
+    asked = {(s.arc, s.input_rising, s.slew, s.load) for s in specs}
+    got = set() if out.empty else {(gi, ie == "rise", sl, ld) for gi, g in enumerate(groups)
+                                   for ie, sl, ld in out[(out.pin == g["pin"]) & (out.related_pin == g["related_pin"])
+                                                         & (out.timing_sense == g["timing_sense"])
+                                                         & (out.timing_type == g["timing_type"])]
+                                   [["input_edge", "slew", "load"]].itertuples(index=False)}
+    missing = sorted(asked - got, key=str)
+    if missing:
+        gi, rising, slew, load = missing[0]
+        g = groups[gi]
+        raise PlaybackError(f"{cell} {g['related_pin']}->{g['pin']} {g['timing_type']}: {len(missing)} asked "
+                            f"point(s) left no row, first input {'rising' if rising else 'falling'} at "
+                            f"{slew * 1e12:.1f} ps, {load * 1e15:.2f} fF")
+    return out
 
 
 def clock_specs(model: Cell, cp: CellPorts, header, slew_pick=None, load_pick=None):

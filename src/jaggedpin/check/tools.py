@@ -578,7 +578,8 @@ def clock_to_q_verdicts(label: str, rows: list[ClockToQRow], kind: str, lib: str
     """Our clock-to-Q stages against the shipped library's on the same netlist, one verdict per flop
     cell and Q edge: the worst |error| over its paths against the netlist kind's accuracy bound
     (report.bounds.ACCURACY), a gate of that flop's model (clk-to-q/<design>/<edge>,
-    report.bounds.judge_model); a path missing either stage is NaN, which fails.  Gap id
+    report.bounds.judge_model); a path missing either stage, or a Q edge with no path, is NaN, which
+    fails.  Gap id
     tools/opensta/<label>/clk-to-q-<edge>.  No path at all is an error."""
     if not rows:
         raise bounds.GateError(f"{label}: no clock-to-Q path to judge")
@@ -587,13 +588,14 @@ def clock_to_q_verdicts(label: str, rows: list[ClockToQRow], kind: str, lib: str
     for cell in sorted({r.cell or "" for r in rows}):
         for edge in ("rise", "fall"):
             mine = [r for r in rows if (r.q_edge or r.edge) == edge and (r.cell or "") == cell]
-            if not mine:
-                continue
-            errs = [abs(r.error_pct) for r in mine]
-            worst = max(errs) if all(math.isfinite(e) for e in errs) else math.nan
-            at = max(mine, key=lambda r: abs(r.error_pct) if math.isfinite(r.error_pct) else math.inf)
-            detail = (f"worst {at.port} {at.edge}: {fmt_ps(at.ours)} vs shipped {fmt_ps(at.shipped)} "
-                      f"({at.error_pct:+.1f}%), {len(mine)} paths")
+            if not mine:        # a flop of the design whose Q never times this edge: nothing to pass
+                worst, detail = math.nan, f"no path with a {edge} Q edge of this flop"
+            else:
+                errs = [abs(r.error_pct) for r in mine]
+                worst = max(errs) if all(math.isfinite(e) for e in errs) else math.nan
+                at = max(mine, key=lambda r: abs(r.error_pct) if math.isfinite(r.error_pct) else math.inf)
+                detail = (f"worst {at.port} {at.edge}: {fmt_ps(at.ours)} vs shipped {fmt_ps(at.shipped)} "
+                          f"({at.error_pct:+.1f}%), {len(mine)} paths")
             model = gaps.model_id(lib, corner, kind, cell or "unknown_flop")
             verdicts.append(bounds.judge_model(model, f"clk-to-q/{design}/{edge}",
                                                f"tools/opensta/{label}/clk-to-q-{edge}",

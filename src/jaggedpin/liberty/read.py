@@ -140,7 +140,8 @@ def unit_of(quantity: str, header: Header) -> float:
 
 
 def _read_table(g, header: Header, what: str) -> Table | None:
-    """A table group as a model.Table in SI; None for a template kind the model does not know."""
+    """A table group as a model.Table in SI; a template kind the model does not know is an error
+    naming it (never a table passed over)."""
     name = _strip(g.args[0]) if g.args else ""
     if name == "scalar":
         values = _array(g, "values")
@@ -150,7 +151,9 @@ def _read_table(g, header: Header, what: str) -> Table | None:
         raise LibertyError(f"{what}: table template {name!r} is not defined in the header")
     kind = table_kind((tpl["variable_1"], tpl["variable_2"]))
     if kind is None:
-        return None
+        raise LibertyError(f"{what}: table template {name!r} has variables "
+                           f"{', '.join(v for v in (tpl['variable_1'], tpl['variable_2']) if v)}, "
+                           "a kind this reader does not know")
     idx1 = _array(g, "index_1") or tpl["index_1"] or []
     idx2 = _array(g, "index_2") or tpl["index_2"] or []
     try:
@@ -179,14 +182,12 @@ def _read_table(g, header: Header, what: str) -> Table | None:
 
 
 def _tables(group, names, header: Header, what: str) -> dict[str, Table]:
-    """The tables of a timing or internal_power group whose kind the model knows."""
+    """The tables of a timing or internal_power group, by name (names holds every table the model reads)."""
     out = {}
     for tab in names:
         gs = group.get_groups(tab)
         if gs:
-            table = _read_table(gs[0], header, f"{what} {tab}")
-            if table is not None:
-                out[tab] = table
+            out[tab] = _read_table(gs[0], header, f"{what} {tab}")
     return out
 
 

@@ -118,12 +118,22 @@ def table(lib: str, corner: str, kinds: list[str], build: Path) -> pd.DataFrame:
                 row[f"{kind}_seconds"] = round(e.get("seconds", np.nan), 1)
                 row[f"{kind}_error"] = e["error"]
                 statuses.append("failed")
+            elif (x := extract_error(build, lib, name, kind)) is not None:
+                row[f"{kind}_error"] = x
+                statuses.append("failed")
             else:
                 statuses.append("not run")
         row["status"] = "ok" if all(s == "ok" for s in statuses) else "/".join(
             f"{k} {s}" for k, s in zip(kinds, statuses))
         rows.append(row)
     return pd.DataFrame(rows)
+
+
+def extract_error(build: Path, lib: str, cell: str, kind: str) -> str | None:
+    """The error `jaggedpin extract` recorded for a cell whose netlist of this kind it could not write
+    (make then never ran its characterisation), or None."""
+    f = Path(build) / "netlists" / lib / f"{cell}.extract_{'plain' if kind == 'plain' else 'all'}.error.json"
+    return json.loads(f.read_text())["error"] if f.is_file() else None
 
 
 def characterised(df: pd.DataFrame, kind: str) -> list[str]:

@@ -120,13 +120,8 @@ def ratio_table(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.
     """corner / tt delay ratio at the shipped mid point (3, 3) of each corner's own grid, ours (from the
     runs on that grid) against the shipped tables', per cell, related pin and table."""
     rows = []
-    base = out_dir_of(build, lib, corners[0], kind)
-    for jf in _model_files(base):
-        cell = jf.stem
-        try:
-            ours = {c: load(out_dir_of(build, lib, c, kind) / f"{cell}.json") for c in corners}
-        except FileNotFoundError:
-            continue
+    for cell in corner_cells(build, lib, corners, kind)[0]:
+        ours = {c: load(out_dir_of(build, lib, c, kind) / f"{cell}.json") for c in corners}
         ship = {c: kit.shipped_cell(cell, lib, c) for c in corners}
         for out, pin in ours[corners[0]].pins.items():
             if pin.direction != "output":
@@ -138,8 +133,9 @@ def ratio_table(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.
                         tab = worst_table(m, out, rp, table)
                         st = next(t for t in ship[c].pins[out].timing if t.related_pin == rp).tables[table]
                         x, y = st.index_1[3], st.index_2[3]
-                        i = int(np.argmin(abs(np.array(tab.index_1) - x)))
-                        j = int(np.argmin(abs(np.array(tab.index_2) - y)))
+                        what = f"{cell} {rp}->{out} {table} at {c}"
+                        i = positions([x], tab.index_1, what)[0]       # the shipped point, on the table's index
+                        j = positions([y], tab.index_2, what)[0]
                         return float(np.array(tab.values)[i, j])
                     o = {c: mid(ours[c], c) for c in corners}
                     s = {c: mid(ship[c], c) for c in corners}
@@ -156,6 +152,20 @@ def _model_files(folder: Path) -> list[Path]:
     return [p for p in sorted(Path(folder).glob("*.json")) if not p.name.endswith((".stats.json", ".error.json"))]
 
 
+def corner_cells(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> tuple[list[str], dict[str, list[str]]]:
+    """The cells characterised at every corner (the ones compared across them), and each cell
+    characterised at some corners only with the corners it lacks (the report names them: never passed
+    over in silence).  No cell at every corner is an error naming the folders."""
+    have = {c: {p.stem for p in _model_files(out_dir_of(build, lib, c, kind))} for c in corners}
+    every = sorted(set.intersection(*have.values()))
+    partial = {cell: [c for c in corners if cell not in have[c]] for cell in sorted(set.union(*have.values())) if
+               cell not in every}
+    if not every:
+        raise MissingInput(f"{lib} {kind}: no cell characterised at every corner ({', '.join(corners)}) under "
+                           f"{out_dir_of(build, lib, corners[0], kind).parent}")
+    return every, partial
+
+
 def out_dir_of(build: Path, lib: str, corner: str, kind: str) -> Path:
     return out_dir(Path(build), lib, corner, kind)
 
@@ -164,13 +174,9 @@ def pin_order(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.Da
     """The related pins fastest first per cell, output edge and corner, at the shipped table's mid point
     (index 3 of its 7 x 7 grid), in our table (which holds the shipped points) and in the shipped one."""
     rows = []
-    for jf in _model_files(out_dir_of(build, lib, corners[0], kind)):
-        cell = jf.stem
+    for cell in corner_cells(build, lib, corners, kind)[0]:
         for c in corners:
-            f = out_dir_of(build, lib, c, kind) / f"{cell}.json"
-            if not f.is_file():
-                continue
-            m, s = load(f), kit.shipped_cell(cell, lib, c)
+            m, s = load(out_dir_of(build, lib, c, kind) / f"{cell}.json"), kit.shipped_cell(cell, lib, c)
             for out, pin in m.pins.items():
                 if pin.direction != "output":
                     continue
@@ -332,6 +338,11 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
                          f"{(p[c] - p[cols[0]]).abs().median():.3f}.")
             L += [""]
     for lib in libs:
+        partial = corner_cells(build, lib, corners)[1]
+        if partial:
+            L += [f"Cells of {lib} not characterised at every corner, left out of the corner scaling and the pin "
+                  "ranking across corners: " + "; ".join(f"{c.split('__')[-1]} (not at {', '.join(m)})"
+                                                        for c, m in partial.items()) + ".", ""]
         po = pin_order(build, lib, corners)
         if po.empty:
             continue
