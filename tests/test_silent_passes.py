@@ -234,3 +234,39 @@ def test_extract_failure_is_recorded_and_fails(tmp_path, monkeypatch):
 def test_makefile_has_no_failure_turned_into_a_message():
     text = (ROOT / "Makefile").read_text()
     assert "|| echo" not in text and "|| true" not in text
+
+
+# --- a tool missing from PATH: one line naming it, never a pass -------------------------------------
+
+@pytest.fixture
+def no_tools(tmp_path, monkeypatch):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    return tmp_path
+
+
+def test_missing_sta(no_tools):
+    with pytest.raises(tools.ToolError, match=r"sta \(OpenSTA\) is not on PATH"):
+        tools.run_sta("exit\n", no_tools / "sta")
+
+
+def test_missing_yosys(no_tools):
+    (no_tools / "d.v").write_text("module t(input a, output y); assign y = ~a; endmodule\n")
+    with pytest.raises(tools.ToolError, match="yosys is not on PATH"):
+        tools.yosys_map(no_tools / "x.lib", no_tools / "d.v", "t", no_tools / "y")
+
+
+def test_missing_ngspice(no_tools):
+    from jaggedpin.sim import runner
+    from jaggedpin.sim.runner import SimulationError
+    with pytest.raises(SimulationError, match="ngspice not found on PATH"):
+        runner.run("* nothing\n.end\n", no_tools / "sim", "t", ["p0"], "a test deck")
+
+
+def test_missing_magic(no_tools):
+    from jaggedpin.netlist import layout
+    from jaggedpin.netlist.spicefile import NetlistError
+    (no_tools / "m").mkdir()
+    with pytest.raises(NetlistError, match="magic is not on PATH"):
+        layout.run_magic(no_tools / "m", "x.tcl", 10)

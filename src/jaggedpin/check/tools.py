@@ -66,8 +66,11 @@ def run_sta(script: str, workdir: Path) -> str:
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / "run.tcl"
     path.write_text(script)
-    proc = subprocess.run(["sta", "-no_init", "-exit", str(path.resolve())], capture_output=True, text=True,
-                          cwd=workdir, timeout=600)
+    try:
+        proc = subprocess.run(["sta", "-no_init", "-exit", str(path.resolve())], capture_output=True, text=True,
+                              cwd=workdir, timeout=600)
+    except FileNotFoundError as e:
+        raise ToolError("sta (OpenSTA) is not on PATH") from e
     out = proc.stdout + proc.stderr
     (workdir / "sta.log").write_text(out)
     if proc.returncode != 0:
@@ -183,9 +186,12 @@ def yosys_map(liberty: Path, design: Path, top: str, workdir: Path, dont_use=())
               f"-netlist {{{netlist.resolve()}}}\n")
     ys = workdir / f"{top}.tcl"
     ys.write_text(script)
-    proc = subprocess.run(["yosys", "-q", "-l", str((workdir / f"{top}.log").resolve()), "-c", str(ys.resolve())],
-                          capture_output=True, text=True, cwd=workdir, timeout=600,
-                          env={**os.environ, "TMPDIR": "/tmp", "TERM": "xterm"})
+    try:
+        proc = subprocess.run(["yosys", "-q", "-l", str((workdir / f"{top}.log").resolve()), "-c", str(ys.resolve())],
+                              capture_output=True, text=True, cwd=workdir, timeout=600,
+                              env={**os.environ, "TMPDIR": "/tmp", "TERM": "xterm"})
+    except FileNotFoundError as e:
+        raise ToolError("yosys is not on PATH") from e
     log = (workdir / f"{top}.log").read_text() if (workdir / f"{top}.log").exists() else ""
     out = proc.stdout + proc.stderr + log
     if proc.returncode != 0:
