@@ -270,3 +270,10 @@ def test_missing_magic(no_tools):
     (no_tools / "m").mkdir()
     with pytest.raises(NetlistError, match="magic is not on PATH"):
         layout.run_magic(no_tools / "m", "x.tcl", 10)
+
+
+def test_effort_holdout_gate_refuses_no_fit():
+    from jaggedpin.report import bounds
+    from jaggedpin.studies.effort import gates
+    with pytest.raises(bounds.GateError, match="no fit to judge"):
+        gates.holdout_verdicts(pd.DataFrame(), HD, TT)

@@ -26,7 +26,10 @@ def _worst_signed(holdout_err_pct) -> tuple[str, float] | None:
 def holdout_verdicts(fits: pd.DataFrame, lib: str, corner: str) -> list[bounds.Verdict]:
     """The held-out gate: per row of fit.fit_cell (cell, pin, output edge), the worst |error| of the
     linear fit at the held-out loads against direct ngspice within 5% (bounds.EFFORT_HOLDOUT): an
-    accuracy figure, never a gap.  A fit with no held-out point FAILs (nothing checked it)."""
+    accuracy figure, never a gap.  A fit with no held-out point FAILs (nothing checked it); no fit at all
+    is an error."""
+    if fits.empty:
+        raise bounds.GateError(f"effort held-out {lib} {corner}: no fit to judge")
     out = []
     for r in fits.itertuples():
         cell = r.cell.split("__")[-1]
