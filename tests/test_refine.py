@@ -1,9 +1,10 @@
 """The per-table index refinement (characterize.refine), on synthetic surfaces with no ngspice.
 
 References: surfaces written here whose interpolation errors are known in closed form (a plane and
-bilinear surface interpolates exactly; x^2 along one axis puts all the error on that axis), values
-computed here, and check.playback.interpolate (the gate's own bilinear lookup, written apart) for
-refine.bilinear.  The characterised cells' own refined indices are checked in tests/test_release.py.
+bilinear surface interpolates exactly; x^2 along one axis puts all the error on that axis) and values
+computed here.  The lookup the refinement reads its tables by is model.lookup.interpolate, the gate's
+own (tests/test_interpolate.py).  The characterised cells' own refined indices are checked in
+tests/test_release.py.
 """
 from __future__ import annotations
 
@@ -17,6 +18,7 @@ from jaggedpin.characterize import refine as R
 from jaggedpin.characterize.grids import Grid
 from jaggedpin.characterize.ports import CharacterizeError
 from jaggedpin.check import playback
+from jaggedpin.model import lookup
 from jaggedpin.report import bounds
 
 SLEWS = [10e-12, 23e-12, 53e-12, 123e-12, 283e-12, 650e-12, 1500e-12]
@@ -49,22 +51,12 @@ def test_a_third_is_never_a_later_midpoint():
         assert not np.isclose(mids, t, rtol=1e-9, atol=0).any() and not np.isclose(axis, t, rtol=1e-9, atol=0).any()
 
 
-@pytest.mark.parametrize("x, y", [(31e-15, 2.2e-12), (1.2e-12, 70e-15), (0.012e-9, 0.9e-15), (1e-9, 0.06e-12)])
-def test_bilinear_is_the_gates_lookup_off_the_grid(x, y):
-    """On a table whose corners all differ, off both grids, the last interval of each axis among the
-    points: refine.bilinear equals check.playback.interpolate (written apart), and a hand value at one
-    point: the middle of the last cell of [[1, 2], [3, 5]] is (1 + 2 + 3 + 5) / 4."""
-    rng = np.random.default_rng(3)
-    s, c = np.array(SLEWS[:4]) * 1e3, np.array(LOADS[:4]) * 1e3
-    v = rng.uniform(1, 9, (4, 4))
-    assert len({v[0, 0], v[0, -1], v[-1, 0], v[-1, -1]}) == 4
-    xx, yy = x * 1e3 if x < 1e-11 else x, y
-    xx, yy = min(max(xx, s[0]), s[-1]), min(max(yy, c[0]), c[-1])
-    assert R.bilinear(s, c, v, xx, yy) == pytest.approx(playback.interpolate(s, c, v, xx, yy), rel=1e-12)
-    assert R.bilinear([0, 1], [0, 1], [[1, 2], [3, 5]], 0.5, 0.5) == pytest.approx(2.75)
-    # swapping the axes gives another value: the lookup reads index_1 as the rows
-    assert R.bilinear([0, 1], [0, 1], [[1, 2], [3, 5]], 0.2, 0.7) != pytest.approx(
-        R.bilinear([0, 1], [0, 1], [[1, 2], [3, 5]], 0.7, 0.2))
+def test_refinement_reads_tables_by_the_gates_lookup():
+    """The refinement probes its tables with the one lookup the off-grid gate (check.playback) reads a
+    file by, model.lookup (tests/test_interpolate.py tests it), so a probe that passes judges the values
+    the gate will read."""
+    assert R.interpolate is lookup.interpolate is playback.interpolate
+    assert R.segment is lookup.segment
 
 
 # --- one probe against its bound -------------------------------------------------------------------

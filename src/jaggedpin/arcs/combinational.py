@@ -35,6 +35,7 @@ from ..characterize.logic import plan_arcs
 from ..characterize.ports import CharacterizeError
 from ..model import Cell, Table, TimingGroup
 from ..model.function import Arc, output_rises, sdf_cond, when_expr
+from ..model.lookup import interpolate
 from ..sim import deck
 from ..wave import measure
 from ..wave.stimulus import edge_time, flat, input_pct, output_pct, ramp, ramp_for, slew_pcts
@@ -295,8 +296,8 @@ class Combinational:
             x = min(max(s.slew, d.index[0]), d.index[-1])
             y = min(max(s.load, d.columns[0]), d.columns[-1])
             s.setting = sweep_setting(point_ramp(ctx.header, s),
-                                      refinement.bilinear(d.index, d.columns, d.values, x, y),
-                                      refinement.bilinear(e.index, e.columns, e.values, x, y))
+                                      interpolate(d.index, d.columns, d.values, x, y),
+                                      interpolate(e.index, e.columns, e.values, x, y))
 
     def refine(self, ctx, plan: Plan, rows: pd.DataFrame, run_specs) -> pd.DataFrame:
         return refinement.refine(ctx, self, plan, rows, run_specs)

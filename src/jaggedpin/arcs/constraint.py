@@ -55,6 +55,7 @@ import pandas as pd
 from ..characterize.ports import CharacterizeError
 from ..characterize.refine import midpoint, third   # as the delay tables' probes and insertions
 from ..model import Cell, Table, TimingGroup
+from ..model.lookup import interpolate
 from ..sim import deck
 from ..wave import measure
 from ..wave.search import Levels
@@ -468,17 +469,6 @@ def probe_passes(push_minus: float, push_plus: float) -> bool:
     return (not push_minus <= PUSH_OUT_PCT) and push_plus <= PUSH_OUT_PCT
 
 
-def bilinear(xs, ys, values: dict, x: float, y: float) -> float:
-    """The value at (x, y) interpolated bilinearly in the axis values from values[(xs[i], ys[j])], as
-    OpenSTA interpolates a table (x, y inside the axes)."""
-    i = max(0, min(int(np.searchsorted(xs, x)) - 1, len(xs) - 2))
-    j = max(0, min(int(np.searchsorted(ys, y)) - 1, len(ys) - 2))
-    u = (x - xs[i]) / (xs[i + 1] - xs[i])
-    w = (y - ys[j]) / (ys[j + 1] - ys[j])
-    return float((1 - u) * (1 - w) * values[(xs[i], ys[j])] + u * (1 - w) * values[(xs[i + 1], ys[j])]
-                 + (1 - u) * w * values[(xs[i], ys[j + 1])] + u * w * values[(xs[i + 1], ys[j + 1])])
-
-
 @dataclass
 class Probe:
     """One probe of a table: the interval (lo, hi) of one axis (0: the clock's transition, 1: the data's)
@@ -535,8 +525,14 @@ class Grid:
     skipped: set = field(default_factory=set)        # (axis, lo, hi, at) not run: its interval missed already
 
     def value(self, x: float, y: float) -> float:
-        """The table so far (the points found, not those inserted and not searched yet) at (x, y)."""
-        return bilinear(sorted({a for a, _ in self.values}), sorted({b for _, b in self.values}), self.values, x, y)
+        """The table so far (the points found, not those inserted and not searched yet) at (x, y), read as
+        OpenSTA reads a table (model.lookup)."""
+        xs, ys = sorted({a for a, _ in self.values}), sorted({b for _, b in self.values})
+        missing = [(a, b) for a in xs for b in ys if (a, b) not in self.values]
+        if missing:
+            raise CharacterizeError(f"{self.base.group}: no value found at clock slew {missing[0][0]:.4g} s, "
+                                    f"data slew {missing[0][1]:.4g} s ({len(missing)} points of the grid)")
+        return interpolate(xs, ys, [[self.values[(a, b)] for b in ys] for a in xs], x, y)
 
     def guess(self, x: float, y: float, depth: int) -> tuple[float, float]:
         """A new point's first guess and the half-width of its first bracket: the table so far there, plus

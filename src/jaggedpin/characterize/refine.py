@@ -23,6 +23,7 @@ from dataclasses import dataclass, field
 import numpy as np
 import pandas as pd
 
+from ..model.lookup import interpolate, segment   # the gate's lookup (check.playback), OpenSTA's
 from .grids import Grid, GridKey, position
 from .ports import CharacterizeError
 
@@ -51,23 +52,6 @@ def third(a: float, b: float) -> float:
 def midpoint(a: float, b: float) -> float:
     """The geometric midpoint of [a, b] (the arithmetic one from 0)."""
     return float(np.sqrt(a * b)) if a > 0 else (a + b) / 2.0
-
-
-def segment(axis, x: float) -> int:
-    """Index k of the interval [axis[k], axis[k+1]] holding x (the end intervals beyond the axis)."""
-    a = np.asarray(axis, float)
-    return min(max(int(np.searchsorted(a, x, side="right")) - 1, 0), len(a) - 2)
-
-
-def bilinear(slews, loads, values, x: float, y: float) -> float:
-    """Bilinear interpolation of a table at (x, y), inside its index range (written apart from
-    check.playback.interpolate, the gate's own lookup: the check shares no code with what it checks)."""
-    a1, a2, v = np.asarray(slews, float), np.asarray(loads, float), np.asarray(values, float)
-    i, j = segment(a1, x), segment(a2, y)
-    u = (x - a1[i]) / (a1[i + 1] - a1[i])
-    w = (y - a2[j]) / (a2[j + 1] - a2[j])
-    return float((1 - u) * (1 - w) * v[i, j] + u * (1 - w) * v[i + 1, j]
-                 + (1 - u) * w * v[i, j + 1] + u * w * v[i + 1, j + 1])
 
 
 def curvature_error(axis, values, k: int) -> float:
@@ -175,11 +159,11 @@ def probe_misses(grid_rows: pd.DataFrame, probe_rows: pd.DataFrame, grid: Grid, 
         for (x, y), spice in ser.items():
             if not np.isfinite(spice):
                 continue
-            ours = bilinear(grid.slews, grid.loads, tab, x, y)
+            ours = interpolate(grid.slews, grid.loads, tab, x, y)
             err = abs(ours - spice) / abs(spice) * 100 if spice else (0.0 if ours == spice else np.inf)
             worst = max(worst, err)
             if err > SHARE * BOUND_PCT:
-                i, j = segment(grid.slews, x), segment(grid.loads, y)
+                i, j = segment(grid.slews, x, "slews"), segment(grid.loads, y, "loads")
                 misses.append(Miss((grid.slews[i], grid.slews[i + 1], grid.loads[j], grid.loads[j + 1]),
                                    axes_to_split(grid, tab, i, j), err,
                                    f"{name} {q} at {x * 1e12:.0f} ps, {y * 1e15:.3g} fF: ngspice {spice * 1e12:.3f} ps, "

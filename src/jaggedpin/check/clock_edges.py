@@ -31,6 +31,7 @@ import numpy as np
 from ..errors import JaggedpinError
 from ..model import Cell
 from ..model import function as fn
+from ..model.lookup import interpolate
 from ..sim import deck
 from ..wave import measure
 from ..wave.stimulus import edge_time, edges, flat, input_pct, output_pct, ramp_for, slew_pcts
@@ -137,7 +138,7 @@ def schedule(header, p: ClockPoint) -> Schedule:
     return Schedule(acting, other, data, r, r_back, rd, t)
 
 
-def first_gap(header, tables: dict, slew: float, load: float, interpolate) -> tuple[float, float]:
+def first_gap(header, tables: dict, slew: float, load: float) -> tuple[float, float]:
     """(gap, maximum step) of a point's first run from the file's own delay and transition there."""
     delay = max([interpolate(t.index_1, t.index_2, t.values, slew, load)
                  for k, t in tables.items() if k in ("cell_rise", "cell_fall")] + [0.0])

@@ -32,6 +32,7 @@ from ..liberty.read import read_library
 from ..errors import JaggedpinError
 from ..model import Cell
 from ..model import function as fn
+from ..model.lookup import interpolate   # OpenSTA's table lookup, the one for every caller
 from ..netlist import netlist_path
 from ..report import bounds, gaps
 from . import clock_edges, setup_hold
@@ -49,23 +50,6 @@ TOLERANCE_PCT = bounds.OFFGRID.value
 # the named edge of the related pin only, so an output that moves on the other edge is an error.
 EDGE_TYPES = {"rising_edge": True, "falling_edge": False}     # the related pin's edge that acts
 SUPPORTED = ("combinational", *EDGE_TYPES)
-
-
-def _segment(axis: np.ndarray, x: float) -> int:
-    """Index i of the axis segment [axis[i], axis[i+1]] used for x (end segments extrapolate)."""
-    i = int(np.searchsorted(axis, x, side="right")) - 1
-    return min(max(i, 0), len(axis) - 2)
-
-
-def interpolate(index_1, index_2, values, x: float, y: float) -> float:
-    """Bilinear interpolation in the axis values, linear extrapolation from the end segments:
-    what OpenSTA's table model does for a 2-D table (tests/test_release.py checks it against sta)."""
-    a1, a2, v = np.asarray(index_1, float), np.asarray(index_2, float), np.asarray(values, float)
-    i, j = _segment(a1, x), _segment(a2, y)
-    u = (x - a1[i]) / (a1[i + 1] - a1[i])
-    w = (y - a2[j]) / (a2[j + 1] - a2[j])
-    return float((1 - u) * (1 - w) * v[i, j] + u * (1 - w) * v[i + 1, j]
-                 + (1 - u) * w * v[i, j + 1] + u * w * v[i + 1, j + 1])
 
 
 def spread(n: int, k: int = 5) -> list[int]:
@@ -251,7 +235,7 @@ def clock_specs(model: Cell, cp: CellPorts, header, slew_pick=None, load_pick=No
                            "timing_type": tg.timing_type, "tables": tg.tables, "slews": slews, "loads": loads})
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):
-                    gap, tmax = clock_edges.first_gap(header, tg.tables, slew, load, interpolate)
+                    gap, tmax = clock_edges.first_gap(header, tg.tables, slew, load)
                     specs.append(clock_edges.ClockPoint(gi, out, clock, tg.timing_type, i, j, slew, load, lo, hi,
                                                         data_slew, gap, tmax))
     return specs, groups

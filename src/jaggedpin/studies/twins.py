@@ -3,7 +3,7 @@ fast pin stay the fast pin.  Reads our characterised models (build/lib/...json) 
 them for comparison only, the shipped tables; nothing is simulated here.
 
 The two libraries ship the same index_1 (input transition) but different index_2 (load) grids,
-so both are read at common points by the bilinear interpolation OpenSTA uses (check.playback.interpolate):
+so both are read at common points by the bilinear interpolation OpenSTA uses (model.lookup.interpolate):
 fixed (slew, load) points, and a fanout point where each cell drives H times its own pin's
 capacitance (load = H * C_pin), which compares the pins at equal electrical effort.
 """
@@ -16,9 +16,9 @@ import pandas as pd
 
 from .. import kit
 from ..check.compare import worst_table
-from ..check.playback import interpolate
 from ..errors import MissingInput
 from ..model import Cell, load
+from ..model.lookup import interpolate
 from ..paths import make_command, out_dir
 from ..report.format import md_table, run_date
 

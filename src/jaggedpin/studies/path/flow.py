@@ -31,10 +31,10 @@ from ...characterize.ports import cell_ports
 from ...characterize.runner import Context, Stats, simulate
 from ...arcs.combinational import T0, PointSpec, Setting
 from ...check import tools
-from ...check.playback import interpolate
 from ...errors import JaggedpinError
 from ...liberty.merge import merge
 from ...model import Cell, Header, load as load_model
+from ...model.lookup import interpolate
 from ...netlist import extract, netlist_path, spicefile
 from ...report import bounds, gaps
 from ...sim import bench, models
