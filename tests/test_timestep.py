@@ -11,6 +11,7 @@ For the stop: the same points (tests/cases/stop_points.json) run to the same tst
 from __future__ import annotations
 
 import json
+import math
 from dataclasses import replace
 from pathlib import Path
 
@@ -26,6 +27,7 @@ from jaggedpin.characterize.logic import logic, plan_arcs
 from jaggedpin.characterize.ports import CharacterizeError, cell_ports
 from jaggedpin.characterize.runner import ATTEMPTS, Context, Stats, run, simulate
 from jaggedpin.netlist import extract, netlist_path, write_plain
+from jaggedpin.report import bounds
 from jaggedpin.wave import measure
 from jaggedpin.wave.stimulus import ramp_for
 
@@ -33,7 +35,7 @@ CELL = "sky130_fd_sc_hd__nand4_1"
 KIND = "rc"
 
 
-def test_halved_step_moves_nothing(tmp_path):
+def test_halved_step_moves_nothing(tmp_path, gate):
     header = kit.header()
     shipped = kit.shipped_cell(CELL)
     netlist = netlist_path(CELL, KIND, paths.build_dir())
@@ -64,18 +66,77 @@ def test_halved_step_moves_nothing(tmp_path):
     res = simulate(fine, COMBINATIONAL, specs, "fine", Stats())
     assert len(res.plots) == len(specs)
 
-    worst = {"delay": (0.0, None), "transition": (0.0, None)}
+    pairs = []
     for s, plot in zip(specs, res.plots):
-        m = COMBINATIONAL.measure(fine, s, plot)
         r = normal[(s.arc, s.state, s.input_rising, s.i_slew, s.i_load)]
-        for q, floor in (("delay", 0.3e-12), ("transition", 0.0)):
-            change = abs(m[q] - r[q]) / max(abs(m[q]), floor / 0.002 if q == "delay" else 0.0)
-            if change >= worst[q][0]:
-                worst[q] = (change, f"{s.label(CELL)}: {m[q]:.6g} s (fine) vs {r[q]:.6g} s (sweep, tmax {r['tmax']:.3g} s)")
-    print(f"\nworst delay difference {100 * worst['delay'][0]:.4f} % (of the value or of 150 ps) at {worst['delay'][1]}")
-    print(f"worst transition difference {100 * worst['transition'][0]:.4f} % at {worst['transition'][1]}")
-    assert worst["delay"][0] <= 0.002, worst["delay"]
-    assert worst["transition"][0] <= 0.01, worst["transition"]
+        pairs.append((f"{s.label(CELL)} (sweep tmax {r['tmax']:.3g} s)", COMBINATIONAL.measure(fine, s, plot), r))
+    gate(step_verdicts(CELL, pairs))
+
+
+# a delay's change is of the value, or of 150 ps below it: a 0.3 ps floor at the 0.2% bound
+DELAY_FLOOR = 0.3e-12
+
+
+def step_verdicts(cell: str, pairs: list[tuple[str, dict, dict]]) -> list[bounds.Verdict]:
+    """The step gate: over (point, fine run's figures, sweep's figures), the worst change of the delay
+    (of the value or of 150 ps) and of the transition, in %, within bounds.TIMESTEP, the point named.
+    The real check and its just-past cases call it; no point at all is an error."""
+    if not pairs:
+        raise bounds.GateError(f"{cell}: no point to judge the step by")
+    out = []
+    for q, bound in bounds.TIMESTEP.items():
+        floor = DELAY_FLOOR / (bound.value / 100) if q == "delay" else 0.0
+        worst, at = -1.0, ""
+        for label, fine, sweep in pairs:
+            change = abs(fine[q] - sweep[q]) / max(abs(fine[q]), floor) * 100
+            if not math.isnan(worst) and not change <= worst:     # NaN (a failed measurement) wins and stays
+                worst, at = change, f"{label}: {fine[q]:.6g} s (fine) vs {sweep[q]:.6g} s (sweep)"
+        out.append(bounds.judge(f"timestep/{cell.split('__')[-1]}/{q}",
+                                f"step: {cell.split('__')[-1]} {q}, sweep's step vs 1/100 of the edge",
+                                worst, bound, detail=f"worst at {at}", rows=[]))
+    return out
+
+
+def _pairs(changes: dict[str, list[float]], delay: float = 200e-12) -> list[tuple[str, dict, dict]]:
+    """Hand-made points: the n-th point's delay and transition moved by changes[q][n] % of `delay`."""
+    n = len(changes["delay"])
+    return [(f"p{k}", {"delay": delay, "transition": delay},
+             {q: delay * (1 - changes[q][k] / 100) for q in ("delay", "transition")}) for k in range(n)]
+
+
+STEP_CASES = [(f"timestep-{q}-{s}{b + d:g}%-{'fails' if d > 0 else 'passes'}", q, float(f"{s}{b + d}"),
+               "FAIL" if d > 0 else "pass")
+              for q, bd in bounds.TIMESTEP.items() for b in [bd.value] for s in "+-" for d in (0.01, -0.01)]
+
+
+@pytest.mark.parametrize("q, change, status", [c[1:] for c in STEP_CASES], ids=[c[0] for c in STEP_CASES])
+def test_step_gate(q, change, status):
+    """The step gate on hand-made points (no ngspice): one point of three just past its bound (0.2% for a
+    delay, 1% for a transition) either way FAILs naming that point, while the other figure passes; just
+    inside passes.  The other two points sit at half the bound."""
+    other = "transition" if q == "delay" else "delay"
+    half = {k: b.value / 2 for k, b in bounds.TIMESTEP.items()}
+    for at in range(3):     # the failing point first, in the middle and last
+        ch = {q: [half[q]] * 3, other: [-half[other]] * 3}
+        ch[q][at] = change
+        vs = {v.gap_id.rsplit("/", 1)[1]: v for v in step_verdicts(CELL, _pairs(ch))}
+        assert vs[q].status == status and vs[other].status == "pass", vs
+        assert f"worst at p{at}:" in vs[q].detail, vs[q].detail
+    with pytest.raises(bounds.GateError):
+        step_verdicts(CELL, [])
+
+
+def test_step_gate_delay_floor():
+    """timestep-delay-floor: below 150 ps a delay's change is of 150 ps (0.3 ps at 0.2%): 0.29 ps on a
+    10 ps delay passes, 0.31 ps FAILs; a missing (NaN) figure FAILs."""
+    def verdict(fine, sweep):
+        return step_verdicts(CELL, [("p", {"delay": fine, "transition": 1.0}, {"delay": sweep, "transition": 1.0})])[0]
+    assert verdict(10e-12, 10.29e-12).status == "pass"
+    assert verdict(10e-12, 10.31e-12).status == "FAIL"
+    assert verdict(float("nan"), 10e-12).status == "FAIL"
+    nan_first = [("p0", {"delay": float("nan"), "transition": 1.0}, {"delay": 1e-10, "transition": 1.0}),
+                 ("p1", {"delay": 2e-10, "transition": 1.0}, {"delay": 2e-10, "transition": 1.0})]
+    assert step_verdicts(CELL, nan_first)[0].status == "FAIL"
 
 
 # --- the stop at the last crossing ------------------------------------------------------------

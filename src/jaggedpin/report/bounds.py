@@ -75,6 +75,22 @@ PATH = Bound(10.0)
 # The specification: the effort model's worst error at held-out loads, against direct ngspice.
 EFFORT_HOLDOUT = Bound(5.0)
 
+# The tests' own bounds, each where the test that sets it says why; judged here so that they stand in
+# the CI summary and have their just-past cases like the specification's.
+# tests/test_static_cells.py: a pin of a cell without timing (diode_2 DIODE, lpflow_bleeder_1 SHORT)
+# against the shipped capacitance.
+PINCAP_STATIC = Bound(25.0)
+# tests/test_effort.py: tau (inv_1's capacitive-load fit, rise/fall average) of tens of ps, over 5 ps
+# and at most 50 ps; each edge's tau over 0; p_inv (each edge and the average) over 0.4 and at most 2.
+EFFORT_TAU = {"low": Bound(5.0, "ps", below=False), "high": Bound(50.0, "ps"), "edge": Bound(0.0, "ps", below=False)}
+EFFORT_P_INV = {"low": Bound(0.4, "", below=False), "high": Bound(2.0, "")}
+# tests/test_timestep.py: the step characterize lets ngspice take against one bounded to 1/100 of the
+# output edge: a delay moves at most 0.2% (of the value, or of 150 ps: 0.3 ps), a transition 1%.
+TIMESTEP = {"delay": Bound(0.2), "transition": Bound(1.0)}
+# tests/test_release.py: OpenSTA's two corners of one design, ff ahead of tt: tt's arrival minus ff's
+# over 0 ps (the kit's own ff/tt ratio of the cell is below 1).
+CORNER_ORDER = Bound(0.0, "ps", below=False)
+
 
 def accuracy_bound(kind: str) -> Bound:
     """The specification's bound of a netlist kind; a kind without one (c, the C-only diagnostic) is an error."""
