@@ -11,6 +11,7 @@ alone, no build needed).
 from __future__ import annotations
 
 import json
+import math
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -45,25 +46,42 @@ def _cell(name: str) -> str:
     return f"{LIB}__{name}"
 
 
-def test_tau_and_p_inv(eff, summary):
+def test_tau_and_p_inv(eff, gate):
     """tau and p_inv of inv_1 (extracted) are in the range a 130 nm-class process gives (tau of tens
     of ps, p_inv near 1), and the fit reproduces direct ngspice runs at held-out f and at the model
-    file's playback f (never used in the fit) within 5%."""
+    file's playback f (never used in the fit) within 5% (inverter_verdicts)."""
     inv = eff.res["inverter"]["capacitive"]
-    tau, p_inv = inv["avg"]["tau"], inv["avg"]["p_inv"]
-    summary("effort: tau (inv_1, rise/fall avg)", f"{tau * 1e12:.2f} ps", "5-50 ps", 5e-12 < tau < 50e-12)
-    summary("effort: p_inv", f"{p_inv:.3f}", "0.4-2", 0.4 < p_inv < 2.0)
-    assert 5e-12 < tau < 50e-12
-    assert 0.4 < p_inv < 2.0
-    for e in ("rise", "fall"):
-        assert inv[e]["tau"] > 0 and 0.4 < inv[e]["p_inv"] < 2.0
-    assert abs(inv["avg"]["holdout_err_pct"][10.0]) <= effort.TOLERANCE_PCT
     pb = eff.res["playback"]
     pb = pb[pb.cell == _cell("inv_1")]
-    worst = pb.err_pct.abs().max()
-    summary("effort: inv_1 model vs direct run (unseen f)", f"{worst:.2f}%", "5%", worst <= effort.TOLERANCE_PCT)
     assert len(pb) == 2 * len(effort.PLAYBACK_F)
-    assert worst <= effort.TOLERANCE_PCT
+    gate(inverter_verdicts(inv, pb, LIB, CORNER))
+
+
+def inverter_verdicts(inv: dict, playback: pd.DataFrame, lib: str, corner: str) -> list[bounds.Verdict]:
+    """The inverter's figures, each judged (report.bounds.judge, ids effort/<lib>/<corner>/inv_1/...):
+    tau (rise/fall average) over 5 ps and at most 50 ps, each edge's over 0 (bounds.EFFORT_TAU); p_inv
+    of each edge and the average over 0.4 and at most 2 (bounds.EFFORT_P_INV); the average fit's error
+    at the held-out f=10 and the model file's worst error over its playback runs (inv_1's, both edges)
+    within 5% (bounds.EFFORT_HOLDOUT).  The real check and its just-past cases call it."""
+    base, name = f"effort/{lib}/{corner}/inv_1", f"effort {lib.split('_')[-1]} {corner} inv_1"
+    out = [bounds.judge(f"{base}/tau/{side}", f"{name}: tau (rise/fall avg)", inv["avg"]["tau"] * 1e12,
+                        bounds.EFFORT_TAU[side], rows=[]) for side in ("low", "high")]
+    out += [bounds.judge(f"{base}/tau/{e}", f"{name}: tau ({e})", inv[e]["tau"] * 1e12, bounds.EFFORT_TAU["edge"],
+                         rows=[]) for e in ("rise", "fall")]
+    out += [bounds.judge(f"{base}/p_inv/{e}/{side}", f"{name}: p_inv ({e})", inv[e]["p_inv"], bounds.EFFORT_P_INV[side],
+                         rows=[]) for e in ("avg", "rise", "fall") for side in ("low", "high")]
+    held = inv["avg"]["holdout_err_pct"].get(10.0, math.nan)
+    out.append(bounds.judge(f"{base}/avg/holdout-f10", f"{name}: capacitive fit (avg) vs direct run at held-out f=10",
+                            abs(held), bounds.EFFORT_HOLDOUT, detail=f"{held:+.2f}%", rows=[]))
+    errs = playback.err_pct.abs()
+    if errs.empty or errs.isna().any():
+        worst, detail = math.nan, f"{len(playback)} playback runs, {int(errs.isna().sum())} without a figure"
+    else:
+        at = playback.loc[errs.idxmax()]
+        worst, detail = float(errs.max()), f"{at.err_pct:+.2f}% at f={at.f:g} {at.edge}, {len(playback)} runs"
+    out.append(bounds.judge(f"{base}/playback", f"{name}: model file vs direct run (unseen f)", worst,
+                            bounds.EFFORT_HOLDOUT, detail=detail, rows=[]))
+    return out
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -224,6 +242,84 @@ def test_holdout_gate_one_verdict_per_fit():
         (effort.holdout_id(LIB, CORNER, "inv_1", "A", "fall"), "FAIL"),
         (effort.holdout_id(LIB, CORNER, "inv_1", "B", "rise"), "pass")]
     assert vs[0].gap_id == f"effort/{LIB}/{CORNER}/inv_1/A/rise"
+
+
+def _inverter(term: str | None = None, value: float | None = None) -> tuple[dict, pd.DataFrame]:
+    """A hand-made inverter fit and its playback with every figure inside its bound (tau 20 ps, each edge
+    18 and 22 ps; p_inv 1; 1% at f=10; each playback run 1% off), but `term` at `value`: "tau/avg" (ps),
+    "tau/rise" (ps), "p_inv/<avg|rise|fall>", "holdout" (signed %, None: no f=10 figure), "playback/<k>"
+    (run k's signed %, None: no run at all)."""
+    inv = {"avg": {"tau": 20e-12, "p_inv": 1.0, "holdout_err_pct": {7.0: 0.5, 10.0: 1.0}},
+           "rise": {"tau": 18e-12, "p_inv": 1.0}, "fall": {"tau": 22e-12, "p_inv": 1.0}}
+    runs = [{"cell": _cell("inv_1"), "edge": e, "f": f, "err_pct": 1.0 if k % 2 else -1.0}
+            for k, (e, f) in enumerate((e, f) for e in ("rise", "fall") for f in effort.PLAYBACK_F)]
+    what, _, which = (term or "").partition("/")
+    if what == "tau":
+        inv[which]["tau"] = value * 1e-12
+    elif what == "p_inv":
+        inv[which]["p_inv"] = value
+    elif what == "holdout":
+        if value is None:
+            del inv["avg"]["holdout_err_pct"][10.0]
+        else:
+            inv["avg"]["holdout_err_pct"][10.0] = value
+    elif what == "playback":
+        if value is None:
+            runs = []
+        else:
+            runs[int(which)]["err_pct"] = value
+    return inv, pd.DataFrame(runs, columns=["cell", "edge", "f", "err_pct"])
+
+
+def _past(name: str, term: str, value, status: str):
+    return pytest.param(term, value, status, id=f"effort-{name}-{'fails' if status == 'FAIL' else 'passes'}")
+
+
+INVERTER_CASES = [
+    _past("tau-avg-4.99ps", "tau/avg", 4.99, "FAIL"), _past("tau-avg-5ps", "tau/avg", 5.0, "FAIL"),
+    _past("tau-avg-5.01ps", "tau/avg", 5.01, "pass"), _past("tau-avg-49.99ps", "tau/avg", 49.99, "pass"),
+    _past("tau-avg-50.01ps", "tau/avg", 50.01, "FAIL"),
+    _past("tau-rise-0ps", "tau/rise", 0.0, "FAIL"), _past("tau-rise--0.01ps", "tau/rise", -0.01, "FAIL"),
+    _past("tau-fall-0ps", "tau/fall", 0.0, "FAIL"), _past("tau-fall-0.01ps", "tau/fall", 0.01, "pass"),
+    *[_past(f"p_inv-{e}-{x:g}", f"p_inv/{e}", x, st) for e in ("avg", "rise", "fall")
+      for x, st in ((0.39, "FAIL"), (0.4, "FAIL"), (0.41, "pass"), (1.99, "pass"), (2.01, "FAIL"))],
+    *[_past(f"holdout-f10-{x:+g}%", "holdout", x, "FAIL" if abs(x) > 5 else "pass") for x in (5.1, 4.9, -5.1, -4.9)],
+    _past("holdout-f10-missing", "holdout", None, "FAIL"),
+    *[_past(f"playback-run{k}-{x:+g}%", f"playback/{k}", x, "FAIL" if abs(x) > 5 else "pass")
+      for k in (0, 5) for x in (5.1, 4.9, -5.1, -4.9)],
+    _past("playback-no-run", "playback", None, "FAIL"),
+]
+
+
+@pytest.mark.parametrize("term, value, status", INVERTER_CASES)
+def test_inverter_gate(term, value, status):
+    """The inverter's gates on a hand-made fit (no build): one term just past its bound on either side
+    FAILs (tau: over 5 ps, at most 50 ps, an edge's over 0; p_inv over 0.4, at most 2; the held-out and
+    playback errors within 5% either sign), just inside passes; every other term passes.  A playback
+    run that fails is named (its f and edge) among the six that pass."""
+    vs = inverter_verdicts(*_inverter(term, value), LIB, CORNER)
+    failed = [v for v in vs if not v.ok]
+    assert [v.status for v in vs if v.ok] == ["pass"] * (len(vs) - len(failed)), vs
+    assert ("FAIL" if failed else "pass") == status, [(v.gap_id, v.figure) for v in vs]
+    assert len(failed) <= 1, failed
+    if term.startswith("playback/") and failed:
+        inv, pb = _inverter(term, value)
+        at = pb.iloc[int(term.split("/")[1])]
+        assert failed[0].detail.startswith(f"{value:+.2f}% at f={at.f:g} {at.edge}"), failed[0].detail
+    assert all(v.ok for v in inverter_verdicts(*_inverter(), LIB, CORNER))
+
+
+def test_holdout_gate_one_corner_fails():
+    """effort-holdout-one-corner-fails: the held-out gate at each corner of make's effort runs (tt, ss,
+    ff), one corner's fit just past 5% (either sign) while the others are just inside: that corner's
+    verdict alone FAILs, its id naming the corner."""
+    corners = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")
+    for bad in corners:
+        for sign in (+1, -1):
+            vs = [v for c in corners for v in effort.holdout_verdicts(
+                _fits(sign * (5.1 if c == bad else 4.9)), LIB, c)]
+            assert {v.gap_id: v.status for v in vs} == {
+                effort.holdout_id(LIB, c, "inv_1", "A", "rise"): "FAIL" if c == bad else "pass" for c in corners}
 
 
 def _compare(moves: dict, tol: float = 2.0, delay_move: float | None = None) -> pd.DataFrame:
