@@ -360,20 +360,18 @@ def _rows(ratio: float, edge: str = "rise", missing: bool = False, other: float 
     return rows
 
 
-CLK_TO_Q_CASES = {
-    "accuracy-rc-rise-+9.9%-passes": ("rc", _rows(1.099), {"rise": "pass", "fall": "pass"}),
-    "accuracy-rc-rise-+10.1%-fails": ("rc", _rows(1.101), {"rise": "FAIL", "fall": "pass"}),
-    "accuracy-rc-rise--10.1%-fails": ("rc", _rows(0.899), {"rise": "FAIL", "fall": "pass"}),
-    "accuracy-rc-fall-+10.1%-fails": ("rc", _rows(1.101, "fall"), {"rise": "pass", "fall": "FAIL"}),
-    "accuracy-rc-fall--10.1%-fails": ("rc", _rows(0.899, "fall"), {"rise": "pass", "fall": "FAIL"}),
-    "accuracy-rc-fall--9.9%-passes": ("rc", _rows(0.901, "fall"), {"rise": "pass", "fall": "pass"}),
-    "accuracy-plain-rise-+24.9%-passes": ("plain", _rows(1.249), {"rise": "pass", "fall": "pass"}),
-    "accuracy-plain-rise-+25.1%-fails": ("plain", _rows(1.251), {"rise": "FAIL", "fall": "pass"}),
-    "accuracy-plain-rise--25.1%-fails": ("plain", _rows(0.749), {"rise": "FAIL", "fall": "pass"}),
-    "accuracy-plain-fall--24.9%-passes": ("plain", _rows(0.751, "fall"), {"rise": "pass", "fall": "pass"}),
-    "accuracy-plain-fall-+25.1%-fails": ("plain", _rows(1.251, "fall"), {"rise": "pass", "fall": "FAIL"}),
-    "accuracy-rc-rise-stage-missing-fails": ("rc", _rows(1.0, missing=True), {"rise": "FAIL", "fall": "pass"}),
-}
+def _clk_to_q_case(kind: str, edge: str, sign: str, past: bool) -> tuple[str, tuple]:
+    """accuracy-<kind>-<edge>-<sign><x>%-<fails|passes>: every flop's `edge` at the kind's bound plus
+    (past) or minus 0.1 point, of either sign; the other edge exact."""
+    x = bounds.ACCURACY[kind].value + (0.1 if past else -0.1)
+    other = "fall" if edge == "rise" else "rise"
+    return (f"accuracy-{kind}-{edge}-{sign}{x:g}%-{'fails' if past else 'passes'}",
+            (kind, _rows(1 + float(f"{sign}{x}") / 100, edge), {edge: "FAIL" if past else "pass", other: "pass"}))
+
+
+CLK_TO_Q_CASES = dict(_clk_to_q_case(k, e, s, p) for k in ("rc", "plain") for e in ("rise", "fall") for s in "+-"
+                      for p in (False, True))
+CLK_TO_Q_CASES["accuracy-rc-rise-stage-missing-fails"] = ("rc", _rows(1.0, missing=True), {"rise": "FAIL", "fall": "pass"})
 
 
 @pytest.mark.parametrize("kind, rows, status", CLK_TO_Q_CASES.values(), ids=CLK_TO_Q_CASES.keys())
@@ -415,6 +413,55 @@ def test_clock_to_q_one_flop_of_two_fails(kind, edge, sign):
     inside = _rows(1 + sign * (b - 0.1) / 100, edge, other=1 + sign * (b - 0.1) / 100)
     vs = tools.clock_to_q_verdicts("t/counter4", inside, kind, LIB, CORNER, "counter4", left=[row], margin=0.05)
     assert {v.model.split("/")[-1]: v.status for v in vs if v.gate == gate}[b4] == "FAIL"
+
+
+def _one_of_four(bad: int, ratio: float, edge: str, others: float) -> list[tools.ClockToQRow]:
+    """The counter's four flops, all dfxtp_2, at 300 ps shipped: flop `bad` (q[bad], instance u<bad>)
+    at `ratio` times it on `edge`, the other three at `others` times it; the other edge exact."""
+    rows = []
+    for b in range(4):
+        for e in ("rise", "fall"):
+            ours = 300e-12 * ((ratio if b == bad else others) if e == edge else 1.0)
+            rows.append(tools.ClockToQRow(f"q[{b}]", e, f"u{b}", FLOP_A, e, ours, 300e-12, ours, 300e-12))
+    return rows
+
+
+@pytest.mark.parametrize("bad", range(4))
+@pytest.mark.parametrize("sign", [+1, -1], ids=["plus", "minus"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("kind", ["rc", "plain"])
+def test_clock_to_q_one_flop_of_four_fails(kind, edge, sign, bad):
+    """clock-to-q-<kind>-<edge>-one-flop-of-four-fails: one of the counter's four dfxtp_2 just past the
+    kind's bound on one Q edge (either sign), the other three just inside it on the other sign (a worst
+    taken by sign, not by |error|, would pick one of them on one of the two signs): the flop cell's
+    verdict on that edge FAILs, its detail naming that flop's port and figure, whatever its place among
+    the four; the other edge passes.  The same flop moved just inside: both pass."""
+    b = bounds.ACCURACY[kind].value
+    other = "fall" if edge == "rise" else "rise"
+    gate_of = lambda e: f"clk-to-q/counter4/{e}"
+
+    def verdicts(past):
+        rows = _one_of_four(bad, 1 + sign * (b + (0.1 if past else -0.1)) / 100, edge, 1 - sign * (b - 0.1) / 100)
+        return {v.gate: v for v in tools.clock_to_q_verdicts("t/counter4", rows, kind, LIB, CORNER, "counter4", left=[])}
+    vs = verdicts(True)
+    assert set(vs) == {gate_of("rise"), gate_of("fall")}, vs
+    v = vs[gate_of(edge)]
+    assert v.status == "FAIL" and v.model == gaps.model_id(LIB, CORNER, kind, FLOP), v
+    assert v.figure == pytest.approx(b + 0.1, abs=1e-9), v
+    assert v.detail.startswith(f"worst q[{bad}] {edge}: ") and f"({sign * (b + 0.1):+.1f}%), 4 paths" in v.detail, v.detail
+    assert vs[gate_of(other)].status == "pass", vs[gate_of(other)]
+    inside = verdicts(False)
+    assert inside[gate_of(edge)].status == "pass" and inside[gate_of(edge)].figure == pytest.approx(b - 0.1, abs=1e-9)
+
+
+def test_clock_to_q_one_flop_of_four_missing_fails():
+    """clock-to-q-one-flop-of-four-stage-missing-fails: the other three exact, one flop's rise stage
+    missing (OpenSTA timed no CLK -> Q on it): the rise verdict FAILs naming that flop's port; fall passes."""
+    rows = _one_of_four(2, 1.0, "rise", 1.0)
+    rows[4] = tools.ClockToQRow("q[2]", "rise", "u2", FLOP_A, "rise", None, 300e-12, None, 300e-12)
+    vs = {v.gate: v for v in tools.clock_to_q_verdicts("t/counter4", rows, "rc", LIB, CORNER, "counter4", left=[])}
+    assert vs["clk-to-q/counter4/rise"].status == "FAIL" and "worst q[2] rise: none" in vs["clk-to-q/counter4/rise"].detail
+    assert vs["clk-to-q/counter4/fall"].status == "pass"
 
 
 def test_clock_to_q_no_path_is_an_error():
