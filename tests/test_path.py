@@ -223,16 +223,22 @@ def test_leftover_notrun_row_fails_when_opensta_runs(every_model_written):
 # --- the path gate just past and just inside its bound (hand-made delays; no build) ----------------
 
 REF = {"rise": 210e-12, "fall": 300e-12}      # whole-path ngspice delays, shaped as the flow's (s)
+# the same path with its wire (a figure judged against the wrong run would be 10-20% off)
+REFS = {"ngspice": REF, "ngspice_wire": {"rise": 240e-12, "fall": 345e-12}}
 MARGIN = 0.05       # points; the model cases give their left-out rows and margin themselves
 STAGE_CELLS = [f"{LIB}__{c}" for c in ("inv_1", "nand3_2", "nor2_2", "inv_2")]
 
 
 def _delays(what: str | None = None, edge: str = "rise", err_pct: float | None = 0.0, opensta: bool = True) -> dict:
-    """path.delays' shape: every figure equal to ngspice but `what` at `edge`, err_pct % off it (None:
-    no figure); without the OpenSTA figures where OpenSTA did not run."""
-    d = {"ngspice": dict(REF), **{w: dict(REF) for w in path.gates.WHAT if opensta or w not in path.gates.OPENSTA}}
+    """path.delays' shape: every figure equal to its ngspice reference (the wire's: the path with the
+    wire) but `what` at `edge`, err_pct % off it (None: no figure); without the OpenSTA figures (and the
+    wire's reference) where OpenSTA did not run."""
+    whats = [w for w in path.gates.WHAT if opensta or w not in path.gates.OPENSTA]
+    ref = {w: REFS[path.gates.REFERENCE.get(w, "ngspice")] for w in whats}
+    d = {"ngspice": dict(REF), **({"ngspice_wire": dict(REFS["ngspice_wire"])} if opensta else {}),
+         **{w: dict(ref[w]) for w in whats}}
     if what:
-        d[what][edge] = None if err_pct is None else REF[edge] * (1 + err_pct / 100)
+        d[what][edge] = None if err_pct is None else ref[what][edge] * (1 + err_pct / 100)
     return d
 
 
@@ -242,11 +248,12 @@ def _notrun_row() -> gaps.Gap:
 
 PATH_CASES = [(f"path-{w}-{e}-{s}{x}%-{'fails' if x > 10 else 'passes'}", w, e, float(f"{s}{x}"),
                "FAIL" if x > 10 else "pass")
-              for w in ("effort", "opensta", "sdf") for e in ("rise", "fall") for s in "+-" for x in (10.1, 9.9)]
+              for w in ("effort", "opensta", "sdf", "wire") for e in ("rise", "fall") for s in "+-" for x in (10.1, 9.9)]
 PATH_CASES += [
     ("path-effort-rise-missing-fails", "effort", "rise", None, "FAIL"),
     ("path-effort-fall-missing-fails", "effort", "fall", None, "FAIL"),
     ("path-opensta-fall-missing-fails", "opensta", "fall", None, "FAIL"),
+    ("path-wire-rise-missing-fails", "wire", "rise", None, "FAIL"),
 ]
 
 
@@ -258,7 +265,7 @@ def test_path_gate(what, edge, err, status):
     OpenSTA's report.  Every other figure sits on ngspice and passes."""
     vs = path.verdicts(_delays(what, edge, err), CORNER, LIB, "", run_rows=[])
     assert [v.gap_id for v in vs] == [path.run_id(LIB, CORNER)] + [
-        path.path_id(CORNER, LIB, w, e) for w in ("effort", "opensta", "sdf") for e in ("rise", "fall")]
+        path.path_id(CORNER, LIB, w, e) for w in ("effort", "opensta", "sdf", "wire") for e in ("rise", "fall")]
     by = {v.gap_id: v for v in vs}
     v = by.pop(path.path_id(CORNER, LIB, what, edge))
     assert v.status == status, (v.figure, v.message)
@@ -272,7 +279,7 @@ def test_path_gate(what, edge, err, status):
         assert v.detail.startswith(f"{err:+.2f}%")
 
 
-ROW_CASES = [(f"path-{w}-{e}-row-refused", w, e) for w in ("effort", "opensta", "sdf") for e in ("rise", "fall")]
+ROW_CASES = [(f"path-{w}-{e}-row-refused", w, e) for w in ("effort", "opensta", "sdf", "wire") for e in ("rise", "fall")]
 
 
 @pytest.mark.parametrize("what, edge", [c[1:] for c in ROW_CASES], ids=[c[0] for c in ROW_CASES])
@@ -302,10 +309,19 @@ def test_gaps_md_with_a_path_row_is_refused(tmp_path):
 
 
 def test_path_gate_needs_its_reference():
-    """No whole-path ngspice delay: an error, not a verdict."""
+    """No whole-path ngspice delay, or no run of the path with its wire for the wire's figures: an error,
+    not a verdict."""
     d = _delays()
     d["ngspice"]["fall"] = None
     with pytest.raises(bounds.GateError, match="fall"):
+        path.verdicts(d, CORNER, LIB, "", run_rows=[])
+    d = _delays()
+    d["ngspice_wire"]["rise"] = None
+    with pytest.raises(bounds.GateError, match="rise"):
+        path.verdicts(d, CORNER, LIB, "", run_rows=[])
+    d = _delays()
+    del d["ngspice_wire"]
+    with pytest.raises(bounds.GateError, match="ngspice_wire"):
         path.verdicts(d, CORNER, LIB, "", run_rows=[])
 
 
@@ -358,7 +374,7 @@ def test_opensta_runs_on_written_models_only(figures, left, rows, runs, status, 
     run = vs[0]
     assert run.gap_id == path.run_id(LIB, CORNER) and run.status == status, run.message
     assert run.detail == ("ran" if runs else why)
-    whats = ("effort", "opensta", "sdf") if runs else ("effort",)
+    whats = ("effort", "opensta", "sdf", "wire") if runs else ("effort",)
     assert [v.gap_id for v in vs[1:]] == [path.path_id(CORNER, LIB, w, e) for w in whats for e in ("rise", "fall")]
     assert all(v.status == "pass" for v in vs[1:])
 

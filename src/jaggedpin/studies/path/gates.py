@@ -1,6 +1,6 @@
 """The path study's gate (report.bounds.judge): each path figure (the fitted effort prediction, OpenSTA
-on our Liberty, OpenSTA with our SDF) per edge against the whole-path ngspice run, within 10%
-(bounds.PATH).  A path figure is an accuracy figure of no one model: over its bound it FAILs, and a
+on our Liberty, OpenSTA with our SDF; the path with its wire, OpenSTA with our SPEF, against ngspice
+with the same wire) per edge against the whole-path ngspice run, within 10% (bounds.PATH).  A path figure is an accuracy figure of no one model: over its bound it FAILs, and a
 GAPS.md row for it is refused (GateError).  OpenSTA runs on the written library only: where a stage
 model is not written, its figures are absent and the run's verdict (written.run_verdict, judge_run)
 stands for them.  The real check (tests/test_path.py) and its just-past-the-limit table both call it."""
@@ -14,8 +14,11 @@ from . import flow, written
 
 EDGES = ("rise", "fall")
 # the gated figures, by the name their id carries
-WHAT = {"effort": "effort (fitted g, p, tau)", "opensta": "OpenSTA on our Liberty", "sdf": "OpenSTA + our SDF"}
-OPENSTA = ("opensta", "sdf")        # the figures OpenSTA makes: only on the written library
+WHAT = {"effort": "effort (fitted g, p, tau)", "opensta": "OpenSTA on our Liberty", "sdf": "OpenSTA + our SDF",
+        "wire": "the path with its wire: OpenSTA + our SPEF"}
+OPENSTA = ("opensta", "sdf", "wire")        # the figures OpenSTA makes: only on the written library
+# the ngspice run each figure is judged against (the path as timed; the wire's: the path with the same wire)
+REFERENCE = {"wire": "ngspice_wire"}
 
 
 def path_id(corner: str, lib: str, what: str, edge: str) -> str:
@@ -24,14 +27,17 @@ def path_id(corner: str, lib: str, what: str, edge: str) -> str:
 
 
 def delays(res: dict) -> dict[str, dict[str, float | None]]:
-    """flow.run's gated figures per path edge (s): "ngspice" (the reference), "effort", and "opensta" and
-    "sdf" where OpenSTA ran; None where the flow has no figure (the effort prediction without fitted g,
-    p, tau; an edge OpenSTA reported no path for)."""
+    """flow.run's gated figures per path edge (s): "ngspice" (the reference), "effort", and "opensta",
+    "sdf" and "wire" (OpenSTA's default delay calculator with our SPEF; its reference "ngspice_wire",
+    the path with the same wire) where OpenSTA ran; None where the flow has no figure (the effort
+    prediction without fitted g, p, tau; an edge OpenSTA reported no path for)."""
     d = {"ngspice": {e: res["spice"][e]["delay"] for e in EDGES},
          "effort": {e: res["pred_fit"][e]["delay"] for e in EDGES}}
     if res["sta"] is not None:
         d["opensta"] = {e: res["sta"].delay.get(e) for e in EDGES}
         d["sdf"] = {e: res["sdf"]["liberty"]["sta"].delay.get(e) for e in EDGES}
+        d["wire"] = {e: res["wire"]["sta"]["default"]["report"].delay.get(e) for e in EDGES}
+        d["ngspice_wire"] = {e: res["wire"]["spice"][e]["delay"] for e in EDGES}
     return d
 
 
@@ -63,9 +69,9 @@ def verdicts(d: dict[str, dict[str, float | None]], corner: str, lib: str, why_n
              run_rows: list[gaps.Gap] | None = None) -> list[bounds.Verdict]:
     """The path gate: first whether OpenSTA ran on the written library (why_not: written.why_not, "" when
     it ran; judged by written.run_verdict with run_rows, GAPS.md's rows by default), then each of WHAT per
-    edge (d as delays() gives it) within 10%: effort always, OpenSTA and OpenSTA+SDF only where OpenSTA
-    ran.  A missing effort figure FAILs, naming the file and the make target that makes it; so does a
-    missing OpenSTA figure of a run that ran."""
+    edge (d as delays() gives it) within 10% of its reference (REFERENCE): effort always, OpenSTA,
+    OpenSTA+SDF and the wire's OpenSTA+SPEF only where OpenSTA ran.  A missing effort figure FAILs, naming
+    the file and the make target that makes it; so does a missing OpenSTA figure of a run that ran."""
     ran = not why_not
     given = [w for w in OPENSTA if w in d]
     if (ran and len(given) != len(OPENSTA)) or (not ran and given):
@@ -74,7 +80,10 @@ def verdicts(d: dict[str, dict[str, float | None]], corner: str, lib: str, why_n
     out = [written.run_verdict(lib, corner, why_not, rows=run_rows)]
     for what in WHAT:
         if what in d:
-            out += [figure_verdict(corner, lib, what, edge, d[what].get(edge), d["ngspice"][edge]) for edge in EDGES]
+            ref = REFERENCE.get(what, "ngspice")
+            if ref not in d:
+                raise bounds.GateError(f"path {corner} {lib}: {what} figures without their reference ({ref})")
+            out += [figure_verdict(corner, lib, what, edge, d[what].get(edge), d[ref].get(edge)) for edge in EDGES]
         elif what == "effort":
             raise bounds.GateError(f"path {corner} {lib}: no effort figures among the delays")
     return out
