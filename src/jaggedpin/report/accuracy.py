@@ -140,7 +140,11 @@ def pincap_verdicts(points: pd.DataFrame, kind: str = "rc", left: list[gaps.Left
     p = points[(points.table == "capacitance") & (points.netlist == kind)]
     if p.empty:
         raise bounds.GateError(f"no input pin capacitance of netlist {kind} among the points to judge")
-    corner, lib = p.corner.iloc[0], p.cell.iloc[0].split("__")[0]
+    sets = sorted({(c, cell.split("__")[0]) for c, cell in zip(p.corner, p.cell)})
+    if len(sets) > 1:       # each verdict names one corner and library: several would be misnamed
+        raise bounds.GateError(f"pin capacitance {kind}: points of {len(sets)} (corner, library) pairs "
+                               f"({', '.join(f'{c} {lb}' for c, lb in sets)}); judge one at a time")
+    corner, lib = sets[0]
     left = gaps.left_out() if left is None else left
     out = []
     for r in p.itertuples():

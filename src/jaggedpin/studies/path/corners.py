@@ -19,7 +19,7 @@ from ... import kit
 from ...check import tools
 from ...liberty.merge import merge
 from ...model import Header
-from ...report import gaps
+from ...report import bounds, gaps
 from ...report.format import md_table
 from ...report.written import by_model
 from . import flow as path, gates, written
@@ -103,10 +103,11 @@ def run(lib: str = kit.DEFAULT_LIB, corners=CORNERS, build: Path | str = "build"
     if libs:
         sta, probs, out = sta_corners(libs, stages, {c: in_tr[c] for c in libs}, load, kit.header(lib, corners[0]),
                                       build / "path" / "corners" / f"sta_{lib}")
-    rows, verdicts = [], [v for c in corners for v in model_verdicts[c]]
+    rows = []
+    verdicts = [v for c in corners for v in model_verdicts[c]]
+    verdicts += corner_verdicts(lib, corners, {c: {e: spice[c][e]["delay"] for e in EDGES} for c in corners}, sta, why)
     for c in corners:
         h = kit.header(lib, c)
-        verdicts.append(written.run_verdict(lib, c, why[c]))
         for e in EDGES:
             sp = spice[c][e]["delay"]
             st = sta.get((c, e))
@@ -115,9 +116,6 @@ def run(lib: str = kit.DEFAULT_LIB, corners=CORNERS, build: Path | str = "build"
                          "opensta": "not run" if why[c] else "ran",
                          "opensta_ps": None if st is None else st * 1e12,
                          "err_pct": None if st is None else (st - sp) / sp * 100.0})
-            if not why[c]:
-                verdicts.append(gates.figure_verdict(c, lib, "opensta", e, st, sp,
-                                                     "OpenSTA on our Liberty (multi-corner session)"))
     df = pd.DataFrame(rows)
     res = {"lib": lib, "corners": list(corners), "sizing": sizing, "stages": stages, "load": load,
            "libs": libs, "table": df, "problems": probs, "sta_stdout": out, "model_verdicts": model_verdicts,
@@ -125,6 +123,27 @@ def run(lib: str = kit.DEFAULT_LIB, corners=CORNERS, build: Path | str = "build"
            "seconds": time.perf_counter() - t0}
     res["report"] = write_report(res, reports)
     return res
+
+
+def corner_verdicts(lib: str, corners, spice: dict[str, dict[str, float]], sta: dict[tuple[str, str], float],
+                    why: dict[str, str], *, run_rows: list[gaps.Gap] | None = None) -> list[bounds.Verdict]:
+    """Per corner: whether OpenSTA ran on its written library (written.run_verdict; why[c] "" when it
+    ran), then, where it ran, its path delay per edge (sta[(corner, edge)], s; absent: no figure)
+    against that corner's whole-path ngspice delay (spice[corner][edge], s) within 10%
+    (gates.figure_verdict, ids path/<corner>/<lib>/opensta/<edge>).  A corner without its ngspice run or
+    its reason is an error naming it; so is no corner at all."""
+    if not corners:
+        raise bounds.GateError(f"path-corners {lib}: no corner to judge")
+    out = []
+    for c in corners:
+        if c not in spice or c not in why:
+            raise bounds.GateError(f"path-corners {lib}: no {'ngspice run' if c not in spice else 'OpenSTA run'} "
+                                   f"at {c} to judge")
+        out.append(written.run_verdict(lib, c, why[c], rows=run_rows))
+        if not why[c]:
+            out += [gates.figure_verdict(c, lib, "opensta", e, sta.get((c, e)), spice[c].get(e),
+                                         "OpenSTA on our Liberty (multi-corner session)") for e in EDGES]
+    return out
 
 
 def write_report(res: dict, reports: Path) -> Path:
