@@ -14,6 +14,7 @@ holds only models that pass.
 from __future__ import annotations
 
 import dataclasses
+import math
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -448,7 +449,7 @@ def test_corner_sample_against_shipped(corners_run, gate):
           for v in accuracy.edge_verdicts(accuracy.load_points([cell], lib, corner, list(KINDS), corners_run.build))])
 
 
-def test_corners_read_together_each_on_its_own_grid(release, corners_run, summary, tmp_path):
+def test_corners_read_together_each_on_its_own_grid(release, corners_run, gate, tmp_path):
     """hd nand4_1 at tt and ff: every table's index holds its own corner's shipped index (each corner's
     grid starts from it, characterize.grids); OpenSTA reads both in one multi-corner session
     (define_corners, read_liberty -corner) with no warning, a path per corner, and ff faster than tt
@@ -479,11 +480,40 @@ def test_corners_read_together_each_on_its_own_grid(release, corners_run, summar
         arrivals[c] = float(block.split("data arrival time")[0].split()[-1])
     ship = {c: kit.shipped_cell(cell, LIB, c).pins["Y"].timing[0].tables["cell_rise"].values[3][3]
             for c in (CORNER, EXTRA_CORNER)}
-    ok = not tools.problems(out) and arrivals["ff"] < arrivals["tt"]
-    summary("OpenSTA multi-corner (tt, ff) on one design", f"tt {arrivals['tt']:.4f} ns, ff {arrivals['ff']:.4f} ns "
-            f"(shipped ff/tt {ship[EXTRA_CORNER] / ship[CORNER]:.2f})", "0 warnings, ff < tt", ok)
-    assert not tools.problems(out), tools.problems(out)
-    assert arrivals["ff"] < arrivals["tt"]
+    gate(corner_order_verdicts(cell, {c: a * 1e-9 for c, a in arrivals.items()}, tools.problems(out),
+                               f"shipped ff/tt {ship[EXTRA_CORNER] / ship[CORNER]:.2f}"))
+
+
+def corner_order_verdicts(cell: str, arrivals: dict[str, float], problems: list[str], note: str = "") -> list[bounds.Verdict]:
+    """OpenSTA's multi-corner session on one design: no Warning or Error line (check.tools.CLEAN), and
+    the ff arrival ahead of tt's (tt's minus ff's over 0 ps: bounds.CORNER_ORDER).  arrivals: s, by
+    corner (tt, ff); a corner without one FAILs.  The real check and its just-past cases call it."""
+    short = cell.split("__")[-1]
+    tt, ff = (arrivals.get(c, math.nan) for c in ("tt", "ff"))
+    lead = (tt - ff) * 1e12
+    return [bounds.judge(f"tools/opensta/corners/{short}", f"OpenSTA multi-corner (tt, ff) {short}: problems",
+                         len(problems), tools.CLEAN, detail="; ".join(problems[:3]) or "no Warning or Error", rows=[]),
+            bounds.judge(f"tools/opensta/corners/{short}/ff-ahead", f"OpenSTA multi-corner (tt, ff) {short}: tt - ff arrival",
+                         lead, bounds.CORNER_ORDER, detail=f"tt {tt * 1e12:.2f} ps, ff {ff * 1e12:.2f} ps"
+                         + (f"; {note}" if note else ""), rows=[])]
+
+
+CORNER_ORDER_CASES = {   # (tt, ff) arrivals in ps, problems: expected status of (problems, order)
+    "corner-order-ff-0.01ps-ahead-passes": ((100.0, 99.99), [], ("pass", "pass")),
+    "corner-order-ff-level-fails": ((100.0, 100.0), [], ("pass", "FAIL")),
+    "corner-order-ff-0.01ps-behind-fails": ((100.0, 100.01), [], ("pass", "FAIL")),
+    "corner-order-ff-missing-fails": ((100.0, None), [], ("pass", "FAIL")),
+    "corner-order-one-warning-fails": ((100.0, 80.0), ["Warning 1: x.lib line 3, a warning."], ("FAIL", "pass")),
+}
+
+
+@pytest.mark.parametrize("arrivals, problems, status", CORNER_ORDER_CASES.values(), ids=CORNER_ORDER_CASES.keys())
+def test_corner_order_gate(arrivals, problems, status):
+    """The multi-corner session's gate on hand-made arrivals (no build): ff just ahead of tt passes, level
+    or just behind (or without an arrival) FAILs; one Warning line FAILs the problems term alone."""
+    a = {c: x * 1e-12 for c, x in zip(("tt", "ff"), arrivals) if x is not None}
+    vs = corner_order_verdicts(f"{LIB}__nand4_1", a, problems)
+    assert tuple(v.status for v in vs) == status, vs
 
 
 def test_corner_sample_opensta_and_off_grid(corners_run, gate, tmp_path):
