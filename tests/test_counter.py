@@ -344,6 +344,51 @@ def test_yosys_flop_table(cells, problems, tmp_path):
         assert "register left unmapped by dfflibmap" in v.detail, v
 
 
+def _register_paths(fault: str | None = None, at: int = 2, edge: str = "rise") -> tools.RegisterTiming:
+    """OpenSTA's timing of the counter as tools.register_paths reads it, hand-made: per port q[0..3] and
+    edge, a path launched on clk's rise at flop u<b>'s CLK, through its Q to the port, constrained by
+    clk; the path of q[at] on `edge` with one fault: "fall-launched", "unconstrained", "no-arrival",
+    "no-clock-to-q", "at-zero"."""
+    paths = []
+    for b in range(4):
+        for e in ("rise", "fall"):
+            f = fault if (b, e) == (at, edge) else None
+            pts = [tools.Point(f"u{b}/CLK", FLOP, "rise", 0.0, 0.0),
+                   tools.Point(f"u{b}/Q", FLOP, e, 300e-12, 300e-12), tools.Point(f"q[{b}]", "out", e, 0.0, 300e-12)]
+            if f == "no-clock-to-q":
+                pts = pts[1:]
+            paths.append(tools.RegisterPath(
+                f"q[{b}]", e, "clk", "fall" if f == "fall-launched" else "rise", f"u{b} (rising edge-triggered flip-flop "
+                "clocked by clk)", f"q[{b}] (output port clocked by clk)" if f != "unconstrained" else f"q[{b}] (output port)",
+                None if f == "no-arrival" else 0.0 if f == "at-zero" else 300e-12,
+                None if f == "unconstrained" else 10e-9, pts))
+    return tools.RegisterTiming(paths, True, [], "")
+
+
+REGISTER_FAULTS = {
+    "register-gate-one-path-of-eight-fall-launched-fails": ("fall-launched", "launched on the clk fall edge"),
+    "register-gate-one-path-of-eight-unconstrained-fails": ("unconstrained", "not constrained by a clock"),
+    "register-gate-one-path-of-eight-no-arrival-fails": ("no-arrival", "no path from a register's clock pin"),
+    "register-gate-one-path-of-eight-no-clock-to-q-fails": ("no-clock-to-q", "no clock-to-Q stage"),
+    "register-gate-one-path-of-eight-at-zero-fails": ("at-zero", "not after 0"),
+}
+
+
+@pytest.mark.parametrize("at", [0, 3])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("fault, names", REGISTER_FAULTS.values(), ids=REGISTER_FAULTS.keys())
+def test_register_gate_one_path_of_eight(fault, names, edge, at):
+    """The counter's OpenSTA check on hand-made paths (no tool run): seven of its eight (port, edge)
+    paths clean and one with a fault: register_gate FAILs with one problem, naming that port and edge
+    and what is wrong; the eight clean paths pass."""
+    flops = {FLOP: tools.Flop("CLK", "rise")}
+    v = tools.register_gate("table/counter4", _register_paths(fault, at, edge), flops)
+    assert v.status == "FAIL" and v.figure == 1, v
+    assert v.detail.startswith(f"q[{at}] {edge}: ") and names in v.detail, v.detail
+    clean = tools.register_gate("table/counter4", _register_paths(), flops)
+    assert clean.status == "pass" and clean.detail.startswith("8/8 constrained paths with a clock-to-Q stage"), clean
+
+
 FLOP_A, FLOP_B = f"{LIB}__dfxtp_2", f"{LIB}__dfxtp_4"     # two flop cells, for the one-of-several cases
 
 
