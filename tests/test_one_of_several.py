@@ -91,25 +91,31 @@ def test_accuracy_one_corner_listed_is_left_out_alone():
 
 # --- setup and hold per corner: the median of |error| over its allowance, 100% ------------------------
 
-def _constraint_points(deltas: dict[str, float], shipped_ps: float = 200.0) -> pd.DataFrame:
-    """Three points of setup_rising rise_constraint per corner, ours off the shipped 200 ps by that
-    corner's delta (ps; the allowance is 10% of 200 ps: 20 ps), and hold_rising at +1 ps (passes)."""
+def _constraint_points(deltas: dict[str, float], group: str, shipped_ps: float) -> pd.DataFrame:
+    """Three points of `group`'s rise_constraint per corner, ours off the shipped value by that corner's
+    delta (ps), and the other group's at +1 ps (passes)."""
     rows = []
     for c, d in deltas.items():
-        for group, delta in (("setup_rising", d), ("hold_rising", 1.0)):
-            rows += [{"corner": c, "cell": FLOP, "netlist": "rc", "timing_type": group, "table": "rise_constraint",
-                      "shipped": shipped_ps * 1e-12, "ours": (shipped_ps + delta) * 1e-12} for _ in range(3)]
+        for g in ("setup_rising", "hold_rising"):
+            rows += [{"corner": c, "cell": FLOP, "netlist": "rc", "timing_type": g, "table": "rise_constraint",
+                      "shipped": shipped_ps * 1e-12, "ours": (shipped_ps + (d if g == group else 1.0)) * 1e-12}
+                     for _ in range(3)]
     return pd.DataFrame(rows)
 
 
+@pytest.mark.parametrize("shipped, allowance", [(200.0, 20.0), (50.0, 10.0)], ids=["10%-of-200ps", "10ps-under-100ps"])
+@pytest.mark.parametrize("group", ["setup_rising", "hold_rising"])
 @pytest.mark.parametrize("sign", [+1, -1], ids=["plus", "minus"])
 @pytest.mark.parametrize("bad", CORNERS)
-def test_constraint_one_corner_fails(sign, bad):
-    """constraint-setup-one-corner-fails: one corner's setup table 20.02 ps off a 200 ps shipped value
-    (100.1% of its allowance, either sign), the others 19.98 ps off (the other sign): that corner's
-    setup verdict alone FAILs; every hold verdict passes."""
-    vs = accuracy.constraint_verdicts(_constraint_points(_one_corner(bad, sign, 20.02, 19.98)), left=[], margin=MARGIN)
-    expect = {accuracy.constraint_id(c, FLOP, "rc", g, "rise"): "FAIL" if (c, g) == (bad, "setup_rising") else "pass"
+def test_constraint_one_corner_fails(bad, sign, group, shipped, allowance):
+    """constraint-<group>-one-corner-fails: one corner's table off the shipped value by its allowance
+    plus 0.1% of it (10% of the shipped value, or 10 ps under 100 ps; either sign), the others by the
+    allowance less 0.1% of it (the other sign): that corner's verdict alone FAILs; the other group
+    passes at every corner."""
+    past, inside = allowance * 1.001, allowance * 0.999
+    vs = accuracy.constraint_verdicts(_constraint_points(_one_corner(bad, sign, past, inside), group, shipped),
+                                      left=[], margin=MARGIN)
+    expect = {accuracy.constraint_id(c, FLOP, "rc", g, "rise"): "FAIL" if (c, g) == (bad, group) else "pass"
               for c in CORNERS for g in ("setup_rising", "hold_rising")}
     assert _statuses(vs, lambda v: v.gap_id) == expect, [(v.gap_id, v.figure) for v in vs]
 
