@@ -1,9 +1,10 @@
 """The path study's gate (report.bounds.judge): each path figure (the fitted effort prediction, OpenSTA
 on our Liberty, OpenSTA with our SDF; the path with its wire, OpenSTA with our SPEF, against ngspice
-with the same wire) per edge against the whole-path ngspice run, within 10% (bounds.PATH).  A path figure is an accuracy figure of no one model: over its bound it FAILs, and a
-GAPS.md row for it is refused (GateError).  OpenSTA runs on the written library only: where a stage
-model is not written, its figures are absent and the run's verdict (written.run_verdict, judge_run)
-stands for them.  The real check (tests/test_path.py) and its just-past-the-limit table both call it."""
+with the same wire) per edge against the whole-path ngspice run, within 10% (bounds.PATH).  A path
+figure is an accuracy figure of no one model: over its bound it FAILs, and a GAPS.md row for it is
+refused (GateError).  OpenSTA runs on the written library only: where a stage model is not written,
+its figures are absent and the run's verdict (written.run_verdict, judge_run) stands for them.  The
+real check (tests/test_path.py) and its just-past-the-limit table both call it."""
 from __future__ import annotations
 
 import math
