@@ -594,6 +594,8 @@ def clock_to_q_verdicts(label: str, rows: list[ClockToQRow], kind: str, lib: str
     for cell in sorted({r.cell or "" for r in rows}):
         for edge in ("rise", "fall"):
             mine = [r for r in rows if (r.q_edge or r.edge) == edge and (r.cell or "") == cell]
+            if not mine and not cell:   # paths with no clock-to-Q stage (no flop) on this edge: none
+                continue
             if not mine:        # a flop of the design whose Q never times this edge: nothing to pass
                 worst, detail = math.nan, f"no path with a {edge} Q edge of this flop"
             else:
