@@ -57,8 +57,8 @@ def test_kit_inv_1_power_and_leakage_in_si():
     block = raw[raw.index("rise_power"):]
     first = float(re.search(r'values\("([-0-9.]+)', block).group(1))
     assert rp.values[0][0] == pytest.approx(first * 1e-12, rel=1e-12)
-    assert unit_of("energy", h) == pytest.approx(1e-12)
-    assert rp.index_1[0] == pytest.approx(0.01e-9) and rp.index_2[0] == pytest.approx(0.0005e-12)
+    assert unit_of("energy", h) == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert rp.index_1[0] == pytest.approx(0.01e-9, rel=1e-9, abs=0) and rp.index_2[0] == pytest.approx(0.0005e-12, rel=1e-9, abs=0)
     assert c.pins["Y"].timing[0].tables["cell_rise"].kind == "delay"
     assert c.pg_pins["VPWR"].pg_type == "primary_power" and c.pg_pins["VNB"].pg_type == "pwell"
 
