@@ -44,7 +44,7 @@ def test_tie_just_inside_and_past_the_margin(swap, delta, tie):
     fast, other = ("B", "A") if swap else ("A", "B")
     assert r["fast"] == fast and r["slow"] == other
     assert r["ties"] == ([other] if tie else [])
-    assert r["diff"] == pytest.approx(delta * PS)
+    assert r["diff"] == pytest.approx(delta * PS, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -84,8 +84,8 @@ def test_fastest_and_slowest_are_least_and_greatest(order):
 def test_margins_in_both_orders(a, b):
     """The kit's margin is its spread of the smaller delay; ours twice the run-to-run figure plus both pins'
     off-grid errors: the same whichever pin comes first."""
-    assert findings.kit_margin(a * PS, b * PS, 10.0) == pytest.approx(10 * PS)
-    assert findings.ours_margin(a * 0.01 * PS, b * 0.01 * PS, 0.5 * PS) == pytest.approx((1 + 2.2) * PS)
+    assert findings.kit_margin(a * PS, b * PS, 10.0) == pytest.approx(10 * PS, rel=1e-9, abs=0)
+    assert findings.ours_margin(a * 0.01 * PS, b * 0.01 * PS, 0.5 * PS) == pytest.approx((1 + 2.2) * PS, rel=1e-9, abs=0)
 
 
 # --- the off-grid term: next to the point, or the table's worst ------------------------------------------
@@ -106,11 +106,11 @@ def test_offgrid_error_next_to_the_point():
                     ("Y", "A", "cell_rise", 6e-11, 6e-15, 19 * PS, 10 * PS, ""),
                     ("Y", "A", "cell_rise", 3e-11, 1.5e-15, np.nan, np.nan, "no crossing")])
     e, where = findings.offgrid_error(rows, "Y", "A", "cell_rise", ax, lo, 1, 1, "c")
-    assert e == pytest.approx(3 * PS) and where == "next to the point"
+    assert e == pytest.approx(3 * PS, rel=1e-9, abs=0) and where == "next to the point"
     e, _ = findings.offgrid_error(rows, "Y", "A", "cell_rise", ax, lo, 3, 3, "c")
-    assert e == pytest.approx(9 * PS)
+    assert e == pytest.approx(9 * PS, rel=1e-9, abs=0)
     e, where = findings.offgrid_error(rows.iloc[[0]], "Y", "A", "cell_rise", ax, lo, 3, 3, "c")
-    assert e == pytest.approx(1 * PS) and where == "the table's worst"
+    assert e == pytest.approx(1 * PS, rel=1e-9, abs=0) and where == "the table's worst"
     with pytest.raises(findings.FindingsError, match="mycell: no off-grid playback of A->Y cell_fall"):
         findings.offgrid_error(rows, "Y", "A", "cell_fall", ax, lo, 1, 1, "mycell")
     with pytest.raises(findings.FindingsError, match="no off-grid playback"):
