@@ -114,9 +114,9 @@ def test_shape_pwl_scales_the_20_80_time_to_the_slew():
         v = 1.8 * t / 1e-9 if rising else 1.8 * (1 - t / 1e-9)
         pts = causes.shape_pwl(t, v, 1.8, rising, 20, 80, 0.3e-9, 20e-12, tail=0.001)
         tt, vv = np.array(pts).T
-        assert pts[1][0] == pytest.approx(20e-12)
-        assert measure.transition(tt, vv, 1.8, rising, 20, 80, 1.0) == pytest.approx(0.3e-9, rel=1e-3)
-        assert tt[-2] - tt[1] == pytest.approx(0.5e-9 * 0.998, rel=1e-3)
+        assert pts[1][0] == pytest.approx(20e-12, rel=1e-6, abs=0)
+        assert measure.transition(tt, vv, 1.8, rising, 20, 80, 1.0) == pytest.approx(0.3e-9, rel=1e-3, abs=0)
+        assert tt[-2] - tt[1] == pytest.approx(0.5e-9 * 0.998, rel=1e-3, abs=0)
 
 
 def test_device_sizes_ignore_order_and_terminals():

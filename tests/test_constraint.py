@@ -219,7 +219,7 @@ def test_probe_decision(axis, interval, delta_ps, inserted):
     g, target, new = _probed_grid(axis, interval, delta_ps * 1e-12)
     lo, hi = SHIPPED[interval], SHIPPED[interval + 1]
     assert target.passes == (not inserted) and target.outcome == ("inserted" if inserted else "pass")
-    assert new[axis] == ([pytest.approx(np.sqrt(lo * hi), rel=1e-12)] if inserted else [])
+    assert new[axis] == ([pytest.approx(np.sqrt(lo * hi), rel=1e-12, abs=0)] if inserted else [])
     assert new[1 - axis] == [] and len(g.axes[1 - axis]) == 3
     assert all(p.outcome == "pass" for p in g.probes if p is not target)
     # the probe's runs: the table's value minus and plus the threshold, the failing side first
@@ -249,7 +249,7 @@ def test_probe_round_in_two_stages(where):
     assert {p.at for p in data_axis if not p.passes} == {at}
     assert len(g.skipped) == skipped and all(k[0] == 1 and k[1] == SHIPPED[0] for k in g.skipped)
     assert not [p for p in g.open_probes(2) if p.axis == 1 and p.lo == SHIPPED[0]]
-    assert g.split(1, True)[1] == [pytest.approx(np.sqrt(SHIPPED[0] * SHIPPED[1]), rel=1e-12)]
+    assert g.split(1, True)[1] == [pytest.approx(np.sqrt(SHIPPED[0] * SHIPPED[1]), rel=1e-12, abs=0)]
     assert [n for n, _ in log if "reference" not in n] == ["constraint_probe1", "constraint_probe1_rest"]
 
 
@@ -272,7 +272,7 @@ def test_guess_corrected_by_the_probes():
                         {(x, y): _curved(x, y) for x in SHIPPED for y in SHIPPED})
     constraint.probe_round(_ctx(), [g], 1, _fake_runs(_curved, []), {})
     (xm,), ny = g.split(1, True)[0][:1], g.axes[1]
-    assert xm == pytest.approx(np.sqrt(SHIPPED[0] * SHIPPED[1]), rel=1e-12)
+    assert xm == pytest.approx(np.sqrt(SHIPPED[0] * SHIPPED[1]), rel=1e-12, abs=0)
     for y in SHIPPED:
         value, span = g.guess(xm, y, 1)
         assert span == constraint.PROBED_SPAN
@@ -286,9 +286,9 @@ def test_probe_threshold_is_a_stated_share_of_the_bound():
     """The probes' threshold is PROBE_SHARE (40%) of the specification's 5 ps off-grid bound, the bound
     check.setup_hold judges by."""
     from jaggedpin.check import setup_hold
-    assert constraint.OFFGRID_BOUND == pytest.approx(bounds.OFFGRID_CONSTRAINT.value * 1e-12, rel=1e-12)
+    assert constraint.OFFGRID_BOUND == pytest.approx(bounds.OFFGRID_CONSTRAINT.value * 1e-12, rel=1e-12, abs=0)
     assert setup_hold.TOLERANCE == constraint.OFFGRID_BOUND
-    assert constraint.PROBE_THRESHOLD == pytest.approx(0.4 * 5e-12, rel=1e-12)
+    assert constraint.PROBE_THRESHOLD == pytest.approx(0.4 * 5e-12, rel=1e-12, abs=0)
 
 
 def test_probe_passes_on_each_side():
@@ -342,7 +342,7 @@ def test_judged_points_are_midpoints_of_the_final_axes():
         values = setup_hold.judged(index, playback.midpoints, playback.spread)
         mids = [np.sqrt(a * b) for a, b in zip(index[:-1], index[1:])]
         assert len(values) == min(setup_hold.POINTS, len(mids))
-        assert values[0] == pytest.approx(mids[0], rel=1e-12) and values[-1] == pytest.approx(mids[-1], rel=1e-12)
+        assert values[0] == pytest.approx(mids[0], rel=1e-12, abs=0) and values[-1] == pytest.approx(mids[-1], rel=1e-12, abs=0)
         assert all(any(np.isclose(v, m, rtol=1e-12, atol=0) for m in mids) for v in values)
         seen = list(index) + [p.point[axis] for p in g.probes if p.axis == axis]
         assert not any(np.isclose(v, x, rtol=1e-9, atol=0) for v in values for x in seen), (values, seen)
@@ -429,8 +429,8 @@ def test_schedule_puts_the_data_edge_at_the_offset(group, rising):
 
 def test_third_and_midpoint_on_the_log_scale():
     """A probe runs at one third of its interval on the log scale; a miss inserts the geometric midpoint."""
-    assert constraint.third(10e-12, 1000e-12) == pytest.approx(10e-12 * 100 ** (1 / 3), rel=1e-12)
-    assert constraint.midpoint(10e-12, 1000e-12) == pytest.approx(100e-12, rel=1e-12)
+    assert constraint.third(10e-12, 1000e-12) == pytest.approx(10e-12 * 100 ** (1 / 3), rel=1e-12, abs=0)
+    assert constraint.midpoint(10e-12, 1000e-12) == pytest.approx(100e-12, rel=1e-12, abs=0)
 
 
 def test_guess_is_bilinear():
@@ -438,7 +438,7 @@ def test_guess_is_bilinear():
     f = lambda x, y: 3e-12 + 0.2 * x - 0.1 * y + 1e8 * x * y   # noqa: E731
     g = constraint.Grid(_spec(), (list(SHIPPED), list(SHIPPED)), {(x, y): f(x, y) for x in SHIPPED for y in SHIPPED})
     for x, y in ((70e-12, 900e-12), (1400e-12, 20e-12)):     # off the grid on both axes, the last interval too
-        assert g.value(x, y) == pytest.approx(f(x, y), rel=1e-9)
+        assert g.value(x, y) == pytest.approx(f(x, y), rel=1e-9, abs=0)
 
 
 # --- the gate against the shipped tables ---------------------------------------------------------------

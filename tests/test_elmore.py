@@ -31,7 +31,7 @@ def test_estimate_is_the_textbook_sum():
     0.69 * 1e3 * (1 + 4 + 9 + 40) fF = 37.26 ps."""
     st = SimpleNamespace()
     t = elmore.estimate(st, None, [1e3] * 4, [1e-15, 2e-15, 3e-15, 10e-15])
-    assert t == pytest.approx(0.69 * 1e3 * 54e-15)
+    assert t == pytest.approx(0.69 * 1e3 * 54e-15, rel=1e-6, abs=0)
 
 
 def test_channel_caps_split_half_to_each_node():

@@ -54,9 +54,9 @@ def test_every_corner_starts_from_its_own_shipped_grid(corner):
     assert g_rise.slews is not g_fall.slews and g_rise.loads is not g_fall.loads
     first = grids.shipped_grid(shipped, arcs[0].pin, arcs[0].related_pin)
     if corner == SS:
-        assert first.slews[1] == pytest.approx(0.0281727e-9)
+        assert first.slews[1] == pytest.approx(0.0281727e-9, rel=1e-6, abs=0)
     if corner == TT:
-        assert first.slews[1] == pytest.approx(0.0230506e-9)
+        assert first.slews[1] == pytest.approx(0.0230506e-9, rel=1e-6, abs=0)
 
 
 def test_point_errors_on_the_shipped_points_of_a_refined_grid():

@@ -49,8 +49,8 @@ def test_header_tt_known_values():
     assert (h.slew_lower_threshold_pct_rise, h.slew_lower_threshold_pct_fall) == (20, 20)
     assert (h.slew_upper_threshold_pct_rise, h.slew_upper_threshold_pct_fall) == (80, 80)
     assert h.slew_derate_from_library == 1.0
-    assert h.time_unit == pytest.approx(1e-9, rel=1e-15)
-    assert h.capacitive_load_unit == pytest.approx(1e-12, rel=1e-15)
+    assert h.time_unit == pytest.approx(1e-9, rel=1e-15, abs=0)
+    assert h.capacitive_load_unit == pytest.approx(1e-12, rel=1e-15, abs=0)
     assert h.voltage == 1.8 and h.vdd == 1.8
     assert h.temperature == 25.0
     assert h.default_operating_conditions == "tt_025C_1v80"
@@ -64,10 +64,10 @@ def test_header_matches_raw_lib_text(corner):
     h = kit.header(kit.DEFAULT_LIB, corner)
     for k in PCT:
         assert getattr(h, k) == float(raw[k]), k
-    assert h.time_unit == pytest.approx(unit_to_si(raw["time_unit"]), rel=1e-15)
+    assert h.time_unit == pytest.approx(unit_to_si(raw["time_unit"]), rel=1e-15, abs=0)
     val, unit = raw["capacitive_load_unit"]
     assert h.capacitive_load_unit_text == (val, unit)
-    assert h.capacitive_load_unit == pytest.approx(val * {"pf": 1e-12, "ff": 1e-15}[unit.lower()], rel=1e-15)
+    assert h.capacitive_load_unit == pytest.approx(val * {"pf": 1e-12, "ff": 1e-15}[unit.lower()], rel=1e-15, abs=0)
     assert h.default_operating_conditions == raw["default_operating_conditions"] == corner
     assert h.voltage == raw["oc"]["voltage"]
     assert h.temperature == raw["oc"]["temperature"]
