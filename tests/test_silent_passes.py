@@ -277,3 +277,69 @@ def test_effort_holdout_gate_refuses_no_fit():
     from jaggedpin.studies.effort import gates
     with pytest.raises(bounds.GateError, match="no fit to judge"):
         gates.holdout_verdicts(pd.DataFrame(), HD, TT)
+
+
+# --- each gate: its input removed, or garbled to NaN / an empty section: an error or a FAIL ---------
+
+def _points(err):
+    rows = []
+    for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        rows.append({"corner": TT, "cell": f"{HD}__nand2_1", "pin": "Y", "related_pin": "A", "timing_sense":
+                     "negative_unate", "timing_type": "combinational", "when": "", "table": table, "netlist": "rc",
+                     "i_slew": 0, "i_load": 0, "slew": 1e-11, "load": 1e-15, "ours": 1e-11, "shipped": 1e-11,
+                     "err_pct": err})
+    rows.append({**rows[0], "pin": "A", "related_pin": "", "timing_sense": "", "timing_type": "", "table": "capacitance",
+                 "ours": 2e-15, "shipped": 2e-15, "err_pct": err})
+    return pd.DataFrame(rows)
+
+
+def test_accuracy_gate_removed_or_garbled():
+    from jaggedpin.report import accuracy, bounds
+    good = accuracy.edge_verdicts(_points(1.0), left=[], margin=0.0)
+    assert good and all(v.status == "pass" for v in good)
+    with pytest.raises(bounds.GateError, match="no delay or transition point"):
+        accuracy.edge_verdicts(_points(1.0).iloc[0:0], left=[], margin=0.0)
+    bad = accuracy.edge_verdicts(_points(np.nan), left=[], margin=0.0)
+    assert bad and all(v.status == "FAIL" for v in bad)
+
+
+def test_pincap_gate_removed_or_garbled():
+    from jaggedpin.report import accuracy, bounds
+    assert all(v.status == "pass" for v in accuracy.pincap_verdicts(_points(1.0), left=[], margin=0.0))
+    with pytest.raises(bounds.GateError, match="no input pin capacitance"):
+        accuracy.pincap_verdicts(_points(1.0).iloc[:4], left=[], margin=0.0)
+    assert all(v.status == "FAIL" for v in accuracy.pincap_verdicts(_points(np.nan), left=[], margin=0.0))
+
+
+def _offgrid(err):
+    return pd.DataFrame([{"cell": f"{HD}__nand2_1", "pin": "Y", "related_pin": "A", "timing_sense": "negative_unate",
+                          "timing_type": "combinational", "table": "cell_rise", "input_edge": "fall", "slew": 2e-11,
+                          "load": 2e-15, "liberty": 1e-11, "spice": 1e-11, "err_pct": err, "failure": ""}])
+
+
+def test_offgrid_gate_removed_or_garbled():
+    from jaggedpin.report import bounds
+    assert all(v.status == "pass" for v in playback.offgrid_verdicts(_offgrid(1.0), TT, "rc", left=[], margin=0.0))
+    with pytest.raises(bounds.GateError, match="no playback row"):
+        playback.offgrid_verdicts(_offgrid(1.0).iloc[0:0], TT, "rc", left=[], margin=0.0)
+    assert all(v.status == "FAIL" for v in playback.offgrid_verdicts(_offgrid(np.nan), TT, "rc", left=[], margin=0.0))
+
+
+def test_chains_gate_removed_or_garbled():
+    from jaggedpin.report import bounds
+    rows = pd.DataFrame({"err_pct": [1.0, -0.5]})
+    assert all(v.status == "pass" for v in chains.verdicts(rows, TT, HD, "t"))
+    with pytest.raises(bounds.GateError, match="no chain to judge"):
+        chains.verdicts(rows.iloc[0:0], TT, HD, "t")
+    assert all(v.status == "FAIL" for v in chains.verdicts(pd.DataFrame({"err_pct": [np.nan, 1.0]}), TT, HD, "t"))
+
+
+def test_tool_gates_on_an_empty_report_section(tmp_path):
+    """A Yosys log without its stat section counts no cells: a problem, never a pass; OpenSTA output with no
+    path for a library of two timed cells: a problem."""
+    y = tools.YosysResult({}, [], "no stat section here", tmp_path / "x.v")
+    v = tools.yosys_gate("t", y, {"a"})
+    assert v.status == "FAIL" and "stat counted no cells" in v.detail
+    s = tools.StaResult([], [], "")
+    v = tools.sta_gate("t", s, 2)
+    assert v.status == "FAIL" and "2 of 2 cells with timing have no path" in v.detail
