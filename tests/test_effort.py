@@ -1,8 +1,8 @@
 """Release 2: logical effort fitted from ngspice, on a subset (inv_1, nand4_1), and the stack fault
 planted by this test in a copy of nand4_1's netlist.
 
-Independent references: direct ngspice runs at loads the fit never saw (held-out points, and the
-model file played back at f the flow never ran before writing it); the netlist itself for the
+References: ngspice runs at loads the fit never saw, on the fit's own deck and measurement (held-out
+points, and the model file played back at f the flow never ran before writing it); the netlist for the
 stack's bottom device.  The held-out figures go through their gate (effort.holdout_verdicts), the
 stack fault's through tests/plant.py's effort_verdicts (both report.bounds.judge); the
 just-past-the-limit tables below drive the same verdicts with hand-made fits (`-k gate` runs them

@@ -1,8 +1,12 @@
 """Flip-flops (issue 21) against direct transistor-level runs: dfxtp_1's rising_edge tables played back
 at off-grid points by a clock train of the playback's own (check.clock_edges), and a planted edge fault.
 
-Independent references: ngspice on the cell's netlist under a stimulus read from the file under test
-(its ff group and timing_type), never the characterisation's preload scheme (arcs/clock_to_output.py).
+References: ngspice on the cell's netlist under a clock train whose acting edge and data levels are
+read from the file under test (its ff group and timing_type), not the characterisation's preload
+scheme (arcs/clock_to_output.py).  Not an independent simulation: the playback shares the
+characterisation's deck template (sim.deck), ramp and PWL helpers (wave.stimulus), crossing and
+transition code (wave.measure) and runner (characterize.runner.run); its own are the edge sequence,
+the edge it times and the other edges it watches.
 The figures go through the playback's own gate (check.playback.offgrid_verdicts) and the planted-fault
 verdict of the tests (tests/plant.py: fault_verdict).
 """
@@ -204,7 +208,7 @@ def _edge_fault(build, work, edit, **groups):
     return _play(build, lib, "rc", work / "play", **groups)
 
 
-def test_fault_verify_rising_edge_to_falling_edge(flop_build, flop_offgrid, gate, tmp_path):
+def test_fault_playback_rising_edge_to_falling_edge(flop_build, flop_offgrid, gate, tmp_path):
     """dfxtp_1's CLK->Q group claiming falling_edge (tests/plant.py: flip_edge): caught on CLK->Q's four
     tables and nowhere else (the output moves on CLK rising, not on CLK falling); the same code with a
     no-op (the file read and written back) FAILs the same verdict."""
@@ -219,7 +223,7 @@ def test_fault_verify_rising_edge_to_falling_edge(flop_build, flop_offgrid, gate
     gate([verdict])
 
 
-def test_fault_verify_rise_fall_constraint_swapped(flop_build, flop_offgrid, gate, tmp_path):
+def test_fault_playback_rise_fall_constraint_swapped(flop_build, flop_offgrid, gate, tmp_path):
     """dfxtp_1's setup_rising rise_constraint and fall_constraint swapped on D (tests/plant.py:
     swap_constraints, on a copy of the written file): the +-5 ps playback catches both tables of the
     setup group and nothing of the hold group or the clock-to-output tables; the no-op FAILs."""

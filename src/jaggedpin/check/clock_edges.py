@@ -1,8 +1,10 @@
 """The playback's own runs of a flip-flop's edge groups (rising_edge / falling_edge, clock -> output):
 a clock train in one transient, data toggled every cycle, the output measured on two acting edges
-and watched on every other edge.  Nothing here comes from the characterisation's clock_to_output
-kind: the stimulus is read from the file under test (its ff group and its timing_type), the
-measurement is wave.measure's crossings.
+and watched on every other edge.  The edge sequence is its own, read from the file under test (its
+ff group and its timing_type), not the clock_to_output kind's preload scheme; the rest is shared
+with the characterisation, so this is not an independent simulation: the deck template (sim.deck),
+the ramp and PWL helpers (wave.stimulus), the crossing and transition code (wave.measure) and the
+runner (characterize.runner.run, which drives KIND as it drives the arcs' kinds).
 
 One transient per (group, off-grid slew, off-grid load); every clock edge at that slew, the load on
 the group's output (the other outputs unloaded).  With `acting` the edge the file's timing_type

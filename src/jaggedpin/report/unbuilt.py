@@ -11,7 +11,8 @@ issues ask for more.
 - corner: every shipped corner of hd and hdll that the Makefile's CORNERS does not run;
 - fault: every planted fault an open issue asks for (FAULTS) that no test plants.  A fault counts as
   built when a test function in tests/ is named test_fault_<check>_<fault> (found with ast; nothing
-  is imported or run), e.g. test_fault_verify_table_x2.
+  is imported or run), e.g. test_fault_verify_table_x2; a fault caught by check.playback, which is
+  not independent (CHECKS), is test_fault_playback_<fault> and builds no `verify` row.
 
 What the issues say (owners, the faults) is in the four tables below; what is built comes from the code.
 """
@@ -56,10 +57,21 @@ TIMING_TYPE_ISSUE = {
 POWER_ISSUE = {"internal_power": 35, "leakage_power": 34, "cell_leakage_power": 34}
 
 
+# the checks a planted fault must be caught by, as the issues name them.  check.playback is not
+# "verify": it shares the characterisation's deck template, stimulus helpers, crossing code and runner
+# (check/clock_edges.py says which), so a fault it catches is planted by a test_fault_playback_* test
+# and leaves its `verify` row standing.
+CHECKS = {
+    "verify": "an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, "
+              "its own crossing code; check.playback shares the characterisation's and does not count",
+    "patch": "a patch of tests/faults/ applied to a copy of src/ and run end to end",
+    "effort": "the effort study's fit",
+}
+
+
 @dataclass(frozen=True)
 class Fault:
-    check: str      # the check that must catch it ("verify": issue 22's independent verification; "patch":
-    #                 a patch of tests/faults/ run end to end; "effort": the effort study's fit)
+    check: str      # the check that must catch it: a key of CHECKS
     name: str
     issue: int
     what: str
@@ -283,8 +295,8 @@ def planted(tests: Path = TESTS) -> set[str]:
 def fault_rows(tests: Path = TESTS) -> list[gaps.Gap]:
     done = planted(tests)
     return [_row("fault", f"{f.check}/{f.name}", f"planted fault caught by {f.check}: {f.what}",
-                 f"issue {f.issue} asks that {f.check} catch it where it is planted; no test in tests/ is named "
-                 f"{f.test}", f"issue {f.issue}") for f in FAULTS if f.test not in done]
+                 f"issue {f.issue} asks that {f.check} ({CHECKS[f.check]}) catch it where it is planted; "
+                 f"no test in tests/ is named {f.test}", f"issue {f.issue}") for f in FAULTS if f.test not in done]
 
 
 # --- all rows, and GAPS.md against them ---------------------------------------------------------
