@@ -62,7 +62,7 @@ POWER_ISSUE = {"internal_power": 35, "leakage_power": 34, "cell_leakage_power": 
 # (check/clock_edges.py says which), so a fault it catches is planted by a test_fault_playback_* test
 # and leaves its `verify` row standing.
 CHECKS = {
-    "verify": "an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, "
+    "verify": "an independent simulation: its own deck file, its own stimulus from the file under test, "
               "its own crossing code; check.playback shares the characterisation's and does not count",
     "patch": "a patch of tests/faults/ applied to a copy of src/ and run end to end",
     "effort": "the effort study's fit",

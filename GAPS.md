@@ -143,21 +143,21 @@ Each row's reason points at the run that measured it.
 | notbuilt/corner/sky130_fd_sc_hd/ss_n40C_1v60 | hd characterised at ss_n40C_1v60 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib); its _ccsnoise file is the same corner with noise data; the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
 | notbuilt/corner/sky130_fd_sc_hd/ss_n40C_1v76 | hd characterised at ss_n40C_1v76 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v76.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
 | notbuilt/corner/sky130_fd_sc_hd/tt_100C_1v80 | hd characterised at tt_100C_1v80 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
-| notbuilt/fault/verify/cell_rise_fall_swapped | planted fault caught by verify: cell_rise and cell_fall swapped | built | not built | issue 22 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_cell_rise_fall_swapped | issue 22 |
-| notbuilt/fault/verify/clear_timing_sense_flipped | planted fault caught by verify: a clear arc's timing_sense flipped | built | not built | issue 30 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_clear_timing_sense_flipped | issue 30 |
-| notbuilt/fault/verify/default_group_fastest_state | planted fault caught by verify: the default group replaced by the fastest state | built | not built | issue 22 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_default_group_fastest_state | issue 22 |
-| notbuilt/fault/verify/internal_power_x1000 | planted fault caught by verify: one arc's internal power x1000 | built | not built | issue 35 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_internal_power_x1000 | issue 35 |
-| notbuilt/fault/verify/latch_enable_polarity_flipped | planted fault caught by verify: a latch's enable polarity flipped | built | not built | issue 32 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_latch_enable_polarity_flipped | issue 32 |
-| notbuilt/fault/verify/leakage_x1000_one_state | planted fault caught by verify: leakage x1000 on one state (a unit error) | built | not built | issue 34 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_leakage_x1000_one_state | issue 34 |
-| notbuilt/fault/verify/min_pulse_width_high_low_swapped | planted fault caught by verify: min_pulse_width high and low swapped | built | not built | issue 30 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_min_pulse_width_high_low_swapped | issue 30 |
-| notbuilt/fault/verify/pin_capacitance_x2 | planted fault caught by verify: one pin's capacitance x2 | built | not built | issue 22 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_pin_capacitance_x2 | issue 22 |
-| notbuilt/fault/verify/rise_fall_constraint_swapped | planted fault caught by verify: rise_constraint and fall_constraint swapped on one table | built | not built | issue 26 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_constraint_swapped | issue 26 |
-| notbuilt/fault/verify/rise_fall_power_swapped | planted fault caught by verify: rise_power and fall_power swapped | built | not built | issue 35 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_power_swapped | issue 35 |
-| notbuilt/fault/verify/rising_edge_to_falling_edge | planted fault caught by verify: a clock-to-output arc's rising_edge flipped to falling_edge | built | not built | issue 21 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_rising_edge_to_falling_edge | issue 21 |
-| notbuilt/fault/verify/sce_setup_on_d | planted fault caught by verify: SCE's setup table moved onto D | built | not built | issue 31 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_sce_setup_on_d | issue 31 |
-| notbuilt/fault/verify/table_x2 | planted fault caught by verify: one table x2 | built | not built | issue 22 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_table_x2 | issue 22 |
-| notbuilt/fault/verify/three_state_enable_disable_swapped | planted fault caught by verify: three_state_enable and three_state_disable swapped | built | not built | issue 22 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_three_state_enable_disable_swapped | issue 22 |
-| notbuilt/fault/verify/timing_sense_flipped | planted fault caught by verify: timing_sense flipped | built | not built | issue 22 asks that verify (an independent simulation (issue 22): its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_timing_sense_flipped | issue 22 |
+| notbuilt/fault/verify/cell_rise_fall_swapped | planted fault caught by verify: cell_rise and cell_fall swapped | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_cell_rise_fall_swapped | issue 22 |
+| notbuilt/fault/verify/clear_timing_sense_flipped | planted fault caught by verify: a clear arc's timing_sense flipped | built | not built | issue 30 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_clear_timing_sense_flipped | issue 30 |
+| notbuilt/fault/verify/default_group_fastest_state | planted fault caught by verify: the default group replaced by the fastest state | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_default_group_fastest_state | issue 22 |
+| notbuilt/fault/verify/internal_power_x1000 | planted fault caught by verify: one arc's internal power x1000 | built | not built | issue 35 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_internal_power_x1000 | issue 35 |
+| notbuilt/fault/verify/latch_enable_polarity_flipped | planted fault caught by verify: a latch's enable polarity flipped | built | not built | issue 32 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_latch_enable_polarity_flipped | issue 32 |
+| notbuilt/fault/verify/leakage_x1000_one_state | planted fault caught by verify: leakage x1000 on one state (a unit error) | built | not built | issue 34 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_leakage_x1000_one_state | issue 34 |
+| notbuilt/fault/verify/min_pulse_width_high_low_swapped | planted fault caught by verify: min_pulse_width high and low swapped | built | not built | issue 30 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_min_pulse_width_high_low_swapped | issue 30 |
+| notbuilt/fault/verify/pin_capacitance_x2 | planted fault caught by verify: one pin's capacitance x2 | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_pin_capacitance_x2 | issue 22 |
+| notbuilt/fault/verify/rise_fall_constraint_swapped | planted fault caught by verify: rise_constraint and fall_constraint swapped on one table | built | not built | issue 26 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_constraint_swapped | issue 26 |
+| notbuilt/fault/verify/rise_fall_power_swapped | planted fault caught by verify: rise_power and fall_power swapped | built | not built | issue 35 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_power_swapped | issue 35 |
+| notbuilt/fault/verify/rising_edge_to_falling_edge | planted fault caught by verify: a clock-to-output arc's rising_edge flipped to falling_edge | built | not built | issue 21 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_rising_edge_to_falling_edge | issue 21 |
+| notbuilt/fault/verify/sce_setup_on_d | planted fault caught by verify: SCE's setup table moved onto D | built | not built | issue 31 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_sce_setup_on_d | issue 31 |
+| notbuilt/fault/verify/table_x2 | planted fault caught by verify: one table x2 | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_table_x2 | issue 22 |
+| notbuilt/fault/verify/three_state_enable_disable_swapped | planted fault caught by verify: three_state_enable and three_state_disable swapped | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_three_state_enable_disable_swapped | issue 22 |
+| notbuilt/fault/verify/timing_sense_flipped | planted fault caught by verify: timing_sense flipped | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_timing_sense_flipped | issue 22 |
 
 
 ## Left out of the written libraries
