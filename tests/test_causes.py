@@ -1,5 +1,5 @@
 """causes and the helpers it shares with corners (studies.common): the pure analysis functions
-against hand calculations (no ngspice, no kit)."""
+against figures worked out in the docstrings (no ngspice, no kit)."""
 from __future__ import annotations
 
 from types import SimpleNamespace
@@ -126,7 +126,7 @@ def test_device_sizes_ignore_order_and_terminals():
     assert causes.device_sizes(a) != causes.device_sizes([fet("Y", "A", "VPWR", w=0.79), a[1]])
 
 
-def test_library_verdict_by_hand():
+def test_library_verdict_worked_out():
     """Plain pull-up slope 0.95 and pull-down 0.87 of the shipped: the pull-up is 5% stronger, the pull-down
     13% stronger, relative imbalance 0.95 / 0.87 - 1 = +9.2%; rc 1.10 and 0.97: R multiplies the slopes by
     1.158 and 1.115, and the fall agrees by cancellation."""

@@ -2,7 +2,7 @@
 search on a known boundary, the run's schedule against its own waveforms, the grid, and each gate
 just past and just inside its bound on both sides (no build needed; `-k constraint`).
 
-References: hand-made monotone push-out curves with a known boundary (the search must find it within
+References: synthetic monotone push-out curves with a known boundary (the search must find it within
 its resolution, in both directions); the kit's header for the thresholds; the specification's bounds.
 """
 from __future__ import annotations

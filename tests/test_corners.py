@@ -30,7 +30,7 @@ def test_hdll_stand_in_is_needed_and_exists():
 
 def test_textbook_a211oi():
     """a211oi sized for unit drive: pull-down A1-A2 (2,2) || B1 || C1 (1); pull-up three in series (6 each).
-    g(A1) = (2 + 6)/3, g(B1) = (1 + 6)/3, p = (2 + 1 + 1 + 6)/3 (by hand)."""
+    g(A1) = (2 + 6)/3, g(B1) = (1 + 6)/3, p = (2 + 1 + 1 + 6)/3 (from that sizing)."""
     g, p, _ = effort.textbook(f"{HDLL}__a211oi_1", "A1")
     assert (g, p) == pytest.approx((8 / 3, 10 / 3))
     g, p, _ = effort.textbook(f"{HDLL}__a211oi_1", "C1")

@@ -107,7 +107,7 @@ def test_counter_not_run_as_listed(tmp_path, kind):
 
 
 def _flop_row(kind: str, value: float, bound: float) -> gaps.LeftOut:
-    """dfxtp_1 of `kind` listed with a hand-made clock-to-Q miss on the counter's fall (and, plain, on
+    """dfxtp_1 of `kind` listed with a synthetic clock-to-Q miss on the counter's fall (and, plain, on
     its rise at 99%: dfxtp_1 plain misses both edges, 29.7% rise in `make check` of 2026-12-17)."""
     rise = (gaps.Miss("clk-to-q/counter4/rise", 99.0, "%", bound),) if kind == "plain" else ()
     return gaps.LeftOut(gaps.model_id(LIB, CORNER, kind, "dfxtp_1"),
@@ -124,7 +124,7 @@ def _flop_row(kind: str, value: float, bound: float) -> gaps.LeftOut:
 def test_left_out_flop_timed_again(tmp_path, kind, listed, status):
     """A flop left out with a clock-to-Q miss is timed again every run (libcheck.recheck_left_out_flops):
     the counter mapped onto the written library's combinational models and that flop alone, its
-    clock-to-Q printed and judged by the flop's row (hand-made here: dfxtp_1, left out of both written
+    clock-to-Q printed and judged by the flop's row (synthetic here: dfxtp_1, left out of both written
     libraries at tt, listed with a fall miss)."""
     lib = merged(kind, tmp_path / "build")
     lines = []
@@ -244,7 +244,7 @@ def test_a_library_without_a_flop_fails_the_counter_and_says_so(tmp_path):
 
 def test_counter_run_judged_by_its_notrun_row():
     """counter-not-run-listed-passes, counter-ran-with-a-row-fails: bounds.judge_run on the counter's id
-    with a hand-made notrun/ row: not run is `not run` while listed and FAIL when not; a run with the
+    with a synthetic notrun/ row: not run is `not run` while listed and FAIL when not; a run with the
     row still there FAILs (the row must go); a run with no row passes."""
     gid = libcheck.counter_run_id(Path("x.plain.lib"), "counter4")
     row = gaps.Gap(gid, "the counter", "runs", "not run", "no flop", "o")

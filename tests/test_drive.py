@@ -1,7 +1,7 @@
 """studies/drive: the output stage read from the kit's netlist, and the per-device scale.
 
-References: the kit's inv_1 and nand2_1 netlists read by hand (an hvt pfet pulls Y up, an nfet
-pulls it down), and a small frame whose medians and percentiles are computed by hand.
+References: the kit's inv_1 and nand2_1 netlists as their text reads (an hvt pfet pulls Y up, an nfet
+pulls it down), and a small frame whose medians and percentiles each test's docstring works out.
 """
 from __future__ import annotations
 
@@ -37,13 +37,13 @@ def _points():
                          "shipped": [1.0, 2.0, 1.0, 2.0], "err_pct": [20.0, 20.0, 10.0, 30.0]})
 
 
-def test_edge_bias_by_hand():
+def test_edge_bias_of_two_cells():
     """Cell medians: a +20, b +20 -> library signed median 20, every cell slower."""
     b = drive.edge_bias(_points()).iloc[0]
     assert (b.cells, b.signed_median_pct, b.abs_median_pct, b.cells_slower_pct) == (2, 20.0, 20.0, 100.0)
 
 
-def test_one_scale_per_device_by_hand():
+def test_one_scale_per_device_of_two_cells():
     """Ratios 1.2, 1.2, 1.1, 1.3: the scale is their median, 1.2; divided by it, cell a is exact and
     cell b is off by -8.33% and +8.33% (median |error| 8.33%); the library median of (0, 8.33) 4.17%."""
     sc = drive.device_scale(_points())

@@ -5,7 +5,7 @@ References: ngspice runs at loads the fit never saw, on the fit's own deck and m
 points, and the model file played back at f the flow never ran before writing it); the netlist for the
 stack's bottom device.  The held-out figures go through their gate (effort.holdout_verdicts), the
 stack fault's through tests/plant.py's effort_verdicts (both report.bounds.judge); the
-just-past-the-limit tables below drive the same verdicts with hand-made fits (`-k gate` runs them
+just-past-the-limit tables below drive the same verdicts with synthetic fits (`-k gate` runs them
 alone, no build needed).
 """
 from __future__ import annotations
@@ -155,13 +155,13 @@ def test_textbook():
         effort.textbook(_cell("dfxtp_1"), "D")
 
 
-# --- the gates just past and just inside their bounds (hand-made fits; no build) -----------------
+# --- the gates just past and just inside their bounds (synthetic fits; no build) -----------------
 
 MARGIN = 0.05       # points; the cases give rows and margin themselves, so GAPS.md does not enter
 
 
 def _fits(err_pct: float | None, edge: str = "rise", pin: str = "A") -> pd.DataFrame:
-    """fit.fit_cell on hand-made points of inv_1: delays on a line at the training f, and at f=10 (held
+    """fit.fit_cell on synthetic points of inv_1: delays on a line at the training f, and at f=10 (held
     out) a delay the line misses by err_pct (fit - ngspice, % of ngspice); the other held-out f on the
     line.  err_pct None: no held-out point at all."""
     pts = []
@@ -176,7 +176,7 @@ def _fits(err_pct: float | None, edge: str = "rise", pin: str = "A") -> pd.DataF
 
 
 def _row(gap_id: str, measured: str) -> gaps.Gap:
-    return gaps.Gap(gap_id, "hand-made row", "5%", measured, "a test's ceiling", "tests/test_effort.py")
+    return gaps.Gap(gap_id, "synthetic row", "5%", measured, "a test's ceiling", "tests/test_effort.py")
 
 
 HOLDOUT_ID = {e: effort.holdout_id(LIB, CORNER, "inv_1", "A", e) for e in ("rise", "fall")}
@@ -195,7 +195,7 @@ HOLDOUT_CASES = [   # name, held-out error at f=10 (%), edge, GAPS rows, expecte
 
 @pytest.mark.parametrize("err, edge, rows, status", [c[1:] for c in HOLDOUT_CASES], ids=[c[0] for c in HOLDOUT_CASES])
 def test_holdout_gate(err, edge, rows, status):
-    """The held-out gate on one hand-made fit: 5% (report.bounds.EFFORT_HOLDOUT) either side, either
+    """The held-out gate on one synthetic fit: 5% (report.bounds.EFFORT_HOLDOUT) either side, either
     edge (an accuracy figure: no GAPS.md row can hold it, test_holdout_gate_refuses_a_row)."""
     vs = effort.holdout_verdicts(_fits(err, edge), LIB, CORNER)
     assert [v.gap_id for v in vs] == [HOLDOUT_ID[edge]]
@@ -227,7 +227,7 @@ def test_holdout_gate_one_verdict_per_fit():
 
 
 def _compare(moves: dict, tol: float = 2.0, delay_move: float | None = None) -> pd.DataFrame:
-    """plant.compare_fits on hand-made fits of nand4_1's pins A-D, both output edges: g of each (pin, edge)
+    """plant.compare_fits on synthetic fits of nand4_1's pins A-D, both output edges: g of each (pin, edge)
     moved by moves.get((pin, edge), 0) %, the good fits' worst error (the tolerance) tol %; each arc's
     delay at every f moved by delay_move % (default: as its g)."""
     good, bad, gp, bp = [], [], [], []
@@ -266,7 +266,7 @@ FAULT_CASES = [     # name, g moves per (pin, edge), delay move, expected status
 
 @pytest.mark.parametrize("moves, delay_move, status", [c[1:] for c in FAULT_CASES], ids=[c[0] for c in FAULT_CASES])
 def test_fault_gate(moves, delay_move, status):
-    """The stack fault's verdicts on a hand-made comparison (tolerance 2%): D fall's g and delay move just
+    """The stack fault's verdicts on a synthetic comparison (tolerance 2%): D fall's g and delay move just
     past and just short of it either way; D must be the pin whose g moved most (a FAIL names the
     other pin); a no-op fault fails every verdict."""
     vs = plant.effort_verdicts(_compare(moves, delay_move=delay_move), "D", LIB, CORNER, "nand4_1", rows=[], margin=MARGIN)

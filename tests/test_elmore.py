@@ -1,4 +1,4 @@
-"""Stack Elmore checks: the stack walk and the estimate by hand, then nand4_1 and
+"""Stack Elmore checks: the stack walk and the estimate against closed-form sums, then nand4_1 and
 a2111oi_0 against ngspice: the stack and node names the extraction gives, and the figures the
 report states."""
 from __future__ import annotations

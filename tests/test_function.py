@@ -1,6 +1,6 @@
 """cells: Liberty function strings, minimal sum of products, and arcs by the Boolean difference.
 
-References: hand-written truth tables of small functions, the shipped tt Liberty's own function
+References: truth tables of small functions written out here, the shipped tt Liberty's own function
 strings and timing groups (related_pin, timing_sense) for every combinational single-output cell.
 """
 from __future__ import annotations
@@ -22,8 +22,8 @@ def ones_of(expr: str, inputs: list[str]) -> set[int]:
 
 
 AB = ["A", "B"]
-# truth tables over (A, B) in counting order 00, 01, 10, 11, written by hand
-HAND = {
+# truth tables over (A, B) in counting order 00, 01, 10, 11, written out
+TRUTH = {
     "!A": [1, 1, 0, 0], "A'": [1, 1, 0, 0], "A B": [0, 0, 0, 1], "A*B": [0, 0, 0, 1], "A&B": [0, 0, 0, 1],
     "A+B": [0, 1, 1, 1], "A|B": [0, 1, 1, 1], "A^B": [0, 1, 1, 0], "!(A&B)": [1, 1, 1, 0],
     "(A B)'": [1, 1, 1, 0], "!A+!B": [1, 1, 1, 0], "A' B'": [1, 0, 0, 0], "!(A^B)": [1, 0, 0, 1],
@@ -32,14 +32,14 @@ HAND = {
 }
 
 
-@pytest.mark.parametrize("expr", sorted(HAND))
+@pytest.mark.parametrize("expr", sorted(TRUTH))
 def test_eval_function_syntax(expr):
     got = [eval_function(expr, s) for s in states(AB)]
-    assert got == HAND[expr], expr
+    assert got == TRUTH[expr], expr
 
 
 @pytest.mark.parametrize("expr,inputs,ones", [
-    # precedence: AND binds tighter than ^ and |; implicit AND by space (hand tables)
+    # precedence: AND binds tighter than ^ and |; implicit AND by space (tables written out)
     ("A B + C", ["A", "B", "C"], {1, 3, 5, 6, 7}),
     ("A (B + C)", ["A", "B", "C"], {5, 6, 7}),
     ("A + B C", ["A", "B", "C"], {3, 4, 5, 6, 7}),
@@ -121,7 +121,7 @@ def comb():
 def test_minimal_sop_equals_shipped_function_all_cells(comb):
     """For every combinational single-output cell: truth table of the shipped function ->
     minimal_sop -> logically equal to the shipped function string; and never more terms than a
-    hand-bound (2^(n-1), the parity worst case)."""
+    bound (2^(n-1), the parity worst case)."""
     bad = []
     for name, ins, out, pin in comb:
         ref = pin.function
@@ -150,7 +150,7 @@ def test_arcs_xnor2():
 
 def test_arcs_a2111oi():
     """a2111oi Y = !((A1&A2) | B1 | C1 | D1): A1 is sensitised only by A2=1, B1=C1=D1=0 (negative);
-    B1 by the 3 side states with A1&A2=0 and C1=D1=0 (hand)."""
+    B1 by the 3 side states with A1&A2=0 and C1=D1=0 (from the function)."""
     ins = ["A1", "A2", "B1", "C1", "D1"]
     arcs = cells.arcs_from_table(ins, "Y", table_of("!((A1&A2) | B1 | C1 | D1)", ins))
     assert {a.related_pin: a.timing_sense for a in arcs} == {p: "negative_unate" for p in ins}
@@ -163,7 +163,7 @@ def test_arcs_a2111oi():
 
 
 def test_arcs_and_mux():
-    """and2: positive only; mux2 S: positive under A0=0,A1=1 and negative under A0=1,A1=0 (hand)."""
+    """and2: positive only; mux2 S: positive under A0=0,A1=1 and negative under A0=1,A1=0 (from the functions)."""
     arcs = cells.arcs_from_table(AB, "X", table_of("A&B", AB))
     assert _arc_set(arcs) == {("A", "positive_unate"), ("B", "positive_unate")}
     ins = ["A0", "A1", "S"]

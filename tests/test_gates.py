@@ -5,7 +5,7 @@ accuracy figure of a model is never a gap (it FAILs, or its model is left out of
 libraries, listed with that miss); any other figure's row is a ceiling.  Each case is named
 gate-side-kind: just past the bound must FAIL, just inside must pass, for positive and negative errors
 and for every kind the gate tells apart; with the model listed, just past is `left out` and just
-inside FAILs (the row must go).  The cases pass left=[] / rows=[] (no GAPS.md rows) or hand-made rows,
+inside FAILs (the row must go).  The cases pass left=[] / rows=[] (no GAPS.md rows) or synthetic rows,
 so they do not depend on what GAPS.md holds today.
 """
 from __future__ import annotations
@@ -35,7 +35,7 @@ def _status(verdicts, gap_id=None) -> str:
 
 
 def _listed(kind: str, gate: str, value: float, bound: float, cell: str = CELL, unit: str = "%") -> gaps.LeftOut:
-    """A hand-made row of GAPS.md's left-out section: the model missing one gate at `value`."""
+    """A synthetic row of GAPS.md's left-out section: the model missing one gate at `value`."""
     return gaps.LeftOut(gaps.model_id(LIB, CORNER, kind, cell), (gaps.Miss(gate, value, unit, bound),),
                         "tests/test_gates.py", "a test's row")
 

@@ -2,7 +2,7 @@
 the shipped points of our refined indices and per `when` group, and the accuracy bookkeeping across
 (library, corner) runs.
 
-References: the kit's shipped Liberty files (grids, groups, `when`s), hand-computed errors and small
+References: the kit's shipped Liberty files (grids, groups, `when`s), errors worked out in the docstrings, small
 frames written here.
 """
 from __future__ import annotations
@@ -61,8 +61,8 @@ def test_every_corner_starts_from_its_own_shipped_grid(corner):
 
 def test_point_errors_on_the_shipped_points_of_a_refined_grid():
     """Our table on a refined index (the shipped 7 x 7 with midpoints in its last slew interval and its
-    first load interval) = 1.1 x shipped at every shipped point: +10.000% at every point (hand
-    calculation), the inserted points never compared; a table that lacks a shipped point is an error
+    first load interval) = 1.1 x shipped at every shipped point: +10.000% at every point (1.1 - 1
+    = 0.1), the inserted points never compared; a table that lacks a shipped point is an error
     naming the arc."""
     cell = f"{HD}__inv_1"
     ship = kit.shipped_cell(cell, HD, SS)
@@ -144,7 +144,7 @@ def test_report_dirs():
 
 def test_side_state_spread_across_when_groups():
     """hdll's `when` groups hold one state each (state index 0 in every group): the spread is still
-    taken across the states of one related pin. Delays 100 and 125 ps: spread 25% (by hand)."""
+    taken across the states of one related pin. Delays 100 and 125 ps: spread 25% (125 / 100 - 1)."""
     rows = []
     for arc, (side, d) in enumerate([('{"A1": 0}', 100e-12), ('{"A1": 1}', 125e-12)]):
         for i in range(2):

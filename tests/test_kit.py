@@ -1,7 +1,7 @@
 """kit: where the sky130 kit lies and what a corner's shipped Liberty header says.
 
 References: the raw shipped .lib text (read with regular expressions here, independent of
-liberty-parser), the kit's LEF (SIZE w BY h), and hand-computed unit conversions.
+liberty-parser), the kit's LEF (SIZE w BY h), and unit conversions worked out from each prefix.
 """
 from __future__ import annotations
 
@@ -42,7 +42,7 @@ PCT = ["input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold
 
 
 def test_header_tt_known_values():
-    """Hand-read values of the tt_025C_1v80 header (50/50/50/50, 20/80, derate 1, 1ns, 1pf, 1.8 V, 25 C)."""
+    """Values read from the tt_025C_1v80 header's text (50/50/50/50, 20/80, derate 1, 1ns, 1pf, 1.8 V, 25 C)."""
     h = kit.header(kit.DEFAULT_LIB, "tt_025C_1v80")
     assert (h.input_threshold_pct_rise, h.input_threshold_pct_fall,
             h.output_threshold_pct_rise, h.output_threshold_pct_fall) == (50, 50, 50, 50)
@@ -76,7 +76,7 @@ def test_header_matches_raw_lib_text(corner):
 
 
 def test_header_ss_corner():
-    """ss_n40C_1v44: 1.44 V, -40 C (its operating_conditions group, hand-read)."""
+    """ss_n40C_1v44: 1.44 V, -40 C (read from its operating_conditions group)."""
     h = kit.header(kit.DEFAULT_LIB, "ss_n40C_1v44")
     assert h.voltage == 1.44 and h.vdd == 1.44
     assert h.temperature == -40.0
@@ -90,7 +90,7 @@ def test_header_ss_corner():
     ("1e3fs", 1e-12),
 ])
 def test_unit_to_si(text, si):
-    """Hand-computed SI values."""
+    """SI values worked out from each prefix."""
     assert unit_to_si(text) == pytest.approx(si, rel=1e-12)
 
 
@@ -135,8 +135,8 @@ def lef_sizes() -> dict:
 
 
 @pytest.mark.parametrize("cell,area", [("inv_1", 3.7536), ("nand4_1", 6.256)])
-def test_layout_area_hand_values(cell, area):
-    """Shipped Liberty areas, read by hand."""
+def test_layout_area_shipped_values(cell, area):
+    """Areas read from the shipped Liberty's text."""
     assert kit.layout_area(HD + cell) == pytest.approx(area, rel=1e-9)
 
 

@@ -1,4 +1,4 @@
-"""The library report's bookkeeping of cells per netlist kind (report.library), on a hand-made table:
+"""The library report's bookkeeping of cells per netlist kind (report.library), on a synthetic table:
 which cells each kind's merged library holds, and which failures GAPS.md must list."""
 from __future__ import annotations
 
@@ -25,7 +25,7 @@ def test_cells_per_kind_and_failures_not_listed():
 
 
 def test_bench_before_after_section(tmp_path):
-    """bench.md's before/after section from two hand-made build folders: totals, medians and ratios of
+    """bench.md's before/after section from two synthetic build folders: totals, medians and ratios of
     transients and ngspice seconds over the (cell, netlist) both ran (a cell only one ran is left out),
     the largest after first; the other sections of bench.md stay; an empty folder is refused by name."""
     import json

@@ -1,8 +1,8 @@
 """The typed cell model, the Liberty reader and the one writer, and model-level faults.
 
 References: the shipped hd tt Liberty text read here with regular expressions (not liberty-parser)
-for the kit's power groups and leakage, hand-built cells for the write -> read round trip,
-OpenSTA reading what the writer wrote, and hand calculation for the planted faults.
+for the kit's power groups and leakage, cells built in the tests for the write -> read round trip,
+OpenSTA reading what the writer wrote, and each planted fault's move worked out in its docstring.
 """
 from __future__ import annotations
 
@@ -63,7 +63,7 @@ def test_kit_inv_1_power_and_leakage_in_si():
     assert c.pg_pins["VPWR"].pg_type == "primary_power" and c.pg_pins["VNB"].pg_type == "pwell"
 
 
-def _hand_cell() -> Cell:
+def _every_group_cell() -> Cell:
     """A two-input cell with every group kind the model holds (SI values)."""
     idx1, idx2 = [10e-12, 100e-12, 1e-9], [1e-15, 10e-15]
     delay = Table("delay", idx1, idx2, [[11e-12, 21e-12], [31e-12, 41e-12], [51e-12, 61e-12]])
@@ -85,7 +85,7 @@ def _hand_cell() -> Cell:
 def test_write_read_round_trip_every_group_kind(tmp_path):
     """What the writer writes, the reader reads back to the same model (7 significant digits)."""
     h = kit.header()
-    cell = _hand_cell()
+    cell = _every_group_cell()
     path = write_library([cell], h, tmp_path / "t.lib", "t")
     _, cells = read_library(path)
     back = cells[0]
@@ -113,15 +113,15 @@ def test_write_read_round_trip_every_group_kind(tmp_path):
 
 
 def test_opensta_reads_every_group_kind_without_warning(tmp_path):
-    """OpenSTA reads the hand cell's file (delay, power and input power templates, leakage) silently."""
-    path = write_library([_hand_cell()], kit.header(), tmp_path / "t.lib", "t")
+    """OpenSTA reads that cell's file (delay, power and input power templates, leakage) silently."""
+    path = write_library([_every_group_cell()], kit.header(), tmp_path / "t.lib", "t")
     out = tools.run_sta(f"read_liberty {path}\nputs [get_full_name [get_lib_cells t/jp_test_nand2]]\n", tmp_path)
     assert "jp_test_nand2" in out
     assert tools.problems(out) == []
 
 
 def test_json_round_trip(tmp_path):
-    cell = _hand_cell()
+    cell = _every_group_cell()
     cell.pins["Y"].timing[0].side_states = [{"B": 1}]
     save(cell, tmp_path / "c.json")
     assert load(tmp_path / "c.json") == cell
@@ -129,8 +129,8 @@ def test_json_round_trip(tmp_path):
 
 def test_faults_on_any_table_kind():
     """swap_rise_fall exchanges cell_rise and cell_fall of one group; scale_table x1000 on an
-    internal_power table shows as +99900% on that table only (hand calculation)."""
-    cell = _hand_cell()
+    internal_power table shows as +99900% on that table only (1000 - 1)."""
+    cell = _every_group_cell()
     cell.pins["Y"].timing[0].tables["cell_fall"] = Table("delay", [10e-12, 100e-12, 1e-9], [1e-15, 10e-15],
                                                          [[1e-12, 2e-12], [3e-12, 4e-12], [5e-12, 6e-12]])
     sw = faults.swap_rise_fall(cell, "A")
@@ -147,8 +147,8 @@ def test_faults_on_any_table_kind():
 
 def test_compare_matches_when_groups_by_logic():
     """A `when` written another way ("B" vs "(B)") pairs with the same shipped group."""
-    cell = _hand_cell()
-    other = _hand_cell()
+    cell = _every_group_cell()
+    other = _every_group_cell()
     other.pins["Y"].timing[0].when = "(B)"
     err = compare.point_errors(cell, other)
     assert len(err) and np.allclose(err.err_pct, 0.0)

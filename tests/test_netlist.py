@@ -103,7 +103,7 @@ def test_metal_resistor_markers_by_hand():
     assert shorts_tcl([]) == ""
 
 
-def test_floating_net_joined_by_hand():
+def test_floating_net_joined_to_its_largest_coupling():
     """w# touches only capacitors: joined to VNB, the connected net it couples to most (285 aF); its
     cap to VNB goes, its caps to A and VPWR become caps to VNB, so A keeps its 6 aF; other caps stay."""
     caps = [("A", "w#", 1 * AF), ("w#", "VNB", 285 * AF), ("VPWR", "w#", 49 * AF), ("A", "VNB", 5 * AF),

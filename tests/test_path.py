@@ -1,4 +1,4 @@
-"""Release 3, the four-stage path: sizing by hand, the wire's Elmore by closed form, the kit's
+"""Release 3, the four-stage path: sizing against worked-out figures, the wire's Elmore by closed form, the kit's
 metal figures against the Magic tech file, SDF text; then the whole flow with the specification's
 10% bound against the whole-path ngspice run, OpenSTA (Liberty, SDF, SPEF) on models of the written
 library only.
@@ -8,7 +8,7 @@ effort study's fit of the path's cells); from an empty build it characterises an
 path's cells first (a few minutes).  Its models are judged on every accuracy gate; at hd tt a stage
 model is left out (GAPS.md), so OpenSTA is not run (judged by report.bounds.judge_run) and the effort
 and ngspice figures go through the path gate (path.verdicts: report.bounds.judge).  The
-just-past-the-limit tables below drive the same gates with hand-made delays, models and rows (`-k
+just-past-the-limit tables below drive the same gates with synthetic delays, models and rows (`-k
 gate`, `-k written_models`: no build needed)."""
 from __future__ import annotations
 
@@ -156,7 +156,7 @@ def test_report_renders_without_opensta(flow):
 
 @pytest.fixture(scope="module")
 def every_model_written(flow, tmp_path_factory):
-    """flow.run as it runs when every stage model is written: hand-made verdicts (each model's accuracy
+    """flow.run as it runs when every stage model is written: synthetic verdicts (each model's accuracy
     gate passes) stand in for written.gate, and merge is given no left-out row.  A build folder of its
     own links the project's per-cell results, netlists and the path's fits (the flow fixture made them),
     so no written library of the project holds a left-out model.  The OpenSTA parts run on the models
@@ -173,12 +173,12 @@ def every_model_written(flow, tmp_path_factory):
 
     def passing(cells, lib, corner, build, log=None, left=None):
         return [bounds.judge_model(gaps.model_id(lib, corner, "rc", c), "accuracy/rise", f"accuracy/{corner}/{c}/rc/rise",
-                                   "hand-made: every gate passes", 1.0, bounds.ACCURACY["rc"], left=[])
+                                   "synthetic: every gate passes", 1.0, bounds.ACCURACY["rc"], left=[])
                 for c in dict.fromkeys(cells)]
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(pathwritten, "gate", passing)
         res = pathflow.run(LIB, CORNER, b, log=lambda m: None, left=[])
-    res["run"] = "tests/test_path.py (hand-made verdicts)"
+    res["run"] = "tests/test_path.py (synthetic verdicts)"
     res["verdicts"] = path.verdicts(path.delays(res), CORNER, LIB, res["why_not"])
     res["report"] = path.report.write(res, tmp_path_factory.mktemp("reports"))
     return res
@@ -197,7 +197,7 @@ def test_opensta_parts_run_when_every_stage_model_is_written(every_model_written
     reports = [res["sta"]] + [r["sta"] for r in res["sdf"].values()] + [r["report"] for r in res["wire"]["sta"].values()]
     reports += [res["alt"]["sta"]] if res.get("alt") else []
     probs = [p for r in reports for p in r.problems]
-    summary("OpenSTA read_liberty / read_sdf / read_spef warnings (every model written by hand)", str(len(probs)), "0",
+    summary("OpenSTA read_liberty / read_sdf / read_spef warnings (every model written, synthetic verdicts)", str(len(probs)), "0",
             not probs)
     assert not probs, probs
     assert all(set(r.delay) == {"rise", "fall"} for r in reports)
@@ -220,7 +220,7 @@ def test_leftover_notrun_row_fails_when_opensta_runs(every_model_written):
     assert path.verdicts(path.delays(every_model_written), CORNER, LIB, "", run_rows=[])[0].status == "pass"
 
 
-# --- the path gate just past and just inside its bound (hand-made delays; no build) ----------------
+# --- the path gate just past and just inside its bound (synthetic delays; no build) ----------------
 
 REF = {"rise": 210e-12, "fall": 300e-12}      # whole-path ngspice delays, shaped as the flow's (s)
 MARGIN = 0.05       # points; the model cases give their left-out rows and margin themselves
@@ -237,7 +237,7 @@ def _delays(what: str | None = None, edge: str = "rise", err_pct: float | None =
 
 
 def _notrun_row() -> gaps.Gap:
-    return gaps.Gap(path.run_id(LIB, CORNER), "hand-made row", "runs", "not run", "a test's row", "tests/test_path.py")
+    return gaps.Gap(path.run_id(LIB, CORNER), "synthetic row", "runs", "not run", "a test's row", "tests/test_path.py")
 
 
 PATH_CASES = [(f"path-{w}-{e}-{s}{x}%-{'fails' if x > 10 else 'passes'}", w, e, float(f"{s}{x}"),
@@ -252,7 +252,7 @@ PATH_CASES += [
 
 @pytest.mark.parametrize("what, edge, err, status", [c[1:] for c in PATH_CASES], ids=[c[0] for c in PATH_CASES])
 def test_path_gate(what, edge, err, status):
-    """The path gate on hand-made delays, OpenSTA having run (every stage model written, no notrun row):
+    """The path gate on synthetic delays, OpenSTA having run (every stage model written, no notrun row):
     10% (report.bounds.PATH) either side for each figure and edge, the signed error in the detail; a
     missing effort figure fails naming the file and `make effort`, a missing OpenSTA figure naming
     OpenSTA's report.  Every other figure sits on ngspice and passes."""
@@ -280,7 +280,7 @@ def test_path_gate_refuses_a_row(what, edge, monkeypatch):
     """A path figure is an accuracy figure of no one model: a GAPS.md row for it is refused (GateError),
     within its bound or not; GAPS.md holding one is refused when read (GapsError)."""
     gid = path.path_id(CORNER, LIB, what, edge)
-    row = gaps.Gap(gid, "hand-made row", "10%", "12.0% (+12.0%)", "a test's ceiling", "tests/test_path.py")
+    row = gaps.Gap(gid, "synthetic row", "10%", "12.0% (+12.0%)", "a test's ceiling", "tests/test_path.py")
     monkeypatch.setattr(gaps, "read", lambda *a, **k: [row])
     for err in (12.0, 0.0):
         with pytest.raises(bounds.GateError, match=re.escape(gid)):
@@ -293,7 +293,7 @@ def test_gaps_md_with_a_path_row_is_refused(tmp_path):
     text = gaps.GAPS.read_text().replace(
         "| id | figure | bound | measured | reason | owner |\n|---|---|---|---|---|---|\n",
         "| id | figure | bound | measured | reason | owner |\n|---|---|---|---|---|---|\n"
-        f"| {gid} | hand-made | 10% | 12.0% | a test's row | tests/test_path.py |\n", 1)
+        f"| {gid} | synthetic | 10% | 12.0% | a test's row | tests/test_path.py |\n", 1)
     assert gid in text
     f = tmp_path / "GAPS.md"
     f.write_text(text)
@@ -309,11 +309,11 @@ def test_path_gate_needs_its_reference():
         path.verdicts(d, CORNER, LIB, "", run_rows=[])
 
 
-# --- OpenSTA runs on the written library only (hand-made models and rows; no build) -----------------
+# --- OpenSTA runs on the written library only (synthetic models and rows; no build) -----------------
 
 def _stage_verdicts(figures: dict[str, float], left: list[gaps.LeftOut]) -> list[bounds.Verdict]:
     """Each stage model's accuracy/rise gate (report.bounds.judge_model) at the given figure (% against the
-    rc bound of 10%; 5% where not given), judged by the hand-made left-out rows."""
+    rc bound of 10%; 5% where not given), judged by the synthetic left-out rows."""
     out = []
     for c in STAGE_CELLS:
         short = c.split("__")[-1]
@@ -325,7 +325,7 @@ def _stage_verdicts(figures: dict[str, float], left: list[gaps.LeftOut]) -> list
 
 def _left(short: str, value: float) -> gaps.LeftOut:
     return gaps.LeftOut(gaps.model_id(LIB, CORNER, "rc", short), (gaps.Miss("accuracy/rise", value, "%", 10.0),),
-                        "tests/test_path.py", "hand-made row")
+                        "tests/test_path.py", "synthetic row")
 
 
 # (name, stage figures, left-out rows, notrun rows, OpenSTA runs, the run's verdict, the stage models' statuses)

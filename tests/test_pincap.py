@@ -1,4 +1,4 @@
-"""Pin capacitance windows (arcs.capacitance) against a hand calculation, and the random-chain
+"""Pin capacitance windows (arcs.capacitance) against a closed form, and the random-chain
 generator (check.chains) against what it promises: the same chains for a seed, sensitising side
 states, max_capacitance honoured, and the same constants in the netlist and for OpenSTA.
 
@@ -26,7 +26,7 @@ RAMP = 100e-12
 
 @pytest.fixture(scope="module")
 def header():
-    """The corner's header with the thresholds the hand calculation uses (50% delay, 20-80% slew)."""
+    """The corner's header with the thresholds the closed form uses (50% delay, 20-80% slew)."""
     h = kit.header()
     return dataclasses.replace(h, input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
                                output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
@@ -47,8 +47,8 @@ def _waves(vdd: float, rising: bool):
 
 
 @pytest.mark.parametrize("rising", [True, False])
-def test_windows_by_hand(header, rising):
-    """Each window's |Q| / swing against the charge of the two capacitors, by hand:
+def test_windows_in_closed_form(header, rising):
+    """Each window's |Q| / swing against the charge of the two capacitors, in closed form:
     ramp (to T0+100 ps: the output has moved 30/80 of its swing): C_GATE + 1.375 C_MILLER;
     out50 (to the output's 50% at T0+110 ps): C_GATE + 1.5 C_MILLER; settle (to T0+150 ps): + 2 C_MILLER;
     half (to the input's 50% at T0+50 ps, the output still): C_GATE + C_MILLER;
@@ -76,7 +76,7 @@ def test_window_with_no_input_swing_is_an_error(header):
         capacitance.window_capacitances(t, v, v, header.vdd, True, header, T0 + RAMP, T0 + 110e-12, T0 + 150e-12)
 
 
-# --- the chain generator, on hand-made cells ---------------------------------------------------
+# --- the chain generator, on synthetic cells ---------------------------------------------------
 
 def _cell(name: str, function: str, inputs: list[str], cap: float, cmax: float) -> Cell:
     """A cell with one default group per (pin, sense) from its function's truth table."""

@@ -85,7 +85,7 @@ def test_multiple_plots_appendwrite(tmp_path):
     # Appended plots have no "Title:" line; the title is carried over.
     assert all(p.title.startswith("* raw_multi") for p in plots)
     assert_matches_spicelib(raw, plots)
-    # Hand formula for the RC step at t = 1 us: V * (1 - exp(-t / RC)).
+    # Closed form of the RC step at t = 1 us: V * (1 - exp(-t / RC)).
     for p, vstep, rc in [(plots[0], 1.0, 1e3 * 1e-9), (plots[1], 1.0, 1e3 * 2e-9),
                          (plots[2], 2.0, 1e3 * 2e-9)]:
         t = 1e-6

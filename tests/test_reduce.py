@@ -1,6 +1,6 @@
 """netlist.reduce: merging the nodes that resistors below a threshold join.
 
-Reference: a hand-written R+C netlist whose merged form is worked out by hand (which resistors
+Reference: an R+C netlist written here whose merged form each docstring works out (which resistors
 go, which name survives, which capacitors sum or vanish, ports never shorted together).
 """
 from __future__ import annotations
@@ -26,7 +26,7 @@ C2 A.t0 VGND 0.5f
 """
 
 
-def test_merge_by_hand():
+def test_merge_worked_out():
     """Below 10 ohm: R0 (A-A.n0), R2 (Y-Y.t0), R3 (VGND-VGND.t0) go, the port names survive; R4 joins
     two ports (A, Y) and stays; C1 (A to A.n0) vanishes, C0 moves to A."""
     sub = parse(NET)
@@ -41,7 +41,7 @@ def test_merge_by_hand():
 
 
 def test_reduced_file_beside_the_netlist(tmp_path):
-    """reduced() writes <stem>.r5.spice once, the merge of test_merge_by_hand at R_MIN (5 ohm: R3 of
+    """reduced() writes <stem>.r5.spice once, the merge of test_merge_worked_out at R_MIN (5 ohm: R3 of
     2 ohm goes, R0 of 5 ohm stays, R2 of 3 ohm goes); it is rewritten when the netlist is newer."""
     net = tmp_path / "c.rc.spice"
     net.write_text(NET)

@@ -52,7 +52,7 @@ def test_a_third_is_never_a_later_midpoint():
 @pytest.mark.parametrize("x, y", [(31e-15, 2.2e-12), (1.2e-12, 70e-15), (0.012e-9, 0.9e-15), (1e-9, 0.06e-12)])
 def test_bilinear_is_the_gates_lookup_off_the_grid(x, y):
     """On a table whose corners all differ, off both grids, the last interval of each axis among the
-    points: refine.bilinear equals check.playback.interpolate (written apart), and a hand value at one
+    points: refine.bilinear equals check.playback.interpolate (written apart), and a worked-out value at one
     point: the middle of the last cell of [[1, 2], [3, 5]] is (1 + 2 + 3 + 5) / 4."""
     rng = np.random.default_rng(3)
     s, c = np.array(SLEWS[:4]) * 1e3, np.array(LOADS[:4]) * 1e3

@@ -2,7 +2,7 @@
 flops refused or built by family, the ff group written and read back, and the clock-to-output
 points' data settling time (arcs.clock_to_output.D_BEFORE) shown not to move the figures.
 
-Synthetic traces test `infer` by hand: a D flip-flop, a combinational cell, a flop whose output
+Synthetic traces test `infer`: a D flip-flop, a combinational cell, a flop whose output
 also changes without a clock edge (an asynchronous reset), one that stores nothing.  The walk itself
 runs on the kit's netlists in ngspice.
 """
@@ -31,7 +31,7 @@ LIB, CORNER = "sky130_fd_sc_hd", "tt_025C_1v80"
 FLOPS = ("dfxtp_1", "dfxtp_2", "dfxtp_4", "dfxbp_1", "dfxbp_2")
 
 
-# --- the walk and its explanation, by hand ------------------------------------------------------
+# --- the walk and its explanation, on traces ------------------------------------------------------
 
 @pytest.mark.parametrize("n", [1, 2, 3, 4])
 def test_euler_walk_every_change_once(n):

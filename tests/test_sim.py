@@ -142,7 +142,7 @@ def _raw_oc(corner):
 @pytest.mark.parametrize("corner,temp,vdd", [("tt_025C_1v80", 25, 1.8), ("ss_n40C_1v44", -40, 1.44)])
 def test_render_conditions_from_header(inv_netlist, corner, temp, vdd):
     """The deck built by characterize from a corner's header carries that corner's .temp and supplies
-    (reference: hand values and the raw .lib text)."""
+    (reference: values read from the raw .lib text)."""
     h = kit.header(kit.DEFAULT_LIB, corner)
     raw_temp, raw_vmap = _raw_oc(corner)
     assert raw_temp == temp

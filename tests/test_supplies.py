@@ -2,7 +2,7 @@
 pg_type from the transistors, each signal pin's related_power_pin / related_ground_pin from the
 transistors it drives or is driven by, and antenna_diode_type; all from the netlists, no simulation.
 
-References: a hand-made two-supply buffer (tests/cases/two_supply_buf.spice, answers by hand) and
+References: a two-supply buffer written for the test (tests/cases/two_supply_buf.spice, answers in its header) and
 the shipped Liberty of every lpflow cell, diode_2 and the bleeder.  Where the shipped attribute is
 design intent the netlist cannot show, the difference is named here (INTENT) and must stay exactly
 that: any other difference fails, and so does an INTENT entry that no longer differs.
@@ -38,7 +38,7 @@ def _netlist(cell: str, tmp: Path) -> Path:
     return p
 
 
-def test_two_supply_buffer_by_hand():
+def test_two_supply_buffer_answers():
     net = CASES / "two_supply_buf.spice"
     cp = cell_ports("jp_two_supply_buf", net, kit.header())
     devs = spicefile.devices(net)

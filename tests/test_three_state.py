@@ -4,7 +4,7 @@ disable timing groups beside the data arc, read by OpenSTA.
 References: the shipped Liberty of einvp_1 (function, three_state, the groups' related_pin,
 timing_type and timing_sense; tables within the specification's bound, or the model left out of the
 written libraries and listed in GAPS.md), OpenSTA reading
-the file with no warning and timing a path through the enable arc, and hand-made truth tables.
+the file with no warning and timing a path through the enable arc, and truth tables written out here.
 """
 from __future__ import annotations
 
@@ -30,7 +30,7 @@ from jaggedpin.report import accuracy, bounds
 CELL = "sky130_fd_sc_hd__einvp_1"
 
 
-def test_state_arcs_from_a_hand_table():
+def test_state_arcs_from_a_written_table():
     """ebufn: Z = A when TE_B = 0, else Z.  TE_B enables on its falling edge (negative_unate) and
     disables on its rising edge (positive_unate), each under A=0 (drives 0) and A=1 (drives 1)."""
     ins = ["A", "TE_B"]

@@ -3,7 +3,7 @@ makes the tool warn, and passing on the same file without the fault, each throug
 `jaggedpin check` runs; then the gates' just-past table.
 
 Reference: the tools' own output.  Each positive control quotes the warning its fault makes the tool
-print (OpenSTA 3.1.0, Yosys 0.69); tests/cases/tables.lib is a hand-written three-cell library.
+print (OpenSTA 3.1.0, Yosys 0.69); tests/cases/tables.lib is a three-cell library written for the tests.
 """
 from __future__ import annotations
 

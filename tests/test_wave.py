@@ -1,7 +1,7 @@
 """wave: crossings (n-th too), delay, transition, ramp time, charge, settling on synthetic waveforms;
 stimuli (ramps, two-edge pulses); the bisection search.
 
-References: analytic times of linear ramps and RC exponentials (hand calculation), exact
+References: analytic times of linear ramps and RC exponentials (closed form), exact
 integrals of piecewise-linear currents, the Liberty definition of slew_derate_from_library
 (table value * derate = time between the slew thresholds), and closed-form boundaries.
 """
@@ -61,7 +61,7 @@ def _triangle():
 
 
 def test_crossing_direction():
-    """Rising 0.5 crossings at 0.5 and 2.5; falling at 1.5 (hand)."""
+    """Rising 0.5 crossings at 0.5 and 2.5; falling at 1.5 (the triangle's slopes)."""
     t, v = _triangle()
     assert measure.crossing(t, v, 0.5, True) == pytest.approx(0.5, abs=1e-12)
     assert measure.crossing(t, v, 0.5, False) == pytest.approx(1.5, abs=1e-12)
@@ -77,7 +77,7 @@ def test_crossing_after():
 
 
 def test_crossing_after_mid_interval():
-    """Coarse samples at 0, 1, 2, 3 of the triangle; rising 0.5-crossings are at 0.5 and 2.5 (hand).
+    """Coarse samples at 0, 1, 2, 3 of the triangle; rising 0.5-crossings are at 0.5 and 2.5 (the triangle's slopes).
     With after=0.8 the first crossing at or after 0.8 is 2.5."""
     t = np.array([0.0, 1.0, 2.0, 3.0])
     v = np.array([0.0, 1.0, 0.0, 1.0])
@@ -94,7 +94,7 @@ def test_crossing_none():
 
 def test_delay_linear():
     """Input ramp 0->1.8 V over [1, 2] ns (50 % at 1.5 ns); output falls 1.8->0 over [1.6, 2.2] ns
-    (50 % at 1.9 ns): delay 0.4 ns by hand."""
+    (50 % at 1.9 ns): delay 1.9 - 1.5 = 0.4 ns."""
     t = np.linspace(0, 4e-9, 4001)
     vin = np.interp(t, [0, 1e-9, 2e-9, 4e-9], [0, 0, VDD, VDD])
     vout = np.interp(t, [0, 1.6e-9, 2.2e-9, 4e-9], [VDD, VDD, 0, 0])
@@ -106,7 +106,7 @@ def test_delay_linear():
 
 def test_delay_after_second_edge():
     """Two identical input pulses at 1 ns and 5 ns; output (inverted) lags each by 0.3 ns.
-    delay(after=4 ns) must be 0.3 ns (hand), not 0.3 - 4 ns."""
+    delay(after=4 ns) must be 0.3 ns (the lag), not 0.3 - 4 ns."""
     t = np.linspace(0, 8e-9, 8001)
     vin = np.interp(t, [0, 1e-9, 1.2e-9, 3e-9, 3.2e-9, 5e-9, 5.2e-9, 7e-9, 7.2e-9, 8e-9],
                     [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0, 0])
@@ -188,7 +188,7 @@ def test_settled_time():
 # --- n-th crossing -----------------------------------------------------------------------
 
 def test_nth_crossing_of_a_sine():
-    """sin(2 pi t) crosses 0.5 rising at t = 1/12 + k (hand calculation); n counts from 1, after `after`."""
+    """sin(2 pi t) crosses 0.5 rising at t = 1/12 + k (sin(pi/6) = 0.5); n counts from 1, after `after`."""
     t = np.linspace(0, 3, 300001)
     v = np.sin(2 * np.pi * t)
     for n in (1, 2, 3):

@@ -1,7 +1,7 @@
 """State-dependent timing: where side states move an arc's delay by more than 5%, one timing group per
 state (`when`, `sdf_cond`) beside the default group (the slowest state).
 
-References: OpenSTA itself (a hand-written library with known values shows which group it uses with
+References: OpenSTA itself (a library written in the test with known values shows which group it uses with
 and without constant side inputs, for max and min analysis), our own bilinear interpolation of the
 tables (check.playback.interpolate) against OpenSTA's arrival on a characterised a21oi_1, and the
 direct ngspice sweep rows the tables come from.
@@ -35,7 +35,7 @@ def _arrivals(script_tail: str, lib, verilog, tmp_path) -> list[float]:
 
 
 def test_opensta_uses_the_state_group_under_constants(tmp_path):
-    """Hand values: default 30 ps, states (A1,A2)=00: 10, 01: 20, 10: 30.  Without constants max
+    """The library's values: default 30 ps, states (A1,A2)=00: 10, 01: 20, 10: 30.  Without constants max
     analysis takes the default (30), min the fastest state (10); with A1=A2=0 both take 10, with
     A1=0, A2=1 max takes 20."""
     idx1, idx2 = [10e-12, 1e-9], [1e-15, 100e-15]

@@ -1,4 +1,4 @@
-* A hand-written CDL cell with the CDL specifics jaggedpin.netlist.cdl converts (ours).
+* A CDL cell written for the tests, with the CDL specifics jaggedpin.netlist.cdl converts (ours).
 .SUBCKT demo_nand2 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I Y:O
 MP0 Y A VPWR VPB pfet_01v8_hvt m=2 w=1.0 l=0.18 mult=1 sa=0.265 $ two fingers

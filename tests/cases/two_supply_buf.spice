@@ -1,6 +1,6 @@
 * jaggedpin test case: a buffer whose input inverter runs from VPWRIN (a level shifter's input
 * supply, also its pfet's bulk) and whose output inverter from VPWR; VGND is the source and the
-* bulk of both nfets; VPB only the output pfet's bulk.  Related supplies by hand:
+* bulk of both nfets; VPB only the output pfet's bulk.  Related supplies, from those connections:
 * A -> (VPWRIN, VGND), X -> (VPWR, VGND); pg types: VPWRIN, VPWR primary_power, VGND
 * primary_ground, VPB nwell.
 .subckt jp_two_supply_buf A VGND VPB VPWRIN VPWR X

@@ -1,4 +1,4 @@
-"""`jaggedpin check`: every library we wrote through OpenSTA and Yosys, judged by their output.
+"""`jaggedpin check`: every written library through OpenSTA and Yosys, judged by their output.
 
 A merged library holds exactly the models asked for that GAPS.md does not leave out
 (liberty.merge.written_problems).  OpenSTA must read each file with no Warning or Error and report a

@@ -49,7 +49,7 @@ def gds_mag_dir(lib: str, build: Path | str | None = None) -> Path:
     with open(base / f"{lib}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if (out / "STAMP").is_file() and (out / "STAMP").read_text() == stamp:
-            return out.resolve()   # another job made it while we waited
+            return out.resolve()   # another job made it while this one waited for the lock
         work = base / f"{lib}.{os.getpid()}.tmp"
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir()

@@ -270,7 +270,7 @@ def gather_accuracy(build: Path, reports: Path) -> Path:
 CAP_WINDOW = ("Pin capacitance is the charge the input source delivers while the input moves between its "
               "slew thresholds, divided by that swing (arcs/capacitance.py, window `slew`): chosen among five "
               "windows measured in the same transients by OpenSTA against whole-path ngspice on random chains "
-              "(reports/pincap.md). Per side state we take the median over the grid, and the Liberty value is "
+              "(reports/pincap.md). Per side state the figure is the median over the grid, and the Liberty value is "
               "the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.")
 
 

@@ -1,7 +1,7 @@
 """The kit's ngspice model section, loaded with only the transistor models a cell uses.
 
 libs.tech/ngspice/sky130.lib.spice takes 14-18 s to load because a section pulls in every
-device of the kit.  We write (under build/) a file of `.include`s that follows the section
+device of the kit.  This module writes (under build/) a file of `.include`s that follows the section
 line by line but leaves out the transistor model files of devices the netlist does not use.
 The kit's files are read where they lie; only the list of includes is ours.  Results are
 bit-identical to loading the whole section (tests/test_sim.py).
@@ -12,7 +12,7 @@ file reads (measured: of the subset's 2.0 s of load, 1.6 s are that parameter fi
 
 A device may be defined in another device's file: the binned section defines the flip-flops'
 sky130_fd_pr__special_nfet_01v8 (0.36/0.15 um) in sky130_fd_pr__nfet_01v8's model file, as a wrapper of
-nfet_01v8 (the kit's combined library has a model of its own; we keep to the binned one, README).
+nfet_01v8 (the kit's combined library has a model of its own; only the binned one is loaded, README).
 Such a host file is kept when a used device has no file of its own.
 """
 from __future__ import annotations

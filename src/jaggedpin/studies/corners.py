@@ -256,7 +256,7 @@ def write_report(libs=LIBS, corners=CORNERS, build: Path = Path("build"), report
           "Arcs whose output is pulled up by a single W=1 um, L=0.15 um hvt PMOS (found in the kit's netlists; "
           "reports/causes.md, section 1, at tt). The large-load slope of cell_rise (ns/pF, last three loads, "
           "smallest slew) measures that one device; the kit's tables should agree with each other. Ours: our runs "
-          "on each corner's shipped grid, for the arcs we characterised. `kit_share_points`: the part of inv_1's "
+          "on each corner's shipped grid, for the arcs characterised there. `kit_share_points`: the part of inv_1's "
           "error that its shipped table alone carries, against the median ours/shipped of our other same-PMOS "
           "arcs (causes.kit_share).", "",
           md_table(cons_sum, "{:.3f}"), "",
@@ -410,7 +410,7 @@ def same_pmos_consistency(build: Path, corners=CORNERS, lib: str = "sky130_fd_sc
                           slew_index: int = 0) -> tuple[pd.DataFrame, pd.DataFrame]:
     """The kit's own consistency at each corner, for the arcs pulled up by one W=1 um hvt PMOS
     (common.find_same_pmos_cells, from the kit's netlists): the shipped large-load cell_rise slope
-    (ns/pF, last three loads, smallest slew) per arc, and, for the arcs we characterised, ours on the
+    (ns/pF, last three loads, smallest slew) per arc, and, for the arcs characterised, ours on the
     same points (our runs on that corner's shipped grid) and ours/shipped.  Returns (per arc, per corner
     summary with the kit share of inv_1's error against the median of our other same-PMOS arcs)."""
     arcs = find_same_pmos_cells()

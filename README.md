@@ -56,7 +56,7 @@ and checked as above, then `jaggedpin effort` per (library, corner), `jaggedpin 
 (reports/corners.md). Reports of a library or corner other than hd tt go to
 `reports/<lib>__<corner>/`; `reports/accuracy.csv` holds every (library, corner). Each library's
 netlists are extracted once before any of its corners runs. The other studies are commands of
-their own, run by hand: `jaggedpin pincap`, `causes`, `drive`, `bench`, and `make -k library` (the
+their own, outside `make everything`: `jaggedpin pincap`, `causes`, `drive`, `bench`, and `make -k library` (the
 whole library, hours).
 
 A command run before its inputs exist says which file is missing and the make command that makes
@@ -400,7 +400,7 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
   the Liberty's timing_type itself.
 - **Models**: the flops' sky130_fd_pr__special_nfet_01v8 (0.36/0.15 um) is defined by the binned
   section in nfet_01v8's model file, as a wrapper of nfet_01v8; sim.models finds it there (the kit's
-  combined library has a model of its own; we keep to the binned one).
+  combined library has a model of its own; only the binned one is loaded).
 - Run time per flop, one core (reports/flops/release1.md): dfxtp rc 98-125 s, plain 55-87 s; dfxbp
   (two outputs) rc 223-320 s, plain 157-161 s; 346 transients an output.
 
