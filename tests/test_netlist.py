@@ -20,6 +20,7 @@ from jaggedpin.netlist.spicefile import parse, read
 # probec_p_8: metal-resistor markers (shorts) on its met5 pads, painted as metal (extract.metal_resistors)
 CELLS = ["sky130_fd_sc_hd__" + c for c in ("inv_1", "nand4_1", "a2111oi_0", "xnor2_1", "mux2i_1", "probec_p_8")]
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"     # inputs taken from the kit (fixtures/README.md)
 AF = 1e-18
 
 
@@ -91,16 +92,38 @@ def test_ports_and_names(cell, extracted):
         assert read(p[kind]).name == cell
 
 
-def test_metal_resistor_markers_by_hand():
-    """tests/cases/metal_short.mag (magscale 1 2: one file unit is half a lambda, one Magic internal
-    unit): the rmetal1 and rm5 rects, in internal units, painted as metal1 and metal5; other layers
-    are not markers."""
-    rects = metal_resistors(CASES / "metal_short.mag")
+def test_metal_resistor_markers():
+    """tests/fixtures/metal_short.mag (lines of the kit's probe_p_8 and probec_p_8 layouts, its README;
+    magscale 1 2: one file unit is half a lambda, one Magic internal unit): the rmetal1 and rm5 rects,
+    in internal units, painted as metal1 and metal5; other layers are not markers."""
+    rects = metal_resistors(FIXTURES / "metal_short.mag")
     assert rects == [(1, (100, 0, 101, 48)), (5, (250, 389, 854, 390)), (5, (872, -51, 912, -31))]
     tcl = shorts_tcl(rects).splitlines()
     assert tcl[0] == "snap internal" and tcl[-1] == "snap lambda"
     assert tcl[1:5] == ["box values 100 0 101 48", "paint metal1", "box values 250 389 854 390", "paint metal5"]
     assert shorts_tcl([]) == ""
+
+
+# the lines of tests/fixtures/metal_short.mag its README says are in no kit file (changed or written for the test)
+NOT_FROM_THE_KIT = {"timestamp 0", "rect 250 391 854 432", "rect 0 0 100 48", "<< rmetal1 >>",
+                    "rect 100 0 101 48"}
+
+
+def test_metal_short_fixture_is_what_its_readme_says():
+    """tests/fixtures/README.md names the kit files metal_short.mag was taken from (under $PDK_ROOT):
+    every line of the fixture but the ones it lists as changed or written for the test is a line of one
+    of them, and each of those is in neither."""
+    readme = (FIXTURES / "README.md").read_text()
+    section = readme.split("## metal_short.mag", 1)[1].split("\n## ", 1)[0]
+    named = re.findall(r"`(sky130A/libs\.ref/[^`]+\.mag)`", section)
+    assert [Path(n).name for n in named] == ["sky130_fd_sc_hd__probe_p_8.mag", "sky130_fd_sc_hd__probec_p_8.mag"]
+    kit_lines = set()
+    for n in named:
+        kit_lines |= set((kit.pdk_root() / n).read_text().splitlines())
+    lines = (FIXTURES / "metal_short.mag").read_text().splitlines()
+    assert NOT_FROM_THE_KIT <= set(lines)
+    assert [ln for ln in lines if ln not in NOT_FROM_THE_KIT and ln not in kit_lines] == []
+    assert not NOT_FROM_THE_KIT & kit_lines
 
 
 def test_floating_net_joined_to_its_largest_coupling():

@@ -608,6 +608,7 @@ src/jaggedpin/
                     only, other studies' files rather than their modules; nothing in the core imports them
 tcl/                sta.tcl (OpenSTA procs with keyed arguments, namespace jaggedpin), yosys.tcl
 tests/              one module per stage, test_layering.py (the rules above), tests/cases (ours),
+                    tests/fixtures (lines taken from the kit; its README.md names each source),
                     plant.py (the planted faults' code), faults/ (the code faults, as patches)
 reports/            committed short reports
 samples/            a merged Liberty sample (rc): six of the default cells, dfxtp_1 among them (`make sample`)
