@@ -537,8 +537,12 @@ def fit_cell(points: pd.DataFrame, tau: dict) -> pd.DataFrame:
 # --- textbook values -------------------------------------------------------------------
 
 def textbook(cell: str, pin: str) -> tuple[float, float, str]:
-    """Logical effort g and parasitic delay p of the textbook gate (Sutherland, Sproull & Harris),
-    sized for the unit inverter's drive with a 2:1 pull-up, and how it is derived."""
+    """Logical effort g and parasitic delay p of the textbook gate, sized for the unit inverter's drive
+    with a 2:1 pull-up, and how it is derived.  Inverter, NAND, NOR, mux and XOR: the tables of
+    Lecture 10: Performance Optimization for Complex CMOS Gates, sections "Logical effort term, g" and
+    "Intrinsic delay term, p" (the textbook's: Sutherland, Sproull and Harris, "Logical Effort", as the
+    Switch Delay Model names it in its section "Method of Logical Effort"); AOI/OAI: the same sizing
+    rule applied to each transistor, below."""
     base = cell.split("__")[-1].rsplit("_", 1)[0]
     if base == "inv":
         return 1.0, 1.0, "inverter"

@@ -246,7 +246,9 @@ def _markdown(res: dict, h: Header, pngs: list[Path]) -> str:
               md_table(pd.DataFrame(res["causes"])[["cell", "pin", "edge", "f", "err_chain_pct",
                                                     "err_slew_held_pct", "cause"]], "{:.3g}"), ""]
     L += ["### Textbook values: how derived", "",
-          "Sutherland, Sproull and Harris, unit inverter with a 2:1 pull-up (input capacitance 3). "
+          "The logical-effort textbook (Sutherland, Sproull and Harris, \"Logical Effort\"), as printed in Lecture 10: "
+          "Performance Optimization for Complex CMOS Gates, sections \"Logical effort term, g\" and \"Intrinsic "
+          "delay term, p\": unit inverter with a 2:1 pull-up (input capacitance 3). "
           "NAND n: (n+2)/3, p = n; NOR n: (2n+1)/3, p = n; 2:1 inverting mux: g = 2, p = 4; XOR/XNOR2: g = 4, p = 4 "
           "(sky130's xnor2 is not that circuit, so its comparison is loose). AOI/OAI: each transistor sized so "
           "every pull-down path equals a unit NMOS (width 1 per series device, x depth) and every pull-up path a "

@@ -37,7 +37,9 @@ def write(studies: list[dict], header: Header, reports: Path, seconds: float) ->
          f"header's thresholds ({header.input_threshold_pct_rise:g}% in, {header.output_threshold_pct_rise:g}% out).", "",
          "Estimate: t = 0.69 * sum_j R_path(j) * C_j over the stack's nodes j = 1 (next to the rail) .. n (the output), "
          "R_path(j) the sum of the R of positions 1..j; for equal R and the input at the rail end that is "
-         "0.69 R (C1 + 2 C2 + ... + n CL). For the input at position k the nodes below k already sit at the rail.", "",
+         "0.69 R (C1 + 2 C2 + ... + n CL) (Lecture 10: Performance Optimization for Complex CMOS Gates, sections "
+         "\"Chain network Elmore delay\" and \"Uses for the Elmore Delay Model\"). For the input at position k the "
+         "nodes below k already sit at the rail.", "",
          "- Stack and node names: walked in the extracted netlist, net by net, from the rail to the output "
          "(one transistor type, a position = the transistors in parallel between two nets).",
          "- R: measured per transistor size: one transistor of the stack's model, W, L and diffusion geometry "
@@ -45,7 +47,7 @@ def write(studies: list[dict], header: Header, reports: Path, seconds: float) ->
          f"d t50 / d C / 0.69 between C = {E.R_LOADS[0] * 1e15:g} and {E.R_LOADS[1] * 1e15:g} fF (the slope removes the "
          "slew's and the transistor's own capacitance's share). A position's R is its transistors that are on, in parallel.",
          "- C, three sets: (a) *wire*: the extracted capacitance of each net by name (C-only extraction, "
-         "netlist.net_capacitance), full swing, nodes at and above the switching position (the textbook's reading); "
+         "netlist.net_capacitance), full swing, nodes at and above the switching position (the lecture's reading); "
          "(b) *device*: the charge ngspice moves into the node (a port of a copy of the C-only netlist) while it ramps "
          "rail to rail with every transistor off (junctions, overlaps, wiring), taken over the node's own swing, from "
          "its DC voltage before the edge to the rail, / vdd: nodes below k count 0, nodes precharged to vdd - Vt count "

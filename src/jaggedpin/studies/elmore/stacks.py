@@ -3,7 +3,9 @@
 For a stack of n positions from the rail (1) to the output (n), with the input at position k
 switching last, the Elmore delay is 0.69 * sum_j R_path(j) * C_j: R_path(j) the resistance from
 node j to the rail (the sum of the positions' R below it), C_j the capacitance whose charge must
-go (textbook: C_1 + 2 C_2 + ... + n C_L for equal R, nodes at and above k only).
+go (for equal R, C_1 + 2 C_2 + ... + n C_L: Lecture 10: Performance Optimization for Complex CMOS
+Gates, sections "Chain network Elmore delay" and "Uses for the Elmore Delay Model"; nodes at and
+above k only).
 
 - Node names and the stack come from the extracted netlist (the series chain of one transistor
   type from the rail to the output, walked net by net).

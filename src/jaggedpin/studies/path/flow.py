@@ -3,8 +3,11 @@ and its delay three ways: the effort model, OpenSTA on our Liberty, a whole-path
 OpenSTA times the path on models of the written library only: the stage models are gated first
 (written.gate), and where one is not written the OpenSTA, SDF and SPEF parts do not run.
 
-Path electrical effort H = CL / Cin1 = 5 with the first stage inv_1.  Textbook g (1, 5/3, 5/3, 1)
-gives G = 25/9, path effort G*H = 125/9 and stage effort (125/9)^(1/4) = 1.93; each stage's input
+The path is the example of Lecture 10: Performance Optimization for Complex CMOS Gates, section "Path
+delay of logic gate network (cont.)", with the effort names of the textbook (that lecture's section
+"Path delay (equation derivation)": the textbook swaps its F and H).  Path electrical effort
+H = CL / Cin1 = 5 with the first stage inv_1.  Textbook g (1, 5/3, 5/3, 1: that lecture's section
+"Logical effort term, g") gives G = 25/9, path effort G*H = 125/9 and stage effort (125/9)^(1/4) = 1.93; each stage's input
 capacitance is then g_i * C_out,i / f, and the nearest available hd drive strength is picked by
 its own measured input capacitance (a charge measurement, `input_cap`).
 
@@ -71,7 +74,7 @@ TEMPLATE = Path(__file__).resolve().with_name("path.sp")   # the whole-path ngsp
 class StageSpec:
     family: str
     pin: str                     # the path pin (side pins go to their non-controlling value)
-    g_textbook: float            # Sutherland, Sproull & Harris, 2:1 pull-up
+    g_textbook: float            # 2:1 pull-up; Lecture 10, section "Logical effort term, g"
     p_textbook: float            # in units of p_inv = 1
 
 

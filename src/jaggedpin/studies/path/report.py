@@ -147,6 +147,8 @@ def write(res: dict, reports: Path) -> Path:
           "non-controlling value (nand3 B=C=1, nor2 B=0: the sensitising state our DC truth table gives). "
           f"Stage 1 is {P.FIRST}: Cin1 = {_ff(s.cin1)} fF (its input charge / vdd, our measurement), "
           f"CL = H * Cin1 = {s.H:g} * Cin1 = {_ff(s.load)} fF.", "",
+          "The path is the example of Lecture 10: Performance Optimization for Complex CMOS Gates, section "
+          "\"Path delay of logic gate network (cont.)\"; textbook g as its section \"Logical effort term, g\" prints them. "
           f"Logical effort with textbook g: G = 1 * 5/3 * 5/3 * 1 = 25/9 = {s.G:.4f}; path effort G*H = 125/9 = "
           f"{s.F:.4f} (the issue calls it H, its F being our H = 5); stage effort f = (GH)^(1/4) = {s.f_hat:.4f}. "
           "Each stage's target Cin = g * C_out / f, backwards from CL; the chosen cell is the available hd "

@@ -3,7 +3,12 @@
 Characterises the standard cells of the open sky130 kit (sky130_fd_sc_hd first) from their own
 layouts with ngspice, writes Liberty that OpenSTA and Yosys read, and measures how far it is
 from the kit's shipped tables and from direct transistor-level runs. It also fits logical-effort
-parameters (tau, p, g) and checks them on a sized path, with SDF and SPEF.
+parameters (tau, p, g) and checks them on a sized path, with SDF and SPEF. The method, the textbook's
+g and p and the path are as Lecture 10: Performance Optimization for Complex CMOS Gates gives them
+(sections "Technique #5 : Logical Effort", "Logical effort term, g", "Intrinsic delay term, p", "Path
+delay of logic gate network (cont.)"; its source, the textbook "Logical Effort" by Sutherland, Sproull
+and Harris, is named in the Switch Delay Model, section "Method of Logical Effort"); the Elmore study's
+sum is that lecture's, sections "Chain network Elmore delay" and "Uses for the Elmore Delay Model".
 
 ## Two commands
 
