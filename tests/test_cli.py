@@ -36,6 +36,21 @@ def test_sequential_cell_is_refused_by_name(tmp_path):
     assert "sky130_fd_sc_hd__dfrtp_1" in p.stderr and "sequential" in p.stderr and "dfrtp" in p.stderr
 
 
+@pytest.mark.parametrize("args", [["characterize", "inv_1"], ["compare", "inv_1"], ["merge", "inv_1"],
+                                  ["verify", "inv_1"], ["check", "x.lib"], ["cells"]],
+                         ids=lambda a: a[0])
+def test_unknown_lib_is_one_line_naming_it(tmp_path, args):
+    """`--lib nokit` (a library the kit does not ship): exit 2 and one line on stderr naming the library
+    and where it was looked for, whatever the command, before anything is read from or written to build/
+    (compare, merge, verify and check would otherwise name a missing build file and a make command)."""
+    p = _run(tmp_path, "--lib", "nokit", *args)
+    lines = p.stderr.splitlines()
+    assert p.returncode == 2 and p.stdout == ""
+    assert len(lines) == 1 and lines[0].startswith("jaggedpin: error: library nokit not found under "), p.stderr
+    assert str(kit.pdk_root()) in lines[0]
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_merge_of_missing_cells_names_them(tmp_path):
     p = _run(tmp_path, "merge", "inv_1")
     assert p.returncode == 2 and "inv_1" in p.stderr

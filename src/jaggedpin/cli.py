@@ -459,6 +459,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     os.environ["JAGGEDPIN_BUILD"] = a.build
     try:
+        kit.lib_ref(a.lib)        # a --lib the kit does not ship is refused by name before anything reads build/
         a.func(a)
     except JaggedpinError as e:   # every stage raises its own error naming what is wrong
         print(f"jaggedpin: error: {e}", file=sys.stderr)
