@@ -138,7 +138,7 @@ def test_walk_kit(cell, tmp_path):
     nl.write_text(plain_netlist(name, LIB))
     header = kit.header(LIB, CORNER)
     cp = cell_ports(name, nl, header)
-    b, seconds = sq.behaviour(cp, header, nl, "plain", tmp_path / "work")
+    b, seconds, _ = sq.behaviour(cp, header, nl, "plain", tmp_path / "work")
     assert seconds > 0
     if cell == "xor3_1":
         assert b is None
@@ -177,7 +177,7 @@ def test_d_before_doubled_moves_nothing(tmp_path):
     made = make_libs(LIB, CORNER, [cell], ("rc",))
     nl = netlist_path(cell, "rc", made.build, LIB)
     cp = cell_ports(cell, nl, header)
-    b, _ = sq.behaviour(cp, header, nl, "rc", tmp_path / "walk")
+    b, _, _ = sq.behaviour(cp, header, nl, "rc", tmp_path / "walk")
     out = {}
     for factor in (1, 2):
         ctx = Context(cp, header, nl, "rc", tmp_path / f"x{factor}", lambda m: None, LIB, CORNER, {},

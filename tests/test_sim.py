@@ -6,14 +6,20 @@ expected), ngspice's own failure on an invalid analysis, and the shipped Liberty
 """
 from __future__ import annotations
 
+import os
 import re
+import resource
+import subprocess
+import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from jaggedpin import kit
 from jaggedpin.characterize.ports import cell_ports
+from jaggedpin.characterize import runner as crunner
 from jaggedpin.characterize.runner import Context, session
 from jaggedpin.netlist import plain_netlist
 from jaggedpin.sim import deck, models, runner
@@ -233,3 +239,95 @@ def test_breakpoint_carried_to_the_next_point_is_an_error(inv_netlist, tmp_path)
     with pytest.raises(runner.SimulationError, match="point 1: inv fall 20fF"):
         deck.check_ends(pts, res.plots, CELL, res.log)
     deck.check_ends(pts, deck.run(s, tmp_path / "kept").plots, CELL, res.log)
+
+
+# --- ngspice's own peak memory (sim.runner.measured, the launcher) ----------------------------------
+
+MB = 2**20
+ALLOC = "b = bytearray({n} * 2**20)\nfor i in range(0, len(b), 4096):\n    b[i] = 1\n"   # every page touched
+
+
+def _launched_peak(code: str, tmp_path: Path) -> float:
+    """The launcher's figure for `python -c code` (bytes)."""
+    peak = tmp_path / "child.peak"
+    proc = runner.measured([sys.executable, "-c", code], peak)
+    assert proc.wait(timeout=120) == 0
+    return runner.read_peak(peak, "a test child")
+
+
+def test_peak_is_the_childs_own_not_this_processs(tmp_path):
+    """This process holds 200 MB; a child (python -c) allocates 40 MB.  The launcher's figure less a
+    bare python -c's (measured the same way) is the child's 40 MB (within 10%), far below this
+    process's peak.  Read from here as stats.json read it before (os.wait4 on a direct child, which
+    RUSAGE_CHILDREN also holds), the same child reads at least this process's 200 MB."""
+    parent = bytearray(200 * MB)
+    for i in range(0, len(parent), 4096):
+        parent[i] = 1
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss * 1024
+    base = _launched_peak("pass", tmp_path)
+    child = _launched_peak(ALLOC.format(n=40), tmp_path)
+    assert 0.9 * 40 * MB <= child - base <= 1.1 * 40 * MB, (child / MB, base / MB)
+    assert child < own / 2
+    direct = subprocess.Popen([sys.executable, "-c", ALLOC.format(n=40)])
+    _, status, usage = os.wait4(direct.pid, 0)
+    direct.returncode = os.waitstatus_to_exitcode(status)
+    assert usage.ru_maxrss * 1024 >= 200 * MB, "os.wait4 from this process no longer reads the parent's peak"
+    del parent
+
+
+@pytest.mark.parametrize("small, large", [(10, 50), (50, 10)], ids=["larger-second", "larger-first"])
+def test_launcher_figures_follow_the_child(tmp_path, small, large):
+    """Two children of unequal size, in both orders: each figure is its own child's (the larger reads
+    the larger), not the largest so far."""
+    a, b = _launched_peak(ALLOC.format(n=small), tmp_path), _launched_peak(ALLOC.format(n=large), tmp_path)
+    assert (a < b) == (small < large) and abs(abs(b - a) - abs(large - small) * MB) < 0.1 * abs(large - small) * MB
+
+
+def test_launcher_passes_the_exit_code_and_kills_on_terminate(tmp_path):
+    """The launcher exits as its command did; terminate() (the runner's timeout) kills the command
+    (SIGKILL: 128 + 9) and the peak is still written."""
+    peak = tmp_path / "p.peak"
+    assert runner.measured([sys.executable, "-c", "raise SystemExit(3)"], peak).wait(timeout=60) == 3
+    proc = runner.measured([sys.executable, "-c", "import time; print('ready', flush=True); time.sleep(60)"],
+                           peak, stdout=subprocess.PIPE, text=True)
+    assert proc.stdout.readline() == "ready\n"
+    proc.terminate()
+    assert proc.wait(timeout=30) == 128 + 9
+    assert runner.read_peak(peak, "a test child") > 0
+
+
+def test_launcher_refusals_name_what_is_missing(tmp_path):
+    """A command not on PATH, and a peak file the launcher did not write: errors naming each."""
+    with pytest.raises(runner.SimulationError, match="nosuch-ngspice not found on PATH"):
+        runner.measured(["nosuch-ngspice", "-b", "x.sp"], tmp_path / "x.peak")
+    with pytest.raises(runner.SimulationError, match=re.escape(str(tmp_path / "none.peak"))):
+        runner.read_peak(tmp_path / "none.peak", "a test child")
+    (tmp_path / "bad.peak").write_text("12 MB\n")
+    with pytest.raises(runner.SimulationError, match="bad.peak"):
+        runner.read_peak(tmp_path / "bad.peak", "a test child")
+
+
+@pytest.mark.parametrize("peaks", [(3e8, 1e8), (1e8, 3e8)], ids=["larger-first", "larger-second"])
+def test_session_peaks_keep_the_largest(monkeypatch, tmp_path, peaks):
+    """characterize.runner.simulate over two sessions of unequal own ngspice peaks, both orders: Stats
+    holds the larger (the smaller, or the last, in its place fails an order)."""
+    runs = iter(peaks)
+    monkeypatch.setattr(crunner, "session", lambda ctx, points: SimpleNamespace())
+    monkeypatch.setattr(deck, "run", lambda s, workdir, name, progress=None:
+                        SimpleNamespace(plots=[], seconds=0.0, peak_rss=next(runs)))
+    kind = SimpleNamespace(stimulus=lambda ctx, spec: spec)
+    ctx = SimpleNamespace(workdir=tmp_path, log=lambda m: None, cell="c", netlist_kind="rc")
+    stats = crunner.Stats()
+    for name in ("one", "two"):
+        crunner.simulate(ctx, kind, [], name, stats)
+    assert stats.peak_rss_ngspice == 3e8 and stats.sessions == 2
+
+
+def test_a_deck_run_reports_ngspice_s_own_peak(inv_netlist, tmp_path):
+    """A real session: the Result's peak is ngspice's (at least a bare process's few MB, below this
+    test process's peak: the pytest process with the kit's Liberty read is far larger than ngspice
+    on one inverter)."""
+    subset = models.subset_library("tt", USED, tmp_path / "build")
+    res = deck.run(_session(inv_netlist, subset, _stopped_points()), tmp_path)
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss * 1024
+    assert 5 * MB < res.peak_rss < own, (res.peak_rss / MB, own / MB)

@@ -72,10 +72,11 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
     supplies = related_supplies(cell, devices, cp, pg_types)
     _check_swing(cell, kind, header, supplies)
     work = paths.work_dir(build, lib, corner, kind, cell)
-    ff, walk_seconds = None, 0.0
+    ff, walk_seconds, peaks = None, 0.0, []      # peaks: the sessions' own ngspice peaks before the arcs'
     if sequential.feedback(devices, cp.pg_pins):   # it may store a state: walk it (characterize.sequential)
         try:
-            ff, walk_seconds = sequential.behaviour(cp, header, netlist, kind, work)
+            ff, walk_seconds, walk_peak = sequential.behaviour(cp, header, netlist, kind, work)
+            peaks.append(walk_peak)
         except CharacterizeError:
             if shipped is None or shipped.sequential:
                 raise
@@ -94,6 +95,7 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
         lg = logic(cp, header, netlist, kind, work)
         tables, funcs = lg["tables"], functions(cp, lg["tables"], shipped, kind)
         logic_seconds = lg["seconds"] + walk_seconds
+        peaks.append(lg["peak_rss"])
     ctx = Context(cp, header, netlist, kind, work, log, lib, corner, tables, funcs, shipped, ff)
 
     model = Cell(cell, kit.layout_area(cell, lib), netlist=kind, pg_pins={p: PgPin(t, p) for p, t in pg_types.items()},
@@ -111,6 +113,8 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
 
     applicable = [k for k in KINDS if k.applies(ctx)]
     stats, frames, n_arcs, refined = Stats(), [], 0, []
+    for peak in peaks:      # the walk's and the logic session's ngspice peaks count with the arcs'
+        stats.add_peak(peak)
     for k in applicable:
         if k.on:
             continue
@@ -141,8 +145,10 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
     st = {"transients": stats.transients, "time_points": stats.time_points,
           "ngspice_seconds": stats.ngspice_seconds + logic_seconds,
           "sessions": stats.sessions + 1,
+          # this worker's own peak (its whole life, KiB on Linux); each ngspice's own, measured by
+          # sim.runner's launcher (RUSAGE_CHILDREN would read at least this process's peak)
           "peak_rss_mb_python": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
-          "peak_rss_mb_ngspice": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024,
+          "peak_rss_mb_ngspice": stats.peak_rss_ngspice / 2**20,
           "cell": cell, "netlist": kind, "corner": corner, "library": lib,
           "wall_seconds": time.perf_counter() - t_start, "arcs": n_arcs, "refinement": refined}
     (out / f"{cell}.stats.json").write_text(json.dumps(st, indent=1))

@@ -47,7 +47,7 @@ def logic(cp: CellPorts, header: Header, netlist: Path, netlist_kind: str, workd
             else:
                 raise CharacterizeError(f"{points[2 * k].label}: output {o} at {vu:.3f} V pulled up and "
                                         f"{vd:.3f} V pulled down: neither a logic level nor high-impedance")
-    return {"tables": tables, "seconds": res.seconds}
+    return {"tables": tables, "seconds": res.seconds, "peak_rss": res.peak_rss}
 
 
 def three_state_conditions(cp: CellPorts, tables: dict) -> dict[str, str]:

@@ -73,6 +73,11 @@ class Stats:
     ngspice_seconds: float = 0.0
     sessions: int = 0
     time_points: int = 0     # accepted time points over every plot (rows of the raw files)
+    peak_rss_ngspice: float = 0.0   # bytes: the largest of the sessions' own ngspice peaks (sim.runner)
+
+    def add_peak(self, peak_rss: float) -> None:
+        """One more session's own ngspice peak (bytes): the figure is the largest."""
+        self.peak_rss_ngspice = max(self.peak_rss_ngspice, peak_rss)
 
 
 def simulate(ctx: Context, kind, specs: list, name: str, stats: Stats):
@@ -89,6 +94,7 @@ def simulate(ctx: Context, kind, specs: list, name: str, stats: Stats):
     stats.ngspice_seconds += res.seconds
     stats.time_points += sum(p.data.shape[0] for p in res.plots)
     stats.sessions += 1
+    stats.add_peak(res.peak_rss)
     return res
 
 

@@ -264,20 +264,21 @@ def read_walk(cp: CellPorts, header: Header, plot, flips: list[str], step: float
     return out
 
 
-def behaviour(cp: CellPorts, header: Header, netlist: Path, netlist_kind: str, workdir: Path) -> tuple[Behaviour | None, float]:
-    """Walk the cell (one ngspice session) and explain it: (None, s) if combinational, else the
-    flip-flop; and the seconds of ngspice."""
+def behaviour(cp: CellPorts, header: Header, netlist: Path, netlist_kind: str,
+              workdir: Path) -> tuple[Behaviour | None, float, float]:
+    """Walk the cell (one ngspice session) and explain it: (None, s, peak) if combinational, else the
+    flip-flop; the seconds of ngspice and its largest own peak resident size (bytes, sim.runner)."""
     from .runner import Context, session
     ctx = Context(cp, header, netlist, netlist_kind, workdir)
-    step, seconds, error = STEP, 0.0, None
+    step, seconds, peak, error = STEP, 0.0, 0.0, None
     for _ in range(ATTEMPTS):
         point, flips = walk_points(cp, header, step)
         res = deck.run(session(ctx, [point]), workdir, "behaviour")
-        seconds += res.seconds
+        seconds, peak = seconds + res.seconds, max(peak, res.peak_rss)
         try:
             steps = read_walk(cp, header, res.plots[0], flips, step)
         except CharacterizeError as e:
             error, step = e, step * 4
             continue
-        return infer(cp.cell, cp.inputs, cp.outputs, steps), seconds
+        return infer(cp.cell, cp.inputs, cp.outputs, steps), seconds, peak
     raise error

@@ -4,11 +4,23 @@ ngspice -b can exit 0 after a failed analysis, so success is judged by the plots
 by the log, never by the exit code alone.  Every analysis of a deck is preceded by
 `alter <MARKER> = k` and writes v(<MARKER_NODE>) with its vectors, so plot k is checked to
 belong to analysis k; the first one that does not names where the run stopped.
+
+ngspice's own peak memory: ngspice runs under a small launcher (LAUNCHER, a second Python with no
+site packages) that forks it, waits for it (os.wait4) and writes its peak resident size to a file.
+Read from this process instead (resource.RUSAGE_CHILDREN, or os.wait4 on a child it started), the
+figure is not ngspice's: Linux carries the peak of the process that execs into the child's own, so a
+child of this Python process reads at least this process's peak (measured: a 50 MB child of a 300 MB
+parent reads 310 MB by os.wait4; stats.json read the Python worker's peak in 25 of 32 cells of a
+16-cell run).  The launcher is small when it forks, so the figure it reads is ngspice's own (at
+least the launcher's ~10 MB).
 """
 from __future__ import annotations
 
+import os
 import re
+import shutil
 import subprocess
+import sys
 import threading
 import time
 from dataclasses import dataclass
@@ -36,6 +48,50 @@ class Result:
     plots: list
     seconds: float   # wall time inside ngspice
     log: Path
+    peak_rss: float  # bytes: ngspice's own peak resident size (the launcher's os.wait4)
+
+
+# argv: the file to write the peak to, the command's path, then the command.  Exits as the command
+# did (128 + n for a signal n); SIGTERM (the runner's timeout) kills the command.  _signal, not
+# signal (which imports enum: 7 ms a session); the path from shutil.which, not execvp's search.
+LAUNCHER = """
+import os, sys, _signal
+child = []
+_signal.signal(_signal.SIGTERM, lambda n, f: [os.kill(c, _signal.SIGKILL) for c in child])
+pid = os.fork()
+if pid == 0:
+    try:
+        os.execv(sys.argv[2], sys.argv[3:])
+    finally:
+        os._exit(127)
+child.append(pid)
+_, status, usage = os.wait4(pid, 0)
+with open(sys.argv[1], "w") as f:
+    f.write(f"{usage.ru_maxrss * 1024}\\n")      # ru_maxrss is in KiB on Linux
+code = os.waitstatus_to_exitcode(status)
+sys.exit(code if code >= 0 else 128 - code)
+"""
+
+
+def measured(argv: list[str], peak_file: Path, **popen) -> subprocess.Popen:
+    """Start argv under the launcher (about 12 ms more than argv alone): its own peak resident size
+    goes to peak_file when it ends (read_peak reads it).  popen: subprocess.Popen's keywords."""
+    exe = shutil.which(argv[0])
+    if exe is None:
+        raise SimulationError(f"{argv[0]} not found on PATH")
+    exe = os.path.abspath(exe)
+    peak_file = Path(peak_file).resolve()
+    peak_file.unlink(missing_ok=True)
+    return subprocess.Popen([sys.executable, "-I", "-S", "-c", LAUNCHER, str(peak_file), exe, *argv], **popen)
+
+
+def read_peak(peak_file: Path, what: str) -> float:
+    """The peak (bytes) the launcher wrote for a command that has ended; an error naming the file when
+    there is none (the launcher itself failed)."""
+    try:
+        return float(int(Path(peak_file).read_text().strip()))
+    except (OSError, ValueError) as e:
+        raise SimulationError(f"{what}: no peak memory from the launcher in {peak_file} ({e})") from None
 
 
 def marker_of(plot) -> int:
@@ -46,18 +102,17 @@ def marker_of(plot) -> int:
         return -1
 
 
-def _execute(deck: Path, workdir: Path, timeout: float, total: int, progress, what: str) -> tuple[str, int]:
-    """Run ngspice, reading its output as it comes to count the points written."""
-    try:
-        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError as e:
-        raise SimulationError("ngspice not found on PATH") from e
+def _execute(deck: Path, workdir: Path, timeout: float, total: int, progress, what: str) -> tuple[str, int, float]:
+    """Run ngspice, reading its output as it comes to count the points written; returns its output,
+    exit code and own peak resident size (bytes)."""
+    peak_file = deck.with_suffix(".peak")
+    proc = measured(["ngspice", "-b", deck.name], peak_file, cwd=workdir, stdout=subprocess.PIPE,
+                    stderr=subprocess.STDOUT, text=True)
     timed_out = threading.Event()
 
     def kill():
         timed_out.set()
-        proc.kill()
+        proc.terminate()      # the launcher kills ngspice
     timer = threading.Timer(timeout, kill)
     timer.start()
     lines, done, every = [], 0, max(1, total // 10)
@@ -73,7 +128,7 @@ def _execute(deck: Path, workdir: Path, timeout: float, total: int, progress, wh
         timer.cancel()
     if timed_out.is_set():
         raise SimulationError(f"{what}: ngspice did not finish in {timeout} s ({deck})")
-    return "".join(lines), proc.returncode
+    return "".join(lines), proc.returncode, read_peak(peak_file, what)
 
 
 def run(text: str, workdir: Path, name: str, labels: list[str], what: str, timeout: float = 3600,
@@ -89,7 +144,7 @@ def run(text: str, workdir: Path, name: str, labels: list[str], what: str, timeo
         raw.unlink()
     deck.write_text(text.replace("{raw}", raw.name))
     t0 = time.perf_counter()
-    out, code = _execute(deck, workdir, timeout, len(labels), progress, what)
+    out, code, peak = _execute(deck, workdir, timeout, len(labels), progress, what)
     seconds = time.perf_counter() - t0
     log.write_text(out)
     try:
@@ -107,4 +162,4 @@ def run(text: str, workdir: Path, name: str, labels: list[str], what: str, timeo
         detail = "; ".join(errors[:3]) or read_error or f"exit code {code}"
         raise SimulationError(f"{what}: ngspice failed at point {n} of {len(labels)}: {where}: {detail} "
                               f"(deck {deck}, log {log})")
-    return Result(plots=plots, seconds=seconds, log=log)
+    return Result(plots=plots, seconds=seconds, log=log, peak_rss=peak)

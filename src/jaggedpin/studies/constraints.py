@@ -37,7 +37,7 @@ def study_cell(cell: str, lib: str, corner: str, build: Path, kind: str = "rc", 
     paths.require_results([cell], lib, corner, kind, build, (".lib",))
     cp = cell_ports(cell, net, header)
     work = paths.work_dir(build, lib, corner, kind, cell) / "constraints_study"
-    ff, _ = sequential.behaviour(cp, header, net, kind, work)
+    ff, _, _ = sequential.behaviour(cp, header, net, kind, work)
     ctx = Context(cp, header, net, kind, work, log, lib, corner, shipped=shipped, ff=ff)
     k = constraint.KIND
     plan = k.plan(ctx)

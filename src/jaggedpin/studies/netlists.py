@@ -30,7 +30,7 @@ def netlist_delay_point(cell: str, lib: str, corner: str, kind: str, build: Path
     cp = cell_ports(cell, netlist, header)
     work = Path(build) / "work" / f"{lib}__{corner}" / kind / cell / "netlists_report"
     if ship.sequential:
-        ff, _ = behaviour(cp, header, netlist, kind, work)
+        ff, _, _ = behaviour(cp, header, netlist, kind, work)
         ctx = Context(cp, header, netlist, kind, work, lambda m: None, lib, corner, {}, ff.functions, ship, ff)
         kind_, pin, related = CLOCK_TO_OUTPUT, cp.outputs[0], ff.clock
         grid = shipped_grid(ship, pin, related)
