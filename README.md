@@ -382,6 +382,13 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
   exceeds what the master needs: over dfxtp_1 rc's whole grid, 4 ns moves delays by at most 0.04%
   and transitions 0.10%, and even 0.5 ns only 0.18% / 0.20% (tests/test_sequential.py runs the
   doubling on the grid's corners).
+- **Two outputs, each with the other unloaded**: dfxbp's Q and Q_N tables are each characterised
+  with the other output at 0 fF (arcs/clock_to_output.py loads only the measured output), and the
+  off-grid playback runs them the same way, so neither sees the other output's load; a Liberty
+  table has no index for it. Measured with a deck written for the purpose (ngspice 45, 2026-12-17,
+  main ea533cb; "Measured facts for open work", section "Two-output flops"): dfxbp_1's Q and Q_N
+  tables match it within 1% with the other output unloaded; with the same load on both outputs,
+  Q_N's fall transition moves +2.8%, which the written tables do not show.
 - **Capacitance**: CLK rise from the measured edge, CLK fall from the preload's falling edge, D from
   its own edges (D changes while CLK is low), all in the `slew` window. dfxtp_1 rc: CLK +0.5%,
   D -7.6% against the shipped values.
@@ -392,8 +399,9 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
   out of the written libraries and listed in GAPS.md (`make flops` of 2026-12-17). dfxtp_2 and dfxtp_4
   rc met these; with setup and hold (below) no flop is written at tt.
 - **Against ngspice off the grid** (check.clock_edges, its own clock train, three acting edges, the
-  other edges checked still): dfxtp_1 worst 0.5% (rc), 0.7% (plain); the planted rising_edge ->
-  falling_edge fault is caught on CLK->Q only.
+  other edges checked still; on the characterisation's deck template, stimulus helpers and crossing
+  code): dfxtp_1 worst 0.5% (rc), 0.7% (plain); the planted rising_edge -> falling_edge fault is
+  caught on CLK->Q only.
 - **Tools**: Yosys `dfflibmap` + `abc` map tests/cases/counter4.v onto our rc models alone (4
   dfxtp_2, 28 cells); OpenSTA times it with tests/cases/counter4.sdc (a 10 ns clock): clock-to-Q of
   dfxtp_2 within 1.7% (rise) and 8.4% (fall) of the shipped library's on the same netlist (`make
