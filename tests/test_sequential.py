@@ -2,7 +2,7 @@
 flops refused or built by family, the ff group written and read back, and the clock-to-output
 points' data settling time (arcs.clock_to_output.D_BEFORE) shown not to move the figures.
 
-Synthetic traces test `infer` by hand: a D flip-flop, a combinational cell, a flop whose output
+Synthetic traces test `infer`: a D flip-flop, a combinational cell, a flop whose output
 also changes without a clock edge (an asynchronous reset), one that stores nothing.  The walk itself
 runs on the kit's netlists in ngspice.
 """
@@ -31,7 +31,7 @@ LIB, CORNER = "sky130_fd_sc_hd", "tt_025C_1v80"
 FLOPS = ("dfxtp_1", "dfxtp_2", "dfxtp_4", "dfxbp_1", "dfxbp_2")
 
 
-# --- the walk and its explanation, by hand ------------------------------------------------------
+# --- the walk and its explanation, on traces ------------------------------------------------------
 
 @pytest.mark.parametrize("n", [1, 2, 3, 4])
 def test_euler_walk_every_change_once(n):
@@ -138,7 +138,7 @@ def test_walk_kit(cell, tmp_path):
     nl.write_text(plain_netlist(name, LIB))
     header = kit.header(LIB, CORNER)
     cp = cell_ports(name, nl, header)
-    b, seconds = sq.behaviour(cp, header, nl, "plain", tmp_path / "work")
+    b, seconds, _ = sq.behaviour(cp, header, nl, "plain", tmp_path / "work")
     assert seconds > 0
     if cell == "xor3_1":
         assert b is None
@@ -177,7 +177,7 @@ def test_d_before_doubled_moves_nothing(tmp_path):
     made = make_libs(LIB, CORNER, [cell], ("rc",))
     nl = netlist_path(cell, "rc", made.build, LIB)
     cp = cell_ports(cell, nl, header)
-    b, _ = sq.behaviour(cp, header, nl, "rc", tmp_path / "walk")
+    b, _, _ = sq.behaviour(cp, header, nl, "rc", tmp_path / "walk")
     out = {}
     for factor in (1, 2):
         ctx = Context(cp, header, nl, "rc", tmp_path / f"x{factor}", lambda m: None, LIB, CORNER, {},

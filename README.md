@@ -3,7 +3,12 @@
 Characterises the standard cells of the open sky130 kit (sky130_fd_sc_hd first) from their own
 layouts with ngspice, writes Liberty that OpenSTA and Yosys read, and measures how far it is
 from the kit's shipped tables and from direct transistor-level runs. It also fits logical-effort
-parameters (tau, p, g) and checks them on a sized path, with SDF and SPEF.
+parameters (tau, p, g) and checks them on a sized path, with SDF and SPEF. The method, the textbook's
+g and p and the path are as Lecture 10: Performance Optimization for Complex CMOS Gates gives them
+(sections "Technique #5 : Logical Effort", "Logical effort term, g", "Intrinsic delay term, p", "Path
+delay of logic gate network (cont.)"; its source, the textbook "Logical Effort" by Sutherland, Sproull
+and Harris, is named in the Switch Delay Model, section "Method of Logical Effort"); the Elmore study's
+sum is that lecture's, sections "Chain network Elmore delay" and "Uses for the Elmore Delay Model".
 
 ## Two commands
 
@@ -56,7 +61,7 @@ and checked as above, then `jaggedpin effort` per (library, corner), `jaggedpin 
 (reports/corners.md). Reports of a library or corner other than hd tt go to
 `reports/<lib>__<corner>/`; `reports/accuracy.csv` holds every (library, corner). Each library's
 netlists are extracted once before any of its corners runs. The other studies are commands of
-their own, run by hand: `jaggedpin pincap`, `causes`, `drive`, `bench`, and `make -k library` (the
+their own, outside `make everything`: `jaggedpin pincap`, `causes`, `drive`, `bench`, and `make -k library` (the
 whole library, hours).
 
 A command run before its inputs exist says which file is missing and the make command that makes
@@ -377,6 +382,13 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
   exceeds what the master needs: over dfxtp_1 rc's whole grid, 4 ns moves delays by at most 0.04%
   and transitions 0.10%, and even 0.5 ns only 0.18% / 0.20% (tests/test_sequential.py runs the
   doubling on the grid's corners).
+- **Two outputs, each with the other unloaded**: dfxbp's Q and Q_N tables are each characterised
+  with the other output at 0 fF (arcs/clock_to_output.py loads only the measured output), and the
+  off-grid playback runs them the same way, so neither sees the other output's load; a Liberty
+  table has no index for it. Measured with a deck written for the purpose (ngspice 45, 2026-12-17,
+  main ea533cb; "Measured facts for open work", section "Two-output flops"): dfxbp_1's Q and Q_N
+  tables match it within 1% with the other output unloaded; with the same load on both outputs,
+  Q_N's fall transition moves +2.8%, which the written tables do not show.
 - **Capacitance**: CLK rise from the measured edge, CLK fall from the preload's falling edge, D from
   its own edges (D changes while CLK is low), all in the `slew` window. dfxtp_1 rc: CLK +0.5%,
   D -7.6% against the shipped values.
@@ -387,8 +399,9 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
   out of the written libraries and listed in GAPS.md (`make flops` of 2026-12-17). dfxtp_2 and dfxtp_4
   rc met these; with setup and hold (below) no flop is written at tt.
 - **Against ngspice off the grid** (check.clock_edges, its own clock train, three acting edges, the
-  other edges checked still): dfxtp_1 worst 0.5% (rc), 0.7% (plain); the planted rising_edge ->
-  falling_edge fault is caught on CLK->Q only.
+  other edges checked still; on the characterisation's deck template, stimulus helpers and crossing
+  code): dfxtp_1 worst 0.5% (rc), 0.7% (plain); the planted rising_edge -> falling_edge fault is
+  caught on CLK->Q only.
 - **Tools**: Yosys `dfflibmap` + `abc` map tests/cases/counter4.v onto our rc models alone (4
   dfxtp_2, 28 cells); OpenSTA times it with tests/cases/counter4.sdc (a 10 ns clock): clock-to-Q of
   dfxtp_2 within 1.7% (rise) and 8.4% (fall) of the shipped library's on the same netlist (`make
@@ -400,7 +413,7 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
   the Liberty's timing_type itself.
 - **Models**: the flops' sky130_fd_pr__special_nfet_01v8 (0.36/0.15 um) is defined by the binned
   section in nfet_01v8's model file, as a wrapper of nfet_01v8; sim.models finds it there (the kit's
-  combined library has a model of its own; we keep to the binned one).
+  combined library has a model of its own; only the binned one is loaded).
 - Run time per flop, one core (reports/flops/release1.md): dfxtp rc 98-125 s, plain 55-87 s; dfxbp
   (two outputs) rc 223-320 s, plain 157-161 s; 346 transients an output.
 
@@ -608,6 +621,7 @@ src/jaggedpin/
                     only, other studies' files rather than their modules; nothing in the core imports them
 tcl/                sta.tcl (OpenSTA procs with keyed arguments, namespace jaggedpin), yosys.tcl
 tests/              one module per stage, test_layering.py (the rules above), tests/cases (ours),
+                    tests/fixtures (lines taken from the kit; its README.md names each source),
                     plant.py (the planted faults' code), faults/ (the code faults, as patches)
 reports/            committed short reports
 samples/            a merged Liberty sample (rc): six of the default cells, dfxtp_1 among them (`make sample`)
