@@ -272,10 +272,13 @@ def test_cell_lines():
 
 # --- the margins' inputs --------------------------------------------------------------------------------
 
-def _write_model(folder: Path, cell: str, k: float, related=("A", "B")) -> None:
+def _write_model(folder: Path, cell: str, k: float, related=("A", "B"), setup=None) -> None:
     t = Table("delay", [1e-11, 2e-11], [1e-15, 2e-15], [[10 * PS * k, 20 * PS], [30 * PS, 40 * PS]])
     m = Cell(cell, pins={"Y": Pin("Y", "output", timing=[TimingGroup(r, "negative_unate", tables={"cell_rise": t})
                                                           for r in related])})
+    if setup is not None:
+        c = Table("constraint", [1e-11, 2e-11], [1e-11, 2e-11], [[setup, 40 * PS], [50 * PS, 60 * PS]])
+        m.pins["D"] = Pin("D", "input", timing=[TimingGroup("CLK", None, "setup_rising", tables={"rise_constraint": c})])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{cell}.json").write_text(json.dumps(cell_to_dict(m)))
     (folder / f"{cell}.stats.json").write_text("{}")
@@ -283,23 +286,29 @@ def _write_model(folder: Path, cell: str, k: float, related=("A", "B")) -> None:
 
 def test_repeat_compares_every_value_both_builds_hold(tmp_path):
     """Two builds of two cells (rc) and one (plain): the second build's first value of one cell 1% larger
-    (10.1 against 10 ps): 0.1 ps and 1% worst, the rest identical; a group one build lacks names the cell;
+    (10.1 against 10 ps): 0.1 ps and 1% worst, the rest identical; a setup table of one cell moved by 0.5 ps
+    stands in its own row (constraint), apart from the delay tables; a group one build lacks names the cell;
     nothing in common is an error."""
     a, b = tmp_path / "a", tmp_path / "b"
     for build, k in ((a, 1.0), (b, 1.01)):
         _write_model(build / "lib" / f"{HD}__{TT}", "x__g", k)
-        _write_model(build / "lib" / f"{HD}__{TT}", "x__h", 1.0)
+        _write_model(build / "lib" / f"{HD}__{TT}", "x__h", 1.0, setup=30 * PS if build == a else 30.5 * PS)
         _write_model(build / "lib" / f"{HD}__{TT}.plain", "x__g", 1.0)
     df = repeat.compare_builds(a, b, "two test builds")
-    rc = df[df.kind == "rc"].iloc[0]
+    rc = df[(df.kind == "rc") & (df.tables == "delay")].iloc[0]
     assert (rc.cells, rc["values"], rc.identical) == (2, 16, 14)
     assert rc.worst_abs_ps == pytest.approx(0.1) and rc.worst_rel_pct == pytest.approx(1.0)
+    st = df[(df.kind == "rc") & (df.tables == "constraint")].iloc[0]
+    assert (st.cells, st["values"], st.identical) == (1, 4, 3) and st.worst_abs_ps == pytest.approx(0.5)
     pl = df[df.kind == "plain"].iloc[0]
     assert (pl["values"], pl.identical, pl.worst_abs_ps) == (8, 8, 0.0)
     ps, src = repeat.spread_ps(df, HD, TT, "rc")
     assert ps == pytest.approx(0.1) and "14 of 16 values of 2 cells identical" in src
     ps, src = repeat.spread_ps(df, HD, SS, "rc")
     assert ps == pytest.approx(0.1) and "was not built twice" in src
+    assert repeat.spread_ps(df, HD, TT, "rc", "constraint")[0] == pytest.approx(0.5)
+    with pytest.raises(repeat.RepeatError, match="no run-to-run figure of power tables"):
+        repeat.spread_ps(df, HD, TT, "rc", "power")
     _write_model(b / "lib" / f"{HD}__{TT}", "x__h", 1.0, related=("A",))
     with pytest.raises(repeat.RepeatError, match="x__h B->Y"):
         repeat.compare_builds(a, b, "")
@@ -352,7 +361,8 @@ def test_kit_spread_for_one_device_at_tt():
 def test_repeat_rows_of_another_pair_are_kept():
     """A second comparison replaces the rows it holds and keeps the others."""
     cols = repeat.COLUMNS
-    old = pd.DataFrame([[HD, TT, "rc", 2, 8, 8, 0.0, 0.0, "p1"], [HD, SS, "rc", 2, 8, 7, 0.5, 1.0, "p1"]], columns=cols)
-    new = pd.DataFrame([[HD, SS, "rc", 3, 9, 9, 0.0, 0.0, "p2"]], columns=cols)
+    old = pd.DataFrame([[HD, TT, "rc", "delay", 2, 8, 8, 0.0, 0.0, "p1"], [HD, SS, "rc", "delay", 2, 8, 7, 0.5, 1.0, "p1"],
+                        [HD, SS, "rc", "constraint", 2, 8, 7, 0.5, 1.0, "p1"]], columns=cols)
+    new = pd.DataFrame([[HD, SS, "rc", "delay", 3, 9, 9, 0.0, 0.0, "p2"]], columns=cols)
     m = repeat.merge(old, new)
-    assert list(zip(m.corner, m.runs)) == [(SS, "p2"), (TT, "p1")]
+    assert list(zip(m.corner, m.tables, m.runs)) == [(SS, "constraint", "p1"), (SS, "delay", "p2"), (TT, "delay", "p1")]

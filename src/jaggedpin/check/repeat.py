@@ -2,7 +2,7 @@
 
 The figure is the run-to-run spread of a build (two fresh builds of the same code: Magic extraction
 and ngspice again from nothing) at every timing-table point both models hold, per (library, corner,
-netlist kind).  report.findings takes it as one term of the margin below which two of our pins are
+netlist kind) and table kind (delay tables apart from setup and hold, which a bisection makes).  report.findings takes it as one term of the margin below which two of our pins are
 a tie.  Nothing is simulated here: both builds were made by `make` (their folders are named on the
 command line and in reports/repeat.md).
 """
@@ -16,7 +16,8 @@ import pandas as pd
 from ..errors import JaggedpinError
 from ..model import Cell, load
 
-COLUMNS = ["library", "corner", "kind", "cells", "values", "identical", "worst_abs_ps", "worst_rel_pct", "runs"]
+COLUMNS = ["library", "corner", "kind", "tables", "cells", "values", "identical", "worst_abs_ps", "worst_rel_pct",
+           "runs"]
 REL_FLOOR = 1e-12      # relative differences are taken where the first build's value is at least 1 ps
 
 
@@ -36,8 +37,8 @@ def folder_key(folder: Path) -> tuple[str, str, str]:
     return lib, corner, kind or "rc"
 
 
-def value_pairs(a: Cell, b: Cell) -> list[tuple[float, float]]:
-    """(a's, b's) value at every timing-table point both models hold: the groups matched by (pin,
+def value_pairs(a: Cell, b: Cell) -> list[tuple[str, float, float]]:
+    """(table kind, a's, b's value) at every timing-table point both models hold: the groups matched by (pin,
     related_pin, timing_type, timing_sense, when), the points by index values (each index may be
     refined differently).  A group of one that the other lacks is an error naming it."""
     out = []
@@ -62,14 +63,15 @@ def value_pairs(a: Cell, b: Cell) -> list[tuple[float, float]]:
                 jb = [int(np.flatnonzero(np.isclose(yi2, xi2[j], rtol=1e-9, atol=0))[0]) for j in ja]
                 if not x.index_2:
                     xv, yv = xv.T, yv.T
-                out += [(float(xv[i, j]), float(yv[k, m])) for i, k in zip(ia, ib) for j, m in zip(ja, jb)]
+                out += [(x.kind, float(xv[i, j]), float(yv[k, m])) for i, k in zip(ia, ib) for j, m in zip(ja, jb)]
     return out
 
 
 def compare_builds(build_a: Path, build_b: Path, runs: str) -> pd.DataFrame:
-    """Per (library, corner, kind) that both builds hold: the models in both, the values compared, how
-    many are identical, the worst |difference| (ps) and the worst relative difference (% of the first
-    build's value, where it is at least 1 ps)."""
+    """Per (library, corner, kind) that both builds hold and per table kind (delay: cell_* and
+    *_transition; constraint: setup and hold): the models in both, the values compared, how many are
+    identical, the worst |difference| (ps) and the worst relative difference (% of the first build's
+    value, where it is at least 1 ps)."""
     rows = []
     for fa in sorted((Path(build_a) / "lib").glob("*__*")):
         fb = Path(build_b) / "lib" / fa.name
@@ -79,32 +81,32 @@ def compare_builds(build_a: Path, build_b: Path, runs: str) -> pd.DataFrame:
         common = sorted(set(ma) & set(mb))
         if not common:
             continue
-        pairs = [p for c in common for p in value_pairs(load(ma[c]), load(mb[c]))]
-        va, vb = np.array(pairs).T if pairs else (np.zeros(0), np.zeros(0))
-        diff = np.abs(vb - va)
-        big = np.abs(va) >= REL_FLOOR
-        rel = diff[big] / np.abs(va[big]) * 100.0
+        pairs = pd.DataFrame([(c, *p) for c in common for p in value_pairs(load(ma[c]), load(mb[c]))],
+                             columns=["cell", "tables", "a", "b"])
         lib, corner, kind = folder_key(fa)
-        rows.append({"library": lib, "corner": corner, "kind": kind, "cells": len(common), "values": len(va),
-                     "identical": int((va == vb).sum()), "worst_abs_ps": float(diff.max() * 1e12) if len(va) else np.nan,
-                     "worst_rel_pct": float(rel.max()) if len(rel) else np.nan, "runs": runs})
+        if pairs.empty:
+            raise RepeatError(f"no timing value in both builds for {lib} {corner} {kind}")
+        for tables, g in pairs.groupby("tables"):
+            va, vb = g.a.to_numpy(), g.b.to_numpy()
+            diff = np.abs(vb - va)
+            big = np.abs(va) >= REL_FLOOR
+            rel = diff[big] / np.abs(va[big]) * 100.0
+            rows.append({"library": lib, "corner": corner, "kind": kind, "tables": tables, "cells": g.cell.nunique(),
+                         "values": len(va), "identical": int((va == vb).sum()), "worst_abs_ps": float(diff.max() * 1e12),
+                         "worst_rel_pct": float(rel.max()) if len(rel) else np.nan, "runs": runs})
     if not rows:
         raise RepeatError(f"{build_a} and {build_b}: no cell model in both builds")
-    df = pd.DataFrame(rows, columns=COLUMNS)
-    empty = df[df["values"] == 0]
-    if len(empty):
-        raise RepeatError("no timing value in both builds for " +
-                          ", ".join(f"{r.library} {r.corner} {r.kind}" for r in empty.itertuples()))
-    return df
+    return pd.DataFrame(rows, columns=COLUMNS)
 
 
 def merge(old: pd.DataFrame | None, new: pd.DataFrame) -> pd.DataFrame:
-    """The rows of a new comparison, and the old rows of every (library, corner, kind) it did not hold."""
+    """The rows of a new comparison, and the old rows of every (library, corner, kind, tables) it did not hold."""
     if old is None:
         return new
-    keys = set(zip(new.library, new.corner, new.kind))
-    keep = old[[k not in keys for k in zip(old.library, old.corner, old.kind)]]
-    return pd.concat([new, keep], ignore_index=True).sort_values(["library", "corner", "kind"], ignore_index=True)
+    key = ["library", "corner", "kind", "tables"]
+    keys = set(map(tuple, new[key].to_numpy()))
+    keep = old[[k not in keys for k in map(tuple, old[key].to_numpy())]]
+    return pd.concat([new, keep], ignore_index=True).sort_values(key, ignore_index=True)
 
 
 def read(path: Path) -> pd.DataFrame:
@@ -120,16 +122,20 @@ def read(path: Path) -> pd.DataFrame:
     return df
 
 
-def spread_ps(table: pd.DataFrame, lib: str, corner: str, kind: str) -> tuple[float, str]:
-    """The run-to-run figure (worst |difference|, ps) of a (library, corner, kind), and its source.
-    A (library, corner, kind) not built twice takes the largest figure of those that were, and the
-    source says so."""
-    own = table[(table.library == lib) & (table.corner == corner) & (table.kind == kind)]
+def spread_ps(table: pd.DataFrame, lib: str, corner: str, kind: str, tables: str = "delay") -> tuple[float, str]:
+    """The run-to-run figure (worst |difference|, ps) of one table kind of a (library, corner, kind), and its
+    source.  A (library, corner, kind) not built twice takes the largest figure of that table kind among
+    those that were, and the source says so; a table kind never compared is an error."""
+    same = table[table.tables == tables]
+    if same.empty:
+        raise RepeatError(f"no run-to-run figure of {tables} tables")
+    own = same[(same.library == lib) & (same.corner == corner) & (same.kind == kind)]
     if len(own):
         r = own.iloc[0]
-        return float(r.worst_abs_ps), (f"{lib} {corner} {kind}: {int(r.identical)} of {int(r['values'])} values of "
-                                       f"{int(r.cells)} cells identical, worst {r.worst_abs_ps:.3g} ps ({r.runs})")
-    r = table.loc[table.worst_abs_ps.idxmax()]
-    return float(r.worst_abs_ps), (f"{lib} {corner} {kind} was not built twice: the largest measured figure, "
-                                   f"{r.library} {r.corner} {r.kind}, worst {r.worst_abs_ps:.3g} ps over "
-                                   f"{int(r['values'])} values ({r.runs})")
+        return float(r.worst_abs_ps), (f"{lib} {corner} {kind} {tables} tables: {int(r.identical)} of "
+                                       f"{int(r['values'])} values of {int(r.cells)} cells identical, worst "
+                                       f"{r.worst_abs_ps:.3g} ps ({r.runs})")
+    r = same.loc[same.worst_abs_ps.idxmax()]
+    return float(r.worst_abs_ps), (f"{lib} {corner} {kind} was not built twice: the largest measured figure of "
+                                   f"{tables} tables, {r.library} {r.corner} {r.kind}, worst {r.worst_abs_ps:.3g} ps "
+                                   f"over {int(r['values'])} values ({r.runs})")

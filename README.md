@@ -252,6 +252,38 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
 - Logical effort (reports/effort.md): tau 25.6 ps rise, 17.6 ps fall, p_inv 0.86; held-out worst 2.1%.
 - Path (reports/path.md): effort model, OpenSTA and OpenSTA+SDF within 8.4% of whole-path ngspice.
 
+## Which pin is the fast one (reports/findings.md)
+
+`jaggedpin compare` writes, per (library, corner) run, reports/findings.md (reports/<lib>__<corner>/ off hd
+tt): one line per cell naming its fast pin per output edge, how far ahead it is, ties, whether the kit
+agrees and its models' state in the written libraries; then per output edge the fastest and slowest pin,
+ours and the kit's, at three points of the corner's shipped index (the first slew and load, the middle,
+the last: 10 ps / 0.5 fF, 122.5 ps / the cell's fourth load, 1.5 ns / its last load at hd tt); the lever of
+input ordering (the delay saved by putting the latest signal on the fast pin, beside the claim of
+Lecture 10: Performance Optimization for Complex CMOS Gates, "Fast complex gates: technique #2" and
+"Sizing and ordering effects"); rise against fall and the side-state spread on the points at or above
+a floor (the delay at the fastest input slew and the same load), the points below it counted.
+
+Two pins are a tie when their delays differ by no more than the margin of the tables that rank them,
+measured, not chosen:
+- ours: twice the run-to-run spread of two fresh builds plus each pin's off-grid error next to the point
+  (from the run's own playback). The run-to-run figure is reports/repeat.csv (`jaggedpin repeat`): the
+  main job's cells at hd tt in a `make everything` build and a clean clone's `.ci/run` build
+  (2026-12-18) differ by at most 0.415 ps in the rc delay tables (the rc flops; the combinational
+  cells by 0.00003 ps), not at all in the plain ones; nand4_1 and a21oi_1 built twice at the other five
+  (library, corner) pairs differ by at most 0.0002 ps. The flops' setup and hold tables move by up to
+  0.78 ps between the two builds (reports/repeat.md), a figure the findings do not use.
+- the kit's: its own spread for one device, 8.4% at tt, 11.9% at ss, 7.9% at ff: the median over the
+  six hd cells whose output is pulled up by single W=1 um hvt PMOS of (max - min) / min of those
+  pins' shipped large-load cell_rise slopes, which should be equal (check.kit_consistency; hdll ships no
+  netlists naming its devices and takes hd's figure).
+
+A disagreement is a pair ours orders one way and the kit the other, each beyond its own margin. In the
+runs of 2026-12-18 (reports of `make everything`, compare rerun on its build): none at hd tt and at hdll's
+three corners; at hd ss mux2i_1 (the kit has A0 ahead of A1 by 13.3% on rise at the middle point, ours A1
+by 0.4%); at hd ff a21oi_1 (kit B1 ahead of A1 by 21.2%, ours A1 by 3.2%, rise, middle point), o21ai_2
+and a2111oi_0.
+
 ## The hdll twins and the corners
 
 - **hdll** ships no .mag and no per-cell SPICE: Magic reads the library GDS once (build/layout),
