@@ -578,6 +578,10 @@ library (tests/test_release.py), worst 1.97%, median 1.20% (`jaggedpin chains --
 
 Measured here (2026-12-17), each from a fresh clone with an empty HOME, venv install included:
 
+- `.ci/run` of two clean clones side by side in the same hour, 2 pinned cores each (2026-12-18): 42.5 min
+  at 8b9a555 (each table's index refined, issue 51; 773 tests; summary 1241 pass, 42 left out, 5 not run,
+  0 FAIL) against 45.1 min at 63a2b47 (the fixed grid); transients 0.96x and ngspice seconds 0.97x over
+  the main job's models (reports/bench.md, "Transients before and after").
 - `.ci/run` pinned to 2 cores with setup and hold (issue 26: dfxtp_1 and dfxtp_2 on the 9x9
   constraint grid, rc and plain, in `make`), other jobs on the other cores: 38.8 min (690 tests; summary
   1196 pass, 81 left out, 5 not run, 0 FAIL), 2026-12-18.
