@@ -182,26 +182,69 @@ def test_offgrid_gate_failed_run_fails():
     assert _status(verify.offgrid_verdicts(rows, CORNER, "rc", left=[], margin=MARGIN)) == "FAIL"
 
 
-# --- random chains: worst 5%, median 2% ---------------------------------------------------------
+# --- committed chains: the specification's worst 10%; the median and signs are scores ----------------
 
 def _chain_rows(errs: list[float]) -> pd.DataFrame:
-    return pd.DataFrame({"chain": range(len(errs)), "err_pct": errs})
+    return pd.DataFrame({"chain": range(len(errs)), "edge": ["rise"] * len(errs), "err_pct": errs})
 
 
 @pytest.mark.parametrize("case,err,expected", _cases(bounds.CHAINS["worst"].value, ["chains-worst"]))
 def test_chains_worst_gate(case, err, expected):
-    """One path just past / inside 5% among paths at 0.5%: the worst verdict fails / passes."""
+    """One chain just past / inside 10% (either sign) among chains at 0.5%: the worst verdict fails / passes."""
     v = chains.verdicts(_chain_rows([0.5, -0.5, err, 0.5, -0.5]), CORNER, "sky130_fd_sc_hd", "t")
-    assert _status(v, chains.chain_id("worst", CORNER, "sky130_fd_sc_hd")) == expected
-    assert _status(v, chains.chain_id("median", CORNER, "sky130_fd_sc_hd")) == "pass"
+    assert len(v) == 1 and _status(v, chains.chain_id("worst", CORNER, "sky130_fd_sc_hd")) == expected
 
 
-@pytest.mark.parametrize("case,err,expected", _cases(bounds.CHAINS["median"].value, ["chains-median"]))
-def test_chains_median_gate(case, err, expected):
-    """Every path just past / inside 2% (so within the 5% worst): the median verdict fails / passes."""
-    v = chains.verdicts(_chain_rows([err] * 5), CORNER, "sky130_fd_sc_hd", "t")
-    assert _status(v, chains.chain_id("median", CORNER, "sky130_fd_sc_hd")) == expected
-    assert _status(v, chains.chain_id("worst", CORNER, "sky130_fd_sc_hd")) == "pass"
+def test_chains_median_is_a_score_not_a_gate():
+    """Every chain at 9.9%: the gate passes (the median is not judged); the scores name the median, the mean
+    and the signs."""
+    v = chains.verdicts(_chain_rows([9.9, -9.9, 9.9, -9.9, 9.9]), CORNER, "sky130_fd_sc_hd", "t")
+    assert _status(v) == "pass"
+    sc = dict(chains.scores(_chain_rows([9.9, -9.9, 9.9, -9.9, 9.9])))
+    assert sc["median |error|"] == "9.90%" and sc["signs"].startswith("2 of 5 early")
+
+
+def _stages(chain: int, edge: str, errs: list[float], cells: list[str]) -> pd.DataFrame:
+    return pd.DataFrame([{"chain": chain, "edge": edge, "stage": k, "cell": f"sky130_fd_sc_hd__{c}", "pin": "A",
+                          "out_edge": "rise", "spice": 500e-12, "sta": 500e-12 + e * 1e-12, "err_s": e * 1e-12}
+                         for k, (e, c) in enumerate(zip(errs, cells))])
+
+
+def _left(model: str, gate: str, value: float):
+    from jaggedpin.report import gaps
+    return [gaps.LeftOut(model, (gaps.Miss(gate, value, "%", 10.0),), "test", "")]
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_chain_fault_names_the_worst_stage(order):
+    """A chain at -10.5% whose stages err by -200 ps (a2111oi_0) and +30 ps (and2_1), given in either
+    order: its verdict is a figure of a2111oi_0's model (the larger |error|, not the first or the signed
+    largest); FAIL while not listed, left out once listed with the figure; a chain within 10% gives no
+    verdict; a listed chain met again FAILs."""
+    cells, errs = ["a2111oi_0", "and2_1"], [-200.0, 30.0]
+    if order:
+        cells, errs = cells[::-1], errs[::-1]
+    rows = pd.DataFrame({"chain": [3, 4], "edge": ["fall", "fall"], "err_pct": [-10.5, -2.0]})
+    st = pd.concat([_stages(3, "fall", errs, cells), _stages(4, "fall", [5.0, 1.0], ["inv_4", "buf_2"])])
+    model = f"sky130_fd_sc_hd/{CORNER}/rc/a2111oi_0"
+    vs = chains.fault_verdicts(rows, st, "seed54", CORNER, "sky130_fd_sc_hd", left=[], margin=0.0)
+    assert [(v.model, v.gate, v.status) for v in vs] == [(model, "chains/seed54/chain3/fall", "FAIL")]
+    assert "a2111oi_0" in vs[0].detail and "-200.0 ps" in vs[0].detail
+    listed = _left(model, "chains/seed54/chain3/fall", 10.5)
+    assert [v.status for v in chains.fault_verdicts(rows, st, "seed54", CORNER, "sky130_fd_sc_hd", left=listed,
+                                                    margin=0.0)] == ["left out"]
+    met = rows.assign(err_pct=[-9.5, -2.0])
+    assert [v.status for v in chains.fault_verdicts(met, st, "seed54", CORNER, "sky130_fd_sc_hd", left=listed,
+                                                    margin=0.0)] == ["FAIL"]
+
+
+def test_chains_named_by_gaps_rows():
+    from jaggedpin.report import gaps
+    left = [gaps.LeftOut(f"sky130_fd_sc_hd/{CORNER}/rc/a2111oi_0",
+                         (gaps.Miss("chains/seed54/chain12/fall", 10.3, "%", 10.0),
+                          gaps.Miss("accuracy/rise", 11.0, "%", 10.0)), "t", "")]
+    assert chains.listed_chains("seed54", left) == {12: ["sky130_fd_sc_hd__a2111oi_0"]}
+    assert chains.listed_chains("seed7", left) == {}
 
 
 # --- pin capacitance: each pin 10%, the median 10% ---------------------------------------------

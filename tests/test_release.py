@@ -20,6 +20,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
+import pandas as pd
 import pytest
 
 from jaggedpin import kit
@@ -32,7 +33,7 @@ from jaggedpin.model import function as fn
 from jaggedpin.model import load as load_model
 from jaggedpin.netlist import netlist_path
 from jaggedpin.paths import out_dir
-from jaggedpin.report import accuracy, bounds
+from jaggedpin.report import accuracy, bounds, gaps
 
 import plant as faults
 from conftest import make_cells, make_libs, up_to_date
@@ -41,9 +42,12 @@ LIB, CORNER = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
 SAMPLE = [f"{LIB}__{c}" for c in make_cells()]
 KINDS = ("rc", "plain")
 CASES = Path(__file__).parent / "cases"
-# the committed chains the gate runs (drawn once: `jaggedpin chains --seed 7 --chains 4 --save ...` from
-# the written rc library), the same on every run
-CHAINS = CASES / f"chains_{LIB}__{CORNER}.json"
+# the committed chains the gate runs, each list drawn once from the written rc library of its day and never
+# drawn again (`jaggedpin chains --seed S --chains N --save ...`; the seed is in each file's note): list name
+# -> (file, the prefix of its GAPS.md notrun ids)
+CHAIN_LISTS = {"seed7": (CASES / f"chains_{LIB}__{CORNER}.json", "chains"),
+               "seed54": (CASES / f"chains_seed54_{LIB}__{CORNER}.json", "chains-seed54")}
+CHAINS = CHAIN_LISTS["seed7"][0]
 
 
 @pytest.fixture(scope="session")
@@ -340,37 +344,80 @@ def test_pin_capacitance_against_shipped(release, gate):
 
 @pytest.fixture(scope="session")
 def chain_run(release, tmp_path_factory):
-    """The committed chains (CHAINS) whose every cell the written rc library holds: OpenSTA on it and
-    whole-path ngspice on the sample's rc netlists (check.chains.time_chains); the others, each through
-    a model GAPS.md leaves out, cannot run (`blocked`: chain index -> the cells it lacks)."""
+    """Every committed list (CHAIN_LISTS): the chains whose every cell the written rc library holds timed by
+    OpenSTA on it and by whole-path ngspice on the sample's rc netlists (check.chains.time_chains_staged);
+    the others, each through a model GAPS.md leaves out, cannot run (`blocked`: (list, chain) -> the cells
+    it lacks); the chains a left-out model's row names (chains/<list>/chain<i>/<edge>) timed again on the
+    written models with that model put back (check.chains.put_back), so its row's figure is measured."""
     work = tmp_path_factory.mktemp("chains")
-    t0 = time.perf_counter()
-    listed = chains.load(CHAINS)
-    ok, blocked = chains.runnable(listed, release.merged["rc"])
-    rows = chains.time_chains(ok, release.merged["rc"], LIB, CORNER, release.build, work, jobs=2, log=lambda m: None)
-    return SimpleNamespace(rows=rows, chains=ok, listed=listed, blocked=blocked, seconds=time.perf_counter() - t0)
+    left = gaps.left_out()
+    rows, stages, listed, blocked, again = [], [], {}, {}, {}
+    for name, (path, _) in CHAIN_LISTS.items():
+        listed[name] = chains.load(path)
+        ok, b = chains.runnable(listed[name], release.merged["rc"])
+        blocked.update({(name, i): cells for i, cells in b.items()})
+        r, st = chains.time_chains_staged(ok, release.merged["rc"], LIB, CORNER, release.build, work / name, jobs=2,
+                                          log=lambda m: None)
+        rows.append(r.assign(list=name))
+        stages.append(st.assign(list=name))
+        named = chains.listed_chains(name, left)
+        if named:
+            redo = [c for c in listed[name] if c.index in named]
+            trial = chains.put_back(release.merged["rc"], [x for c in redo for x in chains.cells_of([c])], LIB, CORNER,
+                                    release.build, work / f"{name}_left_out")
+            again[name] = chains.time_chains_staged(redo, trial, LIB, CORNER, release.build, work / f"{name}_again",
+                                                    jobs=2, log=lambda m: None)
+    return SimpleNamespace(rows=pd.concat(rows, ignore_index=True), stages=pd.concat(stages, ignore_index=True),
+                           listed=listed, blocked=blocked, again=again, left=left)
 
 
 def test_committed_chains_through_a_left_out_model_not_run_as_listed(chain_run, gate):
     """Each committed chain through a model GAPS.md leaves out (a side load's cell included) cannot run
-    on the written library: `not run` where GAPS.md lists notrun/chains/<lib>/<corner>/chain<i>, FAIL
+    on the written library: `not run` where GAPS.md lists notrun/<prefix>/<lib>/<corner>/chain<i>, FAIL
     otherwise; a chain that runs while its row is still listed FAILs (the row must go)."""
-    gate([bounds.judge_run(chains.notrun_id(c.index, CORNER, LIB), f"committed chain {c.index} ({CHAINS.name})",
-                           f"it uses {', '.join(x.split('__')[-1] for x in chain_run.blocked[c.index])}, left out of the "
-                           "written rc library" if c.index in chain_run.blocked else "")
-          for c in chain_run.listed])
+    gate([bounds.judge_run(chains.notrun_id(c.index, CORNER, LIB, CHAIN_LISTS[name][1]),
+                           f"committed chain {c.index} ({CHAIN_LISTS[name][0].name})",
+                           f"it uses {', '.join(x.split('__')[-1] for x in chain_run.blocked[(name, c.index)])}, left out "
+                           "of the written rc library" if (name, c.index) in chain_run.blocked else "")
+          for name, cl in chain_run.listed.items() for c in cl])
 
 
-def test_chains_against_spice(chain_run, gate):
-    """Path delay of the committed 5-8 stage chains that can run (side loads, side inputs held), OpenSTA on the
-    written rc library against whole-path ngspice: worst |error| within 5% and median within 2% (an
-    accuracy figure of the written library: never a gap)."""
-    label = f"committed chains ({len(chain_run.chains)} of {len(chain_run.listed)} x rise/fall, {CHAINS.name})"
-    verdicts = chains.verdicts(chain_run.rows, CORNER, LIB, label)
+def test_chains_against_spice(chain_run, gate, summary):
+    """The specification's gate on whole timed paths: OpenSTA's arrival at each committed chain's output on
+    the written rc library against whole-path ngspice, worst |error| over every list's chains that can run
+    and both edges at most 10% (an accuracy figure of the written library: never a gap).  The project's
+    own figures beside it (the median |error|, the mean, the sign of every chain) are scores, printed."""
+    r = chain_run.rows
+    n = r.groupby("list").chain.nunique()
+    label = (f"committed chains ({', '.join(f'{k}: {n.get(k, 0)} of {len(v)}' for k, v in chain_run.listed.items())} "
+             "x rise/fall)")
+    for what, figure in chains.scores(r):
+        summary(f"{label}: {what} (a score, not a gate)", figure, "reported", True)
     try:
-        gate(verdicts)
+        gate(chains.verdicts(r, CORNER, LIB, label))
     except AssertionError as e:
-        raise AssertionError(f"{e}\n{chain_run.rows.to_string()}") from None
+        raise AssertionError(f"{e}\n{r.to_string()}") from None
+
+
+def test_committed_chains_name_the_stage_that_errs(chain_run, gate):
+    """Every (chain, edge) judged as a figure of its worst stage's driver model: within 10% it passes or
+    gives no verdict; past it, the driver's model must be left out (GAPS.md, chains/<list>/chain<i>/<edge>),
+    and the chains such a row names are timed again with that model put back, so a listed miss met again
+    FAILs.  At least twelve chains are timed on the written library."""
+    vs = []
+    for name in chain_run.listed:
+        mine = chain_run.rows[chain_run.rows.list == name]
+        vs += chains.fault_verdicts(mine, chain_run.stages[chain_run.stages.list == name], name, CORNER, LIB,
+                                    left=chain_run.left)
+        if name in chain_run.again:
+            vs += chains.fault_verdicts(*chain_run.again[name], name, CORNER, LIB, left=chain_run.left)
+    named = {(name, i) for name in chain_run.listed for i in chains.listed_chains(name, chain_run.left)}
+    timed_again = {(name, int(i)) for name, (r, _) in chain_run.again.items() for i in r.chain.unique()}
+    assert named == timed_again, f"chains GAPS.md names but not timed again: {sorted(named - timed_again)}"
+    timed = chain_run.rows.groupby("list").chain.nunique().sum()
+    vs.append(bounds.judge("chains/timed", "committed chains timed on the written rc library (at least twelve)",
+                           timed, bounds.CHAINS_TIMED, rows=[]))
+    gate(vs)
 
 
 def test_chains_refuse_a_left_out_model(release, tmp_path):

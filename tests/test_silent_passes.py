@@ -327,11 +327,11 @@ def test_offgrid_gate_removed_or_garbled():
 
 def test_chains_gate_removed_or_garbled():
     from jaggedpin.report import bounds
-    rows = pd.DataFrame({"err_pct": [1.0, -0.5]})
+    rows = pd.DataFrame({"chain": [0, 0], "edge": ["rise", "fall"], "err_pct": [1.0, -0.5]})
     assert all(v.status == "pass" for v in chains.verdicts(rows, TT, HD, "t"))
     with pytest.raises(bounds.GateError, match="no chain to judge"):
         chains.verdicts(rows.iloc[0:0], TT, HD, "t")
-    assert all(v.status == "FAIL" for v in chains.verdicts(pd.DataFrame({"err_pct": [np.nan, 1.0]}), TT, HD, "t"))
+    assert all(v.status == "FAIL" for v in chains.verdicts(rows.assign(err_pct=[np.nan, 1.0]), TT, HD, "t"))
 
 
 def test_tool_gates_on_an_empty_report_section(tmp_path):

@@ -441,10 +441,11 @@ def summary(rows: pd.DataFrame) -> dict:
             "worst_pct": float(e[k]), "worst_abs_pct": float(abs(e[k]))}
 
 
-def notrun_id(index: int, corner: str, lib: str) -> str:
+def notrun_id(index: int, corner: str, lib: str, prefix: str = "chains") -> str:
     """The GAPS.md id of a committed chain that cannot run on the written rc library (one of its cells
-    is left out): notrun/chains/<lib>/<corner>/chain<index>."""
-    return f"notrun/chains/{lib}/{corner}/chain{index}"
+    is left out): notrun/<prefix>/<lib>/<corner>/chain<index> (prefix: chains for the first committed
+    list, chains-<list name> for the others)."""
+    return f"notrun/{prefix}/{lib}/{corner}/chain{index}"
 
 
 def runnable(chain_list: list[Chain], lib_file: Path) -> tuple[list[Chain], dict[int, list[str]]]:
@@ -462,28 +463,108 @@ def runnable(chain_list: list[Chain], lib_file: Path) -> tuple[list[Chain], dict
     return ok, blocked
 
 
+def put_back(lib_file: Path, cells: list[str], lib: str, corner: str, build: Path, work: Path) -> Path:
+    """A trial library of a written rc library's models and the left-out models `cells` (their own
+    characterised models, build/lib): the chains GAPS.md names in a left-out model's row are timed on it
+    again every run, so the row's figure is measured, not carried (never a written library)."""
+    from ..liberty.read import read_models
+    from ..liberty.write import write_library
+    from ..model import load as load_model
+    from ..paths import out_dir
+    models = read_models(lib_file)
+    held = {m.name for m in models}
+    extra = [load_model(out_dir(build, lib, corner, "rc") / f"{c}.json") for c in sorted(set(cells) - held)]
+    Path(work).mkdir(parents=True, exist_ok=True)
+    return write_library(models + extra, kit.header(lib, corner), Path(work) / "left_out_chains.lib", "left_out_chains")
+
+
+def listed_chains(list_name: str, left) -> dict[int, list[str]]:
+    """The chains of a committed list that GAPS.md's left-out rows name (chains/<list>/chain<i>/<edge>),
+    with the models that name them: {chain index: [cell, ...]}."""
+    out: dict[int, list[str]] = {}
+    for row in left:
+        for m in row.misses:
+            parts = m.gate.split("/")
+            if parts[0] == "chains" and parts[1] == list_name:
+                out.setdefault(int(parts[2][len("chain"):]), []).append(f"{row.parts[0]}__{row.parts[3]}")
+    return out
+
+
 def chain_id(which: str, corner: str, lib: str, prefix: str = "chains") -> str:
-    """The GAPS.md id of a random-chain figure (worst or median), rc netlists."""
+    """The id of a chain figure (the worst), rc netlists."""
     return f"{prefix}/{corner}/{lib}/rc/{which}"
 
 
 def verdicts(rows: pd.DataFrame, corner: str, lib: str, label: str, prefix: str = "chains") -> list[bounds.Verdict]:
-    """The chains gate: worst |error| within 5% and median |error| within 2% of whole-path ngspice
-    (report.bounds.CHAINS); an accuracy figure of the written library, so a miss FAILs (never a gap).
-    No chain at all is an error."""
+    """The chains gate, the specification's: the worst |error| of OpenSTA's arrival against whole-path
+    ngspice over every (chain, launched edge) row at most 10% (report.bounds.CHAINS); an accuracy figure of
+    the written library, so a miss FAILs (never a gap), and a NaN (a chain without a figure) FAILs.  No
+    chain at all is an error."""
     if rows.empty:
         raise bounds.GateError(f"{prefix} {corner} {lib}: no chain to judge")
     s = summary(rows)
-    return [bounds.judge(chain_id(which, corner, lib, prefix), f"{label} {which} |error|", s[key],
-                         bounds.CHAINS[which], detail=f"mean {s['mean_pct']:+.1f}%, worst {s['worst_pct']:+.1f}%",
-                         rows=[])
-            for which, key in (("worst", "worst_abs_pct"), ("median", "median_abs_pct"))]
+    worst = s["worst_abs_pct"] if rows.err_pct.notna().all() else math.nan
+    at = rows.loc[rows.err_pct.abs().fillna(np.inf).idxmax()]
+    return [bounds.judge(chain_id("worst", corner, lib, prefix), f"{label} worst |error|", worst, bounds.CHAINS["worst"],
+                         detail=f"chain {int(at.chain)} {at.edge if 'edge' in rows else ''} {at.err_pct:+.2f}%".replace("  ", " "),
+                         rows=[])]
+
+
+def scores(rows: pd.DataFrame) -> list[tuple[str, str]]:
+    """The project's own figures beside the gate, printed, never judged: the median |error|, the mean, and
+    the sign of every (chain, edge): (name, figure)."""
+    s = summary(rows)
+    early = int((rows.err_pct < 0).sum())
+    return [("median |error|", f"{s['median_abs_pct']:.2f}%"), ("mean error", f"{s['mean_pct']:+.2f}%"),
+            ("signs", f"{early} of {len(rows)} early (OpenSTA under ngspice), {len(rows) - early} late")]
+
+
+def worst_stage(stages: pd.DataFrame, chain: int, edge: str) -> pd.Series:
+    """The stage of one (chain, launched edge) whose arrival errs most (largest |OpenSTA - ngspice|, s):
+    stage_errors rows.  No stage row is an error naming the chain."""
+    mine = stages[(stages.chain == chain) & (stages.edge == edge)]
+    if mine.empty:
+        raise ChainError(f"chain {chain} {edge}: no stage row")
+    return mine.loc[mine.err_s.abs().idxmax()]
+
+
+def fault_verdicts(rows: pd.DataFrame, stages: pd.DataFrame, list_name: str, corner: str, lib: str,
+                   left=None, margin: float | None = None) -> list[bounds.Verdict]:
+    """Each (chain, edge) of a list judged against the gate's bound as a figure of the model of its worst
+    stage's driver (chains/<list>/chain<i>/<edge>, report.bounds.judge_model): a chain past 10% names the
+    model whose stage errs, which must be left out of the written library (GAPS.md) or the verdict
+    FAILs; a listed miss that is met again FAILs (its row must go).  Chains within the bound whose driver
+    GAPS.md does not list give no verdict here (the list's gate judges them)."""
+    from ..report import gaps
+    left = gaps.left_out() if left is None else left
+    listed = {(m.gate, row.model) for row in left for m in row.misses if m.gate.startswith(f"chains/{list_name}/")}
+    out = []
+    for r in rows.itertuples():
+        gate = f"chains/{list_name}/chain{int(r.chain)}/{r.edge}"
+        st = worst_stage(stages, int(r.chain), r.edge)
+        model = gaps.model_id(lib, corner, "rc", st.cell)
+        over = not abs(r.err_pct) <= bounds.CHAINS["worst"].value
+        if not over and (gate, model) not in listed:
+            continue
+        out.append(bounds.judge_model(model, gate, f"chains/{corner}/{lib}/rc/{list_name}/chain{int(r.chain)}/{r.edge}",
+                                      f"chain {int(r.chain)} ({list_name}) {r.edge}: OpenSTA vs whole-path ngspice",
+                                      abs(r.err_pct), bounds.CHAINS["worst"],
+                                      detail=f"{r.err_pct:+.2f}%; worst stage {int(st.stage)} {st.cell.split('__')[-1]} "
+                                             f"{st.pin} ({st.out_edge}) {st.err_s * 1e12:+.1f} ps of "
+                                             f"{st.spice * 1e12:.1f} ps", left=left, margin=margin))
+    return out
 
 
 def time_chains(chain_list: list[Chain], lib_file: Path, lib: str, corner: str, build: Path, workdir: Path,
                 jobs: int = 2, log=print) -> pd.DataFrame:
+    """time_chains_staged's path rows alone."""
+    return time_chains_staged(chain_list, lib_file, lib, corner, build, workdir, jobs, log)[0]
+
+
+def time_chains_staged(chain_list: list[Chain], lib_file: Path, lib: str, corner: str, build: Path, workdir: Path,
+                       jobs: int = 2, log=print) -> tuple[pd.DataFrame, pd.DataFrame]:
     """A list of chains timed by OpenSTA on a written rc library and by whole-path ngspice on the rc
-    netlists: errors() rows.  A chain cell the library does not hold (GAPS.md left it out, or it was
+    netlists: errors() rows and stage_errors() rows.  A chain cell the library does not hold (GAPS.md left it out, or it was
     never written) is a ChainError naming it: a chain runs on models of the written library only."""
     from ..liberty.read import read_models
     from ..model import load as load_model
@@ -500,4 +581,4 @@ def time_chains(chain_list: list[Chain], lib_file: Path, lib: str, corner: str, 
     expect = {c.index: max(timed[(c.index, e)].arrival for e in ("rise", "fall")) for c in chain_list}
     nets = {c: netlist_path(c, "rc", build, lib) for c in models_}
     spice = run_spice(chain_list, header, nets, build, Path(workdir) / "spice", expect, jobs=jobs, log=log)
-    return errors(chain_list, spice, timed)
+    return errors(chain_list, spice, timed), stage_errors(chain_list, spice, timed)

@@ -64,9 +64,13 @@ OFFGRID_CONSTRAINT = Bound(5.0, "ps")
 # magnitude; judged as the median of each point's |error| over its allowance, in % (at most 100%).
 CONSTRAINT = Bound(100.0)
 CONSTRAINT_SHARE, CONSTRAINT_FLOOR, CONSTRAINT_SMALL = 0.10, 10e-12, 100e-12
-# The specification: OpenSTA on our Liberty against whole-path ngspice, over chains of cells (worst and
-# median).
-CHAINS = {"worst": Bound(5.0), "median": Bound(2.0)}
+# The specification: whole timed paths, OpenSTA on our Liberty against whole-path ngspice: the worst
+# |error| over the committed chains and both launched edges, at most 10% (check.chains.verdicts).  The
+# project's own figures beside it, the median |error| and the sign of every chain, are scores printed in
+# the CI summary, never judged (check.chains.scores).
+CHAINS = {"worst": Bound(10.0)}
+# Issue 54: at least twelve committed chains timed on the written library (more than eleven).
+CHAINS_TIMED = Bound(11.0, " chains", below=False)
 # The specification: input pin capacitance against the shipped value, the median over the pins and
 # each pin (a pin x2 must not hide in the median).
 PINCAP = {"median": Bound(10.0), "pin": Bound(10.0)}
