@@ -46,7 +46,8 @@ CASES = Path(__file__).parent / "cases"
 # drawn again (`jaggedpin chains --seed S --chains N --save ...`; the seed is in each file's note): list name
 # -> (file, the prefix of its GAPS.md notrun ids)
 CHAIN_LISTS = {"seed7": (CASES / f"chains_{LIB}__{CORNER}.json", "chains"),
-               "seed54": (CASES / f"chains_seed54_{LIB}__{CORNER}.json", "chains-seed54")}
+               "seed54": (CASES / f"chains_seed54_{LIB}__{CORNER}.json", "chains-seed54"),
+               "seed55": (CASES / f"chains_seed55_{LIB}__{CORNER}.json", "chains-seed55")}
 CHAINS = CHAIN_LISTS["seed7"][0]
 
 

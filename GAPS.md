@@ -48,9 +48,28 @@ Each row's reason points at the run that measured it.
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library | runs | not run | the rc written library has no flop: both flops of make's sample miss a gate and are left out, dfxtp_1 (accuracy/rise 11.32%, setup_rising rise 214.29%) and dfxtp_2 (setup_rising rise 184.39%, its only miss: make, 2026-12-17; see their rows below); `jaggedpin check` times the counter on each of them put back beside the written combinational models (check.libcheck.recheck_left_out_flops) | issue 26; make check |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library | runs | not run | the plain written library has no flop: every plain flop characterised misses its accuracy gate and is left out (dfxtp_1 fall 36.15%, dfxtp_2 rise 27.39% and fall 30.54%: make, 2026-12-17; see the rows below): the plain netlist has no C of the layout (with Magic's C-only netlist dfxtp_1's fall is 6.9%, reports/flops) | issue 44; make check |
 | notrun/offgrid/sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1 | einvp_1 rc played back against ngspice at off-grid points | runs | not run | check.playback refuses its TE->Z three_state_enable and three_state_disable groups by name: their playback (an output leaving and entering Z) is not written yet; einvp_1 is written into no library (it is left out, below, and in no make sample) | issue 22 (an independent simulation for every Liberty entry type); tests/test_three_state.py |
-| notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain1 | the committed chain 1 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 2 and 6) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
-| notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain2 | the committed chain 2 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its a side load (after stage 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
-| notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain3 | the committed chain 3 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 4 and 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
+| notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain1 | the committed chain 1 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 2 and 6) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below), and it holds a2111oi_0, left out since issue 54 (see its row); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
+| notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain2 | the committed chain 2 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its a side load (after stage 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below), and it holds a2111oi_0, left out since issue 54 (see its row); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
+| notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain3 | the committed chain 3 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 4 and 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below), and it holds a2111oi_0, left out since issue 54 (see its row); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain0 | the committed chain 0 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (a side load after stages 1, 5) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain1 | the committed chain 1 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (a side load after stage 2) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain4 | the committed chain 4 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (stages 3, 4 and a side load after stages 0, 6) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain6 | the committed chain 6 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (stages 0, 2) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain7 | the committed chain 7 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (stage 0 and a side load after stage 4) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain8 | the committed chain 8 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (a side load after stage 2) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain9 | the committed chain 9 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (stage 0 and a side load after stage 3) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain10 | the committed chain 10 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (a side load after stage 4) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain11 | the committed chain 11 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (a side load after stages 2, 4) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain12 | the committed chain 12 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (stage 0 and a side load after stage 6) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain13 | the committed chain 13 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (a side load after stage 7) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain14 | the committed chain 14 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (stages 0, 1) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain16 | the committed chain 16 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (a side load after stages 1, 4) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain17 | the committed chain 17 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (stages 1, 2) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain18 | the committed chain 18 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (a side load after stages 0, 4, 6) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain19 | the committed chain 19 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (a side load after stage 2) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain20 | the committed chain 20 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (stages 4, 5, 6 and a side load after stages 2, 6) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain22 | the committed chain 22 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (stages 4, 6) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
+| notrun/chains-seed54/sky130_fd_sc_hd/tt_025C_1v80/chain23 | the committed chain 23 (tests/cases/chains_seed54_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | a2111oi_0 (stage 1 and a side load after stage 2) is left out of the written rc library since its D1 rising stage makes chain 12 fall 10.33% early (see its row below); a chain runs on written models only (check.chains.runnable) | issue 54; tests/test_release.py |
 | notrun/path/sky130_fd_sc_hd/tt_025C_1v80 | the four-stage path timed by OpenSTA on our Liberty (with SDF and SPEF) | runs | not run | two of its four stage models (rc) miss an accuracy gate and are left out of the written libraries: inv_1 (stage 1: accuracy/rise 24.25%), inv_2 (stage 4: accuracy/rise 14.26%): `make path`, 2026-12-18 (reports/path.md; see their rows below); nor2_2 (stage 3) is written since its index is refined; the effort prediction and the whole-path ngspice run use no Liberty and still run | issue 44; make path, make path-corners |
 | notrun/path/sky130_fd_sc_hd/ss_n40C_1v44 | the four-stage path timed by OpenSTA on our ss_n40C_1v44 Liberty (jaggedpin path-corners) | runs | not run | each of its four stage models (rc) misses an accuracy gate and is left out of the written libraries: inv_1 (accuracy/rise 49.65%), nand3_2 (accuracy/rise 13.34%), nor2_2 (accuracy/rise 12.96%), inv_2 (accuracy/rise 28.8%): `make path-corners`, 2026-12-17 (reports/path_corners.md; see their rows below); the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
 | notrun/path/sky130_fd_sc_hd/ff_100C_1v95 | the four-stage path timed by OpenSTA on our ff_100C_1v95 Liberty (jaggedpin path-corners) | runs | not run | two of its four stage models (rc) miss an accuracy gate and are left out of the written libraries: inv_1 (accuracy/rise 18.23%, off-grid A->Y cell_fall 20.64%), inv_2 (accuracy/rise 10.77%): `make path-corners`, 2026-12-18 (reports/path_corners.md; see their rows below); nand3_2 and nor2_2 are written since their indices are refined; the whole-path ngspice run uses no Liberty and still runs | issue 44; make path-corners |
@@ -177,6 +196,7 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | model | misses | run | cause |
 |---|---|---|---|
 | sky130_fd_sc_hd/tt_025C_1v80/plain/a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 27.54% (0.04 ps, index 14x12 at the cap) > 5% | make, 2026-12-18 | D1->Y cell_fall (the group when (!A1&A2&!B1&!C1)): at 1461 ps (the last slew interval) and 0.74 fF ngspice gives -0.14 ps, the table -0.17 ps (0.04 ps off); its index refined to 14x12 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 4.5%); on the two load columns around it the table runs from 48.4 to -5.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/a2111oi_0 | chains/seed54/chain12/fall 10.33% > 10% | make test (tests/test_release.py, the committed chains), 2026-12-18 | OpenSTA on the written rc library puts chain 12's output (a2111oi_0 D1 -> and2_1 A -> and2_1 A -> buf_2 -> buf_6 -> nand2_8 B -> nand2_8 B) 10.33% early for a falling input (1944.4 ps against ngspice's 2168.4 ps); its worst stage is the first: a2111oi_0 Y rising at a 1.47 ns slew into 20.6 fF of receiver pins (and2_1 A and two side loads), 1131.7 ps in OpenSTA against 1368.8 ps in ngspice (-237.1 ps): the receivers switch during the edge and their charge loads the driver, which one capacitance per pin cannot carry (into a capacitor of the pins' Liberty capacitance its table is within 0.02%: Measured facts for open work, "A pin's charge under a slow edge"); timed again every run with a2111oi_0 put back (check.chains.put_back) |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/a21oi_1 | accuracy/rise 11.44% > 10% | make, 2026-12-18 | rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/buf_1 | accuracy/rise 13.49% > 10% | make, 2026-12-18 | rise: signed medians delay +9.2%, transition +14.5%; p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_1 | accuracy/fall 36.15% > 25%; constraint/hold_rising/fall 157.92% (signed median -20.1 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.1 ps) > 100%; constraint/setup_rising/fall 134.29% (signed median +9.1 ps) > 100%; constraint/setup_rising/rise 267.38% (signed median -7.4 ps) > 100%; clk-to-q/counter4/rise 27.89% > 25%; clk-to-q/counter4/fall 37.96% > 25% | make (compare and check), 2026-12-18 | fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- setup and hold (all four tables, median absolute error 32-45 ps): the plain netlist has no C of the layout; measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 322.2 ps against 446.8 ps (q[1], -27.9%) and fall 232.9 ps against 375.3 ps (q[0], -38.0%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
