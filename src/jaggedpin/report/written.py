@@ -20,8 +20,10 @@ from ..check import playback
 from . import accuracy, bounds, gaps
 from .format import md_table
 
-# the gates `jaggedpin compare` judges, by the first part of their name (gaps.GATE_FORMS)
+# the gates `jaggedpin compare` judges, by the first part of their name (gaps.GATE_FORMS); the others,
+# and who judges them
 COMPARED = ("accuracy", "pincap", "offgrid", "constraint")
+JUDGED_ELSEWHERE = {"clk-to-q": "`jaggedpin check`", "chains": "the committed chains, tests/test_release.py"}
 
 
 def read_offgrid(cells: list[str], lib: str, corner: str, kinds: list[str], build: Path) -> dict[str, pd.DataFrame]:
@@ -106,7 +108,10 @@ def cell_status(verdicts: list[bounds.Verdict], cells: list[str], lib: str, corn
         parts = []
         for kind in kinds:
             vs = models.get(gaps.model_id(lib, corner, kind, cell))
-            parts.append(f"{kind} {model_status(vs) if vs else 'not judged'}")
+            status = model_status(vs) if vs else "not judged"
+            if status == "written" and cell in gaps.left_out_of(lib, corner, kind):
+                status = "left out"     # listed for a gate another run judges (JUDGED_ELSEWHERE)
+            parts.append(f"{kind} {status}")
         out[cell] = ", ".join(parts)
     return out
 
@@ -151,8 +156,8 @@ def written_section(verdicts: list[bounds.Verdict], lib: str, corner: str, kinds
             bad = [f"{v.gate} {v.figure:.2f}% > {v.bound.value:g}%" if not v.bound.met(v.figure) else f"{v.gate} {v.status}"
                    for v in vs if v.status != "pass"]
             # a miss this run does not judge (a timed design's clock-to-Q: `jaggedpin check`), as listed
-            bad += [f"{x.text()} (judged by `jaggedpin check`)" for x in (listed[m].misses if m in listed else ())
-                    if not x.gate.startswith(COMPARED)]
+            bad += [f"{x.text()} (judged by {JUDGED_ELSEWHERE.get(x.gate.split('/')[0], 'another run')})"
+                    for x in (listed[m].misses if m in listed else ()) if not x.gate.startswith(COMPARED)]
             if bad:
                 out[m.split("/")[3]] = (bad, all(v.ok for v in vs))
         lines.append(f"- {kind}: {len(held)} written ({', '.join(held) or 'none'}); {len(out)} left out.")

@@ -33,8 +33,8 @@ gates (`jaggedpin compare`). It writes
 - `build/lib/sky130_fd_sc_hd__tt_025C_1v80/<cell>.lib` (rc) and `...tt_025C_1v80.plain/<cell>.lib`,
   each with `<cell>.offgrid.csv` (its off-grid playback)
 - `build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib` and `....plain.lib`: the written libraries, which
-  hold only the models that meet every accuracy gate (13 of 20 rc, 14 of 20 plain in `make` of
-  2026-12-18, each table's index refined; 10 and 7 before, 2026-12-17); the others are left out, named
+  hold only the models that meet every accuracy gate (12 of 20 rc, 14 of 20 plain in `make` of
+  2026-12-18, each table's index refined, a2111oi_0 rc left out for a committed chain (issue 54); 10 and 7 before, 2026-12-17); the others are left out, named
   in each file's header and listed in GAPS.md. A copy of the rc one is committed under `samples/` for
   ten of the cells asked for, `make sample`
 - `reports/accuracy.csv`, `reports/release1.md`, `reports/findings.md`, `reports/errors_*.png`,
@@ -75,9 +75,12 @@ inputs from the kit (netlists, fits, the path's cells outside the sample).
 what `make` built and is not stale is reused; in CI's clean clone `make` has just written them
 afresh), writes them into libraries without the models GAPS.md leaves out, reads every file in
 OpenSTA, maps with Yosys, compares with the shipped tables, judges the off-grid playback, times the
-committed chains (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json: four chains of the written
-rc library, drawn once with seed 7; `jaggedpin chains --seed N` draws others, a score and never a
-gate) in OpenSTA against whole-path ngspice (check/chains.py), and plants eight faults in copies of
+committed chains (tests/cases/chains_*.json: three lists of the written rc library, each drawn once
+and never again, the seed in its file: 4 chains with seed 7, 24 with seed 54, 16 with seed 55;
+`jaggedpin chains --seed N` draws others, a score and never a gate) in OpenSTA against whole-path
+ngspice (check/chains.py: the specification's gate, worst |error| at most 10% over every chain that
+runs and both edges; the median, mean and signs printed as scores; a chain past 10% is a figure of its
+worst stage's driver model, left out of the written library or FAIL), and plants eight faults in copies of
 the written files (each also planted as a no-op, which must fail). It prints a summary table (check,
 figure, bound, result: pass, left out (a model GAPS.md lists), not run (a check GAPS.md lists), gap
 with its ceiling, or FAIL) and then GAPS.md before pytest's closing line.
@@ -249,8 +252,9 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   17 and 7 of 17 combinational models with the fixed 13x13 grid, 2026-12-17); the four left (o21ai_2 rc;
   a2111oi_0, inv_1 and xnor2_1 plain) miss by 0.04-0.14 ps at delays under 2 ps, where the delay passes
   through zero, three of them at the cap.
-- The written libraries (`make everything` of 2026-12-18): rc holds a2111oi_0, and2_1, and2_2, buf_2,
-  buf_6, clkinv_4, clkinvlp_4, inv_4, mux2i_1, nand2_8, nand4_1, nor3_2 and xnor2_1; plain holds
+- The written libraries (`make everything` of 2026-12-18): rc holds and2_1, and2_2, buf_2, buf_6,
+  clkinv_4, clkinvlp_4, inv_4, mux2i_1, nand2_8, nand4_1, nor3_2 and xnor2_1 (a2111oi_0 since issue 54
+  left out for a committed chain 10.33% early, see above); plain holds
   a21oi_1, and2_1, and2_2, buf_1, buf_2, buf_6, clkinv_4, clkinvlp_4, inv_4, mux2i_1, nand2_1, nand4_1,
   nor3_2 and o21ai_2; every other model is left out, listed in GAPS.md with its misses (the flops for
   their setup tables against the kit's, issue 26).
@@ -551,8 +555,8 @@ and 6.9 ps at ff plain (3493 runs against 2504): a larger cap alone does not bri
   flop of make's sample is left out at tt, rc and plain (GAPS.md), the written libraries hold no
   flop, and the counter does not run on them (notrun rows); `jaggedpin check` times each left-out
   flop on the counter all the same, put back beside the written combinational models, and prints its
-  setup and hold against the shipped library's. Three of the four committed chains hang dfxtp_2's D
-  as a side load and do not run (notrun rows); chain 0 does.
+  setup and hold against the shipped library's. Three of the four committed chains of seed 7 hang
+  dfxtp_2's D as a side load and do not run (notrun rows); chain 0 does.
 - **OpenSTA**: report_checks on the counter (tests/cases/counter4.sdc: 0.1 ns clock transition) reports
   setup and hold from our dfxtp_2 tables, our table interpolated to within 0.01 ps
   (tests/test_counter.py), printed beside the shipped library's on the same netlist.
@@ -585,7 +589,14 @@ among them: a score, not a gate (its last run is reports/pincap.md's, before 202
 side load a linear capacitor of its own Liberty value OpenSTA is within 1.7% median, 5.2% worst;
 the rest is the load pins' charge, which is no constant capacitance (slow rising outputs meet loads
 that draw more before the delay threshold). The gate is CI's: the committed chains of the written rc
-library (tests/test_release.py), worst 1.97%, median 1.20% (`jaggedpin chains --seed 7`, 2026-12-17).
+library (tests/test_release.py), the specification's worst 10%. Seed 54's 24 chains, drawn from the
+written library of 2026-12-18 (`jaggedpin chains --seed 54 --chains 24`, the make-everything build):
+worst -10.33% (chain 12, falling input), median 2.86%, 40 of 48 (chain, edge) early; its worst stage,
+a2111oi_0 Y rising at a 1.47 ns slew into 20.6 fF of receiver pins, is 237 ps (17%) early in OpenSTA,
+so a2111oi_0 rc is left out of the written library (GAPS.md) and the 19 seed-54 chains through it
+do not run (notrun rows); CI times chain 12 again with it put back. Seed 55's 16 chains, drawn from
+the library without it: worst -7.06%, median 3.88% (same build). reports/chains.md names each
+chain's worst stage and the driver-into-receivers figures.
 
 ## Run times
 

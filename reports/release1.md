@@ -130,13 +130,14 @@ Per cell, netlist, group and data edge, over the shipped grid's points: the medi
 
 A model (a cell of one netlist kind) is written into the merged library only when it meets every accuracy gate: the median error per output edge against the kit's tables, each input pin's capacitance (rc), and the worst error of each arc and table at off-grid points against direct ngspice. A model that misses any of them is left out whole and listed, with each miss, in GAPS.md's section 'Left out of the written libraries'.
 
-- rc: 13 written (a2111oi_0, and2_1, and2_2, buf_2, buf_6, clkinv_4, clkinvlp_4, inv_4, mux2i_1, nand2_8, nand4_1, nor3_2, xnor2_1); 7 left out.
+- rc: 12 written (and2_1, and2_2, buf_2, buf_6, clkinv_4, clkinvlp_4, inv_4, mux2i_1, nand2_8, nand4_1, nor3_2, xnor2_1); 8 left out.
 - plain: 14 written (a21oi_1, and2_1, and2_2, buf_1, buf_2, buf_6, clkinv_4, clkinvlp_4, inv_4, mux2i_1, nand2_1, nand4_1, nor3_2, o21ai_2); 6 left out.
 
 Left out (each a row of GAPS.md with its measured cause):
 
 | netlist | cell | misses | status |
 |---|---|---|---|
+| rc | a2111oi_0 | chains/seed54/chain12/fall 10.33% > 10% (judged by the committed chains, tests/test_release.py) | left out |
 | rc | a21oi_1 | accuracy/rise 11.44% > 10% | left out |
 | rc | buf_1 | accuracy/rise 13.49% > 10% | left out |
 | rc | dfxtp_1 | accuracy/rise 11.32% > 10%; constraint/setup_rising/rise 214.29% > 100% | left out |
@@ -155,7 +156,7 @@ Per-table figures for every arc: [accuracy.csv](accuracy.csv); histograms: [erro
 
 ## Pin capacitance
 
-Pin capacitance is the charge the input source delivers while the input moves between its slew thresholds, divided by that swing (arcs/capacitance.py, window `slew`): chosen among five windows measured in the same transients by OpenSTA against whole-path ngspice on random chains (reports/pincap.md). Per side state we take the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
+Pin capacitance is the charge the input source delivers while the input moves between its slew thresholds, divided by that swing (arcs/capacitance.py, window `slew`): chosen among five windows measured in the same transients by OpenSTA against whole-path ngspice on random chains (reports/pincap.md). Per side state the figure is the median over the grid, and the Liberty value is the worst (largest) state; `capacitance` is the mean of rise_capacitance and fall_capacitance.
 
 Error in % against the shipped value:
 
