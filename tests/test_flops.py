@@ -94,12 +94,12 @@ def _measured(**kw) -> pd.DataFrame:
 def _rows(timing_type="rising_edge", **kw) -> pd.DataFrame:
     m = _flop(timing_type, with_qn=False)
     groups = [{"pin": "Q", "related_pin": "CLK", "timing_sense": "non_unate", "timing_type": timing_type,
-               "tables": m.pins["Q"].timing[0].tables, "slews": [3e-11], "loads": [3e-15]}]
+               "tables": m.pins["Q"].timing[0].tables, "points": {(0, 0): (3e-11, 3e-15)}}]
     return verify.clock_rows("jp_dff", groups, _measured(**kw))
 
 
 def _verdict(rows) -> str:
-    vs = verify.offgrid_verdicts(rows, CORNER, "rc", left=[], margin=0.05)
+    vs = verify.offgrid_verdicts(rows, CORNER, "rc", left=[], margin=0.05, halves=("offgrid",))
     return "FAIL" if any(not v.ok for v in vs) else "pass"
 
 

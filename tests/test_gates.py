@@ -150,7 +150,8 @@ def _offgrid(table: str, errs: list[float], cell: str = CELL) -> pd.DataFrame:
 def test_offgrid_gate(case, err, expected):
     """One point just past / inside 5% among points at 1%: the arc's table fails / passes."""
     table = case.split("-", 1)[1]
-    v = verify.offgrid_verdicts(_offgrid(table, [1.0, err, -1.0]), CORNER, "rc", left=[], margin=MARGIN)
+    v = verify.offgrid_verdicts(_offgrid(table, [1.0, err, -1.0]), CORNER, "rc", left=[], margin=MARGIN,
+                                halves=("offgrid",))
     assert len(v) == 1 and v[0].gap_id.endswith(f"/A->Y/negative_unate/{table}")
     assert v[0].gate == f"offgrid/A->Y/negative_unate/{table}"
     assert _status(v) == expected
@@ -164,7 +165,7 @@ def test_offgrid_gate_one_model_listed(kind, table):
 
     def verdicts_of(err, left):
         rows = pd.concat([_offgrid(table, [1.0, err]), _offgrid(table, [1.0, -(b - EPS)], cell=OTHER)])
-        return verify.offgrid_verdicts(rows, CORNER, kind, left=left, margin=MARGIN)
+        return verify.offgrid_verdicts(rows, CORNER, kind, left=left, margin=MARGIN, halves=("offgrid",))
     assert _status(verdicts_of(-(b + EPS), [])) == "FAIL"
     _listed_case(verdicts_of, kind, f"offgrid/A->Y/negative_unate/{table}", b, -(b + EPS), b - EPS)
 
@@ -172,14 +173,57 @@ def test_offgrid_gate_one_model_listed(kind, table):
 def test_offgrid_gate_no_rows_is_an_error():
     """offgrid-no-rows-fails: a playback that produced no row is an error, never a pass."""
     with pytest.raises(bounds.GateError, match="no playback row"):
-        verify.offgrid_verdicts(_offgrid("cell_fall", []), CORNER, "rc", left=[], margin=MARGIN)
+        verify.offgrid_verdicts(_offgrid("cell_fall", []), CORNER, "rc", left=[], margin=MARGIN, halves=("offgrid",))
 
 
 def test_offgrid_gate_failed_run_fails():
     """offgrid-failed-run-fails: a point ngspice could not run is an infinite error, never a pass."""
     rows = _offgrid("cell_fall", [1.0, np.inf])
     rows.loc[1, ["spice", "failure"]] = [np.nan, "no output crossing"]
-    assert _status(verify.offgrid_verdicts(rows, CORNER, "rc", left=[], margin=MARGIN)) == "FAIL"
+    assert _status(verify.offgrid_verdicts(rows, CORNER, "rc", left=[], margin=MARGIN, halves=("offgrid",))) == "FAIL"
+
+
+# --- on the grid's own points: worst 5% per arc and table, apart from off the grid (issue 55) -------------
+
+def _both(table: str, off: list[float], on: list[float]) -> pd.DataFrame:
+    return pd.concat([_offgrid(table, off).assign(where="offgrid"), _offgrid(table, on).assign(where="ongrid")],
+                     ignore_index=True)
+
+
+@pytest.mark.parametrize("case,err,expected", _cases(bounds.OFFGRID.value, ["ongrid"]))
+def test_ongrid_gate(case, err, expected):
+    """One on-grid point (of five) just past / inside 5%, either sign, the off-grid points within 1%: the
+    ongrid verdict fails / passes and the offgrid one passes."""
+    v = verify.offgrid_verdicts(_both("cell_fall", [1.0, -1.0], [0.1, err, 0.1, -0.1, 0.2]), CORNER, "rc", left=[],
+                                margin=MARGIN)
+    by = {x.gate.split("/")[0]: x for x in v}
+    assert by["ongrid"].status == expected and by["offgrid"].status == "pass"
+    assert by["ongrid"].check.startswith("on-grid") and by["offgrid"].check.startswith("off-grid")
+
+
+def test_ongrid_rows_missing_fail():
+    """A playback whose arc has off-grid rows and no on-grid ones (an old file, or the on-grid half
+    removed) is an error naming the arc; so is a file without the `where` column."""
+    rows = _both("cell_fall", [1.0], [1.0])
+    with pytest.raises(bounds.GateError, match=r"no on-grid playback row for .* A->Y cell_fall"):
+        verify.offgrid_verdicts(rows[rows["where"] == "offgrid"], CORNER, "rc", left=[], margin=MARGIN)
+    with pytest.raises(bounds.GateError, match="no on-grid playback row"):
+        verify.offgrid_verdicts(_offgrid("cell_fall", [1.0]), CORNER, "rc", left=[], margin=MARGIN)
+    more = pd.concat([rows, _both("rise_transition", [1.0], [1.0])], ignore_index=True)
+    with pytest.raises(bounds.GateError, match="no on-grid playback row for .* A->Y rise_transition"):
+        verify.offgrid_verdicts(more[~((more["where"] == "ongrid") & (more.table == "rise_transition"))], CORNER, "rc",
+                                left=[], margin=MARGIN)
+
+
+def test_grid_points_are_the_corners_and_middle():
+    from jaggedpin.check import playback
+    from jaggedpin.model import Table
+    t = Table("delay", [1e-11, 2e-11, 4e-11, 8e-11], [1e-15, 3e-15, 9e-15], [[0.0] * 3] * 4)
+    got = {(i, j) for i, j, _, _ in playback.grid_points(t)}
+    assert got == {(0, 0), (0, 2), (3, 0), (3, 2), (2, 1)}
+    assert all(x == t.index_1[i] and y == t.index_2[j] for i, j, x, y in playback.grid_points(t))
+    two = Table("delay", [1e-11, 2e-11], [1e-15, 3e-15], [[0.0] * 2] * 2)
+    assert len(playback.grid_points(two)) == 4        # the middle of a 2 x 2 index is its last corner
 
 
 # --- committed chains: the specification's worst 10%; the median and signs are scores ----------------

@@ -203,6 +203,53 @@ def _play(release, lib, cell, work, netlist=None):
                                 work, "rc", log=lambda m: None)
 
 
+# --- a value on the grid itself (issue 55): the on-grid playback at each table's corners and middle --------
+
+CORNERS = {"first-first": (0, 0), "first-last": (0, -1), "last-first": (-1, 0), "last-last": (-1, -1)}
+ON_GRID_TABLES = ("cell_rise", "fall_transition")      # a delay table and a transition table of inv_4
+
+
+def _scale_point(table_names, i, j, k):
+    """A model edit: one value of each named table (its own index's point i, j) times k."""
+    def edit(cell):
+        for pin in cell.pins.values():
+            for tg in pin.timing:
+                for name in table_names:
+                    if name in tg.tables:
+                        v = [list(r) for r in tg.tables[name].values]
+                        v[i][j] *= k
+                        tg.tables[name].values = v
+        return cell
+    return edit
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("factor, expected", [(1.2, "FAIL"), (1.051, "FAIL"), (1.049, "pass")],
+                         ids=["x1.2-fails", "x1.051-just-past-fails", "x1.049-just-inside-passes"])
+def test_fault_playback_grid_corner_value_x1_2(release, corner, factor, expected, tmp_path):
+    """One value of inv_4's cell_rise and of its fall_transition, at the same corner of each table's own
+    index, times `factor` in a copy of its written Liberty: the on-grid playback (a fresh ngspice run set at
+    each table's corners and middle) judges both tables past 5% at x1.2 and x1.051 and within it at x1.049;
+    the other tables pass.  The off-grid gate alone sees such a value only through its bilinear weight
+    (issue 55: x1.2 at the last corner passed every gate)."""
+    cell = f"{LIB}__inv_4"
+    i, j = CORNERS[corner]
+    lib = faults.edit_library(_rc_lib(release, "inv_4"), tmp_path / "fault.lib", cell,
+                              _scale_point(ON_GRID_TABLES, i, j, factor))
+    rows = verify.check_library(lib, cell, netlist_path(cell, "rc", release.build, LIB), LIB, CORNER, tmp_path / "play",
+                                "rc", log=lambda m: None, on_grid=True).assign(where="ongrid")
+    vs = {v.gate.split("/")[-1]: v for v in verify.offgrid_verdicts(rows.assign(where="ongrid"), CORNER, "rc", left=[],
+                                                                     margin=0.0) if v.gate.startswith("ongrid/")}
+    assert set(vs) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    for name, v in vs.items():
+        assert v.status == (expected if name in ON_GRID_TABLES else "pass"), (name, v.figure, v.detail)
+    planted = rows[rows.table.isin(ON_GRID_TABLES)].assign(e=lambda d: d.err_pct.abs())
+    worst = planted.loc[planted.e.idxmax()]
+    t = load_model(out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.json").pins["Y"].timing[0].tables[worst.table]
+    assert np.isclose(worst.slew, t.index_1[i], rtol=1e-9, atol=0) and np.isclose(worst.load, t.index_2[j], rtol=1e-9,
+                                                                                  atol=0)
+
+
 def _edit(edit):
     """A model fault: the cell's Liberty edited on the typed model and written by the one writer."""
     def plant(release, cell, work):

@@ -319,10 +319,12 @@ def _offgrid(err):
 
 def test_offgrid_gate_removed_or_garbled():
     from jaggedpin.report import bounds
-    assert all(v.status == "pass" for v in playback.offgrid_verdicts(_offgrid(1.0), TT, "rc", left=[], margin=0.0))
+    assert all(v.status == "pass" for v in playback.offgrid_verdicts(_offgrid(1.0), TT, "rc", left=[], margin=0.0,
+                                                                    halves=("offgrid",)))
     with pytest.raises(bounds.GateError, match="no playback row"):
-        playback.offgrid_verdicts(_offgrid(1.0).iloc[0:0], TT, "rc", left=[], margin=0.0)
-    assert all(v.status == "FAIL" for v in playback.offgrid_verdicts(_offgrid(np.nan), TT, "rc", left=[], margin=0.0))
+        playback.offgrid_verdicts(_offgrid(1.0).iloc[0:0], TT, "rc", left=[], margin=0.0, halves=("offgrid",))
+    assert all(v.status == "FAIL" for v in playback.offgrid_verdicts(_offgrid(np.nan), TT, "rc", left=[], margin=0.0,
+                                                                    halves=("offgrid",)))
 
 
 def test_chains_gate_removed_or_garbled():

@@ -65,6 +65,20 @@ def midpoints(axis, which=None) -> list[float]:
     return [mids[k] for k in which if k < len(mids)]
 
 
+def offgrid_points(t0, slew_pick=None, load_pick=None) -> list[tuple[int, int, float, float]]:
+    """(i, j, slew, load): every slew midpoint with every load midpoint of a table's own index (midpoints)."""
+    slews, loads = midpoints(t0.index_1, slew_pick), midpoints(t0.index_2, load_pick)
+    return [(i, j, s, ld) for i, s in enumerate(slews) for j, ld in enumerate(loads)]
+
+
+def grid_points(t0) -> list[tuple[int, int, float, float]]:
+    """(i, j, slew, load): the grid's own points a value written wrong there is seen at in full: the
+    table's four corners and its middle point (index n // 2 of each axis), on its own index."""
+    m, n = len(t0.index_1), len(t0.index_2)
+    ij = dict.fromkeys([(0, 0), (0, n - 1), (m - 1, 0), (m - 1, n - 1), (m // 2, n // 2)])
+    return [(i, j, float(t0.index_1[i]), float(t0.index_2[j])) for i, j in ij]
+
+
 def _first_table(tg):
     return next(iter(tg.tables.values()))
 
@@ -74,9 +88,11 @@ def edge_table(tg, out_rising: bool):
     return tg.tables.get(TABLE[(out_rising, "delay")]) or _first_table(tg)
 
 
-def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[PointSpec], list[dict]]:
+def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick, on_grid: bool = False
+              ) -> tuple[list[PointSpec], list[dict]]:
     """Direct-run points for every timing group of a cell model, under the side states that the
-    model's own function says sensitise it with the group's timing_sense."""
+    model's own function says sensitise it with the group's timing_sense: off the grid (offgrid_points),
+    or on_grid on the grid's own points (grid_points)."""
     specs, groups = [], []
     if model.sequential:
         raise PlaybackError(f"{model.name}: a sequential cell's groups are played back by clock_specs")
@@ -111,17 +127,16 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick) -> tuple[list[Po
                     # the midpoints of the index of the tables of the output edge this state and input
                     # edge make (each table carries its own index)
                     t0 = edge_table(tg, fn.output_rises(ss, rising))
-                    slews, loads = midpoints(t0.index_1, slew_pick), midpoints(t0.index_2, load_pick)
-                    for i, slew in enumerate(slews):
-                        for j, load in enumerate(loads):
-                            specs.append(PointSpec(gi, si, rp, out, sense, ss, side, rising, i, j, slew, load,
-                                                   probe_setting(0.0)))
+                    points = grid_points(t0) if on_grid else offgrid_points(t0, slew_pick, load_pick)
+                    for i, j, slew, load in points:
+                        specs.append(PointSpec(gi, si, rp, out, sense, ss, side, rising, i, j, slew, load,
+                                               probe_setting(0.0)))
     return specs, groups
 
 
 def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: str, workdir: Path,
                   kind: str = "rc", slew_pick=None, load_pick=None, log=print, held: bool = True,
-                  edges: bool = True) -> pd.DataFrame:
+                  edges: bool = True, on_grid: bool = False) -> pd.DataFrame:
     """One row per (timing group, table, off-grid point): the file's value, ngspice's, the error.
 
     The points are fixed by a rule, the same on every run: on each axis of a group's first table, the
@@ -131,7 +146,9 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
     input edge and each side state the file's function says sensitises the group.  slew_pick and
     load_pick choose other midpoints by their interval's index.  A flip-flop's edge groups (edges) and
     its setup and hold groups (held, check.setup_hold) are both played back unless one is turned off
-    (a test that edits only one kind of group)."""
+    (a test that edits only one kind of group).  on_grid: the grid's own points instead (grid_points:
+    each table's four corners and middle, where a value written wrong shows in full); the setup and hold
+    tables are played back off the grid only."""
     header = kit.header(lib, corner)       # simulation conditions: the corner's, not the file's
     _, models = read_library(lib_path)
     model = next((m for m in models if m.name == cell), None)
@@ -142,16 +159,16 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
     if model.sequential:
         frames, stats = [], Stats()
         if edges:
-            specs, groups = clock_specs(model, cp, header, slew_pick, load_pick)
+            specs, groups = clock_specs(model, cp, header, slew_pick, load_pick, on_grid)
             rows, stats = run(ctx, clock_edges.KIND, specs, record_failures=True, stats=stats)
             frames.append(clock_rows(cell, groups, rows))
-        if held:
+        if held and not on_grid:
             ctx.ff = SimpleNamespace(data=tuple(p for p in cp.inputs if p != clock_edges.clock_pin(model)))
             frames.append(setup_hold.rows(ctx, model, lambda o, d: clock_edges.after_edge(model, o, d), interpolate,
                                           midpoints, spread, stats, slew_pick, load_pick))
         frames = [f for f in frames if len(f)]
         return pd.concat(frames, ignore_index=True) if frames else pd.DataFrame()
-    specs, groups = specs_for(model, cp, slew_pick, load_pick)
+    specs, groups = specs_for(model, cp, slew_pick, load_pick, on_grid)
     for s in specs:
         s.setting = probe_setting(point_ramp(header, s))
     rows, _ = run(ctx, COMBINATIONAL, specs, record_failures=True)
@@ -242,7 +259,7 @@ def playback_rows(cell: str, groups: list[dict], specs: list[PointSpec], rows: p
     return out
 
 
-def clock_specs(model: Cell, cp: CellPorts, header, slew_pick=None, load_pick=None):
+def clock_specs(model: Cell, cp: CellPorts, header, slew_pick=None, load_pick=None, on_grid: bool = False):
     """Clock-train points (check.clock_edges) for every timing group of a flip-flop: each an edge
     group from the ff group's clock; any other group of a sequential cell is an error naming it."""
     if model.sequential != "ff":
@@ -259,16 +276,16 @@ def clock_specs(model: Cell, cp: CellPorts, header, slew_pick=None, load_pick=No
                                     f"{tg.timing_type} group is not written yet (edge groups from {clock} only)")
             lo, hi = clock_edges.toggle_pair(model, out, data)
             t0 = _first_table(tg)
-            slews, loads = midpoints(t0.index_1, slew_pick), midpoints(t0.index_2, load_pick)
+            points = grid_points(t0) if on_grid else offgrid_points(t0, slew_pick, load_pick)
             data_slew = min(x for x in t0.index_1 if x > 0)
             gi = len(groups)
             groups.append({"pin": out, "related_pin": clock, "timing_sense": tg.timing_sense or "",
-                           "timing_type": tg.timing_type, "tables": tg.tables, "slews": slews, "loads": loads})
-            for i, slew in enumerate(slews):
-                for j, load in enumerate(loads):
-                    gap, tmax = clock_edges.first_gap(header, tg.tables, slew, load)
-                    specs.append(clock_edges.ClockPoint(gi, out, clock, tg.timing_type, i, j, slew, load, lo, hi,
-                                                        data_slew, gap, tmax))
+                           "timing_type": tg.timing_type, "tables": tg.tables,
+                           "points": {(i, j): (sl, ld) for i, j, sl, ld in points}})
+            for i, j, slew, load in points:
+                gap, tmax = clock_edges.first_gap(header, tg.tables, slew, load)
+                specs.append(clock_edges.ClockPoint(gi, out, clock, tg.timing_type, i, j, slew, load, lo, hi,
+                                                    data_slew, gap, tmax))
     return specs, groups
 
 
@@ -281,7 +298,7 @@ def clock_rows(cell: str, groups: list[dict], rows: pd.DataFrame) -> pd.DataFram
     for gi, g in enumerate(groups):
         acting = EDGE_TYPES[g["timing_type"]]
         for r in rows[rows["group"] == gi].to_dict("records"):
-            slew, load = g["slews"][int(r["i_slew"])], g["loads"][int(r["i_load"])]
+            slew, load = g["points"][(int(r["i_slew"]), int(r["i_load"]))]
             failed = r.get("failure") if isinstance(r.get("failure"), str) else ""
             point = {"cell": cell, "pin": g["pin"], "related_pin": g["related_pin"], "timing_sense": g["timing_sense"],
                      "timing_type": g["timing_type"], "slew": slew, "load": load}
@@ -329,7 +346,9 @@ def worst_by_arc(rows: pd.DataFrame) -> pd.DataFrame:
     r = r.assign(abs_err=np.where(held, err_ps.abs(), r.err_pct.abs()), abs_s=(r.liberty - r.spice).abs(),
                  unit=np.where(held, "ps", "%"))
     r["over"] = ~(r.abs_err <= np.where(held, bounds.OFFGRID_CONSTRAINT.value, TOLERANCE_PCT))
-    keys = ["cell", "pin", "related_pin", "timing_sense", "timing_type", "table"]
+    if "where" not in r:
+        r = r.assign(where="offgrid")
+    keys = ["cell", "pin", "related_pin", "timing_sense", "timing_type", "table", "where"]
     r["rank"] = r.abs_err.fillna(np.inf).clip(upper=1e8)
     idx = r.groupby(keys, dropna=False)["rank"].idxmax()
     w = r.loc[idx].sort_values("rank", ascending=False).reset_index(drop=True)
@@ -342,23 +361,51 @@ def _sense(row) -> str:
     return row.timing_sense if isinstance(row.timing_sense, str) and row.timing_sense else row.timing_type
 
 
+def _where(row) -> str:
+    w = getattr(row, "where", "offgrid")
+    return w if isinstance(w, str) and w else "offgrid"
+
+
 def offgrid_id(corner: str, cell: str, kind: str, row) -> str:
-    """The GAPS.md id of an arc's off-grid playback figure."""
-    return f"offgrid/{corner}/{cell}/{kind}/{row.related_pin}->{row.pin}/{_sense(row)}/{row.table}"
+    """The GAPS.md id of an arc's playback figure, off the grid or on it (row.where)."""
+    return f"{_where(row)}/{corner}/{cell}/{kind}/{row.related_pin}->{row.pin}/{_sense(row)}/{row.table}"
 
 
 def offgrid_gate(row) -> str:
-    """The model's gate name of an arc's off-grid figure (report.gaps.GATE_FORMS)."""
-    return f"offgrid/{row.related_pin}->{row.pin}/{_sense(row)}/{row.table}"
+    """The model's gate name of an arc's playback figure (report.gaps.GATE_FORMS): offgrid/... or ongrid/..."""
+    return f"{_where(row)}/{row.related_pin}->{row.pin}/{_sense(row)}/{row.table}"
+
+
+def missing_ongrid(rows: pd.DataFrame) -> list[str]:
+    """The arcs and tables (not setup or hold) played back off the grid with no row on it: a playback
+    without its on-grid half never passes."""
+    r = rows.assign(where=rows["where"] if "where" in rows else "offgrid")
+    r = r[~is_constraint(r.assign(timing_type=r["timing_type"] if "timing_type" in r else ""))]
+    key = ["cell", "pin", "related_pin", "timing_sense", "table"]
+    off = set(map(tuple, r[r["where"] == "offgrid"][key].astype(str).to_numpy()))
+    on = set(map(tuple, r[r["where"] == "ongrid"][key].astype(str).to_numpy()))
+    return [f"{c.split('__')[-1]} {rp}->{p} {t}" for c, p, rp, _, t in sorted(off - on)]
 
 
 def offgrid_verdicts(rows: pd.DataFrame, corner: str, kind: str, label: str = "",
-                     left=None, margin: float | None = None) -> list[bounds.Verdict]:
-    """The off-grid gate: every (cell, arc, table)'s worst |error| against direct ngspice within 5%
-    (report.bounds.judge_model: a miss FAILs unless the model is left out of the written libraries).
-    No row at all is an error, never a pass."""
+                     left=None, margin: float | None = None, halves=("offgrid", "ongrid")) -> list[bounds.Verdict]:
+    """The off-grid and on-grid gates: every (cell, arc, table)'s worst |error| against direct ngspice
+    within 5%, off the grid and on its own corners and middle apart (report.bounds.judge_model: a miss
+    FAILs unless the model is left out of the written libraries).  No row at all, or an arc played back
+    off the grid without its on-grid rows, is an error, never a pass.  halves: the halves the rows hold
+    (a test judging check_library's rows of one half names it; `make offgrid` writes both)."""
     if rows.empty:
         raise bounds.GateError(f"off-grid {corner} {kind} {label}: no playback row to judge")
+    if "where" not in rows:             # check_library's rows of one half (`where` is verify_cell's column)
+        rows = rows.assign(where=halves[0] if len(halves) == 1 else "offgrid")
+    other = sorted(set(rows["where"]) - set(halves))
+    if other:
+        raise bounds.GateError(f"off-grid {corner} {kind} {label}: rows of {other} where only {list(halves)} are judged")
+    lacking = missing_ongrid(rows) if "ongrid" in halves else []
+    if lacking:
+        raise bounds.GateError(f"off-grid {corner} {kind} {label}: no on-grid playback row for {lacking[0]}"
+                               f"{f' and {len(lacking) - 1} more' if len(lacking) > 1 else ''} (`make offgrid` "
+                               "plays back both)")
     out = []
     for r in worst_by_arc(rows).itertuples():
         name = label or f"{r.cell.split('__')[-1]} {kind}"
@@ -375,7 +422,8 @@ def offgrid_verdicts(rows: pd.DataFrame, corner: str, kind: str, label: str = ""
                 where += f"; index {index}"
         out.append(bounds.judge_model(gaps.model_id(r.cell.split("__")[0], corner, kind, r.cell), offgrid_gate(r),
                                       offgrid_id(corner, r.cell, kind, r),
-                                      f"off-grid {name} {r.related_pin}->{r.pin} {_sense(r)} {r.table}",
+                                      f"{'on-grid' if _where(r) == 'ongrid' else 'off-grid'} {name} "
+                                      f"{r.related_pin}->{r.pin} {_sense(r)} {r.table}",
                                       float(r.abs_err), bounds.OFFGRID_CONSTRAINT if held else bounds.OFFGRID,
                                       detail=where, left=left, margin=margin))
     return out
@@ -383,11 +431,14 @@ def offgrid_verdicts(rows: pd.DataFrame, corner: str, kind: str, label: str = ""
 
 def verify_cell(cell: str, lib: str, corner: str, kind: str, build: Path, log=print) -> Path:
     """A characterised cell's Liberty played back against ngspice on its own netlist at the off-grid
-    points (check_library); the rows written to paths.offgrid_path, which compare judges."""
+    points and at the grid's own corners and middle (check_library, column `where`: offgrid, ongrid); the
+    rows written to paths.offgrid_path, which compare judges."""
     paths.require_results([cell], lib, corner, kind, build, (".lib",))
     lib_file = paths.out_dir(build, lib, corner, kind) / f"{cell}.lib"
-    rows = check_library(lib_file, cell, netlist_path(cell, kind, build, lib), lib, corner,
-                         paths.work_dir(build, lib, corner, kind, cell) / "offgrid", kind, log=log)
+    net, work = netlist_path(cell, kind, build, lib), paths.work_dir(build, lib, corner, kind, cell)
+    rows = pd.concat([check_library(lib_file, cell, net, lib, corner, work / "offgrid", kind, log=log).assign(where="offgrid"),
+                      check_library(lib_file, cell, net, lib, corner, work / "ongrid", kind, log=log, on_grid=True
+                                    ).assign(where="ongrid")], ignore_index=True)
     if rows.empty:
         raise PlaybackError(f"{lib_file}: {cell} has no timing group to play back")
     rows["index"] = index_notes(lib_file, cell, lib_file.with_suffix(".stats.json"), rows)

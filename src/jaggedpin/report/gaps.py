@@ -31,7 +31,7 @@ COLUMNS = ("id", "figure", "bound", "measured", "reason", "owner")
 STATUS = {"characterise": "failed", "notbuilt": "not built", "notrun": "not run"}
 # ids of accuracy figures (against the kit's tables, against direct ngspice at points no table saw,
 # timed paths and a timed design's clock-to-Q): never a row of the figures table
-ACCURACY_KINDS = ("accuracy", "offgrid", "pincap", "chains", "pincap-chains", "path", "effort", "constraint")
+ACCURACY_KINDS = ("accuracy", "offgrid", "ongrid", "pincap", "chains", "pincap-chains", "path", "effort", "constraint")
 _CLOCK_TO_Q = re.compile(r"^tools/opensta/.*/clk-to-q-(rise|fall)$")
 UNITS = ("%", "ps", "fF")
 _NUMBER = re.compile(r"^\s*([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*(" + "|".join(map(re.escape, UNITS)) + r")(?=\W|$)")
@@ -151,6 +151,7 @@ KINDS = ("rc", "plain")          # the netlist kinds a written library is made o
 # a model's gates, by the first part of the gate's name (report.bounds.judge_model)
 GATE_FORMS = {"accuracy": re.compile(r"^accuracy/(rise|fall)$"),
               "offgrid": re.compile(r"^offgrid/[^/\s>]+->[^/\s]+/[a-z_]*/[a-z_]+$"),
+              "ongrid": re.compile(r"^ongrid/[^/\s>]+->[^/\s]+/[a-z_]*/[a-z_]+$"),
               "pincap": re.compile(r"^pincap/[A-Za-z0-9_]+$"),
               "clk-to-q": re.compile(r"^clk-to-q/[A-Za-z0-9_]+/(rise|fall)$"),
               "chains": re.compile(r"^chains/[A-Za-z0-9_]+/chain\d+/(rise|fall)$"),

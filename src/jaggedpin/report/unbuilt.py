@@ -65,6 +65,8 @@ CHECKS = {
     "verify": "an independent simulation: its own deck file, its own stimulus from the file under test, "
               "its own crossing code; check.playback shares the characterisation's and does not count",
     "patch": "a patch of tests/faults/ applied to a copy of src/ and run end to end",
+    "playback": "check.playback off the grid or on its own corners and middle (it shares the "
+                "characterisation's deck: not the independent verify)",
     "effort": "the effort study's fit",
 }
 
@@ -91,6 +93,7 @@ FAULTS = (
     Fault("patch", "default_group_fastest_state", 45, "the default group takes the fastest side state (min for max)"),
     Fault("effort", "bottom_nmos_2L", 45, "nand4_1's bottom NMOS at twice its length, in a copy of its netlist"),
     Fault("verify", "rising_edge_to_falling_edge", 21, "a clock-to-output arc's rising_edge flipped to falling_edge"),
+    Fault("playback", "grid_corner_value_x1_2", 55, "a single grid value x1.2 at a corner of one written table"),
     Fault("verify", "table_x2", 22, "one table x2"),
     Fault("verify", "cell_rise_fall_swapped", 22, "cell_rise and cell_fall swapped"),
     Fault("verify", "timing_sense_flipped", 22, "timing_sense flipped"),

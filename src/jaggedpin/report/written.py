@@ -22,7 +22,7 @@ from .format import md_table
 
 # the gates `jaggedpin compare` judges, by the first part of their name (gaps.GATE_FORMS); the others,
 # and who judges them
-COMPARED = ("accuracy", "pincap", "offgrid", "constraint")
+COMPARED = ("accuracy", "pincap", "offgrid", "ongrid", "constraint")
 JUDGED_ELSEWHERE = {"clk-to-q": "`jaggedpin check`", "chains": "the committed chains, tests/test_release.py"}
 
 
@@ -123,7 +123,7 @@ def summary_lines(verdicts: list[bounds.Verdict]) -> list[str]:
     for model, vs in by_model(verdicts).items():
         status = model_status(vs)
         parts = [f"{v.gate.split('/')[1]} {v.figure:.1f}%" for v in vs if v.gate.startswith("accuracy/")]
-        for kind, name in (("offgrid", "off-grid worst"), ("pincap", "pin capacitance worst")):
+        for kind, name in (("offgrid", "off-grid worst"), ("ongrid", "on-grid worst"), ("pincap", "pin capacitance worst")):
             mine = [v for v in vs if v.gate.startswith(kind + "/")]
             if mine:
                 w = max(mine, key=lambda v: v.figure)
@@ -188,7 +188,7 @@ def left_out_rows(verdicts: list[bounds.Verdict], run: str, left: list[gaps.Left
 def _note(v: bounds.Verdict) -> str:
     """A miss's note in brackets: an off-grid figure's error in ps (a setup or hold table's: the file's
     value and ngspice's), a setup or hold table's signed median against the shipped one in ps."""
-    if v.gate.startswith("offgrid/"):
+    if v.gate.startswith(("offgrid/", "ongrid/")):
         return _ps(v.detail)
     if v.gate.startswith("constraint/"):
         m = re.search(r"signed ([-+][0-9.]+ ps)", v.detail)
