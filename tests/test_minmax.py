@@ -77,6 +77,9 @@ def test_clock_to_q_worst_path(reverse):
     rows = [tools.ClockToQRow(port, "rise", f"u{k}", cell, "rise", 300 * PS * r, 300 * PS, 300 * PS * r, 300 * PS)
             for k, (port, r) in enumerate([("q[0]", 1.02), ("q[1]", 0.85)])]
     vs = tools.clock_to_q_verdicts("t/counter4", _order(rows, reverse), "rc", LIB, CORNER, "counter4", left=[])
+    # the flop's fall edge has no path here: a NaN verdict that FAILs (check.tools, issue 46)
+    assert [(v.gate, v.status) for v in vs if v.gate.endswith("/fall")] == [("clk-to-q/counter4/fall", "FAIL")]
+    vs = [v for v in vs if v.gate.endswith("/rise")]
     assert len(vs) == 1
     v = vs[0]
     assert v.figure == pytest.approx(15.0) and v.status == "FAIL", v
