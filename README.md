@@ -147,6 +147,19 @@ The refinement brings most of them within the bound; those left miss by 0.04-0.1
 2 ps, each at the cap (GAPS.md). A model with such a point stays out of the written libraries until it
 passes.
 
+**The grid's own points** (issue 55): the off-grid gate sees a value written at a grid point only
+through its bilinear weight at the nearest off-grid point (about 0.2 in the last interval), and the
+comparison with the kit is a median, so one value x1.2 at a table's corner passed every gate. `make
+offgrid` therefore also runs, afresh in ngspice, each table's four corners and middle point on its
+own index (check.playback.grid_points; rows `where` = ongrid in `<cell>.offgrid.csv`), judged like the
+off-grid points: worst |error| per arc and table at most 5% (gate `ongrid/...`); an arc played back
+off the grid without its on-grid rows is an error. Measured on the main job's 20 cells, rc and plain,
+on the make-everything build's Liberty (2026-12-18): worst 0.22% (dfxtp_2 plain rise_transition), all
+others within 0.13%. tests/test_release.py plants x1.2, x1.051 (just past) and x1.049 (just inside)
+at each corner of inv_4's cell_rise and fall_transition in copies: the first two fail, the third
+passes. The same playback shares the characterisation's deck and measurement (it is not the
+independent verification of issue 22); the setup and hold tables are played back off the grid only.
+
 ## The CLI (thin; `make` calls it)
 
 ```sh
