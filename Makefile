@@ -144,7 +144,8 @@ $(call LIBDIR,c)/$(LIB)__%.lib: $(BUILD)/netlists/$(LIB)/$(LIB)__%.rc.spice $(SR
 
 libs: $(foreach k,$(KINDS),$(call CELLLIBS,$(k)))
 
-# each cell's Liberty played back against ngspice at off-grid points (check.playback), per netlist kind
+# each cell's Liberty played back against ngspice at off-grid points and at each table's corners and
+# middle (check.playback), per netlist kind
 $(call LIBDIR,rc)/$(LIB)__%.offgrid.csv: $(call LIBDIR,rc)/$(LIB)__%.lib $(PLAYSRC) | $(STAMP)
 	$(JP) --lib $(LIB) --corner $(CORNER) verify $* --netlist rc
 $(call LIBDIR,plain)/$(LIB)__%.offgrid.csv: $(call LIBDIR,plain)/$(LIB)__%.lib $(PLAYSRC) | $(STAMP)
