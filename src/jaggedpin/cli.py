@@ -341,6 +341,16 @@ def cmd_chains(a) -> None:
           f"({s['worst_pct']:+.2f}%), median {s['median_abs_pct']:.2f}%, mean {s['mean_pct']:+.2f}%")
 
 
+def cmd_chains_report(a) -> None:
+    """reports/chains.md, chains.csv, chains_receivers.csv: every committed chain list timed by OpenSTA and
+    whole-path ngspice, the stage that errs, and the receiver pins against a capacitor (studies.chains_report)."""
+    from .studies import chains_report
+    build = Path(a.build)
+    res = chains_report.run(a.lib, a.corner, build, Path(a.work) if a.work else build / "chains_report",
+                            [Path(p) for p in a.lists] if a.lists else None, a.jobs, a.worst)
+    print(chains_report.write(res, report_dir(Path(a.reports), a.lib, a.corner), a.note))
+
+
 def cmd_causes(a) -> None:
     """reports/causes.md: measured causes of the rows that miss the bound (hd, tt)."""
     from .studies import causes
@@ -470,6 +480,15 @@ def main(argv=None) -> int:
     p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--save", help="write the drawn list as JSON (check.chains.load reads it)")
     p.set_defaults(func=cmd_chains)
+    p = sub.add_parser("chains-report", help="the committed chains: the stage that errs and the receiver pins "
+                       "against a capacitor (reports/chains.md)")
+    p.add_argument("--lists", nargs="+", help="chain lists (default: the committed ones, tests/cases)")
+    p.add_argument("--work", help="where the runs are written (default: <build>/chains_report)")
+    p.add_argument("--worst", type=int, default=5, help="stages in the receiver experiment (default 5)")
+    p.add_argument("--jobs", type=int, default=2)
+    p.add_argument("--reports", default="reports")
+    p.add_argument("--note", required=True, help="the build read: its run and date (named at the top of the report)")
+    p.set_defaults(func=cmd_chains_report)
     p = sub.add_parser("causes", help="measured causes of the rows over the bound (reports/causes.md)")
     p.set_defaults(func=cmd_causes)
     a = ap.parse_args(argv)
