@@ -167,13 +167,14 @@ def test_split_refuses_a_chain_it_cannot_time():
         cr.split({"L": [a, b]}, held, set())
 
 
-def test_committed_lists_are_the_two_files():
+def test_committed_lists_are_the_three_files():
     paths_ = cr.list_paths(LIB, CORNER)
-    assert [p.name for p in paths_] == [f"chains_{LIB}__{CORNER}.json", f"chains_seed54_{LIB}__{CORNER}.json"]
+    assert [p.name for p in paths_] == [f"chains_{LIB}__{CORNER}.json", f"chains_seed54_{LIB}__{CORNER}.json",
+                                        f"chains_seed55_{LIB}__{CORNER}.json"]
     read = cr.load_lists(paths_)
-    assert [len(v) for v in read.values()] == [4, 24]
-    assert [cr.label(p, LIB, CORNER) for p in paths_] == ["chains", "chains_seed54"]
-    assert [cr.seed_of(json.loads(p.read_text())["note"]) for p in paths_] == ["7", "54"]
+    assert [len(v) for v in read.values()] == [4, 24, 16]
+    assert [cr.label(p, LIB, CORNER) for p in paths_] == ["chains", "chains_seed54", "chains_seed55"]
+    assert [cr.seed_of(json.loads(p.read_text())["note"]) for p in paths_] == ["7", "54", "55"]
 
 
 @pytest.mark.parametrize("text", [None, "", "{not json", '{"chains": [{"index": 0}]}', '{"chains": []}'],

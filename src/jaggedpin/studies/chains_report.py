@@ -46,8 +46,9 @@ from ..wave import measure
 from ..wave.stimulus import ramp_for
 
 CASES = ROOT / "tests" / "cases"
-# the committed chain lists of a (library, corner): drawn once each (the seed is in the file's note)
-LISTS = ("chains_{lib}__{corner}.json", "chains_seed54_{lib}__{corner}.json")
+# the committed chain lists of a (library, corner), those tests/test_release.py times (CHAIN_LISTS): drawn
+# once each (the seed is in the file's note)
+LISTS = ("chains_{lib}__{corner}.json", "chains_seed54_{lib}__{corner}.json", "chains_seed55_{lib}__{corner}.json")
 WRITTEN, PUT_BACK = "written", "put back"
 WORST = 5           # stages in the receiver experiment
 SLOPE = 0.10        # the slope run: the capacitors' load this much larger
