@@ -110,6 +110,21 @@ def cmd_check(a) -> None:
         raise SystemExit(1)
 
 
+def cmd_readback(a) -> None:
+    """Each file read back against the shipped library of its corner (check.attributes): one line per
+    drift, exit 1 if any."""
+    from .check import attributes
+    bad = 0
+    for f in a.files:
+        drift = attributes.drift(Path(f), a.lib if a.named else None, a.corner if a.named else None)
+        print(f"{f}: {len(drift)} drifts {'ok' if not drift else 'FAIL'}")
+        for d in drift:
+            print(f"  {d}")
+        bad += bool(drift)
+    if bad:
+        raise SystemExit(1)
+
+
 def cmd_cells(a) -> None:
     """The shipped cells of the corner, one short name a line (make library reads them)."""
     from .report import library
@@ -398,6 +413,11 @@ def main(argv=None) -> int:
     p.add_argument("--cells", nargs="+", help="the cells the merged libraries were made of: each must hold "
                    "exactly those GAPS.md does not leave out")
     p.set_defaults(func=cmd_check)
+    p = sub.add_parser("readback", help="our Liberty files read back against the shipped library of their corner: "
+                       "header, cells, pins, pg_pins (check.attributes)")
+    p.add_argument("files", nargs="+")
+    p.add_argument("--named", action="store_true", help="against --lib and --corner, not the library its file names")
+    p.set_defaults(func=cmd_readback)
     p = sub.add_parser("cells", help="the shipped cells of the corner (make library reads them)")
     p.add_argument("--select", default="nonsequential", choices=["nonsequential", "sequential", "all"])
     p.set_defaults(func=cmd_cells)

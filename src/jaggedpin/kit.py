@@ -133,7 +133,7 @@ def file_hash(path: Path) -> str:
     return h.hexdigest()[:16]
 
 
-CACHE_FORMAT = "model4"   # bump when the cached form of the model changes
+CACHE_FORMAT = "model5"   # bump when the cached form of the model changes
 
 
 def _load_shipped(lib: str, corner: str) -> dict:
@@ -150,9 +150,10 @@ def _load_shipped(lib: str, corner: str) -> dict:
         for g in parsed.get_groups("cell"):
             c = read.read_cell(g, header)
             cells[c.name] = cell_to_dict(c)
+        fields = read.library_fields(parsed)
     except read.LibertyError as e:
         raise KitError(f"{path}: {e}") from None
-    data = {"source": str(path), "header": asdict(header), "cells": cells}
+    data = {"source": str(path), "header": asdict(header), "cells": cells, "fields": fields}
     cache.parent.mkdir(parents=True, exist_ok=True)
     tmp = cache.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(json.dumps(data))
@@ -179,6 +180,7 @@ def header(lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER) -> Header:
     """A corner's library-level attributes from its shipped Liberty header."""
     h = dict(_shipped(lib, corner)["header"])
     h["capacitive_load_unit_text"] = tuple(h["capacitive_load_unit_text"])
+    h["library_features"] = tuple(h["library_features"])
     return Header(**h)
 
 
@@ -188,6 +190,12 @@ def shipped_cell(cell: str, lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER
     if cell not in cells:
         raise KitError(f"cell {cell} is not in the shipped Liberty of {lib} {corner}")
     return cell_from_dict(cells[cell])
+
+
+def shipped_fields(lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER) -> dict:
+    """Every attribute of the shipped file as written, header, cells, pins and pg_pins
+    (liberty.read.library_fields), for reading ours back against it (check.attributes)."""
+    return _shipped(lib, corner)["fields"]
 
 
 def shipped_cell_names(lib: str = DEFAULT_LIB, corner: str = DEFAULT_CORNER) -> list[str]:

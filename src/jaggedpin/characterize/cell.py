@@ -18,7 +18,8 @@ from ..netlist import extract, netlist_path, spicefile, write_plain
 from ..model import function as fn
 from . import sequential
 from .logic import functions, logic, three_state_conditions
-from .ports import CharacterizeError, antenna_diode_type, cell_ports, pg_pin_types, related_supplies
+from .ports import (CharacterizeError, antenna_diode_type, bias_pins, cell_ports, pg_pin_types, power_down_function,
+                    related_supplies)
 from .runner import Context, Stats, log_print, run
 
 
@@ -98,13 +99,18 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
         peaks.append(lg["peak_rss"])
     ctx = Context(cp, header, netlist, kind, work, log, lib, corner, tables, funcs, shipped, ff)
 
-    model = Cell(cell, kit.layout_area(cell, lib), netlist=kind, pg_pins={p: PgPin(t, p) for p, t in pg_types.items()},
-                 antenna_diode_type=antenna_diode_type(devices, cp, pg_types))
+    bias = bias_pins(devices, pg_types)
+    model = Cell(cell, kit.layout_area(cell, lib), netlist=kind,
+                 pg_pins={p: PgPin(t, p, *bias[p]) for p, t in pg_types.items()},
+                 antenna_diode_type=antenna_diode_type(devices, cp, pg_types),
+                 cell_footprint=shipped.cell_footprint if shipped is not None else None)
     for p in cp.inputs:
-        model.pins[p] = Pin(p, "input", related_power_pin=supplies[p][0], related_ground_pin=supplies[p][1])
+        model.pins[p] = Pin(p, "input", related_power_pin=supplies[p][0], related_ground_pin=supplies[p][1],
+                            clock=False)
     for o in cp.outputs:
         model.pins[o] = Pin(o, "output", ctx.functions[o], related_power_pin=supplies[o][0],
-                            related_ground_pin=supplies[o][1])
+                            related_ground_pin=supplies[o][1],
+                            power_down_function=power_down_function(ctx.functions[o], *supplies[o]))
     for o, cond in three_state_conditions(cp, tables).items():
         ref = shipped.pins[o].three_state if shipped is not None and o in shipped.pins else None
         if ref and not fn.same_function(cp.inputs, cond, ref):

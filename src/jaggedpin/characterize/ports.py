@@ -95,6 +95,36 @@ def pg_pin_types(devices, pg_pins: list[str], lef_pins: dict | None = None) -> d
     return {p: types[p] for p in pg_pins}
 
 
+def bias_pins(devices, pg_types: dict[str, str]) -> dict[str, tuple[str | None, str | None]]:
+    """Per supply pin, Liberty's (related_bias_pin, physical_connection): a primary power pin's bias
+    pin is the nwell pin that is the bulk of the pfets on it (a primary ground's, the pwell pin under
+    its nfets), where exactly one is; a well pin connects through the device layer (device_layer).
+    The kit's hd and hdll libraries write both so: VPWR's VPB, VGND's VNB (check.attributes compares)."""
+    mos = [d for d in devices if d.kind == "mos"]
+    out = {}
+    for p, t in pg_types.items():
+        if t in ("nwell", "pwell"):
+            out[p] = (None, "device_layer")
+            continue
+        want = {"primary_power": ("pfet", "nwell"), "primary_ground": ("nfet", "pwell")}.get(t)
+        bulks = sorted({d.bulk for d in mos if want and want[0] in d.model and p in (d.drain, d.source)
+                        and pg_types.get(d.bulk) == want[1]})
+        out[p] = (bulks[0] if len(bulks) == 1 else None, None)
+    return out
+
+
+def power_down_function(function: str | None, power: str, ground: str) -> str:
+    """An output's power_down_function: undriven when its power pin is off or its ground pin on; a
+    constant output only by the supply that drives it (a tie cell's HI by its power, LO by its ground),
+    as the kit writes them."""
+    f = ("" if function is None else str(function)).strip().strip("()")
+    if f in ("1", "1.0"):
+        return f"!{power}"
+    if f in ("0", "0.0"):
+        return ground
+    return f"(!{power} + {ground})"
+
+
 def _reach(mos, start: set[str], pfet: bool, stop: set[str]) -> set[str]:
     """Nets reached from `start` through the channels of pfets (or nfets), not passing through `stop`."""
     seen, todo = set(start), list(start)

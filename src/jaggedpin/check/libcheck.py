@@ -1,5 +1,7 @@
-"""`jaggedpin check`: every written library through OpenSTA and Yosys, judged by their output.
+"""`jaggedpin check`: every written library read back and through OpenSTA and Yosys, judged by their output.
 
+Each file is first read back against the shipped library of its corner (check.attributes): its header
+field by field and every cell's, pin's and pg_pin's attributes; any drift FAILs.
 A merged library holds exactly the models asked for that GAPS.md does not leave out
 (liberty.merge.written_problems).  OpenSTA must read each file with no Warning or Error and report a
 path through every cell; Yosys must map the small designs in tests/cases with abc onto the library,
@@ -15,7 +17,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import tools
+from . import attributes, tools
 from .. import kit
 from ..liberty.read import read_models
 from ..model import Cell
@@ -184,6 +186,12 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
                     f"in GAPS.md {'ok' if not wrong else 'FAIL'}")
                 for w in wrong:
                     log(f"  {w}")
+        drift = attributes.drift(path, lib, corner)
+        ok &= not drift
+        log(f"Read back {path.name}: header, cells, pins and pg_pins against the shipped {lib} {corner} library: "
+            f"{len(drift)} drifts {'ok' if not drift else 'FAIL'}")
+        for d in drift[:20]:
+            log(f"  {d}")
         sta = tools.sta_check([path], models, work / "sta", input_transition=0.1, load=0.01)
         timed = sum(1 for m in models if tools.has_timing(m))
         verdict = tools.sta_gate(path.stem, sta, timed)

@@ -24,6 +24,10 @@ TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                  "rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power", "power")
 SEQUENTIAL_GROUPS = ("ff", "ff_bank", "latch", "latch_bank", "statetable")
+# the header's default_* attributes that a library we write carries as the corner's shipped one does
+# (default_max_transition, read apart in seconds, among them)
+DEFAULTS = ("default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+            "default_leakage_power_density", "default_max_transition", "default_output_pin_cap")
 
 _UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
          "f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15,
@@ -93,6 +97,9 @@ def read_header(lib, library: str, corner: str) -> Header:
     for a in lib.attributes:
         if a.name == "voltage_map":
             vmap[_strip(a.value[0])] = float(a.value[1])
+    defaults = {k: float(lib[k]) for k in DEFAULTS if lib[k] is not None}
+    features = tuple(_strip(v) for a in lib.attributes if a.name == "library_features"
+                     for v in (a.value if isinstance(a.value, list) else [a.value]))
     templates = {}
     for g in lib.get_groups("lu_table_template") + lib.get_groups("power_lut_template"):
         t = {"variable_1": _strip(g["variable_1"]) if g["variable_1"] else None,
@@ -128,6 +135,11 @@ def read_header(lib, library: str, corner: str) -> Header:
         voltage=float(oc["voltage"]), temperature=float(oc["temperature"]),
         process=float(oc["process"]),
         voltage_map=vmap, lu_table_templates=templates,
+        default_max_transition=(defaults["default_max_transition"] * unit_to_si(txt("time_unit"))
+                                if "default_max_transition" in defaults else None),
+        defaults=defaults, bus_naming_style=_opt(lib, "bus_naming_style"),
+        in_place_swap_mode=_opt(lib, "in_place_swap_mode"), simulation=_opt(lib, "simulation"),
+        library_features=features, tree_type=_opt(oc, "tree_type"),
     )
 
 
@@ -210,8 +222,10 @@ def read_cell(cell, header: Header) -> Cell:
     if out.sequential is None and cell["clock_gating_integrated_cell"] is not None:
         out.sequential = "clock_gating_integrated_cell"
     out.antenna_diode_type = _opt(cell, "antenna_diode_type")
+    out.cell_footprint = _opt(cell, "cell_footprint")
     for pg in cell.get_groups("pg_pin"):
-        out.pg_pins[_strip(pg.args[0])] = PgPin(_opt(pg, "pg_type"), _opt(pg, "voltage_name"))
+        out.pg_pins[_strip(pg.args[0])] = PgPin(_opt(pg, "pg_type"), _opt(pg, "voltage_name"),
+                                                _opt(pg, "related_bias_pin"), _opt(pg, "physical_connection"))
     for lk in cell.get_groups("leakage_power"):
         if lk["value"] is None:
             continue
@@ -222,7 +236,8 @@ def read_cell(cell, header: Header) -> Cell:
     for pin in cell.get_groups("pin"):
         pname = _strip(pin.args[0])
         p = Pin(pname, _opt(pin, "direction"), _opt(pin, "function"), _opt(pin, "three_state"),
-                related_power_pin=_opt(pin, "related_power_pin"), related_ground_pin=_opt(pin, "related_ground_pin"))
+                related_power_pin=_opt(pin, "related_power_pin"), related_ground_pin=_opt(pin, "related_ground_pin"),
+                power_down_function=_opt(pin, "power_down_function"))
         if pin["clock"] is not None:
             p.clock = _strip(pin["clock"]).lower() == "true"
         for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
@@ -258,3 +273,64 @@ def read_library(path: Path, library: str | None = None, corner: str | None = No
 
 def read_models(path: Path) -> list[Cell]:
     return read_library(path)[1]
+
+
+# --- every attribute as written (reading a file back against the kit's, check.attributes) ----------
+
+def field_value(v):
+    """An attribute's value as plain data: a number as float, a string without its quotes, a complex
+    attribute's values as a list of those."""
+    if isinstance(v, (list, tuple)):
+        return [field_value(x) for x in v]
+    if isinstance(v, (int, float)):
+        return float(v)
+    text = _strip(v)
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+def group_fields(group) -> dict:
+    """A group's attributes by name; an attribute written more than once (voltage_map) keyed by its
+    first value too: `voltage_map(VPWR)`.  Subgroups are not included."""
+    out, seen = {}, {}
+    for a in group.attributes:
+        seen[a.name] = seen.get(a.name, 0) + 1
+    for a in group.attributes:
+        v = field_value(a.value)
+        if seen[a.name] > 1 and isinstance(v, list) and v:
+            out[f"{a.name}({v[0]})"] = v[1:] if len(v) > 2 else v[1]
+        else:
+            out[a.name] = v
+    return out
+
+
+def _args(g) -> str:
+    return ",".join(str(_strip(a)) for a in g.args)
+
+
+def library_fields(lib) -> dict:
+    """The library group as written: `header` (its attributes; `define(name,group)` for each define;
+    `<group>(<args>)` for each library-level group other than a cell, with the attributes of
+    operating_conditions as `operating_conditions(<name>).<attribute>`), and per cell its attributes,
+    the kinds of its groups, and each pin's and pg_pin's attributes and group kinds."""
+    header = group_fields(lib)
+    for d in getattr(lib, "defines", []):
+        header[f"define({_strip(d.attribute_name)},{_strip(d.group_name)})"] = _strip(d.attribute_type)
+    for g in lib.groups:
+        if g.group_name == "cell":
+            continue
+        key = f"{g.group_name}({_args(g)})"
+        if g.group_name == "operating_conditions":
+            header.update({f"{key}.{k}": v for k, v in group_fields(g).items()})
+        else:
+            header[key] = "group"
+    cells = {}
+    for c in lib.get_groups("cell"):
+        pins = {_strip(p.args[0]): {"fields": group_fields(p), "groups": sorted({g.group_name for g in p.groups})}
+                for p in c.get_groups("pin")}
+        pg = {_strip(p.args[0]): group_fields(p) for p in c.get_groups("pg_pin")}
+        cells[_strip(c.args[0])] = {"fields": group_fields(c), "groups": sorted({g.group_name for g in c.groups}),
+                                    "pins": pins, "pg_pins": pg}
+    return {"header": header, "cells": cells}

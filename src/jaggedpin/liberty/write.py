@@ -65,6 +65,14 @@ def header_text(header: Header, name: str, shapes: set[tuple[str, int, int]] | N
         f"  pulling_resistance_unit : {_q(h.pulling_resistance_unit_text)};",
         f"  capacitive_load_unit ({cap_val:g}, {cap_unit});",
     ]
+    if h.bus_naming_style is not None:
+        lines.append(f"  bus_naming_style : {_q(h.bus_naming_style)};")
+    lines += [f"  {k} : {v:g};" for k, v in sorted(h.defaults.items())]
+    for k in ("in_place_swap_mode", "simulation"):
+        if getattr(h, k) is not None:
+            lines.append(f"  {k} : {_q(getattr(h, k))};")
+    if h.library_features:
+        lines.append(f"  library_features ({', '.join(_q(f) for f in h.library_features)});")
     for k in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
@@ -77,6 +85,7 @@ def header_text(header: Header, name: str, shapes: set[tuple[str, int, int]] | N
         f"    process : {h.process:g};",
         f"    voltage : {h.voltage:g};",
         f"    temperature : {h.temperature:g};",
+        *([f"    tree_type : {_q(h.tree_type)};"] if h.tree_type is not None else []),
         "  }",
         f"  default_operating_conditions : {_q(h.default_operating_conditions)};",
     ]
@@ -140,6 +149,8 @@ def cell_text(cell: Cell, header: Header) -> str:
     power = cell.pg_of_type("primary_power")
     ground = cell.pg_of_type("primary_ground")
     lines = [f"  cell ({_q(cell.name)}) {{", f"    area : {cell.area:.6g};"]
+    if cell.cell_footprint:
+        lines.append(f"    cell_footprint : {_q(cell.cell_footprint)};")
     if cell.antenna_diode_type:
         lines.append(f"    antenna_diode_type : {cell.antenna_diode_type};")
     if cell.ff is not None:
@@ -150,8 +161,10 @@ def cell_text(cell: Cell, header: Header) -> str:
                 lines.append(f"      {k} : {_q(getattr(ff, k))};")
         lines.append("    }")
     for p, pg in cell.pg_pins.items():
-        lines += [f"    pg_pin ({_q(p)}) {{", f"      pg_type : {pg.pg_type};", f"      voltage_name : {_q(pg.voltage_name)};",
-                  "    }"]
+        lines += [f"    pg_pin ({_q(p)}) {{", f"      pg_type : {pg.pg_type};", f"      voltage_name : {_q(pg.voltage_name)};"]
+        lines += [f"      {k} : {_q(getattr(pg, k))};" for k in ("related_bias_pin", "physical_connection")
+                  if getattr(pg, k)]
+        lines.append("    }")
     if cell.cell_leakage_power is not None:
         lines.append(f"    cell_leakage_power : {cell.cell_leakage_power / header.leakage_power_unit:.6g};")
     for lk in cell.leakage_power:
@@ -181,6 +194,8 @@ def cell_text(cell: Cell, header: Header) -> str:
             lines.append(f"      function : {_q(pin.function)};")
         if pin.three_state is not None:
             lines.append(f"      three_state : {_q(pin.three_state)};")
+        if pin.power_down_function is not None:
+            lines.append(f"      power_down_function : {_q(pin.power_down_function)};")
         if pin.max_capacitance is not None:
             lines.append(f"      max_capacitance : {pin.max_capacitance / c:.6g};")
         for tg in pin.timing:

@@ -95,8 +95,12 @@ class FF:
 
 @dataclass
 class PgPin:
+    """A Liberty `pg_pin` group.  related_bias_pin: the well pin under a primary supply's transistors;
+    physical_connection: device_layer for a well pin (characterize.ports.bias_pins)."""
     pg_type: str
     voltage_name: str
+    related_bias_pin: str | None = None
+    physical_connection: str | None = None
 
 
 @dataclass
@@ -116,7 +120,8 @@ class Pin:
     internal_power: list[PowerGroup] = field(default_factory=list)
     related_power_pin: str | None = None
     related_ground_pin: str | None = None
-    clock: bool | None = None    # Liberty `clock : true` on a flip-flop's clock pin
+    clock: bool | None = None    # Liberty `clock : true` on a flip-flop's clock pin, false on other inputs
+    power_down_function: str | None = None   # an output's: the supplies whose loss leaves it undriven
 
 
 @dataclass
@@ -132,6 +137,7 @@ class Cell:
     sequential: str | None = None   # the kit's: the group that makes it sequential (ff, latch, statetable ...)
     antenna_diode_type: str | None = None   # power, ground or power_and_ground: the supplies its diodes reach
     ff: FF | None = None    # the `ff` group (sequential == "ff")
+    cell_footprint: str | None = None   # the kit's footprint class of the cell (in_place_swap_mode)
 
     @property
     def inputs(self) -> list[str]:
@@ -178,7 +184,7 @@ def _pin(d: dict) -> Pin:
                d.get("rise_capacitance"), d.get("fall_capacitance"), d.get("max_transition"),
                d.get("max_capacitance"), [_timing(t) for t in d.get("timing", [])],
                [_power(p) for p in d.get("internal_power", [])], d.get("related_power_pin"),
-               d.get("related_ground_pin"), d.get("clock"))
+               d.get("related_ground_pin"), d.get("clock"), d.get("power_down_function"))
 
 
 def cell_from_dict(d: dict) -> Cell:
@@ -186,7 +192,7 @@ def cell_from_dict(d: dict) -> Cell:
                 {k: _pin(p) for k, p in d.get("pins", {}).items()},
                 [LeakagePower(**x) for x in d.get("leakage_power", [])], d.get("cell_leakage_power"),
                 d.get("netlist"), d.get("sequential"), d.get("antenna_diode_type"),
-                _ff(d["ff"]) if d.get("ff") else None)
+                _ff(d["ff"]) if d.get("ff") else None, d.get("cell_footprint"))
 
 
 def _ff(d: dict) -> FF:

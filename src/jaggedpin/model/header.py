@@ -41,6 +41,16 @@ class Header:
     process: float
     voltage_map: dict = field(default_factory=dict)
     lu_table_templates: dict = field(default_factory=dict)
+    # the header's defaults and library attributes the writer copies (issue 23): default_max_transition in
+    # s (the limit OpenSTA applies to a pin without its own), the other default_* in the header's own
+    # units, as Liberty gives them (liberty.read.DEFAULTS)
+    default_max_transition: float | None = None
+    defaults: dict = field(default_factory=dict)
+    bus_naming_style: str | None = None
+    in_place_swap_mode: str | None = None
+    simulation: str | None = None
+    library_features: tuple = ()
+    tree_type: str | None = None    # of the default operating_conditions
 
     @property
     def vdd(self) -> float:
