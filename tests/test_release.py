@@ -149,6 +149,22 @@ def test_committed_sample_holds_only_models_that_pass(release, summary):
     assert "left out (Left out of the written libraries, GAPS.md)" in sample.read_text()[:4000]
 
 
+def test_written_libraries_read_back_as_the_spec_writes_them(release, summary):
+    """Every Liberty file make's sample wrote (each cell's, per netlist kind), the libraries merged from
+    them and the committed sample, read back against the shipped library of the corner
+    (check.attributes): the header field by field, every cell's, pin's and pg_pin's attributes; a
+    drift anywhere fails (tests/test_attributes.py: the just-past edits each check catches)."""
+    from jaggedpin.check import attributes
+    files = [out_dir(release.build, LIB, CORNER, k) / f"{c}.lib" for k in KINDS for c in SAMPLE]
+    files += list(release.merged.values())
+    files += sorted((Path(__file__).parents[1] / "samples").glob(f"jaggedpin_{LIB}__{CORNER}*.lib"))
+    drift = {f.name: attributes.drift(f, LIB, CORNER) for f in files}
+    bad = {k: v for k, v in drift.items() if v}
+    summary("written Liberty read back against the shipped", f"{len(files)} files, {sum(map(len, bad.values()))} drifts",
+            "0 drifts", not bad)
+    assert not bad, {k: v[:5] for k, v in bad.items()}
+
+
 @pytest.fixture(scope="session")
 def offgrid(release):
     """The off-grid playback of every sample cell and both netlist kinds (each per-cell Liberty file
