@@ -253,3 +253,7 @@ def test_structural_rules_as_the_kit_writes_them():
     types = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
     assert bias_pins(devs, types) == {"VPWR": ("VPB", None), "VGND": ("VNB", None), "VPB": (None, "device_layer"),
                                       "VNB": (None, "device_layer")}
+    # a tie cell's supplies reach no transistor: the cell's one well of each kind; two nwells and none
+    # under the supply: none
+    assert bias_pins([], types)["VPWR"] == ("VPB", None)
+    assert bias_pins([], {**types, "VPB2": "nwell"})["VPWR"] == (None, None)

@@ -98,7 +98,8 @@ def pg_pin_types(devices, pg_pins: list[str], lef_pins: dict | None = None) -> d
 def bias_pins(devices, pg_types: dict[str, str]) -> dict[str, tuple[str | None, str | None]]:
     """Per supply pin, Liberty's (related_bias_pin, physical_connection): a primary power pin's bias
     pin is the nwell pin that is the bulk of the pfets on it (a primary ground's, the pwell pin under
-    its nfets), where exactly one is; a well pin connects through the device layer (device_layer).
+    its nfets), where exactly one is; on a supply no transistor touches (conb_1's, through resistors)
+    the cell's only well pin of that kind; a well pin connects through the device layer (device_layer).
     The kit's hd and hdll libraries write both so: VPWR's VPB, VGND's VNB (check.attributes compares)."""
     mos = [d for d in devices if d.kind == "mos"]
     out = {}
@@ -109,6 +110,8 @@ def bias_pins(devices, pg_types: dict[str, str]) -> dict[str, tuple[str | None, 
         want = {"primary_power": ("pfet", "nwell"), "primary_ground": ("nfet", "pwell")}.get(t)
         bulks = sorted({d.bulk for d in mos if want and want[0] in d.model and p in (d.drain, d.source)
                         and pg_types.get(d.bulk) == want[1]})
+        if not bulks and want:     # no transistor on it (a tie cell's resistors): the cell's one such well
+            bulks = [w for w, tw in pg_types.items() if tw == want[1]]
         out[p] = (bulks[0] if len(bulks) == 1 else None, None)
     return out
 
