@@ -170,6 +170,7 @@ independent verification of issue 22); the setup and hold tables are played back
 .venv/bin/jaggedpin compare inv_1 nand4_1           # every model's gates; reports/accuracy.csv, release1.md, findings.md
                                                     # (--left-out-rows RUN: GAPS.md rows for the models that miss)
 .venv/bin/jaggedpin check build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib
+.venv/bin/jaggedpin readback build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib   # header, cells, pins against the shipped
 .venv/bin/jaggedpin netlists inv_1 nand4_1          # reports/netlists.md
 .venv/bin/jaggedpin effort                          # Release 2: reports/effort.*
 .venv/bin/jaggedpin path; .venv/bin/jaggedpin elmore   # Release 3: reports/path.md, elmore.md
@@ -252,6 +253,37 @@ OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
   abc refuses a table whose index is not as long as its template's; tests/test_index_per_table.py:
   OpenSTA and Yosys read it with no warning, OpenSTA's lookup is ours within its printed digit and
   single precision, one corner or two with different indices).
+
+## The Liberty we write, read back (issue 23)
+
+Every library we write is read back against the shipped library of its corner (check.attributes;
+`jaggedpin readback FILE`, and `jaggedpin check` on each merged library before OpenSTA and Yosys):
+- **Header, field by field.** Ours equals the shipped header in every field but those left out on
+  purpose, each with its reason in `check.attributes.HEADER_LEFT_OUT`: the wire-load tables and
+  default_wire_load (numbers not from our runs), the kit's characterisation-tool settings (its
+  `define`d attributes: default_arc_mode, driver_model, min_pulse_width_mode ...), its
+  normalized_driver_waveform (our decks drive their own ramps), revision (the kit's own) and hdll's bus
+  types. Written besides the thresholds, derate, units, voltage_map, operating conditions and nom_*:
+  default_max_transition (1.5 ns at tt and ff, 5 ns at ss), default_fanout_load, default_inout/input/
+  output_pin_cap, default_cell_leakage_power, default_leakage_power_density, bus_naming_style,
+  in_place_swap_mode, simulation, library_features and the operating conditions' tree_type. A field we
+  write that the shipped header lacks is drift too. Table templates are each library's own.
+- **Cells, pins and pg_pins.** Attributes whose source is the kit's naming or the cell's structure
+  must equal the shipped ones: cell_footprint (the kit's class name, taken from its cell, as the cell
+  and pin names are), direction, function and three_state (by truth table), clock (false on every
+  input but a flop's clock), related_power_pin/related_ground_pin, power_down_function (both supplies
+  for a gate's output, only the driving one for a tie cell's: the kit's conb_1 HI `!VPWR`, LO `VGND`),
+  pg_type, voltage_name, related_bias_pin (the well under the supply's transistors: VPWR's VPB,
+  VGND's VNB) and physical_connection (device_layer on the wells). Our own numbers (capacitance,
+  rise/fall_capacitance, max_transition, max_capacitance) must be written wherever the shipped pin
+  writes them; their values are judged by compare and the limits check. Left out on purpose: leakage
+  (issue 34), internal power (issue 35) and the driver_waveform names. Any other attribute the kit
+  writes and we do not is drift.
+- tests/test_attributes.py writes the header of all six (library, corner) pairs we write and reads
+  it back with no drift; a threshold off by one point on each side, the derate off by 0.01 either
+  way (hd 1.0, hdll 0.75), default_max_transition off by 5%, a voltage, a temperature, a unit, a field
+  dropped, a left-out field or an unknown one written each FAIL alone; a missing or cut file cannot be
+  read back. tests/test_release.py reads back every file make's sample writes.
 
 ## Results (tt_025C_1v80)
 
