@@ -8,8 +8,14 @@ the file with no warning and timing a path through the enable arc, and truth tab
 """
 from __future__ import annotations
 
+import math
 import os
-from dataclasses import replace
+import re
+import subprocess
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
 
 import pytest
 
@@ -20,6 +26,7 @@ from jaggedpin.characterize.cell import characterize_cell
 from jaggedpin.characterize.logic import logic
 from jaggedpin.characterize.ports import cell_ports
 from jaggedpin.characterize.runner import Context, Stats, simulate
+from jaggedpin.liberty.read import read_library
 from jaggedpin.check import compare, tools
 from jaggedpin.check import playback as verify
 from jaggedpin.model import function as fn
@@ -28,6 +35,7 @@ from jaggedpin.paths import out_dir
 from jaggedpin.report import accuracy, bounds
 
 CELL = "sky130_fd_sc_hd__einvp_1"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_state_arcs_from_a_written_table():
@@ -128,3 +136,388 @@ def test_weakest_driver_settles_against_the_hold(tmp_path):
         got = three_state.KIND.measure(ctx, s, plot)       # raises MeasureError if not settled by tstop
         assert got["t_settle"] < plot["time"][-1], s.label(cell)
     assert len(corners) == 4 * len({(s.arc, s.state) for s in corners}) >= 8
+
+
+# --- the tri-state load index (issue 23): a driver's own Z capacitance in the load OpenSTA counts ------
+
+PROBE = ROOT / "tests" / "cases" / "tristate_load"
+
+
+def _probe(tmp_path, z_line: str, top: str) -> str:
+    """OpenSTA's output of tests/cases/tristate_load/probe.tcl on a copy of probe.lib whose Z capacitance
+    line is z_line."""
+    text = (PROBE / "probe.lib").read_text()
+    assert text.count("      capacitance : 0.05;\n") == 1
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    lib = tmp_path / f"{top}.lib"
+    lib.write_text(text.replace("      capacitance : 0.05;\n", z_line))
+    return tools.run_sta(f"set lib {lib}\nset top {top}\nsource {PROBE / 'probe.tcl'}\n", tmp_path / top)
+
+
+def _looked_up(out: str) -> dict[str, float]:
+    """total_output_net_capacitance (pF) of each report_dcalc arc (the first table's line of each)."""
+    found = {}
+    for block in re.split(r"^(?=\S+ [\^v] -> Z )", out, flags=re.MULTILINE)[1:]:
+        arc = block.split("\n", 1)[0].strip()
+        found[arc] = float(re.search(r"total_output_net_capacitance = ([\d.]+)", block).group(1))
+    return found
+
+
+@pytest.mark.parametrize("z_line, top, rise, fall", [
+    ("      capacitance : 0;\n", "one", 0.002, 0.002),
+    ("      capacitance : 0.05;\n", "one", 0.052, 0.052),
+    ("      capacitance : 0.05;\n", "two", 0.102, 0.102),
+    ("      capacitance : 0.05;\n", "rcvr", 0.057, 0.057),
+    ("", "one", 0.002, 0.002),
+    ("      capacitance : 0.05; rise_capacitance : 0.04; fall_capacitance : 0.06;\n", "one", 0.042, 0.062),
+    ("      capacitance : 0.05; rise_capacitance : 0.04; fall_capacitance : 0.06;\n", "two", 0.082, 0.122),
+], ids=["z0-one", "z50-one", "z50-two", "z50-receiver", "no-z-one", "zrf-one", "zrf-two"])
+def test_opensta_counts_every_tristate_pin_in_the_load(tmp_path, z_line, top, rise, fall):
+    """OpenSTA 3.1.0 (tests/cases/tristate_load: a made-up tbuf, 2 fF of set_load on its net, a 7 fF
+    receiver): the load it looks a tri-state driver's tables up at (data and enable arcs) holds the
+    driver's own Z capacitance and every other tri-state driver's on the net, by output edge (rise_ /
+    fall_capacitance where the pin has them), beside the set_load and the receivers.  sta_output.txt
+    holds these runs' lines."""
+    out = _probe(tmp_path, z_line, top)
+    assert tools.problems(out) == []
+    got = _looked_up(out)
+    assert set(got) == {"A ^ -> Z ^", "A v -> Z v", "TE_B v -> Z Z1", "TE_B v -> Z Z0"}, got
+    for arc, c in got.items():
+        assert c == pytest.approx(rise if ("^ -> Z ^" in arc or "Z1" in arc) else fall, abs=1e-6), (arc, c)
+
+
+def test_recorded_probe_output_is_opensta_s(tmp_path):
+    """sta_output.txt, the record of the convention, holds the totals a run gives today (one per arc
+    and variant, in order)."""
+    text = (PROBE / "sta_output.txt").read_text()
+    recorded = [float(x) for x in re.findall(r"total_output_net_capacitance = ([\d.]+)", text)]
+    now = []
+    for z in ("      capacitance : 0;\n", "      capacitance : 0.05;\n",
+              "      capacitance : 0.05; rise_capacitance : 0.04; fall_capacitance : 0.06;\n"):
+        for top in ("one", "two", "rcvr"):
+            now += [float(x) for x in re.findall(r"total_output_net_capacitance = ([\d.]+)",
+                                                 _probe(tmp_path / top / str(len(now)), z, top))]
+    assert recorded == now
+
+
+# The gate: OpenSTA on the written Liberty against ngspice of the same net (the driver on its rc netlist
+# into a capacitor, this module's own deck and crossings) at points of the table's own index, where
+# OpenSTA's lookup is exact: worst |error| of delay and transition per output edge within
+# bounds.TRISTATE_LOAD.
+
+def load_verdicts(cell: str, rows: list[dict]) -> list[bounds.Verdict]:
+    """The tri-state load gate over rows (edge, label, quantity, sta, spice: s), per output edge and
+    quantity the worst |sta - spice| / spice in %, the point named.  The real check and its just-past
+    cases call it; no row is an error, a NaN figure FAILs."""
+    if not rows:
+        raise bounds.GateError(f"{cell}: no point to judge the tri-state load by")
+    out = []
+    for edge in ("rise", "fall"):
+        for q in ("delay", "transition"):
+            mine = [r for r in rows if r["edge"] == edge and r["quantity"] == q]
+            if not mine:
+                raise bounds.GateError(f"{cell}: no {edge} {q} point to judge the tri-state load by")
+            worst, at = -1.0, ""
+            for r in mine:
+                err = abs(r["sta"] - r["spice"]) / abs(r["spice"]) * 100
+                if not math.isnan(worst) and not err <= worst:     # NaN wins and stays
+                    worst, at = err, f"{r['label']}: OpenSTA {r['sta'] * 1e12:.2f} ps, ngspice {r['spice'] * 1e12:.2f} ps"
+            out.append(bounds.judge(f"tristate-load/{cell.split('__')[-1]}/{edge}/{q}",
+                                    f"tri-state load: {cell.split('__')[-1]} {edge} {q}, OpenSTA vs ngspice",
+                                    worst, bounds.TRISTATE_LOAD, detail=f"worst at {at}", rows=[]))
+    return out
+
+
+def _rows(figures: dict[str, list[float]], value: float = 100e-12) -> list[dict]:
+    """Hand-made rows: per (edge quantity) key, the n-th point's OpenSTA value off ngspice's by figures[key][n] %."""
+    return [{"edge": k.split()[0], "quantity": k.split()[1], "label": f"p{n}", "spice": value,
+             "sta": value * (1 + e / 100)} for k, errs in figures.items() for n, e in enumerate(errs)]
+
+
+KEYS = ("rise delay", "rise transition", "fall delay", "fall transition")
+LOAD_CASES = [(f"tristate-load-{k.replace(' ', '-')}-{s}{b + d:g}%-{'fails' if d > 0 else 'passes'}", k,
+               float(f"{s}{b + d}"), "FAIL" if d > 0 else "pass")
+              for k in KEYS for b in [bounds.TRISTATE_LOAD.value] for s in "+-" for d in (0.01, -0.01)]
+
+
+@pytest.mark.parametrize("key, err, status", [c[1:] for c in LOAD_CASES], ids=[c[0] for c in LOAD_CASES])
+def test_tristate_load_gate(key, err, status):
+    """The gate on hand-made rows (no ngspice): one point of three just past the bound either way FAILs
+    naming it while the other figures pass; just inside passes.  The others sit at half the bound."""
+    half = bounds.TRISTATE_LOAD.value / 2
+    for at in range(3):
+        figs = {k: [half, -half, half] for k in KEYS}
+        figs[key] = [half] * 3
+        figs[key][at] = err
+        vs = {v.gap_id.split("/", 2)[2].replace("/", " "): v for v in load_verdicts(CELL, _rows(figs))}
+        assert vs[key].status == status and all(v.status == "pass" for k, v in vs.items() if k != key), vs
+        assert f"worst at p{at}:" in vs[key].detail
+
+
+def test_tristate_load_gate_without_or_garbled_input():
+    """No row, or no row of one edge, is an error; a NaN figure (a garbled run) FAILs."""
+    with pytest.raises(bounds.GateError):
+        load_verdicts(CELL, [])
+    with pytest.raises(bounds.GateError):
+        load_verdicts(CELL, _rows({k: [0.1] for k in KEYS if not k.startswith("fall")}))
+    rows = _rows({k: [0.1, 0.1] for k in KEYS})
+    rows[1]["spice"] = float("nan")
+    assert [v.status for v in load_verdicts(CELL, rows)][0] == "FAIL"
+
+
+# --- this module's own deck: the driver on its rc netlist into a capacitor ---------------------------
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def _cross(t, v, level: float, rising: bool, after: float) -> float:
+    """First crossing of `level` in the direction given after `after` (linear between samples)."""
+    s = (v - level) if rising else (level - v)
+    k = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0) & (t[1:] > after))
+    if not k.size:
+        raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after:.3g} s")
+    k = int(k[0])
+    return float(t[k] + (t[k + 1] - t[k]) * -s[k] / (s[k + 1] - s[k]))
+
+
+def spice_net(cell: str, netlist: Path, header, c_ext: float, slew: float, rising: bool, work: Path,
+              enable: dict, pin: str = "A") -> tuple[float, float]:
+    """Delay and transition (s) of `cell` on its netlist, enabled (enable: its other inputs' levels),
+    `pin` ramping (a linear ramp whose 20-80% time under the header's thresholds is slew) into a
+    capacitor c_ext on Z: this module's deck, ngspice's raw file, this module's crossings."""
+    from jaggedpin.netlist import spicefile
+    from jaggedpin.sim import models
+    from jaggedpin.sim.raw import read_raw
+    vdd = header.vdd
+    lo_pct, hi_pct = (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise) if rising else \
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+    full = slew * header.slew_derate_from_library * 100 / (hi_pct - lo_pct)
+    ports = spicefile.read(netlist).ports
+    lib = models.subset_library(kit.process_section(header.corner), {d.model for d in spicefile.devices(netlist)},
+                                work / "models")
+    v0, v1 = (0.0, vdd) if rising else (vdd, 0.0)
+    t0 = 50e-12
+    conn = {**{p: p.lower() for p in header.voltage_map}, pin: "in", "Z": "z",
+            **{p: ("hi" if v else "lo") for p, v in enable.items()}}
+    tstop = t0 + full + 4e-9
+    lines = [f'.include "{lib}"', f'.include "{netlist.resolve()}"', f".temp {header.temperature}",
+             ".option method=gear reltol=1e-4",
+             *[f"v{p.lower()} {p.lower()} 0 {v}" for p, v in header.voltage_map.items()],
+             f"vhi hi 0 {vdd}", "vlo lo 0 0", f"vin in 0 PWL(0 {v0} {t0} {v0} {t0 + full} {v1})",
+             "X1 " + " ".join(conn[p] for p in ports) + f" {cell}", f"cext z 0 {c_ext}",
+             ".control", "set strict_errorhandling", "set filetype=binary",
+             f"tran {min(full / 50, 1e-12)} {tstop} 0 {min(full / 50, 1e-12)}", "write out.raw v(in) v(z)", "quit",
+             ".endc", ".end"]
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(SPICEINIT)
+    (work / "net.sp").write_text("\n".join(lines) + "\n")
+    (work / "out.raw").unlink(missing_ok=True)
+    subprocess.run(["ngspice", "-b", "net.sp"], cwd=work, capture_output=True, text=True, timeout=600)
+    plot = read_raw(work / "out.raw")[0]
+    t, vi, vz = plot["time"], plot["v(in)"], plot["v(z)"]
+    out_rising = bool(vz[-1] > vdd / 2)
+    assert abs(vz[-1] - (vdd if out_rising else 0.0)) < 0.01 * vdd, f"{work}: Z not settled at {tstop} s"
+    in_pct = header.input_threshold_pct_rise if rising else header.input_threshold_pct_fall
+    out_pct = header.output_threshold_pct_rise if out_rising else header.output_threshold_pct_fall
+    delay = _cross(t, vz, vdd * out_pct / 100, out_rising, t0) - _cross(t, vi, vdd * in_pct / 100, rising, t0)
+    lo, hi = ((header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise) if out_rising else
+              (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall))
+    a = _cross(t, vz, vdd * (lo if out_rising else hi) / 100, out_rising, t0)
+    b = _cross(t, vz, vdd * (hi if out_rising else lo) / 100, out_rising, a)
+    return delay, (b - a) / header.slew_derate_from_library
+
+
+def sta_net(lib: Path, header, cell: str, points: list[tuple[float, float]], enable: dict,
+            work: Path) -> dict[tuple[int, str], tuple[float, float]]:
+    """OpenSTA's delay and transition (s) of Z of one instance of `cell` per point (slew, set_load: SI),
+    A ramping, TE held enabling (set_case_analysis); keyed (point index, input edge)."""
+    work.mkdir(parents=True, exist_ok=True)
+    t, c = header.time_unit, header.capacitive_load_unit
+    ins = "".join(f"  input a{k}, t{k}; output z{k};\n  {cell} u{k} (.A(a{k}), .TE(t{k}), .Z(z{k}));\n"
+                  for k in range(len(points)))
+    (work / "n.v").write_text(f"module n ({', '.join(f'a{k}, t{k}, z{k}' for k in range(len(points)))});\n{ins}endmodule\n")
+    script = [f"read_liberty {lib}", f"read_verilog {work / 'n.v'}", "link_design n"]
+    for k, (slew, load) in enumerate(points):
+        script += [f"set_input_transition {slew / t:.9g} [get_ports a{k}]", f"set_load {load / c:.9g} [get_ports z{k}]",
+                   # the enable arcs' slews stay merged into Z's under set_case_analysis (OpenSTA 3.1.0: 16.15
+                   # against the data arc's 14.78 ps at einvp_1's first point): the data arc alone
+                   f"set_case_analysis {enable['TE']} [get_ports t{k}]",
+                   f"set_disable_timing -from TE -to Z [get_cells u{k}]"]
+        for edge in ("rise", "fall"):
+            script += [f'puts "jaggedpin-path {k} {edge}"',
+                       f"report_checks -{edge}_from [get_ports a{k}] -to [get_ports z{k}] -unconstrained "
+                       "-fields {slew capacitance input_pin} -digits 6"]
+    out = tools.run_sta("\n".join(script) + "\n", work)
+    assert tools.problems(out) == [], tools.problems(out)
+    got = {}
+    for mark, path in tools.port_paths(out).items():
+        k, edge = mark.split()
+        pin, incr, _, slew = next(p for p in path.points if p[0] == f"u{k}/Z")
+        got[(int(k), edge)] = (incr * t, slew * t)
+    return got
+
+
+@dataclass
+class NetPoint:
+    """One net of the check: the driver's A edge, the input slew and the capacitor on Z (s, F), its label,
+    and ngspice's delay and transition of it (s)."""
+    rising: bool
+    slew: float
+    c_ext: float
+    label: str
+    out_rising: bool
+    delay: float = math.nan
+    transition: float = math.nan
+
+
+def net_points(lib: Path, netlist: Path, work: Path) -> list[NetPoint]:
+    """The nets of einvp_1's check, chosen on a Liberty file's A->Z tables: both input edges at the first
+    and the middle slew of the table's own index, and capacitors that make its first and middle load with
+    the file's Z capacitance of that output edge (where OpenSTA's lookup is exact); each run in this
+    module's deck."""
+    header, models = read_library(lib)
+    m = next(x for x in models if x.name == CELL)
+    own = m.pins["Z"].edge_capacitances()
+    tg = next(t for t in m.pins["Z"].timing if t.related_pin == "A" and t.timing_type == "combinational" and not t.when)
+    points = []
+    for rising in (True, False):
+        out_rising = fn.output_rises(tg.timing_sense, rising)
+        tab = tg.tables["cell_rise" if out_rising else "cell_fall"]
+        for slew in (tab.index_1[0], tab.index_1[len(tab.index_1) // 2]):
+            for load in (tab.index_2[0], tab.index_2[len(tab.index_2) // 2]):
+                c_ext = load - own[0 if out_rising else 1]
+                points.append(NetPoint(rising, slew, c_ext, f"A {'rise' if rising else 'fall'} {slew * 1e12:.1f} ps, "
+                                       f"{c_ext * 1e15:.3f} fF on Z (index {load * 1e15:.3f} fF)", out_rising))
+    for k, p in enumerate(points):
+        p.delay, p.transition = spice_net(CELL, netlist, kit.header(), p.c_ext, p.slew, p.rising, work / f"p{k}",
+                                          ENABLE)
+    return points
+
+
+ENABLE = {"TE": 1}    # einvp_1 drives Z while TE is 1 (its three_state "!TE")
+
+
+def convention_rows(lib: Path, points: list[NetPoint], work: Path) -> list[dict]:
+    """load_verdicts' rows of a Liberty file: OpenSTA's delay and transition of each net (set_load its
+    capacitor on Z) beside ngspice's."""
+    header, _ = read_library(lib)
+    sta = sta_net(lib, header, CELL, [(p.slew, p.c_ext) for p in points], ENABLE, work)
+    rows = []
+    for k, p in enumerate(points):
+        timed = sta[(k, "rise" if p.rising else "fall")]
+        rows += [{"edge": "rise" if p.out_rising else "fall", "quantity": q, "label": p.label, "spice": spice,
+                  "sta": t} for q, spice, t in (("delay", p.delay, timed[0]), ("transition", p.transition, timed[1]))]
+    return rows
+
+
+@pytest.fixture(scope="module")
+def nets(einvp, tmp_path_factory):
+    """The written einvp_1 (rc) Liberty and its check's nets, run once in this module's deck."""
+    build, _ = einvp
+    lib = out_dir(build, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, "rc") / f"{CELL}.lib"
+    return lib, net_points(lib, netlist_path(CELL, "rc", build), tmp_path_factory.mktemp("nets"))
+
+
+def test_z_capacitance_written_and_the_index_counts_it(einvp):
+    """Z carries capacitance, rise_ and fall_capacitance (its Z state, arcs.pin_capacitance), and every
+    table of Z is indexed by the kit's loads outside the cell (its index less its Z capacitance) plus
+    ours: its first load is ours plus the kit's 0.5 fF."""
+    _, m = einvp
+    z, ship = m.pins["Z"], kit.shipped_cell(CELL).pins["Z"]
+    assert z.capacitance and z.rise_capacitance and z.fall_capacitance
+    assert z.capacitance == pytest.approx((z.rise_capacitance + z.fall_capacitance) / 2)
+    for tg in z.timing:
+        st = next(t for t in ship.timing if t.related_pin == tg.related_pin and t.timing_type == tg.timing_type)
+        for name, tab in tg.tables.items():
+            if not tab.index_2:
+                continue
+            own = z.rise_capacitance if compare.edge_of(name) == "rise" else z.fall_capacitance
+            external = [x - ship.capacitance for x in st.tables[name].index_2]
+            assert external[0] == pytest.approx(0.5e-15, rel=1e-3)
+            assert compare.positions([x + own for x in external], tab.index_2, name, 1e-9)
+            assert tab.index_2[0] == pytest.approx(own + external[0], rel=1e-9)
+
+
+def test_opensta_equals_ngspice_of_the_same_net(nets, gate, tmp_path):
+    """tristate-load-einvp_1: OpenSTA on the written Liberty (set_load C) against this module's ngspice
+    deck of einvp_1 (rc) driving C on Z, A rising and falling, at 8 nets: within bounds.TRISTATE_LOAD
+    per output edge, delay and transition (OpenSTA adds Z's own capacitance to C)."""
+    lib, pts = nets
+    gate(load_verdicts(CELL, convention_rows(lib, pts, tmp_path)))
+
+
+def z_copy(lib: Path, path: Path, edit) -> Path:
+    """A copy of a written Liberty whose Z pin's capacitance lines are edited: edit(name, value) gives the
+    new value in the file's unit, or None to drop the line."""
+    text = lib.read_text()
+    start = text.index('    pin ("Z") {')
+    end = text.index("      timing () {", start)
+    block = text[start:end]
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        m = re.search(rf"^      {name} : ([\d.eE+-]+);\n", block, re.MULTILINE)
+        assert m, f"{lib}: Z has no {name}"
+        new = edit(name, float(m.group(1)))
+        block = block.replace(m.group(0), "" if new is None else f"      {name} : {new:.9g};\n")
+    path.write_text(text[:start] + block + text[end:])
+    return path
+
+
+def predicted(lib: Path, points: list[NetPoint], delta: float) -> float:
+    """The worst |error| (%) OpenSTA would give on a copy whose Z capacitance is `delta` (F) larger: each
+    table of the file interpolated as OpenSTA does at the net's capacitor plus Z's plus delta."""
+    from jaggedpin.model.lookup import interpolate
+    _, models = read_library(lib)
+    m = next(x for x in models if x.name == CELL)
+    own = m.pins["Z"].edge_capacitances()
+    tg = next(t for t in m.pins["Z"].timing if t.related_pin == "A" and t.timing_type == "combinational" and not t.when)
+    worst = 0.0
+    for p in points:
+        e = "rise" if p.out_rising else "fall"
+        for name, spice in ((f"cell_{e}", p.delay), (f"{e}_transition", p.transition)):
+            tab = tg.tables[name]
+            v = interpolate(tab.index_1, tab.index_2, tab.values, p.slew, p.c_ext + own[0 if p.out_rising else 1] + delta)
+            worst = max(worst, abs(v - spice) / spice * 100)
+    return worst
+
+
+def delta_for(lib: Path, points: list[NetPoint], target: float, sign: float) -> float:
+    """The change of Z's capacitance (F, of that sign) at which predicted() reaches target % (bisection)."""
+    lo, hi = 0.0, 5e-15
+    assert predicted(lib, points, sign * hi) > target
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if predicted(lib, points, sign * mid) < target else (lo, mid)
+    return sign * hi
+
+
+@pytest.mark.parametrize("case", ["z-counted-twice", "z-missing", "z-plus-just-past", "z-minus-just-past",
+                                  "z-plus-just-inside"])
+def test_tristate_load_faults(nets, tmp_path, case):
+    """Copies of the written Liberty against the same nets: Z's capacitance counted twice (x2) FAILs, Z
+    without capacitance FAILs (OpenSTA counts none), and Z's capacitance moved by the amount that puts
+    the predicted worst error at 1.3x the bound (either way) FAILs while half the bound passes: the
+    gate sees a load off by a fraction of Z's own capacitance."""
+    lib, pts = nets
+    bound = bounds.TRISTATE_LOAD.value
+    unit = read_library(lib)[0].capacitive_load_unit
+    edits = {"z-counted-twice": lambda n, v: 2 * v, "z-missing": lambda n, v: None}
+    for name, target, sign in (("z-plus-just-past", 1.3, 1), ("z-minus-just-past", 1.3, -1),
+                               ("z-plus-just-inside", 0.5, 1)):
+        if case == name:
+            d = delta_for(lib, pts, target * bound, sign) / unit
+            edits[name] = lambda n, v, d=d: v + d
+    copy = z_copy(lib, tmp_path / "copy.lib", edits[case])
+    vs = load_verdicts(CELL, convention_rows(copy, pts, tmp_path / "sta"))
+    failed = [v for v in vs if v.status == "FAIL"]
+    assert bool(failed) == (case != "z-plus-just-inside"), [(v.check, v.figure_text) for v in vs]
+
+
+def test_compare_refuses_a_tristate_output_without_capacitance(einvp):
+    """z-missing-compare: our model's Z without capacitance cannot be read against the kit's index (its
+    tables' loads count Z's own): an error naming it, never a comparison on the wrong index."""
+    _, m = einvp
+    m2 = replace(m, pins={**m.pins, "Z": replace(m.pins["Z"], capacitance=None, rise_capacitance=None,
+                                                   fall_capacitance=None)})
+    with pytest.raises(compare.CompareError, match="Z: the shipped tri-state output has capacitance; ours does not"):
+        compare.point_errors(m2, kit.shipped_cell(CELL))
+    assert not compare.point_errors(m, kit.shipped_cell(CELL)).empty

@@ -30,7 +30,7 @@ import numpy as np
 import pandas as pd
 
 from ..characterize import refine as refinement
-from ..characterize.grids import Grid, grid_for, shipped_grid
+from ..characterize.grids import Grid, grid_for, own_loads, shipped_grid
 from ..characterize.logic import plan_arcs
 from ..characterize.ports import CharacterizeError
 from ..model import Cell, Table, TimingGroup
@@ -151,6 +151,53 @@ def out_rises(ps: PointSpec) -> bool:
     return bool(driven) if driven is not None else output_rises(ps.state_sense, ps.input_rising)
 
 
+def table_rises(ps: PointSpec) -> bool:
+    """The output edge of the table a point's value goes to: out_rises, except a three-state disable
+    point's, which leaves its driven level (its cell_rise: 0 -> Z)."""
+    return out_rises(ps) != (getattr(ps, "mode", None) == "disable")
+
+
+def own_capacitance(ctx, pin: str, out_rising: bool) -> float | None:
+    """A tri-state output's own pin capacitance of one output edge (ctx.own_capacitance); None for an
+    output without one; an error where it is not measured yet."""
+    if pin not in ctx.own_capacitance:
+        return None
+    own = ctx.own_capacitance[pin]
+    if own is None:
+        raise CharacterizeError(f"{ctx.cell} {pin}: a tri-state output's table before its own Z capacitance is "
+                                "measured (arcs.KINDS runs pin_capacitance first)")
+    return own[0 if out_rising else 1]
+
+
+def index_loads(ctx, pin: str, out_rising: bool | None, loads) -> list[float]:
+    """The load index of an output edge's tables from the kit's: the kit's own, or for a tri-state output
+    the same loads outside the cell plus our own pin's (characterize.grids.own_loads)."""
+    if pin not in ctx.own_capacitance:
+        return list(loads)
+    if out_rising is None:
+        raise CharacterizeError(f"{ctx.cell} {pin}: a tri-state output's tables share one index over both edges")
+    shipped = ctx.shipped.pins[pin].edge_capacitances()
+    if shipped is None:
+        raise CharacterizeError(f"{ctx.cell} {pin}: the kit's tri-state output has no capacitance to read its index by")
+    return own_loads(loads, shipped[0 if out_rising else 1], own_capacitance(ctx, pin, out_rising))
+
+
+def external_load(ctx, ps: PointSpec) -> float:
+    """The capacitor a point attaches outside the cell for its table's index value (ps.load): the index
+    less the output's own pin capacitance of the table's edge where it has one (a tri-state output,
+    ctx.own_capacitance).  OpenSTA counts a driver's own pin capacitance (rise_ or fall_capacitance by
+    its output edge, else capacitance), and every other pin's on the net, in the load it looks the
+    driver's tables up at (tests/cases/tristate_load); the index is the load outside the cell plus
+    the pin's own, as the kit's tri-state index is (its first value is Z's capacitance plus 0.5 fF)."""
+    own = own_capacitance(ctx, ps.pin, table_rises(ps))
+    if own is None:
+        return ps.load
+    if ps.load < own:
+        raise CharacterizeError(f"{ps.label(ctx.cell)}: index {ps.load * 1e15:.4g} fF is below the output's own "
+                                f"{own * 1e15:.4g} fF")
+    return ps.load - own
+
+
 def settle_time(ctx, ps: PointSpec, plot) -> float:
     """When the point's output has settled within SETTLE of its final rail (after the input edge starts)."""
     vdd = ctx.header.vdd
@@ -186,7 +233,7 @@ def grid_plan(ctx, arcs: list, specs_of, what: str, kind) -> Plan:
     for a in arcs:
         for k in kind.grid_keys(a):
             g = shipped_grid(ctx.shipped, a.pin, a.related_pin)
-            grids.setdefault(k, Grid(list(g.slews), list(g.loads)))
+            grids.setdefault(k, Grid(list(g.slews), index_loads(ctx, a.pin, k[3], g.loads)))
     specs = specs_of(ctx, arcs, grids, "liberty")
     for s in specs:
         s.on_shipped = True
@@ -310,7 +357,7 @@ class Combinational:
         pwl = {p: flat(vdd * v) for p, v in ps.side.items()}
         pwl[ps.related_pin] = ramp(v0, v1, T0, full, ps.setting.ramp_segments)
         loads = {o: 0.0 for o in cp.outputs}
-        loads[ps.pin] = ps.load
+        loads[ps.pin] = external_load(ctx, ps)
         ins, outs = cp.inputs, cp.outputs
         save = [f"v({deck.node(ps.related_pin, ins, outs)})", f"v({deck.node(ps.pin, ins, outs)})",
                 f"i({deck.source(ps.related_pin)})"]

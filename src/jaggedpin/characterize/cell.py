@@ -110,6 +110,7 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
         if ref and not fn.same_function(cp.inputs, cond, ref):
             raise CharacterizeError(f"{cell} ({kind}): measured three_state of {o} = {cond} differs from the shipped {ref}")
         model.pins[o].three_state = cond
+        ctx.own_capacitance[o] = None     # measured by pin_capacitance before any table point (arcs.KINDS)
 
     applicable = [k for k in KINDS if k.applies(ctx)]
     stats, frames, n_arcs, refined = Stats(), [], 0, []
@@ -127,10 +128,12 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
             refined += plan.info.get("refinement", [])
         for b in [k] + observers:
             b.build(ctx, plan, rows, model)
+        ctx.own_capacitance.update({o: model.pins[o].edge_capacitances() for o in ctx.own_capacitance
+                                    if model.pins[o].capacitance is not None})
         n_arcs += len(plan.info.get("arcs", []))
         frames.append(rows.assign(measurement=k.name))
 
-    unmeasured = [p for p in cp.inputs if model.pins[p].capacitance is None]
+    unmeasured = [p for p in cp.inputs + list(ctx.own_capacitance) if model.pins[p].capacitance is None]
     if unmeasured:
         raise CharacterizeError(f"{cell} ({kind}): no kind measured the capacitance of {unmeasured}")
     out = paths.out_dir(build, lib, corner, kind)

@@ -35,6 +35,15 @@ def shipped_grid(shipped: Cell, output: str, related_pin: str) -> Grid:
     raise CharacterizeError(f"{shipped.name}: no shipped index grid for {related_pin}->{output}")
 
 
+def own_loads(loads, shipped_own: float, own: float) -> list[float]:
+    """A tri-state output's load index from the kit's: the kit counts its Z pin's own capacitance in the
+    index (each value is the load outside the cell plus the pin's: its first is Z's capacitance plus
+    0.5 fF), as OpenSTA counts a driver's own pin in the load it looks the driver's tables up at
+    (tests/cases/tristate_load).  Ours holds the same loads outside the cell plus our own pin's
+    (shipped_own, own: the kit's and ours, F, of the table's output edge)."""
+    return [x - shipped_own + own for x in loads]
+
+
 def grid_for(grids: dict, pin: str, related_pin: str, timing_type: str, out_rising: bool | None) -> Grid | None:
     """The grid of one output edge of a group: its own key, else the key both edges share, else a grid
     given per pin pair (the studies' single-grid plans); None if there is none."""

@@ -42,6 +42,10 @@ class Context:
     functions: dict = field(default_factory=dict)    # output -> Liberty function string
     shipped: object | None = None                     # the kit's model.Cell (grids, groups), or None
     ff: object | None = None                          # a flip-flop's sequential.Behaviour (tables then empty)
+    # tri-state output -> (rise, fall) F of its own pin in the Z state, None until measured: OpenSTA adds
+    # it to the load it looks the output's tables up at, so each point attaches the index less it
+    # outside the cell (arcs.combinational.external_load)
+    own_capacitance: dict = field(default_factory=dict)
 
     @property
     def cell(self) -> str:
@@ -89,6 +93,8 @@ def simulate(ctx: Context, kind, specs: list, name: str, stats: Stats):
     s = session(ctx, points)
     fixtures = kind.fixtures(ctx) if hasattr(kind, "fixtures") else {}
     s.pulls, s.sense = fixtures.get("pulls", {}), fixtures.get("sense", [])
+    driven = fixtures.get("driven", [])    # outputs driven by a source as inputs are (a Z output's own capacitance)
+    s.inputs, s.outputs = s.inputs + driven, [o for o in s.outputs if o not in driven]
     res = deck.run(s, ctx.workdir, name, progress=progress)
     stats.transients += len(specs)
     stats.ngspice_seconds += res.seconds

@@ -14,6 +14,7 @@ import pandas as pd
 
 from .. import kit
 from ..errors import JaggedpinError
+from ..characterize.grids import own_loads
 from ..model import Cell, Table, load
 from ..model import function as fn
 
@@ -55,15 +56,40 @@ def written_timing_types() -> set[str]:
     return {t for k in KINDS for t in k.timing_types}
 
 
-def _table_rows(ours: Table, theirs: Table, what: str, base: dict) -> list[dict]:
-    """One row per shipped point of a table: ours and the shipped value, both SI."""
+def own_capacitances(model: Cell, shipped: Cell, pin: str) -> tuple[tuple[float, float], tuple[float, float]] | None:
+    """A tri-state output's own (rise, fall) capacitance, ours and the kit's, by which each reads its load
+    index (characterize.grids.own_loads); None for an output that is not tri-state.  The kit's pin has
+    it and ours not: an error (OpenSTA would count no load of ours on a shared net)."""
+    ours, ref = model.pins[pin], shipped.pins.get(pin)
+    if ours.direction == "input" or not (ours.three_state or (ref is not None and ref.three_state)):
+        return None
+    theirs = ref.edge_capacitances() if ref is not None else None
+    mine = ours.edge_capacitances()
+    if theirs is None:
+        raise CompareError(f"{model.name} {pin}: the shipped tri-state output has no capacitance to read its index by")
+    if mine is None:
+        raise CompareError(f"{model.name} {pin}: the shipped tri-state output has capacitance; ours does not")
+    return mine, theirs
+
+
+def _table_rows(ours: Table, theirs: Table, what: str, base: dict, own=None) -> list[dict]:
+    """One row per shipped point of a table: ours and the shipped value, both SI.  own: a tri-state output's
+    (ours, the kit's) (rise, fall) capacitance (own_capacitances): the shipped load index is read as the
+    load outside the cell plus the kit's own pin, and found in ours as that load plus our own pin."""
     if ours.kind != theirs.kind:
         raise CompareError(f"{what}: our table is {ours.kind}, the shipped one {theirs.kind}")
     vo, vt = np.array(ours.values), np.array(theirs.values)
     if not theirs.index_2:      # one variable: one row of values along index_1
         vo, vt = vo.reshape(-1, 1), vt.reshape(-1, 1)
     ii = positions(theirs.index_1, ours.index_1, what)
-    jj = positions(theirs.index_2, ours.index_2, what) if theirs.index_2 else [0]
+    loads = theirs.index_2
+    if own is not None and theirs.index_2:
+        if edge_of(base["table"]) not in ("rise", "fall"):
+            raise CompareError(f"{what}: a tri-state output's table of no output edge")
+        k = 0 if edge_of(base["table"]) == "rise" else 1
+        loads = own_loads(theirs.index_2, own[1][k], own[0][k])
+    # a Z capacitance read back from Liberty has 6 digits: its index values match ours within 1e-5
+    jj = positions(loads, ours.index_2, what, 1e-6 if own is None else 1e-5) if theirs.index_2 else [0]
     y_axis = theirs.index_2 if theirs.index_2 else [np.nan]
     rows = []
     for i, (oi, x) in enumerate(zip(ii, theirs.index_1)):
@@ -89,6 +115,7 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
                     rows.append({"pin": pin_name, "related_pin": "", "timing_sense": "", "when": "", "table": k,
                                  "i_slew": 0, "i_load": 0, "slew": np.nan, "load": np.nan,
                                  "ours": getattr(pin, k), "shipped": theirs})
+        own = own_capacitances(model, shipped, pin_name)
         for tg in pin.timing:
             what = f"{model.name} {tg.related_pin}->{pin_name} {tg.timing_sense or ''} {tg.timing_type}"
             theirs = ref.timing if ref else []
@@ -106,7 +133,7 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
                     continue    # a table of ours the kit's group lacks: nothing to compare it with
                 base = {"pin": pin_name, "related_pin": tg.related_pin, "timing_sense": tg.timing_sense,
                         "when": tg.when or "", "table": name, "timing_type": tg.timing_type or ""}
-                rows += _table_rows(tab, st.tables[name], f"{what} {name}", base)
+                rows += _table_rows(tab, st.tables[name], f"{what} {name}", base, own)
         for pg in pin.internal_power:
             what = f"{model.name} {pin_name} internal_power {pg.related_pin or ''}"
             sp = _matching_group(pg, ref.internal_power if ref else [], inputs, what, lambda g: g.related_pin)
@@ -114,7 +141,7 @@ def point_errors(model: Cell, shipped: Cell) -> pd.DataFrame:
                 if name in sp.tables:
                     base = {"pin": pin_name, "related_pin": pg.related_pin or "", "timing_sense": "",
                             "when": pg.when or "", "table": name}
-                    rows += _table_rows(tab, sp.tables[name], f"{what} {name}", base)
+                    rows += _table_rows(tab, sp.tables[name], f"{what} {name}", base, own)
     for pin_name, ref in shipped.pins.items():      # every shipped input pin is one of ours
         if ref.direction == "input" and pin_name not in model.pins:
             raise CompareError(f"{model.name} {pin_name}: a shipped input pin our model lacks")
@@ -165,13 +192,13 @@ def worst_table(model: Cell, pin: str, related_pin: str, table: str) -> Table | 
     return Table(first.kind, list(first.index_1), list(first.index_2), values.tolist())
 
 
-def positions(shipped_axis, our_axis, what: str) -> list[int]:
+def positions(shipped_axis, our_axis, what: str, rtol: float = 1e-6) -> list[int]:
     """Where each shipped index value sits in our index (ours is a superset of the shipped grid)."""
     ours = np.asarray(our_axis, float)
     pos = []
     for x in shipped_axis:
         k = int(np.argmin(np.abs(ours - x)))
-        if not np.isclose(ours[k], x, rtol=1e-6, atol=0):
+        if not np.isclose(ours[k], x, rtol=rtol, atol=0):
             raise CompareError(f"{what}: shipped index value {x:.6g} is not on our grid")
         pos.append(k)
     return pos

@@ -156,6 +156,9 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
         raise PlaybackError(f"{lib_path}: no cell {cell}")
     cp = cell_ports(cell, netlist, header)
     ctx = Context(cp, header, netlist, kind, Path(workdir), log, lib, corner)
+    # a tri-state output's own capacitance, as the file gives it (none: 0), is in the load a timer looks
+    # its tables up at: each point attaches the index less it (arcs.combinational.external_load)
+    ctx.own_capacitance = {o: p.edge_capacitances() or (0.0, 0.0) for o, p in model.pins.items() if p.three_state}
     if model.sequential:
         frames, stats = [], Stats()
         if edges:

@@ -118,6 +118,13 @@ class Pin:
     related_ground_pin: str | None = None
     clock: bool | None = None    # Liberty `clock : true` on a flip-flop's clock pin
 
+    def edge_capacitances(self) -> tuple[float, float] | None:
+        """(rise, fall) F as a timer reads them: rise_ / fall_capacitance, else capacitance; None without any."""
+        if self.capacitance is None and self.rise_capacitance is None and self.fall_capacitance is None:
+            return None
+        return (self.rise_capacitance if self.rise_capacitance is not None else self.capacitance,
+                self.fall_capacitance if self.fall_capacitance is not None else self.capacitance)
+
 
 @dataclass
 class Cell:

@@ -88,6 +88,11 @@ PINCAP_STATIC = Bound(25.0)
 # and at most 50 ps; each edge's tau over 0; p_inv (each edge and the average) over 0.4 and at most 2.
 EFFORT_TAU = {"low": Bound(5.0, "ps", below=False), "high": Bound(50.0, "ps"), "edge": Bound(0.0, "ps", below=False)}
 EFFORT_P_INV = {"low": Bound(0.4, "", below=False), "high": Bound(2.0, "")}
+# tests/test_three_state.py: a tri-state driver's own Z capacitance counted as OpenSTA counts it (the
+# index is the load outside the cell plus Z's): OpenSTA on the written Liberty against ngspice of the same
+# net (the driver on its rc netlist into the set_load, the test's own deck) at points of the table's own
+# index, where the lookup is exact: worst |error| of delay and of transition per output edge.
+TRISTATE_LOAD = Bound(1.0)
 # tests/test_timestep.py: the step characterize lets ngspice take against one bounded to 1/100 of the
 # output edge: a delay moves at most 0.2% (of the value, or of 150 ps: 0.3 ps), a transition 1%.
 TIMESTEP = {"delay": Bound(0.2), "transition": Bound(1.0)}

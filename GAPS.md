@@ -47,7 +47,7 @@ Each row's reason points at the run that measured it.
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/plain | lpflow_lsbuf_lh_isowell_4 characterised from the plain netlist | characterised | failed | the kit's SPICE netlist gives the output pull-down nfets (X0, X3, X13, X15) and the input nfets (X8, X10, X17, X18, X21) the source a_424_82#, a net that reaches no supply, where the cell's layout (Magic C-only and R+C) and its CDL have VGND: in DC with A=1 the output X sits at 1.800 V pulled up and 1.008 V pulled down through 1 Mohm, neither a logic level nor Z; the rc kind (from the layout) is not affected | issue 12; make library (reports/library.md); tests/test_supplies.py |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library | runs | not run | the rc written library has no flop: both flops of make's sample miss a gate and are left out, dfxtp_1 (accuracy/rise 11.32%, setup_rising rise 214.29%) and dfxtp_2 (setup_rising rise 184.39%, its only miss: make, 2026-12-17; see their rows below); `jaggedpin check` times the counter on each of them put back beside the written combinational models (check.libcheck.recheck_left_out_flops) | issue 26; make check |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library | runs | not run | the plain written library has no flop: every plain flop characterised misses its accuracy gate and is left out (dfxtp_1 fall 36.15%, dfxtp_2 rise 27.39% and fall 30.54%: make, 2026-12-17; see the rows below): the plain netlist has no C of the layout (with Magic's C-only netlist dfxtp_1's fall is 6.9%, reports/flops) | issue 44; make check |
-| notrun/offgrid/sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1 | einvp_1 rc played back against ngspice at off-grid points | runs | not run | check.playback refuses its TE->Z three_state_enable and three_state_disable groups by name: their playback (an output leaving and entering Z) is not written yet; einvp_1 is written into no library (it is left out, below, and in no make sample) | issue 22 (an independent simulation for every Liberty entry type); tests/test_three_state.py |
+| notrun/offgrid/sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1 | einvp_1 rc played back against ngspice at off-grid points | runs | not run | check.playback refuses its TE->Z three_state_enable and three_state_disable groups by name: their playback (an output leaving and entering Z) is not written yet; einvp_1 is written into no library (it is in no make sample) | issue 22 (an independent simulation for every Liberty entry type); tests/test_three_state.py |
 | notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain1 | the committed chain 1 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 2 and 6) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below), and it holds a2111oi_0, left out since issue 54 (see its row); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
 | notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain2 | the committed chain 2 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its a side load (after stage 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below), and it holds a2111oi_0, left out since issue 54 (see its row); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
 | notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain3 | the committed chain 3 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 4 and 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below), and it holds a2111oi_0, left out since issue 54 (see its row); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
@@ -209,7 +209,6 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hd/tt_025C_1v80/plain/nand2_8 | accuracy/fall 37.62% > 25% | make, 2026-12-18 | fall: signed medians delay -37.2%, transition -39.6%; the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 16.68% (0.08 ps, index 17x17 at the cap) > 5% | make, 2026-12-18 | B1->Y cell_fall (the group when (!A1&A2)): at 1461 ps (the last slew interval) and 1.14 fF ngspice gives 0.50 ps, the table 0.42 ps (0.08 ps off); its index refined to 17x17 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 13.4%); on the two load columns around it the table runs from 51.1 to -4.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hd/tt_025C_1v80/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 5.12% (0.04 ps, index 15x16 at the cap) > 5% | make, 2026-12-18 | B->Y cell_fall: at 1461 ps (the last slew interval) and 1.08 fF ngspice gives -0.73 ps, the table -0.77 ps (0.04 ps off); its index refined to 15x16 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 563.9%); on the two load columns around it the table runs from 52.7 to -5.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1 | accuracy/rise 24.8% > 10%; accuracy/fall 13.48% > 10% | tests/test_three_state.py (make test), 2026-12-17 | rise: measured signed medians, rc / C-only / plain: data A->Z cell_rise +25.8 / +19.9 / +9.0%, rise_transition +23.4 / +17.9 / +6.2%; enable TE->Z rise_transition +37.5 / +25.6 / +12.0%; disable TE->Z cell_rise (held output, driver current to 10%) +38.3 / -1.0 / +17.5%: the rise excess of the single-output cells, larger with the parasitics (tests/test_three_state.py; this breakdown from an earlier run, before 2026-12-17, the figure from this one) -- fall: measured signed medians, rc / C-only / plain: data A->Z cell_fall +8.9 / +2.5 / -7.2%; enable TE->Z cell_fall +12.8 / +1.5 / -6.4%, fall_transition +13.8 / +5.2 / -1.4%; disable TE->Z cell_fall +17.1 / +8.8 / -23.8%: the extracted resistance adds 6-10 points (tests/test_three_state.py; this breakdown from an earlier run, the figure from this one); its off-grid gate cannot run (notrun/offgrid/sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/a21oi_1 | accuracy/rise 21.43% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +19.0%, transition +25.1%; measured: with the side state the kit's table matches (B1 differ from our slowest) 18.7%; C-only netlist (no R) 15.6%; plain netlist 9.7% (reports/corners.md, Rows over the bound) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/and2_1 | accuracy/rise 20.22% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +9.4%, transition +22.1%; its cause not measured yet |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/buf_1 | accuracy/rise 28.84% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +18.8%, transition +30.1%; measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound) |
