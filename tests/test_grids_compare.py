@@ -43,7 +43,8 @@ def test_every_corner_starts_from_its_own_shipped_grid(corner):
     index_1[1] is 0.0281727 ns where tt's is 0.0230506 ns (read from the kit's files)."""
     cell = f"{HD}__nand4_1"
     arcs, shipped = _arcs(cell, HD, corner)
-    ctx = SimpleNamespace(cell=cell, lib=HD, corner=corner, shipped=shipped, netlist_kind="rc", log=lambda *_: None)
+    ctx = SimpleNamespace(cell=cell, lib=HD, corner=corner, shipped=shipped, netlist_kind="rc", log=lambda *_: None,
+                          own_capacitance={})     # no tri-state output (characterize.runner.Context)
     plan = combinational.grid_plan(ctx, arcs, lambda c, a, g, tag: [], "test", combinational.KIND)
     assert set(plan.info["grids"]) == {(a.pin, a.related_pin, "combinational", e) for a in arcs for e in (True, False)}
     for (pin, rp, _, _), g in plan.info["grids"].items():
