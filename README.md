@@ -382,6 +382,8 @@ What the cell kinds need, each a module of arcs/:
   enabled, and three_state (the kind) measures `three_state_enable` (the output held at the rail it
   leaves, delay and transition as a combinational arc) and `three_state_disable` (the output held
   near its driven rail, delay to the driver's current falling to 10%: flat in load, as the kit's);
+  Z carries its own capacitance in the Z state, and every table of Z counts it in its load index
+  ("The tri-state load index", below);
 - state-dependent timing: where side states move an arc's delay by more than 5% (median over the
   grid), one group per state with `when` and `sdf_cond` beside the default (slowest) group; OpenSTA
   uses the state's group under constant side inputs and the fastest state in min analysis
@@ -584,6 +586,60 @@ and 6.9 ps at ff plain (3493 runs against 2504): a larger cap alone does not bri
   (every setup table: dfxtp_1 setup rise 8.0 ps off at 20% against 26.8 ps at 10%) and nearest 10% in
   6 (every hold fall table, dfxtp_4's hold rise), though the kit's header states 10%.
 
+## The tri-state load index (issue 23)
+
+**OpenSTA's convention** (OpenSTA 3.1.0; tests/cases/tristate_load: a made-up tri-state buffer whose
+tables read 1 ps per fF of load, probe.tcl runs report_net, report_dcalc and report_checks -fields {cap
+slew}, sta_output.txt records the runs; tests/test_three_state.py runs them again): the load a tri-state
+driver's tables are looked up at (total_output_net_capacitance; data and enable arcs alike) is the
+set_load, plus every receiver pin, plus the driver's own Z capacitance, plus the Z capacitance of every
+other tri-state driver on the net, each by the output edge (rise_ or fall_capacitance where the pin has
+them, else capacitance). 2 fF of set_load: Z capacitance 0 -> 2 fF; 50 fF -> 52 fF; two drivers -> 102
+fF; into a 7 fF receiver -> 57 fF; rise 40 / fall 60 fF -> 42 / 62 fF (two drivers 82 / 122 fF).
+
+**Ours.** Our tables come from ngspice with a capacitor outside the cell on the rc netlist, which already
+holds Z's own diffusion and wiring. So that OpenSTA's delay equals ngspice's for the same net, a tri-state
+output's index counts its own Z: a point at index value L attaches L - Z outside the cell
+(arcs.combinational.external_load, Z of the table's output edge), and the index is the kit's loads
+outside the cell (the kit's index less the kit's Z: its first is always 0.5 fF) plus our Z
+(characterize.grids.own_loads). Z's capacitance (arcs.pin_capacitance, before any table point: the output
+driven by a 100 ps ramp in place of its load, under every input state in which it is Z) is the charge
+between its slew thresholds over that swing, the worst state per edge, the window our input pins take;
+`capacitance` is the mean of rise and fall. check.compare reads the kit's index the same way (kit index -
+kit Z + our Z, point for point; a tri-state output of ours without capacitance is an error), and the
+off-grid playback attaches each index value less the Z capacitance the file under test gives (none: 0,
+what OpenSTA then counts). Z's capacitance is not judged against the kit's (no gate).
+
+Measured at hd tt, rc, 2026-12-19 (`jaggedpin characterize <cell> --netlist rc` into one build):
+- Z (fF, rise / fall, ours; the kit's `capacitance`): ebufn_2 4.65 / 4.93 (2.754), einvn_1 2.59 / 2.88
+  (1.993), einvp_1 2.65 / 2.89 (1.926). The plain netlist gives ebufn_2 2.64 / 2.96 and einvp_1 1.43 / 1.44:
+  the extracted output wiring adds the rest. The whole swing's charge instead: ebufn_2 5.47 / 4.87, einvn_1
+  3.27 / 3.03, einvp_1 2.97 / 2.85 (fF).
+- Against the kit's tables, each edge's median |error| (the accuracy gate, data, enable and disable groups
+  together), the sources before this change (9789eaf) and after, same day: ebufn_2 rise 14.95 -> 4.78%,
+  fall 15.95 -> 6.84%; einvn_1 21.36 -> 8.66%, 20.78 -> 3.73%; einvp_1 24.80 -> 9.09%, 13.47 -> 3.22%. Signed
+  medians of the data and enable groups: before +10.5 to +26.0%, after -3.3 to +9.0% (ebufn_2 +3.9 to +6.4%,
+  einvn_1 -2.5 to +9.0%, einvp_1 -3.3 to +8.8%). einvp_1 rc now meets the gate and its GAPS.md row is gone.
+  The disable groups (flat in load) do not move: ebufn_2 +1.9 / +11.5%, einvn_1 -23.5 / +6.1%, einvp_1 +17.1
+  / +38.0% (signed medians, fall / rise).
+- **The gate** (tests/test_three_state.py, bounds.TRISTATE_LOAD: 1%): OpenSTA on the written einvp_1 (set_load
+  C) against the test's own ngspice deck of einvp_1 (rc) driving C on Z, both input edges, the first and
+  middle slew and load of the table's own index (C = index - Z, where OpenSTA's lookup is exact): worst
+  |error| delay 0.02% (rise) / 0.16% (fall), transition 0.37% / 0.30%. Copies of the file against the same
+  nets: Z counted twice (x2) 88-132%, Z without capacitance 93-134%: FAIL; Z moved by +0.026 fF and -0.025
+  fF (1% of it; predicted 1.3x the bound) 1.03-1.30% and 1.04-1.30%: FAIL; +0.005 fF 0.50%: pass.
+- **A second, disabled driver on the net** (tests/cases/tristate_load/two_drivers.py, a measurement, not a
+  gate; 50 and 500 ps, 1 and 10 fF, data input rising and falling; OpenSTA counts the second Z): alone,
+  OpenSTA is within 2.0% of ngspice (these C are off the index: interpolation); with the second driver,
+  ebufn_2 -3.3 to +18.4% in delay, einvn_1 -12.2 to +15.3%, einvp_1 -8.0 to +20.3%. The disabled driver's
+  load depends on its own data input: ebufn_2's on a rising net is 5.0-5.5 fF with its A at 0 and 2.2 fF at
+  1 (the capacitor with the same delay), on a falling one 2.2-2.4 and 5.4-6.0 fF. One capacitance cannot
+  carry both; the worst state's slew window (4.65 / 4.93 fF) misses them by at most 2.5 / 2.7 fF, the whole
+  swing's (5.47 / 4.87) by 3.3 / 2.7 fF.
+- OpenSTA 3.1.0 keeps a tri-state output's enable arcs in its slew under set_case_analysis on the enable:
+  einvp_1's Z fall slew at its first point read 16.15 ps against the data arc's 14.78 ps; the gate's
+  script disables those arcs (set_disable_timing -from TE -to Z).
+
 ## Pin capacitance (issue 12)
 
 Input capacitance is the charge the input source delivers in the combinational sweep's own
@@ -664,7 +720,7 @@ src/jaggedpin/
   arcs/             measurement kinds behind one protocol (base.py), listed in arcs/__init__.KINDS:
                     combinational.py (cell_rise/fall, transitions, `when` groups), three_state.py
                     (enable/disable), capacitance.py (pin capacitance on those transients),
-                    pin_capacitance.py (inputs no output depends on)
+                    pin_capacitance.py (inputs no output depends on, tri-state outputs in Z)
   characterize/     ports.py (pin roles), logic.py (DC truth table, arcs), grids.py (index grids),
                     runner.py (the loop, generic over the kinds), cell.py (one cell end to end)
   liberty/          write.py (the one writer), read.py (ours and the kit's, into the model), merge.py (the
