@@ -627,13 +627,14 @@ Measured at hd tt, rc, 2026-12-19 (`jaggedpin characterize <cell> --netlist rc` 
   middle slew and load of the table's own index (C = index - Z, where OpenSTA's lookup is exact): worst
   |error| delay 0.02% (rise) / 0.16% (fall), transition 0.37% / 0.30%. Copies of the file against the same
   nets: Z counted twice (x2) 88-132%, Z without capacitance 93-134%: FAIL; Z moved by +0.026 fF and -0.025
-  fF (1% of it; predicted 1.3x the bound) 1.03-1.30% and 1.04-1.30%: FAIL; +0.005 fF 0.50%: pass.
+  fF (1% of it; predicted 1.3x the bound) worst 1.30% each: FAIL; +0.005 fF (half the bound) worst 0.50%: pass.
 - **A second, disabled driver on the net** (tests/cases/tristate_load/two_drivers.py, a measurement, not a
   gate; 50 and 500 ps, 1 and 10 fF, data input rising and falling; OpenSTA counts the second Z): alone,
   OpenSTA is within 2.0% of ngspice (these C are off the index: interpolation); with the second driver,
   ebufn_2 -3.3 to +18.4% in delay, einvn_1 -12.2 to +15.3%, einvp_1 -8.0 to +20.3%. The disabled driver's
   load depends on its own data input: ebufn_2's on a rising net is 5.0-5.5 fF with its A at 0 and 2.2 fF at
-  1 (the capacitor with the same delay), on a falling one 2.2-2.4 and 5.4-6.0 fF. One capacitance cannot
+  1, on a falling one 2.2-2.4 and 5.4-6.0 fF (the capacitor that gives the same delay, by a secant through
+  C and C + 5 fF, in a deck of the same form at the same points; that script is not kept). One capacitance cannot
   carry both; the worst state's slew window (4.65 / 4.93 fF) misses them by at most 2.5 / 2.7 fF, the whole
   swing's (5.47 / 4.87) by 3.3 / 2.7 fF.
 - OpenSTA 3.1.0 keeps a tri-state output's enable arcs in its slew under set_case_analysis on the enable:
