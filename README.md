@@ -610,7 +610,7 @@ kit Z + our Z, point for point; a tri-state output of ours without capacitance i
 off-grid playback attaches each index value less the Z capacitance the file under test gives (none: 0,
 what OpenSTA then counts). Z's capacitance is not judged against the kit's (no gate).
 
-Measured at hd tt, rc, 2026-12-19 (`jaggedpin characterize <cell> --netlist rc` into one build):
+Measured at hd tt, rc, 2026-12-18 (`jaggedpin characterize <cell> --netlist rc` into one build):
 - Z (fF, rise / fall, ours; the kit's `capacitance`): ebufn_2 4.65 / 4.93 (2.754), einvn_1 2.59 / 2.88
   (1.993), einvp_1 2.65 / 2.89 (1.926). The plain netlist gives ebufn_2 2.64 / 2.96 and einvp_1 1.43 / 1.44:
   the extracted output wiring adds the rest. The whole swing's charge instead: ebufn_2 5.47 / 4.87, einvn_1
