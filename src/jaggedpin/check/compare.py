@@ -72,6 +72,17 @@ def own_capacitances(model: Cell, shipped: Cell, pin: str) -> tuple[tuple[float,
     return mine, theirs
 
 
+def index_of_ours(own, table: str, loads, what: str) -> list[float]:
+    """The shipped load index values `loads` of a table, as ours holds them: a tri-state output's (own:
+    own_capacitances) the kit's less its Z plus ours (characterize.grids.own_loads), others' as they are."""
+    if own is None:
+        return list(loads)
+    if edge_of(table) not in ("rise", "fall"):
+        raise CompareError(f"{what}: a tri-state output's table of no output edge")
+    k = 0 if edge_of(table) == "rise" else 1
+    return own_loads(loads, own[1][k], own[0][k])
+
+
 def _table_rows(ours: Table, theirs: Table, what: str, base: dict, own=None) -> list[dict]:
     """One row per shipped point of a table: ours and the shipped value, both SI.  own: a tri-state output's
     (ours, the kit's) (rise, fall) capacitance (own_capacitances): the shipped load index is read as the
@@ -82,12 +93,7 @@ def _table_rows(ours: Table, theirs: Table, what: str, base: dict, own=None) -> 
     if not theirs.index_2:      # one variable: one row of values along index_1
         vo, vt = vo.reshape(-1, 1), vt.reshape(-1, 1)
     ii = positions(theirs.index_1, ours.index_1, what)
-    loads = theirs.index_2
-    if own is not None and theirs.index_2:
-        if edge_of(base["table"]) not in ("rise", "fall"):
-            raise CompareError(f"{what}: a tri-state output's table of no output edge")
-        k = 0 if edge_of(base["table"]) == "rise" else 1
-        loads = own_loads(theirs.index_2, own[1][k], own[0][k])
+    loads = index_of_ours(own, base["table"], theirs.index_2, what) if theirs.index_2 else []
     # a Z capacitance read back from Liberty has 6 digits: its index values match ours within 1e-5
     jj = positions(loads, ours.index_2, what, 1e-6 if own is None else 1e-5) if theirs.index_2 else [0]
     y_axis = theirs.index_2 if theirs.index_2 else [np.nan]

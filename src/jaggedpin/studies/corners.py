@@ -24,7 +24,7 @@ from ..arcs.capacitance import shipped_points
 from ..characterize import logic, ports, runner
 from ..characterize.cell import characterize_cell
 from ..characterize.grids import shipped_grid
-from ..check.compare import compare_models, positions, worst_table
+from ..check.compare import compare_models, index_of_ours, own_capacitances, positions, worst_table
 from ..errors import MissingInput
 from ..model import Cell, Header, load
 from ..model import function as fn
@@ -135,7 +135,8 @@ def ratio_table(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.
                         x, y = st.index_1[3], st.index_2[3]
                         what = f"{cell} {rp}->{out} {table} at {c}"
                         i = positions([x], tab.index_1, what)[0]       # the shipped point, on the table's index
-                        j = positions([y], tab.index_2, what)[0]
+                        j = positions(index_of_ours(own_capacitances(m, ship[c], out), table, [y], what),
+                                      tab.index_2, what)[0]
                         return float(np.array(tab.values)[i, j])
                     o = {c: mid(ours[c], c) for c in corners}
                     s = {c: mid(ship[c], c) for c in corners}
@@ -188,8 +189,10 @@ def pin_order(build: Path, lib: str, corners=CORNERS, kind: str = "rc") -> pd.Da
                         mid = worst_table(s, out, rp, table)
                         x, y = mid.index_1[3], mid.index_2[3]
                         t = worst_table(model, out, rp, table)
-                        i = positions([x], t.index_1, f"{cell} {rp}->{out} {table}")[0]
-                        j = positions([y], t.index_2, f"{cell} {rp}->{out} {table}")[0]
+                        what = f"{cell} {rp}->{out} {table}"
+                        i = positions([x], t.index_1, what)[0]
+                        j = positions(index_of_ours(own_capacitances(model, s, out), table, [y], what), t.index_2,
+                                      what)[0]
                         return np.array(t.values)[i, j]
                     ours = sorted(rps, key=lambda r: at(m, r))
                     theirs = sorted(rps, key=lambda r: at(s, r))

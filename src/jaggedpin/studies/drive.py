@@ -24,7 +24,7 @@ import numpy as np
 import pandas as pd
 
 from .. import kit
-from ..check.compare import TABLE_EDGES, edge_of, point_errors, positions
+from ..check.compare import TABLE_EDGES, edge_of, index_of_ours, own_capacitances, point_errors, positions
 from ..errors import MissingInput
 from ..model import load
 from ..netlist import netlist_path, spicefile
@@ -70,7 +70,8 @@ def arc_slopes(cells: list[str], lib: str, corner: str, kinds: list[str], build:
                         st, ot = ref.tables[name], tg.tables[name]
                         i = len(st.index_1) // 2
                         oi = positions([st.index_1[i]], ot.index_1, f"{cell} {name}")[0]
-                        oj = positions(st.index_2, ot.index_2, f"{cell} {name}")
+                        oj = positions(index_of_ours(own_capacitances(m, ship, out), name, st.index_2, cell),
+                                       ot.index_2, f"{cell} {name}")
                         ours = large_load_slopes(st.index_2, [[ot.values[oi][j] for j in oj]])[0]
                         theirs = large_load_slopes(st.index_2, [st.values[i]])[0]
                         rows.append({"cell": short(cell), "netlist": kind, "pin": out, "related_pin": tg.related_pin,
