@@ -521,3 +521,26 @@ def test_compare_refuses_a_tristate_output_without_capacitance(einvp):
     with pytest.raises(compare.CompareError, match="Z: the shipped tri-state output has capacitance; ours does not"):
         compare.point_errors(m2, kit.shipped_cell(CELL))
     assert not compare.point_errors(m, kit.shipped_cell(CELL)).empty
+
+
+def test_playback_attaches_the_index_less_the_file_s_z(einvp, tmp_path):
+    """playback-tristate-index: check.playback runs each point into its index value less the Z capacitance
+    the file under test gives (OpenSTA's load): on a copy of einvp_1's Liberty holding its A->Z group only
+    (the three_state groups are not played back yet), the grid's own corners and middle agree with the
+    file within 1%; the same copy without Z's capacitance (a timer then counts none) misses by more than 5%."""
+    from jaggedpin.liberty import write as lw
+    build, _ = einvp
+    lib = out_dir(build, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, "rc") / f"{CELL}.lib"
+    m = next(x for x in read_library(lib)[1] if x.name == CELL)
+    z = m.pins["Z"]
+    data_only = replace(m, pins={**m.pins, "Z": replace(z, timing=[t for t in z.timing if t.related_pin == "A"])})
+    bare = replace(data_only, pins={**data_only.pins, "Z": replace(data_only.pins["Z"], capacitance=None,
+                                                                   rise_capacitance=None, fall_capacitance=None)})
+    worst = {}
+    for name, model in (("data", data_only), ("bare", bare)):
+        copy = lw.write_library([model], kit.header(), tmp_path / f"{name}.lib")
+        rows = verify.check_library(copy, CELL, netlist_path(CELL, "rc", build), kit.DEFAULT_LIB, kit.DEFAULT_CORNER,
+                                    tmp_path / name, "rc", log=lambda msg: None, on_grid=True)
+        assert len(rows) == 2 * 2 * 5 and (rows.failure.fillna("") == "").all(), rows.failure.tolist()   # edges x quantities x points
+        worst[name] = float(rows.err_pct.abs().max())
+    assert worst["data"] < 1.0 and worst["bare"] > 5.0, worst

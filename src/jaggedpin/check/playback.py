@@ -99,7 +99,9 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick, on_grid: bool = 
     for out, pin in model.pins.items():
         if pin.direction != "output":
             continue
-        truth = {fn.state_key(s, cp.inputs): fn.eval_function(pin.function, s) for s in fn.states(cp.inputs)}
+        # a tri-state output is Z where its three_state holds: its data arcs are sensitised while it drives
+        truth = {fn.state_key(s, cp.inputs): fn.Z if pin.three_state and fn.eval_function(pin.three_state, s)
+                 else fn.eval_function(pin.function, s) for s in fn.states(cp.inputs)}
         by_pin = {}
         for a in fn.arcs_from_table(cp.inputs, out, truth, split_senses=True):
             by_pin.setdefault(a.related_pin, []).append(a)

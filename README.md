@@ -608,7 +608,8 @@ between its slew thresholds over that swing, the worst state per edge, the windo
 `capacitance` is the mean of rise and fall. check.compare reads the kit's index the same way (kit index -
 kit Z + our Z, point for point; a tri-state output of ours without capacitance is an error), and the
 off-grid playback attaches each index value less the Z capacitance the file under test gives (none: 0,
-what OpenSTA then counts). Z's capacitance is not judged against the kit's (no gate).
+what OpenSTA then counts) and runs a tri-state output's data arcs only in states where it drives (its
+three_state false). Z's capacitance is not judged against the kit's (no gate).
 
 Measured at hd tt, rc, 2026-12-18 (`jaggedpin characterize <cell> --netlist rc` into one build):
 - Z (fF, rise / fall, ours; the kit's `capacitance`): ebufn_2 4.65 / 4.93 (2.754), einvn_1 2.59 / 2.88
@@ -628,6 +629,10 @@ Measured at hd tt, rc, 2026-12-18 (`jaggedpin characterize <cell> --netlist rc` 
   |error| delay 0.02% (rise) / 0.16% (fall), transition 0.37% / 0.30%. Copies of the file against the same
   nets: Z counted twice (x2) 88-132%, Z without capacitance 93-134%: FAIL; Z moved by +0.026 fF and -0.025
   fF (1% of it; predicted 1.3x the bound) worst 1.30% each: FAIL; +0.005 fF (half the bound) worst 0.50%: pass.
+- The playback (tests/test_three_state.py on a copy of einvp_1's Liberty with its A->Z group only: the
+  three_state groups are still refused by name, GAPS.md's notrun row): the grid's own corners and middle
+  within 0.002% of the file, its off-grid points within 3.09% (rise_transition); the same copy without Z's
+  capacitance 112% and 107%.
 - **A second, disabled driver on the net** (tests/cases/tristate_load/two_drivers.py, a measurement, not a
   gate; 50 and 500 ps, 1 and 10 fF, data input rising and falling; OpenSTA counts the second Z): alone,
   OpenSTA is within 2.0% of ngspice (these C are off the index: interpolation); with the second driver,
