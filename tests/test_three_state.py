@@ -281,10 +281,11 @@ def _cross(t, v, level: float, rising: bool, after: float) -> float:
 
 
 def spice_net(cell: str, netlist: Path, header, c_ext: float, slew: float, rising: bool, work: Path,
-              enable: dict, pin: str = "A") -> tuple[float, float]:
-    """Delay and transition (s) of `cell` on its netlist, enabled (enable: its other inputs' levels),
-    `pin` ramping (a linear ramp whose 20-80% time under the header's thresholds is slew) into a
-    capacitor c_ext on Z: this module's deck, ngspice's raw file, this module's crossings."""
+              enable: dict, pin: str = "A", hold: float | None = None) -> tuple[float, float]:
+    """Delay and transition (s) of `cell` on its netlist, `pin` ramping (a linear ramp whose 20-80% time
+    under the header's thresholds is slew; enable: its other inputs' levels) into a capacitor c_ext on Z:
+    this module's deck, ngspice's raw file, this module's crossings.  hold: a Z output's level before an
+    enable edge, held there through 10 Mohm (the characterisation's R_HOLD, arcs.three_state)."""
     from jaggedpin.netlist import spicefile
     from jaggedpin.sim import models
     from jaggedpin.sim.raw import read_raw
@@ -305,6 +306,7 @@ def spice_net(cell: str, netlist: Path, header, c_ext: float, slew: float, risin
              *[f"v{p.lower()} {p.lower()} 0 {v}" for p, v in header.voltage_map.items()],
              f"vhi hi 0 {vdd}", "vlo lo 0 0", f"vin in 0 PWL(0 {v0} {t0} {v0} {t0 + full} {v1})",
              "X1 " + " ".join(conn[p] for p in ports) + f" {cell}", f"cext z 0 {c_ext}",
+             *([f"vhold hold 0 {hold}", "rhold z hold 1e7"] if hold is not None else []),
              ".control", "set strict_errorhandling", "set filetype=binary",
              f"tran {min(full / 50, 1e-12)} {tstop} 0 {min(full / 50, 1e-12)}", "write out.raw v(in) v(z)", "quit",
              ".endc", ".end"]
@@ -327,33 +329,35 @@ def spice_net(cell: str, netlist: Path, header, c_ext: float, slew: float, risin
     return delay, (b - a) / header.slew_derate_from_library
 
 
-def sta_net(lib: Path, header, cell: str, points: list[tuple[float, float]], enable: dict,
-            work: Path) -> dict[tuple[int, str], tuple[float, float]]:
-    """OpenSTA's delay and transition (s) of Z of one instance of `cell` per point (slew, set_load: SI),
-    A ramping, TE held enabling (set_case_analysis); keyed (point index, input edge)."""
+def sta_net(lib: Path, header, cell: str, points: list, work: Path) -> dict[int, tuple[float, float]]:
+    """OpenSTA's delay and transition (s) of Z of one instance of `cell` per point (NetPoint: the pin that
+    ramps and its edge, the other input held by set_case_analysis, the other pin's arcs to Z disabled,
+    slew and set_load)."""
     work.mkdir(parents=True, exist_ok=True)
     t, c = header.time_unit, header.capacitive_load_unit
     ins = "".join(f"  input a{k}, t{k}; output z{k};\n  {cell} u{k} (.A(a{k}), .TE(t{k}), .Z(z{k}));\n"
                   for k in range(len(points)))
     (work / "n.v").write_text(f"module n ({', '.join(f'a{k}, t{k}, z{k}' for k in range(len(points)))});\n{ins}endmodule\n")
     script = [f"read_liberty {lib}", f"read_verilog {work / 'n.v'}", "link_design n"]
-    for k, (slew, load) in enumerate(points):
-        script += [f"set_input_transition {slew / t:.9g} [get_ports a{k}]", f"set_load {load / c:.9g} [get_ports z{k}]",
-                   # the enable arcs' slews stay merged into Z's under set_case_analysis (OpenSTA 3.1.0: 16.15
-                   # against the data arc's 14.78 ps at einvp_1's first point): the data arc alone
-                   f"set_case_analysis {enable['TE']} [get_ports t{k}]",
-                   f"set_disable_timing -from TE -to Z [get_cells u{k}]"]
-        for edge in ("rise", "fall"):
-            script += [f'puts "jaggedpin-path {k} {edge}"',
-                       f"report_checks -{edge}_from [get_ports a{k}] -to [get_ports z{k}] -unconstrained "
-                       "-fields {slew capacitance input_pin} -digits 6"]
+    for k, p in enumerate(points):
+        port, other = {"A": (f"a{k}", "TE"), "TE": (f"t{k}", "A")}[p.pin]
+        script += [f"set_input_transition {p.slew / t:.9g} [get_ports {port}]",
+                   f"set_load {p.c_ext / c:.9g} [get_ports z{k}]",
+                   f"set_case_analysis {p.held[other]} [get_ports {'t' if other == 'TE' else 'a'}{k}]",
+                   # the other pin's arcs stay merged into Z's slew under set_case_analysis (OpenSTA 3.1.0:
+                   # 16.15 against the data arc's 14.78 ps at einvp_1's first point): this pin's arc alone
+                   f"set_disable_timing -from {other} -to Z [get_cells u{k}]",
+                   f'puts "jaggedpin-path {k}"',
+                   f"report_checks -{'rise' if p.rising else 'fall'}_from [get_ports {port}] "
+                   f"-{'rise' if p.out_rising else 'fall'}_to [get_ports z{k}] "
+                   "-unconstrained -fields {slew capacitance input_pin} -digits 6"]
     out = tools.run_sta("\n".join(script) + "\n", work)
     assert tools.problems(out) == [], tools.problems(out)
     got = {}
     for mark, path in tools.port_paths(out).items():
-        k, edge = mark.split()
-        pin, incr, _, slew = next(p for p in path.points if p[0] == f"u{k}/Z")
-        got[(int(k), edge)] = (incr * t, slew * t)
+        _, incr, _, slew = next(q for q in path.points if q[0] == f"u{mark}/Z")
+        got[int(mark)] = (incr * t, slew * t)
+    assert sorted(got) == list(range(len(points))), f"{work}: OpenSTA timed points {sorted(got)}"
     return got
 
 
@@ -366,31 +370,40 @@ class NetPoint:
     c_ext: float
     label: str
     out_rising: bool
+    pin: str = "A"
+    held: dict = None          # the other input's level
+    hold: float | None = None  # an enable point's Z level before the edge (spice_net)
     delay: float = math.nan
     transition: float = math.nan
 
 
 def net_points(lib: Path, netlist: Path, work: Path) -> list[NetPoint]:
-    """The nets of einvp_1's check, chosen on a Liberty file's A->Z tables: both input edges at the first
-    and the middle slew of the table's own index, and capacitors that make its first and middle load with
-    the file's Z capacitance of that output edge (where OpenSTA's lookup is exact); each run in this
-    module's deck."""
+    """The nets of einvp_1's check, chosen on a Liberty file's A->Z and TE->Z enable tables: A rising and
+    falling (TE at 1), TE rising with A at 0 and at 1 (Z from Z to 1 and to 0), each at the first and the
+    middle slew of the table's own index, and capacitors that make its first and middle load with the
+    file's Z capacitance of that output edge (where OpenSTA's lookup is exact); each run in this module's
+    deck."""
+    vdd = kit.header().vdd
     header, models = read_library(lib)
     m = next(x for x in models if x.name == CELL)
     own = m.pins["Z"].edge_capacitances()
-    tg = next(t for t in m.pins["Z"].timing if t.related_pin == "A" and t.timing_type == "combinational" and not t.when)
+    data = next(t for t in m.pins["Z"].timing if t.related_pin == "A" and t.timing_type == "combinational" and not t.when)
+    enable = next(t for t in m.pins["Z"].timing if t.related_pin == "TE" and t.timing_type == "three_state_enable")
+    cases = [(data, "A", r, ENABLE, fn.output_rises(data.timing_sense, r), None) for r in (True, False)]
+    cases += [(enable, "TE", fn.output_rises(enable.timing_sense, True), {"A": a}, not a, vdd * a) for a in (0, 1)]
     points = []
-    for rising in (True, False):
-        out_rising = fn.output_rises(tg.timing_sense, rising)
+    for tg, pin, rising, held, out_rising, hold in cases:
         tab = tg.tables["cell_rise" if out_rising else "cell_fall"]
         for slew in (tab.index_1[0], tab.index_1[len(tab.index_1) // 2]):
             for load in (tab.index_2[0], tab.index_2[len(tab.index_2) // 2]):
                 c_ext = load - own[0 if out_rising else 1]
-                points.append(NetPoint(rising, slew, c_ext, f"A {'rise' if rising else 'fall'} {slew * 1e12:.1f} ps, "
-                                       f"{c_ext * 1e15:.3f} fF on Z (index {load * 1e15:.3f} fF)", out_rising))
+                points.append(NetPoint(rising, slew, c_ext, f"{pin} {'rise' if rising else 'fall'} {slew * 1e12:.1f} ps"
+                                       f"{' (' + ','.join(f'{k}={v}' for k, v in held.items()) + ')'}, "
+                                       f"{c_ext * 1e15:.3f} fF on Z (index {load * 1e15:.3f} fF)", out_rising,
+                                       pin, held, hold))
     for k, p in enumerate(points):
         p.delay, p.transition = spice_net(CELL, netlist, kit.header(), p.c_ext, p.slew, p.rising, work / f"p{k}",
-                                          ENABLE)
+                                          p.held, p.pin, p.hold)
     return points
 
 
@@ -401,10 +414,10 @@ def convention_rows(lib: Path, points: list[NetPoint], work: Path) -> list[dict]
     """load_verdicts' rows of a Liberty file: OpenSTA's delay and transition of each net (set_load its
     capacitor on Z) beside ngspice's."""
     header, _ = read_library(lib)
-    sta = sta_net(lib, header, CELL, [(p.slew, p.c_ext) for p in points], ENABLE, work)
+    sta = sta_net(lib, header, CELL, points, work)
     rows = []
     for k, p in enumerate(points):
-        timed = sta[(k, "rise" if p.rising else "fall")]
+        timed = sta[k]
         rows += [{"edge": "rise" if p.out_rising else "fall", "quantity": q, "label": p.label, "spice": spice,
                   "sta": t} for q, spice, t in (("delay", p.delay, timed[0]), ("transition", p.transition, timed[1]))]
     return rows
@@ -440,8 +453,9 @@ def test_z_capacitance_written_and_the_index_counts_it(einvp):
 
 def test_opensta_equals_ngspice_of_the_same_net(nets, gate, tmp_path):
     """tristate-load-einvp_1: OpenSTA on the written Liberty (set_load C) against this module's ngspice
-    deck of einvp_1 (rc) driving C on Z, A rising and falling, at 8 nets: within bounds.TRISTATE_LOAD
-    per output edge, delay and transition (OpenSTA adds Z's own capacitance to C)."""
+    deck of einvp_1 (rc) driving C on Z, A rising and falling and TE enabling Z to 1 and to 0, at 16 nets:
+    within bounds.TRISTATE_LOAD per output edge, delay and transition (OpenSTA adds Z's own capacitance
+    to C)."""
     lib, pts = nets
     gate(load_verdicts(CELL, convention_rows(lib, pts, tmp_path)))
 
@@ -469,9 +483,10 @@ def predicted(lib: Path, points: list[NetPoint], delta: float) -> float:
     _, models = read_library(lib)
     m = next(x for x in models if x.name == CELL)
     own = m.pins["Z"].edge_capacitances()
-    tg = next(t for t in m.pins["Z"].timing if t.related_pin == "A" and t.timing_type == "combinational" and not t.when)
     worst = 0.0
     for p in points:
+        tg = next(t for t in m.pins["Z"].timing if t.related_pin == p.pin and not t.when
+                  and t.timing_type in ("combinational", "three_state_enable"))
         e = "rise" if p.out_rising else "fall"
         for name, spice in ((f"cell_{e}", p.delay), (f"{e}_transition", p.transition)):
             tab = tg.tables[name]
@@ -483,7 +498,7 @@ def predicted(lib: Path, points: list[NetPoint], delta: float) -> float:
 def delta_for(lib: Path, points: list[NetPoint], target: float, sign: float) -> float:
     """The change of Z's capacitance (F, of that sign) at which predicted() reaches target % (bisection)."""
     lo, hi = 0.0, 5e-15
-    assert predicted(lib, points, sign * hi) > target
+    assert predicted(lib, points, 0.0) < target < predicted(lib, points, sign * hi)
     for _ in range(60):
         mid = (lo + hi) / 2
         lo, hi = (mid, hi) if predicted(lib, points, sign * mid) < target else (lo, mid)
@@ -495,14 +510,15 @@ def delta_for(lib: Path, points: list[NetPoint], target: float, sign: float) -> 
 def test_tristate_load_faults(nets, tmp_path, case):
     """Copies of the written Liberty against the same nets: Z's capacitance counted twice (x2) FAILs, Z
     without capacitance FAILs (OpenSTA counts none), and Z's capacitance moved by the amount that puts
-    the predicted worst error at 1.3x the bound (either way) FAILs while half the bound passes: the
-    gate sees a load off by a fraction of Z's own capacitance."""
+    the predicted worst error (the file's tables interpolated at the moved load against the same ngspice
+    values) at 1.1x the bound (either way) FAILs while 0.9x passes: the gate sees a load off by a
+    fraction of Z's own capacitance."""
     lib, pts = nets
     bound = bounds.TRISTATE_LOAD.value
     unit = read_library(lib)[0].capacitive_load_unit
     edits = {"z-counted-twice": lambda n, v: 2 * v, "z-missing": lambda n, v: None}
-    for name, target, sign in (("z-plus-just-past", 1.3, 1), ("z-minus-just-past", 1.3, -1),
-                               ("z-plus-just-inside", 0.5, 1)):
+    for name, target, sign in (("z-plus-just-past", 1.1, 1), ("z-minus-just-past", 1.1, -1),
+                               ("z-plus-just-inside", 0.9, 1)):
         if case == name:
             d = delta_for(lib, pts, target * bound, sign) / unit
             edits[name] = lambda n, v, d=d: v + d

@@ -624,11 +624,13 @@ Measured at hd tt, rc, 2026-12-18 (`jaggedpin characterize <cell> --netlist rc` 
   The disable groups (flat in load) do not move: ebufn_2 +1.9 / +11.5%, einvn_1 -23.5 / +6.1%, einvp_1 +17.1
   / +38.0% (signed medians, fall / rise).
 - **The gate** (tests/test_three_state.py, bounds.TRISTATE_LOAD: 1%): OpenSTA on the written einvp_1 (set_load
-  C) against the test's own ngspice deck of einvp_1 (rc) driving C on Z, both input edges, the first and
-  middle slew and load of the table's own index (C = index - Z, where OpenSTA's lookup is exact): worst
-  |error| delay 0.02% (rise) / 0.16% (fall), transition 0.37% / 0.30%. Copies of the file against the same
-  nets: Z counted twice (x2) 88-132%, Z without capacitance 93-134%: FAIL; Z moved by +0.026 fF and -0.025
-  fF (1% of it; predicted 1.3x the bound) worst 1.30% each: FAIL; +0.005 fF (half the bound) worst 0.50%: pass.
+  C) against the test's own ngspice deck of einvp_1 (rc) driving C on Z: A rising and falling (TE at 1), TE
+  enabling Z to 1 and to 0 (Z held before the edge through 10 Mohm, as characterised), each at the first
+  and middle slew and load of the table's own index (C = index - Z, where OpenSTA's lookup is exact), 16
+  nets: worst |error| delay 0.04% (rise) / 0.74% (fall: TE at 988 ps, 31.25 against 31.49 ps), transition
+  0.37% / 0.30%. Copies of the file against the same nets: Z counted twice (x2) 88-236%, Z without
+  capacitance 93-308%: FAIL; Z moved by +0.017 fF and by -0.0034 fF (predicted 1.1x the bound) 1.10%: FAIL;
+  by +0.016 fF (predicted 0.9x) 0.90%: pass.
 - The playback (tests/test_three_state.py on a copy of einvp_1's Liberty with its A->Z group only: the
   three_state groups are still refused by name, GAPS.md's notrun row): the grid's own corners and middle
   within 0.002% of the file, its off-grid points within 3.09% (rise_transition); the same copy without Z's
