@@ -99,7 +99,9 @@ def specs_for(model: Cell, cp: CellPorts, slew_pick, load_pick, on_grid: bool = 
     for out, pin in model.pins.items():
         if pin.direction != "output":
             continue
-        truth = {fn.state_key(s, cp.inputs): fn.eval_function(pin.function, s) for s in fn.states(cp.inputs)}
+        # a tri-state output is Z where its three_state holds: its data arcs are sensitised while it drives
+        truth = {fn.state_key(s, cp.inputs): fn.Z if pin.three_state and fn.eval_function(pin.three_state, s)
+                 else fn.eval_function(pin.function, s) for s in fn.states(cp.inputs)}
         by_pin = {}
         for a in fn.arcs_from_table(cp.inputs, out, truth, split_senses=True):
             by_pin.setdefault(a.related_pin, []).append(a)
@@ -156,6 +158,9 @@ def check_library(lib_path: Path, cell: str, netlist: Path, lib: str, corner: st
         raise PlaybackError(f"{lib_path}: no cell {cell}")
     cp = cell_ports(cell, netlist, header)
     ctx = Context(cp, header, netlist, kind, Path(workdir), log, lib, corner)
+    # a tri-state output's own capacitance, as the file gives it (none: 0), is in the load a timer looks
+    # its tables up at: each point attaches the index less it (arcs.combinational.external_load)
+    ctx.own_capacitance = {o: p.edge_capacitances() or (0.0, 0.0) for o, p in model.pins.items() if p.three_state}
     if model.sequential:
         frames, stats = [], Stats()
         if edges:

@@ -123,6 +123,13 @@ class Pin:
     clock: bool | None = None    # Liberty `clock : true` on a flip-flop's clock pin, false on other inputs
     power_down_function: str | None = None   # an output's: the supplies whose loss leaves it undriven
 
+    def edge_capacitances(self) -> tuple[float, float] | None:
+        """(rise, fall) F as a timer reads them: rise_ / fall_capacitance, else capacitance; None without any."""
+        if self.capacitance is None and self.rise_capacitance is None and self.fall_capacitance is None:
+            return None
+        return (self.rise_capacitance if self.rise_capacitance is not None else self.capacitance,
+                self.fall_capacitance if self.fall_capacitance is not None else self.capacitance)
+
 
 @dataclass
 class Cell:
