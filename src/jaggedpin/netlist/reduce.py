@@ -9,6 +9,7 @@ What it costs in accuracy is measured, not assumed (tests/test_reduce.py; report
 from __future__ import annotations
 
 import os
+import threading
 from pathlib import Path
 
 from .spicefile import Device, Element, Subckt, read
@@ -87,7 +88,7 @@ def reduced(netlist: Path | str, r_min: float = R_MIN) -> Path:
     if out.is_file() and out.stat().st_mtime >= netlist.stat().st_mtime:
         return out
     sub, info = merge_small_resistors(read(netlist), r_min)
-    tmp = out.with_suffix(f".{os.getpid()}.tmp")
+    tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(text(sub, f"{netlist.name} with resistors below {r_min:g} ohm shorted (netlist.reduce): "
                              f"resistors {info['resistors'][0]} -> {info['resistors'][1]}, "
                              f"nodes {info['nodes'][0]} -> {info['nodes'][1]}"))

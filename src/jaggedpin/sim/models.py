@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import hashlib
 import os
+import threading
 import re
 from functools import lru_cache
 from pathlib import Path
@@ -121,7 +122,7 @@ def subset_library(section: str, models: set[str], build: Path | str | None = No
     path = paths.models_dir(build) / f"{section}.{key}.spice"
     if not path.is_file():
         path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(f".{os.getpid()}.tmp")
+        tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
         tmp.write_text(text)
         tmp.replace(path)
     return path.resolve()
