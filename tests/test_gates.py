@@ -271,14 +271,14 @@ def test_chain_fault_names_the_worst_stage(order):
     rows = pd.DataFrame({"chain": [3, 4], "edge": ["fall", "fall"], "err_pct": [-10.5, -2.0]})
     st = pd.concat([_stages(3, "fall", errs, cells), _stages(4, "fall", [5.0, 1.0], ["inv_4", "buf_2"])])
     model = f"sky130_fd_sc_hd/{CORNER}/rc/a2111oi_0"
-    vs = chains.fault_verdicts(rows, st, "seed54", CORNER, "sky130_fd_sc_hd", left=[], margin=0.0)
+    vs = chains.stage_model_verdicts(rows, st, "seed54", CORNER, "sky130_fd_sc_hd", left=[], margin=0.0)
     assert [(v.model, v.gate, v.status) for v in vs] == [(model, "chains/seed54/chain3/fall", "FAIL")]
     assert "a2111oi_0" in vs[0].detail and "-200.0 ps" in vs[0].detail
     listed = _left(model, "chains/seed54/chain3/fall", 10.5)
-    assert [v.status for v in chains.fault_verdicts(rows, st, "seed54", CORNER, "sky130_fd_sc_hd", left=listed,
+    assert [v.status for v in chains.stage_model_verdicts(rows, st, "seed54", CORNER, "sky130_fd_sc_hd", left=listed,
                                                     margin=0.0)] == ["left out"]
     met = rows.assign(err_pct=[-9.5, -2.0])
-    assert [v.status for v in chains.fault_verdicts(met, st, "seed54", CORNER, "sky130_fd_sc_hd", left=listed,
+    assert [v.status for v in chains.stage_model_verdicts(met, st, "seed54", CORNER, "sky130_fd_sc_hd", left=listed,
                                                     margin=0.0)] == ["FAIL"]
 
 

@@ -455,10 +455,10 @@ def test_committed_chains_name_the_stage_that_errs(chain_run, gate):
     vs = []
     for name in chain_run.listed:
         mine = chain_run.rows[chain_run.rows.list == name]
-        vs += chains.fault_verdicts(mine, chain_run.stages[chain_run.stages.list == name], name, CORNER, LIB,
+        vs += chains.stage_model_verdicts(mine, chain_run.stages[chain_run.stages.list == name], name, CORNER, LIB,
                                     left=chain_run.left)
         if name in chain_run.again:
-            vs += chains.fault_verdicts(*chain_run.again[name], name, CORNER, LIB, left=chain_run.left)
+            vs += chains.stage_model_verdicts(*chain_run.again[name], name, CORNER, LIB, left=chain_run.left)
     named = {(name, i) for name in chain_run.listed for i in chains.listed_chains(name, chain_run.left)}
     timed_again = {(name, int(i)) for name, (r, _) in chain_run.again.items() for i in r.chain.unique()}
     assert named == timed_again, f"chains GAPS.md names but not timed again: {sorted(named - timed_again)}"

@@ -528,7 +528,7 @@ def worst_stage(stages: pd.DataFrame, chain: int, edge: str) -> pd.Series:
     return mine.loc[mine.err_s.abs().idxmax()]
 
 
-def fault_verdicts(rows: pd.DataFrame, stages: pd.DataFrame, list_name: str, corner: str, lib: str,
+def stage_model_verdicts(rows: pd.DataFrame, stages: pd.DataFrame, list_name: str, corner: str, lib: str,
                    left=None, margin: float | None = None) -> list[bounds.Verdict]:
     """Each (chain, edge) of a list judged against the gate's bound as a figure of the model of its worst
     stage's driver (chains/<list>/chain<i>/<edge>, report.bounds.judge_model): a chain past 10% names the
