@@ -608,8 +608,14 @@ worst -10.33% (chain 12, falling input), median 2.86%, 40 of 48 (chain, edge) ea
 a2111oi_0 Y rising at a 1.47 ns slew into 20.6 fF of receiver pins, is 237 ps (17%) early in OpenSTA,
 so a2111oi_0 rc is left out of the written library (GAPS.md) and the 19 seed-54 chains through it
 do not run (notrun rows); CI times chain 12 again with it put back. Seed 55's 16 chains, drawn from
-the library without it: worst -7.06%, median 3.88% (same build). reports/chains.md names each
-chain's worst stage and the driver-into-receivers figures.
+the library without it: worst -7.06%, median 3.88% (same build). reports/chains.md (`jaggedpin
+chains-report`, run on `make merge` of 9789eaf, 2026-12-18) names each chain's worst stage with its
+driver, edge, input slew, load and receiver pins, and sets the five worst stages' drivers into a
+capacitor of the net's Liberty load beside the same drivers into their real receiver pins in ngspice:
+the real pins take 1.125-1.210x as long (every one a slow rising output into several pins, a2111oi_0
+and mux2i_1 driving); an inv_4.A receiver shows its driver 1.16-1.26x its Liberty capacitance under
+those edges, a buf_2.A or nand4_1.B about 1.00x (per receiver kind: reports/chains.md). Whether a
+pin capacitance per input slew (CCS receiver_capacitance) is worth writing is not decided here.
 
 ## Run times
 
