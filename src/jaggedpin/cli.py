@@ -73,6 +73,7 @@ def cmd_verify(a) -> None:
 
 def cmd_compare(a) -> None:
     from . import paths
+    from .check import limits
     from .report import accuracy, bounds, findings, written
     cells = _cells(a.cells, a.lib)
     build, out = Path(a.build), Path(a.reports)
@@ -84,6 +85,7 @@ def cmd_compare(a) -> None:
     # every accuracy gate of every model (report.written): a FAIL exits 1, once the reports are written
     points = acc["points"][acc["points"].netlist.isin(bounded)]
     verdicts = written.model_verdicts(points, offgrid, a.corner, median=not a.models_only)
+    verdicts += limits.model_verdicts(cells, a.lib, a.corner, bounded, build)   # each file's pin limits
     verdicts += written.unjudged(verdicts, cells, a.lib, a.corner, bounded)
     kind = a.netlist[0]
     if kind not in offgrid:
@@ -351,6 +353,22 @@ def cmd_chains_report(a) -> None:
     print(chains_report.write(res, report_dir(Path(a.reports), a.lib, a.corner), a.note))
 
 
+def cmd_limits(a) -> None:
+    """reports/limits.md, limits.csv, limits_fit.csv: the kit's limit rule fitted over its shipped Liberty,
+    ours against the shipped limits per model and pin, and the gate on every per-cell file (exit 1 on a FAIL)."""
+    from .check import limits
+    cells = _cells(a.cells, a.lib) if a.cells else None
+    verdicts = limits.model_verdicts(cells, a.lib, a.corner, a.netlist, Path(a.build))
+    path = limits.write_report(limits.kit_rows(), limits.ours(cells, a.lib, a.corner, a.netlist, Path(a.build)),
+                               report_dir(Path(a.reports), a.lib, a.corner), a.note, verdicts)
+    print(path)
+    failed = [v for v in verdicts if not v.ok]
+    for v in failed:
+        print(f"{v.check}: {v.figure_text} (bound {v.bound.text()}) {v.result}  {v.message}")
+    if failed:
+        raise SystemExit(1)
+
+
 def cmd_causes(a) -> None:
     """reports/causes.md: measured causes of the rows that miss the bound (hd, tt)."""
     from .studies import causes
@@ -489,6 +507,13 @@ def main(argv=None) -> int:
     p.add_argument("--reports", default="reports")
     p.add_argument("--note", required=True, help="the build read: its run and date (named at the top of the report)")
     p.set_defaults(func=cmd_chains_report)
+    p = sub.add_parser("limits", help="pin limits: the kit's rule fitted over its Liberty, ours against shipped "
+                       "(reports/limits.md), the gate on every per-cell file")
+    p.add_argument("cells", nargs="*", help="default: every per-cell Liberty of the build's (library, corner)")
+    p.add_argument("--netlist", nargs="+", default=["rc", "plain"], choices=["rc", "plain", "c"])
+    p.add_argument("--reports", default="reports")
+    p.add_argument("--note", required=True, help="the build read: its run and date (named at the top of the report)")
+    p.set_defaults(func=cmd_limits)
     p = sub.add_parser("causes", help="measured causes of the rows over the bound (reports/causes.md)")
     p.set_defaults(func=cmd_causes)
     a = ap.parse_args(argv)

@@ -51,7 +51,7 @@ from .base import Plan
 from ..characterize.grids import grid_for
 from .capacitance import shipped_points, slew_capacitance
 from .combinational import (EDGE_STEPS, SETTLE, T0, Combinational, PointSpec, edge_steps, grid_plan,
-                            grid_tables, limits, probe_setting, stop_conditions)
+                            grid_tables, probe_setting, stop_conditions)
 
 D_BEFORE = 2e-9          # s from the data's edge end to the measured clock edge's start (module docstring)
 PROBE_SETTLE = 10e-9     # s the probes first give the preload to settle the output
@@ -250,16 +250,15 @@ class ClockToOutput(Combinational):
         return abs(v_at - (0.0 if ps.out_rising else vdd)) <= SETTLE * vdd
 
     def build(self, ctx, plan: Plan, rows: pd.DataFrame, cell: Cell) -> None:
-        """rising_edge groups (non_unate) from the clock to every output, the ff group, `clock : true`,
-        the grid's ends as max_transition (clock) and max_capacitance (outputs), and the capacitance
-        of the clock and the data pins."""
+        """rising_edge groups (non_unate) from the clock to every output, the ff group, `clock : true`
+        and the capacitance of the clock and the data pins (the pin limits are read off the finished
+        tables: characterize.cell, model.limits)."""
         arcs, grids = plan.info["arcs"], plan.info["grids"]
         b = ctx.ff
         own = rows[rows.grid == "liberty"]
         cell.ff, cell.sequential = b.ff, "ff"   # as the reader gives it back from our Liberty
         for p in ctx.ports.inputs:
             cell.pins[p].clock = p == b.clock
-        limits(cell, grids)
         for ai, a in enumerate(arcs):
             grid_of = lambda e, a=a: grid_for(grids, a.pin, a.related_pin, TIMING_TYPE[b.rising], e)  # noqa: E731
             cell.pins[a.pin].timing.append(TimingGroup(a.related_pin, "non_unate", TIMING_TYPE[b.rising],

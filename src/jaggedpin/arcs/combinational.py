@@ -400,10 +400,9 @@ class Combinational:
 
     def build(self, ctx, plan: Plan, rows: pd.DataFrame, cell: Cell) -> None:
         """Timing groups on the outputs (worst side state per point), each table on its own refined
-        grid; max_capacitance of the outputs and max_transition of the inputs from the grids' ends."""
+        grid (the pin limits are read off the finished tables: characterize.cell, model.limits)."""
         arcs, grids = plan.info["arcs"], plan.info["grids"]
         own = rows[rows.grid == "liberty"]
-        limits(cell, grids)
         for ai, a in enumerate(arcs):
             grid_of = lambda e, a=a: grid_for(grids, a.pin, a.related_pin, "combinational", e)  # noqa: E731
             tg = TimingGroup(a.related_pin, a.timing_sense, "combinational", a.when,
@@ -417,16 +416,6 @@ class Combinational:
                         a.related_pin, sense, "combinational", when_expr(side, ctx.ports.inputs),
                         sdf_cond(side, ctx.ports.inputs), grid_tables(sub, grid_of, f"{cell.name} {a.name} {side}"),
                         side_states=[side]))
-
-
-def limits(cell: Cell, grids: dict) -> None:
-    """max_transition of each related pin and max_capacitance of each output: the ends of their grids
-    (every grid of a pin pair starts from, and keeps, the shipped index's ends)."""
-    for k, g in grids.items():
-        pin, related = k[0], k[1]
-        rp, op = cell.pins[related], cell.pins[pin]
-        rp.max_transition = max(rp.max_transition or 0.0, g.slews[-1])
-        op.max_capacitance = max(op.max_capacitance or 0.0, g.loads[-1])
 
 
 KIND = Combinational()

@@ -38,7 +38,7 @@ from ..wave.stimulus import edge_time, input_pct, output_pct, ramp_for, slew_pct
 from .base import Plan
 from ..characterize.grids import grid_for
 from .combinational import (EDGE_STEPS, FIRST_STEPS, T0, Combinational, PointSpec, Setting, edge_steps,
-                            grid_plan, grid_tables, limits, probe_setting, settle_time)
+                            grid_plan, grid_tables, probe_setting, settle_time)
 
 R_HOLD = 1e7             # ohms: holds a Z output at a rail before an enable edge (module docstring)
 R_DISABLE = 1.0          # ohms: holds the output while the driver turns off (a stiff source)
@@ -228,7 +228,6 @@ class ThreeState(Combinational):
         with cell_rise/cell_fall, each table on its own refined grid."""
         arcs, grids = plan.info["arcs"], plan.info["grids"]
         own = rows[rows.grid == "liberty"]
-        limits(cell, grids)
         for ai, a in enumerate(arcs):
             grid_of = lambda e, a=a: grid_for(grids, a.pin, a.related_pin, a.timing_type, e)  # noqa: E731
             quantities = ("delay",) if a.mode == "disable" else ("delay", "transition")

@@ -16,6 +16,7 @@ from ..liberty import write as lw
 from ..model import Cell, PgPin, Pin, save
 from ..netlist import extract, netlist_path, spicefile, write_plain
 from ..model import function as fn
+from ..model.limits import LimitError, set_limits
 from . import sequential
 from .logic import functions, logic, three_state_conditions
 from .ports import CharacterizeError, antenna_diode_type, cell_ports, pg_pin_types, related_supplies
@@ -133,6 +134,10 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
     unmeasured = [p for p in cp.inputs if model.pins[p].capacitance is None]
     if unmeasured:
         raise CharacterizeError(f"{cell} ({kind}): no kind measured the capacitance of {unmeasured}")
+    try:        # read off the finished tables by the kit's rule (model.limits; README, "Pin limits")
+        set_limits(model, header.default_max_transition)
+    except LimitError as e:
+        raise CharacterizeError(f"{cell} ({kind}): {e}") from None
     out = paths.out_dir(build, lib, corner, kind)
     out.mkdir(parents=True, exist_ok=True)
     rows = pd.concat(frames, ignore_index=True) if frames else pd.DataFrame()

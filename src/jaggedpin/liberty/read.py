@@ -128,6 +128,8 @@ def read_header(lib, library: str, corner: str) -> Header:
         voltage=float(oc["voltage"]), temperature=float(oc["temperature"]),
         process=float(oc["process"]),
         voltage_map=vmap, lu_table_templates=templates,
+        default_max_transition=(float(lib["default_max_transition"]) * unit_to_si(txt("time_unit"))
+                                if lib["default_max_transition"] is not None else None),
     )
 
 

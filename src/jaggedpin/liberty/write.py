@@ -70,6 +70,8 @@ def header_text(header: Header, name: str, shapes: set[tuple[str, int, int]] | N
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
               "nom_voltage", "nom_temperature", "nom_process"):
         lines.append(f"  {k} : {getattr(h, k):g};")
+    if h.default_max_transition is not None:     # what the pin limits are read against (model.limits)
+        lines.append(f"  default_max_transition : {h.default_max_transition / h.time_unit:g};")
     for net, v in h.voltage_map.items():
         lines.append(f"  voltage_map ({net}, {v:g});")
     lines += [

@@ -41,6 +41,8 @@ class Header:
     process: float
     voltage_map: dict = field(default_factory=dict)
     lu_table_templates: dict = field(default_factory=dict)
+    # seconds; the transition the pin limits are read against (model.limits); None where a file has none
+    default_max_transition: float | None = None
 
     @property
     def vdd(self) -> float:

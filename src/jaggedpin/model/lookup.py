@@ -34,7 +34,11 @@ def axis_values(axis, name: str = "axis") -> np.ndarray:
 def segment(axis, x: float, name: str = "axis") -> int:
     """Index k of the interval [axis[k], axis[k+1]] used for x: the one holding it (the upper one at an
     inner index value), the first below the axis, the last at and beyond its end."""
-    a = axis_values(axis, name)
+    return _segment_of(axis_values(axis, name), x)
+
+
+def _segment_of(a: np.ndarray, x: float) -> int:
+    """segment() on an axis already checked by axis_values."""
     return min(max(int(np.searchsorted(a, x, side="right")) - 1, 0), len(a) - 2)
 
 
@@ -48,7 +52,7 @@ def interpolate(index_1, index_2, values, x: float, y: float) -> float:
     if v.shape != (len(a1), len(a2)):
         raise TableError(f"values are {' x '.join(map(str, v.shape))}, the axes {len(a1)} x {len(a2)} "
                          "(index_1 values by index_2 values)")
-    i, j = segment(a1, x, "index_1"), segment(a2, y, "index_2")
+    i, j = _segment_of(a1, x), _segment_of(a2, y)
     u = (x - a1[i]) / (a1[i + 1] - a1[i])
     w = (y - a2[j]) / (a2[j + 1] - a2[j])
     return float((1 - u) * (1 - w) * v[i, j] + u * (1 - w) * v[i + 1, j]

@@ -79,6 +79,12 @@ PATH = Bound(10.0)
 # The specification: the effort model's worst error at held-out loads, against direct ngspice.
 EFFORT_HOLDOUT = Bound(5.0)
 
+# Issue 23: each pin limit a Liberty file writes (max_capacitance, max_transition) against the kit's rule
+# (model.limits) applied to the same file's tables, |written / rule - 1|: the file writes 6 significant
+# digits and its tables 7, so a limit written from its own tables is within 1e-4% of the rule read back;
+# a limit off by 5% is 50 times the bound (check.limits.file_verdicts).
+LIMITS = Bound(0.1)
+
 # The tests' own bounds, each where the test that sets it says why; judged here so that they stand in
 # the CI summary and have their just-past cases like the specification's.
 # tests/test_static_cells.py: a pin of a cell without timing (diode_2 DIODE, lpflow_bleeder_1 SHORT)

@@ -155,7 +155,8 @@ GATE_FORMS = {"accuracy": re.compile(r"^accuracy/(rise|fall)$"),
               "pincap": re.compile(r"^pincap/[A-Za-z0-9_]+$"),
               "clk-to-q": re.compile(r"^clk-to-q/[A-Za-z0-9_]+/(rise|fall)$"),
               "chains": re.compile(r"^chains/[A-Za-z0-9_]+/chain\d+/(rise|fall)$"),
-              "constraint": re.compile(r"^constraint/(setup|hold)_rising/(rise|fall)$")}
+              "constraint": re.compile(r"^constraint/(setup|hold)_rising/(rise|fall)$"),
+              "limits": re.compile(r"^limits/[A-Za-z0-9_]+/max_(capacitance|transition)$")}
 _MISS = re.compile(r"^(?P<gate>\S+) (?P<value>[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)(?P<unit>%|ps|fF)"
                    r"(?: \((?P<note>[^)]*)\))? > (?P<bound>\d+(?:\.\d+)?)(?P<bunit>%|ps|fF)$")
 _HEADING = re.compile(r"^##\s+" + re.escape(LEFT_OUT) + r"\s*$", re.MULTILINE)

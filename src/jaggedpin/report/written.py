@@ -3,7 +3,8 @@
 A model is one cell of one (library, corner, netlist kind).  Its gates are the median error per
 output edge against the kit's tables (report.accuracy.edge_verdicts), each input pin's capacitance
 (rc: report.accuracy.pincap_verdicts) and the worst error of each arc and table at off-grid points
-against direct ngspice (check.playback.offgrid_verdicts).  A model that misses any of them is left out
+against direct ngspice (check.playback.offgrid_verdicts).  Each per-cell Liberty's pin limits are judged
+against the rule on its own tables (check.limits).  A model that misses any of them is left out
 of every written library whole (a library that silently lacked one arc of a cell would make OpenSTA
 drop the paths through it) and stands, with each miss, in GAPS.md's section "Left out of the written
 libraries"; liberty.merge leaves it out.  A listed model is still characterised, compared and printed
@@ -16,13 +17,13 @@ from pathlib import Path
 
 import pandas as pd
 
-from ..check import playback
+from ..check import limits, playback
 from . import accuracy, bounds, gaps
 from .format import md_table
 
 # the gates `jaggedpin compare` judges, by the first part of their name (gaps.GATE_FORMS); the others,
 # and who judges them
-COMPARED = ("accuracy", "pincap", "offgrid", "ongrid", "constraint")
+COMPARED = ("accuracy", "pincap", "offgrid", "ongrid", "constraint", "limits")
 JUDGED_ELSEWHERE = {"clk-to-q": "`jaggedpin check`", "chains": "the committed chains, tests/test_release.py"}
 
 
@@ -75,9 +76,11 @@ def judge_cells(cells: list[str], lib: str, corner: str, kinds: list[str], build
                 left: list[gaps.LeftOut] | None = None, median: bool = True) -> list[bounds.Verdict]:
     """Every gate of the characterised models of cells x kinds (their points against the shipped
     tables and their off-grid playback, read from build/), and a FAIL for each listed miss no verdict
-    judged: model_verdicts and unjudged together, for a run that has nothing else in hand."""
+    judged: model_verdicts, the pin limits of each per-cell Liberty (check.limits) and unjudged together,
+    for a run that has nothing else in hand."""
     points = accuracy.load_points(cells, lib, corner, kinds, build)
     vs = model_verdicts(points, read_offgrid(cells, lib, corner, kinds, build), corner, left, median=median)
+    vs += limits.model_verdicts(cells, lib, corner, kinds, build, left)
     return vs + unjudged(vs, cells, lib, corner, kinds, left)
 
 
