@@ -151,6 +151,41 @@ def unit_off_by_1000(text: str, attribute: str) -> str:
     return new
 
 
+def _pin_span(text: str, cell: str | None, pin: str) -> tuple[int, int]:
+    """Where a pin's group sits in a Liberty text (in the given cell's group, else the first cell's)."""
+    start = 0
+    if cell is not None:
+        m = re.search(rf'cell \(\s*"?{re.escape(cell)}"?\s*\)', text)
+        if not m:
+            raise FaultError(f"no cell {cell} in the file")
+        start = m.end()
+    m = re.compile(rf'pin \(\s*"?{re.escape(pin)}"?\s*\)').search(text, start)
+    if not m:
+        raise FaultError(f"no pin {pin} in {cell or 'the file'}")
+    nxt = [i for i in (text.find(" pin (", m.end()), text.find(" cell (", m.end())) if i > 0]
+    return m.start(), min(nxt) if nxt else len(text)
+
+
+def scale_limit(text: str, pin: str, attribute: str, factor: float, cell: str | None = None) -> str:
+    """A pin limit (max_capacitance, max_transition) of one pin multiplied by factor in a Liberty text
+    (a copy's); factor 1 rewrites it unchanged in value (the no-op)."""
+    a, b = _pin_span(text, cell, pin)
+    m = re.search(rf"{attribute} : ([0-9.eE+-]+);", text[a:b])
+    if not m:
+        raise FaultError(f"pin {pin} has no {attribute}")
+    i, j = a + m.start(1), a + m.end(1)
+    return text[:i] + f"{float(m.group(1)) * factor:.6g}" + text[j:]
+
+
+def drop_limit(text: str, pin: str, attribute: str, cell: str | None = None) -> str:
+    """A pin limit removed from one pin's group (a copy's text)."""
+    a, b = _pin_span(text, cell, pin)
+    block, n = re.subn(rf"\n\s*{attribute} : [0-9.eE+-]+;", "", text[a:b], count=1)
+    if not n:
+        raise FaultError(f"pin {pin} has no {attribute}")
+    return text[:a] + block + text[b:]
+
+
 def scale_length(netlist_text: str, device: str, factor: float) -> str:
     """A copy of a netlist with one transistor's channel length times factor (1.0: the no-op, the same
     text rewritten by the same code)."""

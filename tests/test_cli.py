@@ -83,6 +83,8 @@ EMPTY_BUILD = [
     (["corners"], f"accuracy/{HD}__{TT}.edges.csv"),
     (["drive"], f"lib/{HD}__{TT}/<cell>.json"),
     (["bench", "--library", "rc"], f"lib/{HD}__{TT}/<cell>.stats.json"),
+    (["limits", "inv_1", "--note", "x"], f"lib/{HD}__{TT}/{HD}__inv_1.lib"),
+    (["limits", "--netlist", "plain", "--note", "x"], f"lib/{HD}__{TT}.plain/<cell>.lib"),
 ]
 
 

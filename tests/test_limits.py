@@ -14,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+import plant
 from jaggedpin import kit
 from jaggedpin.check import limits as check
 from jaggedpin.liberty.write import write_library
@@ -252,22 +253,6 @@ def _pin_block(text: str, pin: str) -> tuple[int, int]:
     return start, (nxt if nxt > 0 else len(text))
 
 
-def _scale(text: str, pin: str, attribute: str, factor: float) -> str:
-    """The attribute of one pin's group multiplied by factor (a copy's text)."""
-    a, b = _pin_block(text, pin)
-    block = text[a:b]
-    m = re.search(rf"{attribute} : ([0-9.eE+-]+);", block)
-    assert m, f"{pin} has no {attribute}"
-    block = block[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + block[m.end(1):]
-    return text[:a] + block + text[b:]
-
-
-def _drop(text: str, pin: str, attribute: str) -> str:
-    a, b = _pin_block(text, pin)
-    block = re.sub(rf"\s*{attribute} : [0-9.eE+-]+;", "", text[a:b], count=1)
-    return text[:a] + block + text[b:]
-
-
 def test_written_file_passes(written):
     """Every limit the writer wrote from the rule is within the bound of the rule on the written tables:
     Y reached (max_capacitance 7.882 fF, by hand), Z at its last load (10 fF, 0.9 ns), A and B their slew
@@ -306,7 +291,7 @@ def test_moved_limit(written, tmp_path, pin, attribute, factor, status):
     """One limit of six moved in a copy of the written file: that one is judged `status`, the five others
     pass (one item of several)."""
     copy = tmp_path / "copy.lib"
-    copy.write_text(_scale(written.read_text(), pin, attribute, factor))
+    copy.write_text(plant.scale_limit(written.read_text(), pin, attribute, factor))
     vs = {v.gate: v for v in _verdicts(copy)}
     moved = vs.pop(f"limits/{pin}/{attribute}")
     assert moved.status == status, (moved.figure, moved.message)
@@ -317,7 +302,7 @@ def test_moved_limit(written, tmp_path, pin, attribute, factor, status):
 @pytest.mark.parametrize("pin, attribute", [("Y", "max_capacitance"), ("Y", "max_transition"), ("A", "max_transition")])
 def test_missing_limit_fails(written, tmp_path, pin, attribute):
     copy = tmp_path / "copy.lib"
-    copy.write_text(_drop(written.read_text(), pin, attribute))
+    copy.write_text(plant.drop_limit(written.read_text(), pin, attribute))
     vs = {v.gate: v for v in _verdicts(copy)}
     v = vs[f"limits/{pin}/{attribute}"]
     assert v.status == "FAIL" and v.detail == "missing"

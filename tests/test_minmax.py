@@ -12,9 +12,9 @@ The sites and their tests:
   over f, the tolerance the larger of the fit's and the held-out error):
   test_fault_delay_move_is_the_smaller_end, test_fault_most_names_the_pin_that_moved_most,
   test_compare_fits_ends_and_tolerance;
-- arcs.combinational.limits, which every kind's build calls (combinational, three_state,
-  clock_to_output): max_transition and max_capacitance the greatest grid end
-  (test_limits_are_the_greatest_grid_end, test_each_kind_sets_its_limits);
+- model.limits (max_capacitance the first row to reach default_max_transition, max_transition the largest
+  row there, the tables' common load range, an input's largest slew): tests/test_limits.py; no kind's build
+  sets a limit (test_no_kind_sets_a_limit);
 - arcs.combinational: a table point the slowest side state (grid_tables, test_table_point_is_the_slowest_state),
   the spread across side states (state_spread_pct, test_state_spread_slowest_over_fastest);
 - arcs.capacitance.pin_capacitances and arcs.clock_to_output's build: a pin's capacitance the greatest
@@ -150,9 +150,12 @@ def test_compare_fits_ends_and_tolerance(reverse):
     assert r.tolerance_pct == pytest.approx(1.5)
 
 
-# --- arcs: max_transition and max_capacitance, the greatest grid end -------------------------------------
+# --- arcs: no kind sets a pin limit (model.limits reads them off the finished tables) ----------------------
+#
+# The rule's own min and max (the first row to reach, the largest row, the common load range, the largest
+# input slew) are tested in tests/test_limits.py, on unequal inputs in both orders.
 
-GRIDS = [   # (key, slew end, load end): A reaches 1.5 ns on Y and 0.75 ns on Z; Y 0.2 pF from A, 0.1 pF from B
+GRIDS = [   # (key, slew end, load end)
     (("Y", "A"), 1.5e-9, 0.2e-12),
     (("Z", "A"), 0.75e-9, 0.05e-12),
     (("Y", "B"), 0.5e-9, 0.1e-12),
@@ -167,19 +170,8 @@ def _pins() -> dict[str, Pin]:
     return {"A": Pin("A", "input"), "B": Pin("B", "input"), "Y": Pin("Y", "output"), "Z": Pin("Z", "output")}
 
 
-def _assert_limits(cell: Cell) -> None:
-    assert cell.pins["A"].max_transition == near(1.5e-9)
-    assert cell.pins["B"].max_transition == near(0.5e-9)
-    assert cell.pins["Y"].max_capacitance == near(0.2e-12)
-    assert cell.pins["Z"].max_capacitance == near(0.05e-12)
-
-
-@ORDERS
-def test_limits_are_the_greatest_grid_end(reverse):
-    """A pin on two grids takes the greater end of the two as its limit, in either order of the grids."""
-    cell = Cell("c", pins=_pins())
-    combinational.limits(cell, _grids(reverse))
-    _assert_limits(cell)
+def _assert_no_limits(cell: Cell) -> None:
+    assert all(p.max_transition is None and p.max_capacitance is None for p in cell.pins.values())
 
 
 def _cin_rows(cin: dict[str, list[float]]) -> pd.DataFrame:
@@ -198,14 +190,14 @@ FLOP_CIN = {"cin_A_rise": [2 * FF_, 3 * FF_], "cin_A_fall": [3.5 * FF_, 2.5 * FF
 
 @ORDERS
 @pytest.mark.parametrize("kind", [combinational.KIND, three_state.KIND, clock_to_output.KIND], ids=lambda k: k.name)
-def test_each_kind_sets_its_limits(kind, reverse):
-    """Each kind's build (no arcs: the limits only) takes every pin's limit as the greatest end of its
-    grids, in either order of the grids."""
+def test_no_kind_sets_a_limit(kind, reverse):
+    """Each kind's build (no arcs) leaves every pin limit unset, whatever its grids' ends: the limits are
+    read once, off the cell's finished tables (characterize.cell, model.limits)."""
     cell = Cell("c", pins=_pins())
     ctx = SimpleNamespace(ff=SimpleNamespace(ff=None, clock="A", rising=True),
                           ports=SimpleNamespace(inputs=["A", "B"], outputs=["Y", "Z"]))
     kind.build(ctx, Plan([], {"arcs": [], "grids": _grids(reverse)}), _cin_rows(FLOP_CIN), cell)
-    _assert_limits(cell)
+    _assert_no_limits(cell)
 
 
 @ORDERS

@@ -257,18 +257,6 @@ def test_the_cap_reached_shows_in_the_left_out_row():
         ("offgrid/A->Y/negative_unate/cell_fall", 8.2, "0.14 ps, index 17x17 at the cap")]
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_limits_are_the_largest_grid_end(order):
-    """max_transition of a related pin and max_capacitance of an output: the largest end over its
-    grids (unequal ends, either order)."""
-    from jaggedpin.arcs.combinational import limits
-    from jaggedpin.model import Cell, Pin
-    grids = [Grid([1e-11, 1.5e-9], [1e-15, 8e-14]), Grid([1e-11, 3e-9], [1e-15, 2e-13])]
-    cell = Cell("x", pins={"A": Pin("A", "input"), "Y": Pin("Y", "output")})
-    limits(cell, {("Y", "A", "combinational", e): grids[k] for e, k in zip((True, False), order)})
-    assert cell.pins["A"].max_transition == 3e-9 and cell.pins["Y"].max_capacitance == 2e-13
-
-
 def test_playback_rows_name_the_index_and_the_cap(tmp_path):
     """check.playback.index_notes: each playback row's table index as rows x columns, "at the cap" where
     the cell's stats say that grid stopped at a cap (an edge of its own, or both edges); another arc's

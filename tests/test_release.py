@@ -381,6 +381,48 @@ def test_fault_pin_capacitance_x2(release, gate):
                               bound=dataclasses.replace(caught.bound, below=False))])
 
 
+# --- pin limits (issue 23): each written limit against the kit's rule on the same file's tables --------
+
+def _libs_by_kind(release) -> list[tuple[Path, str]]:
+    return ([(out_dir(release.build, LIB, CORNER, k) / f"{c}.lib", k) for c in SAMPLE for k in KINDS]
+            + [(path, k) for k, path in release.merged.items()])
+
+
+def test_written_limits_follow_the_rule(release, gate):
+    """Every per-cell Liberty of the sample and both written libraries: each input's max_transition and
+    each output's max_capacitance and max_transition within 0.1% of the kit's rule (model.limits) applied
+    to the same file's tables, none missing (check.limits.file_verdicts, the gate `jaggedpin compare` runs
+    on the per-cell files)."""
+    from jaggedpin.check import limits
+    gate([v for path, kind in _libs_by_kind(release) for v in limits.file_verdicts(path, LIB, CORNER, kind)])
+
+
+LIMIT_FAULTS = {   # (pin, attribute, factor): a limit off by 5% either way in a copy of nand4_1's rc file
+    "max_capacitance_x1_05": ("Y", "max_capacitance", 1.05), "max_capacitance_x0_95": ("Y", "max_capacitance", 0.95),
+    "max_transition_x1_05": ("Y", "max_transition", 1.05), "input_max_transition_x0_95": ("A", "max_transition", 0.95),
+}
+
+
+@pytest.mark.parametrize("name", list(LIMIT_FAULTS))
+def test_fault_limit(name, release, gate, tmp_path):
+    """One limit of nand4_1's written rc file moved 5% in a copy: the limits gate FAILs on that pin and
+    limit alone; the same edit with factor 1 (the no-op) moves no verdict."""
+    from jaggedpin.check import limits
+    pin, attribute, factor = LIMIT_FAULTS[name]
+    good = _rc_lib(release, "nand4_1")
+
+    def failing(f):
+        copy = faults.write(tmp_path / f"x{f:g}.lib", faults.scale_limit(good.read_text(), pin, attribute, f))
+        return {v.gate: v for v in limits.file_verdicts(copy, LIB, CORNER, "rc") if not v.ok}
+    assert failing(1.0) == {}, "a no-op moves the limits gate"
+    after = failing(factor)
+    assert set(after) == {f"limits/{pin}/{attribute}"}, set(after)
+    caught = after.popitem()[1]
+    gate([dataclasses.replace(caught, gap_id=f"fault/limit_{name}", check=f"planted fault: nand4_1 {pin} {attribute} "
+                              f"x{factor:g}, caught by the limits gate", status="pass", message="",
+                              bound=dataclasses.replace(caught.bound, below=False))])
+
+
 # --- pin capacitance: against the shipped values, and through STA on random chains -------------
 
 def test_pin_capacitance_against_shipped(release, gate):

@@ -17,11 +17,11 @@ from typing import Callable
 import pandas as pd
 
 from .. import kit
-from ..errors import JaggedpinError
+from ..errors import JaggedpinError, MissingInput
 from ..liberty.read import read_library
 from ..model import Cell
 from ..model import limits as rule
-from ..paths import out_dir
+from ..paths import characterize_command, out_dir, require_results
 from ..report import bounds, gaps
 from ..report.format import atomic_csv, md_table, run_date, short
 
@@ -177,10 +177,16 @@ def odd_pins(rows: pd.DataFrame) -> dict[str, pd.DataFrame]:
 # --- ours ----------------------------------------------------------------------------------------
 
 def cell_files(cells: list[str] | None, lib: str, corner: str, kind: str, build: Path) -> list[Path]:
-    """The per-cell Liberty files of cells (full names; every one in the folder when None)."""
+    """The per-cell Liberty files of cells (full names; every one in the folder when None), each checked
+    before any is read: a missing one (or none at all) is MissingInput naming it and the make command."""
     folder = out_dir(Path(build), lib, corner, kind)
     if cells is None:
-        return sorted(folder.glob(f"{lib}__*.lib"))
+        found = sorted(folder.glob(f"{lib}__*.lib"))
+        if not found:
+            raise MissingInput(f"missing {folder}/<cell>.lib: no cell characterised; run "
+                               f"`{characterize_command(['<cells>'], lib, corner, kind, build)}` first")
+        return found
+    require_results(cells, lib, corner, kind, build, (".lib",))
     return [folder / f"{c}.lib" for c in cells]
 
 
@@ -312,17 +318,19 @@ def write_report(fit_rows: pd.DataFrame, our_rows: pd.DataFrame, reports: Path, 
         lines += [f"### {direction} {attribute}", ""]
         t = g.assign(**{"within 0.01%": g.within_001.astype(str) + "/" + g.pins.astype(str),
                         "within 1%": g.within_1.astype(str), "within 5%": g.within_5.astype(str),
+                        "no value": g.no_value.astype(str),
                         "median": g.median_abs_pct.map(lambda v: f"{v:.3f}%"),
                         "worst": g.worst_abs_pct.map(lambda v: f"{v:.2f}%") + " " + g.worst_pin})
-        lines += [md_table(t[["candidate", "library", "corner", "within 0.01%", "within 1%", "within 5%", "median",
-                              "worst"]]), ""]
-    rule_rows = fit_rows[(fit_rows.candidate == RULE) & fit_rows.shipped.notna()]
+        lines += [md_table(t[["candidate", "library", "corner", "within 0.01%", "within 1%", "within 5%", "no value",
+                              "median", "worst"]]), ""]
+    rule_rows = fit_rows[(fit_rows.candidate == RULE) & fit_rows.shipped.notna() & (fit_rows.basis != "")]
     lines += ["### The rule by basis", "",
-              "`reached`: the worst transition reaches default_max_transition inside the shipped tables (their last "
-              "load lies past it: the kit's search stopped over it); `last load`: it does not (the kit's stopped "
-              "short, or the tables end there); `slew end` / `default`: inputs.", ""]
-    by = rule_rows.groupby(["direction", "attribute", "basis"], sort=False)
-    lines += [md_table(pd.DataFrame([dict(direction=k[0], limit=k[1], basis=k[2], pins=len(g),
+              "The three corners together.  `reached`: the worst transition reaches default_max_transition inside "
+              "the shipped tables (their last load lies past it: the kit's search stopped over it); `last load`: it "
+              "does not (the kit's stopped short of it); `slew end` / `default`: inputs.  \"no value\" above: pins "
+              "with a shipped limit and no table (below).", ""]
+    by = rule_rows.groupby(["library", "direction", "attribute", "basis"], sort=False)
+    lines += [md_table(pd.DataFrame([dict(library=k[0], direction=k[1], limit=k[2], basis=k[3], pins=len(g),
                                           **{"within 0.01%": int((g.error_pct.abs() <= EXACT).sum()),
                                              "within 1%": int((g.error_pct.abs() <= CLOSE).sum()),
                                              "median": f"{g.error_pct.abs().median():.3f}%",

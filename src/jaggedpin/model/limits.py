@@ -1,12 +1,13 @@
 """Pin limits from a cell's own tables: the rule read off the kit's shipped Liberty (check.limits fits
 it over every cell of hd and hdll at three corners; README, "Pin limits").
 
-- an output's max_capacitance: the load at which its worst transition (over every rise_transition and
-  fall_transition table of its timing groups, at every input slew of their index) reaches the
-  library's default_max_transition, less the pin's own capacitance where it has one; where the worst
-  transition stays below it up to the tables' last load, that last load.  Never beyond the tables: a
-  limit the tables do not reach is their last load, and its basis says so;
-- an output's max_transition: the worst transition at that load;
+- an output's max_capacitance: the load at which its transition, driven at the last input slew of each
+  of its rise_transition and fall_transition tables (every input's max_transition), first reaches the
+  library's default_max_transition on any of them, less the pin's own capacitance where it has one;
+  where none reaches it up to the tables' last load, that last load.  Never beyond the tables: a limit
+  the tables do not reach is their last load, and its basis says so.  (The kit searched on its first
+  arc only; here every arc counts, so no arc of ours passes default_max_transition within the limit.)
+- an output's max_transition: the worst transition at that load, over every table and input slew;
 - an input's max_transition: the largest input slew of the tables it is an index of (related_pin of a
   delay or constraint table, the constrained pin of a constraint table); default_max_transition where
   it is of none.
@@ -67,6 +68,11 @@ def load_range(tables: list[Table], what: str) -> tuple[float, float]:
 Slews = Callable[[Table], list[float]]
 
 
+def last_slew(t: Table) -> list[float]:
+    """The input slew the rule searches a table's load at: its last (the driving input's max_transition)."""
+    return [t.index_1[-1]]
+
+
 def every_slew(t: Table) -> list[float]:
     """The input slews the rule reads a table at: every value of its own index_1 (between them a
     bilinear table is linear in slew, so its largest over the axis is at one of them)."""
@@ -84,9 +90,10 @@ def worst_transition(tables: list[Table], load: float, what: str = "pin", slews:
 
 
 def load_reaching(tables: list[Table], target: float, what: str = "pin",
-                  slews: Slews = every_slew) -> tuple[float, bool]:
-    """The smallest load at which the worst transition reaches target, and True; (the last load, False)
-    where it stays below target up to there.  Exact for bilinear tables: between two consecutive loads
+                  slews: Slews = last_slew) -> tuple[float, bool]:
+    """The smallest load at which the worst transition at the given slews (last_slew: the rule's; a fit
+    of other rules passes others) reaches target, and True; (the last load, False) where it stays below
+    target up to there.  Exact for bilinear tables: between two consecutive loads
     of all the tables' indices each (table, slew) is linear in load, so the first crossing is the least
     root among them."""
     lo, hi = load_range(tables, what)
@@ -121,8 +128,7 @@ def output_limits(cell: Cell, name: str, default_max_transition: float) -> list[
         raise LimitError(f"{what}: limit load {load:.4g} F is not over the pin's own capacitance {own:.4g} F")
     basis = REACHED if reached else LAST_LOAD
     return [Limit(cell.name, name, "max_capacitance", load - own, basis, load),
-            Limit(cell.name, name, "max_transition", default_max_transition if reached
-                  else worst_transition(tables, load, what), basis, load)]
+            Limit(cell.name, name, "max_transition", worst_transition(tables, load, what), basis, load)]
 
 
 def input_slews(cell: Cell, name: str) -> list[float]:
