@@ -81,13 +81,16 @@ RISE = Table("delay", [10 * PS, 100 * PS, 1000 * PS], [1 * FF_, 4 * FF_, 10 * FF
              [[0.10 * NS, 0.40 * NS, 1.10 * NS], [0.12 * NS, 0.45 * NS, 1.30 * NS], [0.30 * NS, 0.50 * NS, 1.20 * NS]])
 FALL = Table("delay", [20 * PS, 500 * PS], [1 * FF_, 5 * FF_, 10 * FF_],
              [[0.08 * NS, 0.35 * NS, 0.90 * NS], [0.20 * NS, 0.60 * NS, 1.00 * NS]])
-# By hand: the loads of both indices are 1, 4, 5, 10 fF.  At 5 fF the 100 ps rise row is 0.45 + 0.85/6 ns
-# (one sixth of the way from 4 to 10 fF), and it reaches 1.0 ns first of every row in 5-10 fF:
-AT5 = 0.45 + 0.85 / 6
-LIMIT_1NS = (5 + (1.0 - AT5) * 5 / (1.30 - AT5)) * FF_          # 7.882 fF
-# the other rows reach 1.0 ns later: rise 1000 ps at 5 + (1 - (0.5 + 0.7/6)) * 5 / (1.2 - (0.5 + 0.7/6)),
-# fall 500 ps at 10 fF exactly
-LATER = [(5 + (1.0 - (0.5 + 0.7 / 6)) * 5 / (1.2 - (0.5 + 0.7 / 6))) * FF_, 10 * FF_]
+# By hand: the loads of both indices are 1, 4, 5, 10 fF; the rule searches each table's last slew (1000 ps
+# rise, 500 ps fall).  At 5 fF the 1000 ps rise row is 0.5 + 0.7/6 ns (one sixth of the way from 4 to
+# 10 fF) and reaches 1.0 ns at 5 + (1 - 0.5 - 0.7/6) * 5 / (1.2 - 0.5 - 0.7/6) = 58/7 fF; the 500 ps fall
+# row reaches it at 10 fF.  The inner 100 ps rise row would reach it earlier, at 7.882 fF, but is not the
+# last slew.  At 58/7 fF (5/7 of the way from 4 to 10 fF) the worst row is that 100 ps one:
+# 0.45 + 0.85 * 5/7 ns.
+LIMIT_1NS = 58 / 7 * FF_
+FALL_REACHES = 10 * FF_
+INNER_REACHES = (5 + (1.0 - (0.45 + 0.85 / 6)) * 5 / (1.30 - (0.45 + 0.85 / 6))) * FF_
+WORST_AT_LIMIT = (0.45 + 0.85 * 5 / 7) * NS
 
 
 def _cell(tables, cap=None):
@@ -98,16 +101,28 @@ def _cell(tables, cap=None):
 
 
 @ORDERS
-def test_limit_is_the_first_row_to_reach(reverse):
-    """The limit is the least load where any (table, slew) row reaches default_max_transition: the inner
-    100 ps rise row at 7.882 fF (by hand), before the 1000 ps row (8.29 fF) and the fall table (10 fF),
-    with the tables in either order: a max over rows taken as a min, or the crossing taken as the last row
-    to reach, fails."""
+def test_limit_is_the_first_last_slew_row_to_reach(reverse):
+    """The limit is the least load where a table's last-slew row reaches default_max_transition: the 1000 ps
+    rise row at 58/7 fF (by hand), before the 500 ps fall row (10 fF), with the tables in either order (the
+    crossing taken as the last row to reach gives 10 fF); the inner 100 ps row, which reaches it first
+    (7.882 fF), is not searched (every slew would give that)."""
     cell = _cell(_order([("rise_transition", RISE), ("fall_transition", FALL)], reverse))
-    load, reached = rule.load_reaching(rule.transition_tables(cell.pins["Y"]), 1.0 * NS)
+    tables = rule.transition_tables(cell.pins["Y"])
+    load, reached = rule.load_reaching(tables, 1.0 * NS)
     assert reached and load == near(LIMIT_1NS)
-    assert all(LIMIT_1NS < x for x in LATER)
-    assert rule.worst_transition(rule.transition_tables(cell.pins["Y"]), load) == near(1.0 * NS)
+    assert INNER_REACHES < LIMIT_1NS < FALL_REACHES
+    assert rule.load_reaching(tables, 1.0 * NS, slews=rule.every_slew)[0] == near(INNER_REACHES)
+
+
+@ORDERS
+def test_max_transition_is_the_worst_row_at_the_limit(reverse):
+    """max_transition is the worst transition over every table and slew at the limit load: the 100 ps rise
+    row's 0.45 + 0.85 * 5/7 ns (by hand), over default_max_transition (1.0 ns), in either order."""
+    cell = _cell(_order([("rise_transition", RISE), ("fall_transition", FALL)], reverse))
+    got = {x.attribute: x for x in rule.output_limits(cell, "Y", 1.0 * NS)}
+    assert got["max_capacitance"].value == near(LIMIT_1NS) and got["max_capacitance"].basis == rule.REACHED
+    assert got["max_transition"].value == near(WORST_AT_LIMIT)
+    assert WORST_AT_LIMIT > 1.0 * NS
 
 
 @ORDERS
@@ -172,11 +187,12 @@ def test_input_limit_is_the_largest_slew(reverse):
 
 
 def test_limit_below_the_tables_is_refused():
-    """A worst transition already over default_max_transition at the first load: an error naming the
-    cell and pin, never a limit extrapolated below the tables."""
-    cell = _cell([("rise_transition", RISE)])
+    """A worst transition already over default_max_transition at the first load (one table's, the other's
+    under it): an error naming the cell and pin, never a limit extrapolated below the tables."""
+    cell = _cell([("rise_transition", RISE), ("fall_transition", FALL)])
+    # at 1 fF the last-slew rows are 0.30 ns (rise) and 0.20 ns (fall): the worst is over 0.25 ns
     with pytest.raises(rule.LimitError, match="t Y: .*limit lies below the tables"):
-        rule.output_limits(cell, "Y", 0.2 * NS)
+        rule.output_limits(cell, "Y", 0.25 * NS)
 
 
 def test_no_default_max_transition_is_refused():
@@ -255,8 +271,8 @@ def _pin_block(text: str, pin: str) -> tuple[int, int]:
 
 def test_written_file_passes(written):
     """Every limit the writer wrote from the rule is within the bound of the rule on the written tables:
-    Y reached (max_capacitance 7.882 fF, by hand), Z at its last load (10 fF, 0.9 ns), A and B their slew
-    ends (1.0 and 0.5 ns)."""
+    Y reached (max_capacitance 58/7 fF, max_transition 0.45 + 0.85 * 5/7 ns, by hand), Z at its last load
+    (10 fF, 0.9 ns), A and B their slew ends (1.0 and 0.5 ns)."""
     vs = _verdicts(written)
     rows = {(r["pin"], r["attribute"]): r for r in check.limit_rows(written)}
     assert rows[("Z", "max_capacitance")]["basis"] == rule.LAST_LOAD
@@ -270,6 +286,7 @@ def test_written_file_passes(written):
     assert "default_max_transition : 1;" in text
     y = re.search(r"max_capacitance : ([0-9.eE+-]+);", text[slice(*_pin_block(text, "Y"))])
     assert float(y.group(1)) * 1e-12 == pytest.approx(LIMIT_1NS, rel=1e-6)
+    assert rows[("Y", "max_transition")]["written"] == pytest.approx(WORST_AT_LIMIT, rel=1e-6)
 
 
 CASES = {   # (pin, attribute, factor) -> status: just past the 0.1% bound on each side fails, inside passes

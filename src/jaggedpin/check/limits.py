@@ -38,21 +38,26 @@ class LimitsError(JaggedpinError):
 
 # --- candidate rules: (cell, pin, default_max_transition) -> value (SI) or None --------------------
 
-def _last_slew(t):
-    return [t.index_1[-1]]
-
-
 def _first_slew(t):
     return [t.index_1[0]]
 
 
-def _reached(slews, less_own: bool = True):
+def _first_arc(pin) -> list:
+    """The transition tables of the pin's first related pin (the file's order): the arc the kit searched."""
+    groups = [tg for tg in pin.timing if any(n in rule.TRANSITIONS and t.kind == "delay" for n, t in tg.tables.items())]
+    first = groups[0].related_pin if groups else None
+    return [t for tg in groups if tg.related_pin == first for n, t in tg.tables.items()
+            if n in rule.TRANSITIONS and t.kind == "delay"]
+
+
+def _reached(slews, first_arc: bool = False):
     def f(cell: Cell, pin: str, dmt: float) -> float | None:
-        tables = rule.transition_tables(cell.pins[pin])
+        p = cell.pins[pin]
+        tables = _first_arc(p) if first_arc else rule.transition_tables(p)
         if not tables:
             return None
         load, _ = rule.load_reaching(tables, dmt, f"{cell.name} {pin}", slews)
-        return load - ((cell.pins[pin].capacitance or 0.0) if less_own else 0.0)
+        return load - (p.capacitance or 0.0)
     return f
 
 
@@ -88,14 +93,16 @@ CANDIDATES: dict[tuple[str, str], dict[str, Callable]] = {
     ("output", "max_capacitance"): {
         "the tables' last load": _last_load(False),
         "the tables' last load less the pin's own capacitance": _last_load(True),
-        "load where the transition at the last input slew reaches default_max_transition": _reached(_last_slew),
-        "load where the transition at the first input slew reaches default_max_transition": _reached(_first_slew),
+        "the first related pin's tables reach it at their last input slew (the kit's search)": _reached(
+            rule.last_slew, first_arc=True),
+        "every table reaches it at any input slew": _reached(rule.every_slew),
+        "every table reaches it at its first input slew": _reached(_first_slew),
     },
     ("output", "max_transition"): {
         "default_max_transition": lambda cell, pin, dmt: dmt if rule.transition_tables(cell.pins[pin]) else None,
         "the worst transition at the tables' last load": _worst_at(lambda t, d, w: rule.load_range(t, w)[1]),
         "the worst transition at the last input slew and last load": _worst_at(
-            lambda t, d, w: rule.load_range(t, w)[1], _last_slew),
+            lambda t, d, w: rule.load_range(t, w)[1], rule.last_slew),
     },
     ("input", "max_transition"): {
         "default_max_transition": lambda cell, pin, dmt: dmt,
@@ -151,13 +158,14 @@ def kit_rows(sets=KIT_SETS) -> pd.DataFrame:
 
 def fit_summary(rows: pd.DataFrame) -> pd.DataFrame:
     """Per (direction, limit, candidate, library, corner): pins with a shipped limit, how many the candidate
-    reproduces within 0.01%, 1% and 5%, the median and worst |error| and the worst pin."""
+    reproduces within 0.01%, 0.1%, 0.5%, 1% and 5%, the median and worst |error| and the worst pin."""
     out = []
     keys = ["direction", "attribute", "candidate", "library", "corner"]
     for key, g in rows[rows.shipped.notna()].groupby(keys, sort=False):
         a = g.error_pct.abs()
         worst = g.loc[a.idxmax()] if a.notna().any() else None
-        out.append(dict(zip(keys, key), pins=len(g), within_001=int((a <= EXACT).sum()), within_1=int((a <= CLOSE).sum()),
+        out.append(dict(zip(keys, key), pins=len(g), within_001=int((a <= EXACT).sum()), within_01=int((a <= 0.1).sum()),
+                        within_05=int((a <= 0.5).sum()), within_1=int((a <= CLOSE).sum()),
                         within_5=int((a <= NEAR).sum()), no_value=int(a.isna().sum()),
                         median_abs_pct=float(a.median()) if a.notna().any() else float("nan"),
                         worst_abs_pct=float(a.max()) if a.notna().any() else float("nan"),
@@ -302,13 +310,13 @@ def write_report(fit_rows: pd.DataFrame, our_rows: pd.DataFrame, reports: Path, 
              f"Run: {note} ({run_date()}; `jaggedpin limits`).", "",
              "## The rule", "",
              "Read off the kit's shipped Liberty (model.limits):", "",
-             "- an output's **max_capacitance** is the load at which its worst transition (every rise_transition "
-             "and fall_transition table of its timing groups, at every input slew of their index) reaches the "
-             "header's default_max_transition, less the pin's own capacitance where it has one (the kit's "
-             "three-state outputs); where the worst transition stays below it up to the tables' last load, "
-             "that last load (basis `last load`; never beyond the tables);",
-             "- an output's **max_transition** is the worst transition at that load (default_max_transition where "
-             "it is reached);",
+             "- an output's **max_capacitance** is the load at which its transition, at the last input slew of each "
+             "rise_transition and fall_transition table of its timing groups (the driving input at its own "
+             "max_transition), first reaches the header's default_max_transition on any of them, less the pin's own "
+             "capacitance where it has one (the kit's three-state outputs); where none reaches it up to the tables' "
+             "last load, that last load (basis `last load`; never beyond the tables). The kit searched its first "
+             "arc only (the candidate so named below); ours counts every arc;",
+             "- an output's **max_transition** is the worst transition at that load over every table and input slew;",
              "- an input's **max_transition** is the largest input slew of the tables it is an index of "
              "(default_max_transition where it is of none).", "",
              "## The rule and the other candidates over the kit", "",
@@ -317,21 +325,25 @@ def write_report(fit_rows: pd.DataFrame, our_rows: pd.DataFrame, reports: Path, 
     for (direction, attribute), g in summary.groupby(["direction", "attribute"], sort=False):
         lines += [f"### {direction} {attribute}", ""]
         t = g.assign(**{"within 0.01%": g.within_001.astype(str) + "/" + g.pins.astype(str),
+                        "within 0.1%": g.within_01.astype(str), "within 0.5%": g.within_05.astype(str),
                         "within 1%": g.within_1.astype(str), "within 5%": g.within_5.astype(str),
                         "no value": g.no_value.astype(str),
                         "median": g.median_abs_pct.map(lambda v: f"{v:.3f}%"),
                         "worst": g.worst_abs_pct.map(lambda v: f"{v:.2f}%") + " " + g.worst_pin})
-        lines += [md_table(t[["candidate", "library", "corner", "within 0.01%", "within 1%", "within 5%", "no value",
-                              "median", "worst"]]), ""]
+        lines += [md_table(t[["candidate", "library", "corner", "within 0.01%", "within 0.1%", "within 0.5%", "within 1%",
+                              "within 5%", "no value", "median", "worst"]]), ""]
     rule_rows = fit_rows[(fit_rows.candidate == RULE) & fit_rows.shipped.notna() & (fit_rows.basis != "")]
     lines += ["### The rule by basis", "",
-              "The three corners together.  `reached`: the worst transition reaches default_max_transition inside "
-              "the shipped tables (their last load lies past it: the kit's search stopped over it); `last load`: it "
-              "does not (the kit's stopped short of it); `slew end` / `default`: inputs.  \"no value\" above: pins "
-              "with a shipped limit and no table (below).", ""]
+              "The three corners together.  `reached`: a transition at the last input slew reaches "
+              "default_max_transition inside the shipped tables (their last load lies past it: the kit's search, or "
+              "an arc other than the one it searched, went over it); `last load`: none does (the kit's search stopped "
+              "short of it); `slew end` / `default`: inputs.  \"no value\" above: pins with a shipped limit and no "
+              "table (below).  Within 0.1%, 0.5% beside 1%: the kit's search tolerance.", ""]
     by = rule_rows.groupby(["library", "direction", "attribute", "basis"], sort=False)
     lines += [md_table(pd.DataFrame([dict(library=k[0], direction=k[1], limit=k[2], basis=k[3], pins=len(g),
                                           **{"within 0.01%": int((g.error_pct.abs() <= EXACT).sum()),
+                                             "within 0.1%": int((g.error_pct.abs() <= 0.1).sum()),
+                                             "within 0.5%": int((g.error_pct.abs() <= 0.5).sum()),
                                              "within 1%": int((g.error_pct.abs() <= CLOSE).sum()),
                                              "median": f"{g.error_pct.abs().median():.3f}%",
                                              "worst": f"{g.error_pct.abs().max():.2f}%"})
