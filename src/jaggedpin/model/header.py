@@ -42,8 +42,9 @@ class Header:
     voltage_map: dict = field(default_factory=dict)
     lu_table_templates: dict = field(default_factory=dict)
     # the header's defaults and library attributes the writer copies (issue 23): default_max_transition in
-    # s (the limit OpenSTA applies to a pin without its own), the other default_* in the header's own
-    # units, as Liberty gives them (liberty.read.DEFAULTS)
+    # s (the limit OpenSTA applies to a pin without its own, and the transition the pin limits are read
+    # against, model.limits; None where a file has none), the other default_* in the header's own units,
+    # as Liberty gives them (liberty.read.DEFAULTS)
     default_max_transition: float | None = None
     defaults: dict = field(default_factory=dict)
     bus_naming_style: str | None = None
