@@ -24,10 +24,10 @@ TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                  "rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power", "power")
 SEQUENTIAL_GROUPS = ("ff", "ff_bank", "latch", "latch_bank", "statetable")
-# the header's default_* attributes that a library we write carries as the corner's shipped one does
-# (default_max_transition, read apart in seconds, among them)
+# the header's default_* attributes that a library we write carries as the corner's shipped one does, in
+# the file's units (default_max_transition apart: Header.default_max_transition, in seconds)
 DEFAULTS = ("default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
-            "default_leakage_power_density", "default_max_transition", "default_output_pin_cap")
+            "default_leakage_power_density", "default_output_pin_cap")
 
 _UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
          "f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15,
@@ -135,8 +135,8 @@ def read_header(lib, library: str, corner: str) -> Header:
         voltage=float(oc["voltage"]), temperature=float(oc["temperature"]),
         process=float(oc["process"]),
         voltage_map=vmap, lu_table_templates=templates,
-        default_max_transition=(defaults["default_max_transition"] * unit_to_si(txt("time_unit"))
-                                if "default_max_transition" in defaults else None),
+        default_max_transition=(float(lib["default_max_transition"]) * unit_to_si(txt("time_unit"))
+                                if lib["default_max_transition"] is not None else None),
         defaults=defaults, bus_naming_style=_opt(lib, "bus_naming_style"),
         in_place_swap_mode=_opt(lib, "in_place_swap_mode"), simulation=_opt(lib, "simulation"),
         library_features=features, tree_type=_opt(oc, "tree_type"),

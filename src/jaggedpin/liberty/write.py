@@ -67,7 +67,10 @@ def header_text(header: Header, name: str, shapes: set[tuple[str, int, int]] | N
     ]
     if h.bus_naming_style is not None:
         lines.append(f"  bus_naming_style : {_q(h.bus_naming_style)};")
-    lines += [f"  {k} : {v:g};" for k, v in sorted(h.defaults.items())]
+    defaults = dict(h.defaults)
+    if h.default_max_transition is not None:     # also what the pin limits are read against (model.limits)
+        defaults["default_max_transition"] = h.default_max_transition / h.time_unit
+    lines += [f"  {k} : {v:g};" for k, v in sorted(defaults.items())]
     for k in ("in_place_swap_mode", "simulation"):
         if getattr(h, k) is not None:
             lines.append(f"  {k} : {_q(getattr(h, k))};")
