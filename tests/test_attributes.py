@@ -146,7 +146,7 @@ def _cell(**over):
                   "Y": {"fields": {"direction": "output", "function": "(!A)", "max_capacitance": 0.07,
                                    "max_transition": 1.49, "power_down_function": "(!VPWR + VGND)",
                                    "related_power_pin": "VPWR", "related_ground_pin": "VGND"},
-                        "groups": ["internal_power", "timing"]}},
+                        "groups": ["internal_power", "timing(combinational)"]}},
          "pg_pins": {"VPWR": {"pg_type": "primary_power", "voltage_name": "VPWR", "related_bias_pin": "VPB"},
                      "VGND": {"pg_type": "primary_ground", "voltage_name": "VGND", "related_bias_pin": "VNB"},
                      "VPB": {"pg_type": "nwell", "voltage_name": "VPB", "physical_connection": "device_layer"},
@@ -226,7 +226,15 @@ def test_cell_attributes_and_groups_off_fail():
     assert at.cell_drift("inv", ours, _cell()) == ["inv: pin A missing"]
     ours = _ours()
     ours["pins"]["Y"]["groups"] = []
-    assert at.cell_drift("inv", ours, _cell()) == ["inv pin Y: no timing group (the shipped pin has one)"]
+    assert at.cell_drift("inv", ours, _cell()) == ["inv pin Y: no timing(combinational) group (the shipped pin has one)"]
+    # a flop's clock pin: its min_pulse_width group is left out with its reason (issue 30), a setup
+    # group on D is not
+    shipped = _cell()
+    shipped["pins"]["A"]["groups"] = ["internal_power", "timing(min_pulse_width)", "timing(setup_rising)"]
+    ours = _ours()
+    assert at.cell_drift("inv", ours, shipped) == ["inv pin A: no timing(setup_rising) group (the shipped pin has one)"]
+    ours["pins"]["A"]["groups"] = ["timing(setup_rising)"]
+    assert at.cell_drift("inv", ours, shipped) == []
     shipped = _cell()
     shipped["pins"]["Y"]["fields"]["fanout_load"] = 1.0
     assert at.cell_drift("inv", _ours(), shipped) == [

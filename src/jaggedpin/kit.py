@@ -133,7 +133,7 @@ def file_hash(path: Path) -> str:
     return h.hexdigest()[:16]
 
 
-CACHE_FORMAT = "model6"   # bump when the cached form of the model changes
+CACHE_FORMAT = "model7"   # bump when the cached form of the model changes
 
 
 def _load_shipped(lib: str, corner: str) -> dict:

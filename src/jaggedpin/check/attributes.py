@@ -52,7 +52,10 @@ CELL_LEFT_OUT = {
     "driver_waveform_rise": "names the kit's normalized_driver_waveform, left out of the header",
     "driver_waveform_fall": "names the kit's normalized_driver_waveform, left out of the header",
 }
-PIN_LEFT_OUT = {"internal_power": "internal power is not characterised yet (issue 35)"}
+PIN_LEFT_OUT = {"internal_power": "internal power is not characterised yet (issue 35)",
+                "timing(min_pulse_width)": "minimum pulse widths are not characterised yet (issue 30)",
+                "timing(recovery_rising)": "recovery and removal are not characterised yet (issue 30)",
+                "timing(removal_rising)": "recovery and removal are not characterised yet (issue 30)"}
 # attributes whose value comes from the kit's naming or the cell's structure: ours must equal the shipped
 CELL_SAME = ("cell_footprint", "antenna_diode_type", "dont_touch", "dont_use", "is_level_shifter",
              "is_isolation_cell", "clock_gating_integrated_cell")

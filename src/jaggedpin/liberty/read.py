@@ -310,11 +310,19 @@ def _args(g) -> str:
     return ",".join(str(_strip(a)) for a in g.args)
 
 
+def _group_kind(g) -> str:
+    """A pin's subgroup by kind: a timing group with its timing_type (`timing(setup_rising)`; none
+    written is combinational), any other by its name."""
+    if g.group_name == "timing":
+        return f"timing({_strip(g['timing_type']) if g['timing_type'] is not None else 'combinational'})"
+    return g.group_name
+
+
 def library_fields(lib) -> dict:
     """The library group as written: `header` (its attributes; `define(name,group)` for each define;
     `<group>(<args>)` for each library-level group other than a cell, with the attributes of
     operating_conditions as `operating_conditions(<name>).<attribute>`), and per cell its attributes,
-    the kinds of its groups, and each pin's and pg_pin's attributes and group kinds."""
+    the kinds of its groups, and each pin's and pg_pin's attributes and group kinds (_group_kind)."""
     header = group_fields(lib)
     for d in getattr(lib, "defines", []):
         header[f"define({_strip(d.attribute_name)},{_strip(d.group_name)})"] = _strip(d.attribute_type)
@@ -328,7 +336,7 @@ def library_fields(lib) -> dict:
             header[key] = "group"
     cells = {}
     for c in lib.get_groups("cell"):
-        pins = {_strip(p.args[0]): {"fields": group_fields(p), "groups": sorted({g.group_name for g in p.groups})}
+        pins = {_strip(p.args[0]): {"fields": group_fields(p), "groups": sorted({_group_kind(g) for g in p.groups})}
                 for p in c.get_groups("pin")}
         pg = {_strip(p.args[0]): group_fields(p) for p in c.get_groups("pg_pin")}
         cells[_strip(c.args[0])] = {"fields": group_fields(c), "groups": sorted({g.group_name for g in c.groups}),

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-18, 219 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-18, 297 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -36,7 +36,7 @@ A comparison, not a pass mark. tau per output edge as above: rise 25.60 ps, fall
 | inv_1 | A | fall | 2.53 | 1 | 1 | 0.867 | 1 | 0.323 | 0.121 | 16 | 0.242 |  |
 | inv_1 | A | rise | 2.53 | 1 | 1 | 0.86 | 1 | 0.111 | 0.0513 | 16 | 0.102 |  |
 | inv_4 | A | fall | 10 | 1.05 | 1 | 0.834 | 1 | 0.306 | 0.0994 | 16 | 0.195 |  |
-| inv_4 | A | rise | 10 | 1.06 | 1 | 0.813 | 1 | 0.0576 | 0.00623 | 16 | -0.0142 |  |
+| inv_4 | A | rise | 10 | 1.06 | 1 | 0.813 | 1 | 0.0576 | 0.00623 | 16 | -0.014 |  |
 | nand2_8 | A | fall | 19.7 | 1.55 | 1.33 | 1.27 | 2 | 1.1 | 0.562 | 16 | 1.1 | stack |
 | nand2_8 | B | fall | 19.5 | 1.36 | 1.33 | 1.82 | 2 | 1.29 | 1.13 | 16 | -2.23 | stack |
 | nand2_8 | A | rise | 19.7 | 1.05 | 1.33 | 0.957 | 2 | 0.0737 | 0.242 | 16 | -0.485 |  |
@@ -107,7 +107,7 @@ Per cell, averaged over pins and edges:
 
 ### Textbook values: how derived
 
-Sutherland, Sproull and Harris, unit inverter with a 2:1 pull-up (input capacitance 3). NAND n: (n+2)/3, p = n; NOR n: (2n+1)/3, p = n; 2:1 inverting mux: g = 2, p = 4; XOR/XNOR2: g = 4, p = 4 (sky130's xnor2 is not that circuit, so its comparison is loose). AOI/OAI: each transistor sized so every pull-down path equals a unit NMOS (width 1 per series device, x depth) and every pull-up path a unit PMOS (width 2, x depth); g = the pin's gate width / 3, p = the drain width on the output / 3:
+The logical-effort textbook (Sutherland, Sproull and Harris, "Logical Effort"), as printed in Lecture 10: Performance Optimization for Complex CMOS Gates, sections "Logical effort term, g" and "Intrinsic delay term, p": unit inverter with a 2:1 pull-up (input capacitance 3). NAND n: (n+2)/3, p = n; NOR n: (2n+1)/3, p = n; 2:1 inverting mux: g = 2, p = 4; XOR/XNOR2: g = 4, p = 4 (sky130's xnor2 is not that circuit, so its comparison is loose). AOI/OAI: each transistor sized so every pull-down path equals a unit NMOS (width 1 per series device, x depth) and every pull-up path a unit PMOS (width 2, x depth); g = the pin's gate width / 3, p = the drain width on the output / 3:
 
 - a21oi: pull-down A1-A2 series (2,2) || B1 (1); pull-up (A1||A2) series B1 (4,4,4): A1 g=2, A2 g=2, B1 g=1.67, p=2.33.
 - o21ai: pull-up A1-A2 series (4,4) || B1 (2); pull-down (A1||A2) series B1 (2,2,2): A1 g=2, A2 g=2, B1 g=1.33, p=2.67.
@@ -147,15 +147,15 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 1.5 | 1.7 |
-| inv_4 | A | 4 | 4.4 | 4.6 |
-| nand2_8 | A B | 8 8 | 35.3 | 35.7 |
-| nand4_1 | A B C D | 2 2 2 1 | 15.1 | 15.4 |
-| nor3_2 | A B C | 2 2 2 | 18.8 | 19.2 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 13.9 | 14.2 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 24.9 | 25.3 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 24.2 | 24.5 |
-| xnor2_1 | A B | 2 2 | 17.2 | 17.6 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 38.6 | 39.0 |
+| inv_1 | A | 1 | 2.3 | 2.5 |
+| inv_4 | A | 4 | 7.7 | 8.1 |
+| nand2_8 | A B | 8 8 | 52.3 | 52.8 |
+| nand4_1 | A B C D | 2 2 2 1 | 21.1 | 21.5 |
+| nor3_2 | A B C | 2 2 2 | 30.1 | 30.6 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 14.9 | 15.2 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 38.1 | 38.5 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 24.3 | 24.6 |
+| xnor2_1 | A B | 2 2 | 22.9 | 23.3 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 57.4 | 58.1 |
 
-Total wall time 219 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
+Total wall time 297 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).

@@ -2,11 +2,11 @@
 
 `jaggedpin elmore` writes this file (and elmore.csv; `make elmore`, 2026-12-18). sky130_fd_sc_hd tt_025C_1v80; delays at the header's thresholds (50% in, 50% out).
 
-Estimate: t = 0.69 * sum_j R_path(j) * C_j over the stack's nodes j = 1 (next to the rail) .. n (the output), R_path(j) the sum of the R of positions 1..j; for equal R and the input at the rail end that is 0.69 R (C1 + 2 C2 + ... + n CL). For the input at position k the nodes below k already sit at the rail.
+Estimate: t = 0.69 * sum_j R_path(j) * C_j over the stack's nodes j = 1 (next to the rail) .. n (the output), R_path(j) the sum of the R of positions 1..j; for equal R and the input at the rail end that is 0.69 R (C1 + 2 C2 + ... + n CL) (Lecture 10: Performance Optimization for Complex CMOS Gates, sections "Chain network Elmore delay" and "Uses for the Elmore Delay Model"). For the input at position k the nodes below k already sit at the rail.
 
 - Stack and node names: walked in the extracted netlist, net by net, from the rail to the output (one transistor type, a position = the transistors in parallel between two nets).
 - R: measured per transistor size: one transistor of the stack's model, W, L and diffusion geometry discharges (charges) a capacitor from the rail, its gate ramped at the run's input slew; R = d t50 / d C / 0.69 between C = 5 and 20 fF (the slope removes the slew's and the transistor's own capacitance's share). A position's R is its transistors that are on, in parallel.
-- C, three sets: (a) *wire*: the extracted capacitance of each net by name (C-only extraction, netlist.net_capacitance), full swing, nodes at and above the switching position (the textbook's reading); (b) *device*: the charge ngspice moves into the node (a port of a copy of the C-only netlist) while it ramps rail to rail with every transistor off (junctions, overlaps, wiring), taken over the node's own swing, from its DC voltage before the edge to the rail, / vdd: nodes below k count 0, nodes precharged to vdd - Vt count their share (charge sharing). CL is added at the output (full swing); (c) *device + channel*: (b) plus the inversion charge of the transistors that are on, measured as the charge difference when all stack nodes ramp together (no V_ds) with the transistors above position 1 on and then off, per transistor, half to each of its two nodes, over each node's swing.
+- C, three sets: (a) *wire*: the extracted capacitance of each net by name (C-only extraction, netlist.net_capacitance), full swing, nodes at and above the switching position (the lecture's reading); (b) *device*: the charge ngspice moves into the node (a port of a copy of the C-only netlist) while it ramps rail to rail with every transistor off (junctions, overlaps, wiring), taken over the node's own swing, from its DC voltage before the edge to the rail, / vdd: nodes below k count 0, nodes precharged to vdd - Vt count their share (charge sharing). CL is added at the output (full swing); (c) *device + channel*: (b) plus the inversion charge of the transistors that are on, measured as the charge difference when all stack nodes ramp together (no V_ds) with the transistors above position 1 on and then off, per transistor, half to each of its two nodes, over each node's swing.
 - SPICE: the cell's R+C extracted netlist, the input at 5 ps (fast), 50 ps (moderate) transition, loads 2.5, 10 fF; the side state turns every other position on and the other transistors of the switching position off (the slowest), found in the cell's own DC truth table.
 
 ## nand4_1
@@ -127,4 +127,4 @@ Stack resistance seen by the load: Elmore's sum of the positions' R against SPIC
 - Channel charge: the transistors that are on hold 0.51 fF each in their channel, which the all-off node measurement leaves out; adding it (c) moves the estimate up by 9-32 ps.
 - Charge sharing: before the edge the internal nodes above the switching transistor sit at 0.45-0.52 V, not at the rail (|Vt| through the transistors that are on), so they hold less charge than the full-swing textbook term; the device-C set counts each node's own swing. Nodes below the switching transistor start at the rail and take charge from the output during the edge, which a first-moment estimate counts as zero.
 
-Run time: 7 s (nand4_1: bench 1.9 s, cell runs 0.7 s of ngspice, a2111oi_0: bench 1.8 s, cell runs 1.3 s of ngspice).
+Run time: 11 s (nand4_1: bench 2.1 s, cell runs 1.7 s of ngspice, a2111oi_0: bench 3.3 s, cell runs 2.0 s of ngspice).
