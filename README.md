@@ -175,6 +175,7 @@ independent verification of issue 22); the setup and hold tables are played back
 .venv/bin/jaggedpin path; .venv/bin/jaggedpin elmore   # Release 3: reports/path.md, elmore.md
 .venv/bin/jaggedpin bench inv_1 nand4_1             # reports/bench.md (make bench: the default cells)
 .venv/bin/jaggedpin causes                          # reports/causes.md (why some rows miss the bound)
+.venv/bin/jaggedpin limits --note "RUN"             # reports/limits.md, .csv: the limit rule over the kit, ours against shipped
 .venv/bin/jaggedpin pincap                          # reports/pincap.md: pin-capacitance windows vs shipped and vs ngspice on random chains (a score)
 .venv/bin/jaggedpin chains --seed 3                 # chains drawn from the written rc library: a score, not a gate (--save FILE)
 .venv/bin/jaggedpin gaps                            # the figures not yet met and the models left out (GAPS.md)
@@ -611,6 +612,76 @@ do not run (notrun rows); CI times chain 12 again with it put back. Seed 55's 16
 the library without it: worst -7.06%, median 3.88% (same build). reports/chains.md names each
 chain's worst stage and the driver-into-receivers figures.
 
+## Pin limits (issue 23)
+
+Each output's max_capacitance and max_transition and each input's max_transition are read off the
+cell's own finished tables (model.limits, once per cell in characterize.cell, after every kind has
+built its tables; before, they were the grid's ends and outputs carried no max_transition), by the
+rule read off the kit's shipped Liberty:
+
+- **max_capacitance** (output): the load at which the output's transition, at the last input slew of a
+  rise_transition or fall_transition table (the driving input at its own max_transition), first reaches
+  the header's default_max_transition (1.5 ns at tt and ff, 5 ns at ss) on any of the pin's tables, less
+  the pin's own capacitance where it has one; where none reaches it, the tables' last load;
+- **max_transition** (output): the worst transition at that load over every table and input slew;
+- **max_transition** (input): the largest input slew of the tables it indexes; default_max_transition
+  where it indexes none. Our header now writes default_max_transition (the kit's).
+
+The figures that decided it (`jaggedpin limits`, 2026-12-18, [reports/limits.md](reports/limits.md) and
+limits_fit.csv; every cell of hd and hdll at tt, ss and ff, the candidates on the shipped tables; hd has
+451 outputs with tables per corner, hdll 323):
+
+- The shipped output max_transition is the worst transition of the pin's tables at their last load:
+  451 of 451 at every hd corner and 323 of 323 at every hdll corner, within 0.00004% (the printed
+  digits). default_max_transition alone is within 1% for 412 of 451 (hd tt) and exact for 8.
+- The shipped max_capacitance is the tables' last load less the pin's own capacitance: 451 of 451 at
+  every hd corner, 323 of 323 at hdll tt and ss, 322 at ff (dlygate4sd1_1 X, 0.98%). Without the own
+  capacitance 438 (the 13 three-state ebufn, einvn and einvp outputs, 2.1-3.0% over) and 302 (hdll's
+  muxb, up to 9.5%).
+- So the kit builds each table's load axis up to its limit, and the limit is where the transition
+  reaches default_max_transition: on the pin's first related pin, at the last input slew, it lies
+  within 0.5% of the shipped limit for 437, 429 and 448 of 451 hd outputs (tt, ss, ff) and 322, 321
+  and 322 of 323 hdll ones; the outputs it misses are the kit's odd ones below. Within 0.1%: 416, 398
+  and 428 hd outputs; every arc at the last slew (ours) 387, 368 and 405; every arc at any input slew
+  184, 283 and 290. The kit searched one arc: at its limits other arcs pass default_max_transition
+  (o221ai_4 tt: B1 and B2 rise reach 1.5 ns at the last slew at 208.9 and 207.7 fF, the limit is
+  216.1 fF; ebufn_8 ff: TE_B's enable rise at the last slew reaches it 4.1% under the limit). Ours
+  counts every arc, so that within max_capacitance no arc of ours passes default_max_transition at
+  the input's own limit; over the kit that gives 425, 427 and 444 hd outputs within 0.5% (428, 437 and
+  444 within 1%) and 318-320 hdll.
+- Inputs: the largest slew of their tables is every shipped input max_transition, 1310 of 1310 hd and
+  932 of 932 hdll per corner; default_max_transition alone is 1307 of 1310 at hd tt and ff (buf_8,
+  buf_12 and buf_16 A: 5 ns, their slew index runs to 5 ns).
+- Where the kit is odd: inputs without a limit (hd lpflow_bleeder_1 SHORT, hdll diode_2/4/6/8 DIODE);
+  limits no table gives (conb_1 HI and LO, 1.9038 and 2.0468 pF at tt with max_transition 1.0 ns;
+  macro_sparecell LO); and outputs no rule fits, their worst transition at the shipped limit 11-42% over
+  default_max_transition (a221oi_1/2/4, a222oi_1, a22oi_1/2/4, a32oi_1/2/4 at tt and ss, fahcin_1 COUT
+  at ss) or the limit 5 pF with 3.8-25.6 ns transitions there (buf_8, buf_12, buf_16 at every corner).
+
+**Ours against shipped** (the same run, make's 20 cells on a build of 158ad67, rc and plain;
+reports/limits.csv): rc outputs reach 1.5 ns inside our tables for 14 of 20 cells, max_capacitance
+1.3-20.4% under the shipped (inv_1 144.2 fF against 181.3 fF: its rise is 24% slow, above), and stay
+under it up to the grid's last load for six (buf_6, clkinv_4, clkinvlp_4, nand2_8, nand4_1, xnor2_1:
+max_transition 1.36-1.48 ns there); plain outputs, faster, stay under it for 16 of 20. **Never beyond
+the grid**: where 1.5 ns lies past our last load, the limit is that last load (the shipped one: our
+grids keep the shipped index's ends) with the worst transition there as max_transition, basis `last
+load` in the csv; nothing is extrapolated, and the true limit is larger by an amount not measured.
+The 84 input limits equal the shipped ones.
+
+**The gate** (check.limits.file_verdicts; report.bounds.LIMITS, 0.1%; gate `limits/<pin>/<attribute>`
+of each model, report.bounds.judge_model): each limit a written file holds against the rule applied to
+that file's own tables; a missing one, or one the rule does not give, FAILs; a file that cannot be read
+or has no default_max_transition is an error. `jaggedpin compare` judges every model's per-cell file
+and tests/test_release.py every per-cell file and both written libraries (164 limits of make's
+models, worst 0.0004%: the written digits), and plants nand4_1 rc's Y max_capacitance x1.05 and
+x0.95, its max_transition x1.05 and A's x0.95 in copies (each FAILs on that limit alone; a no-op
+moves nothing). tests/test_limits.py: the rule on tables written there (closed forms), 0.11% either
+way FAILs and 0.09% passes, a missing limit, a removed, empty or cut file.
+
+**Committed chains** (check.chains draws within max_capacitance; a committed list is not checked
+against it when loaded): against the new rc limits no stage of the three lists is over; the closest is
+seed 54's chain 12, whose a2111oi_0 Y drives 19.71 fF of its 20.73 fF.
+
 ## Run times
 
 Measured here (2026-12-17), each from a fresh clone with an empty HOME, venv install included:
@@ -660,7 +731,8 @@ src/jaggedpin/
   wave/             measure.py (crossings, n-th crossing, delay, transition, charge, settling),
                     stimulus.py (ramps, two-edge pulses, the header's thresholds), search.py (bisection)
   model/            cell.py (Cell, Pin, TimingGroup, PowerGroup, LeakagePower, Table with its kind; JSON),
-                    header.py (the library-level attributes), function.py (truth tables, functions, arcs)
+                    header.py (the library-level attributes), function.py (truth tables, functions, arcs),
+                    lookup.py (the one table lookup), limits.py (pin limits read off a cell's tables)
   arcs/             measurement kinds behind one protocol (base.py), listed in arcs/__init__.KINDS:
                     combinational.py (cell_rise/fall, transitions, `when` groups), three_state.py
                     (enable/disable), capacitance.py (pin capacitance on those transients),
@@ -671,7 +743,8 @@ src/jaggedpin/
                     written libraries: without the models GAPS.md leaves out)
   check/            compare.py (vs shipped tables), playback.py (vs direct ngspice at off-grid points),
                     tools.py + libcheck.py (OpenSTA, Yosys),
-                    chains.py (chains: OpenSTA against whole-path ngspice; the committed list and drawn ones)
+                    chains.py (chains: OpenSTA against whole-path ngspice; the committed list and drawn ones),
+                    limits.py (the limit rule fitted over the kit, ours against shipped, the limits gate)
   report/           format.py, accuracy.py (accuracy.csv, release1.md, findings.md), gaps.py (GAPS.md's two
                     tables), bounds.py (every bound; judge_model, judge and judge_run), written.py (every
                     gate of every model, and which models a written library holds), unbuilt.py (GAPS.md's

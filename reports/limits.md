@@ -1,13 +1,13 @@
 # Pin limits (issue 23)
 
-Run: hd tt, make's 20 cells rc and plain, characterised at e475685 (BUILD=/work/h23-build: make libs offgrid, 2 cores) (2026-12-18; `jaggedpin limits`).
+Run: hd tt, make's 20 cells rc and plain, characterised at 158ad67 (BUILD=/work/h23-build: make libs offgrid, 2 cores) (2026-12-18; `jaggedpin limits`).
 
 ## The rule
 
 Read off the kit's shipped Liberty (model.limits):
 
-- an output's **max_capacitance** is the load at which its worst transition (every rise_transition and fall_transition table of its timing groups, at every input slew of their index) reaches the header's default_max_transition, less the pin's own capacitance where it has one (the kit's three-state outputs); where the worst transition stays below it up to the tables' last load, that last load (basis `last load`; never beyond the tables);
-- an output's **max_transition** is the worst transition at that load (default_max_transition where it is reached);
+- an output's **max_capacitance** is the load at which its transition, at the last input slew of each rise_transition and fall_transition table of its timing groups (the driving input at its own max_transition), first reaches the header's default_max_transition on any of them, less the pin's own capacitance where it has one (the kit's three-state outputs); where none reaches it up to the tables' last load, that last load (basis `last load`; never beyond the tables). The kit searched its first arc only (the candidate so named below); ours counts every arc;
+- an output's **max_transition** is the worst transition at that load over every table and input slew;
 - an input's **max_transition** is the largest input slew of the tables it is an index of (default_max_transition where it is of none).
 
 ## The rule and the other candidates over the kit
@@ -16,102 +16,108 @@ Every pin with a shipped limit, each candidate applied to the shipped tables; wi
 
 ### input max_transition
 
-| candidate | library | corner | within 0.01% | within 1% | within 5% | no value | median | worst |
-|---|---|---|---|---|---|---|---|---|
-| the rule (model.limits) | sky130_fd_sc_hd | tt_025C_1v80 | 1310/1310 | 1310 | 1310 | 0 | 0.000% | 0.00% a2111o_1 A1 |
-| default_max_transition | sky130_fd_sc_hd | tt_025C_1v80 | 1307/1310 | 1307 | 1307 | 0 | 0.000% | 70.00% buf_12 A |
-| the rule (model.limits) | sky130_fd_sc_hd | ss_n40C_1v44 | 1310/1310 | 1310 | 1310 | 0 | 0.000% | 0.00% a2111o_1 A1 |
-| default_max_transition | sky130_fd_sc_hd | ss_n40C_1v44 | 1310/1310 | 1310 | 1310 | 0 | 0.000% | 0.00% a2111o_1 A1 |
-| the rule (model.limits) | sky130_fd_sc_hd | ff_100C_1v95 | 1310/1310 | 1310 | 1310 | 0 | 0.000% | 0.00% a2111o_1 A1 |
-| default_max_transition | sky130_fd_sc_hd | ff_100C_1v95 | 1307/1310 | 1307 | 1307 | 0 | 0.000% | 70.00% buf_12 A |
-| the rule (model.limits) | sky130_fd_sc_hdll | tt_025C_1v80 | 932/932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
-| default_max_transition | sky130_fd_sc_hdll | tt_025C_1v80 | 932/932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
-| the rule (model.limits) | sky130_fd_sc_hdll | ss_n40C_1v44 | 932/932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
-| default_max_transition | sky130_fd_sc_hdll | ss_n40C_1v44 | 932/932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
-| the rule (model.limits) | sky130_fd_sc_hdll | ff_100C_1v95 | 932/932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
-| default_max_transition | sky130_fd_sc_hdll | ff_100C_1v95 | 932/932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
+| candidate | library | corner | within 0.01% | within 0.1% | within 0.5% | within 1% | within 5% | no value | median | worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| the rule (model.limits) | sky130_fd_sc_hd | tt_025C_1v80 | 1310/1310 | 1310 | 1310 | 1310 | 1310 | 0 | 0.000% | 0.00% a2111o_1 A1 |
+| default_max_transition | sky130_fd_sc_hd | tt_025C_1v80 | 1307/1310 | 1307 | 1307 | 1307 | 1307 | 0 | 0.000% | 70.00% buf_12 A |
+| the rule (model.limits) | sky130_fd_sc_hd | ss_n40C_1v44 | 1310/1310 | 1310 | 1310 | 1310 | 1310 | 0 | 0.000% | 0.00% a2111o_1 A1 |
+| default_max_transition | sky130_fd_sc_hd | ss_n40C_1v44 | 1310/1310 | 1310 | 1310 | 1310 | 1310 | 0 | 0.000% | 0.00% a2111o_1 A1 |
+| the rule (model.limits) | sky130_fd_sc_hd | ff_100C_1v95 | 1310/1310 | 1310 | 1310 | 1310 | 1310 | 0 | 0.000% | 0.00% a2111o_1 A1 |
+| default_max_transition | sky130_fd_sc_hd | ff_100C_1v95 | 1307/1310 | 1307 | 1307 | 1307 | 1307 | 0 | 0.000% | 70.00% buf_12 A |
+| the rule (model.limits) | sky130_fd_sc_hdll | tt_025C_1v80 | 932/932 | 932 | 932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
+| default_max_transition | sky130_fd_sc_hdll | tt_025C_1v80 | 932/932 | 932 | 932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
+| the rule (model.limits) | sky130_fd_sc_hdll | ss_n40C_1v44 | 932/932 | 932 | 932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
+| default_max_transition | sky130_fd_sc_hdll | ss_n40C_1v44 | 932/932 | 932 | 932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
+| the rule (model.limits) | sky130_fd_sc_hdll | ff_100C_1v95 | 932/932 | 932 | 932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
+| default_max_transition | sky130_fd_sc_hdll | ff_100C_1v95 | 932/932 | 932 | 932 | 932 | 932 | 0 | 0.000% | 0.00% a211o_1 A1 |
 
 ### output max_capacitance
 
-| candidate | library | corner | within 0.01% | within 1% | within 5% | no value | median | worst |
-|---|---|---|---|---|---|---|---|---|
-| the rule (model.limits) | sky130_fd_sc_hd | tt_025C_1v80 | 156/454 | 427 | 438 | 3 | 0.207% | 80.72% buf_8 X |
-| the tables' last load | sky130_fd_sc_hd | tt_025C_1v80 | 438/454 | 438 | 451 | 3 | 0.000% | 2.97% ebufn_1 Z |
-| the tables' last load less the pin's own capacitance | sky130_fd_sc_hd | tt_025C_1v80 | 451/454 | 451 | 451 | 3 | 0.000% | 0.00% nor4b_1 Y |
-| load where the transition at the last input slew reaches default_max_transition | sky130_fd_sc_hd | tt_025C_1v80 | 346/454 | 428 | 438 | 3 | 0.000% | 80.72% buf_8 X |
-| load where the transition at the first input slew reaches default_max_transition | sky130_fd_sc_hd | tt_025C_1v80 | 241/454 | 436 | 438 | 3 | 0.001% | 80.64% buf_8 X |
-| the rule (model.limits) | sky130_fd_sc_hd | ss_n40C_1v44 | 234/454 | 437 | 437 | 3 | 0.001% | 80.58% buf_8 X |
-| the tables' last load | sky130_fd_sc_hd | ss_n40C_1v44 | 438/454 | 438 | 451 | 3 | 0.000% | 3.05% ebufn_1 Z |
-| the tables' last load less the pin's own capacitance | sky130_fd_sc_hd | ss_n40C_1v44 | 451/454 | 451 | 451 | 3 | 0.000% | 0.00% a2111oi_0 Y |
-| load where the transition at the last input slew reaches default_max_transition | sky130_fd_sc_hd | ss_n40C_1v44 | 328/454 | 437 | 437 | 3 | 0.000% | 80.49% buf_8 X |
-| load where the transition at the first input slew reaches default_max_transition | sky130_fd_sc_hd | ss_n40C_1v44 | 345/454 | 437 | 437 | 3 | 0.000% | 80.49% buf_8 X |
-| the rule (model.limits) | sky130_fd_sc_hd | ff_100C_1v95 | 237/454 | 444 | 448 | 3 | 0.001% | 73.33% buf_8 X |
-| the tables' last load | sky130_fd_sc_hd | ff_100C_1v95 | 438/454 | 438 | 451 | 3 | 0.000% | 2.10% einvn_0 Z |
-| the tables' last load less the pin's own capacitance | sky130_fd_sc_hd | ff_100C_1v95 | 451/454 | 451 | 451 | 3 | 0.000% | 0.00% a2111oi_0 Y |
-| load where the transition at the last input slew reaches default_max_transition | sky130_fd_sc_hd | ff_100C_1v95 | 369/454 | 444 | 448 | 3 | 0.000% | 73.33% buf_8 X |
-| load where the transition at the first input slew reaches default_max_transition | sky130_fd_sc_hd | ff_100C_1v95 | 330/454 | 448 | 448 | 3 | 0.000% | 72.51% buf_8 X |
-| the rule (model.limits) | sky130_fd_sc_hdll | tt_025C_1v80 | 145/325 | 319 | 323 | 2 | 0.066% | 1.10% nand2b_2 Y |
-| the tables' last load | sky130_fd_sc_hdll | tt_025C_1v80 | 302/325 | 302 | 323 | 2 | 0.000% | 4.47% ebufn_1 Z |
-| the tables' last load less the pin's own capacitance | sky130_fd_sc_hdll | tt_025C_1v80 | 323/325 | 323 | 323 | 2 | 0.000% | 0.00% o32ai_1 Y |
-| load where the transition at the last input slew reaches default_max_transition | sky130_fd_sc_hdll | tt_025C_1v80 | 269/325 | 322 | 323 | 2 | 0.000% | 1.04% ebufn_4 Z |
-| load where the transition at the first input slew reaches default_max_transition | sky130_fd_sc_hdll | tt_025C_1v80 | 200/325 | 323 | 323 | 2 | 0.000% | 0.86% a22o_1 X |
-| the rule (model.limits) | sky130_fd_sc_hdll | ss_n40C_1v44 | 165/325 | 323 | 323 | 2 | 0.003% | 0.82% dlxtn_4 Q |
-| the tables' last load | sky130_fd_sc_hdll | ss_n40C_1v44 | 302/325 | 302 | 314 | 2 | 0.000% | 9.53% muxb16to1_1 Z |
-| the tables' last load less the pin's own capacitance | sky130_fd_sc_hdll | ss_n40C_1v44 | 323/325 | 323 | 323 | 2 | 0.000% | 0.00% muxb16to1_2 Z |
-| load where the transition at the last input slew reaches default_max_transition | sky130_fd_sc_hdll | ss_n40C_1v44 | 271/325 | 323 | 323 | 2 | 0.000% | 0.58% buf_6 X |
-| load where the transition at the first input slew reaches default_max_transition | sky130_fd_sc_hdll | ss_n40C_1v44 | 246/325 | 323 | 323 | 2 | 0.000% | 0.79% dlxtn_4 Q |
-| the rule (model.limits) | sky130_fd_sc_hdll | ff_100C_1v95 | 184/325 | 319 | 323 | 2 | 0.000% | 3.30% ebufn_4 Z |
-| the tables' last load | sky130_fd_sc_hdll | ff_100C_1v95 | 301/325 | 302 | 323 | 2 | 0.000% | 3.04% ebufn_1 Z |
-| the tables' last load less the pin's own capacitance | sky130_fd_sc_hdll | ff_100C_1v95 | 322/325 | 323 | 323 | 2 | 0.000% | 0.98% dlygate4sd1_1 X |
-| load where the transition at the last input slew reaches default_max_transition | sky130_fd_sc_hdll | ff_100C_1v95 | 271/325 | 319 | 323 | 2 | 0.000% | 3.30% ebufn_4 Z |
-| load where the transition at the first input slew reaches default_max_transition | sky130_fd_sc_hdll | ff_100C_1v95 | 253/325 | 323 | 323 | 2 | 0.000% | 0.49% bufinv_8 Y |
+| candidate | library | corner | within 0.01% | within 0.1% | within 0.5% | within 1% | within 5% | no value | median | worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| the rule (model.limits) | sky130_fd_sc_hd | tt_025C_1v80 | 346/454 | 387 | 425 | 428 | 438 | 3 | 0.000% | 80.72% buf_8 X |
+| the tables' last load | sky130_fd_sc_hd | tt_025C_1v80 | 438/454 | 438 | 438 | 438 | 451 | 3 | 0.000% | 2.97% ebufn_1 Z |
+| the tables' last load less the pin's own capacitance | sky130_fd_sc_hd | tt_025C_1v80 | 451/454 | 451 | 451 | 451 | 451 | 3 | 0.000% | 0.00% nor4b_1 Y |
+| the first related pin's tables reach it at their last input slew (the kit's search) | sky130_fd_sc_hd | tt_025C_1v80 | 389/454 | 416 | 437 | 438 | 438 | 3 | 0.000% | 80.72% buf_8 X |
+| every table reaches it at any input slew | sky130_fd_sc_hd | tt_025C_1v80 | 156/454 | 184 | 388 | 427 | 438 | 3 | 0.207% | 80.72% buf_8 X |
+| every table reaches it at its first input slew | sky130_fd_sc_hd | tt_025C_1v80 | 241/454 | 280 | 424 | 436 | 438 | 3 | 0.001% | 80.64% buf_8 X |
+| the rule (model.limits) | sky130_fd_sc_hd | ss_n40C_1v44 | 328/454 | 368 | 427 | 437 | 437 | 3 | 0.000% | 80.49% buf_8 X |
+| the tables' last load | sky130_fd_sc_hd | ss_n40C_1v44 | 438/454 | 438 | 438 | 438 | 451 | 3 | 0.000% | 3.05% ebufn_1 Z |
+| the tables' last load less the pin's own capacitance | sky130_fd_sc_hd | ss_n40C_1v44 | 451/454 | 451 | 451 | 451 | 451 | 3 | 0.000% | 0.00% a2111oi_0 Y |
+| the first related pin's tables reach it at their last input slew (the kit's search) | sky130_fd_sc_hd | ss_n40C_1v44 | 379/454 | 398 | 429 | 437 | 437 | 3 | 0.000% | 80.49% buf_8 X |
+| every table reaches it at any input slew | sky130_fd_sc_hd | ss_n40C_1v44 | 234/454 | 283 | 413 | 437 | 437 | 3 | 0.001% | 80.58% buf_8 X |
+| every table reaches it at its first input slew | sky130_fd_sc_hd | ss_n40C_1v44 | 345/454 | 372 | 434 | 437 | 437 | 3 | 0.000% | 80.49% buf_8 X |
+| the rule (model.limits) | sky130_fd_sc_hd | ff_100C_1v95 | 369/454 | 405 | 444 | 444 | 448 | 3 | 0.000% | 73.33% buf_8 X |
+| the tables' last load | sky130_fd_sc_hd | ff_100C_1v95 | 438/454 | 438 | 438 | 438 | 451 | 3 | 0.000% | 2.10% einvn_0 Z |
+| the tables' last load less the pin's own capacitance | sky130_fd_sc_hd | ff_100C_1v95 | 451/454 | 451 | 451 | 451 | 451 | 3 | 0.000% | 0.00% a2111oi_0 Y |
+| the first related pin's tables reach it at their last input slew (the kit's search) | sky130_fd_sc_hd | ff_100C_1v95 | 407/454 | 428 | 448 | 448 | 448 | 3 | 0.000% | 73.33% buf_8 X |
+| every table reaches it at any input slew | sky130_fd_sc_hd | ff_100C_1v95 | 237/454 | 290 | 436 | 444 | 448 | 3 | 0.001% | 73.33% buf_8 X |
+| every table reaches it at its first input slew | sky130_fd_sc_hd | ff_100C_1v95 | 330/454 | 376 | 447 | 448 | 448 | 3 | 0.000% | 72.51% buf_8 X |
+| the rule (model.limits) | sky130_fd_sc_hdll | tt_025C_1v80 | 269/325 | 293 | 318 | 322 | 323 | 2 | 0.000% | 1.04% ebufn_4 Z |
+| the tables' last load | sky130_fd_sc_hdll | tt_025C_1v80 | 302/325 | 302 | 302 | 302 | 323 | 2 | 0.000% | 4.47% ebufn_1 Z |
+| the tables' last load less the pin's own capacitance | sky130_fd_sc_hdll | tt_025C_1v80 | 323/325 | 323 | 323 | 323 | 323 | 2 | 0.000% | 0.00% o32ai_1 Y |
+| the first related pin's tables reach it at their last input slew (the kit's search) | sky130_fd_sc_hdll | tt_025C_1v80 | 293/325 | 307 | 322 | 323 | 323 | 2 | 0.000% | 0.67% clkinv_2 Y |
+| every table reaches it at any input slew | sky130_fd_sc_hdll | tt_025C_1v80 | 145/325 | 174 | 264 | 319 | 323 | 2 | 0.066% | 1.10% nand2b_2 Y |
+| every table reaches it at its first input slew | sky130_fd_sc_hdll | tt_025C_1v80 | 200/325 | 225 | 302 | 323 | 323 | 2 | 0.000% | 0.86% a22o_1 X |
+| the rule (model.limits) | sky130_fd_sc_hdll | ss_n40C_1v44 | 271/325 | 293 | 320 | 323 | 323 | 2 | 0.000% | 0.58% buf_6 X |
+| the tables' last load | sky130_fd_sc_hdll | ss_n40C_1v44 | 302/325 | 302 | 302 | 302 | 314 | 2 | 0.000% | 9.53% muxb16to1_1 Z |
+| the tables' last load less the pin's own capacitance | sky130_fd_sc_hdll | ss_n40C_1v44 | 323/325 | 323 | 323 | 323 | 323 | 2 | 0.000% | 0.00% muxb16to1_2 Z |
+| the first related pin's tables reach it at their last input slew (the kit's search) | sky130_fd_sc_hdll | ss_n40C_1v44 | 294/325 | 306 | 321 | 323 | 323 | 2 | 0.000% | 0.58% buf_6 X |
+| every table reaches it at any input slew | sky130_fd_sc_hdll | ss_n40C_1v44 | 165/325 | 207 | 304 | 323 | 323 | 2 | 0.003% | 0.82% dlxtn_4 Q |
+| every table reaches it at its first input slew | sky130_fd_sc_hdll | ss_n40C_1v44 | 246/325 | 273 | 320 | 323 | 323 | 2 | 0.000% | 0.79% dlxtn_4 Q |
+| the rule (model.limits) | sky130_fd_sc_hdll | ff_100C_1v95 | 271/325 | 293 | 318 | 319 | 323 | 2 | 0.000% | 3.30% ebufn_4 Z |
+| the tables' last load | sky130_fd_sc_hdll | ff_100C_1v95 | 301/325 | 301 | 301 | 302 | 323 | 2 | 0.000% | 3.04% ebufn_1 Z |
+| the tables' last load less the pin's own capacitance | sky130_fd_sc_hdll | ff_100C_1v95 | 322/325 | 322 | 322 | 323 | 323 | 2 | 0.000% | 0.98% dlygate4sd1_1 X |
+| the first related pin's tables reach it at their last input slew (the kit's search) | sky130_fd_sc_hdll | ff_100C_1v95 | 293/325 | 303 | 322 | 323 | 323 | 2 | 0.000% | 0.65% inv_12 Y |
+| every table reaches it at any input slew | sky130_fd_sc_hdll | ff_100C_1v95 | 184/325 | 230 | 317 | 319 | 323 | 2 | 0.000% | 3.30% ebufn_4 Z |
+| every table reaches it at its first input slew | sky130_fd_sc_hdll | ff_100C_1v95 | 253/325 | 289 | 323 | 323 | 323 | 2 | 0.000% | 0.49% bufinv_8 Y |
 
 ### output max_transition
 
-| candidate | library | corner | within 0.01% | within 1% | within 5% | no value | median | worst |
-|---|---|---|---|---|---|---|---|---|
-| the rule (model.limits) | sky130_fd_sc_hd | tt_025C_1v80 | 156/454 | 427 | 438 | 3 | 0.204% | 80.40% buf_8 X |
-| default_max_transition | sky130_fd_sc_hd | tt_025C_1v80 | 8/454 | 412 | 438 | 3 | 0.295% | 80.40% buf_8 X |
-| the worst transition at the tables' last load | sky130_fd_sc_hd | tt_025C_1v80 | 451/454 | 451 | 451 | 3 | 0.000% | 0.00% mux2i_2 Y |
-| the worst transition at the last input slew and last load | sky130_fd_sc_hd | tt_025C_1v80 | 164/454 | 447 | 451 | 3 | 0.251% | 1.06% lpflow_lsbuf_lh_isowell_tap_1 X |
-| the rule (model.limits) | sky130_fd_sc_hd | ss_n40C_1v44 | 234/454 | 437 | 437 | 3 | 0.000% | 80.44% buf_8 X |
-| default_max_transition | sky130_fd_sc_hd | ss_n40C_1v44 | 12/454 | 423 | 437 | 3 | 0.228% | 80.44% buf_8 X |
-| the worst transition at the tables' last load | sky130_fd_sc_hd | ss_n40C_1v44 | 451/454 | 451 | 451 | 3 | 0.000% | 0.00% sedfxbp_2 Q |
-| the worst transition at the last input slew and last load | sky130_fd_sc_hd | ss_n40C_1v44 | 117/454 | 451 | 451 | 3 | 0.107% | 0.88% clkdlybuf4s15_2 X |
-| the rule (model.limits) | sky130_fd_sc_hd | ff_100C_1v95 | 238/454 | 444 | 448 | 3 | 0.000% | 72.38% buf_8 X |
-| default_max_transition | sky130_fd_sc_hd | ff_100C_1v95 | 26/454 | 441 | 448 | 3 | 0.162% | 72.38% buf_8 X |
-| the worst transition at the tables' last load | sky130_fd_sc_hd | ff_100C_1v95 | 451/454 | 451 | 451 | 3 | 0.000% | 0.00% a221oi_2 Y |
-| the worst transition at the last input slew and last load | sky130_fd_sc_hd | ff_100C_1v95 | 197/454 | 450 | 451 | 3 | 0.094% | 1.04% dlygate4sd2_1 X |
-| the rule (model.limits) | sky130_fd_sc_hdll | tt_025C_1v80 | 145/325 | 320 | 323 | 2 | 0.065% | 1.08% nand2b_2 Y |
-| default_max_transition | sky130_fd_sc_hdll | tt_025C_1v80 | 9/325 | 308 | 323 | 2 | 0.346% | 1.50% nor3b_1 Y |
-| the worst transition at the tables' last load | sky130_fd_sc_hdll | tt_025C_1v80 | 323/325 | 323 | 323 | 2 | 0.000% | 0.00% o32ai_1 Y |
-| the worst transition at the last input slew and last load | sky130_fd_sc_hdll | tt_025C_1v80 | 146/325 | 317 | 323 | 2 | 0.089% | 1.35% clkbuf_1 X |
-| the rule (model.limits) | sky130_fd_sc_hdll | ss_n40C_1v44 | 166/325 | 323 | 323 | 2 | 0.000% | 0.81% dlxtn_4 Q |
-| default_max_transition | sky130_fd_sc_hdll | ss_n40C_1v44 | 8/325 | 304 | 314 | 2 | 0.203% | 240.54% muxb16to1_2 Z |
-| the worst transition at the tables' last load | sky130_fd_sc_hdll | ss_n40C_1v44 | 323/325 | 323 | 323 | 2 | 0.000% | 0.00% muxb16to1_2 Z |
-| the worst transition at the last input slew and last load | sky130_fd_sc_hdll | ss_n40C_1v44 | 60/325 | 323 | 323 | 2 | 0.157% | 0.80% clkinv_12 Y |
-| the rule (model.limits) | sky130_fd_sc_hdll | ff_100C_1v95 | 185/325 | 319 | 323 | 2 | 0.000% | 2.76% ebufn_4 Z |
-| default_max_transition | sky130_fd_sc_hdll | ff_100C_1v95 | 10/325 | 315 | 323 | 2 | 0.161% | 2.76% ebufn_4 Z |
-| the worst transition at the tables' last load | sky130_fd_sc_hdll | ff_100C_1v95 | 323/325 | 323 | 323 | 2 | 0.000% | 0.00% a221oi_1 Y |
-| the worst transition at the last input slew and last load | sky130_fd_sc_hdll | ff_100C_1v95 | 166/325 | 323 | 323 | 2 | 0.000% | 0.71% buf_6 X |
+| candidate | library | corner | within 0.01% | within 0.1% | within 0.5% | within 1% | within 5% | no value | median | worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| the rule (model.limits) | sky130_fd_sc_hd | tt_025C_1v80 | 346/454 | 388 | 426 | 428 | 438 | 3 | 0.000% | 80.40% buf_8 X |
+| default_max_transition | sky130_fd_sc_hd | tt_025C_1v80 | 8/454 | 66 | 352 | 412 | 438 | 3 | 0.295% | 80.40% buf_8 X |
+| the worst transition at the tables' last load | sky130_fd_sc_hd | tt_025C_1v80 | 451/454 | 451 | 451 | 451 | 451 | 3 | 0.000% | 0.00% mux2i_2 Y |
+| the worst transition at the last input slew and last load | sky130_fd_sc_hd | tt_025C_1v80 | 164/454 | 178 | 363 | 447 | 451 | 3 | 0.251% | 1.06% lpflow_lsbuf_lh_isowell_tap_1 X |
+| the rule (model.limits) | sky130_fd_sc_hd | ss_n40C_1v44 | 328/454 | 368 | 428 | 437 | 437 | 3 | 0.000% | 80.35% buf_8 X |
+| default_max_transition | sky130_fd_sc_hd | ss_n40C_1v44 | 12/454 | 105 | 360 | 423 | 437 | 3 | 0.228% | 80.44% buf_8 X |
+| the worst transition at the tables' last load | sky130_fd_sc_hd | ss_n40C_1v44 | 451/454 | 451 | 451 | 451 | 451 | 3 | 0.000% | 0.00% sedfxbp_2 Q |
+| the worst transition at the last input slew and last load | sky130_fd_sc_hd | ss_n40C_1v44 | 117/454 | 216 | 405 | 451 | 451 | 3 | 0.107% | 0.88% clkdlybuf4s15_2 X |
+| the rule (model.limits) | sky130_fd_sc_hd | ff_100C_1v95 | 370/454 | 405 | 444 | 444 | 448 | 3 | 0.000% | 72.38% buf_8 X |
+| default_max_transition | sky130_fd_sc_hd | ff_100C_1v95 | 26/454 | 151 | 412 | 441 | 448 | 3 | 0.162% | 72.38% buf_8 X |
+| the worst transition at the tables' last load | sky130_fd_sc_hd | ff_100C_1v95 | 451/454 | 451 | 451 | 451 | 451 | 3 | 0.000% | 0.00% a221oi_2 Y |
+| the worst transition at the last input slew and last load | sky130_fd_sc_hd | ff_100C_1v95 | 197/454 | 229 | 432 | 450 | 451 | 3 | 0.094% | 1.04% dlygate4sd2_1 X |
+| the rule (model.limits) | sky130_fd_sc_hdll | tt_025C_1v80 | 269/325 | 293 | 318 | 323 | 323 | 2 | 0.000% | 0.92% ebufn_4 Z |
+| default_max_transition | sky130_fd_sc_hdll | tt_025C_1v80 | 9/325 | 64 | 222 | 308 | 323 | 2 | 0.346% | 1.50% nor3b_1 Y |
+| the worst transition at the tables' last load | sky130_fd_sc_hdll | tt_025C_1v80 | 323/325 | 323 | 323 | 323 | 323 | 2 | 0.000% | 0.00% o32ai_1 Y |
+| the worst transition at the last input slew and last load | sky130_fd_sc_hdll | tt_025C_1v80 | 146/325 | 162 | 248 | 317 | 323 | 2 | 0.089% | 1.35% clkbuf_1 X |
+| the rule (model.limits) | sky130_fd_sc_hdll | ss_n40C_1v44 | 271/325 | 295 | 321 | 323 | 323 | 2 | 0.000% | 0.57% buf_6 X |
+| default_max_transition | sky130_fd_sc_hdll | ss_n40C_1v44 | 8/325 | 86 | 265 | 304 | 314 | 2 | 0.203% | 240.54% muxb16to1_2 Z |
+| the worst transition at the tables' last load | sky130_fd_sc_hdll | ss_n40C_1v44 | 323/325 | 323 | 323 | 323 | 323 | 2 | 0.000% | 0.00% muxb16to1_2 Z |
+| the worst transition at the last input slew and last load | sky130_fd_sc_hdll | ss_n40C_1v44 | 60/325 | 120 | 285 | 323 | 323 | 2 | 0.157% | 0.80% clkinv_12 Y |
+| the rule (model.limits) | sky130_fd_sc_hdll | ff_100C_1v95 | 271/325 | 295 | 317 | 319 | 323 | 2 | 0.000% | 2.76% ebufn_4 Z |
+| default_max_transition | sky130_fd_sc_hdll | ff_100C_1v95 | 10/325 | 98 | 291 | 315 | 323 | 2 | 0.161% | 2.76% ebufn_4 Z |
+| the worst transition at the tables' last load | sky130_fd_sc_hdll | ff_100C_1v95 | 323/325 | 323 | 323 | 323 | 323 | 2 | 0.000% | 0.00% a221oi_1 Y |
+| the worst transition at the last input slew and last load | sky130_fd_sc_hdll | ff_100C_1v95 | 166/325 | 195 | 316 | 323 | 323 | 2 | 0.000% | 0.71% buf_6 X |
 
 ### The rule by basis
 
-The three corners together.  `reached`: the worst transition reaches default_max_transition inside the shipped tables (their last load lies past it: the kit's search stopped over it); `last load`: it does not (the kit's stopped short of it); `slew end` / `default`: inputs.  "no value" above: pins with a shipped limit and no table (below).
+The three corners together.  `reached`: a transition at the last input slew reaches default_max_transition inside the shipped tables (their last load lies past it: the kit's search, or an arc other than the one it searched, went over it); `last load`: none does (the kit's search stopped short of it); `slew end` / `default`: inputs.  "no value" above: pins with a shipped limit and no table (below).  Within 0.1%, 0.5% beside 1%: the kit's search tolerance.
 
-| library | direction | limit | basis | pins | within 0.01% | within 1% | median | worst |
-|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | input | max_transition | slew end | 3927 | 3927 | 3927 | 0.000% | 0.00% |
-| sky130_fd_sc_hd | output | max_capacitance | last load | 606 | 606 | 606 | 0.000% | 0.00% |
-| sky130_fd_sc_hd | output | max_transition | last load | 606 | 606 | 606 | 0.000% | 0.00% |
-| sky130_fd_sc_hd | output | max_capacitance | reached | 747 | 21 | 702 | 0.245% | 80.72% |
-| sky130_fd_sc_hd | output | max_transition | reached | 747 | 22 | 702 | 0.242% | 80.44% |
-| sky130_fd_sc_hd | input | max_transition | default | 3 | 3 | 3 | 0.000% | 0.00% |
-| sky130_fd_sc_hdll | input | max_transition | slew end | 2796 | 2796 | 2796 | 0.000% | 0.00% |
-| sky130_fd_sc_hdll | output | max_capacitance | reached | 486 | 11 | 478 | 0.213% | 3.30% |
-| sky130_fd_sc_hdll | output | max_transition | reached | 486 | 13 | 479 | 0.209% | 2.76% |
-| sky130_fd_sc_hdll | output | max_capacitance | last load | 483 | 483 | 483 | 0.000% | 0.00% |
-| sky130_fd_sc_hdll | output | max_transition | last load | 483 | 483 | 483 | 0.000% | 0.00% |
+| library | direction | limit | basis | pins | within 0.01% | within 0.1% | within 0.5% | within 1% | median | worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | input | max_transition | slew end | 3927 | 3927 | 3927 | 3927 | 3927 | 0.000% | 0.00% |
+| sky130_fd_sc_hd | output | max_capacitance | last load | 1020 | 1020 | 1020 | 1020 | 1020 | 0.000% | 0.00% |
+| sky130_fd_sc_hd | output | max_transition | last load | 1020 | 1020 | 1020 | 1020 | 1020 | 0.000% | 0.00% |
+| sky130_fd_sc_hd | output | max_capacitance | reached | 333 | 23 | 140 | 276 | 289 | 0.125% | 80.72% |
+| sky130_fd_sc_hd | output | max_transition | reached | 333 | 24 | 141 | 278 | 289 | 0.121% | 80.40% |
+| sky130_fd_sc_hd | input | max_transition | default | 3 | 3 | 3 | 3 | 3 | 0.000% | 0.00% |
+| sky130_fd_sc_hdll | input | max_transition | slew end | 2796 | 2796 | 2796 | 2796 | 2796 | 0.000% | 0.00% |
+| sky130_fd_sc_hdll | output | max_capacitance | last load | 800 | 800 | 800 | 800 | 800 | 0.000% | 0.00% |
+| sky130_fd_sc_hdll | output | max_transition | last load | 800 | 800 | 800 | 800 | 800 | 0.000% | 0.00% |
+| sky130_fd_sc_hdll | output | max_capacitance | reached | 169 | 11 | 79 | 156 | 164 | 0.116% | 3.30% |
+| sky130_fd_sc_hdll | output | max_transition | reached | 169 | 11 | 83 | 156 | 165 | 0.111% | 2.76% |
 
 ## Where the kit is odd
 
@@ -141,10 +147,10 @@ The three corners together.  `reached`: the worst transition reaches default_max
 
 **the rule over 5% from the shipped limit** (60 pin limits):
 
-- hd tt_025C_1v80 max_capacitance: a221oi_1 Y 54.94 fF (rule 45.74 fF), a221oi_2 Y 96.14 fF (rule 80.96 fF), a221oi_4 Y 166.64 fF (rule 138.82 fF), a222oi_1 Y 65.93 fF (rule 43.32 fF), a22oi_1 Y 88.82 fF (rule 69.55 fF), a22oi_2 Y 170.30 fF (rule 124.68 fF), a22oi_4 Y 293.89 fF (rule 217.91 fF), a32oi_1 Y 85.15 fF (rule 66.85 fF), a32oi_2 Y 155.65 fF (rule 116.90 fF), a32oi_4 Y 251.78 fF (rule 191.08 fF), buf_12 X 5000.00 fF (rule 1372.42 fF), buf_16 X 5000.00 fF (rule 1481.10 fF), buf_8 X 5000.00 fF (rule 964.14 fF)
-- hd tt_025C_1v80 max_transition: a221oi_1 Y 1751.7 ps (rule 1500.0 ps), a221oi_2 Y 1738.0 ps (rule 1500.0 ps), a221oi_4 Y 1760.3 ps (rule 1500.0 ps), a222oi_1 Y 2135.5 ps (rule 1500.0 ps), a22oi_1 Y 1861.2 ps (rule 1500.0 ps), a22oi_2 Y 1955.2 ps (rule 1500.0 ps), a22oi_4 Y 1933.0 ps (rule 1500.0 ps), a32oi_1 Y 1864.3 ps (rule 1500.0 ps), a32oi_2 Y 1919.0 ps (rule 1500.0 ps), a32oi_4 Y 1915.6 ps (rule 1500.0 ps), buf_12 X 5398.8 ps (rule 1500.0 ps), buf_16 X 5007.3 ps (rule 1500.0 ps), buf_8 X 7652.2 ps (rule 1500.0 ps)
-- hd ss_n40C_1v44 max_capacitance: a221oi_1 Y 54.18 fF (rule 43.78 fF), a221oi_2 Y 96.14 fF (rule 78.68 fF), a221oi_4 Y 164.04 fF (rule 134.56 fF), a222oi_1 Y 63.33 fF (rule 43.02 fF), a22oi_1 Y 95.38 fF (rule 74.33 fF), a22oi_2 Y 167.86 fF (rule 127.02 fF), a22oi_4 Y 257.88 fF (rule 200.83 fF), a32oi_1 Y 78.59 fF (rule 64.09 fF), a32oi_2 Y 137.34 fF (rule 108.04 fF), a32oi_4 Y 237.28 fF (rule 187.88 fF), buf_12 X 5000.00 fF (rule 1354.88 fF), buf_16 X 5000.00 fF (rule 1636.38 fF), buf_8 X 5000.00 fF (rule 970.89 fF), fahcin_1 COUT 62.57 fF (rule 56.30 fF)
-- hd ss_n40C_1v44 max_transition: a221oi_1 Y 6071.8 ps (rule 5000.0 ps), a221oi_2 Y 6036.4 ps (rule 5000.0 ps), a221oi_4 Y 6013.9 ps (rule 5000.0 ps), a222oi_1 Y 7135.4 ps (rule 5000.0 ps), a22oi_1 Y 6339.2 ps (rule 5000.0 ps), a22oi_2 Y 6517.6 ps (rule 5000.0 ps), a22oi_4 Y 6358.1 ps (rule 5000.0 ps), a32oi_1 Y 6079.6 ps (rule 5000.0 ps), a32oi_2 Y 6284.5 ps (rule 5000.0 ps), a32oi_4 Y 6238.7 ps (rule 5000.0 ps), buf_12 X 18261.6 ps (rule 5000.0 ps), buf_16 X 15135.2 ps (rule 5000.0 ps), buf_8 X 25567.9 ps (rule 5000.0 ps), fahcin_1 COUT 5534.4 ps (rule 5000.0 ps)
+- hd tt_025C_1v80 max_capacitance: a221oi_1 Y 54.94 fF (rule 45.74 fF), a221oi_2 Y 96.14 fF (rule 80.96 fF), a221oi_4 Y 166.64 fF (rule 138.82 fF), a222oi_1 Y 65.93 fF (rule 43.32 fF), a22oi_1 Y 88.82 fF (rule 69.55 fF), a22oi_2 Y 170.30 fF (rule 124.68 fF), a22oi_4 Y 293.89 fF (rule 217.91 fF), a32oi_1 Y 85.15 fF (rule 66.85 fF), a32oi_2 Y 155.65 fF (rule 116.90 fF), a32oi_4 Y 251.78 fF (rule 191.08 fF), buf_12 X 5000.00 fF (rule 1373.61 fF), buf_16 X 5000.00 fF (rule 1481.10 fF), buf_8 X 5000.00 fF (rule 964.14 fF)
+- hd tt_025C_1v80 max_transition: a221oi_1 Y 1751.7 ps (rule 1500.0 ps), a221oi_2 Y 1738.0 ps (rule 1500.0 ps), a221oi_4 Y 1760.3 ps (rule 1500.0 ps), a222oi_1 Y 2135.5 ps (rule 1500.0 ps), a22oi_1 Y 1861.2 ps (rule 1500.0 ps), a22oi_2 Y 1955.2 ps (rule 1500.0 ps), a22oi_4 Y 1933.0 ps (rule 1500.0 ps), a32oi_1 Y 1864.3 ps (rule 1500.0 ps), a32oi_2 Y 1919.0 ps (rule 1500.0 ps), a32oi_4 Y 1915.6 ps (rule 1500.0 ps), buf_12 X 5398.8 ps (rule 1501.3 ps), buf_16 X 5007.3 ps (rule 1500.0 ps), buf_8 X 7652.2 ps (rule 1500.0 ps)
+- hd ss_n40C_1v44 max_capacitance: a221oi_1 Y 54.18 fF (rule 43.78 fF), a221oi_2 Y 96.14 fF (rule 78.68 fF), a221oi_4 Y 164.04 fF (rule 134.57 fF), a222oi_1 Y 63.33 fF (rule 43.07 fF), a22oi_1 Y 95.38 fF (rule 74.33 fF), a22oi_2 Y 167.86 fF (rule 127.02 fF), a22oi_4 Y 257.88 fF (rule 200.83 fF), a32oi_1 Y 78.59 fF (rule 64.09 fF), a32oi_2 Y 137.34 fF (rule 108.04 fF), a32oi_4 Y 237.28 fF (rule 187.88 fF), buf_12 X 5000.00 fF (rule 1361.07 fF), buf_16 X 5000.00 fF (rule 1636.38 fF), buf_8 X 5000.00 fF (rule 975.49 fF), fahcin_1 COUT 62.57 fF (rule 56.46 fF)
+- hd ss_n40C_1v44 max_transition: a221oi_1 Y 6071.8 ps (rule 5000.0 ps), a221oi_2 Y 6036.4 ps (rule 5000.0 ps), a221oi_4 Y 6013.9 ps (rule 5000.3 ps), a222oi_1 Y 7135.4 ps (rule 5004.3 ps), a22oi_1 Y 6339.2 ps (rule 5000.0 ps), a22oi_2 Y 6517.6 ps (rule 5000.0 ps), a22oi_4 Y 6358.1 ps (rule 5000.0 ps), a32oi_1 Y 6079.6 ps (rule 5000.0 ps), a32oi_2 Y 6284.5 ps (rule 5000.0 ps), a32oi_4 Y 6238.7 ps (rule 5000.0 ps), buf_12 X 18261.6 ps (rule 5022.5 ps), buf_16 X 15135.2 ps (rule 5000.0 ps), buf_8 X 25567.9 ps (rule 5023.5 ps), fahcin_1 COUT 5534.4 ps (rule 5013.7 ps)
 - hd ff_100C_1v95 max_capacitance: buf_12 X 5000.00 fF (rule 1904.45 fF), buf_16 X 5000.00 fF (rule 1901.04 fF), buf_8 X 5000.00 fF (rule 1333.55 fF)
 - hd ff_100C_1v95 max_transition: buf_12 X 3820.5 ps (rule 1500.0 ps), buf_16 X 3838.9 ps (rule 1500.0 ps), buf_8 X 5431.7 ps (rule 1500.0 ps)
 
@@ -172,10 +178,10 @@ Our written per-cell Liberty: each limit as written, the rule on the same file's
 | rc clkinv_4 | Y | max_transition | 1479.9 ps | last load | 1499.7 ps | -1.3% | 0.0001% |
 | rc clkinvlp_4 | Y | max_capacitance | 321.36 fF | last load | 321.36 fF | +0.0% | 0.0000% |
 | rc clkinvlp_4 | Y | max_transition | 1453.6 ps | last load | 1496.8 ps | -2.9% | 0.0001% |
-| rc dfxtp_1 | Q | max_capacitance | 143.27 fF | reached | 162.06 fF | -11.6% | 0.0003% |
-| rc dfxtp_1 | Q | max_transition | 1500.0 ps | reached | 1498.0 ps | +0.1% | 0.0000% |
-| rc dfxtp_2 | Q | max_capacitance | 282.10 fF | reached | 303.05 fF | -6.9% | 0.0001% |
-| rc dfxtp_2 | Q | max_transition | 1500.0 ps | reached | 1503.5 ps | -0.2% | 0.0000% |
+| rc dfxtp_1 | Q | max_capacitance | 143.28 fF | reached | 162.06 fF | -11.6% | 0.0003% |
+| rc dfxtp_1 | Q | max_transition | 1500.2 ps | reached | 1498.0 ps | +0.1% | 0.0003% |
+| rc dfxtp_2 | Q | max_capacitance | 282.23 fF | reached | 303.05 fF | -6.9% | 0.0001% |
+| rc dfxtp_2 | Q | max_transition | 1500.7 ps | reached | 1503.5 ps | -0.2% | 0.0000% |
 | rc inv_1 | Y | max_capacitance | 144.23 fF | reached | 181.28 fF | -20.4% | 0.0003% |
 | rc inv_1 | Y | max_transition | 1500.0 ps | reached | 1498.4 ps | +0.1% | 0.0000% |
 | rc inv_4 | Y | max_capacitance | 531.19 fF | reached | 563.06 fF | -5.7% | 0.0000% |
@@ -202,8 +208,8 @@ Our written per-cell Liberty: each limit as written, the rule on the same file's
 | plain and2_1 | X | max_transition | 1475.9 ps | last load | 1510.5 ps | -2.3% | 0.0002% |
 | plain and2_2 | X | max_capacitance | 303.05 fF | last load | 303.05 fF | +0.0% | 0.0000% |
 | plain and2_2 | X | max_transition | 1413.4 ps | last load | 1505.8 ps | -6.1% | 0.0001% |
-| plain buf_1 | X | max_capacitance | 125.34 fF | reached | 130.01 fF | -3.6% | 0.0003% |
-| plain buf_1 | X | max_transition | 1500.0 ps | reached | 1506.1 ps | -0.4% | 0.0000% |
+| plain buf_1 | X | max_capacitance | 125.37 fF | reached | 130.01 fF | -3.6% | 0.0002% |
+| plain buf_1 | X | max_transition | 1500.5 ps | reached | 1506.1 ps | -0.4% | 0.0001% |
 | plain buf_2 | X | max_capacitance | 315.87 fF | last load | 315.87 fF | +0.0% | 0.0000% |
 | plain buf_2 | X | max_transition | 1470.6 ps | last load | 1510.4 ps | -2.6% | 0.0001% |
 | plain buf_6 | X | max_capacitance | 785.53 fF | last load | 785.53 fF | +0.0% | 0.0000% |
@@ -212,8 +218,8 @@ Our written per-cell Liberty: each limit as written, the rule on the same file's
 | plain clkinv_4 | Y | max_transition | 1286.1 ps | last load | 1499.7 ps | -14.2% | 0.0004% |
 | plain clkinvlp_4 | Y | max_capacitance | 321.36 fF | last load | 321.36 fF | +0.0% | 0.0000% |
 | plain clkinvlp_4 | Y | max_transition | 1330.5 ps | last load | 1496.8 ps | -11.1% | 0.0002% |
-| plain dfxtp_1 | Q | max_capacitance | 161.26 fF | reached | 162.06 fF | -0.5% | 0.0003% |
-| plain dfxtp_1 | Q | max_transition | 1500.0 ps | reached | 1498.0 ps | +0.1% | 0.0000% |
+| plain dfxtp_1 | Q | max_capacitance | 161.31 fF | reached | 162.06 fF | -0.5% | 0.0003% |
+| plain dfxtp_1 | Q | max_transition | 1500.4 ps | reached | 1498.0 ps | +0.2% | 0.0001% |
 | plain dfxtp_2 | Q | max_capacitance | 303.05 fF | last load | 303.05 fF | +0.0% | 0.0000% |
 | plain dfxtp_2 | Q | max_transition | 1409.9 ps | last load | 1503.5 ps | -6.2% | 0.0001% |
 | plain inv_1 | Y | max_capacitance | 158.51 fF | reached | 181.28 fF | -12.6% | 0.0003% |
