@@ -92,7 +92,7 @@ def _gated(flow, what: str, edge: str) -> list[bounds.Verdict]:
 def test_path_models_gated(flow, gate):
     """Every model the study would write into its libraries (the chosen cells and the fitted sizing's,
     rc, hd tt) judged on each accuracy gate (report.written.model_verdicts: accuracy per edge against
-    the kit's tables, pin capacitance, off-grid and on-grid playback against direct ngspice): each passes, or is
+    the kit's tables, pin capacitance, off-grid and on-grid playback against direct ngspice, pin limits against the rule on its tables): each passes, or is
     left out and listed in GAPS.md with the miss."""
     cells = set(flow["model_cells"])
     stages = {s.cell for s in flow["stages"]} | {s.cell for s in (flow["alt"] or {}).get("stages", [])}
@@ -101,7 +101,7 @@ def test_path_models_gated(flow, gate):
     assert set(judged) == {gaps.model_id(LIB, CORNER, "rc", c) for c in cells}
     for model, vs in judged.items():
         kinds = {v.gate.split("/")[0] for v in vs}
-        assert kinds == {"accuracy", "pincap", "offgrid", "ongrid"}, (model, kinds)
+        assert kinds == {"accuracy", "pincap", "offgrid", "ongrid", "limits"}, (model, kinds)
         assert {v.gate for v in vs} >= {"accuracy/rise", "accuracy/fall"}, model
     gate(flow["model_verdicts"])
 

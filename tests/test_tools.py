@@ -85,13 +85,17 @@ def test_yosys_gate_fails_on_a_multi_output_cell(tmp_path):
 
 def test_jaggedpin_check_fails_on_a_warning(tmp_path):
     """libcheck.check_libraries, the command itself: tables.lib reads in OpenSTA and maps in Yosys
-    clean, and FAILs only for the counter it cannot run (no flop, and no GAPS.md row for it); the copy
+    clean, and FAILs only for the two checks it cannot run: the read-back (its library `jp` is no kit
+    library to read it back against) and the counter (no flop, and no GAPS.md row for it); the copy
     with the reordered index FAILs OpenSTA, printing its warning under the FAIL line."""
     lines = []
     assert not libcheck.check_libraries([CLEAN], tmp_path / "clean", "jp", "tt", log=lines.append), lines
     fails = [x for x in lines if "FAIL" in x]
-    assert len(fails) == 1 and fails[0].startswith("Yosys/OpenSTA tables.lib counter4: FAIL: not run, the library has "
-                                                   "no flop") and "not a row of GAPS.md" in fails[0], lines
+    assert len(fails) == 2, lines
+    back = lines[lines.index(fails[0]) + 1]
+    assert fails[0].startswith("Read back tables.lib") and "cannot be read back" in back and "jp" in back, lines
+    assert fails[1].startswith("Yosys/OpenSTA tables.lib counter4: FAIL: not run, the library has "
+                               "no flop") and "not a row of GAPS.md" in fails[1], lines
     assert sum(x.startswith(("OpenSTA tables.lib", "Yosys tables.lib")) and x.endswith(" ok") for x in lines) == 3, lines
     bad = plant(INDEX, tmp_path / "index.lib")
     lines = []

@@ -94,7 +94,8 @@ def simulate(ctx: Context, kind, specs: list, name: str, stats: Stats):
     fixtures = kind.fixtures(ctx) if hasattr(kind, "fixtures") else {}
     s.pulls, s.sense = fixtures.get("pulls", {}), fixtures.get("sense", [])
     driven = fixtures.get("driven", [])    # outputs driven by a source as inputs are (a Z output's own capacitance)
-    s.inputs, s.outputs = s.inputs + driven, [o for o in s.outputs if o not in driven]
+    if driven:
+        s.inputs, s.outputs = s.inputs + driven, [o for o in s.outputs if o not in driven]
     res = deck.run(s, ctx.workdir, name, progress=progress)
     stats.transients += len(specs)
     stats.ngspice_seconds += res.seconds

@@ -186,7 +186,10 @@ def check_libraries(libs: list[Path], build: Path, lib: str, corner: str, log=pr
                     f"in GAPS.md {'ok' if not wrong else 'FAIL'}")
                 for w in wrong:
                     log(f"  {w}")
-        drift = attributes.drift(path, lib, corner)
+        try:
+            drift = attributes.drift(path, lib, corner)
+        except (attributes.ReadBackError, kit.KitError) as e:   # cannot run: a FAIL, never a pass
+            drift = [f"cannot be read back against the shipped library: {e}"]
         ok &= not drift
         log(f"Read back {path.name}: header, cells, pins and pg_pins against the shipped {lib} {corner} library: "
             f"{len(drift)} drifts {'ok' if not drift else 'FAIL'}")
