@@ -40,7 +40,7 @@ LIBDIR  = $(BUILD)/lib/$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1))
 CELLLIBS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).lib)
 OFFGRIDS = $(foreach c,$(CELLS),$(call LIBDIR,$(1))/$(LIB)__$(c).offgrid.csv)
 # what a cell's off-grid playback depends on beside its Liberty (which depends on SRC)
-PLAYSRC := $(addprefix src/jaggedpin/check/,playback.py clock_edges.py setup_hold.py)
+PLAYSRC := src/jaggedpin/check/playback.py $(wildcard src/jaggedpin/check/verify/*.py src/jaggedpin/check/verify/*.sp)
 MERGED  = $(BUILD)/jaggedpin_$(LIB)__$(CORNER)$(if $(filter rc,$(1)),,.$(1)).lib
 # the studies of the main job leave a stamp under build/done when they are done (their reports are
 # committed, so a fresh clone's copies must not count as made); EFFORT_JOBS: its worker processes
@@ -161,8 +161,12 @@ $(call MERGED,plain): $(call CELLLIBS,plain) GAPS.md
 merge: $(foreach k,$(KINDS),$(call MERGED,$(k)))
 
 # every accuracy gate of every model; a model that misses one must be left out (GAPS.md), or this fails
-compare: merge offgrid
-	$(JP) --lib $(LIB) --corner $(CORNER) compare $(CELLS) --netlist $(KINDS)
+# beside the sample, in no written library: a tri-state cell through the verification stage, so that
+# reports/verify.md has its three_state_enable and _disable groups (hd tt only; tests/test_three_state.py
+# and tests/test_verify.py judge it)
+VERIFY_EXTRA ?= $(if $(and $(filter sky130_fd_sc_hd,$(LIB)),$(filter tt_025C_1v80,$(CORNER))),einvp_1,)
+compare: merge offgrid $(foreach c,$(VERIFY_EXTRA),$(call LIBDIR,rc)/$(LIB)__$(c).offgrid.csv)
+	$(JP) --lib $(LIB) --corner $(CORNER) compare $(CELLS) --netlist $(KINDS) $(if $(VERIFY_EXTRA),--verify-extra $(VERIFY_EXTRA))
 
 netlists: $(foreach c,$(CELLS),$(BUILD)/netlists/$(LIB)/$(LIB)__$(c).rc.spice)
 	$(JP) --lib $(LIB) --corner $(CORNER) netlists $(CELLS)

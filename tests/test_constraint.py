@@ -284,10 +284,10 @@ def test_guess_corrected_by_the_probes():
 
 def test_probe_threshold_is_a_stated_share_of_the_bound():
     """The probes' threshold is PROBE_SHARE (40%) of the specification's 5 ps off-grid bound, the bound
-    check.setup_hold judges by."""
-    from jaggedpin.check import setup_hold
+    the verification stage judges by (check.verify.sequential)."""
+    from jaggedpin.check.verify import sequential
     assert constraint.OFFGRID_BOUND == pytest.approx(bounds.OFFGRID_CONSTRAINT.value * 1e-12, rel=1e-12, abs=0)
-    assert setup_hold.TOLERANCE == constraint.OFFGRID_BOUND
+    assert sequential.TOLERANCE == constraint.OFFGRID_BOUND
     assert constraint.PROBE_THRESHOLD == pytest.approx(0.4 * 5e-12, rel=1e-12, abs=0)
 
 
@@ -331,17 +331,18 @@ def test_refine_stops_at_the_cap_with_the_miss_recorded(monkeypatch, cap):
 
 
 def test_judged_points_are_midpoints_of_the_final_axes():
-    """check.setup_hold judges a refined table at geometric midpoints of its own final index (first and last
-    interval among them, 3 per axis at most): never an index value, never a probe's point on that axis."""
-    from jaggedpin.check import setup_hold
+    """The verification stage (check.verify.sequential.judged) judges a refined table at geometric midpoints
+    of its own final index (first and last interval among them, 3 per axis at most): never an index value,
+    never a probe's point on that axis."""
+    from jaggedpin.check.verify import sequential
     specs = _shipped_specs()
     grids = constraint.refine_tables(_ctx(), specs, _fake_runs(_curved, []))
     g = grids[(0, 0)]
     for axis in (0, 1):
         index = g.axes[axis]
-        values = setup_hold.judged(index, playback.midpoints, playback.spread)
+        values = sequential.judged(index)
         mids = [np.sqrt(a * b) for a, b in zip(index[:-1], index[1:])]
-        assert len(values) == min(setup_hold.POINTS, len(mids))
+        assert len(values) == min(sequential.CONSTRAINT_POINTS, len(mids))
         assert values[0] == pytest.approx(mids[0], rel=1e-12, abs=0) and values[-1] == pytest.approx(mids[-1], rel=1e-12, abs=0)
         assert all(any(np.isclose(v, m, rtol=1e-12, atol=0) for m in mids) for v in values)
         seen = list(index) + [p.point[axis] for p in g.probes if p.axis == axis]

@@ -191,7 +191,8 @@ def test_segment_refuses_an_axis_it_cannot_use():
 
 SRC = Path(__file__).resolve().parents[1] / "src" / "jaggedpin"
 # the modules that read a Liberty table between its index values
-CALLERS = ("check.playback", "check.clock_edges", "characterize.refine", "arcs.combinational", "arcs.constraint",
+CALLERS = ("check.playback", "check.verify.timing", "check.verify.sequential", "characterize.refine", "arcs.combinational",
+           "arcs.constraint",
            "studies.twins", "studies.path.flow")
 
 

@@ -21,7 +21,7 @@ The sites and their tests:
   over side states (test_pin_capacitance_is_the_largest_state, test_flop_pin_capacitance_is_the_largest_state);
 - check.compare.worst_table: the largest value point by point over an arc's groups
   (test_worst_table_is_the_pointwise_largest);
-- check.playback: ngspice's value at a point the slowest side state (check_library,
+- check.verify.timing and check.playback: ngspice's value at a point the slowest side state (rows,
   test_playback_takes_the_slowest_state) and each arc's worst point (worst_by_arc, test_worst_by_arc);
 - studies.corners.pin_order: the related pins fastest first (test_pin_order_fastest_first);
 - check.chains.summary: the worst |error| with its sign (test_chains_summary_worst).
@@ -47,6 +47,7 @@ from jaggedpin.arcs.capacitance import pin_capacitances
 from jaggedpin.characterize.grids import Grid
 from jaggedpin.characterize.ports import CellPorts
 from jaggedpin.check import chains, compare, playback, tools
+from jaggedpin.check.verify import timing as vtiming
 from jaggedpin.model import Cell, Pin, Table, TimingGroup, cell_to_dict
 from jaggedpin.paths import out_dir
 from jaggedpin.studies import corners, effort
@@ -276,10 +277,11 @@ def test_worst_table_is_the_pointwise_largest(reverse):
 # --- check.playback: ngspice's slowest state, each arc's worst point -------------------------------------
 
 @ORDERS
-def test_playback_takes_the_slowest_state(monkeypatch, tmp_path, reverse):
-    """a21oi_1's B1 arc, sensitised by three side states (A1 A2 = 00, 01, 10); the runs replaced by rows
-    written here, the states at 100, 120 and 150 ps (or 150, 120, 100): each point's ngspice value is the
-    slowest state's, 150 ps, which the file's table (150 ps everywhere) meets exactly."""
+def test_playback_takes_the_slowest_state(reverse):
+    """a21oi_1's B1 arc, sensitised by three side states (A1 A2 = 00, 01, 10), planned by the verification
+    stage (check.verify.timing.plan) and its runs' results written here, the states at 100, 120 and 150 ps
+    (or 150, 120, 100): each point's ngspice value is the slowest state's, 150 ps, which the file's table
+    (150 ps everywhere) meets exactly."""
     cell = "x__a21oi_1"
     ix1, ix2 = [1e-11, 1e-10, 1e-9], [1e-15, 1e-14, 1e-13]
     flat = Table("delay", ix1, ix2, [[150 * PS] * 3] * 3)
@@ -288,24 +290,16 @@ def test_playback_takes_the_slowest_state(monkeypatch, tmp_path, reverse):
                              "Y": Pin("Y", "output", function="!((A1&A2)|B1)",
                                       timing=[TimingGroup("B1", "negative_unate", tables=tables)])})
     delays = _order([100 * PS, 120 * PS, 150 * PS], reverse)
-    seen_states = set()
-
-    def fake_run(ctx, kind, specs, **kw):
-        rows = []
-        for s in specs:
-            seen_states.add(s.state)
-            d = delays[s.state]
-            rows.append({**kind.describe(s), "out_rising": combinational.out_rises(s), "delay": d, "transition": d})
-        return pd.DataFrame(rows), None
-
-    monkeypatch.setattr(playback, "read_library", lambda path: (None, [model]))
-    monkeypatch.setattr(playback, "cell_ports", lambda c, n, h: CellPorts(c, ["A1", "A2", "B1", "Y"],
-                                                                         ["A1", "A2", "B1"], ["Y"], []))
-    monkeypatch.setattr(playback, "run", fake_run)
-    rows = playback.check_library(tmp_path / "x.lib", cell, tmp_path / "x.spice", LIB, CORNER, tmp_path,
-                                  log=lambda m: None)
-    assert seen_states == {0, 1, 2}
+    bench = SimpleNamespace(model=model, outputs=["Y"], inputs=["A1", "A2", "B1"])
+    runs, asks = vtiming.plan(bench)
+    states = sorted({json.dumps(r.side, sort_keys=True) for r in runs})
+    assert len(states) == 3
+    results = {r.key: {"delay": delays[states.index(json.dumps(r.side, sort_keys=True))],
+                       "transition": delays[states.index(json.dumps(r.side, sort_keys=True))],
+                       "out_rising": not r.rising} for r in runs}
+    rows = vtiming.rows(bench, asks, results)
     assert len(rows) and set(rows.table) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert (rows.states == 3).all()
     assert np.allclose(rows.spice, 150 * PS, rtol=0, atol=1e-18), rows.spice.unique()
     assert np.allclose(rows.err_pct, 0.0, atol=1e-9)
 

@@ -101,7 +101,7 @@ def test_path_models_gated(flow, gate):
     assert set(judged) == {gaps.model_id(LIB, CORNER, "rc", c) for c in cells}
     for model, vs in judged.items():
         kinds = {v.gate.split("/")[0] for v in vs}
-        assert kinds == {"accuracy", "pincap", "offgrid", "ongrid", "limits"}, (model, kinds)
+        assert kinds == {"accuracy", "pincap", "offgrid", "ongrid", "limits", "entries"}, (model, kinds)
         assert {v.gate for v in vs} >= {"accuracy/rise", "accuracy/fall"}, model
     gate(flow["model_verdicts"])
 

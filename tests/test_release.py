@@ -225,45 +225,62 @@ CORNERS = {"first-first": (0, 0), "first-last": (0, -1), "last-first": (-1, 0), 
 ON_GRID_TABLES = ("cell_rise", "fall_transition")      # a delay table and a transition table of inv_4
 
 
-def _scale_point(table_names, i, j, k):
-    """A model edit: one value of each named table (its own index's point i, j) times k."""
+def _set_point(values, i, j):
+    """A model edit: one value of each named table (its own index's point i, j) set to values[name]."""
     def edit(cell):
         for pin in cell.pins.values():
             for tg in pin.timing:
-                for name in table_names:
+                for name, x in values.items():
                     if name in tg.tables:
                         v = [list(r) for r in tg.tables[name].values]
-                        v[i][j] *= k
+                        v[i][j] = x
                         tg.tables[name].values = v
         return cell
     return edit
 
 
+@pytest.fixture(scope="module")
+def inv4_ongrid(release, tmp_path_factory):
+    """The on-grid rows of inv_4's own rc file (the verification stage at each table's corners and middle)."""
+    cell = f"{LIB}__inv_4"
+    return verify.check_library(_rc_lib(release, "inv_4"), cell, netlist_path(cell, "rc", release.build, LIB), LIB, CORNER,
+                                tmp_path_factory.mktemp("inv4_ongrid"), "rc", log=lambda m: None, on_grid=True)
+
+
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("factor, expected", [(1.2, "FAIL"), (1.051, "FAIL"), (1.049, "pass")],
                          ids=["x1.2-fails", "x1.051-just-past-fails", "x1.049-just-inside-passes"])
-def test_fault_playback_grid_corner_value_x1_2(release, corner, factor, expected, tmp_path):
+def test_fault_playback_grid_corner_value_x1_2(release, inv4_ongrid, corner, factor, expected, tmp_path):
     """One value of inv_4's cell_rise and of its fall_transition, at the same corner of each table's own
-    index, times `factor` in a copy of its written Liberty: the on-grid playback (a fresh ngspice run set at
-    each table's corners and middle) judges both tables past 5% at x1.2 and x1.051 and within it at x1.049;
-    the other tables pass.  The off-grid gate alone sees such a value only through its bilinear weight
-    (issue 55: x1.2 at the last corner passed every gate)."""
+    index, set in a copy of its written Liberty: x1.2 the written value, x1.051 and x1.049 the value the
+    verification stage gives there on the unchanged file (just past and just inside 5% of it, whatever
+    the written value's own small error).  The on-grid playback (a fresh ngspice run set at each table's
+    corners and middle) judges both tables past 5% at x1.2 and x1.051 and within it at x1.049; the other
+    tables pass.  The off-grid gate alone sees such a value only through its bilinear weight (issue 55:
+    x1.2 at the last corner passed every gate)."""
     cell = f"{LIB}__inv_4"
     i, j = CORNERS[corner]
-    lib = faults.edit_library(_rc_lib(release, "inv_4"), tmp_path / "fault.lib", cell,
-                              _scale_point(ON_GRID_TABLES, i, j, factor))
+    t = load_model(out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.json").pins["Y"].timing[0].tables
+    values = {}
+    for name in ON_GRID_TABLES:
+        slew, load = t[name].index_1[i], t[name].index_2[j]
+        here = inv4_ongrid[(inv4_ongrid.table == name) & np.isclose(inv4_ongrid.slew, slew, rtol=1e-9, atol=0)
+                           & np.isclose(inv4_ongrid.load, load, rtol=1e-9, atol=0)]
+        assert len(here) == 1, (name, slew, load)
+        base = t[name].values[i][j] if factor == 1.2 else float(here.spice.iloc[0])
+        values[name] = base * factor
+    lib = faults.edit_library(_rc_lib(release, "inv_4"), tmp_path / "fault.lib", cell, _set_point(values, i, j))
     rows = verify.check_library(lib, cell, netlist_path(cell, "rc", release.build, LIB), LIB, CORNER, tmp_path / "play",
                                 "rc", log=lambda m: None, on_grid=True).assign(where="ongrid")
-    vs = {v.gate.split("/")[-1]: v for v in verify.offgrid_verdicts(rows.assign(where="ongrid"), CORNER, "rc", left=[],
-                                                                     margin=0.0) if v.gate.startswith("ongrid/")}
+    vs = {v.gate.split("/")[-1]: v for v in verify.offgrid_verdicts(rows, CORNER, "rc", left=[], margin=0.0)
+          if v.gate.startswith("ongrid/")}
     assert set(vs) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     for name, v in vs.items():
         assert v.status == (expected if name in ON_GRID_TABLES else "pass"), (name, v.figure, v.detail)
     planted = rows[rows.table.isin(ON_GRID_TABLES)].assign(e=lambda d: d.err_pct.abs())
     worst = planted.loc[planted.e.idxmax()]
-    t = load_model(out_dir(release.build, LIB, CORNER, "rc") / f"{cell}.json").pins["Y"].timing[0].tables[worst.table]
-    assert np.isclose(worst.slew, t.index_1[i], rtol=1e-9, atol=0) and np.isclose(worst.load, t.index_2[j], rtol=1e-9,
-                                                                                  atol=0)
+    assert np.isclose(worst.slew, t[worst.table].index_1[i], rtol=1e-9, atol=0) and np.isclose(
+        worst.load, t[worst.table].index_2[j], rtol=1e-9, atol=0)
 
 
 def _edit(edit):

@@ -10,15 +10,16 @@ import copy
 import json
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
 import pytest
 
 from jaggedpin import cli, kit
-from jaggedpin.arcs.combinational import PointSpec
 from jaggedpin.check import chains, compare, playback, tools
-from jaggedpin.check.playback import PlaybackError
+from jaggedpin.check.verify import bench as vbench
+from jaggedpin.check.verify import timing as vtiming
 from jaggedpin.liberty import read
 from jaggedpin.model import Cell, Pin, Table, TimingGroup, cell_to_dict
 from jaggedpin.report import library
@@ -97,42 +98,42 @@ def test_reader_refuses_an_unknown_template(tmp_path):
     assert read.read_library(sample)[1]      # the untouched sample reads
 
 
-# --- the playback: a failed point, a table the file lacks, a point with no row --------------------
+# --- the verification stage's rows: a failed point, a table the file lacks, a point with no result ------
 
-def _spec(arc, sense, rising, slew=2e-11, load=2e-15):
-    return PointSpec(arc, 0, "A", "Y", sense, sense, {}, rising, 0, 0, slew, load, None)
+BENCH = SimpleNamespace(model=SimpleNamespace(name="c"))
 
 
 def _tab():
     return Table("delay", [1e-11, 4e-11], [1e-15, 4e-15], [[1e-11, 2e-11], [3e-11, 4e-11]])
 
 
-def _group(sense, tables):
-    return {"pin": "Y", "related_pin": "A", "timing_sense": sense, "timing_type": "combinational", "tables": tables}
+def _tg(sense, tables):
+    return TimingGroup("A", sense, "combinational", tables=tables)
 
 
-def _run_row(arc, rising, out_rising, delay=1.5e-11, failure=np.nan, slew=2e-11, load=2e-15):
-    return {"arc": arc, "input_rising": rising, "slew": slew, "load": load, "out_rising": out_rising,
-            "delay": delay, "transition": delay, "failure": failure}
+def _asks(tg, states=((True, "s0"), (False, "s0"))):
+    return [{"group": tg, "pin": "Y", "run": (rising, key), "slew": 2e-11, "load": 2e-15, "i": 0, "j": 0,
+             "rising": rising, "driven": None} for rising, key in states]
+
+
+def _result(out_rising, delay=1.5e-11):
+    return {"delay": delay, "transition": delay, "out_rising": out_rising}
 
 
 ALL4 = {n: _tab() for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
 def test_playback_rows_of_a_good_point():
-    rows = pd.DataFrame([_run_row(0, True, False), _run_row(0, False, True)])
-    out = playback.playback_rows("c", [_group("negative_unate", ALL4)],
-                                 [_spec(0, "negative_unate", True), _spec(0, "negative_unate", False)], rows)
+    tg = _tg("negative_unate", ALL4)
+    out = vtiming.rows(BENCH, _asks(tg), {(True, "s0"): _result(False), (False, "s0"): _result(True)})
     assert len(out) == 4 and (out.failure == "").all() and np.isfinite(out.err_pct).all()
 
 
 def test_playback_non_unate_point_whose_runs_all_failed_keeps_its_rows():
     """Every run of a non_unate point failed: each table of the group gets a row with the failure and an
-    infinite error (it used to leave no row at all)."""
-    rows = pd.DataFrame([_run_row(0, True, np.nan, np.nan, "c: no crossing"),
-                         _run_row(0, False, True)])
-    out = playback.playback_rows("c", [_group("non_unate", ALL4)],
-                                 [_spec(0, "non_unate", True), _spec(0, "non_unate", False)], rows)
+    infinite error (it never leaves no row)."""
+    tg = _tg("non_unate", ALL4)
+    out = vtiming.rows(BENCH, _asks(tg), {(True, "s0"): {"failure": "c: no crossing"}, (False, "s0"): _result(True)})
     failed = out[out.input_edge == "rise"]
     assert sorted(failed.table) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
     assert (failed.failure == "c: no crossing").all() and np.isinf(failed.err_pct).all()
@@ -140,21 +141,18 @@ def test_playback_non_unate_point_whose_runs_all_failed_keeps_its_rows():
 
 def test_playback_table_the_file_lacks_is_a_failure():
     """A negative_unate group without cell_fall: the point's falling output has no table to read, a row
-    with its failure and an infinite error (it used to be passed over)."""
-    tables = {k: v for k, v in ALL4.items() if k != "cell_fall"}
-    rows = pd.DataFrame([_run_row(0, True, False), _run_row(0, False, True)])
-    out = playback.playback_rows("c", [_group("negative_unate", tables)],
-                                 [_spec(0, "negative_unate", True), _spec(0, "negative_unate", False)], rows)
+    with its failure and an infinite error (never passed over)."""
+    tg = _tg("negative_unate", {k: v for k, v in ALL4.items() if k != "cell_fall"})
+    out = vtiming.rows(BENCH, _asks(tg), {(True, "s0"): _result(False), (False, "s0"): _result(True)})
     miss = out[out.table == "cell_fall"]
     assert len(miss) == 1 and np.isinf(miss.err_pct.iloc[0])
     assert "the file has no cell_fall in the A->Y combinational group" in miss.failure.iloc[0]
 
 
 def test_playback_point_with_no_run_row_is_an_error():
-    rows = pd.DataFrame([_run_row(0, True, False)])
-    with pytest.raises(PlaybackError, match=r"c A->Y combinational: 1 asked point\(s\) left no row, first input falling"):
-        playback.playback_rows("c", [_group("negative_unate", ALL4)],
-                               [_spec(0, "negative_unate", True), _spec(0, "negative_unate", False)], rows)
+    tg = _tg("negative_unate", ALL4)
+    with pytest.raises(vbench.VerifyError, match=r"c A->Y combinational: 1 asked point\(s\) left no result, first input falling"):
+        vtiming.rows(BENCH, _asks(tg), {(True, "s0"): _result(False)})
 
 
 # --- the counter's clock-to-Q: a Q edge without a path -------------------------------------------

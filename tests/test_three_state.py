@@ -16,6 +16,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
 import pytest
 
@@ -79,19 +80,23 @@ def test_against_shipped_tables(einvp, gate):
     gate(accuracy.edge_verdicts(accuracy.load_points([CELL], kit.DEFAULT_LIB, kit.DEFAULT_CORNER, ["rc"], build)))
 
 
-def test_off_grid_playback_of_three_state_groups_not_run(einvp, gate, tmp_path):
-    """offgrid-three-state-not-run-listed: check.playback refuses a three_state_enable group by name (its
-    playback is not written yet), so einvp_1's off-grid gate cannot run: `not run` only because GAPS.md
-    lists it (notrun/offgrid/...), a FAIL otherwise; never a pass or a skip."""
+def test_off_grid_of_three_state_groups_judged(einvp, gate, tmp_path):
+    """offgrid-three-state: the verification stage runs einvp_1's TE->Z three_state_enable and _disable
+    groups beside its A->Z group, off the grid and on it, every table with rows and no failure, and the
+    off-grid gate judges each: pass, or `left out` where GAPS.md lists the miss (einvp_1 rc is in no
+    make sample: its row says so)."""
     build, m = einvp
     lib = out_dir(build, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, "rc") / f"{CELL}.lib"
-    with pytest.raises(verify.PlaybackError, match="three_state") as e:
-        verify.check_library(lib, CELL, netlist_path(CELL, "rc", build), kit.DEFAULT_LIB, kit.DEFAULT_CORNER,
-                             tmp_path, "rc", log=lambda msg: None)
-    gid = f"notrun/offgrid/{kit.DEFAULT_LIB}/{kit.DEFAULT_CORNER}/rc/einvp_1"
-    v = bounds.judge_run(gid, "off-grid playback of einvp_1 rc", str(e.value))
-    assert bounds.judge_run(gid, "x", str(e.value), rows=[]).status == "FAIL"
-    gate([v])
+    net = netlist_path(CELL, "rc", build)
+    rows = pd.concat([verify.check_library(lib, CELL, net, kit.DEFAULT_LIB, kit.DEFAULT_CORNER, tmp_path / w, "rc",
+                                           log=lambda msg: None, on_grid=(w == "ongrid")).assign(where=w)
+                      for w in ("offgrid", "ongrid")], ignore_index=True)
+    got = set(zip(rows.timing_type, rows.table))
+    for tt in ("three_state_enable", "three_state_disable"):
+        assert {(tt, "cell_rise"), (tt, "cell_fall")} <= got, got
+    assert {("three_state_enable", "rise_transition"), ("three_state_enable", "fall_transition")} <= got
+    assert (rows.failure.fillna("") == "").all(), rows.failure.tolist()
+    gate(verify.offgrid_verdicts(rows, kit.DEFAULT_CORNER, "rc"))
 
 
 def test_opensta_reads_it_and_times_the_enable_arc(einvp, tmp_path):

@@ -129,15 +129,15 @@ def test_fault_counts_as_built_when_a_test_plants_it(tmp_path):
 
 
 def test_fault_caught_by_the_playback_builds_no_verify_row(tmp_path):
-    """check.playback shares the characterisation's deck, stimulus helpers and crossing code: a fault it
-    catches (test_fault_playback_*) leaves the fault's `verify` row standing, and that row names what
-    `verify` must be (its own deck, stimulus and crossing code)."""
+    """A fault counts for the check its test names: one planted by a test_fault_playback_* test leaves
+    the fault's `verify` row standing, and that row names what `verify` must be (its own deck,
+    stimulus and crossing code: check.verify)."""
     assert {f.check for f in unbuilt.FAULTS} <= set(unbuilt.CHECKS)
     (tmp_path / "test_x.py").write_text("def test_fault_playback_rising_edge_to_falling_edge():\n    pass\n")
     rows = {g.id: g for g in unbuilt.fault_rows(tmp_path)}
     row = rows["notbuilt/fault/verify/rising_edge_to_falling_edge"]
     assert len(rows) == len(unbuilt.FAULTS)
-    assert "its own deck file" in row.reason and "check.playback shares the characterisation's" in row.reason
+    assert "its own deck file" in row.reason and "check.verify" in row.reason
 
 
 def test_cli_derive(derived, capsys, monkeypatch):

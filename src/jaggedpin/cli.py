@@ -64,7 +64,7 @@ def cmd_merge(a) -> None:
 
 
 def cmd_verify(a) -> None:
-    """Each cell's Liberty played back against ngspice at off-grid points (<cell>.offgrid.csv)."""
+    """Each cell's Liberty through the verification stage (check.verify): <cell>.offgrid.csv, <cell>.entries.csv."""
     from .check import playback
     for cell in _cells(a.cells, a.lib):
         for kind in a.netlist:
@@ -81,10 +81,11 @@ def cmd_compare(a) -> None:
     for kind in a.netlist:      # every input checked before any report is written: the models, then their playback
         paths.require_results(cells, a.lib, a.corner, kind, build, (".json", ".points.csv", ".stats.json"))
     offgrid = written.read_offgrid(cells, a.lib, a.corner, bounded, build)
+    entries = written.read_entries(cells, a.lib, a.corner, bounded, build)
     acc = accuracy.write_accuracy(cells, a.lib, a.corner, a.netlist, build, out)
     # every accuracy gate of every model (report.written): a FAIL exits 1, once the reports are written
     points = acc["points"][acc["points"].netlist.isin(bounded)]
-    verdicts = written.model_verdicts(points, offgrid, a.corner, median=not a.models_only)
+    verdicts = written.model_verdicts(points, offgrid, a.corner, median=not a.models_only, entries=entries)
     verdicts += limits.model_verdicts(cells, a.lib, a.corner, bounded, build)   # each file's pin limits
     verdicts += written.unjudged(verdicts, cells, a.lib, a.corner, bounded)
     kind = a.netlist[0]
@@ -93,6 +94,9 @@ def cmd_compare(a) -> None:
     findings.write_findings(cells, a.lib, a.corner, build, out, kind, offgrid[kind],
                             written.cell_status(verdicts, cells, a.lib, a.corner, bounded), Path(a.repeat))
     print(accuracy.write_release1(acc, cells, a.lib, a.corner, a.netlist, build, out, verdicts))
+    from .report import verify as verify_report
+    print(verify_report.write(cells, a.lib, a.corner, bounded, build, report_dir(out, a.lib, a.corner) / "verify.md",
+                              extra=_cells(a.verify_extra, a.lib) if a.verify_extra else []))
     print("\n".join(written.summary_lines(verdicts)))
     if a.left_out_rows:
         print("\n".join(written.left_out_rows(verdicts, a.left_out_rows)))
@@ -410,7 +414,7 @@ def main(argv=None) -> int:
     p.add_argument("--netlist", nargs=1, default=["rc"], choices=["rc", "plain", "c"])
     p.add_argument("-o", "--output")
     p.set_defaults(func=cmd_merge)
-    p = sub.add_parser("verify", help="play characterised cells back against ngspice at off-grid points")
+    p = sub.add_parser("verify", help="characterised cells through the verification stage: timing off and on the grid, entries")
     p.add_argument("cells", nargs="+")
     p.add_argument("--netlist", nargs="+", default=["rc"], choices=["rc", "plain", "c"])
     p.set_defaults(func=cmd_verify)
@@ -423,6 +427,8 @@ def main(argv=None) -> int:
     p.add_argument("--models-only", action="store_true", help="judge each model's own gates only: the cells are "
                    "not a written library (make flops merges none), so the written models' pin-capacitance median, a "
                    "figure of a written library, is not judged")
+    p.add_argument("--verify-extra", nargs="+", metavar="CELL", help="cells beside the sample, in no written library, "
+                   "whose rc verification rows reports/verify.md shows too (make's: a tri-state cell)")
     p.add_argument("--left-out-rows", metavar="RUN", help="print GAPS.md's left-out rows for every model that "
                    "misses a gate, with this run's figures and RUN (the make target and date) as their run")
     p.set_defaults(func=cmd_compare)

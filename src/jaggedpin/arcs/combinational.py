@@ -50,6 +50,14 @@ TAIL_STEPS = 100     # the maximum step is at least the window / this: the error
 # within 0.6%; at 9 it is off by up to 1.5%, at 5 by up to 11%.
 EDGE_STEPS = 12
 SETTLE = 0.01        # output within 1% of vdd of its final rail at the end of a transient
+# A delay near zero (under NEAR_ZERO of the output's 0-100% edge: a slow input, the output crossing its
+# threshold while the input still ramps) needs a finer step than the edge alone: its error is absolute.
+# Measured on nand2_8 rc B->Y falling at 1500 ps, 0.5 fF (delay 2.3 ps, edge 238 ps) against the
+# verification stage (issue 22): at the former step (tstop / TAIL_STEPS, 32.6 ps, 16 steps across the
+# edge) 2.204 ps; at edge / 60 (4 ps) 2.343; at 2 ps 2.323; at 1 ps 2.320; at 0.6 ps 2.319.  Such a point
+# runs again at edge / NEAR_ZERO_STEPS (about 8% of make's combinational points, 2026-12-18).
+NEAR_ZERO = 0.25
+NEAR_ZERO_STEPS = 60
 
 PROBE_WINDOW = 20e-9   # probes run this long after the input edge, with ngspice's own step control
 PROBE_TMAX = PROBE_WINDOW / 100   # ngspice's own step control does the rest; probes only estimate
@@ -395,6 +403,13 @@ class Combinational:
             why = (f"{m.get('edge_steps', 0):.1f} steps across an output edge of {m['edge_time']:.3g} s "
                    f"(maximum step {ps.setting.tmax:.3g} s)")
             ps.setting = replace(ps.setting, tmax=m["edge_time"] / FIRST_STEPS)
+            return why
+        edge, delay = m.get("edge_time"), m.get("delay")
+        if (edge is not None and delay is not None and np.isfinite(edge) and np.isfinite(delay)
+                and abs(delay) < NEAR_ZERO * edge and ps.setting.tmax > 1.5 * edge / NEAR_ZERO_STEPS):
+            why = (f"a delay of {delay:.3g} s near zero against an output edge of {edge:.3g} s (maximum step "
+                   f"{ps.setting.tmax:.3g} s)")
+            ps.setting = replace(ps.setting, tmax=edge / NEAR_ZERO_STEPS)
             return why
         return None
 

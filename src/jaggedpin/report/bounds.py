@@ -53,6 +53,11 @@ class Bound:
 
 # The specification: median |error| per cell and output edge against the shipped tables (reports/release1.md).
 ACCURACY = {"rc": Bound(10.0), "plain": Bound(25.0)}
+# Issue 22: a Liberty entry that is no table (function, three_state, timing_sense, timing_type, limits
+# inside their tables' range) against what ngspice shows: none may disagree (check.verify.entries);
+# an output's max_transition against ngspice's worst transition at its max_capacitance, as OFFGRID.
+ENTRIES = Bound(0.0)
+ENTRIES_NGSPICE = Bound(5.0)
 # The specification: the worst error at points no table saw (the Liberty read back at off-grid slew and
 # load, interpolated as OpenSTA does) against direct transistor-level runs.
 OFFGRID = Bound(5.0)

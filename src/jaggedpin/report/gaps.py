@@ -156,7 +156,9 @@ GATE_FORMS = {"accuracy": re.compile(r"^accuracy/(rise|fall)$"),
               "clk-to-q": re.compile(r"^clk-to-q/[A-Za-z0-9_]+/(rise|fall)$"),
               "chains": re.compile(r"^chains/[A-Za-z0-9_]+/chain\d+/(rise|fall)$"),
               "constraint": re.compile(r"^constraint/(setup|hold)_rising/(rise|fall)$"),
-              "limits": re.compile(r"^limits/[A-Za-z0-9_]+/max_(capacitance|transition)$")}
+              "limits": re.compile(r"^limits/[A-Za-z0-9_]+/max_(capacitance|transition)$"),
+              "entries": re.compile(r"^entries/(function|three_state|timing_sense|timing_type|max_capacitance|"
+                                    r"max_transition|max_transition_ngspice)/[A-Za-z0-9_]+(/[A-Za-z0-9_]+)?$")}
 _MISS = re.compile(r"^(?P<gate>\S+) (?P<value>[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)(?P<unit>%|ps|fF)"
                    r"(?: \((?P<note>[^)]*)\))? > (?P<bound>\d+(?:\.\d+)?)(?P<bunit>%|ps|fF)$")
 _HEADING = re.compile(r"^##\s+" + re.escape(LEFT_OUT) + r"\s*$", re.MULTILINE)

@@ -57,16 +57,14 @@ TIMING_TYPE_ISSUE = {
 POWER_ISSUE = {"internal_power": 35, "leakage_power": 34, "cell_leakage_power": 34}
 
 
-# the checks a planted fault must be caught by, as the issues name them.  check.playback is not
-# "verify": it shares the characterisation's deck template, stimulus helpers, crossing code and runner
-# (check/clock_edges.py says which), so a fault it catches is planted by a test_fault_playback_* test
-# and leaves its `verify` row standing.
+# the checks a planted fault must be caught by, as the issues name them.  "verify" is the verification
+# stage (check.verify: its own deck, stimulus and crossing code; check.playback calls it); "playback" is
+# the off-grid and on-grid gate on the grid's own points (issue 55's faults, test_fault_playback_*).
 CHECKS = {
     "verify": "an independent simulation: its own deck file, its own stimulus from the file under test, "
-              "its own crossing code; check.playback shares the characterisation's and does not count",
+              "its own crossing code (check.verify)",
     "patch": "a patch of tests/faults/ applied to a copy of src/ and run end to end",
-    "playback": "check.playback off the grid or on its own corners and middle (it shares the "
-                "characterisation's deck: not the independent verify)",
+    "playback": "check.playback off the grid or on its own corners and middle (the verification stage's rows)",
     "effort": "the effort study's fit",
 }
 
@@ -293,6 +291,15 @@ def planted(tests: Path = TESTS) -> set[str]:
         names |= {n.name for n in ast.walk(tree)
                   if isinstance(n, (ast.FunctionDef, ast.AsyncFunctionDef)) and n.name.startswith("test_fault_")}
     return names
+
+
+def verify_asked(issues: tuple[int, ...], tests: Path = TESTS) -> list[dict]:
+    """The planted faults of `issues` that check.verify must catch, each with the test that plants it
+    (or "not built"): reports/verify.md's table."""
+    done = planted(tests)
+    return [{"fault": f.what, "issue": f.issue, "test": f.test if f.test in done else "not built (GAPS.md)",
+             "caught by": "check.verify (the test fails if not)" if f.test in done else "-"}
+            for f in FAULTS if f.issue in issues and f.check == "verify"]
 
 
 def fault_rows(tests: Path = TESTS) -> list[gaps.Gap]:

@@ -23,7 +23,7 @@ from .format import md_table
 
 # the gates `jaggedpin compare` judges, by the first part of their name (gaps.GATE_FORMS); the others,
 # and who judges them
-COMPARED = ("accuracy", "pincap", "offgrid", "ongrid", "constraint", "limits")
+COMPARED = ("accuracy", "pincap", "offgrid", "ongrid", "constraint", "limits", "entries")
 JUDGED_ELSEWHERE = {"clk-to-q": "`jaggedpin check`", "chains": "the committed chains, tests/test_release.py"}
 
 
@@ -32,9 +32,15 @@ def read_offgrid(cells: list[str], lib: str, corner: str, kinds: list[str], buil
     return {k: playback.read_offgrid(cells, lib, corner, k, build) for k in kinds}
 
 
+def read_entries(cells: list[str], lib: str, corner: str, kinds: list[str], build: Path) -> dict[str, pd.DataFrame]:
+    """Per netlist kind, the entry rows of every cell (`make offgrid` writes them with the timing rows)."""
+    from ..check.verify import cell as vcell
+    return {k: vcell.read_entries(cells, lib, corner, k, build) for k in kinds}
+
+
 def model_verdicts(points: pd.DataFrame, offgrid: dict[str, pd.DataFrame], corner: str,
                    left: list[gaps.LeftOut] | None = None, margin: float | None = None,
-                   median: bool = True) -> list[bounds.Verdict]:
+                   median: bool = True, entries: dict[str, pd.DataFrame] | None = None) -> list[bounds.Verdict]:
     """Every gate of every model among the points (bounded netlist kinds only): accuracy per edge,
     pin capacitance per pin (rc) with the written models' median (median False: models that are not a
     written library of their own, as the path's stages), off-grid per arc and table."""
@@ -49,6 +55,12 @@ def model_verdicts(points: pd.DataFrame, offgrid: dict[str, pd.DataFrame], corne
         if k not in offgrid:
             raise bounds.GateError(f"{corner} {k}: no off-grid playback rows to judge")
         out += playback.offgrid_verdicts(offgrid[k], corner, k, left=left, margin=margin)
+    if entries is not None:
+        from ..check.verify import entries as ventries
+        for k in kinds:
+            if k not in entries:
+                raise bounds.GateError(f"{corner} {k}: no entry rows to judge")
+            out += ventries.verdicts(entries[k], corner, k, left=left, margin=margin)
     return out
 
 
@@ -79,7 +91,8 @@ def judge_cells(cells: list[str], lib: str, corner: str, kinds: list[str], build
     judged: model_verdicts, the pin limits of each per-cell Liberty (check.limits) and unjudged together,
     for a run that has nothing else in hand."""
     points = accuracy.load_points(cells, lib, corner, kinds, build)
-    vs = model_verdicts(points, read_offgrid(cells, lib, corner, kinds, build), corner, left, median=median)
+    vs = model_verdicts(points, read_offgrid(cells, lib, corner, kinds, build), corner, left, median=median,
+                        entries=read_entries(cells, lib, corner, kinds, build))
     vs += limits.model_verdicts(cells, lib, corner, kinds, build, left)
     return vs + unjudged(vs, cells, lib, corner, kinds, left)
 

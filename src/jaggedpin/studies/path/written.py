@@ -34,13 +34,19 @@ def run_id(lib: str, corner: str) -> str:
 
 
 def offgrid_files(cells: list[str], lib: str, corner: str, build: Path, log=_log) -> list[Path]:
-    """Each cell's off-grid playback rows (check.playback.verify_cell, what `make offgrid` runs), played
-    back now where the file is missing or older than the cell's Liberty."""
+    """Each cell's rows of the verification stage (check.playback.verify_cell, what `make offgrid` runs),
+    run now where its timing or entry rows are missing or older than the cell's Liberty or the stage's
+    own source (as make's offgrid rule depends on it)."""
+    from ...check import verify
+    source = max(p.stat().st_mtime for p in [Path(playback.__file__), *Path(verify.__file__).parent.iterdir()]
+                 if p.suffix in (".py", ".sp"))
     out = []
     for c in dict.fromkeys(cells):
         lib_file = paths.out_dir(build, lib, corner, KIND) / f"{c}.lib"
         rows = paths.offgrid_path(build, lib, corner, KIND, c)
-        if not rows.is_file() or not lib_file.is_file() or rows.stat().st_mtime < lib_file.stat().st_mtime:
+        ent = rows.with_name(f"{c}.entries.csv")
+        if (not rows.is_file() or not ent.is_file() or not lib_file.is_file()
+                or min(rows.stat().st_mtime, ent.stat().st_mtime) < max(lib_file.stat().st_mtime, source)):
             log(f"path: playing {_short(c)} ({KIND}, {corner}) back against ngspice off the grid")
             playback.verify_cell(c, lib, corner, KIND, build, log=log)
         out.append(rows)

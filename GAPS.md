@@ -42,12 +42,12 @@ Each row's reason points at the run that measured it.
 
 | id | figure | bound | measured | reason | owner |
 |---|---|---|---|---|---|
+| speed/ci/2cores | `.ci/run` in a clean clone (make, then make test) on 2 cores, over the 60 minutes the developers' guide allows | 0% | 35% (81.0 min: make 50.2 min, make test 30.8 min) | measured: a clean clone of 4d06cde run with taskset -c 0,1 and nothing else on those cores, HOME empty, 2026-12-19 (exit 0, 1382 passed); the landing CI of f0c6c2e took 39 min (2343 s); since then the characterisation reruns a delay near zero at its output edge / 60 (about 8% of the combinational points), `make offgrid` runs the verification stage (entries, pin capacitance, the flops' clock trains and setup and hold searches, 1.0-1.5x the former playback's per flop) and tests/test_verify.py and tests/test_verify_sequential.py run it again on a21oi_1, einvp_1 and dfxtp_1; the time is not yet split by stage | issue 22; .ci/run |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/rc | macro_sparecell characterised from the rc netlist | characterised | failed | Magic 8.3.629 extresist is killed by SIGSEGV on the flattened layout (7 standard-cell instances: 2 inv_2, 2 nand2_2, 2 nor2_2, conb_1), after its 'Adding a_1499_47#' line, in 1.8 s; the C-only run succeeds; the shipped cell is a tie-low (LO = 0, no timing) | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__macro_sparecell/plain | macro_sparecell characterised from the plain netlist | characterised | failed | the kit's netlist is hierarchical (Xsky130_fd_sc_hd__nand2_2_1 ... instances of other cells), refused by name by characterize.ports: flattening the kit's subckts is not done yet | issue 12; make library (reports/library.md); tests/test_static_cells.py |
 | characterise/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/plain | lpflow_lsbuf_lh_isowell_4 characterised from the plain netlist | characterised | failed | the kit's SPICE netlist gives the output pull-down nfets (X0, X3, X13, X15) and the input nfets (X8, X10, X17, X18, X21) the source a_424_82#, a net that reaches no supply, where the cell's layout (Magic C-only and R+C) and its CDL have VGND: in DC with A=1 the output X sits at 1.800 V pulled up and 1.008 V pulled down through 1 Mohm, neither a logic level nor Z; the rc kind (from the layout) is not affected | issue 12; make library (reports/library.md); tests/test_supplies.py |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80 | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the rc written library | runs | not run | the rc written library has no flop: both flops of make's sample miss a gate and are left out, dfxtp_1 (accuracy/rise 11.32%, setup_rising rise 214.29%) and dfxtp_2 (setup_rising rise 184.39%, its only miss: make, 2026-12-17; see their rows below); `jaggedpin check` times the counter on each of them put back beside the written combinational models (check.libcheck.recheck_left_out_flops) | issue 26; make check |
 | notrun/counter4/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.plain | the counter (tests/cases/counter4.v) mapped by dfflibmap and timed by OpenSTA on the plain written library | runs | not run | the plain written library has no flop: every plain flop characterised misses its accuracy gate and is left out (dfxtp_1 fall 36.15%, dfxtp_2 rise 27.39% and fall 30.54%: make, 2026-12-17; see the rows below): the plain netlist has no C of the layout (with Magic's C-only netlist dfxtp_1's fall is 6.9%, reports/flops) | issue 44; make check |
-| notrun/offgrid/sky130_fd_sc_hd/tt_025C_1v80/rc/einvp_1 | einvp_1 rc played back against ngspice at off-grid points | runs | not run | check.playback refuses its TE->Z three_state_enable and three_state_disable groups by name: their playback (an output leaving and entering Z) is not written yet; einvp_1 is written into no library (it is in no make sample) | issue 22 (an independent simulation for every Liberty entry type); tests/test_three_state.py |
 | notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain1 | the committed chain 1 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 2 and 6) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below), and it holds a2111oi_0, left out since issue 54 (see its row); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
 | notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain2 | the committed chain 2 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its a side load (after stage 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below), and it holds a2111oi_0, left out since issue 54 (see its row); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
 | notrun/chains/sky130_fd_sc_hd/tt_025C_1v80/chain3 | the committed chain 3 (tests/cases/chains_sky130_fd_sc_hd__tt_025C_1v80.json) timed by OpenSTA on the written rc library against whole-path ngspice | runs | not run | its two side loads (after stages 4 and 8) are D pins of dfxtp_2, left out of the written rc library since its setup_rising rise table misses the kit's (184.39%: make, 2026-12-17; see its row below), and it holds a2111oi_0, left out since issue 54 (see its row); a chain runs on written models only (check.chains.runnable); chain 0 runs and is judged | issue 26; tests/test_release.py |
@@ -162,21 +162,14 @@ Each row's reason points at the run that measured it.
 | notbuilt/corner/sky130_fd_sc_hd/ss_n40C_1v60 | hd characterised at ss_n40C_1v60 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib); its _ccsnoise file is the same corner with noise data; the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
 | notbuilt/corner/sky130_fd_sc_hd/ss_n40C_1v76 | hd characterised at ss_n40C_1v76 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v76.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
 | notbuilt/corner/sky130_fd_sc_hd/tt_100C_1v80 | hd characterised at tt_100C_1v80 | built | not built | shipped (sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib); the Makefile's CORNERS (tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95) does not run it | issue 37 |
-| notbuilt/fault/verify/cell_rise_fall_swapped | planted fault caught by verify: cell_rise and cell_fall swapped | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_cell_rise_fall_swapped | issue 22 |
-| notbuilt/fault/verify/clear_timing_sense_flipped | planted fault caught by verify: a clear arc's timing_sense flipped | built | not built | issue 30 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_clear_timing_sense_flipped | issue 30 |
-| notbuilt/fault/verify/default_group_fastest_state | planted fault caught by verify: the default group replaced by the fastest state | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_default_group_fastest_state | issue 22 |
-| notbuilt/fault/verify/internal_power_x1000 | planted fault caught by verify: one arc's internal power x1000 | built | not built | issue 35 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_internal_power_x1000 | issue 35 |
-| notbuilt/fault/verify/latch_enable_polarity_flipped | planted fault caught by verify: a latch's enable polarity flipped | built | not built | issue 32 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_latch_enable_polarity_flipped | issue 32 |
-| notbuilt/fault/verify/leakage_x1000_one_state | planted fault caught by verify: leakage x1000 on one state (a unit error) | built | not built | issue 34 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_leakage_x1000_one_state | issue 34 |
-| notbuilt/fault/verify/min_pulse_width_high_low_swapped | planted fault caught by verify: min_pulse_width high and low swapped | built | not built | issue 30 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_min_pulse_width_high_low_swapped | issue 30 |
-| notbuilt/fault/verify/pin_capacitance_x2 | planted fault caught by verify: one pin's capacitance x2 | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_pin_capacitance_x2 | issue 22 |
-| notbuilt/fault/verify/rise_fall_constraint_swapped | planted fault caught by verify: rise_constraint and fall_constraint swapped on one table | built | not built | issue 26 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_constraint_swapped | issue 26 |
-| notbuilt/fault/verify/rise_fall_power_swapped | planted fault caught by verify: rise_power and fall_power swapped | built | not built | issue 35 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_power_swapped | issue 35 |
-| notbuilt/fault/verify/rising_edge_to_falling_edge | planted fault caught by verify: a clock-to-output arc's rising_edge flipped to falling_edge | built | not built | issue 21 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_rising_edge_to_falling_edge | issue 21 |
-| notbuilt/fault/verify/sce_setup_on_d | planted fault caught by verify: SCE's setup table moved onto D | built | not built | issue 31 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_sce_setup_on_d | issue 31 |
-| notbuilt/fault/verify/table_x2 | planted fault caught by verify: one table x2 | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_table_x2 | issue 22 |
-| notbuilt/fault/verify/three_state_enable_disable_swapped | planted fault caught by verify: three_state_enable and three_state_disable swapped | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_three_state_enable_disable_swapped | issue 22 |
-| notbuilt/fault/verify/timing_sense_flipped | planted fault caught by verify: timing_sense flipped | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code; check.playback shares the characterisation's and does not count) catch it where it is planted; no test in tests/ is named test_fault_verify_timing_sense_flipped | issue 22 |
+| notbuilt/fault/verify/clear_timing_sense_flipped | planted fault caught by verify: a clear arc's timing_sense flipped | built | not built | issue 30 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code (check.verify)) catch it where it is planted; no test in tests/ is named test_fault_verify_clear_timing_sense_flipped | issue 30 |
+| notbuilt/fault/verify/internal_power_x1000 | planted fault caught by verify: one arc's internal power x1000 | built | not built | issue 35 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code (check.verify)) catch it where it is planted; no test in tests/ is named test_fault_verify_internal_power_x1000 | issue 35 |
+| notbuilt/fault/verify/latch_enable_polarity_flipped | planted fault caught by verify: a latch's enable polarity flipped | built | not built | issue 32 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code (check.verify)) catch it where it is planted; no test in tests/ is named test_fault_verify_latch_enable_polarity_flipped | issue 32 |
+| notbuilt/fault/verify/leakage_x1000_one_state | planted fault caught by verify: leakage x1000 on one state (a unit error) | built | not built | issue 34 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code (check.verify)) catch it where it is planted; no test in tests/ is named test_fault_verify_leakage_x1000_one_state | issue 34 |
+| notbuilt/fault/verify/min_pulse_width_high_low_swapped | planted fault caught by verify: min_pulse_width high and low swapped | built | not built | issue 30 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code (check.verify)) catch it where it is planted; no test in tests/ is named test_fault_verify_min_pulse_width_high_low_swapped | issue 30 |
+| notbuilt/fault/verify/pin_capacitance_x2 | planted fault caught by verify: one pin's capacitance x2 | built | not built | issue 22 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code (check.verify)) catch it where it is planted; no test in tests/ is named test_fault_verify_pin_capacitance_x2 | issue 22 |
+| notbuilt/fault/verify/rise_fall_power_swapped | planted fault caught by verify: rise_power and fall_power swapped | built | not built | issue 35 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code (check.verify)) catch it where it is planted; no test in tests/ is named test_fault_verify_rise_fall_power_swapped | issue 35 |
+| notbuilt/fault/verify/sce_setup_on_d | planted fault caught by verify: SCE's setup table moved onto D | built | not built | issue 31 asks that verify (an independent simulation: its own deck file, its own stimulus from the file under test, its own crossing code (check.verify)) catch it where it is planted; no test in tests/ is named test_fault_verify_sce_setup_on_d | issue 31 |
 
 
 ## Left out of the written libraries
@@ -195,20 +188,20 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 
 | model | misses | run | cause |
 |---|---|---|---|
-| sky130_fd_sc_hd/tt_025C_1v80/plain/a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 27.54% (0.04 ps, index 14x12 at the cap) > 5% | make, 2026-12-18 | D1->Y cell_fall (the group when (!A1&A2&!B1&!C1)): at 1461 ps (the last slew interval) and 0.74 fF ngspice gives -0.14 ps, the table -0.17 ps (0.04 ps off); its index refined to 14x12 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 4.5%); on the two load columns around it the table runs from 48.4 to -5.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 15.17% (0.08 ps, index 17x14 at the cap) > 5% | make, 2026-12-18 (the verification stage, issue 22) | D1->Y cell_fall: at 1481 ps and 0.71 fF (off the grid) the verification stage gives 0.53 ps, the table 0.61 ps (0.08 ps apart): a delay near zero at a slow input (the output crosses its threshold while the input still ramps), the table's index at its cap |
 | sky130_fd_sc_hd/tt_025C_1v80/rc/a2111oi_0 | chains/seed54/chain12/fall 10.33% > 10% | make test (tests/test_release.py, the committed chains), 2026-12-18 | OpenSTA on the written rc library puts chain 12's output (a2111oi_0 D1 -> and2_1 A -> and2_1 A -> buf_2 -> buf_6 -> nand2_8 B -> nand2_8 B) 10.33% early for a falling input (1944.4 ps against ngspice's 2168.4 ps); its worst stage is the first: a2111oi_0 Y rising at a 1.47 ns slew into 20.6 fF of receiver pins (and2_1 A and two side loads), 1131.7 ps in OpenSTA against 1368.8 ps in ngspice (-237.1 ps): the receivers switch during the edge and their charge loads the driver, which one capacitance per pin cannot carry (into a capacitor of the pins' Liberty capacitance its table is within 0.02%: Measured facts for open work, "A pin's charge under a slow edge"); timed again every run with a2111oi_0 put back (check.chains.put_back) |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/a21oi_1 | accuracy/rise 11.44% > 10% | make, 2026-12-18 | rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/buf_1 | accuracy/rise 13.49% > 10% | make, 2026-12-18 | rise: signed medians delay +9.2%, transition +14.5%; p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_1 | accuracy/fall 36.15% > 25%; constraint/hold_rising/fall 157.92% (signed median -20.1 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.1 ps) > 100%; constraint/setup_rising/fall 134.29% (signed median +9.1 ps) > 100%; constraint/setup_rising/rise 267.38% (signed median -7.4 ps) > 100%; clk-to-q/counter4/rise 27.89% > 25%; clk-to-q/counter4/fall 37.96% > 25% | make (compare and check), 2026-12-18 | fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- setup and hold (all four tables, median absolute error 32-45 ps): the plain netlist has no C of the layout; measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 322.2 ps against 446.8 ps (q[1], -27.9%) and fall 232.9 ps against 375.3 ps (q[0], -38.0%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_1 | accuracy/rise 11.32% > 10%; constraint/setup_rising/rise 214.29% (signed median +26.8 ps) > 100% | make, 2026-12-18 | rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) -- setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +26.8 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies 8.0 ps from ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_2 | constraint/setup_rising/rise 184.39% (signed median +18.4 ps) > 100% | make, 2026-12-18 | setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +18.4 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies 8.0 ps from ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25%; constraint/hold_rising/fall 220.82% (signed median -29.4 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.9 ps) > 100%; constraint/setup_rising/fall 134.51% (signed median +7.9 ps) > 100%; constraint/setup_rising/rise 304.9% (signed median -9.9 ps) > 100%; clk-to-q/counter4/rise 31.95% > 25%; clk-to-q/counter4/fall 37.53% > 25% | make (compare and check), 2026-12-18 | fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- setup and hold (all four tables, median absolute error 30-43 ps): the plain netlist has no C of the layout, as dfxtp_1's: measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 269.1 ps against 395.4 ps (q[1], -32.0%) and fall 226.5 ps against 362.6 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 8.2% (0.14 ps, index 17x17 at the cap) > 5% | make, 2026-12-18 | A->Y cell_fall: at 586 ps and 0.57 fF ngspice gives -1.75 ps, the table -1.89 ps (0.14 ps off); its index refined to 17x17 in 4 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 39.1%); on the two load columns around it the table runs from 20.2 to -80.4 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_1 | accuracy/rise 24.25% > 10% | make, 2026-12-18 | rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/nand2_1 | accuracy/rise 15.25% > 10% | make, 2026-12-18 | rise: signed medians delay +15.8%, transition +14.8%; the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest p-diffusion contact resistance (reports/causes.md) |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/nand2_8 | accuracy/fall 37.62% > 25% | make, 2026-12-18 | fall: signed medians delay -37.2%, transition -39.6%; the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 16.68% (0.08 ps, index 17x17 at the cap) > 5% | make, 2026-12-18 | B1->Y cell_fall (the group when (!A1&A2)): at 1461 ps (the last slew interval) and 1.14 fF ngspice gives 0.50 ps, the table 0.42 ps (0.08 ps off); its index refined to 17x17 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 13.4%); on the two load columns around it the table runs from 51.1 to -4.8 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
-| sky130_fd_sc_hd/tt_025C_1v80/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 5.12% (0.04 ps, index 15x16 at the cap) > 5% | make, 2026-12-18 | B->Y cell_fall: at 1461 ps (the last slew interval) and 1.08 fF ngspice gives -0.73 ps, the table -0.77 ps (0.04 ps off); its index refined to 15x16 in 5 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 563.9%); on the two load columns around it the table runs from 52.7 to -5.7 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/a21oi_1 | accuracy/rise 11.44% > 10%; offgrid/B1->Y/negative_unate/cell_fall 8.59% (0.07 ps, index 17x16 at the cap) > 5% | make, 2026-12-18 (the verification stage, issue 22) | rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) -- B1->Y cell_fall: at 1461 ps and 1.09 fF (off the grid) the verification stage gives -0.81 ps, the table -0.74 ps (0.07 ps apart): a delay near zero at a slow input (the output crosses its threshold while the input still ramps), the table's index at its cap |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/buf_1 | accuracy/rise 13.49% > 10% | make, 2026-12-18 (the verification stage, issue 22) | rise: signed medians delay +9.2%, transition +14.5%; p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_1 | accuracy/fall 36.15% > 25%; constraint/hold_rising/fall 157.92% (signed median -20.1 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.1 ps) > 100%; constraint/setup_rising/fall 134.29% (signed median +9.1 ps) > 100%; constraint/setup_rising/rise 267.38% (signed median -7.4 ps) > 100%; clk-to-q/counter4/rise 27.89% > 25%; clk-to-q/counter4/fall 37.96% > 25% | make, 2026-12-18 (the verification stage, issue 22) | fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 322.2 ps against 446.8 ps (q[1], -27.9%) and fall 232.9 ps against 375.3 ps (q[0], -38.0%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_1 | accuracy/rise 11.32% > 10%; constraint/setup_rising/rise 214.29% (signed median +26.8 ps) > 100% | make, 2026-12-18 (the verification stage, issue 22) | rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/dfxtp_2 | constraint/setup_rising/rise 184.39% (signed median +18.4 ps) > 100% | make, 2026-12-18 (the verification stage, issue 22) | setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +18.4 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies 8.0 ps from ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25%; constraint/hold_rising/fall 220.82% (signed median -29.4 ps) > 100%; constraint/hold_rising/rise 355.61% (signed median -1.9 ps) > 100%; constraint/setup_rising/fall 134.51% (signed median +7.9 ps) > 100%; constraint/setup_rising/rise 304.9% (signed median -9.9 ps) > 100%; clk-to-q/counter4/rise 31.95% > 25%; clk-to-q/counter4/fall 37.53% > 25% | make, 2026-12-18 (the verification stage, issue 22) | fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 269.1 ps against 395.4 ps (q[1], -32.0%) and fall 226.5 ps against 362.6 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/inv_1 | offgrid/A->Y/negative_unate/cell_fall 7.72% (0.13 ps, index 17x17 at the cap) > 5% | make, 2026-12-18 (the verification stage, issue 22) | A->Y cell_fall: at 586 ps and 0.57 fF (off the grid) the verification stage gives -1.75 ps, the table -1.88 ps (0.13 ps apart): a delay near zero at a slow input (the output crosses its threshold while the input still ramps), the table's index at its cap |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_1 | accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.2% (0.03 ps, index 17x17 at the cap) > 5% | make, 2026-12-18 (the verification stage, issue 22) | rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) -- A->Y cell_fall: at 1014 ps and 0.57 fF (off the grid) the verification stage gives -0.45 ps, the table -0.49 ps (0.03 ps apart): a delay near zero at a slow input (the output crosses its threshold while the input still ramps), the table's index at its cap |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/nand2_1 | accuracy/rise 15.25% > 10% | make, 2026-12-18 (the verification stage, issue 22) | rise: signed medians delay +15.8%, transition +14.8%; the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest p-diffusion contact resistance (reports/causes.md) |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/nand2_8 | accuracy/fall 37.62% > 25% | make, 2026-12-18 (the verification stage, issue 22) | fall: signed medians delay -37.2%, transition -39.6%; the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md) |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 10.39% (0.05 ps, index 17x17 at the cap) > 5% | make, 2026-12-18 (the verification stage, issue 22) | B1->Y cell_fall (the group when (!A1&A2)): at 1461 ps and 1.14 fF (off the grid) the verification stage gives 0.49 ps, the table 0.44 ps (0.05 ps apart): a delay near zero at a slow input (the output crosses its threshold while the input still ramps), the table's index at its cap |
+| sky130_fd_sc_hd/tt_025C_1v80/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 6.9% (0.04 ps, index 15x16 at the cap) > 5% | make, 2026-12-18 (the verification stage, issue 22) | B->Y cell_fall: at 1461 ps and 1.08 fF (off the grid) the verification stage gives -0.55 ps, the table -0.59 ps (0.04 ps apart): a delay near zero at a slow input (the output crosses its threshold while the input still ramps), the table's index at its cap |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/a21oi_1 | accuracy/rise 21.43% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +19.0%, transition +25.1%; measured: with the side state the kit's table matches (B1 differ from our slowest) 18.7%; C-only netlist (no R) 15.6%; plain netlist 9.7% (reports/corners.md, Rows over the bound) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/and2_1 | accuracy/rise 20.22% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +9.4%, transition +22.1%; its cause not measured yet |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/buf_1 | accuracy/rise 28.84% > 10% | make everything (compare at ss_n40C_1v44), 2026-12-18 | rise: signed medians delay +18.8%, transition +30.1%; measured: C-only netlist (no R) 24.1%; plain netlist 16.1% (reports/corners.md, Rows over the bound) |
@@ -272,7 +265,7 @@ shipped library, check.tools.clock_to_q_verdicts). `run`: the make target (or te
 | sky130_fd_sc_hdll/ff_100C_1v95/plain/o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 7.05% (0.13 ps, index 17x17 at the cap) > 5% | make everything (compare at ff_100C_1v95), 2026-12-18 | B1->Y cell_fall (the group when (!A1&A2)): at 313 ps and 0.79 fF ngspice gives -1.81 ps, the table -1.94 ps (0.13 ps off); its index refined to 17x17 in 4 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 76.1%); on the two load columns around it the table runs from 14.0 to -108.1 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hdll/ff_100C_1v95/plain/xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 5.95% (0.21 ps, index 17x17 at the cap) > 5% | make everything (compare at ff_100C_1v95), 2026-12-18 | B->Y cell_fall (the group when (!A)): at 722 ps and 3.48 fF ngspice gives 3.49 ps, the table 3.28 ps (0.21 ps off); its index refined to 17x17 in 4 rounds of probes, where it stopped at the cap (17 values per axis, 5 rounds) with probes still over 3.5% (worst 159.8%); on the two load columns around it the table runs from 38.9 to -76.9 ps over the slew axis: the output crosses its threshold before the slow input crosses its own, so the delay passes through zero along the slew axis and is small against the curvature that bilinear interpolation misses |
 | sky130_fd_sc_hdll/ff_100C_1v95/rc/xnor2_1 | pincap/B 10.6% > 10% | make everything (compare at ff_100C_1v95), 2026-12-18 | pincap/B |
-| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_2 | accuracy/rise 14.26% > 10% | make path, 2026-12-18 | rise: signed medians delay +14.7%, transition +13.7%; measured: C-only netlist (no R) 5.3%; plain netlist 5.3% (`jaggedpin characterize inv_2 --netlist c plain`, 2026-12-17) |
+| sky130_fd_sc_hd/tt_025C_1v80/rc/inv_2 | accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.69% (0.12 ps, index 17x17 at the cap) > 5% | make path, 2026-12-18 (the verification stage, issue 22) | rise: signed medians delay +14.7%, transition +13.7%; measured: C-only netlist (no R) 5.3%; plain netlist 5.3% (`jaggedpin characterize inv_2 --netlist c plain`, 2026-12-17) -- A->Y cell_fall: at 686 ps and 0.66 fF (off the grid) the verification stage gives 1.73 ps, the table 1.62 ps (0.12 ps apart): a delay near zero at a slow input (the output crosses its threshold while the input still ramps), the table's index at its cap |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/inv_2 | accuracy/rise 28.8% > 10% | make path-corners, 2026-12-17 | rise: signed medians delay +22.4%, transition +30.7%; measured: C-only netlist (no R) 23.2%; plain netlist 12.7% (`jaggedpin --corner ss_n40C_1v44 characterize nand3_2 nor2_2 inv_2 --netlist c plain`, 2026-12-17) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/nand3_2 | accuracy/rise 13.34% > 10% | make path-corners, 2026-12-17 | rise: signed medians delay +13.0%, transition +14.5%; measured: C-only netlist (no R) 8.4%; plain netlist 6.7% (`jaggedpin --corner ss_n40C_1v44 characterize nand3_2 nor2_2 inv_2 --netlist c plain`, 2026-12-17) |
 | sky130_fd_sc_hd/ss_n40C_1v44/rc/nor2_2 | accuracy/rise 12.96% > 10% | make path-corners, 2026-12-17 | rise: signed medians delay +11.8%, transition +13.3%; measured: C-only netlist (no R) 6.5%; plain netlist 5.1% (`jaggedpin --corner ss_n40C_1v44 characterize nand3_2 nor2_2 inv_2 --netlist c plain`, 2026-12-17) |

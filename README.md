@@ -107,7 +107,7 @@ each with its bound, measured value, measured reason and owner, and what open is
 not built yet (cells, timing types, groups, corners, planted faults: derived from the kit's files and
 our code by report/unbuilt.py, checked by tests/test_unbuilt.py), cells a run cannot characterise
 yet, and checks that cannot run on a written library (`notrun/`: the plain counter, whose written
-library has no flop; einvp_1's off-grid playback of three_state groups). **Left out of the written
+library has no flop). **Left out of the written
 libraries**: one row per model (library, corner, netlist kind, cell) that misses an accuracy gate,
 with each gate it misses, the bound, the measured figure, the run and the measured cause. `make gaps`
 prints both, CI prints them after every run, and `make release` fails while either holds a row.
@@ -157,8 +157,79 @@ off the grid without its on-grid rows is an error. Measured on the main job's 20
 on the make-everything build's Liberty (2026-12-18): worst 0.22% (dfxtp_2 plain rise_transition), all
 others within 0.13%. tests/test_release.py plants x1.2, x1.051 (just past) and x1.049 (just inside)
 at each corner of inv_4's cell_rise and fall_transition in copies: the first two fail, the third
-passes. The same playback shares the characterisation's deck and measurement (it is not the
-independent verification of issue 22); the setup and hold tables are played back off the grid only.
+passes. Since issue 22 both point sets run through the verification stage below; the setup and hold
+tables are played back off the grid only.
+
+## The verification stage (issue 22)
+
+`make offgrid` (`jaggedpin verify`) runs each characterised cell's Liberty through check/verify/, the
+gate for "our Liberty agrees with direct transistor-level runs". It shares with the characterisation
+only the ngspice runner (sim.runner: launch, error lines, plot markers), the raw reader and the kit's
+model section cut to the netlist's transistors: its own deck template (check/verify/verify.sp), the
+**unreduced** extracted netlist (the characterisation shorts resistors below 1 ohm), the stimulus from
+the Liberty file under test (thresholds, slew_derate_from_library, voltage_map through each pg_pin's
+voltage_name, nom_temperature, all read from that file's own header, not from the kit's), and its own
+crossing and slew code (check/verify/wave.py, tested on analytic waveforms in tests/test_verify.py).
+Each transient's window and step come from the file's own claim at the point (stop past the output's far
+slew level, the step at most 1/100 of the claimed 0-100% edge); a point with no crossing runs again 4x
+longer, one with fewer than 8 steps across its edge again finer. What it checks, per cell:
+
+- cell_rise, cell_fall, rise_transition, fall_transition of every combinational group, off the grid
+  (25 midpoints per table) and on it (corners and middle), each `when` group under its own side state
+  and each default group against every state that sensitises it: ngspice's value is the largest of
+  them, so a default group holding the fastest state fails (the error is then the state spread);
+- three_state_enable and three_state_disable (einvp_1 in the tests): the enable edge from an output
+  held at the rail it leaves through 10 Mohm, the disable delay to the output current's fall to 10% with
+  the output held 10% inside its driven rail through 1 ohm (the convention of arcs/three_state.py,
+  measured the stage's own way; its transitions must be 0);
+- `<cell>.entries.csv`: function and three_state against a DC operating point of every input state
+  (a tri-state output held at mid-supply through 1 Mohm: Z is a node within 5% of mid-supply);
+  timing_sense from the output edges the transients showed; timing_type from the DC table (the related
+  pin's edge takes the output between 0 and 1, out of Z, or into it); max_capacitance and max_transition
+  inside the range of the tables they are read from; each output's max_transition against ngspice's
+  worst transition at its max_capacitance and the last slew (within 5%). Gates `entries/<entry>/<pin>`:
+  none may disagree;
+- `<cell>.pincap.csv` (rc): each input pin's capacitance by delay equivalence, a 10 ps ramp through
+  10 kohm into the pin (its worst side state, the output at its middle load) against the same driver
+  into a capacitor of the file's value (analytic). Reported in reports/verify.md, **not a gate**: on
+  make's 18 combinational rc cells (`make`, 2026-12-18) 21 of the 76 pin edges lie within 5%, 70 of
+  76 positive, median +7.2%, worst buf_1 A rise +30.5% (and2_1 B rise +19.4%): the file's value is the charge between the slew thresholds (arcs/capacitance.py,
+  chosen by reports/pincap.md against OpenSTA on chains), and a gate's charge is no constant capacitance,
+  so the delay a driver sees to the input threshold needs a smaller one. Its planted fault
+  (pin_capacitance_x2) stays a notbuilt row of GAPS.md.
+
+- a flip-flop's groups (check/verify/sequential.py, its module docstring restates the writer's
+  conventions): the rising_edge tables by a clock train of its own per point (the data levels from the
+  file's ff group; an output that moves on the clock's other edge is an error on that group), the
+  setup_rising and hold_rising tables at 3 x 3 midpoints each by the file's value +-5 ps and a search
+  to a 1 ps bracket (a secant on log push-out, each round one ngspice session), against the 5 ps gate.
+  On dfxtp_1 and dfxtp_2 (rc, plain; 2026-12-18) its ngspice values lie within 0.41% (edges) and 1.57 ps
+  (boundaries) of the former playback's, which ran the characterisation's own kinds.
+
+Cost: the stage's timing rows of a2111oi_0 rc (both point sets) in 0.76 of the former playback's wall
+time (median of 3 runs each, run in turn on two cores, 2026-12-18): it sets each window from the file's
+own claim instead of probing.
+
+Planted faults (tests/test_verify.py, each a data fault made by test code on a copy of a built
+Liberty, run through the stage on the grid's own points): one table x2 (a21oi_1 A1->Y cell_rise),
+cell_rise and cell_fall swapped (A2->Y), timing_sense flipped (A1->Y: infinite error on the group and its
+timing_sense entry), the default group given its fastest state's tables (B1->Y), and einvp_1's
+three_state_enable and _disable swapped: each fails on its group, every other group passes within 0.2
+points of the unchanged file's figure.
+
+**What it found.** Its first run on make's cells (2026-12-18) put nand2_8 rc's B->Y cell_fall at
+1500 ps, 0.50 fF (on the grid) at 2.39 ps against the table's 2.20 ps (7.9%), and nor3_2 rc's C->Y
+cell_fall at 1140 ps, 0.56 fF at -1.26 ps against -1.40 ps (10.9%). The characterisation's own deck for
+the nand2_8 point, run again with only its maximum step changed: 2.204 ps at its step rule's 32.6 ps
+(tstop/100; 16 steps across the 238 ps output edge, so its edge check passed), 2.343 at 4 ps, 2.323 at
+2 ps, 2.320 at 1 ps, 2.319 at 0.6 ps; the stage on the reduced netlist 2.33 ps, on the unreduced one
+2.39 (the reduction's 0.07 ps). A delay near zero at a slow input has an absolute error, so the
+characterisation now runs such a point again at a step of its output edge / 60 (arcs/combinational.py,
+NEAR_ZERO: |delay| under a quarter of the edge, about 8% of make's combinational points): nand2_8 rc then
+passes on the grid at 2.61% and nor3_2 rc off it at 3.90% (`jaggedpin characterize` and `verify` of the
+two cells, 2026-12-18), and einvp_1 rc's TE->Z enable cell_fall (29.1% before, 0.34 ps at 1481 ps)
+at 3.37%. The stage's own step: inv_4 rc against the same stage at a third of the step and
+reltol 1e-6, delays within 0.14%, transitions within 0.03%.
 
 ## The CLI (thin; `make` calls it)
 
@@ -166,7 +237,7 @@ independent verification of issue 22); the setup and hold tables are played back
 .venv/bin/jaggedpin extract nand4_1                 # plain, C-only and R+C netlists
 .venv/bin/jaggedpin characterize nand4_1 --netlist rc plain
 .venv/bin/jaggedpin merge inv_1 nand4_1 --netlist rc
-.venv/bin/jaggedpin verify inv_1 nand4_1 --netlist rc plain   # off-grid playback: <cell>.offgrid.csv
+.venv/bin/jaggedpin verify inv_1 nand4_1 --netlist rc plain   # the verification stage: <cell>.offgrid.csv, .entries.csv, .pincap.csv
 .venv/bin/jaggedpin compare inv_1 nand4_1           # every model's gates; reports/accuracy.csv, release1.md, findings.md
                                                     # (--left-out-rows RUN: GAPS.md rows for the models that miss)
 .venv/bin/jaggedpin check build/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -468,7 +539,7 @@ dfxtp_1, dfxtp_2, dfxtp_4, dfxbp_1, dfxbp_2 are characterised rc and plain (`mak
   doubling on the grid's corners).
 - **Two outputs, each with the other unloaded**: dfxbp's Q and Q_N tables are each characterised
   with the other output at 0 fF (arcs/clock_to_output.py loads only the measured output), and the
-  off-grid playback runs them the same way, so neither sees the other output's load; a Liberty
+  verification stage runs them the same way, so neither sees the other output's load; a Liberty
   table has no index for it. Measured with a deck written for the purpose (ngspice 45, 2026-12-17,
   main ea533cb; "Measured facts for open work", section "Two-output flops"): dfxbp_1's Q and Q_N
   tables match it within 1% with the other output unloaded; with the same load on both outputs,
@@ -788,6 +859,10 @@ seed 54's chain 12, whose a2111oi_0 Y drives 19.71 fF of its 20.73 fF.
 
 Measured here (2026-12-17), each from a fresh clone with an empty HOME, venv install included:
 
+- `.ci/run` pinned to 2 cores (`taskset -c 0,1`) with the verification stage and the near-zero reruns
+  (issue 22), nothing else on those cores, a clean clone of 4d06cde (2026-12-19): 81.0 min (`make`
+  50.2 min, `make test` 30.8 min, 1382 tests passed): over the guide's 60 minutes, GAPS.md's row
+  speed/ci/2cores.
 - `.ci/run` of two clean clones side by side in the same hour, 2 pinned cores each (2026-12-18): 42.5 min
   at 8b9a555 (each table's index refined, issue 51; 773 tests; summary 1241 pass, 42 left out, 5 not run,
   0 FAIL) against 45.1 min at 63a2b47 (the fixed grid); transients 0.96x and ngspice seconds 0.97x over
@@ -843,7 +918,9 @@ src/jaggedpin/
                     runner.py (the loop, generic over the kinds), cell.py (one cell end to end)
   liberty/          write.py (the one writer), read.py (ours and the kit's, into the model), merge.py (the
                     written libraries: without the models GAPS.md leaves out)
-  check/            compare.py (vs shipped tables), playback.py (vs direct ngspice at off-grid points),
+  check/            compare.py (vs shipped tables), playback.py (the "agrees with ngspice" gates on the rows of
+                    verify/: bench.py + verify.sp (its own deck), wave.py (its own crossings), points.py,
+                    timing.py, sequential.py, entries.py, pincap.py, cell.py: the verification stage),
                     tools.py + libcheck.py (OpenSTA, Yosys),
                     chains.py (chains: OpenSTA against whole-path ngspice; the committed list and drawn ones),
                     limits.py (the limit rule fitted over the kit, ours against shipped, the limits gate)

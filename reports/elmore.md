@@ -127,4 +127,4 @@ Stack resistance seen by the load: Elmore's sum of the positions' R against SPIC
 - Channel charge: the transistors that are on hold 0.51 fF each in their channel, which the all-off node measurement leaves out; adding it (c) moves the estimate up by 9-32 ps.
 - Charge sharing: before the edge the internal nodes above the switching transistor sit at 0.45-0.52 V, not at the rail (|Vt| through the transistors that are on), so they hold less charge than the full-swing textbook term; the device-C set counts each node's own swing. Nodes below the switching transistor start at the rail and take charge from the output during the edge, which a first-moment estimate counts as zero.
 
-Run time: 11 s (nand4_1: bench 2.1 s, cell runs 1.7 s of ngspice, a2111oi_0: bench 3.3 s, cell runs 2.0 s of ngspice).
+Run time: 8 s (nand4_1: bench 1.9 s, cell runs 1.0 s of ngspice, a2111oi_0: bench 1.9 s, cell runs 1.4 s of ngspice).

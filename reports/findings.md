@@ -38,72 +38,72 @@ Points on the corner's shipped index (the first, middle and last of each axis): 
 
 | cell | pin | edge | point | slew_ps | load_fF | ours_fast | ours_slow | ours_diff_ps | ours_diff_pct | ours_ties | ours_margin_ps | kit_fast | kit_slow | kit_diff_ps | kit_diff_pct | kit_ties | disagreement |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nand2_8 | Y | rise | fast input | 10.0 | 0.5 | A | B | 9.2 | 28.9 |  | 1.1 | A | B | 13.0 | 33.0 |  |  |
-| nand2_8 | Y | rise | middle of the grid | 122.5 | 21.6 | A | B | 9.8 | 9.2 |  | 4.5 | A | B | 12.3 | 10.8 |  |  |
-| nand2_8 | Y | rise | slow input | 1500.0 | 933.8 | A | B | 15.4 | 0.9 |  | 1.0 | A | B | 4.4 | 0.2 | B |  |
+| nand2_8 | Y | rise | fast input | 10.0 | 0.5 | A | B | 9.2 | 28.9 |  | 1.0 | A | B | 13.0 | 33.0 |  |  |
+| nand2_8 | Y | rise | middle of the grid | 122.5 | 21.6 | A | B | 9.8 | 9.2 |  | 4.6 | A | B | 12.3 | 10.8 |  |  |
+| nand2_8 | Y | rise | slow input | 1500.0 | 933.8 | A | B | 15.4 | 0.9 |  | 3.1 | A | B | 4.4 | 0.2 | B |  |
 | nand2_8 | Y | fall | fast input | 10.0 | 0.5 | A | B | 5.4 | 20.8 |  | 1.0 | A | B | 6.5 | 22.6 |  |  |
-| nand2_8 | Y | fall | middle of the grid | 122.5 | 21.6 | A | B | 0.6 | 0.8 | B | 4.6 | B | A | 0.8 | 1.0 | A |  |
-| nand2_8 | Y | fall | slow input | 1500.0 | 933.8 | B | A | 141.4 | 10.7 |  | 35.2 | B | A | 133.8 | 9.9 |  |  |
+| nand2_8 | Y | fall | middle of the grid | 122.5 | 21.6 | A | B | 0.6 | 0.8 | B | 4.7 | B | A | 0.8 | 1.0 | A |  |
+| nand2_8 | Y | fall | slow input | 1500.0 | 933.8 | B | A | 141.4 | 10.7 |  | 36.2 | B | A | 133.8 | 9.9 |  |  |
 | nand4_1 | Y | rise | fast input | 10.0 | 0.5 | A | D | 20.4 | 35.0 |  | 0.9 | A | C | 19.1 | 36.5 |  |  |
-| nand4_1 | Y | rise | middle of the grid | 122.5 | 7.9 | A | D | 22.6 | 13.5 |  | 1.0 | A | C | 24.3 | 15.3 |  |  |
-| nand4_1 | Y | rise | slow input | 1500.0 | 124.5 | A | C | 22.6 | 1.4 |  | 6.0 | D | C | 115.8 | 7.0 | A B C |  |
-| nand4_1 | Y | fall | fast input | 10.0 | 0.5 | A | D | 22.2 | 36.8 |  | 1.0 | A | D | 21.0 | 35.8 |  |  |
+| nand4_1 | Y | rise | middle of the grid | 122.5 | 7.9 | A | D | 22.6 | 13.5 |  | 1.1 | A | C | 24.3 | 15.3 |  |  |
+| nand4_1 | Y | rise | slow input | 1500.0 | 124.5 | A | C | 22.6 | 1.4 |  | 6.1 | D | C | 115.8 | 7.0 | A B C |  |
+| nand4_1 | Y | fall | fast input | 10.0 | 0.5 | A | D | 22.2 | 36.8 |  | 0.9 | A | D | 21.0 | 35.8 |  |  |
 | nand4_1 | Y | fall | middle of the grid | 122.5 | 7.9 | A | D | 15.0 | 10.1 |  | 6.9 | A | D | 15.8 | 10.5 | B |  |
-| nand4_1 | Y | fall | slow input | 1500.0 | 124.5 | D | A | 153.0 | 9.9 |  | 18.7 | D | A | 129.5 | 8.3 | C B |  |
-| nor3_2 | Y | rise | fast input | 10.0 | 0.5 | C | A | 66.9 | 50.4 |  | 1.6 | C | A | 60.7 | 50.9 |  |  |
+| nand4_1 | Y | fall | slow input | 1500.0 | 124.5 | D | A | 153.0 | 9.9 |  | 18.3 | D | A | 129.5 | 8.3 | C B |  |
+| nor3_2 | Y | rise | fast input | 10.0 | 0.5 | C | A | 66.9 | 50.4 |  | 1.7 | C | A | 60.7 | 50.9 |  |  |
 | nor3_2 | Y | rise | middle of the grid | 122.5 | 6.8 | C | A | 73.2 | 28.6 |  | 1.7 | C | A | 68.3 | 29.3 |  |  |
-| nor3_2 | Y | rise | slow input | 1500.0 | 92.5 | A | B | 39.5 | 2.2 |  | 4.9 | A | B | 52.9 | 3.2 | C B |  |
+| nor3_2 | Y | rise | slow input | 1500.0 | 92.5 | A | B | 39.5 | 2.2 |  | 4.8 | A | B | 52.9 | 3.2 | C B |  |
 | nor3_2 | Y | fall | fast input | 10.0 | 0.5 | C | B | 2.9 | 15.9 |  | 0.9 | C | B | 3.7 | 18.6 |  |  |
-| nor3_2 | Y | fall | middle of the grid | 122.5 | 6.8 | C | A | 9.6 | 13.9 |  | 3.5 | C | A | 9.2 | 13.1 |  |  |
-| nor3_2 | Y | fall | slow input | 1500.0 | 92.5 | C | A | 17.5 | 3.2 |  | 10.7 | B | C | 5.7 | 1.0 | A C |  |
+| nor3_2 | Y | fall | middle of the grid | 122.5 | 6.8 | C | A | 9.6 | 13.9 |  | 3.6 | C | A | 9.2 | 13.1 |  |  |
+| nor3_2 | Y | fall | slow input | 1500.0 | 92.5 | C | A | 17.5 | 3.2 |  | 11.4 | B | C | 5.7 | 1.0 | A C |  |
 | a21oi_1 | Y | rise | fast input | 10.0 | 0.5 | B1 | A2 | 24.5 | 24.6 |  | 1.3 | B1 | A2 | 22.6 | 25.8 | A1 |  |
 | a21oi_1 | Y | rise | middle of the grid | 122.5 | 6.1 | B1 | A2 | 29.8 | 12.5 |  | 1.6 | B1 | A2 | 27.7 | 13.0 | A1 |  |
-| a21oi_1 | Y | rise | slow input | 1500.0 | 74.2 | A1 | B1 | 91.5 | 4.9 |  | 5.4 | A2 | B1 | 32.0 | 1.9 | A1 B1 |  |
+| a21oi_1 | Y | rise | slow input | 1500.0 | 74.2 | A1 | B1 | 91.5 | 4.9 |  | 5.2 | A2 | B1 | 32.0 | 1.9 | A1 B1 |  |
 | a21oi_1 | Y | fall | fast input | 10.0 | 0.5 | B1 | A2 | 16.4 | 50.2 |  | 0.9 | B1 | A2 | 17.7 | 52.5 |  |  |
 | a21oi_1 | Y | fall | middle of the grid | 122.5 | 6.1 | B1 | A2 | 25.6 | 26.3 |  | 4.8 | B1 | A2 | 27.6 | 27.5 |  |  |
-| a21oi_1 | Y | fall | slow input | 1500.0 | 74.2 | B1 | A1 | 163.4 | 18.8 |  | 19.2 | B1 | A1 | 159.3 | 18.1 |  |  |
+| a21oi_1 | Y | fall | slow input | 1500.0 | 74.2 | B1 | A1 | 163.4 | 18.8 |  | 19.5 | B1 | A1 | 159.3 | 18.1 |  |  |
 | o21ai_2 | Y | rise | fast input | 10.0 | 0.5 | B1 | A1 | 64.7 | 71.9 |  | 1.1 | B1 | A1 | 63.4 | 72.7 |  |  |
-| o21ai_2 | Y | rise | middle of the grid | 122.5 | 8.3 | B1 | A1 | 89.6 | 45.2 |  | 4.8 | B1 | A1 | 87.4 | 45.6 |  |  |
-| o21ai_2 | Y | rise | slow input | 1500.0 | 139.2 | B1 | A2 | 480.9 | 27.6 |  | 25.8 | B1 | A2 | 504.8 | 29.2 |  |  |
+| o21ai_2 | Y | rise | middle of the grid | 122.5 | 8.3 | B1 | A1 | 89.6 | 45.2 |  | 4.9 | B1 | A1 | 87.4 | 45.6 |  |  |
+| o21ai_2 | Y | rise | slow input | 1500.0 | 139.2 | B1 | A2 | 480.9 | 27.6 |  | 25.9 | B1 | A2 | 504.8 | 29.2 |  |  |
 | o21ai_2 | Y | fall | fast input | 10.0 | 0.5 | B1 | A1 | 9.7 | 28.9 |  | 1.0 | B1 | A1 | 8.2 | 25.2 | A2 |  |
-| o21ai_2 | Y | fall | middle of the grid | 122.5 | 8.3 | A2 | A1 | 8.9 | 9.9 |  | 4.7 | A2 | A1 | 9.8 | 11.0 | B1 |  |
-| o21ai_2 | Y | fall | slow input | 1500.0 | 139.2 | A2 | B1 | 83.3 | 9.6 | A1 | 33.5 | A2 | B1 | 78.8 | 9.1 | A1 |  |
+| o21ai_2 | Y | fall | middle of the grid | 122.5 | 8.3 | A2 | A1 | 8.9 | 9.9 |  | 4.8 | A2 | A1 | 9.8 | 11.0 | B1 |  |
+| o21ai_2 | Y | fall | slow input | 1500.0 | 139.2 | A2 | B1 | 83.3 | 9.6 | A1 | 33.8 | A2 | B1 | 78.8 | 9.1 | A1 |  |
 | mux2i_1 | Y | rise | fast input | 10.0 | 0.5 | A1 | S | 38.6 | 32.0 | A0 | 1.3 | A0 | S | 46.4 | 38.8 | A1 |  |
-| mux2i_1 | Y | rise | middle of the grid | 122.5 | 5.9 | A1 | S | 28.7 | 12.3 |  | 2.5 | A0 | S | 45.2 | 19.2 | A1 |  |
-| mux2i_1 | Y | rise | slow input | 1500.0 | 68.7 | A1 | A0 | 54.5 | 3.1 |  | 6.2 | S | A1 | 112.3 | 6.6 | A0 A1 |  |
-| mux2i_1 | Y | fall | fast input | 10.0 | 0.5 | A0 | S | 60.6 | 65.7 |  | 0.9 | A0 | S | 52.2 | 62.6 | A1 |  |
+| mux2i_1 | Y | rise | middle of the grid | 122.5 | 5.9 | A1 | S | 28.7 | 12.3 |  | 2.6 | A0 | S | 45.2 | 19.2 | A1 |  |
+| mux2i_1 | Y | rise | slow input | 1500.0 | 68.7 | A1 | A0 | 54.5 | 3.1 |  | 6.5 | S | A1 | 112.3 | 6.6 | A0 A1 |  |
+| mux2i_1 | Y | fall | fast input | 10.0 | 0.5 | A0 | S | 60.6 | 65.7 |  | 1.0 | A0 | S | 52.2 | 62.6 | A1 |  |
 | mux2i_1 | Y | fall | middle of the grid | 122.5 | 5.9 | A0 | S | 73.5 | 41.9 | A1 | 5.1 | A0 | S | 59.3 | 36.4 | A1 |  |
-| mux2i_1 | Y | fall | slow input | 1500.0 | 68.7 | S | A1 | 38.1 | 4.3 |  | 22.0 | S | A1 | 81.4 | 8.8 | A0 |  |
-| xnor2_1 | Y | rise | fast input | 10.0 | 0.5 | B | A | 15.2 | 16.4 |  | 1.2 | B | A | 14.6 | 15.5 |  |  |
+| mux2i_1 | Y | fall | slow input | 1500.0 | 68.7 | S | A1 | 38.1 | 4.3 |  | 22.2 | S | A1 | 81.4 | 8.8 | A0 |  |
+| xnor2_1 | Y | rise | fast input | 10.0 | 0.5 | B | A | 15.2 | 16.4 |  | 1.1 | B | A | 14.6 | 15.5 |  |  |
 | xnor2_1 | Y | rise | middle of the grid | 122.5 | 5.9 | B | A | 17.3 | 7.8 |  | 2.4 | B | A | 18.6 | 8.3 |  |  |
-| xnor2_1 | Y | rise | slow input | 1500.0 | 69.6 | A | B | 35.5 | 2.1 |  | 11.8 | A | B | 23.2 | 1.3 | B |  |
+| xnor2_1 | Y | rise | slow input | 1500.0 | 69.6 | A | B | 35.5 | 2.1 |  | 12.1 | A | B | 23.2 | 1.3 | B |  |
 | xnor2_1 | Y | fall | fast input | 10.0 | 0.5 | A | B | 8.8 | 9.2 |  | 1.1 | A | B | 1.7 | 1.9 | B |  |
 | xnor2_1 | Y | fall | middle of the grid | 122.5 | 5.9 | A | B | 4.4 | 2.5 |  | 4.1 | B | A | 3.9 | 2.3 | A |  |
-| xnor2_1 | Y | fall | slow input | 1500.0 | 69.6 | B | A | 7.6 | 0.9 | A | 28.4 | B | A | 52.7 | 6.0 | A |  |
-| a2111oi_0 | Y | rise | fast input | 10.0 | 0.5 | D1 | A2 | 107.8 | 37.9 |  | 1.6 | D1 | A2 | 101.8 | 38.4 |  |  |
-| a2111oi_0 | Y | rise | middle of the grid | 122.5 | 3.2 | D1 | A2 | 121.3 | 26.4 |  | 1.8 | D1 | A2 | 116.4 | 26.9 |  |  |
-| a2111oi_0 | Y | rise | slow input | 1500.0 | 21.1 | A1 | C1 | 86.7 | 5.0 |  | 5.6 | A1 | C1 | 76.4 | 4.6 | A2 D1 B1 C1 |  |
-| a2111oi_0 | Y | fall | fast input | 10.0 | 0.5 | D1 | A2 | 23.5 | 50.8 |  | 0.9 | D1 | A2 | 23.7 | 50.8 |  |  |
-| a2111oi_0 | Y | fall | middle of the grid | 122.5 | 3.2 | D1 | A1 | 34.3 | 30.8 |  | 6.2 | D1 | A2 | 34.8 | 30.9 | C1 |  |
-| a2111oi_0 | Y | fall | slow input | 1500.0 | 21.1 | D1 | A1 | 165.5 | 26.0 | C1 | 24.9 | C1 | A1 | 153.0 | 24.1 | D1 B1 |  |
-| nand2_1 | Y | rise | fast input | 10.0 | 0.5 | A | B | 8.8 | 23.5 |  | 1.0 | A | B | 7.4 | 23.6 |  |  |
-| nand2_1 | Y | rise | middle of the grid | 122.5 | 9.1 | A | B | 9.1 | 5.9 |  | 4.5 | A | B | 7.5 | 5.5 | B |  |
-| nand2_1 | Y | rise | slow input | 1500.0 | 166.6 | A | B | 8.5 | 0.4 |  | 1.1 | A | B | 3.7 | 0.2 | B |  |
+| xnor2_1 | Y | fall | slow input | 1500.0 | 69.6 | B | A | 7.6 | 0.9 | A | 28.7 | B | A | 52.7 | 6.0 | A |  |
+| a2111oi_0 | Y | rise | fast input | 10.0 | 0.5 | D1 | A2 | 107.8 | 37.9 |  | 1.8 | D1 | A2 | 101.8 | 38.4 |  |  |
+| a2111oi_0 | Y | rise | middle of the grid | 122.5 | 3.2 | D1 | A2 | 121.3 | 26.4 |  | 2.0 | D1 | A2 | 116.4 | 26.9 |  |  |
+| a2111oi_0 | Y | rise | slow input | 1500.0 | 21.1 | A1 | C1 | 86.7 | 5.0 |  | 5.8 | A1 | C1 | 76.4 | 4.6 | A2 D1 B1 C1 |  |
+| a2111oi_0 | Y | fall | fast input | 10.0 | 0.5 | D1 | A2 | 23.5 | 50.8 |  | 1.0 | D1 | A2 | 23.7 | 50.8 |  |  |
+| a2111oi_0 | Y | fall | middle of the grid | 122.5 | 3.2 | D1 | A1 | 34.3 | 30.8 |  | 6.3 | D1 | A2 | 34.8 | 30.9 | C1 |  |
+| a2111oi_0 | Y | fall | slow input | 1500.0 | 21.1 | D1 | A1 | 165.5 | 26.0 | C1 | 25.3 | C1 | A1 | 153.0 | 24.1 | D1 B1 |  |
+| nand2_1 | Y | rise | fast input | 10.0 | 0.5 | A | B | 8.8 | 23.5 |  | 0.9 | A | B | 7.4 | 23.6 |  |  |
+| nand2_1 | Y | rise | middle of the grid | 122.5 | 9.1 | A | B | 9.1 | 5.9 |  | 4.6 | A | B | 7.5 | 5.5 | B |  |
+| nand2_1 | Y | rise | slow input | 1500.0 | 166.6 | A | B | 8.5 | 0.4 |  | 1.4 | A | B | 3.7 | 0.2 | B |  |
 | nand2_1 | Y | fall | fast input | 10.0 | 0.5 | A | B | 4.4 | 17.6 |  | 0.9 | A | B | 4.3 | 17.2 |  |  |
-| nand2_1 | Y | fall | middle of the grid | 122.5 | 9.1 | A | B | 0.2 | 0.2 | B | 3.1 | A | B | 1.0 | 0.9 | B |  |
-| nand2_1 | Y | fall | slow input | 1500.0 | 166.6 | B | A | 58.5 | 4.4 |  | 44.8 | B | A | 40.2 | 2.9 | A |  |
-| and2_1 | X | rise | fast input | 10.0 | 0.5 | A | B | 5.7 | 6.4 |  | 1.1 | A | B | 5.7 | 6.7 | B |  |
+| nand2_1 | Y | fall | middle of the grid | 122.5 | 9.1 | A | B | 0.2 | 0.2 | B | 2.1 | A | B | 1.0 | 0.9 | B |  |
+| nand2_1 | Y | fall | slow input | 1500.0 | 166.6 | B | A | 58.5 | 4.4 |  | 46.5 | B | A | 40.2 | 2.9 | A |  |
+| and2_1 | X | rise | fast input | 10.0 | 0.5 | A | B | 5.7 | 6.4 |  | 1.0 | A | B | 5.7 | 6.7 | B |  |
 | and2_1 | X | rise | middle of the grid | 122.5 | 8.9 | A | B | 1.2 | 0.7 | B | 2.0 | A | B | 0.4 | 0.2 | B |  |
-| and2_1 | X | rise | slow input | 1500.0 | 158.4 | A | B | 8.9 | 0.6 | B | 14.7 | B | A | 6.6 | 0.5 | A |  |
-| and2_1 | X | fall | fast input | 10.0 | 0.5 | A | B | 12.6 | 10.3 |  | 0.9 | A | B | 17.8 | 14.7 |  |  |
-| and2_1 | X | fall | middle of the grid | 122.5 | 8.9 | A | B | 13.8 | 6.4 |  | 1.9 | A | B | 19.6 | 9.1 |  |  |
-| and2_1 | X | fall | slow input | 1500.0 | 158.4 | A | B | 40.9 | 3.5 |  | 21.3 | A | B | 76.8 | 6.5 | B |  |
+| and2_1 | X | rise | slow input | 1500.0 | 158.4 | A | B | 8.9 | 0.6 | B | 15.3 | B | A | 6.6 | 0.5 | A |  |
+| and2_1 | X | fall | fast input | 10.0 | 0.5 | A | B | 12.6 | 10.3 |  | 1.0 | A | B | 17.8 | 14.7 |  |  |
+| and2_1 | X | fall | middle of the grid | 122.5 | 8.9 | A | B | 13.8 | 6.4 |  | 2.1 | A | B | 19.6 | 9.1 |  |  |
+| and2_1 | X | fall | slow input | 1500.0 | 158.4 | A | B | 40.9 | 3.5 |  | 21.5 | A | B | 76.8 | 6.5 | B |  |
 | and2_2 | X | rise | fast input | 10.0 | 0.5 | A | B | 5.5 | 5.3 |  | 1.1 | A | B | 5.6 | 5.4 | B |  |
-| and2_2 | X | rise | middle of the grid | 122.5 | 12.3 | A | B | 0.9 | 0.5 | B | 2.6 | B | A | 0.1 | 0.0 | A |  |
-| and2_2 | X | rise | slow input | 1500.0 | 303.0 | B | A | 3.7 | 0.3 | A | 17.4 | B | A | 22.1 | 1.6 | A |  |
+| and2_2 | X | rise | middle of the grid | 122.5 | 12.3 | A | B | 0.9 | 0.5 | B | 2.5 | B | A | 0.1 | 0.0 | A |  |
+| and2_2 | X | rise | slow input | 1500.0 | 303.0 | B | A | 3.7 | 0.3 | A | 18.2 | B | A | 22.1 | 1.6 | A |  |
 | and2_2 | X | fall | fast input | 10.0 | 0.5 | A | B | 11.1 | 7.1 |  | 1.0 | A | B | 19.4 | 12.5 |  |  |
-| and2_2 | X | fall | middle of the grid | 122.5 | 12.3 | A | B | 12.5 | 5.0 |  | 2.8 | A | B | 22.0 | 8.8 |  |  |
-| and2_2 | X | fall | slow input | 1500.0 | 303.0 | A | B | 29.7 | 2.3 |  | 26.7 | A | B | 68.3 | 5.4 | B |  |
+| and2_2 | X | fall | middle of the grid | 122.5 | 12.3 | A | B | 12.5 | 5.0 |  | 3.1 | A | B | 22.0 | 8.8 |  |  |
+| and2_2 | X | fall | slow input | 1500.0 | 303.0 | A | B | 29.7 | 2.3 |  | 27.1 | A | B | 68.3 | 5.4 | B |  |
 
 ## The lever: which pin the latest signal should drive
 
@@ -151,23 +151,23 @@ cell_rise / cell_fall per related pin on the points both tables hold, only where
 
 | cell | pin | related_pin | points | excluded | rise_over_fall_mid | min_kept | max_kept |
 |---|---|---|---|---|---|---|---|
-| inv_1 | Y | A | 72 | 3 | 1.92 | 1.68 | 11.34 |
+| inv_1 | Y | A | 72 | 3 | 1.92 | 1.68 | 11.33 |
 | inv_4 | Y | A | 121 | 9 | 1.82 | 1.65 | 8.11 |
 | nand2_8 | Y | A | 100 | 2 | 1.34 | 1.10 | 10.42 |
-| nand2_8 | Y | B | 81 | 2 | 1.67 | 1.17 | 11.49 |
+| nand2_8 | Y | B | 81 | 2 | 1.67 | 1.17 | 11.45 |
 | nand4_1 | Y | A | 49 | 0 | 1.08 | 0.88 | 4.33 |
 | nand4_1 | Y | B | 49 | 0 | 1.07 | 0.88 | 3.84 |
 | nand4_1 | Y | C | 49 | 0 | 1.10 | 0.89 | 4.16 |
 | nand4_1 | Y | D | 49 | 0 | 1.12 | 0.87 | 4.51 |
 | nor3_2 | Y | A | 49 | 0 | 3.74 | 3.17 | 7.79 |
-| nor3_2 | Y | B | 49 | 0 | 3.46 | 3.18 | 14.42 |
-| nor3_2 | Y | C | 49 | 3 | 3.10 | 2.79 | 9.62 |
+| nor3_2 | Y | B | 49 | 0 | 3.46 | 3.18 | 14.33 |
+| nor3_2 | Y | C | 49 | 3 | 3.10 | 2.79 | 9.61 |
 | a21oi_1 | Y | A1 | 49 | 0 | 2.17 | 2.03 | 5.73 |
 | a21oi_1 | Y | A2 | 49 | 0 | 2.44 | 2.25 | 5.31 |
-| a21oi_1 | Y | B1 | 49 | 2 | 2.90 | 2.66 | 13.07 |
+| a21oi_1 | Y | B1 | 49 | 2 | 2.90 | 2.66 | 13.04 |
 | o21ai_2 | Y | A1 | 49 | 0 | 2.20 | 2.15 | 6.15 |
-| o21ai_2 | Y | A2 | 49 | 2 | 2.17 | 2.15 | 8.40 |
-| o21ai_2 | Y | B1 | 64 | 0 | 1.39 | 1.06 | 5.74 |
+| o21ai_2 | Y | A2 | 49 | 2 | 2.17 | 2.15 | 8.39 |
+| o21ai_2 | Y | B1 | 64 | 0 | 1.39 | 1.06 | 5.72 |
 | mux2i_1 | Y | A0 | 49 | 0 | 2.07 | 1.91 | 6.41 |
 | mux2i_1 | Y | A1 | 49 | 0 | 1.96 | 1.81 | 4.95 |
 | mux2i_1 | Y | S | 49 | 0 | 1.34 | 1.01 | 2.51 |
@@ -177,15 +177,15 @@ cell_rise / cell_fall per related pin on the points both tables hold, only where
 | a2111oi_0 | Y | A2 | 49 | 0 | 4.16 | 2.74 | 6.14 |
 | a2111oi_0 | Y | B1 | 49 | 0 | 4.96 | 3.41 | 9.70 |
 | a2111oi_0 | Y | C1 | 49 | 0 | 4.74 | 3.54 | 8.84 |
-| a2111oi_0 | Y | D1 | 49 | 0 | 4.40 | 3.60 | 11.45 |
+| a2111oi_0 | Y | D1 | 49 | 0 | 4.40 | 3.60 | 11.41 |
 | buf_1 | X | A | 49 | 0 | 1.00 | 0.25 | 2.09 |
-| nand2_1 | Y | A | 64 | 1 | 1.47 | 1.38 | 12.85 |
-| nand2_1 | Y | B | 49 | 1 | 1.51 | 1.48 | 8.86 |
+| nand2_1 | Y | A | 64 | 1 | 1.47 | 1.38 | 12.86 |
+| nand2_1 | Y | B | 49 | 1 | 1.51 | 1.48 | 8.83 |
 | clkinvlp_4 | Y | A | 110 | 0 | 1.04 | 0.84 | 2.42 |
 | buf_2 | X | A | 49 | 0 | 0.86 | 0.43 | 1.97 |
 | and2_1 | X | A | 49 | 0 | 0.93 | 0.38 | 1.97 |
 | and2_1 | X | B | 49 | 0 | 0.88 | 0.37 | 1.94 |
-| clkinv_4 | Y | A | 121 | 0 | 1.12 | 0.93 | 6.97 |
+| clkinv_4 | Y | A | 121 | 0 | 1.12 | 0.93 | 6.99 |
 | buf_6 | X | A | 49 | 0 | 0.79 | 0.34 | 1.94 |
 | and2_2 | X | A | 49 | 0 | 0.81 | 0.44 | 1.82 |
 | and2_2 | X | B | 49 | 0 | 0.78 | 0.41 | 1.80 |
@@ -201,12 +201,12 @@ Where several side-input states sensitise one arc, (slowest - fastest) / fastest
 | a2111oi_0 | C1 | Y | negative_unate | fall | 3 | 49 | 0 | 22.9 | 39.6 | 10.0 | 0.5 | {"A1": 1, "A2": 0, "B1": 0, "D1": 0} | {"A1": 0, "A2": 0, "B1": 0, "D1": 0} | True |
 | a2111oi_0 | C1 | Y | negative_unate | rise | 3 | 49 | 0 | 0.5 | 2.2 | 1500.0 | 0.5 | {"A1": 1, "A2": 0, "B1": 0, "D1": 0} | {"A1": 0, "A2": 0, "B1": 0, "D1": 0} | False |
 | a2111oi_0 | D1 | Y | negative_unate | fall | 3 | 49 | 2 | 21.6 | 45.0 | 10.0 | 0.5 | {"A1": 1, "A2": 0, "B1": 0, "C1": 0} | {"A1": 0, "A2": 0, "B1": 0, "C1": 0} | True |
-| a2111oi_0 | D1 | Y | negative_unate | rise | 3 | 49 | 0 | 0.5 | 4.7 | 1500.0 | 0.5 | {"A1": 1, "A2": 0, "B1": 0, "C1": 0} | {"A1": 0, "A2": 0, "B1": 0, "C1": 0} | False |
+| a2111oi_0 | D1 | Y | negative_unate | rise | 3 | 49 | 0 | 0.5 | 5.0 | 1500.0 | 0.5 | {"A1": 1, "A2": 0, "B1": 0, "C1": 0} | {"A1": 0, "A2": 0, "B1": 0, "C1": 0} | False |
 | a21oi_1 | B1 | Y | negative_unate | fall | 3 | 49 | 0 | 36.3 | 87.0 | 10.0 | 0.5 | {"A1": 1, "A2": 0} | {"A1": 0, "A2": 0} | True |
 | a21oi_1 | B1 | Y | negative_unate | rise | 3 | 49 | 2 | 1.2 | 9.5 | 1500.0 | 2.6 | {"A1": 1, "A2": 0} | {"A1": 0, "A2": 0} | True |
 | mux2i_1 | A0 | Y | negative_unate | fall | 2 | 49 | 0 | 16.4 | 57.4 | 10.0 | 0.5 | {"A1": 1, "S": 0} | {"A1": 0, "S": 0} | True |
-| mux2i_1 | A0 | Y | negative_unate | rise | 2 | 49 | 1 | 14.6 | 170.6 | 1500.0 | 1.1 | {"A1": 0, "S": 0} | {"A1": 1, "S": 0} | True |
+| mux2i_1 | A0 | Y | negative_unate | rise | 2 | 49 | 1 | 14.6 | 170.0 | 1500.0 | 1.1 | {"A1": 0, "S": 0} | {"A1": 1, "S": 0} | True |
 | mux2i_1 | A1 | Y | negative_unate | fall | 2 | 49 | 0 | 15.9 | 53.1 | 10.0 | 0.5 | {"A0": 1, "S": 1} | {"A0": 0, "S": 1} | True |
-| mux2i_1 | A1 | Y | negative_unate | rise | 2 | 49 | 1 | 19.4 | 215.0 | 1500.0 | 1.1 | {"A0": 0, "S": 1} | {"A0": 1, "S": 1} | True |
+| mux2i_1 | A1 | Y | negative_unate | rise | 2 | 49 | 1 | 19.4 | 214.2 | 1500.0 | 1.1 | {"A0": 0, "S": 1} | {"A0": 1, "S": 1} | True |
 | o21ai_2 | B1 | Y | negative_unate | fall | 3 | 49 | 0 | 0.8 | 2.4 | 10.0 | 0.5 | {"A1": 1, "A2": 0} | {"A1": 0, "A2": 1} | False |
-| o21ai_2 | B1 | Y | negative_unate | rise | 3 | 49 | 2 | 30.5 | 298.3 | 1500.0 | 3.3 | {"A1": 1, "A2": 0} | {"A1": 1, "A2": 1} | True |
+| o21ai_2 | B1 | Y | negative_unate | rise | 3 | 49 | 2 | 30.5 | 297.9 | 1500.0 | 3.3 | {"A1": 1, "A2": 0} | {"A1": 1, "A2": 1} | True |

@@ -8,19 +8,19 @@ OpenSTA times the path on models of the written library only. Every model this s
 
 | model | stage | status | misses | per-cell results |
 |---|---|---|---|---|
-| inv_1 | textbook u1, fitted u1 | left out | accuracy/rise 24.25% > 10% | characterised 2026-12-18, played back off the grid 2026-12-18 |
+| inv_1 | textbook u1, fitted u1 | left out | accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.2% > 5% | characterised 2026-12-18, played back off the grid 2026-12-18 |
 | nand3_2 | textbook u2, fitted u2 | written | none | characterised 2026-12-18, played back off the grid 2026-12-18 |
 | nor2_2 | textbook u3, fitted u3 | written | none | characterised 2026-12-18, played back off the grid 2026-12-18 |
-| inv_2 | textbook u4 | left out | accuracy/rise 14.26% > 10% | characterised 2026-12-18, played back off the grid 2026-12-18 |
+| inv_2 | textbook u4 | left out | accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.69% > 5% | characterised 2026-12-18, played back off the grid 2026-12-18 |
 | inv_4 | fitted u4 | written | none | characterised 2026-12-18, played back off the grid 2026-12-18 |
 
-**OpenSTA on the path: not run** (`jaggedpin path`, 2026-12-18): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%), inv_2 left out (accuracy/rise 14.26% > 10%). Judged as `notrun/path/sky130_fd_sc_hd/tt_025C_1v80`: not run, listed in GAPS.md. The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and the whole-path ngspice run use no Liberty and run.
+**OpenSTA on the path: not run** (`jaggedpin path`, 2026-12-18): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.2% > 5%), inv_2 left out (accuracy/rise 14.26% > 10%; offgrid/A->Y/negative_unate/cell_fall 6.69% > 5%). Judged as `notrun/path/sky130_fd_sc_hd/tt_025C_1v80`: not run, listed in GAPS.md. The OpenSTA, SDF and SPEF/wire figures are not made; the effort prediction and the whole-path ngspice run use no Liberty and run.
 
 ## Sizing
 
 Path inverter -> NAND3 -> NOR2 -> inverter, path pin A of each stage, side inputs at their non-controlling value (nand3 B=C=1, nor2 B=0: the sensitising state our DC truth table gives). Stage 1 is inv_1: Cin1 = 2.538 fF (its input charge / vdd, our measurement), CL = H * Cin1 = 5 * Cin1 = 12.689 fF.
 
-Logical effort with textbook g: G = 1 * 5/3 * 5/3 * 1 = 25/9 = 2.7778; path effort G*H = 125/9 = 13.8889 (the issue calls it H, its F being our H = 5); stage effort f = (GH)^(1/4) = 1.9305. Each stage's target Cin = g * C_out / f, backwards from CL; the chosen cell is the available hd drive strength whose measured Cin is nearest the target (ratio, log scale; `jaggedpin path`, 2026-12-18):
+The path is the example of Lecture 10: Performance Optimization for Complex CMOS Gates, section "Path delay of logic gate network (cont.)"; textbook g as its section "Logical effort term, g" prints them. Logical effort with textbook g: G = 1 * 5/3 * 5/3 * 1 = 25/9 = 2.7778; path effort G*H = 125/9 = 13.8889 (the issue calls it H, its F being our H = 5); stage effort f = (GH)^(1/4) = 1.9305. Each stage's target Cin = g * C_out / f, backwards from CL; the chosen cell is the available hd drive strength whose measured Cin is nearest the target (ratio, log scale; `jaggedpin path`, 2026-12-18):
 
 | stage | g | target Cin (fF) | target / Cin1 | chosen | its Cin (fF) | off | other neighbour |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The fitted sizing's path (inv_1 -> nand3_2 -> nor2_2 -> inv_4), same driver and 
 | ngspice, whole path | 203.5 | | 336.2 | |
 | effort, fitted g/p/tau | 217.3 | +6.8% | 323.9 | -3.7% |
 
-OpenSTA on this path's Liberty: not run (a reported figure, not gated): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%).
+OpenSTA on this path's Liberty: not run (a reported figure, not gated): stage models not written: inv_1 left out (accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.2% > 5%).
 
 In ngspice the fitted sizing's path is faster on rise (-3.3%), slower on fall (+10.9%) than the textbook sizing's.
 
@@ -109,4 +109,4 @@ The path gate (studies/path/gates.py: each figure against the whole-path ngspice
 - path hd tt_025C_1v80 rise: effort (fitted g, p, tau) vs ngspice: 8.40% (+8.40%: 228.1 ps vs 210.4 ps) (bound 10%): pass
 - path hd tt_025C_1v80 fall: effort (fitted g, p, tau) vs ngspice: 1.76% (-1.76%: 297.8 ps vs 303.1 ps) (bound 10%): pass
 
-Run time (`jaggedpin path`, 2026-12-18): 6 s in all (ngspice path run 2.0 s; cells not yet characterised are characterised, and models not yet played back off the grid are played back, first).
+Run time (`jaggedpin path`, 2026-12-18): 9 s in all (ngspice path run 2.7 s; cells not yet characterised are characterised, and models not yet played back off the grid are played back, first).

@@ -93,13 +93,13 @@ Bounds (the specification): median |error| at most 10% for extracted (rc) netlis
 
 Rows over the bound: each model is left out of the written libraries and listed in [GAPS.md](../GAPS.md) ('Left out of the written libraries') with its measured cause (the bound is not widened):
 
-- a21oi_1 rc rise: 11.4% -- rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md)
+- a21oi_1 rc rise: 11.4% -- rise: signed medians delay +11.6%, transition +11.4%; p-diffusion contact resistance (585 ohm/cut): 9.6 points; C-only 1.8% (reports/causes.md) -- B1->Y cell_fall: at 1461 ps and 1.09 fF (off the grid) the verification stage gives -0.81 ps, the table -0.74 ps (0.07 ps apart): a delay near zero at a slow input (the output crosses its threshold while the input still ramps), the table's index at its cap
 - buf_1 rc rise: 13.5% -- rise: signed medians delay +9.2%, transition +14.5%; p-diffusion contact resistance of the kit's Magic tech (585 ohm/cut against 185 for n): 9.1 points; C-only extraction 4.5% (reports/causes.md)
-- dfxtp_1 plain fall: 36.1% -- fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- setup and hold (all four tables, median absolute error 32-45 ps): the plain netlist has no C of the layout; measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 322.2 ps against 446.8 ps (q[1], -27.9%) and fall 232.9 ps against 375.3 ps (q[0], -38.0%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
-- dfxtp_1 rc rise: 11.3% -- rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md) -- setup_rising rise: our setup time for a rising D is above the kit's at its 9 points (signed median +26.8 ps); measured: Magic's C-only netlist of dfxtp_1 (no R) +16.8 ps (167.5%; the R adds the rest), and under a 20% push-out instead of the header's 10% the kit's table lies 8.0 ps from ours (dfxtp_1, reports/constraints.md): the kit's setup tables sit nearer a looser criterion than the one its header states
-- dfxtp_2 plain fall: 30.5% -- fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- setup and hold (all four tables, median absolute error 30-43 ps): the plain netlist has no C of the layout, as dfxtp_1's: measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 269.1 ps against 395.4 ps (q[1], -32.0%) and fall 226.5 ps against 362.6 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
-- dfxtp_2 plain rise: 27.4% -- fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- setup and hold (all four tables, median absolute error 30-43 ps): the plain netlist has no C of the layout, as dfxtp_1's: measured with Magic's C-only netlist (dfxtp_1, 8x8 grid of this issue, 2026-12-17): setup rise 167.5% (+16.8 ps), setup fall 78.2%, hold rise 92.8%, hold fall 84.3%: three of the four tables pass with the layout's C -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 269.1 ps against 395.4 ps (q[1], -32.0%) and fall 226.5 ps against 362.6 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
-- inv_1 rc rise: 24.2% -- rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md)
+- dfxtp_1 plain fall: 36.1% -- fall: signed medians delay -40.5%, transition -25.7%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.9%; plain cell_fall -40.5% (fast) -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 322.2 ps against 446.8 ps (q[1], -27.9%) and fall 232.9 ps against 375.3 ps (q[0], -38.0%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
+- dfxtp_1 rc rise: 11.3% -- rise: signed medians delay +1.6%, transition +13.8%; measured: C-only netlist (no R) 2.3%, its rise_transition +1.2% against +13.8% with R (cell_rise +1.6%): the R of the output stage, as in buf_1 (p-diffusion contact resistance, reports/causes.md)
+- dfxtp_2 plain fall: 30.5% -- fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 269.1 ps against 395.4 ps (q[1], -32.0%) and fall 226.5 ps against 362.6 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
+- dfxtp_2 plain rise: 27.4% -- fall: signed medians delay -39.3%, transition -23.9%; the plain netlist has no C of the layout: measured with C (Magic C-only) 4.6%; plain cell_fall -39.3% -- rise: signed medians delay -34.6%, transition -13.5%; the plain netlist has no C of the layout: measured with C (Magic C-only) 6.2%; plain cell_rise -34.6% -- clock-to-Q on the counter (timed again put back beside the written models, check.libcheck.recheck_left_out_flops): OpenSTA's rise 269.1 ps against 395.4 ps (q[1], -32.0%) and fall 226.5 ps against 362.6 ps (q[0], -37.5%) against the shipped library's on the same netlist, fast: the plain netlist has no C of the layout, which weighs most at the counter's small loads (a 0.1 ns clock edge, 2-10 fF)
+- inv_1 rc rise: 24.2% -- rise: signed medians delay +24.2%, transition +24.3%; the shipped inv_1 pull-up slope is the kit's odd one out: 5.62 ns/pF against 6.1-7.4 for the same W=1 um hvt PMOS in 17 other arcs; ours/shipped 1.268 vs a median 1.060 (19.6 points), plus p-diffusion contact resistance 9.4 points (reports/causes.md) -- A->Y cell_fall: at 1014 ps and 0.57 fF (off the grid) the verification stage gives -0.45 ps, the table -0.49 ps (0.03 ps apart): a delay near zero at a slow input (the output crosses its threshold while the input still ramps), the table's index at its cap
 - nand2_1 rc rise: 15.3% -- rise: signed medians delay +15.8%, transition +14.8%; the shipped nand2_1 pull-up slope (6.1 ns/pF) is below its same-PMOS peers: ours/shipped 1.16 vs a median 1.06 (about 10 points); C-only 7.7%, the rest p-diffusion contact resistance (reports/causes.md)
 - nand2_8 plain fall: 37.6% -- fall: signed medians delay -37.2%, transition -39.6%; the plain netlist has no R: this 8-finger cell's fall needs it (C alone 27.1%, with R 4.0%) (reports/causes.md)
 
@@ -138,19 +138,19 @@ Left out (each a row of GAPS.md with its measured cause):
 | netlist | cell | misses | status |
 |---|---|---|---|
 | rc | a2111oi_0 | chains/seed54/chain12/fall 10.33% > 10% (judged by the committed chains, tests/test_release.py) | left out |
-| rc | a21oi_1 | accuracy/rise 11.44% > 10% | left out |
+| rc | a21oi_1 | accuracy/rise 11.44% > 10%; offgrid/B1->Y/negative_unate/cell_fall 8.59% > 5% | left out |
 | rc | buf_1 | accuracy/rise 13.49% > 10% | left out |
 | rc | dfxtp_1 | accuracy/rise 11.32% > 10%; constraint/setup_rising/rise 214.29% > 100% | left out |
 | rc | dfxtp_2 | constraint/setup_rising/rise 184.39% > 100% | left out |
-| rc | inv_1 | accuracy/rise 24.25% > 10% | left out |
+| rc | inv_1 | accuracy/rise 24.25% > 10%; offgrid/A->Y/negative_unate/cell_fall 7.20% > 5% | left out |
 | rc | nand2_1 | accuracy/rise 15.25% > 10% | left out |
-| rc | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 16.68% > 5% | left out |
-| plain | a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 27.54% > 5% | left out |
+| rc | o21ai_2 | offgrid/B1->Y/negative_unate/cell_fall 10.39% > 5% | left out |
+| plain | a2111oi_0 | offgrid/D1->Y/negative_unate/cell_fall 15.17% > 5% | left out |
 | plain | dfxtp_1 | accuracy/fall 36.15% > 25%; constraint/hold_rising/fall 157.92% > 100%; constraint/hold_rising/rise 355.61% > 100%; constraint/setup_rising/fall 134.29% > 100%; constraint/setup_rising/rise 267.38% > 100%; clk-to-q/counter4/rise 27.89% > 25% (judged by `jaggedpin check`); clk-to-q/counter4/fall 37.96% > 25% (judged by `jaggedpin check`) | left out |
 | plain | dfxtp_2 | accuracy/fall 30.54% > 25%; accuracy/rise 27.39% > 25%; constraint/hold_rising/fall 220.82% > 100%; constraint/hold_rising/rise 355.61% > 100%; constraint/setup_rising/fall 134.51% > 100%; constraint/setup_rising/rise 304.90% > 100%; clk-to-q/counter4/rise 31.95% > 25% (judged by `jaggedpin check`); clk-to-q/counter4/fall 37.53% > 25% (judged by `jaggedpin check`) | left out |
-| plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 8.20% > 5% | left out |
+| plain | inv_1 | offgrid/A->Y/negative_unate/cell_fall 7.72% > 5% | left out |
 | plain | nand2_8 | accuracy/fall 37.62% > 25% | left out |
-| plain | xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 5.12% > 5% | left out |
+| plain | xnor2_1 | offgrid/B->Y/negative_unate/cell_fall 6.90% > 5% | left out |
 
 Per-table figures for every arc: [accuracy.csv](accuracy.csv); histograms: [errors_rc.png](errors_rc.png), [errors_plain.png](errors_plain.png).
 
@@ -293,43 +293,43 @@ Error in % against the shipped value:
 
 | cell | netlist | arcs | transients | sessions | ngspice_seconds | wall_seconds |
 |---|---|---|---|---|---|---|
-| inv_1 | rc | 1 | 574 | 18 | 6.3 | 7.9 |
-| inv_4 | rc | 1 | 686 | 16 | 13.2 | 14.6 |
-| nand2_8 | rc | 2 | 732 | 14 | 46.3 | 47.8 |
-| nand4_1 | rc | 4 | 902 | 10 | 13.5 | 14.9 |
-| nor3_2 | rc | 3 | 975 | 19 | 22.9 | 25.1 |
-| a21oi_1 | rc | 3 | 2012 | 19 | 25.9 | 29.9 |
-| o21ai_2 | rc | 3 | 2145 | 23 | 49.7 | 53.8 |
-| mux2i_1 | rc | 4 | 1438 | 10 | 27.0 | 29.4 |
-| xnor2_1 | rc | 4 | 916 | 10 | 19.4 | 20.8 |
-| a2111oi_0 | rc | 5 | 2168 | 10 | 34.7 | 38.2 |
-| buf_1 | rc | 1 | 186 | 6 | 3.0 | 3.6 |
-| dfxtp_1 | rc | 1 | 2710 | 53 | 648.8 | 650.7 |
-| nand2_1 | rc | 2 | 624 | 13 | 5.8 | 7.0 |
-| clkinvlp_4 | rc | 1 | 453 | 10 | 6.6 | 7.4 |
-| buf_2 | rc | 1 | 187 | 6 | 2.7 | 3.2 |
-| and2_1 | rc | 2 | 363 | 6 | 5.8 | 6.5 |
-| dfxtp_2 | rc | 1 | 2693 | 53 | 761.3 | 763.8 |
-| clkinv_4 | rc | 1 | 430 | 10 | 8.4 | 9.1 |
-| buf_6 | rc | 1 | 192 | 7 | 6.8 | 7.5 |
-| and2_2 | rc | 2 | 376 | 8 | 6.6 | 7.3 |
-| inv_1 | plain | 1 | 695 | 18 | 4.5 | 5.5 |
-| inv_4 | plain | 1 | 727 | 15 | 7.5 | 8.6 |
-| nand2_8 | plain | 2 | 1289 | 20 | 43.9 | 45.8 |
-| nand4_1 | plain | 4 | 1095 | 10 | 11.1 | 12.6 |
-| nor3_2 | plain | 3 | 1232 | 18 | 20.0 | 22.5 |
-| a21oi_1 | plain | 3 | 2185 | 17 | 17.0 | 19.9 |
-| o21ai_2 | plain | 3 | 2638 | 23 | 41.1 | 45.4 |
-| mux2i_1 | plain | 4 | 2504 | 17 | 34.5 | 39.5 |
-| xnor2_1 | plain | 4 | 1526 | 24 | 24.9 | 27.7 |
-| a2111oi_0 | plain | 5 | 2709 | 20 | 41.9 | 47.5 |
-| buf_1 | plain | 1 | 206 | 10 | 3.1 | 3.6 |
-| dfxtp_1 | plain | 1 | 2794 | 60 | 391.5 | 393.6 |
-| nand2_1 | plain | 2 | 1325 | 24 | 11.2 | 13.5 |
-| clkinvlp_4 | plain | 1 | 534 | 10 | 7.0 | 7.9 |
-| buf_2 | plain | 1 | 205 | 8 | 3.5 | 4.2 |
-| and2_1 | plain | 2 | 428 | 10 | 5.8 | 6.7 |
-| dfxtp_2 | plain | 1 | 2803 | 54 | 423.9 | 426.1 |
-| clkinv_4 | plain | 1 | 742 | 21 | 10.4 | 11.8 |
-| buf_6 | plain | 1 | 203 | 8 | 5.1 | 5.7 |
-| and2_2 | plain | 2 | 364 | 6 | 4.5 | 5.2 |
+| inv_1 | rc | 1 | 684 | 22 | 9.9 | 12.2 |
+| inv_4 | rc | 1 | 802 | 19 | 25.4 | 27.8 |
+| nand2_8 | rc | 2 | 763 | 15 | 72.5 | 74.6 |
+| nand4_1 | rc | 4 | 903 | 11 | 17.9 | 20.3 |
+| nor3_2 | rc | 3 | 1129 | 25 | 42.9 | 45.9 |
+| a21oi_1 | rc | 3 | 2278 | 24 | 43.4 | 49.6 |
+| o21ai_2 | rc | 3 | 2403 | 32 | 87.5 | 93.9 |
+| mux2i_1 | rc | 4 | 1458 | 10 | 35.5 | 38.9 |
+| xnor2_1 | rc | 4 | 918 | 10 | 25.0 | 27.4 |
+| a2111oi_0 | rc | 5 | 2175 | 11 | 49.0 | 54.1 |
+| buf_1 | rc | 1 | 186 | 6 | 3.9 | 4.8 |
+| dfxtp_1 | rc | 1 | 2710 | 53 | 879.8 | 882.7 |
+| nand2_1 | rc | 2 | 691 | 22 | 11.2 | 13.4 |
+| clkinvlp_4 | rc | 1 | 453 | 10 | 9.6 | 10.7 |
+| buf_2 | rc | 1 | 187 | 6 | 4.5 | 5.3 |
+| and2_1 | rc | 2 | 363 | 6 | 6.9 | 7.9 |
+| dfxtp_2 | rc | 1 | 2694 | 52 | 1003.9 | 1007.0 |
+| clkinv_4 | rc | 1 | 433 | 10 | 11.8 | 13.1 |
+| buf_6 | rc | 1 | 192 | 7 | 9.5 | 10.3 |
+| and2_2 | rc | 2 | 376 | 8 | 9.7 | 11.0 |
+| inv_1 | plain | 1 | 779 | 24 | 9.2 | 11.4 |
+| inv_4 | plain | 1 | 827 | 19 | 17.1 | 19.1 |
+| nand2_8 | plain | 2 | 1537 | 30 | 104.6 | 108.6 |
+| nand4_1 | plain | 4 | 1105 | 13 | 15.8 | 18.3 |
+| nor3_2 | plain | 3 | 1438 | 24 | 36.7 | 40.4 |
+| a21oi_1 | plain | 3 | 2537 | 21 | 34.2 | 40.2 |
+| o21ai_2 | plain | 3 | 3035 | 33 | 72.2 | 79.9 |
+| mux2i_1 | plain | 4 | 2850 | 24 | 56.5 | 64.8 |
+| xnor2_1 | plain | 4 | 1607 | 32 | 39.4 | 44.3 |
+| a2111oi_0 | plain | 5 | 3332 | 26 | 62.0 | 71.2 |
+| buf_1 | plain | 1 | 206 | 10 | 4.1 | 5.1 |
+| dfxtp_1 | plain | 1 | 2695 | 53 | 498.6 | 501.5 |
+| nand2_1 | plain | 2 | 1446 | 32 | 20.4 | 24.3 |
+| clkinvlp_4 | plain | 1 | 534 | 10 | 8.9 | 10.3 |
+| buf_2 | plain | 1 | 205 | 8 | 4.1 | 5.0 |
+| and2_1 | plain | 2 | 428 | 10 | 7.9 | 9.2 |
+| dfxtp_2 | plain | 1 | 2802 | 55 | 565.8 | 568.6 |
+| clkinv_4 | plain | 1 | 822 | 24 | 18.9 | 21.4 |
+| buf_6 | plain | 1 | 203 | 8 | 6.9 | 8.1 |
+| and2_2 | plain | 2 | 364 | 6 | 5.7 | 6.7 |
