@@ -195,11 +195,12 @@ $(ELMORE_DONE): $(STAMP) $(SRC) $(call files,studies/elmore) $(foreach c,$(ELMOR
 test: $(STAMP)
 	$(VENV)/bin/pytest -q --durations=15
 
-# every non-sequential cell of the shipped Liberty, characterised and played back off the grid (make -k:
-# a failed cell leaves <cell>.error.json and the others go on), then reports/library.md, every model
-# judged, and the merged library (without the models GAPS.md leaves out) checked; `make -j8 library`
+# every non-sequential cell of the shipped Liberty and the flip-flops built so far (FLOPS), characterised
+# and verified (make -k: a failed cell leaves <cell>.error.json and the others go on), then
+# reports/library.md, every model judged, and the merged library (without the models GAPS.md leaves out)
+# checked; `make -j8 library`
 library: $(STAMP)
-	-$(MAKE) -k CELLS="$$($(JP) --lib $(LIB) --corner $(CORNER) cells | tr '\n' ' ')" libs offgrid
+	-$(MAKE) -k CELLS="$$($(JP) --lib $(LIB) --corner $(CORNER) cells | tr '\n' ' ') $(FLOPS)" libs offgrid
 	$(JP) --lib $(LIB) --corner $(CORNER) library --netlist $(KINDS)
 
 # the figures not yet met (GAPS.md); pytest prints them at the end of every run too

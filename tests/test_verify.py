@@ -276,3 +276,61 @@ def test_limit_outside_its_tables_fails():
     assert r["figure"] == pytest.approx(1.0 / 0.99)
     assert entries.range_row("c", "Y", "max_capacitance", 100e-15, [1e-15, 100e-15], "load")["figure"] == 0
     assert entries.range_row("c", "Y", "max_capacitance", 0.5e-15, [1e-15, 100e-15], "load")["figure"] > 0
+
+
+# --- pin capacitance by delay equivalence (reported, not a gate: GAPS.md's notbuilt row) ------------
+
+def test_capacitance_of_equal_delay_on_a_line_both_sides():
+    """Delay a + b C through the twins at C/2 and C: the capacitance whose delay is the pin's, whether
+    the pin's delay lies below the file's or above it, and none where the delay does not grow with C."""
+    from jaggedpin.check.verify import pincap
+    a, b, c = 5e-12, 4e3, 2e-15
+
+    def d(x):
+        return a + b * x
+    assert pincap.c_equivalent(c, d(c), d(c / 2), d(1.5e-15)) == pytest.approx(1.5e-15, rel=1e-9)
+    assert pincap.c_equivalent(c, d(c), d(c / 2), d(3.1e-15)) == pytest.approx(3.1e-15, rel=1e-9)
+    assert np.isnan(pincap.c_equivalent(c, d(c / 2), d(c), d(c)))
+
+
+def test_driver_port_that_is_no_pg_pin_is_named():
+    drv = vbench.Driver("drv", Path("drv.spice"), ["A", "VPWR", "KAPWR", "Y"], "A", "Y")
+    with pytest.raises(vbench.VerifyError, match="port KAPWR"):
+        drv.instances("B", "p_b", {"VPWR": 1.8, "VGND": 0.0}, (1e-15,))
+
+
+@pytest.fixture(scope="module")
+def pincap_original(built, tmp_path_factory):
+    from jaggedpin.check.verify import pincap
+    lib_file = built.build / "lib" / f"{LIB}__{CORNER}" / f"{WHEN_CELL}.lib"
+    return pincap.check(_bench(built.build, WHEN_CELL, lib_file, tmp_path_factory.mktemp("pincap")))
+
+
+def test_pincap_rows_of_the_unchanged_file(pincap_original):
+    """Every input pin, both edges, each run to the end; the driver is the library's inv_1; the delay into
+    the pin is a driver's (tens of ps), and the file's value within 25% of the capacitance of equal delay."""
+    df = pincap_original
+    assert sorted(zip(df.pin, df.edge)) == sorted((p, e) for p in ("A1", "A2", "B1") for e in ("rise", "fall"))
+    assert (df.failure == "").all() and (df.driver == f"{LIB}__inv_1").all()
+    assert df.d_pin.between(5e-12, 100e-12).all(), df.d_pin
+    assert (abs(df.c_file / df.c_eq - 1) < 0.25).all(), df[["pin", "edge", "c_file", "c_eq"]]
+    assert np.isfinite(df.kit_err_pct).all()
+
+
+def test_pincap_figure_moves_with_one_pin_capacitance_x2(built, pincap_original, tmp_path):
+    """A1's capacitances x2 in a copy: A1's figure rises by more than 40 points on both edges, and the
+    capacitance of equal delay (ngspice's side) and every other pin's figure stay where they were."""
+    from jaggedpin.check.verify import pincap
+
+    def edit(m):
+        pin = m.pins["A1"]
+        m.pins["A1"] = replace(pin, capacitance=2 * pin.capacitance, rise_capacitance=2 * pin.rise_capacitance,
+                               fall_capacitance=2 * pin.fall_capacitance)
+        return m
+    copy = _copy(built.build, WHEN_CELL, tmp_path, edit, "a1_x2")
+    df = pincap.check(_bench(built.build, WHEN_CELL, copy, tmp_path / "a1_x2"))
+    m = df.merge(pincap_original, on=["pin", "edge"], suffixes=("", "_0"))
+    hit = m.pin == "A1"
+    assert (m.err_pct[hit] - m.err_pct_0[hit] > 40).all(), m[["pin", "edge", "err_pct", "err_pct_0"]]
+    assert (abs(m.err_pct[~hit] - m.err_pct_0[~hit]) < 0.1).all()
+    assert (abs(m.c_eq / m.c_eq_0 - 1) < 0.01).all()

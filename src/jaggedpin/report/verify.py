@@ -5,7 +5,8 @@ Figures per (netlist kind, cell, entry type): the timing tables' worst |error| i
 it (a default group's against the slowest of its states), three-state enable and disable tables, the
 setup and hold tables' worst |file - ngspice| in ps, the non-table entries' share that disagrees in %,
 an output's max_transition against ngspice in %, and the pin capacitance by delay equivalence in % (rc;
-reported, not a gate: GAPS.md's notbuilt fault row pin_capacitance_x2 and README say why).
+reported, not a gate: GAPS.md's notbuilt fault row pin_capacitance_x2 and README say why), beside it the
+same check on the kit's shipped capacitance of the pin.
 """
 from __future__ import annotations
 
@@ -54,6 +55,8 @@ def matrix(cells: list[str], lib: str, corner: str, kind: str, build: Path) -> p
                       "max_transition_ngspice"):
             r[f"{entry} %"] = _worst(e[e.entry == entry].figure)
         r["pin cap (delay eq.) %"] = _worst(pc[pc.cell == c].err_pct) if not pc.empty else "-"
+        r["kit's pin cap, same check %"] = (_worst(pc[pc.cell == c].kit_err_pct)
+                                            if not pc.empty and "kit_err_pct" in pc else "-")
         rows.append(r)
     return pd.DataFrame(rows)
 
@@ -72,7 +75,8 @@ def write(cells: list[str], lib: str, corner: str, kinds: list[str], build: Path
              "(25 midpoints per table, each side state) and on it (four corners and the middle); setup and hold "
              "|file - ngspice boundary| in ps; entries the share that disagrees in %; max_transition_ngspice the "
              "output's max_transition against ngspice's worst transition at its max_capacitance; pin cap the "
-             "delay-equivalence figure (rc, reported only). The gates: 5% (timing, max_transition_ngspice), 5 ps "
+             "delay-equivalence figure (rc, reported only; the library's inv_1 drives the pin, and a twin of it a "
+             "capacitor of the file's value), beside it the same check with the kit's shipped value. The gates: 5% (timing, max_transition_ngspice), 5 ps "
              "(setup and hold), 0% (entries); a model that misses one is left out of the written libraries "
              "(GAPS.md).", ""]
     for kind in kinds:

@@ -41,6 +41,7 @@ class Point:
     tstop: float = 0.0
     tmax: float = 0.0
     stop: list[tuple[str, str, float]] = field(default_factory=list)   # (vector, gt|lt, value), ANDed
+    refs: dict[str, tuple] = field(default_factory=dict)   # pincap: input -> its driver's twins' capacitors (F)
 
 
 def num(x: float) -> str:
@@ -49,6 +50,51 @@ def num(x: float) -> str:
 
 def node(pin: str) -> str:
     return f"p_{pin.lower()}"
+
+
+def ref(pin: str, k: int = 0) -> str:
+    """The node of the capacitor the k-th twin of a pin's driver drives (pincap)."""
+    return f"c{k}_{pin.lower()}"
+
+
+@dataclass
+class Driver:
+    """A library cell (the kit's own plain netlist, written to `netlist`) put between an input's source
+    d_<pin> and the pin, with `twins` copies from the same source, the k-th into a capacitor at node
+    ref(pin, k).  Its ports: `inp` takes the source, `out` drives, every other port is a pg_pin of the
+    file under test."""
+    name: str
+    netlist: Path
+    ports: list[str]
+    inp: str
+    out: str
+    inverting: bool = True
+    devices: set[str] = field(default_factory=set)
+    twins: int = 1
+
+    def models(self) -> set[str]:
+        return set(self.devices)
+
+    def instances(self, pin: str, at: str, supplies: dict[str, float], c_refs) -> str:
+        def conn(to: str) -> str:
+            nodes = []
+            for port in self.ports:
+                if port == self.inp:
+                    nodes.append(f"d_{pin.lower()}")
+                elif port == self.out:
+                    nodes.append(to)
+                elif port in supplies:
+                    nodes.append(port.lower())
+                else:
+                    raise VerifyError(f"driver {self.name}: port {port} is neither its input, its output nor a "
+                                      f"pg_pin of the file under test ({', '.join(supplies)})")
+            return " ".join(nodes)
+        p = pin.lower()
+        lines = [f"xdrv_{p} {conn(at)} {self.name}"]
+        for k in range(self.twins):
+            c = c_refs[k] if k < len(c_refs) else 0.0
+            lines += [f"xref{k}_{p} {conn(ref(pin, k))} {self.name}", f"cref{k}_{p} {ref(pin, k)} 0 {num(c)}"]
+        return "\n".join(lines)
 
 
 def sense(pin: str) -> str:
@@ -117,7 +163,7 @@ class Bench:
     liberty: Path
     workdir: Path
     build: Path | None = None
-    series: dict = field(default_factory=dict)    # input -> ohms between its source and the pin (pincap)
+    driver: "Driver | None" = None                # pincap: a library cell between each input's source and its pin
 
     def __post_init__(self):
         sub = spicefile.read(self.netlist)
@@ -131,14 +177,16 @@ class Bench:
         self.tristate = [p for p in self.outputs if self.model.pins[p].three_state]
         section = kit.process_section(self.corner)
         self.section = section
-        self.model_lib = models.subset_library(section, {d.model for d in sub.devices}, self.build or paths.build_dir())
+        used = {d.model for d in sub.devices} | (self.driver.models() if self.driver else set())
+        self.model_lib = models.subset_library(section, used, self.build or paths.build_dir())
 
     def render(self, points: list[Point]) -> str:
         first = points[0]
         supplies = "\n".join(f"vsup_{p.lower()} {p.lower()} 0 {num(v)}" for p, v in self.cond.supplies.items())
         inputs = "\n".join(f"vp_{p.lower()} d_{p.lower()} 0 PWL({_pwl(first.pwl[p])})\n"
-                           f"rd_{p.lower()} d_{p.lower()} {node(p)} {num(self.series[p])}" if p in self.series else
-                           f"vp_{p.lower()} {node(p)} 0 PWL({_pwl(first.pwl[p])})" for p in self.inputs)
+                           + self.driver.instances(p, node(p), self.cond.supplies, first.refs.get(p, ()))
+                           if self.driver else f"vp_{p.lower()} {node(p)} 0 PWL({_pwl(first.pwl[p])})"
+                           for p in self.inputs)
         outs = []
         for p in self.outputs:
             outs.append(f"{sense(p)} x_{p.lower()} {node(p)} 0")
@@ -150,13 +198,18 @@ class Bench:
         dut = " ".join(f"x_{p.lower()}" if p in self.outputs else node(p) if p in self.model.pins else p.lower()
                        for p in self.ports)
         save = [f"v({runner.MARKER_NODE})"] + [f"v({node(p)})" for p in self.inputs + self.outputs] + \
-               [f"v(d_{p.lower()})" for p in self.inputs if p in self.series] + \
+               ([v for p in self.inputs for v in [f"v(d_{p.lower()})"] + [f"v({ref(p, k)})" for k in range(self.driver.twins)]]
+                if self.driver else []) + \
                [f"i({sense(p)})" for p in self.outputs]
         cmds = []
         for k, pt in enumerate(points):
             cmds += [f"* {pt.label}", f"alter {runner.MARKER} = {k}"]
             cmds += [f"alter @vp_{p.lower()}[pwl] = [ {_pwl(pt.pwl[p])} ]" for p in self.inputs]
             cmds += [f"alter cl_{p.lower()} = {num(pt.loads.get(p, 0.0))}" for p in self.outputs]
+            if self.driver:
+                refs = {p: pt.refs.get(p, ()) for p in self.inputs}
+                cmds += [f"alter cref{k}_{p.lower()} = {num(refs[p][k] if k < len(refs[p]) else 0.0)}"
+                         for p in self.inputs for k in range(self.driver.twins)]
             for p in self.tristate:
                 r, v = pt.holds.get(p, (1e12, 0.0))
                 cmds += [f"alter rh_{p.lower()} = {num(r)}", f"alter vh_{p.lower()} = {num(v)}"]
@@ -173,6 +226,7 @@ class Bench:
         return Template(TEMPLATE.read_text()).substitute(
             cell=self.model.name, netlist_kind=self.netlist_kind, liberty=self.liberty,
             model_lib=self.model_lib, netlist_file=Path(self.netlist).resolve(),
+            driver=(f'.include "{self.driver.netlist.resolve()}"' if self.driver else "* none"),
             temperature=num(self.cond.header.nom_temperature), options=OPTIONS, supplies=supplies,
             marker=runner.MARKER, marker_node=runner.MARKER_NODE, inputs=inputs, outputs="\n".join(outs),
             ports=dut, save=" ".join(save), points="\n".join(cmds))

@@ -1,44 +1,82 @@
 """Input pin capacitance by delay equivalence: one fixed driver into the pin against the same driver
 into a capacitor of the file's value.
 
-The driver: an ideal linear ramp of DRIVE_RAMP (0-100%) through DRIVE_R.  Into the pin, the cell's
-other inputs at a side state that lets the pin move its output (every such state; the pin's figure is
-the state whose delay is largest, as the file's value is the worst state's), the output loaded with the
-middle load of its first delay table; the delay runs from the source's input threshold to the pin's.
-Into a capacitor C the same delay is analytic (a ramp through R into C: rc_delay), with C the file's
-rise_capacitance for a rising edge and fall_capacitance for a falling one (else capacitance).  The
-figure is (capacitor delay - pin delay) / pin delay in %; a file whose capacitance were x2 is about
-+100% off (the driver's delay is nearly all R C).
+The driver: the library's own smallest inverter, DRIVER (the kit's plain netlist of <library>__inv_1,
+whatever netlist kind is under test), its input an ideal linear ramp of DRIVE_RAMP (0-100%) from the
+source d_<pin>.  A twin of it on the same source drives a capacitor C: the file's rise_capacitance for
+the pin's rising edge, fall_capacitance for its falling one (else capacitance).  Every input of the cell
+sits behind such a driver, the others held at a side state that lets the pin move an output (every such
+state; the pin's figure is the state whose delay is largest, as the file's value is the worst state's),
+the output loaded with the middle load of its first delay table.  A delay runs from the source's
+crossing of the driver's input threshold to the pin's (or the capacitor's) crossing of the pin's input
+threshold, all from the file's own header.  The figure is (capacitor delay - pin delay) / pin delay
+in %: a capacitance x2 in the file makes it about +60% (inv_1's delay into a pin is mostly its load's).
+
+Why a library cell and not a resistor: an ideal ramp through a resistor charges the pin along an RC
+exponential no cell output has; with 10 kOhm from a 10 ps ramp (the stage's first driver) buf_1 rc's A
+rise was +30.5%, inv_4 as the driver gave +3.65% (README, "The verification stage").  The smallest
+inverter is the library's driver whose delay depends most on its load, so the check is the strictest a
+cell of the library makes.
 """
 from __future__ import annotations
 
-import math
+import os
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pandas as pd
-from scipy.optimize import brentq
 
+from ... import kit
+from ...netlist import spicefile
+from ...netlist.plain import plain_netlist
 from . import timing, wave
-from .bench import Bench, Point, held, node, ramp_pwl
+from .bench import Bench, Driver, Point, VerifyError, held, node, ramp_pwl, ref, simulate
 
-DRIVE_R = 10e3        # ohms
-DRIVE_RAMP = 10e-12   # s, 0-100%
-WINDOW = 2e-9         # s after the ramp: several R C of any input pin here (10 kOhm x 20 fF = 0.2 ns)
+DRIVER = "inv_1"
+DRIVER_IN, DRIVER_OUT = "A", "Y"
+DRIVE_RAMP = 10e-12   # s, 0-100% of the driver's input ramp
+WINDOW = 1e-9         # s after the ramp: inv_1 into the largest pin here (about 10 fF) settles in well under it
 STEP = 0.2e-12        # s: the maximum step (DRIVE_RAMP / 50)
 BOUND_PCT = 5.0
+# the driver's twins, each into a capacitor: the file's value, the kit's shipped value (for comparison),
+# and half the file's (with the first, the capacitance whose delay equals the pin's: c_eq, linear between)
+TWINS = 3
+FILE, KIT, HALF = range(TWINS)
 
 
-def rc_delay(r: float, c: float, ramp: float, frac: float) -> float:
-    """When a capacitor C charged through R from a linear ramp 0 -> 1 (0-100% in `ramp`, from t = 0)
-    reaches `frac`, less when the ramp does (frac * ramp)."""
-    tau = r * c
+def driver(bench: Bench) -> Driver:
+    """The DRIVER cell of the bench's library, its kit netlist written into the bench's folder."""
+    lib = bench.model.name.split("__")[0]
+    name = f"{lib}__{DRIVER}"
+    text = plain_netlist(name, lib)
+    sub = spicefile.parse(text, name)
+    if DRIVER_IN not in sub.ports or DRIVER_OUT not in sub.ports:
+        raise VerifyError(f"driver {name}: the kit's netlist has no port {DRIVER_IN} or {DRIVER_OUT} ({sub.ports})")
+    path = Path(bench.workdir) / f"{name}.driver.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return Driver(name, path, list(sub.ports), DRIVER_IN, DRIVER_OUT, True, {d.model for d in sub.devices}, TWINS)
 
-    def v(t):
-        if t <= ramp:
-            return (t - tau * (1 - math.exp(-t / tau))) / ramp
-        return 1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-t / tau)
-    return brentq(lambda t: v(t) - frac, 0.0, ramp + 50 * tau, xtol=1e-18) - frac * ramp
+
+def kit_capacitances(bench: Bench) -> dict[str, tuple[float, float]]:
+    """pin -> (rise, fall) capacitance of the kit's shipped Liberty at the bench's corner, for comparison
+    only (none where the kit ships no such cell or corner)."""
+    lib = bench.model.name.split("__")[0]
+    try:
+        shipped = kit.shipped_cell(bench.model.name, lib, bench.corner)
+    except (kit.KitError, OSError):
+        return {}
+    return {p: caps for p, pin in shipped.pins.items() if (caps := pin.edge_capacitances()) is not None}
+
+
+def c_equivalent(c: float, d_c: float, d_half: float, d_pin: float) -> float:
+    """The capacitance whose delay through the driver equals the pin's, linear in C through the
+    twins' (c / 2, d_half) and (c, d_c)."""
+    slope = (d_c - d_half) / (c / 2)
+    return c + (d_pin - d_c) / slope if slope > 0 else np.nan
 
 
 def plan(bench: Bench) -> list[dict]:
@@ -75,43 +113,67 @@ def check(bench: Bench, stats: dict | None = None) -> pd.DataFrame:
     runs = plan(bench)
     if not runs:
         return pd.DataFrame()
-    b = replace(bench, series={p: DRIVE_R for p in bench.inputs})
+    drv = driver(bench)
+    b = replace(bench, driver=drv)
     c = b.cond
+    shipped = kit_capacitances(b)
+    for r in runs:
+        caps = shipped.get(r["pin"])
+        r["c_kit"] = caps[0 if r["rising"] else 1] if caps else np.nan
+
+    def source(p: str, level: float) -> float:
+        """The source's voltage that puts `level` (0 or vdd) on the pin through the driver."""
+        return c.vdd[p] - level if drv.inverting else level
+
+    # a held pin's twins drive its own file capacitance (a twin into no capacitor at all stalled
+    # ngspice's step on nand4_1 rc: "Timestep too small" once the edges were over)
+    idle = {q: max(model_caps) for q in bench.inputs if (model_caps := bench.model.pins[q].edge_capacitances())}
     pts = []
     for r in runs:
         p = r["pin"]
         v = c.vdd[p]
-        pwl = {q: held(v * r["side"][q]) for q in r["side"]}
-        pwl[p] = ramp_pwl(0.0 if r["rising"] else v, v if r["rising"] else 0.0, timing.T0, DRIVE_RAMP)
+        pwl = {q: held(source(q, c.vdd[q] * r["side"][q])) for q in r["side"]}
+        start, end = (0.0, v) if r["rising"] else (v, 0.0)
+        pwl[p] = ramp_pwl(source(p, start), source(p, end), timing.T0, DRIVE_RAMP)
         loads = {o: (_load(b, o) if o == r["output"] else 0.0) for o in b.outputs}
         holds = {o: (1e6, c.vdd[o] / 2) for o in b.tristate}
+        refs = {q: (idle.get(q, r["c_file"]),) * TWINS for q in r["side"]}
+        refs[p] = (r["c_file"], r["c_file"] if np.isnan(r["c_kit"]) else r["c_kit"], r["c_file"] / 2)
         pts.append(Point(f"{b.model.name} pincap {p} {'rise' if r['rising'] else 'fall'} {r['side']}", pwl, loads,
-                         holds, "tran", timing.T0 + DRIVE_RAMP + WINDOW, STEP))
-    res = b.run(pts, "pincap")
-    stats["sessions"] += 1
-    stats["seconds"] += res.seconds
+                         holds, "tran", timing.T0 + DRIVE_RAMP + WINDOW, STEP, refs=refs))
     meas = []
-    for r, plot in zip(runs, res.plots):
-        p = r["pin"]
-        level = c.in_level(p, r["rising"])
+    for r, plot in zip(runs, simulate(b, pts, "pincap", stats)):
+        p, rising = r["pin"], r["rising"]
+        src_rising = rising != drv.inverting
+        level = c.in_level(p, rising)
+        if isinstance(plot, Exception):
+            meas.append({**r, "d_pin": np.nan, "d_cap": np.nan, "d_kit": np.nan, "d_half": np.nan,
+                         "failure": f"{b.model.name} {p}: {plot}"})
+            continue
         t = plot["time"]
         try:
-            d = (wave.last_crossing(t, plot[f"v({node(p)})"], level, r["rising"], 0.0)
-                 - wave.last_crossing(t, plot[f"v(d_{p.lower()})"], level, r["rising"], 0.0))
-            meas.append({**r, "d_pin": d, "failure": ""})
+            t_src = wave.last_crossing(t, plot[f"v(d_{p.lower()})"], c.in_level(p, src_rising), src_rising, 0.0)
+            d_pin = wave.last_crossing(t, plot[f"v({node(p)})"], level, rising, 0.0) - t_src
+            d = [wave.last_crossing(t, plot[f"v({ref(p, k)})"], level, rising, 0.0) - t_src
+                 if k != KIT or np.isfinite(r["c_kit"]) else np.nan for k in range(TWINS)]
+            meas.append({**r, "d_pin": d_pin, "d_cap": d[FILE], "d_kit": d[KIT], "d_half": d[HALF], "failure": ""})
         except wave.WaveError as e:
-            meas.append({**r, "d_pin": np.nan, "failure": f"{b.model.name} {p}: {e}"})
+            meas.append({**r, "d_pin": np.nan, "d_cap": np.nan, "d_kit": np.nan, "d_half": np.nan,
+                         "failure": f"{b.model.name} {p}: {e}"})
     df = pd.DataFrame(meas)
     rows = []
     for (p, rising), g in df.groupby(["pin", "rising"], sort=False):
         fails = g.failure[g.failure != ""]
         worst = g.loc[g.d_pin.fillna(np.inf).idxmax()]
-        frac = (c.in_level(p, rising) / c.vdd[p]) if rising else 1 - c.in_level(p, rising) / c.vdd[p]
-        d_cap = rc_delay(DRIVE_R, float(worst.c_file), DRIVE_RAMP, frac)
-        d_pin = float(worst.d_pin) if not len(fails) else np.nan
-        err = (d_cap - d_pin) / d_pin * 100 if np.isfinite(d_pin) else np.inf
+        ok = not len(fails)
+        d_pin = float(worst.d_pin) if ok else np.nan
+        d_cap = float(worst.d_cap) if ok else np.nan
+        err = (d_cap - d_pin) / d_pin * 100 if ok and d_pin > 0 else np.inf
+        c_file = float(worst.c_file)
         rows.append({"cell": b.model.name, "pin": p, "edge": "rise" if rising else "fall",
-                     "c_file": float(worst.c_file), "d_pin": d_pin, "d_cap": d_cap, "err_pct": err,
-                     "side": str(worst.side), "states": len(g), "failure": fails.iloc[0] if len(fails) else ""})
+                     "c_file": c_file, "d_pin": d_pin, "d_cap": d_cap, "err_pct": err,
+                     "c_eq": c_equivalent(c_file, d_cap, float(worst.d_half), d_pin) if ok else np.nan,
+                     "c_kit": float(worst.c_kit), "kit_err_pct": (float(worst.d_kit) - d_pin) / d_pin * 100 if ok else np.nan,
+                     "side": str(worst.side), "states": len(g), "driver": drv.name,
+                     "failure": fails.iloc[0] if len(fails) else ""})
     return pd.DataFrame(rows)
-

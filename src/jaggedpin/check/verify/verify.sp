@@ -2,6 +2,8 @@
 * conditions from that file's own header: supplies from its voltage_map, temperature its nom_temperature
 .include "${model_lib}"
 .include "${netlist_file}"
+* pincap's driver cell (the kit's own netlist), else none
+${driver}
 .temp ${temperature}
 .option ${options}
 
