@@ -61,3 +61,75 @@ def test_bench_before_after_section(tmp_path):
     assert again.count(benchmark.BEFORE_AFTER_HEADING) == 1 and "again" in again
     with pytest.raises(MissingInput, match="no cell characterised in"):
         benchmark.before_after(tmp_path / "none", tmp_path / "after", lib, corner, ["rc"], "", reports)
+
+
+def test_model_states_written_or_left_out_with_figures():
+    """A model whose gates all pass is written; one that misses two is left out naming both with their
+    figures, in either order of its verdicts; a gate without a model id counts for none."""
+    from jaggedpin.report.bounds import Bound, Verdict
+    b5, b10 = Bound(5.0), Bound(10.0)
+    vs = [Verdict("g", "c", 3.0, b5, "pass", model="m/a", gate="offgrid/A->Y/negative_unate/cell_rise"),
+          Verdict("g", "c", 12.5, b10, "left out", model="m/b", gate="accuracy/rise"),
+          Verdict("g", "c", 4.0, b5, "pass", model="m/b", gate="offgrid/A->Y/negative_unate/cell_fall"),
+          Verdict("g", "c", 7.25, b5, "left out", model="m/b", gate="entries/max_transition_ngspice/Y"),
+          Verdict("g", "c", 99.0, b5, "FAIL")]
+    for order in (vs, vs[::-1]):
+        st = library.model_states(order)
+        assert st["m/a"] == "written"
+        assert st["m/b"].startswith("left out: ") and "accuracy/rise 12.50" in st["m/b"] \
+            and "entries/max_transition_ngspice/Y 7.25" in st["m/b"] and "cell_fall" not in st["m/b"]
+        assert set(st) == {"m/a", "m/b"}
+
+
+def test_gate_kinds_and_written_counts():
+    assert library.gate_kind("offgrid/A->Y/negative_unate/cell_fall") == "offgrid"
+    assert library.gate_kind("entries/function/Y") == "entries/function"
+    assert library.gate_kind("accuracy/rise") == "accuracy/rise"
+    assert library.gate_kind("pincap/A") == "pincap"
+    df = pd.DataFrame([
+        {"cell": "inv_1", "class": "single_output", "status": "ok", "rc_state": "written",
+         "plain_state": "left out: accuracy/fall 30.00; offgrid/A->Y/negative_unate/cell_rise 6.00"},
+        {"cell": "nand2_1", "class": "single_output", "status": "ok", "rc_state": "left out: accuracy/rise 11.00",
+         "plain_state": "left out: accuracy/fall 26.00"},
+        {"cell": "conb_1", "class": "tie", "status": "rc failed/plain failed"},
+        {"cell": "dfrtp_1", "class": "sequential", "status": "refused: sequential (ff), a later issue"},
+    ])
+    text = "\n".join(library.written_lines(df, ["rc", "plain"]))
+    assert "| rc | 4 | 1 | 1 | 1 | 1 |" in text and "| plain | 4 | 0 | 2 | 1 | 1 |" in text
+    assert "| accuracy/fall | 0 | 2 |" in text and "| accuracy/rise | 1 | 0 |" in text and "| offgrid | 0 | 1 |" in text
+
+
+def test_output_stage_devices_of_the_kit_netlist():
+    """inv_1's output is driven by an nfet_01v8 and a pfet_01v8_hvt (the kit's netlist); a cell with no
+    output (a decap) has none."""
+    assert library.output_stage(f"{kit.DEFAULT_LIB}__inv_1", kit.DEFAULT_LIB) == "nfet_01v8 + pfet_01v8_hvt"
+    assert library.output_stage(f"{kit.DEFAULT_LIB}__decap_4", kit.DEFAULT_LIB) == "-"
+
+
+def test_library_wall_time_runs_to_the_last_verification(tmp_path):
+    """The run's wall time: from the first characterisation's start (its stats file's time less its wall
+    time) to the last file written, a verification's rows included; the slow ones listed with their
+    points per transient."""
+    import json
+    import os
+
+    from jaggedpin import paths
+    from jaggedpin.studies import benchmark
+    lib, corner = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
+    d = paths.out_dir(tmp_path, lib, corner, "rc")
+    d.mkdir(parents=True)
+    for cell, wall, end, verified in (("inv_1", 100.0, 1000.0, 1500.0), ("fa_4", 400.0, 2000.0, 2600.0)):
+        f = d / f"{lib}__{cell}.stats.json"
+        f.write_text(json.dumps({"cell": f"{lib}__{cell}", "netlist": "rc", "wall_seconds": wall, "ngspice_seconds": wall / 2,
+                                 "transients": 10, "time_points": 1000, "arcs": 3, "refinement": [{}, {}],
+                                 "peak_rss_mb_python": 200.0, "peak_rss_mb_ngspice": 30.0 if cell == "fa_4" else 20.0}))
+        os.utime(f, (end, end))
+        v = d / f"{lib}__{cell}.offgrid.csv"
+        v.write_text("x\n")
+        os.utime(v, (verified, verified))
+    reports = tmp_path / "reports"
+    text = benchmark.library_run(lib, corner, ["rc"], 6, tmp_path, reports).read_text()
+    assert f"| wall time of the run | {(2600 - 900) / 3600:.2f} h (6 jobs) |" in text
+    slow = text.split("over 5 minutes")[1]
+    assert "| fa_4 | rc | 400.0 | 200.0 | 3 | 2 | 10 | 100.0 |" in slow and "inv_1" not in slow
+    assert "median 25 MB, largest 30 MB" in text

@@ -160,7 +160,7 @@ def cmd_library(a) -> None:
         good = libcheck.check_libraries([path], build, a.lib, a.corner, log=notes.append,
                                         cells=ok if kind in bounded else None)
         notes.append(f"{path.name}: {len(ok)} cells characterised, {'clean' if good else 'PROBLEMS (above)'}")
-    res = library.write(a.lib, a.corner, a.netlist, build, Path(a.reports), notes)
+    res = library.write(a.lib, a.corner, a.netlist, build, Path(a.reports), notes, verdicts)
     print("\n".join(notes))
     failed = [v for v in verdicts if not v.ok]
     print("\n".join(f"{v.check}: {v.figure_text} (bound {v.bound.text()}) {v.result}  {v.message}" for v in failed))

@@ -89,16 +89,42 @@ def require_run(lib: str, corner: str, kinds: list[str], build: Path) -> None:
                                "(with -k -jN) first")
 
 
-def table(lib: str, corner: str, kinds: list[str], build: Path) -> pd.DataFrame:
-    """One row per non-sequential shipped cell (sequential ones listed as refused)."""
+def output_stage(cell: str, lib: str) -> str:
+    """The transistor models with a terminal on an output of the cell's own (kit) netlist, joined by
+    ' + ' (sky130_fd_pr__ dropped): the output stage's devices; '-' for a cell without outputs or netlist."""
+    from ..netlist import plain, spicefile
+    try:
+        sub = spicefile.parse(plain.plain_netlist(cell, lib), cell)
+    except (kit.KitError, spicefile.NetlistError):
+        return "-"
+    outs = {p for p in kit.shipped_cell(cell, lib).outputs} if cell in kit.shipped_cell_names(lib) else set()
+    found = sorted({d.model.replace("sky130_fd_pr__", "") for d in sub.devices
+                    if outs & {spicefile.net_of(n) for n in d.nodes}})
+    return " + ".join(found) or "-"
+
+
+def model_states(verdicts) -> dict[str, str]:
+    """model id -> written, or 'left out: <gate> <figure>; ...' (the gates it misses), from the run's verdicts."""
+    from .written import by_model
+    out = {}
+    for model, vs in by_model(verdicts or []).items():
+        misses = [v for v in vs if v.gate and not v.bound.met(v.figure)]
+        out[model] = ("left out: " + "; ".join(f"{v.gate} {v.figure_text}" for v in misses)) if misses else "written"
+    return out
+
+
+def table(lib: str, corner: str, kinds: list[str], build: Path, verdicts=None) -> pd.DataFrame:
+    """One row per shipped cell: the non-sequential ones and the flip-flops of the built families from
+    the run's results (the other sequential cells listed as refused).  With the run's verdicts, each
+    characterised (cell, kind) is `written` or `left out` with the gates it misses and their figures."""
+    states = model_states(verdicts)
     rows = []
     for name in cells(lib, corner, "all"):
         shipped = kit.shipped_cell(name, lib, corner)
-        row = {"cell": short(name), "family": family(name), "class": classify(shipped)}
-        if shipped.sequential:
-            row["status"] = (f"sequential: not in the combinational run; `make flops` characterises it (reports/flops)"
-                             if family(name) in sequential.BUILT_FAMILIES else
-                             f"refused: sequential ({shipped.sequential}), a later issue")
+        row = {"cell": short(name), "family": family(name), "class": classify(shipped),
+               "output_stage": output_stage(name, lib)}
+        if shipped.sequential and family(name) not in sequential.BUILT_FAMILIES:
+            row["status"] = f"refused: sequential ({shipped.sequential}), a later issue"
             rows.append(row)
             continue
         statuses = []
@@ -110,8 +136,11 @@ def table(lib: str, corner: str, kinds: list[str], build: Path) -> pd.DataFrame:
                 row[f"{kind}_arcs"] = st.get("arcs")
                 row[f"{kind}_transients"] = st.get("transients")
                 row[f"{kind}_seconds"] = round(st.get("wall_seconds", np.nan), 1)
+                row[f"{kind}_ngspice_seconds"] = round(st.get("ngspice_seconds", np.nan), 1)
                 for k, v in _edge_medians(load(model), shipped).items():
                     row[f"{kind}_{k}_med_err_pct" if not k.endswith("_signed") else f"{kind}_{k}_pct"] = round(v, 2)
+                if verdicts is not None:
+                    row[f"{kind}_state"] = states.get(gaps.model_id(lib, corner, kind, name), "not judged")
                 statuses.append("ok")
             elif err.is_file():
                 e = json.loads(err.read_text())
@@ -155,13 +184,18 @@ def within(df: pd.DataFrame, kind: str, edge: str) -> pd.Series:
     return df[col] <= BOUND[kind] if col in df and kind in BOUND else pd.Series(False, index=df.index)
 
 
-def families(df: pd.DataFrame, kinds: list[str]) -> pd.DataFrame:
-    """Per family: cells, characterised, median of the cells' median errors per edge, cells within bound."""
+def families(df: pd.DataFrame, kinds: list[str], by: str = "family") -> pd.DataFrame:
+    """Per family (or another column, `by`): cells, characterised, written per kind (of the cells; with
+    the run's verdicts), median of the cells' median errors per edge, cells within bound."""
     ok = df[df.status == "ok"]
     out = []
-    for fam, g in df.groupby("family"):
-        o = ok[ok.family == fam]
-        r = {"family": fam, "class": g["class"].iloc[0], "cells": len(g), "ok": len(o)}
+    for fam, g in df.groupby(by):
+        o = ok[ok[by] == fam]
+        r = {by: fam, "class": g["class"].iloc[0] if by == "family" else ", ".join(sorted(set(g["class"]))),
+             "cells": len(g), "ok": len(o)}
+        for kind in kinds:
+            if f"{kind}_state" in g:
+                r[f"{kind} written"] = f"{int((g[f'{kind}_state'] == 'written').sum())}/{len(g)}"
         for kind in kinds:
             for edge in ("rise", "fall"):
                 col = f"{kind}_{edge}_med_err_pct"
@@ -217,10 +251,40 @@ def gap_rows(df: pd.DataFrame, lib: str, corner: str, kinds: list[str]) -> list[
     return out
 
 
-def write(lib: str, corner: str, kinds: list[str], build: Path, reports: Path, checks: list[str] | None = None) -> dict:
+def gate_kind(gate: str) -> str:
+    """accuracy/rise, offgrid/A->Y/... -> offgrid, entries/function/Y -> entries/function, pincap/A -> pincap."""
+    parts = gate.split("/")
+    return "/".join(parts[:2]) if parts[0] in ("accuracy", "entries", "constraint", "clk-to-q") else parts[0]
+
+
+def written_lines(df: pd.DataFrame, kinds: list[str]) -> list[str]:
+    """The models written and left out per netlist kind, and the gates the left-out ones miss."""
+    out = ["## Written or left out", "",
+           "A characterised model is written when it meets every accuracy gate (report.written), else left out of "
+           "the written library and listed in GAPS.md with its figures.", ""]
+    rows, gates = [], {}
+    for kind in kinds:
+        col = f"{kind}_state"
+        st = df[col].fillna("") if col in df else pd.Series("", index=df.index)
+        left = st[st.str.startswith("left out")]
+        rows.append({"netlist": kind, "cells": len(df), "written": int((st == "written").sum()),
+                     "left out": len(left),
+                     "not characterised": int((~df.status.str.startswith("refused") & (st == "")).sum()),
+                     "refused (sequential)": int(df.status.str.startswith("refused").sum())})
+        for text in left:
+            for g in {gate_kind(m.split(" ")[0]) for m in text[len("left out: "):].split("; ")}:
+                gates.setdefault(g, {k: 0 for k in kinds})[kind] += 1
+    out += [md_table(pd.DataFrame(rows)), "", "Left-out models per gate they miss (a model may miss several):", "",
+            md_table(pd.DataFrame([{"gate": g, **n} for g, n in sorted(gates.items())])) if gates else "none", ""]
+    return out
+
+
+def write(lib: str, corner: str, kinds: list[str], build: Path, reports: Path, checks: list[str] | None = None,
+          verdicts=None) -> dict:
     """reports/library.csv and library.md (+ library_errors.png); returns the table and the failures
-    that have no row in GAPS.md (which `make library` treats as an error)."""
-    df = table(lib, corner, kinds, build)
+    that have no row in GAPS.md (which `make library` treats as an error).  verdicts: the run's, for
+    each model's written or left-out state."""
+    df = table(lib, corner, kinds, build, verdicts)
     reports.mkdir(parents=True, exist_ok=True)
     df.to_csv(reports / "library.csv", index=False)
     fam = families(df, kinds)
@@ -244,7 +308,13 @@ def write(lib: str, corner: str, kinds: list[str], build: Path, reports: Path, c
             w = int(within(ok, kind, edge).sum())
             lines.append(f"- {kind} {edge}: {w} of {n} cells within {BOUND[kind]:.0f}%"
                          + (f" (median of the cells' medians {ok[col].median():.1f}%)" if n else ""))
-    lines += ["", f"Histogram: [{png.name}]({png.name}).", "", "## Families", "", md_table(fam.fillna("-")), "",
+    lines += ["", f"Histogram: [{png.name}]({png.name}).", ""]
+    if verdicts is not None:
+        lines += written_lines(df, kinds)
+        lines += ["## By output-stage device", "",
+                  "The transistor models with a terminal on an output in the kit's netlist of the cell.", "",
+                  md_table(families(df, kinds, by="output_stage").fillna("-")), ""]
+    lines += ["## Families", "", md_table(fam.fillna("-")), "",
               "## Cells not characterised", "",
               "Each is a row of [GAPS.md](../GAPS.md) with its reason (the error recorded by the run)." if not unlisted
               else f"NOT IN GAPS.md: {', '.join(unlisted)}", ""]

@@ -26,6 +26,7 @@ GOALS = {"overhead_pct": 10.0, "wall_s": 600.0, "rss_mb": 500.0}
 # 2 hours on 8 cores (make -j8)
 LIBRARY_GOALS = {"cell_s": 600.0, "library_h": 2.0}
 LIBRARY_HEADING = "## The whole library"
+OVER_S = 300.0     # s: the characterisations listed one by one with what their time goes to (issue 52)
 
 
 BEFORE_AFTER_HEADING = "## Transients before and after"
@@ -58,7 +59,11 @@ def library_stats(lib: str, corner: str, kinds: list[str], build: Path) -> pd.Da
         for f in sorted(paths.out_dir(build, lib, corner, kind).glob("*.stats.json")):
             st = json.loads(f.read_text())
             end = f.stat().st_mtime
-            rows.append({**st, "cell": st["cell"].split("__")[-1], "end": end, "start": end - st["wall_seconds"]})
+            ver = f.with_name(f.name.replace(".stats.json", ".offgrid.csv"))
+            rounds = st.get("refinement")
+            rows.append({**st, "cell": st["cell"].split("__")[-1], "end": end, "start": end - st["wall_seconds"],
+                         "verified": ver.stat().st_mtime if ver.is_file() else float("nan"),
+                         "refinement": len(rounds) if isinstance(rounds, list) else rounds})
     return pd.DataFrame(rows)
 
 
@@ -70,7 +75,7 @@ def library_run(lib: str, corner: str, kinds: list[str], jobs: int, build: Path 
         raise MissingInput(f"missing {paths.out_dir(build, lib, corner, kinds[0])}/<cell>.stats.json: no cell of {lib} "
                            f"{corner} characterised; run `{paths.make_command('library', lib, corner, build, KINDS=' '.join(kinds))}` "
                            "(with -k -jN) first")
-    wall_h = (st.end.max() - st.start.min()) / 3600
+    wall_h = (max(st.end.max(), st.verified.max()) - st.start.min()) / 3600
     runs = len(st)
     cells_both = int(st.groupby("cell").netlist.nunique().eq(len(kinds)).sum())
     share = st.ngspice_seconds.sum() / st.wall_seconds.sum() * 100
@@ -89,13 +94,21 @@ def library_run(lib: str, corner: str, kinds: list[str], jobs: int, build: Path 
     slow["transients_per_s"] = slow.transients / slow.ngspice_seconds
     lines = [LIBRARY_HEADING + f": {lib} {corner}, {' and '.join(kinds)}", "",
              f"`make -j{jobs} library` (`jaggedpin bench --library` reads what it left under build/): every "
-             f"non-sequential cell, extraction included. {note}".rstrip(), "",
+             f"non-sequential cell and the built flip-flops, extraction and verification included (the wall time runs "
+             f"from the first characterisation's start to the last file the run wrote). {note}".rstrip(), "",
              md_table(pd.DataFrame(rows, columns=["measure", "figure", "goal", "met"])), "",
              "The 15 slowest (cell, netlist) runs:", "",
              md_table(slow.head(15)[["cell", "netlist", "arcs", "transients", "ngspice_seconds", "wall_seconds",
                                      "transients_per_s", "peak_rss_mb_python"]], "{:.1f}"), "",
              f"Transients in all: {int(st.transients.sum())}; cell wall time summed {st.wall_seconds.sum() / 3600:.1f} h, "
-             f"of which ngspice {st.ngspice_seconds.sum() / 3600:.1f} h.", ""]
+             f"of which ngspice {st.ngspice_seconds.sum() / 3600:.1f} h; peak memory of one ngspice process: median "
+             f"{st.peak_rss_mb_ngspice.median():.0f} MB, largest {peak_ng:.0f} MB.", ""]
+    long = slow[slow.wall_seconds > OVER_S].copy()
+    long["points_per_transient"] = long.time_points / long.transients
+    lines += [f"Every (cell, netlist) characterisation over {OVER_S / 60:.0f} minutes on one core, and what its time "
+              "goes to (arcs, table-refinement records, transients, time points per transient):", "",
+              md_table(long[["cell", "netlist", "wall_seconds", "ngspice_seconds", "arcs", "refinement", "transients",
+                             "points_per_transient"]], "{:.1f}") if len(long) else "none", ""]
     path = reports / "bench.md"
     _write(path, None, LIBRARY_HEADING, "\n".join(lines))
     return path

@@ -1,6 +1,6 @@
 # Stack Elmore checks
 
-`jaggedpin elmore` writes this file (and elmore.csv; `make elmore`, 2026-12-18). sky130_fd_sc_hd tt_025C_1v80; delays at the header's thresholds (50% in, 50% out).
+`jaggedpin elmore` writes this file (and elmore.csv; `make elmore`, 2026-12-19). sky130_fd_sc_hd tt_025C_1v80; delays at the header's thresholds (50% in, 50% out).
 
 Estimate: t = 0.69 * sum_j R_path(j) * C_j over the stack's nodes j = 1 (next to the rail) .. n (the output), R_path(j) the sum of the R of positions 1..j; for equal R and the input at the rail end that is 0.69 R (C1 + 2 C2 + ... + n CL) (Lecture 10: Performance Optimization for Complex CMOS Gates, sections "Chain network Elmore delay" and "Uses for the Elmore Delay Model"). For the input at position k the nodes below k already sit at the rail.
 
@@ -127,4 +127,4 @@ Stack resistance seen by the load: Elmore's sum of the positions' R against SPIC
 - Channel charge: the transistors that are on hold 0.51 fF each in their channel, which the all-off node measurement leaves out; adding it (c) moves the estimate up by 9-32 ps.
 - Charge sharing: before the edge the internal nodes above the switching transistor sit at 0.45-0.52 V, not at the rail (|Vt| through the transistors that are on), so they hold less charge than the full-swing textbook term; the device-C set counts each node's own swing. Nodes below the switching transistor start at the rail and take charge from the output during the edge, which a first-moment estimate counts as zero.
 
-Run time: 8 s (nand4_1: bench 1.9 s, cell runs 1.0 s of ngspice, a2111oi_0: bench 1.9 s, cell runs 1.4 s of ngspice).
+Run time: 8 s (nand4_1: bench 1.5 s, cell runs 1.0 s of ngspice, a2111oi_0: bench 2.0 s, cell runs 2.0 s of ngspice).
