@@ -13,10 +13,10 @@ threshold, all from the file's own header.  The figure is (capacitor delay - pin
 in %: a capacitance x2 in the file makes it about +60% (inv_1's delay into a pin is mostly its load's).
 
 Why a library cell and not a resistor: an ideal ramp through a resistor charges the pin along an RC
-exponential no cell output has; with 10 kOhm from a 10 ps ramp (the stage's first driver) buf_1 rc's A
-rise was +30.5%, inv_4 as the driver gave +3.65% (README, "The verification stage").  The smallest
-inverter is the library's driver whose delay depends most on its load, so the check is the strictest a
-cell of the library makes.
+exponential no cell output has (with 10 kOhm from a 10 ps ramp, the stage's first driver, buf_1 rc's A
+rise was +30.5%; with inv_4 driving, +3.65%; 2026-12-18).  The smallest inverter is the library's
+driver whose delay depends most on its load, so the check is the strictest a cell of the library makes.
+Its figures on make's cells, ours and the kit's: README, the list of what the verification stage writes.
 """
 from __future__ import annotations
 

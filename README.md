@@ -189,14 +189,23 @@ longer, one with fewer than 8 steps across its edge again finer. What it checks,
   inside the range of the tables they are read from; each output's max_transition against ngspice's
   worst transition at its max_capacitance and the last slew (within 5%). Gates `entries/<entry>/<pin>`:
   none may disagree;
-- `<cell>.pincap.csv` (rc): each input pin's capacitance by delay equivalence, a 10 ps ramp through
-  10 kohm into the pin (its worst side state, the output at its middle load) against the same driver
-  into a capacitor of the file's value (analytic). Reported in reports/verify.md, **not a gate**: on
-  make's 18 combinational rc cells (`make`, 2026-12-18) 21 of the 76 pin edges lie within 5%, 70 of
-  76 positive, median +7.2%, worst buf_1 A rise +30.5% (and2_1 B rise +19.4%): the file's value is the charge between the slew thresholds (arcs/capacitance.py,
-  chosen by reports/pincap.md against OpenSTA on chains), and a gate's charge is no constant capacitance,
-  so the delay a driver sees to the input threshold needs a smaller one. Its planted fault
-  (pin_capacitance_x2) stays a notbuilt row of GAPS.md.
+- `<cell>.pincap.csv` (rc): each input pin's capacitance by delay equivalence. The driver is the
+  library's inv_1 (the kit's own netlist) from an ideal 10 ps ramp; twins of it on the same source drive
+  capacitors of the file's value, of the kit's shipped value and of half the file's (which gives `c_eq`,
+  the capacitance whose delay equals the pin's); the pin at its worst side state, the output at its
+  middle load; delays from the source's threshold to the pin's. Reported in reports/verify.md, **not a
+  gate**: on make's 18 combinational rc cells (`make`, 2026-12-19) 25 of the 76 pin edges lie within 5%
+  (rise 21 of 38, median +4.7%; fall 4 of 38, median +8.4%), 72 of 76 positive, worst buf_1 A rise
+  +19.0% and clkinvlp_4 A fall +18.3%; the file's value is 0.96-1.35x the capacitance of equal delay
+  (median 1.13x). The kit's shipped capacitances under the same check: 36 of 76 within 5% (medians
+  +3.4% rise, +6.3% fall; worst clkinvlp_4 A fall +13.1%, buf_1 A rise +11.0%), and of the 18 cells
+  only inv_1 has every edge within 5%, ours and the kit's alike. The file's value is the charge between
+  the slew thresholds (arcs/capacitance.py, chosen by reports/pincap.md against OpenSTA on chains); a
+  gate's charge is no constant capacitance, and the delay to the input threshold of a fast driver sees
+  less of it (the Miller charge of the cell's own output comes after). With 10 kohm from the same ramp
+  as the driver (the stage's first form, 2026-12-18) buf_1 A rise was +30.5%. Which driver and bound
+  the gate holds is left to the issue; its planted fault (pin_capacitance_x2, which moves a pin's
+  figure by about +60 points: tests/test_verify.py) stays a notbuilt row of GAPS.md.
 
 - a flip-flop's groups (check/verify/sequential.py, its module docstring restates the writer's
   conventions): the rising_edge tables by a clock train of its own per point (the data levels from the

@@ -1,6 +1,6 @@
 # Release 2: logical effort from ngspice
 
-Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-18, 290 s wall, 10 cells; every number below is from our own ngspice runs).
+Library sky130_fd_sc_hd, corner tt_025C_1v80 (25 C, 1.8 V), Magic R+C (`rc`) netlists. Regenerate with `jaggedpin effort` (this run: `make effort`, 2026-12-19, 393 s wall, 10 cells; every number below is from our own ngspice runs).
 
 ## How it was measured
 
@@ -36,7 +36,7 @@ A comparison, not a pass mark. tau per output edge as above: rise 25.60 ps, fall
 | inv_1 | A | fall | 2.53 | 1 | 1 | 0.867 | 1 | 0.323 | 0.121 | 16 | 0.242 |  |
 | inv_1 | A | rise | 2.53 | 1 | 1 | 0.86 | 1 | 0.111 | 0.0513 | 16 | 0.102 |  |
 | inv_4 | A | fall | 10 | 1.05 | 1 | 0.834 | 1 | 0.306 | 0.0994 | 16 | 0.195 |  |
-| inv_4 | A | rise | 10 | 1.06 | 1 | 0.813 | 1 | 0.0576 | 0.00623 | 16 | -0.0141 |  |
+| inv_4 | A | rise | 10 | 1.06 | 1 | 0.813 | 1 | 0.0576 | 0.00623 | 16 | -0.014 |  |
 | nand2_8 | A | fall | 19.7 | 1.55 | 1.33 | 1.27 | 2 | 1.1 | 0.562 | 16 | 1.1 | stack |
 | nand2_8 | B | fall | 19.5 | 1.36 | 1.33 | 1.82 | 2 | 1.29 | 1.13 | 16 | -2.23 | stack |
 | nand2_8 | A | rise | 19.7 | 1.05 | 1.33 | 0.957 | 2 | 0.0737 | 0.242 | 16 | -0.485 |  |
@@ -56,8 +56,8 @@ A comparison, not a pass mark. tau per output edge as above: rise 25.60 ps, fall
 | nor3_2 | B | rise | 5 | 2.6 | 2.33 | 4.24 | 3 | 0.225 | 0.374 | 16 | -0.742 | stack |
 | nor3_2 | C | rise | 5.03 | 2.62 | 2.33 | 2.38 | 3 | 0.0421 | 0.0122 | 16 | -0.0263 | stack |
 | a21oi_1 | A1 | fall | 2.72 | 1.37 | 2 | 1.83 | 2.33 | 1.04 | 0.73 | 16 | -1.45 | stack |
-| a21oi_1 | A2 | fall | 2.48 | 1.2 | 2 | 2.08 | 2.33 | 1.11 | 0.788 | 16 | -1.55 | stack |
-| a21oi_1 | B1 | fall | 2.67 | 1.07 | 1.67 | 1.06 | 2.33 | 0.0573 | 0.062 | 16 | -0.126 |  |
+| a21oi_1 | A2 | fall | 2.48 | 1.2 | 2 | 2.08 | 2.33 | 1.12 | 0.788 | 16 | -1.55 | stack |
+| a21oi_1 | B1 | fall | 2.67 | 1.07 | 1.67 | 1.06 | 2.33 | 0.0569 | 0.062 | 16 | -0.127 |  |
 | a21oi_1 | A1 | rise | 2.72 | 1.87 | 2 | 2.84 | 2.33 | 0.456 | 0.618 | 16 | -1.23 | stack |
 | a21oi_1 | A2 | rise | 2.48 | 1.79 | 2 | 3.66 | 2.33 | 0.412 | 0.711 | 16 | -1.41 | stack |
 | a21oi_1 | B1 | rise | 2.67 | 1.91 | 1.67 | 2.63 | 2.33 | 0.13 | 0.0531 | 16 | 0.105 | stack |
@@ -122,7 +122,7 @@ Stacks found from the netlist (transistors of one type joined through internal d
 | nand2_8 | NMOS | fall | A B | B | A:130.5 B:127.5 | 2.37 | 1.29 | True | B | False |
 | nand4_1 | NMOS | fall | A B C D | D | A:166.8 B:177.7 C:174.8 D:168.7 | 6.54 | 0.921 | True | A | False |
 | nor3_2 | PMOS | rise | A B C | A | A:394.3 B:375.4 C:329.4 | 19.7 | 0.707 | True | C | True |
-| a21oi_1 | NMOS | fall | A1 A2 | A2 | A1:128.9 A2:120.9 | 6.58 | 1.11 | True | A2 | False |
+| a21oi_1 | NMOS | fall | A1 A2 | A2 | A1:128.9 A2:120.9 | 6.58 | 1.12 | True | A2 | False |
 | a21oi_1 | PMOS | rise | A1 A2 B1 | A1 A2 | A1:264.1 A2:277.2 B1:262.3 | 5.67 | 0.711 | True | B1 | False |
 | o21ai_2 | NMOS | fall | A1 A2 B1 | A1 A2 | A1:130.2 A2:117.1 B1:123.6 | 11.2 | 1.27 | True | A2 | False |
 | o21ai_2 | PMOS | rise | A1 A2 | A1 | A1:278.1 A2:241.2 | 15.3 | 0.73 | True | A2 | True |
@@ -147,15 +147,15 @@ Stacks found from the netlist (transistors of one type joined through internal d
 
 | cell | pins | m per pin | ngspice s | wall s |
 |---|---|---|---|---|
-| inv_1 | A | 1 | 2.9 | 3.2 |
-| inv_4 | A | 4 | 5.8 | 6.2 |
-| nand2_8 | A B | 8 8 | 50.0 | 50.5 |
-| nand4_1 | A B C D | 2 2 2 1 | 18.2 | 18.7 |
-| nor3_2 | A B C | 2 2 2 | 24.1 | 24.5 |
-| a21oi_1 | A1 A2 B1 | 2 1 2 | 17.1 | 17.4 |
-| o21ai_2 | A1 A2 B1 | 3 2 2 | 31.3 | 31.7 |
-| mux2i_1 | A0 A1 S | 2 2 2 | 27.1 | 27.4 |
-| xnor2_1 | A B | 2 2 | 17.3 | 17.7 |
-| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 53.6 | 54.3 |
+| inv_1 | A | 1 | 3.3 | 3.8 |
+| inv_4 | A | 4 | 11.2 | 11.8 |
+| nand2_8 | A B | 8 8 | 81.5 | 82.5 |
+| nand4_1 | A B C D | 2 2 2 1 | 32.1 | 32.8 |
+| nor3_2 | A B C | 2 2 2 | 34.3 | 35.0 |
+| a21oi_1 | A1 A2 B1 | 2 1 2 | 31.8 | 32.4 |
+| o21ai_2 | A1 A2 B1 | 3 2 2 | 55.3 | 56.0 |
+| mux2i_1 | A0 A1 S | 2 2 2 | 42.4 | 43.2 |
+| xnor2_1 | A B | 2 2 | 26.7 | 27.1 |
+| a2111oi_0 | A1 A2 B1 C1 D1 | 1 1 1 1 1 | 68.9 | 69.6 |
 
-Total wall time 290 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
+Total wall time 393 s (cells in parallel, plus the inverter's fanout and ramp runs and the playback).
