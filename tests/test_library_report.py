@@ -100,10 +100,13 @@ def test_gate_kinds_and_written_counts():
 
 
 def test_output_stage_devices_of_the_kit_netlist():
-    """inv_1's output is driven by an nfet_01v8 and a pfet_01v8_hvt (the kit's netlist); a cell with no
-    output (a decap) has none."""
-    assert library.output_stage(f"{kit.DEFAULT_LIB}__inv_1", kit.DEFAULT_LIB) == "nfet_01v8 + pfet_01v8_hvt"
-    assert library.output_stage(f"{kit.DEFAULT_LIB}__decap_4", kit.DEFAULT_LIB) == "-"
+    """inv_1's output is driven by an nfet_01v8 of 0.65 um and a pfet_01v8_hvt (the kit's netlist), inv_4's
+    by four such nfets (2.6 um), inv_16's by more than 5.2 um; a cell with no output (a decap) has none."""
+    lib = kit.DEFAULT_LIB
+    assert library.output_stage(f"{lib}__inv_1", lib) == "nfet_01v8 + pfet_01v8_hvt, n <= 0.65 um"
+    assert library.output_stage(f"{lib}__inv_4", lib) == "nfet_01v8 + pfet_01v8_hvt, n <= 2.6 um"
+    assert library.output_stage(f"{lib}__inv_16", lib) == "nfet_01v8 + pfet_01v8_hvt, n > 5.2 um"
+    assert library.output_stage(f"{lib}__decap_4", lib) == "-"
 
 
 def test_library_wall_time_runs_to_the_last_verification(tmp_path):

@@ -89,18 +89,27 @@ def require_run(lib: str, corner: str, kinds: list[str], build: Path) -> None:
                                "(with -k -jN) first")
 
 
+# the output stage's nfet width bins (um, total width of the nfets with a drain or source on an output)
+STAGE_BINS = (0.65, 1.3, 2.6, 5.2)
+
+
 def output_stage(cell: str, lib: str) -> str:
-    """The transistor models with a terminal on an output of the cell's own (kit) netlist, joined by
-    ' + ' (sky130_fd_pr__ dropped): the output stage's devices; '-' for a cell without outputs or netlist."""
+    """The output stage of the cell's own (kit) netlist: the transistor models with a drain or source on an
+    output (sky130_fd_pr__ dropped) and the nfets' total width there, binned by STAGE_BINS, e.g.
+    'nfet_01v8 + pfet_01v8_hvt, n <= 1.3 um'; '-' for a cell without outputs, transistors on them or netlist."""
     from ..netlist import plain, spicefile
     try:
         sub = spicefile.parse(plain.plain_netlist(cell, lib), cell)
+        outs = set(kit.shipped_cell(cell, lib).outputs)
     except (kit.KitError, spicefile.NetlistError):
         return "-"
-    outs = {p for p in kit.shipped_cell(cell, lib).outputs} if cell in kit.shipped_cell_names(lib) else set()
-    found = sorted({d.model.replace("sky130_fd_pr__", "") for d in sub.devices
-                    if outs & {spicefile.net_of(n) for n in d.nodes}})
-    return " + ".join(found) or "-"
+    on = [d for d in sub.devices if d.kind == "mos" and outs & {d.drain, d.source}]
+    if not on:
+        return "-"
+    models = " + ".join(sorted({d.model.replace("sky130_fd_pr__", "") for d in on}))
+    wn = sum(d.w for d in on if "nfet" in d.model) * 1e6
+    edge = next((b for b in STAGE_BINS if wn <= b + 1e-9), None)
+    return f"{models}, n {'<= ' + format(edge, 'g') if edge is not None else '> ' + format(STAGE_BINS[-1], 'g')} um"
 
 
 def model_states(verdicts) -> dict[str, str]:
@@ -312,7 +321,8 @@ def write(lib: str, corner: str, kinds: list[str], build: Path, reports: Path, c
     if verdicts is not None:
         lines += written_lines(df, kinds)
         lines += ["## By output-stage device", "",
-                  "The transistor models with a terminal on an output in the kit's netlist of the cell.", "",
+                  "The transistor models with a drain or source on an output in the kit's netlist of the cell, and "
+                  "those nfets' total width, binned.", "",
                   md_table(families(df, kinds, by="output_stage").fillna("-")), ""]
     lines += ["## Families", "", md_table(fam.fillna("-")), "",
               "## Cells not characterised", "",
