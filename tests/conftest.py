@@ -3,6 +3,7 @@ ceiling, or FAIL) and, after it, the list of figures not yet met (GAPS.md), prin
 closing line."""
 from __future__ import annotations
 
+import os
 import subprocess
 import time
 from pathlib import Path
@@ -18,6 +19,38 @@ BUILD = paths.build_dir().resolve()     # the project's build folder, as `make t
 
 SUMMARY: list[tuple[str, str, str, str]] = []
 NOTES: list[str] = []       # gaps better than their rows: the rows can be tightened
+
+
+def _environment_changes(before: dict[str, str]) -> list[str]:
+    """The variables set, changed or removed since `before` (pytest's own PYTEST_CURRENT_TEST aside); the
+    environment put back as it was."""
+    now = dict(os.environ)
+    changed = sorted(k for k in before.keys() | now.keys() if before.get(k) != now.get(k) and k != "PYTEST_CURRENT_TEST")
+    for k in changed:
+        if k in before:
+            os.environ[k] = before[k]
+        else:
+            os.environ.pop(k, None)
+    return changed
+
+
+@pytest.fixture(autouse=True, scope="module")
+def restores_environment_module():
+    """A test module leaves the environment as it found it (its module fixtures included): a variable
+    one module sets (JAGGEDPIN_BUILD) would change the next module's inputs.  A leak fails and is undone."""
+    before = dict(os.environ)
+    yield
+    changed = _environment_changes(before)
+    assert not changed, f"this module left the environment changed: {', '.join(changed)} (use monkeypatch)"
+
+
+@pytest.fixture(autouse=True)
+def restores_environment():
+    """A test leaves the environment as it found it; a leak fails and is undone."""
+    before = dict(os.environ)
+    yield
+    changed = _environment_changes(before)
+    assert not changed, f"this test left the environment changed: {', '.join(changed)} (use monkeypatch)"
 
 
 @pytest.fixture(scope="session")

@@ -145,3 +145,27 @@ def test_library_verdict_worked_out():
     assert "5% stronger" in text and "13% stronger" in text and "+9.2%" in text
     assert "1.158 on rise and 1.115 on" in text and "by cancellation" in text
     assert "Fast on both edges" in text
+
+
+def test_cached_many_runs_each_job_once_in_a_folder_of_its_own(monkeypatch, tmp_path):
+    """Five jobs, one listed twice, the others differing in edge, keywords or variant: four runs side
+    by side (WORKERS threads), each in work/<cell>/<variant>/<edge>/<its hash>, no two in one folder; the
+    repeated job's result given for both places it is listed.  (run_edge stands in: no ngspice.)"""
+    seen = []
+
+    def run_edge(cell, variant, out_rising, work=None, **kw):
+        seen.append(work)
+        return pd.DataFrame({"delay": [float(len(seen))]})
+    monkeypatch.setattr(causes, "OUT", tmp_path)
+    monkeypatch.setattr(causes, "run_edge", run_edge)
+    monkeypatch.setattr(causes, "log", lambda m: None)
+    cell = causes.PFX + "inv_1"
+    rc, plain = causes.Variant("rc", "* rc netlist\n"), causes.Variant("plain", "* plain netlist\n")
+    jobs = [(cell, rc, True, {}), (cell, rc, False, {}), (cell, rc, True, {}), (cell, rc, True, {"slews": [0]}),
+            (cell, plain, True, {})]
+    got = causes.cached_many(jobs)
+    assert len(seen) == 4 and len(set(seen)) == 4
+    assert sorted(str(w.relative_to(tmp_path / "work" / cell).parent) for w in seen) == \
+        ["plain/rise", "rc/fall", "rc/rise", "rc/rise"]
+    assert len(got) == 5 and got[0].equals(got[2])
+    assert len({float(g.delay.iloc[0]) for g in got}) == 4

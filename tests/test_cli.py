@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def _run(tmp_path, *args):
     return subprocess.run([sys.executable, "-m", "jaggedpin.cli", "--build", str(tmp_path), *args],
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
 
 
 def test_unknown_cell_is_named(tmp_path):

@@ -173,6 +173,23 @@ def test_textbook():
         effort.textbook(_cell("dfxtp_1"), "D")
 
 
+def test_cause_jobs_of_one_cell_run_in_folders_of_their_own(monkeypatch, tmp_path):
+    """A cell's held-out misses (pins A and B, rise and fall: four fits) are measured side by side in a
+    process pool: each job's bench works in its own folder, work/<cell>.cause_<pin>_<output>_<edge>,
+    none in the cell's own.  (Synthetic fits; make_bench and curvature_cause stand in: no build.)"""
+    from jaggedpin.studies.effort import report
+    net = tmp_path / "cell.rc.spice"
+    net.write_text("* stands in\n")
+    monkeypatch.setattr(report, "netlist_path", lambda *a: net)
+    monkeypatch.setattr(fit, "make_bench", lambda cell, netlist, kind, workdir, *a: workdir)
+    monkeypatch.setattr(fit, "curvature_cause", lambda b, f, cinv: b)
+    rows = pd.concat([_fits(6.0, e, p) for p in ("A", "B") for e in ("rise", "fall")]).to_dict("records")
+    out = tmp_path / "effort"
+    got = [report._cause_job(("nand2_1", LIB, CORNER, tmp_path, out, 2e-15, r)) for r in rows]
+    assert sorted(got) == sorted(out / "work" / f"{_cell('nand2_1')}.cause_{p}_Y_{e}"
+                                 for p in ("A", "B") for e in ("rise", "fall"))
+
+
 # --- the gates just past and just inside their bounds (synthetic fits; no build) -----------------
 
 MARGIN = 0.05       # points; the cases give rows and margin themselves, so GAPS.md does not enter

@@ -26,14 +26,13 @@ from __future__ import annotations
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from jaggedpin import kit
+from jaggedpin import guards, kit
 from jaggedpin.check import playback, tools
 from jaggedpin.liberty.read import LibertyError, read_library
 from jaggedpin.liberty.write import library_name, template_name, write_library
@@ -362,8 +361,8 @@ def yosys_read_lib(lib: Path, work: Path) -> str:
     file."""
     work.mkdir(parents=True, exist_ok=True)
     log = work / "read_liberty.log"
-    proc = subprocess.run(["yosys", "-q", "-l", str(log), "-p", f"read_liberty -lib {lib}"], capture_output=True,
-                          text=True, cwd=work, timeout=600, env={**os.environ, "TMPDIR": "/tmp"})
+    proc = guards.run("Yosys", ["yosys", "-q", "-l", str(log), "-p", f"read_liberty -lib {lib}"], work, guards.YOSYS_S,
+                      capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
     out = proc.stdout + proc.stderr + (log.read_text() if log.exists() else "")
     if proc.returncode != 0:
         raise tools.ToolError(f"yosys exited {proc.returncode} on read_liberty -lib {lib}: {out[-2000:]}")

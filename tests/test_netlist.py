@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import pytest
 
 from jaggedpin.sim.runner import SPICEINIT
 
-from jaggedpin import kit
+from jaggedpin import guards, kit
 from jaggedpin.netlist import (NetlistError, devices, extract, net_capacitance, net_of,
                                netlist_path, plain_netlist, summary)
 from jaggedpin.netlist.extract import ext_caps, join_floating, metal_resistors, place_caps, shorts_tcl
@@ -228,8 +227,8 @@ def test_ngspice_parses_rc(vin, high, extracted, tmp_path):
         deck = deck.replace(k, v)
     (tmp_path / "deck.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                       text=True, timeout=300)
+    r = guards.run("ngspice", ["ngspice", "-b", "deck.sp"], tmp_path, guards.NGSPICE_S, capture_output=True,
+                   text=True)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     m = re.search(r"VOUT\s+([-+0-9.eE]+)", r.stdout)
     assert m, r.stdout[-2000:]

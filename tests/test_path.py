@@ -72,6 +72,19 @@ def test_sdf_text_units():
     assert "(IOPATH A Y (0.063958:0.063958:0.063958) (0.038759:0.038759:0.038759))" in text
 
 
+
+def test_sdf_and_spef_hold_no_run_date_and_rerun_byte_identical(tmp_path):
+    """Written twice, SDF and SPEF are the same bytes (issue 27): no clock time in either header."""
+    h = kit.header()
+    cells = [sdf.CellDelay("u1", "c", [sdf.IOPath("A", "Y", 63.958e-12, 38.759e-12)])]
+    assert sdf.sdf_text("d", cells, h) == sdf.sdf_text("d", cells, h)
+    assert "DATE" not in sdf.sdf_text("d", cells, h)          # optional in SDF 3.0: not written
+    net = spef.Net("n1", "u1:Y", "c", [("u2:A", "c")], spef.RCLine(spef.layer_rc("met1"), 100e-6, 4))
+    a = spef.write_spef(tmp_path / "a.spef", "d", [net], h).read_bytes()
+    b = spef.write_spef(tmp_path / "b.spef", "d", [net], h).read_bytes()
+    assert a == b and b'*DATE "none"' in a
+
+
 # --- the flow -----------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")

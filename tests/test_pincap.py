@@ -100,8 +100,10 @@ def cells():
 def test_chains_are_fixed_by_the_seed_and_sensitised(cells):
     """Same seed, same chains; another seed, others.  Every stage's side state sensitises its arc and
     its inversion is the function's; 5-8 stages; the total pin capacitance on each output within the
-    driver's max_capacitance (the last stage's one forced load excepted)."""
-    a, b, c = chains.generate(cells, 12, 3), chains.generate(cells, 12, 3), chains.generate(cells, 12, 4)
+    driver's max_capacitance (the last stage's too); the chains over a limit left out by index, the
+    kept and the left out together the seed's 12."""
+    (a, left), (b, _), (c, _) = chains.generate(cells, 12, 3), chains.generate(cells, 12, 3), chains.generate(cells, 12, 4)
+    assert sorted([x.index for x in a] + list(left)) == list(range(12))
     assert [x.describe() for x in a] == [x.describe() for x in b]
     assert [x.describe() for x in a] != [x.describe() for x in c]
     by = {m.name: m for m in cells}
@@ -115,12 +117,12 @@ def test_chains_are_fixed_by_the_seed_and_sensitised(cells):
             load = sum(by[ld.cell].pins[ld.pin].capacitance for ld in ch.loads[i])
             if i + 1 < len(ch.stages):
                 load += by[ch.stages[i + 1].cell].pins[ch.stages[i + 1].pin].capacitance
-                assert load <= by[s.cell].pins[s.output].max_capacitance * (1 + 1e-12)
+            assert load <= by[s.cell].pins[s.output].max_capacitance * (1 + 1e-12)
 
 
 def test_verilog_holds_the_netlists_constants(cells):
     """The side inputs the netlist ties are the ports OpenSTA is told to hold, at the same values."""
-    ch = chains.generate(cells, 3, 1)
+    ch, _ = chains.generate(cells, 3, 1)
     text, zero, one = chains.verilog(ch, {m.name: m for m in cells})
     for c in ch:
         for s in c.stages:

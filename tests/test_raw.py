@@ -1,14 +1,15 @@
 """Tests for jaggedpin.sim.raw against ngspice output, with spicelib as reference."""
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 from spicelib import RawRead
 
+from jaggedpin import guards
 from jaggedpin.sim.raw import Plot, RawFileError, read_raw
+from jaggedpin.sim.runner import spiceinit
 
 CASES = Path(__file__).parent / "cases"
 
@@ -18,8 +19,9 @@ def run_deck(name: str, tmp_path: Path) -> Path:
     """Run tests/cases/<name>.sp with ngspice -b in tmp_path; return the raw file it writes."""
     deck = tmp_path / f"{name}.sp"
     shutil.copy(CASES / f"{name}.sp", deck)
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=60)
+    spiceinit(tmp_path)     # the product's .spiceinit: one thread, as every ngspice run of the project
+    proc = guards.run("ngspice", ["ngspice", "-b", deck.name], tmp_path, guards.NGSPICE_S,
+                      capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     # ngspice exits 0 even when strict_errorhandling aborts the control block, so check the log too.
     assert proc.returncode == 0 and "error" not in log.lower(), log

@@ -263,11 +263,12 @@ def test_missing_ngspice(no_tools):
 
 
 def test_missing_magic(no_tools):
+    from jaggedpin import guards
     from jaggedpin.netlist import layout
     from jaggedpin.netlist.spicefile import NetlistError
     (no_tools / "m").mkdir()
     with pytest.raises(NetlistError, match="magic is not on PATH"):
-        layout.run_magic(no_tools / "m", "x.tcl", 10)
+        layout.run_magic(no_tools / "m", "x.tcl", guards.MAGIC_EXTRACT_S)
 
 
 def test_effort_holdout_gate_refuses_no_fit():

@@ -251,7 +251,7 @@ def _launched_peak(code: str, tmp_path: Path) -> float:
     """The launcher's figure for `python -c code` (bytes)."""
     peak = tmp_path / "child.peak"
     proc = runner.measured([sys.executable, "-c", code], peak)
-    assert proc.wait(timeout=120) == 0
+    assert proc.wait() == 0
     return runner.read_peak(peak, "a test child")
 
 
@@ -284,15 +284,15 @@ def test_launcher_figures_follow_the_child(tmp_path, small, large):
 
 
 def test_launcher_passes_the_exit_code_and_kills_on_terminate(tmp_path):
-    """The launcher exits as its command did; terminate() (the runner's timeout) kills the command
+    """The launcher exits as its command did; terminate() (the runner's hang guard) kills the command
     (SIGKILL: 128 + 9) and the peak is still written."""
     peak = tmp_path / "p.peak"
-    assert runner.measured([sys.executable, "-c", "raise SystemExit(3)"], peak).wait(timeout=60) == 3
+    assert runner.measured([sys.executable, "-c", "raise SystemExit(3)"], peak).wait() == 3
     proc = runner.measured([sys.executable, "-c", "import time; print('ready', flush=True); time.sleep(60)"],
                            peak, stdout=subprocess.PIPE, text=True)
     assert proc.stdout.readline() == "ready\n"
     proc.terminate()
-    assert proc.wait(timeout=30) == 128 + 9
+    assert proc.wait() == 128 + 9
     assert runner.read_peak(peak, "a test child") > 0
 
 

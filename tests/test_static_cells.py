@@ -8,7 +8,6 @@ and the error a user gets for a transistor model the binned ngspice library does
 """
 from __future__ import annotations
 
-import os
 
 import pytest
 
@@ -29,10 +28,11 @@ HD = "sky130_fd_sc_hd__"
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
     b = tmp_path_factory.mktemp("static")
-    os.environ["JAGGEDPIN_BUILD"] = str(b)
-    for c in ("conb_1", "diode_2", "decap_3", "lpflow_bleeder_1"):
-        characterize_cell(HD + c, build=b, log=lambda m: None)
-    return b
+    with pytest.MonkeyPatch.context() as mp:      # the module's build folder, restored after the module
+        mp.setenv("JAGGEDPIN_BUILD", str(b))
+        for c in ("conb_1", "diode_2", "decap_3", "lpflow_bleeder_1"):
+            characterize_cell(HD + c, build=b, log=lambda m: None)
+        yield b
 
 
 def _model(build, cell):

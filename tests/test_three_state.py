@@ -9,9 +9,7 @@ the file with no warning and timing a path through the enable arc, and truth tab
 from __future__ import annotations
 
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -20,7 +18,7 @@ import pandas as pd
 
 import pytest
 
-from jaggedpin import kit
+from jaggedpin import guards, kit
 from jaggedpin.arcs import three_state
 from jaggedpin.arcs.three_state import state_arcs
 from jaggedpin.characterize.cell import characterize_cell
@@ -56,8 +54,9 @@ def test_state_arcs_from_a_written_table():
 @pytest.fixture(scope="module")
 def einvp(tmp_path_factory):
     build = tmp_path_factory.mktemp("tri")
-    os.environ["JAGGEDPIN_BUILD"] = str(build)
-    return build, characterize_cell(CELL, kind="rc", build=build, log=lambda m: None)
+    with pytest.MonkeyPatch.context() as mp:      # the module's build folder, restored after the module
+        mp.setenv("JAGGEDPIN_BUILD", str(build))
+        yield build, characterize_cell(CELL, kind="rc", build=build, log=lambda m: None)
 
 
 def test_function_three_state_and_groups_match_shipped(einvp):
@@ -319,7 +318,7 @@ def spice_net(cell: str, netlist: Path, header, c_ext: float, slew: float, risin
     (work / ".spiceinit").write_text(SPICEINIT)
     (work / "net.sp").write_text("\n".join(lines) + "\n")
     (work / "out.raw").unlink(missing_ok=True)
-    subprocess.run(["ngspice", "-b", "net.sp"], cwd=work, capture_output=True, text=True, timeout=600)
+    guards.run("ngspice", ["ngspice", "-b", "net.sp"], work, guards.NGSPICE_S, capture_output=True, text=True)
     plot = read_raw(work / "out.raw")[0]
     t, vi, vz = plot["time"], plot["v(in)"], plot["v(z)"]
     out_rising = bool(vz[-1] > vdd / 2)

@@ -350,10 +350,13 @@ def cmd_chains(a) -> None:
     lib_file = require(merged_path(a.lib, a.corner, "rc", build), library_command(merged_path(a.lib, a.corner, "rc", build),
                                                                                a.lib, a.corner, build))
     models = [load_model(out_dir(build, a.lib, a.corner, "rc") / f"{m.name}.json") for m in read_models(lib_file)]
-    drawn = chains.generate(models, a.chains, a.seed)
+    drawn, over = chains.generate(models, a.chains, a.seed)
+    for k, why in over.items():     # left out, never redrawn: the other chains keep their indices
+        print(f"chain {k} left out (a stage output over its max_capacitance): {'; '.join(why)}")
     if a.save:
+        gone = f"; chains {sorted(over)} left out (over a max_capacitance)" if over else ""
         print(chains.save(drawn, Path(a.save), f"drawn by `jaggedpin chains --seed {a.seed} --chains {a.chains}` from "
-                          f"the written {lib_file.name}"))
+                          f"the written {lib_file.name}{gone}"))
     rows = chains.time_chains(drawn, lib_file, a.lib, a.corner, build, build / "chains" / f"seed{a.seed}", a.jobs)
     print(rows.assign(spice_ps=rows.spice * 1e12, sta_ps=rows.sta * 1e12)[
         ["chain", "edge", "stages", "path", "spice_ps", "sta_ps", "err_pct"]].to_string(index=False, float_format="%.2f"))

@@ -18,6 +18,7 @@ from .errors import JaggedpinError
 from .liberty import read
 from .model import Cell, Header, cell_from_dict, cell_to_dict
 from .paths import DEFAULT_CORNER, DEFAULT_LIB
+from .files import write_atomic
 
 
 class KitError(JaggedpinError):
@@ -154,10 +155,7 @@ def _load_shipped(lib: str, corner: str) -> dict:
     except read.LibertyError as e:
         raise KitError(f"{path}: {e}") from None
     data = {"source": str(path), "header": asdict(header), "cells": cells, "fields": fields}
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cache.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(json.dumps(data))
-    tmp.replace(cache)
+    write_atomic(cache, json.dumps(data))
     return data
 
 

@@ -22,6 +22,7 @@ from .logic import functions, logic, three_state_conditions
 from .ports import (CharacterizeError, antenna_diode_type, bias_pins, cell_ports, pg_pin_types, power_down_function,
                     related_supplies)
 from .runner import Context, Stats, log_print, run
+from ..files import keep_last, worker, write_atomic
 
 
 def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER,
@@ -73,7 +74,7 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
     pg_types = pg_pin_types(devices, cp.pg_pins, kit.lef_pins(cell, lib))
     supplies = related_supplies(cell, devices, cp, pg_types)
     _check_swing(cell, kind, header, supplies)
-    work = paths.work_dir(build, lib, corner, kind, cell)
+    work = paths.work_dir(build, lib, corner, kind, cell) / worker()   # one run folder per worker
     ff, walk_seconds, peaks = None, 0.0, []      # peaks: the sessions' own ngspice peaks before the arcs'
     if sequential.feedback(devices, cp.pg_pins):   # it may store a state: walk it (characterize.sequential)
         try:
@@ -152,7 +153,7 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
     rows = pd.concat(frames, ignore_index=True) if frames else pd.DataFrame()
     rows.insert(0, "cell", cell)
     rows.insert(1, "netlist", kind)
-    rows.to_csv(out / f"{cell}.points.csv", index=False)
+    write_atomic(out / f"{cell}.points.csv", rows.to_csv(index=False))
     save(model, out / f"{cell}.json")
     name = lw.library_name(header) + ("" if kind == "rc" else f"_{kind}")
     lw.write_library([model], header, out / f"{cell}.lib", name)
@@ -165,6 +166,7 @@ def _characterize(cell: str, lib: str, corner: str, kind: str, build: Path, log,
           "peak_rss_mb_ngspice": stats.peak_rss_ngspice / 2**20,
           "cell": cell, "netlist": kind, "corner": corner, "library": lib,
           "wall_seconds": time.perf_counter() - t_start, "arcs": n_arcs, "refinement": refined}
-    (out / f"{cell}.stats.json").write_text(json.dumps(st, indent=1))
+    write_atomic(out / f"{cell}.stats.json", json.dumps(st, indent=1))
+    keep_last(work)
     log(f"{cell} ({kind}): done in {st['wall_seconds']:.1f} s, {st['ngspice_seconds']:.1f} s in ngspice")
     return model

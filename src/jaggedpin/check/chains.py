@@ -4,6 +4,9 @@ the same netlists, per chain and launched edge.
 The gate runs a fixed, committed list of chains (tests/cases/chains_*.json, read by `load`): the same
 chains on every run, of models of the written library only.  A list drawn at random with a new seed
 (`generate`, `jaggedpin chains --seed N`) gives a score, never a gate; `save` writes a drawn list.
+A seed fixes its chains whatever the models measure: chain k of a seed is one topology, drawn before
+any capacitance is read; one that passes a driver's max_capacitance is left out and named, and the
+others keep their indices.
 
 A chain is 5-8 stages of cells drawn at random (a fixed seed); each stage drives the next stage's
 path pin and a random fanout of side loads (an input pin of a real cell each, its other inputs tied
@@ -119,11 +122,21 @@ def _load(rng: random.Random, name: str, model: Cell) -> Load:
     return Load(name, model.name, pin, {p: rng.randint(0, 1) for p in model.inputs if p != pin})
 
 
-def generate(cells: list[Cell], n: int, seed: int, stages: tuple[int, int] = STAGES,
-             fanout: tuple[int, int] = FANOUT) -> list[Chain]:
-    """n random chains of the given cells (fixed seed).  The total pin capacitance on a stage's output
-    stays within its max_capacitance (the models' own pin capacitances): a side load that would pass
-    it is not added, a next stage that alone would is drawn again."""
+def _input_slew(first: Cell, s0: Stage, u: float) -> float:
+    """The input ramp's Liberty transition: u in [0, 1) mapped log-uniformly onto index_1 of the first
+    stage's cell_rise table, from its second value to its middle one."""
+    grid = next(tg for o, tg in path_arcs(first) if o == s0.output and tg.related_pin == s0.pin
+                ).tables["cell_rise"].index_1
+    lo, hi = math.log(grid[1]), math.log(grid[len(grid) // 2])
+    return float(math.exp(lo + (hi - lo) * u))
+
+
+def draw(cells: list[Cell], n: int, seed: int, stages: tuple[int, int] = STAGES,
+         fanout: tuple[int, int] = FANOUT) -> list[Chain]:
+    """The n chains of a seed, every one whatever its loads: the random stream draws cells, arcs,
+    side states, fanouts and the input slew's place in its range (u) from the cells' arcs and pins
+    alone, and reads no capacitance or index value, so chain k of a seed is the same topology
+    whatever the models measured.  u is mapped onto the first stage's index_1 after the draws."""
     timed = sorted((m for m in cells if path_arcs(m)), key=lambda m: m.name)
     if not timed:
         raise ChainError("no cell with a combinational arc to build chains of")
@@ -133,41 +146,56 @@ def generate(cells: list[Cell], n: int, seed: int, stages: tuple[int, int] = STA
         n_stages = rng.randint(*stages)
         first = rng.choice(timed)
         chain = Chain(k, 0.0, [_stage(rng, 0, first)])
-        s0 = chain.stages[0]
-        grid = next(tg for o, tg in path_arcs(first) if o == s0.output and tg.related_pin == s0.pin
-                    ).tables["cell_rise"].index_1
-        lo, hi = grid[1], grid[len(grid) // 2]
-        chain.slew = float(math.exp(rng.uniform(math.log(lo), math.log(hi))))
-        by_name = {m.name: m for m in timed}
+        u = rng.random()          # the same draw random.uniform(log lo, log hi) took before issue 27
         for i in range(1, n_stages + 1):
-            drv = chain.stages[-1]
-            cmax = by_name[drv.cell].pins[drv.output].max_capacitance
-            if cmax is None:        # a drawn chain must hold every stage within its model's limit
-                raise ChainError(f"{drv.cell} {drv.output}: no max_capacitance in its model; no load limit to "
-                                 "draw a chain against")
-            total = 0.0
             if i < n_stages:
-                for _ in range(100):
-                    m = rng.choice(timed)
-                    st = _stage(rng, i, m)
-                    if m.pins[st.pin].capacitance <= cmax:
-                        break
-                else:
-                    raise ChainError(f"chain {k} stage {i}: no cell's pin fits {drv.cell} {drv.output} "
-                                     f"max_capacitance {cmax:.3g} F")
-                chain.stages.append(st)
-                total = m.pins[st.pin].capacitance
+                chain.stages.append(_stage(rng, i, rng.choice(timed)))
             extra = rng.randint(*fanout) + (1 if i == n_stages else 0)
-            loads = []
-            for j in range(extra):
-                ld = _load(rng, f"l{i - 1}_{j}", rng.choice(cells))
-                c = next(m for m in cells if m.name == ld.cell).pins[ld.pin].capacitance
-                if total + c <= cmax or (i == n_stages and not loads):
-                    loads.append(ld)
-                    total += c
-            chain.loads.append(loads)
+            chain.loads.append([_load(rng, f"l{i - 1}_{j}", rng.choice(cells)) for j in range(extra)])
+        chain.slew = _input_slew(first, chain.stages[0], u)
         chains.append(chain)
     return chains
+
+
+def over_limit(chain: Chain, cells: list[Cell]) -> list[str]:
+    """Every stage output of the chain whose total pin capacitance (the next stage's path pin and the
+    side loads, the models' `capacitance`) passes its driver's max_capacitance, as a line naming the
+    stage, the driver's pin and both figures; none: the chain holds every limit.  A driver without
+    max_capacitance is a ChainError: no limit to hold the chain against."""
+    by_name = {m.name: m for m in cells}
+    out = []
+    for i, (drv, loads) in enumerate(zip(chain.stages, chain.loads)):
+        cmax = by_name[drv.cell].pins[drv.output].max_capacitance
+        if cmax is None:
+            raise ChainError(f"{drv.cell} {drv.output}: no max_capacitance in its model; no load limit to "
+                             f"hold {chain.label} against")
+        pins = [(ld.cell, ld.pin) for ld in loads]
+        if i + 1 < len(chain.stages):
+            pins.append((chain.stages[i + 1].cell, chain.stages[i + 1].pin))
+        total = sum(by_name[c].pins[p].capacitance for c, p in pins)
+        if total > cmax:
+            out.append(f"stage {i} ({drv.name} {drv.cell.split('__')[-1]} {drv.output}): {total * 1e15:.4g} fF of "
+                       f"pins on its output > max_capacitance {cmax * 1e15:.4g} fF")
+    return out
+
+
+def generate(cells: list[Cell], n: int, seed: int, stages: tuple[int, int] = STAGES,
+             fanout: tuple[int, int] = FANOUT) -> tuple[list[Chain], dict[int, list[str]]]:
+    """The n chains of a seed (`draw`) split by the models' load limits: those whose every stage output
+    carries no more pin capacitance than its max_capacitance, and for each of the others (by index)
+    the outputs over it (`over_limit`).  The limits take no random draw, so the chains kept keep their
+    indices and topologies when measured capacitances change; only which are left out can."""
+    kept, left = [], {}
+    for c in draw(cells, n, seed, stages, fanout):
+        over = over_limit(c, cells)
+        if over:
+            left[c.index] = over
+        else:
+            kept.append(c)
+    if n and not kept:
+        raise ChainError(f"seed {seed}: every one of the {n} chains passes a max_capacitance, e.g. chain "
+                         f"{min(left)}: {left[min(left)][0]}")
+    return kept, left
 
 
 def save(chains: list[Chain], path: Path, note: str = "") -> Path:
@@ -297,7 +325,8 @@ def simulate(chain: Chain, header: Header, netlists: dict[str, Path], build: Pat
              name: str = "") -> dict:
     """One ngspice session of the chain: the input rising, then falling (two transients).  The stop
     time follows `expect` (a delay estimate, s); a run whose output has not settled runs again 3x longer.
-    linear_loads: see deck_fields."""
+    linear_loads: see deck_fields.  workdir holds the deck chain<index><name>.sp and its raw, log and
+    .spiceinit: a folder no other run writes at the same time (run_spice gives each chain its own)."""
     linear_loads = linear_loads or {}
     fields = deck_fields(chain, header, netlists, build, linear_loads)
     full = max(ramp_for(header, chain.slew, r) for r in (True, False))
@@ -391,9 +420,19 @@ def run_spice(chains: list[Chain], header: Header, netlists: dict[str, Path], bu
               expect: dict[int, float] | None = None, jobs: int = 2, log=print,
               linear: dict[str, Cell] | None = None) -> dict[int, dict]:
     """simulate() for every chain, `jobs` ngspice runs at a time: {chain index: result}.  linear: the
-    side loads as linear capacitors of these models' pin capacitances (linear_loads) instead of pins."""
+    side loads as linear capacitors of these models' pin capacitances (linear_loads) instead of pins.
+    Each chain runs in its own folder, workdir/chain<index>: no two runs write one file (deck, raw,
+    log, .spiceinit), so a run's files are its own whatever runs beside it."""
+    seen: dict[int, int] = {}
+    for c in chains:
+        seen[c.index] = seen.get(c.index, 0) + 1
+    twice = sorted(k for k, m in seen.items() if m > 1)
+    if twice:
+        raise ChainError(f"chains {twice} appear more than once in the list to run: one run folder and one "
+                         "result per chain index")
+
     def one(c):
-        r = simulate(c, header, netlists, build, workdir, (expect or {}).get(c.index),
+        r = simulate(c, header, netlists, build, Path(workdir) / f"chain{c.index}", (expect or {}).get(c.index),
                      linear_loads=linear_loads(c, linear) if linear else None, name="_linear" if linear else "")
         log(f"{c.label}: ngspice {r['seconds']:.1f} s, rise {r['rise']['delay'] * 1e12:.1f} ps, "
             f"fall {r['fall']['delay'] * 1e12:.1f} ps")

@@ -12,9 +12,9 @@ from __future__ import annotations
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+from .. import guards
 from ..errors import JaggedpinError
 from ..model import Cell
 from ..model import function as fn
@@ -67,8 +67,8 @@ def run_sta(script: str, workdir: Path) -> str:
     path = workdir / "run.tcl"
     path.write_text(script)
     try:
-        proc = subprocess.run(["sta", "-no_init", "-exit", str(path.resolve())], capture_output=True, text=True,
-                              cwd=workdir, timeout=600)
+        proc = guards.run("OpenSTA", ["sta", "-no_init", "-exit", str(path.resolve())], workdir, guards.OPENSTA_S,
+                          capture_output=True, text=True)
     except FileNotFoundError as e:
         raise ToolError("sta (OpenSTA) is not on PATH") from e
     out = proc.stdout + proc.stderr
@@ -187,9 +187,9 @@ def yosys_map(liberty: Path, design: Path, top: str, workdir: Path, dont_use=())
     ys = workdir / f"{top}.tcl"
     ys.write_text(script)
     try:
-        proc = subprocess.run(["yosys", "-q", "-l", str((workdir / f"{top}.log").resolve()), "-c", str(ys.resolve())],
-                              capture_output=True, text=True, cwd=workdir, timeout=600,
-                              env={**os.environ, "TMPDIR": "/tmp", "TERM": "xterm"})
+        proc = guards.run("Yosys", ["yosys", "-q", "-l", str((workdir / f"{top}.log").resolve()), "-c", str(ys.resolve())],
+                          workdir, guards.YOSYS_S, capture_output=True, text=True,
+                          env={**os.environ, "TMPDIR": "/tmp", "TERM": "xterm"})
     except FileNotFoundError as e:
         raise ToolError("yosys is not on PATH") from e
     log = (workdir / f"{top}.log").read_text() if (workdir / f"{top}.log").exists() else ""

@@ -6,13 +6,13 @@ are converted to the header's units here, once.
 """
 from __future__ import annotations
 
-import os
 
 from pathlib import Path
 
 from ..model import Cell, Header, Table, TEMPLATE_KINDS
 from ..model.cell import VALUE_QUANTITY
 from .read import unit_of
+from ..files import write_atomic
 
 # one template per table kind and shape (rows x columns), named for both, e.g. jaggedpin_delay_9x7; index
 # values in a template are placeholders (every table gives its own index_1/index_2).  A template per shape,
@@ -230,8 +230,4 @@ def write_library(cells: list[Cell], header: Header, path: Path, name: str | Non
     shapes = {(tab.kind, len(tab.index_1), len(tab.index_2)) for tab in _tables(cells)}
     text = header_text(header, name or library_name(header), shapes, tuple(notes))
     text += "".join(cell_text(m, header) for m in cells) + "}\n"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-    return path
+    return write_atomic(path, text)

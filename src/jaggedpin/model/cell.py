@@ -7,9 +7,9 @@ files and for the kit's shipped ones, so compare, playback and edits of a copy w
 from __future__ import annotations
 
 import json
-import os
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
+from ..files import write_atomic
 
 # Template kinds: what a table's index variables are (Liberty's variable_1, variable_2 names).
 TEMPLATE_KINDS: dict[str, tuple[str, ...]] = {
@@ -208,11 +208,7 @@ def _ff(d: dict) -> FF:
 
 def save(cell: Cell, path: Path) -> None:
     """Write a cell model as JSON, atomically (concurrent make jobs)."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(json.dumps(cell_to_dict(cell), indent=1))
-    tmp.replace(path)
+    write_atomic(Path(path), json.dumps(cell_to_dict(cell), indent=1))
 
 
 def load(path: Path) -> Cell:

@@ -40,17 +40,17 @@ The kit's plain netlist is written first, so a cell whose Magic run fails still 
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import signal
 from collections import defaultdict
 from pathlib import Path
 
-from .. import kit
+from .. import guards, kit
 from .layout import mag_path, run_magic
 from .plain import plain_netlist
 from .spicefile import NetlistError, Subckt, diode_units, net_capacitance, net_of, parse, read
+from ..files import keep_last, worker, write_atomic
 
 KINDS = ("plain", "c", "rc")
 _TCL = Path(__file__).with_name("extract.tcl")
@@ -107,7 +107,7 @@ def _run_magic(cell: str, lib: str, work: Path, rc: bool) -> Subckt:
                  "@WORK@": str(work.resolve()), "@OUT@": str(out.resolve()), "@RC@": str(int(rc))}.items():
         script = script.replace(k, v)
     (work / "extract.tcl").write_text(script)
-    code, tail = run_magic(work, "extract.tcl", timeout=300)
+    code, tail = run_magic(work, "extract.tcl", guards.MAGIC_EXTRACT_S)
     if code != 0 or not out.is_file():
         how = f"killed by {signal.Signals(-code).name}" if code < 0 else f"exit {code}"
         raise NetlistError(f"cell {cell}: Magic {'R+C' if rc else 'C'} extraction failed "
@@ -182,14 +182,7 @@ def _write(path: Path, sub: Subckt, ports: list[str], elements: list[str], caps,
     lines += elements
     lines += [f"C{i} {a} {b} {_fmt(v)}" for i, (a, b, v) in enumerate(caps)]
     lines += [".ends", ""]
-    _write_atomic(path, "\n".join(lines))
-
-
-def _write_atomic(path: Path, text: str) -> None:
-    """Write through a temporary file, so a concurrent reader never sees half a netlist."""
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
+    write_atomic(path, "\n".join(lines))
 
 
 def _ports(cell: str, magic: Subckt, plain: Subckt) -> list[str]:
@@ -231,7 +224,7 @@ def write_plain(cell: str, outdir: Path | str, lib: str = kit.DEFAULT_LIB) -> Pa
     """Only the kit's netlist (the plain kind needs no Magic run), as extract writes it."""
     path = Path(outdir) / f"{cell}.plain.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    _write_atomic(path, plain_netlist(cell, lib))
+    write_atomic(path, plain_netlist(cell, lib))
     return path
 
 
@@ -243,9 +236,9 @@ def extract(cell: str, outdir: Path | str | None = None, lib: str = kit.DEFAULT_
     mag_path(cell, lib)  # a clear KitError when the cell has no layout
     outdir.mkdir(parents=True, exist_ok=True)
     paths = {k: outdir / f"{cell}.{k}.spice" for k in KINDS}
-    _write_atomic(paths["plain"], plain_text)   # before Magic: the plain kind does not need it
-    # a work folder per process: two jobs may extract the same cell at once (make -j, pools)
-    work = outdir / "work" / cell / str(os.getpid())
+    write_atomic(paths["plain"], plain_text)   # before Magic: the plain kind does not need it
+    # a work folder per worker: two jobs may extract the same cell at once (make -j, pools)
+    work = outdir / "work" / cell / worker()
     c = _run_magic(cell, lib, work / "c", rc=False)
     rc = _run_magic(cell, lib, work / "rc", rc=True)
 
@@ -264,13 +257,7 @@ def extract(cell: str, outdir: Path | str | None = None, lib: str = kit.DEFAULT_
            [diode_units(d.line) for d in rc.devices] + [r.line for r in rc.resistors],
            place_caps(rc, caps, sub, weights),
            "Magic extresist R network + C-only caps placed on it (jaggedpin.netlist.extract)")
-    # keep the good run's by-products (.ext, logs) as work/<cell>/last; a failed run keeps its own
-    last = work.parent / "last"
-    shutil.rmtree(last, ignore_errors=True)
-    try:
-        work.rename(last)
-    except OSError:   # another job put its own there first: theirs is as good
-        shutil.rmtree(work, ignore_errors=True)
+    keep_last(work)     # the good run's by-products (.ext, logs) as work/<cell>/last; a failed run keeps its own
     return paths
 
 

@@ -10,24 +10,26 @@ from __future__ import annotations
 
 import fcntl
 import os
+import threading
 import shutil
 import subprocess
 from pathlib import Path
 
-from .. import kit, paths
+from .. import guards, kit, paths
 from .spicefile import NetlistError
 
 _TCL = Path(__file__).with_name("gds2mag.tcl")
 
 
-def run_magic(work: Path, script: str, timeout: float) -> tuple[int, str]:
+def run_magic(work: Path, script: str, guard: float) -> tuple[int, str]:
     """Magic in batch with the kit's rc file, running `script` (a file in `work`, the working folder,
-    never the kit); output to work/magic.log.  Returns the exit code and the log's last lines."""
+    never the kit); output to work/magic.log.  Returns the exit code and the log's last lines.
+    guard: the run's hang guard (guards.MAGIC_EXTRACT_S or guards.MAGIC_GDS_S; guards.HangError)."""
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script]
     with open(work / "magic.log", "w") as log:
         try:
-            r = subprocess.run(cmd, cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                               stdin=subprocess.DEVNULL, timeout=timeout)
+            r = guards.run("Magic", cmd, work, guard, stdout=log, stderr=subprocess.STDOUT,
+                           stdin=subprocess.DEVNULL)
         except FileNotFoundError as e:
             raise NetlistError("magic is not on PATH") from e
     return r.returncode, "\n".join((work / "magic.log").read_text(errors="replace").splitlines()[-8:])
@@ -50,12 +52,12 @@ def gds_mag_dir(lib: str, build: Path | str | None = None) -> Path:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if (out / "STAMP").is_file() and (out / "STAMP").read_text() == stamp:
             return out.resolve()   # another job made it while this one waited for the lock
-        work = base / f"{lib}.{os.getpid()}.tmp"
+        work = base / f"{lib}.{os.getpid()}.{threading.get_ident()}.tmp"
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir()
         script = _TCL.read_text().replace("@GDS@", str(kit.gds_path(lib))).replace("@CDL@", str(kit.cdl_path(lib)))
         (work / "gds2mag.tcl").write_text(script)
-        code, tail = run_magic(work, "gds2mag.tcl", timeout=900)
+        code, tail = run_magic(work, "gds2mag.tcl", guards.MAGIC_GDS_S)
         if code != 0 or not any(work.glob("*.mag")):
             raise NetlistError(f"library {lib}: Magic could not read {kit.gds_path(lib)} "
                                f"(exit {code}, see {work}/magic.log):\n{tail}")

@@ -8,11 +8,10 @@ What it costs in accuracy is measured, not assumed (tests/test_reduce.py; report
 """
 from __future__ import annotations
 
-import os
-import threading
 from pathlib import Path
 
 from .spicefile import Device, Element, Subckt, read
+from ..files import write_atomic
 
 # Resistors below this are shorted before simulation (sim sessions of rc netlists).  Measured on
 # fa_1 (rc: 246 resistors, 222 nodes; 61 points spread over its grid): 5 ohm leaves 186 and 182,
@@ -88,9 +87,6 @@ def reduced(netlist: Path | str, r_min: float = R_MIN) -> Path:
     if out.is_file() and out.stat().st_mtime >= netlist.stat().st_mtime:
         return out
     sub, info = merge_small_resistors(read(netlist), r_min)
-    tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-    tmp.write_text(text(sub, f"{netlist.name} with resistors below {r_min:g} ohm shorted (netlist.reduce): "
-                             f"resistors {info['resistors'][0]} -> {info['resistors'][1]}, "
-                             f"nodes {info['nodes'][0]} -> {info['nodes'][1]}"))
-    tmp.replace(out)
-    return out
+    return write_atomic(out, text(sub, f"{netlist.name} with resistors below {r_min:g} ohm shorted (netlist.reduce): "
+                                       f"resistors {info['resistors'][0]} -> {info['resistors'][1]}, "
+                                       f"nodes {info['nodes'][0]} -> {info['nodes'][1]}"))

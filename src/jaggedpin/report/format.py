@@ -1,11 +1,11 @@
 """Shared formatting of the committed reports (Markdown tables, atomic CSV writes)."""
 from __future__ import annotations
 
-import os
 import time
 from pathlib import Path
 
 import pandas as pd
+from ..files import write_atomic
 
 
 def md_table(df: pd.DataFrame, floatfmt: str = "{:.1f}") -> str:
@@ -18,10 +18,7 @@ def md_table(df: pd.DataFrame, floatfmt: str = "{:.1f}") -> str:
 
 def atomic_csv(df: pd.DataFrame, path: Path, float_format: str = "%.3f") -> None:
     """Write a CSV so a concurrent reader never sees half of it."""
-    path = Path(path)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    df.to_csv(tmp, index=False, float_format=float_format)
-    tmp.replace(path)
+    write_atomic(Path(path), df.to_csv(index=False, float_format=float_format))
 
 
 def short(cell: str) -> str:

@@ -42,9 +42,9 @@ def render(template: Path | str, fields: dict, analyses: list[Analysis]) -> str:
 
 
 def run(template: Path | str, fields: dict, analyses: list[Analysis], workdir: Path, name: str,
-        what: str, timeout: float = 1800, progress=None) -> tuple[list, float]:
+        what: str, progress=None) -> tuple[list, float]:
     """Write <workdir>/<name>.sp from the template, run it (sim.runner), return (plots, seconds);
     plot k is analysis k.  Fails naming `what` and the analysis it stopped at."""
     res = runner.run(render(template, fields, analyses), workdir, name, [a.label for a in analyses], what,
-                     timeout, progress)
+                     progress)
     return res.plots, res.seconds

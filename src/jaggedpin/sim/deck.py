@@ -181,9 +181,9 @@ def render(s: Session) -> str:
     return text
 
 
-def run(s: Session, workdir: Path, name: str = "session", timeout: float = 3600, progress=None) -> runner.Result:
+def run(s: Session, workdir: Path, name: str = "session", progress=None) -> runner.Result:
     """Render the session's deck and run it (sim.runner); plot k belongs to point k."""
     what = f"{s.cell} ({s.netlist_kind}, {s.corner})"
-    res = runner.run(render(s), workdir, name, [p.label for p in s.points], what, timeout, progress)
+    res = runner.run(render(s), workdir, name, [p.label for p in s.points], what, progress)
     check_ends(s.points, res.plots, what, res.log)
     return res

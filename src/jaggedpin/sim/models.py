@@ -19,12 +19,12 @@ from __future__ import annotations
 
 import hashlib
 import os
-import threading
 import re
 from functools import lru_cache
 from pathlib import Path
 
 from .. import kit, paths
+from ..files import write_atomic
 
 _INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE)
 # a transistor model file of the kit: sky130_fd_pr__<device>__<corner>.pm3.spice, .corner.spice, ...
@@ -121,8 +121,5 @@ def subset_library(section: str, models: set[str], build: Path | str | None = No
     key = hashlib.sha256(text.encode()).hexdigest()[:12]
     path = paths.models_dir(build) / f"{section}.{key}.spice"
     if not path.is_file():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-        tmp.write_text(text)
-        tmp.replace(path)
+        write_atomic(path, text)
     return path.resolve()

@@ -26,7 +26,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import guards
 from ..errors import JaggedpinError
+from ..files import write_atomic
 from .raw import RawFileError, read_raw
 
 MARKER = "vjp_point"
@@ -52,7 +54,7 @@ class Result:
 
 
 # argv: the file to write the peak to, the command's path, then the command.  Exits as the command
-# did (128 + n for a signal n); SIGTERM (the runner's timeout) kills the command.  _signal, not
+# did (128 + n for a signal n); SIGTERM (the runner's hang guard) kills the command.  _signal, not
 # signal (which imports enum: 7 ms a session); the path from shutil.which, not execvp's search.
 LAUNCHER = """
 import os, sys, _signal
@@ -94,6 +96,16 @@ def read_peak(peak_file: Path, what: str) -> float:
         raise SimulationError(f"{what}: no peak memory from the launcher in {peak_file} ({e})") from None
 
 
+def spiceinit(workdir: Path) -> Path:
+    """<workdir>/.spiceinit holding SPICEINIT, written once and atomically (files.write_atomic): a
+    ngspice starting in the folder while another run of the same folder begins reads the whole file,
+    never a half-written one without num_threads=1.  Left as it is when it already holds SPICEINIT."""
+    path = Path(workdir) / ".spiceinit"
+    if not (path.is_file() and path.read_text() == SPICEINIT):
+        write_atomic(path, SPICEINIT)
+    return path
+
+
 def marker_of(plot) -> int:
     """The point index a plot was written with (-1 if it carries no marker)."""
     try:
@@ -102,18 +114,21 @@ def marker_of(plot) -> int:
         return -1
 
 
-def _execute(deck: Path, workdir: Path, timeout: float, total: int, progress, what: str) -> tuple[str, int, float]:
+def _execute(deck: Path, workdir: Path, total: int, progress, what: str) -> tuple[str, int, float]:
     """Run ngspice, reading its output as it comes to count the points written; returns its output,
-    exit code and own peak resident size (bytes)."""
+    exit code and own peak resident size (bytes).  A session still running after guards.NGSPICE_S is
+    killed: SimulationError naming ngspice, its command and its folder."""
     peak_file = deck.with_suffix(".peak")
-    proc = measured(["ngspice", "-b", deck.name], peak_file, cwd=workdir, stdout=subprocess.PIPE,
+    cmd = ["ngspice", "-b", deck.name]
+    proc = measured(cmd, peak_file, cwd=workdir, stdout=subprocess.PIPE,
                     stderr=subprocess.STDOUT, text=True)
-    timed_out = threading.Event()
+    tripped = threading.Event()
 
     def kill():
-        timed_out.set()
+        tripped.set()
         proc.terminate()      # the launcher kills ngspice
-    timer = threading.Timer(timeout, kill)
+    guard = guards.NGSPICE_S
+    timer = threading.Timer(guard, kill)
     timer.start()
     lines, done, every = [], 0, max(1, total // 10)
     try:
@@ -126,25 +141,24 @@ def _execute(deck: Path, workdir: Path, timeout: float, total: int, progress, wh
         proc.wait()
     finally:
         timer.cancel()
-    if timed_out.is_set():
-        raise SimulationError(f"{what}: ngspice did not finish in {timeout} s ({deck})")
+    if tripped.is_set():
+        raise SimulationError(f"{what}: {guards.hung('ngspice', cmd, workdir, guard)} (deck {deck})")
     return "".join(lines), proc.returncode, read_peak(peak_file, what)
 
 
-def run(text: str, workdir: Path, name: str, labels: list[str], what: str, timeout: float = 3600,
-        progress=None) -> Result:
+def run(text: str, workdir: Path, name: str, labels: list[str], what: str, progress=None) -> Result:
     """Write <workdir>/<name>.sp (text with `{raw}` standing for the raw file), run ngspice -b on it,
     read every plot; plot k belongs to labels[k].  progress(done, total) is called as points are
     written (about every tenth).  A failure names `what` and the label of the point it stopped at."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    spiceinit(workdir)
     raw, deck, log = workdir / f"{name}.raw", workdir / f"{name}.sp", workdir / f"{name}.log"
     if raw.exists():
         raw.unlink()
     deck.write_text(text.replace("{raw}", raw.name))
     t0 = time.perf_counter()
-    out, code, peak = _execute(deck, workdir, timeout, len(labels), progress, what)
+    out, code, peak = _execute(deck, workdir, len(labels), progress, what)
     seconds = time.perf_counter() - t0
     log.write_text(out)
     try:

@@ -21,6 +21,7 @@ from .. import kit, paths
 from ..arcs import combinational
 from ..characterize import logic, ports, runner
 from ..characterize.grids import shipped_grid
+from ..files import write_atomic
 from ..model import function as fn
 from ..netlist import extract, spicefile
 from ..netlist.spicefile import net_of
@@ -175,9 +176,10 @@ def _model_lib(variant: Variant, used: set[str], section: str) -> Path:
         return models.subset_library(section, used, OUT)
     if variant.models == "combined":
         p = OUT / "models" / f"combined_{section}.spice"
-        p.parent.mkdir(parents=True, exist_ok=True)
         lib = kit.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-        p.write_text(f'* the kit\'s combined (continuous) models, section {section}\n.lib "{lib}" {section}\n')
+        text = f'* the kit\'s combined (continuous) models, section {section}\n.lib "{lib}" {section}\n'
+        if not (p.is_file() and p.read_text() == text):   # shared by the runs of a pool: written whole, once
+            write_atomic(p, text)
         return p.resolve()
     raise ValueError(variant.models)
 
@@ -191,13 +193,16 @@ def netlist_file(cell: str, kind: str) -> Path:
 
 
 def run_edge(cell: str, variant: Variant, out_rising: bool, slews=None, loads=None, pins=None,
-             keep_plots: bool = False) -> pd.DataFrame:
+             keep_plots: bool = False, work: Path | None = None) -> pd.DataFrame:
     """Every (arc, side state) point of the shipped grid with the given output edge (restricted
     to slew / load indices and related pins if given): delay and transition as characterize
-    measures them, plus 10-90 and 30-70 times.  Probe, then set each point's step, then refine."""
+    measures them, plus 10-90 and 30-70 times.  Probe, then set each point's step, then refine.
+    work: the run's own folder, its variant netlist and decks in it (no other run may write there);
+    default build/causes/work/<cell>/<variant>/<edge>."""
     header = kit.header(LIB, CORNER)
     shipped = kit.shipped_cell(cell, LIB, CORNER)
-    net = OUT / "variants" / f"{cell}.{variant.name}.spice"
+    work = Path(work) if work is not None else OUT / "work" / cell / variant.name / ("rise" if out_rising else "fall")
+    net = work / f"{cell}.{variant.name}.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
     net.write_text(variant.netlist_text)
     cp = ports.cell_ports(cell, net, header)
@@ -213,7 +218,6 @@ def run_edge(cell: str, variant: Variant, out_rising: bool, slews=None, loads=No
     used = {d.model for d in spicefile.devices(net)}
     mlib = _model_lib(variant, used, section)
     temp = header.temperature if variant.temperature is None else variant.temperature
-    work = OUT / "work" / cell / variant.name / ("rise" if out_rising else "fall")
     ctx = runner.Context(cp, header, net, variant.name, work, lib=LIB, corner=CORNER)
     kind = combinational.KIND
     T0, Setting = combinational.T0, combinational.Setting
@@ -336,21 +340,27 @@ def _key(cell, variant: Variant, out_rising, kw) -> str:
 
 
 def cached_edge(cell: str, variant: Variant, out_rising: bool, **kw) -> pd.DataFrame:
-    """run_edge, its rows kept under build/causes/results by a hash of everything that sets them."""
-    p = OUT / "results" / f"{cell[len(PFX):]}.{variant.name}.{'rise' if out_rising else 'fall'}.{_key(cell, variant, out_rising, kw)}.csv"
+    """run_edge, its rows kept under build/causes/results by a hash of everything that sets them; it
+    runs in build/causes/work/<cell>/<variant>/<edge>/<that hash>, a folder of its own."""
+    edge, key = "rise" if out_rising else "fall", _key(cell, variant, out_rising, kw)
+    p = OUT / "results" / f"{cell[len(PFX):]}.{variant.name}.{edge}.{key}.csv"
     if p.is_file():
         return pd.read_csv(p)
-    log(f"ngspice: {cell[len(PFX):]} {variant.name} {'rise' if out_rising else 'fall'} {kw or 'full grid'}")
-    r = run_edge(cell, variant, out_rising, **kw)
+    log(f"ngspice: {cell[len(PFX):]} {variant.name} {edge} {kw or 'full grid'}")
+    r = run_edge(cell, variant, out_rising, **kw, work=OUT / "work" / cell / variant.name / edge / key)
     p.parent.mkdir(parents=True, exist_ok=True)
     r.to_csv(p, index=False)
     return r
 
 
 def cached_many(jobs: list[tuple]) -> list[pd.DataFrame]:
+    """cached_edge of every (cell, variant, output rises, run_edge keywords), WORKERS at a time, one
+    result per job; a job listed twice runs once (its folder and result file are its hash's)."""
+    keys = [_key(c, v, e, kw) for c, v, e, kw in jobs]
+    once = dict(zip(keys, jobs))
     with ThreadPoolExecutor(WORKERS) as ex:
-        futs = [ex.submit(cached_edge, c, v, e, **kw) for c, v, e, kw in jobs]
-        return [f.result() for f in futs]
+        futs = {k: ex.submit(cached_edge, c, v, e, **kw) for k, (c, v, e, kw) in once.items()}
+        return [futs[k].result() for k in keys]
 
 
 # --- the experiments ----------------------------------------------------------------------------

@@ -306,7 +306,8 @@ def run_variant(chain: Chain, i: int, rising_in: bool, slew: float, v: Variant, 
                 header, netlists: dict[str, Path], work: Path, workdir: Path, expect: float) -> dict:
     """The driver of stage i (input edge rising_in, a ramp of Liberty transition `slew`) into one
     variant's load, one ngspice transient: the delay between the 50% crossings of its input and output
-    nets, and its output's transition.  work: where the model subset is written (sim.models)."""
+    nets, and its output's transition.  work: where the model subset is written (sim.models); workdir:
+    the run's own folder (its deck, raw, log), written by no other run."""
     s = chain.stages[i]
     net_rising = rising_in != s.inverting
     rec = receivers(chain, i)
@@ -358,8 +359,8 @@ def receiver_experiment(top: pd.DataFrame, by_key: dict, results: dict, models_:
         workdir = work / "receivers" / f"{row.list}_chain{row.chain}_{row.edge}_stage{i}"
         plans.append({"row": row, "chain": chain, "i": i, "rising_in": ed[i], "net_rising": ed[i + 1],
                       "slew": slew, "rec": rec, "load": load, "table": table})
-        for v in variants(rec, load):
-            todo.append((k, v, workdir, max(table, row.spice)))
+        for v in variants(rec, load):    # a folder per run: the runs of one stage go side by side
+            todo.append((k, v, workdir / v.name, max(table, row.spice)))
 
     def one(item):
         k, v, workdir, expect = item

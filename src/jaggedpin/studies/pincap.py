@@ -31,6 +31,7 @@ from ..liberty.write import write_library
 from ..model import Cell, load
 from ..netlist import netlist_path
 from ..report.format import atomic_csv, md_table, run_date, short
+from ..files import write_atomic
 
 CELLS = ("inv_1", "inv_4", "nand2_8", "nand4_1", "nor3_2", "a21oi_1", "o21ai_2", "mux2i_1", "xnor2_1",
          "a2111oi_0", "buf_1")
@@ -106,7 +107,7 @@ def _spice_cached(chain_list, header, netlists, build, work, expect, jobs, log, 
         known = json.loads(cache.read_text()) if cache.is_file() else {}
         for c in todo:
             known[key(c)] = got[c.index]
-        cache.write_text(json.dumps(known))
+        write_atomic(cache, json.dumps(known))
     return {c.index: known[key(c)] for c in chain_list}, time.perf_counter() - t0
 
 
@@ -135,7 +136,9 @@ def run(cells_: list[str] = CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit
     # the chains: drawn with each pin's largest capacitance over the windows (max_capacitance holds for all)
     largest = {c: {p: tuple(max(caps_of[w][c][p][k] for w in caps_of) for k in (0, 1)) for p in pins}
                for c, pins in caps_of[capacitance.WINDOW].items()}
-    chain_list = chains.generate(with_caps(models, largest), n_chains, seed)
+    chain_list, left_out = chains.generate(with_caps(models, largest), n_chains, seed)
+    for k, why in left_out.items():
+        log(f"pincap: chain {k} left out: {'; '.join(why)}")
     netlists = {c: netlist_path(c, "rc", build, lib) for c in full}
     by_name = {m.name: m for m in models}
     timed, sta_seconds = {}, {}
@@ -169,7 +172,8 @@ def run(cells_: list[str] = CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit
                           & (table.chain_worst_pct.abs() <= GOALS["chain_worst_pct"])
                           & (table.chain_median_pct <= GOALS["chain_median_pct"]))
     return {"header": header, "cells": full, "chains": chain_list, "spice": spice, "errors": errs, "caps": caps,
-            "table": table, "libs": libs, "seed": seed, "spice_wall": spice_wall + linear_wall,
+            "table": table, "libs": libs, "seed": seed, "chains_left_out": left_out,
+            "spice_wall": spice_wall + linear_wall,
             "linear": linear, "errors_linear": errs_linear,
             "stages": chains.stage_errors(chain_list, spice, timed[capacitance.WINDOW]),
             "stages_linear": chains.stage_errors(chain_list, linear, timed[capacitance.WINDOW]),
@@ -259,6 +263,10 @@ def write(res: dict, reports: Path | str) -> Path:
         "worst": [f"{x:+.2f}%" for x in t.chain_worst_pct],
         "goals": ["met" if g else "not met" for g in t.goals_met]})
     n = len(res["chains"])
+    left = res["chains_left_out"]
+    left_md = (f" (of {n + len(left)} drawn: chain{'s' if len(left) > 1 else ''} "
+               f"{', '.join(map(str, sorted(left)))} passed a max_capacitance and {'are' if len(left) > 1 else 'is'} left out)"
+               if left else "")
     per_cell = (res["caps"].assign(abs_err=res["caps"].err_pct.abs())
                 .pivot_table(index="cell", columns="window", values="err_pct", aggfunc="median"))
     per_cell = per_cell[[w for w in t.window if w != "shipped"]].reset_index()
@@ -286,7 +294,7 @@ def write(res: dict, reports: Path | str) -> Path:
         "  in pin capacitances only.",
         f"- Against the shipped pin capacitances: median |error| over the {len(res['cells'])} cells' "
         f"{len(res['caps']) // len(t)} input pins.",
-        f"- Random chains (check/chains.py, seed {res['seed']}): {n} chains of 5-8 stages of these cells, each stage",
+        f"- Random chains (check/chains.py, seed {res['seed']}): {n} chains of 5-8 stages of these cells{left_md}, each stage",
         "  driving the next and 0-3 side loads (an input pin of a real cell each, other inputs tied; the last",
         "  stage 1-4), side inputs held at a random sensitising state (tied in the netlist, set_case_analysis in",
         "  OpenSTA), an ideal input ramp whose transition OpenSTA is given. Figure: OpenSTA's arrival over the",

@@ -5,13 +5,12 @@ net.  Usage: JAGGEDPIN_BUILD=<build> python two_drivers.py <cell short name> ...
 A measurement, not a test: tests/test_three_state.py holds the gate (one driver)."""
 from __future__ import annotations
 
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from jaggedpin import kit, paths
+from jaggedpin import guards, kit, paths
 from jaggedpin.check import tools
 from jaggedpin.liberty.read import read_library
 from jaggedpin.model import function as fn
@@ -53,7 +52,7 @@ def spice(cell, net, header, enable, disable, c_ext, slew, rising, second, work:
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(SPICEINIT)
     (work / "net.sp").write_text("\n".join(lines) + "\n")
-    subprocess.run(["ngspice", "-b", "net.sp"], cwd=work, capture_output=True, text=True, timeout=600)
+    guards.run("ngspice", ["ngspice", "-b", "net.sp"], work, guards.NGSPICE_S, capture_output=True, text=True)
     p = read_raw(work / "out.raw")[0]
     t, vi, vz = p["time"], p["v(in)"], p["v(z)"]
     out_rising = bool(vz[-1] > vdd / 2)

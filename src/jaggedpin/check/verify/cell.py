@@ -8,7 +8,6 @@ ongrid (check.playback.offgrid_verdicts judges them); <cell>.entries.csv: a row 
 from __future__ import annotations
 
 import json
-import os
 from pathlib import Path
 
 import pandas as pd
@@ -18,6 +17,7 @@ from ...liberty.read import read_library
 from ...netlist import netlist_path
 from . import entries, pincap, sequential, timing
 from .bench import Bench, VerifyError, conditions
+from ...files import keep_last, worker, write_atomic
 
 
 def bench_for(lib_file: Path, cell: str, netlist: Path, kind: str, corner: str, workdir: Path,
@@ -75,10 +75,7 @@ PINCAP_KINDS = ("rc",)
 
 
 def _write(df: pd.DataFrame, out: Path) -> Path:
-    tmp = out.with_suffix(f".{os.getpid()}.tmp")
-    df.to_csv(tmp, index=False)
-    tmp.replace(out)
-    return out
+    return write_atomic(out, df.to_csv(index=False))
 
 
 def verify_cell(cell: str, lib: str, corner: str, kind: str, build: Path, log=print) -> Path:
@@ -86,7 +83,7 @@ def verify_cell(cell: str, lib: str, corner: str, kind: str, build: Path, log=pr
     timing rows, then its entries; both files written; returns the timing rows' path."""
     paths.require_results([cell], lib, corner, kind, build, (".lib",))
     lib_file = paths.out_dir(build, lib, corner, kind) / f"{cell}.lib"
-    work = paths.work_dir(build, lib, corner, kind, cell) / "verify"
+    work = paths.work_dir(build, lib, corner, kind, cell) / "verify" / worker()   # one run folder per worker
     bench = bench_for(lib_file, cell, netlist_path(cell, kind, build, lib), kind, corner, work, Path(build))
     stats = {"sessions": 0, "seconds": 0.0}
     rows = pd.concat([timing_rows(bench, stats=stats, name="offgrid").assign(where="offgrid"),
@@ -101,7 +98,9 @@ def verify_cell(cell: str, lib: str, corner: str, kind: str, build: Path, log=pr
     log(f"{cell} ({kind}): verified {len(rows)} timing rows and {len(ent)} entries in {stats['sessions']} ngspice "
         f"sessions, {stats['seconds']:.1f} s of ngspice")
     _write(ent, entries_path(build, lib, corner, kind, cell))
-    return _write(rows, paths.offgrid_path(build, lib, corner, kind, cell))
+    out = _write(rows, paths.offgrid_path(build, lib, corner, kind, cell))
+    keep_last(work)
+    return out
 
 
 def read_pincap(cells: list[str], lib: str, corner: str, kind: str, build: Path) -> pd.DataFrame:

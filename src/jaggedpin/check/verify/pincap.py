@@ -20,7 +20,6 @@ Its figures on make's cells, ours and the kit's: README, the list of what the ve
 """
 from __future__ import annotations
 
-import os
 from dataclasses import replace
 from pathlib import Path
 
@@ -32,6 +31,7 @@ from ...netlist import spicefile
 from ...netlist.plain import plain_netlist
 from . import timing, wave
 from .bench import Bench, Driver, Point, VerifyError, held, node, ramp_pwl, ref, simulate
+from ...files import write_atomic
 
 DRIVER = "inv_1"
 DRIVER_IN, DRIVER_OUT = "A", "Y"
@@ -54,10 +54,7 @@ def driver(bench: Bench) -> Driver:
     if DRIVER_IN not in sub.ports or DRIVER_OUT not in sub.ports:
         raise VerifyError(f"driver {name}: the kit's netlist has no port {DRIVER_IN} or {DRIVER_OUT} ({sub.ports})")
     path = Path(bench.workdir) / f"{name}.driver.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
+    write_atomic(path, text)
     return Driver(name, path, list(sub.ports), DRIVER_IN, DRIVER_OUT, True, {d.model for d in sub.devices}, TWINS)
 
 

@@ -234,7 +234,7 @@ def run_deck(b: Bench, blocks: list[Block], transients: list[Transient], name: s
     def progress(done, total):
         log(f"{b.cell} ({b.kind}): effort {name}: {done}/{total} transients")
     res = runner.run(render(b, blocks, transients), b.workdir, name, labels=[t.label for t in transients],
-                     what=f"{b.cell} ({b.kind})", timeout=3600, progress=progress)
+                     what=f"{b.cell} ({b.kind})", progress=progress)
     return res.plots, res.seconds
 
 

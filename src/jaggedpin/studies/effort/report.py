@@ -42,9 +42,15 @@ def _playback_job(args) -> pd.DataFrame:
     return ef.playback(_bench(cell, lib, corner, build, out), ef.read_model(model), cinv)
 
 
+def cause_tag(fit: dict) -> str:
+    """The work folder of one held-out miss's cause runs, beside its cell's (work/<cell><tag>): its pin,
+    output and edge, so the cause jobs of one cell, run side by side, never share a folder or a deck."""
+    return f".cause_{fit['pin']}_{fit['output']}_{fit['edge']}"
+
+
 def _cause_job(args) -> dict:
     cell, lib, corner, build, out, cinv, fit = args
-    return ef.curvature_cause(_bench(cell, lib, corner, build, out), fit, cinv)
+    return ef.curvature_cause(_bench(cell, lib, corner, build, out, tag=cause_tag(fit)), fit, cinv)
 
 
 def run(cells=ef.CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CORNER,
@@ -61,7 +67,8 @@ def run(cells=ef.CELLS, lib: str = kit.DEFAULT_LIB, corner: str = kit.DEFAULT_CO
     reports = Path(reports)
     out.mkdir(parents=True, exist_ok=True)
     header = kit.header(lib, corner)
-    short = [c.split("__")[-1] for c in cells]
+    # each cell once: a cell's sweep and playback jobs run in its one work folder
+    short = list(dict.fromkeys(c.split("__")[-1] for c in cells))
     # the inverter: Cin, tau and p_inv (capacitive load and fanout copies), the ramp's share
     inv_b = _bench(ef.DRIVER, lib, corner, build, out)
     inv = ef.cell_sweep(inv_b, None, log=log)

@@ -44,6 +44,7 @@ from ...sim import bench, models
 from ...wave import measure
 from ...wave.stimulus import ramp_time, slew_pcts
 from . import sdf, spef, written
+from ...files import write_atomic
 
 H_PATH = 5.0                     # path electrical effort CL / Cin1 (the issue)
 FIRST = "inv_1"                  # stage 1; its input capacitance sets Cin1 and CL = H * Cin1
@@ -136,10 +137,7 @@ def input_cap(cell: str, pin: str, lib: str, corner: str, build: Path, log=_log)
            "cin_rise": ms[0][col], "cin_fall": ms[1][col], "side": arc.side_states[0]}
     known = json.loads(cache.read_text()) if cache.is_file() else {}
     known[key] = out
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cache.with_suffix(".tmp")
-    tmp.write_text(json.dumps(known, indent=1))
-    tmp.replace(cache)
+    write_atomic(cache, json.dumps(known, indent=1))
     return out
 
 

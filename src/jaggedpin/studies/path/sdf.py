@@ -5,7 +5,6 @@ do; each delay is written as one (min:typ:max) triple with the three values equa
 """
 from __future__ import annotations
 
-import datetime
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,7 +39,6 @@ def sdf_text(design: str, cells: list[CellDelay], header: Header) -> str:
     timescale = f"{float(m.group(1)):g}{m.group(2).lower()}"
     tu = header.time_unit
     out = ["(DELAYFILE", '  (SDFVERSION "3.0")', f'  (DESIGN "{design}")',
-           f'  (DATE "{datetime.datetime.now(datetime.timezone.utc).strftime("%a %b %d %H:%M:%S %Y")}")',
            '  (VENDOR "jaggedpin")', '  (PROGRAM "jaggedpin.sdf")', '  (VERSION "1")',
            '  (DIVIDER /)', f'  (VOLTAGE {header.voltage:g}::{header.voltage:g})',
            f'  (PROCESS "{header.corner}")', f'  (TEMPERATURE {header.temperature:g}::{header.temperature:g})',

@@ -9,7 +9,6 @@ file's nominal extract style carries the same figures for met1 (resist 125 mohm/
 """
 from __future__ import annotations
 
-import datetime
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -148,7 +147,7 @@ def write_spef(path: Path, design: str, nets: list[Net], header: Header, divider
     c_val, c_unit = header.capacitive_load_unit_text
     cu = header.capacitive_load_unit
     lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"',
-             f'*DATE "{datetime.datetime.now(datetime.timezone.utc).strftime("%a %b %d %H:%M:%S %Y")}"',
+             '*DATE "none"',     # no run date: a rerun writes the same bytes (the header requires the field)
              '*VENDOR "jaggedpin"', '*PROGRAM "jaggedpin.spef"', '*VERSION "1"',
              '*DESIGN_FLOW "PIN_CAP NONE"', f"*DIVIDER {divider}", "*DELIMITER :", "*BUS_DELIMITER [ ]",
              f"*T_UNIT {t_val} {t_unit}", f"*C_UNIT {c_val:g} {c_unit.upper()}", "*R_UNIT 1 OHM",
