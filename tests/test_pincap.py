@@ -16,9 +16,10 @@ from jaggedpin import kit
 from jaggedpin.arcs import capacitance
 from jaggedpin.arcs.combinational import T0
 from jaggedpin.check import chains
-from jaggedpin.model import Cell, PgPin, Pin, Table, TimingGroup
+from jaggedpin.model import Cell
 from jaggedpin.model import function as fn
 from jaggedpin.wave.measure import MeasureError
+from test_chains import _cell as chain_cell
 
 C_GATE, C_MILLER = 2e-15, 0.5e-15
 RAMP = 100e-12
@@ -79,16 +80,8 @@ def test_window_with_no_input_swing_is_an_error(header):
 # --- the chain generator, on synthetic cells ---------------------------------------------------
 
 def _cell(name: str, function: str, inputs: list[str], cap: float, cmax: float) -> Cell:
-    """A cell with one default group per (pin, sense) from its function's truth table."""
-    tab = Table("delay", [1e-11, 1e-9], [1e-15, 1e-13], [[1e-11, 2e-11], [3e-11, 4e-11]])
-    table = {fn.state_key(s, inputs): fn.eval_function(function, s) for s in fn.states(inputs)}
-    groups = [TimingGroup(a.related_pin, a.timing_sense, "combinational", None, None,
-                          {"cell_rise": tab, "cell_fall": tab, "rise_transition": tab, "fall_transition": tab},
-                          side_states=a.side_states)
-              for a in fn.arcs_from_table(inputs, "Y", table)]
-    pins = {p: Pin(p, "input", capacitance=cap, rise_capacitance=cap, fall_capacitance=cap) for p in inputs}
-    pins["Y"] = Pin("Y", "output", function, max_capacitance=cmax, timing=groups)
-    return Cell(name, 1.0, {"VPWR": PgPin("primary_power", "VPWR"), "VGND": PgPin("primary_ground", "VGND")}, pins)
+    """test_chains's synthetic cell on a two-value index (1e-11, 1e-9 s)."""
+    return chain_cell(name, function, inputs, cap, cmax, index_1=[1e-11, 1e-9])
 
 
 @pytest.fixture(scope="module")
