@@ -136,3 +136,27 @@ def test_library_wall_time_runs_to_the_last_verification(tmp_path):
     slow = text.split("over 5 minutes")[1]
     assert "| fa_4 | rc | 400.0 | 200.0 | 3 | 2 | 10 | 100.0 |" in slow and "inv_1" not in slow
     assert "median 25 MB, largest 30 MB" in text
+
+
+def test_a_failed_verification_is_recorded_and_its_model_is_a_failure_not_a_judged_one(tmp_path, monkeypatch):
+    """`jaggedpin verify` that cannot run (here: no Liberty to verify) leaves <cell>.verify.error.json; the
+    library table then reports the characterised model as failed with that error (so it is neither
+    judged nor written, and GAPS.md must list it), and as characterised again once its rows exist."""
+    import json
+
+    from jaggedpin import cli, paths
+    lib, corner = kit.DEFAULT_LIB, kit.DEFAULT_CORNER
+    monkeypatch.setenv("JAGGEDPIN_BUILD", str(tmp_path))
+    assert cli.main(["--build", str(tmp_path), "verify", "inv_1", "--netlist", "rc"]) == 2
+    d = paths.out_dir(tmp_path, lib, corner, "rc")
+    rec = json.loads((d / f"{lib}__inv_1.verify.error.json").read_text())
+    assert rec["cell"] == f"{lib}__inv_1" and rec["netlist"] == "rc" and ".lib" in rec["error"]
+    (d / f"{lib}__inv_1.json").write_text("{}")
+    (d / f"{lib}__inv_1.stats.json").write_text(json.dumps({"arcs": 1, "transients": 2, "wall_seconds": 3.0,
+                                                            "ngspice_seconds": 2.0}))
+    df = library.table(lib, corner, ["rc"], tmp_path)
+    row = df[df.cell == "inv_1"].iloc[0]
+    assert row.status == "rc failed" and row.rc_error.startswith("verification: ")
+    assert "inv_1" not in library.characterised(df, "rc")
+    assert any("characterise/tt_025C_1v80/sky130_fd_sc_hd__inv_1/rc" in r
+               for r in library.gap_rows(df, lib, corner, ["rc"]))

@@ -297,6 +297,20 @@ def test_driver_port_that_is_no_pg_pin_is_named():
     drv = vbench.Driver("drv", Path("drv.spice"), ["A", "VPWR", "KAPWR", "Y"], "A", "Y")
     with pytest.raises(vbench.VerifyError, match="port KAPWR"):
         drv.instances("B", "p_b", {"VPWR": 1.8, "VGND": 0.0}, (1e-15,))
+    with pytest.raises(vbench.VerifyError, match="port KAPWR"):      # nor in the voltage_map
+        drv.instances("B", "p_b", {"VPWR": 1.8, "VGND": 0.0}, (1e-15,), {"VPWR": 1.8, "VNB": 0.0})
+
+
+def test_driver_port_the_cell_lacks_gets_a_source_of_its_own_from_the_voltage_map():
+    """A cell under test without VNB (an isowell tap cell's pins: LOWLVPWR, VGND, VPB, VPWR): the driver's
+    VNB goes to node drv_vnb at the voltage_map's VNB (0 V), its VPB and VGND to the cell's own nodes."""
+    drv = vbench.Driver("drv", Path("drv.spice"), ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "A", "Y")
+    cell = {"LOWLVPWR": 1.8, "VGND": 0.0, "VPB": 1.8, "VPWR": 1.8}
+    vmap = {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8, "LOWLVPWR": 1.8}
+    assert drv.own_supplies(cell, vmap) == {"VNB": 0.0}
+    text = drv.instances("B", "p_b", cell, (1e-15,), vmap)
+    assert text.splitlines()[0] == "xdrv_b d_b vgnd drv_vnb vpb vpwr p_b drv"
+    assert drv.own_supplies({**cell, "VNB": 0.0}, vmap) == {}
 
 
 @pytest.fixture(scope="module")

@@ -65,10 +65,22 @@ def cmd_merge(a) -> None:
 
 def cmd_verify(a) -> None:
     """Each cell's Liberty through the verification stage (check.verify): <cell>.offgrid.csv, <cell>.entries.csv."""
+    import json
+
+    from . import paths
     from .check import playback
     for cell in _cells(a.cells, a.lib):
         for kind in a.netlist:
-            print(playback.verify_cell(cell, a.lib, a.corner, kind, Path(a.build)))
+            record = paths.out_dir(Path(a.build), a.lib, a.corner, kind) / f"{cell}.verify.error.json"
+            try:
+                print(playback.verify_cell(cell, a.lib, a.corner, kind, Path(a.build)))
+            except Exception as e:   # recorded for the library report (report.library.table), then raised unchanged
+                record.parent.mkdir(parents=True, exist_ok=True)
+                record.write_text(json.dumps({"cell": cell, "library": a.lib, "corner": a.corner, "netlist": kind,
+                                              "error": f"{'' if isinstance(e, JaggedpinError) else type(e).__name__ + ': '}{e}"},
+                                             indent=1))
+                raise
+            record.unlink(missing_ok=True)
 
 
 def cmd_compare(a) -> None:

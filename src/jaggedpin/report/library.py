@@ -19,7 +19,7 @@ from ..check import compare
 from ..model import Cell, load
 from ..characterize import sequential
 from ..errors import MissingInput
-from ..paths import make_command, out_dir
+from ..paths import make_command, offgrid_path, out_dir
 from . import gaps
 from .accuracy import BOUND
 from .format import md_table, run_date, short
@@ -146,6 +146,12 @@ def table(lib: str, corner: str, kinds: list[str], build: Path, verdicts=None) -
                 row[f"{kind}_transients"] = st.get("transients")
                 row[f"{kind}_seconds"] = round(st.get("wall_seconds", np.nan), 1)
                 row[f"{kind}_ngspice_seconds"] = round(st.get("ngspice_seconds", np.nan), 1)
+                verr = folder / f"{name}.verify.error.json"
+                if verr.is_file() and not offgrid_path(build, lib, corner, kind, name).is_file():
+                    # characterised, but `jaggedpin verify` could not run on its Liberty: not judged, not written
+                    row[f"{kind}_error"] = f"verification: {json.loads(verr.read_text())['error']}"
+                    statuses.append("failed")
+                    continue
                 for k, v in _edge_medians(load(model), shipped).items():
                     row[f"{kind}_{k}_med_err_pct" if not k.endswith("_signed") else f"{kind}_{k}_pct"] = round(v, 2)
                 if verdicts is not None:
@@ -255,7 +261,7 @@ def gap_rows(df: pd.DataFrame, lib: str, corner: str, kinds: list[str]) -> list[
             if isinstance(err, str):
                 gid = gap_id(corner, name, kind)
                 if gid not in listed:
-                    out.append(f"| {gid} | {d.cell} characterised from the {kind} netlist | characterised | failed | "
+                    out.append(f"| {gid} | {d.cell} characterised and verified from the {kind} netlist | characterised | failed | "
                                f"{err[:300].replace('|', '/')} | {owner} |")
     return out
 

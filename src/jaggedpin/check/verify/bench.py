@@ -61,8 +61,10 @@ def ref(pin: str, k: int = 0) -> str:
 class Driver:
     """A library cell (the kit's own plain netlist, written to `netlist`) put between an input's source
     d_<pin> and the pin, with `twins` copies from the same source, the k-th into a capacitor at node
-    ref(pin, k).  Its ports: `inp` takes the source, `out` drives, every other port is a pg_pin of the
-    file under test."""
+    ref(pin, k).  Its ports: `inp` takes the source, `out` drives, every other port is a supply: the
+    file under test's pg_pin of that name, or, where the cell under test has none (VNB of a cell whose
+    p-well is not a pin), a source of its own at the voltage the file's voltage_map gives that name
+    (own_supplies; the kit names each pg_pin's voltage after the pin)."""
     name: str
     netlist: Path
     ports: list[str]
@@ -75,7 +77,23 @@ class Driver:
     def models(self) -> set[str]:
         return set(self.devices)
 
-    def instances(self, pin: str, at: str, supplies: dict[str, float], c_refs) -> str:
+    def own_supplies(self, supplies: dict[str, float], voltage_map: dict[str, float]) -> dict[str, float]:
+        """The driver's supply ports the cell under test has no pg_pin for -> volts from the file's
+        voltage_map (node drv_<port>); an error naming a port the voltage_map does not hold either."""
+        out = {}
+        for port in self.ports:
+            if port in (self.inp, self.out) or port in supplies:
+                continue
+            if port not in voltage_map:
+                raise VerifyError(f"driver {self.name}: port {port} is neither its input, its output, a pg_pin of "
+                                  f"the file under test ({', '.join(supplies)}) nor a voltage of its voltage_map")
+            out[port] = voltage_map[port]
+        return out
+
+    def instances(self, pin: str, at: str, supplies: dict[str, float], c_refs,
+                  voltage_map: dict[str, float] | None = None) -> str:
+        own = self.own_supplies(supplies, voltage_map or {})
+
         def conn(to: str) -> str:
             nodes = []
             for port in self.ports:
@@ -83,11 +101,8 @@ class Driver:
                     nodes.append(f"d_{pin.lower()}")
                 elif port == self.out:
                     nodes.append(to)
-                elif port in supplies:
-                    nodes.append(port.lower())
                 else:
-                    raise VerifyError(f"driver {self.name}: port {port} is neither its input, its output nor a "
-                                      f"pg_pin of the file under test ({', '.join(supplies)})")
+                    nodes.append(f"drv_{port.lower()}" if port in own else port.lower())
             return " ".join(nodes)
         p = pin.lower()
         lines = [f"xdrv_{p} {conn(at)} {self.name}"]
@@ -182,9 +197,12 @@ class Bench:
 
     def render(self, points: list[Point]) -> str:
         first = points[0]
-        supplies = "\n".join(f"vsup_{p.lower()} {p.lower()} 0 {num(v)}" for p, v in self.cond.supplies.items())
+        vmap = self.cond.header.voltage_map
+        supplies = "\n".join([f"vsup_{p.lower()} {p.lower()} 0 {num(v)}" for p, v in self.cond.supplies.items()]
+                             + [f"vdrv_{p.lower()} drv_{p.lower()} 0 {num(v)}" for p, v in
+                                (self.driver.own_supplies(self.cond.supplies, vmap) if self.driver else {}).items()])
         inputs = "\n".join(f"vp_{p.lower()} d_{p.lower()} 0 PWL({_pwl(first.pwl[p])})\n"
-                           + self.driver.instances(p, node(p), self.cond.supplies, first.refs.get(p, ()))
+                           + self.driver.instances(p, node(p), self.cond.supplies, first.refs.get(p, ()), vmap)
                            if self.driver else f"vp_{p.lower()} {node(p)} 0 PWL({_pwl(first.pwl[p])})"
                            for p in self.inputs)
         outs = []
