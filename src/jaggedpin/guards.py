@@ -17,10 +17,11 @@ from pathlib import Path
 from .errors import JaggedpinError
 
 # One ngspice session (sim.runner: characterisation, verification, benches, studies).
-# basis (interim, while `make library` of 2026-12-20 runs): 900 s, above the slowest session seen so far
-#   (224 s: sky130_fd_sc_hd__a221oi_4 rc, its sweep, one of 1211 sessions of that run's first 57 cells,
-#   7 workers on 7 cores; session time: the deck's write to its log's)
-NGSPICE_S = 10 * 900
+# basis: 588 s, the slowest of 8278 sessions of `make library` of 2026-12-20 (84ecebd, every hd cell at tt
+#   characterised from its rc netlist and verified, 152 from its plain netlist; 7-8 workers on 8 cores;
+#   a session's time: its deck's write to its log's): sky130_fd_sc_hd__mux4_4's off-grid verification
+#   session (its rc characterisation sweep: 578 s)
+NGSPICE_S = 10 * 588
 # Magic extracting one cell (netlist/extract.py, extract.tcl; a C-only and an R+C run per cell).
 # basis: 2.05 s, the slowest of 1524 runs (2026-12-20, Magic 8.3.629, one core): every cell of
 #   sky130_fd_sc_hd (437 cells, 874 runs; slowest nor3b_1's C-only run, on a loaded machine: the

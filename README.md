@@ -277,6 +277,46 @@ the tests only, spicelib), `$PDK_ROOT` pointing at the kits (sky130A), and on PA
 magic, sta, yosys. Found on the machine this was built on: ngspice-45, Magic 8.3.629,
 OpenSTA 3.1.0, Yosys 0.69+post. All named Python packages are served by PyPI.
 
+`.ci/run` installs what it uses: it looks up each program the Makefile and the tests call (make, git,
+python3.11, ngspice, magic, sta, yosys) and prints the machine's path and version of each one on
+PATH; a missing one is installed from Debian's packages where Debian 13 packages it (python3.11-venv,
+ngspice, yosys, make, git; apt-get as root or through sudo), and a missing one Debian does not package
+(magic, OpenSTA's sta) stops the run with one line naming it. On this machine every one comes with
+the machine (/usr/local/bin, python3.11 by pyenv); Debian's ngspice would be 44.2, not the 45 the
+figures here were measured with. pip installs the Python packages into the venv (`make`); HOME is not
+read (`HOME=$(mktemp -d) bash .ci/run` passes). tests/test_ci.py runs the script with a PATH of its
+own and stand-ins for apt-get and make: every program present, ngspice missing (installed from its
+package, its version printed), magic or sta missing (the run stops by name, nothing installed).
+
+## Reproducible runs (issue 27)
+
+- **Bounded by counts.** Points per session, the step limit, reruns and bisection rounds bound the work;
+  no test asserts a wall time. The one place a wall-clock limit lives is `jaggedpin.guards`: a hang guard
+  per external tool at ten times its slowest run measured here, which only stops a tool that hangs
+  (killed with its process group; the error names the tool, its command line and its folder) and no
+  test needs to pass: Magic extracting a cell 20.5 s (slowest of 1524 runs, every hd and hdll cell,
+  2.05 s), Magic reading a library's GDS 43 s (4.3 s), OpenSTA 17.2 s (1.72 s, three corners of the
+  kit's hd library with an instance of each cell), Yosys 10.1 s (1.01 s, the adder mapped by abc),
+  one ngspice session 5880 s (588 s: mux4_4's off-grid verification session, the slowest of 8278
+  sessions of `make library`, 2026-12-20). `grep -rn timeout src tests` finds the guard's one line.
+- **A folder per worker.** A cell's characterisation, verification and extraction run in
+  `<cell>/<pid>.<thread id>/`, renamed `last` after a good run (a failed one keeps its folder, which its
+  error names); each chain of a pool, each effort cause job, each causes job and each receiver variant of
+  the chains report has its own folder. Every file is written through a temporary name carrying the
+  target's name, the process and the thread (`jaggedpin.files`) and renamed over the target;
+  `.spiceinit` is written once per folder, whole, and the raw reader's test uses it too (one thread per
+  ngspice). tests/test_workers.py characterises inv_1 (plain) in two threads at once into one fresh build
+  folder: both models and the files left equal make's serial run byte for byte (run 2026-12-20).
+- **Seeds.** A seed fixes its chains whatever the models measure: the topology and the input slew's
+  place in its range are drawn before any capacitance or index value is read; a chain whose pins pass a
+  driver's max_capacitance is left out by its index and named, and the others keep theirs
+  (tests/test_chains.py: pin capacitances x0.9 and x1.1, index x1.1, a limit just above, at and below).
+- **The environment.** tests/conftest.py fails a test or a module that leaves the environment changed
+  (and puts it back): JAGGEDPIN_BUILD no longer leaks from one module into the next.
+- **Byte-identical outputs.** SDF carries no DATE (optional in SDF 3.0), SPEF `*DATE "none"`; a rerun
+  writes the same bytes (tests/test_path.py). Two consecutive `make test` runs compared file by file
+  (the issue's last check) have not been run yet.
+
 ## Conditions, models, netlists
 
 - Thresholds, slew derate, units, supply voltages (voltage_map), temperature and process come from
