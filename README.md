@@ -511,7 +511,32 @@ with make's twenty hd and seventeen hdll cells):
   and ff): notrun/path rows of GAPS.md. Before the accuracy gates left those models out, one
   multi-corner OpenSTA session was within 5.7% of it (ss rise; an earlier run's figure).
 
-## The whole library (issue 12, in progress)
+## The whole library (issues 12, 52)
+
+The run of 2026-12-20 (`make -j7 library` of 84ecebd from a clean build, 8 cores; reports/library.md,
+reports/library.csv, reports/library_errors.png, bench.md's "The whole library"): the rc half ran to its
+end, the plain half did not. rc: every cell of the shipped tt Liberty that is not sequential, and the
+five built flops, characterised from Magic's R+C netlist (363 models in 13.5 core-hours, 1.8 h on 7
+workers; the slowest a41oi_4, 1567 s), verified (about as much ngspice again: 10 core-hours; the
+slowest session, mux4_4's off-grid one, 588 s) and judged: 200 of the 350 judged models written, 150
+left out and listed in GAPS.md by name with their figures (accuracy/rise 86, index 46, off-grid 42, pin
+capacitance 38, accuracy/fall 9, on-grid 6, setup 5: a model may miss several), 14 cells not judged
+(the 13 cells with no timing group, whose verification refuses them, and macro_sparecell), each a
+`characterise/` row; 64 sequential cells refused. Written share by class: single-output 192/323,
+three-state 6/13, multi-output 2/9, flops 0/5; of 121 families 30 are written whole and 28 not at all
+(the xor/xnor families on pin capacitance, mux4 and the delay cells on accuracy, the _1 drives of a*
+cells on their rise, the p-diffusion contact resistance measured for buf_1 and a21oi_1 in
+reports/causes.md). Per edge against the kit's tables: rc rise 264 of 350 within 10% (median 5.9%), fall
+341 of 350 (3.2%). The written rc library is read by OpenSTA with no warning (199 cells, a path through
+each) and Yosys abc maps the adder and the comparator onto it; it holds no flop, so the counter is timed
+again on each flop put back (it maps and times on every one). Its read-back against the shipped library
+shows 30 drifts, all on the lpflow kapwr cells (KAPWR's pg_type and always_on: the intents a netlist
+cannot show, below). A sample of four written cells (ha_2, ebufn_2, maj3_1, clkinv_2) is committed as
+samples/jaggedpin_sky130_fd_sc_hd__tt_025C_1v80.library_run.lib. The plain half was stopped after 152
+of 363 cells characterised (a2111o_1 to ha_2, 4.1 core-hours) and none verified: rc and plain together
+come to about 40 core-hours, over 5 h on these 8 cores, more than one sitting, and build/ does not
+survive between sittings (GAPS.md: notrun/library/sky130_fd_sc_hd/tt_025C_1v80/plain).
+
 
 `make -j8 library` characterises every non-sequential cell of the shipped tt Liberty (359 of 428;
 the 69 flip-flops, latches and clock gates are refused by the group that makes them sequential),

@@ -95,3 +95,86 @@ Every (cell, netlist):
 | nor3_2 | rc | 1064 | 975 | 0.92 | 30.69 | 24.38 | 0.79 |
 | o21ai_2 | rc | 1818 | 2145 | 1.18 | 51.00 | 46.37 | 0.91 |
 | xnor2_1 | rc | 1458 | 916 | 0.63 | 31.41 | 17.26 | 0.55 |
+
+## The whole library: sky130_fd_sc_hd tt_025C_1v80, rc
+
+`make -j8 library` (`jaggedpin bench --library` reads what it left under build/): every non-sequential cell and the built flip-flops, extraction and verification included (the wall time runs from the first characterisation's start to the last file the run wrote). make library of 84ecebd from a clean build, 2026-12-20: rc characterised by make -j7 (10:17-12:07), then the rc verification by make on 7+1 cores and a few cells again by jaggedpin verify of b72c894 (13:40-14:33); the plain half ran 12:00-12:50 between them (152 cells) and was stopped
+
+| measure | figure | goal | met |
+|---|---|---|---|
+| wall time of the run | 4.25 h (8 jobs) | <= 2 h on 8 cores | False |
+| characterisations per hour | 85 (363 cell x netlist runs) | - | - |
+| cells per hour (every netlist kind) | 85 (363 cells) | - | - |
+| ngspice share of the cells' wall time | 97.3% | - | - |
+| peak memory, a worker / an ngspice | 231 / 322 MB | - | - |
+| slowest cell | a41oi_4 (rc) 1567 s | <= 600 s each | False |
+| cells over 10 minutes | 16 | 0 | False |
+
+The 15 slowest (cell, netlist) runs:
+
+| cell | netlist | arcs | transients | ngspice_seconds | wall_seconds | transients_per_s | peak_rss_mb_python |
+|---|---|---|---|---|---|---|---|
+| a41oi_4 | rc | 5 | 11133 | 1547.0 | 1566.6 | 7.2 | 157.7 |
+| dfxbp_2 | rc | 2 | 2887 | 1516.2 | 1519.3 | 1.9 | 141.1 |
+| o41ai_4 | rc | 5 | 10564 | 1429.5 | 1449.6 | 7.4 | 158.8 |
+| dfxtp_4 | rc | 1 | 2691 | 1228.8 | 1231.5 | 2.2 | 137.9 |
+| dfxbp_1 | rc | 2 | 2887 | 1175.9 | 1178.6 | 2.5 | 138.8 |
+| mux4_4 | rc | 8 | 11402 | 1136.2 | 1150.5 | 10.0 | 231.0 |
+| a221oi_4 | rc | 5 | 8688 | 1097.6 | 1114.3 | 7.9 | 154.2 |
+| dfxtp_2 | rc | 1 | 2697 | 1040.6 | 1043.5 | 2.6 | 138.9 |
+| mux4_2 | rc | 8 | 11663 | 956.9 | 970.1 | 12.2 | 228.7 |
+| mux4_1 | rc | 8 | 12659 | 929.3 | 943.9 | 13.6 | 223.2 |
+| dfxtp_1 | rc | 1 | 2715 | 895.5 | 898.0 | 3.0 | 138.2 |
+| a311oi_4 | rc | 5 | 7045 | 842.2 | 854.7 | 8.4 | 147.1 |
+| o32ai_4 | rc | 5 | 6399 | 768.7 | 786.2 | 8.3 | 154.6 |
+| a41oi_2 | rc | 5 | 11216 | 751.4 | 771.7 | 14.9 | 163.4 |
+| a32oi_4 | rc | 5 | 6386 | 707.4 | 720.1 | 9.0 | 154.9 |
+
+Transients in all: 659614; cell wall time summed 13.5 h, of which ngspice 13.1 h; peak memory of one ngspice process: median 30 MB, largest 322 MB.
+
+Every (cell, netlist) characterisation over 5 minutes on one core, and what its time goes to (arcs, table-refinement records, transients, time points per transient):
+
+| cell | netlist | wall_seconds | ngspice_seconds | arcs | refinement | transients | points_per_transient |
+|---|---|---|---|---|---|---|---|
+| a41oi_4 | rc | 1566.6 | 1547.0 | 5 | 10 | 11133 | 191.4 |
+| dfxbp_2 | rc | 1519.3 | 1516.2 | 2 | 2 | 2887 | 845.1 |
+| o41ai_4 | rc | 1449.6 | 1429.5 | 5 | 10 | 10564 | 179.3 |
+| dfxtp_4 | rc | 1231.5 | 1228.8 | 1 | 1 | 2691 | 750.6 |
+| dfxbp_1 | rc | 1178.6 | 1175.9 | 2 | 2 | 2887 | 757.8 |
+| mux4_4 | rc | 1150.5 | 1136.2 | 8 | 12 | 11402 | 155.7 |
+| a221oi_4 | rc | 1114.3 | 1097.6 | 5 | 10 | 8688 | 184.5 |
+| dfxtp_2 | rc | 1043.5 | 1040.6 | 1 | 1 | 2697 | 756.0 |
+| mux4_2 | rc | 970.1 | 956.9 | 8 | 12 | 11663 | 152.1 |
+| mux4_1 | rc | 943.9 | 929.3 | 8 | 12 | 12659 | 142.6 |
+| dfxtp_1 | rc | 898.0 | 895.5 | 1 | 1 | 2715 | 720.6 |
+| a311oi_4 | rc | 854.7 | 842.2 | 5 | 10 | 7045 | 177.8 |
+| o32ai_4 | rc | 786.2 | 768.7 | 5 | 10 | 6399 | 138.9 |
+| a41oi_2 | rc | 771.7 | 751.4 | 5 | 10 | 11216 | 183.0 |
+| a32oi_4 | rc | 720.1 | 707.4 | 5 | 10 | 6386 | 138.5 |
+| o41ai_2 | rc | 661.8 | 640.8 | 5 | 10 | 10229 | 174.1 |
+| a221oi_2 | rc | 569.5 | 552.7 | 5 | 10 | 8636 | 178.9 |
+| o221ai_4 | rc | 567.2 | 556.6 | 5 | 10 | 5247 | 126.3 |
+| o31ai_4 | rc | 543.6 | 532.3 | 4 | 8 | 5188 | 166.1 |
+| fahcon_1 | rc | 533.9 | 523.8 | 9 | 12 | 4439 | 179.2 |
+| a31oi_4 | rc | 527.7 | 517.7 | 4 | 8 | 5489 | 183.6 |
+| o311ai_4 | rc | 493.2 | 485.1 | 5 | 10 | 4378 | 125.0 |
+| a2111oi_4 | rc | 477.5 | 468.6 | 5 | 10 | 3622 | 172.4 |
+| fah_1 | rc | 454.3 | 448.2 | 9 | 12 | 3438 | 190.1 |
+| fa_4 | rc | 454.0 | 448.3 | 9 | 12 | 3268 | 167.5 |
+| o32ai_2 | rc | 444.8 | 428.3 | 5 | 10 | 7004 | 140.0 |
+| fahcin_1 | rc | 413.3 | 408.4 | 9 | 12 | 3267 | 181.3 |
+| o32a_4 | rc | 408.1 | 401.3 | 5 | 10 | 4142 | 154.7 |
+| o221a_4 | rc | 383.8 | 376.2 | 5 | 10 | 4105 | 151.9 |
+| fa_2 | rc | 370.0 | 365.5 | 9 | 12 | 3284 | 174.9 |
+| a311oi_2 | rc | 368.7 | 358.0 | 5 | 10 | 6682 | 167.4 |
+| a221o_4 | rc | 359.7 | 352.2 | 5 | 10 | 4006 | 154.3 |
+| o41ai_1 | rc | 352.8 | 335.3 | 5 | 10 | 10196 | 173.7 |
+| a41o_4 | rc | 352.2 | 344.1 | 5 | 10 | 4073 | 151.9 |
+| einvp_8 | rc | 347.2 | 343.1 | 3 | 6 | 1603 | 428.7 |
+| a222oi_1 | rc | 346.0 | 327.5 | 6 | 12 | 11145 | 117.5 |
+| a32o_4 | rc | 345.9 | 337.8 | 5 | 10 | 4295 | 152.8 |
+| a211oi_4 | rc | 344.3 | 337.2 | 4 | 8 | 3251 | 181.1 |
+| o41a_4 | rc | 331.1 | 323.9 | 5 | 10 | 3629 | 157.2 |
+| o2bb2ai_4 | rc | 327.2 | 322.8 | 4 | 8 | 2538 | 149.1 |
+| a32oi_2 | rc | 318.4 | 307.1 | 5 | 10 | 5916 | 131.0 |
+| fa_1 | rc | 314.2 | 309.7 | 9 | 12 | 3240 | 163.7 |
