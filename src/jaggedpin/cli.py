@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from . import kit
-from .errors import JaggedpinError
+from .errors import JaggedpinError, error_text
 from .paths import report_dir
 
 CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")   # the corners the studies set side by side
@@ -69,16 +69,15 @@ def cmd_verify(a) -> None:
 
     from . import paths
     from .check import playback
+    from .files import write_atomic
     for cell in _cells(a.cells, a.lib):
         for kind in a.netlist:
             record = paths.out_dir(Path(a.build), a.lib, a.corner, kind) / f"{cell}.verify.error.json"
             try:
                 print(playback.verify_cell(cell, a.lib, a.corner, kind, Path(a.build)))
             except Exception as e:   # recorded for the library report (report.library.table), then raised unchanged
-                record.parent.mkdir(parents=True, exist_ok=True)
-                record.write_text(json.dumps({"cell": cell, "library": a.lib, "corner": a.corner, "netlist": kind,
-                                              "error": f"{'' if isinstance(e, JaggedpinError) else type(e).__name__ + ': '}{e}"},
-                                             indent=1))
+                write_atomic(record, json.dumps({"cell": cell, "library": a.lib, "corner": a.corner, "netlist": kind,
+                                                 "error": error_text(e)}, indent=1))
                 raise
             record.unlink(missing_ok=True)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from .. import kit, paths
-from ..errors import JaggedpinError
+from ..errors import error_text
 from ..arcs import KINDS
 from ..liberty import write as lw
 from ..model import Cell, PgPin, Pin, save
@@ -38,8 +38,7 @@ def characterize_cell(cell: str, lib: str = kit.DEFAULT_LIB, corner: str = kit.D
     except Exception as e:   # recorded whatever it is (a bug too), then raised unchanged
         out.mkdir(parents=True, exist_ok=True)
         err_file.write_text(json.dumps({"cell": cell, "netlist": kind, "corner": corner, "library": lib,
-                                        "error": f"{'' if isinstance(e, JaggedpinError) else type(e).__name__ + ': '}{e}",
-                                        "seconds": time.perf_counter() - t_start}, indent=1))
+                                        "error": error_text(e), "seconds": time.perf_counter() - t_start}, indent=1))
         raise
     err_file.unlink(missing_ok=True)
     return model

@@ -315,7 +315,7 @@ package, its version printed), magic or sta missing (the run stops by name, noth
   (and puts it back): JAGGEDPIN_BUILD no longer leaks from one module into the next.
 - **Byte-identical outputs.** SDF carries no DATE (optional in SDF 3.0), SPEF `*DATE "none"`; a rerun
   writes the same bytes (tests/test_path.py). Two consecutive `make test` runs compared file by file
-  (the issue's last check) have not been run yet.
+  (the specification asks for this check) have not been run yet.
 
 ## Conditions, models, netlists
 
