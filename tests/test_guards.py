@@ -4,7 +4,9 @@ through with its exit code and output.  Each test sets a small guard itself (the
 to lower one) and asserts what happens, never how long anything took."""
 from __future__ import annotations
 
+import os
 import re
+import select
 import shlex
 from pathlib import Path
 
@@ -43,12 +45,20 @@ def test_command_that_ends_passes(tmp_path, cmd, code, out):
 
 
 def _gone(pid: int) -> bool:
-    """The process has ended (no /proc entry, or a zombie not yet reaped by its new parent)."""
+    """The process ends well before the 30 s its `sleep 30` would take: its pidfd becomes readable
+    (the kernel's word that it exited) within 5 s.  A SIGKILLed process closes its files, the pipe the
+    guard read to its end among them, a moment before it exits, so /proc can still show it running
+    right after the call returns (seen once in CI under load); the pidfd waits for the exit itself."""
     try:
-        status = Path(f"/proc/{pid}/status").read_text()
-    except FileNotFoundError:
+        fd = os.pidfd_open(pid)
+    except ProcessLookupError:
         return True
-    return bool(re.search(r"^State:\s+Z", status, re.MULTILINE))
+    try:
+        poller = select.poll()
+        poller.register(fd, select.POLLIN)
+        return bool(poller.poll(5000))
+    finally:
+        os.close(fd)
 
 
 def test_the_whole_process_group_is_killed(tmp_path):
